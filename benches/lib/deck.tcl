@@ -1,0 +1,149 @@
+# Helpers shared by the command benches: the signoff environment, running ngspice on a deck in
+# the run folder and judging its log, and counting the transistors a deck instantiates.
+# Every failure raises an error; a bench catches none of them, so signoff sees the exit code.
+
+namespace eval deck {}
+
+# The value of an environment variable that signoff sets for a command bench.
+proc deck::env {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return -code error "the environment has no $name: run this bench through signoff or make"
+    }
+    return $::env($name)
+}
+
+proc deck::slurp {path} {
+    if {![file readable $path]} { return -code error "cannot read $path" }
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+proc deck::spit {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# Runs `ngspice -b` on DECK (a file in DIR) and returns the log's text. Fails on a non-zero exit,
+# on any line that ngspice prints for an error, and when the log lacks the end of the analysis: an
+# aborted ASAP7 run can exit with code 0. The run's processor time (user and system) is kept in
+# deck::cpu(DECK), from bash's `time`.
+proc deck::ngspice {dir deckname {logname ""}} {
+    if {$logname eq ""} { set logname [file rootname $deckname].log }
+    set log [file join $dir $logname]
+    set timing [file join $dir [file rootname $deckname].cpu]
+    set here [pwd]
+    cd $dir
+    set script "TIMEFORMAT='%3U %3S'; { time ngspice -b '$deckname' > '$logname' 2>&1 ; } 2> '[file tail $timing]'"
+    set failed [catch {exec bash -c $script} said]
+    cd $here
+    set text [deck::slurp $log]
+    if {$failed} {
+        return -code error "ngspice failed on [file join $dir $deckname]: [deck::first_error $text $said]"
+    }
+    set bad [deck::first_error $text ""]
+    if {$bad ne ""} { return -code error "ngspice reported on [file join $dir $deckname]: $bad" }
+    if {![regexp {Total analysis time|No. of Data Rows} $text]} {
+        return -code error "the log of [file join $dir $deckname] shows no finished analysis"
+    }
+    if {[regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [deck::slurp $timing] -> user system]} {
+        set ::deck::cpu($deckname) [expr {$user + $system}]
+    }
+    return $text
+}
+
+# The first line of a log that makes its results worthless, or "".
+proc deck::first_error {text fallback} {
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|unable to open|undefined parameter|too (few|many) parameters|could not find} $line]} {
+            return [string trim $line]
+        }
+    }
+    return $fallback
+}
+
+# Transistor count of a whole deck: the N (OSDI FinFET) elements of the top level plus those of
+# every subcircuit instance, recursively. TEXTS is a list of SPICE texts (netlists and deck).
+proc deck::count_devices {texts} {
+    set subckts {}
+    set top {}
+    foreach text $texts {
+        set current ""
+        foreach line [split $text \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string match {[*+]*} $line]} { continue }
+            set words [regexp -all -inline {\S+} [string tolower $line]]
+            if {[lindex $words 0] eq ".subckt"} {
+                set current [lindex $words 1]
+                dict set subckts $current {}
+                continue
+            }
+            if {[lindex $words 0] eq ".ends"} { set current ""; continue }
+            if {[string index $line 0] eq "."} { continue }
+            set kind [string index [lindex $words 0] 0]
+            if {$kind ni {n x}} { continue }
+            set entry [list $kind $words]
+            if {$current eq ""} { lappend top $entry } else { dict lappend subckts $current $entry }
+        }
+    }
+    set total 0
+    foreach entry $top { incr total [deck::weight $subckts $entry 0] }
+    return $total
+}
+
+proc deck::weight {subckts entry depth} {
+    lassign $entry kind words
+    if {$depth > 20} { return -code error "subcircuits nest deeper than 20: a loop?" }
+    if {$kind eq "n"} { return 1 }
+    # An instance: its subcircuit is the last word that is no parameter.
+    set name ""
+    foreach word [lrange $words 1 end] { if {![string match *=* $word]} { set name $word } }
+    if {![dict exists $subckts $name]} { return -code error "no .subckt $name for an instance" }
+    set sum 0
+    foreach inner [dict get $subckts $name] { incr sum [deck::weight $subckts $inner [expr {$depth + 1}]] }
+    return $sum
+}
+
+# The supply of the corner, from the header's `.param vdd=` line.
+proc deck::header_vdd {path} {
+    if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} [deck::slurp $path] -> vdd]} {
+        return -code error "the header $path sets no .param vdd"
+    }
+    return $vdd
+}
+
+# The value of a measure NAME in an ngspice log (`name = value`); fails when it is missing or failed.
+proc deck::measured {log name} {
+    if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
+        return -code error "the log has no value for $name"
+    }
+    return $value
+}
+
+# The processor time of the last run of DECK, in seconds.
+proc deck::cpu_seconds {deckname} {
+    if {![info exists ::deck::cpu($deckname)]} { return -code error "no processor time was kept for $deckname" }
+    return $::deck::cpu($deckname)
+}
+
+# The value of a sampled waveform at time T, linearly interpolated between its two neighbouring
+# points. TIMES must rise; T outside them is an error.
+proc deck::sample_at {times values t} {
+    set n [llength $times]
+    if {$n != [llength $values] || $n < 2} { return -code error "sample_at needs two equal lists of two or more points" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { return -code error "time $t lies outside the waveform" }
+    set lo 0
+    set hi [expr {$n - 1}]
+    while {$hi - $lo > 1} {
+        set mid [expr {($lo + $hi) / 2}]
+        if {[lindex $times $mid] <= $t} { set lo $mid } else { set hi $mid }
+    }
+    set t0 [lindex $times $lo]
+    set t1 [lindex $times $hi]
+    set v0 [lindex $values $lo]
+    set v1 [lindex $values $hi]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}

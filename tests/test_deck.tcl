@@ -1,0 +1,54 @@
+# Tests of the bench helpers (benches/lib/deck.tcl) and of the netlister's wire loads
+# (scripts/netlist.tcl). Run: tclsh tests/test_deck.tcl
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib deck.tcl]
+source [file join $root scripts netlist.tcl]
+
+test sample_at-1 {linear interpolation between points} -body {
+    deck::sample_at {0 1 2 4} {0 10 20 0} 3.0
+} -result 10.0
+test sample_at-2 {at a point} -body { deck::sample_at {0 1 2} {5 6 9} 2 } -result 9
+test sample_at-3 {outside the waveform fails} -body { deck::sample_at {0 1} {0 1} 1.5 } -returnCodes error -match glob -result {*outside*}
+test sample_at-4 {unequal lists fail} -body { deck::sample_at {0 1 2} {0 1} 0.5 } -returnCodes error -match glob -result {*equal*}
+
+test count-1 {devices counted through nested instances} -body {
+    set cells ".subckt inv a y vdd vss\nN1 y a vdd vdd pmos_lvt l=20n nfin=1\nN2 y a vss vss nmos_lvt l=20n nfin=1\n.ends\n.subckt buf a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv\n.ends\n"
+    deck::count_devices [list $cells "xa i o vdd 0 buf\nxb o p vdd 0 inv\nN9 p p 0 0 nmos_lvt l=20n nfin=1\n"]
+} -result 7
+test count-2 {an instance of no subcircuit fails} -body {
+    deck::count_devices [list "xa i o vdd 0 nosuch\n"]
+} -returnCodes error -match glob -result {*no .subckt nosuch*}
+
+test vdd-1 {the header's vdd} -setup {
+    set path [makeFile ".include x.pm\n.temp 25\n.param vdd=0.665\n.param rfac=1.2\n" h1.spice]
+} -body { deck::header_vdd $path } -result 0.665
+test vdd-2 {a header with no vdd fails} -setup {
+    set path [makeFile ".temp 25\n" h2.spice]
+} -body { deck::header_vdd $path } -returnCodes error -match glob -result {*no .param vdd*}
+
+test measured-1 {a measure's value} -body { deck::measured "ta = 1.5e-09 at= 1\ntb   =  2.5e-09" tb } -result 2.5e-09
+test measured-2 {a failed measure fails} -body { deck::measured "tb = failed" tb } -returnCodes error -match glob -result {*no value*}
+
+test error-1 {an ngspice error line is found} -body {
+    deck::first_error "Circuit: x\nError: unknown subckt: foo\nDone\n" ""
+} -result {Error: unknown subckt: foo}
+test error-2 {a clean log has none} -body { deck::first_error "Circuit: x\nNo. of Data Rows : 3\n" "" } -result {}
+
+test wire-1 {every non-supply net gets one wire load, ports too} -body {
+    set text ".subckt inv in out vdd vss\nN1 out in vdd vdd pmos_lvt l=20n nfin=1\nN2 out in vss vss nmos_lvt l=20n nfin=1\nC1 out x {1f*cfac} m=1\n.ends\n"
+    set out [add_wire_loads $text inv]
+    lsort [regexp -all -inline {Cw_\S+ \S+ vss \{wire_c\}} $out]
+} -result {{Cw_in in vss {wire_c}} {Cw_out out vss {wire_c}} {Cw_x x vss {wire_c}}}
+test wire-2 {a cell with no vss port fails} -body {
+    add_wire_loads ".subckt r a b\nR1 a b 1k\n.ends\n" r
+} -returnCodes error -match glob -result {*no vss port*}
+test wire-3 {an element the netlister can't read fails} -body {
+    add_wire_loads ".subckt s a vdd vss\nV1 a vss 1\n.ends\n" s
+} -returnCodes error -match glob -result {*not expected*}
+test wire-4 {a netlist of another cell's name fails} -body {
+    add_wire_loads ".subckt other a vss\nR1 a vss 1k\n.ends\n" mine
+} -returnCodes error -match glob -result {*not mine*}
+
+cleanupTests

@@ -1,0 +1,81 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lpf: the loop filter, a passive second-order RC from the pump node cp to vss, with the preset
+switch for band search.
+
+Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 1.15 kohm,
+C1 = 200 pF, C2 = 8 pF follow model/loop_design.py for a closed-loop -3 dB bandwidth of 5 MHz at
+Kvco = 5 GHz/V, Icp = 64 uA (16 units), N = 16.125, fref = 250 MHz and a phase margin of 68 deg
+(C1/C2 = 25): crossover 3.5 MHz, zero 0.68 MHz, pole 18 MHz, peaking 1.2 dB. The margin is set
+above the usual 60 deg so that peaking stays under 2 dB with R and C both at x0.8 (1.9 dB there).
+They are to be recomputed from the measured ring gain and pump current; every band keeps the
+same product Icp x Kvco through icode, so one filter serves all bands.
+The up pulse (32 fC in 500 ps) steps C2 by about 4 mV each reference period: C2 sets the ripple
+at the reference rate, hence the reference spur.
+
+R2 = 100 ohm joins cp to vctrl, the node the ring's starving gates see, so the two are distinct
+nets. A kit gate is about 0.09 fF a fin at mid-rail (measured, nmos_lvt, tt): even 200 fins of
+starving gates and their wire, some 20 fF, put the R2 pole at 1 / (2 pi 100 ohm 20 fF) = 80 GHz,
+far above the 3.5 MHz crossover and the 250 MHz reference; it costs no phase margin.
+
+Preset: with hold = 1 a divider pulls vctrl to about vdd/2 = 0.35 V, the middle of the control
+window, through a PMOS header (N3, gate holdb) to vdd and an NMOS footer (N4, gate hold) to vss,
+each in series with R3 = R4 = 1 kohm. Each switch has its source at its rail, so it sees the full
+0.7 V of gate drive; a transmission gate at mid-rail would see only about 0.35 V on each device
+and its resistance would swing widely over corners. RVT devices: their off-current is about a
+seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 mV), so the
+preset sits within about 10 mV of vdd/2, and the Thevenin source is about 0.85 kohm: vctrl settles
+with about (0.85 k + R1) x C1 = 0.4 us, and a pump left running at full duty would move the preset
+by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
+With hold = 0 both switches are off and the divider carries no current; the loop node sees only
+their off-current, at most some 20 nA at ff and 125 C with 0.5 V across (measured per fin:
+pmos_rvt 1.6 nA, nmos_rvt 0.7 nA), i.e. 0.08 fC a reference period against the pump's 32 fC:
+a static phase offset of about 1 ps, and no spur.
+N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).} -40 -760 0 0 0.3 0.3 {}
+C {ipin.sym} -200 -300 0 0 {name=p1 lab=cp}
+C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}
+C {ipin.sym} -200 -240 0 0 {name=p3 lab=hold}
+C {iopin.sym} -200 -210 0 0 {name=p4 lab=vdd}
+C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
+C {res.sym} 0 -100 0 0 {name=R1 value=\{1.15k*rfac\} m=1}
+C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=cp}
+C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=nz}
+C {capa.sym} 0 0 0 0 {name=C1 value=\{200p*cfac\} m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=nz}
+C {lab_pin.sym} 0 30 0 0 {name=l4 lab=vss}
+C {capa.sym} 100 -100 0 0 {name=C2 value=\{8p*cfac\} m=1}
+C {lab_pin.sym} 100 -130 0 0 {name=l5 lab=cp}
+C {lab_pin.sym} 100 -70 0 0 {name=l6 lab=vss}
+C {res.sym} 200 -100 0 0 {name=R2 value=\{100*rfac\} m=1}
+C {lab_pin.sym} 200 -130 0 0 {name=l7 lab=cp}
+C {lab_pin.sym} 200 -70 0 0 {name=l8 lab=vctrl}
+C {pfet.sym} 400 -200 0 0 {name=N3 model=pmos_rvt l=20n nfin=12}
+C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=holdb}
+C {lab_pin.sym} 420 -170 0 0 {name=l11 lab=pu}
+C {lab_pin.sym} 420 -200 0 0 {name=l12 lab=vdd}
+C {res.sym} 500 -200 0 0 {name=R3 value=\{1k*rfac\} m=1}
+C {lab_pin.sym} 500 -230 0 0 {name=l13 lab=pu}
+C {lab_pin.sym} 500 -170 0 0 {name=l14 lab=vctrl}
+C {res.sym} 500 -50 0 0 {name=R4 value=\{1k*rfac\} m=1}
+C {lab_pin.sym} 500 -80 0 0 {name=l15 lab=vctrl}
+C {lab_pin.sym} 500 -20 0 0 {name=l16 lab=pd}
+C {nfet.sym} 400 -50 0 0 {name=N4 model=nmos_rvt l=20n nfin=8}
+C {lab_pin.sym} 420 -80 0 0 {name=l17 lab=pd}
+C {lab_pin.sym} 380 -50 0 0 {name=l18 lab=hold}
+C {lab_pin.sym} 420 -20 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 420 -50 0 0 {name=l20 lab=vss}
+C {pfet.sym} 700 -200 0 0 {name=N1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 -230 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 680 -200 0 0 {name=l22 lab=hold}
+C {lab_pin.sym} 720 -170 0 0 {name=l23 lab=holdb}
+C {lab_pin.sym} 720 -200 0 0 {name=l24 lab=vdd}
+C {nfet.sym} 700 -100 0 0 {name=N2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 720 -130 0 0 {name=l25 lab=holdb}
+C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=hold}
+C {lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 720 -100 0 0 {name=l28 lab=vss}
