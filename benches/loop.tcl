@@ -141,13 +141,14 @@ proc loop_deck {name tref0 tstop} {
     # The logic's reset, released before the first divider edge.
     append text "vrst rstsrc 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
     # The logic: clocks and reset into d_cosim; its outputs through bridges into drv buffers.
-    append text "aadc \[phi0 ref rstsrc\] \[d_clkdiv d_clkref d_rstn\] adcb\n"
+    append text "aadc \[ref phi0 rstsrc\] \[d_clkref d_clkdiv d_rstn\] adcb\n"
     append text ".model adcb adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12\n"
     set outs {}
     set analog {}
     foreach b {4 3 2 1 0} { lappend outs d_r$b; lappend analog a_r$b }
     for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
-    append text "alogic \[d_clkdiv d_clkref d_rstn\] \[[join $outs]\] logic\n"
+    # The vector order of rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
+    append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
     append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\]\n"
     append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
     append text ".model dacb dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p\n"
@@ -164,7 +165,7 @@ proc loop_deck {name tref0 tstop} {
     append text ".ic v(xcore.osc)=0 [lpf_preset $vc0]\n"
     append text ".tran 1p $tstop 0 $tmax\n"
     append text ".control\n"
-    append text "set wr_singlescale\nset wr_vecnames\n"
+    append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
     append text "save v(xcore.osc) v(ref) v(phi0) v(xcore.vctrl) v(xcore.cp)"
     foreach b {0 1 2 3 4} { append text " v(ratio$b)" }
     for {set b 0} {$b < 16} {incr b} { append text " v(k$b)" }
@@ -179,6 +180,9 @@ proc loop_deck {name tref0 tstop} {
     append text ".endc\n.end\n"
     return $text
 }
+
+# The nodes of the lpf cell that hold charge besides its ports: nz, between R1 and C1.
+proc lpf_charge_nodes {} { return {nz} }
 
 # Initial conditions of the loop filter: every node of the lpf that holds charge starts at vc0.
 proc lpf_preset {vc} {
@@ -198,9 +202,9 @@ set phi0_edges [measure::crossings [dict get $probe time] [dict get $probe ph0] 
 if {[llength $phi0_edges] < 1} { error "the divider gave no retimed edge in the first [expr {$probe_stop * 1e9}] ns" }
 set t_first [lindex $phi0_edges 0]
 # Lock point: the reference follows phi0 by the up-pulse width plus eps*Tv, with eps = 0 at the
-# first comparison (the accumulator starts at 0). The up width is read from the pfd cell's own
-# figure (pfd_up_width in pump_window.tcl).
-set up_width [pfd_up_width]
+# first comparison (the accumulator starts at 0). The up width is the PFD's reset delay, about
+# 0.5 ns; phase0_ps, printed below, is measured from the run itself.
+set up_width 0.5e-9
 set tref0 [expr {$t_first + $up_width + $phase0}]
 puts "# first retimed divider edge at [format %.4f [expr {$t_first * 1e9}]] ns; reference from [format %.4f [expr {$tref0 * 1e9}]] ns"
 

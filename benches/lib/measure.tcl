@@ -24,7 +24,7 @@ proc measure::is_number {s} {
     if {![string is double -strict $s]} { return 0 }
     if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $s]} { return 0 }
     set v [expr {double($s)}]
-    return [expr {$v == $v && abs($v) <= 1.0e300}]
+    return [expr {$v == $v && abs($v) < 1.0e300}]
 }
 
 # Raise an error unless $value is a finite number; $what names it in the message.
@@ -136,38 +136,60 @@ proc measure::read_wrdata {path} {
         dict set seen $name 1
     }
     set ncol [llength $names]
-    set columns {}
-    for {set c 0} {$c < $ncol} {incr c} { lappend columns {} }
+    set first $row
+    set body [join [lrange $lines $row end] \n]
+    # One scan of the whole body for characters that no decimal number holds (this also keeps
+    # each line a plain Tcl list), and one for exponents beyond a double's range.
+    if {[regexp -indices {[^-0-9eE.+ \t\r\n]} $body where]
+            || [regexp -indices {[0-9.][eE]\+?0*([3-9][0-9][0-9]|[1-9][0-9][0-9][0-9]+)} $body where]} {
+        set at [lindex $where 0]
+        set line [expr {$first + 1 + [regexp -all {\n} [string range $body 0 $at]]}]
+        # The field that holds the match, and its column.
+        set start [expr {[string last \n $body $at] + 1}]
+        set head [string range $body $start $at]
+        regexp {^\S*} [string range $body [expr {$at + 1}] end] tail
+        set fields [regexp -all -inline {\S+} $head]
+        set bad [lindex $fields end]$tail
+        set column [lindex $names [expr {[llength $fields] - 1}]]
+        return -code error "measure: wrdata file '$path' line $line column '$column' is not a\
+            number: '$bad'"
+    }
+    for {set c 0} {$c < $ncol} {incr c} { set col($c) {} }
     set nrows 0
-    set tprev {}
-    for {} {$row < [llength $lines]} {incr row} {
-        set line [lindex $lines $row]
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != $ncol} {
-            return -code error "measure: wrdata file '$path' line [expr {$row + 1}] has\
-                [llength $fields] fields, the header names $ncol"
+    set tprev -Inf
+    set lineno $first
+    foreach line [lrange $lines $row end] {
+        incr lineno
+        set n [llength $line]
+        if {$n == 0} continue
+        if {$n != $ncol} {
+            return -code error "measure: wrdata file '$path' line $lineno has $n fields, the\
+                header names $ncol"
         }
         set c 0
-        foreach x $fields {
-            if {![is_number $x]} {
-                return -code error "measure: wrdata file '$path' line [expr {$row + 1}] column\
+        foreach x $line {
+            if {![string is double -strict $x]} {
+                return -code error "measure: wrdata file '$path' line $lineno column\
                     '[lindex $names $c]' is not a number: '$x'"
             }
-            lset columns $c end+1 [expr {double($x)}]
+            lappend col($c) $x
             incr c
         }
-        set t [lindex $columns 0 end]
-        if {$tprev ne "" && $t < $tprev} {
-            return -code error "measure: wrdata file '$path' line [expr {$row + 1}]: time $t is\
-                before the previous row's $tprev"
+        set t [lindex $line 0]
+        if {$t < $tprev} {
+            return -code error "measure: wrdata file '$path' line $lineno: time $t is before\
+                the previous row's $tprev"
         }
         set tprev $t
         incr nrows
     }
     if {$nrows == 0} { return -code error "measure: wrdata file '$path' has a header and no data rows" }
     set out [dict create]
-    foreach name $names column $columns { dict set out $name $column }
+    set c 0
+    foreach name $names {
+        dict set out $name $col($c)
+        incr c
+    }
     return $out
 }
 
@@ -191,24 +213,27 @@ proc measure::crossings {times values level edge} {
         return -code error "measure: crossings: $nt times and $nv values (lengths differ)"
     }
     if {$nt < 2} { return -code error "measure: crossings needs at least 2 samples, got $nt" }
-    set ts [need_ascending times $times 0]
+    # Checks inline, as the waveform may hold a million samples: each time and value a number
+    # (not NaN, not infinite), times never going backwards.
     set out {}
-    set t0 [lindex $ts 0]
-    set v0 [need_number "value 0" [lindex $values 0]]
+    set t0 {}
     set i 0
-    foreach t1 [lrange $ts 1 end] v1 [lrange $values 1 end] {
-        incr i
-        set v1 [need_number "value $i" $v1]
-        if {$edge eq "rise"} {
-            set hit [expr {$v0 < $lv && $v1 >= $lv}]
-        } else {
-            set hit [expr {$v0 > $lv && $v1 <= $lv}]
+    foreach t1 $times v1 $values {
+        if {![string is double -strict $t1] || ![string is double -strict $v1]
+                || $t1 != $t1 || $v1 != $v1 || abs($t1) > 1e300 || abs($v1) > 1e300} {
+            return -code error "measure: crossings: sample $i is not a number: time '$t1' value '$v1'"
         }
-        if {$hit} {
-            lappend out [expr {$t0 + ($lv - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+        if {$t0 ne ""} {
+            if {$t1 < $t0} {
+                return -code error "measure: crossings: time of sample $i ($t1) is before the previous ($t0)"
+            }
+            if {$edge eq "rise" ? ($v0 < $lv && $v1 >= $lv) : ($v0 > $lv && $v1 <= $lv)} {
+                lappend out [expr {$t0 + ($lv - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+            }
         }
         set t0 $t1
         set v0 $v1
+        incr i
     }
     return $out
 }
@@ -302,6 +327,30 @@ proc measure::detrend {te ws linear} {
     return $out
 }
 
+# e at time t, linearly interpolated (or extrapolated from the two outermost points) in the
+# flat list te = t_i e_i ... of at least 2 points in ascending t.
+proc measure::interp {te t} {
+    set n [expr {[llength $te] / 2}]
+    set k 1
+    while {$k < $n - 1 && [lindex $te [expr {2 * $k}]] < $t} { incr k }
+    set ta [lindex $te [expr {2 * $k - 2}]]
+    set ea [lindex $te [expr {2 * $k - 1}]]
+    set tb [lindex $te [expr {2 * $k}]]
+    set eb [lindex $te [expr {2 * $k + 1}]]
+    return [expr {$ea + ($eb - $ea) * ($t - $ta) / ($tb - $ta)}]
+}
+
+# Removes from the flat list te = t_i e_i ... the line through e at times wa and wb, then the
+# weighted mean (weights ws). Returns the flat list t_i r_i ...
+proc measure::detrend_ends {te ws wa wb} {
+    set ea [interp $te $wa]
+    set eb [interp $te $wb]
+    set slope [expr {($eb - $ea) / ($wb - $wa)}]
+    set flat {}
+    foreach {t e} $te { lappend flat $t [expr {$e - $ea - $slope * ($t - $wa)}] }
+    return [detrend $flat $ws 0]
+}
+
 # measure::sideband_dbc edges f_target f_offset tstart tstop
 #   The single sideband at f_offset (Hz) from the carrier of a clock whose rising-edge times
 #   (s, ascending) are `edges`, in dBc, from its phase modulation (narrow-band FM): this is the
@@ -312,15 +361,23 @@ proc measure::detrend {te ws linear} {
 #     passes holds exactly 64 periods of the reference and 8 of the 31.25 MHz pattern of channel
 #     16+1/8, so neither leaks into the other.
 #   - Phase: e_i = t_i - (t_0 + i / f_target) over the edges whose cells (below) meet the window,
-#     with a weighted least-squares line a + b * t removed (both phase and frequency fitted, so a
-#     clock off f_target by a constant frequency gives no sideband), and phi_i = 2 pi f_target e_i.
+#     with a linear trend removed, so that both the phase and the frequency of the ideal clock are
+#     fitted and a clock off f_target by a constant frequency gives no sideband; then
+#     phi_i = 2 pi f_target e_i. The trend is the line through e at the two ends of the window
+#     (e linearly interpolated between the edges there): its slope is the mean frequency error
+#     over the window, as lock_ppm defines it, and a tone that fits the window a whole number of
+#     times has equal values at both ends, so it neither moves the line nor leaks through it. (A
+#     least-squares line would take a share of every tone that is slow against the window, such
+#     as the 31.25 MHz pattern of channel 16+1/8, and put it into the sideband.) The weighted
+#     mean is removed as well.
 #   - DFT: the edges are non-uniform samples of the phase, so the sum uses the edge times
 #     themselves, each weighted by its cell (from half-way to the previous edge to half-way to
 #     the next, clipped to the window; the outermost edges extend by half their one spacing):
 #     X = 2 / W * sum_i w_i phi_i exp(-j 2 pi f_offset t_i), W = sum_i w_i. A phase tone
 #     A cos(2 pi f_offset t + theta) gives |X| = A; the sideband is 20 log10(|X| / 2) dBc.
-#     Removing the fitted line takes at most 0.61 / M^2 of a tone's amplitude (0.08 dB at M = 8,
-#     0.0013 dB at M = 64). A tone of exactly zero gives measure::floor_dbc (-300 dBc).
+#     A rectangular window leaks a tone that does not fit it a whole number of times, k bins of
+#     1 / window away, by about 1 / (pi k) of its amplitude; that is why fewer than 8 periods are
+#     refused. A tone of exactly zero gives measure::floor_dbc (-300 dBc).
 #   Errors: f_target or f_offset not above zero, f_offset at or above f_target / 2 (the edges
 #   cannot sample it), fewer than M >= 8 periods in the window, fewer than 3 edges in it, a gap
 #   between edges longer than half an f_offset period, edges that leave more than one edge
@@ -388,7 +445,7 @@ proc measure::sideband_dbc {edges f_target f_offset tstart tstop} {
         return -code error "measure: sideband_dbc: the edges do not cover the window \[$wa, $wb\]\
             (they cover \[$covered_lo, $covered_hi\])"
     }
-    set res [detrend [raw_error $sel $ft] $ws 1]
+    set res [detrend_ends [raw_error $sel $ft] $ws $wa $wb]
     set pi2 [expr {2.0 * acos(-1.0)}]
     set w [expr {$pi2 * $fo}]
     set re 0.0

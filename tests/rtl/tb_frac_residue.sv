@@ -63,6 +63,24 @@ module tb_frac_residue;
     loop_cosim #(.N(16), .F(8192), .K_LAG(0)) u_top (
         .din({clk_ref, clk_div, rst_n}), .dout(dout));
 
+    // loop_cosim with K_LAG = 1: its k is the K_LAG = 0 top's k of one cycle before.
+    logic [20:0] dout_l1;
+    loop_cosim #(.N(16), .F(8192), .K_LAG(1)) u_top_l1 (
+        .din({clk_ref, clk_div, rst_n}), .dout(dout_l1));
+
+    int         top_cycles = 0, top_lag_bad = 0;
+    logic [15:0] top_k_prev;
+    always @(negedge clk_ref) begin
+        #100;   // past the 20 ps output delay
+        if (rst_n !== 1'b1) top_cycles = 0;
+        else begin
+            if (top_cycles >= 1 && dout_l1[15:0] !== top_k_prev) top_lag_bad++;
+            if (dout_l1[20:16] !== dout[20:16]) top_lag_bad++;   // ratio is not delayed
+            top_cycles++;
+        end
+        top_k_prev = dout[15:0];
+    end
+
     // Bookkeeping -----------------------------------------------------------------------
     int n_pass = 0, n_fail = 0;
     int n_msg  = 0;
@@ -207,6 +225,8 @@ module tb_frac_residue;
         check("F=1/8: sigma-delta state stays 0", e_nonzero == 0);
         check("F=1/8: k is the thermometer of q", k_bad == 0);
         check("F=1/8: residue pipeline lag 1 and lag 2", lag1_bad == 0 && lag2_bad == 0);
+        check("loop_cosim K_LAG = 1: k follows the K_LAG = 0 k one cycle later, ratio not delayed",
+              top_lag_bad == 0 && top_cycles >= 60);
         $display("  F=1/8: sum_ratio %0d, carries %0d, sum_q %0d", sum_ratio, carries, sum_q);
 
         // Case 2: F = 1/64, unity gain, 2^16 cycles.

@@ -27,14 +27,16 @@ window, through a PMOS header (N3, gate holdb) to vdd and an NMOS footer (N4, ga
 each in series with R3 = R4 = 1 kohm. Each switch has its source at its rail, so it sees the full
 0.7 V of gate drive; a transmission gate at mid-rail would see only about 0.35 V on each device
 and its resistance would swing widely over corners. RVT devices: their off-current is about a
-seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 mV), so the
-preset sits within about 10 mV of vdd/2, and the Thevenin source is about 0.85 kohm: vctrl settles
-with about (0.85 k + R1) x C1 = 0.4 us, and a pump left running at full duty would move the preset
+seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 mV), and a
+Thevenin source of about 0.85 kohm. Measured on this cell (op and transient, schematic netlist):
+preset 0.362 V at tt, 0.336 V at ss, 0.386 V at ff (vdd/2 +12, +3, +18 mV: the PMOS header is
+the stronger at ff); from 0 V vctrl settles with a time constant of about 0.36 us at tt and
+0.5 us at ss, set by (0.85 k + R1) x C1. A pump left running at full duty would move the preset
 by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
 With hold = 0 both switches are off and the divider carries no current; the loop node sees only
-their off-current, at most some 20 nA at ff and 125 C with 0.5 V across (measured per fin:
-pmos_rvt 1.6 nA, nmos_rvt 0.7 nA), i.e. 0.08 fC a reference period against the pump's 32 fC:
-a static phase offset of about 1 ps, and no spur.
+their off-current, measured at most 16 nA (ff process, 125 C, vctrl at 0.2 V; 9 nA at ss),
+i.e. 0.064 fC a reference period against the pump's 32 fC: a static phase offset of about 1 ps,
+and no spur.
 N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).} -40 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=cp}
 C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}

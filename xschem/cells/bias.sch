@@ -1,0 +1,119 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: draft} -40 -1200 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -1000 0 0 {name=p1 lab=icode0}
+C {ipin.sym} -400 -970 0 0 {name=p2 lab=icode1}
+C {ipin.sym} -400 -940 0 0 {name=p3 lab=icode2}
+C {ipin.sym} -400 -910 0 0 {name=p4 lab=icode3}
+C {opin.sym} -400 -880 0 0 {name=p5 lab=vbn}
+C {opin.sym} -400 -850 0 0 {name=p6 lab=vbp}
+C {iopin.sym} -400 -820 0 0 {name=p7 lab=vdd}
+C {iopin.sym} -400 -790 0 0 {name=p8 lab=vss}
+C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vn}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vn}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt l=80n nfin=8}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vp}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=vn}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=rs}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {pfet.sym} 400 0 0 0 {name=N3 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vp}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vn}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
+C {pfet.sym} 600 0 0 0 {name=N4 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=vp}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vp}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
+C {pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt l=200n nfin=1}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=vn}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=st}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vdd}
+C {nfet.sym} 1000 0 0 0 {name=N6 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=st}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=vn}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
+C {nfet.sym} 1200 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vp}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=st}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vn}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
+C {pfet.sym} 1400 0 0 0 {name=N8 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=vp}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vbn}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
+C {pfet.sym} 0 200 0 0 {name=N9 model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=vp}
+C {lab_pin.sym} 20 230 0 0 {name=l35 lab=b0}
+C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vdd}
+C {pfet.sym} 200 200 0 0 {name=N10 model=pmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 180 200 0 0 {name=l38 lab=vp}
+C {lab_pin.sym} 220 230 0 0 {name=l39 lab=b1}
+C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vdd}
+C {pfet.sym} 400 200 0 0 {name=N11 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 420 170 0 0 {name=l41 lab=vdd}
+C {lab_pin.sym} 380 200 0 0 {name=l42 lab=vp}
+C {lab_pin.sym} 420 230 0 0 {name=l43 lab=b2}
+C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vdd}
+C {pfet.sym} 600 200 0 0 {name=N12 model=pmos_lvt l=80n nfin=8}
+C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vdd}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vp}
+C {lab_pin.sym} 620 230 0 0 {name=l47 lab=b3}
+C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
+C {nfet.sym} 800 200 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 170 0 0 {name=l49 lab=vbn}
+C {lab_pin.sym} 780 200 0 0 {name=l50 lab=icode0}
+C {lab_pin.sym} 820 230 0 0 {name=l51 lab=b0}
+C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
+C {nfet.sym} 1000 200 0 0 {name=N14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=vbn}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=icode1}
+C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=b1}
+C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vss}
+C {nfet.sym} 1200 200 0 0 {name=N15 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=vbn}
+C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=icode2}
+C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=b2}
+C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vss}
+C {nfet.sym} 1400 200 0 0 {name=N16 model=nmos_lvt l=20n nfin=8}
+C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=vbn}
+C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=icode3}
+C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=b3}
+C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
+C {nfet.sym} 0 400 0 0 {name=N17 model=nmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 20 370 0 0 {name=l65 lab=vbn}
+C {lab_pin.sym} -20 400 0 0 {name=l66 lab=vbn}
+C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
+C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
+C {nfet.sym} 200 400 0 0 {name=N18 model=nmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 220 370 0 0 {name=l69 lab=vbp}
+C {lab_pin.sym} 180 400 0 0 {name=l70 lab=vbn}
+C {lab_pin.sym} 220 430 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vss}
+C {pfet.sym} 400 400 0 0 {name=N19 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 420 370 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l74 lab=vbp}
+C {lab_pin.sym} 420 430 0 0 {name=l75 lab=vbp}
+C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vdd}
+C {res.sym} 600 400 0 0 {name=R1 value=\{120k*rfac\} m=1}
+C {lab_pin.sym} 600 370 0 0 {name=l77 lab=rs}
+C {lab_pin.sym} 600 430 0 0 {name=l78 lab=vss}
+C {capa.sym} 800 400 0 0 {name=C1 value=\{20f*cfac\} m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l79 lab=vbn}
+C {lab_pin.sym} 800 430 0 0 {name=l80 lab=vss}
+C {capa.sym} 1000 400 0 0 {name=C2 value=\{40f*cfac\} m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l81 lab=vbp}
+C {lab_pin.sym} 1000 430 0 0 {name=l82 lab=vdd}

@@ -1,0 +1,374 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pfd: draft} -40 -1200 0 0 0.3 0.3 {}
+C {ipin.sym} -400 -1000 0 0 {name=p1 lab=ref}
+C {ipin.sym} -400 -970 0 0 {name=p2 lab=phi0}
+C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}
+C {opin.sym} -400 -910 0 0 {name=p4 lab=up}
+C {opin.sym} -400 -880 0 0 {name=p5 lab=upb}
+C {opin.sym} -400 -850 0 0 {name=p6 lab=dn0}
+C {opin.sym} -400 -820 0 0 {name=p7 lab=dn0b}
+C {opin.sym} -400 -790 0 0 {name=p8 lab=dn1}
+C {opin.sym} -400 -760 0 0 {name=p9 lab=bb}
+C {iopin.sym} -400 -730 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 -700 0 0 {name=p11 lab=vss}
+C {pfet.sym} 0 0 0 0 {name=Nfu1 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=fux}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
+C {nfet.sym} 200 0 0 0 {name=Nfu2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=fux}
+C {lab_pin.sym} 180 0 0 0 {name=l6 lab=rst}
+C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
+C {nfet.sym} 400 0 0 0 {name=Nfu3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=upn}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=ref}
+C {lab_pin.sym} 420 30 0 0 {name=l11 lab=fum}
+C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vss}
+C {nfet.sym} 600 0 0 0 {name=Nfu4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=fum}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=fux}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vss}
+C {pfet.sym} 800 0 0 0 {name=Nfu5 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd}
+C {lab_pin.sym} 780 0 0 0 {name=l18 lab=fux}
+C {lab_pin.sym} 820 30 0 0 {name=l19 lab=upn}
+C {lab_pin.sym} 820 0 0 0 {name=l20 lab=vdd}
+C {pfet.sym} 1000 0 0 0 {name=Nfu6 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 -30 0 0 {name=l21 lab=vdd}
+C {lab_pin.sym} 980 0 0 0 {name=l22 lab=upn}
+C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=up}
+C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vdd}
+C {nfet.sym} 1200 0 0 0 {name=Nfu7 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=up}
+C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=upn}
+C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
+C {pfet.sym} 1400 0 0 0 {name=Nfu8 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=up}
+C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=upn}
+C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
+C {nfet.sym} 0 200 0 0 {name=Nfu9 model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 170 0 0 {name=l33 lab=upn}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=up}
+C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
+C {pfet.sym} 200 200 0 0 {name=Nf01 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 180 200 0 0 {name=l38 lab=phi0}
+C {lab_pin.sym} 220 230 0 0 {name=l39 lab=f0x}
+C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vdd}
+C {nfet.sym} 400 200 0 0 {name=Nf02 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 420 170 0 0 {name=l41 lab=f0x}
+C {lab_pin.sym} 380 200 0 0 {name=l42 lab=rst}
+C {lab_pin.sym} 420 230 0 0 {name=l43 lab=vss}
+C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vss}
+C {nfet.sym} 600 200 0 0 {name=Nf03 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 170 0 0 {name=l45 lab=q0b}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=phi0}
+C {lab_pin.sym} 620 230 0 0 {name=l47 lab=f0m}
+C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vss}
+C {nfet.sym} 800 200 0 0 {name=Nf04 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 170 0 0 {name=l49 lab=f0m}
+C {lab_pin.sym} 780 200 0 0 {name=l50 lab=f0x}
+C {lab_pin.sym} 820 230 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 820 200 0 0 {name=l52 lab=vss}
+C {pfet.sym} 1000 200 0 0 {name=Nf05 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 170 0 0 {name=l53 lab=vdd}
+C {lab_pin.sym} 980 200 0 0 {name=l54 lab=f0x}
+C {lab_pin.sym} 1020 230 0 0 {name=l55 lab=q0b}
+C {lab_pin.sym} 1020 200 0 0 {name=l56 lab=vdd}
+C {pfet.sym} 1200 200 0 0 {name=Nf06 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 170 0 0 {name=l57 lab=vdd}
+C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=q0b}
+C {lab_pin.sym} 1220 230 0 0 {name=l59 lab=q0}
+C {lab_pin.sym} 1220 200 0 0 {name=l60 lab=vdd}
+C {nfet.sym} 1400 200 0 0 {name=Nf07 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 170 0 0 {name=l61 lab=q0}
+C {lab_pin.sym} 1380 200 0 0 {name=l62 lab=q0b}
+C {lab_pin.sym} 1420 230 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 1420 200 0 0 {name=l64 lab=vss}
+C {pfet.sym} 0 400 0 0 {name=Nf08 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 20 370 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} -20 400 0 0 {name=l66 lab=q0}
+C {lab_pin.sym} 20 430 0 0 {name=l67 lab=q0b}
+C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vdd}
+C {nfet.sym} 200 400 0 0 {name=Nf09 model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 220 370 0 0 {name=l69 lab=q0b}
+C {lab_pin.sym} 180 400 0 0 {name=l70 lab=q0}
+C {lab_pin.sym} 220 430 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vss}
+C {pfet.sym} 400 400 0 0 {name=Nf11 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 420 370 0 0 {name=l73 lab=vdd}
+C {lab_pin.sym} 380 400 0 0 {name=l74 lab=phi1}
+C {lab_pin.sym} 420 430 0 0 {name=l75 lab=f1x}
+C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vdd}
+C {nfet.sym} 600 400 0 0 {name=Nf12 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 370 0 0 {name=l77 lab=f1x}
+C {lab_pin.sym} 580 400 0 0 {name=l78 lab=rst}
+C {lab_pin.sym} 620 430 0 0 {name=l79 lab=vss}
+C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vss}
+C {nfet.sym} 800 400 0 0 {name=Nf13 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 370 0 0 {name=l81 lab=q1b}
+C {lab_pin.sym} 780 400 0 0 {name=l82 lab=phi1}
+C {lab_pin.sym} 820 430 0 0 {name=l83 lab=f1m}
+C {lab_pin.sym} 820 400 0 0 {name=l84 lab=vss}
+C {nfet.sym} 1000 400 0 0 {name=Nf14 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 370 0 0 {name=l85 lab=f1m}
+C {lab_pin.sym} 980 400 0 0 {name=l86 lab=f1x}
+C {lab_pin.sym} 1020 430 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 1020 400 0 0 {name=l88 lab=vss}
+C {pfet.sym} 1200 400 0 0 {name=Nf15 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 370 0 0 {name=l89 lab=vdd}
+C {lab_pin.sym} 1180 400 0 0 {name=l90 lab=f1x}
+C {lab_pin.sym} 1220 430 0 0 {name=l91 lab=q1b}
+C {lab_pin.sym} 1220 400 0 0 {name=l92 lab=vdd}
+C {pfet.sym} 1400 400 0 0 {name=Nf16 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 370 0 0 {name=l93 lab=vdd}
+C {lab_pin.sym} 1380 400 0 0 {name=l94 lab=q1b}
+C {lab_pin.sym} 1420 430 0 0 {name=l95 lab=q1}
+C {lab_pin.sym} 1420 400 0 0 {name=l96 lab=vdd}
+C {nfet.sym} 0 600 0 0 {name=Nf17 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 20 570 0 0 {name=l97 lab=q1}
+C {lab_pin.sym} -20 600 0 0 {name=l98 lab=q1b}
+C {lab_pin.sym} 20 630 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l100 lab=vss}
+C {pfet.sym} 200 600 0 0 {name=Nf18 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 220 570 0 0 {name=l101 lab=vdd}
+C {lab_pin.sym} 180 600 0 0 {name=l102 lab=q1}
+C {lab_pin.sym} 220 630 0 0 {name=l103 lab=q1b}
+C {lab_pin.sym} 220 600 0 0 {name=l104 lab=vdd}
+C {nfet.sym} 400 600 0 0 {name=Nf19 model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 420 570 0 0 {name=l105 lab=q1b}
+C {lab_pin.sym} 380 600 0 0 {name=l106 lab=q1}
+C {lab_pin.sym} 420 630 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 420 600 0 0 {name=l108 lab=vss}
+C {pfet.sym} 600 600 0 0 {name=Nd1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 570 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 580 600 0 0 {name=l110 lab=up}
+C {lab_pin.sym} 620 630 0 0 {name=l111 lab=dn}
+C {lab_pin.sym} 620 600 0 0 {name=l112 lab=vdd}
+C {pfet.sym} 800 600 0 0 {name=Nd2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 570 0 0 {name=l113 lab=vdd}
+C {lab_pin.sym} 780 600 0 0 {name=l114 lab=q1}
+C {lab_pin.sym} 820 630 0 0 {name=l115 lab=dn}
+C {lab_pin.sym} 820 600 0 0 {name=l116 lab=vdd}
+C {nfet.sym} 1000 600 0 0 {name=Nd3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 570 0 0 {name=l117 lab=dn}
+C {lab_pin.sym} 980 600 0 0 {name=l118 lab=up}
+C {lab_pin.sym} 1020 630 0 0 {name=l119 lab=dm}
+C {lab_pin.sym} 1020 600 0 0 {name=l120 lab=vss}
+C {nfet.sym} 1200 600 0 0 {name=Nd4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 570 0 0 {name=l121 lab=dm}
+C {lab_pin.sym} 1180 600 0 0 {name=l122 lab=q1}
+C {lab_pin.sym} 1220 630 0 0 {name=l123 lab=vss}
+C {lab_pin.sym} 1220 600 0 0 {name=l124 lab=vss}
+C {pfet.sym} 1400 600 0 0 {name=Nd5 model=pmos_lvt l=100n nfin=1}
+C {lab_pin.sym} 1420 570 0 0 {name=l125 lab=vdd}
+C {lab_pin.sym} 1380 600 0 0 {name=l126 lab=dn}
+C {lab_pin.sym} 1420 630 0 0 {name=l127 lab=dr}
+C {lab_pin.sym} 1420 600 0 0 {name=l128 lab=vdd}
+C {nfet.sym} 0 800 0 0 {name=Nd6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 770 0 0 {name=l129 lab=dr}
+C {lab_pin.sym} -20 800 0 0 {name=l130 lab=dn}
+C {lab_pin.sym} 20 830 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vss}
+C {pfet.sym} 200 800 0 0 {name=Nd7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 770 0 0 {name=l133 lab=vdd}
+C {lab_pin.sym} 180 800 0 0 {name=l134 lab=dr}
+C {lab_pin.sym} 220 830 0 0 {name=l135 lab=nad}
+C {lab_pin.sym} 220 800 0 0 {name=l136 lab=vdd}
+C {nfet.sym} 400 800 0 0 {name=Nd8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 770 0 0 {name=l137 lab=nad}
+C {lab_pin.sym} 380 800 0 0 {name=l138 lab=dr}
+C {lab_pin.sym} 420 830 0 0 {name=l139 lab=vss}
+C {lab_pin.sym} 420 800 0 0 {name=l140 lab=vss}
+C {pfet.sym} 600 800 0 0 {name=Nr1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 770 0 0 {name=l141 lab=vdd}
+C {lab_pin.sym} 580 800 0 0 {name=l142 lab=upn}
+C {lab_pin.sym} 620 830 0 0 {name=l143 lab=rm}
+C {lab_pin.sym} 620 800 0 0 {name=l144 lab=vdd}
+C {pfet.sym} 800 800 0 0 {name=Nr2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 770 0 0 {name=l145 lab=rm}
+C {lab_pin.sym} 780 800 0 0 {name=l146 lab=nad}
+C {lab_pin.sym} 820 830 0 0 {name=l147 lab=rst}
+C {lab_pin.sym} 820 800 0 0 {name=l148 lab=vdd}
+C {nfet.sym} 1000 800 0 0 {name=Nr3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 770 0 0 {name=l149 lab=rst}
+C {lab_pin.sym} 980 800 0 0 {name=l150 lab=upn}
+C {lab_pin.sym} 1020 830 0 0 {name=l151 lab=vss}
+C {lab_pin.sym} 1020 800 0 0 {name=l152 lab=vss}
+C {nfet.sym} 1200 800 0 0 {name=Nr4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 770 0 0 {name=l153 lab=rst}
+C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=nad}
+C {lab_pin.sym} 1220 830 0 0 {name=l155 lab=vss}
+C {lab_pin.sym} 1220 800 0 0 {name=l156 lab=vss}
+C {pfet.sym} 1400 800 0 0 {name=Ne1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 770 0 0 {name=l157 lab=vdd}
+C {lab_pin.sym} 1380 800 0 0 {name=l158 lab=q0}
+C {lab_pin.sym} 1420 830 0 0 {name=l159 lab=en}
+C {lab_pin.sym} 1420 800 0 0 {name=l160 lab=vdd}
+C {pfet.sym} 0 1000 0 0 {name=Ne2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 970 0 0 {name=l161 lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} 20 1030 0 0 {name=l163 lab=en}
+C {lab_pin.sym} 20 1000 0 0 {name=l164 lab=vdd}
+C {nfet.sym} 200 1000 0 0 {name=Ne3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 220 970 0 0 {name=l165 lab=en}
+C {lab_pin.sym} 180 1000 0 0 {name=l166 lab=q0}
+C {lab_pin.sym} 220 1030 0 0 {name=l167 lab=em}
+C {lab_pin.sym} 220 1000 0 0 {name=l168 lab=vss}
+C {nfet.sym} 400 1000 0 0 {name=Ne4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 420 970 0 0 {name=l169 lab=em}
+C {lab_pin.sym} 380 1000 0 0 {name=l170 lab=vdd}
+C {lab_pin.sym} 420 1030 0 0 {name=l171 lab=vss}
+C {lab_pin.sym} 420 1000 0 0 {name=l172 lab=vss}
+C {pfet.sym} 600 1000 0 0 {name=Ne5 model=pmos_lvt l=100n nfin=1}
+C {lab_pin.sym} 620 970 0 0 {name=l173 lab=vdd}
+C {lab_pin.sym} 580 1000 0 0 {name=l174 lab=en}
+C {lab_pin.sym} 620 1030 0 0 {name=l175 lab=er}
+C {lab_pin.sym} 620 1000 0 0 {name=l176 lab=vdd}
+C {nfet.sym} 800 1000 0 0 {name=Ne6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 970 0 0 {name=l177 lab=er}
+C {lab_pin.sym} 780 1000 0 0 {name=l178 lab=en}
+C {lab_pin.sym} 820 1030 0 0 {name=l179 lab=vss}
+C {lab_pin.sym} 820 1000 0 0 {name=l180 lab=vss}
+C {pfet.sym} 1000 1000 0 0 {name=Ne7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 970 0 0 {name=l181 lab=vdd}
+C {lab_pin.sym} 980 1000 0 0 {name=l182 lab=er}
+C {lab_pin.sym} 1020 1030 0 0 {name=l183 lab=nae}
+C {lab_pin.sym} 1020 1000 0 0 {name=l184 lab=vdd}
+C {nfet.sym} 1200 1000 0 0 {name=Ne8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l185 lab=nae}
+C {lab_pin.sym} 1180 1000 0 0 {name=l186 lab=er}
+C {lab_pin.sym} 1220 1030 0 0 {name=l187 lab=vss}
+C {lab_pin.sym} 1220 1000 0 0 {name=l188 lab=vss}
+C {pfet.sym} 1400 1000 0 0 {name=Nt1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 970 0 0 {name=l189 lab=vdd}
+C {lab_pin.sym} 1380 1000 0 0 {name=l190 lab=nae}
+C {lab_pin.sym} 1420 1030 0 0 {name=l191 lab=t1a}
+C {lab_pin.sym} 1420 1000 0 0 {name=l192 lab=vdd}
+C {pfet.sym} 0 1200 0 0 {name=Nt2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=t1a}
+C {lab_pin.sym} -20 1200 0 0 {name=l194 lab=ref}
+C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=t1}
+C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vdd}
+C {nfet.sym} 200 1200 0 0 {name=Nt3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1170 0 0 {name=l197 lab=t1}
+C {lab_pin.sym} 180 1200 0 0 {name=l198 lab=nae}
+C {lab_pin.sym} 220 1230 0 0 {name=l199 lab=vss}
+C {lab_pin.sym} 220 1200 0 0 {name=l200 lab=vss}
+C {pfet.sym} 400 1200 0 0 {name=Nt4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 1170 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 380 1200 0 0 {name=l202 lab=ref}
+C {lab_pin.sym} 420 1230 0 0 {name=l203 lab=t2}
+C {lab_pin.sym} 420 1200 0 0 {name=l204 lab=vdd}
+C {nfet.sym} 600 1200 0 0 {name=Nt5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1170 0 0 {name=l205 lab=t2}
+C {lab_pin.sym} 580 1200 0 0 {name=l206 lab=t1}
+C {lab_pin.sym} 620 1230 0 0 {name=l207 lab=t2a}
+C {lab_pin.sym} 620 1200 0 0 {name=l208 lab=vss}
+C {nfet.sym} 800 1200 0 0 {name=Nt6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 1170 0 0 {name=l209 lab=t2a}
+C {lab_pin.sym} 780 1200 0 0 {name=l210 lab=ref}
+C {lab_pin.sym} 820 1230 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 820 1200 0 0 {name=l212 lab=vss}
+C {pfet.sym} 1000 1200 0 0 {name=Nt7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 1170 0 0 {name=l213 lab=vdd}
+C {lab_pin.sym} 980 1200 0 0 {name=l214 lab=t2}
+C {lab_pin.sym} 1020 1230 0 0 {name=l215 lab=t3}
+C {lab_pin.sym} 1020 1200 0 0 {name=l216 lab=vdd}
+C {nfet.sym} 1200 1200 0 0 {name=Nt8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=l217 lab=t3}
+C {lab_pin.sym} 1180 1200 0 0 {name=l218 lab=ref}
+C {lab_pin.sym} 1220 1230 0 0 {name=l219 lab=t3a}
+C {lab_pin.sym} 1220 1200 0 0 {name=l220 lab=vss}
+C {nfet.sym} 1400 1200 0 0 {name=Nt9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 1170 0 0 {name=l221 lab=t3a}
+C {lab_pin.sym} 1380 1200 0 0 {name=l222 lab=t2}
+C {lab_pin.sym} 1420 1230 0 0 {name=l223 lab=vss}
+C {lab_pin.sym} 1420 1200 0 0 {name=l224 lab=vss}
+C {pfet.sym} 0 1400 0 0 {name=No1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l225 lab=vdd}
+C {lab_pin.sym} -20 1400 0 0 {name=l226 lab=t3}
+C {lab_pin.sym} 20 1430 0 0 {name=l227 lab=bb}
+C {lab_pin.sym} 20 1400 0 0 {name=l228 lab=vdd}
+C {nfet.sym} 200 1400 0 0 {name=No2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1370 0 0 {name=l229 lab=bb}
+C {lab_pin.sym} 180 1400 0 0 {name=l230 lab=t3}
+C {lab_pin.sym} 220 1430 0 0 {name=l231 lab=vss}
+C {lab_pin.sym} 220 1400 0 0 {name=l232 lab=vss}
+C {pfet.sym} 400 1400 0 0 {name=Na1 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 420 1370 0 0 {name=l233 lab=vdd}
+C {lab_pin.sym} 380 1400 0 0 {name=l234 lab=q0b}
+C {lab_pin.sym} 420 1430 0 0 {name=l235 lab=am}
+C {lab_pin.sym} 420 1400 0 0 {name=l236 lab=vdd}
+C {pfet.sym} 600 1400 0 0 {name=Na2 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 620 1370 0 0 {name=l237 lab=am}
+C {lab_pin.sym} 580 1400 0 0 {name=l238 lab=up}
+C {lab_pin.sym} 620 1430 0 0 {name=l239 lab=dn0}
+C {lab_pin.sym} 620 1400 0 0 {name=l240 lab=vdd}
+C {nfet.sym} 800 1400 0 0 {name=Na3 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 820 1370 0 0 {name=l241 lab=dn0}
+C {lab_pin.sym} 780 1400 0 0 {name=l242 lab=q0b}
+C {lab_pin.sym} 820 1430 0 0 {name=l243 lab=vss}
+C {lab_pin.sym} 820 1400 0 0 {name=l244 lab=vss}
+C {nfet.sym} 1000 1400 0 0 {name=Na4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1020 1370 0 0 {name=l245 lab=dn0}
+C {lab_pin.sym} 980 1400 0 0 {name=l246 lab=up}
+C {lab_pin.sym} 1020 1430 0 0 {name=l247 lab=vss}
+C {lab_pin.sym} 1020 1400 0 0 {name=l248 lab=vss}
+C {pfet.sym} 1200 1400 0 0 {name=Nb1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1220 1370 0 0 {name=l249 lab=vdd}
+C {lab_pin.sym} 1180 1400 0 0 {name=l250 lab=dn0}
+C {lab_pin.sym} 1220 1430 0 0 {name=l251 lab=dn0b}
+C {lab_pin.sym} 1220 1400 0 0 {name=l252 lab=vdd}
+C {nfet.sym} 1400 1400 0 0 {name=Nb2 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1420 1370 0 0 {name=l253 lab=dn0b}
+C {lab_pin.sym} 1380 1400 0 0 {name=l254 lab=dn0}
+C {lab_pin.sym} 1420 1430 0 0 {name=l255 lab=vss}
+C {lab_pin.sym} 1420 1400 0 0 {name=l256 lab=vss}
+C {pfet.sym} 0 1600 0 0 {name=Nc1 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 20 1570 0 0 {name=l257 lab=vdd}
+C {lab_pin.sym} -20 1600 0 0 {name=l258 lab=q1b}
+C {lab_pin.sym} 20 1630 0 0 {name=l259 lab=cm}
+C {lab_pin.sym} 20 1600 0 0 {name=l260 lab=vdd}
+C {pfet.sym} 200 1600 0 0 {name=Nc2 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 220 1570 0 0 {name=l261 lab=cm}
+C {lab_pin.sym} 180 1600 0 0 {name=l262 lab=up}
+C {lab_pin.sym} 220 1630 0 0 {name=l263 lab=dn1}
+C {lab_pin.sym} 220 1600 0 0 {name=l264 lab=vdd}
+C {nfet.sym} 400 1600 0 0 {name=Nc3 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 420 1570 0 0 {name=l265 lab=dn1}
+C {lab_pin.sym} 380 1600 0 0 {name=l266 lab=q1b}
+C {lab_pin.sym} 420 1630 0 0 {name=l267 lab=vss}
+C {lab_pin.sym} 420 1600 0 0 {name=l268 lab=vss}
+C {nfet.sym} 600 1600 0 0 {name=Nc4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 620 1570 0 0 {name=l269 lab=dn1}
+C {lab_pin.sym} 580 1600 0 0 {name=l270 lab=up}
+C {lab_pin.sym} 620 1630 0 0 {name=l271 lab=vss}
+C {lab_pin.sym} 620 1600 0 0 {name=l272 lab=vss}
+C {pfet.sym} 800 1600 0 0 {name=Nu1 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 820 1570 0 0 {name=l273 lab=vdd}
+C {lab_pin.sym} 780 1600 0 0 {name=l274 lab=up}
+C {lab_pin.sym} 820 1630 0 0 {name=l275 lab=upb}
+C {lab_pin.sym} 820 1600 0 0 {name=l276 lab=vdd}
+C {nfet.sym} 1000 1600 0 0 {name=Nu2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1020 1570 0 0 {name=l277 lab=upb}
+C {lab_pin.sym} 980 1600 0 0 {name=l278 lab=up}
+C {lab_pin.sym} 1020 1630 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l280 lab=vss}
+C {capa.sym} 1200 1600 0 0 {name=Cd value=\{2f*cfac\} m=1}
+C {lab_pin.sym} 1200 1570 0 0 {name=l281 lab=dr}
+C {lab_pin.sym} 1200 1630 0 0 {name=l282 lab=vss}
+C {capa.sym} 1400 1600 0 0 {name=Ce value=\{2f*cfac\} m=1}
+C {lab_pin.sym} 1400 1570 0 0 {name=l283 lab=er}
+C {lab_pin.sym} 1400 1630 0 0 {name=l284 lab=vss}
