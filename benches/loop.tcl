@@ -149,7 +149,7 @@ proc loop_deck {name tref0 tstop} {
     for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
     # The vector order of rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
     append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
-    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\]\n"
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\] delay=1p\n"
     append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
     append text ".model dacb dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p\n"
     foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b vdd 0 drv\n" }

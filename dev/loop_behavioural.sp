@@ -34,7 +34,7 @@ Vref ref 0 pulse(0 {vdd} {tref0} 10p 10p {0.5/fref-10p} {1/fref})
 * VCO stand-in
 Cph ph 0 1
 Bph 0 ph I='f0 + kvco*(v(vctrl) - vmid)'
-Bosc osc 0 V='0.5*vdd*(1 + tanh(10*sin(2*pi*v(ph))))'
+Bosc osc 0 V='0.5*vdd*(1 + tanh(4*sin(2*pi*v(ph))))'
 
 * logic stand-in: one input vector {ref, osc}, one output vector
 Aadc [ref osc] [dref dosc] adc1

@@ -124,6 +124,23 @@ for {set n 0} {$n + 8 < [llength $re]} {incr n} {
     if {abs($f / $ftarget - 1) > 100e-6} { set settle_freq $tb }
 }
 
+# Divider check: VCO edges between consecutive phi0 edges, summed over each 8 cycles, must be
+# 8 (N + F) = 129; a different sum is a lost or doubled edge (a glitch of the co-simulation).
+set glitches 0
+set counts {}
+set j 0
+for {set n 0} {$n + 1 < [llength $pe]} {incr n} {
+    set a [lindex $pe $n]; set b [lindex $pe [expr {$n + 1}]]
+    while {$j < [llength $oe] && [lindex $oe $j] <= $a} { incr j }
+    set c 0; set jj $j
+    while {$jj < [llength $oe] && [lindex $oe $jj] <= $b} { incr c; incr jj }
+    lappend counts $c
+}
+for {set n 0} {$n + 8 <= [llength $counts]} {incr n 8} {
+    set s 0; foreach c [lrange $counts $n [expr {$n + 7}]] { incr s $c }
+    if {$s != round(8 * $nfrac)} { incr glitches }
+}
+
 # lock_ppm from VCO edges in the last 64 reference periods.
 set first {}; set last {}; set nedge 0
 foreach e $oe {
@@ -162,6 +179,7 @@ puts "corner = $corner"
 puts [format "phase0_ps = %.2f" $phase0]
 puts [format "settled_offset_ps = %.2f" [expr {$efinal * 1e12}]]
 puts [format "lock_ppm = %.3f" $lock_ppm]
+puts "divider_glitches = $glitches"
 puts [format "vctrl_end_v = %.5f" $vmean]
 if {$case eq "split"} {
     puts [format "settle_phase_ns = %.1f" [expr {$settle_phase * 1e9}]]

@@ -14,7 +14,9 @@
 //   a_logic [clk_ref clk_div rst_n]
 //   + [ratio4 ratio3 ratio2 ratio1 ratio0
 //   +  k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] null dut
-//   .model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"]
+//   .model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p
+//
+// (This order was run: tests/rtl/cosim_smoke.sp decodes ratio 16/17 and k from it.)
 //
 //   clk_ref : the 250 MHz reference; k is loaded on its falling edge.
 //   clk_div : phi0, the divider edge retimed to the VCO; the accumulator and ratio update on
@@ -32,8 +34,9 @@
 //
 // Timing. dout follows the registers after 20 ps, the clock-to-output time of a register,
 // so that k never changes at the very instant of the clk_ref edge that loads it (and ratio
-// not at the clk_div edge). This delay belongs to this co-simulation wrapper only; the
-// modules below have none.
+// not at the clk_div edge). This delay belongs to this co-simulation wrapper only, and only
+// outside synthesis; the modules below have none. d_cosim adds an output delay of its own,
+// 1 ns unless the model sets delay=1p: set it, or k moves 1 ns late.
 
 module loop_cosim #(
     parameter int N     = 16,
@@ -78,6 +81,12 @@ module loop_cosim #(
         .k       (k)
     );
 
+    // The delay is for simulation only; synthesis (Yosys read_slang defines SYNTHESIS)
+    // reads a plain assignment, so a flow that reads every file of rtl/ still elaborates.
+`ifdef SYNTHESIS
+    assign dout = {ratio, k};
+`else
     assign #20 dout = {ratio, k};
+`endif
 
 endmodule

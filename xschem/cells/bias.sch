@@ -103,7 +103,7 @@ C {lab_pin.sym} 220 370 0 0 {name=l69 lab=vbp}
 C {lab_pin.sym} 180 400 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 220 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vss}
-C {pfet.sym} 400 400 0 0 {name=N19 model=pmos_lvt l=80n nfin=4}
+C {pfet.sym} 400 400 0 0 {name=N19 model=pmos_lvt l=40n nfin=16}
 C {lab_pin.sym} 420 370 0 0 {name=l73 lab=vdd}
 C {lab_pin.sym} 380 400 0 0 {name=l74 lab=vbp}
 C {lab_pin.sym} 420 430 0 0 {name=l75 lab=vbp}

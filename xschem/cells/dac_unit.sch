@@ -18,12 +18,12 @@ C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=src}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=cp}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=dn1}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=src}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {nfet.sym} 400 0 0 0 {name=N3 model=nmos_lvt l=20n nfin=2}
+C {nfet.sym} 400 0 0 0 {name=N3 model=nmos_lvt l=20n nfin=4}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=cp}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=g0}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=src}

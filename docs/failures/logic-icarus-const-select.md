@@ -1,0 +1,8 @@
+# Icarus "sorry: constant selects in always_* processes"
+
+- Seen: iverilog printed "constant selects in always_* processes are not fully supported"
+  for residue_mod, whose saturation read `ip[4:0]` inside always_comb.
+- Cause: an Icarus limitation (the process becomes sensitive to the whole vector); the
+  result was right, but the message hides real warnings.
+- Fix: the saturation is a continuous assignment; always_comb only builds the thermometer
+  from q_next.

@@ -1,0 +1,8 @@
+# run.tcl missed the bench's result line
+
+- Seen: run.tcl reported "no result line" for tb_frac_residue although the bench printed
+  "38 passed, 0 failed".
+- Cause: vvp prints "$finish called at ..." after the bench's last line, and the runner
+  looked for the result only at the end of the output.
+- Fix: the runner takes the last line of the form "P passed, F failed" anywhere in a step's
+  output; a step without one still counts as a failure.
