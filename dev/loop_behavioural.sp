@@ -36,11 +36,14 @@ Cph ph 0 1
 Bph 0 ph I='f0 + kvco*(v(vctrl) - vmid)'
 Bosc osc 0 V='0.5*vdd*(1 + tanh(4*sin(2*pi*v(ph))))'
 
-* logic stand-in: one input vector {ref, osc}, one output vector
+* logic stand-in: one input vector {ref, osc, rst}, one output vector; the PFD's reset delay
+* (tup) is an XSPICE digital buffer from `both` back to rst
 Aadc [ref osc] [dref dosc] adc1
 .model adc1 adc_bridge in_low='0.5*vdd' in_high='0.5*vdd' rise_delay=1e-12 fall_delay=1e-12
-Adut [dref dosc] [dphi0 dphi1 dup ddn0 ddn1 dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7 dk6 dk5
+Adut [dref dosc drst] [dphi0 dphi1 dup ddn0 ddn1 dboth dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7 dk6 dk5
 + dk4 dk3 dk2 dk1 dk0] dut
+Adly dboth drst dly
+.model dly d_buffer rise_delay={tup} fall_delay=1e-12
 .model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1e-12
 Adac [dphi0 dphi1 dup ddn0 ddn1] [phi0 phi1 up dn0 dn1] dac1
 Adack [dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0]

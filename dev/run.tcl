@@ -11,7 +11,7 @@
 #   lock_ppm        mean VCO frequency from its first to its last rising edge within the last 64
 #                   reference periods, against (N + F) fref, ppm (signed; the row takes |x|)
 #   settle_phase_ns time after which the PFD timing error (ref - phi0 - tup - eps Tv) stays
-#                   within 1 ps of its settled value
+#                   within 2 ps of its settled value (the edges are read to about 1 ps)
 #   settle_freq_ns  time after which the VCO frequency, averaged over each 8 reference periods
 #                   (one period of the F = 1/8 pattern), stays within 100 ppm
 #   ripple_frac_uv  amplitude of the 31.25 MHz (fref / 8) component of vctrl over the last 64
@@ -110,7 +110,7 @@ for {set n 0} {$n < $nper} {incr n} {
 set efinal [expr {$sum / $cnt}]
 set phase0 [expr {([lindex $errs 0] - $efinal) * 1e12}]
 set settle_phase 0.0
-set band 1e-12
+set band 2e-12
 for {set n 0} {$n < $nper} {incr n} {
     if {abs([lindex $errs $n] - $efinal) > $band} { set settle_phase [lindex $re [expr {min($n + 1, $nper - 1)}]] }
 }

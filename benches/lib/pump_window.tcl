@@ -5,8 +5,8 @@
 #
 # The deck is a DC sweep of the pump cells of pfddac: the bias, the sixteen dac_unit and the
 # up_src, each of them as in pfddac, with their own inputs held at static levels so that every
-# current is on (dn1 = vdd and k = vdd, so each unit conducts through its phi1 switch alone, the
-# path of the larger drop; dn0 = 0, dn0b = vdd; upb = 0). The down units and the up source have
+# current is on (dn0 = dn1 = k = vdd, so each unit conducts through its phi0 switch in series with its phi1 switch, the
+# path of the larger drop; upb = 0). The down units and the up source have
 # their cp pins on two 0 V probes from one node, which a single ideal source sweeps from 0 to vdd
 # in 5 mV steps: nothing else stands between the source and the cells. The bias is at icode = 7
 # unless told otherwise. The figures per unit are the sixteen-unit totals divided by 16.
@@ -111,8 +111,8 @@ proc pump_window_ns::from_curves {vs iup idn start} {
             return -code error "pump_window: no window: the centre $c V lies outside the sweep"
         }
         set iu [at $vs $iup $c]; set id [at $vs $idn $c]
-        if {$iu <= 0 || $id <= 0} {
-            return -code error "pump_window: no window: at $c V the up current is $iu A and the down current $id A"
+        if {$iu <= 0 || $id <= 0 || $iu < 0.1*[tcl::mathfunc::max {*}$iup] || $id < 0.1*[tcl::mathfunc::max {*}$idn]} {
+            return -code error "pump_window: no window: at $c V the up current is $iu A and the down current $id A, under a tenth of the largest on its curve"
         }
         set lo [expr {max([edge $vs $iup $c $iu $tolerance -1], [edge $vs $idn $c $id $tolerance -1])}]
         set hi [expr {min([edge $vs $iup $c $iu $tolerance 1], [edge $vs $idn $c $id $tolerance 1])}]
@@ -144,7 +144,7 @@ proc pump_window_detail {header netlist root dir {icode 7}} {
         "vhi hi 0 {vdd}" "vlo lo 0 0" "vcp cp 0 0" "vmu cp cpu 0" "vmd cp cpd 0" \
         "Xup lo vbp cpu vdd vss up_src"
     for {set i 0} {$i < 16} {incr i} {
-        lappend lines "Xu$i lo hi hi hi vbn cpd vdd vss dac_unit"
+        lappend lines "Xu$i hi hi hi vbn cpd vdd vss dac_unit"
     }
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" \
         "dc vcp 0 $vdd $pump_window_ns::step" \

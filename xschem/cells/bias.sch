@@ -99,21 +99,26 @@ C {lab_pin.sym} -20 400 0 0 {name=l66 lab=vbn}
 C {lab_pin.sym} 20 430 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 20 400 0 0 {name=l68 lab=vss}
 C {nfet.sym} 200 400 0 0 {name=N18 model=nmos_lvt l=80n nfin=2}
-C {lab_pin.sym} 220 370 0 0 {name=l69 lab=vbp}
+C {lab_pin.sym} 220 370 0 0 {name=l69 lab=nm}
 C {lab_pin.sym} 180 400 0 0 {name=l70 lab=vbn}
 C {lab_pin.sym} 220 430 0 0 {name=l71 lab=vss}
 C {lab_pin.sym} 220 400 0 0 {name=l72 lab=vss}
-C {pfet.sym} 400 400 0 0 {name=N19 model=pmos_lvt l=40n nfin=16}
-C {lab_pin.sym} 420 370 0 0 {name=l73 lab=vdd}
-C {lab_pin.sym} 380 400 0 0 {name=l74 lab=vbp}
-C {lab_pin.sym} 420 430 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vdd}
-C {res.sym} 600 400 0 0 {name=R1 value=\{120k*rfac\} m=1}
-C {lab_pin.sym} 600 370 0 0 {name=l77 lab=rs}
-C {lab_pin.sym} 600 430 0 0 {name=l78 lab=vss}
-C {capa.sym} 800 400 0 0 {name=C1 value=\{20f*cfac\} m=1}
-C {lab_pin.sym} 800 370 0 0 {name=l79 lab=vbn}
-C {lab_pin.sym} 800 430 0 0 {name=l80 lab=vss}
-C {capa.sym} 1000 400 0 0 {name=C2 value=\{40f*cfac\} m=1}
-C {lab_pin.sym} 1000 370 0 0 {name=l81 lab=vbp}
-C {lab_pin.sym} 1000 430 0 0 {name=l82 lab=vdd}
+C {nfet.sym} 400 400 0 0 {name=N20 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 420 370 0 0 {name=l73 lab=vbp}
+C {lab_pin.sym} 380 400 0 0 {name=l74 lab=vdd}
+C {lab_pin.sym} 420 430 0 0 {name=l75 lab=nm}
+C {lab_pin.sym} 420 400 0 0 {name=l76 lab=vss}
+C {pfet.sym} 600 400 0 0 {name=N19 model=pmos_lvt l=80n nfin=16}
+C {lab_pin.sym} 620 370 0 0 {name=l77 lab=vdd}
+C {lab_pin.sym} 580 400 0 0 {name=l78 lab=vbp}
+C {lab_pin.sym} 620 430 0 0 {name=l79 lab=vbp}
+C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
+C {res.sym} 800 400 0 0 {name=R1 value=\{140k*rfac\} m=1}
+C {lab_pin.sym} 800 370 0 0 {name=l81 lab=rs}
+C {lab_pin.sym} 800 430 0 0 {name=l82 lab=vss}
+C {capa.sym} 1000 400 0 0 {name=C1 value=\{20f*cfac\} m=1}
+C {lab_pin.sym} 1000 370 0 0 {name=l83 lab=vbn}
+C {lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}
+C {capa.sym} 1200 400 0 0 {name=C2 value=\{40f*cfac\} m=1}
+C {lab_pin.sym} 1200 370 0 0 {name=l85 lab=vbp}
+C {lab_pin.sym} 1200 430 0 0 {name=l86 lab=vdd}

@@ -11,11 +11,10 @@ C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}
 C {opin.sym} -400 -910 0 0 {name=p4 lab=up}
 C {opin.sym} -400 -880 0 0 {name=p5 lab=upb}
 C {opin.sym} -400 -850 0 0 {name=p6 lab=dn0}
-C {opin.sym} -400 -820 0 0 {name=p7 lab=dn0b}
-C {opin.sym} -400 -790 0 0 {name=p8 lab=dn1}
-C {opin.sym} -400 -760 0 0 {name=p9 lab=bb}
-C {iopin.sym} -400 -730 0 0 {name=p10 lab=vdd}
-C {iopin.sym} -400 -700 0 0 {name=p11 lab=vss}
+C {opin.sym} -400 -820 0 0 {name=p7 lab=dn1}
+C {opin.sym} -400 -790 0 0 {name=p8 lab=bb}
+C {iopin.sym} -400 -760 0 0 {name=p9 lab=vdd}
+C {iopin.sym} -400 -730 0 0 {name=p10 lab=vss}
 C {pfet.sym} 0 0 0 0 {name=Nfu1 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
@@ -326,49 +325,39 @@ C {lab_pin.sym} 1020 1370 0 0 {name=l245 lab=dn0}
 C {lab_pin.sym} 980 1400 0 0 {name=l246 lab=up}
 C {lab_pin.sym} 1020 1430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 1020 1400 0 0 {name=l248 lab=vss}
-C {pfet.sym} 1200 1400 0 0 {name=Nb1 model=pmos_lvt l=20n nfin=2}
+C {pfet.sym} 1200 1400 0 0 {name=Nc1 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1220 1370 0 0 {name=l249 lab=vdd}
-C {lab_pin.sym} 1180 1400 0 0 {name=l250 lab=dn0}
-C {lab_pin.sym} 1220 1430 0 0 {name=l251 lab=dn0b}
+C {lab_pin.sym} 1180 1400 0 0 {name=l250 lab=q1b}
+C {lab_pin.sym} 1220 1430 0 0 {name=l251 lab=cm}
 C {lab_pin.sym} 1220 1400 0 0 {name=l252 lab=vdd}
-C {nfet.sym} 1400 1400 0 0 {name=Nb2 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 1420 1370 0 0 {name=l253 lab=dn0b}
-C {lab_pin.sym} 1380 1400 0 0 {name=l254 lab=dn0}
-C {lab_pin.sym} 1420 1430 0 0 {name=l255 lab=vss}
-C {lab_pin.sym} 1420 1400 0 0 {name=l256 lab=vss}
-C {pfet.sym} 0 1600 0 0 {name=Nc1 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 20 1570 0 0 {name=l257 lab=vdd}
+C {pfet.sym} 1400 1400 0 0 {name=Nc2 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1420 1370 0 0 {name=l253 lab=cm}
+C {lab_pin.sym} 1380 1400 0 0 {name=l254 lab=up}
+C {lab_pin.sym} 1420 1430 0 0 {name=l255 lab=dn1}
+C {lab_pin.sym} 1420 1400 0 0 {name=l256 lab=vdd}
+C {nfet.sym} 0 1600 0 0 {name=Nc3 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 20 1570 0 0 {name=l257 lab=dn1}
 C {lab_pin.sym} -20 1600 0 0 {name=l258 lab=q1b}
-C {lab_pin.sym} 20 1630 0 0 {name=l259 lab=cm}
-C {lab_pin.sym} 20 1600 0 0 {name=l260 lab=vdd}
-C {pfet.sym} 200 1600 0 0 {name=Nc2 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 220 1570 0 0 {name=l261 lab=cm}
+C {lab_pin.sym} 20 1630 0 0 {name=l259 lab=vss}
+C {lab_pin.sym} 20 1600 0 0 {name=l260 lab=vss}
+C {nfet.sym} 200 1600 0 0 {name=Nc4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 1570 0 0 {name=l261 lab=dn1}
 C {lab_pin.sym} 180 1600 0 0 {name=l262 lab=up}
-C {lab_pin.sym} 220 1630 0 0 {name=l263 lab=dn1}
-C {lab_pin.sym} 220 1600 0 0 {name=l264 lab=vdd}
-C {nfet.sym} 400 1600 0 0 {name=Nc3 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 420 1570 0 0 {name=l265 lab=dn1}
-C {lab_pin.sym} 380 1600 0 0 {name=l266 lab=q1b}
-C {lab_pin.sym} 420 1630 0 0 {name=l267 lab=vss}
-C {lab_pin.sym} 420 1600 0 0 {name=l268 lab=vss}
-C {nfet.sym} 600 1600 0 0 {name=Nc4 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 620 1570 0 0 {name=l269 lab=dn1}
+C {lab_pin.sym} 220 1630 0 0 {name=l263 lab=vss}
+C {lab_pin.sym} 220 1600 0 0 {name=l264 lab=vss}
+C {pfet.sym} 400 1600 0 0 {name=Nu1 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 420 1570 0 0 {name=l265 lab=vdd}
+C {lab_pin.sym} 380 1600 0 0 {name=l266 lab=up}
+C {lab_pin.sym} 420 1630 0 0 {name=l267 lab=upb}
+C {lab_pin.sym} 420 1600 0 0 {name=l268 lab=vdd}
+C {nfet.sym} 600 1600 0 0 {name=Nu2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 620 1570 0 0 {name=l269 lab=upb}
 C {lab_pin.sym} 580 1600 0 0 {name=l270 lab=up}
 C {lab_pin.sym} 620 1630 0 0 {name=l271 lab=vss}
 C {lab_pin.sym} 620 1600 0 0 {name=l272 lab=vss}
-C {pfet.sym} 800 1600 0 0 {name=Nu1 model=pmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 820 1570 0 0 {name=l273 lab=vdd}
-C {lab_pin.sym} 780 1600 0 0 {name=l274 lab=up}
-C {lab_pin.sym} 820 1630 0 0 {name=l275 lab=upb}
-C {lab_pin.sym} 820 1600 0 0 {name=l276 lab=vdd}
-C {nfet.sym} 1000 1600 0 0 {name=Nu2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 1020 1570 0 0 {name=l277 lab=upb}
-C {lab_pin.sym} 980 1600 0 0 {name=l278 lab=up}
-C {lab_pin.sym} 1020 1630 0 0 {name=l279 lab=vss}
-C {lab_pin.sym} 1020 1600 0 0 {name=l280 lab=vss}
-C {capa.sym} 1200 1600 0 0 {name=Cd value=\{2f*cfac\} m=1}
-C {lab_pin.sym} 1200 1570 0 0 {name=l281 lab=dr}
-C {lab_pin.sym} 1200 1630 0 0 {name=l282 lab=vss}
-C {capa.sym} 1400 1600 0 0 {name=Ce value=\{2f*cfac\} m=1}
-C {lab_pin.sym} 1400 1570 0 0 {name=l283 lab=er}
-C {lab_pin.sym} 1400 1630 0 0 {name=l284 lab=vss}
+C {capa.sym} 800 1600 0 0 {name=Cd value=\{2f*cfac\} m=1}
+C {lab_pin.sym} 800 1570 0 0 {name=l273 lab=dr}
+C {lab_pin.sym} 800 1630 0 0 {name=l274 lab=vss}
+C {capa.sym} 1000 1600 0 0 {name=Ce value=\{2f*cfac\} m=1}
+C {lab_pin.sym} 1000 1570 0 0 {name=l275 lab=er}
+C {lab_pin.sym} 1000 1630 0 0 {name=l276 lab=vss}

@@ -10,7 +10,7 @@ C {ipin.sym} -400 -970 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -400 -940 0 0 {name=p3 lab=cp}
 C {iopin.sym} -400 -910 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 -880 0 0 {name=p5 lab=vss}
-C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=40n nfin=256}
+C {pfet.sym} 0 0 0 0 {name=N1 model=pmos_lvt l=80n nfin=250}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vbp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=drn}

@@ -1,0 +1,250 @@
+#!/usr/bin/env tclsh
+# Ring bench: the tuning curves of the vco's eight bands over the control window, for the
+# specification's rows range_low (f_low_ghz), range_high (f_high_ghz) and band_overlap
+# (overlap_pct), at one corner and temperature.
+#
+# Run in the project's root as `tclsh benches/ring.tcl`, with SIGNOFF_HEADER (models, .temp,
+# .param vdd, rfac, cfac, wire_c), SIGNOFF_NETLIST (every leaf cell's .subckt, as netlisted),
+# SIGNOFF_DIR (the run folder), SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP set. By hand:
+#   tclsh scripts/header.tcl tt temp 125 > /tmp/x/header.sp
+#   cat build/xschem/*.spice > /tmp/x/netlist.sp
+#   SIGNOFF_HEADER=/tmp/x/header.sp SIGNOFF_NETLIST=/tmp/x/netlist.sp SIGNOFF_DIR=/tmp/x \
+#   SIGNOFF_CORNER=tt SIGNOFF_VDD=0.700 SIGNOFF_TEMP=125 tclsh benches/ring.tcl
+# (SPICE_USERINIT_DIR defaults to build/spice, which `make spiceinit` writes.)
+#
+# The deck of each band: the vco (spice/vco.sp above the leaf cells) from an ideal vdd; vctrl from
+# an ideal source through 10 kohm (a real source impedance; vctrl draws no DC current, so the
+# resistor sets only the source's bandwidth); the band bits from ideal levels through 1 kohm;
+# osc loaded as in the loop (proc osc_load). One ngspice run per band steps vctrl through the
+# window's points, one transient each, started by an initial condition on osc.
+#
+# Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
+# vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings is
+# run again, longer, from the frequency seen in its first run; a point whose period holds fewer
+# than 50 of the largest time step is run again with a smaller one. Each point runs at most
+# three times. The trapezoidal method keeps the ring's amplitude free of numerical damping.
+#
+# Prints, as `name = number`: f_low_ghz (band 0 at vc_lo), f_high_ghz (band 7 at vc_hi),
+# overlap_pct (the least over the seven adjacent pairs, see ring::overlap), vc_lo, vc_hi,
+# kvco_b0_ghz_per_v .. kvco_b7_ghz_per_v (each band's gain at mid-window) and slope_min_ghz_per_v
+# (the least slope between adjacent points of any band: negative if a curve is not monotonic);
+# '#' lines say which pair set the overlap and give each band's ends. Writes the curves to
+# $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
+# missing, a simulation fails or a crossing is missing.
+#
+# Cost: 8 bands x 7 points, about 70 devices, 3 ns transients at a 2 ps largest step: about two
+# minutes of one core per corner and temperature.
+
+set root [pwd]
+source [file join $root benches ring measure.tcl]
+
+# The control window {vc_lo vc_hi} in volts. Provisional: the specification defines the window
+# from the PFD/DAC bench's unit currents (within 10 % of their mid-window value). Until that
+# measurement exists this returns the design window of the loop's timing plan, 0.20 to 0.50 V.
+proc window {} { return {0.20 0.50} }
+
+# Points per band over the window (odd, so the middle one is mid-window).
+set npoints 7
+# Start-up time skipped before counting crossings, and crossings needed after it.
+set t_skip 0.5e-9
+set need 6
+# First run of each point: transient length and largest step.
+set tstop0 3e-9
+set tmax0 2e-12
+# Steps per period required of the largest time step.
+set steps_per_period 50
+set bands {0 1 2 3 4 5 6 7}
+
+proc fail {message} {
+    puts "ring: FAIL: $message"
+    puts stderr "ring: FAIL: $message"
+    exit 1
+}
+
+# The load on osc. In the loop, osc drives outbuf (into the tile's 25 fF clock root), the
+# divider's first cell and both retime flops. outbuf is the real cell; the other three stand in
+# as three inverters of the project's style (2-fin NMOS and 2-fin PMOS gates each), each driving
+# one wire load. Replace the three inverters with the mmd and retime cells when they exist.
+proc osc_load {} {
+    return {
+* osc load: outbuf into 25 fF, and three inverters standing in for mmd's first cell and the two retime flops
+xbuf osc clk_out vdd vss outbuf
+cclk clk_out vss 25f
+nl1p ld1 osc vdd vdd pmos_lvt l=20n nfin=2
+nl1n ld1 osc vss vss nmos_lvt l=20n nfin=2
+nl2p ld2 osc vdd vdd pmos_lvt l=20n nfin=2
+nl2n ld2 osc vss vss nmos_lvt l=20n nfin=2
+nl3p ld3 osc vdd vdd pmos_lvt l=20n nfin=2
+nl3n ld3 osc vss vss nmos_lvt l=20n nfin=2
+cld1 ld1 vss {wire_c}
+cld2 ld2 vss {wire_c}
+cld3 ld3 vss {wire_c}
+}
+}
+
+# Writes the deck of one band, running the given points: a list of {index vctrl tstop tmax}.
+proc write_deck {path band runs tag} {
+    global env root
+    set bits {}
+    foreach k {0 1 2} { lappend bits [expr {($band >> $k) & 1}] }
+    set h [open $path w]
+    puts $h "* ring bench: band $band ($tag)"
+    puts $h ".include $env(SIGNOFF_HEADER)"
+    puts $h ".include $env(SIGNOFF_NETLIST)"
+    puts $h ".include [file join $root spice vco.sp]"
+    puts $h "vdd vdd 0 {vdd}"
+    puts $h "vss vss 0 0"
+    puts $h "vc vcs 0 dc 0.35"
+    puts $h "rvc vcs vctrl {10k}"
+    foreach k {0 1 2} {
+        puts $h "vb$k bs$k 0 dc [expr {[lindex $bits $k] ? {{vdd}} : 0}]"
+        puts $h "rb$k bs$k band$k {1k}"
+    }
+    puts $h "xvco vctrl band0 band1 band2 osc vdd vss vco"
+    puts $h [osc_load]
+    puts $h ".ic v(osc)=0"
+    puts $h ".options method=trap"
+    puts $h ".control"
+    puts $h "set wr_singlescale"
+    foreach run $runs {
+        lassign $run i vc tstop tmax
+        puts $h "alter vc dc = $vc"
+        puts $h "tran [format %.4g [expr {$tmax / 2}]] [format %.4g $tstop] 0 [format %.4g $tmax]"
+        puts $h "wrdata [file join $env(SIGNOFF_DIR) ring_b${band}_p${i}_${tag}.data] v(osc)"
+    }
+    puts $h "echo ring_deck_done"
+    puts $h ".endc"
+    puts $h ".end"
+    close $h
+}
+
+# Runs one deck; fails unless ngspice ended the whole control section without an error.
+proc run_deck {deck log} {
+    global env
+    if {[catch {exec ngspice -b $deck >& $log} said]} {
+        fail "ngspice failed on $deck (see $log): [lindex [split $said \n] 0]"
+    }
+    set h [open $log]
+    set text [read $h]
+    close $h
+    foreach bad {{Error} {Timestep too small} {aborted} {doAnalyses}} {
+        if {[string first $bad $text] >= 0} { fail "ngspice reported '$bad' on $deck (see $log)" }
+    }
+    if {[string first ring_deck_done $text] < 0} { fail "ngspice did not finish $deck (see $log)" }
+}
+
+# --- inputs
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file isfile $env($name)]} { fail "$name names no file: $env($name)" }
+}
+if {![file isdirectory $env(SIGNOFF_DIR)]} { fail "SIGNOFF_DIR is not a folder: $env(SIGNOFF_DIR)" }
+foreach part {spice/vco.sp benches/ring/measure.tcl} {
+    if {![file isfile [file join $root $part]]} { fail "no $part under [pwd]: run in the project's root" }
+}
+set vdd $env(SIGNOFF_VDD)
+if {![string is double -strict $vdd] || $vdd <= 0.3 || $vdd > 1.0} { fail "SIGNOFF_VDD is not a supply voltage: '$vdd'" }
+set level [expr {$vdd / 2.0}]
+if {![info exists env(SPICE_USERINIT_DIR)]} {
+    set init [file join $root build spice]
+    if {![file isfile [file join $init .spiceinit]]} { fail "SPICE_USERINIT_DIR is not set and build/spice/.spiceinit is missing (make spiceinit)" }
+    set env(SPICE_USERINIT_DIR) $init
+}
+lassign [window] vc_lo vc_hi
+if {!([string is double -strict $vc_lo] && [string is double -strict $vc_hi] && $vc_lo < $vc_hi)} {
+    fail "the control window is not two ascending voltages: [window]"
+}
+set vcs {}
+for {set i 0} {$i < $npoints} {incr i} {
+    lappend vcs [format %.4f [expr {$vc_lo + ($vc_hi - $vc_lo) * $i / ($npoints - 1)}]]
+}
+
+# --- simulate: each band, each point at most three runs. Bands run from 7 down to 0: a point's
+# frequency in band k+1 bounds it from above in band k, and sets its largest step (at least
+# steps_per_period a period) and its length (need crossings at 0.6 of that frequency).
+set freq [dict create]
+foreach band [lsort -integer -decreasing $bands] {
+    set runs {}
+    set i 0
+    foreach vc $vcs {
+        if {[dict exists $freq [expr {$band + 1}] $i]} {
+            set fe [dict get $freq [expr {$band + 1}] $i]
+            lappend runs [list $i $vc [expr {$t_skip + ($need + 0.5) / (0.6 * $fe)}] [expr {0.9 / ($fe * $steps_per_period)}]]
+        } else {
+            lappend runs [list $i $vc $tstop0 $tmax0]
+        }
+        incr i
+    }
+    for {set pass 1} {[llength $runs] > 0} {incr pass} {
+        if {$pass > 3} { fail "band $band: points [lmap r $runs {lindex $r 1}] V still short of crossings or steps after three runs" }
+        set deck [file join $env(SIGNOFF_DIR) ring_b${band}_r$pass.sp]
+        write_deck $deck $band $runs r$pass
+        run_deck $deck [file rootname $deck].log
+        set again {}
+        foreach run $runs {
+            lassign $run i vc tstop tmax
+            set file [file join $env(SIGNOFF_DIR) ring_b${band}_p${i}_r$pass.data]
+            if {[catch {ring::read_wave $file} wave]} { fail "band $band, vctrl $vc V: $wave" }
+            set tend [lindex $wave end-1]
+            if {$tend < 0.999 * $tstop} { fail "band $band, vctrl $vc V: the transient stopped at $tend s of $tstop s" }
+            set cross [ring::rising_crossings $wave $level]
+            if {[catch {ring::frequency $cross $t_skip $need} f]} {
+                # Too slow for this run: estimate from what crossed, then run longer.
+                if {[llength $cross] < 2} { fail "band $band, vctrl $vc V: osc has [llength $cross] rising crossings in $tstop s: no oscillation" }
+                set fe [expr {([llength $cross] - 1) / ([lindex $cross end] - [lindex $cross 0])}]
+                lappend again [list $i $vc [expr {$t_skip + ($need + 1.5) / $fe}] $tmax]
+                continue
+            }
+            if {$f * $tmax * $steps_per_period > 1.0} {
+                lappend again [list $i $vc $tstop [expr {0.9 / ($f * $steps_per_period)}]]
+                continue
+            }
+            dict set freq $band $i $f
+        }
+        set runs $again
+    }
+}
+
+# --- figures
+set curves [dict create]
+set csv [open [file join $env(SIGNOFF_DIR) ring_curves.csv] w]
+puts $csv "band,vctrl,f_ghz"
+set slope_min ""
+set slope_at ""
+foreach band $bands {
+    set points {}
+    for {set i 0} {$i < $npoints} {incr i} {
+        set f [expr {[dict get $freq $band $i] / 1e9}]
+        lappend points [list [lindex $vcs $i] $f]
+        puts $csv "$band,[lindex $vcs $i],[format %.5f $f]"
+    }
+    dict set curves $band [list [lindex $points 0 1] [lindex $points end 1]]
+    dict set gains $band [ring::mid_gain $points]
+    set s [ring::least_slope $points]
+    if {$slope_min eq "" || $s < $slope_min} { set slope_min $s; set slope_at $band }
+}
+close $csv
+if {[catch {ring::overlap $curves} result]} { fail $result }
+lassign $result overlap pair
+
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
+set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : "?"}]
+puts "# ring bench: corner $corner, vdd $vdd V, $temp C; window provisional ($vc_lo to $vc_hi V), $npoints points a band"
+foreach band $bands {
+    lassign [dict get $curves $band] fb ft
+    puts [format "# band %d: %.3f GHz at vc_lo, %.3f GHz at vc_hi" $band $fb $ft]
+}
+puts [format "# overlap set by bands %d and %d" $pair [expr {$pair + 1}]]
+puts [format "# least slope in band %d" $slope_at]
+puts [format "f_low_ghz = %.4f" [lindex [dict get $curves 0] 0]]
+puts [format "f_high_ghz = %.4f" [lindex [dict get $curves 7] 1]]
+puts [format "overlap_pct = %.2f" $overlap]
+puts [format "vc_lo = %.4f" $vc_lo]
+puts [format "vc_hi = %.4f" $vc_hi]
+foreach band $bands {
+    puts [format "kvco_b%d_ghz_per_v = %.3f" $band [dict get $gains $band]]
+}
+puts [format "slope_min_ghz_per_v = %.3f" $slope_min]
+exit 0

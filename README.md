@@ -1,0 +1,80 @@
+# deltatile
+
+deltatile is a fractional-N clock synthesizer IP, one per compute tile of a many-core
+accelerator: 3.0 to 6.0 GHz from a 250 MHz reference, at 0.7 V +-5 % over -40 to 125 C, designed
+at transistor level on the ASAP7 predictive FinFET kit, pre-layout. Its technique is the PFD/DAC
+(S. E. Meninger, *Low Phase Noise, High Bandwidth Frequency Synthesis Techniques*, PhD thesis,
+MIT, 2005, chapters 4 to 6): the divider edge and a copy one VCO period later each steer a share
+of 16 unit pump currents, the share set by the accumulator's residue, so that the fractional-N
+quantization error is cancelled in the charge pump itself.
+
+```
+            ref 250 MHz                                       band[2:0]
+                 |                                                |
+                 v      cp        +-----+  vctrl   +---------------+---------+   osc   +--------+ clk_out
+   k[15:0] ->+---------+--------->| lpf |--------->| vco: 3 starved stages   |---+---->| outbuf |--------> tile
+   icode  -->| pfddac  |          +-----+ ^ hold   |      + band_bank        |   |     +--------+  (25 fF)
+             | 16 units|<--- vbn,vbp      |        +-------------------------+   |
+             +---------+        ^   +------+                                     |
+              ^   ^  |          +---| bias |<-- icode[3:0]                        |
+         phi0 |   |  | bb           +------+                                     |
+              |   |phi1                                                          |
+             +-----------+  div   +-----------------+                            |
+             |  retime   |<-------| mmd: 4 x div23  |<---------------------------+
+             | 2 flops on|        | + range ext.    |<-- ratio[4:0]
+             |  the VCO  |<-------+-----------------+        (osc also clocks retime)
+             +-----------+
+                   | phi0 (clk_div)                 ratio, k, band, icode, hold
+                   v                                        ^
+             +----------------------------------------------+------------------+
+             | logic (SystemVerilog, reference rate): accumulator, residue     |
+             | modulator (built); shape LUT, band search, DAC-gain trim,       |
+             | lock detection, start-up sequencer, registers (to come)         |
+             +-----------------------------------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this kind of machine
+(`signoff help`). CI runs `signoff run signoff/deltatile.toml` whole, once per landing. Its last
+line is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failing
+item stands in `signoff/pending` with its reason. The limits are the specification's, locked in
+`signoff/deltatile.limits.toml` (an equal copy of the shared lock).
+
+## Set-up and use
+
+On a fresh machine of this kind, from the project's root:
+
+    make loop      # the whole loop on transistors, typical corner, channel 16+1/8, near lock
+    make test      # the whole check: the project's tests, then signoff run, whole
+
+`make loop CORNER=ss FRAC=16.125` and `make blocks CORNER=ff` take a corner (tt, ss, ff) and a
+channel (N+F, N from 12 to 24). A corner that does not exist, a channel outside that range, or a
+word where a number belongs stops with a clear error before any simulation, and overwrites nothing.
+`make loop` leaves its run under `build/loop/CORNER-FRAC/`, `make blocks` under `build/blocks/CORNER/`.
+
+`.ci/run` installs what the project uses (Debian's tcl, tcllib and make; NumPy, SciPy, matplotlib
+and pytest from PyPI), netlists the schematics from source and runs `make test`.
+
+COST_NOTE
+
+## Layout of the project
+
+| Path | What |
+|---|---|
+| `xschem/cells/` | leaf cells, xschem schematics; `xschem/symbols/` the ASAP7 device symbols |
+| `spice/` | the SPICE levels above the leaves: vco, mmd, retime, pfddac, deltatile_core |
+| `rtl/` | the logic, SystemVerilog |
+| `benches/` | signoff's command benches (`ring.tcl`, `loop.tcl`), their helpers (`lib/`), block development benches (`dev/`) |
+| `dev/` | the behavioural development loop (not a sign-off bench) |
+| `model/` | the loop design and, to come, the phase-domain model (NumPy, SciPy) |
+| `scripts/` | netlisting, corner headers, argument checks, plots |
+| `signoff/` | the configuration, the locked limits, the pending list |
+| `tests/` | the project's tests (`tests/run.tcl`), `tests/cases/` inputs the project writes |
+| `docs/` | conventions, blocks and ports, failure notes |
+
+See `docs/conventions.md` for how a block is drawn, netlisted and simulated.
