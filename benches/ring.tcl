@@ -32,10 +32,16 @@
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 7 points, about 70 devices, 3 ns transients at a 2 ps largest step: about two
-# minutes of one core per corner and temperature.
+# Cost: 8 bands x 7 points, about 75 devices. Band 7 runs first (3 ns, 2 ps largest step); each
+# lower band takes its steps and length from the band above, so each transient holds about 700
+# time points. Measured: 50 to 70 s of one core per corner and temperature (tt, ss, ff at -40
+# and 125 C, and tt at 25 C), one or two points a run rerun with a smaller step.
 
 set root [pwd]
+if {![file isfile [file join $root benches ring measure.tcl]]} {
+    puts "ring: FAIL: no benches/ring/measure.tcl under $root: run in the project's root"
+    exit 1
+}
 source [file join $root benches ring measure.tcl]
 
 # The control window {vc_lo vc_hi} in volts. Provisional: the specification defines the window

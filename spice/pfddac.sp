@@ -1,6 +1,6 @@
 * pfddac: draft
-.subckt pfddac ref phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp cp bb vdd vss
-Xpfd ref phi0 phi1 up upb dn0 dn1 bb vdd vss pfd
+.subckt pfddac ref phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp vbd cp bb vdd vss
+Xpfd ref phi0 phi1 vbd up upb dn0 dn1 bb vdd vss pfd
 Xu0 dn0 dn1 k0 vbn cp vdd vss dac_unit
 Xu1 dn0 dn1 k1 vbn cp vdd vss dac_unit
 Xu2 dn0 dn1 k2 vbn cp vdd vss dac_unit

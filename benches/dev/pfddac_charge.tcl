@@ -102,9 +102,9 @@ for {set i 0} {$i < 16} {incr i} {
 }
 foreach b {0 1 2} { lappend lines "vic$b icode${b}_s 0 {vdd}" "ric$b icode${b}_s icode$b 1k" }
 lappend lines "vic3 icode3_s 0 0" "ric3 icode3_s icode3 1k"
-lappend lines "Xbias icode0 icode1 icode2 icode3 vbn vbp vdd vss bias"
+lappend lines "Xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias"
 set kp {}; for {set i 0} {$i < 16} {incr i} { lappend kp k$i }
-lappend lines "Xp ref phi0 phi1 [join $kp] vbn vbp cp bb vdd vss pfddac" "vcp cp 0 0.35"
+lappend lines "Xp ref phi0 phi1 [join $kp] vbn vbp vbd cp bb vdd vss pfddac" "vcp cp 0 0.35"
 # bb's output load: a gate-sized capacitance
 lappend lines "cbb bb 0 0.5f"
 set meas {}
@@ -113,6 +113,9 @@ for {set n 2} {$n < $ncomp} {incr n} {
     lappend meas ".meas tran q$n integ i(vcp) from=[format %.4e [expr {$tr - $tper/2}]] to=[format %.4e [expr {$tr + $tper/2}]]"
     lappend meas ".meas tran bb$n find v(bb) at=[format %.4e [expr {$tr + $tper - 100e-12}]]"
 }
+# the flops start cleared (their keepers have two states; the first comparison would otherwise
+# depend on the operating point that ngspice happens to find)
+lappend meas ".ic v(xp.up)=0 v(xp.xpfd.upn)={vdd} v(xp.xpfd.q0)=0 v(xp.xpfd.q0b)={vdd} v(xp.xpfd.q1)=0 v(xp.xpfd.q1b)={vdd}"
 set nup [expr {$ncomp - 1}]
 lappend meas ".meas tran tup trig v(xp.up) val=[expr {$vdd/2}] rise=$nup targ v(xp.up) val=[expr {$vdd/2}] fall=$nup"
 lappend meas ".meas tran tup2 trig v(xp.up) val=[expr {$vdd/2}] rise=3 targ v(xp.up) val=[expr {$vdd/2}] fall=3"

@@ -140,7 +140,7 @@ proc pump_window_detail {header netlist root dir {icode 7}} {
     for {set b 0} {$b < 4} {incr b} {
         lappend lines "vic$b icode$b 0 [expr {(($icode >> $b) & 1) ? "{vdd}" : 0}]"
     }
-    lappend lines "Xbias icode0 icode1 icode2 icode3 vbn vbp vdd vss bias" \
+    lappend lines "Xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias" \
         "vhi hi 0 {vdd}" "vlo lo 0 0" "vcp cp 0 0" "vmu cp cpu 0" "vmd cp cpd 0" \
         "Xup lo vbp cpu vdd vss up_src"
     for {set i 0} {$i < 16} {incr i} {

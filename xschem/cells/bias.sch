@@ -11,27 +11,28 @@ C {ipin.sym} -400 -940 0 0 {name=p3 lab=icode2}
 C {ipin.sym} -400 -910 0 0 {name=p4 lab=icode3}
 C {opin.sym} -400 -880 0 0 {name=p5 lab=vbn}
 C {opin.sym} -400 -850 0 0 {name=p6 lab=vbp}
-C {iopin.sym} -400 -820 0 0 {name=p7 lab=vdd}
-C {iopin.sym} -400 -790 0 0 {name=p8 lab=vss}
+C {opin.sym} -400 -820 0 0 {name=p7 lab=vbd}
+C {iopin.sym} -400 -790 0 0 {name=p8 lab=vdd}
+C {iopin.sym} -400 -760 0 0 {name=p9 lab=vss}
 C {nfet.sym} 0 0 0 0 {name=N1 model=nmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vn}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=vn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 C {nfet.sym} 200 0 0 0 {name=N2 model=nmos_lvt l=80n nfin=8}
-C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vp}
+C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=vbd}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=vn}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=rs}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
 C {pfet.sym} 400 0 0 0 {name=N3 model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
-C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vp}
+C {lab_pin.sym} 380 0 0 0 {name=l10 lab=vbd}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=vn}
 C {lab_pin.sym} 420 0 0 0 {name=l12 lab=vdd}
 C {pfet.sym} 600 0 0 0 {name=N4 model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 620 -30 0 0 {name=l13 lab=vdd}
-C {lab_pin.sym} 580 0 0 0 {name=l14 lab=vp}
-C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vp}
+C {lab_pin.sym} 580 0 0 0 {name=l14 lab=vbd}
+C {lab_pin.sym} 620 30 0 0 {name=l15 lab=vbd}
 C {lab_pin.sym} 620 0 0 0 {name=l16 lab=vdd}
 C {pfet.sym} 800 0 0 0 {name=N5 model=pmos_lvt l=200n nfin=1}
 C {lab_pin.sym} 820 -30 0 0 {name=l17 lab=vdd}
@@ -44,33 +45,33 @@ C {lab_pin.sym} 980 0 0 0 {name=l22 lab=vn}
 C {lab_pin.sym} 1020 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1020 0 0 0 {name=l24 lab=vss}
 C {nfet.sym} 1200 0 0 0 {name=N7 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vp}
+C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=vbd}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=st}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=vn}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=vss}
 C {pfet.sym} 1400 0 0 0 {name=N8 model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 1420 -30 0 0 {name=l29 lab=vdd}
-C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=vp}
+C {lab_pin.sym} 1380 0 0 0 {name=l30 lab=vbd}
 C {lab_pin.sym} 1420 30 0 0 {name=l31 lab=vbn}
 C {lab_pin.sym} 1420 0 0 0 {name=l32 lab=vdd}
 C {pfet.sym} 0 200 0 0 {name=N9 model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 20 170 0 0 {name=l33 lab=vdd}
-C {lab_pin.sym} -20 200 0 0 {name=l34 lab=vp}
+C {lab_pin.sym} -20 200 0 0 {name=l34 lab=vbd}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=b0}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vdd}
 C {pfet.sym} 200 200 0 0 {name=N10 model=pmos_lvt l=80n nfin=2}
 C {lab_pin.sym} 220 170 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 180 200 0 0 {name=l38 lab=vp}
+C {lab_pin.sym} 180 200 0 0 {name=l38 lab=vbd}
 C {lab_pin.sym} 220 230 0 0 {name=l39 lab=b1}
 C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vdd}
 C {pfet.sym} 400 200 0 0 {name=N11 model=pmos_lvt l=80n nfin=4}
 C {lab_pin.sym} 420 170 0 0 {name=l41 lab=vdd}
-C {lab_pin.sym} 380 200 0 0 {name=l42 lab=vp}
+C {lab_pin.sym} 380 200 0 0 {name=l42 lab=vbd}
 C {lab_pin.sym} 420 230 0 0 {name=l43 lab=b2}
 C {lab_pin.sym} 420 200 0 0 {name=l44 lab=vdd}
 C {pfet.sym} 600 200 0 0 {name=N12 model=pmos_lvt l=80n nfin=8}
 C {lab_pin.sym} 620 170 0 0 {name=l45 lab=vdd}
-C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vp}
+C {lab_pin.sym} 580 200 0 0 {name=l46 lab=vbd}
 C {lab_pin.sym} 620 230 0 0 {name=l47 lab=b3}
 C {lab_pin.sym} 620 200 0 0 {name=l48 lab=vdd}
 C {nfet.sym} 800 200 0 0 {name=N13 model=nmos_lvt l=20n nfin=1}
@@ -116,9 +117,12 @@ C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
 C {res.sym} 800 400 0 0 {name=R1 value=\{140k*rfac\} m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l81 lab=rs}
 C {lab_pin.sym} 800 430 0 0 {name=l82 lab=vss}
-C {capa.sym} 1000 400 0 0 {name=C1 value=\{20f*cfac\} m=1}
+C {capa.sym} 1000 400 0 0 {name=C1 value=\{100f*cfac\} m=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}
-C {capa.sym} 1200 400 0 0 {name=C2 value=\{40f*cfac\} m=1}
+C {capa.sym} 1200 400 0 0 {name=C2 value=\{200f*cfac\} m=1}
 C {lab_pin.sym} 1200 370 0 0 {name=l85 lab=vbp}
 C {lab_pin.sym} 1200 430 0 0 {name=l86 lab=vdd}
+C {capa.sym} 1400 400 0 0 {name=C3 value=\{50f*cfac\} m=1}
+C {lab_pin.sym} 1400 370 0 0 {name=l87 lab=vbd}
+C {lab_pin.sym} 1400 430 0 0 {name=l88 lab=vdd}

@@ -12,13 +12,19 @@ phase and the rise and fall skews of alternate stages largely cancel in the duty
 Sizes and why (NMOS / PMOS fins, L 20 nm).
 - Stage 1, 2 / 2: the same gate as the other loads on osc (a divider cell and two retime flops),
   so the ring's osc node is loaded by a few fF against about 50 fF of its own.
-- Stage 2, 6 / 7; stage 3, 16 / 19; stage 4, 40 / 48. Fan-out about 3 per stage, ending in an
-  effective fan-out of about 4 into the 25 fF clock root. PMOS 1.2 times NMOS from stage 2 on,
-  because a pmos_lvt fin carries about 0.84 of an nmos_lvt fin at full gate drive, so each stage
-  switches near vdd/2 and the rise and fall times match.
-Measured in the ring bench's set-up with the ring near 6 GHz, out loaded by 25 fF: 20-80 % edges
-of 8.5 to 8.9 ps at tt and 11.9 to 13.4 ps at ss 125 C, duty 50.1 % (ss) to 51.0 % (tt),
-no mismatch. The duty row (15 mV threshold mismatch) is measured by its own bench, not here.} -40 -624 0 0 0.3 0.3 {}
+- Stage 2, 6 / 6; stage 3, 16 / 19; stage 4, 40 / 48. Fan-out about 3 per stage, ending in an
+  effective fan-out of about 4 into the 25 fF clock root. Stages 3 and 4 have PMOS 1.2 times NMOS,
+  because a pmos_lvt fin carries about 0.84 of an nmos_lvt fin at full gate drive, so their rise
+  and fall times match. Stage 1 (2 / 2) switches below vdd/2 on the ring's slow edges (20-80 %
+  in about 35 to 40 ps) and so lengthens out's high time; stage 2, with equal fins, takes about
+  one point of duty back (with 6 / 7 out measured 50.1 to 51.7 % over the corners; with 6 / 5, 48.0 to 50.4 % at the
+  three corners tried).
+Measured with the ring, band_bank and vco_bias near 6 GHz (band 6 or 7), the stand-in osc loads,
+out into 25 fF, at tt, ss and ff, each at -40 and 125 C: duty at out 49.2 % (ss, 125 C) to
+51.1 % (ff, -40 C); 20-80 % edges 6.1 ps (ff, -40 C) to 13.3 ps (ss, 125 C), full swing.
+No mismatch: the duty row (15 mV threshold mismatch, 3 sigma) has its own bench and is not
+measured here. The duty at out moves about 3 points for one PMOS fin in stage 1, so the first
+stage's threshold is the part most sensitive to mismatch.} -40 -720 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -270 0 0 {name=p2 lab=out}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=vdd}
@@ -33,7 +39,7 @@ C {lab_pin.sym} 220 -30 0 0 {name=l5 lab=a}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=in}
 C {lab_pin.sym} 220 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 220 0 0 0 {name=l8 lab=vss}
-C {pfet.sym} 400 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=7}
+C {pfet.sym} 400 0 0 0 {name=N3 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 420 -30 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 0 0 0 {name=l10 lab=a}
 C {lab_pin.sym} 420 30 0 0 {name=l11 lab=b}

@@ -4,17 +4,55 @@ K {}
 V {}
 S {}
 E {}
-T {pfd: draft} -40 -1200 0 0 0.3 0.3 {}
+T {pfd: the offset tri-state phase detector of the PFD/DAC, with its bang-bang sample.
+
+Function (Meninger, Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 5.4.3 and
+4.1.1). Three flops, each set by the rising edge of its input and cleared by rst: up by ref, q0
+by phi0, q1 by phi1 (phi1 is phi0 one VCO period later). dn0 = q0 and not up, dn1 = q1 and not up:
+the down pulses run from their phase edge to the ref edge. up runs from the ref edge until the
+reset. rst rises a delay of about 0.45 ns after both up and q1 are set (a NAND, a current-starved
+stage onto a capacitor, an inverter: node nad falls), and rst = up and not nad, so it falls as soon
+as up has cleared: a short reset pulse whatever the delay. Because the reset waits for q1 as well
+as for up, it clears all three flops even when phi1 comes after ref (acquisition), and no state
+lacks a way out: q0 and q1 are cleared with up, so the next phi0 or phi1 sets them anew.
+In lock phi1 comes before ref, the up pulse width Tup is the delay path plus the flop's clear, and
+the charge per comparison is 16 Iu (t_ref - t_phi0) - k Iu Tv - 16 Iu Tup.
+
+Flop. A D = 1 edge flop of 9 transistors: node x (precharged high by a weak 60 nm pmos while the
+clock is low, pulled low by rst) arms it; when the clock rises with x high, the 2-stack pulls qb
+low; rst pulls x low and the pmos on x pulls qb high. qb is held by a weak 60 nm feedback inverter
+from q, so the state is static in both halves of the clock. The weak precharge lets rst win when
+it comes while the clock is low. An edge that comes during the reset pulse (about 25 ps) is lost,
+as in any tri-state PFD.
+
+Delay. The stage after the NAND is starved by a 2-fin, 80 nm pmos mirror of the bias's reference
+(vbd, PTAT over R) charging 1.1 fF x cfac: Tup = 510 ps tt, 525 ps ss, 445 ps ff, above the
+slowest VCO period (333 ps) at every corner and well inside half a reference period.
+
+bb. A replica of the delay (the same NAND with one input tied high, the same starved stage and
+capacitor) delays q0's rise by about the same amount; a TSPC flop clocked by ref samples it, and
+bb is the inverse of the sample, held for one reference period (a weak keeper holds the TSPC's
+last node while ref is low). So: bb = 1 when the reference edge came before phi0 delayed by the
+replica of the up pulse width (t_ref - t_phi0 below about Tup: the divider phase is late against
+the lock point, less down charge), bb = 0 when the delayed phi0 came first. In lock the
+decision point sits near the lock point, and bb toggles with the residual phase error.
+
+Drives. dn0 and dn1: NOR gates of 6-fin pmos and 3-fin nmos, each loading 16 switch gates of
+4 fins; upb: a 4-fin inverter onto the up switch (64 fins).
+
+Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb); DC operating
+point at every corner. Not simulated: mismatch, phase noise of the reset path.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=phi0}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}
-C {opin.sym} -400 -910 0 0 {name=p4 lab=up}
-C {opin.sym} -400 -880 0 0 {name=p5 lab=upb}
-C {opin.sym} -400 -850 0 0 {name=p6 lab=dn0}
-C {opin.sym} -400 -820 0 0 {name=p7 lab=dn1}
-C {opin.sym} -400 -790 0 0 {name=p8 lab=bb}
-C {iopin.sym} -400 -760 0 0 {name=p9 lab=vdd}
-C {iopin.sym} -400 -730 0 0 {name=p10 lab=vss}
+C {ipin.sym} -400 -910 0 0 {name=p4 lab=vbd}
+C {opin.sym} -400 -880 0 0 {name=p5 lab=up}
+C {opin.sym} -400 -850 0 0 {name=p6 lab=upb}
+C {opin.sym} -400 -820 0 0 {name=p7 lab=dn0}
+C {opin.sym} -400 -790 0 0 {name=p8 lab=dn1}
+C {opin.sym} -400 -760 0 0 {name=p9 lab=bb}
+C {iopin.sym} -400 -730 0 0 {name=p10 lab=vdd}
+C {iopin.sym} -400 -700 0 0 {name=p11 lab=vss}
 C {pfet.sym} 0 0 0 0 {name=Nfu1 model=pmos_lvt l=60n nfin=1}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ref}
@@ -170,194 +208,214 @@ C {lab_pin.sym} 1220 570 0 0 {name=l121 lab=dm}
 C {lab_pin.sym} 1180 600 0 0 {name=l122 lab=q1}
 C {lab_pin.sym} 1220 630 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 1220 600 0 0 {name=l124 lab=vss}
-C {pfet.sym} 1400 600 0 0 {name=Nd5 model=pmos_lvt l=100n nfin=1}
+C {pfet.sym} 1400 600 0 0 {name=Nd5 model=pmos_lvt l=80n nfin=2}
 C {lab_pin.sym} 1420 570 0 0 {name=l125 lab=vdd}
-C {lab_pin.sym} 1380 600 0 0 {name=l126 lab=dn}
-C {lab_pin.sym} 1420 630 0 0 {name=l127 lab=dr}
+C {lab_pin.sym} 1380 600 0 0 {name=l126 lab=vbd}
+C {lab_pin.sym} 1420 630 0 0 {name=l127 lab=ds}
 C {lab_pin.sym} 1420 600 0 0 {name=l128 lab=vdd}
-C {nfet.sym} 0 800 0 0 {name=Nd6 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 770 0 0 {name=l129 lab=dr}
+C {pfet.sym} 0 800 0 0 {name=Nd6 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 770 0 0 {name=l129 lab=ds}
 C {lab_pin.sym} -20 800 0 0 {name=l130 lab=dn}
-C {lab_pin.sym} 20 830 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vss}
-C {pfet.sym} 200 800 0 0 {name=Nd7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 770 0 0 {name=l133 lab=vdd}
-C {lab_pin.sym} 180 800 0 0 {name=l134 lab=dr}
-C {lab_pin.sym} 220 830 0 0 {name=l135 lab=nad}
-C {lab_pin.sym} 220 800 0 0 {name=l136 lab=vdd}
-C {nfet.sym} 400 800 0 0 {name=Nd8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 770 0 0 {name=l137 lab=nad}
+C {lab_pin.sym} 20 830 0 0 {name=l131 lab=dr}
+C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vdd}
+C {nfet.sym} 200 800 0 0 {name=Nd9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 770 0 0 {name=l133 lab=dr}
+C {lab_pin.sym} 180 800 0 0 {name=l134 lab=dn}
+C {lab_pin.sym} 220 830 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 220 800 0 0 {name=l136 lab=vss}
+C {pfet.sym} 400 800 0 0 {name=Nd7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 770 0 0 {name=l137 lab=vdd}
 C {lab_pin.sym} 380 800 0 0 {name=l138 lab=dr}
-C {lab_pin.sym} 420 830 0 0 {name=l139 lab=vss}
-C {lab_pin.sym} 420 800 0 0 {name=l140 lab=vss}
-C {pfet.sym} 600 800 0 0 {name=Nr1 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 620 770 0 0 {name=l141 lab=vdd}
-C {lab_pin.sym} 580 800 0 0 {name=l142 lab=upn}
-C {lab_pin.sym} 620 830 0 0 {name=l143 lab=rm}
-C {lab_pin.sym} 620 800 0 0 {name=l144 lab=vdd}
-C {pfet.sym} 800 800 0 0 {name=Nr2 model=pmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 820 770 0 0 {name=l145 lab=rm}
-C {lab_pin.sym} 780 800 0 0 {name=l146 lab=nad}
-C {lab_pin.sym} 820 830 0 0 {name=l147 lab=rst}
+C {lab_pin.sym} 420 830 0 0 {name=l139 lab=nad}
+C {lab_pin.sym} 420 800 0 0 {name=l140 lab=vdd}
+C {nfet.sym} 600 800 0 0 {name=Nd8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 770 0 0 {name=l141 lab=nad}
+C {lab_pin.sym} 580 800 0 0 {name=l142 lab=dr}
+C {lab_pin.sym} 620 830 0 0 {name=l143 lab=vss}
+C {lab_pin.sym} 620 800 0 0 {name=l144 lab=vss}
+C {pfet.sym} 800 800 0 0 {name=Nr1 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 820 770 0 0 {name=l145 lab=vdd}
+C {lab_pin.sym} 780 800 0 0 {name=l146 lab=upn}
+C {lab_pin.sym} 820 830 0 0 {name=l147 lab=rm}
 C {lab_pin.sym} 820 800 0 0 {name=l148 lab=vdd}
-C {nfet.sym} 1000 800 0 0 {name=Nr3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1020 770 0 0 {name=l149 lab=rst}
-C {lab_pin.sym} 980 800 0 0 {name=l150 lab=upn}
-C {lab_pin.sym} 1020 830 0 0 {name=l151 lab=vss}
-C {lab_pin.sym} 1020 800 0 0 {name=l152 lab=vss}
-C {nfet.sym} 1200 800 0 0 {name=Nr4 model=nmos_lvt l=20n nfin=1}
+C {pfet.sym} 1000 800 0 0 {name=Nr2 model=pmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 1020 770 0 0 {name=l149 lab=rm}
+C {lab_pin.sym} 980 800 0 0 {name=l150 lab=nad}
+C {lab_pin.sym} 1020 830 0 0 {name=l151 lab=rst}
+C {lab_pin.sym} 1020 800 0 0 {name=l152 lab=vdd}
+C {nfet.sym} 1200 800 0 0 {name=Nr3 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1220 770 0 0 {name=l153 lab=rst}
-C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=nad}
+C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=upn}
 C {lab_pin.sym} 1220 830 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l156 lab=vss}
-C {pfet.sym} 1400 800 0 0 {name=Ne1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1420 770 0 0 {name=l157 lab=vdd}
-C {lab_pin.sym} 1380 800 0 0 {name=l158 lab=q0}
-C {lab_pin.sym} 1420 830 0 0 {name=l159 lab=en}
-C {lab_pin.sym} 1420 800 0 0 {name=l160 lab=vdd}
-C {pfet.sym} 0 1000 0 0 {name=Ne2 model=pmos_lvt l=20n nfin=1}
+C {nfet.sym} 1400 800 0 0 {name=Nr4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 770 0 0 {name=l157 lab=rst}
+C {lab_pin.sym} 1380 800 0 0 {name=l158 lab=nad}
+C {lab_pin.sym} 1420 830 0 0 {name=l159 lab=vss}
+C {lab_pin.sym} 1420 800 0 0 {name=l160 lab=vss}
+C {pfet.sym} 0 1000 0 0 {name=Ne1 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 20 970 0 0 {name=l161 lab=vdd}
-C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=vdd}
+C {lab_pin.sym} -20 1000 0 0 {name=l162 lab=q0}
 C {lab_pin.sym} 20 1030 0 0 {name=l163 lab=en}
 C {lab_pin.sym} 20 1000 0 0 {name=l164 lab=vdd}
-C {nfet.sym} 200 1000 0 0 {name=Ne3 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 220 970 0 0 {name=l165 lab=en}
-C {lab_pin.sym} 180 1000 0 0 {name=l166 lab=q0}
-C {lab_pin.sym} 220 1030 0 0 {name=l167 lab=em}
-C {lab_pin.sym} 220 1000 0 0 {name=l168 lab=vss}
-C {nfet.sym} 400 1000 0 0 {name=Ne4 model=nmos_lvt l=20n nfin=2}
-C {lab_pin.sym} 420 970 0 0 {name=l169 lab=em}
-C {lab_pin.sym} 380 1000 0 0 {name=l170 lab=vdd}
-C {lab_pin.sym} 420 1030 0 0 {name=l171 lab=vss}
+C {pfet.sym} 200 1000 0 0 {name=Ne2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 970 0 0 {name=l165 lab=vdd}
+C {lab_pin.sym} 180 1000 0 0 {name=l166 lab=vdd}
+C {lab_pin.sym} 220 1030 0 0 {name=l167 lab=en}
+C {lab_pin.sym} 220 1000 0 0 {name=l168 lab=vdd}
+C {nfet.sym} 400 1000 0 0 {name=Ne3 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 420 970 0 0 {name=l169 lab=en}
+C {lab_pin.sym} 380 1000 0 0 {name=l170 lab=q0}
+C {lab_pin.sym} 420 1030 0 0 {name=l171 lab=em}
 C {lab_pin.sym} 420 1000 0 0 {name=l172 lab=vss}
-C {pfet.sym} 600 1000 0 0 {name=Ne5 model=pmos_lvt l=100n nfin=1}
-C {lab_pin.sym} 620 970 0 0 {name=l173 lab=vdd}
-C {lab_pin.sym} 580 1000 0 0 {name=l174 lab=en}
-C {lab_pin.sym} 620 1030 0 0 {name=l175 lab=er}
-C {lab_pin.sym} 620 1000 0 0 {name=l176 lab=vdd}
-C {nfet.sym} 800 1000 0 0 {name=Ne6 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 970 0 0 {name=l177 lab=er}
-C {lab_pin.sym} 780 1000 0 0 {name=l178 lab=en}
-C {lab_pin.sym} 820 1030 0 0 {name=l179 lab=vss}
-C {lab_pin.sym} 820 1000 0 0 {name=l180 lab=vss}
-C {pfet.sym} 1000 1000 0 0 {name=Ne7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1020 970 0 0 {name=l181 lab=vdd}
-C {lab_pin.sym} 980 1000 0 0 {name=l182 lab=er}
-C {lab_pin.sym} 1020 1030 0 0 {name=l183 lab=nae}
+C {nfet.sym} 600 1000 0 0 {name=Ne4 model=nmos_lvt l=20n nfin=2}
+C {lab_pin.sym} 620 970 0 0 {name=l173 lab=em}
+C {lab_pin.sym} 580 1000 0 0 {name=l174 lab=vdd}
+C {lab_pin.sym} 620 1030 0 0 {name=l175 lab=vss}
+C {lab_pin.sym} 620 1000 0 0 {name=l176 lab=vss}
+C {pfet.sym} 800 1000 0 0 {name=Ne5 model=pmos_lvt l=80n nfin=2}
+C {lab_pin.sym} 820 970 0 0 {name=l177 lab=vdd}
+C {lab_pin.sym} 780 1000 0 0 {name=l178 lab=vbd}
+C {lab_pin.sym} 820 1030 0 0 {name=l179 lab=es}
+C {lab_pin.sym} 820 1000 0 0 {name=l180 lab=vdd}
+C {pfet.sym} 1000 1000 0 0 {name=Ne6 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 970 0 0 {name=l181 lab=es}
+C {lab_pin.sym} 980 1000 0 0 {name=l182 lab=en}
+C {lab_pin.sym} 1020 1030 0 0 {name=l183 lab=er}
 C {lab_pin.sym} 1020 1000 0 0 {name=l184 lab=vdd}
-C {nfet.sym} 1200 1000 0 0 {name=Ne8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 970 0 0 {name=l185 lab=nae}
-C {lab_pin.sym} 1180 1000 0 0 {name=l186 lab=er}
+C {nfet.sym} 1200 1000 0 0 {name=Ne9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 970 0 0 {name=l185 lab=er}
+C {lab_pin.sym} 1180 1000 0 0 {name=l186 lab=en}
 C {lab_pin.sym} 1220 1030 0 0 {name=l187 lab=vss}
 C {lab_pin.sym} 1220 1000 0 0 {name=l188 lab=vss}
-C {pfet.sym} 1400 1000 0 0 {name=Nt1 model=pmos_lvt l=20n nfin=1}
+C {pfet.sym} 1400 1000 0 0 {name=Ne7 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1420 970 0 0 {name=l189 lab=vdd}
-C {lab_pin.sym} 1380 1000 0 0 {name=l190 lab=nae}
-C {lab_pin.sym} 1420 1030 0 0 {name=l191 lab=t1a}
+C {lab_pin.sym} 1380 1000 0 0 {name=l190 lab=er}
+C {lab_pin.sym} 1420 1030 0 0 {name=l191 lab=nae}
 C {lab_pin.sym} 1420 1000 0 0 {name=l192 lab=vdd}
-C {pfet.sym} 0 1200 0 0 {name=Nt2 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=t1a}
-C {lab_pin.sym} -20 1200 0 0 {name=l194 lab=ref}
-C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=t1}
-C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vdd}
-C {nfet.sym} 200 1200 0 0 {name=Nt3 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 1170 0 0 {name=l197 lab=t1}
+C {nfet.sym} 0 1200 0 0 {name=Ne8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1170 0 0 {name=l193 lab=nae}
+C {lab_pin.sym} -20 1200 0 0 {name=l194 lab=er}
+C {lab_pin.sym} 20 1230 0 0 {name=l195 lab=vss}
+C {lab_pin.sym} 20 1200 0 0 {name=l196 lab=vss}
+C {pfet.sym} 200 1200 0 0 {name=Nt1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1170 0 0 {name=l197 lab=vdd}
 C {lab_pin.sym} 180 1200 0 0 {name=l198 lab=nae}
-C {lab_pin.sym} 220 1230 0 0 {name=l199 lab=vss}
-C {lab_pin.sym} 220 1200 0 0 {name=l200 lab=vss}
-C {pfet.sym} 400 1200 0 0 {name=Nt4 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 420 1170 0 0 {name=l201 lab=vdd}
+C {lab_pin.sym} 220 1230 0 0 {name=l199 lab=t1a}
+C {lab_pin.sym} 220 1200 0 0 {name=l200 lab=vdd}
+C {pfet.sym} 400 1200 0 0 {name=Nt2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 1170 0 0 {name=l201 lab=t1a}
 C {lab_pin.sym} 380 1200 0 0 {name=l202 lab=ref}
-C {lab_pin.sym} 420 1230 0 0 {name=l203 lab=t2}
+C {lab_pin.sym} 420 1230 0 0 {name=l203 lab=t1}
 C {lab_pin.sym} 420 1200 0 0 {name=l204 lab=vdd}
-C {nfet.sym} 600 1200 0 0 {name=Nt5 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 620 1170 0 0 {name=l205 lab=t2}
-C {lab_pin.sym} 580 1200 0 0 {name=l206 lab=t1}
-C {lab_pin.sym} 620 1230 0 0 {name=l207 lab=t2a}
+C {nfet.sym} 600 1200 0 0 {name=Nt3 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1170 0 0 {name=l205 lab=t1}
+C {lab_pin.sym} 580 1200 0 0 {name=l206 lab=nae}
+C {lab_pin.sym} 620 1230 0 0 {name=l207 lab=vss}
 C {lab_pin.sym} 620 1200 0 0 {name=l208 lab=vss}
-C {nfet.sym} 800 1200 0 0 {name=Nt6 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 820 1170 0 0 {name=l209 lab=t2a}
+C {pfet.sym} 800 1200 0 0 {name=Nt4 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 1170 0 0 {name=l209 lab=vdd}
 C {lab_pin.sym} 780 1200 0 0 {name=l210 lab=ref}
-C {lab_pin.sym} 820 1230 0 0 {name=l211 lab=vss}
-C {lab_pin.sym} 820 1200 0 0 {name=l212 lab=vss}
-C {pfet.sym} 1000 1200 0 0 {name=Nt7 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1020 1170 0 0 {name=l213 lab=vdd}
-C {lab_pin.sym} 980 1200 0 0 {name=l214 lab=t2}
-C {lab_pin.sym} 1020 1230 0 0 {name=l215 lab=t3}
-C {lab_pin.sym} 1020 1200 0 0 {name=l216 lab=vdd}
-C {nfet.sym} 1200 1200 0 0 {name=Nt8 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1220 1170 0 0 {name=l217 lab=t3}
+C {lab_pin.sym} 820 1230 0 0 {name=l211 lab=t2}
+C {lab_pin.sym} 820 1200 0 0 {name=l212 lab=vdd}
+C {nfet.sym} 1000 1200 0 0 {name=Nt5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 1170 0 0 {name=l213 lab=t2}
+C {lab_pin.sym} 980 1200 0 0 {name=l214 lab=t1}
+C {lab_pin.sym} 1020 1230 0 0 {name=l215 lab=t2a}
+C {lab_pin.sym} 1020 1200 0 0 {name=l216 lab=vss}
+C {nfet.sym} 1200 1200 0 0 {name=Nt6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1220 1170 0 0 {name=l217 lab=t2a}
 C {lab_pin.sym} 1180 1200 0 0 {name=l218 lab=ref}
-C {lab_pin.sym} 1220 1230 0 0 {name=l219 lab=t3a}
+C {lab_pin.sym} 1220 1230 0 0 {name=l219 lab=vss}
 C {lab_pin.sym} 1220 1200 0 0 {name=l220 lab=vss}
-C {nfet.sym} 1400 1200 0 0 {name=Nt9 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 1420 1170 0 0 {name=l221 lab=t3a}
+C {pfet.sym} 1400 1200 0 0 {name=Nt7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1420 1170 0 0 {name=l221 lab=vdd}
 C {lab_pin.sym} 1380 1200 0 0 {name=l222 lab=t2}
-C {lab_pin.sym} 1420 1230 0 0 {name=l223 lab=vss}
-C {lab_pin.sym} 1420 1200 0 0 {name=l224 lab=vss}
-C {pfet.sym} 0 1400 0 0 {name=No1 model=pmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 20 1370 0 0 {name=l225 lab=vdd}
-C {lab_pin.sym} -20 1400 0 0 {name=l226 lab=t3}
-C {lab_pin.sym} 20 1430 0 0 {name=l227 lab=bb}
-C {lab_pin.sym} 20 1400 0 0 {name=l228 lab=vdd}
-C {nfet.sym} 200 1400 0 0 {name=No2 model=nmos_lvt l=20n nfin=1}
-C {lab_pin.sym} 220 1370 0 0 {name=l229 lab=bb}
-C {lab_pin.sym} 180 1400 0 0 {name=l230 lab=t3}
+C {lab_pin.sym} 1420 1230 0 0 {name=l223 lab=t3}
+C {lab_pin.sym} 1420 1200 0 0 {name=l224 lab=vdd}
+C {nfet.sym} 0 1400 0 0 {name=Nt8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1370 0 0 {name=l225 lab=t3}
+C {lab_pin.sym} -20 1400 0 0 {name=l226 lab=ref}
+C {lab_pin.sym} 20 1430 0 0 {name=l227 lab=t3a}
+C {lab_pin.sym} 20 1400 0 0 {name=l228 lab=vss}
+C {nfet.sym} 200 1400 0 0 {name=Nt9 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1370 0 0 {name=l229 lab=t3a}
+C {lab_pin.sym} 180 1400 0 0 {name=l230 lab=t2}
 C {lab_pin.sym} 220 1430 0 0 {name=l231 lab=vss}
 C {lab_pin.sym} 220 1400 0 0 {name=l232 lab=vss}
-C {pfet.sym} 400 1400 0 0 {name=Na1 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 400 1400 0 0 {name=No1 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 420 1370 0 0 {name=l233 lab=vdd}
-C {lab_pin.sym} 380 1400 0 0 {name=l234 lab=q0b}
-C {lab_pin.sym} 420 1430 0 0 {name=l235 lab=am}
+C {lab_pin.sym} 380 1400 0 0 {name=l234 lab=t3}
+C {lab_pin.sym} 420 1430 0 0 {name=l235 lab=bb}
 C {lab_pin.sym} 420 1400 0 0 {name=l236 lab=vdd}
-C {pfet.sym} 600 1400 0 0 {name=Na2 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 620 1370 0 0 {name=l237 lab=am}
-C {lab_pin.sym} 580 1400 0 0 {name=l238 lab=up}
-C {lab_pin.sym} 620 1430 0 0 {name=l239 lab=dn0}
-C {lab_pin.sym} 620 1400 0 0 {name=l240 lab=vdd}
-C {nfet.sym} 800 1400 0 0 {name=Na3 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 820 1370 0 0 {name=l241 lab=dn0}
-C {lab_pin.sym} 780 1400 0 0 {name=l242 lab=q0b}
-C {lab_pin.sym} 820 1430 0 0 {name=l243 lab=vss}
-C {lab_pin.sym} 820 1400 0 0 {name=l244 lab=vss}
-C {nfet.sym} 1000 1400 0 0 {name=Na4 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 1020 1370 0 0 {name=l245 lab=dn0}
-C {lab_pin.sym} 980 1400 0 0 {name=l246 lab=up}
+C {nfet.sym} 600 1400 0 0 {name=No2 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1370 0 0 {name=l237 lab=bb}
+C {lab_pin.sym} 580 1400 0 0 {name=l238 lab=t3}
+C {lab_pin.sym} 620 1430 0 0 {name=l239 lab=vss}
+C {lab_pin.sym} 620 1400 0 0 {name=l240 lab=vss}
+C {pfet.sym} 800 1400 0 0 {name=Nk1 model=pmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 820 1370 0 0 {name=l241 lab=vdd}
+C {lab_pin.sym} 780 1400 0 0 {name=l242 lab=bb}
+C {lab_pin.sym} 820 1430 0 0 {name=l243 lab=t3}
+C {lab_pin.sym} 820 1400 0 0 {name=l244 lab=vdd}
+C {nfet.sym} 1000 1400 0 0 {name=Nk2 model=nmos_lvt l=60n nfin=1}
+C {lab_pin.sym} 1020 1370 0 0 {name=l245 lab=t3}
+C {lab_pin.sym} 980 1400 0 0 {name=l246 lab=bb}
 C {lab_pin.sym} 1020 1430 0 0 {name=l247 lab=vss}
 C {lab_pin.sym} 1020 1400 0 0 {name=l248 lab=vss}
-C {pfet.sym} 1200 1400 0 0 {name=Nc1 model=pmos_lvt l=20n nfin=6}
+C {pfet.sym} 1200 1400 0 0 {name=Na1 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 1220 1370 0 0 {name=l249 lab=vdd}
-C {lab_pin.sym} 1180 1400 0 0 {name=l250 lab=q1b}
-C {lab_pin.sym} 1220 1430 0 0 {name=l251 lab=cm}
+C {lab_pin.sym} 1180 1400 0 0 {name=l250 lab=q0b}
+C {lab_pin.sym} 1220 1430 0 0 {name=l251 lab=am}
 C {lab_pin.sym} 1220 1400 0 0 {name=l252 lab=vdd}
-C {pfet.sym} 1400 1400 0 0 {name=Nc2 model=pmos_lvt l=20n nfin=6}
-C {lab_pin.sym} 1420 1370 0 0 {name=l253 lab=cm}
+C {pfet.sym} 1400 1400 0 0 {name=Na2 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 1420 1370 0 0 {name=l253 lab=am}
 C {lab_pin.sym} 1380 1400 0 0 {name=l254 lab=up}
-C {lab_pin.sym} 1420 1430 0 0 {name=l255 lab=dn1}
+C {lab_pin.sym} 1420 1430 0 0 {name=l255 lab=dn0}
 C {lab_pin.sym} 1420 1400 0 0 {name=l256 lab=vdd}
-C {nfet.sym} 0 1600 0 0 {name=Nc3 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 20 1570 0 0 {name=l257 lab=dn1}
-C {lab_pin.sym} -20 1600 0 0 {name=l258 lab=q1b}
+C {nfet.sym} 0 1600 0 0 {name=Na3 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 20 1570 0 0 {name=l257 lab=dn0}
+C {lab_pin.sym} -20 1600 0 0 {name=l258 lab=q0b}
 C {lab_pin.sym} 20 1630 0 0 {name=l259 lab=vss}
 C {lab_pin.sym} 20 1600 0 0 {name=l260 lab=vss}
-C {nfet.sym} 200 1600 0 0 {name=Nc4 model=nmos_lvt l=20n nfin=3}
-C {lab_pin.sym} 220 1570 0 0 {name=l261 lab=dn1}
+C {nfet.sym} 200 1600 0 0 {name=Na4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 220 1570 0 0 {name=l261 lab=dn0}
 C {lab_pin.sym} 180 1600 0 0 {name=l262 lab=up}
 C {lab_pin.sym} 220 1630 0 0 {name=l263 lab=vss}
 C {lab_pin.sym} 220 1600 0 0 {name=l264 lab=vss}
-C {pfet.sym} 400 1600 0 0 {name=Nu1 model=pmos_lvt l=20n nfin=4}
+C {pfet.sym} 400 1600 0 0 {name=Nc1 model=pmos_lvt l=20n nfin=6}
 C {lab_pin.sym} 420 1570 0 0 {name=l265 lab=vdd}
-C {lab_pin.sym} 380 1600 0 0 {name=l266 lab=up}
-C {lab_pin.sym} 420 1630 0 0 {name=l267 lab=upb}
+C {lab_pin.sym} 380 1600 0 0 {name=l266 lab=q1b}
+C {lab_pin.sym} 420 1630 0 0 {name=l267 lab=cm}
 C {lab_pin.sym} 420 1600 0 0 {name=l268 lab=vdd}
-C {nfet.sym} 600 1600 0 0 {name=Nu2 model=nmos_lvt l=20n nfin=4}
-C {lab_pin.sym} 620 1570 0 0 {name=l269 lab=upb}
-C {lab_pin.sym} 580 1600 0 0 {name=l270 lab=up}
-C {lab_pin.sym} 620 1630 0 0 {name=l271 lab=vss}
-C {lab_pin.sym} 620 1600 0 0 {name=l272 lab=vss}
-C {capa.sym} 800 1600 0 0 {name=Cd value=\{2f*cfac\} m=1}
-C {lab_pin.sym} 800 1570 0 0 {name=l273 lab=dr}
-C {lab_pin.sym} 800 1630 0 0 {name=l274 lab=vss}
-C {capa.sym} 1000 1600 0 0 {name=Ce value=\{2f*cfac\} m=1}
-C {lab_pin.sym} 1000 1570 0 0 {name=l275 lab=er}
-C {lab_pin.sym} 1000 1630 0 0 {name=l276 lab=vss}
+C {pfet.sym} 600 1600 0 0 {name=Nc2 model=pmos_lvt l=20n nfin=6}
+C {lab_pin.sym} 620 1570 0 0 {name=l269 lab=cm}
+C {lab_pin.sym} 580 1600 0 0 {name=l270 lab=vss}
+C {lab_pin.sym} 620 1630 0 0 {name=l271 lab=dn1}
+C {lab_pin.sym} 620 1600 0 0 {name=l272 lab=vdd}
+C {nfet.sym} 800 1600 0 0 {name=Nc3 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 820 1570 0 0 {name=l273 lab=dn1}
+C {lab_pin.sym} 780 1600 0 0 {name=l274 lab=q1b}
+C {lab_pin.sym} 820 1630 0 0 {name=l275 lab=vss}
+C {lab_pin.sym} 820 1600 0 0 {name=l276 lab=vss}
+C {nfet.sym} 1000 1600 0 0 {name=Nc4 model=nmos_lvt l=20n nfin=3}
+C {lab_pin.sym} 1020 1570 0 0 {name=l277 lab=dn1}
+C {lab_pin.sym} 980 1600 0 0 {name=l278 lab=vss}
+C {lab_pin.sym} 1020 1630 0 0 {name=l279 lab=vss}
+C {lab_pin.sym} 1020 1600 0 0 {name=l280 lab=vss}
+C {pfet.sym} 1200 1600 0 0 {name=Nu1 model=pmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1220 1570 0 0 {name=l281 lab=vdd}
+C {lab_pin.sym} 1180 1600 0 0 {name=l282 lab=up}
+C {lab_pin.sym} 1220 1630 0 0 {name=l283 lab=upb}
+C {lab_pin.sym} 1220 1600 0 0 {name=l284 lab=vdd}
+C {nfet.sym} 1400 1600 0 0 {name=Nu2 model=nmos_lvt l=20n nfin=4}
+C {lab_pin.sym} 1420 1570 0 0 {name=l285 lab=upb}
+C {lab_pin.sym} 1380 1600 0 0 {name=l286 lab=up}
+C {lab_pin.sym} 1420 1630 0 0 {name=l287 lab=vss}
+C {lab_pin.sym} 1420 1600 0 0 {name=l288 lab=vss}
+C {capa.sym} 0 1800 0 0 {name=Cd value=\{1.1f*cfac\} m=1}
+C {lab_pin.sym} 0 1770 0 0 {name=l289 lab=dr}
+C {lab_pin.sym} 0 1830 0 0 {name=l290 lab=vss}
+C {capa.sym} 200 1800 0 0 {name=Ce value=\{1.2f*cfac\} m=1}
+C {lab_pin.sym} 200 1770 0 0 {name=l291 lab=er}
+C {lab_pin.sym} 200 1830 0 0 {name=l292 lab=vss}

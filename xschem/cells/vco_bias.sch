@@ -10,13 +10,13 @@ Topology. N1 (nmos_slvt, gate vctrl) draws a replica of one stage's NMOS control
 diode-connected N2 (pmos_slvt); vbp, the diode's gate and drain, drives the gates of the PMOS
 control devices of the three stages, which mirror that current into the pull-up side.
 C1 (20 fF times cfac, vbp to vdd) holds vbp against the kick of the ring's edges through the
-gate-drain capacitance of the 75 PMOS control fins; with the diode's conductance (about 1 mS at
-mid-window) it sets a pole near 8 GHz times 1, far above the loop bandwidth, so vbp follows vctrl
-with no delay that the loop can see.
+gate-drain capacitance of the 75 PMOS control fins; with the diode's conductance (of the order of
+1 mS at mid-window) it sets a pole of a few GHz, far above the loop bandwidth, so vbp follows
+vctrl with no delay that the loop can see.
 
 Sizes. N1 and N2 are 5 fins, L 40 nm: one fifth of the 25-fin control devices, same type and
 length, so the mirror ratio is 1 to 5 and the replica costs one fifth of a stage's control
-current (about 20 to 80 uA at tt over the window). Same L and type as the stage devices so that
+current (a few uA at 0.20 V to about 100 uA at 0.50 V at tt, from the kit's DC curves). Same L and type as the stage devices so that
 the mirror tracks over process and temperature.
 Simulated: in the ring bench at tt, ss and ff, each at -40 and 125 C. Not simulated: mismatch,
 noise.} -40 -640 0 0 0.3 0.3 {}

@@ -16,9 +16,10 @@ vctrl sees gates only (3 x 25 fins in the ring, 5 in the replica): no DC load on
 
 Sizes and why.
 - Light starving. The floors carry about half of the stage current at mid-window, so a band spans
-  about 1.7 to 1 in frequency over the 0.20 to 0.50 V control window and the range comes from the
-  band bank. This holds the gain to about 4 to 17 GHz/V (band 0 to band 7), lowers the sensitivity
-  to noise on vctrl and vbp, and keeps the ring running with vctrl below threshold.
+  about 1.7 to 1.8 to 1 in frequency over the 0.20 to 0.50 V control window and the range comes
+  from the band bank. This holds the mid-window gain to 4.8 (band 0) to 17 GHz/V (band 7) at tt,
+  lowers the sensitivity to noise on vctrl and vbp, and keeps the ring running with vctrl below
+  threshold.
 - Control devices are SLVT so that the window spans their threshold region into moderate
   inversion. In DC sweeps (Vds 0.35 V, L 40 nm) their current at 0.35 to 0.40 V varies little
   from -40 to 125 C, while at 0.20 V it rises about fourfold from -40 to 125 C and the LVT floors
@@ -28,17 +29,18 @@ Sizes and why.
   so their flicker noise is the ring's close-in phase noise. The speed cost is paid in fins.
 - Fins: N5 18 and N6 25 on the NMOS side; N3 23 and N4 25 on the PMOS side. The PMOS floor is
   1.28 times the NMOS floor because a pmos_lvt fin carries about 0.8 of an nmos_lvt fin; with it
-  the stage nodes measured 48.2 to 50.1 % duty over the corners in the ring bench.
+  osc measured 49.2 to 49.7 % duty near 6 GHz at every corner and temperature (no mismatch).
 - Inverter devices N1, N2: 256 fins each, L 20 nm, about ten times the starving fins, so the
   inverter adds little resistance to the starving path and the current is set by the starving
-  devices. Their gate and drain capacitance is the fixed part of each node's load (about 35 fF
+  devices. Their gate and drain capacitance is the fixed part of each node's load (about 40 fF
   per node, inferred from the band 0 to band 7 frequency ratio); being device capacitance, it
   tracks process rather than the capacitor spread, which keeps band 7 high at the slow corner.
-- Stage current about 0.1 to 0.3 mA at tt (ring about 0.35 to 0.65 mW over the window). A ring's
-  phase noise falls with its power; this level is chosen from a figure-of-merit estimate for the
-  jitter row, not from a noise simulation, and none was run on this cell.
+- Power: ring and replica draw about 0.35 to 0.65 mW over the window at tt (supply current in a
+  development deck of the same circuit). A ring's phase noise falls with its power; this level
+  comes from a figure-of-merit estimate for the jitter row, not from a noise simulation, and no
+  noise analysis has been run on this cell.
 Simulated: in the ring bench (three stages, vco_bias, band_bank and the osc load) at tt, ss and ff,
-each at -40 and 125 C. Not simulated: mismatch, noise, layout parasitics beyond wire_c.} -40 -944 0 0 0.3 0.3 {}
+each at -40 and 125 C. Not simulated: mismatch, noise, layout parasitics beyond wire_c.} -40 -976 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -300 -270 0 0 {name=p2 lab=out}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=vctrl}
