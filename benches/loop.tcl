@@ -162,7 +162,10 @@ proc loop_deck {name tref0 tstop} {
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }
     append text " band0 band1 band2 icode0 icode1 icode2 icode3 hold phi0 bb clk_out vdd 0 deltatile_core\n"
     append text "cload clk_out 0 25f\n"
+    # The ring starts from osc low; the PFD's flops start cleared (a PFD left to power up on its
+    # own can settle into comparing each reference edge with the wrong phase edge).
     append text ".ic v(xcore.osc)=0 [lpf_preset $vc0]\n"
+    append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
     append text ".tran 1p $tstop 0 $tmax\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"

@@ -4,7 +4,8 @@
 *   ref -> drv (reference input buffer) -> pfddac.ref
 *   pfddac.cp -> lpf.cp; lpf.vctrl -> vco.vctrl; vco.osc -> outbuf -> clk_out (the tile's clock root)
 *   vco.osc -> mmd.clk -> mmd.div -> retime.d; retime.clk = osc; retime.phi0/phi1 -> pfddac
-*   bias (icode) -> vbn, vbp -> pfddac
+*   bias (icode) -> vbn, vbp -> pfddac; bias.vbd (its reference's PMOS gate, which icode does not
+*   move) -> pfddac.vbd, the bias of the PFD's reset delay
 * Ports: the reference; the logic's outputs (ratio, k, band, icode, hold), each already through a
 * drv buffer in the deck; the retimed divider edge phi0 (the logic's clk_div) and the bang-bang
 * sample bb back to the logic; the clock output; supplies last.
@@ -21,7 +22,7 @@ xvco vctrl band0 band1 band2 osc vdd vss vco
 xbuf osc clk_out vdd vss outbuf
 xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss mmd
 xret osc div phi0 phi1 vdd vss retime
-xpd refb phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp cp bb vdd vss pfddac
+xpd refb phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp vbd cp bb vdd vss pfddac
 xlpf cp vctrl hold vdd vss lpf
-xbias icode0 icode1 icode2 icode3 vbn vbp vdd vss bias
+xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias
 .ends deltatile_core

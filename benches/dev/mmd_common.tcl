@@ -2,10 +2,11 @@
 # mmd_power.tcl): the deck around the mmd and the retimer as the loop loads them, the run, and
 # the edge bookkeeping. Sourced from the project root; every failure raises an error.
 #
-# The deck: the clock is an ideal pulse (15 ps edges) behind 500 ohm and 10 fF (a 5 ps pole, which keeps the
-# solver off a stiff node) into a drv leaf, so the mmd
-# and both retime flops see a real inverter edge, as from the ring. The ratio bits come from
-# drv leaves, fed from the rails through 1 kohm (static) or from a PWL (mmd_seq.tcl). div is
+# The deck: the clock is an ideal pulse (15 ps edges) into a drv leaf, whose 2-fin output stage
+# is the real source impedance that drives clk, so the mmd and both retime flops see a real
+# inverter edge, as from the ring. (A resistor between the pulse and the drv input made a
+# sub-picosecond to 5 ps pole on which ngspice stopped with "timestep too small".) The ratio bits come from
+# drv leaves, fed from the rails (static) or from a PWL with 15 ps edges (mmd_seq.tcl). div is
 # loaded by the retimer, phi0 and phi1 each by four 2-fin inverters (the PFD/DAC inputs) and phi0
 # also by 0.5 fF (the logic's input bridge). The mmd, the retimer and the rest have separate
 # supplies, so their power is read apart.
@@ -37,13 +38,11 @@ Vdd vdd 0 {vdd}
 Vddm vddm 0 {vdd}
 Vddr vddr 0 {vdd}
 Vclk clksrc 0 pulse(0 {vdd} {2*T} 15p 15p {T/2-15p} {T})
-Rclk clksrc clkin 500
-Cclk clkin 0 10f
-Xck clkin clk vdd 0 drv
+Xck clksrc clk vdd 0 drv
 }
     append text $ratio_lines\n
     foreach k {0 1 2 3 4} {
-        append text "Rr$k r${k}s r${k}in 1k\nXr$k r${k}in ratio$k vdd 0 drv\n"
+        append text "Xr$k r${k}s ratio$k vdd 0 drv\n"
     }
     append text {
 Xmmd clk ratio0 ratio1 ratio2 ratio3 ratio4 div vddm 0 mmd
@@ -85,9 +84,9 @@ proc mmdbench::run {dir decktext} {
     deck::spit [file join $dir bench.sp] $decktext
     deck::ngspice $dir bench.sp
     set w [measure::read_wrdata [file join $dir waves.txt]]
-    set out [dict create time [dict get $w time]]
+    set out $w
     foreach key [dict keys $w] {
-        if {[regexp {^v\((\w+)\)$} $key -> n] || [regexp {^(clk|div|phi0|phi1)$} $key -> n]} {
+        if {[regexp {^v\((\w+)\)$} $key -> n] || [regexp {^(clk|div|phi0|phi1|ratio\d)$} $key -> n]} {
             dict set out $n [dict get $w $key]
         }
     }

@@ -12,7 +12,7 @@ set vdd [dict get [corner $corner] vdd]
 set f [expr {$fghz * 1e9}]
 set fails 0
 foreach n $ratios {
-    set tstop [expr {(2 + 6 * $n) / $f}]
+    set tstop [expr {(2 + 5 * $n) / $f}]
     set w [mmdbench::run [file join $rundir $corner-$fghz-$n] [mmdbench::deck $corner $f [mmdbench::static_ratio $n] $tstop]]
     set t [mmdbench::timing $w $vdd 2]
     set c [lsort -unique [dict get $t counts]]

@@ -5,7 +5,7 @@
 # on each ratio bit (15 ps edges) into a drv leaf: a pre-run at the first ratio finds the div
 # edge t0 at which the sequence starts; each later div edge is placed from the documented rule,
 # "the ratio presented during cycle k sets the length of cycle k+1" (cycle k runs from div edge k
-# to div edge k+1), and the bits of seq[k] are applied DELAY after div edge k. The measured cycle
+# to div edge k+1), and the bits of seq[k] are applied DELAY after div edge k+1. The measured cycle
 # lengths are then compared with the rule, and the measured delay from each div edge to the
 # ratio bits' crossing (after the drv buffer) is printed, so the bench shows that the stimulus
 # sat where it was meant to.
@@ -42,14 +42,16 @@ set pre [mmdbench::run [file join $rundir seq-$corner-$seqname-pre] \
 set dr [mmdbench::edges $pre div $vdd rise]
 if {[llength $dr] < 3} { error "the pre-run gave [llength $dr] div edges" }
 set t0 [lindex $dr 2]
-# Planned edges: cycle 0 (from t0) has the length of the first ratio; cycle k+1 that of seq[k].
+# Planned edges: cycles 0 and 1 (from t0) have the length of the first ratio, which is the one
+# presented until t0 + DELAY; seq[k], presented during cycle k+1, sets cycle k+2.
 set plan [list $t0]
-set len [list $first]
-set t $t0
+set len [list $first $first]
+set t [expr {$t0 + $first * $T}]
+lappend plan $t
 set t [expr {$t + $first * $T}]
 lappend plan $t
-foreach r $seq { set t [expr {$t + $r * $T}]; lappend plan $t; lappend len $r }
-# PWL of each bit: the first ratio until t0 + delay, then seq[k] from plan[k] + delay.
+foreach r [lrange $seq 0 end-1] { set t [expr {$t + $r * $T}]; lappend plan $t; lappend len $r }
+# PWL of each bit: the first ratio until t0 + DELAY, then seq[k] from plan[k+1] + DELAY.
 set lines ""
 for {set b 0} {$b < 5} {incr b} {
     set v [expr {(($first >> $b) & 1) * $vdd}]
@@ -72,9 +74,7 @@ set ck [mmdbench::edges $w clk $vdd rise]
 set dr [mmdbench::edges $w div $vdd rise]
 set mism 0
 set lens {}
-set i0 [lsearch -real -sorted [lsort -real $dr] $t0]
 # Match measured div edges to the plan by nearest time (they differ by picoseconds when right).
-set k 0
 set got {}
 foreach tp $plan {
     set best ""

@@ -11,15 +11,19 @@
 #
 # The schedule: two settling comparisons, then for k = 0, 4, 8, 12, 16 (or the list given) three
 # comparisons each at t_ref - t_phi0 = 400, 650 and 900 ps, then (k = 8) a fine sweep of
-# t_ref - t_phi0 that reads where bb changes. For each k the bench fits the charge as a line in
-# t_ref - t_phi0 and prints:
-#   q_K_D      the net charge into cp (fC) at k = K and t_ref - t_phi0 = D ps
-#   slope_K    its slope (fC/ps, that is 16 x Iu in mA... printed as iu16_ua = 16 x Iu in uA)
-#   lock_K     the lock point: t_ref - t_phi0 (ps) at which the charge is zero
-# and, over k: dq_per_k (fC per unit of k at fixed timing; the ideal is -Iu x Tv), tv_eff (ps,
-# 16 x the lock point's step per unit of k; the ideal is Tv), lin_k_fc (the largest departure of
-# the charge from a straight line in k, fC), tup_ps (the up pulse width), bb_edge_ps (the
-# t_ref - t_phi0 at which bb turns from 1 to 0).
+# t_ref - t_phi0 from 460 to 620 ps that reads where bb changes. Printed:
+#   q_K_D       the net charge into cp in fC (up minus down; positive raises cp) at k = K and
+#               t_ref - t_phi0 = D ps
+#   iu16_ua_K   minus its slope against t_ref - t_phi0, in uA: 16 x Iu as the transient sees it
+#               (printed with the sign of the slope, negative)
+#   lock_K      the lock point: the t_ref - t_phi0 (ps) at which the fitted charge is zero
+#   tv_eff      16 x the lock point's step per unit of k, in ps; ideally Tv (250 ps)
+#   dq_per_k    the charge's step per unit of k at t_ref - t_phi0 = 650 ps, in fC: the down charge
+#               falls by this much for each unit moved to phi1; ideally Iu x Tv
+#   lin_k_fc    the largest departure of that charge from a straight line in k, fC
+#   tup_ps      the up pulse width (the last comparison; tup_first_ps the third)
+#   bb_sweep, bb_edge_ps   bb at the end of each comparison of the fine sweep, and the first
+#               t_ref - t_phi0 at which it reads 0
 #
 # Usage: tclsh benches/dev/pfddac_charge.tcl CORNER [DIR] [K ...]
 #   DIR defaults to build/dev/pfddac_charge_CORNER. Exits non-zero when the run fails.
@@ -127,7 +131,9 @@ set f [open $deck w]; puts $f [join $lines \n]; close $f
 if {![info exists ::env(SPICE_USERINIT_DIR)]} { set ::env(SPICE_USERINIT_DIR) [file join $root build spice] }
 if {[catch {exec ngspice -b $deck > $log 2>@1} said]} { fail "ngspice failed: [string range $said 0 300]" }
 set f [open $log]; set text [read $f]; close $f
-if {![string match "*pfddac_charge: analysis done*" $text]} { fail "the transient did not complete; see $log" }
+if {![string match "*pfddac_charge: analysis done*" $text] || [regexp -nocase {aborted|timestep too small|solution failed} $text]} {
+    fail "the transient did not complete; see $log"
+}
 proc measured {text name} {
     if {![regexp -line "^$name\\s*=\\s*(\\S+)" $text -> v] || ![string is double -strict $v]} {
         fail "no measurement $name in the log"

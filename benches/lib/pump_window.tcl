@@ -159,7 +159,7 @@ proc pump_window_detail {header netlist root dir {icode 7}} {
         return -code error "pump_window: ngspice failed ([string range $said 0 200]); see $log"
     }
     set f [open $log]; set text [read $f]; close $f
-    if {![string match "*pump_window: analysis done*" $text] || [regexp -nocase {error} $text]} {
+    if {![string match "*pump_window: analysis done*" $text] || [regexp -nocase {error|aborted|solution failed|too small} $text]} {
         return -code error "pump_window: the DC analysis did not complete; see $log"
     }
     if {![file readable $data]} { return -code error "pump_window: ngspice wrote no data; see $log" }

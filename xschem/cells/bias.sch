@@ -4,7 +4,37 @@ K {}
 V {}
 S {}
 E {}
-T {bias: draft} -40 -1200 0 0 0.3 0.3 {}
+T {bias: the mirrored bias of the PFD/DAC; icode scales the pump current.
+
+Reference. A beta multiplier in weak inversion inside the cell, no external reference: N1
+(diode, 1 fin) and N2 (8 fins) with R1 in N2's source, the pmos mirror N3/N4 forcing equal
+currents. Then Iref = n (kT/q) ln 8 / R1, about 0.49 uA at tt with R1 = 140 kohm x rfac. It is
+PTAT over R: at ss (125 C, R x1.2) it rises about 10 %, at ff (-40 C, R x0.8) it stays within
+1 % of tt; R alone x0.8 or x1.2 moves it by 1/0.8 or 1/1.2. Since the loop filter's resistor
+moves with the same rfac, the product of pump current and filter resistance then moves only with
+absolute temperature. Start-up: N5 (a weak 200 nm pmos) and N6 sense N1's gate vn; while it is
+low, st is high and N7 pulls current from vbd into vn, which starts the loop; in operation st is
+near vss and N7 is off. A supply ramp from 0 V starts it at tt, ss and ff.
+
+icode. Five pmos branches mirror the reference (80 nm, 1, 1, 2, 4, 8 fins: N8 always on, N9 to
+N12 switched by icode0 to icode3 through the nmos switches N13 to N16, sized with their branch)
+into the nmos diode N17 (80 nm, 2 fins, the unit's size), which sets vbn. The law:
+Iu = I0 x (icode + 1), I0 about 0.49 uA at tt, so icode = 7 gives about 3.9 uA at mid-window and
+icode = 15 about 7.6 uA (the step falls by about 7 % from code 0 to 15 as the branches lose Vsd).
+vbp: N18, the unit's size, copies Iu into the pmos diode N19 (80 nm, 16 fins, one sixteenth of
+the up source's fins per unit); N20, an always-on copy of the unit's switch, holds N18's Vds
+near a unit's so that up and down track.
+
+vbd is the reference's pmos gate, unaffected by icode: the pfd mirrors it for its reset delay.
+
+Decoupling: 400 fF on vbn, 200 fF on vbp and 50 fF on vbd (x cfac) hold the gates still when
+the switches of the units and of the up source move their drains. vbn's is the largest: with
+100 fF, vbn moved 2.6 mV in a comparison and the charge bent by 0.06 fC (6 % of a step of k)
+across k = 0 to 16; with 400 fF the bend is 0.018 fC.
+
+Simulated: operating point, supply-ramp start-up and the icode law at tt; the pump window and
+the currents at tt, ss and ff. Not simulated: noise (the reference's and the mirrors' noise
+reach the pump current), mismatch.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=icode0}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=icode1}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=icode2}
@@ -117,7 +147,7 @@ C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
 C {res.sym} 800 400 0 0 {name=R1 value=\{140k*rfac\} m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l81 lab=rs}
 C {lab_pin.sym} 800 430 0 0 {name=l82 lab=vss}
-C {capa.sym} 1000 400 0 0 {name=C1 value=\{100f*cfac\} m=1}
+C {capa.sym} 1000 400 0 0 {name=C1 value=\{400f*cfac\} m=1}
 C {lab_pin.sym} 1000 370 0 0 {name=l83 lab=vbn}
 C {lab_pin.sym} 1000 430 0 0 {name=l84 lab=vss}
 C {capa.sym} 1200 400 0 0 {name=C2 value=\{200f*cfac\} m=1}

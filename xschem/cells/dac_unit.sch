@@ -4,7 +4,39 @@ K {}
 V {}
 S {}
 E {}
-T {dac_unit: draft} -40 -1200 0 0 0.3 0.3 {}
+T {dac_unit: one of the sixteen down-current unit elements of the PFD/DAC.
+
+Topology. N1 is the unit current source, an nmos_lvt of 80 nm and 2 fins whose gate is vbn from
+the bias; it mirrors the bias's diode N17, which has the same size, so Iu is the bias's unit
+current (about 3.9 uA at icode = 7, tt). Three nmos switches connect it to cp: N2 (gate dn0) from
+cp to node mid, then from mid to the source's drain src either N3 (gate dn1) or N4 (gate kb, the
+complement of k made by the inverter N5/N6). The unit conducts while dn0 and (dn1 or not k).
+The pfd makes dn0 high from phi0 to ref and dn1 high from phi1 to ref, so dn1 lies inside dn0:
+a unit with k = 0 conducts from phi0 to ref, a unit with k = 1 from phi1 to ref. k is static
+through the comparison (it changes on the falling edge of the reference), so the edges that time
+every unit are the two global lines dn0 and dn1, made by two equal gates with equal loads; no
+gate of the unit's own stands in the timing path, and the charge is the same affine function of k
+in every unit. Moving a unit from phi0 to phi1 removes Iu x Tv (Meninger, Low Phase Noise, High
+Bandwidth Frequency Synthesis Techniques, 4.1.1).
+
+Sizes. N1: 80 nm (four times the minimum) for lower flicker noise and higher output resistance;
+2 fins keep it near weak inversion (Vgs about 0.34 V) so that it stays within 10 % down to about
+0.15 V across it, which sets the low end of the control window (0.16 V tt, 0.19 V ss). The
+switches are 4 fins of 20 nm: below about 0.35 V on cp they are in triode and drop under 10 mV
+each at 4 uA; above it the upper ones saturate and act as a cascode, which raises the unit's
+output resistance. The k inverter is 1 fin: it switches 2 ns before it is used.
+
+The internal nodes. dn0 falls at the ref edge and opens N2 first for every unit; dn1 stays high
+until the reset, so N3 stays closed a while and N1 drains mid and src whatever k is. Each turn-on
+then takes the same charge (mid and src from vss to about cp, a fraction of a femtocoulomb) from
+cp in every unit, k = 0 or 1 alike: it moves the lock point, not the DAC gain (Meninger, 6.3, on
+keeping that node quiet; a steered unit with a dump node would cost a second path and a dump
+voltage). Were dn1 cut at ref with dn0, a unit with k = 1 would keep mid charged between
+comparisons and each step of k would take C_mid x cp more than Iu x Tv. With dn0 = dn1 = 0 and
+k = 1, mid is held only by leakage.
+
+Simulated (pre-layout, wire load on every net): the DC window of the pump and the charge per
+comparison of pfddac at tt, ss and ff (see pfddac). Mismatch is not yet simulated.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=dn0}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=dn1}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=k}

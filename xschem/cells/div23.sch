@@ -4,7 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {div23: draft} -40 -900 0 0 0.3 0.3 {}
+T {div23: one TSPC 2/3 cell of the mmd (cells 0, 1 and 2; the last cell is mmd_last). 28 transistors.
+Function, on each rising edge of clk: o_next = NOR(o, m AND pl) (flop FA, devices NA*); mb_next = NAND(o, mi) (flop FM, NM*); m = NOT mb (NI1, NI2).
+o is the cell's output and the next cell's clock: high for one clk period, then low for one (divide by 2) or two (divide by 3).
+m is the mod pulse to the previous cell: it rises at the edge that samples o = 1 while mi = 1 and lasts one clk period.
+At the edge after m rises the cell holds o low one more period (swallows one clk period) if pl = 1.
+pl is the ratio bit p held on a transmission gate (NT1, NT2) that is open while tgn = 1 and tgp = 0. In mmd.sp cells 1 and 2 drive it with
+their own mb and m, so p is taken when m rises and held until the swallow is decided one period later; cell 0 drives it with cell 1's
+mb and m, which rise one VCO period earlier, so ratio0 is taken one VCO period before the cycle's last edge (mmd.sp gives every point).
+Each flop is a positive-edge TSPC flop: a clocked CMOS first stage that holds the logic and is transparent while clk is low,
+a precharged second stage (x_y) and a clocked output stage. In FA's first stage the series pull-down is ordered pl (next to fa_x)
+above m (next to vss): the node between them is then grounded whenever m is high, so the rise of m just after the sampling edge
+cannot share charge up into fa_x. Drawn the other way round, that charge discharged fa_y within the clk-high phase and flipped o.
+Sizes: every device is 1 fin, L = 20 nm, LVT. At 1 fin the whole mmd divides exactly at every ratio tried up to 9.0 GHz at ss
+(125 C, 0.665 V) and past 13.5 GHz at ff (-40 C, 0.735 V), the highest tried, against the 6.5 and 7.5 GHz that the VCO can reach;
+wider devices would only add load on the VCO (cell 0's clk) and power. The longest hold of a dynamic node is a few ns (cell 2 at 3 GHz);
+an off LVT fin leaks about 6 nA at ss, 125 C, some tens of mV over that time on the node's 0.5 fF.} -40 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=mi}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=p}

@@ -4,7 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {mmd_last: draft} -40 -900 0 0 0.3 0.3 {}
+T {mmd_last: the last 2/3 cell of the mmd (cell 3) with the range extension. 30 transistors.
+Function, on each rising edge of clk (cell 2's output): a_next = NOT(r4 AND (a OR (m AND pl))) (flop FA, NA*); mb_next = NOT a (FM, NM*);
+m = NOT mb; ab = NOT a. mi of this cell is tied high, so m is a delayed by one clk period.
+r4 = 1 (ratios 16 to 31): a 2/3 cell as div23, dividing its clock by 2, or by 3 when pl (ratio3) = 1.
+r4 = 0 (ratios 8 to 15): a is held high at every edge, so m stays high and cell 2 sees its mod input always active: the chain
+ends at cell 2. Holding a high rather than letting the cell run (or ORing NOT r4 into cell 2's mod input) keeps the cell in the state
+that it has just before its end-of-cycle edge. When r4 returns to 1 the next edge is that edge, so the first cycle after the change
+already has the right length (a free-running cell would come back in a random half of its cycle, and the first cycle could be 8 short).
+r4 reaches only this cell's first stage, so it is read at this cell's clock edges only, which come 7 VCO periods before the cycle's
+last edge (mmd.sp), and never mid-cycle by cell 2.
+pl is ratio3 held on a transmission gate (NT1, NT2) open while a = 1: ratio3 is taken when a falls at the end-of-cycle edge, and held
+through the next edge, at which the swallow is decided. (The gate of div23 is driven by m, which stays high for ratios 8 to 15 here.)
+First-stage pull-down ordered r4, then pl above m, for the charge-sharing reason given in div23.
+Sizes: all 1 fin, L = 20 nm, LVT: the cell runs at an eighth of the VCO rate at most.} -40 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=p}
 C {ipin.sym} -300 -240 0 0 {name=p3 lab=r4}

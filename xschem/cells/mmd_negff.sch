@@ -4,7 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {mmd_negff: draft} -40 -900 0 0 0.3 0.3 {}
+T {mmd_negff: the mmd's output flop. 9 transistors. A negative-edge TSPC flop: a first stage transparent while clk is high
+(NF1 to NF3), a second stage pre-discharged while clk is high (NF4 to NF6) and an output stage clocked on clk low (NF7 to NF9).
+It inverts: q = NOT d at the falling edge of clk. In mmd.sp d is cell 0's mb, so q (div) is cell 0's mod pulse, one VCO period wide,
+moved to the VCO's falling edge: div rises half a VCO period plus this flop's delay after the rising edge at which cell 0 ends the cycle.
+That puts div's edges near the middle of the VCO period, away from the rising edges on which retime samples it, at a phase set only by
+this one flop's delay, whatever the ratio and the delays along the chain. It also moves div half a period after the cycle's last
+ratio-taking point (mmd.sp). In the output stage the clocked pmos is next to q, so q is cut off from the inner node while it holds.
+Sizes: 1 fin, L = 20 nm, LVT: div drives one retime_ff input (2 gates and wire).} -40 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=d}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=q}

@@ -8,15 +8,18 @@ T {pfd: the offset tri-state phase detector of the PFD/DAC, with its bang-bang s
 
 Function (Meninger, Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 5.4.3 and
 4.1.1). Three flops, each set by the rising edge of its input and cleared by rst: up by ref, q0
-by phi0, q1 by phi1 (phi1 is phi0 one VCO period later). dn0 = q0 and not up, dn1 = q1 and not up:
-the down pulses run from their phase edge to the ref edge. up runs from the ref edge until the
-reset. rst rises a delay of about 0.45 ns after both up and q1 are set (a NAND, a current-starved
+by phi0, q1 by phi1 (phi1 is phi0 one VCO period later). dn0 = q0 and not up: high from phi0 to
+the ref edge. dn1 = q1: high from phi1 to the reset. In a unit dn0 is in series with dn1 (or with
+not k), so every down pulse runs from its phase edge to the ref edge, and dn1 outlasting dn0
+lets each unit drain its inner node the same way (see dac_unit). dn1 is made by the same NOR
+gate as dn0, its second input tied low, so the two rising edges are alike. up runs from the ref
+edge until the reset. rst rises a delay of about 0.45 ns after both up and q1 are set (a NAND, a current-starved
 stage onto a capacitor, an inverter: node nad falls), and rst = up and not nad, so it falls as soon
 as up has cleared: a short reset pulse whatever the delay. Because the reset waits for q1 as well
 as for up, it clears all three flops even when phi1 comes after ref (acquisition), and no state
 lacks a way out: q0 and q1 are cleared with up, so the next phi0 or phi1 sets them anew.
 In lock phi1 comes before ref, the up pulse width Tup is the delay path plus the flop's clear, and
-the charge per comparison is 16 Iu (t_ref - t_phi0) - k Iu Tv - 16 Iu Tup.
+the net charge drawn from cp per comparison is 16 Iu (t_ref - t_phi0) - k Iu Tv - 16 Iu Tup.
 
 Flop. A D = 1 edge flop of 9 transistors: node x (precharged high by a weak 60 nm pmos while the
 clock is low, pulled low by rst) arms it; when the clock rises with x high, the 2-stack pulls qb
@@ -26,22 +29,32 @@ it comes while the clock is low. An edge that comes during the reset pulse (abou
 as in any tri-state PFD.
 
 Delay. The stage after the NAND is starved by a 2-fin, 80 nm pmos mirror of the bias's reference
-(vbd, PTAT over R) charging 1.1 fF x cfac: Tup = 510 ps tt, 525 ps ss, 445 ps ff, above the
-slowest VCO period (333 ps) at every corner and well inside half a reference period.
+(vbd, PTAT over R) charging 1.1 fF x cfac: Tup = 508 ps tt, 523 ps ss, 444 ps ff (the charge
+bench), above the slowest VCO period (333 ps) at every corner and well inside half a reference
+period.
 
 bb. A replica of the delay (the same NAND with one input tied high, the same starved stage and
 capacitor) delays q0's rise by about the same amount; a TSPC flop clocked by ref samples it, and
 bb is the inverse of the sample, held for one reference period (a weak keeper holds the TSPC's
 last node while ref is low). So: bb = 1 when the reference edge came before phi0 delayed by the
-replica of the up pulse width (t_ref - t_phi0 below about Tup: the divider phase is late against
-the lock point, less down charge), bb = 0 when the delayed phi0 came first. In lock the
-decision point sits near the lock point, and bb toggles with the residual phase error.
+replica of the up pulse width (t_ref - t_phi0 below about Tup), bb = 0 when the delayed phi0
+came first. The replica's capacitor (1.2 fF x cfac, against 1.1 fF in the reset path) also covers
+the switches' fixed charge, so that the decision point sits at the lock point of k = 0 and bb
+toggles with the residual phase error. Measured at the charge bench, decision point against that
+lock point: 540 to 560 ps against 556 ps at tt, 540 to 560 against 565 ps at ss, 460 to 480
+against 522 ps at ff: the replica tracks the delay but not the fixed charge, and at ff it decides
+about 50 ps early.
 
 Drives. dn0 and dn1: NOR gates of 6-fin pmos and 3-fin nmos, each loading 16 switch gates of
 4 fins; upb: a 4-fin inverter onto the up switch (64 fins).
 
-Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb); DC operating
-point at every corner. Not simulated: mismatch, phase noise of the reset path.} -40 -1200 0 0 0.3 0.3 {}
+Start: each flop's keeper has two states, so a bench clears the flops with an initial condition;
+from any state the reset clears all three within one comparison (a wrong first sense resolves as
+a phase error that the loop pulls in).
+
+Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb); the DC
+operating point at every corner. Not simulated: mismatch, noise of the reset path, an edge
+during the reset pulse.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=phi0}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}

@@ -4,7 +4,12 @@ K {}
 V {}
 S {}
 E {}
-T {retime_ff: draft} -40 -900 0 0 0.3 0.3 {}
+T {retime_ff: a VCO-clocked flop of the retimer. 11 transistors. A positive-edge TSPC flop (NR1 to NR3 a clocked inverter,
+transparent while clk is low; NR21 to NR23 a precharged stage; NR31 to NR33 a clocked output stage, qb = NOT d at the rising edge)
+and an output inverter (NR12, NR13), so q = d at the rising edge of clk, non-inverting.
+Sizes: the flop is 1 fin, L = 20 nm, LVT (it has a whole VCO period to resolve: its d comes from a flop launched on the other clock
+edge, half a period away). The output inverter is 2 fins: it drives phi0 or phi1 into four PFD/DAC gates, the logic's input bridge
+and, for phi0, the second retime flop, with edges near 10 ps.} -40 -900 0 0 0.3 0.3 {}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=clk}
 C {ipin.sym} -300 -270 0 0 {name=p2 lab=d}
 C {opin.sym} -300 -240 0 0 {name=p3 lab=q}

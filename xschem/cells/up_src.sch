@@ -4,7 +4,24 @@ K {}
 V {}
 S {}
 E {}
-T {up_src: draft} -40 -1200 0 0 0.3 0.3 {}
+T {up_src: the up current of the PFD/DAC, sixteen units' worth, sourced into cp while upb is low.
+
+Topology. N1, a pmos_lvt source of 80 nm, gate vbp from the bias, and N2, a pmos switch between
+its drain and cp, gate upb (low = on). The switch is on the drain side so that the source's gate
+and source stay still; only its drain swings, through the small gate-drain overlap.
+
+Sizes. N1 is 250 fins. The bias's pmos diode (N19, 16 fins, 80 nm) carries one unit current, so
+16 x 16 = 256 fins would be sixteen units; 250 takes out the 2 % by which the source, at the
+mid-window Vsd of about 0.3 V, runs above its diode at Vsd = Vsg, so that up matches sixteen
+down units at mid-window (0.3 % tt, 2.3 % ss, -0.2 % ff in the pump window bench). 16 fins per
+unit put the source in weak inversion, where it stays within 10 % down to about 0.15 V across it:
+that is what lets the window reach 0.52 V at ss (0.665 V). N2 is 64 fins of 20 nm: at 0.5 V on cp
+it has only about 0.5 V of gate drive and drops 24 mV at 70 uA. The up source is not cascoded:
+in the offset tri-state PFD the up charge is a constant reference packet, and its output
+resistance matters little (Meninger, 6.3).
+
+Simulated: the DC window and the charge per comparison at tt, ss and ff. Not simulated: noise,
+mismatch.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=upb}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -400 -940 0 0 {name=p3 lab=cp}

@@ -8,5 +8,6 @@
   values) and let the divider settle for two div periods before anything is measured; the chain
   reaches its cycle from any state within one cycle. A deck that includes the mmd needs the same
   (or node sets that give the dynamic nodes a value).
-- Related bench trap: an ideal pulse behind a bare resistor into a drv input (a sub-picosecond
-  pole) made ngspice stop with "timestep too small" at node clkin; the bench adds 10 fF there.
+- Related bench trap: an ideal pulse behind a resistor into a drv input (a pole of 0.2 to 5 ps)
+  made ngspice stop with "timestep too small" at that node, at some frequencies and not others;
+  the benches drive the drv input from the pulse directly and let the drv be the source impedance.
