@@ -12,10 +12,12 @@
 #   SIGNOFF_CORNER=tt SIGNOFF_VDD=0.700 SIGNOFF_TEMP=125 tclsh benches/ring.tcl
 # (SPICE_USERINIT_DIR defaults to build/spice, which `make spiceinit` writes.)
 #
+# The control window comes first, from the PFD/DAC and bias cells at this corner (proc window).
 # The deck of each band: the vco (spice/vco.sp above the leaf cells) from an ideal vdd; vctrl from
 # an ideal source through 10 kohm (a real source impedance; vctrl draws no DC current, so the
-# resistor sets only the source's bandwidth); the band bits from ideal levels through 1 kohm;
-# osc loaded as in the loop (proc osc_load). One ngspice run per band steps vctrl through the
+# resistor sets only the source's bandwidth); the band bits through drv buffers tied to the rails,
+# as the logic's outputs reach the core; osc loaded as in the loop (proc osc_load: outbuf into
+# 25 fF, the divider and the retimer). One ngspice run per band steps vctrl through the
 # window's points, one transient each, started by an initial condition on osc.
 #
 # Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
@@ -32,7 +34,7 @@
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 7 points, about 75 devices. Band 7 runs first (3 ns, 2 ps largest step); each
+# Cost: 8 bands x 7 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs first (3 ns, 2 ps largest step); each
 # lower band takes its steps and length from the band above, so each transient holds about 700
 # time points. Measured: 50 to 70 s of one core per corner and temperature (tt, ss, ff at -40
 # and 125 C, and tt at 25 C), one or two points a run rerun with a smaller step.
@@ -44,10 +46,15 @@ if {![file isfile [file join $root benches ring measure.tcl]]} {
 }
 source [file join $root benches ring measure.tcl]
 
-# The control window {vc_lo vc_hi} in volts. Provisional: the specification defines the window
-# from the PFD/DAC bench's unit currents (within 10 % of their mid-window value). Until that
-# measurement exists this returns the design window of the loop's timing plan, 0.20 to 0.50 V.
-proc window {} { return {0.20 0.50} }
+# The control window {vc_lo vc_hi} in volts: the range of the pump node over which the PFD/DAC's
+# up and down unit currents stay within 10 % of their mid-window value, measured at this corner
+# and temperature by benches/lib/pump_window.tcl (the pfddac and bias cells, icode 7).
+source [file join $root benches lib pump_window.tcl]
+proc window {} {
+    global env root
+    file mkdir [file join $env(SIGNOFF_DIR) window]
+    return [pump_window $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root [file join $env(SIGNOFF_DIR) window]]
+}
 
 # Points per band over the window (odd, so the middle one is mid-window).
 set npoints 7
@@ -67,24 +74,21 @@ proc fail {message} {
     exit 1
 }
 
-# The load on osc. In the loop, osc drives outbuf (into the tile's 25 fF clock root), the
-# divider's first cell and both retime flops. outbuf is the real cell; the other three stand in
-# as three inverters of the project's style (2-fin NMOS and 2-fin PMOS gates each), each driving
-# one wire load. Replace the three inverters with the mmd and retime cells when they exist.
+# The load on osc, as in the loop: outbuf into the tile's 25 fF clock root, the divider (its first
+# cell's clock input and its output flop; ratio 16 through drv buffers tied to the rails) and the
+# retimer's two flops.
 proc osc_load {} {
     return {
-* osc load: outbuf into 25 fF, and three inverters standing in for mmd's first cell and the two retime flops
+* osc load: outbuf into 25 fF, the mmd at ratio 16 and the retimer
 xbuf osc clk_out vdd vss outbuf
 cclk clk_out vss 25f
-nl1p ld1 osc vdd vdd pmos_lvt l=20n nfin=2
-nl1n ld1 osc vss vss nmos_lvt l=20n nfin=2
-nl2p ld2 osc vdd vdd pmos_lvt l=20n nfin=2
-nl2n ld2 osc vss vss nmos_lvt l=20n nfin=2
-nl3p ld3 osc vdd vdd pmos_lvt l=20n nfin=2
-nl3n ld3 osc vss vss nmos_lvt l=20n nfin=2
-cld1 ld1 vss {wire_c}
-cld2 ld2 vss {wire_c}
-cld3 ld3 vss {wire_c}
+xdr0 vss ratio0 vdd vss drv
+xdr1 vss ratio1 vdd vss drv
+xdr2 vss ratio2 vdd vss drv
+xdr3 vss ratio3 vdd vss drv
+xdr4 vdd ratio4 vdd vss drv
+xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss mmd
+xret osc div phi0 phi1 vdd vss retime
 }
 }
 
@@ -97,14 +101,14 @@ proc write_deck {path band runs tag} {
     puts $h "* ring bench: band $band ($tag)"
     puts $h ".include $env(SIGNOFF_HEADER)"
     puts $h ".include $env(SIGNOFF_NETLIST)"
-    puts $h ".include [file join $root spice vco.sp]"
+    foreach block {vco mmd retime} { puts $h ".include [file join $root spice $block.sp]" }
     puts $h "vdd vdd 0 {vdd}"
     puts $h "vss vss 0 0"
     puts $h "vc vcs 0 dc 0.35"
     puts $h "rvc vcs vctrl {10k}"
+    # The band bits, as from the logic: drv buffers, each tied to a rail.
     foreach k {0 1 2} {
-        puts $h "vb$k bs$k 0 dc [expr {[lindex $bits $k] ? {{vdd}} : 0}]"
-        puts $h "rb$k bs$k band$k {1k}"
+        puts $h "xdb$k [expr {[lindex $bits $k] ? {vdd} : {vss}}] band$k vdd vss drv"
     }
     puts $h "xvco vctrl band0 band1 band2 osc vdd vss vco"
     puts $h [osc_load]

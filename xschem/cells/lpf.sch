@@ -7,14 +7,15 @@ E {}
 T {lpf: the loop filter, a passive second-order RC from the pump node cp to vss, with the preset
 switch for band search.
 
-Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 1.15 kohm,
-C1 = 200 pF, C2 = 8 pF follow model/loop_design.py for a closed-loop -3 dB bandwidth of 5 MHz at
-Kvco = 5 GHz/V, Icp = 64 uA (16 units), N = 16.125, fref = 250 MHz and a phase margin of 68 deg
+Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 731 ohm,
+C1 = 320 pF, C2 = 12.6 pF follow model/loop_design.py for a closed-loop -3 dB bandwidth of 5 MHz at
+Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt, ring bench), Icp = 63 uA (16 units at icode 7, pump
+window bench), N = 16.125, fref = 250 MHz and a phase margin of 68 deg
 (C1/C2 = 25): crossover 3.5 MHz, zero 0.68 MHz, pole 18 MHz, peaking 1.2 dB. The margin is set
 above the usual 60 deg so that peaking stays under 2 dB with R and C both at x0.8 (1.9 dB there).
 They are to be recomputed from the measured ring gain and pump current; every band keeps the
 same product Icp x Kvco through icode, so one filter serves all bands.
-The up pulse (32 fC in 500 ps) steps C2 by about 4 mV each reference period: C2 sets the ripple
+The up pulse (31.5 fC in 500 ps) steps C2 by about 2.5 mV each reference period: C2 sets the ripple
 at the reference rate, hence the reference spur.
 
 R2 = 100 ohm joins cp to vctrl, the node the ring's starving gates see, so the two are distinct
@@ -30,12 +31,13 @@ and its resistance would swing widely over corners. RVT devices: their off-curre
 seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 mV), and a
 Thevenin source of about 0.85 kohm. Measured on this cell (op and transient, schematic netlist):
 preset 0.362 V at tt, 0.336 V at ss, 0.386 V at ff (vdd/2 +12, +3, +18 mV: the PMOS header is
-the stronger at ff); from 0 V vctrl settles with a time constant of about 0.36 us at tt and
-0.5 us at ss, set by (0.85 k + R1) x C1. A pump left running at full duty would move the preset
+the stronger at ff); from 0 V vctrl settled with a time constant of about 0.36 us at tt and
+0.5 us at ss with the first values (R1 1.15 kohm, C1 200 pF); (0.85 k + R1) x C1 sets it, about
+0.5 us at tt with the present ones. A pump left running at full duty would move the preset
 by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
 With hold = 0 both switches are off and the divider carries no current; the loop node sees only
 their off-current, measured at most 16 nA (ff process, 125 C, vctrl at 0.2 V; 9 nA at ss),
-i.e. 0.064 fC a reference period against the pump's 32 fC: a static phase offset of about 1 ps,
+i.e. 0.064 fC a reference period against the pump's 31.5 fC: a static phase offset of about 1 ps,
 and no spur.
 N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).} -40 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=cp}
@@ -43,13 +45,13 @@ C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=hold}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
-C {res.sym} 0 -100 0 0 {name=R1 value=\{1.15k*rfac\} m=1}
+C {res.sym} 0 -100 0 0 {name=R1 value=\{731*rfac\} m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=nz}
-C {capa.sym} 0 0 0 0 {name=C1 value=\{200p*cfac\} m=1}
+C {capa.sym} 0 0 0 0 {name=C1 value=\{320p*cfac\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=nz}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=vss}
-C {capa.sym} 100 -100 0 0 {name=C2 value=\{8p*cfac\} m=1}
+C {capa.sym} 100 -100 0 0 {name=C2 value=\{12.6p*cfac\} m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l5 lab=cp}
 C {lab_pin.sym} 100 -70 0 0 {name=l6 lab=vss}
 C {res.sym} 200 -100 0 0 {name=R2 value=\{100*rfac\} m=1}
