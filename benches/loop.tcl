@@ -84,16 +84,18 @@ proc ring_frequency {band vc} {
     append text "xbuf osc clk_out vdd 0 outbuf\ncload clk_out 0 25f\n"
     append text "xmmd osc [join $rbits] div vdd 0 mmd\n"
     append text "xret osc div phi0 phi1 vdd 0 retime\n"
+    # uic: the divider's dynamic nodes have no DC operating point; every node starts at 0 V
+    # but osc, and the ring starts at once.
     append text ".ic v(osc)=0\n"
-    append text ".tran 1p 6n 0 $tmax\n"
-    append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=8\n"
-    append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=18\n"
+    append text ".tran 1p 10n 0 $tmax uic\n"
+    append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=4\n"
+    append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=12\n"
     append text ".end\n"
     deck::spit [file join $dir $name.sp] $text
     set log [deck::ngspice $dir $name.sp]
     set ta [deck::measured $log ta]
     set tb [deck::measured $log tb]
-    return [expr {10.0 / ($tb - $ta)}]
+    return [expr {8.0 / ($tb - $ta)}]
 }
 
 set best ""
@@ -122,7 +124,9 @@ puts "# preset: band $band, vctrl [format %.4f $vc0] V gives [format %.5f [expr 
 
 # ----------------------------------------------------------------------------- the logic
 set vvp [file join $dir loop.vvp]
-if {[catch {exec iverilog -g2012 -s loop_cosim -P loop_cosim.N=$nint -P loop_cosim.F=$fword \
+# K_LAG = 1: the divider takes the ratio presented during cycle n for the length of cycle n+1
+# (spice/mmd.sp), so the split follows the accumulator one divider cycle later.
+if {[catch {exec iverilog -g2012 -s loop_cosim -P loop_cosim.N=$nint -P loop_cosim.F=$fword -P loop_cosim.K_LAG=1 \
         -o $vvp {*}[glob [file join $root rtl *.sv]] 2>@1} said]} {
     error "iverilog failed on rtl/: $said"
 }
@@ -149,7 +153,7 @@ proc loop_deck {name tref0 tstop} {
     for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
     # The vector order of rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
     append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
-    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\] delay=1p\n"
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\] delay=20p\n"
     append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
     append text ".model dacb dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p\n"
     foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b vdd 0 drv\n" }
@@ -162,11 +166,13 @@ proc loop_deck {name tref0 tstop} {
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }
     append text " band0 band1 band2 icode0 icode1 icode2 icode3 hold phi0 bb clk_out vdd 0 deltatile_core\n"
     append text "cload clk_out 0 25f\n"
+    # The run starts from the initial conditions below with every other node at 0 V and the
+    # supply on (uic): the dynamic nodes of the divider have no DC operating point of their own.
     # The ring starts from osc low; the PFD's flops start cleared (a PFD left to power up on its
     # own can settle into comparing each reference edge with the wrong phase edge).
     append text ".ic v(xcore.osc)=0 [lpf_preset $vc0]\n"
     append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
-    append text ".tran 1p $tstop 0 $tmax\n"
+    append text ".tran 1p $tstop 0 $tmax uic\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
     append text "save v(xcore.osc) v(ref) v(phi0) v(xcore.vctrl) v(xcore.cp)"
@@ -202,8 +208,11 @@ deck::spit [file join $dir loop_probe.sp] [loop_deck loop_probe [expr {$probe_st
 deck::ngspice $dir loop_probe.sp
 set probe [measure::read_wrdata [file join $dir loop_probe.dat]]
 set phi0_edges [measure::crossings [dict get $probe time] [dict get $probe ph0] [expr {$vdd / 2}] rise]
-if {[llength $phi0_edges] < 1} { error "the divider gave no retimed edge in the first [expr {$probe_stop * 1e9}] ns" }
-set t_first [lindex $phi0_edges 0]
+# The retimer's outputs start from 0 V and may rise once as the supply comes on: the first edge
+# that counts is the first after 0.5 ns.
+set t_first ""
+foreach t $phi0_edges { if {$t > 0.5e-9} { set t_first $t; break } }
+if {$t_first eq ""} { error "the divider gave no retimed edge in the first [expr {$probe_stop * 1e9}] ns" }
 # Lock point: the reference follows phi0 by the up-pulse width plus eps*Tv, with eps = 0 at the
 # first comparison (the accumulator starts at 0). The up width is the PFD's reset delay, about
 # 0.5 ns; phase0_ps, printed below, is measured from the run itself.

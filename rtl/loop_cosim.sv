@@ -14,7 +14,7 @@
 //   a_logic [clk_ref clk_div rst_n]
 //   + [ratio4 ratio3 ratio2 ratio1 ratio0
 //   +  k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 k3 k2 k1 k0] null dut
-//   .model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p
+//   .model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=20p
 //
 // (This order was run: tests/rtl/cosim_smoke.sp decodes ratio 16/17 and k from it.)
 //
@@ -32,11 +32,11 @@
 //           ratio presented after edge m-1 for the cycle m-1 -> m; 1 when it takes it one
 //           cycle later, and so on.
 //
-// Timing. dout follows the registers after 20 ps, the clock-to-output time of a register,
-// so that k never changes at the very instant of the clk_ref edge that loads it (and ratio
-// not at the clk_div edge). This delay belongs to this co-simulation wrapper only, and only
-// outside synthesis; the modules below have none. d_cosim adds an output delay of its own,
-// 1 ns unless the model sets delay=1p: set it, or k moves 1 ns late.
+// Timing. dout follows the registers with no delay here. The clock-to-output time of the
+// registers (20 ps) is d_cosim's own output delay, set in the model: delay=20p (it is 1 ns
+// unless set). A delay written in this module would make Icarus schedule events of its own,
+// and ngspice, when it rejects a time step after one, cannot take Icarus back in time
+// ("time reversal in Icarus Shim VPI"); the delay of the model is applied by ngspice itself.
 
 module loop_cosim #(
     parameter int N     = 16,
@@ -81,12 +81,6 @@ module loop_cosim #(
         .k       (k)
     );
 
-    // The delay is for simulation only; synthesis (Yosys read_slang defines SYNTHESIS)
-    // reads a plain assignment, so a flow that reads every file of rtl/ still elaborates.
-`ifdef SYNTHESIS
     assign dout = {ratio, k};
-`else
-    assign #20 dout = {ratio, k};
-`endif
 
 endmodule

@@ -39,10 +39,22 @@
 *
 * Transistors: 3 x 28 (div23) + 30 (mmd_last) + 9 (mmd_negff) = 123.
 *
-* Simulated (benches/dev/mmd_ratio.tcl, mmd_seq.tcl, mmd_fmax.tcl, mmd_power.tcl; schematic
-* netlists with wire_c = 0.15 fF, clock from a drv leaf, div loaded by retime, phi0 and phi1 by
-* four 2-fin gates each): see the figures in the bench reports. Not simulated: mismatch, doubled
-* wire load, supply noise, temperatures other than each corner's own.
+* Simulated, schematic netlists with wire_c = 0.15 fF, clock from a drv leaf, div loaded by
+* retime, phi0 and phi1 by four 2-fin gates each (benches/dev/mmd_ratio.tcl, mmd_fmax.tcl,
+* mmd_seq.tcl, mmd_power.tcl):
+*   every ratio 8 to 31 divides exactly (every measured div period holds N clock periods) at
+*   tt 3.0 GHz, tt 6.0 GHz, ss 6.5 GHz and ff 7.5 GHz; div is one pulse a cycle, 1.02 to 1.04 Tv
+*   wide at vdd/2;
+*   highest clock at which ratios 8, 9, 15, 17 and 31 all divide: ss 9.0 GHz (9.5 GHz fails),
+*   ff 13.5 GHz or more (the highest tried); at tt, ratios 8, 15 and 31 divide at 8 GHz (at
+*   10 GHz 8 and 15 divide and the run at 31 stopped on a solver error, so tt is >= 8 GHz);
+*   ratio changing every cycle, applied 0.2 and 1.0 ns after the div rising edge (16/17,
+*   15/16 with ratio4 changing, and 12 to 25 at random), tt 4 GHz: every cycle's length follows
+*   the rule above;
+*   power from the mmd's own supply at tt, 4 GHz, ratio 16: 8.0 uW (the charge of its clk
+*   input is drawn by the clock's driver, the VCO in the loop, and is not in that figure).
+* Not simulated: mismatch, doubled wire load, supply noise, temperatures other than each
+* corner's own, the ratio sequences at ss and ff.
 .subckt mmd clk ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss
 * cell 0: clocked by the VCO; its ratio gate is driven by cell 1's mod pulse (mb1, m1)
 X0 clk m1 ratio0 mb1 m1 o0 m0 mb0 vdd vss div23

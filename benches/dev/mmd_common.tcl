@@ -8,7 +8,9 @@
 # sub-picosecond to 5 ps pole on which ngspice stopped with "timestep too small".) The ratio bits come from
 # drv leaves, fed from the rails (static) or from a PWL with 15 ps edges (mmd_seq.tcl). div is
 # loaded by the retimer, phi0 and phi1 each by four 2-fin inverters (the PFD/DAC inputs) and phi0
-# also by 0.5 fF (the logic's input bridge). The mmd, the retimer and the rest have separate
+# also by 0.5 fF (the logic's input bridge). Each load inverter's output carries 0.5 fF (the
+# next gate inside the PFD/DAC): left bare, those nodes held only device charge, and ngspice
+# stopped on them with "timestep too small". The mmd, the retimer and the rest have separate
 # supplies, so their power is read apart.
 
 set root [pwd]
@@ -60,6 +62,14 @@ Xl1b phi1 l1b vdd 0 ldinv
 Xl1c phi1 l1c vdd 0 ldinv
 Xl1d phi1 l1d vdd 0 ldinv
 Cbr phi0 0 0.5f
+Co0a l0a 0 0.5f
+Co0b l0b 0 0.5f
+Co0c l0c 0 0.5f
+Co0d l0d 0 0.5f
+Co1a l1a 0 0.5f
+Co1b l1b 0 0.5f
+Co1c l1c 0 0.5f
+Co1d l1d 0 0.5f
 }
     append text $extra\n
     append text ".tran [expr {$T / 50}] $tstop 0 [expr {$T / 50}] uic\n"

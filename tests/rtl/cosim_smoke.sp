@@ -22,9 +22,9 @@ a_in  [ref div rst] [dref ddiv drst] adc_in
 a_logic [dref ddiv drst]
 + [dr4 dr3 dr2 dr1 dr0
 +  dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0] null dut
-* d_cosim adds its own output delay (1 ns unless set): 1 ps here, so that the 20 ps of
-* loop_cosim stand for the register's clock-to-output time.
-.model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p
+* d_cosim adds its own output delay (1 ns unless set): 20 ps here, the registers' clock-to-output
+* time, as in the loop deck.
+.model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=20p
 
 a_out [dr4 dr3 dr2 dr1 dr0
 +      dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7 dk6 dk5 dk4 dk3 dk2 dk1 dk0]

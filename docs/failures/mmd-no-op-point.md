@@ -8,6 +8,8 @@
   values) and let the divider settle for two div periods before anything is measured; the chain
   reaches its cycle from any state within one cycle. A deck that includes the mmd needs the same
   (or node sets that give the dynamic nodes a value).
-- Related bench trap: an ideal pulse behind a resistor into a drv input (a pole of 0.2 to 5 ps)
-  made ngspice stop with "timestep too small" at that node, at some frequencies and not others;
-  the benches drive the drv input from the pulse directly and let the drv be the source impedance.
+- Related bench trap: "timestep too small" at some clock frequencies and not others (every run
+  near 3 GHz, none at 4 to 7.5 GHz), blamed on the clock driver's nodes. The cause was nodes with
+  no capacitance but the devices' own: the outputs of the bench's load inverters on phi0 and phi1,
+  and a resistor into the drv input. The benches give each load output 0.5 fF and drive the drv
+  input from the pulse directly.
