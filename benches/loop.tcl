@@ -13,8 +13,9 @@
 #     the reference's first edge can be placed a known phase error after it.
 #  4. Builds the loop deck: the reference as a 250 MHz source with 20 ps edges behind 200 ohm, the
 #     core (spice/deltatile_core.sp: all seven blocks as transistors), the logic (rtl/, compiled by
-#     Icarus and run by d_cosim) whose every output reaches the core through a drv buffer leaf, and
-#     the static codes (band, icode, hold) through drv buffers tied to a rail. It starts from the
+#     Icarus and run by d_cosim) whose every output reaches the core through a drvi inverter leaf
+#     (the bridge presents the complement), and the static codes (band, icode, hold) through drvi
+#     inverters tied to a rail. It starts from the
 #     preset codes and voltages, with the reference late by PHASE0 against the lock point.
 #  5. Measures over the last 64 reference periods: lock_ppm (the absolute mean frequency error of
 #     the VCO from its first to its last rising edge in that window, against (N+F) x 250 MHz) and
@@ -155,13 +156,15 @@ proc loop_deck {name tref0 tstop} {
     append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
     append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\] delay=20p\n"
     append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
-    append text ".model dacb dac_bridge out_low=0 out_high=$vdd t_rise=20p t_fall=20p\n"
-    foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b vdd 0 drv\n" }
-    for {set b 0} {$b < 16} {incr b} { append text "xdk$b a_k$b k$b vdd 0 drv\n" }
-    # Static codes, each through a drv buffer tied to a rail.
-    foreach b {0 1 2} { append text "xdb$b [expr {($band >> $b) & 1 ? "vdd" : "0"}] band$b vdd 0 drv\n" }
-    foreach b {0 1 2 3} { append text "xdi$b [expr {($icode >> $b) & 1 ? "vdd" : "0"}] icode$b vdd 0 drv\n" }
-    append text "xdh 0 hold vdd 0 drv\n"
+    # The bridges stand for the output registers' complement outputs (a 1 is 0 V), and each bit
+    # reaches the core through one drvi inverter, which restores its sense.
+    append text ".model dacb dac_bridge out_low=$vdd out_high=0 t_rise=20p t_fall=20p\n"
+    foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b vdd 0 drvi\n" }
+    for {set b 0} {$b < 16} {incr b} { append text "xdk$b a_k$b k$b vdd 0 drvi\n" }
+    # Static codes, each through a drvi inverter whose input is tied to the other rail.
+    foreach b {0 1 2} { append text "xdb$b [expr {($band >> $b) & 1 ? "0" : "vdd"}] band$b vdd 0 drvi\n" }
+    foreach b {0 1 2 3} { append text "xdi$b [expr {($icode >> $b) & 1 ? "0" : "vdd"}] icode$b vdd 0 drvi\n" }
+    append text "xdh vdd hold vdd 0 drvi\n"
     append text "xcore ref ratio0 ratio1 ratio2 ratio3 ratio4"
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }
     append text " band0 band1 band2 icode0 icode1 icode2 icode3 hold phi0 bb clk_out vdd 0 deltatile_core\n"

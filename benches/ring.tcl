@@ -14,11 +14,12 @@
 #
 # The control window comes first, from the PFD/DAC and bias cells at this corner (proc window).
 # The deck of each band: the vco (spice/vco.sp above the leaf cells) from an ideal vdd; vctrl from
-# an ideal source through 10 kohm (a real source impedance; vctrl draws no DC current, so the
+# an ideal source through 1 kohm (a real source impedance; vctrl draws no DC current, so the
 # resistor sets only the source's bandwidth); the band bits through drv buffers tied to the rails,
 # as the logic's outputs reach the core; osc loaded as in the loop (proc osc_load: outbuf into
 # 25 fF, the divider and the retimer). One ngspice run per band steps vctrl through the
-# window's points, one transient each, started by an initial condition on osc.
+# window's points, one transient each, from initial conditions (uic: the divider's dynamic nodes
+# have no DC operating point), osc low and every other node at 0 V with the supply on.
 #
 # Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
 # vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings is
@@ -59,7 +60,7 @@ proc window {} {
 # Points per band over the window (odd, so the middle one is mid-window).
 set npoints 7
 # Start-up time skipped before counting crossings, and crossings needed after it.
-set t_skip 0.5e-9
+set t_skip 1.0e-9
 set need 6
 # First run of each point: transient length and largest step.
 set tstop0 3e-9
@@ -105,7 +106,10 @@ proc write_deck {path band runs tag} {
     puts $h "vdd vdd 0 {vdd}"
     puts $h "vss vss 0 0"
     puts $h "vc vcs 0 dc 0.35"
-    puts $h "rvc vcs vctrl {10k}"
+    puts $h "rvc vcs vctrl {1k}"
+    # The source's own output capacitance: with uic every run starts from 0 V, and the 1 kohm
+    # and 20 fF bring vctrl to its value within 0.2 ns, before the first counted edge (t_skip).
+    puts $h "cvc vctrl vss 20f"
     # The band bits, as from the logic: drv buffers, each tied to a rail.
     foreach k {0 1 2} {
         puts $h "xdb$k [expr {[lindex $bits $k] ? {vdd} : {vss}}] band$k vdd vss drv"
@@ -119,7 +123,7 @@ proc write_deck {path band runs tag} {
     foreach run $runs {
         lassign $run i vc tstop tmax
         puts $h "alter vc dc = $vc"
-        puts $h "tran [format %.4g [expr {$tmax / 2}]] [format %.4g $tstop] 0 [format %.4g $tmax]"
+        puts $h "tran [format %.4g [expr {$tmax / 2}]] [format %.4g $tstop] 0 [format %.4g $tmax] uic"
         puts $h "wrdata [file join $env(SIGNOFF_DIR) ring_b${band}_p${i}_${tag}.data] v(osc)"
     }
     puts $h "echo ring_deck_done"
