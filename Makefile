@@ -12,7 +12,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks test unit-tests signoff pending
+.PHONY: netlist spiceinit loop blocks test unit-tests signoff pending plots
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -47,3 +47,14 @@ pending:
 # The whole check, as CI runs it: the project's own tests, then signoff run, whole, then the
 # pending list. Fails when a test fails or signoff's verdict is FAIL or ERROR.
 test: unit-tests signoff pending
+
+# The README's two plots, from the runs of a signoff run (or of `signoff sim ... --out DIR`): the
+# tuning curves at tt (-40 and 125 C) and the lock transient at tt, channel 16+1/8.
+RUN ?= build/signoff/deltatile
+plots:
+	@mkdir -p docs/plots
+	python3 scripts/plot_tuning.py "tt -40 C=$(RUN)/spec/ring/tt_temp_-40/ring_curves.csv" \
+	    "tt 125 C=$(RUN)/spec/ring/tt_temp_125/ring_curves.csv" docs/plots/tuning_tt.png \
+	    --title "Ring tuning curves, tt, transistors (run $(RUN))"
+	python3 scripts/plot_lock.py $(RUN)/spec/loop/tt_frac_16.125/loop_cycles.csv docs/plots/lock_tt.png \
+	    --title "Lock transient, tt, channel 16+1/8, transistors (run $(RUN))"

@@ -5,18 +5,19 @@
 # What it does, in order (every step fails the bench when a simulation or a measurement fails):
 #  1. Reads the run's environment: $SIGNOFF_HEADER (models, corner, parameters), $SIGNOFF_NETLIST
 #     (the leaf cells as netlisted), $SIGNOFF_DIR (its run folder), $SIGNOFF_FRAC (the channel N+F).
-#  2. Measures, at this corner, the pump's control window (benches/lib/pump_window.tcl) and the
-#     ring with its real loads (outbuf and 25 fF, the divider at ratio N, the retimer): the band
-#     whose mid-window frequency is nearest the channel, as band search picks it, and the control
-#     voltage that gives (N+F) x 250 MHz in it. These preset the loop.
+#  2. Measures, at this corner, the pump's control window (benches/lib/pump_window.tcl), the
+#     ring with its real loads (outbuf and 25 fF, the divider at ratio N, the retimer) and its
+#     control voltage through the lpf cell: the band whose mid-window frequency is nearest the
+#     channel, as band search picks it, and the control voltage that gives (N+F) x 250 MHz in it,
+#     to 2e-5; and the bias cell's operating point at the icode. These preset the loop.
 #  3. Runs the divider alone from the same initial state to find its first retimed edge, so that
 #     the reference's first edge can be placed a known phase error after it.
 #  4. Builds the loop deck: the reference as a 250 MHz source with 20 ps edges behind 200 ohm, the
 #     core (spice/deltatile_core.sp: all seven blocks as transistors), the logic (rtl/, compiled by
 #     Icarus and run by d_cosim) whose every output reaches the core through a drvi inverter leaf
-#     (the bridge presents the complement), and the static codes (band, icode, hold) through drvi
-#     inverters tied to a rail. It starts from the
-#     preset codes and voltages, with the reference late by PHASE0 against the lock point.
+#     (the bridge presents the complement), and the static codes (band, icode, hold = 0) tied to
+#     the rails. It starts from the preset codes and voltages, with the reference late by PHASE0
+#     against the lock point.
 #  5. Measures over the last 64 reference periods: lock_ppm (the absolute mean frequency error of
 #     the VCO from its first to its last rising edge in that window, against (N+F) x 250 MHz) and
 #     ref_spur_dbc (the 250 MHz sideband from the phase of those edges), and prints phase0_ps (the
@@ -32,13 +33,15 @@ source [file join $root benches lib pump_window.tcl]
 
 set fref 250e6
 set tref [expr {1.0 / $fref}]
-# Run length, in reference periods: the settling of a 50 ps phase error and of the preset's
-# residual frequency error (about 4 loop time constants at a 5 MHz bandwidth, 130 ns), then the
-# 64-period window of the figures.
-set settle_periods [expr {[info exists ::env(LOOP_SETTLE_PERIODS)] ? $::env(LOOP_SETTLE_PERIODS) : 56}]
+# Run length, in reference periods: the settling of the phase error and of the preset's residual
+# frequency error, then the 64-period window of the figures. The whole run must stay within 25
+# minutes of one core: the presets take about 3 minutes, and the loop deck costs about 2.7 s of
+# processor time a nanosecond (about 450 transistors), which leaves some 470 ns: 52 + 64 periods.
+set settle_periods 52
 set window_periods 64
-# The reference's first edge comes this much after the lock point of the first comparison.
-set phase0 150e-12
+# The reference's first edge comes this much after the lock point of the first comparison: the
+# specification asks for at least 50 ps; phase0_ps, printed, is the error measured in the run.
+set phase0 70e-12
 # Pump-current code of every band until the register table is set from band benches: the middle code.
 set icode 7
 
@@ -69,34 +72,51 @@ lassign [pump_window $header $netlist $root $dir] vc_lo vc_hi
 set vc_mid [expr {($vc_lo + $vc_hi) / 2.0}]
 puts "# pump window $vc_lo to $vc_hi V"
 
-# The ring with its loads at one band and control voltage: the frequency in Hz.
-proc ring_frequency {band vc} {
-    global dir includes vdd nint tmax
+# A static code bit as a core input: the rail that holds it.
+proc rail {bit} { return [expr {$bit ? "vdd" : "0"}] }
+
+# The solver options of every deck here: KLU, and Newton tolerances of 2e-3 relative and 10 uV.
+# On a 24 ns slice of the loop deck these took 23 % off the processor time against SPARSE with
+# the defaults (1e-3, 1 uV), and moved the last of 97 VCO edges by 0.2 ps.
+set options ".options klu reltol=2e-3 vntol=1e-5"
+
+# The ring with its loads at one band and control voltage: the frequency in Hz, over PERIODS
+# periods from the fifth rising edge; the run lasts long enough for them at FEST (Hz) or more.
+proc ring_frequency {band vc {periods 8} {fest 1.6e9}} {
+    global dir includes vdd nint tmax options
     set name ring_b${band}_[format %.4f $vc]
     set bits {}
-    foreach b {0 1 2} { lappend bits [expr {($band >> $b) & 1 ? "vdd" : "0"}] }
-    set rbits {}
-    foreach b {0 1 2 3 4} { lappend rbits [expr {($nint >> $b) & 1 ? "vdd" : "0"}] }
+    foreach b {0 1 2} { lappend bits [rail [expr {($band >> $b) & 1}]] }
     set text "* ring preset: band $band, vctrl $vc\n"
     foreach path $includes { append text ".include \"$path\"\n" }
     append text "vdd vdd 0 {vdd}\n"
-    append text "vc vcs 0 $vc\nrc vcs vctrl 1k\n"
+    # The control voltage as the ring sees it in the loop: an ideal source on the pump node cp,
+    # through the lpf cell itself (hold off), so vctrl has the filter's 100 ohm between it and
+    # C2. The ring's own edges kick vctrl through that resistor and slow it: at tt, band 4, the
+    # same voltage straight on vctrl ran the ring 1000 ppm faster than it ran in the loop.
+    append text "vc vcs 0 $vc\nxlpf vcs vctrl 0 vdd 0 lpf\n"
     append text "xvco vctrl [join $bits] osc vdd 0 vco\n"
     append text "xbuf osc clk_out vdd 0 outbuf\ncload clk_out 0 25f\n"
-    append text "xmmd osc [join $rbits] div vdd 0 mmd\n"
+    # The ratio bits as in the loop: each through a drvi inverter, its input on the other rail.
+    foreach b {0 1 2 3 4} { append text "xdr$b [rail [expr {!(($nint >> $b) & 1)}]] ratio$b vdd 0 drvi\n" }
+    append text "xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd 0 mmd\n"
     append text "xret osc div phi0 phi1 vdd 0 retime\n"
     # uic: the divider's dynamic nodes have no DC operating point; every node starts at 0 V
     # but osc, and the ring starts at once.
     append text ".ic v(osc)=0\n"
-    append text ".tran 1p 10n 0 $tmax uic\n"
-    append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=4\n"
-    append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=12\n"
+    # The same solver and largest step as the loop deck: the ring's frequency moves with them
+    # (700 ppm from 5 to 6.2 ps of largest step), so the preset holds only if they match.
+    append text "$options\n"
+    set tstop [format %.4g [expr {($periods + 8.0) / $fest}]]
+    append text ".tran 1p $tstop 0 $tmax uic\n"
+    append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=5\n"
+    append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=[expr {5 + $periods}]\n"
     append text ".end\n"
     deck::spit [file join $dir $name.sp] $text
     set log [deck::ngspice $dir $name.sp]
     set ta [deck::measured $log ta]
     set tb [deck::measured $log tb]
-    return [expr {8.0 / ($tb - $ta)}]
+    return [expr {double($periods) / ($tb - $ta)}]
 }
 
 set best ""
@@ -110,18 +130,77 @@ set band [lindex $best 0]
 set v0 $vc_mid
 set f0 [lindex $best 1]
 set v1 [expr {$v0 + ($f0 < $ftarget ? 0.04 : -0.04)}]
-set f1 [ring_frequency $band $v1]
-for {set step 0} {$step < 4} {incr step} {
-    if {abs($f1 - $ftarget) / $ftarget < 2e-4} { break }
+# Near the channel each point counts 36 periods: a crossing read to 0.1 ps gives 3e-6.
+set fine {36 [expr {0.9 * $ftarget}]}
+set f1 [ring_frequency $band $v1 {*}[subst $fine]]
+for {set step 0} {$step < 6} {incr step} {
+    if {abs($f1 - $ftarget) / $ftarget < 2e-5} { break }
     if {$f1 == $f0} { error "the ring's frequency does not move with vctrl in band $band" }
     set v2 [expr {$v1 + ($ftarget - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
     set v2 [expr {min(max($v2, $vc_lo), $vc_hi)}]
     set v0 $v1; set f0 $f1; set v1 $v2
-    set f1 [ring_frequency $band $v1]
+    set f1 [ring_frequency $band $v1 {*}[subst $fine]]
 }
 set vc0 $v1
 set fpreset $f1
-puts "# preset: band $band, vctrl [format %.4f $vc0] V gives [format %.5f [expr {$fpreset / 1e9}]] GHz"
+set preset_ppm [expr {($fpreset / $ftarget - 1.0) * 1e6}]
+puts "# preset: band $band, vctrl [format %.5f $vc0] V gives [format %.6f [expr {$fpreset / 1e9}]] GHz ([format %+.1f $preset_ppm] ppm)"
+if {abs($preset_ppm) > 20} { puts "# the preset search stopped [format %.1f $preset_ppm] ppm from the channel after six steps" }
+
+# The bias cell's operating point at this corner and icode: every node of the cell, so that the
+# loop starts with its pump currents in place. From 0 V the beta multiplier, 0.49 uA into 50 fF
+# and 400 fF, took some 60 ns to start, and the loop sat still at its first phase error meanwhile.
+proc bias_nodes {netlist} {
+    # (Tcl's regexp takes the greediness of its first quantifier for the whole expression, so the
+    # body is cut out by index, from the .subckt line to the next .ends.)
+    set text [string tolower [deck::slurp $netlist]]
+    if {![regexp -indices {\n\.subckt\s+bias\s+[^\n]*} $text head]} { error "no .subckt bias in $netlist" }
+    set from [lindex $head 1]
+    set to [string first "\n.ends" $text $from]
+    if {$to < 0} { error "the .subckt bias in $netlist has no .ends" }
+    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
+    set body [string range $text $from $to]
+    set nodes {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string index [lindex $words 0] 0] {
+            {[NnMm]} { set these [lrange $words 1 4] }
+            {[RrCc]} { set these [lrange $words 1 2] }
+            default { continue }
+        }
+        foreach node $these {
+            if {[lsearch -exact $ports $node] < 0 && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
+        }
+    }
+    return $nodes
+}
+proc bias_preset {} {
+    global dir includes icode netlist
+    set inner [bias_nodes $netlist]
+    set text "* bias operating point, icode $icode\n"
+    foreach path $includes { append text ".include \"$path\"\n" }
+    append text "vdd vdd 0 {vdd}\n"
+    append text "xbias"
+    foreach b {0 1 2 3} { append text " [rail [expr {($icode >> $b) & 1}]]" }
+    append text " vbn vbp vbd vdd 0 bias\n"
+    append text ".control\nop\n"
+    set probes {}
+    foreach node {vbn vbp vbd} { append text "echo node $node = \$&v($node)\n" }
+    foreach node $inner { append text "echo node xbias.$node = \$&v(xbias.$node)\n" }
+    append text ".endc\n.end\n"
+    deck::spit [file join $dir bias_op.sp] $text
+    set log [deck::ngspice $dir bias_op.sp]
+    set ic {}
+    foreach node [concat {vbn vbp vbd} [lmap n $inner {string cat xbias. $n}]] {
+        if {![regexp "\nnode [string map {. \\.} $node] = (\\S+)" $log -> v] || ![string is double -strict $v]} {
+            error "the bias operating point gave no voltage for $node"
+        }
+        lappend ic "v(xcore.$node)=$v"
+    }
+    return $ic
+}
+set bias_ic [bias_preset]
+puts "# bias preset: [join $bias_ic]"
 
 # ----------------------------------------------------------------------------- the logic
 set vvp [file join $dir loop.vvp]
@@ -145,7 +224,7 @@ proc loop_deck {name tref0 tstop} {
     append text "rref refsrc ref 200\n"
     # The logic's reset, released before the first divider edge.
     append text "vrst rstsrc 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
-    # The logic: clocks and reset into d_cosim; its outputs through bridges into drv buffers.
+    # The logic: clocks and reset into d_cosim; its outputs through bridges into drvi inverters.
     append text "aadc \[ref phi0 rstsrc\] \[d_clkref d_clkdiv d_rstn\] adcb\n"
     append text ".model adcb adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12\n"
     set outs {}
@@ -161,20 +240,29 @@ proc loop_deck {name tref0 tstop} {
     append text ".model dacb dac_bridge out_low=$vdd out_high=0 t_rise=20p t_fall=20p\n"
     foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b vdd 0 drvi\n" }
     for {set b 0} {$b < 16} {incr b} { append text "xdk$b a_k$b k$b vdd 0 drvi\n" }
-    # Static codes, each through a drvi inverter whose input is tied to the other rail.
-    foreach b {0 1 2} { append text "xdb$b [expr {($band >> $b) & 1 ? "0" : "vdd"}] band$b vdd 0 drvi\n" }
-    foreach b {0 1 2 3} { append text "xdi$b [expr {($icode >> $b) & 1 ? "0" : "vdd"}] icode$b vdd 0 drvi\n" }
-    append text "xdh vdd hold vdd 0 drvi\n"
+    # The static codes (band, icode, hold) stay put through the run: the core's inputs are tied to
+    # the rails, as in the preset's ring deck, so that the ring runs in the loop as it was measured.
     append text "xcore ref ratio0 ratio1 ratio2 ratio3 ratio4"
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }
-    append text " band0 band1 band2 icode0 icode1 icode2 icode3 hold phi0 bb clk_out vdd 0 deltatile_core\n"
+    foreach b {0 1 2} { append text " [rail [expr {($band >> $b) & 1}]]" }
+    foreach b {0 1 2 3} { append text " [rail [expr {($icode >> $b) & 1}]]" }
+    append text " 0 phi0 bb clk_out vdd 0 deltatile_core\n"
     append text "cload clk_out 0 25f\n"
     # The run starts from the initial conditions below with every other node at 0 V and the
     # supply on (uic): the dynamic nodes of the divider have no DC operating point of their own.
     # The ring starts from osc low; the PFD's flops start cleared (a PFD left to power up on its
     # own can settle into comparing each reference edge with the wrong phase edge).
     append text ".ic v(xcore.osc)=0 [lpf_preset $vc0]\n"
+    append text ".ic [join $::bias_ic]\n"
     append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
+    # The retimer's two flops start low (q = 0, qb and the precharged r_y at vdd): from 0 V their
+    # outputs rose for 0.4 ns as the supply came on, which set the PFD's q0 and q1, and with the
+    # bias already running the down units then drained cp for the 4.6 ns until the first
+    # reference edge: 13 mV off vctrl before the first comparison.
+    append text ".ic v(phi0)=0 v(xcore.phi1)=0"
+    foreach ff {x0 x1} { append text " v(xcore.xret.$ff.qb)=$vdd v(xcore.xret.$ff.r_y)=$vdd" }
+    append text "\n"
+    append text "$::options\n"
     append text ".tran 1p $tstop 0 $tmax uic\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"

@@ -14,8 +14,7 @@
 #
 # The control window comes first, from the PFD/DAC and bias cells at this corner (proc window).
 # The deck of each band: the vco (spice/vco.sp above the leaf cells) from an ideal vdd; vctrl from
-# an ideal source through 1 kohm (a real source impedance; vctrl draws no DC current, so the
-# resistor sets only the source's bandwidth); the band bits through drv buffers tied to the rails,
+# an ideal source; the band bits through drv buffers tied to the rails,
 # as the logic's outputs reach the core; osc loaded as in the loop (proc osc_load: outbuf into
 # 25 fF, the divider and the retimer). One ngspice run per band steps vctrl through the
 # window's points, one transient each, from initial conditions (uic: the divider's dynamic nodes
@@ -24,7 +23,9 @@
 # Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
 # vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings is
 # run again, longer, from the frequency seen in its first run; a point whose period holds fewer
-# than 50 of the largest time step is run again with a smaller one. Each point runs at most
+# than 50 of the largest time step, or whose transient stopped short ('Timestep too small', which
+# the kit's FinFET model gives now and then at the lowest control voltages), is run again with a
+# smaller one. Each point runs at most
 # three times. The trapezoidal method keeps the ring's amplitude free of numerical damping.
 #
 # Prints, as `name = number`: f_low_ghz (band 0 at vc_lo), f_high_ghz (band 7 at vc_hi),
@@ -105,11 +106,11 @@ proc write_deck {path band runs tag} {
     foreach block {vco mmd retime} { puts $h ".include [file join $root spice $block.sp]" }
     puts $h "vdd vdd 0 {vdd}"
     puts $h "vss vss 0 0"
-    puts $h "vc vcs 0 dc 0.35"
-    puts $h "rvc vcs vctrl {1k}"
-    # The source's own output capacitance: with uic every run starts from 0 V, and the 1 kohm
-    # and 20 fF bring vctrl to its value within 0.2 ns, before the first counted edge (t_skip).
-    puts $h "cvc vctrl vss 20f"
+    # vctrl from an ideal source: the tuning curve is the ring's frequency at a held control
+    # voltage (in the loop, the filter's 12.6 pF holds it). A source behind 1 kohm and 20 fF made
+    # vctrl a node of its own, on which the FinFET model stopped transients at the lowest
+    # voltages with 'Timestep too small' (docs/failures/ring-vctrl-timestep.md).
+    puts $h "vc vctrl vss dc 0.35"
     # The band bits, as from the logic: drv buffers, each tied to a rail.
     foreach k {0 1 2} {
         puts $h "xdb$k [expr {[lindex $bits $k] ? {vdd} : {vss}}] band$k vdd vss drv"
@@ -141,8 +142,13 @@ proc run_deck {deck log} {
     set h [open $log]
     set text [read $h]
     close $h
-    foreach bad {{Error} {Timestep too small} {aborted} {doAnalyses}} {
-        if {[string first $bad $text] >= 0} { fail "ngspice reported '$bad' on $deck (see $log)" }
+    # A transient that stops with 'Timestep too small' is left to the caller, which runs that
+    # point again with a smaller step; any other error fails the bench.
+    foreach line [split $text \n] {
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $line]} { continue }
+        if {[regexp -nocase {error|singular|no such vector|doAnalyses} $line]} {
+            fail "ngspice reported '[string trim $line]' on $deck (see $log)"
+        }
     }
     if {[string first ring_deck_done $text] < 0} { fail "ngspice did not finish $deck (see $log)" }
 }
@@ -200,9 +206,18 @@ foreach band [lsort -integer -decreasing $bands] {
         foreach run $runs {
             lassign $run i vc tstop tmax
             set file [file join $env(SIGNOFF_DIR) ring_b${band}_p${i}_r$pass.data]
-            if {[catch {ring::read_wave $file} wave]} { fail "band $band, vctrl $vc V: $wave" }
-            set tend [lindex $wave end-1]
-            if {$tend < 0.999 * $tstop} { fail "band $band, vctrl $vc V: the transient stopped at $tend s of $tstop s" }
+            if {![file exists $file]} {
+                set wave {}
+            } elseif {[catch {ring::read_wave $file} wave]} {
+                fail "band $band, vctrl $vc V: $wave"
+            }
+            set tend [expr {[llength $wave] >= 2 ? [lindex $wave end-1] : 0.0}]
+            if {$tend < 0.999 * $tstop} {
+                # The transient stopped short (ngspice: 'Timestep too small'): again, a smaller step.
+                puts "# band $band, vctrl $vc V: the transient stopped at [format %.4g $tend] s of [format %.4g $tstop] s in run $pass; run again with the largest step at 0.6 of [format %.4g $tmax] s"
+                lappend again [list $i $vc $tstop [expr {0.6 * $tmax}]]
+                continue
+            }
             set cross [ring::rising_crossings $wave $level]
             if {[catch {ring::frequency $cross $t_skip $need} f]} {
                 # Too slow for this run: estimate from what crossed, then run longer.
@@ -245,7 +260,7 @@ lassign $result overlap pair
 
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "?"}]
 set temp [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : "?"}]
-puts "# ring bench: corner $corner, vdd $vdd V, $temp C; window provisional ($vc_lo to $vc_hi V), $npoints points a band"
+puts "# ring bench: corner $corner, vdd $vdd V, $temp C; window from the pump, $vc_lo to $vc_hi V, $npoints points a band"
 foreach band $bands {
     lassign [dict get $curves $band] fb ft
     puts [format "# band %d: %.3f GHz at vc_lo, %.3f GHz at vc_hi" $band $fb $ft]

@@ -11,7 +11,8 @@ proc check_corner {name} {
 }
 
 proc check_frac {value} {
-    if {![string is double -strict $value]} {
+    # Digits with an optional decimal part only: Tcl would also read hex, exponents, Inf and NaN.
+    if {![regexp {^[0-9]+(\.[0-9]+)?$} $value]} {
         return -code error "FRAC '$value' is not a number: give the channel as N+F, e.g. FRAC=16.125"
     }
     set n [expr {int(floor($value))}]

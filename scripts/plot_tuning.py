@@ -2,9 +2,12 @@
 """Tuning curves of the ring's 8 bands: output frequency in GHz against control voltage in V.
 
 Usage: plot_tuning.py CSV OUT.png [--title TITLE]
+       plot_tuning.py LABEL=CSV [LABEL=CSV ...] OUT.png [--title TITLE]
 
 CSV: a header line naming the columns band, vctrl and f_ghz (any order, more columns allowed),
-and optionally corner; one row per point. band is an integer 0..7, vctrl in volts, f_ghz in GHz.
+and optionally corner; one row per point. Given as LABEL=CSV, every row of that file is taken
+as of the corner LABEL (the file's own corner column, if any, is then ignored), so the curves of
+several runs (a corner at -40 and at 125 C, say) share one plot. band is an integer 0..7, vctrl in volts, f_ghz in GHz.
 With a corner column each corner is drawn in its own line style. The 3.0 and 6.0 GHz ends of the
 specification's output range are marked. Writes an 800 x 600 PNG (dpi 100).
 
@@ -86,13 +89,26 @@ def curves(rows, path):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("csv")
+    parser.add_argument("csv", nargs="+", help="CSV or LABEL=CSV, one or more")
     parser.add_argument("out")
     parser.add_argument("--title", default="Ring tuning curves")
     args = parser.parse_args(argv)
     try:
-        rows = read_table(args.csv, ("band", "vctrl", "f_ghz"), ("corner",))
-        data = curves(rows, args.csv)
+        data = {}
+        for item in args.csv:
+            label, sep, path = item.partition("=")
+            if not sep:
+                label, path = None, item
+            elif not label or not path:
+                raise TableError(f"not LABEL=CSV: {item!r}")
+            rows = read_table(path, ("band", "vctrl", "f_ghz"), ("corner",))
+            if label is not None:
+                for row in rows:
+                    row["corner"] = label
+            for key, value in curves(rows, path).items():
+                if key in data:
+                    raise TableError(f"{path}: corner {key[0]!r} band {key[1]} is given twice")
+                data[key] = value
     except TableError as err:
         print(f"plot_tuning: {err}", file=sys.stderr)
         return 1

@@ -6,8 +6,8 @@
 *   vco.osc -> mmd.clk -> mmd.div -> retime.d; retime.clk = osc; retime.phi0/phi1 -> pfddac
 *   bias (icode) -> vbn, vbp -> pfddac; bias.vbd (its reference's PMOS gate, which icode does not
 *   move) -> pfddac.vbd, the bias of the PFD's reset delay
-* Ports: the reference; the logic's outputs (ratio, k, band, icode, hold), each already through a
-* drv buffer in the deck; the retimed divider edge phi0 (the logic's clk_div) and the bang-bang
+* Ports: the reference; the logic's outputs (ratio, k), each already through a drvi inverter in
+* the deck, and the static codes (band, icode, hold), tied to the rails in the loop deck; the retimed divider edge phi0 (the logic's clk_div) and the bang-bang
 * sample bb back to the logic; the clock output; supplies last.
 * Inner nets that benches probe: xcore.osc, xcore.vctrl, xcore.cp, xcore.div, xcore.phi1,
 * xcore.vbn, xcore.vbp, xcore.refb (the buffered reference).

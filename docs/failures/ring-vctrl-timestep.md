@@ -1,0 +1,18 @@
+# Ring transients stopped with 'Timestep too small' on vctrl
+
+**Seen:** the ring bench at tt, -40 C and 125 C, failed on one point of band 2 (-40 C) and of
+band 1 (125 C), the lowest control voltage of the window (0.144 V): ngspice stopped the transient
+at about 1 ns with "Timestep too small ... trouble with node vctrl". The loop bench's preset
+deck failed the same way in band 0 when its largest step was raised from 5 ps to 7 or 10 ps.
+The failing point alone, in a deck of that one transient, ran through; with the other points'
+transients after it in the same deck it stopped: a numerical failure, not the circuit's.
+
+**Cause:** vctrl came from an ideal source behind 1 kohm and 20 fF, so it was a node of its own,
+tied through the gate capacitance of the three starved stages and the replica bias to nodes that
+swing rail to rail. At the lowest control voltages the FinFET model's gate charge there is very
+flat, and the step control on that node collapsed.
+
+**Fix:** vctrl is now held by the ideal source itself in the ring bench and in the loop
+bench's preset deck (in the loop the filter's 12.6 pF holds it), and the preset deck's largest
+step stays at 1/50 of the channel's period whatever the loop's. The ring bench also runs a
+point whose transient stopped short again with a smaller step, at most three runs a point.
