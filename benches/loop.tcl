@@ -36,8 +36,8 @@ set tref [expr {1.0 / $fref}]
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
 # frequency error, then the 64-period window of the figures. The whole run must stay within 25
 # minutes of one core: the presets take about 3 minutes, and the loop deck costs about 2.7 s of
-# processor time a nanosecond (about 450 transistors), which leaves some 470 ns: 52 + 64 periods.
-set settle_periods 52
+# processor time a nanosecond (about 430 transistors), which leaves some 540 ns: 64 + 64 periods.
+set settle_periods 64
 set window_periods 64
 # The reference's first edge comes this much after the lock point of the first comparison: the
 # specification asks for at least 50 ps; phase0_ps, printed, is the error measured in the run.
@@ -103,7 +103,7 @@ proc ring_frequency {band vc {periods 8} {fest 1.6e9}} {
     append text "xret osc div phi0 phi1 vdd 0 retime\n"
     # uic: the divider's dynamic nodes have no DC operating point; every node starts at 0 V
     # but osc, and the ring starts at once.
-    append text ".ic v(osc)=0\n"
+    append text ".ic v(vdd)=$vdd v(osc)=0\n"
     # The same solver and largest step as the loop deck: the ring's frequency moves with them
     # (700 ppm from 5 to 6.2 ps of largest step), so the preset holds only if they match.
     append text "$options\n"
@@ -119,11 +119,24 @@ proc ring_frequency {band vc {periods 8} {fest 1.6e9}} {
     return [expr {double($periods) / ($tb - $ta)}]
 }
 
+# Band search: the ring's frequency rises with the band, so from band 4 the search walks up (or
+# down) until it passes the channel, and takes the nearer of the last two bands.
+set fmid [dict create]
+set b 4
+dict set fmid $b [ring_frequency $b $vc_mid]
+set step [expr {[dict get $fmid $b] < $ftarget ? 1 : -1}]
+while {1} {
+    set next [expr {$b + $step}]
+    if {$next < 0 || $next > 7} { break }
+    if {$step > 0 && [dict get $fmid $b] >= $ftarget} { break }
+    if {$step < 0 && [dict get $fmid $b] <= $ftarget} { break }
+    set b $next
+    dict set fmid $b [ring_frequency $b $vc_mid]
+}
 set best ""
-foreach band {0 1 2 3 4 5 6 7} {
-    set f [ring_frequency $band $vc_mid]
-    puts "# band $band at mid-window: [format %.4f [expr {$f / 1e9}]] GHz"
-    if {$best eq "" || abs($f - $ftarget) < abs([lindex $best 1] - $ftarget)} { set best [list $band $f] }
+dict for {b f} $fmid {
+    puts "# band $b at mid-window: [format %.4f [expr {$f / 1e9}]] GHz"
+    if {$best eq "" || abs($f - $ftarget) < abs([lindex $best 1] - $ftarget)} { set best [list $b $f] }
 }
 set band [lindex $best 0]
 # The control voltage for the channel in that band: a secant search from the middle of the window.
@@ -212,15 +225,17 @@ if {[catch {exec iverilog -g2012 -s loop_cosim -P loop_cosim.N=$nint -P loop_cos
 }
 
 # ----------------------------------------------------------------------------- the loop deck
-proc loop_deck {name tref0 tstop} {
+proc loop_deck {name tref0 tstop {tref_start ""}} {
     global includes vdd band icode vc0 tmax tref
     set half [expr {$vdd / 2.0}]
     set text "* deltatile loop on transistors: $name\n"
     foreach path $::includes { append text ".include \"$path\"\n" }
     append text "vdd vdd 0 {vdd}\n"
-    # The reference: 250 MHz, 20 ps edges, behind 200 ohm; its first rising edge at tref0.
+    # The reference: 250 MHz, 20 ps edges, behind 200 ohm; its first rising edge at tref_start
+    # (tref0, or a whole number of periods before it).
+    if {$tref_start eq ""} { set tref_start $tref0 }
     set width [expr {$tref / 2.0 - 20e-12}]
-    append text "vref refsrc 0 pulse(0 {vdd} $tref0 20p 20p $width $tref)\n"
+    append text "vref refsrc 0 pulse(0 {vdd} $tref_start 20p 20p $width $tref)\n"
     append text "rref refsrc ref 200\n"
     # The logic's reset, released before the first divider edge.
     append text "vrst rstsrc 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
@@ -252,13 +267,14 @@ proc loop_deck {name tref0 tstop} {
     # supply on (uic): the dynamic nodes of the divider have no DC operating point of their own.
     # The ring starts from osc low; the PFD's flops start cleared (a PFD left to power up on its
     # own can settle into comparing each reference edge with the wrong phase edge).
-    append text ".ic v(xcore.osc)=0 [lpf_preset $vc0]\n"
+    # The supply node is named too: with uic, a capacitor's initial charge is the difference of its
+    # nodes' initial conditions, and vdd left at 0 V put 0.44 V across the bias's 200 fF from vbp
+    # to vdd, so vbp and vbd started above 1 V and took 60 ns to come down.
+    append text ".ic v(vdd)=$vdd v(xcore.osc)=0 [lpf_preset $vc0]\n"
     append text ".ic [join $::bias_ic]\n"
     append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
-    # The retimer's two flops start low (q = 0, qb and the precharged r_y at vdd): from 0 V their
-    # outputs rose for 0.4 ns as the supply came on, which set the PFD's q0 and q1, and with the
-    # bias already running the down units then drained cp for the 4.6 ns until the first
-    # reference edge: 13 mV off vctrl before the first comparison.
+    # The retimer's two flops start low (q = 0, qb and the precharged r_y at vdd). Their outputs
+    # still rise once as the ring starts; the reference's start handles that (see the probe).
     append text ".ic v(phi0)=0 v(xcore.phi1)=0"
     foreach ff {x0 x1} { append text " v(xcore.xret.$ff.qb)=$vdd v(xcore.xret.$ff.r_y)=$vdd" }
     append text "\n"
@@ -266,7 +282,7 @@ proc loop_deck {name tref0 tstop} {
     append text ".tran 1p $tstop 0 $tmax uic\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
-    append text "save v(xcore.osc) v(ref) v(phi0) v(xcore.vctrl) v(xcore.cp)"
+    append text "save v(xcore.osc) v(ref) v(phi0) v(xcore.phi1) v(xcore.vctrl) v(xcore.cp)"
     foreach b {0 1 2 3 4} { append text " v(ratio$b)" }
     for {set b 0} {$b < 16} {incr b} { append text " v(k$b)" }
     append text "\nrun\n"
@@ -274,8 +290,8 @@ proc loop_deck {name tref0 tstop} {
     for {set b 0} {$b < 16} {incr b} { lappend ks "v(k$b)" }
     append text "let ksum = ([join $ks +]) / $vdd\n"
     append text "let rsum = (16*v(ratio4) + 8*v(ratio3) + 4*v(ratio2) + 2*v(ratio1) + v(ratio0)) / $vdd\n"
-    append text "let osc = v(xcore.osc)\nlet refp = v(ref)\nlet ph0 = v(phi0)\nlet vctrl = v(xcore.vctrl)\n"
-    append text "wrdata $name.dat osc refp ph0 vctrl ksum rsum\n"
+    append text "let osc = v(xcore.osc)\nlet refp = v(ref)\nlet ph0 = v(phi0)\nlet ph1 = v(xcore.phi1)\nlet vctrl = v(xcore.vctrl)\n"
+    append text "wrdata $name.dat osc refp ph0 ph1 vctrl ksum rsum\n"
     append text "rusage everything\n"
     append text ".endc\n.end\n"
     return $text
@@ -298,23 +314,47 @@ set probe_stop 8e-9
 deck::spit [file join $dir loop_probe.sp] [loop_deck loop_probe [expr {$probe_stop + 1e-9}] $probe_stop]
 deck::ngspice $dir loop_probe.sp
 set probe [measure::read_wrdata [file join $dir loop_probe.dat]]
-set phi0_edges [measure::crossings [dict get $probe time] [dict get $probe ph0] [expr {$vdd / 2}] rise]
-# The retimer's outputs start from 0 V and may rise once as the supply comes on: the first edge
-# that counts is the first after 0.5 ns.
+set ptimes [dict get $probe time]
+set phi0_edges [measure::crossings $ptimes [dict get $probe ph0] [expr {$vdd / 2}] rise]
+set phi1_edges [measure::crossings $ptimes [dict get $probe ph1] [expr {$vdd / 2}] rise]
+# The retimer's outputs rise once, within 0.5 ns of the start, as the ring starts (the initial
+# conditions name only some nodes of the TSPC flops): the first edge that counts is the first
+# after 0.5 ns.
 set t_first ""
-foreach t $phi0_edges { if {$t > 0.5e-9} { set t_first $t; break } }
+set glitch0 {}
+foreach t $phi0_edges {
+    if {$t <= 0.5e-9} { lappend glitch0 $t; continue }
+    set t_first $t
+    break
+}
 if {$t_first eq ""} { error "the divider gave no retimed edge in the first [expr {$probe_stop * 1e9}] ns" }
 # Lock point: the reference follows phi0 by the up-pulse width plus eps*Tv, with eps = 0 at the
 # first comparison (the accumulator starts at 0). The up width is the PFD's reset delay, about
 # 0.5 ns; phase0_ps, printed below, is measured from the run itself.
 set up_width 0.5e-9
 set tref0 [expr {$t_first + $up_width + $phase0}]
-puts "# first retimed divider edge at [format %.4f [expr {$t_first * 1e9}]] ns; reference from [format %.4f [expr {$tref0 * 1e9}]] ns"
+puts "# first retimed divider edge at [format %.4f [expr {$t_first * 1e9}]] ns; first comparison at [format %.4f [expr {$tref0 * 1e9}]] ns"
+# A start-up edge of phi0 and phi1 sets the PFD's q0 and q1, and its down units would then drain
+# cp until the first reference edge (13 mV off vctrl at tt). So when both rose early, the
+# reference starts one period sooner: that edge finds q0 and q1 set, so up and the reset clear
+# all three, with about the charge of one comparison, before the first counted comparison.
+set early [expr {$tref0 - $tref}]
+set glitch1 {}
+foreach t $phi1_edges { if {$t < $t_first} { lappend glitch1 $t } }
+if {[llength $glitch0] == 0 && [llength $glitch1] == 0} {
+    set tref_start $tref0
+    puts "# no start-up edge of phi0 or phi1: the reference starts at the first comparison"
+} elseif {[llength $glitch0] > 0 && [llength $glitch1] > 0 && [lindex $glitch1 end] < $early - 50e-12} {
+    set tref_start $early
+    puts "# start-up edges of phi0 at [lmap t $glitch0 {format %.3f [expr {$t * 1e9}]}] ns and of phi1 at [lmap t $glitch1 {format %.3f [expr {$t * 1e9}]}] ns: the reference starts one period early, at [format %.4f [expr {$early * 1e9}]] ns"
+} else {
+    error "the retimer's start-up edges (phi0 at $glitch0 s, phi1 at $glitch1 s) leave the PFD half set before [format %.4g $early] s"
+}
 
 # ----------------------------------------------------------------------------- the run
 set periods [expr {$settle_periods + $window_periods}]
 set tstop [expr {$tref0 + ($periods + 0.5) * $tref}]
-deck::spit [file join $dir loop.sp] [loop_deck loop $tref0 $tstop]
+deck::spit [file join $dir loop.sp] [loop_deck loop $tref0 $tstop $tref_start]
 set log [deck::ngspice $dir loop.sp]
 set cpu [deck::cpu_seconds loop.sp]
 set wave [measure::read_wrdata [file join $dir loop.dat]]
@@ -337,7 +377,10 @@ set spur [measure::sideband_dbc $vco_edges $ftarget $fref $w_start $w_stop]
 set tv [expr {1.0 / $ftarget}]
 set cycles {}
 set errors {}
-foreach pair [measure::pfd_phase $ref_edges $phi_edges] {
+# The comparisons from the first counted one (tref0) on; an early edge that cleared the PFD is not one.
+set counted {}
+foreach t $ref_edges { if {$t >= $tref0 - 0.1e-9} { lappend counted $t } }
+foreach pair [measure::pfd_phase $counted $phi_edges] {
     lassign $pair tr interval
     set k [expr {round([deck::sample_at $times [dict get $wave ksum] $tr])}]
     set r [expr {round([deck::sample_at $times [dict get $wave rsum] [expr {$tr - 0.1e-9}]])}]

@@ -117,7 +117,9 @@ proc write_deck {path band runs tag} {
     }
     puts $h "xvco vctrl band0 band1 band2 osc vdd vss vco"
     puts $h [osc_load]
-    puts $h ".ic v(osc)=0"
+    # vdd named with osc: with uic a capacitor starts with the difference of its nodes' initial
+    # conditions, and the replica bias's 20 fF from vbp to vdd would start with vdd at 0 V.
+    puts $h ".ic v(vdd)={vdd} v(osc)=0"
     puts $h ".options method=trap"
     puts $h ".control"
     puts $h "set wr_singlescale"

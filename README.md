@@ -60,7 +60,20 @@ word where a number belongs stops with a clear error before any simulation, and 
 `.ci/run` installs what the project uses (Debian's tcl, tcllib and make; NumPy, SciPy, matplotlib
 and pytest from PyPI), netlists the schematics from source and runs `make test`.
 
-COST_NOTE
+### What a run costs
+
+Measured on this kind of machine (one thread an ngspice run; ASAP7's BSIM-CMG through OSDI):
+
+- `make loop` (bench `loop`, one corner): about 2 minutes of presets (the pump window, two to
+  four ring runs for band search, three to five for the control voltage, the bias operating
+  point, an 8 ns probe of the whole deck) and one transient of the whole loop, 428 transistors,
+  LOOP_NS ns, LOOP_CPU s of one core (run LOOP_RUN). Its run length (64 + 64 reference periods)
+  was set from that cost to stay within 25 minutes of one core; its memory stays far below 2 GB
+  (only 25 vectors are saved).
+- `make blocks` (bench `ring`, one corner, -40 and 125 C): about RING_CPU s of one core each.
+- `make test`: the project's tests (about a minute), then `signoff run` whole: the ring bench at
+  six corner-temperature points and the loop bench at three corners in parallel, about 30
+  minutes on 8 cores.
 
 ## Layout of the project
 

@@ -7,12 +7,15 @@ deck failed the same way in band 0 when its largest step was raised from 5 ps to
 The failing point alone, in a deck of that one transient, ran through; with the other points'
 transients after it in the same deck it stopped: a numerical failure, not the circuit's.
 
-**Cause:** vctrl came from an ideal source behind 1 kohm and 20 fF, so it was a node of its own,
-tied through the gate capacitance of the three starved stages and the replica bias to nodes that
-swing rail to rail. At the lowest control voltages the FinFET model's gate charge there is very
-flat, and the step control on that node collapsed.
+**Cause:** not pinned down. The failure moved with the largest step and with what else the deck
+ran, so it is numerical. vctrl came from an ideal source behind 1 kohm and 20 fF, so it was a
+node of its own, tied through the gate capacitance of the three starved stages and the replica
+bias to nodes that swing rail to rail; and the decks started with vdd at 0 V in their initial
+conditions, which gave the replica bias's 20 fF from vbp to vdd the wrong starting charge (see
+loop-bias-start.md).
 
-**Fix:** vctrl is now held by the ideal source itself in the ring bench and in the loop
-bench's preset deck (in the loop the filter's 12.6 pF holds it), and the preset deck's largest
-step stays at 1/50 of the channel's period whatever the loop's. The ring bench also runs a
-point whose transient stopped short again with a smaller step, at most three runs a point.
+**Fix:** the ring bench holds vctrl by the ideal source itself; the loop bench's preset deck
+drives it through the lpf cell with the loop deck's own solver options and largest step (see
+loop-preset-vctrl-impedance.md). Both name vdd in their initial conditions. The ring bench also
+runs a point whose transient stopped short again with a smaller step, at most three runs a
+point.
