@@ -35,13 +35,15 @@ set fref 250e6
 set tref [expr {1.0 / $fref}]
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
 # frequency error, then the 64-period window of the figures. The whole run must stay within 25
-# minutes of one core: the presets take about 3 minutes, and the loop deck costs about 2.7 s of
-# processor time a nanosecond (about 430 transistors), which leaves some 540 ns: 64 + 64 periods.
-set settle_periods 64
+# minutes of one core: the presets take about 2 minutes, and the loop deck costs about 2.2 s of
+# processor time a nanosecond (428 transistors, these options), which leaves some 600 ns:
+# 84 + 64 periods. The phase error's slow tail (the filter's zero, R1 C1 = 213 ns) is what sets the
+# settling: at tt a 61 ps start still moved the window's mean frequency by 22 ppm after 76 periods.
+set settle_periods 84
 set window_periods 64
 # The reference's first edge comes this much after the lock point of the first comparison: the
 # specification asks for at least 50 ps; phase0_ps, printed, is the error measured in the run.
-set phase0 70e-12
+set phase0 56e-12
 # Pump-current code of every band until the register table is set from band benches: the middle code.
 set icode 7
 
@@ -75,10 +77,13 @@ puts "# pump window $vc_lo to $vc_hi V"
 # A static code bit as a core input: the rail that holds it.
 proc rail {bit} { return [expr {$bit ? "vdd" : "0"}] }
 
-# The solver options of every deck here: KLU, and Newton tolerances of 2e-3 relative and 10 uV.
-# On a 24 ns slice of the loop deck these took 23 % off the processor time against SPARSE with
-# the defaults (1e-3, 1 uV), and moved the last of 97 VCO edges by 0.2 ps.
-set options ".options klu reltol=2e-3 vntol=1e-5"
+# The solver options of every deck here: KLU, a relative tolerance of 5e-3 and 10 uV. Measured on
+# a 24 ns slice of the loop deck against SPARSE with the defaults (1e-3, 1 uV): KLU alone took
+# 12 % off the processor time, reltol 2e-3 alone 15 % (the last of 97 VCO edges moved 0.05 ps);
+# with the static codes on the rails, KLU with reltol 2e-3 took 13 % and with 5e-3 20 % (the last
+# edge 2.1 ps from the 2e-3 run). The ring's frequency moves with the options, so the preset
+# decks use the same ones, and the loop locks to the reference whatever they are.
+set options ".options klu reltol=5e-3 vntol=1e-5"
 
 # The ring with its loads at one band and control voltage: the frequency in Hz, over PERIODS
 # periods from the fifth rising edge; the run lasts long enough for them at FEST (Hz) or more.
@@ -328,11 +333,14 @@ foreach t $phi0_edges {
     break
 }
 if {$t_first eq ""} { error "the divider gave no retimed edge in the first [expr {$probe_stop * 1e9}] ns" }
-# Lock point: the reference follows phi0 by the up-pulse width plus eps*Tv, with eps = 0 at the
-# first comparison (the accumulator starts at 0). The up width is the PFD's reset delay, about
-# 0.5 ns; phase0_ps, printed below, is measured from the run itself.
-set up_width 0.5e-9
-set tref0 [expr {$t_first + $up_width + $phase0}]
+# Lock point: in lock the reference follows phi0 by lock_offset plus eps*Tv, with eps = 0 at the
+# first comparison (the accumulator starts at 0). lock_offset is the up pulse's width (the PFD's
+# reset delay, 0.51 ns at tt) scaled by the ratio of the up source to the 16 down units; the tt
+# runs of the loop put it at 0.437 ns (a phase error of 73 ps at the first comparison for 60 ps
+# asked against 0.45 ns). It is not measured at the other corners, where the reset delay is
+# 0.44 ns (ff) to 0.52 ns (ss): phase0_ps, printed below, is the error measured in the run itself.
+set lock_offset 0.437e-9
+set tref0 [expr {$t_first + $lock_offset + $phase0}]
 puts "# first retimed divider edge at [format %.4f [expr {$t_first * 1e9}]] ns; first comparison at [format %.4f [expr {$tref0 * 1e9}]] ns"
 # A start-up edge of phi0 and phi1 sets the PFD's q0 and q1, and its down units would then drain
 # cp until the first reference edge (13 mV off vctrl at tt). So when both rose early, the
@@ -419,6 +427,7 @@ puts "# over the window: ratio mean [format %.5f $ratio_mean], the split changed
 puts "lock_ppm = [format %.6g $lock]"
 puts "ref_spur_dbc = [format %.4f $spur]"
 puts "phase0_ps = [format %.2f $phase0_ps]"
+if {$phase0_ps < 50} { puts "# phase0_ps is below the 50 ps that the specification asks of the first comparison" }
 puts "ratio_mean = [format %.6f $ratio_mean]"
 puts "k_moves = $moves"
 puts "band = $band"

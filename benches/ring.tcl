@@ -107,7 +107,7 @@ proc write_deck {path band runs tag} {
     puts $h "vdd vdd 0 {vdd}"
     puts $h "vss vss 0 0"
     # vctrl from an ideal source: the tuning curve is the ring's frequency at a held control
-    # voltage (in the loop, the filter's 12.6 pF holds it). A source behind 1 kohm and 20 fF made
+    # voltage (in the loop, the filter's C2, 10.4 pF, holds it). A source behind 1 kohm and 20 fF made
     # vctrl a node of its own, on which the FinFET model stopped transients at the lowest
     # voltages with 'Timestep too small' (docs/failures/ring-vctrl-timestep.md).
     puts $h "vc vctrl vss dc 0.35"

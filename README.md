@@ -35,7 +35,50 @@ quantization error is cancelled in the charge pump itself.
 
 ## Results
 
-RESULTS_TABLE
+Every row of the specification (its section 2), its limit, and where it stands. Figures are the
+worst over the corners that the row runs at, from the run named under the table; 'pending' rows
+stand in `signoff/pending` with their reasons.
+
+| Row | Limit | Figure | Source | Run |
+|---|---|---|---|---|
+| range_low | <= 3.0 GHz | R_RANGE_LOW | transistors (ring bench) | RUNNAME |
+| range_high | >= 6.0 GHz | R_RANGE_HIGH | transistors (ring bench) | RUNNAME |
+| band_overlap | >= 10 % | R_OVERLAP | transistors (ring bench) | RUNNAME |
+| duty_low | >= 45 % | pending: the duty bench is not built | transistors | - |
+| duty_high | <= 55 % | pending: the duty bench is not built | transistors | - |
+| lock_tt | <= 20 ppm | R_LOCK_TT | transistors (loop bench) | RUNNAME |
+| lock_all | <= 20 ppm | R_LOCK_ALL | transistors (loop bench) | RUNNAME |
+| ref_spur | <= -35 dBc | R_SPUR | transistors (loop bench) | RUNNAME |
+| power | <= 30 mW | pending: the power bench is not built | transistors | - |
+| model_step | <= 20 % | pending: the model and the step bench are not built | transistors and model | - |
+| bw_low | >= 3 MHz | pending: the model is not built | model | - |
+| bw_high | <= 8 MHz | pending: the model is not built | model | - |
+| peaking | <= 2 dB | pending: the model is not built | model | - |
+| settle | <= 1000 ns | pending: the model is not built | model | - |
+| jitter | <= 5 ps | pending: the model and its noise estimate are not built | model | - |
+| frac_spur | <= -35 dBc | pending: the model with the DAC-gain trim is not built | model | - |
+| qn_suppression (stretch) | >= 20 dB | pending: the model is not built | model | - |
+| jitter_stretch (stretch) | <= 4 ps | pending: the model is not built | model | - |
+| logic_bench | 0 | pending: the logic's bench is not built | logic | - |
+| logic_cases | >= 8 | pending: the logic's bench is not built | logic | - |
+| logic_cal_refused | >= 1 | pending: the logic's bench is not built | logic | - |
+| logic_reset | 0 | pending: the whole logic is not built | logic | - |
+| flow_route | 0 | pending: the flow script is not built | flow | - |
+| flow_derate | >= 5 % | pending: the flow script is not built | flow | - |
+| flow_setup_slow | >= 0 ps | pending: the flow script is not built | flow | - |
+| flow_hold_slow | >= 0 ps | pending: the flow script is not built | flow | - |
+| flow_setup_fast | >= 0 ps | pending: the flow script is not built | flow | - |
+| flow_hold_fast | >= 0 ps | pending: the flow script is not built | flow | - |
+
+RUN_NOTE
+
+![Ring tuning curves at tt, -40 and 125 C](docs/plots/tuning_tt.png)
+
+![Lock transient at tt, channel 16+1/8](docs/plots/lock_tt.png)
+
+The plots are made by `make plots RUN=DIR` (scripts/plot_tuning.py from the ring bench's
+`ring_curves.csv`, scripts/plot_lock.py from the loop bench's `loop_cycles.csv`) from the run
+named in their titles.
 
 ## Sign-off
 
