@@ -35,15 +35,14 @@ set fref 250e6
 set tref [expr {1.0 / $fref}]
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
 # frequency error, then the 64-period window of the figures. The whole run must stay within 25
-# minutes of one core: the presets take about 2 minutes, and the loop deck costs about 2.2 s of
-# processor time a nanosecond (428 transistors, these options), which leaves some 600 ns:
-# 84 + 64 periods. The phase error's slow tail (the filter's zero, R1 C1 = 213 ns) is what sets the
-# settling: at tt a 61 ps start still moved the window's mean frequency by 22 ppm after 76 periods.
-set settle_periods 84
+# minutes of one core: the presets take under 2 minutes, and the loop deck costs 2.42 s of
+# processor time a nanosecond (428 transistors, these options), which leaves some 560 ns:
+# 76 + 64 periods. The phase error's slow tail (the filter's zero) is what sets the settling.
+set settle_periods 76
 set window_periods 64
 # The reference's first edge comes this much after the lock point of the first comparison: the
 # specification asks for at least 50 ps; phase0_ps, printed, is the error measured in the run.
-set phase0 56e-12
+set phase0 52e-12
 # Pump-current code of every band until the register table is set from band benches: the middle code.
 set icode 7
 
@@ -77,13 +76,33 @@ puts "# pump window $vc_lo to $vc_hi V"
 # A static code bit as a core input: the rail that holds it.
 proc rail {bit} { return [expr {$bit ? "vdd" : "0"}] }
 
-# The solver options of every deck here: KLU, a relative tolerance of 5e-3 and 10 uV. Measured on
+# The solver options of every deck here: KLU, a relative tolerance of 2e-3 and 10 uV. Measured on
 # a 24 ns slice of the loop deck against SPARSE with the defaults (1e-3, 1 uV): KLU alone took
-# 12 % off the processor time, reltol 2e-3 alone 15 % (the last of 97 VCO edges moved 0.05 ps);
-# with the static codes on the rails, KLU with reltol 2e-3 took 13 % and with 5e-3 20 % (the last
-# edge 2.1 ps from the 2e-3 run). The ring's frequency moves with the options, so the preset
-# decks use the same ones, and the loop locks to the reference whatever they are.
-set options ".options klu reltol=5e-3 vntol=1e-5"
+# 12 % off the processor time, reltol 2e-3 alone 15 % (the last of 97 VCO edges moved 0.05 ps).
+# Whole runs: 2.42 s a nanosecond with these options; with reltol 5e-3, 2.71 s (slower, though the
+# slice had it 9 % faster). The ring's frequency moves with the options, so the preset decks use
+# the same ones, and the loop locks to the reference whatever they are.
+set options ".options klu reltol=2e-3 vntol=1e-5"
+
+# Runs DIR/NAME.sp, TEXT with its .tran's printing step TSTEP set; returns the log. ngspice now and
+# then stops a transient of these decks with 'Timestep too small' (seen at ff in a preset deck at
+# mid-window, and in the ring bench at the window's bottom), and which run does so moves with the
+# step sequence. So a run that stops so is run again with another printing step, which sets the
+# first time step but not the largest one (the ring's frequency moves with the largest step): at
+# most three runs, each kept as NAME.sp, NAME_s2.sp, NAME_s3.sp. Any other failure fails at once.
+proc run_stepped {dir name text} {
+    set tries {1p 0.7p 0.5p}
+    for {set i 0} {$i < [llength $tries]} {incr i} {
+        set deckname [expr {$i == 0 ? "$name.sp" : "${name}_s[expr {$i + 1}].sp"}]
+        deck::spit [file join $dir $deckname] [string map [list TSTEP [lindex $tries $i]] $text]
+        if {![catch {deck::ngspice $dir $deckname} log]} {
+            if {$i > 0} { puts "# $name: run again with a printing step of [lindex $tries $i] after 'Timestep too small'" }
+            return $log
+        }
+        if {![string match -nocase "*timestep too small*" $log]} { error $log }
+    }
+    error "$log (three runs, printing steps [join $tries {, }])"
+}
 
 # The ring with its loads at one band and control voltage: the frequency in Hz, over PERIODS
 # periods from the fifth rising edge; the run lasts long enough for them at FEST (Hz) or more.
@@ -113,12 +132,11 @@ proc ring_frequency {band vc {periods 8} {fest 1.6e9}} {
     # (700 ppm from 5 to 6.2 ps of largest step), so the preset holds only if they match.
     append text "$options\n"
     set tstop [format %.4g [expr {($periods + 8.0) / $fest}]]
-    append text ".tran 1p $tstop 0 $tmax uic\n"
+    append text ".tran TSTEP $tstop 0 $tmax uic\n"
     append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=5\n"
     append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=[expr {5 + $periods}]\n"
     append text ".end\n"
-    deck::spit [file join $dir $name.sp] $text
-    set log [deck::ngspice $dir $name.sp]
+    set log [run_stepped $dir $name $text]
     set ta [deck::measured $log ta]
     set tb [deck::measured $log tb]
     return [expr {double($periods) / ($tb - $ta)}]
@@ -284,7 +302,7 @@ proc loop_deck {name tref0 tstop {tref_start ""}} {
     foreach ff {x0 x1} { append text " v(xcore.xret.$ff.qb)=$vdd v(xcore.xret.$ff.r_y)=$vdd" }
     append text "\n"
     append text "$::options\n"
-    append text ".tran 1p $tstop 0 $tmax uic\n"
+    append text ".tran TSTEP $tstop 0 $tmax uic\n"
     append text ".control\n"
     append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
     append text "save v(xcore.osc) v(ref) v(phi0) v(xcore.phi1) v(xcore.vctrl) v(xcore.cp)"
@@ -316,8 +334,7 @@ proc lpf_preset {vc} {
 
 # ----------------------------------------------------------------------------- find the first edge
 set probe_stop 8e-9
-deck::spit [file join $dir loop_probe.sp] [loop_deck loop_probe [expr {$probe_stop + 1e-9}] $probe_stop]
-deck::ngspice $dir loop_probe.sp
+run_stepped $dir loop_probe [loop_deck loop_probe [expr {$probe_stop + 1e-9}] $probe_stop]
 set probe [measure::read_wrdata [file join $dir loop_probe.dat]]
 set ptimes [dict get $probe time]
 set phi0_edges [measure::crossings $ptimes [dict get $probe ph0] [expr {$vdd / 2}] rise]
@@ -362,9 +379,15 @@ if {[llength $glitch0] == 0 && [llength $glitch1] == 0} {
 # ----------------------------------------------------------------------------- the run
 set periods [expr {$settle_periods + $window_periods}]
 set tstop [expr {$tref0 + ($periods + 0.5) * $tref}]
-deck::spit [file join $dir loop.sp] [loop_deck loop $tref0 $tstop $tref_start]
-set log [deck::ngspice $dir loop.sp]
-set cpu [deck::cpu_seconds loop.sp]
+set log [run_stepped $dir loop [loop_deck loop $tref0 $tstop $tref_start]]
+# The processor time of the loop deck's runs, a stopped one included (bash's `time`, user + system).
+set cpu 0.0
+foreach deckname {loop loop_s2 loop_s3} {
+    set timing [file join $dir $deckname.cpu]
+    if {![file exists $timing]} { continue }
+    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [deck::slurp $timing] -> user system]} { error "unreadable processor time in $timing" }
+    set cpu [expr {$cpu + $user + $system}]
+}
 set wave [measure::read_wrdata [file join $dir loop.dat]]
 set times [dict get $wave time]
 if {[lindex $times end] < 0.999 * $tstop} { error "the loop run ended at [lindex $times end] s, before $tstop s" }

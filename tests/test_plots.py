@@ -24,64 +24,52 @@ def png_size(path):
     return struct.unpack(">II", data[16:24])
 
 
-def test_tuning_plot_of_eight_bands(tmp_path):
-    rows = ["band,vctrl,f_ghz"]
-    for band in range(8):
-        for i in range(3):
-            rows.append(f"{band},{0.2 + 0.15 * i:.2f},{2.5 + 0.6 * band + 0.5 * i:.3f}")
-    table = tmp_path / "c.csv"
+def plot_of(tmp_path, script, rows):
+    """Runs SCRIPT on a table of ROWS; returns the PNG's size."""
+    table = tmp_path / "table.csv"
     table.write_text("\n".join(rows) + "\n")
-    out = tmp_path / "t.png"
-    done = run(TUNING, table, out)
+    out = tmp_path / "plot.png"
+    done = run(script, table, out)
     assert done.returncode == 0, done.stderr
-    assert png_size(out) == (800, 600)
+    return png_size(out)
+
+
+def test_tuning_plot_of_eight_bands(tmp_path):
+    rows = ["band,vctrl,f_ghz"] + [f"{band},{0.2 + 0.15 * i:.2f},{2.5 + 0.6 * band + 0.5 * i:.3f}"
+                                   for band in range(8) for i in range(3)]
+    assert plot_of(tmp_path, TUNING, rows) == (800, 600)
 
 
 def test_lock_plot(tmp_path):
-    rows = ["t_ns,vctrl,phase_ps,k,ratio"]
-    for n in range(16):
-        rows.append(f"{4 * n:.1f},{0.40 + 0.001 * n:.4f},{50 * 0.8 ** n:.2f},{(2 * n) % 16},{16 + (n % 8 == 7)}")
-    table = tmp_path / "l.csv"
-    table.write_text("\n".join(rows) + "\n")
-    out = tmp_path / "l.png"
-    done = run(LOCK, table, out)
-    assert done.returncode == 0, done.stderr
-    assert png_size(out) == (800, 600)
+    rows = ["t_ns,vctrl,phase_ps,k,ratio"] + [
+        f"{4 * n:.1f},{0.40 + 0.001 * n:.4f},{50 * 0.8 ** n:.2f},{(2 * n) % 16},{16 + (n % 8 == 7)}"
+        for n in range(16)]
+    assert plot_of(tmp_path, LOCK, rows) == (800, 600)
 
 
-@pytest.mark.parametrize("text, said", [
-    (None, "cannot read"),
-    ("", "empty"),
-    ("band,vctrl\n0,0.2\n", "no column f_ghz"),
-    ("band,vctrl,f_ghz\n0,0.2,fast\n", "not a number"),
-    ("band,vctrl,f_ghz\n9,0.2,3.0\n", "not an integer 0..7"),
-    ("band,vctrl,f_ghz\n0,0.2\n", "fields"),
-])
-def test_tuning_bad_tables_fail(tmp_path, text, said):
+BAD_TABLES = [
+    (TUNING, None, "cannot read"),
+    (TUNING, "", "empty"),
+    (TUNING, "band,vctrl\n0,0.2\n", "no column f_ghz"),
+    (TUNING, "band,vctrl,f_ghz\n0,0.2,fast\n", "not a number"),
+    (TUNING, "band,vctrl,f_ghz\n9,0.2,3.0\n", "not an integer 0..7"),
+    (TUNING, "band,vctrl,f_ghz\n0,0.2\n", "fields"),
+    (LOCK, None, "cannot read"),
+    (LOCK, "t_ns,vctrl,phase_ps,k\n0,0.4,1,3\n", "no column ratio"),
+    (LOCK, "t_ns,vctrl,phase_ps,k,ratio\n0,0.4,1,17,16\n", "not an integer 0..16"),
+    (LOCK, "t_ns,vctrl,phase_ps,k,ratio\n0,0.4,1,3.5,16\n", "not an integer 0..16"),
+    (LOCK, "t_ns,vctrl,phase_ps,k,ratio\n4,0.4,1,3,16\n0,0.4,1,3,16\n", "is not after"),
+    (LOCK, "t_ns,vctrl,phase_ps,k,ratio\n0,0.4,nan,3,16\n", "not a finite number"),
+]
+
+
+@pytest.mark.parametrize("script, text, said", BAD_TABLES)
+def test_bad_tables_fail(tmp_path, script, text, said):
     table = tmp_path / "bad.csv"
     if text is not None:
         table.write_text(text)
     out = tmp_path / "bad.png"
-    done = run(TUNING, table, out)
-    assert done.returncode != 0
-    assert said in done.stderr
-    assert not out.exists()
-
-
-@pytest.mark.parametrize("text, said", [
-    (None, "cannot read"),
-    ("t_ns,vctrl,phase_ps,k\n0,0.4,1,3\n", "no column ratio"),
-    ("t_ns,vctrl,phase_ps,k,ratio\n0,0.4,1,17,16\n", "not an integer 0..16"),
-    ("t_ns,vctrl,phase_ps,k,ratio\n0,0.4,1,3.5,16\n", "not an integer 0..16"),
-    ("t_ns,vctrl,phase_ps,k,ratio\n4,0.4,1,3,16\n0,0.4,1,3,16\n", "is not after"),
-    ("t_ns,vctrl,phase_ps,k,ratio\n0,0.4,nan,3,16\n", "not a finite number"),
-])
-def test_lock_bad_tables_fail(tmp_path, text, said):
-    table = tmp_path / "bad.csv"
-    if text is not None:
-        table.write_text(text)
-    out = tmp_path / "bad.png"
-    done = run(LOCK, table, out)
+    done = run(script, table, out)
     assert done.returncode != 0
     assert said in done.stderr
     assert not out.exists()

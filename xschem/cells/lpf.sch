@@ -7,24 +7,30 @@ E {}
 T {lpf: the loop filter, a passive second-order RC from the pump node cp to vss, with the preset
 switch for band search.
 
-Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 804 ohm,
-C1 = 265 pF, C2 = 10.4 pF follow model/loop_design.py for a closed-loop -3 dB bandwidth of 5.5 MHz
-at Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt, ring bench), Icp = 63 uA (16 units at icode 7, pump
-window bench), N = 16.125, fref = 250 MHz and a phase margin of 68 deg (C1/C2 = 25): crossover
-3.8 MHz, zero 0.75 MHz, pole 20 MHz, peaking 1.2 dB. The margin is set above the usual 60 deg so
-that peaking stays under 2 dB with R and C both at x0.8. Every band is to keep the same product
-Icp x Kvco through icode, so that one filter serves all bands.
-Why 5.5 MHz and not 5: the whole-loop runs at tt showed the phase error's slow tail, set by the
-zero (R1 C1 = 234 ns at 5 MHz), still moving the mean frequency by 22 ppm over the measuring
-window 300 ns after a 61 ps start; 5.5 MHz shortens R1 C1 to 213 ns. 6 MHz (197 ns) put the
-reference spur at -35.5 dBc, against -37.0 dBc at 5.5 MHz and -38.7 dBc at 5 MHz (same runs).
+Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 965 ohm,
+C1 = 400 pF, C2 = 10.4 pF. model/loop_design.py at Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt,
+ring bench), Icp = 63 uA (16 units at icode 7, pump window bench), N = 16.125, fref = 250 MHz
+gives a closed-loop -3 dB bandwidth of 6.6 MHz, phase margin 69 deg, peaking 0.6 dB, and
+7.6 % overshoot of a phase step. The whole loop on transistors behaves as if its gain were about
+0.75 of that (at 5.5 MHz by design it overshot a 56 ps step by 17 %, where the model of the
+design gives 13 % and the model at 0.75 of the gain 16 %); at that gain these values give
+4.8 MHz, 71 deg, 0.8 dB and 9 %. Every band is to keep the same product Icp x Kvco through
+icode, so that one filter serves all bands.
+How they were reached (whole-loop runs at tt, channel 16+1/8): the first values, 731 ohm,
+320 pF, 12.6 pF (5 MHz, 68 deg by design), left the phase error's slow tail, set by the zero
+(R1 C1 = 234 ns), moving the window's mean frequency by 22 ppm 300 ns after a 61 ps start;
+804 ohm, 265 pF, 10.4 pF (5.5 MHz, 68 deg) by 20.4 ppm 336 ns after 56 ps. A larger C1 lowers the
+overshoot and with it the tail (the model at 0.75 of the gain: 17 ppm for 804 ohm and 265 pF,
+7 ppm for 965 ohm and 400 pF, 320 ns after 52 ps). C2 stays at 10.4 pF: it sets the ripple at
+the reference rate, and the reference spur was -38.7 dBc with 12.6 pF, -37.0 dBc with 10.4 pF
+and -35.5 dBc with 8.74 pF in the same runs.
 The up pulse (31.5 fC in 500 ps) steps C2 by about 3 mV each reference period: C2 sets the ripple
 at the reference rate, hence the reference spur.
 
 R2 = 100 ohm joins cp to vctrl, the node the ring's starving gates see, so the two are distinct
 nets. A kit gate is about 0.09 fF a fin at mid-rail (measured, nmos_lvt, tt): even 200 fins of
 starving gates and their wire, some 20 fF, put the R2 pole at 1 / (2 pi 100 ohm 20 fF) = 80 GHz,
-far above the 3.8 MHz crossover and the 250 MHz reference; it costs no phase margin.
+far above the crossover and the 250 MHz reference; it costs no phase margin.
 
 Preset: with hold = 1 a divider pulls vctrl to about vdd/2 = 0.35 V, the middle of the control
 window, through a PMOS header (N3, gate holdb) to vdd and an NMOS footer (N4, gate hold) to vss,
@@ -48,10 +54,10 @@ C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=hold}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
-C {res.sym} 0 -100 0 0 {name=R1 value=\{804*rfac\} m=1}
+C {res.sym} 0 -100 0 0 {name=R1 value=\{965*rfac\} m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=nz}
-C {capa.sym} 0 0 0 0 {name=C1 value=\{265p*cfac\} m=1}
+C {capa.sym} 0 0 0 0 {name=C1 value=\{400p*cfac\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=nz}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=vss}
 C {capa.sym} 100 -100 0 0 {name=C2 value=\{10.4p*cfac\} m=1}
