@@ -51,10 +51,11 @@ test: unit-tests signoff pending
 # The README's two plots, from the runs of a signoff run (or of `signoff sim ... --out DIR`): the
 # tuning curves at tt (-40 and 125 C) and the lock transient at tt, channel 16+1/8.
 RUN ?= build/signoff/deltatile
+RUNNAME ?= $(RUN)
 plots:
 	@mkdir -p docs/plots
 	python3 scripts/plot_tuning.py "tt -40 C=$(RUN)/spec/ring/tt_temp_-40/ring_curves.csv" \
 	    "tt 125 C=$(RUN)/spec/ring/tt_temp_125/ring_curves.csv" docs/plots/tuning_tt.png \
-	    --title "Ring tuning curves, tt, transistors (run $(RUN))"
+	    --title "Ring tuning curves, tt, transistors ($(RUNNAME))"
 	python3 scripts/plot_lock.py $(RUN)/spec/loop/tt_frac_16.125/loop_cycles.csv docs/plots/lock_tt.png \
-	    --title "Lock transient, tt, channel 16+1/8, transistors (run $(RUN))"
+	    --title "Lock transient, tt, channel 16+1/8, transistors ($(RUNNAME))"

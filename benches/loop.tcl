@@ -99,7 +99,10 @@ proc run_stepped {dir name text} {
             if {$i > 0} { puts "# $name: run again with a printing step of [lindex $tries $i] after 'Timestep too small'" }
             return $log
         }
-        if {![string match -nocase "*timestep too small*" $log]} { error $log }
+        # The log itself says whether the transient stopped so (ngspice may warn of a singular
+        # matrix first, and the error names the first bad line).
+        set logfile [file join $dir [file rootname $deckname].log]
+        if {![file exists $logfile] || ![string match -nocase "*timestep too small*" [deck::slurp $logfile]]} { error $log }
     }
     error "$log (three runs, printing steps [join $tries {, }])"
 }

@@ -138,16 +138,19 @@ proc write_deck {path band runs tag} {
 # Runs one deck; fails unless ngspice ended the whole control section without an error.
 proc run_deck {deck log} {
     global env
-    if {[catch {exec ngspice -b $deck >& $log} said]} {
-        fail "ngspice failed on $deck (see $log): [lindex [split $said \n] 0]"
-    }
+    set failed [catch {exec ngspice -b $deck >& $log} said]
     set h [open $log]
     set text [read $h]
     close $h
+    # ngspice exits non-zero when the last transient of a deck stopped with 'Timestep too small'
+    # (it then says "no simulations run"); that point is run again like any that stopped short.
+    if {$failed && !([string first ring_deck_done $text] >= 0 && [regexp -nocase {timestep too small} $text])} {
+        fail "ngspice failed on $deck (see $log): [lindex [split $said \n] 0]"
+    }
     # A transient that stops with 'Timestep too small' is left to the caller, which runs that
     # point again with a smaller step; any other error fails the bench.
     foreach line [split $text \n] {
-        if {[regexp -nocase {timestep too small|simulation\(s\) aborted} $line]} { continue }
+        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|incomplete or empty netlist|no simulations run|no "\.plot"} $line]} { continue }
         if {[regexp -nocase {error|singular|no such vector|doAnalyses} $line]} {
             fail "ngspice reported '[string trim $line]' on $deck (see $log)"
         }

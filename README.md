@@ -41,14 +41,14 @@ stand in `signoff/pending` with their reasons.
 
 | Row | Limit | Figure | Source | Run |
 |---|---|---|---|---|
-| range_low | <= 3.0 GHz | R_RANGE_LOW | transistors (ring bench) | RUNNAME |
-| range_high | >= 6.0 GHz | R_RANGE_HIGH | transistors (ring bench) | RUNNAME |
-| band_overlap | >= 10 % | R_OVERLAP | transistors (ring bench) | RUNNAME |
+| range_low | <= 3.0 GHz | 2.487 GHz (ff, -40 C) | transistors (ring bench) | RUN1 (ss -40 C: RUNSS) |
+| range_high | >= 6.0 GHz | 7.620 GHz (ss, 125 C) | transistors (ring bench) | RUN1 |
+| band_overlap | >= 10 % | 41.1 % (ss, 125 C) | transistors (ring bench) | RUN1 |
 | duty_low | >= 45 % | pending: the duty bench is not built | transistors | - |
 | duty_high | <= 55 % | pending: the duty bench is not built | transistors | - |
-| lock_tt | <= 20 ppm | R_LOCK_TT | transistors (loop bench) | RUNNAME |
-| lock_all | <= 20 ppm | R_LOCK_ALL | transistors (loop bench) | RUNNAME |
-| ref_spur | <= -35 dBc | R_SPUR | transistors (loop bench) | RUNNAME |
+| lock_tt | <= 20 ppm | 10.2 ppm (phase error 53.1 ps at the first comparison) | transistors (loop bench) | RUN1 |
+| lock_all | <= 20 ppm | tt 10.2 ppm; ss 15.8 ppm, but from a phase error of 16.6 ps, under the 50 ps asked; ff FF_LOCK | transistors (loop bench) | RUN1 (ff: RUNFF) |
+| ref_spur | <= -35 dBc | -36.07 dBc (ss); tt -36.93 dBc; ff FF_SPUR | transistors (loop bench) | RUN1 (ff: RUNFF) |
 | power | <= 30 mW | pending: the power bench is not built | transistors | - |
 | model_step | <= 20 % | pending: the model and the step bench are not built | transistors and model | - |
 | bw_low | >= 3 MHz | pending: the model is not built | model | - |
@@ -70,7 +70,17 @@ stand in `signoff/pending` with their reasons.
 | flow_setup_fast | >= 0 ps | pending: the flow script is not built | flow | - |
 | flow_hold_fast | >= 0 ps | pending: the flow script is not built | flow | - |
 
-RUN_NOTE
+RUN1 is the signoff run of 2026-12-19 at 02:33 UTC on commit ca5a9f0 (`make signoff`, run folder
+build/signoff/deltatile, not committed); RUNFF is `signoff sim signoff/deltatile.toml loop --corner ff
+--at frac=16.125` of the same day at 02:43 UTC on that commit with the rerun on a stopped
+transient that the ff preset needed (in RUN1 the ff preset stopped with 'Timestep too small').
+The ring's figures of RUN1 at all six corner-temperature points (f_low, f_high, overlap):
+tt -40 C 1.61 / 11.68 GHz / 56.9 %, tt 125 C 1.46 / 9.34 / 55.9 %, ss 125 C 0.95 / 7.62 / 41.1 %,
+ff -40 C 2.49 / 14.00 / 69.2 %, ff 125 C 2.23 / 11.15 / 68.3 %. The ring bench at ss -40 C
+stopped in RUN1 on a transient cut short at the end of a deck, which the bench now runs again
+(docs/failures/ring-deck-exit-code.md); RUNSS, `signoff sim signoff/deltatile.toml ring --corner
+ss` at 03:12 UTC with that fix, gave ss -40 C 1.04 / 9.40 GHz / 42.9 % (and ss 125 C as RUN1).
+CI's own run of `make test` prints every figure again.
 
 ![Ring tuning curves at tt, -40 and 125 C](docs/plots/tuning_tt.png)
 
@@ -78,7 +88,7 @@ RUN_NOTE
 
 The plots are made by `make plots RUN=DIR` (scripts/plot_tuning.py from the ring bench's
 `ring_curves.csv`, scripts/plot_lock.py from the loop bench's `loop_cycles.csv`) from the run
-named in their titles.
+named in their titles (`make plots RUN=build/signoff/deltatile RUNNAME="RUN1 ..."`).
 
 ## Sign-off
 
@@ -107,13 +117,18 @@ and pytest from PyPI), netlists the schematics from source and runs `make test`.
 
 Measured on this kind of machine (one thread an ngspice run; ASAP7's BSIM-CMG through OSDI):
 
-- `make loop` (bench `loop`, one corner): about 2 minutes of presets (the pump window, two to
+- `make loop` (bench `loop`, one corner): under 2 minutes of presets (the pump window, two to
   four ring runs for band search, three to five for the control voltage, the bias operating
-  point, an 8 ns probe of the whole deck) and one transient of the whole loop, 428 transistors,
-  LOOP_NS ns, LOOP_CPU s of one core (run LOOP_RUN). Its run length (64 + 64 reference periods)
-  was set from that cost to stay within 25 minutes of one core; its memory stays far below 2 GB
-  (only 25 vectors are saved).
-- `make blocks` (bench `ring`, one corner, -40 and 125 C): about RING_CPU s of one core each.
+  point, an 8 ns probe of the whole deck) and one transient of the whole loop: 428 transistors,
+  566.6 ns (76 + 64 reference periods). In RUN1 that transient took 1996 s of one core at tt and
+  1848 s at ss: **over the 25-minute budget** of the bench. The same deck ran slower that hour
+  than earlier the same day: a fixed 24 ns slice of it took 67 s when first measured and 84 s
+  during RUN1, and a run of the same length and options at 01:31 UTC took 1372 s. The run length was
+  set from those earlier measurements (2.42 s of one core a nanosecond); it is what the phase
+  error's slow tail needs (at 76 periods of settling the tt figure is 10.2 ppm; 84 periods with
+  the earlier filter gave 20.4 ppm). Memory stays far below 2 GB (25 saved vectors).
+- `make blocks` (bench `ring`, one corner, -40 and 125 C): one to three minutes of one core for
+  each temperature (56 transients of about 250 transistors, some of them rerun).
 - `make test`: the project's tests (about a minute), then `signoff run` whole: the ring bench at
   six corner-temperature points and the loop bench at three corners in parallel, about 30
   minutes on 8 cores.
