@@ -274,7 +274,10 @@ proc loop_deck {name tref0 tstop {tref_start ""}} {
     for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
     # The vector order of rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
     append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
-    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"[file join $::dir loop.vvp]\"\] delay=20p\n"
+    # The compiled logic by a name relative to the run folder, where ngspice runs: ngspice lowers
+    # the case of the deck's text, sim_args included, so an absolute path with capitals (a
+    # temporary folder's, say) names no file.
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"loop.vvp\"\] delay=20p\n"
     append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
     # The bridges stand for the output registers' complement outputs (a 1 is 0 V), and each bit
     # reaches the core through one drvi inverter, which restores its sense.
