@@ -47,8 +47,8 @@ stand in `signoff/pending` with their reasons.
 | duty_low | >= 45 % | pending: the duty bench is not built | transistors | - |
 | duty_high | <= 55 % | pending: the duty bench is not built | transistors | - |
 | lock_tt | <= 20 ppm | 10.2 ppm (phase error 53.1 ps at the first comparison) | transistors (loop bench) | RUN1 |
-| lock_all | <= 20 ppm | tt 10.2 ppm; ss 15.8 ppm, but from a phase error of 16.6 ps, under the 50 ps asked; ff FF_LOCK | transistors (loop bench) | RUN1 (ff: RUNFF) |
-| ref_spur | <= -35 dBc | -36.07 dBc (ss); tt -36.93 dBc; ff FF_SPUR | transistors (loop bench) | RUN1 (ff: RUNFF) |
+| lock_all | <= 20 ppm | pending: tt 10.2 ppm; ss 15.8 ppm, but from a phase error of 16.6 ps, under the 50 ps asked; ff no figure yet (RUN1: its preset stopped; RUNFF: not finished in 40 minutes) | transistors (loop bench) | RUN1, RUNFF |
+| ref_spur | <= -35 dBc | pending: ss -36.07 dBc, tt -36.93 dBc; ff no figure yet (as lock_all) | transistors (loop bench) | RUN1, RUNFF |
 | power | <= 30 mW | pending: the power bench is not built | transistors | - |
 | model_step | <= 20 % | pending: the model and the step bench are not built | transistors and model | - |
 | bw_low | >= 3 MHz | pending: the model is not built | model | - |
@@ -73,7 +73,9 @@ stand in `signoff/pending` with their reasons.
 RUN1 is the signoff run of 2026-12-19 at 02:33 UTC on commit ca5a9f0 (`make signoff`, run folder
 build/signoff/deltatile, not committed); RUNFF is `signoff sim signoff/deltatile.toml loop --corner ff
 --at frac=16.125` of the same day at 02:43 UTC on that commit with the rerun on a stopped
-transient that the ff preset needed (in RUN1 the ff preset stopped with 'Timestep too small').
+transient that the ff preset needed (in RUN1 the ff preset stopped with 'Timestep too small'):
+its presets ran (band 1, 0.394 V), and its loop transient had not ended when the bench's time-out
+of 40 minutes came (now 60).
 The ring's figures of RUN1 at all six corner-temperature points (f_low, f_high, overlap):
 tt -40 C 1.61 / 11.68 GHz / 56.9 %, tt 125 C 1.46 / 9.34 / 55.9 %, ss 125 C 0.95 / 7.62 / 41.1 %,
 ff -40 C 2.49 / 14.00 / 69.2 %, ff 125 C 2.23 / 11.15 / 68.3 %. The ring bench at ss -40 C
