@@ -223,7 +223,6 @@ proc bias_preset {} {
     foreach b {0 1 2 3} { append text " [rail [expr {($icode >> $b) & 1}]]" }
     append text " vbn vbp vbd vdd 0 bias\n"
     append text ".control\nop\n"
-    set probes {}
     foreach node {vbn vbp vbd} { append text "echo node $node = \$&v($node)\n" }
     foreach node $inner { append text "echo node xbias.$node = \$&v(xbias.$node)\n" }
     append text ".endc\n.end\n"
@@ -391,8 +390,7 @@ set cpu 0.0
 foreach deckname {loop loop_s2 loop_s3} {
     set timing [file join $dir $deckname.cpu]
     if {![file exists $timing]} { continue }
-    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [deck::slurp $timing] -> user system]} { error "unreadable processor time in $timing" }
-    set cpu [expr {$cpu + $user + $system}]
+    set cpu [expr {$cpu + [deck::cpu_file $timing]}]
 }
 set wave [measure::read_wrdata [file join $dir loop.dat]]
 set times [dict get $wave time]

@@ -48,10 +48,16 @@ proc deck::ngspice {dir deckname {logname ""}} {
     if {![regexp {Total analysis time|No. of Data Rows} $text]} {
         return -code error "the log of [file join $dir $deckname] shows no finished analysis"
     }
-    if {[regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [deck::slurp $timing] -> user system]} {
-        set ::deck::cpu($deckname) [expr {$user + $system}]
-    }
+    set ::deck::cpu($deckname) [deck::cpu_file $timing]
     return $text
+}
+
+# The processor time (user + system, s) in a file that bash's `time` wrote as "USER SYSTEM".
+proc deck::cpu_file {path} {
+    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s*$} [deck::slurp $path] -> user system]} {
+        return -code error "unreadable processor time in $path"
+    }
+    return [expr {$user + $system}]
 }
 
 # The first line of a log that makes its results worthless, or "".
