@@ -1,0 +1,532 @@
+#!/usr/bin/env python3
+"""The phase-domain model of the deltatile synthesizer (Meninger, *Low Phase Noise, High
+Bandwidth Frequency Synthesis Techniques*, sections 4.1.4 and 5.2), its parameters measured by
+the block benches at one corner (benches/model.tcl).
+
+Variables. Every phase is a time in seconds. d(t) is the delay of the VCO's rising edges against
+the ideal grid of (N + F) x fref; it is also the delay of the divided clock, so the divider has a
+gain of 1 in these units. A reference edge n comes at t_ref = n T + phi_ref(n), T = 1 / fref.
+
+The VCO. In band b the ring runs at f_b(v), the tuning curve measured by the ring bench (a
+monotone cubic through its points). Against the channel's frequency fc the delay moves as
+
+    dd/dt = -(f_b(v(t)) - fc) / fc,                       (1)
+
+and in the linear model f_b(v) = fc + Kv (v - v0), Kv = f_b'(v0) at the control voltage v0
+where f_b(v0) = fc.
+
+The divider. The accumulator adds F each divider cycle; after update n its content r_n (0..1 of a
+VCO period) says how early the divider edge n comes (rtl/frac_acc.sv), so
+
+    t_phi0(n) = n T - L0 - r_n Tv + d(t_phi0(n)),         t_phi1(n) = t_phi0(n) + Tv(t),  (2)
+
+with Tv = 1 / fc and Tv(t) = 1 / f_b(v(t)) the VCO's own period; L0 is the lock point of the
+PFD/DAC at k = 0 (t_ref - t_phi0 at which the net charge is zero, from the charge bench).
+
+The charge box (Meninger 4.1.1 and 4.2.2; spice/pfddac.sp). Per comparison the pump drives
+piecewise-constant currents into the filter node cp: unit i (current Iu_i) conducts from phi0 to
+the reference edge when it is on phi0, from phi1 to the reference edge when it is on phi1; the
+up source (Iup) from the reference edge for Tup', where Iup Tup' = 16 Iu L0 (the up pulse and
+the switches' fixed charge together, so that the charge is zero at the lock point). The DAC's
+gain g and bend b(k) (charge bench) enter as: the units on phi1 start g Tv after phi0, and the
+k units remove b(k) Iu Tv more than g k Iu Tv. The net charge into cp at k = 0 and k = 16, all
+units equal and phi1 before the reference edge, is therefore
+
+    Q(0)  = Iup Tup' - 16 Iu (t_ref - t_phi0),
+    Q(16) = Iup Tup' - 16 Iu (t_ref - t_phi0 - g Tv) + b(16) Iu Tv.       (3)
+
+When the reference edge comes before phi0, the up pulse runs from it to phi1 plus Tup' and no
+down unit conducts (dn0 = q0 and not up, spice/pfd); a unit on phi1 whose phi1 comes after the
+reference edge conducts nothing. A down pulse starts no earlier than the end of the previous
+comparison's up pulse: the tri-state detector saturates rather than slips.
+
+The sigma-delta split (rtl/residue_mod.sv, Meninger 4.2.1): x = 16 r_n w + c, v = x + e,
+q = floor(v) saturated to 0..16, e <- v - floor(v); w is the DAC-gain trim word (1 = unity), c
+the shape correction (0 here). The q units on phi1 are units 0..q-1 (thermometer), or with the
+dynamic matching (data-weighted averaging, Meninger 4.2.3) the q units that follow the last one
+used, cyclically.
+
+The filter (the lpf cell, exact): R1 in series with C1, in parallel with C2, from cp to vss; R2
+(100 ohm) into the ring's gates is a pole near 80 GHz and is left out (vctrl = cp). With the total
+charge Qt = C1 v1 + C2 v2 and u = v2 - v1, a constant current I for a time t gives exactly
+
+    Qt(t) = Qt + I t,   u(t) = u_inf + (u - u_inf) exp(-lambda t),
+    lambda = (C1 + C2) / (R1 C1 C2),   u_inf = I R1 C1 / (C1 + C2),        (4)
+
+and v2 = (Qt + C1 u) / (C1 + C2), whose integral over the step (closed form) gives the mean
+control voltage that (1) integrates.
+
+Linear transfers (Meninger 5.2.1, with the sampling of the detector). The detector turns the
+timing error te = phi_ref - d, sampled once a reference period, into a charge 16 Iu te, which the
+filter and VCO turn into the delay response p(t) per coulomb:
+
+    P(s) = Kv Z(s) / (fc s),   Z(s) = (1 + s R1 C1) / (s Ct (1 + s tau)),  tau = R1 C1 C2 / Ct,
+    p(t) = Kv / (fc Ct) [ t + (a - tau) (1 - exp(-t / tau)) ],  a = R1 C1.
+
+The open loop of the sampled loop is L(z) = 16 Iu sum_{n>=1} p(n T) z^-n (closed form below),
+its continuous-time limit L_ct(s) = 16 Iu fref P(s). The output phase d(t) at a frequency f below
+fref / 2 follows the reference phase as H = L_ct / (1 + L(e^{sT})) (normalised to 1 at DC), and
+the VCO's own phase as E = 1 - H.
+
+Usage: python3 model/pll.py PARAMS.json   prints the loop at the channel 16+1/8 of those parameters.
+"""
+
+from __future__ import annotations
+
+import json
+import math
+import re
+import sys
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+from scipy.optimize import brentq
+
+ROOT = Path(__file__).resolve().parents[1]
+ICODE_TABLE = ROOT / "rtl" / "icode_table.svh"
+FREF = 250e6
+
+
+# ----------------------------------------------------------------------------- parameters
+
+@dataclass
+class Params:
+    """The loop's parameters at one corner, as the model bench measures them.
+
+    bands        eight tuning curves: {"band": b, "vctrl": [V ...], "f_hz": [Hz ...]}
+    vc_lo, vc_hi the pump's control window (V)
+    iu_a         the unit current at mid-window for icode 0..15 (A)
+    iup_ratio    the up source over sixteen units (1 = matched), at icode 7
+    lock_s       the lock point at k = 0: t_ref - t_phi0 where the net charge is zero (s)
+    tup_s        the up pulse width (s)
+    dac_gain     the charge per unit of k over Iu Tv (1 = ideal)
+    bend_k, bend_units  the charge's departure from the straight line in k, at those k, in Iu Tv
+    bb_offset_s  bb's decision point less the lock point at k = 0 (s)
+    r1_ohm, c1_f, c2_f  the filter, with the corner's rfac and cfac
+    unit_sigma   the unit currents' relative spread (one sigma) under mismatch
+    units_rel    measured unit currents over their mean, one list of 16 a seed (may be empty)
+    iup_sigma    the up source's relative spread over sixteen units
+    """
+    corner: str
+    source: str
+    bands: list
+    vc_lo: float
+    vc_hi: float
+    iu_a: list
+    iup_ratio: float
+    lock_s: float
+    tup_s: float
+    dac_gain: float
+    bend_k: list
+    bend_units: list
+    bb_offset_s: float
+    r1_ohm: float
+    c1_f: float
+    c2_f: float
+    unit_sigma: float = 0.0
+    units_rel: list = field(default_factory=list)
+    iup_sigma: float = 0.0
+    fref_hz: float = FREF
+    notes: dict = field(default_factory=dict)
+
+    def __post_init__(self):
+        if len(self.bands) != 8:
+            raise ValueError(f"the parameters hold {len(self.bands)} bands, not 8")
+        for i, b in enumerate(self.bands):
+            v, f = np.asarray(b["vctrl"], float), np.asarray(b["f_hz"], float)
+            if int(b["band"]) != i or v.size < 3 or v.size != f.size:
+                raise ValueError(f"band {i}: needs its number and three or more (vctrl, f_hz) points")
+            if not (np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0)):
+                raise ValueError(f"band {i}: the tuning curve must rise with vctrl")
+        if len(self.iu_a) != 16 or min(self.iu_a) <= 0:
+            raise ValueError("iu_a must hold 16 positive unit currents (icode 0..15)")
+        for name in ("r1_ohm", "c1_f", "c2_f", "lock_s", "tup_s", "dac_gain", "iup_ratio", "fref_hz"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if not self.vc_lo < self.vc_hi:
+            raise ValueError("vc_lo must lie below vc_hi")
+        if len(self.bend_k) != len(self.bend_units) or len(self.bend_k) < 2:
+            raise ValueError("bend_k and bend_units must be two equal lists of two or more")
+        for row in self.units_rel:
+            if len(row) != 16:
+                raise ValueError("each row of units_rel must hold 16 unit currents")
+
+    @classmethod
+    def from_json(cls, path):
+        with open(path) as h:
+            data = json.load(h)
+        if not isinstance(data, dict):
+            raise ValueError(f"{path}: not a JSON object")
+        known = set(cls.__dataclass_fields__)
+        unknown = set(data) - known - {"generated"}
+        if unknown:
+            raise ValueError(f"{path}: unknown keys {sorted(unknown)}")
+        data.pop("generated", None)
+        return cls(**data)
+
+    def to_json(self, path, generated=""):
+        data = {"generated": generated} if generated else {}
+        data.update(asdict(self))
+        with open(path, "w") as h:
+            json.dump(data, h, indent=1)
+            h.write("\n")
+
+
+def read_icode_table(path=ICODE_TABLE):
+    """The per-band pump-current codes, bands 0..7, from the one line of rtl/icode_table.svh."""
+    text = Path(path).read_text()
+    lines = [ln for ln in text.splitlines() if "ICODE_TABLE" in ln and not ln.lstrip().startswith("//")]
+    if len(lines) != 1:
+        raise ValueError(f"{path}: expected one ICODE_TABLE line, found {len(lines)}")
+    codes = [int(c) for c in re.findall(r"4'd(\d+)", lines[0])]
+    if len(codes) != 8 or any(c > 15 for c in codes):
+        raise ValueError(f"{path}: the ICODE_TABLE line holds {codes}, not eight codes 0..15")
+    return codes
+
+
+# ----------------------------------------------------------------------------- the blocks
+
+def tuning(p, band):
+    """f_b(v) of one band: a monotone cubic through the measured points (linear beyond them)."""
+    b = p.bands[band]
+    return PchipInterpolator(np.asarray(b["vctrl"], float), np.asarray(b["f_hz"], float), extrapolate=True)
+
+
+def band_search(p, fc):
+    """The band whose frequency at mid-window is nearest the channel, as band search picks it."""
+    vmid = 0.5 * (p.vc_lo + p.vc_hi)
+    return int(np.argmin([abs(float(tuning(p, b)(vmid)) - fc) for b in range(8)]))
+
+
+def operating_point(p, band, fc):
+    """(v0, Kv): the control voltage at which band runs at fc, and the gain there (Hz/V).
+    Fails when the band cannot reach fc inside the control window."""
+    f = tuning(p, band)
+    lo, hi = p.vc_lo, p.vc_hi
+    if not float(f(lo)) <= fc <= float(f(hi)):
+        raise ValueError(f"band {band} spans {float(f(lo)) / 1e9:.4f} to {float(f(hi)) / 1e9:.4f} GHz "
+                         f"over the window: it cannot reach {fc / 1e9:.4f} GHz")
+    v0 = brentq(lambda v: float(f(v)) - fc, lo, hi, xtol=1e-9)
+    return v0, float(f.derivative()(v0))
+
+
+def unit_current(p, icode):
+    if not 0 <= int(icode) <= 15:
+        raise ValueError(f"icode must be 0..15, not {icode}")
+    return float(p.iu_a[int(icode)])
+
+
+def channel(n_int, frac):
+    """The ratio N + F and the fraction word (16 bits) of a channel given as N and F (0 <= F < 1)."""
+    if not 12 <= int(n_int) <= 24 or int(n_int) != n_int:
+        raise ValueError(f"the integer part must be 12..24, not {n_int}")
+    if not 0.0 <= frac < 1.0:
+        raise ValueError(f"the fraction must lie in [0, 1), not {frac}")
+    word = int(round(frac * 65536))
+    if word >= 65536:
+        raise ValueError(f"the fraction {frac} rounds to the next integer")
+    return int(n_int) + word / 65536.0, word
+
+
+def loop_constants(p, n_int, frac, band, icode):
+    ratio, word = channel(n_int, frac)
+    fc = ratio * p.fref_hz
+    v0, kv = operating_point(p, band, fc)
+    iu = unit_current(p, icode)
+    return dict(ratio=ratio, word=word, fc=fc, tv=1.0 / fc, v0=v0, kv=kv, iu=iu, icp=16 * iu,
+                r1=p.r1_ohm, c1=p.c1_f, c2=p.c2_f, T=1.0 / p.fref_hz)
+
+
+# ----------------------------------------------------------------------------- linear transfers
+
+def transfers(p, n_int, frac, band, icode, f_hz):
+    """Complex arrays L (the sampled open loop), H (reference phase to output phase, 1 at DC) and
+    E = 1 - H (the VCO's phase to the output phase) at the frequencies f_hz (below fref / 2)."""
+    c = loop_constants(p, n_int, frac, band, icode)
+    f = np.asarray(f_hz, dtype=float)
+    if np.any(f <= 0) or np.any(f >= p.fref_hz / 2):
+        raise ValueError("the transfers are defined for 0 < f < fref / 2")
+    return _transfers(c, f)
+
+
+def _transfers(c, f):
+    T, r1, c1, c2 = c["T"], c["r1"], c["c1"], c["c2"]
+    ct = c1 + c2
+    a = r1 * c1
+    tau = r1 * c1 * c2 / ct
+    gain = c["icp"] * c["kv"] / (c["fc"] * ct)          # 16 Iu Kv / (fc Ct), 1/s
+    s = 2j * np.pi * f
+    zi = np.exp(-s * T)                                   # z^-1
+    # sum_{n>=1} p(nT) z^-n with p(t) = t + (a - tau)(1 - exp(-t/tau)), times gain
+    ramp = T * zi / (1 - zi) ** 2
+    step = zi / (1 - zi)
+    q = math.exp(-T / tau)
+    decay = q * zi / (1 - q * zi)
+    L = gain * (ramp + (a - tau) * (step - decay))
+    # continuous-time limit: 16 Iu fref Kv Z(s) / (fc s)
+    z = (1 + s * a) / (s * ct * (1 + s * tau))
+    Lct = c["icp"] / T * c["kv"] * z / (c["fc"] * s)
+    H = Lct / (1 + L)
+    return {"L": L, "H": H, "E": 1 - H}
+
+
+def bandwidth_peaking(p, n_int, frac, band, icode):
+    """The -3 dB bandwidth (Hz) of |H| and its peaking (dB, 0 when |H| never rises above 1)."""
+    c = loop_constants(p, n_int, frac, band, icode)
+    return _bandwidth_peaking(c, p.fref_hz)
+
+
+def _bandwidth_peaking(c, fref):
+    f = np.logspace(4, math.log10(0.49 * fref), 4000)
+    h = 20 * np.log10(np.abs(_transfers(c, f)["H"]))
+    i = int(np.argmax(h))
+    below = np.nonzero(h[i:] < -10 * math.log10(2))[0]
+    if below.size == 0:
+        raise ValueError("|H| does not fall 3 dB below fref / 2")
+    j = i + int(below[0])
+    g = lambda x: 20 * math.log10(abs(_transfers(c, np.array([x]))["H"][0])) + 10 * math.log10(2)
+    f3 = brentq(g, f[j - 1], f[j], xtol=1.0)
+    fine = np.linspace(f[max(i - 1, 0)], f[min(i + 1, f.size - 1)], 201)
+    peak = float(np.max(20 * np.log10(np.abs(_transfers(c, fine)["H"]))))
+    return f3, max(peak, float(h[i]), 0.0)
+
+
+# ----------------------------------------------------------------------------- time domain
+
+class Filter:
+    """The lpf network, exact under piecewise-constant current (equation 4)."""
+
+    def __init__(self, r1, c1, c2, v0):
+        self.r1, self.c1, self.c2 = r1, c1, c2
+        self.ct = c1 + c2
+        self.lam = self.ct / (r1 * c1 * c2)
+        self.qt = self.ct * v0
+        self.u = 0.0
+
+    @property
+    def v(self):
+        return (self.qt + self.c1 * self.u) / self.ct
+
+    def step(self, i, t):
+        """Drive current i (A, into cp) for t seconds; returns the integral of v over the step."""
+        if t <= 0:
+            return 0.0
+        uinf = i * self.r1 * self.c1 / self.ct
+        e = math.exp(-self.lam * t)
+        du = self.u - uinf
+        integral = (self.qt * t + 0.5 * i * t * t + self.c1 * (uinf * t + du * (1 - e) / self.lam)) / self.ct
+        self.qt += i * t
+        self.u = uinf + du * e
+        return integral
+
+
+def charge_box(iu_units, on_phi1, te_abs, tv, gain, bend, iup, tup_eff):
+    """The pump's current segments of one comparison, as (start, end, current into cp) with times
+    from the reference edge; te_abs = t_ref - t_phi0. iu_units: the sixteen unit currents;
+    on_phi1: a boolean per unit. Returns (segments, net charge)."""
+    iu_units = np.asarray(iu_units, float)
+    on_phi1 = np.asarray(on_phi1, bool)
+    total = float(iu_units.sum())
+    late = float(iu_units[on_phi1].sum())
+    mean = total / iu_units.size
+    segs = []
+    if te_abs > 0:
+        t0 = -te_abs
+        t1 = -te_abs + gain * tv
+        early = total - late - bend * mean / gain if gain > 0 else 0.0
+        if t1 < 0:
+            segs.append((t0, t1, -early))
+            segs.append((t1, 0.0, -total))
+        else:
+            # phi1 after the reference edge: the units on phi1 conduct nothing
+            segs.append((t0, 0.0, -(total - late)))
+        segs.append((0.0, tup_eff, iup))
+    else:
+        # the reference first: up from it to phi1 plus Tup'; no down unit conducts
+        segs.append((0.0, -te_abs + tv + tup_eff, iup))
+    q = sum((b - a) * i for a, b, i in segs)
+    return segs, q
+
+
+def steady_filter(r1, c1, c2, v0, iu_units, iup, tup_eff, L0, T, periods=40):
+    """The filter in its periodic steady state at lock (k = 0, t_ref - t_phi0 = L0): each
+    comparison dips cp and the up pulse restores it, so the mean of v over a period lies below
+    its value between comparisons; the state is shifted until that mean is v0, the voltage at
+    which the ring runs at the channel, and the loop starts with no frequency error."""
+    total = float(np.sum(iu_units))
+    steps = [(T - L0 - tup_eff, 0.0), (L0, -total), (tup_eff, iup)]
+    flt = Filter(r1, c1, c2, v0)
+    for _ in range(3):
+        for n in range(periods):
+            vint = sum(flt.step(i, t) for t, i in steps)
+        flt.qt += flt.ct * (v0 - vint / T)
+    return flt
+
+
+def dwa_select(pointer, q, n=16):
+    """Data-weighted averaging: the q units from pointer on, cyclically; returns (mask, pointer')."""
+    mask = np.zeros(n, bool)
+    for j in range(q):
+        mask[(pointer + j) % n] = True
+    return mask, (pointer + q) % n
+
+
+def bend_at(p, k):
+    return float(np.interp(k, p.bend_k, p.bend_units))
+
+
+def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None, units=None,
+             dwa=False, share=True, gain_word=1.0, trim=None, record_from=0):
+    """The loop in time, one comparison a reference period, from lock at the channel (or from
+    start = (n_int0, frac0): locked at that channel, then switched at n = 0 to this one).
+    ref_delay(n): the reference's phase in seconds (default 0). units: sixteen unit currents
+    relative to their mean (default equal). trim: an object with .update(bb, q, r) returning
+    the gain word (the DAC-gain trim), or None for a fixed gain_word.
+    Returns arrays per comparison: t_ref, theta (d at the reference edge), vctrl, q, bb, te
+    (t_ref - t_phi0 - L0 - q Tv / 16), r, gain."""
+    c = loop_constants(p, n_int, frac, band, icode)
+    fc, tv, T = c["fc"], c["tv"], c["T"]
+    f = tuning(p, band)
+    iu = c["iu"]
+    rel = np.ones(16) if units is None else np.asarray(units, float)
+    if rel.size != 16 or np.any(rel <= 0):
+        raise ValueError("units must be sixteen positive relative currents")
+    iu_units = iu * rel / rel.mean() if units is not None else iu * rel
+    iup = p.iup_ratio * 16 * iu
+    tup_eff = 16 * iu * p.lock_s / iup
+    L0 = p.lock_s
+    v_init = c["v0"]
+    if start is not None:
+        v_init = operating_point(p, band, channel(*start)[0] * p.fref_hz)[0]
+    flt = steady_filter(c["r1"], c["c1"], c["c2"], v_init, iu_units, iup, tup_eff, L0, c["T"])
+    word = c["word"]
+    acc = 0
+    e = 0.0
+    pointer = 0
+    d = 0.0
+    t_now = -T / 2
+    out = {k: [] for k in ("t_ref", "theta", "vctrl", "q", "bb", "te", "r", "gain")}
+    for n in range(periods):
+        acc = (acc + word) % 65536
+        r = acc / 65536.0
+        # the split, from the residue (rtl/residue_mod.sv)
+        if share:
+            v = 16 * r * gain_word + e
+            qn = int(math.floor(v))
+            e = v - math.floor(v)
+            qn = min(max(qn, 0), 16)
+        else:
+            qn = 0
+        if dwa:
+            mask, pointer = dwa_select(pointer, qn)
+        else:
+            mask = np.arange(16) < qn
+        t_ref = n * T + (ref_delay(n) if ref_delay is not None else 0.0)
+        # the divider edge: d runs at the frequency of the moment until then (equation 2)
+        slope = -(float(f(flt.v)) - fc) / fc
+        tphi = (n * T - L0 - r * tv + d - slope * t_now) / (1 - slope)
+        tphi = max(tphi, t_now)
+        tv_now = 1.0 / float(f(flt.v))
+        segs, _ = charge_box(iu_units, mask, t_ref - tphi, tv_now, p.dac_gain, bend_at(p, qn) if qn else 0.0,
+                             iup, tup_eff)
+        theta = None
+        steps = [(t_now, t_ref + segs[0][0], 0.0)] + [(t_ref + a, t_ref + b, i) for a, b, i in segs]
+        for a, b, i in steps:
+            a = max(a, t_now)
+            if b > a:
+                vint = flt.step(i, b - a)
+                d -= (float(f(vint / (b - a))) - fc) / fc * (b - a)
+                t_now = b
+            if theta is None and t_now >= t_ref - 1e-18:
+                theta = d
+        # bb: 1 when the reference came before phi0 delayed by the replica (decision point)
+        bb = 1 if t_ref - tphi < L0 + p.bb_offset_s else 0
+        if trim is not None:
+            gain_word = trim.update(bb, qn, r)
+        if n >= record_from:
+            out["t_ref"].append(t_ref)
+            out["theta"].append(theta)
+            out["vctrl"].append(flt.v)
+            out["q"].append(qn)
+            out["bb"].append(bb)
+            out["te"].append(t_ref - tphi - L0 - qn * tv / 16)
+            out["r"].append(r)
+            out["gain"].append(gain_word)
+    return {k: np.asarray(v) for k, v in out.items()}
+
+
+def phase_step(p, n_int, frac, step_s, periods, band, icode, settle=40):
+    """theta per reference period after a reference phase step of step_s seconds: the delay of the
+    output against the ideal grid at each delayed reference edge (the first is edge 0), less its
+    mean over the `settle` periods before the step."""
+    res = simulate(p, n_int, frac, band, icode, settle + periods,
+                   ref_delay=lambda n: step_s if n >= settle else 0.0)
+    before = float(np.mean(res["theta"][:settle]))
+    return res["theta"][settle:] - before
+
+
+def settle_time(p, n_int0, frac0, n_int1, frac1, band, icode, ppm=100.0, periods=1000, avg=16):
+    """A channel step within one band (no band search): the time (s) from the step after which the
+    output frequency, averaged over avg reference periods (the window ending at each reference
+    edge), stays within ppm of the new channel."""
+    res = simulate(p, n_int1, frac1, band, icode, periods, start=(n_int0, frac0))
+    T = 1.0 / p.fref_hz
+    # the frequency over each run of `avg` reference periods (the split's quantization moves the
+    # phase by a fraction of a ps from one period to the next, 100 ppm of a single period)
+    th = res["theta"]
+    err = -(th[avg:] - th[:-avg]) / (avg * T) * 1e6   # ppm of the new channel
+    bad = np.nonzero(np.abs(err) > ppm)[0]
+    if bad.size == 0:
+        return 0.0
+    if bad[-1] >= err.size - 20:
+        raise ValueError(f"the frequency is still {err[-1]:.0f} ppm off after {periods} periods")
+    return float(res["t_ref"][bad[-1] + avg + 1] - res["t_ref"][0])
+
+
+def spur_dbc(theta, fref, f_off, fc):
+    """The sideband at f_off (dBc) of an output whose delay against its grid, sampled once a
+    reference period, is theta (s). theta must hold a whole number of cycles of f_off; a linear
+    trend (a frequency offset) is removed first. A tone of amplitude A seconds is a phase
+    modulation of beta = 2 pi fc A radians, whose sideband is beta / 2."""
+    th = np.asarray(theta, dtype=float)
+    n = th.size
+    cycles = n * f_off / fref
+    if n < 8 or abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise ValueError(f"{n} samples hold {cycles:.4f} cycles of {f_off:g} Hz: need a whole number")
+    if not np.all(np.isfinite(th)):
+        raise ValueError("theta holds a value that is not a number")
+    # a least-squares fit of a line and of every harmonic of f_off below fref / 2 together: the
+    # line alone, fitted first, would take part of the tone with it
+    x = np.arange(n)
+    w = 2 * math.pi * f_off / fref
+    cols = [np.ones(n), x - x.mean()]
+    for h in range(1, int(round(fref / f_off)) // 2 + 1):
+        if h * w < math.pi - 1e-9:
+            cols += [np.cos(h * w * x), np.sin(h * w * x)]
+    coef, *_ = np.linalg.lstsq(np.column_stack(cols), th, rcond=None)
+    amp = math.hypot(coef[2], coef[3])
+    beta = 2 * math.pi * fc * amp
+    return 20 * math.log10(max(beta / 2, 1e-300))
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 model/pll.py PARAMS.json", file=sys.stderr)
+        return 2
+    p = Params.from_json(argv[0])
+    table = read_icode_table()
+    fc = 16.125 * p.fref_hz
+    band = band_search(p, fc)
+    c = loop_constants(p, 16, 0.125, band, table[band])
+    bw, pk = bandwidth_peaking(p, 16, 0.125, band, table[band])
+    print(f"channel 16+1/8: band {band}, icode {table[band]}, v0 {c['v0']:.4f} V, Kv {c['kv'] / 1e9:.3f} GHz/V, "
+          f"Icp {c['icp'] * 1e6:.2f} uA: bandwidth {bw / 1e6:.3f} MHz, peaking {pk:.3f} dB")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

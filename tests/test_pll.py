@@ -1,0 +1,272 @@
+"""Tests of model/pll.py, the phase-domain model: known answers worked by hand (a type-II loop's
+bandwidth and peaking, a phase step's final value and sign, the charge box at k = 0 and 16, the
+filter's exact step, a spur of known amplitude), and inputs that must fail."""
+
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import pll  # noqa: E402
+
+
+def params(**over):
+    """A loop of round numbers: every band a straight line of 8 GHz/V about 0.35 V, 4 uA units,
+    a filter with C2 small enough that the loop is near the textbook type II."""
+    bands = []
+    for b in range(8):
+        f0 = 3.0e9 + 0.5e9 * b
+        v = [0.15, 0.25, 0.35, 0.45, 0.55]
+        bands.append({"band": b, "vctrl": v, "f_hz": [f0 + 8e9 * (x - 0.35) for x in v]})
+    base = dict(corner="tt", source="test", bands=bands, vc_lo=0.15, vc_hi=0.55,
+                iu_a=[0.5e-6 * (i + 1) for i in range(16)], iup_ratio=1.0, lock_s=500e-12,
+                tup_s=500e-12, dac_gain=1.0, bend_k=[0, 16], bend_units=[0.0, 0.0],
+                bb_offset_s=0.0, r1_ohm=1000.0, c1_f=400e-12, c2_f=10e-12)
+    base.update(over)
+    return pll.Params(**base)
+
+
+def hand_type2(K, a, f):
+    """The textbook type-II loop L = K (1 + s a) / s^2: wn = sqrt(K), zeta = a sqrt(K) / 2."""
+    wn = math.sqrt(K)
+    zeta = a * wn / 2
+    w3 = wn * math.sqrt(1 + 2 * zeta ** 2 + math.sqrt((1 + 2 * zeta ** 2) ** 2 + 1))
+    c = 4 * zeta ** 2
+    u = (math.sqrt(1 + 2 * c) - 1) / c          # (w_peak / wn)^2, from d|H|^2/du = 0
+    peak = (1 + c * u) / ((1 - u) ** 2 + c * u)
+    return w3 / (2 * math.pi), 10 * math.log10(peak)
+
+
+def test_bandwidth_and_peaking_of_a_type2_loop():
+    # C2 tiny and fref high: the sampled loop with the filter's pole far out is the textbook one.
+    p = params(c2_f=1e-15, fref_hz=250e6)
+    c = pll.loop_constants(p, 16, 0.0, 2, 7)
+    # 4 GHz needs band 2 at 0.35 V in this table: f0 = 4 GHz
+    assert c["v0"] == pytest.approx(0.35, abs=1e-6)
+    assert c["kv"] == pytest.approx(8e9, rel=1e-6)
+    # the sampling far above the loop (the continuous limit) at the same mean pump gain
+    c["T"] = 1 / 250e9
+    c["icp"] *= 250e6 / 250e9
+    K = c["icp"] / c["T"] * c["kv"] / (c["fc"] * (c["c1"] + c["c2"]))
+    a = c["r1"] * c["c1"]
+    f3, pk = pll._bandwidth_peaking(c, 250e9)
+    hf3, hpk = hand_type2(K, a, None)
+    assert f3 == pytest.approx(hf3, rel=2e-3)
+    assert pk == pytest.approx(hpk, abs=0.01)
+    # by hand: Icp 64 uA x 250 MHz, Kv 8 GHz/V, fc 4 GHz, Ct 400 pF: K = 8e13 s^-2, a = 400 ns,
+    # wn = 8.944e6 rad/s, zeta = 1.789, w3 = 3.449e7 rad/s = 5.49 MHz; u = 0.3248, peak 0.484 dB
+    assert K == pytest.approx(8e13, rel=1e-3)
+    assert hf3 == pytest.approx(5.49e6, rel=0.002)
+    assert hpk == pytest.approx(0.484, abs=0.002)
+
+
+def test_sampled_open_loop_is_the_sum_of_its_samples():
+    # the closed form of L(z) against a direct sum of 16 Iu p(nT) z^-n, and the continuous-time
+    # limit far below the reference
+    p = params()
+    c = pll.loop_constants(p, 16, 0.0, 2, 7)
+    T, r1, c1, c2 = c["T"], c["r1"], c["c1"], c["c2"]
+    ct = c1 + c2
+    a, tau = r1 * c1, r1 * c1 * c2 / ct
+    f = np.array([1e6, 20e6, 100e6])
+    n = np.arange(1, 400001)
+    pn = c["kv"] / (c["fc"] * ct) * (n * T + (a - tau) * (1 - np.exp(-n * T / tau)))
+    # a slowly vanishing weight makes the sum of the ramp converge: exp(-n eps)
+    eps = 1e-4
+    direct = [c["icp"] * np.sum(pn * np.exp(-n * (2j * np.pi * x * T + eps))) for x in f]
+    L = pll._transfers(c, f)["L"]
+    zi = np.exp(-(2j * np.pi * f * T + eps))
+    ramp = T * zi / (1 - zi) ** 2
+    step = zi / (1 - zi)
+    q = np.exp(-T / tau)
+    closed = c["icp"] * c["kv"] / (c["fc"] * ct) * (ramp + (a - tau) * (step - q * zi / (1 - q * zi)))
+    assert np.allclose(direct, closed, rtol=1e-6)
+    assert np.allclose(L[0], closed[0], rtol=0.05)
+    s = 2j * np.pi * 1e5
+    lct = c["icp"] / T * c["kv"] * (1 + s * a) / (s * ct * (1 + s * tau)) / (c["fc"] * s)
+    assert pll._transfers(c, np.array([1e5]))["L"][0] == pytest.approx(lct, rel=2e-3)
+
+
+def test_transfers_limits():
+    p = params()
+    f = np.array([1e4, 1e5, 100e6])
+    t = pll.transfers(p, 16, 0.0, 2, 7, f)
+    assert abs(t["H"][0]) == pytest.approx(1.0, abs=1e-3)
+    assert abs(t["E"][0]) < 1e-2
+    assert abs(t["E"][2]) == pytest.approx(1.0, abs=0.1)
+    assert np.allclose(t["H"] + t["E"], 1.0)
+    with pytest.raises(ValueError):
+        pll.transfers(p, 16, 0.0, 2, 7, [200e6])
+
+
+def test_icp_doubles_bandwidth_by_about_sqrt2_or_more():
+    p = params()
+    bw7, _ = pll.bandwidth_peaking(p, 16, 0.0, 2, 7)
+    bw15, _ = pll.bandwidth_peaking(p, 16, 0.0, 2, 15)
+    assert 1.3 < bw15 / bw7 < 2.1
+
+
+def test_charge_box_k0_and_k16():
+    iu = np.full(16, 4e-6)
+    tv = 250e-12
+    # k = 0: Q = Iup Tup' - 16 Iu te = 64 uA * 500 ps - 64 uA * 600 ps = -6.4 fC
+    segs, q = pll.charge_box(iu, np.zeros(16, bool), 600e-12, tv, 1.0, 0.0, 64e-6, 500e-12)
+    assert q == pytest.approx(-6.4e-15, rel=1e-9)
+    assert segs[0][0] == pytest.approx(-600e-12) and segs[-1] == (0.0, 500e-12, 64e-6)
+    # k = 16: the down charge falls by 16 Iu Tv = 16 fC: Q = +9.6 fC
+    _, q16 = pll.charge_box(iu, np.ones(16, bool), 600e-12, tv, 1.0, 0.0, 64e-6, 500e-12)
+    assert q16 == pytest.approx(9.6e-15, rel=1e-9)
+    assert q16 - q == pytest.approx(16 * 4e-6 * tv, rel=1e-9)
+    # gain 0.9 and a bend of +0.5 unit at k = 16: the step is 0.9 * 16 + 0.5 = 14.9 units of Iu Tv
+    _, q16g = pll.charge_box(iu, np.ones(16, bool), 600e-12, tv, 0.9, 0.5, 64e-6, 500e-12)
+    assert q16g - q == pytest.approx(14.9 * 4e-6 * tv, rel=1e-9)
+    # one unit at twice the current on phi1 removes twice its share
+    iu2 = iu.copy(); iu2[0] = 8e-6
+    m = np.zeros(16, bool); m[0] = True
+    _, qa = pll.charge_box(iu2, m, 600e-12, tv, 1.0, 0.0, 64e-6, 500e-12)
+    _, qb = pll.charge_box(iu2, np.zeros(16, bool), 600e-12, tv, 1.0, 0.0, 64e-6, 500e-12)
+    assert qa - qb == pytest.approx(8e-6 * tv, rel=1e-9)
+
+
+def test_charge_box_reference_first_and_phi1_late():
+    iu = np.full(16, 4e-6)
+    # the reference 100 ps before phi0: only up, from ref to phi1 + Tup' = 100 + 250 + 500 ps
+    segs, q = pll.charge_box(iu, np.zeros(16, bool), -100e-12, 250e-12, 1.0, 0.0, 64e-6, 500e-12)
+    assert q == pytest.approx(64e-6 * 850e-12, rel=1e-9)
+    # phi1 after the reference (te 100 ps < Tv): the 4 units on phi1 conduct nothing
+    m = np.arange(16) < 4
+    _, q = pll.charge_box(iu, m, 100e-12, 250e-12, 1.0, 0.0, 64e-6, 500e-12)
+    assert q == pytest.approx(64e-6 * 500e-12 - 12 * 4e-6 * 100e-12, rel=1e-9)
+
+
+def test_filter_exact_step():
+    # C2 alone at first: a current I into cp moves v2 by I t / C2 at first, by I t / Ct at last
+    flt = pll.Filter(1000.0, 400e-12, 10e-12, 0.35)
+    assert flt.v == pytest.approx(0.35)
+    flt.step(1e-6, 1e-12)
+    assert flt.v - 0.35 == pytest.approx(1e-6 * 1e-12 / 10e-12, rel=1e-2)
+    flt = pll.Filter(1000.0, 400e-12, 10e-12, 0.35)
+    integ = flt.step(1e-6, 1e-6)            # many time constants (lambda^-1 = 9.76 ns)
+    # v2 = Qt / Ct + C1 u / Ct, u -> I R1 C1 / Ct: It / Ct + I R1 (C1 / Ct)^2
+    assert flt.v - 0.35 == pytest.approx(1e-6 * 1e-6 / 410e-12 + 1e-6 * 1000 * (400 / 410) ** 2, rel=1e-6)
+    assert integ / 1e-6 == pytest.approx(0.35 + 0.5 * 1e-12 / 410e-12, rel=1e-2)
+    # the charge is conserved when no current flows
+    qt = flt.qt
+    flt.step(0.0, 5e-9)
+    assert flt.qt == qt
+
+
+def test_phase_step_final_value_and_sign():
+    p = params()
+    for step in (+20e-12, -20e-12):
+        th = pll.phase_step(p, 16, 0.0, step, 400, 2, 7)
+        assert abs(th[0]) < 0.05 * abs(step)            # the output has not moved at the first edge
+        assert th[-1] == pytest.approx(step, rel=0.02)  # and ends where the reference went
+        assert np.sign(th[5]) == np.sign(step)          # moving the same way
+
+
+def test_phase_step_fractional_channel_is_quiet():
+    # at 16+1/8 with an ideal DAC the residue is cancelled: theta ripples far below a ps
+    p = params()
+    th = pll.phase_step(p, 16, 0.125, 20e-12, 300, 2, 7)
+    assert th[-1] == pytest.approx(20e-12, rel=0.03)
+    res = pll.simulate(p, 16, 0.125, 2, 7, 256)
+    # what is left is the shape mismatch (Meninger 4.2.5): the error is 16 units for r Tv, its
+    # cancellation k units for Tv, the same charge at another time in the period
+    assert np.ptp(res["theta"][64:]) < 0.5e-12
+    # with the share held at zero the residue is not cancelled: ripple of several ps
+    res0 = pll.simulate(p, 16, 0.125, 2, 7, 256, share=False)
+    assert np.ptp(res0["theta"][64:]) > 2e-12
+
+
+def test_spur_known_amplitude():
+    fref, fc = 250e6, 4e9
+    n = np.arange(1024)
+    A = 1e-12
+    th = A * np.sin(2 * np.pi * (fref / 64) / fref * n) + 3e-15 * n     # plus a frequency offset
+    want = 20 * math.log10(2 * math.pi * fc * A / 2)
+    assert pll.spur_dbc(th, fref, fref / 64, fc) == pytest.approx(want, abs=0.01)
+    # twice the amplitude: 6.02 dB more
+    assert pll.spur_dbc(2 * th, fref, fref / 64, fc) == pytest.approx(want + 6.02, abs=0.02)
+    with pytest.raises(ValueError):
+        pll.spur_dbc(th[:1000], fref, fref / 64, fc)
+    bad = th.copy(); bad[3] = np.nan
+    with pytest.raises(ValueError):
+        pll.spur_dbc(bad, fref, fref / 64, fc)
+
+
+def test_unit_mismatch_makes_a_fractional_spur_and_dwa_lowers_it():
+    p = params()
+    rng = np.random.default_rng(1)
+    units = 1 + 0.1 * rng.standard_normal(16)
+    per = 64 * 16
+    clean = pll.simulate(p, 16, 1 / 64, 2, 7, 512 + per, record_from=512)
+    mism = pll.simulate(p, 16, 1 / 64, 2, 7, 512 + per, units=units, record_from=512)
+    dwa = pll.simulate(p, 16, 1 / 64, 2, 7, 512 + per, units=units, dwa=True, record_from=512)
+    s = [pll.spur_dbc(r["theta"], 250e6, 250e6 / 64, 16 * 250e6) for r in (clean, mism, dwa)]
+    assert s[1] > s[0] + 10
+    assert s[2] < s[1] - 3
+
+
+def test_settle_of_a_step_within_a_band():
+    p = params()
+    # 16 -> 16.8 (5 %): the pump slews C1 (10 pC at 64 uA), then the zero's slow tail
+    t = pll.settle_time(p, 16, 0.0, 16, 0.8, 2, 7, periods=1500)
+    assert 0.6e-6 < t < 3e-6
+    # a step of 0.1 % settles sooner
+    t_small = pll.settle_time(p, 16, 0.0, 16, 0.016, 2, 7, periods=1500)
+    assert t_small < t
+    # a run too short to settle fails
+    with pytest.raises(ValueError):
+        pll.settle_time(p, 16, 0.0, 16, 0.8, 2, 7, periods=150)
+
+
+def test_band_search_and_window():
+    p = params()
+    assert pll.band_search(p, 4.0e9) == 2
+    assert pll.band_search(p, 3.1e9) == 0
+    with pytest.raises(ValueError):
+        pll.operating_point(p, 0, 6.0e9)
+
+
+def test_icode_table_read(tmp_path):
+    codes = pll.read_icode_table()
+    assert len(codes) == 8 and all(0 <= c <= 15 for c in codes)
+    bad = tmp_path / "t.svh"
+    bad.write_text("localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd7, 4'd7};\n")
+    with pytest.raises(ValueError):
+        pll.read_icode_table(bad)
+    bad.write_text("// nothing here\n")
+    with pytest.raises(ValueError):
+        pll.read_icode_table(bad)
+
+
+def test_params_json_round_trip_and_garbled(tmp_path):
+    p = params()
+    path = tmp_path / "p.json"
+    p.to_json(path, generated="by the test")
+    q = pll.Params.from_json(path)
+    assert q.r1_ohm == p.r1_ohm and q.bands == p.bands
+    data = json.loads(path.read_text())
+    data["r1_ohm"] = -1
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        pll.Params.from_json(path)
+    data["r1_ohm"] = 1000.0
+    data["bands"] = data["bands"][:7]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError):
+        pll.Params.from_json(path)
+    path.write_text("{not json")
+    with pytest.raises(json.JSONDecodeError):
+        pll.Params.from_json(path)
+
+
+def test_committed_params_load():
+    p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
+    assert p.corner == "tt"
