@@ -27,7 +27,8 @@
 //   Saturation keeps only the fraction of v, so e never winds up.
 //
 //   k is the thermometer of q: k[i] = 1 for i < q. k and q are registers, so the unit
-//   switch drivers see clean flop outputs.
+//   switch drivers see clean flop outputs. q_next (the value the next falling edge loads) is
+//   an output too, so that dyn_match can load its rotated k on the same edge.
 //
 // Clock
 //   All registers take the FALLING edge of clk_ref, written here as negedge clk_ref. The
@@ -64,7 +65,8 @@ module residue_mod #(
     input  logic [GAIN_W-1:0]        gain,      // cancellation gain, unity = 2^GAIN_FRAC
     input  logic signed [CORR_W-1:0] corr,      // shape correction, 1/2^CORR_FRAC unit
     output logic [4:0]               q,         // units steered to phi1, 0..16
-    output logic [15:0]              k          // thermometer of q
+    output logic [15:0]              k,         // thermometer of q
+    output logic [4:0]               q_next     // the q that the next falling edge loads
 );
 
     // Fraction bits below one unit: residue / 2^16 * 16 * gain / 2^GAIN_FRAC.
@@ -79,7 +81,6 @@ module residue_mod #(
     logic [PW-1:0]          prod;
     logic signed [VW-1:0]   v;
     logic signed [IW-1:0]   ip;
-    logic [4:0]             q_next;
     logic [15:0]            k_next;
 
     assign prod = residue * gain;

@@ -1,4 +1,5 @@
-# run.tcl: runs the logic tests of frac_acc, residue_mod and loop_cosim.
+# run.tcl: runs the logic tests: frac_acc, residue_mod, loop_cosim, and the whole deltatile_ctrl
+# through ctrl_cosim.
 #
 # usage: tclsh tests/rtl/run.tcl [SCRATCH_DIR]      (default /tmp/work_logic)
 #
@@ -6,6 +7,14 @@
 # 2. loop_cosim compiled for d_cosim (N = 16, F = 8192, K_LAG = 0) as loop.vvp.
 # 3. ngspice smoke deck tests/rtl/cosim_smoke.sp in the scratch folder (one thread), then
 #    tests/rtl/cosim_check.tcl on its output table.
+# 4. Icarus bench tests/rtl/tb_ctrl.sv (ctrl_cosim and deltatile_ctrl: reset, vector order,
+#    ratio, k with dynamic matching, the static codes), with the code of band 4 read from
+#    rtl/icode_table.svh.
+# 5. ctrl_cosim compiled for d_cosim (N = 16, F = 8192, BAND = 4, K_LAG = 1) as ctrl.vvp, the
+#    ngspice smoke deck tests/rtl/ctrl_smoke.sp and tests/rtl/ctrl_check.tcl on its table.
+# 6. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
+# 7. Yosys (read_slang) synthesises deltatile_ctrl from rtl/*.sv with no error.
+# Every compile takes -I ROOT: the logic includes rtl/icode_table_pkd.svh by that path.
 # Each step's "P passed, F failed" line is summed; a step that cannot run, or prints no
 # such line, counts as one failure. Last line: "P passed, F failed"; exit 1 on any failure.
 
@@ -60,7 +69,7 @@ proc tally {step rc out} {
 set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 
 # 1. Icarus bench.
-lassign [run_cmd iverilog -g2012 -o tb_frac_residue.vvp {*}$rtl \
+lassign [run_cmd iverilog -g2012 -I $root -o tb_frac_residue.vvp {*}$rtl \
              [file join $here tb_frac_residue.sv]] rc out
 if {$rc != 0} {
     puts "iverilog (bench) failed:\n$out"
@@ -80,7 +89,7 @@ if {$rc != 0} {
 
 # 2. loop.vvp for d_cosim; loop_cosim named as the root so that other modules in rtl/
 #    cannot become a second root.
-lassign [run_cmd iverilog -g2012 -s loop_cosim -P loop_cosim.N=16 -P loop_cosim.F=8192 \
+lassign [run_cmd iverilog -g2012 -I $root -s loop_cosim -P loop_cosim.N=16 -P loop_cosim.F=8192 \
              -P loop_cosim.K_LAG=0 -o loop.vvp {*}$rtl] rc out
 if {$rc != 0} {
     puts "iverilog (loop.vvp) failed:\n$out"
@@ -98,6 +107,67 @@ if {$rc != 0} {
     puts [string trimright $out2]
     if {$rc != 0} { incr total_fail }
     tally "cosim_smoke" $rc2 $out2
+}
+
+# 4. The whole logic in Icarus. The code of band 4 comes from the table's one line.
+set icode4 -1
+set fh [open [file join $root rtl icode_table.svh] r]
+foreach line [split [read $fh] \n] {
+    if {[string first ICODE_TABLE $line] >= 0 && ![string match "//*" [string trim $line]]} {
+        set codes [regexp -all -inline {4'd(\d+)} $line]
+        if {[llength $codes] == 16} { set icode4 [lindex $codes 9] }
+    }
+}
+close $fh
+if {$icode4 < 0} {
+    puts "rtl/icode_table.svh: no ICODE_TABLE line of eight codes"
+    incr total_fail
+} else {
+    lassign [run_cmd iverilog -g2012 -I $root -o tb_ctrl.vvp {*}$rtl [file join $here tb_ctrl.sv]] rc out
+    if {$rc != 0} {
+        puts "iverilog (tb_ctrl) failed:\n$out"
+        incr total_fail
+    } else {
+        lassign [run_cmd vvp -n tb_ctrl.vvp +icode4=$icode4] rc out
+        foreach line [split $out \n] {
+            if {[string match "FAIL*" $line] || [string match "reset_unknowns*" $line]} { puts "  $line" }
+        }
+        tally "tb_ctrl" $rc $out
+    }
+    # 5. ctrl.vvp for d_cosim, the smoke run and its check.
+    lassign [run_cmd iverilog -g2012 -I $root -s ctrl_cosim -P ctrl_cosim.N=16 -P ctrl_cosim.F=8192 \
+                 -P ctrl_cosim.BAND=4 -P ctrl_cosim.K_LAG=1 -o ctrl.vvp {*}$rtl] rc out
+    if {$rc != 0} {
+        puts "iverilog (ctrl.vvp) failed:\n$out"
+        incr total_fail
+    } else {
+        file copy -force [file join $here ctrl_smoke.sp] [file join $work ctrl_smoke.sp]
+        file delete -force [file join $work out.txt]
+        lassign [run_cmd ngspice -b ctrl_smoke.sp] rc out
+        set fh [open [file join $work ctrl_smoke.log] w]
+        puts $fh $out
+        close $fh
+        if {$rc != 0} { puts "ngspice exit $rc" }
+        lassign [run_cmd tclsh [file join $here ctrl_check.tcl] out.txt ctrl_smoke.log $icode4] rc2 out2
+        puts [string trimright $out2]
+        if {$rc != 0} { incr total_fail }
+        tally "ctrl_smoke" $rc2 $out2
+    }
+}
+
+# 6. The packed copy of the table is what its generator makes of the table now.
+lassign [run_cmd python3 [file join $root scripts icode_pack.py] --check] rc out
+puts "icode_pack: [string trim $out]"
+if {$rc == 0} { incr total_pass } else { incr total_fail }
+
+# 7. Every module synthesises: Yosys with read_slang, top deltatile_ctrl.
+lassign [run_cmd yosys -q -p "read_slang -I $root [join $rtl] --top deltatile_ctrl; synth -top deltatile_ctrl; check -assert"] rc out
+if {$rc == 0} {
+    incr total_pass
+    puts "synthesis of deltatile_ctrl: passed"
+} else {
+    incr total_fail
+    puts "synthesis of deltatile_ctrl failed:\n[join [lrange [split $out \n] end-15 end] \n]"
 }
 
 puts "$total_pass passed, $total_fail failed"

@@ -1,0 +1,160 @@
+`timescale 1ps/1ps
+// deltatile_ctrl: the logic of deltatile, at the reference rate (docs/blocks.md, "Logic").
+//
+// Parts, one module a file:
+//   frac_acc     first-order accumulator of F (clk_div domain): ratio = N or N + 1, residue
+//   shape_lut    shape-mismatch correction from the residue's top bits (registers LUT_0..15)
+//   residue_mod  sigma-delta split of the residue x gain + correction into q = 0..16
+//   dyn_match    the q units on phi1, rotated (data-weighted averaging) or thermometer: k
+//   div_count    divider edges counted in the clk_div domain, read in the clk_ref domain
+//   band_search  the band whose frequency at the preset control voltage is nearest the channel
+//   dac_trim     the cancellation gain from bb against its calibrated decision point
+//   lock_det     lock and loss of lock from the cycle count and bb's changes, with hysteresis
+//   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
+//   regs         the register port and map (regs.sv has the map)
+//
+// Clocks: clk_div (phi0) clocks frac_acc and div_count's counter; everything else runs on
+// clk_ref, the registers' port on its rising edge and the rest on its falling edge, half a
+// reference period after the comparison, when no unit conducts.
+//
+// Outputs to the core (ratio, k, band, icode, hold) and the status bits come straight from
+// flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
+//
+// Parameters: the reset values of the channel (N_RST, F_RST) and of the band override
+// (BAND_RST: 0..7 = override enabled with that band, so the sequencer starts released with
+// hold = 0 and no band search; -1 = no override, the product's own start-up), and K_LAG, the
+// residue's delay in clk_div cycles (frac_acc's RES_LAG: 1 for the divider, which takes its
+// ratio one cycle after it is presented). The defaults are the product's.
+// Reset (asynchronous, active low): every register at its reset value; no output is unknown.
+
+module deltatile_ctrl #(
+    parameter int N_RST    = 16,
+    parameter int F_RST    = 0,
+    parameter int BAND_RST = -1,
+    parameter int K_LAG    = 1
+) (
+    input  logic        clk_ref,
+    input  logic        clk_div,
+    input  logic        rst_n,
+    input  logic        bb,
+    output logic [4:0]  ratio,
+    output logic [15:0] k,
+    output logic [2:0]  band,
+    output logic [3:0]  icode,
+    output logic        hold,
+    output logic        locked,
+    output logic        cal_failed,
+    input  logic        reg_we,
+    input  logic [7:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata
+);
+
+`include "rtl/icode_table_pkd.svh"
+
+    localparam bit         OVR_EN  = (BAND_RST >= 0);
+    localparam logic [2:0] OVR_B   = OVR_EN ? BAND_RST[2:0] : 3'd0;
+
+    // registers
+    logic        trim_en, dem_en, lut_en, band_ovr_en, icode_ovr_en, restart;
+    logic [4:0]  n;
+    logic [15:0] f;
+    logic [2:0]  band_ovr;
+    logic [3:0]  icode_ovr;
+    logic [9:0]  gain_reg;
+    logic [31:0] icode_flat;
+    logic [127:0] lut_flat;
+    logic [15:0] status;
+
+    // datapath
+    logic        carry;
+    logic [15:0] residue;
+    logic signed [7:0] corr;
+    logic [9:0]  gain;
+    logic [4:0]  q, q_next;
+    logic [15:0] k_therm;
+
+    // control
+    logic [9:0]  div_cnt;
+    logic [2:0]  bs_band;
+    logic        bs_done, bs_fail;
+    logic [9:0]  trim_gain;
+    logic        trim_done, trim_sat, dp_fail;
+    logic [1:0]  trim_shift;
+    logic        ld_locked, ld_slip;
+    logic [2:0]  st;
+    logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
+
+    regs #(
+        .N_RST(N_RST[4:0]), .F_RST(F_RST[15:0]),
+        .BAND_OVR_RST_EN(OVR_EN), .BAND_OVR_RST(OVR_B)
+    ) u_regs (
+        .clk_ref(clk_ref), .rst_n(rst_n),
+        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
+        .status(status), .trim_gain(gain),
+        .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
+        .icode_ovr_en(icode_ovr_en), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
+        .gain(gain_reg), .icode_flat(icode_flat), .lut_flat(lut_flat), .restart(restart));
+
+    frac_acc #(.RES_LAG(K_LAG), .RST_RATIO(N_RST[4:0])) u_acc (
+        .clk_div(clk_div), .rst_n(rst_n), .n(n), .f(f),
+        .ratio(ratio), .carry(carry), .residue(residue));
+
+    shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
+
+    assign gain = trim_en ? trim_gain : gain_reg;
+
+    residue_mod u_mod (
+        .clk_ref(clk_ref), .rst_n(rst_n), .residue(residue), .gain(gain), .corr(corr),
+        .q(q), .k(k_therm), .q_next(q_next));
+
+    dyn_match u_dem (.clk_ref(clk_ref), .rst_n(rst_n), .en(dem_en), .q_next(q_next), .k(k));
+
+    div_count u_cnt (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .cnt(div_cnt));
+
+    band_search #(.RST_BAND(OVR_B)) u_bs (
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(bs_run), .div_cnt(div_cnt),
+        .band(bs_band), .done(bs_done), .fail(bs_fail));
+
+    dac_trim u_trim (
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(residue),
+        .gain_init(gain_reg), .gain(trim_gain), .done(trim_done), .sat(trim_sat),
+        .dp_fail(dp_fail), .shift(trim_shift));
+
+    lock_det u_ld (
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(ld_en), .bb(bb), .div_cnt(div_cnt),
+        .locked(ld_locked), .slip(ld_slip));
+
+    seq #(.RST_RELEASED(OVR_EN)) u_seq (
+        .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
+        .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
+        .trim_fail(trim_sat || dp_fail), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
+        .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
+        .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
+
+    // Output registers: band and icode as selected, hold and the status bits from seq.
+    logic [2:0] band_nx;
+    logic [3:0] icode_nx;
+    assign band_nx  = band_ovr_en ? band_ovr : bs_band;
+    assign icode_nx = icode_ovr_en ? icode_ovr : icode_flat[4*band_nx +: 4];
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            band       <= OVR_B;
+            icode      <= ICODE_PACKED[4*OVR_B +: 4];
+            hold       <= !OVR_EN;
+            locked     <= 1'b0;
+            cal_failed <= 1'b0;
+        end else begin
+            band       <= band_nx;
+            icode      <= icode_nx;
+            hold       <= s_hold;
+            locked     <= s_locked;
+            cal_failed <= s_failed;
+        end
+    end
+
+    assign status = {1'b0, band, 1'b0, st, trim_done, dp_fail, trim_sat, f_lock, f_trim,
+                     f_band, cal_failed, locked};
+
+endmodule

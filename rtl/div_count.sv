@@ -1,0 +1,58 @@
+`timescale 1ps/1ps
+// div_count: the divider-edge counter of deltatile, seen from the reference domain.
+//
+// Structure
+//   A W-bit Gray-code counter counts the rising edges of clk_div (phi0) in its own domain. The
+//   reference domain samples it on the falling edge of clk_ref through two flops and turns it
+//   back to binary. Only one bit of a Gray code changes per count, so a sample taken while the
+//   counter moves reads either the old or the new count, never a mixture: the count seen from
+//   the reference domain is off by at most one edge, and never by more. In lock phi0 leads the
+//   rising reference edge by about half a nanosecond, so the falling edge samples far from any
+//   change.
+//
+//   band_search and lock_det take differences of cnt over windows of reference cycles: the
+//   number of divider edges in the window, to within one. W = 10 bits holds any window up to
+//   1023 cycles (the difference is taken modulo 2^W).
+//
+// Reset (asynchronous, active low): both counters and the synchronizer at 0.
+
+module div_count #(
+    parameter int W = 10
+) (
+    input  logic         clk_div,   // phi0, rising edge counted
+    input  logic         clk_ref,   // reference; the sample is taken on its falling edge
+    input  logic         rst_n,
+    output logic [W-1:0] cnt        // divider edges so far, binary, in the clk_ref domain
+);
+
+    logic [W-1:0] bin_d, gray_d;    // clk_div domain
+    logic [W-1:0] s1, s2;           // synchronizer, clk_ref domain
+    logic [W-1:0] bin_r;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            bin_d  <= '0;
+            gray_d <= '0;
+        end else begin
+            bin_d  <= bin_d + 1'b1;
+            gray_d <= (bin_d + 1'b1) ^ ((bin_d + 1'b1) >> 1);
+        end
+    end
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            s1 <= '0;
+            s2 <= '0;
+        end else begin
+            s1 <= gray_d;
+            s2 <= s1;
+        end
+    end
+
+    // Gray to binary: bit i is the XOR of the Gray bits from i up.
+    for (genvar i = 0; i < W; i++) begin : g_bin
+        assign bin_r[i] = ^s2[W-1:i];
+    end
+    assign cnt = bin_r;
+
+endmodule

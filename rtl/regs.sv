@@ -1,0 +1,146 @@
+`timescale 1ps/1ps
+// regs: the register block of deltatile, a plain synchronous write and read port.
+//
+// Port: on the rising edge of clk_ref, reg_we = 1 writes reg_wdata to the register at reg_addr;
+// reg_rdata is the register at reg_addr, registered on the same edge (it shows the address of
+// the cycle before). Unused addresses read 0 and ignore writes; read-only fields ignore writes.
+// Every reset value is a working default: the loop runs from reset with no register written.
+//
+// Register map (address, name, bits, reset value, meaning):
+//
+//   0x00  CTRL       [0]   TRIM_EN      1       run the DAC-gain trim in the start-up sequence
+//                    [1]   DEM_EN       1       dynamic matching of the 16 units (rotation)
+//                    [2]   LUT_EN       1       add the shape-mismatch table's correction
+//                    [3]   BAND_OVR_EN  BAND_OVR_RST_EN  take BAND_OVR, skip band search
+//                    [4]   ICODE_OVR_EN 0       take ICODE_OVR, not the per-band table
+//                    [15]  RESTART      0       write 1: restart the sequence (reads 0)
+//   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24
+//   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16
+//   0x03  BAND_OVR   [2:0] BAND         BAND_OVR_RST (0)  band when BAND_OVR_EN
+//   0x04  ICODE_OVR  [3:0] ICODE        7       pump-current code when ICODE_OVR_EN
+//   0x05  GAIN       [9:0] GAIN         512     cancellation gain word (512 = 1.0) when the trim
+//                                               is off, and the trim's result where it has
+//                                               nothing to trim (an integer channel)
+//   0x06  STATUS     [0]   LOCKED       (ro)    the loop is locked (lock_det, in state LOCKED)
+//                    [1]   CAL_FAILED   (ro)    the sequence failed and parked the loop
+//                    [2]   BAND_FAIL    (ro)    no band reaches the channel
+//                    [3]   TRIM_FAIL    (ro)    the trim saturated, or bb's decision point is
+//                                               outside its reach (see TRIM_SAT, DP_FAIL)
+//                    [4]   LOCK_FAIL    (ro)    no lock within the sequencer's timeout
+//                    [5]   TRIM_SAT     (ro)    the trim's result is at an end stop
+//                    [6]   DP_FAIL      (ro)    the trim found bb's decision point out of reach
+//                    [7]   TRIM_DONE    (ro)    the trim has ended
+//                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
+//                    [14:12] BAND_USED  (ro)    the band driven to the core
+//   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now
+//   0x08 .. 0x0F  ICODE_B0 .. ICODE_B7  [3:0]  rtl/icode_table.svh (through the packed copy
+//                                               rtl/icode_table_pkd.svh)   pump-current code of
+//                                               each band (the per-band table)
+//   0x10 .. 0x1F  LUT_0 .. LUT_15       [7:0]  0   shape-mismatch correction, signed, in
+//                                               1/256 of a unit, for the residue's top 4 bits
+//
+// A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_N or
+// CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one cycle): a channel hop runs band search (unless overridden), the
+// trim and lock detection again.
+// Reset (asynchronous, active low): the values above.
+
+module regs #(
+    parameter logic [4:0]  N_RST           = 5'd16,
+    parameter logic [15:0] F_RST           = 16'd0,
+    parameter bit          BAND_OVR_RST_EN = 1'b0,
+    parameter logic [2:0]  BAND_OVR_RST    = 3'd0
+) (
+    input  logic        clk_ref,
+    input  logic        rst_n,
+    input  logic        reg_we,
+    input  logic [7:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    // status in
+    input  logic [15:0] status,
+    input  logic [9:0]  trim_gain,
+    // fields out
+    output logic        trim_en,
+    output logic        dem_en,
+    output logic        lut_en,
+    output logic        band_ovr_en,
+    output logic        icode_ovr_en,
+    output logic [4:0]  n,
+    output logic [15:0] f,
+    output logic [2:0]  band_ovr,
+    output logic [3:0]  icode_ovr,
+    output logic [9:0]  gain,
+    output logic [31:0] icode_flat,   // band b in bits [4*b +: 4]
+    output logic [127:0] lut_flat,    // entry i in bits [8*i +: 8]
+    output logic        restart       // one-cycle pulse, rising-edge domain
+);
+
+`include "rtl/icode_table_pkd.svh"
+
+    logic [15:0] rd;
+
+    // A plain always @* (not always_comb): Icarus handles the constant selects of reg_addr in it
+    // without its 'sensitive to all bits' message (docs/failures/logic-icarus-const-select.md).
+    always @* begin
+        rd = 16'd0;
+        if (reg_addr[7:3] == 5'b00001)      rd = {12'd0, icode_flat[4*reg_addr[2:0] +: 4]};
+        else if (reg_addr[7:4] == 4'b0001)  rd = {8'd0, lut_flat[8*reg_addr[3:0] +: 8]};
+        else case (reg_addr)
+            8'h00: rd = {11'd0, icode_ovr_en, band_ovr_en, lut_en, dem_en, trim_en};
+            8'h01: rd = {11'd0, n};
+            8'h02: rd = f;
+            8'h03: rd = {13'd0, band_ovr};
+            8'h04: rd = {12'd0, icode_ovr};
+            8'h05: rd = {6'd0, gain};
+            8'h06: rd = status;
+            8'h07: rd = {6'd0, trim_gain};
+            default: rd = 16'd0;
+        endcase
+    end
+
+    always_ff @(posedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            trim_en      <= 1'b1;
+            dem_en       <= 1'b1;
+            lut_en       <= 1'b1;
+            band_ovr_en  <= BAND_OVR_RST_EN;
+            icode_ovr_en <= 1'b0;
+            n            <= N_RST;
+            f            <= F_RST;
+            band_ovr     <= BAND_OVR_RST;
+            icode_ovr    <= 4'd7;
+            gain         <= 10'd512;
+            icode_flat   <= ICODE_PACKED;
+            lut_flat     <= '0;
+            restart      <= 1'b0;
+            reg_rdata    <= 16'd0;
+        end else begin
+            reg_rdata <= rd;
+            restart   <= 1'b0;
+            if (reg_we) begin
+                if (reg_addr[7:3] == 5'b00001)
+                    icode_flat[4*reg_addr[2:0] +: 4] <= reg_wdata[3:0];
+                else if (reg_addr[7:4] == 4'b0001)
+                    lut_flat[8*reg_addr[3:0] +: 8] <= reg_wdata[7:0];
+                else case (reg_addr)
+                    8'h00: begin
+                        trim_en      <= reg_wdata[0];
+                        dem_en       <= reg_wdata[1];
+                        lut_en       <= reg_wdata[2];
+                        band_ovr_en  <= reg_wdata[3];
+                        icode_ovr_en <= reg_wdata[4];
+                        restart      <= reg_wdata[15] || (reg_wdata[0] != trim_en)
+                                        || (reg_wdata[3] != band_ovr_en);
+                    end
+                    8'h01: begin n <= reg_wdata[4:0];        restart <= 1'b1; end
+                    8'h02: begin f <= reg_wdata;             restart <= 1'b1; end
+                    8'h03: begin band_ovr <= reg_wdata[2:0]; restart <= band_ovr_en; end
+                    8'h04: icode_ovr <= reg_wdata[3:0];
+                    8'h05: gain      <= reg_wdata[9:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,151 @@
+`timescale 1ps/1ps
+// tb_ctrl: self-checking Icarus bench of ctrl_cosim (the whole deltatile_ctrl as d_cosim sees
+// it), and the reset test of deltatile_ctrl.
+//
+// Clocks: clk_ref at 250 MHz (4000 ps); clk_div (phi0) rising 500 ps before each clk_ref edge,
+// as in lock; bb held at 0. Two wrappers: ctrl_cosim with N = 16, F = 8192 (1/8), BAND = 4,
+// K_LAG = 1 (the loop bench's), and deltatile_ctrl with its product defaults (BAND_RST = -1)
+// for the reset test of every output bit, reg_rdata included.
+//
+// Checks: after reset (before any clock edge) no output bit is x or z (reset_unknowns, the
+// figure of the logic bench); with BAND given hold = 0 from reset, band = 4, icode = the table's
+// code of band 4 (+icode4=N, read by the runner from rtl/icode_table.svh); over 64 divider
+// cycles the ratio is 16 or 17 with sum 1032 (mean 16.125 exactly); k has q ones, q = 16 x the
+// residue one update late (K_LAG = 1), the ones in one cyclic run starting where the last run
+// ended (dynamic matching); locked and cal_failed stay 0 and no output is ever unknown.
+// Last line "P passed, F failed"; $fatal on a failure.
+
+module tb_ctrl;
+
+    localparam int T = 4000;
+
+    logic clk_ref = 1'b0, clk_div = 1'b0, rst_n = 1'bx, bb = 1'b0;
+
+    initial begin
+        #(T);
+        forever begin clk_ref = 1'b1; #(T/2); clk_ref = 1'b0; #(T/2); end
+    end
+    initial begin
+        #(T - 500);
+        forever begin clk_div = 1'b1; #(T/2); clk_div = 1'b0; #(T/2); end
+    end
+
+    logic [30:0] dout;
+    ctrl_cosim #(.N(16), .F(8192), .BAND(4), .K_LAG(1)) u_cos (
+        .din({clk_ref, clk_div, rst_n, bb}), .dout(dout));
+
+    // the product defaults
+    logic [4:0]  p_ratio;
+    logic [15:0] p_k, p_rdata;
+    logic [2:0]  p_band;
+    logic [3:0]  p_icode;
+    logic        p_hold, p_locked, p_failed;
+    deltatile_ctrl u_prod (
+        .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .bb(bb),
+        .ratio(p_ratio), .k(p_k), .band(p_band), .icode(p_icode), .hold(p_hold),
+        .locked(p_locked), .cal_failed(p_failed),
+        .reg_we(1'b0), .reg_addr(8'h06), .reg_wdata(16'd0), .reg_rdata(p_rdata));
+
+    wire [4:0]  ratio  = dout[30:26];
+    wire [15:0] k      = dout[25:10];
+    wire [2:0]  band   = dout[9:7];
+    wire [3:0]  icode  = dout[6:3];
+    wire        hold   = dout[2];
+    wire        locked = dout[1];
+    wire        failed = dout[0];
+
+    int n_pass = 0, n_fail = 0;
+    task automatic check(input string name, input bit ok);
+        if (ok) n_pass++; else begin n_fail++; $display("FAIL %s", name); end
+    endtask
+
+    function automatic int unknowns(input logic [63:0] v, input int w);
+        unknowns = 0;
+        for (int i = 0; i < w; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) unknowns++;
+    endfunction
+
+    function automatic int popcount(input logic [15:0] v);
+        popcount = 0;
+        for (int i = 0; i < 16; i++) if (v[i]) popcount++;
+    endfunction
+
+    // k is one cyclic run of ones starting at s: returns s, or -1 when it is not such a run
+    function automatic int run_start(input logic [15:0] v);
+        int c, s, j, found;
+        logic ok;
+        c = popcount(v);
+        found = -1;
+        if (c == 0 || c == 16) found = 0;
+        else begin
+            for (s = 0; s < 16; s++) begin
+                ok = 1'b1;
+                for (j = 0; j < 16; j++) if (v[(s + j) % 16] !== (j < c)) ok = 1'b0;
+                if (ok && found < 0) found = s;
+            end
+        end
+        run_start = found;
+    endfunction
+
+    int unk, icode4, sum_ratio, bad_ratio, bad_q, bad_run, bad_unk, bad_flags, moved;
+    int acc, res_prev, ptr, qexp;
+
+    initial begin
+        if (!$value$plusargs("icode4=%d", icode4)) begin
+            $display("FAIL no +icode4 given (the runner reads it from rtl/icode_table.svh)");
+            $fatal(1, "tb_ctrl: no +icode4");
+        end
+        #100 rst_n = 1'b0;
+        #200;
+        unk = unknowns({33'd0, dout}, 31)
+            + unknowns({59'd0, p_ratio}, 5) + unknowns({48'd0, p_k}, 16)
+            + unknowns({61'd0, p_band}, 3) + unknowns({60'd0, p_icode}, 4)
+            + unknowns({61'd0, p_hold, p_locked, p_failed}, 3) + unknowns({48'd0, p_rdata}, 16);
+        $display("reset_unknowns = %0d", unk);
+        check("reset: no output bit of ctrl_cosim or deltatile_ctrl is x or z", unk == 0);
+        check("reset, BAND = 4: hold = 0, band = 4, locked = 0, cal_failed = 0",
+              hold === 1'b0 && band === 3'd4 && locked === 1'b0 && failed === 1'b0);
+        check($sformatf("reset, BAND = 4: icode = the table's code of band 4 (%0d)", icode4),
+              icode === icode4[3:0]);
+        check("reset: ratio = N = 16, k = 0", ratio === 5'd16 && k === 16'd0);
+        check("reset, product defaults: hold = 1 (band search from reset), ratio 16, k 0",
+              p_hold === 1'b1 && p_ratio === 5'd16 && p_k === 16'd0 && p_rdata === 16'd0);
+
+        // Release reset between a falling clk_ref edge and the next divider edge.
+        @(negedge clk_ref); #100 rst_n = 1'b1;
+        sum_ratio = 0; bad_ratio = 0; bad_q = 0; bad_run = 0; bad_unk = 0; bad_flags = 0;
+        moved = 0; acc = 0; res_prev = 0; ptr = 0;
+        for (int m = 0; m < 64; m++) begin
+            @(posedge clk_div); #50;
+            // update m: acc becomes (m+1) F; with K_LAG = 1 the residue seen is the one before
+            res_prev = acc;
+            acc = (acc + 8192) % 65536;
+            if (ratio !== 5'd16 && ratio !== 5'd17) bad_ratio++;
+            if (ratio !== 5'(16 + ((m + 1) % 8 == 0))) bad_ratio++;
+            sum_ratio += ratio;
+            @(negedge clk_ref); #50;
+            qexp = (16 * res_prev) / 65536;
+            if (popcount(k) != qexp) begin
+                bad_q++;
+                if (bad_q <= 3) $display("  cycle %0d: k %016b, expected %0d ones", m, k, qexp);
+            end
+            if (run_start(k) < 0 || (qexp != 0 && qexp != 16 && run_start(k) != ptr)) bad_run++;
+            ptr = (ptr + qexp) % 16;
+            if (qexp != 0 && k !== 16'((1 << qexp) - 1)) moved++;
+            if (unknowns({33'd0, dout}, 31) != 0) bad_unk++;
+            if (hold !== 1'b0 || band !== 3'd4 || icode !== icode4[3:0] || locked !== 1'b0 || failed !== 1'b0)
+                bad_flags++;
+        end
+        $display("  sum of 64 ratios %0d", sum_ratio);
+        check("ratio is N or N + 1 = N + carry at every update", bad_ratio == 0);
+        check("sum of 64 ratios = 1032 (mean 16.125 exactly)", sum_ratio == 1032);
+        check("k has q = 16 x residue ones, one update late (K_LAG = 1)", bad_q == 0);
+        check("k is one cyclic run from where the last one ended (dynamic matching)", bad_run == 0);
+        check("dynamic matching on by default: k is not always the plain thermometer", moved > 0);
+        check("hold 0, band 4, icode of band 4, locked 0, cal_failed 0 throughout", bad_flags == 0);
+        check("no output bit unknown during the run", bad_unk == 0);
+        $display("%0d passed, %0d failed", n_pass, n_fail);
+        if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);
+        $finish;
+    end
+
+endmodule

@@ -22,8 +22,19 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Part | Module | Ports |
 |---|---|---|
 | Accumulator | `frac_acc` | `clk_div rst_n n[4:0] f[15:0]` in; `ratio[4:0] carry residue[15:0]` out |
-| Residue modulator | `residue_mod` | `clk_ref rst_n residue[15:0] gain[9:0] corr` in; `q[4:0] k[15:0]` out; registers on the falling edge of clk_ref |
-| Loop co-simulation top | `loop_cosim` | `din[2:0] = {clk_ref, clk_div, rst_n}`, `dout[20:0] = {ratio[4:0], k[15:0]}`; parameters N, F, K_LAG |
+| Residue modulator | `residue_mod` | `clk_ref rst_n residue[15:0] gain[9:0] corr` in; `q[4:0] k[15:0] q_next[4:0]` out; registers on the falling edge of clk_ref (q_next: the q its next edge loads, for dyn_match) |
+| Shape-mismatch table | `shape_lut` | `en residue[15:0] table_flat[127:0]` in; `corr[7:0]` (signed) out; combinational |
+| Dynamic matching | `dyn_match` | `clk_ref rst_n en q_next[4:0]` in; `k[15:0]` out (rotated thermometer) |
+| Divider-edge counter | `div_count` | `clk_div clk_ref rst_n` in; `cnt[9:0]` out (Gray, synchronised to clk_ref) |
+| Band search | `band_search` | `clk_ref rst_n run div_cnt[9:0]` in; `band[2:0] done fail` out |
+| DAC-gain trim | `dac_trim` | `clk_ref rst_n run bb residue[15:0] gain_init[9:0]` in; `gain[9:0] done sat dp_fail shift[1:0]` out |
+| Lock detection | `lock_det` | `clk_ref rst_n en bb div_cnt[9:0]` in; `locked slip` out |
+| Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_fail ld_locked` in; `st[2:0] bs_run trim_run ld_en hold locked cal_failed f_band f_trim f_lock` out |
+| Registers | `regs` | `clk_ref rst_n reg_we reg_addr[7:0] reg_wdata[15:0] status[15:0] trim_gain[9:0]` in; `reg_rdata[15:0]` and the fields out (the map is in regs.sv) |
+| Whole logic | `deltatile_ctrl` | `clk_ref clk_div rst_n bb reg_we reg_addr[7:0] reg_wdata[15:0]` in; `ratio[4:0] k[15:0] band[2:0] icode[3:0] hold locked cal_failed reg_rdata[15:0]` out; parameters N_RST, F_RST, BAND_RST, K_LAG |
+| Loop co-simulation top | `ctrl_cosim` | `din[3:0] = {clk_ref, clk_div, rst_n, bb}`, `dout[30:0] = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, locked, cal_failed}`; parameters N, F, BAND, K_LAG |
+| Loop co-simulation top (first loop) | `loop_cosim` | `din[2:0] = {clk_ref, clk_div, rst_n}`, `dout[20:0] = {ratio[4:0], k[15:0]}`; parameters N, F, K_LAG |
 
-The rest of `deltatile_ctrl` (shape table, band search, DAC-gain trim, lock detection, sequencer,
-registers) is not built yet; it stands in signoff/pending.
+The logic includes `rtl/icode_table_pkd.svh` (the per-band table packed for Icarus, generated
+from rtl/icode_table.svh by scripts/icode_pack.py): compile from the project's root or with
+`-I ROOT`.
