@@ -3,6 +3,7 @@
 #   make blocks [CORNER=tt]               the block benches at one corner (bench ring, both temperatures)
 #   make test                              the whole check: the project's tests, then signoff run, whole
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
+#   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -12,7 +13,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks test unit-tests signoff pending plots
+.PHONY: netlist spiceinit loop blocks test unit-tests signoff pending plots noise
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -59,3 +60,18 @@ plots:
 	    --title "Ring tuning curves, tt, transistors ($(RUNNAME))"
 	python3 scripts/plot_lock.py $(RUN)/spec/loop/tt_frac_16.125/loop_cycles.csv docs/plots/lock_tt.png \
 	    --title "Lock transient, tt, channel 16+1/8, transistors ($(RUNNAME))"
+
+# The noise estimate on its own at one corner, channel 16+1/64 (4.00390625 GHz): the measurements of
+# benches/model/noise.tcl (about 5 minutes of one core), then model/noise.py through a first-order
+# loop of 5 MHz, and the plot of the phase noise by source. The model bench runs the same
+# measurements at tt through the model's own transfers. Leaves its run under build/noise/CORNER/.
+noise:
+	@tclsh scripts/check_args.tcl corner '$(CORNER)'
+	$(MAKE) --no-print-directory netlist spiceinit
+	@mkdir -p build/noise/$(CORNER)
+	tclsh scripts/header.tcl $(CORNER) > build/noise/$(CORNER)/header.sp
+	cat build/xschem/*.spice > build/noise/$(CORNER)/netlist.sp
+	tclsh benches/model/noise_run.tcl build/noise/$(CORNER)/header.sp build/noise/$(CORNER)/netlist.sp build/noise/$(CORNER)
+	python3 model/noise.py build/noise/$(CORNER)/noise_measured.json --out build/noise/$(CORNER) --run "make noise CORNER=$(CORNER)"
+	python3 scripts/plot_noise.py build/noise/$(CORNER)/noise_by_source.csv build/noise/$(CORNER)/phase_noise.png \
+	    --title "Phase noise by source, 4.00390625 GHz, $(CORNER), estimate, first-order loop 5 MHz (make noise)"

@@ -1,0 +1,552 @@
+#!/usr/bin/env python3
+"""The phase-noise and jitter estimate of deltatile (the specification's row jitter: integrated
+rms jitter from 100 kHz to 100 MHz at 4.00390625 GHz, typical corner). An ESTIMATE: ngspice has
+no periodic noise analysis and its devices are silent in transient, so every spectrum here comes
+from simulated sensitivities (the ring's impulse sensitivity from charge kicks) and device noise
+(.noise at bias points), measured by benches/model/noise.tcl, combined by the equations below.
+The jitter of a noiseless run is never random jitter, and nothing here reads one.
+
+Conventions. Every PSD is single-sided. Reference-side sources are time-jitter PSDs S_tau(f) in
+s^2/Hz, referred to the reference input (a shift of the reference edge by dt moves the output
+edges by dt at low offsets). VCO-side sources are free-running phase PSDs S_phi(f) of the ring at
+f0, in rad^2/Hz; L(f) = S_phi(f) / 2 in dBc/Hz. With the loop's transfers H (reference phase to
+output phase, 1 at DC) and E = 1 - H (VCO phase to output phase), the output time-jitter PSD is
+
+    S_out(f) = |H|^2 S_tau,ref(f) + |E|^2 S_phi,vco(f) / (2 pi f0)^2
+
+and the rms jitter is sqrt(integral of S_out from 100 kHz to 100 MHz) (integrate_jitter).
+
+The ring (Hajimiri and Lee, A General Theory of Phase Noise in Electrical Oscillators, IEEE JSSC,
+1998). An injected charge dq at phase x of the cycle advances the later edges by h(x) dq seconds
+(h, in s/C, from the kicks); the normalised impulse sensitivity is Gamma(x) = 2 pi f0 q_max h(x)
+(q_max cancels from every result). A current noise i(t) of single-sided PSD S_i then gives, for
+a white source, S_phi(f) = Gamma_rms^2 S_i / (q_max^2 (2 pi f)^2), so
+
+    L(f) = Gamma_rms^2 S_i / (2 q_max^2 (2 pi f)^2)                       (hajimiri_white)
+
+and for the low-frequency (flicker) part S_i,f(f), through the ISF's mean value Gamma_dc,
+
+    L(f) = Gamma_dc^2 S_i,f(f) / (2 q_max^2 (2 pi f)^2)                   (hajimiri_flicker)
+
+The stage's noise is cyclostationary: .noise at the cycle's bias points gives S_i(x, f), and the
+effective ISF is Gamma(x) alpha(x) with alpha(x)^2 = S_i(x) / S_i,ref (Hajimiri's noise
+modulating function): Gamma_rms^2 S_i becomes mean(Gamma^2 S_i,w(x)) and Gamma_dc^2 S_i,f becomes
+(mean(Gamma sqrt(S_i,f(x, f))))^2. The three stages are taken as equal (the kicks and the bias
+points are those of osc and of the stage that drives it), their noise independent: times three.
+A source on a line that every stage shares (vctrl, vbp) moves the frequency: Kx = 3 f0 mean(h g)
+in Hz/V, g the stage's output current per volt of the line, and S_phi = (Kx / f)^2 S_v
+(line_phase_psd); the same sum over vctrl gives the ring's gain, which the bench measures too:
+their ratio checks the ISF's scale.
+
+The PFD/DAC side (Meninger, Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 5.2:
+the charge pump's noise referred to the reference through the pump's gain). A current source of
+noise S_i that conducts for T_on each reference period, through a pump whose gain is I_g (amperes
+of net current per second of timing error: 16 Iu), moves the lock point by the charge it adds
+over I_g. Its white part integrates over the window, its low-frequency part is held through it:
+
+    S_tau(f) = S_i,w T_on / (I_g^2 fref) + S_i,f(f) T_on^2 / I_g^2         (pump_time_psd)
+
+The units conduct from their phase edge to the reference edge, Tup' = Iup Tup / (16 Iu) on the
+mean over the sixteen and over k; the up source for Tup; the reset delay's starving device adds
+its charge over its charging time T_ch to the up pulse's width (gain Id 16 Iu / Iup). The bias
+cell's noise moves the three currents together, so its share is the move of the lock point
+itself, which the bench's .noise gives in s^2/Hz. A logic edge (the reference buffer, the
+retimer) is the same formula with its node's current and transition time.
+
+Quantization (Meninger, 4.2.1): the split k = q is the residue x = 16 residue quantized by a
+first-order error-feedback modulator, so the timing error left after the cancellation is
+(q - x) Tv / 16 = -(1 - z^-1) e Tv / 16 with e uniform in [0, 1):
+
+    S_tau(f) = 2 (Tv/16)^2 / (12 fref) |2 sin(pi f / fref)|^2              (quantization_psd)
+
+and split_error() runs the modulator itself for a channel (a periodic error: lines).
+
+The reference (not measured: a stated profile, REFERENCE_PROFILE).
+
+Usage: python3 model/noise.py MEASURED.json --out DIR [--fc 5e6] [--run NAME]
+    MEASURED.json from benches/model/noise_run.tcl (or the model bench); the loop is the
+    first-order H = 1 / (1 + j f / fc) unless the caller passes its own transfers (the API).
+    Prints the jitter by source and `jitter_ps = X` (an estimate), writes DIR/noise_by_source.csv.
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+FREF = 250e6                   # the reference, Hz (the specification)
+F_LO, F_HI = 1e5, 1e8          # the specification's integration band, Hz
+UNITS = 16                     # unit elements of the PFD/DAC
+WHITE_BAND = (1e8, 1e9)        # where the .noise spectra are taken as white, Hz
+STAGES = 3                     # ring stages
+
+# The reference: not measured; a crystal-class 250 MHz source, stated here. L(f) in dBc/Hz is
+# 10 log10(10^(floor/10) + 10^(at_10k/10) * 1e4 / f): a floor and a 1/f (flicker phase) part.
+REFERENCE_PROFILE = {"floor_dbc_hz": -155.0, "flicker_dbc_hz_at_10k": -135.0}
+
+
+class NoiseInputError(ValueError):
+    """A missing, garbled or inconsistent input."""
+
+
+# --------------------------------------------------------------------------- input checks
+
+def _array(name, values, complex_ok=False):
+    try:
+        a = np.asarray(values, dtype=complex if complex_ok else float)
+    except (TypeError, ValueError):
+        raise NoiseInputError(f"{name}: not an array of numbers") from None
+    if a.ndim != 1 or a.size < 2:
+        raise NoiseInputError(f"{name}: needs a 1-D array of two or more values, got shape {a.shape}")
+    if not np.all(np.isfinite(a)):
+        raise NoiseInputError(f"{name}: holds a value that is not finite")
+    return a
+
+
+def check_grid(f):
+    """A frequency grid: positive and strictly ascending."""
+    f = _array("frequency grid", f)
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise NoiseInputError("frequency grid: not positive and strictly ascending")
+    return f
+
+
+def check_psd(name, psd, f):
+    psd = _array(name, psd)
+    if psd.shape != f.shape:
+        raise NoiseInputError(f"{name}: {psd.size} values on a grid of {f.size}")
+    if np.any(psd < 0):
+        raise NoiseInputError(f"{name}: a negative PSD")
+    return psd
+
+
+def loglog_interp(f_new, f, y):
+    """y(f) at f_new, linear in log-log (zeros kept as zeros); f_new within f's range."""
+    f = check_grid(f)
+    y = _array("interpolated values", y)
+    f_new = np.asarray(f_new, dtype=float)
+    if np.any(f_new < f[0] * (1 - 1e-12)) or np.any(f_new > f[-1] * (1 + 1e-12)):
+        raise NoiseInputError(f"interpolation: {f_new.min():.4g} to {f_new.max():.4g} Hz lies outside "
+                              f"the data's {f[0]:.4g} to {f[-1]:.4g} Hz")
+    if np.any(y < 0):
+        raise NoiseInputError("interpolation: a negative value")
+    tiny = 1e-300
+    return np.exp(np.interp(np.log(f_new), np.log(f), np.log(np.maximum(y, tiny)))) * (y.max() > 0)
+
+
+def split_white(freq, psd):
+    """A .noise spectrum as its white level (the least value within WHITE_BAND) and the rest."""
+    freq = check_grid(freq)
+    psd = check_psd("spectrum", psd, freq)
+    band = (freq >= WHITE_BAND[0] * 0.999) & (freq <= WHITE_BAND[1] * 1.001)
+    if not np.any(band):
+        raise NoiseInputError(f"spectrum: no point within {WHITE_BAND[0]:.0e} to {WHITE_BAND[1]:.0e} Hz")
+    white = float(psd[band].min())
+    return white, np.maximum(psd - white, 0.0)
+
+
+# --------------------------------------------------------------------------- the ring
+
+def isf_gamma(h, f0, q_max):
+    """Hajimiri's normalised ISF from the time advance per charge h (s/C)."""
+    return 2 * math.pi * f0 * q_max * np.asarray(h, dtype=float)
+
+
+def hajimiri_white(f, gamma_rms, q_max, s_i):
+    """L(f) (a ratio per Hz, not dB) of a white current noise s_i (A^2/Hz) through an ISF."""
+    f = np.asarray(f, dtype=float)
+    return gamma_rms ** 2 * s_i / (2 * q_max ** 2 * (2 * math.pi * f) ** 2)
+
+
+def hajimiri_flicker(f, gamma_dc, q_max, s_if):
+    """L(f) of the low-frequency part s_if(f) (A^2/Hz, at f) through the ISF's mean."""
+    f = np.asarray(f, dtype=float)
+    return gamma_dc ** 2 * np.asarray(s_if, dtype=float) / (2 * q_max ** 2 * (2 * math.pi * f) ** 2)
+
+
+def periodic_interp(x_new, x, y):
+    """y(x) of a function of period 1 at x_new (linear, wrapping)."""
+    x = np.mod(np.asarray(x, dtype=float), 1.0)
+    order = np.argsort(x)
+    x, y = x[order], np.asarray(y, dtype=float)[order]
+    return np.interp(np.mod(x_new, 1.0), np.concatenate([x - 1, x, x + 1]), np.tile(y, 3))
+
+
+def ring_phase_psd(f, f0, isf_phase, isf_h, bias_phase, noise_freq, noise_psd, stages=STAGES, q_max=1e-13):
+    """The ring's free-running phase PSD S_phi(f) (rad^2/Hz) from its devices' noise.
+
+    isf_phase, isf_h: the kicks' phases (0..1) and the time advance per charge (s/C) there.
+    bias_phase: the phases of the bias points; noise_psd[i]: the stage's output current noise
+    (A^2/Hz) on noise_freq at bias point i. Returns (S_phi, parts) with parts white, flicker (each
+    S_phi) and gamma_rms, gamma_dc of the effective ISF against the largest white level."""
+    f = check_grid(f)
+    x = _array("isf phases", isf_phase)
+    h = _array("isf", isf_h)
+    if x.shape != h.shape or x.size < 8:
+        raise NoiseInputError("isf: phases and values differ in number, or fewer than 8")
+    if np.any(x < 0) or np.any(x >= 1):
+        raise NoiseInputError("isf: a phase outside 0..1")
+    xb = _array("bias phases", bias_phase)
+    noise_freq = check_grid(noise_freq)
+    s = np.asarray(noise_psd, dtype=float)
+    if s.shape != (xb.size, noise_freq.size) or not np.all(np.isfinite(s)) or np.any(s < 0):
+        raise NoiseInputError(f"stage noise: expected {xb.size} spectra of {noise_freq.size} points, non-negative")
+    if not (f0 > 0 and math.isfinite(f0)):
+        raise NoiseInputError("f0: not a frequency")
+    hb = periodic_interp(xb, x, h)
+    gamma = isf_gamma(hb, f0, q_max)
+    white = np.empty(xb.size)
+    flick = np.empty((xb.size, f.size))
+    for i in range(xb.size):
+        white[i], rest = split_white(noise_freq, s[i])
+        flick[i] = loglog_interp(f, noise_freq, rest)
+    s_ref = white.max()
+    if s_ref <= 0:
+        raise NoiseInputError("stage noise: no white noise at any bias point")
+    alpha = np.sqrt(white / s_ref)
+    gamma_rms = math.sqrt(np.mean((gamma * alpha) ** 2))
+    l_white = hajimiri_white(f, gamma_rms, q_max, s_ref)
+    # Flicker: the effective mean of Gamma times the flicker amplitude at each offset.
+    gdc_sf = np.mean(gamma[:, None] * np.sqrt(flick), axis=0) ** 2        # Gamma_dc^2 S_if
+    l_flicker = hajimiri_flicker(f, 1.0, q_max, gdc_sf)
+    gamma_dc = float(np.mean(gamma * alpha))
+    return stages * 2 * (l_white + l_flicker), {
+        "white": stages * 2 * l_white, "flicker": stages * 2 * l_flicker,
+        "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "s_ref": s_ref}
+
+
+def line_gain(f0, isf_phase, isf_h, bias_phase, g, stages=STAGES):
+    """Frequency per volt (Hz/V) of a line every stage shares: stages f0 mean(h g)."""
+    hb = periodic_interp(_array("bias phases", bias_phase), _array("isf phases", isf_phase), _array("isf", isf_h))
+    g = _array("line conductance", g)
+    if g.shape != hb.shape:
+        raise NoiseInputError("line conductance: one value a bias point needed")
+    return stages * f0 * float(np.mean(hb * g))
+
+
+def line_phase_psd(f, k_hz_per_v, s_v):
+    """S_phi (rad^2/Hz) of a voltage noise s_v (V^2/Hz) on a line of gain k (Hz/V)."""
+    f = check_grid(f)
+    return (k_hz_per_v / f) ** 2 * check_psd("line noise", s_v, f)
+
+
+# --------------------------------------------------------------------------- reference side
+
+def pump_time_psd(f, s_white, s_flicker, t_on, i_gain, fref=FREF):
+    """Reference-referred time PSD (s^2/Hz) of a current noise conducting t_on each period."""
+    f = check_grid(f)
+    s_flicker = check_psd("flicker part", s_flicker, f)
+    for name, v in (("white level", s_white), ("conduction time", t_on), ("gain", i_gain), ("fref", fref)):
+        if not (math.isfinite(v) and v >= 0) or (name != "white level" and v <= 0):
+            raise NoiseInputError(f"{name}: {v!r} is not a positive number")
+    if t_on > 1 / fref:
+        raise NoiseInputError(f"conduction time {t_on:.3g} s is longer than a reference period")
+    return s_white * t_on / (i_gain ** 2 * fref) + s_flicker * t_on ** 2 / i_gain ** 2
+
+
+def source_time_psd(f, freq, psd, t_on, i_gain, fref=FREF):
+    """pump_time_psd of a .noise spectrum (freq, psd), split into its white and flicker parts."""
+    white, rest = split_white(freq, psd)
+    return pump_time_psd(f, white, loglog_interp(f, freq, rest), t_on, i_gain, fref)
+
+
+def unit_conduction_rms(tup_eff, tv):
+    """The rms conduction time of a unit over the sixteen units and k = 0..15 (each k alike):
+    with k units on phi1, t_ref - t_phi0 = Tup' + k Tv / 16, so 16 - k units conduct that long
+    and k units Tv less; the mean over the units is Tup' for every k."""
+    sq = []
+    for k in range(UNITS):
+        ta = tup_eff + k * tv / UNITS
+        sq.append(((UNITS - k) * ta ** 2 + k * (ta - tv) ** 2) / UNITS)
+    return math.sqrt(float(np.mean(sq)))
+
+
+def reference_psd(f, fref=FREF, profile=REFERENCE_PROFILE):
+    """The stated reference profile as a time PSD (s^2/Hz): S_phi = 2 L, S_tau = S_phi / w^2."""
+    f = check_grid(f)
+    l = 10 ** (profile["floor_dbc_hz"] / 10) + 10 ** (profile["flicker_dbc_hz_at_10k"] / 10) * 1e4 / f
+    return 2 * l / (2 * math.pi * fref) ** 2
+
+
+def quantization_psd(f, tv, fref=FREF, levels=UNITS):
+    """The split's quantization error (first-order shaped, uniform error) as a time PSD."""
+    f = check_grid(f)
+    step = tv / levels
+    return 2 * step ** 2 / (12 * fref) * (2 * np.sin(math.pi * f / fref)) ** 2
+
+
+def split_error(frac, n=8192, levels=UNITS):
+    """The timing error of the split, in VCO periods, for a channel's fraction frac (0..1): the
+    first-order accumulator's residue r (full scale 1), x = levels r, the error-feedback
+    quantizer q = floor(x + e), e' = x + e - q, and the error (q - x) / levels (residue_mod)."""
+    if not (0 <= frac < 1):
+        raise NoiseInputError(f"fraction {frac!r}: not in 0..1")
+    word = round(frac * 65536)
+    acc, e, out = 0, 0.0, np.empty(n)
+    for i in range(n):
+        x = levels * acc / 65536.0
+        v = x + e
+        q = min(max(math.floor(v), 0), levels)
+        e = v - math.floor(v)
+        out[i] = (q - x) / levels
+        acc = (acc + word) % 65536
+    return out
+
+
+def sequence_jitter(seq_s, f_lines_h, fref=FREF, f_lo=F_LO, f_hi=F_HI):
+    """The rms (s) of a periodic timing-error sequence seq_s (s, one a period, a whole number of
+    its periods long) through |H|: the lines of its DFT within [f_lo, f_hi]. f_lines_h(f) gives
+    |H| at the lines."""
+    seq = _array("sequence", seq_s)
+    n = seq.size
+    spec = np.fft.rfft(seq - seq.mean()) / n
+    freqs = np.arange(spec.size) * fref / n
+    power = 2 * np.abs(spec) ** 2
+    if n % 2 == 0:
+        power[-1] /= 2
+    keep = (freqs >= f_lo) & (freqs <= f_hi)
+    if not np.any(keep):
+        return 0.0
+    return math.sqrt(float(np.sum(power[keep] * np.abs(f_lines_h(freqs[keep])) ** 2)))
+
+
+# --------------------------------------------------------------------------- the loop
+
+def first_order_loop(f, fc):
+    """H = 1 / (1 + j f / fc) and E = 1 - H: a first-order loop of bandwidth fc."""
+    f = check_grid(f)
+    h = 1.0 / (1.0 + 1j * f / fc)
+    return h, 1.0 - h
+
+
+def integrate(f, s, f_lo=F_LO, f_hi=F_HI):
+    """The integral of the PSD s(f) from f_lo to f_hi (trapezoid in ln f of s f, the ends
+    interpolated log-log)."""
+    f = check_grid(f)
+    s = check_psd("psd", s, f)
+    if f[0] > f_lo * (1 + 1e-9) or f[-1] < f_hi * (1 - 1e-9):
+        raise NoiseInputError(f"grid {f[0]:.4g} to {f[-1]:.4g} Hz does not cover {f_lo:.4g} to {f_hi:.4g} Hz")
+    inner = (f > f_lo) & (f < f_hi)
+    ff = np.concatenate([[f_lo], f[inner], [f_hi]])
+    if np.count_nonzero(inner) < 3 * math.log10(f_hi / f_lo):
+        raise NoiseInputError("grid: fewer than 3 points a decade within the band")
+    ss = loglog_interp(ff, f, s)
+    x = np.log(ff)
+    y = ss * ff
+    return float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(x)))
+
+
+def integrate_jitter(f, f0, h, e, ref_sources=None, vco_sources=None, f_lo=F_LO, f_hi=F_HI):
+    """Shapes the sources by the loop and integrates them (interface of the model).
+
+    f: grid (Hz); f0: the output frequency (Hz); h, e: complex transfers on f (E = 1 - H);
+    ref_sources: {name: S_tau (s^2/Hz)}, reference-referred time; vco_sources: {name: S_phi
+    (rad^2/Hz)}, free-running VCO phase. Returns {"jitter_ps": {name: rms ps}, "total_ps": rms ps
+    of all, "out": {name: output time PSD (s^2/Hz)}}. Names must not repeat across the two."""
+    f = check_grid(f)
+    h = _array("H", h, complex_ok=True)
+    e = _array("E", e, complex_ok=True)
+    if h.shape != f.shape or e.shape != f.shape:
+        raise NoiseInputError("H and E must be on the frequency grid")
+    if np.max(np.abs(h + e - 1)) > 1e-6:
+        raise NoiseInputError("E is not 1 - H")
+    if not (f0 > 0 and math.isfinite(f0)):
+        raise NoiseInputError("f0: not a frequency")
+    ref_sources = dict(ref_sources or {})
+    vco_sources = dict(vco_sources or {})
+    if not ref_sources and not vco_sources:
+        raise NoiseInputError("no source given")
+    if set(ref_sources) & set(vco_sources):
+        raise NoiseInputError(f"sources named twice: {sorted(set(ref_sources) & set(vco_sources))}")
+    out = {}
+    for name, s in ref_sources.items():
+        out[name] = np.abs(h) ** 2 * check_psd(name, s, f)
+    for name, s in vco_sources.items():
+        out[name] = np.abs(e) ** 2 * check_psd(name, s, f) / (2 * math.pi * f0) ** 2
+    jit = {name: math.sqrt(integrate(f, s, f_lo, f_hi)) * 1e12 for name, s in out.items()}
+    total = math.sqrt(sum(integrate(f, s, f_lo, f_hi) for s in out.values())) * 1e12
+    return {"jitter_ps": jit, "total_ps": total, "out": out}
+
+
+def output_dbc_hz(s_tau, f0):
+    """L(f) of the output, dBc/Hz, from its time PSD."""
+    s = np.asarray(s_tau, dtype=float) * (2 * math.pi * f0) ** 2 / 2
+    return 10 * np.log10(np.maximum(s, 1e-300))
+
+
+def write_csv(path, f, out, f0, note):
+    """noise_by_source.csv: f_hz, one column a source (the output's L(f), dBc/Hz, after the
+    loop), total. The first line, a comment, says what made it."""
+    f = check_grid(f)
+    names = list(out)
+    total = sum(out.values())
+    cols = [output_dbc_hz(out[n], f0) for n in names] + [output_dbc_hz(total, f0)]
+    with open(path, "w") as h:
+        h.write(f"# generated by model/noise.py: {note}; L(f) of the output at {f0 / 1e9:.8g} GHz, dBc/Hz, "
+                "after the loop; an estimate\n")
+        h.write(",".join(["f_hz"] + names + ["total"]) + "\n")
+        for i, fi in enumerate(f):
+            h.write(",".join([f"{fi:.6g}"] + [f"{c[i]:.3f}" for c in cols]) + "\n")
+
+
+# --------------------------------------------------------------------------- from the bench
+
+def _get(m, *keys):
+    v = m
+    for k in keys:
+        if not isinstance(v, dict) or k not in v:
+            raise NoiseInputError(f"measurements: no {'.'.join(keys)}")
+        v = v[k]
+    return v
+
+
+def _num(m, *keys, positive=True):
+    v = _get(m, *keys)
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or (positive and v <= 0):
+        raise NoiseInputError(f"measurements: {'.'.join(keys)} is not a {'positive ' if positive else ''}number: {v!r}")
+    return float(v)
+
+
+def sources(m, f, fref=FREF):
+    """The sources from the bench's measurements (a dict, as noise_run.tcl writes it) on grid f.
+    Returns (ref_sources, vco_sources, info)."""
+    f = check_grid(f)
+    f0 = _num(m, "isf", "f0")
+    tv = 1.0 / _num(m, "f_target")
+    isf_x = _array("isf phases", _get(m, "isf", "phase"))
+    isf_h = _array("isf", _get(m, "isf", "h"))
+    bias = np.asarray(_get(m, "isf", "bias"), dtype=float)
+    if bias.ndim != 2 or bias.shape[1] != 5:
+        raise NoiseInputError("measurements: isf.bias is not rows of phase, vin, vout, vctrl, vbp")
+    xb = bias[:, 0]
+    st = _get(m, "stage")
+    nf = _array("stage frequencies", _get(st, "freq"))
+    ring, parts = ring_phase_psd(f, f0, isf_x, isf_h, xb, nf, _get(st, "psd"))
+    gc = _array("gc", _get(st, "gc"))
+    gp = _array("gp", _get(st, "gp"))
+    rep = _get(m, "replica")
+    dvbp = _num(m, "replica", "dvbp_dvc", positive=False)
+    k_c = line_gain(f0, isf_x, isf_h, xb, gc)
+    k_p = line_gain(f0, isf_x, isf_h, xb, gp)
+    k_isf = k_c + k_p * dvbp
+    kv = _num(m, "kv_hz_per_v")
+    vco = {
+        "ring": ring,
+        "ring_replica": line_phase_psd(f, k_p, loglog_interp(f, _get(rep, "freq"), _get(rep, "psd"))),
+        "filter": line_phase_psd(f, kv, loglog_interp(f, _get(m, "filter", "freq"), _get(m, "filter", "psd"))),
+    }
+    pu = _get(m, "pump")
+    iu, iup, idl = _num(m, "pump", "iu"), _num(m, "pump", "iup"), _num(m, "pump", "id")
+    tup, tch = _num(m, "pump", "tup"), _num(m, "pump", "tch")
+    gain = UNITS * iu
+    ratio = iup / gain
+    tup_eff = ratio * tup
+    pf = _get(pu, "freq")
+    units_w, units_rest = split_white(pf, _get(pu, "psd_units"))
+    t_rms = unit_conduction_rms(tup_eff, tv)
+    units = units_w * tup_eff / (gain ** 2 * fref) + loglog_interp(f, pf, units_rest) * t_rms ** 2 / gain ** 2
+    ref = {
+        "pump_units": units,
+        "pump_up": source_time_psd(f, pf, _get(pu, "psd_up"), tup, gain, fref),
+        "reset_delay": source_time_psd(f, pf, _get(pu, "psd_delay"), tch, idl / ratio, fref),
+        "bias": loglog_interp(f, pf, _get(pu, "psd_bias")),
+    }
+    # The edges: the reference buffer's two nodes (weight 1); the retimer's two nodes in each of
+    # its two flops, phi0 timing 16 - k units and phi1 k units: weight mean((16-k)^2 + k^2)/256.
+    w_ret = float(np.mean([((UNITS - k) ** 2 + k ** 2) / UNITS ** 2 for k in range(UNITS + 1)]))
+    edges = {}
+    divider_ps = None
+    for s in _get(m, "edges", "stages"):
+        if not isinstance(s, dict) or not isinstance(s.get("name"), str):
+            raise NoiseInputError("measurements: an edge stage without a name")
+        name = s["name"]
+        psd = source_time_psd(f, _get(s, "freq"), _get(s, "psd"), _num(s, "tr"), _num(s, "i"), fref)
+        if name.startswith("ref_buffer"):
+            edges.setdefault("ref_buffer", 0)
+            edges["ref_buffer"] = edges["ref_buffer"] + psd
+        elif name.startswith("retimer"):
+            edges.setdefault("retimer", 0)
+            edges["retimer"] = edges["retimer"] + w_ret * psd
+        elif name.startswith("divider"):
+            # The retimer samples div on the VCO's edge: the divider's jitter reaches no phase
+            # edge while it stays far inside the sampling margin. Its rms over all offsets up to
+            # fref/2, per edge, is reported against that margin.
+            white, _ = split_white(_get(s, "freq"), _get(s, "psd"))
+            divider_ps = math.sqrt(white * _num(s, "tr") / (2 * _num(s, "i") ** 2)) * 1e12
+        else:
+            raise NoiseInputError(f"measurements: an edge stage of unknown kind: {name!r}")
+    for need in ("ref_buffer", "retimer"):
+        if need not in edges:
+            raise NoiseInputError(f"measurements: no {need} edge")
+    ref.update(edges)
+    ref["reference"] = reference_psd(f, fref)
+    ref["quantization"] = quantization_psd(f, tv, fref)
+    info = {"f0": f0, "gamma_rms": parts["gamma_rms"], "gamma_dc": parts["gamma_dc"],
+            "kv_isf": k_isf, "kv_measured": kv, "k_vbp": k_p, "tup_eff": tup_eff,
+            "divider_edge_ps": divider_ps, "retimer_weight": w_ret,
+            "ring_white": parts["white"], "ring_flicker": parts["flicker"]}
+    return ref, vco, info
+
+
+def budget(m, f, h, e, fref=FREF):
+    """The jitter by source (integrate_jitter's result, with "info" from sources) of the bench's
+    measurements m through the loop's transfers h, e on grid f: the model bench's one call."""
+    ref, vco, info = sources(m, f, fref)
+    r = integrate_jitter(f, info["f0"], h, e, ref, vco)
+    r["info"] = info
+    # What the bias would give if the up pulse's width did not follow the bias (an estimate: the
+    # delay's own current would then come from elsewhere, with noise of its own, not counted).
+    if "psd_bias_pump" in _get(m, "pump"):
+        alt = dict(ref, bias=loglog_interp(f, _get(m, "pump", "freq"), _get(m, "pump", "psd_bias_pump")))
+        r["bias_width_fixed_ps"] = integrate_jitter(f, info["f0"], h, e, alt, vco)["jitter_ps"]["bias"]
+    return r
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    p.add_argument("measured", help="noise_measured.json from benches/model/noise_run.tcl")
+    p.add_argument("--out", required=True, help="folder for noise_by_source.csv")
+    p.add_argument("--fc", type=float, default=5e6, help="bandwidth of the first-order loop, Hz")
+    p.add_argument("--run", default="", help="the run's name, for the CSV's first line")
+    a = p.parse_args(argv)
+    try:
+        try:
+            m = json.loads(Path(a.measured).read_text())
+        except OSError as err:
+            raise NoiseInputError(f"cannot read {a.measured}: {err}") from None
+        except json.JSONDecodeError as err:
+            raise NoiseInputError(f"{a.measured} is not JSON: {err}") from None
+        if not (a.fc > 0 and math.isfinite(a.fc)):
+            raise NoiseInputError("--fc must be a positive frequency")
+        f = np.logspace(4, 9, 251)
+        h, e = first_order_loop(f, a.fc)
+        r = budget(m, f, h, e)
+        info = r["info"]
+    except NoiseInputError as err:
+        print(f"noise: {err}", file=sys.stderr)
+        return 1
+    out = Path(a.out)
+    out.mkdir(parents=True, exist_ok=True)
+    write_csv(out / "noise_by_source.csv", f, r["out"], info["f0"],
+              f"{a.run or a.measured}, first-order loop at {a.fc / 1e6:g} MHz")
+    print(f"# noise estimate (not a noise simulation: sensitivities and device noise), f0 "
+          f"{info['f0'] / 1e9:.6f} GHz, first-order loop at {a.fc / 1e6:g} MHz, 100 kHz to 100 MHz")
+    print(f"# ring ISF: Gamma_rms {info['gamma_rms']:.4f}, Gamma_dc {info['gamma_dc']:+.4f} (q_max 0.1 pC); "
+          f"gain from the ISF {info['kv_isf'] / 1e9:.3f} GHz/V against {info['kv_measured'] / 1e9:.3f} GHz/V "
+          f"from ring runs")
+    if info["divider_edge_ps"] is not None:
+        print(f"# divider edge jitter {info['divider_edge_ps'] * 1e3:.2f} fs rms a edge (stripped by the retimer)")
+    for name, v in sorted(r["jitter_ps"].items(), key=lambda kv: -kv[1]):
+        print(f"jitter_{name}_ps = {v:.4f}")
+    if "bias_width_fixed_ps" in r:
+        print(f"# were the up pulse's width not to follow the bias: bias {r['bias_width_fixed_ps']:.4f} ps "
+              f"(estimate; the width's own source not counted)")
+    print(f"jitter_ps = {r['total_ps']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

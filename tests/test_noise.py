@@ -1,0 +1,246 @@
+"""Tests of the noise estimate (model/noise.py): known answers worked by hand, and inputs that
+must fail."""
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import noise  # noqa: E402
+
+F0 = 4.00390625e9
+F = np.logspace(4, 9, 251)
+
+
+def test_white_reference_time_noise_integrates_to_the_hand_figure():
+    # S_tau = 1e-30 s^2/Hz, H = 1: sqrt(1e-30 * (1e8 - 1e5)) = 9.99500 ps.
+    r = noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"white": np.full(F.size, 1e-30)})
+    assert r["total_ps"] == pytest.approx(9.99500, rel=1e-4)
+
+
+def test_white_vco_phase_noise_integrates_to_the_hand_figure():
+    # L = -120 dBc/Hz flat, E = 1: S_phi = 2e-12; sqrt(2e-12 * 99.9e6) / (2 pi 4.00390625e9)
+    # = 0.0141350 / 2.51573e10 = 0.56187 ps.
+    r = noise.integrate_jitter(F, F0, np.zeros(F.size), np.ones(F.size), vco_sources={"vco": np.full(F.size, 2e-12)})
+    assert r["total_ps"] == pytest.approx(0.56187, rel=1e-3)
+
+
+def test_one_over_f_squared_through_e_of_a_first_order_loop():
+    # S_phi = K / f^2 with L(1 MHz) = -100 dBc/Hz: K = 200. |E|^2 = f^2 / (f^2 + fc^2), fc = 5 MHz:
+    # integral = K / fc (atan(1e8 / 5e6) - atan(1e5 / 5e6)) = 4e-5 * 1.500841 = 6.00336e-5 rad^2,
+    # 7.74814e-3 rad, over 2 pi f0: 0.30799 ps. Through H instead it would be 1.1 ps.
+    h, e = noise.first_order_loop(F, 5e6)
+    r = noise.integrate_jitter(F, F0, h, e, vco_sources={"vco": 200.0 / F ** 2})
+    assert r["total_ps"] == pytest.approx(0.30799, rel=2e-3)
+    swapped = noise.integrate_jitter(F, F0, e, h, vco_sources={"vco": 200.0 / F ** 2})
+    assert swapped["total_ps"] > 2 * r["total_ps"]
+
+
+def test_sources_add_in_power():
+    h, e = noise.first_order_loop(F, 5e6)
+    r = noise.integrate_jitter(F, F0, h, e, {"a": np.full(F.size, 1e-31), "b": np.full(F.size, 3e-31)})
+    assert r["total_ps"] == pytest.approx(math.hypot(r["jitter_ps"]["a"], r["jitter_ps"]["b"]), rel=1e-9)
+    assert r["jitter_ps"]["b"] == pytest.approx(math.sqrt(3) * r["jitter_ps"]["a"], rel=1e-9)
+
+
+def _stage_case(white, flicker_corner=0.0, gate=None):
+    nf = np.logspace(3, 9, 61)
+    xb = np.arange(36) / 36
+    level = np.ones(36) if gate is None else gate(xb)
+    psd = np.array([white * lv * (1 + flicker_corner / nf) for lv in level])
+    return xb, nf, psd
+
+
+def test_ring_white_noise_through_a_cosine_isf():
+    # Gamma = cos(2 pi x), Gamma_rms^2 = 1/2; S_i = 1e-22 A^2/Hz; q_max = 1e-13 C:
+    # S_phi(1 MHz) = 0.5 * 1e-22 / (1e-26 * (2 pi 1e6)^2) = 1.26651e-10 rad^2/Hz a stage.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = np.cos(2 * math.pi * x) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22)
+    s, parts = noise.ring_phase_psd(np.array([1e5, 1e6]), F0, x, h, xb, nf, psd, stages=1, q_max=q)
+    assert s[1] == pytest.approx(1.26651e-10, rel=1e-4)
+    assert s[0] == pytest.approx(100 * 1.26651e-10, rel=1e-4)
+    assert parts["gamma_rms"] == pytest.approx(math.sqrt(0.5), rel=1e-6)
+    s3, _ = noise.ring_phase_psd(np.array([1e5, 1e6]), F0, x, h, xb, nf, psd, stages=3, q_max=q)
+    assert s3[1] == pytest.approx(3 * s[1], rel=1e-9)
+    # L(f) by Hajimiri's formula: Gamma_rms^2 S_i / (2 q_max^2 w^2) = S_phi / 2.
+    assert noise.hajimiri_white(1e6, math.sqrt(0.5), q, 1e-22) == pytest.approx(s[1] / 2, rel=1e-6)
+
+
+def test_ring_noise_on_half_the_cycle_gives_half():
+    # Noise only while 0 <= x < 1/2: mean(Gamma^2 alpha^2) = 1/4, half of the stationary case.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = np.cos(2 * math.pi * x) / (2 * math.pi * F0 * q)
+    xb, nf, full = _stage_case(1e-22)
+    _, _, half = _stage_case(1e-22, gate=lambda xb: (xb < 0.5).astype(float))
+    s_full, _ = noise.ring_phase_psd(np.array([1e6, 2e6]), F0, x, h, xb, nf, full, stages=1, q_max=q)
+    s_half, _ = noise.ring_phase_psd(np.array([1e6, 2e6]), F0, x, h, xb, nf, half, stages=1, q_max=q)
+    assert s_half[0] == pytest.approx(0.5 * s_full[0], rel=1e-6)
+
+
+def test_ring_flicker_goes_through_the_isf_mean():
+    # Gamma = 0.3 + cos(2 pi x): Gamma_dc = 0.3. S_i = S_w (1 + 1e5 / f): at f = 1e4 the flicker
+    # part is 10 S_w, so S_phi,flicker / S_phi,white = 0.09 * 10 / (0.09 + 0.5) = 1.52542.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = (0.3 + np.cos(2 * math.pi * x)) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22, flicker_corner=1e5)
+    _, parts = noise.ring_phase_psd(np.array([1e4, 1e6]), F0, x, h, xb, nf, psd, stages=1, q_max=q)
+    assert parts["flicker"][0] / parts["white"][0] == pytest.approx(1.52542, rel=2e-3)
+    assert parts["gamma_dc"] == pytest.approx(0.3, rel=1e-6)
+
+
+def test_line_gain():
+    # h = 400 s/C everywhere, g = 5e-5 A/V: 3 f0 h g = 3 * 4e9 * 400 * 5e-5 = 2.4e8 Hz/V.
+    x = np.arange(36) / 36
+    k = noise.line_gain(4e9, x, np.full(36, 400.0), x, np.full(36, 5e-5))
+    assert k == pytest.approx(2.4e8, rel=1e-9)
+    # S_phi = (K / f)^2 S_v: (1e10 / 1e6)^2 * 1e-18 = 1e-10 rad^2/Hz
+    s = noise.line_phase_psd(np.array([1e6, 2e6]), 1e10, np.array([1e-18, 1e-18]))
+    assert s[0] == pytest.approx(1e-10, rel=1e-9) and s[1] == pytest.approx(2.5e-11, rel=1e-9)
+
+
+def test_pump_time_psd_white_and_flicker():
+    # S_i = 1e-22 A^2/Hz over 0.5 ns, gain 64 uA: sigma = sqrt(S/2 T) / I = 2.47053e-12 s a
+    # comparison; as a sequence at 250 MHz, S_tau = 2 sigma^2 / fref = 4.88281e-32 s^2/Hz.
+    s = noise.pump_time_psd(np.array([1e6, 2e6]), 1e-22, np.zeros(2), 0.5e-9, 64e-6)
+    sigma = math.sqrt(1e-22 / 2 * 0.5e-9) / 64e-6
+    assert sigma == pytest.approx(2.47053e-12, rel=1e-5)
+    assert s[0] == pytest.approx(2 * sigma ** 2 / 250e6, rel=1e-9)
+    assert s[0] == pytest.approx(4.88281e-32, rel=1e-5)
+    # Flicker held through the window: 1e-20 * (0.5 ns)^2 / (64 uA)^2 = 6.10352e-31.
+    s = noise.pump_time_psd(np.array([1e6, 2e6]), 0.0, np.array([1e-20, 0.0]), 0.5e-9, 64e-6)
+    assert s[0] == pytest.approx(6.10352e-31, rel=1e-5) and s[1] == 0
+
+
+def test_unit_conduction_mean_and_rms():
+    # k = 0 alone would be Tup'; over k the rms exceeds the mean Tup' (500 ps, Tv 250 ps).
+    t = noise.unit_conduction_rms(500e-12, 250e-12)
+    assert 500e-12 < t < 560e-12
+
+
+def test_reference_profile():
+    # L(100 kHz) = 10^-15.5 + 10^-13.5 / 10 = 3.47851e-15; S_tau = 2 L / (2 pi 250 MHz)^2 = 2.81961e-33.
+    assert noise.reference_psd(np.array([1e5, 1e6]))[0] == pytest.approx(2.81961e-33, rel=1e-4)
+
+
+def test_quantization_psd_holds_the_shaped_variance():
+    # (1 - z^-1) e with var(e) = step^2 / 12 has variance 2 step^2 / 12: the PSD's integral to fref/2.
+    tv = 250e-12
+    f = np.linspace(1.0, 125e6, 200001)
+    s = noise.quantization_psd(f, tv)
+    total = float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f)))
+    assert total == pytest.approx(2 * (tv / 16) ** 2 / 12, rel=1e-3)
+
+
+def test_split_error_of_the_modulator():
+    # F = 1/8: x = 2 j is whole, no error. A busy fraction: variance 2 / 12 / 16^2.
+    assert np.all(noise.split_error(1 / 8, 256) == 0)
+    e = noise.split_error(0.318309, 65536)
+    assert np.all(np.abs(e) < 1 / 16)
+    assert np.var(e) == pytest.approx(2 / 12 / 256, rel=0.05)
+
+
+def test_sequence_jitter_of_a_line():
+    n = 4096
+    t = np.arange(n)
+    seq = 1e-12 * np.sin(2 * math.pi * 64 * t / n)          # 64 / 4096 * 250 MHz = 3.90625 MHz
+    assert noise.sequence_jitter(seq, lambda f: np.ones(f.size)) == pytest.approx(1e-12 / math.sqrt(2), rel=1e-9)
+    assert noise.sequence_jitter(seq, lambda f: np.ones(f.size), f_lo=5e6) < 1e-20
+
+
+BAD = [
+    ("nan", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"a": np.full(F.size, np.nan)}), "not finite"),
+    ("negative", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"a": np.full(F.size, -1e-30)}), "negative"),
+    ("short", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"a": np.ones(10)}), "grid of"),
+    ("grid", lambda: noise.integrate_jitter(F[::-1], F0, np.ones(F.size), np.zeros(F.size), {"a": np.ones(F.size)}), "ascending"),
+    ("band", lambda: noise.integrate_jitter(F[F < 1e7], F0, np.ones(np.sum(F < 1e7)), np.zeros(np.sum(F < 1e7)), {"a": np.ones(np.sum(F < 1e7))}), "does not cover"),
+    ("e", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.ones(F.size), {"a": np.ones(F.size)}), "1 - H"),
+    ("twice", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"a": np.ones(F.size)}, {"a": np.ones(F.size)}), "twice"),
+    ("none", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size)), "no source"),
+    ("words", lambda: noise.integrate_jitter(F, F0, np.ones(F.size), np.zeros(F.size), {"a": ["x"] * F.size}), "not an array"),
+    ("conduction", lambda: noise.pump_time_psd(F, 1e-22, np.zeros(F.size), 5e-9, 64e-6), "longer than"),
+    ("isf", lambda: noise.ring_phase_psd(F, F0, np.arange(36) / 36, np.ones(35), np.arange(36) / 36, F, np.ones((36, F.size))), "differ"),
+    ("stage", lambda: noise.ring_phase_psd(F, F0, np.arange(36) / 36, np.ones(36), np.arange(36) / 36, F, np.ones((35, F.size))), "expected"),
+]
+
+
+@pytest.mark.parametrize("name, call, said", BAD, ids=[b[0] for b in BAD])
+def test_bad_inputs_fail(name, call, said):
+    with pytest.raises(noise.NoiseInputError, match=said):
+        call()
+
+
+def synthetic_measurements():
+    """A bench result of the shape noise_run.tcl writes, with round numbers."""
+    nf = list(np.logspace(3, 9, 61))
+    x = [i / 36 for i in range(36)]
+    white = [1e-22 * (1 + 1e6 / f) for f in nf]
+    spec = lambda level: [level * w / 1e-22 for w in white]
+    return {
+        "channel": 16.015625, "f_target": 4.00390625e9, "band": 4, "vctrl": 0.4, "icode": 7,
+        "kv_hz_per_v": 8e9,
+        "isf": {"f0": 4.0e9, "phase": x, "h": [400 * math.cos(2 * math.pi * v) + 40 for v in x],
+                "bias": [[v, 0.3, 0.3, 0.4, 0.3] for v in x]},
+        "stage": {"freq": nf, "psd": [white for _ in x], "gc": [5e-3] * 36, "gp": [-1e-3] * 36},
+        "replica": {"freq": nf, "psd": spec(1e-16), "dvbp_dvc": -1.0},
+        "filter": {"freq": nf, "psd": [4e-18] * 61},
+        "pump": {"freq": nf, "iu": 3.9e-6, "iup": 62e-6, "id": 1.1e-6, "tup": 500e-12, "tch": 400e-12,
+                 "psd_units": spec(1e-23), "psd_up": spec(2e-23), "psd_delay": spec(1e-25), "psd_bias": [1e-34] * 61},
+        "edges": {"stages": [
+            {"name": n, "freq": nf, "psd": spec(1e-24), "i": 3e-5, "tr": 8e-12}
+            for n in ("ref_buffer_mid", "ref_buffer_out", "retimer_qb", "retimer_q", "divider_out")]},
+    }
+
+
+def test_cli_writes_the_table_and_prints_the_jitter(tmp_path):
+    path = tmp_path / "m.json"
+    path.write_text(json.dumps(synthetic_measurements()))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path), "--run", "test"],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "jitter_ps = " in done.stdout and "estimate" in done.stdout
+    lines = (tmp_path / "noise_by_source.csv").read_text().splitlines()
+    assert lines[0].startswith("# generated by model/noise.py") and "estimate" in lines[0]
+    head = lines[1].split(",")
+    assert head[0] == "f_hz" and head[-1] == "total"
+    for name in ("ring", "ring_replica", "filter", "pump_units", "pump_up", "reset_delay", "bias",
+                 "ref_buffer", "retimer", "reference", "quantization"):
+        assert name in head
+    assert len(lines) == 2 + 251
+
+
+@pytest.mark.parametrize("spoil, said", [
+    (lambda m: m["pump"].pop("tup"), "pump.tup"),
+    (lambda m: m["isf"].__setitem__("f0", "fast"), "isf.f0"),
+    (lambda m: m["stage"]["psd"][3].__setitem__(5, -1.0), "expected"),
+    (lambda m: m["edges"]["stages"].pop(0) and m["edges"]["stages"].pop(0), "ref_buffer"),
+])
+def test_cli_fails_on_a_missing_or_garbled_measurement(tmp_path, spoil, said):
+    m = synthetic_measurements()
+    spoil(m)
+    path = tmp_path / "m.json"
+    path.write_text(json.dumps(m))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert said in done.stderr
+    assert not (tmp_path / "noise_by_source.csv").exists()
+
+
+def test_cli_fails_on_no_file_or_no_json(tmp_path):
+    for text in (None, "{not json"):
+        path = tmp_path / "m.json"
+        if text is not None:
+            path.write_text(text)
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path)],
+                              capture_output=True, text=True)
+        assert done.returncode != 0 and "noise:" in done.stderr

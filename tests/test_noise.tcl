@@ -1,0 +1,71 @@
+# Known-answer tests of the noise bench's measurements without ngspice (benches/model/noise.tcl):
+# the delay of the edges after each charge kick and its phase, the spectra as ngspice writes them,
+# the icode table's line, the JSON writer.
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches model noise.tcl]
+set fails 0
+set passes 0
+proc check {name cond} { global fails passes; if {!$cond} { puts "FAIL $name"; incr fails } else { puts "ok   $name"; incr passes } }
+proc near {a b tol} { expr {abs($a - $b) <= $tol} }
+
+# A clock of period 250 ps; kicks at 4.25 periods apart, phase (k + 1) / 8 of the cycle after an
+# edge; each kick delays every later edge by d_k: +0.3 ps, -0.2 ps, +0.1 ps, -0.4 ps.
+set T 250e-12
+set ds {0.3e-12 -0.2e-12 0.1e-12 -0.4e-12}
+set kicks {}
+for {set k 0} {$k < 4} {incr k} { lappend kicks [expr {1e-9 + (4 * $k + 2) * $T + ($k + 1) / 8.0 * $T}] }
+set edges {}
+for {set i 0} {$i < 24} {incr i} {
+    set t [expr {1e-9 + $i * $T}]
+    foreach tk $kicks d $ds { if {$t > $tk} { set t [expr {$t + $d}] } }
+    lappend edges $t
+}
+set r [noise::kick_shifts $edges $kicks]
+set ok 1
+foreach d [dict get $r dt] want $ds { if {![near $d $want 1e-16]} { set ok 0 } }
+check "each kick's delay, either sign" $ok
+set ok 1
+set k 0
+foreach p [dict get $r phase] { if {![near $p [expr {($k + 1) / 8.0}] 3e-3]} { set ok 0 }; incr k }
+check "each kick's phase after the last rising edge (the earlier kicks moved that edge by up to 2e-3 of a period)" $ok
+check "a perfect clock fits with no residual" [expr {[dict get $r fit_rms] < 1e-16}]
+# A clock of another period: the delays do not depend on it.
+set edges2 {}
+foreach t $edges { lappend edges2 [expr {1.02 * ($t - 1e-9) + 1e-9}] }
+set kicks2 {}
+foreach t $kicks { lappend kicks2 [expr {1.02 * ($t - 1e-9) + 1e-9}] }
+set r2 [noise::kick_shifts $edges2 $kicks2]
+check "a 2 % slower clock gives 1.02 times the delays" [near [lindex [dict get $r2 dt] 3] [expr {1.02 * -0.4e-12}] 1e-16]
+# Failures: a kick with too few edges after it, edges out of order, words.
+check "a kick at the end with no edges after it fails" [catch {noise::kick_shifts $edges [concat $kicks [lindex $edges end]]}]
+check "edges out of order fail" [catch {noise::kick_shifts [lreverse $edges] $kicks}]
+check "a word among the edges fails" [catch {noise::kick_shifts [lreplace $edges 3 3 soon] $kicks}]
+check "too few edges fail" [catch {noise::kick_shifts [lrange $edges 0 5] [lrange $kicks 0 0]}]
+
+# Spectra: ngspice writes densities per root hertz; the reader squares them.
+lassign [noise::read_spectrum [file join $here cases noise spectrum.nsd]] f p
+check "spectrum frequencies" [expr {[llength $f] == 3 && [near [lindex $f 2] 1e5 1e-6]}]
+check "spectrum squared: (2e-10)^2 = 4e-20" [near [lindex $p 0] 4e-20 1e-30]
+check "spectrum squared: (5e-11)^2 = 2.5e-21" [near [lindex $p 2] 2.5e-21 1e-31]
+check "a garbled spectrum fails" [catch {noise::read_spectrum [file join $here cases noise spectrum_garbled.nsd]}]
+check "frequencies out of order fail" [catch {noise::read_spectrum [file join $here cases noise spectrum_order.nsd]}]
+check "a missing spectrum fails" [catch {noise::read_spectrum [file join $here cases noise none.nsd]}]
+
+# The icode table: eight codes from the one line.
+check "the icode table holds eight codes 0..15" [expr {[llength [noise::icode_table]] == 8 && [lsort -integer [noise::icode_table]] eq [lsort -integer [lmap c [noise::icode_table] {expr {$c >= 0 && $c <= 15 ? $c : "bad"}}]]}]
+check "an icode outside 0..15 fails" [catch {noise::icode_rails 16}]
+check "icode 7 as rails" [expr {[noise::icode_rails 7] eq {vdd vdd vdd 0}}]
+
+# A cell's device, from a netlist.
+set nl [file join $here cases noise cells.sp]
+check "a device of a cell" [expr {[noise::cell_device $nl pfd nd5] eq {pmos_lvt l=80n nfin=2}}]
+check "the same name in another cell is not taken" [expr {[noise::cell_device $nl other nd5] eq {pmos_lvt l=20n nfin=7}}]
+check "a missing device fails" [catch {noise::cell_device $nl pfd nd9}]
+check "a missing cell fails" [catch {noise::cell_device $nl nocell nd5}]
+
+# JSON: numbers, lists, nested dicts, strings.
+set j [noise::json_value [dict create a 1.5 b {1 2 3} c [dict create d {{1 2} {3 4}}] name tt]]
+check "json of a nested dict" [expr {$j eq {{"a": 1.5, "b": [1.0, 2.0, 3.0], "c": {"d": [[1.0, 2.0], [3.0, 4.0]]}, "name": "tt"}}}]
+
+puts "$passes passed, $fails failed"
+exit [expr {$fails ? 1 : 0}]
