@@ -323,6 +323,21 @@ class Filter:
         return integral
 
 
+def segments(total, late, mean, te_abs, tv, gain, bend, iup, tup_eff):
+    """The charge box of one comparison as (start, end, current into cp), times from the reference
+    edge, te_abs = t_ref - t_phi0: total, the sixteen units' current; late, that of the units on
+    phi1; mean, one unit's mean current (for the bend)."""
+    if te_abs > 0:
+        t1 = -te_abs + gain * tv
+        if t1 < 0:
+            early = total - late - bend * mean / gain
+            return ((-te_abs, t1, -early), (t1, 0.0, -total), (0.0, tup_eff, iup))
+        # phi1 after the reference edge: the units on phi1 conduct nothing
+        return ((-te_abs, 0.0, -(total - late)), (0.0, tup_eff, iup))
+    # the reference first: up from it to phi1 plus Tup'; no down unit conducts
+    return ((0.0, -te_abs + tv + tup_eff, iup),)
+
+
 def charge_box(iu_units, on_phi1, te_abs, tv, gain, bend, iup, tup_eff):
     """The pump's current segments of one comparison, as (start, end, current into cp) with times
     from the reference edge; te_abs = t_ref - t_phi0. iu_units: the sixteen unit currents;
@@ -330,25 +345,31 @@ def charge_box(iu_units, on_phi1, te_abs, tv, gain, bend, iup, tup_eff):
     iu_units = np.asarray(iu_units, float)
     on_phi1 = np.asarray(on_phi1, bool)
     total = float(iu_units.sum())
-    late = float(iu_units[on_phi1].sum())
-    mean = total / iu_units.size
-    segs = []
-    if te_abs > 0:
-        t0 = -te_abs
-        t1 = -te_abs + gain * tv
-        early = total - late - bend * mean / gain if gain > 0 else 0.0
-        if t1 < 0:
-            segs.append((t0, t1, -early))
-            segs.append((t1, 0.0, -total))
-        else:
-            # phi1 after the reference edge: the units on phi1 conduct nothing
-            segs.append((t0, 0.0, -(total - late)))
-        segs.append((0.0, tup_eff, iup))
-    else:
-        # the reference first: up from it to phi1 plus Tup'; no down unit conducts
-        segs.append((0.0, -te_abs + tv + tup_eff, iup))
-    q = sum((b - a) * i for a, b, i in segs)
-    return segs, q
+    segs = segments(total, float(iu_units[on_phi1].sum()), total / iu_units.size, te_abs, tv, gain, bend,
+                    iup, tup_eff)
+    return list(segs), sum((b - a) * i for a, b, i in segs)
+
+
+class Curve:
+    """A tuning curve tabulated finely (0.05 mV) for speed: linear between its samples of the
+    monotone cubic, and beyond them along the cubic's end slopes."""
+
+    def __init__(self, pchip, lo, hi, step=5e-5):
+        self.lo, self.step = lo - 0.1, step
+        n = int((hi - lo + 0.2) / step) + 2
+        v = self.lo + step * np.arange(n)
+        self.f = pchip(v).tolist()
+        self.n = n
+
+    def __call__(self, v):
+        x = (v - self.lo) / self.step
+        i = int(x)
+        if i < 0:
+            i = 0
+        elif i > self.n - 2:
+            i = self.n - 2
+        f0 = self.f[i]
+        return f0 + (self.f[i + 1] - f0) * (x - i)
 
 
 def steady_filter(r1, c1, c2, v0, iu_units, iup, tup_eff, L0, T, periods=40):
@@ -389,19 +410,28 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     (t_ref - t_phi0 - L0 - q Tv / 16), r, gain."""
     c = loop_constants(p, n_int, frac, band, icode)
     fc, tv, T = c["fc"], c["tv"], c["T"]
-    f = tuning(p, band)
+    f = Curve(tuning(p, band), p.vc_lo, p.vc_hi)
     iu = c["iu"]
     rel = np.ones(16) if units is None else np.asarray(units, float)
     if rel.size != 16 or np.any(rel <= 0):
         raise ValueError("units must be sixteen positive relative currents")
-    iu_units = iu * rel / rel.mean() if units is not None else iu * rel
+    cur = (iu * rel / rel.mean()).tolist()
+    total = float(sum(cur))
+    mean = total / 16
+    # the current of q units from unit j on, cyclically: prefix sums over the units twice round
+    pre = [0.0]
+    for x in cur + cur:
+        pre.append(pre[-1] + x)
     iup = p.iup_ratio * 16 * iu
     tup_eff = 16 * iu * p.lock_s / iup
     L0 = p.lock_s
+    bends = [0.0] + [bend_at(p, q) for q in range(1, 17)]
     v_init = c["v0"]
     if start is not None:
         v_init = operating_point(p, band, channel(*start)[0] * p.fref_hz)[0]
-    flt = steady_filter(c["r1"], c["c1"], c["c2"], v_init, iu_units, iup, tup_eff, L0, c["T"])
+    flt = steady_filter(c["r1"], c["c1"], c["c2"], v_init, cur, iup, tup_eff, L0, c["T"])
+    gain = p.dac_gain
+    dpoint = L0 + p.bb_offset_s
     word = c["word"]
     acc = 0
     e = 0.0
@@ -415,35 +445,39 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         # the split, from the residue (rtl/residue_mod.sv)
         if share:
             v = 16 * r * gain_word + e
-            qn = int(math.floor(v))
-            e = v - math.floor(v)
+            qn = math.floor(v)
+            e = v - qn
             qn = min(max(qn, 0), 16)
         else:
             qn = 0
         if dwa:
-            mask, pointer = dwa_select(pointer, qn)
+            late = pre[pointer + qn] - pre[pointer]
+            pointer = (pointer + qn) % 16
         else:
-            mask = np.arange(16) < qn
+            late = pre[qn]
         t_ref = n * T + (ref_delay(n) if ref_delay is not None else 0.0)
         # the divider edge: d runs at the frequency of the moment until then (equation 2)
-        slope = -(float(f(flt.v)) - fc) / fc
+        fnow = f(flt.v)
+        slope = -(fnow - fc) / fc
         tphi = (n * T - L0 - r * tv + d - slope * t_now) / (1 - slope)
-        tphi = max(tphi, t_now)
-        tv_now = 1.0 / float(f(flt.v))
-        segs, _ = charge_box(iu_units, mask, t_ref - tphi, tv_now, p.dac_gain, bend_at(p, qn) if qn else 0.0,
-                             iup, tup_eff)
+        if tphi < t_now:
+            tphi = t_now
+        segs = segments(total, late, mean, t_ref - tphi, 1.0 / fnow, gain, bends[qn], iup, tup_eff)
         theta = None
-        steps = [(t_now, t_ref + segs[0][0], 0.0)] + [(t_ref + a, t_ref + b, i) for a, b, i in segs]
-        for a, b, i in steps:
-            a = max(a, t_now)
+        for a, b, i in ((t_now, t_ref + segs[0][0], 0.0),) + tuple((t_ref + a, t_ref + b, i) for a, b, i in segs):
+            if a < t_now:
+                a = t_now
             if b > a:
-                vint = flt.step(i, b - a)
-                d -= (float(f(vint / (b - a))) - fc) / fc * (b - a)
+                dt = b - a
+                vint = flt.step(i, dt)
+                d -= (f(vint / dt) - fc) / fc * dt
                 t_now = b
             if theta is None and t_now >= t_ref - 1e-18:
                 theta = d
+        if theta is None:
+            theta = d
         # bb: 1 when the reference came before phi0 delayed by the replica (decision point)
-        bb = 1 if t_ref - tphi < L0 + p.bb_offset_s else 0
+        bb = 1 if t_ref - tphi < dpoint else 0
         if trim is not None:
             gain_word = trim.update(bb, qn, r)
         if n >= record_from:

@@ -270,3 +270,92 @@ def test_params_json_round_trip_and_garbled(tmp_path):
 def test_committed_params_load():
     p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
     assert p.corner == "tt"
+
+
+# ----------------------------------------------------------------------------- the step comparison
+
+import stepcmp  # noqa: E402
+
+
+def test_step_compare_known_answer():
+    step = 20e-12
+    model = [0.0, 5e-12, 12e-12, 18e-12, 20e-12]
+    tr = [0.0, 6e-12, 12e-12, 17e-12, 20e-12]     # 1 ps off at periods 1 and 3: 5 %
+    err, i = stepcmp.compare(tr, model, step)
+    assert err == pytest.approx(5.0, rel=1e-9) and i in (1, 3)
+    # the model swapped in sign is 100 % and more off, whichever way round
+    err, _ = stepcmp.compare(tr, [-x for x in model], step)
+    assert err == pytest.approx(200.0, rel=1e-9)
+    err2, _ = stepcmp.compare([-x for x in model], tr, step)
+    assert err2 == err
+    # twice the response: 50 % at the end
+    err, i = stepcmp.compare([2 * x for x in model], model, step)
+    assert err == pytest.approx(100.0) and i == 4
+    # a negative step is a share of its size
+    err, _ = stepcmp.compare([-x for x in tr], [-x for x in model], -step)
+    assert err == pytest.approx(5.0)
+
+
+def test_step_compare_bad_input():
+    with pytest.raises(ValueError):
+        stepcmp.compare([0.0, 1e-12], [0.0], 20e-12)
+    with pytest.raises(ValueError):
+        stepcmp.compare([0.0, float("nan")], [0.0, 1e-12], 20e-12)
+    with pytest.raises(ValueError):
+        stepcmp.compare([0.0, 1e-12], [0.0, 1e-12], 0.0)
+    with pytest.raises(ValueError):
+        stepcmp.compare([0.0], [0.0], 20e-12)
+
+
+def test_model_step_against_itself_is_zero():
+    p = params()
+    th = pll.phase_step(p, 16, 0.125, 20e-12, 40, 2, 7)
+    err, _ = stepcmp.compare(th, th, 20e-12)
+    assert err == 0.0
+    # the same loop at 3/4 of the pump current is several per cent off
+    p2 = params(iu_a=[0.375e-6 * (i + 1) for i in range(16)])
+    th2 = pll.phase_step(p2, 16, 0.125, 20e-12, 40, 2, 7)
+    err, _ = stepcmp.compare(th, th2, 20e-12)
+    assert err > 3.0
+
+
+# ----------------------------------------------------------------------------- the trim
+
+import dac_trim  # noqa: E402
+
+
+def test_trim_reads_the_rtl_defaults(tmp_path):
+    prm = dac_trim.read_parameters()
+    assert prm["GAIN_FRAC"] >= 1 and prm["TRIM_BLOCK"] > prm["TRIM_MARGIN"] > 0
+    bad = tmp_path / "t.sv"
+    bad.write_text("module x #(parameter int GAIN_W = 10) ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        dac_trim.read_parameters(bad)
+
+
+def test_trim_finds_the_gain_against_an_ideal_comparator():
+    # bb as the logic's header has it: bb = [r < theta0 - g <r>], no loop in between; a DAC whose
+    # own gain is 0.8 must be trimmed to 1 / 0.8 = 1.25, within the residue grid's resolution.
+    # The residue: an evenly spread sequence (n x 0.618... mod 1), as a busy channel gives it.
+    seq = iter(((n * 0.6180339887) % 1.0) for n in range(10 ** 6))
+    t = dac_trim.DacTrim()
+    ga, theta0 = 0.8, 0.55
+    for _ in range(t.length() + 8):
+        r = next(seq)
+        g = t.gain() * ga
+        t.update(1 if r < theta0 - g * 0.5 else 0, 0, r)
+    assert t.done and not t.sat and not t.dp_fail
+    assert t.result / t.unity == pytest.approx(1.25, abs=0.03)
+    # a DAC at 1.25 of its gain: the trim finds 0.8
+    t = dac_trim.DacTrim()
+    for _ in range(t.length() + 8):
+        r = next(seq)
+        t.update(1 if r < theta0 - t.gain() * 1.25 * 0.5 else 0, 0, r)
+    assert t.result / t.unity == pytest.approx(0.8, abs=0.03)
+
+
+def test_trim_decision_point_out_of_reach():
+    t = dac_trim.DacTrim()
+    for _ in range(t.length()):
+        t.update(1, 0, 0.5)          # bb always 1: the decision point too late
+    assert t.done and t.dp_fail

@@ -1,0 +1,185 @@
+# mismatch: the spread of the PFD/DAC's pump currents under the specification's mismatch (every
+# transistor instance with its own threshold offset, BSIM-CMG delvtrand, drawn from a 15 mV sigma
+# normal law), over fixed seeds, for the model bench.
+#
+# The deck (mismatch::deck): for each seed, a copy of the pump cells of pfddac as the pump window
+# bench biases them: the bias at icode ICODE, sixteen dac_unit with dn0 = dn1 = k = vdd (each unit
+# conducting through its phi0 switch in series with its phi1 switch) and the up_src with upb = 0,
+# every cp pin on its own 0 V probe from one node held at VCP (mid-window). Each copy's cells are
+# the netlist's own .subckt bodies, renamed for the copy, each transistor line given its drawn
+# delvtrand; nothing else changes. One operating point solves every copy at once.
+#
+# Draws (mismatch::normal): Tcl's own generator, srand(seed) once a seed, Box-Muller pairs, in
+# the order bias devices, unit 0 .. unit 15 devices, up_src devices, each cell's devices in the
+# netlist's order. The same seed gives the same draws on every machine.
+#
+# Results (mismatch::spread, pure Tcl, tested): from the currents of each seed (sixteen units and
+# the up source) the units over their seed's mean (units_rel, one list of 16 a seed), the pooled
+# one-sigma spread of those (unit_sigma), the up source over its seed's sixteen units (iup_rel)
+# and its relative spread (iup_sigma), and the spread of the seeds' mean unit current (icp_sigma:
+# the bias's share, which moves the loop's bandwidth).
+#
+# mismatch::run header netlist dir ?-seeds {1 .. 30}? ?-sigma 0.015? ?-icode 5? ?-vcp 0.35?
+# returns that dict with cpu_s; raises an error when ngspice fails or a current is missing.
+
+namespace eval mismatch {}
+
+# n normal draws of sigma from seed (a list), repeatable.
+proc mismatch::normal {seed n sigma} {
+    expr {srand($seed)}
+    set out {}
+    while {[llength $out] < $n} {
+        set u1 [expr {rand()}]
+        set u2 [expr {rand()}]
+        if {$u1 <= 1e-300} { continue }
+        set r [expr {sqrt(-2.0 * log($u1))}]
+        lappend out [expr {$sigma * $r * cos(6.283185307179586 * $u2)}] [expr {$sigma * $r * sin(6.283185307179586 * $u2)}]
+    }
+    return [lrange $out 0 [expr {$n - 1}]]
+}
+
+# The body of .subckt NAME in a netlist's text: {ports lines}; an error when it is missing.
+proc mismatch::subckt {text name} {
+    set lines [split $text \n]
+    set in 0
+    set body {}
+    foreach line $lines {
+        set w [regexp -all -inline {\S+} $line]
+        if {!$in} {
+            if {[string tolower [lindex $w 0]] eq ".subckt" && [string tolower [lindex $w 1]] eq $name} {
+                set in 1
+                set ports [lrange $w 2 end]
+            }
+            continue
+        }
+        if {[string tolower [lindex $w 0]] eq ".ends"} { return [list $ports $body] }
+        lappend body $line
+    }
+    return -code error "mismatch: no .subckt $name in the netlist"
+}
+
+# A copy of a cell named NEW with each transistor line (N...) given the next draw; returns
+# {text used} where used is how many draws it took.
+proc mismatch::copy {cell new draws} {
+    lassign $cell ports body
+    set out ".subckt $new [join $ports]\n"
+    set i 0
+    foreach line $body {
+        if {[regexp -nocase {^\s*n} $line]} {
+            if {$i >= [llength $draws]} { return -code error "mismatch: too few draws for $new" }
+            append out "$line delvtrand=[format %.6e [lindex $draws $i]]\n"
+            incr i
+        } else {
+            append out "$line\n"
+        }
+    }
+    append out ".ends\n"
+    return [list $out $i]
+}
+
+proc mismatch::count_devices {cell} {
+    set n 0
+    foreach line [lindex $cell 1] { if {[regexp -nocase {^\s*n} $line]} { incr n } }
+    return $n
+}
+
+proc mismatch::deck {header netlist seeds sigma icode vcp} {
+    set text [deck::slurp $netlist]
+    set bias [mismatch::subckt $text bias]
+    set unit [mismatch::subckt $text dac_unit]
+    set up [mismatch::subckt $text up_src]
+    set need [expr {[mismatch::count_devices $bias] + 16 * [mismatch::count_devices $unit] + [mismatch::count_devices $up]}]
+    set deck "* mismatch: the pump cells of pfddac, [llength $seeds] seeds, delvtrand sigma $sigma V\n"
+    append deck ".include \"$header\"\n.include \"$netlist\"\n"
+    append deck "vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\nvcp cp 0 $vcp\n"
+    foreach b {0 1 2 3} { append deck "vic$b icode$b 0 [expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]\n" }
+    set probes {}
+    foreach s $seeds {
+        set draws [mismatch::normal $s $need $sigma]
+        lassign [mismatch::copy $bias bias_s$s $draws] t used
+        append deck $t
+        append deck "xb$s icode0 icode1 icode2 icode3 vbn$s vbp$s vbd$s vdd 0 bias_s$s\n"
+        set draws [lrange $draws $used end]
+        for {set u 0} {$u < 16} {incr u} {
+            lassign [mismatch::copy $unit dac_unit_s${s}_u$u $draws] t used
+            append deck $t
+            set draws [lrange $draws $used end]
+            append deck "xu${s}_$u hi hi hi vbn$s cd${s}_$u vdd 0 dac_unit_s${s}_u$u\nvmd${s}_$u cp cd${s}_$u 0\n"
+            lappend probes vmd${s}_$u
+        }
+        lassign [mismatch::copy $up up_src_s$s $draws] t used
+        append deck $t
+        append deck "xup$s lo vbp$s cu$s vdd 0 up_src_s$s\nvmu$s cp cu$s 0\n"
+        lappend probes vmu$s
+    }
+    append deck ".control\nop\n"
+    foreach p $probes { append deck "print $p#branch\n" }
+    append deck "echo mismatch: analysis done\n.endc\n.end\n"
+    return $deck
+}
+
+# currents: a dict seed -> {units {16 currents, A, positive} up current}. Returns the spread.
+proc mismatch::spread {currents} {
+    if {[dict size $currents] < 2} { return -code error "mismatch::spread needs two or more seeds" }
+    set rel {}; set all {}; set iup {}; set means {}
+    dict for {s c} $currents {
+        set units [dict get $c units]
+        if {[llength $units] != 16} { return -code error "mismatch::spread: seed $s has [llength $units] units, not 16" }
+        foreach x [concat $units [list [dict get $c up]]] {
+            if {![string is double -strict $x] || $x <= 0} { return -code error "mismatch::spread: seed $s has a current '$x' that is not positive" }
+        }
+        set m [expr {[tcl::mathop::+ {*}$units] / 16.0}]
+        set r [lmap x $units {expr {$x / $m}}]
+        lappend rel $r
+        set all [concat $all $r]
+        lappend iup [expr {[dict get $c up] / (16.0 * $m)}]
+        lappend means $m
+    }
+    set v 0.0
+    foreach x $all { set v [expr {$v + ($x - 1.0) ** 2}] }
+    # each seed's 16 relatives have their mean at 1 exactly: 15 degrees of freedom a seed
+    set unit_sigma [expr {sqrt($v / ([llength $all] - [llength $rel]))}]
+    return [dict create units_rel $rel unit_sigma $unit_sigma iup_rel $iup \
+        iup_sigma [mismatch::rel_sigma $iup] icp_sigma [mismatch::rel_sigma $means] seeds [dict size $currents]]
+}
+
+proc mismatch::rel_sigma {xs} {
+    set n [llength $xs]
+    set m [expr {[tcl::mathop::+ {*}$xs] / double($n)}]
+    set v 0.0
+    foreach x $xs { set v [expr {$v + ($x - $m) ** 2}] }
+    return [expr {sqrt($v / ($n - 1)) / $m}]
+}
+
+proc mismatch::run {header netlist dir args} {
+    set seeds {}
+    for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
+    set o [dict create -seeds $seeds -sigma 0.015 -icode 5 -vcp 0.35]
+    foreach {key value} $args {
+        if {![dict exists $o $key]} { return -code error "mismatch::run: unknown option $key" }
+        dict set o $key $value
+    }
+    file mkdir $dir
+    deck::spit [file join $dir mismatch.sp] [mismatch::deck $header $netlist [dict get $o -seeds] [dict get $o -sigma] [dict get $o -icode] [dict get $o -vcp]]
+    set log [deck::ngspice $dir mismatch.sp]
+    if {[string first "mismatch: analysis done" $log] < 0} { return -code error "mismatch: the deck did not reach its end" }
+    set currents [dict create]
+    foreach s [dict get $o -seeds] {
+        set units {}
+        for {set u 0} {$u < 16} {incr u} { lappend units [mismatch::current $log vmd${s}_$u] }
+        # the probes read the current into the cell from cp: down units draw it (positive), the up
+        # source delivers it (negative)
+        dict set currents $s [dict create units $units up [expr {-[mismatch::current $log vmu$s]}]]
+    }
+    set r [mismatch::spread $currents]
+    dict set r currents $currents
+    dict set r cpu_s [deck::cpu_seconds mismatch.sp]
+    return $r
+}
+
+proc mismatch::current {log probe} {
+    if {![regexp -line -nocase "^\\s*$probe#branch\\s*=\\s*(\\S+)" $log -> v] || ![string is double -strict $v]} {
+        return -code error "mismatch: no current for $probe in the log"
+    }
+    return $v
+}

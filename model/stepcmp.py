@@ -1,0 +1,78 @@
+#!/usr/bin/env python3
+"""The step bench's comparison (the specification's row model_step): the output-phase response of
+the transistor loop to a reference phase step against the model's, both sampled once a reference
+period, and the largest difference as a share of the step.
+
+    model_err_pct = 100 max_n |theta_tr(n) - theta_model(n)| / |step|
+
+over every reference edge n that the transistor run gives after the step (the first is the
+first delayed edge, n = 0). theta is the delay of the output against the ideal grid, less its
+value before the step (benches/lib/loopdeck.tcl, loopdeck::phase_step; model/pll.py phase_step):
+a step of +S sends both to +S.
+
+Usage: python3 model/stepcmp.py PARAMS.json STEP.json [--out DIR]
+  STEP.json: {"t": [s ...], "theta": [s ...], "step_s": S, "band": B, "icode": I, "frac": N+F},
+  the transistor run's response. Prints model_err_pct, the worst period and its two values, and
+  writes DIR/step_compare.csv (n, t_ns, theta_transistors_ps, theta_model_ps).
+"""
+
+import argparse
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+import pll  # noqa: E402
+
+
+def compare(theta_tr, theta_model, step):
+    """(error in % of the step, the index of the largest difference). Both responses are lists
+    of seconds, one a reference period, of equal length (two or more)."""
+    a = np.asarray(theta_tr, dtype=float)
+    b = np.asarray(theta_model, dtype=float)
+    if a.ndim != 1 or a.shape != b.shape or a.size < 2:
+        raise ValueError(f"the responses hold {a.size} and {b.size} samples: need two equal lists of two or more")
+    if not (np.all(np.isfinite(a)) and np.all(np.isfinite(b))):
+        raise ValueError("a response holds a value that is not a number")
+    if not (isinstance(step, (int, float)) and math.isfinite(step) and step != 0):
+        raise ValueError(f"the step must be a non-zero number of seconds, not {step!r}")
+    diff = np.abs(a - b)
+    i = int(np.argmax(diff))
+    return 100.0 * float(diff[i]) / abs(step), i
+
+
+def main(argv=None):
+    a = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    a.add_argument("params")
+    a.add_argument("step")
+    a.add_argument("--out", default=".")
+    args = a.parse_args(argv)
+    p = pll.Params.from_json(args.params)
+    s = json.loads(Path(args.step).read_text())
+    for key in ("t", "theta", "step_s", "band", "icode", "frac"):
+        if key not in s:
+            raise SystemExit(f"stepcmp: {args.step} has no {key}")
+    t, th, step = s["t"], s["theta"], float(s["step_s"])
+    if len(t) != len(th) or len(t) < 2:
+        raise SystemExit(f"stepcmp: {args.step}: {len(t)} times and {len(th)} phases")
+    frac = float(s["frac"])
+    n_int = int(math.floor(frac))
+    model = pll.phase_step(p, n_int, frac - n_int, step, len(th), int(s["band"]), int(s["icode"]))
+    err, i = compare(th, model, step)
+    with open(Path(args.out) / "step_compare.csv", "w") as h:
+        h.write("n,t_ns,theta_transistors_ps,theta_model_ps\n")
+        for n, (tt, x, y) in enumerate(zip(t, th, model)):
+            h.write(f"{n},{tt * 1e9:.4f},{x * 1e12:.4f},{y * 1e12:.4f}\n")
+    print(f"# step {step * 1e12:.2f} ps over {len(th)} reference periods: largest difference at period {i} "
+          f"(transistors {th[i] * 1e12:.3f} ps, model {model[i] * 1e12:.3f} ps); final values "
+          f"{th[-1] * 1e12:.3f} and {model[-1] * 1e12:.3f} ps")
+    print(f"model_err_pct = {err:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
