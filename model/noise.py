@@ -63,10 +63,11 @@ and split_error() runs the modulator itself for a channel (a periodic error: lin
 
 The reference (not measured: a stated profile, REFERENCE_PROFILE).
 
-Usage: python3 model/noise.py MEASURED.json --out DIR [--fc 5e6] [--run NAME]
+Usage: python3 model/noise.py MEASURED.json --out DIR [--fc 5e6] [--run NAME] [--pump PUMP.json]
     MEASURED.json from benches/model/noise_run.tcl (or the model bench); the loop is the
     first-order H = 1 / (1 + j f / fc) unless the caller passes its own transfers (the API).
     Prints the jitter by source and `jitter_ps = X` (an estimate), writes DIR/noise_by_source.csv.
+    --pump takes the PFD/DAC's measurements from another run (noise::pump on a variant netlist).
 """
 
 import argparse
@@ -216,6 +217,50 @@ def ring_phase_psd(f, f0, isf_phase, isf_h, bias_phase, noise_freq, noise_psd, s
     return stages * 2 * (l_white + l_flicker), {
         "white": stages * 2 * l_white, "flicker": stages * 2 * l_flicker,
         "gamma_rms": gamma_rms, "gamma_dc": gamma_dc, "s_ref": s_ref}
+
+
+def ring_phase_psd_devices(f, f0, isf_phase, isf_h, bias_phase, noise_freq, t, ids, psd, stages=STAGES):
+    """The ring's S_phi(f) from its stage's devices taken one by one (the stage_devices data).
+
+    Device j at bias point i: its drain current noise psd[i][j] (A^2/Hz on noise_freq), its
+    drain-to-source current ids[i][j] and the transfer t[i][j] of a drain-to-source current into
+    the stage's output. The devices are independent; each one's noise is coherent through the
+    cycle: its white part adds in power over the cycle, its low-frequency (flicker) part moves
+    the device's current with the sign of that current, so it enters through
+    (mean over the cycle of h t sign(ids) sqrt(S_f))^2. Returns (S_phi, parts) with parts white,
+    flicker (each S_phi) and by_device (the flicker S_phi of each device)."""
+    f = check_grid(f)
+    x = _array("isf phases", isf_phase)
+    h = _array("isf", isf_h)
+    if x.shape != h.shape or x.size < 8:
+        raise NoiseInputError("isf: phases and values differ in number, or fewer than 8")
+    xb = _array("bias phases", bias_phase)
+    noise_freq = check_grid(noise_freq)
+    t = np.asarray(t, dtype=float)
+    ids = np.asarray(ids, dtype=float)
+    s = np.asarray(psd, dtype=float)
+    nd = t.shape[1] if t.ndim == 2 else 0
+    if (t.shape != (xb.size, nd) or ids.shape != t.shape or s.shape != (xb.size, nd, noise_freq.size)
+            or nd == 0 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(ids)) and np.all(np.isfinite(s)))
+            or np.any(s < 0)):
+        raise NoiseInputError(f"stage devices: expected {xb.size} points of one or more devices, finite, "
+                              f"{noise_freq.size} spectrum points each")
+    hb = periodic_interp(xb, x, h)
+    w0 = (2 * math.pi * f0) ** 2 / (2 * math.pi * f) ** 2
+    white = np.zeros(f.size)
+    flicker = np.zeros(f.size)
+    by_device = []
+    for j in range(nd):
+        sw = np.empty(xb.size)
+        amp = np.empty((xb.size, f.size))
+        for i in range(xb.size):
+            sw[i], rest = split_white(noise_freq, s[i, j])
+            amp[i] = np.sign(ids[i, j]) * np.sqrt(loglog_interp(f, noise_freq, rest))
+        white += stages * w0 * np.mean(hb ** 2 * t[:, j] ** 2 * sw)
+        fj = stages * w0 * np.mean((hb * t[:, j])[:, None] * amp, axis=0) ** 2
+        by_device.append(fj)
+        flicker += fj
+    return white + flicker, {"white": white, "flicker": flicker, "by_device": by_device}
 
 
 def line_gain(f0, isf_phase, isf_h, bias_phase, g, stages=STAGES):
@@ -433,6 +478,19 @@ def sources(m, f, fref=FREF):
     k_p = line_gain(f0, isf_x, isf_h, xb, gp)
     k_isf = k_c + k_p * dvbp
     kv = _num(m, "kv_hz_per_v")
+    ring_note = "stage lumped"
+    if "stage_devices" in m:
+        sd = _get(m, "stage_devices")
+        ring_dev, dparts = ring_phase_psd_devices(f, f0, isf_x, isf_h, xb, _get(sd, "freq"), _get(sd, "t"),
+                                                   _get(sd, "ids"), _get(sd, "psd"))
+        # The white part is the same noise whichever way it is summed: the lumped stage's is the
+        # check of the device-by-device one (their ratio is reported).
+        parts["white_devices"] = dparts["white"]
+        parts["flicker_devices"] = dparts["flicker"]
+        parts["names"] = list(_get(sd, "names"))
+        parts["flicker_by_device"] = dparts["by_device"]
+        ring = ring_dev
+        ring_note = "stage device by device"
     vco = {
         "ring": ring,
         "ring_replica": line_phase_psd(f, k_p, loglog_interp(f, _get(rep, "freq"), _get(rep, "psd"))),
@@ -487,7 +545,8 @@ def sources(m, f, fref=FREF):
     info = {"f0": f0, "gamma_rms": parts["gamma_rms"], "gamma_dc": parts["gamma_dc"],
             "kv_isf": k_isf, "kv_measured": kv, "k_vbp": k_p, "tup_eff": tup_eff,
             "divider_edge_ps": divider_ps, "retimer_weight": w_ret,
-            "ring_white": parts["white"], "ring_flicker": parts["flicker"]}
+            "ring_white": parts["white"], "ring_flicker": parts["flicker"], "ring_parts": parts,
+            "ring_note": ring_note}
     return ref, vco, info
 
 
@@ -511,6 +570,8 @@ def main(argv=None):
     p.add_argument("--out", required=True, help="folder for noise_by_source.csv")
     p.add_argument("--fc", type=float, default=5e6, help="bandwidth of the first-order loop, Hz")
     p.add_argument("--run", default="", help="the run's name, for the CSV's first line")
+    p.add_argument("--pump", help="the pump's measurements of another run (noise::pump on a variant "
+                   "netlist, as JSON) in place of the run's own: what a change of the PFD/DAC buys")
     a = p.parse_args(argv)
     try:
         try:
@@ -519,6 +580,11 @@ def main(argv=None):
             raise NoiseInputError(f"cannot read {a.measured}: {err}") from None
         except json.JSONDecodeError as err:
             raise NoiseInputError(f"{a.measured} is not JSON: {err}") from None
+        if a.pump:
+            try:
+                m["pump"] = json.loads(Path(a.pump).read_text())
+            except (OSError, json.JSONDecodeError) as err:
+                raise NoiseInputError(f"cannot read the pump's measurements {a.pump}: {err}") from None
         if not (a.fc > 0 and math.isfinite(a.fc)):
             raise NoiseInputError("--fc must be a positive frequency")
         f = np.logspace(4, 9, 251)
@@ -537,6 +603,13 @@ def main(argv=None):
     print(f"# ring ISF: Gamma_rms {info['gamma_rms']:.4f}, Gamma_dc {info['gamma_dc']:+.4f} (q_max 0.1 pC); "
           f"gain from the ISF {info['kv_isf'] / 1e9:.3f} GHz/V against {info['kv_measured'] / 1e9:.3f} GHz/V "
           f"from ring runs")
+    rp = info["ring_parts"]
+    if "white_devices" in rp:
+        i = int(np.argmin(np.abs(f - 1e6)))
+        print(f"# ring at 1 MHz: white {10 * math.log10(rp['white_devices'][i] / 2):.1f} dBc/Hz (lumped stage "
+              f"{10 * math.log10(rp['white'][i] / 2):.1f}), flicker {10 * math.log10(max(rp['flicker_devices'][i], 1e-300) / 2):.1f} "
+              f"dBc/Hz (lumped stage {10 * math.log10(max(rp['flicker'][i], 1e-300) / 2):.1f}); flicker by device: "
+              + ", ".join(f"{n} {10 * math.log10(max(v[i], 1e-300) / 2):.1f}" for n, v in zip(rp["names"], rp["flicker_by_device"])))
     if info["divider_edge_ps"] is not None:
         print(f"# divider edge jitter {info['divider_edge_ps'] * 1e3:.2f} fs rms a edge (stripped by the retimer)")
     for name, v in sorted(r["jitter_ps"].items(), key=lambda kv: -kv[1]):

@@ -61,10 +61,12 @@ set nl [file join $here cases noise cells.sp]
 check "a device of a cell" [expr {[noise::cell_device $nl pfd nd5] eq {pmos_lvt l=80n nfin=2}}]
 check "the same name in another cell is not taken" [expr {[noise::cell_device $nl other nd5] eq {pmos_lvt l=20n nfin=7}}]
 check "a missing device fails" [catch {noise::cell_device $nl pfd nd9}]
+check "a device's nodes" [expr {[noise::cell_nodes $nl pfd nd5] eq {ds vbd vdd vdd}}]
 check "a missing cell fails" [catch {noise::cell_device $nl nocell nd5}]
 
 # JSON: numbers, lists, nested dicts, strings.
 set j [noise::json_value [dict create a 1.5 b {1 2 3} c [dict create d {{1 2} {3 4}}] name tt]]
+check "json of a list of names stays a list" [expr {[noise::json_value {n1 n2 n3 n4}] eq {["n1", "n2", "n3", "n4"]}}]
 check "json of a nested dict" [expr {$j eq {{"a": 1.5, "b": [1.0, 2.0, 3.0], "c": {"d": [[1.0, 2.0], [3.0, 4.0]]}, "name": "tt"}}}]
 
 puts "$passes passed, $fails failed"

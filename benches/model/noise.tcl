@@ -36,6 +36,11 @@
 #       through a CCVS, so that the noise is its own devices' short-circuit current noise into the
 #       node. Also the output current's derivatives against vctrl and vbp (1 mV steps). Keys:
 #       freq (Hz), psd (one list a point, A^2/Hz), gc, gp (A/V, one a point), cpu_s.
+#   noise::stage_devices header netlist dir bias ?fmin fmax?
+#       The same stage device by device: each device's own drain current noise at its terminal
+#       voltages of each bias point, its drain-to-source current, and the transfer of a current
+#       between its drain and source into the output (see the proc). Keys: names, t, ids, freq,
+#       psd, cpu_s.
 #   noise::replica header netlist dir vctrl
 #       vco_bias with vctrl held: the noise voltage of vbp (its own devices) and dvbp/dvctrl.
 #       Keys: freq, psd (V^2/Hz), dvbp_dvc, cpu_s.
@@ -415,6 +420,116 @@ proc noise::stage {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
     return [dict create freq $freq psd $psd i $cur gc $gc gp $gp cpu_s $cpu]
 }
 
+# The devices of the .subckt CELL in the netlist: a list of {name d g s b tail}, names lower case.
+proc noise::cell_devices {netlist cell} {
+    set text [string tolower [deck::slurp $netlist]]
+    if {![regexp -indices "(^|\n)\\.subckt\\s+$cell\\s\[^\n\]*" $text head]} { return -code error "noise: no .subckt $cell in $netlist" }
+    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
+    set from [lindex $head 1]
+    set to [string first "\n.ends" $text $from]
+    set out {}
+    foreach line [split [string range $text $from $to] \n] {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string index [lindex $w 0] 0] eq "n" && [llength $w] >= 6} {
+            lappend out [list [lindex $w 0] {*}[lrange $w 1 4] [join [lrange $w 5 end]]]
+        }
+    }
+    if {[llength $out] == 0} { return -code error "noise: .subckt $cell in $netlist holds no device" }
+    return [list $ports $out]
+}
+
+# The stage's noise device by device, at each bias point: each device's own drain current noise
+# at its terminal voltages there, and the transfer of a current between its drain and source into
+# the stage's output (an AC run at 1 kHz), so that model/noise.py can take each device's flicker
+# as one coherent source through the cycle (noise of different devices is independent; the noise
+# of one device keeps its sign). The stage is vco_stage's devices, copied from the netlist, its
+# ports held as in noise::stage. Keys: names, ids (A, drain to source, one list a point), t (one
+# list a point), freq, psd (a list a point of a list a device, A^2/Hz), cpu_s.
+proc noise::stage_devices {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
+    noise::start $dir
+    set cpu 0.0
+    lassign [noise::cell_devices $netlist vco_stage] ports devices
+    if {$ports ne {in out vctrl vbp vdd vss}} { return -code error "noise: vco_stage's ports are not in out vctrl vbp vdd vss: $ports" }
+    set map {in in out out vctrl vctrl vbp vbp vdd vdd vss 0}
+    proc node_of {map n} { return [expr {[dict exists $map $n] ? [dict get $map $n] : "x_$n"}] }
+    set inner {}
+    set text "* noise: vco_stage, device by device\n[noise::includes $header $netlist {}]"
+    append text "vdd vdd 0 {vdd}\nvin in 0 dc 0\nvout out 0 dc 0\nvc vctrl 0 dc 0\nvb vbp 0 dc 0\nhs sense 0 vout 1\n"
+    foreach d $devices {
+        lassign $d name dn gn sn bn tail
+        set nodes {}
+        foreach n [list $dn $gn $sn $bn] {
+            set m [node_of $map $n]
+            lappend nodes $m
+            if {[string match x_* $m] && [lsearch -exact $inner $m] < 0} { lappend inner $m }
+        }
+        append text "$name [join $nodes] $tail\n"
+        append text "i$name [lindex $nodes 0] [lindex $nodes 2] dc 0 ac 0\n"
+    }
+    append text ".options sparse\n.control\n"
+    set i 0
+    foreach row $bias {
+        lassign $row ph vin vout vc vb
+        append text "alter vin dc = $vin\nalter vout dc = $vout\nalter vc dc = $vc\nalter vb dc = $vb\nop\n"
+        foreach m $inner { append text "echo v_${i}_$m = \$&v($m)\n" }
+        foreach d $devices {
+            set name [lindex $d 0]
+            append text "alter i$name acmag = 1\nac lin 1 1k 1k\nlet t_v = real(v(sense))\necho t_${i}_$name = \$&t_v\nalter i$name acmag = 0\n"
+        }
+        incr i
+    }
+    append text ".endc\n.end\n"
+    set log [noise::run $dir stage_dev_t $text cpu]
+    # Each device alone at its terminal voltages, its drain current sensed.
+    set text "* noise: vco_stage's devices alone at their bias points\n[noise::includes $header $netlist {}]"
+    append text "vdd vdd 0 {vdd}\n"
+    foreach d $devices {
+        lassign $d name dn gn sn bn tail
+        append text "vd_$name d_$name 0 dc 0\nvg_$name g_$name 0 dc 0 ac 1\nvs_$name s_$name 0 dc 0\nvb_$name b_$name 0 dc 0\n"
+        append text "$name d_$name g_$name s_$name b_$name $tail\nh_$name o_$name 0 vd_$name 1\n"
+    }
+    append text ".options sparse\n.control\nset wr_singlescale\n"
+    set volts {}
+    set i 0
+    foreach row $bias {
+        lassign $row ph vin vout vc vb
+        set v [dict create in $vin out $vout vctrl $vc vbp $vb vdd [deck::header_vdd $header] 0 0]
+        foreach m $inner { dict set v $m [noise::echoed $log v_${i}_$m] }
+        lappend volts $v
+        foreach d $devices {
+            lassign $d name dn gn sn bn tail
+            foreach t {d g s b} n [list $dn $gn $sn $bn] {
+                append text "alter v${t}_$name dc = [dict get $v [node_of $map $n]]\n"
+            }
+        }
+        append text "op\n"
+        # i(vd) is the current that leaves the device at its drain, minus its drain-to-source
+        # current (echoed before the noise analyses, which leave another plot current).
+        foreach d $devices { append text "echo id_${i}_[lindex $d 0] = \$&i(vd_[lindex $d 0])\n" }
+        set k 0
+        foreach d $devices {
+            set name [lindex $d 0]
+            append text "[noise::noise_cmd o_$name vg_$name $fmin $fmax [incr k] dev_${i}_$name.nsd]\n"
+        }
+        incr i
+    }
+    append text ".endc\n.end\n"
+    set log2 [noise::run $dir stage_dev_n $text cpu]
+    set names [lmap d $devices {lindex $d 0}]
+    set ts {}; set ids {}; set psd {}
+    for {set j 0} {$j < $i} {incr j} {
+        set trow {}; set irow {}; set prow {}
+        foreach name $names {
+            lappend trow [noise::echoed $log t_${j}_$name]
+            lappend irow [expr {-[noise::echoed $log2 id_${j}_$name]}]
+            lassign [noise::read_spectrum [file join $dir dev_${j}_$name.nsd]] freq p
+            lappend prow $p
+        }
+        lappend ts $trow; lappend ids $irow; lappend psd $prow
+    }
+    return [dict create names $names t $ts ids $ids freq $freq psd $psd cpu_s $cpu]
+}
+
 proc noise::replica {header netlist dir vctrl {fmin 1e3} {fmax 1e9}} {
     noise::start $dir
     set cpu 0.0
@@ -470,6 +585,15 @@ proc noise::cell_device {netlist cell name} {
     return -code error "noise: no device $name in .subckt $cell of $netlist"
 }
 
+# The nodes {d g s b} of device NAME in the .subckt CELL, as the cell names them.
+proc noise::cell_nodes {netlist cell name} {
+    lassign [noise::cell_devices $netlist $cell] ports devices
+    foreach d $devices {
+        if {[lindex $d 0] eq [string tolower $name]} { return [lrange $d 1 4] }
+    }
+    return -code error "noise: no device $name in .subckt $cell of $netlist"
+}
+
 # The per-band pump-current codes, from the one table (rtl/icode_table.svh).
 proc noise::icode_table {} {
     variable root
@@ -503,7 +627,11 @@ proc noise::pump {header netlist dir vcp icode {fmin 1e3} {fmax 1e9}} {
     append text "xup 0 gp cpu vdd 0 up_src\n"
     set d5 [noise::cell_device $netlist pfd nd5]
     set d6 [noise::cell_device $netlist pfd nd6]
-    append text "nd5 ds gd vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
+    # Nd5's gate as the cell ties it: vbd (here held at the bias's value), or a rail.
+    set g5 [lindex [noise::cell_nodes $netlist pfd nd5] 1]
+    set g5map [dict create vbd gd vss 0 vdd vdd]
+    if {![dict exists $g5map $g5]} { return -code error "noise: pfd's Nd5 has its gate on $g5, not on vbd or a rail" }
+    append text "nd5 ds [dict get $g5map $g5] vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
     append text "hdn sdn 0 vdn 1\nhup sup 0 vup 1\nhdr sdr 0 vdr 1\n"
     append text ".options sparse\n.control\nset wr_singlescale\nop\n"
     append text "echo idn = \$&i(vdn)\necho iup = \$&i(vup)\necho idr = \$&i(vdr)\n"
@@ -544,7 +672,7 @@ proc noise::pump {header netlist dir vcp icode {fmin 1e3} {fmax 1e9}} {
     append text "vdn cpd 0 dc $vcp\nvup cpu 0 dc $vcp\nvdr dr 0 dc [expr {$vdd / 2}]\nvac acin 0 dc 0 ac 1\nrac acin 0 1k noisy=0\n"
     for {set i 0} {$i < 16} {incr i} { append text "xu$i vdd vdd vdd vbn cpd vdd 0 dac_unit\n" }
     append text "xup 0 vbp cpu vdd 0 up_src\n"
-    append text "nd5 ds vbd vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
+    append text "nd5 ds [string map {gd vbd} [dict get $g5map $g5]] vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
     # The sources' own devices are noisy here too; their own noise is measured above and taken
     # out in model/noise.py by subtraction (this output holds both).
     append text "h1 s1 0 vup [format %.6e $a]\nh2 s2 s1 vdn [format %.6e $b]\nh3 s3 s2 vdr [format %.6e [expr {-$c}]]\n"
@@ -680,12 +808,27 @@ proc noise::edges {header netlist dir ftarget {fmin 1e3} {fmax 1e9}} {
 
 # ----------------------------------------------------------------------------- JSON
 
+# A Tcl value as JSON. A list is taken for a dict when its length is even, its keys (even places)
+# are distinct lower-case words, and one of its values at least is not a single word (a number, a
+# list): so a list of names, {n1 n2 n3 n4}, stays a list.
+proc noise::json_is_dict {v} {
+    set n [llength $v]
+    if {$n == 0 || $n % 2} { return 0 }
+    set keys {}
+    set words 1
+    foreach {k x} $v {
+        if {![regexp {^[a-z_][a-z0-9_]*$} $k] || [lsearch -exact $keys $k] >= 0} { return 0 }
+        lappend keys $k
+        if {!([llength $x] == 1 && [regexp {^[A-Za-z_][A-Za-z0-9_.]*$} $x])} { set words 0 }
+    }
+    return [expr {!$words}]
+}
+
 proc noise::json_value {v} {
     if {[measure::is_number $v] && [llength $v] == 1} { return [expr {double($v)}] }
     if {[string is integer -strict $v]} { return $v }
     if {[llength $v] > 1 || [llength $v] == 0} {
-        # A dict (even length, first key not a number) or a list.
-        if {[llength $v] % 2 == 0 && [llength $v] > 0 && [regexp {^[a-z_][a-z0-9_]*$} [lindex $v 0]]} {
+        if {[noise::json_is_dict $v]} {
             set parts {}
             dict for {k x} $v { lappend parts "\"$k\": [noise::json_value $x]" }
             return "{[join $parts {, }]}"
@@ -709,18 +852,19 @@ proc noise::measure_all {header netlist dir nint ftarget {band ""} {vctrl ""}} {
     set icode [lindex [noise::icode_table] $band]
     set isf [noise::isf $header $netlist [file join $dir isf] $band $vctrl $nint [dict get $rp f_hz]]
     set st [noise::stage $header $netlist [file join $dir stage] [dict get $isf bias]]
+    set sd [noise::stage_devices $header $netlist [file join $dir stage_devices] [dict get $isf bias]]
     set rep [noise::replica $header $netlist [file join $dir replica] $vctrl]
     set fil [noise::filter $header $netlist [file join $dir filter] $vctrl]
     set pu [noise::pump $header $netlist [file join $dir pump] $vctrl $icode]
     set ed [noise::edges $header $netlist [file join $dir edges] $ftarget]
     set costs [dict create]
     set total 0.0
-    foreach {name d} [list ring_point $rp isf $isf stage $st replica $rep filter $fil pump $pu edges $ed] {
+    foreach {name d} [list ring_point $rp isf $isf stage $st stage_devices $sd replica $rep filter $fil pump $pu edges $ed] {
         dict set costs $name [dict get $d cpu_s]
         set total [expr {$total + [dict get $d cpu_s]}]
     }
     set m [dict create channel [expr {double($ftarget) / 250e6}] f_target $ftarget band $band vctrl $vctrl icode $icode \
-        f_ring [dict get $rp f_hz] kv_hz_per_v [dict get $rp kv_hz_per_v] isf $isf stage $st replica $rep \
+        f_ring [dict get $rp f_hz] kv_hz_per_v [dict get $rp kv_hz_per_v] isf $isf stage $st stage_devices $sd replica $rep \
         filter $fil pump $pu edges $ed costs $costs cpu_s $total]
     noise::write_json [file join $dir noise_measured.json] $m
     return $m
