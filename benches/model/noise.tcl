@@ -633,6 +633,11 @@ proc noise::pump {header netlist dir vcp icode {fmin 1e3} {fmax 1e9}} {
     if {![dict exists $g5map $g5]} { return -code error "noise: pfd's Nd5 has its gate on $g5, not on vbd or a rail" }
     append text "nd5 ds [dict get $g5map $g5] vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
     append text "hdn sdn 0 vdn 1\nhup sup 0 vup 1\nhdr sdr 0 vdr 1\n"
+    # The units' k inverters start at their answer (kb = 0 with k = vdd): from 0 V on every node
+    # the first Newton step met a singular matrix there at ss (docs/failures/noise-op-thermal-node.md).
+    set ns {}
+    for {set i 0} {$i < 16} {incr i} { lappend ns "v(xu$i.kb)=0" }
+    append text ".nodeset [join $ns]\n"
     append text ".options sparse\n.control\nset wr_singlescale\nop\n"
     append text "echo idn = \$&i(vdn)\necho iup = \$&i(vup)\necho idr = \$&i(vdr)\n"
     set j 0
