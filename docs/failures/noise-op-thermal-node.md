@@ -3,7 +3,8 @@
 **What broke.** The .noise of the loop filter (lpf, its hold switches off) and the first version
 of the PFD/DAC timing deck (pfddac from its DC operating point) logged "Warning: singular matrix:
 check nodes n.xl.n3#t and vdd#branch" (and n.xp.xpfd.nfu5#t), then finished after gmin stepping.
-The project's deck runner counts a singular matrix as an error, so both runs failed.
+At ss the deck of the pump's sources did the same at "xu7.kb and vdd#branch" (the k inverter of
+a unit). The project's deck runner counts a singular matrix as an error, so these runs failed.
 
 **Cause.** The named node is the thermal node of a BSIM-CMG instance (the hold header N3 of lpf,
 the pull-up Nfu5 of the PFD's up flop) that carries no current at the operating point. From the
@@ -12,5 +13,5 @@ a singular matrix.
 
 **Fix.** The filter's .noise starts its operating point from a .nodeset near the answer (cp,
 vctrl and the filter's inner nodes at the control voltage, holdb at vdd): no warning, the same
-spectrum. The timing deck runs from initial conditions (uic, the PFD's flops cleared, as the loop
+spectrum. The pump's source deck starts every unit's kb at 0 V, its answer with k at vdd. The timing deck runs from initial conditions (uic, the PFD's flops cleared, as the loop
 deck does) with the bias cell's three gate voltages from sources at its own operating point.
