@@ -15,18 +15,25 @@
 # The control window comes first, from the PFD/DAC and bias cells at this corner (proc window).
 # The deck of each band: the vco (spice/vco.sp above the leaf cells) from an ideal vdd; vctrl from
 # an ideal source; the band bits through drv buffers tied to the rails,
-# as the logic's outputs reach the core; osc loaded as in the loop (proc osc_load: outbuf into
+# as the logic's outputs reach the core; osc loaded as in the loop (ring::osc_load in benches/ring/deck.tcl: outbuf into
 # 25 fF, the divider and the retimer). One ngspice run per band steps vctrl through the
 # window's points, one transient each, from initial conditions (uic: the divider's dynamic nodes
 # have no DC operating point), osc low and every other node at 0 V with the supply on.
 #
 # Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
-# vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings is
-# run again, longer, from the frequency seen in its first run; a point whose period holds fewer
-# than 50 of the largest time step, or whose transient stopped short ('Timestep too small', which
-# the kit's FinFET model gives now and then at the lowest control voltages), is run again with a
-# smaller one. Each point runs at most
-# three times. The trapezoidal method keeps the ring's amplitude free of numerical damping.
+# vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings (its
+# length is estimated from the band above, see `slower`) is run again, longer, from the
+# frequency seen in its first run; a point whose period holds fewer
+# than 50 of the largest time step is run again with a smaller one (neither happens when the
+# estimates below hold). Each point runs at most three times. The trapezoidal method keeps the
+# ring's amplitude free of numerical damping.
+#
+# The largest time step is at most 2 ps at every point, from the first run, whatever the ring's
+# period: the loads' edges (outbuf's stages, the retimer's and the divider's flops, 10 ps or so)
+# need it. With a largest step of a fiftieth of the period (4.5 to 6 ps in the lower bands) the
+# kit's FinFET model stopped transients with 'Timestep too small' on the first edges of the
+# retimer, outbuf or divider (docs/failures/ring-load-edge-step.md). Any ngspice error, that one
+# included, fails the bench: no point is run again after a stop.
 #
 # Prints, as `name = number`: f_low_ghz (band 0 at vc_lo), f_high_ghz (band 7 at vc_hi),
 # overlap_pct (the least over the seven adjacent pairs, see ring::overlap), vc_lo, vc_hi,
@@ -36,10 +43,10 @@
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 7 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs first (3 ns, 2 ps largest step); each
-# lower band takes its steps and length from the band above, so each transient holds about 700
-# time points. Measured: 50 to 70 s of one core per corner and temperature (tt, ss, ff at -40
-# and 125 C, and tt at 25 C), one or two points a run rerun with a smaller step.
+# Cost: 8 bands x 7 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
+# first (3 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
+# band above and a largest step of 2 ps or a fiftieth of that band's period if smaller. Prints
+# cpu_s, the processor time of every ngspice run.
 
 set root [pwd]
 if {![file isfile [file join $root benches ring measure.tcl]]} {
@@ -47,6 +54,8 @@ if {![file isfile [file join $root benches ring measure.tcl]]} {
     exit 1
 }
 source [file join $root benches ring measure.tcl]
+source [file join $root benches ring deck.tcl]
+source [file join $root benches lib deck.tcl]
 
 # The control window {vc_lo vc_hi} in volts: the range of the pump node over which the PFD/DAC's
 # up and down unit currents stay within 10 % of their mid-window value, measured at this corner
@@ -63,9 +72,16 @@ set npoints 7
 # Start-up time skipped before counting crossings, and crossings needed after it.
 set t_skip 1.0e-9
 set need 6
-# First run of each point: transient length and largest step.
+# First run of band 7: transient length and largest step (a fiftieth of a period up to 16 GHz).
 set tstop0 3e-9
-set tmax0 2e-12
+set tmax0 1.2e-12
+# The largest step of any run: the loads' edges need it (see the header).
+set tmax_cap 2e-12
+# A band runs at least this share of the frequency of the band above at the same control voltage
+# (measured at ff, -40 and 125 C: 0.78 to 0.91 between adjacent bands; the top step is the
+# largest, and larger at ss, where cfac is 1.2), which sets the length of its runs; a point that
+# still has too few crossings is run again, longer.
+set slower 0.7
 # Steps per period required of the largest time step.
 set steps_per_period 50
 set bands {0 1 2 3 4 5 6 7}
@@ -76,51 +92,21 @@ proc fail {message} {
     exit 1
 }
 
-# The load on osc, as in the loop: outbuf into the tile's 25 fF clock root, the divider (its first
-# cell's clock input and its output flop; ratio 16 through drv buffers tied to the rails) and the
-# retimer's two flops.
-proc osc_load {} {
-    return {
-* osc load: outbuf into 25 fF, the mmd at ratio 16 and the retimer
-xbuf osc clk_out vdd vss outbuf
-cclk clk_out vss 25f
-xdr0 vss ratio0 vdd vss drv
-xdr1 vss ratio1 vdd vss drv
-xdr2 vss ratio2 vdd vss drv
-xdr3 vss ratio3 vdd vss drv
-xdr4 vdd ratio4 vdd vss drv
-xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss mmd
-xret osc div phi0 phi1 vdd vss retime
-}
-}
-
 # Writes the deck of one band, running the given points: a list of {index vctrl tstop tmax}.
 proc write_deck {path band runs tag} {
     global env root
-    set bits {}
-    foreach k {0 1 2} { lappend bits [expr {($band >> $k) & 1}] }
     set h [open $path w]
     puts $h "* ring bench: band $band ($tag)"
     puts $h ".include $env(SIGNOFF_HEADER)"
     puts $h ".include $env(SIGNOFF_NETLIST)"
     foreach block {vco mmd retime} { puts $h ".include [file join $root spice $block.sp]" }
-    puts $h "vdd vdd 0 {vdd}"
-    puts $h "vss vss 0 0"
-    # vctrl from an ideal source: the tuning curve is the ring's frequency at a held control
-    # voltage (in the loop, the filter's C2, 10.4 pF, holds it). A source behind 1 kohm and 20 fF made
-    # vctrl a node of its own, on which the FinFET model stopped transients at the lowest
-    # voltages with 'Timestep too small' (docs/failures/ring-vctrl-timestep.md).
-    puts $h "vc vctrl vss dc 0.35"
-    # The band bits, as from the logic: drv buffers, each tied to a rail.
-    foreach k {0 1 2} {
-        puts $h "xdb$k [expr {[lindex $bits $k] ? {vdd} : {vss}}] band$k vdd vss drv"
-    }
-    puts $h "xvco vctrl band0 band1 band2 osc vdd vss vco"
-    puts $h [osc_load]
+    # The circuit (benches/ring/deck.tcl): vctrl from an ideal source, altered for each point.
+    puts $h [ring::circuit $band 0.35]
     # vdd named with osc: with uic a capacitor starts with the difference of its nodes' initial
     # conditions, and the replica bias's 20 fF from vbp to vdd would start with vdd at 0 V.
     puts $h ".ic v(vdd)={vdd} v(osc)=0"
-    puts $h ".options method=trap"
+    # KLU: the same solution as the default sparse solver, in less processor time.
+    puts $h ".options method=trap klu"
     puts $h ".control"
     puts $h "set wr_singlescale"
     foreach run $runs {
@@ -135,27 +121,15 @@ proc write_deck {path band runs tag} {
     close $h
 }
 
-# Runs one deck; fails unless ngspice ended the whole control section without an error.
-proc run_deck {deck log} {
-    global env
-    set failed [catch {exec ngspice -b $deck >& $log} said]
-    set h [open $log]
-    set text [read $h]
-    close $h
-    # ngspice exits non-zero when the last transient of a deck stopped with 'Timestep too small'
-    # (it then says "no simulations run"); that point is run again like any that stopped short.
-    if {$failed && !([string first ring_deck_done $text] >= 0 && [regexp -nocase {timestep too small} $text])} {
-        fail "ngspice failed on $deck (see $log): [lindex [split $said \n] 0]"
-    }
-    # A transient that stops with 'Timestep too small' is left to the caller, which runs that
-    # point again with a smaller step; any other error fails the bench.
-    foreach line [split $text \n] {
-        if {[regexp -nocase {timestep too small|simulation\(s\) aborted|incomplete or empty netlist|no simulations run|no "\.plot"} $line]} { continue }
-        if {[regexp -nocase {error|singular|no such vector|doAnalyses} $line]} {
-            fail "ngspice reported '[string trim $line]' on $deck (see $log)"
-        }
-    }
-    if {[string first ring_deck_done $text] < 0} { fail "ngspice did not finish $deck (see $log)" }
+# Runs one deck (deck::ngspice: fails on a non-zero exit, on any error line of the log,
+# 'Timestep too small' among them, and on a log with no finished analysis), adds its processor
+# time to cpu, and fails unless the control section ran to its end.
+set cpu 0.0
+proc run_deck {deck} {
+    global cpu
+    if {[catch {deck::ngspice [file dirname $deck] [file tail $deck]} text]} { fail $text }
+    set cpu [expr {$cpu + [deck::cpu_seconds [file tail $deck]]}]
+    if {[string first ring_deck_done $text] < 0} { fail "ngspice did not finish $deck (see [file rootname $deck].log)" }
 }
 
 # --- inputs
@@ -196,7 +170,7 @@ foreach band [lsort -integer -decreasing $bands] {
     foreach vc $vcs {
         if {[dict exists $freq [expr {$band + 1}] $i]} {
             set fe [dict get $freq [expr {$band + 1}] $i]
-            lappend runs [list $i $vc [expr {$t_skip + ($need + 0.5) / (0.6 * $fe)}] [expr {0.9 / ($fe * $steps_per_period)}]]
+            lappend runs [list $i $vc [expr {$t_skip + ($need + 0.5) / ($slower * $fe)}] [expr {min($tmax_cap, 0.9 / ($fe * $steps_per_period))}]]
         } else {
             lappend runs [list $i $vc $tstop0 $tmax0]
         }
@@ -206,32 +180,27 @@ foreach band [lsort -integer -decreasing $bands] {
         if {$pass > 3} { fail "band $band: points [lmap r $runs {lindex $r 1}] V still short of crossings or steps after three runs" }
         set deck [file join $env(SIGNOFF_DIR) ring_b${band}_r$pass.sp]
         write_deck $deck $band $runs r$pass
-        run_deck $deck [file rootname $deck].log
+        run_deck $deck
         set again {}
         foreach run $runs {
             lassign $run i vc tstop tmax
             set file [file join $env(SIGNOFF_DIR) ring_b${band}_p${i}_r$pass.data]
-            if {![file exists $file]} {
-                set wave {}
-            } elseif {[catch {ring::read_wave $file} wave]} {
-                fail "band $band, vctrl $vc V: $wave"
-            }
-            set tend [expr {[llength $wave] >= 2 ? [lindex $wave end-1] : 0.0}]
+            if {[catch {ring::read_wave $file} wave]} { fail "band $band, vctrl $vc V: $wave" }
+            set tend [lindex $wave end-1]
             if {$tend < 0.999 * $tstop} {
-                # The transient stopped short (ngspice: 'Timestep too small'): again, a smaller step.
-                puts "# band $band, vctrl $vc V: the transient stopped at [format %.4g $tend] s of [format %.4g $tstop] s in run $pass; run again with the largest step at 0.6 of [format %.4g $tmax] s"
-                lappend again [list $i $vc $tstop [expr {0.6 * $tmax}]]
-                continue
+                fail "band $band, vctrl $vc V: the transient stopped at [format %.4g $tend] s of [format %.4g $tstop] s (see [file rootname $deck].log)"
             }
             set cross [ring::rising_crossings $wave $level]
             if {[catch {ring::frequency $cross $t_skip $need} f]} {
                 # Too slow for this run: estimate from what crossed, then run longer.
                 if {[llength $cross] < 2} { fail "band $band, vctrl $vc V: osc has [llength $cross] rising crossings in $tstop s: no oscillation" }
                 set fe [expr {([llength $cross] - 1) / ([lindex $cross end] - [lindex $cross 0])}]
+                puts "# band $band, vctrl $vc V: [llength $cross] crossings in run $pass; run again, longer"
                 lappend again [list $i $vc [expr {$t_skip + ($need + 1.5) / $fe}] $tmax]
                 continue
             }
             if {$f * $tmax * $steps_per_period > 1.0} {
+                puts "# band $band, vctrl $vc V: [format %.3f [expr {$f / 1e9}]] GHz holds fewer than $steps_per_period largest steps in run $pass; run again with a smaller one"
                 lappend again [list $i $vc $tstop [expr {0.9 / ($f * $steps_per_period)}]]
                 continue
             }
@@ -281,4 +250,5 @@ foreach band $bands {
     puts [format "kvco_b%d_ghz_per_v = %.3f" $band [dict get $gains $band]]
 }
 puts [format "slope_min_ghz_per_v = %.3f" $slope_min]
+puts [format "cpu_s = %.1f" $cpu]
 exit 0

@@ -10,3 +10,6 @@ a step can follow, and the step control collapses. Measured on band 2 at tt, -40
 of 7.4 ps fails, 5 ps and less runs.
 
 **Fix.** No step above 5 ps in the ring bench (the loop bench's step is already 5 ps at 4 GHz).
+
+**Later.** A largest step of 4.5 to 6 ps still stopped transients on the loads' edges at ff, -40 C;
+the bench now holds every step at 2 ps or less (ring-load-edge-step.md).
