@@ -360,6 +360,13 @@ def sequence_jitter(seq_s, f_lines_h, fref=FREF, f_lo=F_LO, f_hi=F_HI):
 
 # --------------------------------------------------------------------------- the loop
 
+def default_grid(fref=FREF, per_decade=50):
+    """The CLI's grid: 10 kHz to 0.48 fref (the reference-side sources are sampled at fref), about
+    per_decade points a decade."""
+    top = math.log10(0.48 * fref)
+    return np.logspace(4, top, int(round((top - 4) * per_decade)) + 1)
+
+
 def first_order_loop(f, fc):
     """H = 1 / (1 + j f / fc) and E = 1 - H: a first-order loop of bandwidth fc."""
     f = check_grid(f)
@@ -587,7 +594,7 @@ def main(argv=None):
                 raise NoiseInputError(f"cannot read the pump's measurements {a.pump}: {err}") from None
         if not (a.fc > 0 and math.isfinite(a.fc)):
             raise NoiseInputError("--fc must be a positive frequency")
-        f = np.logspace(4, 9, 251)
+        f = default_grid()
         h, e = first_order_loop(f, a.fc)
         r = budget(m, f, h, e)
         info = r["info"]

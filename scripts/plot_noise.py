@@ -83,8 +83,10 @@ def main(argv=None):
     import matplotlib.pyplot as plt
     fig, ax = plt.subplots(figsize=(8, 6), dpi=100)
     f = cols["f_hz"]
-    for name in head[1:-1]:
-        ax.semilogx(f, cols[name], label=name, linewidth=1.2)
+    colours = plt.get_cmap("tab20").colors
+    for i, name in enumerate(head[1:-1]):
+        ax.semilogx(f, cols[name], label=name, linewidth=1.3, color=colours[(2 * i) % 20 + (i // 10) % 2],
+                    linestyle="-" if i < 10 else "--")
     ax.semilogx(f, cols["total"], label="total", color="black", linewidth=2.2)
     ax.axvspan(1e5, 1e8, color="0.92", zorder=0, label="integration band")
     top = max(max(cols[n]) for n in head[1:])

@@ -215,7 +215,8 @@ def test_cli_writes_the_table_and_prints_the_jitter(tmp_path):
     for name in ("ring", "ring_replica", "filter", "pump_units", "pump_up", "reset_delay", "bias",
                  "ref_buffer", "retimer", "reference", "quantization"):
         assert name in head
-    assert len(lines) == 2 + 251
+    assert len(lines) == 2 + noise.default_grid().size
+    assert float(lines[-1].split(",")[0]) == pytest.approx(0.48 * 250e6, rel=1e-4)
 
 
 @pytest.mark.parametrize("spoil, said", [

@@ -1,0 +1,85 @@
+# The jitter estimate
+
+The specification's row jitter is the integrated rms jitter from 100 kHz to 100 MHz at
+4.00390625 GHz (channel 16+1/64), typical corner. ngspice has no periodic noise analysis and its
+devices are silent in transient, so the figure is an **estimate**: simulated sensitivities (the
+ring's impulse sensitivity from charge kicks in one transient) and device noise (.noise at bias
+points) combined by equations. The jitter of a noiseless transient is never used as random jitter.
+The model bench (benches/model.tcl) runs the same measurements at tt and integrates them through the
+model's own loop transfers; the figures below come from the stand-alone run through a first-order
+loop and are not the model bench's.
+
+## How
+
+| Source | Measured by (benches/model/noise.tcl) | Turned into a spectrum by (model/noise.py) |
+|---|---|---|
+| ring | `noise::isf`: 36 kicks of 1 fC into osc in one transient of the ring with its real loads (outbuf into 25 fF, divider at ratio 16, retimer, vctrl through lpf), 1/200 of a period largest step; `noise::stage_devices`: each device of the stage that drives osc at 36 bias points of the unkicked cycle, its own .noise and the transfer of its current into osc | Hajimiri's model: white noise through the ISF's rms, each device's flicker through its own effective ISF mean (a device's flicker keeps its sign through the cycle), three equal stages |
+| ring replica | `noise::replica`: .noise of vbp from vco_bias, vctrl held | vbp's gain from the ISF and each bias point's conductance to vbp |
+| filter | `noise::filter`: .noise of vctrl from lpf, cp fed through 1 Gohm | the measured ring gain, Kv / f |
+| pump units, up source | `noise::pump`: .noise of the sixteen dac_unit and the up_src at their on-state, gates held | current noise times conduction time over the pump's gain (16 Iu); white part over the window, low-frequency part held through it |
+| reset delay | the same deck: pfd's Nd5 (with its switch Nd6) charging its node at vdd/2; its charging time and the up pulse from one pfddac transient | the same formula through the width of the up pulse |
+| bias | `noise::pump`: one .noise of the move of the lock point that the bias cell's noise makes through all three currents (units, up source, reset delay) | taken as it is (s^2/Hz) |
+| reference buffer, retimer | `noise::edges`: each switching node at mid-transition, its noise and current, and its 20-80 % time from a transient with loads | edge jitter once a reference period; the retimer weighted for the share of units that each of phi0 and phi1 times |
+| divider | the same, mmd_negff's output stage | none: the retimer samples div on the VCO's edge; 0.12 ps rms an edge against a margin of more than 56 ps |
+| reference | not measured: a stated profile, -155 dBc/Hz floor and -135 dBc/Hz at 10 kHz falling as 1/f (a crystal-class 250 MHz source, an assumption) | |
+| quantization | none: the split's first-order error-feedback modulator (Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 4.2.1), step Tv/16 | first-order shaped uniform error |
+
+Checks inside the run: the ring's gain computed from the ISF and the stage's conductance to
+vctrl (and through the replica to vbp) is 7.94 GHz/V against 8.02 GHz/V from the ring runs; the
+white phase noise of the stage summed device by device equals the lumped stage's (-87.8 dBc/Hz at
+1 MHz free-running, three stages).
+
+## The stand-alone run
+
+run4: `tclsh benches/model/noise_run.tcl build/w-noise/run4/header.sp build/w-noise/run4/netlist.sp
+build/w-noise/run4` (header from `scripts/header.tcl tt`, netlist the leaf cells of that commit),
+2026-12-19 06:30 UTC, commit b890a1f; then `python3 model/noise.py
+build/w-noise/run4/noise_measured.json --out build/w-noise/run4`, first-order loop H = 1/(1 + jf/5 MHz).
+`make noise` runs the same. Band 4 (band search from mid-window), icode 5 (rtl/icode_table.svh),
+vctrl 0.39906 V, ring 4.0046 GHz. Source: schematic netlists (transistors) for every measured
+quantity, the model's equations for the spectra. Estimate.
+
+| Source | rms jitter, ps (estimate) |
+|---|---|
+| bias (the up pulse's width follows the bias reference) | 1.87 |
+| reset delay (its own starving device) | 1.67 |
+| ring (stage devices) | 1.33 |
+| ring replica (vbp) | 0.84 |
+| filter (R1, R2) | 0.64 |
+| quantization of the split | 0.44 |
+| up source | 0.28 |
+| units | 0.23 |
+| reference (stated profile) | 0.05 |
+| retimer | 0.03 |
+| reference buffer | 0.03 |
+| **total** | **3.08** |
+
+![Phase noise by source at 4.00390625 GHz, tt, estimate](plots/phase_noise_tt.png)
+
+The plot: `python3 scripts/plot_noise.py build/w-noise/run4/noise_by_source.csv
+docs/plots/phase_noise_tt.png --title ...`, from run4's table.
+
+Not counted: the band bank's switches (in series with their capacitors), the PFD's own gates
+(flops, the dn0 and dn1 drivers: of the order of the retimer's share), supply noise, mismatch; the
+three stages are taken as equal (osc carries the loads); the stage's noise is taken at DC bias
+points (quasi-static).
+
+## What the reset delay would buy
+
+The up pulse's width dominates: its starving device's own noise (about 1 uA into 1.1 fF) and the
+bias reference's noise, which the width follows (Tup = C V / Id, Id mirrored from vbd) while the
+pump's currents, which follow it too, cancel between up and down. Measured at tt with variants of
+the cells in a copy of the netlist (noise::pump on the variant; the ring's measurements are those of
+run4, which no variant touches), not committed:
+
+| Variant | Tup tt / ss / ff (ps) | reset delay | bias | total (ps) |
+|---|---|---|---|---|
+| as built | 511.2 / 524.4 / 448.3 | 1.67 | 1.87 | 3.08 |
+| 4 x the delay's charge: Nd5 8 fins, Nd6 and Nd9 4, Cd 4.75 fF; the bb replica alike (Ne5 8, Ne6 and Ne9 4, Ce 5.15 fF) | 511.4 / 531.1 / 437.2 | 0.83 | 1.85 | 2.71 |
+| vbd decoupled by 1 pF (bias C3, now 50 fF) | 511.2 at tt (DC unchanged) | 1.67 | 0.92 | 2.62 |
+| both | 511.4 at tt | 0.83 | 0.91 | 2.18 |
+| Nd5's gate at vss (not from vbd), Cd 23.5 fF | 510 / 964 / 265 | 0.23 | 0.54 | 1.89 |
+
+The last is refused: at ff its up pulse (265 ps) is shorter than the slowest VCO period (333 ps).
+Not measured for the variants: the bb decision point, the loop, the bias cell's start-up with 1 pF
+on vbd.
