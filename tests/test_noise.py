@@ -98,6 +98,46 @@ def test_ring_flicker_goes_through_the_isf_mean():
     assert parts["gamma_dc"] == pytest.approx(0.3, rel=1e-6)
 
 
+def test_ring_devices_one_device_as_the_lumped_stage():
+    # One device, transfer 1, current of one sign: the device-by-device sum is the lumped one.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = (0.3 + np.cos(2 * math.pi * x)) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22, flicker_corner=1e5)
+    f = np.array([1e4, 1e6])
+    lumped, lp = noise.ring_phase_psd(f, F0, x, h, xb, nf, psd, stages=1, q_max=q)
+    dev, dp = noise.ring_phase_psd_devices(f, F0, x, h, xb, nf, np.ones((36, 1)), np.ones((36, 1)),
+                                           psd[:, None, :], stages=1)
+    assert dev == pytest.approx(lumped, rel=1e-6)
+    assert dp["white"] == pytest.approx(lp["white"], rel=1e-6)
+
+
+def test_ring_devices_flicker_of_two_devices_adds_in_power():
+    # Two devices, each conducting on its own half of the cycle, where h has opposite signs
+    # (h = cos): lumped, their flicker would cancel in the mean of Gamma; one by one it adds.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = np.cos(2 * math.pi * x) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22, flicker_corner=1e5)
+    on = (np.cos(2 * math.pi * xb) > 0).astype(float)
+    t = np.stack([on, 1 - on], axis=1)
+    ids = np.stack([np.ones(36), -np.ones(36)], axis=1)
+    f = np.array([1e4, 1e6])
+    _, dp = noise.ring_phase_psd_devices(f, F0, x, h, xb, nf, t, ids, np.stack([psd, psd], axis=1), stages=1)
+    one = dp["by_device"][0][0]
+    assert dp["by_device"][1][0] == pytest.approx(one, rel=1e-6)
+    assert dp["flicker"][0] == pytest.approx(2 * one, rel=1e-6)
+    # By hand: mean(Gamma t) over the half where cos > 0 is (1/36)(1 + 2 (cos 10 + ... + cos 80 deg))
+    # = (1 + 2 * 5.21503) / 36 = 0.317502 (36 points, 10 deg apart; 90 deg adds nothing); the
+    # flicker part at 1e4 Hz is 10 S_w; S_phi = Gamma^2 S / (q^2 w^2).
+    g = np.mean(np.cos(2 * math.pi * xb) * on)
+    assert g == pytest.approx(0.317502, rel=1e-5)
+    want = g ** 2 * 10 * 1e-22 / (q ** 2 * (2 * math.pi * 1e4) ** 2)
+    assert one == pytest.approx(want, rel=2e-3)
+    _, lp = noise.ring_phase_psd(f, F0, x, h, xb, nf, psd, stages=1, q_max=q)
+    assert lp["flicker"][0] < 1e-3 * dp["flicker"][0]
+
+
 def test_line_gain():
     # h = 400 s/C everywhere, g = 5e-5 A/V: 3 f0 h g = 3 * 4e9 * 400 * 5e-5 = 2.4e8 Hz/V.
     x = np.arange(36) / 36

@@ -77,7 +77,11 @@
 #   noise::kick_shifts edges kicks
 #       The measurement of isf, without ngspice (tests/test_noise.tcl).
 #
-# Cost at tt (the stand-alone run, build/w-noise): see each proc's cpu_s, which the caller prints.
+# Cost at tt, measured (benches/model/noise_run.tcl, 2026-12-19): ring_point 87 s of one core (band
+# search from mid-window and a secant search, 12-period runs of the ring with its loads at 1/200
+# of a period), isf 158 s (41 ns of the same ring), stage 0.6 s, stage_devices 1.9 s, replica and
+# filter under 0.1 s, pump 16 s, edges 3.5 s: 267 s in all. Given band and vctrl, ring_point
+# takes two ring runs (about 45 s).
 
 set noise_lib_dir [file dirname [file normalize [info script]]]
 source [file join $noise_lib_dir .. lib deck.tcl]
