@@ -27,7 +27,10 @@ loop and are not the model bench's.
 Checks inside the run: the ring's gain computed from the ISF and the stage's conductance to
 vctrl (and through the replica to vbp) is 7.94 GHz/V against 8.02 GHz/V from the ring runs; the
 white phase noise of the stage summed device by device equals the lumped stage's (-87.8 dBc/Hz at
-1 MHz free-running, three stages).
+1 MHz free-running, three stages). Linearity of the kicks: the same transient with kicks of 0.5 fC
+(build/w-noise/isf_half, 06:41 UTC, 143 s of one core) gives an ISF rms 2 % higher, the ring's
+share 1.34 ps against 1.33 ps and the same total, 3.08 ps. The edge fits leave 31 fs rms (47 fs
+with the half kicks), the divider's load pattern on osc, against delays of up to 1.7 ps a kick.
 
 ## The stand-alone run
 
