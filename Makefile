@@ -1,6 +1,7 @@
 # deltatile: build and check targets. Every run folder is under build/.
 #   make loop  [CORNER=tt] [FRAC=16.125]  the whole loop on transistors, near lock (bench loop)
 #   make blocks [CORNER=tt]               the block benches at one corner (bench ring, both temperatures)
+#   make model [CORNER=tt]                the model fitted at one corner and the transistor step (benches model, step)
 #   make test                              the whole check: the project's tests, then signoff run, whole
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
 #   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
@@ -13,7 +14,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks test unit-tests signoff pending plots noise
+.PHONY: netlist spiceinit loop blocks model plot-step test unit-tests signoff pending plots noise
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -30,6 +31,23 @@ loop:
 	@tclsh scripts/check_args.tcl corner '$(CORNER)' frac '$(FRAC)'
 	$(MAKE) --no-print-directory netlist
 	signoff sim $(CONFIG) loop --corner $(CORNER) --at frac=$(FRAC) --out build/loop/$(CORNER)-$(FRAC)
+
+# The model fitted to the blocks at one corner (bench model), then checked against a phase step of
+# the whole transistor loop at channel 16+1/8 (bench step).
+model:
+	@tclsh scripts/check_args.tcl corner '$(CORNER)'
+	$(MAKE) --no-print-directory netlist spiceinit
+	signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)
+	signoff sim $(CONFIG) step --corner $(CORNER) --at frac=16.125 --out build/model/$(CORNER)-step
+
+# The step plot (scripts/plot_step.py) from a step run's step_compare.csv: STEPRUN is the run
+# folder of `make model` or of `signoff sim ... step`, STEPNAME the run as the title names it.
+STEPRUN ?= build/model/tt-step
+STEPNAME ?= $(STEPRUN)
+plot-step:
+	@mkdir -p docs/plots
+	python3 scripts/plot_step.py $$(ls $(STEPRUN)/spec/step/*/step_compare.csv | head -1) docs/plots/step_tt.png \
+	    --title "Reference phase step at tt, channel 16+1/8: transistors and model ($(STEPNAME))"
 
 blocks:
 	@tclsh scripts/check_args.tcl corner '$(CORNER)'

@@ -22,7 +22,8 @@ measured at this corner in the same run (its model_params.json), by the phase-do
   qn_suppression_db
       the output phase noise at 10 MHz (the mean PSD over 8 to 12 MHz) with the share active
       (the trimmed gain 1 / dac_gain, equal units) against the same loop with the share held at
-      zero, at channel 16 + 19661/65536 (a residue that does not repeat within the run).
+      zero, the quantization error taken as white (a uniform residue drawn each cycle, fixed
+      seed, at 16+1/2; a channel's own residue repeats and gives lines, not noise).
   jitter_ps
       at the typical corner only, when the noise estimate has run: model/noise.py integrates the
       bench's noise sources through this model's transfers at 4.00390625 GHz.
@@ -108,24 +109,31 @@ def frac_spur(p, table, seeds):
     return out, band, icode
 
 
-def qn_suppression(p, table, periods=16384):
-    n, word = 16, 19661
-    f = word / 65536
+def qn_suppression(p, table, periods=16384, seed=1):
+    """The quantization noise's suppression at 10 MHz: the output's phase PSD (the mean over 8 to
+    12 MHz, Welch, Hann windows of 2048 periods) with the share active (gain 1 / dac_gain, equal
+    units) against the share held at zero. The quantization error is taken as noise, as the row's
+    quantization noise is (Meninger 4.1.4: a white, uniform residue): the divider edge n comes
+    r_n Tv early, r_n drawn uniform on 0..1 each cycle (NumPy's generator, fixed seed), at the
+    channel 16+1/2; a channel's own accumulator residue repeats and gives lines, not noise."""
+    n, f = 16, 0.5
     fc = (n + f) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = table[band]
+    residues = np.random.default_rng(seed).random(periods + 1024)
     psd = {}
     for share in (True, False):
         res = pll.simulate(p, n, f, band, icode, periods + 1024, share=share, gain_word=1 / p.dac_gain,
-                           record_from=1024)
-        th = res["theta"] - np.mean(res["theta"])
+                           record_from=1024, residues=residues)
+        th = res["theta"]
         seg = 2048
         win = np.hanning(seg)
+        x0 = np.arange(seg)
         acc = np.zeros(seg // 2 + 1)
         count = 0
         for k in range(0, th.size - seg + 1, seg // 2):
             x = th[k:k + seg]
-            x = x - np.polyval(np.polyfit(np.arange(seg), x, 1), np.arange(seg))
+            x = x - np.polyval(np.polyfit(x0, x, 1), x0)
             acc += np.abs(np.fft.rfft(x * win)) ** 2
             count += 1
         freq = np.fft.rfftfreq(seg, 1 / p.fref_hz)
@@ -196,18 +204,30 @@ def main(argv=None):
     print(f"settle_ns = {t * 1e9:.2f}")
 
     seeds = p.units_rel if p.units_rel else [[1.0] * 16]
-    spurs, band, icode = frac_spur(p, table, seeds)
-    for dwa, (s, i, g, sat) in spurs.items():
-        print(f"# frac spur {'with dynamic matching' if dwa else 'thermometer, no dynamic matching'}: worst "
-              f"{s:.2f} dBc at seed {i + 1} of {len(seeds)} (trimmed gain {g:.4f}{', at an end stop' if sat else ''}); "
-              f"band {band}, icode {icode}")
-    print(f"frac_spur_dwa_dbc = {spurs[True][0]:.3f}")
-    print(f"frac_spur_thermo_dbc = {spurs[False][0]:.3f}")
-    print(f"frac_spur_dbc = {spurs[True][0]:.3f}")
+    try:
+        spurs, band, icode = frac_spur(p, table, seeds)
+    except (ValueError, OSError) as e:
+        print(f"# frac spur: the trim's algorithm could not be run ({e}): no figure")
+        spurs = None
+    if spurs:
+        for dwa, (s, i, g, sat) in spurs.items():
+            print(f"# frac spur {'with dynamic matching' if dwa else 'thermometer, no dynamic matching'}: worst "
+                  f"{s:.2f} dBc at seed {i + 1} of {len(seeds)} (trimmed gain {g:.4f}{', at an end stop' if sat else ''}); "
+                  f"band {band}, icode {icode}")
+        print(f"frac_spur_dwa_dbc = {spurs[True][0]:.3f}")
+        print(f"frac_spur_thermo_dbc = {spurs[False][0]:.3f}")
+        print(f"frac_spur_dbc = {spurs[True][0]:.3f}")
+    # for comparison: the spur at the gain that cancels exactly (1 / dac_gain), no trim
+    n, f = 16, 1 / 64
+    band = pll.band_search(p, (n + f) * p.fref_hz)
+    worst = max(pll.spur_dbc(pll.simulate(p, n, f, band, table[band], 1536, units=u, dwa=True, gain_word=1 / p.dac_gain,
+                                          record_from=512)["theta"], p.fref_hz, p.fref_hz / 64, (n + f) * p.fref_hz)
+                for u in seeds)
+    print(f"# frac spur at the exact gain 1 / dac_gain (no trim), dynamic matching, worst over the seeds: {worst:.2f} dBc")
 
     qn, band, icode = qn_suppression(p, table)
-    print(f"# quantization noise at 8 to 12 MHz, channel 16+19661/65536, band {band}, icode {icode}: share active "
-          "(gain 1 / dac_gain, equal units) against the share held at zero")
+    print(f"# quantization noise at 8 to 12 MHz, a white uniform residue at 16+1/2, band {band}, icode {icode}: "
+          "share active (gain 1 / dac_gain, equal units) against the share held at zero")
     print(f"qn_suppression_db = {qn:.3f}")
 
     if args.noise:

@@ -54,8 +54,12 @@ def choose(p):
     vmid = 0.5 * (p.vc_lo + p.vc_hi)
     table, report = [], []
     for b in range(8):
-        fcs = picked[b] or [float(pll.tuning(p, b)(vmid))]
+        fcs = picked[b] or [pll.mid_frequency(p, b)]
         best = None
+        if len(p.bands[b]["vctrl"]) < 3:
+            table.append(None)
+            report.append(f"band {b}: measured at mid-window only (no channel picks it): no code chosen")
+            continue
         for ic in range(16):
             bws = [pll._bandwidth_peaking(constants_at(p, fc, b, ic), p.fref_hz)[0] for fc in fcs]
             cost = max(abs(math.log(x / TARGET)) for x in bws)

@@ -95,7 +95,9 @@ FREF = 250e6
 class Params:
     """The loop's parameters at one corner, as the model bench measures them.
 
-    bands        eight tuning curves: {"band": b, "vctrl": [V ...], "f_hz": [Hz ...]}
+    bands        eight tuning curves: {"band": b, "vctrl": [V ...], "f_hz": [Hz ...]} (three or more
+                 points; or one, at mid-window, for a band that no channel picks), or None for a
+                 band not measured (band search then fails)
     vc_lo, vc_hi the pump's control window (V)
     iu_a         the unit current at mid-window for icode 0..15 (A)
     iup_ratio    the up source over sixteen units (1 = matched), at icode 7
@@ -134,10 +136,18 @@ class Params:
     def __post_init__(self):
         if len(self.bands) != 8:
             raise ValueError(f"the parameters hold {len(self.bands)} bands, not 8")
+        if all(b is None for b in self.bands):
+            raise ValueError("no band is measured")
         for i, b in enumerate(self.bands):
+            if b is None:
+                continue                 # not measured (the step bench measures its band only)
             v, f = np.asarray(b["vctrl"], float), np.asarray(b["f_hz"], float)
-            if int(b["band"]) != i or v.size < 3 or v.size != f.size:
-                raise ValueError(f"band {i}: needs its number and three or more (vctrl, f_hz) points")
+            if int(b["band"]) != i or v.size not in (1,) and v.size < 3 or v.size != f.size:
+                raise ValueError(f"band {i}: needs its number and one (mid-window) or three or more (vctrl, f_hz) points")
+            if v.size == 1:
+                if abs(v[0] - 0.5 * (self.vc_lo + self.vc_hi)) > 1e-3 or not f[0] > 0:
+                    raise ValueError(f"band {i}: a single point must be at mid-window")
+                continue
             if not (np.all(np.diff(v) > 0) and np.all(np.diff(f) > 0)):
                 raise ValueError(f"band {i}: the tuning curve must rise with vctrl")
         if len(self.iu_a) != 16 or min(self.iu_a) <= 0:
@@ -192,13 +202,26 @@ def read_icode_table(path=ICODE_TABLE):
 def tuning(p, band):
     """f_b(v) of one band: a monotone cubic through the measured points (linear beyond them)."""
     b = p.bands[band]
+    if b is None:
+        raise ValueError(f"band {band} was not measured")
+    if len(b["vctrl"]) < 3:
+        raise ValueError(f"band {band} was measured at mid-window only")
     return PchipInterpolator(np.asarray(b["vctrl"], float), np.asarray(b["f_hz"], float), extrapolate=True)
 
 
 def band_search(p, fc):
     """The band whose frequency at mid-window is nearest the channel, as band search picks it."""
-    vmid = 0.5 * (p.vc_lo + p.vc_hi)
-    return int(np.argmin([abs(float(tuning(p, b)(vmid)) - fc) for b in range(8)]))
+    return int(np.argmin([abs(mid_frequency(p, b) - fc) for b in range(8)]))
+
+
+def mid_frequency(p, band):
+    """The band's frequency at mid-window: its single point, or its curve there."""
+    b = p.bands[band]
+    if b is None:
+        raise ValueError(f"band {band} was not measured")
+    if len(b["vctrl"]) == 1:
+        return float(b["f_hz"][0])
+    return float(tuning(p, band)(0.5 * (p.vc_lo + p.vc_hi)))
 
 
 def operating_point(p, band, fc):
@@ -400,12 +423,15 @@ def bend_at(p, k):
 
 
 def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None, units=None,
-             dwa=False, share=True, gain_word=1.0, trim=None, record_from=0):
+             dwa=False, share=True, gain_word=1.0, trim=None, record_from=0, residues=None):
     """The loop in time, one comparison a reference period, from lock at the channel (or from
     start = (n_int0, frac0): locked at that channel, then switched at n = 0 to this one).
     ref_delay(n): the reference's phase in seconds (default 0). units: sixteen unit currents
     relative to their mean (default equal). trim: an object with .update(bb, q, r) returning
-    the gain word (the DAC-gain trim), or None for a fixed gain_word.
+    the gain word (the DAC-gain trim), .cal_f and .word() (the calibration fraction it feeds the
+    accumulator while cal_f), or None for a fixed gain_word. residues: a divider error for each
+    cycle (0..1 of a VCO period) in place of the accumulator's: the divider edge n comes r_n Tv
+    before the channel's grid (Meninger's model of a white quantization error).
     Returns arrays per comparison: t_ref, theta (d at the reference edge), vctrl, q, bb, te
     (t_ref - t_phi0 - L0 - q Tv / 16), r, gain."""
     c = loop_constants(p, n_int, frac, band, icode)
@@ -439,9 +465,21 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     d = 0.0
     t_now = -T / 2
     out = {k: [] for k in ("t_ref", "theta", "vctrl", "q", "bb", "te", "r", "gain")}
+    # the VCO cycles the divider has counted at edge n: n (N + F) - r_n for a fixed fraction
+    # (rtl/frac_acc.sv: ratio N + carry); during the trim's calibration fraction, whatever the
+    # words add up to. The divider edge is due when the VCO has run that many of its periods.
+    count = -c["ratio"]
+    n_int = int(n_int)
     for n in range(periods):
-        acc = (acc + word) % 65536
-        r = acc / 65536.0
+        if residues is not None:
+            r = float(residues[n])
+            count = n * c["ratio"] - r
+        else:
+            w = trim.word() if (trim is not None and trim.cal_f) else word
+            acc += w
+            count += n_int + (acc >> 16)
+            acc &= 0xFFFF
+            r = acc / 65536.0
         # the split, from the residue (rtl/residue_mod.sv)
         if share:
             v = 16 * r * gain_word + e
@@ -459,7 +497,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         # the divider edge: d runs at the frequency of the moment until then (equation 2)
         fnow = f(flt.v)
         slope = -(fnow - fc) / fc
-        tphi = (n * T - L0 - r * tv + d - slope * t_now) / (1 - slope)
+        tphi = (count * tv - L0 + d - slope * t_now) / (1 - slope)
         if tphi < t_now:
             tphi = t_now
         segs = segments(total, late, mean, t_ref - tphi, 1.0 / fnow, gain, bends[qn], iup, tup_eff)

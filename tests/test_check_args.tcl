@@ -28,5 +28,10 @@ test args-8 {hex, exponent, Inf and NaN fail as not N+F} -body {
 } -result {2 2 2 2 2}
 test args-9 {an unknown key fails} -body { check cornr tt } -match glob -result {2 *unknown argument*}
 test args-10 {no argument fails with the usage} -body { check } -match glob -result {2 *usage*}
+test args-11 {make model with a corner that does not exist stops before any build or simulation} -body {
+    set root [file dirname [file dirname $::script]]
+    set code [catch {exec make --no-print-directory -C $root model CORNER=nokit 2>@1} out]
+    list $code [string match "*no corner 'nokit'*" $out] [string match "*signoff sim*" $out]
+} -result {1 1 0}
 
 cleanupTests

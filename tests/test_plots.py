@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 TUNING = ROOT / "scripts" / "plot_tuning.py"
 LOCK = ROOT / "scripts" / "plot_lock.py"
 NOISE = ROOT / "scripts" / "plot_noise.py"
+STEP = ROOT / "scripts" / "plot_step.py"
 
 
 def run(script, *args):
@@ -54,7 +55,17 @@ def test_noise_plot(tmp_path):
     assert plot_of(tmp_path, NOISE, rows) == (800, 600)
 
 
+def test_step_plot(tmp_path):
+    rows = ["n,t_ns,theta_transistors_ps,theta_model_ps"] + [
+        f"{n},{100 + 4 * n:.1f},{20 * (1 - 0.9 ** n):.3f},{20 * (1 - 0.89 ** n):.3f}" for n in range(36)]
+    assert plot_of(tmp_path, STEP, rows) == (800, 600)
+
+
 BAD_TABLES = [
+    (STEP, None, "cannot read"),
+    (STEP, "n,t_ns,theta_transistors_ps\n0,1,2\n", "no column theta_model_ps"),
+    (STEP, "n,t_ns,theta_transistors_ps,theta_model_ps\n0,4,1,1\n1,0,1,1\n", "is not after"),
+    (STEP, "n,t_ns,theta_transistors_ps,theta_model_ps\n0,4,1,nan\n", "not a finite number"),
     (TUNING, None, "cannot read"),
     (TUNING, "", "empty"),
     (TUNING, "band,vctrl\n0,0.2\n", "no column f_ghz"),
