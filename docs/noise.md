@@ -62,6 +62,10 @@ quantity, the model's equations for the spectra. Estimate.
 The plot: `python3 scripts/plot_noise.py build/w-noise/run4/noise_by_source.csv
 docs/plots/phase_noise_tt.png --title ...`, from run4's table.
 
+The quantization row takes the split's error as uniform (a busy residue). At this channel the
+residue repeats every 64 reference periods and its error is a set of lines: noise.split_error and
+noise.sequence_jitter put them at 0.51 ps through the same loop, against the 0.44 ps of the table.
+
 Not counted: the band bank's switches (in series with their capacitors), the PFD's own gates
 (flops, the dn0 and dn1 drivers: of the order of the retimer's share), supply noise, mismatch; the
 three stages are taken as equal (osc carries the loads); the stage's noise is taken at DC bias
