@@ -475,7 +475,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             r = float(residues[n])
             count = n * c["ratio"] - r
         else:
-            w = trim.word() if (trim is not None and trim.cal_f) else word
+            w = trim.word() if (trim is not None and getattr(trim, "cal_f", False)) else word
             acc += w
             count += n_int + (acc >> 16)
             acc &= 0xFFFF
