@@ -46,6 +46,10 @@ over I_g. Its white part integrates over the window, its low-frequency part is h
 
     S_tau(f) = S_i,w T_on / (I_g^2 fref) + S_i,f(f) T_on^2 / I_g^2         (pump_time_psd)
 
+The white part is the thesis's equation 5.6 (5.2.3) in time: S_phi,out = S_i (2 pi N / Icp)^2 D
+with the duty D = T_on fref, and S_tau = S_phi,out / (2 pi f0)^2 = S_i D / (Icp fref)^2. The
+low-frequency part is held through each window, so it enters with D^2.
+
 The units conduct from their phase edge to the reference edge, Tup' = Iup Tup / (16 Iu) on the
 mean over the sixteen and over k; the up source for Tup; the reset delay's starving device adds
 its charge over its charging time T_ch to the up pulse's width (gain Id 16 Iu / Iup). The bias
