@@ -8,4 +8,4 @@
 // parameters at the typical corner): each band's code keeps the model's bandwidth nearest 5 MHz.
 //
 // Format (read by model/ and benches/ as written): one line, the codes of bands 0 to 7 in order.
-localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd4, 4'd5};
+localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5};
