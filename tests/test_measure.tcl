@@ -407,6 +407,40 @@ test pfd-5 {empty, unordered and garbled edge lists fail} -body {
 } -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------------------------
+# frac_sideband_dbc: channel 16+1/8, the sideband at 31.25 MHz over the loop bench's window.
+
+test frac-1 {3 mrad at 31.25 MHz gives -56.48 dBc beside a 250 MHz tone ten times larger} -body {
+    set e [clock_edges $fch 0.6e-6 1e-6 {{30e-3 250e6 0.9} {3e-3 31.25e6 0.2}}]
+    # The 250 MHz tone's sampling by the edges leaves about -96 dBc at 31.25 MHz: 0.1 dB here.
+    list [near [measure::frac_sideband_dbc $e $fch 16.125 $fref $w0 1e-6] [expr {20 * log10(1.5e-3)}] 0.1] \
+        [near [measure::sideband_dbc $e $fch $fref $w0 1e-6] [expr {20 * log10(15e-3)}] 0.01]
+} -result {1 1}
+
+test frac-2 {twice the amplitude is 6.02 dB more; the 250 MHz tone alone leaves under -90 dBc at 31.25 MHz} -body {
+    set e [clock_edges $fch 0.6e-6 1e-6 {{40e-3 31.25e6 1.3}}]
+    set alone [clock_edges $fch 0.6e-6 1e-6 {{30e-3 250e6 0.9}}]
+    list [near [measure::frac_sideband_dbc $e $fch 16.125 $fref $w0 1e-6] [expr {20 * log10(20e-3)}] 0.01] \
+        [expr {[measure::frac_sideband_dbc $alone $fch 16.125 $fref $w0 1e-6] < -90}]
+} -result {1 1}
+
+test frac-3 {the offset follows the channel: 16+1/4 looks at 62.5 MHz, not 31.25 MHz} -body {
+    set f [expr {16.25 * $fref}]
+    set e [clock_edges $f 0.6e-6 1e-6 {{10e-3 62.5e6 0.4} {30e-3 31.25e6 0.1}}]
+    near [measure::frac_sideband_dbc $e $f 16.25 $fref $w0 1e-6] [expr {20 * log10(5e-3)}] 0.01
+} -result 1
+
+test frac-4 {an integer channel, a mismatched carrier, a short window and garbled edges fail} -body {
+    set e [clock_edges $fch 0.6e-6 1e-6]
+    list [catch {measure::frac_sideband_dbc $e 4e9 16 $fref $w0 1e-6} m1] \
+        [catch {measure::frac_sideband_dbc $e $fch 16.0 $fref $w0 1e-6}] \
+        [catch {measure::frac_sideband_dbc $e 4.0e9 16.125 $fref $w0 1e-6} m2] \
+        [catch {measure::frac_sideband_dbc $e $fch 16+1/64 $fref $w0 1e-6}] \
+        [catch {measure::frac_sideband_dbc $e [expr {16.015625 * $fref}] 16.015625 $fref $w0 1e-6} m3] \
+        [catch {measure::frac_sideband_dbc {1e-9 x 3e-9} $fch 16.125 $fref $w0 1e-6}] \
+        [string match *integer* $m1] [string match {*not 16.125 x*} $m2] [string match {*at least 8 periods*} $m3]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -488,3 +488,24 @@ proc measure::pfd_phase {ref_edges phi0_edges} {
     }
     return $out
 }
+
+# measure::frac_sideband_dbc edges f_target frac f_ref tstart tstop
+#   The fractional sideband of a clock at channel frac = N + F (f_target = frac x f_ref): the
+#   single sideband at F x f_ref from the carrier, in dBc, as sideband_dbc measures it (its
+#   window, trend and DFT, its errors). At channel 16+1/8 that is 31.25 MHz, the period of the
+#   8-cycle pattern of the residue; the loop bench's 64-period window holds 8 of its periods.
+#   Errors (besides sideband_dbc's): frac not a number, an integer channel (F = 0: no fractional
+#   sideband), f_target not frac x f_ref within 1e-9.
+proc measure::frac_sideband_dbc {edges f_target frac f_ref tstart tstop} {
+    set fr [need_positive frac $frac]
+    set fref [need_positive f_ref $f_ref]
+    set ft [need_positive f_target $f_target]
+    set part [expr {$fr - floor($fr)}]
+    if {$part < 1e-9 || $part > 1.0 - 1e-9} {
+        return -code error "measure: frac_sideband_dbc: channel $frac is an integer: no fractional sideband"
+    }
+    if {abs($ft / ($fr * $fref) - 1.0) > 1e-9} {
+        return -code error "measure: frac_sideband_dbc: f_target $f_target is not $frac x $f_ref"
+    }
+    return [sideband_dbc $edges $ft [expr {$part * $fref}] $tstart $tstop]
+}

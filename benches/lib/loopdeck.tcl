@@ -1,0 +1,940 @@
+# loopdeck: the transistor loop deck of deltatile, for the benches that run the whole loop
+# (loop, step, power): the presets that start the loop near lock at a corner and a channel, the
+# deck builder, and a reference phase step.
+#
+# Usage: source benches/lib/deck.tcl, benches/lib/measure.tcl, benches/lib/pump_window.tcl and
+# this file; then
+#     set ctx [loopdeck::context]                    ;# from the signoff environment
+#     set p   [loopdeck::preset $ctx]                ;# band, icode, vctrl0, lock point ...
+#     loopdeck::compile $ctx $p                      ;# the logic, into the run folder
+#     set text [loopdeck::deck $ctx $p NAME TSTOP -tref0 [loopdeck::lock_time $p 55e-12]]
+#     set run  [loopdeck::run $ctx NAME $text]       ;# dict: log, wave, cpu_s
+# Every proc raises an error on any failure (a simulation that stops, a log with an error line,
+# a measurement that finds nothing); none returns a default in place of a figure.
+#
+# loopdeck::context ?-header H? ?-netlist N? ?-dir D? ?-frac F? ?-root R?
+#   Defaults: $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_DIR, $SIGNOFF_FRAC, the working folder.
+#   -frac is the channel N+F (N 12 to 24); 24.0 for the power bench. Returns a dict: root header
+#   netlist dir frac nint fword ratio (N + F/65536) fref tref ftarget ((N+F) x fref) vdd tmax (the
+#   largest time step, a fiftieth of the channel's VCO period) includes (the files every deck
+#   includes) options (the solver's options line).
+#
+# loopdeck::preset ctx ?-band B? ?-icode I?
+#   Runs, at the context's corner and channel, in its run folder: the pump's control window
+#   (benches/lib/pump_window.tcl, icode 7: the window that band search sees); band search on the
+#   ring with its real loads (outbuf and 25 fF, the divider at ratio N, the retimer, the PFD on the
+#   retimer's outputs) at mid-window, from band 4 walking towards the channel and taking the
+#   nearer of the last two bands (or band B); the control voltage that gives (N+F) x fref in that
+#   band, to 2e-5, through the lpf cell; icode from the per-band table rtl/icode_table.svh for that
+#   band (or I); the bias cell's operating point at that icode; a probe of the whole deck for the
+#   first retimed divider edge and the retimer's start-up edges; and the lock point at this corner
+#   (loopdeck::lock_probe). Returns a dict:
+#     band icode vctrl0 (V) vc_lo vc_hi (the window, V) fpreset (Hz) preset_ppm fmid (band ->
+#     Hz at mid-window) bias_ic (initial conditions of the bias nodes) t_first (s, the first
+#     retimed divider edge after the start-up edges) early_start (1 when the reference must start
+#     one period before the first comparison to clear the PFD) lock_offset (s: t_ref - t_phi0 at
+#     which the charge per comparison is zero for k = 0) dac_gain (the lock point's step per unit
+#     of k over Tv/16; 1 is ideal) q_fit (the fit's residual, fC rms) lock_rows (the probe's
+#     comparisons: {t_ref interval_s k charge_fC}) t_second k_second (the second divider edge and
+#     the split at its comparison) cpu_s (processor time of every preset deck
+#     but the pump window's DC sweep, which takes about a second).
+#
+# loopdeck::lock_time preset phase0
+#   The time of the first counted reference edge for a start PHASE0 seconds late against the lock
+#   point at the first comparison: t_first + lock_offset + phase0 (k = 0 at the first comparison:
+#   the accumulator starts at 0). The first divider cycle after reset is N VCO periods long, so
+#   at channel N+F the second comparison comes F VCO periods later still (31 ps at 16+1/8).
+#
+# loopdeck::seq_lock_time ctx preset phase0
+#   The time of the first counted reference edge such that the second comparison (the first of
+#   the accumulator's sequence) is PHASE0 late against the lock point: for a start at lock.
+#
+# loopdeck::compile ctx preset
+#   Compiles the logic for the deck into DIR/loop.vvp (Icarus): the whole deltatile_ctrl through
+#   rtl/ctrl_cosim.sv, its band override preset to the preset's band (parameter BAND: released
+#   from reset, hold 0, no band search), every output (ratio, k, band, icode, hold) reaching the
+#   core through a drvi driver and bb from the core into the logic; in a tree without
+#   rtl/ctrl_cosim.sv, rtl/loop_cosim.sv (ratio and k; band, icode and hold on the rails).
+#
+# loopdeck::deck ctx preset name tstop ?options?
+#   The text of a loop deck NAME (written to DIR/NAME.sp by loopdeck::run), run to TSTOP seconds.
+#   Options:
+#     -tref0 T        the first counted reference edge (default: lock_time with 0 ps); the
+#                     reference is a 250 MHz pulse from T (or from T - Tref when early_start)
+#     -ref_edges L    the reference as an explicit list of rising-edge times (s, ascending; each
+#                     edge 20 ps, high for half a period or until the next edge's half-way
+#                     point), in place of the pulse; for a phase step
+#     -supplies S     shared (default): one vdd source; split: each block of the core on its own
+#                     supply source vdd_BLOCK (loopdeck::blocks lists them), all at the corner's
+#                     vdd, and the logic's drivers on vdd_logic, so that a bench can read each
+#                     block's current as i(vdd_BLOCK)
+#     -pump P         loop (default): the pump drives the filter; held: the pump's output and the
+#                     filter's input are held at vctrl0 by two ideal sources (vpump, vfilter), so
+#                     the ring runs open loop at the preset and i(vpump) is the pump's current
+#                     (the lock probe)
+#     -save L         extra vectors to save and write (ngspice names, e.g. i(vdd_vco))
+#   The deck writes DIR/NAME.dat (ngspice wrdata) with the columns time osc refp ph0 ph1 vctrl
+#   ksum (k as a count 0..16) rsum (the ratio), with the whole logic also locked cal_failed (its
+#   flags, 0 or 1) bandc icodec holdc (the codes at the core's pins, as numbers), and then the
+#   -save vectors, and ends with
+#   `rusage everything` (time points, accepted and rejected steps, iterations in the log).
+#
+# loopdeck::run ctx name text
+#   Writes DIR/NAME.sp, runs ngspice once, reads DIR/NAME.dat; returns a dict: log wave (the
+#   wrdata dict) cpu_s stats (time points, accepted and rejected steps, iterations, as the log
+#   gives them). Fails when the run stops short of its end.
+#
+# loopdeck::phase_step ctx ?-step S? ?-settle N? ?-periods M? ?-preset P? ?-frac F?
+#   P: a preset dict of loopdeck::preset for this corner and channel (default: the preset is run);
+#   F: another channel than the context's (the preset is then run for it).
+#   The loop at the channel, started at the lock point (no phase error), N reference periods to
+#   settle (default 6), then every later reference edge delayed by S seconds (default 20e-12),
+#   and M periods after the step (default 36, 144 ns). Real 20 ps reference edges behind 200 ohm.
+#   Returns a dict: t (the reference edge times after the step, s) theta (at each, the output
+#   phase in seconds: the mean delay of the VCO's rising edges within half a reference period of
+#   that edge against the ideal grid of (N+F) x fref, less its mean over the last two periods
+#   before the step; a step of +S sends theta to +S) step_s cpu_s (the transient's processor
+#   time) devices band icode vctrl0 sim_ns preset (the preset dict).
+
+namespace eval loopdeck {
+    # The blocks of spice/deltatile_core.sp by instance, with the name of each one's supply in a
+    # deck of split supplies (vdd_NAME).
+    variable blocks {xrefbuf refbuf xvco vco xbuf outbuf xmmd mmd xret retime xpd pfddac xlpf lpf xbias bias}
+    # The solver options of every deck here: KLU, a relative tolerance of 2e-3 and 10 uV. Measured
+    # on a 24 ns slice of the loop deck against SPARSE with the defaults (1e-3, 1 uV): KLU alone
+    # took 12 % off the processor time, reltol 2e-3 alone 15 % (the last of 97 VCO edges moved
+    # 0.05 ps). The ring's frequency moves with the options, so the preset decks use the same.
+    variable options ".options klu reltol=2e-3 vntol=1e-5"
+    # The reference: 20 ps edges behind 200 ohm.
+    variable tedge 20e-12
+}
+
+proc loopdeck::blocks {} {
+    variable blocks
+    set out {}
+    foreach {inst name} $blocks { lappend out $name }
+    return [concat $out logic]
+}
+
+# ----------------------------------------------------------------------------- context
+proc loopdeck::context {args} {
+    set o [dict create -header "" -netlist "" -dir "" -frac "" -root [pwd]]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { return -code error "loopdeck::context: unknown option $k" }
+        dict set o $k $v
+    }
+    set env {-header SIGNOFF_HEADER -netlist SIGNOFF_NETLIST -dir SIGNOFF_DIR -frac SIGNOFF_FRAC}
+    foreach {k name} $env {
+        if {[dict get $o $k] eq ""} { dict set o $k [deck::env $name] }
+    }
+    set root [file normalize [dict get $o -root]]
+    set header [file normalize [dict get $o -header]]
+    set netlist [file normalize [dict get $o -netlist]]
+    set dir [file normalize [dict get $o -dir]]
+    set frac [dict get $o -frac]
+    if {![string is double -strict $frac]} { return -code error "the channel is not a number: $frac" }
+    set nint [expr {int(floor($frac))}]
+    if {$nint < 12 || $nint > 24} { return -code error "channel $frac: the integer part must be 12 to 24" }
+    set fword [expr {int(round(($frac - $nint) * 65536.0))}]
+    if {$fword >= 65536} { return -code error "channel $frac rounds to the next integer" }
+    set ratio [expr {$nint + $fword / 65536.0}]
+    set fref 250e6
+    set ftarget [expr {$ratio * $fref}]
+    set vdd [deck::header_vdd $header]
+    if {![file readable $netlist]} { return -code error "cannot read the netlist $netlist" }
+    file mkdir $dir
+    set includes [list $header $netlist]
+    foreach block {vco mmd retime pfddac deltatile_core} {
+        set path [file join $root spice $block.sp]
+        if {![file readable $path]} { return -code error "cannot read $path" }
+        lappend includes $path
+    }
+    return [dict create root $root header $header netlist $netlist dir $dir frac $frac \
+        nint $nint fword $fword ratio $ratio fref $fref tref [expr {1.0 / $fref}] \
+        ftarget $ftarget vdd $vdd tmax [expr {1.0 / (50.0 * $ftarget)}] includes $includes \
+        options $loopdeck::options]
+}
+
+# A static code bit as a node: the rail that holds it.
+proc loopdeck::rail {bit} { return [expr {$bit ? "vdd" : "0"}] }
+
+# The per-band pump-current code: the band's entry of rtl/icode_table.svh (its one line of
+# 4'dN codes, bands 0 to 7).
+proc loopdeck::icode_of_band {root band} {
+    set path [file join $root rtl icode_table.svh]
+    set text [deck::slurp $path]
+    if {![regexp -line {^\s*localparam\s+logic\s*\[3:0\]\s*ICODE_TABLE\s*\[0:7\]\s*=\s*'\{([^\}]*)\}\s*;} $text -> body]} {
+        return -code error "$path has no ICODE_TABLE line"
+    }
+    set codes [regexp -all -inline {4'd(\d+)} $body]
+    if {[llength $codes] != 16} { return -code error "$path: ICODE_TABLE holds [expr {[llength $codes] / 2}] codes, not 8" }
+    set list {}
+    foreach {all code} $codes {
+        if {$code > 15} { return -code error "$path: icode $code is over 15" }
+        lappend list [scan $code %d]
+    }
+    if {![string is integer -strict $band] || $band < 0 || $band > 7} { return -code error "no band $band" }
+    return [lindex $list $band]
+}
+
+# The header lines of every deck: the includes and the one supply.
+proc loopdeck::head {ctx title} {
+    set text "* $title\n"
+    foreach path [dict get $ctx includes] { append text ".include \"$path\"\n" }
+    append text "vdd vdd 0 {vdd}\n"
+    return $text
+}
+
+# Runs DIR/NAME.sp once (TEXT); returns the log. Any error line, 'Timestep too small' included,
+# fails: no deck is run again.
+proc loopdeck::ngspice {ctx name text} {
+    set dir [dict get $ctx dir]
+    deck::spit [file join $dir $name.sp] $text
+    set log [deck::ngspice $dir $name.sp]
+    set ::loopdeck::cpu($name) [deck::cpu_seconds $name.sp]
+    return $log
+}
+
+# The processor time of the preset decks run so far in this process.
+proc loopdeck::cpu_total {names} {
+    set sum 0.0
+    foreach name $names { set sum [expr {$sum + $::loopdeck::cpu($name)}] }
+    return $sum
+}
+
+# ----------------------------------------------------------------------------- presets
+# The ring with its loads at one band and control voltage: the frequency in Hz, over PERIODS
+# periods from the fifth rising edge; the run lasts long enough for them at FEST (Hz) or more.
+# The loads are the loop's: outbuf and 25 fF on osc, the divider at ratio N (its bits through drvi
+# drivers as in the loop), the retimer, and on the retimer's outputs the PFD (its reference input
+# low, its reset delay biased by vbd at the bias's value), as in pfddac. With the retimer's
+# outputs left on their wire load alone (0.15 fF), these decks stopped now and then on 'Timestep
+# too small' (docs/failures/loop-preset-timestep.md).
+proc loopdeck::ring_frequency {ctx band vc vbd {periods 8} {fest 1.6e9}} {
+    set name ring_b${band}_[format %.4f $vc]
+    set nint [dict get $ctx nint]
+    set vdd [dict get $ctx vdd]
+    set bits {}
+    foreach b {0 1 2} { lappend bits [rail [expr {($band >> $b) & 1}]] }
+    set text [head $ctx "ring preset: band $band, vctrl $vc"]
+    # The control voltage as the ring sees it in the loop: an ideal source on the pump node cp,
+    # through the lpf cell itself (hold off), so vctrl has the filter's R2 between it and C2.
+    append text "vc vcs 0 $vc\nxlpf vcs vctrl 0 vdd 0 lpf\n"
+    append text "xvco vctrl [join $bits] osc vdd 0 vco\n"
+    append text "xbuf osc clk_out vdd 0 outbuf\ncload clk_out 0 25f\n"
+    foreach b {0 1 2 3 4} { append text "xdr$b [rail [expr {!(($nint >> $b) & 1)}]] ratio$b vdd 0 drvi\n" }
+    append text "xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd 0 mmd\n"
+    append text "xret osc div phi0 phi1 vdd 0 retime\n"
+    append text "vbd vbd 0 $vbd\n"
+    append text "xpfd 0 phi0 phi1 vbd up upb dn0 dn1 bb vdd 0 pfd\n"
+    # The start of the loop deck: the ring at a full-swing phase of its oscillation (osc low, n2
+    # high, n3 low), the retimer's flops low and consistent with d = 0 (qb, the precharged r_y, x
+    # and n1 at vdd), the PFD's flops cleared. From every node at 0 V but vdd and osc the ring
+    # started from its metastable point, osc lingered near mid-rail for some 60 ps with every
+    # TSPC stage half on, both retimer outputs rose once and set the PFD, and the decks stopped
+    # now and then on 'Timestep too small' (a Newton iterate went to NaN) at that start
+    # (docs/failures/loop-preset-timestep.md).
+    append text ".ic v(vdd)=$vdd v(osc)=0 v(xvco.n2)=$vdd v(xvco.n3)=0 v(phi0)=0 v(phi1)=0"
+    foreach ff {x0 x1} { append text " v(xret.$ff.qb)=$vdd v(xret.$ff.r_y)=$vdd v(xret.$ff.x)=$vdd v(xret.$ff.n1)=$vdd" }
+    append text " v(up)=0 v(xpfd.upn)=$vdd v(xpfd.q0)=0 v(xpfd.q0b)=$vdd v(xpfd.q1)=0 v(xpfd.q1b)=$vdd\n"
+    append text "[dict get $ctx options]\n"
+    set tstop [format %.4g [expr {($periods + 8.0) / $fest}]]
+    append text ".tran 1p $tstop 0 [dict get $ctx tmax] uic\n"
+    append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=5\n"
+    append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=[expr {5 + $periods}]\n"
+    append text ".end\n"
+    set log [ngspice $ctx $name $text]
+    lappend ::loopdeck::ran $name
+    set ta [deck::measured $log ta]
+    set tb [deck::measured $log tb]
+    return [expr {double($periods) / ($tb - $ta)}]
+}
+
+# The inner nodes of the .subckt bias in the netlist (every node of its devices but its ports).
+proc loopdeck::bias_nodes {netlist} {
+    # (Tcl's regexp takes the greediness of its first quantifier for the whole expression, so the
+    # body is cut out by index, from the .subckt line to the next .ends.)
+    set text [string tolower [deck::slurp $netlist]]
+    if {![regexp -indices {\n\.subckt\s+bias\s+[^\n]*} $text head]} { return -code error "no .subckt bias in $netlist" }
+    set from [lindex $head 1]
+    set to [string first "\n.ends" $text $from]
+    if {$to < 0} { return -code error "the .subckt bias in $netlist has no .ends" }
+    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
+    set body [string range $text $from $to]
+    set nodes {}
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string index [lindex $words 0] 0] {
+            {[NnMm]} { set these [lrange $words 1 4] }
+            {[RrCc]} { set these [lrange $words 1 2] }
+            default { continue }
+        }
+        foreach node $these {
+            if {[lsearch -exact $ports $node] < 0 && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
+        }
+    }
+    return $nodes
+}
+
+# The bias cell's operating point at ICODE: {vbd-value ic-list}, the initial conditions of every
+# node of the cell in the core (xcore.*), so that the loop starts with its pump currents in place.
+# From 0 V the beta multiplier, 0.49 uA into 50 fF and 400 fF, took some 60 ns to start.
+proc loopdeck::bias_preset {ctx icode} {
+    set inner [bias_nodes [dict get $ctx netlist]]
+    set text [head $ctx "bias operating point, icode $icode"]
+    append text "xbias"
+    foreach b {0 1 2 3} { append text " [rail [expr {($icode >> $b) & 1}]]" }
+    append text " vbn vbp vbd vdd 0 bias\n"
+    append text ".control\nop\n"
+    foreach node {vbn vbp vbd} { append text "echo node $node = \$&v($node)\n" }
+    foreach node $inner { append text "echo node xbias.$node = \$&v(xbias.$node)\n" }
+    append text ".endc\n.end\n"
+    set log [ngspice $ctx bias_op $text]
+    lappend ::loopdeck::ran bias_op
+    set ic {}
+    set vbd ""
+    foreach node [concat {vbn vbp vbd} [lmap n $inner {string cat xbias. $n}]] {
+        if {![regexp "\nnode [string map {. \\.} $node] = (\\S+)" $log -> v] || ![string is double -strict $v]} {
+            return -code error "the bias operating point gave no voltage for $node"
+        }
+        if {$node eq "vbd"} { set vbd $v }
+        lappend ic "v(xcore.$node)=$v"
+    }
+    return [list $vbd $ic]
+}
+
+proc loopdeck::preset {ctx args} {
+    set o [dict create -band "" -icode ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { return -code error "loopdeck::preset: unknown option $k" }
+        dict set o $k $v
+    }
+    set ::loopdeck::ran {}
+    set dir [dict get $ctx dir]
+    set ftarget [dict get $ctx ftarget]
+    set root [dict get $ctx root]
+    set p [dict create]
+    set pw [pump_window_detail [dict get $ctx header] [dict get $ctx netlist] $root $dir]
+    set vc_lo [dict get $pw vc_lo]
+    set vc_hi [dict get $pw vc_hi]
+    set vc_mid [expr {($vc_lo + $vc_hi) / 2.0}]
+    dict set p vc_lo $vc_lo
+    dict set p vc_hi $vc_hi
+    # The PFD on the retimer's outputs in the ring decks takes the reset delay's bias: the bias
+    # cell's vbd does not move with icode, so the operating point at icode 7 serves band search.
+    lassign [bias_preset $ctx 7] vbd7 -
+    # Band search: the ring's frequency rises with the band, so from band 4 the search walks up
+    # (or down) until it passes the channel, and takes the nearer of the last two bands.
+    set fmid [dict create]
+    if {[dict get $o -band] ne ""} {
+        set band [dict get $o -band]
+        if {![string is integer -strict $band] || $band < 0 || $band > 7} { return -code error "no band $band" }
+        dict set fmid $band [ring_frequency $ctx $band $vc_mid $vbd7]
+    } else {
+        set b 4
+        dict set fmid $b [ring_frequency $ctx $b $vc_mid $vbd7]
+        set step [expr {[dict get $fmid $b] < $ftarget ? 1 : -1}]
+        while {1} {
+            set next [expr {$b + $step}]
+            if {$next < 0 || $next > 7} { break }
+            if {$step > 0 && [dict get $fmid $b] >= $ftarget} { break }
+            if {$step < 0 && [dict get $fmid $b] <= $ftarget} { break }
+            set b $next
+            dict set fmid $b [ring_frequency $ctx $b $vc_mid $vbd7]
+        }
+        set band ""
+        dict for {b f} $fmid {
+            if {$band eq "" || abs($f - $ftarget) < abs([dict get $fmid $band] - $ftarget)} { set band $b }
+        }
+    }
+    dict set p fmid $fmid
+    dict set p band $band
+    # The control voltage for the channel in that band: a secant search from the middle of the
+    # window; near the channel each point counts 36 periods (a crossing read to 0.1 ps gives 3e-6).
+    set v0 $vc_mid
+    set f0 [dict get $fmid $band]
+    set v1 [expr {$v0 + ($f0 < $ftarget ? 0.04 : -0.04)}]
+    set fine [list 36 [expr {0.9 * $ftarget}]]
+    set f1 [ring_frequency $ctx $band $v1 $vbd7 {*}$fine]
+    for {set i 0} {$i < 6} {incr i} {
+        if {abs($f1 - $ftarget) / $ftarget < 2e-5} { break }
+        if {$f1 == $f0} { return -code error "the ring's frequency does not move with vctrl in band $band" }
+        set v2 [expr {$v1 + ($ftarget - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
+        set v2 [expr {min(max($v2, $vc_lo), $vc_hi)}]
+        set v0 $v1; set f0 $f1; set v1 $v2
+        set f1 [ring_frequency $ctx $band $v1 $vbd7 {*}$fine]
+    }
+    dict set p vctrl0 $v1
+    dict set p fpreset $f1
+    dict set p preset_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
+    # The pump-current code of the band, from the per-band table (or as told).
+    set icode [dict get $o -icode]
+    if {$icode eq ""} { set icode [icode_of_band $root $band] }
+    if {![string is integer -strict $icode] || $icode < 0 || $icode > 15} { return -code error "icode must be 0 to 15, not $icode" }
+    dict set p icode $icode
+    lassign [bias_preset $ctx $icode] vbd bias_ic
+    dict set p bias_ic $bias_ic
+    dict set p vbd $vbd
+    # The logic, then the probes of the whole deck.
+    compile $ctx $p
+    set p [first_edge $ctx $p]
+    set p [lock_probe $ctx $p]
+    dict set p cpu_s [cpu_total $::loopdeck::ran]
+    return $p
+}
+
+# The first retimed divider edge and the retimer's start-up edges, from an 8 ns run of the whole
+# deck (reference held low). The retimer's outputs rise once, within 0.5 ns of the start, as the
+# ring starts (the initial conditions name only some nodes of the TSPC flops): the first edge that
+# counts is the first after 0.5 ns. A start-up edge of phi0 and phi1 sets the PFD's q0 and q1, and
+# its down units would then drain cp until the first reference edge (13 mV off vctrl at tt); so
+# when both rose early the reference starts one period sooner: that edge finds q0 and q1 set, and
+# up and the reset clear all three before the first counted comparison.
+proc loopdeck::first_edge {ctx p} {
+    set vdd [dict get $ctx vdd]
+    set tref [dict get $ctx tref]
+    set stop 8e-9
+    set run [run $ctx loop_probe [deck $ctx $p loop_probe $stop -ref_edges {} -pump held]]
+    lappend ::loopdeck::ran loop_probe
+    set wave [dict get $run wave]
+    set times [dict get $wave time]
+    set phi0 [measure::crossings $times [dict get $wave ph0] [expr {$vdd / 2}] rise]
+    set phi1 [measure::crossings $times [dict get $wave ph1] [expr {$vdd / 2}] rise]
+    set t_first ""
+    set glitch0 {}
+    foreach t $phi0 {
+        if {$t <= 0.5e-9} { lappend glitch0 $t; continue }
+        set t_first $t
+        break
+    }
+    if {$t_first eq ""} { return -code error "the divider gave no retimed edge in the first [expr {$stop * 1e9}] ns" }
+    set glitch1 {}
+    foreach t $phi1 { if {$t < $t_first} { lappend glitch1 $t } }
+    dict set p t_first $t_first
+    dict set p glitch0 $glitch0
+    dict set p glitch1 $glitch1
+    # The earliest reference edge that the start may take (an early edge one period before the
+    # first comparison) must come after the start-up edges; lock_time checks it.
+    if {[llength $glitch0] == 0 && [llength $glitch1] == 0} {
+        dict set p early_start 0
+    } elseif {[llength $glitch0] > 0 && [llength $glitch1] > 0} {
+        dict set p early_start 1
+    } else {
+        return -code error "the retimer's start-up edges (phi0 at $glitch0 s, phi1 at $glitch1 s) leave the PFD half set"
+    }
+    return $p
+}
+
+# The lock point at this corner, from the deck itself: the whole loop with the pump's output and
+# the filter's input held at vctrl0 (-pump held), so the ring runs at the preset; the reference's
+# comparisons come at t_ref - t_phi0 spread by known steps about a first guess (0.45 ns); the net
+# charge into cp of each (the integral of the pump's current over the 4 ns about the reference
+# edge, which holds the down pulses, the up pulse and the reset) is fitted as
+#     Q = c0 + c1 (t_ref - t_phi0) + c2 k
+# over the comparisons, k being the split that the PFD/DAC held. The lock point is where Q = 0:
+# lock_offset = -c0 / c1 (k = 0), and the step per unit of k is -c2 / c1, Tv / 16 ideally
+# (dac_gain is its ratio to that). The first comparison is a settling one and is not fitted.
+proc loopdeck::lock_probe {ctx p} {
+    variable lock_steps
+    set vdd [dict get $ctx vdd]
+    set tref [dict get $ctx tref]
+    set tv [expr {1.0 / [dict get $ctx ftarget]}]
+    set guess 0.45e-9
+    set edges {}
+    set t0 [dict get $p t_first]
+    if {[dict get $p early_start]} { lappend edges [expr {$t0 + $guess - $tref}] }
+    set n 0
+    foreach d $lock_steps {
+        lappend edges [expr {$t0 + $n * $tref + $guess + $d}]
+        incr n
+    }
+    set stop [expr {[lindex $edges end] + $tref / 2.0}]
+    set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump)}]]
+    lappend ::loopdeck::ran lock_probe
+    set wave [dict get $run wave]
+    set times [dict get $wave time]
+    set half [expr {$vdd / 2.0}]
+    set refs [measure::crossings $times [dict get $wave refp] $half rise]
+    set phis [measure::crossings $times [dict get $wave ph0] $half rise]
+    set counted {}
+    foreach t $refs { if {$t >= $t0} { lappend counted $t } }
+    if {[llength $counted] != [llength $lock_steps]} {
+        return -code error "the lock probe saw [llength $counted] reference edges after the first divider edge, not [llength $lock_steps]"
+    }
+    set cur [dict get $wave i(vpump)]
+    set rows {}
+    set i 0
+    foreach pair [measure::pfd_phase $counted $phis] {
+        lassign $pair tr interval
+        set k [expr {round([deck::sample_at $times [dict get $wave ksum] $tr])}]
+        set a [expr {$tr - $tref / 2.0}]
+        set b [expr {min($tr + $tref / 2.0, [lindex $times end])}]
+        # i(vpump) is the current into the source from cp: the pump's current into cp.
+        set q [integral $times $cur $a $b]
+        if {$i > 0} { lappend rows [list $tr $interval $k [expr {$q * 1e15}]] }
+        incr i
+    }
+    # The divider's second retimed edge and the split at its comparison: the first comparison of
+    # the accumulator's own sequence. The first divider cycle after reset is N VCO periods long
+    # while the accumulator's sequence starts with the next one, so at channel N+F the second
+    # comparison comes F VCO periods later against the reference than the first (measured here,
+    # not assumed).
+    set i2 [lsearch -exact [lmap x $phis {expr {$x > [dict get $p t_first] + 0.5 * $tref}}] 1]
+    if {$i2 < 0} { return -code error "the lock probe saw no second divider edge" }
+    dict set p t_second [lindex $phis $i2]
+    dict set p k_second [lindex $rows 0 2]
+    lassign [fit3 $rows] c0 c1 c2 rms
+    if {$c1 >= 0} { return -code error "the lock probe's charge does not fall as the reference comes later (slope $c1 fC/s)" }
+    dict set p lock_offset [expr {-$c0 / $c1}]
+    dict set p dac_gain [expr {(-$c2 / $c1) / ($tv / 16.0)}]
+    dict set p q_fit $rms
+    dict set p lock_rows $rows
+    return $p
+}
+# The steps of the lock probe's comparisons about the guess, s: the first settles the PFD; the
+# others span +-100 ps, so that the fit's lock point lies inside them at every corner.
+set loopdeck::lock_steps {0 -100e-12 100e-12 -50e-12 50e-12 0 150e-12}
+
+# The integral of VALUES over TIMES from A to B (trapezoids, the ends interpolated).
+proc loopdeck::integral {times values a b} {
+    if {$b <= $a} { return -code error "integral: empty interval" }
+    set sum 0.0
+    set tp ""
+    foreach t $times v $values {
+        if {$tp ne "" && $t > $a && $tp < $b} {
+            set t0 [expr {max($tp, $a)}]
+            set t1 [expr {min($t, $b)}]
+            if {$t1 > $t0} {
+                set s [expr {($v - $vp) / ($t - $tp)}]
+                set v0 [expr {$vp + $s * ($t0 - $tp)}]
+                set v1 [expr {$vp + $s * ($t1 - $tp)}]
+                set sum [expr {$sum + 0.5 * ($v0 + $v1) * ($t1 - $t0)}]
+            }
+        }
+        if {$t >= $b} break
+        set tp $t
+        set vp $v
+    }
+    if {[lindex $times 0] > $a || $tp eq "" || [lindex $times end] < $b} {
+        return -code error "integral: \[$a, $b\] lies outside the waveform"
+    }
+    return $sum
+}
+
+# Least squares of q = c0 + c1 x + c2 k over ROWS {t x k q ...}: returns {c0 c1 c2 rms}. Fails
+# with fewer than 4 rows or when k or x does not vary.
+proc loopdeck::fit3 {rows} {
+    if {[llength $rows] < 4} { return -code error "fit3: [llength $rows] rows, 4 or more needed" }
+    # Normal equations, with x and k centred.
+    set n 0; set sx 0.0; set sk 0.0; set sq 0.0
+    foreach r $rows { lassign $r - x k q; incr n; set sx [expr {$sx + $x}]; set sk [expr {$sk + $k}]; set sq [expr {$sq + $q}] }
+    set mx [expr {$sx / $n}]; set mk [expr {$sk / $n}]; set mq [expr {$sq / $n}]
+    set xx 0.0; set kk 0.0; set xk 0.0; set xq 0.0; set kq 0.0
+    foreach r $rows {
+        lassign $r - x k q
+        set dx [expr {$x - $mx}]; set dk [expr {$k - $mk}]; set dq [expr {$q - $mq}]
+        set xx [expr {$xx + $dx * $dx}]; set kk [expr {$kk + $dk * $dk}]; set xk [expr {$xk + $dx * $dk}]
+        set xq [expr {$xq + $dx * $dq}]; set kq [expr {$kq + $dk * $dq}]
+    }
+    set det [expr {$xx * $kk - $xk * $xk}]
+    if {$xx <= 0 || $kk <= 0 || abs($det) <= 1e-12 * $xx * $kk} { return -code error "fit3: the interval and k do not vary apart" }
+    set c1 [expr {($xq * $kk - $kq * $xk) / $det}]
+    set c2 [expr {($kq * $xx - $xq * $xk) / $det}]
+    set c0 [expr {$mq - $c1 * $mx - $c2 * $mk}]
+    set ss 0.0
+    foreach r $rows { lassign $r - x k q; set e [expr {$q - $c0 - $c1 * $x - $c2 * $k}]; set ss [expr {$ss + $e * $e}] }
+    return [list $c0 $c1 $c2 [expr {sqrt($ss / $n)}]]
+}
+
+proc loopdeck::lock_time {p phase0} {
+    return [expr {[dict get $p t_first] + [dict get $p lock_offset] + $phase0}]
+}
+
+# The time of the first counted reference edge such that the second comparison, the first of the
+# accumulator's sequence, comes PHASE0 seconds late against the lock point (with its split k, at
+# the measured step per unit of k); the first comparison then comes F VCO periods earlier against
+# its divider edge. This starts the loop at lock (PHASE0 = 0) with no lasting phase error.
+proc loopdeck::seq_lock_time {ctx p phase0} {
+    set tv [expr {1.0 / [dict get $ctx ftarget]}]
+    set unit [expr {[dict get $p dac_gain] * $tv / 16.0}]
+    return [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0 - [dict get $ctx tref]}]
+}
+
+# ----------------------------------------------------------------------------- the logic
+# Which logic the deck co-simulates: ctrl (rtl/ctrl_cosim.sv, the whole deltatile_ctrl) or loop
+# (rtl/loop_cosim.sv: the accumulator and the residue modulator alone, the static codes on the
+# rails), for a tree without the first.
+proc loopdeck::cosim_kind {ctx} {
+    return [expr {[file exists [file join [dict get $ctx root] rtl ctrl_cosim.sv]] ? "ctrl" : "loop"}]
+}
+
+proc loopdeck::compile {ctx p} {
+    set root [dict get $ctx root]
+    set vvp [file join [dict get $ctx dir] loop.vvp]
+    set nint [dict get $ctx nint]
+    set fword [dict get $ctx fword]
+    # K_LAG = 1: the divider takes the ratio presented during cycle n for the length of cycle n+1
+    # (spice/mmd.sp), so the split follows the accumulator one divider cycle later.
+    if {[cosim_kind $ctx] eq "ctrl"} {
+        set top ctrl_cosim
+        set params [list -P ctrl_cosim.N=$nint -P ctrl_cosim.F=$fword -P ctrl_cosim.K_LAG=1 -P ctrl_cosim.BAND=[dict get $p band]]
+        set sources [glob [file join $root rtl *.sv]]
+    } else {
+        set top loop_cosim
+        set params [list -P loop_cosim.N=$nint -P loop_cosim.F=$fword -P loop_cosim.K_LAG=1]
+        set sources [lmap f {loop_cosim frac_acc residue_mod} {file join $root rtl $f.sv}]
+    }
+    if {[catch {exec iverilog -g2012 -I [file join $root rtl] -s $top {*}$params -o $vvp {*}$sources 2>@1} said]} {
+        return -code error "iverilog failed on rtl/: $said"
+    }
+    return $vvp
+}
+
+# ----------------------------------------------------------------------------- the deck
+# The core as a subcircuit of the deck, from spice/deltatile_core.sp: as it is (shared supplies,
+# the pump on the filter), or with each block's vdd on a port vdd_BLOCK of its own (split), and
+# with the pump's output and the filter's input apart on ports cp_pump and cp_filter (held).
+proc loopdeck::core_text {ctx supplies pump} {
+    variable blocks
+    set path [file join [dict get $ctx root] spice deltatile_core.sp]
+    set lines {}
+    # Join continuation lines.
+    foreach line [split [deck::slurp $path] \n] {
+        if {[string match {+*} $line] && [llength $lines] > 0} {
+            lset lines end "[lindex $lines end] [string range $line 1 end]"
+        } else {
+            lappend lines $line
+        }
+    }
+    set out "* generated by benches/lib/loopdeck.tcl from spice/deltatile_core.sp (supplies $supplies, pump $pump)\n"
+    set inside 0
+    set seen {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq "" || [string index $first 0] eq "*"} { continue }
+        if {$first eq ".subckt"} {
+            if {[lindex $words 1] ne "deltatile_core"} { return -code error "$path: a .subckt other than deltatile_core" }
+            set ports [lrange $words 2 end]
+            if {[lrange $ports end-1 end] ne {vdd vss}} { return -code error "$path: the core's last ports are not vdd vss" }
+            set ports [lrange $ports 0 end-2]
+            if {$supplies eq "split"} { foreach {inst name} $blocks { lappend ports vdd_$name } } else { lappend ports vdd }
+            if {$pump eq "held"} { lappend ports cp_pump cp_filter }
+            append out ".subckt deltatile_core_deck [join $ports] vss\n"
+            set inside 1
+            continue
+        }
+        if {$first eq ".ends"} { append out ".ends deltatile_core_deck\n"; set inside 0; continue }
+        if {!$inside} { continue }
+        set inst $first
+        if {![dict exists $blocks $inst]} { return -code error "$path: instance $inst is not one of the blocks the deck builder knows" }
+        lappend seen $inst
+        set n [llength [lsearch -all -exact $words vdd]]
+        if {$n != 1} { return -code error "$path: instance $inst names vdd $n times" }
+        if {$supplies eq "split"} { set words [lmap w $words {expr {$w eq "vdd" ? "vdd_[dict get $blocks $inst]" : $w}}] }
+        if {$pump eq "held" && $inst in {xpd xlpf}} {
+            set to [expr {$inst eq "xpd" ? "cp_pump" : "cp_filter"}]
+            set c [llength [lsearch -all -exact $words cp]]
+            if {$c != 1} { return -code error "$path: instance $inst names cp $c times" }
+            set words [lmap w $words {expr {$w eq "cp" ? $to : $w}}]
+        }
+        append out "[join $words]\n"
+    }
+    foreach {inst name} $blocks {
+        if {$inst ni $seen} { return -code error "$path: no instance $inst" }
+    }
+    return $out
+}
+
+# A PWL text for the reference with rising edges at EDGES (ascending): each edge TEDGE long, high
+# for half a period or until half-way to the next edge, whichever is shorter.
+proc loopdeck::ref_pwl {edges tref tedge} {
+    set pts {0 0}
+    set n [llength $edges]
+    for {set i 0} {$i < $n} {incr i} {
+        set t [lindex $edges $i]
+        if {$i > 0 && $t <= [lindex $edges [expr {$i - 1}]] + 4 * $tedge} { return -code error "reference edges closer than [expr {4 * $tedge}] s" }
+        if {$t <= 0} { return -code error "a reference edge at or before 0 s" }
+        set high [expr {$tref / 2.0 - $tedge}]
+        if {$i < $n - 1} { set high [expr {min($high, ([lindex $edges [expr {$i + 1}]] - $t) / 2.0 - $tedge)}] }
+        lappend pts [format %.6e $t] 0 [format %.6e [expr {$t + $tedge}]] {{vdd}} \
+            [format %.6e [expr {$t + $tedge + $high}]] {{vdd}} [format %.6e [expr {$t + 2 * $tedge + $high}]] 0
+    }
+    return "pwl([join $pts])"
+}
+
+proc loopdeck::deck {ctx p name tstop args} {
+    variable blocks
+    variable tedge
+    set o [dict create -tref0 "" -ref_edges "none" -supplies shared -pump loop -save {}]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { return -code error "loopdeck::deck: unknown option $k" }
+        dict set o $k $v
+    }
+    set supplies [dict get $o -supplies]
+    set pump [dict get $o -pump]
+    if {$supplies ni {shared split}} { return -code error "loopdeck::deck: -supplies is shared or split, not $supplies" }
+    if {$pump ni {loop held}} { return -code error "loopdeck::deck: -pump is loop or held, not $pump" }
+    set vdd [dict get $ctx vdd]
+    set tref [dict get $ctx tref]
+    set half [expr {$vdd / 2.0}]
+    set kind [cosim_kind $ctx]
+    set vc0 [dict get $p vctrl0]
+    set text [head $ctx "deltatile loop on transistors: $name"]
+    append text [core_text $ctx $supplies $pump]
+    set sup_logic vdd
+    if {$supplies eq "split"} {
+        foreach {inst b} $blocks { append text "vdd_$b vdd_$b 0 {vdd}\n" }
+        append text "vdd_logic vdd_logic 0 {vdd}\n"
+        set sup_logic vdd_logic
+    }
+    # The reference: 250 MHz, 20 ps edges, behind 200 ohm.
+    if {[dict get $o -ref_edges] ne "none"} {
+        set edges [dict get $o -ref_edges]
+        if {[llength $edges] == 0} {
+            append text "vref refsrc 0 0\n"
+        } else {
+            append text "vref refsrc 0 [ref_pwl [measure::need_ascending ref_edges $edges] $tref $tedge]\n"
+        }
+    } else {
+        set tref0 [dict get $o -tref0]
+        if {$tref0 eq ""} { set tref0 [lock_time $p 0.0] }
+        set start [expr {[dict get $p early_start] ? $tref0 - $tref : $tref0}]
+        if {[dict get $p early_start] && $start < [lindex [dict get $p glitch1] end] + 50e-12} {
+            return -code error "the reference's early edge at $start s comes before the retimer's start-up edges end"
+        }
+        set width [expr {$tref / 2.0 - $tedge}]
+        append text "vref refsrc 0 pulse(0 {vdd} $start $tedge $tedge $width $tref)\n"
+    }
+    append text "rref refsrc ref 200\n"
+    # The logic's reset, released before the first divider edge.
+    append text "vrst rstsrc 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
+    append text ".model adcb adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12\n"
+    # The bridges stand for the output registers' complement outputs (a 1 is 0 V), and each bit
+    # reaches the core through one drvi inverter, which restores its sense.
+    append text ".model dacb dac_bridge out_low=$vdd out_high=0 t_rise=20p t_fall=20p\n"
+    set outs {}
+    set analog {}
+    foreach b {4 3 2 1 0} { lappend outs d_r$b; lappend analog a_r$b }
+    for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
+    if {$kind eq "ctrl"} {
+        # rtl/ctrl_cosim.sv: din = {clk_ref, clk_div, rst_n, bb},
+        # dout = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, locked, cal_failed}.
+        append text "aadc \[ref phi0 rstsrc bb\] \[d_clkref d_clkdiv d_rstn d_bb\] adcb\n"
+        foreach b {2 1 0} { lappend outs d_b$b; lappend analog a_b$b }
+        foreach b {3 2 1 0} { lappend outs d_i$b; lappend analog a_i$b }
+        lappend outs d_hold d_locked d_calf
+        lappend analog a_hold a_locked a_calf
+        append text "alogic \[d_clkref d_clkdiv d_rstn d_bb\] \[[join $outs]\] null logic\n"
+    } else {
+        # rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
+        append text "aadc \[ref phi0 rstsrc\] \[d_clkref d_clkdiv d_rstn\] adcb\n"
+        append text "alogic \[d_clkref d_clkdiv d_rstn\] \[[join $outs]\] null logic\n"
+    }
+    # The compiled logic by a name relative to the run folder, where ngspice runs: ngspice lowers
+    # the case of the deck's text, sim_args included.
+    append text ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"loop.vvp\"\] delay=20p\n"
+    append text "adac \[[join $outs]\] \[[join $analog]\] dacb\n"
+    foreach b {0 1 2 3 4} { append text "xdr$b a_r$b ratio$b $sup_logic 0 drvi\n" }
+    for {set b 0} {$b < 16} {incr b} { append text "xdk$b a_k$b k$b $sup_logic 0 drvi\n" }
+    set statics {}
+    if {$kind eq "ctrl"} {
+        foreach b {0 1 2} { append text "xdb$b a_b$b band$b $sup_logic 0 drvi\n"; lappend statics band$b }
+        foreach b {0 1 2 3} { append text "xdi$b a_i$b icode$b $sup_logic 0 drvi\n"; lappend statics icode$b }
+        append text "xdh a_hold hold $sup_logic 0 drvi\n"
+        lappend statics hold
+    } else {
+        # The static codes (band, icode, hold = 0) on the rails, as in the preset's ring decks.
+        foreach b {0 1 2} { lappend statics [rail [expr {([dict get $p band] >> $b) & 1}]] }
+        foreach b {0 1 2 3} { lappend statics [rail [expr {([dict get $p icode] >> $b) & 1}]] }
+        lappend statics 0
+    }
+    append text "xcore ref ratio0 ratio1 ratio2 ratio3 ratio4"
+    for {set b 0} {$b < 16} {incr b} { append text " k$b" }
+    append text " [join $statics] phi0 bb clk_out"
+    if {$supplies eq "split"} { foreach {inst b} $blocks { append text " vdd_$b" } } else { append text " vdd" }
+    if {$pump eq "held"} { append text " cp_pump cp_filter" }
+    append text " 0 deltatile_core_deck\n"
+    if {$pump eq "held"} { append text "vpump cp_pump 0 $vc0\nvfilter cp_filter 0 $vc0\n" }
+    append text "cload clk_out 0 25f\n"
+    # The run starts from the initial conditions below with every other node at 0 V and the
+    # supplies on (uic): the dynamic nodes of the divider have no DC operating point of their
+    # own. The ring starts at a full-swing phase (osc and n3 low, n2 high), as the preset's ring
+    # decks do; the PFD's flops start cleared. The supply nodes are named
+    # too: with uic, a capacitor's initial charge is the difference of its nodes' initial
+    # conditions (docs/failures/loop-bias-start.md).
+    set ic "v(vdd)=$vdd"
+    if {$supplies eq "split"} { foreach {inst b} $blocks { append ic " v(vdd_$b)=$vdd" }; append ic " v(vdd_logic)=$vdd" }
+    append text ".ic $ic v(xcore.osc)=0 v(xcore.xvco.n2)=$vdd v(xcore.xvco.n3)=0\n"
+    # The loop filter: every node that holds charge starts at vctrl0 (with the pump held, the
+    # filter's input is a source).
+    set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
+    if {$pump eq "loop"} { append lpf " v(xcore.cp)=$vc0" }
+    append text ".ic $lpf\n"
+    append text ".ic [join [dict get $p bias_ic]]\n"
+    append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
+    # The retimer's two flops start low and consistent with their inputs (d = 0): q = 0, qb and
+    # the precharged r_y at vdd, and the first stage's x = !d and n1 at vdd. With x left at 0 V
+    # the first rising edge of osc found r_y still charged, and both flops' outputs rose once
+    # within 0.1 ns of the start, setting the PFD (docs/failures/loop-preset-timestep.md).
+    append text ".ic v(phi0)=0 v(xcore.phi1)=0"
+    foreach ff {x0 x1} { append text " v(xcore.xret.$ff.qb)=$vdd v(xcore.xret.$ff.r_y)=$vdd v(xcore.xret.$ff.x)=$vdd v(xcore.xret.$ff.n1)=$vdd" }
+    append text "\n"
+    append text "[dict get $ctx options]\n"
+    append text ".tran 1p $tstop 0 [dict get $ctx tmax] uic\n"
+    append text ".control\n"
+    append text "set wr_singlescale\nset wr_vecnames\nset numdgt=12\n"
+    set saves "v(xcore.osc) v(ref) v(phi0) v(xcore.phi1) v(xcore.vctrl)"
+    foreach b {0 1 2 3 4} { append saves " v(ratio$b)" }
+    for {set b 0} {$b < 16} {incr b} { append saves " v(k$b)" }
+    if {$kind eq "ctrl"} {
+        append saves " v(a_locked) v(a_calf) v(hold)"
+        foreach b {0 1 2} { append saves " v(band$b)" }
+        foreach b {0 1 2 3} { append saves " v(icode$b)" }
+    }
+    append text "save $saves [join [dict get $o -save]]\n"
+    append text "run\n"
+    set ks {}
+    for {set b 0} {$b < 16} {incr b} { lappend ks "v(k$b)" }
+    append text "let ksum = ([join $ks +]) / $vdd\n"
+    append text "let rsum = (16*v(ratio4) + 8*v(ratio3) + 4*v(ratio2) + 2*v(ratio1) + v(ratio0)) / $vdd\n"
+    append text "let osc = v(xcore.osc)\nlet refp = v(ref)\nlet ph0 = v(phi0)\nlet ph1 = v(xcore.phi1)\nlet vctrl = v(xcore.vctrl)\n"
+    set cols "osc refp ph0 ph1 vctrl ksum rsum"
+    # The bridges present the complement: a logic 1 is 0 V.
+    if {$kind eq "ctrl"} {
+        # The codes at the core's pins, after the drivers: band and icode as numbers, hold.
+        append text "let locked = 1 - v(a_locked) / $vdd\nlet cal_failed = 1 - v(a_calf) / $vdd\n"
+        append text "let bandc = (4*v(band2) + 2*v(band1) + v(band0)) / $vdd\n"
+        append text "let icodec = (8*v(icode3) + 4*v(icode2) + 2*v(icode1) + v(icode0)) / $vdd\n"
+        append text "let holdc = v(hold) / $vdd\n"
+        append cols " locked cal_failed bandc icodec holdc"
+    }
+    append text "wrdata $name.dat $cols [join [dict get $o -save]]\n"
+    append text "rusage everything\n"
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# The run's statistics from `rusage everything`, as a dict (the keys that the log gives).
+proc loopdeck::stats {log} {
+    set out [dict create]
+    foreach {key pattern} {
+        points {Transient timepoints\s*=\s*(\d+)}
+        accepted {Accepted timepoints\s*=\s*(\d+)}
+        rejected {Rejected timepoints\s*=\s*(\d+)}
+        iterations {Transient iterations\s*=\s*(\d+)}
+        tran_s {Transient analysis time\s*=\s*([0-9.]+)}
+        load_s {Transient load time\s*=\s*([0-9.]+)}
+    } {
+        if {[regexp $pattern $log -> v]} { dict set out $key $v }
+    }
+    return $out
+}
+
+proc loopdeck::run {ctx name text} {
+    set dir [dict get $ctx dir]
+    set log [ngspice $ctx $name $text]
+    set wave [measure::read_wrdata [file join $dir $name.dat]]
+    set times [dict get $wave time]
+    if {![regexp {\.tran\s+\S+\s+(\S+)} $text -> tstop]} { return -code error "the deck $name has no .tran" }
+    if {[lindex $times end] < 0.999 * $tstop} { return -code error "the run $name ended at [lindex $times end] s, before $tstop s" }
+    return [dict create log $log wave $wave cpu_s $::loopdeck::cpu($name) stats [stats $log]]
+}
+
+# The transistors of a deck: the included netlists (all but the header) and the deck itself.
+proc loopdeck::devices {ctx name} {
+    set texts [lmap path [lrange [dict get $ctx includes] 1 end] {deck::slurp $path}]
+    lappend texts [deck::slurp [file join [dict get $ctx dir] $name.sp]]
+    return [deck::count_devices $texts]
+}
+
+# ----------------------------------------------------------------------------- a phase step
+# The output phase at each reference edge: the mean, over the VCO's rising edges within half a
+# reference period of the edge, of t_i - (t_0 + i / f), t_0 the first VCO edge of the list.
+# Returns a list of {t_ref theta_s}; an edge with no VCO edge about it fails.
+proc loopdeck::output_phase {vco_edges ref_edges f tref} {
+    set es [measure::need_ascending vco_edges $vco_edges]
+    set rs [measure::need_ascending ref_edges $ref_edges]
+    set f [measure::need_positive f $f]
+    if {[llength $es] < 2} { return -code error "output_phase: fewer than 2 VCO edges" }
+    set t0 [lindex $es 0]
+    set out {}
+    set j 0
+    set n [llength $es]
+    foreach tr $rs {
+        set a [expr {$tr - $tref / 2.0}]
+        set b [expr {$tr + $tref / 2.0}]
+        if {$a < $t0 || $b > [lindex $es end]} { return -code error "output_phase: the VCO edges do not cover the reference edge at $tr s" }
+        while {$j < $n && [lindex $es $j] < $a} { incr j }
+        set sum 0.0; set m 0
+        for {set i $j} {$i < $n && [lindex $es $i] < $b} {incr i} {
+            set sum [expr {$sum + ([lindex $es $i] - $t0) - $i / $f}]
+            incr m
+        }
+        if {$m == 0} { return -code error "output_phase: no VCO edge about the reference edge at $tr s" }
+        lappend out [list $tr [expr {$sum / $m}]]
+    }
+    return $out
+}
+
+# The output phase after a reference step at T_STEP in the waveform WAVE (the loop deck's
+# wrdata dict): {t theta}, the PERIODS reference edges after T_STEP and at each the output phase
+# (output_phase) less its mean at the two reference edges before the step.
+proc loopdeck::step_response {wave vdd ftarget tref t_step periods} {
+    set times [dict get $wave time]
+    set half [expr {$vdd / 2.0}]
+    set vco [measure::crossings $times [dict get $wave osc] $half rise]
+    set refs [measure::crossings $times [dict get $wave refp] $half rise]
+    set before {}
+    set after {}
+    foreach t $refs {
+        if {$t > $t_step - 2.5 * $tref && $t < $t_step - 0.5 * $tref} { lappend before $t }
+        if {$t > $t_step} { lappend after $t }
+    }
+    if {[llength $before] != 2} { return -code error "phase_step: [llength $before] reference edges in the two periods before the step, not 2" }
+    if {[llength $after] != $periods} { return -code error "phase_step: [llength $after] reference edges after the step, not $periods" }
+    set ph [output_phase $vco [concat $before $after] $ftarget $tref]
+    set base [expr {([lindex $ph 0 1] + [lindex $ph 1 1]) / 2.0}]
+    set ts {}
+    set theta {}
+    foreach pair [lrange $ph 2 end] {
+        lappend ts [lindex $pair 0]
+        lappend theta [expr {[lindex $pair 1] - $base}]
+    }
+    return [list $ts $theta]
+}
+
+proc loopdeck::phase_step {ctx args} {
+    set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac ""]
+    foreach {k v} $args {
+        if {![dict exists $o $k]} { return -code error "loopdeck::phase_step: unknown option $k" }
+        dict set o $k $v
+    }
+    if {[dict get $o -frac] ne ""} {
+        set ctx [context -header [dict get $ctx header] -netlist [dict get $ctx netlist] -dir [dict get $ctx dir] -root [dict get $ctx root] -frac [dict get $o -frac]]
+    }
+    set step [measure::need_number step [dict get $o -step]]
+    set settle [dict get $o -settle]
+    set periods [dict get $o -periods]
+    if {![string is integer -strict $settle] || $settle < 3} { return -code error "phase_step: -settle must be 3 or more periods" }
+    if {![string is integer -strict $periods] || $periods < 2} { return -code error "phase_step: -periods must be 2 or more" }
+    set p [dict get $o -preset]
+    if {$p eq ""} { set p [preset $ctx] } else { compile $ctx $p }
+    set tref [dict get $ctx tref]
+    set vdd [dict get $ctx vdd]
+    set t1 [seq_lock_time $ctx $p 0.0]
+    set edges {}
+    if {[dict get $p early_start]} { lappend edges [expr {$t1 - $tref}] }
+    for {set n 0} {$n < $settle + $periods} {incr n} {
+        lappend edges [expr {$t1 + $n * $tref + ($n >= $settle ? $step : 0.0)}]
+    }
+    set t_step [expr {$t1 + $settle * $tref}]
+    # The run ends a period after the last reference edge, so that the VCO's edges cover the half
+    # period after it.
+    set tstop [expr {[lindex $edges end] + $tref}]
+    set run [run $ctx phase_step [deck $ctx $p phase_step $tstop -ref_edges $edges]]
+    lassign [step_response [dict get $run wave] $vdd [dict get $ctx ftarget] $tref $t_step $periods] ts theta
+    return [dict create t $ts theta $theta step_s $step cpu_s [dict get $run cpu_s] \
+        devices [devices $ctx phase_step] band [dict get $p band] icode [dict get $p icode] \
+        vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
+}

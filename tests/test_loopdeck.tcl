@@ -1,0 +1,210 @@
+# Tests of the loop deck library (benches/lib/loopdeck.tcl): its measurements (the lock point's
+# fit, the charge integral, the output phase of a phase step), the per-band table's reader, the
+# reference's edges, and the deck builder's core variants. Run: tclsh tests/test_loopdeck.tcl
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root benches lib deck.tcl]
+source [file join $root benches lib measure.tcl]
+source [file join $root benches lib loopdeck.tcl]
+set tmp [file join [file normalize [pwd]] build test_loopdeck]
+file mkdir $tmp
+configure -tmpdir $tmp
+
+proc near {a b tol} {
+    if {abs($a - $b) <= $tol} { return 1 }
+    return "got $a, expected $b within $tol"
+}
+
+# ---------------------------------------------------------------------------------------------
+# fit3: q = c0 + c1 x + c2 k, the lock point -c0 / c1 and the step per unit of k -c2 / c1.
+
+test fit3-1 {an exact plane is returned, and its lock point and step} -body {
+    # Q (fC) = 31.5 - 60e9 * x + 1.0 * k: lock at 525 ps for k = 0, 16.67 ps a unit of k.
+    set rows {}
+    foreach {x k} {0.40e-9 0 0.62e-9 2 0.50e-9 4 0.64e-9 6 0.61e-9 8 0.80e-9 10} {
+        lappend rows [list 0 $x $k [expr {31.5 - 60e9 * $x + 1.0 * $k}]]
+    }
+    lassign [loopdeck::fit3 $rows] c0 c1 c2 rms
+    list [near $c0 31.5 1e-9] [near $c1 -60e9 1e-3] [near $c2 1.0 1e-9] [near [expr {-$c0 / $c1}] 525e-12 1e-18] \
+        [near [expr {-$c2 / $c1}] 16.6667e-12 1e-16] [expr {$rms < 1e-9}]
+} -result {1 1 1 1 1 1}
+
+test fit3-2 {rows in another order give the same fit; a sign of k turned round shows} -body {
+    set rows {}
+    foreach {x k} {0.40e-9 0 0.62e-9 2 0.50e-9 4 0.64e-9 6 0.61e-9 8} {
+        lappend rows [list 0 $x $k [expr {31.5 - 60e9 * $x + 1.0 * $k}]]
+    }
+    set a [loopdeck::fit3 $rows]
+    set b [loopdeck::fit3 [lreverse $rows]]
+    set flipped [lmap r $rows {lassign $r t x k q; list $t $x $k [expr {31.5 - 60e9 * $x - 1.0 * $k}]}]
+    list [near [lindex $a 1] [lindex $b 1] 1e-3] [near [lindex $a 2] [lindex $b 2] 1e-9] \
+        [near [lindex [loopdeck::fit3 $flipped] 2] -1.0 1e-9]
+} -result {1 1 1}
+
+test fit3-3 {noise shows in the residual} -body {
+    set rows {}
+    set s 1
+    foreach {x k} {0.40e-9 0 0.62e-9 2 0.50e-9 4 0.64e-9 6 0.61e-9 8 0.55e-9 10} {
+        lappend rows [list 0 $x $k [expr {31.5 - 60e9 * $x + 1.0 * $k + 0.5 * $s}]]
+        set s [expr {-$s}]
+    }
+    set rms [lindex [loopdeck::fit3 $rows] 3]
+    expr {$rms > 0.2 && $rms < 0.5}
+} -result 1
+
+test fit3-4 {too few rows, or an interval that moves with k, fail} -body {
+    set few {{0 1e-9 0 1} {0 2e-9 1 2} {0 3e-9 2 3}}
+    set tied {{0 1e-9 1 1} {0 2e-9 2 2} {0 3e-9 3 3} {0 4e-9 4 5}}
+    list [catch {loopdeck::fit3 $few} m1] [catch {loopdeck::fit3 $tied} m2] [string match *4* $m1] [string match *apart* $m2]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# integral: trapezoids with the ends interpolated.
+
+test integral-1 {a ramp and a constant, over part of the samples} -body {
+    set ts {0 1 2 3 4}
+    list [near [loopdeck::integral $ts {0 1 2 3 4} 0 4] 8.0 1e-12] \
+        [near [loopdeck::integral $ts {0 1 2 3 4} 0.5 2.5] 3.0 1e-12] \
+        [near [loopdeck::integral $ts {2 2 2 2 2} 1.25 3.75] 5.0 1e-12]
+} -result {1 1 1}
+
+test integral-2 {a pulse of current gives its charge, whatever its sign} -body {
+    # 4 uA for 0.5 ns inside a window of 4 ns: 2 fC; the negative pulse gives -2 fC.
+    set ts {0 1e-9 1e-9 1.5e-9 1.5e-9 4e-9}
+    list [near [loopdeck::integral $ts {0 0 4e-6 4e-6 0 0} 0 4e-9] 2e-15 1e-24] \
+        [near [loopdeck::integral $ts {0 0 -4e-6 -4e-6 0 0} 0 4e-9] -2e-15 1e-24]
+} -result {1 1}
+
+test integral-3 {an interval outside the samples or empty fails} -body {
+    list [catch {loopdeck::integral {0 1 2} {0 0 0} -1 1}] [catch {loopdeck::integral {0 1 2} {0 0 0} 1 3}] \
+        [catch {loopdeck::integral {0 1 2} {0 0 0} 1 1}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# output_phase: the mean delay of the VCO's edges near each reference edge against the ideal grid.
+
+set f 4.03125e9
+set tref 4e-9
+# VCO edges at f, delayed by D seconds from time TS on (a phase step of the output).
+proc vco_edges {f n ts d} {
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set t [expr {$i / $f}]
+        if {$t >= $ts} { set t [expr {$t + $d}] }
+        lappend out $t
+    }
+    return $out
+}
+
+test phase-1 {a clean clock has no phase; a delay of 20 ps after 40 ns reads +20 ps after it} -body {
+    set e [vco_edges $f 400 40e-9 20e-12]
+    set r [loopdeck::output_phase $e {10e-9 20e-9 60e-9 80e-9} $f $tref]
+    list [near [lindex $r 0 1] 0.0 1e-18] [near [lindex $r 1 1] 0.0 1e-18] \
+        [near [lindex $r 2 1] 20e-12 1e-18] [near [lindex $r 3 1] 20e-12 1e-18] [expr {[lindex $r 2 0] == 60e-9}]
+} -result {1 1 1 1 1}
+
+test phase-2 {an early clock reads negative: the sign follows the delay} -body {
+    set e [vco_edges $f 400 40e-9 -15e-12]
+    near [lindex [loopdeck::output_phase $e {60e-9} $f $tref] 0 1] -15e-12 1e-18
+} -result 1
+
+test phase-3 {half the edges of the window late by 10 ps gives 5 ps, the mean} -body {
+    # The step at 60 ns, the reference edge at 60 ns: the window 58..62 ns has half its edges late.
+    set e [vco_edges $f 400 60e-9 10e-12]
+    near [lindex [loopdeck::output_phase $e {60e-9} $f $tref] 0 1] 5e-12 0.2e-12
+} -result 1
+
+test phase-4 {a reference edge the VCO edges do not cover, and garbled input, fail} -body {
+    set e [vco_edges $f 100 1 0]
+    list [catch {loopdeck::output_phase $e {30e-9} $f $tref}] [catch {loopdeck::output_phase $e {1e-9} $f $tref}] \
+        [catch {loopdeck::output_phase {1 x 3} {1} $f $tref}] [catch {loopdeck::output_phase $e {10e-9} 0 $tref}]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# icode_of_band: the one line of rtl/icode_table.svh.
+
+proc table_root {line} {
+    set r [file join $::tmp root[incr ::roots]]
+    file mkdir [file join $r rtl]
+    deck::spit [file join $r rtl icode_table.svh] "// a table\n$line\n"
+    return $r
+}
+set roots 0
+
+test icode-1 {each band's own code, not another's} -body {
+    set r [table_root "localparam logic \[3:0\] ICODE_TABLE \[0:7\] = '{4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd15};"]
+    lmap b {0 1 4 7} { loopdeck::icode_of_band $r $b }
+} -result {3 4 7 15}
+
+test icode-2 {the project's own table reads, eight codes of 0 to 15} -body {
+    set codes [lmap b {0 1 2 3 4 5 6 7} { loopdeck::icode_of_band $root $b }]
+    list [llength $codes] [expr {[tcl::mathfunc::min {*}$codes] >= 0 && [tcl::mathfunc::max {*}$codes] <= 15}]
+} -result {8 1}
+
+test icode-3 {seven codes, a missing line, a band out of range fail} -body {
+    set seven [table_root "localparam logic \[3:0\] ICODE_TABLE \[0:7\] = '{4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9};"]
+    set none [table_root "// nothing"]
+    set good [table_root "localparam logic \[3:0\] ICODE_TABLE \[0:7\] = '{4'd3, 4'd4, 4'd5, 4'd6, 4'd7, 4'd8, 4'd9, 4'd1};"]
+    list [catch {loopdeck::icode_of_band $seven 0} m] [catch {loopdeck::icode_of_band $none 0}] \
+        [catch {loopdeck::icode_of_band $good 8}] [string match {*7 codes*} $m]
+} -result {1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# ref_pwl: the reference as explicit edges.
+
+test pwl-1 {each edge 20 ps, high as the loop's pulse (falling at half a period) or half-way to the next edge} -body {
+    loopdeck::ref_pwl {1e-9 5e-9 6e-9} 4e-9 20e-12
+} -result {pwl(0 0 1.000000e-09 0 1.020000e-09 {vdd} 3.000000e-09 {vdd} 3.020000e-09 0 5.000000e-09 0 5.020000e-09 {vdd} 5.500000e-09 {vdd} 5.520000e-09 0 6.000000e-09 0 6.020000e-09 {vdd} 8.000000e-09 {vdd} 8.020000e-09 0)}
+
+test pwl-2 {edges out of order, too close, or at 0 fail} -body {
+    list [catch {loopdeck::ref_pwl {2e-9 1e-9} 4e-9 20e-12}] [catch {loopdeck::ref_pwl {1e-9 1.05e-9} 4e-9 20e-12}] \
+        [catch {loopdeck::ref_pwl {0 4e-9} 4e-9 20e-12}]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# core_text: the core's variants from spice/deltatile_core.sp.
+
+set ctx [dict create root $root]
+
+test core-1 {shared supplies: the core as it is, under the deck's name} -body {
+    set t [loopdeck::core_text $ctx shared loop]
+    list [regexp {\.subckt deltatile_core_deck ref ratio0 .* hold phi0 bb clk_out vdd vss\n} $t] \
+        [regexp {\nxpd refb phi0 phi1 k0 .* vbn vbp vbd cp bb vdd vss pfddac\n} $t] [regexp {\nxlpf cp vctrl hold vdd vss lpf\n} $t]
+} -result {1 1 1}
+
+test core-2 {split supplies: each block on its own vdd_BLOCK port, no plain vdd left} -body {
+    set t [loopdeck::core_text $ctx split loop]
+    set head [lindex [split [string range $t [string first .subckt $t] end] \n] 0]
+    list [regexp {clk_out vdd_refbuf vdd_vco vdd_outbuf vdd_mmd vdd_retime vdd_pfddac vdd_lpf vdd_bias vss$} $head] \
+        [regexp {\nxvco vctrl band0 band1 band2 osc vdd_vco vss vco\n} $t] [regexp {\nxbias [^\n]* vdd_bias vss bias\n} $t] \
+        [regexp {\s vdd\s} [string range $t [string first .subckt $t] end]]
+} -result {1 1 1 0}
+
+test core-3 {held pump: the pump's output and the filter's input on two ports} -body {
+    set t [loopdeck::core_text $ctx shared held]
+    list [regexp {clk_out vdd cp_pump cp_filter vss\n} $t] [regexp {\nxpd [^\n]* vbd cp_pump bb vdd vss pfddac\n} $t] \
+        [regexp {\nxlpf cp_filter vctrl hold vdd vss lpf\n} $t]
+} -result {1 1 1}
+
+test core-4 {the blocks list names every supply of a split deck} -body {
+    loopdeck::blocks
+} -result {refbuf vco outbuf mmd retime pfddac lpf bias logic}
+
+test core-5 {a core with a block the builder does not know fails} -body {
+    set r [file join $tmp badroot]
+    file mkdir [file join $r spice]
+    deck::spit [file join $r spice deltatile_core.sp] ".subckt deltatile_core ref vdd vss\nxnew ref y vdd vss thing\n.ends\n"
+    list [catch {loopdeck::core_text [dict create root $r] shared loop} m] [string match *xnew* $m]
+} -result {1 1}
+
+# ---------------------------------------------------------------------------------------------
+
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+file delete -force $tmp
+::tcltest::cleanupTests
+set failed [expr {$failed + $skipped}]
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0 ? 1 : 0}]
