@@ -4,6 +4,7 @@
 #   make model [CORNER=tt]                the model fitted at one corner and the transistor step (benches model, step)
 #   make test                              the whole check: the project's tests, then signoff run, whole
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
+#   make logic                             the logic's self-checking bench (bench logic); the flow is not built yet
 #   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -14,7 +15,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks model plot-step test unit-tests signoff pending plots noise
+.PHONY: netlist spiceinit loop blocks model plot-step test unit-tests signoff pending plots noise logic
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -53,6 +54,12 @@ blocks:
 	@tclsh scripts/check_args.tcl corner '$(CORNER)'
 	$(MAKE) --no-print-directory netlist
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/blocks/$(CORNER)
+
+# The logic: its self-checking bench around the real-number loop model (no corner), then the
+# OpenROAD flow, which is not built yet (signoff/pending: bench_flow, make_logic).
+logic:
+	signoff sim $(CONFIG) logic --out build/logic
+	@echo "make logic: the OpenROAD flow of the logic is not built yet (signoff/pending: bench_flow)"
 
 unit-tests: netlist spiceinit
 	tclsh tests/run.tcl

@@ -8,7 +8,8 @@
 //   dyn_match    the q units on phi1, rotated (data-weighted averaging) or thermometer: k
 //   div_count    divider edges counted in the clk_div domain, read in the clk_ref domain
 //   band_search  the band whose frequency at the preset control voltage is nearest the channel
-//   dac_trim     the cancellation gain from bb against its calibrated decision point
+//   dac_trim     the cancellation gain from the slope of bb's duty against the gain word, at a
+//                calibration fraction whose residue the loop does not follow
 //   lock_det     lock and loss of lock from the cycle count and bb's changes, with hysteresis
 //   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
 //   regs         the register port and map (regs.sv has the map)
@@ -79,8 +80,8 @@ module deltatile_ctrl #(
     logic [2:0]  bs_band;
     logic        bs_done, bs_fail;
     logic [9:0]  trim_gain;
-    logic        trim_done, trim_sat, dp_fail;
-    logic [1:0]  trim_shift;
+    logic        trim_done, trim_sat, dp_fail, trim_cal_f;
+    logic [15:0] f_acc;                 // the accumulator's fraction: F, or F_CAL during the trim
     logic        ld_locked, ld_slip;
     logic [2:0]  st;
     logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
@@ -97,8 +98,12 @@ module deltatile_ctrl #(
         .gain(gain_reg), .icode_flat(icode_flat), .lut_flat(lut_flat), .restart(restart));
 
     frac_acc #(.RES_LAG(K_LAG), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n), .f(f),
+        .clk_div(clk_div), .rst_n(rst_n), .n(n), .f(f_acc),
         .ratio(ratio), .carry(carry), .residue(residue));
+
+    // the calibration fraction during the trim (dac_trim's header says why)
+    logic [15:0] trim_f_cal;
+    assign f_acc = trim_cal_f ? trim_f_cal : f;
 
     shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
 
@@ -118,8 +123,8 @@ module deltatile_ctrl #(
 
     dac_trim u_trim (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(residue),
-        .gain_init(gain_reg), .gain(trim_gain), .done(trim_done), .sat(trim_sat),
-        .dp_fail(dp_fail), .shift(trim_shift));
+        .gain_init(gain_reg), .gain(trim_gain), .cal_f(trim_cal_f), .f_cal(trim_f_cal), .done(trim_done), .sat(trim_sat),
+        .dp_fail(dp_fail));
 
     lock_det u_ld (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(ld_en), .bb(bb), .div_cnt(div_cnt),
@@ -128,7 +133,7 @@ module deltatile_ctrl #(
     seq #(.RST_RELEASED(OVR_EN)) u_seq (
         .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
         .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
-        .trim_fail(trim_sat || dp_fail), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
+        .trim_fail(trim_sat), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
         .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
         .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
 

@@ -19,17 +19,18 @@
 //   0x03  BAND_OVR   [2:0] BAND         BAND_OVR_RST (0)  band when BAND_OVR_EN
 //   0x04  ICODE_OVR  [3:0] ICODE        7       pump-current code when ICODE_OVR_EN
 //   0x05  GAIN       [9:0] GAIN         512     cancellation gain word (512 = 1.0) when the trim
-//                                               is off, and the trim's result where it has
-//                                               nothing to trim (an integer channel)
+//                                               is off; the trim's starting point, and the word
+//                                               kept when the trim cannot see bb (DP_FAIL)
 //   0x06  STATUS     [0]   LOCKED       (ro)    the loop is locked (lock_det, in state LOCKED)
 //                    [1]   CAL_FAILED   (ro)    the sequence failed and parked the loop
 //                    [2]   BAND_FAIL    (ro)    no band reaches the channel
-//                    [3]   TRIM_FAIL    (ro)    the trim saturated, or bb's decision point is
-//                                               outside its reach (see TRIM_SAT, DP_FAIL)
+//                    [3]   TRIM_FAIL    (ro)    the sequence failed in the trim: it saturated
 //                    [4]   LOCK_FAIL    (ro)    no lock within the sequencer's timeout
 //                    [5]   TRIM_SAT     (ro)    the trim's result is at an end stop
-//                    [6]   DP_FAIL      (ro)    the trim found bb's decision point out of reach
-//                    [7]   TRIM_DONE    (ro)    the trim has ended
+//                    [6]   DP_FAIL      (ro)    the trim found bb's decision point outside the lock
+//                                               range and kept GAIN (the loop goes on to lock)
+//                    [7]   TRIM_DONE    (ro)    the trim has ended (read while the trim runs or
+//                                               after it; a new trim clears it)
 //                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
 //                    [14:12] BAND_USED  (ro)    the band driven to the core
 //   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now

@@ -7,7 +7,8 @@
 //               FAIL when no band reaches the channel. Skipped when the band is overridden.
 //   2 SETTLE    hold = 0: the loop pulls in for SETTLE cycles.
 //   3 TRIM      dac_trim runs (when trim_en); it ends in LOCKWAIT, or in FAIL when the trim
-//               saturates or bb's decision point lies outside its reach.
+//               saturates (a trim that cannot see bb's decision point keeps the register's gain
+//               and goes on: DP_FAIL in STATUS).
 //   4 LOCKWAIT  lock_det runs; LOCKED when it reports lock, FAIL after LOCK_TIMEOUT cycles.
 //   5 LOCKED    locked = 1; on loss of lock back to LOCKWAIT (the timeout runs again), so a loop
 //               that recovers by itself is locked again, and one that does not is parked.
@@ -61,8 +62,9 @@ module seq #(
             S_RESET:    nx = band_ovr_en ? S_SETTLE : S_SEARCH;
             S_SEARCH:   if (bs_done) nx = bs_fail ? S_FAIL : S_SETTLE;
             S_SETTLE:   if (cnt == 17'(SETTLE - 1)) nx = trim_en ? S_TRIM : S_LOCKWAIT;
+            // cnt != 0: the first cycle in TRIM still shows the flags of the trim before
             S_TRIM:     if (!trim_en) nx = S_LOCKWAIT;
-                        else if (trim_done) nx = trim_fail ? S_FAIL : S_LOCKWAIT;
+                        else if (trim_done && cnt != 0) nx = trim_fail ? S_FAIL : S_LOCKWAIT;
             S_LOCKWAIT: if (ld_locked) nx = S_LOCKED;
                         else if (cnt == 17'(LOCK_TIMEOUT - 1)) nx = S_FAIL;
             S_LOCKED:   if (!ld_locked) nx = S_LOCKWAIT;

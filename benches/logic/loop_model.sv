@@ -1,0 +1,270 @@
+`timescale 1ps/1fs
+// loop_model: a real-number model of deltatile's analog loop, for the logic bench. It drives the
+// logic's inputs (clk_ref, clk_div = phi0, bb) and takes its outputs (ratio, k, band, icode,
+// hold), so the logic's loops close around it.
+//
+// The equations are those of the phase-domain model (model/pll.py), on its parameters at the
+// typical corner (model/params_tt.json, through benches/logic/model_params.py):
+//   VCO      in band b the ring runs at f_b(v) (the model's tuning curve, tabulated at 1 mV and
+//            interpolated), times vco_scale (1; a bench case scales it); its phase phi (in VCO
+//            cycles) integrates f over each stretch of constant pump current at the stretch's
+//            mean control voltage.
+//   divider  counts VCO cycles: divider edge m comes when phi reaches the sum of the ratios; the
+//            ratio that the logic presents after edge m-1 sets the cycle from edge m to m+1
+//            (the divider takes its ratio one cycle late, K_LAG = 1). phi0 is that VCO edge, phi1
+//            the next one, one VCO period Tv = 1 / f later.
+//   pump     the model's charge box (pll.charge_box): sixteen unit currents Iu(icode) x rel_i
+//            (rel: equal, or drawn with the measured unit spread, normalised to mean 1), unit i
+//            on phi1 when k[i]; the units on phi1 start g Tv after phi0, g = dac_gain x
+//            gain_err (gain_err = 1; the trim cases set 0.8 or 1.2), and the k units take
+//            bend(k) Iu Tv more; the up source Iup = iup_ratio x 16 Iu runs from the reference
+//            edge for Tup' = lock_s / iup_ratio; a reference before phi0 runs the up source to
+//            phi1 plus Tup' and no down unit. A comparison's current starts no earlier than
+//            the end of the one before (the detector saturates rather than slips).
+//   filter   the lpf network exactly (pll.Filter): R1 with C1, in parallel with C2, under
+//            piecewise-constant current. hold = 1 holds vctrl at the preset (vc_lo + vc_hi) / 2,
+//            the control voltage at which band search compares the bands.
+//   bb       1 when t_ref - t_phi0 < lock_s + bb_offset_s + dp_shift (the decision point; the
+//            bench's dp_shift moves it), plus a comparator noise of bb_noise seconds rms (0
+//            unless a case sets it, seeded).
+// The reference: edge n at (n + 1) T, plus step_s from edge step_n on (a phase step).
+// theta_n (recorded at each reference edge) is t_ref - phi / fc, the delay of the VCO's edges
+// against the ideal grid of the channel fc = chan x fref (the bench sets chan), as in the model.
+//
+// Bench controls (variables, set by hierarchical assignment): gain_err, dp_shift, vco_scale,
+// bb_noise, seed, step_s, step_n, kick_v / kick_n (vctrl moved by kick_v at comparison kick_n),
+// chan, rel[0:15] (unit currents), start_v / start_qt / start_u (the filter's start), go (the
+// model starts when go rises).
+
+module loop_model (
+    output logic       clk_ref,
+    output logic       clk_div,
+    output logic       bb,
+    input  logic [4:0] ratio,
+    input  logic [15:0] k,
+    input  logic [2:0] band,
+    input  logic [3:0] icode,
+    input  logic       hold
+);
+
+    localparam int NV = 701;
+    localparam real DV = 1.0e-3;
+
+    real P_FREF, P_R1, P_C1, P_C2, P_LOCK, P_TUP, P_IUP_RATIO, P_DAC_GAIN, P_BB_OFF,
+         P_UNIT_SIGMA, P_VC_LO, P_VC_HI;
+    real P_IU [0:15];
+    real P_BEND_K [0:7];
+    real P_BEND_U [0:7];
+    int  P_NBEND;
+    real P_FT [0:8*NV-1];
+    int  S_BAND, S_ICODE, S_PERIODS, S_SETTLE, S_PATTERN;
+    real S_V0, S_QT, S_U, S_STEP;
+    int  X_BAND [0:38];
+
+`include "model_params.svh"
+
+    // bench controls
+    real gain_err  = 1.0;
+    real dp_shift  = 0.0;
+    real vco_scale = 1.0;
+    real bb_noise  = 0.0;
+    int  seed      = 1;
+    real step_s    = 0.0;
+    int  step_n    = -1;
+    real kick_v    = 0.0;
+    int  kick_n    = -1;
+    real chan      = 16.0;
+    real rel [0:15];
+    real start_qt  = 0.0;
+    real start_u   = 0.0;
+    bit  go        = 1'b0;
+
+    // state
+    real T, ct, lam, vpre;
+    real qt, u;                 // filter: total charge, C2 - C1 voltage
+    real phi;                   // VCO phase, cycles
+    real t_now;                 // s
+    real phi_target;            // divider's next edge
+    int  r_pend;                // ratio for the cycle after the next edge
+    int  n_cmp;                 // comparisons made
+    real theta;                 // last theta (s)
+    real te_last;               // last t_ref - t_phi0 (s)
+    int  bb_last;
+    logic [15:0] k_used;
+    real vctrl_now;
+
+    initial begin
+        clk_ref = 1'b0;
+        clk_div = 1'b0;
+        bb      = 1'b0;
+        load_params();
+        for (int i = 0; i < 16; i++) rel[i] = 1.0;
+        T   = 1.0 / P_FREF;
+        ct  = P_C1 + P_C2;
+        lam = ct / (P_R1 * P_C1 * P_C2);
+        vpre = 0.5 * (P_VC_LO + P_VC_HI);
+    end
+
+    function automatic real tref(input int n);
+        tref = (n + 1) * T + ((step_n >= 0 && n >= step_n) ? step_s : 0.0);
+    endfunction
+
+    function automatic real fband(input int b, input real v);
+        real x;
+        int i;
+        x = v / DV;
+        if (x < 0.0) x = 0.0;
+        if (x > NV - 1.001) x = NV - 1.001;
+        i = $rtoi(x);
+        fband = vco_scale * (P_FT[b*NV + i] + (x - i) * (P_FT[b*NV + i + 1] - P_FT[b*NV + i]));
+    endfunction
+
+    function automatic real vnow();
+        vnow = (qt + P_C1 * u) / ct;
+    endfunction
+
+    // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean v.
+    task automatic fstep(input real i, input real t, input int b);
+        real uinf, e, du, integral;
+        if (t <= 0.0) return;
+        if (hold === 1'b1) begin
+            qt = ct * vpre;
+            u  = 0.0;
+            phi = phi + fband(b, vpre) * t;
+        end else begin
+            uinf = i * P_R1 * P_C1 / ct;
+            e = $exp(-lam * t);
+            du = u - uinf;
+            integral = (qt * t + 0.5 * i * t * t + P_C1 * (uinf * t + du * (1.0 - e) / lam)) / ct;
+            qt = qt + i * t;
+            u = uinf + du * e;
+            phi = phi + fband(b, integral / t) * t;
+        end
+        t_now = t_now + t;
+    endtask
+
+    // Advance with current i from t_now until phi reaches phi_target or t_now reaches t_lim.
+    // Returns 1 when the target was reached (t_now is then the crossing).
+    task automatic seek(input real i, input real t_lim, input int b, output bit hit);
+        real q0, u0, p0, t0, dt, frac;
+        hit = 1'b0;
+        while (!hit && t_now < t_lim - 1e-18) begin
+            dt = 1.0e-9;
+            if (t_now + dt > t_lim) dt = t_lim - t_now;
+            q0 = qt; u0 = u; p0 = phi; t0 = t_now;
+            fstep(i, dt, b);
+            if (phi >= phi_target) begin
+                frac = (phi_target - p0) / (phi - p0);
+                qt = q0; u = u0; phi = p0; t_now = t0;
+                fstep(i, frac * dt, b);
+                phi = phi_target;
+                hit = 1'b1;
+            end
+        end
+    endtask
+
+    task automatic wait_until(input real t);
+        real d;
+        d = t * 1.0e12 - $realtime;
+        if (d > 0.0) #(d);
+    endtask
+
+    function automatic real bend_at(input int kk);
+        bend_at = P_BEND_U[P_NBEND-1];
+        if (kk <= P_BEND_K[0]) bend_at = P_BEND_U[0];
+        else for (int j = 0; j < P_NBEND - 1; j++)
+            if (kk >= P_BEND_K[j] && kk <= P_BEND_K[j+1])
+                bend_at = P_BEND_U[j] + (kk - P_BEND_K[j]) * (P_BEND_U[j+1] - P_BEND_U[j])
+                          / (P_BEND_K[j+1] - P_BEND_K[j]);
+    endfunction
+
+    // The reference: rising at tref(n), falling half a period later.
+    initial begin
+        wait (go === 1'b1);
+        for (int n = 0; ; n++) begin
+            wait_until(tref(n));
+            clk_ref = 1'b1;
+            wait_until(tref(n) + 0.5 * T);
+            clk_ref = 1'b0;
+        end
+    end
+
+    // The loop, one comparison at a time.
+    initial begin : loop
+        real t_r, t0, tv, g, iu, rsum, late, total, mean, early, t1, tup_eff, iup, bend, nz;
+        int  b, qn;
+        bit  hit;
+        wait (go === 1'b1);
+        qt = start_qt; u = start_u;
+        t_now = 0.0;
+        phi = 0.0;
+        // the first divider edge at the lock point; the divider's one-cycle lag puts the residue's
+        // grid F of a period later, so the edge starts that much later too (no start error)
+        phi_target = fband(band, vnow()) * (T - P_LOCK) + (chan - $floor(chan));
+        r_pend = ratio;
+        n_cmp = 0;
+        forever begin
+            t_r = tref(n_cmp);
+            b = band;
+            if (n_cmp == kick_n) qt = qt + ct * kick_v;
+            seek(0.0, t_r, b, hit);
+            iu = P_IU[icode];
+            iup = P_IUP_RATIO * 16.0 * iu;
+            tup_eff = P_LOCK / P_IUP_RATIO;
+            if (hit) begin
+                // phi0 before the reference
+                t0 = t_now;
+                wait_until(t0);
+                clk_div = 1'b1;
+                k_used = k;
+                #100;
+                clk_div <= #1900 1'b0;
+                tv = 1.0 / fband(b, vnow());
+                g  = P_DAC_GAIN * gain_err;
+                rsum = 0.0;
+                for (int i = 0; i < 16; i++) rsum += rel[i];
+                total = 0.0; late = 0.0; qn = 0;
+                for (int i = 0; i < 16; i++) begin
+                    total += iu * rel[i] * 16.0 / rsum;
+                    if (k_used[i]) begin late += iu * rel[i] * 16.0 / rsum; qn++; end
+                end
+                mean = total / 16.0;
+                bend = (qn > 0) ? bend_at(qn) : 0.0;
+                early = total - late - bend * mean / g;
+                t1 = t0 + g * tv;
+                if (t1 < t_r) begin
+                    fstep(-early, t1 - t0, b);
+                    fstep(-total, t_r - t1, b);
+                end else begin
+                    fstep(-(total - late), t_r - t0, b);
+                end
+                theta = t_r - phi / (chan * P_FREF);
+                fstep(iup, tup_eff, b);
+            end else begin
+                // the reference first (or a comparison still running): up until phi1 + Tup'
+                theta = t_r - phi / (chan * P_FREF);
+                seek(iup, 1.0, b, hit);
+                t0 = t_now;
+                wait_until(t0);
+                clk_div = 1'b1;
+                k_used = k;
+                #100;
+                clk_div <= #1900 1'b0;
+                tv = 1.0 / fband(b, vnow());
+                fstep(iup, tv + tup_eff, b);
+            end
+            te_last = t_r - t0;
+            nz = 0.0;
+            if (bb_noise > 0.0) nz = bb_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
+            bb_last = (te_last + nz < P_LOCK + P_BB_OFF + dp_shift) ? 1 : 0;
+            if ((t_r + 50e-12) * 1.0e12 > $realtime) bb <= #((t_r + 50e-12) * 1.0e12 - $realtime) bb_last[0];
+            else bb <= bb_last[0];
+            vctrl_now = vnow();
+            // the divider: the cycle from this edge takes the ratio presented after the last one
+            phi_target = phi_target + r_pend;
+            r_pend = ratio;
+            n_cmp++;
+        end
+    end
+
+endmodule

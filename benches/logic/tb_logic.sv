@@ -1,0 +1,478 @@
+`timescale 1ps/1fs
+// tb_logic: the logic bench's cases. deltatile_ctrl (the product's logic, its own reset values)
+// with its loops closed around loop_model (the real-number model of the analog loop). One case a
+// run, chosen by +case=NAME; the run prints "case NAME: P passed, F failed", "cal_refused NAME"
+// where the logic refused a calibration that cannot succeed (flagged and parked, never locked),
+// and ends with $finish (or $fatal on a failed check).
+//
+// Cases (docs in benches/logic.tcl):
+//   cold       no register written: band search, release, trim (nothing to trim at 16.0), lock
+//   hop_in     16+1/8 locked, then a hop to 16+1/64 (same band): relock, band kept, trimmed
+//   hop_across 16.0 locked, then a hop to 20.0: another band, relock
+//   trim_hi    DAC gain x1.2, bb's decision point 50 ps early: the trim takes the gain to within
+//              its resolution of unity, 16+1/64
+//   trim_lo    the trim starting from a gain word 20 % low (GAIN = 410), decision point 50 ps early
+//              (decision points against DP_DESIGN, where the trim needs the pfd cell's; below)
+//   trim_dp    DAC gain x1.0, decision point 60 ps early
+//   dp_now     the decision point where the pfd cell puts it today (at the lock point of k = 0,
+//              model/params_tt.json's bb_offset_s): outside the lock range, the trim says so
+//              (DP_FAIL) and keeps the register's gain; the loop still locks
+//   lol        locked at 16+1/8, vctrl kicked by -0.2 V: lock lost, then regained, no cal_failed
+//   regs       register read-back: every reset value, writes and reads, read-only fields
+//   reset_mid  a reset while locked: reset values at once, then the start-up again to lock
+//   dem        dynamic matching on (units used evenly) and off (thermometer), with unit mismatch
+//   lut        the shape table: +1/4 unit in every entry raises the mean of q by 1/4
+//   noband     the ring at 0.4 of its speed, channel 24.0: no band reaches; cal_failed, parked
+//   trimsat    DAC gain x0.8: its 16 units cover only 0.83 of a VCO period, so no word cancels
+//              the residues above that; the trim saturates: cal_failed, parked
+//   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
+// Every case also checks, at every cycle: no output bit unknown after reset, locked and
+// cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
+// 256 reference periods under LOCK_PPM_MAX (no false lock).
+
+module tb_logic #(
+    parameter int BAND_RST = -1,
+    parameter int N_RST    = 16,
+    parameter int F_RST    = 0
+);
+
+    localparam real LOCK_PPM_MAX = 100.0;
+    // bb's decision point against the lock point of k = 0: where the trim needs it (inside the
+    // lock range L0 .. L0 + Tv, dac_trim's header), 100 ps after L0; the cases move it from there
+    // by 50 ps and 60 ps, earlier (the spread measured so far: the pfd cell's charge bench puts the
+    // decision point 50 ps earlier at ff than at tt; its mismatch is not measured yet)
+    localparam real DP_DESIGN = 100e-12;
+    real dp_rel = DP_DESIGN;
+
+    logic        clk_ref, clk_div, bb;
+    logic        rst_n = 1'bx;
+    logic [4:0]  ratio;
+    logic [15:0] k;
+    logic [2:0]  band;
+    logic [3:0]  icode;
+    logic        hold, locked, cal_failed;
+    logic        reg_we = 1'b0;
+    logic [7:0]  reg_addr = 8'd0;
+    logic [15:0] reg_wdata = 16'd0, reg_rdata;
+
+    deltatile_ctrl #(.N_RST(N_RST), .F_RST(F_RST), .BAND_RST(BAND_RST), .K_LAG(1)) dut (
+        .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .bb(bb),
+        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold),
+        .locked(locked), .cal_failed(cal_failed),
+        .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+
+    loop_model m (
+        .clk_ref(clk_ref), .clk_div(clk_div), .bb(bb),
+        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold));
+
+    // ------------------------------------------------------------------------- bookkeeping
+    string case_name;
+    int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
+    bit    rec_step = 1'b0;
+    localparam int NCASES = 15;
+    string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "trim_dp",
+                                  "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
+                                  "step", "dp_now"};
+    int n_pass = 0, n_fail = 0;
+    int icode_tab [0:7];
+
+    task automatic check(input string name, input bit ok);
+        if (ok) n_pass++;
+        else begin n_fail++; $display("FAIL %s: %s", case_name, name); end
+    endtask
+
+    function automatic int unknowns();
+        logic [35:0] v;
+        v = {ratio, k, band, icode, hold, locked, cal_failed, 3'b000};
+        unknowns = 0;
+        for (int i = 0; i < 36; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) unknowns++;
+    endfunction
+
+    // theta history (s), one value a reference period, for the frequency error
+    real th_hist [0:255];
+    int  th_i = 0;
+    int  cyc = 0;
+    int  false_locks = 0, both_flags = 0, unk_after_reset = 0, lock_rises = 0;
+    real last_lock_ppm = 0.0;
+    logic locked_d = 1'b0;
+
+    function automatic real ppm_now();
+        // frequency error over the last 256 periods: the drift of theta against time
+        real a, b;
+        a = th_hist[th_i % 256];          // the oldest
+        b = th_hist[(th_i + 255) % 256];  // the newest
+        ppm_now = (b - a) / (255.0 / m.P_FREF) * 1.0e6;
+        if (ppm_now < 0) ppm_now = -ppm_now;
+    endfunction
+
+    always @(posedge clk_ref) begin
+        th_hist[th_i % 256] = m.theta;
+        th_i++;
+        cyc++;
+        if (rst_n === 1'b1) begin
+            if (unknowns() != 0) unk_after_reset++;
+            if (locked === 1'b1 && cal_failed === 1'b1) both_flags++;
+            if (locked === 1'b1 && locked_d !== 1'b1) begin
+                lock_rises++;
+                last_lock_ppm = (th_i > 256) ? ppm_now() : 1.0e9;
+                if (last_lock_ppm > LOCK_PPM_MAX) begin
+                    false_locks++;
+                    $display("  %s: locked rose at cycle %0d with a frequency error of %.1f ppm",
+                             case_name, cyc, last_lock_ppm);
+                end
+            end
+        end
+        locked_d = locked;
+    end
+
+    // ------------------------------------------------------------------------- helpers
+    task automatic wr(input logic [7:0] a, input logic [15:0] d);
+        @(negedge clk_ref);
+        reg_we = 1'b1; reg_addr = a; reg_wdata = d;
+        @(negedge clk_ref);
+        reg_we = 1'b0;
+    endtask
+
+    task automatic rd(input logic [7:0] a, output logic [15:0] d);
+        @(negedge clk_ref);
+        reg_addr = a;
+        @(posedge clk_ref); @(negedge clk_ref);
+        d = reg_rdata;
+    endtask
+
+    task automatic cycles(input int n);
+        repeat (n) @(posedge clk_ref);
+    endtask
+
+    // wait for locked (returns 1) or cal_failed or max cycles
+    task automatic wait_lock(input int max_cyc, output bit ok, output int took);
+        took = 0;
+        ok = 1'b0;
+        while (took < max_cyc && locked !== 1'b1 && cal_failed !== 1'b1) begin
+            @(posedge clk_ref);
+            took++;
+        end
+        ok = (locked === 1'b1);
+    endtask
+
+    // start: reset, the model's start, reset released
+    task automatic start();
+        m.dp_shift = dp_rel - m.P_BB_OFF;
+        #100 rst_n = 1'b0;
+        #200;
+        check("no output bit unknown in reset", unknowns() == 0);
+        m.go = 1'b1;
+        #10000;
+        rst_n = 1'b1;
+    endtask
+
+    function automatic int xband(input int nn, input int fw);
+        int j;
+        j = (fw == 0) ? 0 : (fw == 1024) ? 1 : 2;
+        xband = m.X_BAND[(nn - 12) * 3 + j];
+    endfunction
+
+    task automatic set_chan(input int nn, input int fw);
+        m.chan = nn + fw / 65536.0;
+        wr(8'h02, fw[15:0]);
+        wr(8'h01, nn[15:0]);
+    endtask
+
+    // the trim's result against exact cancellation: gain x dac_gain x gain_err = 1
+    function automatic real trim_err();
+        trim_err = dut.gain / 512.0 * m.P_DAC_GAIN * m.gain_err - 1.0;
+    endfunction
+
+    // mean frequency error (ppm) over n periods from now
+    task automatic freq_ppm(input int n, output real ppm);
+        real a;
+        @(posedge clk_ref); a = m.theta;
+        cycles(n);
+        ppm = (m.theta - a) / (n / m.P_FREF) * 1.0e6;
+    endtask
+
+    // ------------------------------------------------------------------------- cases
+    bit ok;
+    int took, nb, ones [0:15], umin, umax, sumq;
+    real ppm, e, e0, meanq0, meanq1;
+    logic [15:0] d;
+    int fh;
+
+    task automatic common_end();
+        check("locked and cal_failed never both 1", both_flags == 0);
+        check("no output bit unknown after reset", unk_after_reset == 0);
+        check($sformatf("no false lock (frequency error under %.0f ppm at every rise of locked)",
+                        LOCK_PPM_MAX), false_locks == 0);
+    endtask
+
+    task automatic lock_and_check(input string what, input int nn, input int fw);
+        wait_lock(120000, ok, took);
+        check($sformatf("%s: locked (after %0d cycles), cal_failed 0", what, took), ok && cal_failed === 1'b0);
+        check($sformatf("%s: band %0d is the model's band search's %0d", what, band, xband(nn, fw)),
+              band == xband(nn, fw));
+        check($sformatf("%s: hold released", what), hold === 1'b0);
+        freq_ppm(1024, ppm);
+        $display("  %s: band %0d, icode %0d, gain word %0d, %0d cycles to lock, %.3f ppm over 1024 periods",
+                 case_name, band, icode, dut.gain, took, ppm);
+        check($sformatf("%s: frequency within 1 ppm of the channel in lock (%.3f)", what, ppm),
+              ppm < 1.0 && ppm > -1.0);
+        check($sformatf("%s: icode is the table's code of band %0d", what, band),
+              icode == icode_tab[band]);
+    endtask
+
+    initial begin
+        if (!$value$plusargs("case=%s", case_name)) $fatal(1, "tb_logic: no +case=NAME");
+        for (int b = 0; b < 8; b++) begin
+            if (!$value$plusargs($sformatf("icode%0d=%%d", b), took))
+                $fatal(1, "tb_logic: no +icode%0d (the runner reads rtl/icode_table.svh)", b);
+            icode_tab[b] = took;
+        end
+
+        cid = -1;
+        for (int i = 0; i < NCASES; i++) if (names[i] == case_name) cid = i;
+        case (cid)
+        0: begin   // cold
+            start();
+            check("cold: hold = 1 from reset (band search)", hold === 1'b1);
+            lock_and_check("cold", 16, 0);
+            e = trim_err();
+            $display("  cold: trim %0d: gain error after the trim %+.2f %%", dut.gain, 100 * e);
+            check("cold: trim within 3 % of exact cancellation", e < 0.03 && e > -0.03);
+        end
+        1: begin   // hop_in
+            start();
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            nb = band;
+            set_chan(16, 1024);
+            cycles(4);
+            lock_and_check("hop to 16+1/64", 16, 1024);
+            check("hop within the band: band kept", band == nb);
+            e = trim_err();
+            $display("  hop_in: trim %0d: gain error after the trim %+.2f %%", dut.gain, 100 * e);
+            check("hop_in: trim within 3 % of exact cancellation", e < 0.03 && e > -0.03);
+        end
+        2: begin   // hop_across
+            start();
+            lock_and_check("16.0", 16, 0);
+            nb = band;
+            set_chan(20, 0);
+            cycles(4);
+            lock_and_check("hop to 20.0", 20, 0);
+            check($sformatf("hop across bands: band %0d to %0d", nb, band), band != nb);
+        end
+        3, 4, 5: begin
+            if (cid == 3) begin m.gain_err = 1.2; dp_rel = DP_DESIGN - 50e-12; end
+            if (cid == 4) begin m.gain_err = 1.0; dp_rel = DP_DESIGN - 50e-12; end
+            if (cid == 5) begin m.gain_err = 1.0; dp_rel = DP_DESIGN - 60e-12; end
+            start();
+            if (cid == 4) wr(8'h05, 16'd410);     // the trim starts from a word 20 % low
+            set_chan(16, 1024);
+            lock_and_check(case_name, 16, 1024);
+            e = trim_err();
+            $display("  %s: DAC gain x%.3f, decision point %+.0f ps from the lock point: trim %0d, gain error %+.2f %%",
+                     case_name, m.gain_err * m.P_DAC_GAIN, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.gain, 100 * e);
+            e0 = (cid == 4 ? 410.0 / 512.0 : 1.0) * m.gain_err * m.P_DAC_GAIN - 1.0;
+            check($sformatf("trim: the gain error goes from %+.1f %% to within 3 %% of exact cancellation",
+                            100 * e0), e < 0.03 && e > -0.03);
+            check("trim: done, not saturated, decision point in reach",
+                  dut.trim_done && !dut.trim_sat && !dut.dp_fail);
+        end
+        6: begin   // lol
+            start();
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            m.kick_v = -0.2;
+            m.kick_n = m.n_cmp + 10;
+            took = 0;
+            while (took < 5000 && locked === 1'b1) begin @(posedge clk_ref); took++; end
+            check($sformatf("lol: lock lost after the kick (%0d cycles)", took), locked === 1'b0);
+            $display("  lol: lock lost %0d cycles after the kick", took);
+            wait_lock(120000, ok, took);
+            check($sformatf("lol: locked again (after %0d cycles), cal_failed 0", took),
+                  ok && cal_failed === 1'b0);
+            freq_ppm(1024, ppm);
+            check($sformatf("lol: frequency within 1 ppm again (%.3f)", ppm), ppm < 1.0 && ppm > -1.0);
+        end
+        7: begin   // regs
+            start();
+            rd(8'h00, d); check($sformatf("CTRL reset 0x0007 (read 0x%04x)", d), d == 16'h0007);
+            rd(8'h01, d); check("CHAN_N reset 16", d == 16);
+            rd(8'h02, d); check("CHAN_F reset 0", d == 0);
+            rd(8'h03, d); check("BAND_OVR reset 0", d == 0);
+            rd(8'h04, d); check("ICODE_OVR reset 7", d == 7);
+            rd(8'h05, d); check("GAIN reset 512", d == 512);
+            for (int b = 0; b < 8; b++) begin
+                rd(8'h08 + b, d);
+                check($sformatf("ICODE_B%0d reset = rtl/icode_table.svh's %0d (read %0d)", b,
+                                icode_tab[b], d), d == icode_tab[b]);
+            end
+            for (int i = 0; i < 16; i++) begin
+                rd(8'h10 + i, d);
+                check($sformatf("LUT_%0d reset 0", i), d == 0);
+            end
+            rd(8'h06, d);
+            check($sformatf("STATUS in band search: state 1, hold (read 0x%04x)", d),
+                  d[10:8] == 3'd1 && d[1:0] == 2'b00);
+            // writes and reads
+            wr(8'h04, 16'hfff5); rd(8'h04, d); check("ICODE_OVR keeps 4 bits", d == 16'h0005);
+            wr(8'h05, 16'h03ff); rd(8'h05, d); check("GAIN writes 10 bits", d == 16'h03ff);
+            wr(8'h05, 16'hfe00); rd(8'h05, d); check("GAIN keeps 10 bits", d == 16'h0200);
+            for (int b = 0; b < 8; b++) wr(8'h08 + b, 16'(15 - b));
+            for (int b = 0; b < 8; b++) begin rd(8'h08 + b, d); check($sformatf("ICODE_B%0d read back", b), d == 15 - b); end
+            for (int i = 0; i < 16; i++) wr(8'h10 + i, 16'(8'h81 + 8'(i)));
+            for (int i = 0; i < 16; i++) begin rd(8'h10 + i, d); check($sformatf("LUT_%0d read back", i), d == 16'(8'h81 + 8'(i))); end
+            wr(8'h06, 16'hffff); rd(8'h06, d); check("STATUS is read-only (not all ones)", d != 16'hffff);
+            wr(8'h07, 16'h0000); rd(8'h07, d); check("TRIM_GAIN is read-only (still the gain)", d == {6'd0, dut.gain});
+            wr(8'h20, 16'h1234); rd(8'h20, d); check("an unused address reads 0", d == 0);
+            // the icode output follows the table of the band in use, and the override
+            cycles(3);
+            check($sformatf("icode = ICODE_B[band] as written (%0d, band %0d)", icode, band), icode == 15 - band);
+            wr(8'h04, 16'd3); wr(8'h00, 16'h0017);
+            cycles(3);
+            check("ICODE_OVR_EN: icode = ICODE_OVR", icode == 3);
+            rd(8'h00, d); check("CTRL read back 0x0017", d == 16'h0017);
+            // the band override: band = BAND_OVR, hold released, no search
+            wr(8'h03, 16'd5); wr(8'h00, 16'h001f);
+            cycles(4);
+            rd(8'h06, d);
+            check($sformatf("BAND_OVR_EN: band 5, hold 0, state SETTLE (read 0x%04x)", d),
+                  band == 5 && hold === 1'b0 && d[10:8] == 3'd2 && d[14:12] == 3'd5);
+            wr(8'h01, 16'd18); rd(8'h01, d); check("CHAN_N read back", d == 18);
+            wr(8'h02, 16'hbeef); rd(8'h02, d); check("CHAN_F read back", d == 16'hbeef);
+        end
+        8: begin   // reset_mid
+            start();
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            @(negedge clk_ref); #700;
+            rst_n = 1'b0;
+            #300;
+            check("reset mid-run: no output bit unknown", unknowns() == 0);
+            check("reset mid-run: ratio 16, k 0, band 0, hold 1, locked 0, cal_failed 0",
+                  ratio == 16 && k == 0 && band == 0 && hold === 1'b1 && locked === 1'b0 &&
+                  cal_failed === 1'b0);
+            check("reset mid-run: icode is the table's code of band 0", icode == icode_tab[0]);
+            cycles(3);
+            @(negedge clk_ref); #300;
+            m.chan = 16.0;
+            rst_n = 1'b1;
+            rd(8'h02, d); check("reset mid-run: CHAN_F back to its reset value 0", d == 0);
+            lock_and_check("after the reset", 16, 0);
+        end
+        9: begin   // dem
+            for (int i = 0; i < 16; i++) m.rel[i] = 1.0 + m.P_UNIT_SIGMA * $dist_normal(m.seed, 0, 1000000) / 1.0e6;
+            start();
+            set_chan(16, 1024);
+            lock_and_check("16+1/64, units drawn with the measured spread", 16, 1024);
+            for (int i = 0; i < 16; i++) ones[i] = 0;
+            for (int c = 0; c < 1024; c++) begin
+                @(posedge clk_ref);
+                for (int i = 0; i < 16; i++) ones[i] += k[i];
+            end
+            umin = ones[0]; umax = ones[0];
+            for (int i = 0; i < 16; i++) begin if (ones[i] < umin) umin = ones[i]; if (ones[i] > umax) umax = ones[i]; end
+            $display("  dem on: units used %0d to %0d times in 1024 cycles", umin, umax);
+            check("dem on: every unit used equally often, within 1", umax - umin <= 1);
+            wr(8'h00, 16'h0005);          // DEM_EN = 0 (trim and band override unchanged: no restart)
+            cycles(2);
+            for (int i = 0; i < 16; i++) ones[i] = 0;
+            for (int c = 0; c < 1024; c++) begin
+                @(posedge clk_ref);
+                for (int i = 0; i < 16; i++) ones[i] += k[i];
+                if (c == 0) ok = 1'b1;
+                for (int i = 1; i < 16; i++) if (k[i] && !k[i-1]) ok = 1'b0;
+            end
+            $display("  dem off: unit 0 used %0d times, unit 15 %0d times", ones[0], ones[15]);
+            check("dem off: k a plain thermometer, unit 0 used most, unit 15 least",
+                  ok && ones[0] > ones[15] + 256);
+            check("dem off: no restart, still locked", locked === 1'b1);
+        end
+        10: begin   // lut
+            start();
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            sumq = 0;
+            for (int c = 0; c < 1024; c++) begin @(posedge clk_ref); sumq += $countones(k); end
+            meanq0 = sumq / 1024.0;
+            for (int i = 0; i < 16; i++) wr(8'h10 + i, 16'd64);
+            cycles(4);
+            sumq = 0;
+            for (int c = 0; c < 1024; c++) begin @(posedge clk_ref); sumq += $countones(k); end
+            meanq1 = sumq / 1024.0;
+            $display("  lut: mean q %.4f, with +1/4 unit in every entry %.4f", meanq0, meanq1);
+            check("lut: the mean of q rises by 1/4 unit (within 1/512)",
+                  meanq1 - meanq0 > 0.25 - 1.0 / 512 && meanq1 - meanq0 < 0.25 + 1.0 / 512);
+            wait_lock(8000, ok, took);
+            check("lut: still locked", ok);
+        end
+        11, 12: begin
+            if (cid == 11) m.vco_scale = 0.4;
+            if (cid == 12) m.gain_err = 0.8;
+            start();
+            if (cid == 11) set_chan(24, 0); else set_chan(16, 1024);
+            took = 0;
+            while (took < 120000 && cal_failed !== 1'b1) begin
+                @(posedge clk_ref); took++;
+                if (locked === 1'b1) break;
+            end
+            check($sformatf("%s: cal_failed raised (after %0d cycles)", case_name, took),
+                  cal_failed === 1'b1);
+            check($sformatf("%s: never locked", case_name), lock_rises == 0 && locked === 1'b0);
+            cycles(2000);
+            rd(8'h06, d);
+            $display("  %s: STATUS 0x%04x", case_name, d);
+            check($sformatf("%s: parked: hold 1, cal_failed 1, locked 0, state FAIL", case_name),
+                  hold === 1'b1 && cal_failed === 1'b1 && locked === 1'b0 && d[10:8] == 3'd6 &&
+                  lock_rises == 0);
+            if (cid == 11)
+                check("noband: STATUS says BAND_FAIL", d[2] == 1'b1 && d[3] == 1'b0);
+            else
+                check("trimsat: STATUS says TRIM_FAIL and TRIM_SAT", d[3] == 1'b1 && d[5] == 1'b1);
+            if (n_fail == 0 && cal_failed === 1'b1 && lock_rises == 0)
+                $display("cal_refused %s", case_name);
+        end
+        13: begin   // step
+            // compiled with BAND_RST = the step case's band, N_RST = 16, F_RST = 8192
+            m.chan = 16.125;
+            m.start_qt = m.S_QT;
+            m.start_u  = m.S_U;
+            m.step_s = m.S_STEP;
+            m.step_n = m.S_SETTLE;
+            start();
+            check("step: band override is the model's band", band === m.S_BAND[2:0]);
+            check("step: icode is the table's", icode == m.S_ICODE);
+            fh = $fopen("step_sv.txt", "w");
+            rec_step = 1'b1;
+            while (m.n_cmp < m.S_SETTLE + m.S_PERIODS + 2) begin
+                @(posedge clk_ref);
+            end
+            rec_step = 1'b0;
+            $fclose(fh);
+        end
+        14: begin   // dp_now
+            dp_rel = m.P_BB_OFF;
+            start();
+            set_chan(16, 1024);
+            lock_and_check("decision point at the pfd's today", 16, 1024);
+            $display("  dp_now: decision point %+.1f ps from the lock point: DP_FAIL %b, gain word %0d",
+                     m.P_BB_OFF * 1e12, dut.dp_fail, dut.gain);
+            check("dp_now: the trim says the decision point is out of reach (DP_FAIL)", dut.dp_fail === 1'b1);
+            check("dp_now: the gain word stays the register's (512)", dut.gain == 512);
+            rd(8'h06, d);
+            check("dp_now: STATUS shows DP_FAIL and no cal_failed", d[6] == 1'b1 && d[1] == 1'b0);
+        end
+        default: $fatal(1, "tb_logic: no case %s", case_name);
+        endcase
+        common_end();
+        $display("case %s: %0d passed, %0d failed, %0d cycles", case_name, n_pass, n_fail, cyc);
+        if (n_fail != 0) $fatal(1, "tb_logic: case %s: %0d checks failed", case_name, n_fail);
+        $finish;
+    end
+
+    // the step case's record: theta at every comparison, with its index
+    always @(posedge clk_ref) begin
+        if (rec_step && m.n_cmp > 0) $fwrite(fh, "%0d %.9e\n", m.n_cmp - 1, m.theta);
+    end
+
+endmodule

@@ -27,7 +27,7 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Dynamic matching | `dyn_match` | `clk_ref rst_n en q_next[4:0]` in; `k[15:0]` out (rotated thermometer) |
 | Divider-edge counter | `div_count` | `clk_div clk_ref rst_n` in; `cnt[9:0]` out (Gray, synchronised to clk_ref) |
 | Band search | `band_search` | `clk_ref rst_n run div_cnt[9:0]` in; `band[2:0] done fail` out |
-| DAC-gain trim | `dac_trim` | `clk_ref rst_n run bb residue[15:0] gain_init[9:0]` in; `gain[9:0] done sat dp_fail shift[1:0]` out |
+| DAC-gain trim | `dac_trim` | `clk_ref rst_n run bb residue[15:0] gain_init[9:0]` in; `gain[9:0] cal_f f_cal[15:0] done sat dp_fail` out (while cal_f, the accumulator takes the calibration fraction f_cal) |
 | Lock detection | `lock_det` | `clk_ref rst_n en bb div_cnt[9:0]` in; `locked slip` out |
 | Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_fail ld_locked` in; `st[2:0] bs_run trim_run ld_en hold locked cal_failed f_band f_trim f_lock` out |
 | Registers | `regs` | `clk_ref rst_n reg_we reg_addr[7:0] reg_wdata[15:0] status[15:0] trim_gain[9:0]` in; `reg_rdata[15:0]` and the fields out (the map is in regs.sv) |

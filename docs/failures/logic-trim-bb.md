@@ -1,0 +1,27 @@
+# The DAC-gain trim could not read bb as first written
+
+- Seen: the first trims of the logic bench missed exact cancellation by 6 to 50 % and could run
+  away to an end stop: (1) a trim on the channel's own residue at 16+1/64, (2) a decision point
+  calibrated with the cancellation off and a target at half or a quarter of the gain, (3) a
+  pseudo-random fraction each divider cycle, (4) Newton's step on the slope of bb's duty from
+  both sides of exact cancellation.
+- Causes: (1) at 16+1/64 the residue's pattern (3.9 MHz) is inside the loop's bandwidth and the
+  loop follows it, so the timing at the detector is not the residue; (2) with the cancellation
+  far from exact the uncancelled charge of the comparisons before moves the VCO's phase by a few
+  ps, and because a first-order accumulator's residues follow from one another (r_n-1 = r_n - F)
+  that ripple depends on the residue itself and biases bb's threshold by 0.5 to 8 % of a period;
+  (3) a random fraction word is a random frequency: the divider's phase walks and the loop
+  follows it (t_ref - t_phi0 spread over 800 ps), and a dither of the word only adds whole VCO
+  periods to the divider edges (the phase error of a first-order accumulator is fixed by N + F);
+  (4) over-cancelled, the ripple flattens the duty's slope by 10 to 30 %, so a full Newton step
+  from above overshoots and runs away.
+  Underneath all four: bb's decision point sits at the lock point of k = 0 (the pfd cell's
+  design), the edge of the range that t_ref - t_phi0 covers in lock (L0 .. L0 + Tv), so in lock
+  bb toggles only where the cancellation is partial.
+- Fix (rtl/dac_trim.sv): the trim runs on a fixed calibration fraction (0x61C9, dense residues,
+  its pattern above the bandwidth), uses only the slope of bb's duty against the gain word between
+  two gains (a and 7/8 a), which does not depend on where the decision point is, and takes full
+  Newton steps from below and half steps from above. It needs the decision point inside the lock
+  range: the logic bench places it 100 ps after L0 (the pfd cell's replica would have to be that
+  much longer) and moves it by 50 and 60 ps; with the decision point where the pfd cell has it now
+  the trim says so (DP_FAIL) and keeps the register's gain. Open: signoff/pending bb_decision_point.
