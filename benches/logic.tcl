@@ -107,9 +107,9 @@ puts "# [string trim $out]"
 # compile: the cases, and the step case with the band override of the step's band
 set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set bench [list [file join $root benches logic loop_model.sv] [file join $root benches logic tb_logic.sv]]
-lassign [run iverilog -g2012 -I $root -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out
+lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic) failed:\n$out" }
-lassign [run iverilog -g2012 -I $root -I $dir -s tb_logic -P tb_logic.BAND_RST=$step_band \
+lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -P tb_logic.BAND_RST=$step_band \
              -P tb_logic.N_RST=16 -P tb_logic.F_RST=8192 -o tb_step.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
 
@@ -156,7 +156,7 @@ if {$rc != 0 || ![file readable step_sv.txt]} {
 }
 
 # 5. the reset test
-lassign [run iverilog -g2012 -I $root -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
+lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 lassign [run vvp -n tb_ctrl.vvp +icode4=[lindex $codes 4]] rc out
 save tb_ctrl.log $out

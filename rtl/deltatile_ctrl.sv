@@ -51,7 +51,7 @@ module deltatile_ctrl #(
     output logic [15:0] reg_rdata
 );
 
-`include "rtl/icode_table_pkd.svh"
+`include "icode_table_pkd.svh"
 
     localparam bit         OVR_EN  = (BAND_RST >= 0);
     localparam logic [2:0] OVR_B   = OVR_EN ? BAND_RST[2:0] : 3'd0;

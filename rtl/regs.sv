@@ -76,7 +76,7 @@ module regs #(
     output logic        restart       // one-cycle pulse, rising-edge domain
 );
 
-`include "rtl/icode_table_pkd.svh"
+`include "icode_table_pkd.svh"
 
     logic [15:0] rd;
 

@@ -14,7 +14,7 @@
 #    ngspice smoke deck tests/rtl/ctrl_smoke.sp and tests/rtl/ctrl_check.tcl on its table.
 # 6. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
 # 7. Yosys (read_slang) synthesises deltatile_ctrl from rtl/*.sv with no error.
-# Every compile takes -I ROOT: the logic includes rtl/icode_table_pkd.svh by that path.
+# Every compile takes -I ROOT/rtl: the logic includes icode_table_pkd.svh from there.
 # Each step's "P passed, F failed" line is summed; a step that cannot run, or prints no
 # such line, counts as one failure. Last line: "P passed, F failed"; exit 1 on any failure.
 
@@ -69,7 +69,7 @@ proc tally {step rc out} {
 set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 
 # 1. Icarus bench.
-lassign [run_cmd iverilog -g2012 -I $root -o tb_frac_residue.vvp {*}$rtl \
+lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -o tb_frac_residue.vvp {*}$rtl \
              [file join $here tb_frac_residue.sv]] rc out
 if {$rc != 0} {
     puts "iverilog (bench) failed:\n$out"
@@ -89,7 +89,7 @@ if {$rc != 0} {
 
 # 2. loop.vvp for d_cosim; loop_cosim named as the root so that other modules in rtl/
 #    cannot become a second root.
-lassign [run_cmd iverilog -g2012 -I $root -s loop_cosim -P loop_cosim.N=16 -P loop_cosim.F=8192 \
+lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -s loop_cosim -P loop_cosim.N=16 -P loop_cosim.F=8192 \
              -P loop_cosim.K_LAG=0 -o loop.vvp {*}$rtl] rc out
 if {$rc != 0} {
     puts "iverilog (loop.vvp) failed:\n$out"
@@ -123,7 +123,7 @@ if {$icode4 < 0} {
     puts "rtl/icode_table.svh: no ICODE_TABLE line of eight codes"
     incr total_fail
 } else {
-    lassign [run_cmd iverilog -g2012 -I $root -o tb_ctrl.vvp {*}$rtl [file join $here tb_ctrl.sv]] rc out
+    lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $here tb_ctrl.sv]] rc out
     if {$rc != 0} {
         puts "iverilog (tb_ctrl) failed:\n$out"
         incr total_fail
@@ -135,7 +135,7 @@ if {$icode4 < 0} {
         tally "tb_ctrl" $rc $out
     }
     # 5. ctrl.vvp for d_cosim, the smoke run and its check.
-    lassign [run_cmd iverilog -g2012 -I $root -s ctrl_cosim -P ctrl_cosim.N=16 -P ctrl_cosim.F=8192 \
+    lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -s ctrl_cosim -P ctrl_cosim.N=16 -P ctrl_cosim.F=8192 \
                  -P ctrl_cosim.BAND=4 -P ctrl_cosim.K_LAG=1 -o ctrl.vvp {*}$rtl] rc out
     if {$rc != 0} {
         puts "iverilog (ctrl.vvp) failed:\n$out"
@@ -161,7 +161,7 @@ puts "icode_pack: [string trim $out]"
 if {$rc == 0} { incr total_pass } else { incr total_fail }
 
 # 7. Every module synthesises: Yosys with read_slang, top deltatile_ctrl.
-lassign [run_cmd yosys -q -p "read_slang -I $root [join $rtl] --top deltatile_ctrl; synth -top deltatile_ctrl; check -assert"] rc out
+lassign [run_cmd yosys -q -p "read_slang -I [file join $root rtl] [join $rtl] --top deltatile_ctrl; synth -top deltatile_ctrl; check -assert"] rc out
 if {$rc == 0} {
     incr total_pass
     puts "synthesis of deltatile_ctrl: passed"

@@ -35,6 +35,5 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Loop co-simulation top | `ctrl_cosim` | `din[3:0] = {clk_ref, clk_div, rst_n, bb}`, `dout[30:0] = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, locked, cal_failed}`; parameters N, F, BAND, K_LAG |
 | Loop co-simulation top (first loop) | `loop_cosim` | `din[2:0] = {clk_ref, clk_div, rst_n}`, `dout[20:0] = {ratio[4:0], k[15:0]}`; parameters N, F, K_LAG |
 
-The logic includes `rtl/icode_table_pkd.svh` (the per-band table packed for Icarus, generated
-from rtl/icode_table.svh by scripts/icode_pack.py): compile from the project's root or with
-`-I ROOT`.
+The logic includes `icode_table_pkd.svh` (the per-band table packed for Icarus, generated from
+rtl/icode_table.svh by scripts/icode_pack.py): compile with `-I rtl`.

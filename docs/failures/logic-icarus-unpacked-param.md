@@ -11,5 +11,5 @@
   logic includes that file. The table stays the one source: tests/rtl/run.tcl and the logic
   bench run `scripts/icode_pack.py --check` and fail when the packed copy differs from it (it
   did, once, when the table's codes changed: the check caught it).
-- The include is `rtl/icode_table_pkd.svh`, found from the project's root (the loop bench
-  compiles there) or with `-I ROOT`.
+- The include is `icode_table_pkd.svh`, found with `-I rtl` (every compile of the logic passes it;
+  read_slang also finds it beside the including file).
