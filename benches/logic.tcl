@@ -12,7 +12,8 @@
 #   3. The cases of benches/logic/tb_logic.sv, one Icarus run each (its header lists them): cold
 #      start, a hop within a band and one across bands, the trim from a DAC gain 20 % high and
 #      20 % low and with bb's decision point 50 and 60 ps off, the decision point where the pfd
-#      cell puts it today (the trim must say it is out of reach), loss of lock and recovery, register
+#      cell puts it today and 50 ps before that (the trim must say it is out of reach, the lock
+#      detector must still find lock), loss of lock and recovery, register
 #      read-back, reset in mid-run, dynamic matching, the shape table, and the two calibrations
 #      that cannot succeed (no band reaches the channel; the trim saturates), in which the logic
 #      must raise cal_failed and park, never lock.
@@ -114,7 +115,7 @@ lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -P tb_
 if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
 
 # 3. the cases
-set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now lol regs reset_mid dem lut noband trimsat}
+set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now dp_ff lol regs reset_mid dem lut noband trimsat}
 set cases 0
 set cal_refused 0
 foreach c $case_names {

@@ -16,7 +16,10 @@
 //   trim_dp    DAC gain x1.0, decision point 60 ps early
 //   dp_now     the decision point where the pfd cell puts it today (at the lock point of k = 0,
 //              model/params_tt.json's bb_offset_s): outside the lock range, the trim says so
-//              (DP_FAIL) and keeps the register's gain; the loop still locks
+//              (DP_FAIL) and keeps the register's gain; the loop still locks (lock_det reads
+//              only changes of bb, and the cycle count)
+//   dp_ff      the same, the decision point 50 ps earlier still (as at ff): bb never toggles in
+//              lock; the trim says so and the lock detector still finds lock
 //   lol        locked at 16+1/8, vctrl kicked by -0.2 V: lock lost, then regained, no cal_failed
 //   regs       register read-back: every reset value, writes and reads, read-only fields
 //   reset_mid  a reset while locked: reset values at once, then the start-up again to lock
@@ -69,10 +72,10 @@ module tb_logic #(
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 15;
+    localparam int NCASES = 16;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "trim_dp",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
-                                  "step", "dp_now"};
+                                  "step", "dp_now", "dp_ff"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -450,17 +453,18 @@ module tb_logic #(
             rec_step = 1'b0;
             $fclose(fh);
         end
-        14: begin   // dp_now
-            dp_rel = m.P_BB_OFF;
+        14, 15: begin   // dp_now, dp_ff
+            dp_rel = (cid == 14) ? m.P_BB_OFF : m.P_BB_OFF - 50e-12;
             start();
             set_chan(16, 1024);
-            lock_and_check("decision point at the pfd's today", 16, 1024);
-            $display("  dp_now: decision point %+.1f ps from the lock point: DP_FAIL %b, gain word %0d",
-                     m.P_BB_OFF * 1e12, dut.dp_fail, dut.gain);
-            check("dp_now: the trim says the decision point is out of reach (DP_FAIL)", dut.dp_fail === 1'b1);
-            check("dp_now: the gain word stays the register's (512)", dut.gain == 512);
+            lock_and_check(cid == 14 ? "decision point at the pfd's today" : "decision point 50 ps before it",
+                           16, 1024);
+            $display("  %s: decision point %+.1f ps from the lock point: DP_FAIL %b, gain word %0d",
+                     case_name, dp_rel * 1e12, dut.dp_fail, dut.gain);
+            check("the trim says the decision point is out of reach (DP_FAIL)", dut.dp_fail === 1'b1);
+            check("the gain word stays the register's (512)", dut.gain == 512);
             rd(8'h06, d);
-            check("dp_now: STATUS shows DP_FAIL and no cal_failed", d[6] == 1'b1 && d[1] == 1'b0);
+            check("STATUS shows DP_FAIL and no cal_failed", d[6] == 1'b1 && d[1] == 1'b0);
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);
         endcase
