@@ -48,12 +48,23 @@ proc fail {msg} {
     exit 1
 }
 
-# Run a command in the run folder with its processor time; returns {exit_code output}.
+# Run a command in the run folder with its processor time (bash's `time`, user + system, added to
+# cpu); returns {exit_code output}.
 proc run {args} {
     global dir cpu
     set tf [file join $dir .time]
-    file delete -force $tf
-    set code [catch {exec /usr/bin/time -f "%U %S" -o $tf {*}$args 2>@1} out opts]
+    set of [file join $dir .out]
+    file delete -force $tf $of
+    set script {TIMEFORMAT='%3U %3S'; { time "$@" > "$LOGIC_OUT" 2>&1 ; } 2> "$LOGIC_TIME"}
+    set ::env(LOGIC_OUT) $of
+    set ::env(LOGIC_TIME) $tf
+    set code [catch {exec bash -c $script bash {*}$args} said opts]
+    set out ""
+    if {[file readable $of]} {
+        set fh [open $of r]
+        set out [read $fh]
+        close $fh
+    }
     if {[file readable $tf]} {
         set fh [open $tf r]
         set t [read $fh]
@@ -63,10 +74,11 @@ proc run {args} {
     if {$code} {
         set ec [dict get $opts -errorcode]
         set rc [expr {[lindex $ec 0] eq "CHILDSTATUS" ? [lindex $ec 2] : 127}]
+        if {$out eq ""} { set out $said }
     } else {
         set rc 0
     }
-    return [list $rc $out]
+    return [list $rc [string trimright $out]]
 }
 
 proc save {name text} {

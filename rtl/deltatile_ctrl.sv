@@ -123,7 +123,8 @@ module deltatile_ctrl #(
 
     dac_trim u_trim (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(residue),
-        .gain_init(gain_reg), .gain(trim_gain), .cal_f(trim_cal_f), .f_cal(trim_f_cal), .done(trim_done), .sat(trim_sat),
+        .gain_init(gain_reg), .gain(trim_gain), .cal_f(trim_cal_f), .f_cal(trim_f_cal),
+        .done(trim_done), .sat(trim_sat),
         .dp_fail(dp_fail));
 
     lock_det u_ld (

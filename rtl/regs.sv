@@ -9,6 +9,8 @@
 // Register map (address, name, bits, reset value, meaning):
 //
 //   0x00  CTRL       [0]   TRIM_EN      1       run the DAC-gain trim in the start-up sequence
+//                                               (0.36 ms, the output at (N + 0.382) fref while
+//                                               it runs: dac_trim.sv)
 //                    [1]   DEM_EN       1       dynamic matching of the 16 units (rotation)
 //                    [2]   LUT_EN       1       add the shape-mismatch table's correction
 //                    [3]   BAND_OVR_EN  BAND_OVR_RST_EN  take BAND_OVR, skip band search
@@ -41,8 +43,8 @@
 //                                               1/256 of a unit, for the residue's top 4 bits
 //
 // A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_N or
-// CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one cycle): a channel hop runs band search (unless overridden), the
-// trim and lock detection again.
+// CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one
+// cycle): a channel hop runs band search (unless overridden), the trim and lock detection again.
 // Reset (asynchronous, active low): the values above.
 
 module regs #(
