@@ -1,21 +1,28 @@
 #!/usr/bin/env python3
 """The DAC-gain trim of the logic (rtl/dac_trim.sv), the same algorithm in Python for the model's
 fractional spur. Its parameters are the module's parameter defaults, read from that file's
-`parameter int NAME = VALUE` lines (none is copied here); its steps are the file's header:
+`parameter int NAME = VALUE` lines (none is copied here); its steps are the file's header and
+its registers, in integers as the logic keeps them:
 
-  1. Decision point: the gain word held at 0 (k = 0), TRIM_SETTLE cycles, then one block of
-     TRIM_BLOCK cycles counts n0 = sum of bb and S = sum of the residue r (in cycles, r in 0..1).
-     t(s) = n0 - S / 2^s; s = 1 when t(1) >= TRIM_MARGIN, else s = 2 when t(2) >= TRIM_MARGIN,
-     else dp_fail; n0 > TRIM_BLOCK - TRIM_MARGIN is dp_fail too. S < TRIM_BLOCK / 16 leaves
-     nothing to trim: the trim ends at once keeping gain_init.
-  2. Search: successive approximation, MSB first, on the applied word a of GAIN_W - s bits: each
-     bit set tentatively, TRIM_SETTLE cycles, one block counts n = sum of bb at the word a, and the
-     bit stays when n >= t(s).
-  3. Result: gain = a << s; sat when a ends at 0 or at all ones, or gain < TRIM_MIN.
+  While the trim runs (cal_f = 1) the accumulator takes the calibration fraction F_CAL with the
+  channel's N. bb and the residue r of each comparison are paired.
+  0. Reach: the gain word at gain_init, 4 TRIM_SETTLE cycles (the loop moves to F_CAL), one block
+     of TRIM_BLOCK comparisons counts n = sum of bb. n < TRIM_MARGIN or n > TRIM_BLOCK -
+     TRIM_MARGIN: dp_fail, gain = gain_init, done.
+  1. Newton's iteration, a = gain_init first, the block just counted as n_hi: the word a_lo =
+     a - (a >> TRIM_DSH), TRIM_SETTLE cycles, a block counts n_lo and S (the residue sum in whole
+     cycles); drop = n_lo - n_hi, corr = (S >> TRIM_DSH) - drop, and
+        a_new = a - (a >> 2)                              when n_hi < TRIM_MARGIN,
+                a + (a corr >> (LB - TRIM_DSH - 1))       when corr >= 0 (under-cancelled),
+                a + (a corr >> (LB - TRIM_DSH))           when corr < 0 (over: half a step),
+     (LB = log2 TRIM_BLOCK, >> arithmetic), limited to a +- (a >> 2), then clamped to
+     0 .. 2^GAIN_W - 1 (a clamp saturates and ends). After TRIM_ITERS iterations, or a clamp, the
+     trim ends; sat also when the result is all ones or below TRIM_MIN. Otherwise the next
+     iteration: TRIM_SETTLE cycles at the new a, a block counts n_hi.
+  2. The gain stays; cal_f falls and the accumulator takes F again.
 
-The word reaches the split as gain / 2^GAIN_FRAC (rtl/residue_mod.sv). As in the logic, bb and r
-are paired per comparison. Integer counts are kept as the logic keeps them (the residue sum in
-whole cycles, its shifts truncating).
+update(bb, q, r) is called once a comparison and returns the gain (1.0 = unity) of the next one;
+cal_f says whether the accumulator takes word() (F_CAL) at the next divider edge.
 """
 
 import re
@@ -23,115 +30,116 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dac_trim.sv"
-NAMES = ("GAIN_W", "GAIN_FRAC", "TRIM_SETTLE", "TRIM_BLOCK", "TRIM_MARGIN", "TRIM_MIN")
+NAMES = ("GAIN_W", "GAIN_FRAC", "TRIM_SETTLE", "TRIM_BLOCK", "TRIM_MARGIN", "TRIM_DSH", "TRIM_ITERS",
+         "TRIM_MIN", "F_CAL")
 
 
 def read_parameters(path=RTL):
     """The module's parameter defaults, from its `parameter int NAME = VALUE` lines."""
     text = Path(path).read_text()
-    found = {}
-    for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text):
-        found[name] = int(value)
+    found = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
     missing = [n for n in NAMES if n not in found]
     if missing:
         raise ValueError(f"{path}: no default for {', '.join(missing)}")
-    return {n: found[n] for n in NAMES}
+    out = {n: found[n] for n in NAMES}
+    block = out["TRIM_BLOCK"]
+    if block < 2 or block & (block - 1):
+        raise ValueError(f"{path}: TRIM_BLOCK {block} is not a power of two")
+    return out
 
 
 class DacTrim:
-    """Steps the trim once a comparison: update(bb, q, r) returns the gain (1.0 = unity) that the
-    split uses from the next comparison on."""
-
     def __init__(self, params=None, gain_init=None):
         self.p = read_parameters() if params is None else dict(params)
-        self.unity = 1 << self.p["GAIN_FRAC"]
+        p = self.p
+        self.unity = 1 << p["GAIN_FRAC"]
         self.gain_init = self.unity if gain_init is None else int(gain_init)
-        self.state = "cal_settle"
-        self.cyc = 0
+        self.lb = p["TRIM_BLOCK"].bit_length() - 1
+        self.top = (1 << p["GAIN_W"]) - 1
+        self.a = self.gain_init
+        self.word_ = self.gain_init          # the gain word applied
+        self.cal_f = True
+        self.state, self.cyc = "p_settle", 0
         self.n_bb = 0
-        self.s_res = 0.0
-        self.word = 0                # the applied word: 0 during the decision point
+        self.s_res = 0                        # the residue sum, 16 fraction bits
+        self.n_hi = 0
+        self.iters = 0
         self.done = self.sat = self.dp_fail = False
-        self.shift = 0
         self.result = None
-        self.cycles = 0
 
     def gain(self):
-        return self.word / self.unity
+        return self.word_ / self.unity
 
-    def _start_bit(self):
-        self.a_try = self.a | (1 << self.bit)
-        self.word = self.a_try
-        self.state = "s_settle"
-        self.cyc = 0
+    def word(self):
+        """The calibration fraction, for the accumulator while cal_f."""
+        return self.p["F_CAL"]
 
     def update(self, bb, q, r):
         p = self.p
-        self.cycles += 1
         if self.done:
             return self.gain()
-        if self.state in ("cal_settle", "s_settle"):
+        if self.state.endswith("settle"):
+            need = 4 * p["TRIM_SETTLE"] if self.state == "p_settle" else p["TRIM_SETTLE"]
+            self.n_bb, self.s_res = 0, 0
             self.cyc += 1
-            if self.cyc >= p["TRIM_SETTLE"]:
-                self.state = "cal_count" if self.state == "cal_settle" else "s_count"
+            if self.cyc >= need:
                 self.cyc = 0
-                self.n_bb = 0
-                self.s_res = 0.0
+                self.state = self.state[0] + "_count"
             return self.gain()
         self.n_bb += int(bb)
-        self.s_res += r
+        self.s_res += int(r * 65536)
         self.cyc += 1
         if self.cyc < p["TRIM_BLOCK"]:
             return self.gain()
-        s_cyc = int(self.s_res)                 # the residue sum in whole cycles
-        if self.state == "cal_count":
-            n0 = self.n_bb
-            if s_cyc < p["TRIM_BLOCK"] // 16:
-                self.word = self.gain_init
-                self._finish(self.gain_init, shift=0)
-                return self.gain()
-            t1 = n0 - (s_cyc >> 1)
-            t2 = n0 - (s_cyc >> 2)
-            if n0 > p["TRIM_BLOCK"] - p["TRIM_MARGIN"]:
-                return self._fail()
-            if t1 >= p["TRIM_MARGIN"]:
-                self.shift, self.target = 1, t1
-            elif t2 >= p["TRIM_MARGIN"]:
-                self.shift, self.target = 2, t2
-            else:
-                return self._fail()
-            self.a = 0
-            self.abits = p["GAIN_W"] - self.shift
-            self.bit = self.abits - 1
-            self._start_bit()
-            return self.gain()
-        # a search block: keep the bit while still under-cancelled (or exact)
-        if self.n_bb < self.target:
-            self.a_try &= ~(1 << self.bit)
-        self.a = self.a_try
-        if self.bit == 0:
-            gain = self.a << self.shift
-            sat = self.a == 0 or self.a == (1 << self.abits) - 1 or gain < p["TRIM_MIN"]
-            self.word = gain
-            self._finish(gain, shift=self.shift, sat=sat)
-            return self.gain()
-        self.bit -= 1
-        self._start_bit()
+        self.cyc = 0
+        n = self.n_bb
+        if self.state == "p_count":
+            if n < p["TRIM_MARGIN"] or n > p["TRIM_BLOCK"] - p["TRIM_MARGIN"]:
+                self.dp_fail = True
+                self.word_ = self.gain_init
+                return self._finish()
+            self.n_hi = n
+            return self._low()
+        if self.state == "h_count":
+            self.n_hi = n
+            return self._low()
+        # the block at a_lo: Newton's step
+        a, dsh = self.a, p["TRIM_DSH"]
+        drop = n - self.n_hi
+        corr = ((self.s_res >> 16) >> dsh) - drop
+        if self.n_hi < p["TRIM_MARGIN"]:
+            a_new = a - (a >> 2)
+        elif corr >= 0:
+            a_new = a + ((a * corr) >> (self.lb - dsh - 1))
+        else:
+            a_new = a + ((a * corr) >> (self.lb - dsh))
+        a_mv = min(max(a_new, a - (a >> 2)), a + (a >> 2))
+        clamp = a_mv < 0 or a_mv > self.top
+        a_next = 0 if a_mv < 0 else self.top if clamp else a_mv
+        self.a = a_next
+        self.word_ = a_next
+        if clamp:
+            self.sat = True
+        self.iters += 1
+        if self.iters == p["TRIM_ITERS"] or clamp:
+            if a_next == self.top or a_next < p["TRIM_MIN"]:
+                self.sat = True
+            return self._finish()
+        self.state = "h_settle"
         return self.gain()
 
-    def _finish(self, gain, shift, sat=False):
-        self.result = gain
-        self.shift = shift
-        self.sat = sat
-        self.done = True
+    def _low(self):
+        self.word_ = self.a - (self.a >> self.p["TRIM_DSH"])
+        self.state = "l_settle"
+        return self.gain()
 
-    def _fail(self):
-        self.dp_fail = True
-        self.word = self.gain_init
-        self._finish(self.gain_init, shift=0, sat=False)
+    def _finish(self):
+        self.result = self.word_
+        self.done = True
+        self.cal_f = False
         return self.gain()
 
     def length(self):
-        """The longest the trim can take, in comparisons (s = 1)."""
+        """The trim's length in comparisons (TRIM_ITERS iterations), and a few more."""
         p = self.p
-        return (p["GAIN_W"] - 1 + 1) * (p["TRIM_SETTLE"] + p["TRIM_BLOCK"]) + 1
+        return 4 * p["TRIM_SETTLE"] + p["TRIM_BLOCK"] + (2 * p["TRIM_ITERS"] - 1) * (p["TRIM_SETTLE"] + p["TRIM_BLOCK"]) + 8

@@ -98,13 +98,13 @@ def frac_spur(p, table, seeds):
             pll.simulate(p, n, f, band, icode, trim.length() + 8, units=units, dwa=dwa, trim=trim)
             if not trim.done:
                 raise ValueError("the trim did not end within its length")
-            if trim.dp_fail:
-                raise ValueError(f"seed {i}: the trim found the decision point out of bb's reach")
+            # dp_fail (bb's decision point out of the lock range) leaves the register's word, as
+            # the logic does: the spur is then the untrimmed one
             g = trim.result / trim.unity
             res = pll.simulate(p, n, f, band, icode, 512 + 1024, units=units, dwa=dwa, gain_word=g, record_from=512)
             s = pll.spur_dbc(res["theta"], p.fref_hz, p.fref_hz / 64, fc)
             if worst is None or s > worst[0]:
-                worst = (s, i, g, trim.sat)
+                worst = (s, i, g, trim.sat, trim.dp_fail)
         out[dwa] = worst
     return out, band, icode
 
@@ -210,9 +210,10 @@ def main(argv=None):
         print(f"# frac spur: the trim's algorithm could not be run ({e}): no figure")
         spurs = None
     if spurs:
-        for dwa, (s, i, g, sat) in spurs.items():
+        for dwa, (s, i, g, sat, dpf) in spurs.items():
+            state = ", at an end stop" if sat else ", the decision point out of bb's reach: the word stays" if dpf else ""
             print(f"# frac spur {'with dynamic matching' if dwa else 'thermometer, no dynamic matching'}: worst "
-                  f"{s:.2f} dBc at seed {i + 1} of {len(seeds)} (trimmed gain {g:.4f}{', at an end stop' if sat else ''}); "
+                  f"{s:.2f} dBc at seed {i + 1} of {len(seeds)} (gain word after the trim {g:.4f}{state}); "
                   f"band {band}, icode {icode}")
         print(f"frac_spur_dwa_dbc = {spurs[True][0]:.3f}")
         print(f"frac_spur_thermo_dbc = {spurs[False][0]:.3f}")

@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 """The per-band pump-current codes: for each band, the icode that keeps the closed-loop bandwidth
-nearest 5 MHz over the band's ring gain at the typical corner, from the model's parameters.
+nearest 5 MHz over the band's ring gain, from the model's parameters at the typical corner and at
+the other corners (the rows hold the bandwidth to 3 .. 8 MHz at every corner, and which channels
+a band serves moves with the corner).
 
-For a band that band search picks for some channels (12 to 24, each with its neighbours at +-1/64),
-the code is the one whose bandwidths over those channels lie closest to 5 MHz on a log scale (the
-least of the largest |ln(bw / 5 MHz)|); for a band that no channel picks at this corner, the code
-whose bandwidth at the band's mid-window frequency and gain is nearest 5 MHz.
+For a band that band search picks for some channels (12 to 24, each with its neighbours at
++-1/64) at any of the corners given, the code is the one whose bandwidths over all those channels
+and corners lie closest to 5 MHz on a log scale (the least of the largest |ln(bw / 5 MHz)|); for a
+band that no channel picks, the code whose bandwidth at the band's mid-window frequency and gain
+at tt is nearest 5 MHz.
 
-    python3 model/icode_table.py [PARAMS.json] [--write]
+    python3 model/icode_table.py [TT.json [SS.json FF.json]] [--write]
 
 prints each band's code and bandwidths; --write puts the numbers into the one ICODE_TABLE line of
 rtl/icode_table.svh (the numbers only: the line's format stays).
@@ -46,27 +49,34 @@ def constants_at(p, fc, band, icode):
                 T=1 / p.fref_hz)
 
 
-def choose(p):
+def choose(p, others=()):
+    """The codes from the parameters p (the typical corner) and, when given, those of other
+    corners: each band's code minimises the largest |ln(bw / 5 MHz)| over the channels that pick
+    the band at every corner given."""
+    corners = [p] + list(others)
     picked = {b: [] for b in range(8)}
-    for n, f in channels():
-        fc = (n + f) * p.fref_hz
-        picked[pll.band_search(p, fc)].append(fc)
-    vmid = 0.5 * (p.vc_lo + p.vc_hi)
+    for q in corners:
+        for n, f in channels():
+            fc = (n + f) * q.fref_hz
+            picked[pll.band_search(q, fc)].append((q, fc))
     table, report = [], []
     for b in range(8):
-        fcs = picked[b] or [pll.mid_frequency(p, b)]
+        pts = picked[b]
+        if not pts:
+            if len(p.bands[b]["vctrl"]) < 3:
+                table.append(None)
+                report.append(f"band {b}: measured at mid-window only (no channel picks it): no code chosen")
+                continue
+            pts = [(p, pll.mid_frequency(p, b))]
         best = None
-        if len(p.bands[b]["vctrl"]) < 3:
-            table.append(None)
-            report.append(f"band {b}: measured at mid-window only (no channel picks it): no code chosen")
-            continue
         for ic in range(16):
-            bws = [pll._bandwidth_peaking(constants_at(p, fc, b, ic), p.fref_hz)[0] for fc in fcs]
+            bws = [pll._bandwidth_peaking(constants_at(q, fc, b, ic), q.fref_hz)[0] for q, fc in pts]
             cost = max(abs(math.log(x / TARGET)) for x in bws)
             if best is None or cost < best[0]:
                 best = (cost, ic, min(bws), max(bws))
         table.append(best[1])
-        how = f"{len(picked[b])} channels" if picked[b] else f"mid-window {fcs[0] / 1e9:.3f} GHz (no channel)"
+        how = (f"{len(picked[b])} channels at {', '.join(sorted({q.corner for q, _ in picked[b]}))}" if picked[b]
+               else f"mid-window {pts[0][1] / 1e9:.3f} GHz (no channel)")
         report.append(f"band {b}: icode {best[1]}, bandwidth {best[2] / 1e6:.2f} to {best[3] / 1e6:.2f} MHz over {how}")
     return table, report
 
@@ -89,11 +99,17 @@ def write_table(codes, path=pll.ICODE_TABLE):
 
 def main(argv=None):
     a = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    a.add_argument("params", nargs="?", default=str(ROOT / "model" / "params_tt.json"))
+    a.add_argument("params", nargs="*", default=[str(ROOT / "model" / f"params_{c}.json") for c in ("tt", "ss", "ff")],
+                   help="the typical corner's parameters first, then other corners' (default: model/params_{tt,ss,ff}.json)")
     a.add_argument("--write", action="store_true")
     args = a.parse_args(argv)
-    p = pll.Params.from_json(args.params)
-    table, report = choose(p)
+    ps = [pll.Params.from_json(x) for x in args.params]
+    if ps[0].corner != "tt":
+        raise SystemExit("icode_table: the first parameters must be the typical corner's")
+    table, report = choose(ps[0], ps[1:])
+    if None in table:
+        table = [5 if c is None else c for c in table]
+        report.append("(a band no channel picks at any corner given keeps code 5)")
     print("\n".join(report))
     print("table:", " ".join(str(c) for c in table))
     if args.write:

@@ -228,6 +228,11 @@ def test_settle_of_a_step_within_a_band():
 
 def test_band_search_and_window():
     p = params()
+    q = params()
+    q.bands[3] = None
+    with pytest.raises(ValueError):
+        pll.band_search(q, 4.0e9)
+    assert pll.loop_constants(q, 16, 0.0, 2, 7)["kv"] == pytest.approx(8e9, rel=1e-6)
     assert pll.band_search(p, 4.0e9) == 2
     assert pll.band_search(p, 3.1e9) == 0
     with pytest.raises(ValueError):
@@ -326,36 +331,53 @@ import dac_trim  # noqa: E402
 
 def test_trim_reads_the_rtl_defaults(tmp_path):
     prm = dac_trim.read_parameters()
-    assert prm["GAIN_FRAC"] >= 1 and prm["TRIM_BLOCK"] > prm["TRIM_MARGIN"] > 0
+    assert prm["GAIN_FRAC"] >= 1 and prm["TRIM_BLOCK"] > prm["TRIM_MARGIN"] > 0 and 0 < prm["F_CAL"] < 65536
     bad = tmp_path / "t.sv"
     bad.write_text("module x #(parameter int GAIN_W = 10) ();\nendmodule\n")
     with pytest.raises(ValueError):
         dac_trim.read_parameters(bad)
 
 
-def test_trim_finds_the_gain_against_an_ideal_comparator():
-    # bb as the logic's header has it: bb = [r < theta0 - g <r>], no loop in between; a DAC whose
-    # own gain is 0.8 must be trimmed to 1 / 0.8 = 1.25, within the residue grid's resolution.
-    # The residue: an evenly spread sequence (n x 0.618... mod 1), as a busy channel gives it.
-    seq = iter(((n * 0.6180339887) % 1.0) for n in range(10 ** 6))
-    t = dac_trim.DacTrim()
-    ga, theta0 = 0.8, 0.55
-    for _ in range(t.length() + 8):
-        r = next(seq)
+def ideal_trim(ga, delta, gain_init=None):
+    """The trim against bb as its header has it, with no loop: the accumulator on F_CAL, the loop's
+    phase error x = -(1 - g) <r> Tv at the gain g = word / 512 x ga, bb = [r < (1 - g) <r> + delta]
+    (delta: the decision point after the lock point of k = 0, in VCO periods)."""
+    t = dac_trim.DacTrim(gain_init=gain_init)
+    acc = 0
+    for _ in range(t.length()):
+        acc = (acc + (t.word() if t.cal_f else 1024)) & 0xFFFF
+        r = acc / 65536
         g = t.gain() * ga
-        t.update(1 if r < theta0 - g * 0.5 else 0, 0, r)
-    assert t.done and not t.sat and not t.dp_fail
-    assert t.result / t.unity == pytest.approx(1.25, abs=0.03)
-    # a DAC at 1.25 of its gain: the trim finds 0.8
-    t = dac_trim.DacTrim()
-    for _ in range(t.length() + 8):
-        r = next(seq)
-        t.update(1 if r < theta0 - t.gain() * 1.25 * 0.5 else 0, 0, r)
-    assert t.result / t.unity == pytest.approx(0.8, abs=0.03)
+        t.update(1 if r < (1 - g) * 0.5 + delta else 0, 0, r)
+    return t
+
+
+def test_trim_finds_the_gain_against_an_ideal_comparator():
+    # a DAC whose own gain is 1.2 is trimmed to 1 / 1.2, one at 1.05 to 1 / 1.05, within 3 %, in
+    # both orders of the error; the decision point 0.15 Tv (40 ps at 4 GHz) after the lock point
+    for ga in (1.2, 1.05):
+        t = ideal_trim(ga, 0.15)
+        assert t.done and not t.sat and not t.dp_fail
+        assert t.result / t.unity == pytest.approx(1 / ga, rel=0.03)
+    # from a word 20 % high, too
+    t = ideal_trim(1.05, 0.15, gain_init=int(1.2 * 512))
+    assert t.result / t.unity == pytest.approx(1 / 1.05, rel=0.03)
 
 
 def test_trim_decision_point_out_of_reach():
-    t = dac_trim.DacTrim()
-    for _ in range(t.length()):
-        t.update(1, 0, 0.5)          # bb always 1: the decision point too late
-    assert t.done and t.dp_fail
+    # the decision point before the lock point of k = 0 (the pfd cell's at every corner today):
+    # bb never toggles near g = 1; the trim says so and keeps gain_init
+    t = ideal_trim(1.05, -0.02)
+    assert t.done and t.dp_fail and t.result == t.gain_init
+
+
+def test_quantization_noise_suppression_known_answer():
+    # a white uniform residue: held at zero its error is r Tv (variance Tv^2 / 12); with the share,
+    # the 17-level first-order split leaves (e_n - e_n-1) Tv / 16. Both pass the same loop, so at
+    # 10 MHz the ratio is 20 log10(16) - 20 log10(2 sin(pi 10 / 250)) = 24.08 + 12.02 = 36.1 dB
+    import figures
+    p = params(dac_gain=1.0)
+    qn, band, icode = figures.qn_suppression(p, [7] * 8, periods=8192)
+    # (within 1.5 dB: the Welch estimate over 8 segments, and the error's and the cancellation's
+    # charges are not the same shape in time)
+    assert qn == pytest.approx(36.1, abs=1.5)

@@ -7,7 +7,8 @@
 # conducting through its phi0 switch in series with its phi1 switch) and the up_src with upb = 0,
 # every cp pin on its own 0 V probe from one node held at VCP (mid-window). Each copy's cells are
 # the netlist's own .subckt bodies, renamed for the copy, each transistor line given its drawn
-# delvtrand; nothing else changes. One operating point solves every copy at once.
+# delvtrand; nothing else changes. One transient from initial conditions settles every copy at
+# once (no operating point: see mismatch::deck).
 #
 # Draws (mismatch::normal): Tcl's own generator, srand(seed) once a seed, Box-Muller pairs, in
 # the order bias devices, unit 0 .. unit 15 devices, up_src devices, each cell's devices in the
@@ -20,9 +21,18 @@
 # the bias's share, which moves the loop's bandwidth).
 #
 # mismatch::run header netlist dir ?-seeds {1 .. 30}? ?-sigma 0.015? ?-icode 5? ?-vcp 0.35?
-# returns that dict with cpu_s; raises an error when ngspice fails or a current is missing.
+# ?-bias_op TERMS? returns that dict with cpu_s; raises an error when ngspice fails or a current
+# is missing. TERMS (charge::bias_ic's) start each copy's bias at the nominal operating point.
 
-namespace eval mismatch {}
+namespace eval mismatch {
+    # the settling time of the deck's transient (s): the bias's slowest node is 400 fF on vbn at
+    # about 15 uS of the diode at icode 5, 27 ns; a seed whose bias draws a sixth of the nominal
+    # current settles six times slower, and at ff such seeds (10, 15, 26) still drift slowly, by
+    # 0.27 % from 1.8 to 2 us and by 0.1 % from 9 to 10 us. 2 us, and the last 10 % of it must
+    # move a current by under 1 %, a twentieth of the smallest spread measured (22 %).
+    variable tset 2e-6
+    variable settled 0.01
+}
 
 # n normal draws of sigma from seed (a list), repeatable.
 proc mismatch::normal {seed n sigma} {
@@ -83,7 +93,7 @@ proc mismatch::count_devices {cell} {
     return $n
 }
 
-proc mismatch::deck {header netlist seeds sigma icode vcp} {
+proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
     set text [deck::slurp $netlist]
     set bias [mismatch::subckt $text bias]
     set unit [mismatch::subckt $text dac_unit]
@@ -112,8 +122,30 @@ proc mismatch::deck {header netlist seeds sigma icode vcp} {
         append deck "xup$s lo vbp$s cu$s vdd 0 up_src_s$s\nvmu$s cp cu$s 0\n"
         lappend probes vmu$s
     }
-    append deck ".control\nop\n"
-    foreach p $probes { append deck "print $p#branch\n" }
+    # No operating point: from 0 V the first Newton step of one over thirty copies meets a singular
+    # matrix at some idle device (a unit's k switch, a bias's start-up device, at ss and ff), and
+    # the project counts that as an error. The deck is a transient from initial conditions
+    # instead (uic; nothing switches, so it is a settling): every unit's kb at 0 V (its answer
+    # with k at vdd), each copy's bias at the nominal bias's operating point (BIAS_OP, terms
+    # v(vbn)=, v(xbias.NODE)= from an op of the bias alone), the supply and cp named. The
+    # currents are read at TSET and at 0.9 TSET and must agree to 1 % (settled).
+    set ic [list "v(vdd)={vdd}" "v(hi)={vdd}" "v(cp)=$vcp"]
+    foreach s $seeds {
+        for {set u 0} {$u < 16} {incr u} { lappend ic "v(xu${s}_$u.kb)=0" }
+        foreach term $bias_op {
+            if {![regexp {^v\((vbn|vbp|vbd|xbias\.(\S+))\)=(\S+)$} $term -> node inner v]} { return -code error "mismatch: a bias term '$term' not understood" }
+            set to [expr {$inner ne "" ? "xb$s.$inner" : "$node$s"}]
+            lappend ic "v($to)=$v"
+        }
+    }
+    foreach b {0 1 2 3} { lappend ic "v(icode$b)=[expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]" }
+    append deck ".ic [join $ic]\n"
+    variable tset
+    foreach p $probes {
+        append deck ".meas tran a_$p find i($p) at=[format %.4g [expr {0.9 * $tset}]]\n"
+        append deck ".meas tran b_$p find i($p) at=[format %.4g $tset]\n"
+    }
+    append deck ".options method=trap\n.tran 1n [format %.4g $tset] 0 20n uic\n.control\nrun\n"
     append deck "echo mismatch: analysis done\n.endc\n.end\n"
     return $deck
 }
@@ -154,13 +186,13 @@ proc mismatch::rel_sigma {xs} {
 proc mismatch::run {header netlist dir args} {
     set seeds {}
     for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
-    set o [dict create -seeds $seeds -sigma 0.015 -icode 5 -vcp 0.35]
+    set o [dict create -seeds $seeds -sigma 0.015 -icode 5 -vcp 0.35 -bias_op {}]
     foreach {key value} $args {
         if {![dict exists $o $key]} { return -code error "mismatch::run: unknown option $key" }
         dict set o $key $value
     }
     file mkdir $dir
-    deck::spit [file join $dir mismatch.sp] [mismatch::deck $header $netlist [dict get $o -seeds] [dict get $o -sigma] [dict get $o -icode] [dict get $o -vcp]]
+    deck::spit [file join $dir mismatch.sp] [mismatch::deck $header $netlist [dict get $o -seeds] [dict get $o -sigma] [dict get $o -icode] [dict get $o -vcp] [dict get $o -bias_op]]
     set log [deck::ngspice $dir mismatch.sp]
     if {[string first "mismatch: analysis done" $log] < 0} { return -code error "mismatch: the deck did not reach its end" }
     set currents [dict create]
@@ -178,8 +210,12 @@ proc mismatch::run {header netlist dir args} {
 }
 
 proc mismatch::current {log probe} {
-    if {![regexp -line -nocase "^\\s*$probe#branch\\s*=\\s*(\\S+)" $log -> v] || ![string is double -strict $v]} {
-        return -code error "mismatch: no current for $probe in the log"
+    foreach w {a b} {
+        if {![regexp -line -nocase "^\\s*${w}_$probe\\s*=\\s*(\\S+)" $log -> $w] || ![string is double -strict [set $w]]} {
+            return -code error "mismatch: no current for $probe in the log"
+        }
     }
-    return $v
+    variable settled
+    if {abs($b - $a) > $settled * abs($b)} { return -code error "mismatch: $probe has not settled ([format %.4g $a] A, then [format %.4g $b] A)" }
+    return $b
 }

@@ -1,0 +1,397 @@
+#!/usr/bin/env tclsh
+# The model bench (benches `model` and `step`): the blocks measured at this corner, in this run,
+# through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; the phase-domain model (model/pll.py) fitted to
+# them; its figures; and, as `step`, the whole transistor loop's response to a reference phase
+# step against the model's.
+#
+# Usage (signoff runs it in the project's root with SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR
+# and SIGNOFF_CORNER set, SIGNOFF_FRAC for `step`):
+#     tclsh benches/model.tcl model        the block measurements and the model's figures
+#     tclsh benches/model.tcl step         the same, then the transistor step and model_err_pct
+#
+# The measurements, in order (each fails the bench when a simulation or a measurement fails; no
+# run is repeated with other steps or tolerances):
+#  1. The pump's control window (benches/lib/pump_window.tcl at icode 7, as the ring bench and
+#     band search see it): vc_lo, vc_hi, mid-window, and the up source against sixteen units.
+#  2. The unit current at mid-window for every icode 0..15, and the up source at each (one deck:
+#     the bias, sixteen dac_unit and the up_src as the window bench biases them, an operating
+#     point per code).
+#  3. The ring with its real loads (the ring bench's circuit, benches/ring/deck.tcl: outbuf into
+#     25 fF, the divider and the retimer on osc): every band's frequency at mid-window (what band
+#     search compares), then the curve over the window (5 points) of each band that some channel
+#     of the rows picks; `step` measures only the band of its loop's preset.
+#  4. The charge per comparison against k (benches/model/charge.tcl): the unit current as the
+#     transient sees it, the lock point at k = 0, the DAC's gain and bend, the switches' fixed
+#     charge, the cancellation's shape in time, the up pulse width, bb's decision point; at the
+#     icode that the table gives channel 16+1/8's band, cp held at mid-window.
+#  5. The unit-element spread (benches/model/mismatch.tcl): 30 fixed seeds, every transistor
+#     instance of the bias, the sixteen units and the up source with its own delvtrand from a
+#     15 mV sigma normal law; the units' currents of each seed relative to their mean go to the
+#     model's fractional spur.
+#  6. The filter: R1, C1 and C2 of the lpf cell in $SIGNOFF_NETLIST, times this corner's rfac and
+#     cfac from $SIGNOFF_HEADER.
+#  7. The loop's sampling: the reference rate, 250 MHz (the model compares once a period).
+#  8. At the typical corner, the noise estimate's measurements (benches/model/noise.tcl,
+#     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
+#     model's transfers into jitter_ps.
+# They are written to $SIGNOFF_DIR/model_params.json (model/pll.py Params), and model/figures.py
+# prints the rows' figures from them. For `step`, loopdeck::phase_step (benches/lib/loopdeck.tcl)
+# then runs the corner's whole transistor loop at the channel, steps the reference by 20 ps, and
+# model/stepcmp.py compares its output phase, once a reference period, with the model's at the
+# same band and icode: model_err_pct (the largest difference as a share of the step), and writes
+# step_compare.csv for the plot (scripts/plot_step.py).
+#
+# Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
+# ngspice run and of the model's Python.
+
+set root [pwd]
+foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl} {
+    if {![file isfile [file join $root $f]]} { puts "model: FAIL: no $f under $root: run in the project's root"; exit 1 }
+    source [file join $root $f]
+}
+
+proc fail {message} {
+    puts "model: FAIL: $message"
+    puts stderr "model: FAIL: $message"
+    exit 1
+}
+
+set mode [lindex $argv 0]
+if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/model.tcl model|step" }
+set t_wall [clock milliseconds]
+set cpu 0.0
+
+if {[catch {
+    set header [file normalize [deck::env SIGNOFF_HEADER]]
+    set netlist [file normalize [deck::env SIGNOFF_NETLIST]]
+    set dir [file normalize [deck::env SIGNOFF_DIR]]
+    set corner [deck::env SIGNOFF_CORNER]
+} err]} { fail $err }
+if {![info exists env(SPICE_USERINIT_DIR)]} {
+    set init [file join $root build spice]
+    if {![file isfile [file join $init .spiceinit]]} { fail "SPICE_USERINIT_DIR is not set and build/spice/.spiceinit is missing (make spiceinit)" }
+    set env(SPICE_USERINIT_DIR) $init
+}
+
+# A header parameter (.param NAME=VALUE), a number.
+proc header_param {header name} {
+    if {![regexp -line -nocase "^\\s*\\.param\\s+$name\\s*=\\s*(\\S+)\\s*$" [deck::slurp $header] -> v] || ![string is double -strict $v]} {
+        return -code error "the header $header sets no number for $name"
+    }
+    return $v
+}
+
+# The value of an element of a cell in the netlist: {965*rfac} with the corner's factors.
+proc cell_value {netlist cell element rfac cfac} {
+    lassign [mismatch::subckt [deck::slurp $netlist] $cell] ports body
+    foreach line $body {
+        set w [regexp -all -inline {\S+} $line]
+        if {[string equal -nocase [lindex $w 0] $element]} {
+            set v [string trim [lindex $w 3] "{}"]
+            set v [string map [list rfac $rfac cfac $cfac] [string tolower $v]]
+            foreach {suffix mult} {meg e6 f e-15 p e-12 n e-9 u e-6 k e3} {
+                regsub -all "(\[0-9.\]+)$suffix\\y" $v "\\1$mult" v
+            }
+            if {[catch {expr $v} x] || ![string is double -strict $x]} { return -code error "cannot read $element of $cell: [lindex $w 3]" }
+            return [expr {double($x)}]
+        }
+    }
+    return -code error "no element $element in the cell $cell"
+}
+
+# The per-band codes, from the one line of rtl/icode_table.svh.
+proc icode_table {root} {
+    set lines {}
+    foreach line [split [deck::slurp [file join $root rtl icode_table.svh]] \n] {
+        if {[string first ICODE_TABLE $line] >= 0 && ![regexp {^\s*//} $line]} { lappend lines $line }
+    }
+    if {[llength $lines] != 1} { return -code error "rtl/icode_table.svh: [llength $lines] ICODE_TABLE lines, not one" }
+    set codes [regexp -all -inline {4'd(\d+)} [lindex $lines 0]]
+    set out {}
+    foreach {all c} $codes { lappend out $c }
+    if {[llength $out] != 8} { return -code error "rtl/icode_table.svh: [llength $out] codes, not 8" }
+    return $out
+}
+
+# The unit current of every icode and the up source at each, cp at VCP (one deck, an op a code).
+proc pump_codes {header netlist dir vcp} {
+    set d "* model: the pump's currents at every icode, cp at $vcp V\n.include \"$header\"\n.include \"$netlist\"\n"
+    append d "vdd vdd 0 {vdd}\nvss vss 0 0\n"
+    foreach b {0 1 2 3} { append d "vic$b icode$b 0 0\n" }
+    append d "Xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias\n"
+    append d "vhi hi 0 {vdd}\nvlo lo 0 0\nvcp cp 0 $vcp\nvmu cp cpu 0\nvmd cp cpd 0\nXup lo vbp cpu vdd vss up_src\n"
+    for {set i 0} {$i < 16} {incr i} { append d "Xu$i hi hi hi vbn cpd vdd vss dac_unit\n" }
+    # the units' k inverters start at their answer (kb = 0 with k = vdd): see benches/model/mismatch.tcl
+    set ns {}
+    for {set i 0} {$i < 16} {incr i} { lappend ns "v(xu$i.kb)=0" }
+    append d ".nodeset [join $ns]\n.control\n"
+    set vdd [deck::header_vdd $header]
+    for {set code 0} {$code < 16} {incr code} {
+        foreach b {0 1 2 3} { append d "alter vic$b dc = [expr {(($code >> $b) & 1) ? $vdd : 0}]\n" }
+        append d "op\necho code $code idn = \$&i(vmd) iup = \$&i(vmu)\n"
+    }
+    append d "echo pump_codes: analysis done\n.endc\n.end\n"
+    deck::spit [file join $dir pump_codes.sp] $d
+    set log [deck::ngspice $dir pump_codes.sp]
+    set iu {}; set ratio {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![regexp -line "^code $code idn = (\\S+) iup = (\\S+)" $log -> idn iup] || ![string is double -strict $idn] || ![string is double -strict $iup]} {
+            return -code error "pump_codes: no currents for icode $code in the log"
+        }
+        if {$idn <= 0 || $iup >= 0} { return -code error "pump_codes: icode $code: down $idn A, up $iup A: not a pump" }
+        lappend iu [expr {$idn / 16.0}]
+        lappend ratio [expr {-$iup / $idn}]
+    }
+    return [list $iu $ratio [deck::cpu_seconds pump_codes.sp]]
+}
+
+# A band's frequency at the control voltages VS (V): the ring bench's circuit (benches/ring/deck.tcl:
+# the vco with its real loads, outbuf into 25 fF, the divider and the retimer on osc, vctrl from
+# an ideal source), one ngspice run, a transient each from initial conditions, at most 2 ps a step
+# (as the ring bench: the loads' edges need it), long enough for 5 rising crossings after 0.6 ns
+# at FMIN (Hz) or more. Each frequency is (n - 1) / (t_last - t_first) over the crossings after
+# 0.6 ns (ring::frequency). Returns {fs cpu}; fails on any ngspice error, a transient that
+# stopped short or a point with fewer than 4 crossings.
+proc band_freqs {header netlist root dir band vs fmin} {
+    file mkdir $dir
+    set vdd [deck::header_vdd $header]
+    set tstop [expr {0.6e-9 + 5.5 / $fmin}]
+    set tag b${band}_[llength $vs]
+    set d "* model: band $band at [llength $vs] control voltages\n.include \"$header\"\n.include \"$netlist\"\n"
+    foreach block {vco mmd retime} { append d ".include \"[file join $root spice $block.sp]\"\n" }
+    append d [ring::circuit $band [lindex $vs 0]]
+    append d ".ic v(vdd)=$vdd v(osc)=0\n.options method=trap\n.control\nset wr_singlescale\n"
+    set i 0
+    foreach v $vs {
+        append d "alter vc dc = $v\ntran 1p [format %.4g $tstop] 0 2p uic\nwrdata ${tag}_p$i.data v(osc)\n"
+        incr i
+    }
+    append d "echo band_freqs: analysis done\n.endc\n.end\n"
+    deck::spit [file join $dir $tag.sp] $d
+    set log [deck::ngspice $dir $tag.sp]
+    if {[string first "band_freqs: analysis done" $log] < 0} { return -code error "band_freqs: the deck $tag did not reach its end" }
+    set fs {}
+    set i 0
+    foreach v $vs {
+        set wave [ring::read_wave [file join $dir ${tag}_p$i.data]]
+        if {[lindex $wave end-1] < 0.999 * $tstop} { return -code error "band_freqs: band $band, the transient at $v V stopped short" }
+        lappend fs [ring::frequency [ring::rising_crossings $wave [expr {$vdd / 2.0}]] 0.6e-9 4]
+        incr i
+    }
+    return [list $fs [deck::cpu_seconds $tag.sp]]
+}
+
+# NPOINTS control voltages from lo to hi.
+proc window_points {lo hi npoints} {
+    set vs {}
+    for {set i 0} {$i < $npoints} {incr i} { lappend vs [format %.4f [expr {$lo + ($hi - $lo) * $i / ($npoints - 1)}]] }
+    return $vs
+}
+
+# The bands that band search picks (the band whose frequency at mid-window is nearest) for every
+# channel of the rows: N = 12..24 and N +- 1/64 inside 12..24 (model/icode_table.py's list).
+proc picked_bands {fmids} {
+    set picked {}
+    for {set n 12} {$n <= 24} {incr n} {
+        foreach ratio [list [expr {$n - 1/64.0}] $n [expr {$n + 1/64.0}]] {
+            if {$ratio < 12 || $ratio > 24} { continue }
+            set fc [expr {$ratio * 250e6}]
+            set best 0
+            for {set b 1} {$b < 8} {incr b} {
+                if {abs([lindex $fmids $b] - $fc) < abs([lindex $fmids $best] - $fc)} { set best $b }
+            }
+            if {[lsearch -exact $picked $best] < 0} { lappend picked $best }
+        }
+    }
+    return [lsort -integer $picked]
+}
+
+proc jnum {x} { return [format %.10g $x] }
+proc jlist {xs} { return "\[[join [lmap x $xs {jnum $x}] {, }]\]" }
+proc jstr {s} { return "\"[string map {\" \\\" \\ \\\\ \n { }} $s]\"" }
+
+if {[catch {
+    file mkdir $dir
+    set vdd [deck::header_vdd $header]
+    set rfac [header_param $header rfac]
+    set cfac [header_param $header cfac]
+    set table [icode_table $root]
+    puts "# model bench ($mode) at corner $corner: vdd $vdd V, rfac $rfac, cfac $cfac; icode table $table"
+
+    # 1. the window
+    set w [pump_window_detail $header $netlist $root [file join $dir window]]
+    set vc_lo [dict get $w vc_lo]; set vc_hi [dict get $w vc_hi]; set vc_mid [dict get $w vc_mid]
+    puts "# pump window [format %.4f $vc_lo] to [format %.4f $vc_hi] V, mid-window [format %.4f $vc_mid] V; up over down [format %+.2f [dict get $w match_pct]] %"
+
+    # 2. the unit current of every code
+    lassign [pump_codes $header $netlist $dir $vc_mid] iu_a iup_ratios c
+    set cpu [expr {$cpu + $c}]
+    puts "# unit current at mid-window: icode 0 [format %.3f [expr {[lindex $iu_a 0] * 1e6}]] uA, 7 [format %.3f [expr {[lindex $iu_a 7] * 1e6}]] uA, 15 [format %.3f [expr {[lindex $iu_a 15] * 1e6}]] uA"
+
+    # 3. the ring: every band (bench model), or for the step only the band of the loop's preset
+    foreach f {benches/ring/deck.tcl benches/ring/measure.tcl} {
+        if {![file isfile [file join $root $f]]} { error "no $f: the ring's circuit and crossings come from it" }
+        source [file join $root $f]
+    }
+    if {$mode eq "model"} {
+        # every band at mid-window (band search), from band 7 down: each band runs at 0.7 of the
+        # band above or more; then the bands that some channel picks over the whole window
+        set fmids [lrepeat 8 0.0]
+        set fest 3e9
+        set c 0.0
+        for {set b 7} {$b >= 0} {incr b -1} {
+            lassign [band_freqs $header $netlist $root [file join $dir ring] $b [list $vc_mid] $fest] fs cb
+            lset fmids $b [lindex $fs 0]
+            set c [expr {$c + $cb}]
+            set fest [expr {0.7 * [lindex $fs 0]}]
+        }
+        set picked [picked_bands $fmids]
+        set bands {}
+        set vs [window_points $vc_lo $vc_hi 5]
+        for {set b 0} {$b < 8} {incr b} {
+            if {[lsearch -exact $picked $b] >= 0} {
+                lassign [band_freqs $header $netlist $root [file join $dir ring] $b $vs [expr {0.5 * [lindex $fmids $b]}]] fs cb
+                set c [expr {$c + $cb}]
+                lappend bands [list $b $vs $fs]
+            } else {
+                lappend bands [list $b [list $vc_mid] [list [lindex $fmids $b]]]
+            }
+        }
+        set cpu [expr {$cpu + $c}]
+        puts "# ring (its loads as in the ring bench): 8 bands at mid-window [lmap f $fmids {format %.3f [expr {$f / 1e9}]}] GHz; bands $picked, which the channels pick, at 5 points over the window ([format %.1f $c] s)"
+        # the band and code of channel 16+1/8
+        set best 0
+        for {set b 1} {$b < 8} {incr b} {
+            if {abs([lindex $fmids $b] - 16.125 * 250e6) < abs([lindex $fmids $best] - 16.125 * 250e6)} { set best $b }
+        }
+        set icode_c [lindex $table $best]
+    } else {
+        foreach f {benches/lib/loopdeck.tcl} {
+            if {![file isfile [file join $root $f]]} { error "no $f: the step bench needs it" }
+            source [file join $root $f]
+        }
+        set ctx [loopdeck::context]
+        set preset [loopdeck::preset $ctx]
+        set cpu [expr {$cpu + [dict get $preset cpu_s]}]
+        set sband [dict get $preset band]
+        set icode_c [dict get $preset icode]
+        puts "# the loop's preset at [dict get $ctx ratio]: band $sband, icode $icode_c, vctrl0 [format %.4f [dict get $preset vctrl0]] V ([format %.1f [dict get $preset cpu_s]] s)"
+        set vs [window_points $vc_lo $vc_hi 5]
+        lassign [band_freqs $header $netlist $root [file join $dir ring] $sband $vs [expr {0.5 * [dict get $preset fmid $sband]}]] fs c
+        set cpu [expr {$cpu + $c}]
+        puts "# ring: band $sband over the window, [llength $vs] points ([format %.1f $c] s); the other bands are not measured for the step"
+        set bands {}
+        for {set b 0} {$b < 8} {incr b} { lappend bands [expr {$b == $sband ? [list $b $vs $fs] : [list $b {} {}]}] }
+    }
+
+    # 4. the charge bench
+    # (largest step 2 ps from the start: at 5 ps the ff deck stopped on 'Timestep too small' at a
+    # phi0 edge, docs/failures/model-charge-op-singular.md; the step bench needs no bb sweep)
+    set bbds [expr {$mode eq "model" ? {440e-12 480e-12 520e-12 560e-12 600e-12} : {440e-12 600e-12}}]
+    set ch [charge::run $header $netlist $root [file join $dir charge] -icode $icode_c -vcp $vc_mid -ks {0 8 16} \
+        -bbds $bbds -tmax 2p]
+    set cpu [expr {$cpu + [dict get $ch cpu_s]}]
+    set iu16 [dict get $ch iu16]
+    set tv 250e-12
+    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps"
+    puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
+    puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps); bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])"
+    puts "dac_gain = [format %.5f [dict get $ch gain]]"
+    puts "lock0_ps = [format %.3f [expr {[dict get $ch lock0] * 1e12}]]"
+
+    # 5. the unit spread (bench model)
+    if {$mode eq "step"} {
+        set mm [dict create seeds 0 unit_sigma 0.0 iup_sigma 0.0 icp_sigma 0.0 units_rel {}]
+    } else {
+    file mkdir [file join $dir mismatch]
+    set bop [charge::bias_ic $header $netlist [file join $dir mismatch] $icode_c]
+    set mm [mismatch::run $header $netlist [file join $dir mismatch] -icode $icode_c -vcp $vc_mid -bias_op $bop]
+    set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
+    set cpu [expr {$cpu + [dict get $mm cpu_s]}]
+    puts "# mismatch: [dict get $mm seeds] seeds (1 to 30), delvtrand sigma 15 mV a transistor instance, icode $icode_c: units [format %.1f [expr {100 * [dict get $mm unit_sigma]}]] % (one sigma about their seed's mean), up source over sixteen units [format %.1f [expr {100 * [dict get $mm iup_sigma]}]] %, the seeds' mean unit current [format %.1f [expr {100 * [dict get $mm icp_sigma]}]] %"
+    puts "unit_sigma_pct = [format %.3f [expr {100 * [dict get $mm unit_sigma]}]]"
+    puts "iup_sigma_pct = [format %.3f [expr {100 * [dict get $mm iup_sigma]}]]"
+    puts "icp_sigma_pct = [format %.3f [expr {100 * [dict get $mm icp_sigma]}]]"
+    }
+
+    # 6. the filter
+    set r1 [cell_value $netlist lpf R1 $rfac $cfac]
+    set c1 [cell_value $netlist lpf C1 $rfac $cfac]
+    set c2 [cell_value $netlist lpf C2 $rfac $cfac]
+    puts "# filter: R1 [format %.1f $r1] ohm, C1 [format %.2f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF"
+
+    # 8. the noise estimate's measurements, typical corner
+    set noise_json ""
+    if {$corner eq "tt" && $mode eq "model"} {
+        source [file join $root benches model noise.tcl]
+        set nm [noise::measure_all $header $netlist [file join $dir noise] 16 [expr {16.015625 * 250e6}]]
+        set cpu [expr {$cpu + [dict get $nm cpu_s]}]
+        set noise_json [file join $dir noise noise_measured.json]
+        puts "# noise estimate's measurements at 4.00390625 GHz: band [dict get $nm band], icode [dict get $nm icode] ([format %.1f [dict get $nm cpu_s]] s)"
+    }
+
+    # the parameters
+    set bend_units [dict get $ch bend]
+    set src "model bench at corner $corner: ring bench curves, pump currents at mid-window, charge bench (icode $icode_c), [dict get $mm seeds] mismatch seeds, lpf with rfac $rfac and cfac $cfac, all in this run"
+    set j "\{\n \"corner\": [jstr $corner],\n \"source\": [jstr $src],\n \"bands\": \["
+    set parts {}
+    foreach b $bands {
+        lassign $b band vs fs
+        lappend parts [expr {[llength $vs] ? "\{\"band\": $band, \"vctrl\": [jlist $vs], \"f_hz\": [jlist $fs]\}" : "null"}]
+    }
+    append j [join $parts ",\n  "] "\],\n"
+    # the charge bench's unit current (as the transient sees it) scales the DC law of the codes
+    set scale [expr {$iu16 / 16.0 / [lindex $iu_a $icode_c]}]
+    append j " \"vc_lo\": [jnum $vc_lo], \"vc_hi\": [jnum $vc_hi],\n"
+    append j " \"iu_a\": [jlist [lmap x $iu_a {expr {$x * $scale}}]],\n"
+    append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
+    append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
+    append j " \"bb_offset_s\": [jnum [expr {[dict get $ch bb_point] - [dict get $ch lock0]}]],\n"
+    append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2],\n"
+    append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
+    append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
+    append j " \"fref_hz\": 250000000.0,\n"
+    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac]\}\n\}\n"
+    set params [file join $dir model_params.json]
+    deck::spit $params $j
+
+    # the model's figures
+    set args [list python3 [file join $root model figures.py] $params --out $dir]
+    if {$noise_json ne ""} { lappend args --noise $noise_json }
+    if {$mode eq "step"} { lappend args --only-fit }
+    set t0 [clock milliseconds]
+    if {[catch {exec {*}$args 2>@1} out]} { error "model/figures.py failed: $out" }
+    puts $out
+    if {![regexp -line {^model_cpu_s = (\S+)} $out -> mc]} { error "model/figures.py printed no model_cpu_s" }
+    set cpu [expr {$cpu + $mc}]
+
+    if {$mode eq "step"} {
+        # The loop starts at its lock point with a few periods to settle; what is left of its
+        # start (a drift of about 2 ps a period at tt in the first runs) is not the step's. So the
+        # same deck runs twice, with the step and without, and the response is the difference of
+        # their output phases (the runs are noiseless and alike up to the step).
+        set st [loopdeck::phase_step $ctx -preset $preset]
+        set cpu [expr {$cpu + [dict get $st cpu_s]}]
+        set st0 [loopdeck::phase_step $ctx -preset $preset -step 0.0]
+        set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
+        if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
+        foreach ta [dict get $st t] tb [dict get $st0 t] {
+            if {abs($ta - $tb - [dict get $st step_s]) > 1e-15 && abs($ta - $tb) > 1e-15} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
+        }
+        puts "# without the step the output phase moved [format %.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods (the loop's start, taken off)"
+        dict set st theta [lmap a [dict get $st theta] b [dict get $st0 theta] {expr {$a - $b}}]
+        set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
+        deck::spit [file join $dir step_transistors.json] $sj
+        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference, band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], two runs of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [expr {[dict get $st cpu_s] + [dict get $st0 cpu_s]}]] s"
+        if {[catch {exec python3 [file join $root model stepcmp.py] $params [file join $dir step_transistors.json] --out $dir 2>@1} out]} { error "model/stepcmp.py failed: $out" }
+        puts $out
+        if {![regexp -line {^model_err_pct = } $out]} { error "model/stepcmp.py printed no model_err_pct" }
+        puts "devices = [dict get $st devices]"
+        puts "sim_ns = [format %.2f [dict get $st sim_ns]]"
+    }
+} err]} {
+    fail $err
+}
+puts "cpu_s = [format %.1f $cpu]"
+puts "wall_s = [format %.1f [expr {([clock milliseconds] - $t_wall) / 1000.0}]]"
+exit 0

@@ -13,6 +13,13 @@ the first Newton step.
 
 **Fix.** The deck runs from initial conditions (uic) with no operating point of the whole pfddac:
 vdd and cp named, the flops cleared, and the bias cell's every node at its own operating point
-(an op of the bias alone, which solves cleanly). The largest step is 5 ps, measured against 2 ps
-on the same schedule at tt: the charges agree within 0.08 fC (the step per unit of k within
-0.8 %), at half the processor time (91 s against about 200 s). No run is repeated.
+(an op of the bias alone, which solves cleanly). A largest step of 5 ps (the charges within
+0.08 fC of a 2 ps run at tt, at half the processor time) passed at tt and ss but stopped the ff
+deck on 'Timestep too small' at 6.63 ns, 32 ps after a phi0 edge (node ref): the deck runs with
+2 ps from the start at every corner, the step of the development bench that ran at all three.
+No run is repeated.
+
+The same first Newton step failed in the model bench's mismatch deck (thirty copies of the pump
+cells from their operating point) at ss, at a unit's idle k switch (xu17_7.n4) and then at a
+bias copy's idle start-up device (xb9.n7): each copy starts from a .nodeset at its answer, kb at
+0 V and the bias nodes at the nominal bias's operating point.
