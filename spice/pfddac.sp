@@ -25,6 +25,35 @@
 * through 1 kohm, cp held at 0.35 V) at tt for k = 0, 4, 8, 12, 16 and at ss and ff for
 * k = 0 and 16. Not simulated: mismatch, noise, the closed loop.
 
+*
+* The charge per comparison against k, measured by the model bench's charge deck
+* (benches/model/charge.tcl: this level above bias, ideal 250 MHz stimulus through 1 kohm, Tv =
+* 250 ps, cp held at mid-window, k = 0, 8, 16 at t_ref - t_phi0 = 400 and 850 ps, largest step
+* 2 ps at ff and 5 ps at tt and ss), runs `signoff sim signoff/deltatile.toml model` of
+* 2026-12-19 (tt 06:28 UTC, ss 06:46, ff 06:52 UTC) on the working tree of commits 658cfd9 to
+* 48bb0d5; schematic:
+*                          tt (icode 5)    ss (icode 4)    ff (icode 5)
+*   16 Iu (transient)      45.93 uA        42.97 uA        46.17 uA
+*   lock point, k = 0      546.9 ps        567.6 ps        494.9 ps
+*   up pulse Tup           508.0 ps        523.6 ps        443.6 ps
+*   DAC gain               1.040           1.068           1.081      (charge a unit of k / Iu Tv)
+*   bend at k = 8          -0.095          +0.017          -0.188     (units of Iu Tv, from the line
+*                                                                       through k = 0, 8, 16)
+*   fixed charge           +1.79 fC        +1.89 fC        +2.37 fC   (q(k = 0) + 16 Iu d - 16 Iu Tup)
+*   cancellation pulse     centroid 121 ps, 221 ps wide; 145 ps, 228 ps; 136 ps, 230 ps after phi0
+*                          (a rectangle from phi0 to phi1: 125 ps and 250 ps)
+*   bb decides between     540 and 560 ps  520 and 560 ps  440 and 480 ps
+* So the DAC over-cancels by 4 % (tt) to 8 % (ff): the units on phi1 lose less than Iu Tv, the
+* switches' charge at phi1 (the pulse is narrower than Tv by about 25 ps, its edges carry spikes
+* of both signs) adding to the units' own; and the cancellation's charge sits at the same time in
+* the period as a rectangle's (the centroid within 20 ps of Tv / 2), so the shape mismatch left is
+* the error's own (16 units for r Tv against k units for Tv). In the loop at tt phi1 follows phi0
+* by 246.0 ps against a VCO period of 248.1 ps (0.8 % short), so the loop's cancellation gain is
+* about 1.04 x 0.992 = 1.03: an uncancelled first-order residue of 3 % of the whole, the cause of
+* the 31.25 MHz ripple that the loop bench sees at 16+1/8 (-49.3 dBc), which the DAC-gain trim
+* is there to take out. Mismatch (the model bench's 30 seeds, 15 mV a transistor instance): see
+* dac_unit, up_src and bias.
+*
 .subckt pfddac ref phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp vbd cp bb vdd vss
 Xpfd ref phi0 phi1 vbd up upb dn0 dn1 bb vdd vss pfd
 Xu0 dn0 dn1 k0 vbn cp vdd vss dac_unit
