@@ -33,8 +33,9 @@ the switches of the units and of the up source move their drains. vbn's is the l
 across k = 0 to 16; with 400 fF the bend is 0.018 fC.
 
 Simulated: operating point, supply-ramp start-up and the icode law at tt; the pump window and
-the currents at tt, ss and ff. Not simulated: noise (the reference's and the mirrors' noise
-reach the pump current), mismatch.} -40 -1200 0 0 0.3 0.3 {}
+the currents at tt, ss and ff. Noise: benches/model/noise.tcl (the jitter estimate).
+
+Mismatch (the model bench, benches/model/mismatch.tcl, runs signoff sim ... model of 2026-12-19 at tt 06:28, ss 06:46 and ff 07:10 UTC: 30 fixed seeds, every transistor instance of the bias, the sixteen units and the up source with its own delvtrand of 15 mV sigma, the currents at mid-window at the table's icode): the seeds' mean unit current spreads 59.0 % (one sigma) at tt, 48.2 % at ss and 69.1 % at ff: the 68 mV across R1 against the offset between N1 and N2, two single instances in weak inversion (about 21 mV of sigma between them), and the single diodes N17 and N19. The pump current, and with it the loop's bandwidth, moves as much from die to die; the rows' bandwidth is nominal. Not resized: N1 and N2 as several instances each (their ratio kept), more voltage across R1, or a reference of its own, remain to be done.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=icode0}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=icode1}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=icode2}

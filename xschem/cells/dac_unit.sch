@@ -36,7 +36,9 @@ comparisons and each step of k would take C_mid x cp more than Iu x Tv. With dn0
 k = 1, mid is held only by leakage.
 
 Simulated (pre-layout, wire load on every net): the DC window of the pump and the charge per
-comparison of pfddac at tt, ss and ff (see pfddac). Mismatch is not yet simulated.} -40 -1200 0 0 0.3 0.3 {}
+comparison of pfddac at tt, ss and ff (see pfddac).
+
+Mismatch (the model bench, benches/model/mismatch.tcl, runs signoff sim ... model of 2026-12-19 at tt 06:28, ss 06:46 and ff 07:10 UTC: 30 fixed seeds, every transistor instance of the bias, the sixteen units and the up source with its own delvtrand of 15 mV sigma, the currents at mid-window at the table's icode): a unit's current over its seed's sixteen spreads 27.8 % (one sigma) at tt, 22.4 % at ss and 33.9 % at ff. N1 is one instance of 2 fins near weak inversion, and fins do not average an instance's offset. The model draws the fractional spur from these seeds' units, with the logic's dynamic matching (benches/model.tcl). Not resized: two instances in series and two in parallel in place of N1 (the same current) would halve the spread at four times N1's area.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=dn0}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=dn1}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=k}

@@ -20,8 +20,9 @@ it has only about 0.5 V of gate drive and drops 24 mV at 70 uA. The up source is
 in the offset tri-state PFD the up charge is a constant reference packet, and its output
 resistance matters little (Meninger, 6.3).
 
-Simulated: the DC window and the charge per comparison at tt, ss and ff. Not simulated: noise,
-mismatch.} -40 -1200 0 0 0.3 0.3 {}
+Simulated: the DC window and the charge per comparison at tt, ss and ff. Not simulated: noise.
+
+Mismatch (the model bench, benches/model/mismatch.tcl, runs signoff sim ... model of 2026-12-19 at tt 06:28, ss 06:46 and ff 07:10 UTC: 30 fixed seeds, every transistor instance of the bias, the sixteen units and the up source with its own delvtrand of 15 mV sigma, the currents at mid-window at the table's icode): the up current over its seed's sixteen units spreads 60.7 % (one sigma) at tt, 46.6 % at ss and 75.4 % at ff. N1 is one instance of 250 fins in weak inversion, and the bias's N18 and N19 that set vbp are single instances too. The lock point Iup Tup' / (16 Iu) spreads as much: where it falls below a VCO period the units on phi1 lose charge for small k, and bb's decision point (a replica path of its own) leaves the lock range. Not resized: several instances in place of N1 and of N19 (sixteen each would bring each device's share near a quarter) remain to be drawn; the model's fractional spur takes the units' spread only.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=upb}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -400 -940 0 0 {name=p3 lab=cp}
