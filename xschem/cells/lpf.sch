@@ -4,33 +4,42 @@ K {}
 V {}
 S {}
 E {}
-T {lpf: the loop filter, a passive second-order RC from the pump node cp to vss, with the preset
-switch for band search.
+T {lpf: the loop filter, a passive third-order RC from the pump node cp to vss and on to vctrl,
+with the preset switch for band search.
 
-Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole). Values R1 = 965 ohm,
-C1 = 400 pF, C2 = 10.4 pF. model/loop_design.py at Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt,
+Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole), then R2 and C3 to vctrl
+(a second pole). Values R1 = 965 ohm, C1 = 800 pF, C2 = 10.4 pF, R2 = 1 kohm, C3 = 1.6 pF.
+R1, C2 and the crossover: model/loop_design.py at Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt,
 ring bench), Icp = 63 uA (16 units at icode 7, pump window bench), N = 16.125, fref = 250 MHz
-gives a closed-loop -3 dB bandwidth of 6.6 MHz, phase margin 69 deg, peaking 0.6 dB, and
-7.6 % overshoot of a phase step. The whole loop on transistors behaves as if its gain were about
-0.75 of that (at 5.5 MHz by design it overshot a 56 ps step by 17 %, where the model of the
-design gives 13 % and the model at 0.75 of the gain 16 %); at that gain these values give
-4.8 MHz, 71 deg, 0.8 dB and 9 %. Every band is to keep the same product Icp x Kvco through
-icode, so that one filter serves all bands.
-How they were reached (whole-loop runs at tt, channel 16+1/8): the first values, 731 ohm,
+gave a closed-loop -3 dB bandwidth of 6.6 MHz with C1 = 400 pF; the whole loop on transistors
+behaves as if its gain were about 0.75 of that, and the per-band icode table (rtl/icode_table.svh)
+holds the product Icp x Kvco near 5 MHz in every band, so that one filter serves all bands.
+How the values were reached (whole-loop runs at tt, channel 16+1/8): the first values, 731 ohm,
 320 pF, 12.6 pF (5 MHz, 68 deg by design), left the phase error's slow tail, set by the zero
 (R1 C1 = 234 ns), moving the window's mean frequency by 22 ppm 300 ns after a 61 ps start;
-804 ohm, 265 pF, 10.4 pF (5.5 MHz, 68 deg) by 20.4 ppm 336 ns after 56 ps. A larger C1 lowers the
-overshoot and with it the tail (the model at 0.75 of the gain: 17 ppm for 804 ohm and 265 pF,
-7 ppm for 965 ohm and 400 pF, 320 ns after 52 ps). C2 stays at 10.4 pF: it sets the ripple at
-the reference rate, and the reference spur was -38.7 dBc with 12.6 pF, -37.0 dBc with 10.4 pF
-and -35.5 dBc with 8.74 pF in the same runs.
-The up pulse (31.5 fC in 500 ps) steps C2 by about 3 mV each reference period: C2 sets the ripple
-at the reference rate, hence the reference spur.
-
-R2 = 100 ohm joins cp to vctrl, the node the ring's starving gates see, so the two are distinct
-nets. A kit gate is about 0.09 fF a fin at mid-rail (measured, nmos_lvt, tt): even 200 fins of
-starving gates and their wire, some 20 fF, put the R2 pole at 1 / (2 pi 100 ohm 20 fF) = 80 GHz,
-far above the crossover and the 250 MHz reference; it costs no phase margin.
+804 ohm, 265 pF, 10.4 pF (5.5 MHz, 68 deg) by 20.4 ppm 336 ns after 56 ps; 965 ohm, 400 pF by
+10.2 ppm after 76 settling periods from 53 ps. C1 = 800 pF: a larger C1 lowers the overshoot and
+with it the tail; the phase-domain model at the typical corner (model/pll.py, band 4, icode 5,
+a 55 ps start) puts the window's error after 40 settling periods at 0.8 ppm where 400 pF gave
+7.5 ppm, at about the same bandwidth (4.8 against 4.9 MHz) and less peaking (0.40 against
+0.76 dB), so the loop bench settles for 40 periods and not 76 (its cost). The zero is now at
+R1 C1 = 772 ns (1.1 us at ss with rfac and cfac at 1.2).
+Reference spur: each comparison dips cp by some 3 mV for about a nanosecond (the down units from
+phi0 to the reference edge, then the up pulse), on C2 alone: with R2 = 100 ohm and no C3 (a pole
+at 80 GHz) that dip reached the ring and the 250 MHz sideband stood at -36.9 dBc at tt and
+-36.1 dBc at ss, 1.9 and 1.1 dB inside the specification's -35 dBc. R2 = 1 kohm and C3 = 1.6 pF put
+a real pole at 1 / (2 pi R2 C3) = 100 MHz, which takes 8.6 dB off the dip's 250 MHz component and
+costs about 3 deg of phase margin at the crossover; C3 adds to C2 for the loop, which moves the
+C2 pole from 15.9 to 13.8 MHz (another 2.6 deg). Continuous-time estimate at the transistors'
+gain: 70.8 deg, 5.0 MHz, 0.43 dB of peaking (71.2 deg, 4.8 MHz, 0.78 dB with the previous
+values). The loop bench at ss, channel 16+1/8, band 6, icode 5 (tclsh benches/loop.tcl in the
+signoff environment of ss, 2026-12-19 06:47 UTC, commit 48bb0d5 with these values): -48.4 dBc. What else sets the margin: the dip's
+charge (the up pulse's Iup x Tup, the same as the down charge in lock, so the lock offset), C2
+and C3, and the ring's gain; a smaller offset or a sample-and-hold between the pump and the ring
+(Meninger 5.3.4) would widen it further.
+vctrl, the node the ring's starving gates see, is thus a distinct net with its own capacitor: the
+ring's edges kick it through the gates' capacitance (about 0.09 fF a fin at mid-rail, 80 fins)
+into C3 rather than through 100 ohm into C2, a few fC against 1.6 pF.
 
 Preset: with hold = 1 a divider pulls vctrl to about vdd/2 = 0.35 V, the middle of the control
 window, through a PMOS header (N3, gate holdb) to vdd and an NMOS footer (N4, gate hold) to vss,
@@ -41,9 +50,9 @@ seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 
 Thevenin source of about 0.85 kohm. Measured on this cell (op and transient, schematic netlist):
 preset 0.362 V at tt, 0.336 V at ss, 0.386 V at ff (vdd/2 +12, +3, +18 mV: the PMOS header is
 the stronger at ff); from 0 V vctrl settled with a time constant of about 0.36 us at tt and
-0.5 us at ss with the first values (R1 1.15 kohm, C1 200 pF); (0.85 k + R1) x C1 sets it, about
-0.5 us at tt with the present ones. A pump left running at full duty would move the preset
-by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
+0.5 us at ss with the first values (R1 1.15 kohm, C1 200 pF); (0.85 k + R2 + R1) x C1 sets it,
+about 2.2 us at tt with the present ones (C3 follows within 3 ns). A pump left running at full
+duty would move the preset by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
 With hold = 0 both switches are off and the divider carries no current; the loop node sees only
 their off-current, measured at most 16 nA (ff process, 125 C, vctrl at 0.2 V; 9 nA at ss),
 i.e. 0.064 fC a reference period against the pump's 31.5 fC: a static phase offset of about 1 ps,
@@ -57,15 +66,18 @@ C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
 C {res.sym} 0 -100 0 0 {name=R1 value=\{965*rfac\} m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=nz}
-C {capa.sym} 0 0 0 0 {name=C1 value=\{400p*cfac\} m=1}
+C {capa.sym} 0 0 0 0 {name=C1 value=\{800p*cfac\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=nz}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=vss}
 C {capa.sym} 100 -100 0 0 {name=C2 value=\{10.4p*cfac\} m=1}
 C {lab_pin.sym} 100 -130 0 0 {name=l5 lab=cp}
 C {lab_pin.sym} 100 -70 0 0 {name=l6 lab=vss}
-C {res.sym} 200 -100 0 0 {name=R2 value=\{100*rfac\} m=1}
+C {res.sym} 200 -100 0 0 {name=R2 value=\{1k*rfac\} m=1}
 C {lab_pin.sym} 200 -130 0 0 {name=l7 lab=cp}
 C {lab_pin.sym} 200 -70 0 0 {name=l8 lab=vctrl}
+C {capa.sym} 300 -100 0 0 {name=C3 value=\{1.6p*cfac\} m=1}
+C {lab_pin.sym} 300 -130 0 0 {name=l29 lab=vctrl}
+C {lab_pin.sym} 300 -70 0 0 {name=l30 lab=vss}
 C {pfet.sym} 400 -200 0 0 {name=N3 model=pmos_rvt l=20n nfin=12}
 C {lab_pin.sym} 420 -230 0 0 {name=l9 lab=vdd}
 C {lab_pin.sym} 380 -200 0 0 {name=l10 lab=holdb}
