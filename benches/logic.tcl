@@ -125,6 +125,9 @@ if {$rc != 0} { fail "iverilog (tb_logic) failed:\n$out" }
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -P tb_logic.BAND_RST=$step_band \
              -P tb_logic.N_RST=16 -P tb_logic.F_RST=8192 -o tb_step.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
+# every compile at the start, so that the whole run sees one state of rtl/ and of the table
+lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
+if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 
 # 3. the cases
 set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now dp_ff lol regs reset_mid dem lut noband trimsat}
@@ -168,9 +171,7 @@ if {$rc != 0 || ![file readable step_sv.txt]} {
     }
 }
 
-# 5. the reset test
-lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
-if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
+# 5. the reset test (compiled with the others, above)
 lassign [run vvp -n tb_ctrl.vvp +icode4=[lindex $codes 4]] rc out
 save tb_ctrl.log $out
 set reset_unknowns ""
