@@ -187,6 +187,7 @@ if {[catch {
     puts "# band $band, vctrl $vc0 V: [format %.4f [expr {$fnom / 1e9}]] GHz, duty [format %.3f $dnom] % with nominal devices"
 
     # --- 2. mismatch: one transient a seed, vctrl held
+    puts "# mismatch: seeds [lindex $seeds 0] to [lindex $seeds end], delvtrand of every transistor instance from a normal law of sigma [format %.1f [expr {$sigma * 1e3}]] mV (splitmix64 and Box-Muller from the seed)"
     set circuit [ring::circuit $band $vc0]
     set devices [deck::count_devices [concat $texts [list $circuit]]]
     set tstop [expr {$t_skip + ($need + 1.0) / (0.9 * $ftarget)}]

@@ -46,7 +46,10 @@
 # Cost: 8 bands x 7 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
 # first (3 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
 # band above and a largest step of 2 ps or a fiftieth of that band's period if smaller. Prints
-# cpu_s, the processor time of every ngspice run.
+# cpu_s, the processor time of every ngspice run. Measured (2026-12-19, cells split for matching,
+# about 300 devices a deck): 700 to 720 s of one core per temperature at tt, 970 to 1020 s at ss
+# (its lower bands are the slowest and take the longest runs); each of bands 0 to 2 at ss takes
+# 160 to 180 s, band 7 (1.2 ps) 130 to 140 s.
 
 set root [pwd]
 if {![file isfile [file join $root benches ring measure.tcl]]} {
