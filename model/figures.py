@@ -176,6 +176,7 @@ def main(argv=None):
         print(f"model_cpu_s = {time.process_time() - t0:.1f}")
         return 0
 
+    failed = []
     rows = bandwidths(p, table)
     bad = [r for r in rows if r[6]]
     for r in bad:
@@ -198,16 +199,21 @@ def main(argv=None):
     print(f"peaking_db = {pk[5]:.4f}")
     print(f"peaking_channel = {pk[0] + pk[1]:.6f}")
 
-    t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table)
-    print(f"# settle: channel {n0 + f0:.6f} -> {n1 + f1:.6f} ({(factor - 1) * 100:+.0f} %), band {band}, icode {icode}, "
-          "to 100 ppm over 16-period means")
-    print(f"settle_ns = {t * 1e9:.2f}")
+    try:
+        t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table)
+        print(f"# settle: channel {n0 + f0:.6f} -> {n1 + f1:.6f} ({(factor - 1) * 100:+.0f} %), band {band}, icode {icode}, "
+              "to 100 ppm over 16-period means")
+        print(f"settle_ns = {t * 1e9:.2f}")
+    except ValueError as e:
+        failed.append("settle")
+        print(f"# settle: no figure: {e}")
 
     seeds = p.units_rel if p.units_rel else [[1.0] * 16]
     try:
         spurs, band, icode = frac_spur(p, table, seeds)
     except (ValueError, OSError) as e:
-        print(f"# frac spur: the trim's algorithm could not be run ({e}): no figure")
+        failed.append("frac_spur")
+        print(f"# frac spur: no figure: {e}")
         spurs = None
     if spurs:
         for dwa, (s, i, g, sat, dpf) in spurs.items():
@@ -225,11 +231,19 @@ def main(argv=None):
                                           record_from=512)["theta"], p.fref_hz, p.fref_hz / 64, (n + f) * p.fref_hz)
                 for u in seeds)
     print(f"# frac spur at the exact gain 1 / dac_gain (no trim), dynamic matching, worst over the seeds: {worst:.2f} dBc")
+    if failed:
+        print(f"# no figure for {', '.join(failed)}: those rows fail as not measured")
 
-    qn, band, icode = qn_suppression(p, table)
-    print(f"# quantization noise at 8 to 12 MHz, a white uniform residue at 16+1/2, band {band}, icode {icode}: "
+    try:
+        qn, band, icode = qn_suppression(p, table)
+    except ValueError as e:
+        failed.append("qn_suppression")
+        print(f"# quantization noise: no figure: {e}")
+        qn = None
+    if qn is not None:
+        print(f"# quantization noise at 8 to 12 MHz, a white uniform residue at 16+1/2, band {band}, icode {icode}: "
           "share active (gain 1 / dac_gain, equal units) against the share held at zero")
-    print(f"qn_suppression_db = {qn:.3f}")
+        print(f"qn_suppression_db = {qn:.3f}")
 
     if args.noise:
         jit = jitter(p, table, args.noise, args.out)
