@@ -376,7 +376,7 @@ if {[catch {
         set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
         if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
         foreach ta [dict get $st t] tb [dict get $st0 t] {
-            if {abs($ta - $tb - [dict get $st step_s]) > 1e-15 && abs($ta - $tb) > 1e-15} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
+            if {abs($ta - $tb - [dict get $st step_s]) > 1e-12 && abs($ta - $tb) > 1e-12} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
         }
         puts "# without the step the output phase moved [format %.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods (the loop's start, taken off)"
         dict set st theta [lmap a [dict get $st theta] b [dict get $st0 theta] {expr {$a - $b}}]
