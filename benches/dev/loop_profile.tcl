@@ -18,6 +18,7 @@
 #   drivers  the 21 drvi drivers of the logic's outputs: the bridges drive the core's pins
 #   refbuf   the reference buffer: a 1 ohm resistor
 #   logic    the co-simulated logic: ratio and k held (N, k = 0) by ideal sources
+#   bridge5  not a stand-in: the logic's output bridges with 5 ps edges in place of 20 ps
 # Usage (the signoff environment, as for the loop bench, or set by hand):
 #   SIGNOFF_HEADER=.. SIGNOFF_NETLIST=.. SIGNOFF_DIR=.. SIGNOFF_FRAC=16.125 \
 #     tclsh benches/dev/loop_profile.tcl [PRESET_FILE] [SLICE_NS] [VARIANT ...]
@@ -38,7 +39,7 @@ set vdd [dict get $ctx vdd]
 if {$pfile ne ""} { set p [deck::slurp $pfile] } else { set p [loopdeck::preset $ctx] }
 loopdeck::compile $ctx $p
 set tstop [expr {$slice * 1e-9}]
-set base [loopdeck::deck $ctx $p profile $tstop -tref0 [loopdeck::lock_time $p 55e-12]]
+set base [loopdeck::deck $ctx $p profile $tstop -ref_edges [loopdeck::ref_edges $ctx $p 55e-12 [expr {int($slice / 4)}]]]
 
 # Replaces the one line of TEXT that starts with PREFIX (a word) by NEW; fails when there is not
 # exactly one.
@@ -79,6 +80,7 @@ proc variant {name text} {
             return $text
         }
         outbuf { return [swap $text xbuf "cbuf osc vss 1f\nrbuf clk_out vss 1meg"] }
+        bridge5 { return [string map {"t_rise=20p t_fall=20p" "t_rise=5p t_fall=5p"} $text] }
         bias {
             set ic [dict get $p bias_ic]
             foreach n {vbn vbp vbd} { regexp "v\\(xcore\\.$n\\)=(\\S+)" $ic -> v($n) }

@@ -22,15 +22,17 @@
 # loopdeck::preset ctx ?-band B? ?-icode I?
 #   Runs, at the context's corner and channel, in its run folder: the pump's control window
 #   (benches/lib/pump_window.tcl, icode 7: the window that band search sees); band search on the
-#   ring with its real loads (outbuf and 25 fF, the divider at ratio N, the retimer, the PFD on the
-#   retimer's outputs) at mid-window, from band 4 walking towards the channel and taking the
+#   ring with its real loads (outbuf and 25 fF, the divider at ratio N, the retimer, the PFD's
+#   input capacitance on the retimer's outputs) at mid-window, from band 4 walking towards the channel and taking the
 #   nearer of the last two bands (or band B); the control voltage that gives (N+F) x fref in that
 #   band, to 2e-5, through the lpf cell; icode from the per-band table rtl/icode_table.svh for that
-#   band (or I); the bias cell's operating point at that icode; a probe of the whole deck for the
-#   first retimed divider edge and the retimer's start-up edges; and the lock point at this corner
-#   (loopdeck::lock_probe). Returns a dict:
+#   band (or I); the bias cell's operating point at that icode; and the lock point at this corner
+#   (loopdeck::lock_probe), whose run also gives the first retimed divider edge and the retimer's
+#   start-up edges. Returns a dict:
 #     band icode vctrl0 (V) vc_lo vc_hi (the window, V) fpreset (Hz) preset_ppm fmid (band ->
-#     Hz at mid-window) bias_ic (initial conditions of the bias nodes) t_first (s, the first
+#     Hz at mid-window) bias_ic (initial conditions of the bias nodes) ring_tphi ring_early (the
+#     first divider edge of the last ring deck, s, and whether its retimer gave start-up edges)
+#     t_first (s, the first
 #     retimed divider edge after the start-up edges) early_start (1 when the reference must start
 #     one period before the first comparison to clear the PFD) lock_offset (s: t_ref - t_phi0 at
 #     which the charge per comparison is zero for k = 0) dac_gain (the lock point's step per unit
@@ -45,9 +47,12 @@
 #   the accumulator starts at 0). The first divider cycle after reset is N VCO periods long, so
 #   at channel N+F the second comparison comes F VCO periods later still (31 ps at 16+1/8).
 #
-# loopdeck::seq_lock_time ctx preset phase0
-#   The time of the first counted reference edge such that the second comparison (the first of
-#   the accumulator's sequence) is PHASE0 late against the lock point: for a start at lock.
+# loopdeck::ref_edges ctx preset phase0 count
+#   The reference's rising edges for a start PHASE0 late against the lock point at every early
+#   comparison: the first counted edge PHASE0 after its own lock point, then COUNT - 1 edges one
+#   period apart PHASE0 after the lock points of the second comparison on (the first period is F
+#   VCO periods short, for the first divider cycle), with the early clearing edge before them when
+#   the preset's early_start says so. For -ref_edges; the loop bench's start and the phase step's.
 #
 # loopdeck::compile ctx preset
 #   Compiles the logic for the deck into DIR/loop.vvp (Icarus): the whole deltatile_ctrl through
@@ -87,8 +92,9 @@
 # loopdeck::phase_step ctx ?-step S? ?-settle N? ?-periods M? ?-preset P? ?-frac F?
 #   P: a preset dict of loopdeck::preset for this corner and channel (default: the preset is run);
 #   F: another channel than the context's (the preset is then run for it).
-#   The loop at the channel, started at the lock point (no phase error), N reference periods to
-#   settle (default 6), then every later reference edge delayed by S seconds (default 20e-12),
+#   The loop at the channel, started at the lock point (no phase error at any comparison:
+#   loopdeck::ref_edges with PHASE0 = 0), N reference periods to settle (default 6), then every
+#   later reference edge delayed by S seconds (default 20e-12),
 #   and M periods after the step (default 36, 144 ns). Real 20 ps reference edges behind 200 ohm.
 #   Returns a dict: t (the reference edge times after the step, s) theta (at each, the output
 #   phase in seconds: the mean delay of the VCO's rising edges within half a reference period of
@@ -206,11 +212,11 @@ proc loopdeck::cpu_total {names} {
 # The ring with its loads at one band and control voltage: the frequency in Hz, over PERIODS
 # periods from the fifth rising edge; the run lasts long enough for them at FEST (Hz) or more.
 # The loads are the loop's: outbuf and 25 fF on osc, the divider at ratio N (its bits through drvi
-# drivers as in the loop), the retimer, and on the retimer's outputs the PFD (its reference input
-# low, its reset delay biased by vbd at the bias's value), as in pfddac. With the retimer's
-# outputs left on their wire load alone (0.15 fF), these decks stopped now and then on 'Timestep
-# too small' (docs/failures/loop-preset-timestep.md).
-proc loopdeck::ring_frequency {ctx band vc vbd {periods 8} {fest 1.6e9}} {
+# drivers as in the loop), the retimer, and on each of the retimer's outputs 0.5 fF for the PFD's
+# input gates (a 1-fin 60 nm PMOS and a 2-fin NMOS, with their wire). With the retimer's outputs
+# on their wire load alone (0.15 fF) these decks stopped now and then on 'Timestep too small'; with
+# the PFD itself there, on its own edges (docs/failures/loop-preset-timestep.md).
+proc loopdeck::ring_frequency {ctx band vc {periods 8} {fest 1.6e9}} {
     set name ring_b${band}_[format %.4f $vc]
     set nint [dict get $ctx nint]
     set vdd [dict get $ctx vdd]
@@ -225,28 +231,34 @@ proc loopdeck::ring_frequency {ctx band vc vbd {periods 8} {fest 1.6e9}} {
     foreach b {0 1 2 3 4} { append text "xdr$b [rail [expr {!(($nint >> $b) & 1)}]] ratio$b vdd 0 drvi\n" }
     append text "xmmd osc ratio0 ratio1 ratio2 ratio3 ratio4 div vdd 0 mmd\n"
     append text "xret osc div phi0 phi1 vdd 0 retime\n"
-    append text "vbd vbd 0 $vbd\n"
-    append text "xpfd 0 phi0 phi1 vbd up upb dn0 dn1 bb vdd 0 pfd\n"
-    # The start of the loop deck: the ring at a full-swing phase of its oscillation (osc low, n2
-    # high, n3 low), the retimer's flops low and consistent with d = 0 (qb, the precharged r_y, x
-    # and n1 at vdd), the PFD's flops cleared. From every node at 0 V but vdd and osc the ring
-    # started from its metastable point, osc lingered near mid-rail for some 60 ps with every
-    # TSPC stage half on, both retimer outputs rose once and set the PFD, and the decks stopped
-    # now and then on 'Timestep too small' (a Newton iterate went to NaN) at that start
-    # (docs/failures/loop-preset-timestep.md).
-    append text ".ic v(vdd)=$vdd v(osc)=0 v(xvco.n2)=$vdd v(xvco.n3)=0 v(phi0)=0 v(phi1)=0"
+    append text "cphi0 phi0 0 0.5f\ncphi1 phi1 0 0.5f\n"
+    # The start, as in the loop deck: vctrl at the control voltage (the filter's R2 and C3 would
+    # otherwise charge it from 0 V with 1.6 ns and slow the ring through the measurement), the
+    # ring at a full-swing phase of its oscillation (osc low, n2 high, n3 low), the retimer's
+    # flops low and consistent with d = 0 (qb, the precharged r_y, x and n1 at vdd). From every
+    # node at 0 V but vdd and osc the ring started from its metastable point, osc lingered near
+    # mid-rail for some 60 ps with every TSPC stage half on, both retimer outputs rose once, and
+    # the decks stopped now and then on 'Timestep too small' at that start.
+    append text ".ic v(vdd)=$vdd v(vctrl)=$vc v(osc)=0 v(xvco.n2)=$vdd v(xvco.n3)=0 v(phi0)=0 v(phi1)=0"
     foreach ff {x0 x1} { append text " v(xret.$ff.qb)=$vdd v(xret.$ff.r_y)=$vdd v(xret.$ff.x)=$vdd v(xret.$ff.n1)=$vdd" }
-    append text " v(up)=0 v(xpfd.upn)=$vdd v(xpfd.q0)=0 v(xpfd.q0b)=$vdd v(xpfd.q1)=0 v(xpfd.q1b)=$vdd\n"
+    append text "\n"
     append text "[dict get $ctx options]\n"
     set tstop [format %.4g [expr {($periods + 8.0) / $fest}]]
     append text ".tran 1p $tstop 0 [dict get $ctx tmax] uic\n"
     append text ".meas tran ta when v(osc)=[expr {$vdd / 2}] rise=5\n"
     append text ".meas tran tb when v(osc)=[expr {$vdd / 2}] rise=[expr {5 + $periods}]\n"
+    # The first retimed divider edge after the start (a guess for the lock probe's reference), and
+    # the retimer's first rising edges, which tell a start-up edge (loopdeck::start_edges).
+    append text ".meas tran tphi when v(phi0)=[expr {$vdd / 2}] td=1n rise=1\n"
+    append text ".meas tran tphi0 when v(phi0)=[expr {$vdd / 2}] rise=1\n"
+    append text ".meas tran tphi1 when v(phi1)=[expr {$vdd / 2}] rise=1\n"
     append text ".end\n"
     set log [ngspice $ctx $name $text]
     lappend ::loopdeck::ran $name
     set ta [deck::measured $log ta]
     set tb [deck::measured $log tb]
+    set ::loopdeck::ring_tphi {}
+    foreach m {tphi tphi0 tphi1} { lappend ::loopdeck::ring_tphi [expr {[catch {deck::measured $log $m} t] ? "" : $t}] }
     return [expr {double($periods) / ($tb - $ta)}]
 }
 
@@ -320,19 +332,16 @@ proc loopdeck::preset {ctx args} {
     set vc_mid [expr {($vc_lo + $vc_hi) / 2.0}]
     dict set p vc_lo $vc_lo
     dict set p vc_hi $vc_hi
-    # The PFD on the retimer's outputs in the ring decks takes the reset delay's bias: the bias
-    # cell's vbd does not move with icode, so the operating point at icode 7 serves band search.
-    lassign [bias_preset $ctx 7] vbd7 -
     # Band search: the ring's frequency rises with the band, so from band 4 the search walks up
     # (or down) until it passes the channel, and takes the nearer of the last two bands.
     set fmid [dict create]
     if {[dict get $o -band] ne ""} {
         set band [dict get $o -band]
         if {![string is integer -strict $band] || $band < 0 || $band > 7} { return -code error "no band $band" }
-        dict set fmid $band [ring_frequency $ctx $band $vc_mid $vbd7]
+        dict set fmid $band [ring_frequency $ctx $band $vc_mid]
     } else {
         set b 4
-        dict set fmid $b [ring_frequency $ctx $b $vc_mid $vbd7]
+        dict set fmid $b [ring_frequency $ctx $b $vc_mid]
         set step [expr {[dict get $fmid $b] < $ftarget ? 1 : -1}]
         while {1} {
             set next [expr {$b + $step}]
@@ -340,7 +349,7 @@ proc loopdeck::preset {ctx args} {
             if {$step > 0 && [dict get $fmid $b] >= $ftarget} { break }
             if {$step < 0 && [dict get $fmid $b] <= $ftarget} { break }
             set b $next
-            dict set fmid $b [ring_frequency $ctx $b $vc_mid $vbd7]
+            dict set fmid $b [ring_frequency $ctx $b $vc_mid]
         }
         set band ""
         dict for {b f} $fmid {
@@ -355,17 +364,23 @@ proc loopdeck::preset {ctx args} {
     set f0 [dict get $fmid $band]
     set v1 [expr {$v0 + ($f0 < $ftarget ? 0.04 : -0.04)}]
     set fine [list 36 [expr {0.9 * $ftarget}]]
-    set f1 [ring_frequency $ctx $band $v1 $vbd7 {*}$fine]
+    set f1 [ring_frequency $ctx $band $v1 {*}$fine]
     for {set i 0} {$i < 6} {incr i} {
         if {abs($f1 - $ftarget) / $ftarget < 2e-5} { break }
         if {$f1 == $f0} { return -code error "the ring's frequency does not move with vctrl in band $band" }
         set v2 [expr {$v1 + ($ftarget - $f1) * ($v1 - $v0) / ($f1 - $f0)}]
         set v2 [expr {min(max($v2, $vc_lo), $vc_hi)}]
         set v0 $v1; set f0 $f1; set v1 $v2
-        set f1 [ring_frequency $ctx $band $v1 $vbd7 {*}$fine]
+        set f1 [ring_frequency $ctx $band $v1 {*}$fine]
     }
     dict set p vctrl0 $v1
     dict set p fpreset $f1
+    lassign $::loopdeck::ring_tphi tphi tphi0 tphi1
+    if {$tphi eq "" || $tphi0 eq "" || $tphi1 eq ""} { return -code error "the preset's last ring deck gave no divider edge" }
+    dict set p ring_tphi $tphi
+    # A start-up edge of both retimer outputs (before the first divider edge): the lock probe's
+    # reference then starts a period early, as the loop's does.
+    dict set p ring_early [expr {$tphi0 < $tphi && $tphi1 < $tphi}]
     dict set p preset_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
     # The pump-current code of the band, from the per-band table (or as told).
     set icode [dict get $o -icode]
@@ -377,44 +392,35 @@ proc loopdeck::preset {ctx args} {
     dict set p vbd $vbd
     # The logic, then the probes of the whole deck.
     compile $ctx $p
-    set p [first_edge $ctx $p]
     set p [lock_probe $ctx $p]
     dict set p cpu_s [cpu_total $::loopdeck::ran]
     return $p
 }
 
-# The first retimed divider edge and the retimer's start-up edges, from an 8 ns run of the whole
-# deck (reference held low). The retimer's outputs rise once, within 0.5 ns of the start, as the
-# ring starts (the initial conditions name only some nodes of the TSPC flops): the first edge that
-# counts is the first after 0.5 ns. A start-up edge of phi0 and phi1 sets the PFD's q0 and q1, and
-# its down units would then drain cp until the first reference edge (13 mV off vctrl at tt); so
-# when both rose early the reference starts one period sooner: that edge finds q0 and q1 set, and
-# up and the reset clear all three before the first counted comparison.
-proc loopdeck::first_edge {ctx p} {
+# The first retimed divider edge and the retimer's start-up edges, from the lock probe's run. The
+# retimer's outputs may rise once within 0.6 ns of the start (at ss the ring starts slowly enough
+# for it), before the first edge that counts. A start-up edge of phi0 and phi1 sets the PFD's q0
+# and q1, and its down units would then drain cp until the first reference edge; so when both
+# rose early the loop's reference starts one period sooner (early_start): that edge finds q0 and
+# q1 set, and up and the reset clear all three before the first counted comparison.
+proc loopdeck::start_edges {ctx p wave} {
     set vdd [dict get $ctx vdd]
-    set tref [dict get $ctx tref]
-    set stop 8e-9
-    set run [run $ctx loop_probe [deck $ctx $p loop_probe $stop -ref_edges {} -pump held]]
-    lappend ::loopdeck::ran loop_probe
-    set wave [dict get $run wave]
     set times [dict get $wave time]
     set phi0 [measure::crossings $times [dict get $wave ph0] [expr {$vdd / 2}] rise]
     set phi1 [measure::crossings $times [dict get $wave ph1] [expr {$vdd / 2}] rise]
     set t_first ""
     set glitch0 {}
     foreach t $phi0 {
-        if {$t <= 0.5e-9} { lappend glitch0 $t; continue }
+        if {$t <= 0.6e-9} { lappend glitch0 $t; continue }
         set t_first $t
         break
     }
-    if {$t_first eq ""} { return -code error "the divider gave no retimed edge in the first [expr {$stop * 1e9}] ns" }
+    if {$t_first eq ""} { return -code error "the lock probe gave no retimed divider edge" }
     set glitch1 {}
     foreach t $phi1 { if {$t < $t_first} { lappend glitch1 $t } }
     dict set p t_first $t_first
     dict set p glitch0 $glitch0
     dict set p glitch1 $glitch1
-    # The earliest reference edge that the start may take (an early edge one period before the
-    # first comparison) must come after the start-up edges; lock_time checks it.
     if {[llength $glitch0] == 0 && [llength $glitch1] == 0} {
         dict set p early_start 0
     } elseif {[llength $glitch0] > 0 && [llength $glitch1] > 0} {
@@ -439,10 +445,16 @@ proc loopdeck::lock_probe {ctx p} {
     set vdd [dict get $ctx vdd]
     set tref [dict get $ctx tref]
     set tv [expr {1.0 / [dict get $ctx ftarget]}]
-    set guess 0.45e-9
+    # The comparisons are placed from the first divider edge of the preset's last ring deck (the
+    # same ring, divider and retimer from the same start; in the probe the edge comes within some
+    # tens of ps of it); the probe's own waveform gives the edges that count. An early edge a
+    # period before the first clears the PFD when the retimer's start-up edges set it (as that ring
+    # deck saw them; the probe's own must agree). (An early edge into a PFD that nothing had set
+    # held its up output on for some 3.5 ns, and the run stopped at ff.)
+    set guess 0.5e-9
+    set t0 [dict get $p ring_tphi]
     set edges {}
-    set t0 [dict get $p t_first]
-    if {[dict get $p early_start]} { lappend edges [expr {$t0 + $guess - $tref}] }
+    if {[dict get $p ring_early]} { lappend edges [expr {$t0 + $guess - $tref}] }
     set n 0
     foreach d $lock_steps {
         lappend edges [expr {$t0 + $n * $tref + $guess + $d}]
@@ -452,6 +464,14 @@ proc loopdeck::lock_probe {ctx p} {
     set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump)}]]
     lappend ::loopdeck::ran lock_probe
     set wave [dict get $run wave]
+    set p [start_edges $ctx $p $wave]
+    if {[dict get $p early_start] != [dict get $p ring_early]} {
+        return -code error "the lock probe's start-up edges (phi0 [dict get $p glitch0], phi1 [dict get $p glitch1]) are not the ring deck's"
+    }
+    set t0 [dict get $p t_first]
+    if {abs($t0 - [dict get $p ring_tphi]) > 0.15e-9} {
+        return -code error "the lock probe's first divider edge ([format %.4g $t0] s) is far from the ring deck's ([format %.4g [dict get $p ring_tphi]] s)"
+    }
     set times [dict get $wave time]
     set half [expr {$vdd / 2.0}]
     set refs [measure::crossings $times [dict get $wave refp] $half rise]
@@ -485,15 +505,24 @@ proc loopdeck::lock_probe {ctx p} {
     dict set p k_second [lindex $rows 0 2]
     lassign [fit3 $rows] c0 c1 c2 rms
     if {$c1 >= 0} { return -code error "the lock probe's charge does not fall as the reference comes later (slope $c1 fC/s)" }
+    # A probe whose ring ran off the preset, or whose comparisons left the PFD's linear range,
+    # fits badly: such a lock point is no measurement.
+    set gain [expr {(-$c2 / $c1) / ($tv / 16.0)}]
+    if {$gain < 0.8 || $gain > 1.2 || $rms > 0.5} {
+        return -code error "the lock probe's fit is off: step per unit of k [format %.3f $gain] of Tv/16, residual [format %.2f $rms] fC rms (rows: $rows)"
+    }
     dict set p lock_offset [expr {-$c0 / $c1}]
     dict set p dac_gain [expr {(-$c2 / $c1) / ($tv / 16.0)}]
     dict set p q_fit $rms
     dict set p lock_rows $rows
     return $p
 }
-# The steps of the lock probe's comparisons about the guess, s: the first settles the PFD; the
-# others span +-100 ps, so that the fit's lock point lies inside them at every corner.
-set loopdeck::lock_steps {0 -100e-12 100e-12 -50e-12 50e-12 0 150e-12}
+# The steps of the lock probe's comparisons about the guess (0.5 ns), s: the first settles the
+# PFD; the others span 460 to 620 ps, which holds the lock point at every corner (489 ps at ff to
+# 554 ps at ss). At ff a comparison 389 ps after phi0 (142 ps after phi1) left the PFD's q0 set:
+# its reset pulse ended, when the up flop had reset, before q0's latch had turned
+# (docs/failures/pfd-reset-race.md); the probe stays clear of that.
+set loopdeck::lock_steps {0 -40e-12 80e-12 0 40e-12 120e-12}
 
 # The integral of VALUES over TIMES from A to B (trapezoids, the ends interpolated).
 proc loopdeck::integral {times values a b} {
@@ -550,14 +579,34 @@ proc loopdeck::lock_time {p phase0} {
     return [expr {[dict get $p t_first] + [dict get $p lock_offset] + $phase0}]
 }
 
-# The time of the first counted reference edge such that the second comparison, the first of the
-# accumulator's sequence, comes PHASE0 seconds late against the lock point (with its split k, at
-# the measured step per unit of k); the first comparison then comes F VCO periods earlier against
-# its divider edge. This starts the loop at lock (PHASE0 = 0) with no lasting phase error.
-proc loopdeck::seq_lock_time {ctx p phase0} {
+# The reference's rising edges for a start PHASE0 seconds late against the lock point at the
+# first comparison and at every later one: COUNT counted edges (and, before them, the early edge
+# that clears the PFD when the retimer's start-up edges set it). The first divider cycle after
+# reset is N VCO periods long while the accumulator's own sequence starts with the next, so at
+# channel N+F a reference of one period throughout would put the second comparison F VCO periods
+# (31 ps at 16+1/8) later against its divider edge than the first (docs/failures/loop-first-cycle.md).
+# So the first counted edge is PHASE0 after its own lock point, and the edges from the second on
+# are a periodic grid PHASE0 after the second's lock point (with its split k, at the measured step
+# per unit of k); the first period of the reference is F VCO periods shorter than the rest.
+proc loopdeck::ref_edges {ctx p phase0 count} {
+    if {![string is integer -strict $count] || $count < 2} { return -code error "ref_edges: count must be 2 or more" }
+    set tref [dict get $ctx tref]
     set tv [expr {1.0 / [dict get $ctx ftarget]}]
     set unit [expr {[dict get $p dac_gain] * $tv / 16.0}]
-    return [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0 - [dict get $ctx tref]}]
+    set e1 [lock_time $p $phase0]
+    set e2 [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0}]
+    if {$e2 - $e1 < 0.5 * $tref || $e2 - $e1 > 1.5 * $tref} { return -code error "ref_edges: the second comparison's lock point lies [format %.4g [expr {$e2 - $e1}]] s after the first's" }
+    set edges {}
+    if {[dict get $p early_start]} {
+        set early [expr {$e1 - $tref}]
+        if {$early < [lindex [dict get $p glitch1] end] + 50e-12} {
+            return -code error "the reference's early edge at $early s comes before the retimer's start-up edges end"
+        }
+        lappend edges $early
+    }
+    lappend edges $e1
+    for {set n 0} {$n < $count - 1} {incr n} { lappend edges [expr {$e2 + $n * $tref}] }
+    return $edges
 }
 
 # ----------------------------------------------------------------------------- the logic
@@ -922,13 +971,11 @@ proc loopdeck::phase_step {ctx args} {
     if {$p eq ""} { set p [preset $ctx] } else { compile $ctx $p }
     set tref [dict get $ctx tref]
     set vdd [dict get $ctx vdd]
-    set t1 [seq_lock_time $ctx $p 0.0]
-    set edges {}
-    if {[dict get $p early_start]} { lappend edges [expr {$t1 - $tref}] }
-    for {set n 0} {$n < $settle + $periods} {incr n} {
-        lappend edges [expr {$t1 + $n * $tref + ($n >= $settle ? $step : 0.0)}]
-    }
-    set t_step [expr {$t1 + $settle * $tref}]
+    # At lock from the first comparison; every edge from the (SETTLE+1)-th counted on is late by STEP.
+    set edges [ref_edges $ctx $p 0.0 [expr {$settle + $periods}]]
+    set first [expr {[dict get $p early_start] ? 1 : 0}]
+    set t_step [expr {[lindex $edges [expr {$first + $settle}]] - 0.5 * $tref}]
+    set edges [lmap t $edges {expr {$t > $t_step ? $t + $step : $t}}]
     # The run ends a period after the last reference edge, so that the VCO's edges cover the half
     # period after it.
     set tstop [expr {[lindex $edges end] + $tref}]
