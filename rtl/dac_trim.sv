@@ -64,8 +64,9 @@
 // search runs off). The DAC's own gain at least 1: sixteen units cover g_a of a VCO period, so
 // below 1 no word cancels the residues above g_a, the slope reads low, and the search runs to its
 // end stop (sat; the bench's case at g_a = 0.83). Resolution: one step of the word (0.2 %), plus
-// the spread of the counts (the residues' grid, the ripple); in the logic bench's model the trim
-// ends within 3 % of exact, from 20 % under or over; the bench prints each result.
+// what the loop's ripple still leaves in the slope near g = 1 (it grows with the pump current):
+// in the logic bench's model, with the per-band codes of the model at tt, the trim ends 0.3 to
+// 3.7 % from exact, from 17 % under or 25 % over; the bench prints each result.
 //
 // Parameters (defaults):
 //   GAIN_W = 10, GAIN_FRAC = 9   the gain word of residue_mod: 512 = 1.0

@@ -25,3 +25,8 @@
   range: the logic bench places it 100 ps after L0 (the pfd cell's replica would have to be that
   much longer) and moves it by 50 and 60 ps; with the decision point where the pfd cell has it now
   the trim says so (DP_FAIL) and keeps the register's gain. Open: signoff/pending bb_decision_point.
+- Left: near exact cancellation the ripple still bends the slope by a few %, more with a larger
+  pump current: with the per-band codes of the model at tt (icode 6 in band 4) the case trim_hi
+  ends 3.7 % from exact, over the logic bench's 3 % (signoff/pending: logic_bench). Tried and
+  dropped: the second gain at 15/16 or 3/4 of the first (3 to 9 % off), a pair symmetric about
+  the word (runs off from above), 16384 comparisons a block (no better).
