@@ -30,3 +30,9 @@
   ends 3.7 % from exact, over the logic bench's 3 % (signoff/pending: logic_bench). Tried and
   dropped: the second gain at 15/16 or 3/4 of the first (3 to 9 % off), a pair symmetric about
   the word (runs off from above), 16384 comparisons a block (no better).
+- A second estimator, tried and not kept (it agrees with the first): a known constant offset of
+  the split (+-1/4 unit through residue_mod's corr, no change of the cancellation gain, so no
+  change of the ripple) moves bb's duty by 1/32 g_a; in trim_hi it reads g_a = 1.285 at and near
+  exact cancellation, as the slope does, where the model's own figure is 1.248 (1.2 x dac_gain).
+  So the 3.7 % may lie partly in the bench's reference (the model's DAC gain as the product of
+  those two numbers) and not in the trim; it is left standing as a miss.
