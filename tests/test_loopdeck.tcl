@@ -127,20 +127,20 @@ test phase-4 {a reference edge the VCO edges do not cover, and garbled input, fa
 set sctx [dict create tref 4e-9 ftarget 4e9]
 set sp [dict create t_first 4e-9 lock_offset 0.5e-9 t_second 7.968e-9 k_second 0 dac_gain 1.0 early_start 0 glitch1 {}]
 
-test edges-1 {first edge after its own lock point, the rest a period apart after the second's} -body {
+test edges-1 {first edge after its own lock point, the rest a period apart after the second's (each source edge 10 ps before its crossing)} -body {
     set e [loopdeck::ref_edges $sctx $sp 55e-12 3]
-    list [llength $e] [near [lindex $e 0] 4.555e-9 1e-18] [near [lindex $e 1] 8.523e-9 1e-18] [near [lindex $e 2] 12.523e-9 1e-18]
+    list [llength $e] [near [lindex $e 0] 4.545e-9 1e-18] [near [lindex $e 1] 8.513e-9 1e-18] [near [lindex $e 2] 12.513e-9 1e-18]
 } -result {3 1 1 1}
 
 test edges-2 {the second comparison's split moves its lock point by k units of Tv/16 times the gain} -body {
     set p2 [dict replace $sp k_second 2 dac_gain 0.9]
-    near [lindex [loopdeck::ref_edges $sctx $p2 0 2] 1] [expr {7.968e-9 + 0.5e-9 + 2 * 0.9 * 0.25e-9 / 16}] 1e-18
+    near [lindex [loopdeck::ref_edges $sctx $p2 0 2] 1] [expr {7.968e-9 + 0.5e-9 + 2 * 0.9 * 0.25e-9 / 16 - 10e-12}] 1e-18
 } -result 1
 
 test edges-3 {an early edge a period before the first when the start-up edges set the PFD} -body {
     set p2 [dict replace $sp early_start 1 glitch1 {0.1e-9}]
     set e [loopdeck::ref_edges $sctx $p2 55e-12 2]
-    list [llength $e] [near [lindex $e 0] 0.555e-9 1e-18]
+    list [llength $e] [near [lindex $e 0] 0.545e-9 1e-18]
 } -result {3 1}
 
 test edges-4 {an early edge before the start-up edges, a second edge a period off, a count of 1 fail} -body {

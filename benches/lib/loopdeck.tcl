@@ -576,7 +576,8 @@ proc loopdeck::fit3 {rows} {
 }
 
 proc loopdeck::lock_time {p phase0} {
-    return [expr {[dict get $p t_first] + [dict get $p lock_offset] + $phase0}]
+    # The source's edge starts half its 20 ps before the reference crosses vdd/2 at the pin.
+    return [expr {[dict get $p t_first] + [dict get $p lock_offset] + $phase0 - $loopdeck::tedge / 2.0}]
 }
 
 # The reference's rising edges for a start PHASE0 seconds late against the lock point at the
@@ -594,7 +595,7 @@ proc loopdeck::ref_edges {ctx p phase0 count} {
     set tv [expr {1.0 / [dict get $ctx ftarget]}]
     set unit [expr {[dict get $p dac_gain] * $tv / 16.0}]
     set e1 [lock_time $p $phase0]
-    set e2 [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0}]
+    set e2 [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0 - $loopdeck::tedge / 2.0}]
     if {$e2 - $e1 < 0.5 * $tref || $e2 - $e1 > 1.5 * $tref} { return -code error "ref_edges: the second comparison's lock point lies [format %.4g [expr {$e2 - $e1}]] s after the first's" }
     set edges {}
     if {[dict get $p early_start]} {
