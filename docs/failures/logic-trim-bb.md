@@ -34,5 +34,7 @@
   the split (+-1/4 unit through residue_mod's corr, no change of the cancellation gain, so no
   change of the ripple) moves bb's duty by 1/32 g_a; in trim_hi it reads g_a = 1.285 at and near
   exact cancellation, as the slope does, where the model's own figure is 1.248 (1.2 x dac_gain).
-  So the 3.7 % may lie partly in the bench's reference (the model's DAC gain as the product of
-  those two numbers) and not in the trim; it is left standing as a miss.
+  The bench's reference is right: with the trim off, the rms of the model's output phase at
+  16+1/64 is least (0.58 ps) at the word 410, g = 0.999 by the model's figure (0.90: 5.5 ps,
+  0.96: 2.3 ps, 1.02: 1.1 ps, 1.06: 3.0 ps). Both estimators read bb's duty 3 % high there, with a
+  pump current of icode 6 (it was within 1 % at icode 5); it is left standing as a miss.
