@@ -28,8 +28,8 @@
 #     instance of the bias, the sixteen units and the up source with its own delvtrand from a
 #     15 mV sigma normal law; the units' currents of each seed relative to their mean go to the
 #     model's fractional spur.
-#  6. The filter: R1, C1 and C2 of the lpf cell in $SIGNOFF_NETLIST, times this corner's rfac and
-#     cfac from $SIGNOFF_HEADER.
+#  6. The filter: R1, C1, C2, R2 and C3 of the lpf cell in $SIGNOFF_NETLIST, times this corner's
+#     rfac and cfac from $SIGNOFF_HEADER.
 #  7. The loop's sampling: the reference rate, 250 MHz (the model compares once a period).
 #  8. At the typical corner, the noise estimate's measurements (benches/model/noise.tcl,
 #     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
@@ -318,7 +318,10 @@ if {[catch {
     set r1 [cell_value $netlist lpf R1 $rfac $cfac]
     set c1 [cell_value $netlist lpf C1 $rfac $cfac]
     set c2 [cell_value $netlist lpf C2 $rfac $cfac]
-    puts "# filter: R1 [format %.1f $r1] ohm, C1 [format %.2f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF"
+    # the third pole: R2 from cp to vctrl and C3 from vctrl to vss
+    set r2 [cell_value $netlist lpf R2 $rfac $cfac]
+    set c3 [cell_value $netlist lpf C3 $rfac $cfac]
+    puts "# filter: R1 [format %.1f $r1] ohm, C1 [format %.2f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF, R2 [format %.1f $r2] ohm, C3 [format %.3f [expr {$c3 * 1e12}]] pF"
 
     # 8. the noise estimate's measurements, typical corner
     set noise_json ""
@@ -347,7 +350,7 @@ if {[catch {
     append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
     append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
     append j " \"bb_offset_s\": [jnum [expr {[dict get $ch bb_point] - [dict get $ch lock0]}]],\n"
-    append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2],\n"
+    append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2], \"r2_ohm\": [jnum $r2], \"c3_f\": [jnum $c3],\n"
     append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
     append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
     append j " \"fref_hz\": 250000000.0,\n"

@@ -46,8 +46,9 @@ the shape correction (0 here). The q units on phi1 are units 0..q-1 (thermometer
 dynamic matching (data-weighted averaging, Meninger 4.2.3) the q units that follow the last one
 used, cyclically.
 
-The filter (the lpf cell, exact): R1 in series with C1, in parallel with C2, from cp to vss; R2
-(100 ohm) into the ring's gates is a pole near 80 GHz and is left out (vctrl = cp). With the total
+The filter (the lpf cell, exact): R1 in series with C1, in parallel with C2, from cp to vss; then
+R2 from cp to vctrl with C3 from vctrl to vss, the third pole (R2 = C3 = 0: none, vctrl = cp;
+Filter3 solves the three nodes in the eigenvectors of the network). Without it, with the total
 charge Qt = C1 v1 + C2 v2 and u = v2 - v1, a constant current I for a time t gives exactly
 
     Qt(t) = Qt + I t,   u(t) = u_inf + (u - u_inf) exp(-lambda t),
@@ -107,6 +108,8 @@ class Params:
     bend_k, bend_units  the charge's departure from the straight line in k, at those k, in Iu Tv
     bb_offset_s  bb's decision point less the lock point at k = 0 (s)
     r1_ohm, c1_f, c2_f  the filter, with the corner's rfac and cfac
+    r2_ohm, c3_f the filter's third pole: R2 from cp to vctrl (the ring's node), C3 from vctrl to
+                 vss (0 and 0: no pole, vctrl = cp)
     unit_sigma   the unit currents' relative spread (one sigma) under mismatch
     units_rel    measured unit currents over their mean, one list of 16 a seed (may be empty)
     iup_sigma    the up source's relative spread over sixteen units
@@ -129,6 +132,8 @@ class Params:
     c2_f: float
     unit_sigma: float = 0.0
     units_rel: list = field(default_factory=list)
+    r2_ohm: float = 0.0
+    c3_f: float = 0.0
     iup_sigma: float = 0.0
     fref_hz: float = FREF
     notes: dict = field(default_factory=dict)
@@ -156,6 +161,8 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if self.r2_ohm < 0 or self.c3_f < 0 or (self.c3_f > 0) != (self.r2_ohm > 0):
+            raise ValueError("r2_ohm and c3_f must both be positive, or both 0 (no third pole)")
         if not self.vc_lo < self.vc_hi:
             raise ValueError("vc_lo must lie below vc_hi")
         if len(self.bend_k) != len(self.bend_units) or len(self.bend_k) < 2:
@@ -260,7 +267,7 @@ def loop_constants(p, n_int, frac, band, icode):
     v0, kv = operating_point(p, band, fc)
     iu = unit_current(p, icode)
     return dict(ratio=ratio, word=word, fc=fc, tv=1.0 / fc, v0=v0, kv=kv, iu=iu, icp=16 * iu,
-                r1=p.r1_ohm, c1=p.c1_f, c2=p.c2_f, T=1.0 / p.fref_hz)
+                r1=p.r1_ohm, c1=p.c1_f, c2=p.c2_f, r2=p.r2_ohm, c3=p.c3_f, T=1.0 / p.fref_hz)
 
 
 # ----------------------------------------------------------------------------- linear transfers
@@ -276,6 +283,8 @@ def transfers(p, n_int, frac, band, icode, f_hz):
 
 
 def _transfers(c, f):
+    if c.get("c3", 0.0) > 0:
+        return _transfers3(c, f)
     T, r1, c1, c2 = c["T"], c["r1"], c["c1"], c["c2"]
     ct = c1 + c2
     a = r1 * c1
@@ -292,6 +301,49 @@ def _transfers(c, f):
     # continuous-time limit: 16 Iu fref Kv Z(s) / (fc s)
     z = (1 + s * a) / (s * ct * (1 + s * tau))
     Lct = c["icp"] / T * c["kv"] * z / (c["fc"] * s)
+    H = Lct / (1 + L)
+    return {"L": L, "H": H, "E": 1 - H}
+
+
+def network3(c):
+    """The filter with its third pole as a rational function in s: the voltage at vctrl per ampere
+    into cp, Zv(s) = N(s) / D(s) (numpy polynomial coefficients, highest power first). With
+    Y = s C2 + s C1 / (1 + s R1 C1) + s C3 / (1 + s R2 C3) at cp and vctrl = v(cp) / (1 + s R2 C3):
+        Zv = (1 + s R1 C1) / (s [C2 (1 + a)(1 + b) + C1 (1 + b) + C3 (1 + a)]),  a = s R1 C1, b = s R2 C3."""
+    r1, c1, c2, r2, c3 = c["r1"], c["c1"], c["c2"], c["r2"], c["c3"]
+    A = np.array([r1 * c1, 1.0])                  # 1 + a
+    B = np.array([r2 * c3, 1.0])                  # 1 + b
+    den = np.polyadd(np.polyadd(c2 * np.polymul(A, B), c1 * B), c3 * A)
+    den = np.polymul(den, [1.0, 0.0])             # times s
+    return A, den
+
+
+def _transfers3(c, f):
+    """As _transfers, with the third pole: the sampled sum of the delay's response p(t) per coulomb,
+    P(s) = Kv Zv(s) / (fc s), by its partial fractions (a double pole at 0 and the network's two
+    real poles), each summed in closed form over n >= 1."""
+    from scipy.signal import residue
+    T = c["T"]
+    num, den = network3(c)
+    k = c["kv"] / c["fc"]
+    den_p = np.polymul(den, [1.0, 0.0])           # P = k N / (s D)
+    r, pz, _ = residue(k * num, den_p)
+    s = 2j * np.pi * np.asarray(f, float)
+    zi = np.exp(-s * T)
+    L = np.zeros_like(zi)
+    # group the residues: poles at 0 come as a double pole (residue order: 1/s, then 1/s^2)
+    zero = [i for i, x in enumerate(pz) if abs(x) < 1e-3 / T]
+    if len(zero) != 2:
+        raise ValueError("the filter's response should hold a double pole at s = 0")
+    for i, (ri, pi) in enumerate(zip(r, pz)):
+        if i in zero:
+            continue
+        q = np.exp(pi * T)
+        L = L + ri * q * zi / (1 - q * zi)
+    r_s, r_s2 = r[zero[0]], r[zero[1]]            # A / s and B / s^2 (scipy's order)
+    L = L + r_s * zi / (1 - zi) + r_s2 * T * zi / (1 - zi) ** 2
+    L = c["icp"] * np.real_if_close(L)
+    Lct = c["icp"] / T * k * np.polyval(num, s) / (s * np.polyval(den, s))
     H = Lct / (1 + L)
     return {"L": L, "H": H, "E": 1 - H}
 
@@ -320,9 +372,15 @@ def _bandwidth_peaking(c, fref):
 # ----------------------------------------------------------------------------- time domain
 
 class Filter:
-    """The lpf network, exact under piecewise-constant current (equation 4)."""
+    """The lpf network, exact under piecewise-constant current (equation 4); with the third pole
+    (R2, C3) in its modal form (Filter3). v is the voltage the ring sees (vctrl)."""
 
-    def __init__(self, r1, c1, c2, v0):
+    def __new__(cls, r1, c1, c2, v0, r2=0.0, c3=0.0):
+        if c3 > 0:
+            return Filter3(r1, c1, c2, v0, r2, c3)
+        return super().__new__(cls)
+
+    def __init__(self, r1, c1, c2, v0, r2=0.0, c3=0.0):
         self.r1, self.c1, self.c2 = r1, c1, c2
         self.ct = c1 + c2
         self.lam = self.ct / (r1 * c1 * c2)
@@ -332,6 +390,10 @@ class Filter:
     @property
     def v(self):
         return (self.qt + self.c1 * self.u) / self.ct
+
+    def shift(self, dv):
+        """Every node up by dv (the network's charge moved to another level)."""
+        self.qt += self.ct * dv
 
     def step(self, i, t):
         """Drive current i (A, into cp) for t seconds; returns the integral of v over the step."""
@@ -343,6 +405,54 @@ class Filter:
         integral = (self.qt * t + 0.5 * i * t * t + self.c1 * (uinf * t + du * (1 - e) / self.lam)) / self.ct
         self.qt += i * t
         self.u = uinf + du * e
+        return integral
+
+
+class Filter3:
+    """The lpf network with R2 and C3: node voltages x = (v1 on C1, v2 = cp on C2, v3 = vctrl on C3),
+    dx/dt = A x + b i, solved exactly in the eigenvectors of A (eigenvalues 0 and two negative
+    reals): each mode z_k moves as z' = mu z + beta i, so under a constant current for a time t,
+    z <- e^(mu t) z + beta i (e^(mu t) - 1) / mu (beta i t for mu = 0), and the integral of v3 over
+    the step follows mode by mode."""
+
+    def __init__(self, r1, c1, c2, v0, r2, c3):
+        g1, g2 = 1 / r1, 1 / r2
+        A = np.array([[-g1 / c1, g1 / c1, 0.0],
+                      [g1 / c2, -(g1 + g2) / c2, g2 / c2],
+                      [0.0, g2 / c3, -g2 / c3]])
+        b = np.array([0.0, 1 / c2, 0.0])
+        mu, V = np.linalg.eig(A)
+        mu, V = mu.real, V.real
+        self.mu = mu.tolist()
+        self.Vi = np.linalg.inv(V)
+        self.beta = (self.Vi @ b).tolist()
+        self.c3row = V[2].tolist()                # v3 = sum V[2,k] z_k
+        self.V = V
+        self.z = (self.Vi @ np.full(3, v0)).tolist()
+        self.zero = [abs(m) < 1e-6 * max(abs(x) for x in mu) for m in mu]
+
+    @property
+    def v(self):
+        return sum(a * z for a, z in zip(self.c3row, self.z))
+
+    def shift(self, dv):
+        dz = self.Vi @ np.full(3, dv)
+        self.z = [z + d for z, d in zip(self.z, dz.tolist())]
+
+    def step(self, i, t):
+        if t <= 0:
+            return 0.0
+        integral = 0.0
+        for k in range(3):
+            m, z, bi, w = self.mu[k], self.z[k], self.beta[k] * i, self.c3row[k]
+            if self.zero[k]:
+                integral += w * (z * t + 0.5 * bi * t * t)
+                self.z[k] = z + bi * t
+            else:
+                e = math.exp(m * t)
+                g = (e - 1) / m
+                integral += w * (z * g + bi * (g - t) / m)
+                self.z[k] = e * z + bi * g
         return integral
 
 
@@ -395,18 +505,18 @@ class Curve:
         return f0 + (self.f[i + 1] - f0) * (x - i)
 
 
-def steady_filter(r1, c1, c2, v0, iu_units, iup, tup_eff, L0, T, periods=40):
+def steady_filter(r1, c1, c2, v0, iu_units, iup, tup_eff, L0, T, periods=40, r2=0.0, c3=0.0):
     """The filter in its periodic steady state at lock (k = 0, t_ref - t_phi0 = L0): each
     comparison dips cp and the up pulse restores it, so the mean of v over a period lies below
     its value between comparisons; the state is shifted until that mean is v0, the voltage at
     which the ring runs at the channel, and the loop starts with no frequency error."""
     total = float(np.sum(iu_units))
     steps = [(T - L0 - tup_eff, 0.0), (L0, -total), (tup_eff, iup)]
-    flt = Filter(r1, c1, c2, v0)
+    flt = Filter(r1, c1, c2, v0, r2, c3)
     for _ in range(3):
         for n in range(periods):
             vint = sum(flt.step(i, t) for t, i in steps)
-        flt.qt += flt.ct * (v0 - vint / T)
+        flt.shift(v0 - vint / T)
     return flt
 
 
@@ -455,7 +565,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     v_init = c["v0"]
     if start is not None:
         v_init = operating_point(p, band, channel(*start)[0] * p.fref_hz)[0]
-    flt = steady_filter(c["r1"], c["c1"], c["c2"], v_init, cur, iup, tup_eff, L0, c["T"])
+    flt = steady_filter(c["r1"], c["c1"], c["c2"], v_init, cur, iup, tup_eff, L0, c["T"], r2=c["r2"], c3=c["c3"])
     gain = p.dac_gain
     dpoint = L0 + p.bb_offset_s
     word = c["word"]

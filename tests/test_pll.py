@@ -381,3 +381,43 @@ def test_quantization_noise_suppression_known_answer():
     # (within 1.5 dB: the Welch estimate over 8 segments, and the error's and the cancellation's
     # charges are not the same shape in time)
     assert qn == pytest.approx(36.1, abs=1.5)
+
+
+def test_filter_with_third_pole_against_the_matrix_exponential():
+    # R1 965, C1 800 pF, C2 10.4 pF, R2 1 kohm, C3 1.6 pF: a current of 50 uA for 0.5 ns, then
+    # none for 3.5 ns; the voltage on C3 and its integral against expm of the augmented system
+    from scipy.linalg import expm
+    r1, c1, c2, r2, c3 = 965.0, 800e-12, 10.4e-12, 1000.0, 1.6e-12
+    flt = pll.Filter(r1, c1, c2, 0.35, r2, c3)
+    assert isinstance(flt, pll.Filter3)
+    g1, g2 = 1 / r1, 1 / r2
+    A = np.array([[-g1 / c1, g1 / c1, 0], [g1 / c2, -(g1 + g2) / c2, g2 / c2], [0, g2 / c3, -g2 / c3]])
+    M = np.zeros((5, 5))
+    M[:3, :3] = A
+    M[1, 4] = 1 / c2          # the current, a constant state
+    M[3, 2] = 1.0             # the integral of v3
+    x = np.array([0.35, 0.35, 0.35, 0.0, 50e-6])
+    i1 = flt.step(50e-6, 0.5e-9)
+    x = expm(M * 0.5e-9) @ x
+    assert flt.v == pytest.approx(x[2], abs=1e-9)
+    assert i1 == pytest.approx(x[3], rel=1e-6)
+    x[3] = 0.0
+    x[4] = 0.0
+    i2 = flt.step(0.0, 3.5e-9)
+    x = expm(M * 3.5e-9) @ x
+    assert flt.v == pytest.approx(x[2], abs=1e-9)
+    assert i2 == pytest.approx(x[3], rel=1e-6)
+    # the charge is conserved: all three nodes end at 0.35 V + 25 fC / 812 pF
+    flt.step(0.0, 1e-3)
+    assert flt.v == pytest.approx(0.35 + 25e-15 / 812e-12, rel=1e-6)
+
+
+def test_third_pole_transfer_matches_the_two_pole_one_when_small():
+    p = params()
+    c = pll.loop_constants(p, 16, 0.0, 2, 7)
+    f = np.logspace(5, 8, 7)
+    c3 = dict(c, r2=1.0, c3=1e-16)            # a pole at 1.6 THz
+    assert np.allclose(pll._transfers(c, f)["H"], pll._transfers(c3, f)["H"], rtol=1e-4)
+    # a pole at 10 MHz adds peaking
+    c10 = dict(c, r2=1000.0, c3=15.9e-12)
+    assert pll._bandwidth_peaking(c10, 250e6)[1] > pll._bandwidth_peaking(c, 250e6)[1] + 0.3
