@@ -326,11 +326,16 @@ if {[catch {
     # 8. the noise estimate's measurements, typical corner
     set noise_json ""
     if {$corner eq "tt" && $mode eq "model"} {
+        # A failure here leaves jitter_ps unprinted (its rows fail as not measured) and the other
+        # rows standing: it is the noise estimate's, not the model's.
         source [file join $root benches model noise.tcl]
-        set nm [noise::measure_all $header $netlist [file join $dir noise] 16 [expr {16.015625 * 250e6}]]
-        set cpu [expr {$cpu + [dict get $nm cpu_s]}]
-        set noise_json [file join $dir noise noise_measured.json]
-        puts "# noise estimate's measurements at 4.00390625 GHz: band [dict get $nm band], icode [dict get $nm icode] ([format %.1f [dict get $nm cpu_s]] s)"
+        if {[catch {noise::measure_all $header $netlist [file join $dir noise] 16 [expr {16.015625 * 250e6}]} nm]} {
+            puts "# noise estimate's measurements failed, no jitter_ps: [lindex [split $nm \n] 0]"
+        } else {
+            set cpu [expr {$cpu + [dict get $nm cpu_s]}]
+            set noise_json [file join $dir noise noise_measured.json]
+            puts "# noise estimate's measurements at 4.00390625 GHz: band [dict get $nm band], icode [dict get $nm icode] ([format %.1f [dict get $nm cpu_s]] s)"
+        }
     }
 
     # the parameters
