@@ -62,7 +62,7 @@ foreach row [dict get $p lock_rows] {
     lassign $row tr dt k q
     puts "# lock probe: t_ref - t_phi0 [format %.1f [expr {$dt * 1e12}]] ps, k $k, charge [format %+.2f $q] fC"
 }
-puts "# lock point: [format %.1f [expr {[dict get $p lock_offset] * 1e12}]] ps for k = 0, step per unit of k [format %.4f [dict get $p dac_gain]] of Tv/16 (fit residual [format %.2f [dict get $p q_fit]] fC rms)"
+puts "# lock point: [format %.1f [expr {[dict get $p lock_offset] * 1e12}]] ps for k = 0, step per unit of k [dict get $p dac_gain] of Tv/16 (fit residual [format %.2f [dict get $p q_fit]] fC rms)"
 puts "# presets took [format %.1f [dict get $p cpu_s]] s of one core"
 
 # ----------------------------------------------------------------------------- the run
@@ -146,7 +146,7 @@ puts "ref_spur_dbc = [format %.4f $spur]"
 puts "frac_sideband_dbc = [format %.4f $fspur]"
 puts "phase0_ps = [format %.2f $phase0_ps]"
 puts "lock_offset_ps = [format %.2f [expr {[dict get $p lock_offset] * 1e12}]]"
-puts "dac_gain = [format %.5f [dict get $p dac_gain]]"
+if {[dict get $p dac_gain] ne ""} { puts "probe_dac_gain = [format %.5f [dict get $p dac_gain]]" }
 puts "ratio_mean = [format %.6f $ratio_mean]"
 puts "k_moves = $moves"
 puts "band = [dict get $p band]"

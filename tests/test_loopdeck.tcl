@@ -59,6 +59,14 @@ test fit3-4 {too few rows, or an interval that moves with k, fail} -body {
     list [catch {loopdeck::fit3 $few} m1] [catch {loopdeck::fit3 $tied} m2] [string match *4* $m1] [string match *apart* $m2]
 } -result {1 1 1 1}
 
+test fit2-1 {a line, and a flat or short table failing} -body {
+    set rows {}
+    foreach x {0.40e-9 0.62e-9 0.50e-9 0.64e-9} { lappend rows [list 0 $x 0 [expr {31.5 - 60e9 * $x}]] }
+    lassign [loopdeck::fit2 $rows] c0 c1 rms
+    list [near [expr {-$c0 / $c1}] 525e-12 1e-18] [expr {$rms < 1e-9}] \
+        [catch {loopdeck::fit2 {{0 1e-9 0 1} {0 1e-9 0 2} {0 1e-9 0 3}}}] [catch {loopdeck::fit2 {{0 1e-9 0 1} {0 2e-9 0 2}}}]
+} -result {1 1 1 1}
+
 # ---------------------------------------------------------------------------------------------
 # integral: trapezoids with the ends interpolated.
 

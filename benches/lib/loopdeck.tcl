@@ -36,7 +36,7 @@
 #     retimed divider edge after the start-up edges) early_start (1 when the reference must start
 #     one period before the first comparison to clear the PFD) lock_offset (s: t_ref - t_phi0 at
 #     which the charge per comparison is zero for k = 0) dac_gain (the lock point's step per unit
-#     of k over Tv/16; 1 is ideal) q_fit (the fit's residual, fC rms) lock_rows (the probe's
+#     of k over Tv/16; 1 is ideal; "" at an integer channel, where k does not move) q_fit (the fit's residual, fC rms) lock_rows (the probe's
 #     comparisons: {t_ref interval_s k charge_fC}) t_second k_second (the second divider edge and
 #     the split at its comparison) cpu_s (processor time of every preset deck
 #     but the pump window's DC sweep, which takes about a second).
@@ -503,26 +503,53 @@ proc loopdeck::lock_probe {ctx p} {
     if {$i2 < 0} { return -code error "the lock probe saw no second divider edge" }
     dict set p t_second [lindex $phis $i2]
     dict set p k_second [lindex $rows 0 2]
-    lassign [fit3 $rows] c0 c1 c2 rms
+    set ks [lsort -unique [lmap r $rows {lindex $r 2}]]
+    if {[llength $ks] > 1} {
+        lassign [fit3 $rows] c0 c1 c2 rms
+    } else {
+        # An integer channel: k is the same at every comparison, and only the interval moves.
+        lassign [fit2 $rows] c0 c1 rms
+        set c2 ""
+    }
     if {$c1 >= 0} { return -code error "the lock probe's charge does not fall as the reference comes later (slope $c1 fC/s)" }
     # A probe whose ring ran off the preset, or whose comparisons left the PFD's linear range,
     # fits badly: such a lock point is no measurement.
-    set gain [expr {(-$c2 / $c1) / ($tv / 16.0)}]
+    set gain [expr {$c2 eq "" ? 1.0 : (-$c2 / $c1) / ($tv / 16.0)}]
     if {$gain < 0.8 || $gain > 1.2 || $rms > 0.5} {
         return -code error "the lock probe's fit is off: step per unit of k [format %.3f $gain] of Tv/16, residual [format %.2f $rms] fC rms (rows: $rows)"
     }
-    dict set p lock_offset [expr {-$c0 / $c1}]
-    dict set p dac_gain [expr {(-$c2 / $c1) / ($tv / 16.0)}]
+    dict set p lock_offset [expr {-$c0 / $c1 - [lindex $ks 0] * $gain * $tv / 16.0 * ($c2 eq "" ? 1 : 0)}]
+    dict set p dac_gain [expr {$c2 eq "" ? "" : $gain}]
     dict set p q_fit $rms
     dict set p lock_rows $rows
     return $p
 }
+
+# Least squares of q = c0 + c1 x over ROWS {t x k q ...}: returns {c0 c1 rms}. Fails with fewer
+# than 3 rows or an x that does not vary.
+proc loopdeck::fit2 {rows} {
+    if {[llength $rows] < 3} { return -code error "fit2: [llength $rows] rows, 3 or more needed" }
+    set n 0; set sx 0.0; set sq 0.0
+    foreach r $rows { lassign $r - x k q; incr n; set sx [expr {$sx + $x}]; set sq [expr {$sq + $q}] }
+    set mx [expr {$sx / $n}]; set mq [expr {$sq / $n}]
+    set xx 0.0; set xq 0.0
+    foreach r $rows { lassign $r - x k q; set xx [expr {$xx + ($x - $mx) ** 2}]; set xq [expr {$xq + ($x - $mx) * ($q - $mq)}] }
+    if {$xx <= 0} { return -code error "fit2: the interval does not vary" }
+    set c1 [expr {$xq / $xx}]
+    set c0 [expr {$mq - $c1 * $mx}]
+    set ss 0.0
+    foreach r $rows { lassign $r - x k q; set ss [expr {$ss + ($q - $c0 - $c1 * $x) ** 2}] }
+    return [list $c0 $c1 [expr {sqrt($ss / $n)}]]
+}
 # The steps of the lock probe's comparisons about the guess (0.5 ns), s: the first settles the
-# PFD; the others span 460 to 620 ps, which holds the lock point at every corner (489 ps at ff to
-# 554 ps at ss). At ff a comparison 389 ps after phi0 (142 ps after phi1) left the PFD's q0 set:
-# its reset pulse ended, when the up flop had reset, before q0's latch had turned
-# (docs/failures/pfd-reset-race.md); the probe stays clear of that.
-set loopdeck::lock_steps {0 -40e-12 80e-12 0 40e-12 120e-12}
+# PFD; the others, at k = 0, 2, 4, 6 and 8 at channel 16+1/8, are +80, -40, +20, -40 and +80 ps,
+# uncorrelated with k (sum of step x (k - 4) = 0), so that the fit tells the interval's share from
+# k's: with steps that rose with k (-40, 80, 0, 40, 120 ps) the fit gave a step per unit of k of
+# 0.91 to 1.08 of Tv/16 where the loop's own comparisons show 0.996 to 0.999, and a lock point
+# some 17 ps off the loop's. They span 460 to 580 ps after the guessed phi0: at ff a comparison
+# 389 ps after phi0 (142 ps after phi1) left the PFD's q0 set, its reset pulse ending when the up
+# flop had reset, before q0's latch had turned (docs/failures/pfd-reset-race.md).
+set loopdeck::lock_steps {0 80e-12 -40e-12 20e-12 -40e-12 80e-12}
 
 # The integral of VALUES over TIMES from A to B (trapezoids, the ends interpolated).
 proc loopdeck::integral {times values a b} {
@@ -593,7 +620,9 @@ proc loopdeck::ref_edges {ctx p phase0 count} {
     if {![string is integer -strict $count] || $count < 2} { return -code error "ref_edges: count must be 2 or more" }
     set tref [dict get $ctx tref]
     set tv [expr {1.0 / [dict get $ctx ftarget]}]
-    set unit [expr {[dict get $p dac_gain] * $tv / 16.0}]
+    # (An integer channel measures no step per unit of k; its k is the same at every comparison.)
+    set g [dict get $p dac_gain]
+    set unit [expr {($g eq "" ? 1.0 : $g) * $tv / 16.0}]
     set e1 [lock_time $p $phase0]
     set e2 [expr {[dict get $p t_second] + [dict get $p lock_offset] + [dict get $p k_second] * $unit + $phase0 - $loopdeck::tedge / 2.0}]
     if {$e2 - $e1 < 0.5 * $tref || $e2 - $e1 > 1.5 * $tref} { return -code error "ref_edges: the second comparison's lock point lies [format %.4g [expr {$e2 - $e1}]] s after the first's" }
