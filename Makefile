@@ -1,6 +1,7 @@
 # deltatile: build and check targets. Every run folder is under build/.
 #   make loop  [CORNER=tt] [FRAC=16.125]  the whole loop on transistors, near lock (bench loop)
-#   make blocks [CORNER=tt]               the block benches at one corner (bench ring, both temperatures)
+#   make blocks [CORNER=tt]               the block benches at one corner (bench ring, both temperatures; bench duty, 30 mismatch seeds)
+#   make power                             the supply power of the analog blocks, whole loop at channel 24, tt (bench power)
 #   make model [CORNER=tt]                the model fitted at one corner and the transistor step (benches model, step)
 #   make test                              the whole check: the project's tests, then signoff run, whole
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
@@ -15,7 +16,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks model plot-step test unit-tests signoff pending plots noise logic
+.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -54,6 +55,12 @@ blocks:
 	@tclsh scripts/check_args.tcl corner '$(CORNER)'
 	$(MAKE) --no-print-directory netlist
 	signoff sim $(CONFIG) ring --corner $(CORNER) --out build/blocks/$(CORNER)
+	signoff sim $(CONFIG) duty --corner $(CORNER) --out build/blocks/$(CORNER)-duty
+
+# The power row stands at the typical corner and channel 24 only (the specification).
+power:
+	$(MAKE) --no-print-directory netlist
+	signoff sim $(CONFIG) power --corner tt --at frac=24.0 --out build/power/tt-24.0
 
 # The logic: its self-checking bench around the real-number loop model (no corner), then the
 # OpenROAD flow, which is not built yet (signoff/pending: bench_flow, make_logic).

@@ -1,0 +1,66 @@
+#!/usr/bin/env tclsh
+# Tests of the power bench's measurements (benches/power/measure.tcl): waveforms with known
+# means, the sign of a supply's current, a factor of 2, and missing or garbled inputs, which must
+# fail. Run: tclsh tests/test_power.tcl   (exits 1 on any failed check)
+
+source [file join [file dirname [info script]] .. benches power measure.tcl]
+source [file join [file dirname [info script]] .. benches power deck.tcl]
+
+set failures 0
+set checks 0
+proc check {name ok} {
+    global failures checks
+    incr checks
+    if {!$ok} { incr failures; puts "FAIL $name" } else { puts "ok   $name" }
+}
+proc near {a b tol} { expr {abs($a - $b) <= $tol * abs($b)} }
+proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
+
+# A constant: its own mean over any window.
+check "the mean of a constant 2 mA is 2 mA" [near [power::mean {0 1e-9 2e-9 3e-9} {2e-3 2e-3 2e-3 2e-3} 0.5e-9 2.5e-9] 2e-3 1e-12]
+# A ramp from 0 to 1 over 1 s: mean 0.5 over the whole, 0.75 over its second half (window ends
+# between samples are interpolated).
+check "a ramp's mean over 0 to 1 is 0.5" [near [power::mean {0 0.3 1} {0 0.3 1} 0 1] 0.5 1e-12]
+check "a ramp's mean over 0.5 to 1 is 0.75 (interpolated window end)" [near [power::mean {0 0.3 1} {0 0.3 1} 0.5 1] 0.75 1e-12]
+# A current pulse train: 10 mA for 1 ns of every 4 ns (25 %), sampled unevenly (dense at the
+# edges, sparse between; 1 ps ramps whose halves add up to a 1 ns pulse): mean 2.5 mA over whole
+# periods, not 5 and not 1.25.
+set t {}
+set v {}
+for {set p 0} {$p < 8} {incr p} {
+    set t0 [expr {$p * 4e-9}]
+    foreach {dt x} {0 0 1e-12 10e-3 0.3e-9 10e-3 1e-9 10e-3 1.001e-9 0 2.5e-9 0} {
+        lappend t [expr {$t0 + $dt}]
+        lappend v $x
+    }
+}
+lappend t 32e-9
+lappend v 0
+set m [power::mean $t $v 0 32e-9]
+check "a 25 % pulse train of 10 mA, uneven samples: mean 2.5 mA" [near $m 2.5e-3 1e-9]
+check "its mean over 4 of its 8 periods is the same" [near [power::mean $t $v 8e-9 24e-9] $m 1e-9]
+# The supply's sign: ngspice reads a delivering source's current as negative.
+check "a source of 0.7 V with -2 mA delivers 1.4 mW" [near [power::supply_w {0 1} {-2e-3 -2e-3} 0.7 0 1] 1.4e-3 1e-12]
+check "a source charged by +2 mA fails (wrong sign or node)" [fails {power::supply_w {0 1} {2e-3 2e-3} 0.7 0 1}]
+check "a source with no current delivers 0 W" [expr {[power::supply_w {0 1} {0 0} 0.7 0 1] == 0.0}]
+check "a supply of 0 V fails" [fails {power::supply_w {0 1} {-2e-3 -2e-3} 0 0 1}]
+# Missing or garbled input.
+check "unequal lists fail" [fails {power::mean {0 1 2} {0 1} 0 1}]
+check "one sample fails" [fails {power::mean {0} {1} 0 1}]
+check "an empty window fails" [fails {power::mean {0 1} {1 1} 0.5 0.5}]
+check "a window past the samples fails" [fails {power::mean {0 1} {1 1} 0.5 1.5}]
+check "a window before the samples fails" [fails {power::mean {0.2 1} {1 1} 0 0.5}]
+check "a sample that is no number fails" [fails {power::mean {0 x 1} {1 1 1} 0 1}]
+check "time that steps back fails" [fails {power::mean {0 0.6 0.4 1} {1 1 1 1} 0 1}]
+
+# The split deck's idle shared source.
+set deck "* t\nvdd vdd 0 {vdd}\nvdd_vco vdd_vco 0 {vdd}\nxcore a b vdd_vco 0 core\n.ic v(vdd)=0.7 v(vdd_vco)=0.7 v(x)=0\n.end\n"
+set out [power::drop_idle_vdd $deck]
+check "the idle vdd source is dropped" [expr {![regexp -line {^vdd vdd } $out]}]
+check "its initial condition is dropped, the others kept" [regexp -line {^\.ic v\(vdd_vco\)=0.7 v\(x\)=0$} $out]
+check "the split sources are kept" [regexp -line {^vdd_vco vdd_vco 0 \{vdd\}$} $out]
+check "a deck without the shared source is unchanged" [expr {[power::drop_idle_vdd "* t\nvdd_vco vdd_vco 0 {vdd}\n"] eq "* t\nvdd_vco vdd_vco 0 {vdd}\n"}]
+check "a shared source whose node is used fails" [fails {power::drop_idle_vdd "vdd vdd 0 {vdd}\nr1 vdd x 1k\n"}]
+
+puts "[expr {$checks - $failures}] passed, $failures failed"
+exit [expr {$failures ? 1 : 0}]
