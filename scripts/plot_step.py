@@ -53,7 +53,8 @@ def main(argv=None):
     ad.set_ylabel("difference (ps)")
     ad.set_xlabel("time after the step (ns)")
     ad.grid(True, alpha=0.3)
-    fig.suptitle(args.title, fontsize=10)
+    import textwrap
+    fig.suptitle("\n".join(textwrap.wrap(args.title, 90)), fontsize=10)
     fig.tight_layout()
     fig.savefig(args.out)
     return 0
