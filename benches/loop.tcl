@@ -63,6 +63,7 @@ foreach row [dict get $p lock_rows] {
     puts "# lock probe: t_ref - t_phi0 [format %.1f [expr {$dt * 1e12}]] ps, k $k, charge [format %+.2f $q] fC"
 }
 puts "# lock point: [format %.1f [expr {[dict get $p lock_offset] * 1e12}]] ps for k = 0, step per unit of k [dict get $p dac_gain] of Tv/16 (fit residual [format %.2f [dict get $p q_fit]] fC rms)"
+puts "# the comparisons' mean dip of the filter in lock [format %.3f [dict get $p dip_mv]] mV: the filter starts at [format %.5f [dict get $p vctrl_lock]] V"
 puts "# presets took [format %.1f [dict get $p cpu_s]] s of one core"
 
 # ----------------------------------------------------------------------------- the run

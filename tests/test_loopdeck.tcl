@@ -89,6 +89,26 @@ test integral-3 {an interval outside the samples or empty fails} -body {
         [catch {loopdeck::integral {0 1 2} {0 0 0} 1 1}]
 } -result {1 1 1}
 
+test moment-1 {a down pulse then an up pulse of the same charge: the dip's area, its sign} -body {
+    # -4 uA for 0.5 ns from 1 ns, +8 uA for 0.25 ns from 1.5 ns, in a 4 ns window: the charge ramps
+    # to -2 fC over 0.5 ns and back to 0 over 0.25 ns; its area is -0.5 - 0.25 = -0.75 fC ns.
+    set ts {0 1e-9 1e-9 1.5e-9 1.5e-9 1.75e-9 1.75e-9 4e-9}
+    set is {0 0 -4e-6 -4e-6 8e-6 8e-6 0 0}
+    list [near [loopdeck::integral $ts $is 0 4e-9] 0.0 1e-24] [near [loopdeck::charge_moment $ts $is 0 4e-9] -0.75e-24 1e-30]
+} -result {1 1}
+
+test moment-2 {a charge left over counts to the window's end} -body {
+    near [loopdeck::charge_moment {0 1e-9 1e-9 1.5e-9 1.5e-9 4e-9} {0 0 -4e-6 -4e-6 0 0} 0 4e-9] -5.5e-24 1e-30
+} -result 1
+
+test filterc-1 {C2 + C3 of the lpf cell at the corner's cfac; a cell without C3 fails} -setup {
+    set net [makeFile ".subckt lpf cp vctrl hold vdd vss\nR1 cp nz {965*rfac} m=1\nC1 nz vss {800p*cfac} m=1\nC2 cp vss {10.4p*cfac} m=1\nR2 cp vctrl {1k*rfac} m=1\nC3 vctrl vss {1.6p*cfac} m=1\n.ends\n" f1.spice]
+    set old [makeFile ".subckt lpf cp vctrl hold vdd vss\nC2 cp vss {10.4p*cfac} m=1\n.ends\n" f2.spice]
+    set hdr [makeFile ".param vdd=0.665\n.param cfac=1.2\n" h.spice]
+} -body {
+    list [near [loopdeck::filter_c_hf $net $hdr] 14.4e-12 1e-18] [catch {loopdeck::filter_c_hf $old $hdr} m] [string match *C3* $m]
+} -result {1 1 1}
+
 # ---------------------------------------------------------------------------------------------
 # output_phase: the mean delay of the VCO's edges near each reference edge against the ideal grid.
 

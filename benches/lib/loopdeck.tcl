@@ -37,7 +37,9 @@
 #     one period before the first comparison to clear the PFD) lock_offset (s: t_ref - t_phi0 at
 #     which the charge per comparison is zero for k = 0) dac_gain (the lock point's step per unit
 #     of k over Tv/16; 1 is ideal; "" at an integer channel, where k does not move) q_fit (the fit's residual, fC rms) lock_rows (the probe's
-#     comparisons: {t_ref interval_s k charge_fC}) t_second k_second (the second divider edge and
+#     comparisons: {t_ref interval_s k charge_fC moment_fC_ns}) dip_mv (the comparisons' mean dip
+#     of the filter voltage in lock, mV) vctrl_lock (the filter's voltage between comparisons in
+#     lock, vctrl0 less that dip, the loop deck's start) t_second k_second (the second divider edge and
 #     the split at its comparison) cpu_s (processor time of every preset deck
 #     but the pump window's DC sweep, which takes about a second).
 #
@@ -491,7 +493,8 @@ proc loopdeck::lock_probe {ctx p} {
         set b [expr {min($tr + $tref / 2.0, [lindex $times end])}]
         # i(vpump) is the current into the source from cp: the pump's current into cp.
         set q [integral $times $cur $a $b]
-        if {$i > 0} { lappend rows [list $tr $interval $k [expr {$q * 1e15}]] }
+        set m [charge_moment $times $cur $a $b]
+        if {$i > 0} { lappend rows [list $tr $interval $k [expr {$q * 1e15}] [expr {$m * 1e24}]] }
         incr i
     }
     # The divider's second retimed edge and the split at its comparison: the first comparison of
@@ -522,7 +525,48 @@ proc loopdeck::lock_probe {ctx p} {
     dict set p dac_gain [expr {$c2 eq "" ? "" : $gain}]
     dict set p q_fit $rms
     dict set p lock_rows $rows
+    # The filter's voltage in lock. Each comparison dips cp (the down units, then the up pulse)
+    # and gives the charge back, so that in lock cp between comparisons stands above its mean by
+    # the dip's mean over the period: M / (T C), M the integral over the comparison's window of
+    # the charge delivered so far (at the lock point, from the rows by a line in their charge), C
+    # the filter's capacitance at the nanosecond scale (C2 + C3). The ring runs at vctrl0 on the
+    # mean, so the filter starts at vctrl0 plus that much (vctrl_lock): from vctrl0 the filter's
+    # C1 had to charge by it through the loop's integral path, a slow tail (docs/failures/loop-run-cost.md).
+    set ms [lmap r $rows {lindex $r 4}]
+    set qs [lmap r $rows {lindex $r 3}]
+    lassign [fit2 [lmap q $qs m $ms {list 0 $q 0 $m}]] m0 -
+    set cfilt [filter_c_hf [dict get $ctx netlist] [dict get $ctx header]]
+    dict set p dip_mv [expr {$m0 * 1e-24 / ($tref * $cfilt) * 1e3}]
+    dict set p vctrl_lock [expr {[dict get $p vctrl0] - $m0 * 1e-24 / ($tref * $cfilt)}]
     return $p
+}
+
+# The integral from A to B of the charge delivered since A by the current VALUES over TIMES: the
+# integral of i(t) (B - t) dt, in C s.
+proc loopdeck::charge_moment {times values a b} {
+    set w [lmap t $times v $values {expr {$v * ($b - $t)}}]
+    return [integral $times $w $a $b]
+}
+
+# C2 + C3 of the lpf cell in NETLIST, at the corner's cfac from HEADER (F): the filter's
+# capacitance on the nanosecond scale of a comparison (C1 sits behind R1, some 10 ns).
+proc loopdeck::filter_c_hf {netlist header} {
+    set text "\n[deck::slurp $netlist]"
+    set from [string first "\n.subckt lpf " [string tolower $text]]
+    if {$from < 0} { return -code error "no .subckt lpf in $netlist" }
+    set to [string first "\n.ends" [string tolower $text] $from]
+    set body [string range $text $from $to]
+    if {![regexp -line -nocase {^\.param\s+cfac\s*=\s*([0-9.eE+-]+)} [deck::slurp $header] -> cfac]} {
+        return -code error "the header $header sets no cfac"
+    }
+    set sum 0.0
+    foreach name {C2 C3} {
+        if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.\]+)(\[fp\])\\*cfac\\}" $body -> v unit]} {
+            return -code error "the lpf cell in $netlist has no $name of the form {Np*cfac}"
+        }
+        set sum [expr {$sum + $v * ($unit eq "p" ? 1e-12 : 1e-15) * $cfac}]
+    }
+    return $sum
 }
 
 # Least squares of q = c0 + c1 x over ROWS {t x k q ...}: returns {c0 c1 rms}. Fails with fewer
@@ -845,10 +889,15 @@ proc loopdeck::deck {ctx p name tstop args} {
     set ic "v(vdd)=$vdd"
     if {$supplies eq "split"} { foreach {inst b} $blocks { append ic " v(vdd_$b)=$vdd" }; append ic " v(vdd_logic)=$vdd" }
     append text ".ic $ic v(xcore.osc)=0 v(xcore.xvco.n2)=$vdd v(xcore.xvco.n3)=0\n"
-    # The loop filter: every node that holds charge starts at vctrl0 (with the pump held, the
-    # filter's input is a source).
-    set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
-    if {$pump eq "loop"} { append lpf " v(xcore.cp)=$vc0" }
+    # The loop filter: every node that holds charge starts at the lock's filter voltage (vctrl0
+    # plus the comparisons' mean dip, from the lock probe; with the pump held, vctrl0 and the
+    # filter's input a source).
+    if {$pump eq "loop"} {
+        set vl [dict get $p vctrl_lock]
+        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vl v(xcore.cp)=$vl"
+    } else {
+        set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
+    }
     append text ".ic $lpf\n"
     append text ".ic [join [dict get $p bias_ic]]\n"
     append text ".ic v(xcore.xpd.up)=0 v(xcore.xpd.xpfd.upn)=$vdd v(xcore.xpd.xpfd.q0)=0 v(xcore.xpd.xpfd.q0b)=$vdd v(xcore.xpd.xpfd.q1)=0 v(xcore.xpd.xpfd.q1b)=$vdd\n"
