@@ -119,14 +119,36 @@ proc noise::includes {header netlist blocks} {
     return $text
 }
 
-# Runs DIR/NAME.sp holding TEXT; returns the log; the run's processor time is added to the
-# variable named by CPUVAR in the caller.
+# Runs DIR/NAME.sp holding TEXT; returns the values that its echo lines wrote (the text of
+# DIR/NAME.val, "" for a deck with no echo line); the run's processor time is added to the variable
+# named by CPUVAR in the caller. Every `echo` line of the deck's control section is redirected
+# (`>> NAME.val`) into that file of its own: the log holds ngspice's standard output and error in
+# one file, the output buffered and the error not, so a note on the error stream (gmin stepping of
+# an operating point) lands at the output buffer's boundary, inside an echoed line
+# (docs/failures/noise-echo-split.md). The file is removed before the run (the lines append), and
+# a deck with echo lines that leaves no file fails.
 proc noise::run {dir name text cpuvar} {
     upvar 1 $cpuvar cpu
+    set text [noise::redirect_echoes $text $name.val]
+    set val [file join $dir $name.val]
+    file delete -force $val
     deck::spit [file join $dir $name.sp] $text
-    set log [deck::ngspice $dir $name.sp]
+    deck::ngspice $dir $name.sp
     set cpu [expr {$cpu + [deck::cpu_seconds $name.sp]}]
-    return $log
+    if {![regexp -line {^echo } $text]} { return "" }
+    if {![file readable $val]} { return -code error "noise: [file join $dir $name.sp] wrote no values file $name.val" }
+    return [deck::slurp $val]
+}
+
+# TEXT with every line that starts with `echo ` (and has no redirection of its own) ending in
+# `>> FILE`.
+proc noise::redirect_echoes {text file} {
+    set out {}
+    foreach line [split $text \n] {
+        if {[string match "echo *" $line] && ![string match "*>*" $line]} { set line "[string trimright $line] >> $file" }
+        lappend out $line
+    }
+    return [join $out \n]
 }
 
 # A noise spectrum written by `wrdata FILE onoise_spectrum` (frequency and density per root
@@ -153,12 +175,15 @@ proc noise::read_spectrum {path} {
     return [list $freqs $psds]
 }
 
-# The value that an `echo NAME = $&expr` line put in a log.
+# The value that an `echo NAME = $&expr` line put in a deck's values (see noise::run). Fails on
+# a missing name, a value that is not a number, or a name given twice.
 proc noise::echoed {log name} {
-    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> v] || ![measure::is_number $v]} {
+    set hits [regexp -all -line -inline "^$name = (\\S+)\\s*$" $log]
+    if {[llength $hits] == 0 || ![measure::is_number [lindex $hits 1]]} {
         return -code error "noise: the log has no value for $name"
     }
-    return [expr {double($v)}]
+    if {[llength $hits] > 2} { return -code error "noise: the log has [expr {[llength $hits] / 2}] values for $name" }
+    return [expr {double([lindex $hits 1])}]
 }
 
 # ----------------------------------------------------------------------------- the ring
@@ -424,22 +449,56 @@ proc noise::stage {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
     return [dict create freq $freq psd $psd i $cur gc $gc gp $gp cpu_s $cpu]
 }
 
-# The devices of the .subckt CELL in the netlist: a list of {name d g s b tail}, names lower case.
-proc noise::cell_devices {netlist cell} {
+# The devices of the .subckt CELL in the netlist: {ports devices}, devices a list of
+# {name d g s b tail}, names lower case, every instance as the netlist draws it (a device drawn as
+# parallel instances is that many devices). With STRICT (the stage measurement's use) the cell
+# must hold nothing that the measurement would leave out or misread: every element line is a
+# device (four nodes, a model, l= and nfin=) or a capacitor (noiseless), no name twice, no
+# continuation line; anything else fails.
+proc noise::cell_devices {netlist cell {strict 0}} {
     set text [string tolower [deck::slurp $netlist]]
     if {![regexp -indices "(^|\n)\\.subckt\\s+$cell\\s\[^\n\]*" $text head]} { return -code error "noise: no .subckt $cell in $netlist" }
     set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
     set from [lindex $head 1]
     set to [string first "\n.ends" $text $from]
+    if {$to < 0} { return -code error "noise: .subckt $cell in $netlist has no .ends" }
     set out {}
-    foreach line [split [string range $text $from $to] \n] {
+    set seen {}
+    foreach line [lrange [split [string range $text $from $to] \n] 1 end] {
         set w [regexp -all -inline {\S+} $line]
-        if {[string index [lindex $w 0] 0] eq "n" && [llength $w] >= 6} {
+        if {[llength $w] == 0 || [string index [lindex $w 0] 0] eq "*"} { continue }
+        set kind [string index [lindex $w 0] 0]
+        if {$kind eq "n" && [llength $w] >= 6} {
+            if {$strict && ([lsearch -exact $seen [lindex $w 0]] >= 0
+                    || ![regexp {(^| )l=\S+} [join [lrange $w 6 end]]] || ![regexp {(^| )nfin=[0-9]+( |$)} [join [lrange $w 6 end]]])} {
+                return -code error "noise: .subckt $cell in $netlist: a device given twice or without l= and nfin=: $line"
+            }
+            lappend seen [lindex $w 0]
             lappend out [list [lindex $w 0] {*}[lrange $w 1 4] [join [lrange $w 5 end]]]
+        } elseif {$strict && !($kind eq "c" && [llength $w] >= 4)} {
+            return -code error "noise: .subckt $cell in $netlist holds a line that the stage measurement does not take: $line"
         }
     }
     if {[llength $out] == 0} { return -code error "noise: .subckt $cell in $netlist holds no device" }
     return [list $ports $out]
+}
+
+# The parallel sets among DEVICES (as cell_devices gives them): instances on the same four nodes
+# with the same model and length are one device drawn as several; each device's set is named by
+# its first instance. Returns one name a device, in order.
+proc noise::parallel_sets {devices} {
+    set key2name [dict create]
+    set out {}
+    foreach d $devices {
+        lassign $d name dn gn sn bn tail
+        set w [regexp -all -inline {\S+} $tail]
+        set l ""
+        regexp {(?:^| )l=(\S+)} $tail -> l
+        set key [list $dn $gn $sn $bn [lindex $w 0] $l]
+        if {![dict exists $key2name $key]} { dict set key2name $key $name }
+        lappend out [dict get $key2name $key]
+    }
+    return $out
 }
 
 # The stage's noise device by device, at each bias point: each device's own drain current noise
@@ -452,7 +511,7 @@ proc noise::cell_devices {netlist cell} {
 proc noise::stage_devices {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
     noise::start $dir
     set cpu 0.0
-    lassign [noise::cell_devices $netlist vco_stage] ports devices
+    lassign [noise::cell_devices $netlist vco_stage 1] ports devices
     if {$ports ne {in out vctrl vbp vdd vss}} { return -code error "noise: vco_stage's ports are not in out vctrl vbp vdd vss: $ports" }
     set map {in in out out vctrl vctrl vbp vbp vdd vdd vss 0}
     proc node_of {map n} { return [expr {[dict exists $map $n] ? [dict get $map $n] : "x_$n"}] }
@@ -531,7 +590,7 @@ proc noise::stage_devices {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
         }
         lappend ts $trow; lappend ids $irow; lappend psd $prow
     }
-    return [dict create names $names t $ts ids $ids freq $freq psd $psd cpu_s $cpu]
+    return [dict create names $names sets [noise::parallel_sets $devices] t $ts ids $ids freq $freq psd $psd cpu_s $cpu]
 }
 
 proc noise::replica {header netlist dir vctrl {fmin 1e3} {fmax 1e9}} {
