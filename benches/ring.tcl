@@ -21,7 +21,8 @@
 # have no DC operating point), osc low and every other node at 0 V with the supply on.
 #
 # Each point's frequency is (n - 1) / (t_last - t_first) over the rising crossings of osc at
-# vdd/2 after the start-up (t_skip), at least `need` of them. A point with too few crossings (its
+# vdd/2 after the start-up (the first n_skip crossings and t_skip), at least `need` of them: one
+# period (ring::settled_frequency). A point with too few crossings (its
 # length is estimated from the band above, see `slower`) is run again, longer, from the
 # frequency seen in its first run; a point whose period holds fewer
 # than 50 of the largest time step is run again with a smaller one (neither happens when the
@@ -43,13 +44,14 @@
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 7 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
-# first (3 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
-# band above and a largest step of 2 ps or a fiftieth of that band's period if smaller. Prints
-# cpu_s, the processor time of every ngspice run. Measured (2026-12-19, cells split for matching,
-# about 300 devices a deck): 700 to 720 s of one core per temperature at tt, 970 to 1020 s at ss
-# (its lower bands are the slowest and take the longest runs); each of bands 0 to 2 at ss takes
-# 160 to 180 s, band 7 (1.2 ps) 130 to 140 s.
+# Cost: 8 bands x 4 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
+# first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
+# band above (about 1.5 to 4.5 ns) and a largest step of 2 ps or a fiftieth of that band's period
+# if smaller. The processor time goes with the simulated time over the largest step (about 3.5 s
+# of one core a nanosecond at 2 ps). Prints cpu_s, the processor time of every ngspice run.
+# Measured (2026-12-19, `signoff sim signoff/deltatile.toml ring --corner ss --at temp=-40`, and
+# temp=125, on commit 082fb6f with this bench): 207 s of one core at ss, -40 C and 210 s at ss,
+# 125 C (968 and 1016 s with seven points, six crossings after 1 ns); no point ran twice.
 
 set root [pwd]
 if {![file isfile [file join $root benches ring measure.tcl]]} {
@@ -70,24 +72,48 @@ proc window {} {
     return [pump_window $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root [file join $env(SIGNOFF_DIR) window]]
 }
 
-# Points per band over the window (odd, so the middle one is mid-window).
-set npoints 7
-# Start-up time skipped before counting crossings, and crossings needed after it.
-set t_skip 1.0e-9
-set need 6
-# First run of band 7: transient length and largest step (a fiftieth of a period up to 16 GHz).
-set tstop0 3e-9
+# Points per band over the window, equally spaced: the two ends (band 0's bottom, band 7's top
+# and each band's ends for the overlap) and two interior points at a third and two thirds of the
+# window, whose difference is the gain at mid-window (ring::mid_gain). They are the ends and the
+# third and fifth of the seven points the bench ran before: the same control voltages, the same
+# gain.
+set npoints 4
+# Start-up skipped before counting crossings: the first n_skip rising crossings (from the initial
+# conditions the ring's first two periods are short: 27 % and 72 % of the settled one in band 0 at
+# ss, -40 C) and every crossing before t_skip (at the bottom of the window the bias settles
+# slower: there the period still grows by up to 2 % after 0.5 ns, by 0.24 % at a third of the
+# window). Then need crossings: one period, read from two crossings interpolated between steps of
+# at most 2 ps (the settled periods of a run repeat to 0.1 %). Measured on the waveforms of the
+# seven-point runs (up to 10 ns each) at tt and ss (-40 and 125 C) and ff (-40 C): each point's
+# frequency read this way lies within 0.5 % of the last period of its run; from the same runs,
+# f_low, f_high and the gains move by 0.2 % or less and the overlap by 0.4 points or less from
+# those read over six crossings after 1 ns.
+set t_skip 0.8e-9
+set n_skip 2
+set need 2
+# First run of band 7: transient length (need crossings after t_skip down to 2.5 GHz; band 7 runs
+# at 4.2 GHz or more at vc_lo) and largest step (a fiftieth of a period up to 16 GHz).
+set tstop0 1.6e-9
 set tmax0 1.2e-12
 # The largest step of any run: the loads' edges need it (see the header).
 set tmax_cap 2e-12
-# A band runs at least this share of the frequency of the band above at the same control voltage
-# (measured at ff, -40 and 125 C: 0.78 to 0.91 between adjacent bands; the top step is the
-# largest, and larger at ss, where cfac is 1.2), which sets the length of its runs; a point that
-# still has too few crossings is run again, longer.
+# A band runs at least this share of the frequency of the band above at the same control voltage,
+# which sets the length of its runs (proc run_length): they hold need crossings after the start-up
+# down to about 0.6 of the band above's frequency. Measured between adjacent bands: 0.78 to 0.91
+# at ff, 0.65 to 0.89 at ss (the top step, band 6 to 7, is the largest; cfac is 1.2 at ss). A point
+# that still has too few crossings is run again, longer.
 set slower 0.7
 # Steps per period required of the largest time step.
 set steps_per_period 50
 set bands {0 1 2 3 4 5 6 7}
+
+# Length of a run that holds need crossings after the start-up (n_skip crossings and t_skip) for a
+# ring at FE (Hz) or faster: the first crossing kept comes within one period after t_skip, or at
+# the n_skip-th period at the latest, and need - 1 periods follow; MARGIN periods more.
+proc run_length {fe margin} {
+    global t_skip n_skip need
+    return [expr {max($t_skip + 1.0 / $fe, double($n_skip) / $fe) + ($need - 1 + $margin) / $fe}]
+}
 
 proc fail {message} {
     puts "ring: FAIL: $message"
@@ -165,7 +191,7 @@ for {set i 0} {$i < $npoints} {incr i} {
 
 # --- simulate: each band, each point at most three runs. Bands run from 7 down to 0: a point's
 # frequency in band k+1 bounds it from above in band k, and sets its largest step (at least
-# steps_per_period a period) and its length (need crossings at 0.6 of that frequency).
+# steps_per_period a period) and its length (need crossings down to about 0.6 of that frequency).
 set freq [dict create]
 foreach band [lsort -integer -decreasing $bands] {
     set runs {}
@@ -173,7 +199,7 @@ foreach band [lsort -integer -decreasing $bands] {
     foreach vc $vcs {
         if {[dict exists $freq [expr {$band + 1}] $i]} {
             set fe [dict get $freq [expr {$band + 1}] $i]
-            lappend runs [list $i $vc [expr {$t_skip + ($need + 0.5) / ($slower * $fe)}] [expr {min($tmax_cap, 0.9 / ($fe * $steps_per_period))}]]
+            lappend runs [list $i $vc [run_length [expr {$slower * $fe}] 0.5] [expr {min($tmax_cap, 0.9 / ($fe * $steps_per_period))}]]
         } else {
             lappend runs [list $i $vc $tstop0 $tmax0]
         }
@@ -194,12 +220,12 @@ foreach band [lsort -integer -decreasing $bands] {
                 fail "band $band, vctrl $vc V: the transient stopped at [format %.4g $tend] s of [format %.4g $tstop] s (see [file rootname $deck].log)"
             }
             set cross [ring::rising_crossings $wave $level]
-            if {[catch {ring::frequency $cross $t_skip $need} f]} {
+            if {[catch {ring::settled_frequency $cross $t_skip $n_skip $need} f]} {
                 # Too slow for this run: estimate from what crossed, then run longer.
                 if {[llength $cross] < 2} { fail "band $band, vctrl $vc V: osc has [llength $cross] rising crossings in $tstop s: no oscillation" }
                 set fe [expr {([llength $cross] - 1) / ([lindex $cross end] - [lindex $cross 0])}]
                 puts "# band $band, vctrl $vc V: [llength $cross] crossings in run $pass; run again, longer"
-                lappend again [list $i $vc [expr {$t_skip + ($need + 1.5) / $fe}] $tmax]
+                lappend again [list $i $vc [run_length $fe 1.5] $tmax]
                 continue
             }
             if {$f * $tmax * $steps_per_period > 1.0} {

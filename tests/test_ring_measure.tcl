@@ -51,6 +51,22 @@ set wave [ring::read_wave [file join $tmp sine.data]]
 check "sine: 3.2 GHz within 0.1 %" [near [ring::frequency [ring::rising_crossings $wave 0.35] 0.2e-9 4] 3.2e9 1e-3]
 check "sine: no crossing above the peak" [expr {[llength [ring::rising_crossings $wave 0.7]] == 0}]
 
+# A ring's start from initial conditions, as the bench reads it: two short start-up periods
+# (0.3 and 0.7 ns) then a settled one of 1.0 ns. Rising crossings at 0, 0.3, 1.0, 2.0, 3.0 ns.
+set cr {0.0 0.3e-9 1.0e-9 2.0e-9 3.0e-9}
+check "settled: 1 GHz from one period after two skipped crossings" [near [ring::settled_frequency $cr 0.0 2 2] 1e9 1e-9]
+check "settled: without the skip the start-up period counts (3 periods in 2.7 ns, not 1 GHz)" [near [ring::settled_frequency $cr 0.2e-9 0 2] [expr {3.0 / 2.7e-9}] 1e-9]
+check "settled: t_skip still applies after the count (3 ns - 2 ns: 1 GHz)" [near [ring::settled_frequency $cr 1.5e-9 2 2] 1e9 1e-9]
+check "settled: skipping three leaves 2 crossings: one period" [near [ring::settled_frequency $cr 0.0 3 2] 1e9 1e-9]
+# The skip must not drop crossings after it: 0.8, 1.8, 2.6 ns read as 2 periods in 1.8 ns.
+set cr {0.0 0.3e-9 0.8e-9 1.8e-9 2.6e-9}
+check "settled: (n - 1) over the span after the skip (1.111 GHz)" [near [ring::settled_frequency $cr 0.0 2 3] [expr {2.0 / 1.8e-9}] 1e-9]
+check "settled: too few after the skip fails" [fails {ring::settled_frequency $cr 0.0 4 2}]
+check "settled: more skipped than crossed fails" [fails {ring::settled_frequency $cr 0.0 6 2}]
+check "settled: no crossings fail" [fails {ring::settled_frequency {} 0.0 2 2}]
+check "settled: a skip that is not a count fails" [fails {ring::settled_frequency $cr 0.0 1.5 2}]
+check "settled: a negative skip fails" [fails {ring::settled_frequency $cr 0.0 -1 2}]
+
 # Inputs that must fail.
 check "missing waveform fails" [fails {ring::read_wave [file join $tmp none.data]}]
 write_file [file join $tmp empty.data] ""
@@ -86,7 +102,15 @@ check "mid_gain is the central difference (12.5 GHz/V)" [near [ring::mid_gain $p
 check "least_slope of a rising curve (5 GHz/V)" [near [ring::least_slope $pts] 5.0 1e-9]
 set pts {{0.20 2.0} {0.30 2.5} {0.40 2.4}}
 check "least_slope is negative where the curve falls" [expr {[ring::least_slope $pts] < 0}]
-check "mid_gain of an even count fails" [fails {ring::mid_gain {{0.2 1} {0.3 2}}}]
+check "mid_gain of two points fails" [fails {ring::mid_gain {{0.2 1} {0.3 2}}}]
+check "mid_gain of one point fails" [fails {ring::mid_gain {{0.2 1}}}]
+# Four points (the bench's): the difference over the two middle ones, not the ends (20 GHz/V; over
+# the ends it would be 10, over the first pair 5).
+set pts {{0.20 2.0} {0.30 2.5} {0.40 4.5} {0.50 5.0}}
+check "mid_gain of four points is the middle pair's difference (20 GHz/V)" [near [ring::mid_gain $pts] 20.0 1e-9]
+check "mid_gain of four points fails on descending middle voltages" [fails {ring::mid_gain {{0.20 2.0} {0.40 2.5} {0.30 4.5} {0.50 5.0}}}]
+set pts {{0.20 2.0} {0.30 2.5} {0.40 3.0} {0.50 5.0} {0.60 5.5} {0.70 8.0}}
+check "mid_gain of six points uses the third and fourth (20 GHz/V)" [near [ring::mid_gain $pts] 20.0 1e-9]
 check "descending control voltages fail" [fails {ring::least_slope {{0.3 1} {0.2 2}}}]
 
 file delete -force $tmp

@@ -63,6 +63,17 @@ proc ring::frequency {crossings t_skip need} {
     return [expr {([llength $kept] - 1) / ([lindex $kept end] - [lindex $kept 0])}]
 }
 
+# Frequency in Hz of a ring started from initial conditions: ring::frequency over the crossings
+# left after the first n_skip (its start-up periods, shorter than the settled one) and later than
+# t_skip (the slow tail of its bias). Fails when fewer than need crossings are left.
+proc ring::settled_frequency {crossings t_skip n_skip need} {
+    if {![string is integer -strict $n_skip] || $n_skip < 0} { return -code error "n_skip is not a count: '$n_skip'" }
+    if {[llength $crossings] <= $n_skip} {
+        return -code error "[llength $crossings] rising crossings, the first $n_skip skipped, $need needed"
+    }
+    return [ring::frequency [lrange $crossings $n_skip end] $t_skip $need]
+}
+
 # The band-overlap figure of the specification's band_overlap row. curves is a dict band ->
 # {f_bottom f_top} (frequencies at the bottom and top of the control window), for bands
 # 0..n-1. For each pair k, k+1: (f_top(k) - f_bottom(k+1)) / min(span(k), span(k+1)) in percent,
@@ -94,15 +105,18 @@ proc ring::overlap {curves} {
     return [list $least $at]
 }
 
-# Gain at the middle of a tuning curve: the central difference over the two points next to the
-# middle one. points is a list of {vctrl f} pairs, ascending in vctrl, of odd length >= 3.
-# Returns f units per volt.
+# Gain at the middle of a tuning curve. points is a list of {vctrl f} pairs, ascending in vctrl,
+# equally spaced, at least three: of an odd count, the central difference over the two points next
+# to the middle one; of an even count, the difference over the two middle points (both centred on
+# the middle of the window). Returns f units per volt.
 proc ring::mid_gain {points} {
     set n [llength $points]
-    if {$n < 3 || $n % 2 != 1} { return -code error "mid_gain needs an odd number (>= 3) of points, got $n" }
+    if {$n < 3} { return -code error "mid_gain needs at least three points, got $n" }
     set m [expr {$n / 2}]
-    lassign [lindex $points [expr {$m - 1}]] v0 f0
-    lassign [lindex $points [expr {$m + 1}]] v1 f1
+    set lo [expr {$m - 1}]
+    set hi [expr {$n % 2 == 1 ? $m + 1 : $m}]
+    lassign [lindex $points $lo] v0 f0
+    lassign [lindex $points $hi] v1 f1
     if {$v1 <= $v0} { return -code error "control voltages are not ascending" }
     return [expr {($f1 - $f0) / ($v1 - $v0)}]
 }
