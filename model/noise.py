@@ -240,9 +240,12 @@ def ring_phase_psd_devices(f, f0, isf_phase, isf_h, bias_phase, noise_freq, t, i
         raise NoiseInputError("isf: phases and values differ in number, or fewer than 8")
     xb = _array("bias phases", bias_phase)
     noise_freq = check_grid(noise_freq)
-    t = np.asarray(t, dtype=float)
-    ids = np.asarray(ids, dtype=float)
-    s = np.asarray(psd, dtype=float)
+    try:
+        t = np.asarray(t, dtype=float)
+        ids = np.asarray(ids, dtype=float)
+        s = np.asarray(psd, dtype=float)
+    except (TypeError, ValueError) as err:
+        raise NoiseInputError(f"stage devices: expected arrays of numbers, one row a point ({err})") from None
     nd = t.shape[1] if t.ndim == 2 else 0
     if (t.shape != (xb.size, nd) or ids.shape != t.shape or s.shape != (xb.size, nd, noise_freq.size)
             or nd == 0 or not (np.all(np.isfinite(t)) and np.all(np.isfinite(ids)) and np.all(np.isfinite(s)))
@@ -265,6 +268,26 @@ def ring_phase_psd_devices(f, f0, isf_phase, isf_h, bias_phase, noise_freq, t, i
         by_device.append(fj)
         flicker += fj
     return white + flicker, {"white": white, "flicker": flicker, "by_device": by_device}
+
+
+def parallel_sets(names, sets, by_device):
+    """The flicker S_phi of each device as the cell draws it: a device drawn as several parallel
+    instances (sets[j], the name of instance j's set, from the noise bench) is those instances'
+    flicker added in power (each instance its own noise, uncorrelated with the others'). Returns
+    {set name: S_phi}, in the order the sets first appear. Fails on names and sets of other
+    lengths than the devices, or a set that names no instance of its own."""
+    names = list(names)
+    sets = list(sets)
+    if len(names) != len(by_device) or len(sets) != len(by_device) or len(names) == 0:
+        raise NoiseInputError(f"stage devices: {len(names)} names and {len(sets)} sets for {len(by_device)} devices")
+    if len(set(names)) != len(names):
+        raise NoiseInputError("stage devices: a device named twice")
+    if not all(isinstance(n, str) for n in names + sets) or not set(sets) <= set(names):
+        raise NoiseInputError("stage devices: a set that names no device")
+    out = {}
+    for n, fj in zip(sets, by_device):
+        out[n] = out.get(n, 0.0) + np.asarray(fj, dtype=float)
+    return out
 
 
 def line_gain(f0, isf_phase, isf_h, bias_phase, g, stages=STAGES):
@@ -500,6 +523,9 @@ def sources(m, f, fref=FREF):
         parts["flicker_devices"] = dparts["flicker"]
         parts["names"] = list(_get(sd, "names"))
         parts["flicker_by_device"] = dparts["by_device"]
+        # Each instance is a device of its own; the sets gather a device drawn as several.
+        sets = sd["sets"] if "sets" in sd else parts["names"]
+        parts["flicker_by_set"] = parallel_sets(parts["names"], sets, dparts["by_device"])
         ring = ring_dev
         ring_note = "stage device by device"
     vco = {
@@ -619,8 +645,9 @@ def main(argv=None):
         i = int(np.argmin(np.abs(f - 1e6)))
         print(f"# ring at 1 MHz: white {10 * math.log10(rp['white_devices'][i] / 2):.1f} dBc/Hz (lumped stage "
               f"{10 * math.log10(rp['white'][i] / 2):.1f}), flicker {10 * math.log10(max(rp['flicker_devices'][i], 1e-300) / 2):.1f} "
-              f"dBc/Hz (lumped stage {10 * math.log10(max(rp['flicker'][i], 1e-300) / 2):.1f}); flicker by device: "
-              + ", ".join(f"{n} {10 * math.log10(max(v[i], 1e-300) / 2):.1f}" for n, v in zip(rp["names"], rp["flicker_by_device"])))
+              f"dBc/Hz (lumped stage {10 * math.log10(max(rp['flicker'][i], 1e-300) / 2):.1f}); flicker by device "
+              f"({len(rp['names'])} instances in {len(rp['flicker_by_set'])} parallel sets, each set named by its first instance): "
+              + ", ".join(f"{n} {10 * math.log10(max(v[i], 1e-300) / 2):.1f}" for n, v in rp["flicker_by_set"].items()))
     if info["divider_edge_ps"] is not None:
         print(f"# divider edge jitter {info['divider_edge_ps'] * 1e3:.2f} fs rms a edge (stripped by the retimer)")
     for name, v in sorted(r["jitter_ps"].items(), key=lambda kv: -kv[1]):

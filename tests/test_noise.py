@@ -138,6 +138,67 @@ def test_ring_devices_flicker_of_two_devices_adds_in_power():
     assert lp["flicker"][0] < 1e-3 * dp["flicker"][0]
 
 
+def test_ring_devices_two_parallel_instances_as_one_of_twice_the_fins():
+    # One device of 2n fins against the same device drawn as two instances of n fins on the same
+    # nodes: each instance carries half the current and half the noise power (white and flicker),
+    # with the same transfer into the output. Each instance's noise is its own (uncorrelated):
+    # white and flicker add in power, 2 (1/2) = 1, the whole device's. Added as amplitudes (one
+    # source) the flicker would come out twice as large.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = (0.3 + np.cos(2 * math.pi * x)) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22, flicker_corner=1e5)
+    f = np.array([1e4, 1e6])
+    t = (0.6 + 0.4 * np.sin(2 * math.pi * xb))[:, None]
+    ids = np.full((36, 1), 2e-5)
+    whole, wp = noise.ring_phase_psd_devices(f, F0, x, h, xb, nf, t, ids, psd[:, None, :], stages=1)
+    two, tp = noise.ring_phase_psd_devices(f, F0, x, h, xb, nf, np.hstack([t, t]), np.hstack([ids, ids]) / 2,
+                                           np.stack([psd, psd], axis=1) / 2, stages=1)
+    assert two == pytest.approx(whole, rel=1e-9)
+    assert tp["white"] == pytest.approx(wp["white"], rel=1e-9)
+    assert tp["flicker"] == pytest.approx(wp["flicker"], rel=1e-9)
+    assert tp["by_device"][0] == pytest.approx(wp["flicker"] / 2, rel=1e-9)
+    # The cell's device is the set of both: its flicker is the whole device's.
+    sets = noise.parallel_sets(["n1", "n1_2"], ["n1", "n1"], tp["by_device"])
+    assert list(sets) == ["n1"]
+    assert sets["n1"] == pytest.approx(wp["flicker"], rel=1e-9)
+    # Four instances of a quarter each: the same again.
+    four, _ = noise.ring_phase_psd_devices(f, F0, x, h, xb, nf, np.hstack([t] * 4), np.hstack([ids] * 4) / 4,
+                                           np.stack([psd] * 4, axis=1) / 4, stages=1)
+    assert four == pytest.approx(whole, rel=1e-9)
+
+
+def test_parallel_sets_keep_other_devices_apart_in_order():
+    by = [np.array([1.0]), np.array([2.0]), np.array([4.0]), np.array([8.0])]
+    out = noise.parallel_sets(["n2", "n1", "n1_2", "n2_2"], ["n2", "n1", "n1", "n2"], by)
+    assert list(out) == ["n2", "n1"]
+    assert out["n2"][0] == 9.0 and out["n1"][0] == 6.0
+
+
+@pytest.mark.parametrize("names, sets, said", [
+    (["n1", "n1_2"], ["n1"], "sets for"),
+    (["n1"], ["n1", "n1"], "sets for"),
+    (["n1", "n1"], ["n1", "n1"], "named twice"),
+    (["n1", "n1_2"], ["n1", "n9"], "names no device"),
+    ([], [], "sets for"),
+])
+def test_parallel_sets_fail_on_a_missing_or_garbled_device(names, sets, said):
+    with pytest.raises(noise.NoiseInputError, match=said):
+        noise.parallel_sets(names, sets, [np.ones(2)] * len(names))
+
+
+def test_ring_devices_a_missing_device_fails():
+    # The transfers name two devices, the spectra one: the data do not match and the sum fails.
+    q = 1e-13
+    x = np.arange(36) / 36
+    h = np.cos(2 * math.pi * x) / (2 * math.pi * F0 * q)
+    xb, nf, psd = _stage_case(1e-22, flicker_corner=1e5)
+    with pytest.raises(noise.NoiseInputError, match="expected"):
+        noise.ring_phase_psd_devices(F, F0, x, h, xb, nf, np.ones((36, 2)), np.ones((36, 2)), psd[:, None, :])
+    with pytest.raises(noise.NoiseInputError, match="expected"):
+        noise.ring_phase_psd_devices(F, F0, x, h, xb, nf, np.ones((36, 0)), np.ones((36, 0)), psd[:, None, :][:, :0, :])
+
+
 def test_line_gain():
     # h = 400 s/C everywhere, g = 5e-5 A/V: 3 f0 h g = 3 * 4e9 * 400 * 5e-5 = 2.4e8 Hz/V.
     x = np.arange(36) / 36
@@ -275,6 +336,45 @@ def test_cli_fails_on_a_missing_or_garbled_measurement(tmp_path, spoil, said):
     assert done.returncode != 0
     assert said in done.stderr
     assert not (tmp_path / "noise_by_source.csv").exists()
+
+
+def with_stage_devices(m):
+    """The measurements with the stage taken device by device: n1 drawn as two parallel
+    instances (n1, n1_2) and n2 as one."""
+    nf = m["stage"]["freq"]
+    white = m["stage"]["psd"][0]
+    m["stage_devices"] = {
+        "names": ["n1", "n1_2", "n2"], "sets": ["n1", "n1", "n2"], "freq": nf,
+        "t": [[0.5, 0.5, 0.4]] * 36, "ids": [[1e-5, 1e-5, -2e-5]] * 36,
+        "psd": [[[w / 2 for w in white], [w / 2 for w in white], white]] * 36}
+    return m
+
+
+def test_cli_reports_the_stage_by_parallel_set(tmp_path):
+    path = tmp_path / "m.json"
+    path.write_text(json.dumps(with_stage_devices(synthetic_measurements())))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert "3 instances in 2 parallel sets" in done.stdout
+    line = [l for l in done.stdout.splitlines() if "flicker by device" in l][0]
+    assert "n1 " in line and "n2 " in line and "n1_2" not in line
+
+
+@pytest.mark.parametrize("spoil, said", [
+    (lambda m: m["stage_devices"].__setitem__("sets", ["n1", "n9", "n2"]), "names no device"),
+    (lambda m: m["stage_devices"]["names"].pop(), "sets for"),
+    (lambda m: m["stage_devices"]["psd"].__setitem__(4, m["stage_devices"]["psd"][4][:2]), "expected"),
+])
+def test_cli_fails_on_a_garbled_device(tmp_path, spoil, said):
+    m = with_stage_devices(synthetic_measurements())
+    spoil(m)
+    path = tmp_path / "m.json"
+    path.write_text(json.dumps(m))
+    done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path)],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert said in done.stderr
 
 
 def test_cli_fails_on_no_file_or_no_json(tmp_path):

@@ -1,6 +1,7 @@
 # Known-answer tests of the noise bench's measurements without ngspice (benches/model/noise.tcl):
 # the delay of the edges after each charge kick and its phase, the spectra as ngspice writes them,
-# the icode table's line, the JSON writer.
+# the icode table's line, a cell's devices and their parallel sets, the echoed values, the JSON
+# writer.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches model noise.tcl]
 set fails 0
@@ -63,6 +64,34 @@ check "the same name in another cell is not taken" [expr {[noise::cell_device $n
 check "a missing device fails" [catch {noise::cell_device $nl pfd nd9}]
 check "a device's nodes" [expr {[noise::cell_nodes $nl pfd nd5] eq {ds vbd vdd vdd}}]
 check "a missing cell fails" [catch {noise::cell_device $nl nocell nd5}]
+
+# The stage's devices from the netlist, every instance as drawn, and their parallel sets.
+set sp [file join $here cases noise stage_parallel.sp]
+lassign [noise::cell_devices $sp stage 1] ports devs
+check "every instance of the stage, in order" [expr {[lmap d $devs {lindex $d 0}] eq {n1 n1_2 n2 nfoot nfoot_b nfloor nlong}}]
+check "the stage's ports" [expr {$ports eq {in out vctrl vbp vdd vss}}]
+check "an instance's nodes and tail" [expr {[lindex $devs 1] eq {n1_2 out in ps vdd {pmos_lvt l=20n nfin=64}}}]
+check "parallel sets: same nodes, model and length, whatever the names; another gate or length is another device" \
+    [expr {[noise::parallel_sets $devs] eq {n1 n1 n2 nfoot nfoot nfloor nlong}}]
+check "sets in the other order: named by the first instance" \
+    [expr {[noise::parallel_sets [lreverse $devs]] eq {nlong nfloor nfoot_b nfoot_b n2 n1_2 n1_2}}]
+foreach {cell what} {stage_garbled "a device line with too few words" stage_nonfin "a device without nfin=" \
+        stage_twice "a device name given twice" stage_other "an element of another kind (M)" \
+        stage_sub "a subcircuit instance" stage_cont "a continuation line" nocell "a missing cell"} {
+    check "the stage measurement refuses $what" [catch {noise::cell_devices $sp $cell 1}]
+}
+check "without strict, a cell's devices are read as before (pfd's use)" [expr {[llength [lindex [noise::cell_devices $sp stage_other] 1]] == 1}]
+
+# Echoed values: every echo line of a deck goes to its values file; a value is read once.
+set t [noise::redirect_echoes "op\necho a = \$&v(x)\nlet b = 1\necho c = 2 > f\n" d.val]
+check "echo lines redirected, other lines untouched" [expr {$t eq "op\necho a = \$&v(x) >> d.val\nlet b = 1\necho c = 2 > f\n"}]
+set vals "t_11_n4_5 = -0.69227\nt_12_n4_4 = -0.69227\nt_12_n4_5 = -6.9e-01\n"
+check "a value read from its line" [near [noise::echoed $vals t_12_n4_5] -0.69 1e-12]
+check "a name that is a prefix of another is not taken for it" [catch {noise::echoed $vals t_12_n4}]
+check "a line split by a note (as the joint log of 07:33 had it) gives no value" \
+    [catch {noise::echoed "t_12_Note: Starting dynamic gmin stepping\nn4_5 = -0.69227\n" t_12_n4_5}]
+check "a value given twice fails" [catch {noise::echoed "a = 1\na = 2\n" a}]
+check "a word for a value fails" [catch {noise::echoed "a = soon\n" a}]
 
 # JSON: numbers, lists, nested dicts, strings.
 set j [noise::json_value [dict create a 1.5 b {1 2 3} c [dict create d {{1 2} {3 4}}] name tt]]
