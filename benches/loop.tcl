@@ -39,10 +39,10 @@ source [file join $root benches lib loopdeck.tcl]
 # than 400 pF did with 76 (docs/failures/loop-run-cost.md).
 set settle_periods 36
 set window_periods 64
-# The reference's first counted edge comes this much after the lock point of the first
-# comparison: the specification asks for at least 50 ps; phase0_ps, printed, is the error measured
-# in the run itself.
-set phase0 55e-12
+# The reference's first counted edge, and every edge until the loop acts, comes this much after
+# its lock point: the specification asks for at least 50 ps; phase0_ps, printed, is the error
+# measured in the run itself against the window's mean (53.6 ps at ss for 55 asked, so 60).
+set phase0 60e-12
 
 set ctx [loopdeck::context]
 set dir [dict get $ctx dir]
