@@ -22,14 +22,16 @@ which ran its whole 566 ns at ff:
   outputs rose once at about 0.09 ns and set the PFD (in the loop deck too: the loop bench then
   started the reference a period early to clear it).
 
-**Fix.** The preset decks load the retimer's outputs with the PFD (the pfd leaf, its reference
-input low, its reset delay at the bias's vbd), and every deck of benches/lib/loopdeck.tcl starts
-as a running circuit does: vctrl at the control voltage, the ring at a full-swing phase of its
-oscillation (osc and n3 low, n2 high), the retimer's flops low and consistent with their input
-(q low; qb, r_y, x and n1 high), the PFD's flops cleared. The retimer's start-up edges are gone,
-and one run of each deck, at the loop's largest step, is all there is: the bench no longer runs a
+**Fix.** The preset decks load each of the retimer's outputs with 0.5 fF for the PFD's input
+gates (with the PFD itself there, a deck stopped the same way on the PFD's own first edge, at
+3.08 ns), and every deck of benches/lib/loopdeck.tcl starts as a running circuit does: vctrl at
+the control voltage, the ring at a full-swing phase of its oscillation (osc and n3 low, n2 high),
+the retimer's flops low and consistent with their input (q low; qb, r_y, x and n1 high), the
+PFD's flops cleared. Each deck runs once, at the loop's largest step: the bench no longer runs a
 deck again (run_stepped is removed).
 
-Measured on the failing decks (ff, -40 C): with the PFD on the retimer and the flops' initial
-state, four of the five ran; the fifth (band 0, stopped at 0.108 ns, the start) ran once the ring
-started at a full-swing phase, and its retimer gave no start-up edge.
+Measured at ff, -40 C (band search and control-voltage decks, 10 ns each): the five decks that had
+stopped, and ten more at bands 0 to 4 and control voltages of 0.357 to 0.437 V, ran through with
+the 0.5 fF loads and that start; a band-0 deck that still stopped at 0.108 ns with the loads alone
+(its ring starting from the metastable point, both retimer outputs rising) ran once the ring
+started at a full-swing phase. The loop bench's presets at ff then ran through in one run each.

@@ -46,8 +46,25 @@ the slow tail of the phase error (the filter's zero, R1 C1 = 386 ns: docs/failur
 which needed 76 periods of settling before the window; and the first divider cycle after reset
 added a hidden 31 ps to the start (docs/failures/loop-first-cycle.md).
 
-**Fix.** C1 doubled to 800 pF (R1 965 ohm): the zero's tail, in the phase-domain model at the
-typical corner (model/pll.py, icode 5, band 4, a 55 ps start), moves the window's mean frequency
-by 0.8 ppm after 40 settling periods where 400 pF gave 7.5 ppm, at the same bandwidth (4.8
-against 4.9 MHz) and less peaking (0.40 against 0.76 dB). The bench settles for 40 periods
-(160 ns) before its 64-period window: 104 periods in all, 420 ns.
+**Fix.** The run is shorter, not cheaper a nanosecond: 36 settling periods in place of 76
+(100 periods, 407 ns), which the slow tail now allows.
+
+- C1 doubled to 800 pF (R1 965 ohm): the zero's tail, in the phase-domain model at the typical
+  corner (model/pll.py, icode 5, band 4, a 55 ps start), moves the window's mean frequency by
+  0.8 ppm after 40 settling periods where 400 pF gave 7.5 ppm, at the same bandwidth (4.8 against
+  4.9 MHz) and less peaking (0.40 against 0.76 dB).
+- Every early comparison starts the same distance from lock (loopdeck::ref_edges), where the
+  first divider cycle had added 31 ps to all but the first (docs/failures/loop-first-cycle.md).
+- The filter starts at its voltage in lock: the comparisons dip cp and give the charge back, so
+  in lock cp between comparisons stands above vctrl0 by the dip's mean over the period (0.26 mV
+  at ss, from the lock probe's current). From vctrl0, C1 had to charge by that through the
+  integral path, which at ss (R1 C1 = 1.1 us) left the phase error creeping by 18.5 ppm through
+  the whole window: lock_ppm 20.9 at ss; from the lock voltage, 4.7 ppm.
+- The presets: the lock probe also gives the first divider edges (no separate probe), the ring
+  decks load the retimer with 0.5 fF (not the PFD): 106 to 150 s of one core where they took 200.
+
+Development runs of 2026-12-19 on this tree (benches/loop.tcl in the signoff environment of each
+corner, the machine loaded by other runs): ss 869 s for the loop's transient and 106 s of
+presets (lock_ppm 4.72, phase0_ps 53.6); ff, before the filter's start at its lock voltage,
+1041 s and 150 s (2.25 ppm, 65.2 ps). The signoff runs' figures stand in signoff/pending and the
+README.
