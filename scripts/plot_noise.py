@@ -7,8 +7,8 @@ CSV: lines beginning with '#' are comments; then a header line whose first colum
 whose last is total, one column a source between them; one row a frequency (Hz, ascending), each
 value the output's single-sideband phase noise L(f) in dBc/Hz after the loop. Draws every source
 and the total against the offset on a log axis, the specification's integration band (100 kHz to
-100 MHz) shaded. The title should name the run and say that the figures are an estimate; the
-default says so. Writes an 800 x 600 PNG (dpi 100).
+100 MHz) shaded. The title (wrapped at 90 characters) should name the run and say that the
+figures are an estimate; the default says so. Writes an 800 x 600 PNG (dpi 100).
 
 Exits non-zero, with a message, on a missing or unreadable file, an empty table, a header without
 f_hz first and total last or with no source, a name given twice, a row of the wrong length, a
@@ -19,6 +19,7 @@ field that is not a finite number, frequencies not positive and ascending, or a 
 import argparse
 import math
 import sys
+import textwrap
 
 
 class TableError(Exception):
@@ -93,7 +94,8 @@ def main(argv=None):
     ax.set_ylim(max(min(cols["total"]) - 40, -200), top + 5)
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L(f) of the output, after the loop (dBc/Hz)")
-    ax.set_title(a.title, fontsize=10)
+    # A long title (the run, its date and commit) wraps to lines that fit the figure's width.
+    ax.set_title("\n".join(textwrap.wrap(a.title, 90)), fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, ncol=2, loc="lower left")
     fig.tight_layout()
