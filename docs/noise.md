@@ -13,7 +13,7 @@ loop and are not the model bench's.
 
 | Source | Measured by (benches/model/noise.tcl) | Turned into a spectrum by (model/noise.py) |
 |---|---|---|
-| ring | `noise::isf`: 36 kicks of 1 fC into osc in one transient of the ring with its real loads (outbuf into 25 fF, divider at ratio 16, retimer, vctrl through lpf), 1/200 of a period largest step; `noise::stage_devices`: each device of the stage that drives osc at 36 bias points of the unkicked cycle, its own .noise and the transfer of its current into osc | Hajimiri's model: white noise through the ISF's rms, each device's flicker through its own effective ISF mean (a device's flicker keeps its sign through the cycle), three equal stages |
+| ring | `noise::isf`: 36 kicks of 1 fC into osc in one transient of the ring with its real loads (outbuf into 25 fF, divider at ratio 16, retimer, vctrl through lpf), 1/200 of a period largest step; `noise::stage_devices`: every instance of the stage that drives osc, as the netlist draws it (a device drawn as parallel instances is that many noise sources, each with its own current), at 36 bias points of the unkicked cycle, its own .noise and the transfer of its current into osc | Hajimiri's model: white noise through the ISF's rms, each instance's flicker through its own effective ISF mean (an instance's flicker keeps its sign through the cycle; instances are uncorrelated, so parallel instances add in power), three equal stages; reported by parallel set (instances on the same nodes with the same model and length) |
 | ring replica | `noise::replica`: .noise of vbp from vco_bias, vctrl held | vbp's gain from the ISF and each bias point's conductance to vbp |
 | filter | `noise::filter`: .noise of vctrl from lpf, cp fed through 1 Gohm | the measured ring gain, Kv / f |
 | pump units, up source | `noise::pump`: .noise of the sixteen dac_unit and the up_src at their on-state, gates held | current noise times conduction time over the pump's gain (16 Iu); white part over the window, low-frequency part held through it |
@@ -24,43 +24,54 @@ loop and are not the model bench's.
 | reference | not measured: a stated profile, -155 dBc/Hz floor and -135 dBc/Hz at 10 kHz falling as 1/f (a crystal-class 250 MHz source, an assumption) | |
 | quantization | none: the split's first-order error-feedback modulator (Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 4.2.1), step Tv/16 | first-order shaped uniform error |
 
-Checks inside the run: the ring's gain computed from the ISF and the stage's conductance to
-vctrl (and through the replica to vbp) is 7.94 GHz/V against 8.02 GHz/V from the ring runs; the
-white phase noise of the stage summed device by device equals the lumped stage's (-87.8 dBc/Hz at
-1 MHz free-running, three stages). Linearity of the kicks: the same transient with kicks of 0.5 fC
-(build/w-noise/isf_half, 06:41 UTC, 143 s of one core) gives an ISF rms 2 % higher, the ring's
-share 1.34 ps against 1.33 ps and the same total, 3.08 ps. The edge fits leave 31 fs rms (47 fs
-with the half kicks), the divider's load pattern on osc, against delays of up to 1.7 ps a kick.
+Checks inside the run (run1 below): the ring's gain computed from the ISF and the stage's
+conductance to vctrl (and through the replica to vbp) is 8.11 GHz/V against 7.97 GHz/V from the
+ring runs (run4: 7.94 against 8.02); the white phase noise of the stage summed instance by
+instance equals the lumped stage's (-87.7 dBc/Hz at 1 MHz free-running, three stages). The edge
+fits leave 12.5 fs rms, the divider's load pattern on osc, against delays of up to 1.7 ps a kick.
+Linearity of the kicks, measured on the ring before its devices were split (run4's): the same
+transient with kicks of 0.5 fC (build/w-noise/isf_half, 06:41 UTC, 143 s of one core) gave an ISF
+rms 2 % higher, the ring's share 1.34 ps against 1.33 ps and the same total, 3.08 ps; not rerun
+on the split ring.
 
 ## The stand-alone run
 
-run4: `tclsh benches/model/noise_run.tcl build/w-noise/run4/header.sp build/w-noise/run4/netlist.sp
-build/w-noise/run4` (header from `scripts/header.tcl tt`, netlist the leaf cells of that commit),
-2026-12-19 06:30 UTC, commit b890a1f; then `python3 model/noise.py
-build/w-noise/run4/noise_measured.json --out build/w-noise/run4`, first-order loop H = 1/(1 + jf/5 MHz).
-`make noise` runs the same. Band 4 (band search from mid-window), icode 5 (rtl/icode_table.svh),
-vctrl 0.39906 V, ring 4.0046 GHz. Source: schematic netlists (transistors) for every measured
-quantity, the model's equations for the spectra. Estimate.
+run1: `tclsh benches/model/noise_run.tcl build/w-noise2/run1/header.sp
+build/w-noise2/run1/netlist.sp build/w-noise2/run1` (header from `scripts/header.tcl tt`, netlist
+the leaf cells of the tree, vco_stage with its devices as parallel instances), 2026-12-19
+08:21 UTC, commit c3ebc09 (227.5 s of one core, 250 s wall); then `python3 model/noise.py
+build/w-noise2/run1/noise_measured.json --out build/w-noise2/run1` at commit db56b1b, first-order
+loop H = 1/(1 + jf/5 MHz). `make noise` runs the same. Band 4 (band search from mid-window),
+icode 6 (rtl/icode_table.svh), vctrl 0.40068 V, ring 4.00499 GHz, Kv 7.97 GHz/V; the pump at
+Iu 3.468 uA, the up source 55.22 uA, Tup 511.2 ps. Source: schematic netlists (transistors) for
+every measured quantity, the model's equations for the spectra. Estimate.
 
-| Source | rms jitter, ps (estimate) |
-|---|---|
-| bias (the up pulse's width follows the bias reference) | 1.87 |
-| reset delay (its own starving device) | 1.67 |
-| ring (stage devices) | 1.33 |
-| ring replica (vbp) | 0.84 |
-| filter (R1, R2) | 0.64 |
-| quantization of the split | 0.44 |
-| up source | 0.28 |
-| units | 0.23 |
-| reference (stated profile) | 0.05 |
-| retimer | 0.03 |
-| reference buffer | 0.03 |
-| **total** | **3.08** |
+The column run4 is the same estimate on the ring before its devices were drawn as parallel
+instances (2026-12-19 06:30 UTC, commit b890a1f, icode 5 from the table of then).
+
+| Source | rms jitter, ps (estimate), run1 | run4 |
+|---|---|---|
+| bias (the up pulse's width follows the bias reference) | 1.84 | 1.87 |
+| reset delay (its own starving device) | 1.67 | 1.67 |
+| ring (stage devices, 24 instances in 6 parallel sets) | 1.35 | 1.33 |
+| ring replica (vbp) | 0.91 | 0.84 |
+| filter (R1, R2) | 0.90 | 0.64 |
+| quantization of the split | 0.44 | 0.44 |
+| up source | 0.26 | 0.28 |
+| units | 0.21 | 0.23 |
+| reference (stated profile) | 0.05 | 0.05 |
+| retimer | 0.03 | 0.03 |
+| reference buffer | 0.03 | 0.03 |
+| **total** | **3.15** | **3.08** |
+
+The ring's flicker at 1 MHz by parallel set (run1, free-running, dBc/Hz): N5 -97.2, N3 -98.5,
+N6 -102.4, N4 -103.6, N2 -119.5, N1 -119.4: the floors and the control devices, the inverter's
+devices far under them.
 
 ![Phase noise by source at 4.00390625 GHz, tt, estimate](plots/phase_noise_tt.png)
 
-The plot: `python3 scripts/plot_noise.py build/w-noise/run4/noise_by_source.csv
-docs/plots/phase_noise_tt.png --title ...`, from run4's table.
+The plot: `python3 scripts/plot_noise.py build/w-noise2/run1/noise_by_source.csv
+docs/plots/phase_noise_tt.png --title ...`, from run1's table.
 
 The quantization row takes the split's error as uniform (a busy residue). At this channel the
 residue repeats every 64 reference periods and its error is a set of lines: noise.split_error and
@@ -73,6 +84,8 @@ points (quasi-static).
 
 ## What the reset delay would buy
 
+Measured on run4 (before the ring's devices were split, icode 5), not rerun on run1 (icode 6):
+the two runs' reset delay and bias shares differ by 0.03 ps or less (the table above).
 The up pulse's width dominates: its starving device's own noise (about 1 uA into 1.1 fF) and the
 bias reference's noise, which the width follows (Tup = C V / Id, Id mirrored from vbd) while the
 pump's currents, which follow it too, cancel between up and down. Measured at tt with variants of
