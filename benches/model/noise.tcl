@@ -37,10 +37,12 @@
 #       node. Also the output current's derivatives against vctrl and vbp (1 mV steps). Keys:
 #       freq (Hz), psd (one list a point, A^2/Hz), gc, gp (A/V, one a point), cpu_s.
 #   noise::stage_devices header netlist dir bias ?fmin fmax?
-#       The same stage device by device: each device's own drain current noise at its terminal
-#       voltages of each bias point, its drain-to-source current, and the transfer of a current
-#       between its drain and source into the output (see the proc). Keys: names, t, ids, freq,
-#       psd, cpu_s.
+#       The same stage device by device, every instance as the netlist draws it (a device drawn
+#       as parallel instances is that many devices, each with its own noise and current): each
+#       one's own drain current noise at its terminal voltages of each bias point, its
+#       drain-to-source current, and the transfer of a current between its drain and source into
+#       the output (see the proc). Keys: names, sets (each instance's parallel set, named by its
+#       first instance), t, ids, freq, psd, cpu_s.
 #   noise::replica header netlist dir vctrl
 #       vco_bias with vctrl held: the noise voltage of vbp (its own devices) and dvbp/dvctrl.
 #       Keys: freq, psd (V^2/Hz), dvbp_dvc, cpu_s.
@@ -77,11 +79,12 @@
 #   noise::kick_shifts edges kicks
 #       The measurement of isf, without ngspice (tests/test_noise.tcl).
 #
-# Cost at tt, measured (benches/model/noise_run.tcl, 2026-12-19): ring_point 87 s of one core (band
-# search from mid-window and a secant search, 12-period runs of the ring with its loads at 1/200
-# of a period), isf 158 s (41 ns of the same ring), stage 0.6 s, stage_devices 1.9 s, replica and
-# filter under 0.1 s, pump 16 s, edges 3.5 s: 267 s in all. Given band and vctrl, ring_point
-# takes two ring runs (about 45 s).
+# Cost at tt, measured (benches/model/noise_run.tcl, 2026-12-19 08:21 UTC, vco_stage as 24
+# instances): ring_point 70 s of one core (band search from mid-window and a secant search,
+# 12-period runs of the ring with its loads at 1/200 of a period), isf 126 s (41 ns of the same
+# ring), stage 1.4 s, stage_devices 20 s (24 instances at 36 points), replica and filter under
+# 0.1 s, pump 8 s, edges 2 s: 228 s in all. Given band and vctrl, ring_point takes two ring runs
+# (about 45 s).
 
 set noise_lib_dir [file dirname [file normalize [info script]]]
 source [file join $noise_lib_dir .. lib deck.tcl]
@@ -505,9 +508,10 @@ proc noise::parallel_sets {devices} {
 # at its terminal voltages there, and the transfer of a current between its drain and source into
 # the stage's output (an AC run at 1 kHz), so that model/noise.py can take each device's flicker
 # as one coherent source through the cycle (noise of different devices is independent; the noise
-# of one device keeps its sign). The stage is vco_stage's devices, copied from the netlist, its
-# ports held as in noise::stage. Keys: names, ids (A, drain to source, one list a point), t (one
-# list a point), freq, psd (a list a point of a list a device, A^2/Hz), cpu_s.
+# of one device keeps its sign). The stage is vco_stage's devices, copied from the netlist
+# instance by instance (noise::cell_devices, strict), its ports held as in noise::stage. Keys:
+# names, sets (noise::parallel_sets), ids (A, drain to source, one list a point), t (one list a
+# point), freq, psd (a list a point of a list a device, A^2/Hz), cpu_s.
 proc noise::stage_devices {header netlist dir bias {fmin 1e3} {fmax 1e9}} {
     noise::start $dir
     set cpu 0.0
