@@ -46,12 +46,15 @@
 #
 # Cost: 8 bands x 4 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
 # first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
-# band above (about 1.5 to 4.5 ns) and a largest step of 2 ps or a fiftieth of that band's period
-# if smaller. The processor time goes with the simulated time over the largest step (about 3.5 s
-# of one core a nanosecond at 2 ps). Prints cpu_s, the processor time of every ngspice run.
-# Measured (2026-12-19, `signoff sim signoff/deltatile.toml ring --corner ss --at temp=-40`, and
-# temp=125, on commit 082fb6f with this bench): 207 s of one core at ss, -40 C and 210 s at ss,
-# 125 C (968 and 1016 s with seven points, six crossings after 1 ns); no point ran twice.
+# band above (about 1.3 to 3.3 ns) and a largest step of 2 ps or a fiftieth of that band's period
+# if smaller. The processor time goes with the simulated time over the largest step (2 to 3.5 s
+# of one core a nanosecond at 2 ps, 6 s at 1.2 ps). Prints cpu_s, the processor time of every ngspice run.
+# Measured (2026-12-19, 08:15 to 08:28 UTC, `signoff sim signoff/deltatile.toml ring --corner C
+# --at temp=T` at each corner and temperature, the code of commit 9fc0ee7, two runs at once on a
+# shared machine), cpu_s at -40 / 125 C: tt 140 / 135 s, ss 207 / 210 s, ff 110 / 138 s; 940 s of
+# one core over the six points (4465 s with seven points, six crossings after 1 ns and band 7's
+# first run 3 ns). Each point's wall time is its cpu_s and a few seconds (the pump window). No
+# point ran twice.
 
 set root [pwd]
 if {![file isfile [file join $root benches ring measure.tcl]]} {
