@@ -48,7 +48,8 @@
 # first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
 # band above (about 1.3 to 3.3 ns) and a largest step of 2 ps or a fiftieth of that band's period
 # if smaller. The processor time goes with the simulated time over the largest step (2 to 3.5 s
-# of one core a nanosecond at 2 ps, 6 s at 1.2 ps). Prints cpu_s, the processor time of every ngspice run.
+# of one core a nanosecond at 2 ps, 6 s at 1.2 ps). Prints cpu_s, the processor time of every
+# ngspice run.
 # Measured (2026-12-19, 08:15 to 08:28 UTC, `signoff sim signoff/deltatile.toml ring --corner C
 # --at temp=T` at each corner and temperature, the code of commit 9fc0ee7, two runs at once on a
 # shared machine), cpu_s at -40 / 125 C: tt 140 / 135 s, ss 207 / 210 s, ff 110 / 138 s; 940 s of
