@@ -41,8 +41,9 @@ set settle_periods 36
 set window_periods 64
 # The reference's first counted edge, and every edge until the loop acts, comes this much after
 # its lock point: the specification asks for at least 50 ps; phase0_ps, printed, is the error
-# measured in the run itself against the window's mean (53.6 ps at ss for 55 asked, so 60).
-set phase0 60e-12
+# measured in the run itself against the window's mean (53.6 ps at ss for 55 asked; the lock
+# error grows with it: 18.6 ppm at tt from 55.5 ps).
+set phase0 56e-12
 
 set ctx [loopdeck::context]
 set dir [dict get $ctx dir]
