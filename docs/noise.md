@@ -9,6 +9,16 @@ The model bench (benches/model.tcl) runs the same measurements at tt and integra
 model's own loop transfers; the figures below come from the stand-alone run through a first-order
 loop and are not the model bench's.
 
+The row's figure, from the model bench: `signoff sim signoff/deltatile.toml model --corner tt
+--out build/w-noise2/model_tt`, started 2026-12-19 08:21 UTC at commit c3ebc09 (model/noise.py
+of db56b1b in the tree when its model step ran), on the ring with its devices drawn as parallel
+instances: **jitter_ps = 3.4507** at tt (estimate, the model's transfers on schematic
+measurements), against the specification's 5 ps (and the stretch row's 4 ps). Its shares: bias
+1.83, ring 1.77, reset delay 1.59, filter 1.20, ring replica 1.15, up source 0.25, units 0.20,
+quantization 0.18, reference 0.05, retimer 0.03, reference buffer 0.03 ps. The noise
+measurements took 303.9 s of the bench's 754.5 s of one core (778 s wall). Its run of 06:28 UTC,
+before the ring was resized, printed 3.28 ps. Run at tt only, as the row asks; not at ss or ff.
+
 ## How
 
 | Source | Measured by (benches/model/noise.tcl) | Turned into a spectrum by (model/noise.py) |
