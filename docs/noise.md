@@ -10,8 +10,9 @@ model's own loop transfers; the figures below come from the stand-alone run thro
 loop and are not the model bench's.
 
 The row's figure, from the model bench: `signoff sim signoff/deltatile.toml model --corner tt
---out build/w-noise2/model_tt`, started 2026-12-19 08:21 UTC at commit c3ebc09 (model/noise.py
-of db56b1b in the tree when its model step ran), on the ring with its devices drawn as parallel
+--out build/w-noise2/model_tt`, started 2026-12-19 08:21 UTC at commit c3ebc09 (the tree then
+also held uncommitted edits of the ring bench's files and signoff/deltatile.toml; model/noise.py
+of db56b1b was in the tree when its model step ran), on the ring with its devices drawn as parallel
 instances: **jitter_ps = 3.4507** at tt (estimate, the model's transfers on schematic
 measurements), against the specification's 5 ps (and the stretch row's 4 ps). Its shares: bias
 1.83, ring 1.77, reset delay 1.59, filter 1.20, ring replica 1.15, up source 0.25, units 0.20,
