@@ -19,7 +19,7 @@
 * with Iup = 16 Iu, so in lock t_ref - t_phi0 = Tup' + (k/16) Tv, where Tup' is the up pulse width
 * plus the fixed charge's share. Iu = I0 (icode + 1), I0 about 0.49 uA at tt (see bias).
 *
-* Transistors: pfd 72, dac_unit 6 x 16 = 96, up_src 2: 170 (bias 20 more).
+* Transistors: pfd 75, dac_unit 6 x 16 = 96, up_src 2: 173 (bias 20 more).
 * Simulated, pre-layout with the wire load on every net: the pump's DC control window at tt, ss
 * and ff, and the charge per comparison against t_ref - t_phi0 and k (ideal 250 MHz stimulus
 * through 1 kohm, cp held at 0.35 V) at tt for k = 0, 4, 8, 12, 16 and at ss and ff for
@@ -42,7 +42,7 @@
 *   fixed charge           +1.79 fC        +1.89 fC        +2.37 fC   (q(k = 0) + 16 Iu d - 16 Iu Tup)
 *   cancellation pulse     centroid 121 ps, 221 ps wide; 145 ps, 228 ps; 136 ps, 230 ps after phi0
 *                          (a rectangle from phi0 to phi1: 125 ps and 250 ps)
-*   bb decides between     540 and 560 ps  520 and 560 ps  440 and 480 ps
+*   bb decides between     540 and 560 ps  520 and 560 ps  440 and 480 ps  (the earlier replica)
 * So the DAC over-cancels by 4 % (tt) to 8 % (ff): the units on phi1 lose less than Iu Tv, the
 * switches' charge at phi1 (the pulse is narrower than Tv by about 25 ps, its edges carry spikes
 * of both signs) adding to the units' own; and the cancellation's charge sits at the same time in
@@ -53,6 +53,12 @@
 * the 31.25 MHz ripple that the loop bench sees at 16+1/8 (-49.3 dBc), which the DAC-gain trim
 * is there to take out. Mismatch (the model bench's 30 seeds, 15 mV a transistor instance): see
 * dac_unit, up_src and bias.
+* bb: the earlier replica decided at or before the lock point of k = 0, outside what t_ref - t_phi0
+* spans in lock; the pfd cell's replica now has four 1-fin starved devices onto 0.6 fF x cfac (see
+* pfd). The same charge deck with a bb sweep of 440 to 700 ps in 20 ps steps, 2026-12-19 08:38 to
+* 08:47 UTC on the working tree of commit 082fb6f with that pfd, schematic: bb decides between
+* 580 and 600 ps at tt (lock point 549.4 ps, Tup 507.2 ps), 580 and 600 ps at ss (567.4, 522.1),
+* 540 and 560 ps at ff (494.7, 442.5): 41, 23 and 55 ps after the lock point.
 *
 .subckt pfddac ref phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp vbd cp bb vdd vss
 Xpfd ref phi0 phi1 vbd up upb dn0 dn1 bb vdd vss pfd

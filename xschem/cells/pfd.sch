@@ -33,17 +33,32 @@ Delay. The stage after the NAND is starved by a 2-fin, 80 nm pmos mirror of the 
 bench), above the slowest VCO period (333 ps) at every corner and well inside half a reference
 period.
 
-bb. A replica of the delay (the same NAND with one input tied high, the same starved stage and
-capacitor) delays q0's rise by about the same amount; a TSPC flop clocked by ref samples it, and
-bb is the inverse of the sample, held for one reference period (a weak keeper holds the TSPC's
-last node while ref is low). So: bb = 1 when the reference edge came before phi0 delayed by the
-replica of the up pulse width (t_ref - t_phi0 below about Tup), bb = 0 when the delayed phi0
-came first. The replica's capacitor (1.2 fF x cfac, against 1.1 fF in the reset path) also covers
-the switches' fixed charge, so that the decision point sits at the lock point of k = 0 and bb
-toggles with the residual phase error. Measured at the charge bench, decision point against that
-lock point: 540 to 560 ps against 556 ps at tt, 540 to 560 against 565 ps at ss, 460 to 480
-against 522 ps at ff: the replica tracks the delay but not the fixed charge, and at ff it decides
-about 50 ps early.
+bb. A replica of the delay (the same NAND with one input tied high, a starved stage onto a
+capacitor, an inverter: node nae falls) delays q0's rise; a TSPC flop clocked by ref samples it,
+and bb is the inverse of the sample, held for one reference period (a weak keeper holds the
+TSPC's last node while ref is low). So bb = 1 when the reference edge came before the delayed
+phi0 (t_ref - t_phi0 below the decision point), bb = 0 when the delayed phi0 came first. The
+logic's DAC-gain trim reads the slope of bb's duty against its gain word and needs the decision
+point inside what t_ref - t_phi0 spans in lock, from the lock point of k = 0 (L0) to L0 + Tv:
+here 10 ps or more after L0 at every corner and at most a third of the shortest VCO period of
+the band the loop runs in (about 60 ps). The replica's starved source is four instances of the
+reset path's mirror device at one fin each (pmos_lvt, 80 nm, gate on vbd), two stacks of two in
+parallel: about the current of one 1-fin device, whose offsets average over four instances (one
+instance in weak inversion spreads by about a third in current under 15 mV), while the drain and
+gate area that the replica's switching couples onto vbd stays that of one 2-fin device (four
+2-fin devices in parallel onto 6.4 fF moved Tup by 4.5 ps, most likely through vbd). It charges
+0.6 fF x cfac: at about half the reset path's current, the wire and gate loads on er, which do
+not scale with cfac, are a larger share of the charge than in the reset path, and most likely
+for that the decision point spreads less over the corners than the reset delay does (40 ps
+against 80 ps). The earlier replica (one 2-fin device onto 1.2 fF x cfac) decided 6 ps before L0
+at tt and 52 ps before it at ff (the pfddac charge bench's deck, icode 7), where bb hardly toggles in lock. Decision point (the middle of
+the 20 ps step of a bb sweep over 440 to 700 ps where bb falls) against L0, the model bench's
+charge deck (cp at mid-window, the channel's icode: tt 5, ss 4, ff 5), 2026-12-19 08:38 to 08:47
+UTC, schematic: tt 590 ps against 549.4 ps (+41 ps), ss 590 ps against 567.4 ps (+23 ps), ff 550
+ps against 494.7 ps (+55 ps), each within 10 ps. The pfddac charge bench's deck (cp at 0.35 V;
+the same sweep at k = 0) gives tt 590 against 554.9 ps (+35, icode 7), ss 590 against 565.4 ps
+(+25, icode 4), ff 550 against 521.0 ps (+29, icode 7). Not simulated: the replica under
+mismatch.
 
 Drives. dn0 and dn1: NOR gates of 6-fin pmos and 3-fin nmos, each loading 16 switch gates of
 4 fins; upb: a 4-fin inverter onto the up switch (64 fins).
@@ -52,9 +67,9 @@ Start: each flop's keeper has two states, so a bench clears the flops with an in
 from any state the reset clears all three within one comparison (a wrong first sense resolves as
 a phase error that the loop pulls in).
 
-Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb); the DC
-operating point at every corner. Not simulated: mismatch, noise of the reset path, an edge
-during the reset pulse.} -40 -1200 0 0 0.3 0.3 {}
+Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb's decision
+point); the DC operating point at every corner. Not simulated: mismatch, noise of the reset path,
+an edge during the reset pulse.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=phi0}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}
@@ -286,11 +301,11 @@ C {lab_pin.sym} 620 970 0 0 {name=l173 lab=em}
 C {lab_pin.sym} 580 1000 0 0 {name=l174 lab=vdd}
 C {lab_pin.sym} 620 1030 0 0 {name=l175 lab=vss}
 C {lab_pin.sym} 620 1000 0 0 {name=l176 lab=vss}
-C {pfet.sym} 800 1000 0 0 {name=Ne5 model=pmos_lvt l=80n nfin=2}
-C {lab_pin.sym} 820 970 0 0 {name=l177 lab=vdd}
-C {lab_pin.sym} 780 1000 0 0 {name=l178 lab=vbd}
-C {lab_pin.sym} 820 1030 0 0 {name=l179 lab=es}
-C {lab_pin.sym} 820 1000 0 0 {name=l180 lab=vdd}
+C {pfet.sym} 800 1000 0 0 {name=Ne5a model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 820 970 0 0 {name=l293 lab=vdd}
+C {lab_pin.sym} 780 1000 0 0 {name=l294 lab=vbd}
+C {lab_pin.sym} 820 1030 0 0 {name=l295 lab=esa}
+C {lab_pin.sym} 820 1000 0 0 {name=l296 lab=vdd}
 C {pfet.sym} 1000 1000 0 0 {name=Ne6 model=pmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1020 970 0 0 {name=l181 lab=es}
 C {lab_pin.sym} 980 1000 0 0 {name=l182 lab=en}
@@ -429,6 +444,21 @@ C {lab_pin.sym} 1420 1600 0 0 {name=l288 lab=vss}
 C {capa.sym} 0 1800 0 0 {name=Cd value=\{1.1f*cfac\} m=1}
 C {lab_pin.sym} 0 1770 0 0 {name=l289 lab=dr}
 C {lab_pin.sym} 0 1830 0 0 {name=l290 lab=vss}
-C {capa.sym} 200 1800 0 0 {name=Ce value=\{1.2f*cfac\} m=1}
+C {capa.sym} 200 1800 0 0 {name=Ce value=\{0.6f*cfac\} m=1}
 C {lab_pin.sym} 200 1770 0 0 {name=l291 lab=er}
 C {lab_pin.sym} 200 1830 0 0 {name=l292 lab=vss}
+C {pfet.sym} 400 1800 0 0 {name=Ne5b model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 420 1770 0 0 {name=l297 lab=esa}
+C {lab_pin.sym} 380 1800 0 0 {name=l298 lab=vbd}
+C {lab_pin.sym} 420 1830 0 0 {name=l299 lab=es}
+C {lab_pin.sym} 420 1800 0 0 {name=l300 lab=vdd}
+C {pfet.sym} 600 1800 0 0 {name=Ne5c model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 620 1770 0 0 {name=l301 lab=vdd}
+C {lab_pin.sym} 580 1800 0 0 {name=l302 lab=vbd}
+C {lab_pin.sym} 620 1830 0 0 {name=l303 lab=esc}
+C {lab_pin.sym} 620 1800 0 0 {name=l304 lab=vdd}
+C {pfet.sym} 800 1800 0 0 {name=Ne5d model=pmos_lvt l=80n nfin=1}
+C {lab_pin.sym} 820 1770 0 0 {name=l305 lab=esc}
+C {lab_pin.sym} 780 1800 0 0 {name=l306 lab=vbd}
+C {lab_pin.sym} 820 1830 0 0 {name=l307 lab=es}
+C {lab_pin.sym} 820 1800 0 0 {name=l308 lab=vdd}
