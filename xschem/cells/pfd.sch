@@ -51,14 +51,17 @@ gate area that the replica's switching couples onto vbd stays that of one 2-fin 
 not scale with cfac, are a larger share of the charge than in the reset path, and most likely
 for that the decision point spreads less over the corners than the reset delay does (40 ps
 against 80 ps). The earlier replica (one 2-fin device onto 1.2 fF x cfac) decided 6 ps before L0
-at tt and 52 ps before it at ff (the pfddac charge bench's deck, icode 7), where bb hardly toggles in lock. Decision point (the middle of
-the 20 ps step of a bb sweep over 440 to 700 ps where bb falls) against L0, the model bench's
-charge deck (cp at mid-window, the channel's icode: tt 5, ss 4, ff 5), 2026-12-19 08:38 to 08:47
-UTC, schematic: tt 590 ps against 549.4 ps (+41 ps), ss 590 ps against 567.4 ps (+23 ps), ff 550
-ps against 494.7 ps (+55 ps), each within 10 ps. The pfddac charge bench's deck (cp at 0.35 V;
-the same sweep at k = 0) gives tt 590 against 554.9 ps (+35, icode 7), ss 590 against 565.4 ps
-(+25, icode 4), ff 550 against 521.0 ps (+29, icode 7). Not simulated: the replica under
-mismatch.
+at tt and 52 ps before it at ff (the pfddac charge bench's deck, icode 7), where bb hardly
+toggles in lock. Decision point (the middle of the 20 ps step of a bb sweep over 440 to 700 ps
+where bb falls) against L0, the model bench's charge deck (cp at mid-window, the channel's
+icode: tt 5, ss 4, ff 5), 2026-12-19 08:38 to 08:47 UTC, schematic: tt 590 ps against 549.4 ps
+(+41 ps), ss 590 ps against 567.4 ps (+23 ps), ff 550 ps against 494.7 ps (+55 ps), each within
+10 ps. The pfddac charge bench's deck (cp at 0.35 V; the same sweep at k = 0) gives tt 590
+against 554.9 ps (+35, icode 7), ss 590 against 565.4 ps (+25, icode 4), ff 550 against 521.0 ps
+(+29, icode 7). On the model bench's charge deck at tt the earlier replica and this one give Tup
+508.4 and 507.2 ps, L0 548.5 and 549.4 ps, DAC gain 1.032 and 1.025: the replica still moves the
+charge path a little, most likely through vbd. Not simulated: the replica under mismatch, and
+its decision point over the control window.
 
 Drives. dn0 and dn1: NOR gates of 6-fin pmos and 3-fin nmos, each loading 16 switch gates of
 4 fins; upb: a 4-fin inverter onto the up switch (64 fins).

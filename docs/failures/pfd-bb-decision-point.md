@@ -16,14 +16,18 @@
   reset path's current the wire and gate loads on er, which do not scale with cfac, take a larger
   share of the charge, and the decision point spreads less over the corners. The model bench's
   charge deck (cp at mid-window, the channel's icode), 2026-12-19 08:38 to 08:47 UTC, schematic:
-  decision point against L0 +41 ps at tt, +23 ps at ss, +55 ps at ff (each within
-  10 ps, half the sweep's step). Four instances average the
-  offsets of one (a single weak-inversion instance spreads by about a third in current under
-  15 mV); the gate and drain area on vbd stays that of one 2-fin device.
+  decision point against L0 +41 ps at tt, +23 ps at ss, +55 ps at ff (each within 10 ps, half
+  the sweep's step). Four instances average the offsets of one (a single weak-inversion instance
+  spreads by about a third in current under 15 mV); the gate and drain area on vbd stays that of
+  one 2-fin device. On the same deck at tt, the earlier replica against this one: Tup 508.4 and
+  507.2 ps, L0 548.5 and 549.4 ps, DAC gain 1.032 and 1.025, bb's decision point 550 and 590 ps.
 - Tried: four 2-fin devices in parallel onto 6.4 fF x cfac: the decision point moved 80 ps later
-  at tt (540 to 640 ps at the pfddac charge bench), but the replica's switching then moved Tup by
-  4.5 ps and L0 by 4 ps, most likely through vbd, which the reset delay shares: rejected, the
+  at tt (from between 540 and 560 ps to between 620 and 640 ps, the pfddac charge bench's deck),
+  but the replica's switching then moved Tup by 4.5 ps and L0 by 4 ps, most likely through vbd, which the reset delay shares: rejected, the
   charge path must not move with bb.
-- Left: the model bench's bb sweep ends at 600 ps (440 to 600 in 40 ps steps), and the decision
-  point now sits at 580 to 600 ps at tt and ss: it reads as 580 ps there, and a decision point
-  past 600 ps would fail that bench. Mismatch of the replica is not simulated.
+- Left: the replica still moves the charge path a little, most likely through vbd (Tup by 1.1 ps, L0 by
+  0.9 ps, the DAC gain by 0.7 % at tt, above). The model bench's bb sweep ends at 600 ps (440 to
+  600 ps in 40 ps steps) and the decision point now sits between 580 and 600 ps at tt and ss: it
+  reads as 580 ps there, and a decision point past 600 ps would fail that bench. The decision
+  point was measured at the channel's icode with cp at mid-window only, not over the control
+  window or under mismatch.
