@@ -286,8 +286,11 @@ if {[catch {
 
     # 4. the charge bench
     # (largest step 2 ps from the start: at 5 ps the ff deck stopped on 'Timestep too small' at a
-    # phi0 edge, docs/failures/model-charge-op-singular.md; the step bench needs no bb sweep)
-    set bbds [expr {$mode eq "model" ? {440e-12 480e-12 520e-12 560e-12 600e-12} : {440e-12 600e-12}}]
+    # phi0 edge, docs/failures/model-charge-op-singular.md; the step bench needs no bb sweep). The
+    # sweep reaches 720 ps: the pfd's bb replica decides 23 to 55 ps after the lock point of k = 0,
+    # between 580 and 600 ps at tt and ss (docs/failures/pfd-bb-decision-point.md), so a sweep that
+    # ended at 600 ps could miss its fall.
+    set bbds [expr {$mode eq "model" ? {440e-12 480e-12 520e-12 560e-12 600e-12 640e-12 680e-12 720e-12} : {440e-12 720e-12}}]
     set ch [charge::run $header $netlist $root [file join $dir charge] -icode $icode_c -vcp $vc_mid -ks {0 8 16} \
         -bbds $bbds -tmax 2p]
     set cpu [expr {$cpu + [dict get $ch cpu_s]}]
