@@ -15,9 +15,10 @@ its registers, in integers as the logic keeps them:
         a_new = a - (a >> 2)                              when n_hi < TRIM_MARGIN,
                 a + (a corr >> (LB - TRIM_DSH - 1))       when corr >= 0 (under-cancelled),
                 a + (a corr >> (LB - TRIM_DSH))           when corr < 0 (over: half a step),
-     (LB = log2 TRIM_BLOCK, >> arithmetic), limited to a +- (a >> 2), then clamped to
+     (LB = log2 TRIM_BLOCK, >> arithmetic; from iteration TRIM_FINE on, counted from 0, each
+     shift one more: the fine steps, half of these), limited to a +- (a >> 2), then clamped to
      0 .. 2^GAIN_W - 1 (a clamp saturates and ends). After TRIM_ITERS iterations, or a clamp, the
-     trim ends; sat also when the result is all ones or below TRIM_MIN. Otherwise the next
+     trim ends; sat also when the result is all ones, below TRIM_MIN or above TRIM_MAX. Otherwise the next
      iteration: TRIM_SETTLE cycles at the new a, a block counts n_hi.
   2. The gain stays; cal_f falls and the accumulator takes F again.
 
@@ -31,7 +32,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dac_trim.sv"
 NAMES = ("GAIN_W", "GAIN_FRAC", "TRIM_SETTLE", "TRIM_BLOCK", "TRIM_MARGIN", "TRIM_DSH", "TRIM_ITERS",
-         "TRIM_MIN", "F_CAL")
+         "TRIM_FINE", "TRIM_MIN", "TRIM_MAX", "F_CAL")
 
 
 def read_parameters(path=RTL):
@@ -107,12 +108,13 @@ class DacTrim:
         a, dsh = self.a, p["TRIM_DSH"]
         drop = n - self.n_hi
         corr = ((self.s_res >> 16) >> dsh) - drop
+        fine = 1 if self.iters >= p["TRIM_FINE"] else 0
         if self.n_hi < p["TRIM_MARGIN"]:
             a_new = a - (a >> 2)
         elif corr >= 0:
-            a_new = a + ((a * corr) >> (self.lb - dsh - 1))
+            a_new = a + ((a * corr) >> (self.lb - dsh - 1 + fine))
         else:
-            a_new = a + ((a * corr) >> (self.lb - dsh))
+            a_new = a + ((a * corr) >> (self.lb - dsh + fine))
         a_mv = min(max(a_new, a - (a >> 2)), a + (a >> 2))
         clamp = a_mv < 0 or a_mv > self.top
         a_next = 0 if a_mv < 0 else self.top if clamp else a_mv
@@ -122,7 +124,7 @@ class DacTrim:
             self.sat = True
         self.iters += 1
         if self.iters == p["TRIM_ITERS"] or clamp:
-            if a_next == self.top or a_next < p["TRIM_MIN"]:
+            if a_next == self.top or a_next < p["TRIM_MIN"] or a_next > p["TRIM_MAX"]:
                 self.sat = True
             return self._finish()
         self.state = "h_settle"

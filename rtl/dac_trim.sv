@@ -29,10 +29,14 @@
 // The calibration fraction. A channel's own residue does not serve when its pattern moves inside
 // the loop's bandwidth (16+1/64: 3.9 MHz): the loop follows it and D is no longer theta; nor does
 // one near a simple fraction (1/2, 1/3: few distinct residues). While cal_f = 1 the accumulator
-// takes f_cal = F_CAL = 0x61C9 (0.382 of a period, near the golden section: the residue's pattern
-// and its low multiples stay far from 0 modulo 1, i.e. above the bandwidth, and its residues are
-// dense), with the channel's N (deltatile_ctrl): the output runs at (N + 0.382) fref during the
-// trim, at most 0.62 fref (155 MHz) from its channel, inside the band's reach.
+// takes f_cal = F_CAL = 0x9E37 (0.618 of a period, the golden section: the residue's pattern and
+// its low multiples stay far from 0 modulo 1, i.e. above the bandwidth, and its residues are
+// dense), with the channel's N (deltatile_ctrl): the output runs at (N + 0.618) fref during the
+// trim, at most 0.62 fref (155 MHz) from its channel, inside the band's reach. Of the golden
+// section's two words, 0.618 and 0.382 (the same residues, visited in the opposite order), the
+// logic bench's model reads the gain 3 % high with 0.382 in its case trim_hi (DAC gain 1.25,
+// pump current icode 6) and within 1 % with 0.618: the ripple that the comparisons before leave
+// at the threshold depends on that order, and with 0.618 it bends the slope less there.
 //
 // Algorithm (counts over blocks of TRIM_BLOCK comparisons, each after TRIM_SETTLE cycles for the
 // loop to settle at the gain just applied, four times that for the first, where the loop moves
@@ -51,11 +55,18 @@
 //      the move limited to a / 4 either way, with s_t taken as TRIM_BLOCK / 2^(TRIM_DSH+1) in the
 //      division (a shift: the calibration fraction's residues are dense, <r> = 1/2; the
 //      difference is of second order near g = 1). n_hi < TRIM_MARGIN (the threshold has left the
-//      range below: g well above 1) moves a down by a / 4. TRIM_ITERS iterations.
+//      range below: g well above 1) moves a down by a / 4. TRIM_ITERS iterations; from iteration
+//      TRIM_FINE on (counted from 0) each step is half of the above (fine steps). Why: within a
+//      few % of g = 1 the loop's ripple bends D, and the drop moves 2.5 to 3 times as fast with
+//      the gain as the straight line says, so a full step from below overshoots about twice over
+//      and the search rings (in the logic bench: 512, 483, 510, 484 ... from 4 % over, and the
+//      result is wherever the last step falls, up to 3.7 % from exact); the half steps
+//      (a quarter from above) converge there, and average the counts' scatter of the last blocks
+//      (one block reads the gain 1 to 3 % off).
 //   2. Result. gain = a, clamped to 0 .. 2^GAIN_W - 1. It saturates when an iteration clamps, or
-//      the result is below TRIM_MIN or at all ones: sat = 1 (the sequencer parks the loop and
-//      raises cal_failed). done = 1 in every case; the gain stays until the next run; cal_f falls
-//      and the accumulator takes F again.
+//      the result is below TRIM_MIN, above TRIM_MAX or at all ones: sat = 1 (the sequencer parks
+//      the loop and raises cal_failed). done = 1 in every case; the gain stays until the next run;
+//      cal_f falls and the accumulator takes F again.
 // s_t - drop is the correlation of bb with the residue, taken between two gains: it vanishes at
 // the gain that cancels.
 //
@@ -64,9 +75,9 @@
 // search runs off). The DAC's own gain at least 1: sixteen units cover g_a of a VCO period, so
 // below 1 no word cancels the residues above g_a, the slope reads low, and the search runs to its
 // end stop (sat; the bench's case at g_a = 0.83). Resolution: one step of the word (0.2 %), plus
-// what the loop's ripple still leaves in the slope near g = 1 (it grows with the pump current):
-// in the logic bench's model, with the per-band codes of the model at tt, the trim ends 0.3 to
-// 3.7 % from exact, from 17 % under or 25 % over; the bench prints each result.
+// what the loop's ripple and the counts' scatter still leave in the slope near g = 1 (they grow
+// with the pump current); the logic bench prints each case's result, and the failure note "The
+// DAC-gain trim could not read bb as first written" has the figures of its last run.
 //
 // Parameters (defaults):
 //   GAIN_W = 10, GAIN_FRAC = 9   the gain word of residue_mod: 512 = 1.0
@@ -74,13 +85,20 @@
 //   TRIM_BLOCK  = 8192           comparisons a block (a power of two, 32.8 us)
 //   TRIM_MARGIN = 64             counts of bb that a duty must keep from 0 and from TRIM_BLOCK
 //   TRIM_DSH    = 3              a_lo = a (1 - 2^-TRIM_DSH): the second gain, 7/8 of the first
-//   TRIM_ITERS  = 5              Newton iterations
+//   TRIM_ITERS  = 6              Newton iterations (the sixth fits the trim in the logic bench's
+//                                lock wait with the band search: 106 000 of its 120 000 cycles)
+//   TRIM_FINE   = 3              the first iteration of half steps: three full ones reach a few %
+//                                from 17 % under or 25 % over, three fine ones settle there
 //   TRIM_MIN    = 256            the smallest result that is not an end stop (0.5)
-//   F_CAL       = 25033          the calibration fraction, 0x61C9 (0.38197)
+//   TRIM_MAX    = 576            the largest (1.125): a word above unity says the DAC's own gain
+//                                is below 1, where no word cancels (above); at g_a = 0.83 the
+//                                search climbs slowly on the low slope and ends near 772, not at
+//                                all ones, so that is an end stop too
+//   F_CAL       = 40503          the calibration fraction, 0x9E37 (0.61803)
 //   CNT_W       = 14             block counter width (holds TRIM_BLOCK)
 // Run: run = 1 starts the trim (from step 0) and keeps it going; run = 0 holds the result and
 // stops. Cost: 4 TRIM_SETTLE + TRIM_BLOCK + (2 TRIM_ITERS - 1) (TRIM_SETTLE + TRIM_BLOCK) cycles,
-// 89 000 (0.36 ms).
+// 106 000 (0.42 ms).
 //
 // Clock: the falling edge of clk_ref, with residue_mod: bb of comparison n is stable from shortly
 // after the rising edge n, and r_app holds the residue that residue_mod loaded for comparison n.
@@ -93,9 +111,11 @@ module dac_trim #(
     parameter int          TRIM_BLOCK  = 8192,
     parameter int          TRIM_MARGIN = 64,
     parameter int          TRIM_DSH    = 3,
-    parameter int          TRIM_ITERS  = 5,
+    parameter int          TRIM_ITERS  = 6,
+    parameter int          TRIM_FINE   = 3,
     parameter int          TRIM_MIN    = 256,
-    parameter int          F_CAL       = 25033,   // 16'h61C9
+    parameter int          TRIM_MAX    = 576,
+    parameter int          F_CAL       = 40503,   // 16'h9E37
     parameter int          CNT_W       = 14
 ) (
     input  logic              clk_ref,
@@ -143,11 +163,16 @@ module dac_trim #(
     assign a_lo    = a - (a >> TRIM_DSH);
     assign corr    = $signed({2'b00, s_cyc >> TRIM_DSH}) - drop;
     assign prod    = $signed({{(CNT_W+5){1'b0}}, a}) * corr;
-    // Newton's step, the division by s_t as a shift; or a quarter down when the threshold is lost
+    // Newton's step, the division by s_t as a shift (one more from iteration TRIM_FINE on: the
+    // fine steps); or a quarter down when the threshold is lost
+    logic                           fine;
+    logic signed [GAIN_W+CNT_W+4:0] step;
+    assign fine    = (iters >= 4'(TRIM_FINE));
+    assign step    = (corr >= 0) ? (fine ? (prod >>> (LB - TRIM_DSH)) : (prod >>> (LB - TRIM_DSH - 1)))
+                                 : (fine ? (prod >>> (LB - TRIM_DSH + 1)) : (prod >>> (LB - TRIM_DSH)));
     assign a_new   = (n_hi < (CNT_W+1)'(TRIM_MARGIN))
                    ? $signed({{(CNT_W+5){1'b0}}, a}) - $signed({{(CNT_W+5){1'b0}}, a >> 2})
-                   : (corr >= 0) ? $signed({{(CNT_W+5){1'b0}}, a}) + (prod >>> (LB - TRIM_DSH - 1))
-                                 : $signed({{(CNT_W+5){1'b0}}, a}) + (prod >>> (LB - TRIM_DSH));
+                   : $signed({{(CNT_W+5){1'b0}}, a}) + step;
     // a move of at most a quarter of a (a count spoilt by a loop still settling cannot throw the
     // search out), then the word's range
     logic signed [GAIN_W+CNT_W+4:0] a_s, a_q, a_mv;
@@ -234,7 +259,8 @@ module dac_trim #(
                                 if (iters == 4'(TRIM_ITERS - 1) || clamp) begin
                                     done  <= 1'b1;
                                     cal_f <= 1'b0;
-                                    if (a_next == '1 || a_next < GAIN_W'(TRIM_MIN)) sat <= 1'b1;
+                                    if (a_next == '1 || a_next < GAIN_W'(TRIM_MIN) || a_next > GAIN_W'(TRIM_MAX))
+                                        sat <= 1'b1;
                                     st <= FIN;
                                 end else st <= H_SETTLE;
                             end

@@ -9,7 +9,7 @@
 // Register map (address, name, bits, reset value, meaning):
 //
 //   0x00  CTRL       [0]   TRIM_EN      1       run the DAC-gain trim in the start-up sequence
-//                                               (0.36 ms, the output at (N + 0.382) fref while
+//                                               (0.42 ms, the output at (N + 0.618) fref while
 //                                               it runs: dac_trim.sv)
 //                    [1]   DEM_EN       1       dynamic matching of the 16 units (rotation)
 //                    [2]   LUT_EN       1       add the shape-mismatch table's correction

@@ -364,6 +364,42 @@ def test_trim_finds_the_gain_against_an_ideal_comparator():
     assert t.result / t.unity == pytest.approx(1 / 1.05, rel=0.03)
 
 
+def step_trajectory(d, fine=2, iters=4, max_=1023, sat=None):
+    """The words after each iteration of a trim fed counts with a known drop: a block of 1024
+    comparisons at r = 1/2 (S = 512 cycles, so s_t = S >> 3 = 64), 20 ones in each block at a and
+    20 + d in each at a_lo, so corr = 64 - d in every iteration."""
+    prm = dict(GAIN_W=10, GAIN_FRAC=9, TRIM_SETTLE=1, TRIM_BLOCK=1024, TRIM_MARGIN=4, TRIM_DSH=3,
+               TRIM_ITERS=iters, TRIM_FINE=fine, TRIM_MIN=256, TRIM_MAX=max_, F_CAL=40503)
+    t = dac_trim.DacTrim(prm)
+    words = []
+    while not t.done:
+        ones = 20 + d if t.state == "l_count" else 20 if t.state in ("p_count", "h_count") else 0
+        before = t.iters
+        t.update(1 if t.cyc < ones else 0, 0, 0.5)
+        if t.iters != before:
+            words.append(t.a)
+    if sat is not None:
+        sat.append(t.sat)
+    return words
+
+
+def test_trim_fine_steps_halve_the_step():
+    # corr = +4: a full step a + a 4 / 64 (a / 16), then from iteration TRIM_FINE = 2 half of it;
+    # corr = -4 (over-cancelled): half steps, then quarter ones
+    assert step_trajectory(60) == [544, 578, 596, 614]
+    assert step_trajectory(68) == [496, 480, 472, 464]
+    # TRIM_FINE past the last iteration: no fine step
+    assert step_trajectory(60, fine=9) == [544, 578, 614, 652]
+
+
+def test_trim_result_above_trim_max_saturates():
+    # the same climb ends at 614: an end stop when TRIM_MAX is 613, not when it is 614
+    for top, want in ((613, True), (614, False)):
+        sat = []
+        assert step_trajectory(60, max_=top, sat=sat) == [544, 578, 596, 614]
+        assert sat == [want]
+
+
 def test_trim_decision_point_out_of_reach():
     # the decision point before the lock point of k = 0 (the pfd cell's at every corner today):
     # bb never toggles near g = 1; the trim says so and keeps gain_init

@@ -25,16 +25,39 @@
   range: the logic bench places it 100 ps after L0 (the pfd cell's replica would have to be that
   much longer) and moves it by 50 and 60 ps; with the decision point where the pfd cell has it now
   the trim says so (DP_FAIL) and keeps the register's gain. Open: signoff/pending bb_decision_point.
-- Left: near exact cancellation the ripple still bends the slope by a few %, more with a larger
-  pump current: with the per-band codes of the model at tt (icode 6 in band 4) the case trim_hi
-  ends 3.7 % from exact, over the logic bench's 3 % (signoff/pending: logic_bench). Tried and
-  dropped: the second gain at 15/16 or 3/4 of the first (3 to 9 % off), a pair symmetric about
-  the word (runs off from above), 16384 comparisons a block (no better).
-- A second estimator, tried and not kept (it agrees with the first): a known constant offset of
-  the split (+-1/4 unit through residue_mod's corr, no change of the cancellation gain, so no
-  change of the ripple) moves bb's duty by 1/32 g_a; in trim_hi it reads g_a = 1.285 at and near
-  exact cancellation, as the slope does, where the model's own figure is 1.248 (1.2 x dac_gain).
-  The bench's reference is right: with the trim off, the rms of the model's output phase at
-  16+1/64 is least (0.58 ps) at the word 410, g = 0.999 by the model's figure (0.90: 5.5 ps,
-  0.96: 2.3 ps, 1.02: 1.1 ps, 1.06: 3.0 ps). Both estimators read bb's duty 3 % high there, with a
-  pump current of icode 6 (it was within 1 % at icode 5); it is left standing as a miss.
+- Then (with the per-band codes of the model at tt, icode 6 in band 4): the case trim_hi ended
+  3.7 % from exact, over the logic bench's 3 %, and trim_dp 2.8 % (run of 07:22 UTC, commit
+  5e015c5). Tried and dropped before: the second gain at 15/16 or 3/4 of the first (3 to 9 % off),
+  a pair symmetric about the word (runs off from above), 16384 comparisons a block (no better); a
+  second estimator, a known constant offset of the split (+-1/4 unit through residue_mod's corr,
+  no change of the cancellation gain), agreed with the slope. The bench's reference is right:
+  with the trim off, the rms of the model's output phase at 16+1/64 is least (0.58 ps) at the
+  word 410, g = 0.999 by the model's figure (0.90: 5.5 ps, 0.96: 2.3 ps, 1.02: 1.1 ps, 1.06:
+  3.0 ps).
+- Cause, from the words of each iteration (the same bench, the module with a print of its
+  registers, under build/, not kept): two effects, both of the loop's ripple near g = 1, which
+  grows with the pump current. (a) With the calibration fraction 0x61C9 (0.382) the slope in
+  trim_hi reads the gain 3 to 5 % high at and just under exact cancellation (corr stays negative
+  at the words 412 and 405, exact 410): the words 437, 422, 412, 405, 395, still falling at the
+  end. With 0x9E37 (0.618: the same residues in the opposite order, so the ripple left at the
+  threshold by the comparisons before is another) it reads within 1 %: 432, 425, 419, 415, 412.
+  (b) Within a few % of g = 1 the drop moves 2.5 to 3 times as fast with the gain as the
+  straight line says, so a full Newton step from below overshoots about twice over and the
+  search rings: in cold and hop_in 512, 483, 510, 484 (exact 492), in trim_dp 507, 513, 507, 517;
+  the result was wherever the last step fell, and one block's count scatters by 1 to 3 % of the
+  gain besides.
+- Fix (rtl/dac_trim.sv, model/dac_trim.py): the calibration fraction 0x9E37, a sixth iteration,
+  and fine steps from the fourth iteration on (TRIM_FINE = 3): half of Newton's step from below,
+  a quarter from above, which converge under the steeper slope and average the last blocks'
+  scatter. The trim takes 106 000 cycles (0.42 ms), not 89 000. With these the case trimsat (DAC
+  gain 0.83) no longer ran to all ones: the search climbs slowly on the low slope and ended at
+  772 without an end stop, so the trim locked where it must park; a result above TRIM_MAX = 576
+  (1.125: a word above unity says the DAC's own gain is below 1, where no word cancels) is now an
+  end stop too, and trimsat saturates and raises cal_failed again.
+- Result (the logic bench, model, at tt: signoff sim signoff/deltatile.toml logic --corner tt,
+  run started 09:06 UTC, 2026-12-19, on commit 0e8f9eb with these changes in the working tree,
+  folder build/w-trim/run2): the gain error after the trim,
+  before -> after: cold -0.69 -> +0.94 %, hop_in -0.28 -> -0.08 %, trim_hi -3.74 -> -0.08 %,
+  trim_lo -0.28 -> +0.73 %, trim_dp +2.76 -> -1.10 %; failures = 0, cases = 15, cal_refused = 2
+  (noband, trimsat), reset_unknowns = 0, cpu_s = 518.2 (372.6 before). The least margin
+  to the bench's 3 % is 1.9 % (trim_dp, -1.10 %); one block's scatter (1 to 3 %) is what remains.
