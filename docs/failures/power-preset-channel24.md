@@ -14,7 +14,13 @@ came 1.318 ns (eight VCO periods) before the ring deck's, and from then on both 
 (the probe's edges 4.0015 ns apart, its ratio 24.00). At channel 16+1/8 N equals the reset
 ratio and the two first edges agree.
 
-**Fix.** Not made here: the lock probe and its check belong to the loop deck library, the reset
+**Checked since.** In Icarus, rtl/ctrl_cosim.sv compiled with N = 24 (as the loop deck library
+compiles it) holds ratio at 24 in reset and after it, so the logic's reset ratio is not the cause
+when the deck co-simulates ctrl_cosim; CI's signoff run of 2026-12-19 09:31 UTC (commit 9facea8)
+stopped the same way. The short first cycle comes from the deck's start (the drivers' and the
+divider's state before the logic's first output), not yet found.
+
+**Fix.** Not made yet: the lock probe and its check belong to the loop deck library, the reset
 ratio to the logic (a reset ratio of N, or a ring deck whose first cycle is the reset ratio's,
 would make the two agree). The power bench is built on it and stands pending until the preset runs at channel 24. At channel 16+1/8,
 where the preset runs, the bench ran through (07:43 UTC, tt: 0.666 mW in all, the vco 0.561 mW,
