@@ -51,4 +51,17 @@ test wire-4 {a netlist of another cell's name fails} -body {
     add_wire_loads ".subckt other a vss\nR1 a vss 1k\n.ends\n" mine
 } -returnCodes error -match glob -result {*not mine*}
 
+test inner-1 {inner nodes of a subckt: device and R C nodes but the ports, in order, any case} -setup {
+    set path [file join [makeDirectory inner] cells.sp]
+    set f [open $path w]
+    puts $f ".subckt other a b\nR1 a q 1k\n.ends\n.SUBCKT bias i0 vbn vdd vss\nN1 vbn n1 vss vss nmos_lvt l=20n nfin=2\nM2 n1 n1 vdd vdd pmos_lvt l=20n nfin=2\nC1 n2 vss 1f\n.ends\n"
+    close $f
+} -body { deck::inner_nodes $path bias } -result {n1 n2}
+test inner-2 {a missing subckt fails} -body { deck::inner_nodes [file join [temporaryDirectory] inner cells.sp] mmd } \
+    -returnCodes error -match glob -result {no .subckt mmd in *}
+test inner-3 {a subckt with no .ends fails} -setup {
+    set path [file join [makeDirectory inner2] cut.sp]
+    set f [open $path w]; puts $f ".subckt bias a vss\nR1 a x 1k\n"; close $f
+} -body { deck::inner_nodes $path bias } -returnCodes error -match glob -result {*has no .ends}
+
 cleanupTests

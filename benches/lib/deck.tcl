@@ -112,6 +112,34 @@ proc deck::weight {subckts entry depth} {
     return $sum
 }
 
+# The inner nodes of the .subckt NAME in the netlist at PATH: every node of its devices (N or M,
+# the first four words after the name) and of its R and C, but its ports, in order of first use.
+# Fails when the netlist has no such .subckt or no .ends after it. (Tcl's regexp takes the
+# greediness of its first quantifier for the whole expression, so the body is cut out by index,
+# from the .subckt line to the next .ends.)
+proc deck::inner_nodes {path name} {
+    set text "\n[string tolower [deck::slurp $path]]"
+    set pattern [format {\n\.subckt\s+%s\s+[^\n]*} [string tolower $name]]
+    if {![regexp -indices $pattern $text head]} { return -code error "no .subckt $name in $path" }
+    set from [lindex $head 1]
+    set to [string first "\n.ends" $text $from]
+    if {$to < 0} { return -code error "the .subckt $name in $path has no .ends" }
+    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
+    set nodes {}
+    foreach line [split [string range $text $from $to] \n] {
+        set words [regexp -all -inline {\S+} $line]
+        switch -regexp -- [string index [lindex $words 0] 0] {
+            {[nm]} { set these [lrange $words 1 4] }
+            {[rc]} { set these [lrange $words 1 2] }
+            default { continue }
+        }
+        foreach node $these {
+            if {[lsearch -exact $ports $node] < 0 && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
+        }
+    }
+    return $nodes
+}
+
 # The supply of the corner, from the header's `.param vdd=` line.
 proc deck::header_vdd {path} {
     if {![regexp -line {^\.param\s+vdd\s*=\s*([0-9.eE+-]+)\s*$} [deck::slurp $path] -> vdd]} {

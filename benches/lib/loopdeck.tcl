@@ -265,30 +265,7 @@ proc loopdeck::ring_frequency {ctx band vc {periods 8} {fest 1.6e9}} {
 }
 
 # The inner nodes of the .subckt bias in the netlist (every node of its devices but its ports).
-proc loopdeck::bias_nodes {netlist} {
-    # (Tcl's regexp takes the greediness of its first quantifier for the whole expression, so the
-    # body is cut out by index, from the .subckt line to the next .ends.)
-    set text [string tolower [deck::slurp $netlist]]
-    if {![regexp -indices {\n\.subckt\s+bias\s+[^\n]*} $text head]} { return -code error "no .subckt bias in $netlist" }
-    set from [lindex $head 1]
-    set to [string first "\n.ends" $text $from]
-    if {$to < 0} { return -code error "the .subckt bias in $netlist has no .ends" }
-    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
-    set body [string range $text $from $to]
-    set nodes {}
-    foreach line [split $body \n] {
-        set words [regexp -all -inline {\S+} $line]
-        switch -regexp -- [string index [lindex $words 0] 0] {
-            {[NnMm]} { set these [lrange $words 1 4] }
-            {[RrCc]} { set these [lrange $words 1 2] }
-            default { continue }
-        }
-        foreach node $these {
-            if {[lsearch -exact $ports $node] < 0 && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
-        }
-    }
-    return $nodes
-}
+proc loopdeck::bias_nodes {netlist} { return [deck::inner_nodes $netlist bias] }
 
 # The bias cell's operating point at ICODE: {vbd-value ic-list}, the initial conditions of every
 # node of the cell in the core (xcore.*), so that the loop starts with its pump currents in place.

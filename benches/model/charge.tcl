@@ -181,23 +181,7 @@ proc charge::schedule {ks d1 d2 bbds} {
 # an operating point of the whole pfddac, whose first Newton steps find the matrix singular at the
 # flops' devices (their unused thermal nodes) until gmin stepping gets past them.
 proc charge::bias_ic {header netlist dir icode} {
-    set text [string tolower [deck::slurp $netlist]]
-    if {![regexp -indices {\n\.subckt\s+bias\s+[^\n]*} $text head]} { return -code error "charge: no .subckt bias in $netlist" }
-    set from [lindex $head 1]
-    set to [string first "\n.ends" $text $from]
-    set ports [lrange [regexp -all -inline {\S+} [string range $text {*}$head]] 2 end]
-    set nodes {}
-    foreach line [split [string range $text $from $to] \n] {
-        set w [regexp -all -inline {\S+} $line]
-        switch -regexp -- [string index [lindex $w 0] 0] {
-            {[nm]} { set these [lrange $w 1 4] }
-            {[rc]} { set these [lrange $w 1 2] }
-            default { continue }
-        }
-        foreach node $these {
-            if {[lsearch -exact $ports $node] < 0 && [lsearch -exact $nodes $node] < 0} { lappend nodes $node }
-        }
-    }
+    set nodes [deck::inner_nodes $netlist bias]
     set d "* charge: bias operating point, icode $icode\n.include \"$header\"\n.include \"$netlist\"\nvdd vdd 0 {vdd}\n"
     append d "xbias"
     foreach b {0 1 2 3} { if {($icode >> $b) & 1} { append d " vdd" } else { append d " 0" } }
