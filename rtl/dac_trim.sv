@@ -17,12 +17,14 @@
 //
 //     D(g) = theta(g) = (1 - g) <r> + (Tdp - L0) / Tv,      for 0 < theta < 1.
 //
-// The decision point's place (Tdp - L0) is not known well: the pfd cell's charge bench puts it at
-// the lock point of k = 0 at tt and 50 ps before it at ff, and mismatch moves it further. The trim
+// The decision point's place (Tdp - L0) is not known well: with bb's replica as the pfd cell now
+// draws it, the model bench's charge deck puts it 41 ps after the lock point of k = 0 at tt, 23 ps
+// at ss and 55 ps at ff (the earlier replica: 3 ps after it at tt, 50 ps before it at ff), and
+// mismatch moves it further. The trim
 // never uses it: it uses only the slope of D against the gain word, which is the same wherever
 // the decision point is, as long as theta stays inside (0, 1) at the gains it tries, i.e. the
 // decision point lies inside the range of t_ref - t_phi0 in lock, L0 .. L0 + Tv. A decision point
-// at or before L0 (the pfd cell's today) is outside it: bb never toggles in lock at g near 1, and
+// at or before L0 (the earlier replica's) is outside it: bb never toggles in lock at g near 1, and
 // the trim says so (dp_fail) and keeps gain_init. Near g = 1 the loop's ripple is small (it is
 // driven by the uncancelled charge, 1 - g), which keeps D straight in g there.
 //
