@@ -256,6 +256,45 @@ test core-5 {a core with a block the builder does not know fails} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------------------------------------
+# mmd_ic: the divider's ratio gates closed on the bits of N at the start.
+
+set mmd_cells ".subckt div23 clk mi p tgp tgn o m mb vdd vss\nNT1 pl tgn p vss nmos_lvt l=20n nfin=1\nNT2 pl tgp p vdd pmos_lvt l=20n nfin=1\n.ends\n.subckt mmd_last clk p r4 m vdd vss\nNA31 a a_y vdd vdd pmos_lvt l=20n nfin=1\nNI3 ab a vdd vdd pmos_lvt l=20n nfin=1\nNT1 pl a p vss nmos_lvt l=20n nfin=1\n.ends\n"
+set mmd_top ".subckt mmd clk ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss\nX0 clk m1 ratio0 mb1 m1 o0 m0 mb0 vdd vss div23\nX1 o0 m2 ratio1 mb1 m1 o1 m1 mb1 vdd vss div23\nX2 o1 m3 ratio2 mb2 m2 o2 m2 mb2 vdd vss div23\nX3 o2 ratio3 ratio4 m3 vdd vss mmd_last\n.ends\n"
+# The value that mmd_ic sets on NODE, from its .ic line.
+proc ic_of {line node} {
+    if {![regexp " v\\([string map {. \\.} $node]\\)=(\\S+)" " [string range $line 4 end]" -> v]} { return none }
+    return $v
+}
+
+test mmdic-1 {channel 24 (11000): only mmd_last's latch holds a 1; every gate closed} -setup {
+    set net [makeFile $mmd_cells m1.spice]
+    set top [makeFile $mmd_top m1.sp]
+} -body {
+    set l [loopdeck::mmd_ic xcore.xmmd. 24 0.7 $net $top]
+    lmap n {x0.pl x1.pl x2.pl x3.pl m1 mb1 m2 mb2 x3.a x3.ab x3.a_y} { ic_of $l xcore.xmmd.$n }
+} -result {0 0 0 0.7 0 0.7 0 0.7 0 0.7 0.7}
+
+test mmdic-2 {channel 13 (01101) and 18 (10010): each bit on its own cell, in the ring deck's names} -setup {
+    set net [makeFile $mmd_cells m2.spice]
+    set top [makeFile $mmd_top m2.sp]
+} -body {
+    set a [loopdeck::mmd_ic xmmd. 13 0.665 $net $top]
+    set b [loopdeck::mmd_ic xmmd. 18 0.665 $net $top]
+    list [lmap n {x0.pl x1.pl x2.pl x3.pl} { ic_of $a xmmd.$n }] [lmap n {x0.pl x1.pl x2.pl x3.pl} { ic_of $b xmmd.$n }] [ic_of $a xcore.xmmd.x0.pl]
+} -result {{0.665 0 0.665 0.665} {0 0.665 0 0} none}
+
+test mmdic-3 {a ratio out of range, a cell without a named node, a divider drawn otherwise fail} -setup {
+    set net [makeFile $mmd_cells m3.spice]
+    set top [makeFile $mmd_top m3.sp]
+    set noay [makeFile [string map {{NA31 a a_y vdd} {NA31 a a_z vdd}} $mmd_cells] m4.spice]
+    set other [makeFile [string map {{X2 o1 m3 ratio2 mb2 m2} {X2 o1 m3 ratio2 m2 mb2}} $mmd_top] m4.sp]
+} -body {
+    list [catch {loopdeck::mmd_ic xmmd. 7 0.7 $net $top}] [catch {loopdeck::mmd_ic xmmd. 32 0.7 $net $top}] \
+        [catch {loopdeck::mmd_ic xmmd. 24.5 0.7 $net $top}] [catch {loopdeck::mmd_ic xmmd. 24 0.7 $noay $top} m1] \
+        [string match *a_y* $m1] [catch {loopdeck::mmd_ic xmmd. 24 0.7 $net $other}] [catch {loopdeck::mmd_ic xmmd. 24 0 $net $top}]
+} -result {1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -166,6 +166,45 @@ proc loopdeck::context {args} {
 # A static code bit as a node: the rail that holds it.
 proc loopdeck::rail {bit} { return [expr {$bit ? "vdd" : "0"}] }
 
+# The divider's ratio latches at the start of a deck: an .ic line for the mmd instance PREFIX
+# (xmmd. in a ring deck, xcore.xmmd. in the loop deck) with every gate that takes a ratio bit
+# closed and its held bit at the bit of ratio NINT, the logic's reset ratio. The gates: cells 0
+# and 1 take ratio0 and ratio1 on a gate driven by cell 1's m1 and mb1, cell 2 ratio2 by its own m2
+# and mb2 (closed with m low and mb high, the idle state of the mod pulse), and mmd_last ratio3 on
+# a gate open while its state a is high (closed with a low, ab high and the precharged a_y high,
+# so that a's output stage holds it low). From uic with every node at 0 V, mmd_last's a sat near
+# 0.3 V for some 50 ps and its gate was half open: in a ring deck, whose ratio bits come from
+# drivers tied to the rails, ratio3 reached pl within 20 ps; in the loop deck the bits come
+# through the logic's drivers, whose first output comes at d_cosim's delay (20 ps, the bits 0
+# until then), the gate had closed on pl = 0 by the time ratio3 rose, and the first divider cycle
+# at channel 24 had no swallow: 16 VCO periods, where the ring deck's had 24
+# (docs/failures/power-preset-channel24.md). With the gates closed and the bits held from the
+# start, the first cycle no longer depends on when the drivers' outputs arrive. NETLIST (the leaf
+# cells) and MMD (spice/mmd.sp) are read to check that the nodes named are there.
+proc loopdeck::mmd_ic {prefix nint vdd netlist mmd} {
+    if {![string is integer -strict $nint] || $nint < 8 || $nint > 31} { return -code error "mmd_ic: no ratio $nint (8 to 31)" }
+    set vdd [measure::need_positive vdd $vdd]
+    foreach {cell nodes} {div23 {pl} mmd_last {a ab a_y pl}} {
+        set inner [deck::inner_nodes $netlist $cell]
+        foreach n $nodes {
+            if {[lsearch -exact $inner $n] < 0} { return -code error "mmd_ic: the $cell cell in $netlist has no node $n" }
+        }
+    }
+    set text "\n[string tolower [deck::slurp $mmd]]"
+    set from [string first "\n.subckt mmd " $text]
+    if {$from < 0} { return -code error "mmd_ic: no .subckt mmd in $mmd" }
+    set body [string range $text $from [string first "\n.ends" $text $from]]
+    foreach line {{x0 clk m1 ratio0 mb1 m1 } {x1 o0 m2 ratio1 mb1 m1 } {x2 o1 m3 ratio2 mb2 m2 } {x3 o2 ratio3 ratio4 m3 }} {
+        if {[string first "\n$line" $body] < 0} { return -code error "mmd_ic: $mmd has no instance line \"$line...\": the gates' nodes are not the ones named here" }
+    }
+    set bit {}
+    foreach b {0 1 2 3} { lappend bit [expr {(($nint >> $b) & 1) ? $vdd : 0}] }
+    set ic ".ic v(${prefix}m1)=0 v(${prefix}mb1)=$vdd v(${prefix}m2)=0 v(${prefix}mb2)=$vdd"
+    foreach b {0 1 2} { append ic " v(${prefix}x$b.pl)=[lindex $bit $b]" }
+    append ic " v(${prefix}x3.a)=0 v(${prefix}x3.ab)=$vdd v(${prefix}x3.a_y)=$vdd v(${prefix}x3.pl)=[lindex $bit 3]"
+    return $ic
+}
+
 # The per-band pump-current code: the band's entry of rtl/icode_table.svh (its one line of
 # 4'dN codes, bands 0 to 7).
 proc loopdeck::icode_of_band {root band} {
@@ -244,6 +283,8 @@ proc loopdeck::ring_frequency {ctx band vc {periods 8} {fest 1.6e9}} {
     append text ".ic v(vdd)=$vdd v(vctrl)=$vc v(osc)=0 v(xvco.n2)=$vdd v(xvco.n3)=0 v(phi0)=0 v(phi1)=0"
     foreach ff {x0 x1} { append text " v(xret.$ff.qb)=$vdd v(xret.$ff.r_y)=$vdd v(xret.$ff.x)=$vdd v(xret.$ff.n1)=$vdd" }
     append text "\n"
+    # The divider's ratio gates closed on the bits of N, as in the loop deck (loopdeck::mmd_ic).
+    append text "[mmd_ic xmmd. $nint $vdd [dict get $ctx netlist] [file join [dict get $ctx root] spice mmd.sp]]\n"
     append text "[dict get $ctx options]\n"
     set tstop [format %.4g [expr {($periods + 8.0) / $fest}]]
     append text ".tran 1p $tstop 0 [dict get $ctx tmax] uic\n"
@@ -885,6 +926,10 @@ proc loopdeck::deck {ctx p name tstop args} {
     append text ".ic v(phi0)=0 v(xcore.phi1)=0"
     foreach ff {x0 x1} { append text " v(xcore.xret.$ff.qb)=$vdd v(xcore.xret.$ff.r_y)=$vdd v(xcore.xret.$ff.x)=$vdd v(xcore.xret.$ff.n1)=$vdd" }
     append text "\n"
+    # The divider's ratio gates closed on the bits of the logic's reset ratio N, as in the preset's
+    # ring decks, so that the first divider cycle does not hang on the drivers' first output
+    # (loopdeck::mmd_ic).
+    append text "[mmd_ic xcore.xmmd. [dict get $ctx nint] $vdd [dict get $ctx netlist] [file join [dict get $ctx root] spice mmd.sp]]\n"
     append text "[dict get $ctx options]\n"
     append text ".tran 1p $tstop 0 [dict get $ctx tmax] uic\n"
     append text ".control\n"
