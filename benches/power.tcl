@@ -24,8 +24,9 @@
 # any failure.
 #
 # Cost: the whole deck costs about 2.5 s of one core a nanosecond at tt; 36 reference periods
-# (about 149 ns from the start) and the presets. Measured at channel 16+1/8, tt (2026-12-19,
-# 524 transistors): 690 s of one core in all, 11.6 minutes of wall time.
+# (about 149 ns from the start) and the presets. Measured at channel 24, tt (2026-12-19, 11:51 to
+# 12:05 UTC, commit 7e87712, 527 transistors): 776 s of one core in all (90 s of it the lock
+# probe), 14.2 minutes of wall time.
 
 set root [pwd]
 foreach part {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/lib/loopdeck.tcl benches/power/measure.tcl benches/power/deck.tcl} {
