@@ -7,6 +7,7 @@
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
 #   make logic                             the logic's self-checking bench (bench logic); the flow is not built yet
 #   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
+#   make tuning                            the tuning curves at tt, -40 and 125 C, four points a band (bench ring), and their plot
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -16,7 +17,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic
+.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -81,15 +82,29 @@ pending:
 # pending list. Fails when a test fails or signoff's verdict is FAIL or ERROR.
 test: unit-tests signoff pending
 
-# The README's two plots, from the runs of a signoff run (or of `signoff sim ... --out DIR`): the
-# tuning curves at tt (-40 and 125 C) and the lock transient at tt, channel 16+1/8.
+# The tuning curves' plot: the ring bench at tt, -40 and 125 C, with four points a band
+# (RING_POINTS=4: the ends, which the rows read, and a third and two thirds of the window; a
+# signoff run's ring bench runs the ends alone), then scripts/plot_tuning.py from the two runs'
+# ring_curves.csv. Its title names the runs' folder and TUNINGNAME (say, the date, time and
+# commit). About 250 s of one core for each temperature.
+TUNINGRUN ?= build/tuning
+TUNINGNAME ?= $(TUNINGRUN), four points a band
+tuning:
+	$(MAKE) --no-print-directory netlist spiceinit
+	RING_POINTS=4 signoff sim $(CONFIG) ring --corner tt --at temp=-40 --out $(TUNINGRUN)/m40
+	RING_POINTS=4 signoff sim $(CONFIG) ring --corner tt --at temp=125 --out $(TUNINGRUN)/p125
+	@mkdir -p docs/plots
+	python3 scripts/plot_tuning.py "tt -40 C=$(TUNINGRUN)/m40/spec/ring/tt_temp_-40/ring_curves.csv" \
+	    "tt 125 C=$(TUNINGRUN)/p125/spec/ring/tt_temp_125/ring_curves.csv" docs/plots/tuning_tt.png \
+	    --title "Ring tuning curves, tt, transistors ($(TUNINGNAME))"
+
+# The README's lock plot, from the runs of a signoff run (or of `signoff sim ... --out DIR`): the
+# lock transient at tt, channel 16+1/8. (The tuning curves' plot comes from `make tuning`: a
+# signoff run's ring bench runs two points a band.)
 RUN ?= build/signoff/deltatile
 RUNNAME ?= $(RUN)
 plots:
 	@mkdir -p docs/plots
-	python3 scripts/plot_tuning.py "tt -40 C=$(RUN)/spec/ring/tt_temp_-40/ring_curves.csv" \
-	    "tt 125 C=$(RUN)/spec/ring/tt_temp_125/ring_curves.csv" docs/plots/tuning_tt.png \
-	    --title "Ring tuning curves, tt, transistors ($(RUNNAME))"
 	python3 scripts/plot_lock.py $(RUN)/spec/loop/tt_frac_16.125/loop_cycles.csv docs/plots/lock_tt.png \
 	    --title "Lock transient, tt, channel 16+1/8, transistors ($(RUNNAME))"
 

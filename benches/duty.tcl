@@ -50,11 +50,15 @@ set seeds {}
 for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
 # Start-up skipped, whole periods measured after it, and the largest time step. From the uic
 # start the duty at clk_out settles within two periods (tt, nominal and seed 1: from the third
-# period on, each period's duty is within 0.003 % of the rest), so 0.4 ns are skipped and four
-# whole periods are measured (the run holds five). The largest step, 1 ps, is a sixth of an edge
-# of clk_out; the steps taken are shorter still (the edges set them).
+# period on, each period's duty is within 0.003 % of the rest), so 0.4 ns are skipped and one
+# whole period is measured (the run holds two at 0.9 of the frequency asked: a seed or a search
+# point slower than that fails, as with more periods). Four periods were measured before, in runs
+# of 1.33 ns a seed in place of 0.77 ns; the processor time goes with the simulated time, and the
+# figures of the two (the same 30 seeds, tt) are compared in docs/failures/ring-duty-run-cost.md. The
+# largest step, 1 ps, is a sixth of an edge of clk_out; the steps taken are shorter still (the
+# edges set them).
 set t_skip 0.4e-9
-set need 4
+set need 1
 set tmax 1.0e-12
 
 proc fail {message} {

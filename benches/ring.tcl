@@ -37,14 +37,15 @@
 # included, fails the bench: no point is run again after a stop.
 #
 # Prints, as `name = number`: f_low_ghz (band 0 at vc_lo), f_high_ghz (band 7 at vc_hi),
-# overlap_pct (the least over the seven adjacent pairs, see ring::overlap), vc_lo, vc_hi,
-# kvco_b0_ghz_per_v .. kvco_b7_ghz_per_v (each band's gain at mid-window) and slope_min_ghz_per_v
-# (the least slope between adjacent points of any band: negative if a curve is not monotonic);
-# '#' lines say which pair set the overlap and give each band's ends. Writes the curves to
+# overlap_pct (the least over the seven adjacent pairs, see ring::overlap), vc_lo, vc_hi, points
+# (a band), cpu_s, and with three points a band or more (RING_POINTS, below) kvco_b0_ghz_per_v ..
+# kvco_b7_ghz_per_v (each band's gain at mid-window) and slope_min_ghz_per_v (the least slope
+# between adjacent points of any band: negative if a curve is not monotonic); '#' lines say which
+# pair set the overlap and give each band's ends. Writes the curves to
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 4 points, about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
+# Cost: 8 bands x 2 points (x 4 with RING_POINTS=4), about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
 # first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
 # band above (about 1.3 to 3.3 ns) and a largest step of 2 ps or a fiftieth of that band's period
 # if smaller. The processor time goes with the simulated time over the largest step (2 to 3.5 s
@@ -76,12 +77,24 @@ proc window {} {
     return [pump_window $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root [file join $env(SIGNOFF_DIR) window]]
 }
 
-# Points per band over the window, equally spaced: the two ends (band 0's bottom, band 7's top
-# and each band's ends for the overlap) and two interior points at a third and two thirds of the
-# window, whose difference is the gain at mid-window (ring::mid_gain). They are the ends and the
-# third and fifth of the seven points the bench ran before: the same control voltages, the same
-# gain.
-set npoints 4
+# Points per band over the window, equally spaced. The rows need the two ends alone (band 0's
+# bottom, band 7's top and each band's ends for the overlap), and the bench runs just those: two
+# transients a band, 16 a corner-temperature point. Each end is the same control voltage, run
+# for the same length with the same largest step (both set by the same end of the band above),
+# as in the four-point runs, so f_low, f_high and the overlap are the same figures. The tuning
+# curves' plot, the gains at mid-window (ring::mid_gain) and the least slope between adjacent
+# points (that each curve rises, so that its ends are its extremes) need interior points: with
+# RING_POINTS=4 in the environment (`make tuning` sets it) the bench runs four points a band, the
+# ends and a third and two thirds of the window (the third and fifth of the seven points the bench
+# once ran), and prints those figures too. It prints `points` either way.
+set npoints 2
+if {[info exists env(RING_POINTS)] && $env(RING_POINTS) ne ""} {
+    set npoints $env(RING_POINTS)
+    if {![string is integer -strict $npoints] || $npoints < 2 || $npoints > 7} {
+        puts "ring: FAIL: RING_POINTS must be 2 to 7 points a band, not '$npoints'"
+        exit 1
+    }
+}
 # Start-up skipped before counting crossings: the first n_skip rising crossings (from the initial
 # conditions the ring's first two periods are short: 27 % and 72 % of the settled one in band 0 at
 # ss, -40 C) and every crossing before t_skip (at the bottom of the window the bias settles
@@ -257,9 +270,11 @@ foreach band $bands {
         puts $csv "$band,[lindex $vcs $i],[format %.5f $f]"
     }
     dict set curves $band [list [lindex $points 0 1] [lindex $points end 1]]
-    dict set gains $band [ring::mid_gain $points]
-    set s [ring::least_slope $points]
-    if {$slope_min eq "" || $s < $slope_min} { set slope_min $s; set slope_at $band }
+    if {$npoints >= 3} {
+        dict set gains $band [ring::mid_gain $points]
+        set s [ring::least_slope $points]
+        if {$slope_min eq "" || $s < $slope_min} { set slope_min $s; set slope_at $band }
+    }
 }
 close $csv
 if {[catch {ring::overlap $curves} result]} { fail $result }
@@ -273,15 +288,22 @@ foreach band $bands {
     puts [format "# band %d: %.3f GHz at vc_lo, %.3f GHz at vc_hi" $band $fb $ft]
 }
 puts [format "# overlap set by bands %d and %d" $pair [expr {$pair + 1}]]
-puts [format "# least slope in band %d" $slope_at]
+if {$npoints >= 3} {
+    puts [format "# least slope in band %d" $slope_at]
+} else {
+    puts "# two points a band (the ends): no gain at mid-window and no least slope measured (RING_POINTS=4, make tuning)"
+}
 puts [format "f_low_ghz = %.4f" [lindex [dict get $curves 0] 0]]
 puts [format "f_high_ghz = %.4f" [lindex [dict get $curves 7] 1]]
 puts [format "overlap_pct = %.2f" $overlap]
 puts [format "vc_lo = %.4f" $vc_lo]
 puts [format "vc_hi = %.4f" $vc_hi]
-foreach band $bands {
-    puts [format "kvco_b%d_ghz_per_v = %.3f" $band [dict get $gains $band]]
+if {$npoints >= 3} {
+    foreach band $bands {
+        puts [format "kvco_b%d_ghz_per_v = %.3f" $band [dict get $gains $band]]
+    }
+    puts [format "slope_min_ghz_per_v = %.3f" $slope_min]
 }
-puts [format "slope_min_ghz_per_v = %.3f" $slope_min]
+puts [format "points = %d" $npoints]
 puts [format "cpu_s = %.1f" $cpu]
 exit 0

@@ -60,6 +60,16 @@ set g {}
 foreach {t v} $w { lappend g $t [expr {$t < 0.15e-9 ? 0.7 * (int($t / 20e-12) % 2) : $v}] }
 check "crossings before t_skip are left out" [near [dict get [duty::duty_pct $g 0.35 0.2e-9 6] duty_pct] 40.0 0.02]
 
+# --- duty::duty_pct with one whole period (the bench's need): the run as the bench sizes it,
+# t_skip 0.4 ns and two periods at 0.9 of 6 GHz (0.77 ns)
+set w1 [pulse $T 0.47 10e-12 0.25e-12 0.77e-9]
+set r1 [duty::duty_pct $w1 0.35 0.4e-9 1]
+check "one whole period of a 47 % pulse reads 47.00 % and counts 1" [expr {[near [dict get $r1 duty_pct] 47.0 0.02] && [dict get $r1 periods] == 1}]
+set w2 [pulse [expr {$T / 0.9}] 0.53 10e-12 0.25e-12 0.77e-9]
+check "a ring 10 % slow still holds one whole period: 53 % reads 53.00 %" [near [dict get [duty::duty_pct $w2 0.35 0.4e-9 1] duty_pct] 53.0 0.02]
+set w3 [pulse [expr {$T / 0.5}] 0.5 10e-12 0.25e-12 0.77e-9]
+check "a ring at half the frequency holds no whole period after t_skip and fails" [fails {duty::duty_pct $w3 0.35 0.4e-9 1}]
+
 # --- duty::duty_pct: missing or garbled input fails
 check "an empty waveform fails" [fails {duty::duty_pct {} 0.35 0.2e-9 6}]
 check "a flat waveform (no crossings) fails" [fails {duty::duty_pct {0 0.1 1e-9 0.1 2e-9 0.1} 0.35 0 1}]

@@ -113,6 +113,15 @@ set pts {{0.20 2.0} {0.30 2.5} {0.40 3.0} {0.50 5.0} {0.60 5.5} {0.70 8.0}}
 check "mid_gain of six points uses the third and fourth (20 GHz/V)" [near [ring::mid_gain $pts] 20.0 1e-9]
 check "descending control voltages fail" [fails {ring::least_slope {{0.3 1} {0.2 2}}}]
 
+# --- the bench's points a band (RING_POINTS): anything but 2 to 7 fails before any simulation
+set bench [file join [file dirname [info script]] .. benches ring.tcl]
+foreach bad {1 8 four 2.5} {
+    set env(RING_POINTS) $bad
+    set code [catch {exec tclsh $bench 2>@1} out]
+    check "RING_POINTS=$bad fails, saying why" [expr {$code == 1 && [string match "*RING_POINTS must be 2 to 7*" $out]}]
+}
+unset env(RING_POINTS)
+
 file delete -force $tmp
 puts "[expr {$checks - $failures}] passed, $failures failed"
 exit [expr {$failures ? 1 : 0}]
