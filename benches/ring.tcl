@@ -45,18 +45,18 @@
 # $SIGNOFF_DIR/ring_curves.csv (band,vctrl,f_ghz). Exits 1, saying why, when an input is
 # missing, a simulation fails or a crossing is missing.
 #
-# Cost: 8 bands x 2 points (x 4 with RING_POINTS=4), about 75 devices of ring and buffer and some 180 of loads. Band 7 runs
-# first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each lower band takes its length from the
-# band above (about 1.3 to 3.3 ns) and a largest step of 2 ps or a fiftieth of that band's period
-# if smaller. The processor time goes with the simulated time over the largest step (2 to 3.5 s
+# Cost: 8 bands x 2 points (x 4 with RING_POINTS=4), about 75 devices of ring and buffer and
+# some 180 of loads. Band 7 runs first (1.6 ns, 1.2 ps largest step, enough for 16 GHz); each
+# lower band takes its length from the band above (about 1.3 to 3.3 ns) and a largest step of
+# 2 ps or a fiftieth of that band's period if smaller. The processor time goes with the simulated time over the largest step (2 to 3.5 s
 # of one core a nanosecond at 2 ps, 6 s at 1.2 ps). Prints cpu_s, the processor time of every
 # ngspice run.
-# Measured (2026-12-19, 08:15 to 08:28 UTC, `signoff sim signoff/deltatile.toml ring --corner C
-# --at temp=T` at each corner and temperature, the code of commit 9fc0ee7, two runs at once on a
-# shared machine), cpu_s at -40 / 125 C: tt 140 / 135 s, ss 207 / 210 s, ff 110 / 138 s; 940 s of
-# one core over the six points (4465 s with seven points, six crossings after 1 ns and band 7's
-# first run 3 ns). Each point's wall time is its cpu_s and a few seconds (the pump window). No
-# point ran twice.
+# Measured (2026-12-19, `signoff sim signoff/deltatile.toml ring --corner tt --at temp=-40`, two
+# runs at once): 86.7 s of one core with two points a band (12:10 UTC, commit cb3aa57), 167.5 s
+# with four (12:05 UTC, the code of commit 7e87712), the same f_low, f_high and overlap
+# (docs/failures/ring-duty-run-cost.md). In CI's signoff run of 09:31 UTC, four points a band on a
+# loaded machine: 220 to 286 s a point, 1476 s over the six. Each point's wall time is its cpu_s
+# and a few seconds (the pump window). No point ran twice.
 
 set root [pwd]
 if {![file isfile [file join $root benches ring measure.tcl]]} {
