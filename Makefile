@@ -17,7 +17,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning
+.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning plot-tuning
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -93,10 +93,14 @@ tuning:
 	$(MAKE) --no-print-directory netlist spiceinit
 	RING_POINTS=4 signoff sim $(CONFIG) ring --corner tt --at temp=-40 --out $(TUNINGRUN)/m40
 	RING_POINTS=4 signoff sim $(CONFIG) ring --corner tt --at temp=125 --out $(TUNINGRUN)/p125
+	$(MAKE) --no-print-directory plot-tuning TUNINGRUN=$(TUNINGRUN) TUNINGNAME="$(TUNINGNAME)"
+
+# The tuning curves' plot alone, from the two runs of `make tuning` under TUNINGRUN.
+plot-tuning:
 	@mkdir -p docs/plots
-	python3 scripts/plot_tuning.py "tt -40 C=$(TUNINGRUN)/m40/spec/ring/tt_temp_-40/ring_curves.csv" \
-	    "tt 125 C=$(TUNINGRUN)/p125/spec/ring/tt_temp_125/ring_curves.csv" docs/plots/tuning_tt.png \
-	    --title "Ring tuning curves, tt, transistors ($(TUNINGNAME))"
+	python3 scripts/plot_tuning.py "tt -40 C=$$(ls $(TUNINGRUN)/m40/spec/ring/tt_temp_-40*/ring_curves.csv | head -1)" \
+	    "tt 125 C=$$(ls $(TUNINGRUN)/p125/spec/ring/tt_temp_125*/ring_curves.csv | head -1)" docs/plots/tuning_tt.png \
+	    --title "Ring tuning, tt, transistors ($(TUNINGNAME))"
 
 # The README's lock plot, from the runs of a signoff run (or of `signoff sim ... --out DIR`): the
 # lock transient at tt, channel 16+1/8. (The tuning curves' plot comes from `make tuning`: a

@@ -49,7 +49,12 @@ row needs at least 30).
 **Fix.** The ring bench runs the two ends a band (16 transients a point); with RING_POINTS=4 in
 the environment it runs four points a band and prints the gains at mid-window and the least
 slope too. `make tuning` runs it so at tt, -40 and 125 C, for the tuning curves' plot
-(docs/plots/tuning_tt.png), whose title names its runs. The duty bench measures one whole period
+(docs/plots/tuning_tt.png), whose title names its runs: at 12:17 to 12:24 UTC on commit 60f0fc7
+(the plot drawn again from the same runs by `make plot-tuning` once its path to the runs' folders
+was mended), the same figures as the four-point runs before (tt -40 C as above; tt 125 C f_low
+1.4546, f_high 9.2841 GHz, overlap 56.12 %), with the least slope 1.899 and 2.531 GHz/V, and 156.4
+and 162.0 s of one core. A RING_POINTS=4 run through signoff on commit cb3aa57 (12:13 UTC, tt
+-40 C) printed the same figures, gains and least slope as the run before, in 158.7 s. The duty bench measures one whole period
 a seed after the 0.4 ns start-up. At tt the two came down from 404 s to 232 s of one core; over
 CI's six ring points and three duty corners, from about 1476 + 1070 s to, in the same proportions,
 about 770 + 660 s.
