@@ -29,7 +29,8 @@
 #     15 mV sigma normal law; the units' currents of each seed relative to their mean go to the
 #     model's fractional spur.
 #  6. The filter: R1, C1, C2, R2 and C3 of the lpf cell in $SIGNOFF_NETLIST, times this corner's
-#     rfac and cfac from $SIGNOFF_HEADER.
+#     rfac and cfac from $SIGNOFF_HEADER; and R1 with the fast-lock switch on (and off, a check),
+#     from the cell's impedance at cp at mid-window (benches/model/fastlock.tcl).
 #  7. The loop's sampling: the reference rate, 250 MHz (the model compares once a period).
 #  8. At the typical corner, the noise estimate's measurements (benches/model/noise.tcl,
 #     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
@@ -45,7 +46,7 @@
 # ngspice run and of the model's Python.
 
 set root [pwd]
-foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl} {
+foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/fastlock.tcl} {
     if {![file isfile [file join $root $f]]} { puts "model: FAIL: no $f under $root: run in the project's root"; exit 1 }
     source [file join $root $f]
 }
@@ -325,6 +326,12 @@ if {[catch {
     set r2 [cell_value $netlist lpf R2 $rfac $cfac]
     set c3 [cell_value $netlist lpf C3 $rfac $cfac]
     puts "# filter: R1 [format %.1f $r1] ohm, C1 [format %.2f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF, R2 [format %.1f $r2] ohm, C3 [format %.3f [expr {$c3 * 1e12}]] pF"
+    set fl [fastlock::measure $header $netlist [file join $dir fastlock] $vc_mid $c1 $c2 $c3 $r2]
+    set cpu [expr {$cpu + [dict get $fl cpu_s]}]
+    set r1f [dict get $fl r1_on]
+    if {abs([dict get $fl r1_off] / $r1 - 1) > 0.01} { error "the lpf cell's R1 with the fast-lock switch off measures [format %.1f [dict get $fl r1_off]] ohm, not the netlist's [format %.1f $r1]" }
+    puts "# filter: R1 with the fast-lock switch on [format %.1f $r1f] ohm, off [format %.1f [dict get $fl r1_off]] ohm (impedance at cp, 10 kHz, cp at [format %.4f $vc_mid] V)"
+    puts "r1_fast_ohm = [format %.2f $r1f]"
 
     # 8. the noise estimate's measurements, typical corner
     set noise_json ""
@@ -358,7 +365,7 @@ if {[catch {
     append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
     append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
     append j " \"bb_offset_s\": [jnum [expr {[dict get $ch bb_point] - [dict get $ch lock0]}]],\n"
-    append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2], \"r2_ohm\": [jnum $r2], \"c3_f\": [jnum $c3],\n"
+    append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2], \"r2_ohm\": [jnum $r2], \"c3_f\": [jnum $c3], \"r1f_ohm\": [jnum $r1f],\n"
     append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
     append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
     append j " \"fref_hz\": 250000000.0,\n"

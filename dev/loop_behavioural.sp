@@ -56,7 +56,7 @@ Bk ksum 0 V='v(k0)+v(k1)+v(k2)+v(k3)+v(k4)+v(k5)+v(k6)+v(k7)+v(k8)+v(k9)+v(k10)+
 Bcp 0 cp I='iu*(16*v(up) - (16 - v(ksum))*v(dn0) - v(ksum)*v(dn1))'
 
 * the loop filter cell and the ring's gate load
-Xlpf cp vctrl hold vdd 0 lpf
+Xlpf cp vctrl hold 0 vdd 0 lpf
 Cring vctrl 0 20f
 
 .ic v(ph)={ph0} v(cp)={vlock} v(vctrl)={vlock} v(xlpf.nz)={vlock}

@@ -12,7 +12,10 @@ measured at this corner in the same run (its model_params.json), by the phase-do
   settle_ns
       a 5 % channel step from 16+1/8 (up, or down where up leaves the band), no band search: the
       time after which the output frequency, averaged over 16 reference periods, stays within
-      100 ppm of the new channel (model/pll.py settle_time).
+      100 ppm of the new channel (model/pll.py settle_time), with the fast-lock mode that the hop
+      starts (rtl/fast_lock.sv: FAST_CYCLES reference cycles at the pump code FAST_ICODE with R1
+      at the bench's r1f_ohm, rtl/regs.sv's reset values; none when the parameters have no
+      r1f_ohm). settle_nofast_ns: the same step with the mode off (CTRL.FAST_EN = 0).
   frac_spur_dbc (and frac_spur_dwa_dbc, frac_spur_thermo_dbc)
       channel 16+1/64, the sideband at 3.906 MHz after the DAC-gain trim has converged (the
       algorithm of rtl/dac_trim.sv, its parameters read from that file, model/dac_trim.py), with
@@ -67,7 +70,7 @@ def name(n, f):
     return f"{n}" if w == 0 else f"{n}+{w}/64"
 
 
-def settle(p, table):
+def settle(p, table, fast=None):
     n0, f0 = 16, 0.125
     fc0 = (n0 + f0) * p.fref_hz
     band = pll.band_search(p, fc0)
@@ -79,7 +82,7 @@ def settle(p, table):
         n1, f1 = int(ratio), word / 65536
         fc1 = (n1 + f1) * p.fref_hz
         if lo <= fc1 <= hi:
-            t = pll.settle_time(p, n0, f0, n1, f1, band, icode, periods=2000)
+            t = pll.settle_time(p, n0, f0, n1, f1, band, icode, periods=2000, fast=fast)
             return t, (n0, f0, n1, f1, band, icode, factor)
     raise ValueError(f"band {band} ({lo / 1e9:.3f} to {hi / 1e9:.3f} GHz) holds neither a 5 % step up nor down from 16+1/8")
 
@@ -200,10 +203,16 @@ def main(argv=None):
     print(f"peaking_channel = {pk[0] + pk[1]:.6f}")
 
     try:
-        t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table)
+        fl = pll.fast_lock(p)
+        t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table, fast=fl)
+        mode = ("no fast-lock mode (the parameters have no r1f_ohm)" if fl is None else
+                f"fast-lock mode {fl.cycles} cycles at icode {fl.icode}, R1 {fl.r1_ohm:.1f} ohm (from {p.r1_ohm:.1f})")
         print(f"# settle: channel {n0 + f0:.6f} -> {n1 + f1:.6f} ({(factor - 1) * 100:+.0f} %), band {band}, icode {icode}, "
-              "to 100 ppm over 16-period means")
+              f"to 100 ppm over 16-period means; {mode}")
         print(f"settle_ns = {t * 1e9:.2f}")
+        if fl is not None:
+            t0, _ = settle(p, table)
+            print(f"settle_nofast_ns = {t0 * 1e9:.2f}")
     except ValueError as e:
         failed.append("settle")
         print(f"# settle: no figure: {e}")

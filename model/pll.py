@@ -87,6 +87,7 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 ICODE_TABLE = ROOT / "rtl" / "icode_table.svh"
+REGS = ROOT / "rtl" / "regs.sv"
 FREF = 250e6
 
 
@@ -110,6 +111,8 @@ class Params:
     r1_ohm, c1_f, c2_f  the filter, with the corner's rfac and cfac
     r2_ohm, c3_f the filter's third pole: R2 from cp to vctrl (the ring's node), C3 from vctrl to
                  vss (0 and 0: no pole, vctrl = cp)
+    r1f_ohm      R1 with the fast-lock switch on (R5 and the gate across R1, measured on the lpf
+                 cell by the model bench at mid-window); 0: the cell has no such switch
     unit_sigma   the unit currents' relative spread (one sigma) under mismatch
     units_rel    measured unit currents over their mean, one list of 16 a seed (may be empty)
     iup_sigma    the up source's relative spread over sixteen units
@@ -135,6 +138,7 @@ class Params:
     r2_ohm: float = 0.0
     c3_f: float = 0.0
     iup_sigma: float = 0.0
+    r1f_ohm: float = 0.0
     fref_hz: float = FREF
     notes: dict = field(default_factory=dict)
 
@@ -161,6 +165,8 @@ class Params:
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
+        if not (isinstance(self.r1f_ohm, (int, float)) and math.isfinite(self.r1f_ohm) and 0 <= self.r1f_ohm < self.r1_ohm):
+            raise ValueError(f"r1f_ohm must be 0 (no fast-lock switch) or a positive number below r1_ohm, not {self.r1f_ohm!r}")
         if self.r2_ohm < 0 or self.c3_f < 0 or (self.c3_f > 0) != (self.r2_ohm > 0):
             raise ValueError("r2_ohm and c3_f must both be positive, or both 0 (no third pole)")
         if not self.vc_lo < self.vc_hi:
@@ -202,6 +208,28 @@ def read_icode_table(path=ICODE_TABLE):
     if len(codes) != 8 or any(c > 15 for c in codes):
         raise ValueError(f"{path}: the ICODE_TABLE line holds {codes}, not eight codes 0..15")
     return codes
+
+
+def read_fast_lock(path=REGS):
+    """(cycles, icode): the fast-lock mode's reset values, the `parameter int FAST_CYCLES_RST` and
+    `FAST_ICODE_RST` defaults of rtl/regs.sv (the FAST register's fields, 8 and 4 bits)."""
+    text = Path(path).read_text()
+    found = dict(re.findall(r"parameter\s+int\s+(FAST_CYCLES_RST|FAST_ICODE_RST)\s*=\s*(\d+)", text))
+    if set(found) != {"FAST_CYCLES_RST", "FAST_ICODE_RST"}:
+        raise ValueError(f"{path}: no default for {', '.join(sorted({'FAST_CYCLES_RST', 'FAST_ICODE_RST'} - set(found)))}")
+    cycles, icode = int(found["FAST_CYCLES_RST"]), int(found["FAST_ICODE_RST"])
+    if cycles > 255 or icode > 15:
+        raise ValueError(f"{path}: FAST_CYCLES_RST {cycles} or FAST_ICODE_RST {icode} does not fit its field")
+    return cycles, icode
+
+
+def fast_lock(p, path=REGS):
+    """The fast-lock mode that a hop starts, as the product's reset values set it (a FastLock), or
+    None when the parameters have no switch (r1f_ohm = 0) or the count is 0."""
+    cycles, icode = read_fast_lock(path)
+    if p.r1f_ohm <= 0 or cycles == 0:
+        return None
+    return FastLock(cycles, icode, p.r1f_ohm)
 
 
 # ----------------------------------------------------------------------------- the blocks
@@ -395,6 +423,11 @@ class Filter:
         """Every node up by dv (the network's charge moved to another level)."""
         self.qt += self.ct * dv
 
+    def set_r1(self, r1):
+        """R1 changed (the fast-lock switch), every node's voltage kept."""
+        self.r1 = r1
+        self.lam = self.ct / (r1 * self.c1 * self.c2)
+
     def step(self, i, t):
         """Drive current i (A, into cp) for t seconds; returns the integral of v over the step."""
         if t <= 0:
@@ -416,6 +449,7 @@ class Filter3:
     the step follows mode by mode."""
 
     def __init__(self, r1, c1, c2, v0, r2, c3):
+        self.r1, self.c1, self.c2, self.r2, self.c3 = r1, c1, c2, r2, c3
         g1, g2 = 1 / r1, 1 / r2
         A = np.array([[-g1 / c1, g1 / c1, 0.0],
                       [g1 / c2, -(g1 + g2) / c2, g2 / c2],
@@ -438,6 +472,12 @@ class Filter3:
     def shift(self, dv):
         dz = self.Vi @ np.full(3, dv)
         self.z = [z + d for z, d in zip(self.z, dz.tolist())]
+
+    def set_r1(self, r1):
+        """R1 changed (the fast-lock switch), the three node voltages kept."""
+        x = self.V @ np.asarray(self.z)
+        self.__init__(r1, self.c1, self.c2, 0.0, self.r2, self.c3)
+        self.z = (self.Vi @ x).tolist()
 
     def step(self, i, t):
         if t <= 0:
@@ -533,7 +573,7 @@ def bend_at(p, k):
 
 
 def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None, units=None,
-             dwa=False, share=True, gain_word=1.0, trim=None, record_from=0, residues=None):
+             dwa=False, share=True, gain_word=1.0, trim=None, record_from=0, residues=None, fast=None):
     """The loop in time, one comparison a reference period, from lock at the channel (or from
     start = (n_int0, frac0): locked at that channel, then switched at n = 0 to this one).
     ref_delay(n): the reference's phase in seconds (default 0). units: sixteen unit currents
@@ -542,6 +582,10 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     accumulator while cal_f), or None for a fixed gain_word. residues: a divider error for each
     cycle (0..1 of a VCO period) in place of the accumulator's: the divider edge n comes r_n Tv
     before the channel's grid (Meninger's model of a white quantization error).
+    fast: the fast-lock mode after the step, a FastLock (or None: none): for its first `cycles`
+    comparisons from n = 0 the units and the up source run at the pump code `icode` and R1 is
+    `r1_ohm` (R1 with the switched branch across it), then both are restored between two
+    comparisons (rtl/fast_lock.sv).
     Returns arrays per comparison: t_ref, theta (d at the reference edge), vctrl, q, bb, te
     (t_ref - t_phi0 - L0 - q Tv / 16), r, gain."""
     c = loop_constants(p, n_int, frac, band, icode)
@@ -569,6 +613,11 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     gain = p.dac_gain
     dpoint = L0 + p.bb_offset_s
     word = c["word"]
+    scale, fast_cycles = 1.0, 0
+    if fast is not None and fast.cycles > 0:
+        fast_cycles = int(fast.cycles)
+        scale = unit_current(p, fast.icode) / iu
+        flt.set_r1(fast.r1_ohm)
     acc = 0
     e = 0.0
     pointer = 0
@@ -610,7 +659,12 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         tphi = (count * tv - L0 + d - slope * t_now) / (1 - slope)
         if tphi < t_now:
             tphi = t_now
+        if fast_cycles and n == fast_cycles:
+            scale = 1.0
+            flt.set_r1(c["r1"])
         segs = segments(total, late, mean, t_ref - tphi, 1.0 / fnow, gain, bends[qn], iup, tup_eff)
+        if scale != 1.0:
+            segs = tuple((a, b, i * scale) for a, b, i in segs)
         theta = None
         for a, b, i in ((t_now, t_ref + segs[0][0], 0.0),) + tuple((t_ref + a, t_ref + b, i) for a, b, i in segs):
             if a < t_now:
@@ -640,6 +694,24 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     return {k: np.asarray(v) for k, v in out.items()}
 
 
+@dataclass(frozen=True)
+class FastLock:
+    """The fast-lock mode of a channel hop (rtl/fast_lock.sv, the lpf cell's switched R1 branch):
+    for `cycles` reference periods after the channel word changes, the pump runs at code `icode`
+    and R1 is `r1_ohm`; then the band's code and R1 come back."""
+    cycles: int
+    icode: int
+    r1_ohm: float
+
+    def __post_init__(self):
+        if int(self.cycles) != self.cycles or self.cycles < 0:
+            raise ValueError(f"fast-lock cycles must be a count of 0 or more, not {self.cycles!r}")
+        if not 0 <= int(self.icode) <= 15 or int(self.icode) != self.icode:
+            raise ValueError(f"fast-lock icode must be 0..15, not {self.icode!r}")
+        if not (isinstance(self.r1_ohm, (int, float)) and math.isfinite(self.r1_ohm) and self.r1_ohm > 0):
+            raise ValueError(f"fast-lock r1_ohm must be a positive number, not {self.r1_ohm!r}")
+
+
 def phase_step(p, n_int, frac, step_s, periods, band, icode, settle=40):
     """theta per reference period after a reference phase step of step_s seconds: the delay of the
     output against the ideal grid at each delayed reference edge (the first is edge 0), less its
@@ -650,11 +722,12 @@ def phase_step(p, n_int, frac, step_s, periods, band, icode, settle=40):
     return res["theta"][settle:] - before
 
 
-def settle_time(p, n_int0, frac0, n_int1, frac1, band, icode, ppm=100.0, periods=1000, avg=16):
+def settle_time(p, n_int0, frac0, n_int1, frac1, band, icode, ppm=100.0, periods=1000, avg=16, fast=None):
     """A channel step within one band (no band search): the time (s) from the step after which the
     output frequency, averaged over avg reference periods (the window ending at each reference
-    edge), stays within ppm of the new channel."""
-    res = simulate(p, n_int1, frac1, band, icode, periods, start=(n_int0, frac0))
+    edge), stays within ppm of the new channel. fast: the fast-lock mode that the step starts
+    (a FastLock, or None)."""
+    res = simulate(p, n_int1, frac1, band, icode, periods, start=(n_int0, frac0), fast=fast)
     T = 1.0 / p.fref_hz
     # the frequency over each run of `avg` reference periods (the split's quantization moves the
     # phase by a fraction of a ps from one period to the next, 100 ppm of a single period)

@@ -12,14 +12,18 @@
 //                calibration fraction whose residue the loop does not follow
 //   lock_det     lock and loss of lock from the cycle count and bb's changes, with hysteresis
 //   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
+//   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
+//                for FAST_CYCLES reference cycles from the loop's release
 //   regs         the register port and map (regs.sv has the map)
 //
 // Clocks: clk_div (phi0) clocks frac_acc and div_count's counter; everything else runs on
 // clk_ref, the registers' port on its rising edge and the rest on its falling edge, half a
 // reference period after the comparison, when no unit conducts.
 //
-// Outputs to the core (ratio, k, band, icode, hold) and the status bits come straight from
+// Outputs to the core (ratio, k, band, icode, hold, fast) and the status bits come straight from
 // flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
+// fast (to the lpf cell's fast-lock switch) and icode change on the same edge: while fast = 1
+// icode is FAST_ICODE, whatever the table or ICODE_OVR says.
 //
 // Parameters: the reset values of the channel (N_RST, F_RST) and of the band override
 // (BAND_RST: 0..7 = override enabled with that band, so the sequencer starts released with
@@ -43,6 +47,7 @@ module deltatile_ctrl #(
     output logic [2:0]  band,
     output logic [3:0]  icode,
     output logic        hold,
+    output logic        fast,
     output logic        locked,
     output logic        cal_failed,
     input  logic        reg_we,
@@ -57,7 +62,10 @@ module deltatile_ctrl #(
     localparam logic [2:0] OVR_B   = OVR_EN ? BAND_RST[2:0] : 3'd0;
 
     // registers
-    logic        trim_en, dem_en, lut_en, band_ovr_en, icode_ovr_en, restart;
+    logic        trim_en, dem_en, lut_en, band_ovr_en, icode_ovr_en, restart, hop, fast_en;
+    logic [7:0]  fast_cycles;
+    logic [3:0]  fast_icode;
+    logic        fl_fast;
     logic [4:0]  n;
     logic [15:0] f;
     logic [2:0]  band_ovr;
@@ -94,8 +102,10 @@ module deltatile_ctrl #(
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .status(status), .trim_gain(gain),
         .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
-        .icode_ovr_en(icode_ovr_en), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
-        .gain(gain_reg), .icode_flat(icode_flat), .lut_flat(lut_flat), .restart(restart));
+        .icode_ovr_en(icode_ovr_en), .fast_en(fast_en), .fast_cycles(fast_cycles),
+        .fast_icode(fast_icode), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
+        .gain(gain_reg), .icode_flat(icode_flat), .lut_flat(lut_flat), .restart(restart),
+        .hop(hop));
 
     frac_acc #(.RES_LAG(K_LAG), .RST_RATIO(N_RST[4:0])) u_acc (
         .clk_div(clk_div), .rst_n(rst_n), .n(n), .f(f_acc),
@@ -138,29 +148,36 @@ module deltatile_ctrl #(
         .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
         .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
 
+    // the sequencer's SETTLE state (seq.sv's S_SETTLE) releases the loop
+    fast_lock u_fast (
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(fast_en), .hop(hop), .released(st == 3'd2),
+        .cycles(fast_cycles), .fast(fl_fast));
+
     // Output registers: band and icode as selected, hold and the status bits from seq.
     logic [2:0] band_nx;
     logic [3:0] icode_nx;
     assign band_nx  = band_ovr_en ? band_ovr : bs_band;
-    assign icode_nx = icode_ovr_en ? icode_ovr : icode_flat[4*band_nx +: 4];
+    assign icode_nx = fl_fast ? fast_icode : icode_ovr_en ? icode_ovr : icode_flat[4*band_nx +: 4];
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             band       <= OVR_B;
             icode      <= ICODE_PACKED[4*OVR_B +: 4];
             hold       <= !OVR_EN;
+            fast       <= 1'b0;
             locked     <= 1'b0;
             cal_failed <= 1'b0;
         end else begin
             band       <= band_nx;
             icode      <= icode_nx;
             hold       <= s_hold;
+            fast       <= fl_fast;
             locked     <= s_locked;
             cal_failed <= s_failed;
         end
     end
 
-    assign status = {1'b0, band, 1'b0, st, trim_done, dp_fail, trim_sat, f_lock, f_trim,
+    assign status = {1'b0, band, fast, st, trim_done, dp_fail, trim_sat, f_lock, f_trim,
                      f_band, cal_failed, locked};
 
 endmodule

@@ -15,6 +15,8 @@
 //                    [2]   LUT_EN       1       add the shape-mismatch table's correction
 //                    [3]   BAND_OVR_EN  BAND_OVR_RST_EN  take BAND_OVR, skip band search
 //                    [4]   ICODE_OVR_EN 0       take ICODE_OVR, not the per-band table
+//                    [5]   FAST_EN      1       the fast-lock mode after a channel hop
+//                                               (fast_lock.sv; 0 turns it off)
 //                    [15]  RESTART      0       write 1: restart the sequence (reads 0)
 //   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24
 //   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16
@@ -34,6 +36,7 @@
 //                    [7]   TRIM_DONE    (ro)    the trim has ended (read while the trim runs or
 //                                               after it; a new trim clears it)
 //                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
+//                    [11]  FAST         (ro)    the fast-lock mode is on (fast to the core)
 //                    [14:12] BAND_USED  (ro)    the band driven to the core
 //   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now
 //   0x08 .. 0x0F  ICODE_B0 .. ICODE_B7  [3:0]  rtl/icode_table.svh (through the packed copy
@@ -41,17 +44,25 @@
 //                                               each band (the per-band table)
 //   0x10 .. 0x1F  LUT_0 .. LUT_15       [7:0]  0   shape-mismatch correction, signed, in
 //                                               1/256 of a unit, for the residue's top 4 bits
+//   0x20  FAST       [7:0] CYCLES       FAST_CYCLES_RST (185)  reference cycles of the fast-lock
+//                                               mode after a hop (740 ns; 0: none)
+//                    [11:8] ICODE       FAST_ICODE_RST (15)    the pump's code during it
+//                                               (both chosen by the phase-domain model at tt,
+//                                               ss and ff; model/pll.py reads these defaults)
 //
 // A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_N or
 // CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one
 // cycle): a channel hop runs band search (unless overridden), the trim and lock detection again.
+// A write to CHAN_N or CHAN_F is also a hop (hop, one cycle), which arms the fast-lock mode.
 // Reset (asynchronous, active low): the values above.
 
 module regs #(
     parameter logic [4:0]  N_RST           = 5'd16,
     parameter logic [15:0] F_RST           = 16'd0,
     parameter bit          BAND_OVR_RST_EN = 1'b0,
-    parameter logic [2:0]  BAND_OVR_RST    = 3'd0
+    parameter logic [2:0]  BAND_OVR_RST    = 3'd0,
+    parameter int          FAST_CYCLES_RST = 185,
+    parameter int          FAST_ICODE_RST  = 15
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -68,6 +79,9 @@ module regs #(
     output logic        lut_en,
     output logic        band_ovr_en,
     output logic        icode_ovr_en,
+    output logic        fast_en,
+    output logic [7:0]  fast_cycles,
+    output logic [3:0]  fast_icode,
     output logic [4:0]  n,
     output logic [15:0] f,
     output logic [2:0]  band_ovr,
@@ -75,7 +89,8 @@ module regs #(
     output logic [9:0]  gain,
     output logic [31:0] icode_flat,   // band b in bits [4*b +: 4]
     output logic [127:0] lut_flat,    // entry i in bits [8*i +: 8]
-    output logic        restart       // one-cycle pulse, rising-edge domain
+    output logic        restart,      // one-cycle pulse, rising-edge domain
+    output logic        hop           // one-cycle pulse: CHAN_N or CHAN_F written
 );
 
 `include "icode_table_pkd.svh"
@@ -89,7 +104,7 @@ module regs #(
         if (reg_addr[7:3] == 5'b00001)      rd = {12'd0, icode_flat[4*reg_addr[2:0] +: 4]};
         else if (reg_addr[7:4] == 4'b0001)  rd = {8'd0, lut_flat[8*reg_addr[3:0] +: 8]};
         else case (reg_addr)
-            8'h00: rd = {11'd0, icode_ovr_en, band_ovr_en, lut_en, dem_en, trim_en};
+            8'h00: rd = {10'd0, fast_en, icode_ovr_en, band_ovr_en, lut_en, dem_en, trim_en};
             8'h01: rd = {11'd0, n};
             8'h02: rd = f;
             8'h03: rd = {13'd0, band_ovr};
@@ -97,6 +112,7 @@ module regs #(
             8'h05: rd = {6'd0, gain};
             8'h06: rd = status;
             8'h07: rd = {6'd0, trim_gain};
+            8'h20: rd = {4'd0, fast_icode, fast_cycles};
             default: rd = 16'd0;
         endcase
     end
@@ -108,6 +124,9 @@ module regs #(
             lut_en       <= 1'b1;
             band_ovr_en  <= BAND_OVR_RST_EN;
             icode_ovr_en <= 1'b0;
+            fast_en      <= 1'b1;
+            fast_cycles  <= FAST_CYCLES_RST[7:0];
+            fast_icode   <= FAST_ICODE_RST[3:0];
             n            <= N_RST;
             f            <= F_RST;
             band_ovr     <= BAND_OVR_RST;
@@ -116,10 +135,12 @@ module regs #(
             icode_flat   <= ICODE_PACKED;
             lut_flat     <= '0;
             restart      <= 1'b0;
+            hop          <= 1'b0;
             reg_rdata    <= 16'd0;
         end else begin
             reg_rdata <= rd;
             restart   <= 1'b0;
+            hop       <= 1'b0;
             if (reg_we) begin
                 if (reg_addr[7:3] == 5'b00001)
                     icode_flat[4*reg_addr[2:0] +: 4] <= reg_wdata[3:0];
@@ -132,14 +153,16 @@ module regs #(
                         lut_en       <= reg_wdata[2];
                         band_ovr_en  <= reg_wdata[3];
                         icode_ovr_en <= reg_wdata[4];
+                        fast_en      <= reg_wdata[5];
                         restart      <= reg_wdata[15] || (reg_wdata[0] != trim_en)
                                         || (reg_wdata[3] != band_ovr_en);
                     end
-                    8'h01: begin n <= reg_wdata[4:0];        restart <= 1'b1; end
-                    8'h02: begin f <= reg_wdata;             restart <= 1'b1; end
+                    8'h01: begin n <= reg_wdata[4:0];        restart <= 1'b1; hop <= 1'b1; end
+                    8'h02: begin f <= reg_wdata;             restart <= 1'b1; hop <= 1'b1; end
                     8'h03: begin band_ovr <= reg_wdata[2:0]; restart <= band_ovr_en; end
                     8'h04: icode_ovr <= reg_wdata[3:0];
                     8'h05: gain      <= reg_wdata[9:0];
+                    8'h20: begin fast_cycles <= reg_wdata[7:0]; fast_icode <= reg_wdata[11:8]; end
                     default: ;
                 endcase
             end

@@ -227,7 +227,7 @@ set ctx [dict create root $root]
 test core-1 {shared supplies: the core as it is, under the deck's name} -body {
     set t [loopdeck::core_text $ctx shared loop]
     list [regexp {\.subckt deltatile_core_deck ref ratio0 .* hold phi0 bb clk_out vdd vss\n} $t] \
-        [regexp {\nxpd refb phi0 phi1 k0 .* vbn vbp vbd cp bb vdd vss pfddac\n} $t] [regexp {\nxlpf cp vctrl hold vdd vss lpf\n} $t]
+        [regexp {\nxpd refb phi0 phi1 k0 .* vbn vbp vbd cp bb vdd vss pfddac\n} $t] [regexp {\nxlpf cp vctrl hold fast vdd vss lpf\n} $t]
 } -result {1 1 1}
 
 test core-2 {split supplies: each block on its own vdd_BLOCK port, no plain vdd left} -body {
@@ -241,7 +241,7 @@ test core-2 {split supplies: each block on its own vdd_BLOCK port, no plain vdd 
 test core-3 {held pump: the pump's output and the filter's input on two ports} -body {
     set t [loopdeck::core_text $ctx shared held]
     list [regexp {clk_out vdd cp_pump cp_filter vss\n} $t] [regexp {\nxpd [^\n]* vbd cp_pump bb vdd vss pfddac\n} $t] \
-        [regexp {\nxlpf cp_filter vctrl hold vdd vss lpf\n} $t]
+        [regexp {\nxlpf cp_filter vctrl hold fast vdd vss lpf\n} $t]
 } -result {1 1 1}
 
 test core-4 {the blocks list names every supply of a split deck} -body {

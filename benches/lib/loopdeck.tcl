@@ -227,7 +227,7 @@ proc loopdeck::ring_frequency {ctx band vc {periods 8} {fest 1.6e9}} {
     set text [head $ctx "ring preset: band $band, vctrl $vc"]
     # The control voltage as the ring sees it in the loop: an ideal source on the pump node cp,
     # through the lpf cell itself (hold off), so vctrl has the filter's R2 between it and C2.
-    append text "vc vcs 0 $vc\nxlpf vcs vctrl 0 vdd 0 lpf\n"
+    append text "vc vcs 0 $vc\nxlpf vcs vctrl 0 0 vdd 0 lpf\n"
     append text "xvco vctrl [join $bits] osc vdd 0 vco\n"
     append text "xbuf osc clk_out vdd 0 outbuf\ncload clk_out 0 25f\n"
     foreach b {0 1 2 3 4} { append text "xdr$b [rail [expr {!(($nint >> $b) & 1)}]] ratio$b vdd 0 drvi\n" }
@@ -819,12 +819,12 @@ proc loopdeck::deck {ctx p name tstop args} {
     for {set b 15} {$b >= 0} {incr b -1} { lappend outs d_k$b; lappend analog a_k$b }
     if {$kind eq "ctrl"} {
         # rtl/ctrl_cosim.sv: din = {clk_ref, clk_div, rst_n, bb},
-        # dout = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, locked, cal_failed}.
+        # dout = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, fast, locked, cal_failed}.
         append text "aadc \[ref phi0 rstsrc bb\] \[d_clkref d_clkdiv d_rstn d_bb\] adcb\n"
         foreach b {2 1 0} { lappend outs d_b$b; lappend analog a_b$b }
         foreach b {3 2 1 0} { lappend outs d_i$b; lappend analog a_i$b }
-        lappend outs d_hold d_locked d_calf
-        lappend analog a_hold a_locked a_calf
+        lappend outs d_hold d_fast d_locked d_calf
+        lappend analog a_hold a_fast a_locked a_calf
         append text "alogic \[d_clkref d_clkdiv d_rstn d_bb\] \[[join $outs]\] null logic\n"
     } else {
         # rtl/loop_cosim.sv: din = {clk_ref, clk_div, rst_n}, dout = {ratio, k}.
@@ -843,11 +843,14 @@ proc loopdeck::deck {ctx p name tstop args} {
         foreach b {0 1 2 3} { append text "xdi$b a_i$b icode$b $sup_logic 0 drvi\n"; lappend statics icode$b }
         append text "xdh a_hold hold $sup_logic 0 drvi\n"
         lappend statics hold
+        # fast (the lpf cell's fast-lock switch): 0 throughout, no channel write in the run
+        append text "xdf a_fast fast $sup_logic 0 drvi\n"
+        lappend statics fast
     } else {
-        # The static codes (band, icode, hold = 0) on the rails, as in the preset's ring decks.
+        # The static codes (band, icode, hold = 0, fast = 0) on the rails, as in the preset's ring decks.
         foreach b {0 1 2} { lappend statics [rail [expr {([dict get $p band] >> $b) & 1}]] }
         foreach b {0 1 2 3} { lappend statics [rail [expr {([dict get $p icode] >> $b) & 1}]] }
-        lappend statics 0
+        lappend statics 0 0
     }
     append text "xcore ref ratio0 ratio1 ratio2 ratio3 ratio4"
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }

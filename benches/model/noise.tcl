@@ -199,7 +199,7 @@ proc noise::ring_deck {header netlist band vctrl nint tstop tmax extra saves dat
     set text "* noise: ring at band $band, vctrl $vctrl\n"
     append text [noise::includes $header $netlist {vco mmd retime}]
     append text "vdd vdd 0 {vdd}\n"
-    append text "vcs vcs 0 $vctrl\nxlpf vcs vctrl 0 vdd 0 lpf\n"
+    append text "vcs vcs 0 $vctrl\nxlpf vcs vctrl 0 0 vdd 0 lpf\n"
     set bits {}
     foreach b {0 1 2} { lappend bits [noise::rail [expr {($band >> $b) & 1}]] }
     append text "xvco vctrl [join $bits] osc vdd 0 vco\n"
@@ -618,10 +618,10 @@ proc noise::filter {header netlist dir vctrl {fmin 1e3} {fmax 1e9}} {
     set text "* noise: lpf, cp fed by a current source\n"
     append text [noise::includes $header $netlist {}]
     append text "vdd vdd 0 {vdd}\nvs src 0 dc $vctrl ac 1\nrfeed src cp 1g noisy=0\n"
-    append text "xl cp vctrl 0 vdd 0 lpf\n"
+    append text "xl cp vctrl 0 0 vdd 0 lpf\n"
     # The operating point from a guess near it: from all nodes at 0 V the first Newton step meets
     # a singular matrix at the thermal node of the hold header's FinFET (off, no power).
-    append text ".nodeset v(cp)=$vctrl v(vctrl)=$vctrl v(xl.nz)=$vctrl v(xl.pu)=$vctrl v(xl.pd)=$vctrl v(xl.holdb)=[deck::header_vdd $header]\n"
+    append text ".nodeset v(cp)=$vctrl v(vctrl)=$vctrl v(xl.nz)=$vctrl v(xl.pu)=$vctrl v(xl.pd)=$vctrl v(xl.nf)=$vctrl v(xl.holdb)=[deck::header_vdd $header] v(xl.fastb)=[deck::header_vdd $header]\n"
     append text ".options sparse\n.control\nset wr_singlescale\n"
     append text "[noise::noise_cmd vctrl vs $fmin $fmax 0 filter.nsd]\n.endc\n.end\n"
     noise::run $dir filter $text cpu

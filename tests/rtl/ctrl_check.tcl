@@ -14,7 +14,7 @@
 # Checks (each counted once): the analysis ran to its end; every sampled bit at a logic level
 # (below 0.1 V or above 0.6 V); the reset sample; ratio = N + carry at every sample, both 16 and
 # 17 seen; popcount(k) = q at every sample and k one cyclic run from the last one's end, k not
-# always a plain thermometer; band = 4, icode = ICODE4, hold = 0, locked = 0, cal_failed = 0 at
+# always a plain thermometer; band = 4, icode = ICODE4, hold = 0, fast = 0, locked = 0, cal_failed = 0 at
 # every sample. Prints "P passed, F failed"; exits 1 on any failure.
 
 set n_pass 0
@@ -64,14 +64,14 @@ foreach n [regexp -all -inline {\S+} $header] { lappend names [string tolower $n
 set signals {}
 foreach b {4 3 2 1 0} { lappend signals ratio$b }
 for {set b 15} {$b >= 0} {incr b -1} { lappend signals k$b }
-lappend signals band2 band1 band0 icode3 icode2 icode1 icode0 hold locked cal_failed
+lappend signals band2 band1 band0 icode3 icode2 icode1 icode0 hold fast locked cal_failed
 set col_ok 1
 foreach s $signals {
     set c [lsearch -exact $names "v($s)"]
     if {$c < 0} { set col_ok 0 }
     set col($s) $c
 }
-check "table has time and all 31 outputs" [expr {$col_ok && [llength $rows] > 100
+check "table has time and all 32 outputs" [expr {$col_ok && [llength $rows] > 100
                                                  && [lindex $names 0] eq "time"}]
 if {!$col_ok || [llength $rows] <= 100} { finish }
 
@@ -165,7 +165,7 @@ for {set j 0} {$j <= 18} {incr j} {
     if {$s < 0 || ($exp_q != 0 && $exp_q != 16 && $s != $ptr)} { set run_ok 0 }
     set ptr [expr {($ptr + $exp_q) % 16}]
     if {$exp_q != 0 && $k != (1 << $exp_q) - 1} { set moved 1 }
-    if {[bus $row band 2] != 4 || [bus $row icode 3] != $icode4 || [bit $row hold]
+    if {[bus $row band 2] != 4 || [bus $row icode 3] != $icode4 || [bit $row hold] || [bit $row fast]
         || [bit $row locked] || [bit $row cal_failed]} { set static_ok 0 }
 }
 check "every sampled output bit at a logic level" $levels_ok
@@ -173,5 +173,5 @@ check "ratio = N + carry at every update, 16 and 17 both seen" \
     [expr {$ratio_ok && [dict exists $seen_ratio 16] && [dict exists $seen_ratio 17]}]
 check "popcount(k) = 16 x residue, one update late (K_LAG = 1)" $q_ok
 check "k one cyclic run from the last one's end (dynamic matching)" [expr {$run_ok && $moved}]
-check "band 4, icode $icode4, hold 0, locked 0, cal_failed 0 at every sample" $static_ok
+check "band 4, icode $icode4, hold 0, fast 0, locked 0, cal_failed 0 at every sample" $static_ok
 finish

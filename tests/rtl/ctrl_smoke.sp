@@ -20,20 +20,20 @@ rs_bb  bbi 0 100k
 a_in  [ref div rst bbi] [dref ddiv drst dbb] adc_in
 .model adc_in adc_bridge(in_low=0.35 in_high=0.35 rise_delay=1p fall_delay=1p)
 
-* dout = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, locked, cal_failed}.
+* dout = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, fast, locked, cal_failed}.
 a_logic [dref ddiv drst dbb]
 + [dratio4 dratio3 dratio2 dratio1 dratio0 dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7
 +  dk6 dk5 dk4 dk3 dk2 dk1 dk0 dband2 dband1 dband0 dicode3 dicode2 dicode1 dicode0 dhold
-+  dlocked dcal_failed] null dut
++  dfast dlocked dcal_failed] null dut
 * d_cosim adds its own output delay (1 ns unless set): 20 ps here, the registers' clock-to-output
 * time, as in the loop deck.
 .model dut d_cosim simulation="ivlng" sim_args=["ctrl.vvp"] delay=20p
 
 a_out [dratio4 dratio3 dratio2 dratio1 dratio0 dk15 dk14 dk13 dk12 dk11 dk10 dk9 dk8 dk7
 +      dk6 dk5 dk4 dk3 dk2 dk1 dk0 dband2 dband1 dband0 dicode3 dicode2 dicode1 dicode0 dhold
-+      dlocked dcal_failed]
++      dfast dlocked dcal_failed]
 +     [ratio4 ratio3 ratio2 ratio1 ratio0 k15 k14 k13 k12 k11 k10 k9 k8 k7 k6 k5 k4 k3 k2
-+      k1 k0 band2 band1 band0 icode3 icode2 icode1 icode0 hold locked cal_failed] dac_out
++      k1 k0 band2 band1 band0 icode3 icode2 icode1 icode0 hold fast locked cal_failed] dac_out
 .model dac_out dac_bridge(out_low=0 out_high=0.7 out_undef=0.35 t_rise=10p t_fall=10p)
 
 rl_ratio4 ratio4 0 10k
@@ -65,6 +65,7 @@ rl_icode2 icode2 0 10k
 rl_icode1 icode1 0 10k
 rl_icode0 icode0 0 10k
 rl_hold hold 0 10k
+rl_fast fast 0 10k
 rl_locked locked 0 10k
 rl_cal_failed cal_failed 0 10k
 
@@ -74,7 +75,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 run
-wrdata out.txt v(ratio4) v(ratio3) v(ratio2) v(ratio1) v(ratio0) v(k15) v(k14) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(band2) v(band1) v(band0) v(icode3) v(icode2) v(icode1) v(icode0) v(hold) v(locked) v(cal_failed)
+wrdata out.txt v(ratio4) v(ratio3) v(ratio2) v(ratio1) v(ratio0) v(k15) v(k14) v(k13) v(k12) v(k11) v(k10) v(k9) v(k8) v(k7) v(k6) v(k5) v(k4) v(k3) v(k2) v(k1) v(k0) v(band2) v(band1) v(band0) v(icode3) v(icode2) v(icode1) v(icode0) v(hold) v(fast) v(locked) v(cal_failed)
 echo ctrl_smoke: analysis done
 quit
 .endc

@@ -30,7 +30,7 @@ module tb_ctrl;
         forever begin clk_div = 1'b1; #(T/2); clk_div = 1'b0; #(T/2); end
     end
 
-    logic [30:0] dout;
+    logic [31:0] dout;
     ctrl_cosim #(.N(16), .F(8192), .BAND(4), .K_LAG(1)) u_cos (
         .din({clk_ref, clk_div, rst_n, bb}), .dout(dout));
 
@@ -39,18 +39,19 @@ module tb_ctrl;
     logic [15:0] p_k, p_rdata;
     logic [2:0]  p_band;
     logic [3:0]  p_icode;
-    logic        p_hold, p_locked, p_failed;
+    logic        p_hold, p_fast, p_locked, p_failed;
     deltatile_ctrl u_prod (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .bb(bb),
-        .ratio(p_ratio), .k(p_k), .band(p_band), .icode(p_icode), .hold(p_hold),
+        .ratio(p_ratio), .k(p_k), .band(p_band), .icode(p_icode), .hold(p_hold), .fast(p_fast),
         .locked(p_locked), .cal_failed(p_failed),
         .reg_we(1'b0), .reg_addr(8'h06), .reg_wdata(16'd0), .reg_rdata(p_rdata));
 
-    wire [4:0]  ratio  = dout[30:26];
-    wire [15:0] k      = dout[25:10];
-    wire [2:0]  band   = dout[9:7];
-    wire [3:0]  icode  = dout[6:3];
-    wire        hold   = dout[2];
+    wire [4:0]  ratio  = dout[31:27];
+    wire [15:0] k      = dout[26:11];
+    wire [2:0]  band   = dout[10:8];
+    wire [3:0]  icode  = dout[7:4];
+    wire        hold   = dout[3];
+    wire        fast   = dout[2];
     wire        locked = dout[1];
     wire        failed = dout[0];
 
@@ -96,14 +97,14 @@ module tb_ctrl;
         end
         #100 rst_n = 1'b0;
         #200;
-        unk = unknowns({33'd0, dout}, 31)
+        unk = unknowns({32'd0, dout}, 32)
             + unknowns({59'd0, p_ratio}, 5) + unknowns({48'd0, p_k}, 16)
             + unknowns({61'd0, p_band}, 3) + unknowns({60'd0, p_icode}, 4)
-            + unknowns({61'd0, p_hold, p_locked, p_failed}, 3) + unknowns({48'd0, p_rdata}, 16);
+            + unknowns({60'd0, p_hold, p_fast, p_locked, p_failed}, 4) + unknowns({48'd0, p_rdata}, 16);
         $display("reset_unknowns = %0d", unk);
         check("reset: no output bit of ctrl_cosim or deltatile_ctrl is x or z", unk == 0);
-        check("reset, BAND = 4: hold = 0, band = 4, locked = 0, cal_failed = 0",
-              hold === 1'b0 && band === 3'd4 && locked === 1'b0 && failed === 1'b0);
+        check("reset, BAND = 4: hold = 0, fast = 0, band = 4, locked = 0, cal_failed = 0",
+              hold === 1'b0 && fast === 1'b0 && band === 3'd4 && locked === 1'b0 && failed === 1'b0);
         check($sformatf("reset, BAND = 4: icode = the table's code of band 4 (%0d)", icode4),
               icode === icode4[3:0]);
         check("reset: ratio = N = 16, k = 0", ratio === 5'd16 && k === 16'd0);
@@ -131,8 +132,8 @@ module tb_ctrl;
             if (run_start(k) < 0 || (qexp != 0 && qexp != 16 && run_start(k) != ptr)) bad_run++;
             ptr = (ptr + qexp) % 16;
             if (qexp != 0 && k !== 16'((1 << qexp) - 1)) moved++;
-            if (unknowns({33'd0, dout}, 31) != 0) bad_unk++;
-            if (hold !== 1'b0 || band !== 3'd4 || icode !== icode4[3:0] || locked !== 1'b0 || failed !== 1'b0)
+            if (unknowns({32'd0, dout}, 32) != 0) bad_unk++;
+            if (hold !== 1'b0 || fast !== 1'b0 || band !== 3'd4 || icode !== icode4[3:0] || locked !== 1'b0 || failed !== 1'b0)
                 bad_flags++;
         end
         $display("  sum of 64 ratios %0d", sum_ratio);
@@ -141,7 +142,7 @@ module tb_ctrl;
         check("k has q = 16 x residue ones, one update late (K_LAG = 1)", bad_q == 0);
         check("k is one cyclic run from where the last one ended (dynamic matching)", bad_run == 0);
         check("dynamic matching on by default: k is not always the plain thermometer", moved > 0);
-        check("hold 0, band 4, icode of band 4, locked 0, cal_failed 0 throughout", bad_flags == 0);
+        check("hold 0, fast 0, band 4, icode of band 4, locked 0, cal_failed 0 throughout", bad_flags == 0);
         check("no output bit unknown during the run", bad_unk == 0);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {lpf: the loop filter, a passive third-order RC from the pump node cp to vss and on to vctrl,
-with the preset switch for band search.
+with the preset switch for band search and the fast-lock switch for a channel hop.
 
 Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole), then R2 and C3 to vctrl
 (a second pole). Values R1 = 965 ohm, C1 = 800 pF, C2 = 10.4 pF, R2 = 1 kohm, C3 = 1.6 pF.
@@ -57,10 +57,36 @@ With hold = 0 both switches are off and the divider carries no current; the loop
 their off-current, measured at most 16 nA (ff process, 125 C, vctrl at 0.2 V; 9 nA at ss),
 i.e. 0.064 fC a reference period against the pump's 31.5 fC: a static phase offset of about 1 ps,
 and no spur.
-N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).} -40 -760 0 0 0.3 0.3 {}
+N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).
+
+Fast lock (fast = 1 for a set count of reference cycles after a channel hop, rtl/fast_lock.sv,
+while the pump runs at the fast code, icode 15): R5 = 230 ohm in series with a transmission gate
+(N5 NMOS, gate fast; N6 PMOS, gate fastb) from cp to nz, across R1, so that R1 becomes about a
+quarter of itself (965 || (230 + Ron) = 242 ohm at tt) while the pump's current is about 2.2
+times the band's (icode 15 against 6 in band 4 at tt): the zero R1 C1 moves about four times
+faster and the damping stays near 0.8 (from 2.2), so the phase error that the 5 % hop leaves
+pays back along a fast zero, not along the 772 ns one (docs/failures/model-settle-slow-zero.md:
+the candidates and their figures). The count and code were chosen by the model at tt, ss and ff
+(185 cycles, 740 ns; registers FAST and CTRL.FAST_EN, rtl/regs.sv).
+The gate: SLVT devices (the control window is 0.16 to 0.59 V, where an NMOS alone would be off at
+the top and a PMOS alone weak at the bottom), four parallel 16-fin instances each side (several
+instances, for matching), on resistance measured on these devices (dc, 10 mV across, the window
+0.15 to 0.6 V): about 83 to 117 ohm at tt, 113 to 172 ohm at ss, 57 to 82 ohm at ff, so that the
+branch R5 + Ron spreads less over the corners than the on resistance alone would. The model
+bench measures R1 with the switch on and off on this cell (an AC impedance at cp,
+benches/model.tcl), and the model (model/pll.py, FastLock) uses that value.
+Off (fast = 0, in lock): the gate's two ends sit at cp (through R5) and nz, which differ only by
+the comparisons' few-mV dip through R1 for about a nanosecond: its channel leakage flows between
+them, not from the loop's charge, and its junction and gate leakage to the rails is on the loop
+node as the preset switch's is (a static phase offset, no spur: the gate is still in lock, so
+nothing it does repeats at the reference rate). Charge injection: only when fast changes, once
+a hop (the complementary pair cancels most of it); what is left lands on C1 (800 pF): a few fC
+move vctrl by microvolts, which the loop takes back as a small frequency step once, not a spur.
+N7, N8: the inverter that makes fastb, minimum LVT devices.} -40 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=cp}
 C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}
 C {ipin.sym} -200 -240 0 0 {name=p3 lab=hold}
+C {ipin.sym} -200 -225 0 0 {name=p6 lab=fast}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
 C {res.sym} 0 -100 0 0 {name=R1 value=\{965*rfac\} m=1}
@@ -104,3 +130,56 @@ C {lab_pin.sym} 720 -130 0 0 {name=l25 lab=holdb}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=hold}
 C {lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -100 0 0 {name=l28 lab=vss}
+C {res.sym} 900 -100 0 0 {name=R5 value=\{230*rfac\} m=1}
+C {lab_pin.sym} 900 -130 0 0 {name=l31 lab=cp}
+C {lab_pin.sym} 900 -70 0 0 {name=l32 lab=nf}
+C {nfet.sym} 1000 -100 0 0 {name=N5a model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1020 -130 0 0 {name=l33 lab=nf}
+C {lab_pin.sym} 980 -100 0 0 {name=l34 lab=fast}
+C {lab_pin.sym} 1020 -70 0 0 {name=l35 lab=nz}
+C {lab_pin.sym} 1020 -100 0 0 {name=l36 lab=vss}
+C {pfet.sym} 1000 -200 0 0 {name=N6a model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1020 -230 0 0 {name=l37 lab=nf}
+C {lab_pin.sym} 980 -200 0 0 {name=l38 lab=fastb}
+C {lab_pin.sym} 1020 -170 0 0 {name=l39 lab=nz}
+C {lab_pin.sym} 1020 -200 0 0 {name=l40 lab=vdd}
+C {nfet.sym} 1100 -100 0 0 {name=N5b model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1120 -130 0 0 {name=l41 lab=nf}
+C {lab_pin.sym} 1080 -100 0 0 {name=l42 lab=fast}
+C {lab_pin.sym} 1120 -70 0 0 {name=l43 lab=nz}
+C {lab_pin.sym} 1120 -100 0 0 {name=l44 lab=vss}
+C {pfet.sym} 1100 -200 0 0 {name=N6b model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1120 -230 0 0 {name=l45 lab=nf}
+C {lab_pin.sym} 1080 -200 0 0 {name=l46 lab=fastb}
+C {lab_pin.sym} 1120 -170 0 0 {name=l47 lab=nz}
+C {lab_pin.sym} 1120 -200 0 0 {name=l48 lab=vdd}
+C {nfet.sym} 1200 -100 0 0 {name=N5c model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 -130 0 0 {name=l49 lab=nf}
+C {lab_pin.sym} 1180 -100 0 0 {name=l50 lab=fast}
+C {lab_pin.sym} 1220 -70 0 0 {name=l51 lab=nz}
+C {lab_pin.sym} 1220 -100 0 0 {name=l52 lab=vss}
+C {pfet.sym} 1200 -200 0 0 {name=N6c model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1220 -230 0 0 {name=l53 lab=nf}
+C {lab_pin.sym} 1180 -200 0 0 {name=l54 lab=fastb}
+C {lab_pin.sym} 1220 -170 0 0 {name=l55 lab=nz}
+C {lab_pin.sym} 1220 -200 0 0 {name=l56 lab=vdd}
+C {nfet.sym} 1300 -100 0 0 {name=N5d model=nmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1320 -130 0 0 {name=l57 lab=nf}
+C {lab_pin.sym} 1280 -100 0 0 {name=l58 lab=fast}
+C {lab_pin.sym} 1320 -70 0 0 {name=l59 lab=nz}
+C {lab_pin.sym} 1320 -100 0 0 {name=l60 lab=vss}
+C {pfet.sym} 1300 -200 0 0 {name=N6d model=pmos_slvt l=20n nfin=16}
+C {lab_pin.sym} 1320 -230 0 0 {name=l61 lab=nf}
+C {lab_pin.sym} 1280 -200 0 0 {name=l62 lab=fastb}
+C {lab_pin.sym} 1320 -170 0 0 {name=l63 lab=nz}
+C {lab_pin.sym} 1320 -200 0 0 {name=l64 lab=vdd}
+C {pfet.sym} 1500 -200 0 0 {name=N7 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1520 -230 0 0 {name=l65 lab=vdd}
+C {lab_pin.sym} 1480 -200 0 0 {name=l66 lab=fast}
+C {lab_pin.sym} 1520 -170 0 0 {name=l67 lab=fastb}
+C {lab_pin.sym} 1520 -200 0 0 {name=l68 lab=vdd}
+C {nfet.sym} 1500 -100 0 0 {name=N8 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1520 -130 0 0 {name=l69 lab=fastb}
+C {lab_pin.sym} 1480 -100 0 0 {name=l70 lab=fast}
+C {lab_pin.sym} 1520 -70 0 0 {name=l71 lab=vss}
+C {lab_pin.sym} 1520 -100 0 0 {name=l72 lab=vss}
