@@ -130,7 +130,7 @@ lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [fi
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 
 # 3. the cases
-set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now dp_ff lol regs reset_mid dem lut noband trimsat}
+set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now dp_ff lol regs reset_mid dem lut noband trimsat fast}
 set cases 0
 set cal_refused 0
 foreach c $case_names {

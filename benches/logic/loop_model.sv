@@ -1,7 +1,7 @@
 `timescale 1ps/1fs
 // loop_model: a real-number model of deltatile's analog loop, for the logic bench. It drives the
 // logic's inputs (clk_ref, clk_div = phi0, bb) and takes its outputs (ratio, k, band, icode,
-// hold), so the logic's loops close around it.
+// hold, fast), so the logic's loops close around it.
 //
 // The equations are those of the phase-domain model (model/pll.py), on its parameters at the
 // typical corner (model/params_tt.json, through benches/logic/model_params.py):
@@ -22,7 +22,9 @@
 //            phi1 plus Tup' and no down unit. A comparison's current starts no earlier than
 //            the end of the one before (the detector saturates rather than slips).
 //   filter   the lpf network exactly (pll.Filter): R1 with C1, in parallel with C2, under
-//            piecewise-constant current. hold = 1 holds vctrl at the preset (vc_lo + vc_hi) / 2,
+//            piecewise-constant current; while fast = 1, R1 is P_R1F (the fast-lock switch on,
+//            pll.Filter.set_r1: the node voltages kept) when the parameters carry one (P_R1F >
+//            0), else R1 stays (parameters from before the switch: only the pump's code moves). hold = 1 holds vctrl at the preset (vc_lo + vc_hi) / 2,
 //            the control voltage at which band search compares the bands.
 //   bb       1 when t_ref - t_phi0 < lock_s + bb_offset_s + dp_shift (the decision point; the
 //            bench's dp_shift moves it), plus a comparator noise of bb_noise seconds rms (0
@@ -44,13 +46,14 @@ module loop_model (
     input  logic [15:0] k,
     input  logic [2:0] band,
     input  logic [3:0] icode,
-    input  logic       hold
+    input  logic       hold,
+    input  logic       fast
 );
 
     localparam int NV = 701;
     localparam real DV = 1.0e-3;
 
-    real P_FREF, P_R1, P_C1, P_C2, P_LOCK, P_TUP, P_IUP_RATIO, P_DAC_GAIN, P_BB_OFF,
+    real P_FREF, P_R1, P_R1F, P_C1, P_C2, P_LOCK, P_TUP, P_IUP_RATIO, P_DAC_GAIN, P_BB_OFF,
          P_UNIT_SIGMA, P_VC_LO, P_VC_HI;
     real P_IU [0:15];
     real P_BEND_K [0:7];
@@ -125,17 +128,19 @@ module loop_model (
 
     // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean v.
     task automatic fstep(input real i, input real t, input int b);
-        real uinf, e, du, integral;
+        real uinf, e, du, integral, r1, lm;
         if (t <= 0.0) return;
+        r1 = (fast === 1'b1 && P_R1F > 0.0) ? P_R1F : P_R1;
+        lm = ct / (r1 * P_C1 * P_C2);
         if (hold === 1'b1) begin
             qt = ct * vpre;
             u  = 0.0;
             phi = phi + fband(b, vpre) * t;
         end else begin
-            uinf = i * P_R1 * P_C1 / ct;
-            e = $exp(-lam * t);
+            uinf = i * r1 * P_C1 / ct;
+            e = $exp(-lm * t);
             du = u - uinf;
-            integral = (qt * t + 0.5 * i * t * t + P_C1 * (uinf * t + du * (1.0 - e) / lam)) / ct;
+            integral = (qt * t + 0.5 * i * t * t + P_C1 * (uinf * t + du * (1.0 - e) / lm)) / ct;
             qt = qt + i * t;
             u = uinf + du * e;
             phi = phi + fband(b, integral / t) * t;

@@ -49,6 +49,7 @@ def main(argv):
         L.append(f"    {name} = {value!r};")
     put("P_FREF", float(p.fref_hz))
     put("P_R1", float(p.r1_ohm))
+    put("P_R1F", float(p.r1f_ohm))          # 0: parameters from before the fast-lock switch
     put("P_C1", float(p.c1_f))
     put("P_C2", float(p.c2_f))
     put("P_LOCK", float(p.lock_s))

@@ -29,6 +29,12 @@
 //   trimsat    DAC gain x0.8: its 16 units cover only 0.83 of a VCO period, so no word cancels
 //              the residues above that; the trim saturates: cal_failed, parked
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
+//   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
+//              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
+//              cycles of the write,
+//              stays 1 for exactly FAST.CYCLES (its reset value) cycles with icode = FAST.ICODE
+//              and STATUS.FAST set, then icode is the band's again and the loop relocks; with
+//              CTRL.FAST_EN = 0 a hop back leaves fast at 0 and icode at the band's
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock).
@@ -53,29 +59,29 @@ module tb_logic #(
     logic [15:0] k;
     logic [2:0]  band;
     logic [3:0]  icode;
-    logic        hold, locked, cal_failed;
+    logic        hold, fast, locked, cal_failed;
     logic        reg_we = 1'b0;
     logic [7:0]  reg_addr = 8'd0;
     logic [15:0] reg_wdata = 16'd0, reg_rdata;
 
     deltatile_ctrl #(.N_RST(N_RST), .F_RST(F_RST), .BAND_RST(BAND_RST), .K_LAG(1)) dut (
         .clk_ref(clk_ref), .clk_div(clk_div), .rst_n(rst_n), .bb(bb),
-        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold),
+        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold), .fast(fast),
         .locked(locked), .cal_failed(cal_failed),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
     loop_model m (
         .clk_ref(clk_ref), .clk_div(clk_div), .bb(bb),
-        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold));
+        .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold), .fast(fast));
 
     // ------------------------------------------------------------------------- bookkeeping
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 16;
+    localparam int NCASES = 17;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "trim_dp",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
-                                  "step", "dp_now", "dp_ff"};
+                                  "step", "dp_now", "dp_ff", "fast"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -86,7 +92,7 @@ module tb_logic #(
 
     function automatic int unknowns();
         logic [35:0] v;
-        v = {ratio, k, band, icode, hold, locked, cal_failed, 3'b000};
+        v = {ratio, k, band, icode, hold, fast, locked, cal_failed, 2'b00};
         unknowns = 0;
         for (int i = 0; i < 36; i++) if (v[i] !== 1'b0 && v[i] !== 1'b1) unknowns++;
     endfunction
@@ -196,7 +202,7 @@ module tb_logic #(
 
     // ------------------------------------------------------------------------- cases
     bit ok;
-    int took, nb, ones [0:15], umin, umax, sumq;
+    int took, nb, ones [0:15], umin, umax, sumq, n_fast, bad_ic, bad_st, fast_cyc, fast_ic, fw_hop;
     real ppm, e, e0, meanq0, meanq1;
     logic [15:0] d;
     int fh;
@@ -299,7 +305,11 @@ module tb_logic #(
         end
         7: begin   // regs
             start();
-            rd(8'h00, d); check($sformatf("CTRL reset 0x0007 (read 0x%04x)", d), d == 16'h0007);
+            rd(8'h00, d); check($sformatf("CTRL reset 0x0027 (read 0x%04x)", d), d == 16'h0027);
+            rd(8'h20, d); check($sformatf("FAST reset 0x%04x: CYCLES %0d, ICODE %0d (read 0x%04x)",
+                                          {4'd0, 4'(dut.u_regs.FAST_ICODE_RST), 8'(dut.u_regs.FAST_CYCLES_RST)},
+                                          dut.u_regs.FAST_CYCLES_RST, dut.u_regs.FAST_ICODE_RST, d),
+                                d == {4'd0, 4'(dut.u_regs.FAST_ICODE_RST), 8'(dut.u_regs.FAST_CYCLES_RST)});
             rd(8'h01, d); check("CHAN_N reset 16", d == 16);
             rd(8'h02, d); check("CHAN_F reset 0", d == 0);
             rd(8'h03, d); check("BAND_OVR reset 0", d == 0);
@@ -327,7 +337,8 @@ module tb_logic #(
             for (int i = 0; i < 16; i++) begin rd(8'h10 + i, d); check($sformatf("LUT_%0d read back", i), d == 16'(8'h81 + 8'(i))); end
             wr(8'h06, 16'hffff); rd(8'h06, d); check("STATUS is read-only (not all ones)", d != 16'hffff);
             wr(8'h07, 16'h0000); rd(8'h07, d); check("TRIM_GAIN is read-only (still the gain)", d == {6'd0, dut.gain});
-            wr(8'h20, 16'h1234); rd(8'h20, d); check("an unused address reads 0", d == 0);
+            wr(8'h20, 16'hf234); rd(8'h20, d); check("FAST keeps 12 bits", d == 16'h0234);
+            wr(8'h21, 16'h1234); rd(8'h21, d); check("an unused address reads 0", d == 0);
             // the icode output follows the table of the band in use, and the override
             cycles(3);
             check($sformatf("icode = ICODE_B[band] as written (%0d, band %0d)", icode, band), icode == 15 - band);
@@ -465,6 +476,68 @@ module tb_logic #(
             check("the gain word stays the register's (512)", dut.gain == 512);
             rd(8'h06, d);
             check("STATUS shows DP_FAIL and no cal_failed", d[6] == 1'b1 && d[1] == 1'b0);
+        end
+        16: begin  // fast
+            start();
+            wr(8'h00, 16'h0026);               // the trim off (what it does is not this case's)
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            nb = band;
+            rd(8'h20, d);
+            fast_cyc = d[7:0];
+            fast_ic = d[11:8];
+            check($sformatf("fast: FAST reads its reset values (%0d cycles, icode %0d)", fast_cyc, fast_ic),
+                  fast_cyc == dut.u_regs.FAST_CYCLES_RST && fast_ic == dut.u_regs.FAST_ICODE_RST && fast_cyc > 0);
+            // the band override: a restart without a hop arms nothing
+            wr(8'h03, 16'(nb)); wr(8'h00, 16'h002e);
+            n_fast = 0;
+            for (int c = 0; c < 400; c++) begin @(posedge clk_ref); if (fast === 1'b1) n_fast++; end
+            check($sformatf("fast: a restart that is no hop leaves fast at 0 (%0d cycles at 1)", n_fast), n_fast == 0);
+            wait_lock(120000, ok, took);
+            check("fast: locked again with the band overridden", ok);
+            // the 5 % hop within the band: CHAN_F only. fast rises three falling edges after the
+            // write's: the sequencer's RESET, its SETTLE (the release), then the output register.
+            fw_hop = 61030;                    // 16.125 x 1.05 = 16 + 61030 / 65536 (to 4e-6)
+            m.chan = 16 + fw_hop / 65536.0;
+            wr(8'h02, 16'(fw_hop));
+            took = 0;
+            while (took < 8 && fast !== 1'b1) begin @(posedge clk_ref); took++; end
+            check($sformatf("fast: fast rises %0d cycles after the hop's write (at most 4)", took),
+                  fast === 1'b1 && took <= 4);
+            n_fast = 0; bad_ic = 0; bad_st = 0;
+            while (fast === 1'b1 && n_fast < 1000) begin
+                if (icode !== fast_ic[3:0]) bad_ic++;
+                // the read spans one more rising edge than the loop's own
+                if (n_fast == 10) begin rd(8'h06, d); if (d[11] !== 1'b1) bad_st++; n_fast++; end
+                @(posedge clk_ref);
+                n_fast++;
+            end
+            $display("  fast: fast = 1 for %0d cycles after the hop, icode %0d while it lasts, then %0d", n_fast, fast_ic, icode);
+            check($sformatf("fast: fast = 1 for exactly FAST.CYCLES = %0d cycles (%0d)", fast_cyc, n_fast), n_fast == fast_cyc);
+            check("fast: icode = FAST.ICODE while fast = 1", bad_ic == 0);
+            check("fast: STATUS.FAST reads 1 while fast = 1", bad_st == 0);
+            cycles(2);
+            check($sformatf("fast: icode back to the band's code %0d", icode_tab[band]), icode == icode_tab[band] && fast === 1'b0);
+            rd(8'h06, d);
+            check("fast: STATUS.FAST reads 0 after", d[11] == 1'b0);
+            wait_lock(120000, ok, took);
+            check($sformatf("fast: locked at the new channel after the hop (%0d cycles), band kept", took), ok && band == nb);
+            freq_ppm(1024, ppm);
+            check($sformatf("fast: frequency within 1 ppm of the new channel (%.3f)", ppm), ppm < 1.0 && ppm > -1.0);
+            // FAST_EN = 0 (trim and band override unchanged: no restart), then a hop back
+            wr(8'h00, 16'h000e);
+            m.chan = 16.125;
+            wr(8'h02, 16'd8192);
+            n_fast = 0; bad_ic = 0;
+            for (int c = 0; c < 400; c++) begin
+                @(posedge clk_ref);
+                if (fast === 1'b1) n_fast++;
+                if (icode !== icode_tab[band]) bad_ic++;
+            end
+            check($sformatf("fast: FAST_EN = 0: a hop leaves fast at 0 (%0d cycles at 1) and icode at the band's", n_fast),
+                  n_fast == 0 && bad_ic == 0);
+            wait_lock(120000, ok, took);
+            check("fast: FAST_EN = 0: locked at 16+1/8 again", ok);
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);
         endcase

@@ -32,8 +32,8 @@ proc fastlock::r1_from_rez {rez c1 c2 c3 r2} {
     return $r1
 }
 
-# The AC deck's text: the lpf cell with fast at STATE (1 on, 0 off), cp at VCP.
-proc fastlock::deck_text {header netlist vcp state} {
+# The AC deck's text: the lpf cell with fast at STATE (1 on, 0 off), cp at VCP, the supply VDD.
+proc fastlock::deck_text {header netlist vcp state vdd} {
     set f [expr {$state ? "vdd" : "0"}]
     set d "* fastlock: lpf, fast = $state, cp at $vcp V, impedance at cp\n"
     append d ".include \"$header\"\n.include \"$netlist\"\n"
@@ -41,7 +41,6 @@ proc fastlock::deck_text {header netlist vcp state} {
     append d "xlpf cp vctrl 0 $f vdd 0 lpf\n"
     # The operating point from a guess near it: from all nodes at 0 V the first Newton step meets a
     # singular matrix at the thermal node of the idle hold header (docs/failures/noise-op-thermal-node.md).
-    set vdd [deck::header_vdd $header]
     append d ".nodeset v(vctrl)=$vcp v(xlpf.nz)=$vcp v(xlpf.nf)=$vcp v(xlpf.pu)=$vcp v(xlpf.pd)=$vcp"
     append d " v(xlpf.holdb)=$vdd v(xlpf.fastb)=[expr {$state ? 0 : $vdd}]\n"
     append d ".control\nac lin 1 10k 10k\nlet rez = real(-1 / i(vcp))\nlet imz = imag(-1 / i(vcp))\n"
@@ -61,9 +60,10 @@ proc fastlock::rez_of_log {log} {
 proc fastlock::measure {header netlist dir vcp c1 c2 c3 r2} {
     file mkdir $dir
     set out [dict create cpu_s 0.0]
+    set vdd [deck::header_vdd $header]
     foreach state {1 0} tag {on off} {
         set name fastlock_$tag.sp
-        deck::spit [file join $dir $name] [deck_text $header $netlist $vcp $state]
+        deck::spit [file join $dir $name] [deck_text $header $netlist $vcp $state $vdd]
         set log [deck::ngspice $dir $name]
         set rez [rez_of_log $log]
         dict set out rez_$tag $rez
