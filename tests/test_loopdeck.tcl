@@ -226,7 +226,7 @@ set ctx [dict create root $root]
 
 test core-1 {shared supplies: the core as it is, under the deck's name} -body {
     set t [loopdeck::core_text $ctx shared loop]
-    list [regexp {\.subckt deltatile_core_deck ref ratio0 .* hold phi0 bb clk_out vdd vss\n} $t] \
+    list [regexp {\.subckt deltatile_core_deck ref ratio0 .* hold fast phi0 bb clk_out vdd vss\n} $t] \
         [regexp {\nxpd refb phi0 phi1 k0 .* vbn vbp vbd cp bb vdd vss pfddac\n} $t] [regexp {\nxlpf cp vctrl hold fast vdd vss lpf\n} $t]
 } -result {1 1 1}
 
