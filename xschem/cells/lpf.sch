@@ -79,9 +79,14 @@ Off (fast = 0, in lock): the gate's two ends sit at cp (through R5) and nz, whic
 the comparisons' few-mV dip through R1 for about a nanosecond: its channel leakage flows between
 them, not from the loop's charge, and its junction and gate leakage to the rails is on the loop
 node as the preset switch's is (a static phase offset, no spur: the gate is still in lock, so
-nothing it does repeats at the reference rate). Charge injection: only when fast changes, once
-a hop (the complementary pair cancels most of it); what is left lands on C1 (800 pF): a few fC
-move vctrl by microvolts, which the loop takes back as a small frequency step once, not a spur.
+nothing it does repeats at the reference rate). Measured on this cell (dc, hold = 0, fast = 0, cp
+from 0.2 to 0.6 V, against the same netlist without N5, N6): the gate adds at most 0.39 nA at tt,
+0.32 nA at ss, 0.53 nA at ff and 0.59 nA at ff and 125 C to the preset switches' 4 to 16 nA.
+Charge injection: only when fast changes, once a hop (the complementary pair cancels most of it).
+Measured (transient, fast falling in 20 ps, cp floating at 0.375 V): cp moves by at most 50 uV
+for a few ns, and the charge left on the filter 40 ns later is 0.2 fC (tt) to 0.8 fC (ff, 125 C),
+the preset switches' leakage over that time included: on C1 under 1 uV, a frequency step of
+under 10 kHz (3 ppm) once, which the loop takes back; not a spur.
 N7, N8: the inverter that makes fastb, minimum LVT devices.} -40 -760 0 0 0.3 0.3 {}
 C {ipin.sym} -200 -300 0 0 {name=p1 lab=cp}
 C {opin.sym} -200 -270 0 0 {name=p2 lab=vctrl}
