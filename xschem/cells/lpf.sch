@@ -81,7 +81,8 @@ them, not from the loop's charge, and its junction and gate leakage to the rails
 node as the preset switch's is (a static phase offset, no spur: the gate is still in lock, so
 nothing it does repeats at the reference rate). Measured on this cell (dc, hold = 0, fast = 0, cp
 from 0.2 to 0.6 V, against the same netlist without N5, N6): the gate adds at most 0.39 nA at tt,
-0.32 nA at ss, 0.53 nA at ff and 0.59 nA at ff and 125 C to the preset switches' 4 to 16 nA.
+0.32 nA at ss, 0.53 nA at ff and 0.59 nA at ff and 125 C to the preset switches' own (0.1 nA at tt
+to 16 nA at ff and 125 C).
 Charge injection: only when fast changes, once a hop (the complementary pair cancels most of it).
 Measured (transient, fast falling in 20 ps, cp floating at 0.375 V): cp moves by at most 50 uV
 for a few ns, and the charge left on the filter 40 ns later is 0.2 fC (tt) to 0.8 fC (ff, 125 C),
