@@ -14,7 +14,8 @@
 #      20 % low and with bb's decision point 50 and 60 ps off, the decision point where the pfd
 #      cell puts it today and 50 ps before that (the trim must say it is out of reach, the lock
 #      detector must still find lock), loss of lock and recovery, register
-#      read-back, reset in mid-run, dynamic matching, the shape table, and the two calibrations
+#      read-back, reset in mid-run, dynamic matching, the shape table, the fast-lock mode of a
+#      5 % hop (fast for exactly its count of cycles at its code, none when it is off), and the two calibrations
 #      that cannot succeed (no band reaches the channel; the trim saturates), in which the logic
 #      must raise cal_failed and park, never lock.
 #   4. The model against model/pll.py: the same reference phase step (20 ps at 16+1/8, the band
