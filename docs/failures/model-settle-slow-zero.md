@@ -68,14 +68,30 @@ hop with the mode off. The mode acts only on a hop: the bandwidth, peaking, jitt
 measured in lock, and the loop bench (no channel write, fast = 0 throughout) see the filter and
 codes as before, the switch off.
 
-**What stays.** The margin is about 10 % in the model at every corner and less against a loop
-gain 20 % below the parameters' (988 ns worst); the mode cannot do much better, because the pump
+**What stays.** The margin is 10 to 14 % in the model at every corner (the runs below) and less
+against a loop gain 20 % below the parameters' (976 to 988 ns worst); the mode cannot do much better, because the pump
 can only be raised to icode 15 (2.0 to 2.9 times the bands' codes) and the switch back leaves the
 slow zero a small phase error to pay back. A wider margin would need more current for the mode
 than the sixteen units give at icode 15, or a smaller C1 (which the loop bench's lock tail needs,
-docs/failures/loop-slow-tail.md). The figures of the model bench runs at tt, ss and ff with the
-mode are in the section below.
+docs/failures/loop-slow-tail.md). The logic bench's loop model switches R1 with fast only when
+its parameters carry r1f_ohm; the committed model/params_tt.json predates the switch, so its hop
+cases run the fast code with R1 unswitched (the logic's sequence is what they check).
 
 ## Model bench runs with the fast-lock mode
 
-(filled in below by the runs that were made)
+Each `signoff sim signoff/deltatile.toml model --corner C` (model: the phase-domain model, its
+parameters measured in the same run on the schematic netlists), 2026-12-19:
+
+| Corner | Run (UTC, commit) | R1 with the switch on | settle_ns | settle_nofast_ns | bw_min / bw_max (MHz) | peaking_db | jitter_ps |
+|---|---|---|---|---|---|---|---|
+| tt | 11:40 to 11:59, 3866937 | 238.66 ohm (of 965) | 892 | 2580 | 3.94 / 7.79 | 0.50 | 3.4504 |
+| ss | 11:41 to 11:52, 3866937 | 302.31 ohm (of 1158) | 860 | 3404 | 3.15 / 7.71 | 0.45 | (tt only) |
+| ff | 11:53 to 12:05, 334c513 | 184.64 ohm (of 772) | 900 | 1940 | 3.71 / 5.95 | 0.71 | (tt only) |
+
+(334c513 differs from 3866937 in tests and the logic bench only, as far as this bench reads.)
+On those three runs' parameters, `python3 model/fast_scan.py` with their R1 values gives the same
+count as the best: 185 cycles worst 976 ns over the pump current x0.8 and x1.2 (180: 976; 175:
+1072; 190: 1188). At tt, other hops than the row's, each 5 % up and down within its band (the
+same run's parameters, model/pll.py settle_time with the mode): from 14+1/4 868 and 860 ns, from
+16+1/8 892 and 812, from 18+1/2 884 and 872, from 20 908 and 812, from 22+3/4 892 and 880 ns
+(without the mode 2388 to 2692 ns).
