@@ -10,6 +10,6 @@ header N3 (off, no power) has an empty row in the Jacobian at the first Newton s
 
 **Fix.** The deck starts its operating point from a .nodeset near the answer (vctrl and the
 filter's inner nodes nz, nf, pu, pd at cp's voltage, holdb at vdd, fastb at the inverse of fast):
-no warning at tt, ss or ff, and R1 with the switch on within 2 % of the first deck's where that
+no warning at tt, ss or ff, and R1 with the switch on within 2.2 % of the first deck's where that
 ran (tt 238.7 ohm at 0.375 V both ways; 0.2 V: 237.0 against 242.2 ohm, the first deck's answer
 after gmin stepping).
