@@ -31,9 +31,10 @@
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
-//              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles with icode = FAST.ICODE
-//              and STATUS.FAST set, then icode is the band's again and the loop relocks; with
-//              CTRL.FAST_EN = 0 a hop back leaves fast at 0 and icode at the band's
+//              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles
+//              with icode = FAST.ICODE and STATUS.FAST set, then icode is the band's again and
+//              the loop relocks; with CTRL.FAST_EN = 0 a hop back leaves fast at 0 and icode at
+//              the band's
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock).
