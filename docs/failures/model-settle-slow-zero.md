@@ -95,3 +95,12 @@ count as the best: 185 cycles worst 976 ns over the pump current x0.8 and x1.2 (
 same run's parameters, model/pll.py settle_time with the mode): from 14+1/4 868 and 860 ns, from
 16+1/8 892 and 812, from 18+1/2 884 and 872, from 20 908 and 812, from 22+3/4 892 and 880 ns
 (without the mode 2388 to 2692 ns).
+
+In lock the switch is off (fast = 0: the loop deck drives it from the logic, which sees no channel
+write): the loop bench on transistors with the cell as drawn, `signoff sim signoff/deltatile.toml
+loop --corner C --at frac=16.125`, 539 transistors (527 before: the gate, its inverter and fast's
+driver), 407 ns: tt 11:59 to 12:27 UTC (commit 83efc94) lock_ppm 16.05, ref_spur -46.26 dBc,
+frac_sideband -52.49 dBc from a 60.6 ps start; ss 12:07 to 12:34 UTC (commit 83efc94) 2.99 ppm,
+-49.29 dBc, -56.55 dBc from 56.0 ps (CI's run of 09:31 UTC: tt 15.9 ppm and -46.2 dBc, ss 3.0 ppm
+and -49.3 dBc). ff was not run (its loop transient's stop at 28.3 ns is open, whatever the cell).
+
