@@ -50,7 +50,11 @@ gate area that the replica's switching couples onto vbd stays that of one 2-fin 
 0.6 fF x cfac: at about half the reset path's current, the wire and gate loads on er, which do
 not scale with cfac, are a larger share of the charge than in the reset path, and most likely
 for that the decision point spreads less over the corners than the reset delay does (40 ps
-against 80 ps). The earlier replica (one 2-fin device onto 1.2 fF x cfac) decided 6 ps before L0
+against 80 ps). The replica NAND's output en carries 0.1 fF x cfac to vss besides its wire
+load: with the wire load alone (0.15 fF, against the gate-drain capacitance that couples en to q0
+and the gate capacitance that couples it to es and er) en fell within one step of the loop's
+largest step (4.96 ps) at ff, and the transient's Newton iterate went to NaN there, about 20 ps
+after phi0 (docs/failures/loop-ff-timestep-en.md); 0.05 fF was enough. The earlier replica (one 2-fin device onto 1.2 fF x cfac) decided 6 ps before L0
 at tt and 52 ps before it at ff (the pfddac charge bench's deck, icode 7), where bb hardly
 toggles in lock. Decision point (the middle of the 20 ps step of a bb sweep over 440 to 700 ps
 where bb falls) against L0, the model bench's charge deck (cp at mid-window, the channel's
@@ -450,6 +454,9 @@ C {lab_pin.sym} 0 1830 0 0 {name=l290 lab=vss}
 C {capa.sym} 200 1800 0 0 {name=Ce value=\{0.6f*cfac\} m=1}
 C {lab_pin.sym} 200 1770 0 0 {name=l291 lab=er}
 C {lab_pin.sym} 200 1830 0 0 {name=l292 lab=vss}
+C {capa.sym} 1000 1800 0 0 {name=Cen value=\{0.1f*cfac\} m=1}
+C {lab_pin.sym} 1000 1770 0 0 {name=l309 lab=en}
+C {lab_pin.sym} 1000 1830 0 0 {name=l310 lab=vss}
 C {pfet.sym} 400 1800 0 0 {name=Ne5b model=pmos_lvt l=80n nfin=1}
 C {lab_pin.sym} 420 1770 0 0 {name=l297 lab=esa}
 C {lab_pin.sym} 380 1800 0 0 {name=l298 lab=vbd}
