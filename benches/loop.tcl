@@ -43,7 +43,7 @@ set window_periods 64
 # its lock point: the specification asks for at least 50 ps; phase0_ps, printed, is the error
 # measured in the run itself against the window's mean (53.6 ps at ss for 55 asked; the lock
 # error grows with it: 18.6 ppm at tt from 55.5 ps).
-set phase0 56e-12
+set phase0 30e-12
 
 set ctx [loopdeck::context]
 set dir [dict get $ctx dir]
@@ -147,6 +147,9 @@ if {$phase0_ps >= 50} {
 puts "ref_spur_dbc = [format %.4f $spur]"
 puts "frac_sideband_dbc = [format %.4f $fspur]"
 puts "phase0_ps = [format %.2f $phase0_ps]"
+# The same first error against the lock probe's lock point (k = 0 at the first comparison): the
+# window's mean departs from it by what the slow tail has left at the window.
+puts "phase0_lock_ps = [format %.2f [expr {([lindex $errors 0] - [dict get $p lock_offset]) * 1e12}]]"
 puts "lock_offset_ps = [format %.2f [expr {[dict get $p lock_offset] * 1e12}]]"
 if {[dict get $p dac_gain] ne ""} { puts "probe_dac_gain = [format %.5f [dict get $p dac_gain]]" }
 puts "ratio_mean = [format %.6f $ratio_mean]"

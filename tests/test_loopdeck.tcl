@@ -256,6 +256,30 @@ test core-5 {a core with a block the builder does not know fails} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------------------------------------
+# deck: the filter's start. cp and vctrl (C2, C3) at the between-comparison voltage vctrl_lock, C1's
+# node nz at vctrl0; with the pump held, both at vctrl0. vctrl_lock and vctrl0 differ, so a swap shows.
+
+set dctx [dict create root $root includes {} vdd 0.7 tref 4e-9 tmax 4.96e-12 options ".options klu"]
+set dp [dict create vctrl0 0.40465 vctrl_lock 0.40502 band 4 icode 6 early_start 0 glitch1 {} \
+    t_first 4.5e-9 lock_offset 0.53e-9 bias_ic {v(xcore.vbn)=0.3}]
+
+test deck-1 {the loop's filter: nz at vctrl0, cp and vctrl at vctrl_lock} -body {
+    set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
+    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40502 v\(xcore\.xlpf\.nz\)=0\.40465 v\(xcore\.cp\)=0\.40502$} $t] \
+        [llength [regexp -all -inline {xlpf\.nz\)=} $t]]
+} -result {1 1}
+
+test deck-2 {the held pump: vctrl and nz at vctrl0, cp a source} -body {
+    set t [loopdeck::deck $dctx $dp probe 10e-9 -ref_edges {5e-9 9e-9} -pump held]
+    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40465 v\(xcore\.xlpf\.nz\)=0\.40465$} $t] \
+        [regexp -line {^vpump cp_pump 0 0\.40465$} $t] [regexp {0\.40502} $t]
+} -result {1 1 0}
+
+test deck-3 {a preset without vctrl_lock fails rather than start the filter anywhere} -body {
+    list [catch {loopdeck::deck $dctx [dict remove $dp vctrl_lock] loop 10e-9 -ref_edges {5e-9 9e-9}}]
+} -result {1}
+
+# ---------------------------------------------------------------------------------------------
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

@@ -39,7 +39,8 @@
 #     of k over Tv/16; 1 is ideal; "" at an integer channel, where k does not move) q_fit (the fit's residual, fC rms) lock_rows (the probe's
 #     comparisons: {t_ref interval_s k charge_fC moment_fC_ns}) dip_mv (the comparisons' mean dip
 #     of the filter voltage in lock, mV) vctrl_lock (the filter's voltage between comparisons in
-#     lock, vctrl0 less that dip, the loop deck's start) t_second k_second (the second divider edge and
+#     lock, vctrl0 less that dip: the loop deck's start for cp and vctrl; C1's node nz starts at
+#     vctrl0) t_second k_second (the second divider edge and
 #     the split at its comparison) cpu_s (processor time of every preset deck
 #     but the pump window's DC sweep, which takes about a second).
 #
@@ -507,8 +508,8 @@ proc loopdeck::lock_probe {ctx p} {
     # the dip's mean over the period: M / (T C), M the integral over the comparison's window of
     # the charge delivered so far (at the lock point, from the rows by a line in their charge), C
     # the filter's capacitance at the nanosecond scale (C2 + C3). The ring runs at vctrl0 on the
-    # mean, so the filter starts at vctrl0 plus that much (vctrl_lock): from vctrl0 the filter's
-    # C1 had to charge by it through the loop's integral path, a slow tail (docs/failures/loop-run-cost.md).
+    # mean, so cp and vctrl start at vctrl0 plus that much (vctrl_lock), and C1, which no mean
+    # current reaches through R1 in lock, at vctrl0 itself (docs/failures/loop-filter-start-c1.md).
     set ms [lmap r $rows {lindex $r 4}]
     set qs [lmap r $rows {lindex $r 3}]
     lassign [fit2 [lmap q $qs m $ms {list 0 $q 0 $m}]] m0 -
@@ -866,12 +867,14 @@ proc loopdeck::deck {ctx p name tstop args} {
     set ic "v(vdd)=$vdd"
     if {$supplies eq "split"} { foreach {inst b} $blocks { append ic " v(vdd_$b)=$vdd" }; append ic " v(vdd_logic)=$vdd" }
     append text ".ic $ic v(xcore.osc)=0 v(xcore.xvco.n2)=$vdd v(xcore.xvco.n3)=0\n"
-    # The loop filter: every node that holds charge starts at the lock's filter voltage (vctrl0
-    # plus the comparisons' mean dip, from the lock probe; with the pump held, vctrl0 and the
-    # filter's input a source).
+    # The loop filter as it stands between comparisons in lock: cp and vctrl (C2 and C3, the
+    # nanosecond scale) at vctrl0 plus the comparisons' mean dip (vctrl_lock, from the lock probe),
+    # and C1's node nz at vctrl0 itself: in lock no mean current flows through R1, so nz sits at
+    # the mean of cp, which is vctrl0 (docs/failures/loop-filter-start-c1.md). With the pump held,
+    # vctrl0 and the filter's input a source.
     if {$pump eq "loop"} {
         set vl [dict get $p vctrl_lock]
-        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vl v(xcore.cp)=$vl"
+        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(xcore.cp)=$vl"
     } else {
         set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
     }
