@@ -34,16 +34,20 @@ source [file join $root benches lib pump_window.tcl]
 source [file join $root benches lib loopdeck.tcl]
 
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
-# frequency error, then the 64-period window of the figures. 36 periods (144 ns, some 4.5 time
-# constants of a 5 MHz loop) with the filter's C1 at 800 pF, whose zero leaves a smaller slow tail
-# than 400 pF did with 76 (docs/failures/loop-run-cost.md).
-set settle_periods 36
+# frequency error, then the 64-period window of the figures. 40 settling periods (160 ns) with the
+# filter's C1 at 800 pF and C1's node started at vctrl0: from that start the slow tail at ss
+# still took 0.9 ppm off the window's figure a period at 36 (18.9 ppm from 51.6 ps;
+# docs/failures/loop-filter-start-c1.md, docs/failures/loop-run-cost.md).
+set settle_periods 40
 set window_periods 64
 # The reference's first counted edge, and every edge until the loop acts, comes this much after
-# its lock point: the specification asks for at least 50 ps; phase0_ps, printed, is the error
-# measured in the run itself against the window's mean (53.6 ps at ss for 55 asked; the lock
-# error grows with it: 18.6 ppm at tt from 55.5 ps).
-set phase0 30e-12
+# its lock point (the lock probe's): the specification asks for at least 50 ps, and phase0_ps,
+# printed, is the error measured in the run itself against the window's mean. With C1 started at
+# vctrl0 that mean still stands off the probe's lock point by the slow tail, by a different amount
+# at each corner (30 ps asked gave 54.3 ps at tt, 46.6 at ss, 40.8 at ff; 35 ps gave 51.6 at ss):
+# 43 ps puts ff, the corner nearest, some 4 ps above 50. phase0_lock_ps is the same first error
+# against the probe's lock point.
+set phase0 43e-12
 
 set ctx [loopdeck::context]
 set dir [dict get $ctx dir]
