@@ -68,3 +68,20 @@ corner, the machine loaded by other runs): ss 869 s for the loop's transient and
 presets (lock_ppm 4.72, phase0_ps 53.6); ff, before the filter's start at its lock voltage,
 1041 s and 150 s (2.25 ppm, 65.2 ps). The signoff runs' figures stand in signoff/pending and the
 README.
+
+**Since: C1 started at vctrl0, 40 settling periods.** With C1's node started at vctrl0
+(docs/failures/loop-filter-start-c1.md) the window's lock error at ss is the slow tail of C1's
+charge, and it falls with more settling, not less: reading the windows of a finished 100-period
+run again with earlier ends (a scratch script), ss (12:27 UTC, 35 ps asked) gives 33.6 ppm after
+26 settling periods, 20.8 after 34 and 18.9 after 36 (47.1 after 18 in the 11:41 UTC run, 30 ps
+asked); tt (11:41 UTC, 30 ps asked) 26.6
+after 16, 0.5 after 22 (the error crossing zero) and 12.6 after 36; ff (12:27 UTC, 30 ps asked)
+38.4 after 16, 10.4 after 28 and 5.2 after 36. So the run did not get shorter: it lasts 40 settling
+periods (some 420 ns in all), 4 % more simulated time than 36. Processor time of those 100-period runs
+(the machine shared with other runs, load 6 to 12 on 8 cores): tt 1085.4 s for the transient
+(95742 time points, 7370 rejected, 354751 iterations) and 124.0 s of presets; ss 986.1 s and 125.3
+s (11:41 UTC), 902.4 s and 118.0 s (12:27 UTC); ff 1108.3 s (105243 points, 12013 rejected, 394504
+iterations) and 141.5 s. ff costs the most: 11 % of its time points are rejected, against 8 % at tt
+and 5 % at ss. The 40-period runs: docs/failures/loop-filter-start-c1.md. Not done: a cheaper
+preset (the band search from band 4 runs five ring decks at ff, about 55 s; the lock probe is
+93 s there).
