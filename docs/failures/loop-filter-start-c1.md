@@ -47,7 +47,18 @@ What they show:
   spread by 17 ps. Asking 43 ps puts ff near 54 ps, ss near 60 and tt near 67 ps.
 
 So the run now lasts 40 settling periods (for ss's tail) and asks 43 ps (for ff's 50 ps):
-benches/loop.tcl. Its runs at tt, ss and ff on commit 92022c5: in the table below (FINAL).
+benches/loop.tcl. Its runs on commit 92022c5, the three corners in parallel from 12:52 UTC
+(`signoff sim signoff/deltatile.toml loop --corner C --at frac=16.125 --out ...` on a copy of that
+commit; load about 6 on 8 cores), transistors, 423 ns, 527 transistors, each with no error line:
+
+| corner | phase0_ps | phase0_lock_ps | lock_ppm | ref_spur_dbc | frac_sideband_dbc | locked, cal_failed | cpu_s (presets) |
+|---|---|---|---|---|---|---|---|
+| tt | 67.38 | 45.81 | 13.7369 | -46.5215 | -52.8471 | 0, 0 | 1108.6 (131.6) |
+| ss | 59.42 | 42.61 | 17.6526 | -49.4492 | -55.2349 | 0, 0 | 1024.3 (127.6) |
+| ff | 54.63 | 46.53 | 4.04468 | -41.3470 | -46.9616 | 0, 0 | 1177.4 (166.7) |
+
+Against the window's mean every corner starts at 50 ps or more; against the probe's lock point
+every corner starts at 43 to 47 ps.
 
 **Not fixed.** What sets C1's voltage in lock at each corner; whether phase0 should be judged
 against the probe's lock point (phase0_lock_ps) rather than the window's mean while the tail still
