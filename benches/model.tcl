@@ -56,6 +56,10 @@ proc fail {message} {
     exit 1
 }
 
+# The step's transient: reference periods from the lock point to the step, and after it.
+set step_settle 4
+set step_periods 32
+
 set mode [lindex $argv 0]
 if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/model.tcl model|step" }
 set t_wall [clock milliseconds]
@@ -226,6 +230,7 @@ if {[catch {
     # 2. the unit current of every code
     lassign [pump_codes $header $netlist $dir $vc_mid] iu_a iup_ratios c
     set cpu [expr {$cpu + $c}]
+    puts "# pump codes: [format %.1f $c] s"
     puts "# unit current at mid-window: icode 0 [format %.3f [expr {[lindex $iu_a 0] * 1e6}]] uA, 7 [format %.3f [expr {[lindex $iu_a 7] * 1e6}]] uA, 15 [format %.3f [expr {[lindex $iu_a 15] * 1e6}]] uA"
 
     # 3. the ring: every band (bench model), or for the step only the band of the loop's preset
@@ -296,7 +301,7 @@ if {[catch {
     set cpu [expr {$cpu + [dict get $ch cpu_s]}]
     set iu16 [dict get $ch iu16]
     set tv 250e-12
-    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps"
+    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps ([format %.1f [dict get $ch cpu_s]] s)"
     puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
     puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps); bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])"
     puts "dac_gain = [format %.5f [dict get $ch gain]]"
@@ -377,26 +382,28 @@ if {[catch {
     set cpu [expr {$cpu + $mc}]
 
     if {$mode eq "step"} {
-        # The loop starts at its lock point with a few periods to settle; what is left of its
-        # start (a drift of about 2 ps a period at tt in the first runs) is not the step's. So the
-        # same deck runs twice, with the step and without, and the response is the difference of
-        # their output phases (the runs are noiseless and alike up to the step).
-        set st [loopdeck::phase_step $ctx -preset $preset]
+        # One transient of the whole transistor loop: from its lock point (loopdeck::ref_edges
+        # with no phase error, the filter at its voltages in lock, the bias at its operating point),
+        # STEP_SETTLE reference periods, then every later reference edge 20 ps late for
+        # STEP_PERIODS periods (the model's response is within 1 ps of the step's 20 ps by the
+        # 22nd period at tt, ss and ff). What is left of the start is not taken off: it stands in
+        # the transistors' response and counts against the model (its last period before the
+        # step is printed as start_drift). docs/failures/model-step-start-drift.md.
+        set st [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods]
         set cpu [expr {$cpu + [dict get $st cpu_s]}]
-        set st0 [loopdeck::phase_step $ctx -preset $preset -step 0.0]
-        set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
-        if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
-        foreach ta [dict get $st t] tb [dict get $st0 t] {
-            if {abs($ta - $tb - [dict get $st step_s]) > 1e-12 && abs($ta - $tb) > 1e-12} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
-        }
-        puts "# without the step the output phase moved [format %.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods (the loop's start, taken off)"
-        dict set st theta [lmap a [dict get $st theta] b [dict get $st0 theta] {expr {$a - $b}}]
-        set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
+        set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"k\": [jlist [dict get $st k]], \"k_before\": [jlist [dict get $st k_before]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
         deck::spit [file join $dir step_transistors.json] $sj
-        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference, band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], two runs of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [expr {[dict get $st cpu_s] + [dict get $st0 cpu_s]}]] s"
+        set stats [dict get $st stats]
+        set pts [expr {[dict exists $stats points] ? [dict get $stats points] : "?"}]
+        set its [expr {[dict exists $stats iterations] ? [dict get $stats iterations] : "?"}]
+        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference after $step_settle periods from the lock point, $step_periods periods after it; band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], one run of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [dict get $st cpu_s]] s ($pts time points, $its iterations)"
+        puts "# before the step the output phase moved [format %+.3f [expr {[dict get $st drift_s] * 1e12}]] ps in one period (the start's remainder, left in the response)"
+        puts "# fit for the step: [format %.1f [expr {$cpu - [dict get $st cpu_s]}]] s (the preset [format %.1f [dict get $preset cpu_s]] s); the transient [format %.1f [dict get $st cpu_s]] s"
         if {[catch {exec python3 [file join $root model stepcmp.py] $params [file join $dir step_transistors.json] --out $dir 2>@1} out]} { error "model/stepcmp.py failed: $out" }
         puts $out
         if {![regexp -line {^model_err_pct = } $out]} { error "model/stepcmp.py printed no model_err_pct" }
+        puts "start_drift_ps = [format %.4f [expr {[dict get $st drift_s] * 1e12}]]"
+        puts "step_tran_cpu_s = [format %.1f [dict get $st cpu_s]]"
         puts "devices = [dict get $st devices]"
         puts "sim_ns = [format %.2f [dict get $st sim_ns]]"
     }

@@ -7,13 +7,20 @@ period, and the largest difference as a share of the step.
 
 over every reference edge n that the transistor run gives after the step (the first is the
 first delayed edge, n = 0). theta is the delay of the output against the ideal grid, less its
-value before the step (benches/lib/loopdeck.tcl, loopdeck::phase_step; model/pll.py phase_step):
+mean at the two reference edges before the step (benches/lib/loopdeck.tcl, loopdeck::phase_step):
 a step of +S sends both to +S.
 
+The model's run (model_response) is the transistor run's in the model's terms: the loop from lock
+at the channel (model/pll.py simulate), the reference late by the step from the comparison whose
+split sequence is the transistors' (at 16+1/8 the split runs 2, 4, ... 14, 0 and the output phase
+ripples with it by a fraction of a ps), and theta less its mean at the same two edges before the
+step. So the residue's ripple and the base stand alike in both responses.
+
 Usage: python3 model/stepcmp.py PARAMS.json STEP.json [--out DIR]
-  STEP.json: {"t": [s ...], "theta": [s ...], "step_s": S, "band": B, "icode": I, "frac": N+F},
-  the transistor run's response. Prints model_err_pct, the worst period and its two values, and
-  writes DIR/step_compare.csv (n, t_ns, theta_transistors_ps, theta_model_ps).
+  STEP.json: {"t": [s ...], "theta": [s ...], "k": [split ...], "k_before": [split, split],
+  "step_s": S, "band": B, "icode": I, "frac": N+F}, the transistor run's response. Prints
+  model_err_pct, the worst period and its two values, and writes DIR/step_compare.csv (n, t_ns,
+  theta_transistors_ps, theta_model_ps).
 """
 
 import argparse
@@ -45,6 +52,36 @@ def compare(theta_tr, theta_model, step):
     return 100.0 * float(diff[i]) / abs(step), i
 
 
+def model_response(p, n_int, frac, step, k_after, k_before, band, icode, settle_min=40, search=64):
+    """The model's theta (s) at len(k_after) reference edges after a reference step of `step`
+    seconds, its run aligned to the transistors' splits: the step comes at the first comparison
+    n >= settle_min whose two splits before and len(k_after) splits from it on are k_before and
+    k_after (the split does not depend on the step), and theta is taken less its mean at those two
+    comparisons before the step. Returns (theta array, the step's comparison). Fails when no
+    comparison within `search` of settle_min gives the transistors' splits."""
+    k_after = [int(k) for k in k_after]
+    k_before = [int(k) for k in k_before]
+    periods = len(k_after)
+    if periods < 2 or len(k_before) != 2:
+        raise ValueError(f"need two splits before the step and two or more after, not {len(k_before)} and {periods}")
+    free = pll.simulate(p, n_int, frac, band, icode, settle_min + search + periods)
+    q = [int(x) for x in free["q"]]
+    want = k_before + k_after
+    for settle in range(settle_min, settle_min + search):
+        if q[settle - 2:settle + periods] == want:
+            break
+    else:
+        raise ValueError(f"the model's splits ({' '.join(map(str, q[settle_min - 2:settle_min + 14]))} ...) never run as "
+                         f"the transistors' ({' '.join(map(str, want[:16]))} ...)")
+    res = pll.simulate(p, n_int, frac, band, icode, settle + periods,
+                       ref_delay=lambda n: step if n >= settle else 0.0)
+    if [int(x) for x in res["q"][settle - 2:]] != want:
+        raise ValueError("the model's splits moved with the step")
+    th = res["theta"]
+    base = 0.5 * (th[settle - 2] + th[settle - 1])
+    return th[settle:] - base, settle
+
+
 def main(argv=None):
     a = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     a.add_argument("params")
@@ -53,15 +90,18 @@ def main(argv=None):
     args = a.parse_args(argv)
     p = pll.Params.from_json(args.params)
     s = json.loads(Path(args.step).read_text())
-    for key in ("t", "theta", "step_s", "band", "icode", "frac"):
+    for key in ("t", "theta", "k", "k_before", "step_s", "band", "icode", "frac"):
         if key not in s:
             raise SystemExit(f"stepcmp: {args.step} has no {key}")
     t, th, step = s["t"], s["theta"], float(s["step_s"])
-    if len(t) != len(th) or len(t) < 2:
-        raise SystemExit(f"stepcmp: {args.step}: {len(t)} times and {len(th)} phases")
+    if len(t) != len(th) or len(t) != len(s["k"]) or len(t) < 2:
+        raise SystemExit(f"stepcmp: {args.step}: {len(t)} times, {len(th)} phases and {len(s['k'])} splits")
     frac = float(s["frac"])
     n_int = int(math.floor(frac))
-    model = pll.phase_step(p, n_int, frac - n_int, step, len(th), int(s["band"]), int(s["icode"]))
+    try:
+        model, settle = model_response(p, n_int, frac - n_int, step, s["k"], s["k_before"], int(s["band"]), int(s["icode"]))
+    except ValueError as e:
+        raise SystemExit(f"stepcmp: {e}")
     err, i = compare(th, model, step)
     with open(Path(args.out) / "step_compare.csv", "w") as h:
         h.write("n,t_ns,theta_transistors_ps,theta_model_ps\n")
@@ -70,6 +110,8 @@ def main(argv=None):
     print(f"# step {step * 1e12:.2f} ps over {len(th)} reference periods: largest difference at period {i} "
           f"(transistors {th[i] * 1e12:.3f} ps, model {model[i] * 1e12:.3f} ps); final values "
           f"{th[-1] * 1e12:.3f} and {model[-1] * 1e12:.3f} ps")
+    print(f"# the model's run: the step at its comparison {settle} from lock, splits {' '.join(str(int(k)) for k in s['k'][:8])} ... "
+          "as the transistors'")
     print(f"model_err_pct = {err:.3f}")
     return 0
 

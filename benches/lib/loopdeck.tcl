@@ -101,8 +101,11 @@
 #   Returns a dict: t (the reference edge times after the step, s) theta (at each, the output
 #   phase in seconds: the mean delay of the VCO's rising edges within half a reference period of
 #   that edge against the ideal grid of (N+F) x fref, less its mean over the last two periods
-#   before the step; a step of +S sends theta to +S) step_s cpu_s (the transient's processor
-#   time) devices band icode vctrl0 sim_ns preset (the preset dict).
+#   before the step; a step of +S sends theta to +S) k (the split at each of those edges)
+#   k_before (the split at the two edges before the step) drift_s (the output phase's move from
+#   the first of those two edges to the second: what is left of the start) step_s cpu_s (the
+#   transient's processor time) devices band icode vctrl0 sim_ns preset (the preset dict)
+#   stats (the transient's time points and iterations).
 
 namespace eval loopdeck {
     # The blocks of spice/deltatile_core.sp by instance, with the name of each one's supply in a
@@ -983,8 +986,10 @@ proc loopdeck::output_phase {vco_edges ref_edges f tref} {
 }
 
 # The output phase after a reference step at T_STEP in the waveform WAVE (the loop deck's
-# wrdata dict): {t theta}, the PERIODS reference edges after T_STEP and at each the output phase
-# (output_phase) less its mean at the two reference edges before the step.
+# wrdata dict): {t theta k k_before drift}, the PERIODS reference edges after T_STEP and at each
+# the output phase (output_phase) less its mean at the two reference edges before the step; the
+# split k at each of those edges (split_at), at the two before the step, and the output phase's
+# move from the first of those two to the second (s: what is left of the start, one period).
 proc loopdeck::step_response {wave vdd ftarget tref t_step periods} {
     set times [dict get $wave time]
     set half [expr {$vdd / 2.0}]
@@ -1006,7 +1011,26 @@ proc loopdeck::step_response {wave vdd ftarget tref t_step periods} {
         lappend ts [lindex $pair 0]
         lappend theta [expr {[lindex $pair 1] - $base}]
     }
-    return [list $ts $theta]
+    # the split that the PFD/DAC held at each of those comparisons (the two before the step, then
+    # the PERIODS after it): the residue's pattern, which the model's run is aligned to
+    set ks [split_at $wave [concat $before $after]]
+    return [list $ts $theta [lrange $ks 2 end] [lrange $ks 0 1] [expr {[lindex $ph 1 1] - [lindex $ph 0 1]}]]
+}
+
+# The split k (0..16) that the PFD/DAC held at each time of TIMES in the loop deck's wrdata dict
+# WAVE: its ksum column there, rounded; a value more than 0.1 from a whole number (k changing at
+# that instant) or outside 0..16 fails.
+proc loopdeck::split_at {wave times} {
+    set t [dict get $wave time]
+    set ksum [dict get $wave ksum]
+    set out {}
+    foreach tr $times {
+        set v [deck::sample_at $t $ksum $tr]
+        set k [expr {round($v)}]
+        if {abs($v - $k) > 0.1 || $k < 0 || $k > 16} { return -code error "split_at: k reads [format %.3f $v] at $tr s, not a whole split" }
+        lappend out $k
+    }
+    return $out
 }
 
 proc loopdeck::phase_step {ctx args} {
@@ -1036,8 +1060,8 @@ proc loopdeck::phase_step {ctx args} {
     # period after it.
     set tstop [expr {[lindex $edges end] + $tref}]
     set run [run $ctx phase_step [deck $ctx $p phase_step $tstop -ref_edges $edges]]
-    lassign [step_response [dict get $run wave] $vdd [dict get $ctx ftarget] $tref $t_step $periods] ts theta
-    return [dict create t $ts theta $theta step_s $step cpu_s [dict get $run cpu_s] \
+    lassign [step_response [dict get $run wave] $vdd [dict get $ctx ftarget] $tref $t_step $periods] ts theta ks kb drift
+    return [dict create t $ts theta $theta k $ks k_before $kb drift_s $drift step_s $step cpu_s [dict get $run cpu_s] \
         devices [devices $ctx phase_step] band [dict get $p band] icode [dict get $p icode] \
         vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
 }
