@@ -35,14 +35,27 @@
 #     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
 #     model's transfers into jitter_ps.
 # They are written to $SIGNOFF_DIR/model_params.json (model/pll.py Params), and model/figures.py
-# prints the rows' figures from them. For `step`, loopdeck::phase_step (benches/lib/loopdeck.tcl)
-# then runs the corner's whole transistor loop at the channel, steps the reference by 20 ps, and
-# model/stepcmp.py compares its output phase, once a reference period, with the model's at the
-# same band and icode: model_err_pct (the largest difference as a share of the step), and writes
-# step_compare.csv for the plot (scripts/plot_step.py).
+# prints the rows' figures from them.
+#
+# `step` measures only what its comparison needs, in the same run and at the same corner: 1 and 2
+# as above; the loop deck's preset (loopdeck::preset: band, vctrl0, icode, the bias's operating
+# point, the lock point); in 3 the preset's band alone over the window; in 4 the charge at
+# k = 0, 8 and 16 with a two-point bb sweep (the model's step reads no bb), no unit spread (5) and
+# no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
+# corner's whole transistor loop at the channel ONCE: from its lock point (no phase error at any
+# comparison, the filter at its voltages in lock), 4 reference periods, then every later reference
+# edge 20 ps late for 32 periods (128 ns; the model's response comes within 1 ps of the 20 ps by
+# the 22nd). model/stepcmp.py compares its output phase, once a reference period, with the
+# model's at the same band and icode, the model's run aligned to the transistors' splits and taking
+# its base at the same two edges before the step: model_err_pct (the largest difference as a share
+# of the step), and writes step_compare.csv for the plot (scripts/plot_step.py). What is left of
+# the transistors' start is not taken off (an earlier bench ran the deck a second time without the
+# step and took the difference, twice the cost); it stays in their response and counts against
+# the model; start_drift_ps is the output phase's move over the last period before the step
+# (docs/failures/model-step-start-drift.md).
 #
 # Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
-# ngspice run and of the model's Python.
+# ngspice run and of the model's Python; for `step`, step_tran_cpu_s is the transient's alone.
 
 set root [pwd]
 foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl} {
@@ -287,6 +300,17 @@ if {[catch {
         puts "# ring: band $sband over the window, [llength $vs] points ([format %.1f $c] s); the other bands are not measured for the step"
         set bands {}
         for {set b 0} {$b < 8} {incr b} { lappend bands [expr {$b == $sband ? [list $b $vs $fs] : [list $b {} {}]}] }
+        # The start on the deck's own frequency: the preset's ring decks carry part of the loop's
+        # loads, and at ss the whole deck's ring ran about 1000 ppm slow at their vctrl0 (tt
+        # about 190 ppm), which the loop then pulled in through its slow integral path right
+        # across the step (docs/failures/model-step-start-drift.md). The lock probe's own
+        # frequency moves vctrl0 by the band's slope there and the probe runs again.
+        set kv [loopdeck::curve_slope $vs $fs [dict get $preset vctrl0]]
+        set preset [loopdeck::recentre $ctx $preset $kv]
+        set cpu [expr {$cpu + [dict get $preset recentre_cpu_s]}]
+        puts "# the deck's own frequency at the preset's vctrl0: [format %+.0f [dict get $preset probe_ppm]] ppm; vctrl0 moved [format %+.3f [dict get $preset recentre_mv]] mV (band $sband's slope [format %.3f [expr {$kv / 1e9}]] GHz/V) to [format %.5f [dict get $preset vctrl0]] V, where the probe ran again: [format %+.0f [dict get $preset probe2_ppm]] ppm ([format %.1f [dict get $preset recentre_cpu_s]] s)"
+        puts "probe_ppm = [format %.1f [dict get $preset probe_ppm]]"
+        puts "probe2_ppm = [format %.1f [dict get $preset probe2_ppm]]"
     }
 
     # 4. the charge bench

@@ -150,6 +150,91 @@ test phase-4 {a reference edge the VCO edges do not cover, and garbled input, fa
 } -result {1 1 1 1}
 
 # ---------------------------------------------------------------------------------------------
+# split_at: the split k at given times from the deck's ksum column; step_response's splits and drift.
+
+test split-1 {k read at each time, rounded; a value between two splits or out of range fails} -body {
+    set w [dict create time {0 1e-9 2e-9 3e-9 4e-9} ksum {0 0.002 3.0 3.04 16}]
+    list [loopdeck::split_at $w {0.5e-9 2e-9 2.9e-9 4e-9}] \
+        [catch {loopdeck::split_at $w {1.5e-9}}] \
+        [catch {loopdeck::split_at [dict create time {0 1e-9} ksum {17 17}] {0.5e-9}}] \
+        [catch {loopdeck::split_at $w {5e-9}}]
+} -result {{0 3 3 16} 1 1 1}
+
+# A deck's waveform: a VCO at F from 0, its edges delayed by D1 from TD on and by D2 more from TS
+# on (each edge and each fall a 2 ps ramp); the reference high for half of each period TREF from
+# 2 ns; ksum at 2 (m + 1) mod 16 within half a period of the reference's edge m.
+proc step_wave {f tref td d1 ts d2 tend} {
+    set t {}; set osc {}; set refp {}; set ks {}
+    for {set i 0} {$i / $f < $tend} {incr i} {
+        set e [expr {$i / $f}]
+        if {$e >= $td} { set e [expr {$e + $d1}] }
+        if {$e >= $ts} { set e [expr {$e + $d2}] }
+        foreach {dt v} [list -1e-12 0.0 1e-12 0.7 [expr {0.5 / $f - 1e-12}] 0.7 [expr {0.5 / $f + 1e-12}] 0.0] {
+            set x [expr {$e + $dt}]
+            lappend t $x; lappend osc $v
+            set ph [expr {($x - 2e-9) / $tref}]
+            lappend refp [expr {$ph >= 0 && $ph - floor($ph) < 0.5 ? 0.7 : 0.0}]
+            set m [expr {int(floor($ph + 0.5))}]
+            lappend ks [expr {(2 * ($m + 1)) % 16}]
+        }
+    }
+    return [dict create time $t osc $osc refp $refp ksum $ks]
+}
+
+test stepresp-1 {the output's 20 ps step reads +20 ps after it, the splits at the edges, a start drift of 3 ps} -body {
+    set f 4.03125e9
+    set tref 4e-9
+    # the output 3 ps late from 16 ns (between the two edges before the step's time, 14 and 18 ns),
+    # 20 ps more from 24 ns: the base is 1.5 ps, the edge at 22 ns reads 1.5 ps, 26 and 30 ns 21.5 ps
+    set w [step_wave $f $tref 16e-9 3e-12 24e-9 20e-12 33.5e-9]
+    lassign [loopdeck::step_response $w 0.7 $f $tref 21.9e-9 3] ts theta ks kb drift
+    list [llength $ts] [near [lindex $theta 0] 1.5e-12 0.1e-12] [near [lindex $theta 1] 21.5e-12 0.1e-12] \
+        [near [lindex $theta 2] 21.5e-12 0.1e-12] $ks $kb [near $drift 3e-12 0.1e-12]
+} -result {3 1 1 1 {12 14 0} {8 10} 1}
+
+test stepresp-3 {the step's time half a period before a reference edge, as phase_step sets it: the two edges before it are the base} -body {
+    set f 4.03125e9
+    set tref 4e-9
+    # reference edges at 2 + 4m ns; the step's time 20 ns, half a period before the edge at 22 ns:
+    # the base is the edges at 14 and 18 ns (splits 8 and 10), not 10 and 14
+    set w [step_wave $f $tref 16e-9 3e-12 24e-9 20e-12 33.5e-9]
+    lassign [loopdeck::step_response $w 0.7 $f $tref 20e-9 3] ts theta ks kb drift
+    list $kb $ks [near $drift 3e-12 0.1e-12] [near [lindex $ts 0] 22e-9 0.05e-9]
+} -result {{8 10} {12 14 0} 1 1}
+
+test stepresp-2 {an early output reads negative, and a drift the other way} -body {
+    set f 4.03125e9
+    set tref 4e-9
+    set w [step_wave $f $tref 16e-9 -3e-12 24e-9 -20e-12 33.5e-9]
+    lassign [loopdeck::step_response $w 0.7 $f $tref 21.9e-9 3] ts theta ks kb drift
+    list [near [lindex $theta 2] -21.5e-12 0.1e-12] [near $drift -3e-12 0.1e-12]
+} -result {1 1}
+
+# wave_frequency and curve_slope: the re-centred start's frequency and the band's slope.
+
+test wavefreq-1 {a ring at 4.03125 GHz less 1000 ppm reads so from a time on; too few edges fail} -body {
+    set f [expr {4.03125e9 * (1 - 1e-3)}]
+    # the first 2 ns at another frequency, which the reading from 2 ns leaves out
+    set t {}; set v {}
+    set e 0.0
+    while {$e < 12e-9} {
+        set per [expr {$e < 2e-9 ? 1.0 / 3e9 : 1.0 / $f}]
+        foreach {dt x} [list 0.0 0.0 2e-12 0.7 [expr {$per / 2}] 0.7 [expr {$per / 2 + 2e-12}] 0.0] { lappend t [expr {$e + $dt}]; lappend v $x }
+        set e [expr {$e + $per}]
+    }
+    set w [dict create time $t osc $v]
+    list [near [loopdeck::wave_frequency $w 0.7 2.1e-9] $f 1e3] [catch {loopdeck::wave_frequency $w 0.7 11e-9}] \
+        [catch {loopdeck::wave_frequency [dict create time {0 1} osc {0 x}] 0.7 0}]
+} -result {1 1 1}
+
+test slope-1 {the slope of f = 100 v^2 at 0.34 V is 68; a parabola's slope exactly, either side of the middle; outside or too few points fail} -body {
+    list [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.34] 68.0 1e-9] \
+        [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.12] 24.0 1e-9] \
+        [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.48] 96.0 1e-9] \
+        [catch {loopdeck::curve_slope {0.1 0.2 0.3} {1 4 9} 0.35}] [catch {loopdeck::curve_slope {0.1 0.2} {1 4} 0.15}]
+} -result {1 1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
 # ref_edges: the start PHASE0 late at the first comparison and at the second's sequence.
 
 set sctx [dict create tref 4e-9 ftarget 4e9]

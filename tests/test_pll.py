@@ -324,6 +324,62 @@ def test_model_step_against_itself_is_zero():
     assert err > 3.0
 
 
+def test_model_response_aligned_to_the_transistors_splits():
+    p = params()
+    free = pll.simulate(p, 16, 0.125, 2, 7, 120)
+    q = [int(x) for x in free["q"]]
+    # the transistors' splits as the model gives them from its comparison 45 on: the first
+    # comparison from 40 on with that pattern is 45 (the split repeats every 8 at 16+1/8)
+    th, settle = stepcmp.model_response(p, 16, 0.125, 20e-12, q[45:75], q[43:45], 2, 7)
+    assert settle == 45 and len(th) == 30
+    # by hand: the same run, stepped at 45, less its mean at comparisons 43 and 44
+    res = pll.simulate(p, 16, 0.125, 2, 7, 75, ref_delay=lambda n: 20e-12 if n >= 45 else 0.0)
+    want = res["theta"][45:] - 0.5 * (res["theta"][43] + res["theta"][44])
+    assert np.allclose(th, want, rtol=0, atol=1e-18)
+    # the output follows the step: at its size and sign after 30 periods, twice as far for twice the step
+    assert th[-1] == pytest.approx(20e-12, rel=0.1)
+    th_neg, _ = stepcmp.model_response(p, 16, 0.125, -20e-12, q[45:75], q[43:45], 2, 7)
+    assert th_neg[-1] == pytest.approx(-20e-12, rel=0.1)
+    th2, _ = stepcmp.model_response(p, 16, 0.125, 40e-12, q[45:75], q[43:45], 2, 7)
+    assert np.allclose(th2, 2 * th, rtol=0.02, atol=0.05e-12)
+    # another phase of the pattern moves the step's comparison
+    _, s2 = stepcmp.model_response(p, 16, 0.125, 20e-12, q[42:72], q[40:42], 2, 7)
+    assert s2 == 42
+
+
+def test_model_response_fails_on_splits_the_model_never_gives():
+    p = params()
+    with pytest.raises(ValueError):
+        stepcmp.model_response(p, 16, 0.125, 20e-12, [3] * 20, [3, 3], 2, 7)
+    with pytest.raises(ValueError):
+        stepcmp.model_response(p, 16, 0.125, 20e-12, [2, 4, 6], [0], 2, 7)
+
+
+def test_stepcmp_main_known_answer_and_missing_key(tmp_path, capsys):
+    p = params()
+    pf = tmp_path / "p.json"
+    p.to_json(pf)
+    q = [int(x) for x in pll.simulate(p, 16, 0.125, 2, 7, 100)["q"]]
+    th, _ = stepcmp.model_response(p, 16, 0.125, 20e-12, q[48:68], q[46:48], 2, 7)
+    # the transistors 2 ps above the model at period 5: 10 %
+    tr = list(th)
+    tr[5] += 2e-12
+    step = {"t": [4e-9 * n for n in range(20)], "theta": tr, "k": q[48:68], "k_before": q[46:48],
+            "step_s": 20e-12, "band": 2, "icode": 7, "frac": 16.125}
+    sf = tmp_path / "s.json"
+    sf.write_text(json.dumps(step))
+    assert stepcmp.main([str(pf), str(sf), "--out", str(tmp_path)]) == 0
+    assert "model_err_pct = 10.000" in capsys.readouterr().out
+    rows = (tmp_path / "step_compare.csv").read_text().splitlines()
+    assert rows[0] == "n,t_ns,theta_transistors_ps,theta_model_ps" and len(rows) == 21
+    n, t_ns, a, b = rows[6].split(",")
+    assert n == "5" and float(a) - float(b) == pytest.approx(2.0, abs=1e-3)
+    del step["k"]
+    sf.write_text(json.dumps(step))
+    with pytest.raises(SystemExit):
+        stepcmp.main([str(pf), str(sf), "--out", str(tmp_path)])
+
+
 # ----------------------------------------------------------------------------- the trim
 
 import dac_trim  # noqa: E402

@@ -998,7 +998,9 @@ proc loopdeck::step_response {wave vdd ftarget tref t_step periods} {
     set before {}
     set after {}
     foreach t $refs {
-        if {$t > $t_step - 2.5 * $tref && $t < $t_step - 0.5 * $tref} { lappend before $t }
+        # (T_STEP lies half a period before the first delayed edge: the two edges before it lie
+        # half a period and one and a half before T_STEP, well inside the window)
+        if {$t > $t_step - 2.0 * $tref && $t < $t_step} { lappend before $t }
         if {$t > $t_step} { lappend after $t }
     }
     if {[llength $before] != 2} { return -code error "phase_step: [llength $before] reference edges in the two periods before the step, not 2" }
@@ -1064,4 +1066,57 @@ proc loopdeck::phase_step {ctx args} {
     return [dict create t $ts theta $theta k $ks k_before $kb drift_s $drift step_s $step cpu_s [dict get $run cpu_s] \
         devices [devices $ctx phase_step] band [dict get $p band] icode [dict get $p icode] \
         vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
+}
+
+# The ring's mean frequency in a loop deck's wrdata dict WAVE (Hz): its rising crossings of
+# vdd/2 from time FROM to the end, (n - 1) / (t_last - t_first). Fails with fewer than 9 edges.
+proc loopdeck::wave_frequency {wave vdd from} {
+    set es {}
+    foreach t [measure::crossings [dict get $wave time] [dict get $wave osc] [expr {$vdd / 2.0}] rise] {
+        if {$t >= $from} { lappend es $t }
+    }
+    if {[llength $es] < 9} { return -code error "wave_frequency: [llength $es] rising edges of the ring after $from s, 9 or more needed" }
+    return [expr {([llength $es] - 1) / ([lindex $es end] - [lindex $es 0])}]
+}
+
+# The slope (Hz/V) at V of the curve through the points VS, FS (ascending in VS): the derivative
+# at V of the parabola through the three points nearest V. Fails with fewer than 3 points or V
+# outside them.
+proc loopdeck::curve_slope {vs fs v} {
+    set n [llength $vs]
+    if {$n < 3 || $n != [llength $fs]} { return -code error "curve_slope: needs three or more points" }
+    if {$v < [lindex $vs 0] || $v > [lindex $vs end]} { return -code error "curve_slope: $v lies outside the curve's points" }
+    set i 0
+    while {$i < $n - 3 && abs([lindex $vs [expr {$i + 3}]] - $v) < abs([lindex $vs $i] - $v)} { incr i }
+    lassign [lrange $vs $i [expr {$i + 2}]] x0 x1 x2
+    lassign [lrange $fs $i [expr {$i + 2}]] y0 y1 y2
+    return [expr {$y0 * (2 * $v - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)) + $y1 * (2 * $v - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)) + $y2 * (2 * $v - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
+}
+
+# The preset re-centred on the loop deck's own frequency, for a start that does not drift: the
+# lock probe (the whole deck, the pump and the filter's input held at vctrl0) measures the ring's
+# frequency in the deck itself over its last comparisons; vctrl0 moves by (ftarget - f) / KV
+# (Hz/V) and the lock probe runs again there (its lock point, first divider edges and the
+# filter's lock voltage then belong to that control voltage). Returns the new preset with
+# probe_ppm (the deck's frequency error at the preset's vctrl0, ppm), recentre_mv (the move, mV),
+# probe2_ppm (the error at the new vctrl0) and recentre_cpu_s (the second probe's processor time).
+proc loopdeck::recentre {ctx p kv} {
+    set dir [dict get $ctx dir]
+    set vdd [dict get $ctx vdd]
+    set ftarget [dict get $ctx ftarget]
+    set tref [dict get $ctx tref]
+    if {![string is double -strict $kv] || $kv <= 0} { return -code error "recentre: the ring's gain must be a positive number of Hz/V, not $kv" }
+    set from [expr {[dict get $p t_first] + 2.0 * $tref}]
+    set f1 [wave_frequency [measure::read_wrdata [file join $dir lock_probe.dat]] $vdd $from]
+    set dv [expr {($ftarget - $f1) / $kv}]
+    if {abs($dv) > 0.02} { return -code error "recentre: the deck's ring runs [format %.0f [expr {($f1 / $ftarget - 1) * 1e6}]] ppm off the channel at the preset: a move of [format %.1f [expr {$dv * 1e3}]] mV is no small correction" }
+    set q $p
+    dict set q vctrl0 [expr {[dict get $p vctrl0] + $dv}]
+    set q [lock_probe $ctx $q]
+    set f2 [wave_frequency [measure::read_wrdata [file join $dir lock_probe.dat]] $vdd [expr {[dict get $q t_first] + 2.0 * $tref}]]
+    dict set q probe_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
+    dict set q recentre_mv [expr {$dv * 1e3}]
+    dict set q probe2_ppm [expr {($f2 / $ftarget - 1.0) * 1e6}]
+    dict set q recentre_cpu_s $::loopdeck::cpu(lock_probe)
+    return $q
 }
