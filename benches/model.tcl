@@ -309,6 +309,7 @@ if {[catch {
         set preset [loopdeck::recentre $ctx $preset $kv]
         set cpu [expr {$cpu + [dict get $preset recentre_cpu_s]}]
         puts "# the deck's own frequency at the preset's vctrl0: [format %+.0f [dict get $preset probe_ppm]] ppm; vctrl0 moved [format %+.3f [dict get $preset recentre_mv]] mV (band $sband's slope [format %.3f [expr {$kv / 1e9}]] GHz/V) to [format %.5f [dict get $preset vctrl0]] V, where the probe ran again: [format %+.0f [dict get $preset probe2_ppm]] ppm ([format %.1f [dict get $preset recentre_cpu_s]] s)"
+        puts "# the filter's own current at vctrl0 (its cell's hold switches, the ring's control input): [format %+.1f [expr {[dict get $preset filter_current_a] * 1e9}]] nA out into cp, which the pump supplies in the loop: the lock point moves [format %+.2f [expr {[dict get $preset lock_shift_s] * 1e12}]] ps"
         puts "probe_ppm = [format %.1f [dict get $preset probe_ppm]]"
         puts "probe2_ppm = [format %.1f [dict get $preset probe2_ppm]]"
     }

@@ -443,7 +443,8 @@ proc loopdeck::lock_probe {ctx p} {
         incr n
     }
     set stop [expr {[lindex $edges end] + $tref / 2.0}]
-    set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump)}]]
+    # (i(vfilter), the filter's own current at vctrl0, is for loopdeck::recentre)
+    set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump) i(vfilter)}]]
     lappend ::loopdeck::ran lock_probe
     set wave [dict get $run wave]
     set p [start_edges $ctx $p $wave]
@@ -869,12 +870,14 @@ proc loopdeck::deck {ctx p name tstop args} {
     set ic "v(vdd)=$vdd"
     if {$supplies eq "split"} { foreach {inst b} $blocks { append ic " v(vdd_$b)=$vdd" }; append ic " v(vdd_logic)=$vdd" }
     append text ".ic $ic v(xcore.osc)=0 v(xcore.xvco.n2)=$vdd v(xcore.xvco.n3)=0\n"
-    # The loop filter: every node that holds charge starts at the lock's filter voltage (vctrl0
-    # plus the comparisons' mean dip, from the lock probe; with the pump held, vctrl0 and the
-    # filter's input a source).
+    # The loop filter as it stands between comparisons in lock: cp and vctrl (C2 and C3, the
+    # nanosecond scale) at vctrl0 plus the comparisons' mean dip (vctrl_lock, from the lock probe),
+    # and C1's node nz at vctrl0 itself: in lock no mean current flows through R1, so nz sits at
+    # the mean of cp, which is vctrl0 (docs/failures/loop-filter-start-c1.md). With the pump held,
+    # vctrl0 and the filter's input a source.
     if {$pump eq "loop"} {
         set vl [dict get $p vctrl_lock]
-        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vl v(xcore.cp)=$vl"
+        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(xcore.cp)=$vl"
     } else {
         set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
     }
@@ -1097,9 +1100,12 @@ proc loopdeck::curve_slope {vs fs v} {
 # lock probe (the whole deck, the pump and the filter's input held at vctrl0) measures the ring's
 # frequency in the deck itself over its last comparisons; vctrl0 moves by (ftarget - f) / KV
 # (Hz/V) and the lock probe runs again there (its lock point, first divider edges and the
-# filter's lock voltage then belong to that control voltage). Returns the new preset with
-# probe_ppm (the deck's frequency error at the preset's vctrl0, ppm), recentre_mv (the move, mV),
-# probe2_ppm (the error at the new vctrl0) and recentre_cpu_s (the second probe's processor time).
+# filter's lock voltage then belong to that control voltage); the lock point then moves by the
+# filter's own current (its charge over a period, at the probe's slope). Returns the new preset
+# with probe_ppm (the deck's frequency error at the preset's vctrl0, ppm), recentre_mv (the
+# move, mV), probe2_ppm (the error at the new vctrl0), filter_current_a (the filter's outflow
+# into cp at vctrl0, A), lock_shift_s (the lock point's move, s) and recentre_cpu_s (the second
+# probe's processor time).
 proc loopdeck::recentre {ctx p kv} {
     set dir [dict get $ctx dir]
     set vdd [dict get $ctx vdd]
@@ -1113,7 +1119,29 @@ proc loopdeck::recentre {ctx p kv} {
     set q $p
     dict set q vctrl0 [expr {[dict get $p vctrl0] + $dv}]
     set q [lock_probe $ctx $q]
-    set f2 [wave_frequency [measure::read_wrdata [file join $dir lock_probe.dat]] $vdd [expr {[dict get $q t_first] + 2.0 * $tref}]]
+    set wave [measure::read_wrdata [file join $dir lock_probe.dat]]
+    set from [expr {[dict get $q t_first] + 2.0 * $tref}]
+    set f2 [wave_frequency $wave $vdd $from]
+    # The filter's own current: with the pump held, vfilter supplies whatever the filter's cell
+    # and the ring's control input draw at vctrl0 (the hold switches' leakage, R3 and R4 to their
+    # off transistors, and the gates); in the loop the pump must supply it, so the loop's lock
+    # lies where the pump's charge per comparison is that current's charge over a period, not 0.
+    # i(vfilter) is the current from the filter into the source: the filter's outflow If; the
+    # loop's lock is where c0 + c1 x + c2 k = -If Tref.
+    set times [dict get $wave time]
+    set tend [lindex $times end]
+    set ifl [expr {[integral $times [dict get $wave i(vfilter)] $from $tend] / ($tend - $from)}]
+    set rows [dict get $q lock_rows]
+    if {[llength [lsort -unique [lmap r $rows {lindex $r 2}]]] > 1} {
+        lassign [fit3 $rows] c0 c1 c2 rms
+    } else {
+        lassign [fit2 $rows] c0 c1 rms
+    }
+    set shift [expr {-$ifl * $tref * 1e15 / $c1}]
+    if {abs($shift) > 0.25 * $tref} { return -code error "recentre: the filter's current [format %.3g $ifl] A would move the lock point by [format %.3g $shift] s" }
+    dict set q lock_offset [expr {[dict get $q lock_offset] + $shift}]
+    dict set q filter_current_a $ifl
+    dict set q lock_shift_s $shift
     dict set q probe_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
     dict set q recentre_mv [expr {$dv * 1e3}]
     dict set q probe2_ppm [expr {($f2 / $ftarget - 1.0) * 1e6}]
