@@ -71,7 +71,7 @@ proc fail {message} {
 
 # The step's transient: reference periods from the lock point to the step, and after it.
 set step_settle 4
-set step_periods 32
+set step_periods 28
 
 set mode [lindex $argv 0]
 if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/model.tcl model|step" }
@@ -300,18 +300,6 @@ if {[catch {
         puts "# ring: band $sband over the window, [llength $vs] points ([format %.1f $c] s); the other bands are not measured for the step"
         set bands {}
         for {set b 0} {$b < 8} {incr b} { lappend bands [expr {$b == $sband ? [list $b $vs $fs] : [list $b {} {}]}] }
-        # The start on the deck's own frequency: the preset's ring decks carry part of the loop's
-        # loads, and at ss the whole deck's ring ran about 1000 ppm slow at their vctrl0 (tt
-        # about 190 ppm), which the loop then pulled in through its slow integral path right
-        # across the step (docs/failures/model-step-start-drift.md). The lock probe's own
-        # frequency moves vctrl0 by the band's slope there and the probe runs again.
-        set kv [loopdeck::curve_slope $vs $fs [dict get $preset vctrl0]]
-        set preset [loopdeck::recentre $ctx $preset $kv]
-        set cpu [expr {$cpu + [dict get $preset recentre_cpu_s]}]
-        puts "# the deck's own frequency at the preset's vctrl0: [format %+.0f [dict get $preset probe_ppm]] ppm; vctrl0 moved [format %+.3f [dict get $preset recentre_mv]] mV (band $sband's slope [format %.3f [expr {$kv / 1e9}]] GHz/V) to [format %.5f [dict get $preset vctrl0]] V, where the probe ran again: [format %+.0f [dict get $preset probe2_ppm]] ppm ([format %.1f [dict get $preset recentre_cpu_s]] s)"
-        puts "# the filter's own current at vctrl0 (its cell's hold switches, the ring's control input): [format %+.1f [expr {[dict get $preset filter_current_a] * 1e9}]] nA out into cp, which the pump supplies in the loop: the lock point moves [format %+.2f [expr {[dict get $preset lock_shift_s] * 1e12}]] ps"
-        puts "probe_ppm = [format %.1f [dict get $preset probe_ppm]]"
-        puts "probe2_ppm = [format %.1f [dict get $preset probe2_ppm]]"
     }
 
     # 4. the charge bench
@@ -407,28 +395,39 @@ if {[catch {
     set cpu [expr {$cpu + $mc}]
 
     if {$mode eq "step"} {
-        # One transient of the whole transistor loop: from its lock point (loopdeck::ref_edges
-        # with no phase error, the filter at its voltages in lock, the bias at its operating point),
-        # STEP_SETTLE reference periods, then every later reference edge 20 ps late for
-        # STEP_PERIODS periods (the model's response is within 1 ps of the step's 20 ps by the
-        # 22nd period at tt, ss and ff). What is left of the start is not taken off: it stands in
-        # the transistors' response and counts against the model (its last period before the
-        # step is printed as start_drift). docs/failures/model-step-start-drift.md.
-        set st [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods]
+        # Two transients of the whole transistor loop, alike up to the step: from its lock point
+        # (loopdeck::ref_edges with no phase error, the filter at its voltages in lock, the bias at
+        # its operating point), STEP_SETTLE reference periods, then every later reference edge
+        # 20 ps late (or not, in the second) for STEP_PERIODS periods (the model's response is
+        # within 1 ps of the step's 20 ps by the 22nd period at tt, ss and ff). The response is
+        # the difference of their output phases: what is left of the start (at ss the loop
+        # settled some 17 ps from the lock probe's point, and the filter's start ran the ring
+        # 150 to 200 ppm slow) is the same in both and cancels. The model's response is the same
+        # difference of two model runs (model/stepcmp.py). docs/failures/model-step-start-drift.md.
+        set st [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step]
         set cpu [expr {$cpu + [dict get $st cpu_s]}]
+        set st0 [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step0 -step 0.0]
+        set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
+        if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
+        foreach ta [dict get $st t] tb [dict get $st0 t] {
+            if {abs($ta - $tb - [dict get $st step_s]) > 1e-12 && abs($ta - $tb) > 1e-12} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
+        }
+        if {[dict get $st k] ne [dict get $st0 k] || [dict get $st k_before] ne [dict get $st0 k_before]} { error "the runs with and without the step hold different splits" }
+        puts "# without the step the output phase moved [format %+.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods, [format %+.3f [expr {[dict get $st0 drift_s] * 1e12}]] ps in the period before the step (the loop's start, taken off)"
+        dict set st theta [lmap a [dict get $st theta] b [dict get $st0 theta] {expr {$a - $b}}]
         set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"k\": [jlist [dict get $st k]], \"k_before\": [jlist [dict get $st k_before]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
         deck::spit [file join $dir step_transistors.json] $sj
+        set tran [expr {[dict get $st cpu_s] + [dict get $st0 cpu_s]}]
         set stats [dict get $st stats]
         set pts [expr {[dict exists $stats points] ? [dict get $stats points] : "?"}]
         set its [expr {[dict exists $stats iterations] ? [dict get $stats iterations] : "?"}]
-        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference after $step_settle periods from the lock point, $step_periods periods after it; band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], one run of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [dict get $st cpu_s]] s ($pts time points, $its iterations)"
-        puts "# before the step the output phase moved [format %+.3f [expr {[dict get $st drift_s] * 1e12}]] ps in one period (the start's remainder, left in the response)"
-        puts "# fit for the step: [format %.1f [expr {$cpu - [dict get $st cpu_s]}]] s (the preset [format %.1f [dict get $preset cpu_s]] s); the transient [format %.1f [dict get $st cpu_s]] s"
+        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference after $step_settle periods from the lock point, $step_periods periods after it; band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], two runs of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [dict get $st cpu_s]] and [format %.1f [dict get $st0 cpu_s]] s (the first $pts time points, $its iterations)"
+        puts "# fit for the step: [format %.1f [expr {$cpu - $tran}]] s (the preset [format %.1f [dict get $preset cpu_s]] s); the transients [format %.1f $tran] s"
         if {[catch {exec python3 [file join $root model stepcmp.py] $params [file join $dir step_transistors.json] --out $dir 2>@1} out]} { error "model/stepcmp.py failed: $out" }
         puts $out
         if {![regexp -line {^model_err_pct = } $out]} { error "model/stepcmp.py printed no model_err_pct" }
-        puts "start_drift_ps = [format %.4f [expr {[dict get $st drift_s] * 1e12}]]"
-        puts "step_tran_cpu_s = [format %.1f [dict get $st cpu_s]]"
+        puts "start_drift_ps = [format %.4f [expr {[dict get $st0 drift_s] * 1e12}]]"
+        puts "step_tran_cpu_s = [format %.1f $tran]"
         puts "devices = [dict get $st devices]"
         puts "sim_ns = [format %.2f [dict get $st sim_ns]]"
     }

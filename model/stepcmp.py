@@ -10,11 +10,13 @@ first delayed edge, n = 0). theta is the delay of the output against the ideal g
 mean at the two reference edges before the step (benches/lib/loopdeck.tcl, loopdeck::phase_step):
 a step of +S sends both to +S.
 
-The model's run (model_response) is the transistor run's in the model's terms: the loop from lock
-at the channel (model/pll.py simulate), the reference late by the step from the comparison whose
-split sequence is the transistors' (at 16+1/8 the split runs 2, 4, ... 14, 0 and the output phase
-ripples with it by a fraction of a ps), and theta less its mean at the same two edges before the
-step. So the residue's ripple and the base stand alike in both responses.
+The transistors' response is the difference of two runs of the same deck, with the step and
+without it (benches/model.tcl step), so that what is left of the deck's start cancels. The
+model's (model_response) is the same difference in the model's terms: two runs of the loop from
+lock at the channel (model/pll.py simulate), one with the reference late by the step from the
+comparison whose split sequence is the transistors' (at 16+1/8 the split runs 2, 4, ... 14, 0 and
+the output phase ripples with it by a fraction of a ps), each taken less its mean at the same two
+edges before the step. So the base, the ripple and its cancellation stand alike in both.
 
 Usage: python3 model/stepcmp.py PARAMS.json STEP.json [--out DIR]
   STEP.json: {"t": [s ...], "theta": [s ...], "k": [split ...], "k_before": [split, split],
@@ -53,12 +55,13 @@ def compare(theta_tr, theta_model, step):
 
 
 def model_response(p, n_int, frac, step, k_after, k_before, band, icode, settle_min=40, search=64):
-    """The model's theta (s) at len(k_after) reference edges after a reference step of `step`
-    seconds, its run aligned to the transistors' splits: the step comes at the first comparison
-    n >= settle_min whose two splits before and len(k_after) splits from it on are k_before and
-    k_after (the split does not depend on the step), and theta is taken less its mean at those two
-    comparisons before the step. Returns (theta array, the step's comparison). Fails when no
-    comparison within `search` of settle_min gives the transistors' splits."""
+    """The model's response (s) at len(k_after) reference edges after a reference step of `step`
+    seconds: theta of a run with the step less theta of the same run without it, each less its
+    mean at the two comparisons before the step, the runs aligned to the transistors' splits (the
+    step comes at the first comparison n >= settle_min whose two splits before and len(k_after)
+    splits from it on are k_before and k_after; the split does not depend on the step). Returns
+    (response array, the step's comparison). Fails when no comparison within `search` of
+    settle_min gives the transistors' splits."""
     k_after = [int(k) for k in k_after]
     k_before = [int(k) for k in k_before]
     periods = len(k_after)
@@ -77,9 +80,10 @@ def model_response(p, n_int, frac, step, k_after, k_before, band, icode, settle_
                        ref_delay=lambda n: step if n >= settle else 0.0)
     if [int(x) for x in res["q"][settle - 2:]] != want:
         raise ValueError("the model's splits moved with the step")
-    th = res["theta"]
-    base = 0.5 * (th[settle - 2] + th[settle - 1])
-    return th[settle:] - base, settle
+    th = res["theta"][:settle + periods]
+    th0 = free["theta"][:settle + periods]
+    rel = (th[settle:] - 0.5 * (th[settle - 2] + th[settle - 1])) - (th0[settle:] - 0.5 * (th0[settle - 2] + th0[settle - 1]))
+    return rel, settle
 
 
 def main(argv=None):

@@ -210,30 +210,6 @@ test stepresp-2 {an early output reads negative, and a drift the other way} -bod
     list [near [lindex $theta 2] -21.5e-12 0.1e-12] [near $drift -3e-12 0.1e-12]
 } -result {1 1}
 
-# wave_frequency and curve_slope: the re-centred start's frequency and the band's slope.
-
-test wavefreq-1 {a ring at 4.03125 GHz less 1000 ppm reads so from a time on; too few edges fail} -body {
-    set f [expr {4.03125e9 * (1 - 1e-3)}]
-    # the first 2 ns at another frequency, which the reading from 2 ns leaves out
-    set t {}; set v {}
-    set e 0.0
-    while {$e < 12e-9} {
-        set per [expr {$e < 2e-9 ? 1.0 / 3e9 : 1.0 / $f}]
-        foreach {dt x} [list 0.0 0.0 2e-12 0.7 [expr {$per / 2}] 0.7 [expr {$per / 2 + 2e-12}] 0.0] { lappend t [expr {$e + $dt}]; lappend v $x }
-        set e [expr {$e + $per}]
-    }
-    set w [dict create time $t osc $v]
-    list [near [loopdeck::wave_frequency $w 0.7 2.1e-9] $f 1e3] [catch {loopdeck::wave_frequency $w 0.7 11e-9}] \
-        [catch {loopdeck::wave_frequency [dict create time {0 1} osc {0 x}] 0.7 0}]
-} -result {1 1 1}
-
-test slope-1 {the slope of f = 100 v^2 at 0.34 V is 68; a parabola's slope exactly, either side of the middle; outside or too few points fail} -body {
-    list [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.34] 68.0 1e-9] \
-        [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.12] 24.0 1e-9] \
-        [near [loopdeck::curve_slope {0.1 0.2 0.3 0.4 0.5} {1 4 9 16 25} 0.48] 96.0 1e-9] \
-        [catch {loopdeck::curve_slope {0.1 0.2 0.3} {1 4 9} 0.35}] [catch {loopdeck::curve_slope {0.1 0.2} {1 4} 0.15}]
-} -result {1 1 1 1 1}
-
 # ---------------------------------------------------------------------------------------------
 # ref_edges: the start PHASE0 late at the first comparison and at the second's sequence.
 

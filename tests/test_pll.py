@@ -332,10 +332,16 @@ def test_model_response_aligned_to_the_transistors_splits():
     # comparison from 40 on with that pattern is 45 (the split repeats every 8 at 16+1/8)
     th, settle = stepcmp.model_response(p, 16, 0.125, 20e-12, q[45:75], q[43:45], 2, 7)
     assert settle == 45 and len(th) == 30
-    # by hand: the same run, stepped at 45, less its mean at comparisons 43 and 44
+    # by hand: the run stepped at 45 less the run without the step, each less its mean at
+    # comparisons 43 and 44
     res = pll.simulate(p, 16, 0.125, 2, 7, 75, ref_delay=lambda n: 20e-12 if n >= 45 else 0.0)
-    want = res["theta"][45:] - 0.5 * (res["theta"][43] + res["theta"][44])
+    res0 = pll.simulate(p, 16, 0.125, 2, 7, 75)
+    want = (res["theta"][45:] - 0.5 * (res["theta"][43] + res["theta"][44])) - \
+        (res0["theta"][45:] - 0.5 * (res0["theta"][43] + res0["theta"][44]))
     assert np.allclose(th, want, rtol=0, atol=1e-18)
+    # the difference is the step's alone: at the first delayed edge the output has hardly moved
+    # (within 2 % of the step)
+    assert abs(th[0]) < 0.4e-12
     # the output follows the step: at its size and sign after 30 periods, twice as far for twice the step
     assert th[-1] == pytest.approx(20e-12, rel=0.1)
     th_neg, _ = stepcmp.model_response(p, 16, 0.125, -20e-12, q[45:75], q[43:45], 2, 7)

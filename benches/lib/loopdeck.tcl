@@ -91,13 +91,14 @@
 #   wrdata dict) cpu_s stats (time points, accepted and rejected steps, iterations, as the log
 #   gives them). Fails when the run stops short of its end.
 #
-# loopdeck::phase_step ctx ?-step S? ?-settle N? ?-periods M? ?-preset P? ?-frac F?
+# loopdeck::phase_step ctx ?-step S? ?-settle N? ?-periods M? ?-preset P? ?-frac F? ?-name D?
 #   P: a preset dict of loopdeck::preset for this corner and channel (default: the preset is run);
 #   F: another channel than the context's (the preset is then run for it).
 #   The loop at the channel, started at the lock point (no phase error at any comparison:
 #   loopdeck::ref_edges with PHASE0 = 0), N reference periods to settle (default 6), then every
 #   later reference edge delayed by S seconds (default 20e-12),
 #   and M periods after the step (default 36, 144 ns). Real 20 ps reference edges behind 200 ohm.
+#   D names the deck and its files in the run folder (default phase_step).
 #   Returns a dict: t (the reference edge times after the step, s) theta (at each, the output
 #   phase in seconds: the mean delay of the VCO's rising edges within half a reference period of
 #   that edge against the ideal grid of (N+F) x fref, less its mean over the last two periods
@@ -443,8 +444,7 @@ proc loopdeck::lock_probe {ctx p} {
         incr n
     }
     set stop [expr {[lindex $edges end] + $tref / 2.0}]
-    # (i(vfilter), the filter's own current at vctrl0, is for loopdeck::recentre)
-    set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump) i(vfilter)}]]
+    set run [run $ctx lock_probe [deck $ctx $p lock_probe $stop -ref_edges $edges -pump held -save {i(vpump)}]]
     lappend ::loopdeck::ran lock_probe
     set wave [dict get $run wave]
     set p [start_edges $ctx $p $wave]
@@ -1039,7 +1039,7 @@ proc loopdeck::split_at {wave times} {
 }
 
 proc loopdeck::phase_step {ctx args} {
-    set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac ""]
+    set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac "" -name phase_step]
     foreach {k v} $args {
         if {![dict exists $o $k]} { return -code error "loopdeck::phase_step: unknown option $k" }
         dict set o $k $v
@@ -1064,87 +1064,12 @@ proc loopdeck::phase_step {ctx args} {
     # The run ends a period after the last reference edge, so that the VCO's edges cover the half
     # period after it.
     set tstop [expr {[lindex $edges end] + $tref}]
-    set run [run $ctx phase_step [deck $ctx $p phase_step $tstop -ref_edges $edges]]
+    set name [dict get $o -name]
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} { return -code error "phase_step: -name must be a word, not $name" }
+    set run [run $ctx $name [deck $ctx $p $name $tstop -ref_edges $edges]]
     lassign [step_response [dict get $run wave] $vdd [dict get $ctx ftarget] $tref $t_step $periods] ts theta ks kb drift
     return [dict create t $ts theta $theta k $ks k_before $kb drift_s $drift step_s $step cpu_s [dict get $run cpu_s] \
-        devices [devices $ctx phase_step] band [dict get $p band] icode [dict get $p icode] \
+        devices [devices $ctx $name] band [dict get $p band] icode [dict get $p icode] \
         vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
 }
 
-# The ring's mean frequency in a loop deck's wrdata dict WAVE (Hz): its rising crossings of
-# vdd/2 from time FROM to the end, (n - 1) / (t_last - t_first). Fails with fewer than 9 edges.
-proc loopdeck::wave_frequency {wave vdd from} {
-    set es {}
-    foreach t [measure::crossings [dict get $wave time] [dict get $wave osc] [expr {$vdd / 2.0}] rise] {
-        if {$t >= $from} { lappend es $t }
-    }
-    if {[llength $es] < 9} { return -code error "wave_frequency: [llength $es] rising edges of the ring after $from s, 9 or more needed" }
-    return [expr {([llength $es] - 1) / ([lindex $es end] - [lindex $es 0])}]
-}
-
-# The slope (Hz/V) at V of the curve through the points VS, FS (ascending in VS): the derivative
-# at V of the parabola through the three points nearest V. Fails with fewer than 3 points or V
-# outside them.
-proc loopdeck::curve_slope {vs fs v} {
-    set n [llength $vs]
-    if {$n < 3 || $n != [llength $fs]} { return -code error "curve_slope: needs three or more points" }
-    if {$v < [lindex $vs 0] || $v > [lindex $vs end]} { return -code error "curve_slope: $v lies outside the curve's points" }
-    set i 0
-    while {$i < $n - 3 && abs([lindex $vs [expr {$i + 3}]] - $v) < abs([lindex $vs $i] - $v)} { incr i }
-    lassign [lrange $vs $i [expr {$i + 2}]] x0 x1 x2
-    lassign [lrange $fs $i [expr {$i + 2}]] y0 y1 y2
-    return [expr {$y0 * (2 * $v - $x1 - $x2) / (($x0 - $x1) * ($x0 - $x2)) + $y1 * (2 * $v - $x0 - $x2) / (($x1 - $x0) * ($x1 - $x2)) + $y2 * (2 * $v - $x0 - $x1) / (($x2 - $x0) * ($x2 - $x1))}]
-}
-
-# The preset re-centred on the loop deck's own frequency, for a start that does not drift: the
-# lock probe (the whole deck, the pump and the filter's input held at vctrl0) measures the ring's
-# frequency in the deck itself over its last comparisons; vctrl0 moves by (ftarget - f) / KV
-# (Hz/V) and the lock probe runs again there (its lock point, first divider edges and the
-# filter's lock voltage then belong to that control voltage); the lock point then moves by the
-# filter's own current (its charge over a period, at the probe's slope). Returns the new preset
-# with probe_ppm (the deck's frequency error at the preset's vctrl0, ppm), recentre_mv (the
-# move, mV), probe2_ppm (the error at the new vctrl0), filter_current_a (the filter's outflow
-# into cp at vctrl0, A), lock_shift_s (the lock point's move, s) and recentre_cpu_s (the second
-# probe's processor time).
-proc loopdeck::recentre {ctx p kv} {
-    set dir [dict get $ctx dir]
-    set vdd [dict get $ctx vdd]
-    set ftarget [dict get $ctx ftarget]
-    set tref [dict get $ctx tref]
-    if {![string is double -strict $kv] || $kv <= 0} { return -code error "recentre: the ring's gain must be a positive number of Hz/V, not $kv" }
-    set from [expr {[dict get $p t_first] + 2.0 * $tref}]
-    set f1 [wave_frequency [measure::read_wrdata [file join $dir lock_probe.dat]] $vdd $from]
-    set dv [expr {($ftarget - $f1) / $kv}]
-    if {abs($dv) > 0.02} { return -code error "recentre: the deck's ring runs [format %.0f [expr {($f1 / $ftarget - 1) * 1e6}]] ppm off the channel at the preset: a move of [format %.1f [expr {$dv * 1e3}]] mV is no small correction" }
-    set q $p
-    dict set q vctrl0 [expr {[dict get $p vctrl0] + $dv}]
-    set q [lock_probe $ctx $q]
-    set wave [measure::read_wrdata [file join $dir lock_probe.dat]]
-    set from [expr {[dict get $q t_first] + 2.0 * $tref}]
-    set f2 [wave_frequency $wave $vdd $from]
-    # The filter's own current: with the pump held, vfilter supplies whatever the filter's cell
-    # and the ring's control input draw at vctrl0 (the hold switches' leakage, R3 and R4 to their
-    # off transistors, and the gates); in the loop the pump must supply it, so the loop's lock
-    # lies where the pump's charge per comparison is that current's charge over a period, not 0.
-    # i(vfilter) is the current from the filter into the source: the filter's outflow If; the
-    # loop's lock is where c0 + c1 x + c2 k = -If Tref.
-    set times [dict get $wave time]
-    set tend [lindex $times end]
-    set ifl [expr {[integral $times [dict get $wave i(vfilter)] $from $tend] / ($tend - $from)}]
-    set rows [dict get $q lock_rows]
-    if {[llength [lsort -unique [lmap r $rows {lindex $r 2}]]] > 1} {
-        lassign [fit3 $rows] c0 c1 c2 rms
-    } else {
-        lassign [fit2 $rows] c0 c1 rms
-    }
-    set shift [expr {-$ifl * $tref * 1e15 / $c1}]
-    if {abs($shift) > 0.25 * $tref} { return -code error "recentre: the filter's current [format %.3g $ifl] A would move the lock point by [format %.3g $shift] s" }
-    dict set q lock_offset [expr {[dict get $q lock_offset] + $shift}]
-    dict set q filter_current_a $ifl
-    dict set q lock_shift_s $shift
-    dict set q probe_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
-    dict set q recentre_mv [expr {$dv * 1e3}]
-    dict set q probe2_ppm [expr {($f2 / $ftarget - 1.0) * 1e6}]
-    dict set q recentre_cpu_s $::loopdeck::cpu(lock_probe)
-    return $q
-}
