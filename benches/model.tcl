@@ -42,20 +42,20 @@
 # point, the lock point); in 3 the preset's band alone over the window; in 4 the charge at
 # k = 0, 8 and 16 with a two-point bb sweep (the model's step reads no bb), no unit spread (5) and
 # no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
-# corner's whole transistor loop at the channel ONCE: from its lock point (no phase error at any
-# comparison, the filter at its voltages in lock), 4 reference periods, then every later reference
-# edge 20 ps late for 32 periods (128 ns; the model's response comes within 1 ps of the 20 ps by
-# the 22nd). model/stepcmp.py compares its output phase, once a reference period, with the
-# model's at the same band and icode, the model's run aligned to the transistors' splits and taking
-# its base at the same two edges before the step: model_err_pct (the largest difference as a share
-# of the step), and writes step_compare.csv for the plot (scripts/plot_step.py). What is left of
-# the transistors' start is not taken off (an earlier bench ran the deck a second time without the
-# step and took the difference, twice the cost); it stays in their response and counts against
-# the model; start_drift_ps is the output phase's move over the last period before the step
-# (docs/failures/model-step-start-drift.md).
+# corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
+# (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
+# then every later reference edge 20 ps late (or not) for 28 periods (112 ns; the model's
+# response comes within 1 ps of the 20 ps by the 22nd). The transistors' response is the
+# difference of the two output phases, once a reference period: what is left of the deck's start
+# (a preset some 17 ps from the loop's own lock point at ss, a filter start 150 to 200 ppm off)
+# cancels. model/stepcmp.py compares it with the same difference of two model runs at the same
+# band and icode, aligned to the transistors' splits and taking the base at the same two edges
+# before the step: model_err_pct (the largest difference as a share of the step), and writes
+# step_compare.csv for the plot (scripts/plot_step.py). start_drift_ps is the run without the
+# step's move over the last period before the step (docs/failures/model-step-start-drift.md).
 #
 # Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
-# ngspice run and of the model's Python; for `step`, step_tran_cpu_s is the transient's alone.
+# ngspice run and of the model's Python; for `step`, step_tran_cpu_s is the two transients'.
 
 set root [pwd]
 foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl} {

@@ -9,7 +9,50 @@ six periods; what is left of the start (a drift of about 2 ps a reference period
 the preset's frequency error and the filter still settling) is still running when the step
 comes, and theta, measured against the two periods before the step, carries it.
 
-**Fix.** The step bench runs the same deck twice, with the 20 ps step and without it, and takes
-the difference of the two output phases, once a reference period (the runs are noiseless and
-alike up to the step): the start cancels and the response is the step's. The cost is a second
-transient of the same length.
+**Fix (first).** The step bench ran the same deck twice, with the 20 ps step and without it, and
+took the difference of the two output phases, once a reference period (the runs are noiseless
+and alike up to the step): the start cancels and the response is the step's. The cost was a
+second transient of the same length: in CI1 (clean clone of commit 9facea8, 09:31 UTC) 6 + 36
+periods a run, tt 6.0 % in 1660 s of one core, ss 14.6 % in 1552 s; ff stopped on 'Timestep too
+small' at 12.4 ns.
+
+## One transient: tried, not kept
+
+To bring the bench near 800 s of one core a corner, the start was to hold still so that one
+transient would do: 4 periods from the lock point, then 32 after the step (149 ns), the model's
+run aligned to the transistors' splits and taking its base at the same two edges. Runs of
+`signoff sim signoff/deltatile.toml step --corner C --at frac=16.125` (transistors against the
+model, tt and ss at once on the shared machine):
+
+| start | commit, UTC | tt | ss |
+|---|---|---|---|
+| lock preset as the loop bench has it (C1's node nz at vctrl0 plus the mean dip) | b735f98, 11:34 | 16.2 % (from the run's data after the base fix of docs/failures/model-step-base-window.md; the run itself stopped there); the output phase moved -0.63 ps in the last period before the step; 393 s transient, 700 s in all | 52.4 % (from the data likewise); +4.00 ps in that period |
+| vctrl0 moved so that the whole deck's ring, as the lock probe measures it, runs at the channel; the probe run again there | bcbddf5, 11:52 | 38.1 %; -1.37 ps; 439 s transient, 765 s in all | 200 %: the transistors ended at -17.1 ps for +20 ps; -0.48 ps; 716 s in all |
+| as above, with nz at vctrl0 and the lock point moved by the filter's own current | 39d0758, 12:08 | 82.3 %: the transistors ended at 37.2 ps; +0.46 ps; 812 s in all | 104 %: they held at 1.2 ps; +0.78 ps; 743 s in all |
+
+What the runs showed, in the deck's start and not in the step:
+
+- The preset's ring decks carry part of the loop's loads only. In the whole deck (the lock probe,
+  the pump and the filter's input held at vctrl0) the ring ran 185 ppm (tt) and 1044 ppm (ss)
+  slow at the preset's vctrl0; moving vctrl0 by 0.10 and 0.50 mV brought the probe to +15 and
+  +83 ppm.
+- The lock probe's lock point is not the loop's at ss: after the step the loop held the PFD's
+  interval at 568 ps (less k Tv/16) for 40 ns with the ring at the channel, where the probe,
+  with cp held at vctrl0 by a source, gives its lock at 551 ps (the charge bench, cp held at
+  mid-window, 567 ps). A start at the probe's point is some 17 ps off lock at ss.
+- The filter's start: with nz at vctrl0 plus the mean dip the ring ran fast once cp and vctrl had
+  come down to C1 (some 15 ns at ss); with nz at vctrl0 it ran 150 to 200 ppm slow over the first
+  periods at tt and ss (the mean of vctrl 0.07 mV below vctrl0 at tt), and the loop corrects
+  both through its slow integral path, across the whole response.
+- The filter's own current at vctrl0 (its hold switches' leakage, the ring's gates), read as
+  i(vfilter) in the probe: 0.7 nA at tt, 8.1 nA at ss, 0.06 and 0.72 ps of lock point: not the
+  cause.
+
+**Fix (now).** Two transients again, with the step and without, but 4 + 28 periods each (133 ns
+in place of 170 ns), and the model's response the same difference of two model runs, aligned to
+the transistors' splits and with the base at the same two edges, so that the residue's ripple
+is taken off alike in both (before, the transistors' ripple cancelled in their difference and
+the model's stood). The figures of the runs on the final commit are in the table below. A single
+transient needs a start at the loop's own lock: the lock point measured with the pump on the
+filter (not held), and the filter started in its periodic steady state; both belong to the loop
+deck library's preset.
