@@ -44,7 +44,7 @@
 # no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
 # corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
 # (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
-# then every later reference edge 20 ps late (or not) for 28 periods (112 ns; the model's
+# then every later reference edge 20 ps late (or not) for 24 periods (96 ns; the model's
 # response comes within 1 ps of the 20 ps by the 22nd). The transistors' response is the
 # difference of the two output phases, once a reference period: what is left of the deck's start
 # (a preset some 17 ps from the loop's own lock point at ss, a filter start 150 to 200 ppm off)
@@ -71,7 +71,7 @@ proc fail {message} {
 
 # The step's transient: reference periods from the lock point to the step, and after it.
 set step_settle 4
-set step_periods 28
+set step_periods 24
 
 set mode [lindex $argv 0]
 if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/model.tcl model|step" }

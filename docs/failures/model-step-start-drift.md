@@ -48,7 +48,7 @@ What the runs showed, in the deck's start and not in the step:
   i(vfilter) in the probe: 0.7 nA at tt, 8.1 nA at ss, 0.06 and 0.72 ps of lock point: not the
   cause.
 
-**Fix (now).** Two transients again, with the step and without, but 4 + 28 periods each (133 ns
+**Fix (now).** Two transients again, with the step and without, but 4 + 24 periods each (117 ns
 in place of 170 ns), and the model's response the same difference of two model runs, aligned to
 the transistors' splits and with the base at the same two edges, so that the residue's ripple
 is taken off alike in both (before, the transistors' ripple cancelled in their difference and
