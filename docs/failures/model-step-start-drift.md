@@ -52,7 +52,25 @@ What the runs showed, in the deck's start and not in the step:
 in place of 170 ns), and the model's response the same difference of two model runs, aligned to
 the transistors' splits and with the base at the same two edges, so that the residue's ripple
 is taken off alike in both (before, the transistors' ripple cancelled in their difference and
-the model's stood). The figures of the runs on the final commit are in the table below. A single
-transient needs a start at the loop's own lock: the lock point measured with the pump on the
-filter (not held), and the filter started in its periodic steady state; both belong to the loop
-deck library's preset.
+the model's stood, and the base was taken one and three periods before the step:
+docs/failures/model-step-base-window.md). Runs of `signoff sim signoff/deltatile.toml step
+--corner C --at frac=16.125` on commit 7c1e4d0 (with the pfd cell's 0.1 fF on the bb replica's
+en, which removed ff's stop), two or three benches at once on the shared machine; transistors
+(the schematic netlists) against the model fitted in the same run:
+
+| corner | started (UTC) | model_err_pct | worst period | cpu_s (bench) | the two transients | the run without the step moved |
+|---|---|---|---|---|---|---|
+| tt | 12:47 | 1.54 % | 12 (14.72 against 14.42 ps) | 860.3 s | 618.3 s | +19.73 ps over the 24 periods |
+| ss | 13:03 | SS_ERR | SS_WORST | SS_CPU | SS_TRAN | SS_DRIFT |
+| ff | 12:47 | 7.78 % | 15 (17.58 against 16.02 ps) | 954.4 s | 678.6 s | +7.56 ps |
+
+On commit 013d800 (28 periods after the step, before the pfd cell's change) the same bench gave
+tt 1.41 % in 931.7 s and ss 3.71 % in 860.7 s, the worst period 12 at both; their first 24 periods
+alone give the same figures. The bench's cost is about half of CI1's (1660 and 1552 s), not yet
+the 800 s aimed at: the two transients are 70 % of it, the fit the rest (the preset 113 to 153 s,
+the charge deck 77 to 89 s, the band's curve 36 s).
+
+**Not fixed.** A single transient needs a start at the loop's own lock: the lock point measured
+with the pump on the filter (not held), and the filter started in its periodic steady state; both
+belong to the loop deck library's preset. Without the step, the deck's output phase still moves
+by several ps (20 ps at tt) over the response.
