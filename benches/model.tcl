@@ -45,7 +45,7 @@
 # corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
 # (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
 # then every later reference edge 20 ps late (or not) for 24 periods (96 ns; the model's
-# response comes within 1 ps of the 20 ps by the 22nd). The transistors' response is the
+# response comes within 1.5 ps of the 20 ps by the 22nd). The transistors' response is the
 # difference of the two output phases, once a reference period: what is left of the deck's start
 # (a preset some 17 ps from the loop's own lock point at ss, a filter start 150 to 200 ppm off)
 # cancels. model/stepcmp.py compares it with the same difference of two model runs at the same
@@ -399,7 +399,7 @@ if {[catch {
         # (loopdeck::ref_edges with no phase error, the filter at its voltages in lock, the bias at
         # its operating point), STEP_SETTLE reference periods, then every later reference edge
         # 20 ps late (or not, in the second) for STEP_PERIODS periods (the model's response is
-        # within 1 ps of the step's 20 ps by the 22nd period at tt, ss and ff). The response is
+        # within 1.5 ps of the step's 20 ps by the 22nd period at tt, ss and ff). The response is
         # the difference of their output phases: what is left of the start (at ss the loop
         # settled some 17 ps from the lock probe's point, and the filter's start ran the ring
         # 150 to 200 ppm slow) is the same in both and cancels. The model's response is the same

@@ -61,14 +61,14 @@ en, which removed ff's stop), two or three benches at once on the shared machine
 | corner | started (UTC) | model_err_pct | worst period | cpu_s (bench) | the two transients | the run without the step moved |
 |---|---|---|---|---|---|---|
 | tt | 12:47 | 1.54 % | 12 (14.72 against 14.42 ps) | 860.3 s | 618.3 s | +19.73 ps over the 24 periods |
-| ss | 13:03 | SS_ERR | SS_WORST | SS_CPU | SS_TRAN | SS_DRIFT |
+| ss | 13:03 | 3.71 % | 12 (14.91 against 14.16 ps) | 767.6 s | 505.0 s | +3.37 ps |
 | ff | 12:47 | 7.78 % | 15 (17.58 against 16.02 ps) | 954.4 s | 678.6 s | +7.56 ps |
 
 On commit 013d800 (28 periods after the step, before the pfd cell's change) the same bench gave
 tt 1.41 % in 931.7 s and ss 3.71 % in 860.7 s, the worst period 12 at both; their first 24 periods
 alone give the same figures. The bench's cost is about half of CI1's (1660 and 1552 s), not yet
-the 800 s aimed at: the two transients are 70 % of it, the fit the rest (the preset 113 to 153 s,
-the charge deck 77 to 89 s, the band's curve 36 s).
+the 800 s aimed at: the two transients are 70 % of it, the fit the rest (the preset 123 to 153 s,
+the charge deck 77 to 100 s, the band's curve 36 to 38 s).
 
 **Not fixed.** A single transient needs a start at the loop's own lock: the lock point measured
 with the pump on the filter (not held), and the filter started in its periodic steady state; both
