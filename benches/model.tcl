@@ -36,14 +36,27 @@
 #     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
 #     model's transfers into jitter_ps.
 # They are written to $SIGNOFF_DIR/model_params.json (model/pll.py Params), and model/figures.py
-# prints the rows' figures from them. For `step`, loopdeck::phase_step (benches/lib/loopdeck.tcl)
-# then runs the corner's whole transistor loop at the channel, steps the reference by 20 ps, and
-# model/stepcmp.py compares its output phase, once a reference period, with the model's at the
-# same band and icode: model_err_pct (the largest difference as a share of the step), and writes
-# step_compare.csv for the plot (scripts/plot_step.py).
+# prints the rows' figures from them.
+#
+# `step` measures only what its comparison needs, in the same run and at the same corner: 1 and 2
+# as above; the loop deck's preset (loopdeck::preset: band, vctrl0, icode, the bias's operating
+# point, the lock point); in 3 the preset's band alone over the window; in 4 the charge at
+# k = 0, 8 and 16 with a two-point bb sweep (the model's step reads no bb), no unit spread (5) and
+# no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
+# corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
+# (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
+# then every later reference edge 20 ps late (or not) for 24 periods (96 ns; the model's
+# response comes within 1.5 ps of the 20 ps by the 22nd). The transistors' response is the
+# difference of the two output phases, once a reference period: what is left of the deck's start
+# (a preset some 17 ps from the loop's own lock point at ss, a filter start 150 to 200 ppm off)
+# cancels. model/stepcmp.py compares it with the same difference of two model runs at the same
+# band and icode, aligned to the transistors' splits and taking the base at the same two edges
+# before the step: model_err_pct (the largest difference as a share of the step), and writes
+# step_compare.csv for the plot (scripts/plot_step.py). start_drift_ps is the run without the
+# step's move over the last period before the step (docs/failures/model-step-start-drift.md).
 #
 # Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
-# ngspice run and of the model's Python.
+# ngspice run and of the model's Python; for `step`, step_tran_cpu_s is the two transients'.
 
 set root [pwd]
 foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/fastlock.tcl} {
@@ -56,6 +69,10 @@ proc fail {message} {
     puts stderr "model: FAIL: $message"
     exit 1
 }
+
+# The step's transient: reference periods from the lock point to the step, and after it.
+set step_settle 4
+set step_periods 24
 
 set mode [lindex $argv 0]
 if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/model.tcl model|step" }
@@ -227,6 +244,7 @@ if {[catch {
     # 2. the unit current of every code
     lassign [pump_codes $header $netlist $dir $vc_mid] iu_a iup_ratios c
     set cpu [expr {$cpu + $c}]
+    puts "# pump codes: [format %.1f $c] s"
     puts "# unit current at mid-window: icode 0 [format %.3f [expr {[lindex $iu_a 0] * 1e6}]] uA, 7 [format %.3f [expr {[lindex $iu_a 7] * 1e6}]] uA, 15 [format %.3f [expr {[lindex $iu_a 15] * 1e6}]] uA"
 
     # 3. the ring: every band (bench model), or for the step only the band of the loop's preset
@@ -297,7 +315,7 @@ if {[catch {
     set cpu [expr {$cpu + [dict get $ch cpu_s]}]
     set iu16 [dict get $ch iu16]
     set tv 250e-12
-    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps"
+    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps ([format %.1f [dict get $ch cpu_s]] s)"
     puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
     puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps); bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])"
     puts "dac_gain = [format %.5f [dict get $ch gain]]"
@@ -384,26 +402,39 @@ if {[catch {
     set cpu [expr {$cpu + $mc}]
 
     if {$mode eq "step"} {
-        # The loop starts at its lock point with a few periods to settle; what is left of its
-        # start (a drift of about 2 ps a period at tt in the first runs) is not the step's. So the
-        # same deck runs twice, with the step and without, and the response is the difference of
-        # their output phases (the runs are noiseless and alike up to the step).
-        set st [loopdeck::phase_step $ctx -preset $preset]
+        # Two transients of the whole transistor loop, alike up to the step: from its lock point
+        # (loopdeck::ref_edges with no phase error, the filter at its voltages in lock, the bias at
+        # its operating point), STEP_SETTLE reference periods, then every later reference edge
+        # 20 ps late (or not, in the second) for STEP_PERIODS periods (the model's response is
+        # within 1.5 ps of the step's 20 ps by the 22nd period at tt, ss and ff). The response is
+        # the difference of their output phases: what is left of the start (at ss the loop
+        # settled some 17 ps from the lock probe's point, and the filter's start ran the ring
+        # 150 to 200 ppm slow) is the same in both and cancels. The model's response is the same
+        # difference of two model runs (model/stepcmp.py). docs/failures/model-step-start-drift.md.
+        set st [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step]
         set cpu [expr {$cpu + [dict get $st cpu_s]}]
-        set st0 [loopdeck::phase_step $ctx -preset $preset -step 0.0]
+        set st0 [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step0 -step 0.0]
         set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
         if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
         foreach ta [dict get $st t] tb [dict get $st0 t] {
             if {abs($ta - $tb - [dict get $st step_s]) > 1e-12 && abs($ta - $tb) > 1e-12} { error "the runs with and without the step sample different edges ($ta, $tb s)" }
         }
-        puts "# without the step the output phase moved [format %.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods (the loop's start, taken off)"
+        if {[dict get $st k] ne [dict get $st0 k] || [dict get $st k_before] ne [dict get $st0 k_before]} { error "the runs with and without the step hold different splits" }
+        puts "# without the step the output phase moved [format %+.2f [expr {([lindex [dict get $st0 theta] end] - [lindex [dict get $st0 theta] 0]) * 1e12}]] ps over the same periods, [format %+.3f [expr {[dict get $st0 drift_s] * 1e12}]] ps in the period before the step (the loop's start, taken off)"
         dict set st theta [lmap a [dict get $st theta] b [dict get $st0 theta] {expr {$a - $b}}]
-        set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
+        set sj "\{\"t\": [jlist [dict get $st t]], \"theta\": [jlist [dict get $st theta]], \"k\": [jlist [dict get $st k]], \"k_before\": [jlist [dict get $st k_before]], \"step_s\": [jnum [dict get $st step_s]], \"band\": [dict get $st band], \"icode\": [dict get $st icode], \"frac\": [jnum [dict get $ctx ratio]]\}\n"
         deck::spit [file join $dir step_transistors.json] $sj
-        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference, band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], two runs of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [expr {[dict get $st cpu_s] + [dict get $st0 cpu_s]}]] s"
+        set tran [expr {[dict get $st cpu_s] + [dict get $st0 cpu_s]}]
+        set stats [dict get $st stats]
+        set pts [expr {[dict exists $stats points] ? [dict get $stats points] : "?"}]
+        set its [expr {[dict exists $stats iterations] ? [dict get $stats iterations] : "?"}]
+        puts "# step: [format %.1f [expr {[dict get $st step_s] * 1e12}]] ps at the reference after $step_settle periods from the lock point, $step_periods periods after it; band [dict get $st band], icode [dict get $st icode], vctrl0 [format %.4f [dict get $st vctrl0]] V; transistors [dict get $st devices], two runs of [format %.1f [dict get $st sim_ns]] ns, [format %.1f [dict get $st cpu_s]] and [format %.1f [dict get $st0 cpu_s]] s (the first $pts time points, $its iterations)"
+        puts "# fit for the step: [format %.1f [expr {$cpu - $tran}]] s (the preset [format %.1f [dict get $preset cpu_s]] s); the transients [format %.1f $tran] s"
         if {[catch {exec python3 [file join $root model stepcmp.py] $params [file join $dir step_transistors.json] --out $dir 2>@1} out]} { error "model/stepcmp.py failed: $out" }
         puts $out
         if {![regexp -line {^model_err_pct = } $out]} { error "model/stepcmp.py printed no model_err_pct" }
+        puts "start_drift_ps = [format %.4f [expr {[dict get $st0 drift_s] * 1e12}]]"
+        puts "step_tran_cpu_s = [format %.1f $tran]"
         puts "devices = [dict get $st devices]"
         puts "sim_ns = [format %.2f [dict get $st sim_ns]]"
     }
