@@ -366,13 +366,13 @@ set dp [dict create vctrl0 0.40465 vctrl_lock 0.40502 band 4 icode 6 early_start
 
 test deck-1 {the loop's filter: nz at vctrl0, cp and vctrl at vctrl_lock} -body {
     set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
-    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40502 v\(xcore\.xlpf\.nz\)=0\.40465 v\(xcore\.cp\)=0\.40502$} $t] \
+    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40502 v\(xcore\.xlpf\.nz\)=0\.40465 v\(xcore\.cp\)=0\.40502 v\(xcore\.xlpf\.nf\)=0\.40502 v\(xcore\.xlpf\.fastb\)=0\.7$} $t] \
         [llength [regexp -all -inline {xlpf\.nz\)=} $t]]
 } -result {1 1}
 
 test deck-2 {the held pump: vctrl and nz at vctrl0, cp a source} -body {
     set t [loopdeck::deck $dctx $dp probe 10e-9 -ref_edges {5e-9 9e-9} -pump held]
-    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40465 v\(xcore\.xlpf\.nz\)=0\.40465$} $t] \
+    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40465 v\(xcore\.xlpf\.nz\)=0\.40465 v\(xcore\.xlpf\.nf\)=0\.40465 v\(xcore\.xlpf\.fastb\)=0\.7$} $t] \
         [regexp -line {^vpump cp_pump 0 0\.40465$} $t] [regexp {0\.40502} $t]
 } -result {1 1 0}
 

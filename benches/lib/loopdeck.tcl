@@ -919,12 +919,13 @@ proc loopdeck::deck {ctx p name tstop args} {
     # nanosecond scale) at vctrl0 plus the comparisons' mean dip (vctrl_lock, from the lock probe),
     # and C1's node nz at vctrl0 itself: in lock no mean current flows through R1, so nz sits at
     # the mean of cp, which is vctrl0 (docs/failures/loop-filter-start-c1.md). With the pump held,
-    # vctrl0 and the filter's input a source.
+    # vctrl0 and the filter's input a source. The fast-lock switch is off (fast = 0): its gate's
+    # complement fastb at vdd, and its node nf, which R5 ties to cp, at cp's voltage.
     if {$pump eq "loop"} {
         set vl [dict get $p vctrl_lock]
-        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(xcore.cp)=$vl"
+        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(xcore.cp)=$vl v(xcore.xlpf.nf)=$vl v(xcore.xlpf.fastb)=$vdd"
     } else {
-        set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0"
+        set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0 v(xcore.xlpf.nf)=$vc0 v(xcore.xlpf.fastb)=$vdd"
     }
     append text ".ic $lpf\n"
     append text ".ic [join [dict get $p bias_ic]]\n"
