@@ -129,4 +129,12 @@ test mismatch-copy "a cell copy gives each transistor line its draw and keeps ev
         [catch {mismatch::copy $cell x {0.01}}] [catch {mismatch::subckt "nothing" up_src}]
 } -result {2 1 1 1 1 1}
 
+test charge-schedule-settle "the charge deck settles for nsettle comparisons at k = 0 before the measured ones, and measures none of them" -body {
+    set c [charge::schedule {0 8 16} 400e-12 850e-12 {440e-12 720e-12}]
+    set n $charge::nsettle
+    set d [charge::deck header.spice cells.spice . $c 6 0.35 2p]
+    list [expr {$n >= 8}] [llength $c] [lsort -unique [lrange $c 0 [expr {$n - 1}]]] [lrange $c $n [expr {$n + 1}]] [lindex $c end] \
+        [regexp -all -line {^\.meas tran q\d+ integ} $d] [regexp -line "^\\.meas tran q$n integ" $d] [regexp -line "^\\.meas tran q[expr {$n - 1}] integ" $d]
+} -result [list 1 [expr {$charge::nsettle + 8}] {{0 400e-12}} {{0 400e-12} {0 850e-12}} {0 720e-12} 8 1 0]
+
 set failed [llength [tcltest::cleanupTests 1]]

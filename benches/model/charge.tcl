@@ -10,7 +10,7 @@
 # changed on the falling edge of ref, 2 ns before the comparison that uses it, as the logic does.
 # cp is held at VCP (mid-window) by an ideal source: the net charge into cp per comparison is the
 # integral of that source's current over the 4 ns from one falling edge of ref to the next.
-# Schedule: two settling comparisons, then for each k of KS two comparisons at t_ref - t_phi0 =
+# Schedule: NSETTLE (8) settling comparisons, then for each k of KS two comparisons at t_ref - t_phi0 =
 # D1 and D2, then a sweep of t_ref - t_phi0 over BBDS at k = 0 that reads bb at the end of each.
 #
 # The analysis (charge::analyse, pure Tcl, tested in tests/test_charge.tcl) takes the charges
@@ -40,6 +40,13 @@ namespace eval charge {
     variable tv 250e-12
     variable tper 4e-9
     variable tedge 20e-12
+    # the comparisons at k = 0 before the measured ones. The deck starts the bias at its operating
+    # point, and the pump's switching then moves the reset delay's current to a steady state of
+    # its own over some 30 ns: the up pulse ended 599, 583, 571, 565, 561, 559, 555, 555, 553 ps
+    # after ref in comparisons 0 to 8 at tt (then 553 to the end). With two, the comparisons of
+    # k = 0, 8 and 16 fell inside that drift, and it entered the DAC's gain and bend as if it were
+    # k's (docs/failures/model-charge-settling.md).
+    variable nsettle 8
 }
 
 proc charge::fit {xs ys} {
@@ -170,7 +177,8 @@ proc charge::pwl {name node pts} {
 
 # The comparisons of the schedule: a list of {k d}.
 proc charge::schedule {ks d1 d2 bbds} {
-    set comps [list [list 0 $d1] [list 0 $d1]]
+    variable nsettle
+    set comps [lrepeat $nsettle [list 0 $d1]]
     foreach k $ks { lappend comps [list $k $d1] [list $k $d2] }
     foreach d $bbds { lappend comps [list 0 $d] }
     return $comps
@@ -205,6 +213,7 @@ proc charge::deck {header netlist root comps icode vcp tmax {bias_ic {}}} {
     variable tv
     variable tper
     variable tedge
+    variable nsettle
     set t0 3e-9
     set ncomp [llength $comps]
     set tstop [expr {$t0 + $ncomp * $tper}]
@@ -245,7 +254,7 @@ proc charge::deck {header netlist root comps icode vcp tmax {bias_ic {}}} {
     lappend lines "Xp ref phi0 phi1 [join $kp] vbn vbp vbd cp bb vdd vss pfddac" "vcp cp 0 $vcp"
     # bb's load: a gate-sized capacitance
     lappend lines "cbb bb 0 0.5f"
-    for {set n 2} {$n < $ncomp} {incr n} {
+    for {set n $nsettle} {$n < $ncomp} {incr n} {
         set tr [expr {$t0 + $n * $tper}]
         lappend lines ".meas tran q$n integ i(vcp) from=[format %.5e [expr {$tr - $tper / 2}]] to=[format %.5e [expr {$tr + $tper / 2}]]"
         lappend lines ".meas tran bb$n find v(bb) at=[format %.5e [expr {$tr + $tper - 100e-12}]]"
@@ -282,8 +291,9 @@ proc charge::run {header netlist root dir args} {
     # ngspice's i(vcp) flows into the source's + terminal from cp: the pump's net output current
     set q [dict create]
     set sweep {}
-    set first [expr {2 + 2 * [llength $ks]}]
-    for {set n 2} {$n < [llength $comps]} {incr n} {
+    variable nsettle
+    set first [expr {$nsettle + 2 * [llength $ks]}]
+    for {set n $nsettle} {$n < [llength $comps]} {incr n} {
         lassign [lindex $comps $n] k d
         set qq [deck::measured $log q$n]
         if {$n < $first} {
@@ -305,7 +315,7 @@ proc charge::run {header netlist root dir args} {
     set t0 3e-9
     set sl {}
     foreach kk [list 0 [lindex $ks end]] {
-        set n [expr {2 + 2 * [lsearch -exact $ks $kk]}]
+        set n [expr {$nsettle + 2 * [lsearch -exact $ks $kk]}]
         set tr [expr {$t0 + $n * $tper}]
         set tp0 [expr {$tr - $d1}]
         set tt {}; set ii {}
