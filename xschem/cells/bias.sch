@@ -8,7 +8,10 @@ T {bias: the mirrored bias of the PFD/DAC; icode scales the pump current.
 
 Reference. A beta multiplier in weak inversion inside the cell, no external reference: N1
 (diode, 1 fin) and N2 (8 fins) with R1 in N2's source, the pmos mirror N3/N4 forcing equal
-currents. Then Iref = n (kT/q) ln 8 / R1, about 0.49 uA at tt with R1 = 140 kohm x rfac. It is
+currents. Then Iref = n (kT/q) ln 8 / R1, about 0.47 uA at tt with R1 = 145 kohm x rfac (not 140:
+once the model bench's charge deck settled before it measured, docs/failures/model-charge-settling.md,
+it read the unit current about 3 % higher than before and bw_max at 8.03 MHz at tt, run of
+2026-12-19 13:29 UTC; 145 kohm lowers every pump current by 3.5 %). It is
 PTAT over R: at ss (125 C, R x1.2) it rises about 10 %, at ff (-40 C, R x0.8) it stays within
 1 % of tt; R alone x0.8 or x1.2 moves it by 1/0.8 or 1/1.2. Since the loop filter's resistor
 moves with the same rfac, the product of pump current and filter resistance then moves only with
@@ -145,7 +148,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l77 lab=vdd}
 C {lab_pin.sym} 580 400 0 0 {name=l78 lab=vbp}
 C {lab_pin.sym} 620 430 0 0 {name=l79 lab=vbp}
 C {lab_pin.sym} 620 400 0 0 {name=l80 lab=vdd}
-C {res.sym} 800 400 0 0 {name=R1 value=\{140k*rfac\} m=1}
+C {res.sym} 800 400 0 0 {name=R1 value=\{145k*rfac\} m=1}
 C {lab_pin.sym} 800 370 0 0 {name=l81 lab=rs}
 C {lab_pin.sym} 800 430 0 0 {name=l82 lab=vss}
 C {capa.sym} 1000 400 0 0 {name=C1 value=\{400f*cfac\} m=1}
