@@ -344,11 +344,11 @@ if {[catch {
     set r2 [cell_value $netlist lpf R2 $rfac $cfac]
     set c3 [cell_value $netlist lpf C3 $rfac $cfac]
     puts "# filter: R1 [format %.1f $r1] ohm, C1 [format %.2f [expr {$c1 * 1e12}]] pF, C2 [format %.3f [expr {$c2 * 1e12}]] pF, R2 [format %.1f $r2] ohm, C3 [format %.3f [expr {$c3 * 1e12}]] pF"
-    set fl [fastlock::measure $header $netlist [file join $dir fastlock] $vc_mid $c1 $c2 $c3 $r2]
+    set fl [fastlock::measure $header $netlist [file join $dir fastlock] $vc_mid $c2 $c3 $r2]
     set cpu [expr {$cpu + [dict get $fl cpu_s]}]
     set r1f [dict get $fl r1_on]
     if {abs([dict get $fl r1_off] / $r1 - 1) > 0.01} { error "the lpf cell's R1 with the fast-lock switch off measures [format %.1f [dict get $fl r1_off]] ohm, not the netlist's [format %.1f $r1]" }
-    puts "# filter: R1 with the fast-lock switch on [format %.1f $r1f] ohm, off [format %.1f [dict get $fl r1_off]] ohm (impedance at cp, 10 kHz, cp at [format %.4f $vc_mid] V)"
+    puts "# filter: R1 with the fast-lock switch on [format %.1f $r1f] ohm, off [format %.1f [dict get $fl r1_off]] ohm (admittance at cp, 1 MHz, cp at [format %.4f $vc_mid] V)"
     puts "r1_fast_ohm = [format %.2f $r1f]"
 
     # 8. the noise estimate's measurements, typical corner
