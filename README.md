@@ -45,63 +45,49 @@ SystemVerilog in Icarus. Each run of CI (`make test`) prints every figure again.
 | Row | Limit | Figure (worst corner) | Source |
 |---|---|---|---|
 | range_low | <= 3.0 GHz | 2.485 GHz (ff, -40 C) | transistors (ring bench) |
-| range_high | >= 6.0 GHz | 7.574 GHz (ss, 125 C) | transistors (ring bench) |
-| band_overlap | >= 10 % | 41.18 % (ss, 125 C) | transistors (ring bench) |
-| duty_low | >= 45 % | 46.63 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
+| range_high | >= 6.0 GHz | 7.580 GHz (ss, 125 C) | transistors (ring bench) |
+| band_overlap | >= 10 % | 41.50 % (ss, 125 C) | transistors (ring bench) |
+| duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 15.9 ppm (phase error 60.6 ps at the first comparison) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | pending: ff gives no figure (its loop transient stops on 'Timestep too small' at 28.3 ns); ss 3.0 ppm from 56.0 ps, tt 15.9 ppm | transistors (loop bench) |
-| ref_spur | <= -35 dBc | pending: as lock_all for ff; tt -46.2, ss -49.3 dBc | transistors (loop bench) |
-| power | <= 30 mW | pending: the power bench's preset stops at channel 24 (the lock probe's first divider cycle 8 VCO periods short); 0.666 mW at channel 16+1/8, tt, from the same bench (R5) | transistors (power bench) |
-| model_step | <= 20 % | pending: tt 6.0 %, ss 14.6 %; ff no figure (the step transient stops on 'Timestep too small' at 12.4 ns) | transistors and model (step bench) |
-| bw_low | >= 3 MHz | 3.15 MHz (ss, channel 20+1/64) | model (model bench) |
-| bw_high | <= 8 MHz | 7.79 MHz (tt) | model |
-| peaking | <= 2 dB | 0.71 dB (ff, channel 22+1/64) | model |
-| settle | <= 1000 ns | pending: 3404 ns (ss); tt 2580, ff 1940 ns: the filter's zero sets a slow tail | model |
-| jitter | <= 5 ps | 3.45 ps (tt), an estimate from simulated sensitivities and device noise | model (noise estimate, docs/noise.md) |
-| frac_spur | <= -35 dBc | pending: -27.3 dBc (ss); tt -30.9, ff -32.8 dBc; -32.2 dBc at tt even at the exact DAC gain: the units' spread limits it | model (30 seeds of the measured unit spread) |
-| qn_suppression (stretch) | >= 20 dB | 31.1 dB (tt) | model |
-| jitter_stretch (stretch) | <= 4 ps | 3.45 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (15 cases; every trim case within 1.1 % of exact cancellation) | logic (bench logic, loops closed around a real-number model) |
-| logic_cases | >= 8 | 15 | logic |
+| lock_tt | <= 20 ppm | 13.42 ppm (first phase error 68.9 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 17.91 ppm (ss, from 58.2 ps); tt 13.42 (68.9 ps), ff 2.40 ppm (79.3 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -41.51 dBc (ff); tt -46.30, ss -49.28 dBc | transistors (loop bench) |
+| power | <= 30 mW | 0.677 mW (tt, channel 24) | transistors (power bench, every block on its own supply) |
+| model_step | <= 20 % | 3.96 % (ff); tt 0.78, ss 1.65 % | transistors and model (step bench) |
+| bw_low | >= 3 MHz | 3.106 MHz (ss) | model (model bench) |
+| bw_high | <= 8 MHz | 7.697 MHz (tt) | model |
+| peaking | <= 2 dB | 0.72 dB (ff) | model |
+| settle | <= 1000 ns | 904 ns (ff); tt 896, ss 860 ns, with the fast-lock mode (without it 1932 to 3248 ns) | model |
+| jitter | <= 5 ps | 3.55 ps (tt), an estimate from simulated sensitivities and device noise | model (noise estimate, docs/noise.md) |
+| frac_spur | <= -35 dBc | pending: -27.06 dBc (ff); tt -30.58, ss -36.46 dBc: the trim's result and bb's decision point set it (docs/failures/model-frac-spur.md) | model (30 seeds of the measured unit spread) |
+| qn_suppression (stretch) | >= 20 dB | 35.73 dB (ff) | model |
+| jitter_stretch (stretch) | <= 4 ps | 3.55 ps (tt), estimate | model |
+| logic_bench | 0 | 0 failed checks (16 cases) | logic (bench logic, loops closed around a real-number model) |
+| logic_cases | >= 8 | 16 | logic |
 | logic_cal_refused | >= 1 | 2 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route ... flow_hold_fast (6 rows) | 0, >= 5 %, >= 0 ps | pending: the OpenROAD flow of the logic is not built | flow |
 
-Every figure in the table comes from **CI1**: `.ci/run` on a clean clone of commit 9facea8 with
-shared/ beside it and an empty HOME, whose `signoff run signoff/deltatile.toml -j 8` started at
-09:31 UTC on 2026-12-19 (run folder build/signoff/deltatile of that clone, not committed), but
-power's 0.666 mW (R5). Its verdict was SIGNOFF OPEN: the spec group 14 of 26 items passed, every
-failing one on the pending list; the faults 3 of 3 caught. The runs below were made while the design changed, each `signoff sim
-signoff/deltatile.toml BENCH --corner C` with the rows' `--at` points; CI1 gave the same figures
-where the design had not changed since (ring, duty, loop at tt and ss):
+Every figure in the table comes from **CI3**: `.ci/run` on a clean clone of commit 23d0a59 with
+shared/ beside it and an empty HOME, from 14:43 to 15:25 UTC on 2026-12-19 (run folder
+build/signoff/deltatile of that clone, not committed). Its verdict was SIGNOFF OPEN: the spec group
+19 of 26 items passed, every failing one (frac_spur and the six flow rows) on the pending list; the
+faults 3 of 3 caught (logic_band_compare: 69 failed checks; lpf_caps_swapped: jitter 36.7 ps at tt;
+outbuf_half_pullup: duty_low 44.17 % at tt, 40.89 % at ss). CI2, on a clean clone of 985b6e1 from
+14:07 UTC, gave the same spec figures; its faults group failed, since the model bench stopped on
+the swapped filter instead of printing its rows (docs/failures/model-fastlock-r1-first-order.md,
+fixed before CI3). The runs below were made while the design changed, each `signoff sim
+signoff/deltatile.toml BENCH --corner C` with the rows' `--at` points (schematic); CI3 gave the
+same figures where the design had not changed since:
 
-- R1: ring, tt, ss, ff at -40 and 125 C, 08:15 to 08:28 UTC, commit 9fc0ee7. f_low / f_high /
-  overlap: tt -40 C 1.614 / 11.611 GHz / 57.07 %, tt 125 C 1.455 / 9.284 / 56.12 %, ss -40 C 1.040 /
-  9.357 / 42.91 %, ss 125 C 0.948 / 7.574 / 41.18 %, ff -40 C 2.485 / 13.910 / 69.31 %, ff 125 C
-  2.227 / 11.084 / 68.55 %.
-- R2: duty at tt, ss, ff, 08:01 to 08:10 UTC, commit 537f6d1 (the ring and buffer as now drawn):
-  tt 47.89 to 52.32 %, ss 46.63 to 51.82 %, ff 48.82 to 52.73 % (mean less and plus 3 sigma).
-- R3: loop at tt and ss, frac = 16.125, 09:08 UTC, commit 0e8f9eb (with the trim's edits of db2a380
-  then in the tree, which do not act within the run): tt 15.9 ppm, -46.2 dBc, frac_sideband -52.8 dBc,
-  phase0 60.6 ps, band 4, icode 6, 1437 s; ss 3.0 ppm, -49.3 dBc, -56.5 dBc, 56.0 ps, band 6, icode
-  4, 1324 s; 527 transistors, 407 ns, the machine loaded by CI's run from 09:28 UTC.
-- R4: loop at ff, frac = 16.125, 08:45 UTC, commit fa54965 (with the pfd cell's bb replica as then
-  being redrawn): the presets ran, the loop transient stopped on 'Timestep too small' at 28.3 ns. The
-  development run quoted is `tclsh benches/loop.tcl` with the signoff environment set by hand, 08:02
-  UTC, before the filter started at its lock voltage.
-- R5: power at frac = 24 (stopped in its preset) and, as a check of the bench, at 16.125, tt,
-  07:30 to 08:06 UTC, commits 537f6d1 and before.
-- R6: step at tt (07:35 UTC, commit 12bf73f, before the model had the filter's third pole; the same
-  data compared again with it gives 7.7 %) and ss (08:03 UTC, commit a2e912f); ff (08:00 UTC) stopped.
-- R7: model at tt 08:26 UTC (commit db56b1b), ss 07:49 UTC (825f87b), ff 08:00 UTC (537f6d1), each
-  with the filter of today (C1 800 pF, R2 1 kohm, C3 1.6 pF). frac_spur at tt from the model run of
-  08:51 UTC (commit d260226, bb's replica redrawn), which gave the same other rows.
-- R8: model at tt, 08:21 UTC, commit c3ebc09 (the resized ring): jitter_ps 3.4507; the stand-alone
-  noise estimate through a first-order 5 MHz loop gives 3.15 ps (docs/noise.md).
-- R9: logic, 09:06 UTC, commit 0e8f9eb with the trim of commit db2a380 (then uncommitted): failures 0,
-  cases 15, cal_refused 2 (no band reaches the channel; the trim saturates), reset_unknowns 0, the
-  SystemVerilog loop model's phase step within 2.4 % of model/pll.py's.
+- V1: model, loop and step at tt, ss and ff, 13:42 to 14:06 UTC, commit 414aec2 (the tree of CI3
+  but its pending list, notes and the model bench's R1 measurement): the figures of the table for those benches, to the printed digit.
+- P1: power at channel 24, tt, 11:51 UTC, commit 7e87712 (before the bias's R1 went to 145 kohm):
+  0.6771 mW, of it the vco 0.534, outbuf 0.113, the divider 0.0117, the pfddac 0.0079, the bias
+  0.0052 and the retimer 0.0049 mW; the logic's drivers 7.1e-6 mW, counted apart. CI3: 0.6768 mW.
+- T1: the tuning plot, `make tuning` at tt, 12:17 to 12:24 UTC, commit 60f0fc7 (four points a band).
+- The lock and step plots are drawn from CI2's loop and step runs at tt (titles 'CI2, 985b6e1'),
+  whose figures CI3 repeated.
 
 ![Ring tuning curves at tt, -40 and 125 C](docs/plots/tuning_tt.png)
 
@@ -111,11 +97,12 @@ where the design had not changed since (ring, duty, loop at tt and ss):
 
 ![Phase noise by source at 4.00390625 GHz, tt (estimate)](docs/plots/phase_noise_tt.png)
 
-The plots are made by committed scripts from the runs named in their titles: `make plots
-RUN=DIR RUNNAME=...` (scripts/plot_tuning.py from the ring bench's `ring_curves.csv`,
-scripts/plot_lock.py from the loop bench's `loop_cycles.csv`), `make plot-step STEPRUN=DIR
-STEPNAME=...` (scripts/plot_step.py from the step bench's `step_compare.csv`) and `make noise`
-(scripts/plot_noise.py from `noise_by_source.csv`).
+The plots are made by committed scripts from the runs named in their titles: `make tuning`
+(the ring bench with four points a band at tt, -40 and 125 C, then scripts/plot_tuning.py from
+its `ring_curves.csv`; a signoff run's ring bench runs the two ends of each band that the rows
+read), `make plots RUN=DIR RUNNAME=...` (scripts/plot_lock.py from the loop bench's
+`loop_cycles.csv`), `make plot-step STEPRUN=DIR STEPNAME=...` (scripts/plot_step.py from the step
+bench's `step_compare.csv`) and `make noise` (scripts/plot_noise.py from `noise_by_source.csv`).
 
 ## The loop on transistors
 
@@ -123,22 +110,32 @@ The loop bench (benches/loop.tcl above benches/lib/loopdeck.tcl) builds the whol
 the corner's header and the leaf cells: all seven blocks as transistors (spice/deltatile_core.sp),
 the reference as a 250 MHz source with 20 ps edges behind 200 ohm, and the whole `deltatile_ctrl`
 co-simulated from rtl/ in d_cosim (rtl/ctrl_cosim.sv), its band-override register preset to the
-band that the bench's own band search picked, every output (ratio, k, band, icode, hold) reaching
-the core through a drvi inverter, bb from the core into the logic. Before the run it measures, at
-its own corner: the pump's control window, the band and control voltage for the channel (ring
-decks with the real loads), the bias operating point, and the lock point (a short run of the deck
-with the pump held, whose comparisons' charge gives the offset where it is zero, and the step per
-unit of k). The reference then comes 56 ps late against that lock point at every comparison until
-the loop acts, and the run lasts 36 settling periods and the 64-period window (407 ns, 527
-transistors). Where the time goes (benches/dev/loop_profile.tcl, docs/failures/loop-run-cost.md):
-no block forces smaller steps; the cost is the largest step (a fiftieth of the VCO period) times
-about 3.5 Newton iterations a point times the transistors, so it was cut by a shorter run: the
-filter's C1 at 800 pF (a smaller slow tail), 36 settling periods in place of 76, and the filter
-started at its voltage in lock.
+band that the bench's own band search picked, every output (ratio, k, band, icode, hold, fast)
+reaching the core through a drvi inverter, bb from the core into the logic. Before the run it
+measures, at its own corner: the pump's control window, the band and control voltage for the
+channel (ring decks with the real loads), the bias operating point, and the lock point (a short run
+of the deck with the pump held, whose comparisons' charge gives the offset where it is zero, and the
+step per unit of k). The deck starts as a running circuit does: the ring at a full-swing phase, the
+retimer's and the PFD's flops cleared, the divider's ratio gates closed on the bits of N
+(loopdeck::mmd_ic: from 0 V its last cell took the ratio before the logic's drivers had turned, and
+the first cycle came out 16 VCO periods at channel 24, docs/failures/power-preset-channel24.md),
+and the filter as it stands in lock: C1's node at the lock's control voltage, cp and vctrl at it
+plus the comparisons' mean dip (docs/failures/loop-filter-start-c1.md). The reference then comes 43
+ps late against the probe's lock point at every comparison until the loop acts; the bench prints
+the first phase error against the window's own mean (`phase0_ps`, at least 50 ps at every corner,
+or no `lock_ppm` is printed) and against the probe's point (`phase0_lock_ps`). The run lasts 40
+settling periods and the 64-period window (423 ns, 539 transistors). Where the time goes
+(benches/dev/loop_profile.tcl, docs/failures/loop-run-cost.md): no block forces smaller steps; the
+cost is the largest step (a fiftieth of the VCO period) times about 3.5 Newton iterations a point
+times the transistors, so it was cut by a shorter run (C1 at 800 pF for a smaller slow tail, 40
+settling periods in place of 76). At ff the transient used to stop on 'Timestep too small': the
+Newton iterate went to NaN as the bb replica's NAND output fell within one largest step, and 0.1 fF
+on that node removed it (docs/failures/loop-ff-timestep-en.md).
 
 The per-band pump currents (rtl/icode_table.svh, the one table that the logic's reset values, the
 model and the benches read) are 6 7 8 6 6 5 4 3 for bands 0 to 7, chosen by the model at tt, ss
-and ff (model/icode_table.py) to hold the bandwidth between 3.2 and 7.8 MHz in every band.
+and ff (model/icode_table.py) to hold the bandwidth between 3 and 8 MHz in every band (CI3: 3.106 to
+7.697 MHz over the channels and corners).
 
 **The reference spur's margin.** Each comparison dips cp by about 3 mV for about a nanosecond (the
 down units from phi0 to the reference edge, then the up pulse gives the charge back). With R2 of
@@ -149,10 +146,21 @@ margin scales with the dip's charge (the lock offset, Iup x Tup), with C2 and C3
 ring's gain; a smaller lock offset or a sample-and-hold between the pump and the ring (Meninger,
 section 5.3.4) would widen it further.
 
-**The fractional ripple.** At 16+1/8 the pfddac over-cancels by 4 to 8 % (its DAC gain from the
-model bench's charge deck, spice/pfddac.sp's comments), and phi1 follows phi0 by 0.8 % less than a
-VCO period; the loop bench prints the 31.25 MHz sideband as `frac_sideband_dbc` (-51.8 dBc at tt
-in the development run).
+**The fractional ripple.** At 16+1/8 the pfddac over-cancels by 4 to 5 % (its DAC gain from the
+model bench's charge deck, settled, spice/pfddac.sp's comments); the loop bench prints the 31.25
+MHz sideband as `frac_sideband_dbc` (not a row: -51.9 dBc at tt and -56.4 dBc at ss in the runs of
+13:42 UTC, but -29.0 dBc at ff, where it read -47.0 dBc before the bias's R1 went to 145 kohm; not
+explained yet, docs/failures/loop-ff-frac-sideband.md).
+
+**Fast lock.** A channel hop arms a fast-lock mode (rtl/fast_lock.sv, CTRL.FAST_EN, on from
+reset): once the sequencer releases the loop, for FAST.CYCLES reference cycles (185, 740 ns) the
+pump runs at FAST.ICODE (15) and a transmission gate in the lpf cell puts R5 (230 ohm) across R1,
+a quarter of R1, so the phase error that the hop leaves pays back along a zero four times faster;
+then both return together. The switch is off in lock (its leakage and charge injection are in the
+lpf cell's comments), so the rows measured in lock do not see it. Without it a 5 % hop settled in
+1.9 to 3.2 us (the model's `settle_nofast_ns`), along the filter's slow zero; a channel-word
+glide, a gear shift that keeps the damping, and faster filters were tried first and fell short
+(docs/failures/model-settle-slow-zero.md).
 
 ## The model
 
@@ -169,13 +177,11 @@ it also runs the noise estimate. The same script as bench `step` goes on to a ph
 corner's whole transistor loop and compares the two responses once a reference period. `make model
 CORNER=ss` runs both at one corner.
 
-**What stays open.** settle: the 5 % step's slow tail is set by the filter's zero (R1 C1), and no
-filter of the scan (model/filter_scan.py) met peaking and settle together at tt and ss
-(docs/failures/model-settle-slow-zero.md). frac_spur: the units' spread under the specification's
-mismatch is 22 to 34 % one sigma (single 2-fin instances), and the DAC-gain trim must see bb's
-decision point inside the lock range (docs/failures/pfd-bb-decision-point.md); with the exact gain
-the model gives -32.2 dBc at tt (run of 08:51 UTC), so the units also need drawing for matching
-(pending `pump_matching`).
+**What stays open.** frac_spur: with the charge deck settled (docs/failures/model-charge-settling.md)
+the DAC's bend no longer sets a floor, and under dynamic matching the units' spread hardly moves
+the spur; what is left is the trim's result, whose gain word lands 1 to 5 % from exact depending
+on where bb's decision point lies after the lock point, which moves with the up source and the
+reset delay (three attempts and the model's study in docs/failures/model-frac-spur.md).
 
 ## Noise
 
@@ -192,11 +198,13 @@ current), then the ring. `make noise` runs it alone, in about 230 s of one core.
 the accumulator, the residue modulator with the shape-mismatch table, dynamic matching of the 16
 units (a register bit turns it off), band search, the DAC-gain trim (against bb's duty at a
 calibration fraction; it saturates and says so), lock and loss-of-lock detection, the start-up
-sequencer (any failure parks the loop with hold = 1 and raises cal_failed) and the registers. Its
+sequencer (any failure parks the loop with hold = 1 and raises cal_failed), the fast-lock mode of a
+channel hop and the registers. Its
 reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
 loops around a real-number model of the analog loop in SystemVerilog with the phase-domain model's
 equations and tt parameters (model/params_tt.json), checks that model's phase step against
-model/pll.py's, runs 15 cases and the Icarus reset test. The OpenROAD flow is not built yet.
+model/pll.py's, runs 16 cases (the fast-lock hop among them) and the Icarus reset test. The OpenROAD
+flow is not built yet.
 
 ## Matching
 
@@ -204,9 +212,12 @@ Under the specification's mismatch (15 mV of threshold an instance; the kit's of
 instance, so fins do not average it), single instances were the weak points. The ring's starving
 and replica devices and the output buffer's first stages are now drawn as several parallel
 instances (docs/failures/duty-single-instances.md), which brought the 6 GHz duty to 46.6 to 52.7 %
-at three sigma. The pump is not yet: the model bench's 30 seeds give units 22 to 34 %, the up
-source against sixteen units 47 to 75 % and the bias's unit current 48 to 69 % (one sigma, tt, ss,
-ff), which spreads the lock offset and the bandwidth (pending `pump_matching`).
+at three sigma. The pump is not yet: the model bench's 30 seeds give units 22.6 to 30.7 %, the up
+source against sixteen units 47.0 to 70.3 % and the bias's unit current 48.7 to 67.4 % (one sigma,
+ss to ff, runs of 13:42 UTC), which spreads the lock offset and the bandwidth (pending
+`pump_matching`). A resizing with source degeneration and several instances was drawn and measured
+(15 to 47 %, for 9 more transistors) and is not in the cells yet: its degenerated bias stopped the
+model bench's codes deck at tt on a singular matrix (docs/failures/pump-mismatch-spread.md).
 
 ## Sign-off
 
@@ -218,8 +229,8 @@ item stands in `signoff/pending` with its reason. The limits are the specificati
 of the specification's four planted faults, each a patch applied to a copy (tests/faults/):
 `logic_band_compare` (the band search's comparison turned round, caught by logic_bench),
 `lpf_caps_swapped` (the filter's C1 and C2 drawn with each other's values, caught by the model's
-jitter row: peaking 42.9 dB and 63.7 ps on a patched copy at tt) and `outbuf_half_pullup` (the
-buffer's last pull-up at half its fins, caught by duty_low: 44.17 % on a patched copy at tt). The
+jitter row: in CI3 peaking 43.0 dB and jitter 36.7 ps at tt) and `outbuf_half_pullup` (the
+buffer's last pull-up at half its fins, caught by duty_low: in CI3 44.17 % at tt, 40.89 % at ss). The
 fourth, in the logic's layout, waits for the flow.
 
 ## Set-up and use
@@ -243,29 +254,28 @@ and pytest from PyPI), netlists the schematics from source and runs `make test`.
 ### What a run costs
 
 Measured on this kind of machine (one thread an ngspice run; ASAP7's BSIM-CMG through OSDI), in
-processor time of one core, from CI1, where every bench ran at once on 8 cores (each takes less
-alone: the figures in brackets are from the runs R1 to R9):
+processor time of one core, from CI3, where every bench ran at once on 8 cores:
 
-- loop (one corner): presets of about 205 s (ring decks, bias, lock probe) and one transient of the
-  whole loop, 527 transistors, 407 ns: 1475 s at tt and 1353 s at ss, inside the bench's budget of
-  25 minutes of one core but with little room on a loaded machine (878 s and 869 s in development
-  runs on the 444-transistor deck before the ring and buffer were drawn for matching; 1788.6 s at
-  tt for 566.6 ns before the run was shortened).
-- ring: 220 to 286 s a corner-temperature point, 1476 s over the six (940 s in R1); 32 transients
-  a point, four points a band, a largest step of 2 ps (1.2 ps in band 7), which the loads' edges
-  need (docs/failures/ring-load-edge-step.md).
-- duty: 334 to 380 s a corner (30 seeds; 220 to 272 s in R2). power: about 690 s (at 16+1/8, R5).
-- model: 1013 s at tt (the noise estimate about 300 s of it), 658 s at ss, 744 s at ff. step: 1660 s
-  at tt and 1552 s at ss (two transients of the whole loop, with and without the step, since the
-  loop still drifts from its start: docs/failures/model-step-start-drift.md).
-- logic: 482 s (15 Icarus runs of the whole deltatile_ctrl around the real-number loop model, the
+- loop (one corner): presets of 158 to 211 s (ring decks, bias, lock probe) and one transient of
+  the whole loop, 539 transistors, 423 ns: 1130 s at tt, 1039 s at ss and 1218 s at ff; the whole
+  bench 1197 to 1429 s, inside its budget of 25 minutes of one core (docs/failures/loop-run-cost.md).
+- ring: 77 to 108 s a corner-temperature point, 531 s over the six: the rows read the two ends of
+  each band (16 transients a point, a largest step of 2 ps, 1.2 ps in band 7, which the loads'
+  edges need); `make tuning` runs four points a band for the plot (docs/failures/ring-duty-run-cost.md).
+- duty: 139 to 173 s a corner (30 seeds, one whole period a seed after the start-up).
+- power: 811 s (channel 24, 32 reference periods after the presets).
+- model: 773 s at tt (with the noise estimate), 490 s at ss, 548 s at ff. step: 896 to 1067 s a
+  corner, two transients of the whole loop of 117 ns each among it (with and without the step: the
+  loop deck's start still drifts by a few ps, docs/failures/model-step-start-drift.md).
+- logic: 410 s (16 Icarus runs of the whole deltatile_ctrl around the real-number loop model, the
   step comparison, the reset test).
-- `make test`: the project's tests (about a minute, 460 checks), then `signoff run` whole: every
-  bench at every corner and point, and the three faults' reruns of their rows. In CI1 the whole `.ci/run` took about 54 minutes of
-  wall time on 8 cores (the spec group 2081 s, the faults 1039 s), about 16,000 s (4.5 hours) of
-  processor time: over the 30 minutes that CI aims at, and a 2-core machine would need well over 2
-  hours, beyond the 120 minutes that CI must end within (pending `ci_cost`: the step bench's two
-  whole-loop transients a corner, the loop bench and the model bench are the largest shares).
+- `make test`: the project's tests (about a minute, 499 checks), then `signoff run` whole: every
+  bench at every corner and point, and the three faults' reruns of their rows. In CI3 the whole
+  `.ci/run` took 41 minutes of wall time on 8 cores (the spec group 1683 s, the faults 726 s) and
+  about 12,000 s of processor time (the spec group about 10,900 s, the faults about 1,100 s): over
+  the 30 minutes that CI aims at, and a 2-core machine would need about 100 minutes, inside the
+  120 minutes that CI must end within but with little room (pending `ci_cost`; it was about 16,000
+  s in CI1).
 
 ## Layout of the project
 
