@@ -8,6 +8,8 @@
 #   make logic                             the logic's self-checking bench (bench logic); the flow is not built yet
 #   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
 #   make tuning                            the tuning curves at tt, -40 and 125 C, four points a band (bench ring), and their plot
+#   make wireload [CORNER=tt|ss|ff]        every transistor bench with the wire load doubled (all three corners by default)
+#   make wireload-report                   docs/wireload.md from the last whole signoff run and the last wire-load sweep
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -17,7 +19,7 @@ CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning plot-tuning
+.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning plot-tuning wireload wireload-report
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -72,8 +74,15 @@ logic:
 unit-tests: netlist spiceinit
 	tclsh tests/run.tcl
 
+# A whole signoff run; build/signoff/deltatile.run records its commit and times for the reports
+# made from it (docs/wireload.md). signoff empties build/signoff/deltatile/ itself, so the record
+# stands beside it; it is written before the run and completed after, whatever the verdict.
 signoff: netlist
-	signoff run $(CONFIG) -j $(JOBS)
+	@mkdir -p build/signoff
+	@printf 'commit %s\nchanges %s\nstarted %s\n' "$$(git rev-parse HEAD 2>/dev/null || echo unknown)" \
+	    "$$(test -z "$$(git status --porcelain --untracked-files=no 2>/dev/null)" && echo none || echo uncommitted)" \
+	    "$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" > build/signoff/deltatile.run
+	signoff run $(CONFIG) -j $(JOBS); rc=$$?; printf 'ended %s\nexit %s\n' "$$(date -u '+%Y-%m-%d %H:%M:%S UTC')" $$rc >> build/signoff/deltatile.run; exit $$rc
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
@@ -81,6 +90,22 @@ pending:
 # The whole check, as CI runs it: the project's own tests, then signoff run, whole, then the
 # pending list. Fails when a test fails or signoff's verdict is FAIL or ERROR.
 test: unit-tests signoff pending
+
+# The wire-load sweep (scripts/wireload.tcl): every bench that simulates transistors or fits the
+# model to them, at every corner (or CORNER, one or more of tt ss ff) and every point of its rows,
+# with wire_c = 0.3e-15 (twice the corners' estimate), up to JOBS runs at once, each in its own
+# folder under build/wireload/. Records build/wireload/sweep.json, failed runs too. About 10,500 s
+# of processor time for the three corners; then `make wireload-report`.
+WIRELOAD_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
+wireload:
+	$(MAKE) --no-print-directory netlist spiceinit
+	tclsh scripts/wireload.tcl --corners '$(WIRELOAD_CORNERS)' --jobs $(JOBS)
+
+# docs/wireload.md (scripts/wireload_report.tcl) from the whole signoff run under build/signoff/
+# and the sweep under build/wireload/; fails when a row, a corner or a run is missing.
+wireload-report:
+	tclsh scripts/wireload_report.tcl --base build/signoff/deltatile --base-record build/signoff/deltatile.run \
+	    --sweep build/wireload --out docs/wireload.md
 
 # The tuning curves' plot: the ring bench at tt, -40 and 125 C, with four points a band
 # (RING_POINTS=4: the ends, which the rows read, and a third and two thirds of the window; a
