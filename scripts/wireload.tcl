@@ -5,7 +5,13 @@
 # 0.15e-15) and nothing else changed, through `signoff sim`.
 #
 #   tclsh scripts/wireload.tcl [--corners tt,ss,ff] [--jobs N] [--out build/wireload] [--dry-run]
-#                              [--config signoff/deltatile.toml]
+#                              [--config signoff/deltatile.toml] [--rerun-failed]
+#
+# --rerun-failed runs again, in the same folders, only the runs that OUT/sweep.json records as
+# failed (say, for a tool that was missing), and writes the record back with the other runs
+# unchanged; each rerun keeps its failed attempt (reason, times, commit) and its own commit, and
+# the record lists the rerun. It is refused when anything that the benches read (the paths in
+# ::design_paths) changed between the sweep's commit and this one, or the tree holds changes there.
 #
 # A bench simulates transistors when its entry names cells (`cell = [...]`); the logic bench,
 # which names none and runs no corner, is left out. The runs come from the configuration and its
@@ -30,8 +36,11 @@ set ::wire_c 0.3e-15
 # which the runs start, longest first, so that the sweep's wall time is near its longest run.
 set ::cost_hint {loop 1300 step 1000 power 810 model 650 duty 160 ring 90}
 
+# What the benches read: a rerun of failed runs must see the same design as the sweep it mends.
+set ::design_paths {xschem spice benches model rtl signoff scripts/netlist.tcl scripts/header.tcl scripts/corners.tcl}
+
 proc usage {} {
-    return "usage: tclsh scripts/wireload.tcl \[--corners tt,ss,ff\] \[--jobs N\] \[--out DIR\] \[--dry-run\] \[--config FILE\]"
+    return "usage: tclsh scripts/wireload.tcl \[--corners tt,ss,ff\] \[--jobs N\] \[--out DIR\] \[--dry-run\] \[--config FILE\] \[--rerun-failed\]"
 }
 
 # The configuration and the limits file it includes, read by Python's TOML reader, as a dict:
@@ -144,7 +153,7 @@ proc times_cpu {log} {
 }
 
 proc parse_args {argv corners_all} {
-    set opts [dict create corners $corners_all jobs [exec nproc] out build/wireload dry 0 config signoff/deltatile.toml]
+    set opts [dict create corners $corners_all jobs [exec nproc] out build/wireload dry 0 config signoff/deltatile.toml rerun 0]
     while {[llength $argv]} {
         set argv [lassign $argv key]
         switch -- $key {
@@ -154,6 +163,7 @@ proc parse_args {argv corners_all} {
                 dict set opts [string range $key 2 end] $value
             }
             --dry-run { dict set opts dry 1 }
+            --rerun-failed { dict set opts rerun 1 }
             default { return -code error "unknown argument '$key'" }
         }
     }
@@ -189,17 +199,27 @@ proc write_sweep {path sweep} {
             at [json::write object {*}$at] status [json_str [dict get $run status]] \
             rc [dict get $run rc] cpu_s [dict get $run cpu_s] wall_s [dict get $run wall_s] \
             folder [json_str [dict get $run folder]] log [json_str [dict get $run log]] \
-            reason [json_str [dict get $run reason]] figures [json::write object {*}$figs]]
+            reason [json_str [dict get $run reason]] commit [json_str [dict get $run commit]] \
+            attempts [json::write array {*}[lmap a [dict get $run attempts] {
+                json::write object reason [json_str [dict get $a reason]] cpu_s [dict get $a cpu_s] \
+                    wall_s [dict get $a wall_s] commit [json_str [dict get $a commit]]
+            }]] figures [json::write object {*}$figs]]
     }
+    set reruns [lmap r [dict get $sweep reruns] {
+        json::write object started [json_str [dict get $r started]] ended [json_str [dict get $r ended]] \
+            commit [json_str [dict get $r commit]] changes [json_str [dict get $r changes]] \
+            wall_s [dict get $r wall_s] runs [json::write array {*}[lmap n [dict get $r runs] {json_str $n}]]
+    }]
     set text [json::write object generator [json_str "scripts/wireload.tcl"] \
         started [json_str [dict get $sweep started]] ended [json_str [dict get $sweep ended]] \
         commit [json_str [dict get $sweep commit]] changes [json_str [dict get $sweep changes]] \
         wire_c [json_str $::wire_c] config [json_str [dict get $sweep config]] \
         jobs [dict get $sweep jobs] wall_s [dict get $sweep wall_s] cpu_s [dict get $sweep cpu_s] \
-        runs [json::write array {*}$runs]]
-    set f [open $path w]
+        runs [json::write array {*}$runs] reruns [json::write array {*}$reruns]]
+    set f [open $path.tmp w]
     puts $f $text
     close $f
+    file rename -force $path.tmp $path
 }
 
 # --------------------------------------------------------------------------- the sweep
@@ -258,6 +278,8 @@ proc run_ended {chan} {
     dict set run log $log
     dict set run reason $reason
     dict set run figures $figures
+    dict set run commit $::commit
+    if {![dict exists $run attempts]} { dict set run attempts {} }
     lappend results $run
     incr done
     set point [join [lmap {k v} [dict get $run at] {string cat $k = $v}] " "]
@@ -288,6 +310,47 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         exit 2
     }
     if {[catch {plan_runs $cfg [dict get $opts corners]} queue]} { puts stderr "error: $queue"; exit 2 }
+    set record [file join [dict get $opts out] sweep.json]
+    set ::commit [string trim [exec git rev-parse HEAD]]
+    set kept {}
+    set earlier {}
+    if {[dict get $opts rerun]} {
+        if {![file isfile $record]} { puts stderr "error: --rerun-failed: no $record"; exit 2 }
+        set f [open $record]
+        set earlier [json::json2dict [read $f]]
+        close $f
+        set was [dict get $earlier commit]
+        # A record written before runs carried their own commit and attempts: the sweep's.
+        if {![dict exists $earlier reruns]} { dict set earlier reruns {} }
+        dict set earlier runs [lmap run [dict get $earlier runs] {
+            if {![dict exists $run commit]} { dict set run commit $was }
+            if {![dict exists $run attempts]} { dict set run attempts {} }
+            set run
+        }]
+        if {[catch {exec git diff --quiet $was $::commit -- {*}$::design_paths}] ||
+            [catch {exec git diff --quiet HEAD -- {*}$::design_paths}]} {
+            puts stderr "error: --rerun-failed: the design changed since the sweep's commit $was (git diff $was -- $::design_paths): run the whole sweep"
+            exit 2
+        }
+        set failed_names {}
+        foreach run [dict get $earlier runs] {
+            if {[dict get $run status] eq "failed"} {
+                lappend failed_names [dict get $run name]
+                set attempt [dict create reason [dict get $run reason] cpu_s [dict get $run cpu_s] wall_s [dict get $run wall_s] commit [dict get $run commit]]
+                dict set ::attempts [dict get $run name] [concat [dict get $run attempts] [list $attempt]]
+            } else {
+                lappend kept $run
+            }
+        }
+        set queue [lmap run $queue {
+            if {[dict get $run name] ni $failed_names} continue
+            dict set run attempts [dict get $::attempts [dict get $run name]]
+        }]
+        if {[llength $queue] != [llength $failed_names]} {
+            puts stderr "error: --rerun-failed: the record's failed runs ([join $failed_names {, }]) are not all in this plan (--corners?)"
+            exit 2
+        }
+    }
     set total [llength $queue]
     if {[info exists ::unbuilt]} {
         puts "wireload: rows whose bench the configuration lacks, not run: [join $::unbuilt {, }]"
@@ -301,24 +364,35 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         if {[auto_execok $tool] eq ""} { puts stderr "error: missing tool $tool"; exit 2 }
     }
     file mkdir [file join [dict get $opts out] logs]
-    set commit [string trim [exec git rev-parse HEAD]]
+    set commit $::commit
     set changes [expr {[string trim [exec git status --porcelain --untracked-files=no]] eq "" ? "none" : "uncommitted changes"}]
     set started [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -timezone :UTC]
     set t0 [clock milliseconds]
-    set results {}
+    set results $kept
     set running {}
     set done 0
     set next 0
     while {$next < min($total, [dict get $opts jobs])} { start_run $next; incr next }
-    vwait ::finished
+    if {$total > 0} { vwait ::finished }
     set wall [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]
     set cpu 0.0
     foreach run $results { if {[dict get $run cpu_s] > 0} { set cpu [expr {$cpu + [dict get $run cpu_s]}] } }
-    set sweep [dict create started $started ended [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -timezone :UTC] \
-        commit $commit changes $changes config $config jobs [dict get $opts jobs] wall_s $wall \
-        cpu_s [format %.1f $cpu] runs $results]
+    set ended [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S UTC} -timezone :UTC]
+    if {[dict get $opts rerun]} {
+        # The sweep's own start, commit and wall time stay; the rerun is listed after it.
+        set sweep $earlier
+        dict set sweep runs $results
+        dict set sweep cpu_s [format %.1f $cpu]
+        set rerun [dict create started $started ended $ended commit $commit changes $changes wall_s $wall \
+            runs [lmap r $queue {dict get $r name}]]
+        dict set sweep reruns [concat [dict get $earlier reruns] [list $rerun]]
+    } else {
+        set sweep [dict create started $started ended $ended \
+            commit $commit changes $changes config $config jobs [dict get $opts jobs] wall_s $wall \
+            cpu_s [format %.1f $cpu] runs $results reruns {}]
+    }
     write_sweep [file join [dict get $opts out] sweep.json] $sweep
     set failed [llength [lsearch -all -index 1 -exact [lmap r $results {list x [dict get $r status]}] failed]]
-    puts "wireload: $total runs, $failed failed; wall ${wall} s, processor [format %.0f $cpu] s; [file join [dict get $opts out] sweep.json]"
+    puts "wireload: $total runs[expr {[dict get $opts rerun] ? " again" : ""}], $failed of [llength $results] failed; wall ${wall} s, processor [format %.0f $cpu] s; [file join [dict get $opts out] sweep.json]"
     exit [expr {$failed > 0}]
 }

@@ -75,7 +75,8 @@ for ((i=0; i<${#args[@]}; i++)); do [ "${args[$i]}" = --at ] && point="$point ${
 mkdir -p "$out"
 case $bench in
   ring) echo "ring $corner$point: f_low_ghz=1.5, f_high_ghz=7.5, cpu_s=0.1";;
-  broken) echo "ngspice: singular matrix"; exit 1;;
+  broken) [ -e "$(dirname "$0")/fixed" ] && { echo "broken $corner$point: x=0.5"; exit 0; }
+          echo "ngspice: singular matrix"; exit 1;;
   quiet) echo "nothing to say";;
 esac}
     close $f
@@ -125,5 +126,36 @@ test wireload-12 {the stand-in saw the doubled load and the point on its command
     set ::env(PATH) $path
     file delete -force build/wireload-test2 $bin
 } -result {{sim tests/cases/wireload/sweep.toml quiet --corner ss --at wire_c=0.3e-15 --out build/wireload-test2/quiet-ss} {sim tests/cases/wireload/sweep.toml ring --corner ss --at temp=-40 --at wire_c=0.3e-15 --out build/wireload-test2/ring-ss-temp_-40} {sim tests/cases/wireload/sweep.toml ring --corner ss --at temp=125 --at wire_c=0.3e-15 --out build/wireload-test2/ring-ss-temp_125}}
+
+test wireload-13 {--rerun-failed runs the failed runs alone, keeps the others as they were, keeps
+    each failed attempt, and lists the rerun} -setup {
+    set bin [file join [tcltest::temporaryDirectory] wireload-bin3]
+    file mkdir $bin
+    stand_in $bin
+    set path $::env(PATH)
+    set ::env(PATH) "$bin:$path"
+} -body {
+    catch {exec tclsh $script --config tests/cases/wireload/sweep.toml --corners tt --jobs 2 --out build/wireload-test3 2>@1}
+    set f [open build/wireload-test3/sweep.json]; set first [json::json2dict [read $f]]; close $f
+    close [open [file join $bin fixed] w]
+    set code [catch {exec tclsh $script --config tests/cases/wireload/sweep.toml --corners tt --jobs 2 --out build/wireload-test3 --rerun-failed 2>@1} out]
+    set f [open build/wireload-test3/sweep.json]; set second [json::json2dict [read $f]]; close $f
+    set by {}
+    foreach r [dict get $second runs] { dict set by [dict get $r name] $r }
+    set ring_first [lsearch -inline -index 1 [lmap r [dict get $first runs] {list x [dict get $r name] [dict get $r wall_s]}] ring-tt-temp_125]
+    list $code [llength [dict get $second runs]] [dict get $by broken-tt status] [dict get $by broken-tt figures] \
+        [llength [dict get $by broken-tt attempts]] [string match "exit 1*" [dict get [lindex [dict get $by broken-tt attempts] 0] reason]] \
+        [dict get $by quiet-tt status] [expr {[dict get $by ring-tt-temp_125 wall_s] == [lindex $ring_first 2]}] \
+        [dict get [lindex [dict get $second reruns] 0] runs] [expr {[dict get $second started] eq [dict get $first started]}] \
+        [regexp {2 runs again, 1 of 4 failed} $out]
+} -cleanup {
+    set ::env(PATH) $path
+    file delete -force build/wireload-test3 $bin
+} -result {1 4 ok {x 0.5} 1 1 failed 1 {broken-tt quiet-tt} 1 1}
+
+test wireload-14 {--rerun-failed without a record fails with exit 2} -body {
+    set code [catch {exec tclsh $script --config tests/cases/wireload/sweep.toml --out build/wireload-none --rerun-failed 2>@1} out options]
+    list $code [lindex [dict get $options -errorcode] 2] [string match "*no build/wireload-none/sweep.json*" $out]
+} -result {1 2 1}
 
 cleanupTests
