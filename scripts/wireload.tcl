@@ -139,6 +139,20 @@ proc run_figures {log bench corner} {
     return $figures
 }
 
+# A run's status from its log and exit code: {ok ""} or {failed REASON}. signoff sim exits 1 when
+# a row is missed, which is a figure and not a failure; a run failed when its bench's command
+# failed or timed out (signoff's words "the command of bench NAME exited with", "timed out"),
+# when it printed no figures, or when signoff exited with any other code (2: an error).
+proc run_status {log rc bench figures} {
+    set lines [lsearch -all -inline -not -regexp [split [string trimright $log \n] \n] {^\d+m[\d.]+s \d+m[\d.]+s$}]
+    set broken [lsearch -all -inline -regexp $lines "the command of bench $bench exited with|timed out|time-out"]
+    if {$rc ni {0 1} || ![dict size $figures] || [llength $broken]} {
+        set why [expr {[llength $broken] ? [lindex $broken 0] : [join [lrange $lines end-2 end] { | }]}]
+        return [list failed "exit $rc[expr {[dict size $figures] ? {} : {, no figures printed}}]: $why"]
+    }
+    return {ok ""}
+}
+
 # Children's processor seconds from the two lines of bash's `times` (user and system of the
 # shell, then of its children, as "XmY.Zs XmY.Zs"); -1 when they are not there.
 proc times_cpu {log} {
@@ -262,14 +276,7 @@ proc run_ended {chan} {
     }
     set figures [run_figures $text [dict get $run bench] [dict get $run corner]]
     set cpu [times_cpu $text]
-    set status ok
-    set reason ""
-    if {$rc != 0 || ![dict size $figures]} {
-        set status failed
-        set lines [lsearch -all -inline -not -regexp [split [string trimright $text] \n] {^\d+m[\d.]+s \d+m[\d.]+s$}]
-        set tail [lrange $lines end-2 end]
-        set reason "exit $rc[expr {[dict size $figures] ? {} : {, no figures printed}}]: [join $tail { | }]"
-    }
+    lassign [run_status $text $rc [dict get $run bench] $figures] status reason
     dict set run status $status
     dict set run rc $rc
     dict set run cpu_s $cpu
@@ -334,6 +341,20 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
         }
         set failed_names {}
         foreach run [dict get $earlier runs] {
+            if {[dict get $run status] eq "failed" && [file isfile [dict get $run log]]} {
+                # Read again under the present rule (a missed row is not a failed run).
+                set f [open [dict get $run log]]
+                set text [read $f]
+                close $f
+                set figures [run_figures $text [dict get $run bench] [dict get $run corner]]
+                lassign [run_status $text [dict get $run rc] [dict get $run bench] $figures] status reason
+                if {$status eq "ok"} {
+                    puts "wireload: [dict get $run name]: its log read again: not a failed run (exit [dict get $run rc], figures printed)"
+                    dict set run status ok
+                    dict set run reason ""
+                    dict set run figures $figures
+                }
+            }
             if {[dict get $run status] eq "failed"} {
                 lappend failed_names [dict get $run name]
                 set attempt [dict create reason [dict get $run reason] cpu_s [dict get $run cpu_s] wall_s [dict get $run wall_s] commit [dict get $run commit]]

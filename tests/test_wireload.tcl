@@ -64,6 +64,16 @@ test wireload-10 {a bad argument stops the script with exit 2 before anything ru
     list $code [lindex [dict get $options -errorcode] 2] [file exists build/wireload-test-none]
 } -result {1 2 0}
 
+test wireload-15 {a run's status: a missed row (exit 1, figures) is not a failure; a failed
+    command, a time-out, no figures or exit 2 are} -body {
+    set ok "model tt: a=1\nrow frac_spur, missed on the schematic: -33 dBc"
+    set cmd "model tt: a=1\nrow x, not measured: the command of bench model exited with 1: ngspice failed"
+    set slow "model tt: a=1\nthe bench model timed out after 40 minutes"
+    list [lindex [run_status $ok 1 model {a 1}] 0] [lindex [run_status $ok 0 model {a 1}] 0] \
+        [run_status $cmd 1 model {a 1}] [lindex [run_status $slow 1 model {a 1}] 0] \
+        [lindex [run_status "nothing" 0 model {}] 0] [lindex [run_status $ok 2 model {a 1}] 0]
+} -result {ok ok {failed {exit 1: row x, not measured: the command of bench model exited with 1: ngspice failed}} failed failed failed}
+
 # The stand-in for signoff: `signoff sim CONFIG BENCH --corner C [--at K=V]... --out DIR`. The
 # bench ring prints its figures, broken exits 1, quiet exits 0 without a figure.
 proc stand_in {dir} {
