@@ -94,19 +94,20 @@ test: unit-tests signoff pending
 # The wire-load sweep (scripts/wireload.tcl): every bench that simulates transistors or fits the
 # model to them, at every corner (or CORNER, one or more of tt ss ff) and every point of its rows,
 # with wire_c = 0.3e-15 (twice the corners' estimate), up to JOBS runs at once, each in its own
-# folder under build/wireload/. Records build/wireload/sweep.json, failed runs too. About 10,500 s
+# folder under SWEEP (build/wireload/). Records SWEEP/sweep.json, failed runs too. About 10,500 s
 # of processor time for the three corners; then `make wireload-report`. RERUN_FAILED=1 runs again
 # only the runs that the record holds as failed (refused when the design changed since).
+SWEEP ?= build/wireload
 WIRELOAD_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 wireload:
 	$(MAKE) --no-print-directory netlist spiceinit
-	tclsh scripts/wireload.tcl --corners '$(WIRELOAD_CORNERS)' --jobs $(JOBS) $(if $(RERUN_FAILED),--rerun-failed)
+	tclsh scripts/wireload.tcl --corners '$(WIRELOAD_CORNERS)' --jobs $(JOBS) --out $(SWEEP) $(if $(RERUN_FAILED),--rerun-failed)
 
 # docs/wireload.md (scripts/wireload_report.tcl) from the whole signoff run under build/signoff/
-# and the sweep under build/wireload/; fails when a row, a corner or a run is missing.
+# and the sweep under SWEEP; fails when a row, a corner or a run is missing.
 wireload-report:
 	tclsh scripts/wireload_report.tcl --base build/signoff/deltatile --base-record build/signoff/deltatile.run \
-	    --sweep build/wireload --out docs/wireload.md
+	    --sweep $(SWEEP) --out docs/wireload.md
 
 # The tuning curves' plot: the ring bench at tt, -40 and 125 C, with four points a band
 # (RING_POINTS=4: the ends, which the rows read, and a third and two thirds of the window; a

@@ -145,7 +145,12 @@ proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
         append deck ".meas tran a_$p find i($p) at=[format %.4g [expr {0.9 * $tset}]]\n"
         append deck ".meas tran b_$p find i($p) at=[format %.4g $tset]\n"
     }
-    append deck ".options method=trap\n.tran 1n [format %.4g $tset] 0 20n uic\n.control\nrun\n"
+    # Gear's integration, not the trapezoidal rule: each copy starts from the nominal bias's
+    # operating point, not its own, and the trapezoidal rule rings on the stiff nodes of such a
+    # start (with wire_c doubled, seed 14's bias at ff stopped on 'Timestep too small' at node rs,
+    # 0.47 ns, with any largest step and with 1 fF more on rs; docs/failures/wireload-mismatch-deck-trap.md).
+    # Nothing switches in the deck: the settled currents agree with the trapezoidal rule's to 0.05 %.
+    append deck ".options method=gear\n.tran 1n [format %.4g $tset] 0 20n uic\n.control\nrun\n"
     append deck "echo mismatch: analysis done\n.endc\n.end\n"
     return $deck
 }
