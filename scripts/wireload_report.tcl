@@ -351,10 +351,20 @@ proc run_folder {run} {
 
 proc run_failed {run} { return [expr {[dict get $run status] eq "failed"}] }
 
+# A run whose values can be read: one recorded ok, or one recorded failed that printed its figures
+# and left its folder and values (signoff sim exits 1 when a row is missed, and the sweep records
+# any exit but 0 as failed). A run recorded failed with no figures, or no folder, is not.
+proc run_usable {run} {
+    if {![run_failed $run]} { return 1 }
+    if {![dict exists $run figures] || ![dict size [dict get $run figures]]} { return 0 }
+    set d [file join $::sweep_dir [file tail [dict get $run folder]]]
+    return [file isfile [file join $d spec values.csv]]
+}
+
 # The point folder of BENCH at CORNER POINT in the base and in the sweep ("" when its run failed).
 proc base_dir {bench corner point} { return [point_dir [file join $::base_dir spec] $bench $corner $point] }
 proc sweep_point_dir {run bench corner point} {
-    if {[run_failed $run]} { return "" }
+    if {![run_usable $run]} { return "" }
     return [point_dir [file join [run_folder $run] spec] $bench $corner $point]
 }
 
@@ -365,7 +375,7 @@ proc read_sweep {path} {
     }
     need_number [dict get $sweep wire_c] "$path: wire_c"
     foreach run [dict get $sweep runs] {
-        foreach k {name bench corner at status folder reason} {
+        foreach k {name bench corner at status rc folder reason figures} {
             if {![dict exists $run $k]} { error "$path: a run has no '$k'" }
         }
         if {[dict get $run status] ni {ok failed}} {
@@ -496,7 +506,7 @@ proc build_report {opts} {
                 }
                 set run [sweep_run $sweep $bench $corner $point]
                 set line [dict create row $row bench $bench corner $corner point $point v15 $v15 run $run]
-                if {[run_failed $run]} {
+                if {![run_usable $run]} {
                     dict set line state failed
                 } else {
                     set csv [file join [run_folder $run] spec values.csv]
@@ -517,14 +527,22 @@ proc build_report {opts} {
     lappend out ""
     set runs [dict get $sweep runs]
     set failed_runs {}
-    foreach r $runs { if {[run_failed $r]} { lappend failed_runs [dict get $r name] } }
+    set kept_runs {}
+    foreach r $runs {
+        if {![run_failed $r]} { continue }
+        if {[run_usable $r]} { lappend kept_runs [dict get $r name] } else { lappend failed_runs [dict get $r name] }
+    }
     lappend out "- Base: the whole signoff run in $base_dir (record [dict get $opts record]), commit [dict get $record commit],\
         changes [dict get $record changes], started [dict get $record started], ended [dict get $record ended],\
         exit [dict get $record exit], verdict [dict get $report verdict]; wire_c = $base_wire_c F at every corner (0.15 fF)."
     lappend out "- Sweep: $sweep_dir/sweep.json, commit [dict get $sweep commit], changes [dict get $sweep changes],\
         started [dict get $sweep started], ended [dict get $sweep ended]; wire_c = $wire30 F (0.30 fF);\
-        [llength $runs] runs, [llength $failed_runs] failed[expr {[llength $failed_runs] ? " ([join $failed_runs {, }])" : ""}];\
+        [llength $runs] runs, [expr {[llength $failed_runs] + [llength $kept_runs]}] recorded failed[expr {[llength $failed_runs] ? ", [llength $failed_runs] with no figures ([join $failed_runs {, }])" : ""}][expr {[llength $kept_runs] ? ", [llength $kept_runs] with their figures and values ([join $kept_runs {, }])" : ""}];\
         wall [dict get $sweep wall_s] s, processor [dict get $sweep cpu_s] s."
+    if {[llength $kept_runs]} {
+        lappend out "  A run that printed its figures and left its values but exited non-zero (signoff sim exits 1 when a row\
+            is missed) is recorded failed by the sweep: its values are used here, marked \"(run exit N)\"."
+    }
     if {[dict get $record commit] ne [dict get $sweep commit]} {
         lappend out ""
         lappend out "**The two runs are on different commits** (base [dict get $record commit], sweep [dict get $sweep commit]):\
@@ -576,7 +594,8 @@ proc build_report {opts} {
                     "loses more than half its margin" { incr n_half }
                     "recovers" { incr n_recover }
                 }
-                lappend cells "$v30$u" [margin_text $m30 $s30 $unit] "[signed [expr {$v30 - [dict get $l v15]}]]$u" $mk
+                set note [expr {[run_failed [dict get $l run]] ? " (run exit [dict get $l run rc])" : ""}]
+                lappend cells "$v30$u$note" [margin_text $m30 $s30 $unit] "[signed [expr {$v30 - [dict get $l v15]}]]$u" $mk
             }
         }
         lappend out [md_row $cells]
