@@ -19,7 +19,7 @@
 # compared bench with no value at the base for one of its corners or points, a figure that is not
 # a number in either run, a point that sweep.json does not list. A run that sweep.json lists as
 # failed is reported as failed. Exit 2 for a bad argument. The output is written to a temporary
-# file beside it, then renamed.
+# file beside it, then renamed. Paths are taken from the project's root.
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -483,6 +483,10 @@ proc build_report {opts} {
     need_dir $sweep_dir "sweep folder"
     set sweep [read_sweep [file join $sweep_dir sweep.json]]
     set wire30 [dict get $sweep wire_c]
+    # The report speaks of 0.15 fF and 0.30 fF: the corners' estimate and the sweep's double.
+    if {![same_value $base_wire_c 0.15e-15] || ![same_value $wire30 0.3e-15]} {
+        error "wire_c is $base_wire_c F at the corners and $wire30 F in the sweep, not 0.15e-15 and 0.3e-15"
+    }
 
     # ---------------------------------------------------------------- the rows
     set lines {}

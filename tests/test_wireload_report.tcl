@@ -229,6 +229,10 @@ test wlr-25 {a sweep value at the base's load, not the sweep's, fails} -body {
     fails load { edit $dir/sweep/model-tt/spec/values.csv "bw_low,tt wire_c=3e-16" "bw_low,tt" } "*row bw_low at tt*wire_c is '', not 3e-16*"
 } -result {1 1 none}
 
+test wlr-30 {a sweep at another load than twice the corners' fails} -body {
+    fails otherload { edit $dir/sweep/sweep.json {"wire_c": "0.3e-15"} {"wire_c": "0.15e-15"} } "*wire_c is 1.5e-16 F at the corners and 0.15e-15 F in the sweep*"
+} -result {1 1 none}
+
 test wlr-26 {a failure leaves an earlier output as it was} -body {
     set dir [copy_case keep]
     file delete $dir/sweep/sweep.json
