@@ -374,6 +374,8 @@ proc read_sweep {path} {
         if {![dict exists $sweep $k]} { error "$path has no '$k'" }
     }
     need_number [dict get $sweep wire_c] "$path: wire_c"
+    # A record written before reruns existed has none.
+    if {![dict exists $sweep reruns]} { dict set sweep reruns {} }
     foreach run [dict get $sweep runs] {
         foreach k {name bench corner at status rc folder reason figures} {
             if {![dict exists $run $k]} { error "$path: a run has no '$k'" }
@@ -547,14 +549,43 @@ proc build_report {opts} {
         lappend out "  A run that printed its figures and left its values but exited non-zero (signoff sim exits 1 when a row\
             is missed) is recorded failed by the sweep: its values are used here, marked \"(run exit N)\"."
     }
-    if {[dict get $record commit] ne [dict get $sweep commit]} {
+    # Reruns of failed runs (scripts/wireload.tcl --rerun-failed), each on its own commit.
+    set rerun_changes {}
+    foreach r [dict get $sweep reruns] {
+        foreach k {started ended commit changes wall_s runs} {
+            if {![dict exists $r $k]} { error "$sweep_dir/sweep.json: a rerun has no '$k'" }
+        }
+        lappend out "- Rerun of failed runs: started [dict get $r started], ended [dict get $r ended], commit [dict get $r commit],\
+            changes [dict get $r changes], wall [dict get $r wall_s] s: [join [dict get $r runs] {, }]."
+        lappend rerun_changes [dict get $r changes]
+    }
+    set attempts {}
+    foreach r $runs {
+        if {[dict exists $r attempts] && [llength [dict get $r attempts]]} {
+            lappend attempts "[dict get $r name] ([llength [dict get $r attempts]], last: [string map {| /} [dict get [lindex [dict get $r attempts] end] reason]])"
+        }
+    }
+    if {[llength $attempts]} {
+        lappend out "- Earlier failed attempts of runs: [join $attempts {; }]."
+    }
+    # Every commit that the compared values come from: the base's, the sweep's, each used run's.
+    set commits [list [dict get $record commit] [dict get $sweep commit]]
+    set run_commits {}
+    foreach l $lines {
+        set r [dict get $l run]
+        if {[dict exists $r commit] && [dict get $r commit] ni $commits} { lappend commits [dict get $r commit] }
+        if {[dict exists $r commit] && [dict get $r commit] ne [dict get $sweep commit]} { dict set run_commits [dict get $r name] [dict get $r commit] }
+    }
+    if {[llength [lsort -unique $commits]] > 1} {
+        set parts [list "base [dict get $record commit]" "sweep [dict get $sweep commit]"]
+        dict for {n c} $run_commits { lappend parts "run $n $c" }
         lappend out ""
-        lappend out "**The two runs are on different commits** (base [dict get $record commit], sweep [dict get $sweep commit]):\
+        lappend out "**The runs compared are on different commits** ([join $parts {, }]):\
             a move may come from the change between them as well as from the load."
     }
-    if {[dict get $record changes] ne "none" || [dict get $sweep changes] ne "none"} {
+    if {[dict get $record changes] ne "none" || [dict get $sweep changes] ne "none" || [llength [lsearch -all -inline -not -exact $rerun_changes none]]} {
         lappend out ""
-        lappend out "A run's tree held uncommitted changes (base: [dict get $record changes]; sweep: [dict get $sweep changes])."
+        lappend out "A run's tree held uncommitted changes (base: [dict get $record changes]; sweep: [dict get $sweep changes][expr {[llength $rerun_changes] ? "; reruns: [join $rerun_changes {, }]" : ""}])."
     }
     lappend out ""
     lappend out "Margin: the distance to the limit in the row's unit, positive when met (max - value, value - min),\
