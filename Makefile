@@ -100,6 +100,7 @@ test: unit-tests signoff pending
 SWEEP ?= build/wireload
 WIRELOAD_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
 wireload:
+	@tclsh scripts/wireload.tcl --corners '$(WIRELOAD_CORNERS)' --jobs $(JOBS) --out $(SWEEP) --dry-run > /dev/null
 	$(MAKE) --no-print-directory netlist spiceinit
 	tclsh scripts/wireload.tcl --corners '$(WIRELOAD_CORNERS)' --jobs $(JOBS) --out $(SWEEP) $(if $(RERUN_FAILED),--rerun-failed)
 
