@@ -36,8 +36,9 @@ set ::wire_c 0.3e-15
 # which the runs start, longest first, so that the sweep's wall time is near its longest run.
 set ::cost_hint {loop 1300 step 1000 power 810 model 650 duty 160 ring 90}
 
-# What the benches read: a rerun of failed runs must see the same design as the sweep it mends.
-set ::design_paths {xschem spice benches model rtl signoff scripts/netlist.tcl scripts/header.tcl scripts/corners.tcl}
+# What the benches read (::design_paths): a rerun of failed runs must see the same design as the
+# sweep it mends.
+source [file join $root scripts design_paths.tcl]
 
 proc usage {} {
     return "usage: tclsh scripts/wireload.tcl \[--corners tt,ss,ff\] \[--jobs N\] \[--out DIR\] \[--dry-run\] \[--config FILE\] \[--rerun-failed\]"

@@ -23,6 +23,7 @@
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts design_paths.tcl]
 
 proc usage {} {
     return "usage: tclsh scripts/wireload_report.tcl --base DIR --base-record FILE --sweep DIR --out FILE \[--limits FILE\] \[--config FILE\]"
@@ -465,6 +466,22 @@ proc bench_points {lines bench} {
     return $out
 }
 
+# Whether anything that the benches read (::design_paths) changed between commits A and B, in
+# words: from git in the project's root; a commit that git does not know is said, not guessed.
+proc design_change {a b} {
+    if {[catch {exec git -C $::root diff --name-only $a $b -- {*}$::design_paths} files]} {
+        return "Whether the design changed between the two commits could not be read (git: [lindex [split $files \n] 0])."
+    }
+    set files [split [string trim $files] \n]
+    set files [lsearch -all -inline -not -exact $files {}]
+    if {![llength $files]} {
+        return "Between $a and $b nothing changed in what the benches read ([join $::design_paths {, }]; `git diff --name-only`)."
+    }
+    set shown [lrange $files 0 9]
+    set more [expr {[llength $files] > 10 ? " and [expr {[llength $files] - 10}] more" : ""}]
+    return "Between $a and $b these files that the benches read changed: [join $shown {, }]$more."
+}
+
 proc build_report {opts} {
     global base_dir sweep_dir base_wire_c
     set base_dir [dict get $opts base]
@@ -582,6 +599,7 @@ proc build_report {opts} {
         lappend out ""
         lappend out "**The runs compared are on different commits** ([join $parts {, }]):\
             a move may come from the change between them as well as from the load."
+        lappend out "" [design_change [dict get $record commit] [dict get $sweep commit]]
     }
     if {[dict get $record changes] ne "none" || [dict get $sweep changes] ne "none" || [llength [lsearch -all -inline -not -exact $rerun_changes none]]} {
         lappend out ""

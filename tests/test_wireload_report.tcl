@@ -277,5 +277,35 @@ test wlr-31 {a rerun of a failed run on another commit: listed in the header wit
         [regexp {different commits\*\* \(base 1111111111111111111111111111111111111111, sweep 1111111111111111111111111111111111111111, run model-ss 3333333333333333333333333333333333333333\)} $t]
 } -result {0 1 1 1}
 
+test wlr-40 {whether the design changed between two commits: a change in a design path is named,
+    a change elsewhere is not, an unknown commit is said} -setup {
+    set repo [file join [tcltest::temporaryDirectory] wlr-repo]
+    file delete -force $repo
+    file mkdir [file join $repo xschem] [file join $repo docs]
+    proc in_repo {args} { exec git -C $::repo {*}$args }
+    in_repo init -q
+    in_repo config user.email t@t
+    in_repo config user.name t
+    foreach {f t} {xschem/a.sch one docs/b.md one} { set h [open [file join $repo $f] w]; puts $h $t; close $h }
+    in_repo add -A
+    in_repo commit -q -m a
+    set c1 [in_repo rev-parse HEAD]
+    set h [open [file join $repo docs b.md] w]; puts $h two; close $h
+    in_repo commit -q -am b
+    set c2 [in_repo rev-parse HEAD]
+    set h [open [file join $repo xschem a.sch] w]; puts $h two; close $h
+    in_repo commit -q -am c
+    set c3 [in_repo rev-parse HEAD]
+    set saved $::root
+    set ::root $repo
+} -body {
+    list [string match "Between $c1 and $c2 nothing changed*" [design_change $c1 $c2]] \
+        [string match "Between $c2 and $c3 these files that the benches read changed: xschem/a.sch." [design_change $c2 $c3]] \
+        [string match "*could not be read*" [design_change $c1 nokit]]
+} -cleanup {
+    set ::root $saved
+    file delete -force $repo
+} -result {1 1 1}
+
 file delete -force $scratch
 cleanupTests
