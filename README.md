@@ -68,12 +68,16 @@ SystemVerilog in Icarus. Each run of CI (`make test`) prints every figure again.
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route ... flow_hold_fast (6 rows) | 0, >= 5 %, >= 0 ps | pending: the OpenROAD flow of the logic is not built | flow |
 
-Every figure in the table comes from **CI3**: `.ci/run` on a clean clone of commit 23d0a59 with
-shared/ beside it and an empty HOME, from 14:43 to 15:25 UTC on 2026-12-19 (run folder
-build/signoff/deltatile of that clone, not committed). Its verdict was SIGNOFF OPEN: the spec group
-19 of 26 items passed, every failing one (frac_spur and the six flow rows) on the pending list; the
-faults 3 of 3 caught (logic_band_compare: 69 failed checks; lpf_caps_swapped: jitter 36.7 ps at tt;
-outbuf_half_pullup: duty_low 44.17 % at tt, 40.89 % at ss). CI2, on a clean clone of 985b6e1 from
+Every figure in the table comes from **CI4**: `.ci/run` on a clean clone of commit d778707 with
+shared/ beside it and an empty HOME, from 18:21 to 19:51 UTC on 2026-12-19 (signoff run 18:23:26 to
+19:51:24; run folder build/signoff/deltatile of that clone, not committed). Its verdict was SIGNOFF
+OPEN: tests 546 passed, 0 failed; the spec group 19 of 26 items passed (3660 s), every failing one
+(frac_spur and the six flow rows) on the pending list; the faults 3 of 3 caught (1616 s;
+logic_band_compare: 69 failed checks; lpf_caps_swapped: jitter 36.7 ps at tt; outbuf_half_pullup:
+duty_low 40.89 % at ss). CI3, on a clean clone of 23d0a59 (14:43 to 15:25 UTC, in an earlier session,
+on a machine about twice as fast), printed the same row figures to the printed digit: between the
+two, only the model bench's mismatch deck changed its integration
+(docs/failures/wireload-mismatch-deck-trap.md), which moved no row's figure. CI2, on a clean clone of 985b6e1 from
 14:07 UTC, gave the same spec figures; its faults group failed, since the model bench stopped on
 the swapped filter instead of printing its rows (docs/failures/model-fastlock-r1-first-order.md,
 fixed before CI3). The runs below were made while the design changed, each `signoff sim
@@ -219,6 +223,55 @@ ss to ff, runs of 13:42 UTC), which spreads the lock offset and the bandwidth (p
 (15 to 47 %, for 9 more transistors) and is not in the cells yet: its degenerated bias stopped the
 model bench's codes deck at tt on a singular matrix (docs/failures/pump-mismatch-spread.md).
 
+## Wire-load sensitivity
+
+No analog block is drawn, so the layout's step is the wire load: every local net carries an
+estimated 0.15 fF at every corner, and `make wireload` runs every transistor bench again with it
+doubled (the full report, every row at every corner and point with its margin at both loads and
+the design quantities behind the moves: [docs/wireload.md](docs/wireload.md), made by
+`scripts/wireload_report.tcl` from the whole signoff run of CI4 and the sweep W2 below). Of 55
+points of 18 rows, two that hold at 0.15 fF fail at 0.30 fF, and none loses more than half its
+margin. The margins that moved most, as a share of the limit, are frac_spur at ss (29 points),
+bw_low at ss (17), bw_high at ff (12) and lock_all at ss (12):
+
+- **frac_spur at ss** (model): -36.46 dBc at 0.15 fF, -26.31 dBc at 0.30 fF (limit -35); tt and
+  ff, unmet at both loads, moved the other way (tt -30.58 to -33.76, ff -27.06 to -30.95 dBc). Not
+  the units: with the gain word exact the worst seed stays at -41 to -56 dBc; the trim's word, which
+  follows where bb's decision point lies against the lock point, moved with the load
+  (docs/failures/wireload-frac-spur.md; pending `wireload_frac_spur`, beside frac_spur's own row).
+- **bw_low at ss and bw_high at ff** (model) moved the other way, away from their limits: 3.106 to
+  3.607 MHz and 5.89 to 6.85 MHz. The least bandwidth is at the highest channel that a band takes,
+  high on its tuning curve where the gain is least; with the load band 7's mid-window frequency at
+  ss fell from 5.948 to 5.768 GHz, channel 20+1/64 went over to band 7, and band 6's highest channel
+  is now 19+1/64, lower on its curve. At ff the channel of the greatest bandwidth moved the same
+  way (12+63/64 in band 0 at 0.15 fF, 17 in band 2 at 0.30 fF).
+- **lock_all at ss** (transistors): 17.91 ppm from a first phase error of 58.2 ps at 0.15 fF,
+  20.29 ppm from 62.3 ps at 0.30 fF (limit 20): what is left after 40 periods of the bench's own
+  start at the corner of least bandwidth, the slow tail of the filter's zero; the loop locks
+  (docs/failures/wireload-lock-all-ss.md; pending `wireload_lock_all`, not fixed yet).
+
+The ring slows by 0.4 % at the bottom of band 0 to 3 % at the top of band 7 (range_high at ss,
+125 C: 7.580 to 7.349 GHz against 6.0; range_low and the bands' overlap gain), its mid-window gain
+by 0.6 to 3 %; the pump's window does not move; the up pulse widens by 14 to 32 ps and the loop's
+lock offset moves by 4 to 12 ps; the power rises from 0.677 to 0.700 mW (the divider and the
+retimer by half, the ring by 2 %). Duty, the reference spur, peaking, settling, jitter and the
+model's agreement move by at most 12 % of their margins (ref_spur at ff -41.51 to -40.77 dBc,
+duty_low at ss 46.64 to 46.47 %).
+
+Runs (schematic and model, as each row's source says): **W2**, `tclsh scripts/wireload.tcl --jobs 7
+--out build/wireload2` (what `make wireload SWEEP=build/wireload2 JOBS=7` runs) on commit 6dc993d,
+2026-12-19 17:19 to 18:15 UTC: 19 runs of `signoff sim ... --at wire_c=0.3e-15`, none failed, 3341 s
+of wall time with seven at once and 21,893 s of processor time on this machine (the loop bench
+2,440 to 2,950 s a corner, the step 1,990 to 2,270, the model 1,120 to 1,730, the power 1,560, the
+ring 140 to 215 a point, the duty 270 to 330; this machine runs a bench at about half the speed of
+CI3's); base: CI4's whole signoff run at 0.15 fF on commit
+d778707 (the same design: nothing that the benches read changed between the two commits). A first
+sweep, W1 (commit 380e31d, 16:33 UTC), lost the step bench at tt and ss to a missing SciPy (this machine
+lacked it until it was installed; `.ci/run` installs it), recorded three runs as failed that had
+only missed a row (the sweep's rule, since mended), and lost the model bench at ff to its
+mismatch deck, which stopped on 'Timestep too small' with the load doubled; the deck now integrates
+with Gear's method (docs/failures/wireload-mismatch-deck-trap.md), and W2 was run on that commit.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this kind of machine
@@ -248,6 +301,16 @@ simulation, and overwrites nothing. `make power` (channel 24, tt), `make logic` 
 self-checking bench; its OpenROAD flow is not built yet) and `make noise [CORNER=tt]` (the noise
 estimate alone) complete the set. Each leaves its run under `build/`.
 
+`make wireload [CORNER=tt|ss|ff] [JOBS=N] [SWEEP=build/wireload]` runs the wire-load sweep
+(scripts/wireload.tcl): every bench that simulates transistors or fits the model to them (ring,
+loop, duty, power, model, step), at every corner and every point of its rows, through `signoff
+sim ... --at wire_c=0.3e-15`, up to JOBS at once, one folder a run; it prints a line as each run
+ends, records every run (failed ones too) in `SWEEP/sweep.json` and exits 1 when one failed
+(`RERUN_FAILED=1` runs those again, refused when the design changed since). `make wireload-report`
+then writes docs/wireload.md from the last whole signoff run (`make signoff` or `make test`, whose
+commit and times it records in build/signoff/deltatile.run) and the sweep. CI does not run the
+sweep: it runs the 0.15 fF check, and the sweep's results are recorded in the report.
+
 `.ci/run` installs what the project uses (Debian's tcl, tcllib and make; NumPy, SciPy, matplotlib
 and pytest from PyPI), netlists the schematics from source and runs `make test`.
 
@@ -269,13 +332,23 @@ processor time of one core, from CI3, where every bench ran at once on 8 cores:
   loop deck's start still drifts by a few ps, docs/failures/model-step-start-drift.md).
 - logic: 410 s (16 Icarus runs of the whole deltatile_ctrl around the real-number loop model, the
   step comparison, the reset test).
-- `make test`: the project's tests (about a minute, 499 checks), then `signoff run` whole: every
+- `make test`: the project's tests (about a minute, 546 checks in CI4), then `signoff run` whole: every
   bench at every corner and point, and the three faults' reruns of their rows. In CI3 the whole
   `.ci/run` took 41 minutes of wall time on 8 cores (the spec group 1683 s, the faults 726 s) and
   about 12,000 s of processor time (the spec group about 10,900 s, the faults about 1,100 s): over
   the 30 minutes that CI aims at, and a 2-core machine would need about 100 minutes, inside the
   120 minutes that CI must end within but with little room (pending `ci_cost`; it was about 16,000
   s in CI1).
+
+On the machine of CI4 and of the wire-load sweeps (8 cores, Intel Xeon at 2.0 GHz) every bench
+takes about twice the processor time of CI3's, for the same figures: in CI4 the loop 2206 to 2689 s
+a corner, the step 1956 to 2319, the model 1143 to 1822, the power 1656, the logic 1045, the ring
+136 to 182 a point, the duty 250 to 327 a corner; the spec group 22,360 s of processor time (3660 s
+of wall time), the faults about 2,440 s (1616 s), the whole `.ci/run` 90 minutes on 8 cores. A
+2-core machine of that speed would need about 210 minutes, over the 120 that CI must end within:
+pending `ci_cost`. The wire-load sweep W2 took 21,893 s of processor time and 56 minutes of wall
+time with seven runs at once; on 8 cores it would take about 50 minutes, its longest run (the loop
+at ff) 49.
 
 ## Layout of the project
 
@@ -287,7 +360,7 @@ processor time of one core, from CI3, where every bench ran at once on 8 cores:
 | `benches/` | signoff's command benches (`ring.tcl`, `loop.tcl`, `duty.tcl`, `power.tcl`, `model.tcl` for model and step, `logic.tcl`), their helpers (`lib/` with the loop deck library `loopdeck.tcl`, `ring/`, `duty/`, `model/`, `logic/`), block development benches (`dev/`) |
 | `dev/` | the behavioural development loop (not a sign-off bench) |
 | `model/` | the phase-domain model (`pll.py`), the noise estimate (`noise.py`), the trim in Python, the model bench's figures, the per-band table's generator, the loop design (NumPy, SciPy) |
-| `scripts/` | netlisting, corner headers, argument checks, plots |
+| `scripts/` | netlisting, corner headers, argument checks, plots, the wire-load sweep and its report |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | the project's tests (`tests/run.tcl`), `tests/cases/` inputs the project writes |
 | `docs/` | conventions, blocks and ports, the noise estimate (`noise.md`), failure notes, plots |

@@ -3,7 +3,7 @@
 **What the sweep showed.** The model bench's frac_spur_dbc (channel 16+1/64, dynamic matching, after
 the DAC-gain trim, worst of 30 mismatch seeds) at wire_c = 0.3e-15 (the wire-load sweep of
 2026-12-19, 17:19 to 18:15 UTC, commit 6dc993d): tt -33.76, ss -26.31, ff -30.95 dBc. At 0.15 fF
-CI3 printed tt -30.58, ss -36.46, ff -27.06 dBc: ss moved from met to 9 dB over the limit, while tt
+CI4 (commit d778707, the same design) printed tt -30.58, ss -36.46, ff -27.06 dBc: ss moved from met to 9 dB over the limit, while tt
 and ff, unmet at both loads, moved the other way by 3 to 4 dB. docs/wireload.md has the figures of
 the base run that it names.
 

@@ -3,8 +3,8 @@
 **What the sweep showed.** With wire_c doubled (0.3e-15; the wire-load sweeps of 2026-12-19, the
 first from 16:33 UTC on commit 380e31d, the second from 17:19 UTC on commit 6dc993d; the loop deck
 is the same in both) the loop bench at ss printed lock_ppm = 20.29 (limit 20), from a first phase
-error of 62.3 ps at the PFD. At 0.15 fF the same bench printed 17.91 ppm from 58.2 ps (CI3, commit
-23d0a59; the loop deck has not changed since). At tt the figure went from 13.42 to 12.93 ppm, at ff
+error of 62.3 ps at the PFD. At 0.15 fF the same bench printed 17.91 ppm from 58.2 ps (CI4, commit
+d778707, the same design as the second sweep; CI3 printed the same). At tt the figure went from 13.42 to 12.93 ppm, at ff
 from 2.40 to 0.56 ppm. docs/wireload.md gives both runs' figures side by side.
 
 **Cause.** The figure is the mean frequency error over the run's last 64 reference periods, and at
