@@ -36,9 +36,9 @@ set ::wire_c 0.3e-15
 # which the runs start, longest first, so that the sweep's wall time is near its longest run.
 set ::cost_hint {loop 1300 step 1000 power 810 model 650 duty 160 ring 90}
 
-# What the benches read (::design_paths): a rerun of failed runs must see the same design as the
-# sweep it mends.
-source [file join $root scripts design_paths.tcl]
+# What the benches read (::design_paths: a rerun of failed runs must see the same design as the
+# sweep it mends) and the points of a row (at_points).
+source [file join $root scripts wireload_common.tcl]
 
 proc usage {} {
     return "usage: tclsh scripts/wireload.tcl \[--corners tt,ss,ff\] \[--jobs N\] \[--out DIR\] \[--dry-run\] \[--config FILE\] \[--rerun-failed\]"
@@ -68,18 +68,6 @@ print(json.dumps(out))
     return [json::json2dict [exec python3 -c $script $config]]
 }
 
-# Every combination of an `at` table (KEY -> list of values), as lists of KEY VALUE pairs.
-proc at_points {at} {
-    set points [list {}]
-    foreach key [lsort [dict keys $at]] {
-        set next {}
-        foreach point $points {
-            foreach value [dict get $at $key] { lappend next [concat $point [list $key $value]] }
-        }
-        set points $next
-    }
-    return $points
-}
 
 # The runs of the sweep: a list of dicts {name bench corner at}, at a KEY VALUE list, for the
 # transistor benches, the CORNERS asked for (a subset of the configuration's).

@@ -23,7 +23,7 @@
 package require json
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts design_paths.tcl]
+source [file join $root scripts wireload_common.tcl]
 
 proc usage {} {
     return "usage: tclsh scripts/wireload_report.tcl --base DIR --base-record FILE --sweep DIR --out FILE \[--limits FILE\] \[--config FILE\]"
@@ -93,18 +93,6 @@ print(json.dumps(out))
     return $setup
 }
 
-# Every combination of an `at` table (KEY -> list of values), as lists of KEY VALUE pairs.
-proc at_points {at} {
-    set points [list {}]
-    foreach key [lsort [dict keys $at]] {
-        set next {}
-        foreach point $points {
-            foreach value [dict get $at $key] { lappend next [concat $point [list $key $value]] }
-        }
-        set points $next
-    }
-    return $points
-}
 
 proc row_bench {row} { return [lindex [split [dict get $row figure] .] 0] }
 proc row_quantity {row} { return [lindex [split [dict get $row figure] .] 1] }

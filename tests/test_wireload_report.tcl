@@ -17,12 +17,19 @@ set scratch build/test-wireload-report
 file delete -force $scratch
 file mkdir $scratch
 
-# A copy of the case in the scratch folder, to be changed by a test.
+# A copy of the case in the scratch folder, to be changed by a test. The case keeps each bench's
+# printed output as command.txt (the project commits no log files); the copy names it command.log,
+# as signoff does.
 proc copy_case {name} {
     set dir [file join $::scratch $name]
     file delete -force $dir
     file copy $::case $dir
+    rename_logs $dir
     return $dir
+}
+proc rename_logs {dir} {
+    foreach f [glob -nocomplain -directory $dir -type f command.txt] { file rename $f [file join $dir command.log] }
+    foreach d [glob -nocomplain -directory $dir -type d *] { rename_logs $d }
 }
 
 proc case_args {dir} {
@@ -91,7 +98,7 @@ proc row_line {text row point} {
     return "no line"
 }
 
-set good [generate $case]
+set good [generate [copy_case good]]
 set text [lindex $good 1]
 
 # ------------------------------------------------------------------------------- procedures
