@@ -94,8 +94,9 @@ test: unit-tests signoff pending
 # The wire-load sweep (scripts/wireload.tcl): every bench that simulates transistors or fits the
 # model to them, at every corner (or CORNER, one or more of tt ss ff) and every point of its rows,
 # with wire_c = 0.3e-15 (twice the corners' estimate), up to JOBS runs at once, each in its own
-# folder under SWEEP (build/wireload/). Records SWEEP/sweep.json, failed runs too. About 10,500 s
-# of processor time for the three corners; then `make wireload-report`. RERUN_FAILED=1 runs again
+# folder under SWEEP (build/wireload/). Records SWEEP/sweep.json, failed runs too. About 22,000 s
+# of processor time for the three corners on the machine of CI4 (docs/wireload.md says the sweep's
+# own); then `make wireload-report`. RERUN_FAILED=1 runs again
 # only the runs that the record holds as failed (refused when the design changed since).
 SWEEP ?= build/wireload
 WIRELOAD_CORNERS := $(if $(filter command line environment,$(origin CORNER)),$(CORNER),tt ss ff)
