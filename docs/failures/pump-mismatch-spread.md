@@ -20,9 +20,9 @@ the DAC and through the trim's counts (see the model study below).
 
 ## A resizing tried, not yet in the cells
 
-The cells as they stand are those of the runs above. A resizing was drawn and measured (its
-commits are on the branch w-pump of this repository, not on main) and is not taken yet, for
-the reasons under Status. Resistors where the headroom allows (no transistor), instances where an offset must be averaged:
+The cells as they stand are those of the runs above. A resizing was drawn and measured (on a
+development branch that did not land in this repository; its sizes are listed here so that it can
+be drawn again) and is not taken yet, for the reasons under Status. Resistors where the headroom allows (no transistor), instances where an offset must be averaged:
 
 - dac_unit: R1 = 12 kohm x rfac from N1's source to vss. The bias's diode N17 as two 1-fin
   instances over the same 12 kohm (R17), and N18 (the copy of Iu into the up side) likewise (R18).
