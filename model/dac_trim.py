@@ -23,7 +23,11 @@ its registers, in integers as the logic keeps them:
   2. The gain stays; cal_f falls and the accumulator takes F again.
 
 update(bb, q, r) is called once a comparison and returns the gain (1.0 = unity) of the next one;
-cal_f says whether the accumulator takes word() (F_CAL) at the next divider edge.
+cal_f says whether the accumulator takes word() (F_CAL) at the next divider edge. As in the logic,
+bb and r reach the counts one comparison late (the module's registers bb_s and r_s), and a new
+word reaches the residue modulator one comparison after the trim sets it (deltatile_ctrl's
+falling-edge register gain_q): update() takes the previous call's pair and returns the word that
+the previous call set.
 """
 
 import re
@@ -67,6 +71,15 @@ class DacTrim:
         self.iters = 0
         self.done = self.sat = self.dp_fail = False
         self.result = None
+        self.late = (0, 0.0)                  # bb_s, r_s: the previous comparison's pair
+        self.applied = self.gain()            # gain_q: the word of the previous update
+
+    def update(self, bb, q, r):
+        """One comparison: the trim's step on the previous comparison's pair; the gain that the
+        residue modulator applies next (the word set one update before)."""
+        (bb_s, r_s), self.late = self.late, (bb, r)
+        applied, self.applied = self.applied, self._update(bb_s, q, r_s)
+        return applied
 
     def gain(self):
         return self.word_ / self.unity
@@ -75,7 +88,7 @@ class DacTrim:
         """The calibration fraction, for the accumulator while cal_f."""
         return self.p["F_CAL"]
 
-    def update(self, bb, q, r):
+    def _update(self, bb, q, r):
         p = self.p
         if self.done:
             return self.gain()

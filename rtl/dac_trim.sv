@@ -154,12 +154,20 @@ module dac_trim #(
     logic                           clamp;
     logic [GAIN_W-1:0]              a_next;
 
+    // bb and its residue pass one more register (bb_s, r_s) before the counts: the update below
+    // (drop, corr, the product, the step and the clamp) then runs from registers in one whole
+    // reference period. Taken straight from the pin, bb gave it half a period, less than the
+    // chain takes at the slow Liberty corner (the flow's timing, flow/run.tcl). The pairing is
+    // the same (bb_s is the bb of the comparison whose residue is r_s); each block starts and
+    // ends one comparison later.
+    logic               bb_s;
+    logic [15:0]        r_s;
     logic [CNT_W:0]     n_bb_f;
     logic [CNT_W+16:0]  s_res_f;
     logic [CNT_W:0]     s_cyc;
     logic signed [CNT_W+2:0] drop;     // n_lo - n_hi
-    assign n_bb_f  = n_bb + {{CNT_W{1'b0}}, bb};
-    assign s_res_f = s_res + {{(CNT_W+1){1'b0}}, r_app};
+    assign n_bb_f  = n_bb + {{CNT_W{1'b0}}, bb_s};
+    assign s_res_f = s_res + {{(CNT_W+1){1'b0}}, r_s};
     assign s_cyc   = s_res_f[CNT_W+16:16];
     assign drop    = $signed({2'b00, n_bb_f}) - $signed({2'b00, n_hi});
     assign a_lo    = a - (a >> TRIM_DSH);
@@ -189,6 +197,8 @@ module dac_trim #(
         if (!rst_n) begin
             st      <= IDLE;
             r_app   <= 16'd0;
+            bb_s    <= 1'b0;
+            r_s     <= 16'd0;
             cyc     <= '0;
             n_bb    <= '0;
             s_res   <= '0;
@@ -202,6 +212,8 @@ module dac_trim #(
             dp_fail <= 1'b0;
         end else begin
             r_app <= residue;
+            bb_s  <= bb;
+            r_s   <= r_app;
             if (!run) begin
                 st    <= IDLE;
                 cal_f <= 1'b0;

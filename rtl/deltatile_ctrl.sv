@@ -20,6 +20,17 @@
 // clk_ref, the registers' port on its rising edge and the rest on its falling edge, half a
 // reference period after the comparison, when no unit conducts.
 //
+// Crossings, each through a register at its receiving edge, so that no datapath runs in part
+// of a period (the flow's timing at the slow Liberty corner, flow/run.tcl, flow/deltatile_ctrl.sdc):
+//   to clk_div: n and the accumulator's fraction (F, or F_CAL during the trim) are taken on
+//     phi0's rising edge (n_d, f_d) before frac_acc adds them: a change reaches the divider one
+//     divider cycle later;
+//   to the falling edge of clk_ref: the residue (res_q) and its shape correction (corr_q) are
+//     taken there from the accumulator itself, and frac_acc delays the residue by K_LAG - 1
+//     divider cycles, so residue_mod and dac_trim see the same residue for the same comparison
+//     as with K_LAG in frac_acc (in lock phi0 comes half a reference period before the falling
+//     edge); the gain word (gain_q) is taken there from the trim or the GAIN register.
+//
 // Outputs to the core (ratio, k, band, icode, hold, fast) and the status bits come straight from
 // flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
 // fast (to the lpf cell's fast-lock switch) and icode change on the same edge: while fast = 1
@@ -28,8 +39,9 @@
 // Parameters: the reset values of the channel (N_RST, F_RST) and of the band override
 // (BAND_RST: 0..7 = override enabled with that band, so the sequencer starts released with
 // hold = 0 and no band search; -1 = no override, the product's own start-up), and K_LAG, the
-// residue's delay in clk_div cycles (frac_acc's RES_LAG: 1 for the divider, which takes its
-// ratio one cycle after it is presented). The defaults are the product's.
+// residue's delay in clk_div cycles (1 for the divider, which takes its ratio one cycle after it
+// is presented; at least 1, since the falling-edge register res_q is one of them). The defaults
+// are the product's.
 // Reset (asynchronous, active low): every register at its reset value; no output is unknown.
 
 module deltatile_ctrl #(
@@ -77,9 +89,12 @@ module deltatile_ctrl #(
 
     // datapath
     logic        carry;
-    logic [15:0] residue;
-    logic signed [7:0] corr;
-    logic [9:0]  gain;
+    logic [15:0] residue;               // from frac_acc, clk_div domain
+    logic [15:0] res_q;                 // the residue on clk_ref's falling edge
+    logic signed [7:0] corr, corr_q;
+    logic [9:0]  gain, gain_q;
+    logic [4:0]  n_d;                   // n and the fraction on phi0's rising edge
+    logic [15:0] f_d;
     logic [4:0]  q, q_next;
     logic [15:0] k_therm;
 
@@ -100,27 +115,53 @@ module deltatile_ctrl #(
     ) u_regs (
         .clk_ref(clk_ref), .rst_n(rst_n),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
-        .status(status), .trim_gain(gain),
+        .status(status), .trim_gain(gain_q),
         .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
         .icode_ovr_en(icode_ovr_en), .fast_en(fast_en), .fast_cycles(fast_cycles),
         .fast_icode(fast_icode), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
         .gain(gain_reg), .icode_flat(icode_flat), .lut_flat(lut_flat), .restart(restart),
         .hop(hop));
 
-    frac_acc #(.RES_LAG(K_LAG), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n), .f(f_acc),
-        .ratio(ratio), .carry(carry), .residue(residue));
+    if (K_LAG < 1) begin : g_klag
+        $error("deltatile_ctrl: K_LAG must be at least 1");
+    end
 
     // the calibration fraction during the trim (dac_trim's header says why)
     logic [15:0] trim_f_cal;
     assign f_acc = trim_cal_f ? trim_f_cal : f;
 
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            n_d <= N_RST[4:0];
+            f_d <= F_RST[15:0];
+        end else begin
+            n_d <= n;
+            f_d <= f_acc;
+        end
+    end
+
+    frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0])) u_acc (
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d),
+        .ratio(ratio), .carry(carry), .residue(residue));
+
     shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
 
     assign gain = trim_en ? trim_gain : gain_reg;
 
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            res_q  <= 16'd0;
+            corr_q <= 8'sd0;
+            gain_q <= 10'd512;
+        end else begin
+            res_q  <= residue;
+            corr_q <= corr;
+            gain_q <= gain;
+        end
+    end
+
     residue_mod u_mod (
-        .clk_ref(clk_ref), .rst_n(rst_n), .residue(residue), .gain(gain), .corr(corr),
+        .clk_ref(clk_ref), .rst_n(rst_n), .residue(res_q), .gain(gain_q), .corr(corr_q),
         .q(q), .k(k_therm), .q_next(q_next));
 
     dyn_match u_dem (.clk_ref(clk_ref), .rst_n(rst_n), .en(dem_en), .q_next(q_next), .k(k));
@@ -132,7 +173,7 @@ module deltatile_ctrl #(
         .band(bs_band), .done(bs_done), .fail(bs_fail));
 
     dac_trim u_trim (
-        .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(residue),
+        .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(res_q),
         .gain_init(gain_reg), .gain(trim_gain), .cal_f(trim_cal_f), .f_cal(trim_f_cal),
         .done(trim_done), .sat(trim_sat),
         .dp_fail(dp_fail));
