@@ -5,21 +5,25 @@
 #   make model [CORNER=tt]                the model fitted at one corner and the transistor step (benches model, step)
 #   make test                              the whole check: the project's tests, then signoff run, whole
 #   make netlist                           the leaf cells' netlists, from their xschem schematics
-#   make logic                             the logic's self-checking bench (bench logic); the flow is not built yet
+#   make logic                             the logic's self-checking bench (bench logic), then its stock OpenROAD flow (bench flow)
+#   make plot-layout [FLOWRUN=build/flow]  the routed logic's picture (docs/plots/logic_layout.png) from a run of the flow
 #   make noise [CORNER=tt]                 the noise estimate on its own (benches/model/noise.tcl, model/noise.py)
 #   make tuning                            the tuning curves at tt, -40 and 125 C, four points a band (bench ring), and their plot
 #   make wireload [CORNER=tt|ss|ff]        every transistor bench with the wire load doubled (all three corners by default)
 #   make wireload-report                   docs/wireload.md from the last whole signoff run and the last wire-load sweep
+#   make datasheet [RUN=build/signoff/deltatile]  docs/datasheet.md from the last whole signoff run and its record; every row on stdout
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 CORNER ?= tt
 FRAC ?= 16.125
 CONFIG := signoff/deltatile.toml
 CELLS := $(basename $(notdir $(wildcard xschem/cells/*.sch)))
 JOBS ?= $(shell nproc)
 
-.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic tuning plot-tuning wireload wireload-report
+.PHONY: netlist spiceinit loop blocks power model plot-step test unit-tests signoff pending plots noise logic plot-layout tuning plot-tuning wireload wireload-report datasheet
 netlist: $(CELLS:%=build/xschem/%.spice)
 
 build/xschem/%.spice: xschem/cells/%.sch scripts/netlist.tcl xschem/xschemrc $(wildcard xschem/symbols/*.sym)
@@ -66,10 +70,23 @@ power:
 	signoff sim $(CONFIG) power --corner tt --at frac=24.0 --out build/power/tt-24.0
 
 # The logic: its self-checking bench around the real-number loop model (no corner), then the
-# OpenROAD flow, which is not built yet (signoff/pending: bench_flow, make_logic).
+# kit's stock OpenROAD flow (flow/run.tcl: synthesis to routing, then the slacks at the slow and
+# fast Liberty corners, the routing violations, the derate, the cells, the area and the power).
 logic:
 	signoff sim $(CONFIG) logic --out build/logic
-	@echo "make logic: the OpenROAD flow of the logic is not built yet (signoff/pending: bench_flow)"
+	signoff sim $(CONFIG) flow --out build/flow
+
+# The routed logic's picture (scripts/plot_layout.py, KLayout through $$PYTHON_EXE) from the GDS of
+# a run of the flow bench (`make logic`, or a signoff run's build/signoff/deltatile); its title
+# names FLOWNAME (say, the date, time and commit). The PNG records the hash of the layout's
+# sources, and tests/test_layout_plot.py fails when they have changed since.
+FLOWRUN ?= build/flow
+FLOWNAME ?= $(FLOWRUN)
+plot-layout:
+	@mkdir -p docs/plots
+	python3 scripts/plot_layout.py $$(ls $(FLOWRUN)/spec/flow/*/orfs/results/asap7/deltatile_ctrl/base/6_final.gds | head -1) \
+	    $(FLOW_HOME)/platforms/asap7/KLayout/asap7.lyp docs/plots/logic_layout.png \
+	    --title "deltatile_ctrl routed by the stock OpenROAD flow, asap7 ($(FLOWNAME))"
 
 unit-tests: netlist spiceinit
 	tclsh tests/run.tcl
@@ -110,6 +127,14 @@ wireload:
 wireload-report:
 	tclsh scripts/wireload_report.tcl --base build/signoff/deltatile --base-record build/signoff/deltatile.run \
 	    --sweep $(SWEEP) --out docs/wireload.md
+
+# The datasheet (scripts/datasheet.tcl): docs/datasheet.md from a whole signoff run, RUN (default: that
+# of the last `make signoff` or `make test`), and its record RUN.run; every row of the limits file with
+# its figure, margin, corner and source on stdout. Fails, writing nothing, when a file that it reads is
+# missing, a row has no figure in the run or a figure is not a number.
+datasheet:
+	tclsh scripts/datasheet.tcl --run $(patsubst %/,%,$(RUN)) --record $(patsubst %/,%,$(RUN)).run --out docs/datasheet.md \
+	    --limits signoff/deltatile.limits.toml --config $(CONFIG) --pending signoff/pending
 
 # The tuning curves' plot: the ring bench at tt, -40 and 125 C, with four points a band
 # (RING_POINTS=4: the ends, which the rows read, and a third and two thirds of the window; a

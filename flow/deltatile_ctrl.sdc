@@ -1,0 +1,96 @@
+# deltatile_ctrl: timing constraints for the stock OpenROAD flow on asap7 (times in ps, loads
+# in fF, as the platform's Liberty). Read by the flow at every step and again after the clock
+# tree (post_cts.tcl), and by flow/report.tcl for the figures. The clocks are stated as they
+# are in the loop; no path is declared false.
+
+current_design deltatile_ctrl
+
+# ---------------------------------------------------------------- clocks
+# clk_ref: the 250 MHz reference, 20 ps edges through the tile's clock buffer. The registers of
+# the logic take its falling edge (every part but regs) and its rising edge (regs' port).
+set t_ref 4000.0
+create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]] [get_ports clk_ref]
+
+# clk_div: phi0, the divider edge retimed to the VCO (the retimer's first flop), at the
+# reference's rate in lock. The loop holds phi0 ahead of the reference edge by its lock offset:
+# the loop bench's lock_offset_ps, 508 to 566 ps over the corners (its runs at 0.15 fF, ff and
+# ss the ends), and in a fractional channel the residue moves phi0 earlier by up to one VCO
+# period (the divider edge is early by residue / 2^16 periods; at most 333 ps at 3.0 GHz).
+# The edge is placed at the mean of those ends, (508 + 566 + 333) / 2 = 704 ps ahead, and the
+# spread of +-350 ps about it is this clock's uncertainty against clk_ref (below). phi0 is high
+# for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
+# search, a channel hop) the two clocks keep no phase: the divider count crosses through a
+# Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
+# calibration fraction) is at worst taken a cycle late.
+set phi0_lead 704.0
+create_clock -name clk_div -period $t_ref \
+    -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
+
+# Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
+# far less in lock), and between the two clocks the phase spread above (350 ps) besides.
+set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 370
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 370
+set_clock_transition 20 [get_clocks {clk_ref clk_div}]
+
+# On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# ---------------------------------------------------------------- drive and load
+# Inputs are driven by a tile buffer; every output drives one drvi inverter of the core (its
+# input 2 gates of 2 fins, about 1 fF) through a short wire, or a flop of the tile's bus.
+set data_inputs [list [get_ports bb] [get_ports rst_n] [get_ports reg_we] [get_ports {reg_addr[*]}] [get_ports {reg_wdata[*]}]]
+set_driving_cell -lib_cell BUFx2_ASAP7_75t_R -pin Y $data_inputs
+set_driving_cell -lib_cell BUFx4_ASAP7_75t_R -pin Y [get_ports {clk_ref clk_div}]
+set_load 2.0 [all_outputs]
+
+# ---------------------------------------------------------------- inputs
+# The core's ports (bb in; k, band, icode, hold, fast and ratio out) meet the analog blocks, which
+# see the reference and phi0 at the pins, so their budgets count from the clocks at the ports.
+# bb: the pfd's bang-bang sample, a TSPC flop on the reference's rising edge, held for the
+# whole reference period; the logic reads it on the falling edge. It settles within 150 ps of
+# the rising edge (the flop's clock-to-output at ss), and 10 ps is its least.
+set_input_delay -clock clk_ref -max 150 [get_ports bb]
+set_input_delay -clock clk_ref -min 10 [get_ports bb]
+
+# The register port and the reset: driven by flops of the tile's bus on the reference's rising
+# edge, with a quarter of the period for the tile's wiring. The tile's flops hang on a clock tree
+# like the logic's own, so these budgets count from the mean arrival of clk_ref at the logic's
+# registers once the tree is built (signoff's at_mean_arrival; before the tree, from the port).
+# rst_n is asserted at any time (asynchronous) and released by the tile's reset synchroniser in
+# the clk_ref domain; its release is timed as recovery and removal at every register (the
+# clk_div registers take it with the lock's phase, as above).
+source /opt/signoff/sdc.tcl
+set bus_clock [at_mean_arrival clk_ref]
+set bus_inputs [list [get_ports rst_n] [get_ports reg_we] [get_ports {reg_addr[*]}] [get_ports {reg_wdata[*]}]]
+set_input_delay {*}$bus_clock -max 1000 $bus_inputs
+set_input_delay {*}$bus_clock -min 0 $bus_inputs
+
+# ---------------------------------------------------------------- outputs to the core
+# k, band, icode, hold and fast change on the reference's falling edge and must settle before
+# the next comparison: phi0 comes up to 566 + 333 = 899 ps ahead of the reference edge (above),
+# and the core's drvi inverter and the unit's switch take 100 ps more (spice/pfddac.sp: k
+# changes while no unit conducts), so they are required 1000 ps before the rising edge. They
+# may not change until the comparison's units have stopped: the reset ends Tup after the
+# reference edge (523 ps at ss, the pfd cell), 600 ps with its own delay.
+set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
+set_output_delay -clock clk_ref -max 1000 $core_ref_outputs
+set_output_delay -clock clk_ref -min -600 $core_ref_outputs
+
+# ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
+# points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the
+# next div edge, which comes half a period before phi0; so it must settle within (N - 8) Tv of
+# phi0, least at N = 12 and 3.0 GHz: 1333 ps, of which the core's drv buffer takes 50 ps. It
+# is required 4000 - 1283 = 2717 ps before the next phi0 edge. The previous ratio's last taking
+# point lies 2 Tv before phi0, so any change after phi0 itself is safe (-min 0).
+set_output_delay -clock clk_div -max 2717 [get_ports {ratio[*]}]
+set_output_delay -clock clk_div -min 0 [get_ports {ratio[*]}]
+
+# ---------------------------------------------------------------- outputs to the tile
+# reg_rdata (registered on the rising edge), locked and cal_failed (falling edge): read by the
+# tile's bus flops on the reference's rising edge, with a quarter of the period for its wiring.
+# The budgets count from the mean arrival at the registers, as the inputs'.
+set tile_outputs [list [get_ports {reg_rdata[*]}] [get_ports locked] [get_ports cal_failed]]
+set_output_delay {*}$bus_clock -max 1000 $tile_outputs
+set_output_delay {*}$bus_clock -min 0 $tile_outputs
