@@ -1,0 +1,349 @@
+# Tests of the datasheet generator (scripts/datasheet.tcl) on a small hand-written signoff run
+# (tests/cases/datasheet: report.json, spec/values.csv, the power and flow benches' printed output,
+# the run's record, with a limits file of two corners, a configuration and a pending list): the
+# worst figure and its corner for min and max rows with unequal values in both orders, the margin's
+# sign, stretch rows, unmet rows with and without a pending reason, the register map (a small
+# regs-like block and the real rtl/regs.sv), the pins, the power by block, the plots; and every
+# missing or garbled input stops it with exit 1 and a message, printing no row and writing nothing.
+# Run: tclsh tests/test_datasheet.tcl
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+set script [file join $root scripts datasheet.tcl]
+source $script
+cd $root
+
+set case tests/cases/datasheet
+set scratch [file join [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? $env(TMPDIR) : "/tmp"}] test-datasheet-[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+# A copy of the case's run in the scratch folder, to be changed by a test. The case keeps each
+# bench's printed output as command.txt (the project commits no log files); the copy names it
+# command.log, as signoff does.
+proc copy_case {name} {
+    set dir [file join $::scratch $name]
+    file delete -force $dir
+    file copy [file join $::case run] $dir
+    rename_logs $dir
+    return $dir
+}
+proc rename_logs {dir} {
+    foreach f [glob -nocomplain -directory $dir -type f command.txt] { file rename $f [file join $dir command.log] }
+    foreach d [glob -nocomplain -directory $dir -type d *] { rename_logs $d }
+}
+
+proc case_args {dir} {
+    return [list --run $dir/deltatile --record $dir/deltatile.run --limits $::case/deltatile.limits.toml \
+        --config $::case/deltatile.toml --pending $::case/pending]
+}
+
+# Run the generator on DIR; returns {exit-code output-text-or-"none" stdout stderr}.
+proc generate {dir {extra {}}} {
+    set out [file join $::scratch [file tail $dir].md]
+    file delete -force $out
+    set errfile [file join $::scratch [file tail $dir].err]
+    set code [catch {exec tclsh $::script {*}[case_args $dir] {*}$extra --out $out 2> $errfile} stdout options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] 2]
+        if {[string match "child process exited abnormally" $stdout]} { set stdout "" }
+    }
+    set f [open $errfile]; set stderr [read $f]; close $f
+    set text none
+    if {[file exists $out]} {
+        set f [open $out]
+        set text [read $f]
+        close $f
+    }
+    return [list $code $text $stdout $stderr]
+}
+
+# Replace FROM by TO in PATH; the test is void (an error) when FROM is not there.
+proc edit {path from to} {
+    set f [open $path]
+    set text [read $f]
+    close $f
+    if {[string first $from $text] < 0} { error "'$from' is not in $path" }
+    set f [open $path w]
+    puts -nonewline $f [string map [list $from $to] $text]
+    close $f
+}
+
+# Drop the lines of PATH that hold PATTERN (at least one).
+proc drop_lines {path pattern} {
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set kept [lsearch -all -inline -not -glob $lines *$pattern*]
+    if {[llength $kept] == [llength $lines]} { error "no line of $path holds '$pattern'" }
+    set f [open $path w]
+    puts -nonewline $f [join $kept \n]
+    close $f
+}
+
+# The stdout line of ROW, its fields split at runs of two or more spaces.
+proc out_line {stdout row} {
+    foreach line [split $stdout \n] {
+        if {[lindex $line 0] eq $row} { return [regexp -all -inline {\S+(?: \S+)*} $line] }
+    }
+    return "no line"
+}
+# The table line of ROW in the datasheet.
+proc md_line {text row} {
+    foreach line [split $text \n] {
+        if {[string first "| $row | " $line] == 0} { return $line }
+    }
+    return "no line"
+}
+
+set good [generate [copy_case good]]
+lassign $good good_code text stdout
+
+# ------------------------------------------------------------------------------- procedures
+test ds-1 {the worst of a max row is the greatest, of a min row the least, unequal values in both orders} -body {
+    set max {max 3.0}
+    set min {min 6.0}
+    set a {{tt {} 2.4} {ss {} 1.5}}
+    set b {{tt {} 1.5} {ss {} 2.4}}
+    set c {{tt {} 7.2} {ss {} 6.5}}
+    set d {{tt {} 6.5} {ss {} 7.2}}
+    lmap {row list} [list $max $a $max $b $min $c $min $d] {
+        lassign [worst_best $row $list] w bst
+        list [lrange $w 0 2] [lindex $bst 0]
+    }
+} -result {{{tt {} 2.4} ss} {{ss {} 2.4} tt} {{ss {} 6.5} tt} {{tt {} 6.5} ss}}
+
+test ds-2 {the margin is signed positive when met, for a max row and a min row} -body {
+    lmap {row v} {{max 3.0} 2.4 {max 3.0} 3.3 {min 6.0} 6.5 {min 6.0} 5.5 {max -35.0} -27.0} {
+        signed [lindex [margin $row $v] 0]
+    }
+} -result {+0.6 -0.3 +0.5 -0.5 -8}
+
+test ds-3 {pending reasons: the key NAME:spec:ROW with * in it; another configuration's key is not taken; the first sentence} -body {
+    set p [read_pending $case/pending]
+    list [pending_reason $p deltatile bw_low] [pending_reason $p deltatile flow_setup_slow] \
+        [pending_reason $p deltatile jitter_stretch] [pending_reason $p deltatile-dense bw_low] \
+        [first_sentence "a reason in one sentence, 0.15 fF and 1.5 dB (docs/a.md)"] \
+        [first_sentence "First at 2.4 MHz. Second."] [first_sentence "Ends here."]
+} -result {{the least bandwidth at tt is below the limit (2.4 MHz). The filter's R1 is to be raised.} {the slow corner's setup slack is negative on a path of the trim. A second sentence.} {} {the least bandwidth at tt is below the limit (2.4 MHz). The filter's R1 is to be raised.} {a reason in one sentence, 0.15 fF and 1.5 dB (docs/a.md)} {First at 2.4 MHz.} {Ends here.}}
+
+test ds-4 {a pending line with a key and no reason fails} -body {
+    set f [open $scratch/pending-bad w]; puts $f "deltatile:spec:bw_low"; close $f
+    list [catch {read_pending $scratch/pending-bad} m] $m
+} -match glob -result {1 {*line 1: no reason after 'deltatile:spec:bw_low'}}
+
+# ------------------------------------------------------------------------------- register map
+set small_regs {// A small register block in the form of rtl/regs.sv's.
+//
+// Register map (address, name, bits, reset value, meaning):
+//
+//   0x00  CTRL       [0]   RUN_EN       1       run the thing
+//                                               (and a second line of it)
+//                    [7:4] MODE         MODE_RST (5)  the mode
+//   0x01  WIDE       [9:0] WORD         W_RST   the word
+//   0x02  STAT       [0]   DONE         (ro)    it is done
+//   0x03  RAW        [15:0] (ro)        the whole register
+//   0x04 .. 0x07  TAB_0 .. TAB_3  [3:0]  rtl/tbl.svh (a remark that goes on
+//                                               over a line)   an entry of the table
+//
+// Text after the map.
+module small #(
+    parameter logic [3:0] MODE_RST = 4'd5,
+    parameter int         W_RST    = 300
+) ();
+endmodule
+}
+set f [open $scratch/tbl.svh w]
+puts $f "localparam logic \[3:0\] TBL \[0:3\] = '{4'd1, 4'd2, 4'd9, 4'd4};"
+close $f
+file mkdir $scratch/rtl
+file rename $scratch/tbl.svh $scratch/rtl/tbl.svh
+
+test ds-5 {the register map of a small block: every kind of line and reset, parsed exactly} -body {
+    lmap r [parse_regs $small_regs $scratch] {
+        list [dict get $r addr] [dict get $r hi] [dict get $r name] \
+            [lmap f [dict get $r fields] {list [dict get $f bits] [dict get $f name] [dict get $f reset] [dict get $f meaning]}]
+    }
+} -result [list {0x00 {} CTRL {{{[0]} RUN_EN 1 {run the thing (and a second line of it)}} {{[7:4]} MODE {5 (MODE_RST)} {the mode}}}} \
+    {0x01 {} WIDE {{{[9:0]} WORD {300 (W_RST)} {the word}}}} \
+    {0x02 {} STAT {{{[0]} DONE read-only {it is done}}}} \
+    {0x03 {} RAW {{{[15:0]} RAW read-only {the whole register}}}} \
+    [list 0x04 0x07 {TAB_0 .. TAB_3} [list [list {[3:0]} {TAB_0 .. TAB_3} "1 2 9 4 (bands 0 to 3, rtl/tbl.svh)" {an entry of the table}]]]]
+
+test ds-6 {the real register map: CHAN_N, FAST.CYCLES, STATUS.CAL_FAILED and the per-band table, exactly} -body {
+    set regs [parse_regs [read_text rtl/regs.sv regs] .]
+    list [reg_field $regs CHAN_N N] [dict get [reg_field $regs FAST CYCLES] reset] \
+        [dict get [reg_field $regs STATUS CAL_FAILED] meaning] [dict get [reg_field $regs {ICODE_B0 .. ICODE_B7} {ICODE_B0 .. ICODE_B7}] reset]
+} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {6 7 8 6 6 5 4 3 (bands 0 to 7, rtl/icode_table.svh)}}
+
+test ds-7 {the register map: an unparsed line, a reset that disagrees with its parameter, an unknown parameter fail} -body {
+    list [catch {parse_regs [string map {"//                    \[7:4\]" "// stray words \[7:4\]"} $small_regs] $scratch} m1] $m1 \
+        [catch {parse_regs [string map {"MODE_RST (5)" "MODE_RST (6)"} $small_regs] $scratch} m2] $m2 \
+        [catch {parse_regs [string map {"W_RST   the word" "NO_RST  the word"} $small_regs] $scratch} m3] $m3 \
+        [catch {parse_regs "// nothing here" $scratch} m4] $m4
+} -match glob -result {1 {line 7 of the register map does not parse: *} 1 {*MODE_RST says (6) but the parameter's value is 5*} 1 {*'NO_RST' is not a parameter of the module*} 1 {no 'Register map' line*}}
+
+# ------------------------------------------------------------------------------- the datasheet
+test ds-8 {the case's datasheet is written with exit 0, and a line on stdout for every row} -body {
+    list $good_code [expr {$text ne "none"}] [llength [lsearch -all -regexp [split $stdout \n] {run abcdef0 2026-12-20}]]
+} -result {0 1 14}
+
+test ds-9 {stdout: a max row with its worst first, one with its worst last; a min row with its worst last, one first} -body {
+    list [out_line $stdout range_low] [out_line $stdout peaking] [out_line $stdout range_high] [out_line $stdout bw_low]
+} -result {{range_low {<= 3 GHz} {2.4 GHz} {margin +0.6 GHz} {at tt temp=-40} {transistors (schematic)} {run abcdef0 2026-12-20}} {peaking {<= 2 dB} {1.5 dB} {margin +0.5 dB} {at ss} model {run abcdef0 2026-12-20}} {range_high {>= 6 GHz} {6.5 GHz} {margin +0.5 GHz} {at ss temp=125} {transistors (schematic)} {run abcdef0 2026-12-20}} {bw_low {>= 3 MHz} {2.4 MHz} {margin -0.6 MHz} {at tt} model {run abcdef0 2026-12-20} {unmet; pending: the least bandwidth at tt is below the limit (2.4 MHz).}}}
+
+test ds-10 {the same worst figures and corners with the values' lines in the reverse order} -body {
+    set dir [copy_case reversed]
+    set f [open $dir/deltatile/spec/values.csv]; set lines [split [string trimright [read $f] \n] \n]; close $f
+    set f [open $dir/deltatile/spec/values.csv w]; puts $f [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]; close $f
+    lassign [generate $dir] code t out
+    list $code [expr {[lmap r {range_low peaking range_high bw_low qn_suppression model_step} {out_line $out $r}] eq \
+        [lmap r {range_low peaking range_high bw_low qn_suppression model_step} {out_line $stdout $r}]}]
+} -result {0 1}
+
+test ds-11 {the sources by bench; margins with their shares; a row exactly at its limit is met} -body {
+    list [lindex [out_line $stdout model_step] 5] [lindex [out_line $stdout lock_tt] 5] [lindex [out_line $stdout logic_bench] 5] \
+        [lindex [out_line $stdout flow_route] 5] [md_line $text range_low] [md_line $text bw_low] [md_line $text logic_bench] [out_line $stdout logic_cases]
+} -result {{transistors and model} {transistors (schematic)} {logic (Icarus)} {flow (OpenROAD, routed logic)} {| range_low | Lowest output frequency | <= 3 GHz | 2.4 GHz | +0.6 GHz (+20.0 %) | tt temp=-40 (worst of 4) | transistors (schematic) | met | abcdef0 2026-12-20 |} {| bw_low | Least bandwidth | >= 3 MHz | 2.4 MHz | -0.6 MHz (-20.0 %) | tt (worst of 2) | model | **unmet**; pending: the least bandwidth at tt is below the limit (2.4 MHz). | abcdef0 2026-12-20 |} {| logic_bench | Failed checks of the logic bench | <= 0 | 0 | 0 | tt | logic (Icarus) | met | abcdef0 2026-12-20 |} {logic_cases {>= 8} 16 {margin +8} {at tt} {logic (Icarus)} {run abcdef0 2026-12-20}}}
+
+test ds-12 {stretch rows: one met, one unmet (an estimate, not on the pending list: another configuration's key is not its)} -body {
+    list [out_line $stdout qn_suppression] [lindex [out_line $stdout jitter_stretch] end] \
+        [md_line $text "qn_suppression (stretch)"] [md_line $text "jitter_stretch (stretch)"]
+} -result {{qn_suppression {>= 20 dB} {22 dB} {margin +2 dB} {at ss} model {run abcdef0 2026-12-20} stretch} {stretch, estimate, unmet; not on the pending list} {| qn_suppression (stretch) | Quantization noise suppression | >= 20 dB | 22 dB | +2 dB (+10.0 %) | ss (worst of 2) | model | met (stretch) | abcdef0 2026-12-20 |} {| jitter_stretch (stretch) | Integrated jitter, stretch bar | <= 4 ps | 4.5 ps | -0.5 ps (-12.5 %) | tt | model | **unmet** (stretch), estimate; not on the pending list | abcdef0 2026-12-20 |}}
+
+test ds-13 {the unmet rows: the summary, and each with its worst and best figures and its whole pending reason} -body {
+    list [regexp {Rows: 14; unmet: 3 \(bw_low, jitter_stretch \(stretch\), flow_setup_slow\); estimates: jitter, jitter_stretch} $text] \
+        [regexp -line {^- \*\*bw_low\*\* \(>= 3 MHz, model\): worst 2.4 MHz at tt, best 4.5 MHz at ss; all: tt 2.4 MHz; ss 4.5 MHz. Pending: the least bandwidth at tt is below the limit \(2.4 MHz\). The filter's R1 is to be raised.$} $text] \
+        [regexp -line {^- \*\*flow_setup_slow\*\* .*worst -12.5 ps at tt.* Pending: the slow corner's setup slack is negative on a path of the trim. A second sentence.$} $text] \
+        [lindex [out_line $stdout flow_setup_slow] end]
+} -result {1 1 1 {unmet; pending: the slow corner's setup slack is negative on a path of the trim.}}
+
+test ds-14 {the header: generated by scripts/datasheet.tcl, not to be edited; the run's commit, times and verdict} -body {
+    set lines [split $text \n]
+    list [lindex $lines 0] [string match "Generated by scripts/datasheet.tcl (`make datasheet`) from the signoff run in *good/deltatile (record *good/deltatile.run); do not edit by hand*" [lindex $lines 2]] \
+        [string match "- Run: commit abcdef0123456789abcdef0123456789abcdef01, changes none, started 2026-12-20 08:00:00 UTC, ended 2026-12-20 09:30:00 UTC, exit 0; signoff's verdict: OPEN *" [lindex $lines 4]]
+} -result {{# deltatile datasheet} 1 1}
+
+test ds-15 {power by block: each block with its share, the total, the logic's drivers apart; the flow's logic power and areas} -body {
+    list [md_line $text vco] [md_line $text mmd] [md_line $text "**analog blocks, power_mw** (the row power)"] \
+        [md_line $text "the drivers of the logic's outputs (power_logic_drivers_mw), counted apart"] \
+        [regexp {power \(logic_power_uw\) 85.25 uW, an estimate from OpenSTA's default switching activity, stated apart from the row power; 1234 cells, standard-cell area 456.78 um2, core area 900.5 um2} $text]
+} -result {{| vco | 0.45 | 75.0 % |} {| mmd | 0.05 | 8.3 % |} {| **analog blocks, power_mw** (the row power) | **0.6** | 100 % |} {| the drivers of the logic's outputs (power_logic_drivers_mw), counted apart | 7.1e-06 |  |} 1}
+
+test ds-16 {the register map, the pins, the corners, the estimates and the plots in the datasheet} -body {
+    set pngs [glob -directory docs/plots *.png]
+    list [md_line $text 0x01] [md_line $text ratio\[4:0\]] [md_line $text phi0] [md_line $text reg_addr\[7:0\]] [md_line $text ss] \
+        [regexp {the project's document \*The jitter estimate\*} $text] \
+        [expr {[llength [regexp -all -inline -line {^!\[[^\]]+\]\(\S+/docs/plots/\S+\.png\)$} $text]] == [llength $pngs]}] \
+        [regexp {!\[Ring tuning curves at tt, -40 and 125 C\]\(\S+/docs/plots/tuning_tt.png\)} $text]
+} -result {{| 0x01 | CHAN_N | [4:0] | N | 16 (N_RST) | integer part of the channel, 12..24 |} {| ratio[4:0] | in | the divider's ratio, 8 to 31 (the channel's N or N + 1); the ratio presented in one divider cycle sets the length of the next |} {| phi0 | out | the retimed divider edge (the logic's clk_div) |} {| reg_addr[7:0] | in | register port: address |} {| ss | ss | 0.665 | 125 | 1.2 | 1.2 | 1.5e-16 |} 1 1 1}
+
+# ------------------------------------------------------------------------------- failures
+# Each: exit 1, the message, no row on stdout and no output file.
+proc fails {name change pattern} {
+    set dir [copy_case $name]
+    apply [list {dir} $change] $dir
+    lassign [generate $dir] code t out err
+    list $code [string match $pattern $err] $t [string trim $out]
+}
+
+test ds-17 {no report.json, or one that is not JSON, fails} -body {
+    list [fails noreport { file delete $dir/deltatile/report.json } "*no report of the signoff run: *report.json*nothing written*"] \
+        [fails badreport { edit $dir/deltatile/report.json "\"verdict\"" "verdict" } "*report.json: not JSON*"]
+} -result {{1 1 none {}} {1 1 none {}}}
+
+test ds-18 {no values.csv fails} -body {
+    fails novalues { file delete $dir/deltatile/spec/values.csv } "*no values file: *values.csv*"
+} -result {1 1 none {}}
+
+test ds-19 {a row with no figure at one of its points fails, and a row with none at all} -body {
+    list [fails nopoint { drop_lines $dir/deltatile/spec/values.csv "range_high,ss temp=125," } "*row range_high has no figure at ss temp=125*"] \
+        [fails norow { drop_lines $dir/deltatile/spec/values.csv "lock_tt," } "*row lock_tt has no figure at tt frac=16.125*"]
+} -result {{1 1 none {}} {1 1 none {}}}
+
+test ds-20 {a figure that is not a number fails: garbled, nan, empty} -body {
+    list [fails garbled { edit $dir/deltatile/spec/values.csv "peaking,ss,1.5," "peaking,ss,1.5.2," } "*row peaking at ss*'1.5.2' is not a number*"] \
+        [fails nan { edit $dir/deltatile/spec/values.csv "jitter,tt,4.5," "jitter,tt,nan," } "*row jitter at tt*'nan' is not a number*"] \
+        [fails empty { edit $dir/deltatile/spec/values.csv "bw_low,ss,4.5," "bw_low,ss,," } "*row bw_low at ss*'' is not a number*"]
+} -result {{1 1 none {}} {1 1 none {}} {1 1 none {}}}
+
+test ds-21 {no record, or a record of a run that has not ended, fails} -body {
+    list [fails norecord { file delete $dir/deltatile.run } "*no record of the signoff run: *deltatile.run*"] \
+        [fails unended { drop_lines $dir/deltatile.run ended; drop_lines $dir/deltatile.run exit } "*no 'ended' line (the run has not ended)*"]
+} -result {{1 1 none {}} {1 1 none {}}}
+
+test ds-22 {no flow folder, or a flow log without the logic's power, fails} -body {
+    list [fails noflow { file delete -force $dir/deltatile/spec/flow/tt } "*no folder of bench flow at tt under *spec/flow*"] \
+        [fails noflowbench { file delete -force $dir/deltatile/spec/flow } "*no folder of bench flow: *spec/flow*"] \
+        [fails nopower_uw { drop_lines $dir/deltatile/spec/flow/tt/command.log logic_power_uw } "*command.log prints no logic_power_uw*"]
+} -result {{1 1 none {}} {1 1 none {}} {1 1 none {}}}
+
+test ds-23 {no power log, or one with no block's figure, fails} -body {
+    list [fails nopowerlog { file delete $dir/deltatile/spec/power/tt_frac_24.0/command.log } "*no bench log: *power/tt_frac_24.0/command.log*"] \
+        [fails noblocks { drop_lines $dir/deltatile/spec/power/tt_frac_24.0/command.log "power_" ; set f [open $dir/deltatile/spec/power/tt_frac_24.0/command.log a]; puts $f "power_mw = 0.6\npower_logic_drivers_mw = 1e-5"; close $f } "*prints no power_BLOCK_mw figure*"]
+} -result {{1 1 none {}} {1 1 none {}}}
+
+test ds-24 {no run folder, a value at a point that the limits file does not run, a value at another wire load, fail} -body {
+    list [fails norun { file delete -force $dir/deltatile } "*no signoff run folder: *"] \
+        [fails otherpoint { edit $dir/deltatile/spec/values.csv "lock_tt,tt frac=16.125," "lock_tt,tt frac=24.0," } "*row lock_tt at tt frac=24.0: not a corner and point at which the limits file runs the row*"] \
+        [fails otherload { edit $dir/deltatile/spec/values.csv "peaking,ss," "peaking,ss wire_c=3e-16," } "*row peaking at ss: wire_c is 3e-16, not the corner's 1.5e-16*"]
+} -result {{1 1 none {}} {1 1 none {}} {1 1 none {}}}
+
+test ds-25 {no pending list fails} -body {
+    set dir [copy_case nopending]
+    lassign [generate $dir [list --pending $dir/none]] code t out err
+    list $code [string match "*no pending list: *none*" $err] $t [string trim $out]
+} -result {1 1 none {}}
+
+test ds-26 {a failure leaves an earlier output as it was, and no temporary file} -body {
+    set dir [copy_case keep]
+    file delete $dir/deltatile/report.json
+    set out [file join $scratch keep-out.md]
+    set f [open $out w]; puts -nonewline $f "earlier"; close $f
+    set code [catch {exec tclsh $script {*}[case_args $dir] --out $out 2>@1}]
+    set f [open $out]; set t [read $f]; close $f
+    list $code $t [glob -nocomplain $out.tmp*]
+} -result {1 earlier {}}
+
+test ds-27 {a bad argument exits 2 with the usage, writing nothing} -body {
+    set out [file join $scratch args.md]
+    file delete -force $out
+    set r {}
+    foreach argv [list {--run} [list --run x --record y] [list --run x --record y --out $out --colour red]] {
+        set code [catch {exec tclsh $script {*}$argv 2>@1} m options]
+        lappend r [lindex [dict get $options -errorcode] 2] [string match "*usage: tclsh scripts/datasheet.tcl*" $m]
+    }
+    lappend r [file exists $out]
+} -result {2 1 2 1 2 1 0}
+
+test ds-28 {the design's sources: a plot that README.md does not title, or a core port with no meaning, fails} -setup {
+    # A copy of the sources that the datasheet reads, to be changed.
+    proc copy_sources {name} {
+        set src [file join $::scratch $name]
+        file delete -force $src
+        foreach f {README.md rtl/regs.sv rtl/deltatile_ctrl.sv rtl/icode_table.svh docs/blocks.md docs/noise.md} {
+            file mkdir [file dirname [file join $src $f]]
+            file copy $f [file join $src $f]
+        }
+        file mkdir [file join $src docs plots]
+        foreach f [glob docs/plots/*.png] { file copy $f [file join $src docs plots] }
+        return $src
+    }
+} -body {
+    set dir [copy_case sources]
+    set s1 [copy_sources src-ok]
+    set s2 [copy_sources src-plot]
+    file copy [lindex [glob $s2/docs/plots/*.png] 0] $s2/docs/plots/untitled.png
+    set s3 [copy_sources src-port]
+    edit $s3/docs/blocks.md " clk_out vdd vss`" " clk_out lock_out vdd vss`"
+    set r {}
+    foreach {s pattern} [list $s1 "" $s2 "*README.md shows no plot docs/plots/untitled.png under a title*" \
+                             $s3 "*the core's port 'lock_out' has no meaning*"] {
+        lassign [generate $dir [list --sources $s]] code t out err
+        lappend r $code [expr {$pattern eq "" ? $t ne "none" : [string match $pattern $err] && $t eq "none"}]
+    }
+    set r
+} -result {0 1 1 1 1 1}
+
+file delete -force $scratch
+cleanupTests
