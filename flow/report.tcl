@@ -20,7 +20,7 @@
 #   power_uw                        report_power's total at the reference's 250 MHz with
 #                                   OpenSTA's default activity (an estimate)
 # Stops with an error (openroad exits non-zero) when a file is missing, the design has a
-# register with no clock, or a figure cannot be formed.
+# register with no clock, a port has no setup or no hold path, or a figure cannot be formed.
 
 foreach var {REPORT_CORNER REPORT_RESULTS REPORT_SDC REPORT_LIBS} {
     if {![info exists ::env($var)] || $::env($var) eq ""} { error "report.tcl: $var is not set" }
@@ -48,6 +48,34 @@ foreach pin [get_pins -of_objects [all_registers] -filter "is_clock==1"] {
 }
 if {[llength $unclocked]} {
     error "report.tcl: [llength $unclocked] register clock pins have no clock, the first [lindex $unclocked 0]"
+}
+
+# Every port has its checks: each output a setup and a hold path to it, each input but the
+# clocks' own ports a setup and a hold path from it. An SDC line can remove another (a set_output_delay
+# without -add_delay replaces the port's delays against another clock,
+# docs/failures/sdc-output-delay-replaced.md), and a check that is not there shows no slack.
+set unchecked {}
+foreach port [all_outputs] {
+    foreach kind {max min} {
+        if {![llength [find_timing_paths -path_delay $kind -to $port -group_path_count 1]]} {
+            lappend unchecked "[get_full_name $port] ([expr {$kind eq "max" ? "setup" : "hold"}])"
+        }
+    }
+}
+set clock_ports {}
+foreach clock [all_clocks] {
+    foreach src [get_property $clock sources] { lappend clock_ports [get_full_name $src] }
+}
+foreach port [all_inputs] {
+    if {[get_full_name $port] in $clock_ports} continue
+    foreach kind {max min} {
+        if {![llength [find_timing_paths -path_delay $kind -from $port -group_path_count 1]]} {
+            lappend unchecked "[get_full_name $port] ([expr {$kind eq "max" ? "setup" : "hold"}])"
+        }
+    }
+}
+if {[llength $unchecked]} {
+    error "report.tcl: [llength $unchecked] port checks have no path, among them [join [lrange $unchecked 0 4] {, }]"
 }
 
 proc figure {name value} {

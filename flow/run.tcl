@@ -124,7 +124,11 @@ proc report_figures {corner} {
     set figs {}
     foreach line [split $text \n] {
         if {[regexp {^figure\s+(\S+)\s+(\S+)\s*$} $line -> name value]} {
-            if {![string is double -strict $value]} { fail "report_$corner.txt: $name is '$value', not a number" }
+            # a decimal number (Tcl's own test takes nan, inf and hex as well)
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
+                || ![string is double -strict $value] || abs(double($value)) > 1e30} {
+                fail "report_$corner.txt: $name is '$value', not a number"
+            }
             if {[dict exists $figs $name]} { fail "report_$corner.txt: $name printed twice" }
             dict set figs $name $value
         } elseif {[string match figure* $line]} {
@@ -145,26 +149,38 @@ set typ [report_figures typical]
 set mfile [file join $logs 5_2_route.json]
 if {![file exists $mfile]} { fail "the flow left no detailed-routing metrics ($mfile)" }
 set f [open $mfile]; set mtext [read $f]; close $f
-if {![regexp {"detailedroute__route__drc_errors"\s*:\s*(-?[0-9]+)} $mtext -> drc]} {
+if {![regexp {"detailedroute__route__drc_errors"\s*:\s*([^,\s\}]+)} $mtext -> drc]} {
     fail "no detailedroute__route__drc_errors in $mfile"
 }
+if {![regexp {^[0-9]+$} $drc]} { fail "detailedroute__route__drc_errors in $mfile is '$drc', not a count" }
 
+# The design is the same at every corner: its cells and areas must read alike in each report.
+foreach name {cell_count stdcell_area_um2 core_area_um2} {
+    foreach {c figs} [list fast $fast typical $typ] {
+        if {abs([need $figs $c $name] - [need $slow slow $name]) > 1e-6 * max(1.0, abs([need $slow slow $name]))} {
+            fail "report_$c.txt's $name ([need $figs $c $name]) is not report_slow.txt's ([need $slow slow $name]): reports of two designs"
+        }
+    }
+}
+# Every figure is formed before any is printed, so that a failure prints none.
+set lines {}
 set derate [expr {min([need $slow slow derate_early_pct], [need $slow slow derate_late_pct],
                       [need $fast fast derate_early_pct], [need $fast fast derate_late_pct])}]
-puts "# flow: ORFS asap7, deltatile_ctrl, [need $slow slow cell_count] cells; reports of the routed design with its extracted parasitics"
-puts "# derate measured: slow early [need $slow slow derate_early_pct] late [need $slow slow derate_late_pct] %, fast early [need $fast fast derate_early_pct] late [need $fast fast derate_late_pct] %"
-puts "route_violations = $drc"
-puts [format "derate_pct = %.3f" $derate]
-puts [format "setup_slack_slow_ps = %.2f" [need $slow slow setup_slack_ps]]
-puts [format "hold_slack_slow_ps = %.2f" [need $slow slow hold_slack_ps]]
-puts [format "setup_slack_fast_ps = %.2f" [need $fast fast setup_slack_ps]]
-puts [format "hold_slack_fast_ps = %.2f" [need $fast fast hold_slack_ps]]
-puts "cell_count = [need $slow slow cell_count]"
-puts [format "stdcell_area_um2 = %.2f" [need $slow slow stdcell_area_um2]]
-puts [format "core_area_um2 = %.2f" [need $slow slow core_area_um2]]
-puts [format "utilization_pct = %.2f" [expr {100.0 * [need $slow slow stdcell_area_um2] / [need $slow slow core_area_um2]}]]
-puts [format "logic_power_uw = %.1f" [need $typ typical power_uw]]
-puts [format "logic_power_slow_uw = %.1f" [need $slow slow power_uw]]
-puts [format "logic_power_fast_uw = %.1f" [need $fast fast power_uw]]
+lappend lines "# flow: ORFS asap7, deltatile_ctrl, [need $slow slow cell_count] cells; reports of the routed design with its extracted parasitics"
+lappend lines "# derate measured: slow early [need $slow slow derate_early_pct] late [need $slow slow derate_late_pct] %, fast early [need $fast fast derate_early_pct] late [need $fast fast derate_late_pct] %"
+lappend lines "route_violations = $drc"
+lappend lines [format "derate_pct = %.3f" $derate]
+lappend lines [format "setup_slack_slow_ps = %.2f" [need $slow slow setup_slack_ps]]
+lappend lines [format "hold_slack_slow_ps = %.2f" [need $slow slow hold_slack_ps]]
+lappend lines [format "setup_slack_fast_ps = %.2f" [need $fast fast setup_slack_ps]]
+lappend lines [format "hold_slack_fast_ps = %.2f" [need $fast fast hold_slack_ps]]
+lappend lines "cell_count = [need $slow slow cell_count]"
+lappend lines [format "stdcell_area_um2 = %.2f" [need $slow slow stdcell_area_um2]]
+lappend lines [format "core_area_um2 = %.2f" [need $slow slow core_area_um2]]
+lappend lines [format "utilization_pct = %.2f" [expr {100.0 * [need $slow slow stdcell_area_um2] / [need $slow slow core_area_um2]}]]
+lappend lines [format "logic_power_uw = %.1f" [need $typ typical power_uw]]
+lappend lines [format "logic_power_slow_uw = %.1f" [need $slow slow power_uw]]
+lappend lines [format "logic_power_fast_uw = %.1f" [need $fast fast power_uw]]
+foreach line $lines { puts $line }
 puts [format "cpu_s = %.1f" $cpu]
 puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $t0) / 1000.0}]]
