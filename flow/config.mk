@@ -23,10 +23,13 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # Floorplan: a square core at 40 % utilisation with a 2 um margin for the pins (synthesis gives
 # about 6,200 cells, 640 of them flops, 770 um2; the largest parts are the trim's update, its
 # product among it, and the residue modulator's product); global placement at 0.60 density.
+# Placement is not timing-driven: the worst setup slack is some 450 ps at the slow corner, and
+# the timing-driven passes took more than half of global placement's time.
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+export GPL_TIMING_DRIVEN = 0
 
 # Hold repair with a margin of 20 ps at both corners. The tree is built, then the SDC is read
 # again with the clocks propagated before timing repair (post_cts.tcl), so that the port

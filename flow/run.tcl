@@ -82,8 +82,14 @@ proc timed {log args} {
 }
 
 # ---------------------------------------------------------------- 1. the flow
+# Four threads for the flow's tools (NUM_CORES; the reports below take one). signoff gives a
+# command bench one core (OMP_NUM_THREADS = 1, which the flow would take as its NUM_CORES), and
+# on one thread the detailed router alone ran past 40 minutes on a loaded machine (the
+# development run F1, stopped after 56 minutes in its second pass); with four the router took
+# 13 minutes and the whole flow 23.5 (F3, 2026-12-20 01:11 to 01:35 UTC, the machine otherwise
+# nearly idle; 3,828 s of processor time). Every run of this script, in CI too, takes four.
 set make_args [list make -C $env(FLOW_HOME) DESIGN_CONFIG=[file join $flowdir config.mk] \
-    WORK_HOME=$work FLOW_DIR=$flowdir RTL_DIR=[file join $root rtl]]
+    WORK_HOME=$work FLOW_DIR=$flowdir RTL_DIR=[file join $root rtl] NUM_CORES=4]
 if {[timed [file join $out flow.log] {*}$make_args]} {
     fail "the flow stopped (its output: [file join $out flow.log])"
 }

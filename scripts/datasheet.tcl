@@ -49,42 +49,9 @@ proc usage {} {
 # The limits file (corners, rows) and the configuration (its name, its benches), read by Python's
 # TOML reader. Every corner must give process, vdd, temp and the params rfac, cfac and wire_c.
 proc read_setup {limits config} {
-    set script {
-import json, sys, tomllib, pathlib
-lim = tomllib.loads(pathlib.Path(sys.argv[1]).read_text())
-top = tomllib.loads(pathlib.Path(sys.argv[2]).read_text())
-parts = [top]
-inc = top.get("include")
-for name in ([inc] if isinstance(inc, str) else inc or []):
-    parts.append(tomllib.loads(pathlib.Path(name).read_text()))
-out = {"corners": [], "rows": [], "benches": [], "name": top.get("name", pathlib.Path(sys.argv[2]).stem)}
-for c in lim.get("corner", []):
-    corner = {"name": c.get("name", "")}
-    for k in ("process", "vdd", "temp"):
-        if k in c:
-            corner[k] = str(c[k])
-    for k in ("rfac", "cfac", "wire_c"):
-        if k in c.get("params", {}):
-            corner[k] = str(c["params"][k])
-    out["corners"].append(corner)
-for s in lim.get("spec", []):
-    at = {k: [str(x) for x in (v if isinstance(v, list) else [v])] for k, v in s.get("at", {}).items()}
-    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", ""),
-           "at": at, "corners": s.get("corners", []), "stretch": 1 if s.get("stretch") else 0}
-    for k in ("min", "max"):
-        if k in s:
-            row[k] = repr(float(s[k]))
-    out["rows"].append(row)
-for part in parts:
-    for b in part.get("bench", []):
-        out["benches"].append(b["name"])
-print(json.dumps(out))
-}
-    foreach {path what} [list $limits "limits file" $config "configuration"] {
-        if {![file isfile $path]} { error "no $what: $path" }
-    }
-    if {[catch {exec python3 -c $script $limits $config 2>@1} text]} { error "reading $limits and $config: $text" }
-    set setup [json::json2dict $text]
+    set setup [read_toml_setup $limits $config]
+    # A corner that gives no name is named "".
+    dict set setup corners [lmap c [dict get $setup corners] {dict merge {name ""} $c}]
     if {![llength [dict get $setup corners]]} { error "the limits file $limits has no corner" }
     if {![llength [dict get $setup rows]]} { error "the limits file $limits has no row" }
     foreach c [dict get $setup corners] {
@@ -104,7 +71,7 @@ print(json.dumps(out))
             if {$c ni $names} { error "row $name runs at corner '$c', which $limits does not define" }
         }
         set bench [row_bench $row]
-        if {$bench ni [dict get $setup benches]} { error "row $name: the configuration $config has no bench $bench" }
+        if {![dict exists $setup benches $bench]} { error "row $name: the configuration $config has no bench $bench" }
         source_of $bench
     }
     return $setup

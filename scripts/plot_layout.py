@@ -48,6 +48,28 @@ def render(gds, lyp, out, size):
     view = klay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(lyp)
+    # Only the routing metals are drawn, each in one solid colour (the cells' own layers under
+    # them would turn a picture of this size into grey texture); a layer file without them, as
+    # a test's, is drawn as it is.
+    colours = {20: 0x3050ff, 30: 0x20b040, 40: 0xe08000, 50: 0xd02020, 60: 0x9040c0, 70: 0x00a0a0}
+    found = False
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        found = found or (lp.source_layer in colours and lp.source_datatype == 0)
+        it.next()
+    it = view.begin_layers()
+    while not it.at_end():
+        lp = it.current()
+        if found:
+            keep = lp.source_layer in colours and lp.source_datatype == 0
+            lp.visible = keep
+            if keep:
+                lp.fill_color = lp.frame_color = colours[lp.source_layer]
+                lp.dither_pattern = 0
+                lp.transparent = False
+            view.set_layer_properties(it, lp)
+        it.next()
     view.max_hier()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -101,7 +123,8 @@ def main(argv=None):
         ax.imshow(img)
         ax.set_axis_off()
         fig.text(0.5, 0.055, a.title, ha="center", va="center", fontsize=8, wrap=True)
-        fig.text(0.5, 0.02, f"{name}: {w:.1f} x {h:.1f} um (die)", ha="center", va="center", fontsize=8)
+        fig.text(0.5, 0.02, f"{name}: {w:.1f} x {h:.1f} um (die); routing metals M2 blue, M3 green, M4 orange, "
+                 "M5 red, M6 violet, M7 teal", ha="center", va="center", fontsize=8)
         tmp = a.out + ".tmp.png"
         fig.savefig(tmp, metadata={"Design": digest, "Title": a.title})
         plt.close(fig)

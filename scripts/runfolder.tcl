@@ -1,9 +1,10 @@
 # The run-folder library: the readers of a whole signoff run folder (report.json and other JSON,
 # spec/values.csv, spec/BENCH/POINT/ folders and their command.log figures, the run's record), the
 # rows of the limits file and their points, the number checks and formats, the margin and limit
-# text, and the output through a temporary file. Sourced by scripts/wireload_report.tcl (the
-# wire-load report) and scripts/datasheet.tcl (the datasheet); procedures only, no main body.
-# read_json needs the package json, which both scripts require.
+# text, the limits file and the configuration read as TOML, and the output through a temporary
+# file. Sourced by scripts/wireload_report.tcl (the wire-load report) and scripts/datasheet.tcl
+# (the datasheet); procedures only, no main body.
+# read_json and read_toml_setup need the package json, which both scripts require.
 
 # ------------------------------------------------------------------------------- checks and files
 proc is_number {s} {
@@ -32,6 +33,57 @@ proc read_json {path what} {
     set text [read_text $path $what]
     if {[catch {json::json2dict $text} d]} { error "$path: not JSON: $d" }
     return $d
+}
+
+# ------------------------------------------------------------------------------- the setup
+# The limits file and the configuration (with the files that its include names), read by Python's
+# TOML reader. Returns a dict:
+#   corners  a list of dicts, one a corner of the limits file: its name, process, vdd and temp,
+#            and rfac, cfac and wire_c from its params (all but the name as text), each only
+#            where the corner gives it
+#   rows     a list of dicts, one a spec of the limits file: name, figure, unit, about, at (KEY ->
+#            list of values), corners (a list, empty for all), stretch (0/1) and min and/or max
+#   name     the configuration's name (its file name without the extension when it gives none)
+#   benches  a dict bench name -> {cells 0/1}, cells 1 when the bench names cells
+# Fails on a missing file or when the reader fails (the reader's message in the error); the
+# callers check the contents.
+proc read_toml_setup {limits config} {
+    set script {
+import json, sys, tomllib, pathlib
+lim = tomllib.loads(pathlib.Path(sys.argv[1]).read_text())
+top = tomllib.loads(pathlib.Path(sys.argv[2]).read_text())
+parts = [top]
+inc = top.get("include")
+for name in ([inc] if isinstance(inc, str) else inc or []):
+    parts.append(tomllib.loads(pathlib.Path(name).read_text()))
+out = {"corners": [], "rows": [], "benches": {}, "name": top.get("name", pathlib.Path(sys.argv[2]).stem)}
+for c in lim.get("corner", []):
+    corner = {"name": c["name"]} if "name" in c else {}
+    for k in ("process", "vdd", "temp"):
+        if k in c:
+            corner[k] = str(c[k])
+    for k in ("rfac", "cfac", "wire_c"):
+        if k in c.get("params", {}):
+            corner[k] = str(c["params"][k])
+    out["corners"].append(corner)
+for s in lim.get("spec", []):
+    at = {k: [str(x) for x in (v if isinstance(v, list) else [v])] for k, v in s.get("at", {}).items()}
+    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", ""),
+           "at": at, "corners": s.get("corners", []), "stretch": 1 if s.get("stretch") else 0}
+    for k in ("min", "max"):
+        if k in s:
+            row[k] = repr(float(s[k]))
+    out["rows"].append(row)
+for part in parts:
+    for b in part.get("bench", []):
+        out["benches"][b["name"]] = {"cells": 1 if b.get("cell") else 0}
+print(json.dumps(out))
+}
+    foreach {path what} [list $limits "limits file" $config "configuration"] {
+        if {![file isfile $path]} { error "no $what: $path" }
+    }
+    if {[catch {exec python3 -c $script $limits $config 2>@1} text]} { error "reading $limits and $config: $text" }
+    return [json::json2dict $text]
 }
 
 # ------------------------------------------------------------------------------- rows and points

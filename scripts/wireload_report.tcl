@@ -34,35 +34,12 @@ proc usage {} {
 # ------------------------------------------------------------------------------- reading
 # The limits file (corners, rows) and the configuration (benches), read by Python's TOML reader.
 proc read_setup {limits config} {
-    set script {
-import json, sys, tomllib, pathlib
-lim = tomllib.loads(pathlib.Path(sys.argv[1]).read_text())
-top = tomllib.loads(pathlib.Path(sys.argv[2]).read_text())
-parts = [top]
-inc = top.get("include")
-for name in ([inc] if isinstance(inc, str) else inc or []):
-    parts.append(tomllib.loads(pathlib.Path(name).read_text()))
-out = {"corners": [], "rows": [], "benches": {}}
-for c in lim.get("corner", []):
-    out["corners"].append({"name": c["name"], "wire_c": str(c.get("params", {}).get("wire_c", ""))})
-for s in lim.get("spec", []):
-    at = {k: [str(x) for x in (v if isinstance(v, list) else [v])] for k, v in s.get("at", {}).items()}
-    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", ""),
-           "at": at, "corners": s.get("corners", []), "stretch": 1 if s.get("stretch") else 0}
-    for k in ("min", "max"):
-        if k in s:
-            row[k] = repr(float(s[k]))
-    out["rows"].append(row)
-for part in parts:
-    for b in part.get("bench", []):
-        out["benches"][b["name"]] = {"cells": 1 if b.get("cell") else 0}
-print(json.dumps(out))
-}
-    foreach {path what} [list $limits "limits file" $config "configuration"] {
-        if {![file isfile $path]} { error "no $what: $path" }
-    }
-    if {[catch {exec python3 -c $script $limits $config 2>@1} text]} { error "reading $limits and $config: $text" }
-    set setup [json::json2dict $text]
+    set setup [read_toml_setup $limits $config]
+    # Each corner's name and wire_c ("" when it gives none).
+    dict set setup corners [lmap c [dict get $setup corners] {
+        if {![dict exists $c name]} { error "reading $limits and $config: a corner has no name" }
+        dict create name [dict get $c name] wire_c [expr {[dict exists $c wire_c] ? [dict get $c wire_c] : ""}]
+    }]
     if {![llength [dict get $setup corners]]} { error "the limits file $limits has no corner" }
     foreach row [dict get $setup rows] {
         if {![dict exists $row min] && ![dict exists $row max]} { error "row [dict get $row name] has no limit" }

@@ -66,9 +66,15 @@ SystemVerilog in Icarus. Each run of CI (`make test`) prints every figure again.
 | logic_cases | >= 8 | 16 | logic |
 | logic_cal_refused | >= 1 | 2 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
-| flow_route ... flow_hold_fast (6 rows) | 0, >= 5 %, >= 0 ps | pending: the OpenROAD flow of the logic is not built | flow |
+| flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
+| flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
+| flow_setup_slow | >= 0 ps | +344.8 ps | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +64.3 ps | flow |
+| flow_setup_fast | >= 0 ps | +683.2 ps | flow (FF Liberty, 0.77 V, 25 C) |
+| flow_hold_fast | >= 0 ps | +19.1 ps | flow |
 
-Every figure in the table comes from **CI4**: `.ci/run` on a clean clone of commit d778707 with
+The six flow rows come from the development run F3 (section The logic's layout); every other
+figure in the table comes from **CI4**: `.ci/run` on a clean clone of commit d778707 with
 shared/ beside it and an empty HOME, from 18:21 to 19:51 UTC on 2026-12-19 (signoff run 18:23:26 to
 19:51:24; run folder build/signoff/deltatile of that clone, not committed). Its verdict was SIGNOFF
 OPEN: tests 546 passed, 0 failed; the spec group 19 of 26 items passed (3660 s), every failing one
@@ -207,8 +213,75 @@ channel hop and the registers. Its
 reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
 loops around a real-number model of the analog loop in SystemVerilog with the phase-domain model's
 equations and tt parameters (model/params_tt.json), checks that model's phase step against
-model/pll.py's, runs 16 cases (the fast-lock hop among them) and the Icarus reset test. The OpenROAD
-flow is not built yet.
+model/pll.py's, runs 16 cases (the fast-lock hop among them) and the Icarus reset test.
+
+Every crossing between the logic's edges goes through a register at its receiving edge: n and the
+accumulator's fraction are taken on phi0's rising edge, the residue, its shape correction and the
+gain word on the reference's falling edge, and bb once more inside the trim, so that no datapath
+runs in part of a period. Read straight across, the trim's update (a product and a 31-bit sum
+behind bb) had 1.85 ns where it takes 3.1 ns at the slow Liberty corner, and the first placement
+timed -1348 ps (docs/failures/flow-half-period-paths.md). The change keeps the residue and the
+split aligned with the comparisons they cancel (the logic's own tests, tests/rtl/, check it in
+the co-simulation wrapper) and moves the trim's blocks by one comparison (model/dac_trim.py, its
+Python twin, takes the same delays).
+
+### The logic's layout
+
+`flow/run.tcl` takes `deltatile_ctrl` through the kit's stock OpenROAD flow (ORFS under
+`$FLOW_HOME`, platform asap7) with its own three files and nothing else of the flow's:
+`flow/config.mk` (slang as the front end, synthesis at the slow corner, timing repair at the slow
+and fast Liberty corners, a square core at 40 % utilisation, a hold margin of 20 ps, detailed
+routing ended at its 20th iteration), `flow/deltatile_ctrl.sdc` and `flow/post_cts.tcl` (after the
+clock tree: the SDC read again with the clocks propagated, timing repair, legalisation). Then
+`flow/report.tcl` times the routed design with the flow's extracted parasitics at each Liberty
+corner, one corner a session, and the bench `flow` prints the routing violations, the derate, the
+four slacks, the cells, the area and the logic's power. The derate is measured, not read from the
+SDC: the data path of a long register-to-register path with the derate against the same path
+without it.
+
+The SDC states the clocks as they are in lock. clk_ref is the 250 MHz reference. clk_div, phi0
+retimed to the VCO, runs at the same rate 704 ps ahead of it, with 350 ps of uncertainty against
+it: the loop bench's lock offsets lie from 508 to 566 ps over the corners, and a fractional
+residue moves phi0 earlier by up to one VCO period (333 ps at 3.0 GHz). k, band, icode, hold and
+fast change on the falling edge and are required 1000 ps before the next reference edge (phi0 up
+to 899 ps ahead, the core's driver and the unit's switch); ratio must settle within (N - 8) VCO
+periods of phi0 (spice/mmd.sp's taking points, 1333 ps at N = 12); the register port's budgets
+count from the mean clock arrival at the registers; a 5 % derate early and late; no false path.
+
+Figures from the development run F3 (`tclsh flow/run.tcl --out build/flowF3`, 2026-12-20 01:11 to
+01:35 UTC, the flow's files as committed; the routed logic, so source: flow): no routing
+violation; the derate measured at 5.000 % early and late at both corners; setup slack +344.8 ps
+and hold slack +64.3 ps at the slow Liberty corner (the platform's SS set, 0.63 V, 100 C), +683.2
+and +19.1 ps at the fast one (FF, 0.77 V, 25 C); 7,078 cells, 852 um2 of them in a core of
+1,944 um2 (43.8 %); the logic's power at 250 MHz 2.37 mW at the typical Liberty corner (1.86 at
+slow, 3.15 at fast), an estimate with OpenSTA's default switching activity, not a simulated
+workload. The worst setup path is the trim's update (its residue sum into the product, the step
+and its limits, into the gain word) at the slow corner; the worst hold path is a flop-to-flop
+path of the sequencer's lock flag at both corners. The Liberty corners are the platform's own:
+SS at 0.63 V and 100 C, FF at 0.77 V and 25 C. The kit has none at the specification's ss
+(0.665 V, 125 C) or ff (0.735 V, -40 C) point, so the flow's slow corner has the lower supply but
+the cooler die, and its fast corner the higher supply but the warmer die; no Liberty was made for
+the specification's corners.
+The results table gives CI's figures. The flow runs on four threads (flow/run.tcl says why): 23.5
+minutes of wall time and 3,828 s of processor time in F3, of which the detailed router took 13
+minutes.
+
+![The routed logic](docs/plots/logic_layout.png)
+
+## Datasheet, port notes and the release check
+
+[docs/datasheet.md](docs/datasheet.md) is generated by `make datasheet` (scripts/datasheet.tcl)
+from a whole signoff run and its record: features and modes, the block diagram, the pins, the
+register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
+margin, worst corner, source and run, the power by block and the logic's power, the plots, the
+estimates and the unmet rows. DATASHEET_RUN
+
+[docs/port-notes.md](docs/port-notes.md) sets out what changed from the 0.18 um PFD/DAC prototype
+of Meninger's thesis (chapters 6 and 7) in the oscillator, the loop filter, the reference rate and
+banding, the DAC's resolution, the supply and the modulator: the prototype's figures as context,
+deltatile's with their runs, and the reasons in the physics of the design.
+
+RELEASE_CHECK
 
 ## Matching
 
@@ -278,13 +351,20 @@ The project needs `signoff`, the sign-off command installed on this kind of mach
 (`signoff help`). CI runs `signoff run signoff/deltatile.toml` whole, once per landing. Its last
 line is its verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that every failing
 item stands in `signoff/pending` with its reason. The limits are the specification's, locked in
-`signoff/deltatile.limits.toml` (an equal copy of the shared lock). The configuration holds three
-of the specification's four planted faults, each a patch applied to a copy (tests/faults/):
+`signoff/deltatile.limits.toml` (an equal copy of the shared lock). The configuration holds the
+specification's four planted faults, each a patch applied to a copy (tests/faults/), whose first
+lines say that it is a deliberate test bug:
 `logic_band_compare` (the band search's comparison turned round, caught by logic_bench),
 `lpf_caps_swapped` (the filter's C1 and C2 drawn with each other's values, caught by the model's
-jitter row: in CI3 peaking 43.0 dB and jitter 36.7 ps at tt) and `outbuf_half_pullup` (the
-buffer's last pull-up at half its fins, caught by duty_low: in CI3 44.17 % at tt, 40.89 % at ss). The
-fourth, in the logic's layout, waits for the flow.
+jitter row: in CI3 peaking 43.0 dB and jitter 36.7 ps at tt), `outbuf_half_pullup` (the
+buffer's last pull-up at half its fins, caught by duty_low: in CI3 44.17 % at tt, 40.89 % at ss) and
+`sdc_ratio_ref_clock`, in the logic's constraints (the ratio outputs' two budget lines written
+against the reference in place of phi0, a copy of the lines above them; caught by
+flow_setup_slow: on a patched copy of the working tree, 2026-12-20 00:19 to 00:40 UTC, the flow bench printed
+setup_slack_slow_ps = -2623.06 and setup_slack_fast_ps = -2501.01).
+A slip found while building that fault is worth knowing: with the ratio's -max line against the
+reference and its -min line against phi0, the -min line (no -add_delay) removes the -max one, and
+the ratio keeps no setup check at all, which no slack can show (docs/failures/sdc-output-delay-replaced.md).
 
 ## Set-up and use
 
@@ -298,8 +378,15 @@ bench with its 30 mismatch seeds) and `make model CORNER=ss` (the model bench an
 take a corner (tt, ss, ff) and a channel (N+F, N from 12 to 24). A corner that does not exist, a
 channel outside that range, or a word where a number belongs stops with a clear error before any
 simulation, and overwrites nothing. `make power` (channel 24, tt), `make logic` (the logic's
-self-checking bench; its OpenROAD flow is not built yet) and `make noise [CORNER=tt]` (the noise
-estimate alone) complete the set. Each leaves its run under `build/`.
+self-checking bench, then its stock OpenROAD flow, bench `flow`, under build/logic and build/flow)
+and `make noise [CORNER=tt]` (the noise estimate alone) complete the set. Each leaves its run under
+`build/`. `make plot-layout [FLOWRUN=build/flow FLOWNAME=...]` draws the routed logic
+(docs/plots/logic_layout.png) from a run of the flow; the picture records a hash of the layout's
+sources (rtl/ and flow/), and tests/test_layout_plot.py fails once they change until it is drawn
+again. `make datasheet [RUN=build/signoff/deltatile]` prints every row of the specification with
+its limit, figure, margin, worst corner, source and run, and writes docs/datasheet.md, from a
+whole signoff run (`make signoff` or `make test`) and its record; it fails when the run, a row or a
+figure is missing.
 
 `make wireload [CORNER=tt|ss|ff] [JOBS=N] [SWEEP=build/wireload]` runs the wire-load sweep
 (scripts/wireload.tcl): every bench that simulates transistors or fits the model to them (ring,
@@ -312,7 +399,9 @@ commit and times it records in build/signoff/deltatile.run) and the sweep. CI do
 sweep: it runs the 0.15 fF check, and the sweep's results are recorded in the report.
 
 `.ci/run` installs what the project uses (Debian's tcl, tcllib and make; NumPy, SciPy, matplotlib
-and pytest from PyPI), netlists the schematics from source and runs `make test`.
+and pytest from PyPI), checks the tools that the machine brings (ngspice, xschem, Icarus, Yosys,
+OpenROAD, the OpenROAD flow under `$FLOW_HOME` and KLayout's Python module under `$PYTHON_EXE`),
+netlists the schematics from source and runs `make test`.
 
 ### What a run costs
 
@@ -357,12 +446,13 @@ at ff) 49.
 | `xschem/cells/` | leaf cells, xschem schematics; `xschem/symbols/` the ASAP7 device symbols |
 | `spice/` | the SPICE levels above the leaves: vco, mmd, retime, pfddac, deltatile_core |
 | `rtl/` | the logic, SystemVerilog: `deltatile_ctrl` and its parts (register map in `regs.sv`), `ctrl_cosim` for d_cosim, the per-band table `icode_table.svh` |
+| `flow/` | the logic's stock OpenROAD flow: the script `run.tcl` (bench `flow`), the flow's config, the SDC, the post-tree hook and the reports at each Liberty corner (`report.tcl`) |
 | `benches/` | signoff's command benches (`ring.tcl`, `loop.tcl`, `duty.tcl`, `power.tcl`, `model.tcl` for model and step, `logic.tcl`), their helpers (`lib/` with the loop deck library `loopdeck.tcl`, `ring/`, `duty/`, `model/`, `logic/`), block development benches (`dev/`) |
 | `dev/` | the behavioural development loop (not a sign-off bench) |
 | `model/` | the phase-domain model (`pll.py`), the noise estimate (`noise.py`), the trim in Python, the model bench's figures, the per-band table's generator, the loop design (NumPy, SciPy) |
-| `scripts/` | netlisting, corner headers, argument checks, plots, the wire-load sweep and its report |
+| `scripts/` | netlisting, corner headers, argument checks, plots, the wire-load sweep and its report, the datasheet's generator |
 | `signoff/` | the configuration, the locked limits, the pending list |
 | `tests/` | the project's tests (`tests/run.tcl`), `tests/cases/` inputs the project writes |
-| `docs/` | conventions, blocks and ports, the noise estimate (`noise.md`), failure notes, plots |
+| `docs/` | conventions, blocks and ports, the noise estimate (`noise.md`), the port notes (`port-notes.md`), the datasheet (`datasheet.md`, generated), the wire-load report (`wireload.md`, generated), failure notes, plots |
 
 See `docs/conventions.md` for how a block is drawn, netlisted and simulated.
