@@ -11,6 +11,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts datasheet.tcl]
 source $script
+# slurp, spit, rename_logs and the edits that damage a copy of the case (edit, drop_lines).
+source [file join $root tests lib edits.tcl]
 cd $root
 
 set case tests/cases/datasheet
@@ -28,10 +30,6 @@ proc copy_case {name} {
     rename_logs $dir
     return $dir
 }
-proc rename_logs {dir} {
-    foreach f [glob -nocomplain -directory $dir -type f command.txt] { file rename $f [file join $dir command.log] }
-    foreach d [glob -nocomplain -directory $dir -type d *] { rename_logs $d }
-}
 
 proc case_args {dir} {
     return [list --run $dir/deltatile --record $dir/deltatile.run --limits $::case/deltatile.limits.toml \
@@ -48,37 +46,10 @@ proc generate {dir {extra {}}} {
         set code [lindex [dict get $options -errorcode] 2]
         if {[string match "child process exited abnormally" $stdout]} { set stdout "" }
     }
-    set f [open $errfile]; set stderr [read $f]; close $f
+    set stderr [slurp $errfile]
     set text none
-    if {[file exists $out]} {
-        set f [open $out]
-        set text [read $f]
-        close $f
-    }
+    if {[file exists $out]} { set text [slurp $out] }
     return [list $code $text $stdout $stderr]
-}
-
-# Replace FROM by TO in PATH; the test is void (an error) when FROM is not there.
-proc edit {path from to} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {[string first $from $text] < 0} { error "'$from' is not in $path" }
-    set f [open $path w]
-    puts -nonewline $f [string map [list $from $to] $text]
-    close $f
-}
-
-# Drop the lines of PATH that hold PATTERN (at least one).
-proc drop_lines {path pattern} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set kept [lsearch -all -inline -not -glob $lines *$pattern*]
-    if {[llength $kept] == [llength $lines]} { error "no line of $path holds '$pattern'" }
-    set f [open $path w]
-    puts -nonewline $f [join $kept \n]
-    close $f
 }
 
 # The stdout line of ROW, its fields split at runs of two or more spaces.
@@ -128,7 +99,7 @@ test ds-3 {pending reasons: the key NAME:spec:ROW with * in it; another configur
 } -result {{the least bandwidth at tt is below the limit (2.4 MHz). The filter's R1 is to be raised.} {the slow corner's setup slack is negative on a path of the trim. A second sentence.} {} {the least bandwidth at tt is below the limit (2.4 MHz). The filter's R1 is to be raised.} {a reason in one sentence, 0.15 fF and 1.5 dB (docs/a.md)} {First at 2.4 MHz.} {Ends here.}}
 
 test ds-4 {a pending line with a key and no reason fails} -body {
-    set f [open $scratch/pending-bad w]; puts $f "deltatile:spec:bw_low"; close $f
+    spit $scratch/pending-bad "deltatile:spec:bw_low\n"
     list [catch {read_pending $scratch/pending-bad} m] $m
 } -match glob -result {1 {*line 1: no reason after 'deltatile:spec:bw_low'}}
 
@@ -153,9 +124,7 @@ module small #(
 ) ();
 endmodule
 }
-set f [open $scratch/tbl.svh w]
-puts $f "localparam logic \[3:0\] TBL \[0:3\] = '{4'd1, 4'd2, 4'd9, 4'd4};"
-close $f
+spit $scratch/tbl.svh "localparam logic \[3:0\] TBL \[0:3\] = '{4'd1, 4'd2, 4'd9, 4'd4};\n"
 file mkdir $scratch/rtl
 file rename $scratch/tbl.svh $scratch/rtl/tbl.svh
 
@@ -194,8 +163,8 @@ test ds-9 {stdout: a max row with its worst first, one with its worst last; a mi
 
 test ds-10 {the same worst figures and corners with the values' lines in the reverse order} -body {
     set dir [copy_case reversed]
-    set f [open $dir/deltatile/spec/values.csv]; set lines [split [string trimright [read $f] \n] \n]; close $f
-    set f [open $dir/deltatile/spec/values.csv w]; puts $f [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]; close $f
+    set lines [split [string trimright [slurp $dir/deltatile/spec/values.csv] \n] \n]
+    spit $dir/deltatile/spec/values.csv [join [concat [lrange $lines 0 0] [lreverse [lrange $lines 1 end]]] \n]\n
     lassign [generate $dir] code t out
     list $code [expr {[lmap r {range_low peaking range_high bw_low qn_suppression model_step} {out_line $out $r}] eq \
         [lmap r {range_low peaking range_high bw_low qn_suppression model_step} {out_line $stdout $r}]}]
@@ -299,9 +268,9 @@ test ds-26 {a failure leaves an earlier output as it was, and no temporary file}
     set dir [copy_case keep]
     file delete $dir/deltatile/report.json
     set out [file join $scratch keep-out.md]
-    set f [open $out w]; puts -nonewline $f "earlier"; close $f
+    spit $out earlier
     set code [catch {exec tclsh $script {*}[case_args $dir] --out $out 2>@1}]
-    set f [open $out]; set t [read $f]; close $f
+    set t [slurp $out]
     list $code $t [glob -nocomplain $out.tmp*]
 } -result {1 earlier {}}
 

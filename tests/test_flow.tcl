@@ -30,17 +30,8 @@ set scratch [file join [expr {[info exists env(TMPDIR)] && $env(TMPDIR) ne "" ? 
 file delete -force $scratch
 file mkdir $scratch
 
-proc slurp {path} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-proc spit {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+# slurp, spit and the edits that damage a copy of the case (edit, drop_lines_re).
+source [file join $root tests lib edits.tcl]
 
 # ================================================================== run.tcl --read
 # A copy of the case in the scratch folder, to be changed by a test.
@@ -84,13 +75,6 @@ proc replace_figure {dir corner name args} {
     if {[llength $i] != 1} { error "[llength $i] lines of $path are figure $name" }
     set lines [lreplace $lines $i $i {*}$args]
     spit $path [join $lines \n]
-}
-# Drop the lines of PATH that match the regular expression RE (at least one).
-proc drop_lines {path re} {
-    set lines [split [slurp $path] \n]
-    set kept [lsearch -all -inline -not -regexp $lines $re]
-    if {[llength $kept] == [llength $lines]} { error "no line of $path matches '$re'" }
-    spit $path [join $kept \n]
 }
 
 # Change a copy of the case by CHANGE (a script of dir), read it: {exit-code FAIL-lines matched}
@@ -147,7 +131,7 @@ test flow-5 {derate_pct: typical's derate is not taken, however small} -body {
 test flow-6 {route_violations: the final count, not an iteration's; a final 0 is read as 0} -body {
     set dir [copy_case drc-zero]
     set m [metrics $dir]
-    spit $m [string map {{"detailedroute__route__drc_errors": 7,} {"detailedroute__route__drc_errors": 0,}} [slurp $m]]
+    edit $m {"detailedroute__route__drc_errors": 7,} {"detailedroute__route__drc_errors": 0,}
     set r [read_run $dir]
     list [dict get $good figures route_violations] [dict get $r code] [dict get $r figures route_violations]
 } -result {7 0 0}
@@ -161,7 +145,7 @@ test flow-10 {a missing report file fails, at each corner} -body {
 
 test flow-11 {a report without "report: done" fails, at each corner} -body {
     lmap corner {slow fast typical} {
-        fails undone-$corner "drop_lines \[file join \$dir report_$corner.txt\] {^report: done}" \
+        fails undone-$corner "drop_lines_re \[file join \$dir report_$corner.txt\] {^report: done}" \
             "report_$corner.txt did not end (no 'report: done')"
     }
 } -result {{1 1 1} {1 1 1} {1 1 1}}
@@ -218,10 +202,9 @@ test flow-17 {a missing metrics file fails} -body {
 } -result {1 1 1}
 
 test flow-18 {metrics without the final drc count fail, though the iterations' counts are there; so does a count that is not a number} -body {
-    list [fails nodrc {drop_lines [metrics $dir] {"detailedroute__route__drc_errors":}} "no detailedroute__route__drc_errors in *5_2_route.json"] \
+    list [fails nodrc {drop_lines_re [metrics $dir] {"detailedroute__route__drc_errors":}} "no detailedroute__route__drc_errors in *5_2_route.json"] \
         [fails drcword {
-            set m [metrics $dir]
-            spit $m [string map {{"detailedroute__route__drc_errors": 7,} {"detailedroute__route__drc_errors": "n/a",}} [slurp $m]]
+            edit [metrics $dir] {"detailedroute__route__drc_errors": 7,} {"detailedroute__route__drc_errors": "n/a",}
         } "detailedroute__route__drc_errors in *5_2_route.json is '\"n/a\"', not a count"]
 } -result {{1 1 1} {1 1 1}}
 

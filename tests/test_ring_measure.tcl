@@ -4,6 +4,8 @@
 # Run: tclsh tests/test_ring_measure.tcl   (exits 1 on any failed check)
 
 source [file join [file dirname [info script]] .. benches ring measure.tcl]
+# The tests' file helpers (spit writes a whole file).
+source [file join [file dirname [info script]] lib edits.tcl]
 
 set failures 0
 set checks 0
@@ -17,7 +19,6 @@ proc fails {script} { expr {[catch {uplevel 1 $script}] == 1} }
 
 set tmp [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] ring_test_[pid]]
 file mkdir $tmp
-proc write_file {path text} { set h [open $path w]; puts -nonewline $h $text; close $h }
 
 # A 5 GHz wave of 30 % duty (a pulse with 10 ps ramps) sampled every 1 ps over 3 ns: rising
 # crossings at 0.35 V sit at n * 200 ps + 5 ps, so the frequency is 5 GHz exactly, and the
@@ -30,7 +31,7 @@ for {set i 0} {$i <= 3000} {incr i} {
         set v [expr {0.7 * (70e-12 - $ph) / 10e-12}] } else { set v 0.0 }
     append text [format " %.10e  %.10e\n" $t $v]
 }
-write_file [file join $tmp pulse.data] $text
+spit [file join $tmp pulse.data] $text
 set wave [ring::read_wave [file join $tmp pulse.data]]
 set cr [ring::rising_crossings $wave 0.35]
 check "pulse: 15 rising crossings" [expr {[llength $cr] == 15}]
@@ -46,7 +47,7 @@ for {set i 0} {$i <= 4000} {incr i} {
     set t [expr {$i * 0.5e-12}]
     append text [format "%.10e %.10e\n" $t [expr {0.35 + 0.3 * sin(2 * 3.141592653589793 * 3.2e9 * $t)}]]
 }
-write_file [file join $tmp sine.data] $text
+spit [file join $tmp sine.data] $text
 set wave [ring::read_wave [file join $tmp sine.data]]
 check "sine: 3.2 GHz within 0.1 %" [near [ring::frequency [ring::rising_crossings $wave 0.35] 0.2e-9 4] 3.2e9 1e-3]
 check "sine: no crossing above the peak" [expr {[llength [ring::rising_crossings $wave 0.7]] == 0}]
@@ -69,13 +70,13 @@ check "settled: a negative skip fails" [fails {ring::settled_frequency $cr 0.0 -
 
 # Inputs that must fail.
 check "missing waveform fails" [fails {ring::read_wave [file join $tmp none.data]}]
-write_file [file join $tmp empty.data] ""
+spit [file join $tmp empty.data] ""
 check "empty waveform fails" [fails {ring::read_wave [file join $tmp empty.data]}]
-write_file [file join $tmp garbled.data] "0.0 0.1\n1e-12 nan-ish\n"
+spit [file join $tmp garbled.data] "0.0 0.1\n1e-12 nan-ish\n"
 check "garbled waveform fails" [fails {ring::read_wave [file join $tmp garbled.data]}]
-write_file [file join $tmp three.data] "0.0 0.1 0.2\n1e-12 0.2 0.3\n"
+spit [file join $tmp three.data] "0.0 0.1 0.2\n1e-12 0.2 0.3\n"
 check "three-column waveform fails" [fails {ring::read_wave [file join $tmp three.data]}]
-write_file [file join $tmp back.data] "0.0 0.1\n2e-12 0.2\n1e-12 0.3\n"
+spit [file join $tmp back.data] "0.0 0.1\n2e-12 0.2\n1e-12 0.3\n"
 check "time stepping back fails" [fails {ring::read_wave [file join $tmp back.data]}]
 
 # Overlap: known answers, a gap is negative, the worst pair is found wherever it stands.

@@ -10,6 +10,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts wireload_report.tcl]
 source $script
+# slurp, spit, rename_logs and the edits that damage a copy of the case (edit, edit_line, drop_lines).
+source [file join $root tests lib edits.tcl]
 cd $root
 
 set case tests/cases/wireload_report
@@ -27,10 +29,6 @@ proc copy_case {name} {
     rename_logs $dir
     return $dir
 }
-proc rename_logs {dir} {
-    foreach f [glob -nocomplain -directory $dir -type f command.txt] { file rename $f [file join $dir command.log] }
-    foreach d [glob -nocomplain -directory $dir -type d *] { rename_logs $d }
-}
 
 proc case_args {dir} {
     return [list --base $dir/base/deltatile --base-record $dir/base/deltatile.run --sweep $dir/sweep \
@@ -44,50 +42,8 @@ proc generate {dir {extra {}}} {
     set code [catch {exec tclsh $::script {*}[case_args $dir] {*}$extra --out $out 2>@1} messages options]
     if {$code} { set code [lindex [dict get $options -errorcode] 2] }
     set text none
-    if {[file exists $out]} {
-        set f [open $out]
-        set text [read $f]
-        close $f
-    }
+    if {[file exists $out]} { set text [slurp $out] }
     return [list $code $text $messages]
-}
-
-# Replace FROM by TO in PATH; the test is void (an error) when FROM is not there.
-proc edit {path from to} {
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {[string first $from $text] < 0} { error "'$from' is not in $path" }
-    set f [open $path w]
-    puts -nonewline $f [string map [list $from $to] $text]
-    close $f
-}
-
-# Replace FROM by TO in the one line of PATH that holds PATTERN.
-proc edit_line {path pattern from to} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set i [lsearch -all -glob $lines *$pattern*]
-    if {[llength $i] != 1} { error "[llength $i] lines of $path hold '$pattern'" }
-    set line [lindex $lines $i]
-    if {[string first $from $line] < 0} { error "'$from' is not in the line of '$pattern'" }
-    lset lines $i [string map [list $from $to] $line]
-    set f [open $path w]
-    puts -nonewline $f [join $lines \n]
-    close $f
-}
-
-# Drop the lines of PATH that hold PATTERN (at least one).
-proc drop_lines {path pattern} {
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    set kept [lsearch -all -inline -not -glob $lines *$pattern*]
-    if {[llength $kept] == [llength $lines]} { error "no line of $path holds '$pattern'" }
-    set f [open $path w]
-    puts -nonewline $f [join $kept \n]
-    close $f
 }
 
 # The table line of ROW at POINT in TEXT.
@@ -244,9 +200,9 @@ test wlr-26 {a failure leaves an earlier output as it was} -body {
     set dir [copy_case keep]
     file delete $dir/sweep/sweep.json
     set out [file join $::scratch keep-out.md]
-    set f [open $out w]; puts -nonewline $f "earlier"; close $f
+    spit $out earlier
     set code [catch {exec tclsh $script {*}[case_args $dir] --out $out 2>@1}]
-    set f [open $out]; set t [read $f]; close $f
+    set t [slurp $out]
     list $code $t [glob -nocomplain $out.tmp*]
 } -result {1 earlier {}}
 
@@ -293,14 +249,14 @@ test wlr-40 {whether the design changed between two commits: a change in a desig
     in_repo init -q
     in_repo config user.email t@t
     in_repo config user.name t
-    foreach {f t} {xschem/a.sch one docs/b.md one} { set h [open [file join $repo $f] w]; puts $h $t; close $h }
+    foreach {f t} {xschem/a.sch one docs/b.md one} { spit [file join $repo $f] $t\n }
     in_repo add -A
     in_repo commit -q -m a
     set c1 [in_repo rev-parse HEAD]
-    set h [open [file join $repo docs b.md] w]; puts $h two; close $h
+    spit [file join $repo docs b.md] two\n
     in_repo commit -q -am b
     set c2 [in_repo rev-parse HEAD]
-    set h [open [file join $repo xschem a.sch] w]; puts $h two; close $h
+    spit [file join $repo xschem a.sch] two\n
     in_repo commit -q -am c
     set c3 [in_repo rev-parse HEAD]
     set saved $::root
