@@ -134,7 +134,7 @@ wireload-report:
 # missing, a row has no figure in the run or a figure is not a number.
 datasheet:
 	tclsh scripts/datasheet.tcl --run $(patsubst %/,%,$(RUN)) --record $(patsubst %/,%,$(RUN)).run --out docs/datasheet.md \
-	    --limits signoff/deltatile.limits.toml --config $(CONFIG) --pending signoff/pending
+	    --limits signoff/deltatile.limits.toml --config $(CONFIG) --pending signoff/pending $(if $(RUNNAME),--name "$(RUNNAME)")
 
 # The tuning curves' plot: the ring bench at tt, -40 and 125 C, with four points a band
 # (RING_POINTS=4: the ends, which the rows read, and a third and two thirds of the window; a

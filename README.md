@@ -59,7 +59,7 @@ SystemVerilog in Icarus. Each run of CI (`make test`) prints every figure again.
 | peaking | <= 2 dB | 0.72 dB (ff) | model |
 | settle | <= 1000 ns | 904 ns (ff); tt 896, ss 860 ns, with the fast-lock mode (without it 1932 to 3248 ns) | model |
 | jitter | <= 5 ps | 3.55 ps (tt), an estimate from simulated sensitivities and device noise | model (noise estimate, docs/noise.md) |
-| frac_spur | <= -35 dBc | pending: -27.06 dBc (ff); tt -30.58, ss -36.46 dBc: the trim's result and bb's decision point set it (docs/failures/model-frac-spur.md) | model (30 seeds of the measured unit spread) |
+| frac_spur | <= -35 dBc | pending: -27.32 dBc (ff); tt -30.52, ss -36.46 dBc: the trim's result and bb's decision point set it (docs/failures/model-frac-spur.md) | model (30 seeds of the measured unit spread) |
 | qn_suppression (stretch) | >= 20 dB | 35.73 dB (ff) | model |
 | jitter_stretch (stretch) | <= 4 ps | 3.55 ps (tt), estimate | model |
 | logic_bench | 0 | 0 failed checks (16 cases) | logic (bench logic, loops closed around a real-number model) |
@@ -73,15 +73,21 @@ SystemVerilog in Icarus. Each run of CI (`make test`) prints every figure again.
 | flow_setup_fast | >= 0 ps | +683.2 ps | flow (FF Liberty, 0.77 V, 25 C) |
 | flow_hold_fast | >= 0 ps | +19.1 ps | flow |
 
-The six flow rows come from the development run F3 (section The logic's layout); every other
-figure in the table comes from **CI4**: `.ci/run` on a clean clone of commit d778707 with
-shared/ beside it and an empty HOME, from 18:21 to 19:51 UTC on 2026-12-19 (signoff run 18:23:26 to
-19:51:24; run folder build/signoff/deltatile of that clone, not committed). Its verdict was SIGNOFF
-OPEN: tests 546 passed, 0 failed; the spec group 19 of 26 items passed (3660 s), every failing one
-(frac_spur and the six flow rows) on the pending list; the faults 3 of 3 caught (1616 s;
-logic_band_compare: 69 failed checks; lpf_caps_swapped: jitter 36.7 ps at tt; outbuf_half_pullup:
-duty_low 40.89 % at ss). CI3, on a clean clone of 23d0a59 (14:43 to 15:25 UTC, in an earlier session,
-on a machine about twice as fast), printed the same row figures to the printed digit: between the
+Every figure in the table comes from **CI6**: `.ci/run` on a clean clone of commit e85136f with
+shared/ beside it (without write bits) and an empty HOME, from 01:39 to 03:02 UTC on 2026-12-20
+(signoff run 01:41:28 to 03:02:04; run folder build/signoff/deltatile of that clone, not
+committed). Its verdict was SIGNOFF OPEN, exit 0: tests 612 passed, 0 failed; the spec group 25
+of 26 items passed (3346 s), the one failing item (frac_spur) on the pending list; the faults 4 of
+4 caught (1489 s; logic_band_compare: 69 failed checks; lpf_caps_swapped: jitter 36.7 ps at tt;
+outbuf_half_pullup: duty_low 40.89 % at ss; sdc_ratio_ref_clock: setup_slack_slow_ps -2614.9 ps).
+Its wall time was 83 minutes on 8 cores, with the release check (below) running beside it at the
+lowest priority; its own processor time 29,384 s (user 29,083 s, system 301 s). Every figure of
+CI4 (commit d778707, 2026-12-19 18:21 to 19:51 UTC) came out the same to the printed digit but
+frac_spur's, which the logic's change moved (tt -30.58 to -30.52 and ff -27.06 to -27.32 dBc, ss
+-36.46 both times: the trim now counts bb and its residue one comparison later, and its Python twin
+with it); CI6's flow rows equal the development run F3's. CI3, on a clean clone of 23d0a59 (14:43 to
+15:25 UTC, in an earlier session, on a machine about twice as fast), printed CI4's row figures to
+the printed digit: between the
 two, only the model bench's mismatch deck changed its integration
 (docs/failures/wireload-mismatch-deck-trap.md), which moved no row's figure. CI2, on a clean clone of 985b6e1 from
 14:07 UTC, gave the same spec figures; its faults group failed, since the model bench stopped on
@@ -222,8 +228,10 @@ runs in part of a period. Read straight across, the trim's update (a product and
 behind bb) had 1.85 ns where it takes 3.1 ns at the slow Liberty corner, and the first placement
 timed -1348 ps (docs/failures/flow-half-period-paths.md). The change keeps the residue and the
 split aligned with the comparisons they cancel (the logic's own tests, tests/rtl/, check it in
-the co-simulation wrapper) and moves the trim's blocks by one comparison (model/dac_trim.py, its
-Python twin, takes the same delays).
+the co-simulation wrapper, and the loop bench at tt on the changed logic, run T1 of 2026-12-20
+ended 00:47 UTC, printed CI4's figures again: 13.424 ppm, ref_spur -46.30 dBc, the 31.25 MHz
+sideband -51.93 dBc) and moves the trim's blocks by one comparison (model/dac_trim.py, its Python
+twin, takes the same delays; the logic bench's run L1 on it: 0 failures in 16 cases).
 
 ### The logic's layout
 
@@ -274,7 +282,9 @@ minutes.
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. DATASHEET_RUN
+estimates and the unmet rows. The committed one was made from CI6's run (`make datasheet
+RUN=<CI6's clone>/build/signoff/deltatile RUNNAME=...`, 2026-12-20, after CI6 ended); its rows are the
+table above.
 
 [docs/port-notes.md](docs/port-notes.md) sets out what changed from the 0.18 um PFD/DAC prototype
 of Meninger's thesis (chapters 6 and 7) in the oscillator, the loop filter, the reference rate and
@@ -302,7 +312,9 @@ No analog block is drawn, so the layout's step is the wire load: every local net
 estimated 0.15 fF at every corner, and `make wireload` runs every transistor bench again with it
 doubled (the full report, every row at every corner and point with its margin at both loads and
 the design quantities behind the moves: [docs/wireload.md](docs/wireload.md), made by
-`scripts/wireload_report.tcl` from the whole signoff run of CI4 and the sweep W2 below). Of 55
+`scripts/wireload_report.tcl` from the whole signoff run of CI4 and the sweep W2 below; both
+are of commit d778707's design: since then the logic's crossings were registered, which moved
+frac_spur by up to 0.26 dB at 0.15 fF and no other row, and the sweep was not run again). Of 55
 points of 18 rows, two that hold at 0.15 fF fail at 0.30 fF, and none loses more than half its
 margin. The margins that moved most, as a share of the limit, are frac_spur at ss (29 points),
 bw_low at ss (17), bw_high at ff (12) and lock_all at ss (12):
@@ -420,14 +432,20 @@ processor time of one core, from CI3, where every bench ran at once on 8 cores:
   corner, two transients of the whole loop of 117 ns each among it (with and without the step: the
   loop deck's start still drifts by a few ps, docs/failures/model-step-start-drift.md).
 - logic: 410 s (16 Icarus runs of the whole deltatile_ctrl around the real-number loop model, the
-  step comparison, the reset test).
-- `make test`: the project's tests (about a minute, 546 checks in CI4), then `signoff run` whole: every
-  bench at every corner and point, and the three faults' reruns of their rows. In CI3 the whole
-  `.ci/run` took 41 minutes of wall time on 8 cores (the spec group 1683 s, the faults 726 s) and
-  about 12,000 s of processor time (the spec group about 10,900 s, the faults about 1,100 s): over
-  the 30 minutes that CI aims at, and a 2-core machine would need about 100 minutes, inside the
-  120 minutes that CI must end within but with little room (pending `ci_cost`; it was about 16,000
-  s in CI1).
+  step comparison, the reset test); 846 s on this machine (the run L1, `signoff sim signoff/deltatile.toml logic`, ended 2026-12-20 00:13 UTC, on
+  the logic with its crossings registered: 0 failures, 16 cases).
+- flow: 3,828 s of processor time and 23.5 minutes of wall time on four threads (F3, 2026-12-20,
+  the machine otherwise nearly idle), 13 of those minutes the detailed router; in CI6 3,324 s and
+  22 minutes, and the planted fault `sdc_ratio_ref_clock` ran it again on its copy (3,537 s,
+  21.5 minutes).
+- `make test`: the project's tests (about three minutes, 612 checks in CI6, the flow's tests among
+  them with OpenROAD on a small design), then `signoff run` whole: every bench at every corner and
+  point, and the four faults' reruns of their rows. In CI6 the whole `.ci/run` took 83 minutes of
+  wall time on 8 cores (the spec group 3346 s, the faults 1489 s), with the release check running
+  beside it at the lowest priority, and 29,384 s of its own processor time: over the 30 minutes
+  that CI aims at, and a 2-core machine of this speed would need about 245 minutes, over the 120
+  that CI must end within (pending `ci_cost`). In CI3 the whole `.ci/run` took 41 minutes (about
+  12,000 s of processor time, on a machine about twice as fast).
 
 On the machine of CI4 and of the wire-load sweeps (8 cores, Intel Xeon at 2.0 GHz) every bench
 takes about twice the processor time of CI3's, for the same figures: in CI4 the loop 2206 to 2689 s
