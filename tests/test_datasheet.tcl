@@ -314,5 +314,16 @@ test ds-28 {the design's sources: a plot that README.md does not title, or a cor
     set r
 } -result {0 1 1 1 1 1}
 
+# The committed datasheet is made again when the design changes: the commit of the run that made
+# it (its "- Run: commit" line) and HEAD must hold the same design (what the benches read, the flow
+# among it: ::design_paths and flow/), or `make datasheet` is due after a whole signoff run.
+source [file join $root scripts wireload_common.tcl]
+test ds-design {docs/datasheet.md was made from a run of the design that HEAD holds} -body {
+    set text [slurp [file join $root docs datasheet.md]]
+    if {![regexp -line {^- Run: commit ([0-9a-f]{40})} $text -> made]} { error "docs/datasheet.md names no run commit" }
+    set changed [exec git -C $root diff --name-only $made HEAD -- {*}$::design_paths flow]
+    expr {$changed eq "" ? "same" : "changed since $made: $changed"}
+} -result same
+
 file delete -force $scratch
 cleanupTests
