@@ -291,7 +291,25 @@ of Meninger's thesis (chapters 6 and 7) in the oscillator, the loop filter, the 
 banding, the DAC's resolution, the supply and the modulator: the prototype's figures as context,
 deltatile's with their runs, and the reasons in the physics of the design.
 
-RELEASE_CHECK
+**The release check** (`signoff run signoff/deltatile.toml --release`, whole) was run once, R1:
+on a clean clone of commit e85136f (the design of CI6) with shared/ beside it and an empty HOME,
+from 01:39 UTC on 2026-12-20, beside CI6 and at the lowest priority so as not to slow it. It gave
+no verdict on the design: starved of the processors while CI6 ran, its benches ran past signoff's
+time-outs (the ring at ss and -40 C after 20 minutes, the duty, loop, power, step and model
+benches after theirs), and at 03:18 UTC its spec group ended in ERROR (10 of 26 items passed;
+each of the others had a run that timed out); it was then stopped. A run of the whole check takes about as long as
+CI (83 minutes in CI6), so it wants the machine to itself: a second run, R2, started at 03:19 UTC
+on a clean clone of commit 422fe76 (the same design), alone; it had not ended when this was
+written, and the item stands in signoff/pending as release_check until a run of it ends.
+
+What a release needs, from CI6's figures: every binding row met but frac_spur (-27.32 dBc at ff,
+-30.52 at tt against -35), which stands pending after three recorded attempts
+(docs/failures/model-frac-spur.md: -27.3, -25.98 and -27.1 dBc at the worst corner); the locked
+limits file marks no row out of reach, so frac_spur blocks a release until it is met. The pending
+rows of the project's own (pump_matching with six recorded resizings in
+docs/failures/pump-mismatch-spread.md; pfd_reset_race; bb_spread, not measured yet;
+wireload_lock_all, with no attempt yet; wireload_frac_spur, the same cause as frac_spur; ci_cost)
+are not signoff's items.
 
 ## Matching
 
