@@ -296,8 +296,8 @@ on a clean clone of commit e85136f (the design of CI6) with shared/ beside it an
 from 01:39 UTC on 2026-12-20, beside CI6 and at the lowest priority so as not to slow it. It gave
 no verdict on the design: starved of the processors while CI6 ran, its benches ran past signoff's
 time-outs (the ring at ss and -40 C after 20 minutes, the duty, loop, power, step and model
-benches after theirs), and at 03:18 UTC its spec group ended in ERROR (10 of 26 items passed;
-each of the others had a run that timed out); it was then stopped. A run of the whole check takes about as long as
+benches after theirs), and at 03:18 UTC its spec group ended in ERROR (10 of 26 items passed; the
+12 of the others that it printed each had a run that timed out); it was then stopped. A run of the whole check takes about as long as
 CI (83 minutes in CI6), so it wants the machine to itself: a second run, R2, started at 03:19 UTC
 on a clean clone of commit 422fe76 (the same design), alone; it had not ended when this was
 written, and the item stands in signoff/pending as release_check until a run of it ends.
