@@ -250,10 +250,15 @@ without it.
 
 The SDC states the clocks as they are in lock. clk_ref is the 250 MHz reference. clk_div, phi0
 retimed to the VCO, runs at the same rate 704 ps ahead of it, with 350 ps of uncertainty against
-it: the loop bench's lock offsets lie from 508 to 566 ps over the corners, and a fractional
-residue moves phi0 earlier by up to one VCO period (333 ps at 3.0 GHz). k, band, icode, hold and
-fast change on the falling edge and are required 1000 ps before the next reference edge (phi0 up
-to 899 ps ahead, the core's driver and the unit's switch); ratio must settle within (N - 8) VCO
+it: the loop bench's lock offsets lie from 520 to 569 ps over the corners (CI6: ff 519.8, tt
+550.4, ss 569.2 ps), and a fractional residue moves phi0 earlier by up to one VCO period (333 ps
+at 3.0 GHz), so phi0 leads by 520 to 902 ps, inside the 354 to 1054 ps that the SDC allows. The
+SDC's own comment gives the offsets as 508 to 566 ps: those are the loop bench's at the doubled
+wire load (docs/wireload.md), taken for the corners' own; the edge and its uncertainty still hold
+the right range, and the comment waits for the next change of the flow's files (pending
+sdc_lock_offset_note). k, band, icode, hold and fast change on the falling edge and are required
+1000 ps before the next reference edge (phi0 up to 902 ps ahead, which leaves 98 ps for the core's
+driver and the unit's switch); ratio must settle within (N - 8) VCO
 periods of phi0 (spice/mmd.sp's taking points, 1333 ps at N = 12); the register port's budgets
 count from the mean clock arrival at the registers; a 5 % derate early and late; no false path.
 
