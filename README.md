@@ -305,8 +305,11 @@ time-outs (the ring at ss and -40 C after 20 minutes, the duty, loop, power, ste
 benches after theirs), and at 03:18 UTC its spec group ended in ERROR (10 of 26 items passed; the
 12 of the others that it printed each had a run that timed out); it was then stopped. A run of the whole check takes about as long as
 CI (83 minutes in CI6), so it wants the machine to itself: a second run, R2, started at 03:19 UTC
-on a clean clone of commit 422fe76 (the same design), alone; it had not ended when this was
-written, and the item stands in signoff/pending as release_check until a run of it ends.
+on a clean clone of commit 422fe76 (the same design), alone. Its spec group ended at 04:22 UTC
+in **FAIL**, 25 of 26 items passed (3736 s): frac_spur -27.322 dBc at ff (at most -35), which at a
+release may not stand open. Its faults group had not ended when this was written (it ends with
+the session), so the run's last line is not known; the item stands in signoff/pending as
+release_check until a whole run of it ends.
 
 What a release needs, from CI6's figures: every binding row met but frac_spur (-27.32 dBc at ff,
 -30.52 at tt against -35), which stands pending after three recorded attempts
