@@ -114,6 +114,11 @@ same figures where the design had not changed since:
 
 ![Phase noise by source at 4.00390625 GHz, tt (estimate)](docs/plots/phase_noise_tt.png)
 
+Three generated inputs predate the cells' last change (the bias's R1, commit 414aec2) and were
+not made again: model/params_*.json (the logic bench's loop model, still with the earlier filter),
+the phase-noise plot (an early first-order stand-in loop) and the tuning plot (T1; the ring's
+cells have not changed since it). They stand in signoff/pending as stale_generated.
+
 The plots are made by committed scripts from the runs named in their titles: `make tuning`
 (the ring bench with four points a band at tt, -40 and 125 C, then scripts/plot_tuning.py from
 its `ring_curves.csv`; a signoff run's ring bench runs the two ends of each band that the rows
