@@ -302,19 +302,29 @@ of Meninger's thesis (chapters 6 and 7) in the oscillator, the loop filter, the 
 banding, the DAC's resolution, the supply and the modulator: the prototype's figures as context,
 deltatile's with their runs, and the reasons in the physics of the design.
 
-**The release check** (`signoff run signoff/deltatile.toml --release`, whole) was run once, R1:
-on a clean clone of commit e85136f (the design of CI6) with shared/ beside it and an empty HOME,
-from 01:39 UTC on 2026-12-20, beside CI6 and at the lowest priority so as not to slow it. It gave
-no verdict on the design: starved of the processors while CI6 ran, its benches ran past signoff's
-time-outs (the ring at ss and -40 C after 20 minutes, the duty, loop, power, step and model
-benches after theirs), and at 03:18 UTC its spec group ended in ERROR (10 of 26 items passed; the
-12 of the others that it printed each had a run that timed out); it was then stopped. A run of the whole check takes about as long as
-CI (83 minutes in CI6), so it wants the machine to itself: a second run, R2, started at 03:19 UTC
-on a clean clone of commit 422fe76 (the same design), alone. Its spec group ended at 04:22 UTC
-in **FAIL**, 25 of 26 items passed (3736 s): frac_spur -27.322 dBc at ff (at most -35), which at a
-release may not stand open. Its faults group had not ended when this was written (it ends with
-the session), so the run's last line is not known; the item stands in signoff/pending as
-release_check until a whole run of it ends.
+**The release check** (`signoff run signoff/deltatile.toml --release`, whole; `make netlist
+spiceinit` first) was run three times on clean clones of the design of CI6, with shared/ beside it and
+an empty HOME. Its result: **SIGNOFF FAIL**, because frac_spur is unmet and a release allows nothing open.
+
+| run | commit, start (UTC, 2026-12-20) | machine | spec | faults | last line |
+|---|---|---|---|---|---|
+| R1 | e85136f, 01:39 | beside CI6, at the lowest priority | ERROR, 10 of 26 items (time-outs) | not reached: stopped at 03:18 | none |
+| R2 | 422fe76, 03:19 | alone | FAIL, 25 of 26 items, 3736 s | not ended at the session's stop | none |
+| R3 | 39e4ed7, 07:25 | its own jobs, with four design processes at the lowest priority beside it | FAIL, 23 of 26 items, 4450 s | PASS, 4 of 4 caught, 1945 s | SIGNOFF FAIL, exit 1, 09:11 |
+
+- **frac_spur** fails in R2 and R3 at -27.322 dBc at ff (values -36.457 to -27.322 over the corners,
+  at most -35). This is the model bench's figure, as in CI6.
+- **R3's other two failures are one time-out.** The loop bench at ff had not finished after its 60
+  minutes. lock_all and ref_spur therefore have no value at ff (ERROR items). Its presets alone took
+  382 s of one core, and four development processes ran beside it at nice 19.
+- **R2 ran alone.** Its loop bench met lock_all and ref_spur at ff: frac_spur was its one failure.
+- **R3's faults:**
+  - logic_band_compare: 69 failed checks;
+  - outbuf_half_pullup: duty_low 40.889 % at ss;
+  - sdc_ratio_ref_clock: setup_slack_slow_ps -2614.9 ps;
+  - lpf_caps_swapped: jitter 36.705 ps.
+- **Processor time.** The loop bench's time at a corner is close to its limit when the machine is
+  shared. This goes with ci_cost in signoff/pending.
 
 What a release needs, from CI6's figures: every binding row met but frac_spur (-27.32 dBc at ff,
 -30.52 at tt against -35), which stands pending after three recorded attempts
