@@ -171,8 +171,12 @@ section 5.3.4) would widen it further.
 **The fractional ripple.** At 16+1/8 the pfddac over-cancels by 4 to 5 % (its DAC gain from the
 model bench's charge deck, settled, spice/pfddac.sp's comments); the loop bench prints the 31.25
 MHz sideband as `frac_sideband_dbc` (not a row: -51.9 dBc at tt and -56.4 dBc at ss in the runs of
-13:42 UTC, but -29.0 dBc at ff, where it read -47.0 dBc before the bias's R1 went to 145 kohm; not
-explained yet, docs/failures/loop-ff-frac-sideband.md).
+13:42 UTC, but -29.0 dBc at ff, where it read -47.0 dBc before the bias's R1 went to 145 kohm).
+The ff figure is one lost reset race in the window, not the pattern: in a scratch transient of the
+ff loop (2026-12-20 08:04 UTC, schematic) one comparison in lock left q0 set and carried -49.2 fC,
+where the others carry under 1 fC (docs/failures/loop-ff-frac-sideband.md, docs/failures/pfd-reset-race.md).
+The same run's comparisons give a DAC gain of 1.054, as the charge deck does; the lock probe's 0.848
+is biased by the deck's start.
 
 **Fast lock.** A channel hop arms a fast-lock mode (rtl/fast_lock.sv, CTRL.FAST_EN, on from
 reset): once the sequencer releases the loop, for FAST.CYCLES reference cycles (185, 740 ns) the

@@ -17,5 +17,14 @@ slowest: a race.
 **Fix.** Not made here: the pfd is not this part's cell. A reset that holds until every flop has
 reset (rst ended by q0, q1 and up all low, or a reset pulse of its own fixed width) would remove
 it. Meanwhile the lock probe keeps its comparisons 460 to 620 ps after phi0 (benches/lib/loopdeck.tcl),
-where they reset cleanly at every corner; in lock the loop sits at 489 ps and more after phi0 at
-ff (more than 240 ps after phi1), and the loop runs show no such cycle.
+where they reset cleanly at every corner.
+
+**Later runs: the race in lock, and under mismatch.** The placement in lock does not protect the
+comparison. In a scratch transient of the loop deck at ff from the loop bench's start (2026-12-20,
+08:04 to 08:31 UTC, commit 39e4ed7, schematic), the comparison at 185.0 ns, 633 ps after phi0,
+left q0 set (it fell to 0.375 V): -49.2 fC in it and -28.1 fC in the next. That one event gives
+the loop bench's -29 dBc fractional sideband at ff (docs/failures/loop-ff-frac-sideband.md).
+Under the specification's mismatch, with every device of the pump and the pfd drawn, the reset
+left q0 set on 6 of 30 dies and q1 set on 1 at tt (a model bench with a die table in development,
+09:13 UTC). The repair, a reset held until all three flops have cleared, is not in the cell yet:
+a NOR3 version stopped the ff loop on 'Timestep too small' (the loop note has the figures).
