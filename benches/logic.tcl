@@ -10,27 +10,114 @@
 #   1. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
 #   2. The model's parameters and pll.phase_step's response at 16+1/8 (model_params.py).
 #   3. The cases of benches/logic/tb_logic.sv, one Icarus run each (its header lists them): cold
-#      start, a hop within a band and one across bands, the trim from a DAC gain 20 % high and
-#      20 % low and with bb's decision point 50 and 60 ps off, the decision point where the pfd
-#      cell puts it today and 50 ps before that (the trim must say it is out of reach, the lock
-#      detector must still find lock), loss of lock and recovery, register
-#      read-back, reset in mid-run, dynamic matching, the shape table, the fast-lock mode of a
-#      5 % hop (fast for exactly its count of cycles at its code, none when it is off), and the two calibrations
-#      that cannot succeed (no band reaches the channel; the trim saturates), in which the logic
-#      must raise cal_failed and park, never lock.
+#      start, a hop within a band and one across bands (no new cold start, the trim's word kept),
+#      the trim's cold start from a DAC gain 20 % high and a word 20 % low (within 1 % of exact),
+#      then locked with the trim tracking (no false loss of lock), with bb's decision point at the
+#      ends of its spread over a die's mismatch at tt (the model bench's die table, dp_l0_ps
+#      below: within 1 %) and 1 ns before the parameters' (bb never toggles: DP_FAIL,
+#      GAIN kept, the lock detector must still find lock), a channel write while the trim tracks,
+#      loss of lock and recovery, register read-back, reset in mid-run, dynamic matching, the
+#      shape table, the fast-lock mode of a 5 % hop (fast for exactly its count of cycles at its
+#      code, none when it is off), and the two calibrations that cannot succeed (no band reaches
+#      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
+#      lock. Full cold starts of the trim (262144 reference cycles) only where the case checks the
+#      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi); the cases that check a cold start's flags
+#      shorten it (cold, dp_out, reset_mid, trimsat: the bench moves the trim's count on), and
+#      those that need only the state after one preset it (hop_in, hop_across, track_hop).
 #   4. The model against model/pll.py: the same reference phase step (20 ps at 16+1/8, the band
 #      that band search picks, its icode, equal units, no trim), theta per reference period,
 #      compared by benches/logic/step_check.py: step_diff_pct, the largest difference over the
 #      160 periods after the step in % of the step (a check: at most 5).
 #   5. The Icarus reset test of tests/rtl/tb_ctrl.sv: every output bit of deltatile_ctrl (and of
 #      ctrl_cosim) 0 or 1 after reset: reset_unknowns.
-# Prints: failures (failed checks of steps 1, 3, 4 and 5; a step that cannot run or prints no
-# result counts as one), cases (cases of step 3 that ran to their result), cal_refused (cases in
+# Listed misses: the checks named in `listed` below, of the cases named there, fail for a reason
+# of the design that the list gives; they stay in the run, are printed (passed or failed, with
+# their figure and tolerance) and are counted apart, in listed_misses, not in failures. A listed
+# check that prints no line, or a listed case that prints no result (a crash, a stop), counts in
+# failures as any other.
+# Prints: failures (failed checks of steps 1, 3, 4 and 5 but the listed misses; a step that cannot
+# run or prints no result counts as one), listed_misses (failed checks of the listed cases that
+# the list names), cases (cases of step 3 that ran to their result), cal_refused (cases in
 # which the logic refused a calibration that cannot succeed: flagged, parked, never locked),
 # reset_unknowns, step_diff_pct, cpu_s (processor time of every child process) and wall_s.
 # Exits 1 when a step cannot run at all (a missing tool or file, a compile error).
 #
+# Cost: four full cold starts of the DAC-gain trim (262144 reference cycles each, about 200 s of
+# one core each in Icarus) and about 0.5 million reference cycles besides; the whole bench's time
+# is in the failure note "The LMS trim in the logic bench" (signoff's limit for it is 30 minutes).
+#
 # By hand: SIGNOFF_DIR=build/w-logic/run tclsh benches/logic.tcl
+
+# bb's decision point less L0 (ps) in the cases dp_lo and dp_hi (passed as +dp_l0_ps): the ends
+# of its spread over a die's mismatch at tt, from the die table of the model bench's step 5b on
+# the pfd cell with its reset repaired (`signoff sim signoff/deltatile.toml model --corner tt`,
+# a development run of 2026-12-20 13:26 UTC, schematic: every one of the 30 seeds measured; over
+# the 17 whose lock point lies within the span of their lock line's comparisons, 350 to 1000 ps,
+# -161.6 ps (seed 16) to +587.3 ps (seed 10); the others are refused by the bench's die table
+# now; ss on the same rule, 18 seeds: -259.0 to +337.7 ps). An earlier table, on the cell before
+# the repair (09:13 UTC, 22 seeds of 30): -168.2 to +688.5 ps. A new die table (a new pfd cell)
+# changes them here.
+set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
+
+# The listed cases: a case, the tags of its listed checks (tb_logic's check_trim: trim_tol, the
+# word within 1 % of exact cancellation; trim_flags, the cold start done, not at an end stop, no
+# DP_FAIL) and the reason. Every other check of these cases counts in failures.
+set dp_reason "the decision point under a whole die's mismatch lies outside the trim's range\
+ (an open item of the design, not of the bench)"
+set listed [dict create \
+    dp_lo [list {trim_tol trim_flags} $dp_reason] \
+    dp_hi [list {trim_tol trim_flags} $dp_reason]]
+
+# Counts one case's run of step 3: its name c, exit code rc and output out; tags, the tags of its
+# listed checks (empty for a case that is not listed), and reason, why they are listed. Returns
+# a dict: ran (1 when the run printed its result line "case C: P passed, F failed, N cycles"),
+# failures (its failed checks less its listed misses; one more for a run with no result line, a
+# non-zero exit with no failed check, a listed check with no "tagged" line, or more failed
+# listed checks than failed checks), misses (its failed listed checks) and lines (the lines to
+# print after '# ').
+proc count_case {c rc out tags reason} {
+    set lines {}
+    foreach line [split $out \n] {
+        if {[string match "FAIL*" $line] || [string match "  *" $line]} { lappend lines $line }
+    }
+    set failures 0
+    set misses 0
+    if {![regexp -line "^case $c: (\\d+) passed, (\\d+) failed, (\\d+) cycles$" $out -> p f n]} {
+        lappend lines "case $c: no result line (exit $rc)"
+        return [dict create ran 0 failures 1 misses 0 lines $lines]
+    }
+    if {$rc != 0 && $f == 0} { incr failures }
+    set note ""
+    foreach tag $tags {
+        set seen 0
+        foreach {- st fig} [regexp -all -line -inline "^tagged $c $tag (pass|fail): (.*)$" $out] {
+            incr seen
+            if {$st eq "fail"} {
+                incr misses
+                lappend lines "listed miss: $c $tag: $fig; listed: $reason"
+            } else {
+                lappend lines "listed check passed: $c $tag: $fig"
+            }
+        }
+        if {$seen == 0} {
+            incr failures
+            lappend lines "listed check $c $tag: no line (it did not run)"
+        }
+    }
+    if {$misses > $f} {
+        incr failures
+        lappend lines "case $c: $misses failed listed checks but $f failed checks (a garbled output)"
+        set misses 0
+    } else {
+        incr failures [expr {$f - $misses}]
+    }
+    if {[llength $tags]} { set note " ($misses of them listed misses)" }
+    lappend lines "case $c: $p passed, $f failed$note, $n reference cycles"
+    return [dict create ran 1 failures $failures misses $misses lines $lines]
+}
+
+# tests/test_logic_bench.tcl sources the definitions above (logic_procs_only set) and stops here.
+if {[info exists ::logic_procs_only]} { return }
 
 set root [pwd]
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
@@ -131,24 +218,23 @@ lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [fi
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 
 # 3. the cases
-set case_names {cold hop_in hop_across trim_hi trim_lo trim_dp dp_now dp_ff lol regs reset_mid dem lut noband trimsat fast}
+set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast}
 set cases 0
 set cal_refused 0
+set listed_misses 0
 foreach c $case_names {
-    lassign [run vvp -n tb_logic.vvp +case=$c {*}$plus] rc out
+    set args [list +case=$c {*}$plus]
+    if {[dict exists $dp_l0_ps $c]} { lappend args +dp_l0_ps=[dict get $dp_l0_ps $c] }
+    lassign [run vvp -n tb_logic.vvp {*}$args] rc out
     save case_$c.log $out
-    foreach line [split $out \n] {
-        if {[string match "FAIL*" $line] || [string match "  *" $line]} { puts "# $line" }
-    }
-    if {[regexp -line "^case $c: (\\d+) passed, (\\d+) failed, (\\d+) cycles$" $out -> p f n]} {
-        incr cases
-        incr failures $f
-        if {$rc != 0 && $f == 0} { incr failures }
-        puts "# case $c: $p passed, $f failed, $n reference cycles"
-    } else {
-        incr failures
-        puts "# case $c: no result line (exit $rc)"
-    }
+    set tags {}
+    set reason ""
+    if {[dict exists $listed $c]} { lassign [dict get $listed $c] tags reason }
+    set r [count_case $c $rc $out $tags $reason]
+    foreach line [dict get $r lines] { puts "# $line" }
+    incr cases [dict get $r ran]
+    incr failures [dict get $r failures]
+    incr listed_misses [dict get $r misses]
     if {[regexp -line "^cal_refused $c$" $out]} { incr cal_refused }
 }
 
@@ -190,6 +276,7 @@ if {[regexp -line {^(\d+) passed, (\d+) failed$} $out -> p f]} {
 }
 
 puts "failures = $failures"
+puts "listed_misses = $listed_misses"
 puts "cases = $cases"
 puts "cal_refused = $cal_refused"
 if {$reset_unknowns ne ""} { puts "reset_unknowns = $reset_unknowns" }

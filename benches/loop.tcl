@@ -18,6 +18,17 @@
 #     the first comparison against the mean over the window), devices, sim_ns and cpu_s. A run
 #     whose first error is under 50 ps prints no lock_ppm: the specification asks the lock from at
 #     least 50 ps. Writes loop_cycles.csv (one row a reference period) for the lock-transient plot.
+#  5. The model's prediction of that sideband (frac_sideband_model_dbc): the phase-domain model
+#     (model/pll.py, through benches/lib/frac_model.py) fitted to this run alone. The pump's
+#     current is sensed in the loop's own transient (a 0 V source between the pump and the
+#     filter, loopdeck::deck -pump sense), and its charge law (loopdeck::charge_law: the sixteen
+#     units' current, the lock point, the DAC's gain and bend) is read from the comparisons from
+#     the ninth on (the pump's current climbs over the first seven from the bias's operating
+#     point, docs/failures/loop-ff-frac-sideband.md); the band's curve from the preset's ring
+#     decks and one more, 40 mV from the lock voltage (loopdeck::band_curve); the filter from the
+#     lpf cell at this corner (loopdeck::lpf_values). The model runs at the channel, the gain word
+#     at unity and the logic's split sequence (checked against the window's). model_fit_cpu_s is
+#     the processor time that the prediction adds (the ring deck, the fit, the model).
 #
 # Where the loop run's time goes (measured; docs/failures/loop-run-cost.md has the figures): the
 # transient's processor time is its number of time points times the cost of one, and one time
@@ -59,6 +70,11 @@ puts "# channel [dict get $ctx ratio] (N = [dict get $ctx nint], F = [dict get $
 
 set p [loopdeck::preset $ctx]
 deck::spit [file join $dir preset.dict] $p
+# The processor time of this process (the fit's Tcl and Python), from /proc: utime + stime.
+proc self_cpu {} {
+    set f [split [string range [deck::slurp /proc/[pid]/stat] [expr {[string last ")" [deck::slurp /proc/[pid]/stat]] + 2}] end]]
+    return [expr {([lindex $f 11] + [lindex $f 12]) / 100.0}]
+}
 puts "# pump window [format %.4f [dict get $p vc_lo]] to [format %.4f [dict get $p vc_hi]] V"
 dict for {b f} [dict get $p fmid] { puts "# band $b at mid-window: [format %.4f [expr {$f / 1e9}]] GHz" }
 puts "# preset: band [dict get $p band], icode [dict get $p icode], vctrl [format %.5f [dict get $p vctrl0]] V gives [format %.6f [expr {[dict get $p fpreset] / 1e9}]] GHz ([format %+.1f [dict get $p preset_ppm]] ppm)"
@@ -79,7 +95,7 @@ set periods [expr {$settle_periods + $window_periods}]
 set edges [loopdeck::ref_edges $ctx $p $phase0 [expr {$periods + 1}]]
 set tref0 [loopdeck::lock_time $p $phase0]
 set tstop [expr {[lindex $edges end] + 0.5 * $tref}]
-set run [loopdeck::run $ctx loop [loopdeck::deck $ctx $p loop $tstop -ref_edges $edges]]
+set run [loopdeck::run $ctx loop [loopdeck::deck $ctx $p loop $tstop -ref_edges $edges -pump sense -save {i(vpump)}]]
 set cpu [dict get $run cpu_s]
 set wave [dict get $run wave]
 set times [dict get $wave time]
@@ -140,6 +156,62 @@ foreach c $cycles {
 }
 close $handle
 
+# ----------------------------------------------------------------------------- the model
+# The model's prediction of frac_sideband_dbc from this run's own measurements (step 5 above).
+set cpu_fit0 [self_cpu]
+set band [dict get $p band]
+set v0 [dict get $p vctrl0]
+set vx [expr {$v0 + 0.04 <= [dict get $p vc_hi] ? $v0 + 0.04 : $v0 - 0.04}]
+loopdeck::ring_frequency $ctx $band $vx 36 [expr {0.9 * $ftarget}]
+set ring_x [lindex $::loopdeck::ring_points end]
+set ring_cpu $::loopdeck::cpu(ring_b${band}_[format %.4f $vx])
+lassign [loopdeck::band_curve [concat [dict get $p ring_points] [list [lrange $ring_x 1 2]]] $v0] curve_v curve_f
+# the comparisons from the ninth counted on, each whole inside the run
+set comps {}
+set n 0
+set tend [lindex $times end]
+set phi1_edges [measure::crossings $times [dict get $wave ph1] $half rise]
+foreach c $cycles {
+    set tr [lindex $c 0]
+    if {$n >= 8 && $tr + $tref / 2.0 <= $tend} {
+        set tp0 [expr {$tr - ([lindex $c 2] + [lindex $c 3] / 16.0 * $tv)}]
+        set tp1 ""
+        foreach t $phi1_edges { if {$t > $tp0} { set tp1 $t; break } }
+        if {$tp1 eq ""} { error "no phi1 edge after the phi0 edge at $tp0 s" }
+        lappend comps [list $tr $tp0 $tp1 [lindex $c 3]]
+    }
+    incr n
+}
+set law [loopdeck::charge_law $times [dict get $wave i(vpump)] $comps $tv $tref]
+set lpf [loopdeck::lpf_values [dict get $ctx netlist] [dict get $ctx header]]
+set splits {}
+foreach c $cycles { if {[lindex $c 0] >= $w_start} { lappend splits [lindex $c 3] } }
+set splits [lrange $splits end-[expr {$window_periods - 1}] end]
+proc jnum {x} { return [format %.10g $x] }
+proc jlist {xs} { return "\[[join [lmap x $xs {jnum $x}] {, }]\]" }
+set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : ""}]
+set j "\{\"corner\": \"$corner\", \"source\": \"loop bench: its own preset ring decks, the pump's current in its own transient, the lpf cell\",\n"
+append j " \"frac\": [jnum [dict get $ctx ratio]], \"band\": $band, \"icode\": [dict get $p icode], \"vc_lo\": [jnum [dict get $p vc_lo]], \"vc_hi\": [jnum [dict get $p vc_hi]],\n"
+append j " \"curve_v\": [jlist $curve_v], \"curve_f\": [jlist $curve_f],\n"
+append j " \"i16_a\": [jnum [dict get $law i16]], \"iup_a\": [jnum [dict get $law iup]], \"tup_s\": [jnum [dict get $law tup]], \"lock_s\": [jnum [dict get $law lock_s]],\n"
+append j " \"dac_gain\": [jnum [dict get $law dac_gain]], \"bend_k\": \[[join [dict get $law bend_k] {, }]\], \"bend_units\": [jlist [dict get $law bend_units]],\n"
+foreach key {r1_ohm c1_f c2_f r2_ohm c3_f} { append j " \"$key\": [jnum [dict get $lpf $key]]," }
+append j "\n \"splits\": \[[join $splits {, }]\]\}\n"
+deck::spit [file join $dir frac_model_fit.json] $j
+if {[catch {exec python3 [file join $root benches lib frac_model.py] [file join $dir frac_model_fit.json] --periods $window_periods 2>@1} model_out]} {
+    error "benches/lib/frac_model.py failed: $model_out"
+}
+if {![regexp -line {^frac_sideband_model_dbc = (\S+)$} $model_out -> fmodel] || ![regexp -line {^model_cpu_s = (\S+)$} $model_out -> model_cpu]} {
+    error "benches/lib/frac_model.py printed no frac_sideband_model_dbc: $model_out"
+}
+set fit_cpu [expr {$ring_cpu + ([self_cpu] - $cpu_fit0) + $model_cpu}]
+puts "# model fit from this run: [llength $comps] comparisons, 16 Iu [format %.3f [expr {[dict get $law i16] * 1e6}]] uA before the reference edge (a free fit in the interval and k gives [format %.3f [expr {[dict get $law i_fit] * 1e6}]] uA), lock point [format %.2f [expr {[dict get $law lock_s] * 1e12}]] ps, DAC gain [format %.4f [dict get $law dac_gain]], bend [lmap k [dict get $law bend_k] b [dict get $law bend_units] {format %d:%+.3f $k $b}] Iu Tv, [format %.3f [dict get $law rms_fc]] fC rms left; up [format %.3f [expr {[dict get $law iup] * 1e6}]] uA for [format %.1f [expr {[dict get $law tup] * 1e12}]] ps"
+puts "# model fit: the band's curve at [lmap v $curve_v f $curve_f {format {%.4f V %.6f GHz} $v [expr {$f / 1e9}]}] (the point at [format %.4f $vx] V run for it, [format %.1f $ring_cpu] s)"
+foreach line [split $model_out \n] { if {[string index $line 0] eq "#"} { puts $line } }
+foreach o [dict get $law outliers] {
+    puts "# model fit: the comparison at [format %.3f [expr {[lindex $o 0] * 1e9}]] ns departs from the charge's line in k by [format %+.2f [expr {[lindex $o 1] * 1e15}]] fC: left out of the fit (a lost reset race leaves q0 set, docs/failures/loop-ff-frac-sideband.md)"
+}
+
 set devices [loopdeck::devices $ctx loop]
 puts "# band [dict get $p band], icode [dict get $p icode], preset vctrl [format %.4f [dict get $p vctrl0]] V; window [format %.1f [expr {$w_start * 1e9}]] to [format %.1f [expr {$w_stop * 1e9}]] ns"
 puts "# over the window: ratio mean [format %.5f $ratio_mean], the split changed in $moves of [expr {[llength $ks] - 1}] periods"
@@ -150,6 +222,10 @@ if {$phase0_ps >= 50} {
 }
 puts "ref_spur_dbc = [format %.4f $spur]"
 puts "frac_sideband_dbc = [format %.4f $fspur]"
+puts "frac_sideband_model_dbc = [format %.4f $fmodel]"
+puts "loop_dac_gain = [format %.5f [dict get $law dac_gain]]"
+puts "loop_lock_ps = [format %.2f [expr {[dict get $law lock_s] * 1e12}]]"
+puts "charge_outliers = [llength [dict get $law outliers]]"
 puts "phase0_ps = [format %.2f $phase0_ps]"
 # The same first error against the lock probe's lock point (k = 0 at the first comparison): the
 # window's mean departs from it by what the slow tail has left at the window.
@@ -177,4 +253,5 @@ if {[loopdeck::cosim_kind $ctx] eq "ctrl"} {
 puts "devices = $devices"
 puts "sim_ns = [format %.2f [expr {$tstop * 1e9}]]"
 puts "preset_cpu_s = [format %.1f [dict get $p cpu_s]]"
+puts "model_fit_cpu_s = [format %.1f $fit_cpu]"
 puts "cpu_s = [format %.1f $cpu]"

@@ -22,12 +22,26 @@
 #     of the rows picks; `step` measures only the band of its loop's preset.
 #  4. The charge per comparison against k (benches/model/charge.tcl): the unit current as the
 #     transient sees it, the lock point at k = 0, the DAC's gain and bend, the switches' fixed
-#     charge, the cancellation's shape in time, the up pulse width, bb's decision point; at the
-#     icode that the table gives channel 16+1/8's band, cp held at mid-window.
+#     charge, the cancellation's shape in time, the up pulse width; at the icode that the table
+#     gives channel 16+1/8's band, cp held at mid-window. (bb's decision point comes from 5b.)
 #  5. The unit-element spread (benches/model/mismatch.tcl): 30 fixed seeds, every transistor
 #     instance of the bias, the sixteen units and the up source with its own delvtrand from a
 #     15 mV sigma normal law; the units' currents of each seed relative to their mean go to the
 #     model's fractional spur.
+#  5b. The die table (benches/model/die.tcl): the nominal die and the same 30 seeds, every
+#     transistor of the bias, the sixteen units, the up source and the pfd drawn (the pump's
+#     draws are the unit spread's, so its currents are each die's), one deck a die: its lock
+#     point at k = 0, up pulse and bb's decision point (a bisection on t_ref - t_phi0 within the
+#     transient, read to 10 ps); with each seed's units and up source from 5, they go to the
+#     parameters under "die" (the DAC gain the nominal's), and die_table.csv. The nominal die's
+#     decision point less its lock point is the parameters' bb_offset_s. A die whose PFD leaves
+#     a flop set, whose decision point the bisection cannot reach, or whose lock point lies
+#     outside the comparisons that its lock line was drawn through, gives no figures and is
+#     named (a '#' line, die_failed_seeds, the parameters' notes "die_failed", and its own line of
+#     die_table.csv with the reason); bb_offset_min_ps and bb_offset_max_ps are printed only when
+#     every seed gave one. MODEL_DIE_JOBS (3 unless set) runs that many die decks at once;
+#     MODEL_FIG_JOBS (4 unless set) shares the trim's cold starts of model/figures.py among
+#     that many processes.
 #  6. The filter: R1, C1, C2, R2 and C3 of the lpf cell in $SIGNOFF_NETLIST, times this corner's
 #     rfac and cfac from $SIGNOFF_HEADER; and R1 with the fast-lock switch on (and off, a check),
 #     from the cell's impedance at cp at mid-window (benches/model/fastlock.tcl).
@@ -41,8 +55,8 @@
 # `step` measures only what its comparison needs, in the same run and at the same corner: 1 and 2
 # as above; the loop deck's preset (loopdeck::preset: band, vctrl0, icode, the bias's operating
 # point, the lock point); in 3 the preset's band alone over the window; in 4 the charge at
-# k = 0, 8 and 16 with a two-point bb sweep (the model's step reads no bb), no unit spread (5) and
-# no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
+# k = 0, 8 and 16 with a two-point bb sweep (the model's step reads no bb), no unit spread (5),
+# no die table (5b) and no noise (8), and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
 # corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
 # (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
 # then every later reference edge 20 ps late (or not) for 24 periods (96 ns; the model's
@@ -56,10 +70,11 @@
 # step's move over the last period before the step (docs/failures/model-step-start-drift.md).
 #
 # Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
-# ngspice run and of the model's Python; for `step`, step_tran_cpu_s is the two transients'.
+# ngspice run and of the model's Python (die_cpu_s the die table's share); for `step`,
+# step_tran_cpu_s is the two transients'.
 
 set root [pwd]
-foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/fastlock.tcl} {
+foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/die.tcl benches/model/fastlock.tcl} {
     if {![file isfile [file join $root $f]]} { puts "model: FAIL: no $f under $root: run in the project's root"; exit 1 }
     source [file join $root $f]
 }
@@ -309,7 +324,8 @@ if {[catch {
     # sweep reaches 720 ps: the pfd's bb replica decides 23 to 55 ps after the lock point of k = 0,
     # between 580 and 600 ps at tt and ss (docs/failures/pfd-bb-decision-point.md), so a sweep that
     # ended at 600 ps could miss its fall.
-    set bbds [expr {$mode eq "model" ? {440e-12 480e-12 520e-12 560e-12 600e-12 640e-12 680e-12 720e-12} : {440e-12 720e-12}}]
+    # (bench model: no sweep; the decision point comes from the die table's bisection, below)
+    set bbds [expr {$mode eq "model" ? {} : {440e-12 720e-12}}]
     set ch [charge::run $header $netlist $root [file join $dir charge] -icode $icode_c -vcp $vc_mid -ks {0 8 16} \
         -bbds $bbds -tmax 2p]
     set cpu [expr {$cpu + [dict get $ch cpu_s]}]
@@ -317,7 +333,7 @@ if {[catch {
     set tv 250e-12
     puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps ([format %.1f [dict get $ch cpu_s]] s)"
     puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
-    puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps); bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])"
+    puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps)[expr {[dict get $ch bb_point] ne {} ? "; bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])" : {}}]"
     puts "dac_gain = [format %.5f [dict get $ch gain]]"
     puts "lock0_ps = [format %.3f [expr {[dict get $ch lock0] * 1e12}]]"
 
@@ -334,6 +350,56 @@ if {[catch {
     puts "unit_sigma_pct = [format %.3f [expr {100 * [dict get $mm unit_sigma]}]]"
     puts "iup_sigma_pct = [format %.3f [expr {100 * [dict get $mm iup_sigma]}]]"
     puts "icp_sigma_pct = [format %.3f [expr {100 * [dict get $mm icp_sigma]}]]"
+
+    # 5b. the die table (benches/model/die.tcl): the same seeds, every transistor of the pump and
+    # of the pfd drawn; each seed's lock point, up pulse and bb's decision point from one deck
+    set bops [dict get $mm bias_op]
+    dict set bops 0 $bop
+    # decks at once: MODEL_DIE_JOBS (3 unless set; one ngspice thread each): with one the bench
+    # at tt ran close to its then 40-minute limit (35 min with two, 2026-12-20 10:21 UTC); with
+    # two the die table took 8 minutes of the bench's 36 at tt and three 17 of 31 at ff
+    # (development runs of 2026-12-20 13:26 UTC, the machine shared with three other benches)
+    set djobs [expr {[info exists env(MODEL_DIE_JOBS)] && $env(MODEL_DIE_JOBS) ne "" ? $env(MODEL_DIE_JOBS) : 3}]
+    if {![string is integer -strict $djobs] || $djobs < 1 || $djobs > 8} { error "MODEL_DIE_JOBS must be a whole number from 1 to 8, not '$djobs'" }
+    set drows [die::run $header $netlist [file join $dir die] -seeds [dict keys [dict get $mm currents]] -icode $icode_c -vcp $vc_mid -bias_op $bops -jobs $djobs]
+    set cpu [expr {$cpu + $die::cpu}]
+    lassign [die::merge $drows [dict get $mm currents] [lindex $iup_ratios $icode_c]] die_rows die_failed
+    set d0 [lindex $die_rows 0]
+    set ncomps [tcl::mathop::+ {*}[lmap r $drows {dict get $r comparisons}]]
+    set seeds [dict keys [dict get $mm currents]]
+    set nwide [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] wide]]
+    puts "# die table: the nominal die and seeds [lindex $seeds 0] to [lindex $seeds end] (the unit spread's), delvtrand sigma 15 mV on every transistor of the bias, sixteen units, up source and pfd ([die::devices $netlist] a die), icode $icode_c, cp at mid-window, k = 0; [llength $drows] dies, $ncomps comparisons of 4 ns, largest step [format %.0f [expr {$die::tmax * 1e12}]] ps, $djobs deck(s) at once, [format %.1f $die::cpu] s"
+    set nmed [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] medium]]
+    puts "# die table: each deck starts from a DC operating point of the whole die; the nominal die: $die::nsettle0 settling comparisons, a bisection of $die::nbisect on t_ref - t_phi0 from [format %.0f [expr {$die::c0 * 1e12}]] ps; the seeds: $die::nsettle settling comparisons (the last two their lock line), a bisection of $die::nbisect_c from their replica's delay plus the nominal's sampler share ($nmed seeds beyond its reach ran again with a bisection of $die::nbisect_m from [format %.0f [expr {$die::shift_m * 1e12}]] ps beyond, $nwide with the nominal's)"
+    puts "# die table: the nominal die: L0 [format %.2f [expr {[dict get $d0 lock_s] * 1e12}]] ps (the charge deck's [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps), Tup [format %.2f [expr {[dict get $d0 tup_s] * 1e12}]] ps, bb decides at [format %.1f [expr {[dict get $d0 bb_point_s] * 1e12}]] ps (bisection bracket [format %.1f [expr {[dict get $d0 bb_bracket_s] * 1e12}]] ps), [format %+.1f [expr {[dict get $d0 bb_offset_s] * 1e12}]] ps after its L0"
+    puts "# die table: dac_gain of every seed is the nominal's (the charge deck's [format %.4f [dict get $ch gain]]), not measured per seed"
+    foreach r $die_failed { puts "# die table: seed [dict get $r seed] gave no figures: [dict get $r failed]" }
+    set starts [lmap r $die_rows {dict get $r op}]
+    puts "# die table: operating points of the measured dies: [llength [lsearch -all -exact $starts src]] by source stepping, [llength [lsearch -all -exact $starts gmin]] by gmin stepping, [llength [lsearch -all -exact $starts uic]] none (from uic, $die::nsettle_uic settling comparisons)"
+    deck::spit [file join $dir die_table.csv] [die::csv $die_rows $die_failed]
+    puts "bb_offset_ps = [format %.2f [expr {[dict get $d0 bb_offset_s] * 1e12}]]"
+    puts "die_cpu_s = [format %.1f $die::cpu]"
+    puts "die_failed_seeds = [llength $die_failed]"
+    if {[llength $die_rows] > 2} {
+        lassign [die::offset_range $die_rows] omin omax
+        set locks [lmap r [lrange $die_rows 1 end] {dict get $r lock_s}]
+        set tups [lmap r [lrange $die_rows 1 end] {dict get $r tup_s}]
+        set left [tcl::mathfunc::max {*}[lmap r [lrange $die_rows 1 end] {expr {abs([dict get $r drift_s])}}]]
+        puts "# die table: settling left: the up pulse moved by at most [format %.2f [expr {$left * 1e12}]] ps from the first to the last comparison of a seed's bisection"
+        puts "die_settling_left_ps = [format %.3f [expr {$left * 1e12}]]"
+        puts "# die table: over the [expr {[llength $die_rows] - 1}] seeds measured, bb's decision point less L0 [format %+.1f [expr {$omin * 1e12}]] to [format %+.1f [expr {$omax * 1e12}]] ps, L0 [format %.1f [expr {[tcl::mathfunc::min {*}$locks] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$locks] * 1e12}]] ps, Tup [format %.1f [expr {[tcl::mathfunc::min {*}$tups] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$tups] * 1e12}]] ps"
+        foreach {ghz tvv} {6.0 166.667e-12 4.0 250e-12 3.0 333.333e-12} {
+            lassign [die::inside $die_rows $tvv 0.1 0.9] nin nof
+            puts "# die table: at [format %.1f $ghz] GHz (Tv [format %.1f [expr {$tvv * 1e12}]] ps) $nin of $nof seeds decide strictly inside L0 + 0.1 Tv .. L0 + 0.9 Tv ([format %.1f [expr {0.1 * $tvv * 1e12}]] to [format %.1f [expr {0.9 * $tvv * 1e12}]] ps)"
+        }
+        # the spread over the 30 seeds is a figure only when every seed gave one
+        if {![llength $die_failed]} {
+            puts "bb_offset_min_ps = [format %.2f [expr {$omin * 1e12}]]"
+            puts "bb_offset_max_ps = [format %.2f [expr {$omax * 1e12}]]"
+        } else {
+            puts "# die table: no bb_offset_min_ps or bb_offset_max_ps: [llength $die_failed] of the seeds gave no figures"
+        }
+    }
     }
 
     # 6. the filter
@@ -382,12 +448,16 @@ if {[catch {
     append j " \"iu_a\": [jlist [lmap x $iu_a {expr {$x * $scale}}]],\n"
     append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
     append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
-    append j " \"bb_offset_s\": [jnum [expr {[dict get $ch bb_point] - [dict get $ch lock0]}]],\n"
+    # the nominal decision point: the die table's seed 0 (a bisection, 10 ps bracket), against its
+    # own L0; the step bench runs no die table and keeps its two-point sweep's
+    set bbo [expr {$mode eq "model" ? [dict get $d0 bb_offset_s] : [dict get $ch bb_point] - [dict get $ch lock0]}]
+    append j " \"bb_offset_s\": [jnum $bbo],\n"
     append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2], \"r2_ohm\": [jnum $r2], \"c3_f\": [jnum $c3], \"r1f_ohm\": [jnum $r1f],\n"
     append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
     append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
+    if {$mode eq "model" && [llength $die_rows] > 1} { append j " \"die\": [die::json $die_rows [dict get $ch gain]],\n" }
     append j " \"fref_hz\": 250000000.0,\n"
-    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac]\}\n\}\n"
+    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac][expr {$mode eq "model" ? ", [die::notes_json $die_failed]" : ""}]\}\n\}\n"
     set params [file join $dir model_params.json]
     deck::spit $params $j
 

@@ -13,24 +13,29 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 
 # clk_div: phi0, the divider edge retimed to the VCO (the retimer's first flop), at the
 # reference's rate in lock. The loop holds phi0 ahead of the reference edge by its lock offset:
-# the loop bench's lock_offset_ps, 508 to 566 ps over the corners (its runs at 0.15 fF, ff and
-# ss the ends), and in a fractional channel the residue moves phi0 earlier by up to one VCO
-# period (the divider edge is early by residue / 2^16 periods; at most 333 ps at 3.0 GHz).
-# The edge is placed at the mean of those ends, (508 + 566 + 333) / 2 = 704 ps ahead, and the
-# spread of +-350 ps about it is this clock's uncertainty against clk_ref (below). phi0 is high
+# the loop bench's lock_offset_ps, 516.5 (ff) to 566.0 ps (ss) over the corners on the pfd cell
+# as drawn now (its runs of 2026-12-20 at 0.15 fF: ff and tt on a scratch copy of the design,
+# ss in a development run, 13:26 UTC; tt 549.3 ps). A comparison's own timing moves phi0 earlier
+# by tau VCO periods, tau the accumulator's residue less the DAC-gain trim's dither phase
+# (rtl/dac_trim.sv): at N >= 14 the dither's phase w_n - 2 w_n-1 + w_n-2 lies within +-2
+# periods, so tau runs from -2 to 3, at Tv <= 285.7 ps (3.5 GHz and up): phi0 leads by -54.9
+# to 1423.1 ps; below N = 14 the first-order phase lies within +-1 period, tau from -1 to 2 at
+# Tv <= 333.3 ps: 183.2 to 1232.7 ps. The edge is placed at the mean of the whole range,
+# (-54.9 + 1423.1) / 2 = 684 ps ahead, and the spread of +-740 ps about it is this clock's
+# uncertainty against clk_ref (below). phi0 is high
 # for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
 # search, a channel hop) the two clocks keep no phase: the divider count crosses through a
 # Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
 # calibration fraction) is at worst taken a cycle late.
-set phi0_lead 704.0
+set phi0_lead 684.0
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
 # Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
-# far less in lock), and between the two clocks the phase spread above (350 ps) besides.
+# far less in lock), and between the two clocks the phase spread above (740 ps) besides.
 set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
-set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 370
-set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 370
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 760
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 760
 set_clock_transition 20 [get_clocks {clk_ref clk_div}]
 
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
@@ -69,22 +74,28 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 
 # ---------------------------------------------------------------- outputs to the core
 # k, band, icode, hold and fast change on the reference's falling edge and must settle before
-# the next comparison: phi0 comes up to 566 + 333 = 899 ps ahead of the reference edge (above),
-# and the core's drvi inverter and the unit's switch take 100 ps more (spice/pfddac.sp: k
-# changes while no unit conducts), so they are required 1000 ps before the rising edge. They
-# may not change until the comparison's units have stopped: the reset ends Tup after the
-# reference edge (523 ps at ss, the pfd cell), 600 ps with its own delay.
+# the next comparison: phi0 comes up to 1423 ps ahead of the reference edge (above), and the
+# core's drvi inverter and the unit's switch take 100 ps more (spice/pfddac.sp: k changes while
+# no unit conducts), so they are required 1524 ps before the rising edge. They may not change
+# until the comparison's units have stopped: the reset comes Tup after the later of the
+# reference and phi1 (Tup 535 ps at ss, the pfd cell as drawn now; phi1 up to 55 + 286 = 341 ps
+# after the reference when the dither puts phi0 after it), so 900 ps after the reference edge.
 set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
-set_output_delay -clock clk_ref -max 1000 $core_ref_outputs
-set_output_delay -clock clk_ref -min -600 $core_ref_outputs
+set_output_delay -clock clk_ref -max 1524 $core_ref_outputs
+set_output_delay -clock clk_ref -min -900 $core_ref_outputs
 
 # ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
 # points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the
-# next div edge, which comes half a period before phi0; so it must settle within (N - 8) Tv of
-# phi0, least at N = 12 and 3.0 GHz: 1333 ps, of which the core's drv buffer takes 50 ps. It
-# is required 4000 - 1283 = 2717 ps before the next phi0 edge. The previous ratio's last taking
-# point lies 2 Tv before phi0, so any change after phi0 itself is safe (-min 0).
-set_output_delay -clock clk_div -max 2717 [get_ports {ratio[*]}]
+# next div edge, which comes half a period before phi0; so it must settle within (L - 8) Tv of
+# phi0, L the length of the divider cycle then running, in VCO periods. The DAC-gain trim's
+# dither (rtl/dac_trim.sv) moves the accumulator's carries, so L runs from N - 4 to N + 5 at
+# N >= 14 and from N - 2 to N + 3 below (rtl/frac_acc.sv): L >= 10 at every N of 12 to 24, and
+# the least budget is 2 Tv at N = 14, whose VCO runs at 3.5 GHz or more (Tv <= 286 ps): 571 ps
+# (N = 12 at 3.0 GHz, L >= 10: 667 ps; N = 13, L >= 11: 923 ps). The core's drv buffer takes
+# 50 ps of it, so the ratio is required 4000 - 521 = 3479 ps before the next phi0 edge. The
+# previous ratio's last taking point lies 2 Tv before phi0, so any change after phi0 itself is
+# safe (-min 0).
+set_output_delay -clock clk_div -max 3479 [get_ports {ratio[*]}]
 set_output_delay -clock clk_div -min 0 [get_ports {ratio[*]}]
 
 # ---------------------------------------------------------------- outputs to the tile

@@ -1,33 +1,42 @@
 #!/usr/bin/env python3
-"""The DAC-gain trim of the logic (rtl/dac_trim.sv), the same algorithm in Python for the model's
-fractional spur. Its parameters are the module's parameter defaults, read from that file's
-`parameter int NAME = VALUE` lines (none is copied here); its steps are the file's header and
-its registers, in integers as the logic keeps them:
+"""The DAC-gain trim of the logic (rtl/dac_trim.sv) in Python, bit for bit where the logic is
+integer, for the model's fractional spur. Its parameters are the module's parameter defaults, read
+from that file's `parameter int NAME = VALUE` lines (none is copied here); the algorithm is the
+module's header:
 
-  While the trim runs (cal_f = 1) the accumulator takes the calibration fraction F_CAL with the
-  channel's N. bb and the residue r of each comparison are paired.
-  0. Reach: the gain word at gain_init, 4 TRIM_SETTLE cycles (the loop moves to F_CAL), one block
-     of TRIM_BLOCK comparisons counts n = sum of bb. n < TRIM_MARGIN or n > TRIM_BLOCK -
-     TRIM_MARGIN: dp_fail, gain = gain_init, done.
-  1. Newton's iteration, a = gain_init first, the block just counted as n_hi: the word a_lo =
-     a - (a >> TRIM_DSH), TRIM_SETTLE cycles, a block counts n_lo and S (the residue sum in whole
-     cycles); drop = n_lo - n_hi, corr = (S >> TRIM_DSH) - drop, and
-        a_new = a - (a >> 2)                              when n_hi < TRIM_MARGIN,
-                a + (a corr >> (LB - TRIM_DSH - 1))       when corr >= 0 (under-cancelled),
-                a + (a corr >> (LB - TRIM_DSH))           when corr < 0 (over: half a step),
-     (LB = log2 TRIM_BLOCK, >> arithmetic; from iteration TRIM_FINE on, counted from 0, each
-     shift one more: the fine steps, half of these), limited to a +- (a >> 2), then clamped to
-     0 .. 2^GAIN_W - 1 (a clamp saturates and ends). After TRIM_ITERS iterations, or a clamp, the
-     trim ends; sat also when the result is all ones, below TRIM_MIN or above TRIM_MAX. Otherwise the next
-     iteration: TRIM_SETTLE cycles at the new a, a block counts n_hi.
-  2. The gain stays; cal_f falls and the accumulator takes F again.
+  A sign-error LMS on the gain word. The dither generator (xorshift32 of fixed seed, w_n = the top
+  16 bits of its state) gives the phase phi_n = w_n - 2 w_(n-1) + w_(n-2) at N >= ORD2_N, and
+  w_n - w_(n-1) below (in 1/65536 of a VCO period; its first difference is added to the
+  accumulator's input, which moves the divider's cycles by -4 .. +5, or -2 .. +3, whole VCO
+  periods), so the residue r_n =
+  (r0_n + phi_n) mod 1 is uniform and independent of each single w and of the residues before.
+  Per comparison n, from (bb_n, r_n, phi_n, e_n) with e12_n the split's remainder after it (its
+  top 12 bits):
+      tau_n = r_n - phi_n               the comparison's own timing in VCO periods (r0_n - carry)
+      z_n   = r_n - e12_n - 30720       the regressor: the residue, less the split's remainder
+                                        that it drives, zero-mean
+      gate  = |tau_n - T| < 2^GW        T: the threshold tracker (bb's decision point in tau)
+      W    += (bb_n ? Z : -Z) >>> mu    when gated, bb's duty D at the gate within DLO .. DHI
+                                        (of 1024: bb not a constant there), after the warm-up
+                                        (W: the word, WF fraction bits, clamped to its range)
+      D    += ((bb_n << 10) - D + 2^(DS-1)) >>> DS when gated (rounded: a constant bb leaves D
+                                        at 32 or 993, outside DLO .. DHI = 48 .. 976)
+      T    += 2^TS when bb_n and tau_n > T;  T -= 2^TS when not bb_n and tau_n < T
+      Z    <- Z + z_(n-1) - (Z >>> ZL)  (Z sums z over lags 2, 3, ... with weight (1 - 2^-ZL)^k)
+  mu = MU0 for the first N0 comparisons of the cold start, MU1 to N1, MU2 to N_COLD; then the
+  cold start is done (done = 1; sat when the word lies outside TRIM_MIN .. TRIM_MAX or W reached
+  an end; dp_fail, and the word back to gain_init, when fewer than TRIM_MARGIN updates were made:
+  bb was a constant at its threshold), and it tracks on with MU_T; below N = ORD2_N it holds the
+  word after the cold start, its dither off.
 
-update(bb, q, r) is called once a comparison and returns the gain (1.0 = unity) of the next one;
-cal_f says whether the accumulator takes word() (F_CAL) at the next divider edge. As in the logic,
-bb and r reach the counts one comparison late (the module's registers bb_s and r_s), and a new
-word reaches the residue modulator one comparison after the trim sets it (deltatile_ctrl's
-falling-edge register gain_q): update() takes the previous call's pair and returns the word that
-the previous call set.
+step(bb, r, phi, e12) is the module's registered update for one comparison's quadruple. In the
+loop (model/pll.py simulate), dither() is called once a divider cycle before the accumulator adds
+(it returns the value that the accumulator adds besides F), and update(bb, q, r) once a
+comparison after the split, with split_e (the split's remainder, 0..1 of a unit) set by
+simulate: as in the logic, the quadruple reaches the update one comparison late (the module's
+registers bb_s, r_s, phi_s, e_s), and a new word reaches the residue modulator one comparison
+after the trim sets it (deltatile_ctrl's falling-edge register gain_q): update() takes the
+previous call's quadruple and returns the word that the previous call set.
 """
 
 import re
@@ -35,126 +44,152 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dac_trim.sv"
-NAMES = ("GAIN_W", "GAIN_FRAC", "TRIM_SETTLE", "TRIM_BLOCK", "TRIM_MARGIN", "TRIM_DSH", "TRIM_ITERS",
-         "TRIM_FINE", "TRIM_MIN", "TRIM_MAX", "F_CAL")
+NAMES = ("GAIN_W", "GAIN_FRAC", "WF", "ZL", "TS", "GW", "DS", "DLO", "DHI", "MU0", "MU1", "MU2",
+         "MU_T", "N0", "N1", "N_COLD", "WARM", "TRIM_MARGIN", "TRIM_MIN", "TRIM_MAX", "SEED", "ORD2_N")
+M32 = 0xFFFFFFFF
 
 
 def read_parameters(path=RTL):
-    """The module's parameter defaults, from its `parameter int NAME = VALUE` lines."""
+    """The module's parameter defaults, from its `parameter int NAME = VALUE` lines (decimal)."""
     text = Path(path).read_text()
     found = {name: int(value) for name, value in re.findall(r"parameter\s+int\s+(\w+)\s*=\s*(\d+)", text)}
     missing = [n for n in NAMES if n not in found]
     if missing:
         raise ValueError(f"{path}: no default for {', '.join(missing)}")
     out = {n: found[n] for n in NAMES}
-    block = out["TRIM_BLOCK"]
-    if block < 2 or block & (block - 1):
-        raise ValueError(f"{path}: TRIM_BLOCK {block} is not a power of two")
+    if not 0 < out["SEED"] <= M32:
+        raise ValueError(f"{path}: SEED {out['SEED']} is not a nonzero 32-bit word")
+    if not (0 < out["WARM"] < out["N0"] <= out["N1"] <= out["N_COLD"] < (1 << 20)):
+        raise ValueError(f"{path}: the schedule WARM < N0 <= N1 <= N_COLD < 2^20 does not hold")
+    if not out["TRIM_MIN"] < out["TRIM_MAX"] < (1 << out["GAIN_W"]):
+        raise ValueError(f"{path}: TRIM_MIN {out['TRIM_MIN']} .. TRIM_MAX {out['TRIM_MAX']} is not a range of the word")
     return out
 
 
+def xorshift32(x):
+    """One step of the dither generator (rtl/dac_trim.sv: x ^= x << 13; x ^= x >> 17; x ^= x << 5)."""
+    x ^= (x << 13) & M32
+    x ^= x >> 17
+    x ^= (x << 5) & M32
+    return x
+
+
 class DacTrim:
-    def __init__(self, params=None, gain_init=None):
+    def __init__(self, params=None, gain_init=None, n_int=16):
         self.p = read_parameters() if params is None else dict(params)
         p = self.p
+        self.order2 = int(n_int) >= p["ORD2_N"]
         self.unity = 1 << p["GAIN_FRAC"]
         self.gain_init = self.unity if gain_init is None else int(gain_init)
-        self.lb = p["TRIM_BLOCK"].bit_length() - 1
-        self.top = (1 << p["GAIN_W"]) - 1
-        self.a = self.gain_init
-        self.word_ = self.gain_init          # the gain word applied
-        self.cal_f = True
-        self.state, self.cyc = "p_settle", 0
-        self.n_bb = 0
-        self.s_res = 0                        # the residue sum, 16 fraction bits
-        self.n_hi = 0
-        self.iters = 0
+        self.top = (1 << (p["GAIN_W"] + p["WF"])) - 1
+        self.W = self.gain_init << p["WF"]
+        self.T = 0
+        self.D = 512
+        self.Z = 0
+        self.zp = 0
+        self.k = 0
+        self.n_upd = 0
+        self.hit_end = False
         self.done = self.sat = self.dp_fail = False
+        self.frozen = False
         self.result = None
-        self.late = (0, 0.0)                  # bb_s, r_s: the previous comparison's pair
+        self.done_at = None
+        # the dither generator: state, the last three w, the phase it has added
+        self.x = p["SEED"]
+        self.w = [0, 0, 0]
+        self.phi = 0
+        self.split_e = 0.0
+        self.late = None                      # the previous comparison's quadruple
         self.applied = self.gain()            # gain_q: the word of the previous update
 
-    def update(self, bb, q, r):
-        """One comparison: the trim's step on the previous comparison's pair; the gain that the
-        residue modulator applies next (the word set one update before)."""
-        (bb_s, r_s), self.late = self.late, (bb, r)
-        applied, self.applied = self.applied, self._update(bb_s, q, r_s)
-        return applied
+    # --------------------------------------------------------------------- the dither
+    def dither(self):
+        """The accumulator's added input for this divider cycle (signed, in 1/65536 of a VCO
+        period): the first difference of the phase w_n - 2 w_(n-1) + w_(n-2) (w_n - w_(n-1)
+        below N = ORD2_N); the words are 0 (and the generator stands) once a cold start has ended
+        with dp_fail (frozen), and after the cold start below N = ORD2_N."""
+        if self.frozen or (self.done and not self.order2):
+            wn = 0
+        else:
+            self.x = xorshift32(self.x)
+            wn = self.x >> 16
+        w1, w2, w3 = self.w
+        dd = wn - 3 * w1 + 3 * w2 - w3 if self.order2 else wn - 2 * w1 + w2
+        self.w = [wn, w1, w2]
+        self.phi += dd
+        return dd
+
+    # --------------------------------------------------------------------- the update
+    def word(self):
+        return self.W >> self.p["WF"]
 
     def gain(self):
-        return self.word_ / self.unity
+        return self.word() / self.unity
 
-    def word(self):
-        """The calibration fraction, for the accumulator while cal_f."""
-        return self.p["F_CAL"]
+    def update(self, bb, q, r):
+        """One comparison in the loop: the step on the previous comparison's quadruple; the gain
+        that the residue modulator applies next (the word set one update before)."""
+        quad = (int(bb), int(round(r * 65536)) & 0xFFFF, self.phi, int(self.split_e * 4096) & 0xFFF)
+        prev, self.late = self.late, quad
+        if prev is not None:
+            self.step(*prev)
+        applied, self.applied = self.applied, self.gain()
+        return applied
 
-    def _update(self, bb, q, r):
+    def step(self, bb, r, phi, e12):
+        """The module's update for one comparison: bb (0/1), r (16 bits), phi (signed), e12 (12
+        bits). Returns the word."""
         p = self.p
+        tau = r - phi
+        z = r - e12 - 30720
+        Z = self.Z
+        gate = abs(tau - self.T) < (1 << p["GW"])
+        live = p["DLO"] <= self.D <= p["DHI"]
+        k = self.k
         if self.done:
-            return self.gain()
-        if self.state.endswith("settle"):
-            need = 4 * p["TRIM_SETTLE"] if self.state == "p_settle" else p["TRIM_SETTLE"]
-            self.n_bb, self.s_res = 0, 0
-            self.cyc += 1
-            if self.cyc >= need:
-                self.cyc = 0
-                self.state = self.state[0] + "_count"
-            return self.gain()
-        self.n_bb += int(bb)
-        self.s_res += int(r * 65536)
-        self.cyc += 1
-        if self.cyc < p["TRIM_BLOCK"]:
-            return self.gain()
-        self.cyc = 0
-        n = self.n_bb
-        if self.state == "p_count":
-            if n < p["TRIM_MARGIN"] or n > p["TRIM_BLOCK"] - p["TRIM_MARGIN"]:
-                self.dp_fail = True
-                self.word_ = self.gain_init
-                return self._finish()
-            self.n_hi = n
-            return self._low()
-        if self.state == "h_count":
-            self.n_hi = n
-            return self._low()
-        # the block at a_lo: Newton's step
-        a, dsh = self.a, p["TRIM_DSH"]
-        drop = n - self.n_hi
-        corr = ((self.s_res >> 16) >> dsh) - drop
-        fine = 1 if self.iters >= p["TRIM_FINE"] else 0
-        if self.n_hi < p["TRIM_MARGIN"]:
-            a_new = a - (a >> 2)
-        elif corr >= 0:
-            a_new = a + ((a * corr) >> (self.lb - dsh - 1 + fine))
+            mu = p["MU_T"]
+        elif k < p["N0"]:
+            mu = p["MU0"]
+        elif k < p["N1"]:
+            mu = p["MU1"]
         else:
-            a_new = a + ((a * corr) >> (self.lb - dsh + fine))
-        a_mv = min(max(a_new, a - (a >> 2)), a + (a >> 2))
-        clamp = a_mv < 0 or a_mv > self.top
-        a_next = 0 if a_mv < 0 else self.top if clamp else a_mv
-        self.a = a_next
-        self.word_ = a_next
-        if clamp:
-            self.sat = True
-        self.iters += 1
-        if self.iters == p["TRIM_ITERS"] or clamp:
-            if a_next == self.top or a_next < p["TRIM_MIN"] or a_next > p["TRIM_MAX"]:
-                self.sat = True
-            return self._finish()
-        self.state = "h_settle"
-        return self.gain()
-
-    def _low(self):
-        self.word_ = self.a - (self.a >> self.p["TRIM_DSH"])
-        self.state = "l_settle"
-        return self.gain()
+            mu = p["MU2"]
+        if gate and live and k >= p["WARM"] and not self.frozen and (self.order2 or not self.done):
+            W = self.W + ((Z if bb else -Z) >> mu)
+            if W < 0:
+                W, self.hit_end = 0, True
+            elif W > self.top:
+                W, self.hit_end = self.top, True
+            self.W = W
+            if not self.done:
+                self.n_upd = min(self.n_upd + 1, 0xFFFF)
+        if gate:
+            self.D += ((bb << 10) - self.D + (1 << (p["DS"] - 1))) >> p["DS"]
+        if bb and tau > self.T:
+            self.T += 1 << p["TS"]
+        elif not bb and tau < self.T:
+            self.T -= 1 << p["TS"]
+        self.Z = Z + self.zp - (Z >> p["ZL"])
+        self.zp = z
+        self.k = k + 1 if k < p["N_COLD"] else k
+        if not self.done and self.k == p["N_COLD"]:
+            self._finish()
+        return self.word()
 
     def _finish(self):
-        self.result = self.word_
+        p = self.p
         self.done = True
-        self.cal_f = False
-        return self.gain()
+        self.done_at = self.k
+        if self.n_upd < p["TRIM_MARGIN"]:
+            self.dp_fail = True
+            self.frozen = True
+            self.W = self.gain_init << p["WF"]
+        else:
+            w = self.word()
+            self.sat = self.hit_end or w < p["TRIM_MIN"] or w > p["TRIM_MAX"]
+        self.result = self.word()
 
     def length(self):
-        """The trim's length in comparisons (TRIM_ITERS iterations), and a few more."""
-        p = self.p
-        return 4 * p["TRIM_SETTLE"] + p["TRIM_BLOCK"] + (2 * p["TRIM_ITERS"] - 1) * (p["TRIM_SETTLE"] + p["TRIM_BLOCK"]) + 8
+        """The cold start's length in comparisons, and a few more (the quadruple's and the word's
+        registers)."""
+        return self.p["N_COLD"] + 4

@@ -16,12 +16,28 @@ measured at this corner in the same run (its model_params.json), by the phase-do
       starts (rtl/fast_lock.sv: FAST_CYCLES reference cycles at the pump code FAST_ICODE with R1
       at the bench's r1f_ohm, rtl/regs.sv's reset values; none when the parameters have no
       r1f_ohm). settle_nofast_ns: the same step with the mode off (CTRL.FAST_EN = 0).
-  frac_spur_dbc (and frac_spur_dwa_dbc, frac_spur_thermo_dbc)
-      channel 16+1/64, the sideband at 3.906 MHz after the DAC-gain trim has converged (the
-      algorithm of rtl/dac_trim.sv, its parameters read from that file, model/dac_trim.py), with
-      the unit currents of each measured mismatch seed; the worst over the seeds, with the
-      dynamic matching (data-weighted averaging) and with the plain thermometer. The row's figure
-      is the product's setting: dynamic matching on.
+  frac_spur_dbc (and frac_spur_dwa_dbc, frac_spur_tracking_dbc, frac_spur_thermo_dbc)
+      channel 16+1/64, the sideband at 3.906 MHz after the DAC-gain trim's cold start (the
+      algorithm of rtl/dac_trim.sv, its parameters read from that file, model/dac_trim.py: its
+      dither on, at the channel's own fraction), with the unit currents of each measured
+      mismatch seed and dynamic matching (data-weighted averaging), the worst over the seeds: at
+      the trimmed word held with the dither off (the row's figure: what the word alone leaves),
+      while the trim tracks with its dither on (the product in lock; the dither turns the
+      residue's pattern into noise), and with the plain thermometer at the word trimmed with
+      dynamic matching.
+  frac_spur_die_dbc
+      the same spur (the word held, the dither off) for each seed of a whole die's mismatch (the
+      parameters' "die" list: units, up source, lock point, up pulse, decision point and DAC gain
+      of each seed), each trimmed on its own copy of the parameters; the worst over the seeds
+      that have figures, named in a '#' line that says over how many of how many.
+      frac_spur_die_missing: the seeds without figures (the parameters' notes "die_failed"), each
+      named with its reason in a '#' line; frac_spur_die_dp_fail: the seeds whose trim saw bb
+      never toggle at its threshold (the word stays), frac_spur_die_off_1pct: those whose word
+      ends more than 1 % from exact, each named in a '#' line. frac_spur_die.csv in the output
+      folder (seed, word, exact word, error %, convergence time to within 1 % of exact, spur held
+      and tracking; a seed without figures with its reason and no figure). No "die" list: no
+      figure (the '#' line says so); a "die" list without the notes' "die_failed", or garbled
+      notes: no figure either.
   qn_suppression_db
       the output phase noise at 10 MHz (the mean PSD over 8 to 12 MHz) with the share active
       (the trimmed gain 1 / dac_gain, equal units) against the same loop with the share held at
@@ -32,11 +48,18 @@ measured at this corner in the same run (its model_params.json), by the phase-do
       bench's noise sources through this model's transfers at 4.00390625 GHz.
 
 Usage: python3 model/figures.py PARAMS.json [--noise NOISE.json] [--out DIR]
+
+MODEL_FIG_JOBS (4 unless set, 1 to 8): the processes among which the seeds of frac_spur and of
+frac_spur_die are shared; each seed's cold start is the same whatever the process, and the rows
+come back in the seeds' order, so the figures do not depend on it.
 """
 
 import argparse
+import concurrent.futures
 import json
 import math
+import multiprocessing
+import os
 import sys
 import time
 from pathlib import Path
@@ -87,29 +110,170 @@ def settle(p, table, fast=None):
     raise ValueError(f"band {band} ({lo / 1e9:.3f} to {hi / 1e9:.3f} GHz) holds neither a 5 % step up nor down from 16+1/8")
 
 
-def frac_spur(p, table, seeds):
-    n, f = 16, 1 / 64
-    fc = (n + f) * p.fref_hz
+SPUR_N, SPUR_F = 16, 1 / 64
+
+
+def trimmed(p, band, icode, units, dwa=True, params=None):
+    """The trim's cold start on one set of units (rtl/dac_trim.sv's algorithm, model/dac_trim.py),
+    and 1024 comparisons of tracking after it: (trim, the spur while it tracks with its dither on
+    (dBc), the applied gain per comparison over the cold start)."""
+    fc = (SPUR_N + SPUR_F) * p.fref_hz
+    trim = dac_trim.DacTrim(params)
+    n_cold = trim.length()
+    res = pll.simulate(p, SPUR_N, SPUR_F, band, icode, n_cold + 1024, units=units, dwa=dwa, trim=trim)
+    if not trim.done:
+        raise ValueError("the trim's cold start did not end within its length")
+    s_track = pll.spur_dbc(res["theta"][n_cold:], p.fref_hz, p.fref_hz / 64, fc)
+    return trim, s_track, res["gain"][:n_cold]
+
+
+def fixed_spur(p, band, icode, units, g, dwa=True):
+    """The spur at 16+1/64 with the gain word g held and no dither (512 comparisons to settle,
+    1024 measured)."""
+    fc = (SPUR_N + SPUR_F) * p.fref_hz
+    res = pll.simulate(p, SPUR_N, SPUR_F, band, icode, 512 + 1024, units=units, dwa=dwa, gain_word=g,
+                       record_from=512)
+    return pll.spur_dbc(res["theta"], p.fref_hz, p.fref_hz / 64, fc)
+
+
+def fig_jobs():
+    """The processes for the seeds' cold starts: MODEL_FIG_JOBS, 4 unless set; a value that is not
+    a whole number from 1 to 8 fails."""
+    v = os.environ.get("MODEL_FIG_JOBS", "")
+    if v == "":
+        return 4
+    if not v.isdigit() or not 1 <= int(v) <= 8:
+        raise ValueError(f"MODEL_FIG_JOBS must be a whole number from 1 to 8, not {v!r}")
+    return int(v)
+
+
+def seed_map(fn, items, jobs=None):
+    """[fn(x) for x in items], shared among JOBS processes (fig_jobs() by default), in the items'
+    order; one process (or one item) runs them here."""
+    items = list(items)
+    jobs = fig_jobs() if jobs is None else jobs
+    if jobs <= 1 or len(items) <= 1:
+        return [fn(x) for x in items]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=min(jobs, len(items)),
+                                                mp_context=multiprocessing.get_context("fork")) as ex:
+        return list(ex.map(fn, items))
+
+
+def _frac_spur_seed(a):
+    """One seed of frac_spur: (held spur, tracking spur, thermometer spur, index, gain, sat, dp_fail)."""
+    p, band, icode, i, units, params = a
+    trim, s_track, _ = trimmed(p, band, icode, units, params=params)
+    # dp_fail (bb never toggled at its threshold) leaves the register's word, as the logic
+    # does: the spur is then the untrimmed one
+    g = trim.result / trim.unity
+    s = fixed_spur(p, band, icode, units, g)
+    s_th = fixed_spur(p, band, icode, units, g, dwa=False)
+    return (s, s_track, s_th, i, g, trim.sat, trim.dp_fail)
+
+
+def frac_spur(p, table, seeds, params=None, jobs=None):
+    """The worst spur over the seeds' units after the trim's cold start with dynamic matching: at
+    the trimmed word held with the dither off (the row's figure), and while the trim tracks with
+    its dither on; and, with the plain thermometer, at the word trimmed with dynamic matching."""
+    fc = (SPUR_N + SPUR_F) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = table[band]
-    params = dac_trim.read_parameters()
-    out = {}
-    for dwa in (True, False):
-        worst = None
-        for i, units in enumerate(seeds):
-            trim = dac_trim.DacTrim(params)
-            pll.simulate(p, n, f, band, icode, trim.length() + 8, units=units, dwa=dwa, trim=trim)
-            if not trim.done:
-                raise ValueError("the trim did not end within its length")
-            # dp_fail (bb's decision point out of the lock range) leaves the register's word, as
-            # the logic does: the spur is then the untrimmed one
-            g = trim.result / trim.unity
-            res = pll.simulate(p, n, f, band, icode, 512 + 1024, units=units, dwa=dwa, gain_word=g, record_from=512)
-            s = pll.spur_dbc(res["theta"], p.fref_hz, p.fref_hz / 64, fc)
-            if worst is None or s > worst[0]:
-                worst = (s, i, g, trim.sat, trim.dp_fail)
-        out[dwa] = worst
-    return out, band, icode
+    params = dac_trim.read_parameters() if params is None else params
+    rows = seed_map(_frac_spur_seed, [(p, band, icode, i, units, params) for i, units in enumerate(seeds)], jobs)
+    return rows, band, icode
+
+
+def worst(rows, key):
+    """The row whose figure at index key is highest (the worst spur); the first of equals."""
+    if not rows:
+        raise ValueError("no rows to pick the worst of")
+    return max(rows, key=lambda r: r[key])
+
+
+def die_missing(p):
+    """The seeds of the die table without figures, from the parameters' notes "die_failed" (the
+    model bench's, benches/model/die.tcl die::notes_json: a list of {"seed": int, "reason": str}):
+    a list of (seed, reason) in the notes' order. Fails when the notes hold no such list while the
+    parameters hold a "die" list (the table's accounting is unknown), on an entry that is not a
+    seed and a non-empty reason, on a seed named twice, and on a seed both failed and in the "die"
+    list. No "die" list and no notes: an empty list."""
+    if "die_failed" not in p.notes:
+        if p.die:
+            raise ValueError("the parameters hold a \"die\" list but their notes no \"die_failed\": "
+                             "the seeds without figures are unknown")
+        return []
+    entries = p.notes["die_failed"]
+    if not isinstance(entries, list):
+        raise ValueError(f"the notes' die_failed must be a list, not {type(entries).__name__}")
+    out = []
+    for i, e in enumerate(entries):
+        if (not isinstance(e, dict) or set(e) != {"seed", "reason"} or not isinstance(e["seed"], int)
+                or isinstance(e["seed"], bool) or not isinstance(e["reason"], str) or not e["reason"].strip()):
+            raise ValueError(f"die_failed[{i}] must be {{\"seed\": integer, \"reason\": text}}, not {e!r}")
+        out.append((e["seed"], e["reason"].strip()))
+    seeds = [s for s, _ in out]
+    if len(set(seeds)) != len(seeds):
+        raise ValueError(f"die_failed names a seed twice: {sorted(seeds)}")
+    both = sorted(set(seeds) & {d["seed"] for d in p.die})
+    if both:
+        raise ValueError(f"seed(s) {', '.join(map(str, both))} both in the \"die\" list and among die_failed")
+    return out
+
+
+def die_summary(rows, missing):
+    """The die table's accounting over frac_spur_die's rows and die_missing's list: a dict of
+    worst (the row with the highest held spur, the first of equals), measured (rows), total (rows
+    and missing), missing, dp_fail (the rows whose trim saw bb never toggle) and off_1pct (the rows
+    whose word ends more than 1 % from exact), each a list in the rows' order."""
+    if not rows:
+        raise ValueError("no die of the table has figures")
+    return {"worst": worst(rows, 5), "measured": len(rows), "total": len(rows) + len(missing),
+            "missing": list(missing), "dp_fail": [r for r in rows if r[8]],
+            "off_1pct": [r for r in rows if abs(r[3]) > 1.0]}
+
+
+def _frac_spur_die_seed(a):
+    """One die of frac_spur_die: its row (seed, word, exact, error %, convergence time, held
+    spur, tracking spur, sat, dp_fail, decision point less L0)."""
+    p, table, d, params = a
+    period = 1 / p.fref_hz
+    q = pll.Params(**{**p.__dict__, "units_rel": [d["units_rel"]], "iup_ratio": d["iup_ratio"],
+                      "lock_s": d["lock_s"], "tup_s": d["tup_s"], "bb_offset_s": d["bb_offset_s"],
+                      "dac_gain": d["dac_gain"], "die": []})
+    fc = (SPUR_N + SPUR_F) * q.fref_hz
+    band = pll.band_search(q, fc)
+    icode = table[band]
+    trim, s_track, gains = trimmed(q, band, icode, d["units_rel"], params=params)
+    word = trim.result
+    exact = trim.unity / q.dac_gain
+    err = (word / exact - 1) * 100
+    # the convergence time: from the last comparison of the cold start at which the applied
+    # word lay more than 1 % from exact (none: 0; still outside at the end: the whole length)
+    off = np.nonzero(np.abs(gains * trim.unity / exact - 1) > 0.01)[0]
+    conv = 0.0 if off.size == 0 else (off[-1] + 1) * period
+    s = fixed_spur(q, band, icode, d["units_rel"], word / trim.unity)
+    return (d["seed"], word, exact, err, conv, s, s_track, trim.sat, trim.dp_fail, d["bb_offset_s"])
+
+
+def frac_spur_die(p, table, out, params=None, missing=(), jobs=None):
+    """The spur of each seed of a whole die's mismatch (p.die): the trim's cold start on a copy of
+    the parameters with the seed's units, up source, lock point, up pulse, decision point and DAC
+    gain, then the spur at the trimmed word (dither off) and while it tracks. Writes
+    frac_spur_die.csv: a line a seed of p.die, then one for each of MISSING ((seed, reason), from
+    die_missing) with its reason and no figure; returns the rows of p.die."""
+    if not p.die:
+        raise ValueError("the parameters hold no \"die\" list (the model bench's per-seed mismatch)")
+    params = dac_trim.read_parameters() if params is None else params
+    rows = seed_map(_frac_spur_die_seed, [(p, table, d, params) for d in p.die], jobs)
+    with open(Path(out) / "frac_spur_die.csv", "w") as h:
+        h.write("seed,word,exact_word,error_pct,convergence_us,spur_dbc,spur_tracking_dbc,sat,dp_fail,bb_offset_ps,failed\n")
+        for r in rows:
+            h.write(f"{r[0]},{r[1]},{r[2]:.2f},{r[3]:.3f},{r[4] * 1e6:.1f},{r[5]:.3f},{r[6]:.3f},"
+                    f"{int(r[7])},{int(r[8])},{r[9] * 1e12:.1f},\n")
+        # a seed without figures: its reason, quoted, every figure empty
+        for seed, why in missing:
+            h.write(f"{seed}," + "," * 9 + '"' + why.replace('"', "'") + '"\n')
+    return rows
 
 
 def qn_suppression(p, table, periods=16384, seed=1):
@@ -162,6 +326,46 @@ def jitter(p, table, measured, out):
         print(f"# jitter from {name}: {v:.4f} ps")
     print("# jitter: an estimate from simulated sensitivities and device noise (.noise), not a noise simulation")
     return r["total_ps"]
+
+
+def print_frac_spur_die(p, table, out, params=None):
+    """Prints the die table's figures: the seeds without figures (frac_spur_die_missing, each
+    named with its reason), the dp_fail seeds (frac_spur_die_dp_fail) and those whose word ends
+    more than 1 % from exact (frac_spur_die_off_1pct), each named, and frac_spur_die_dbc, the worst
+    over the seeds with figures (its '#' line says over how many of how many). Returns whether
+    frac_spur_die_dbc was printed; a garbled die table or notes print no figure and a '#' line
+    saying why."""
+    try:
+        missing = die_missing(p)
+    except ValueError as e:
+        print(f"# frac spur (die): no figure: {e}")
+        return False
+    if p.die or missing:
+        for seed, why in missing:
+            print(f"# frac spur (die): seed {seed} has no figures: {why}")
+        print(f"frac_spur_die_missing = {len(missing)}")
+    try:
+        die = frac_spur_die(p, table, out, params=params, missing=missing)
+        s = die_summary(die, missing)
+    except (ValueError, OSError) as e:
+        print(f"# frac spur (die): no figure: {e}")
+        return False
+    for r in s["dp_fail"]:
+        print(f"# frac spur (die): seed {r[0]}: bb never toggled at its threshold (dp_fail), the word stays {r[1]} "
+              f"(exact {r[2]:.1f}, {r[3]:+.2f} %), decision point {r[9] * 1e12:+.1f} ps from its L0")
+    print(f"frac_spur_die_dp_fail = {len(s['dp_fail'])}")
+    for r in s["off_1pct"]:
+        print(f"# frac spur (die): seed {r[0]}: word {r[1]}, exact {r[2]:.1f}: {r[3]:+.2f} % from exact"
+              f"{' (dp_fail)' if r[8] else ''}")
+    print(f"frac_spur_die_off_1pct = {len(s['off_1pct'])}")
+    w = s["worst"]
+    errs = [r[3] for r in die]
+    print(f"# frac spur (die), over the {s['measured']} of {s['total']} seeds of a whole die's mismatch that have figures "
+          f"({len(missing)} without), each trimmed on its own: worst {w[5]:.2f} dBc at seed {w[0]} (word {w[1]}, exact "
+          f"{w[2]:.1f}, {w[3]:+.2f} %, decision point {w[9] * 1e12:+.1f} ps from its L0); the words {min(errs):+.2f} to "
+          f"{max(errs):+.2f} % from exact; frac_spur_die.csv")
+    print(f"frac_spur_die_dbc = {w[5]:.3f}")
+    return True
 
 
 def main(argv=None):
@@ -219,27 +423,37 @@ def main(argv=None):
 
     seeds = p.units_rel if p.units_rel else [[1.0] * 16]
     try:
-        spurs, band, icode = frac_spur(p, table, seeds)
+        rows, band, icode = frac_spur(p, table, seeds)
     except (ValueError, OSError) as e:
         failed.append("frac_spur")
         print(f"# frac spur: no figure: {e}")
-        spurs = None
-    if spurs:
-        for dwa, (s, i, g, sat, dpf) in spurs.items():
-            state = ", at an end stop" if sat else ", the decision point out of bb's reach: the word stays" if dpf else ""
-            print(f"# frac spur {'with dynamic matching' if dwa else 'thermometer, no dynamic matching'}: worst "
-                  f"{s:.2f} dBc at seed {i + 1} of {len(seeds)} (gain word after the trim {g:.4f}{state}); "
-                  f"band {band}, icode {icode}")
-        print(f"frac_spur_dwa_dbc = {spurs[True][0]:.3f}")
-        print(f"frac_spur_thermo_dbc = {spurs[False][0]:.3f}")
-        print(f"frac_spur_dbc = {spurs[True][0]:.3f}")
+        rows = None
+    if rows:
+        prm = dac_trim.read_parameters()
+        for r in rows:
+            state = ", at an end stop" if r[5] else ", bb never toggled at its threshold: the word stays" if r[6] else ""
+            print(f"# frac spur seed {r[3] + 1}: word {r[4] * 512:.0f}{state}: {r[0]:.2f} dBc held, "
+                  f"{r[1]:.2f} dBc tracking, {r[2]:.2f} dBc thermometer")
+        w, wt, wth = worst(rows, 0), worst(rows, 1), worst(rows, 2)
+        print(f"# frac spur with dynamic matching, after the trim's cold start ({prm['N_COLD']} comparisons, "
+              f"{prm['N_COLD'] / p.fref_hz * 1e3:.2f} ms), the word held and the dither off: worst {w[0]:.2f} dBc at seed "
+              f"{w[3] + 1} of {len(rows)} (gain word {w[4]:.4f}); band {band}, icode {icode}")
+        print(f"# frac spur while the trim tracks (its dither on): worst {wt[1]:.2f} dBc at seed {wt[3] + 1}")
+        print(f"# frac spur thermometer (no dynamic matching) at the word trimmed with dynamic matching: worst "
+              f"{wth[2]:.2f} dBc at seed {wth[3] + 1}")
+        print(f"frac_spur_dwa_dbc = {w[0]:.3f}")
+        print(f"frac_spur_tracking_dbc = {wt[1]:.3f}")
+        print(f"frac_spur_thermo_dbc = {wth[2]:.3f}")
+        print(f"frac_spur_dbc = {w[0]:.3f}")
+    if not print_frac_spur_die(p, table, args.out):
+        failed.append("frac_spur_die")
     # for comparison: the spur at the gain that cancels exactly (1 / dac_gain), no trim
     n, f = 16, 1 / 64
     band = pll.band_search(p, (n + f) * p.fref_hz)
-    worst = max(pll.spur_dbc(pll.simulate(p, n, f, band, table[band], 1536, units=u, dwa=True, gain_word=1 / p.dac_gain,
+    worst_exact = max(pll.spur_dbc(pll.simulate(p, n, f, band, table[band], 1536, units=u, dwa=True, gain_word=1 / p.dac_gain,
                                           record_from=512)["theta"], p.fref_hz, p.fref_hz / 64, (n + f) * p.fref_hz)
                 for u in seeds)
-    print(f"# frac spur at the exact gain 1 / dac_gain (no trim), dynamic matching, worst over the seeds: {worst:.2f} dBc")
+    print(f"# frac spur at the exact gain 1 / dac_gain (no trim), dynamic matching, worst over the seeds: {worst_exact:.2f} dBc")
     if failed:
         print(f"# no figure for {', '.join(failed)}: those rows fail as not measured")
 

@@ -42,11 +42,13 @@ def channels():
 
 
 def constants_at(p, fc, band, icode):
-    """The loop's constants at an arbitrary frequency fc of a band (not only a channel)."""
+    """The loop's constants at an arbitrary frequency fc of a band (not only a channel): those of
+    pll.loop_constants, the whole lpf cell among them (R1, C1, C2 and the third pole's R2, C3, as
+    the parameters hold them; R2 = C3 = 0 only where the parameters have no third pole)."""
     v0, kv = pll.operating_point(p, band, fc)
     iu = pll.unit_current(p, icode)
     return dict(fc=fc, tv=1 / fc, v0=v0, kv=kv, iu=iu, icp=16 * iu, r1=p.r1_ohm, c1=p.c1_f, c2=p.c2_f,
-                T=1 / p.fref_hz)
+                r2=p.r2_ohm, c3=p.c3_f, T=1 / p.fref_hz)
 
 
 def choose(p, others=()):

@@ -65,13 +65,41 @@ first-order error-feedback modulator, so the timing error left after the cancell
 
 and split_error() runs the modulator itself for a channel (a periodic error: lines).
 
+The DAC-gain trim's dither (rtl/dac_trim.sv, rtl/frac_acc.sv; model/dac_trim.py is its twin, bit
+for bit). The trim adds to the accumulator's input the first difference of a phase phi_n (VCO
+periods), phi_n = w_n - 2 w_n-1 + w_n-2 at N >= ORD2_N, w_n the top 16 bits of a xorshift32 of
+fixed seed over 65536 (uniform on [0, 1), variance s_w^2 = 1/12, white). The divider's edge n
+then comes phi_n Tv late against the undithered one (its whole periods through the carries, its
+fraction through the residue), and the split cancels only the residue's fraction: what the
+loop's detector sees is the whole phase, a reference-referred time error -phi_n Tv, the part of
+the dither that the cancellation does not remove. Its single-sided PSD, with m the difference's
+order (2 at N >= ORD2_N):
+
+    S_tau(f) = Tv^2 2 s_w^2 / fref |2 sin(pi f / fref)|^(2 m)             (dither_psd)
+
+(phi's variance is C(2m, m) s_w^2: 6/12 of a period squared at m = 2). In lock the dither runs
+when CTRL.TRIM_EN = 1, the cold start ended well (not dp_fail, which stops the generator) and
+N >= ORD2_N; below ORD2_N it runs in the cold start only (the trim then holds its word, the
+dither off), and with TRIM_EN = 0 never: then the row is left out. dither_state() takes the
+order, the words' variance and whether the dither runs from the twin itself, run in that state
+(never copied here), so a change of the logic's dither changes the row. What the row leaves out:
+the charge box's own response to the dither's whole periods (the down pulses' widths move by
+whole VCO periods), not linear in phi: in model/pll.py simulate at tt, 16+1/64 (model/params_tt.json
+of the working tree, the word held at 1 / dac_gain, 16384 comparisons after 4000, theta over
+0.1 to 100 MHz; a scratch script run on 2026-12-20 at 13:29 UTC, which tests/test_noise_dither.py
+repeats) the dither raised theta's jitter from 0.242 to 1.675 ps rms, where this row through the
+same model's transfers gives 1.544 ps; the rest, about 0.59 ps in power, is not separated here.
+
 The reference (not measured: a stated profile, REFERENCE_PROFILE).
 
 Usage: python3 model/noise.py MEASURED.json --out DIR [--fc 5e6] [--run NAME] [--pump PUMP.json]
+                                             [--trim locked|dp_fail|off]
     MEASURED.json from benches/model/noise_run.tcl (or the model bench); the loop is the
     first-order H = 1 / (1 + j f / fc) unless the caller passes its own transfers (the API).
     Prints the jitter by source and `jitter_ps = X` (an estimate), writes DIR/noise_by_source.csv.
     --pump takes the PFD/DAC's measurements from another run (noise::pump on a variant netlist).
+    --trim: the trim's state in lock, for the dither's row (default locked: TRIM_EN = 1, the
+    cold start ended well; dp_fail: it ended in dp_fail; off: TRIM_EN = 0).
 """
 
 import argparse
@@ -82,9 +110,14 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac_trim  # noqa: E402  (the logic's twin: the dither's algorithm)
+
 FREF = 250e6                   # the reference, Hz (the specification)
 F_LO, F_HI = 1e5, 1e8          # the specification's integration band, Hz
 UNITS = 16                     # unit elements of the PFD/DAC
+TRIM_STATES = ("locked", "dp_fail", "off")   # the trim in lock: ended well, ended in dp_fail, TRIM_EN = 0
+DITHER_RUN = 65536             # divider cycles of the twin's dither that dither_state reads
 WHITE_BAND = (1e8, 1e9)        # where the .noise spectra are taken as white, Hz
 STAGES = 3                     # ring stages
 
@@ -385,6 +418,75 @@ def sequence_jitter(seq_s, f_lines_h, fref=FREF, f_lo=F_LO, f_hi=F_HI):
     return math.sqrt(float(np.sum(power[keep] * np.abs(f_lines_h(freqs[keep])) ** 2)))
 
 
+# --------------------------------------------------------------------------- the trim's dither
+
+_DITHER_CACHE = {}
+
+
+def dither_state(n_int, trim="locked", params=None, cycles=DITHER_RUN):
+    """The logic's dither in lock at integer part n_int, from its twin (model/dac_trim.py; params:
+    the module's parameters, default rtl/dac_trim.sv's): a dict with on (the generator runs),
+    order (phi = the order-th difference of the words w; 0 when off), var_w (the words' variance,
+    in VCO periods squared) and why. The twin runs `cycles` divider cycles in the state `trim`
+    (locked: the cold start ended well, done; dp_fail: done and frozen; off: TRIM_EN = 0, no run,
+    the twin not run). The order is the least m in 1..3 for which the twin's phase equals the m-th
+    difference of its words (zero before its first word) at every cycle: none, an error."""
+    if trim not in TRIM_STATES:
+        raise NoiseInputError(f"trim state {trim!r}: not one of {', '.join(TRIM_STATES)}")
+    if int(n_int) != n_int or not 1 <= int(n_int) <= 31:
+        raise NoiseInputError(f"integer part {n_int!r}: not a divider ratio")
+    if trim == "off":
+        return {"on": False, "order": 0, "var_w": 0.0, "why": "TRIM_EN = 0: the trim never runs"}
+    key = (int(n_int), trim, cycles, None if params is None else tuple(sorted(params.items())))
+    if key in _DITHER_CACHE:
+        return dict(_DITHER_CACHE[key])
+    try:
+        t = dac_trim.DacTrim(params=params, n_int=int(n_int))
+    except (OSError, ValueError, KeyError) as err:
+        raise NoiseInputError(f"the trim's twin: {err!s}") from None
+    t.done = True                          # in lock: the cold start is over
+    t.frozen = trim == "dp_fail"
+    w = np.empty(cycles)
+    phi = np.empty(cycles)
+    for i in range(cycles):
+        t.dither()
+        w[i] = t.w[0]
+        phi[i] = t.phi
+    if not np.any(w) and not np.any(phi):
+        why = ("dp_fail: the generator stands" if trim == "dp_fail" else
+               f"N = {int(n_int)} below ORD2_N = {t.p['ORD2_N']}: the word held, the dither off after the cold start")
+        out = {"on": False, "order": 0, "var_w": 0.0, "why": why}
+    else:
+        order = None
+        for m in (1, 2, 3):
+            d = np.diff(np.concatenate([np.zeros(m), w]), n=m)
+            if np.array_equal(d, phi):
+                order = m
+                break
+        if order is None:
+            raise NoiseInputError("the trim's twin: its phase is no difference (order 1 to 3) of its words")
+        out = {"on": True, "order": order, "var_w": float(np.var(w / 65536.0)),
+               "why": f"N = {int(n_int)}, order {order} (ORD2_N = {t.p['ORD2_N']}), the trim tracking in lock"}
+    _DITHER_CACHE[key] = dict(out)
+    return out
+
+
+def dither_psd(f, tv, order, var_w=1.0 / 12, fref=FREF):
+    """The dither's reference-referred time PSD (s^2/Hz): Tv^2 2 var_w / fref |2 sin(pi f / fref)|^(2 order)
+    (the module's equation); order 0: zero."""
+    f = check_grid(f)
+    if int(order) != order or not 0 <= order <= 3:
+        raise NoiseInputError(f"dither order {order!r}: not 0..3")
+    for name, v in (("VCO period", tv), ("fref", fref)):
+        if not (isinstance(v, (int, float)) and math.isfinite(v) and v > 0):
+            raise NoiseInputError(f"{name}: {v!r} is not a positive number")
+    if not (math.isfinite(var_w) and var_w >= 0):
+        raise NoiseInputError(f"the words' variance {var_w!r}: not a variance")
+    if order == 0:
+        return np.zeros_like(f)
+    return tv ** 2 * 2 * var_w / fref * (2 * np.sin(math.pi * f / fref)) ** (2 * int(order))
+
+
 # --------------------------------------------------------------------------- the loop
 
 def default_grid(fref=FREF, per_decade=50):
@@ -489,12 +591,14 @@ def _num(m, *keys, positive=True):
     return float(v)
 
 
-def sources(m, f, fref=FREF):
+def sources(m, f, fref=FREF, trim="locked"):
     """The sources from the bench's measurements (a dict, as noise_run.tcl writes it) on grid f.
-    Returns (ref_sources, vco_sources, info)."""
+    trim: the trim's state in lock (TRIM_STATES), for the dither's row ("dither", present while
+    the dither runs). Returns (ref_sources, vco_sources, info)."""
     f = check_grid(f)
     f0 = _num(m, "isf", "f0")
     tv = 1.0 / _num(m, "f_target")
+    dstate = dither_state(int(math.floor(_num(m, "f_target") / fref + 1e-9)), trim)
     isf_x = _array("isf phases", _get(m, "isf", "phase"))
     isf_h = _array("isf", _get(m, "isf", "h"))
     bias = np.asarray(_get(m, "isf", "bias"), dtype=float)
@@ -579,7 +683,9 @@ def sources(m, f, fref=FREF):
     ref.update(edges)
     ref["reference"] = reference_psd(f, fref)
     ref["quantization"] = quantization_psd(f, tv, fref)
-    info = {"f0": f0, "gamma_rms": parts["gamma_rms"], "gamma_dc": parts["gamma_dc"],
+    if dstate["on"]:
+        ref["dither"] = dither_psd(f, tv, dstate["order"], dstate["var_w"], fref)
+    info = {"dither": dstate, "f0": f0, "gamma_rms": parts["gamma_rms"], "gamma_dc": parts["gamma_dc"],
             "kv_isf": k_isf, "kv_measured": kv, "k_vbp": k_p, "tup_eff": tup_eff,
             "divider_edge_ps": divider_ps, "retimer_weight": w_ret,
             "ring_white": parts["white"], "ring_flicker": parts["flicker"], "ring_parts": parts,
@@ -587,10 +693,11 @@ def sources(m, f, fref=FREF):
     return ref, vco, info
 
 
-def budget(m, f, h, e, fref=FREF):
+def budget(m, f, h, e, fref=FREF, trim="locked"):
     """The jitter by source (integrate_jitter's result, with "info" from sources) of the bench's
-    measurements m through the loop's transfers h, e on grid f: the model bench's one call."""
-    ref, vco, info = sources(m, f, fref)
+    measurements m through the loop's transfers h, e on grid f: the model bench's one call.
+    trim: the trim's state in lock (sources)."""
+    ref, vco, info = sources(m, f, fref, trim)
     r = integrate_jitter(f, info["f0"], h, e, ref, vco)
     r["info"] = info
     # What the bias would give if the up pulse's width did not follow the bias (an estimate: the
@@ -609,6 +716,8 @@ def main(argv=None):
     p.add_argument("--run", default="", help="the run's name, for the CSV's first line")
     p.add_argument("--pump", help="the pump's measurements of another run (noise::pump on a variant "
                    "netlist, as JSON) in place of the run's own: what a change of the PFD/DAC buys")
+    p.add_argument("--trim", default="locked", choices=TRIM_STATES,
+                   help="the DAC-gain trim's state in lock, for the dither's row (default locked)")
     a = p.parse_args(argv)
     try:
         try:
@@ -626,7 +735,7 @@ def main(argv=None):
             raise NoiseInputError("--fc must be a positive frequency")
         f = default_grid()
         h, e = first_order_loop(f, a.fc)
-        r = budget(m, f, h, e)
+        r = budget(m, f, h, e, trim=a.trim)
         info = r["info"]
     except NoiseInputError as err:
         print(f"noise: {err}", file=sys.stderr)
@@ -648,6 +757,8 @@ def main(argv=None):
               f"dBc/Hz (lumped stage {10 * math.log10(max(rp['flicker'][i], 1e-300) / 2):.1f}); flicker by device "
               f"({len(rp['names'])} instances in {len(rp['flicker_by_set'])} parallel sets, each set named by its first instance): "
               + ", ".join(f"{n} {10 * math.log10(max(v[i], 1e-300) / 2):.1f}" for n, v in rp["flicker_by_set"].items()))
+    ds = info["dither"]
+    print(f"# the trim's dither: {'on' if ds['on'] else 'off'} ({ds['why']})")
     if info["divider_edge_ps"] is not None:
         print(f"# divider edge jitter {info['divider_edge_ps'] * 1e3:.2f} fs rms a edge (stripped by the retimer)")
     for name, v in sorted(r["jitter_ps"].items(), key=lambda kv: -kv[1]):

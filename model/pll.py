@@ -116,6 +116,9 @@ class Params:
     unit_sigma   the unit currents' relative spread (one sigma) under mismatch
     units_rel    measured unit currents over their mean, one list of 16 a seed (may be empty)
     iup_sigma    the up source's relative spread over sixteen units
+    die          per-seed dicts of a whole die's mismatch (the model bench): seed (int), units_rel
+                 (16 unit currents over their mean), iup_ratio, lock_s, tup_s, bb_offset_s (that
+                 seed's decision point less its own L0) and dac_gain; empty when not measured
     """
     corner: str
     source: str
@@ -139,6 +142,7 @@ class Params:
     c3_f: float = 0.0
     iup_sigma: float = 0.0
     r1f_ohm: float = 0.0
+    die: list = field(default_factory=list)
     fref_hz: float = FREF
     notes: dict = field(default_factory=dict)
 
@@ -176,6 +180,10 @@ class Params:
         for row in self.units_rel:
             if len(row) != 16:
                 raise ValueError("each row of units_rel must hold 16 unit currents")
+        if not isinstance(self.die, list):
+            raise ValueError("die must be a list of per-seed dicts")
+        for i, d in enumerate(self.die):
+            check_die(i, d)
 
     @classmethod
     def from_json(cls, path):
@@ -196,6 +204,29 @@ class Params:
         with open(path, "w") as h:
             json.dump(data, h, indent=1)
             h.write("\n")
+
+
+DIE_KEYS = ("seed", "units_rel", "iup_ratio", "lock_s", "tup_s", "bb_offset_s", "dac_gain")
+
+
+def check_die(i, d):
+    """One entry of Params.die: exactly DIE_KEYS, each of its kind."""
+    if not isinstance(d, dict) or set(d) != set(DIE_KEYS):
+        got = sorted(d) if isinstance(d, dict) else type(d).__name__
+        raise ValueError(f"die[{i}] must hold exactly the keys {', '.join(DIE_KEYS)}, not {got}")
+    if not isinstance(d["seed"], int) or isinstance(d["seed"], bool):
+        raise ValueError(f"die[{i}]: seed must be an integer, not {d['seed']!r}")
+    u = d["units_rel"]
+    if (not isinstance(u, list) or len(u) != 16
+            or not all(isinstance(x, (int, float)) and math.isfinite(x) and x > 0 for x in u)):
+        raise ValueError(f"die[{i}] (seed {d['seed']}): units_rel must hold 16 positive numbers")
+    for name in ("iup_ratio", "lock_s", "tup_s", "dac_gain"):
+        v = d[name]
+        if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) and v > 0):
+            raise ValueError(f"die[{i}] (seed {d['seed']}): {name} must be a positive number, not {v!r}")
+    v = d["bb_offset_s"]
+    if not (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)):
+        raise ValueError(f"die[{i}] (seed {d['seed']}): bb_offset_s must be a number, not {v!r}")
 
 
 def read_icode_table(path=ICODE_TABLE):
@@ -578,8 +609,12 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     start = (n_int0, frac0): locked at that channel, then switched at n = 0 to this one).
     ref_delay(n): the reference's phase in seconds (default 0). units: sixteen unit currents
     relative to their mean (default equal). trim: an object with .update(bb, q, r) returning
-    the gain word (the DAC-gain trim), .cal_f and .word() (the calibration fraction it feeds the
-    accumulator while cal_f), or None for a fixed gain_word. residues: a divider error for each
+    the gain word (the DAC-gain trim; its attribute split_e is set to the split's remainder after
+    the comparison, 0..1 of a unit, before each call; an attribute charge, when it has one, to the
+    comparison's net charge into cp) and, optionally, .dither(), called once a
+    divider cycle before the accumulator adds, returning a signed word (1/65536 of a VCO period)
+    that the accumulator adds besides F (the trim's dither, rtl/frac_acc.sv's dth); or None for a
+    fixed gain_word. residues: a divider error for each
     cycle (0..1 of a VCO period) in place of the accumulator's: the divider edge n comes r_n Tv
     before the channel's grid (Meninger's model of a white quantization error).
     fast: the fast-lock mode after the step, a FastLock (or None: none): for its first `cycles`
@@ -613,6 +648,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     gain = p.dac_gain
     dpoint = L0 + p.bb_offset_s
     word = c["word"]
+    dither = getattr(trim, "dither", None) if residues is None else None
     scale, fast_cycles = 1.0, 0
     if fast is not None and fast.cycles > 0:
         fast_cycles = int(fast.cycles)
@@ -625,8 +661,8 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     t_now = -T / 2
     out = {k: [] for k in ("t_ref", "theta", "vctrl", "q", "bb", "te", "r", "gain")}
     # the VCO cycles the divider has counted at edge n: n (N + F) - r_n for a fixed fraction
-    # (rtl/frac_acc.sv: ratio N + carry); during the trim's calibration fraction, whatever the
-    # words add up to. The divider edge is due when the VCO has run that many of its periods.
+    # (rtl/frac_acc.sv: ratio N + carry); with the trim's dither, whatever the words add up to.
+    # The divider edge is due when the VCO has run that many of its periods.
     count = -c["ratio"]
     n_int = int(n_int)
     for n in range(periods):
@@ -634,8 +670,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             r = float(residues[n])
             count = n * c["ratio"] - r
         else:
-            w = trim.word() if (trim is not None and getattr(trim, "cal_f", False)) else word
-            acc += w
+            acc += word + (dither() if dither is not None else 0)
             count += n_int + (acc >> 16)
             acc &= 0xFFFF
             r = acc / 65536.0
@@ -681,6 +716,9 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         # bb: 1 when the reference came before phi0 delayed by the replica (decision point)
         bb = 1 if t_ref - tphi < dpoint else 0
         if trim is not None:
+            trim.split_e = e
+            if hasattr(trim, "charge"):
+                trim.charge = sum((b - a) * i for a, b, i in segs)
             gain_word = trim.update(bb, qn, r)
         if n >= record_from:
             out["t_ref"].append(t_ref)

@@ -1,287 +1,331 @@
 `timescale 1ps/1ps
-// dac_trim: the DAC-gain trim of deltatile, a calibration of the cancellation gain word from the
-// bang-bang sample bb, run by the sequencer after the loop has settled.
+// dac_trim: the DAC-gain trim of deltatile, a sign-error LMS on the cancellation gain word whose
+// zero is the exact gain wherever bb's decision point lies. It runs at the channel's own
+// fraction, with the loop settled and the output on its channel: a cold start after reset (the
+// sequencer declares lock after it), then in the background while the loop is locked, across
+// channel writes, which keep the word (rtl/seq.sv: run = 1 in TRIM, and in LOCKED after a cold
+// start that ended well).
 //
 // What bb means. The pfd cell's bb is 1 when the reference edge came before phi0 delayed by a
-// replica of the up pulse: t_ref - t_phi0 < Tdp, the decision point. With phi0 early by the
-// residue r (0..1 of a VCO period Tv, rtl/frac_acc.sv) and x the loop's phase error against the
-// lock point of k = 0 (L0),
+// replica of the up pulse (the decision point Tdp): t_ref - t_phi0 < Tdp. bb sees the divider's
+// edge before the cancellation: t_ref - t_phi0 = L0 + tau Tv - d, with tau the comparison's own
+// timing in VCO periods (the accumulator's residue less the dither's whole periods, below) and d
+// the output's phase error. The cancellation is in charge, so the gain error reaches bb only
+// through d: the uncancelled charge of a comparison, (1 - g) r Tv for a residue r and a
+// cancellation gain g (the word times the DAC's own gain; 1 = exact), moves d over the
+// comparisons after it, by the loop's response at each lag.
 //
-//     bb_n = 1  when  L0 + x_n + r_n Tv < Tdp.
+// The dither. With a first-order accumulator the residues follow from one another (r_n = r_n-1
+// + F mod 1), so every past residue predicts the present one, on which bb depends directly; at
+// 16+1/64 their pattern also lies inside the loop's bandwidth. The trim therefore adds a dither
+// to the accumulator's input: w_n, the top 16 bits of a xorshift32 generator (fixed seed SEED,
+// one step a comparison), gives the phase phi_n = w_n - 2 w_n-1 + w_n-2 (1/65536 of a VCO
+// period), whose first difference (dth) frac_acc adds to F. Its sum telescopes, so the mean
+// frequency does not move; the divider's edges move by whole VCO periods only (the carries),
+// and the cancellation moves the charge by g phi_n: at g = 1 the output is phase-modulated by
+// phi, a second difference of white words (a high-pass: the loop passes little of it). Its
+// first difference lies within +-4 periods, so the divider's cycles run from N - 4 to N + 5
+// VCO periods. Below N = ORD2_N (14) the phase is the first difference w_n - w_n-1 (cycles N -
+// 2 .. N + 3), which keeps at least N - 2 >= 10 periods a cycle for the ratio's path (the SDC's
+// budget for the ratio counts (cycle - 8) VCO periods from phi0), at much more of the output's
+// phase (in the model at 12+1/64, tt: 4.9 ps rms over 0.1 to 100 MHz, against 1.7 ps for the
+// second order at 16+1/64): there the dither runs in the cold start only, before lock is
+// declared, and the trim then holds its word (no tracking below N = 14, 3.5 GHz). Each
+// residue r_n = (r0_n + phi_n) mod 1 is then uniform and independent of any one w (each w is
+// uniform over the whole period), hence of phi_n's linear part and of every other residue. Half
+// or a quarter of the range does not serve: the residues then keep the channel's pattern, the
+// dither's own charge g phi (not 1 - g) dominates the correlation, and in the model the word ran
+// off by 11 to 14 % (the failure note "Fractional spur ... after the trim", its fourth attempt).
 //
-// bb does not see the cancellation: the timing at the detector keeps the whole residue, the
-// cancellation is in charge. What the cancellation moves is x: the loop settles where the mean
-// charge is zero, at x = -(1 - g) <r> Tv for a cancellation gain g (the word times the DAC's own
-// gain g_a; 1 = exact) when the residue's pattern lies above the loop's bandwidth. bb is then a
-// comparator of the residue against a threshold, and its duty over a block of dense residues is
+// The correlation. The regressor is the residue itself, zero-mean, less the split's remainder
+// that it drives (residue_mod's error q - x = e_before - e_after, with e_after correlated with
+// r_n by about 1/192 of a unit; left in, it offsets the zero by about 0.4 %):
+//     z_n = r_n - e12_n - 30720          (e12: e's top 12 bits, in 1/65536 of a period; 30720 =
+//                                         32768 - 2048, the two means)
+// summed over past lags with a geometric weight, Z_n = sum_{k >= 2} (1 - 2^-ZL)^(k-2) z_n-k (the
+// loop's response to a comparison's charge builds over the lags 2 to about 16 at 3 to 8 MHz of
+// bandwidth; lag 1 carried little in the model). Z_n does not depend on the present residue or
+// the present dither, so bb's direct dependence on them, and wherever its decision point lies,
+// drop out of E[(2 bb_n - 1) Z_n], which is proportional to -(1 - g): zero at the exact gain.
+// The update is W += (bb ? Z : -Z) >>> mu, W the word with WF fraction bits.
 //
-//     D(g) = theta(g) = (1 - g) <r> + (Tdp - L0) / Tv,      for 0 < theta < 1.
+// The gate. bb carries information only where its decision point lies within the output's phase
+// spread of the comparison's timing: a tracker T follows the decision point in tau (T += 2^TS
+// when bb = 1 and tau > T, T -= 2^TS when bb = 0 and tau < T: it settles where those two are
+// equally likely, at the decision point), and only comparisons with |tau - T| < 2^GW update W.
+// In the model at tt, 16+1/64: 3.5 % of the comparisons. D, bb's running duty over the gated
+// comparisons (D += ((bb << 10) - D + 2^(DS-1)) >>> DS, rounded, so that a constant bb leaves it
+// at 32 or 993), must lie within DLO .. DHI (48 .. 976 of 1024) for an update: where bb is a
+// constant at its threshold (an integer channel, whose comparisons' timings lie a whole period
+// apart, or a decision point beyond them) an update would only add the regressor's noise, and
+// the word would walk; a bb that is 1 at 5 % of the gated comparisons still carries the sign.
+// The comparisons' timings lie on the channel's residue levels (1/64 of a period apart at
+// 16+1/64, 1/8 at 16+1/8) plus whole periods; bb reads the gain only where a level lies within
+// the output's phase spread (about 2 ps rms under the dither) of its decision point, so at a
+// coarse fraction the cold start may end in dp_fail for some decision points (the word GAIN).
 //
-// The decision point's place (Tdp - L0) is not known well: with bb's replica as the pfd cell now
-// draws it, the model bench's charge deck puts it 41 ps after the lock point of k = 0 at tt, 23 ps
-// at ss and 55 ps at ff (the earlier replica: 3 ps after it at tt, 50 ps before it at ff), and
-// mismatch moves it further. The trim
-// never uses it: it uses only the slope of D against the gain word, which is the same wherever
-// the decision point is, as long as theta stays inside (0, 1) at the gains it tries, i.e. the
-// decision point lies inside the range of t_ref - t_phi0 in lock, L0 .. L0 + Tv. A decision point
-// at or before L0 (the earlier replica's) is outside it: bb never toggles in lock at g near 1, and
-// the trim says so (dp_fail) and keeps gain_init. Near g = 1 the loop's ripple is small (it is
-// driven by the uncancelled charge, 1 - g), which keeps D straight in g there.
+// Schedule. k counts the comparisons since run rose (saturating at N_COLD). No update while k <
+// WARM (the tracker finds the decision point, Z fills). Cold start (done = 0): mu = MU0 to N0,
+// MU1 to N1, MU2 to N_COLD; then done = 1, and:
+//   dp_fail when fewer than TRIM_MARGIN updates were made (bb was a constant at its threshold:
+//     the decision point lies outside the comparisons' timing, or the channel is an integer one
+//     and the output's spread does not reach it): the word goes back to gain_init and stays, and
+//     the dither stops (no tracking until a new cold start);
+//   sat when W reached either end of its range during the cold start, or the word lies below
+//     TRIM_MIN or above TRIM_MAX (the sequencer parks the loop and raises cal_failed).
+// Then it tracks with mu = MU_T for as long as run = 1 (at N >= ORD2_N; below, it holds its word
+// with the dither off). run = 0 (a restart: a channel write,
+// band search, a failure) holds W and stops the dither (its words fall to 0, the phase returns
+// to 0 in three comparisons: quiet tells the sequencer, which holds its RESET state until then, so
+// that band search counts no dithered cycle); when run rises again after a cold start that ended well (done, not
+// sat, not dp_fail) it tracks on after WARM comparisons (the tracker keeps its place, the word
+// its value); otherwise the run is a new cold start from gain_init. en = 0 (CTRL.TRIM_EN = 0)
+// clears done and the flags.
 //
-// The calibration fraction. A channel's own residue does not serve when its pattern moves inside
-// the loop's bandwidth (16+1/64: 3.9 MHz): the loop follows it and D is no longer theta; nor does
-// one near a simple fraction (1/2, 1/3: few distinct residues). While cal_f = 1 the accumulator
-// takes f_cal = F_CAL = 0x9E37 (0.618 of a period, the golden section: the residue's pattern and
-// its low multiples stay far from 0 modulo 1, i.e. above the bandwidth, and its residues are
-// dense), with the channel's N (deltatile_ctrl): the output runs at (N + 0.618) fref during the
-// trim, at most 0.62 fref (155 MHz) from its channel, inside the band's reach. Of the golden
-// section's two words, 0.618 and 0.382 (the same residues, visited in the opposite order), the
-// logic bench's model reads the gain 3 % high with 0.382 in its case trim_hi (DAC gain 1.25,
-// pump current icode 6) and within 1 % with 0.618: the ripple that the comparisons before leave
-// at the threshold depends on that order, and with 0.618 it bends the slope less there.
-//
-// Algorithm (counts over blocks of TRIM_BLOCK comparisons, each after TRIM_SETTLE cycles for the
-// loop to settle at the gain just applied, four times that for the first, where the loop moves
-// to F_CAL; bb and r paired per comparison; all at F_CAL):
-//   0. Reach. One block at gain_init counts n = sum of bb. n < TRIM_MARGIN (decision point before
-//      the lock range) or n > TRIM_BLOCK - TRIM_MARGIN (after it): dp_fail, gain = gain_init,
-//      done. (dp_fail is not a failure of the loop: the gain stays at its register value.)
-//   1. Search. Newton's iteration for the word that cancels, a = gain_init at first. Each
-//      iteration: one block at a counts n_hi (the first is step 0's block), one block at
-//      a_lo = a - a / 2^TRIM_DSH counts n_lo and S = sum of r (in cycles). Straight D means
-//          drop = n_lo - n_hi = g 2^-TRIM_DSH S,   so  s_t = S / 2^TRIM_DSH  is the drop at g = 1,
-//      and a (2 - g) is Newton's step towards 1 / g_a:
-//          a <- a + a (s_t - drop) / s_t    when under-cancelled (drop < s_t),
-//          a <- a + a (s_t - drop) / 2 s_t  when over-cancelled: half a step, because there the
-//                                           loop's ripple flattens D (the slope reads low),
-//      the move limited to a / 4 either way, with s_t taken as TRIM_BLOCK / 2^(TRIM_DSH+1) in the
-//      division (a shift: the calibration fraction's residues are dense, <r> = 1/2; the
-//      difference is of second order near g = 1). n_hi < TRIM_MARGIN (the threshold has left the
-//      range below: g well above 1) moves a down by a / 4. TRIM_ITERS iterations; from iteration
-//      TRIM_FINE on (counted from 0) each step is half of the above (fine steps). Why: within a
-//      few % of g = 1 the loop's ripple bends D, and the drop moves 2.5 to 3 times as fast with
-//      the gain as the straight line says, so a full step from below overshoots about twice over
-//      and the search rings (in the logic bench: 512, 483, 510, 484 ... from 4 % over, and the
-//      result is wherever the last step falls, up to 3.7 % from exact); the half steps
-//      (a quarter from above) converge there, and average the counts' scatter of the last blocks
-//      (one block reads the gain 1 to 3 % off).
-//   2. Result. gain = a, clamped to 0 .. 2^GAIN_W - 1. It saturates when an iteration clamps, or
-//      the result is below TRIM_MIN, above TRIM_MAX or at all ones: sat = 1 (the sequencer parks
-//      the loop and raises cal_failed). done = 1 in every case; the gain stays until the next run;
-//      cal_f falls and the accumulator takes F again.
-// s_t - drop is the correlation of bb with the residue, taken between two gains: it vanishes at
-// the gain that cancels.
-//
-// Range: the decision point between L0 + TRIM_MARGIN / TRIM_BLOCK x Tv and about L0 + Tv / 2 (the
-// logic bench's cases: 40 to 100 ps after L0 at 4 GHz; at 150 ps the slope reads low and the
-// search runs off). The DAC's own gain at least 1: sixteen units cover g_a of a VCO period, so
-// below 1 no word cancels the residues above g_a, the slope reads low, and the search runs to its
-// end stop (sat; the bench's case at g_a = 0.83). Resolution: one step of the word (0.2 %), plus
-// what the loop's ripple and the counts' scatter still leave in the slope near g = 1 (they grow
-// with the pump current); the logic bench prints each case's result, and the failure note "The
-// DAC-gain trim could not read bb as first written" has the figures of its last run.
+// Range (model, docs/failures/model-frac-spur.md, fourth attempt): the decision point anywhere the
+// comparisons' timing reaches, L0 + tau Tv with tau from about -2 to 3 periods under the
+// dither, where bb toggles often enough; the failure note has the word's error in 10 ps steps.
+// The DAC's own gain at least 1: sixteen units cover g_a of a VCO period, so below 1 no word
+// cancels the residues above g_a; the word then climbs past TRIM_MAX (sat).
 //
 // Parameters (defaults):
 //   GAIN_W = 10, GAIN_FRAC = 9   the gain word of residue_mod: 512 = 1.0
-//   TRIM_SETTLE = 512            cycles after each gain change before a block counts (2 us)
-//   TRIM_BLOCK  = 8192           comparisons a block (a power of two, 32.8 us)
-//   TRIM_MARGIN = 64             counts of bb that a duty must keep from 0 and from TRIM_BLOCK
-//   TRIM_DSH    = 3              a_lo = a (1 - 2^-TRIM_DSH): the second gain, 7/8 of the first
-//   TRIM_ITERS  = 6              Newton iterations (the sixth fits the trim in the logic bench's
-//                                lock wait with the band search: 106 000 of its 120 000 cycles)
-//   TRIM_FINE   = 3              the first iteration of half steps: three full ones reach a few %
-//                                from 17 % under or 25 % over, three fine ones settle there
-//   TRIM_MIN    = 256            the smallest result that is not an end stop (0.5)
-//   TRIM_MAX    = 576            the largest (1.125): a word above unity says the DAC's own gain
-//                                is below 1, where no word cancels (above); at g_a = 0.83 the
-//                                search climbs slowly on the low slope and ends near 772, not at
-//                                all ones, so that is an end stop too
-//   F_CAL       = 40503          the calibration fraction, 0x9E37 (0.61803)
-//   CNT_W       = 14             block counter width (holds TRIM_BLOCK)
-// Run: run = 1 starts the trim (from step 0) and keeps it going; run = 0 holds the result and
-// stops. Cost: 4 TRIM_SETTLE + TRIM_BLOCK + (2 TRIM_ITERS - 1) (TRIM_SETTLE + TRIM_BLOCK) cycles,
-// 106 000 (0.42 ms).
+//   WF     = 16                  fraction bits of W below the word
+//   ZL     = 3                   the regressor's weight 1 - 1/8 a lag (about 8 lags)
+//   TS     = 6                   the tracker's step, 64/65536 of a period (0.25 ps at 4 GHz)
+//   GW     = 11                  the gate's half-width, 1/32 of a period (7.8 ps at 4 GHz)
+//   DS = 6, DLO = 48, DHI = 976  bb's duty at the gate over about 64 gated comparisons; updates
+//                                while it lies within 4.7 .. 95.3 %
+//   MU0, MU1, MU2 = 1, 2, 3      the cold start's gear: time constants of about 30k, 60k and
+//                                120k comparisons at 16+1/64 in the model
+//   MU_T   = 5                   tracking: four times slower and half the word's scatter
+//   N0 = 32768, N1 = 98304, N_COLD = 262144   the gear's ends (1.05 ms of cold start)
+//   WARM   = 1024                comparisons before the first update of each run
+//   TRIM_MARGIN = 512            updates that a cold start needs (about 9000 at 16+1/64 in the
+//                                model; a constant bb still gives about 90 while D leaves 1/2)
+//   TRIM_MIN = 256, TRIM_MAX = 576   the results that are not end stops (0.5 .. 1.125)
+//   SEED   = 625341585           the generator's seed, 0x2545F491
+// Outputs to lock_det: dith (the dither runs) and tpos (T). Under the dither lock_det reads the
+// loop's phase from T, which pairs each bb with its comparison's timing, not from bb's count.
+// Cost: the generator (32 flops), three words of history and dth, the quadruple's two stages,
+// W, T, D, Z and its lag, k and the 16-bit count of updates.
 //
 // Clock: the falling edge of clk_ref, with residue_mod: bb of comparison n is stable from shortly
-// after the rising edge n, and r_app holds the residue that residue_mod loaded for comparison n.
-// Reset (asynchronous, active low): idle, gain = unity (2^GAIN_FRAC), flags 0.
+// after the rising edge n; r_app, phi_app hold the residue (and the dither inside it) that
+// residue_mod loaded for comparison n, e12 the remainder it left. The quadruple passes one more
+// register (bb_s, r_s, phi_s, e_s) before the update, which then runs from registers in one whole
+// reference period (the flow's timing at the slow Liberty corner, flow/run.tcl).
+// Reset (asynchronous, active low): idle, gain = unity (2^GAIN_FRAC), flags 0, the generator at
+// SEED.
 
 module dac_trim #(
     parameter int          GAIN_W      = 10,
     parameter int          GAIN_FRAC   = 9,
-    parameter int          TRIM_SETTLE = 512,
-    parameter int          TRIM_BLOCK  = 8192,
-    parameter int          TRIM_MARGIN = 64,
-    parameter int          TRIM_DSH    = 3,
-    parameter int          TRIM_ITERS  = 6,
-    parameter int          TRIM_FINE   = 3,
+    parameter int          WF          = 16,
+    parameter int          ZL          = 3,
+    parameter int          TS          = 6,
+    parameter int          GW          = 11,
+    parameter int          DS          = 6,
+    parameter int          DLO         = 48,
+    parameter int          DHI         = 976,
+    parameter int          MU0         = 1,
+    parameter int          MU1         = 2,
+    parameter int          MU2         = 3,
+    parameter int          MU_T        = 5,
+    parameter int          N0          = 32768,
+    parameter int          N1          = 98304,
+    parameter int          N_COLD      = 262144,
+    parameter int          WARM        = 1024,
+    parameter int          TRIM_MARGIN = 512,
     parameter int          TRIM_MIN    = 256,
     parameter int          TRIM_MAX    = 576,
-    parameter int          F_CAL       = 40503,   // 16'h9E37
-    parameter int          CNT_W       = 14
+    parameter int          SEED        = 625341585,  // 32'h2545F491
+    parameter int          ORD2_N      = 14
 ) (
-    input  logic              clk_ref,
-    input  logic              rst_n,
-    input  logic              run,        // 1: trim (from step 0); 0: hold
-    input  logic              bb,         // bang-bang sample of the comparison just made
-    input  logic [15:0]       residue,    // residue being loaded into residue_mod (next comparison)
-    input  logic [GAIN_W-1:0] gain_init,  // the register's gain: step 0's, and kept on dp_fail
-    output logic [GAIN_W-1:0] gain,       // gain word to residue_mod while the trim owns it
-    output logic              cal_f,      // 1: the accumulator takes the calibration fraction
-    output logic [15:0]       f_cal,      // the calibration fraction, F_CAL
-    output logic              done,       // the trim has ended (result valid)
-    output logic              sat,        // the result is at an end stop
-    output logic              dp_fail     // the decision point lies outside the lock range
+    input  logic               clk_ref,
+    input  logic               rst_n,
+    input  logic               en,         // CTRL.TRIM_EN: 0 clears done (the next run is cold)
+    input  logic               run,        // 1: the loop is released and settled: trim
+    input  logic               bb,         // bang-bang sample of the comparison just made
+    input  logic [15:0]        residue,    // residue being loaded into residue_mod (next comparison)
+    input  logic signed [17:0] phi,        // the dither's phase inside that residue
+    input  logic [11:0]        e12,        // residue_mod's remainder after its last split
+    input  logic [GAIN_W-1:0]  gain_init,  // the register's gain: the cold start's, and dp_fail's
+    input  logic [4:0]         n,          // the channel's N: the dither's order (ORD2_N)
+    output logic [GAIN_W-1:0]  gain,       // gain word to residue_mod while the trim owns it
+    output logic signed [18:0] dth,        // the dither, to the accumulator's input
+    output logic               done,       // the cold start has ended (result valid)
+    output logic               sat,        // the cold start's result is at an end stop
+    output logic               dp_fail,    // bb never toggled at its threshold: gain_init kept
+    output logic               quiet,      // the dither has ended: its words and dth all 0
+    output logic               dith,       // the dither runs (its words come from the generator)
+    output logic signed [19:0] tpos        // the tracker T, to lock_det (its phase under the dither)
 );
 
-    assign f_cal = 16'(F_CAL);
+    localparam int AW = GAIN_W + WF;                     // W's width
 
-    typedef enum logic [2:0] {IDLE, P_SETTLE, P_COUNT, H_SETTLE, H_COUNT, L_SETTLE, L_COUNT,
-                              FIN} st_t;
-    st_t st;
+    // ------------------------------------------------------------------ the dither generator
+    logic [31:0]        x, x_a, x_b, x_nx;
+    logic [15:0]        w1, w2, w3, wn;
+    logic               ord2;      // the second-order dither (N >= ORD2_N), taken when run rises
+    assign x_a  = x ^ {x[18:0], 13'd0};         // x ^= x << 13
+    assign x_b  = x_a ^ {17'd0, x_a[31:17]};    // x ^= x >> 17
+    assign x_nx = x_b ^ {x_b[26:0], 5'd0};      // x ^= x << 5
 
-    logic [15:0]        r_app;         // residue applied at the comparison whose bb is sampled
-    logic [CNT_W:0]     cyc;           // cycle counter within a settle or a block
-    logic [CNT_W:0]     n_bb;          // bb count of the block
-    logic [CNT_W+16:0]  s_res;         // residue sum of the block, 16 fraction bits
-    logic [CNT_W:0]     n_hi;          // the block at a_try
-    localparam int LB = $clog2(TRIM_BLOCK);
-    logic [GAIN_W-1:0]  a, a_lo;
-    logic [3:0]         iters;
-    logic signed [CNT_W+2:0]        corr;       // s_t - drop
-    logic signed [GAIN_W+CNT_W+4:0] prod;       // a (s_t - drop)
-    logic signed [GAIN_W+CNT_W+4:0] a_new;      // before the clamp
-    logic                           clamp;
-    logic [GAIN_W-1:0]              a_next;
-
-    // bb and its residue pass one more register (bb_s, r_s) before the counts: the update below
-    // (drop, corr, the product, the step and the clamp) then runs from registers in one whole
-    // reference period. Taken straight from the pin, bb gave it half a period, less than the
-    // chain takes at the slow Liberty corner (the flow's timing, flow/run.tcl). The pairing is
-    // the same (bb_s is the bb of the comparison whose residue is r_s); each block starts and
-    // ends one comparison later.
+    // ------------------------------------------------------------------ the quadruple
+    logic [15:0]        r_app, r_s;
+    logic signed [17:0] phi_app, phi_s;
+    logic [11:0]        e_s;
     logic               bb_s;
-    logic [15:0]        r_s;
-    logic [CNT_W:0]     n_bb_f;
-    logic [CNT_W+16:0]  s_res_f;
-    logic [CNT_W:0]     s_cyc;
-    logic signed [CNT_W+2:0] drop;     // n_lo - n_hi
-    assign n_bb_f  = n_bb + {{CNT_W{1'b0}}, bb_s};
-    assign s_res_f = s_res + {{(CNT_W+1){1'b0}}, r_s};
-    assign s_cyc   = s_res_f[CNT_W+16:16];
-    assign drop    = $signed({2'b00, n_bb_f}) - $signed({2'b00, n_hi});
-    assign a_lo    = a - (a >> TRIM_DSH);
-    assign corr    = $signed({2'b00, s_cyc >> TRIM_DSH}) - drop;
-    assign prod    = $signed({{(CNT_W+5){1'b0}}, a}) * corr;
-    // Newton's step, the division by s_t as a shift (one more from iteration TRIM_FINE on: the
-    // fine steps); or a quarter down when the threshold is lost
-    logic                           fine;
-    logic signed [GAIN_W+CNT_W+4:0] step;
-    assign fine    = (iters >= 4'(TRIM_FINE));
-    assign step    = (corr >= 0) ? (fine ? (prod >>> (LB - TRIM_DSH)) : (prod >>> (LB - TRIM_DSH - 1)))
-                                 : (fine ? (prod >>> (LB - TRIM_DSH + 1)) : (prod >>> (LB - TRIM_DSH)));
-    assign a_new   = (n_hi < (CNT_W+1)'(TRIM_MARGIN))
-                   ? $signed({{(CNT_W+5){1'b0}}, a}) - $signed({{(CNT_W+5){1'b0}}, a >> 2})
-                   : $signed({{(CNT_W+5){1'b0}}, a}) + step;
-    // a move of at most a quarter of a (a count spoilt by a loop still settling cannot throw the
-    // search out), then the word's range
-    logic signed [GAIN_W+CNT_W+4:0] a_s, a_q, a_mv;
-    assign a_s     = $signed({{(CNT_W+5){1'b0}}, a});
-    assign a_q     = $signed({{(CNT_W+5){1'b0}}, a >> 2});
-    assign a_mv    = (a_new > a_s + a_q) ? a_s + a_q :
-                     (a_new < a_s - a_q) ? a_s - a_q : a_new;
-    assign clamp   = (a_mv < 0) || (a_mv > $signed((GAIN_W+CNT_W+5)'((1 << GAIN_W) - 1)));
-    assign a_next  = (a_mv < 0) ? '0 : clamp ? '1 : a_mv[GAIN_W-1:0];
+
+    // ------------------------------------------------------------------ the update
+    logic [AW-1:0]      W;
+    logic signed [19:0] T;
+    logic [10:0]        D;         // bb's duty at the gate, of 1024
+    logic signed [11:0] dD;
+    logic               live;
+    logic signed [20:0] Z;
+    logic signed [16:0] zp;
+    logic [19:0]        k;
+    logic [15:0]        n_upd;     // the cold start's updates
+    logic               hit_end, frozen, run_d;
+
+    logic signed [18:0] tau;
+    logic signed [16:0] z;
+    logic signed [20:0] dtau;
+    logic               gate, upd, up, dn;
+    logic signed [20:0] zs;        // bb ? Z : -Z
+    logic signed [20:0] dw;        // zs >>> mu
+    logic signed [AW+1:0] w_sum;
+    logic [AW-1:0]      w_nx;
+    logic               end_nx;
+    logic [15:0]        n_upd_nx;
+    logic               finish;
+
+    // the dither's words: 0 while the trim stands (run = 0, or frozen after dp_fail)
+    logic               dith_on;
+    assign dith_on = run && !frozen && (ord2 || !done);
+    assign wn   = dith_on ? x_nx[31:16] : 16'd0;
+    assign dith = dith_on;
+    assign tpos = T;
+
+    assign tau  = $signed({3'b000, r_s}) - $signed({phi_s[17], phi_s});
+    assign z    = $signed({1'b0, r_s}) - $signed({5'd0, e_s}) - 17'sd30720;
+    assign dtau = $signed({{2{tau[18]}}, tau}) - $signed({T[19], T});
+    assign gate = (dtau < $signed(21'(1 << GW))) && (dtau > -$signed(21'(1 << GW)));
+    assign live = (D >= 11'(DLO)) && (D <= 11'(DHI));
+    assign upd  = gate && live && (k >= 20'(WARM)) && !frozen && (ord2 || !done);
+    assign dD   = ($signed({1'b0, bb_s, 10'd0}) - $signed({1'b0, D}) + $signed(12'(1 << (DS - 1)))) >>> DS;
+    logic signed [19:0] tau_x;
+    assign tau_x = $signed({tau[18], tau});
+    assign up   = bb_s && (tau_x > T);
+    assign dn   = !bb_s && (tau_x < T);
+    assign zs   = bb_s ? Z : -Z;
+
+    always_comb begin
+        if (done)                 dw = zs >>> MU_T;
+        else if (k < 20'(N0))     dw = zs >>> MU0;
+        else if (k < 20'(N1))     dw = zs >>> MU1;
+        else                      dw = zs >>> MU2;
+    end
+
+    assign w_sum  = $signed({2'b00, W}) + (upd ? $signed({{(AW+1-21){dw[20]}}, dw}) : $signed((AW+2)'(0)));
+    assign w_nx   = (w_sum < 0) ? '0 : (w_sum > $signed({2'b00, {AW{1'b1}}})) ? '1 : w_sum[AW-1:0];
+    assign end_nx = hit_end || (w_sum < 0) || (w_sum > $signed({2'b00, {AW{1'b1}}}));
+    assign n_upd_nx = (upd && !done && n_upd != 16'hFFFF) ? n_upd + 1'b1 : n_upd;
+    assign finish  = !done && (k == 20'(N_COLD - 1));
+
+    assign gain  = W[AW-1:WF];
+    assign quiet = (w1 == 16'd0) && (w2 == 16'd0) && (w3 == 16'd0) && (dth == 19'sd0);
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
-            st      <= IDLE;
-            r_app   <= 16'd0;
+            x       <= 32'(SEED);
+            w1      <= '0;
+            w2      <= '0;
+            w3      <= '0;
+            dth     <= '0;
+            ord2    <= 1'b1;
+            r_app   <= '0;
+            phi_app <= '0;
+            r_s     <= '0;
+            phi_s   <= '0;
+            e_s     <= '0;
             bb_s    <= 1'b0;
-            r_s     <= 16'd0;
-            cyc     <= '0;
-            n_bb    <= '0;
-            s_res   <= '0;
-            n_hi    <= '0;
-            a       <= '0;
-            iters   <= '0;
-            gain    <= GAIN_W'(1) << GAIN_FRAC;   // unity; gain_init is not a constant
-            cal_f   <= 1'b0;
+            W       <= AW'(1) << (GAIN_FRAC + WF);   // unity; gain_init is not a constant
+            T       <= '0;
+            D       <= 11'd512;
+            Z       <= '0;
+            zp      <= '0;
+            k       <= '0;
+            n_upd   <= '0;
+            hit_end <= 1'b0;
+            frozen  <= 1'b0;
+            run_d   <= 1'b0;
             done    <= 1'b0;
             sat     <= 1'b0;
             dp_fail <= 1'b0;
         end else begin
-            r_app <= residue;
-            bb_s  <= bb;
-            r_s   <= r_app;
-            if (!run) begin
-                st    <= IDLE;
-                cal_f <= 1'b0;
-            end else begin
-                case (st)
-                    IDLE: begin
-                        gain    <= gain_init;
-                        cal_f   <= 1'b1;
-                        done    <= 1'b0;
-                        sat     <= 1'b0;
-                        dp_fail <= 1'b0;
-                        a       <= gain_init;
-                        iters   <= '0;
-                        cyc     <= '0;
-                        st      <= P_SETTLE;
-                    end
-                    P_SETTLE, H_SETTLE, L_SETTLE: begin
-                        n_bb  <= '0;
-                        s_res <= '0;
-                        if ((st == P_SETTLE && cyc == (CNT_W+1)'(4 * TRIM_SETTLE - 1)) ||
-                            (st != P_SETTLE && cyc == (CNT_W+1)'(TRIM_SETTLE - 1))) begin
-                            cyc <= '0;
-                            case (st)
-                                P_SETTLE: st <= P_COUNT;
-                                H_SETTLE: st <= H_COUNT;
-                                default:  st <= L_COUNT;
-                            endcase
-                        end else cyc <= cyc + 1'b1;
-                    end
-                    P_COUNT, H_COUNT, L_COUNT: begin
-                        n_bb  <= n_bb_f;
-                        s_res <= s_res_f;
-                        if (cyc == (CNT_W+1)'(TRIM_BLOCK - 1)) begin
-                            cyc <= '0;
-                            if (st == P_COUNT) begin
-                                if (n_bb_f < (CNT_W+1)'(TRIM_MARGIN) ||
-                                    n_bb_f > (CNT_W+1)'(TRIM_BLOCK - TRIM_MARGIN)) begin
-                                    dp_fail <= 1'b1;        // the decision point is out of reach
-                                    gain    <= gain_init;
-                                    done    <= 1'b1;
-                                    cal_f   <= 1'b0;
-                                    st      <= FIN;
-                                end else begin
-                                    n_hi <= n_bb_f;         // step 0's block is the first n_hi
-                                    gain <= a_lo;
-                                    st   <= L_SETTLE;
-                                end
-                            end else if (st == H_COUNT) begin
-                                n_hi <= n_bb_f;
-                                gain <= a_lo;
-                                st   <= L_SETTLE;
-                            end else begin
-                                a     <= a_next;
-                                gain  <= a_next;
-                                iters <= iters + 1'b1;
-                                if (clamp) sat <= 1'b1;
-                                if (iters == 4'(TRIM_ITERS - 1) || clamp) begin
-                                    done  <= 1'b1;
-                                    cal_f <= 1'b0;
-                                    if (a_next == '1 || a_next < GAIN_W'(TRIM_MIN) || a_next > GAIN_W'(TRIM_MAX))
-                                        sat <= 1'b1;
-                                    st <= FIN;
-                                end else st <= H_SETTLE;
-                            end
-                        end else cyc <= cyc + 1'b1;
-                    end
-                    default: ;                                      // FIN: hold the result
-                endcase
+            // the dither: its words fall to 0 when run does, and the phase with them
+            if (dith_on) x <= x_nx;
+            w1  <= wn;
+            w2  <= w1;
+            w3  <= w2;
+            if (ord2)
+                dth <= $signed({3'b000, wn}) - 19'sd3 * $signed({3'b000, w1})
+                     + 19'sd3 * $signed({3'b000, w2}) - $signed({3'b000, w3});
+            else
+                dth <= $signed({3'b000, wn}) - 19'sd2 * $signed({3'b000, w1}) + $signed({3'b000, w2});
+            if (run && !run_d) ord2 <= (n >= 5'(ORD2_N));
+            // the quadruple, one comparison late
+            r_app   <= residue;
+            phi_app <= phi;
+            bb_s    <= bb;
+            r_s     <= r_app;
+            phi_s   <= phi_app;
+            e_s     <= e12;
+            run_d   <= run;
+            if (!en) begin
+                done    <= 1'b0;
+                sat     <= 1'b0;
+                dp_fail <= 1'b0;
+                frozen  <= 1'b0;
+                k       <= '0;
+            end else if (run && !run_d) begin
+                // a run begins: a cold start unless one has ended well, the regressor empty
+                k  <= '0;
+                Z  <= '0;
+                zp <= '0;
+                if (!done || sat || dp_fail) begin
+                    done    <= 1'b0;
+                    W       <= AW'(gain_init) << WF;
+                    T       <= '0;
+                    D       <= 11'd512;
+                    n_upd   <= '0;
+                    hit_end <= 1'b0;
+                    sat     <= 1'b0;
+                    dp_fail <= 1'b0;
+                    frozen  <= 1'b0;
+                end
+            end else if (run) begin
+                W    <= w_nx;
+                T    <= up ? T + $signed(20'(1 << TS)) : dn ? T - $signed(20'(1 << TS)) : T;
+                if (gate) D <= 11'($signed({1'b0, D}) + dD);
+                n_upd <= n_upd_nx;
+                Z    <= Z + $signed({{4{zp[16]}}, zp}) - (Z >>> ZL);
+                zp   <= z;
+                if (k != 20'(N_COLD)) k <= k + 1'b1;
+                if (!done) hit_end <= end_nx;
+                if (finish) begin
+                    done <= 1'b1;
+                    if (n_upd_nx < 16'(TRIM_MARGIN)) begin
+                        dp_fail <= 1'b1;
+                        frozen  <= 1'b1;
+                        W       <= AW'(gain_init) << WF;
+                    end else if (end_nx || w_nx[AW-1:WF] < GAIN_W'(TRIM_MIN) ||
+                                 w_nx[AW-1:WF] > GAIN_W'(TRIM_MAX))
+                        sat <= 1'b1;
+                end
             end
         end
     end

@@ -2,15 +2,18 @@
 // deltatile_ctrl: the logic of deltatile, at the reference rate (docs/blocks.md, "Logic").
 //
 // Parts, one module a file:
-//   frac_acc     first-order accumulator of F (clk_div domain): ratio = N or N + 1, residue
+//   frac_acc     first-order accumulator of F and the trim's dither (clk_div domain): ratio =
+//                N + carry (N or N + 1, N - 4 .. N + 5 under the dither), residue
 //   shape_lut    shape-mismatch correction from the residue's top bits (registers LUT_0..15)
 //   residue_mod  sigma-delta split of the residue x gain + correction into q = 0..16
 //   dyn_match    the q units on phi1, rotated (data-weighted averaging) or thermometer: k
 //   div_count    divider edges counted in the clk_div domain, read in the clk_ref domain
 //   band_search  the band whose frequency at the preset control voltage is nearest the channel
-//   dac_trim     the cancellation gain from the slope of bb's duty against the gain word, at a
-//                calibration fraction whose residue the loop does not follow
-//   lock_det     lock and loss of lock from the cycle count and bb's changes, with hysteresis
+//   dac_trim     the cancellation gain word, a sign-error LMS of bb against past residues under
+//                its own dither (added to the accumulator's input), at the channel's fraction:
+//                a cold start before lock, then in the background
+//   lock_det     lock and loss of lock from the cycle count and bb's changes (under the trim's
+//                dither, the changes of the trim's tracker), with hysteresis
 //   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
 //   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
 //                for FAST_CYCLES reference cycles from the loop's release
@@ -22,14 +25,17 @@
 //
 // Crossings, each through a register at its receiving edge, so that no datapath runs in part
 // of a period (the flow's timing at the slow Liberty corner, flow/run.tcl, flow/deltatile_ctrl.sdc):
-//   to clk_div: n and the accumulator's fraction (F, or F_CAL during the trim) are taken on
-//     phi0's rising edge (n_d, f_d) before frac_acc adds them: a change reaches the divider one
-//     divider cycle later;
-//   to the falling edge of clk_ref: the residue (res_q) and its shape correction (corr_q) are
-//     taken there from the accumulator itself, and frac_acc delays the residue by K_LAG - 1
-//     divider cycles, so residue_mod and dac_trim see the same residue for the same comparison
-//     as with K_LAG in frac_acc (in lock phi0 comes half a reference period before the falling
-//     edge); the gain word (gain_q) is taken there from the trim or the GAIN register.
+//   to clk_div: n, the fraction F and the trim's dither dth are taken on phi0's rising edge
+//     (n_d, f_d, dth_d) before frac_acc adds them: a change reaches the divider one divider
+//     cycle later; in lock each reference cycle has one phi0 edge, so each dither word is added
+//     once (while the loop slips, a word taken twice or missed moves the phase that frac_acc
+//     keeps beside the residue with it, so the pairing holds);
+//   to the falling edge of clk_ref: the residue (res_q), the dither's phase inside it (phi_q)
+//     and its shape correction (corr_q) are taken there from the accumulator itself, and
+//     frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so residue_mod and
+//     dac_trim see the same residue for the same comparison as with K_LAG in frac_acc (in lock
+//     phi0 comes half a reference period before the falling edge); the gain word (gain_q) is
+//     taken there from the trim or the GAIN register.
 //
 // Outputs to the core (ratio, k, band, icode, hold, fast) and the status bits come straight from
 // flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
@@ -88,9 +94,12 @@ module deltatile_ctrl #(
     logic [15:0] status;
 
     // datapath
-    logic        carry;
     logic [15:0] residue;               // from frac_acc, clk_div domain
     logic [15:0] res_q;                 // the residue on clk_ref's falling edge
+    logic signed [17:0] phi, phi_q;     // the dither's phase inside the residue, and on that edge
+    logic signed [18:0] dth, dth_d;     // the trim's dither, and on phi0's rising edge
+    logic signed [3:0]  carry_n;        // frac_acc's carries (not used further)
+    logic [11:0] e12;                   // residue_mod's remainder, to the trim
     logic signed [7:0] corr, corr_q;
     logic [9:0]  gain, gain_q;
     logic [4:0]  n_d;                   // n and the fraction on phi0's rising edge
@@ -103,8 +112,8 @@ module deltatile_ctrl #(
     logic [2:0]  bs_band;
     logic        bs_done, bs_fail;
     logic [9:0]  trim_gain;
-    logic        trim_done, trim_sat, dp_fail, trim_cal_f;
-    logic [15:0] f_acc;                 // the accumulator's fraction: F, or F_CAL during the trim
+    logic        trim_done, trim_sat, dp_fail, trim_quiet, trim_dith;
+    logic signed [19:0] trim_t;         // the trim's tracker, to lock_det
     logic        ld_locked, ld_slip;
     logic [2:0]  st;
     logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
@@ -126,23 +135,21 @@ module deltatile_ctrl #(
         $error("deltatile_ctrl: K_LAG must be at least 1");
     end
 
-    // the calibration fraction during the trim (dac_trim's header says why)
-    logic [15:0] trim_f_cal;
-    assign f_acc = trim_cal_f ? trim_f_cal : f;
-
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            n_d <= N_RST[4:0];
-            f_d <= F_RST[15:0];
+            n_d   <= N_RST[4:0];
+            f_d   <= F_RST[15:0];
+            dth_d <= '0;
         end else begin
-            n_d <= n;
-            f_d <= f_acc;
+            n_d   <= n;
+            f_d   <= f;
+            dth_d <= dth;
         end
     end
 
     frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d),
-        .ratio(ratio), .carry(carry), .residue(residue));
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d), .dth(dth_d),
+        .ratio(ratio), .carry(carry_n), .residue(residue), .phi(phi));
 
     shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
 
@@ -151,10 +158,12 @@ module deltatile_ctrl #(
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             res_q  <= 16'd0;
+            phi_q  <= '0;
             corr_q <= 8'sd0;
             gain_q <= 10'd512;
         end else begin
             res_q  <= residue;
+            phi_q  <= phi;
             corr_q <= corr;
             gain_q <= gain;
         end
@@ -162,7 +171,7 @@ module deltatile_ctrl #(
 
     residue_mod u_mod (
         .clk_ref(clk_ref), .rst_n(rst_n), .residue(res_q), .gain(gain_q), .corr(corr_q),
-        .q(q), .k(k_therm), .q_next(q_next));
+        .q(q), .k(k_therm), .q_next(q_next), .e12(e12));
 
     dyn_match u_dem (.clk_ref(clk_ref), .rst_n(rst_n), .en(dem_en), .q_next(q_next), .k(k));
 
@@ -173,18 +182,19 @@ module deltatile_ctrl #(
         .band(bs_band), .done(bs_done), .fail(bs_fail));
 
     dac_trim u_trim (
-        .clk_ref(clk_ref), .rst_n(rst_n), .run(trim_run), .bb(bb), .residue(res_q),
-        .gain_init(gain_reg), .gain(trim_gain), .cal_f(trim_cal_f), .f_cal(trim_f_cal),
-        .done(trim_done), .sat(trim_sat),
-        .dp_fail(dp_fail));
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en), .run(trim_run), .bb(bb), .residue(res_q),
+        .phi(phi_q), .e12(e12), .gain_init(gain_reg), .n(n), .gain(trim_gain), .dth(dth),
+        .done(trim_done), .sat(trim_sat), .dp_fail(dp_fail), .quiet(trim_quiet),
+        .dith(trim_dith), .tpos(trim_t));
 
     lock_det u_ld (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(ld_en), .bb(bb), .div_cnt(div_cnt),
-        .locked(ld_locked), .slip(ld_slip));
+        .dith(trim_dith), .tpos(trim_t), .locked(ld_locked), .slip(ld_slip));
 
     seq #(.RST_RELEASED(OVR_EN)) u_seq (
         .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
         .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
+        .trim_ok(trim_done && !trim_sat && !dp_fail), .dither_quiet(trim_quiet),
         .trim_fail(trim_sat), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
         .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
         .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));

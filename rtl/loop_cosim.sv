@@ -49,7 +49,7 @@ module loop_cosim #(
 
     logic        clk_ref, clk_div, rst_n;
     logic [4:0]  ratio;
-    logic        carry;
+    logic signed [3:0] carry;
     logic [15:0] residue;
     logic [4:0]  q;
     logic [15:0] k;
@@ -66,9 +66,11 @@ module loop_cosim #(
         .rst_n   (rst_n),
         .n       (N[4:0]),
         .f       (F[15:0]),
+        .dth     (19'sd0),    // no dither: the trim is not in this top
         .ratio   (ratio),
         .carry   (carry),
-        .residue (residue)
+        .residue (residue),
+        .phi     ()
     );
 
     residue_mod u_mod (

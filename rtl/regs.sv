@@ -8,9 +8,16 @@
 //
 // Register map (address, name, bits, reset value, meaning):
 //
-//   0x00  CTRL       [0]   TRIM_EN      1       run the DAC-gain trim in the start-up sequence
-//                                               (0.42 ms, the output at (N + 0.618) fref while
-//                                               it runs: dac_trim.sv)
+//   0x00  CTRL       [0]   TRIM_EN      1       the DAC-gain trim (dac_trim.sv): a cold start
+//                                               in the start-up sequence before lock is declared
+//                                               (262144 reference cycles, 1.05 ms, at the
+//                                               channel's own fraction, the output on its
+//                                               channel), then in the background while the
+//                                               loop is locked (STATUS.LOCKED), its dither on (the
+//                                               accumulator's input, mean frequency unchanged;
+//                                               off while lock is sought); channel writes
+//                                               keep its word and skip the cold start; setting
+//                                               it (0 -> 1) starts a new cold start
 //                    [1]   DEM_EN       1       dynamic matching of the 16 units (rotation)
 //                    [2]   LUT_EN       1       add the shape-mismatch table's correction
 //                    [3]   BAND_OVR_EN  BAND_OVR_RST_EN  take BAND_OVR, skip band search
@@ -23,22 +30,29 @@
 //   0x03  BAND_OVR   [2:0] BAND         BAND_OVR_RST (0)  band when BAND_OVR_EN
 //   0x04  ICODE_OVR  [3:0] ICODE        7       pump-current code when ICODE_OVR_EN
 //   0x05  GAIN       [9:0] GAIN         512     cancellation gain word (512 = 1.0) when the trim
-//                                               is off; the trim's starting point, and the word
-//                                               kept when the trim cannot see bb (DP_FAIL)
+//                                               is off; the cold start's starting point, and the
+//                                               word kept when bb never toggled at its threshold
+//                                               (DP_FAIL)
 //   0x06  STATUS     [0]   LOCKED       (ro)    the loop is locked (lock_det, in state LOCKED)
 //                    [1]   CAL_FAILED   (ro)    the sequence failed and parked the loop
 //                    [2]   BAND_FAIL    (ro)    no band reaches the channel
-//                    [3]   TRIM_FAIL    (ro)    the sequence failed in the trim: it saturated
+//                    [3]   TRIM_FAIL    (ro)    the sequence failed in the trim: its cold start
+//                                               saturated
 //                    [4]   LOCK_FAIL    (ro)    no lock within the sequencer's timeout
-//                    [5]   TRIM_SAT     (ro)    the trim's result is at an end stop
-//                    [6]   DP_FAIL      (ro)    the trim found bb's decision point outside the lock
-//                                               range and kept GAIN (the loop goes on to lock)
-//                    [7]   TRIM_DONE    (ro)    the trim has ended (read while the trim runs or
-//                                               after it; a new trim clears it)
+//                    [5]   TRIM_SAT     (ro)    the cold start's result is at an end stop
+//                    [6]   DP_FAIL      (ro)    in the cold start bb never toggled at its
+//                                               threshold (the decision point outside the
+//                                               comparisons' timing): GAIN kept, no tracking;
+//                                               the loop goes on to lock; the next restart runs
+//                                               a cold start again
+//                    [7]   TRIM_DONE    (ro)    the trim's cold start has ended (it stays 1 while
+//                                               the trim tracks, across channel writes; TRIM_EN
+//                                               = 0 clears it)
 //                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
 //                    [11]  FAST         (ro)    the fast-lock mode is on (fast to the core)
 //                    [14:12] BAND_USED  (ro)    the band driven to the core
 //   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now
+//                                               (the trim's word while it tracks)
 //   0x08 .. 0x0F  ICODE_B0 .. ICODE_B7  [3:0]  rtl/icode_table.svh (through the packed copy
 //                                               rtl/icode_table_pkd.svh)   pump-current code of
 //                                               each band (the per-band table)
@@ -52,7 +66,10 @@
 //
 // A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_N or
 // CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one
-// cycle): a channel hop runs band search (unless overridden), the trim and lock detection again.
+// cycle): a channel hop runs band search (unless overridden) and lock detection again; the trim
+// keeps its word and tracks on (its cold start runs only after reset, after TRIM_EN is set, or
+// after a cold start that ended at an end stop or with DP_FAIL). STATUS.LOCKED rises only after
+// the cold start.
 // A write to CHAN_N or CHAN_F is also a hop (hop, one cycle), which arms the fast-lock mode.
 // Reset (asynchronous, active low): the values above.
 

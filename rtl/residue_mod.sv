@@ -28,7 +28,10 @@
 //
 //   k is the thermometer of q: k[i] = 1 for i < q. k and q are registers, so the unit
 //   switch drivers see clean flop outputs. q_next (the value the next falling edge loads) is
-//   an output too, so that dyn_match can load its rotated k on the same edge.
+//   an output too, so that dyn_match can load its rotated k on the same edge. e12, the top 12
+//   bits of e (the remainder after the last split, in 1/4096 of a unit), goes to the DAC-gain
+//   trim: the split's error q - x = e_before - e_after is driven by the residue, and the trim's
+//   regressor takes the remainder out of the residue (rtl/dac_trim.sv).
 //
 // Clock
 //   All registers take the FALLING edge of clk_ref, written here as negedge clk_ref. The
@@ -66,7 +69,8 @@ module residue_mod #(
     input  logic signed [CORR_W-1:0] corr,      // shape correction, 1/2^CORR_FRAC unit
     output logic [4:0]               q,         // units steered to phi1, 0..16
     output logic [15:0]              k,         // thermometer of q
-    output logic [4:0]               q_next     // the q that the next falling edge loads
+    output logic [4:0]               q_next,    // the q that the next falling edge loads
+    output logic [11:0]              e12        // the remainder's top 12 bits (a register)
 );
 
     // Fraction bits below one unit: residue / 2^16 * 16 * gain / 2^GAIN_FRAC.
@@ -88,6 +92,7 @@ module residue_mod #(
                 + ($signed({{(VW-CW){corr[CORR_W-1]}}, corr, {(FB-CORR_FRAC){1'b0}}}))
                 + $signed({{(VW-FB){1'b0}}, e});
     assign ip   = v[VW-1:FB];
+    assign e12  = e[FB-1 -: 12];
 
     // Saturate the integer part to the 17 levels of the PFD/DAC.
     assign q_next = ip[IW-1]                   ? 5'd0  :

@@ -7,8 +7,12 @@ CSV: lines beginning with '#' are comments; then a header line whose first colum
 whose last is total, one column a source between them; one row a frequency (Hz, ascending), each
 value the output's single-sideband phase noise L(f) in dBc/Hz after the loop. Draws every source
 and the total against the offset on a log axis, the specification's integration band (100 kHz to
-100 MHz) shaded. The title (wrapped at 90 characters) should name the run and say that the
-figures are an estimate; the default says so. Writes an 800 x 600 PNG (dpi 100).
+100 MHz) shaded. The title (wrapped at 90 characters) should name the run (its command, corner,
+date and time, commit) and say that the figures are an estimate; the default says so. Writes an
+800 x 600 PNG (dpi 100) that records, as text chunks, its Title, the table's first comment line
+as Source (model/noise.py's line: what made the table, for instance the model bench's own
+transfers or the stand-alone run's first-order loop) and the table's SHA-256 as Table, so that a
+test can tell which run a committed picture is of.
 
 Exits non-zero, with a message, on a missing or unreadable file, an empty table, a header without
 f_hz first and total last or with no source, a name given twice, a row of the wrong length, a
@@ -17,6 +21,7 @@ field that is not a finite number, frequencies not positive and ascending, or a 
 """
 
 import argparse
+import hashlib
 import math
 import sys
 import textwrap
@@ -42,6 +47,7 @@ def read_table(path):
             lines = [line.strip() for line in handle]
     except OSError as err:
         raise TableError(f"cannot read {path}: {err}") from None
+    comments = [line for line in lines if line.startswith("#")]
     lines = [line for line in lines if line and not line.startswith("#")]
     if not lines:
         raise TableError(f"{path}: the table is empty")
@@ -65,7 +71,7 @@ def read_table(path):
     for name in head[1:]:
         if max(cols[name]) > 0:
             raise TableError(f"{path}: column {name} rises above 0 dBc/Hz: not a phase-noise density")
-    return head, cols
+    return head, cols, (comments[0].lstrip("#").strip() if comments else "")
 
 
 def main(argv=None):
@@ -75,8 +81,10 @@ def main(argv=None):
     p.add_argument("--title", default="Phase noise by source at 4.00390625 GHz, typical corner (estimate)")
     a = p.parse_args(argv)
     try:
-        head, cols = read_table(a.csv)
-    except TableError as err:
+        head, cols, note = read_table(a.csv)
+        with open(a.csv, "rb") as handle:
+            digest = hashlib.sha256(handle.read()).hexdigest()
+    except (TableError, OSError) as err:
         print(f"plot_noise: {err}", file=sys.stderr)
         return 1
     import matplotlib
@@ -99,7 +107,8 @@ def main(argv=None):
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, ncol=2, loc="lower left")
     fig.tight_layout()
-    fig.savefig(a.out)
+    fig.savefig(a.out, metadata={"Title": a.title, "Source": note or "(the table has no comment line)",
+                                 "Table": digest})
     return 0
 
 

@@ -31,11 +31,15 @@
 *                    two gate delays
 * and div rises at E + Tv/2 + XF's delay. So every bit is taken between 7.5 Tv and 1.5 Tv before
 * a div rising edge (less XF's delay), and the ratio presented during cycle n (from div rising
-* edge n to div rising edge n+1) sets the length of cycle n+1. The logic changes the bits 0.2 to
-* 1.0 ns after a div rising edge. In lock N Tv = 4 ns, so the latest taking point lies
-* 1.5 Tv + 0.2 ns >= 0.44 ns before the next change (Tv >= 160 ps), and the earliest lies
-* 4 ns - 7.5 Tv - 1.0 ns after the end of the last change: >= 0.48 ns at N = 12 (Tv = 333 ps),
-* 1.1 ns at N = 16.
+* edge n to div rising edge n+1) sets the length of cycle n+1. The logic changes the bits after
+* phi0 (div edge n retimed: half a VCO period plus the retimer's delay after it) and they have
+* settled 521 ps after phi0 at the latest (flow/deltatile_ctrl.sdc, its ratio budget). With the
+* DAC-gain trim's dither on, a divider cycle runs L = N - 4 to N + 5 periods (N - 2 to N + 3
+* below N = 14; rtl/frac_acc.sv), L >= 10 at every N of 12 to 24. The earliest taking point for
+* cycle n+1 lies (L - 7.5) Tv after div edge n, so the bits must settle within (L - 8) Tv of
+* phi0: at least 2 Tv = 571 ps (N = 14 at 3.5 GHz), of which the core's drv buffer takes 50 ps.
+* The latest taking point of the ratio before (1.5 Tv before div edge n) lies before phi0, so
+* no change after phi0 can reach it.
 *
 * Transistors: 3 x 28 (div23) + 30 (mmd_last) + 9 (mmd_negff) = 123.
 *

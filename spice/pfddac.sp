@@ -19,7 +19,7 @@
 * with Iup = 16 Iu, so in lock t_ref - t_phi0 = Tup' + (k/16) Tv, where Tup' is the up pulse width
 * plus the fixed charge's share. Iu = I0 (icode + 1), I0 about 0.49 uA at tt (see bias).
 *
-* Transistors: pfd 75, dac_unit 6 x 16 = 96, up_src 2: 173 (bias 20 more).
+* Transistors: pfd 81, dac_unit 6 x 16 = 96, up_src 2: 179 (bias 20 more).
 * Simulated, pre-layout with the wire load on every net: the pump's DC control window at tt, ss
 * and ff, and the charge per comparison against t_ref - t_phi0 and k (ideal 250 MHz stimulus
 * through 1 kohm, cp held at 0.35 V) at tt for k = 0, 4, 8, 12, 16 and at ss and ff for
@@ -59,6 +59,10 @@
 * 08:47 UTC on the working tree of commit 082fb6f with that pfd, schematic: bb decides between
 * 580 and 600 ps at tt (lock point 549.4 ps, Tup 507.2 ps), 580 and 600 ps at ss (567.4, 522.1),
 * 540 and 560 ps at ff (494.7, 442.5): 41, 23 and 55 ps after the lock point.
+* A whole die's mismatch (the model bench's die table, benches/model/die.tcl: every transistor of
+* bias, pfd, units and up source drawn, 30 seeds): the pfd's reset leaves q0 set after every
+* reset on some dies (seeds 4 and 5 at tt), and the decision point less each die's own lock point
+* spreads far beyond the lock range (docs/failures/pfd-die-mismatch.md).
 *
 .subckt pfddac ref phi0 phi1 k0 k1 k2 k3 k4 k5 k6 k7 k8 k9 k10 k11 k12 k13 k14 k15 vbn vbp vbd cp bb vdd vss
 Xpfd ref phi0 phi1 vbd up upb dn0 dn1 bb vdd vss pfd

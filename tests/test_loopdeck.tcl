@@ -380,7 +380,192 @@ test deck-3 {a preset without vctrl_lock fails rather than start the filter anyw
     list [catch {loopdeck::deck $dctx [dict remove $dp vctrl_lock] loop 10e-9 -ref_edges {5e-9 9e-9}}]
 } -result {1}
 
+test deck-4 {the sensed pump: the loop's filter start on both sides of a 0 V source from the pump to the filter} -body {
+    set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9} -pump sense]
+    list [regexp -line {^\.ic v\(xcore\.vctrl\)=0\.40502 v\(xcore\.xlpf\.nz\)=0\.40465 v\(cp_pump\)=0\.40502 v\(cp_filter\)=0\.40502 v\(xcore\.xlpf\.nf\)=0\.40502 v\(xcore\.xlpf\.fastb\)=0\.7$} $t] \
+        [regexp -line {^vpump cp_pump cp_filter 0$} $t] [regexp -line {^vfilter } $t] [regexp -line { cp_pump cp_filter 0 deltatile_core_deck$} $t] \
+        [catch {loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9} -pump probe}]
+} -result {1 1 0 1 1}
+
 # ---------------------------------------------------------------------------------------------
+# The model's fit from the loop's own run: the band's curve, the filter, the pump's charge law.
+
+test curve-1 {points nearer than 10 mV to a nearer one drop; the rest ascend in vctrl} -body {
+    set pts {{0.3962 4.0385e9} {0.3562 3.6878e9} {0.3954 4.0312e9} {0.4354 4.38e9}}
+    loopdeck::band_curve $pts 0.3954
+} -result {{0.3562 0.3954 0.4354} {3687800000.0 4031200000.0 4380000000.0}}
+
+test curve-2 {two points left, a frequency that falls, a garbled point fail} -body {
+    list [catch {loopdeck::band_curve {{0.3962 4.0385e9} {0.3954 4.0312e9} {0.4354 4.38e9}} 0.3954} m1] [string match {*2 points*} $m1] \
+        [catch {loopdeck::band_curve {{0.30 4.1e9} {0.35 4.0e9} {0.40 4.2e9}} 0.35} m2] [string match {*does not rise*} $m2] \
+        [catch {loopdeck::band_curve {{0.30 4.1e9} {0.35} {0.40 4.2e9}} 0.35}] [catch {loopdeck::band_curve {{0.30 4.1e9} {0.35 abc} {0.40 4.2e9}} 0.35}]
+} -result {1 1 1 1 1 1}
+
+test lpf-1 {the filter's five elements at the corner's factors; a missing factor or element fails} -setup {
+    set net [makeFile ".subckt lpf cp vctrl hold fast vdd vss\nR1 cp nz {965*rfac} m=1\nC1 nz vss {800p*cfac} m=1\nC2 cp vss {10.4p*cfac} m=1\nR2 cp vctrl {1k*rfac} m=1\nC3 vctrl vss {1.6p*cfac} m=1\nR5 cp nf {230*rfac} m=1\n.ends\n" l1.spice]
+    set bad [makeFile ".subckt lpf cp vctrl hold fast vdd vss\nR1 cp nz {965*rfac} m=1\nC1 nz vss {800p*cfac} m=1\nC2 cp vss {10.4p*cfac} m=1\n.ends\n" l2.spice]
+    set hdr [makeFile ".param vdd=0.735\n.param rfac=0.8\n.param cfac=1.2\n" lh.spice]
+    set nor [makeFile ".param vdd=0.735\n.param cfac=1.2\n" lh2.spice]
+} -body {
+    set v [loopdeck::lpf_values $net $hdr]
+    list [near [dict get $v r1_ohm] 772.0 1e-9] [near [dict get $v c1_f] 960e-12 1e-21] [near [dict get $v c2_f] 12.48e-12 1e-21] \
+        [near [dict get $v r2_ohm] 800.0 1e-9] [near [dict get $v c3_f] 1.92e-12 1e-21] \
+        [catch {loopdeck::lpf_values $bad $hdr} m] [string match *R2* $m] [catch {loopdeck::lpf_values $net $nor} m2] [string match *rfac* $m2]
+} -result {1 1 1 1 1 1 1 1 1}
+
+# A pump's current of known charge law, on a 1 ps grid: per comparison, the units on phi0 from
+# phi0, the k units from phi0 + G Tv, the sixteen together I16 until the reference edge, then the
+# up source IUP for TUP; a comparison's interval is L + k Tv / 16 + its own offset.
+proc law_wave {g l i16 iup tup tv offsets {bendq 0.0}} {
+    set times {}; set cur {}
+    set comps {}
+    set tref 4e-9
+    set n 0
+    foreach {k off} $offsets {
+        set tr [expr {4e-9 + $n * $tref}]
+        set tp0 [expr {$tr - ($l + $k * $tv / 16.0 + $off)}]
+        set tk [expr {$tp0 + $g * $tv}]
+        set tp1 [expr {$tp0 + $tv}]
+        lappend comps [list $tr $tp0 $tp1 $k]
+        for {set t [expr {$tr - $tref / 2.0}]} {$t < $tr + $tref / 2.0 - 0.5e-12} {set t [expr {$t + 1e-12}]} {
+            set i 0.0
+            if {$t >= $tp0 && $t < $tr} { set i [expr {-($t >= $tk ? 16 : 16 - $k) * $i16 / 16.0}] }
+            # a bend: a charge of BENDQ k (16 - k) / 64 spread over the first 10 ps after phi0
+            if {$t >= $tp0 && $t < $tp0 + 10e-12} { set i [expr {$i + $bendq * $k * (16 - $k) / 64.0 / 10e-12}] }
+            if {$t >= $tr && $t < $tr + $tup} { set i $iup }
+            lappend times $t; lappend cur $i
+        }
+        incr n
+    }
+    # one sample more, so that the last period lies inside the waveform
+    lappend times [expr {$tr + $tref / 2.0 + 1e-12}]; lappend cur 0.0
+    return [list $times $cur $comps]
+}
+set tv_l [expr {1.0 / 4.03125e9}]
+set offs {0 30e-12 2 -20e-12 4 10e-12 6 0 8 25e-12 10 -15e-12 12 5e-12 14 -30e-12 0 -10e-12 2 20e-12 4 0 6 15e-12 8 -25e-12 10 10e-12 12 -5e-12 14 30e-12}
+
+test law-1 {an over-cancelling DAC (1.05) with its lock point, current and up pulse read back} -body {
+    lassign [law_wave 1.05 520e-12 60e-6 70e-6 450e-12 $tv_l $offs] t i c
+    set r [loopdeck::charge_law $t $i $c $tv_l 4e-9]
+    # the lock point: the up charge 70 uA x 450 ps over 60 uA, less the k = 0 units' own: 525 ps
+    list [near [dict get $r dac_gain] 1.05 5e-3] [near [dict get $r lock_s] 525e-12 0.3e-12] [near [dict get $r i16] 60e-6 1e-9] \
+        [near [dict get $r iup] 70e-6 1e-9] [near [dict get $r tup] 450e-12 1.5e-12] [near [dict get $r i_fit] 60e-6 1.5e-6] \
+        [dict get $r bend_k] [expr {[lindex [lsort -real [lmap b [dict get $r bend_units] {expr {abs($b)}}]] end] < 0.06}]
+} -result {1 1 1 1 1 1 {0 2 4 6 8 10 12 14} 1}
+
+test law-2 {an under-cancelling DAC reads below 1, the sign kept; a bend shows at mid-split} -body {
+    lassign [law_wave 0.95 520e-12 60e-6 70e-6 450e-12 $tv_l $offs] t i c
+    set r [loopdeck::charge_law $t $i $c $tv_l 4e-9]
+    lassign [law_wave 1.0 520e-12 60e-6 70e-6 450e-12 $tv_l $offs 0.5e-15] t i c
+    set b [loopdeck::charge_law $t $i $c $tv_l 4e-9]
+    # the bend: a charge of k (16 - k) / 64 x 0.5 fC, less its line in k, read in units of Iu Tv
+    set b8 [lindex [dict get $b bend_units] 4]
+    set b0 [lindex [dict get $b bend_units] 0]
+    list [near [dict get $r dac_gain] 0.95 5e-3] [expr {$b8 > 0.1 && $b0 < -0.1}] [near [dict get $b dac_gain] 1.0 0.03]
+} -result {1 1 1}
+
+test law-3 {one split only, too few comparisons, phi1 at the reference edge, no up pulse end fail} -body {
+    lassign [law_wave 1.0 520e-12 60e-6 70e-6 450e-12 $tv_l {4 0 4 10e-12 4 -10e-12 4 5e-12 4 0 4 3e-12 4 -3e-12 4 1e-12}] t i c
+    set e1 [catch {loopdeck::charge_law $t $i $c $tv_l 4e-9} m1]
+    lassign [law_wave 1.0 520e-12 60e-6 70e-6 450e-12 $tv_l $offs] t i c
+    set e2 [catch {loopdeck::charge_law $t $i [lrange $c 0 6] $tv_l 4e-9} m2]
+    set late [lmap x $c {lset x 2 [expr {[lindex $x 0] - 50e-12}]}]
+    set e3 [catch {loopdeck::charge_law $t $i $late $tv_l 4e-9} m3]
+    lassign [law_wave 1.0 520e-12 60e-6 70e-6 2.1e-9 $tv_l $offs] t i c
+    set e4 [catch {loopdeck::charge_law $t $i $c $tv_l 4e-9} m4]
+    list $e1 [string match {*no gain*} $m1] $e2 [string match {*8 or more*} $m2] $e3 [string match {*under 70 ps*} $m3] $e4 [string match {*does not end*} $m4]
+} -result {1 1 1 1 1 1 1 1}
+
+test law-4 {a comparison that lost a reset race (40 fC more down charge) is left out and listed; the gain stands} -body {
+    lassign [law_wave 1.05 520e-12 60e-6 70e-6 450e-12 $tv_l $offs] t i c
+    # 40 fC more down charge over the 2 ns after the reference edge of the fifth comparison
+    set tr5 [lindex $c 4 0]
+    set i [lmap x $t y $i {expr {$x >= $tr5 + 500e-12 && $x < $tr5 + 1.5e-9 ? $y - 40e-6 : $y}}]
+    set r [loopdeck::charge_law $t $i $c $tv_l 4e-9]
+    set o [dict get $r outliers]
+    list [llength $o] [near [lindex $o 0 0] $tr5 1e-15] [expr {[lindex $o 0 1] < -35e-15}] [near [dict get $r dac_gain] 1.05 5e-3] \
+        [llength [dict get $r rows]] [catch {loopdeck::charge_law $t $i $c $tv_l 4e-9 1e-18} m] [string match {*depart*} $m]
+} -result {1 1 1 1 15 1 1}
+
+# ---------------------------------------------------------------------------------------------
+# benches/lib/frac_model.py: the model's sideband at the loop's channel from a fit of the loop's run.
+
+proc fit_json {path changes} {
+    set fit [dict create corner "\"tt\"" source "\"test\"" frac 16.125 band 4 icode 6 vc_lo 0.1594 vc_hi 0.5912 \
+        curve_v {[0.3, 0.4, 0.5]} curve_f {[3.2e9, 4.0e9, 4.8e9]} i16_a 60e-6 iup_a 60e-6 tup_s 500e-12 lock_s 530e-12 \
+        dac_gain 1.05 bend_k {[0, 16]} bend_units {[0, 0]} r1_ohm 965 c1_f 800e-12 c2_f 10.4e-12 r2_ohm 1000 c3_f 1.6e-12 \
+        splits "\[[join [lrepeat 8 2 4 6 8 10 12 14 0] {, }]\]"]
+    foreach {k v} $changes { if {$v eq "-"} { dict unset fit $k } else { dict set fit $k $v } }
+    set parts {}
+    dict for {k v} $fit { lappend parts "\"$k\": $v" }
+    set h [open $path w]; puts $h "\{[join $parts {, }]\}"; close $h
+    return $path
+}
+proc model_dbc {path} {
+    set out [exec python3 [file join $::root benches lib frac_model.py] $path]
+    if {![regexp -line {^frac_sideband_model_dbc = (\S+)$} $out -> v]} { error "no figure: $out" }
+    return $v
+}
+
+test model-1 {the sideband follows the DAC's error: 10 % against 5 % about 5.5 dB, 0.90 near 1.10, an exact DAC far below} -body {
+    # (the model's null lies near 0.993, where the units on phi1 start the VCO's own period
+    # after phi0: 1.05 and 1.10 are 0.057 and 0.107 from it, 5.5 dB apart)
+    set a [model_dbc [fit_json [file join $tmp m1.json] {}]]
+    set b [model_dbc [fit_json [file join $tmp m2.json] {dac_gain 1.10}]]
+    set c [model_dbc [fit_json [file join $tmp m3.json] {dac_gain 0.90}]]
+    set d [model_dbc [fit_json [file join $tmp m4.json] {dac_gain 1.0}]]
+    list [near [expr {$b - $a}] 5.5 1.0] [near $c $b 1.5] [expr {$d < $a - 12}] [expr {$a < -40 && $a > -60}]
+} -result {1 1 1 1}
+
+test model-2 {a missing key, a curve that falls, splits that are not the model's fail} -body {
+    set e1 [catch {exec python3 [file join $root benches lib frac_model.py] [fit_json [file join $tmp m5.json] {dac_gain -}]} m1]
+    set e2 [catch {exec python3 [file join $root benches lib frac_model.py] [fit_json [file join $tmp m6.json] {curve_f {[3.2e9, 4.9e9, 4.8e9]}}]} m2]
+    set e3 [catch {exec python3 [file join $root benches lib frac_model.py] [fit_json [file join $tmp m7.json] [list splits "\[[join [lrepeat 8 2 4 6 8 10 12 0 14] {, }]\]"]]} m3]
+    set e4 [catch {exec python3 [file join $root benches lib frac_model.py] [fit_json [file join $tmp m8.json] {dac_gain "\"x\""}]} m4]
+    list $e1 [string match {*no dac_gain*} $m1] $e2 [string match {*rise*} $m2] $e3 [string match {*splits*} $m3] $e4 [string match {*FAIL*} $m4]
+} -result {1 1 1 1 1 1 1 1}
+
+# ---------------------------------------------------------------------------------------------
+
+# loopdeck::lpf_body, the lpf cell's subcircuit text that loopdeck::filter_c_hf and
+# loopdeck::lpf_values read the filter's elements from: the cell's own lines and no other's, the
+# names in any case, a netlist without the cell failing, and both readers' figures through it
+# (known answers: C2 + C3, and the five elements, at the factors).
+set cell ".subckt lpf cp vctrl hold vdd vss\nR1 cp nz {965*rfac} m=1\nC1 nz vss {800p*cfac} m=1\nC2 cp vss {10.4p*cfac} m=1\nR2 cp vctrl {1k*rfac} m=1\nC3 vctrl vss {1.6p*cfac} m=1\n.ends\n"
+# another cell before and after, each with a C2 and C3 of other values
+set other1 ".subckt pfd a b vdd vss\nC2 a vss {3p*cfac} m=1\nC3 b vss {7p*cfac} m=1\n.ends\n"
+set other2 ".subckt lpf_x cp vss\nC2 cp vss {99p*cfac} m=1\n.ends\n"
+
+test lpfbody-own-lines {the lpf cell's lines from .subckt to before .ends, none of the cells around it} -setup {
+    set net [makeFile "* netlist\n$other1$cell$other2" n1.spice]
+} -body {
+    set b [loopdeck::lpf_body $net]
+    list [string match "\n.subckt lpf cp vctrl *" $b] [regexp -line {^C3 vctrl vss \{1.6p\*cfac\} m=1$} $b] \
+        [string match *3p* $b] [string match *99p* $b] [string match *.ends* $b] [regexp -all -line {^[RC]\d} $b]
+} -result {1 1 0 0 0 5}
+
+test lpfbody-case {.SUBCKT LPF and .ENDS in capitals are found as well} -setup {
+    set net [makeFile [string map {.subckt .SUBCKT lpf LPF .ends .ENDS} $cell] n2.spice]
+} -body {
+    regexp -all -line {^[RC]\d} [loopdeck::lpf_body $net]
+} -result 5
+
+test lpfbody-missing {no lpf cell (only one whose name begins lpf_): an error naming the netlist; no .ends: an empty text} -setup {
+    set none [makeFile "* netlist\n$other2" n3.spice]
+    set open [makeFile [string map {.ends\n {}} $cell] n4.spice]
+} -body {
+    list [catch {loopdeck::lpf_body $none} m] [string match "*no .subckt lpf in*n3.spice" $m] [loopdeck::lpf_body $open]
+} -result {1 1 {}}
+
+test lpfbody-readers {filter_c_hf: (10.4 + 1.6) pF x cfac 1.2 beside other cells; lpf_values the five at rfac 0.9, cfac 1.2} -setup {
+    set net [makeFile "$other1$cell$other2" n5.spice]
+    set hdr [makeFile ".param vdd=0.665\n.param rfac=0.9\n.param cfac=1.2\n" h5.spice]
+} -body {
+    set v [loopdeck::lpf_values $net $hdr]
+    list [near [loopdeck::filter_c_hf $net $hdr] 14.4e-12 1e-18] [near [dict get $v r1_ohm] 868.5 1e-9] \
+        [near [dict get $v c1_f] 960e-12 1e-18] [near [dict get $v c2_f] 12.48e-12 1e-20] \
+        [near [dict get $v r2_ohm] 900.0 1e-9] [near [dict get $v c3_f] 1.92e-12 1e-20]
+} -result {1 1 1 1 1 1}
 
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)

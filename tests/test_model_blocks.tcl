@@ -3,19 +3,9 @@
 # sign, unequal values in both orders where a worst or an edge is picked, and missing or garbled
 # inputs, which must raise an error. Run: tclsh tests/test_model_blocks.tcl.
 
-package require tcltest 2
-namespace import ::tcltest::test
-
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. benches lib deck.tcl]
-source [file join $here .. benches lib measure.tcl]
-source [file join $here .. benches model charge.tcl]
-source [file join $here .. benches model mismatch.tcl]
-
-proc near {a b tol} {
-    if {abs($a - $b) <= $tol} { return 1 }
-    return "got $a, expected $b within $tol"
-}
+# tcltest, the bench libraries, charge.tcl and mismatch.tcl, and near (shared with tests/test_die.tcl)
+source [file join $here lib model_bench.tcl]
 
 # Charges of an ideal DAC and pump: 16 Iu = 64 uA, Tv = 250 ps, up charge Iup Tup = 64 uA x 500 ps
 # plus a fixed charge of -1 fC; q(k, d) = 32 fC - 1 fC - 64 uA d + k (Iu Tv) g + bend(k).
@@ -134,7 +124,28 @@ test charge-schedule-settle "the charge deck settles for nsettle comparisons at 
     set n $charge::nsettle
     set d [charge::deck header.spice cells.spice . $c 6 0.35 2p]
     list [expr {$n >= 8}] [llength $c] [lsort -unique [lrange $c 0 [expr {$n - 1}]]] [lrange $c $n [expr {$n + 1}]] [lindex $c end] \
-        [regexp -all -line {^\.meas tran q\d+ integ} $d] [regexp -line "^\\.meas tran q$n integ" $d] [regexp -line "^\\.meas tran q[expr {$n - 1}] integ" $d]
-} -result [list 1 [expr {$charge::nsettle + 8}] {{0 400e-12}} {{0 400e-12} {0 850e-12}} {0 720e-12} 8 1 0]
+        [regexp -all -line {^\.meas tran q\d+ integ} $d] [regexp -line "^\\.meas tran q$n integ" $d] [regexp -line "^\\.meas tran q[expr {$n - 1}] integ" $d] \
+        [regexp {\nrun\n[^\n]*\n[^\n]*\necho charge: analysis done\nquit\n\.endc\n} $d]
+} -result [list 1 [expr {$charge::nsettle + 8}] {{0 400e-12}} {{0 400e-12} {0 850e-12}} {0 720e-12} 8 1 0 1]
+
+test mismatch-bias-terms "each seed's settled bias as .ic terms of an Xbias, outputs then inner nodes; a missing node fails" -body {
+    set log "op_3_vbn = 3.3e-01\nop_3_vbp = 4.48e-01\nop_3_vbd = 0.413\nop_3_vn = 2.7e-01\nop_7_vbn = 0.30\nop_7_vbp = 0.46\nop_7_vbd = 0.40\nop_7_vn = 0.26\n"
+    set b [mismatch::bias_terms $log {3 7} {vn}]
+    list [dict get $b 3] [lindex [dict get $b 7] 3] [catch {mismatch::bias_terms $log {3 8} {vn}}] [catch {mismatch::bias_terms "op_3_vbn = x" {3} {}}]
+} -result {{v(vbn)=3.3e-01 v(vbp)=4.48e-01 v(vbd)=0.413 v(xbias.vn)=2.7e-01} v(xbias.vn)=0.26 1 1}
+
+
+# ngspice -b runs a deck with .meas lines once more after a .control section that ran it, unless
+# the section ends with quit (the same results, twice the processor time)
+test mismatch-deck-quit "the mismatch deck runs its transient once: run, the end marker, quit, the section's end" -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] test-mm-[pid]]
+    file mkdir $dir
+    set c ".subckt bias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss\nN1 vn vn vss vss nmos_lvt l=80n nfin=1\n.ends\n"
+    append c ".subckt dac_unit dn0 dn1 k vbn cp vdd vss\nN1 src vbn vss vss nmos_lvt l=80n nfin=2\n.ends\n"
+    append c ".subckt up_src upb vbp cp vdd vss\nN1 drn vbp vdd vdd pmos_lvt l=80n nfin=250\n.ends\n"
+    deck::spit [file join $dir cells.spice] $c
+    set d [mismatch::deck hdr.spice [file join $dir cells.spice] {1 2} 0.015 6 0.35]
+    list [regexp {\.control\nrun\necho mismatch: analysis done\nquit\n\.endc\n\.end\n$} $d] [regexp -all -line {^run$} $d]
+} -cleanup { file delete -force $dir } -result {1 1}
 
 set failed [llength [tcltest::cleanupTests 1]]

@@ -386,88 +386,41 @@ def test_stepcmp_main_known_answer_and_missing_key(tmp_path, capsys):
         stepcmp.main([str(pf), str(sf), "--out", str(tmp_path)])
 
 
-# ----------------------------------------------------------------------------- the trim
+# ----------------------------------------------------------------------------- the trim's hook
 
-import dac_trim  # noqa: E402
+class FixedDither:
+    """A trim object for simulate's hook: a fixed word, and a dither that it records."""
 
+    def __init__(self, seq):
+        self.seq, self.i, self.seen = list(seq), 0, []
 
-def test_trim_reads_the_rtl_defaults(tmp_path):
-    prm = dac_trim.read_parameters()
-    assert prm["GAIN_FRAC"] >= 1 and prm["TRIM_BLOCK"] > prm["TRIM_MARGIN"] > 0 and 0 < prm["F_CAL"] < 65536
-    bad = tmp_path / "t.sv"
-    bad.write_text("module x #(parameter int GAIN_W = 10) ();\nendmodule\n")
-    with pytest.raises(ValueError):
-        dac_trim.read_parameters(bad)
+    def dither(self):
+        d = self.seq[self.i % len(self.seq)]
+        self.i += 1
+        return d
 
-
-def ideal_trim(ga, delta, gain_init=None):
-    """The trim against bb as its header has it, with no loop: the accumulator on F_CAL, the loop's
-    phase error x = -(1 - g) <r> Tv at the gain g = word / 512 x ga, bb = [r < (1 - g) <r> + delta]
-    (delta: the decision point after the lock point of k = 0, in VCO periods)."""
-    t = dac_trim.DacTrim(gain_init=gain_init)
-    acc = 0
-    for _ in range(t.length()):
-        acc = (acc + (t.word() if t.cal_f else 1024)) & 0xFFFF
-        r = acc / 65536
-        g = t.gain() * ga
-        t.update(1 if r < (1 - g) * 0.5 + delta else 0, 0, r)
-    return t
+    def update(self, bb, q, r):
+        self.seen.append((r, self.split_e))
+        return 0.9
 
 
-def test_trim_finds_the_gain_against_an_ideal_comparator():
-    # a DAC whose own gain is 1.2 is trimmed to 1 / 1.2, one at 1.05 to 1 / 1.05, within 3 %, in
-    # both orders of the error; the decision point 0.15 Tv (40 ps at 4 GHz) after the lock point
-    for ga in (1.2, 1.05):
-        t = ideal_trim(ga, 0.15)
-        assert t.done and not t.sat and not t.dp_fail
-        assert t.result / t.unity == pytest.approx(1 / ga, rel=0.03)
-    # from a word 20 % high, too
-    t = ideal_trim(1.05, 0.15, gain_init=int(1.2 * 512))
-    assert t.result / t.unity == pytest.approx(1 / 1.05, rel=0.03)
-
-
-def step_trajectory(d, fine=2, iters=4, max_=1023, sat=None):
-    """The words after each iteration of a trim fed counts with a known drop: a block of 1024
-    comparisons at r = 1/2 (S = 512 cycles, so s_t = S >> 3 = 64), 20 ones in each block at a and
-    20 + d in each at a_lo, so corr = 64 - d in every iteration."""
-    prm = dict(GAIN_W=10, GAIN_FRAC=9, TRIM_SETTLE=1, TRIM_BLOCK=1024, TRIM_MARGIN=4, TRIM_DSH=3,
-               TRIM_ITERS=iters, TRIM_FINE=fine, TRIM_MIN=256, TRIM_MAX=max_, F_CAL=40503)
-    t = dac_trim.DacTrim(prm)
-    words = []
-    while not t.done:
-        ones = 20 + d if t.state == "l_count" else 20 if t.state in ("p_count", "h_count") else 0
-        before = t.iters
-        t.update(1 if t.cyc < ones else 0, 0, 0.5)
-        if t.iters != before:
-            words.append(t.a)
-    if sat is not None:
-        sat.append(t.sat)
-    return words
-
-
-def test_trim_fine_steps_halve_the_step():
-    # corr = +4: a full step a + a 4 / 64 (a / 16), then from iteration TRIM_FINE = 2 half of it;
-    # corr = -4 (over-cancelled): half steps, then quarter ones
-    assert step_trajectory(60) == [544, 578, 596, 614]
-    assert step_trajectory(68) == [496, 480, 472, 464]
-    # TRIM_FINE past the last iteration: no fine step
-    assert step_trajectory(60, fine=9) == [544, 578, 614, 652]
-
-
-def test_trim_result_above_trim_max_saturates():
-    # the same climb ends at 614: an end stop when TRIM_MAX is 613, not when it is 614
-    for top, want in ((613, True), (614, False)):
-        sat = []
-        assert step_trajectory(60, max_=top, sat=sat) == [544, 578, 596, 614]
-        assert sat == [want]
-
-
-def test_trim_decision_point_out_of_reach():
-    # the decision point before the lock point of k = 0 (the pfd cell's at every corner today):
-    # bb never toggles near g = 1; the trim says so and keeps gain_init
-    t = ideal_trim(1.05, -0.02)
-    assert t.done and t.dp_fail and t.result == t.gain_init
-
+def test_simulate_adds_the_trims_dither_to_the_accumulator():
+    # a dither of +1/4 then -1/4 of a period (the first difference of a phase 0, 1/4, 0, ...) at
+    # 16+1/8: the residues alternate 1/8 + 1/4 and 2/8, 3/8 + 1/4 and 4/8 ...; the split's
+    # remainder (at the word 0.9 that the trim returns, not a whole unit) reaches the trim
+    p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
+    fc = 16.125 * p.fref_hz
+    band = pll.band_search(p, fc)
+    t = FixedDither([16384, -16384])
+    res = pll.simulate(p, 16, 0.125, band, 6, 64, trim=t)
+    r = [x for x, _ in t.seen]
+    assert r[:4] == [0.125 + 0.25, 0.25, 0.375 + 0.25, 0.5]
+    assert all(0.0 <= e < 1.0 for _, e in t.seen) and any(e > 0 for _, e in t.seen)
+    assert np.allclose(res["r"], r)
+    ref = pll.simulate(p, 16, 0.125, band, 6, 64, gain_word=0.9)
+    # the divider's edges are those of the channel (the dither moved whole periods only, and
+    # they are cancelled by the residue's change): theta differs by less than a VCO period
+    assert np.max(np.abs(res["theta"] - ref["theta"])) < 1 / fc
 
 def test_quantization_noise_suppression_known_answer():
     # a white uniform residue: held at zero its error is r Tv (variance Tv^2 / 12); with the share,
@@ -519,3 +472,72 @@ def test_third_pole_transfer_matches_the_two_pole_one_when_small():
     # a pole at 10 MHz adds peaking
     c10 = dict(c, r2=1000.0, c3=15.9e-12)
     assert pll._bandwidth_peaking(c10, 250e6)[1] > pll._bandwidth_peaking(c, 250e6)[1] + 0.3
+
+
+# ----------------------------------------------------------------------------- a die's mismatch
+
+def die_entry(**kw):
+    d = dict(seed=4, units_rel=[1.0] * 16, iup_ratio=1.01, lock_s=5.5e-10, tup_s=5.1e-10,
+             bb_offset_s=4.0e-11, dac_gain=1.04)
+    d.update(kw)
+    return d
+
+
+def params_with_die(die):
+    data = json.loads((ROOT / "model" / "params_tt.json").read_text())
+    data.pop("generated", None)
+    data["die"] = die
+    return pll.Params(**data)
+
+
+def test_params_take_a_die_list_and_check_it():
+    assert params_with_die([die_entry(), die_entry(seed=5, bb_offset_s=-3e-10)]).die[1]["seed"] == 5
+    # the committed parameters (a model bench run with its die table) load, their die list checked
+    # entry by entry as above, one entry a seed
+    committed = pll.Params(**{k: v for k, v in json.loads((ROOT / "model" / "params_tt.json").read_text()).items()
+                              if k != "generated"}).die
+    seeds = [d["seed"] for d in committed]
+    assert len(seeds) == len(set(seeds))
+    assert params_with_die([]).die == []
+    bad = [dict(die_entry(), extra=1), {k: v for k, v in die_entry().items() if k != "tup_s"},
+           die_entry(units_rel=[1.0] * 15), die_entry(units_rel=[1.0] * 15 + [-0.1]),
+           die_entry(dac_gain=-1.0), die_entry(lock_s=float("nan")), die_entry(seed=True),
+           die_entry(seed=4.0), die_entry(bb_offset_s="40 ps"), "seed 4"]
+    for d in bad:
+        with pytest.raises(ValueError):
+            params_with_die([d])
+    with pytest.raises(ValueError):
+        params_with_die({"seed": 4})
+
+
+def test_frac_spur_die_without_a_die_list_fails(tmp_path):
+    import figures
+    p = params_with_die([])
+    with pytest.raises(ValueError, match="no \"die\" list"):
+        figures.frac_spur_die(p, pll.read_icode_table(), tmp_path)
+    assert not (tmp_path / "frac_spur_die.csv").exists()
+
+
+def test_worst_picks_the_highest_in_either_order():
+    import figures
+    a, b = (1, -40.0, "a"), (2, -36.5, "b")
+    assert figures.worst([a, b], 1) is b and figures.worst([b, a], 1) is b
+    with pytest.raises(ValueError):
+        figures.worst([], 1)
+
+
+def test_frac_spur_die_writes_a_row_a_seed(tmp_path):
+    # two seeds of a short cold start (the schedule cut to 6000 comparisons): a row each, in the
+    # list's order, with the seed's exact word 512 / dac_gain
+    import dac_trim
+    import figures
+    prm = dac_trim.read_parameters()
+    prm.update(N0=2000, N1=4000, N_COLD=6000, WARM=500, TRIM_MARGIN=16)
+    p = params_with_die([die_entry(seed=7), die_entry(seed=3, dac_gain=1.10, bb_offset_s=8e-11)])
+    rows = figures.frac_spur_die(p, pll.read_icode_table(), tmp_path, params=prm)
+    lines = (tmp_path / "frac_spur_die.csv").read_text().splitlines()
+    assert lines[0].startswith("seed,word,exact_word,error_pct,convergence_us,spur_dbc")
+    assert [ln.split(",")[0] for ln in lines[1:]] == ["7", "3"] and len(rows) == 2
+    assert float(lines[2].split(",")[2]) == pytest.approx(512 / 1.10, abs=0.01)
+    for r in rows:
+        assert r[3] == pytest.approx((r[1] / r[2] - 1) * 100) and -80 < r[5] < 0

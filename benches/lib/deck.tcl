@@ -60,13 +60,30 @@ proc deck::cpu_file {path} {
     return [expr {$user + $system}]
 }
 
-# The first line of a log that makes its results worthless, or "".
+# The first line of a log that makes its results worthless, or "". A 'singular matrix' warning
+# is such a line unless the operating point's stepping completes after it: ngspice warns of a
+# singular matrix at a step of its gmin or source stepping, cuts the step and goes on, and ends a
+# stepping that reached its point with a note ('Note: Source stepping completed', 'Note: Dynamic
+# gmin stepping completed', 'True gmin ...', 'spice3 gmin ...', or 'Note: Transient op finished
+# successfully'; ngspice-45's messages). A singular matrix that no such note follows (in the
+# transient, or in a stepping that failed) stays fatal, and so does any other error line met
+# while one is pending.
 proc deck::first_error {text fallback} {
+    set pending ""
     foreach line [split $text \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|singular matrix|no such vector|unable to open|undefined parameter|too (few|many) parameters|could not find} $line]} {
-            return [string trim $line]
+        if {[regexp -nocase {singular matrix} $line]} {
+            if {$pending eq ""} { set pending [string trim $line] }
+            continue
+        }
+        if {[regexp -nocase {^\s*Note:\s*((dynamic |true |spice3 )?gmin|source) stepping completed|^\s*Note:\s*Transient op finished successfully} $line]} {
+            set pending ""
+            continue
+        }
+        if {[regexp -nocase {^\s*(error|fatal)\y|simulation\(s\) aborted|timestep too small|no such vector|unable to open|undefined parameter|too (few|many) parameters|could not find} $line]} {
+            return [expr {$pending ne "" ? $pending : [string trim $line]}]
         }
     }
+    if {$pending ne ""} { return $pending }
     return $fallback
 }
 

@@ -79,7 +79,10 @@
 #     -pump P         loop (default): the pump drives the filter; held: the pump's output and the
 #                     filter's input are held at vctrl0 by two ideal sources (vpump, vfilter), so
 #                     the ring runs open loop at the preset and i(vpump) is the pump's current
-#                     (the lock probe)
+#                     (the lock probe); sense: as loop, the pump driving the filter, through a
+#                     0 V source vpump from the pump's output to the filter's input, so that
+#                     i(vpump) is the pump's current into the filter (the loop bench's charge law,
+#                     loopdeck::charge_law); the circuit is the loop's
 #     -save L         extra vectors to save and write (ngspice names, e.g. i(vdd_vco))
 #   The deck writes DIR/NAME.dat (ngspice wrdata) with the columns time osc refp ph0 ph1 vctrl
 #   ksum (k as a count 0..16) rsum (the ratio), with the whole logic also locked cal_failed (its
@@ -307,7 +310,10 @@ proc loopdeck::ring_frequency {ctx band vc {periods 8} {fest 1.6e9}} {
     set tb [deck::measured $log tb]
     set ::loopdeck::ring_tphi {}
     foreach m {tphi tphi0 tphi1} { lappend ::loopdeck::ring_tphi [expr {[catch {deck::measured $log $m} t] ? "" : $t}] }
-    return [expr {double($periods) / ($tb - $ta)}]
+    set f [expr {double($periods) / ($tb - $ta)}]
+    # every point run, for the band's curve (loopdeck::band_curve)
+    lappend ::loopdeck::ring_points [list $band $vc $f]
+    return $f
 }
 
 # The inner nodes of the .subckt bias in the netlist (every node of its devices but its ports).
@@ -347,6 +353,7 @@ proc loopdeck::preset {ctx args} {
         dict set o $k $v
     }
     set ::loopdeck::ran {}
+    set ::loopdeck::ring_points {}
     set dir [dict get $ctx dir]
     set ftarget [dict get $ctx ftarget]
     set root [dict get $ctx root]
@@ -407,6 +414,10 @@ proc loopdeck::preset {ctx args} {
     # reference then starts a period early, as the loop's does.
     dict set p ring_early [expr {$tphi0 < $tphi && $tphi1 < $tphi}]
     dict set p preset_ppm [expr {($f1 / $ftarget - 1.0) * 1e6}]
+    # the ring decks' points of the band: {vctrl f} each, in the order run
+    set pts {}
+    foreach r $::loopdeck::ring_points { if {[lindex $r 0] == $band} { lappend pts [lrange $r 1 2] } }
+    dict set p ring_points $pts
     # The pump-current code of the band, from the per-band table (or as told).
     set icode [dict get $o -icode]
     if {$icode eq ""} { set icode [icode_of_band $root $band] }
@@ -571,14 +582,22 @@ proc loopdeck::charge_moment {times values a b} {
     return [integral $times $w $a $b]
 }
 
-# C2 + C3 of the lpf cell in NETLIST, at the corner's cfac from HEADER (F): the filter's
-# capacitance on the nanosecond scale of a comparison (C1 sits behind R1, some 10 ns).
-proc loopdeck::filter_c_hf {netlist header} {
+# The text of the lpf cell's subcircuit in NETLIST, from its .subckt line to its .ends (the
+# newline before .subckt included, .ends not; empty when no .ends follows, so that no element is
+# found): what filter_c_hf and lpf_values read the elements from. Fails when the netlist holds no
+# .subckt lpf.
+proc loopdeck::lpf_body {netlist} {
     set text "\n[deck::slurp $netlist]"
     set from [string first "\n.subckt lpf " [string tolower $text]]
     if {$from < 0} { return -code error "no .subckt lpf in $netlist" }
     set to [string first "\n.ends" [string tolower $text] $from]
-    set body [string range $text $from $to]
+    return [string range $text $from $to]
+}
+
+# C2 + C3 of the lpf cell in NETLIST, at the corner's cfac from HEADER (F): the filter's
+# capacitance on the nanosecond scale of a comparison (C1 sits behind R1, some 10 ns).
+proc loopdeck::filter_c_hf {netlist header} {
+    set body [lpf_body $netlist]
     if {![regexp -line -nocase {^\.param\s+cfac\s*=\s*([0-9.eE+-]+)} [deck::slurp $header] -> cfac]} {
         return -code error "the header $header sets no cfac"
     }
@@ -706,6 +725,176 @@ proc loopdeck::ref_edges {ctx p phase0 count} {
     return $edges
 }
 
+# ----------------------------------------------------------------------------- the model's fit
+# The band's curve for the model: from POINTS ({vctrl f} each, Hz), the point nearest V0 and then
+# each next nearest that lies SPACING (V) or more from every point kept; returns {vs fs}, vctrl
+# ascending. Points closer than that are dropped: their frequencies differ by little more than
+# the crossings' own error, and a monotone cubic's slope between two such points would take it.
+# Fails with fewer than 3 points kept or a frequency that does not rise with vctrl.
+proc loopdeck::band_curve {points v0 {spacing 10e-3}} {
+    set v0 [measure::need_number v0 $v0]
+    set rows {}
+    foreach pt $points {
+        if {[llength $pt] != 2} { return -code error "band_curve: a point is not {vctrl f}: $pt" }
+        lassign $pt v f
+        lappend rows [list [expr {abs([measure::need_number vctrl $v] - $v0)}] $v [measure::need_positive f $f]]
+    }
+    set kept {}
+    foreach r [lsort -real -index 0 $rows] {
+        lassign $r - v f
+        set far 1
+        foreach k $kept { if {abs([lindex $k 0] - $v) < $spacing} { set far 0; break } }
+        if {$far} { lappend kept [list $v $f] }
+    }
+    if {[llength $kept] < 3} { return -code error "band_curve: [llength $kept] points [expr {$spacing * 1e3}] mV or more apart, 3 needed" }
+    set kept [lsort -real -index 0 $kept]
+    set vs [lmap k $kept {lindex $k 0}]
+    set fs [lmap k $kept {lindex $k 1}]
+    for {set i 1} {$i < [llength $fs]} {incr i} {
+        if {[lindex $fs $i] <= [lindex $fs [expr {$i - 1}]]} { return -code error "band_curve: the frequency does not rise with vctrl ($vs: $fs)" }
+    }
+    return [list $vs $fs]
+}
+
+# R1, C1, C2, R2 and C3 of the lpf cell in NETLIST at the corner's rfac and cfac from HEADER: a
+# dict r1_ohm c1_f c2_f r2_ohm c3_f. Each element must be written {VALUE*rfac} or {VALUE*cfac}
+# (VALUE a number with an optional k, p or f), as the cell draws them.
+proc loopdeck::lpf_values {netlist header} {
+    set body [lpf_body $netlist]
+    set hdr [deck::slurp $header]
+    foreach f {rfac cfac} {
+        if {![regexp -line -nocase "^\\.param\\s+$f\\s*=\\s*(\[0-9.eE+-\]+)" $hdr -> v] || ![string is double -strict $v]} {
+            return -code error "the header $header sets no $f"
+        }
+        set fac($f) $v
+    }
+    set out [dict create]
+    foreach {name key fac_name} {R1 r1_ohm rfac C1 c1_f cfac C2 c2_f cfac R2 r2_ohm rfac C3 c3_f cfac} {
+        if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+\\{(\[0-9.\]+)(\[kpf\]?)\\*$fac_name\\}" $body -> v unit]} {
+            return -code error "the lpf cell in $netlist has no $name of the form {N*$fac_name}"
+        }
+        set mult [dict get {"" 1.0 k 1e3 p 1e-12 f 1e-15} $unit]
+        dict set out $key [expr {$v * $mult * $fac($fac_name)}]
+    }
+    return $out
+}
+
+# The charge law of the pump as the loop's own comparisons show it, from a run of the deck with
+# -pump sense: TIMES and CUR (i(vpump), the pump's current into the filter, A), the COMPARISONS
+# {t_ref t_phi0 t_phi1 k} (s; t_phi1 the first phi1 edge after t_phi0), the channel's VCO period
+# TV and the reference period TREF. Per comparison:
+#   q     the net charge into the filter over the reference period about t_ref (C)
+#   i16   the sixteen units' current just before the reference edge: minus the mean current over
+#         [t_ref - 60 ps, t_ref - 10 ps], when every unit conducts (t_ref - t_phi1 of 70 ps or
+#         more is required) (A)
+#   iup   the up source's current: the mean over [t_ref + 100 ps, t_ref + 300 ps] (A)
+#   tup   the up pulse: from t_ref to where the current, after t_ref + 100 ps, falls through half
+#         of iup (s)
+# Then with I the mean of i16: a moved reference edge moves every unit's end alike, so
+# q + I (t_ref - t_phi0) depends on k alone; a line in k through it gives the lock point
+# lock_s = a / I (k = 0, no charge) and dac_gain = b / (Iu Tv), Iu = I / 16 (the charge that a
+# unit of k takes, over Iu Tv: 1 for an exact DAC); bend_k (the k seen, ascending) and
+# bend_units (each k's mean departure from the line, in Iu Tv, the model's b(k)). Also the
+# line's slope I_fit of a fit of q in t_ref - t_phi0 and k together (a check: the interval must
+# vary apart from k), rms_fc (the departures of single comparisons from the line and bend,
+# fC rms) and rows {t_ref dt k q i16}. A comparison whose charge departs from the line in k by
+# more than OUTLIER (C, default 2 fC: some 15 times the departures of a clean comparison, a
+# tenth of a lost reset race's) is left out, the worst first, the line fitted again each time,
+# and listed in outliers {t_ref departure_C}
+# (docs/failures/loop-ff-frac-sideband.md). Fails with fewer than 8 comparisons left, fewer
+# than 2 values of k, a quarter or more of the comparisons left out, a phi1 too near the
+# reference edge, or an up pulse that does not end.
+proc loopdeck::charge_law {times cur comparisons tv tref {outlier 2e-15}} {
+    set tv [measure::need_positive tv $tv]
+    set tref [measure::need_positive tref $tref]
+    if {[llength $comparisons] < 8} { return -code error "charge_law: [llength $comparisons] comparisons, 8 or more needed" }
+    set rows {}
+    set iups {}
+    set tups {}
+    set all_t $times
+    set all_i $cur
+    foreach c $comparisons {
+        if {[llength $c] != 4} { return -code error "charge_law: a comparison is not {t_ref t_phi0 t_phi1 k}: $c" }
+        lassign $c tr tp0 tp1 k
+        if {![string is integer -strict $k] || $k < 0 || $k > 16} { return -code error "charge_law: no split $k" }
+        if {!($tp0 < $tp1)} { return -code error "charge_law: phi1 ($tp1 s) does not follow phi0 ($tp0 s)" }
+        if {$tr - $tp1 < 70e-12} { return -code error "charge_law: the reference edge at $tr s comes [format %.1f [expr {($tr - $tp1) * 1e12}]] ps after phi1, under 70 ps" }
+        # the samples of this comparison's period alone (and one either side), for speed
+        set ia [expr {max(0, [lsearch -sorted -real -bisect $all_t [expr {$tr - $tref / 2.0}]])}]
+        set ib [expr {[lsearch -sorted -real -bisect $all_t [expr {$tr + $tref / 2.0}]] + 1}]
+        set times [lrange $all_t $ia $ib]
+        set cur [lrange $all_i $ia $ib]
+        set q [integral $times $cur [expr {$tr - $tref / 2.0}] [expr {$tr + $tref / 2.0}]]
+        set i16 [expr {-[integral $times $cur [expr {$tr - 60e-12}] [expr {$tr - 10e-12}]] / 50e-12}]
+        set iup [expr {[integral $times $cur [expr {$tr + 100e-12}] [expr {$tr + 300e-12}]] / 200e-12}]
+        if {$i16 <= 0 || $iup <= 0} { return -code error "charge_law: at $tr s the units draw [format %.3g $i16] A and the up source gives [format %.3g $iup] A" }
+        # the up pulse's end: the first fall of the current through iup / 2 after t_ref + 100 ps
+        set tup ""
+        set tp ""
+        foreach t $times v $cur {
+            if {$t > $tr + $tref / 2.0} break
+            if {$tp ne "" && $t > $tr + 100e-12 && $vp >= $iup / 2.0 && $v < $iup / 2.0} {
+                set tup [expr {$tp + ($iup / 2.0 - $vp) * ($t - $tp) / ($v - $vp) - $tr}]
+                break
+            }
+            set tp $t; set vp $v
+        }
+        if {$tup eq ""} { return -code error "charge_law: the up pulse after the reference edge at $tr s does not end within half a period" }
+        lappend rows [list $tr [expr {$tr - $tp0}] $k $q $i16]
+        lappend iups $iup
+        lappend tups $tup
+    }
+    set n [llength $rows]
+    set i16 [expr {[tcl::mathop::+ {*}[lmap r $rows {lindex $r 4}]] / $n}]
+    # x = q + I dt against k
+    set ks [lsort -integer -unique [lmap r $rows {lindex $r 2}]]
+    if {[llength $ks] < 2} { return -code error "charge_law: the split is $ks at every comparison: no gain to fit" }
+    lassign [fit2 [lmap r $rows {list 0 [lindex $r 2] 0 [expr {[lindex $r 3] + $i16 * [lindex $r 1]}]}]] a b -
+    # comparisons that depart by more than OUTLIER from the line: the worst left out and the line
+    # fitted again, until none does (at most a quarter of them)
+    set outliers {}
+    while {1} {
+        set worst -1; set wx 0.0; set j 0
+        foreach r $rows {
+            set x [expr {[lindex $r 3] + $i16 * [lindex $r 1] - $a - $b * [lindex $r 2]}]
+            if {abs($x) > $outlier && abs($x) > abs($wx)} { set worst $j; set wx $x }
+            incr j
+        }
+        if {$worst < 0} break
+        lappend outliers [list [lindex $rows $worst 0] $wx]
+        if {4 * [llength $outliers] >= [llength $comparisons]} { return -code error "charge_law: [llength $outliers] of [llength $comparisons] comparisons depart by more than [expr {$outlier * 1e15}] fC from the line in k" }
+        set rows [lreplace $rows $worst $worst]
+        set iups [lreplace $iups $worst $worst]
+        set tups [lreplace $tups $worst $worst]
+        set n [llength $rows]
+        if {$n < 8} { return -code error "charge_law: $n comparisons left after the outliers, 8 or more needed" }
+        set i16 [expr {[tcl::mathop::+ {*}[lmap r $rows {lindex $r 4}]] / $n}]
+        set ks [lsort -integer -unique [lmap r $rows {lindex $r 2}]]
+        if {[llength $ks] < 2} { return -code error "charge_law: the split is $ks at every comparison left: no gain to fit" }
+        lassign [fit2 [lmap r $rows {list 0 [lindex $r 2] 0 [expr {[lindex $r 3] + $i16 * [lindex $r 1]}]}]] a b -
+    }
+    set outliers [lsort -real -index 0 $outliers]
+    set unit [expr {$i16 / 16.0 * $tv}]
+    set bends {}
+    set ss 0.0
+    foreach k $ks {
+        set res {}
+        foreach r $rows {
+            if {[lindex $r 2] != $k} continue
+            lappend res [expr {[lindex $r 3] + $i16 * [lindex $r 1] - $a - $b * $k}]
+        }
+        set m [expr {[tcl::mathop::+ {*}$res] / [llength $res]}]
+        lappend bends [expr {$m / $unit}]
+        foreach x $res { set ss [expr {$ss + ($x - $m) ** 2}] }
+    }
+    # the check: q in dt and k together (the fit fails when the interval moved only with k)
+    if {[catch {fit3 $rows} f3]} { return -code error "charge_law: $f3" }
+    return [dict create i16 $i16 lock_s [expr {$a / $i16}] dac_gain [expr {$b / $unit}] \
+        bend_k $ks bend_units $bends i_fit [expr {-[lindex $f3 1]}] rms_fc [expr {sqrt($ss / $n) * 1e15}] \
+        iup [expr {[tcl::mathop::+ {*}$iups] / $n}] tup [expr {[tcl::mathop::+ {*}$tups] / $n}] rows $rows \
+        outliers $outliers]
+}
+
 # ----------------------------------------------------------------------------- the logic
 # Which logic the deck co-simulates: ctrl (rtl/ctrl_cosim.sv, the whole deltatile_ctrl) or loop
 # (rtl/loop_cosim.sv: the accumulator and the residue modulator alone, the static codes on the
@@ -765,7 +954,7 @@ proc loopdeck::core_text {ctx supplies pump} {
             if {[lrange $ports end-1 end] ne {vdd vss}} { return -code error "$path: the core's last ports are not vdd vss" }
             set ports [lrange $ports 0 end-2]
             if {$supplies eq "split"} { foreach {inst name} $blocks { lappend ports vdd_$name } } else { lappend ports vdd }
-            if {$pump eq "held"} { lappend ports cp_pump cp_filter }
+            if {$pump in {held sense}} { lappend ports cp_pump cp_filter }
             append out ".subckt deltatile_core_deck [join $ports] vss\n"
             set inside 1
             continue
@@ -778,7 +967,7 @@ proc loopdeck::core_text {ctx supplies pump} {
         set n [llength [lsearch -all -exact $words vdd]]
         if {$n != 1} { return -code error "$path: instance $inst names vdd $n times" }
         if {$supplies eq "split"} { set words [lmap w $words {expr {$w eq "vdd" ? "vdd_[dict get $blocks $inst]" : $w}}] }
-        if {$pump eq "held" && $inst in {xpd xlpf}} {
+        if {$pump in {held sense} && $inst in {xpd xlpf}} {
             set to [expr {$inst eq "xpd" ? "cp_pump" : "cp_filter"}]
             set c [llength [lsearch -all -exact $words cp]]
             if {$c != 1} { return -code error "$path: instance $inst names cp $c times" }
@@ -820,7 +1009,7 @@ proc loopdeck::deck {ctx p name tstop args} {
     set supplies [dict get $o -supplies]
     set pump [dict get $o -pump]
     if {$supplies ni {shared split}} { return -code error "loopdeck::deck: -supplies is shared or split, not $supplies" }
-    if {$pump ni {loop held}} { return -code error "loopdeck::deck: -pump is loop or held, not $pump" }
+    if {$pump ni {loop held sense}} { return -code error "loopdeck::deck: -pump is loop, held or sense, not $pump" }
     set vdd [dict get $ctx vdd]
     set tref [dict get $ctx tref]
     set half [expr {$vdd / 2.0}]
@@ -902,9 +1091,11 @@ proc loopdeck::deck {ctx p name tstop args} {
     for {set b 0} {$b < 16} {incr b} { append text " k$b" }
     append text " [join $statics] phi0 bb clk_out"
     if {$supplies eq "split"} { foreach {inst b} $blocks { append text " vdd_$b" } } else { append text " vdd" }
-    if {$pump eq "held"} { append text " cp_pump cp_filter" }
+    if {$pump in {held sense}} { append text " cp_pump cp_filter" }
     append text " 0 deltatile_core_deck\n"
     if {$pump eq "held"} { append text "vpump cp_pump 0 $vc0\nvfilter cp_filter 0 $vc0\n" }
+    # sensed: i(vpump) flows from the pump's output through the source into the filter
+    if {$pump eq "sense"} { append text "vpump cp_pump cp_filter 0\n" }
     append text "cload clk_out 0 25f\n"
     # The run starts from the initial conditions below with every other node at 0 V and the
     # supplies on (uic): the dynamic nodes of the divider have no DC operating point of their
@@ -921,9 +1112,13 @@ proc loopdeck::deck {ctx p name tstop args} {
     # the mean of cp, which is vctrl0 (docs/failures/loop-filter-start-c1.md). With the pump held,
     # vctrl0 and the filter's input a source. The fast-lock switch is off (fast = 0): its gate's
     # complement fastb at vdd, and its node nf, which R5 ties to cp, at cp's voltage.
+    # Sensed, cp is the two ports on either side of vpump, both at cp's voltage.
     if {$pump eq "loop"} {
         set vl [dict get $p vctrl_lock]
         set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(xcore.cp)=$vl v(xcore.xlpf.nf)=$vl v(xcore.xlpf.fastb)=$vdd"
+    } elseif {$pump eq "sense"} {
+        set vl [dict get $p vctrl_lock]
+        set lpf "v(xcore.vctrl)=$vl v(xcore.xlpf.nz)=$vc0 v(cp_pump)=$vl v(cp_filter)=$vl v(xcore.xlpf.nf)=$vl v(xcore.xlpf.fastb)=$vdd"
     } else {
         set lpf "v(xcore.vctrl)=$vc0 v(xcore.xlpf.nz)=$vc0 v(xcore.xlpf.nf)=$vc0 v(xcore.xlpf.fastb)=$vdd"
     }

@@ -21,11 +21,19 @@
 //            edge for Tup' = lock_s / iup_ratio; a reference before phi0 runs the up source to
 //            phi1 plus Tup' and no down unit. A comparison's current starts no earlier than
 //            the end of the one before (the detector saturates rather than slips).
-//   filter   the lpf network exactly (pll.Filter): R1 with C1, in parallel with C2, under
-//            piecewise-constant current; while fast = 1, R1 is P_R1F (the fast-lock switch on,
-//            pll.Filter.set_r1: the node voltages kept) when the parameters carry one (P_R1F >
-//            0), else R1 stays (parameters from before the switch: only the pump's code moves). hold = 1 holds vctrl at the preset (vc_lo + vc_hi) / 2,
-//            the control voltage at which band search compares the bands.
+//   filter   the lpf cell's network exactly, as pll.Filter3 solves it: R1 in series with C1,
+//            in parallel with C2, from cp to vss, then R2 from cp to vctrl with C3 from vctrl
+//            to vss (the third pole); the pump drives cp and the ring sees vctrl. Its three
+//            node voltages (v1 on C1, v2 = cp, v3 = vctrl) move as dx/dt = A x + b i, solved in
+//            A's eigenvectors (model_params.py writes them from pll.Filter3: one mode of rate 0,
+//            the network's charge, and two decaying ones): under a constant current i for a
+//            time t each mode z moves to e^(mu t) z + beta i (e^(mu t) - 1) / mu (z + beta i t
+//            at rate 0), and the integral of vctrl over the stretch follows mode by mode. While
+//            fast = 1, R1 is P_R1F (the fast-lock switch on, pll.Filter3.set_r1: the node
+//            voltages kept, the modes of the other set) when the parameters carry one (P_R1F >
+//            0), else R1 stays (parameters from before the switch: only the pump's code
+//            moves). hold = 1 holds every node at the preset (vc_lo + vc_hi) / 2, the control
+//            voltage at which band search compares the bands.
 //   bb       1 when t_ref - t_phi0 < lock_s + bb_offset_s + dp_shift (the decision point; the
 //            bench's dp_shift moves it), plus a comparator noise of bb_noise seconds rms (0
 //            unless a case sets it, seeded).
@@ -34,9 +42,10 @@
 // against the ideal grid of the channel fc = chan x fref (the bench sets chan), as in the model.
 //
 // Bench controls (variables, set by hierarchical assignment): gain_err, dp_shift, vco_scale,
-// bb_noise, seed, step_s, step_n, kick_v / kick_n (vctrl moved by kick_v at comparison kick_n),
-// chan, rel[0:15] (unit currents), start_v / start_qt / start_u (the filter's start), go (the
-// model starts when go rises).
+// bb_noise, seed, step_s, step_n, kick_v / kick_n (every node of the filter moved by kick_v at
+// comparison kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's start:
+// its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and 0: every
+// node at 0 V), go (the model starts when go rises).
 
 module loop_model (
     output logic       clk_ref,
@@ -53,8 +62,17 @@ module loop_model (
     localparam int NV = 701;
     localparam real DV = 1.0e-3;
 
-    real P_FREF, P_R1, P_R1F, P_C1, P_C2, P_LOCK, P_TUP, P_IUP_RATIO, P_DAC_GAIN, P_BB_OFF,
-         P_UNIT_SIGMA, P_VC_LO, P_VC_HI;
+    real P_FREF, P_R1, P_R1F, P_C1, P_C2, P_R2, P_C3, P_LOCK, P_TUP, P_IUP_RATIO, P_DAC_GAIN,
+         P_BB_OFF, P_UNIT_SIGMA, P_VC_LO, P_VC_HI;
+    // the filter's modal form, set 0 (R1) and set 1 (the fast-lock switch on): mode m of set s at
+    // [3*s + m]; F_V[9*s + 3*node + m] gives the nodes (v1, cp, vctrl) from the modes, F_VI[9*s
+    // + 3*m + node] the modes from the nodes
+    real F_MU [0:5];
+    real F_BETA [0:5];
+    real F_W [0:5];
+    int  F_ZERO [0:5];
+    real F_V [0:17];
+    real F_VI [0:17];
     real P_IU [0:15];
     real P_BEND_K [0:7];
     real P_BEND_U [0:7];
@@ -83,8 +101,9 @@ module loop_model (
     bit  go        = 1'b0;
 
     // state
-    real T, ct, lam, vpre;
-    real qt, u;                 // filter: total charge, C2 - C1 voltage
+    real T, vpre;
+    real z [0:2];               // filter: its three modes (volts), of the set fset
+    int  fset;                  // the modal set that z is in: 0 (R1), 1 (the fast-lock switch on)
     real phi;                   // VCO phase, cycles
     real t_now;                 // s
     real phi_target;            // divider's next edge
@@ -103,9 +122,9 @@ module loop_model (
         load_params();
         for (int i = 0; i < 16; i++) rel[i] = 1.0;
         T   = 1.0 / P_FREF;
-        ct  = P_C1 + P_C2;
-        lam = ct / (P_R1 * P_C1 * P_C2);
         vpre = 0.5 * (P_VC_LO + P_VC_HI);
+        fset = 0;
+        set_nodes(0.0, 0.0, 0.0);
     end
 
     function automatic real tref(input int n);
@@ -122,27 +141,71 @@ module loop_model (
         fband = vco_scale * (P_FT[b*NV + i] + (x - i) * (P_FT[b*NV + i + 1] - P_FT[b*NV + i]));
     endfunction
 
+    // vctrl, the voltage on C3 that the ring sees
     function automatic real vnow();
-        vnow = (qt + P_C1 * u) / ct;
+        vnow = 0.0;
+        for (int m = 0; m < 3; m++) vnow += F_W[3*fset + m] * z[m];
     endfunction
 
-    // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean v.
+    // node voltage n (0: v1 on C1, 1: cp, 2: vctrl) from the modes
+    function automatic real node(input int n);
+        node = 0.0;
+        for (int m = 0; m < 3; m++) node += F_V[9*fset + 3*n + m] * z[m];
+    endfunction
+
+    // the modes of the set fset from node voltages
+    task automatic set_nodes(input real x1, input real x2, input real x3);
+        for (int m = 0; m < 3; m++)
+            z[m] = F_VI[9*fset + 3*m] * x1 + F_VI[9*fset + 3*m + 1] * x2 + F_VI[9*fset + 3*m + 2] * x3;
+    endtask
+
+    // the filter's start from its total charge qt and u = v2 - v1, vctrl at cp
+    task automatic start_filter(input real qt, input real u);
+        real v2;
+        v2 = (qt + P_C1 * u) / (P_C1 + P_C2 + P_C3);
+        set_nodes(v2 - u, v2, v2);
+    endtask
+
+    // every node moved by dv (the network's charge moved to another level)
+    task automatic shift(input real dv);
+        set_nodes(node(0) + dv, node(1) + dv, node(2) + dv);
+    endtask
+
+    // the modal set for R1 now: set 1 while fast = 1 and the parameters carry a switched R1;
+    // a change keeps the three node voltages
+    task automatic use_set(input int s);
+        real x1, x2, x3;
+        if (s == fset) return;
+        x1 = node(0); x2 = node(1); x3 = node(2);
+        fset = s;
+        set_nodes(x1, x2, x3);
+    endtask
+
+    // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean
+    // vctrl.
     task automatic fstep(input real i, input real t, input int b);
-        real uinf, e, du, integral, r1, lm;
+        real e, g, bi, integral;
+        int k0;
         if (t <= 0.0) return;
-        r1 = (fast === 1'b1 && P_R1F > 0.0) ? P_R1F : P_R1;
-        lm = ct / (r1 * P_C1 * P_C2);
+        use_set((fast === 1'b1 && P_R1F > 0.0) ? 1 : 0);
+        k0 = 3 * fset;
         if (hold === 1'b1) begin
-            qt = ct * vpre;
-            u  = 0.0;
+            set_nodes(vpre, vpre, vpre);
             phi = phi + fband(b, vpre) * t;
         end else begin
-            uinf = i * r1 * P_C1 / ct;
-            e = $exp(-lm * t);
-            du = u - uinf;
-            integral = (qt * t + 0.5 * i * t * t + P_C1 * (uinf * t + du * (1.0 - e) / lm)) / ct;
-            qt = qt + i * t;
-            u = uinf + du * e;
+            integral = 0.0;
+            for (int m = 0; m < 3; m++) begin
+                bi = F_BETA[k0 + m] * i;
+                if (F_ZERO[k0 + m] != 0) begin
+                    integral += F_W[k0 + m] * (z[m] * t + 0.5 * bi * t * t);
+                    z[m] = z[m] + bi * t;
+                end else begin
+                    e = $exp(F_MU[k0 + m] * t);
+                    g = (e - 1.0) / F_MU[k0 + m];
+                    integral += F_W[k0 + m] * (z[m] * g + bi * (g - t) / F_MU[k0 + m]);
+                    z[m] = e * z[m] + bi * g;
+                end
+            end
             phi = phi + fband(b, integral / t) * t;
         end
         t_now = t_now + t;
@@ -151,16 +214,20 @@ module loop_model (
     // Advance with current i from t_now until phi reaches phi_target or t_now reaches t_lim.
     // Returns 1 when the target was reached (t_now is then the crossing).
     task automatic seek(input real i, input real t_lim, input int b, output bit hit);
-        real q0, u0, p0, t0, dt, frac;
+        real z0 [0:2];
+        real p0, t0, dt, frac;
+        int s0;
         hit = 1'b0;
         while (!hit && t_now < t_lim - 1e-18) begin
             dt = 1.0e-9;
             if (t_now + dt > t_lim) dt = t_lim - t_now;
-            q0 = qt; u0 = u; p0 = phi; t0 = t_now;
+            for (int m = 0; m < 3; m++) z0[m] = z[m];
+            s0 = fset; p0 = phi; t0 = t_now;
             fstep(i, dt, b);
             if (phi >= phi_target) begin
                 frac = (phi_target - p0) / (phi - p0);
-                qt = q0; u = u0; phi = p0; t_now = t0;
+                for (int m = 0; m < 3; m++) z[m] = z0[m];
+                fset = s0; phi = p0; t_now = t0;
                 fstep(i, frac * dt, b);
                 phi = phi_target;
                 hit = 1'b1;
@@ -200,7 +267,7 @@ module loop_model (
         int  b, qn;
         bit  hit;
         wait (go === 1'b1);
-        qt = start_qt; u = start_u;
+        start_filter(start_qt, start_u);
         t_now = 0.0;
         phi = 0.0;
         // the first divider edge at the lock point; the divider's one-cycle lag puts the residue's
@@ -211,7 +278,7 @@ module loop_model (
         forever begin
             t_r = tref(n_cmp);
             b = band;
-            if (n_cmp == kick_n) qt = qt + ct * kick_v;
+            if (n_cmp == kick_n) shift(kick_v);
             seek(0.0, t_r, b, hit);
             iu = P_IU[icode];
             iup = P_IUP_RATIO * 16.0 * iu;

@@ -8,12 +8,28 @@ Output (in the run folder):
   model_params.svh   generated: a task load_params that sets the model's parameters; the tuning
                      curve of each band is the model's own (pll.tuning, a monotone cubic through
                      the ring bench's points), tabulated at 1 mV from 0 to 0.7 V, so that the
-                     SystemVerilog model interpolates between points 1 mV apart.
+                     SystemVerilog model interpolates between points 1 mV apart (a band that
+                     the model bench measured at mid-window only, which no channel picks, is
+                     flat at that frequency: band search reads it right at the preset). The
+                     filter is the lpf cell's whole network, R1 C1 C2 and the third pole R2 C3, in the
+                     modal form that pll.Filter3 solves it in: for R1 (set 0) and for R1 with the
+                     fast-lock switch on (set 1, the same as set 0 when the parameters carry no
+                     r1f_ohm), each of the three modes' rate F_MU, input weight F_BETA, weight in
+                     vctrl F_W (= F_V's third row) and whether it is the charge's own mode (rate
+                     0, F_ZERO), and the eigenvectors F_V (nodes from modes) and their inverse F_VI
+                     (modes from nodes), taken from pll.Filter3 itself.
   step_py.txt        the run of pll.phase_step at the step case's channel (16+1/8, the band that
                      band search picks, that band's icode, equal units, no trim), whole: "n theta"
                      a line from its start, the step at n = S_SETTLE (checked against phase_step).
-The step case's operating point (band, icode, v0, the periodic steady state of the filter) is
-written into the .svh too, from the same functions, so that both models start alike.
+The step case's operating point (band, icode, v0, the periodic steady state of the filter as its
+total charge S_QT = C1 v1 + C2 v2 + C3 v3 and S_U = v2 - v1) is written into the .svh too, from
+the same functions, so that both models start alike (the SystemVerilog model starts vctrl at cp,
+a difference that the network's fastest mode, about 1.4 ns at tt, takes away in its first
+periods; the record's first periods move by tens of ps from the start from reset, which the
+S_SETTLE periods before the step let settle).
+
+Parameters without the third pole (r2_ohm = c3_f = 0: from before the lpf cell had R2 and C3)
+are refused: the bench's loop must be today's cell's.
 
 Usage: python3 benches/logic/model_params.py PARAMS.json OUT_DIR [STEP_S PERIODS SETTLE]
 """
@@ -31,6 +47,27 @@ NV = 701          # table points, 0 .. 0.7 V
 DV = 1e-3
 
 
+def filter_modes(p):
+    """The lpf network's modal form for the SystemVerilog model, from pll.Filter3: for set 0 (R1)
+    and set 1 (R1 with the fast-lock switch on, or R1 again when p.r1f_ohm is 0), three modes
+    each: F_MU (1/s), F_BETA (the mode's rate per ampere into cp), F_W (its weight in vctrl),
+    F_ZERO (1 for the mode of rate 0, the network's charge), and F_V[s*9 + 3*node + mode] (node
+    voltages v1 (C1), v2 (cp), v3 (vctrl) from the modes), F_VI[s*9 + 3*mode + node] (modes from
+    node voltages). Returns a dict of lists of Python numbers."""
+    out = {"F_MU": [], "F_BETA": [], "F_W": [], "F_ZERO": [], "F_V": [], "F_VI": []}
+    for r1 in (p.r1_ohm, p.r1f_ohm if p.r1f_ohm > 0 else p.r1_ohm):
+        f = pll.Filter3(r1, p.c1_f, p.c2_f, 0.0, p.r2_ohm, p.c3_f)
+        if sum(bool(z) for z in f.zero) != 1:
+            raise ValueError(f"the filter's network with R1 = {r1} ohm has {sum(bool(z) for z in f.zero)} modes of rate 0, not one")
+        out["F_MU"] += [0.0 if z else float(m) for m, z in zip(f.mu, f.zero)]
+        out["F_BETA"] += [float(b) for b in f.beta]
+        out["F_W"] += [float(w) for w in f.c3row]
+        out["F_ZERO"] += [int(bool(z)) for z in f.zero]
+        out["F_V"] += [float(f.V[i, j]) for i in range(3) for j in range(3)]
+        out["F_VI"] += [float(f.Vi[i, j]) for i in range(3) for j in range(3)]
+    return out
+
+
 def main(argv):
     if len(argv) not in (2, 5):
         print(__doc__, file=sys.stderr)
@@ -38,6 +75,9 @@ def main(argv):
     src, out = Path(argv[0]), Path(argv[1])
     step_s, periods, settle = (float(argv[2]), int(argv[3]), int(argv[4])) if len(argv) == 5 else (20e-12, 160, 300)
     p = pll.Params.from_json(src)
+    if not (p.r2_ohm > 0 and p.c3_f > 0):
+        raise ValueError(f"{src}: no third pole (r2_ohm {p.r2_ohm}, c3_f {p.c3_f}): the parameters are from "
+                         "before the lpf cell had R2 and C3; make them again (model/make_params.py)")
     table = pll.read_icode_table()
     out.mkdir(parents=True, exist_ok=True)
 
@@ -52,6 +92,8 @@ def main(argv):
     put("P_R1F", float(p.r1f_ohm))          # 0: parameters from before the fast-lock switch
     put("P_C1", float(p.c1_f))
     put("P_C2", float(p.c2_f))
+    put("P_R2", float(p.r2_ohm))
+    put("P_C3", float(p.c3_f))
     put("P_LOCK", float(p.lock_s))
     put("P_TUP", float(p.tup_s))
     put("P_IUP_RATIO", float(p.iup_ratio))
@@ -68,9 +110,24 @@ def main(argv):
     for i, (kk, bu) in enumerate(zip(p.bend_k, p.bend_units)):
         put(f"P_BEND_K[{i}]", float(kk))
         put(f"P_BEND_U[{i}]", float(bu))
+    for name, value in filter_modes(p).items():
+        if isinstance(value, list):
+            for i, x in enumerate(value):
+                put(f"{name}[{i}]", x)
+        else:
+            put(name, value)
     v = np.arange(NV) * DV
     for b in range(8):
-        f = pll.tuning(p, b)(v)
+        if p.bands[b] is None:
+            raise ValueError(f"{src}: band {b} was not measured")
+        if len(p.bands[b]["vctrl"]) >= 3:
+            f = pll.tuning(p, b)(v)
+        else:
+            # measured at mid-window only (the model bench sweeps the bands that some channel
+            # picks): flat at that frequency, which is what band search reads at the preset;
+            # its gain is 0, so a loop in it cannot lock, and no channel of the bench picks it
+            # (checked below)
+            f = np.full(NV, float(p.bands[b]["f_hz"][0]))
         f = np.maximum(f, 1e8)
         for i in range(NV):
             L.append(f"    P_FT[{b * NV + i}] = {float(f[i]):.6e};")
@@ -83,19 +140,23 @@ def main(argv):
     iup = p.iup_ratio * 16 * iu
     tup_eff = 16 * iu * p.lock_s / iup
     flt = pll.steady_filter(c["r1"], c["c1"], c["c2"], c["v0"], np.full(16, iu), iup, tup_eff,
-                            p.lock_s, c["T"])
+                            p.lock_s, c["T"], r2=c["r2"], c3=c["c3"])
+    v1, v2, v3 = (float(x) for x in flt.V @ np.asarray(flt.z))
     put("S_BAND", int(band))
     put("S_ICODE", int(icode))
     put("S_V0", float(c["v0"]))
-    put("S_QT", float(flt.qt))
-    put("S_U", float(flt.u))
+    put("S_QT", p.c1_f * v1 + p.c2_f * v2 + p.c3_f * v3)
+    put("S_U", v2 - v1)
     put("S_STEP", float(step_s))
     put("S_PERIODS", int(periods))
     put("S_SETTLE", int(settle))
     # the bands that band search picks at each channel the bench uses (N 12..24, F = 0, 1/64, 1/8)
     for n in range(12, 25):
         for j, fw in enumerate((0, 1024, 8192)):
-            put(f"X_BAND[{(n - 12) * 3 + j}]", int(pll.band_search(p, (n + fw / 65536) * p.fref_hz)))
+            xb = int(pll.band_search(p, (n + fw / 65536) * p.fref_hz))
+            if len(p.bands[xb]["vctrl"]) < 3:
+                raise ValueError(f"{src}: channel {n}+{fw}/65536 picks band {xb}, which was measured at mid-window only")
+            put(f"X_BAND[{(n - 12) * 3 + j}]", xb)
     L.append("endtask")
     (out / "model_params.svh").write_text("\n".join(L) + "\n")
 

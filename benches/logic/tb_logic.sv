@@ -3,31 +3,61 @@
 // with its loops closed around loop_model (the real-number model of the analog loop). One case a
 // run, chosen by +case=NAME; the run prints "case NAME: P passed, F failed", "cal_refused NAME"
 // where the logic refused a calibration that cannot succeed (flagged and parked, never locked),
-// and ends with $finish (or $fatal on a failed check).
+// and ends with $finish (or $fatal on a failed check). The two checks of the trim's result
+// (check_trim) carry a tag and print, passed or failed, a line "tagged CASE TAG pass|fail:
+// FIGURE (tolerance TOL)", a failed one also "FAIL CASE [TAG]: ..." (trim_tol: the word within
+// TRIM_TOL of exact cancellation; trim_flags: the cold start done, not at an end stop, no
+// DP_FAIL): the runner counts the failed tagged checks of the cases it lists apart
+// (benches/logic.tcl, its listed misses).
 //
 // Cases (docs in benches/logic.tcl):
-//   cold       no register written: band search, release, trim (nothing to trim at 16.0), lock
-//   hop_in     16+1/8 locked, then a hop to 16+1/64 (same band): relock, band kept, trimmed
-//   hop_across 16.0 locked, then a hop to 20.0: another band, relock
-//   trim_hi    DAC gain x1.2, bb's decision point 50 ps early: the trim takes the gain to within
-//              its resolution of unity, 16+1/64
-//   trim_lo    the trim starting from a gain word 20 % low (GAIN = 410), decision point 50 ps early
-//              (decision points against DP_DESIGN, where the trim needs the pfd cell's; below)
-//   trim_dp    DAC gain x1.0, decision point 60 ps early
-//   dp_now     the decision point where the pfd cell puts it today (at the lock point of k = 0,
-//              model/params_tt.json's bb_offset_s): outside the lock range, the trim says so
-//              (DP_FAIL) and keeps the register's gain; the loop still locks (lock_det reads
-//              only changes of bb, and the cycle count)
-//   dp_ff      the same, the decision point 50 ps earlier still (as at ff): bb never toggles in
-//              lock; the trim says so and the lock detector still finds lock
+//   cold       no register written: band search, release, the trim's cold start at 16.0 (an
+//              integer channel: the comparisons' timings lie a whole period apart, and bb is a
+//              constant at its threshold unless the output's spread reaches it: DP_FAIL with
+//              GAIN kept, or a word within 1 % of exact), lock. The cold start is shortened by
+//              the bench (SKIP_AT, SKIP_LEFT: what it checks is the flags at its end)
+//   hop_in     16+3/64 locked (the trim preset as a cold start that ended well leaves it:
+//              preset_trim), then a hop to 16+1/64 (same band): no cold start (the sequencer goes
+//              from SETTLE to LOCKWAIT), the word kept at the write, relock, band kept, the word
+//              within 1 % of exact at both (16+3/64, not 16+1/8: at 16+1/8 the comparisons'
+//              timings lie 1/8 of a period apart, and with the parameters' decision point none
+//              lies within the output's spread of it: the cold start there ends in DP_FAIL, which
+//              the model shows too)
+//   hop_across 16+1/64 locked (the trim preset), then a hop to 20+1/64: another band, no cold
+//              start (the word kept), relock within 1 ppm. Fractional channels: at 16.0 and 20.0
+//              each cold start ends in DP_FAIL, so the old case ran two cold starts, whose
+//              1.05 ms each hid how soon lock was declared after the hop
+//   trim_hi    DAC gain x1.2 at 16+1/64, the decision point where the parameters put it: the
+//              cold start takes the word to within 1 % of exact cancellation; then HOLD_N
+//              cycles locked with the trim tracking (its dither on): no loss of lock (lock_det's
+//              windows, and the count test of bb alone as lock_det made it before it read the
+//              trim's tracker, are printed), the word still within 1 %
+//   trim_lo    the cold start from a gain word 20 % low (GAIN = 410): within 1 %
+//   dp_lo      the decision point at the low end of its spread over a die's mismatch at tt
+//              (+dp_l0_ps=PS, the decision point less L0 in ps: benches/logic.tcl holds the
+//              value and the run it comes from): within 1 %, or DP_FAIL where bb never toggles
+//              there (printed, a failed check; benches/logic.tcl lists it as a miss)
+//   dp_hi      at the high end (+dp_l0_ps=PS): the same
+//   dp_out     the decision point 1 ns before the parameters': bb is 0 at every comparison, the
+//              cold start says so (DP_FAIL) and keeps GAIN (512); the loop still locks (lock_det
+//              reads only changes of bb, and the cycle count: with bb constant, after
+//              LOCK_WIN_SAT windows). The cold start shortened
+//   track_hop  DAC gain x1.1 at 16+1/64 (the trim preset), locked, within 1 %; then a channel
+//              write (16+3/64, CHAN_F only) while the trim tracks: TRIM_DONE stays 1, no cold
+//              start, the word kept at the write, relock; the trim still updates its word after
+//              it, which stays within 1 % of exact (16+3/64: its levels, 3/64 of a period apart,
+//              reach the decision point; at 16+1/8 none does, and the trim rightly holds)
 //   lol        locked at 16+1/8, vctrl kicked by -0.2 V: lock lost, then regained, no cal_failed
 //   regs       register read-back: every reset value, writes and reads, read-only fields
-//   reset_mid  a reset while locked: reset values at once, then the start-up again to lock
+//   reset_mid  a reset while locked (the trim off before it): reset values at once, then the
+//              start-up again to lock, the trim on again from CTRL's reset value (its cold start
+//              at 16.0 shortened)
 //   dem        dynamic matching on (units used evenly) and off (thermometer), with unit mismatch
 //   lut        the shape table: +1/4 unit in every entry raises the mean of q by 1/4
 //   noband     the ring at 0.4 of its speed, channel 24.0: no band reaches; cal_failed, parked
 //   trimsat    DAC gain x0.8: its 16 units cover only 0.83 of a VCO period, so no word cancels
-//              the residues above that; the trim saturates: cal_failed, parked
+//              the residues above that; the cold start's word climbs past TRIM_MAX: cal_failed,
+//              parked (the cold start shortened once the word lies above TRIM_MAX)
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
@@ -37,7 +67,12 @@
 //              the band's
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
-// 256 reference periods under LOCK_PPM_MAX (no false lock).
+// 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with
+// the trim off (CTRL.TRIM_EN = 0), like fast: what they check is not the trim's, and each cold
+// start costs 262144 reference cycles. The frequency in lock is read over FREQ_N periods: the
+// trim's dither moves the output's phase by about 2 ps rms (model), 0.7 ppm over 1024 periods.
+// Full cold starts: trim_hi, trim_lo, dp_lo, dp_hi (what they check is the word the cold start
+// reaches); shortened: cold, dp_out, reset_mid, trimsat; preset: hop_in, hop_across, track_hop.
 
 module tb_logic #(
     parameter int BAND_RST = -1,
@@ -46,12 +81,21 @@ module tb_logic #(
 );
 
     localparam real LOCK_PPM_MAX = 100.0;
-    // bb's decision point against the lock point of k = 0: where the trim needs it (inside the
-    // lock range L0 .. L0 + Tv, dac_trim's header), 100 ps after L0; the cases move it from there
-    // by 50 ps and 60 ps, earlier (the spread measured so far: the pfd cell's charge bench puts the
-    // decision point 50 ps earlier at ff than at tt; its mismatch is not measured yet)
-    localparam real DP_DESIGN = 100e-12;
-    real dp_rel = DP_DESIGN;
+    localparam int  LOCK_WAIT    = 400000;  // a cold start (262144) after band search and SETTLE
+    localparam int  FREQ_N       = 8192;
+    localparam real TRIM_TOL     = 0.01;    // the trim's result within 1 % of exact cancellation
+    // bb's decision point: the parameters' (model_params.svh's P_BB_OFF, after the lock point of
+    // k = 0), moved by dp_off. dp_lo and dp_hi put it at +dp_l0_ps=PS from L0 (the ends of its
+    // spread over a die's mismatch at tt; the values, and the run they come from, stand in
+    // benches/logic.tcl, dp_l0_ps); without +dp_l0_ps those cases stop ($fatal).
+    real dp_off = 0.0;
+    real dp_l0_ps;
+    // Shortened cold starts (cases cold, dp_out, trimsat: what they check is the cold start's
+    // flags at its end, not its word): after SKIP_AT comparisons of the cold start the bench
+    // moves the trim's count k on to its last SKIP_LEFT comparisons (the gear's third stage).
+    localparam int SKIP_AT   = 32768;
+    localparam int SKIP_LEFT = 16384;
+    localparam int HOLD_N    = 65536;   // trim_hi: locked with the dither on (256 windows)
 
     logic        clk_ref, clk_div, bb;
     logic        rst_n = 1'bx;
@@ -78,16 +122,25 @@ module tb_logic #(
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 17;
-    string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "trim_dp",
+    localparam int NCASES = 18;
+    string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "dp_lo",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
-                                  "step", "dp_now", "dp_ff", "fast"};
+                                  "step", "dp_hi", "dp_out", "fast", "track_hop"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
     task automatic check(input string name, input bit ok);
         if (ok) n_pass++;
         else begin n_fail++; $display("FAIL %s: %s", case_name, name); end
+    endtask
+
+    // A check with a tag, its figure and its tolerance: counted as check() counts, and a line
+    // "tagged CASE TAG pass|fail: FIGURE (tolerance TOL)" whether it passes or fails.
+    task automatic check_tagged(input string tag, input string name, input bit ok,
+                                input string figure, input string tol);
+        if (ok) n_pass++;
+        else begin n_fail++; $display("FAIL %s [%s]: %s", case_name, tag, name); end
+        $display("tagged %s %s %s: %s (tolerance %s)", case_name, tag, ok ? "pass" : "fail", figure, tol);
     endtask
 
     function automatic int unknowns();
@@ -166,7 +219,7 @@ module tb_logic #(
 
     // start: reset, the model's start, reset released
     task automatic start();
-        m.dp_shift = dp_rel - m.P_BB_OFF;
+        m.dp_shift = dp_off;
         #100 rst_n = 1'b0;
         #200;
         check("no output bit unknown in reset", unknowns() == 0);
@@ -192,6 +245,89 @@ module tb_logic #(
         trim_err = dut.gain / 512.0 * m.P_DAC_GAIN * m.gain_err - 1.0;
     endfunction
 
+    // Preset the trim as a cold start that ended well leaves it (cases whose checks are not the
+    // cold start's: hop_in, hop_across, track_hop): the word of exact cancellation, T at the
+    // decision point in the comparisons' timing ((P_BB_OFF + dp_shift) / Tv, in 1/65536 of a VCO
+    // period at the channel chan), done = 1, no flag: the sequencer then skips TRIM (trim_ok),
+    // and the trim tracks from the first LOCKED. Called in reset's release, before SETTLE ends.
+    task automatic preset_trim(input real chan);
+        int wd, tp;
+        wd = $rtoi(512.0 / (m.P_DAC_GAIN * m.gain_err) + 0.5);
+        tp = $rtoi((m.P_BB_OFF + m.dp_shift) * chan * m.P_FREF * 65536.0);
+        @(posedge clk_ref);
+        dut.u_trim.W       = 26'(wd) << 16;
+        dut.u_trim.T       = 20'(tp);
+        dut.u_trim.D       = 11'd512;
+        dut.u_trim.n_upd   = 16'd9000;
+        dut.u_trim.hit_end = 1'b0;
+        dut.u_trim.sat     = 1'b0;
+        dut.u_trim.dp_fail = 1'b0;
+        dut.u_trim.frozen  = 1'b0;
+        dut.u_trim.done    = 1'b1;
+        $display("  %s: the trim preset: word %0d (exact %.2f), T %0d, done", case_name, wd,
+                 512.0 / (m.P_DAC_GAIN * m.gain_err), tp);
+    endtask
+
+    // The shortened cold start (SKIP_AT, SKIP_LEFT above), in the background: once the cold start
+    // has run SKIP_AT comparisons (and, with need_sat, once its word lies above TRIM_MAX), k moves
+    // on to N_COLD - SKIP_LEFT. Printed, with the updates counted so far.
+    bit skipped = 1'b0;
+    task automatic skip_cold(input bit need_sat);
+        fork begin
+            while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(SKIP_AT) &&
+                     (!need_sat || dut.gain > 10'(dut.u_trim.TRIM_MAX))))
+                @(posedge clk_ref);
+            dut.u_trim.k = 20'(dut.u_trim.N_COLD - SKIP_LEFT);
+            skipped = 1'b1;
+            $display("  %s: the cold start shortened at comparison %0d: word %0d, %0d updates; k to %0d",
+                     case_name, SKIP_AT, dut.gain, dut.u_trim.n_upd, dut.u_trim.N_COLD - SKIP_LEFT);
+        end join_none
+    endtask
+
+    // lock_det's windows while locked: the bb test as lock_det makes it, and the count test of the
+    // detector before the trim's tracker (|n1 - n1_prev| > BB_TOL_OUT, two in a row a loss)
+    bit mon_ld = 1'b0;
+    int ld_win = 0, ld_plain = 0, ld_trk = 0, ld_other = 0, ld_noisy = 0, ld_old_noisy = 0,
+        ld_old_loss = 0, ld_old_run = 0, ld_dn_max = 0, ld_dt_max = 0, ld_falls = 0;
+    real ld_dn_sum2 = 0.0;
+    always @(negedge clk_ref) begin
+        if (mon_ld && dut.u_ld.en && dut.u_ld.end_win) begin
+            ld_win++;
+            if (dut.u_ld.use_plain) ld_plain++; else if (dut.u_ld.use_t) ld_trk++; else ld_other++;
+            if (dut.u_ld.noisy) ld_noisy++;
+            if (dut.u_ld.have_prev) begin
+                ld_dn_sum2 += 1.0 * dut.u_ld.dn * dut.u_ld.dn;
+                if (dut.u_ld.dn > ld_dn_max) ld_dn_max = dut.u_ld.dn;
+                if (dut.u_ld.dn > dut.u_ld.BB_TOL_OUT) begin
+                    ld_old_noisy++;
+                    ld_old_run++;
+                    if (ld_old_run == dut.u_ld.UNLOCK_WIN) begin ld_old_loss++; ld_old_run = 0; end
+                end else ld_old_run = 0;
+            end
+            if (dut.u_ld.use_t && dut.u_ld.dt_mag > ld_dt_max) ld_dt_max = dut.u_ld.dt_mag;
+        end
+    end
+
+    // the trim's result: within TRIM_TOL of exact, its cold start done, not at an end stop
+    task automatic check_trim(input string what);
+        real e;
+        e = trim_err();
+        $display("  %s: DAC gain x%.3f, decision point %+.0f ps from the lock point: word %0d, gain error %+.2f %%%s",
+                 what, m.gain_err * m.P_DAC_GAIN, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.gain, 100 * e,
+                 dut.dp_fail ? " (DP_FAIL)" : dut.trim_sat ? " (at an end stop)" : "");
+        check_tagged("trim_tol",
+                     $sformatf("%s: the trim within %.0f %% of exact cancellation (%+.2f %%)", what, 100 * TRIM_TOL, 100 * e),
+                     e < TRIM_TOL && e > -TRIM_TOL,
+                     $sformatf("gain error %+.2f %% (word %0d)", 100 * e, dut.gain),
+                     $sformatf("+-%.0f %%", 100 * TRIM_TOL));
+        check_tagged("trim_flags",
+                     $sformatf("%s: the cold start done, not at an end stop, bb read at its threshold", what),
+                     dut.trim_done && !dut.trim_sat && !dut.dp_fail,
+                     $sformatf("TRIM_DONE %b, TRIM_SAT %b, DP_FAIL %b, word %0d (gain error %+.2f %%)",
+                               dut.trim_done, dut.trim_sat, dut.dp_fail, dut.gain, 100 * e),
+                     "TRIM_DONE 1, TRIM_SAT 0, DP_FAIL 0");
+    endtask
+
     // mean frequency error (ppm) over n periods from now
     task automatic freq_ppm(input int n, output real ppm);
         real a;
@@ -214,15 +350,30 @@ module tb_logic #(
                         LOCK_PPM_MAX), false_locks == 0);
     endtask
 
+    // After a channel write with the trim's word kept (hop_in, track_hop): wait for locked (or
+    // cal_failed, at most LOCK_WAIT cycles), counting the cycles the sequencer spends in TRIM
+    // (state 3); printed ("after " and `after`); then the check, its text `fmt` with that count:
+    // none, and TRIM_DONE 1.
+    task automatic wait_no_cold(input string after, input string fmt);
+        bad_st = 0;
+        took = 0;
+        while (took < LOCK_WAIT && locked !== 1'b1 && cal_failed !== 1'b1) begin
+            @(posedge clk_ref); took++;
+            if (dut.st == 3'd3) bad_st++;
+        end
+        $display("  %s: %0d cycles after %s: STATUS 0x%04x", case_name, took, after, dut.status);
+        check($sformatf(fmt, bad_st), bad_st == 0 && dut.trim_done);
+    endtask
+
     task automatic lock_and_check(input string what, input int nn, input int fw);
-        wait_lock(120000, ok, took);
+        wait_lock(LOCK_WAIT, ok, took);
         check($sformatf("%s: locked (after %0d cycles), cal_failed 0", what, took), ok && cal_failed === 1'b0);
         check($sformatf("%s: band %0d is the model's band search's %0d", what, band, xband(nn, fw)),
               band == xband(nn, fw));
         check($sformatf("%s: hold released", what), hold === 1'b0);
-        freq_ppm(1024, ppm);
-        $display("  %s: band %0d, icode %0d, gain word %0d, %0d cycles to lock, %.3f ppm over 1024 periods",
-                 case_name, band, icode, dut.gain, took, ppm);
+        freq_ppm(FREQ_N, ppm);
+        $display("  %s: band %0d, icode %0d, gain word %0d, %0d cycles to lock, %.3f ppm over %0d periods",
+                 case_name, band, icode, dut.gain, took, ppm, FREQ_N);
         check($sformatf("%s: frequency within 1 ppm of the channel in lock (%.3f)", what, ppm),
               ppm < 1.0 && ppm > -1.0);
         check($sformatf("%s: icode is the table's code of band %0d", what, band),
@@ -242,53 +393,85 @@ module tb_logic #(
         case (cid)
         0: begin   // cold
             start();
+            skip_cold(1'b0);
             check("cold: hold = 1 from reset (band search)", hold === 1'b1);
             lock_and_check("cold", 16, 0);
             e = trim_err();
-            $display("  cold: trim %0d: gain error after the trim %+.2f %%", dut.gain, 100 * e);
-            check("cold: trim within 3 % of exact cancellation", e < 0.03 && e > -0.03);
+            $display("  cold: word %0d, gain error %+.2f %%, DP_FAIL %b (an integer channel)", dut.gain, 100 * e, dut.dp_fail);
+            check("cold: the cold start done; DP_FAIL with GAIN (512) kept, or within 1 % of exact",
+                  dut.trim_done && !dut.trim_sat &&
+                  (dut.dp_fail ? dut.gain == 512 : (e < TRIM_TOL && e > -TRIM_TOL)));
         end
         1: begin   // hop_in
             start();
-            set_chan(16, 8192);
-            lock_and_check("16+1/8", 16, 8192);
+            preset_trim(16.0 + 3072 / 65536.0);
+            set_chan(16, 3072);
+            // the band of 16+3/64 is that of 16+1/8 (xband's third column)
+            lock_and_check("16+3/64", 16, 3072);
+            check_trim("hop_in at 16+3/64");
             nb = band;
+            fw_hop = dut.gain;
             set_chan(16, 1024);
             cycles(4);
+            check($sformatf("hop_in: the word kept at the write (%0d, %0d)", fw_hop, dut.gain), dut.gain == fw_hop);
+            wait_no_cold("the hop", "hop_in: no cold start after the hop (%0d cycles in TRIM), TRIM_DONE stays 1");
             lock_and_check("hop to 16+1/64", 16, 1024);
             check("hop within the band: band kept", band == nb);
-            e = trim_err();
-            $display("  hop_in: trim %0d: gain error after the trim %+.2f %%", dut.gain, 100 * e);
-            check("hop_in: trim within 3 % of exact cancellation", e < 0.03 && e > -0.03);
+            check_trim("hop_in at 16+1/64");
         end
         2: begin   // hop_across
             start();
-            lock_and_check("16.0", 16, 0);
+            preset_trim(16.0 + 1024 / 65536.0);
+            set_chan(16, 1024);
+            lock_and_check("16+1/64", 16, 1024);
             nb = band;
-            set_chan(20, 0);
+            fw_hop = dut.gain;
+            set_chan(20, 1024);
             cycles(4);
-            lock_and_check("hop to 20.0", 20, 0);
+            lock_and_check("hop to 20+1/64", 20, 1024);
             check($sformatf("hop across bands: band %0d to %0d", nb, band), band != nb);
+            check($sformatf("hop across bands: the trim's word kept, no cold start (TRIM_DONE %b)", dut.trim_done),
+                  dut.trim_done && !dut.dp_fail && !dut.trim_sat);
+            check_trim("hop_across at 20+1/64");
         end
-        3, 4, 5: begin
-            if (cid == 3) begin m.gain_err = 1.2; dp_rel = DP_DESIGN - 50e-12; end
-            if (cid == 4) begin m.gain_err = 1.0; dp_rel = DP_DESIGN - 50e-12; end
-            if (cid == 5) begin m.gain_err = 1.0; dp_rel = DP_DESIGN - 60e-12; end
+        3, 4, 5, 14: begin   // trim_hi, trim_lo, dp_lo, dp_hi
+            if (cid == 3) m.gain_err = 1.2;
+            if (cid == 5 || cid == 14) begin
+                if (!$value$plusargs("dp_l0_ps=%f", dp_l0_ps))
+                    $fatal(1, "tb_logic: case %s needs +dp_l0_ps=PS (the decision point less L0)", case_name);
+                dp_off = dp_l0_ps * 1.0e-12 - m.P_BB_OFF;
+                $display("  %s: the decision point %+.1f ps from L0 (+dp_l0_ps)", case_name, dp_l0_ps);
+            end
             start();
-            if (cid == 4) wr(8'h05, 16'd410);     // the trim starts from a word 20 % low
+            if (cid == 4) wr(8'h05, 16'd410);     // the cold start from a word 20 % low
             set_chan(16, 1024);
             lock_and_check(case_name, 16, 1024);
-            e = trim_err();
-            $display("  %s: DAC gain x%.3f, decision point %+.0f ps from the lock point: trim %0d, gain error %+.2f %%",
-                     case_name, m.gain_err * m.P_DAC_GAIN, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.gain, 100 * e);
             e0 = (cid == 4 ? 410.0 / 512.0 : 1.0) * m.gain_err * m.P_DAC_GAIN - 1.0;
-            check($sformatf("trim: the gain error goes from %+.1f %% to within 3 %% of exact cancellation",
-                            100 * e0), e < 0.03 && e > -0.03);
-            check("trim: done, not saturated, decision point in reach",
-                  dut.trim_done && !dut.trim_sat && !dut.dp_fail);
+            $display("  %s: the gain error before the trim %+.1f %%", case_name, 100 * e0);
+            check_trim(case_name);
+            if (cid == 3) begin
+                // locked with the dither on (the trim tracks): lock_det's false losses of lock
+                mon_ld = 1'b1;
+                for (int c = 0; c < HOLD_N; c++) begin
+                    @(posedge clk_ref);
+                    if (locked !== 1'b1 && locked_d === 1'b1) ld_falls++;
+                end
+                mon_ld = 1'b0;
+                $display("  trim_hi: locked %0d cycles with the dither on (%0d windows: %0d tracked, %0d plain, %0d neither): %0d losses of lock, %0d noisy windows; max |dT| %0d",
+                         HOLD_N, ld_win, ld_trk, ld_plain, ld_other, ld_falls, ld_noisy, ld_dt_max);
+                $display("  trim_hi: the count test of bb alone: |n1 - n1_prev| rms %.1f, max %0d, %0d windows over %0d, %0d losses of lock by it",
+                         $sqrt(ld_dn_sum2 / (ld_win > 0 ? ld_win : 1)), ld_dn_max, ld_old_noisy,
+                         dut.u_ld.BB_TOL_OUT, ld_old_loss);
+                check($sformatf("trim_hi: no loss of lock in %0d cycles locked with the dither on (%0d)", HOLD_N, ld_falls),
+                      ld_falls == 0 && locked === 1'b1);
+                check($sformatf("trim_hi: the tracker's test ran in most windows (%0d of %0d)", ld_trk, ld_win),
+                      ld_trk > ld_win * 9 / 10);
+                check_trim("trim_hi after the hold");
+            end
         end
         6: begin   // lol
             start();
+            wr(8'h00, 16'h0026);               // the trim off (what it does is not this case's)
             set_chan(16, 8192);
             lock_and_check("16+1/8", 16, 8192);
             m.kick_v = -0.2;
@@ -297,10 +480,10 @@ module tb_logic #(
             while (took < 5000 && locked === 1'b1) begin @(posedge clk_ref); took++; end
             check($sformatf("lol: lock lost after the kick (%0d cycles)", took), locked === 1'b0);
             $display("  lol: lock lost %0d cycles after the kick", took);
-            wait_lock(120000, ok, took);
+            wait_lock(LOCK_WAIT, ok, took);
             check($sformatf("lol: locked again (after %0d cycles), cal_failed 0", took),
                   ok && cal_failed === 1'b0);
-            freq_ppm(1024, ppm);
+            freq_ppm(FREQ_N, ppm);
             check($sformatf("lol: frequency within 1 ppm again (%.3f)", ppm), ppm < 1.0 && ppm > -1.0);
         end
         7: begin   // regs
@@ -357,6 +540,7 @@ module tb_logic #(
         end
         8: begin   // reset_mid
             start();
+            wr(8'h00, 16'h0026);               // the trim off before the reset (its cold start not this case's)
             set_chan(16, 8192);
             lock_and_check("16+1/8", 16, 8192);
             @(negedge clk_ref); #700;
@@ -371,12 +555,15 @@ module tb_logic #(
             @(negedge clk_ref); #300;
             m.chan = 16.0;
             rst_n = 1'b1;
+            skip_cold(1'b0);
             rd(8'h02, d); check("reset mid-run: CHAN_F back to its reset value 0", d == 0);
+            rd(8'h00, d); check($sformatf("reset mid-run: CTRL back to its reset value 0x0027 (0x%04x)", d), d == 16'h0027);
             lock_and_check("after the reset", 16, 0);
         end
         9: begin   // dem
             for (int i = 0; i < 16; i++) m.rel[i] = 1.0 + m.P_UNIT_SIGMA * $dist_normal(m.seed, 0, 1000000) / 1.0e6;
             start();
+            wr(8'h00, 16'h0026);               // the trim off (what it does is not this case's)
             set_chan(16, 1024);
             lock_and_check("16+1/64, units drawn with the measured spread", 16, 1024);
             for (int i = 0; i < 16; i++) ones[i] = 0;
@@ -388,7 +575,7 @@ module tb_logic #(
             for (int i = 0; i < 16; i++) begin if (ones[i] < umin) umin = ones[i]; if (ones[i] > umax) umax = ones[i]; end
             $display("  dem on: units used %0d to %0d times in 1024 cycles", umin, umax);
             check("dem on: every unit used equally often, within 1", umax - umin <= 1);
-            wr(8'h00, 16'h0005);          // DEM_EN = 0 (trim and band override unchanged: no restart)
+            wr(8'h00, 16'h0024);          // DEM_EN = 0 (trim and band override unchanged: no restart)
             cycles(2);
             for (int i = 0; i < 16; i++) ones[i] = 0;
             for (int c = 0; c < 1024; c++) begin
@@ -404,6 +591,7 @@ module tb_logic #(
         end
         10: begin   // lut
             start();
+            wr(8'h00, 16'h0026);               // the trim off (what it does is not this case's)
             set_chan(16, 8192);
             lock_and_check("16+1/8", 16, 8192);
             sumq = 0;
@@ -424,9 +612,10 @@ module tb_logic #(
             if (cid == 11) m.vco_scale = 0.4;
             if (cid == 12) m.gain_err = 0.8;
             start();
+            if (cid == 12) skip_cold(1'b1);
             if (cid == 11) set_chan(24, 0); else set_chan(16, 1024);
             took = 0;
-            while (took < 120000 && cal_failed !== 1'b1) begin
+            while (took < LOCK_WAIT && cal_failed !== 1'b1) begin
                 @(posedge clk_ref); took++;
                 if (locked === 1'b1) break;
             end
@@ -441,8 +630,11 @@ module tb_logic #(
                   lock_rises == 0);
             if (cid == 11)
                 check("noband: STATUS says BAND_FAIL", d[2] == 1'b1 && d[3] == 1'b0);
-            else
+            else begin
                 check("trimsat: STATUS says TRIM_FAIL and TRIM_SAT", d[3] == 1'b1 && d[5] == 1'b1);
+                check($sformatf("trimsat: the word climbed past TRIM_MAX (%0d; the cold start shortened: %b)", dut.gain, skipped),
+                      dut.gain > 10'(dut.u_trim.TRIM_MAX));
+            end
             if (n_fail == 0 && cal_failed === 1'b1 && lock_rises == 0)
                 $display("cal_refused %s", case_name);
         end
@@ -464,18 +656,43 @@ module tb_logic #(
             rec_step = 1'b0;
             $fclose(fh);
         end
-        14, 15: begin   // dp_now, dp_ff
-            dp_rel = (cid == 14) ? m.P_BB_OFF : m.P_BB_OFF - 50e-12;
+        15: begin   // dp_out
+            dp_off = -1000e-12;
             start();
+            skip_cold(1'b0);
             set_chan(16, 1024);
-            lock_and_check(cid == 14 ? "decision point at the pfd's today" : "decision point 50 ps before it",
-                           16, 1024);
+            lock_and_check("the decision point 1 ns before the parameters'", 16, 1024);
             $display("  %s: decision point %+.1f ps from the lock point: DP_FAIL %b, gain word %0d",
-                     case_name, dp_rel * 1e12, dut.dp_fail, dut.gain);
-            check("the trim says the decision point is out of reach (DP_FAIL)", dut.dp_fail === 1'b1);
+                     case_name, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.dp_fail, dut.gain);
+            check("the cold start says bb never toggled at its threshold (DP_FAIL)", dut.dp_fail === 1'b1);
             check("the gain word stays the register's (512)", dut.gain == 512);
             rd(8'h06, d);
-            check("STATUS shows DP_FAIL and no cal_failed", d[6] == 1'b1 && d[1] == 1'b0);
+            check("STATUS shows DP_FAIL and TRIM_DONE, no cal_failed", d[6] == 1'b1 && d[7] == 1'b1 && d[1] == 1'b0);
+        end
+        17: begin   // track_hop
+            m.gain_err = 1.1;
+            start();
+            preset_trim(16.0 + 1024 / 65536.0);
+            set_chan(16, 1024);
+            lock_and_check("16+1/64", 16, 1024);
+            check_trim("track_hop at 16+1/64");
+            fw_hop = dut.gain;
+            m.chan = 16.0 + 3072 / 65536.0;
+            wr(8'h02, 16'd3072);
+            cycles(4);
+            check($sformatf("track_hop: the word kept at the write (%0d, %0d)", fw_hop, dut.gain), dut.gain == fw_hop);
+            wait_no_cold("the write", "track_hop: no cold start after the write (%0d cycles in TRIM), TRIM_DONE 1");
+            lock_and_check("after the write, 16+3/64", 16, 3072);
+            // the trim tracks on: its W (the word and its fraction bits) moves
+            sumq = 0;
+            d = dut.u_trim.W[15:0];
+            for (int c = 0; c < 20000; c++) begin
+                @(posedge clk_ref);
+                if (dut.u_trim.W[15:0] != d) begin sumq++; d = dut.u_trim.W[15:0]; end
+            end
+            $display("  track_hop: W moved at %0d of 20000 comparisons after the relock", sumq);
+            check("track_hop: the trim still updates after the write", sumq > 100);
+            check_trim("track_hop at 16+3/64");
         end
         16: begin  // fast
             start();
@@ -493,7 +710,7 @@ module tb_logic #(
             n_fast = 0;
             for (int c = 0; c < 400; c++) begin @(posedge clk_ref); if (fast === 1'b1) n_fast++; end
             check($sformatf("fast: a restart that is no hop leaves fast at 0 (%0d cycles at 1)", n_fast), n_fast == 0);
-            wait_lock(120000, ok, took);
+            wait_lock(LOCK_WAIT, ok, took);
             check("fast: locked again with the band overridden", ok);
             // the 5 % hop within the band: CHAN_F only. fast rises three falling edges after the
             // write's: the sequencer's RESET, its SETTLE (the release), then the output register.
@@ -520,9 +737,9 @@ module tb_logic #(
             check($sformatf("fast: icode back to the band's code %0d", icode_tab[band]), icode == icode_tab[band] && fast === 1'b0);
             rd(8'h06, d);
             check("fast: STATUS.FAST reads 0 after", d[11] == 1'b0);
-            wait_lock(120000, ok, took);
+            wait_lock(LOCK_WAIT, ok, took);
             check($sformatf("fast: locked at the new channel after the hop (%0d cycles), band kept", took), ok && band == nb);
-            freq_ppm(1024, ppm);
+            freq_ppm(FREQ_N, ppm);
             check($sformatf("fast: frequency within 1 ppm of the new channel (%.3f)", ppm), ppm < 1.0 && ppm > -1.0);
             // FAST_EN = 0 (trim and band override unchanged: no restart), then a hop back
             wr(8'h00, 16'h000e);
@@ -536,7 +753,7 @@ module tb_logic #(
             end
             check($sformatf("fast: FAST_EN = 0: a hop leaves fast at 0 (%0d cycles at 1) and icode at the band's", n_fast),
                   n_fast == 0 && bad_ic == 0);
-            wait_lock(120000, ok, took);
+            wait_lock(LOCK_WAIT, ok, took);
             check("fast: FAST_EN = 0: locked at 16+1/8 again", ok);
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);

@@ -26,6 +26,7 @@
 #             that the up pulse of width tup at 16 Iu does not account for (C; Iup taken as 16 Iu)
 # charge::bb_point takes the bb sweep and returns the decision point: the middle of the first
 # pair of sweep points where bb falls from 1 to 0 (s); an error when bb never falls or rises again.
+# With -bbds {} the deck runs no sweep and bb_point is empty.
 # charge::shape takes the current of two comparisons (k = 0 and k = 16 at the same d) on their
 # own time axes, relative to each one's phi0 edge, and returns the cancellation pulse (their
 # difference): its charge, its centroid after phi0 and its width (10 % to 90 % of its running
@@ -264,10 +265,12 @@ proc charge::deck {header netlist root comps icode vcp tmax {bias_ic {}}} {
     # it starts with the difference of its nodes' conditions; the bias starts at its own point)
     lappend lines ".ic v(vdd)={vdd} v(cp)=$vcp v(xp.up)=0 v(xp.xpfd.upn)={vdd} v(xp.xpfd.q0)=0 v(xp.xpfd.q0b)={vdd} v(xp.xpfd.q1)=0 v(xp.xpfd.q1b)={vdd}"
     if {[llength $bias_ic]} { lappend lines ".ic [join $bias_ic]" }
-    set nup [expr {$ncomp - 1}]
+    # the up pulse of a comparison at k = 0: the sweep's last but one, or with no sweep (the last
+    # comparison at k > 0) the second measured one, k = 0 at d2
+    set nup [expr {[lindex $comps end 0] == 0 ? $ncomp - 1 : $nsettle + 2}]
     lappend lines ".meas tran tup trig v(xp.up) val='vdd/2' rise=$nup targ v(xp.up) val='vdd/2' fall=$nup"
     lappend lines ".option method=trap" ".tran 1p [format %.5e $tstop] 0 $tmax uic" ".control" "set wr_singlescale" "set wr_vecnames" \
-        "run" "let icp = i(vcp)" "wrdata charge_i.dat icp" "echo charge: analysis done" ".endc" ".end"
+        "run" "let icp = i(vcp)" "wrdata charge_i.dat icp" "echo charge: analysis done" "quit" ".endc" ".end"
     return [join $lines \n]\n
 }
 
@@ -306,7 +309,9 @@ proc charge::run {header netlist root dir args} {
     set r [charge::analyse $q $ks $d1 $d2 $tv $tup]
     dict set r tup $tup
     dict set r bb_sweep $sweep
-    dict set r bb_point [charge::bb_point $sweep]
+    # no sweep asked (-bbds {}): no decision point from this deck (the model bench reads it from
+    # the die table's bisection, benches/model/die.tcl)
+    dict set r bb_point [expr {[llength $bbds] ? [charge::bb_point $sweep] : ""}]
     dict set r q $q
     # the shape: the comparisons k = 0 and k = 16 (last of ks) at d1, each on a time axis from its phi0
     set wave [measure::read_wrdata [file join $dir charge_i.dat]]

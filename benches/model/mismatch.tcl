@@ -21,8 +21,11 @@
 # the bias's share, which moves the loop's bandwidth).
 #
 # mismatch::run header netlist dir ?-seeds {1 .. 30}? ?-sigma 0.015? ?-icode 5? ?-vcp 0.35?
-# ?-bias_op TERMS? returns that dict with cpu_s; raises an error when ngspice fails or a current
-# is missing. TERMS (charge::bias_ic's) start each copy's bias at the nominal operating point.
+# ?-bias_op TERMS? returns that dict with cpu_s, currents (seed -> {units up}) and bias_op (seed ->
+# the copy's settled bias, its outputs and inner nodes at the end of the transient, as .ic terms
+# for an Xbias: the start of that seed's die deck, benches/model/die.tcl); raises an error when
+# ngspice fails or a current or node is missing. TERMS (charge::bias_ic's) start each copy's bias
+# at the nominal operating point.
 
 namespace eval mismatch {
     # the settling time of the deck's transient (s): the bias's slowest node is 400 fF on vbn at
@@ -145,13 +148,19 @@ proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
         append deck ".meas tran a_$p find i($p) at=[format %.4g [expr {0.9 * $tset}]]\n"
         append deck ".meas tran b_$p find i($p) at=[format %.4g $tset]\n"
     }
+    # each copy's settled bias (its outputs and inner nodes), the start of the seed's die deck
+    # (benches/model/die.tcl)
+    foreach s $seeds {
+        foreach node {vbn vbp vbd} { append deck ".meas tran op_${s}_$node find v($node$s) at=[format %.4g $tset]\n" }
+        foreach node [deck::inner_nodes $netlist bias] { append deck ".meas tran op_${s}_$node find v(xb$s.$node) at=[format %.4g $tset]\n" }
+    }
     # Gear's integration, not the trapezoidal rule: each copy starts from the nominal bias's
     # operating point, not its own, and the trapezoidal rule rings on the stiff nodes of such a
     # start (with wire_c doubled, seed 14's bias at ff stopped on 'Timestep too small' at node rs,
     # 0.47 ns, with any largest step and with 1 fF more on rs; docs/failures/wireload-mismatch-deck-trap.md).
     # Nothing switches in the deck: the settled currents agree with the trapezoidal rule's to 0.05 %.
     append deck ".options method=gear\n.tran 1n [format %.4g $tset] 0 20n uic\n.control\nrun\n"
-    append deck "echo mismatch: analysis done\n.endc\n.end\n"
+    append deck "echo mismatch: analysis done\nquit\n.endc\n.end\n"
     return $deck
 }
 
@@ -210,8 +219,24 @@ proc mismatch::run {header netlist dir args} {
     }
     set r [mismatch::spread $currents]
     dict set r currents $currents
+    dict set r bias_op [mismatch::bias_terms $log [dict get $o -seeds] [deck::inner_nodes $netlist bias]]
     dict set r cpu_s [deck::cpu_seconds mismatch.sp]
     return $r
+}
+
+# Each seed's settled bias from the deck's log (op_SEED_NODE measures) as .ic terms for the bias
+# instance Xbias of a deck: {v(vbn)=V v(vbp)=V v(vbd)=V v(xbias.NODE)=V ...}, a dict seed -> terms.
+proc mismatch::bias_terms {log seeds inner} {
+    set bop [dict create]
+    foreach s $seeds {
+        set terms {}
+        foreach node [concat {vbn vbp vbd} $inner] {
+            set v [deck::measured $log op_${s}_$node]
+            lappend terms [expr {$node in {vbn vbp vbd} ? "v($node)=$v" : "v(xbias.$node)=$v"}]
+        }
+        dict set bop $s $terms
+    }
+    return $bop
 }
 
 proc mismatch::current {log probe} {

@@ -4,6 +4,7 @@
 # usage: tclsh tests/rtl/run.tcl [SCRATCH_DIR]      (default /tmp/work_logic)
 #
 # 1. Icarus bench tests/rtl/tb_frac_residue.sv over rtl/*.sv (self-checking, reset test).
+# 1b. Icarus bench tests/rtl/tb_lock_det.sv on rtl/lock_det.sv (self-checking).
 # 2. loop_cosim compiled for d_cosim (N = 16, F = 8192, K_LAG = 0) as loop.vvp.
 # 3. ngspice smoke deck tests/rtl/cosim_smoke.sp in the scratch folder (one thread), then
 #    tests/rtl/cosim_check.tcl on its output table.
@@ -66,26 +67,38 @@ proc tally {step rc out} {
     }
 }
 
+# A self-checking Icarus bench named name: compiled (iverilog -g2012 -o name.vvp, then
+# compile_args), run (vvp -n name.vvp, then run_args), its lines that begin with one of the
+# words in shown printed, its output saved as name.log where log is 1, and tallied as name. A
+# compile that fails counts as one failure.
+proc icarus_bench {name compile_args run_args shown {log 0}} {
+    global work total_fail
+    lassign [run_cmd iverilog -g2012 -o $name.vvp {*}$compile_args] rc out
+    if {$rc != 0} {
+        puts "iverilog ($name) failed:\n$out"
+        incr total_fail
+        return
+    }
+    lassign [run_cmd vvp -n $name.vvp {*}$run_args] rc out
+    if {$log} {
+        set fh [open [file join $work $name.log] w]
+        puts $fh $out
+        close $fh
+    }
+    foreach line [split $out \n] {
+        foreach w $shown { if {[string match "$w*" $line]} { puts "  $line"; break } }
+    }
+    tally $name $rc $out
+}
+
 set rtl [lsort [glob -nocomplain -directory [file join $root rtl] *.sv]]
 
 # 1. Icarus bench.
-lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -o tb_frac_residue.vvp {*}$rtl \
-             [file join $here tb_frac_residue.sv]] rc out
-if {$rc != 0} {
-    puts "iverilog (bench) failed:\n$out"
-    incr total_fail
-} else {
-    lassign [run_cmd vvp -n tb_frac_residue.vvp] rc out
-    set fh [open [file join $work tb_frac_residue.log] w]
-    puts $fh $out
-    close $fh
-    foreach line [split $out \n] {
-        if {[string match "FAIL*" $line] || [string match "reset_unknowns*" $line]} {
-            puts "  $line"
-        }
-    }
-    tally "tb_frac_residue" $rc $out
-}
+icarus_bench tb_frac_residue [list -I [file join $root rtl] {*}$rtl [file join $here tb_frac_residue.sv]] {} \
+    {FAIL reset_unknowns} 1
+
+# 1b. lock_det on made-up stimulus (tests/rtl/tb_lock_det.sv, self-checking).
+icarus_bench tb_lock_det [list [file join $root rtl lock_det.sv] [file join $here tb_lock_det.sv]] {} {FAIL}
 
 # 2. loop.vvp for d_cosim; loop_cosim named as the root so that other modules in rtl/
 #    cannot become a second root.
@@ -123,17 +136,8 @@ if {$icode4 < 0} {
     puts "rtl/icode_table.svh: no ICODE_TABLE line of eight codes"
     incr total_fail
 } else {
-    lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $here tb_ctrl.sv]] rc out
-    if {$rc != 0} {
-        puts "iverilog (tb_ctrl) failed:\n$out"
-        incr total_fail
-    } else {
-        lassign [run_cmd vvp -n tb_ctrl.vvp +icode4=$icode4] rc out
-        foreach line [split $out \n] {
-            if {[string match "FAIL*" $line] || [string match "reset_unknowns*" $line]} { puts "  $line" }
-        }
-        tally "tb_ctrl" $rc $out
-    }
+    icarus_bench tb_ctrl [list -I [file join $root rtl] {*}$rtl [file join $here tb_ctrl.sv]] +icode4=$icode4 \
+        {FAIL reset_unknowns}
     # 5. ctrl.vvp for d_cosim, the smoke run and its check.
     lassign [run_cmd iverilog -g2012 -I [file join $root rtl] -s ctrl_cosim -P ctrl_cosim.N=16 -P ctrl_cosim.F=8192 \
                  -P ctrl_cosim.BAND=4 -P ctrl_cosim.K_LAG=1 -o ctrl.vvp {*}$rtl] rc out

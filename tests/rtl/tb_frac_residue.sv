@@ -39,20 +39,20 @@ module tb_frac_residue;
 
     // Devices under test ----------------------------------------------------------------
     logic [4:0]  ratio;
-    logic        carry;
+    logic signed [3:0] carry;
     logic [15:0] residue, residue_l1, residue_l2;
     logic [4:0]  q;
     logic [15:0] k;
 
     frac_acc u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in),
-        .ratio(ratio), .carry(carry), .residue(residue));
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
+        .ratio(ratio), .carry(carry), .residue(residue), .phi());
     frac_acc #(.RES_LAG(1)) u_acc_l1 (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in),
-        .ratio(), .carry(), .residue(residue_l1));
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
+        .ratio(), .carry(), .residue(residue_l1), .phi());
     frac_acc #(.RES_LAG(2)) u_acc_l2 (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in),
-        .ratio(), .carry(), .residue(residue_l2));
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
+        .ratio(), .carry(), .residue(residue_l2), .phi());
 
     residue_mod u_mod (
         .clk_ref(clk_ref), .rst_n(rst_n), .residue(residue),

@@ -13,25 +13,64 @@ the ref edge. dn1 = q1: high from phi1 to the reset. In a unit dn0 is in series 
 not k), so every down pulse runs from its phase edge to the ref edge, and dn1 outlasting dn0
 lets each unit drain its inner node the same way (see dac_unit). dn1 is made by the same NOR
 gate as dn0, its second input tied low, so the two rising edges are alike. up runs from the ref
-edge until the reset. rst rises a delay of about 0.45 ns after both up and q1 are set (a NAND, a current-starved
-stage onto a capacitor, an inverter: node nad falls), and rst = up and not nad, so it falls as soon
-as up has cleared: a short reset pulse whatever the delay. Because the reset waits for q1 as well
-as for up, it clears all three flops even when phi1 comes after ref (acquisition), and no state
+edge until the reset. rst rises a delay of about 0.45 ns after both up and q1 are set (a NAND, node
+dn; a current-starved stage onto a capacitor, node dr; an inverter: node nad falls), and rst = (up or
+q0 or q1) and not nad, so it falls only when the last of the three flops has cleared, whichever it
+is: a short reset pulse whatever the delay, and long enough for the slowest flop. Because the
+reset waits for q1 as well as for up, it clears all three flops even when phi1 comes after ref (acquisition), and no state
 lacks a way out: q0 and q1 are cleared with up, so the next phi0 or phi1 sets them anew.
 In lock phi1 comes before ref, the up pulse width Tup is the delay path plus the flop's clear, and
 the net charge drawn from cp per comparison is 16 Iu (t_ref - t_phi0) - k Iu Tv - 16 Iu Tup.
+
+Reset. clr = NOR(q0, q1, up) (pmos Nz1, Nz2, Nz3 in series from vdd, gates q0, q1, up; nmos Nz4 to
+Nz6 in parallel; 1 fin and 20 nm each) is high once all three flops have cleared, and rst =
+NOR(clr, nad) (Nr1 to Nr4). The reset delay's discharge device Nd9 takes clr too, so dr, and with
+it nad, stays where it is until every flop has cleared: the pulse can end neither by the up flop's
+clear nor by the delay's path. The earlier cell had rst = up and not nad (upn in clr's place, Nd9
+on dn): the pulse ended when the up flop had cleared, the fastest of the three, and at ff q0 crossed
+mid-rail only after it (the pfddac charge bench's deck, icode 7, cp at 0.35 V, largest step 2 ps,
+2026-12-20 10:11 to 10:18 UTC at ff, 10:59 to 11:09 at tt: rst 17.5 ps wide at ff, q0 through
+vdd/2 21.3 ps and up 18.7 ps after rst rose; at tt 22.7, 25.3 and 23.9 ps); q0 came out of that on the
+momentum of its partial reset, or its keeper pulled it back and the comparison left q0 set (a lost
+race in the ff loop gave -49 fC and the -29 dBc fractional sideband, and under a die's mismatch the
+reset left q0 or q1 set on 7 of 30 dies at tt: docs/failures/pfd-reset-race.md). Now, in the same
+deck (10:18 to 10:48 UTC), rst is 49.9 to 50.3 ps wide at ff, 65.8 to 66.3 ps at tt and 90.7 to
+91.7 ps at ss, and q0, q1 and up cross vdd/2 21.0, 20.8 and 18.0 ps (ff), 25.8, 25.5 and 22.9 ps
+(tt), 32.9, 32.4 to 32.5 and 29.9 ps (ss) after rst rose: the pulse outlasts the last flop's
+clear by 28.9 ps or more at ff, 40.0 at tt and 57.9 at ss, at every comparison (26 at ff, 30 at tt and ss), and no flop is set 1.5 ns after any reference edge. Sizes: clr drives only
+the gates of Nr1, Nr3 and Nd9; the 1-fin stack pulls clr up slowly, which only lengthens the pulse's
+end. The stack's order (q0 nearest vdd, up nearest clr) is the order in which the flops set in lock:
+from q0's edge the stack nodes za and zb connect only towards clr, which is low, so each sits near
+the pmos threshold above vss when its upper device turns off, and a rising gate kicks it within the
+rails. za and zb carry 0.1 fF x cfac each to vss besides their wire load, as en does (a node of a
+wire load alone, kicked through a gate's capacitance, is the trap of docs/failures/loop-ff-
+timestep-en.md); not run: the cell without them. dn carries 0.1 fF x cfac to vss (Cdn): with Nd9
+moved to clr it loads only Nd6's gate and its wire, and without Cdn the loop bench's lock probe
+at ff stopped on 'Timestep too small' at 9.097 ns as up rose and dn fell (the en trap again; run
+of 2026-12-20 10:11 UTC); with Cdn the same deck ran past that edge, and the loop bench through
+(below). Cdn moved Tup at ff by +0.8 ps in the charge deck (455.6 ps without it). While dn is high and clr low (from the up flop's clear to the last
+flop's, and from phi0's edge to ref's when phi0 comes first) neither Nd6 nor Nd9 conducts, and dr
+is held by Cd alone, at the level it was left at. At ss (125 C) Nd6's leakage charges it
+meanwhile, so Tup shortens as t_ref - t_phi0 grows: in the charge deck below the charge's slope
+against t_ref - t_phi0 (16 Iu) reads 0.6 % steeper at ss than with the earlier reset (67.41
+against 66.99 uA at k = 0), 0.02 % at tt and ff. A dr held low by a device of its own until the
+delay starts would remove it; not built.
 
 Flop. A D = 1 edge flop of 9 transistors: node x (precharged high by a weak 60 nm pmos while the
 clock is low, pulled low by rst) arms it; when the clock rises with x high, the 2-stack pulls qb
 low; rst pulls x low and the pmos on x pulls qb high. qb is held by a weak 60 nm feedback inverter
 from q, so the state is static in both halves of the clock. The weak precharge lets rst win when
-it comes while the clock is low. An edge that comes during the reset pulse (about 25 ps) is lost,
-as in any tri-state PFD.
+it comes while the clock is low. An edge that comes during the reset pulse (50 ps at ff, 66 ps at
+tt, 91 ps at ss) is lost, as in any tri-state PFD.
 
 Delay. The stage after the NAND is starved by a 2-fin, 80 nm pmos mirror of the bias's reference
 (vbd, PTAT over R) charging 1.1 fF x cfac: Tup = 508 ps tt, 523 ps ss, 444 ps ff (the charge
-bench), above the slowest VCO period (333 ps) at every corner and well inside half a reference
-period.
+bench, the earlier reset), above the slowest VCO period (333 ps) at every corner and well inside
+half a reference period. With this reset, in the pfddac charge bench's deck above: Tup 456.4 ps at
+ff (the earlier reset in the same deck 458.4), 524.0 at tt (525.5), 535.1 at ss (539.9); the
+lock point at k = 0 540.95, 575.33 and 581.25 ps (540.77 at ff, 575.19 at tt); bb falls between
+560 and 580 ps at ff and between 620 and 640 ps at tt with either reset, and between 600 and 620
+ps at ss (the deck's sweep at k = 8 in steps of 20 ps).
 
 bb. A replica of the delay (the same NAND with one input tied high, a starved stage onto a
 capacitor, an inverter: node nae falls) delays q0's rise; a TSPC flop clocked by ref samples it,
@@ -64,8 +103,8 @@ icode: tt 5, ss 4, ff 5), 2026-12-19 08:38 to 08:47 UTC, schematic: tt 590 ps ag
 against 554.9 ps (+35, icode 7), ss 590 against 565.4 ps (+25, icode 4), ff 550 against 521.0 ps
 (+29, icode 7). On the model bench's charge deck at tt the earlier replica and this one give Tup
 508.4 and 507.2 ps, L0 548.5 and 549.4 ps, DAC gain 1.032 and 1.025: the replica still moves the
-charge path a little, most likely through vbd. Not simulated: the replica under mismatch, and
-its decision point over the control window.
+charge path a little, most likely through vbd. Under a die's mismatch see
+docs/failures/pfd-die-mismatch.md. Not simulated: its decision point over the control window.
 
 Drives. dn0 and dn1: NOR gates of 6-fin pmos and 3-fin nmos, each loading 16 switch gates of
 4 fins; upb: a 4-fin inverter onto the up switch (64 fins).
@@ -75,8 +114,22 @@ from any state the reset clears all three within one comparison (a wrong first s
 a phase error that the loop pulls in).
 
 Simulated: transients of pfddac at tt, ss and ff (charge per comparison, Tup, bb's decision
-point); the DC operating point at every corner. Not simulated: mismatch, noise of the reset path,
-an edge during the reset pulse.} -40 -1200 0 0 0.3 0.3 {}
+point); the DC operating point at every corner. This reset, on the
+schematic, 2026-12-20 UTC, a scratch copy of the working tree: the pfddac charge bench's deck at
+ff, tt and ss (10:18 to 10:48; the figures above); the model bench's die table at tt, icode 6, for
+the nominal die and the seven seeds on which the earlier reset left q0 or q1 set (4, 5, 12, 13, 21,
+25, 27; 10:48 to 10:59): every die gave its figures, with no flop set 1.9 ns after any reference
+edge, and the nominal die L0 558.60 ps, Tup 524.97 ps, decision point 625.00 ps (the earlier
+reset's table of 09:13: 558.76, 526.22, 625.00); the loop bench (`signoff sim
+signoff/deltatile.toml loop --corner C --at frac=16.125`, 10:18 UTC to 11:02 at tt and to 11:09 at
+ff), each transient to its end: ff lock_ppm 2.7664, ref_spur_dbc -41.171, frac_sideband_dbc
+-47.57 (the model fitted to the run -47.74; with the earlier reset -28.96 in the bench's run of
+2026-12-19 13:42 UTC, commit 414aec2),
+charge_outliers 0; tt 14.4487 ppm, -46.379 dBc, -52.41 dBc (model -53.70), charge_outliers 0; the
+die table at ff (icode 7, 11:21 to 11:38), nominal die and seeds 4, 5, 27: none left a flop set,
+the nominal die's deck ran to its end at 5 ps steps (L0 509.31 ps, Tup 457.14 ps, decision point
+565.0 ps). Not run with this reset: the loop bench at ss, the die table's other seeds and ss.
+Not simulated: noise of the reset path, an edge during the reset pulse.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=ref}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=phi0}
 C {ipin.sym} -400 -940 0 0 {name=p3 lab=phi1}
@@ -255,7 +308,7 @@ C {lab_pin.sym} 20 830 0 0 {name=l131 lab=dr}
 C {lab_pin.sym} 20 800 0 0 {name=l132 lab=vdd}
 C {nfet.sym} 200 800 0 0 {name=Nd9 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 220 770 0 0 {name=l133 lab=dr}
-C {lab_pin.sym} 180 800 0 0 {name=l134 lab=dn}
+C {lab_pin.sym} 180 800 0 0 {name=l134 lab=clr}
 C {lab_pin.sym} 220 830 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 220 800 0 0 {name=l136 lab=vss}
 C {pfet.sym} 400 800 0 0 {name=Nd7 model=pmos_lvt l=20n nfin=1}
@@ -270,7 +323,7 @@ C {lab_pin.sym} 620 830 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 620 800 0 0 {name=l144 lab=vss}
 C {pfet.sym} 800 800 0 0 {name=Nr1 model=pmos_lvt l=20n nfin=2}
 C {lab_pin.sym} 820 770 0 0 {name=l145 lab=vdd}
-C {lab_pin.sym} 780 800 0 0 {name=l146 lab=upn}
+C {lab_pin.sym} 780 800 0 0 {name=l146 lab=clr}
 C {lab_pin.sym} 820 830 0 0 {name=l147 lab=rm}
 C {lab_pin.sym} 820 800 0 0 {name=l148 lab=vdd}
 C {pfet.sym} 1000 800 0 0 {name=Nr2 model=pmos_lvt l=20n nfin=2}
@@ -280,7 +333,7 @@ C {lab_pin.sym} 1020 830 0 0 {name=l151 lab=rst}
 C {lab_pin.sym} 1020 800 0 0 {name=l152 lab=vdd}
 C {nfet.sym} 1200 800 0 0 {name=Nr3 model=nmos_lvt l=20n nfin=1}
 C {lab_pin.sym} 1220 770 0 0 {name=l153 lab=rst}
-C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=upn}
+C {lab_pin.sym} 1180 800 0 0 {name=l154 lab=clr}
 C {lab_pin.sym} 1220 830 0 0 {name=l155 lab=vss}
 C {lab_pin.sym} 1220 800 0 0 {name=l156 lab=vss}
 C {nfet.sym} 1400 800 0 0 {name=Nr4 model=nmos_lvt l=20n nfin=1}
@@ -472,3 +525,42 @@ C {lab_pin.sym} 820 1770 0 0 {name=l305 lab=esc}
 C {lab_pin.sym} 780 1800 0 0 {name=l306 lab=vbd}
 C {lab_pin.sym} 820 1830 0 0 {name=l307 lab=es}
 C {lab_pin.sym} 820 1800 0 0 {name=l308 lab=vdd}
+C {pfet.sym} 0 2000 0 0 {name=Nz1 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 20 1970 0 0 {name=l311 lab=vdd}
+C {lab_pin.sym} -20 2000 0 0 {name=l312 lab=q0}
+C {lab_pin.sym} 20 2030 0 0 {name=l313 lab=za}
+C {lab_pin.sym} 20 2000 0 0 {name=l314 lab=vdd}
+C {pfet.sym} 200 2000 0 0 {name=Nz2 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 220 1970 0 0 {name=l315 lab=za}
+C {lab_pin.sym} 180 2000 0 0 {name=l316 lab=q1}
+C {lab_pin.sym} 220 2030 0 0 {name=l317 lab=zb}
+C {lab_pin.sym} 220 2000 0 0 {name=l318 lab=vdd}
+C {pfet.sym} 400 2000 0 0 {name=Nz3 model=pmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 420 1970 0 0 {name=l319 lab=zb}
+C {lab_pin.sym} 380 2000 0 0 {name=l320 lab=up}
+C {lab_pin.sym} 420 2030 0 0 {name=l321 lab=clr}
+C {lab_pin.sym} 420 2000 0 0 {name=l322 lab=vdd}
+C {nfet.sym} 600 2000 0 0 {name=Nz4 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 620 1970 0 0 {name=l323 lab=clr}
+C {lab_pin.sym} 580 2000 0 0 {name=l324 lab=q0}
+C {lab_pin.sym} 620 2030 0 0 {name=l325 lab=vss}
+C {lab_pin.sym} 620 2000 0 0 {name=l326 lab=vss}
+C {nfet.sym} 800 2000 0 0 {name=Nz5 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 820 1970 0 0 {name=l327 lab=clr}
+C {lab_pin.sym} 780 2000 0 0 {name=l328 lab=q1}
+C {lab_pin.sym} 820 2030 0 0 {name=l329 lab=vss}
+C {lab_pin.sym} 820 2000 0 0 {name=l330 lab=vss}
+C {nfet.sym} 1000 2000 0 0 {name=Nz6 model=nmos_lvt l=20n nfin=1}
+C {lab_pin.sym} 1020 1970 0 0 {name=l331 lab=clr}
+C {lab_pin.sym} 980 2000 0 0 {name=l332 lab=up}
+C {lab_pin.sym} 1020 2030 0 0 {name=l333 lab=vss}
+C {lab_pin.sym} 1020 2000 0 0 {name=l334 lab=vss}
+C {capa.sym} 1200 2000 0 0 {name=Cza value=\{0.1f*cfac\} m=1}
+C {lab_pin.sym} 1200 1970 0 0 {name=l335 lab=za}
+C {lab_pin.sym} 1200 2030 0 0 {name=l336 lab=vss}
+C {capa.sym} 1400 2000 0 0 {name=Czb value=\{0.1f*cfac\} m=1}
+C {lab_pin.sym} 1400 1970 0 0 {name=l337 lab=zb}
+C {lab_pin.sym} 1400 2030 0 0 {name=l338 lab=vss}
+C {capa.sym} 1600 2000 0 0 {name=Cdn value=\{0.1f*cfac\} m=1}
+C {lab_pin.sym} 1600 1970 0 0 {name=l339 lab=dn}
+C {lab_pin.sym} 1600 2030 0 0 {name=l340 lab=vss}

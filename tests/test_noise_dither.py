@@ -1,0 +1,188 @@
+"""The DAC-gain trim's dither in the noise estimate (model/noise.py dither_state, dither_psd and the
+"dither" row of sources): its phase from the logic's twin (model/dac_trim.py) against the closed
+form, its level, its integral against a hand figure, and the states in which the logic turns it off."""
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "tests"))
+import dac_trim  # noqa: E402
+import noise  # noqa: E402
+from test_noise import synthetic_measurements  # noqa: E402
+
+FREF = 250e6
+TV = 1 / 4.00390625e9
+
+
+def twin_phase(n_int, cycles=65536):
+    t = dac_trim.DacTrim(n_int=n_int)
+    t.done = True
+    out = np.empty(cycles)
+    for i in range(cycles):
+        t.dither()
+        out[i] = t.phi / 65536.0
+    return out
+
+
+def test_the_phase_rms_is_the_closed_form():
+    # phi = w_n - 2 w_n-1 + w_n-2, w uniform on [0, 1): variance (1 + 4 + 1) / 12 of a period^2
+    phi = twin_phase(16)
+    assert np.std(phi) == pytest.approx(math.sqrt(6 / 12), rel=0.01)
+    st = noise.dither_state(16)
+    assert st["on"] and st["order"] == 2
+    assert st["var_w"] == pytest.approx(1 / 12, rel=0.01)
+
+
+def test_the_phase_psd_level_at_a_quarter_of_fref():
+    # averaged periodogram of the twin's phase (1024-point segments, no window: the spectrum is
+    # smooth) over 129 bins about fref / 4, against the closed form there; at fref / 4 itself
+    # 2 var_w / fref |2 sin(pi / 4)|^4 = 4 * 2 / (12 fref)
+    phi = twin_phase(16)
+    seg = 1024
+    x = phi[: (phi.size // seg) * seg].reshape(-1, seg)
+    p = np.mean(np.abs(np.fft.rfft(x - x.mean(axis=1, keepdims=True), axis=1)) ** 2, axis=0) * 2 / (seg * FREF)
+    band = slice(seg // 4 - 64, seg // 4 + 65)
+    level = float(np.mean(p[band]))
+    closed = 4 * 2 / (12 * FREF)
+    fb = np.fft.rfftfreq(seg, 1 / FREF)[band]
+    assert level == pytest.approx(float(np.mean(noise.dither_psd(fb, 1.0, 2, 1 / 12, FREF))), rel=0.03)
+    f = np.array([FREF / 8, FREF / 4])
+    s = noise.dither_psd(f, 1.0, 2, 1 / 12, FREF)
+    assert s[1] == pytest.approx(closed, rel=1e-12)
+    assert s[0] == pytest.approx(2 / (12 * FREF) * (2 * math.sin(math.pi / 8)) ** 4, rel=1e-12)
+
+
+def test_the_row_integrates_to_the_hand_figure():
+    # with H = 1 over 100 kHz .. 100 MHz: Tv^2 2 var / fref times the integral of
+    # 16 sin^4(pi f / fref) = 6 - 8 cos(2 pi f / fref) + 2 cos(4 pi f / fref), in closed form
+    a, b = 1e5, 1e8
+    x = lambda f, k: math.sin(k * math.pi * f / FREF) * FREF / (k * math.pi)
+    integral = 6 * (b - a) - 8 * (x(b, 2) - x(a, 2)) + 2 * (x(b, 4) - x(a, 4))
+    hand = math.sqrt(TV ** 2 * 2 / (12 * FREF) * integral) * 1e12
+    f = np.logspace(4, math.log10(0.48 * FREF), 4001)
+    s = noise.dither_psd(f, TV, 2, 1 / 12, FREF)
+    r = noise.integrate_jitter(f, 1 / TV, np.ones(f.size, complex), np.zeros(f.size, complex), ref_sources={"dither": s})
+    assert r["jitter_ps"]["dither"] == pytest.approx(hand, rel=2e-3)
+    # a factor of 2 in the level, or the first-order shape, would not pass
+    assert 1.3 < math.sqrt(2) * hand / r["jitter_ps"]["dither"] < 1.5
+    first = noise.dither_psd(f, TV, 1, 1 / 12, FREF)
+    r1 = noise.integrate_jitter(f, 1 / TV, np.ones(f.size, complex), np.zeros(f.size, complex), ref_sources={"d": first})
+    assert abs(r1["jitter_ps"]["d"] / hand - 1) > 0.2
+
+
+def test_sources_hold_the_row_at_the_bench_channel():
+    f = noise.default_grid()
+    m = synthetic_measurements()
+    ref, _, info = noise.sources(m, f)
+    st = info["dither"]
+    assert st["on"] and st["order"] == 2
+    assert np.allclose(ref["dither"], noise.dither_psd(f, 1 / 4.00390625e9, 2, st["var_w"]), rtol=1e-12, atol=0)
+    # the words' variance is the twin's, within 1 % of 1/12
+    assert st["var_w"] == pytest.approx(1 / 12, rel=0.01)
+
+
+@pytest.mark.parametrize("f_target, trim, on", [
+    (16.015625 * FREF, "locked", True),
+    (14.015625 * FREF, "locked", True),
+    (13.015625 * FREF, "locked", False),      # below ORD2_N: the word held, the dither off
+    (12.015625 * FREF, "locked", False),
+    (16.015625 * FREF, "dp_fail", False),     # the generator stands
+    (16.015625 * FREF, "off", False),         # TRIM_EN = 0
+])
+def test_the_row_is_there_only_while_the_logic_runs_the_dither(f_target, trim, on):
+    m = synthetic_measurements()
+    m["f_target"] = f_target
+    ref, _, info = noise.sources(m, noise.default_grid(), trim=trim)
+    assert ("dither" in ref) is on
+    assert info["dither"]["on"] is on
+
+
+def test_the_order_and_the_threshold_come_from_the_logic():
+    p = dac_trim.read_parameters()
+    assert p["ORD2_N"] == 14
+    assert noise.dither_state(p["ORD2_N"])["on"]
+    assert not noise.dither_state(p["ORD2_N"] - 1)["on"]
+    moved = dict(p, ORD2_N=17)
+    assert not noise.dither_state(16, params=moved)["on"]
+    assert noise.dither_state(17, params=moved)["order"] == 2
+
+
+@pytest.mark.parametrize("call, said", [
+    (lambda: noise.dither_state(16, "maybe"), "trim state"),
+    (lambda: noise.dither_state(16.5), "integer part"),
+    (lambda: noise.dither_psd(np.array([1e6, 2e6]), TV, 5), "order"),
+    (lambda: noise.dither_psd(np.array([1e6, 2e6]), -TV, 2), "VCO period"),
+    (lambda: noise.dither_psd(np.array([2e6, 1e6]), TV, 2), "frequency grid"),
+    (lambda: noise.dither_state(16, params={"ORD2_N": 14}), "twin"),
+])
+def test_bad_inputs_fail(call, said):
+    with pytest.raises(noise.NoiseInputError, match=said):
+        call()
+
+
+def test_cli_row_and_its_off_switch(tmp_path):
+    path = tmp_path / "m.json"
+    path.write_text(json.dumps(synthetic_measurements()))
+    heads = {}
+    for trim in ("locked", "off"):
+        out = tmp_path / trim
+        done = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(out),
+                               "--trim", trim], capture_output=True, text=True)
+        assert done.returncode == 0, done.stderr
+        heads[trim] = (out / "noise_by_source.csv").read_text().splitlines()[1].split(",")
+        assert f"# the trim's dither: {'on' if trim == 'locked' else 'off'}" in done.stdout
+        assert ("jitter_dither_ps = " in done.stdout) is (trim == "locked")
+    assert "dither" in heads["locked"] and "dither" not in heads["off"]
+    bad = subprocess.run([sys.executable, str(ROOT / "model" / "noise.py"), str(path), "--out", str(tmp_path / "x"),
+                          "--trim", "sometimes"], capture_output=True, text=True)
+    assert bad.returncode != 0
+
+
+def test_the_row_against_the_time_domain_model():
+    """The row through the model's transfers at tt, 16+1/64, against model/pll.py simulate with the
+    twin's dither and the word held at 1 / dac_gain (theta's jitter over 0.1 to 100 MHz, 16384
+    comparisons after 4000): with the undithered run's jitter added in power, within 10 % (the
+    charge box's own response to the dither's whole periods is not in the row)."""
+    import pll
+    p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
+    n, fr = 16, 1 / 64
+    fc = (n + fr) * p.fref_hz
+    band = pll.band_search(p, fc)
+    icode = pll.read_icode_table()[band]
+
+    class Held:
+        def __init__(self, on):
+            self.t, self.on, self.split_e = dac_trim.DacTrim(n_int=n), on, 0.0
+
+        def dither(self):
+            return self.t.dither() if self.on else 0
+
+        def update(self, bb, q, r):
+            return 1 / p.dac_gain
+
+    def jit(th):
+        x0 = np.arange(th.size)
+        th = th - np.polyval(np.polyfit(x0, th, 1), x0)
+        win = np.hanning(th.size)
+        sp = np.abs(np.fft.rfft(th * win)) ** 2 / np.sum(win ** 2) * 2 / p.fref_hz
+        fq = np.fft.rfftfreq(th.size, 1 / p.fref_hz)
+        sel = (fq >= 1e5) & (fq <= 1e8)
+        return math.sqrt(np.sum(sp[sel]) * p.fref_hz / th.size)
+
+    sim = {on: jit(pll.simulate(p, n, fr, band, icode, 4000 + 16384, trim=Held(on), record_from=4000)["theta"])
+           for on in (False, True)}
+    f = np.logspace(4, math.log10(0.48 * p.fref_hz), 2001)
+    t = pll.transfers(p, n, fr, band, icode, f)
+    st = noise.dither_state(n)
+    r = noise.integrate_jitter(f, fc, t["H"], t["E"], ref_sources={"dither": noise.dither_psd(f, 1 / fc, st["order"], st["var_w"])})
+    row = r["jitter_ps"]["dither"] * 1e-12
+    assert sim[True] > 3 * sim[False]
+    assert math.hypot(row, sim[False]) / sim[True] == pytest.approx(1.0, abs=0.1)

@@ -146,7 +146,7 @@ plus the comparisons' mean dip (docs/failures/loop-filter-start-c1.md). The refe
 ps late against the probe's lock point at every comparison until the loop acts; the bench prints
 the first phase error against the window's own mean (`phase0_ps`, at least 50 ps at every corner,
 or no `lock_ppm` is printed) and against the probe's point (`phase0_lock_ps`). The run lasts 40
-settling periods and the 64-period window (423 ns, 539 transistors). Where the time goes
+settling periods and the 64-period window (423 ns, 545 transistors). Where the time goes
 (benches/dev/loop_profile.tcl, docs/failures/loop-run-cost.md): no block forces smaller steps; the
 cost is the largest step (a fiftieth of the VCO period) times about 3.5 Newton iterations a point
 times the transistors, so it was cut by a shorter run (C1 at 800 pF for a smaller slow tail, 40
@@ -222,8 +222,8 @@ current), then the ring. `make noise` runs it alone, in about 230 s of one core.
 
 `deltatile_ctrl` (rtl/, one module a file; the register map is the comment block of rtl/regs.sv):
 the accumulator, the residue modulator with the shape-mismatch table, dynamic matching of the 16
-units (a register bit turns it off), band search, the DAC-gain trim (against bb's duty at a
-calibration fraction; it saturates and says so), lock and loss-of-lock detection, the start-up
+units (a register bit turns it off), band search, the DAC-gain trim (below), lock and
+loss-of-lock detection, the start-up
 sequencer (any failure parks the loop with hold = 1 and raises cal_failed), the fast-lock mode of a
 channel hop and the registers. Its
 reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
@@ -242,6 +242,33 @@ the co-simulation wrapper, and the loop bench at tt on the changed logic, run T1
 ended 00:47 UTC, printed CI4's figures again: 13.424 ppm, ref_spur -46.30 dBc, the 31.25 MHz
 sideband -51.93 dBc) and moves the trim's blocks by one comparison (model/dac_trim.py, its Python
 twin, takes the same delays; the logic bench's run L1 on it: 0 failures in 16 cases).
+
+### The DAC-gain trim
+
+rtl/dac_trim.sv (its header has the whole algorithm; model/dac_trim.py is its Python twin, bit
+for bit, tests/test_dac_trim.py and tests/rtl/tb_dac_trim.sv check the two against each other) is
+a sign-error LMS on the cancellation gain word. It runs at the channel's own fraction with the
+loop locked: a xorshift32 dither on the accumulator (the second difference of white words at
+N >= 14, the first difference below; its sum telescopes, so the mean frequency does not move)
+makes every residue uniform and independent of the others, and the trim correlates the sign of
+bb with a geometric sum of the past residues (lags 2 and on, less the split's remainder). That
+correlation is proportional to the uncancelled share 1 - g of the residue's charge and does not
+depend on where bb's decision point lies, provided that the decision point lies where the
+comparisons' timings reach (a tracker of the decision point gates the updates). A cold start of
+262144 comparisons (1.05 ms) runs after reset, after TRIM_EN is set, or after a cold start that
+failed; the sequencer declares lock after it (the register map, rtl/regs.sv). Then the trim tracks
+in the background while the loop is locked (at N >= 14; below, it holds its word with the dither
+off) and across channel writes, which keep the word. A cold start in which bb never toggled
+(DP_FAIL: the decision point outside the comparisons' reach) puts the word back to GAIN; one that
+ends at an end stop (TRIM_SAT) parks the loop and raises cal_failed. In the model at tt
+(16+1/64, equal units) the word lands within 1 % of exact for the decision point 0 to +270 ps
+after the lock point and within 2 % from -200 to +470 ps (docs/failures/model-frac-spur.md, the
+fourth attempt). Under a whole die's mismatch the decision point lies further out on some dies
+than that range (pending bb_spread, docs/failures/pfd-die-mismatch.md).
+
+The dither moves the divider's edges by whole VCO periods (cycles of N - 4 to N + 5 periods at
+N >= 14) and adds to the output's phase the share that the cancellation does not remove; the
+noise estimate carries it as its own source (model/noise.py).
 
 ### The logic's layout
 
@@ -267,8 +294,10 @@ wire load (docs/wireload.md), taken for the corners' own; the edge and its uncer
 the right range, and the comment waits for the next change of the flow's files (pending
 sdc_lock_offset_note). k, band, icode, hold and fast change on the falling edge and are required
 1000 ps before the next reference edge (phi0 up to 902 ps ahead, which leaves 98 ps for the core's
-driver and the unit's switch); ratio must settle within (N - 8) VCO
-periods of phi0 (spice/mmd.sp's taking points, 1333 ps at N = 12); the register port's budgets
+driver and the unit's switch); ratio must settle within (L - 8) VCO
+periods of phi0, L the divider cycle then running (spice/mmd.sp's taking points): the DAC-gain
+trim's dither makes L run from N - 4 to N + 5 (N - 2 to N + 3 below N = 14), so the least budget
+is 2 periods at N = 14 and 3.5 GHz, 571 ps, less 50 ps for the core's drv buffer; the register port's budgets
 count from the mean clock arrival at the registers; a 5 % derate early and late; no false path.
 
 Figures from the development run F3 (`tclsh flow/run.tcl --out build/flowF3`, 2026-12-20 01:11 to

@@ -41,9 +41,10 @@ after one settling comparison, and their k (0, 2, 4, 6, 8) rises in time order, 
 the climb for k's. The same bias lowers the probe's lock point against the loop's (tt: the probe
 550.3 ps, the loop's window 527 ps). The probe's figures only place the loop's start (at 16+1/8
 its second comparison has k = 0, so its gain is not used); they were left as they are, since the
-start's 43 ps and the lock rows depend on them.
+start's 43 ps and the lock rows depend on them. The loop bench now prints the gain and lock point
+of its own comparisons (loop_dac_gain, loop_lock_ps) beside the probe's.
 
-**Fix tried, on scratch copies only; the cell is unchanged.** The reset ends only when every
+**Fix (the pfd cell; not made here, the cell is not this part's).** The reset ends only when every
 flop has cleared: a NOR3 of up, q0 and q1 (node clr; pmos Nz1 to Nz3 in series, nmos Nz4 to Nz6
 in parallel, 1 fin and 20 nm each) takes upn's place at the gates of Nr1 and Nr3, and the delay's
 discharge device Nd9 takes clr in place of dn, so that nad, too, stays low until the last flop
@@ -53,7 +54,7 @@ after it rises, inside the pulse, at every comparison; the charge law is the sam
 1.046 against 1.055, lock point 503.7 against 502.7 ps, the phase error within 0.2 ps of the
 unchanged cell's at every comparison). That cell is not ready to land: the loop bench at ff on a
 scratch copy of commit 39e4ed7 with it (`signoff sim signoff/deltatile.toml loop --corner ff`,
-08:57 to 09:24 UTC, with the bench's pump current sensed as above) stopped on 'Timestep too small' at 185.04 ns, some 30 ps after
+08:57 to 09:24 UTC, this bench) stopped on 'Timestep too small' at 185.04 ns, some 30 ps after
 the reference edge of the very comparison whose race the unchanged cell lost, as up rose; the
 same deck without the sense source (a scratch run of 48 periods, 09:35 to 09:45 UTC) stopped the
 same way at 101.04 ns, again as up rose. Most likely the NOR3's stack nodes (za between Nz1 and
@@ -64,10 +65,26 @@ en, or its inputs ordered so that the node nearest vdd is the last to float. Unt
 holds rst until every flop has cleared runs through the whole loop at every corner, the race
 stands, and with it the ff sideband.
 
-**Not in the project yet.** A loop bench that reads the charge law from its own comparisons
-(the pump's current sensed through the 0 V source, a comparison more than 2 fC off the law's line
-left out and named) and prints the phase-domain model's prediction of frac_sideband_dbc beside it
-was tried on a scratch copy of commit 39e4ed7 at ss (09:13 to 09:57 UTC, schematic): the bench
--56.34 dBc, the model -57.45 dBc, with lock_ppm 17.9086 and ref_spur_dbc -49.2559 against 17.9134
-and -49.2796 without the sense source; its model fit took 31.7 s of the bench's 2135.2 s. It was
-not run at tt or ff. It is not in benches/ yet.
+**What the loop bench does about it.** It senses the pump's current in its own transient and reads
+the charge law from its own comparisons (loopdeck::charge_law): a comparison whose charge departs
+from the law's line in k by more than 2 fC (some 15 times a clean comparison's departure, a
+tenth of a lost race's) is left out of the fit and named in a '#' line, and charge_outliers
+counts them. On the scratch run above, the fit from the ninth comparison on names the two
+comparisons at 185.0 and 189.0 ns (-47.6 and -28.3 fC) and gives a DAC gain of 1.047 and
+16 Iu of 61.02 uA (a free fit in the interval and k, 60.12 uA). The bench then fits the
+phase-domain model to its own run and prints frac_sideband_model_dbc beside frac_sideband_dbc
+(benches/loop.tcl, step 5): a lost race is outside the model (its charge law is a line and a bend
+in k), so with the unchanged pfd the two part by the race's share wherever one is lost in the
+window.
+
+**The prediction against the bench, as run.** ss, on a scratch copy of commit 39e4ed7 with this
+bench (`signoff sim signoff/deltatile.toml loop --corner ss`, 09:13 to 09:57 UTC, schematic):
+frac_sideband_dbc -56.34 dBc, frac_sideband_model_dbc -57.45 dBc (the loop's own DAC gain
+1.0228, lock point 570.08 ps, 16 Iu 42.63 uA, 0.007 fC rms left, no outlier; Kv 8.98 GHz/V at
+0.3495 V); lock_ppm 17.9086 and ref_spur_dbc -49.2559, where the release check's run of the bench
+before the sense source gave 17.9134 and -49.2796 (the transient's time points 93478 against
+93470, its iterations 338385 against 338276). model_fit_cpu_s 31.7 s of the bench's 2135.2 s
+(the one ring deck 30.6 s). Not run with this bench: tt, and ff on the committed cells (the
+release check's loop run at ff, 07:34 UTC, ran past its 60 minutes on the loaded machine and gave
+no figure); ff with the fixed cell stopped, as above.
+

@@ -30,3 +30,10 @@
   ss: it reads as 580 ps there, and a decision point past 600 ps would fail that bench. The
   decision point was measured at the channel's icode with cp at mid-window only, not over the
   control window or under mismatch.
+- Since (2026-12-20): the model bench reads the decision point by a bisection to a bracket of 10
+  ps in its die table (benches/model/die.tcl), on the nominal die and on the 30 mismatch seeds,
+  each against its own L0; its 40 ps sweep is gone. Under mismatch the decision point lies far
+  outside the lock range on most dies (at tt from 168 ps before to 689 ps after L0 over the 22 of
+  30 seeds that gave figures; 8 of them inside L0 + 0.1 Tv .. L0 + 0.9 Tv at 6 GHz), because L0
+  moves with the up source against the units and the replica does not:
+  docs/failures/pfd-die-mismatch.md, with the select that would fix it.

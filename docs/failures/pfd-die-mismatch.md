@@ -1,0 +1,228 @@
+# pfd: under a whole die's mismatch the reset leaves flops set, and bb's decision point leaves the lock range
+
+**What was measured.** The model bench's die table (benches/model/die.tcl): the nominal die and
+the unit spread's 30 seeds, every transistor of the bias, the sixteen units, the up source and
+the pfd with its own delvtrand from the specification's 15 mV sigma normal law (the pump's draws
+are the unit spread's, so the units' and up source's currents of a seed are its die's); one
+transient a die, cp held at mid-window, k = 0, the channel's icode: its lock point at k = 0 (L0),
+its up pulse (Tup) and bb's decision point, read by a bisection on t_ref - t_phi0 inside the
+transient to a bracket of 10 ps. The trim needs the decision point strictly inside L0 + 0.1 Tv ..
+L0 + 0.9 Tv: 16.7 to 150 ps at 6 GHz (Tv 167 ps), 33 to 300 ps at 3 GHz.
+
+## 1. The reset leaves q0 or q1 set (not fixed in the cell)
+
+- What breaks: rst = NOR(upn, nad) ends as soon as the up flop has cleared, a pulse of some 20 ps.
+  On some dies a slower q0 flop loses that race and stays set after every reset: seed 5 at tt in a
+  scratch die deck (icode 6, cp at 0.375 V, the trapezoidal rule at 2 ps, 2026-12-20 08:38 UTC,
+  schematic) and seed 4 in the model bench's die table at tt (run below); seeds 1, 2, 6 and the
+  nominal die reset. A die with q0 stuck sinks the units' current through most of each period (its
+  charge per comparison does not fall with t_ref - t_phi0); one with q1 stuck would have no phi1
+  share. The bench's die table names every such seed (die_failed_seeds, '#' lines).
+- Cause: the race of docs/failures/pfd-reset-race.md (seen there at ff on the nominal die for
+  some placements): the pulse that resets the flops lasts as long as the fastest flop's own reset,
+  and 15 mV on the flops' 1- and 2-fin devices makes one of the others slower than that.
+- Fix, tried in a scratch copy of the netlist (not in the cell): rst = NOR(clr, nad) with clr =
+  NOR(up, q0, q1) (pmos 2 fins in series, nmos 1 fin), and the delay's input dn an AOI21,
+  not((up and q1) or rst) (a 2-fin pmos, gate rst, in series with dn's pull-up pair and a 1-fin
+  nmos across its pull-down), so that the delay stays fired while rst is high and rst ends only
+  once all three flops have cleared: eight transistors (83 in the cell). Scratch die decks of that
+  netlist at tt (08:46 to 08:50 UTC, the trapezoidal rule at 5 ps): seed 5 resets in every
+  comparison (and seed 1); the nominal die's Tup 527.8 ps (526.2 with the cell as drawn, the
+  bench's run below), decision point 625 ps (the same bracket, 620 to 630 ps). Not taken into the
+  cell: the decision point (2, below) is out of reach here, and a change of the pfd wants the
+  model bench at tt, ss and ff and the loop bench at tt on it, which did not fit before the
+  session's end.
+- Gear's method at 5 ps, which the first scratch decks used, overstates the race: with it the
+  nominal die at ff and seed 1 at tt kept q0 or q1 set, where the trapezoidal rule at 2 and 5 ps
+  clears them (the nominal die at ff: the up pulse 521, 490, 475 ps at 2 ps and 522, 491, 476 ps
+  at 5 ps in its first three comparisons). A race this close is at the mercy of the integration;
+  the die table runs the trapezoidal rule at 5 ps.
+
+## 2. The decision point against the lock point
+
+- Scratch die decks at tt (schematic, 2026-12-20, the decision point less the die's own L0):
+  nominal +64 ps; seed 6 -145 ps (L0 1178 ps: its up source 1.49 of sixteen units, Tup 732 ps,
+  the replica 1025 ps); with the reset of the scratch copy, seed 5 +430 ps (L0 5 ps: its up source
+  0.16 of sixteen units).
+- The model bench's die table at tt (`MODEL_DIE_JOBS=2 signoff sim signoff/deltatile.toml model
+  --corner tt --out /tmp/h2/model_tt`, 2026-12-20 09:13 UTC, die table 09:27 to 09:48 UTC, the
+  cells as drawn, schematic; icode 6, cp at 0.375 V): 22 of the 30 seeds measured, 8 without
+  figures (q0 left set by the reset on seeds 4, 5, 12, 13, 21 and 25, q1 on seed 27; seed 15's
+  charge line reaches zero before phi0, its up source far below sixteen units). The nominal die:
+  L0 558.8 ps (the charge deck's 560.2), Tup 526.2 ps, bb decides at 625 ps (bracket 620 to 630
+  ps), +66.2 ps after L0. Over the 22 seeds the decision point less L0 runs from -168.2 ps (seed 16)
+  to +688.5 ps (seed 10); L0 from 90 to 1179 ps, Tup from 182 to 970 ps. Strictly inside L0 + 0.1
+  Tv .. L0 + 0.9 Tv: 8 of 22 seeds at 6 GHz (16.7 to 150 ps), 10 at 4 GHz, 12 at 3 GHz. The up
+  pulse still moved by up to 7.9 ps over a seed's last settling comparison (seed 10). The die
+  table took 2341 s of processor time (291 comparisons; 3 seeds ran the wide bisection again).
+  That run's bench was stopped by signoff's 40-minute limit in its noise estimate, after the die
+  table had printed.
+- ss, the die table alone (a scratch driver of the same procedures: the pump window, the bias's
+  operating point, the mismatch deck and die::run, seeds 1 to 8, icode 5, cp at 0.354 V, 09:36 to
+  09:48 UTC): the nominal die +30.3 ps (L0 584.8 ps, Tup 542.2 ps, decision 615 ps); seeds 1 to 8
+  from -191.1 ps (seed 6) to +395.7 ps (seed 5), seed 4's q0 left set; 1 of 7 inside at 6 GHz, 2
+  at 3 GHz; 666 s.
+- ff: not measured. The nominal die's deck stopped on 'Timestep too small' at 44.1 ns with the
+  trapezoidal rule at 5 ps after 603 s (09:24 to 09:34 UTC); its 2 ps retry was stopped for time.
+  (The model bench run at ff of 09:01 UTC was stopped for time before its die table.)
+- Cause: the replica follows the reset delay's current (vbd) and its own devices, while L0 =
+  (Iup Tup + qfix) / (16 Iu) moves with the up source against the units, 47 to 70 % one sigma,
+  which no delay replica follows. The sampler's own share is steady: the decision point less the
+  replica's delay read 23.2 ps on the nominal die and on seed 6, whose replica ran 410 ps slower.
+- So no sizing of the replica brings the decision point inside 0.1 to 0.9 Tv on every die while
+  the up source spreads as it does; matching the up source to 2 % (a tenth of what the tried
+  resizing reached, docs/failures/pump-mismatch-spread.md) would be needed. Not fixed.
+
+**What would fix it: a select that the logic calibrates.** (Not drawn; it needs logic that this
+part does not own.) Port on pfd, pfddac and deltatile_core: `bbsel[3:0]`, static, from
+deltatile_ctrl through drvi as the other controls, changed on the reference's falling edge. Each
+code adds a step to the replica's capacitor (er: binary-weighted capacitors, each through an nmos
+switch whose gate is a bit), code 0 the shortest delay. The logic sets it before the DAC-gain
+trim: at the calibration fraction, where t_ref - t_phi0 spans L0 .. L0 + Tv, it counts bb's ones
+over a fixed number of comparisons and moves the code (a binary search, four steps) until bb's duty
+is nearest one half, which puts the decision point near L0 + Tv / 2 on every die. The range the
+codes must cover is the die table's spread of the offset, turned round and widened by the window:
+from (16.7 ps - the largest offset) to (150 ps - the least), with a step under the window's width
+(133 ps at 6 GHz) less the duty count's resolution. The measured delays per code at each corner
+are not in hand yet (see the status below).
+
+**Cost: what it was.** One die is 193 transistors; a comparison of 4 ns at a largest step of
+5 ps costs 3.5 to 5 s of one core on this machine with the other cores busy. The first die table
+(the run at tt above) took 2341 s for 291 comparisons, two causes:
+
+- Every deck ran its transient twice: ngspice -b runs a deck's dot analysis once more after a
+  .control section that already ran it, unless the section ends with quit (scratch deck of an RC
+  at 10:15 UTC: the measurement printed twice, with quit once; a die deck's log held two
+  'Initial Transient Solution' blocks). The decks of benches/model/die.tcl, charge.tcl,
+  mismatch.tcl and noise.tcl (noise::with_quit) now end with quit; the results are the first
+  run's, unchanged.
+- The decks started with uic (every node but the .ic ones at 0 V): the start kicked vbd, vbn and
+  vbp by some millivolts, which decayed over 9 to 27 ns, so each die spent 5 to 8 comparisons
+  settling and still moved its up pulse by up to 7.9 ps over the last (seed 10). From a DC
+  operating point of the whole die (no uic) the nominal die's up pulse read 524.3 ps in its
+  first comparison and 524.3 to 526.0 ps in the other nine (with uic: 574.5 falling to 525.1 ps
+  over fifteen), its charge in the first 1 % off the later ones and within 0.1 % from the second.
+  The operating point comes by source stepping (gminsteps=0): gmin stepping, with the bias's
+  nodes held by .ic or guessed by .nodeset, reported a singular matrix at the flops' thermal
+  nodes on the nominal die at tt (as in docs/failures/model-charge-op-singular.md). But source
+  stepping found no point for the nominal die at ff (its model bench of 10:21 UTC stopped there),
+  and reported a singular matrix on seeds 8, 22, 24, 27 and 29 at tt (the model bench of 10:21
+  UTC: those seeds gave no figures); gmin stepping was clean on the nominal die at ff and on seed 8
+  at tt, but whether a singular matrix turns up hangs on the guess's fourth digit (seed 8: the
+  bias's b3 guessed at 0.6999989 V reported one with gmin stepping, at 0.6999988 V none). So a die
+  whose operating point fails is probed with gmin stepping on a 0.1 ns deck and runs again with
+  it, or, if that fails too, from uic with 6 settling comparisons (its settling left is printed as
+  every die's is). At ss (run below) all 13 dies whose operating point failed met the singular
+  matrix in ngspice's first plain Newton step, before any stepping; the decks now skip that step
+  (noopiter), with which 0.1 ns probes of six such decks (ss seeds 0, 1, 10, 12; tt seeds 8, 27)
+  found their points cleanly by source stepping (11:26 UTC). The runs below had that step.
+
+**Cost: what it is.** The nominal die 10 comparisons (3 settling, a wide bisection of 7), each
+seed 6 (one settling comparison at 800 ps, the lock line's two at 600 and 1000 ps (350 and 1000
+ps since, below), a narrow
+bisection of 3 from its replica's delay plus the sampler share); a seed beyond the narrow reach
+runs again with a bisection of 4 from 75 ps beyond on its side (7 comparisons), then the wide
+one. A scratch die table at tt (the model bench's procedures, the 09:13 run's netlist, the
+nominal die and seeds 1, 4, 6, 7 and 11, three decks at once, 10:18 to 10:21 UTC, schematic):
+232.6 s in all, the nominal 53.9 s, a seed 20.8 to 29.1 s, seeds 7 and 11 (40 and 70 ps below the
+narrow start) 51.5 and 55.6 s with their second try; the up pulse moved by at most 0.42 ps over a
+seed's bisection. Against the first table: the nominal L0 559.34 ps (558.76), Tup 524.93 ps
+(526.22), decision point 625.0 ps (625.0); seed 1 L0 670.04 (671.26), decision point 963.75
+(964.60); seed 6 L0 1168.22 (1178.69), decision point 1028.8 (1037.6), Tup 728.2 (738.2: the first
+table's seed 6 had moved 6.4 ps over its last settling comparison); seed 4's q0 stays set as
+before. A largest step of 10 or 20 ps stops the nominal die's transient on 'Timestep too small'
+(node xbias.vn) at its first reset or phi0 edge from the operating point too, also with
+trtol=1 or xmu=0.4 (scratch decks, 10:06 to 10:10 UTC). MODEL_DIE_JOBS runs several decks at once
+(one ngspice thread each).
+
+**The model bench with it, tt** (`MODEL_DIE_JOBS=2 signoff sim signoff/deltatile.toml model
+--corner tt --out /tmp/h6/model_tt`, 2026-12-20 10:21 to 10:56 UTC, die table 10:31 to 10:42
+UTC, the cells as drawn, schematic; this version but for the operating point's fallbacks, which
+came after it): die_cpu_s 1222.0 (174 comparisons; some 450 s of it the five seeds whose source
+stepping reported a singular matrix, each run again at 2 ps for nothing), 19 of 30 seeds
+measured, die_settling_left_ps 0.527. The nominal die L0 559.34 ps, Tup 524.93 ps, decision point
+625.0 ps, +65.7 ps after L0 (bb_offset_ps 65.66). Over the 19 seeds the decision point less L0
+runs from -174.6 ps (seed 16) to +603.0 ps (seed 15, L0 13.1 ps: its up source 0.088 of sixteen
+units); inside L0 + 0.1 Tv .. L0 + 0.9 Tv 7 of 19 at 6 GHz, 9 at 4 GHz, 10 at 3 GHz. No figure:
+seeds 4, 5, 12, 13, 21 and 25 (q0 left set by the reset), 8, 22, 24, 27 and 29 (the singular
+matrix). With the fallbacks (scratch die tables of the same netlist, 10:44 to 10:50 UTC): seed 8
+by gmin stepping L0 550.88 ps, decision point 875.59 ps; seed 29 from uic L0 967.48 ps, decision
+point 1133.55 ps; seed 27 from uic leaves q1 set (as in the first table). The bench then stopped
+in model/figures.py (an UnboundLocalError: its main() assigns the name worst, which it also calls
+as a function), so it printed no frac_spur or cpu_s; its wall time was 35 min 8 s.
+
+**This version, tt** (the model bench's procedures in a scratch driver on that run's netlist and
+header, one deck at a time, 11:08 to 11:25 UTC, schematic): die_cpu_s 971.9, 23 of 30 seeds
+measured, 7 without figures, all the reset race (q0 left set on 4, 5, 12, 13, 21 and 25, q1 on
+27); 20 dies by source stepping, 4 from uic (seeds 8, 22, 24, 29; seed 24's up pulse still moved
+10.8 ps over its bisection, and seed 8's L0 read 538.6 ps from uic against 550.9 ps from gmin
+stepping in the scratch table above: a die from uic carries some 10 ps of settling). Decision
+point less L0 -174.6 to +603.0 ps; inside 0.1 .. 0.9 Tv 8 of 23 at 6 GHz, 12 at 3 GHz.
+
+**ss** (`MODEL_DIE_JOBS=1 signoff sim signoff/deltatile.toml model --corner ss --out
+/tmp/h6/model_ss`, 10:50 UTC, schematic, icode 4): die_cpu_s 1170.1 (229 comparisons), 27 of 30
+measured, seeds 4, 13 and 25 with q0 left set; 17 dies by source stepping, 11 from uic (their
+direct Newton step, before any stepping, met the singular matrix; die_settling_left_ps 6.20,
+seed 17). The nominal die L0 583.68 ps, Tup 539.86 ps, decision point 615.0 ps, +31.3 ps after L0.
+Decision point less L0 -2394.0 ps (seed 21: L0 3410.6 ps, the charge line's zero far beyond the
+comparisons at 600 to 1017 ps, Tup 1319 ps) to +528.6 ps (seed 15); without seed 21 the least is
+-268.6 ps (seed 16).
+
+**ff**: no die table. Source stepping finds no operating point for the nominal die; from gmin
+stepping its transient stops on 'Timestep too small' at 16.1 ns with 5 ps steps (208 s) and at
+20.1 ns with 2 ps steps (488 s), node vic3#branch, the source that holds icode3 at 0 V straight on
+the bias's switch gate (scratch die table, 10:51 to 11:08 UTC). The same deck with each icode bit
+through 1 kohm from its source (as the charge deck drives them) ran 11.5 min of one core past
+that point without stopping before it was stopped for time: not shown to finish. At ff a die
+deck costs some 4 to 8 times a tt one.
+
+**An extrapolated lock point is refused.** The lock point L0 is the zero of a line through the
+charges of a die's comparisons with phi1 before the reference. On ss seed 21 that zero lay at
+3410.6 ps, far beyond the comparisons (600 to 1017 ps): the line says nothing there, and the
+decision point less that L0 (-2394 ps) was not a figure. die::merge now refuses a die whose L0
+lies outside the span of the comparisons that drew its line, naming the die, its L0 and the span
+(a failed row, as a reset left set). With the line's low comparison at 600 ps that refusal
+would have taken 19 of the 28 ss dies of the 10:50 run and 16 of the 24 tt dies of the 10:21
+run, so the low comparison moved to 350 ps (phi1 still well before the reference): scratch
+decks of that run's ss netlist with only that comparison moved (13:33 to 13:36 UTC, schematic)
+gave the nominal die L0 583.73 ps (583.68 before) and seed 26 384.2 ps (384.1 ps from the line
+extrapolated 216 ps), their decision points, up pulses and replica delays within 0.1 ps; seed 15
+(L0 75.3 ps) is refused rightly: below one VCO period the line does not hold (at 100 ps its
+charge was -0.80 fC where the line gives -1.15 fC, its up pulse 667 ps against 520 ps). On the
+old tables' L0s that still refuses about 10 of 28 dies at ss (below 350 ps: seeds 2, 5, 7, 15,
+20, 22; just above 1000 ps: 4, 6, 14; and 21) and 8 of 24 at tt; they are dies whose up source
+moves the lock point by hundreds of picoseconds (pending pump_matching), and the model bench
+names them and counts them (frac_spur_die_missing).
+
+**With the reset repaired in the cell** (clr = NOR(q0, q1, up), docs/failures/pfd-reset-race.md;
+the model bench with this die table in development runs, `signoff sim signoff/deltatile.toml
+model --corner C --out build/model/C` in scratch copies of the working tree, 2026-12-20 from
+13:26 UTC, schematic, the machine shared with three other benches):
+- tt (icode 6, two decks at once, die_cpu_s 831.4, the bench 2136.5 s of wall time) and ss
+  (icode 4, 767.7 s, 1517.3 s), on the table before the refusal of an extrapolated lock point
+  (above): every one of the 30 seeds gave its figures; no flop is left set on any die. The
+  nominal die: tt L0 559.31 ps, decision point 625.0 ps (+65.7 ps); ss 582.20 ps, 615.0 ps
+  (+32.8 ps). Over the seeds whose L0 lies within 350 to 1000 ps (17 at tt, 18 at ss): decision
+  point less L0 -161.6 to +587.3 ps at tt, -259.0 to +337.7 ps at ss; with all seeds the
+  extrapolated ones reach -3947 ps (tt seed 21, L0 5073.8 ps) and -2306 ps (ss seed 21).
+- ff (icode 7, three decks at once, 1918.9 s, the bench 1856 s), with the refusal: 10 of 30
+  seeds measured; 18 refused with L0 extrapolated (14 below 350 ps, from 55.7 to 329.2 ps; 4 above
+  1000 ps, to 5503.7 ps on seed 21) and 2 whose charge line reaches zero at or before phi0 (seeds
+  5 and 15). Over the 10: -114.1 to +265.8 ps; the nominal die L0 509.86 ps, decision point
+  565.0 ps (+55.1 ps). Its nominal die found its point by gmin stepping and ran to its end at
+  5 ps this time; five dies by gmin stepping, six from uic.
+- frac_spur_die_dbc: tt +13.64 dBc (seed 21, the word held at 512 after DP_FAIL, its decision
+  point extrapolated) and ss +4.56 dBc (seed 21) on the table before the refusal; ff -36.05 dBc
+  over the 10 measured (seed 16, +1.93 % from exact), the words -1.35 to +1.93 % from exact.
+
+**Status.** The reset race is fixed in the cell. The decision point is not where the trim needs
+it on every die: of the seeds above, 6 of 17 at tt, 4 of 18 at ss and 5 of 10 at ff decide
+inside L0 + 0.1 Tv .. L0 + 0.9 Tv at 6 GHz (8, 5 and 6 at 3 GHz), and the lock point itself spreads from below one VCO period to beyond the
+reference period, because the up source against the sixteen units spreads by 47 to 70 % (one
+sigma; pending pump_matching). Two repairs, not built: the up source and the units drawn for
+matching (the lock point then spreads by tens of picoseconds, not hundreds), and a decision point
+that the logic sets per die (a select of the replica's delay, the logic picking the tap at which
+bb's duty over the dithered comparisons lies nearest one half, which needs no threshold that it
+cannot measure). The die table would then read each die's lock point from comparisons about its
+own L0 (a second deck for a die whose L0 lies outside the first one's span), where now it
+refuses the die.
