@@ -88,3 +88,13 @@ before the sense source gave 17.9134 and -49.2796 (the transient's time points 9
 release check's loop run at ff, 07:34 UTC, ran past its 60 minutes on the loaded machine and gave
 no figure); ff with the fixed cell stopped, as above.
 
+
+**Repaired.** The pfd cell's reset now ends only once every flop has cleared
+(docs/failures/pfd-reset-race.md). In the whole signoff run W7 (`make signoff` on a clean clone
+of commit a2d54d8, 2026-12-20 14:37 UTC, schematic) the loop bench's sideband at 16+1/8 and the
+model's prediction of it: ff -47.57 / -47.74 dBc (was -28.96 dBc with the earlier reset), tt
+-52.41 / -53.70, ss -56.57 / -59.02 dBc: within 3 dB at every corner, no comparison outside the
+charge law (charge_outliers 0). The lock probe's DAC gain (probe_dac_gain 0.858 at ff, 0.881 at
+tt, 1.063 at ss) still parts from the loop's own (loop_dac_gain 1.049, 1.028, 1.017) and from the
+charge deck's (1.052, 1.043, 1.040): the loop's comparisons and the charge deck are right, the
+probe is biased by the deck's start, as above.

@@ -24,7 +24,10 @@ schematic blocks, model fitted in the same run):
    note's section "The fourth attempt" below): the word within -0.9 to +2.0 % of exact for bb's
    decision point anywhere from 200 ps before to 470 ps after the lock point at tt (4.0 GHz),
    and the spur at the trimmed word (held, no dither, equal units) at -37.4 dBc or below from
-   -110 to +400 ps; frac_spur over the 30 seeds and its die figure were not run (below).
+   -110 to +400 ps. In the model bench of W7 (the whole signoff run on a clean clone of commit
+   a2d54d8, 2026-12-20 14:37 UTC, schematic blocks, the pfd's reset repaired, the model fitted
+   in the same run): frac_spur tt -41.77, ss -36.87, ff -44.24 dBc, met at every corner; the
+   row leaves signoff/pending (results below).
 
 **Cause, as the model shows it** (the study in docs/failures/pump-mismatch-spread.md). With the
 bend gone, the units' spread hardly matters under dynamic matching (-51.9 dBc with equal units at
@@ -122,7 +125,32 @@ within 1 % of exact from 352 us on, spur -39.02 dBc held, -59.73 dBc tracking. A
 with dynamic matching) against about 150 s for the trim before, and 30 die seeds about 300 s
 more: about 450 s a corner in all over today's, above the 300 s asked.
 
-**Not met / open.** The row's figure over the 30 seeds and frac_spur_die at the three
+**W7's figures** (the model bench in the whole signoff run on a clean clone of commit a2d54d8,
+2026-12-20, 14:43 to 15:12 UTC at tt, schematic; 16+1/64, dynamic matching, after the trim's cold
+start of 262144 comparisons, the worst of 30 seeds):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| frac_spur_dbc (the word held, the dither off: the row) | -41.77 | -36.87 | -44.24 |
+| frac_spur_tracking_dbc (the trim tracking, the dither on) | -57.46 | -53.97 | -51.32 |
+| frac_spur_thermo_dbc (no dynamic matching, at that word) | -18.51 | -18.40 | -17.64 |
+| frac_spur_die_dbc (each measured die trimmed on its own) | -28.49 (17 of 30) | -27.50 (19 of 30) | -36.05 (10 of 30) |
+| dies more than 1 % from exact / DP_FAIL | 5 / 1 | 4 / 0 | 3 / 0 |
+
+The seeds' words: tt 493 to 495 against the exact 490.9 (+0.4 to +0.8 %), ss 487 to 489 against
+492.4 (-1.1 to -0.7 %), ff 484 to 490 against 486.6 (-0.5 to +0.7 %); so the row is met with the
+trim as the product runs it, ss the closest, 1.9 dB inside the limit and short of the aim of
+-41 dBc: there the word lands about 1 % low on every seed, a common offset of the trim at that
+corner's decision point (+32.8 ps after L0) rather than the units' spread. Under a whole die's mismatch the
+worst dies are those whose decision point lies far from their lock point (tt seed 10 at
++585.4 ps: DP_FAIL, the word kept; ss seed 16 at -258.3 ps: +4.19 %), and 11 to 20 of the 30 dies
+give no figure at all (their lock point outside the die deck's comparisons,
+docs/failures/pfd-die-mismatch.md). The loop bench's sideband at 16+1/8 and the model's
+prediction of it, in the same run: tt -52.41 / -53.70, ss -56.57 / -59.02, ff -47.57 / -47.74 dBc.
+
+**Not met / open.** The die figure's aim (-41 dBc) and its missing dies (pending bb_spread, with
+the up source's matching, pump_matching); what follows was written before W7 and stands for the
+parts W7 did not change: frac_spur_die at the three
 corners (not run); the range at ss and ff (not run); the word's +0.44 % mean offset and its 0.64 %
 scatter at the cold start's end (the spur at 2 % error is about -34 dBc); coarse fractions, whose
 residue levels lie too far apart for bb to read the gain at most decision points (the cold start

@@ -110,3 +110,12 @@ earlier cell was not run in this tree). At ff the sideband and the model fitted 
 agree within 0.2 dB, and no comparison departs from the charge law: no lost race in the window.
 Not run with this cell: the loop bench at ss, the step and model benches, the die table's other
 seeds, and ss with the die table.
+
+**In the whole signoff run W7** (`make signoff` on a clean clone of commit a2d54d8, which holds
+this cell, 2026-12-20 14:37 UTC, schematic): the loop bench gave at ff lock_ppm 2.7664,
+ref_spur -41.171 dBc, frac_sideband -47.57 dBc (the model -47.74), at tt 14.4487 ppm, -46.379 dBc,
+-52.41 dBc (-53.70), the same figures as the scratch runs above, and at ss 18.2097 ppm, -49.361
+dBc, -56.57 dBc (-59.02); the step bench's model_err_pct 5.915 (ff), 0.805 (tt), 2.455 % (ss);
+the model bench's die table left no flop set on any die at any corner (the dies it refuses, it
+refuses for their lock point, docs/failures/pfd-die-mismatch.md). What is left is the floating dr
+above (pending pfd_dr_hold).
