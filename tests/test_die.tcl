@@ -169,17 +169,20 @@ test die-op-failed "a log that never began its transient, or met a singular matr
     list [die::op_failed $op] [die::op_failed $sing] [die::op_failed $sing_failed] [die::op_failed $tran] [die::op_failed $late] [die::op_failed "Initial Transient Solution\nq0 = 1\n"] [die::op_failed ""]
 } -result {1 0 1 0 0 0 1}
 
-# deck::first_error (benches/lib/deck.tcl) on logs that ngspice wrote (tests/cases/deck/README.md)
+# deck::first_error (benches/lib/deck.tcl) on excerpts of the messages that ngspice wrote
+# (tests/cases/deck/README.md)
 set cases [file join $here cases deck]
 
 test deck-singular-completed "a singular matrix inside the operating point's source stepping that then completed (die deck, seed 8, tt): no error" -body {
-    set t [deck::slurp [file join $cases op_singular_completed.log]]
+    set t [deck::slurp [file join $cases op_singular_completed.txt]]
     list [regexp {Warning: singular matrix[^\n]*\n\nNote: Source stepping completed} $t] [deck::first_error $t ""] [deck::first_error $t fallback]
 } -result {1 {} fallback}
 
 test deck-singular-not-completed "a singular matrix that no completed stepping follows is the error: the same log without its completion note, and a deck whose every stepping failed" -body {
-    set cut [deck::first_error [deck::slurp [file join $cases op_singular_cut.log]] ""]
-    set fl [deck::first_error [deck::slurp [file join $cases op_singular_failed.log]] ""]
+    # the completed excerpt with its completion note taken out
+    set t [deck::slurp [file join $cases op_singular_completed.txt]]
+    set cut [deck::first_error [string map {"Note: Source stepping completed\n" ""} $t] ""]
+    set fl [deck::first_error [deck::slurp [file join $cases op_singular_failed.txt]] ""]
     list $cut $fl
 } -result {{Warning: singular matrix:  check node n.xp.xpfd.ne5d#di} {Warning: singular matrix:  check node v1#branch}}
 
@@ -196,7 +199,7 @@ test deck-singular-order "each completion note clears the warnings before it onl
 } -result {{Warning: singular matrix:  check node b} {} {} {} {} {Warning: singular matrix:  check node a} {Warning: singular matrix:  check node a} {Warning: singular matrix:  check node a} {Error: unknown subckt}}
 
 test deck-singular-garbled "a missing or unreadable case log fails; an empty log has no error line" -body {
-    list [catch {deck::slurp [file join $cases no_such.log]}] [deck::first_error "" none]
+    list [catch {deck::slurp [file join $cases no_such.txt]}] [deck::first_error "" none]
 } -result {1 none}
 
 test die-op-probe "each operating point method's options; a probe deck keeps all but the .meas lines and stops at 0.1 ns; a deck with no or two .tran lines fails" -body {
