@@ -241,8 +241,11 @@ if {[catch {
     # 2. the unit current of every code
     lassign [pump_codes $header $netlist $dir $vc_mid] iu_a iup_ratios c used
     set cpu [expr {$cpu + $c}]
-    set others [lsearch -all -not -exact $used gmin]
-    puts "# pump codes: [format %.1f $c] s; operating points by gmin stepping without the first Newton step[expr {[llength $others] ? ", icode(s) [join $others {, }] by [join [lsort -unique [lmap i $others {lindex $used $i}]] { and }] (benches/model/charge.tcl pump_codes)" : " at every code"}]"
+    # the first of pump_codes' methods, its default order's
+    info default pump_codes methods order
+    set first [lindex $order 0]
+    set others [lsearch -all -not -exact $used $first]
+    puts "# pump codes: [format %.1f $c] s; operating points by the method $first (benches/model/charge.tcl pump_codes_options)[expr {[llength $others] ? ", icode(s) [join $others {, }] by [join [lsort -unique [lmap i $others {lindex $used $i}]] { and }] (benches/model/charge.tcl pump_codes)" : " at every code"}]"
     puts "# unit current at mid-window: icode 0 [format %.3f [expr {[lindex $iu_a 0] * 1e6}]] uA, 7 [format %.3f [expr {[lindex $iu_a 7] * 1e6}]] uA, 15 [format %.3f [expr {[lindex $iu_a 15] * 1e6}]] uA"
 
     # 3. the ring: every band (bench model), or for the step only the band of the loop's preset

@@ -16,8 +16,6 @@ defaults) and a short one for the spur.
 """
 
 import argparse
-import concurrent.futures
-import multiprocessing
 import sys
 from fractions import Fraction
 from pathlib import Path
@@ -25,6 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import dac_trim  # noqa: E402
+import figures  # noqa: E402
 import pll  # noqa: E402
 
 
@@ -118,12 +117,7 @@ def main(argv=None):
     params = dac_trim.read_parameters()
     table = pll.read_icode_table()
     items = [(p, n_int, frac, o * 1e-12, units, params, table) for o in offs]
-    if args.jobs == 1:
-        rows = [_point(x) for x in items]
-    else:
-        with concurrent.futures.ProcessPoolExecutor(max_workers=args.jobs,
-                                                    mp_context=multiprocessing.get_context("fork")) as ex:
-            rows = list(ex.map(_point, items))
+    rows = figures.seed_map(_point, items, jobs=args.jobs)
     tv = 1 / ((n_int + frac) * p.fref_hz)
     print(f"# {p.corner} channel {args.channel} (Tv {tv * 1e12:.1f} ps) units {args.units}: band {rows[0]['band']}, "
           f"icode {rows[0]['icode']}, L0 {p.lock_s * 1e12:.1f} ps, dac_gain {p.dac_gain:.4f}")

@@ -11,11 +11,10 @@
 #   mm       the model bench's mismatch deck (benches/model/mismatch.tcl mismatch::run, seeds 1..30,
 #            15 mV a transistor instance, each copy's bias started at charge::bias_ic's operating
 #            point, cp at mid-window) at the table's icode for the corner and at icodes 7 and 3
-#   law      each seed's icode law, the seed's mean unit current at icode 0..15: -law_method mm (the
-#            default) runs the mismatch deck (as above, same seeds and draws) at every icode, taking
-#            the icodes of "mm" from it; -law_method op builds one deck of the thirty seeds' bias and
-#            sixteen units (the same draws) with an operating point a code (source stepping, the die
-#            deck's options: it fails at ff, and with ngspice's own sequence it took minutes a code).
+#   law      each seed's icode law, the seed's mean unit current at icode 0..15: the mismatch deck
+#            (as above, same seeds and draws) at every icode, taking the icodes of "mm" from it
+#            (a deck of the thirty seeds with an operating point a code was tried and dropped: source
+#            stepping failed at ff, and ngspice's own sequence took minutes a code).
 #            Printed: the least step over seeds and codes in LSB (the seed's own mean step,
 #            (I15 - I0) / 15), in uA, and the number of steps that do not rise
 #   startup  the bias alone with +45 mV and -45 mV of delvtrand on the devices of -offset (the
@@ -31,7 +30,7 @@
 # in one file, DIR/netlist.spice. The header is scripts/corners.tcl's corner_header.
 #
 # Usage: tclsh benches/dev/pump_match.tcl CORNER [DIR] [-parts {window codes vbd mm law startup}]
-#        [-mm_icodes {...}] [-offset {N1}] [-startup {N5 N6 N7}] [-ref N4] [-law_method mm|op]
+#        [-mm_icodes {...}] [-offset {N1}] [-startup {N5 N6 N7}] [-ref N4]
 #   (the cells of f723b99: the defaults; the present bias: -offset 'N1_0 N1_1 N1_2 N1_3'
 #   -startup 'N5 N6 N21 N7' -ref N4_0)
 #   DIR defaults to build/dev/pump_match_CORNER. Exits non-zero when a run fails.
@@ -49,7 +48,7 @@ if {[catch {corner $corner} c]} { fail $c }
 set rest [lrange $argv 1 end]
 set dir [file join $root build dev pump_match_$corner]
 if {[llength $rest] % 2 == 1} { set dir [file normalize [lindex $rest 0]]; set rest [lrange $rest 1 end] }
-set opt [dict create -parts {window codes vbd mm law startup} -mm_icodes {} -offset {N1} -startup {N5 N6 N7} -ref N4 -law_method mm]
+set opt [dict create -parts {window codes vbd mm law startup} -mm_icodes {} -offset {N1} -startup {N5 N6 N7} -ref N4]
 foreach {k v} $rest {
     if {![dict exists $opt $k]} { fail "unknown option $k" }
     dict set opt $k $v
@@ -138,6 +137,13 @@ if {"vbd" in $parts} {
     puts [format "vbd_i2fin_ua = %.4f" [expr {-$i2 * 1e6}]]
 }
 
+# The model bench's mismatch deck at icode IC in folder D, each copy's bias started at the
+# nominal bias's operating point (charge::bias_ic), cp at VCP: mismatch::run's dict.
+proc mismatch_at {header netlist d ic vcp} {
+    set bop [charge::bias_ic $header $netlist $d $ic]
+    return [mismatch::run $header $netlist $d -icode $ic -vcp $vcp -bias_op $bop]
+}
+
 # 4. the mismatch deck
 set mm_cur [dict create]
 if {"mm" in $parts} {
@@ -145,10 +151,7 @@ if {"mm" in $parts} {
         set t [clock milliseconds]
         set d [file join $dir mm_$ic]
         file mkdir $d
-        if {[catch {
-            set bop [charge::bias_ic $header $netlist $d $ic]
-            set mm [mismatch::run $header $netlist $d -icode $ic -vcp $vc_mid -bias_op $bop]
-        } err]} { fail "mismatch at icode $ic: $err" }
+        if {[catch {mismatch_at $header $netlist $d $ic $vc_mid} mm]} { fail "mismatch at icode $ic: $mm" }
         set cpu [expr {$cpu + [dict get $mm cpu_s]}]
         dict set mm_cur $ic [dict get $mm currents]
         puts [format "unit_sigma_pct_%d = %.3f" $ic [expr {100 * [dict get $mm unit_sigma]}]]
@@ -164,68 +167,18 @@ if {"law" in $parts} {
     set seeds {}; for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
     set law [dict create]
     set lcpu 0.0
-    if {[dict get $opt -law_method] eq "mm"} {
-        # the mismatch deck at every code (its draws: the same dies at every code); the seed's mean
-        # unit current. The codes that step 4 ran are taken from it.
-        for {set code 0} {$code < 16} {incr code} {
-            if {[dict exists $mm_cur $code]} { set cur [dict get $mm_cur $code] } else {
-                set d [file join $dir law_$code]
-                file mkdir $d
-                if {[catch {
-                    set bop [charge::bias_ic $header $netlist $d $code]
-                    set mm [mismatch::run $header $netlist $d -icode $code -vcp $vc_mid -bias_op $bop]
-                } err]} { fail "law at icode $code: $err" }
-                set lcpu [expr {$lcpu + [dict get $mm cpu_s]}]
-                set cur [dict get $mm currents]
-            }
-            foreach sd $seeds {
-                dict set law $sd $code [expr {[tcl::mathop::+ {*}[dict get $cur $sd units]] / 16.0}]
-            }
+    # the mismatch deck at every code (its draws: the same dies at every code); the seed's mean
+    # unit current. The codes that step 4 ran are taken from it.
+    for {set code 0} {$code < 16} {incr code} {
+        if {[dict exists $mm_cur $code]} { set cur [dict get $mm_cur $code] } else {
+            set d [file join $dir law_$code]
+            file mkdir $d
+            if {[catch {mismatch_at $header $netlist $d $code $vc_mid} mm]} { fail "law at icode $code: $mm" }
+            set lcpu [expr {$lcpu + [dict get $mm cpu_s]}]
+            set cur [dict get $mm currents]
         }
-    } else {
-        set d [file join $dir law]
-        file mkdir $d
-        set bias [mismatch::subckt $text bias]
-        set unit [mismatch::subckt $text dac_unit]
-        set up [mismatch::subckt $text up_src]
-        set need [expr {[mismatch::count_devices $bias] + 16 * [mismatch::count_devices $unit] + [mismatch::count_devices $up]}]
-        set s "* pump_match: each seed's icode law (bias and sixteen units of the mismatch deck's draws)\n"
-        append s ".include \"$header\"\n.include \"$netlist\"\nvdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvcp cp 0 $vc_mid\n"
-        foreach b {0 1 2 3} { append s "vic$b icode$b 0 0\n" }
-        set ns {}
         foreach sd $seeds {
-            set draws [mismatch::normal $sd $need 0.015]
-            lassign [mismatch::copy $bias bias_s$sd $draws] tx used
-            append s $tx "xb$sd icode0 icode1 icode2 icode3 vbn$sd vbp$sd vbd$sd vdd 0 bias_s$sd\n"
-            set draws [lrange $draws $used end]
-            for {set u 0} {$u < 16} {incr u} {
-                lassign [mismatch::copy $unit dac_unit_s${sd}_u$u $draws] tx used
-                append s $tx
-                set draws [lrange $draws $used end]
-                append s "xu${sd}_$u hi hi hi vbn$sd cd$sd vdd 0 dac_unit_s${sd}_u$u\n"
-                lappend ns "v(xu${sd}_$u.kb)=0"
-            }
-            append s "vm$sd cp cd$sd 0\n"
-        }
-        append s ".nodeset [join $ns]\n.option gminsteps=0 noopiter\n.control\n"
-        for {set code 0} {$code < 16} {incr code} {
-            foreach b {0 1 2 3} { append s "alter vic$b dc = [expr {(($code >> $b) & 1) ? $vdd : 0}]\n" }
-            append s "op\n"
-            # kept in variables and printed at the end: ngspice's notes on stderr interleave with echo
-            foreach sd $seeds { append s "set lv_${code}_$sd = \$&i(vm$sd)\n" }
-        }
-        for {set code 0} {$code < 16} {incr code} {
-            foreach sd $seeds { append s "echo law $code $sd = \$lv_${code}_$sd\n" }
-        }
-        append s "echo law: analysis done\n.endc\n.end\n"
-        deck::spit [file join $d law.sp] $s
-        if {[catch {deck::ngspice $d law.sp} log]} { fail "law: $log" }
-        set lcpu [deck::cpu_seconds law.sp]
-        foreach sd $seeds {
-            for {set code 0} {$code < 16} {incr code} {
-                if {![regexp -line "^law $code $sd = (\\S+)" $log -> x] || ![string is double -strict $x]} { fail "law: no current at code $code seed $sd" }
-                dict set law $sd $code [expr {$x / 16.0}]
-            }
+            dict set law $sd $code [expr {[tcl::mathop::+ {*}[dict get $cur $sd units]] / 16.0}]
         }
     }
     set cpu [expr {$cpu + $lcpu}]
@@ -244,7 +197,7 @@ if {"law" in $parts} {
     puts [format "law_least_step_lsb = %.3f" $least]
     puts [format "law_least_step_ua = %.4f" $least_ua]
     puts "law_nonmonotonic_steps = $nonmono"
-    puts "# law ([dict get $opt -law_method]): least step at $where; [format %.1f $lcpu] s processor, [elapsed $t] s wall"
+    puts "# law (the mismatch deck at every code): least step at $where; [format %.1f $lcpu] s processor, [elapsed $t] s wall"
 }
 
 # 6. the start-up under a 3 sigma offset

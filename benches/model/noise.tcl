@@ -436,8 +436,8 @@ proc noise::isf_from_wave {data vdd T tstop kicks dq t_bias t_k0} {
         if {$t >= 3e-9} { lappend rises $t }
     }
     set falls [measure::crossings $times [dict get $wave v(osc)] [expr {$vdd / 2}] fall]
-    # a kick that lands while osc is low can lift it through vdd/2 for a few picoseconds: that
-    # pulse is not an edge of the ring (noise::kick_glitches)
+    # a kick that lands while osc is low can lift it through vdd/2 for a fraction of a period (127.5
+    # ps in W9): that pulse is not an edge of the ring (noise::kick_glitches)
     lassign [noise::kick_glitches $rises $falls $kicks $T] edges glitches
     set r [noise::kick_shifts $edges $kicks]
     noise::check_shifts [dict get $r dt] $T
