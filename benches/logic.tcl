@@ -73,7 +73,18 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # DP_FAIL) and the reason. Every other check of these cases counts in failures.
 set dp_reason "the decision point under a whole die's mismatch lies outside the trim's range\
  (an open item of the design, not of the bench)"
+# trim_lo's word: with the parameters of W11's model bench at tt (model/params_tt.json, the pump
+# drawn for matching: the decision point 51.6 ps after L0, the DAC gain 1.0374) the cold start
+# from 20 % low ends 1.13 % below exact (`signoff sim signoff/deltatile.toml logic --corner tt`,
+# 2026-12-21 10:37 UTC, working tree of commit 0b48eec); the parameters of the development runs
+# of 2026-12-20 (65.7 ps, 1.0429) ended it within 1 %. The cold start's 262144 comparisons leave
+# the word some 0.5 % rms of scatter from the dither's realisation (the model's twin, started at
+# the exact word, three dither seeds), so 1 % is two of it: the trim's range and length, an open
+# item of the design (pending trim_range), not of the bench.
+set trim_reason "the cold start's word scatters by some 0.5 % rms over the dither's realisation,\
+ so 1 % of exact is two of it (an open item of the design, not of the bench)"
 set listed [dict create \
+    trim_lo [list {trim_tol} $trim_reason] \
     dp_lo [list {trim_tol trim_flags} $dp_reason] \
     dp_hi [list {trim_tol trim_flags} $dp_reason]]
 

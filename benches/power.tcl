@@ -21,7 +21,8 @@
 # block), lock_ppm_window (the mean frequency error of the VCO over the window against 6.0 GHz:
 # that the loop ran near lock), band, icode, vctrl0, devices, sim_ns, window_ns, and cpu_s (the
 # processor time of every ngspice run of the bench, presets included). Exits 1, saying why, on
-# any failure.
+# any failure, and when the window is not locked: lock_ppm_window beyond lock_ppm_max, or the
+# logic's band, icode or hold at the core's pins not the preset's (no power figure is printed).
 #
 # Cost: 33 reference periods (137 ns from the start) of the whole deck at a largest step of a
 # thirtieth of the VCO period, and the presets at the same step. Measured at channel 24, tt
@@ -61,6 +62,16 @@ set window 32
 # (docs/failures/loop-largest-step.md). The step is under the 7.09 ps that the loop deck ran with
 # at channel 16+1/8 at tt and ss without stopping.
 set steps 30
+# The bound on the window's mean frequency error (lock_ppm_window) of a locked loop. The 32-period
+# window holds 768 VCO periods at 6.0 GHz, and a mean error of 1000 ppm over it is 0.77 of a VCO
+# period (128 ps) gained or lost against the reference: a loop whose phase the PFD holds does not
+# drift that far. A locked window read 142 ppm (W9, tt, band 6 and icode 4: the preset's residual
+# error still settling one period after the lock point), 7 times below the bound; a window in
+# another band read 346182 ppm (W11: band 4 and icode 0, the VCO at 3.85 to 3.96 GHz), 346 times
+# above it (docs/failures/power-cosim-start-state.md). Beyond the bound, or with the logic's band,
+# icode or hold at the core's pins not the preset's, the bench fails and prints no power figure:
+# the row is the power of a loop locked at 6.0 GHz.
+set lock_ppm_max 1000.0
 
 proc fail {message} {
     puts "power: FAIL: $message"
@@ -113,7 +124,22 @@ if {[catch {
     set ppm [measure::lock_ppm $vco $wa $wb [dict get $ctx ftarget]]
     set devices [loopdeck::devices $ctx power]
     set cpu [expr {[dict get $p cpu_s] + [dict get $run cpu_s]}]
+    # The logic's static codes at the core's pins at the window's start, middle and end (with
+    # rtl/loop_cosim.sv they stand on the rails at the preset's, and are not read).
+    set codes {}
+    if {[loopdeck::cosim_kind $ctx] eq "ctrl"} {
+        foreach {col want} [list bandc [dict get $p band] icodec [dict get $p icode] holdc 0] {
+            if {![dict exists $wave $col]} { error "the run wrote no $col" }
+            foreach t [list $wa [expr {($wa + $wb) / 2.0}] $wb] {
+                lappend codes [list [string range $col 0 end-1] $t [deck::sample_at $times [dict get $wave $col] $t] $want]
+            }
+        }
+    }
+    set unlocked [power::lock_failure $ppm $lock_ppm_max $codes]
 } said]} { fail $said }
+if {$unlocked ne ""} {
+    fail "the window is not that of the loop locked at the preset (band [dict get $p band], icode [dict get $p icode]): $unlocked; the power of that window was [format %.4f [expr {$total * 1e3}]] mW"
+}
 
 puts "# window: [format %.2f [expr {$wa * 1e9}]] to [format %.2f [expr {$wb * 1e9}]] ns, $window reference periods after $settle from the lock point"
 puts "# the $window-period window started 0 to $settle periods after the lock point: [join [lmap w $shifted {format %.5f [expr {$w * 1e3}]}] {, }] mW"

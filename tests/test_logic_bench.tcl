@@ -3,7 +3,7 @@
 # checks, the listed misses counted apart, a listed check that passes printed as passing, and the
 # runs that can't be counted (no result line, a non-zero exit with no failed check, a listed check
 # with no line, a garbled count), which must count in failures. Also the list itself: every listed
-# case has tags and a reason, and dp_lo and dp_hi their decision points (unequal, lo below hi).
+# case has its tags and a reason, and dp_lo and dp_hi their decision points (unequal, lo below hi).
 # And the runner of the Icarus runs (run_pool): every job's result under its own name whatever
 # the order they end in, a crash or a command that can't start still a result (and a failure of
 # its case), never more jobs at once than asked, each job's processor time; the start order
@@ -102,10 +102,12 @@ expect "exit 0, no failed check" dp_lo 0 $out_exit {} "" {1 0 0}
 expect "another case's result line" cold 0 [result cold2 11 0] {} "" {0 1 0}
 
 # The list: dp_lo and dp_hi only, each with both tags and a reason; their decision points.
-check "listed: dp_lo and dp_hi" {[lsort [dict keys $listed]] eq {dp_hi dp_lo}}
+check "listed: dp_lo, dp_hi and trim_lo" {[lsort [dict keys $listed]] eq {dp_hi dp_lo trim_lo}}
+# dp_lo and dp_hi list both trim checks; trim_lo only its word's tolerance (its flags must pass).
+set want_tags [dict create dp_lo {trim_tol trim_flags} dp_hi {trim_tol trim_flags} trim_lo {trim_tol}]
 foreach c [dict keys $listed] {
     lassign [dict get $listed $c] t why_c
-    check "listed $c: tags trim_tol trim_flags" {$t eq {trim_tol trim_flags}}
+    check "listed $c: tags [dict get $want_tags $c]" {$t eq [dict get $want_tags $c]}
     check "listed $c: a reason" {[string length $why_c] > 20}
 }
 check "dp_l0_ps: dp_lo below dp_hi, both numbers" \

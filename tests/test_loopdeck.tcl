@@ -388,6 +388,109 @@ test deck-4 {the sensed pump: the loop's filter start on both sides of a 0 V sou
 } -result {1 1 0 1 1}
 
 # ---------------------------------------------------------------------------------------------
+# The logic's reset (loopdeck::reset_pwl): rst_n high at t = 0, a fall after it, then the release.
+
+test reset-1 {the reset starts high, falls from 10 ps to 30 ps and is released from 0.30 to 0.32 ns} -body {
+    list [loopdeck::reset_pwl 10e-12 0.3e-9 20e-12] \
+        [loopdeck::reset_pwl $loopdeck::reset_assert $loopdeck::reset_release $loopdeck::reset_edge]
+} -result {{pwl(0 {vdd} 1e-11 {vdd} 3e-11 0 3e-10 0 3.2e-10 {vdd})} {pwl(0 {vdd} 1e-11 {vdd} 3e-11 0 3e-10 0 3.2e-10 {vdd})}}
+
+test reset-2 {a fall at or before t = 0, a release before the fall ends, a garbled or empty time fail} -body {
+    list [catch {loopdeck::reset_pwl 0 0.3e-9 20e-12} m1] [string match {*after t = 0*} $m1] \
+        [catch {loopdeck::reset_pwl -5e-12 0.3e-9 20e-12}] \
+        [catch {loopdeck::reset_pwl 0.29e-9 0.3e-9 20e-12}] \
+        [catch {loopdeck::reset_pwl 10e-12 0.3e-9 0}] \
+        [catch {loopdeck::reset_pwl 10p 0.3e-9 20e-12}] [catch {loopdeck::reset_pwl "" 0.3e-9 20e-12}]
+} -result {1 1 1 1 1 1 1}
+
+test reset-3 {the loop deck's reset source is that text (a run from uic), no source that starts low} -body {
+    set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
+    list [regexp -line {^vrst rstsrc 0 pwl\(0 \{vdd\} 1e-11 \{vdd\} 3e-11 0 3e-10 0 3\.2e-10 \{vdd\}\)$} $t] \
+        [llength [regexp -all -line -inline {^vrst } $t]] [regexp -line {^\.tran .* uic$} $t]
+} -result {1 1 1}
+
+# The start state of the logic under the loop deck's own reset, bridges and d_cosim model: the
+# deck's reset, adc_bridge, d_cosim, dac_bridge and logic lines, with the clocks and bb held at
+# 0 V, from uic as the deck starts, the whole logic compiled at channel 24 with band 6 (rtl/ctrl_cosim.sv, as
+# loopdeck::compile does), run by ngspice. After the fall (and before the release, with no clock
+# edge) the codes at the bridges' outputs must be the reset's: ratio 24, band 6, icode 4 (the
+# per-band table), hold 0, k 0. A reset that never falls (rst_n high throughout), run from an
+# operating point, leaves every code at 0 (registers at x), and the same check must find it; from
+# uic the bridge's first value, 0, resets the logic at t = 0 even then, the edge from x that the
+# deck's own fall now follows. iverilog or ngspice missing fails the test.
+proc reset_start_codes {dir name vrst {start uic}} {
+    global dctx dp root
+    set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
+    set keep {}
+    foreach line [split $t \n] {
+        if {[regexp {^(\.model (adcb|dacb|logic) |aadc |alogic |adac )} $line]} { lappend keep $line }
+    }
+    if {[llength $keep] != 6} { error "the deck has [llength $keep] of its six bridge and logic lines" }
+    set deck "* the loop deck's reset and logic\n.param vdd=0.7\nvref ref 0 0\nvphi phi0 0 0\nvbb bb 0 0\n$vrst\n"
+    append deck "[join $keep \n]\n"
+    set outs {}
+    foreach b {4 3 2 1 0} { lappend outs a_r$b }
+    for {set b 15} {$b >= 0} {incr b -1} { lappend outs a_k$b }
+    foreach b {2 1 0} { lappend outs a_b$b }
+    foreach b {3 2 1 0} { lappend outs a_i$b }
+    lappend outs a_hold a_fast a_locked a_calf
+    foreach n $outs { append deck "rl_$n $n 0 100k\n" }
+    append deck ".tran 1p 0.28n[expr {$start eq "uic" ? " uic" : ""}]\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
+    append deck "wrdata $name.dat [join [lmap n $outs {string cat v( $n )}]]\nquit\n.endc\n.end\n"
+    file mkdir $dir
+    set here [pwd]
+    cd $dir
+    try {
+        exec iverilog -g2012 -I [file join $root rtl] -s ctrl_cosim -P ctrl_cosim.N=24 -P ctrl_cosim.F=0 \
+            -P ctrl_cosim.K_LAG=1 -P ctrl_cosim.BAND=6 -o loop.vvp {*}[glob [file join $root rtl *.sv]] 2>@1
+        deck::spit $name.sp $deck
+        set log [exec ngspice -b $name.sp 2>@1]
+    } finally {
+        cd $here
+    }
+    set f [open [file join $dir $name.dat]]
+    set names [regexp -all -inline {\S+} [gets $f]]
+    set rows {}
+    while {[gets $f line] >= 0} { lappend rows [regexp -all -inline {\S+} $line] }
+    close $f
+    if {[llength $rows] < 10} { error "the run wrote [llength $rows] rows: $log" }
+    # the codes at 0.25 ns: a bridge's 1 is 0 V (the complement), each bit read to 0.1 V
+    set row {}
+    foreach r $rows { if {[lindex $r 0] <= 0.25e-9} { set row $r } }
+    set code {}
+    foreach group {{r 4 0} {b 2 0} {i 3 0} {k 15 0}} {
+        lassign $group g hi lo
+        set v 0
+        for {set b $hi} {$b >= $lo} {incr b -1} {
+            set x [lindex $row [lsearch -exact $names v(a_$g$b)]]
+            if {$x > 0.6} { set bit 0 } elseif {$x < 0.1} { set bit 1 } else { return "$g$b at [format %.3f $x] V" }
+            set v [expr {2 * $v + $bit}]
+        }
+        lappend code $v
+    }
+    set x [lindex $row [lsearch -exact $names v(a_hold)]]
+    lappend code [expr {$x > 0.6 ? 0 : ($x < 0.1 ? 1 : "u")}]
+    return $code
+}
+
+test reset-4 {under the deck's reset the logic starts at the reset's codes: ratio 24, band 6, icode 4, k 0, hold 0} -body {
+    set d [file join $tmp reset_cosim]
+    set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
+    regexp -line {^vrst .*$} $t vrst
+    reset_start_codes $d rst_deck $vrst
+} -result {24 6 4 0 0}
+
+test reset-5 {a reset that never falls, from an operating point, leaves the codes at 0, and the check finds it} -body {
+    set d [file join $tmp reset_cosim]
+    set none [reset_start_codes $d rst_none "vrst rstsrc 0 {vdd}" op]
+    list $none [expr {$none ne {24 6 4 0 0}}]
+} -result {{0 0 0 0 0} 1}
+
+test reset-6 {from uic the bridge's first value resets the logic at t = 0 even under a reset that never falls} -body {
+    reset_start_codes [file join $tmp reset_cosim] rst_none_uic "vrst rstsrc 0 {vdd}"
+} -result {24 6 4 0 0}
+
+# ---------------------------------------------------------------------------------------------
 # The model's fit from the loop's own run: the band's curve, the filter, the pump's charge law.
 
 test curve-1 {points nearer than 10 mV to a nearer one drop; the rest ascend in vctrl} -body {

@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Tests of the power bench's measurements (benches/power/measure.tcl): waveforms with known
-# means, the sign of a supply's current, a factor of 2, and missing or garbled inputs, which must
-# fail. Run: tclsh tests/test_power.tcl   (exits 1 on any failed check)
+# means, the sign of a supply's current, a factor of 2, whether a window is locked, and missing or
+# garbled inputs, which must fail. Run: tclsh tests/test_power.tcl   (exits 1 on any failed check)
 
 source [file join [file dirname [info script]] .. benches power measure.tcl]
 source [file join [file dirname [info script]] .. benches power deck.tcl]
@@ -82,6 +82,24 @@ check "its initial condition is dropped, the others kept" [regexp -line {^\.ic v
 check "the split sources are kept" [regexp -line {^vdd_vco vdd_vco 0 \{vdd\}$} $out]
 check "a deck without the shared source is unchanged" [expr {[power::drop_idle_vdd "* t\nvdd_vco vdd_vco 0 {vdd}\n"] eq "* t\nvdd_vco vdd_vco 0 {vdd}\n"}]
 check "a shared source whose node is used fails" [fails {power::drop_idle_vdd "vdd vdd 0 {vdd}\nr1 vdd x 1k\n"}]
+
+# Whether the window is locked (power::lock_failure): W9's locked window (142.05 ppm, band 6, icode
+# 4) passes; W11's window in band 4 (346182.05 ppm, icode 0) fails, naming the figure and the codes.
+set w9 {{band 1.0e-9 6.0 6} {icode 1.0e-9 4.0 4} {hold 1.0e-9 0.0 0}}
+set w11 {{band 1.0e-9 4.0 6} {icode 1.0e-9 0.0 4} {hold 1.0e-9 0.0 0}}
+check "W9's locked window (142 ppm, band 6, icode 4) is locked" [expr {[power::lock_failure 142.05 1000 $w9] eq ""}]
+check "a code 0.05 off a whole number reads as that number" [expr {[power::lock_failure 142.05 1000 {{band 1e-9 5.95 6}}] eq ""}]
+set m [power::lock_failure 346182.05 1000 $w11]
+check "W11's window (346182 ppm, band 4, icode 0) is not locked, and says why" [expr {[string match "*lock_ppm_window 346182.05 is beyond the 1000 ppm*" $m] && [string match "*band at the core's pins read 4.000 at 1.00 ns, not the preset's 6*" $m] && [string match "*icode at the core's pins read 0.000*not the preset's 4*" $m]}]
+check "a window beyond the bound with the preset's codes is not locked" [string match "lock_ppm_window 1500.00 is beyond*" [power::lock_failure 1500 1000 $w9]]
+check "the preset's window frequency with another band is not locked" [string match "the logic's band*" [power::lock_failure 142.05 1000 $w11]]
+check "a code half-way between two (a bit at mid-rail) is not locked" [expr {[power::lock_failure 142.05 1000 {{icode 1e-9 3.5 4}}] ne ""}]
+check "a negative figure is not locked" [expr {[power::lock_failure -5 1000 {}] ne ""}]
+check "a garbled figure fails" [fails {power::lock_failure x 1000 $w9}]
+check "a missing figure fails" [fails {power::lock_failure "" 1000 $w9}]
+check "a bound of 0 fails" [fails {power::lock_failure 142.05 0 $w9}]
+check "a garbled code sample fails" [fails {power::lock_failure 142.05 1000 {{band 1e-9 x 6}}}]
+check "a code check short of a field fails" [fails {power::lock_failure 142.05 1000 {{band 6.0 6}}}]
 
 puts "[expr {$checks - $failures}] passed, $failures failed"
 exit [expr {$failures ? 1 : 0}]

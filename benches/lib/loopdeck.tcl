@@ -131,6 +131,37 @@ namespace eval loopdeck {
     # their margins (docs/failures/loop-largest-step.md). The power bench, at channel 24, asks for
     # its own (loopdeck::context -steps).
     variable steps_per_period 50
+    # The logic's reset rst_n (rtl/deltatile_ctrl.sv and its blocks: asynchronous, active low,
+    # taken on its falling edge): high at t = 0, falling from reset_assert, low until
+    # reset_release, then high; each edge reset_edge long (loopdeck::reset_pwl). The fall is a
+    # falling edge of rst_n from 1 in the logic, whatever Icarus held at time 0: every register
+    # takes its reset value (band, icode, ratio N, k 0) some 20 ps after it, d_cosim's delay. The
+    # bridge's own first value comes before it: from uic it is 0 whatever the source holds
+    # (measured here: a reset source held high throughout still reset the logic at t = 0 under
+    # uic, and from an operating point did not), an edge from x alone, the only one a reset that
+    # starts low gives; the logic once came up in another state in such a run
+    # (docs/failures/power-cosim-start-state.md). The fall comes early, so that the codes reach
+    # the core in the first 60 ps as before; the release stays before the first divider edge.
+    variable reset_assert 10e-12
+    variable reset_release 0.3e-9
+    variable reset_edge 20e-12
+}
+
+# The reset source's PWL text (rst_n at the logic): vdd at t = 0, falling from ASSERT to 0 over
+# EDGE, rising from RELEASE back to vdd over EDGE (seconds). Fails unless 0 < ASSERT, the fall
+# ends before RELEASE, and EDGE > 0.
+proc loopdeck::reset_pwl {assert release edge} {
+    foreach {name v} [list assert $assert release $release edge $edge] {
+        if {![string is double -strict $v]} { return -code error "reset_pwl: $name is not a number: '$v'" }
+    }
+    if {$edge <= 0} { return -code error "reset_pwl: the edge must be longer than 0 s, not $edge" }
+    if {$assert <= 0} { return -code error "reset_pwl: the reset must fall after t = 0 (a fall at $assert s gives the logic no edge of its own)" }
+    if {$assert + $edge >= $release} { return -code error "reset_pwl: the release at $release s comes before the fall from $assert s has ended" }
+    set pts [list 0 {{vdd}}]
+    foreach {t v} [list $assert {{vdd}} [expr {$assert + $edge}] 0 $release 0 [expr {$release + $edge}] {{vdd}}] {
+        lappend pts [format %.6g $t] $v
+    }
+    return "pwl([join $pts])"
 }
 
 proc loopdeck::blocks {} {
@@ -1052,8 +1083,9 @@ proc loopdeck::deck {ctx p name tstop args} {
         append text "vref refsrc 0 pulse(0 {vdd} $start $tedge $tedge $width $tref)\n"
     }
     append text "rref refsrc ref 200\n"
-    # The logic's reset, released before the first divider edge.
-    append text "vrst rstsrc 0 pwl(0 0 0.3n 0 0.32n {vdd})\n"
+    # The logic's reset: high at t = 0, a falling edge at reset_assert, released before the
+    # first divider edge (loopdeck::reset_pwl).
+    append text "vrst rstsrc 0 [reset_pwl $loopdeck::reset_assert $loopdeck::reset_release $loopdeck::reset_edge]\n"
     append text ".model adcb adc_bridge in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12\n"
     # The bridges stand for the output registers' complement outputs (a 1 is 0 V), and each bit
     # reaches the core through one drvi inverter, which restores its sense.

@@ -29,8 +29,17 @@ current on or off. The degeneration divides each instance's offset by about 3, w
 eight instances against eight) but does not keep its sign on every seed (law, below). The law: Iu = I0 x (icode + 1), I0 about 0.49
 uA at tt. vbn: the diode N17_0-3 (the unit's four 1-fin instances over R3 = 20 kohm x rfac, the unit's R1).
 vbp: N18_0-15 (four copies of the unit's source over R4 = 5 kohm x rfac) copy four unit currents through N20 (an on copy of
-four units' switches, 16 fins) into the pmos diode N19_0-3 (four of the up source's 16-fin instances over R5 = 6.5 kohm x
-rfac).
+four units' switches, 16 fins) into the pmos diode N19_0-15 over R5 = 6.5 kohm x rfac: sixteen 4-fin pmos_lvt instances of 80
+nm, the 64 fins of four of the up source's 16-fin instances cut into sixteen at the same current density (a unit current
+per 16 fins), so the mirror's ratio stays a count of fins while the kit's offset, one draw an instance, averages over
+sixteen instances instead of four. Measured (benches/dev/pump_match.tcl CORNER DIR -parts 'window mm', the options below,
+2026-12-21 10:51 to 11:02 UTC, schematic; other draws than the runs below, since the twelve added instances move every
+later draw): the up source against sixteen units, one sigma over the 30 seeds, at icodes 3 / table's / 7: tt 8.16 / 6.73 /
+5.83 %, ss 5.78 / 5.24 / 4.14 %, ff 11.37 / 9.53 / 8.16 % (four 16-fin instances: 8.9 / 7.0 / 6.0, 6.2 / 5.5 / 4.2, 12.2 /
+9.9 / 8.3 %). What is left is shared about evenly by N18 (sixteen 1-fin instances against the units' 64), N19 and the up
+source's sixteen instances (one 1-fin nmos instance spreads some 12 % in current here, a 16-fin pmos instance about as
+much): halving it would take four times the instances of each, and N18's count is its current (1-fin units), some 48 uA
+more at icode 7; not done.
 
 Decoupling: 400 fF on vbn, 200 fF on vbp, 50 fF on vbd and 50 fF on vbq (x cfac) hold the gates still when the switches
 of the units and of the up source move their drains.
@@ -498,26 +507,86 @@ C {lab_pin.sym} 620 2170 0 0 {name=l345 lab=vbp}
 C {lab_pin.sym} 580 2200 0 0 {name=l346 lab=vdd}
 C {lab_pin.sym} 620 2230 0 0 {name=l347 lab=nm}
 C {lab_pin.sym} 620 2200 0 0 {name=l348 lab=vss}
-C {pfet.sym} 800 2200 0 0 {name=N19_0 model=pmos_lvt l=80n nfin=16}
-C {lab_pin.sym} 820 2170 0 0 {name=l349 lab=pq}
-C {lab_pin.sym} 780 2200 0 0 {name=l350 lab=vbp}
-C {lab_pin.sym} 820 2230 0 0 {name=l351 lab=vbp}
-C {lab_pin.sym} 820 2200 0 0 {name=l352 lab=vdd}
-C {pfet.sym} 1000 2200 0 0 {name=N19_1 model=pmos_lvt l=80n nfin=16}
-C {lab_pin.sym} 1020 2170 0 0 {name=l353 lab=pq}
-C {lab_pin.sym} 980 2200 0 0 {name=l354 lab=vbp}
-C {lab_pin.sym} 1020 2230 0 0 {name=l355 lab=vbp}
-C {lab_pin.sym} 1020 2200 0 0 {name=l356 lab=vdd}
-C {pfet.sym} 1200 2200 0 0 {name=N19_2 model=pmos_lvt l=80n nfin=16}
-C {lab_pin.sym} 1220 2170 0 0 {name=l357 lab=pq}
-C {lab_pin.sym} 1180 2200 0 0 {name=l358 lab=vbp}
-C {lab_pin.sym} 1220 2230 0 0 {name=l359 lab=vbp}
-C {lab_pin.sym} 1220 2200 0 0 {name=l360 lab=vdd}
-C {pfet.sym} 1400 2200 0 0 {name=N19_3 model=pmos_lvt l=80n nfin=16}
-C {lab_pin.sym} 1420 2170 0 0 {name=l361 lab=pq}
-C {lab_pin.sym} 1380 2200 0 0 {name=l362 lab=vbp}
-C {lab_pin.sym} 1420 2230 0 0 {name=l363 lab=vbp}
-C {lab_pin.sym} 1420 2200 0 0 {name=l364 lab=vdd}
+C {pfet.sym} 800 2200 0 0 {name=N19_0 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 820 2170 0 0 {name=l375 lab=pq}
+C {lab_pin.sym} 780 2200 0 0 {name=l376 lab=vbp}
+C {lab_pin.sym} 820 2230 0 0 {name=l377 lab=vbp}
+C {lab_pin.sym} 820 2200 0 0 {name=l378 lab=vdd}
+C {pfet.sym} 1000 2200 0 0 {name=N19_1 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1020 2170 0 0 {name=l379 lab=pq}
+C {lab_pin.sym} 980 2200 0 0 {name=l380 lab=vbp}
+C {lab_pin.sym} 1020 2230 0 0 {name=l381 lab=vbp}
+C {lab_pin.sym} 1020 2200 0 0 {name=l382 lab=vdd}
+C {pfet.sym} 1200 2200 0 0 {name=N19_2 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1220 2170 0 0 {name=l383 lab=pq}
+C {lab_pin.sym} 1180 2200 0 0 {name=l384 lab=vbp}
+C {lab_pin.sym} 1220 2230 0 0 {name=l385 lab=vbp}
+C {lab_pin.sym} 1220 2200 0 0 {name=l386 lab=vdd}
+C {pfet.sym} 1400 2200 0 0 {name=N19_3 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1420 2170 0 0 {name=l387 lab=pq}
+C {lab_pin.sym} 1380 2200 0 0 {name=l388 lab=vbp}
+C {lab_pin.sym} 1420 2230 0 0 {name=l389 lab=vbp}
+C {lab_pin.sym} 1420 2200 0 0 {name=l390 lab=vdd}
+C {pfet.sym} 1600 2600 0 0 {name=N19_4 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1620 2570 0 0 {name=l391 lab=pq}
+C {lab_pin.sym} 1580 2600 0 0 {name=l392 lab=vbp}
+C {lab_pin.sym} 1620 2630 0 0 {name=l393 lab=vbp}
+C {lab_pin.sym} 1620 2600 0 0 {name=l394 lab=vdd}
+C {pfet.sym} 1800 2600 0 0 {name=N19_5 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1820 2570 0 0 {name=l395 lab=pq}
+C {lab_pin.sym} 1780 2600 0 0 {name=l396 lab=vbp}
+C {lab_pin.sym} 1820 2630 0 0 {name=l397 lab=vbp}
+C {lab_pin.sym} 1820 2600 0 0 {name=l398 lab=vdd}
+C {pfet.sym} 2000 2600 0 0 {name=N19_6 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2020 2570 0 0 {name=l399 lab=pq}
+C {lab_pin.sym} 1980 2600 0 0 {name=l400 lab=vbp}
+C {lab_pin.sym} 2020 2630 0 0 {name=l401 lab=vbp}
+C {lab_pin.sym} 2020 2600 0 0 {name=l402 lab=vdd}
+C {pfet.sym} 2200 2600 0 0 {name=N19_7 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2220 2570 0 0 {name=l403 lab=pq}
+C {lab_pin.sym} 2180 2600 0 0 {name=l404 lab=vbp}
+C {lab_pin.sym} 2220 2630 0 0 {name=l405 lab=vbp}
+C {lab_pin.sym} 2220 2600 0 0 {name=l406 lab=vdd}
+C {pfet.sym} 1600 2800 0 0 {name=N19_8 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1620 2770 0 0 {name=l407 lab=pq}
+C {lab_pin.sym} 1580 2800 0 0 {name=l408 lab=vbp}
+C {lab_pin.sym} 1620 2830 0 0 {name=l409 lab=vbp}
+C {lab_pin.sym} 1620 2800 0 0 {name=l410 lab=vdd}
+C {pfet.sym} 1800 2800 0 0 {name=N19_9 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1820 2770 0 0 {name=l411 lab=pq}
+C {lab_pin.sym} 1780 2800 0 0 {name=l412 lab=vbp}
+C {lab_pin.sym} 1820 2830 0 0 {name=l413 lab=vbp}
+C {lab_pin.sym} 1820 2800 0 0 {name=l414 lab=vdd}
+C {pfet.sym} 2000 2800 0 0 {name=N19_10 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2020 2770 0 0 {name=l415 lab=pq}
+C {lab_pin.sym} 1980 2800 0 0 {name=l416 lab=vbp}
+C {lab_pin.sym} 2020 2830 0 0 {name=l417 lab=vbp}
+C {lab_pin.sym} 2020 2800 0 0 {name=l418 lab=vdd}
+C {pfet.sym} 2200 2800 0 0 {name=N19_11 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2220 2770 0 0 {name=l419 lab=pq}
+C {lab_pin.sym} 2180 2800 0 0 {name=l420 lab=vbp}
+C {lab_pin.sym} 2220 2830 0 0 {name=l421 lab=vbp}
+C {lab_pin.sym} 2220 2800 0 0 {name=l422 lab=vdd}
+C {pfet.sym} 1600 3000 0 0 {name=N19_12 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1620 2970 0 0 {name=l423 lab=pq}
+C {lab_pin.sym} 1580 3000 0 0 {name=l424 lab=vbp}
+C {lab_pin.sym} 1620 3030 0 0 {name=l425 lab=vbp}
+C {lab_pin.sym} 1620 3000 0 0 {name=l426 lab=vdd}
+C {pfet.sym} 1800 3000 0 0 {name=N19_13 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 1820 2970 0 0 {name=l427 lab=pq}
+C {lab_pin.sym} 1780 3000 0 0 {name=l428 lab=vbp}
+C {lab_pin.sym} 1820 3030 0 0 {name=l429 lab=vbp}
+C {lab_pin.sym} 1820 3000 0 0 {name=l430 lab=vdd}
+C {pfet.sym} 2000 3000 0 0 {name=N19_14 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2020 2970 0 0 {name=l431 lab=pq}
+C {lab_pin.sym} 1980 3000 0 0 {name=l432 lab=vbp}
+C {lab_pin.sym} 2020 3030 0 0 {name=l433 lab=vbp}
+C {lab_pin.sym} 2020 3000 0 0 {name=l434 lab=vdd}
+C {pfet.sym} 2200 3000 0 0 {name=N19_15 model=pmos_lvt l=80n nfin=4}
+C {lab_pin.sym} 2220 2970 0 0 {name=l435 lab=pq}
+C {lab_pin.sym} 2180 3000 0 0 {name=l436 lab=vbp}
+C {lab_pin.sym} 2220 3030 0 0 {name=l437 lab=vbp}
+C {lab_pin.sym} 2220 3000 0 0 {name=l438 lab=vdd}
 C {res.sym} 0 2400 0 0 {name=R5 value=\{6.5k*rfac\} m=1}
 C {lab_pin.sym} 0 2370 0 0 {name=l365 lab=vdd}
 C {lab_pin.sym} 0 2430 0 0 {name=l366 lab=pq}

@@ -11,9 +11,9 @@ from the bias, drains on drn, sources joined at ps and taken to vdd through R1 (
 switch between drn and cp, gate upb (low = on). The switch is on the drain side so that the sources' gate and source
 stay still; only the drain swings, through the small gate-drain overlap.
 
-Sizes. The bias's pmos diode N19 is four of these instances over 6.5 kohm x rfac (four times R1, the same drop at four
-unit currents), fed by N18, four copies of the unit's source: the up source is four times N19's current, sixteen unit
-currents. Matching: the offsets of the sixteen instances average (one quarter) and R1's drop, about 98 mV at 60 uA at tt,
+Sizes. The bias's pmos diode N19 is these instances' 64 fins of four of them cut into sixteen 4-fin instances over 6.5
+kohm x rfac (four times R1, the same drop at four unit currents, the same current per fin), fed by N18, four copies of the
+unit's source: the up source is four times N19's current, sixteen unit currents. Matching: the offsets of the sixteen instances average (one quarter) and R1's drop, about 98 mV at 60 uA at tt,
 divides each instance's share by about 2.5; what remains of the up source against sixteen units comes mostly from the
 bias's N18 (four units' worth against the sixteen) and N19 (four instances). 16 fins an instance keep the source in weak
 inversion at the low end of its drop; the degeneration costs the window's top: 0.554 V at tt (0.591 before), 0.471 V at ss
@@ -24,8 +24,9 @@ constant reference packet, and its output resistance matters little (Meninger, 6
 
 Measured (the development driver benches/dev/pump_match.tcl, tclsh benches/dev/pump_match.tcl CORNER DIR -offset 'N1_0 N1_1 N1_2 N1_3' -startup 'N5 N6 N21 N7' -ref N4_0, runs of 2026-12-21 05:27 to 05:49 UTC at tt, ss and ff, schematic with the wire load: 30 fixed seeds (1 to 30), every transistor instance with its own delvtrand of 15 mV sigma, benches/model/mismatch.tcl mismatch::run as the model bench calls it, cp at mid-window): the up current against its seed's sixteen units, one sigma, at icodes 3 / table's / 7: tt 8.9 / 7.0 / 6.0 %,
 ss 6.2 / 5.5 / 4.2 %, ff 12.2 / 9.9 / 8.3 %. Before: tt 66.0 / 61.0 / 56.9 %, ss 49.0 / 47.0 / 41.5 %, ff 81.2 / 75.7 / 70.3 %.
-Above the 5 % aimed at: N18 and N19 as four instances each are what is left; sixteen of each would bring it near 4 % at tt
-for some 60 more transistors (estimate, not simulated). Not simulated with these sizes: noise, the charge per comparison.} -40 -1200 0 0 0.3 0.3 {}
+Above the 5 % aimed at. With N19 as sixteen 4-fin instances (the bias cell's comment; the same driver, 2026-12-21 10:51 to
+11:02 UTC, other draws): tt 8.16 / 6.73 / 5.83 %, ss 5.78 / 5.24 / 4.14 %, ff 11.37 / 9.53 / 8.16 %; still above 5 % but at
+ss icode 7: what is left is shared by N18, N19 and these sixteen instances (bias cell). Not simulated with these sizes: noise, the charge per comparison.} -40 -1200 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -1000 0 0 {name=p1 lab=upb}
 C {ipin.sym} -400 -970 0 0 {name=p2 lab=vbp}
 C {iopin.sym} -400 -940 0 0 {name=p3 lab=cp}

@@ -24,3 +24,23 @@
   falling edge on rst_n after t = 0 (vdd, then 0 from 0.1 to 0.3 ns, then vdd), and the power bench
   failing, named, when its window is not locked (lock_ppm_window above some hundreds of ppm), as
   the loop bench judges its own. Pending power_cosim_start.
+- Read again: W11's power.dat holds ratio 16, k 0, band 4, icode 0 and hold 0 from 0.032 ns to
+  the run's end (137 ns), the ratio never moving though phi0 ran; its lock probe, from the same
+  folder's loop.vvp (N = 24, band 6), read ratio 24, band 6, icode 4 from 0.032 ns. No register of
+  that logic resets to ratio 16, and a logic that no reset reaches reads 0 on every code (the
+  bridges' output of Icarus's x; tests/test_loopdeck.tcl, reset-5). So W11's power run did not
+  run the logic compiled in its folder, or that logic never ran; a missed reset edge is not
+  shown to be the cause. From uic the adc_bridge's first value is 0 whatever the source holds (a
+  reset source held high throughout still reset the logic at t = 0, reset-6), so the old reset
+  always had its one edge, from x.
+- Built: the reset source of every loop deck is high at t = 0, falls from 10 to 30 ps and is
+  released from 0.30 to 0.32 ns (loopdeck::reset_pwl): a falling edge of rst_n from 1 after the
+  bridge's first value, whatever Icarus held at time 0. The power bench fails, naming the cause
+  and printing no power figure, when lock_ppm_window exceeds 1000 ppm or the logic's band, icode
+  or hold at the core's pins is not the preset's at the window's start, middle or end
+  (benches/power.tcl). Run (2026-12-21, worktree of commit 0a6fa5f with these changes, tt,
+  channel 24.0, `signoff sim signoff/deltatile.toml power --corner tt --at frac=24.0`, 10:38 to
+  10:55 UTC): band 6, icode 4, lock_ppm_window 142.19, power_mw 0.6895, cpu_s 1028.3. That run's
+  deck cut to 2 ns, eleven times, and W11's own deck with the new reset line, three times
+  (10:58 to 11:01 UTC, one after another, ngspice 45, the project's .spiceinit): every run read
+  band 6, icode 4, hold 0, ratio 24 and k 0 from 0.030 ns and at 0.19, 1.0 and 1.9 ns.
