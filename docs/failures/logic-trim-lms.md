@@ -221,3 +221,63 @@
   reaches at the parameters' own decision point (65.7 ps, -0.60 %) -44.2 dBc off. ff 12+1/64: exact
   -59.4 and -43.5 dBc, +-1 % -40.3 / -42.6 and -44.0 / -43.3 dBc. tt 16+1/64: exact -50.3 and
   -49.9 dBc, +-1 % -40.4 / -40.9 and -50.0 / -50.5 dBc; ff 16+1/64 exact -62.3 and -42.4 dBc.
+
+## A longer cold start, the gear by updates and the first-order dither to N = 21: measured in the model, not built (2026-12-21)
+
+- Seen: with the parameters of W11's model bench at tt (model/params_tt.json since commit
+  8fd4245: the decision point 51.6 ps after L0, the DAC gain 1.0374) the logic bench's trim_lo
+  (the cold start from a word 20 % low) ended 1.13 % below exact (`signoff sim
+  signoff/deltatile.toml logic --corner tt`, 2026-12-21 10:37 UTC, schematic parameters, the
+  logic as built); on the parameters of 2026-12-20 it ended within 1 %. The bench lists that
+  check as a miss (benches/logic.tcl); pending trim_range.
+- Measured (a scratch variant of model/dac_trim.py run in model/pll.py's loop, equal units, two
+  processes, one fixed dither seed a point unless said; 2026-12-21 10:40 to 11:30 UTC, on the
+  parameters of 2026-12-20; the word read as the trim's own W, which the logic rounds down by
+  about 0.1 %):
+  (1) The scatter is a shortage of data, not the step's noise: from the exact word the 262144
+  comparisons of today's cold start leave 0.5 % sd (three seeds, tt and ff 16+1/64); averaging W
+  over the last phase did not lower it; 1048576 comparisons (MU2 = 4) brought it to 0.2 to
+  0.3 %.
+  (2) The bias where phi1 comes after the reference: the phi1 units conduct nothing there (the
+  model's charge box, its second case), those comparisons are not cancelled, and the word rises
+  to make up. From the exact word, 1048576 comparisons, three seeds, tt 16+1/64, at -150 / +50 /
+  +150 / +250 ps after L0: second-order dither (as built) +0.61 / +0.24 / +0.79 / +0.01 %,
+  first-order -0.37 / +0.02 / +0.39 / +0.06 %; first-order at ff (two seeds) -0.16 / +0.10 /
+  +0.11 / -0.22 %. The second order's timings reach L0 - 2 Tv, below Tv at 16+1/64; the first
+  order's only L0 - Tv.
+  (3) Not helping: leaving lag 2 out of the regressor; averaging W at the end.
+- The reach, the decision point less L0 over -150 to +250 ps in 50 ps steps, the word within
+  1 % of exact. C2: the gear by updates (MU0 to 512 updates, MU1 to 2048, then MU2 = 4) and a
+  cold start of 1048575 comparisons (4.19 ms); C3: C2 with the first-order dither below N = 21
+  (ORD2_N = 21; at 12 and 23 the same as C2). No run ended in DP_FAIL.
+
+      corner channel    as built      C2                                    C3
+      tt     16+1/64    -50..+100     -100..+250 (-150: +1.09 %)            -150..+250 (worst -0.91 %)
+      ss     16+1/64    -75..+125     -100..+250 (-150: +1.20 %)            all but +100 (+1.16 %; two more seeds +0.60, +0.22 %)
+      ff     16+1/64    none at 0     0..+100 (-50: +2.11 %, +200: +2.45 %) -150..+250 (worst +0.92 %)
+      tt     12+1/64    none          -150..+250 (worst 0.76 %)             as C2
+      ss     12+1/64    -75..+275     -150..+250                            as C2
+      ff     12+1/64    -50..+25      -150..+50 (+100: +2.47 %, +150: +1.82 %) as C2
+      tt     23+63/64   -25..+250     -150..+250                            as C2
+      ss     23+63/64   -100..+175    -100..+250 (-150: +1.10 %)            as C2
+      ff     23+63/64   -50..+225     -100..+250 (-150: +1.20 %)            as C2
+
+- What bounds it whatever the trim: (a) the first-order dither starves the low end at high N
+  (4.3k updates in 1048576 at 16+1/64, DP_FAIL with 299 at tt 23+63/64), so the second order
+  stays near 6 GHz; (b) the charge law at the lowest channels: the dither needs at least two
+  uniform words to keep its zero at g = 1, so its timings span three periods about L0 + Tv/2,
+  down to L0 - Tv (first order) or L0 - 2 Tv (second); for them to stay above g Tv, L0 must be
+  about 2 Tv or 3 Tv at least: some 670 ps at 12+1/64 against ff's 512 ps, so ff 12+1/64 cannot
+  be met by the trim alone (at ff neither order is clean for N about 20 to 23; not measured).
+  Closing it wants a pfd whose phi1 units still conduct when phi1 comes after the reference, an
+  L0 of 670 ps or more, or a sensor after the cancellation (the sign of a comparison's net charge
+  correlated with the residue, the dither off: its zero is at g = 1 wherever the decision point
+  lies, if it resolves well under 0.16 fC, about 1000 electrons, within some 1 ns of the reset,
+  with an offset steady over the cold start).
+- Cost, not paid yet: C2 makes the cold start 4.19 ms, and the logic bench's four cold-start
+  cases about four times longer (they are most of its 250 s of wall time and 800 s of processor
+  time at tt in the run above); C3 gives up the background tracking at 14 <= N < 21 (the word
+  held, dither off in lock there: 0.26 ps of dither jitter at tt against 1.86). The dither's
+  jitter, 0.1 to 100 MHz at 16+1/64, off and on: second order tt 0.256 and 1.858 ps, ff 0.220 and
+  2.840 ps; first order tt 2.846, ff 3.229 ps. No change was made to rtl/dac_trim.sv or
+  model/dac_trim.py.
