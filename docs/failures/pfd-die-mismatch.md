@@ -331,3 +331,65 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   428 to 655 with the pump drawn for matching), so they wait for the bias's reference, drawn so
   that Tup does not hang on its current. The cell, its comment and the driver
   (benches/dev/pfd_dies.tcl) are kept on the repository's branch wt-pfd (commit 206d448).
+
+## 4. The reset delay and the replica as static chains of identical stages: on a development copy, not in the cells (2026-12-21)
+
+- Why: with the meshes (section 3) the two paths still followed vbd, and each ended in a slow ramp
+  into an inverter's threshold (15 mV on some 0.7 mV/ps is about 20 ps a path). A chain of fast
+  stages shares its mismatch over every stage and leaves no slow ramp and no floating node.
+- Built (the repository's branch wt-pfd2, commit 7961e44, xschem/cells/pfd.sch): a stage is an
+  inverter of 1-fin pmos_slvt and nmos_slvt (20 nm) loading the gate of an 8-fin, 200 nm
+  nmos_slvt whose drain, source and body sit on vss; the reset path dn to nad 12 stages, bb's
+  replica en to nae 14 identical stages (en carries one stage's gate load, Nec0); the NANDs, clr,
+  rst = NOR(clr, nad), Cdn, Cen and the TSPC as the cell has them. Nothing loads vbd (the port
+  stays for the pin order); node dr is gone, so pfd_dr_hold has nothing left to hold, and the
+  pulse ends by clr alone (nad turns back a whole chain after dn rises). The load was chosen by
+  the ratio of a 12-stage chain's delay at ss to ff in scratch decks: 2 fF x cfac 2.9, an lvt
+  gate 1.64, an slvt gate 1.57, the 8-fin 200 nm nmos gate 1.12 (its cause not separated). An odd
+  replica (15 stages and one more inverter on bb) put DP - L0 at +13, +11 and 0 ps: the sampler
+  then sees nae rise, whose edge differs from its fall by some 40 ps. 147 transistors in the pfd
+  (81 today), 394 a die (328).
+- The nominal die (`tclsh benches/dev/pfd_dies.tcl CORNER DIR`, the driver of section 3, -op
+  gmin at tt; 10:47 to 10:50 UTC, schematic, the working tree of commit 0a6fa5f with this cell;
+  icode 6, 4, 7):
+
+  | | tt | ss | ff |
+  |---|---|---|---|
+  | Tup (ps) | 433.7 | 487.9 | 418.5 |
+  | L0 (ps) | 482.1 | 544.4 | 485.4 |
+  | DP (ps, bracket 10) | 535 | 585 | 515 |
+  | DP - L0 (ps) | +52.9 | +40.6 | +29.6 |
+  | rst width (ps) | 63.2 to 64.0 | 87.2 to 88.4 | 48.9 to 49.3 |
+  | rst after the last flop's clear (ps) | 38.7 or more | 55.9 or more | 28.7 or more |
+
+  Tup's ss to ff ratio 1.17 (the starved cell's 1.17 too: 535.1 and 456.4 ps); Tup stays 25 % or
+  more above the slowest VCO period. The tt Tup is 90 ps shorter than today's (524.2 ps in the
+  same driver, L0 580.4, DP - L0 +44.6): L0 / Tup is 1.112, 1.116 and 1.160 at tt, ss and ff, and
+  an L0 under some 570 ps at ss (the logic's k budget at 3.5 GHz) caps the tt Tup near 455 ps.
+- Over the 30 seeds (one sigma, min..max, ps; DP - kTup as in section 3):
+
+  | corner | draws | dies | Tup | L0 | DP - L0 | DP - kTup | run (UTC) |
+  |---|---|---|---|---|---|---|---|
+  | tt | pfd only | 26 of 30 | 8.05 (409.6..447.5) | 8.83 (456.9..494.7) | 13.09 (+27.4..+73.0) | 13.4 | 10:50 to 11:29 |
+  | ss | pfd only | 30 of 30 | 8.95 (461.1..503.9) | 10.21 (512.7..564.4) | 15.33 (+20.5..+77.7) | 15.1 | 10:55 to 11:26 |
+  | ff | pfd only | 30 of 30 | 7.34 (395.6..431.9) | 9.60 (451.4..501.3) | 13.08 (+11.8..+67.6) | 12.3 | 11:30 to 11:44 |
+  | tt | all drawn | 30 of 30 | 7.79 (409.6..447.5) | 37.2 (403.0..552.4) | 35.8 (-31.6..+112.6) | 13.1 | 11:26 to 11:49 |
+  | ss | all drawn | 30 of 30 | 8.95 | 35.1 (476.6..613.5) | 35.7 (-31.0..+105.1) | 15.1 | 11:45 to 11:54 |
+  | ff | all drawn | 30 of 30 | 7.34 | 44.8 (370.0..561.4) | 42.9 (-48.6..+137.7) | 12.3 | 11:56 to 12:04 |
+
+  (the all-drawn runs on the pump of commit 0a6fa5f, N19 four 16-fin instances.) With everything
+  drawn each seed's Tup is its pfd-only figure: the delay hangs on no pump or bias device. DP - L0
+  falls from 217 to 237 ps (section 3, meshes, everything drawn) to 36 to 43 ps; what is left is
+  the up source against the units (L0 37 to 45 ps), which no replica follows. No die left a flop
+  set. Processor time a die at tt (the machine shared, some 30 % either way): the nominal deck 67.3
+  s (today's cell 57.3 s side by side), a seed 44 s on the mean (today's 28 to 102 s, three seeds).
+- Not solved: at tt with the pfd alone drawn seeds 9 and 29 stopped on 'Timestep too small' at an
+  icode source's branch (vic3, as the driver's header says of tt), and seeds 19 and 22 crawled
+  near 16.5 to 17 ns (the reference's fall in the first bisection comparison) and were stopped
+  after 240 s of processor time each; the same four gave figures with everything drawn. Every tt
+  die deck warns of a singular matrix at an internal drain or thermal node of one or two of the
+  MOS loads, which carry no current (none at ss): the likely suspect, not shown. The noise
+  estimate does not run on this cell (noise::pump copies Nd5 and Nd6 and reads dr): it would take
+  the delay as twelve switching stages, as noise::edges takes the retimer's, and psd_bias would
+  lose its delay share. Not run on it: the loop, step, model, power and noise benches; the cell
+  between the corners; an edge during the reset pulse.
