@@ -303,20 +303,24 @@ at three sigma.
 The pump is drawn for matching too (docs/failures/pump-mismatch-spread.md, the second resizing).
 A unit's source is four 1-fin instances over one 20 kohm x rfac resistor (some 60 to 100 mV of
 degeneration at icode 7); the up source sixteen 16-fin instances over 1.625 kohm x rfac (about
-98 mV at tt); the bias's beta multiplier four copies of each device; its icode branches copies of
+98 mV at tt), mirrored from a diode of sixteen 4-fin instances at the same current per fin; the
+bias's beta multiplier four copies of each device; its icode branches copies of
 one degenerated 1-fin pmos, 1, 1, 2, 4 and 8 of them, each steered at its drain into vbn or to
 vss, so that no switch sits on a bias node; and the start-up charges a node of its own from vbd
 and stops injecting once the reference runs (no standing current, none injected under 45 mV of
-offset on the reference's pair). The pump went from 118 to 247 transistors, the loop deck from
-428 to 557. In W11 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
-7.7 % at tt, 6.3 % at ss and 8.5 % at ff (22.6 to 30.7 % before), the up source against sixteen
-units 7.0, 5.5 and 8.3 % (47.0 to 70.3 %), the bias's mean unit current 38.5, 24.2 and 49.9 %
-(48.7 to 67.4 %). What is left is the bias's own reference: its current sets every unit's and,
-through vbd, the pfd's reset delay, so each die's Tup and lock point L0 follow it (the die table:
-Tup 320.7 to 1304.5 ps at tt, L0 332.1 to 1626.0 ps), and with them bb's decision point less L0
+offset on the reference's pair). The pump went from 118 to 259 transistors, the loop deck from
+428 to 569. In W12 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
+7.7 % at tt, 6.2 % at ss and 8.7 % at ff (22.6 to 30.7 % before), the up source against sixteen
+units 6.7, 5.2 and 8.2 % (47.0 to 70.3 %; 7.0, 5.5 and 8.3 % in W11 with the diode as four 16-fin
+instances), the bias's mean unit current 38.2, 24.1 and 49.6 % (48.7 to 67.4 %). What is left is the bias's own reference: its current sets every unit's and,
+through vbd, the pfd's reset delay, so each die's Tup and lock point L0 follow it (W12's die table:
+Tup 303.9 to 774.0 ps at tt, L0 334.0 to 896.8 ps), and with them bb's decision point less L0
 and the trim (pending `pump_matching`, `bb_spread`, `die_yield`). The pfd's two delays from one
-array of unit instances, with a hold for dr, were built and measured on a development copy and
-wait for that (docs/failures/pfd-die-mismatch.md, section 3).
+array of unit instances, with a hold for dr, were built and measured on a development copy
+(docs/failures/pfd-die-mismatch.md, section 3), and then as two static chains of identical
+stages that take nothing from the bias: Tup one sigma 7 to 9 ps whatever the pump draws, the
+decision point less L0 36 to 43 ps with everything drawn (section 4; the repository's branch
+wt-pfd2, not in the cells yet).
 
 ## Wire-load sensitivity
 

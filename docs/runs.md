@@ -25,10 +25,11 @@ given in this record.
 | W7 | `make signoff`, whole, on a clean clone | a2d54d8 | 2026-12-20 14:37:29 to 16:07:04 | [W7](#w7-the-whole-signoff-run-of-the-earlier-results-table) |
 | W8 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | a2a9dae | 2026-12-21 00:34:48 to 01:30:25 (signoff) | [W8](#w8-the-whole-run-of-the-results-table) |
 | CI9 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, every test passed | a730316 | 2026-12-21 01:38 to 02:31 | [W8](#w8-the-whole-run-of-the-results-table) |
-| CI10 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 901 tests passed | c5496d4 | 2026-12-21, 53.0 minutes | [W11](#w11-the-whole-run-of-the-results-table) |
-| W9 | `.ci/run` under /usr/bin/time on a clean clone, the pump drawn for matching; stopped in its faults group | d879f43 | 2026-12-21 06:14 to 07:17 | [W11](#w11-the-whole-run-of-the-results-table) |
-| W10 | `.ci/run` on a clean clone; stopped after 18 minutes (the loop bench's fault of W9 was in it) | 17ad17a | 2026-12-21 07:07 to 07:25 | [W11](#w11-the-whole-run-of-the-results-table) |
-| W11 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | eedb853 | 2026-12-21 07:17:39 to 08:37:55 (signoff) | [W11](#w11-the-whole-run-of-the-results-table) |
+| CI10 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 901 tests passed | c5496d4 | 2026-12-21, 53.0 minutes | [W11](#w11-the-run-before-w12) |
+| W9 | `.ci/run` under /usr/bin/time on a clean clone, the pump drawn for matching; stopped in its faults group | d879f43 | 2026-12-21 06:14 to 07:17 | [W11](#w11-the-run-before-w12) |
+| W10 | `.ci/run` on a clean clone; stopped after 18 minutes (the loop bench's fault of W9 was in it) | 17ad17a | 2026-12-21 07:07 to 07:25 | [W11](#w11-the-run-before-w12) |
+| W11 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | eedb853 | 2026-12-21 07:17:39 to 08:37:55 (signoff) | [W11](#w11-the-run-before-w12) |
+| W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
@@ -36,9 +37,46 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W11: the whole run of the results table
+## W12: the whole run of the results table
 
-Every figure in the front page's table comes from **W11**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W12**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 8fd4245 with shared/ beside it
+(without write bits), an empty HOME and CI=true (run folder build/signoff/deltatile of that
+clone, not committed). Development runs of the pfd's die decks (three ngspice at a time,
+benches/dev/pfd_dies.tcl) ran beside it for its first 38 minutes. signoff ran from 2026-12-21
+11:32:19 to 13:01:47 UTC: **SIGNOFF PASS**; spec 26 of 26 items in 4214 s, faults 4 of 4 in
+1143 s (logic_band_compare: logic_bench 92; sdc_ratio_ref_clock: the own check exited 1, a
+negative setup slack at an output; outbuf_half_pullup: duty_low 40.893 % at ss;
+lpf_caps_swapped: jitter 62.15 ps at tt). The project's tests, run beside it: 933 passed, 1
+failed (ds-design, which asks for the datasheet to be made from a whole run of the design: it
+was, from W12, in the commits after 8fd4245). /usr/bin/time: 1:29:37 of wall time, user
+27,627.58 s, system 290.11 s (27,918 s), 519 % of one core, the largest resident set 6.7 GB.
+`.ci/run` exited 2 for the one test.
+
+What changed since W11 (eedb853): the bias's pmos diode N19 is sixteen 4-fin instances (four
+16-fin before); model/params_*.json come from W11's model bench; the loop decks' reset falls
+after t = 0 and the power bench fails on a window that is not locked; the logic bench lists
+trim_lo's word as a miss (its cold start ends 1.13 % below exact on W11's parameters). Its rows
+against W11's: power 0.653 to 0.690 mW, now the locked loop's (band 6, icode 4, lock_ppm_window
+145.76; W11's window was not locked); lock_tt 17.74 to 17.77 ppm (first phase error 53.71 ps),
+lock_all ss 17.72 to 17.76, ff 2.37 to 5.36 ppm (53.63 ps; 56.67 before); ref_spur ff -40.67 to
+-40.68 dBc; model_step 4.75 % (ff) to 3.56 % (tt); jitter 3.9415 to 3.942 ps; frac_spur ff
+-41.03 to -42.78, tt -48.90 to -48.83, ss -44.88 to -44.93 dBc; the ring, duty, bandwidth,
+peaking, settle, logic and flow figures are W11's to the printed digit. The model bench's 30
+seeds (the table's icode, one sigma): one unit 7.75 / 6.20 / 8.67 % at tt / ss / ff, the up
+source against sixteen units 6.73 / 5.24 / 8.16 %, the bias's mean unit current 38.2 / 24.1 /
+49.6 % (the draws are new: the twelve added instances move every later draw). The step bench's die
+table: every die measured at every corner (no die missing, one DP_FAIL at ff); 20, 25 and 13 of
+30 within -35 dBc after their own trim (W11: 16, 24, 11); frac_spur_die_dbc -18.90 dBc at tt (seed
+7, its word +12.25 % from exact), -25.95 at ss (seed 9, +5.03 %), -16.28 at ff (seed 10, +19.23 %,
+at the trim's end stop); the decision point less L0 -179.0 to +514.6 ps at tt, -141.2 to +258.9 at
+ss, -250.1 to +831.6 at ff; L0 334.0 to 896.8 ps at tt (Tup 303.9 to 774.0 ps). The loop bench's
+sideband against the model's: tt -53.98 / -55.12, ss -57.13 / -58.74, ff -46.07 / -47.29 dBc.
+
+## W11: the run before W12
+
+The front page's table came from **W11** until W12: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit eedb853 with shared/ beside it
 (without write bits), an empty HOME and CI=true (run folder build/signoff/deltatile of that
@@ -59,7 +97,7 @@ after its transient, in the model's fit, on a band curve of two points (its own 
 vctrl0 fell within 10 mV of the preset's); at ff it printed no lock_ppm, its first phase error
 39.36 ps under the 50 ps asked. Its ring, duty, model (but jitter), step and the ss loop figures are
 W11's to the printed digit; its power bench's window was locked (0.6895 mW, 142 ppm), W11's not
-(pending power_cosim_start). W9 was stopped in its faults group. **W10** (commit 17ad17a, the
+(the row power_cosim_start, met in W12). W9 was stopped in its faults group. **W10** (commit 17ad17a, the
 noise bench's repair) was stopped after 18 minutes, since the loop bench's stop at tt was still
 in it. **W11** (commit eedb853) adds the loop bench's two points of its own for the curve and a
 first phase error of 59 ps asked at ff (56.67 ps measured).
@@ -179,10 +217,11 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 The tuning plot comes from T2: `make tuning` at tt, 2026-12-21 07:44 to 07:53 UTC, commit eedb853
 (four points a band), on the pump drawn for matching, whose window sets the curves' ends. The lock, step and phase-noise
-plots are drawn from W11 and the routed logic's picture from W8 (rtl/ and flow/ unchanged since), named in their titles (the step plot from
+plots and the routed logic's picture are drawn from W12, named in their titles (the step plot from
 the step bench at tt: `make plot-step` takes the tt run's folder). model/params_*.json
-(the logic bench's loop model and the per-band table's input) are generated from development
-model bench runs of today's cells (their `generated` lines name them), and tests/test_params.py
+(the logic bench's loop model and the per-band table's input) are generated from W11's model
+bench at tt, ss and ff (their `generated` lines name it; the cells of W11 less the bias's N19,
+which W12 drew as sixteen instances with the same fins and current), and tests/test_params.py
 fails when their filter, bands or code part from the cells and rtl/. The per-band code table
 (rtl/icode_table.svh) is not made again from them: its generator now proposes other codes for
 bands 1 and 4 (pending icode_table_stale).
@@ -278,52 +317,55 @@ with Gear's method (docs/failures/wireload-mismatch-deck-trap.md), and W2 was ru
 
 ## What a run costs
 
-W11 (`.ci/run` on a clean clone of commit eedb853, 2026-12-21; the results table's run): 80
-minutes 26 s of wall time, 27,985 s of processor time (user 27,706 s, system 279 s), W10 beside
-it for its first eight minutes. Every bench run against its limit (the `minutes` of its bench in
-signoff/deltatile.toml; `make costs RUN=...`, scripts/run_costs.py, from the run's logs, where
-each bench prints its own processor time, its children's among it, and its wall time); none uses
-more than two thirds of its limit. The loop, step and power benches' limits are 90, 90 and 45
-minutes: the pump drawn for matching lengthened their decks (the loop at ff 2244 to 3516 s), and
-a run of CI on another machine took 1.25 times this one's wall time (its run of commit c5496d4,
-3986 s against CI10's 3180 s).
+W12 (`.ci/run` on a clean clone of commit 8fd4245, 2026-12-21; the results table's run): 89
+minutes 37 s of wall time, 27,918 s of processor time (user 27,628 s, system 290 s), development
+runs of the pfd's die decks (three ngspice at a time) beside it for its first 38 minutes, which
+lengthened the wall times of the benches then running (the loop at ff 3923 s against W11's 3516 s,
+with about the same processor time, 2721 against 2745 s). Every bench run against its limit (the
+`minutes` of its bench in signoff/deltatile.toml; `make costs RUN=...`, scripts/run_costs.py, from
+the run's logs, where each bench prints its own processor time, its children's among it, and its
+wall time); none uses more than three quarters of its limit. The loop, step and power benches'
+limits are 90, 90 and 45 minutes: the pump drawn for matching lengthened their decks (the loop at
+ff 2244 s in W8), and a run of CI on another machine took 1.25 times this one's wall time (its run
+of commit c5496d4, 3986 s against CI10's 3180 s). W11, on the machine alone but for W10's first
+eight minutes: 80 minutes 26 s and 27,985 s.
 
 | Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
 |---|---|---|---|---|---|---|
-| spec | loop | ff_frac_16.125 | 3516 | 2745 | 90 | 65 % |
-| spec | loop | tt_frac_16.125 | 3192 | 2437 | 90 | 59 % |
-| spec | step | ff_frac_16.125 | 3091 | 3443 | 90 | 57 % |
-| spec | loop | ss_frac_16.125 | 3056 | 2298 | 90 | 57 % |
-| spec | step | tt_frac_16.125 | 3021 | 3512 | 90 | 56 % |
-| spec | step | ss_frac_16.125 | 2678 | 2871 | 90 | 50 % |
-| spec | model | tt | 1509 | 1223 | 45 | 56 % |
-| spec | power | tt_frac_24.0 | 1369 | 972 | 45 | 51 % |
-| spec | flow | tt | 1042 | 2576 | 90 | 19 % |
-| spec | model | ff | 795 | 826 | 45 | 29 % |
-| spec | model | ss | 642 | 613 | 45 | 24 % |
-| spec | duty | tt | 444 | 208 | 30 | 25 % |
-| spec | duty | ss | 423 | 196 | 30 | 23 % |
-| spec | duty | ff | 350 | 230 | 30 | 19 % |
-| spec | ring | ss_temp_125 | 341 | 156 | 20 | 28 % |
-| spec | ring | ss_temp_-40 | 305 | 142 | 20 | 25 % |
-| spec | ring | tt_temp_-40 | 265 | 125 | 20 | 22 % |
-| spec | ring | tt_temp_125 | 260 | 124 | 20 | 22 % |
-| spec | logic | tt | 250 | 741 | 30 | 14 % |
-| spec | ring | ff_temp_125 | 238 | 112 | 20 | 20 % |
-| spec | ring | ff_temp_-40 | 224 | 107 | 20 | 19 % |
-| fault logic_band_compare | logic | tt | 36 | 116 | 30 | 2 % |
-| fault lpf_caps_swapped | model | tt | 1031 | 1150 | 45 | 38 % |
-| fault outbuf_half_pullup | duty | tt | 244 | 242 | 30 | 14 % |
-| fault outbuf_half_pullup | duty | ss | 236 | 234 | 30 | 13 % |
-| fault outbuf_half_pullup | duty | ff | 197 | 197 | 30 | 11 % |
-| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 46 | 45 | - | - |
+| spec | loop | ff_frac_16.125 | 3923 | 2721 | 90 | 73 % |
+| spec | loop | tt_frac_16.125 | 3682 | 2456 | 90 | 68 % |
+| spec | step | ff_frac_16.125 | 3569 | 3450 | 90 | 66 % |
+| spec | loop | ss_frac_16.125 | 3508 | 2282 | 90 | 65 % |
+| spec | step | tt_frac_16.125 | 3376 | 2937 | 90 | 63 % |
+| spec | step | ss_frac_16.125 | 3174 | 2832 | 90 | 59 % |
+| spec | power | tt_frac_24.0 | 1749 | 972 | 45 | 65 % |
+| spec | model | tt | 1746 | 1196 | 45 | 65 % |
+| spec | model | ff | 1034 | 938 | 45 | 38 % |
+| spec | flow | tt | 1027 | 2612 | 90 | 19 % |
+| spec | model | ss | 878 | 877 | 45 | 33 % |
+| spec | duty | tt | 402 | 221 | 30 | 22 % |
+| spec | duty | ss | 380 | 211 | 30 | 21 % |
+| spec | duty | ff | 378 | 223 | 30 | 21 % |
+| spec | ring | ss_temp_125 | 303 | 166 | 20 | 25 % |
+| spec | logic | tt | 303 | 784 | 30 | 17 % |
+| spec | ring | ss_temp_-40 | 268 | 146 | 20 | 22 % |
+| spec | ring | tt_temp_125 | 230 | 132 | 20 | 19 % |
+| spec | ring | tt_temp_-40 | 220 | 125 | 20 | 18 % |
+| spec | ring | ff_temp_125 | 218 | 117 | 20 | 18 % |
+| spec | ring | ff_temp_-40 | 211 | 115 | 20 | 18 % |
+| fault logic_band_compare | logic | tt | 37 | 110 | 30 | 2 % |
+| fault lpf_caps_swapped | model | tt | 1140 | 1260 | 45 | 42 % |
+| fault outbuf_half_pullup | duty | ff | 234 | 233 | 30 | 13 % |
+| fault outbuf_half_pullup | duty | tt | 218 | 214 | 30 | 12 % |
+| fault outbuf_half_pullup | duty | ss | 204 | 200 | 30 | 11 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 37 | 37 | - | - |
 
-Processor time of the spec runs: 25655 s.
-Processor time of the fault logic_band_compare runs: 116 s.
-Processor time of the fault lpf_caps_swapped runs: 1150 s.
-Processor time of the fault outbuf_half_pullup runs: 673 s.
-Processor time of the fault sdc_ratio_ref_clock runs: 45 s.
-Processor time of every bench run and check: 27638 s.
+Processor time of the spec runs: 25512 s.
+Processor time of the fault logic_band_compare runs: 110 s.
+Processor time of the fault lpf_caps_swapped runs: 1260 s.
+Processor time of the fault outbuf_half_pullup runs: 647 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 37 s.
+Processor time of every bench run and check: 27566 s.
 
 The benches start in the order of the rows that read them (the limits file's), eight at once; the
 faults group follows. W8 on the cells before the pump's matching: 55.8 minutes, 20,698 s (its

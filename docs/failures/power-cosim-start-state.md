@@ -44,3 +44,6 @@
   deck cut to 2 ns, eleven times, and W11's own deck with the new reset line, three times
   (10:58 to 11:01 UTC, one after another, ngspice 45, the project's .spiceinit): every run read
   band 6, icode 4, hold 0, ratio 24 and k 0 from 0.030 ns and at 0.19, 1.0 and 1.9 ns.
+- Since: in W12 (`.ci/run` on a clean clone of commit 8fd4245, 2026-12-21, the power bench at
+  tt, channel 24.0) the window was locked: band 6, icode 4, lock_ppm_window 145.76, power_mw
+  0.6895; pending power_cosim_start met and removed.
