@@ -393,3 +393,16 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   the delay as twelve switching stages, as noise::edges takes the retimer's, and psd_bias would
   lose its delay share. Not run on it: the loop, step, model, power and noise benches; the cell
   between the corners; an edge during the reset pulse.
+- Since (the branch wt-pfd2, commits 4b2433d to dd6c959, 2026-12-21 12:06 to 13:43 UTC, one deck
+  at a time): the MOS loads are not what stops the tt decks: with the 26 loads as 2 fF capacitors
+  seed 9 stops at 1.03 ps (vic2's branch) and seed 19 at 2.168 ns (vic3's); their singular-matrix
+  warnings come only while the operating point is found (the kit's 1 mohm to the internal drain of
+  a device at zero current). Seed 19's crawl at 16.525 ns: the icode sources' branch currents (some
+  1.6 pA of gate current) jitter by 0.34 pA a point against ngspice's 1 pA abstol; each icode bit
+  through 1 kohm (as the charge deck drives them; pfd_dies.tcl -icode_r, not in die.tcl) cures it:
+  seeds 9, 19 and 22 ran to their ends (Tup 432.7, 444.7, 436.1 ps; seed 9 in 547 s, still crawling
+  at 0 to 1 ns and 2.166 ns for a cause not found), seed 29 was stopped after 15 minutes. The noise
+  bench on that branch takes the reset delay as its twelve stages (noise::delay_chain; each at
+  mid-transition as noise::edges takes an edge): at tt its share of the jitter estimate 0.176 ps
+  against the starved stage's 1.812 ps in W11, the bias's 0.195 against 1.115 ps (its delay share
+  gone), on W11's transfers and dither (indicative; the model bench was not run on the chains).
