@@ -30,6 +30,7 @@ given in this record.
 | W10 | `.ci/run` on a clean clone; stopped after 18 minutes (the loop bench's fault of W9 was in it) | 17ad17a | 2026-12-21 07:07 to 07:25 | [W11](#w11-the-run-before-w12) |
 | W11 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | eedb853 | 2026-12-21 07:17:39 to 08:37:55 (signoff) | [W11](#w11-the-run-before-w12) |
 | W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
+| W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
@@ -53,6 +54,13 @@ failed (ds-design, which asks for the datasheet to be made from a whole run of t
 was, from W12, in the commits after 8fd4245). /usr/bin/time: 1:29:37 of wall time, user
 27,627.58 s, system 290.11 s (27,918 s), 519 % of one core, the largest resident set 6.7 GB.
 `.ci/run` exited 2 for the one test.
+
+**W13**, the same on a clean clone of commit 042f1ae (W12's datasheet, plots and documents; no
+design path changed since 8fd4245), signoff 13:06:09 to 14:35:44 UTC: **SIGNOFF PASS**, spec 26
+of 26 in 4302 s, faults 4 of 4 in 1072 s, every figure of report.json W12's to the printed digit;
+the project's tests 934 passed, 0 failed; `.ci/run` exited 0; /usr/bin/time 1:29:47 of wall time,
+30,678 s of processor time (user 30,379 s, system 299 s), with one or two development processes
+of one core beside it throughout.
 
 What changed since W11 (eedb853): the bias's pmos diode N19 is sixteen 4-fin instances (four
 16-fin before); model/params_*.json come from W11's model bench; the loop decks' reset falls
