@@ -411,8 +411,8 @@ test reset-3 {the loop deck's reset source is that text (a run from uic), no sou
 
 # The start state of the logic under the loop deck's own reset, bridges and d_cosim model: the
 # deck's reset, adc_bridge, d_cosim, dac_bridge and logic lines, with the clocks and bb held at
-# 0 V, from uic as the deck starts, the whole logic compiled at channel 24 with band 6 (rtl/ctrl_cosim.sv, as
-# loopdeck::compile does), run by ngspice. After the fall (and before the release, with no clock
+# 0 V, from uic as the deck starts, the whole logic compiled at channel 24 with band 6 by loopdeck::compile
+# (rtl/ctrl_cosim.sv), run by ngspice. After the fall (and before the release, with no clock
 # edge) the codes at the bridges' outputs must be the reset's: ratio 24, band 6, icode 4 (the
 # per-band table), hold 0, k 0. A reset that never falls (rst_n high throughout), run from an
 # operating point, leaves every code at 0 (registers at x), and the same check must find it; from
@@ -441,8 +441,7 @@ proc reset_start_codes {dir name vrst {start uic}} {
     set here [pwd]
     cd $dir
     try {
-        exec iverilog -g2012 -I [file join $root rtl] -s ctrl_cosim -P ctrl_cosim.N=24 -P ctrl_cosim.F=0 \
-            -P ctrl_cosim.K_LAG=1 -P ctrl_cosim.BAND=6 -o loop.vvp {*}[glob [file join $root rtl *.sv]] 2>@1
+        loopdeck::compile [dict merge $dctx [dict create dir [pwd] nint 24 fword 0]] [dict merge $dp {band 6}]
         deck::spit $name.sp $deck
         set log [exec ngspice -b $name.sp 2>@1]
     } finally {
