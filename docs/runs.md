@@ -32,6 +32,7 @@ given in this record.
 | W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
 | W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
+| T3 | `make tuning`'s two ring runs at tt, four points a band, side by side | 3f6d016 | 2026-12-21 15:13 to 15:20 | [the plots' runs](#the-plots-runs) |
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
 | L1 | the logic bench, `signoff sim signoff/deltatile.toml logic` | - | ended 2026-12-20 00:13 | [What a run costs](#what-a-run-costs); [the logic's crossings](design.md#crossings-between-the-logics-edges) |
@@ -223,8 +224,8 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 ## The plots' runs
 
-The tuning plot comes from T2: `make tuning` at tt, 2026-12-21 07:44 to 07:53 UTC, commit eedb853
-(four points a band), on the pump drawn for matching, whose window sets the curves' ends. The lock, step and phase-noise
+The tuning plot comes from T3: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 15:13 to
+15:20 UTC, commit 3f6d016 (four points a band), on the cells of W12, whose pump window sets the curves' ends. The lock, step and phase-noise
 plots and the routed logic's picture are drawn from W12, named in their titles (the step plot from
 the step bench at tt: `make plot-step` takes the tt run's folder). model/params_*.json
 (the logic bench's loop model and the per-band table's input) are generated from W11's model
