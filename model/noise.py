@@ -51,11 +51,14 @@ with the duty D = T_on fref, and S_tau = S_phi,out / (2 pi f0)^2 = S_i D / (Icp 
 low-frequency part is held through each window, so it enters with D^2.
 
 The units conduct from their phase edge to the reference edge, Tup' = Iup Tup / (16 Iu) on the
-mean over the sixteen and over k; the up source for Tup; the reset delay's starving device adds
-its charge over its charging time T_ch to the up pulse's width (gain Id 16 Iu / Iup). The bias
-cell's noise moves the three currents together, so its share is the move of the lock point
-itself, which the bench's .noise gives in s^2/Hz. A logic edge (the reference buffer, the
-retimer) is the same formula with its node's current and transition time.
+mean over the sixteen and over k; the up source for Tup. The reset delay sets the up pulse's
+width: a chain of static stages adds each stage's edge noise (the same formula as a logic edge,
+with its node's current at mid-transition and its transition time) to the width, which moves the
+lock point by Iup / (16 Iu) times it; a starved stage (an earlier cell) adds its starving device's
+charge over its charging time T_ch (gain Id 16 Iu / Iup). The bias cell's noise moves the units
+and the up source together, so its share is the move of the lock point itself, which the bench's
+.noise gives in s^2/Hz. A logic edge (the reference buffer, the retimer) is the same formula with
+its node's current and transition time.
 
 Quantization (Meninger, 4.2.1): the split k = q is the residue x = 16 residue quantized by a
 first-order error-feedback modulator, so the timing error left after the cancellation is
@@ -360,6 +363,32 @@ def source_time_psd(f, freq, psd, t_on, i_gain, fref=FREF):
     """pump_time_psd of a .noise spectrum (freq, psd), split into its white and flicker parts."""
     white, rest = split_white(freq, psd)
     return pump_time_psd(f, white, loglog_interp(f, freq, rest), t_on, i_gain, fref)
+
+
+def reset_delay_psd(f, pump, ratio, fref=FREF):
+    """Reference-referred time PSD (s^2/Hz) of the reset delay, which sets the up pulse's width
+    (a width noise dTup moves the lock point by ratio dTup, ratio = Iup / 16 Iu). pump: the bench's
+    pump measurements. A delay of static stages (delay_stages: each stage's output node at its
+    mid-transition point, as the edges are taken: freq, psd of the current that moves it, i that
+    current, tr its transition time) is the sum of its stages' timing noise; a delay of one
+    starving device charging its node (psd_delay, id, tch: the pump of a cell with a starved
+    stage) is that device's current noise over its charging time."""
+    if not (isinstance(ratio, (int, float)) and math.isfinite(ratio) and ratio > 0):
+        raise NoiseInputError(f"pump ratio {ratio!r}: not a positive number")
+    if "delay_stages" in pump:
+        stages = pump["delay_stages"]
+        if not isinstance(stages, list) or not stages:
+            raise NoiseInputError("measurements: pump.delay_stages is not a list of stages")
+        total = 0
+        for s in stages:
+            if not isinstance(s, dict) or not isinstance(s.get("name"), str):
+                raise NoiseInputError("measurements: a reset delay stage without a name")
+            total = total + source_time_psd(f, _get(s, "freq"), _get(s, "psd"), _num(s, "tr"), _num(s, "i") / ratio, fref)
+        return total
+    if "psd_delay" in pump:
+        return source_time_psd(f, _get(pump, "freq"), _get(pump, "psd_delay"), _num(pump, "tch"),
+                               _num(pump, "id") / ratio, fref)
+    raise NoiseInputError("measurements: no pump.delay_stages (nor pump.psd_delay)")
 
 
 def unit_conduction_rms(tup_eff, tv):
@@ -709,8 +738,8 @@ def sources(m, f, fref=FREF, trim="locked", dither_scale=1.0):
         "filter": line_phase_psd(f, kv, loglog_interp(f, _get(m, "filter", "freq"), _get(m, "filter", "psd"))),
     }
     pu = _get(m, "pump")
-    iu, iup, idl = _num(m, "pump", "iu"), _num(m, "pump", "iup"), _num(m, "pump", "id")
-    tup, tch = _num(m, "pump", "tup"), _num(m, "pump", "tch")
+    iu, iup = _num(m, "pump", "iu"), _num(m, "pump", "iup")
+    tup = _num(m, "pump", "tup")
     gain = UNITS * iu
     ratio = iup / gain
     tup_eff = ratio * tup
@@ -721,7 +750,7 @@ def sources(m, f, fref=FREF, trim="locked", dither_scale=1.0):
     ref = {
         "pump_units": units,
         "pump_up": source_time_psd(f, pf, _get(pu, "psd_up"), tup, gain, fref),
-        "reset_delay": source_time_psd(f, pf, _get(pu, "psd_delay"), tch, idl / ratio, fref),
+        "reset_delay": reset_delay_psd(f, pu, ratio, fref),
         "bias": loglog_interp(f, pf, _get(pu, "psd_bias")),
     }
     # The edges: the reference buffer's two nodes (weight 1); the retimer's two nodes in each of

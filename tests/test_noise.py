@@ -222,6 +222,36 @@ def test_pump_time_psd_white_and_flicker():
     assert s[0] == pytest.approx(6.10352e-31, rel=1e-5) and s[1] == 0
 
 
+def test_reset_delay_of_stages_sums_their_edges():
+    # Two stages, white 2e-24 and 3e-24 A^2/Hz at 34 and 42 uA over 40 and 35 ps, ratio 1.25:
+    # each as a logic edge, its current over the ratio: S = sum S_k tr_k ratio^2 / (i_k^2 fref).
+    nf = list(np.logspace(3, 9, 61))
+    pump = {"freq": nf, "delay_stages": [
+        {"name": "delay_d1", "freq": nf, "psd": [2e-24] * 61, "i": 34e-6, "tr": 40e-12},
+        {"name": "delay_d2", "freq": nf, "psd": [3e-24] * 61, "i": 42e-6, "tr": 35e-12}]}
+    f = np.array([1e6, 2e6])
+    s = noise.reset_delay_psd(f, pump, 1.25)
+    want = 1.25 ** 2 * (2e-24 * 40e-12 / (34e-6 ** 2 * 250e6) + 3e-24 * 35e-12 / (42e-6 ** 2 * 250e6))
+    assert s[0] == pytest.approx(want, rel=1e-9) and s[1] == pytest.approx(want, rel=1e-9)
+    # A stage's flicker enters with its transition time squared: 1e-20 A^2/Hz at 1 MHz over
+    # (40 ps)^2 / (34 uA / 1.25)^2 = 2.16263e-35 s^2/Hz above the white.
+    pump["delay_stages"][0]["psd"] = [2e-24 + 1e-20 * 1e6 / x for x in nf]
+    s2 = noise.reset_delay_psd(f, pump, 1.25)
+    assert s2[0] - s[0] == pytest.approx(1e-20 * 40e-12 ** 2 / (34e-6 / 1.25) ** 2, rel=1e-3)
+
+
+def test_reset_delay_of_a_starved_stage_as_before():
+    # A pump measured on a cell with a starved stage: its device's noise over its charging time.
+    nf = list(np.logspace(3, 9, 61))
+    pump = {"freq": nf, "psd_delay": [1e-25] * 61, "id": 1.1e-6, "tch": 400e-12}
+    s = noise.reset_delay_psd(np.array([1e6, 2e6]), pump, 1.25)
+    assert s[0] == pytest.approx(1e-25 * 400e-12 / ((1.1e-6 / 1.25) ** 2 * 250e6), rel=1e-9)
+    with pytest.raises(noise.NoiseInputError, match="delay_stages"):
+        noise.reset_delay_psd(np.array([1e6, 2e6]), {"freq": nf}, 1.25)
+    with pytest.raises(noise.NoiseInputError, match="ratio"):
+        noise.reset_delay_psd(np.array([1e6, 2e6]), pump, 0.0)
+
+
 def test_unit_conduction_mean_and_rms():
     # k = 0 alone would be Tup'; over k the rms exceeds the mean Tup' (500 ps, Tv 250 ps).
     t = noise.unit_conduction_rms(500e-12, 250e-12)
@@ -294,8 +324,10 @@ def synthetic_measurements():
         "stage": {"freq": nf, "psd": [white for _ in x], "gc": [5e-3] * 36, "gp": [-1e-3] * 36},
         "replica": {"freq": nf, "psd": spec(1e-16), "dvbp_dvc": -1.0},
         "filter": {"freq": nf, "psd": [4e-18] * 61},
-        "pump": {"freq": nf, "iu": 3.9e-6, "iup": 62e-6, "id": 1.1e-6, "tup": 500e-12, "tch": 400e-12,
-                 "psd_units": spec(1e-23), "psd_up": spec(2e-23), "psd_delay": spec(1e-25), "psd_bias": [1e-34] * 61},
+        "pump": {"freq": nf, "iu": 3.9e-6, "iup": 62e-6, "tup": 500e-12, "tch": 400e-12,
+                 "psd_units": spec(1e-23), "psd_up": spec(2e-23), "psd_bias": [1e-34] * 61,
+                 "delay_stages": [{"name": f"delay_d{k}", "freq": nf, "psd": spec(3e-24), "i": 4e-5, "tr": 40e-12}
+                                  for k in range(1, 13)]},
         "edges": {"stages": [
             {"name": n, "freq": nf, "psd": spec(1e-24), "i": 3e-5, "tr": 8e-12}
             for n in ("ref_buffer_mid", "ref_buffer_out", "retimer_qb", "retimer_q", "divider_out")]},
@@ -325,6 +357,10 @@ def test_cli_writes_the_table_and_prints_the_jitter(tmp_path):
     (lambda m: m["isf"].__setitem__("f0", "fast"), "isf.f0"),
     (lambda m: m["stage"]["psd"][3].__setitem__(5, -1.0), "expected"),
     (lambda m: m["edges"]["stages"].pop(0) and m["edges"]["stages"].pop(0), "ref_buffer"),
+    (lambda m: m["pump"].pop("delay_stages"), "pump.delay_stages"),
+    (lambda m: m["pump"]["delay_stages"][3].pop("tr"), "tr"),
+    (lambda m: m["pump"]["delay_stages"][0].__setitem__("i", 0.0), "i is not a positive number"),
+    (lambda m: m["pump"].__setitem__("delay_stages", []), "not a list of stages"),
 ])
 def test_cli_fails_on_a_missing_or_garbled_measurement(tmp_path, spoil, said):
     m = synthetic_measurements()

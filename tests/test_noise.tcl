@@ -1,7 +1,7 @@
 # Known-answer tests of the noise bench's measurements without ngspice (benches/model/noise.tcl):
 # the delay of the edges after each charge kick and its phase, the spectra as ngspice writes them,
-# the icode table's line, a cell's devices and their parallel sets, the echoed values, the JSON
-# writer.
+# the icode table's line, a cell's devices and their parallel sets, the reset delay's chain of
+# stages, the echoed values, the JSON writer.
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. benches model noise.tcl]
 set fails 0
@@ -83,6 +83,19 @@ check "the same name in another cell is not taken" [expr {[noise::cell_device $n
 check "a missing device fails" [catch {noise::cell_device $nl pfd nd9}]
 check "a device's nodes" [expr {[noise::cell_nodes $nl pfd nd5] eq {ds vbd vdd vdd}}]
 check "a missing cell fails" [catch {noise::cell_device $nl nocell nd5}]
+
+# The reset delay's chain of static stages, traced from dn to nad in the netlist.
+set cn [file join $here cases noise chain.sp]
+set ch [noise::delay_chain $cn pfd dn nad]
+check "the chain's stages in order" [expr {[lmap s $ch {list [dict get $s in] [dict get $s out]}] eq {{dn d1} {d1 d2} {d2 nad}}}]
+check "a stage's devices: pmos, nmos, then its MOS gate load" [expr {[lmap d [dict get [lindex $ch 1] devices] {lindex $d 0}] eq {ndp2 ndn2 ndc2}}]
+check "the last stage's load only, not the gates that read nad" [expr {[lmap d [dict get [lindex $ch 2] devices] {lindex $d 0}] eq {ndp3 ndn3 ndc3}}]
+check "a stage's deck lines on in, out, vdd and 0" [expr {[noise::stage_lines [lindex $ch 0]] eq "ndp1 out in vdd vdd pmos_slvt l=20n nfin=1\nndn1 out in 0 0 nmos_slvt l=20n nfin=1\nndc1 0 out 0 0 nmos_slvt l=200n nfin=8"}]
+check "a chain with a stage lacking its pmos fails" [expr {[catch {noise::delay_chain $cn pfd_open dn d2} e] && [string match "*no single static stage on node d1 (0 pmos, 1 nmos)*" $e]}]
+check "a node that drives two stages fails" [expr {[catch {noise::delay_chain $cn pfd_two dn d1} e] && [string match "*no single static stage on node dn (1 pmos, 2 nmos)*" $e]}]
+check "a chain that returns to a node fails" [expr {[catch {noise::delay_chain $cn pfd_ring dn nad} e] && [string match "*returns to node dn*" $e]}]
+check "a chain that runs past its end fails" [expr {[catch {noise::delay_chain $cn pfd dn nowhere} e] && [string match "*no single static stage on node nad*" $e]}]
+check "a chain from a node to itself fails" [expr {[catch {noise::delay_chain $cn pfd nad nad} e] && [string match "*is empty*" $e]}]
 
 # The stage's devices from the netlist, every instance as drawn, and their parallel sets.
 set sp [file join $here cases noise stage_parallel.sp]

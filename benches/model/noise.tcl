@@ -52,17 +52,18 @@
 #       ring's gain, as a VCO-side source). Keys: freq, psd (V^2/Hz), cpu_s.
 #   noise::pump header netlist dir vcp icode
 #       The PFD/DAC's current sources at their on-state, cp held at vcp: the sixteen dac_unit (dn0 =
-#       dn1 = vdd, vbn held: their own devices), the up_src (upb = 0, vbp held), the reset delay's
-#       starving device (pfd's Nd5 and its switch Nd6, copied from the netlist's pfd, charging the
-#       delay node held at vdd/2, vbd held),
-#       and the bias cell (its noise, correlated, reaches all three: one .noise of the combination
-#       that moves the lock point, see below). Then one transient of pfddac (ref, phi0, phi1 through
-#       1 kohm with 20 ps edges, Tv = 250 ps, k = 0, t_ref - t_phi0 = 450 ps) for the up pulse's
-#       width and the reset delay's charging time. Keys: freq, iu (A, one unit), iup (A), id (A,
-#       the delay's current), psd_units (all sixteen, A^2/Hz), psd_up, psd_delay, psd_bias (s^2/Hz
-#       of the lock point), psd_bias_pump (the same without the reset delay's share: what the bias
-#       would give if the up pulse's width did not follow it), tup (s), tch (s, the delay node's
-#       charging time), cpu_s.
+#       dn1 = vdd, vbn held: their own devices) and the up_src (upb = 0, vbp held); the reset
+#       delay as its chain of static stages (noise::delay_chain: pfd's dn to nad, each stage's
+#       devices copied from the netlist's pfd), each stage's output at its mid-transition point as
+#       noise::edges takes a logic edge (input at the rail it switches to, output held at vdd/2:
+#       the current and its noise); and the bias cell (its noise, correlated, reaches the units and
+#       the up source: one .noise of the combination that moves the lock point, see below; the
+#       chain follows no bias line). Then one transient of pfddac (ref, phi0, phi1 through 1 kohm
+#       with 20 ps edges, Tv = 250 ps, k = 0, t_ref - t_phi0 = 450 ps) for the up pulse's width,
+#       the reset delay and each stage's transition time. Keys: freq, iu (A, one unit), iup (A),
+#       psd_units (all sixteen, A^2/Hz), psd_up, delay_stages (a list of dicts: name freq psd i tr,
+#       in the chain's order), psd_bias (s^2/Hz of the lock point), tup (s), tch (s, the reset
+#       delay: dn's fall to the chain's last node through vdd/2), cpu_s.
 #   noise::edges header netlist dir ftarget
 #       The edges that time the comparison besides the ring: the reference's input buffer (a drv)
 #       and the retimer's output path (retime_ff); each switching node at its mid-transition point
@@ -83,7 +84,8 @@
 # instances): ring_point 70 s of one core (band search from mid-window and a secant search,
 # 12-period runs of the ring with its loads at 1/200 of a period), isf 126 s (41 ns of the same
 # ring), stage 1.4 s, stage_devices 20 s (24 instances at 36 points), replica and filter under
-# 0.1 s, pump 8 s, edges 2 s: 228 s in all. Given band and vctrl, ring_point takes two ring runs
+# 0.1 s, pump 8 s (45 s with the chain of twelve stages: its transient and 12 .noise decks, 2026-12-21
+# 13:01 UTC, the machine shared), edges 2 s: 228 s in all. Given band and vctrl, ring_point takes two ring runs
 # (about 45 s).
 
 set noise_lib_dir [file dirname [file normalize [info script]]]
@@ -723,10 +725,69 @@ proc noise::icode_table {} {
     return $out
 }
 
+# The reset delay of CELL (pfd) as its chain of static stages, from node FROM (dn) to node TO
+# (nad), traced in the netlist: at each node the stage is the one pmos (source and body on vdd) and
+# the one nmos (source and body on vss) whose gates are on the node and whose drains share the next
+# node; the stage's loads are the devices whose gate is on that next node and whose drain, source
+# and body all sit on the rails (the MOS gate loads). Returns a list of stages, each a dict: in
+# out (the cell's nodes), devices (a list of {name d g s b tail}: the pmos, the nmos, then the
+# loads, as the netlist draws them). Fails on a node with no such stage or more than one, a
+# chain that returns to a node, or one that does not reach TO.
+proc noise::delay_chain {netlist cell from to} {
+    lassign [noise::cell_devices $netlist $cell] ports devices
+    set rails {vdd vss}
+    set chain {}
+    set node [string tolower $from]
+    set to [string tolower $to]
+    set seen [list $node]
+    while {$node ne $to} {
+        set ps {}; set ns {}
+        foreach d $devices {
+            lassign $d name dd g s b tail
+            if {$g ne $node || $dd in $rails || $dd eq $node} { continue }
+            if {[string match pmos* $tail] && $s eq "vdd" && $b eq "vdd"} { lappend ps $d }
+            if {[string match nmos* $tail] && $s eq "vss" && $b eq "vss"} { lappend ns $d }
+        }
+        if {[llength $ps] != 1 || [llength $ns] != 1 || [lindex $ps 0 1] ne [lindex $ns 0 1]} {
+            return -code error "noise: the reset delay of $cell has no single static stage on node $node ([llength $ps] pmos, [llength $ns] nmos)"
+        }
+        set out [lindex $ps 0 1]
+        if {$out in $seen} { return -code error "noise: the reset delay of $cell returns to node $out" }
+        lappend seen $out
+        set loads {}
+        foreach d $devices {
+            lassign $d name dd g s b tail
+            if {$g eq $out && $dd in $rails && $s in $rails && $b in $rails} { lappend loads $d }
+        }
+        lappend chain [dict create in $node out $out devices [concat $ps $ns $loads]]
+        set node $out
+        if {[llength $chain] > [llength $devices]} { return -code error "noise: the reset delay of $cell does not reach $to" }
+    }
+    if {![llength $chain]} { return -code error "noise: the reset delay of $cell is empty ($from is $to)" }
+    return $chain
+}
+
+# A chain stage's devices as deck lines: the cell's node IN becomes in, OUT out, vdd vdd, vss 0.
+proc noise::stage_lines {stage} {
+    set map [dict create [dict get $stage in] in [dict get $stage out] out vdd vdd vss 0]
+    set lines {}
+    foreach d [dict get $stage devices] {
+        lassign $d name dd g s b tail
+        set nodes {}
+        foreach n [list $dd $g $s $b] {
+            if {![dict exists $map $n]} { return -code error "noise: device $name of the reset delay has node $n off its stage" }
+            lappend nodes [dict get $map $n]
+        }
+        lappend lines "$name [join $nodes] $tail"
+    }
+    return [join $lines \n]
+}
+
 proc noise::pump {header netlist dir vcp icode {fmin 1e3} {fmax 1e9}} {
     noise::start $dir
     set cpu 0.0
     set vdd [deck::header_vdd $header]
+    set half [expr {$vdd / 2}]
     set ic [noise::icode_rails $icode]
     # The bias's operating point.
     set text "* noise: bias operating point, icode $icode\n[noise::includes $header $netlist {}]"
@@ -735,94 +796,101 @@ proc noise::pump {header netlist dir vcp icode {fmin 1e3} {fmax 1e9}} {
     set log [noise::run $dir pump_op $text cpu]
     foreach n {vbn vbp vbd} { set bv($n) [noise::echoed $log $n] }
 
-    # The sources' own devices, their gates held: units (cp sensed by vdn), up (by vup), the
-    # delay's starving device Nd5 with its switch Nd6 (on: dn = 0) charging node dr held at vdd/2.
+    # The sources' own devices, their gates held: units (cp sensed by vdn), up (by vup).
     set text "* noise: the pump's sources at their on-state, gates held\n[noise::includes $header $netlist {}]"
-    append text "vdd vdd 0 {vdd}\nvgn gn 0 dc $bv(vbn) ac 1\nvgp gp 0 dc $bv(vbp)\nvgd gd 0 dc $bv(vbd)\n"
-    append text "vdn cpd 0 dc $vcp\nvup cpu 0 dc $vcp\nvdr dr 0 dc [expr {$vdd / 2}]\n"
+    append text "vdd vdd 0 {vdd}\nvgn gn 0 dc $bv(vbn) ac 1\nvgp gp 0 dc $bv(vbp)\n"
+    append text "vdn cpd 0 dc $vcp\nvup cpu 0 dc $vcp\n"
     for {set i 0} {$i < 16} {incr i} { append text "xu$i vdd vdd vdd gn cpd vdd 0 dac_unit\n" }
     append text "xup 0 gp cpu vdd 0 up_src\n"
-    set d5 [noise::cell_device $netlist pfd nd5]
-    set d6 [noise::cell_device $netlist pfd nd6]
-    # Nd5's gate as the cell ties it: vbd (here held at the bias's value), or a rail.
-    set g5 [lindex [noise::cell_nodes $netlist pfd nd5] 1]
-    set g5map [dict create vbd gd vss 0 vdd vdd]
-    if {![dict exists $g5map $g5]} { return -code error "noise: pfd's Nd5 has its gate on $g5, not on vbd or a rail" }
-    append text "nd5 ds [dict get $g5map $g5] vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
-    append text "hdn sdn 0 vdn 1\nhup sup 0 vup 1\nhdr sdr 0 vdr 1\n"
+    append text "hdn sdn 0 vdn 1\nhup sup 0 vup 1\n"
     # The units' k inverters start at their answer (kb = 0 with k = vdd): from 0 V on every node
     # the first Newton step met a singular matrix there at ss (docs/failures/noise-op-thermal-node.md).
     set ns {}
     for {set i 0} {$i < 16} {incr i} { lappend ns "v(xu$i.kb)=0" }
     append text ".nodeset [join $ns]\n"
     append text ".options sparse\n.control\nset wr_singlescale\nop\n"
-    append text "echo idn = \$&i(vdn)\necho iup = \$&i(vup)\necho idr = \$&i(vdr)\n"
+    append text "echo idn = \$&i(vdn)\necho iup = \$&i(vup)\n"
     set j 0
-    foreach s {sdn sup sdr} {
+    foreach s {sdn sup} {
         append text "[noise::noise_cmd $s vgn $fmin $fmax $j pump_$s.nsd]\n"
         incr j
     }
     append text ".endc\n.end\n"
     set log [noise::run $dir pump_src $text cpu]
     # i(V) is the current into the source's + node from the circuit: the units sink current from
-    # cp (negative), the up source and the delay device push it in.
+    # cp (negative), the up source pushes it in.
     set idn [expr {-[noise::echoed $log idn]}]
     set iup [noise::echoed $log iup]
-    set id [noise::echoed $log idr]
-    if {$idn <= 0 || $iup <= 0 || $id <= 0} { return -code error "noise: the pump's sources are not on: down $idn A, up $iup A, delay $id A" }
+    if {$idn <= 0 || $iup <= 0} { return -code error "noise: the pump's sources are not on: down $idn A, up $iup A" }
     lassign [noise::read_spectrum [file join $dir pump_sdn.nsd]] freq psd_units
     lassign [noise::read_spectrum [file join $dir pump_sup.nsd]] freq psd_up
-    lassign [noise::read_spectrum [file join $dir pump_sdr.nsd]] freq psd_delay
 
-    # The timing: one comparison of pfddac.
-    set tim [noise::pfd_timing $header $netlist $dir $icode $vcp [dict create vbn $bv(vbn) vbp $bv(vbp) vbd $bv(vbd)] cpu]
+    # The reset delay (dn to nad, the stages copied from the netlist's pfd) and the timing: one
+    # comparison of pfddac gives the up pulse, the delay and each stage's transition time.
+    set chain [noise::delay_chain $netlist pfd dn nad]
+    set tim [noise::pfd_timing $header $netlist $dir $icode $vcp [dict create vbn $bv(vbn) vbp $bv(vbp) vbd $bv(vbd)] cpu $chain]
     set tup [dict get $tim tup]
     set tch [dict get $tim tch]
+    # Each stage at its mid-transition point, as noise::edges takes the retimer's path: its input
+    # at the rail it switches to after dn falls (the first stage's input falls to 0, the next one's
+    # rises to vdd, and so on), its output held at vdd/2: the current that moves the node through
+    # its crossing and that current's noise (the stage's devices with its MOS gate load).
+    set delay_stages {}
+    set rail 0
+    set k 0
+    foreach st $chain {
+        incr k
+        set name "delay_[dict get $st out]"
+        set text "* noise: the reset delay's stage $k ([dict get $st in] to [dict get $st out]) at mid-transition\n[noise::includes $header $netlist {}]"
+        append text "vdd vdd 0 {vdd}\nvin in 0 dc [expr {$rail eq "vdd" ? "{vdd}" : 0}] ac 1\nvout out 0 dc $half\n[noise::stage_lines $st]\nhs sense 0 vout 1\n"
+        append text ".options sparse\n.control\nset wr_singlescale\nop\necho iout = \$&i(vout)\n"
+        append text "[noise::noise_cmd sense vin $fmin $fmax 0 $name.nsd]\n.endc\n.end\n"
+        set log [noise::run $dir $name $text cpu]
+        lassign [noise::read_spectrum [file join $dir $name.nsd]] sfreq spsd
+        set i [expr {abs([noise::echoed $log iout])}]
+        if {$i <= 0} { return -code error "noise: the reset delay's stage $k carries no current at mid-transition" }
+        lappend delay_stages [dict create name $name freq $sfreq psd $spsd i $i tr [lindex [dict get $tim tr] [expr {$k - 1}]]]
+        set rail [expr {$rail eq "vdd" ? 0 : "vdd"}]
+    }
 
-    # The bias's noise moves all three currents together. In lock the net charge is zero:
-    # 16 Iu dt = k Iu Tv + Iup Tup, with the reset delay's charging time tch = C V / Id, so a
-    # relative change of the down units (an), the up source (ap) and the delay current (ad) moves
-    # the lock point by  d(dt) = (Iup / 16 Iu) (Tup (ap - an) - tch ad)  (k = 0). As sums of
-    # currents: d(dt) = tup' / Iup * dIup - tup' / (16 Iu) * dIdn - tch' / Id * dId, where tup' =
-    # Iup Tup / (16 Iu) and tch' = Iup tch / (16 Iu): three CCVS in series give that sum, in seconds.
+    # The bias's noise moves the units' and the up source's currents together. In lock the net
+    # charge is zero: 16 Iu dt = k Iu Tv + Iup Tup, so a relative change of the down units (an) and
+    # of the up source (ap) moves the lock point by  d(dt) = (Iup / 16 Iu) Tup (ap - an)  (k = 0);
+    # the up pulse's width (the static chain) follows no bias line. As sums of currents:
+    # d(dt) = tup' / Iup * dIup - tup' / (16 Iu) * dIdn, where tup' = Iup Tup / (16 Iu): two CCVS in
+    # series give that sum, in seconds.
     set ratio [expr {$iup / $idn}]
     set a [expr {$ratio * $tup / $iup}]
     set b [expr {$ratio * $tup / $idn}]
-    set c [expr {$ratio * $tch / $id}]
     set text "* noise: the bias cell's noise as a move of the lock point\n[noise::includes $header $netlist {}]"
     append text "vdd vdd 0 {vdd}\nxbias [join $ic] vbn vbp vbd vdd 0 bias\n"
-    append text "vdn cpd 0 dc $vcp\nvup cpu 0 dc $vcp\nvdr dr 0 dc [expr {$vdd / 2}]\nvac acin 0 dc 0 ac 1\nrac acin 0 1k noisy=0\n"
+    append text "vdn cpd 0 dc $vcp\nvup cpu 0 dc $vcp\nvac acin 0 dc 0 ac 1\nrac acin 0 1k noisy=0\n"
     for {set i 0} {$i < 16} {incr i} { append text "xu$i vdd vdd vdd vbn cpd vdd 0 dac_unit\n" }
     append text "xup 0 vbp cpu vdd 0 up_src\n"
-    append text "nd5 ds [string map {gd vbd} [dict get $g5map $g5]] vdd vdd $d5\nnd6 dr 0 ds vdd $d6\n"
     # The sources' own devices are noisy here too; their own noise is measured above and taken
-    # out in model/noise.py by subtraction (this output holds both).
-    append text "h1 s1 0 vup [format %.6e $a]\nh2 s2 s1 vdn [format %.6e $b]\nh3 s3 s2 vdr [format %.6e [expr {-$c}]]\n"
+    # out by subtraction (this output holds both).
+    append text "h1 s1 0 vup [format %.6e $a]\nh2 s2 s1 vdn [format %.6e $b]\n"
     append text ".options sparse\n.control\nset wr_singlescale\n"
-    # s3: the whole move; s2: without the delay's share (a width that did not follow the bias).
-    append text "[noise::noise_cmd s3 vac $fmin $fmax 0 pump_bias.nsd]\n"
-    append text "[noise::noise_cmd s2 vac $fmin $fmax 1 pump_bias_pump.nsd]\n.endc\n.end\n"
+    append text "[noise::noise_cmd s2 vac $fmin $fmax 0 pump_bias.nsd]\n.endc\n.end\n"
     noise::run $dir pump_bias $text cpu
     lassign [noise::read_spectrum [file join $dir pump_bias.nsd]] freq psd_all
-    lassign [noise::read_spectrum [file join $dir pump_bias_pump.nsd]] freq psd_pump_all
     # The sources' own share of that sum, from their own spectra above.
     set psd_bias {}
-    set psd_bias_pump {}
-    foreach p $psd_all pp $psd_pump_all u $psd_units q $psd_up d $psd_delay {
-        set own [expr {$a * $a * $q + $b * $b * $u}]
-        lappend psd_bias [expr {max($p - $own - $c * $c * $d, 0.0)}]
-        lappend psd_bias_pump [expr {max($pp - $own, 0.0)}]
+    foreach p $psd_all u $psd_units q $psd_up {
+        lappend psd_bias [expr {max($p - $a * $a * $q - $b * $b * $u, 0.0)}]
     }
-    return [dict create freq $freq iu [expr {$idn / 16.0}] iup $iup id $id psd_units $psd_units \
-        psd_up $psd_up psd_delay $psd_delay psd_bias $psd_bias psd_bias_all $psd_all psd_bias_pump $psd_bias_pump \
+    return [dict create freq $freq iu [expr {$idn / 16.0}] iup $iup psd_units $psd_units \
+        psd_up $psd_up delay_stages $delay_stages psd_bias $psd_bias psd_bias_all $psd_all \
         tup $tup tch $tch vbn $bv(vbn) vbp $bv(vbp) vbd $bv(vbd) cpu_s $cpu]
 }
 
 # One comparison of pfddac at k = 0: ref, phi0 and phi1 from sources through 1 kohm with 20 ps
-# edges (Tv = 250 ps), t_ref - t_phi0 = 450 ps, cp held at vcp. Returns tup (the up pulse's
-# width at vdd/2) and tch (from the fall of dn, the reset delay's start, to the rise of its
-# charged node dr through vdd/2).
-proc noise::pfd_timing {header netlist dir icode vcp bias cpuvar} {
+# edges (Tv = 250 ps), t_ref - t_phi0 = 450 ps, cp held at vcp. CHAIN: the reset delay's stages
+# (noise::delay_chain). Returns tup (the up pulse's width at vdd/2), tch (the delay: from the fall
+# of dn, the delay's start, to its last stage's output through vdd/2) and tr (each stage's output's
+# transition time, 20 % to 80 % of vdd, in the chain's order: the transition that follows dn's
+# fall).
+proc noise::pfd_timing {header netlist dir icode vcp bias cpuvar chain} {
     upvar 1 $cpuvar cpu
     set vdd [deck::header_vdd $header]
     set tr 3.0e-9
@@ -841,24 +909,43 @@ proc noise::pfd_timing {header netlist dir icode vcp bias cpuvar} {
     for {set i 0} {$i < 16} {incr i} { lappend ks 0 }
     append text "xp ref phi0 phi1 [join $ks] vbn vbp vbd cp bb vdd 0 pfddac\nvcp cp 0 $vcp\ncbb bb 0 0.5f\n"
     append text ".ic v(vdd)=$vdd v(cp)=$vcp v(xp.up)=0 v(xp.xpfd.upn)=$vdd v(xp.xpfd.q0)=0 v(xp.xpfd.q0b)=$vdd v(xp.xpfd.q1)=0 v(xp.xpfd.q1b)=$vdd\n"
+    set first [dict get [lindex $chain 0] in]
+    set nodes [list v(xp.up) v(xp.xpfd.$first)]
+    foreach st $chain { lappend nodes v(xp.xpfd.[dict get $st out]) }
     append text ".options method=trap\n.tran 0.5p 5n 0 1p uic\n.control\nset wr_singlescale\nset wr_vecnames\nrun\n"
-    append text "wrdata pfd_timing.dat v(xp.up) v(xp.xpfd.dn) v(xp.xpfd.dr)\n.endc\n.end\n"
+    append text "wrdata pfd_timing.dat [join $nodes]\n.endc\n.end\n"
     noise::run $dir pfd_timing $text cpu
     set wave [measure::read_wrdata [file join $dir pfd_timing.dat]]
     set t [dict get $wave time]
     set half [expr {$vdd / 2}]
     set up_r [measure::crossings $t [dict get $wave v(xp.up)] $half rise]
     set up_f [measure::crossings $t [dict get $wave v(xp.up)] $half fall]
-    set dn_f [measure::crossings $t [dict get $wave v(xp.xpfd.dn)] $half fall]
-    set dr_r [measure::crossings $t [dict get $wave v(xp.xpfd.dr)] $half rise]
+    set dn_f [measure::crossings $t [dict get $wave v(xp.xpfd.$first)] $half fall]
     set r [measure::in_window $up_r [expr {$tr - 0.1e-9}] [expr {$tr + 0.5e-9}]]
     if {[llength $r] != 1} { return -code error "noise: the up pulse did not rise once after the reference edge" }
     set f [lindex [measure::in_window $up_f [lindex $r 0] 5e-9] 0]
     set d [lindex [measure::in_window $dn_f [lindex $r 0] 5e-9] 0]
     if {$f eq "" || $d eq ""} { return -code error "noise: the up pulse or the reset delay did not end" }
-    set c [lindex [measure::in_window $dr_r $d 5e-9] 0]
-    if {$c eq ""} { return -code error "noise: the reset delay's node did not rise" }
-    return [dict create tup [expr {$f - [lindex $r 0]}] tch [expr {$c - $d}]]
+    # Each stage's transition after dn's fall: the stages alternate, the first rising. Its 20 %
+    # to 80 % time: the first crossing of the far level after the previous node's mid-crossing ends
+    # it, the last crossing of the near level before that starts it.
+    set trs {}
+    set edge rise
+    set prev $d
+    foreach st $chain {
+        set v [dict get $wave v(xp.xpfd.[dict get $st out])]
+        set mid [lindex [measure::in_window [measure::crossings $t $v $half $edge] $prev 5e-9] 0]
+        set lo [measure::crossings $t $v [expr {0.2 * $vdd}] $edge]
+        set hi [measure::crossings $t $v [expr {0.8 * $vdd}] $edge]
+        set b [lindex [measure::in_window [expr {$edge eq "rise" ? $hi : $lo}] $prev 5e-9] 0]
+        set a ""
+        if {$b ne ""} { set a [lindex [measure::in_window [expr {$edge eq "rise" ? $lo : $hi}] 0.0 $b] end] }
+        if {$mid eq "" || $a eq "" || $b eq "" || $b <= $a} { return -code error "noise: the reset delay's node [dict get $st out] made no $edge after dn fell" }
+        lappend trs [expr {$b - $a}]
+        set prev $mid
+        set edge [expr {$edge eq "rise" ? "fall" : "rise"}]
+    }
+    return [dict create tup [expr {$f - [lindex $r 0]}] tch [expr {$prev - $d}] tr $trs]
 }
 
 # Edge sources: each a node at its mid-transition point. The blocks' switching nodes on the path

@@ -27,7 +27,9 @@ set pu [dict get $m pump]
 set isf [dict get $m isf]
 puts "# channel $frac: band [dict get $m band], icode [dict get $m icode], vctrl [dict get $m vctrl] V, ring [format %.6f [expr {[dict get $m f_ring] / 1e9}]] GHz, Kv [format %.3f [expr {[dict get $m kv_hz_per_v] / 1e9}]] GHz/V"
 puts "# isf: [llength [dict get $isf h]] kicks of [format %.2g [dict get $isf dq]] C, f0 [format %.6f [expr {[dict get $isf f0] / 1e9}]] GHz, edge-fit residual [format %.1f [expr {[dict get $isf fit_rms] * 1e15}]] fs, [format %.1f [dict get $isf sim_ns]] ns"
-puts "# pump: Iu [format %.3f [expr {[dict get $pu iu] * 1e6}]] uA, Iup [format %.2f [expr {[dict get $pu iup] * 1e6}]] uA, reset delay [format %.3f [expr {[dict get $pu id] * 1e6}]] uA, Tup [format %.1f [expr {[dict get $pu tup] * 1e12}]] ps, charging [format %.1f [expr {[dict get $pu tch] * 1e12}]] ps"
+set ds [dict get $pu delay_stages]
+set is [lmap s $ds {expr {[dict get $s i] * 1e6}}]
+puts "# pump: Iu [format %.3f [expr {[dict get $pu iu] * 1e6}]] uA, Iup [format %.2f [expr {[dict get $pu iup] * 1e6}]] uA, Tup [format %.1f [expr {[dict get $pu tup] * 1e12}]] ps, reset delay [llength $ds] stages [format %.1f [expr {[dict get $pu tch] * 1e12}]] ps (stage currents at mid-transition [format %.1f [tcl::mathfunc::min {*}$is]] to [format %.1f [tcl::mathfunc::max {*}$is]] uA)"
 dict for {name c} [dict get $m costs] { puts [format "# %-10s cpu_s = %.1f" $name $c] }
 puts [format "cpu_s = %.1f" [dict get $m cpu_s]]
 puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $t0) / 1000.0}]]
