@@ -21,6 +21,23 @@
 # stopped at 2 ps on 'Timestep too small' (an icode source's branch) with the cell of commit
 # f723b99 and with the meshes, and die.tcl then goes to uic; -op gmin runs it (2026-12-21). A
 # first try of uic gets only the schedule's own settling comparisons (not uic's).
+# The stops at tt with the pfd alone drawn (seeds 9 and 29 'Timestep too small' at an icode
+# source's branch, seeds 19 and 22 crawling near 16.5 ns; the run of 2026-12-21 10:50 UTC), taken
+# apart on that run's decks (scratch copies, one deck at a time, 12:06 to 12:59 UTC):
+#  - not the MOS gate loads: with the 26 loads as 2 fF capacitors seed 9 stops at 1.03 ps (vic2's
+#    branch) and seed 19 at 2.168 ns (vic3's), as with the loads (0.73 ps, vic3). The singular
+#    matrix at a load's internal drain node comes in the operating point's gmin stepping only (the
+#    kit's rgeomod = 0 with rshs = rshd = 0 puts 1 mohm between the drain and its internal node; the
+#    load's channel sits at Vds = 0 and carries no current); pmos loads on alternate stages and
+#    pmos loads on every stage report it too, 2 fF capacitors do not.
+#  - seed 19's crawl: the step falls from 5 ps to 1.2 fs at 16.525 ns in a quiet interval (no node
+#    switching) and then takes 4571 points within 8 fs; there the branch currents of vic3 and vic2
+#    (the icode sources straight on the bias's gates, some 1.6 pA of gate current at tt) vary by
+#    0.34 and 0.25 pA from point to point (0.15 and 0.04 pA before), against ngspice's abstol of
+#    1 pA. With each icode bit through 1 kohm from its source (as the charge deck drives them) the
+#    same deck ran past that point to 17.5 ns in 4242 points, and seed 9 ran to its end (Tup 432.7
+#    ps, 513 s of one core), but seed 9 still crawled at 0 to 1 ns, 2.166 ns and 16 ns with the
+#    icode branches quiet (under 0.05 pA): that cause not found.
 # The nominal die's deck also measures the reset pulse at every comparison: rst's width through
 # vdd/2 and the time from rst's rise to q0, q1 and up falling through vdd/2, printed as a 'reset'
 # line (the width, the margin of rst's fall after the last flop's, each comparison's three lags).
@@ -33,9 +50,10 @@
 #
 # Usage (in the project's root, after `make netlist spiceinit`):
 #   tclsh benches/dev/pfd_dies.tcl CORNER DIR ?-pfd_only 0|1? ?-seeds "1 .. 30"? ?-jobs 3?
-#       ?-icode I? ?-vcp V? ?-op src|gmin|uic? ?-cells DIR?
+#       ?-icode I? ?-vcp V? ?-op src|gmin|uic? ?-cells DIR? ?-icode_r R?
 # (-seeds "" runs the nominal die alone; -jobs at most 3; -cells: the folder of the leaf cells'
-# netlists, build/xschem unless given.)
+# netlists, build/xschem unless given; -icode_r: each icode bit through R ohm from its source, 0
+# (none, the die table's deck) unless given.)
 set root [pwd]
 foreach f {scripts/corners.tcl benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/die.tcl} {
     if {![file isfile [file join $root $f]]} { puts stderr "pfd_dies: no $f under $root: run in the project's root"; exit 1 }
@@ -47,13 +65,14 @@ lassign $argv corner dir
 if {[catch {corner $corner} c]} { fail $c }
 set seeds {}
 for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
-set o [dict create -pfd_only 0 -seeds $seeds -jobs 3 -icode [dict get {tt 6 ss 4 ff 7} $corner] -vcp "" -cells [file join $root build xschem] -op src]
+set o [dict create -pfd_only 0 -seeds $seeds -jobs 3 -icode [dict get {tt 6 ss 4 ff 7} $corner] -vcp "" -cells [file join $root build xschem] -op src -icode_r 0]
 foreach {k v} [lrange $argv 2 end] {
     if {![dict exists $o $k]} { fail "unknown option $k" }
     dict set o $k $v
 }
 # the operating point's method of the first try (die::op: src, gmin or uic)
 set die::op [dict get $o -op]
+set icode_r [dict get $o -icode_r]
 if {[dict get $o -jobs] > 3} { fail "at most 3 decks at once" }
 if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $root build spice] }
 set dir [file normalize $dir]
@@ -119,6 +138,12 @@ if {[dict get $o -pfd_only]} {
 rename die::deck die::deck_plain
 proc die::deck {header netlist seed draws icode vcp bias_ic comps opts} {
     set text [die::deck_plain $header $netlist $seed $draws $icode $vcp $bias_ic $comps $opts]
+    # -icode_r R: each icode bit through R ohm from its source
+    if {$::icode_r > 0} {
+        foreach b {0 1 2 3} {
+            set text [regsub -line "^vic$b icode$b 0 (.*)\$" $text "vic$b icode${b}_s 0 \\1\nric$b icode${b}_s icode$b $::icode_r"]
+        }
+    }
     if {$seed != 0} { return $text }
     set m ""
     for {set n 0} {$n < [llength $comps]} {incr n} {
