@@ -51,8 +51,8 @@ draws the stand-alone run's first-order stand-in under build/noise/, not this pi
 | ring replica | `noise::replica`: .noise of vbp from vco_bias, vctrl held | vbp's gain from the ISF and each bias point's conductance to vbp |
 | filter | `noise::filter`: .noise of vctrl from lpf, cp fed through 1 Gohm | the measured ring gain, Kv / f |
 | pump units, up source | `noise::pump`: .noise of the sixteen dac_unit and the up_src at their on-state, gates held | current noise times conduction time over the pump's gain (16 Iu); white part over the window, low-frequency part held through it |
-| reset delay | the same deck: pfd's Nd5 (with its switch Nd6) charging its node at vdd/2; its charging time and the up pulse from one pfddac transient | the same formula through the width of the up pulse |
-| bias | `noise::pump`: one .noise of the move of the lock point that the bias cell's noise makes through all three currents (units, up source, reset delay) | taken as it is (s^2/Hz) |
+| reset delay | `noise::pump`: the chain of static stages from dn to nad (traced in the netlist's pfd, each stage's devices copied from it), each stage's output at mid-transition as the edges are taken (input at the rail it switches to, output held at vdd/2: its current and noise); each node's 20-80 % time, the delay and the up pulse from one pfddac transient | each stage as a logic edge, summed, through the width of the up pulse (Iup / 16 Iu); a pump measured on a starved stage (psd_delay, id, tch) is still read as its device's charge over its charging time |
+| bias | `noise::pump`: one .noise of the move of the lock point that the bias cell's noise makes through the units and the up source (the chain follows no bias line) | taken as it is (s^2/Hz) |
 | reference buffer, retimer | `noise::edges`: each switching node at mid-transition, its noise and current, and its 20-80 % time from a transient with loads | edge jitter once a reference period; the retimer weighted for the share of units that each of phi0 and phi1 times |
 | divider | the same, mmd_negff's output stage | none: the retimer samples div on the VCO's edge; 0.12 ps rms an edge against a margin of more than 56 ps |
 | reference | not measured: a stated profile, -155 dBc/Hz floor and -135 dBc/Hz at 10 kHz falling as 1/f (a crystal-class 250 MHz source, an assumption) | |
