@@ -12,30 +12,34 @@ set t_ref 4000.0
 create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]] [get_ports clk_ref]
 
 # clk_div: phi0, the divider edge retimed to the VCO (the retimer's first flop), at the
-# reference's rate in lock. The loop holds phi0 ahead of the reference edge by its lock offset:
-# the loop bench's lock_offset_ps, 516.5 (ff) to 566.0 ps (ss) over the corners on the pfd cell
-# as drawn now (its runs of 2026-12-20 at 0.15 fF: ff and tt on a scratch copy of the design,
-# ss in a development run, 13:26 UTC; tt 549.3 ps). A comparison's own timing moves phi0 earlier
-# by tau VCO periods, tau the accumulator's residue less the DAC-gain trim's dither phase
-# (rtl/dac_trim.sv): at N >= 14 the dither's phase w_n - 2 w_n-1 + w_n-2 lies within +-2
-# periods, so tau runs from -2 to 3, at Tv <= 285.7 ps (3.5 GHz and up): phi0 leads by -54.9
-# to 1423.1 ps; below N = 14 the first-order phase lies within +-1 period, tau from -1 to 2 at
-# Tv <= 333.3 ps: 183.2 to 1232.7 ps. The edge is placed at the mean of the whole range,
-# (-54.9 + 1423.1) / 2 = 684 ps ahead, and the spread of +-740 ps about it is this clock's
-# uncertainty against clk_ref (below). phi0 is high
+# reference's rate in lock. The loop holds phi0 ahead of the reference edge by the die's lock
+# point L0 = (Iup / 16 Iu) x Tup. The budgets below take L0 at three sigma of a whole die's
+# mismatch, every corner: with the pfd's reset delay and bb's replica as static chains (the pfd
+# cell), the pfd_dies driver's 30 seeds with every device of the pump and the pfd drawn
+# (schematic, 2026-12-21 UTC) gave L0 482.1 +- 37.2 ps at tt, 544.4 +- 35.1 at ss and 485.4 +-
+# 44.8 at ff (nominal, one sigma), so L0 lies within 351.0 ps (ff, -3 sigma) to 649.7 ps (ss,
+# +3 sigma); the step bench's die table prints each run's L0 over its 30 dies beside it. A
+# comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's residue
+# less the DAC-gain trim's dither phase (rtl/dac_trim.sv): at N >= 14 the dither's phase
+# w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at Tv <= 285.7 ps
+# (3.5 GHz and up): phi0 leads by 351.0 - 571.4 = -220.4 to 649.7 + 857.1 = 1506.8 ps; below
+# N = 14 the first-order phase lies within +-1 period, tau from -1 to 2 at Tv <= 333.3 ps: 17.7
+# to 1316.4 ps. The edge is placed at the mean of the whole range, (-220.4 + 1506.8) / 2 =
+# 643.2 ps ahead, and the spread of +-863.6 ps about it is this clock's uncertainty against
+# clk_ref (below). phi0 is high
 # for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
 # search, a channel hop) the two clocks keep no phase: the divider count crosses through a
 # Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
 # calibration fraction) is at worst taken a cycle late.
-set phi0_lead 684.0
+set phi0_lead 643.2
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
 # Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
-# far less in lock), and between the two clocks the phase spread above (740 ps) besides.
+# far less in lock), and between the two clocks the phase spread above (863.6 ps) besides.
 set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
-set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 760
-set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 760
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 884
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 884
 set_clock_transition 20 [get_clocks {clk_ref clk_div}]
 
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
@@ -74,15 +78,16 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 
 # ---------------------------------------------------------------- outputs to the core
 # k, band, icode, hold and fast change on the reference's falling edge and must settle before
-# the next comparison: phi0 comes up to 1423 ps ahead of the reference edge (above), and the
-# core's drvi inverter and the unit's switch take 100 ps more (spice/pfddac.sp: k changes while
-# no unit conducts), so they are required 1524 ps before the rising edge. They may not change
-# until the comparison's units have stopped: the reset comes Tup after the later of the
-# reference and phi1 (Tup 535 ps at ss, the pfd cell as drawn now; phi1 up to 55 + 286 = 341 ps
-# after the reference when the dither puts phi0 after it), so 900 ps after the reference edge.
+# the next comparison: phi0 comes up to 1506.8 ps ahead of the reference edge (above, L0 at
+# three sigma), and the core's drvi inverter and the unit's switch take 100 ps more
+# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1607 ps before the
+# rising edge. They may not change until the comparison's units have stopped: the reset comes
+# Tup after the later of the reference and phi1 (Tup at most 514.8 ps, ss at three sigma: the
+# pfd_dies driver's 487.9 +- 8.95 ps; phi1 up to 220.4 + 285.7 = 506.1 ps after the reference
+# when the dither puts phi0 after it), so 1021 ps after the reference edge.
 set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
-set_output_delay -clock clk_ref -max 1524 $core_ref_outputs
-set_output_delay -clock clk_ref -min -900 $core_ref_outputs
+set_output_delay -clock clk_ref -max 1607 $core_ref_outputs
+set_output_delay -clock clk_ref -min -1021 $core_ref_outputs
 
 # ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
 # points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the

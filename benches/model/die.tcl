@@ -505,8 +505,14 @@ proc die::deck {header netlist seed draws icode vcp bias_ic comps opts} {
     for {set u 0} {$u < 16} {incr u} { append out "Xu$u dn0 dn1 k$u vbn cp vdd vss dac_unit_d$u\n" }
     append out "Xup upb vbp cp vdd vss up_src_d\n.ends pfddac_d\n"
     append out "vdd vdd 0 {vdd}\nvss vss 0 0\n"
-    # icode is static: each bit straight from its source
-    foreach b {0 1 2 3} { append out "vic$b icode$b 0 [expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]\n" }
+    # icode is static: each bit from its source through 1 kohm, as the charge deck drives the
+    # icode pins. A bit straight from its source carries the gates' picoamperes as the source's
+    # branch current, which at tt jitters by some 0.34 pA a point against ngspice's 1 pA abstol
+    # and stalled die decks of the pfd's static chains (docs/failures/pfd-die-mismatch.md,
+    # section 4); the resistor takes that current as a node voltage of nanovolts.
+    foreach b {0 1 2 3} {
+        append out "vic$b icode${b}_s 0 [expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]\nric$b icode${b}_s icode$b 1k\n"
+    }
     append out "Xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias_d\n"
     append out "Xp ref phi0 phi1 [lrepeat 16 vss] vbn vbp vbd cp bb vdd vss pfddac_d\nvcp cp 0 $vcp\ncbb bb 0 0.5f\n"
     # ref: the charge deck's clock
