@@ -266,12 +266,8 @@ if {[loopdeck::cosim_kind $ctx] eq "ctrl"} {
     # The logic's flags as it held them at the end, and its static codes at the core's pins: the
     # band and icode must be the preset's, and hold 0, through the whole window.
     set tend [lindex $times end]
-    foreach {col want} [list bandc [dict get $p band] icodec [dict get $p icode] holdc 0] {
-        foreach t [list $w_start [expr {($w_start + $w_stop) / 2}] $tend] {
-            set got [deck::sample_at $times [dict get $wave $col] $t]
-            if {abs($got - $want) > 0.1} { error "the logic's $col at the core's pins was [format %.3f $got] at $t s, not $want" }
-        }
-    }
+    set off [loopdeck::code_departures [loopdeck::pin_codes $ctx $p $times $wave [list $w_start [expr {($w_start + $w_stop) / 2}] $tend]]]
+    if {[llength $off]} { error [join $off "; "] }
     puts "locked = [expr {round([deck::sample_at $times [dict get $wave locked] $tend])}]"
     puts "cal_failed = [expr {round([deck::sample_at $times [dict get $wave cal_failed] $tend])}]"
 }

@@ -126,15 +126,7 @@ if {[catch {
     set cpu [expr {[dict get $p cpu_s] + [dict get $run cpu_s]}]
     # The logic's static codes at the core's pins at the window's start, middle and end (with
     # rtl/loop_cosim.sv they stand on the rails at the preset's, and are not read).
-    set codes {}
-    if {[loopdeck::cosim_kind $ctx] eq "ctrl"} {
-        foreach {col want} [list bandc [dict get $p band] icodec [dict get $p icode] holdc 0] {
-            if {![dict exists $wave $col]} { error "the run wrote no $col" }
-            foreach t [list $wa [expr {($wa + $wb) / 2.0}] $wb] {
-                lappend codes [list [string range $col 0 end-1] $t [deck::sample_at $times [dict get $wave $col] $t] $want]
-            }
-        }
-    }
+    set codes [loopdeck::pin_codes $ctx $p $times $wave [list $wa [expr {($wa + $wb) / 2.0}] $wb]]
     set unlocked [power::lock_failure $ppm $lock_ppm_max $codes]
 } said]} { fail $said }
 if {$unlocked ne ""} {

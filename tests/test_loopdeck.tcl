@@ -709,6 +709,37 @@ test context-garbled {a channel that is no number, out of 12 to 24, or a header 
         [catch {loopdeck::context -header $hdr -netlist [file join $tmp no_such.spice] -dir $d -frac 16.125 -root $root}]
 } -result {1 1 1 1}
 
+# ---------------------------------------------------------------------------------------------
+# pin_codes and code_departures: the logic's static codes at the core's pins (the loop and power
+# benches' check). A ctx whose root holds rtl/ctrl_cosim.sv co-simulates the whole logic.
+set pcroot [file join $tmp pcroot]
+file mkdir [file join $pcroot rtl]
+set f [open [file join $pcroot rtl ctrl_cosim.sv] w]; close $f
+set pcctx [dict create root $pcroot]
+set pcp [dict create band 6 icode 4]
+# band holds 6 until 2 ns, then falls to 5 (0.7 V rails read as codes); icode 4; hold 0
+set pcwave [dict create bandc {6 6 5 5} icodec {4 4 4 4} holdc {0 0 0 0}]
+set pctimes {0 2e-9 2.1e-9 4e-9}
+test pincodes-1 {the codes at each time, against the preset's, in the order band, icode, hold} -body {
+    loopdeck::pin_codes $pcctx $pcp $pctimes $pcwave {1e-9 3e-9}
+} -result {{band 1e-9 6.0 6} {band 3e-9 5.0 6} {icode 1e-9 4.0 4} {icode 3e-9 4.0 4} {hold 1e-9 0.0 0} {hold 3e-9 0.0 0}}
+test pincodes-2 {a band that left the preset's is named with its time; one that held is not} -body {
+    set off [loopdeck::code_departures [loopdeck::pin_codes $pcctx $pcp $pctimes $pcwave {1e-9 3e-9}]]
+    list [llength $off] [string match "the logic's band at the core's pins read 5.000 at 3.00 ns, not the preset's 6" [lindex $off 0]] \
+        [llength [loopdeck::code_departures [loopdeck::pin_codes $pcctx $pcp $pctimes $pcwave {0.5e-9 1e-9}]]]
+} -result {1 1 0}
+test pincodes-3 {0.09 off is the preset's, 0.11 off is not, above or below} -body {
+    list [llength [loopdeck::code_departures {{icode 0 4.09 4} {icode 0 3.91 4}}]] \
+        [llength [loopdeck::code_departures {{icode 0 4.11 4} {icode 0 3.89 4}}]]
+} -result {0 2}
+test pincodes-4 {a missing column or a garbled sample fails} -body {
+    list [catch {loopdeck::pin_codes $pcctx $pcp $pctimes [dict remove $pcwave holdc] {1e-9}}] \
+        [catch {loopdeck::code_departures {{band 1e-9 x 6}}}] [catch {loopdeck::code_departures {{band 6 6}}}]
+} -result {1 1 1}
+test pincodes-5 {a deck of rtl/loop_cosim.sv has no codes to read} -body {
+    loopdeck::pin_codes [dict create root [file join $tmp nocosim]] $pcp $pctimes {} {1e-9}
+} -result {}
+
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)

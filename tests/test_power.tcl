@@ -3,6 +3,8 @@
 # means, the sign of a supply's current, a factor of 2, whether a window is locked, and missing or
 # garbled inputs, which must fail. Run: tclsh tests/test_power.tcl   (exits 1 on any failed check)
 
+source [file join [file dirname [info script]] .. benches lib deck.tcl]
+source [file join [file dirname [info script]] .. benches lib loopdeck.tcl]
 source [file join [file dirname [info script]] .. benches power measure.tcl]
 source [file join [file dirname [info script]] .. benches power deck.tcl]
 

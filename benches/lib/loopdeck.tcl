@@ -97,6 +97,16 @@
 #   wrdata dict) cpu_s stats (time points, accepted and rejected steps, iterations, as the log
 #   gives them). Fails when the run stops short of its end.
 #
+# loopdeck::pin_codes ctx preset times wave tlist
+#   The logic's static codes at the core's pins (the wave's columns bandc, icodec and holdc) at
+#   each time of TLIST: a list of {name t got want}, want the preset's band and icode and hold 0;
+#   empty when the deck co-simulates rtl/loop_cosim.sv (the codes stand on the rails). Fails on a
+#   missing column.
+#
+# loopdeck::code_departures codes
+#   The samples of CODES ({name t got want} each) that stand more than 0.1 from their want, as
+#   sentences; empty when every code is the preset's. Fails on a garbled sample.
+#
 # loopdeck::phase_step ctx ?-step S? ?-settle N? ?-periods M? ?-preset P? ?-frac F? ?-name D?
 #   P: a preset dict of loopdeck::preset for this corner and channel (default: the preset is run);
 #   F: another channel than the context's (the preset is then run for it).
@@ -942,6 +952,35 @@ proc loopdeck::charge_law {times cur comparisons tv tref {outlier 2e-15}} {
 # rails), for a tree without the first.
 proc loopdeck::cosim_kind {ctx} {
     return [expr {[file exists [file join [dict get $ctx root] rtl ctrl_cosim.sv]] ? "ctrl" : "loop"}]
+}
+
+# The logic's band, icode and hold at the core's pins at the times TLIST (see the header).
+proc loopdeck::pin_codes {ctx p times wave tlist} {
+    if {[loopdeck::cosim_kind $ctx] ne "ctrl"} { return {} }
+    set codes {}
+    foreach {col want} [list bandc [dict get $p band] icodec [dict get $p icode] holdc 0] {
+        if {![dict exists $wave $col]} { return -code error "loopdeck: the run wrote no $col" }
+        foreach t $tlist {
+            lappend codes [list [string range $col 0 end-1] $t [deck::sample_at $times [dict get $wave $col] $t] $want]
+        }
+    }
+    return $codes
+}
+
+# The code samples off their want by more than 0.1, as sentences (see the header).
+proc loopdeck::code_departures {codes} {
+    set said {}
+    foreach c $codes {
+        if {[llength $c] != 4} { return -code error "loopdeck: a code's check is {name t got want}, not '$c'" }
+        lassign $c name t got want
+        foreach v [list $t $got $want] {
+            if {![string is double -strict $v]} { return -code error "loopdeck: the $name sample '$c' is not numbers" }
+        }
+        if {abs($got - $want) > 0.1} {
+            lappend said "the logic's $name at the core's pins read [format %.3f $got] at [format %.2f [expr {$t * 1e9}]] ns, not the preset's $want"
+        }
+    }
+    return $said
 }
 
 proc loopdeck::compile {ctx p} {

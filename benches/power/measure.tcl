@@ -94,7 +94,8 @@ proc power::running_mean {times current vdd t0 tref periods} {
 # Whether the window was that of a locked loop. PPM: the window's mean frequency error
 # (lock_ppm_window); PPM_MAX its bound; CODES: the logic's static codes at the core's pins, a list
 # of {name t got want} (a sample GOT of the code NAME at time T against the preset's WANT; a code
-# reads as a number, within 0.1 of a whole one). Returns "" when the window is locked, and else
+# reads as a number, within 0.1 of a whole one: loopdeck::code_departures, benches/lib/loopdeck.tcl,
+# which the loop bench's check takes too). Returns "" when the window is locked, and else
 # what is not, naming the figure or the code; fails on a PPM, bound or sample that is no number.
 proc power::lock_failure {ppm ppm_max codes} {
     foreach {name v} [list lock_ppm_window $ppm bound $ppm_max] {
@@ -105,15 +106,6 @@ proc power::lock_failure {ppm ppm_max codes} {
     if {$ppm < 0 || $ppm > $ppm_max} {
         lappend said "lock_ppm_window [format %.2f $ppm] is beyond the [format %g $ppm_max] ppm of a locked window"
     }
-    foreach c $codes {
-        if {[llength $c] != 4} { return -code error "power: a code's check is {name t got want}, not '$c'" }
-        lassign $c name t got want
-        foreach v [list $t $got $want] {
-            if {![string is double -strict $v]} { return -code error "power: the $name sample '$c' is not numbers" }
-        }
-        if {abs($got - $want) > 0.1} {
-            lappend said "the logic's $name at the core's pins read [format %.3f $got] at [format %.2f [expr {$t * 1e9}]] ns, not the preset's $want"
-        }
-    }
+    lappend said {*}[loopdeck::code_departures $codes]
     return [join $said "; "]
 }
