@@ -406,3 +406,30 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   mid-transition as noise::edges takes an edge): at tt its share of the jitter estimate 0.176 ps
   against the starved stage's 1.812 ps in W11, the bias's 0.195 against 1.115 ps (its delay share
   gone), on W11's transfers and dither (indicative; the model bench was not run on the chains).
+
+## 5. The twelve-stage chain's lock point is too early for the charge law at 16+1/8 (2026-12-21)
+
+- Run: the model bench at each corner on the twelve- and fourteen-stage chains of section 4 (the
+  cells of commit ff78ba6: that pfd, the die decks' icode through 1 kohm, the pump of W12; `signoff
+  sim signoff/deltatile.toml model --corner C --out DIR` in a development worktree, 16:42 to 17:04
+  UTC, the three corners at once; schematic, the model fitted to it).
+- Seen: at tt the jitter estimate 4.0769 ps, over jitter_stretch's 4 ps (W12: 3.9420): the reset
+  delay's share fell as section 4 foresaw (0.1766 ps against 1.8123) and the bias's (0.1956
+  against 1.1153), but the dither's rose from 2.0735 to 3.1433 ps (the model's time domain 0.2211
+  ps without the dither, 3.1511 with it). frac_spur -40.448 dBc at tt (seed 30, word 0.9766;
+  W12 -48.833), -38.472 at ss (W12 -44.93), -42.909 at ff (W12 -42.78): met against -35 dBc, under
+  the -41 dBc aim at tt and ss. The other rows of the bench as in W12 (bw 4.25 to 7.87 MHz,
+  peaking 0.64 dB at most, settle 876 ns at most, qn_suppression 36.0 dB or more).
+- Cause: the lock point. The nominal die's L0 is 475.9 ps at tt (the charge deck; W12's cell
+  549.3), 540.2 at ss and 488.2 at ff, below two VCO periods at 16+1/8 (498 ps at 4.0 GHz): where
+  the residue and the dither put phi0 less than two periods ahead of the reference, phi1 comes
+  after it, its units conduct nothing, that comparison's charge is not cancelled, and the charge
+  law bends (the trim's bias of docs/failures/logic-trim-lms.md, its last section, and the dies of
+  docs/failures/die-trim-low-lock-point.md). The twelve stages were chosen to keep L0 under the
+  logic's k budget at ss (about 570 ps at 3.5 GHz, where the dither's second order moves phi0 by
+  three periods); the jitter and the spur want it above two periods at the channel on every die.
+- What it leaves: the chain needs some 16 stages (the branch wt-pfd2, commit b835320: L0 625.5,
+  701.0 and 629.1 ps at tt, ss and ff on the nominal die), and that L0 fits the k budget only with
+  the dither's span narrowed where the periods are long: the first order below N = 21 (the
+  cold start of docs/failures/logic-trim-lms.md, its last section) moves phi0 by at most two
+  periods of 333 ps or three of 190 ps. Not in the cells: main keeps the starved delay of W12.
