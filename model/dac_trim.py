@@ -23,8 +23,8 @@ module's header:
                                         at 32 or 993, outside DLO .. DHI = 48 .. 976)
       T    += 2^TS when bb_n and tau_n > T;  T -= 2^TS when not bb_n and tau_n < T
       Z    <- Z + z_(n-1) - (Z >>> ZL)  (Z sums z over lags 2, 3, ... with weight (1 - 2^-ZL)^k)
-  mu = MU0 for the first N0 comparisons of the cold start, MU1 to N1, MU2 to N_COLD; then the
-  cold start is done (done = 1; sat when the word lies outside TRIM_MIN .. TRIM_MAX or W reached
+  mu = MU0 until the cold start has made U0 updates, MU1 until U1, MU2 after (the gear by the
+  count of updates, n_upd before the update); after N_COLD comparisons the cold start is done (done = 1; sat when the word lies outside TRIM_MIN .. TRIM_MAX or W reached
   an end; dp_fail, and the word back to gain_init, when fewer than TRIM_MARGIN updates were made:
   bb was a constant at its threshold), and it tracks on with MU_T; below N = ORD2_N it holds the
   word after the cold start, its dither off.
@@ -45,7 +45,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dac_trim.sv"
 NAMES = ("GAIN_W", "GAIN_FRAC", "WF", "ZL", "TS", "GW", "DS", "DLO", "DHI", "MU0", "MU1", "MU2",
-         "MU_T", "N0", "N1", "N_COLD", "WARM", "TRIM_MARGIN", "TRIM_MIN", "TRIM_MAX", "SEED", "ORD2_N")
+         "MU_T", "U0", "U1", "N_COLD", "WARM", "TRIM_MARGIN", "TRIM_MIN", "TRIM_MAX", "SEED", "ORD2_N")
 M32 = 0xFFFFFFFF
 
 
@@ -59,8 +59,11 @@ def read_parameters(path=RTL):
     out = {n: found[n] for n in NAMES}
     if not 0 < out["SEED"] <= M32:
         raise ValueError(f"{path}: SEED {out['SEED']} is not a nonzero 32-bit word")
-    if not (0 < out["WARM"] < out["N0"] <= out["N1"] <= out["N_COLD"] < (1 << 20)):
-        raise ValueError(f"{path}: the schedule WARM < N0 <= N1 <= N_COLD < 2^20 does not hold")
+    # k counts to N_COLD in 20 bits, n_upd (the gear's count) to 65535 in 16
+    if not (0 < out["WARM"] < out["N_COLD"] < (1 << 20)):
+        raise ValueError(f"{path}: the schedule 0 < WARM < N_COLD < 2^20 does not hold")
+    if not (0 < out["U0"] <= out["U1"] < (1 << 16) and 0 < out["TRIM_MARGIN"] < (1 << 16)):
+        raise ValueError(f"{path}: the gear 0 < U0 <= U1 < 2^16 (and TRIM_MARGIN < 2^16) does not hold")
     if not out["TRIM_MIN"] < out["TRIM_MAX"] < (1 << out["GAIN_W"]):
         raise ValueError(f"{path}: TRIM_MIN {out['TRIM_MIN']} .. TRIM_MAX {out['TRIM_MAX']} is not a range of the word")
     return out
@@ -146,11 +149,12 @@ class DacTrim:
         gate = abs(tau - self.T) < (1 << p["GW"])
         live = p["DLO"] <= self.D <= p["DHI"]
         k = self.k
+        # the gear by the cold start's updates so far (the module's n_upd before this update)
         if self.done:
             mu = p["MU_T"]
-        elif k < p["N0"]:
+        elif self.n_upd < p["U0"]:
             mu = p["MU0"]
-        elif k < p["N1"]:
+        elif self.n_upd < p["U1"]:
             mu = p["MU1"]
         else:
             mu = p["MU2"]

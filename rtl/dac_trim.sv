@@ -15,27 +15,39 @@
 // cancellation gain g (the word times the DAC's own gain; 1 = exact), moves d over the
 // comparisons after it, by the loop's response at each lag.
 //
-// The dither. With a first-order accumulator the residues follow from one another (r_n = r_n-1
-// + F mod 1), so every past residue predicts the present one, on which bb depends directly; at
-// 16+1/64 their pattern also lies inside the loop's bandwidth. The trim therefore adds a dither
-// to the accumulator's input: w_n, the top 16 bits of a xorshift32 generator (fixed seed SEED,
-// one step a comparison), gives the phase phi_n = w_n - 2 w_n-1 + w_n-2 (1/65536 of a VCO
-// period), whose first difference (dth) frac_acc adds to F. Its sum telescopes, so the mean
-// frequency does not move; the divider's edges move by whole VCO periods only (the carries),
-// and the cancellation moves the charge by g phi_n: at g = 1 the output is phase-modulated by
-// phi, a second difference of white words (a high-pass: the loop passes little of it). Its
-// first difference lies within +-4 periods, so the divider's cycles run from N - 4 to N + 5
-// VCO periods. Below N = ORD2_N (14) the phase is the first difference w_n - w_n-1 (cycles N -
-// 2 .. N + 3), which keeps at least N - 2 >= 10 periods a cycle for the ratio's path (the SDC's
-// budget for the ratio counts (cycle - 8) VCO periods from phi0), at much more of the output's
-// phase (in the model at 12+1/64, tt: 4.9 ps rms over 0.1 to 100 MHz, against 1.7 ps for the
-// second order at 16+1/64): there the dither runs in the cold start only, before lock is
-// declared, and the trim then holds its word (no tracking below N = 14, 3.5 GHz). Each
-// residue r_n = (r0_n + phi_n) mod 1 is then uniform and independent of any one w (each w is
-// uniform over the whole period), hence of phi_n's linear part and of every other residue. Half
-// or a quarter of the range does not serve: the residues then keep the channel's pattern, the
-// dither's own charge g phi (not 1 - g) dominates the correlation, and in the model the word ran
-// off by 11 to 14 % (the failure note "Fractional spur ... after the trim", its fourth attempt).
+// The dither. With a first-order accumulator the residues follow from one another (r_n = r_n-1 + F
+// mod 1), so every past residue predicts the present one, on which bb depends directly; at 16+1/64
+// their pattern also lies inside the loop's bandwidth. The trim therefore adds a dither to the
+// accumulator's input: w_n, the top 16 bits of a xorshift32 generator (fixed seed SEED, one step a
+// comparison), gives the phase phi_n = w_n - 2 w_n-1 + w_n-2 (1/65536 of a VCO period), whose first
+// difference (dth) frac_acc adds to F. Its sum telescopes, so the mean frequency does not move; the
+// divider's edges move by whole VCO periods only (the carries), and the cancellation moves the
+// charge by g phi_n: at g = 1 the output is phase-modulated by phi, a second difference of white
+// words (a high-pass: the loop passes little of it). Its first difference lies within +-4 periods,
+// so the divider's cycles run from N - 4 to N + 5 VCO periods. Below N = ORD2_N (21) the phase is
+// the first difference w_n - w_n-1 (cycles N - 2 .. N + 3), which keeps at least N - 2 >= 10
+// periods a cycle for the ratio's path (the SDC's budget for the ratio counts (cycle - 8) VCO
+// periods from phi0), at more of the output's phase (the model's time domain, theta's jitter over
+// 0.1 to 100 MHz with the dither on, the word exact: 2.85 ps at tt 16+1/64 and 4.92 ps at 12+1/64
+// for the first order, against 1.86 ps for the second order at 16+1/64; 0.26 ps with it off at
+// 16+1/64; the failure note "The LMS trim in the logic bench", its last two sections): there the
+// dither runs in the cold start only, before lock is declared, and the trim then holds its word
+// with the dither off (no tracking below N = 21, 5.25 GHz). Each residue r_n = (r0_n + phi_n) mod 1
+// is then uniform and independent of any one w (each w is uniform over the whole period), hence of
+// phi_n's linear part and of every other residue. Half or a quarter of the range does not serve:
+// the residues then keep the channel's pattern, the dither's own charge g phi (not 1 - g) dominates
+// the correlation, and in the model the word ran off by 11 to 14 % (the failure note "Fractional
+// spur ... after the trim", its fourth attempt).
+//
+// Why the first order up to N = 20, not only below 14: the second order's timings reach L0 - 2 Tv,
+// and where they bring phi1 after the reference edge (tau below g - L0/Tv) the phi1 units conduct
+// nothing, those comparisons are not cancelled and the word rises to make up: in the model, from
+// the exact word, tt 16+1/64 at -150 ps from L0, +0.61 % with the second order and -0.37 % with the
+// first (means over three dither seeds, 1048576 comparisons); ff 16+1/64 reached 1 % over -150..+250 ps only with the first order. At N >= 21 (Tv <=
+// 190.5 ps) the first order starves the low end of the decision point's range of updates (DP_FAIL
+// at tt 23+63/64 in the model), so the second order stays there. What it costs: no background
+// tracking at 14 <= N < 21 (the word held from the cold start's end; the dither off in lock, which
+// lowers the output's jitter there).
 //
 // The correlation. The regressor is the residue itself, zero-mean, less the split's remainder
 // that it drives (residue_mod's error q - x = e_before - e_after, with e_after correlated with
@@ -64,9 +76,11 @@
 // the output's phase spread (about 2 ps rms under the dither) of its decision point, so at a
 // coarse fraction the cold start may end in dp_fail for some decision points (the word GAIN).
 //
-// Schedule. k counts the comparisons since run rose (saturating at N_COLD). No update while k <
-// WARM (the tracker finds the decision point, Z fills). Cold start (done = 0): mu = MU0 to N0,
-// MU1 to N1, MU2 to N_COLD; then done = 1, and:
+// Schedule. k counts the comparisons since run rose (saturating at N_COLD), n_upd the cold
+// start's updates (the gated, live comparisons that moved W; saturating at 65535). No update
+// while k < WARM (the tracker finds the decision point, Z fills). Cold start (done = 0): the gear
+// by the count of updates, mu = MU0 while n_upd < U0, MU1 while n_upd < U1, MU2 after; after
+// N_COLD comparisons (1048575, 4.19 ms at 250 MHz) done = 1, and:
 //   dp_fail when fewer than TRIM_MARGIN updates were made (bb was a constant at its threshold:
 //     the decision point lies outside the comparisons' timing, or the channel is an integer one
 //     and the output's spread does not reach it): the word goes back to gain_init and stays, and
@@ -74,7 +88,17 @@
 //   sat when W reached either end of its range during the cold start, or the word lies below
 //     TRIM_MIN or above TRIM_MAX (the sequencer parks the loop and raises cal_failed).
 // Then it tracks with mu = MU_T for as long as run = 1 (at N >= ORD2_N; below, it holds its word
-// with the dither off). run = 0 (a restart: a channel write,
+// with the dither off). Why the gear by updates and the cold start's length (the model, the
+// failure note "The LMS trim in the logic bench", its section "A longer cold start ..."): the
+// word's scatter over the dither's realisation is a shortage of data, not the step's noise
+// (0.5 % sd after 262144 comparisons, 0.2 to 0.3 % after 1048576 with MU2 = 4); and a gear by
+// comparisons leaves the word short of exact where the gated updates are rare (a decision point
+// far from L0 + Tv/2), while a gear by updates takes the same number of steps at each mu
+// wherever the decision point lies. With the first order below N = 21 this schedule brought the
+// word within 1 % of exact for the decision point -150..+250 ps after L0 at tt, ss and ff
+// 16+1/64, and at 12+1/64 and 23+63/64 at every corner but ff 12+1/64 (the charge law: there L0
+// lies below the 2 Tv that the first order's timings need; no schedule of the trim reaches it).
+// run = 0 (a restart: a channel write,
 // band search, a failure) holds W and stops the dither (its words fall to 0, the phase returns
 // to 0 in three comparisons: quiet tells the sequencer, which holds its RESET state until then, so
 // that band search counts no dithered cycle); when run rises again after a cold start that ended well (done, not
@@ -96,15 +120,20 @@
 //   GW     = 11                  the gate's half-width, 1/32 of a period (7.8 ps at 4 GHz)
 //   DS = 6, DLO = 48, DHI = 976  bb's duty at the gate over about 64 gated comparisons; updates
 //                                while it lies within 4.7 .. 95.3 %
-//   MU0, MU1, MU2 = 1, 2, 3      the cold start's gear: time constants of about 30k, 60k and
-//                                120k comparisons at 16+1/64 in the model
-//   MU_T   = 5                   tracking: four times slower and half the word's scatter
-//   N0 = 32768, N1 = 98304, N_COLD = 262144   the gear's ends (1.05 ms of cold start)
+//   MU0, MU1, MU2 = 1, 2, 4      the cold start's gear: each step Z >>> mu; at 16+1/64 in the
+//                                model about 3.5 % of the comparisons update, so MU2 runs for
+//                                most of the cold start (some 30k of its updates)
+//   U0 = 512, U1 = 2048          the gear's ends, in the cold start's updates
+//   MU_T   = 5                   tracking (N >= ORD2_N): half MU2's step
+//   N_COLD = 1048575             the cold start's comparisons (4.19 ms at 250 MHz; 2^20 - 1,
+//                                the most that k's 20 bits count)
 //   WARM   = 1024                comparisons before the first update of each run
-//   TRIM_MARGIN = 512            updates that a cold start needs (about 9000 at 16+1/64 in the
-//                                model; a constant bb still gives about 90 while D leaves 1/2)
+//   TRIM_MARGIN = 512            updates that a cold start needs (a constant bb still gives
+//                                about 90 while D leaves 1/2)
 //   TRIM_MIN = 256, TRIM_MAX = 576   the results that are not end stops (0.5 .. 1.125)
 //   SEED   = 625341585           the generator's seed, 0x2545F491
+//   ORD2_N = 21                  the second-order dither at N >= 21 (Tv <= 190.5 ps), the first
+//                                below (the SDC's phase and ratio budgets follow it)
 // Outputs to lock_det: dith (the dither runs) and tpos (T). Under the dither lock_det reads the
 // loop's phase from T, which pairs each bb with its comparison's timing, not from bb's count.
 // Cost: the generator (32 flops), three words of history and dth, the quadruple's two stages,
@@ -130,17 +159,17 @@ module dac_trim #(
     parameter int          DHI         = 976,
     parameter int          MU0         = 1,
     parameter int          MU1         = 2,
-    parameter int          MU2         = 3,
+    parameter int          MU2         = 4,
     parameter int          MU_T        = 5,
-    parameter int          N0          = 32768,
-    parameter int          N1          = 98304,
-    parameter int          N_COLD      = 262144,
+    parameter int          U0          = 512,
+    parameter int          U1          = 2048,
+    parameter int          N_COLD      = 1048575,
     parameter int          WARM        = 1024,
     parameter int          TRIM_MARGIN = 512,
     parameter int          TRIM_MIN    = 256,
     parameter int          TRIM_MAX    = 576,
     parameter int          SEED        = 625341585,  // 32'h2545F491
-    parameter int          ORD2_N      = 14
+    parameter int          ORD2_N      = 21
 ) (
     input  logic               clk_ref,
     input  logic               rst_n,
@@ -187,7 +216,7 @@ module dac_trim #(
     logic signed [20:0] Z;
     logic signed [16:0] zp;
     logic [19:0]        k;
-    logic [15:0]        n_upd;     // the cold start's updates
+    logic [15:0]        n_upd;     // the cold start's updates (the gear's count)
     logic               hit_end, frozen, run_d;
 
     logic signed [18:0] tau;
@@ -223,9 +252,10 @@ module dac_trim #(
     assign zs   = bb_s ? Z : -Z;
 
     always_comb begin
+        // the gear by the cold start's updates so far (n_upd before this one)
         if (done)                 dw = zs >>> MU_T;
-        else if (k < 20'(N0))     dw = zs >>> MU0;
-        else if (k < 20'(N1))     dw = zs >>> MU1;
+        else if (n_upd < 16'(U0)) dw = zs >>> MU0;
+        else if (n_upd < 16'(U1)) dw = zs >>> MU1;
         else                      dw = zs >>> MU2;
     end
 

@@ -15,8 +15,10 @@ sys.path.insert(0, str(ROOT / "model"))
 import dac_trim  # noqa: E402
 import pll  # noqa: E402
 
-# a short schedule for the RTL comparison and the loop runs (the same in both)
-SHORT = dict(N0=300, N1=600, N_COLD=1200, WARM=40, TRIM_MARGIN=200)
+# a short schedule for the RTL comparison and the loop runs (the same in both): the gear's ends
+# (in updates) low enough that a cold start of 1200 comparisons runs through all three gears
+SHORT = dict(U0=60, U1=150, N_COLD=1200, WARM=40, TRIM_MARGIN=200)
+SCHEDULE = ("U0", "U1", "N_COLD", "WARM", "TRIM_MARGIN")
 
 
 def short_params(**more):
@@ -30,7 +32,8 @@ def short_params(**more):
 
 def test_reads_the_rtl_defaults():
     p = dac_trim.read_parameters()
-    assert p["GAIN_FRAC"] == 9 and p["N_COLD"] > p["N1"] > p["N0"] > p["WARM"] > 0
+    assert p["GAIN_FRAC"] == 9 and p["N_COLD"] > p["WARM"] > 0 and p["U1"] > p["U0"] > 0
+    assert p["N_COLD"] < 1 << 20 and p["MU0"] < p["MU1"] < p["MU2"] < p["MU_T"]
     assert p["SEED"] == 0x2545F491 and p["TRIM_MIN"] < 512 < p["TRIM_MAX"]
 
 
@@ -44,7 +47,7 @@ def test_a_garbled_parameter_file_fails(tmp_path, text):
     if text is None:
         text = src.replace("SEED        = 625341585", "SEED        = 0")
     elif text == "garbled":
-        text = src.replace("N1          = 98304", "N1          = 998304")
+        text = src.replace("U1          = 2048", "U1          = 20")     # U1 below U0
     bad = tmp_path / "t.sv"
     bad.write_text(text)
     with pytest.raises(ValueError):
@@ -59,7 +62,7 @@ def test_xorshift32_known_values():
     assert dac_trim.xorshift32(270369) == 67634689
 
 
-@pytest.mark.parametrize("n_int, reach", [(16, 131070), (12, 65535)])
+@pytest.mark.parametrize("n_int, reach", [(21, 131070), (20, 65535), (12, 65535)])
 def test_dither_telescopes_and_stays_in_range(n_int, reach):
     # N >= ORD2_N: the phase w_n - 2 w_n-1 + w_n-2 within +-2 periods, its steps (the
     # accumulator's added input) within +-4; below: w_n - w_n-1 within +-1, steps within +-2
@@ -78,7 +81,8 @@ def test_dither_telescopes_and_stays_in_range(n_int, reach):
 
 def state(**kw):
     t = dac_trim.DacTrim(short_params(), gain_init=512)
-    t.k = 400                       # past the warm-up, in the second gear (MU1 = 2)
+    t.k = 400                       # past the warm-up
+    t.n_upd = SHORT["U0"]           # in the second gear (MU1 = 2)
     for name, v in kw.items():
         setattr(t, name, v)
     return t
@@ -96,6 +100,26 @@ def test_one_update_both_signs():
     w0 = t.W
     t.step(1, 10000, 0, 0)
     assert t.W - w0 == -2001
+
+
+def test_the_gear_goes_by_the_count_of_updates():
+    # Z = 8000, gated: the step is Z >> MU0 = 4000 before U0 updates, Z >> MU1 = 2000 from U0,
+    # Z >> MU2 = 500 from U1, whatever the comparisons' count k; Z >> MU_T = 250 once done
+    p = short_params()
+    for n_upd, k, step in ((0, 1000, 8000 >> p["MU0"]), (p["U0"] - 1, 1100, 8000 >> p["MU0"]),
+                           (p["U0"], 50, 8000 >> p["MU1"]), (p["U1"] - 1, 50, 8000 >> p["MU1"]),
+                           (p["U1"], 50, 8000 >> p["MU2"]), (p["U1"], 1100, 8000 >> p["MU2"])):
+        t = state(Z=8000, T=10000, k=k, n_upd=n_upd)
+        w0 = t.W
+        t.step(1, 10000, 0, 0)
+        assert t.W - w0 == step and t.n_upd == n_upd + 1, (n_upd, k)
+    # done: tracking at N >= ORD2_N with MU_T, counting no update; below ORD2_N the word held
+    for order2, step in ((True, 8000 >> p["MU_T"]), (False, 0)):
+        t = state(Z=8000, T=10000, n_upd=0, done=True, order2=order2)
+        w0 = t.W
+        t.step(1, 10000, 0, 0)
+        assert t.W - w0 == step and t.n_upd == 0, order2
+    assert (p["MU0"], p["MU1"], p["MU2"], p["MU_T"]) == (1, 2, 4, 5)
 
 
 def test_the_gate_and_the_warm_up():
@@ -159,7 +183,7 @@ def run_rtl(tmp_path, quads, params, gain_init, n_int=16):
     # Icarus takes -P for the root's parameters only: pass them through a wrapper's defparams
     wrap = tmp_path / "defs.sv"
     wrap.write_text("module defs;\n" + "".join(f"  defparam tb_dac_trim.u.{n} = {params[n]};\n"
-                                             for n in ("N0", "N1", "N_COLD", "WARM", "TRIM_MARGIN"))
+                                             for n in SCHEDULE)
                     + "endmodule\n")
     vv = tmp_path / "tb.vvp"
     subprocess.run([iverilog, "-g2012", "-o", str(vv), "-s", "tb_dac_trim", "-s", "defs",
@@ -173,7 +197,7 @@ def run_rtl(tmp_path, quads, params, gain_init, n_int=16):
     return [tuple(int(v) for v in ln.split()) for ln in out.read_text().splitlines()]
 
 
-def twin_lines(quads, params, gain_init, n_int=16):
+def twin_lines(quads, params, gain_init, n_int=16, keep=None):
     """The twin fed as the RTL is: the initial state, a step on the empty registers, then one step
     a comparison; each edge's dither word from the state before that edge's step (the RTL's
     generator stands from the edge after a cold start ends with dp_fail)."""
@@ -187,6 +211,8 @@ def twin_lines(quads, params, gain_init, n_int=16):
         d = t.dither()
         t.step(*q)
         rows.append(row(d))
+        if keep is not None and not t.done:
+            keep["n_upd"] = t.n_upd
     return rows
 
 
@@ -204,13 +230,16 @@ def quads_near_threshold(n, seed, thr=10000, p_flip=0.2):
     return out
 
 
-@pytest.mark.parametrize("n_int", [16, 12])
+@pytest.mark.parametrize("n_int", [22, 16])
 def test_rtl_equals_the_twin_bit_for_bit(tmp_path, n_int):
-    # the update and the dither generator (second order at N = 16, first at N = 12)
+    # the update and the dither generator (second order at N = 22, first at N = 16)
     params = short_params()
     quads = quads_near_threshold(2000, 7)          # cold start (1200) and tracking after it
     rtl = run_rtl(tmp_path, quads, params, 560, n_int)
-    twin = twin_lines(quads, params, 560, n_int)
+    seen = {}
+    twin = twin_lines(quads, params, 560, n_int, keep=seen)
+    # the cold start ran through all three gears (more than U1 updates before its end)
+    assert seen["n_upd"] > params["U1"], seen
     assert len(rtl) == len(twin) == len(quads) + 2
     for i, (a, b) in enumerate(zip(rtl, twin)):
         assert a == b, f"edge {i}: RTL {a}, twin {b}"
@@ -239,7 +268,7 @@ def test_the_loop_trims_toward_the_exact_word_from_either_side(start):
     # within 6 % of exact, more than 40 % of the way (a swapped sign runs away from exact)
     p = pll.Params.from_json(PARAMS)
     prm = dac_trim.read_parameters()
-    prm.update(N0=16384, N1=32768, N_COLD=65536, TRIM_MARGIN=256)
+    prm.update(N_COLD=65536, TRIM_MARGIN=256)
     exact = 512 / p.dac_gain
     t = dac_trim.DacTrim(prm, gain_init=int(round(start * exact)))
     fc = (16 + 1 / 64) * p.fref_hz

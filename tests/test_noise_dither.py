@@ -33,10 +33,11 @@ def twin_phase(n_int, cycles=65536):
 
 
 def test_the_phase_rms_is_the_closed_form():
-    # phi = w_n - 2 w_n-1 + w_n-2, w uniform on [0, 1): variance (1 + 4 + 1) / 12 of a period^2
-    phi = twin_phase(16)
+    # phi = w_n - 2 w_n-1 + w_n-2 (N >= ORD2_N), w uniform on [0, 1): variance (1 + 4 + 1) / 12 of
+    # a period^2
+    phi = twin_phase(22)
     assert np.std(phi) == pytest.approx(math.sqrt(6 / 12), rel=0.01)
-    st = noise.dither_state(16)
+    st = noise.dither_state(22)
     assert st["on"] and st["order"] == 2
     assert st["var_w"] == pytest.approx(1 / 12, rel=0.01)
 
@@ -45,7 +46,7 @@ def test_the_phase_psd_level_at_a_quarter_of_fref():
     # averaged periodogram of the twin's phase (1024-point segments, no window: the spectrum is
     # smooth) over 129 bins about fref / 4, against the closed form there; at fref / 4 itself
     # 2 var_w / fref |2 sin(pi / 4)|^4 = 4 * 2 / (12 fref)
-    phi = twin_phase(16)
+    phi = twin_phase(22)
     seg = 1024
     x = phi[: (phi.size // seg) * seg].reshape(-1, seg)
     p = np.mean(np.abs(np.fft.rfft(x - x.mean(axis=1, keepdims=True), axis=1)) ** 2, axis=0) * 2 / (seg * FREF)
@@ -78,24 +79,32 @@ def test_the_row_integrates_to_the_hand_figure():
     assert abs(r1["jitter_ps"]["d"] / hand - 1) > 0.2
 
 
-def test_sources_hold_the_row_at_the_bench_channel():
+def test_sources_hold_the_row_where_the_trim_tracks():
+    # at the bench channel (16+1/64, below ORD2_N) the trim holds its word in lock with the dither
+    # off: no row; at 22+1/64 it tracks with the second-order dither: the row, at that channel's Tv
     f = noise.default_grid()
     m = synthetic_measurements()
     ref, _, info = noise.sources(m, f)
+    assert "dither" not in ref and not info["dither"]["on"]
+    assert "ORD2_N" in info["dither"]["why"]
+    m["f_target"] = 22.015625 * FREF
+    ref, _, info = noise.sources(m, f)
     st = info["dither"]
     assert st["on"] and st["order"] == 2
-    assert np.allclose(ref["dither"], noise.dither_psd(f, 1 / 4.00390625e9, 2, st["var_w"]), rtol=1e-12, atol=0)
+    assert np.allclose(ref["dither"], noise.dither_psd(f, 1 / (22.015625 * FREF), 2, st["var_w"]), rtol=1e-12, atol=0)
     # the words' variance is the twin's, within 1 % of 1/12
     assert st["var_w"] == pytest.approx(1 / 12, rel=0.01)
 
 
 @pytest.mark.parametrize("f_target, trim, on", [
-    (16.015625 * FREF, "locked", True),
-    (14.015625 * FREF, "locked", True),
-    (13.015625 * FREF, "locked", False),      # below ORD2_N: the word held, the dither off
+    (23.984375 * FREF, "locked", True),
+    (21.015625 * FREF, "locked", True),
+    (20.984375 * FREF, "locked", False),      # below ORD2_N: the word held, the dither off
+    (16.015625 * FREF, "locked", False),
+    (14.015625 * FREF, "locked", False),
     (12.015625 * FREF, "locked", False),
-    (16.015625 * FREF, "dp_fail", False),     # the generator stands
-    (16.015625 * FREF, "off", False),         # TRIM_EN = 0
+    (22.015625 * FREF, "dp_fail", False),     # the generator stands
+    (22.015625 * FREF, "off", False),         # TRIM_EN = 0
 ])
 def test_the_row_is_there_only_while_the_logic_runs_the_dither(f_target, trim, on):
     m = synthetic_measurements()
@@ -107,7 +116,7 @@ def test_the_row_is_there_only_while_the_logic_runs_the_dither(f_target, trim, o
 
 def test_the_order_and_the_threshold_come_from_the_logic():
     p = dac_trim.read_parameters()
-    assert p["ORD2_N"] == 14
+    assert p["ORD2_N"] == 21
     assert noise.dither_state(p["ORD2_N"])["on"]
     assert not noise.dither_state(p["ORD2_N"] - 1)["on"]
     moved = dict(p, ORD2_N=17)
@@ -129,8 +138,9 @@ def test_bad_inputs_fail(call, said):
 
 
 def test_cli_row_and_its_off_switch(tmp_path):
+    # at 22+1/64, where the trim tracks in lock with its dither (N >= ORD2_N)
     path = tmp_path / "m.json"
-    path.write_text(json.dumps(synthetic_measurements()))
+    path.write_text(json.dumps(dict(synthetic_measurements(), f_target=22.015625 * FREF)))
     heads = {}
     for trim in ("locked", "off"):
         out = tmp_path / trim
@@ -147,7 +157,8 @@ def test_cli_row_and_its_off_switch(tmp_path):
 
 
 def test_the_row_against_the_time_domain_model():
-    """The row through the model's transfers at tt, 16+1/64, against model/pll.py simulate with the
+    """The row through the model's transfers at tt, 22+1/64 (N >= ORD2_N: the dither runs in lock,
+    second order), against model/pll.py simulate with the
     twin's dither and the word held at 1 / dac_gain (theta's jitter over 0.1 to 100 MHz, 32768
     comparisons after 4000, a longer record than the one that dither_time_scale reads): the
     row alone (dither_psd, the linear source) leaves out the charge box's response to the dither's
@@ -156,7 +167,7 @@ def test_the_row_against_the_time_domain_model():
     power, it comes within 10 %."""
     import pll
     p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
-    n, fr = 16, 1 / 64
+    n, fr = 22, 1 / 64
     fc = (n + fr) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = pll.read_icode_table()[band]
@@ -208,6 +219,7 @@ def test_dither_time_scale_known_answers():
         noise.dither_time_scale("1", 1e-12, 2e-12)
     m = synthetic_measurements() if callable(synthetic_measurements) else None
     assert m is not None
+    m["f_target"] = 22.015625 * FREF          # the dither runs in lock (N >= ORD2_N)
     f = np.logspace(5, 8, 31)
     with pytest.raises(noise.NoiseInputError, match="dither_scale"):
         noise.sources(m, f, dither_scale=-1.0)

@@ -613,7 +613,7 @@ def test_frac_spur_die_writes_a_row_a_seed(tmp_path):
     import dac_trim
     import figures
     prm = dac_trim.read_parameters()
-    prm.update(N0=2000, N1=4000, N_COLD=6000, WARM=500, TRIM_MARGIN=16)
+    prm.update(U0=64, U1=128, N_COLD=6000, WARM=500, TRIM_MARGIN=16)
     p = params_with_die([die_entry(seed=7), die_entry(seed=3, dac_gain=1.10, bb_offset_s=8e-11)])
     rows = figures.frac_spur_die(p, pll.read_icode_table(), tmp_path, params=prm)
     lines = (tmp_path / "frac_spur_die.csv").read_text().splitlines()

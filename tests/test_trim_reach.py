@@ -38,7 +38,7 @@ def test_one_short_cold_start_in_the_loop():
     # the schedule cut to 6000 comparisons: the figures come back, the exact word is 512 / dac_gain
     p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
     prm = dac_trim.read_parameters()
-    prm.update(N0=2000, N1=4000, N_COLD=6000, WARM=500, TRIM_MARGIN=16)
+    prm.update(U0=64, U1=128, N_COLD=6000, WARM=500, TRIM_MARGIN=16)
     r = trim_reach.point(p, 16, 1 / 64, 100e-12, None, prm)
     assert r["exact"] == pytest.approx(512 / p.dac_gain)
     assert r["err_pct"] == pytest.approx((r["word"] / r["exact"] - 1) * 100)

@@ -27,12 +27,15 @@
 //              start (the word kept), relock within 1 ppm. Fractional channels: at 16.0 and 20.0
 //              each cold start ends in DP_FAIL, so the old case ran two cold starts, whose
 //              1.05 ms each hid how soon lock was declared after the hop
-//   trim_hi    DAC gain x1.2 at 16+1/64, the decision point where the parameters put it: the
-//              cold start takes the word to within 1 % of exact cancellation; then HOLD_N
-//              cycles locked with the trim tracking (its dither on): no loss of lock (lock_det's
-//              windows, and the count test of bb alone as lock_det made it before it read the
-//              trim's tracker, are printed), the word still within 1 %
-//   trim_lo    the cold start from a gain word 20 % low (GAIN = 410): within 1 %
+//   trim_hi    DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, and the trim
+//              tracks in lock), the decision point where the parameters put it: the cold start
+//              takes the word to within 1 % of exact cancellation; then HOLD_N cycles locked
+//              with the trim tracking (its dither on): no loss of lock (lock_det's windows, and
+//              the count test of bb alone as lock_det made it before it read the trim's
+//              tracker, are printed), the word still within 1 %
+//   trim_lo    the cold start from a gain word 20 % low (GAIN = 410) at 16+1/64 (below ORD2_N:
+//              the first-order dither): within 1 %; then HOLD_LO cycles locked, in which the
+//              trim holds its word with the dither off (no update, no dithered cycle)
 //   dp_lo      the decision point at the low end of its spread over a die's mismatch at tt
 //              (+dp_l0_ps=PS, the decision point less L0 in ps: benches/logic.tcl holds the
 //              value and the run it comes from): within 1 %, or DP_FAIL where bb never toggles
@@ -42,11 +45,13 @@
 //              cold start says so (DP_FAIL) and keeps GAIN (512); the loop still locks (lock_det
 //              reads only changes of bb, and the cycle count: with bb constant, after
 //              LOCK_WIN_SAT windows). The cold start shortened
-//   track_hop  DAC gain x1.1 at 16+1/64 (the trim preset), locked, within 1 %; then a channel
-//              write (16+3/64, CHAN_F only) while the trim tracks: TRIM_DONE stays 1, no cold
-//              start, the word kept at the write, relock; the trim still updates its word after
-//              it, which stays within 1 % of exact (16+3/64: its levels, 3/64 of a period apart,
-//              reach the decision point; at 16+1/8 none does, and the trim rightly holds)
+//   track_hop  DAC gain x1.1 at 22+1/64 (the trim preset; N >= ORD2_N, where the trim tracks
+//              in lock), locked, within 1 %; then a channel write (22+3/64, CHAN_F only) while
+//              the trim tracks: TRIM_DONE stays 1, no cold start, the word kept at the write,
+//              relock; the trim still updates its word after it, which stays within 1 % of
+//              exact (3/64: its levels, 3/64 of a period apart, reach the decision point; at
+//              1/8 none does, and the trim rightly holds). Below ORD2_N (16+x) the trim holds
+//              its word in lock and would not update: trim_lo checks that
 //   lol        locked at 16+1/8, vctrl kicked by -0.2 V: lock lost, then regained, no cal_failed
 //   regs       register read-back: every reset value, writes and reads, read-only fields
 //   reset_mid  a reset while locked (the trim off before it): reset values at once, then the
@@ -69,10 +74,11 @@
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with
 // the trim off (CTRL.TRIM_EN = 0), like fast: what they check is not the trim's, and each cold
-// start costs 262144 reference cycles. The frequency in lock is read over FREQ_N periods: the
-// trim's dither moves the output's phase by about 2 ps rms (model), 0.7 ppm over 1024 periods.
-// Full cold starts: trim_hi, trim_lo, dp_lo, dp_hi (what they check is the word the cold start
-// reaches); shortened: cold, dp_out, reset_mid, trimsat; preset: hop_in, hop_across, track_hop.
+// start costs N_COLD = 1048575 reference cycles. The frequency in lock is read over FREQ_N
+// periods: the trim's dither moves the output's phase by about 2 ps rms (model), 0.7 ppm over
+// 1024 periods. Full cold starts: trim_hi, trim_lo, dp_lo, dp_hi (what they check is the word the
+// cold start reaches); shortened: cold, dp_out, reset_mid, trimsat; preset: hop_in, hop_across,
+// track_hop.
 
 module tb_logic #(
     parameter int BAND_RST = -1,
@@ -81,7 +87,7 @@ module tb_logic #(
 );
 
     localparam real LOCK_PPM_MAX = 100.0;
-    localparam int  LOCK_WAIT    = 400000;  // a cold start (262144) after band search and SETTLE
+    localparam int  LOCK_WAIT    = 1200000; // a cold start (N_COLD = 1048575) after band search and SETTLE
     localparam int  FREQ_N       = 8192;
     localparam real TRIM_TOL     = 0.01;    // the trim's result within 1 % of exact cancellation
     // bb's decision point: the parameters' (model_params.svh's P_BB_OFF, after the lock point of
@@ -92,10 +98,12 @@ module tb_logic #(
     real dp_l0_ps;
     // Shortened cold starts (cases cold, dp_out, trimsat: what they check is the cold start's
     // flags at its end, not its word): after SKIP_AT comparisons of the cold start the bench
-    // moves the trim's count k on to its last SKIP_LEFT comparisons (the gear's third stage).
+    // moves the trim's count k on to its last SKIP_LEFT comparisons (the gear goes by the count
+    // of updates, which the move leaves as it is).
     localparam int SKIP_AT   = 32768;
     localparam int SKIP_LEFT = 16384;
     localparam int HOLD_N    = 65536;   // trim_hi: locked with the dither on (256 windows)
+    localparam int HOLD_LO   = 4096;    // trim_lo: locked below ORD2_N, the word held, dither off
 
     logic        clk_ref, clk_div, bb;
     logic        rst_n = 1'bx;
@@ -444,11 +452,32 @@ module tb_logic #(
             end
             start();
             if (cid == 4) wr(8'h05, 16'd410);     // the cold start from a word 20 % low
-            set_chan(16, 1024);
-            lock_and_check(case_name, 16, 1024);
+            // trim_hi at 22+1/64 (N >= ORD2_N: the second-order dither, tracking in lock after
+            // it); the others at 16+1/64 (the first order, the word held in lock)
+            nb = (cid == 3) ? 22 : 16;
+            set_chan(nb, 1024);
+            lock_and_check(case_name, nb, 1024);
             e0 = (cid == 4 ? 410.0 / 512.0 : 1.0) * m.gain_err * m.P_DAC_GAIN - 1.0;
             $display("  %s: the gain error before the trim %+.1f %%", case_name, 100 * e0);
             check_trim(case_name);
+            if (cid == 4) begin
+                // below ORD2_N the trim holds its word in lock with the dither off: W (the word
+                // and its fraction bits) stands and no cycle is dithered
+                d = dut.u_trim.W[15:0];
+                fw_hop = dut.gain;
+                sumq = 0;
+                bad_ic = 0;
+                for (int c = 0; c < HOLD_LO; c++) begin
+                    @(posedge clk_ref);
+                    if (dut.u_trim.W[15:0] != d || dut.gain != fw_hop) sumq++;
+                    if (dut.u_trim.dith) bad_ic++;
+                end
+                $display("  trim_lo: locked %0d cycles at N = 16 (ORD2_N = %0d): W moved at %0d, dithered at %0d",
+                         HOLD_LO, dut.u_trim.ORD2_N, sumq, bad_ic);
+                check($sformatf("trim_lo: below ORD2_N the word held and the dither off in lock (W moved %0d, dithered %0d of %0d)",
+                                sumq, bad_ic, HOLD_LO),
+                      sumq == 0 && bad_ic == 0 && locked === 1'b1 && dut.trim_done);
+            end
             if (cid == 3) begin
                 // locked with the dither on (the trim tracks): lock_det's false losses of lock
                 mon_ld = 1'b1;
@@ -670,19 +699,20 @@ module tb_logic #(
             check("STATUS shows DP_FAIL and TRIM_DONE, no cal_failed", d[6] == 1'b1 && d[7] == 1'b1 && d[1] == 1'b0);
         end
         17: begin   // track_hop
+            // at 22+x: N >= ORD2_N, where the trim tracks in lock (below it, it holds)
             m.gain_err = 1.1;
             start();
-            preset_trim(16.0 + 1024 / 65536.0);
-            set_chan(16, 1024);
-            lock_and_check("16+1/64", 16, 1024);
-            check_trim("track_hop at 16+1/64");
+            preset_trim(22.0 + 1024 / 65536.0);
+            set_chan(22, 1024);
+            lock_and_check("22+1/64", 22, 1024);
+            check_trim("track_hop at 22+1/64");
             fw_hop = dut.gain;
-            m.chan = 16.0 + 3072 / 65536.0;
+            m.chan = 22.0 + 3072 / 65536.0;
             wr(8'h02, 16'd3072);
             cycles(4);
             check($sformatf("track_hop: the word kept at the write (%0d, %0d)", fw_hop, dut.gain), dut.gain == fw_hop);
             wait_no_cold("the write", "track_hop: no cold start after the write (%0d cycles in TRIM), TRIM_DONE 1");
-            lock_and_check("after the write, 16+3/64", 16, 3072);
+            lock_and_check("after the write, 22+3/64", 22, 3072);
             // the trim tracks on: its W (the word and its fraction bits) moves
             sumq = 0;
             d = dut.u_trim.W[15:0];
@@ -692,7 +722,7 @@ module tb_logic #(
             end
             $display("  track_hop: W moved at %0d of 20000 comparisons after the relock", sumq);
             check("track_hop: the trim still updates after the write", sumq > 100);
-            check_trim("track_hop at 16+3/64");
+            check_trim("track_hop at 22+3/64");
         end
         16: begin  // fast
             start();
