@@ -22,8 +22,10 @@
 #      shape table, the fast-lock mode of a 5 % hop (fast for exactly its count of cycles at its
 #      code, none when it is off), and the two calibrations that cannot succeed (no band reaches
 #      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
-#      lock. Full cold starts of the trim (262144 reference cycles) only where the case checks the
-#      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi); the cases that check a cold start's flags
+#      lock. Full cold starts of the trim (1048575 reference cycles) only where the case checks the
+#      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi, at 16+1/64: the first-order dither, the
+#      word held in lock after it, which trim_hi and trim_lo check; the trim tracking with its
+#      dither on in lock, at N >= 21, is track_hop's, at 22+x); the cases that check a cold start's flags
 #      shorten it (cold, dp_out, reset_mid, trimsat: the bench moves the trim's count on), and
 #      those that need only the state after one preset it (hop_in, hop_across, track_hop).
 #   4. The model against model/pll.py: the same reference phase step (20 ps at 16+1/8, the band
@@ -44,13 +46,15 @@
 # reset_unknowns, step_diff_pct, cpu_s (processor time of every child process) and wall_s.
 # Exits 1 when a step cannot run at all (a missing tool or file, a compile error).
 #
-# Cost: four full cold starts of the DAC-gain trim (262144 reference cycles each, about 200 s of
-# one core each in Icarus) and about 0.5 million reference cycles besides. Four at once, the
-# bench's wall time is about its longest case's (trim_hi: a cold start, then 65536 cycles locked):
+# Cost: four full cold starts of the DAC-gain trim (1048575 reference cycles each since the cold
+# start C3, four times the 262144 of before; the failure note "The LMS trim in the logic bench",
+# its last section, has the run's times) and about 0.5 million reference cycles besides. Four at
+# once, the bench's wall time is about its longest case's (trim_hi: a cold start, then 65536
+# cycles locked). Before C3:
 # `signoff sim signoff/deltatile.toml logic --out build/h5/logicA` (2026-12-20, 23:11:40 to
 # 23:19:23 UTC, the working tree of then, the machine shared: load 12 on 8 cores) printed
 # wall_s 462.7 and cpu_s 849.0, trim_hi 381 s of it; with less load beside it (`... --out
-# build/h5/logicG`, 23:57:22 UTC, this script as it stands) wall_s 195.0, cpu_s 760.8, trim_hi
+# build/h5/logicG`, 23:57:22 UTC, the script as it stood then) wall_s 195.0, cpu_s 760.8, trim_hi
 # 167.7 s (the failure note "The logic and flow benches' time in CI"; signoff's limit for the
 # bench is 30 minutes).
 #

@@ -20,13 +20,16 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # 44.8 at ff (nominal, one sigma), so L0 lies within 351.0 ps (ff, -3 sigma) to 649.7 ps (ss,
 # +3 sigma); the step bench's die table prints each run's L0 over its 30 dies beside it. A
 # comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's residue
-# less the DAC-gain trim's dither phase (rtl/dac_trim.sv): at N >= 14 the dither's phase
-# w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at Tv <= 285.7 ps
-# (3.5 GHz and up): phi0 leads by 351.0 - 571.4 = -220.4 to 649.7 + 857.1 = 1506.8 ps; below
-# N = 14 the first-order phase lies within +-1 period, tau from -1 to 2 at Tv <= 333.3 ps: 17.7
-# to 1316.4 ps. The edge is placed at the mean of the whole range, (-220.4 + 1506.8) / 2 =
-# 643.2 ps ahead, and the spread of +-863.6 ps about it is this clock's uncertainty against
-# clk_ref (below). phi0 is high
+# less the DAC-gain trim's dither phase (rtl/dac_trim.sv, ORD2_N = 21): at N >= 21 the dither's
+# phase w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at Tv <= 190.5
+# ps (5.25 GHz and up): phi0 leads by 351.0 - 381.0 = -30.0 to 649.7 + 571.4 = 1221.1 ps; below
+# N = 21 the first-order phase lies within +-1 period, tau from -1 to 2 at Tv <= 333.3 ps (3.0
+# GHz and up): 351.0 - 333.3 = 17.7 to 649.7 + 666.7 = 1316.4 ps. The whole range is -30.0 (the
+# second order's low end) to 1316.4 ps (the first order's high end); the edge is placed at its
+# mean, (-30.0 + 1316.4) / 2 = 643.2 ps ahead, and the spread of +-673.2 ps about it is this
+# clock's uncertainty against clk_ref (below). (With the second order from N = 14, before the
+# trim's cold start C3 (docs/failures/logic-trim-lms.md), the range was -220.4 to 1506.8 ps:
+# the same mean, a spread of +-863.6 ps.) phi0 is high
 # for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
 # search, a channel hop) the two clocks keep no phase: the divider count crosses through a
 # Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
@@ -36,10 +39,11 @@ create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
 # Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
-# far less in lock), and between the two clocks the phase spread above (863.6 ps) besides.
+# far less in lock), and between the two clocks the phase spread above (673.2 ps) besides:
+# 693.2, taken up to 694.
 set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
-set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 884
-set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 884
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 694
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 694
 set_clock_transition 20 [get_clocks {clk_ref clk_div}]
 
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
@@ -78,29 +82,39 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 
 # ---------------------------------------------------------------- outputs to the core
 # k, band, icode, hold and fast change on the reference's falling edge and must settle before
-# the next comparison: phi0 comes up to 1506.8 ps ahead of the reference edge (above, L0 at
-# three sigma), and the core's drvi inverter and the unit's switch take 100 ps more
-# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1607 ps before the
-# rising edge. They may not change until the comparison's units have stopped: the reset comes
-# Tup after the later of the reference and phi1 (Tup at most 514.8 ps, ss at three sigma: the
-# pfd_dies driver's 487.9 +- 8.95 ps; phi1 up to 220.4 + 285.7 = 506.1 ps after the reference
-# when the dither puts phi0 after it), so 1021 ps after the reference edge.
+# the next comparison: phi0 comes up to 1316.4 ps ahead of the reference edge (above, L0 at
+# three sigma: the first-order dither at 3.0 GHz, L0 + 2 Tv; the second order's L0 + 3 Tv at
+# 5.25 GHz is 1221.1 ps), and the core's drvi inverter and the unit's switch take 100 ps more
+# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1416.4, taken up to
+# 1417 ps, before the rising edge (1607 with the second order from N = 14). At the slow Liberty
+# corner these outputs had 103 ps of setup slack under -max 1524 (settled 1627 ps before the
+# edge), so the logic as routed then would hold L0 up to 1627 - 100 - 666.7 = 860.3 ps at three
+# sigma under this dither (the first order's 2 Tv at 3.0 GHz binds; 955.6 ps for the second
+# order's 3 Tv at 5.25 GHz), against 669.9 ps with the second order from N = 14. They may not
+# change until the comparison's units have stopped: the reset comes Tup after the later of the
+# reference and phi1 (Tup at most 514.8 ps, ss at three sigma: the pfd_dies driver's 487.9 +-
+# 8.95 ps); phi1 comes Tv after phi0, so up to 333.3 - 17.7 = 315.7 ps after the reference when
+# the first-order dither puts phi0 least ahead (the second order's 190.5 + 30.0 = 220.4 ps), so
+# 830.5, taken up to 831 ps, after the reference edge (1021 with the second order from N = 14).
 set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
-set_output_delay -clock clk_ref -max 1607 $core_ref_outputs
-set_output_delay -clock clk_ref -min -1021 $core_ref_outputs
+set_output_delay -clock clk_ref -max 1417 $core_ref_outputs
+set_output_delay -clock clk_ref -min -831 $core_ref_outputs
 
 # ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
 # points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the
 # next div edge, which comes half a period before phi0; so it must settle within (L - 8) Tv of
 # phi0, L the length of the divider cycle then running, in VCO periods. The DAC-gain trim's
-# dither (rtl/dac_trim.sv) moves the accumulator's carries, so L runs from N - 4 to N + 5 at
-# N >= 14 and from N - 2 to N + 3 below (rtl/frac_acc.sv): L >= 10 at every N of 12 to 24, and
-# the least budget is 2 Tv at N = 14, whose VCO runs at 3.5 GHz or more (Tv <= 286 ps): 571 ps
-# (N = 12 at 3.0 GHz, L >= 10: 667 ps; N = 13, L >= 11: 923 ps). The core's drv buffer takes
-# 50 ps of it, so the ratio is required 4000 - 521 = 3479 ps before the next phi0 edge. The
-# previous ratio's last taking point lies 2 Tv before phi0, so any change after phi0 itself is
-# safe (-min 0).
-set_output_delay -clock clk_div -max 3479 [get_ports {ratio[*]}]
+# dither (rtl/dac_trim.sv, ORD2_N = 21) moves the accumulator's carries, so L runs from N - 4 to
+# N + 5 at N >= 21 and from N - 2 to N + 3 below (rtl/frac_acc.sv): L >= 10 at every N of 12 to
+# 24. The budget (L - 8) Tv is least where Tv is least for its N, at the channel N + F with F
+# just below 1 (Tv > 4000 / (N + 1) ps): at N = 12, L >= 10, 2 Tv > 2 x 307.7 = 615.4 ps; N =
+# 13, 3 Tv > 857.1 ps; N = 20, 10 Tv > 1904.8 ps; at N = 21 (second order), L >= 17, 9 Tv >
+# 1636.4 ps; so 615.4 ps at 12+63/64 (3.25 GHz) is the least. (With the second order from N =
+# 14 the least was 2 Tv at N = 14; this file then took Tv at 3.5 GHz, 571 ps, where 14+63/64
+# gives 533.3 ps.) The core's drv buffer takes 50 ps of it, so the ratio is required 4000 -
+# 565.4 = 3434.6, taken up to 3435 ps, before the next phi0 edge. The previous ratio's last
+# taking point lies 2 Tv before phi0, so any change after phi0 itself is safe (-min 0).
+set_output_delay -clock clk_div -max 3435 [get_ports {ratio[*]}]
 set_output_delay -clock clk_div -min 0 [get_ports {ratio[*]}]
 
 # ---------------------------------------------------------------- outputs to the tile

@@ -118,8 +118,9 @@ SPUR_N, SPUR_F = 16, 1 / 64
 
 def trimmed(p, band, icode, units, dwa=True, params=None):
     """The trim's cold start on one set of units (rtl/dac_trim.sv's algorithm, model/dac_trim.py),
-    and 1024 comparisons of tracking after it: (trim, the spur while it tracks with its dither on
-    (dBc), the applied gain per comparison over the cold start)."""
+    and 1024 comparisons after it: (trim, the spur over those (dBc): the trim tracking with its
+    dither on at N >= ORD2_N, the word held with the dither off below, as at 16+1/64; the applied
+    gain per comparison over the cold start)."""
     fc = (SPUR_N + SPUR_F) * p.fref_hz
     trim = dac_trim.DacTrim(params)
     n_cold = trim.length()
@@ -528,7 +529,9 @@ def main(argv=None):
         print(f"# frac spur with dynamic matching, after the trim's cold start ({prm['N_COLD']} comparisons, "
               f"{prm['N_COLD'] / p.fref_hz * 1e3:.2f} ms), the word held and the dither off: worst {w[0]:.2f} dBc at seed "
               f"{w[3] + 1} of {len(rows)} (gain word {w[4]:.4f}); band {band}, icode {icode}")
-        print(f"# frac spur while the trim tracks (its dither on): worst {wt[1]:.2f} dBc at seed {wt[3] + 1}")
+        after = ("the trim tracking, its dither on" if SPUR_N >= prm["ORD2_N"] else
+                 f"N = {SPUR_N} below ORD2_N = {prm['ORD2_N']}: the word held, the dither off")
+        print(f"# frac spur in the 1024 comparisons after the cold start ({after}): worst {wt[1]:.2f} dBc at seed {wt[3] + 1}")
         print(f"# frac spur thermometer (no dynamic matching) at the word trimmed with dynamic matching: worst "
               f"{wth[2]:.2f} dBc at seed {wth[3] + 1}")
         print(f"frac_spur_dwa_dbc = {w[0]:.3f}")

@@ -11,8 +11,8 @@ measured, dynamic matching on, as model/figures.py fixed_spur).
 
 prints a line per point and the reach window: the widest run of points, containing the one
 nearest 0 ps, at which the word lies within 1 % of exact and the spur at most -35 dBc (and -41).
-One cold start is one run of pll.simulate over the trim's length (262148 comparisons at the
-defaults) and a short one for the spur.
+One cold start is one run of pll.simulate over the trim's length (N_COLD + 4 comparisons:
+1048579 at the defaults) and a short one for the spur.
 """
 
 import argparse

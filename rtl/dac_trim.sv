@@ -43,11 +43,11 @@
 // and where they bring phi1 after the reference edge (tau below g - L0/Tv) the phi1 units conduct
 // nothing, those comparisons are not cancelled and the word rises to make up: in the model, from
 // the exact word, tt 16+1/64 at -150 ps from L0, +0.61 % with the second order and -0.37 % with the
-// first (means over three dither seeds, 1048576 comparisons); ff 16+1/64 reached 1 % over -150..+250 ps only with the first order. At N >= 21 (Tv <=
-// 190.5 ps) the first order starves the low end of the decision point's range of updates (DP_FAIL
-// at tt 23+63/64 in the model), so the second order stays there. What it costs: no background
-// tracking at 14 <= N < 21 (the word held from the cold start's end; the dither off in lock, which
-// lowers the output's jitter there).
+// first (means over three dither seeds, 1048576 comparisons); ff 16+1/64 reached 1 % over
+// -150..+250 ps only with the first order. At N >= 21 (Tv <= 190.5 ps) the first order starves the
+// low end of the decision point's range of updates (DP_FAIL at tt 23+63/64 in the model), so the
+// second order stays there. What it costs: no background tracking at 14 <= N < 21 (the word held
+// from the cold start's end; the dither off in lock, which lowers the output's jitter there).
 //
 // The correlation. The regressor is the residue itself, zero-mean, less the split's remainder
 // that it drives (residue_mod's error q - x = e_before - e_after, with e_after correlated with
@@ -120,16 +120,18 @@
 //   GW     = 11                  the gate's half-width, 1/32 of a period (7.8 ps at 4 GHz)
 //   DS = 6, DLO = 48, DHI = 976  bb's duty at the gate over about 64 gated comparisons; updates
 //                                while it lies within 4.7 .. 95.3 %
-//   MU0, MU1, MU2 = 1, 2, 4      the cold start's gear: each step Z >>> mu; at 16+1/64 in the
-//                                model about 3.5 % of the comparisons update, so MU2 runs for
-//                                most of the cold start (some 30k of its updates)
+//   MU0, MU1, MU2 = 1, 2, 4      the cold start's gear: each step Z >>> mu. In the model at tt
+//                                16+1/64 40673 of the cold start's comparisons updated with the
+//                                decision point 51.6 ps after L0, 3611 at -161.6 ps: MU2 takes
+//                                most of the updates wherever the decision point lies
 //   U0 = 512, U1 = 2048          the gear's ends, in the cold start's updates
 //   MU_T   = 5                   tracking (N >= ORD2_N): half MU2's step
 //   N_COLD = 1048575             the cold start's comparisons (4.19 ms at 250 MHz; 2^20 - 1,
 //                                the most that k's 20 bits count)
 //   WARM   = 1024                comparisons before the first update of each run
 //   TRIM_MARGIN = 512            updates that a cold start needs (a constant bb still gives
-//                                about 90 while D leaves 1/2)
+//                                about 90 while D leaves 1/2; 112 in the model at +587.3 ps
+//                                after L0 at tt 16+1/64, beyond the first order's reach)
 //   TRIM_MIN = 256, TRIM_MAX = 576   the results that are not end stops (0.5 .. 1.125)
 //   SEED   = 625341585           the generator's seed, 0x2545F491
 //   ORD2_N = 21                  the second-order dither at N >= 21 (Tv <= 190.5 ps), the first

@@ -3,7 +3,8 @@
 //
 // Parts, one module a file:
 //   frac_acc     first-order accumulator of F and the trim's dither (clk_div domain): ratio =
-//                N + carry (N or N + 1, N - 4 .. N + 5 under the dither), residue
+//                N + carry (N or N + 1; under the dither N - 4 .. N + 5 at N >= 21, N - 2 ..
+//                N + 3 below), residue
 //   shape_lut    shape-mismatch correction from the residue's top bits (registers LUT_0..15)
 //   residue_mod  sigma-delta split of the residue x gain + correction into q = 0..16
 //   dyn_match    the q units on phi1, rotated (data-weighted averaging) or thermometer: k

@@ -16,7 +16,7 @@
 // and any slip.
 //
 // Under the DAC-gain trim's dither (rtl/dac_trim.sv: it runs while the trim tracks, in LOCKED,
-// at N >= 14) bb no longer reads the phase through n1: each comparison's timing moves by the
+// at N >= ORD2_N = 21) bb no longer reads the phase through n1: each comparison's timing moves by the
 // dither's whole VCO periods, so n1 is binomial about its mean, and its change from one window to
 // the next has a spread of about 10 counts (more than BB_TOL_IN, a third of BB_TOL_OUT: with two
 // noisy windows in a row, a false loss of lock is possible; the logic bench's case trim_hi counts

@@ -10,12 +10,14 @@
 //
 //   0x00  CTRL       [0]   TRIM_EN      1       the DAC-gain trim (dac_trim.sv): a cold start
 //                                               in the start-up sequence before lock is declared
-//                                               (262144 reference cycles, 1.05 ms, at the
+//                                               (1048575 reference cycles, 4.19 ms, at the
 //                                               channel's own fraction, the output on its
-//                                               channel), then in the background while the
-//                                               loop is locked (STATUS.LOCKED), its dither on (the
-//                                               accumulator's input, mean frequency unchanged;
-//                                               off while lock is sought); channel writes
+//                                               channel), then at N >= 21 in the background
+//                                               while the loop is locked (STATUS.LOCKED), its
+//                                               dither on (the accumulator's input, mean
+//                                               frequency unchanged; off while lock is sought;
+//                                               below N = 21 the word held, the dither off in
+//                                               lock); channel writes
 //                                               keep its word and skip the cold start; setting
 //                                               it (0 -> 1) starts a new cold start
 //                    [1]   DEM_EN       1       dynamic matching of the 16 units (rotation)

@@ -27,12 +27,12 @@
 //              start (the word kept), relock within 1 ppm. Fractional channels: at 16.0 and 20.0
 //              each cold start ends in DP_FAIL, so the old case ran two cold starts, whose
 //              1.05 ms each hid how soon lock was declared after the hop
-//   trim_hi    DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, and the trim
-//              tracks in lock), the decision point where the parameters put it: the cold start
-//              takes the word to within 1 % of exact cancellation; then HOLD_N cycles locked
-//              with the trim tracking (its dither on): no loss of lock (lock_det's windows, and
-//              the count test of bb alone as lock_det made it before it read the trim's
-//              tracker, are printed), the word still within 1 %
+//   trim_hi    DAC gain x1.2 at 16+1/64 (below ORD2_N: the first-order dither), the decision
+//              point where the parameters put it: the cold start takes the word to within 1 % of
+//              exact cancellation; then HOLD_N cycles locked with the word held and the dither
+//              off (below ORD2_N the trim does not track): no loss of lock, lock_det's plain
+//              test in most windows, W unchanged, the word still within 1 %. Locked with the
+//              dither on (N >= ORD2_N): track_hop
 //   trim_lo    the cold start from a gain word 20 % low (GAIN = 410) at 16+1/64 (below ORD2_N:
 //              the first-order dither): within 1 %; then HOLD_LO cycles locked, in which the
 //              trim holds its word with the dither off (no update, no dithered cycle)
@@ -48,10 +48,13 @@
 //   track_hop  DAC gain x1.1 at 22+1/64 (the trim preset; N >= ORD2_N, where the trim tracks
 //              in lock), locked, within 1 %; then a channel write (22+3/64, CHAN_F only) while
 //              the trim tracks: TRIM_DONE stays 1, no cold start, the word kept at the write,
-//              relock; the trim still updates its word after it, which stays within 1 % of
-//              exact (3/64: its levels, 3/64 of a period apart, reach the decision point; at
-//              1/8 none does, and the trim rightly holds). Below ORD2_N (16+x) the trim holds
-//              its word in lock and would not update: trim_lo checks that
+//              relock; then HOLD_N cycles locked with the trim tracking (its dither on): the
+//              trim still updates its word (in the first 20000), no loss of lock (lock_det's
+//              windows, and the count test of bb alone as lock_det made it before it read the
+//              trim's tracker, are printed), the tracker's test in most windows, the word still
+//              within 1 % of exact (3/64: its levels, 3/64 of a period apart, reach the decision
+//              point; at 1/8 none does, and the trim rightly holds). Below ORD2_N (16+x) the
+//              trim holds its word in lock: trim_hi and trim_lo check that
 //   lol        locked at 16+1/8, vctrl kicked by -0.2 V: lock lost, then regained, no cal_failed
 //   regs       register read-back: every reset value, writes and reads, read-only fields
 //   reset_mid  a reset while locked (the trim off before it): reset values at once, then the
@@ -102,7 +105,7 @@ module tb_logic #(
     // of updates, which the move leaves as it is).
     localparam int SKIP_AT   = 32768;
     localparam int SKIP_LEFT = 16384;
-    localparam int HOLD_N    = 65536;   // trim_hi: locked with the dither on (256 windows)
+    localparam int HOLD_N    = 65536;   // trim_hi (dither off), track_hop (on): 256 windows locked
     localparam int HOLD_LO   = 4096;    // trim_lo: locked below ORD2_N, the word held, dither off
 
     logic        clk_ref, clk_div, bb;
@@ -452,11 +455,9 @@ module tb_logic #(
             end
             start();
             if (cid == 4) wr(8'h05, 16'd410);     // the cold start from a word 20 % low
-            // trim_hi at 22+1/64 (N >= ORD2_N: the second-order dither, tracking in lock after
-            // it); the others at 16+1/64 (the first order, the word held in lock)
-            nb = (cid == 3) ? 22 : 16;
-            set_chan(nb, 1024);
-            lock_and_check(case_name, nb, 1024);
+            // at 16+1/64: below ORD2_N, the first-order dither, the word held in lock after it
+            set_chan(16, 1024);
+            lock_and_check(case_name, 16, 1024);
             e0 = (cid == 4 ? 410.0 / 512.0 : 1.0) * m.gain_err * m.P_DAC_GAIN - 1.0;
             $display("  %s: the gain error before the trim %+.1f %%", case_name, 100 * e0);
             check_trim(case_name);
@@ -479,22 +480,27 @@ module tb_logic #(
                       sumq == 0 && bad_ic == 0 && locked === 1'b1 && dut.trim_done);
             end
             if (cid == 3) begin
-                // locked with the dither on (the trim tracks): lock_det's false losses of lock
+                // locked below ORD2_N: the word held, the dither off, lock_det's plain test
                 mon_ld = 1'b1;
+                d = dut.u_trim.W[15:0];
+                fw_hop = dut.gain;
+                sumq = 0;
+                bad_ic = 0;
                 for (int c = 0; c < HOLD_N; c++) begin
                     @(posedge clk_ref);
                     if (locked !== 1'b1 && locked_d === 1'b1) ld_falls++;
+                    if (dut.u_trim.W[15:0] != d || dut.gain != fw_hop) sumq++;
+                    if (dut.u_trim.dith) bad_ic++;
                 end
                 mon_ld = 1'b0;
-                $display("  trim_hi: locked %0d cycles with the dither on (%0d windows: %0d tracked, %0d plain, %0d neither): %0d losses of lock, %0d noisy windows; max |dT| %0d",
-                         HOLD_N, ld_win, ld_trk, ld_plain, ld_other, ld_falls, ld_noisy, ld_dt_max);
-                $display("  trim_hi: the count test of bb alone: |n1 - n1_prev| rms %.1f, max %0d, %0d windows over %0d, %0d losses of lock by it",
-                         $sqrt(ld_dn_sum2 / (ld_win > 0 ? ld_win : 1)), ld_dn_max, ld_old_noisy,
-                         dut.u_ld.BB_TOL_OUT, ld_old_loss);
-                check($sformatf("trim_hi: no loss of lock in %0d cycles locked with the dither on (%0d)", HOLD_N, ld_falls),
+                $display("  trim_hi: locked %0d cycles below ORD2_N (%0d windows: %0d tracked, %0d plain, %0d neither): %0d losses of lock, %0d noisy windows; W moved at %0d, dithered at %0d",
+                         HOLD_N, ld_win, ld_trk, ld_plain, ld_other, ld_falls, ld_noisy, sumq, bad_ic);
+                check($sformatf("trim_hi: no loss of lock in %0d cycles locked (%0d)", HOLD_N, ld_falls),
                       ld_falls == 0 && locked === 1'b1);
-                check($sformatf("trim_hi: the tracker's test ran in most windows (%0d of %0d)", ld_trk, ld_win),
-                      ld_trk > ld_win * 9 / 10);
+                check($sformatf("trim_hi: below ORD2_N the word held and the dither off (W moved %0d, dithered %0d)", sumq, bad_ic),
+                      sumq == 0 && bad_ic == 0);
+                check($sformatf("trim_hi: lock_det's plain test ran in most windows (%0d of %0d)", ld_plain, ld_win),
+                      ld_plain > ld_win * 9 / 10);
                 check_trim("trim_hi after the hold");
             end
         end
@@ -713,15 +719,28 @@ module tb_logic #(
             check($sformatf("track_hop: the word kept at the write (%0d, %0d)", fw_hop, dut.gain), dut.gain == fw_hop);
             wait_no_cold("the write", "track_hop: no cold start after the write (%0d cycles in TRIM), TRIM_DONE 1");
             lock_and_check("after the write, 22+3/64", 22, 3072);
-            // the trim tracks on: its W (the word and its fraction bits) moves
+            // the trim tracks on: its W (the word and its fraction bits) moves (counted over the
+            // first 20000 comparisons); locked with the dither on: lock_det's false losses of lock
             sumq = 0;
             d = dut.u_trim.W[15:0];
-            for (int c = 0; c < 20000; c++) begin
+            mon_ld = 1'b1;
+            for (int c = 0; c < HOLD_N; c++) begin
                 @(posedge clk_ref);
-                if (dut.u_trim.W[15:0] != d) begin sumq++; d = dut.u_trim.W[15:0]; end
+                if (c < 20000 && dut.u_trim.W[15:0] != d) begin sumq++; d = dut.u_trim.W[15:0]; end
+                if (locked !== 1'b1 && locked_d === 1'b1) ld_falls++;
             end
+            mon_ld = 1'b0;
             $display("  track_hop: W moved at %0d of 20000 comparisons after the relock", sumq);
             check("track_hop: the trim still updates after the write", sumq > 100);
+            $display("  track_hop: locked %0d cycles with the dither on (%0d windows: %0d tracked, %0d plain, %0d neither): %0d losses of lock, %0d noisy windows; max |dT| %0d",
+                     HOLD_N, ld_win, ld_trk, ld_plain, ld_other, ld_falls, ld_noisy, ld_dt_max);
+            $display("  track_hop: the count test of bb alone: |n1 - n1_prev| rms %.1f, max %0d, %0d windows over %0d, %0d losses of lock by it",
+                     $sqrt(ld_dn_sum2 / (ld_win > 0 ? ld_win : 1)), ld_dn_max, ld_old_noisy,
+                     dut.u_ld.BB_TOL_OUT, ld_old_loss);
+            check($sformatf("track_hop: no loss of lock in %0d cycles locked with the dither on (%0d)", HOLD_N, ld_falls),
+                  ld_falls == 0 && locked === 1'b1);
+            check($sformatf("track_hop: the tracker's test ran in most windows (%0d of %0d)", ld_trk, ld_win),
+                  ld_trk > ld_win * 9 / 10);
             check_trim("track_hop at 22+3/64");
         end
         16: begin  // fast

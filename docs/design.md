@@ -181,23 +181,26 @@ rtl/dac_trim.sv (its header has the whole algorithm; model/dac_trim.py is its Py
 for bit, tests/test_dac_trim.py and tests/rtl/tb_dac_trim.sv check the two against each other) is
 a sign-error LMS on the cancellation gain word. It runs at the channel's own fraction with the
 loop locked: a xorshift32 dither on the accumulator (the second difference of white words at
-N >= 14, the first difference below; its sum telescopes, so the mean frequency does not move)
+N >= 21, the first difference below; its sum telescopes, so the mean frequency does not move)
 makes every residue uniform and independent of the others, and the trim correlates the sign of
 bb with a geometric sum of the past residues (lags 2 and on, less the split's remainder). That
 correlation is proportional to the uncancelled share 1 - g of the residue's charge and does not
 depend on where bb's decision point lies, provided that the decision point lies where the
 comparisons' timings reach (a tracker of the decision point gates the updates). A cold start of
-262144 comparisons (1.05 ms) runs after reset, after TRIM_EN is set, or after a cold start that
-failed; the sequencer declares lock after it (the register map, rtl/regs.sv). Then the trim tracks
-in the background while the loop is locked (at N >= 14; below, it holds its word with the dither
-off) and across channel writes, which keep the word. A cold start in which bb never toggled
+1048575 comparisons (4.19 ms) runs after reset, after TRIM_EN is set, or after a cold start that
+failed; the sequencer declares lock after it (the register map, rtl/regs.sv). Its gear goes by the
+count of updates: a step of Z/2 for the first 512 updates, Z/4 to 2048, Z/16 after. Then the trim
+tracks in the background while the loop is locked (at N >= 21, 5.25 GHz and up; below, it holds
+its word with the dither off) and across channel writes, which keep the word. A cold start in which bb never toggled
 (DP_FAIL: the decision point outside the comparisons' reach) puts the word back to GAIN; one that
 ends at an end stop (TRIM_SAT) parks the loop and raises cal_failed.
 
-The trim's reach over the decision point (model/trim_reach.py: the cold start's word against the
-exact one, and the spur with that word held, as the decision point less the lock point L0 is moved
-from -300 to +600 ps, every other parameter the corner's, model/params_*.json of the development
-runs of 2026-12-20; one dither seed a point; 2026-12-21; ps after L0):
+The trim's reach over the decision point, as the logic had it before the cold start C3 (262144
+comparisons, the gear by comparisons, the second-order dither from N = 14; model/trim_reach.py: the
+cold start's word against the exact one, and the spur with that word held, as the decision point
+less the lock point L0 is moved from -300 to +600 ps, every other parameter the corner's,
+model/params_*.json of the development runs of 2026-12-20; one dither seed a point; 2026-12-21;
+ps after L0):
 
 | corner, channel | word within 1 % | spur <= -35 dBc | the cold start's 512 updates (no DP_FAIL) |
 |---|---|---|---|
@@ -208,23 +211,41 @@ runs of 2026-12-20; one dither seed a point; 2026-12-21; ps after L0):
 | tt 23+63/64 | -25 .. +250 | -125 .. +325 | -200 .. +375 |
 
 The ends of the last column are the dither's span: the comparisons' timings under it centre on
-L0 + Tv/2 and reach about 1.75 Tv either side (1.25 Tv below N = 14), fixed in VCO periods. Inside
+L0 + Tv/2 and reach about 1.75 Tv either side (1.25 Tv for the first order), fixed in VCO periods. Inside
 it the word's error comes from three things: the gear steps by comparisons, not by updates, so
 that where updates are rare the word stops short of exact from the register's 512 (4 to 5 % above
 exact); the dither's own realisation scatters the word by 0.43 % rms; and where the dither's whole
 periods bring phi1 after the reference the charge is no longer straight in the timing, which
 biases the word (+1.08 % at +150 ps at tt, +3.06 % at +125 ps at ff, 12+1/64). A narrower gate,
-more lags in the regressor and a gear by updates were tried in the model and not taken
-(docs/failures/logic-trim-lms.md). So the estimate does hang on where the decision point lies:
-the decision point is to sit near L0 + Tv/2 on every die (pending bb_spread).
+more lags in the regressor were tried in the model and not taken (docs/failures/logic-trim-lms.md).
+
+The cold start as built now (C3: the gear by updates, 1048575 comparisons, the first-order dither
+below N = 21) came from a second study in the same model (a scratch copy of the twin, the
+parameters of 2026-12-20, equal units, the decision point -150 to +250 ps after L0 in 50 ps steps,
+one dither seed a point; 2026-12-21): the word within 1 % of exact over the whole span at tt, ss
+(but +100 ps, +1.16 %; two more seeds +0.60 and +0.22 %) and ff 16+1/64, and at 12+1/64 and
+23+63/64 at every corner but ff 12+1/64 (-150 .. +50 ps there: L0 lies below the 2 Tv that the
+first order's timings need to keep phi1 before the reference, a bound of the charge law and not
+of the trim). The longer cold start halves the word's scatter over the dither's realisation
+(0.5 % sd after 262144 comparisons, 0.2 to 0.3 % after 1048576); the gear by updates takes the
+same steps wherever the decision point lies; the first order keeps the comparisons' timings above
+L0 - Tv, so that at 16+1/64 fewer of them bring phi1 after the reference. The figures and the
+logic bench's run on it are in the failure note (its last section). The estimate still hangs on
+where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the
+model's cold start ends in DP_FAIL at +587.3 ps): the decision point is to sit near L0 + Tv/2 on
+every die (pending bb_spread).
 
 The dither moves the divider's edges by whole VCO periods (cycles of N - 4 to N + 5 periods at
-N >= 14) and adds to the output's phase the share that the cancellation does not remove; the
-noise estimate carries it as its own source (model/noise.py). It stays on in lock at N >= 14, so
-that the trim tracks. Its cost, from the model's time domain (the excess jitter from 0.1 to 100
-MHz with the word at 1/dac_gain and no device noise; model/trim_reach.py's study, 2026-12-21):
-1.84 ps at tt and 2.83 ps at ff at 16+1/64 (0.256 ps with it off at tt); below N = 14 it runs only
-in the cold start (at 12+1/64 it would cost 4.91 ps at tt and 5.18 ps at ff). The PFD/DAC's
+N >= 21, N - 2 to N + 3 below) and adds to the output's phase the share that the cancellation does
+not remove; the noise estimate carries it as its own source (model/noise.py) where it runs in lock.
+It stays on in lock at N >= 21, so that the trim tracks there; below N = 21 it runs only in the
+cold start, and the trim holds its word in lock: no background tracking at 12 <= N < 21 (before
+C3 the trim tracked from N = 14), and no dither row in the noise estimate at the jitter row's
+channel 16+1/64. Its cost where it runs, from the model's time domain (theta's jitter from 0.1 to
+100 MHz with the word at 1/dac_gain and no device noise; the studies of 2026-12-21 in the failure
+note): at 16+1/64 the second order would give 1.858 ps at tt and 2.840 ps at ff on, the first
+order 2.846 ps at tt and 3.229 ps at ff (0.256 ps with it off at tt); at 12+1/64 the first order
+adds 4.91 ps at tt and 5.18 ps at ff (the excess over the dither off). The PFD/DAC's
 linearity at the lowest channel, 12+1/64, the word held: with the dither off the spur reads -49.4
 dBc at the exact word at tt (-59.4 at ff), -39.3 and -40.3 dBc 1 % either side (ff -40.3 and
 -42.6), and -44.2 dBc at the word that the tt cold start reaches there (0.60 % below exact).
@@ -246,20 +267,23 @@ without it.
 ### The logic's constraints
 
 The SDC states the clocks as they are in lock. clk_ref is the 250 MHz reference. clk_div, phi0
-retimed to the VCO, runs at the same rate 684 ps ahead of it, with 740 ps of uncertainty against
-it. The loop bench's lock offsets on the pfd cell as drawn lie from 516.5 (ff) to 566.0 ps (ss)
-(development runs of 2026-12-20: ff and tt on a scratch copy of the design, ss at 13:26 UTC; tt
-549.3 ps), and a comparison's own timing moves phi0 earlier by tau VCO periods, tau the
-accumulator's residue less the trim's dither phase: from -2 to 3 periods at N >= 14 (Tv <= 286
-ps) and from -1 to 2 below, so phi0 leads by -55 to 1423 ps, the range that the SDC's edge and
-uncertainty cover. k, band, icode, hold and fast change on the falling edge and are required
-1524 ps before the next reference edge (phi0 up to 1423 ps ahead, and 100 ps for the core's
-driver and the unit's switch), and may not change until 900 ps after it (the reset comes Tup
-after the later of the reference and phi1); ratio must settle within (L - 8) VCO
-periods of phi0, L the divider cycle then running (spice/mmd.sp's taking points): the DAC-gain
-trim's dither makes L run from N - 4 to N + 5 (N - 2 to N + 3 below N = 14), so the least budget
-is 2 periods at N = 14 and 3.5 GHz, 571 ps, less 50 ps for the core's drv buffer; the register port's budgets
-count from the mean clock arrival at the registers; a 5 % derate early and late; no false path.
+retimed to the VCO, runs at the same rate 643.2 ps ahead of it, with 694 ps of uncertainty against
+it. The lock point L0 is taken at three sigma of a whole die's mismatch, 351.0 (ff) to 649.7 ps
+(ss) (the pfd_dies driver's 30 seeds on the pfd cell with its static chains, schematic,
+2026-12-21; the SDC's comments give the figures), and a comparison's own timing moves phi0
+earlier by tau VCO periods, tau the accumulator's residue less the trim's dither phase: from -2 to
+3 periods at N >= 21 (Tv <= 190.5 ps) and from -1 to 2 below (Tv <= 333.3 ps), so phi0 leads by
+-30.0 to 1316.4 ps, the range that the SDC's edge and uncertainty cover. k, band, icode, hold and
+fast change on the falling edge and are required 1417 ps before the next reference edge (phi0 up
+to 1316.4 ps ahead, and 100 ps for the core's driver and the unit's switch), and may not change
+until 831 ps after it (the reset comes Tup after the later of the reference and phi1); ratio must
+settle within (L - 8) VCO periods of phi0, L the divider cycle then running (spice/mmd.sp's taking
+points): the DAC-gain trim's dither makes L run from N - 4 to N + 5 at N >= 21 (N - 2 to N + 3
+below), so the least budget is 2 periods at 12+63/64, 615.4 ps, less 50 ps for the core's drv
+buffer (required 3435 ps before the next phi0 edge); the register port's budgets count from the
+mean clock arrival at the registers; a 5 % derate early and late; no false path. The flow has not
+been run on these budgets (they are looser than the ones before, 1607 and 3479 ps, with the
+second-order dither from N = 14).
 
 A slip found while building the planted fault `sdc_ratio_ref_clock` (the ratio outputs' two budget
 lines written against the reference in place of phi0) is worth knowing: with the ratio's -max line against the

@@ -25,7 +25,9 @@ taken for an edge of the ring (docs/failures/noise-isf-kick-glitch.md). The earl
 (commit a2a9dae, band 4, icode 6) 3.9936 ps; the whole signoff run W7 (commit a2d54d8), with the
 dither's line alone and the charge box before its up pulse's repair, 3.8664 ps; without the
 dither's row W7's measurements give 3.5442 ps, and the release check's run R3 (commit 39e4ed7)
-3.5472 ps.
+3.5472 ps. Since the trim's cold start C3 (ORD2_N = 21: the dither off in lock below N = 21) the
+row has no dither share at 16+1/64; W11's shares without it come to 3.35 ps in power (arithmetic
+on W11's figures, not a run: the model bench has not been run on C3).
 The same bench's run of 2026-12-19 08:21 UTC (`signoff sim signoff/deltatile.toml model --corner
 tt --out build/w-noise2/model_tt`, commit c3ebc09 with uncommitted edits, before the lpf cell's
 fast-lock branch and the bias's R1 of 145 kohm) printed 3.4507 ps; its run of 06:28 UTC that day,
@@ -56,7 +58,7 @@ draws the stand-alone run's first-order stand-in under build/noise/, not this pi
 | reference buffer, retimer | `noise::edges`: each switching node at mid-transition, its noise and current, and its 20-80 % time from a transient with loads | edge jitter once a reference period; the retimer weighted for the share of units that each of phi0 and phi1 times |
 | divider | the same, mmd_negff's output stage | none: the retimer samples div on the VCO's edge; 0.12 ps rms an edge against a margin of more than 56 ps |
 | reference | not measured: a stated profile, -155 dBc/Hz floor and -135 dBc/Hz at 10 kHz falling as 1/f (a crystal-class 250 MHz source, an assumption) | |
-| dither | none: the DAC-gain trim's dither words (model/dac_trim.py, the logic's twin, in its lock state: the order and the words' variance) | the dither's phase phi_n Tv, which the split does not cancel, as a timing error at the reference: S(f) = Tv^2 2 s_w^2 / fref |2 sin(pi f / fref)|^(2m), s_w^2 = 1/12, m = 2 at N >= 14 (the second difference); none below N = 14 (the trim holds its word, the dither off in lock), with the trim off or after DP_FAIL. The line alone leaves out the charge box's response to the dither's whole periods (the down pulses' widths move by whole VCO periods, and where phi1 comes after the reference the up pulse runs to phi1 + Tup'): the model bench's row takes its level from the model's own time domain (model/pll.py simulate at the channel, the word held, dither on and off: the excess in power) and its shape from S(f). At tt, 16+1/64 (model/params_tt.json, python3 on 2026-12-21 00:25 UTC) the line gives 1.545 ps, the time domain 0.256 ps without the dither and 1.858 ps with it, so the row takes 1.841 ps; before the up pulse's repair the time domain gave 0.24 to 1.68 ps. The stand-alone run (first-order loop, no model) keeps the line alone |
+| dither | none: the DAC-gain trim's dither words (model/dac_trim.py, the logic's twin, in its lock state: the order and the words' variance) | the dither's phase phi_n Tv, which the split does not cancel, as a timing error at the reference: S(f) = Tv^2 2 s_w^2 / fref |2 sin(pi f / fref)|^(2m), s_w^2 = 1/12, m = 2 at N >= ORD2_N = 21 (the second difference); none below N = 21 (the trim holds its word, the dither off in lock; so none at the jitter row's channel 16+1/64 since the trim's cold start C3, whose ORD2_N was 14 before), with the trim off or after DP_FAIL. The line alone leaves out the charge box's response to the dither's whole periods (the down pulses' widths move by whole VCO periods, and where phi1 comes after the reference the up pulse runs to phi1 + Tup'): the model bench's row takes its level from the model's own time domain (model/pll.py simulate at the channel, the word held, dither on and off: the excess in power) and its shape from S(f). At tt, 16+1/64 (model/params_tt.json, python3 on 2026-12-21 00:25 UTC) the line gives 1.545 ps, the time domain 0.256 ps without the dither and 1.858 ps with it, so the row takes 1.841 ps; before the up pulse's repair the time domain gave 0.24 to 1.68 ps. The stand-alone run (first-order loop, no model) keeps the line alone |
 | quantization | none: the split's first-order error-feedback modulator (Low Phase Noise, High Bandwidth Frequency Synthesis Techniques, 4.2.1), step Tv/16 | first-order shaped uniform error |
 
 Checks inside the run (run1 below): the ring's gain computed from the ISF and the stage's

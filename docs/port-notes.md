@@ -163,8 +163,8 @@ block.
   rather than assumed.
 - The trim's zero is the exact gain wherever bb decides, as long as bb's decision point lies
   where the comparisons' timings reach (docs/failures/model-frac-spur.md, its fourth attempt).
-  Its dither makes the divider's ratio run from N - 4 to N + 5 in lock (N - 2 to N + 3 below
-  N = 14), where the specification's divider description counts the accumulator's 0 or +1 on
+  Its dither makes the divider's ratio run from N - 4 to N + 5 (N - 2 to N + 3 below N = 21,
+  where it runs in the cold start only), where the specification's divider description counts the accumulator's 0 or +1 on
   the integer part: the divider covers 8 to 31 either way (the integer parts 12 to 24 less 4 and
   plus 5), and the SDC's ratio budget counts the shortest cycle (flow/deltatile_ctrl.sdc).
   Under a whole die's mismatch the decision point leaves that reach on some dies (pending
