@@ -81,10 +81,14 @@ set dp_reason "the decision point under a whole die's mismatch lies outside the 
 # drawn for matching: the decision point 51.6 ps after L0, the DAC gain 1.0374) the cold start
 # from 20 % low ends 1.13 % below exact (`signoff sim signoff/deltatile.toml logic --corner tt`,
 # 2026-12-21 10:37 UTC, working tree of commit 0b48eec); the parameters of the development runs
-# of 2026-12-20 (65.7 ps, 1.0429) ended it within 1 %. The cold start's 262144 comparisons leave
-# the word some 0.5 % rms of scatter from the dither's realisation (the model's twin, started at
-# the exact word, three dither seeds), so 1 % is two of it: the trim's range and length, an open
-# item of the design (pending trim_range), not of the bench.
+# of 2026-12-20 (65.7 ps, 1.0429) ended it within 1 %. The cold start's 262144 comparisons of
+# then left the word some 0.5 % rms of scatter from the dither's realisation (the model's twin,
+# started at the exact word, three dither seeds), so 1 % was two of it: the trim's range and
+# length, an open item of the design (pending trim_range), not of the bench. With the cold start
+# C3 (1048575 comparisons, the gear by updates, the first-order dither below N = 21; 0.2 to 0.3 %
+# of scatter in the model) trim_lo ended +0.70 % from exact and its listed check passed (run L2 of
+# the failure note "The LMS trim in the logic bench", commit 1335cc3); the listing stands until
+# trim_range is closed.
 set trim_reason "the cold start's word scatters by some 0.5 % rms over the dither's realisation,\
  so 1 % of exact is two of it (an open item of the design, not of the bench)"
 set listed [dict create \
@@ -142,11 +146,14 @@ proc count_case {c rc out tags reason} {
 
 # The cases of step 3, in the order their results are read and printed, and every Icarus run of
 # steps 3 to 5 in the order they are started: the longest first, so that the last to start are
-# short (the cases' wall times, four at once on a shared machine, are in the failure note "The
-# logic and flow benches' time in CI": trim_hi 381 s, trim_lo 310, dp_lo 304, dp_hi 290,
-# reset_mid 95, dp_out 83, cold 76, track_hop 58, trimsat 46, the others 30 s or less).
+# short (the cases' wall times with the cold start C3, two at once on a machine shared with a
+# whole CI run, run L2 of the failure note "The LMS trim in the logic bench", 2026-12-21: trim_hi
+# 515 s, dp_lo 508, dp_hi 503, trim_lo 472, track_hop 48, reset_mid 33, dp_out 32, cold 29,
+# trimsat 27, the others 13 s or less; before C3, four at once, the failure note "The logic and
+# flow benches' time in CI": trim_hi 381 s, trim_lo 310, dp_lo 304, dp_hi 290, the rest 95 s or
+# less).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast}
-set longest_first {trim_hi trim_lo dp_lo dp_hi reset_mid dp_out cold track_hop trimsat hop_across hop_in lol fast step dem lut noband regs tb_ctrl}
+set longest_first {trim_hi trim_lo dp_lo dp_hi track_hop reset_mid dp_out cold trimsat hop_across hop_in lol fast step dem lut noband regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout

@@ -281,3 +281,86 @@
   jitter, 0.1 to 100 MHz at 16+1/64, off and on: second order tt 0.256 and 1.858 ps, ff 0.220 and
   2.840 ps; first order tt 2.846, ff 3.229 ps. No change was made to rtl/dac_trim.sv or
   model/dac_trim.py.
+
+## The cold start C3 built in the logic and its twin (2026-12-21)
+
+- Built (branch wt-trim from commit ff78ba6: commits 4757477 and 1335cc3): rtl/dac_trim.sv and
+  its twin model/dac_trim.py take C3 of the section before. The gear goes by the cold start's
+  count of updates (the gated, live comparisons that moved W, the 16-bit n_upd that TRIM_MARGIN
+  already read): MU0 = 1 while n_upd < U0 = 512, MU1 = 2 while n_upd < U1 = 2048, MU2 = 4 after
+  (the parameters N0 and N1, counts of comparisons, are gone; U0 and U1 stand in their place);
+  the cold start is N_COLD = 1048575 comparisons (2^20 - 1, the most that k's 20 bits count;
+  4.19 ms at 250 MHz); ORD2_N = 21, so the first-order dither runs below N = 21 and the trim
+  holds its word in lock there with the dither off. tests/test_dac_trim.py compares the RTL with
+  the twin bit for bit at N = 22 (second order) and N = 16 (first) over a shortened schedule that
+  passes all three gears, and checks the gear by updates and the word held below ORD2_N. The
+  flow's constraints (flow/deltatile_ctrl.sdc) follow the dither's order per N: phi0 leads the
+  reference by -30.0 to 1316.4 ps (second order at N >= 21, Tv <= 190.5 ps; first order below,
+  Tv <= 333.3 ps; L0 351.0 to 649.7 ps), so clk_div's uncertainty falls from 884 to 694 ps, the
+  core outputs' -max from 1607 to 1417 ps and their -min from -1021 to -831 ps; the ratio's least
+  budget is 2 Tv at 12+63/64, 615.4 ps (-max 3435, was 3479: the file took the least budget at
+  N = 14 with Tv at 3.5 GHz, 571 ps, where 14+63/64 gives 533.3 ps). The k outputs, which had
+  103 ps of setup slack at the slow corner under -max 1524, would hold L0 up to 860.3 ps at three
+  sigma under this dither (669.9 ps under the dither as it was).
+- Run, the model (model/pll.py with the twin at the RTL's defaults, model/params_tt.json, equal
+  units, one dither seed; python3, one process):
+  `python3 model/trim_reach.py model/params_tt.json --channel 16+1/64 --points 51.6 -161.6 587.3
+  --jobs 1` (16:46:25 to 16:47:54 UTC, the working tree that became commit 4757477, its twin and
+  parameters as committed; 89 s of wall time for three cold starts and their spur runs): the
+  parameters' own decision point (51.6 ps after L0) +0.091 % (40673 updates, -54.8 dBc), dp_lo's
+  -161.6 ps +0.496 % (3611 updates, -46.0 dBc), dp_hi's +587.3 ps DP_FAIL (112 updates: beyond the
+  first order's reach, L0 + Tv/2 + 1.25 Tv = +437 ps at 16+1/64). A scratch script of the bench's
+  cases (build/c3, not kept; 16:48 to 16:50 UTC): the DAC gain x1.2 at 22+1/64 (second order)
+  +0.658 % (24176 updates); the word from 410 at 16+1/64 -0.112 %.
+- Run, the logic bench (schematic parameters of model/params_tt.json, the logic as built; by hand,
+  `SIGNOFF_DIR=build/logic_tt2 tclsh benches/logic.tcl --jobs 2`, two Icarus runs at once and not
+  four, for a machine shared with a whole CI run; the same script that `signoff sim
+  signoff/deltatile.toml logic` runs, with its default of four):
+  L1 (commit 4757477, 16:49:42 to 17:09:40 UTC), with trim_hi at 22+1/64: failures 5, all of
+  trim_hi, whose cold start ended in DP_FAIL (below); listed_misses 3; wall_s 1197.9, cpu_s 2378.2.
+  L2 (commit 1335cc3, 17:17:37 to 17:36:17 UTC), trim_hi back at 16+1/64 and the dither-on
+  hold in track_hop at 22+x: failures 0, listed_misses 3, cases 17, cal_refused 2,
+  reset_unknowns 0, step_diff_pct 2.979; wall_s 1119.4 and cpu_s 2225.9 (18.7 minutes against
+  the bench's limit of 30; with four at once its wall time would be about its longest case's and
+  the short ones', some 10 minutes on an idle machine: not run). The cases of L2:
+
+      case        result                                              wall s   before C3 (W12)
+      trim_hi     +0.66 % (word 414, exact 411.3), held 65536 cycles   514.8
+                  in lock: dither off, W still, 256 plain windows
+      trim_lo     +0.70 % (word 497): the listed check passes          472.4    -1.13 %, a miss
+      dp_lo       +1.91 % (word 503), flags pass: a listed miss        508.0    +2.93 %
+      dp_hi       DP_FAIL, word 512 kept (+3.74 %): two listed misses  502.9    DP_FAIL
+      track_hop   22+1/64 -0.15 %, 22+3/64 +0.07 %; W moved at 573 of  48.4
+                  20000; 65536 cycles with the dither on: 256 windows
+                  tracked, no loss of lock, bb's count test rms 6.6
+      cold, hop_in, hop_across, dp_out, lol, regs, reset_mid, dem, lut, noband, trimsat, fast:
+                  every check passed (29.4, 11.4, 12.6, 32.0, 9.9, 0.1, 32.8, 6.8, 6.9, 0.6, 27.1,
+                  12.8 s)
+
+  trim_lo's listed check now passes; the bench prints it as "listed check passed" and counts
+  nothing (tests/test_logic_bench.tcl's case "listed and passing" covers that); the list was
+  left as it is (pending trim_range).
+- Found: with the second-order dither at 22+1/64 the logic bench's cold start does not trim,
+  where the model's does. L1's trim_hi (DAC gain x1.2) ended in DP_FAIL, the model's +0.66 %.
+  Scratch runs of the bench with a monitor (build/dbg, not kept; 17:12 to 17:17 UTC, the logic of
+  commit 4757477): x1.2 at 22+1/64, the tracker T settles at 0.99 to 1.04 of a period with bb's
+  duty D at 993 (bb always 1 at the gate), 213 updates in 200000 comparisons; x1.0 (the word 3.7 %
+  high) T -0.28, D 32, 126 updates in 65536; x1.1 T 0.93, D 993. The twin in model/pll.py's loop at
+  22+1/64 finds T 0.27 (x1.0) and 0.23 to 0.27 (x1.2) with the updates flowing. In the bench the
+  first order at 22+1/64 (ORD2_N = 23 by a defparam) trims (2359 updates in 65536, T 0.83) and
+  the second order at 16+1/64 (ORD2_N = 14) trims as before (T 0.23). Preset at the exact word
+  and the decision point (track_hop) the second order tracks at 22+x. So the bench's loop model
+  (benches/logic/loop_model.sv) and model/pll.py part under the second-order dither at 22+1/64
+  during the cold start; the bench's step check compares the two only at 16+1/8 without the trim.
+  The cause was not found. C3's reach at N >= 21 therefore rests on the model alone, and the
+  bench runs no cold start at N >= 21.
+- Not run: `signoff sim` itself (its four Icarus runs at once), the flow bench on the new budgets
+  (`tclsh flow/port_check.tcl`, the flow's synthesis with read_slang and the budgets on its netlist
+  at the slow corner, was run: 17:37:19 to 17:37:58 UTC, pass, least output slack 427.02 ps
+  (ratio, against clk_div), k 445.02 ps, band 427.71 ps; the planted fault
+  tests/faults/sdc_ratio_ref_clock.patch on copies of flow/ and rtl/: ratio -3603.78 ps against
+  clk_ref, FAIL as meant); the model, step and noise benches (the model bench's frac_spur and the
+  step bench's die table each run a cold start a seed, 30 a corner: at 28 us a comparison in
+  model/pll.py, some 22 s more a cold start, about 670 s more processor time a corner for each of
+  the two benches, arithmetic from the run above); the datasheet and README figures (of W12); ss
+  and ff.
