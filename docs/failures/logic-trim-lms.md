@@ -352,8 +352,27 @@
   and the decision point (track_hop) the second order tracks at 22+x. So the bench's loop model
   (benches/logic/loop_model.sv) and model/pll.py part under the second-order dither at 22+1/64
   during the cold start; the bench's step check compares the two only at 16+1/8 without the trim.
-  The cause was not found. C3's reach at N >= 21 therefore rests on the model alone, and the
-  bench runs no cold start at N >= 21.
+  The cause, found with a dump of the same run (build/dbg, not kept; 17:40 to 17:47 UTC): at
+  22+1/64 the cold start began before the loop had pulled in after band search and SETTLE (the
+  loop model's t_ref - t_phi0 stood at 3427.2 ps, phi0 overdue at every comparison, for the cold
+  start's first 2400 comparisons, then fell towards L0). At comparison 2839 one reference period
+  passed with no divider edge (a slip), so frac_acc took no dither word that cycle (dth_d kept
+  the one before): its phase ph, the running sum of what it added, parted from the trim's own
+  phase w_n - 2 w_n-1 + w_n-2 by -36388 (0.56 of a period); more slips while the loop pulled in
+  took the offset to -84374 (1.29 periods) by comparison 40000, where it stood. ph is 18 bits
+  signed, +-2 periods, which the second-order phase alone fills; with the offset it wraps by 4
+  periods on about a sixth of the comparisons (those whose phase lies below -2 + 1.29), so the
+  trim's tau = r - phi reads 4 periods off there (in the dump, its tau against the loop's
+  t_ref - t_phi0: 130 ps rms of residual at 22+1/64 against 2.1 ps at 16+1/64, where ph equals
+  the trim's phase exactly), the tracker settles where bb is constant and the cold start ends in
+  DP_FAIL. Neither is of C3: the wrap needs only an offset in ph, which a slip while the dither
+  runs leaves, and the second order has had no margin in 18 bits since it was built; the first
+  order's phase (+-1 period) leaves a margin of 1 period. Not mended here (the logic's frac_acc
+  and the sequencer's settling are outside this change): the cold start's tau wants ph wide
+  enough for an offset, or ph re-zeroed with the trim's phase while the dither stands, and the
+  cold start wants the loop settled (no slip) before it starts; pending dither_phase_wrap. The
+  bench runs no cold start at N >= 21 now (L1's trim_hi at 22+1/64 was a case added with C3, not
+  one of the bench's), so it does not show this; C3's reach at N >= 21 rests on the model alone.
 - Not run: `signoff sim` itself (its four Icarus runs at once), the flow bench on the new budgets
   (`tclsh flow/port_check.tcl`, the flow's synthesis with read_slang and the budgets on its netlist
   at the slow corner, was run: 17:37:19 to 17:37:58 UTC, pass, least output slack 427.02 ps
