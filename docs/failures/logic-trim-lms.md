@@ -367,7 +367,12 @@
   the trim's phase exactly), the tracker settles where bb is constant and the cold start ends in
   DP_FAIL. Neither is of C3: the wrap needs only an offset in ph, which a slip while the dither
   runs leaves, and the second order has had no margin in 18 bits since it was built; the first
-  order's phase (+-1 period) leaves a margin of 1 period. Not mended here (the logic's frac_acc
+  order's phase (+-1 period) leaves a margin of 1 period. A scratch copy of rtl/ with ph, phi_q
+  and the trim's phi and tau widened by two bits (+-8 periods; 17:49 to 17:51 UTC, the bench of
+  commit 4757477, DAC gain x1.2 at 22+1/64, 131072 comparisons) trims: 3143 updates, the word
+  from 512 to 437 and falling (exact 411.3), T at 1.53 (the model's 0.27 and the offset's 1.29).
+  A wider ph only holds more offset, though: each slip while the dither runs adds one word's
+  worth (up to 4 periods). Not mended here (the logic's frac_acc
   and the sequencer's settling are outside this change): the cold start's tau wants ph wide
   enough for an offset, or ph re-zeroed with the trim's phase while the dither stands, and the
   cold start wants the loop settled (no slip) before it starts; pending dither_phase_wrap. The
