@@ -230,7 +230,10 @@ of the trim). The longer cold start halves the word's scatter over the dither's 
 (0.5 % sd after 262144 comparisons, 0.2 to 0.3 % after 1048576); the gear by updates takes the
 same steps wherever the decision point lies; the first order keeps the comparisons' timings above
 L0 - Tv, so that at 16+1/64 fewer of them bring phi1 after the reference. The figures and the
-logic bench's run on it are in the failure note (its last section). The estimate still hangs on
+logic bench's run on it are in the failure note (its last section): there the logic's cold start
+at 22+1/64 (second order) did not trim, because a slip before the loop had settled left
+frac_acc's 18-bit dither phase an offset that the second-order phase then wraps (pending
+dither_phase_wrap); the bench's cold starts are all at 16+1/64. The estimate still hangs on
 where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the
 model's cold start ends in DP_FAIL at +587.3 ps): the decision point is to sit near L0 + Tv/2 on
 every die (pending bb_spread).

@@ -284,7 +284,8 @@
 
 ## The cold start C3 built in the logic and its twin (2026-12-21)
 
-- Built (branch wt-trim from commit ff78ba6: commits 4757477 and 1335cc3): rtl/dac_trim.sv and
+- Built (branch wt-trim from commit ff78ba6: commit 4757477 the logic, its twin and the tests,
+  1335cc3 the SDC, the bench's cases and the notes): rtl/dac_trim.sv and
   its twin model/dac_trim.py take C3 of the section before. The gear goes by the cold start's
   count of updates (the gated, live comparisons that moved W, the 16-bit n_upd that TRIM_MARGIN
   already read): MU0 = 1 while n_upd < U0 = 512, MU1 = 2 while n_upd < U1 = 2048, MU2 = 4 after
@@ -340,51 +341,51 @@
   trim_lo's listed check now passes; the bench prints it as "listed check passed" and counts
   nothing (tests/test_logic_bench.tcl's case "listed and passing" covers that); the list was
   left as it is (pending trim_range).
-- Found: with the second-order dither at 22+1/64 the logic bench's cold start does not trim,
-  where the model's does. L1's trim_hi (DAC gain x1.2) ended in DP_FAIL, the model's +0.66 %.
-  Scratch runs of the bench with a monitor (build/dbg, not kept; 17:12 to 17:17 UTC, the logic of
-  commit 4757477): x1.2 at 22+1/64, the tracker T settles at 0.99 to 1.04 of a period with bb's
-  duty D at 993 (bb always 1 at the gate), 213 updates in 200000 comparisons; x1.0 (the word 3.7 %
-  high) T -0.28, D 32, 126 updates in 65536; x1.1 T 0.93, D 993. The twin in model/pll.py's loop at
-  22+1/64 finds T 0.27 (x1.0) and 0.23 to 0.27 (x1.2) with the updates flowing. In the bench the
-  first order at 22+1/64 (ORD2_N = 23 by a defparam) trims (2359 updates in 65536, T 0.83) and
-  the second order at 16+1/64 (ORD2_N = 14) trims as before (T 0.23). Preset at the exact word
-  and the decision point (track_hop) the second order tracks at 22+x. So the bench's loop model
-  (benches/logic/loop_model.sv) and model/pll.py part under the second-order dither at 22+1/64
-  during the cold start; the bench's step check compares the two only at 16+1/8 without the trim.
-  The cause, found with a dump of the same run (build/dbg, not kept; 17:40 to 17:47 UTC): at
-  22+1/64 the cold start began before the loop had pulled in after band search and SETTLE (the
-  loop model's t_ref - t_phi0 stood at 3427.2 ps, phi0 overdue at every comparison, for the cold
-  start's first 2400 comparisons, then fell towards L0). At comparison 2839 one reference period
-  passed with no divider edge (a slip), so frac_acc took no dither word that cycle (dth_d kept
-  the one before): its phase ph, the running sum of what it added, parted from the trim's own
-  phase w_n - 2 w_n-1 + w_n-2 by -36388 (0.56 of a period); more slips while the loop pulled in
-  took the offset to -84374 (1.29 periods) by comparison 40000, where it stood. ph is 18 bits
-  signed, +-2 periods, which the second-order phase alone fills; with the offset it wraps by 4
-  periods on about a sixth of the comparisons (those whose phase lies below -2 + 1.29), so the
-  trim's tau = r - phi reads 4 periods off there (in the dump, its tau against the loop's
-  t_ref - t_phi0: 130 ps rms of residual at 22+1/64 against 2.1 ps at 16+1/64, where ph equals
-  the trim's phase exactly), the tracker settles where bb is constant and the cold start ends in
-  DP_FAIL. Neither is of C3: the wrap needs only an offset in ph, which a slip while the dither
-  runs leaves, and the second order has had no margin in 18 bits since it was built; the first
-  order's phase (+-1 period) leaves a margin of 1 period. A scratch copy of rtl/ with ph, phi_q
-  and the trim's phi and tau widened by two bits (+-8 periods; 17:49 to 17:51 UTC, the bench of
-  commit 4757477, DAC gain x1.2 at 22+1/64, 131072 comparisons) trims: 3143 updates, the word
-  from 512 to 437 and falling (exact 411.3), T at 1.53 (the model's 0.27 and the offset's 1.29).
-  A wider ph only holds more offset, though: each slip while the dither runs adds one word's
-  worth (up to 4 periods). Not mended here (the logic's frac_acc
-  and the sequencer's settling are outside this change): the cold start's tau wants ph wide
-  enough for an offset, or ph re-zeroed with the trim's phase while the dither stands, and the
-  cold start wants the loop settled (no slip) before it starts; pending dither_phase_wrap. The
-  bench runs no cold start at N >= 21 now (L1's trim_hi at 22+1/64 was a case added with C3, not
-  one of the bench's), so it does not show this; C3's reach at N >= 21 rests on the model alone.
+- Found: with the second-order dither at 22+1/64 the logic bench's cold start does not trim, where
+  the model's does. L1's trim_hi (DAC gain x1.2) ended in DP_FAIL, the model's +0.66 %. Scratch runs
+  of the bench with a monitor (build/dbg, not kept; 17:12 to 17:17 UTC, the logic of commit
+  4757477): x1.2 at 22+1/64, the tracker T settles at 0.99 to 1.04 of a period with bb's duty D at
+  993 (bb always 1 at the gate), 213 updates in 200000 comparisons; x1.0 (the word 3.7 % high) T
+  -0.28, D 32, 126 updates in 65536; x1.1 T 0.93, D 993. The twin in model/pll.py's loop at 22+1/64
+  finds T 0.27 (x1.0) and 0.23 to 0.27 (x1.2) with the updates flowing. In the bench the first order
+  at 22+1/64 (ORD2_N = 23 by a defparam) trims (2359 updates in 65536, T 0.83) and the second order
+  at 16+1/64 (ORD2_N = 14) trims as before (T 0.23). Preset at the exact word and the decision point
+  (track_hop) the second order tracks at 22+x. The cause, found with a dump of the same run
+  (build/dbg, not kept; 17:40 to 17:47 UTC): at 22+1/64 the cold start began before the loop had
+  pulled in after band search and SETTLE (the loop model's t_ref - t_phi0 stood at 3427.2 ps, phi0
+  overdue at every comparison, for the cold start's first 2400 comparisons, then fell towards L0).
+  At comparison 2839 one reference period passed with no divider edge (a slip), so frac_acc took no
+  dither word that cycle (dth_d kept the one before): its phase ph, the running sum of what it
+  added, parted from the trim's own phase w_n - 2 w_n-1 + w_n-2 by -36388 (0.56 of a period); more
+  slips while the loop pulled in took the offset to -84374 (1.29 periods) by comparison 40000, where
+  it stood. ph is 18 bits signed, +-2 periods, which the second-order phase alone fills; with the
+  offset it wraps by 4 periods on about a sixth of the comparisons (those whose phase lies below -2
+  + 1.29), so the trim's tau = r - phi reads 4 periods off there (in the dump, its tau against the
+  loop's t_ref - t_phi0: 130 ps rms of residual at 22+1/64 against 2.1 ps at 16+1/64, where ph
+  equals the trim's phase exactly), the tracker settles where bb is constant and the cold start ends
+  in DP_FAIL. model/pll.py starts its cold start from lock and its twin's phase has no width, so the
+  model shows neither. Neither is of C3: the wrap needs only an offset in ph, which a slip while the
+  dither runs leaves, and the second order has had no margin in 18 bits since it was built; the
+  first order's phase (+-1 period) leaves a margin of 1 period. A scratch copy of rtl/ with ph,
+  phi_q and the trim's phi and tau widened by two bits (+-8 periods; 17:49 to 17:51 UTC, the bench
+  of commit 4757477, DAC gain x1.2 at 22+1/64, 131072 comparisons) trims: 3143 updates, the word
+  from 512 to 437 and falling (exact 411.3), T at 1.53 (the model's 0.27 and the offset's 1.29). A
+  wider ph only holds more offset, though: each slip while the dither runs adds one word's worth (up
+  to 4 periods). Not mended here (the logic's frac_acc and the sequencer's settling are outside this
+  change): the cold start's tau wants ph wide enough for an offset, or ph re-zeroed with the trim's
+  phase while the dither stands, and the cold start wants the loop settled (no slip) before it
+  starts; pending dither_phase_wrap. The bench runs no cold start at N >= 21 now (L1's trim_hi at
+  22+1/64 was a case added with C3, not one of the bench's), so it does not show this; C3's reach at
+  N >= 21 rests on the model alone.
 - Not run: `signoff sim` itself (its four Icarus runs at once), the flow bench on the new budgets
   (`tclsh flow/port_check.tcl`, the flow's synthesis with read_slang and the budgets on its netlist
-  at the slow corner, was run: 17:37:19 to 17:37:58 UTC, pass, least output slack 427.02 ps
-  (ratio, against clk_div), k 445.02 ps, band 427.71 ps; the planted fault
+  at the slow corner, was run: 17:37:19 to 17:37:58 UTC, pass, least output slack 427.02 ps (ratio,
+  against clk_div), k 445.02 ps, band 427.71 ps; the planted fault
   tests/faults/sdc_ratio_ref_clock.patch on copies of flow/ and rtl/: ratio -3603.78 ps against
-  clk_ref, FAIL as meant); the model, step and noise benches (the model bench's frac_spur and the
-  step bench's die table each run a cold start a seed, 30 a corner: at 28 us a comparison in
-  model/pll.py, some 22 s more a cold start, about 670 s more processor time a corner for each of
-  the two benches, arithmetic from the run above); the datasheet and README figures (of W12); ss
-  and ff.
+  clk_ref, FAIL as meant; the planted fault tests/faults/logic_band_compare.patch on a copy of the
+  tree at commit 1335cc3 (its bench script of 3e8887a), `tclsh benches/logic.tcl --jobs 2`, 17:41:07
+  to 17:42:04 UTC: failures 95, 56.3 s of wall time, caught as meant); the model, step and noise
+  benches (the model bench's frac_spur and the step bench's die table each run a cold start a seed,
+  30 a corner: at 28 us a comparison in model/pll.py, some 22 s more a cold start, about 670 s more
+  processor time a corner for each of the two benches, arithmetic from the run above); the datasheet
+  and README figures (of W12); ss and ff.
