@@ -28,8 +28,8 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # second order's low end) to 1316.4 ps (the first order's high end); the edge is placed at its
 # mean, (-30.0 + 1316.4) / 2 = 643.2 ps ahead, and the spread of +-673.2 ps about it is this
 # clock's uncertainty against clk_ref (below). (With the second order from N = 14, before the
-# trim's cold start C3 (docs/failures/logic-trim-lms.md), the range was -220.4 to 1506.8 ps:
-# the same mean, a spread of +-863.6 ps.) phi0 is high
+# trim's cold start C3 (the failure note "The LMS trim in the logic bench", its last section),
+# the range was -220.4 to 1506.8 ps: the same mean, a spread of +-863.6 ps.) phi0 is high
 # for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
 # search, a channel hop) the two clocks keep no phase: the divider count crosses through a
 # Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
