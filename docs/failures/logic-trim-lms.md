@@ -312,7 +312,12 @@
   -161.6 ps +0.496 % (3611 updates, -46.0 dBc), dp_hi's +587.3 ps DP_FAIL (112 updates: beyond the
   first order's reach, L0 + Tv/2 + 1.25 Tv = +437 ps at 16+1/64). A scratch script of the bench's
   cases (build/c3, not kept; 16:48 to 16:50 UTC): the DAC gain x1.2 at 22+1/64 (second order)
-  +0.658 % (24176 updates); the word from 410 at 16+1/64 -0.112 %.
+  +0.658 % (24176 updates); the word from 410 at 16+1/64 -0.112 %. The same trim_reach.py at
+  -150 / +50 / +250 ps after L0 (commit 44032c0, the twin of 4757477; 17:50 to 17:57 UTC, each
+  corner's model/params_*.json, two processes): tt 23+63/64 +0.698 / -0.720 / -0.517 % (5652,
+  23698, 12926 updates); ff 16+1/64 +0.446 / +0.446 / -0.166 %; ss 16+1/64 -0.400 / +0.405 /
+  -0.400 %; tt 12+1/64 at -150 and +250 ps -0.517 % both. Every point within 1 %, no DP_FAIL, as
+  the study's C3 had it on the parameters of 2026-12-20.
 - Run, the logic bench (schematic parameters of model/params_tt.json, the logic as built; by hand,
   `SIGNOFF_DIR=build/logic_tt2 tclsh benches/logic.tcl --jobs 2`, two Icarus runs at once and not
   four, for a machine shared with a whole CI run; the same script that `signoff sim
