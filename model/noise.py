@@ -91,7 +91,9 @@ whole VCO periods, and where phi1 comes after the reference the up pulse runs to
 not linear in phi. The model bench's row therefore takes its level from the model's own time
 domain (dither_time_jitter, dither_time_scale: model/pll.py simulate at the channel, the word
 held at 1 / dac_gain, 16384 comparisons after 3000, theta over 0.1 to 100 MHz, with the dither
-on and off) and its shape from dither_psd. At tt, 16+1/64 (model/params_tt.json, the charge box
+on and off) and its shape from dither_psd. With ORD2_N = 21 (the trim's cold start C3) the row
+is absent at the jitter row's channel, 16+1/64: the figures that follow are of the second-order
+dither there, before C3. At tt, 16+1/64 (model/params_tt.json, the charge box
 with the up pulse to phi1 + Tup'; python3 on 2026-12-21 00:25 UTC) the dither raised theta's
 jitter from 0.256 to 1.858 ps rms, where the line alone through the same model's transfers gives
 about 1.55 ps; before the up pulse's repair the time domain gave 0.242 to 1.675 ps (a scratch
