@@ -14,36 +14,39 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # clk_div: phi0, the divider edge retimed to the VCO (the retimer's first flop), at the
 # reference's rate in lock. The loop holds phi0 ahead of the reference edge by the die's lock
 # point L0 = (Iup / 16 Iu) x Tup. The budgets below take L0 at three sigma of a whole die's
-# mismatch, every corner: with the pfd's reset delay and bb's replica as static chains (the pfd
-# cell), the pfd_dies driver's 30 seeds with every device of the pump and the pfd drawn
-# (schematic, 2026-12-21 UTC) gave L0 482.1 +- 37.2 ps at tt, 544.4 +- 35.1 at ss and 485.4 +-
-# 44.8 at ff (nominal, one sigma), so L0 lies within 351.0 ps (ff, -3 sigma) to 649.7 ps (ss,
-# +3 sigma); the step bench's die table prints each run's L0 over its 30 dies beside it. A
-# comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's residue
-# less the DAC-gain trim's dither phase (rtl/dac_trim.sv, ORD2_N = 21): at N >= 21 the dither's
-# phase w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at Tv <= 190.5
-# ps (5.25 GHz and up): phi0 leads by 351.0 - 381.0 = -30.0 to 649.7 + 571.4 = 1221.1 ps; below
-# N = 21 the first-order phase lies within +-1 period, tau from -1 to 2 at Tv <= 333.3 ps (3.0
-# GHz and up): 351.0 - 333.3 = 17.7 to 649.7 + 666.7 = 1316.4 ps. The whole range is -30.0 (the
-# second order's low end) to 1316.4 ps (the first order's high end); the edge is placed at its
-# mean, (-30.0 + 1316.4) / 2 = 643.2 ps ahead, and the spread of +-673.2 ps about it is this
-# clock's uncertainty against clk_ref (below). (With the second order from N = 14, before the
-# trim's cold start C3 (the failure note "The LMS trim in the logic bench", its last section),
-# the range was -220.4 to 1506.8 ps: the same mean, a spread of +-863.6 ps.) phi0 is high
+# mismatch at every corner, with the pfd's reset delay and bb's replica as sixteen and eighteen
+# static stages (the pfd cell), every device of the bias, the units, the up source and the pfd
+# drawn, 30 seeds (schematic, 2026-12-21 UTC, development runs on the cells of this file's
+# commit: the step bench's die table at tt, the pfd_dies driver at ss and ff): L0 nominal 618.7,
+# mean 636.1, one sigma 40.4 ps at tt; 701.0, 715.4, 38.0 at ss; 629.1, 646.0, 45.6 at ff. From
+# the lower of nominal and mean less three sigma to the higher plus three sigma, L0 lies within
+# 492.3 ps (ff) to 829.4 ps (ss); the step bench's die table prints each run's L0 over its 30
+# dies. A comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's
+# residue less the DAC-gain trim's dither phase (rtl/dac_trim.sv, ORD2_N = 21): at N >= 21 the
+# dither's phase w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at
+# Tv <= 190.5 ps (5.25 GHz and up): phi0 leads by 492.3 - 381.0 = 111.3 to 829.4 + 571.4 =
+# 1400.8 ps; below N = 21 the first-order phase lies within +-1 period, tau from -1 to 2 at
+# Tv <= 333.3 ps (3.0 GHz and up): 492.3 - 333.3 = 159.0 to 829.4 + 666.7 = 1496.1 ps. The whole
+# range is 111.3 (the second order's low end) to 1496.1 ps (the first order's high end); the
+# edge is placed at its mean, (111.3 + 1496.1) / 2 = 803.7 ps ahead, and the spread of +-692.4
+# ps about it is this clock's uncertainty against clk_ref (below). (With the second order from
+# N = 14, before the trim's cold start C3 (the failure note "The LMS trim in the logic bench",
+# its last section), and the W12 cells' starved delay, the SDC took 684 ps ahead with +-740 ps.)
+# phi0 is high
 # for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
 # search, a channel hop) the two clocks keep no phase: the divider count crosses through a
 # Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
 # calibration fraction) is at worst taken a cycle late.
-set phi0_lead 643.2
+set phi0_lead 803.7
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
 # Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
-# far less in lock), and between the two clocks the phase spread above (673.2 ps) besides:
-# 693.2, taken up to 694.
+# far less in lock), and between the two clocks the phase spread above (692.4 ps) besides:
+# 712.4, taken up to 713.
 set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
-set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 694
-set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 694
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 713
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 713
 set_clock_transition 20 [get_clocks {clk_ref clk_div}]
 
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
@@ -82,23 +85,22 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 
 # ---------------------------------------------------------------- outputs to the core
 # k, band, icode, hold and fast change on the reference's falling edge and must settle before
-# the next comparison: phi0 comes up to 1316.4 ps ahead of the reference edge (above, L0 at
+# the next comparison: phi0 comes up to 1496.1 ps ahead of the reference edge (above, L0 at
 # three sigma: the first-order dither at 3.0 GHz, L0 + 2 Tv; the second order's L0 + 3 Tv at
-# 5.25 GHz is 1221.1 ps), and the core's drvi inverter and the unit's switch take 100 ps more
-# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1416.4, taken up to
-# 1417 ps, before the rising edge (1607 with the second order from N = 14). At the slow Liberty
-# corner these outputs had 103 ps of setup slack under -max 1524 (settled 1627 ps before the
-# edge), so the logic as routed then would hold L0 up to 1627 - 100 - 666.7 = 860.3 ps at three
-# sigma under this dither (the first order's 2 Tv at 3.0 GHz binds; 955.6 ps for the second
-# order's 3 Tv at 5.25 GHz), against 669.9 ps with the second order from N = 14. They may not
-# change until the comparison's units have stopped: the reset comes Tup after the later of the
-# reference and phi1 (Tup at most 514.8 ps, ss at three sigma: the pfd_dies driver's 487.9 +-
-# 8.95 ps); phi1 comes Tv after phi0, so up to 333.3 - 17.7 = 315.7 ps after the reference when
-# the first-order dither puts phi0 least ahead (the second order's 190.5 + 30.0 = 220.4 ps), so
-# 830.5, taken up to 831 ps, after the reference edge (1021 with the second order from N = 14).
+# 5.25 GHz is 1400.8 ps), and the core's drvi inverter and the unit's switch take 100 ps more
+# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1596.1, taken up to
+# 1597 ps, before the rising edge. At the slow Liberty corner these outputs had 103 ps of setup
+# slack under -max 1524 (W12: settled 1627 ps before the edge), so the logic as routed then
+# holds L0 up to 1627 - 100 - 666.7 = 860.3 ps at three sigma under this dither (the first
+# order's 2 Tv at 3.0 GHz binds), against 829.4 ps here. They may not change until the
+# comparison's units have stopped: the reset comes Tup after the later of the reference and phi1
+# (Tup at most 660.1 ps: ss's 635.2 ps nominal and 8.30 ps one sigma over its 30 dies, above);
+# phi1 comes Tv after phi0, so up to 333.3 - 159.0 = 174.3 ps after the reference when the
+# first-order dither puts phi0 least ahead (the second order's 190.5 - 111.3 = 79.2 ps), so
+# 834.4, taken up to 835 ps, after the reference edge.
 set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
-set_output_delay -clock clk_ref -max 1417 $core_ref_outputs
-set_output_delay -clock clk_ref -min -831 $core_ref_outputs
+set_output_delay -clock clk_ref -max 1597 $core_ref_outputs
+set_output_delay -clock clk_ref -min -835 $core_ref_outputs
 
 # ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
 # points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the
