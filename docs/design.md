@@ -270,23 +270,26 @@ without it.
 ### The logic's constraints
 
 The SDC states the clocks as they are in lock. clk_ref is the 250 MHz reference. clk_div, phi0
-retimed to the VCO, runs at the same rate 643.2 ps ahead of it, with 694 ps of uncertainty against
-it. The lock point L0 is taken at three sigma of a whole die's mismatch, 351.0 (ff) to 649.7 ps
-(ss) (the pfd_dies driver's 30 seeds on the pfd cell with its static chains, schematic,
-2026-12-21; the SDC's comments give the figures), and a comparison's own timing moves phi0
-earlier by tau VCO periods, tau the accumulator's residue less the trim's dither phase: from -2 to
-3 periods at N >= 21 (Tv <= 190.5 ps) and from -1 to 2 below (Tv <= 333.3 ps), so phi0 leads by
--30.0 to 1316.4 ps, the range that the SDC's edge and uncertainty cover. k, band, icode, hold and
-fast change on the falling edge and are required 1417 ps before the next reference edge (phi0 up
-to 1316.4 ps ahead, and 100 ps for the core's driver and the unit's switch), and may not change
-until 831 ps after it (the reset comes Tup after the later of the reference and phi1); ratio must
+retimed to the VCO, runs at the same rate 803.7 ps ahead of it, with 713 ps of uncertainty against
+it. The lock point L0 is taken at three sigma of a whole die's mismatch, 492.3 (ff) to 829.4 ps
+(ss) (30 seeds with every device of the pump and the pfd drawn on the pfd cell with its sixteen
+and eighteen static stages: the step bench's die table at tt and the pfd_dies driver at ss and
+ff, development runs of 2026-12-21, schematic; the SDC's comments give the figures), and a
+comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's residue less
+the trim's dither phase: from -2 to 3 periods at N >= 21 (Tv <= 190.5 ps) and from -1 to 2 below
+(Tv <= 333.3 ps), so phi0 leads by 111.3 to 1496.1 ps, the range that the SDC's edge and
+uncertainty cover. k, band, icode, hold and fast change on the falling edge and are required 1597
+ps before the next reference edge (phi0 up to 1496.1 ps ahead, and 100 ps for the core's driver
+and the unit's switch), and may not change until 835 ps after it (the reset comes Tup, at most
+660.1 ps, after the later of the reference and phi1); ratio must
 settle within (L - 8) VCO periods of phi0, L the divider cycle then running (spice/mmd.sp's taking
 points): the DAC-gain trim's dither makes L run from N - 4 to N + 5 at N >= 21 (N - 2 to N + 3
 below), so the least budget is 2 periods at 12+63/64, 615.4 ps, less 50 ps for the core's drv
 buffer (required 3435 ps before the next phi0 edge); the register port's budgets count from the
-mean clock arrival at the registers; a 5 % derate early and late; no false path. The flow has not
-been run on these budgets (they are looser than the ones before, 1607 and 3479 ps, with the
-second-order dither from N = 14).
+mean clock arrival at the registers; a 5 % derate early and late; no false path. W12's cells and logic had
+684 ps ahead, 760 ps of uncertainty and k required 1524 ps before the reference (L0 516.5 to 566.0
+ps over the corners on the nominal die, the second-order dither from N = 14). The flow's figures on
+these budgets: the results table's run.
 
 A slip found while building the planted fault `sdc_ratio_ref_clock` (the ratio outputs' two budget
 lines written against the reference in place of phi0) is worth knowing: with the ratio's -max line against the
