@@ -53,45 +53,46 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | band_overlap | >= 10 % | 32.64 % (ss, 125 C) | transistors (ring bench) |
 | duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 17.77 ppm (first phase error 53.7 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | 17.77 ppm (tt, from 53.7 ps); ss 17.76 (54.4 ps), ff 5.36 ppm (53.6 ps) | transistors (loop bench) |
-| ref_spur | <= -35 dBc | -40.68 dBc (ff); tt -45.10, ss -49.37 dBc | transistors (loop bench) |
-| power | <= 30 mW | 0.690 mW (tt, channel 24, the window locked: band 6, 146 ppm) | transistors (power bench, every block on its own supply) |
-| model_step | <= 20 % | 3.56 % (tt); ss 0.58, ff 0.88 % | transistors and model (step bench) |
-| bw_low | >= 3 MHz | 4.268 MHz (ss) | model (model bench) |
-| bw_high | <= 8 MHz | 7.895 MHz (ss) | model |
+| lock_tt | <= 20 ppm | 17.73 ppm (first phase error 55.1 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 17.95 ppm (ss, from 52.0 ps); tt 17.73 (55.1 ps), ff 2.32 ppm (58.7 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -37.98 dBc (ff); tt -43.98, ss -47.19 dBc | transistors (loop bench) |
+| power | <= 30 mW | 0.701 mW (tt, channel 24, the window locked: band 6, 146 ppm) | transistors (power bench, every block on its own supply) |
+| model_step | <= 20 % | 5.61 % (tt); ss 0.74, ff 3.18 % | transistors and model (step bench) |
+| bw_low | >= 3 MHz | 4.257 MHz (ss) | model (model bench) |
+| bw_high | <= 8 MHz | 7.880 MHz (ss) | model |
 | peaking | <= 2 dB | 0.64 dB (ff) | model |
-| settle | <= 1000 ns | 880 ns (ff); tt 868, ss 872 ns, with the fast-lock mode (without it 1848 to 3136 ns) | model |
-| jitter | <= 5 ps | 3.94 ps (tt), an estimate from simulated sensitivities and device noise, the trim's dither among its sources (its level from the model's time domain) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -42.78 dBc (ff); tt -48.83, ss -44.93 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
-| qn_suppression (stretch) | >= 20 dB | 35.83 dB (tt) | model |
-| jitter_stretch (stretch) | <= 4 ps | 3.94 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (17 cases; 4 checks of 3 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
+| settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
+| jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/8 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
+| frac_spur | <= -35 dBc | -45.25 dBc (ff); tt -60.27, ss -48.73 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| qn_suppression (stretch) | >= 20 dB | 35.75 dB (ss); tt 36.16, ff 36.00 dB | model |
+| jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
+| logic_bench | 0 | 0 failed checks (17 cases; 3 checks of 2 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
 | logic_cases | >= 8 | 17 | logic |
 | logic_cal_refused | >= 1 | 2 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
 | flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
-| flow_setup_slow | >= 0 ps | +103.37 ps | flow (SS Liberty, 0.63 V, 100 C) |
-| flow_hold_slow | >= 0 ps | +57.27 ps | flow (SS Liberty) |
-| flow_setup_fast | >= 0 ps | +278.40 ps | flow (FF Liberty, 0.77 V, 0 C) |
-| flow_hold_fast | >= 0 ps | +11.27 ps | flow (FF Liberty) |
+| flow_setup_slow | >= 0 ps | +14.44 ps | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +62.21 ps | flow (SS Liberty) |
+| flow_setup_fast | >= 0 ps | +199.45 ps | flow (FF Liberty, 0.77 V, 0 C) |
+| flow_hold_fast | >= 0 ps | +16.24 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W12**: `.ci/run` under /usr/bin/time on a clean clone of
-commit 8fd4245 with shared/ beside it (without write bits), an empty HOME and CI=true,
-2026-12-21 11:32 to 13:02 UTC (signoff 11:32:19 to 13:01:47): **SIGNOFF PASS**, spec 26 of 26
-items in 4214 s, faults 4 of 4 in 1143 s; its tests 933 passed, 1 failed (ds-design, which asks
-for the datasheet to be made again from a whole run of the design: this commit's is, from W12).
-For its first 38 minutes development runs of the pfd's die decks ran beside it. Against W11: the
-bias's pmos diode N19 is sixteen 4-fin instances (the up source against sixteen units 5.2 to
-8.2 % one sigma, 5.5 to 8.3 % before), the power figure is the locked loop's (0.690 mW; the bench
-now fails on a window that is not locked), the loop decks' reset falls after t = 0, and the logic
-bench lists trim_lo's word as a miss (-1.13 % on W11's parameters, pending trim_range). The step
-bench's die table measures every die at every corner: 20 of 30 meet -35 dBc after their own trim
-at tt, 25 at ss, 13 at ff, while Tup and the lock point still follow the bias's reference current
-on each die (pending die_yield, bb_spread; the pfd's delays as static chains, which do not, are
-on a development branch: [the note](docs/failures/pfd-die-mismatch.md)). The record:
-[W12](docs/runs.md#w12-the-whole-run-of-the-results-table).
+Every figure in the table comes from **W14**: `.ci/run` under /usr/bin/time on a clean clone of
+commit 40b59ba with shared/ beside it (without write bits), an empty HOME and CI=true,
+2026-12-21 18:29 to 20:00 UTC (signoff 18:29:03 to 20:00:05): **SIGNOFF PASS**, spec 26 of 26
+items in 4300 s, faults 4 of 4 in 1161 s; its tests 956 passed, 2 failed (ds-design and the routed
+logic's picture, which ask for the datasheet and the picture to be made again from a whole run of
+the design: this commit's are, from W14). Against W12: the pfd's reset delay and bb's replica are
+chains of static stages that take nothing from the bias, the DAC-gain trim's cold start is four
+times longer with its dither of the first order below N = 21, and the logic's constraints take the
+lock point at three sigma of a whole die. The step bench's die tables now measure every die at
+every corner and every one meets -35 dBc after its own trim (frac_spur_die_dbc -41.0, -40.3 and
+-43.2 dBc at tt, ss and ff; each die's word within 1 % of exact; W12: 20, 25 and 13 of 30 dies),
+the jitter estimate fell to 2.61 ps and frac_spur to -45.25 dBc at worst. Still open: the up
+source against sixteen units (5.2 to 8.2 % one sigma, 5 % asked: pending pump_matching), the
+logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a slip at N >= 21
+(dither_phase_wrap). The record:
+[W14](docs/runs.md#w14-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -105,7 +106,7 @@ on a development branch: [the note](docs/failures/pfd-die-mismatch.md)). The rec
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W12, the tuning plot from T3 (`make tuning`'s ring runs at tt, 2026-12-21,
+The lock, step and phase-noise plots and the routed logic are drawn from W14, the tuning plot from T3 (`make tuning`'s ring runs at tt, 2026-12-21,
 commit 3f6d016: the pump's window sets the curves' ends): [the plots'
 runs](docs/runs.md#the-plots-runs).
 
@@ -126,7 +127,7 @@ and `make noise [CORNER=tt]` (the noise estimate alone) complete the set. Each l
 `build/`. `make plot-layout [FLOWRUN=build/flow FLOWNAME=...]` draws the routed logic
 (docs/plots/logic_layout.png) from a run of the flow; the picture records a hash of the layout's
 sources (rtl/ and flow/), and tests/test_layout_plot.py fails once they change until it is drawn
-again. `make datasheet RUNNAME=W12 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
+again. `make datasheet RUNNAME=W14 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
 whole signoff run and its record, naming the run by RUNNAME, commit and dates, never by a folder;
 it fails, writing nothing, when the name, the run, its record, a row or a figure is missing.
 `make costs [RUN=...]` gives every bench run's wall and processor time against its limit.
@@ -165,21 +166,21 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W12 (above) the whole `.ci/run` took **89 minutes 37 s of wall time and 27,918 s of processor
-time** (/usr/bin/time; 519 % of one core on 8, development runs of three ngspice beside it for its
-first 38 minutes): inside the 120 minutes that CI must end within, over the 30 minutes that it
-aims at. W11, on the machine alone but for its first eight minutes, took 80 minutes 26 s and
-27,985 s; W8, before the pump was drawn for matching (129 more transistors in every loop deck),
-55.8 minutes and 20,698 s. A machine of this speed with 2 cores would need some 233 minutes, over
-those 120; a run of CI on another machine took 1.25 times this one's wall time. Every bench run
-against its limit (`make costs RUN=...`): [What a run costs](docs/runs.md#what-a-run-costs).
+In W14 (above) the whole `.ci/run` took **91 minutes 10 s of wall time and 34,107 s of processor
+time** (/usr/bin/time; 623 % of one core on 8, a development process or two beside it for its last
+40 minutes): inside the 120 minutes that CI must end within, over the 30 minutes that it aims at.
+W12, before the trim's longer cold start (which the logic bench's cold-start cases and the step
+bench's die tables pay), took 89 minutes 37 s and 27,918 s; W8, before the pump was drawn for
+matching, 55.8 minutes and 20,698 s. A machine of this speed with 2 cores would need some 285
+minutes, over those 120; a run of CI on another machine took 1.25 times this one's wall time.
+Every bench run against its limit (`make costs RUN=...`): [What a run costs](docs/runs.md#what-a-run-costs).
 
 ## Documents
 
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W13, R1 to R3, F3, L1, T1 to T3): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W14, R1 to R3, F3, L1, T1 to T8): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |

@@ -141,8 +141,8 @@ The jitter row is an estimate: ngspice has no periodic noise analysis and its de
 in transient, so benches/model/noise.tcl measures the ring's impulse sensitivity from 36 charge
 kicks in one transient and each block's device noise with .noise at its bias points, and
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
-The up pulse's width dominates (the reset delay's own device, and the bias reference that sets its
-current), then the ring. `make noise` runs it alone, in about 230 s of one core.
+The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all; the reset delay's
+static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/8 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic
 
@@ -342,15 +342,22 @@ offset on the reference's pair). The pump went from 118 to 259 transistors, the 
 428 to 569. In W12 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
 7.7 % at tt, 6.2 % at ss and 8.7 % at ff (22.6 to 30.7 % before), the up source against sixteen
 units 6.7, 5.2 and 8.2 % (47.0 to 70.3 %; 7.0, 5.5 and 8.3 % in W11 with the diode as four 16-fin
-instances), the bias's mean unit current 38.2, 24.1 and 49.6 % (48.7 to 67.4 %). What is left is the bias's own reference: its current sets every unit's and,
-through vbd, the pfd's reset delay, so each die's Tup and lock point L0 follow it (W12's die table:
-Tup 303.9 to 774.0 ps at tt, L0 334.0 to 896.8 ps), and with them bb's decision point less L0
-and the trim (pending `pump_matching`, `bb_spread`, `die_yield`). The pfd's two delays from one
-array of unit instances, with a hold for dr, were built and measured on a development copy
-(docs/failures/pfd-die-mismatch.md, section 3), and then as two static chains of identical
-stages that take nothing from the bias: Tup one sigma 7 to 9 ps whatever the pump draws, the
-decision point less L0 36 to 43 ps with everything drawn (section 4; the repository's branch
-wt-pfd2, not in the cells yet).
+instances), the bias's mean unit current 38.2, 24.1 and 49.6 % (48.7 to 67.4 %). What is left of the bias is its own reference: its current sets every unit's, and
+until W12 it also set the pfd's reset delay through vbd, so each die's Tup and lock point L0
+followed it (W12's die table: Tup 303.9 to 774.0 ps at tt, L0 334.0 to 896.8 ps). The pfd's reset
+delay and bb's replica are now two static chains of identical stages, sixteen and eighteen, that
+take nothing from the bias (docs/failures/pfd-die-mismatch.md, sections 4 and 5): in W14's die
+tables (every device of the bias, the units, the up source and the pfd drawn, 30 dies a corner,
+every die measured) Tup spreads 551.0 to 580.7 ps at tt, 619.1 to 651.7 at ss and 533.8 to 562.5
+at ff, L0 534.3 to 712.1, 644.8 to 809.9 and 499.7 to 729.8 ps (what is left is the up source
+against the units, which no replica follows), and bb's decision point less L0 -37.9 to +167.5,
+-33.4 to +136.4 and -50.0 to +190.3 ps, inside the reach of the trim's cold start (C3: the gear by
+updates, 1048575 comparisons, the first-order dither below N = 21; docs/failures/logic-trim-lms.md,
+its last section). Each die's own trim then lands within 1 % of exact on all 30 dies at every
+corner (-0.76 to +0.86 % at tt, -0.55 to +0.86 % at ss, -0.91 to +0.50 % at ff), and every die
+meets -35 dBc: frac_spur_die_dbc -41.01, -40.30 and -43.15 dBc (W12: -18.90, -25.95, -16.28 dBc;
+20, 25 and 13 of 30 dies). Open: the up source against sixteen units (pending `pump_matching`)
+and the logic bench's dp_lo and dp_hi cases (`trim_range`).
 
 ## Wire-load sensitivity
 

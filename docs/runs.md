@@ -29,19 +29,66 @@ given in this record.
 | W9 | `.ci/run` under /usr/bin/time on a clean clone, the pump drawn for matching; stopped in its faults group | d879f43 | 2026-12-21 06:14 to 07:17 | [W11](#w11-the-run-before-w12) |
 | W10 | `.ci/run` on a clean clone; stopped after 18 minutes (the loop bench's fault of W9 was in it) | 17ad17a | 2026-12-21 07:07 to 07:25 | [W11](#w11-the-run-before-w12) |
 | W11 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | eedb853 | 2026-12-21 07:17:39 to 08:37:55 (signoff) | [W11](#w11-the-run-before-w12) |
-| W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
-| W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-whole-run-of-the-results-table) |
+| W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-run-before-w14) |
+| W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-run-before-w14) |
+| W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | T3 | `make tuning`'s two ring runs at tt, four points a band, side by side | 3f6d016 | 2026-12-21 15:13 to 15:20 | [the plots' runs](#the-plots-runs) |
+| T4 | the model bench at tt, ss and ff at once, the pfd's twelve-stage chains | ff78ba6 | 2026-12-21 16:42 to 17:04 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T5 | the model bench at tt, ss and ff at once, the pfd's sixteen-stage chains | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:04 to 17:27 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T6 | the loop bench at tt, ss and ff and the step bench at tt, at once, on T5's cells | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:28 to 18:18 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T7 | the pfd_dies driver at ss, then ff, every device drawn, 30 seeds, on T5's cells | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:28 to 18:02 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T8 | the flow, logic and model benches at tt at once: the cells of T5, the cold start C3, the SDC's budgets | 2da1f51 | 2026-12-21 18:11 to 18:39 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
 | L1 | the logic bench, `signoff sim signoff/deltatile.toml logic` | - | ended 2026-12-20 00:13 | [What a run costs](#what-a-run-costs); [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W12: the whole run of the results table
+## W14: the whole run of the results table
 
-Every figure in the front page's table comes from **W12**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W14**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 40b59ba with shared/ beside it
+(without write bits), an empty HOME and CI=true (run folder build/signoff/deltatile of that
+clone, not committed). signoff ran from 2026-12-21 18:29:03 to 20:00:05 UTC: **SIGNOFF PASS**;
+spec 26 of 26 items in 4300 s, faults 4 of 4 in 1161 s (logic_band_compare: logic_bench 95;
+sdc_ratio_ref_clock: the own check exited 1, a negative setup slack at an output;
+outbuf_half_pullup: duty_low 40.893 % at ss; lpf_caps_swapped: jitter 50.5618 ps at tt). The
+project's tests, run beside it: 956 passed, 2 failed (ds-design, which asks for the datasheet to
+be made from a whole run of the design, and the routed logic's picture, which records the hash of
+rtl/ and flow/: both were made from W14 in the commits after 40b59ba). /usr/bin/time: 1:31:10 of
+wall time, user 33,778.34 s, system 329.10 s (34,107 s), 623 % of one core, the largest resident
+set 3.6 GB. `.ci/run` exited 2 for the two tests. A development process or two of one core (the
+dither's phase on a branch) ran beside it for its last 40 minutes.
+
+What changed since W12 (8fd4245): the pfd's reset delay and bb's replica are two chains of
+sixteen and eighteen identical static stages (each a 1-fin slvt inverter loading an 8-fin 200 nm
+nmos gate), which take nothing from the bias, in place of the starved stage on vbd and its replica;
+the DAC-gain trim's cold start C3 (the gear by the count of updates, 1048575 comparisons, 4.19
+ms, the first-order dither below N = 21, the word held with the dither off in lock there); the
+SDC's phase budgets from L0 at three sigma of a whole die under that dither; model/params_*.json
+from T5's model bench on these cells (W14's gives the same, to the last digit); the die decks
+drive icode through 1 kohm; the loop and power benches share one check of the logic's codes at the
+core's pins. Its rows against W12's: jitter 2.609 ps (3.942; no dither share at 16+1/8, the reset
+delay's share 0.20 ps against 1.81); frac_spur -60.27, -48.73 and -45.25 dBc at tt, ss and ff
+(-48.83, -44.93, -42.78); the step bench's die tables: every one of the 30 dies a corner measured
+and at -35 dBc or below after its own trim (W12: 20, 25 and 13), frac_spur_die_dbc -41.007,
+-40.298 and -43.152 dBc (-18.90, -25.95, -16.28), every die's word within 1 % of exact (-0.76 to
++0.86 %, -0.55 to +0.86 %, -0.91 to +0.50 %), L0 534.3 to 712.1, 644.8 to 809.9 and 499.7 to
+729.8 ps, Tup 551.0 to 580.7, 619.1 to 651.7 and 533.8 to 562.5 ps, bb's decision point less L0
+-37.9 to +167.5, -33.4 to +136.4 and -50.0 to +190.3 ps; lock_ppm 17.73, 17.95 and 2.32 (17.77,
+17.76, 5.36) from first phase errors of 55.09, 52.03 and 58.66 ps; ref_spur -43.98, -47.19 and
+-37.98 dBc (-45.10, -49.37, -40.68); model_step 5.61, 0.74 and 3.18 % (3.56, 0.58, 0.88); power
+0.701 mW (0.690); flow setup slack at the slow Liberty corner 14.44 ps (103.37: k, band and icode
+are now required 1597 ps before the reference, not 1524), hold 62.21, fast 199.45 and 16.24 ps;
+the logic bench 0 failures, 3 listed misses (dp_lo's word +1.87 %, dp_hi DP_FAIL and its word
++3.28 %; trim_lo's listed check passes, +0.46 %). The ring and duty benches' cells are W12's, and so
+are their figures.
+
+## W12: the run before W14
+
+The front page's table came from **W12** until W14: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit 8fd4245 with shared/ beside it
 (without write bits), an empty HOME and CI=true (run folder build/signoff/deltatile of that
@@ -225,15 +272,16 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 ## The plots' runs
 
 The tuning plot comes from T3: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 15:13 to
-15:20 UTC, commit 3f6d016 (four points a band), on the cells of W12, whose pump window sets the curves' ends. The lock, step and phase-noise
-plots and the routed logic's picture are drawn from W12, named in their titles (the step plot from
-the step bench at tt: `make plot-step` takes the tt run's folder). model/params_*.json
-(the logic bench's loop model and the per-band table's input) are generated from W11's model
-bench at tt, ss and ff (their `generated` lines name it; the cells of W11 less the bias's N19,
-which W12 drew as sixteen instances with the same fins and current), and tests/test_params.py
+15:20 UTC, commit 3f6d016 (four points a band), on the cells of W12, whose ring and pump window are
+W14's too (the pfd, which W14 redrew, loads the retimer, not the ring bench's decks). The lock,
+step and phase-noise plots and the routed logic's picture are drawn from W14, named in their
+titles (the step plot from the step bench at tt: `make plot-step` takes the tt run's folder).
+model/params_*.json (the logic bench's loop model and the per-band table's input) are generated
+from T5's model bench at tt, ss and ff (their `generated` lines name it: the cells of W14), and
+W14's model bench wrote the same parameters to the last digit at every corner; tests/test_params.py
 fails when their filter, bands or code part from the cells and rtl/. The per-band code table
 (rtl/icode_table.svh) is not made again from them: its generator now proposes other codes for
-bands 1 and 4 (pending icode_table_stale).
+bands 2 to 6 (pending icode_table_stale).
 
 The plots are made by committed scripts from the runs named in their titles: `make tuning`
 (the ring bench with four points a band at tt, -40 and 125 C, then scripts/plot_tuning.py from
@@ -324,57 +372,92 @@ only missed a row (the sweep's rule, since mended), and lost the model bench at 
 mismatch deck, which stopped on 'Timestep too small' with the load doubled; the deck now integrates
 with Gear's method (docs/failures/wireload-mismatch-deck-trap.md), and W2 was run on that commit.
 
+## The development runs T4 to T8
+
+Development runs in worktrees of the repository, each with `signoff sim signoff/deltatile.toml
+BENCH --corner C [--at frac=16.125] --out DIR` (T7 with `tclsh benches/dev/pfd_dies.tcl C DIR
+-jobs 2`), schematic, the model fitted to it where the bench fits one; their folders are not kept.
+The machine ran several at once, so their wall times are not CI's.
+
+- **T4** (the pfd's twelve reset stages and fourteen replica stages, commit ff78ba6): jitter 4.0769
+  ps at tt (jitter_stretch's 4 ps missed; the dither's share 3.1433 ps), frac_spur -40.448 dBc at
+  tt, -38.472 at ss, -42.909 at ff; the cause and what it led to: [the pfd's die
+  mismatch](failures/pfd-die-mismatch.md), section 5.
+- **T5** (the sixteen and eighteen stages of commit de93f8a on T4's tree): L0 on the charge deck
+  620.24, 696.55 and 634.84 ps at tt, ss and ff, Tup 564.9, 633.4 and 547.8 ps; jitter 3.2845 ps
+  at tt, frac_spur -38.509, -44.204 and -47.326 dBc (the trim as W12's); model/params_*.json were
+  made from these three runs (model/make_params.py, their `generated` lines).
+- **T6** (T5's tree): the loop bench lock_ppm 17.7324 at tt (phase0_ps 55.09), 17.9529 at ss
+  (52.03), 2.32102 at ff (58.66), ref_spur -43.98, -47.19 and -37.98 dBc; the step bench at tt
+  model_step 5.613 %, its die table 30 of 30 dies measured, L0 534.3 to 712.1 ps (one sigma 40.4
+  ps, mean 636.1, nominal 618.7), Tup 551.0 to 580.7 ps (7.2 ps), the decision point less L0
+  -37.9 to +167.5 ps, 29 of 30 dies at -35 dBc or below after their own trim (W12's trim), 2364.7 s
+  of wall time.
+- **T7** (T5's tree, pfd_dies with every device of the bias, the units, the up source and the pfd
+  drawn, 30 seeds, two decks at once): at ss L0 644.9 to 810.0 ps (one sigma 38.0, mean 715.4,
+  nominal 701.0), Tup 619.1 to 651.7 ps (8.30), DP - L0 -33.4 to +136.4 ps (39.0), 17:28 to 17:45
+  UTC; at ff L0 499.8 to 729.8 ps (45.6, mean 646.0, nominal 629.1), Tup 533.8 to 562.5 ps (6.85),
+  DP - L0 -50.0 to +190.3 ps (47.1), 17:45 to 18:02 UTC; no die failed. With T6's die table these
+  set the SDC's L0 at three sigma (flow/deltatile_ctrl.sdc).
+- **T8** (commit 2da1f51: T5's cells, the trim's cold start C3 merged from the repository's
+  branch wt-trim, the SDC's budgets from T6 and T7): flow setup slack 14.44 ps at the slow Liberty
+  corner, hold 62.21 ps, fast 199.45 and 16.24 ps, no route violation; the logic bench 0 failures,
+  3 listed misses, 17 cases, 516.9 s of wall time and 1886.4 s of processor time; the model bench
+  at tt jitter 2.609 ps, frac_spur -60.274 dBc, 1240.6 s of wall time.
+
 ## What a run costs
 
-W12 (`.ci/run` on a clean clone of commit 8fd4245, 2026-12-21; the results table's run): 89
-minutes 37 s of wall time, 27,918 s of processor time (user 27,628 s, system 290 s), development
-runs of the pfd's die decks (three ngspice at a time) beside it for its first 38 minutes, which
-lengthened the wall times of the benches then running (the loop at ff 3923 s against W11's 3516 s,
-with about the same processor time, 2721 against 2745 s). Every bench run against its limit (the
-`minutes` of its bench in signoff/deltatile.toml; `make costs RUN=...`, scripts/run_costs.py, from
-the run's logs, where each bench prints its own processor time, its children's among it, and its
-wall time); none uses more than three quarters of its limit. The loop, step and power benches'
-limits are 90, 90 and 45 minutes: the pump drawn for matching lengthened their decks (the loop at
-ff 2244 s in W8), and a run of CI on another machine took 1.25 times this one's wall time (its run
-of commit c5496d4, 3986 s against CI10's 3180 s). W11, on the machine alone but for W10's first
-eight minutes: 80 minutes 26 s and 27,985 s.
+W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21; the results table's run): 91
+minutes 10 s of wall time, 34,107 s of processor time (user 33,778 s, system 329 s), with one or
+two development processes of one core beside it for its last 40 minutes. Against W12 (89 minutes
+37 s, 27,918 s): the trim's cold start C3 is four times as long, which the logic bench's cold-start
+cases (2263 s of processor time against 784 s) and the step bench's die table, which trims every
+die (4006 to 4302 s against 2832 to 3450 s), pay; the loop at ff 2890 s (2721). Every bench run
+against its limit (the `minutes` of its bench in signoff/deltatile.toml; `make costs RUN=...`,
+scripts/run_costs.py, from the run's logs, where each bench prints its own processor time, its
+children's among it, and its wall time); none uses more than three quarters of its limit. The
+loop, step and power benches' limits are 90, 90 and 45 minutes, and a run of CI on another
+machine took 1.25 times this one's wall time (its run of commit c5496d4, 3986 s against CI10's
+3180 s). W12, with development die decks beside it for its first 38 minutes: 89 minutes 37 s and
+27,918 s; W11, on the machine alone but for W10's first eight minutes: 80 minutes 26 s and
+27,985 s.
 
 | Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
 |---|---|---|---|---|---|---|
-| spec | loop | ff_frac_16.125 | 3923 | 2721 | 90 | 73 % |
-| spec | loop | tt_frac_16.125 | 3682 | 2456 | 90 | 68 % |
-| spec | step | ff_frac_16.125 | 3569 | 3450 | 90 | 66 % |
-| spec | loop | ss_frac_16.125 | 3508 | 2282 | 90 | 65 % |
-| spec | step | tt_frac_16.125 | 3376 | 2937 | 90 | 63 % |
-| spec | step | ss_frac_16.125 | 3174 | 2832 | 90 | 59 % |
-| spec | power | tt_frac_24.0 | 1749 | 972 | 45 | 65 % |
-| spec | model | tt | 1746 | 1196 | 45 | 65 % |
-| spec | model | ff | 1034 | 938 | 45 | 38 % |
-| spec | flow | tt | 1027 | 2612 | 90 | 19 % |
-| spec | model | ss | 878 | 877 | 45 | 33 % |
-| spec | duty | tt | 402 | 221 | 30 | 22 % |
-| spec | duty | ss | 380 | 211 | 30 | 21 % |
-| spec | duty | ff | 378 | 223 | 30 | 21 % |
-| spec | ring | ss_temp_125 | 303 | 166 | 20 | 25 % |
-| spec | logic | tt | 303 | 784 | 30 | 17 % |
-| spec | ring | ss_temp_-40 | 268 | 146 | 20 | 22 % |
-| spec | ring | tt_temp_125 | 230 | 132 | 20 | 19 % |
-| spec | ring | tt_temp_-40 | 220 | 125 | 20 | 18 % |
-| spec | ring | ff_temp_125 | 218 | 117 | 20 | 18 % |
-| spec | ring | ff_temp_-40 | 211 | 115 | 20 | 18 % |
-| fault logic_band_compare | logic | tt | 37 | 110 | 30 | 2 % |
-| fault lpf_caps_swapped | model | tt | 1140 | 1260 | 45 | 42 % |
-| fault outbuf_half_pullup | duty | ff | 234 | 233 | 30 | 13 % |
-| fault outbuf_half_pullup | duty | tt | 218 | 214 | 30 | 12 % |
-| fault outbuf_half_pullup | duty | ss | 204 | 200 | 30 | 11 % |
-| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 37 | 37 | - | - |
+| spec | loop | ff_frac_16.125 | 3994 | 2890 | 90 | 74 % |
+| spec | step | ff_frac_16.125 | 3877 | 4302 | 90 | 72 % |
+| spec | step | tt_frac_16.125 | 3678 | 4008 | 90 | 68 % |
+| spec | loop | tt_frac_16.125 | 3656 | 2537 | 90 | 68 % |
+| spec | step | ss_frac_16.125 | 3599 | 4006 | 90 | 67 % |
+| spec | loop | ss_frac_16.125 | 3493 | 2389 | 90 | 65 % |
+| spec | model | tt | 1812 | 1783 | 45 | 67 % |
+| spec | power | tt_frac_24.0 | 1420 | 1069 | 45 | 53 % |
+| spec | model | ff | 1262 | 1533 | 45 | 47 % |
+| spec | model | ss | 1208 | 1358 | 45 | 45 % |
+| spec | logic | tt | 850 | 2263 | 30 | 47 % |
+| spec | flow | tt | 820 | 2087 | 90 | 15 % |
+| spec | duty | tt | 317 | 205 | 30 | 18 % |
+| spec | duty | ss | 286 | 189 | 30 | 16 % |
+| spec | duty | ff | 236 | 188 | 30 | 13 % |
+| spec | ring | ss_temp_125 | 215 | 140 | 20 | 18 % |
+| spec | ring | ss_temp_-40 | 200 | 134 | 20 | 17 % |
+| spec | ring | tt_temp_125 | 186 | 118 | 20 | 15 % |
+| spec | ring | tt_temp_-40 | 173 | 112 | 20 | 14 % |
+| spec | ring | ff_temp_125 | 171 | 109 | 20 | 14 % |
+| spec | ring | ff_temp_-40 | 170 | 110 | 20 | 14 % |
+| fault logic_band_compare | logic | tt | 32 | 109 | 30 | 2 % |
+| fault lpf_caps_swapped | model | tt | 1158 | 1592 | 45 | 43 % |
+| fault outbuf_half_pullup | duty | ff | 216 | 216 | 30 | 12 % |
+| fault outbuf_half_pullup | duty | tt | 146 | 146 | 30 | 8 % |
+| fault outbuf_half_pullup | duty | ss | 138 | 138 | 30 | 8 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 32 | 32 | - | - |
 
-Processor time of the spec runs: 25512 s.
-Processor time of the fault logic_band_compare runs: 110 s.
-Processor time of the fault lpf_caps_swapped runs: 1260 s.
-Processor time of the fault outbuf_half_pullup runs: 647 s.
-Processor time of the fault sdc_ratio_ref_clock runs: 37 s.
-Processor time of every bench run and check: 27566 s.
+Processor time of the spec runs: 31529 s.
+Processor time of the fault logic_band_compare runs: 109 s.
+Processor time of the fault lpf_caps_swapped runs: 1592 s.
+Processor time of the fault outbuf_half_pullup runs: 500 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 32 s.
+Processor time of every bench run and check: 33763 s (W12: 27,566 s).
 
 The benches start in the order of the rows that read them (the limits file's), eight at once; the
 faults group follows. W8 on the cells before the pump's matching: 55.8 minutes, 20,698 s (its

@@ -50,3 +50,14 @@ cold start (docs/failures/logic-trim-lms.md, C3): tt 9 -0.31 %, tt 7 +0.29 %, tt
 update margin (632 updates). A regressor counted only where the dither's phase is at most 0 was
 tried and not taken: it halves the bias on some dies and biases the good ones (tt 21 +3.74 %).
 Pending die_yield.
+
+## Since (2026-12-21)
+
+- Fixed in the cells and the logic: the pfd's reset delay and bb's replica as sixteen and eighteen
+  static stages (L0 618.7, 701.0 and 629.1 ps on the nominal die at tt, ss and ff, and no longer
+  following the bias's reference), and the trim's cold start C3 (the first-order dither below N =
+  21, whose timings reach only L0 - Tv; the gear by updates over 1048575 comparisons). W14 (`.ci/run`
+  on a clean clone of commit 40b59ba): the step bench's die tables give every die's word within
+  1 % of exact at every corner (-0.76 to +0.86 % at tt, -0.55 to +0.86 % at ss, -0.91 to +0.50 % at
+  ff), all 30 dies a corner at -35 dBc or below after their own trim (frac_spur_die_dbc -41.007,
+  -40.298 and -43.152 dBc), against W12's 15, 13 and 22 dies off exact by more than 1 %.

@@ -432,4 +432,10 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   701.0 and 629.1 ps at tt, ss and ff on the nominal die), and that L0 fits the k budget only with
   the dither's span narrowed where the periods are long: the first order below N = 21 (the
   cold start of docs/failures/logic-trim-lms.md, its last section) moves phi0 by at most two
-  periods of 333 ps or three of 190 ps. Not in the cells: main keeps the starved delay of W12.
+  periods of 333 ps or three of 190 ps.
+- Fix (in the cells since commit b7359a1, with the cold start C3 merged beside it): the sixteen-
+  and eighteen-stage chains. W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21): jitter
+  2.609 ps at tt; frac_spur -60.27, -48.73 and -45.25 dBc at tt, ss and ff; the die tables' L0
+  534.3 to 712.1, 644.8 to 809.9 and 499.7 to 729.8 ps, every die at -35 dBc or below after its own
+  trim; the flow's setup slack at the slow Liberty corner 14.44 ps on the budgets of L0 at three
+  sigma (flow/deltatile_ctrl.sdc).
