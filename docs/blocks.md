@@ -28,8 +28,8 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Divider-edge counter | `div_count` | `clk_div clk_ref rst_n` in; `cnt[9:0]` out (Gray, synchronised to clk_ref) |
 | Band search | `band_search` | `clk_ref rst_n run div_cnt[9:0]` in; `band[2:0] done fail` out |
 | DAC-gain trim | `dac_trim` | `clk_ref rst_n run bb residue[15:0] gain_init[9:0]` in; `gain[9:0] cal_f f_cal[15:0] done sat dp_fail` out (while cal_f, the accumulator takes the calibration fraction f_cal) |
-| Lock detection | `lock_det` | `clk_ref rst_n en bb div_cnt[9:0]` in; `locked slip` out |
-| Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_fail ld_locked` in; `st[2:0] bs_run trim_run ld_en hold locked cal_failed f_band f_trim f_lock` out |
+| Lock detection | `lock_det` | `clk_ref rst_n en bb div_cnt[9:0] dith tpos[19:0]` in (dith: the trim's dither runs; tpos: the trim's tracker T, signed); `locked slip` out |
+| Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_ok trim_fail ld_locked dither_quiet` in (trim_ok: the trim done with neither sat nor dp_fail, no cold start needed; dither_quiet: the trim's dither has ended); `st[2:0] bs_run trim_run ld_en hold locked cal_failed f_band f_trim f_lock` out |
 | Fast lock | `fast_lock` | `clk_ref rst_n en hop released cycles[7:0]` in; `fast` out: armed by a channel write (hop), 1 for `cycles` reference cycles from the loop's next release (the sequencer's SETTLE) |
 | Registers | `regs` | `clk_ref rst_n reg_we reg_addr[7:0] reg_wdata[15:0] status[15:0] trim_gain[9:0]` in; `reg_rdata[15:0]`, the fields and `hop` (a write to CHAN_N or CHAN_F) out (the map is in regs.sv; CTRL.FAST_EN and FAST = {ICODE, CYCLES} at 0x20 added for the fast-lock mode) |
 | Whole logic | `deltatile_ctrl` | `clk_ref clk_div rst_n bb reg_we reg_addr[7:0] reg_wdata[15:0]` in; `ratio[4:0] k[15:0] band[2:0] icode[3:0] hold fast locked cal_failed reg_rdata[15:0]` out (added `fast`: to the lpf cell; icode is FAST.ICODE while it is 1); parameters N_RST, F_RST, BAND_RST, K_LAG |
