@@ -106,8 +106,8 @@ logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a 
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W14, the tuning plot from T3 (`make tuning`'s ring runs at tt, 2026-12-21,
-commit 3f6d016: the pump's window sets the curves' ends): [the plots'
+The lock, step and phase-noise plots and the routed logic are drawn from W14, the tuning plot from T9 (`make tuning`'s ring runs at tt, 2026-12-21,
+commit 25504a7: the pump's window sets the curves' ends): [the plots'
 runs](docs/runs.md#the-plots-runs).
 
 ## Set-up and use

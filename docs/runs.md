@@ -33,7 +33,8 @@ given in this record.
 | W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-run-before-w14) |
 | W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
-| T3 | `make tuning`'s two ring runs at tt, four points a band, side by side | 3f6d016 | 2026-12-21 15:13 to 15:20 | [the plots' runs](#the-plots-runs) |
+| T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 |
+| T9 | `make tuning`'s two ring runs at tt, four points a band, side by side | 25504a7 | 2026-12-21 20:53 to 20:58 | [the plots' runs](#the-plots-runs) |
 | T4 | the model bench at tt, ss and ff at once, the pfd's twelve-stage chains | ff78ba6 | 2026-12-21 16:42 to 17:04 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | T5 | the model bench at tt, ss and ff at once, the pfd's sixteen-stage chains | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:04 to 17:27 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | T6 | the loop bench at tt, ss and ff and the step bench at tt, at once, on T5's cells | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:28 to 18:18 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
@@ -271,9 +272,9 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 ## The plots' runs
 
-The tuning plot comes from T3: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 15:13 to
-15:20 UTC, commit 3f6d016 (four points a band), on the cells of W12, whose ring and pump window are
-W14's too (the pfd, which W14 redrew, loads the retimer, not the ring bench's decks). The lock,
+The tuning plot comes from T9: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 20:53 to 20:58 UTC, commit 25504a7, the cells of W14 (drawn again after the cells' last change; before it T3, 15:13 to
+15:20 UTC, commit 3f6d016, four points a band, on the cells of W12, whose ring and pump window are
+W14's too: the pfd, which W14 redrew, loads the retimer, not the ring bench's decks). The lock,
 step and phase-noise plots and the routed logic's picture are drawn from W14, named in their
 titles (the step plot from the step bench at tt: `make plot-step` takes the tt run's folder).
 model/params_*.json (the logic bench's loop model and the per-band table's input) are generated
