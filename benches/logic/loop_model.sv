@@ -253,6 +253,18 @@ module loop_model (
                           / (P_BEND_K[j+1] - P_BEND_K[j]);
     endfunction
 
+    // The divider's edge falls 1900 ps after div_fall (100 ps after the rise), and bb takes
+    // bb_last bb_dly ps after bb_set (at once when bb_dly is 0): nonblocking assignments, each of
+    // its own process, not of the loop's initial block, in which Verilator would make them
+    // blocking (an intra-assignment delay would then stop the loop).
+    event div_fall, bb_set;
+    real  bb_dly;
+    always @(div_fall) clk_div <= #1900 1'b0;
+    always @(bb_set) begin
+        if (bb_dly > 0.0) bb <= #(bb_dly) bb_last[0];
+        else bb <= bb_last[0];
+    end
+
     // The reference: rising at tref(n), falling half a period later.
     initial begin
         wait (go === 1'b1);
@@ -293,7 +305,7 @@ module loop_model (
                 clk_div = 1'b1;
                 k_used = k;
                 #100;
-                clk_div <= #1900 1'b0;
+                -> div_fall;
                 tv = 1.0 / fband(b, vnow());
                 g  = P_DAC_GAIN * gain_err;
                 rsum = 0.0;
@@ -326,7 +338,7 @@ module loop_model (
                 clk_div = 1'b1;
                 k_used = k;
                 #100;
-                clk_div <= #1900 1'b0;
+                -> div_fall;
                 tv = 1.0 / fband(b, vnow());
                 fstep(iup, tv + tup_eff, b);
             end
@@ -334,8 +346,8 @@ module loop_model (
             nz = 0.0;
             if (bb_noise > 0.0) nz = bb_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
             bb_last = (te_last + nz < P_LOCK + P_BB_OFF + dp_shift) ? 1 : 0;
-            if ((t_r + 50e-12) * 1.0e12 > $realtime) bb <= #((t_r + 50e-12) * 1.0e12 - $realtime) bb_last[0];
-            else bb <= bb_last[0];
+            bb_dly = ((t_r + 50e-12) * 1.0e12 > $realtime) ? (t_r + 50e-12) * 1.0e12 - $realtime : 0.0;
+            -> bb_set;
             vctrl_now = vnow();
             // the divider: the cycle from this edge takes the ratio presented after the last one
             phi_target = phi_target + r_pend;

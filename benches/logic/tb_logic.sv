@@ -9,6 +9,14 @@
 // TRIM_TOL of exact cancellation; trim_flags: the cold start done, not at an end stop, no
 // DP_FAIL): the runner counts the failed tagged checks of the cases it lists apart
 // (benches/logic.tcl, its listed misses).
+// Two simulators run this file and loop_model.sv: Icarus every case but the four full cold starts
+// (trim_hi, trim_lo, dp_lo, dp_hi), Verilator (--timing, two-state) those four (benches/logic.tcl,
+// vl_cases). Both print the same lines for every case (all 17 in the Verilator build, a scratch
+// run of 2026-12-22 00:24 UTC, against the bench's Icarus run of 2026-12-21 23:51 UTC: the same
+// but for the result line's count of cycles, one apart, lk_prev below); the file keeps to what
+// both take (sgn below for a signed format). In Verilator no bit is ever unknown, so the checks of
+// unknown outputs pass there by construction: Icarus runs them in the other cases and the reset
+// test.
 //
 // Cases (docs in benches/logic.tcl):
 //   cold       no register written: band search, release, the trim's cold start at 16.0 (an
@@ -139,6 +147,15 @@ module tb_logic #(
                                   "step", "dp_hi", "dp_out", "fast", "track_hop"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
+
+    // "+" for a number whose sign bit is clear, "" for one whose sign bit is set (its own "-"
+    // follows): "%s%.2f" with sgn(x), x prints what C's "%+.2f" prints; Icarus takes "%+.2f",
+    // but it is not a format of the standard, and the Verilator build refuses it
+    function automatic string sgn(input real x);
+        logic [63:0] bits;
+        bits = $realtobits(x);
+        sgn = bits[63] ? "" : "+";
+    endfunction
 
     task automatic check(input string name, input bit ok);
         if (ok) n_pass++;
@@ -323,19 +340,20 @@ module tb_logic #(
     task automatic check_trim(input string what);
         real e;
         e = trim_err();
-        $display("  %s: DAC gain x%.3f, decision point %+.0f ps from the lock point: word %0d, gain error %+.2f %%%s",
-                 what, m.gain_err * m.P_DAC_GAIN, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.gain, 100 * e,
+        $display("  %s: DAC gain x%.3f, decision point %s%.0f ps from the lock point: word %0d, gain error %s%.2f %%%s",
+                 what, m.gain_err * m.P_DAC_GAIN, sgn((m.P_BB_OFF + m.dp_shift) * 1e12), (m.P_BB_OFF + m.dp_shift) * 1e12,
+                 dut.gain, sgn(100 * e), 100 * e,
                  dut.dp_fail ? " (DP_FAIL)" : dut.trim_sat ? " (at an end stop)" : "");
         check_tagged("trim_tol",
-                     $sformatf("%s: the trim within %.0f %% of exact cancellation (%+.2f %%)", what, 100 * TRIM_TOL, 100 * e),
+                     $sformatf("%s: the trim within %.0f %% of exact cancellation (%s%.2f %%)", what, 100 * TRIM_TOL, sgn(100 * e), 100 * e),
                      e < TRIM_TOL && e > -TRIM_TOL,
-                     $sformatf("gain error %+.2f %% (word %0d)", 100 * e, dut.gain),
+                     $sformatf("gain error %s%.2f %% (word %0d)", sgn(100 * e), 100 * e, dut.gain),
                      $sformatf("+-%.0f %%", 100 * TRIM_TOL));
         check_tagged("trim_flags",
                      $sformatf("%s: the cold start done, not at an end stop, bb read at its threshold", what),
                      dut.trim_done && !dut.trim_sat && !dut.dp_fail,
-                     $sformatf("TRIM_DONE %b, TRIM_SAT %b, DP_FAIL %b, word %0d (gain error %+.2f %%)",
-                               dut.trim_done, dut.trim_sat, dut.dp_fail, dut.gain, 100 * e),
+                     $sformatf("TRIM_DONE %b, TRIM_SAT %b, DP_FAIL %b, word %0d (gain error %s%.2f %%)",
+                               dut.trim_done, dut.trim_sat, dut.dp_fail, dut.gain, sgn(100 * e), 100 * e),
                      "TRIM_DONE 1, TRIM_SAT 0, DP_FAIL 0");
     endtask
 
@@ -348,6 +366,14 @@ module tb_logic #(
     endtask
 
     // ------------------------------------------------------------------------- cases
+    // lk_prev: locked at the last rising edge of the reference, kept by the loops that count
+    // locked's falls (trim_hi, track_hop) themselves. The always block's locked_d (above) is not
+    // read there: it and such a loop wake at the same edge, and which of them runs first is the
+    // simulator's choice (Icarus's order changes from one wait to the next), so that locked_d
+    // could already hold this edge's value and no fall would be counted. The same race puts the
+    // result line's count of cycles (cyc) one apart between Icarus and Verilator: the last
+    // edge's increment before or after the line.
+    logic lk_prev;
     bit ok;
     int took, nb, ones [0:15], umin, umax, sumq, n_fast, bad_ic, bad_st, fast_cyc, fast_ic, fw_hop;
     real ppm, e, e0, meanq0, meanq1;
@@ -408,7 +434,7 @@ module tb_logic #(
             check("cold: hold = 1 from reset (band search)", hold === 1'b1);
             lock_and_check("cold", 16, 0);
             e = trim_err();
-            $display("  cold: word %0d, gain error %+.2f %%, DP_FAIL %b (an integer channel)", dut.gain, 100 * e, dut.dp_fail);
+            $display("  cold: word %0d, gain error %s%.2f %%, DP_FAIL %b (an integer channel)", dut.gain, sgn(100 * e), 100 * e, dut.dp_fail);
             check("cold: the cold start done; DP_FAIL with GAIN (512) kept, or within 1 % of exact",
                   dut.trim_done && !dut.trim_sat &&
                   (dut.dp_fail ? dut.gain == 512 : (e < TRIM_TOL && e > -TRIM_TOL)));
@@ -451,7 +477,7 @@ module tb_logic #(
                 if (!$value$plusargs("dp_l0_ps=%f", dp_l0_ps))
                     $fatal(1, "tb_logic: case %s needs +dp_l0_ps=PS (the decision point less L0)", case_name);
                 dp_off = dp_l0_ps * 1.0e-12 - m.P_BB_OFF;
-                $display("  %s: the decision point %+.1f ps from L0 (+dp_l0_ps)", case_name, dp_l0_ps);
+                $display("  %s: the decision point %s%.1f ps from L0 (+dp_l0_ps)", case_name, sgn(dp_l0_ps), dp_l0_ps);
             end
             start();
             if (cid == 4) wr(8'h05, 16'd410);     // the cold start from a word 20 % low
@@ -459,7 +485,7 @@ module tb_logic #(
             set_chan(16, 1024);
             lock_and_check(case_name, 16, 1024);
             e0 = (cid == 4 ? 410.0 / 512.0 : 1.0) * m.gain_err * m.P_DAC_GAIN - 1.0;
-            $display("  %s: the gain error before the trim %+.1f %%", case_name, 100 * e0);
+            $display("  %s: the gain error before the trim %s%.1f %%", case_name, sgn(100 * e0), 100 * e0);
             check_trim(case_name);
             if (cid == 4) begin
                 // below ORD2_N the trim holds its word in lock with the dither off: W (the word
@@ -486,9 +512,11 @@ module tb_logic #(
                 fw_hop = dut.gain;
                 sumq = 0;
                 bad_ic = 0;
+                lk_prev = locked;
                 for (int c = 0; c < HOLD_N; c++) begin
                     @(posedge clk_ref);
-                    if (locked !== 1'b1 && locked_d === 1'b1) ld_falls++;
+                    if (locked !== 1'b1 && lk_prev === 1'b1) ld_falls++;
+                    lk_prev = locked;
                     if (dut.u_trim.W[15:0] != d || dut.gain != fw_hop) sumq++;
                     if (dut.u_trim.dith) bad_ic++;
                 end
@@ -697,8 +725,9 @@ module tb_logic #(
             skip_cold(1'b0);
             set_chan(16, 1024);
             lock_and_check("the decision point 1 ns before the parameters'", 16, 1024);
-            $display("  %s: decision point %+.1f ps from the lock point: DP_FAIL %b, gain word %0d",
-                     case_name, (m.P_BB_OFF + m.dp_shift) * 1e12, dut.dp_fail, dut.gain);
+            $display("  %s: decision point %s%.1f ps from the lock point: DP_FAIL %b, gain word %0d",
+                     case_name, sgn((m.P_BB_OFF + m.dp_shift) * 1e12), (m.P_BB_OFF + m.dp_shift) * 1e12,
+                     dut.dp_fail, dut.gain);
             check("the cold start says bb never toggled at its threshold (DP_FAIL)", dut.dp_fail === 1'b1);
             check("the gain word stays the register's (512)", dut.gain == 512);
             rd(8'h06, d);
@@ -724,10 +753,12 @@ module tb_logic #(
             sumq = 0;
             d = dut.u_trim.W[15:0];
             mon_ld = 1'b1;
+            lk_prev = locked;
             for (int c = 0; c < HOLD_N; c++) begin
                 @(posedge clk_ref);
                 if (c < 20000 && dut.u_trim.W[15:0] != d) begin sumq++; d = dut.u_trim.W[15:0]; end
-                if (locked !== 1'b1 && locked_d === 1'b1) ld_falls++;
+                if (locked !== 1'b1 && lk_prev === 1'b1) ld_falls++;
+                lk_prev = locked;
             end
             mon_ld = 1'b0;
             $display("  track_hop: W moved at %0d of 20000 comparisons after the relock", sumq);
