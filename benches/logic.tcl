@@ -4,14 +4,16 @@
 # analog loop in SystemVerilog (benches/logic/loop_model.sv), whose equations are those of the
 # phase-domain model (model/pll.py) and whose parameters are that model's at the typical corner
 # (model/params_tt.json, written into the run folder as model_params.svh by
-# benches/logic/model_params.py). Icarus Verilog runs it.
+# benches/logic/model_params.py). Icarus Verilog runs it, but for the four full cold starts of the
+# trim (vl_cases below), which the same two files run in Verilator.
 #
 # Steps, in the run folder $SIGNOFF_DIR:
 #   1. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
 #   2. The model's parameters and pll.phase_step's response at 16+1/8 (model_params.py).
-#   3. The cases of benches/logic/tb_logic.sv, one Icarus run each (its header lists them; the
-#      runs of steps 3 to 5 go four at once, the longest first, and are read in the cases' order,
-#      run_pool and longest_first below): cold
+#   3. The cases of benches/logic/tb_logic.sv, one run each, in Icarus, or in Verilator for the
+#      four full cold starts (vl_cases; its header lists them; the runs of steps 3 to 5 go four at
+#      once, the longest first, and are read in the cases' order, run_pool and longest_first
+#      below): cold
 #      start, a hop within a band and one across bands (no new cold start, the trim's word kept),
 #      the trim's cold start from a DAC gain 20 % high and a word 20 % low (within 1 % of exact),
 #      then locked with the trim tracking (no false loss of lock), with bb's decision point at the
@@ -47,19 +49,28 @@
 # Exits 1 when a step cannot run at all (a missing tool or file, a compile error).
 #
 # Cost: four full cold starts of the DAC-gain trim (1048575 reference cycles each since the cold
-# start C3, four times the 262144 of before; the failure note "The LMS trim in the logic bench",
-# its last section, has the run's times) and about 0.5 million reference cycles besides. Four at
-# once, the bench's wall time is about its longest case's (trim_hi: a cold start, then 65536
-# cycles locked). Before C3:
-# `signoff sim signoff/deltatile.toml logic --out build/h5/logicA` (2026-12-20, 23:11:40 to
-# 23:19:23 UTC, the working tree of then, the machine shared: load 12 on 8 cores) printed
-# wall_s 462.7 and cpu_s 849.0, trim_hi 381 s of it; with less load beside it (`... --out
-# build/h5/logicG`, 23:57:22 UTC, the script as it stood then) wall_s 195.0, cpu_s 760.8, trim_hi
-# 167.7 s (the failure note "The logic and flow benches' time in CI"; signoff's limit for the
-# bench is 30 minutes).
+# start C3; the failure note "The LMS trim in the logic bench", its last section) and about 0.5
+# million reference cycles besides. In Icarus a cold start's reference cycle cost about 270 us of
+# processor time (trim_hi stopped at 30000 and 60000 cycles, scratch runs of 2026-12-22 00:11
+# UTC, the machine shared), about 150 us of it the loop model's real-number work alone (its 6.5
+# filter steps, fstep, and 2.7 steps of the divider's search, seek, a comparison; the model on
+# its own around constant inputs, locked at 16.0), the rest the logic and the bench's checks (the
+# clocks alone: 5 us): so the four took 1528 of the bench's 1726 s, and a cheaper model in Icarus
+# could have saved at most about half of that. Verilator runs each in about 3 s and builds in 23
+# to 30 s: `SIGNOFF_DIR=build/vl/base tclsh benches/logic.tcl --jobs 2` (the bench before the
+# Verilator cases, 2026-12-21 23:51 to 2026-12-22 00:06 UTC, the machine shared) printed cpu_s
+# 1726.3 and wall_s 867.0 (trim_hi 343.1 s of processor time, trim_lo 323.9, dp_lo 427.6, dp_hi
+# 433.5); the same with the Verilator cases (`... build/vl/final ...`, 2026-12-22 00:25 to 00:27
+# UTC) cpu_s 179.0 and wall_s 91.3 (the build 22.9 s, 13.0 s of wall time; trim_hi 3.6 s,
+# trim_lo 4.4, dp_lo 4.1, dp_hi 5.4), every other figure and line the same but the four result
+# lines' count of cycles, one fewer (tb_logic.sv, lk_prev). Now the longest runs are Icarus's
+# (track_hop, reset_mid, dp_out, cold), and the bench's wall time about the Verilator build's
+# and the Icarus cases' sum over the number at once (--jobs). Signoff's limit for the bench is 30
+# minutes.
 #
 # By hand: SIGNOFF_DIR=build/w-logic/run tclsh benches/logic.tcl [--jobs N]
-#   --jobs N   the Icarus runs at most N at once (1 to 4; 4 when not given)
+#   --jobs N   the runs of steps 3 to 5 at most N at once, and the Verilator build at most N
+#              compiles at once (1 to 4; 4 when not given)
 
 # bb's decision point less L0 (ps) in the cases dp_lo and dp_hi (passed as +dp_l0_ps): the ends
 # of its spread over a die's mismatch at tt, from the die table of the model bench's step 5b on
@@ -144,16 +155,14 @@ proc count_case {c rc out tags reason} {
     return [dict create ran 1 failures $failures misses $misses lines $lines]
 }
 
-# The cases of step 3, in the order their results are read and printed, and every Icarus run of
-# steps 3 to 5 in the order they are started: the longest first, so that the last to start are
-# short (the cases' wall times with the cold start C3, two at once on a machine shared with a
-# whole CI run, run L2 of the failure note "The LMS trim in the logic bench", 2026-12-21: trim_hi
-# 515 s, dp_lo 508, dp_hi 503, trim_lo 472, track_hop 48, reset_mid 33, dp_out 32, cold 29,
-# trimsat 27, the others 13 s or less; before C3, four at once, the failure note "The logic and
-# flow benches' time in CI": trim_hi 381 s, trim_lo 310, dp_lo 304, dp_hi 290, the rest 95 s or
-# less).
+# The cases of step 3, in the order their results are read and printed, and every run of steps 3
+# to 5 in the order they are started: the longest first, so that the last to start are short.
+# The Icarus cases' processor times in the bench's run build/vl/base (the Cost paragraph above):
+# track_hop 41.4 s, reset_mid 28.3, cold 26.4, dp_out 24.5, trimsat 19.5, hop_in 11.9, fast 10.5,
+# hop_across 9.0, lol 8.8, dem 7.5, lut 7.0, noband 0.6, the step case 0.3, regs and the reset
+# test 0.1; the four cold starts in Verilator 3.6 to 5.4 s each (build/vl/final).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast}
-set longest_first {trim_hi trim_lo dp_lo dp_hi track_hop reset_mid dp_out cold trimsat hop_across hop_in lol fast step dem lut noband regs tb_ctrl}
+set longest_first {track_hop reset_mid cold dp_out trimsat hop_in fast hop_across lol dem lut trim_hi dp_lo dp_hi trim_lo noband step regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout
@@ -226,8 +235,8 @@ proc pool_event {ch name of tf t0} {
     lappend ::pool_finished [list $name [dict create rc $rc out $out cpu $cpu wall $wall]]
 }
 
-# The bench's arguments: returns the number of Icarus runs at once (--jobs N, 1 to 4; 4 without
-# it), or an error for anything else.
+# The bench's arguments: returns the number of runs (and compiles) at once (--jobs N, 1 to 4; 4
+# without it), or an error for anything else.
 proc parse_jobs {argv} {
     set jobs 4
     set args $argv
@@ -240,6 +249,50 @@ proc parse_jobs {argv} {
         }
     }
     return $jobs
+}
+
+# The cases that run in Verilator, not Icarus: the four full cold starts of the trim (1048575
+# reference cycles each), the same tb_logic.sv and loop_model.sv built once a run in the run
+# folder (vl_build_cmd; its compile's processor time is in cpu_s). Verilator is two-state: a
+# case's checks of unknown output bits ("no output bit unknown in reset", and after reset at
+# every cycle) cannot fail there, so every case that has no need of the time stays in Icarus,
+# where those checks run, and so do the step case and the reset test (tb_ctrl: every output bit
+# 0 or 1 after reset, reset_unknowns). None of the four reads an unknown: what they check is the
+# word the cold start reaches and the lock after it.
+set vl_cases {trim_hi trim_lo dp_lo dp_hi}
+set vl_mdir vl_obj
+set vl_exe tb_logic_vl
+
+# The Verilator build of tb_logic (the whole rtl/ as Icarus compiles it, loop_model.sv and
+# tb_logic.sv) in the run folder dir, at most jobs compiles at once: the executable
+# vl_mdir/vl_exe. --x-assign 1: tb_logic's rst_n starts at x, and in Icarus its drive to 0 at
+# 100 ps is a falling edge (x to 0) that resets every register; two-state, x is read as 1 here,
+# so that the same drive is the same edge (read as 0 there would be no edge, and no register
+# would take its reset value). --x-initial 0: every variable without an initial value starts at
+# 0. --sched-zero-delay: the model's delays are computed, and may round to 0 fs. The warnings
+# turned off are the width lints of the logic's sized arithmetic (Icarus reads it by the
+# standard's rules, as Verilator does) and the unconnected pins of the co-simulation wrappers,
+# which tb_logic does not instantiate; any other warning stops the build.
+proc vl_build_cmd {root dir rtl bench jobs} {
+    global vl_mdir vl_exe
+    return [list verilator --binary --timing -j $jobs --Mdir $vl_mdir -o $vl_exe --top-module tb_logic \
+                --x-assign 1 --x-initial 0 --sched-zero-delay \
+                -Wno-WIDTHEXPAND -Wno-WIDTHTRUNC -Wno-PINMISSING \
+                -I[file join $root rtl] -I$dir {*}$rtl {*}$bench]
+}
+
+# The pool's job for one run of steps 3 to 5, c (a case of case_names, step or tb_ctrl): its name
+# and command, run in the run folder. plus: the +icodeB=C arguments of every case; icode4: band
+# 4's code, the reset test's. The cases of vl_cases run the Verilator build, the others, the step
+# case and the reset test Icarus.
+proc case_job {c plus icode4} {
+    global dp_l0_ps vl_cases vl_mdir vl_exe
+    if {$c eq "step"} { return [list case_step [list vvp -n tb_step.vvp +case=step {*}$plus]] }
+    if {$c eq "tb_ctrl"} { return [list tb_ctrl [list vvp -n tb_ctrl.vvp +icode4=$icode4]] }
+    set args [list +case=$c {*}$plus]
+    if {[dict exists $dp_l0_ps $c]} { lappend args +dp_l0_ps=[dict get $dp_l0_ps $c] }
+    if {$c in $vl_cases} { return [list case_$c [list [file join . $vl_mdir $vl_exe] {*}$args]] }
+    return [list case_$c [list vvp -n tb_logic.vvp {*}$args]]
 }
 
 # tests/test_logic_bench.tcl sources the definitions above (logic_procs_only set) and stops here.
@@ -264,6 +317,9 @@ set broken 0
 proc fail {msg} {
     puts stderr "logic.tcl: $msg"
     exit 1
+}
+foreach tool {python3 iverilog vvp verilator} {
+    if {[auto_execok $tool] eq ""} { fail "$tool is not on the PATH (the bench runs it)" }
 }
 
 # Run a command in the run folder with its processor time (bash's `time`, user + system, added to
@@ -335,7 +391,8 @@ if {$rc != 0} { fail "model_params.py failed:\n$out" }
 if {![regexp {step case band (\d+)} $out -> step_band]} { fail "model_params.py printed no step case band:\n$out" }
 puts "# [string trim $out]"
 
-# compile: the cases, and the step case with the band override of the step's band
+# compile: the cases, and the step case with the band override of the step's band (Icarus), then
+# the same tb_logic.sv and loop_model.sv in Verilator for the cases of vl_cases (vl_build_cmd)
 set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
 set bench [list [file join $root benches logic loop_model.sv] [file join $root benches logic tb_logic.sv]]
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out
@@ -346,23 +403,26 @@ if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
 # every compile at the start, so that the whole run sees one state of rtl/ and of the table
 lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
+file delete -force [file join $dir $vl_mdir]
+lassign [run verilator --version] rc vl_version
+set vl_cpu0 $cpu
+set vl_t0 [clock milliseconds]
+lassign [run {*}[vl_build_cmd $root $dir $rtl $bench $jobs_max]] rc out
+save vl_build.log $out
+if {$rc != 0 || ![file executable [file join $dir $vl_mdir $vl_exe]]} {
+    fail "verilator (tb_logic, the cases $vl_cases) failed (exit $rc):\n[join [lrange [split $out \n] end-40 end] \n]"
+}
+puts [format "# %s: the build of %s, %.1f s of wall time, %.1f s of processor time" [string trim $vl_version] \
+          [join $vl_cases ", "] [expr {([clock milliseconds] - $vl_t0) / 1000.0}] [expr {$cpu - $vl_cpu0}]]
 
-# 3, 4 and 5: every Icarus run (the cases, the step case, the reset test) at once, at most four
+# 3, 4 and 5: every run (the cases, the step case, the reset test) at once, at most four
 # processes (run_pool; --jobs), the longest first; their results are read in the cases' own order.
 if {[lsort $longest_first] ne [lsort [concat $case_names step tb_ctrl]]} {
     fail "longest_first does not list every case, step and tb_ctrl once"
 }
 set jobs {}
 foreach c $longest_first {
-    if {$c eq "step"} {
-        lappend jobs case_step [list vvp -n tb_step.vvp +case=step {*}$plus]
-    } elseif {$c eq "tb_ctrl"} {
-        lappend jobs tb_ctrl [list vvp -n tb_ctrl.vvp +icode4=[lindex $codes 4]]
-    } else {
-        set args [list +case=$c {*}$plus]
-        if {[dict exists $dp_l0_ps $c]} { lappend args +dp_l0_ps=[dict get $dp_l0_ps $c] }
-        lappend jobs case_$c [list vvp -n tb_logic.vvp {*}$args]
-    }
+    lappend jobs {*}[case_job $c $plus [lindex $codes 4]]
 }
 set results [run_pool $dir $jobs $jobs_max]
 dict for {name r} $results { set cpu [expr {$cpu + [dict get $r cpu]}] }

@@ -199,6 +199,75 @@ check "longest_first: every case, step and tb_ctrl once" \
     {[lsort $longest_first] eq [lsort [concat $case_names step tb_ctrl]] && [llength $longest_first] == [llength [lsort -unique $longest_first]]}
 check "case_names: the 17 cases" {[llength $case_names] == 17}
 
+# The runs in Verilator: the four full cold starts, and nothing that an unknown bit could fail
+# (the reset test, the step case and every other case stay in Icarus); each run's command.
+check "vl_cases: trim_hi, trim_lo, dp_lo and dp_hi" {[lsort $vl_cases] eq {dp_hi dp_lo trim_hi trim_lo}}
+check "vl_cases: cases of the bench" {[llength [lsort -unique $vl_cases]] == 4
+    && [llength [lmap c $vl_cases { expr {$c in $case_names ? $c : [continue]} }]] == 4}
+set plus {+icode0=1 +icode1=2}
+lassign [case_job trim_hi $plus 9] n cmd
+check "case_job trim_hi: the Verilator build, its case and codes" \
+    {$n eq "case_trim_hi" && $cmd eq [list ./$vl_mdir/$vl_exe +case=trim_hi +icode0=1 +icode1=2]}
+lassign [case_job dp_lo $plus 9] n cmd
+check "case_job dp_lo: Verilator, with its decision point" \
+    {$n eq "case_dp_lo" && [lindex $cmd 0] eq "./$vl_mdir/$vl_exe" && [lindex $cmd end] eq "+dp_l0_ps=[dict get $dp_l0_ps dp_lo]"}
+lassign [case_job dp_hi $plus 9] n cmd
+check "case_job dp_hi: its own decision point" {[lindex $cmd end] eq "+dp_l0_ps=[dict get $dp_l0_ps dp_hi]"}
+foreach c $case_names {
+    if {$c in $vl_cases} continue
+    lassign [case_job $c $plus 9] n cmd
+    check "case_job $c: Icarus" {$n eq "case_$c" && [lrange $cmd 0 2] eq {vvp -n tb_logic.vvp} && [lindex $cmd 3] eq "+case=$c"}
+}
+lassign [case_job step $plus 9] n cmd
+check "case_job step: Icarus, the step build" {$n eq "case_step" && $cmd eq {vvp -n tb_step.vvp +case=step +icode0=1 +icode1=2}}
+lassign [case_job tb_ctrl $plus 9] n cmd
+check "case_job tb_ctrl: the Icarus reset test, band 4's code" {$n eq "tb_ctrl" && $cmd eq {vvp -n tb_ctrl.vvp +icode4=9}}
+set cmd [vl_build_cmd /r /d {/r/rtl/a.sv /r/rtl/b.sv} {/r/benches/logic/loop_model.sv /r/benches/logic/tb_logic.sv} 3]
+check "vl_build_cmd: verilator, timing, the top, jobs, the run folder's include" \
+    {[lindex $cmd 0] eq "verilator" && "--timing" in $cmd && "--binary" in $cmd
+     && [lindex $cmd [expr {[lsearch $cmd --top-module] + 1}]] eq "tb_logic"
+     && [lindex $cmd [expr {[lsearch $cmd -j] + 1}]] eq "3" && "-I/d" in $cmd && "-I/r/rtl" in $cmd}
+check "vl_build_cmd: rst_n's x read as 1 (its drive to 0 a falling edge)" \
+    {[lindex $cmd [expr {[lsearch $cmd --x-assign] + 1}]] eq "1"}
+check "vl_build_cmd: every source, tb_logic.sv last" \
+    {[lrange $cmd end-3 end] eq {/r/rtl/a.sv /r/rtl/b.sv /r/benches/logic/loop_model.sv /r/benches/logic/tb_logic.sv}}
+check "vl_build_cmd: no warning made non-fatal as a whole" {"-Wno-fatal" ni $cmd && "-Wno-lint" ni $cmd}
+
+# The bench without Verilator, or with a Verilator build that fails: it stops with exit 1 (a step
+# that cannot run), never a run of the other cases alone.
+set root [file normalize [file join $here ..]]
+set tmp [file join $root build test_logic_bench.vl.[pid]]
+file delete -force $tmp
+file mkdir [file join $tmp bin]
+proc bench_in {dir path} {
+    global root env
+    set old $env(PATH)
+    set env(PATH) $path
+    set env(SIGNOFF_DIR) $dir
+    set code [catch {exec [info nameofexecutable] [file join $root benches logic.tcl] --jobs 1 2>@1} out]
+    set env(PATH) $old
+    unset env(SIGNOFF_DIR)
+    return [list $code $out]
+}
+# a PATH of the bench's other tools only (Verilator may sit beside them in /usr/bin)
+file mkdir [file join $tmp only]
+foreach tool {python3 iverilog vvp} {
+    file link -symbolic [file join $tmp only $tool] [file normalize [auto_execok $tool]]
+}
+lassign [bench_in [file join $tmp run1] [file join $tmp only]] code out
+check "no verilator on the PATH: the bench exits non-zero ($code)" {$code != 0}
+check "no verilator on the PATH: said" {[string match "*verilator is not on the PATH*" $out]}
+set fh [open [file join $tmp bin verilator] w]
+puts $fh "#!/bin/sh\necho 'a failed build of the test'\nexit 2"
+close $fh
+file attributes [file join $tmp bin verilator] -permissions 0755
+lassign [bench_in [file join $tmp run2] "[file join $tmp bin]:$env(PATH)"] code out
+check "a failed Verilator build: the bench exits non-zero ($code)" {$code != 0}
+check "a failed Verilator build: said, with the build's output" \
+    {[string match "*verilator (tb_logic, the cases trim_hi trim_lo dp_lo dp_hi) failed (exit 2)*a failed build of the test*" $out]}
+check "a failed Verilator build: no case ran" {![llength [glob -nocomplain -directory [file join $tmp run2] case_*.log]]}
+file delete -force $tmp
+
 # The bench's arguments: --jobs N (1 to 4), 4 without it; anything else refused.
 check "parse_jobs: none gives 4" {[parse_jobs {}] == 4}
 check "parse_jobs: --jobs 2 gives 2" {[parse_jobs {--jobs 2}] == 2}
