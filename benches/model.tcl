@@ -21,7 +21,8 @@
 #  3. The ring with its real loads (the ring bench's circuit, benches/ring/deck.tcl: outbuf into
 #     25 fF, the divider and the retimer on osc): every band's frequency at mid-window (what band
 #     search compares), then the curve over the window (5 points) of each band that some channel
-#     of the rows picks; `step` measures only the band of its loop's preset.
+#     of the rows picks, those curves side by side (one ngspice each, at once); `step` measures
+#     only the band of its loop's preset (and channel 16+1/64's, beside it).
 #  4. The charge per comparison against k (benches/model/charge.tcl): the unit current as the
 #     transient sees it, the lock point at k = 0, the DAC's gain and bend, the switches' fixed
 #     charge, the cancellation's shape in time, the up pulse width; at the icode that the table
@@ -57,8 +58,9 @@
 #     from the cell's impedance at cp at mid-window (benches/model/fastlock.tcl).
 #  7. The loop's sampling: the reference rate, 250 MHz (the model compares once a period).
 #  8. At the typical corner, the noise estimate's measurements (benches/model/noise.tcl,
-#     noise::measure_all at 4.00390625 GHz), which model/figures.py integrates through this
-#     model's transfers into jitter_ps.
+#     noise::measure_all at 4.00390625 GHz, through benches/model/noise_run.tcl in a process of
+#     its own started with the bench, beside steps 1 to 7: they share no deck), which
+#     model/figures.py integrates through this model's transfers into jitter_ps.
 # They are written to $SIGNOFF_DIR/model_params.json (model/pll.py Params), and model/figures.py
 # prints the rows' figures from them.
 #
@@ -69,7 +71,8 @@
 # in 4 the charge at k = 0, 8 and 16 (no bb sweep); the unit spread (5) and the die table (5b) at
 # channel 16+1/64's icode, with model/figures.py --die-only (frac_spur_die_dbc, die_yield); no
 # noise (8); and the filter (6). loopdeck::phase_step (benches/lib/loopdeck.tcl) then runs the
-# corner's whole transistor loop at the channel twice, alike up to the step: from its lock point
+# corner's whole transistor loop at the channel twice, side by side (loopdeck::phase_steps), with
+# model/figures.py --die-only running beside them, alike up to the step: from its lock point
 # (no phase error at any comparison, the filter at its voltages in lock), 4 reference periods,
 # then every later reference edge 20 ps late (or not) for 24 periods (96 ns; the model's
 # response comes within 1.5 ps of the 20 ps by the 22nd). The transistors' response is the
@@ -168,32 +171,51 @@ proc icode_table {root} {
 # 0.6 ns (ring::frequency). Returns {fs cpu}; fails on any ngspice error, a transient that
 # stopped short or a point with fewer than 4 crossings.
 proc band_freqs {header netlist root dir band vs fmin} {
+    return [lindex [band_freqs_all $header $netlist $root $dir [list [list $band $vs $fmin]]] 0]
+}
+
+# band_freqs for several bands at once, one ngspice run each side by side (deck::ngspice_all):
+# SPECS is a list of {band vs fmin}; returns a list of {fs cpu}, in SPECS' order.
+proc band_freqs_all {header netlist root dir specs} {
     file mkdir $dir
     set vdd [deck::header_vdd $header]
-    set tstop [expr {0.6e-9 + 5.5 / $fmin}]
-    set tag b${band}_[llength $vs]
-    set d "* model: band $band at [llength $vs] control voltages\n.include \"$header\"\n.include \"$netlist\"\n"
-    foreach block {vco mmd retime} { append d ".include \"[file join $root spice $block.sp]\"\n" }
-    append d [ring::circuit $band [lindex $vs 0]]
-    append d ".ic v(vdd)=$vdd v(osc)=0\n.options method=trap\n.control\nset wr_singlescale\n"
-    set i 0
-    foreach v $vs {
-        append d "alter vc dc = $v\ntran 1p [format %.4g $tstop] 0 2p uic\nwrdata ${tag}_p$i.data v(osc)\n"
-        incr i
+    set decks {}
+    foreach spec $specs {
+        lassign $spec band vs fmin
+        set tstop [expr {0.6e-9 + 5.5 / $fmin}]
+        set tag b${band}_[llength $vs]
+        set d "* model: band $band at [llength $vs] control voltages\n.include \"$header\"\n.include \"$netlist\"\n"
+        foreach block {vco mmd retime} { append d ".include \"[file join $root spice $block.sp]\"\n" }
+        append d [ring::circuit $band [lindex $vs 0]]
+        append d ".ic v(vdd)=$vdd v(osc)=0\n.options method=trap\n.control\nset wr_singlescale\n"
+        set i 0
+        foreach v $vs {
+            append d "alter vc dc = $v\ntran 1p [format %.4g $tstop] 0 2p uic\nwrdata ${tag}_p$i.data v(osc)\n"
+            incr i
+        }
+        append d "echo band_freqs: analysis done\n.endc\n.end\n"
+        if {[lsearch -exact $decks $tag.sp] >= 0} { return -code error "band_freqs_all: band $band twice at [llength $vs] points" }
+        deck::spit [file join $dir $tag.sp] $d
+        lappend decks $tag.sp
     }
-    append d "echo band_freqs: analysis done\n.endc\n.end\n"
-    deck::spit [file join $dir $tag.sp] $d
-    set log [deck::ngspice $dir $tag.sp]
-    if {[string first "band_freqs: analysis done" $log] < 0} { return -code error "band_freqs: the deck $tag did not reach its end" }
-    set fs {}
-    set i 0
-    foreach v $vs {
-        set wave [ring::read_wave [file join $dir ${tag}_p$i.data]]
-        if {[lindex $wave end-1] < 0.999 * $tstop} { return -code error "band_freqs: band $band, the transient at $v V stopped short" }
-        lappend fs [ring::frequency [ring::rising_crossings $wave [expr {$vdd / 2.0}]] 0.6e-9 4]
-        incr i
+    set logs [deck::ngspice_all $dir $decks]
+    set out {}
+    foreach spec $specs deckname $decks log $logs {
+        lassign $spec band vs fmin
+        set tstop [expr {0.6e-9 + 5.5 / $fmin}]
+        set tag [file rootname $deckname]
+        if {[string first "band_freqs: analysis done" $log] < 0} { return -code error "band_freqs: the deck $tag did not reach its end" }
+        set fs {}
+        set i 0
+        foreach v $vs {
+            set wave [ring::read_wave [file join $dir ${tag}_p$i.data]]
+            if {[lindex $wave end-1] < 0.999 * $tstop} { return -code error "band_freqs: band $band, the transient at $v V stopped short" }
+            lappend fs [ring::frequency [ring::rising_crossings $wave [expr {$vdd / 2.0}]] 0.6e-9 4]
+            incr i
+        }
+        lappend out [list $fs [deck::cpu_seconds $deckname]]
     }
-    return [list $fs [deck::cpu_seconds $tag.sp]]
+    return $out
 }
 
 # NPOINTS control voltages from lo to hi.
@@ -233,6 +255,15 @@ if {[catch {
     set table [icode_table $root]
     puts "# model bench ($mode) at corner $corner: vdd $vdd V, rfac $rfac, cfac $cfac; icode table $table"
 
+    # 8 (started here). The noise estimate's measurements at the typical corner share nothing with
+    # the fit (their own ring point, stage, pump and filter decks: benches/model/noise_run.tcl,
+    # noise::measure_all at 4.00390625 GHz), so they run beside steps 1 to 7 in a process of their
+    # own, and step 8 waits for it.
+    set noise_pipe ""
+    if {$corner eq "tt" && $mode eq "model"} {
+        set noise_pipe [open |[list tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
+    }
+
     # 1. the window
     set w [pump_window_detail $header $netlist $root [file join $dir window]]
     set vc_lo [dict get $w vc_lo]; set vc_hi [dict get $w vc_hi]; set vc_mid [dict get $w vc_mid]
@@ -268,9 +299,12 @@ if {[catch {
         set picked [picked_bands $fmids]
         set bands {}
         set vs [window_points $vc_lo $vc_hi 5]
+        # the picked bands' curves are independent runs: side by side
+        set curves [band_freqs_all $header $netlist $root [file join $dir ring] [lmap b $picked {list $b $vs [expr {0.5 * [lindex $fmids $b]}]}]]
         for {set b 0} {$b < 8} {incr b} {
-            if {[lsearch -exact $picked $b] >= 0} {
-                lassign [band_freqs $header $netlist $root [file join $dir ring] $b $vs [expr {0.5 * [lindex $fmids $b]}]] fs cb
+            set i [lsearch -exact $picked $b]
+            if {$i >= 0} {
+                lassign [lindex $curves $i] fs cb
                 set c [expr {$c + $cb}]
                 lappend bands [list $b $vs $fs]
             } else {
@@ -299,17 +333,20 @@ if {[catch {
         set icode_c [dict get $preset icode]
         puts "# the loop's preset at [dict get $ctx ratio]: band $sband, icode $icode_c, vctrl0 [format %.4f [dict get $preset vctrl0]] V ([format %.1f [dict get $preset cpu_s]] s)"
         set vs [window_points $vc_lo $vc_hi 5]
-        lassign [band_freqs $header $netlist $root [file join $dir ring] $sband $vs [expr {0.5 * [dict get $preset fmid $sband]}]] fs c
+        # the die table's channel 16+1/64: the band nearest it at mid-window among those that the
+        # preset's search measured (band search's choice when they bracket it), measured over the
+        # window too when it is not the preset's (the two curves side by side)
+        set dband [die::band [dict get $preset fmid] [expr {(16 + 1 / 64.0) * 250e6}]]
+        set specs [list [list $sband $vs [expr {0.5 * [dict get $preset fmid $sband]}]]]
+        if {$dband != $sband} { lappend specs [list $dband $vs [expr {0.5 * [dict get $preset fmid $dband]}]] }
+        set curves [band_freqs_all $header $netlist $root [file join $dir ring] $specs]
+        lassign [lindex $curves 0] fs c
         set cpu [expr {$cpu + $c}]
         puts "# ring: band $sband over the window, [llength $vs] points ([format %.1f $c] s)"
         set bands {}
         for {set b 0} {$b < 8} {incr b} { lappend bands [expr {$b == $sband ? [list $b $vs $fs] : [list $b {} {}]}] }
-        # the die table's channel 16+1/64: the band nearest it at mid-window among those that the
-        # preset's search measured (band search's choice when they bracket it), measured over the
-        # window too when it is not the preset's
-        set dband [die::band [dict get $preset fmid] [expr {(16 + 1 / 64.0) * 250e6}]]
         if {$dband != $sband} {
-            lassign [band_freqs $header $netlist $root [file join $dir ring] $dband $vs [expr {0.5 * [dict get $preset fmid $dband]}]] fs c
+            lassign [lindex $curves 1] fs c
             set cpu [expr {$cpu + $c}]
             lset bands $dband [list $dband $vs $fs]
             puts "# ring: band $dband (channel 16+1/64's) over the window, [llength $vs] points ([format %.1f $c] s)"
@@ -441,18 +478,21 @@ if {[catch {
     puts "# filter: R1 with the fast-lock switch on [format %.1f $r1f] ohm, off [format %.1f [dict get $fl r1_off]] ohm (admittance at cp, 1 MHz, cp at [format %.4f $vc_mid] V)"
     puts "r1_fast_ohm = [format %.2f $r1f]"
 
-    # 8. the noise estimate's measurements, typical corner
+    # 8. the noise estimate's measurements, typical corner (started with the bench, above)
     set noise_json ""
-    if {$corner eq "tt" && $mode eq "model"} {
+    if {$noise_pipe ne ""} {
         # A failure here leaves jitter_ps unprinted (its rows fail as not measured) and the other
         # rows standing: it is the noise estimate's, not the model's.
-        source [file join $root benches model noise.tcl]
-        if {[catch {noise::measure_all $header $netlist [file join $dir noise] 16 [expr {16.015625 * 250e6}]} nm]} {
-            puts "# noise estimate's measurements failed, no jitter_ps: [lindex [split $nm \n] 0]"
+        set nout [read $noise_pipe]
+        set nfail [catch {close $noise_pipe} nerr]
+        if {$nfail || ![regexp -line {^cpu_s = ([0-9.]+)$} $nout -> ncpu] || ![regexp -line {^# channel \S+: band (\d+), icode (\d+),} $nout -> nband nicode]} {
+            set why [lindex [regexp -inline -line {noise_run: FAIL: .*} $nout] 0]
+            if {$why eq ""} { set why [lindex [split [string trim "$nout $nerr"] \n] end] }
+            puts "# noise estimate's measurements failed, no jitter_ps: $why"
         } else {
-            set cpu [expr {$cpu + [dict get $nm cpu_s]}]
+            set cpu [expr {$cpu + $ncpu}]
             set noise_json [file join $dir noise noise_measured.json]
-            puts "# noise estimate's measurements at 4.00390625 GHz: band [dict get $nm band], icode [dict get $nm icode] ([format %.1f [dict get $nm cpu_s]] s)"
+            puts "# noise estimate's measurements at 4.00390625 GHz: band $nband, icode $nicode ([format %.1f $ncpu] s, beside the fit)"
         }
     }
 
@@ -488,11 +528,16 @@ if {[catch {
     set args [list python3 [file join $root model figures.py] $params --out $dir]
     if {$noise_json ne ""} { lappend args --noise $noise_json }
     if {$mode eq "step"} { lappend args --die-only --die-band $dband }
-    set t0 [clock milliseconds]
-    if {[catch {exec {*}$args 2>@1} out]} { error "model/figures.py failed: $out" }
-    puts $out
-    if {![regexp -line {^model_cpu_s = (\S+)} $out -> mc]} { error "model/figures.py printed no model_cpu_s" }
-    set cpu [expr {$cpu + $mc}]
+    # (in `step` the die table's figures run beside the two transients below: they share nothing)
+    set figs [open |[concat $args [list 2>@1]] r]
+    proc figures_done {figs} {
+        set out [read $figs]
+        if {[catch {close $figs} err]} { error "model/figures.py failed: $out$err" }
+        puts -nonewline $out
+        if {![regexp -line {^model_cpu_s = (\S+)} $out -> mc]} { error "model/figures.py printed no model_cpu_s" }
+        return $mc
+    }
+    if {$mode eq "model"} { set cpu [expr {$cpu + [figures_done $figs]}] }
 
     if {$mode eq "step"} {
         # Two transients of the whole transistor loop, alike up to the step: from its lock point
@@ -504,10 +549,12 @@ if {[catch {
         # settled some 17 ps from the lock probe's point, and the filter's start ran the ring
         # 150 to 200 ppm slow) is the same in both and cancels. The model's response is the same
         # difference of two model runs (model/stepcmp.py). docs/failures/model-step-start-drift.md.
-        set st [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step]
-        set cpu [expr {$cpu + [dict get $st cpu_s]}]
-        set st0 [loopdeck::phase_step $ctx -preset $preset -settle $step_settle -periods $step_periods -name phase_step0 -step 0.0]
-        set cpu [expr {$cpu + [dict get $st0 cpu_s]}]
+        # The two runs go side by side (loopdeck::phase_steps: one ngspice each, at once).
+        lassign [loopdeck::phase_steps $ctx [list \
+            [list -preset $preset -settle $step_settle -periods $step_periods -name phase_step] \
+            [list -preset $preset -settle $step_settle -periods $step_periods -name phase_step0 -step 0.0]]] st st0
+        set cpu [expr {$cpu + [dict get $st cpu_s] + [dict get $st0 cpu_s]}]
+        set cpu [expr {$cpu + [figures_done $figs]}]
         if {[llength [dict get $st0 theta]] != [llength [dict get $st theta]]} { error "the runs with and without the step give [llength [dict get $st theta]] and [llength [dict get $st0 theta]] periods" }
         foreach ta [dict get $st t] tb [dict get $st0 t] {
             if {abs($ta - $tb - [dict get $st step_s]) > 1e-12 && abs($ta - $tb) > 1e-12} { error "the runs with and without the step sample different edges ($ta, $tb s)" }

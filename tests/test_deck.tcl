@@ -85,4 +85,41 @@ test inner-3 {a subckt with no .ends fails} -setup {
     set f [open $path w]; puts $f ".subckt bias a vss\nR1 a x 1k\n"; close $f
 } -body { deck::inner_nodes $path bias } -returnCodes error -match glob -result {*has no .ends}
 
+# deck::ngspice_all: independent decks at once, each judged as deck::ngspice judges it. Two small
+# RC decks of known answers (the capacitor's voltage after one and after three time constants).
+proc rc_deck {title r} {
+    return "* $title\nv1 a 0 1\nr1 a b $r\nc1 b 0 1n\n.ic v(b)=0\n.tran 1n 3u uic\n.control\nrun\nmeas tran vb find v(b) at=1u\n.endc\n.end\n"
+}
+test all-1 {two decks at once: each log in the decks' order, each one's processor time kept} -setup {
+    set dir [makeDirectory ngall1]
+    deck::spit [file join $dir slow.sp] [rc_deck slow 1k]
+    deck::spit [file join $dir fast.sp] [rc_deck fast 333.333]
+} -body {
+    lassign [deck::ngspice_all $dir {slow.sp fast.sp}] a b
+    set va [deck::measured $a vb]
+    set vb [deck::measured $b vb]
+    # 1 - exp(-1) and 1 - exp(-3): not swapped, not the same deck twice
+    list [expr {abs($va - 0.6321) < 0.01}] [expr {abs($vb - 0.9502) < 0.01}] \
+        [string is double -strict [deck::cpu_seconds slow.sp]] [string is double -strict [deck::cpu_seconds fast.sp]]
+} -result {1 1 1 1}
+test all-2 {a deck that fails fails the batch, named, after the others have run} -setup {
+    set dir [makeDirectory ngall2]
+    deck::spit [file join $dir good.sp] [rc_deck good 1k]
+    deck::spit [file join $dir bad.sp] "* bad\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1n\n.tran 1n 3u\n.control\nrun\nmeas tran vb find v(nonesuch) at=1u\nlet x = v(nonesuch)\n.endc\n.end\n"
+} -body {
+    set r [catch {deck::ngspice_all $dir {good.sp bad.sp}} msg]
+    list $r [string match "*bad.sp*" $msg] [file exists [file join $dir good.log]] [string match "*analysis*" [deck::slurp [file join $dir good.log]]]
+} -result {1 1 1 1}
+test all-3 {a missing deck fails} -setup {
+    set dir [makeDirectory ngall3]
+} -body {
+    deck::ngspice_all $dir {nonesuch.sp}
+} -returnCodes error -match glob -result {*nonesuch.sp*}
+test one-1 {deck::ngspice is the same judge: a clean run returns its log} -setup {
+    set dir [makeDirectory ngone1]
+    deck::spit [file join $dir one.sp] [rc_deck one 1k]
+} -body {
+    expr {abs([deck::measured [deck::ngspice $dir one.sp] vb] - 0.6321) < 0.01}
+} -result 1
+
 cleanupTests

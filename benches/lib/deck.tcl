@@ -31,15 +31,27 @@ proc deck::spit {path text} {
 # aborted ASAP7 run can exit with code 0. The run's processor time (user and system) is kept in
 # deck::cpu(DECK), from bash's `time`.
 proc deck::ngspice {dir deckname {logname ""}} {
+    return [deck::ngspice_wait [deck::ngspice_start $dir $deckname $logname]]
+}
+
+# deck::ngspice in two halves, so that independent decks can run at once: ngspice_start starts
+# `ngspice -b` on DECK in DIR and returns at once with a handle; ngspice_wait waits for that run
+# to end and judges it as deck::ngspice does (the same errors, the log's text, deck::cpu(DECK)).
+proc deck::ngspice_start {dir deckname {logname ""}} {
     if {$logname eq ""} { set logname [file rootname $deckname].log }
+    set timing [file rootname $deckname].cpu
+    foreach f [list $logname $timing] { file delete -force [file join $dir $f] }
+    set script "cd '$dir' && TIMEFORMAT='%3U %3S'; { time ngspice -b '$deckname' > '$logname' 2>&1 ; } 2> '$timing'"
+    set chan [open |[list bash -c $script 2>@1] r]
+    return [list $chan $dir $deckname $logname $timing]
+}
+
+proc deck::ngspice_wait {handle} {
+    lassign $handle chan dir deckname logname timing
+    # close waits for the run; a non-zero exit raises an error with what the run printed
+    set failed [catch {read $chan; close $chan} said]
     set log [file join $dir $logname]
-    set timing [file join $dir [file rootname $deckname].cpu]
-    set here [pwd]
-    cd $dir
-    set script "TIMEFORMAT='%3U %3S'; { time ngspice -b '$deckname' > '$logname' 2>&1 ; } 2> '[file tail $timing]'"
-    set failed [catch {exec bash -c $script} said]
-    cd $here
-    set text [deck::slurp $log]
+    set text [expr {[file readable $log] ? [deck::slurp $log] : ""}]
     if {$failed} {
         return -code error "ngspice failed on [file join $dir $deckname]: [deck::first_error $text $said]"
     }
@@ -48,8 +60,26 @@ proc deck::ngspice {dir deckname {logname ""}} {
     if {![regexp {Total analysis time|No. of Data Rows} $text]} {
         return -code error "the log of [file join $dir $deckname] shows no finished analysis"
     }
-    set ::deck::cpu($deckname) [deck::cpu_file $timing]
+    set ::deck::cpu($deckname) [deck::cpu_file [file join $dir $timing]]
     return $text
+}
+
+# Runs the decks DECKNAMES (files in DIR) at once, one ngspice each, and returns their logs in
+# that order once every one has ended. Each is judged as deck::ngspice judges it; when any
+# fails, the first failure in DECKNAMES' order is raised, after all have ended.
+proc deck::ngspice_all {dir decknames} {
+    set handles [lmap name $decknames {deck::ngspice_start $dir $name}]
+    set logs {}
+    set err ""
+    foreach h $handles {
+        if {[catch {deck::ngspice_wait $h} text]} {
+            if {$err eq ""} { set err $text }
+        } else {
+            lappend logs $text
+        }
+    }
+    if {$err ne ""} { return -code error $err }
+    return $logs
 }
 
 # The whole bench's own cost, for CI's account of where its time goes: the processor time of this

@@ -1269,13 +1269,29 @@ proc loopdeck::stats {log} {
 }
 
 proc loopdeck::run {ctx name text} {
+    return [lindex [run_all $ctx [list $name $text]] 0]
+}
+
+# Runs the decks NAMES_TEXTS ({name text name text ...}) at once, one ngspice each
+# (deck::ngspice_all), and returns for each, in that order, what loopdeck::run returns.
+proc loopdeck::run_all {ctx names_texts} {
     set dir [dict get $ctx dir]
-    set log [ngspice $ctx $name $text]
-    set wave [measure::read_wrdata [file join $dir $name.dat]]
-    set times [dict get $wave time]
-    if {![regexp {\.tran\s+\S+\s+(\S+)} $text -> tstop]} { return -code error "the deck $name has no .tran" }
-    if {[lindex $times end] < 0.999 * $tstop} { return -code error "the run $name ended at [lindex $times end] s, before $tstop s" }
-    return [dict create log $log wave $wave cpu_s $::loopdeck::cpu($name) stats [stats $log]]
+    set names {}
+    foreach {name text} $names_texts {
+        deck::spit [file join $dir $name.sp] $text
+        lappend names $name
+    }
+    set logs [deck::ngspice_all $dir [lmap name $names {string cat $name .sp}]]
+    set out {}
+    foreach {name text} $names_texts log $logs {
+        set ::loopdeck::cpu($name) [deck::cpu_seconds $name.sp]
+        set wave [measure::read_wrdata [file join $dir $name.dat]]
+        set times [dict get $wave time]
+        if {![regexp {\.tran\s+\S+\s+(\S+)} $text -> tstop]} { return -code error "the deck $name has no .tran" }
+        if {[lindex $times end] < 0.999 * $tstop} { return -code error "the run $name ended at [lindex $times end] s, before $tstop s" }
+        lappend out [dict create log $log wave $wave cpu_s $::loopdeck::cpu($name) stats [stats $log]]
+    }
+    return $out
 }
 
 # The transistors of a deck: the included netlists (all but the header) and the deck itself.
@@ -1365,37 +1381,55 @@ proc loopdeck::split_at {wave times} {
 }
 
 proc loopdeck::phase_step {ctx args} {
-    set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac "" -name phase_step]
-    foreach {k v} $args {
-        if {![dict exists $o $k]} { return -code error "loopdeck::phase_step: unknown option $k" }
-        dict set o $k $v
-    }
-    if {[dict get $o -frac] ne ""} {
-        set ctx [context -header [dict get $ctx header] -netlist [dict get $ctx netlist] -dir [dict get $ctx dir] -root [dict get $ctx root] -frac [dict get $o -frac]]
-    }
-    set step [measure::need_number step [dict get $o -step]]
-    set settle [dict get $o -settle]
-    set periods [dict get $o -periods]
-    if {![string is integer -strict $settle] || $settle < 3} { return -code error "phase_step: -settle must be 3 or more periods" }
-    if {![string is integer -strict $periods] || $periods < 2} { return -code error "phase_step: -periods must be 2 or more" }
-    set p [dict get $o -preset]
-    if {$p eq ""} { set p [preset $ctx] } else { compile $ctx $p }
-    set tref [dict get $ctx tref]
-    set vdd [dict get $ctx vdd]
-    # At lock from the first comparison; every edge from the (SETTLE+1)-th counted on is late by STEP.
-    set edges [ref_edges $ctx $p 0.0 [expr {$settle + $periods}]]
-    set first [expr {[dict get $p early_start] ? 1 : 0}]
-    set t_step [expr {[lindex $edges [expr {$first + $settle}]] - 0.5 * $tref}]
-    set edges [lmap t $edges {expr {$t > $t_step ? $t + $step : $t}}]
-    # The run ends a period after the last reference edge, so that the VCO's edges cover the half
-    # period after it.
-    set tstop [expr {[lindex $edges end] + $tref}]
-    set name [dict get $o -name]
-    if {![regexp {^[A-Za-z0-9_]+$} $name]} { return -code error "phase_step: -name must be a word, not $name" }
-    set run [run $ctx $name [deck $ctx $p $name $tstop -ref_edges $edges]]
-    lassign [step_response [dict get $run wave] $vdd [dict get $ctx ftarget] $tref $t_step $periods] ts theta ks kb drift
-    return [dict create t $ts theta $theta k $ks k_before $kb drift_s $drift step_s $step cpu_s [dict get $run cpu_s] \
-        devices [devices $ctx $name] band [dict get $p band] icode [dict get $p icode] \
-        vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
+    return [lindex [phase_steps $ctx [list $args]] 0]
 }
 
+# Several phase-step runs at once (loopdeck::run_all): RUNS is a list of option lists, each as
+# phase_step takes them; returns a list of what phase_step returns, in RUNS' order. The decks are
+# independent (each its own name), so they run side by side, one ngspice each.
+proc loopdeck::phase_steps {ctx runs} {
+    set decks {}
+    set prep {}
+    foreach opts $runs {
+        set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac "" -name phase_step]
+        foreach {k v} $opts {
+            if {![dict exists $o $k]} { return -code error "loopdeck::phase_step: unknown option $k" }
+            dict set o $k $v
+        }
+        set c $ctx
+        if {[dict get $o -frac] ne ""} {
+            set c [context -header [dict get $ctx header] -netlist [dict get $ctx netlist] -dir [dict get $ctx dir] -root [dict get $ctx root] -frac [dict get $o -frac]]
+        }
+        set step [measure::need_number step [dict get $o -step]]
+        set settle [dict get $o -settle]
+        set periods [dict get $o -periods]
+        if {![string is integer -strict $settle] || $settle < 3} { return -code error "phase_step: -settle must be 3 or more periods" }
+        if {![string is integer -strict $periods] || $periods < 2} { return -code error "phase_step: -periods must be 2 or more" }
+        set p [dict get $o -preset]
+        if {$p eq ""} { set p [preset $c] } else { compile $c $p }
+        set tref [dict get $c tref]
+        # At lock from the first comparison; every edge from the (SETTLE+1)-th counted on is late by STEP.
+        set edges [ref_edges $c $p 0.0 [expr {$settle + $periods}]]
+        set first [expr {[dict get $p early_start] ? 1 : 0}]
+        set t_step [expr {[lindex $edges [expr {$first + $settle}]] - 0.5 * $tref}]
+        set edges [lmap t $edges {expr {$t > $t_step ? $t + $step : $t}}]
+        # The run ends a period after the last reference edge, so that the VCO's edges cover the half
+        # period after it.
+        set tstop [expr {[lindex $edges end] + $tref}]
+        set name [dict get $o -name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} { return -code error "phase_step: -name must be a word, not $name" }
+        if {[lsearch -exact [dict keys $decks] $name] >= 0} { return -code error "phase_steps: two runs named $name" }
+        dict set decks $name [deck $c $p $name $tstop -ref_edges $edges]
+        lappend prep [list $c $p $name $step $t_step $periods $tstop]
+    }
+    set results [run_all $ctx $decks]
+    set out {}
+    foreach pr $prep run $results {
+        lassign $pr c p name step t_step periods tstop
+        lassign [step_response [dict get $run wave] [dict get $c vdd] [dict get $c ftarget] [dict get $c tref] $t_step $periods] ts theta ks kb drift
+        lappend out [dict create t $ts theta $theta k $ks k_before $kb drift_s $drift step_s $step cpu_s [dict get $run cpu_s] \
+            devices [devices $c $name] band [dict get $p band] icode [dict get $p icode] \
+            vctrl0 [dict get $p vctrl0] sim_ns [expr {$tstop * 1e9}] preset $p stats [dict get $run stats]]
+    }
+    return $out
+}
