@@ -37,10 +37,17 @@ simulate: as in the logic, the quadruple reaches the update one comparison late 
 registers bb_s, r_s, phi_s, e_s), and a new word reaches the residue modulator one comparison
 after the trim sets it (deltatile_ctrl's falling-edge register gain_q): update() takes the
 previous call's quadruple and returns the word that the previous call set.
+
+DacTrims(D) is the same twin for D dies side by side, for the loop in lockstep (model/pll.py
+Lockstep): its registers int64 arrays of shape (D,), a lane a die, each lane bit for bit the
+scalar twin fed that die's quadruples (tests/test_lockstep.py); the scalar DacTrim stays the one
+that is checked against the RTL, and the one that model/pll.py simulate's single runs take.
 """
 
 import re
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "dac_trim.sv"
@@ -70,21 +77,19 @@ def read_parameters(path=RTL):
 
 
 def xorshift32(x):
-    """One step of the dither generator (rtl/dac_trim.sv: x ^= x << 13; x ^= x >> 17; x ^= x << 5)."""
-    x ^= (x << 13) & M32
-    x ^= x >> 17
-    x ^= (x << 5) & M32
+    """One step of the dither generator (rtl/dac_trim.sv: x ^= x << 13; x ^= x >> 17; x ^= x << 5),
+    of a word or of an int64 array of them (a new array: the argument is not changed)."""
+    x = x ^ ((x << 13) & M32)
+    x = x ^ (x >> 17)
+    x = x ^ ((x << 5) & M32)
     return x
 
 
 class DacTrim:
     def __init__(self, params=None, gain_init=None, n_int=16):
-        self.p = read_parameters() if params is None else dict(params)
+        self._module(params, n_int)
         p = self.p
-        self.order2 = int(n_int) >= p["ORD2_N"]
-        self.unity = 1 << p["GAIN_FRAC"]
         self.gain_init = self.unity if gain_init is None else int(gain_init)
-        self.top = (1 << (p["GAIN_W"] + p["WF"])) - 1
         self.W = self.gain_init << p["WF"]
         self.T = 0
         self.D = 512
@@ -104,6 +109,14 @@ class DacTrim:
         self.split_e = 0.0
         self.late = None                      # the previous comparison's quadruple
         self.applied = self.gain()            # gain_q: the word of the previous update
+
+    def _module(self, params, n_int):
+        """The module's parameters (read_parameters() when None), the dither's order at N = n_int,
+        the word's unity and the top of W."""
+        self.p = p = read_parameters() if params is None else dict(params)
+        self.order2 = int(n_int) >= p["ORD2_N"]
+        self.unity = 1 << p["GAIN_FRAC"]
+        self.top = (1 << (p["GAIN_W"] + p["WF"])) - 1
 
     # --------------------------------------------------------------------- the dither
     def dither(self):
@@ -129,11 +142,15 @@ class DacTrim:
     def gain(self):
         return self.word() / self.unity
 
+    def quad(self, bb, r):
+        """The comparison's quadruple as the module's registers take it: bb, r in 16 bits, the
+        dither's phase, the split's remainder in 12 bits."""
+        return int(bb), int(round(r * 65536)) & 0xFFFF, self.phi, int(self.split_e * 4096) & 0xFFF
+
     def update(self, bb, q, r):
         """One comparison in the loop: the step on the previous comparison's quadruple; the gain
         that the residue modulator applies next (the word set one update before)."""
-        quad = (int(bb), int(round(r * 65536)) & 0xFFFF, self.phi, int(self.split_e * 4096) & 0xFFF)
-        prev, self.late = self.late, quad
+        prev, self.late = self.late, self.quad(bb, r)
         if prev is not None:
             self.step(*prev)
         applied, self.applied = self.applied, self.gain()
@@ -197,3 +214,151 @@ class DacTrim:
         """The cold start's length in comparisons, and a few more (the quadruple's and the word's
         registers)."""
         return self.p["N_COLD"] + 4
+
+
+class DacTrims(DacTrim):
+    """D twins of the trim side by side, for the loop in lockstep over D dies (model/pll.py
+    Lockstep): each register of DacTrim an int64 array of shape (D,) (the flags boolean arrays),
+    each die's lane bit for bit the scalar twin fed that die's quadruples (tests/test_lockstep.py
+    checks the two against each other; lane(i) gives lane i's registers under the scalar twin's
+    names). dither() returns the dies' words, update(bb, q, r) takes the dies' comparisons
+    (split_e their remainders) and returns the gains that their residue modulators apply next.
+
+    The lanes step together, so the comparisons' count k and the cold start's end (done) are one
+    for all of them. The generator's sequence is the same in every lane until a lane stands
+    (frozen by dp_fail, or done below ORD2_N): until then the generator, its words, the phase it
+    has added (and so the accumulator of model/pll.py's lockstep) are single numbers, common to
+    the lanes; from then on arrays, each lane's own. gain_init: one word for every die, or one a
+    die. result: the word at the end of the cold start once done, -1 before."""
+
+    def __init__(self, dies, params=None, gain_init=None, n_int=16):
+        if isinstance(dies, bool) or not isinstance(dies, (int, np.integer)) or dies < 1:
+            raise ValueError(f"the twins need a count of one or more dies, not {dies!r}")
+        self._module(params, n_int)
+        p = self.p
+        n = self.dies = int(dies)
+        g = np.asarray(self.unity if gain_init is None else gain_init)
+        if g.ndim > 1 or g.size not in (1, n) or not np.issubdtype(g.dtype, np.integer):
+            raise ValueError(f"gain_init must be one word or one a die ({n}), not {gain_init!r}")
+        self.gain_init = np.broadcast_to(g.astype(np.int64), (n,)).copy()
+        no = np.zeros(n, bool)
+        self.W = self.gain_init << p["WF"]
+        self.T, self.Z, self.zp, self.n_upd = (np.zeros(n, np.int64) for _ in range(4))
+        self.D = np.full(n, 512, np.int64)
+        self.hit_end, self.sat, self.dp_fail, self.frozen = no, no, no, no
+        self.result = np.full(n, -1, np.int64)
+        self.k, self.done, self.done_at = 0, False, None
+        self.x, self.w, self.phi = p["SEED"], [0, 0, 0], 0
+        self.split_e = np.zeros(n)
+        self.late = None
+        # the lanes that stand (None: none) and those that may update (None: all)
+        self.standing = None
+        self.running = None
+        # tables over the registers' small ranges (the gear by the count of updates; bb's duty
+        # 0 .. 1024 live within DLO .. DHI; the duty's step ((bb << 10) - D + 2^(DS-1)) >> DS at
+        # bb 1025 + D; bb as a sign and as the tracker's step), and the module's constants
+        count = np.arange(1 << 16)
+        self.mu_of = np.where(count < p["U0"], p["MU0"], np.where(count < p["U1"], p["MU1"], p["MU2"])).astype(np.int64)
+        duty = np.arange(1025)
+        self.live_of = (p["DLO"] <= duty) & (duty <= p["DHI"])
+        self.duty_step = np.concatenate([((b << 10) - duty + (1 << (p["DS"] - 1))) >> p["DS"] for b in (0, 1)])
+        self.sign_of = np.array([-1, 1], np.int64)
+        self.move_of = self.sign_of << p["TS"]
+        self.at_of = np.array([0, 1025], np.int64)
+        self.warm, self.n_cold = p["WARM"], p["N_COLD"]
+        # the numbers that each comparison uses, as NumPy arrays of no dimension (an operation
+        # of an array with one costs here about half that with a Python number)
+        self.gw, self.zl, self.mu_t, self.wf, self.top, self.one = (
+            np.asarray(x, np.int64) for x in (1 << p["GW"], p["ZL"], p["MU_T"], p["WF"], self.top, 1))
+        self.top_u = np.asarray(self.top, np.uint64)
+        self.e_scale, self.e_mask = np.asarray(4096.0), np.asarray(0xFFF)
+        self.gain_of = np.arange(1 << p["GAIN_W"]) / self.unity      # word / unity, by word
+        self.applied = self.gain()
+
+    def word(self):
+        return self.W >> self.wf
+
+    def gain(self):
+        return self.gain_of[self.word()]
+
+    def lane(self, i):
+        """Lane i's registers, under the names of the scalar twin's attributes."""
+        pick = lambda x: x if np.ndim(x) == 0 else x[i]
+        out = {name: pick(getattr(self, name)) for name in
+               ("W", "T", "D", "Z", "zp", "k", "n_upd", "hit_end", "done", "sat", "dp_fail", "frozen", "x", "phi")}
+        out["w"] = [pick(x) for x in self.w]
+        out["result"] = pick(self.result) if self.done else None
+        out["done_at"] = self.done_at
+        return {k: (v.item() if isinstance(v, np.generic) else v) for k, v in out.items()}
+
+    def dither(self):
+        """DacTrim.dither in every lane: a lane that stands adds words of 0 and keeps its
+        generator's state."""
+        if self.standing is None:
+            self.x = xorshift32(self.x)
+            wn = self.x >> 16
+        else:
+            self.x = np.where(self.standing, self.x, xorshift32(self.x))
+            wn = np.where(self.standing, 0, self.x >> 16)
+        w1, w2, w3 = self.w
+        dd = wn - 3 * w1 + 3 * w2 - w3 if self.order2 else wn - 2 * w1 + w2
+        self.w = [wn, w1, w2]
+        self.phi = self.phi + dd
+        return dd
+
+    def quad(self, bb, r):
+        """DacTrim.quad in every lane (update is DacTrim's): bb one a die, r one a die or one for
+        all."""
+        r16 = (int(round(r * 65536)) if isinstance(r, (float, np.floating)) else np.rint(r * 65536).astype(np.int64)) & 0xFFFF
+        return np.asarray(bb).astype(np.int64), r16, self.phi, (self.split_e * self.e_scale).astype(np.int64) & self.e_mask
+
+    def step(self, bb, r, phi, e12):
+        """DacTrim.step in every lane: bb (0 or 1) and e12 int64 arrays, one a die; r and phi one
+        a die or one for all. The registers that a lane moves only when gated (W, n_upd, D) and T
+        are added to in place where their condition holds."""
+        sign = self.sign_of[bb]                       # +1 where bb, -1 where not
+        T, D = self.T, self.D
+        off = (r - phi) - T                           # tau - T
+        gate = np.abs(off) < self.gw
+        if self.k >= self.warm and (self.order2 or not self.done):
+            upd = gate & self.live_of[D]
+            if self.running is not None:
+                upd &= self.running
+            mu = self.mu_t if self.done else self.mu_of[self.n_upd]
+            np.add(self.W, (self.Z * sign) >> mu, out=self.W, where=upd)
+            out = self.W.view(np.uint64) > self.top_u      # below 0 or above the top
+            if np.count_nonzero(out):
+                self.hit_end = self.hit_end | out
+                self.W = np.minimum(np.maximum(self.W, 0), self.top)
+            if not self.done:
+                np.add(self.n_upd, self.one, out=self.n_upd, where=upd)
+                if self.k >= 0xFFFF:                      # n_upd <= k: its 16 bits saturate from here
+                    np.minimum(self.n_upd, 0xFFFF, out=self.n_upd)
+        np.add(D, self.duty_step[self.at_of[bb] + D], out=D, where=gate)
+        # T steps toward tau when bb says that tau lies on T's other side
+        np.add(T, self.move_of[bb], out=T, where=np.sign(off) == sign)
+        self.Z = self.Z + self.zp - (self.Z >> self.zl)
+        self.zp = (r - 30720) - e12
+        if self.k < self.n_cold:
+            self.k += 1
+        if not self.done and self.k == self.n_cold:
+            self._finish()
+        return self.word()
+
+    def _finish(self):
+        """DacTrim._finish in every lane: dp_fail and the word back to gain_init where fewer than
+        TRIM_MARGIN updates were made, sat where the word ended at or beyond an end."""
+        p = self.p
+        self.done = True
+        self.done_at = self.k
+        fail = self.n_upd < p["TRIM_MARGIN"]
+        self.dp_fail = fail
+        self.frozen = fail
+        self.W = np.where(fail, self.gain_init << p["WF"], self.W)
+        w = self.word()
+        self.sat = ~fail & (self.hit_end | (w < p["TRIM_MIN"]) | (w > p["TRIM_MAX"]))
+        self.result = w
+        if fail.any():
+            self.running = ~fail
+        stand = fail | (not self.order2)
+        self.standing = stand if stand.any() else None
