@@ -73,6 +73,21 @@ its continuous-time limit L_ct(s) = 16 Iu fref P(s). The output phase d(t) at a 
 fref / 2 follows the reference phase as H = L_ct / (1 + L(e^{sT})) (normalised to 1 at DC), and
 the VCO's own phase as E = 1 - H.
 
+The loop in time runs in two forms with the same equations: simulate, one loop in Python numbers
+(a comparison about 10 to 30 us of processor time, with every option: a reference phase, a
+channel step, a white residue, the fast-lock mode), and Lockstep (simulate_dies), D dies at once
+in NumPy arrays of shape (D,), every comparison one pass of array operations over the dies: each
+die with its own units, up source, lock point, decision point and DAC gain (its lane), the
+charge box's three cases in one chain of times (charge_bounds: minima and maxima in place of the
+cases' branches), the filter in its modal form (ModeLanes), the trim's D lanes alongside
+(model/dac_trim.py DacTrims). A pass costs about as much for 30 dies as for one (some 100 us: the
+operations' own cost, not the numbers'), so the lockstep takes the trim's cold starts of many
+dies (model/figures.py frac_spur, frac_spur_die; model/trim_reach.py), and simulate the single
+runs. A lane repeats simulate's operations in its order, so that with math's exp in place of
+NumPy's it is simulate bit for bit; with NumPy's, whose exp differs from math's in the last bit
+for some 5 % of arguments, its figures differ from simulate's in their last bits
+(tests/test_lockstep.py).
+
 Usage: python3 model/pll.py PARAMS.json   prints the loop at the channel 16+1/8 of those parameters.
 """
 
@@ -463,6 +478,12 @@ class Filter:
         self.r1 = r1
         self.lam = self.ct / (r1 * self.c1 * self.c2)
 
+    def modes(self):
+        """The network in the modal form of Filter3 (for Lockstep): (rates, rates per ampere,
+        weights in v, the rate-0 flags, the modes' values). Qt is the mode of rate 0 (dQt/dt = i),
+        u the other (du/dt = i / C2 - lambda u), v = Qt / Ct + C1 u / Ct."""
+        return [0.0, -self.lam], [1.0, 1 / self.c2], [1 / self.ct, self.c1 / self.ct], [True, False], [self.qt, self.u]
+
     def step(self, i, t):
         """Drive current i (A, into cp) for t seconds; returns the integral of v over the step."""
         if t <= 0:
@@ -513,6 +534,10 @@ class Filter3:
         x = self.V @ np.asarray(self.z)
         self.__init__(r1, self.c1, self.c2, 0.0, self.r2, self.c3)
         self.z = (self.Vi @ x).tolist()
+
+    def modes(self):
+        """(rates mu, rates per ampere beta, weights in v3, the rate-0 flags, the modes' values z)."""
+        return list(self.mu), list(self.beta), list(self.c3row), list(self.zero), list(self.z)
 
     def step(self, i, t):
         if t <= 0:
@@ -594,6 +619,36 @@ def charge_box(iu_units, on_phi1, te_abs, tv, gain, bend, iup, tup_eff):
     return list(segs), sum((b - a) * i for a, b, i in segs)
 
 
+# numbers of the lockstep's operations, as arrays of no dimension (Lockstep.__init__)
+_F0, _F1, _F_HALF = np.zeros(()), np.ones(()), np.asarray(0.5)
+_I0, _I16 = np.zeros((), np.int64), np.asarray(16, np.int64)
+
+
+def charge_bounds(nte, tv, gain, tup_eff, out=None):
+    """segments for arrays of comparisons, as one chain of boundaries: nte = t_phi0 - t_ref (that
+    is, -te_abs), tv, gain and tup_eff arrays or numbers. The segments of the three cases follow
+    each other without a gap (phi0's units, then all sixteen, then up), so with every boundary
+    taken no later than the reference edge where it belongs before it:
+
+        b0 = min(-te_abs, 0)                  the units on phi0 start (phi0, or the reference)
+        b1 = min(t1, 0), t1 = g tv - te_abs   all sixteen start (phi1, or the reference)
+        b2 = 0                                up starts (the reference edge)
+        b3 = max(0, tv - te_abs) + Tup'       up ends
+
+    and the currents -(total - late - b mean / g) on [b0, b1], -total on [b1, b2], Iup on
+    [b2, b3]. Where phi1 comes after the reference, b1 = 0 and [b1, b2] is empty; where the
+    reference comes first, b0 = b1 = 0 and up alone remains, to tv - te_abs + Tup'. Each
+    non-empty interval is one of segments' to the last bit (tests/test_lockstep.py). Returns the
+    four boundaries, an array (4, ...) (written into out when given)."""
+    nte = np.asarray(nte, float)
+    out = np.empty((4,) + nte.shape) if out is None else out
+    np.minimum(nte, _F0, out=out[0])
+    np.minimum(nte + gain * tv, _F0, out=out[1])
+    out[2] = 0.0
+    np.add(np.maximum(tv + nte, _F0), tup_eff, out=out[3])
+    return out
+
+
 class Curve:
     """A tuning curve tabulated finely (0.05 mV) for speed: linear between its samples of the
     monotone cubic, and beyond them along the cubic's end slopes."""
@@ -602,7 +657,8 @@ class Curve:
         self.lo, self.step = lo - 0.1, step
         n = int((hi - lo + 0.2) / step) + 2
         v = self.lo + step * np.arange(n)
-        self.f = pchip(v).tolist()
+        self.fa = pchip(v)
+        self.f = self.fa.tolist()
         self.n = n
 
     def __call__(self, v):
@@ -643,6 +699,23 @@ def bend_at(p, k):
     return float(np.interp(k, p.bend_k, p.bend_units))
 
 
+def pump(iu, units, iup_ratio, lock_s):
+    """One die's pump at the unit current iu (A): units, sixteen unit currents relative to their
+    mean (None: equal), and its up source over sixteen units and lock point. Returns the sixteen
+    unit currents, their prefix sums twice round (the current of q units from unit j on,
+    cyclically, is pre[j + q] - pre[j]), Iup and Tup' (Iup Tup' = 16 Iu L0). Units that are not
+    sixteen positive numbers fail."""
+    rel = np.ones(16) if units is None else np.asarray(units, float)
+    if rel.shape != (16,) or not np.all(np.isfinite(rel)) or np.any(rel <= 0):
+        raise ValueError("units must be sixteen positive relative currents")
+    cur = (iu * rel / rel.mean()).tolist()
+    pre = [0.0]
+    for x in cur + cur:
+        pre.append(pre[-1] + x)
+    iup = iup_ratio * 16 * iu
+    return cur, pre, iup, 16 * iu * lock_s / iup
+
+
 def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None, units=None,
              dwa=False, share=True, gain_word=1.0, trim=None, record_from=0, residues=None, fast=None):
     """The loop in time, one comparison a reference period, from lock at the channel (or from
@@ -662,23 +735,16 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     `r1_ohm` (R1 with the switched branch across it), then both are restored between two
     comparisons (rtl/fast_lock.sv).
     Returns arrays per comparison: t_ref, theta (d at the reference edge), vctrl, q, bb, te
-    (t_ref - t_phi0 - L0 - q Tv / 16), r, gain."""
+    (t_ref - t_phi0 - L0 - q Tv / 16), r, gain. Lockstep (simulate_dies) runs the same loop for
+    many dies at once; this one, a comparison in Python numbers, is some six times faster for one
+    loop and has the options that the lockstep leaves out."""
     c = loop_constants(p, n_int, frac, band, icode)
     fc, tv, T = c["fc"], c["tv"], c["T"]
     f = Curve(tuning(p, band), p.vc_lo, p.vc_hi)
     iu = c["iu"]
-    rel = np.ones(16) if units is None else np.asarray(units, float)
-    if rel.size != 16 or np.any(rel <= 0):
-        raise ValueError("units must be sixteen positive relative currents")
-    cur = (iu * rel / rel.mean()).tolist()
+    cur, pre, iup, tup_eff = pump(iu, units, p.iup_ratio, p.lock_s)
     total = float(sum(cur))
     mean = total / 16
-    # the current of q units from unit j on, cyclically: prefix sums over the units twice round
-    pre = [0.0]
-    for x in cur + cur:
-        pre.append(pre[-1] + x)
-    iup = p.iup_ratio * 16 * iu
-    tup_eff = 16 * iu * p.lock_s / iup
     L0 = p.lock_s
     bends = [0.0] + [bend_at(p, q) for q in range(1, 17)]
     v_init = c["v0"]
@@ -770,6 +836,288 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             out["r"].append(r)
             out["gain"].append(gain_word)
     return {k: np.asarray(v) for k, v in out.items()}
+
+
+# ----------------------------------------------------------------------------- the loop in lockstep
+
+DIE_FIELDS = ("units_rel", "iup_ratio", "lock_s", "tup_s", "bb_offset_s", "dac_gain")
+RECORD_KEYS = ("t_ref", "theta", "vctrl", "q", "bb", "te", "r", "gain")
+
+
+def die_of(p, units=None):
+    """A die of Lockstep with the parameters' own up source, lock point, up pulse, decision point
+    and DAC gain, and these units (sixteen relative currents; None: equal)."""
+    return dict(units_rel=[1.0] * 16 if units is None else units, iup_ratio=p.iup_ratio, lock_s=p.lock_s,
+                tup_s=p.tup_s, bb_offset_s=p.bb_offset_s, dac_gain=p.dac_gain)
+
+
+def check_dies(dies):
+    """Lockstep's dies: a list of one or more dicts of DIE_FIELDS (and, as Params.die's entries,
+    a seed), each as check_die wants it (units_rel sixteen positive numbers, a list or an array
+    of shape (16,)). Fails otherwise."""
+    if not isinstance(dies, (list, tuple)) or not dies:
+        raise ValueError("the lockstep needs a list of one or more dies")
+    for i, d in enumerate(dies):
+        if not isinstance(d, dict) or set(d) - {"seed"} != set(DIE_FIELDS):
+            got = sorted(d) if isinstance(d, dict) else type(d).__name__
+            raise ValueError(f"die {i} must hold the keys {', '.join(DIE_FIELDS)} (and a seed), not {got}")
+        u = np.asarray(d["units_rel"], float)
+        if u.shape != (16,):
+            raise ValueError(f"die {i}: units_rel must hold 16 unit currents, not an array of shape {u.shape}")
+        check_die(i, {"seed": d.get("seed", i), **d, "units_rel": u.tolist()})
+
+
+class ModeLanes:
+    """The filter of D dies in its modal form (Filter.modes, Filter3.modes: the network is every
+    die's, the modes' values z (M, D) each die's own), driven through a comparison's intervals
+    at once: cur, the intervals' currents (intervals, D), of which through(dt, i1) sets row 1 (the
+    lockstep's units on phi0, each comparison's own) to i1; it takes the intervals' lengths dt
+    (intervals, D), moves z to the end of the last and returns the integral of vctrl over each.
+    Per interval of length t and current i, mode k (rate mu, rate per ampere beta, weight w in
+    vctrl):
+
+        e = e^(mu t), g = (e - 1) / mu,  z <- e z + beta i g,
+        the integral of w z over the interval = w (z g + beta i (g - t) / mu);
+
+    for the mode of rate 0, e = 1 and g = t, its integral w (z t + 0.5 beta i t t). These are
+    Filter3.step's operations in its order, on arrays (Lockstep.exp in place of math.exp); an
+    interval of length 0 leaves z as it is and integrates to 0."""
+
+    def __init__(self, modes, cur):
+        mu, beta, w, zero, _ = modes[0]
+        intervals = len(cur)
+        if sum(zero) != 1:
+            raise ValueError(f"the filter has {sum(zero)} modes of rate 0, not one")
+        if any(m[:4] != modes[0][:4] for m in modes):
+            raise ValueError("the dies' filters are not the same network")
+        self.k0 = zero.index(True)
+        self.z = np.asarray([m[4] for m in modes], float).T.copy()       # (M, D)
+        shape = (intervals,) + self.z.shape
+        col = lambda x: np.broadcast_to(np.asarray(x, float)[:, None], shape).copy()
+        self.mu, self.beta, self.w = col(mu), col(beta), np.asarray(w, float)[:, None]
+        self.mu_div = col([1.0 if z0 else m for m, z0 in zip(mu, zero)])
+        self.t, self.e, self.g, self.kick, self.h, self.part = (np.empty(shape) for _ in range(6))
+        self.bi = self.beta * np.asarray(cur, float)[:, None, :]          # beta i
+        self.zs = np.empty((intervals + 1,) + self.z.shape)
+
+    def v(self):
+        """vctrl: sum_k w_k z_k, in Filter3.v's order (a reduction over the modes, one by one)."""
+        return np.add.reduce(self.w * self.z, axis=0)
+
+    def through(self, dt, i1, exp=np.exp):
+        t, e, g, kick, h, part, bi, zs, k0 = self.t, self.e, self.g, self.kick, self.h, self.part, self.bi, self.zs, self.k0
+        t[:] = dt[:, None, :]
+        np.multiply(self.beta[1], i1, out=bi[1])
+        np.multiply(self.mu, t, out=e)
+        exp(e, out=e)
+        np.divide(np.subtract(e, _F1, out=g), self.mu_div, out=g)
+        e[:, k0] = 1.0
+        g[:, k0] = dt
+        np.multiply(bi, g, out=kick)
+        zs[0] = self.z
+        for j in range(dt.shape[0]):
+            np.add(np.multiply(e[j], zs[j], out=zs[j + 1]), kick[j], out=zs[j + 1])
+        self.z = zs[-1].copy()
+        z = zs[:-1]
+        np.divide(np.multiply(bi, np.subtract(g, t, out=h), out=h), self.mu_div, out=h)
+        # the mode of rate 0: w (z t + 0.5 beta i t t), 0.5 beta i t being half its kick
+        np.multiply(np.multiply(_F_HALF, kick[:, k0]), dt, out=h[:, k0])
+        np.multiply(self.w, np.add(np.multiply(z, g, out=part), h, out=part), out=part)
+        return np.add.reduce(part, axis=1)
+
+
+class Lockstep:
+    """simulate's loop for D dies at once, stepped in lockstep: every per-die state an array of
+    shape (D,) (the filter's modes (M, D)), every comparison one pass of NumPy operations over the
+    dies. Each die has its own units, up source, lock point, decision point and DAC gain (dies:
+    dicts of DIE_FIELDS, check_dies); the channel, band, code, filter and tuning curve are the
+    loop's. What simulate does with numbers, a die's lane does with its elements, operation for
+    operation (the same expressions in the same order):
+
+      the accumulator and the split   acc, count (single numbers while the trim's dither is the
+                                      same in every lane, arrays from when it is not), e, q and
+                                      the DWA pointer (as the row of a table of the units'
+                                      current on phi0 less the bend, by pointer and q);
+      the divider edge (equation 2)   tphi from d, t_now and the ring's frequency at vctrl;
+      the charge box                  charge_bounds: segments' three cases as one chain of five
+                                      times, t_now (the previous comparison's end), b0 .. b3, and
+                                      four intervals between them, each started no earlier than
+                                      the one before ended (the running maximum); an interval of
+                                      no length does nothing, as simulate skips it;
+      the filter (equation 4)         in its modal form (Filter.modes, Filter3.modes): over each
+                                      interval z <- e^(mu t) z + beta i (e^(mu t) - 1) / mu
+                                      (z + beta i t for the mode of rate 0), the four in turn;
+      the VCO (equation 1)            d -= (f(mean v) - fc) / fc t over each interval, the four
+                                      means and the next comparison's vctrl in one look-up;
+      theta                           d after the first interval that reaches the reference edge.
+
+    Only exp differs: NumPy's (Lockstep.exp) against math's in simulate, in the last bit now and
+    then, which the loop carries on (tests/test_lockstep.py: with math's exp put in, every lane
+    is simulate bit for bit). dwa: data-weighted averaging in every lane. gain_word: the residue
+    modulators' gain, one for all or one a die, while no trim runs. trim: the D lanes' trim
+    (dac_trim.DacTrims(D), or an object with its dither(), update(bb, q, r) on arrays, split_e and
+    attribute dies = D), or None. Not here (simulate has them): ref_delay, start, residues,
+    share = False, fast and the trim's charge."""
+
+    exp = staticmethod(np.exp)
+
+    def __init__(self, p, dies, n_int, frac, band, icode, *, dwa=False, gain_word=1.0, trim=None):
+        check_dies(dies)
+        n = self.dies = len(dies)
+        c = loop_constants(p, n_int, frac, band, icode)
+        # the numbers that each comparison uses, as NumPy arrays of no dimension (an operation
+        # of an array with one costs here about half that with a Python number)
+        self.fc, self.tv, self.T = (np.asarray(c[k]) for k in ("fc", "tv", "T"))
+        curve = Curve(tuning(p, band), p.vc_lo, p.vc_hi)
+        self.f_lo, self.f_step, self.f_top = np.asarray(curve.lo), np.asarray(curve.step), np.asarray(curve.n - 2)
+        self.f_at, self.f_slope = curve.fa, curve.fa[1:] - curve.fa[:-1]
+        self.n_int, self.word = int(n_int), c["word"]
+        bends = [0.0] + [bend_at(p, q) for q in range(1, 17)]
+        # per die: the current on phi0's units less the bend, -(total - late - b(q) mean / g), by
+        # the DWA pointer j and q (late: q units from j on; the thermometer: j stays 0), and the
+        # table's row after the comparison (j + q mod 16, or 0); the filter's steady state
+        cur0, nxt, total, iup, tup_eff, modes = [], [], [], [], [], []
+        for i, d in enumerate(dies):
+            cur, pre, i_up, t_up = pump(c["iu"], d["units_rel"], d["iup_ratio"], d["lock_s"])
+            tot = float(sum(cur))
+            mean, gain = tot / 16, float(d["dac_gain"])
+            for j in range(16):
+                for q in range(17):
+                    late = pre[j + q] - pre[j] if dwa else pre[q]
+                    cur0.append(bends[q] * mean / gain - (tot - late))
+                    nxt.append(272 * i + 17 * ((j + q) % 16 if dwa else 0))
+            total.append(tot)
+            iup.append(i_up)
+            tup_eff.append(t_up)
+            flt = steady_filter(c["r1"], c["c1"], c["c2"], c["v0"], cur, i_up, t_up, d["lock_s"], self.T,
+                                r2=c["r2"], c3=c["c3"])
+            modes.append(flt.modes())
+        self.cur0, self.next = np.asarray(cur0), np.asarray(nxt, np.int64)
+        self.row = 272 * np.arange(n, dtype=np.int64)   # each die's row: pointer 0
+        self.cols = np.arange(n)
+        self.tup_eff = np.asarray(tup_eff)
+        self.L0 = np.array([float(d["lock_s"]) for d in dies])
+        self.gain = np.array([float(d["dac_gain"]) for d in dies])
+        # bb = 1 when t_ref - tphi < L0 + bb_offset_s, that is tphi - t_ref > -(L0 + bb_offset_s)
+        self.not_dpoint = -(self.L0 + np.array([float(d["bb_offset_s"]) for d in dies]))
+        # the four intervals' currents: none in the gap, phi0's units (each comparison's), all
+        # sixteen, up
+        cur = np.zeros((4, n))
+        cur[2] = -np.asarray(total)
+        cur[3] = iup
+        self.flt = ModeLanes(modes, cur)
+        gw = np.asarray(gain_word, float)
+        if gw.ndim > 1 or gw.size not in (1, n) or not np.all(np.isfinite(gw)) or np.any(gw < 0):
+            raise ValueError(f"gain_word must be one number of 0 or more or one a die ({n})")
+        self.gain_word = np.broadcast_to(gw, (n,)).copy()
+        if trim is not None and getattr(trim, "dies", None) != n:
+            raise ValueError(f"the trim runs {getattr(trim, 'dies', 'no count of')} dies, the lockstep {n}")
+        self.trim = trim
+        self.dither = getattr(trim, "dither", None)
+        self.n = 0
+        self.acc = 0
+        self.count = -c["ratio"]             # the VCO cycles counted at divider edge n (simulate's)
+        self.e = np.zeros(n)
+        self.at = self.row.copy()
+        self.d = np.zeros(n)
+        self.t_now = np.full(n, -self.T / 2)
+        self.vctrl = self.flt.v()
+        self.fnow = self.curve(self.vctrl)
+        # work arrays: the chain of times, the means of v (finite where an interval is empty), d
+        # after each interval
+        self.times, self.vs, self.ds = np.empty((5, n)), np.zeros((5, n)), np.empty((5, n))
+
+    def curve(self, v):
+        """Curve.__call__ at an array of voltages."""
+        x = (v - self.f_lo) / self.f_step
+        i = np.minimum(np.maximum(x.astype(np.int64), _I0), self.f_top)
+        return self.f_at[i] + self.f_slope[i] * (x - i)
+
+    def run(self, periods, record=RECORD_KEYS):
+        """The next `periods` comparisons of every die; returns {key: array (periods, D)} for the
+        keys of RECORD_KEYS in `record` (simulate's arrays, a column a die)."""
+        keys = tuple(record)
+        bad = [k for k in keys if k not in RECORD_KEYS]
+        if bad or int(periods) != periods or periods < 0:
+            raise ValueError(f"record must name keys of {', '.join(RECORD_KEYS)} and periods be a count, not {bad}, {periods!r}")
+        out = {k: np.empty((int(periods), self.dies), np.int64 if k in ("q", "bb") else float) for k in keys}
+        for j in range(int(periods)):
+            got = self.step(keys)
+            for k in keys:
+                out[k][j] = got[k]
+        return out
+
+    def step(self, keys=RECORD_KEYS):
+        """One comparison of every die (simulate's loop body, lane by lane); returns its figures
+        named in keys."""
+        fc, tv, T = self.fc, self.tv, self.T
+        n = self.n
+        self.n = n + 1
+        # the accumulator, with the trim's dither (rtl/frac_acc.sv)
+        self.acc = self.acc + (self.word if self.dither is None else self.word + self.dither())
+        self.count = self.count + (self.n_int + (self.acc >> 16))
+        self.acc = self.acc & 0xFFFF
+        r = self.acc / 65536.0
+        # the split, from the residue (rtl/residue_mod.sv); the units on phi1 by the DWA pointer
+        v = 16 * r * self.gain_word + self.e
+        qf = np.floor(v)
+        self.e = v - qf
+        q = np.minimum(qf.astype(np.int64), _I16)          # v >= 0: gains of 0 or more
+        at = self.at + q
+        i1 = self.cur0[at]
+        self.at = self.next[at]
+        t_ref = n * T
+        # the divider edge: d runs at the frequency of the moment until then (equation 2)
+        fnow, t_now = self.fnow, self.t_now
+        slope = (fc - fnow) / fc
+        tphi = np.maximum((self.count * tv - self.L0 + self.d - slope * t_now) / (_F1 - slope), t_now)
+        nte = tphi - t_ref
+        bb = nte > self.not_dpoint
+        # the charge box's chain of times, and the four intervals between them
+        times = self.times
+        times[0] = t_now
+        np.add(t_ref, charge_bounds(nte, np.reciprocal(fnow), self.gain, self.tup_eff, out=times[1:]), out=times[1:])
+        ends = np.maximum.accumulate(times, axis=0)
+        dt = ends[1:] - ends[:-1]
+        # the filter through them (equation 4 in the modes); each interval's mean control
+        # voltage and, after the last, vctrl; the ring at each
+        vint = self.flt.through(dt, i1, self.exp)
+        vs = self.vs
+        np.divide(vint, dt, out=vs[:4], where=dt > 0)
+        vs[4] = self.vctrl = self.flt.v()
+        f = self.curve(vs)
+        self.fnow = f[4]
+        # the VCO over each interval (equation 1)
+        ds = self.ds
+        ds[0] = self.d
+        np.multiply((f[:4] - fc) / fc, dt, out=ds[1:])
+        np.subtract.accumulate(ds, axis=0, out=ds)
+        self.d = ds[4].copy()
+        self.t_now = ends[4]
+        if self.trim is not None:
+            self.trim.split_e = self.e
+            self.gain_word = self.trim.update(bb, q, r)
+        got = {"q": q, "bb": bb, "r": r, "gain": self.gain_word, "t_ref": t_ref}
+        if "theta" in keys:
+            # d after the first interval that ends at or after the reference edge (the third,
+            # at b2 = 0, at the latest)
+            got["theta"] = ds[5 - np.count_nonzero(ends[1:] >= t_ref - 1e-18, axis=0), self.cols]
+        if "te" in keys:
+            got["te"] = -nte - self.L0 - q * tv / 16
+        if "vctrl" in keys:
+            got["vctrl"] = self.vctrl
+        return got
+
+
+def simulate_dies(p, dies, n_int, frac, band, icode, periods, *, dwa=False, gain_word=1.0, trim=None,
+                  record_from=0, record=RECORD_KEYS):
+    """simulate for D dies in lockstep (Lockstep): returns {key: array (periods - record_from, D)}
+    for the keys in record, from comparison record_from on."""
+    if int(record_from) != record_from or not 0 <= record_from <= periods:
+        raise ValueError(f"record_from must lie within 0 .. {periods}, not {record_from!r}")
+    ls = Lockstep(p, dies, n_int, frac, band, icode, dwa=dwa, gain_word=gain_word, trim=trim)
+    ls.run(record_from, record=())
+    return ls.run(periods - record_from, record=record)
 
 
 @dataclass(frozen=True)
