@@ -50,8 +50,9 @@
 #     each one's own trim) is left unmeasured when any die failed, and die_yield (the dies that
 #     meet -35 dBc after their own trim) does not count it. bb_offset_min_ps and bb_offset_max_ps
 #     are printed only when every seed gave one. MODEL_DIE_JOBS (3 unless set) runs that many
-#     die decks at once; MODEL_FIG_JOBS (4 unless set) shares the trim's cold starts of
-#     model/figures.py among that many processes (model_cpu_s counts them).
+#     die decks at once; model/figures.py runs the trim's cold starts of the seeds (or dies) in
+#     lockstep, in MODEL_FIG_JOBS blocks of one process each (1 unless set; model_cpu_s counts
+#     them).
 #  6. The filter: R1, C1, C2, R2 and C3 of the lpf cell in $SIGNOFF_NETLIST, times this corner's
 #     rfac and cfac from $SIGNOFF_HEADER; and R1 with the fast-lock switch on (and off, a check),
 #     from the cell's impedance at cp at mid-window (benches/model/fastlock.tcl).

@@ -52,10 +52,17 @@ measured at this corner in the same run (its model_params.json), by the phase-do
 
 Usage: python3 model/figures.py PARAMS.json [--noise NOISE.json] [--out DIR] [--die-only [--die-band B]]
 
-MODEL_FIG_JOBS (4 unless set, 1 to 8): the processes among which the seeds of frac_spur and of
-frac_spur_die are shared; each seed's cold start is the same whatever the process, and the rows
-come back in the seeds' order, so the figures do not depend on it. model_cpu_s is the processor
-time of this process and of those processes (their rusage, once each pool has been shut down).
+The trim's cold starts of frac_spur (a seed a die: the seed's units, the rest the parameters') and
+of frac_spur_die (the table's dies) run in lockstep (model/pll.py Lockstep with the trim's lanes,
+model/dac_trim.py DacTrims: one pass of NumPy operations over all the dies a comparison), and so
+do the held spurs after them; a die's lane is the scalar loop (model/pll.py simulate with
+dac_trim.DacTrim) for that die, operation for operation, but for the last bits of NumPy's exp
+(tests/test_lockstep.py). MODEL_FIG_JOBS (1 unless set, 1 to 8): the blocks into which the seeds
+(or dies) are cut in their order, one process and one lockstep run a block (block_map). A lane
+does not depend on the others, so the rows, in the seeds' order, do not depend on it; a
+comparison of the lockstep costs about as much for 30 dies as for 8, so one block costs least
+processor time. model_cpu_s is the processor time of this process and of those processes (their
+rusage, once each pool has been shut down).
 """
 
 import argparse
@@ -116,36 +123,48 @@ def settle(p, table, fast=None):
 SPUR_N, SPUR_F = 16, 1 / 64
 
 
-def trimmed(p, band, icode, units, dwa=True, params=None):
-    """The trim's cold start on one set of units (rtl/dac_trim.sv's algorithm, model/dac_trim.py),
-    and 1024 comparisons after it: (trim, the spur over those (dBc): the trim tracking with its
-    dither on at N >= ORD2_N, the word held with the dither off below, as at 16+1/64; the applied
-    gain per comparison over the cold start)."""
+# the cold start's applied words are read in runs of this many comparisons (memory: 8 bytes a die
+# and comparison)
+CHUNK = 1 << 16
+
+
+def trimmed(p, dies, band, icode, dwa=True, params=None):
+    """The trim's cold start (rtl/dac_trim.sv's algorithm, model/dac_trim.py) on D dies in lockstep
+    (model/pll.py Lockstep, dies as pll.check_dies takes them, the trim's D lanes
+    dac_trim.DacTrims), and 1024 comparisons after it: (the trims, the spur over those 1024 of
+    each die (dBc): the trim tracking with its dither on at N >= ORD2_N, the word held with the
+    dither off below, as at 16+1/64; and for each die the comparisons of the cold start up to the
+    last at which its applied word lay more than 1 % from exact, 2^GAIN_FRAC / dac_gain, or 0)."""
     fc = (SPUR_N + SPUR_F) * p.fref_hz
-    trim = dac_trim.DacTrim(params)
-    n_cold = trim.length()
-    res = pll.simulate(p, SPUR_N, SPUR_F, band, icode, n_cold + 1024, units=units, dwa=dwa, trim=trim)
-    if not trim.done:
+    trims = dac_trim.DacTrims(len(dies), params)
+    n_cold = trims.length()
+    run = pll.Lockstep(p, dies, SPUR_N, SPUR_F, band, icode, dwa=dwa, trim=trims)
+    exact = trims.unity / np.array([float(d["dac_gain"]) for d in dies])
+    settled = np.zeros(len(dies), np.int64)
+    for start in range(0, n_cold, CHUNK):
+        off = np.abs(run.run(min(CHUNK, n_cold - start), record=("gain",))["gain"] * trims.unity / exact - 1) > 0.01
+        settled = np.where(off.any(axis=0), start + off.shape[0] - np.argmax(off[::-1], axis=0), settled)
+    if not trims.done:
         raise ValueError("the trim's cold start did not end within its length")
-    s_track = pll.spur_dbc(res["theta"][n_cold:], p.fref_hz, p.fref_hz / 64, fc)
-    return trim, s_track, res["gain"][:n_cold]
+    theta = run.run(1024, record=("theta",))["theta"]
+    return trims, [pll.spur_dbc(th, p.fref_hz, p.fref_hz / 64, fc) for th in theta.T], settled
 
 
-def fixed_spur(p, band, icode, units, g, dwa=True):
-    """The spur at 16+1/64 with the gain word g held and no dither (512 comparisons to settle,
-    1024 measured)."""
+def fixed_spur(p, dies, band, icode, g, dwa=True):
+    """The spur at 16+1/64 of each of the dies in lockstep with its gain word held (g: one for all
+    or one a die) and no dither (512 comparisons to settle, 1024 measured): a list, one a die."""
     fc = (SPUR_N + SPUR_F) * p.fref_hz
-    res = pll.simulate(p, SPUR_N, SPUR_F, band, icode, 512 + 1024, units=units, dwa=dwa, gain_word=g,
-                       record_from=512)
-    return pll.spur_dbc(res["theta"], p.fref_hz, p.fref_hz / 64, fc)
+    theta = pll.simulate_dies(p, dies, SPUR_N, SPUR_F, band, icode, 512 + 1024, dwa=dwa, gain_word=g,
+                              record_from=512, record=("theta",))["theta"]
+    return [pll.spur_dbc(th, p.fref_hz, p.fref_hz / 64, fc) for th in theta.T]
 
 
 def fig_jobs():
-    """The processes for the seeds' cold starts: MODEL_FIG_JOBS, 4 unless set; a value that is not
+    """The processes for the seeds' cold starts: MODEL_FIG_JOBS, 1 unless set; a value that is not
     a whole number from 1 to 8 fails."""
     v = os.environ.get("MODEL_FIG_JOBS", "")
     if v == "":
-        return 4
+        return 1
     if not v.isdigit() or not 1 <= int(v) <= 8:
         raise ValueError(f"MODEL_FIG_JOBS must be a whole number from 1 to 8, not {v!r}")
     return int(v)
@@ -163,27 +182,41 @@ def seed_map(fn, items, jobs=None):
         return list(ex.map(fn, items))
 
 
-def _frac_spur_seed(a):
-    """One seed of frac_spur: (held spur, tracking spur, thermometer spur, index, gain, sat, dp_fail)."""
-    p, band, icode, i, units, params = a
-    trim, s_track, _ = trimmed(p, band, icode, units, params=params)
+def block_map(fn, items, jobs=None):
+    """fn(block) over the items cut into JOBS blocks in their order (fig_jobs() by default; no more
+    blocks than items), each block a list and one lockstep run in one process (seed_map), fn
+    returning a list a block; the lists joined in the items' order."""
+    items = list(items)
+    jobs = fig_jobs() if jobs is None else jobs
+    cuts = np.linspace(0, len(items), min(jobs, len(items)) + 1).round().astype(int)
+    return [r for rows in seed_map(fn, [items[a:b] for a, b in zip(cuts[:-1], cuts[1:])], jobs) for r in rows]
+
+
+def _frac_spur_block(block):
+    """A block of frac_spur's seeds in lockstep: a row each (held spur, tracking spur, thermometer
+    spur, index, gain, sat, dp_fail)."""
+    p, band, icode, params = block[0][0], block[0][1], block[0][2], block[0][3]
+    dies = [pll.die_of(p, a[5]) for a in block]
+    trims, s_track, _ = trimmed(p, dies, band, icode, params=params)
     # dp_fail (bb never toggled at its threshold) leaves the register's word, as the logic
     # does: the spur is then the untrimmed one
-    g = trim.result / trim.unity
-    s = fixed_spur(p, band, icode, units, g)
-    s_th = fixed_spur(p, band, icode, units, g, dwa=False)
-    return (s, s_track, s_th, i, g, trim.sat, trim.dp_fail)
+    g = trims.result / trims.unity
+    s = fixed_spur(p, dies, band, icode, g)
+    s_th = fixed_spur(p, dies, band, icode, g, dwa=False)
+    return [(s[j], s_track[j], s_th[j], a[4], float(g[j]), bool(trims.sat[j]), bool(trims.dp_fail[j]))
+            for j, a in enumerate(block)]
 
 
 def frac_spur(p, table, seeds, params=None, jobs=None):
     """The worst spur over the seeds' units after the trim's cold start with dynamic matching: at
     the trimmed word held with the dither off (the row's figure), and while the trim tracks with
-    its dither on; and, with the plain thermometer, at the word trimmed with dynamic matching."""
+    its dither on; and, with the plain thermometer, at the word trimmed with dynamic matching. The
+    seeds run in lockstep, in JOBS blocks (block_map)."""
     fc = (SPUR_N + SPUR_F) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = table[band]
     params = dac_trim.read_parameters() if params is None else params
-    rows = seed_map(_frac_spur_seed, [(p, band, icode, i, units, params) for i, units in enumerate(seeds)], jobs)
+    rows = block_map(_frac_spur_block, [(p, band, icode, params, i, units) for i, units in enumerate(seeds)], jobs)
     return rows, band, icode
 
 
@@ -236,38 +269,37 @@ def die_summary(rows, missing):
             "off_1pct": [r for r in rows if abs(r[3]) > 1.0]}
 
 
-def _frac_spur_die_seed(a):
-    """One die of frac_spur_die: its row (seed, word, exact, error %, convergence time, held
-    spur, tracking spur, sat, dp_fail, decision point less L0)."""
-    p, table, d, params, band = a
-    period = 1 / p.fref_hz
-    q = pll.Params(**{**p.__dict__, "units_rel": [d["units_rel"]], "iup_ratio": d["iup_ratio"],
-                      "lock_s": d["lock_s"], "tup_s": d["tup_s"], "bb_offset_s": d["bb_offset_s"],
-                      "dac_gain": d["dac_gain"], "die": []})
-    band = pll.band_search(q, (SPUR_N + SPUR_F) * q.fref_hz) if band is None else band
+def _frac_spur_die_block(block):
+    """A block of frac_spur_die's dies in lockstep: a row each (seed, word, exact, error %,
+    convergence time, held spur, tracking spur, sat, dp_fail, decision point less L0)."""
+    p, table, params, band = block[0][0], block[0][1], block[0][2], block[0][3]
+    dies = [a[4] for a in block]
+    band = pll.band_search(p, (SPUR_N + SPUR_F) * p.fref_hz) if band is None else band
     icode = table[band]
-    trim, s_track, gains = trimmed(q, band, icode, d["units_rel"], params=params)
-    word = trim.result
-    exact = trim.unity / q.dac_gain
-    err = (word / exact - 1) * 100
-    # the convergence time: from the last comparison of the cold start at which the applied
-    # word lay more than 1 % from exact (none: 0; still outside at the end: the whole length)
-    off = np.nonzero(np.abs(gains * trim.unity / exact - 1) > 0.01)[0]
-    conv = 0.0 if off.size == 0 else (off[-1] + 1) * period
-    s = fixed_spur(q, band, icode, d["units_rel"], word / trim.unity)
-    return (d["seed"], word, exact, err, conv, s, s_track, trim.sat, trim.dp_fail, d["bb_offset_s"])
+    trims, s_track, settled = trimmed(p, dies, band, icode, params=params)
+    s = fixed_spur(p, dies, band, icode, trims.result / trims.unity)
+    rows = []
+    for j, d in enumerate(dies):
+        word = int(trims.result[j])
+        exact = trims.unity / d["dac_gain"]
+        # the convergence time: from the last comparison of the cold start at which the applied
+        # word lay more than 1 % from exact (none: 0; still outside at the end: the whole length)
+        rows.append((d["seed"], word, exact, (word / exact - 1) * 100, int(settled[j]) * (1 / p.fref_hz), s[j], s_track[j],
+                     bool(trims.sat[j]), bool(trims.dp_fail[j]), d["bb_offset_s"]))
+    return rows
 
 
 def frac_spur_die(p, table, out, params=None, missing=(), jobs=None, band=None):
     """The spur of each seed of a whole die's mismatch (p.die): the trim's cold start on a copy of
     the parameters with the seed's units, up source, lock point, up pulse, decision point and DAC
-    gain, then the spur at the trimmed word (dither off) and while it tracks. Writes
+    gain, then the spur at the trimmed word (dither off) and while it tracks; the dies in
+    lockstep, in JOBS blocks (block_map), the band search's (or BAND) for all. Writes
     frac_spur_die.csv: a line a seed of p.die, then one for each of MISSING ((seed, reason), from
     die_missing) with its reason and no figure; returns the rows of p.die."""
     if not p.die:
         raise ValueError("the parameters hold no \"die\" list (the model bench's per-seed mismatch)")
     params = dac_trim.read_parameters() if params is None else params
-    rows = seed_map(_frac_spur_die_seed, [(p, table, d, params, band) for d in p.die], jobs)
+    rows = block_map(_frac_spur_die_block, [(p, table, params, band, d) for d in p.die], jobs)
     with open(Path(out) / "frac_spur_die.csv", "w") as h:
         h.write("seed,word,exact_word,error_pct,convergence_us,spur_dbc,spur_tracking_dbc,sat,dp_fail,bb_offset_ps,failed\n")
         for r in rows:
@@ -539,11 +571,8 @@ def main(argv=None):
         print(f"frac_spur_thermo_dbc = {wth[2]:.3f}")
         print(f"frac_spur_dbc = {w[0]:.3f}")
     # for comparison: the spur at the gain that cancels exactly (1 / dac_gain), no trim
-    n, f = 16, 1 / 64
-    band = pll.band_search(p, (n + f) * p.fref_hz)
-    worst_exact = max(pll.spur_dbc(pll.simulate(p, n, f, band, table[band], 1536, units=u, dwa=True, gain_word=1 / p.dac_gain,
-                                          record_from=512)["theta"], p.fref_hz, p.fref_hz / 64, (n + f) * p.fref_hz)
-                for u in seeds)
+    band = pll.band_search(p, (SPUR_N + SPUR_F) * p.fref_hz)
+    worst_exact = max(fixed_spur(p, [pll.die_of(p, u) for u in seeds], band, table[band], 1 / p.dac_gain))
     print(f"# frac spur at the exact gain 1 / dac_gain (no trim), dynamic matching, worst over the seeds: {worst_exact:.2f} dBc")
     if failed:
         print(f"# no figure for {', '.join(failed)}: those rows fail as not measured")

@@ -46,17 +46,23 @@ CASES = {3: (500, False, -45.0), 7: (540, True, -9.5), 9: (506, False, -30.25), 
 
 @pytest.fixture
 def stand_ins(monkeypatch):
-    def seed_of(q):
-        return int(round(q.bb_offset_s * 1e12))
+    # the lockstep's trimmed and fixed_spur, a die of the block at a time
+    import numpy as np
 
-    def trimmed(q, band, icode, units, dwa=True, params=None):
-        word, dp, _ = CASES[seed_of(q)]
-        trim = types.SimpleNamespace(result=word, unity=512, sat=False, dp_fail=dp)
-        import numpy as np
-        return trim, -60.0, np.full(8, word / 512)
+    def seed_of(d):
+        return int(round(d["bb_offset_s"] * 1e12))
 
-    def fixed_spur(q, band, icode, units, g, dwa=True):
-        return CASES[seed_of(q)][2]
+    def trimmed(q, dies, band, icode, dwa=True, params=None):
+        cases = [CASES[seed_of(d)] for d in dies]
+        trims = types.SimpleNamespace(result=np.array([c[0] for c in cases]), unity=512, sat=np.zeros(len(dies), bool),
+                                      dp_fail=np.array([c[1] for c in cases]))
+        # the applied word the case's own for 8 comparisons: settled after 8 where it lies more than
+        # 1 % from exact (500), at once where not
+        settled = np.array([8 if abs(c[0] / 500 - 1) > 0.01 else 0 for c in cases])
+        return trims, [-60.0] * len(dies), settled
+
+    def fixed_spur(q, dies, band, icode, g, dwa=True):
+        return [CASES[seed_of(d)][2] for d in dies]
 
     monkeypatch.setattr(figures, "trimmed", trimmed)
     monkeypatch.setattr(figures, "fixed_spur", fixed_spur)

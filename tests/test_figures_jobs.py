@@ -28,8 +28,9 @@ def test_order_kept_and_equal_to_one_process():
 
 
 def test_jobs_default_and_set(monkeypatch):
+    # one process unless set: the seeds' lockstep costs least processor time in one block
     monkeypatch.delenv("MODEL_FIG_JOBS", raising=False)
-    assert figures.fig_jobs() == 4
+    assert figures.fig_jobs() == 1
     monkeypatch.setenv("MODEL_FIG_JOBS", "2")
     assert figures.fig_jobs() == 2
 
