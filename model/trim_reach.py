@@ -7,12 +7,13 @@ fref / 64 from the channel with that word held and the dither off (512 compariso
 measured, dynamic matching on, as model/figures.py fixed_spur).
 
   python3 model/trim_reach.py PARAMS.json --channel 16+1/64 --from -300 --to 600 --step 25 \
-      [--units equal|SEED ...] [--jobs 2] [--csv OUT.csv]
+      [--units equal|SEED ...] [--jobs 1] [--csv OUT.csv]
 
 prints a line per point and the reach window: the widest run of points, containing the one
 nearest 0 ps, at which the word lies within 1 % of exact and the spur at most -35 dBc (and -41).
-One cold start is one run of pll.simulate over the trim's length (N_COLD + 4 comparisons:
-1048579 at the defaults) and a short one for the spur.
+The points' cold starts run in lockstep (model/pll.py Lockstep, a point a die), over the trim's
+length (N_COLD + 4 comparisons: 1048579 at the defaults), then a short run for the spurs; --jobs
+cuts the points into that many blocks, one process each (model/figures.py block_map).
 """
 
 import argparse
@@ -33,29 +34,39 @@ def parse_channel(text):
     return int(n), float(Fraction(f)) if f else 0.0
 
 
+def points(p, n_int, frac, offsets_s, units, params=None, table=None):
+    """One cold start for each decision point offsets_s after L0, in lockstep (model/pll.py
+    Lockstep, a die a point): a dict of the figures a point, in their order."""
+    table = pll.read_icode_table() if table is None else table
+    fc = (n_int + frac) * p.fref_hz
+    band = pll.band_search(p, fc)
+    icode = table[band]
+    dies = [{**pll.die_of(p, units), "bb_offset_s": float(o)} for o in offsets_s]
+    trims = dac_trim.DacTrims(len(dies), params, n_int=n_int)
+    pll.Lockstep(p, dies, n_int, frac, band, icode, dwa=True, trim=trims).run(trims.length(), record=())
+    if not trims.done:
+        raise ValueError("the trim's cold start did not end within its length")
+    exact = trims.unity / p.dac_gain
+    theta = pll.simulate_dies(p, dies, n_int, frac, band, icode, 512 + 1024, dwa=True, gain_word=trims.result / trims.unity,
+                              record_from=512, record=("theta",))["theta"]
+    rows = []
+    for j, o in enumerate(offsets_s):
+        word = int(trims.result[j])
+        rows.append({"offset_ps": o * 1e12, "word": word, "exact": exact, "err_pct": (word / exact - 1) * 100,
+                     "dp_fail": bool(trims.dp_fail[j]), "sat": bool(trims.sat[j]), "n_upd": int(trims.n_upd[j]),
+                     "T": int(trims.T[j]), "spur_dbc": pll.spur_dbc(theta[:, j], p.fref_hz, p.fref_hz / 64, fc),
+                     "band": band, "icode": icode})
+    return rows
+
+
 def point(p, n_int, frac, offset_s, units, params=None, table=None):
     """One cold start with the decision point at offset_s after L0: a dict of the figures."""
-    table = pll.read_icode_table() if table is None else table
-    q = pll.Params(**{**p.__dict__, "bb_offset_s": float(offset_s), "die": []})
-    fc = (n_int + frac) * q.fref_hz
-    band = pll.band_search(q, fc)
-    icode = table[band]
-    trim = dac_trim.DacTrim(params, n_int=n_int)
-    pll.simulate(q, n_int, frac, band, icode, trim.length(), units=units, dwa=True, trim=trim)
-    if not trim.done:
-        raise ValueError("the trim's cold start did not end within its length")
-    exact = trim.unity / q.dac_gain
-    word = trim.result
-    res = pll.simulate(q, n_int, frac, band, icode, 512 + 1024, units=units, dwa=True,
-                       gain_word=word / trim.unity, record_from=512)
-    spur = pll.spur_dbc(res["theta"], q.fref_hz, q.fref_hz / 64, fc)
-    return {"offset_ps": offset_s * 1e12, "word": word, "exact": exact, "err_pct": (word / exact - 1) * 100,
-            "dp_fail": trim.dp_fail, "sat": trim.sat, "n_upd": trim.n_upd, "T": trim.T, "spur_dbc": spur,
-            "band": band, "icode": icode}
+    return points(p, n_int, frac, [offset_s], units, params, table)[0]
 
 
-def _point(a):
-    return point(*a)
+def _points(block):
+    p, n_int, frac, units, params, table = block[0][:6]
+    return points(p, n_int, frac, [a[6] for a in block], units, params, table)
 
 
 def window(rows, spur_limit, err_limit=1.0, around=0.0):
@@ -101,7 +112,7 @@ def main(argv=None):
     a.add_argument("--step", type=float, default=25.0, help="ps")
     a.add_argument("--points", type=float, nargs="*", default=None, help="ps: these points in place of the range")
     a.add_argument("--units", default="equal", help="'equal', or the index of a row of the parameters' units_rel")
-    a.add_argument("--jobs", type=int, default=2)
+    a.add_argument("--jobs", type=int, default=1)
     a.add_argument("--csv")
     args = a.parse_args(argv)
     if not 1 <= args.jobs <= 8:
@@ -116,8 +127,8 @@ def main(argv=None):
         offs = [args.lo + i * args.step for i in range(n + 1)]
     params = dac_trim.read_parameters()
     table = pll.read_icode_table()
-    items = [(p, n_int, frac, o * 1e-12, units, params, table) for o in offs]
-    rows = figures.seed_map(_point, items, jobs=args.jobs)
+    items = [(p, n_int, frac, units, params, table, o * 1e-12) for o in offs]
+    rows = figures.block_map(_points, items, jobs=args.jobs)
     tv = 1 / ((n_int + frac) * p.fref_hz)
     print(f"# {p.corner} channel {args.channel} (Tv {tv * 1e12:.1f} ps) units {args.units}: band {rows[0]['band']}, "
           f"icode {rows[0]['icode']}, L0 {p.lock_s * 1e12:.1f} ps, dac_gain {p.dac_gain:.4f}")
