@@ -899,31 +899,42 @@ class ModeLanes:
         self.t, self.e, self.g, self.kick, self.h, self.part = (np.empty(shape) for _ in range(6))
         self.bi = self.beta * np.asarray(cur, float)[:, None, :]          # beta i
         self.zs = np.empty((intervals + 1,) + self.z.shape)
+        # views of the work arrays that each comparison takes (made once: a view costs about as
+        # much as an operation on it)
+        self.rows = [(self.e[j], self.zs[j], self.kick[j], self.zs[j + 1]) for j in range(intervals)]
+        self.z_start, self.beta1, self.bi1 = self.zs[:-1], self.beta[1], self.bi[1]
+        self.e0, self.g0, self.kick0, self.h0 = self.e[:, self.k0], self.g[:, self.k0], self.kick[:, self.k0], self.h[:, self.k0]
+        self.modes = [self.part[:, k] for k in range(self.z.shape[0])]
+        self.vint = np.empty(shape[::2])
 
     def v(self):
         """vctrl: sum_k w_k z_k, in Filter3.v's order (a reduction over the modes, one by one)."""
         return np.add.reduce(self.w * self.z, axis=0)
 
     def through(self, dt, i1, exp=np.exp):
-        t, e, g, kick, h, part, bi, zs, k0 = self.t, self.e, self.g, self.kick, self.h, self.part, self.bi, self.zs, self.k0
+        t, e, g, kick, h, part, bi, zs = self.t, self.e, self.g, self.kick, self.h, self.part, self.bi, self.zs
         t[:] = dt[:, None, :]
-        np.multiply(self.beta[1], i1, out=bi[1])
+        np.multiply(self.beta1, i1, out=self.bi1)
         np.multiply(self.mu, t, out=e)
         exp(e, out=e)
         np.divide(np.subtract(e, _F1, out=g), self.mu_div, out=g)
-        e[:, k0] = 1.0
-        g[:, k0] = dt
+        self.e0[...] = 1.0
+        self.g0[...] = dt
         np.multiply(bi, g, out=kick)
         zs[0] = self.z
-        for j in range(dt.shape[0]):
-            np.add(np.multiply(e[j], zs[j], out=zs[j + 1]), kick[j], out=zs[j + 1])
+        for e_j, z_j, kick_j, z_next in self.rows:
+            np.add(np.multiply(e_j, z_j, out=z_next), kick_j, out=z_next)
         self.z = zs[-1].copy()
-        z = zs[:-1]
         np.divide(np.multiply(bi, np.subtract(g, t, out=h), out=h), self.mu_div, out=h)
-        # the mode of rate 0: w (z t + 0.5 beta i t t), 0.5 beta i t being half its kick
-        np.multiply(np.multiply(_F_HALF, kick[:, k0]), dt, out=h[:, k0])
-        np.multiply(self.w, np.add(np.multiply(z, g, out=part), h, out=part), out=part)
-        return np.add.reduce(part, axis=1)
+        # the mode of rate 0: w (z t + 0.5 beta i t t), 0.5 beta i t t being half its kick times t
+        # (halving is exact, wherever it is done)
+        np.multiply(np.multiply(self.kick0, dt, out=self.h0), _F_HALF, out=self.h0)
+        np.multiply(self.w, np.add(np.multiply(self.z_start, g, out=part), h, out=part), out=part)
+        vint = self.vint
+        np.add(self.modes[0], self.modes[1], out=vint)
+        for mode in self.modes[2:]:
+            np.add(vint, mode, out=vint)
+        return vint
 
 
 class Lockstep:
@@ -1023,9 +1034,13 @@ class Lockstep:
         self.t_now = np.full(n, -self.T / 2)
         self.vctrl = self.flt.v()
         self.fnow = self.curve(self.vctrl)
-        # work arrays: the chain of times, the means of v (finite where an interval is empty), d
-        # after each interval
-        self.times, self.vs, self.ds = np.empty((5, n)), np.zeros((5, n)), np.empty((5, n))
+        # work arrays and their views: the chain of times and its running maximum (the
+        # intervals' ends), the intervals' lengths, the means of v (finite where an interval is
+        # empty) and vctrl after them, d after each interval
+        self.times, self.ends, self.dt = np.empty((5, n)), np.empty((5, n)), np.empty((4, n))
+        self.vs, self.ds = np.zeros((5, n)), np.empty((5, n))
+        self.bounds, self.ends_after, self.ends_before = self.times[1:], self.ends[1:], self.ends[:-1]
+        self.v_means, self.d_steps = self.vs[:4], self.ds[1:]
 
     def curve(self, v):
         """Curve.__call__ at an array of voltages."""
@@ -1074,26 +1089,24 @@ class Lockstep:
         nte = tphi - t_ref
         bb = nte > self.not_dpoint
         # the charge box's chain of times, and the four intervals between them
-        times = self.times
-        times[0] = t_now
-        np.add(t_ref, charge_bounds(nte, np.reciprocal(fnow), self.gain, self.tup_eff, out=times[1:]), out=times[1:])
-        ends = np.maximum.accumulate(times, axis=0)
-        dt = ends[1:] - ends[:-1]
+        self.times[0] = t_now
+        np.add(t_ref, charge_bounds(nte, np.reciprocal(fnow), self.gain, self.tup_eff, out=self.bounds), out=self.bounds)
+        ends = np.maximum.accumulate(self.times, axis=0, out=self.ends)
+        dt = np.subtract(self.ends_after, self.ends_before, out=self.dt)
         # the filter through them (equation 4 in the modes); each interval's mean control
         # voltage and, after the last, vctrl; the ring at each
         vint = self.flt.through(dt, i1, self.exp)
-        vs = self.vs
-        np.divide(vint, dt, out=vs[:4], where=dt > 0)
-        vs[4] = self.vctrl = self.flt.v()
-        f = self.curve(vs)
+        np.divide(vint, dt, out=self.v_means, where=dt > 0)
+        self.vs[4] = self.vctrl = self.flt.v()
+        f = self.curve(self.vs)
         self.fnow = f[4]
         # the VCO over each interval (equation 1)
         ds = self.ds
         ds[0] = self.d
-        np.multiply((f[:4] - fc) / fc, dt, out=ds[1:])
+        np.multiply((f[:4] - fc) / fc, dt, out=self.d_steps)
         np.subtract.accumulate(ds, axis=0, out=ds)
         self.d = ds[4].copy()
-        self.t_now = ends[4]
+        self.t_now = ends[4].copy()
         if self.trim is not None:
             self.trim.split_e = self.e
             self.gain_word = self.trim.update(bb, q, r)
