@@ -27,6 +27,20 @@ def test_order_kept_and_equal_to_one_process():
     assert one == four == [(4, 16), (0, 0), (3, 9), (1, 1), (2, 4), (7, 49)]
 
 
+def _block_of(block):
+    # a block's rows, each with the block's own length, so that the cut is seen
+    return [(x, len(block)) for x in block]
+
+
+def test_blocks_keep_the_order_and_cut_evenly():
+    items = [5, 3, 8, 1, 9, 2, 7]
+    assert figures.block_map(_block_of, items, jobs=1) == [(x, 7) for x in items]
+    # seven items in three blocks of 2, 3 and 2, in three processes, joined in the items' order
+    assert figures.block_map(_block_of, items, jobs=3) == [(5, 2), (3, 2), (8, 3), (1, 3), (9, 3), (2, 2), (7, 2)]
+    # no more blocks than items: eight jobs over two items, a block each
+    assert figures.block_map(_block_of, [4, 6], jobs=8) == [(4, 1), (6, 1)]
+
+
 def test_jobs_default_and_set(monkeypatch):
     # one process unless set: the seeds' lockstep costs least processor time in one block
     monkeypatch.delenv("MODEL_FIG_JOBS", raising=False)
