@@ -122,6 +122,23 @@ source from the reference to phi1 + Tup' where phi1 comes after the reference, a
 makes it (docs/failures/model-up-pulse-phi1-late.md): with it the row moves by -0.2 to +1.8 dB
 (model runs on W7's parameters).
 
+**In lockstep.** The trim's cold starts of the 30 seeds (1048579 comparisons each), and those of
+the die table's 30 dies, run side by side (model/pll.py Lockstep with the trim's lanes,
+model/dac_trim.py DacTrims): one pass of NumPy operations over all of them a comparison, each
+die's lane the scalar loop's operations in the scalar loop's order. A pass over 30 dies costs
+about what five comparisons of the scalar loop cost, and over one die not much less (73 against
+88 us, the scalar loop 14 us; the model's timing of 2026-12-22 00:51 UTC, both forms interleaved
+on one core), so the scalar loop (simulate) keeps the single runs. On the committed parameters
+the lockstep's rows were the scalar loop's: frac_spur at tt (30 seeds), ss and ff (seeds 1, 8,
+15, 22 and 30), and frac_spur_die on a table of 30 dies built from params_tt.json (each die's lock
+point, up source, up pulse, decision point and DAC gain moved by a few per cent, one decision
+point at 650 ps after L0, which ends in dp_fail): every word, flag and convergence time equal,
+the held and thermometer spurs within 1e-8 dB, the spurs while the trim tracks after the cold
+start within 7.1e-6 dB. With math's exp in the lockstep in place of NumPy's (which differs from
+it in the last bit for some 5 % of arguments), seeds 5, 9 and 22 at tt gave the scalar rows bit
+for bit, those spurs too: the loop carries the last bits of exp through a million comparisons
+(the model's comparison runs of 2026-12-22, 00:03 to 00:33 UTC).
+
 **The die table** is the step bench's (so that the model bench, which the filter's planted fault
 reruns, stays short): the nominal die and the unit spread's 30 seeds, every device of the bias,
 the units, the up source and the pfd drawn per die; each die's lock point, up pulse and bb's
