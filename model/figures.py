@@ -160,8 +160,8 @@ def fixed_spur(p, dies, band, icode, g, dwa=True):
 
 
 def fig_jobs():
-    """The processes for the seeds' cold starts: MODEL_FIG_JOBS, 1 unless set; a value that is not
-    a whole number from 1 to 8 fails."""
+    """The blocks (a process and a lockstep run each) for the seeds' cold starts: MODEL_FIG_JOBS,
+    1 unless set; a value that is not a whole number from 1 to 8 fails."""
     v = os.environ.get("MODEL_FIG_JOBS", "")
     if v == "":
         return 1
