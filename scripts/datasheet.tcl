@@ -26,7 +26,7 @@
 # Each row's figure is the worst over the corners and points at which the limits file runs it (the
 # least for a min row, the greatest for a max row: the one of least margin), with the margin to
 # the limit, positive when met, and where it was found. Its source follows the bench (ring, loop,
-# duty, power: transistors; step: transistors and model; model: model; logic: logic in Icarus,
+# duty, power: transistors; step: transistors and model; model: model; logic: logic in Icarus and Verilator,
 # its loops closed around the model with the typical corner's parameters; flow: the OpenROAD flow
 # of the routed logic). The logic and flow benches take no transistor corner (the limits file runs
 # their rows at tt alone): a logic row's corner is given as none, and a flow row's as the Liberty
@@ -99,7 +99,7 @@ proc source_of {bench} {
     set sources {
         ring "transistors (schematic)" loop "transistors (schematic)" duty "transistors (schematic)"
         power "transistors (schematic)" step "transistors and model" model "model"
-        logic "logic (Icarus, typical corner's model parameters)" flow "flow (OpenROAD, routed logic)"
+        logic "logic (Icarus and Verilator, typical corner's model parameters)" flow "flow (OpenROAD, routed logic)"
     }
     if {![dict exists $sources $bench]} { error "bench $bench: no source is known for its figures" }
     return [dict get $sources $bench]
@@ -792,7 +792,8 @@ proc build_datasheet {opts} {
         least for a min row, the greatest for a max row), from run $run_name (commit $short, $date). Margin: the distance to the limit in the\
         row's unit, positive when met (max - figure, figure - min), and as a share of the limit's size. Sources:\
         transistors (schematic) are the blocks' schematic netlists in ngspice; model is the phase-domain model fitted in\
-        the same bench run to block simulations at that corner; logic is the SystemVerilog in Icarus, its loops closed\
+        the same bench run to block simulations at that corner; logic is the SystemVerilog in Icarus (the trim's four full\
+        cold starts in Verilator), its loops closed\
         around a real-number model with the typical corner's parameters, at no transistor corner; flow is the stock\
         OpenROAD flow of the logic, routed, its timing at the asap7 platform's Liberty corners ($::liberty_slow;\
         $::liberty_fast). A stretch row gates nothing."
