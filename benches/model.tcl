@@ -262,7 +262,7 @@ if {[catch {
     # own, and step 8 waits for it.
     set noise_pipe ""
     if {$corner eq "tt" && $mode eq "model"} {
-        set noise_pipe [open |[list tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
+        set noise_pipe [open |[list nice -n $::deck::side_nice tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
     }
 
     # 1. the window
@@ -530,7 +530,7 @@ if {[catch {
     if {$noise_json ne ""} { lappend args --noise $noise_json }
     if {$mode eq "step"} { lappend args --die-only --die-band $dband }
     # (in `step` the die table's figures run beside the two transients below: they share nothing)
-    set figs [open |[concat $args [list 2>@1]] r]
+    set figs [open |[concat [expr {$mode eq "step" ? [list nice -n $::deck::side_nice] : {}}] $args [list 2>@1]] r]
     proc figures_done {figs} {
         set out [read $figs]
         if {[catch {close $figs} err]} { error "model/figures.py failed: $out$err" }

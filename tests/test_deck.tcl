@@ -122,4 +122,19 @@ test one-1 {deck::ngspice is the same judge: a clean run returns its log} -setup
     expr {abs([deck::measured [deck::ngspice $dir one.sp] vb] - 0.6321) < 0.01}
 } -result 1
 
+test nice-1 {the second and later decks of a batch run niced, the first at the bench's own priority} -setup {
+    set dir [makeDirectory ngnice1]
+    # each deck writes its own process's niceness (a shell script, so that no '>' stands in the deck)
+    deck::spit [file join $dir nice.sh] "nice > \"\$1\"\n"
+    foreach n {n1 n2 n3} { deck::spit [file join $dir $n.sp] "* $n\nv1 a 0 1\nr1 a 0 1k\n.control\nshell sh nice.sh $n.nice\nop\n.endc\n.end\n" }
+} -body {
+    deck::ngspice_all $dir {n1.sp n2.sp n3.sp}
+    set base [exec nice]
+    set side [expr {min($base + $::deck::side_nice, 19) - $base}]
+    list [expr {$side > 0 || $base == 19}] {*}[lmap n {n1 n2 n3} {expr {[string trim [deck::slurp [file join $dir $n.nice]]] - $base == ($n eq "n1" ? 0 : $side)}}]
+} -result {1 1 1 1}
+test nice-2 {a niceness out of range fails} -body {
+    deck::ngspice_start [temporaryDirectory] x.sp "" 20
+} -returnCodes error -match glob -result {*niceness*}
+
 cleanupTests

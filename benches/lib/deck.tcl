@@ -37,11 +37,20 @@ proc deck::ngspice {dir deckname {logname ""}} {
 # deck::ngspice in two halves, so that independent decks can run at once: ngspice_start starts
 # `ngspice -b` on DECK in DIR and returns at once with a handle; ngspice_wait waits for that run
 # to end and judges it as deck::ngspice does (the same errors, the log's text, deck::cpu(DECK)).
-proc deck::ngspice_start {dir deckname {logname ""}} {
+#
+# A bench takes one of signoff's slots, one core; a run that it starts beside its own (the second
+# and later decks of deck::ngspice_all, die::batch's, a process started beside the bench's own
+# work) runs at the niceness deck::side_nice, so that the benches of one process each (the loop,
+# the power) keep their cores while the machine is full and the side runs take what is left. NICE
+# is that niceness, 0 for the bench's own run.
+set ::deck::side_nice 10
+proc deck::ngspice_start {dir deckname {logname ""} {nice 0}} {
     if {$logname eq ""} { set logname [file rootname $deckname].log }
+    if {![string is integer -strict $nice] || $nice < 0 || $nice > 19} { return -code error "deck::ngspice_start: a niceness of 0 to 19, not '$nice'" }
     set timing [file rootname $deckname].cpu
     foreach f [list $logname $timing] { file delete -force [file join $dir $f] }
-    set script "cd '$dir' && TIMEFORMAT='%3U %3S'; { time ngspice -b '$deckname' > '$logname' 2>&1 ; } 2> '$timing'"
+    set run [expr {$nice > 0 ? "nice -n $nice ngspice" : "ngspice"}]
+    set script "cd '$dir' && TIMEFORMAT='%3U %3S'; { time $run -b '$deckname' > '$logname' 2>&1 ; } 2> '$timing'"
     set chan [open |[list bash -c $script 2>@1] r]
     return [list $chan $dir $deckname $logname $timing]
 }
@@ -64,11 +73,15 @@ proc deck::ngspice_wait {handle} {
     return $text
 }
 
-# Runs the decks DECKNAMES (files in DIR) at once, one ngspice each, and returns their logs in
-# that order once every one has ended. Each is judged as deck::ngspice judges it; when any
+# Runs the decks DECKNAMES (files in DIR) at once, one ngspice each (the first at the bench's own
+# priority, the others at deck::side_nice), and returns their logs in that order once every one
+# has ended. Each is judged as deck::ngspice judges it; when any
 # fails, the first failure in DECKNAMES' order is raised, after all have ended.
 proc deck::ngspice_all {dir decknames} {
-    set handles [lmap name $decknames {deck::ngspice_start $dir $name}]
+    set handles {}
+    foreach name $decknames {
+        lappend handles [deck::ngspice_start $dir $name "" [expr {[llength $handles] ? $::deck::side_nice : 0}]]
+    }
     set logs {}
     set err ""
     foreach h $handles {
