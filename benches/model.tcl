@@ -110,6 +110,14 @@ if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/
 set t_wall [clock milliseconds]
 set cpu 0.0
 
+# This bench (model or step, and every process it starts) runs at niceness 5: its many decks are
+# independent of one another and of the other benches' runs, while the loop bench's one transient
+# of the whole loop, the longest single run of a whole signoff run, sets when the run ends; on a
+# full machine the loop then keeps its core and this bench takes what is left (a whole .ci/run of
+# 2026-12-22 from 02:07 UTC, stopped at 33 minutes: with every run at one priority, the three
+# loops had 52 % of a core each among some fourteen processes).
+if {[catch {exec renice -n 5 -p [pid]} err]} { fail "cannot lower this bench's priority: $err" }
+
 if {[catch {
     set header [file normalize [deck::env SIGNOFF_HEADER]]
     set netlist [file normalize [deck::env SIGNOFF_NETLIST]]
