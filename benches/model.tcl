@@ -110,6 +110,14 @@ if {$mode ni {model step} || [llength $argv] != 1} { fail "usage: tclsh benches/
 set t_wall [clock milliseconds]
 set cpu 0.0
 
+# This bench (model or step, and every process it starts) runs at niceness 5: its many decks are
+# independent of one another and of the other benches' runs, while the loop bench's one transient
+# of the whole loop, the longest single run of a whole signoff run, sets when the run ends; on a
+# full machine the loop then keeps its core and this bench takes what is left (a whole .ci/run of
+# 2026-12-22 from 02:07 UTC, stopped at 33 minutes: with every run at one priority, the three
+# loops had 52 % of a core each among some fourteen processes).
+if {[catch {exec renice -n 5 -p [pid]} err]} { fail "cannot lower this bench's priority: $err" }
+
 if {[catch {
     set header [file normalize [deck::env SIGNOFF_HEADER]]
     set netlist [file normalize [deck::env SIGNOFF_NETLIST]]
@@ -262,7 +270,7 @@ if {[catch {
     # own, and step 8 waits for it.
     set noise_pipe ""
     if {$corner eq "tt" && $mode eq "model"} {
-        set noise_pipe [open |[list tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
+        set noise_pipe [open |[list nice -n $::deck::side_nice tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
     }
 
     # 1. the window
@@ -530,7 +538,7 @@ if {[catch {
     if {$noise_json ne ""} { lappend args --noise $noise_json }
     if {$mode eq "step"} { lappend args --die-only --die-band $dband }
     # (in `step` the die table's figures run beside the two transients below: they share nothing)
-    set figs [open |[concat $args [list 2>@1]] r]
+    set figs [open |[concat [expr {$mode eq "step" ? [list nice -n $::deck::side_nice] : {}}] $args [list 2>@1]] r]
     proc figures_done {figs} {
         set out [read $figs]
         if {[catch {close $figs} err]} { error "model/figures.py failed: $out$err" }
