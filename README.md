@@ -43,7 +43,7 @@ worst over the corners that the row runs at, from the run named under the table;
 'pending' row stands in `signoff/pending` with its figures and reason. Source: **transistors** are
 the schematic netlists of the blocks (every local net loaded with 0.15 fF), **model** the
 phase-domain model fitted in the same bench run to block simulations at that corner, **logic** the
-SystemVerilog in Icarus, **flow** the logic routed by the kit's stock OpenROAD flow and timed with
+SystemVerilog in Icarus (the trim's four full cold starts in Verilator), **flow** the logic routed by the kit's stock OpenROAD flow and timed with
 its extracted parasitics. Each run of CI (`make test`) prints every figure again.
 
 | Row | Limit | Figure (worst corner) | Source |
@@ -77,22 +77,16 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | flow_setup_fast | >= 0 ps | +199.45 ps | flow (FF Liberty, 0.77 V, 0 C) |
 | flow_hold_fast | >= 0 ps | +16.24 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W14**: `.ci/run` under /usr/bin/time on a clean clone of
-commit 40b59ba with shared/ beside it (without write bits), an empty HOME and CI=true,
-2026-12-21 18:29 to 20:00 UTC (signoff 18:29:03 to 20:00:05): **SIGNOFF PASS**, spec 26 of 26
-items in 4300 s, faults 4 of 4 in 1161 s; its tests 956 passed, 2 failed (ds-design and the routed
-logic's picture, which ask for the datasheet and the picture to be made again from a whole run of
-the design: this commit's are, from W14). Against W12: the pfd's reset delay and bb's replica are
-chains of static stages that take nothing from the bias, the DAC-gain trim's cold start is four
-times longer with its dither of the first order below N = 21, and the logic's constraints take the
-lock point at three sigma of a whole die. The step bench's die tables now measure every die at
-every corner and every one meets -35 dBc after its own trim (frac_spur_die_dbc -41.0, -40.3 and
--43.2 dBc at tt, ss and ff; each die's word within 1 % of exact; W12: 20, 25 and 13 of 30 dies),
-the jitter estimate fell to 2.61 ps and frac_spur to -45.25 dBc at worst. Still open: the up
-source against sixteen units (5.2 to 8.2 % one sigma, 5 % asked: pending pump_matching), the
-logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a slip at N >= 21
-(dither_phase_wrap). The record:
-[W14](docs/runs.md#w14-the-whole-run-of-the-results-table).
+Every figure in the table comes from **W16**: `.ci/run` under /usr/bin/time on a clean clone of
+commit b570909 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
+to itself, 2026-12-22 02:39:57 to 03:37:24 UTC (signoff 02:40:03 to 03:37:21): **SIGNOFF PASS**,
+spec 26 of 26 items in 2900 s, faults 4 of 4 in 537 s; its tests 1004 passed, 1 failed (ds-design,
+which asks for the datasheet to be made again from a whole run of the design: this commit's is,
+from W16). Every row's figure is W14's to the printed digit (W14: commit 40b59ba, 2026-12-21):
+between the two the cells did not change; what changed is what a run costs (below). Still open:
+the up source against sixteen units (5.2 to 8.2 % one sigma, 5 % asked: pending pump_matching),
+the logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a slip at N >= 21
+(dither_phase_wrap). The record: [W16](docs/runs.md#w16-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -106,8 +100,10 @@ logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a 
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W14, the tuning plot from T9 (`make tuning`'s ring runs at tt, 2026-12-21,
-commit 25504a7: the pump's window sets the curves' ends): [the plots'
+The lock, step and phase-noise plots are drawn from W16; the routed logic from W14 (rtl/ and
+flow/ have not changed since, and W16's flow printed the same figures), the tuning plot from T9
+(`make tuning`'s ring runs at tt, 2026-12-21, commit 25504a7, on the cells that W16 ran: the pump's
+window sets the curves' ends): [the plots'
 runs](docs/runs.md#the-plots-runs).
 
 ## Set-up and use
@@ -127,7 +123,7 @@ and `make noise [CORNER=tt]` (the noise estimate alone) complete the set. Each l
 `build/`. `make plot-layout [FLOWRUN=build/flow FLOWNAME=...]` draws the routed logic
 (docs/plots/logic_layout.png) from a run of the flow; the picture records a hash of the layout's
 sources (rtl/ and flow/), and tests/test_layout_plot.py fails once they change until it is drawn
-again. `make datasheet RUNNAME=W14 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
+again. `make datasheet RUNNAME=W16 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
 whole signoff run and its record, naming the run by RUNNAME, commit and dates, never by a folder;
 it fails, writing nothing, when the name, the run, its record, a row or a figure is missing.
 `make costs [RUN=...]` gives every bench run's wall and processor time against its limit.
@@ -137,7 +133,7 @@ doubled, and `make wireload-report BASENAME=... SWEEPNAME=...` writes docs/wirel
 says how; CI runs the 0.15 fF check, not the sweep).
 
 `.ci/run` installs what the project uses (Debian's tcl, tcllib and make; NumPy, SciPy, matplotlib
-and pytest from PyPI), checks the tools that the machine brings (ngspice, xschem, Icarus, Yosys,
+and pytest from PyPI), checks the tools that the machine brings (ngspice, xschem, Icarus, Verilator, Yosys,
 OpenROAD, the OpenROAD flow under `$FLOW_HOME` and KLayout's Python module under `$PYTHON_EXE`),
 netlists the schematics from source and runs `make test`.
 
@@ -166,25 +162,73 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W14 (above) the whole `.ci/run` took **91 minutes 10 s of wall time and 34,107 s of processor
-time** (/usr/bin/time; 623 % of one core on 8, a development process or two beside it for its last
-40 minutes): inside the 120 minutes that CI must end within, over the 30 minutes that it aims at.
-W12, before the trim's longer cold start (which the logic bench's cold-start cases and the step
-bench's die tables pay), took 89 minutes 37 s and 27,918 s; W8, before the pump was drawn for
-matching, 55.8 minutes and 20,698 s. A machine of this speed with 2 cores would need some 285
-minutes, over those 120; a run of CI on another machine took 1.25 times this one's wall time.
-Every bench run against its limit (`make costs RUN=...`): [What a run costs](docs/runs.md#what-a-run-costs).
+In W16 (above) the whole `.ci/run` took **57 minutes 27 s of wall time and 22,743 s of processor
+time** (/usr/bin/time: user 22,609.6 s, system 133.8 s, 659 % of one core on 8): inside the 60
+minutes and 26,000 s that the project holds a whole run to, and inside the 120 minutes that CI
+must end within; over the 30 minutes that the specification aims at. W14, the run before it on the
+same cells, took 91 minutes 10 s and 34,107 s. What took it down, with no row, corner, seed count
+or fault dropped: the DAC-gain trim's cold starts of the model (30 seeds or dies a bench run) in
+NumPy, stepped in lockstep over the dies, bit for bit the scalar twin's words (model/pll.py
+Lockstep, model/dac_trim.py DacTrims); the logic bench's four full cold starts in Verilator, the
+other cases and the reset test in Icarus; the model and step benches' independent decks side by
+side (the noise estimate's measurements beside the fit, the bands' curves at once, the step's two
+transients at once with the die table's figures beside them), those side runs at a lower priority
+and the model and step benches at niceness 5, so that the loop bench's one long transient keeps
+its core (docs/failures/ci-loops-starved.md: a run with every process at one priority, W15, was
+stopped at 33 minutes on its way to some 66). On a machine of this speed with 2 cores the 22,743 s
+would need some 190 minutes, over CI's 120 (about 13,000 s fits); a run of CI on another machine
+took 1.25 times this one's wall time. Every bench run of W16 against its limit (`make costs
+RUN=...`; the longest, the step bench at ff, 50 % of its 90 minutes):
+
+| Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
+|---|---|---|---|---|---|---|
+| spec | step | ff_frac_16.125 | 2711 | 3091 | 90 | 50 % |
+| spec | step | tt_frac_16.125 | 2649 | 2743 | 90 | 49 % |
+| spec | step | ss_frac_16.125 | 2647 | 2830 | 90 | 49 % |
+| spec | loop | ff_frac_16.125 | 2408 | 2206 | 90 | 45 % |
+| spec | loop | tt_frac_16.125 | 2207 | 1993 | 90 | 41 % |
+| spec | loop | ss_frac_16.125 | 2124 | 1911 | 90 | 39 % |
+| spec | model | tt | 1292 | 1159 | 45 | 48 % |
+| spec | power | tt_frac_24.0 | 1057 | 980 | 45 | 39 % |
+| spec | model | ff | 788 | 571 | 45 | 29 % |
+| spec | model | ss | 583 | 589 | 45 | 22 % |
+| spec | flow | tt | 578 | 1561 | 90 | 11 % |
+| spec | duty | tt | 189 | 145 | 30 | 10 % |
+| spec | duty | ff | 171 | 148 | 30 | 10 % |
+| spec | duty | ss | 163 | 131 | 30 | 9 % |
+| spec | ring | ss_temp_125 | 130 | 105 | 20 | 11 % |
+| spec | ring | ss_temp_-40 | 122 | 102 | 20 | 10 % |
+| spec | ring | tt_temp_125 | 114 | 91 | 20 | 9 % |
+| spec | ring | tt_temp_-40 | 108 | 84 | 20 | 9 % |
+| spec | ring | ff_temp_125 | 102 | 79 | 20 | 9 % |
+| spec | ring | ff_temp_-40 | 100 | 80 | 20 | 8 % |
+| spec | logic | tt | 58 | 187 | 30 | 3 % |
+| fault logic_band_compare | logic | tt | 47 | 116 | 30 | 3 % |
+| fault lpf_caps_swapped | model | tt | 535 | 1016 | 45 | 20 % |
+| fault outbuf_half_pullup | duty | ff | 174 | 174 | 30 | 10 % |
+| fault outbuf_half_pullup | duty | tt | 162 | 162 | 30 | 9 % |
+| fault outbuf_half_pullup | duty | ss | 146 | 146 | 30 | 8 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 30 | 30 | - | - |
+
+Processor time of the spec runs: 20784 s.
+Processor time of the fault logic_band_compare runs: 116 s.
+Processor time of the fault lpf_caps_swapped runs: 1016 s.
+Processor time of the fault outbuf_half_pullup runs: 481 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 30 s.
+Processor time of every bench run and check: 22428 s.
+
+The record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs).
 
 ## Documents
 
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W14, R1 to R3, F3, L1, T1 to T9): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W16, R1 to R3, F3, L1, T1 to T12): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |
-| [The wire load doubled](docs/wireload.md) | every row at 0.15 fF and at 0.30 fF of wire load (generated by `make wireload-report`) |
+| [The wire load doubled](docs/wireload.md) | every row at 0.15 fF and at 0.30 fF of wire load (generated by `make wireload-report`), of an older design than the results table's: CI4's and W2's of 2026-12-19 |
 | [Design conventions](docs/conventions.md) | how a block is drawn, netlisted and simulated |
 | [Blocks and ports](docs/blocks.md) | the block contract as built |
 | [Failure notes](docs/failures/) | notes on the failures met in the design's runs, with their causes |

@@ -2,7 +2,7 @@
 
 The runs whose figures the project's documents give, with their commits, dates, verdicts and
 costs. The figures that stand for each row of the specification are the results table of the
-[front page](../README.md#results), from W8; how the design works, with the development runs'
+[front page](../README.md#results), from W16; how the design works, with the development runs'
 figures beside the parts they describe, is in [How deltatile works](design.md). Paths in the text
 are from the project's root.
 
@@ -23,15 +23,18 @@ given in this record.
 | W1 | the wire-load sweep, first | 380e31d | 2026-12-19 16:33 | [the wire-load sweeps](#the-wire-load-sweeps-w1-and-w2) |
 | W2 | the wire-load sweep | 6dc993d | 2026-12-19 17:19 to 18:15 | [the wire-load sweeps](#the-wire-load-sweeps-w1-and-w2) |
 | W7 | `make signoff`, whole, on a clean clone | a2d54d8 | 2026-12-20 14:37:29 to 16:07:04 | [W7](#w7-the-whole-signoff-run-of-the-earlier-results-table) |
-| W8 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | a2a9dae | 2026-12-21 00:34:48 to 01:30:25 (signoff) | [W8](#w8-the-whole-run-of-the-results-table) |
-| CI9 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, every test passed | a730316 | 2026-12-21 01:38 to 02:31 | [W8](#w8-the-whole-run-of-the-results-table) |
+| W8 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | a2a9dae | 2026-12-21 00:34:48 to 01:30:25 (signoff) | [W8](#w8-the-run-before-the-pump-was-drawn-for-matching) |
+| CI9 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, every test passed | a730316 | 2026-12-21 01:38 to 02:31 | [W8](#w8-the-run-before-the-pump-was-drawn-for-matching) |
 | CI10 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 901 tests passed | c5496d4 | 2026-12-21, 53.0 minutes | [W11](#w11-the-run-before-w12) |
 | W9 | `.ci/run` under /usr/bin/time on a clean clone, the pump drawn for matching; stopped in its faults group | d879f43 | 2026-12-21 06:14 to 07:17 | [W11](#w11-the-run-before-w12) |
 | W10 | `.ci/run` on a clean clone; stopped after 18 minutes (the loop bench's fault of W9 was in it) | 17ad17a | 2026-12-21 07:07 to 07:25 | [W11](#w11-the-run-before-w12) |
 | W11 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | eedb853 | 2026-12-21 07:17:39 to 08:37:55 (signoff) | [W11](#w11-the-run-before-w12) |
 | W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-run-before-w14) |
 | W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-run-before-w14) |
-| W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-whole-run-of-the-results-table) |
+| W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-run-before-w16) |
+| W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-whole-run-of-the-results-table) |
+| W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-whole-run-of-the-results-table) |
+| T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-whole-run-of-the-results-table) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 |
 | T9 | `make tuning`'s two ring runs at tt, four points a band, side by side | 25504a7 | 2026-12-21 20:53 to 20:58 | [the plots' runs](#the-plots-runs) |
@@ -46,7 +49,46 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W14: the whole run of the results table
+## W16: the whole run of the results table
+
+Every figure in the front page's table comes from **W16**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit b570909 with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
+of that clone, not committed). signoff ran from 2026-12-22 02:40:03 to 03:37:21 UTC: **SIGNOFF
+PASS**; spec 26 of 26 items in 2900 s, faults 4 of 4 in 537 s (logic_band_compare: logic_bench 95;
+sdc_ratio_ref_clock: the own check exited 1, a negative setup slack at an output;
+outbuf_half_pullup: duty_low 40.893 % at ss, 44.169 % at tt; lpf_caps_swapped: jitter 50.5618 ps
+at tt). The project's tests, run beside it: 1004 passed, 1 failed (ds-design, which asks for the
+datasheet to be made from a whole run of the design: made from W16 in the commit after b570909).
+/usr/bin/time: 57:26.56 of wall time, user 22,609.64 s, system 133.77 s (22,743 s), 659 % of one
+core, the largest resident set 3.7 GB. `.ci/run` exited 2 for that test.
+
+What changed since W14 (40b59ba), none of it in the cells: the DAC-gain trim's cold starts of the
+model in NumPy, stepped in lockstep over the 30 seeds or dies of a bench run (model/pll.py
+Lockstep, model/dac_trim.py DacTrims; each die's word and flags the scalar twin's, bit for bit,
+tests/test_lockstep.py); the logic bench's four full cold starts (trim_hi, trim_lo, dp_lo, dp_hi)
+in Verilator from the same bench files, the other cases and the reset test in Icarus
+(docs/failures/logic-verilator-cold-starts.md); the model and step benches' independent decks side
+by side (benches/lib/deck.tcl deck::ngspice_all; the noise estimate's measurements beside the
+fit at tt, the picked bands' curves at once, the step's two transients at once with the die table's
+figures beside them), those side runs at niceness 10 and the model and step benches at 5
+(docs/failures/ci-loops-starved.md); model/params_*.json made again from T10 to T12 (the same
+numbers to the last digit; their generated lines name runs on main). Every row's figure is W14's to
+the printed digit: lock_ppm 17.7324, 17.9529 and 2.32102 at tt, ss and ff from first phase errors
+of 55.09, 52.03 and 58.66 ps; frac_spur -60.274, -48.729 and -45.254 dBc; jitter 2.6090 ps;
+model_step 5.613, 0.739 and 3.180 %; the step bench's die tables 30 of 30 dies at -35 dBc or below
+after their own trim at every corner, frac_spur_die_dbc -41.007, -40.298 and -43.152 dBc; the logic
+bench 0 failures, 3 listed misses, 17 cases, 2 refused calibrations, 0 unknowns after reset; the
+flow's slacks +14.44 and +62.21 ps (slow), +199.45 and +16.24 ps (fast).
+
+W15, the same `.ci/run` on a clean clone of 035f6b6 (the design of W16 less the priorities), was
+stopped by hand at 33 minutes: with every process at one priority the three loops' transients had
+52 % of a core each among some fourteen processes, on the way to a run of some 66 minutes; two
+development loop decks of one core ran beside it for its first 21 minutes. No figure of W15 is
+given.
+
+## W14: the run before W16
 
 Every figure in the front page's table comes from **W14**: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
@@ -170,7 +212,7 @@ model_step ff 5.92 to 4.75 %; jitter 3.99 to 3.94 ps. The duty, logic and flow f
 The step bench's die table: every die measured at tt and ss (29 at ff), 16, 24 and 11 of 30 within
 -35 dBc after their own trim (W8: 10, 13, 6).
 
-## W8: the whole run of the results table
+## W8: the run before the pump was drawn for matching
 
 Every figure in the front page's table comes from **W8**: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
@@ -275,11 +317,13 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 The tuning plot comes from T9: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 20:53 to 20:58 UTC, commit 25504a7, the cells of W14 (drawn again after the cells' last change; before it T3, 15:13 to
 15:20 UTC, commit 3f6d016, four points a band, on the cells of W12, whose ring and pump window are
 W14's too: the pfd, which W14 redrew, loads the retimer, not the ring bench's decks). The lock,
-step and phase-noise plots and the routed logic's picture are drawn from W14, named in their
-titles (the step plot from the step bench at tt: `make plot-step` takes the tt run's folder).
-model/params_*.json (the logic bench's loop model and the per-band table's input) are generated
-from T5's model bench at tt, ss and ff (their `generated` lines name it: the cells of W14), and
-W14's model bench wrote the same parameters to the last digit at every corner; tests/test_params.py
+step and phase-noise plots are drawn from W16, named in their titles (the step plot from the step
+bench at tt: `make plot-step` takes the tt run's folder; the phase noise by scripts/plot_noise.py
+from W16's model bench at tt, its noise_by_source.csv); the routed logic's picture from W14 (rtl/
+and flow/ unchanged since; its hash test holds). model/params_*.json (the logic bench's loop
+model and the per-band table's input) are generated from T10 to T12's model bench at tt, ss and
+ff (their `generated` lines name them), and W16's model bench wrote the same parameters to the
+last digit at every corner; tests/test_params.py
 fails when their filter, bands or code part from the cells and rtl/. The per-band code table
 (rtl/icode_table.svh) is not made again from them: its generator now proposes other codes for
 bands 2 to 6 (pending icode_table_stale).
@@ -316,10 +360,9 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W7's run (`make datasheet
-RUN=<W7's clone>/build/signoff/deltatile RUNNAME=...`, 2026-12-20, after W7 ended); its rows are the
-front page's results table, and it prints W7's verdict as signoff gave it (SIGNOFF FAIL: the pending row
-frac_spur, under which nothing failed; removed after the run).
+estimates and the unmet rows. The committed one was made from W16's run (`make datasheet
+RUN=<W16's clone>/build/signoff/deltatile RUNNAME=W16`, 2026-12-22, after W16 ended); its rows are
+the front page's results table, and it prints W16's verdict as signoff gave it (SIGNOFF PASS).
 
 ## The release check (R1 to R3)
 
@@ -407,6 +450,53 @@ The machine ran several at once, so their wall times are not CI's.
   at tt jitter 2.609 ps, frac_spur -60.274 dBc, 1240.6 s of wall time.
 
 ## What a run costs
+
+W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run): 57
+minutes 27 s of wall time, 22,743 s of processor time (user 22,609.6 s, system 133.8 s), the
+machine to itself. Against W14 (91 minutes 10 s, 34,107 s): the step bench 2742 to 3091 s of
+processor time a corner (4006 to 4302), its wall 2647 to 2711 s (3599 to 3877) with its die decks
+and second transient at a lower priority; the loop 1911 to 2206 s (2389 to 2890, the same deck, on
+a machine less oversubscribed); the model 571 to 1159 s (1358 to 1783); the logic 187 s (2263); the
+filter's planted fault's rerun of the model bench 1016 s and 535 s of wall time (1592 and 1158).
+The spec group ended after 2900 s, the faults group after 537 s more. Every bench run against its
+limit (`make costs RUN=...`):
+
+| Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
+|---|---|---|---|---|---|---|
+| spec | step | ff_frac_16.125 | 2711 | 3091 | 90 | 50 % |
+| spec | step | tt_frac_16.125 | 2649 | 2743 | 90 | 49 % |
+| spec | step | ss_frac_16.125 | 2647 | 2830 | 90 | 49 % |
+| spec | loop | ff_frac_16.125 | 2408 | 2206 | 90 | 45 % |
+| spec | loop | tt_frac_16.125 | 2207 | 1993 | 90 | 41 % |
+| spec | loop | ss_frac_16.125 | 2124 | 1911 | 90 | 39 % |
+| spec | model | tt | 1292 | 1159 | 45 | 48 % |
+| spec | power | tt_frac_24.0 | 1057 | 980 | 45 | 39 % |
+| spec | model | ff | 788 | 571 | 45 | 29 % |
+| spec | model | ss | 583 | 589 | 45 | 22 % |
+| spec | flow | tt | 578 | 1561 | 90 | 11 % |
+| spec | duty | tt | 189 | 145 | 30 | 10 % |
+| spec | duty | ff | 171 | 148 | 30 | 10 % |
+| spec | duty | ss | 163 | 131 | 30 | 9 % |
+| spec | ring | ss_temp_125 | 130 | 105 | 20 | 11 % |
+| spec | ring | ss_temp_-40 | 122 | 102 | 20 | 10 % |
+| spec | ring | tt_temp_125 | 114 | 91 | 20 | 9 % |
+| spec | ring | tt_temp_-40 | 108 | 84 | 20 | 9 % |
+| spec | ring | ff_temp_125 | 102 | 79 | 20 | 9 % |
+| spec | ring | ff_temp_-40 | 100 | 80 | 20 | 8 % |
+| spec | logic | tt | 58 | 187 | 30 | 3 % |
+| fault logic_band_compare | logic | tt | 47 | 116 | 30 | 3 % |
+| fault lpf_caps_swapped | model | tt | 535 | 1016 | 45 | 20 % |
+| fault outbuf_half_pullup | duty | ff | 174 | 174 | 30 | 10 % |
+| fault outbuf_half_pullup | duty | tt | 162 | 162 | 30 | 9 % |
+| fault outbuf_half_pullup | duty | ss | 146 | 146 | 30 | 8 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 30 | 30 | - | - |
+
+Processor time of the spec runs: 20784 s.
+Processor time of the fault logic_band_compare runs: 116 s.
+Processor time of the fault lpf_caps_swapped runs: 1016 s.
+Processor time of the fault outbuf_half_pullup runs: 481 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 30 s.
+Processor time of every bench run and check: 22428 s.
 
 W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21; the results table's run): 91
 minutes 10 s of wall time, 34,107 s of processor time (user 33,778 s, system 329 s), with one or
