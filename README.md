@@ -176,7 +176,7 @@ transients at once with the die table's figures beside them), those side runs at
 and the model and step benches at niceness 5, so that the loop bench's one long transient keeps
 its core (docs/failures/ci-loops-starved.md: a run with every process at one priority, W15, was
 stopped at 33 minutes on its way to some 66). On a machine of this speed with 2 cores the 22,743 s
-would need some 190 minutes, over CI's 120 (about 13,000 s fits); a run of CI on another machine
+would need some 190 minutes, over CI's 120 (about 13,000 s fits: pending ci_two_cores); a run of CI on another machine
 took 1.25 times this one's wall time. Every bench run of W16 against its limit (`make costs
 RUN=...`; the longest, the step bench at ff, 50 % of its 90 minutes):
 
