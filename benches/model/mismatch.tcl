@@ -96,32 +96,55 @@ proc mismatch::count_devices {cell} {
     return $n
 }
 
-proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
-    set text [deck::slurp $netlist]
-    set bias [mismatch::subckt $text bias]
-    set unit [mismatch::subckt $text dac_unit]
-    set up [mismatch::subckt $text up_src]
+# The pump cells of a netlist's text: a dict {bias CELL unit CELL up CELL} of mismatch::subckt's
+# bodies (.subckt bias, dac_unit and up_src); an error when one is missing.
+proc mismatch::cells {text} {
+    return [dict create bias [mismatch::subckt $text bias] unit [mismatch::subckt $text dac_unit] up [mismatch::subckt $text up_src]]
+}
+
+# One seed's copies of the pump cells (CELLS, mismatch::cells'), each transistor instance given its
+# draw in the order of the draws: the bias's devices, unit 0 .. unit 15's, the up source's, each
+# cell's in the netlist's order. Returns a dict {bias TEXT units {16 TEXTs} up TEXT} of .subckt
+# texts named bias_sSEED, dac_unit_sSEED_uU and up_src_sSEED. Every deck of this file takes its
+# copies from here, so that a seed is the same die in each of them.
+proc mismatch::seed_copies {cells seed sigma} {
+    set bias [dict get $cells bias]
+    set unit [dict get $cells unit]
+    set up [dict get $cells up]
     set need [expr {[mismatch::count_devices $bias] + 16 * [mismatch::count_devices $unit] + [mismatch::count_devices $up]}]
+    set draws [mismatch::normal $seed $need $sigma]
+    lassign [mismatch::copy $bias bias_s$seed $draws] t used
+    set out [dict create bias $t]
+    set draws [lrange $draws $used end]
+    set units {}
+    for {set u 0} {$u < 16} {incr u} {
+        lassign [mismatch::copy $unit dac_unit_s${seed}_u$u $draws] t used
+        lappend units $t
+        set draws [lrange $draws $used end]
+    }
+    dict set out units $units
+    lassign [mismatch::copy $up up_src_s$seed $draws] t used
+    dict set out up $t
+    return $out
+}
+
+proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
+    set cells [mismatch::cells [deck::slurp $netlist]]
     set deck "* mismatch: the pump cells of pfddac, [llength $seeds] seeds, delvtrand sigma $sigma V\n"
     append deck ".include \"$header\"\n.include \"$netlist\"\n"
     append deck "vdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvlo lo 0 0\nvcp cp 0 $vcp\n"
     foreach b {0 1 2 3} { append deck "vic$b icode$b 0 [expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]\n" }
     set probes {}
     foreach s $seeds {
-        set draws [mismatch::normal $s $need $sigma]
-        lassign [mismatch::copy $bias bias_s$s $draws] t used
-        append deck $t
+        set copies [mismatch::seed_copies $cells $s $sigma]
+        append deck [dict get $copies bias]
         append deck "xb$s icode0 icode1 icode2 icode3 vbn$s vbp$s vbd$s vdd 0 bias_s$s\n"
-        set draws [lrange $draws $used end]
         for {set u 0} {$u < 16} {incr u} {
-            lassign [mismatch::copy $unit dac_unit_s${s}_u$u $draws] t used
-            append deck $t
-            set draws [lrange $draws $used end]
+            append deck [lindex [dict get $copies units] $u]
             append deck "xu${s}_$u hi hi hi vbn$s cd${s}_$u vdd 0 dac_unit_s${s}_u$u\nvmd${s}_$u cp cd${s}_$u 0\n"
             lappend probes vmd${s}_$u
         }
-        lassign [mismatch::copy $up up_src_s$s $draws] t used
-        append deck $t
+        append deck [dict get $copies up]
         append deck "xup$s lo vbp$s cu$s vdd 0 up_src_s$s\nvmu$s cp cu$s 0\n"
         lappend probes vmu$s
     }
