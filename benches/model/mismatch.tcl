@@ -272,3 +272,291 @@ proc mismatch::current {log probe} {
     if {abs($b - $a) > $settled * abs($b)} { return -code error "mismatch: $probe has not settled ([format %.4g $a] A, then [format %.4g $b] A)" }
     return $b
 }
+
+# ---------------------------------------------------------------------------------------------
+# The icode law of each seed: mismatch::law (the decks mismatch::law_deck and mismatch::units_deck;
+# their reading mismatch::law_vbn, mismatch::law_read and mismatch::law_settle; the figures
+# mismatch::law_steps, pure and tested).
+#
+# The quantity: the seed's mean unit current, the sum of its sixteen dac_unit currents over 16,
+# at every icode 0..15, cp at VCP: what mismatch::run reads at one code (the spread of it over the
+# seeds is its icp_sigma). Each seed is the same die as in mismatch::run: its bias and its sixteen
+# units are mismatch::seed_copies' copies, the same draws in the same order (the bias's devices
+# first, then the units'). It is measured in two decks, since the bias alone sets vbn and the
+# units turn vbn into their current, with nothing of theirs acting back on the bias at DC (their
+# gates draw no current):
+#  1. mismatch::law_deck: the copies of the bias alone (no units, no up source: only their gate
+#     capacitance would hang on vbn and vbp), the icode bits as PWL sources that step the code 0,
+#     1, .. 15 in one transient from initial conditions (each copy at the nominal bias's operating
+#     point at icode 0, as in mismatch::deck): code 0 held for law_t0, every later code for
+#     law_hold. Each copy's vbn, a port of the cell, is read at the end of each code's hold and a
+#     tenth of law_hold before it. Nothing here reads the bias's inner nodes or counts its devices
+#     beyond the netlist's .subckt (the initial conditions name the inner nodes that
+#     charge::bias_ic read from the netlist).
+#  2. mismatch::units_deck: each seed's sixteen units with their gates on a source that takes the
+#     seed's 32 vbn reads one after the other (a DC sweep of an index, each read held for
+#     law_repeat points, the last of them read: each point starts from the one before, so a held
+#     read gives Newton's iteration more turns; with one point a read, reads of the same vbn
+#     parted by up to 5e-4 of the current at ngspice's default tolerance), cp at VCP; each seed's
+#     units on one 0 V probe, whose current is 16 times the seed's mean unit current.
+# Not the current that the bias sends into its own vbn diode: that needs a probe inside the cell,
+# and the units mirror vbn each with its own offset, so their mean follows the diode's current by
+# a ratio that moves with the current (a degenerated mirror's offset weighs less at a higher
+# current); the units' own deck reads the current the loop sees. Measured (scratch runs at tt,
+# 2026-12-22 06:15 UTC, schematic, cp at 0.35 V): at icode 5 the law's mean unit current of each
+# of the 30 seeds came within 1.2e-5 of mismatch::run's at icode 5 (its own deck, 16 units and
+# the up source on each bias); the model bench checks that agreement at its own icode (within 1 %,
+# the unit spread deck's own settling).
+#
+# Settling (law_settle): a code whose mean unit current moved by more than law_settled of its
+# seed's own mean step, (I(15) - I(0)) / 15, over the last tenth of law_hold has not settled, and
+# fails the bench; so does any value missing from a log. A settling of time constant tau moves
+# over that tenth by what it has left times exp(law_hold / (10 tau)) - 1: with tau up to half a
+# hold (300 ns; the slowest seen, seed 8 at icode 1 at tt, some 90 ns) a move under 0.001 of a
+# step leaves under 0.005 of one. The steps (law_steps):
+# each seed's I(k+1) - I(k) over its own mean step, the least and the largest over the seeds and
+# codes (with the seed and the code), and the count of falling steps (I(k+1) < I(k)).
+#
+# The code changes (law_edge_levels): each change of a bit is a ramp over law_edge with a PWL
+# corner at each of these fractions of the change. After each corner ngspice takes a step of a
+# tenth of the interval to the next and at most doubles it, so the corners bound how far the bits
+# move in one step while the bias's inverters and steering switches turn over. A plain ramp (one
+# corner, 1 ns), or corners a tenth of the change apart between 0.3 and 0.7, stopped the deck on
+# 'Timestep too small' at a node of a copy (vn, db0) in a step that moved a bit by some 40 to
+# 80 mV through the middle of the change, and every smaller step failed after it (scratch decks,
+# tt, 2026-12-22 05:40 to 06:00 UTC, schematic; a deck of one nominal bias from its operating
+# point, a bit ramped over 100 ns, passed with a largest step of 8 ns, 56 mV a step, and stopped
+# with 12 ns). The levels below, a twentieth of the change apart through its middle, ran at tt, ss
+# and ff with every seed, and at every corner with each of the 30 seeds alone. They cost some 37
+# time points a change, most of the deck's.
+
+namespace eval mismatch {
+    # code 0's hold, from the nominal bias's point: mismatch::run's own settling (tset)
+    variable law_t0 2e-6
+    # every later code's hold: a step of the code from a settled point (without the units' gates,
+    # vbn carries its 400 fF alone). At tt every seed's vbn moved by under 1.5 uV over the last
+    # tenth of a 0.6 us hold; over that of a 0.2 us hold by up to 180 uV, some 0.008 of a step
+    variable law_hold 0.6e-6
+    # the largest time step: Gear's steps across a settled hold
+    variable law_tmax 100e-9
+    variable law_edge 2e-9
+    variable law_edge_levels {0.3 0.4 0.45 0.5 0.55 0.6 0.7 1}
+    variable law_settled 0.001
+    variable law_repeat 3
+}
+
+# The end of code K's hold in the law deck (s).
+proc mismatch::law_tend {k} {
+    variable law_t0
+    variable law_hold
+    return [expr {$law_t0 + $k * $law_hold}]
+}
+
+# The icode bit B's PWL points in the law deck: 0 at code 0, each change at the end of a code's
+# hold, over law_edge with a corner at each of law_edge_levels.
+proc mismatch::law_bit {b} {
+    variable law_edge
+    variable law_edge_levels
+    set pts [list 0 0]
+    for {set k 1} {$k < 16} {incr k} {
+        set was [expr {(($k - 1) >> $b) & 1}]
+        set is [expr {($k >> $b) & 1}]
+        if {$was == $is} { continue }
+        set t [mismatch::law_tend [expr {$k - 1}]]
+        lappend pts [format %.6e $t] [expr {$was ? "{vdd}" : 0}]
+        foreach f $law_edge_levels {
+            set v [expr {$is ? $f : 1 - $f}]
+            lappend pts [format %.6e [expr {$t + $f * $law_edge}]] [expr {$v == 0 ? 0 : $v == 1 ? "{vdd}" : "{[format %.4g $v]*vdd}"}]
+        }
+    }
+    return $pts
+}
+
+# The law's bias deck (1, above): the seeds' copies of the bias, the codes 0..15 in one transient.
+# BIAS_OP: terms v(vbn)=, v(vbp)=, v(vbd)=, v(xbias.NODE)= of the nominal bias at icode 0
+# (charge::bias_ic's), each copy's start.
+proc mismatch::law_deck {header netlist seeds sigma {bias_op {}}} {
+    variable law_hold
+    variable law_tmax
+    variable law_edge
+    set cells [mismatch::cells [deck::slurp $netlist]]
+    set deck "* mismatch law: the bias of [llength $seeds] seeds at every icode, delvtrand sigma $sigma V\n"
+    append deck ".include \"$header\"\n.include \"$netlist\"\nvdd vdd 0 {vdd}\n"
+    foreach b {0 1 2 3} { append deck "vic$b icode$b 0 pwl([join [mismatch::law_bit $b]])\n" }
+    foreach s $seeds {
+        append deck [dict get [mismatch::seed_copies $cells $s $sigma] bias]
+        append deck "xb$s icode0 icode1 icode2 icode3 vbn$s vbp$s vbd$s vdd 0 bias_s$s\n"
+    }
+    set ic [list "v(vdd)={vdd}"]
+    foreach s $seeds {
+        foreach term $bias_op {
+            if {![regexp {^v\((vbn|vbp|vbd|xbias\.(\S+))\)=(\S+)$} $term -> node inner v]} { return -code error "mismatch: a bias term '$term' not understood" }
+            lappend ic "v([expr {$inner ne "" ? "xb$s.$inner" : "$node$s"}])=$v"
+        }
+    }
+    foreach b {0 1 2 3} { lappend ic "v(icode$b)=0" }
+    append deck ".ic [join $ic]\n"
+    foreach s $seeds {
+        for {set k 0} {$k < 16} {incr k} {
+            set te [mismatch::law_tend $k]
+            append deck ".meas tran la_${s}_$k find v(vbn$s) at=[format %.6e [expr {$te - 0.1 * $law_hold}]]\n"
+            append deck ".meas tran lb_${s}_$k find v(vbn$s) at=[format %.6e $te]\n"
+        }
+    }
+    # Gear's integration, as mismatch::deck (its reasons: each copy starts from the nominal bias's
+    # point); the run ends one edge after the last read
+    append deck ".options method=gear klu\n.tran 1n [format %.6e [expr {[mismatch::law_tend 15] + $law_edge}]] 0 [format %.4g $law_tmax] uic\n"
+    append deck ".control\nrun\necho mismatch law: analysis done\nquit\n.endc\n.end\n"
+    return $deck
+}
+
+# Each seed's vbn reads from the law deck's log: a dict seed -> {a0 b0 a1 b1 .. a15 b15} (V); an
+# error when one is missing or not a number.
+proc mismatch::law_vbn {log seeds} {
+    set out [dict create]
+    foreach s $seeds {
+        set vs {}
+        for {set k 0} {$k < 16} {incr k} {
+            foreach w {a b} {
+                if {[catch {deck::measured $log l${w}_${s}_$k} v]} { return -code error "mismatch law: no vbn for seed $s at icode $k in the log" }
+                lappend vs $v
+            }
+        }
+        dict set out $s $vs
+    }
+    return $out
+}
+
+# The law's units deck (2, above): each seed's sixteen units (mismatch::seed_copies, the same
+# draws as mismatch::run's) with their gates on a source that takes the seed's 32 vbn values
+# (VBNS, law_vbn's dict) at the points 0 .. 31 of a DC sweep of the index sel; their cp pins on
+# one 0 V probe (vml SEED) from cp at VCP, read at every point.
+proc mismatch::units_deck {header netlist seeds sigma vcp vbns} {
+    variable law_repeat
+    set cells [mismatch::cells [deck::slurp $netlist]]
+    set deck "* mismatch law: the sixteen units of [llength $seeds] seeds at each seed's vbn of every icode, delvtrand sigma $sigma V\n"
+    append deck ".include \"$header\"\n.include \"$netlist\"\nvdd vdd 0 {vdd}\nvhi hi 0 {vdd}\nvcp cp 0 $vcp\nvsel sel 0 0\n"
+    foreach s $seeds {
+        if {![dict exists $vbns $s] || [llength [dict get $vbns $s]] != 32} { return -code error "mismatch law: seed $s has no 32 vbn values" }
+        set pts {}
+        set i 0
+        foreach v [dict get $vbns $s] {
+            if {![string is double -strict $v]} { return -code error "mismatch law: seed $s has a vbn '$v'" }
+            for {set r 0} {$r < $law_repeat} {incr r} { lappend pts $i $v; incr i }
+        }
+        set units [dict get [mismatch::seed_copies $cells $s $sigma] units]
+        for {set u 0} {$u < 16} {incr u} {
+            append deck [lindex $units $u]
+            append deck "xu${s}_$u hi hi hi g$s cl$s vdd 0 dac_unit_s${s}_u$u\n"
+        }
+        append deck "bg$s g$s 0 v = pwl(v(sel), [join $pts {, }])\nvml$s cp cl$s 0\n"
+    }
+    foreach s $seeds {
+        for {set i 0} {$i < 32} {incr i} { append deck ".meas dc lu_${s}_$i find i(vml$s) at=[expr {($i + 1) * $law_repeat - 1}]\n" }
+    }
+    # gmin stepping without the first Newton step for the first point (pump_codes' first method:
+    # an idle switch of a unit can meet a singular matrix from 0 V), each later point from the last
+    append deck ".options noopiter klu\n.dc vsel 0 [expr {32 * $law_repeat - 1}] 1\n.control\nrun\necho mismatch law units: analysis done\nquit\n.endc\n.end\n"
+    return $deck
+}
+
+# Each seed's mean unit current at both reads of every code from the units deck's log: a dict
+# seed -> {a {16 currents} b {16 currents}} (A, the probe's current over 16); an error when one is
+# missing, not a number or not positive.
+proc mismatch::law_read {log seeds} {
+    set out [dict create]
+    foreach s $seeds {
+        set a {}; set b {}
+        for {set k 0} {$k < 16} {incr k} {
+            foreach w {a b} i [list [expr {2 * $k}] [expr {2 * $k + 1}]] {
+                if {[catch {deck::measured $log lu_${s}_$i} x] || $x <= 0} { return -code error "mismatch law: no unit current for seed $s at icode $k in the log" }
+                lappend $w [expr {$x / 16.0}]
+            }
+        }
+        dict set out $s [dict create a $a b $b]
+    }
+    return $out
+}
+
+# The laws from law_read's reads: a dict seed -> {16 currents} (the reads at the end of each
+# hold), and the largest move over a hold's last tenth in the seed's own mean step; an error
+# naming the seed and the code when that move exceeds TOL (law_settled unless given).
+proc mismatch::law_settle {reads {tol ""}} {
+    if {$tol eq ""} { variable law_settled; set tol $law_settled }
+    set laws [dict create]
+    set worst 0.0
+    dict for {s r} $reads {
+        set a [dict get $r a]
+        set b [dict get $r b]
+        if {[llength $a] != 16 || [llength $b] != 16} { return -code error "mismatch law: seed $s has [llength $b] codes, not 16" }
+        set lsb [expr {([lindex $b 15] - [lindex $b 0]) / 15.0}]
+        if {!($lsb > 0)} { return -code error "mismatch law: seed $s does not rise from icode 0 to 15" }
+        for {set k 0} {$k < 16} {incr k} {
+            set move [expr {abs([lindex $b $k] - [lindex $a $k]) / $lsb}]
+            if {$move > $tol} { return -code error "mismatch law: seed $s at icode $k has not settled (moved [format %.3f $move] of its mean step over the last tenth of its hold)" }
+            if {$move > $worst} { set worst $move }
+        }
+        dict set laws $s $b
+    }
+    return [list $laws $worst]
+}
+
+# The law's figures from LAWS, a dict seed -> the seed's mean unit current at icode 0..15 (16
+# positive numbers): each step I(k+1) - I(k) over the seed's own mean step (I(15) - I(0)) / 15.
+# Returns a dict: least {lsb SEED CODE} and largest {lsb SEED CODE} (CODE the step's lower code,
+# the first in seed then code order on a tie), falling (the steps with I(k+1) < I(k)), steps (15
+# a seed) and seeds. An error when a seed has not 16 values, a value is not a positive number, a
+# seed's law does not rise from 0 to 15, or there are no seeds.
+proc mismatch::law_steps {laws} {
+    if {[dict size $laws] < 1} { return -code error "mismatch::law_steps: no seeds" }
+    set least {}; set largest {}
+    set falling 0
+    dict for {s iv} $laws {
+        if {[llength $iv] != 16} { return -code error "mismatch::law_steps: seed $s has [llength $iv] codes, not 16" }
+        foreach x $iv {
+            if {![string is double -strict $x] || !($x > 0)} { return -code error "mismatch::law_steps: seed $s has a current '$x' that is not a positive number" }
+        }
+        set lsb [expr {([lindex $iv 15] - [lindex $iv 0]) / 15.0}]
+        if {!($lsb > 0)} { return -code error "mismatch::law_steps: seed $s does not rise from icode 0 to 15" }
+        for {set k 0} {$k < 15} {incr k} {
+            set st [expr {[lindex $iv [expr {$k + 1}]] - [lindex $iv $k]}]
+            if {$st < 0} { incr falling }
+            set r [expr {$st / $lsb}]
+            if {$least eq {} || $r < [lindex $least 0]} { set least [list $r $s $k] }
+            if {$largest eq {} || $r > [lindex $largest 0]} { set largest [list $r $s $k] }
+        }
+    }
+    return [dict create least $least largest $largest falling $falling steps [expr {15 * [dict size $laws]}] seeds [dict size $laws]]
+}
+
+# mismatch::law header netlist dir ?-seeds {1 .. 30}? ?-sigma 0.015? ?-vcp 0.35? ?-bias_op TERMS?
+# runs both decks in DIR (law.sp, law_units.sp) and returns law_steps' dict with laws (seed ->
+# 16 currents), settle (the largest move over a hold's last tenth, in mean steps) and cpu_s (both
+# decks'). TERMS: the nominal bias's operating point at icode 0 (charge::bias_ic's). Fails when
+# ngspice fails, a value is missing or a code has not settled.
+proc mismatch::law {header netlist dir args} {
+    set seeds {}
+    for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
+    set o [dict create -seeds $seeds -sigma 0.015 -vcp 0.35 -bias_op {}]
+    foreach {key value} $args {
+        if {![dict exists $o $key]} { return -code error "mismatch::law: unknown option $key" }
+        dict set o $key $value
+    }
+    set seeds [dict get $o -seeds]
+    set sigma [dict get $o -sigma]
+    file mkdir $dir
+    deck::spit [file join $dir law.sp] [mismatch::law_deck $header $netlist $seeds $sigma [dict get $o -bias_op]]
+    set log [deck::ngspice $dir law.sp]
+    if {[string first "mismatch law: analysis done" $log] < 0} { return -code error "mismatch law: the bias deck did not reach its end" }
+    set cpu [deck::cpu_seconds law.sp]
+    deck::spit [file join $dir law_units.sp] [mismatch::units_deck $header $netlist $seeds $sigma [dict get $o -vcp] [mismatch::law_vbn $log $seeds]]
+    set ulog [deck::ngspice $dir law_units.sp]
+    if {[string first "mismatch law units: analysis done" $ulog] < 0} { return -code error "mismatch law: the units deck did not reach its end" }
+    set cpu [expr {$cpu + [deck::cpu_seconds law_units.sp]}]
+    lassign [mismatch::law_settle [mismatch::law_read $ulog $seeds]] laws worst
+    set r [mismatch::law_steps $laws]
+    dict set r laws $laws
+    dict set r settle $worst
+    dict set r cpu_s $cpu
+    return $r
+}
