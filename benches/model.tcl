@@ -32,6 +32,13 @@
 #     15 mV sigma normal law; the units' currents of each seed relative to their mean go to the
 #     model's fractional spur (bench model, at the charge deck's icode); in `step` the same
 #     deck at channel 16+1/64's icode gives the die table its currents and bias operating points.
+#  5a. `model`: each seed's icode law (benches/model/mismatch.tcl mismatch::law): the same 30 dies,
+#     each seed's mean unit current at every icode 0..15 (the biases stepped through the codes in
+#     one transient, then each seed's units at its vbn of every code in one DC sweep); printed as
+#     a '#' line (the least and the largest step over the seeds and codes, in the seed's own mean
+#     step (I15 - I0) / 15, with their seed and codes, and the steps that fall) and put in the
+#     parameters' notes ("icode_law"), no figure. At the unit spread's icode it must be that
+#     deck's seeds' mean unit current within 1 % (the same dies), or the bench fails.
 #  5b. `model`: the nominal die alone (benches/model/die.tcl, seed 0: no offsets, a wide
 #     bisection read to 10 ps): its decision point less its lock point is the parameters'
 #     bb_offset_s (nominal_die_cpu_s its processor time). `step`: the die table (below).
@@ -253,6 +260,13 @@ proc picked_bands {fmids} {
 }
 
 proc jnum {x} { return [format %.10g $x] }
+# The parameters' note on the icode law (mismatch::law's dict): the least and the largest step in
+# LSB with their seed and lower icode, the falling steps, the steps and seeds counted.
+proc law_json {law} {
+    lassign [dict get $law least] lx ls lk
+    lassign [dict get $law largest] gx gs gk
+    return "\{\"least_step_lsb\": [jnum $lx], \"least_seed\": $ls, \"least_icode\": $lk, \"largest_step_lsb\": [jnum $gx], \"largest_seed\": $gs, \"largest_icode\": $gk, \"falling_steps\": [dict get $law falling], \"steps\": [dict get $law steps], \"seeds\": [dict get $law seeds]\}"
+}
 proc jlist {xs} { return "\[[join [lmap x $xs {jnum $x}] {, }]\]" }
 proc jstr {s} { return "\"[string map {\" \\\" \\ \\\\ \n { }} $s]\"" }
 
@@ -399,6 +413,34 @@ if {[catch {
     puts "iup_sigma_pct = [format %.3f [expr {100 * [dict get $mm iup_sigma]}]]"
     puts "icp_sigma_pct = [format %.3f [expr {100 * [dict get $mm icp_sigma]}]]"
 
+    # 5a (bench model). Each seed's icode law (benches/model/mismatch.tcl mismatch::law: the same
+    # 30 dies, each seed's bias stepped through the codes 0..15 in one transient, then its units
+    # at its vbn of every code): the least and the largest step over the seeds and codes in the
+    # seed's own mean step, and the steps that fall. A comment line and the parameters' notes,
+    # no figure. The law at this bench's icode must be the unit spread deck's seeds' mean unit
+    # current (the same dies in two decks) within 1 %, that deck's own settling.
+    set law {}
+    if {$mode eq "model"} {
+        set ldir [file join $dir law]
+        file mkdir $ldir
+        set lbop [charge::bias_ic $header $netlist $ldir 0]
+        set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
+        set law [mismatch::law $header $netlist $ldir -vcp $vc_mid -bias_op $lbop]
+        set cpu [expr {$cpu + [dict get $law cpu_s]}]
+        set agree 0.0
+        dict for {s c} [dict get $mm currents] {
+            if {![dict exists $law laws $s]} { error "the icode law has no seed $s of the unit spread deck" }
+            set m [expr {[tcl::mathop::+ {*}[dict get $c units]] / 16.0}]
+            set d [expr {[lindex [dict get $law laws $s] $icode_m] / $m - 1}]
+            if {abs($d) > abs($agree)} { set agree $d }
+        }
+        if {abs($agree) > 0.01} { error "the icode law at icode $icode_m parts from the unit spread deck's mean unit current by [format %+.2f [expr {100 * $agree}]] % on a seed: not the same dies" }
+        lassign [dict get $law least] lx ls lk
+        lassign [dict get $law largest] gx gs gk
+        puts "# icode law over the [dict get $law seeds] seeds: least step [format %+.2f $lx] LSB (seed $ls, icode $lk to [expr {$lk + 1}]), [dict get $law falling] of [dict get $law steps] steps falling; largest step [format %.2f $gx] LSB (seed $gs, icode $gk to [expr {$gk + 1}])"
+        puts "# icode law: each seed's mean unit current at icode 0..15 (cp at mid-window), its steps over its own mean step (I15 - I0) / 15; settled within [format %.5f [dict get $law settle]] of a step, at icode $icode_m within [format %.4f [expr {100 * abs($agree)}]] % of the unit spread deck's ([format %.1f [dict get $law cpu_s]] s: the biases' transient [format %.1f [deck::cpu_seconds law.sp]] s, the units' sweep [format %.1f [deck::cpu_seconds law_units.sp]] s)"
+    }
+
     # decks at once: MODEL_DIE_JOBS (3 unless set; one ngspice thread each)
     set djobs [expr {[info exists env(MODEL_DIE_JOBS)] && $env(MODEL_DIE_JOBS) ne "" ? $env(MODEL_DIE_JOBS) : 3}]
     if {![string is integer -strict $djobs] || $djobs < 1 || $djobs > 8} { error "MODEL_DIE_JOBS must be a whole number from 1 to 8, not '$djobs'" }
@@ -529,7 +571,7 @@ if {[catch {
     append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
     if {$mode eq "step" && [llength $die_rows] > 1} { append j " \"die\": [die::json $die_rows [dict get $ch gain]],\n" }
     append j " \"fref_hz\": 250000000.0,\n"
-    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac][expr {$mode eq "step" ? ", [die::notes_json $die_failed $seeds]" : ""}]\}\n\}\n"
+    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac][expr {$mode eq "step" ? ", [die::notes_json $die_failed $seeds]" : ""}][expr {$law ne {} ? ", \"icode_law\": [law_json $law]" : ""}]\}\n\}\n"
     set params [file join $dir model_params.json]
     deck::spit $params $j
 

@@ -318,6 +318,24 @@ def test_make_params_writes_a_file_that_passes(tmp_path):
     assert {k: v for k, v in d.items() if k != "generated"} == {k: v for k, v in committed("ss").items() if k != "generated"}
 
 
+# the model bench's notes on the icode law (benches/model.tcl law_json): a note the checks and the
+# readers leave alone
+ICODE_LAW = {"least_step_lsb": -0.5449, "least_seed": 8, "least_icode": 7, "largest_step_lsb": 2.195,
+             "largest_seed": 29, "largest_icode": 1, "falling_steps": 3, "steps": 450, "seeds": 30}
+
+
+def test_an_extra_note_passes_and_is_copied(tmp_path):
+    d = committed("tt")
+    d["notes"]["icode_law"] = dict(ICODE_LAW)
+    assert mp.departures(d, "tt") == []
+    path = tmp_path / "p.json"
+    path.write_text(json.dumps(d))
+    assert pll.Params.from_json(path).notes["icode_law"] == ICODE_LAW
+    done, out = make(tmp_path, run_folder(tmp_path, "tt", lambda x: x["notes"].update(icode_law=dict(ICODE_LAW))), "tt")
+    assert done.returncode == 0, done.stderr
+    assert json.loads(out.read_text())["notes"]["icode_law"] == ICODE_LAW
+
+
 def test_make_params_refuses_a_run_that_parts(tmp_path):
     done, out = make(tmp_path, run_folder(tmp_path, "tt", lambda d: d.update(c1_f=400e-12)), "tt")
     assert done.returncode != 0
