@@ -10,9 +10,10 @@
 # delvtrand; nothing else changes. One transient from initial conditions settles every copy at
 # once (no operating point: see mismatch::deck).
 #
-# Draws (mismatch::normal): Tcl's own generator, srand(seed) once a seed, Box-Muller pairs, in
-# the order bias devices, unit 0 .. unit 15 devices, up_src devices, each cell's devices in the
-# netlist's order. The same seed gives the same draws on every machine.
+# Draws (mismatch::normal, through mismatch::seed_copies): Tcl's own generator, srand(seed) once a
+# seed, Box-Muller pairs, in the order bias devices, unit 0 .. unit 15 devices, up_src devices,
+# each cell's devices in the netlist's order. The same seed gives the same draws on every machine,
+# and the same die in every deck of this file.
 #
 # Results (mismatch::spread, pure Tcl, tested): from the currents of each seed (sixteen units and
 # the up source) the units over their seed's mean (units_rel, one list of 16 a seed), the pooled
@@ -26,6 +27,9 @@
 # for an Xbias: the start of that seed's die deck, benches/model/die.tcl); raises an error when
 # ngspice fails or a current or node is missing. TERMS (charge::bias_ic's) start each copy's bias
 # at the nominal operating point.
+#
+# mismatch::law (below): each seed's icode law, its mean unit current at every icode 0..15 (the
+# same dies), and the least and largest step over the seeds and codes.
 
 namespace eval mismatch {
     # the settling time of the deck's transient (s): the bias's slowest node is 400 fF on vbn at
@@ -128,6 +132,17 @@ proc mismatch::seed_copies {cells seed sigma} {
     return $out
 }
 
+# The initial conditions of seed S's bias copy (instance xbS, outputs vbnS, vbpS, vbdS) from the
+# terms BIAS_OP of an Xbias (v(vbn)=V, v(vbp)=V, v(vbd)=V, v(xbias.NODE)=V): a list of .ic terms.
+proc mismatch::copy_ic {s bias_op} {
+    set ic {}
+    foreach term $bias_op {
+        if {![regexp {^v\((vbn|vbp|vbd|xbias\.(\S+))\)=(\S+)$} $term -> node inner v]} { return -code error "mismatch: a bias term '$term' not understood" }
+        lappend ic "v([expr {$inner ne "" ? "xb$s.$inner" : "$node$s"}])=$v"
+    }
+    return $ic
+}
+
 proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
     set cells [mismatch::cells [deck::slurp $netlist]]
     set deck "* mismatch: the pump cells of pfddac, [llength $seeds] seeds, delvtrand sigma $sigma V\n"
@@ -158,11 +173,7 @@ proc mismatch::deck {header netlist seeds sigma icode vcp {bias_op {}}} {
     set ic [list "v(vdd)={vdd}" "v(hi)={vdd}" "v(cp)=$vcp"]
     foreach s $seeds {
         for {set u 0} {$u < 16} {incr u} { lappend ic "v(xu${s}_$u.kb)=0" }
-        foreach term $bias_op {
-            if {![regexp {^v\((vbn|vbp|vbd|xbias\.(\S+))\)=(\S+)$} $term -> node inner v]} { return -code error "mismatch: a bias term '$term' not understood" }
-            set to [expr {$inner ne "" ? "xb$s.$inner" : "$node$s"}]
-            lappend ic "v($to)=$v"
-        }
+        lappend ic {*}[mismatch::copy_ic $s $bias_op]
     }
     foreach b {0 1 2 3} { lappend ic "v(icode$b)=[expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]" }
     append deck ".ic [join $ic]\n"
@@ -388,12 +399,7 @@ proc mismatch::law_deck {header netlist seeds sigma {bias_op {}}} {
         append deck "xb$s icode0 icode1 icode2 icode3 vbn$s vbp$s vbd$s vdd 0 bias_s$s\n"
     }
     set ic [list "v(vdd)={vdd}"]
-    foreach s $seeds {
-        foreach term $bias_op {
-            if {![regexp {^v\((vbn|vbp|vbd|xbias\.(\S+))\)=(\S+)$} $term -> node inner v]} { return -code error "mismatch: a bias term '$term' not understood" }
-            lappend ic "v([expr {$inner ne "" ? "xb$s.$inner" : "$node$s"}])=$v"
-        }
-    }
+    foreach s $seeds { lappend ic {*}[mismatch::copy_ic $s $bias_op] }
     foreach b {0 1 2 3} { lappend ic "v(icode$b)=0" }
     append deck ".ic [join $ic]\n"
     foreach s $seeds {
