@@ -300,10 +300,10 @@ proc mismatch::current {log probe} {
 #     capacitance would hang on vbn and vbp), the icode bits as PWL sources that step the code 0,
 #     1, .. 15 in one transient from initial conditions (each copy at the nominal bias's operating
 #     point at icode 0, as in mismatch::deck): code 0 held for law_t0, every later code for
-#     law_hold. Each copy's vbn, a port of the cell, is read at the end of each code's hold and a
-#     tenth of law_hold before it. Nothing here reads the bias's inner nodes or counts its devices
-#     beyond the netlist's .subckt (the initial conditions name the inner nodes that
-#     charge::bias_ic read from the netlist).
+#     law_hold or longer (law_tend). Each copy's vbn, a port of the cell, is read at the end of
+#     each code's hold and a tenth of law_hold before it. Nothing here reads the bias's inner
+#     nodes or counts its devices beyond the netlist's .subckt (the initial conditions name the
+#     inner nodes that charge::bias_ic read from the netlist).
 #  2. mismatch::units_deck: each seed's sixteen units with their gates on a source that takes the
 #     seed's 32 vbn reads one after the other (a DC sweep of an index, each read held for
 #     law_repeat points, the last of them read: each point starts from the one before, so a held
@@ -345,9 +345,15 @@ namespace eval mismatch {
     # code 0's hold, from the nominal bias's point: mismatch::run's own settling (tset)
     variable law_t0 2e-6
     # every later code's hold: a step of the code from a settled point (without the units' gates,
-    # vbn carries its 400 fF alone). At tt every seed's vbn moved by under 1.5 uV over the last
-    # tenth of a 0.6 us hold; over that of a 0.2 us hold by up to 180 uV, some 0.008 of a step
+    # vbn carries its 400 fF alone, and settles as the diode's current: slowest at the low codes).
+    # A code's hold is the larger of law_hold and law_hold_q / (icode + 1): 1.8 us at icode 1,
+    # 1.2, 0.9 and 0.72 us at 2, 3 and 4. With 0.6 us at every code the model bench's run at ss
+    # (2026-12-22 06:31 UTC) settled within 0.00087 of a step, seed 8 at icode 1 (vbn moving
+    # 24 uV over the hold's last 60 ns), and every seed moved most at icode 1 (some 10 uV), less
+    # at 2, 3 and 4, under 1 uV from 5 on; at tt a 0.2 us hold left moves of up to 180 uV (0.008
+    # of a step) and 0.6 us under 1.5 uV
     variable law_hold 0.6e-6
+    variable law_hold_q 3.6e-6
     # the largest time step: Gear's steps across a settled hold
     variable law_tmax 100e-9
     variable law_edge 2e-9
@@ -356,11 +362,15 @@ namespace eval mismatch {
     variable law_repeat 3
 }
 
-# The end of code K's hold in the law deck (s).
+# The end of code K's hold in the law deck (s): code 0's law_t0, then each code j's hold, the
+# larger of law_hold and law_hold_q / (j + 1).
 proc mismatch::law_tend {k} {
     variable law_t0
     variable law_hold
-    return [expr {$law_t0 + $k * $law_hold}]
+    variable law_hold_q
+    set t $law_t0
+    for {set j 1} {$j <= $k} {incr j} { set t [expr {$t + max($law_hold, $law_hold_q / ($j + 1.0))}] }
+    return $t
 }
 
 # The icode bit B's PWL points in the law deck: 0 at code 0, each change at the end of a code's
