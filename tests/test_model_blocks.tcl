@@ -253,7 +253,7 @@ proc pwl_at {pts t} {
     return $v0
 }
 
-test law-decks "the law's decks for two seeds: each seed's bias and units as mismatch::deck draws them, the codes at the ends of the holds" -body {
+test law-decks "the law's decks for two seeds: each seed's bias and units as mismatch::deck draws them, every code held and read, one bit changing at a time" -body {
     set dir [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] test-law-[pid]]
     file mkdir $dir
     set cells [law_cells $dir]
@@ -270,23 +270,47 @@ test law-decks "the law's decks for two seeds: each seed's bias and units as mis
     # the two seeds draw differently; the law deck holds no unit and no up source, the units deck no bias
     lappend same [expr {[block $law bias_s3] ne [string map {bias_s11 bias_s3} [block $law bias_s11]]}]
     lappend same [regexp -all {dac_unit|up_src} $law] [regexp -all {\.subckt bias|up_src} $units]
-    # the code at the end of every hold, and the first values of the bits: code 0
+    # the code at both reads of every code's hold, in the order of law_order; how many bits change
+    # from one hold to the next
     set codes {}
-    for {set k 0} {$k < 16} {incr k} {
-        set t [mismatch::law_tend $k]
-        set c 0
-        foreach b {0 1 2 3} {
-            regexp -line "^vic$b icode$b 0 pwl\\((.*)\\)$" $law -> pts
-            set x [pwl_at $pts [expr {$t - 0.1 * $mismatch::law_hold}]]
-            if {abs($x - round($x)) > 1e-9} { set c "bit $b at $x" ; break }
-            incr c [expr {round($x) << $b}]
+    set moved {}
+    set was [lindex $mismatch::law_order 0]
+    foreach k $mismatch::law_order {
+        set te [mismatch::law_tend [lsearch -exact $mismatch::law_order $k]]
+        foreach t [list [expr {$te - 0.1 * $mismatch::law_hold}] $te] {
+            set c 0
+            foreach b {0 1 2 3} {
+                regexp -line "^vic$b icode$b 0 pwl\\((.*)\\)$" $law -> pts
+                set x [pwl_at $pts $t]
+                if {abs($x - round($x)) > 1e-9} { set c "bit $b at $x" ; break }
+                incr c [expr {round($x) << $b}]
+            }
+            lappend codes $c
         }
-        lappend codes $c
+        set x [expr {$was ^ $k}]
+        lappend moved [expr {($x & 1) + (($x >> 1) & 1) + (($x >> 2) & 1) + (($x >> 3) & 1)}]
+        set was $k
     }
-    list $same $codes [regexp -all -line {^\.meas tran l[ab]_(3|11)_\d+ find v\(vbn(3|11)\)} $law] [regexp -all -line {^\.meas dc lu_(3|11)_\d+ find i\(vml(3|11)\)} $units] \
+    set want {}
+    foreach k $mismatch::law_order { lappend want $k $k }
+    list $same [expr {$codes eq $want}] [lsort -unique [lrange $moved 1 end]] [regexp -all -line {^\.meas tran l[ab]_(3|11)_\d+ find v\(vbn(3|11)\)} $law] [regexp -all -line {^\.meas dc lu_(3|11)_\d+ find i\(vml(3|11)\)} $units] \
         [regexp {\.control\nrun\necho mismatch law: analysis done\nquit\n\.endc\n\.end\n$} $law] [regexp {v\(xb11\.vn\)=0\.27} $law] \
         [catch {mismatch::units_deck hdr.spice $cells {3 12} 0.015 0.35 $vb}]
-} -cleanup { file delete -force $dir } -result {{1 1 1 1 1 0 0} {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} 64 64 1 1 1}
+} -cleanup { file delete -force $dir } -result {{1 1 1 1 1 0 0} 1 1 64 64 1 1 1}
+
+test law-order "the law deck refuses an order of the codes that misses one or holds one twice" -body {
+    set dir [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] test-lawo-[pid]]
+    file mkdir $dir
+    set cells [law_cells $dir]
+    set keep $mismatch::law_order
+    set r {}
+    foreach order [list [lrange $keep 0 14] [lreplace $keep 3 3 [lindex $keep 4]]] {
+        set mismatch::law_order $order
+        lappend r [catch {mismatch::law_deck hdr.spice $cells {1} 0.015 {}}]
+    }
+    set mismatch::law_order $keep
+    lappend r [lsort -integer $keep]
+} -cleanup { set mismatch::law_order $keep; file delete -force $dir } -result {1 1 {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}}
 
 test law-units-deck "the units deck holds each read for law_repeat sweep points and reads the last of them" -body {
     set dir [file join [expr {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne "" ? $::env(TMPDIR) : "/tmp"}] test-lawu-[pid]]

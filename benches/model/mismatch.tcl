@@ -298,12 +298,12 @@ proc mismatch::current {log probe} {
 # gates draw no current):
 #  1. mismatch::law_deck: the copies of the bias alone (no units, no up source: only their gate
 #     capacitance would hang on vbn and vbp), the icode bits as PWL sources that step the code 0,
-#     1, .. 15 in one transient from initial conditions (each copy at the nominal bias's operating
-#     point at icode 0, as in mismatch::deck): code 0 held for law_t0, every later code for
-#     law_hold or longer (law_tend). Each copy's vbn, a port of the cell, is read at the end of
-#     each code's hold and a tenth of law_hold before it. Nothing here reads the bias's inner
-#     nodes or counts its devices beyond the netlist's .subckt (the initial conditions name the
-#     inner nodes that charge::bias_ic read from the netlist).
+#     1, 3, 2, .. 8 (law_order) in one transient from initial conditions (each copy at the nominal
+#     bias's operating point at icode 0, as in mismatch::deck): code 0 held for law_t0, every later
+#     code for law_hold or longer (law_tend). Each copy's vbn, a port of the cell, is read at the
+#     end of each code's hold and a tenth of law_hold before it. Nothing here reads the bias's
+#     inner nodes or counts its devices beyond the netlist's .subckt (the initial conditions name
+#     the inner nodes that charge::bias_ic read from the netlist).
 #  2. mismatch::units_deck: each seed's sixteen units with their gates on a source that takes the
 #     seed's 32 vbn reads one after the other (a DC sweep of an index, each read held for
 #     law_repeat points, the last of them read: each point starts from the one before, so a held
@@ -328,21 +328,26 @@ proc mismatch::current {log probe} {
 # each seed's I(k+1) - I(k) over its own mean step, the least and the largest over the seeds and
 # codes (with the seed and the code), and the count of falling steps (I(k+1) < I(k)).
 #
-# The code changes (law_edge_levels): each change of a bit is a ramp over law_edge with a PWL
-# corner at each of these fractions of the change. After each corner ngspice takes a step of a
-# tenth of the interval to the next and at most doubles it, so the corners bound how far the bits
-# move in one step while the bias's inverters and steering switches turn over. A plain ramp (one
-# corner, 1 ns), or corners a tenth of the change apart between 0.3 and 0.7, stopped the deck on
-# 'Timestep too small' at a node of a copy (vn, db0) in a step that moved a bit by some 40 to
-# 80 mV through the middle of the change, and every smaller step failed after it (scratch decks,
-# tt, 2026-12-22 05:40 to 06:00 UTC, schematic; a deck of one nominal bias from its operating
-# point, a bit ramped over 100 ns, passed with a largest step of 8 ns, 56 mV a step, and stopped
-# with 12 ns). The levels below, a twentieth of the change apart through its middle, ran at tt, ss
-# and ff with every seed, and at every corner with each of the 30 seeds alone. They cost some 37
-# time points a change, most of the deck's.
+# The code changes (law_order, law_edge_levels). The deck holds the codes in a Gray code's order,
+# one bit changing from each code to the next, so that one of the bias's inverters turns over at a
+# time; each change of a bit is a ramp over law_edge with a PWL corner at each of law_edge_levels
+# (fractions of the change). After each corner ngspice takes a step of a tenth of the interval to
+# the next and at most doubles it, so the corners bound how far a bit moves in one step while the
+# inverters and steering switches turn over. Scratch decks (2026-12-22 05:40 to 07:20 UTC,
+# schematic) stopped on 'Timestep too small' at a node of a copy (vn, db0, icn0), and every
+# smaller step failed after it: with the codes in their own order 0..15 and a plain ramp (one
+# corner, 1 ns) at tt, or corners a tenth of the change apart between 0.3 and 0.7 at tt, in a step
+# that moved a bit by some 40 to 80 mV through the middle of its change; and with the levels below
+# at ff on the bias of sixteen single branches steered by a tree of pass switches (the cell as
+# the thermometer redrew it), where icode0 fell as icode1 rose (1 to 2; 5 of the 30 seeds alone
+# stopped there). A deck of one nominal bias from its operating point, a bit ramped over 100 ns,
+# passed with a largest step of 8 ns (56 mV a step) and stopped with 12 ns. In the Gray order,
+# with the levels below, every seed alone and the 30 together ran at tt, ss and ff on both cells
+# (the binary-weighted branches and the thermometer). The corners cost some 37 time points a
+# change, most of the deck's.
 
 namespace eval mismatch {
-    # code 0's hold, from the nominal bias's point: mismatch::run's own settling (tset)
+    # the first code's hold, from the nominal bias's point: mismatch::run's own settling (tset)
     variable law_t0 2e-6
     # every later code's hold: a step of the code from a settled point (without the units' gates,
     # vbn carries its 400 fF alone, and settles as the diode's current: slowest at the low codes).
@@ -360,30 +365,36 @@ namespace eval mismatch {
     variable law_edge_levels {0.3 0.4 0.45 0.5 0.55 0.6 0.7 1}
     variable law_settled 0.001
     variable law_repeat 3
+    # the codes in the order the deck holds them: a Gray code, one bit changing at a time (see
+    # above)
+    variable law_order {0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8}
 }
 
-# The end of code K's hold in the law deck (s): code 0's law_t0, then each code j's hold, the
-# larger of law_hold and law_hold_q / (j + 1).
-proc mismatch::law_tend {k} {
+# The end of the hold at place P of law_order in the law deck (s): the first code's law_t0, then
+# each later code's hold, the larger of law_hold and law_hold_q / (icode + 1).
+proc mismatch::law_tend {p} {
     variable law_t0
     variable law_hold
     variable law_hold_q
+    variable law_order
     set t $law_t0
-    for {set j 1} {$j <= $k} {incr j} { set t [expr {$t + max($law_hold, $law_hold_q / ($j + 1.0))}] }
+    for {set j 1} {$j <= $p} {incr j} { set t [expr {$t + max($law_hold, $law_hold_q / ([lindex $law_order $j] + 1.0))}] }
     return $t
 }
 
-# The icode bit B's PWL points in the law deck: 0 at code 0, each change at the end of a code's
-# hold, over law_edge with a corner at each of law_edge_levels.
+# The icode bit B's PWL points in the law deck: the first code's bit at the start, each change at
+# the end of a hold, over law_edge with a corner at each of law_edge_levels.
 proc mismatch::law_bit {b} {
     variable law_edge
     variable law_edge_levels
-    set pts [list 0 0]
-    for {set k 1} {$k < 16} {incr k} {
-        set was [expr {(($k - 1) >> $b) & 1}]
-        set is [expr {($k >> $b) & 1}]
+    variable law_order
+    set first [expr {([lindex $law_order 0] >> $b) & 1}]
+    set pts [list 0 [expr {$first ? "{vdd}" : 0}]]
+    for {set p 1} {$p < 16} {incr p} {
+        set was [expr {([lindex $law_order [expr {$p - 1}]] >> $b) & 1}]
+        set is [expr {([lindex $law_order $p] >> $b) & 1}]
         if {$was == $is} { continue }
-        set t [mismatch::law_tend [expr {$k - 1}]]
+        set t [mismatch::law_tend [expr {$p - 1}]]
         lappend pts [format %.6e $t] [expr {$was ? "{vdd}" : 0}]
         foreach f $law_edge_levels {
             set v [expr {$is ? $f : 1 - $f}]
@@ -398,6 +409,8 @@ proc mismatch::law_bit {b} {
 # (charge::bias_ic's), each copy's start.
 proc mismatch::law_deck {header netlist seeds sigma {bias_op {}}} {
     variable law_hold
+    variable law_order
+    if {[lsort -integer $law_order] ne {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15}} { return -code error "mismatch law: the order of the codes must hold each of 0..15 once" }
     variable law_tmax
     variable law_edge
     set cells [mismatch::cells [deck::slurp $netlist]]
@@ -410,11 +423,11 @@ proc mismatch::law_deck {header netlist seeds sigma {bias_op {}}} {
     }
     set ic [list "v(vdd)={vdd}"]
     foreach s $seeds { lappend ic {*}[mismatch::copy_ic $s $bias_op] }
-    foreach b {0 1 2 3} { lappend ic "v(icode$b)=0" }
+    foreach b {0 1 2 3} { lappend ic "v(icode$b)=[expr {(([lindex $law_order 0] >> $b) & 1) ? {{vdd}} : 0}]" }
     append deck ".ic [join $ic]\n"
     foreach s $seeds {
         for {set k 0} {$k < 16} {incr k} {
-            set te [mismatch::law_tend $k]
+            set te [mismatch::law_tend [lsearch -exact $law_order $k]]
             append deck ".meas tran la_${s}_$k find v(vbn$s) at=[format %.6e [expr {$te - 0.1 * $law_hold}]]\n"
             append deck ".meas tran lb_${s}_$k find v(vbn$s) at=[format %.6e $te]\n"
         }
