@@ -387,6 +387,22 @@ test deck-4 {the sensed pump: the loop's filter start on both sides of a 0 V sou
         [catch {loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9} -pump probe}]
 } -result {1 1 0 1 1}
 
+# phase_steps: the runs side by side share the run folder's one loop.vvp, so runs that need other
+# logic (another band, another channel) fail before anything is compiled or run.
+
+test phasesteps-logic {two runs of other bands, or of other channels, are refused; nothing compiled} -setup {
+    set d [file join $tmp phasesteps]
+    file delete -force $d
+    file mkdir $d
+    set pctx [dict replace $dctx dir $d header [makeFile ".param vdd=0.7\n" ps_header.spice]]
+} -body {
+    set a [catch {loopdeck::phase_steps $pctx [list [list -preset $dp -name a] [list -preset [dict replace $dp band 5] -name b]]} ma]
+    set b [catch {loopdeck::phase_steps $pctx [list [list -preset $dp -name a] [list -preset $dp -frac 16.5 -name b]]} mb]
+    list $a [string match "*different logic (N, F and band 16 8192 4, then 16 8192 5)*loop.vvp" $ma] \
+        $b [string match "*different logic (N, F and band 16 8192 4, then 16 32768 4)*" $mb] [file exists [file join $d loop.vvp]] \
+        [loopdeck::logic_key $pctx $dp]
+} -result {1 1 1 1 0 {16 8192 4}}
+
 # ---------------------------------------------------------------------------------------------
 # The logic's reset (loopdeck::reset_pwl): rst_n high at t = 0, a fall after it, then the release.
 

@@ -983,6 +983,11 @@ proc loopdeck::code_departures {codes} {
     return $said
 }
 
+# What loopdeck::compile's logic depends on, for a context and a preset: {N F band}.
+proc loopdeck::logic_key {ctx p} {
+    return [list [dict get $ctx nint] [dict get $ctx fword] [dict get $p band]]
+}
+
 proc loopdeck::compile {ctx p} {
     set root [dict get $ctx root]
     set vvp [file join [dict get $ctx dir] loop.vvp]
@@ -1386,10 +1391,16 @@ proc loopdeck::phase_step {ctx args} {
 
 # Several phase-step runs at once (loopdeck::run_all): RUNS is a list of option lists, each as
 # phase_step takes them; returns a list of what phase_step returns, in RUNS' order. The decks are
-# independent (each its own name), so they run side by side, one ngspice each.
+# independent (each its own name), so they run side by side, one ngspice each. Every deck of the
+# run folder takes its logic from the one DIR/loop.vvp (loopdeck::compile), so the runs must need
+# the same logic (loopdeck::logic_key: N, F and the band): runs that do not fail before any deck
+# runs and before any given preset is compiled, since each would otherwise run the last compile.
 proc loopdeck::phase_steps {ctx runs} {
     set decks {}
     set prep {}
+    set names {}
+    set setup {}
+    set logic ""
     foreach opts $runs {
         set o [dict create -step 20e-12 -settle 6 -periods 36 -preset "" -frac "" -name phase_step]
         foreach {k v} $opts {
@@ -1405,8 +1416,24 @@ proc loopdeck::phase_steps {ctx runs} {
         set periods [dict get $o -periods]
         if {![string is integer -strict $settle] || $settle < 3} { return -code error "phase_step: -settle must be 3 or more periods" }
         if {![string is integer -strict $periods] || $periods < 2} { return -code error "phase_step: -periods must be 2 or more" }
+        set name [dict get $o -name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} { return -code error "phase_step: -name must be a word, not $name" }
+        if {$name in $names} { return -code error "phase_steps: two runs named $name" }
+        lappend names $name
         set p [dict get $o -preset]
-        if {$p eq ""} { set p [preset $c] } else { compile $c $p }
+        set given [expr {$p ne ""}]
+        if {!$given} { set p [preset $c] }
+        set key [logic_key $c $p]
+        if {$logic eq ""} {
+            set logic $key
+        } elseif {$key ne $logic} {
+            return -code error "phase_steps: the runs need different logic (N, F and band $logic, then $key), and they share [file join [dict get $ctx dir] loop.vvp]"
+        }
+        lappend setup [list $c $p $given $name $step $settle $periods]
+    }
+    foreach s $setup {
+        lassign $s c p given name step settle periods
+        if {$given} { compile $c $p }
         set tref [dict get $c tref]
         # At lock from the first comparison; every edge from the (SETTLE+1)-th counted on is late by STEP.
         set edges [ref_edges $c $p 0.0 [expr {$settle + $periods}]]
@@ -1416,9 +1443,6 @@ proc loopdeck::phase_steps {ctx runs} {
         # The run ends a period after the last reference edge, so that the VCO's edges cover the half
         # period after it.
         set tstop [expr {[lindex $edges end] + $tref}]
-        set name [dict get $o -name]
-        if {![regexp {^[A-Za-z0-9_]+$} $name]} { return -code error "phase_step: -name must be a word, not $name" }
-        if {[lsearch -exact [dict keys $decks] $name] >= 0} { return -code error "phase_steps: two runs named $name" }
         dict set decks $name [deck $c $p $name $tstop -ref_edges $edges]
         lappend prep [list $c $p $name $step $t_step $periods $tstop]
     }
