@@ -98,6 +98,8 @@ foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.
 proc fail {message} {
     puts "model: FAIL: $message"
     puts stderr "model: FAIL: $message"
+    # the side runs still under way (the noise estimate's, the die table's figures) end with it
+    deck::side_end
     exit 1
 }
 
@@ -270,7 +272,7 @@ if {[catch {
     # own, and step 8 waits for it.
     set noise_pipe ""
     if {$corner eq "tt" && $mode eq "model"} {
-        set noise_pipe [open |[list nice -n $::deck::side_nice tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1] r]
+        set noise_pipe [deck::side_open [list nice -n $::deck::side_nice tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1]]
     }
 
     # 1. the window
@@ -492,8 +494,7 @@ if {[catch {
     if {$noise_pipe ne ""} {
         # A failure here leaves jitter_ps unprinted (its rows fail as not measured) and the other
         # rows standing: it is the noise estimate's, not the model's.
-        set nout [read $noise_pipe]
-        set nfail [catch {close $noise_pipe} nerr]
+        lassign [deck::side_close $noise_pipe] nfail nout nerr
         if {$nfail || ![regexp -line {^cpu_s = ([0-9.]+)$} $nout -> ncpu] || ![regexp -line {^# channel \S+: band (\d+), icode (\d+),} $nout -> nband nicode]} {
             set why [lindex [regexp -inline -line {noise_run: FAIL: .*} $nout] 0]
             if {$why eq ""} { set why [lindex [split [string trim "$nout $nerr"] \n] end] }
@@ -538,10 +539,10 @@ if {[catch {
     if {$noise_json ne ""} { lappend args --noise $noise_json }
     if {$mode eq "step"} { lappend args --die-only --die-band $dband }
     # (in `step` the die table's figures run beside the two transients below: they share nothing)
-    set figs [open |[concat [expr {$mode eq "step" ? [list nice -n $::deck::side_nice] : {}}] $args [list 2>@1]] r]
+    set figs [deck::side_open [concat [expr {$mode eq "step" ? [list nice -n $::deck::side_nice] : {}}] $args [list 2>@1]]]
     proc figures_done {figs} {
-        set out [read $figs]
-        if {[catch {close $figs} err]} { error "model/figures.py failed: $out$err" }
+        lassign [deck::side_close $figs] failed out err
+        if {$failed} { error "model/figures.py failed: $out$err" }
         puts -nonewline $out
         if {![regexp -line {^model_cpu_s = (\S+)} $out -> mc]} { error "model/figures.py printed no model_cpu_s" }
         return $mc

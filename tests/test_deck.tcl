@@ -137,4 +137,24 @@ test nice-2 {a niceness out of range fails} -body {
     deck::ngspice_start [temporaryDirectory] x.sp "" 20
 } -returnCodes error -match glob -result {*niceness*}
 
+# deck::side_open, side_close, side_end: a side process and what it started end with a failing
+# bench; one that ended is read and judged.
+proc alive {p} { expr {[file exists /proc/$p] && ![regexp {\) Z } [deck::slurp /proc/$p/stat]]} }
+test side-1 {side_end ends a side process and the processes under it} -body {
+    # a shell that starts two sleeps of its own and prints their pids
+    set ch [deck::side_open [list bash -c {sleep 60 & echo $!; sleep 60 & echo $!; wait} 2>@1]]
+    set kids [list [gets $ch] [gets $ch]]
+    set found [lsort [deck::descendants [pid $ch]]]
+    set before [lmap p [concat [pid $ch] $kids] {alive $p}]
+    deck::side_end
+    after 300
+    list $before [expr {$found eq [lsort $kids]}] [lmap p $kids {alive $p}] [llength $::deck::side]
+} -result {{1 1 1} 1 {0 0} 0}
+test side-2 {side_close reads a side process to its end and judges its exit; side_end leaves nothing then} -body {
+    set ok [deck::side_close [deck::side_open [list sh -c {echo one; echo two} 2>@1]]]
+    set bad [deck::side_close [deck::side_open [list sh -c {echo said; exit 3} 2>@1]]]
+    deck::side_end
+    list [lindex $ok 0] [lindex $ok 1] [lindex $bad 0] [string trim [lindex $bad 1]] [llength $::deck::side]
+} -result [list 0 "one\ntwo\n" 1 said 0]
+
 cleanupTests

@@ -95,6 +95,56 @@ proc deck::ngspice_all {dir decknames} {
     return $logs
 }
 
+# Side processes that a bench starts with `open |` (deck::side_open) and must not outlive it:
+# deck::side_close reads one to its end and closes it (its exit judged by the caller), and
+# deck::side_end ends every one still open, with every process under it (a Tcl or Python run
+# and the ngspice runs that it started), as a failing bench exits.
+set ::deck::side {}
+proc deck::side_open {cmd} {
+    set chan [open |$cmd r]
+    lappend ::deck::side $chan
+    return $chan
+}
+
+# Reads CHAN to its end and closes it: returns {failed output error} (failed 1 on a non-zero exit).
+proc deck::side_close {chan} {
+    set ::deck::side [lsearch -all -inline -not -exact $::deck::side $chan]
+    set out ""
+    catch {set out [read $chan]}
+    set failed [catch {close $chan} err]
+    return [list $failed $out $err]
+}
+
+# The processes under PID (its children, theirs, ...), from /proc.
+proc deck::descendants {pid} {
+    set kids [dict create]
+    foreach stat [glob -nocomplain /proc/\[0-9\]*/stat] {
+        if {[catch {deck::slurp $stat} text]} { continue }
+        # after the command's name in parentheses: the state, then the parent's pid
+        set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+        dict lappend kids [lindex $fields 1] [lindex [file split $stat] 2]
+    }
+    set out {}
+    set todo [list $pid]
+    while {[llength $todo]} {
+        set todo [lassign $todo p]
+        if {[dict exists $kids $p]} {
+            foreach k [dict get $kids $p] { lappend out $k; lappend todo $k }
+        }
+    }
+    return $out
+}
+
+proc deck::side_end {} {
+    foreach chan $::deck::side {
+        if {[catch {pid $chan} pids]} { continue }
+        set all {}
+        foreach p $pids { lappend all $p {*}[deck::descendants $p] }
+        if {[llength $all]} { catch {exec kill {*}$all} }
+    }
+    set ::deck::side {}
+}
+
 # The whole bench's own cost, for CI's account of where its time goes: the processor time of this
 # process and of every child it has waited for (ngspice, Python, Icarus, the flow: the fields
 # utime, stime, cutime and cstime of /proc/self/stat, in clock ticks of 1/100 s), and the wall time
