@@ -40,9 +40,10 @@ proc deck::ngspice {dir deckname {logname ""}} {
 #
 # A bench takes one of signoff's slots, one core; a run that it starts beside its own (the second
 # and later decks of deck::ngspice_all, die::batch's, a process started beside the bench's own
-# work) runs at the niceness deck::side_nice, so that the benches of one process each (the loop,
-# the power) keep their cores while the machine is full and the side runs take what is left. NICE
-# is that niceness, 0 for the bench's own run.
+# work) runs deck::side_nice above the bench's own niceness (`nice -n` adds to it: 15 in the model
+# and step benches, which run at 5), so that the benches of one process each (the loop, the power)
+# keep their cores while the machine is full and the side runs take what is left. NICE is that
+# increment, 0 for the bench's own run.
 set ::deck::side_nice 10
 proc deck::ngspice_start {dir deckname {logname ""} {nice 0}} {
     if {$logname eq ""} { set logname [file rootname $deckname].log }

@@ -753,8 +753,8 @@ proc die::batch {dir names jobs} {
             set queue [lrange $queue 1 end]
             set base [file rootname $name]
             foreach f [list $base.log $base.cpu $base.rc] { file delete -force [file join $dir $f] }
-            # the first deck running at the bench's own priority, the others beside it at
-            # deck::side_nice (benches/lib/deck.tcl)
+            # a deck started while none runs at the bench's own priority, the others beside it
+            # deck::side_nice lower (benches/lib/deck.tcl)
             set run [expr {[llength $running] ? "nice -n $::deck::side_nice ngspice" : "ngspice"}]
             set script "cd '$dir' && TIMEFORMAT='%3U %3S'; { time $run -b '$name' > '$base.log' 2>&1 ; } 2> '$base.cpu'; echo \$? > '$base.rc.tmp'; mv '$base.rc.tmp' '$base.rc'"
             exec bash -c $script &
