@@ -86,7 +86,9 @@ dies (model/figures.py frac_spur, frac_spur_die; model/trim_reach.py), and simul
 runs. A lane repeats simulate's operations in its order, so that with math's exp in place of
 NumPy's it is simulate bit for bit; with NumPy's, whose exp differs from math's in the last bit
 for some 5 % of arguments, its figures differ from simulate's in their last bits
-(tests/test_lockstep.py).
+(tests/test_lockstep.py). That holds for the filter with its third pole (Filter3, whose modal
+form the lockstep takes); without it (r2_ohm = c3_f = 0) Filter.step's formula is not the modal
+form's, and a lane is simulate to rounding only.
 
 Usage: python3 model/pll.py PARAMS.json   prints the loop at the channel 16+1/8 of those parameters.
 """
@@ -964,7 +966,8 @@ class Lockstep:
 
     Only exp differs: NumPy's (Lockstep.exp) against math's in simulate, in the last bit now and
     then, which the loop carries on (tests/test_lockstep.py: with math's exp put in, every lane
-    is simulate bit for bit). dwa: data-weighted averaging in every lane. gain_word: the residue
+    is simulate bit for bit, with the filter's third pole; without it, Filter.step's two-pole
+    formula is not the modal form's operations, and a lane is simulate to rounding). dwa: data-weighted averaging in every lane. gain_word: the residue
     modulators' gain, one for all or one a die, while no trim runs. trim: the D lanes' trim
     (dac_trim.DacTrims(D), or an object with its dither(), update(bb, q, r) on arrays, split_e and
     attribute dies = D), or None. Not here (simulate has them): ref_delay, start, residues,

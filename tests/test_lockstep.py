@@ -127,6 +127,24 @@ def test_held_gain_one_a_die_and_record_from(loop):
         assert np.max(np.abs(got["theta"][:, i] - res["theta"][100:])) < 1e-19
 
 
+def test_two_pole_filter_lane_is_simulate(loop):
+    # without the third pole (r2_ohm = c3_f = 0) the lockstep takes Filter's two modes (Filter.modes:
+    # Qt at rate 0, u at -lambda with 1 / C2 a coulomb), simulate Filter.step's own formula: the
+    # same loop to rounding (a mode's rate, gain or weight wrong by a factor shows in theta at
+    # once); the network differs enough from the three-pole one to be seen
+    p, band, icode = loop
+    q = pll.Params(**{**p.__dict__, "r2_ohm": 0.0, "c3_f": 0.0})
+    d = pll.die_of(q, list(q.units_rel[0]))
+    res = pll.simulate(q, *SPUR, band, icode, 3000, units=d["units_rel"], dwa=True, gain_word=0.98)
+    got = pll.simulate_dies(q, [d], *SPUR, band, icode, 3000, dwa=True, gain_word=0.98)
+    for key in ("t_ref", "q", "bb", "r", "gain"):
+        assert np.array_equal(got[key][:, 0], res[key]), key
+    for key, tol in (("theta", 1e-19), ("te", 1e-19), ("vctrl", 1e-12)):
+        assert np.max(np.abs(got[key][:, 0] - res[key])) < tol, key
+    three = pll.simulate(p, *SPUR, band, icode, 3000, units=d["units_rel"], dwa=True, gain_word=0.98)
+    assert np.max(np.abs(three["vctrl"] - res["vctrl"])) > 1e-6
+
+
 def test_charge_bounds_are_segments():
     # the chain's non-empty intervals are segments' segments, in order, bit for bit, in the three
     # cases and at their boundaries (te_abs = g tv, te_abs = 0)
