@@ -83,7 +83,10 @@ cases' branches), the filter in its modal form (ModeLanes), the trim's D lanes a
 (model/dac_trim.py DacTrims). A pass costs about as much for 30 dies as for one (some 100 us: the
 operations' own cost, not the numbers'), so the lockstep takes the trim's cold starts of many
 dies (model/figures.py frac_spur, frac_spur_die; model/trim_reach.py), and simulate the single
-runs. A lane repeats simulate's operations in its order, so that with math's exp in place of
+runs. (The model's processor time a comparison, 20000 comparisons at 16+1/64 with the tt
+parameters, dynamic matching and the trim, a scratch timing of 2026-12-22 05:44 UTC on the
+shared machine at a load of 6.7: simulate 16.2 us; Lockstep 115.3, 106.6 and 116.6 us for 1, 8
+and 30 dies.) A lane repeats simulate's operations in its order, so that with math's exp in place of
 NumPy's it is simulate bit for bit; with NumPy's, whose exp differs from math's in the last bit
 for some 5 % of arguments, its figures differ from simulate's in their last bits
 (tests/test_lockstep.py). That holds for the filter with its third pole (Filter3, whose modal
