@@ -64,7 +64,7 @@
 # UTC) cpu_s 179.0 and wall_s 91.3 (the build 22.9 s, 13.0 s of wall time; trim_hi 3.6 s,
 # trim_lo 4.4, dp_lo 4.1, dp_hi 5.4), every other figure and line the same but the four result
 # lines' count of cycles, one fewer (tb_logic.sv, lk_prev). Now the longest runs are Icarus's
-# (track_hop, reset_mid, dp_out, cold), and the bench's wall time about the Verilator build's
+# (track_hop, reset_mid, cold, dp_out), and the bench's wall time about the Verilator build's
 # and the Icarus cases' sum over the number at once (--jobs). Signoff's limit for the bench is 30
 # minutes.
 #

@@ -1,6 +1,6 @@
-"""Tests of model/figures.py's sharing of the seeds among processes (seed_map, fig_jobs): the rows
-come back in the seeds' order and equal those of one process; MODEL_FIG_JOBS that is not a whole
-number from 1 to 8 fails."""
+"""Tests of model/figures.py's sharing of the seeds among processes (seed_map, block_map, fig_jobs):
+the rows come back in the seeds' order and equal those of one process, the blocks cut evenly;
+MODEL_FIG_JOBS that is not a whole number from 1 to 8 fails; the pools' processor time counted."""
 
 import os
 import sys
