@@ -243,3 +243,47 @@ development driver's at the table's icode (one unit 7.72, 6.27 and 8.46 %, the u
 5.45 and 8.34 %, the bias's mean 38.5, 24.2 and 49.9 %, tt, ss, ff; ff's table icode is 7 in the
 model bench, 5 in the driver's). The loop bench ran 2902 to 3331 s of wall time a corner in W9
 (1951 to 2244 s in W8), the step bench 2687 to 3042 s.
+
+## The icode law as a thermometer (in the cells)
+
+**Symptom.** With the second resizing the icode law still fell on some dies at the 7 to 8 carry:
+least step over the 30 seeds -0.54 LSB at tt (3 of 450 steps falling), +0.09 at ss, -1.41 at ff
+(6 falling) (the development driver's runs of 2026-12-21 05:27 to 05:49 UTC, above).
+
+**Cause.** A binary code switches groups of 1, 2, 4 and 8 branch instances. At the carry from 7
+to 8, eight instances come in as seven go out, so the step is the difference of fifteen
+independent offsets: about sqrt(15) times one branch's spread, some 0.6 LSB at one sigma at tt.
+Degeneration narrows it but cannot keep its sign on every die.
+
+**Fix.** Sixteen single branches, steered as a thermometer by a tree of 52 pmos pass switches that
+folds the four bits from the top (the bias cell's comment; tests/test_bias_tree.py follows every
+branch's path at every code): each step of icode adds one branch and takes none away. It takes
+44 transistors more than the binary switches (the bias 98 to 142, the pump 259 to 303). A decoder
+of fifteen logic lines would take some 70 more than the tree; it was not taken for its cost in
+the loop's transient (the tt loop deck of the whole run W17 with 112 idle transistors added:
+90.9 s of processor time for its first 20 ns against 71.6 s; development run, 2026-12-22 05:37
+UTC, schematic).
+
+**Runs.** benches/dev/pump_match.tcl CORNER DIR -parts 'window mm law' (ss with 'codes' too) on
+the cells with the tree, 2026-12-22 05:36 to 06:14 UTC, schematic: least step +0.329 LSB at tt,
++0.301 at ss, +0.342 at ff, none of 450 steps falling, each least at seed 29 from icode 14 to
+15. The nominal law (codes deck) within 0.4 % of the binary cells' at every code at ss (6.413
+against 6.436 uA at icode 15) and within 0.1 % at tt (3.802 against 3.805 uA at icode 7). The
+model bench (`signoff sim signoff/deltatile.toml model --corner C`, 2026-12-22 05:35 to 06:09
+UTC, the main checkout with the tree, schematic), one sigma at the charge deck's icode: units
+8.5 / 6.9 / 9.4 %, the up source against sixteen units 5.5 / 4.5 / 5.9 %, the seeds' mean unit
+current 37.7 / 23.7 / 48.9 % at tt / ss / ff (icodes 5, 4, 7; W16: 7.7 / 6.2 / 8.7, 6.7 / 5.2 /
+8.2, 38.2 / 24.1 / 49.6 %). The units and the up source are drawn as before: what moved is the
+draws' (the 44 added transistors move every later draw), and an estimate of one sigma from 30
+seeds has a standard error of about 13 % of itself. frac_spur -55.42 / -48.08 / -45.49 dBc,
+jitter_ps 2.61 at tt, the bandwidth rows 4.43 to 7.12 MHz at tt, 4.23 to 7.85 at ss, 4.31 to
+6.00 at ff.
+
+**The up source at 5 %: attempts.** 1, the first resizing (above: 16.0 to 27.2 %, not taken);
+2, the second resizing with N18 and N19 four instances each (7.0 / 5.5 / 8.3 % at the table's
+icode); 3, N19 as sixteen instances (6.73 / 5.24 / 8.16 % in W14 and W16; 5.5 / 4.5 / 5.9 %
+with the tree's draws). What is left is shared about evenly by N18, N19 and the up source's
+sixteen instances; halving it takes four times the instances of each (about 96 transistors more,
+some a fifth more of the loop's transient by the test above), or cells drawn with m = N for the
+instances that no mismatch deck tells apart. Not met at tt and ff; it stands in pending with
+these figures.
