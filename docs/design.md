@@ -357,12 +357,15 @@ The pump is drawn for matching too (docs/failures/pump-mismatch-spread.md, the s
 A unit's source is four 1-fin instances over one 20 kohm x rfac resistor (some 60 to 100 mV of
 degeneration at icode 7); the up source sixteen 16-fin instances over 1.625 kohm x rfac (about
 98 mV at tt), mirrored from a diode of sixteen 4-fin instances at the same current per fin; the
-bias's beta multiplier four copies of each device; its icode branches copies of
-one degenerated 1-fin pmos, 1, 1, 2, 4 and 8 of them, each steered at its drain into vbn or to
-vss, so that no switch sits on a bias node; and the start-up charges a node of its own from vbd
+bias's beta multiplier four copies of each device; its icode branches sixteen copies of one
+degenerated 1-fin pmos, one always on and fifteen steered at their drains into vbn or to vss as a
+thermometer, by a tree of 52 pass switches that decodes the four bits itself (each step of icode
+adds one branch, so the law rises on every die: least step over the 30 seeds +0.33, +0.30 and
++0.34 LSB at tt, ss and ff, development runs of 2026-12-22, schematic; the binary groups before
+it fell by up to 1.41 LSB at the 7 to 8 carry), and no switch sits on a bias node; and the start-up charges a node of its own from vbd
 and stops injecting once the reference runs (no standing current, none injected under 45 mV of
-offset on the reference's pair). The pump went from 118 to 259 transistors, the loop deck from
-428 to 569. In W12 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
+offset on the reference's pair). The pump went from 118 to 303 transistors (259 before the thermometer), the loop deck from
+428 to 613. In W12 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
 7.7 % at tt, 6.2 % at ss and 8.7 % at ff (22.6 to 30.7 % before), the up source against sixteen
 units 6.7, 5.2 and 8.2 % (47.0 to 70.3 %; 7.0, 5.5 and 8.3 % in W11 with the diode as four 16-fin
 instances), the bias's mean unit current 38.2, 24.1 and 49.6 % (48.7 to 67.4 %). What is left of the bias is its own reference: its current sets every unit's, and
