@@ -225,13 +225,16 @@ class DacTrims(DacTrim):
     (split_e their remainders) and returns the gains that their residue modulators apply next.
 
     The lanes step together, so the comparisons' count k and the cold start's end (done) are one
-    for all of them. The generator's sequence is the same in every lane until a lane stands
-    (frozen by dp_fail, or done below ORD2_N): until then the generator, its words, the phase it
-    has added (and so the accumulator of model/pll.py's lockstep) are single numbers, common to
-    the lanes; from then on arrays, each lane's own. gain_init: one word for every die, or one a
-    die. result: the word at the end of the cold start once done, -1 before."""
+    for all of them. With the module's seed in every lane (seeds None) the generator's sequence is
+    the same in every lane until a lane stands (frozen by dp_fail, or done below ORD2_N): until
+    then the generator, its words, the phase it has added (and so the accumulator of model/pll.py's
+    lockstep) are single numbers, common to the lanes; from then on arrays, each lane's own.
+    seeds: one generator seed a die (nonzero 32-bit words), each lane then the scalar twin whose
+    SEED is its seed, its generator, words and phase arrays from the start (the dither's
+    realisations side by side: model/trim_reach.py --seeds). gain_init: one word for every die, or
+    one a die. result: the word at the end of the cold start once done, -1 before."""
 
-    def __init__(self, dies, params=None, gain_init=None, n_int=16):
+    def __init__(self, dies, params=None, gain_init=None, n_int=16, seeds=None):
         if isinstance(dies, bool) or not isinstance(dies, (int, np.integer)) or dies < 1:
             raise ValueError(f"the twins need a count of one or more dies, not {dies!r}")
         self._module(params, n_int)
@@ -249,6 +252,12 @@ class DacTrims(DacTrim):
         self.result = np.full(n, -1, np.int64)
         self.k, self.done, self.done_at = 0, False, None
         self.x, self.w, self.phi = p["SEED"], [0, 0, 0], 0
+        if seeds is not None:
+            x = np.asarray(seeds)
+            if (x.shape != (n,) or not np.issubdtype(x.dtype, np.integer) or np.any(x <= 0) or np.any(x > M32)):
+                raise ValueError(f"seeds must be one nonzero 32-bit word a die ({n}), not {seeds!r}")
+            zero = np.zeros(n, np.int64)
+            self.x, self.w, self.phi = x.astype(np.int64), [zero, zero, zero], zero
         self.split_e = np.zeros(n)
         self.late = None
         # the lanes that stand (None: none) and those that may update (None: all)

@@ -7,19 +7,29 @@ fref / 64 from the channel with that word held and the dither off (512 compariso
 measured, dynamic matching on, as model/figures.py fixed_spur).
 
   python3 model/trim_reach.py PARAMS.json --channel 16+1/64 --from -300 --to 600 --step 25 \
-      [--units equal|SEED ...] [--jobs 1] [--csv OUT.csv]
+      [--units equal|SEED ...] [--seeds K] [--jobs 1] [--csv OUT.csv]
 
 prints a line per point and the reach window: the widest run of points, containing the one
 nearest 0 ps, at which the word lies within 1 % of exact and the spur at most -35 dBc (and -41).
 The points' cold starts run in lockstep (model/pll.py Lockstep, a point a die), over the trim's
 length (N_COLD + 4 comparisons: 1048579 at the defaults), then a short run for the spurs; --jobs
 cuts the points into that many blocks, one process each (model/figures.py block_map).
+
+A cold start's word is one realisation of the dither: where the gated updates are few (a decision
+point far from L0 + Tv/2) it scatters over the dither's seed by about the 1 % that the logic bench
+asks, and the place in the channel's residue pattern where the cold start begins draws another
+realisation from the same seed (the failure note "The LMS trim in the logic bench", its section on
+dp_lo). --seeds K runs each point under K dither seeds side by side (model/dac_trim.py DacTrims'
+seeds: the module's SEED, then K - 1 more, dither_seeds) and prints, a point, the words' mean,
+spread and worst and how many of the K lie within 1 %; the windows stay those of the module's SEED.
 """
 
 import argparse
 import sys
 from fractions import Fraction
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
@@ -34,15 +44,43 @@ def parse_channel(text):
     return int(n), float(Fraction(f)) if f else 0.0
 
 
-def points(p, n_int, frac, offsets_s, units, params=None, table=None):
+def dither_seeds(k, params=None):
+    """k dither seeds: the module's SEED (rtl/dac_trim.sv's default), then k - 1 drawn from it
+    (NumPy's default_rng seeded with SEED, nonzero 32-bit words, none the SEED again)."""
+    if isinstance(k, bool) or not isinstance(k, int) or k < 1:
+        raise ValueError(f"the count of seeds must be a whole number of 1 or more, not {k!r}")
+    base = (dac_trim.read_parameters() if params is None else params)["SEED"]
+    out, rng = [base], np.random.default_rng(base)
+    while len(out) < k:
+        s = int(rng.integers(1, 1 << 32))
+        if s not in out:
+            out.append(s)
+    return out
+
+
+def seed_summary(rows, err_limit=1.0):
+    """The rows of one point under several seeds: {n, mean, sd (0 for one row), worst (the largest
+    |error|, signed), within (rows within err_limit % of exact and not dp_fail), dp_fail, n_upd
+    (their mean)}."""
+    if not rows:
+        raise ValueError("no rows to sum up")
+    err = np.array([r["err_pct"] for r in rows], float)
+    return {"n": len(rows), "mean": float(err.mean()), "sd": float(err.std(ddof=1)) if len(rows) > 1 else 0.0,
+            "worst": float(err[np.argmax(np.abs(err))]),
+            "within": sum(1 for r in rows if not r["dp_fail"] and abs(r["err_pct"]) <= err_limit),
+            "dp_fail": sum(1 for r in rows if r["dp_fail"]), "n_upd": float(np.mean([r["n_upd"] for r in rows]))}
+
+
+def points(p, n_int, frac, offsets_s, units, params=None, table=None, seeds=None):
     """One cold start for each decision point offsets_s after L0, in lockstep (model/pll.py
-    Lockstep, a die a point): a dict of the figures a point, in their order."""
+    Lockstep, a die a point): a dict of the figures a point, in their order. seeds: one dither
+    seed a point (DacTrims' seeds), or None (the module's SEED everywhere)."""
     table = pll.read_icode_table() if table is None else table
     fc = (n_int + frac) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = table[band]
     dies = [{**pll.die_of(p, units), "bb_offset_s": float(o)} for o in offsets_s]
-    trims = dac_trim.DacTrims(len(dies), params, n_int=n_int)
+    trims = dac_trim.DacTrims(len(dies), params, n_int=n_int, seeds=seeds)
     pll.Lockstep(p, dies, n_int, frac, band, icode, dwa=True, trim=trims).run(trims.length(), record=())
     if not trims.done:
         raise ValueError("the trim's cold start did not end within its length")
@@ -52,7 +90,8 @@ def points(p, n_int, frac, offsets_s, units, params=None, table=None):
     rows = []
     for j, o in enumerate(offsets_s):
         word = int(trims.result[j])
-        rows.append({"offset_ps": o * 1e12, "word": word, "exact": exact, "err_pct": (word / exact - 1) * 100,
+        seed = trims.p["SEED"] if seeds is None else int(seeds[j])
+        rows.append({"offset_ps": o * 1e12, "seed": seed, "word": word, "exact": exact, "err_pct": (word / exact - 1) * 100,
                      "dp_fail": bool(trims.dp_fail[j]), "sat": bool(trims.sat[j]), "n_upd": int(trims.n_upd[j]),
                      "T": int(trims.T[j]), "spur_dbc": pll.spur_dbc(theta[:, j], p.fref_hz, p.fref_hz / 64, fc),
                      "band": band, "icode": icode})
@@ -66,7 +105,7 @@ def point(p, n_int, frac, offset_s, units, params=None, table=None):
 
 def _points(block):
     p, n_int, frac, units, params, table = block[0][:6]
-    return points(p, n_int, frac, [a[6] for a in block], units, params, table)
+    return points(p, n_int, frac, [a[6] for a in block], units, params, table, seeds=[a[7] for a in block])
 
 
 def window(rows, spur_limit, err_limit=1.0, around=0.0):
@@ -112,6 +151,7 @@ def main(argv=None):
     a.add_argument("--step", type=float, default=25.0, help="ps")
     a.add_argument("--points", type=float, nargs="*", default=None, help="ps: these points in place of the range")
     a.add_argument("--units", default="equal", help="'equal', or the index of a row of the parameters' units_rel")
+    a.add_argument("--seeds", type=int, default=1, help="dither seeds a point (the module's SEED first)")
     a.add_argument("--jobs", type=int, default=1)
     a.add_argument("--csv")
     args = a.parse_args(argv)
@@ -127,15 +167,24 @@ def main(argv=None):
         offs = [args.lo + i * args.step for i in range(n + 1)]
     params = dac_trim.read_parameters()
     table = pll.read_icode_table()
-    items = [(p, n_int, frac, units, params, table, o * 1e-12) for o in offs]
-    rows = figures.block_map(_points, items, jobs=args.jobs)
+    seeds = dither_seeds(args.seeds, params)
+    items = [(p, n_int, frac, units, params, table, o * 1e-12, s) for o in offs for s in seeds]
+    every = figures.block_map(_points, items, jobs=args.jobs)
+    rows = [r for r in every if r["seed"] == params["SEED"]]
     tv = 1 / ((n_int + frac) * p.fref_hz)
     print(f"# {p.corner} channel {args.channel} (Tv {tv * 1e12:.1f} ps) units {args.units}: band {rows[0]['band']}, "
           f"icode {rows[0]['icode']}, L0 {p.lock_s * 1e12:.1f} ps, dac_gain {p.dac_gain:.4f}")
-    for r in rows:
+    for r in every:
         flag = " DP_FAIL" if r["dp_fail"] else " SAT" if r["sat"] else ""
+        tag = f"  seed {r['seed']}" if len(seeds) > 1 else ""
         print(f"{r['offset_ps']:8.1f} ps  word {r['word']:4d} (exact {r['exact']:.2f})  {r['err_pct']:+7.3f} %  "
-              f"upd {r['n_upd']:5d}  T {r['T'] / 65536:+.3f}  spur {r['spur_dbc']:7.2f} dBc{flag}")
+              f"upd {r['n_upd']:5d}  T {r['T'] / 65536:+.3f}  spur {r['spur_dbc']:7.2f} dBc{flag}{tag}")
+    if len(seeds) > 1:
+        for i, o in enumerate(offs):
+            sm = seed_summary(every[i * len(seeds):(i + 1) * len(seeds)])     # the items' order: a point's seeds together
+            print(f"{o:8.1f} ps  over {sm['n']} seeds: error mean {sm['mean']:+.3f} %, sd {sm['sd']:.3f} %, worst "
+                  f"{sm['worst']:+.3f} %; within 1 %: {sm['within']} of {sm['n']}; dp_fail {sm['dp_fail']}; "
+                  f"updates {sm['n_upd']:.0f} (mean)")
     fmt = lambda w, none: none if w is None else f"[{w[0]:.1f}, {w[1]:.1f}] ps"
     for lim in (-35.0, -41.0):
         print(f"window (1 %, {lim:.0f} dBc): about 0 ps {fmt(window(rows, lim), 'none (0 ps misses)')}; "
@@ -143,10 +192,11 @@ def main(argv=None):
         print(f"window (spur only, {lim:.0f} dBc): about +125 ps {fmt(window(rows, lim, 1e9, 125.0), 'none')}")
     if args.csv:
         with open(args.csv, "w") as h:
-            h.write("corner,channel,units,offset_ps,word,exact,err_pct,dp_fail,sat,n_upd,T,spur_dbc\n")
-            for r in rows:
+            h.write("corner,channel,units,offset_ps,word,exact,err_pct,dp_fail,sat,n_upd,T,spur_dbc,seed\n")
+            for r in every:
                 h.write(f"{p.corner},{args.channel},{args.units},{r['offset_ps']:.1f},{r['word']},{r['exact']:.3f},"
-                        f"{r['err_pct']:.4f},{int(r['dp_fail'])},{int(r['sat'])},{r['n_upd']},{r['T']},{r['spur_dbc']:.3f}\n")
+                        f"{r['err_pct']:.4f},{int(r['dp_fail'])},{int(r['sat'])},{r['n_upd']},{r['T']},{r['spur_dbc']:.3f},"
+                        f"{r['seed']}\n")
     return 0
 
 

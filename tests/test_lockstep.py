@@ -171,6 +171,9 @@ def test_bad_inputs_fail(loop):
             dac_trim.DacTrims(n)
     with pytest.raises(ValueError):
         dac_trim.DacTrims(3, gain_init=[512, 512])
+    for seeds in ([1, 2], [1, 2, 0], [1, 2, -5], [1, 2, 1 << 32], [1.0, 2.0, 3.0], [[1, 2, 3]]):
+        with pytest.raises(ValueError):
+            dac_trim.DacTrims(3, seeds=seeds)
     # the scalar loop refuses a units array of the wrong shape too
     with pytest.raises(ValueError):
         pll.simulate(p, *SPUR, band, icode, 10, units=np.ones((4, 4)))
@@ -222,6 +225,37 @@ def test_trim_lanes_are_the_twin_bit_for_bit(n_int):
     assert [t.dp_fail for t in twins] == [False, False, True, False, False]
     assert twins[3].sat and not twins[0].sat and twins[0].n_upd > params["U1"]
     assert np.array_equal(lanes.gain(), [t.gain() for t in twins])
+
+
+def test_lanes_of_their_own_seeds_are_the_twins_of_those_seeds(loop, monkeypatch):
+    # one die three times, each lane its own dither seed (the module's, and two more): with math's
+    # exp every lane is simulate with the scalar twin of that SEED bit for bit, and the seeds are
+    # three realisations (their words part, as a realisation does: tens of words after a short
+    # cold start); the module's seed's lane is the lockstep of one seed
+    p, band, icode = loop
+    die = pll.die_of(p)
+    base = short_params()["SEED"]
+    seeds = [base, 1, 2463534242]
+    n = SHORT["N_COLD"] + 100
+    monkeypatch.setattr(pll.Lockstep, "exp", staticmethod(math_exp))
+    trims = dac_trim.DacTrims(3, short_params(), seeds=seeds)
+    got = pll.simulate_dies(p, [die] * 3, *SPUR, band, icode, n, dwa=True, trim=trims, record=("q", "bb", "r", "theta"))
+    words = []
+    for i, s in enumerate(seeds):
+        t = dac_trim.DacTrim(short_params(SEED=s))
+        res = scalar_run(p, die, n, True, trim=t)
+        for key in ("q", "bb", "r", "theta"):
+            assert np.array_equal(got[key][:, i], res[key]), (s, key)
+        assert int(trims.result[i]) == t.result and int(trims.n_upd[i]) == t.n_upd
+        words.append(t.result)
+    assert len(set(words)) == 3 and not trims.dp_fail.any()
+    one = dac_trim.DacTrims(1, short_params())
+    alone = pll.simulate_dies(p, [die], *SPUR, band, icode, n, dwa=True, trim=one, record=("q",))
+    assert np.array_equal(alone["q"][:, 0], got["q"][:, 0]) and int(one.result[0]) == words[0]
+    # the first words of a seed's generator: seed 1's state after one step is 270369 (xorshift32),
+    # its word 270369 >> 16 = 4; the first-order phase w_n - w_(n-1) adds 4 at once
+    lanes = dac_trim.DacTrims(2, short_params(), seeds=[1, base])
+    assert lanes.dither().tolist() == [4, dac_trim.xorshift32(base) >> 16]
 
 
 def test_trim_lanes_update_is_the_twins_in_the_loop_order():
