@@ -86,8 +86,25 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # The listed cases: a case, the tags of its listed checks (tb_logic's check_trim: trim_tol, the
 # word within 1 % of exact cancellation; trim_flags, the cold start done, not at an end stop, no
 # DP_FAIL) and the reason. Every other check of these cases counts in failures.
-set dp_reason "the decision point under a whole die's mismatch lies outside the trim's range\
- (an open item of the design, not of the bench)"
+# dp_lo and dp_hi fail for two reasons (the failure note "The LMS trim in the logic bench", its
+# section on dp_lo and dp_hi; the runs of 2026-12-22 05:39 to 06:31 UTC, this bench's dp_lo alone in
+# Verilator and model/trim_reach.py, the parameters of model/params_tt.json as committed):
+# -161.6 ps lies inside the first-order dither's timings at 16+1/64 (tau -0.65 of a period, where
+# they reach -1 .. +2), but where they are sparse: some 3,600 of the cold start's comparisons
+# update the word there, 43,000 at the parameters' own decision point (+76.3 ps), and the word
+# scatters over the dither's realisation by some 0.6 to 0.7 % sd (48 dither seeds: this bench
+# +0.36 % mean, 8 of 48 outside 1 %; the model +0.29 %, 9 of 48; the same seeds with the model's
+# cold start begun where this bench's begins in the channel's residue pattern: the same mean to
+# 0.04 %). The bench's own realisation (the module's SEED, its cold start's place in the pattern)
+# lands at +1.87 %. +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
+# some 110 updates, DP_FAIL.
+set dp_lo_reason "at this decision point some 3,600 comparisons of the cold start update the word\
+ (43,000 at the parameters' own), and the word scatters over the dither's realisation by some\
+ 0.7 % sd, so about one cold start in five misses 1 % of exact (an open item of the design, not of\
+ the bench)"
+set dp_hi_reason "the decision point lies beyond the reach of the first-order dither's timings at\
+ 16+1/64 (L0 - Tv to L0 + 2 Tv): bb never toggles at its threshold, DP_FAIL (an open item of the\
+ design, not of the bench)"
 # trim_lo's word: with the parameters of W11's model bench at tt (model/params_tt.json, the pump
 # drawn for matching: the decision point 51.6 ps after L0, the DAC gain 1.0374) the cold start
 # from 20 % low ends 1.13 % below exact (`signoff sim signoff/deltatile.toml logic --corner tt`,
@@ -104,8 +121,8 @@ set trim_reason "the cold start's word scatters by some 0.5 % rms over the dithe
  so 1 % of exact is two of it (an open item of the design, not of the bench)"
 set listed [dict create \
     trim_lo [list {trim_tol} $trim_reason] \
-    dp_lo [list {trim_tol trim_flags} $dp_reason] \
-    dp_hi [list {trim_tol trim_flags} $dp_reason]]
+    dp_lo [list {trim_tol trim_flags} $dp_lo_reason] \
+    dp_hi [list {trim_tol trim_flags} $dp_hi_reason]]
 
 # Counts one case's run of step 3: its name c, exit code rc and output out; tags, the tags of its
 # listed checks (empty for a case that is not listed), and reason, why they are listed. Returns

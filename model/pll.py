@@ -794,7 +794,13 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         else:
             late = pre[qn]
         t_ref = n * T + (ref_delay(n) if ref_delay is not None else 0.0)
-        # the divider edge: d runs at the frequency of the moment until then (equation 2)
+        # the divider edge: d runs at the frequency of the moment until then (equation 2). The
+        # filter relaxes in the gap, so the edge lies off d's own integral (tt 16+1/64: -2.9 ps
+        # mean, 0.1 ps rms with the dither off, 0.5 under it); the charge law's Tv (1 / fnow,
+        # below) holds the same frequency, and the two cancel to first order: the edge alone
+        # moved to where d puts it took the spur at fref/64 at the exact word from -67.8 to
+        # -55.2 dBc, the edge and Tv both -70.9 (the failure note "The LMS trim in the logic
+        # bench", its last section). The logic bench's loop model takes both at phi0.
         fnow = f(flt.v)
         slope = -(fnow - fc) / fc
         tphi = (count * tv - L0 + d - slope * t_now) / (1 - slope)

@@ -182,7 +182,13 @@ cases and the reset test). Two
 cases put bb's decision point at the ends of its measured spread under a whole die's mismatch
 (dp_lo, dp_hi); their trim checks fail and are listed misses, counted apart from the bench's
 failures (`listed_misses`, each named in a '#' line; benches/logic.tcl keeps the list and the
-reason: the decision point lies outside the trim's range there, an open item of the design).
+reasons, open items of the design: at dp_lo, -161.6 ps after L0, the first-order dither's timings
+are sparse, some 3,600 of the cold start's comparisons update the word, and the word scatters
+over the dither's realisation by some 0.7 % sd, so one cold start in five misses 1 %; at dp_hi,
++587.3 ps, the decision point lies beyond the timings' reach, L0 - Tv to L0 + 2 Tv at 16+1/64,
+and the cold start ends in DP_FAIL; the bench's dp_lo and model/trim_reach.py's are two draws of
+that scatter, which `model/trim_reach.py --seeds K` prints: docs/failures/logic-trim-lms.md, its
+last section).
 
 ### Crossings between the logic's edges
 

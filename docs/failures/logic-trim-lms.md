@@ -397,3 +397,98 @@
   30 a corner: at 28 us a comparison in model/pll.py, some 22 s more a cold start, about 670 s more
   processor time a corner for each of the two benches, arithmetic from the run above); the datasheet
   and README figures (of W12); ss and ff.
+
+## dp_lo and dp_hi: the bench's word and the model's are two draws of one scatter (2026-12-22)
+
+- Seen: the logic bench's dp_lo (bb's decision point 161.6 ps before L0, 16+1/64, the cold start
+  C3) ends with the word +1.87 % from exact (word 505, exact 495.74; its flags pass), where
+  model/trim_reach.py at the same point gives +0.66 % (word 499; +0.50 % on W11's parameters), so
+  that the bench's loop model and model/pll.py seemed to part by some 1.4 % of the word (pending
+  trim_range). dp_hi (+587.3 ps) ends in DP_FAIL in both.
+- What the trim sees, the two loops side by side (benches/logic/loop_model.sv, model/pll.py
+  simulate and Lockstep): the same lock point (L0 = lock_s, the bench's first divider edge placed
+  there, the model started from the steady state there); the same decision point (L0 + dp_l0_ps:
+  the bench moves P_BB_OFF by dp_shift, trim_reach.py sets bb_offset_s), no hysteresis and no
+  comparator noise in either; bb of a comparison paired with its own residue in both (the bench's
+  quadruples, fed to the twin DacTrim, give its word and count of updates exactly: 505, 3775); the
+  same dither (the module's SEED, the first order below ORD2_N) and the same charge law
+  (pll.segments' three cases, g = dac_gain, the bend, Iup Tup' = 16 Iu L0); the same filter (the
+  modal form from pll.Filter3); no noise in either; the same parameters (model_params.py passes
+  every one that the loop uses; neither uses units_rel, tup_s, unit_sigma or die in these cases,
+  the units equal). They differ in: (D1) the divider edge: the bench finds it where the ring's
+  integrated phase reaches the count (seek), the model places it with the ring's frequency held
+  from the end of the last comparison (equation 2 at the slope of the moment), which puts it off
+  the model's own phase by -2.87 ps mean and 0.12 ps rms with the dither off, 0.47 ps rms under it
+  (the filter relaxes in the gap); (D2) Tv for the charge law and the up pulse: the bench's at phi0,
+  the model's at the last comparison's end, the same held frequency as D1's; (D3) the tuning curve:
+  a 1 mV table in the bench, 0.05 mV in the model; (D4) the start: the bench's cold start begins
+  after band search and SETTLE, wherever the accumulator stands, and its first dithered comparison
+  falls on the residue 9/64 (the dither's words reach the residue five comparisons after the trim's
+  run rises), the model's begins at comparison 0 from lock, its first dithered residue 1/64.
+- Runs (model/params_tt.json as committed, 16+1/64, tt, equal units; the bench's dp_lo alone, built
+  as benches/logic.tcl builds it in Verilator, 3.8 s a cold start; the model's single runs through
+  simulate with the twin, 20.7 s each; scratch scripts and copies of tb_logic.sv and
+  loop_model.sv with a dither seed, a start delay and D1/D2 as options, under build/dplo, not kept;
+  2026-12-22 05:38 to 06:31 UTC, two processes): bench +1.87 % (505), model +0.66 % (499), as
+  seen. Over 48 dither seeds (the generator's state set at the cold start's start): the bench mean
+  +0.36 %, sd 0.59 %, 8 of 48 outside 1 %; the model +0.29 %, sd 0.69 %, 9 of 48 outside; seed by
+  seed the two do not correlate (-0.11). With the model's cold start begun where the bench's begins
+  (the trim held for three comparisons, then five with its dither off: its first dithered residue
+  9/64, the bench's): the model +0.36 %, and seed by seed the bench less the model 0.00 +- 0.04 %,
+  0.29 % sd, correlation 0.89. The bench with the model's D1 and D2 (near lock): +0.355 % over the
+  48 seeds, its less the plain bench's -0.004 +- 0.06 % seed by seed. For the module's seed, one
+  difference at a time: model as run 499 (+0.66 %); begun at the bench's place, 502 (+1.26 %); with
+  the bench's 1 mV table besides, 504 (+1.67 %); the bench with the model's D1 and D2, 504
+  (+1.67 %); the bench as built, 505 (+1.87 %). The place alone moves a realisation by about the
+  tolerance: the model begun one comparison earlier, or one, two or three later, in the pattern
+  gave 497, 499, 499 and 501;
+  the bench with its channel write 0 to 8 reference cycles later 505, 505, 504, 500, 500, 501, 501,
+  501, 501. And model/trim_reach.py --seeds 16 (new, below; `python3 model/trim_reach.py
+  model/params_tt.json --channel 16+1/64 --points -161.6 76.3 587.3 --seeds 16 --jobs 2`, 06:29:07
+  to 06:31:26 UTC, 276 s of processor time for the 48 cold starts): -161.6 ps mean +0.455 %, sd
+  0.714 %, worst -1.562 %, 11 of 16 within 1 %, 3650 updates (mean); +76.3 ps (the parameters' own)
+  -0.037 %, sd 0.275 %, 16 of 16, 43159 updates; +587.3 ps DP_FAIL in all 16 (about 108 updates).
+- Cause: no difference of the two loops carries the 1.4 %: it is the dither's realisation. The
+  same SEED draws different realisations in the two because their cold starts begin at different
+  places of the channel's residue pattern (D4), and a realisation at -161.6 ps scatters by some
+  0.6 to 0.7 % sd: the bench's draw (+1.87 %) is about 2.5 sd out, the model's (+0.66 %) about
+  0.5. The bench's figure stood still across the parameters of W11, W14 and today (+1.91, +1.87,
+  +1.87 %) because a realisation moves only when some comparison's bb flips, which small changes
+  of the parameters seldom do; it looked systematic and was not. D1 and D2 hold the same frequency
+  and so cancel to first order (the edge's earliness and phi1's delay scale alike): the model with
+  the edge found where its phase puts it but Tv as it was gives a spur at fref/64 at the exact
+  word of -55.2 dBc where the model gives -67.8 and both taken at the edge -70.9 (the model, a
+  scratch copy of model/pll.py simulate with the edge solved by Newton's method on the gap's
+  integral, 2026-12-22 06:36 UTC; 16+1/64, the word held, dither off, 1024 comparisons after 512;
+  +0.5 % off exact -45.1, -43.0 and -45.1 dBc; D1's figures above from the same copy at 06:36 UTC,
+  60000 comparisons of the cold start at dp_lo and 3072 at the exact word): the model's loop is
+  consistent as it is and was not changed (model/pll.py says so at the edge).
+- The reach, in figures (16+1/64, Tv 249.8 ps, the first-order dither: tau = r - phi, the
+  comparison's timing in periods, takes r0, r0 - 1 or r0 + 1 for the undithered residue r0, so
+  the timings span -1 to +2 periods about L0, -249.8 to +499.6 ps; over the uniform residues
+  their density is (tau + 1)^2 / 2 below 0, 1 - tau^2 / 2 - (1 - tau)^2 / 2 from 0 to 1 and
+  (2 - tau)^2 / 2 above). dp_lo, tau -0.647: density 0.064 against 0.714 at the parameters' own
+  decision point (tau +0.305; peak 0.75 at +0.5), a ratio of 11.1 (the updates' 11.8); the word's
+  scatter goes about as one over the root of the updates (0.71 % against 0.28 %, with the word's
+  step of 0.2 % in the second) and its mean sits +0.3 to +0.45 % high (48 and 16 seeds), so about
+  one cold start in five misses 1 % there by design. dp_hi, tau +2.351: 0.35 of a period (88 ps)
+  beyond the last timing (the bench's cold start: tau from -0.984 to +1.984); bb toggles only
+  through the output's phase spread at the gate's edge, about 110 updates where TRIM_MARGIN asks
+  512: DP_FAIL by design. The second order (tau -2 to +3, the 512 updates reached to about
+  L0 + 2.25 Tv, +562 ps) does not reach it either.
+- What a fix in the trim would be, not built: at dp_lo, more updates where they are sparse: a cold
+  start that ends on a count of updates (say 20,000, with k widened to a longest count) rather
+  than on 1048575 comparisons would take about 5.5 times as long there (some 23 ms) and bring the
+  scatter to about 0.3 %, but not the mean's +0.3 to +0.45 %; the product's lock time at such dies
+  and every cold start of the model's benches (30 a corner in frac_spur and the step bench's die
+  table) grow with it. At dp_hi, only a wider dither (three periods or more of span, the SDC's
+  ratio budget and the jitter with it) or a decision point set nearer L0 + Tv/2 (the pfd's replica
+  per die, outside the trim). Neither is small; the listed misses stand, now with a reason each
+  (benches/logic.tcl).
+- Changed: model/dac_trim.py DacTrims takes one dither seed a lane (each lane the scalar twin of
+  that SEED bit for bit, tests/test_lockstep.py), and model/trim_reach.py --seeds K runs each point
+  under the module's SEED and K - 1 more side by side and prints, a point, the words' mean, spread,
+  worst and how many lie within 1 % (tests/test_trim_reach.py), so that the model's figure at a
+  point is a spread and not one draw; benches/logic.tcl's reasons for dp_lo and dp_hi.
+- Open: the mean's +0.3 to +0.45 % at dp_lo (not explained here); the logic bench's dp_lo is
+  one draw with the product's SEED, as a die's cold start is.
