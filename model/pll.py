@@ -83,10 +83,15 @@ cases' branches), the filter in its modal form (ModeLanes), the trim's D lanes a
 (model/dac_trim.py DacTrims). A pass costs about as much for 30 dies as for one (some 100 us: the
 operations' own cost, not the numbers'), so the lockstep takes the trim's cold starts of many
 dies (model/figures.py frac_spur, frac_spur_die; model/trim_reach.py), and simulate the single
-runs. A lane repeats simulate's operations in its order, so that with math's exp in place of
+runs. (The model's processor time a comparison, 20000 comparisons at 16+1/64 with the tt
+parameters, dynamic matching and the trim, a scratch timing of 2026-12-22 05:44 UTC on the
+shared machine at a load of 6.7: simulate 16.2 us; Lockstep 115.3, 106.6 and 116.6 us for 1, 8
+and 30 dies.) A lane repeats simulate's operations in its order, so that with math's exp in place of
 NumPy's it is simulate bit for bit; with NumPy's, whose exp differs from math's in the last bit
 for some 5 % of arguments, its figures differ from simulate's in their last bits
-(tests/test_lockstep.py).
+(tests/test_lockstep.py). That holds for the filter with its third pole (Filter3, whose modal
+form the lockstep takes); without it (r2_ohm = c3_f = 0) Filter.step's formula is not the modal
+form's, and a lane is simulate to rounding only.
 
 Usage: python3 model/pll.py PARAMS.json   prints the loop at the channel 16+1/8 of those parameters.
 """
@@ -794,7 +799,13 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
         else:
             late = pre[qn]
         t_ref = n * T + (ref_delay(n) if ref_delay is not None else 0.0)
-        # the divider edge: d runs at the frequency of the moment until then (equation 2)
+        # the divider edge: d runs at the frequency of the moment until then (equation 2). The
+        # filter relaxes in the gap, so the edge lies off d's own integral (tt 16+1/64: -2.9 ps
+        # mean, 0.1 ps rms with the dither off, 0.5 under it); the charge law's Tv (1 / fnow,
+        # below) holds the same frequency, and the two cancel to first order: the edge alone
+        # moved to where d puts it took the spur at fref/64 at the exact word from -67.8 to
+        # -55.2 dBc, the edge and Tv both -70.9 (the failure note "The LMS trim in the logic
+        # bench", its last section). The logic bench's loop model takes both at phi0.
         fnow = f(flt.v)
         slope = -(fnow - fc) / fc
         tphi = (count * tv - L0 + d - slope * t_now) / (1 - slope)
@@ -964,7 +975,8 @@ class Lockstep:
 
     Only exp differs: NumPy's (Lockstep.exp) against math's in simulate, in the last bit now and
     then, which the loop carries on (tests/test_lockstep.py: with math's exp put in, every lane
-    is simulate bit for bit). dwa: data-weighted averaging in every lane. gain_word: the residue
+    is simulate bit for bit, with the filter's third pole; without it, Filter.step's two-pole
+    formula is not the modal form's operations, and a lane is simulate to rounding). dwa: data-weighted averaging in every lane. gain_word: the residue
     modulators' gain, one for all or one a die, while no trim runs. trim: the D lanes' trim
     (dac_trim.DacTrims(D), or an object with its dither(), update(bb, q, r) on arrays, split_e and
     attribute dies = D), or None. Not here (simulate has them): ref_delay, start, residues,

@@ -40,9 +40,10 @@ proc deck::ngspice {dir deckname {logname ""}} {
 #
 # A bench takes one of signoff's slots, one core; a run that it starts beside its own (the second
 # and later decks of deck::ngspice_all, die::batch's, a process started beside the bench's own
-# work) runs at the niceness deck::side_nice, so that the benches of one process each (the loop,
-# the power) keep their cores while the machine is full and the side runs take what is left. NICE
-# is that niceness, 0 for the bench's own run.
+# work) runs deck::side_nice above the bench's own niceness (`nice -n` adds to it: 15 in the model
+# and step benches, which run at 5), so that the benches of one process each (the loop, the power)
+# keep their cores while the machine is full and the side runs take what is left. NICE is that
+# increment, 0 for the bench's own run.
 set ::deck::side_nice 10
 proc deck::ngspice_start {dir deckname {logname ""} {nice 0}} {
     if {$logname eq ""} { set logname [file rootname $deckname].log }
@@ -93,6 +94,56 @@ proc deck::ngspice_all {dir decknames} {
     }
     if {$err ne ""} { return -code error $err }
     return $logs
+}
+
+# Side processes that a bench starts with `open |` (deck::side_open) and must not outlive it:
+# deck::side_close reads one to its end and closes it (its exit judged by the caller), and
+# deck::side_end ends every one still open, with every process under it (a Tcl or Python run
+# and the ngspice runs that it started), as a failing bench exits.
+set ::deck::side {}
+proc deck::side_open {cmd} {
+    set chan [open |$cmd r]
+    lappend ::deck::side $chan
+    return $chan
+}
+
+# Reads CHAN to its end and closes it: returns {failed output error} (failed 1 on a non-zero exit).
+proc deck::side_close {chan} {
+    set ::deck::side [lsearch -all -inline -not -exact $::deck::side $chan]
+    set out ""
+    catch {set out [read $chan]}
+    set failed [catch {close $chan} err]
+    return [list $failed $out $err]
+}
+
+# The processes under PID (its children, theirs, ...), from /proc.
+proc deck::descendants {pid} {
+    set kids [dict create]
+    foreach stat [glob -nocomplain /proc/\[0-9\]*/stat] {
+        if {[catch {deck::slurp $stat} text]} { continue }
+        # after the command's name in parentheses: the state, then the parent's pid
+        set fields [regexp -all -inline {\S+} [string range $text [expr {[string last ")" $text] + 1}] end]]
+        dict lappend kids [lindex $fields 1] [lindex [file split $stat] 2]
+    }
+    set out {}
+    set todo [list $pid]
+    while {[llength $todo]} {
+        set todo [lassign $todo p]
+        if {[dict exists $kids $p]} {
+            foreach k [dict get $kids $p] { lappend out $k; lappend todo $k }
+        }
+    }
+    return $out
+}
+
+proc deck::side_end {} {
+    foreach chan $::deck::side {
+        if {[catch {pid $chan} pids]} { continue }
+        set all {}
+        foreach p $pids { lappend all $p {*}[deck::descendants $p] }
+        if {[llength $all]} { catch {exec kill {*}$all} }
+    }
+    set ::deck::side {}
 }
 
 # The whole bench's own cost, for CI's account of where its time goes: the processor time of this
