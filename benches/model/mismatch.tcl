@@ -314,7 +314,8 @@ proc mismatch::current {log probe} {
 # and the units mirror vbn each with its own offset, so their mean follows the diode's current by
 # a ratio that moves with the current (a degenerated mirror's offset weighs less at a higher
 # current); the units' own deck reads the current the loop sees. Measured (scratch runs at tt,
-# 2026-12-22 06:15 UTC, schematic, cp at 0.35 V): at icode 5 the law's mean unit current of each
+# 2026-12-22 06:15 UTC, schematic, the bias's binary-weighted branches before the thermometer, cp
+# at 0.35 V): at icode 5 the law's mean unit current of each
 # of the 30 seeds came within 1.2e-5 of mismatch::run's at icode 5 (its own deck, 16 units and
 # the up source on each bias); the model bench checks that agreement at its own icode (within 1 %,
 # the unit spread deck's own settling).
@@ -323,10 +324,10 @@ proc mismatch::current {log probe} {
 # seed's own mean step, (I(15) - I(0)) / 15, over the last tenth of law_hold has not settled, and
 # fails the bench; so does any value missing from a log. A settling of time constant tau moves
 # over that tenth by what it has left times exp(law_hold / (10 tau)) - 1: with tau up to half a
-# hold (300 ns; the slowest seen, seed 8 at icode 1 at tt, some 90 ns) a move under 0.001 of a
-# step leaves under 0.005 of one. The steps (law_steps):
-# each seed's I(k+1) - I(k) over its own mean step, the least and the largest over the seeds and
-# codes (with the seed and the code), and the count of falling steps (I(k+1) < I(k)).
+# hold (300 ns; the slowest seen, seed 8 at icode 1 at tt on the binary-weighted branches, some
+# 90 ns) a move under 0.001 of a step leaves under 0.005 of one. The steps (law_steps): each
+# seed's I(k+1) - I(k) over its own mean step, the least and the largest over the seeds and codes
+# (with the seed and the code), and the count of falling steps (I(k+1) < I(k)).
 #
 # The code changes (law_order, law_edge_levels). The deck holds the codes in a Gray code's order,
 # one bit changing from each code to the next, so that one of the bias's inverters turns over at a
@@ -353,10 +354,10 @@ namespace eval mismatch {
     # vbn carries its 400 fF alone, and settles as the diode's current: slowest at the low codes).
     # A code's hold is the larger of law_hold and law_hold_q / (icode + 1): 1.8 us at icode 1,
     # 1.2, 0.9 and 0.72 us at 2, 3 and 4. With 0.6 us at every code the model bench's run at ss
-    # (2026-12-22 06:31 UTC) settled within 0.00087 of a step, seed 8 at icode 1 (vbn moving
-    # 24 uV over the hold's last 60 ns), and every seed moved most at icode 1 (some 10 uV), less
-    # at 2, 3 and 4, under 1 uV from 5 on; at tt a 0.2 us hold left moves of up to 180 uV (0.008
-    # of a step) and 0.6 us under 1.5 uV
+    # (2026-12-22 06:31 UTC, the binary-weighted branches, the codes in their own order) settled
+    # within 0.00087 of a step, seed 8 at icode 1 (vbn moving 24 uV over the hold's last 60 ns),
+    # and every seed moved most at icode 1 (some 10 uV), less at 2, 3 and 4, under 1 uV from 5 on;
+    # at tt a 0.2 us hold left moves of up to 180 uV (0.008 of a step) and 0.6 us under 1.5 uV
     variable law_hold 0.6e-6
     variable law_hold_q 3.6e-6
     # the largest time step: Gear's steps across a settled hold
