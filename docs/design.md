@@ -391,6 +391,21 @@ meets -35 dBc: frac_spur_die_dbc -41.01, -40.30 and -43.15 dBc (W12: -18.90, -25
 20, 25 and 13 of 30 dies). Open: the up source against sixteen units (pending `pump_matching`)
 and the logic bench's dp_lo and dp_hi cases (`trim_range`).
 
+The icode law under mismatch is a line of the model bench (bench `model` only, at every corner;
+benches/model/mismatch.tcl mismatch::law): the mean unit current of each of the 30 seeds at every
+icode, the same dies as the unit spread (each seed's bias stepped through the codes in one
+transient, in a Gray code's order so that one bit turns over at a time, then each seed's sixteen
+units at its vbn of every code in one DC sweep), and the least and the largest step over the
+seeds and codes in the seed's own mean step, (I15 - I0) / 15, with the steps that fall; also in
+the parameters' notes ("icode_law"). On the thermometer: least step +0.33, +0.30 and +0.34 LSB at
+tt, ss and ff, each seed 29's step from icode 14 to 15, none of 450 steps falling (model bench
+runs of 2026-12-22 07:07, 07:31 and 07:18 UTC, schematic). On the binary-weighted branches
+before it: -0.54, +0.10 and -1.43 LSB, each at seed 8's 7 to 8 carry, 3, 0 and 6 steps falling
+(runs of 2026-12-22 06:21 to 06:48 UTC, schematic). Its two decks took 69.8, 83.2 and 73.6 s of
+processor time at tt, ss and ff on the thermometer's 142-transistor bias, 2.2 times the unit
+spread's deck in the same runs (31.6, 37.2 and 35.2 s; 25.0 s in the run at tt of 06:21 UTC),
+most of it the time points of the code changes (docs/failures/model-law-code-steps.md).
+
 ## Wire-load sensitivity
 
 **The sweep.** `make wireload [CORNER=tt|ss|ff] [JOBS=N] [SWEEP=build/wireload]` runs the wire-load sweep
