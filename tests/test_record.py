@@ -1,0 +1,296 @@
+"""The record's citations: every word in the project's files that looks like a commit hash must
+name a commit on the history of HEAD.
+
+Work counts once it is on main, and a clean clone of the repository holds main's history only,
+so a figure whose source is a commit that did not land (a development branch, a local copy) has
+no source that anyone can check. This test reads the files below for words that look like commit
+hashes and asks `git merge-base --is-ancestor WORD HEAD` of each; it fails naming every word
+(file:line) that git does not accept: one that resolves to no commit, to more than one object, or
+to a commit that is not an ancestor of HEAD.
+
+What it reads (the working tree, as it stands): signoff/pending, README.md, every .md under docs/
+(the plots, .png, are not text), model/'s .py files and params_*.json, xschem/cells/*.sch,
+spice/*.sp, benches/'s .tcl, .py and .sv files, every text file under flow/ and scripts/, and
+rtl/'s .sv and .svh files. A file holding a NUL byte is binary and is not read; __pycache__ is
+not read.
+
+What looks like a hash: a word of 7 to 40 characters of [0-9a-f] holding at least one digit and
+at least one letter, bounded by characters that are not word characters (letters, digits, _).
+That takes every citation form the files use ("commit 40b59ba", "(b570909)", "on 7cf2d89,",
+"d350d3a to 4733ee4", "d778707's", a full 40-digit hash) and leaves out words with no digit
+("facade", "decade"), with no letter ("1234567"), of six characters or fewer, upper-case constants
+(0x9E3779B97F4A7C15: the x binds it to the word) and a number's digits: a word after "<digit>."
+is a decimal fraction (5.045993517e-07's 045993517e, 1.000000e-10's 000000e), and digits ending
+in e before an exponent (12345678e-9) are a number.
+
+The repository's history is needed: without git, without a repository at the project's root, or
+with a shallow history, the test fails (it cannot tell a citation that landed from one that did
+not).
+"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# Words of the hash form that are not commits and stand in the scanned files, each with what it
+# is. None today: the pattern's number guards take every float of the parameter files and decks.
+ALLOWED = {}
+
+WORD = re.compile(r"(?<![0-9A-Za-z_])[0-9a-f]{7,40}(?![0-9A-Za-z_])")
+
+
+class RecordError(Exception):
+    """The record cannot be checked (no git, no repository, no history)."""
+
+
+def hash_words(line):
+    """The words of line that look like commit hashes, in order."""
+    words = []
+    for m in WORD.finditer(line):
+        w = m.group(0)
+        if not (re.search(r"[0-9]", w) and re.search(r"[a-f]", w)):
+            continue
+        s = m.start()
+        if s >= 2 and line[s - 1] == "." and line[s - 2].isdigit():
+            continue  # the fraction of a decimal number
+        if re.fullmatch(r"[0-9]+e", w) and re.match(r"[-+]?[0-9]", line[m.end():]):
+            continue  # a mantissa before its exponent
+        words.append(w)
+    return words
+
+
+def _text_files(folder, suffixes=None):
+    for p in sorted(folder.rglob("*")):
+        if not p.is_file() or "__pycache__" in p.parts:
+            continue
+        if suffixes is not None and p.suffix not in suffixes:
+            continue
+        yield p
+
+
+def scanned_files(root):
+    """The files whose citations are checked; fails when a scanned folder or file is missing, so
+    that a renamed folder does not leave its files unread."""
+    root = Path(root)
+    for rel in ("signoff/pending", "README.md", "docs", "model", "xschem/cells", "spice", "benches",
+                "flow", "rtl", "scripts"):
+        assert (root / rel).exists(), f"{rel}: missing, its citations can't be checked"
+    files = [root / "signoff" / "pending", root / "README.md"]
+    files += _text_files(root / "docs", {".md"})
+    files += _text_files(root / "model", {".py"})
+    files += sorted((root / "model").glob("params_*.json"))
+    files += sorted((root / "xschem" / "cells").glob("*.sch"))
+    files += sorted((root / "spice").glob("*.sp"))
+    files += _text_files(root / "benches", {".tcl", ".py", ".sv"})
+    files += _text_files(root / "flow")
+    files += _text_files(root / "rtl", {".sv", ".svh"})
+    files += _text_files(root / "scripts")
+    return files
+
+
+def citations(root, files):
+    """(file relative to root, line number, word) for every hash-like word of files."""
+    found = []
+    for path in files:
+        data = Path(path).read_bytes()
+        if b"\0" in data:
+            continue  # binary
+        for n, line in enumerate(data.decode("utf-8").splitlines(), 1):
+            for w in hash_words(line):
+                found.append((Path(path).relative_to(root).as_posix(), n, w))
+    return found
+
+
+def git(root, *args):
+    try:
+        env = {k: v for k, v in os.environ.items() if k not in ("GIT_DIR", "GIT_WORK_TREE")}
+        return subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True,
+                              timeout=60, env=env)
+    except FileNotFoundError as e:
+        raise RecordError(f"git is not on this machine ({e}): the record can't be checked")
+
+
+def history(root):
+    """Refuse a root that is not the top of a git repository with its whole history."""
+    r = git(root, "rev-parse", "--show-toplevel")
+    if r.returncode != 0:
+        raise RecordError(f"{root}: no git repository ({r.stderr.strip()})")
+    if Path(r.stdout.strip()).resolve() != Path(root).resolve():
+        raise RecordError(f"{root}: not the top of its repository ({r.stdout.strip()})")
+    r = git(root, "rev-parse", "--verify", "--quiet", "HEAD^{commit}")
+    if r.returncode != 0:
+        raise RecordError(f"{root}: HEAD is no commit ({r.stderr.strip()})")
+    r = git(root, "rev-parse", "--is-shallow-repository")
+    if r.returncode != 0 or r.stdout.strip() != "false":
+        raise RecordError(f"{root}: the history is shallow or unreadable ({r.stdout.strip()} "
+                          f"{r.stderr.strip()})")
+
+
+def unlanded(root, files, allowed=ALLOWED):
+    """'file:line: word (why)' for every cited word that git does not take as an ancestor of HEAD."""
+    history(root)
+    verdict = {}
+    bad = []
+    for rel, n, w in citations(root, files):
+        if w in allowed:
+            continue
+        if w not in verdict:
+            r = git(root, "rev-parse", "--verify", "--quiet", f"{w}^{{commit}}")
+            if r.returncode != 0:
+                verdict[w] = "no commit of that name in the repository"
+            elif git(root, "merge-base", "--is-ancestor", w, "HEAD").returncode != 0:
+                verdict[w] = "a commit that is not on HEAD's history"
+            else:
+                verdict[w] = None
+        if verdict[w]:
+            bad.append(f"{rel}:{n}: {w} ({verdict[w]})")
+    return bad
+
+
+# ----------------------------------------------------------------------------- the record
+
+def test_the_record_cites_commits_on_main():
+    files = scanned_files(ROOT)
+    assert len(files) > 100, f"only {len(files)} files scanned"
+    assert len(citations(ROOT, files)) > 100, "too few citations found: the pattern is broken"
+    bad = unlanded(ROOT, files)
+    assert not bad, "cited commits that are not on HEAD's history:\n" + "\n".join(bad)
+
+
+def test_allowed_words_are_in_use():
+    words = {w for _, _, w in citations(ROOT, scanned_files(ROOT))}
+    assert not set(ALLOWED) - words, f"allowed but no longer cited: {set(ALLOWED) - words}"
+
+
+# ----------------------------------------------------------------------------- the scanner
+
+def test_scanner_takes_every_citation_form():
+    assert hash_words("(branch wt-phase, commits d350d3a to 4733ee4, on 40b59ba)") == [
+        "d350d3a", "4733ee4", "40b59ba"]
+    assert hash_words("a clean clone of commit b570909 (b570909), on 7cf2d89, at d778707's") == [
+        "b570909", "b570909", "7cf2d89", "d778707"]
+    full = "b570909354e041ca129c8b199a416c16d064cc04"
+    assert hash_words(f"- Run: commit {full}, changes none") == [full]
+    assert hash_words("| 09:08, 0e8f9eb |") == ["0e8f9eb"]
+    assert hash_words("`5e015c5`") == ["5e015c5"]
+
+
+def test_scanner_leaves_other_words():
+    assert hash_words("a facade, a decade, 1234567 and 7654321") == []
+    assert hash_words("abc123 and 12ab34 (six digits)") == []
+    assert hash_words("b570909354e041ca129c8b199a416c16d064cc04f (41 digits)") == []
+    assert hash_words("0x9E3779B97F4A7C15 and B570909 and b570909x and x_b570909") == []
+    assert hash_words('"lock_s": 6.349471323e-10, 5.045993517e-07,') == []
+    assert hash_words('set line ".tran 1p 1.000000e-10 0 $step"') == []
+    assert hash_words("12345678e-9 but 1234567e at the end") == ["1234567e"]
+
+
+# ----------------------------------------------------------------------------- the check
+
+def _git(repo, *args):
+    env = dict(os.environ, GIT_AUTHOR_NAME="t", GIT_AUTHOR_EMAIL="t@example.invalid",
+               GIT_COMMITTER_NAME="t", GIT_COMMITTER_EMAIL="t@example.invalid",
+               GIT_CONFIG_GLOBAL=os.devnull, GIT_CONFIG_NOSYSTEM="1")
+    r = subprocess.run(["git", "-C", str(repo), *args], capture_output=True, text=True, env=env,
+                       check=True)
+    return r.stdout.strip()
+
+
+@pytest.fixture
+def repo(tmp_path):
+    """A repository with main (two commits) and a branch side off the first, checked out at main."""
+    root = tmp_path / "repo"
+    root.mkdir()
+    _git(root, "init", "-q", "-b", "main")
+    (root / "a").write_text("one\n")
+    _git(root, "add", "a")
+    _git(root, "commit", "-q", "-m", "one")
+    first = _git(root, "rev-parse", "HEAD")
+    _git(root, "checkout", "-q", "-b", "side")
+    (root / "b").write_text("side\n")
+    _git(root, "add", "b")
+    _git(root, "commit", "-q", "-m", "side")
+    side = _git(root, "rev-parse", "HEAD")
+    _git(root, "checkout", "-q", "main")
+    (root / "a").write_text("two\n")
+    _git(root, "commit", "-q", "-am", "two")
+    second = _git(root, "rev-parse", "HEAD")
+    tree = _git(root, "rev-parse", "HEAD^{tree}")
+    return root, {"first": first, "second": second, "side": side, "tree": tree}
+
+
+def test_a_commit_off_head_is_reported(repo):
+    root, c = repo
+    doc = root / "doc.md"
+    doc.write_text(f"figures of commit {c['first'][:7]}\n"
+                   f"and ({c['side'][:7]}), then {c['second'][:9]} to {c['side']}\n")
+    bad = unlanded(root, [doc])
+    assert bad == [f"doc.md:2: {c['side'][:7]} (a commit that is not on HEAD's history)",
+                   f"doc.md:2: {c['side']} (a commit that is not on HEAD's history)"]
+    _git(root, "merge", "-q", "--no-edit", "side")
+    assert unlanded(root, [doc]) == []
+
+
+def test_a_word_that_names_no_commit_is_reported(repo):
+    root, c = repo
+    doc = root / "doc.md"
+    doc.write_text(f"commit abcdef0 and the tree {c['tree'][:12]}\n")
+    bad = unlanded(root, [doc])
+    assert bad == ["doc.md:1: abcdef0 (no commit of that name in the repository)",
+                   f"doc.md:1: {c['tree'][:12]} (no commit of that name in the repository)"]
+    assert unlanded(root, [doc], allowed={"abcdef0": "made up", c["tree"][:12]: "a tree"}) == []
+
+
+def test_no_repository_fails(tmp_path):
+    doc = tmp_path / "doc.md"
+    doc.write_text("commit abcdef0\n")
+    with pytest.raises(RecordError, match="no git repository"):
+        unlanded(tmp_path, [doc])
+
+
+def test_garbled_repository_fails(repo):
+    root, c = repo
+    doc = root / "doc.md"
+    doc.write_text(f"commit {c['first'][:7]}\n")
+    shutil.rmtree(root / ".git")
+    (root / ".git").write_text("gitdir: /nonexistent/worktrees/gone\n")
+    with pytest.raises(RecordError):
+        unlanded(root, [doc])
+
+
+def test_a_folder_inside_another_repository_fails(repo):
+    root, c = repo
+    sub = root / "sub"
+    sub.mkdir()
+    (sub / "doc.md").write_text(f"commit {c['first'][:7]}\n")
+    with pytest.raises(RecordError, match="not the top"):
+        unlanded(sub, [sub / "doc.md"])
+
+
+def test_a_shallow_history_fails(repo, tmp_path):
+    root, c = repo
+    clone = tmp_path / "shallow"
+    _git(tmp_path, "clone", "-q", "--depth", "1", f"file://{root}", str(clone))
+    (clone / "doc.md").write_text(f"commit {c['second'][:7]}\n")
+    with pytest.raises(RecordError, match="shallow"):
+        unlanded(clone, [clone / "doc.md"])
+
+
+def test_no_git_fails(repo, monkeypatch, tmp_path):
+    root, c = repo
+    doc = root / "doc.md"
+    doc.write_text(f"commit {c['first'][:7]}\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
+    with pytest.raises(RecordError, match="git is not on this machine"):
+        unlanded(root, [doc])
+
+
+def test_a_missing_folder_fails(tmp_path):
+    with pytest.raises(AssertionError, match="missing"):
+        scanned_files(tmp_path)
