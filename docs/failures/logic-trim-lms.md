@@ -382,9 +382,10 @@
   starts; pending dither_phase_wrap. The bench runs no cold start at N >= 21 now (L1's trim_hi at
   22+1/64 was a case added with C3, not one of the bench's), so it does not show this; C3's reach at
   N >= 21 rests on the model alone.
-- Tests: `make unit-tests` (commit 034ed0f, 18:59:57 to 19:03:46 UTC, MODEL_FIG_JOBS=1): 956
-  passed, 2 failed, ds-design and test_layout_plot (the datasheet and the layout picture are of an
-  earlier run; neither is of this change).
+- Tests: `make unit-tests` (a development commit that did not land on main, 18:59:57 to 19:03:46
+  UTC, MODEL_FIG_JOBS=1; its figures stand as that development run's): 956 passed, 2 failed,
+  ds-design and test_layout_plot (the datasheet and the layout picture are of an earlier run;
+  neither is of this change).
 - Not run: `signoff sim` itself (its four Icarus runs at once), the flow bench on the new budgets
   (`tclsh flow/port_check.tcl`, the flow's synthesis with read_slang and the budgets on its netlist
   at the slow corner, was run: 17:37:19 to 17:37:58 UTC, pass, least output slack 427.02 ps (ratio,

@@ -4,9 +4,9 @@
 sixteen dac_unit and the up source, an `alter` of the code bits and an `op` for each of the 16
 codes, one ngspice run) stopped on "singular matrix" at tt, on the resized pump of the unit
 spread's note (source degeneration and several instances: docs/failures/pump-mismatch-spread.md,
-the rerun of 2026-12-20 13:16 UTC on commit 04fc1c8). The die deck, which solves a whole die's
-operating point, had met and cured the same stop with its operating-point options
-(`gminsteps=0`, `noopiter`: source stepping from the start).
+the rerun of 2026-12-20 13:16 UTC on a development commit that did not land on main). The die
+deck, which solves a whole die's operating point, had met and cured the same stop with its
+operating-point options (`gminsteps=0`, `noopiter`: source stepping from the start).
 
 **Cause.** An `op` after many `alter`s starts from the previous code's solution; ngspice's own
 sequence (a plain Newton try, then gmin stepping, then source stepping) can stop on a matrix that
