@@ -329,8 +329,10 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   sigma 194 to 267 ps with everything drawn); no replica removes that, and the SDC's phase
   budgets at 3 sigma of L0 need it removed first. The meshes cost 98 transistors (the loop deck
   428 to 655 with the pump drawn for matching), so they wait for the bias's reference, drawn so
-  that Tup does not hang on its current. The cell, its comment and the driver
-  (benches/dev/pfd_dies.tcl) are kept on the repository's branch wt-pfd (commit 206d448).
+  that Tup does not hang on its current. The cell and its comment were kept on a development
+  branch that did not land on main (the driver, benches/dev/pfd_dies.tcl, is on main since
+  section 4's commit 7961e44); the figures of the cell with the meshes stand as those development
+  runs', not as the design's.
 
 ## 4. The reset delay and the replica as static chains of identical stages: on a development copy, not in the cells (2026-12-21)
 
@@ -428,11 +430,12 @@ kTup is DP - Tup x the nominal's L0 / Tup, which takes out the up source's share
   docs/failures/die-trim-low-lock-point.md). The twelve stages were chosen to keep L0 under the
   logic's k budget at ss (about 570 ps at 3.5 GHz, where the dither's second order moves phi0 by
   three periods); the jitter and the spur want it above two periods at the channel on every die.
-- What it leaves: the chain needs some 16 stages (the branch wt-pfd2, commit b835320: L0 625.5,
-  701.0 and 629.1 ps at tt, ss and ff on the nominal die), and that L0 fits the k budget only with
-  the dither's span narrowed where the periods are long: the first order below N = 21 (the
-  cold start of docs/failures/logic-trim-lms.md, its last section) moves phi0 by at most two
-  periods of 333 ps or three of 190 ps.
+- What it leaves: the chain needs some 16 stages (a development run on a tree that is not in the
+  record, a commit that did not land on main: L0 625.5, 701.0 and 629.1 ps at tt, ss and ff on the
+  nominal die), and that L0 fits the k budget only with the dither's span narrowed where the
+  periods are long: the first order below N = 21 (the cold start of
+  docs/failures/logic-trim-lms.md, its last section) moves phi0 by at most two periods of 333 ps
+  or three of 190 ps.
 - Fix (in the cells since commit b7359a1, with the cold start C3 merged beside it): the sixteen-
   and eighteen-stage chains. W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21): jitter
   2.609 ps at tt; frac_spur -60.27, -48.73 and -45.25 dBc at tt, ss and ff; the die tables' L0

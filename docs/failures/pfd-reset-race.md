@@ -129,5 +129,5 @@ with k = 0 only (`tclsh benches/dev/pfddac_charge.tcl CORNER DIR 0`, icode 7, cp
 05:24 to 05:28 UTC) read 16 Iu +0.25 % (tt), +0.21 % (ss) and -0.07 % (ff) against the earlier
 reset, where the cell without the hold read +0.03, +0.63 and +0.03 %: the steep ss slope was
 gone, and what was left between the corners was the meshes' coupling onto vbd. The hold was not
-run apart from the meshes, nor in the loop bench; it waits with them (branch wt-pfd, commit
-206d448), and pending pfd_dr_hold stays open.
+run apart from the meshes, nor in the loop bench; it waits with them (on a development branch
+that did not land on main), and pending pfd_dr_hold stays open.
