@@ -60,13 +60,13 @@ Why not the stronger ones:
   instances vn fell by 25 mV and st sat at 0.48 V at ff (0.088 V before); the seeds' transients
   stopped on it. Fixed by N1 as one instance and N6 of 4 fins: st at 12, 10 and 21 mV (tt, ss,
   ff), every seed's deck ran.
-- 3 to 5 (24 kohm): the model bench at ss (run of 12:01 UTC, commit aa790bd, stopped after the
-  codes) read the icode law bent from code 6: 3.461, 3.681, 3.800 uA at codes 6, 7, 8 against
-  3.820, 4.328, 4.828 uA before. vbn rises by the drop across R17, and the icode switches
-  (nmos, gate at vdd, passing vbn) and the pmos branches lose their headroom at 0.665 V. The
-  same with the icode switches four times as wide: 3.561, 3.958, 4.286 uA. bw_low (3.15 MHz at
-  ss, limit 3.0) has not that much to give. At 12 kohm: 3.736, 4.196, 4.615 uA (2 to 4 % low at
-  codes 6 to 8; the table's codes at ss run 4 to 6).
+- 3 to 5 (24 kohm): the model bench at ss (run of 12:01 UTC on the development branch, which did not
+  land on main; stopped after the codes) read the icode law bent from code 6: 3.461, 3.681, 3.800 uA
+  at codes 6, 7, 8 against 3.820, 4.328, 4.828 uA before. vbn rises by the drop across R17, and the
+  icode switches (nmos, gate at vdd, passing vbn) and the pmos branches lose their headroom at
+  0.665 V. The same with the icode switches four times as wide: 3.561, 3.958, 4.286 uA. bw_low
+  (3.15 MHz at ss, limit 3.0) has not that much to give. At 12 kohm: 3.736, 4.196, 4.615 uA (2 to
+  4 % low at codes 6 to 8; the table's codes at ss run 4 to 6).
 - Left as single instances: the beta multiplier's pmos mirror N3/N4 and the icode branches (N4
   onto N8 to N12), which set the mean current with N1/N2. Degenerating them would move vbd,
   which the pfd's reset delay and bb's replica mirror; not done, and not measured apart.
@@ -84,8 +84,8 @@ units at the exact gain (1 / dac_gain) the spur was -32.3 dBc already, and a uni
 it -60.0 dBc; at half of it -38.3 dBc. So the units' spread did not set the -32.2 dBc at the exact
 gain. That bend was the charge deck's own start-up drift (docs/failures/model-charge-settling.md).
 
-**With the charge deck settled** (run of 12:19 UTC, ss, commit 2f642a4, R1 250 kohm; bend -0.021
-Iu Tv, DAC gain 1.041, decision point 28 ps after L0):
+**With the charge deck settled** (run of 12:19 UTC, ss, on the development branch, which did not
+land on main, R1 250 kohm; bend -0.021 Iu Tv, DAC gain 1.041, decision point 28 ps after L0):
 
 - At the exact gain: -51.9 dBc with equal units, -50.9 dBc at the worst of 30 seeds of 10 %.
 - With the trim, equal units: -40.95 dBc (word 0.9688 against 0.9604 exact).
@@ -116,9 +116,10 @@ below the limit.
 ## Figures of the tried pump
 
 Runs of `signoff sim signoff/deltatile.toml model --corner C` on 2026-12-19 (model fitted to the
-schematic's blocks in the same run; the spreads are the schematic's under 30 seeds): tt 12:41 UTC
-on commit 1535b3c, ss 12:51 UTC on commit 19c238d, ff 13:06 UTC on commit f1e70b9. Their netlists are those of the
-branch's last commit (later commits changed comments, the codes deck's and the noise decks'
+schematic's blocks in the same run; the spreads are the schematic's under 30 seeds): tt 12:41 UTC,
+ss 12:51 UTC and ff 13:06 UTC, each on a commit of the development branch, which did not land on
+main (its figures stand as those development runs', not as the design's). Their netlists are those
+of the branch's last commit (later commits changed comments, the codes deck's and the noise decks'
 starting points and the lock probe, none of these figures).
 
 | | tt | ss | ff |
@@ -137,21 +138,22 @@ starting points and the lock probe, none of these figures).
 | peaking_db | 0.491 | 0.455 | 0.681 |
 | jitter_ps | none printed (see below) | (tt only) | (tt only) |
 
-Before the change (CI1, commit 9facea8): frac_spur -30.9 (tt), -27.3 (ss), -32.8 dBc (ff);
-bw 3.15 to 7.79 MHz; peaking 0.71 dB; jitter 3.45 ps. jitter at tt: the run of 12:41 UTC printed
-none (its bias noise deck stopped on a singular matrix, docs/failures/noise-op-thermal-node.md,
-fixed after it; the rerun at 13:16 UTC on commit 04fc1c8 stopped earlier, in the codes deck,
-docs/failures/model-codes-singular.md); the run of 12:24 UTC on commit 2f642a4 (the same cells
-with R1 at 250 kohm) gave 3.2045 ps. The spur at tt is worse than at ss because bb's decision point, read in
-the sweep's 40 ps steps, lies 70 ps after L0 at tt (45 ps with R1 at 250 kohm, where the same
-run gave -29.80 dBc): the trim's words land 4.4 to 5.6 % above exact on every seed there (the
-decision point sweep above: 60 ps -38.8, 80 ps -26.4 dBc).
+Before the change (CI1, commit 9facea8): frac_spur -30.9 (tt), -27.3 (ss), -32.8 dBc (ff); bw 3.15
+to 7.79 MHz; peaking 0.71 dB; jitter 3.45 ps. jitter at tt: the run of 12:41 UTC printed none (its
+bias noise deck stopped on a singular matrix, docs/failures/noise-op-thermal-node.md, fixed after
+it; the rerun at 13:16 UTC on the development branch stopped earlier, in the codes deck,
+docs/failures/model-codes-singular.md); the run of 12:24 UTC on the development branch (the same
+cells with R1 at 250 kohm) gave 3.2045 ps. The spur at tt is worse than at ss because bb's decision
+point, read in the sweep's 40 ps steps, lies 70 ps after L0 at tt (45 ps with R1 at 250 kohm, where
+the same run gave -29.80 dBc): the trim's words land 4.4 to 5.6 % above exact on every seed there
+(the decision point sweep above: 60 ps -38.8, 80 ps -26.4 dBc).
 
 
 The ring rows with the moved window (`signoff sim signoff/deltatile.toml ring`, schematic):
-at ss, 125 C (13:00 UTC, commit b91f4a3) range_high 7.499 GHz (7.574 before), band_overlap
-38.25 % (41.18); at ff, -40 C (13:24 UTC, commit 04fc1c8) range_low 2.483 GHz (2.485), window
-0.132 to 0.646 V, band_overlap 69.44 % (69.31). The other corner-temperature points were not run.
+at ss, 125 C (13:00 UTC, on the development branch) range_high 7.499 GHz (7.574 before),
+band_overlap 38.25 % (41.18); at ff, -40 C (13:24 UTC, on the development branch) range_low
+2.483 GHz (2.485), window 0.132 to 0.646 V, band_overlap 69.44 % (69.31). The other
+corner-temperature points were not run.
 
 **Status.** pump_matching: not fixed in the cells. The tried resizing takes the spreads to 0.36
 to 0.68 of what they are (still 15 to 47 % one sigma) for 9 transistors and 20 resistors. It is not
