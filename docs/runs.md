@@ -39,9 +39,9 @@ given in this record.
 | T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 |
 | T9 | `make tuning`'s two ring runs at tt, four points a band, side by side | 25504a7 | 2026-12-21 20:53 to 20:58 | [the plots' runs](#the-plots-runs) |
 | T4 | the model bench at tt, ss and ff at once, the pfd's twelve-stage chains | ff78ba6 | 2026-12-21 16:42 to 17:04 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
-| T5 | the model bench at tt, ss and ff at once, the pfd's sixteen-stage chains | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:04 to 17:27 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
-| T6 | the loop bench at tt, ss and ff and the step bench at tt, at once, on T5's cells | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:28 to 18:18 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
-| T7 | the pfd_dies driver at ss, then ff, every device drawn, 30 seeds, on T5's cells | ff78ba6 with the pfd of de93f8a | 2026-12-21 17:28 to 18:02 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T5 | the model bench at tt, ss and ff at once, the pfd's sixteen-stage chains | ff78ba6 with the pfd of a development commit not on main | 2026-12-21 17:04 to 17:27 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T6 | the loop bench at tt, ss and ff and the step bench at tt, at once, on T5's cells | ff78ba6 with the pfd of a development commit not on main | 2026-12-21 17:28 to 18:18 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
+| T7 | the pfd_dies driver at ss, then ff, every device drawn, 30 seeds, on T5's cells | ff78ba6 with the pfd of a development commit not on main | 2026-12-21 17:28 to 18:02 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | T8 | the flow, logic and model benches at tt at once: the cells of T5, the cold start C3, the SDC's budgets | 2da1f51 | 2026-12-21 18:11 to 18:39 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
@@ -427,7 +427,9 @@ The machine ran several at once, so their wall times are not CI's.
   ps at tt (jitter_stretch's 4 ps missed; the dither's share 3.1433 ps), frac_spur -40.448 dBc at
   tt, -38.472 at ss, -42.909 at ff; the cause and what it led to: [the pfd's die
   mismatch](failures/pfd-die-mismatch.md), section 5.
-- **T5** (the sixteen and eighteen stages of commit de93f8a on T4's tree): L0 on the charge deck
+- **T5** (the sixteen and eighteen stages of a development commit that did not land on main, on
+  T4's tree: the pfd that commit b7359a1 put in the cells with T5's parameter files, as their
+  generated lines say; W14 on main gave those files again to the last digit): L0 on the charge deck
   620.24, 696.55 and 634.84 ps at tt, ss and ff, Tup 564.9, 633.4 and 547.8 ps; jitter 3.2845 ps
   at tt, frac_spur -38.509, -44.204 and -47.326 dBc (the trim as W12's); model/params_*.json were
   made from these three runs (model/make_params.py, their `generated` lines).
