@@ -16,12 +16,12 @@ not read.
 
 What looks like a hash: a word of 7 to 40 characters of [0-9a-f] holding at least one digit and
 at least one letter, bounded by characters that are not word characters (letters, digits, _).
-That takes every citation form the files use ("commit 40b59ba", "(b570909)", "on 7cf2d89,",
-"d350d3a to 4733ee4", "d778707's", a full 40-digit hash) and leaves out words with no digit
-("facade", "decade"), with no letter ("1234567"), of six characters or fewer, upper-case constants
-(0x9E3779B97F4A7C15: the x binds it to the word) and a number's digits: a word after "<digit>."
-is a decimal fraction (5.045993517e-07's 045993517e, 1.000000e-10's 000000e), and digits ending
-in e before an exponent (12345678e-9) are a number.
+That takes every citation form the files use ("commit 1a2b3c4", "(1a2b3c4)", "on 1a2b3c4,",
+"1a2b3c4 to 5d6e7f8", "1a2b3c4's", "| 09:08, 1a2b3c4 |", a full 40-digit hash) and leaves out
+words with no digit ("facade", "decade"), with no letter ("1234567"), of six characters or fewer,
+upper-case constants (0x9E3779B97F4A7C15: the x binds it to the word) and a number's digits:
+digits ending in e before an exponent are a mantissa (5.045993517e-07's 045993517e,
+1.000000e-10's 000000e, 12345678e-9).
 
 The repository's history is needed: without git, without a repository at the project's root, or
 with a shallow history, the test fails (it cannot tell a citation that landed from one that did
@@ -39,7 +39,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 
 # Words of the hash form that are not commits and stand in the scanned files, each with what it
-# is. None today: the pattern's number guards take every float of the parameter files and decks.
+# is. None today: the mantissa guard takes every float of the parameter files and decks.
 ALLOWED = {}
 
 WORD = re.compile(r"(?<![0-9A-Za-z_])[0-9a-f]{7,40}(?![0-9A-Za-z_])")
@@ -56,9 +56,6 @@ def hash_words(line):
         w = m.group(0)
         if not (re.search(r"[0-9]", w) and re.search(r"[a-f]", w)):
             continue
-        s = m.start()
-        if s >= 2 and line[s - 1] == "." and line[s - 2].isdigit():
-            continue  # the fraction of a decimal number
         if re.fullmatch(r"[0-9]+e", w) and re.match(r"[-+]?[0-9]", line[m.end():]):
             continue  # a mantissa before its exponent
         words.append(w)
@@ -171,21 +168,21 @@ def test_allowed_words_are_in_use():
 # ----------------------------------------------------------------------------- the scanner
 
 def test_scanner_takes_every_citation_form():
-    assert hash_words("(branch wt-phase, commits d350d3a to 4733ee4, on 40b59ba)") == [
-        "d350d3a", "4733ee4", "40b59ba"]
-    assert hash_words("a clean clone of commit b570909 (b570909), on 7cf2d89, at d778707's") == [
-        "b570909", "b570909", "7cf2d89", "d778707"]
-    full = "b570909354e041ca129c8b199a416c16d064cc04"
+    assert hash_words("the fix (commits 1a2b3c4 to 5d6e7f8, on 9a8b7c6)") == [
+        "1a2b3c4", "5d6e7f8", "9a8b7c6"]
+    assert hash_words("a clean clone of commit 1a2b3c4 (1a2b3c4), on 5d6e7f8, at 9a8b7c6's") == [
+        "1a2b3c4", "1a2b3c4", "5d6e7f8", "9a8b7c6"]
+    full = "1a2b3c4d5e6f708192a3b4c5d6e7f8091a2b3c4d"
     assert hash_words(f"- Run: commit {full}, changes none") == [full]
-    assert hash_words("| 09:08, 0e8f9eb |") == ["0e8f9eb"]
-    assert hash_words("`5e015c5`") == ["5e015c5"]
+    assert hash_words("| 09:08, 0e1f2a3 |") == ["0e1f2a3"]
+    assert hash_words("`5e012c5`") == ["5e012c5"]
 
 
 def test_scanner_leaves_other_words():
     assert hash_words("a facade, a decade, 1234567 and 7654321") == []
     assert hash_words("abc123 and 12ab34 (six digits)") == []
-    assert hash_words("b570909354e041ca129c8b199a416c16d064cc04f (41 digits)") == []
-    assert hash_words("0x9E3779B97F4A7C15 and B570909 and b570909x and x_b570909") == []
+    assert hash_words(f"{'1a2b3c4d5e' * 4}f (41 digits)") == []
+    assert hash_words("0x9E3779B97F4A7C15 and A1B2C3D and 1a2b3c4x and x_1a2b3c4") == []
     assert hash_words('"lock_s": 6.349471323e-10, 5.045993517e-07,') == []
     assert hash_words('set line ".tran 1p 1.000000e-10 0 $step"') == []
     assert hash_words("12345678e-9 but 1234567e at the end") == ["1234567e"]
