@@ -130,7 +130,8 @@ def history(root):
 
 
 def unlanded(root, files, allowed=ALLOWED):
-    """'file:line: word (why)' for every cited word that git does not take as an ancestor of HEAD."""
+    """'file:line: word (why)' for every cited word that git does not take as an ancestor of
+    HEAD."""
     history(root)
     verdict = {}
     bad = []
