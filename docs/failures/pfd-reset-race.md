@@ -130,4 +130,6 @@ with k = 0 only (`tclsh benches/dev/pfddac_charge.tcl CORNER DIR 0`, icode 7, cp
 reset, where the cell without the hold read +0.03, +0.63 and +0.03 %: the steep ss slope was
 gone, and what was left between the corners was the meshes' coupling onto vbd. The hold was not
 run apart from the meshes, nor in the loop bench; it waits with them (on a development branch
-that did not land on main), and pending pfd_dr_hold stays open.
+that did not land on main). pfd_dr_hold left pending with W14 (commit 4ab1a82), where the pfd's
+reset delay and bb's replica became two static chains of identical stages
+(docs/failures/pfd-die-mismatch.md, sections 4 and 5).
