@@ -49,22 +49,22 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | Row | Limit | Figure (worst corner) | Source |
 |---|---|---|---|
 | range_low | <= 3.0 GHz | 2.483 GHz (ff, -40 C) | transistors (ring bench) |
-| range_high | >= 6.0 GHz | 7.193 GHz (ss, 125 C) | transistors (ring bench) |
-| band_overlap | >= 10 % | 32.64 % (ss, 125 C) | transistors (ring bench) |
+| range_high | >= 6.0 GHz | 7.198 GHz (ss, 125 C) | transistors (ring bench) |
+| band_overlap | >= 10 % | 32.85 % (ss, 125 C) | transistors (ring bench) |
 | duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 17.73 ppm (first phase error 55.1 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | 17.95 ppm (ss, from 52.0 ps); tt 17.73 (55.1 ps), ff 2.32 ppm (58.7 ps) | transistors (loop bench) |
-| ref_spur | <= -35 dBc | -37.98 dBc (ff); tt -43.98, ss -47.19 dBc | transistors (loop bench) |
+| lock_tt | <= 20 ppm | 17.98 ppm (first phase error 54.6 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 17.98 ppm (tt, from 54.6 ps); ss 17.97 (51.8 ps), ff 2.70 ppm (57.6 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -37.98 dBc (ff); tt -44.00, ss -47.20 dBc | transistors (loop bench) |
 | power | <= 30 mW | 0.701 mW (tt, channel 24, the window locked: band 6, 146 ppm) | transistors (power bench, every block on its own supply) |
-| model_step | <= 20 % | 5.61 % (tt); ss 0.74, ff 3.18 % | transistors and model (step bench) |
-| bw_low | >= 3 MHz | 4.257 MHz (ss) | model (model bench) |
-| bw_high | <= 8 MHz | 7.880 MHz (ss) | model |
+| model_step | <= 20 % | 4.63 % (tt); ss 0.77, ff 1.32 % | transistors and model (step bench) |
+| bw_low | >= 3 MHz | 4.230 MHz (ss) | model (model bench) |
+| bw_high | <= 8 MHz | 7.851 MHz (ss) | model |
 | peaking | <= 2 dB | 0.64 dB (ff) | model |
 | settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
 | jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/8 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -45.25 dBc (ff); tt -60.27, ss -48.73 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
-| qn_suppression (stretch) | >= 20 dB | 35.75 dB (ss); tt 36.16, ff 36.00 dB | model |
+| frac_spur | <= -35 dBc | -45.49 dBc (ff); tt -55.42, ss -48.08 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| qn_suppression (stretch) | >= 20 dB | 35.43 dB (ff); tt 36.30, ss 36.40 dB | model |
 | jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
 | logic_bench | 0 | 0 failed checks (17 cases; 3 checks of 2 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
 | logic_cases | >= 8 | 17 | logic |
@@ -77,16 +77,20 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | flow_setup_fast | >= 0 ps | +199.45 ps | flow (FF Liberty, 0.77 V, 0 C) |
 | flow_hold_fast | >= 0 ps | +16.24 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W16**: `.ci/run` under /usr/bin/time on a clean clone of
-commit b570909 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
-to itself, 2026-12-22 02:39:57 to 03:37:24 UTC (signoff 02:40:03 to 03:37:21): **SIGNOFF PASS**,
-spec 26 of 26 items in 2900 s, faults 4 of 4 in 537 s; its tests 1004 passed, 1 failed (ds-design,
+Every figure in the table comes from **W18**: `.ci/run` under /usr/bin/time on a clean clone of
+commit c214c24 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
+to itself, 2026-12-22 07:43:57 to 08:39:20 UTC (signoff 07:44:05 to 08:39:20): **SIGNOFF PASS**,
+spec 26 of 26 items in 2767 s, faults 4 of 4 in 548 s; its tests 1028 passed, 1 failed (ds-design,
 which asks for the datasheet to be made again from a whole run of the design: this commit's is,
-from W16). Every row's figure is W14's to the printed digit (W14: commit 40b59ba, 2026-12-21):
-between the two the cells did not change; what changed is what a run costs (below). Still open:
-the up source against sixteen units (5.2 to 8.2 % one sigma, 5 % asked: pending pump_matching),
-the logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase after a slip at N >= 21
-(dither_phase_wrap). The record: [W16](docs/runs.md#w16-the-whole-run-of-the-results-table).
+from W18). Against W16 the pump's bias draws its icode branches as a thermometer (sixteen single
+branches steered by a tree of pass switches: the icode law rises at every step on every die, least
+step over the 30 seeds +0.33, +0.30 and +0.34 LSB at tt, ss and ff, the model bench's law line),
+with model/params_*.json made again on it; the other rows moved with the new cells and the new
+mismatch draws (lock_tt 17.73 to 17.98 ppm, frac_spur at tt -60.27 to -55.42 dBc). Still open: the
+up source against sixteen units (5.5 % at tt, 4.5 at ss, 5.9 at ff, one sigma over 30 seeds, 5 %
+asked: pending pump_matching), the logic bench's dp_lo and dp_hi cases (trim_range), the dither's
+phase after a slip at N >= 21 (dither_phase_wrap) and the SDC's lock-point budget against W18's
+die tables (sdc_l0_spread). The record: [W18](docs/runs.md#w18-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -100,9 +104,9 @@ the logic bench's dp_lo and dp_hi cases (trim_range) and the dither's phase afte
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots are drawn from W16; the routed logic from W14 (rtl/ and
-flow/ have not changed since, and W16's flow printed the same figures), the tuning plot from T9
-(`make tuning`'s ring runs at tt, 2026-12-21, commit 25504a7, on the cells that W16 ran: the pump's
+The lock, step and phase-noise plots are drawn from W18; the routed logic from W14 (rtl/ and
+flow/ have not changed since, and W18's flow printed the same figures), the tuning plot from T13
+(`make tuning`'s ring runs at tt, 2026-12-22, commit fa7fdf6, on the cells that W18 ran: the pump's
 window sets the curves' ends): [the plots'
 runs](docs/runs.md#the-plots-runs).
 
@@ -123,7 +127,7 @@ and `make noise [CORNER=tt]` (the noise estimate alone) complete the set. Each l
 `build/`. `make plot-layout [FLOWRUN=build/flow FLOWNAME=...]` draws the routed logic
 (docs/plots/logic_layout.png) from a run of the flow; the picture records a hash of the layout's
 sources (rtl/ and flow/), and tests/test_layout_plot.py fails once they change until it is drawn
-again. `make datasheet RUNNAME=W16 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
+again. `make datasheet RUNNAME=W18 [RUN=build/signoff/deltatile]` writes docs/datasheet.md from a
 whole signoff run and its record, naming the run by RUNNAME, commit and dates, never by a folder;
 it fails, writing nothing, when the name, the run, its record, a row or a figure is missing.
 `make costs [RUN=...]` gives every bench run's wall and processor time against its limit.
@@ -162,60 +166,64 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W16 (above) the whole `.ci/run` took **57 minutes 27 s of wall time and 22,743 s of processor
-time** (/usr/bin/time: user 22,609.6 s, system 133.8 s, 659 % of one core on 8): inside the 60
+In W18 (above) the whole `.ci/run` took **55 minutes 23 s of wall time and 21,715 s of processor
+time** (/usr/bin/time: user 21,585.7 s, system 129.8 s, 653 % of one core on 8): inside the 60
 minutes and 26,000 s that the project holds a whole run to, and inside the 120 minutes that CI
-must end within; over the 30 minutes that the specification aims at. W14, the run before it on the
-same cells, took 91 minutes 10 s and 34,107 s. What took it down, with no row, corner, seed count
-or fault dropped: the DAC-gain trim's cold starts of the model (30 seeds or dies a bench run) in
-NumPy, stepped in lockstep over the dies, bit for bit the scalar twin's words (model/pll.py
-Lockstep, model/dac_trim.py DacTrims); the logic bench's four full cold starts in Verilator, the
-other cases and the reset test in Icarus; the model and step benches' independent decks side by
-side (the noise estimate's measurements beside the fit, the bands' curves at once, the step's two
-transients at once with the die table's figures beside them), those side runs at a lower priority
-and the model and step benches at niceness 5, so that the loop bench's one long transient keeps
-its core (docs/failures/ci-loops-starved.md: a run with every process at one priority, W15, was
-stopped at 33 minutes on its way to some 66). On a machine of this speed with 2 cores the 22,743 s
-would need some 190 minutes, over CI's 120 (about 13,000 s fits: pending ci_two_cores); a run of CI on another machine
-took 1.25 times this one's wall time. Every bench run of W16 against its limit (`make costs
-RUN=...`; the longest, the step bench at ff, 50 % of its 90 minutes):
+must end within; over the 30 minutes that the specification aims at. W16, on the binary branches,
+took 57 minutes 27 s and 22,743 s; W14 91 minutes 10 s and 34,107 s. What took it down from W14,
+with no row, corner, seed count or fault dropped: the DAC-gain trim's cold starts of the model (30
+seeds or dies a bench run) in NumPy, stepped in lockstep over the dies, bit for bit the scalar
+twin's words (model/pll.py Lockstep, model/dac_trim.py DacTrims); the logic bench's four full cold
+starts in Verilator, the other cases and the reset test in Icarus; the model and step benches'
+independent decks side by side (the noise estimate's measurements beside the fit, the bands'
+curves at once, the step's two transients at once with the die table's figures beside them),
+those side runs at a lower priority and the model and step benches at niceness 5, so that the loop
+bench's one long transient keeps its core (docs/failures/ci-loops-starved.md: a run with every
+process at one priority, W15, was stopped at 33 minutes on its way to some 66). The thermometer's
+44 more transistors in every deck with the bias did not show in W18's total (a 20 ns piece of the
+loop deck with 112 idle transistors added took 27 % longer: docs/failures/pump-mismatch-spread.md);
+the model bench's icode law adds some 70 to 83 s a corner. On a machine of this speed with 2 cores
+the 21,715 s would need some 181 minutes, over CI's 120 (about 13,000 s fits: pending
+ci_two_cores); CI's own run of W16's design on landing took 2805 s, 0.81 of W16's 3447 s, and its run of CI10's commit 1.25 times CI10's (docs/runs.md). Every bench run of
+W18 against its limit (`make costs RUN=...`; the longest, the step bench at ff, 48 % of its 90
+minutes):
 
 | Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
 |---|---|---|---|---|---|---|
-| spec | step | ff_frac_16.125 | 2711 | 3091 | 90 | 50 % |
-| spec | step | tt_frac_16.125 | 2649 | 2743 | 90 | 49 % |
-| spec | step | ss_frac_16.125 | 2647 | 2830 | 90 | 49 % |
-| spec | loop | ff_frac_16.125 | 2408 | 2206 | 90 | 45 % |
-| spec | loop | tt_frac_16.125 | 2207 | 1993 | 90 | 41 % |
-| spec | loop | ss_frac_16.125 | 2124 | 1911 | 90 | 39 % |
-| spec | model | tt | 1292 | 1159 | 45 | 48 % |
-| spec | power | tt_frac_24.0 | 1057 | 980 | 45 | 39 % |
-| spec | model | ff | 788 | 571 | 45 | 29 % |
-| spec | model | ss | 583 | 589 | 45 | 22 % |
-| spec | flow | tt | 578 | 1561 | 90 | 11 % |
-| spec | duty | tt | 189 | 145 | 30 | 10 % |
-| spec | duty | ff | 171 | 148 | 30 | 10 % |
-| spec | duty | ss | 163 | 131 | 30 | 9 % |
-| spec | ring | ss_temp_125 | 130 | 105 | 20 | 11 % |
-| spec | ring | ss_temp_-40 | 122 | 102 | 20 | 10 % |
-| spec | ring | tt_temp_125 | 114 | 91 | 20 | 9 % |
-| spec | ring | tt_temp_-40 | 108 | 84 | 20 | 9 % |
-| spec | ring | ff_temp_125 | 102 | 79 | 20 | 9 % |
-| spec | ring | ff_temp_-40 | 100 | 80 | 20 | 8 % |
-| spec | logic | tt | 58 | 187 | 30 | 3 % |
-| fault logic_band_compare | logic | tt | 47 | 116 | 30 | 3 % |
-| fault lpf_caps_swapped | model | tt | 535 | 1016 | 45 | 20 % |
-| fault outbuf_half_pullup | duty | ff | 174 | 174 | 30 | 10 % |
-| fault outbuf_half_pullup | duty | tt | 162 | 162 | 30 | 9 % |
-| fault outbuf_half_pullup | duty | ss | 146 | 146 | 30 | 8 % |
-| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 30 | 30 | - | - |
+| spec | step | ff_frac_16.125 | 2585 | 2923 | 90 | 48 % |
+| spec | step | tt_frac_16.125 | 2568 | 2759 | 90 | 48 % |
+| spec | step | ss_frac_16.125 | 2465 | 2580 | 90 | 46 % |
+| spec | loop | ff_frac_16.125 | 2264 | 2081 | 90 | 42 % |
+| spec | loop | tt_frac_16.125 | 2077 | 1894 | 90 | 38 % |
+| spec | loop | ss_frac_16.125 | 1877 | 1690 | 90 | 35 % |
+| spec | model | tt | 935 | 1039 | 45 | 35 % |
+| spec | power | tt_frac_24.0 | 917 | 854 | 45 | 34 % |
+| spec | model | ff | 793 | 652 | 45 | 29 % |
+| spec | flow | tt | 600 | 1658 | 90 | 11 % |
+| spec | model | ss | 574 | 557 | 45 | 21 % |
+| spec | duty | tt | 182 | 162 | 30 | 10 % |
+| spec | duty | ss | 180 | 160 | 30 | 10 % |
+| spec | duty | ff | 172 | 159 | 30 | 10 % |
+| spec | ring | ss_temp_125 | 140 | 123 | 20 | 12 % |
+| spec | ring | ss_temp_-40 | 130 | 115 | 20 | 11 % |
+| spec | ring | tt_temp_-40 | 115 | 100 | 20 | 10 % |
+| spec | ring | tt_temp_125 | 114 | 101 | 20 | 10 % |
+| spec | ring | ff_temp_-40 | 106 | 93 | 20 | 9 % |
+| spec | ring | ff_temp_125 | 105 | 92 | 20 | 9 % |
+| spec | logic | tt | 52 | 170 | 30 | 3 % |
+| fault logic_band_compare | logic | tt | 45 | 118 | 30 | 3 % |
+| fault lpf_caps_swapped | model | tt | 545 | 900 | 45 | 20 % |
+| fault outbuf_half_pullup | duty | ss | 123 | 123 | 30 | 7 % |
+| fault outbuf_half_pullup | duty | tt | 122 | 122 | 30 | 7 % |
+| fault outbuf_half_pullup | duty | ff | 116 | 116 | 30 | 6 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 27 | 26 | - | - |
 
-Processor time of the spec runs: 20784 s.
-Processor time of the fault logic_band_compare runs: 116 s.
-Processor time of the fault lpf_caps_swapped runs: 1016 s.
-Processor time of the fault outbuf_half_pullup runs: 481 s.
-Processor time of the fault sdc_ratio_ref_clock runs: 30 s.
-Processor time of every bench run and check: 22428 s.
+Processor time of the spec runs: 19961 s.
+Processor time of the fault logic_band_compare runs: 118 s.
+Processor time of the fault lpf_caps_swapped runs: 900 s.
+Processor time of the fault outbuf_half_pullup runs: 361 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 26 s.
+Processor time of every bench run and check: 21366 s.
 
 The record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs).
 
@@ -224,7 +232,7 @@ The record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W16, R1 to R3, F3, L1, T1 to T12): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI3, CI4, CI6, CI9, CI10, W1, W2, W7 to W18, R1 to R3, F3, L1, T1 to T14): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |

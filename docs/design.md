@@ -388,8 +388,14 @@ updates, 1048575 comparisons, the first-order dither below N = 21; docs/failures
 its last section). Each die's own trim then lands within 1 % of exact on all 30 dies at every
 corner (-0.76 to +0.86 % at tt, -0.55 to +0.86 % at ss, -0.91 to +0.50 % at ff), and every die
 meets -35 dBc: frac_spur_die_dbc -41.01, -40.30 and -43.15 dBc (W12: -18.90, -25.95, -16.28 dBc;
-20, 25 and 13 of 30 dies). Open: the up source against sixteen units (pending `pump_matching`)
-and the logic bench's dp_lo and dp_hi cases (`trim_range`).
+20, 25 and 13 of 30 dies). With the icode branches as a thermometer, W18 (other draws: the 44
+added transistors move every later draw) gives one unit 8.5, 6.9 and 9.4 %, the up source against
+sixteen units 5.5, 4.5 and 5.9 %, the bias's mean unit current 37.7, 23.7 and 48.9 %; its die
+tables L0 500.3 to 694.9, 621.5 to 783.1 and 455.3 to 704.6 ps, bb's decision point less L0 -1.3
+to +213.4, -9.9 to +151.7 and -24.4 to +237.4 ps, every word within 1 % (-0.67 to +0.95 %, -0.46
+to +0.75 %, -0.67 to +0.54 %), frac_spur_die_dbc -40.37, -41.28 and -44.08 dBc. Open: the up
+source against sixteen units (pending `pump_matching`), the logic bench's dp_lo and dp_hi cases
+(`trim_range`) and the SDC's lock-point budget against W18's wider spread at ff (`sdc_l0_spread`).
 
 The icode law under mismatch is a line of the model bench (bench `model` only, at every corner;
 benches/model/mismatch.tcl mismatch::law): the mean unit current of each of the 30 seeds at every

@@ -2,7 +2,7 @@
 
 The runs whose figures the project's documents give, with their commits, dates, verdicts and
 costs. The figures that stand for each row of the specification are the results table of the
-[front page](../README.md#results), from W16; how the design works, with the development runs'
+[front page](../README.md#results), from W18; how the design works, with the development runs'
 figures beside the parts they describe, is in [How deltatile works](design.md). Paths in the text
 are from the project's root.
 
@@ -32,9 +32,12 @@ given in this record.
 | W12 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 8fd4245 | 2026-12-21 11:32:19 to 13:01:47 (signoff) | [W12](#w12-the-run-before-w14) |
 | W13 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 934 tests passed; every figure W12's to the printed digit | 042f1ae | 2026-12-21 13:06:09 to 14:35:44 (signoff) | [W12](#w12-the-run-before-w14) |
 | W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-run-before-w16) |
-| W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-whole-run-of-the-results-table) |
-| W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-whole-run-of-the-results-table) |
-| T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-whole-run-of-the-results-table) |
+| W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-run-before-w18) |
+| W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-run-before-w18) |
+| W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
+| T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
+| T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-whole-run-of-the-results-table) |
+| T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 |
 | T9 | `make tuning`'s two ring runs at tt, four points a band, side by side | 25504a7 | 2026-12-21 20:53 to 20:58 | [the plots' runs](#the-plots-runs) |
@@ -49,7 +52,55 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W16: the whole run of the results table
+## W18: the whole run of the results table
+
+Every figure in the front page's table comes from **W18**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit c214c24 with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
+of that clone, not committed). signoff ran from 2026-12-22 07:44:05 to 08:39:20 UTC: **SIGNOFF
+PASS**; spec 26 of 26 items in 2767 s, faults 4 of 4 in 548 s (logic_band_compare: logic_bench 95;
+sdc_ratio_ref_clock: the own check exited 1, a negative setup slack at an output;
+outbuf_half_pullup: duty_low 40.893 % at ss; lpf_caps_swapped: jitter 53.0046 ps at tt). The
+project's tests, run beside it: 1028 passed, 1 failed (ds-design, which asks for the datasheet to
+be made from a whole run of the design: made from W18 in the commit after c214c24).
+/usr/bin/time: 55:23.41 of wall time, user 21,585.67 s, system 129.79 s (21,715 s), 653 % of one
+core, the largest resident set 3.8 GB. `.ci/run` exited 2 for that test.
+
+What changed since W16 (b570909): the bias cell's icode branches, sixteen single branches steered
+as a thermometer by a tree of 52 pass switches (44 transistors more than the binary switches;
+docs/failures/pump-mismatch-spread.md, its last section; tests/test_bias_tree.py); the model
+bench's icode law over the 30 seeds (benches/model/mismatch.tcl mismatch::law,
+docs/failures/model-law-code-steps.md); model/params_*.json made again from T14; the review's
+repairs of the parallel decks (one logic file a run of loopdeck::phase_steps, a failing model
+bench ending its side runs); model/trim_reach.py over several dither seeds and the logic bench's
+reasons for dp_lo and dp_hi (docs/failures/logic-trim-lms.md, its last section). The 44 added
+transistors move every later mismatch draw, so the spreads are of other draws than W16's.
+
+Figures (schematic; the model's where the row is the model's): lock_ppm 17.9819, 17.9716 and
+2.7023 at tt, ss and ff from first phase errors of 54.62, 51.79 and 57.62 ps (W16: 17.7324,
+17.9529, 2.32102); ref_spur -44.0015, -47.2008, -37.9778 dBc; model_step 4.633, 0.767, 1.320 %;
+bw 4.4296 to 7.1211 MHz at tt, 4.2296 to 7.8514 at ss, 4.31 to 6.0033 at ff; peaking 0.4615,
+0.4455, 0.6408 dB; settle 872, 868, 880 ns; jitter 2.61 ps at tt; frac_spur -55.421, -48.083,
+-45.488 dBc (W16: -60.274, -48.729, -45.254); qn_suppression 36.302, 36.403, 35.431 dB; the
+model bench's mismatch deck at the channel's icode (5, 4, 7): one unit 8.5, 6.9, 9.4 %, the up
+source against sixteen units 5.5, 4.5, 5.9 %, the seeds' mean unit current 37.7, 23.7, 48.9 %; the
+icode law's least step +0.33, +0.30, +0.34 LSB, none of 450 steps falling; the step bench's die
+tables 30 of 30 dies measured at every corner, frac_spur_die_dbc -40.372, -41.279, -44.077 dBc,
+the words -0.67 to +0.95 %, -0.46 to +0.75 %, -0.67 to +0.54 % from exact, bb's decision point
+less L0 -1.3 to +213.4, -9.9 to +151.7, -24.4 to +237.4 ps, L0 500.3 to 694.9, 621.5 to 783.1,
+455.3 to 704.6 ps (pending sdc_l0_spread); the logic bench 0 failures, 3 listed misses (dp_lo
++1.75 %, dp_hi DP_FAIL at +3.37 %), 17 cases, 2 refused calibrations, 0 unknowns after reset; the
+ring rows range_low 2.4825 GHz (ff, -40 C), range_high 7.1981 GHz (ss, 125 C), band_overlap
+32.85 %; duty 46.64 and 52.731 %; power 0.7014 mW; the flow's slacks +14.44 and +62.21 ps (slow),
++199.45 and +16.24 ps (fast), the same as W16's (rtl/ and flow/ unchanged).
+
+T14 (the model bench at tt, ss and ff on the thermometer's cells, the main checkout, the machine
+shared with development drivers) gave every figure of the model rows that W18's model bench gave,
+to the printed digit; model/params_*.json were made from it (model/make_params.py, their generated
+lines).
+
+## W16: the run before W18
 
 Every figure in the front page's table comes from **W16**: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
@@ -314,19 +365,18 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 ## The plots' runs
 
-The tuning plot comes from T9: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by side), 2026-12-21 20:53 to 20:58 UTC, commit 25504a7, the cells of W14 (drawn again after the cells' last change; before it T3, 15:13 to
-15:20 UTC, commit 3f6d016, four points a band, on the cells of W12, whose ring and pump window are
-W14's too: the pfd, which W14 redrew, loads the retimer, not the ring bench's decks). The lock,
-step and phase-noise plots are drawn from W16, named in their titles (the step plot from the step
-bench at tt: `make plot-step` takes the tt run's folder; the phase noise by scripts/plot_noise.py
-from W16's model bench at tt, its noise_by_source.csv); the routed logic's picture from W14 (rtl/
-and flow/ unchanged since; its hash test holds). model/params_*.json (the logic bench's loop
-model and the per-band table's input) are generated from T10 to T12's model bench at tt, ss and
-ff (their `generated` lines name them), and W16's model bench wrote the same parameters to the
-last digit at every corner; tests/test_params.py
-fails when their filter, bands or code part from the cells and rtl/. The per-band code table
-(rtl/icode_table.svh) is not made again from them: its generator now proposes other codes for
-bands 2 to 6 (pending icode_table_stale).
+The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
+side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
+20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
+0.1 mV apart). The lock, step and phase-noise plots are drawn from W18, named in their titles (the
+step plot from the step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
+scripts/plot_noise.py from W18's model bench at tt, its noise_by_source.csv); the routed logic's
+picture from W14 (rtl/ and flow/ unchanged since; its hash test holds). model/params_*.json (the
+logic bench's loop model and the per-band table's input) are generated from T14's model bench at
+tt, ss and ff (their `generated` lines name them), and W18's model bench gave the same model rows
+to the printed digit at every corner; tests/test_params.py fails when their filter, bands or code
+part from the cells and rtl/. The per-band code table (rtl/icode_table.svh) is not made again from
+them: its generator now proposes other codes for bands 2 to 5 (pending icode_table_stale).
 
 The plots are made by committed scripts from the runs named in their titles: `make tuning`
 (the ring bench with four points a band at tt, -40 and 125 C, then scripts/plot_tuning.py from
