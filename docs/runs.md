@@ -35,6 +35,7 @@ given in this record.
 | W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-run-before-w18) |
 | W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-run-before-w18) |
 | W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
+| W19 | `.ci/run` under /usr/bin/time on a clean clone of W18's documents' commit, SIGNOFF PASS, every test passed, 57 minutes 48 s, 22,936 s of processor time; every row's figure W18's | a622ddf | 2026-12-22 08:42:59 to 09:40:42 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-whole-run-of-the-results-table) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -94,6 +95,12 @@ less L0 -1.3 to +213.4, -9.9 to +151.7, -24.4 to +237.4 ps, L0 500.3 to 694.9, 6
 ring rows range_low 2.4825 GHz (ff, -40 C), range_high 7.1981 GHz (ss, 125 C), band_overlap
 32.85 %; duty 46.64 and 52.731 %; power 0.7014 mW; the flow's slacks +14.44 and +62.21 ps (slow),
 +199.45 and +16.24 ps (fast), the same as W16's (rtl/ and flow/ unchanged).
+
+W19, `.ci/run` the same way on a clean clone of commit a622ddf (W18's datasheet, plots and these
+documents; no design path changed), signoff 2026-12-22 08:42:59 to 09:40:42 UTC: **SIGNOFF PASS**,
+spec 26 of 26 items in 2925 s, faults 4 of 4 in 537 s, the project's tests 1041 passed and 0
+failed, `.ci/run` exit 0; /usr/bin/time 57:47.71 of wall time, user 22,801.23 s, system 134.41 s
+(22,936 s), 661 % of one core; every row's value in its values.csv equal to W18's.
 
 T14 (the model bench at tt, ss and ff on the thermometer's cells, the main checkout, the machine
 shared with development drivers) gave every figure of the model rows that W18's model bench gave,
