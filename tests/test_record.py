@@ -15,7 +15,9 @@ rtl/'s .sv and .svh files. A file holding a NUL byte is binary and is not read; 
 not read.
 
 What looks like a hash: a word of 7 to 40 characters of [0-9a-f] holding at least one digit and
-at least one letter, bounded by characters that are not word characters (letters, digits, _).
+at least one letter, bounded by characters that are not word characters (letters, digits, _); or
+a word of digits alone that the word "commit" or "commits" stands just before (an abbreviated
+hash can be digits alone: "commit 4757477").
 That takes every citation form the files use ("commit 1a2b3c4", "(1a2b3c4)", "on 1a2b3c4,",
 "1a2b3c4 to 5d6e7f8", "1a2b3c4's", "| 09:08, 1a2b3c4 |", a full 40-digit hash) and leaves out
 words with no digit ("facade", "decade"), with no letter ("1234567"), of six characters or fewer,
@@ -54,7 +56,12 @@ def hash_words(line):
     words = []
     for m in WORD.finditer(line):
         w = m.group(0)
-        if not (re.search(r"[0-9]", w) and re.search(r"[a-f]", w)):
+        if not re.search(r"[a-f]", w):
+            # digits alone are a number, unless the word commit(s) stands just before them:
+            # an abbreviation of digits alone is about one hash in 27 at seven characters
+            if not re.search(r"(?i)\bcommits?\s+(?:[0-9a-f]{7,40},?\s+(?:and|to)\s+)?$", line[:m.start()]):
+                continue
+        elif not re.search(r"[0-9]", w):
             continue
         if re.fullmatch(r"[0-9]+e", w) and re.match(r"[-+]?[0-9]", line[m.end():]):
             continue  # a mantissa before its exponent
@@ -177,6 +184,8 @@ def test_scanner_takes_every_citation_form():
     assert hash_words(f"- Run: commit {full}, changes none") == [full]
     assert hash_words("| 09:08, 0e1f2a3 |") == ["0e1f2a3"]
     assert hash_words("`5e012c5`") == ["5e012c5"]
+    assert hash_words("on commit 4757477, 2026-12-21 and Commits 1234567 to 7654321") == [
+        "4757477", "1234567", "7654321"]
 
 
 def test_scanner_leaves_other_words():
@@ -198,6 +207,18 @@ def _git(repo, *args):
     r = subprocess.run(["git", "-C", str(repo), *args], capture_output=True, text=True, env=env,
                        check=True)
     return r.stdout.strip()
+
+
+def short(full, n):
+    """The shortest abbreviation of a hash, of at least n characters, that the scanner takes as one:
+    a throwaway repository's hashes change with the clock, and an abbreviation of digits alone
+    (about one in 27 at seven characters) or of letters alone is not a commit word to the scanner."""
+    for k in range(n, len(full) + 1):
+        w = full[:k]
+        if re.search(r"[0-9]", w) and re.search(r"[a-f]", w):
+            return w
+    raise AssertionError(f"no abbreviation of {full} holds a digit and a letter")
+
 
 
 @pytest.fixture
@@ -226,10 +247,10 @@ def repo(tmp_path):
 def test_a_commit_off_head_is_reported(repo):
     root, c = repo
     doc = root / "doc.md"
-    doc.write_text(f"figures of commit {c['first'][:7]}\n"
-                   f"and ({c['side'][:7]}), then {c['second'][:9]} to {c['side']}\n")
+    doc.write_text(f"figures of commit {short(c['first'], 7)}\n"
+                   f"and ({short(c['side'], 7)}), then {short(c['second'], 9)} to {c['side']}\n")
     bad = unlanded(root, [doc])
-    assert bad == [f"doc.md:2: {c['side'][:7]} (a commit that is not on HEAD's history)",
+    assert bad == [f"doc.md:2: {short(c['side'], 7)} (a commit that is not on HEAD's history)",
                    f"doc.md:2: {c['side']} (a commit that is not on HEAD's history)"]
     _git(root, "merge", "-q", "--no-edit", "side")
     assert unlanded(root, [doc]) == []
@@ -238,11 +259,11 @@ def test_a_commit_off_head_is_reported(repo):
 def test_a_word_that_names_no_commit_is_reported(repo):
     root, c = repo
     doc = root / "doc.md"
-    doc.write_text(f"commit abcdef0 and the tree {c['tree'][:12]}\n")
+    doc.write_text(f"commit abcdef0 and the tree {short(c['tree'], 12)}\n")
     bad = unlanded(root, [doc])
     assert bad == ["doc.md:1: abcdef0 (no commit of that name in the repository)",
-                   f"doc.md:1: {c['tree'][:12]} (no commit of that name in the repository)"]
-    assert unlanded(root, [doc], allowed={"abcdef0": "made up", c["tree"][:12]: "a tree"}) == []
+                   f"doc.md:1: {short(c['tree'], 12)} (no commit of that name in the repository)"]
+    assert unlanded(root, [doc], allowed={"abcdef0": "made up", short(c['tree'], 12): "a tree"}) == []
 
 
 def test_no_repository_fails(tmp_path):
@@ -255,7 +276,7 @@ def test_no_repository_fails(tmp_path):
 def test_garbled_repository_fails(repo):
     root, c = repo
     doc = root / "doc.md"
-    doc.write_text(f"commit {c['first'][:7]}\n")
+    doc.write_text(f"commit {short(c['first'], 7)}\n")
     shutil.rmtree(root / ".git")
     (root / ".git").write_text("gitdir: /nonexistent/worktrees/gone\n")
     with pytest.raises(RecordError):
@@ -266,7 +287,7 @@ def test_a_folder_inside_another_repository_fails(repo):
     root, c = repo
     sub = root / "sub"
     sub.mkdir()
-    (sub / "doc.md").write_text(f"commit {c['first'][:7]}\n")
+    (sub / "doc.md").write_text(f"commit {short(c['first'], 7)}\n")
     with pytest.raises(RecordError, match="not the top"):
         unlanded(sub, [sub / "doc.md"])
 
@@ -275,7 +296,7 @@ def test_a_shallow_history_fails(repo, tmp_path):
     root, c = repo
     clone = tmp_path / "shallow"
     _git(tmp_path, "clone", "-q", "--depth", "1", f"file://{root}", str(clone))
-    (clone / "doc.md").write_text(f"commit {c['second'][:7]}\n")
+    (clone / "doc.md").write_text(f"commit {short(c['second'], 7)}\n")
     with pytest.raises(RecordError, match="shallow"):
         unlanded(clone, [clone / "doc.md"])
 
@@ -283,7 +304,7 @@ def test_a_shallow_history_fails(repo, tmp_path):
 def test_no_git_fails(repo, monkeypatch, tmp_path):
     root, c = repo
     doc = root / "doc.md"
-    doc.write_text(f"commit {c['first'][:7]}\n")
+    doc.write_text(f"commit {short(c['first'], 7)}\n")
     monkeypatch.setenv("PATH", str(tmp_path / "nowhere"))
     with pytest.raises(RecordError, match="git is not on this machine"):
         unlanded(root, [doc])
