@@ -104,8 +104,8 @@ die tables (sdc_l0_spread). W19, the same `.ci/run` on a clean clone of the comm
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots are drawn from W18; the routed logic from W14 (rtl/ and
-flow/ have not changed since, and W18's flow printed the same figures), the tuning plot from T13
+The lock, step and phase-noise plots are drawn from W18; the routed logic from W19's flow (rtl/
+and flow/ have not changed since W14, and W18's and W19's flows printed W14's figures), the tuning plot from T13
 (`make tuning`'s ring runs at tt, 2026-12-22, commit fa7fdf6, on the cells that W18 ran: the pump's
 window sets the curves' ends): [the plots'
 runs](docs/runs.md#the-plots-runs).

@@ -378,7 +378,7 @@ side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before i
 0.1 mV apart). The lock, step and phase-noise plots are drawn from W18, named in their titles (the
 step plot from the step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
 scripts/plot_noise.py from W18's model bench at tt, its noise_by_source.csv); the routed logic's
-picture from W14 (rtl/ and flow/ unchanged since; its hash test holds). model/params_*.json (the
+picture from W19's flow (rtl/ and flow/ unchanged since W14, whose picture it replaces; its hash test holds). model/params_*.json (the
 logic bench's loop model and the per-band table's input) are generated from T14's model bench at
 tt, ss and ff (their `generated` lines name them), and W18's model bench gave the same model rows
 to the printed digit at every corner; tests/test_params.py fails when their filter, bands or code
