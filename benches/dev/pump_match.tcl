@@ -11,8 +11,9 @@
 #   mm       the model bench's mismatch deck (benches/model/mismatch.tcl mismatch::run, seeds 1..30,
 #            15 mV a transistor instance, each copy's bias started at charge::bias_ic's operating
 #            point, cp at mid-window) at the table's icode for the corner and at icodes 7 and 3
-#   law      each seed's icode law, the seed's mean unit current at icode 0..15: the mismatch deck
-#            (as above, same seeds and draws) at every icode, taking the icodes of "mm" from it
+#   law      each seed's icode law, the seed's mean unit current at icode 0..15, by the model
+#            bench's own mismatch::law (benches/model/mismatch.tcl; before it, this driver ran the
+#            mismatch deck at every icode, some 440 s a corner)
 #            (a deck of the thirty seeds with an operating point a code was tried and dropped: source
 #            stepping failed at ff, and ngspice's own sequence took minutes a code).
 #            Printed: the least step over seeds and codes in LSB (the seed's own mean step,
@@ -161,43 +162,25 @@ if {"mm" in $parts} {
     }
 }
 
-# 5. the per-seed icode law
+# 5. the per-seed icode law: the model bench's own procedure (benches/model/mismatch.tcl
+# mismatch::law: the same 30 dies, each bias stepped through the codes in one transient, then its
+# units at each code's vbn), its least step and falling steps (mismatch::law_steps)
 if {"law" in $parts} {
     set t [clock milliseconds]
-    set seeds {}; for {set s 1} {$s <= 30} {incr s} { lappend seeds $s }
-    set law [dict create]
-    set lcpu 0.0
-    # the mismatch deck at every code (its draws: the same dies at every code); the seed's mean
-    # unit current. The codes that step 4 ran are taken from it.
-    for {set code 0} {$code < 16} {incr code} {
-        if {[dict exists $mm_cur $code]} { set cur [dict get $mm_cur $code] } else {
-            set d [file join $dir law_$code]
-            file mkdir $d
-            if {[catch {mismatch_at $header $netlist $d $code $vc_mid} mm]} { fail "law at icode $code: $mm" }
-            set lcpu [expr {$lcpu + [dict get $mm cpu_s]}]
-            set cur [dict get $mm currents]
-        }
-        foreach sd $seeds {
-            dict set law $sd $code [expr {[tcl::mathop::+ {*}[dict get $cur $sd units]] / 16.0}]
-        }
-    }
-    set cpu [expr {$cpu + $lcpu}]
-    set least 1e9; set where ""; set least_ua 1e9
-    set nonmono 0
-    foreach sd $seeds {
-        set iv {}
-        for {set code 0} {$code < 16} {incr code} { lappend iv [dict get $law $sd $code] }
-        set lsb [expr {([lindex $iv 15] - [lindex $iv 0]) / 15.0}]
-        for {set code 0} {$code < 15} {incr code} {
-            set st [expr {[lindex $iv [expr {$code + 1}]] - [lindex $iv $code]}]
-            if {$st <= 0} { incr nonmono }
-            if {$st / $lsb < $least} { set least [expr {$st / $lsb}]; set where "seed $sd, icode $code to [expr {$code + 1}]"; set least_ua [expr {$st * 1e6}] }
-        }
-    }
+    set d [file join $dir law]
+    file mkdir $d
+    if {[catch {
+        set bop [charge::bias_ic $header $netlist $d 0]
+        mismatch::law $header $netlist $d -vcp $vc_mid -bias_op $bop
+    } law]} { fail "law: $law" }
+    set cpu [expr {$cpu + [dict get $law cpu_s]}]
+    lassign [dict get $law least] least sd code
+    set iv [dict get $law laws $sd]
+    set least_ua [expr {([lindex $iv [expr {$code + 1}]] - [lindex $iv $code]) * 1e6}]
     puts [format "law_least_step_lsb = %.3f" $least]
     puts [format "law_least_step_ua = %.4f" $least_ua]
-    puts "law_nonmonotonic_steps = $nonmono"
-    puts "# law (the mismatch deck at every code): least step at $where; [format %.1f $lcpu] s processor, [elapsed $t] s wall"
+    puts "law_nonmonotonic_steps = [dict get $law falling]"
+    puts "# law (benches/model/mismatch.tcl mismatch::law): least step at seed $sd, icode $code to [expr {$code + 1}]; [format %.1f [dict get $law cpu_s]] s processor, [elapsed $t] s wall"
 }
 
 # 6. the start-up under a 3 sigma offset
