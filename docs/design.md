@@ -57,7 +57,9 @@ on that node removed it (docs/failures/loop-ff-timestep-en.md).
 The per-band pump currents (rtl/icode_table.svh, the one table that the logic's reset values, the
 model and the benches read) are 6 7 8 6 6 5 4 3 for bands 0 to 7, chosen by the model at tt, ss
 and ff (model/icode_table.py) to hold the bandwidth between 3 and 8 MHz in every band (CI3: 3.106 to
-7.697 MHz over the channels and corners).
+7.697 MHz over the channels and corners; W18, the results table's run, 4.230 to 7.851 MHz). On
+today's model/params_*.json the generator proposes other codes for bands 2 to 5 (pending
+icode_table_stale).
 
 ### The reference spur's margin
 
@@ -117,7 +119,8 @@ period, and holds the die table (below). `make model CORNER=ss` runs both at one
 
 **frac_spur** is the spur after the trim's own cold start (model/dac_trim.py, the logic's twin
 bit for bit) on each of the 30 seeds' units: in W7 -41.77 dBc at tt, -36.87 at ss and -44.24 at
-ff, met at every corner, though short of the aim of -41 dBc at ss. The charge box gives the up
+ff, met at every corner, though short of the aim of -41 dBc at ss; in W18, the results table's
+run, -55.42, -48.08 and -45.49 dBc. The charge box gives the up
 source from the reference to phi1 + Tup' where phi1 comes after the reference, as the pfd cell
 makes it (docs/failures/model-up-pulse-phi1-late.md): with it the row moves by -0.2 to +1.8 dB
 (model runs on W7's parameters).
@@ -147,10 +150,14 @@ own around it; a die that still cannot be measured (its lock point beyond what a
 or a deck that stops) is a failed die with its cause, never a missing one. Beside it the bench
 prints each die's spur after its own trim: `frac_spur_die_dbc`, the worst over all 30 dies, only
 when every die was measured, and `die_yield`, the dies of the 30 that meet -35 dBc after their
-own trim, with a line for each die that does not and its cause. The yield is low (pending
-die_yield, bb_spread): the up source's spread against the units (pending pump_matching) moves the
-lock point from some 40 ps to beyond a reference period, and with it bb's decision point against
-the trim's reach (docs/failures/model-die-uncounted.md, docs/failures/pfd-die-mismatch.md).
+own trim, with a line for each die that does not and its cause. The yield was low in W8 to W12
+(10, 13 and 6 of 30 at tt, ss and ff in W8; the rows die_yield and bb_spread stood in
+signoff/pending until W14): the up source's spread against the units moved the lock point from
+some 40 ps to beyond a reference period, and with it bb's decision point against the trim's reach
+(docs/failures/model-die-uncounted.md, docs/failures/pfd-die-mismatch.md). Since W14 (the pfd's
+reset delay and bb's replica as static chains) every die is measured and meets -35 dBc after its
+own trim: in W18 frac_spur_die_dbc -40.37, -41.28 and -44.08 dBc at tt, ss and ff ([Matching](#matching));
+what is left of the up source's spread is pending pump_matching.
 
 ## Noise
 
@@ -158,7 +165,8 @@ The jitter row is an estimate: ngspice has no periodic noise analysis and its de
 in transient, so benches/model/noise.tcl measures the ring's impulse sensitivity from 36 charge
 kicks in one transient and each block's device noise with .noise at its bias points, and
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
-The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all; the reset delay's
+The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all, and 2.61 ps in
+W18, the results table's run; the reset delay's
 static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/8 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic
@@ -265,7 +273,9 @@ frac_acc's 18-bit dither phase an offset that the second-order phase then wraps 
 dither_phase_wrap); the bench's cold starts are all at 16+1/64. The estimate still hangs on
 where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the
 model's cold start ends in DP_FAIL at +587.3 ps): the decision point is to sit near L0 + Tv/2 on
-every die (pending bb_spread).
+every die (the row bb_spread, in signoff/pending until W14, whose die tables put every die's
+decision point inside the cold start's reach: [Matching](#matching); the logic bench's dp_lo and
+dp_hi cases at the ends of W11's spread stand as listed misses, pending trim_range).
 
 The dither moves the divider's edges by whole VCO periods (cycles of N - 4 to N + 5 periods at
 N >= 21, N - 2 to N + 3 below) and adds to the output's phase the share that the cancellation does
@@ -345,7 +355,10 @@ Liberty files state: PVT_0P63V_100C and PVT_0P77V_0C). The kit has none at the s
 (0.665 V, 125 C) or ff (0.735 V, -40 C) point, so the flow's slow corner has the lower supply but
 the cooler die, and its fast corner the higher supply but the warmer die; no Liberty was made for
 the specification's corners.
-The [results table](../README.md#results) gives W7's figures. The flow runs on four threads (flow/run.tcl says why): 23.5
+The [results table](../README.md#results) gives W18's figures, not these: setup +14.44 ps and
+hold +62.21 ps at the slow Liberty corner, +199.45 and +16.24 ps at the fast one, the same as W14's
+(rtl/ and flow/ unchanged since; W14's k, band and icode required 1597 ps before the reference in
+place of 1524, [the logic's constraints](#the-logics-constraints)). The flow runs on four threads (flow/run.tcl says why): 23.5
 minutes of wall time and 3,828 s of processor time in F3, of which the detailed router took 13
 minutes.
 

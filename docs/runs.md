@@ -9,15 +9,18 @@ are from the project's root.
 ## The runs by name
 
 A run's name gives its kind: CI*n* a run of CI (`.ci/run`: the project's tests, then `signoff run
-signoff/deltatile.toml`, whole), W*n* a whole run of the benches (W7 a whole signoff run, W8 a whole `.ci/run`, W1 and
-W2 the wire-load sweeps), R*n* a run of the release check, F*n* a development run of the flow, L*n*
-a run of the logic bench, T1 a development run of one bench. Two runs carry the name T1: the
+signoff/deltatile.toml`, whole), W*n* a whole run of the benches (W7 a whole signoff run, W8 to
+W19 whole `.ci/run`s, W1 and W2 the wire-load sweeps), R*n* a run of the release check, F*n* a
+development run of the flow, L*n* a run of the logic bench, T*n* a development run of one bench or
+a few. The results table's run is W18. Two runs carry the name T1: the
 tuning curves' run of 2026-12-19 and a loop bench run of 2026-12-20. A cell with a dash is not
 given in this record.
 
 | Run | What | Commit | When (UTC) | Where |
 |---|---|---|---|---|
-| CI3 | `.ci/run`, 8 cores, every bench at once | - | - | [What a run costs](#what-a-run-costs), [the planted faults](#the-planted-faults) |
+| CI1 | `.ci/run` on a clean clone, SIGNOFF OPEN, faults 3 of 3; the front page's results then | 9facea8 | 2026-12-19, signoff from 09:31 | failure notes (docs/failures/model-step-start-drift.md, pump-mismatch-spread.md, model-frac-spur.md) |
+| CI2 | `.ci/run` on a clean clone; its spec figures CI3's, its faults group failed (the model bench stopped on the swapped filter) | 985b6e1 | 2026-12-19 from 14:07 | docs/failures/model-fastlock-r1-first-order.md |
+| CI3 | `.ci/run`, 8 cores, every bench at once, SIGNOFF OPEN, faults 3 of 3 | 23d0a59 | 2026-12-19 14:43 to 15:25 | [What a run costs](#what-a-run-costs), [the planted faults](#the-planted-faults) |
 | CI4 | `.ci/run`; its whole signoff run at 0.15 fF is the wire-load report's base | d778707 | signoff run 2026-12-19 18:23:26 to 19:51:24 | [What a run costs](#what-a-run-costs), [the wire-load sweeps](#the-wire-load-sweeps-w1-and-w2) |
 | CI6 | `.ci/run`, SIGNOFF OPEN with frac_spur pending | e85136f | 2026-12-20 01:39 to 03:02 | [W7](#w7-the-whole-signoff-run-of-the-earlier-results-table), [What a run costs](#what-a-run-costs) |
 | W1 | the wire-load sweep, first | 380e31d | 2026-12-19 16:33 | [the wire-load sweeps](#the-wire-load-sweeps-w1-and-w2) |
@@ -34,13 +37,14 @@ given in this record.
 | W14 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS | 40b59ba | 2026-12-21 18:29:03 to 20:00:05 (signoff) | [W14](#w14-the-run-before-w16) |
 | W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-run-before-w18) |
 | W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-run-before-w18) |
+| W17 | `.ci/run` under /usr/bin/time on a clean clone of W16's documents' commit, SIGNOFF PASS, every test passed, 53 minutes 20 s, 21,732 s of processor time; every figure W16's | a25d27a | 2026-12-22 03:44:24 to 04:37:37 (signoff) | [W16](#w16-the-run-before-w18) |
 | W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
 | W19 | `.ci/run` under /usr/bin/time on a clean clone of W18's documents' commit, SIGNOFF PASS, every test passed, 57 minutes 48 s, 22,936 s of processor time; every row's figure W18's | a622ddf | 2026-12-22 08:42:59 to 09:40:42 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-whole-run-of-the-results-table) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
-| T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 |
+| T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 | [the plots' runs](#the-plots-runs) |
 | T9 | `make tuning`'s two ring runs at tt, four points a band, side by side | 25504a7 | 2026-12-21 20:53 to 20:58 | [the plots' runs](#the-plots-runs) |
 | T4 | the model bench at tt, ss and ff at once, the pfd's twelve-stage chains | ff78ba6 | 2026-12-21 16:42 to 17:04 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
 | T5 | the model bench at tt, ss and ff at once, the pfd's sixteen-stage chains | ff78ba6 with the pfd of a development commit not on main | 2026-12-21 17:04 to 17:27 | [the development runs T4 to T8](#the-development-runs-t4-to-t8) |
@@ -109,7 +113,7 @@ lines).
 
 ## W16: the run before W18
 
-Every figure in the front page's table comes from **W16**: `.ci/run` (the project's tests beside
+The front page's table came from **W16** until W18: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit b570909 with shared/ beside it (without
 write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
@@ -140,6 +144,13 @@ after their own trim at every corner, frac_spur_die_dbc -41.007, -40.298 and -43
 bench 0 failures, 3 listed misses, 17 cases, 2 refused calibrations, 0 unknowns after reset; the
 flow's slacks +14.44 and +62.21 ps (slow), +199.45 and +16.24 ps (fast).
 
+W17, the same `.ci/run` on a clean clone of commit a25d27a (W16's datasheet, plots and documents;
+no design path changed), signoff 2026-12-22 03:44:24 to 04:37:37 UTC: **SIGNOFF PASS**, the
+project's tests 1005 passed and 0 failed, `.ci/run` exit 0; /usr/bin/time 53:20.38 of wall time,
+user 21,596.71 s, system 134.90 s (21,732 s); every one of the 28 figures of its report.json
+equal to W16's. Its loop deck at tt was the base of a development run on the thermometer's cost
+(docs/failures/pump-mismatch-spread.md).
+
 W15, the same `.ci/run` on a clean clone of 035f6b6 (the design of W16 less the priorities), was
 stopped by hand at 33 minutes: with every process at one priority the three loops' transients had
 52 % of a core each among some fourteen processes, on the way to a run of some 66 minutes; two
@@ -148,7 +159,7 @@ given.
 
 ## W14: the run before W16
 
-Every figure in the front page's table comes from **W14**: `.ci/run` (the project's tests beside
+The front page's table came from **W14** until W16: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit 40b59ba with shared/ beside it
 (without write bits), an empty HOME and CI=true (run folder build/signoff/deltatile of that
@@ -272,7 +283,7 @@ The step bench's die table: every die measured at tt and ss (29 at ff), 16, 24 a
 
 ## W8: the run before the pump was drawn for matching
 
-Every figure in the front page's table comes from **W8**: `.ci/run` (the project's tests beside
+The front page's table came from **W8** until W11: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit a2a9dae with shared/ beside it
 (without write bits), an empty HOME and CI=true, the machine to itself (run folder
@@ -351,7 +362,7 @@ minutes), loop ff 2162 s (60 %).
 
 ## W7: the whole signoff run of the earlier results table
 
-Every figure in the table comes from **W7**: `make signoff` (signoff run signoff/deltatile.toml,
+The front page's table came from **W7** until W8: `make signoff` (signoff run signoff/deltatile.toml,
 whole) on a clean clone of commit a2d54d8 with shared/ beside it (without write bits) and an
 empty HOME, started 2026-12-20 14:37 UTC, the machine to itself (run folder
 build/signoff/deltatile of that clone, not committed). Its spec group passed 26 of 27 items in
@@ -363,7 +374,8 @@ outbuf_half_pullup: duty_low 40.89 % at ss; sdc_ratio_ref_clock: setup_slack_slo
 Its verdict was SIGNOFF FAIL (exit 1) for that one pending row. It ran 89.6 minutes of wall time
 on 8 cores (14:37:29 to 16:07:04 UTC) and 35,850 s of processor time (user 35,481 s, system
 368 s), against CI6's signoff run of 80.6 minutes and 29,384 s for the whole `.ci/run`: the die
-table and the trim's cold starts of the model bench (pending ci_cost). CI on the commit that
+table and the trim's cold starts of the model bench (the row ci_cost of signoff/pending then; it
+was removed with W8 and again, met, with W16). CI on the commit that
 carries these notes (the same design) is not in this record. The previous CI,
 CI6 (commit e85136f, 2026-12-20 01:39 to 03:02 UTC), ended SIGNOFF OPEN with frac_spur pending
 (-27.32 dBc at ff, -30.52 at tt, -36.46 at ss); between the two, the DAC-gain trim became a
@@ -417,9 +429,10 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W16's run (`make datasheet
-RUN=<W16's clone>/build/signoff/deltatile RUNNAME=W16`, 2026-12-22, after W16 ended); its rows are
-the front page's results table, and it prints W16's verdict as signoff gave it (SIGNOFF PASS).
+estimates and the unmet rows. The committed one was made from W18's run (`make datasheet
+RUN=<W18's clone>/build/signoff/deltatile RUNNAME=W18`, 2026-12-22, after W18 ended; its first
+lines name the run, its commit c214c24 and its times); its rows are the front page's results
+table, and it prints W18's verdict as signoff gave it (SIGNOFF PASS). Before it, W16's.
 
 ## The release check (R1 to R3)
 
@@ -445,13 +458,14 @@ an empty HOME. Its result: **SIGNOFF FAIL**, because frac_spur is unmet and a re
   - sdc_ratio_ref_clock: setup_slack_slow_ps -2614.9 ps;
   - lpf_caps_swapped: jitter 36.705 ps.
 - **Processor time.** The loop bench's time at a corner is close to its limit when the machine is
-  shared. This goes with ci_cost in signoff/pending.
+  shared. This went with ci_cost in signoff/pending (removed, met, with W16).
 
-What a release needs, from W7's figures: every row of the specification is met at every corner
-(frac_spur too, after its fourth attempt, docs/failures/model-frac-spur.md). The release check
-has not been run on this design. Its bars allow nothing open; the pending rows of
-the project's own (pump_matching, bb_spread, trim_range, pfd_dr_hold, icode_table_stale,
-model_cpu_count, ci_cost, wireload_lock_all, wireload_frac_spur) are not signoff's items.
+What a release needs: every row of the specification is met at every corner (from W7 on,
+frac_spur too after its fourth attempt, docs/failures/model-frac-spur.md; in W18, the results
+table's run, with SIGNOFF PASS). The release check has not been run since R3. Its bars allow
+nothing open; the pending rows of the project's own (the keys of signoff/pending with no colon:
+pump_matching, trim_range, dither_phase_wrap, icode_table_stale and the others there) are not
+signoff's items.
 
 ## The wire-load sweeps (W1 and W2)
 
@@ -510,7 +524,10 @@ The machine ran several at once, so their wall times are not CI's.
 
 ## What a run costs
 
-W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run): 57
+W18, the results table's run: its every bench run against its limit is the front page's
+[What CI costs](../README.md#what-ci-costs) (55 minutes 23 s, 21,715 s of processor time).
+
+W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run until W18): 57
 minutes 27 s of wall time, 22,743 s of processor time (user 22,609.6 s, system 133.8 s), the
 machine to itself. Against W14 (91 minutes 10 s, 34,107 s): the step bench 2742 to 3091 s of
 processor time a corner (4006 to 4302), its wall 2647 to 2711 s (3599 to 3877) with its die decks
@@ -557,7 +574,7 @@ Processor time of the fault outbuf_half_pullup runs: 481 s.
 Processor time of the fault sdc_ratio_ref_clock runs: 30 s.
 Processor time of every bench run and check: 22428 s.
 
-W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21; the results table's run): 91
+W14 (`.ci/run` on a clean clone of commit 40b59ba, 2026-12-21; the results table's run until W16): 91
 minutes 10 s of wall time, 34,107 s of processor time (user 33,778 s, system 329 s), with one or
 two development processes of one core beside it for its last 40 minutes. Against W12 (89 minutes
 37 s, 27,918 s): the trim's cold start C3 is four times as long, which the logic bench's cold-start
@@ -683,7 +700,7 @@ processor time of one core, from CI3, where every bench ran at once on 8 cores:
   wall time on 8 cores (the spec group 3346 s, the faults 1489 s), with the release check running
   beside it at the lowest priority, and 29,384 s of its own processor time: over the 30 minutes
   that CI aims at, and a 2-core machine of this speed would need about 245 minutes, over the 120
-  that CI must end within (pending `ci_cost`). In CI3 the whole `.ci/run` took 41 minutes (about
+  that CI must end within (then pending `ci_cost`, removed, met, with W16). In CI3 the whole `.ci/run` took 41 minutes (about
   12,000 s of processor time, on a machine about twice as fast).
 
 In W7 (the whole signoff run on a clean clone of commit a2d54d8, 2026-12-20, the machine to
@@ -691,7 +708,8 @@ itself): 89.6 minutes of wall time, 35,850 s of processor time; the spec group 3
 1563 s. Its benches' own figures: the loop 2015 (ss) to 2516 s (ff) of processor time,
 the model bench 1706 s of wall time at tt, 1171 at ss and 2001 at ff (the die table 906, 836 and
 1729 s of processor time, three decks at once; the trim's cold starts of 60 seeds and dies shared
-among four processes, which its cpu_s leaves out: pending model_cpu_count), the step 1580 to
+among four processes, which its cpu_s left out: the row model_cpu_count of signoff/pending
+then, removed in the commit that W8 ran, whose model_cpu_s counts the figure processes), the step 1580 to
 2004 s of wall time, the power 1420 s, the logic 1462 s of wall time (17 cases), the flow 1712 s
 of wall time and 4285 s of processor time. A 2-core machine of this speed would need about
 300 minutes.
@@ -702,6 +720,6 @@ a corner, the step 1956 to 2319, the model 1143 to 1822, the power 1656, the log
 136 to 182 a point, the duty 250 to 327 a corner; the spec group 22,360 s of processor time (3660 s
 of wall time), the faults about 2,440 s (1616 s), the whole `.ci/run` 90 minutes on 8 cores. A
 2-core machine of that speed would need about 210 minutes, over the 120 that CI must end within:
-pending `ci_cost`. The wire-load sweep W2 took 21,893 s of processor time and 56 minutes of wall
+then pending `ci_cost` (removed, met, with W16; a 2-core machine is pending ci_two_cores). The wire-load sweep W2 took 21,893 s of processor time and 56 minutes of wall
 time with seven runs at once; on 8 cores it would take about 50 minutes, its longest run (the loop
 at ff) 49.

@@ -43,13 +43,13 @@ nominal L0), multiplied on a low-L0 die.
 16+1/64 (650 ps for no comparison with phi1 after the reference): the pfd's static chains
 (docs/failures/pfd-die-mismatch.md, section 4: Tup one sigma 7 to 9 ps) at a longer delay than
 their 434 ps at tt, which the logic's k budget (L0 under some 570 ps at 3.5 GHz) limits today, so
-the constraints' budgets move with it (pending sdc_die_budget). (2) A pfd whose phi1 units still
+the constraints' budgets move with it (then pending sdc_die_budget, a row removed with W14, whose SDC takes L0 at three sigma of a whole die). (2) A pfd whose phi1 units still
 conduct when phi1 comes after the reference (not modelled). (3) The first-order dither in the
 cold start (docs/failures/logic-trim-lms.md, C3): tt 9 -0.31 %, tt 7 +0.29 %, tt 1 -0.52 %, ss 9
 +0.20 %, tt 25 +0.50 %, but not ff 10 (+16.2 %, its L0 below Tv + g Tv), and tt 21 near the
 update margin (632 updates). A regressor counted only where the dither's phase is at most 0 was
 tried and not taken: it halves the bias on some dies and biases the good ones (tt 21 +3.74 %).
-Pending die_yield.
+Then pending die_yield (a row removed with W14: every die of its die tables met -35 dBc after its own trim).
 
 ## Since (2026-12-21)
 

@@ -24,7 +24,7 @@
   Newton steps from below and half steps from above. It needs the decision point inside the lock
   range: the logic bench places it 100 ps after L0 (the pfd cell's replica would have to be that
   much longer) and moves it by 50 and 60 ps; with the decision point where the pfd cell has it now
-  the trim says so (DP_FAIL) and keeps the register's gain. Open: signoff/pending bb_decision_point.
+  the trim says so (DP_FAIL) and keeps the register's gain. Open then: signoff/pending bb_decision_point (removed on 2026-12-19, once bb's replica was redrawn).
 - Then (with the per-band codes of the model at tt, icode 6 in band 4): the case trim_hi ended
   3.7 % from exact, over the logic bench's 3 %, and trim_dp 2.8 % (run of 07:22 UTC, commit
   5e015c5). Tried and dropped before: the second gain at 15/16 or 3/4 of the first (3 to 9 % off),

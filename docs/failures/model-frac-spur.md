@@ -149,7 +149,7 @@ give no figure at all (their lock point outside the die deck's comparisons,
 docs/failures/pfd-die-mismatch.md). The loop bench's sideband at 16+1/8 and the model's
 prediction of it, in the same run: tt -52.41 / -53.70, ss -56.57 / -59.02, ff -47.57 / -47.74 dBc.
 
-**Not met / open.** The die figure's aim (-41 dBc) and its missing dies (pending bb_spread, with
+**Not met / open.** The die figure's aim (-41 dBc) and its missing dies (then pending bb_spread, a row removed with W14, with
 the up source's matching, pump_matching); what follows was written before W7 and stands for the
 parts W7 did not change: frac_spur_die at the three
 corners (not run); the range at ss and ff (not run); the word's +0.44 % mean offset and its 0.64 %

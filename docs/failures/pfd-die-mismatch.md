@@ -232,7 +232,7 @@ lies outside its first comparisons runs lock decks of its own about its L0; a di
 cannot be measured is a failed die with its cause, never left out (docs/failures/model-die-uncounted.md).
 In W8 (`.ci/run` on a clean clone of commit a2a9dae, 2026-12-21) 29 of 30 dies were measured at
 tt and ss and 26 at ff, 10, 13 and 6 of 30 meet -35 dBc after their own trim, and seed 21's lock
-point lies beyond a reference period at every corner (pending die_yield, bb_spread).
+point lies beyond a reference period at every corner (then pending die_yield and bb_spread, rows removed with W14).
 
 ## 3. The reset delay and the replica from one array: tried on a development copy, not in the cells (2026-12-21)
 

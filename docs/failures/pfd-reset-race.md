@@ -118,7 +118,7 @@ ref_spur -41.171 dBc, frac_sideband -47.57 dBc (the model -47.74), at tt 14.4487
 dBc, -56.57 dBc (-59.02); the step bench's model_err_pct 5.915 (ff), 0.805 (tt), 2.455 % (ss);
 the model bench's die table left no flop set on any die at any corner (the dies it refuses, it
 refuses for their lock point, docs/failures/pfd-die-mismatch.md). What is left is the floating dr
-above (pending pfd_dr_hold).
+above (then pending pfd_dr_hold, a row removed with W14: below).
 
 **The hold, tried on a development copy, not in the cell** (2026-12-21): Nd10 (nmos, 1 fin,
 20 nm, gate nad, drain dr) in series with Nd11 (the same, gate dn) to vss hold dr at vss while
