@@ -156,37 +156,72 @@ def test_cli_row_and_its_off_switch(tmp_path):
     assert bad.returncode != 0
 
 
-def test_the_row_against_the_time_domain_model():
-    """The row through the model's transfers at tt, 22+1/64 (N >= ORD2_N: the dither runs in lock,
-    second order), against model/pll.py simulate with the
-    twin's dither and the word held at 1 / dac_gain (theta's jitter over 0.1 to 100 MHz, 32768
-    comparisons after 4000, a longer record than the one that dither_time_scale reads): the
-    row alone (dither_psd, the linear source) leaves out the charge box's response to the dither's
-    whole periods, and falls short of the time domain; scaled by dither_time_scale (the model's
-    own time domain, read from comparisons 3000 on), with the undithered run's jitter added in
-    power, it comes within 10 %."""
+def row_and_time_domain(p, n, fr, skip=4000, count=32768):
+    """At channel n + fr: the row's dither jitter through the model's transfers (dither_psd, the
+    linear source, no factor on it) and theta's jitter in model/pll.py simulate with the twin's
+    dither off and on, the word held at 1 / dac_gain (comparisons skip .. skip + count), in s."""
     import pll
-    p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
-    n, fr = 22, 1 / 64
     fc = (n + fr) * p.fref_hz
     band = pll.band_search(p, fc)
     icode = pll.read_icode_table()[band]
-
-    # the test's own record: 32768 comparisons from 4000 on (the product's scale reads 16384 from 3000)
-    off4, on4 = noise.dither_time_jitter(p, n, fr, band, icode, skip=4000, count=32768)
-    sim = {False: off4, True: on4}
+    off, on = noise.dither_time_jitter(p, n, fr, band, icode, skip=skip, count=count)
     f = np.logspace(4, math.log10(0.48 * p.fref_hz), 2001)
     t = pll.transfers(p, n, fr, band, icode, f)
     st = noise.dither_state(n)
     psd = noise.dither_psd(f, 1 / fc, st["order"], st["var_w"])
     row = noise.integrate_jitter(f, fc, t["H"], t["E"], ref_sources={"dither": psd})["jitter_ps"]["dither"] * 1e-12
-    assert sim[True] > 3 * sim[False]
-    # the linear row alone: short of the time domain (the charge box adds), but not by half
-    assert 0.6 < math.hypot(row, sim[False]) / sim[True] < 0.98
-    off, on = noise.dither_time_jitter(p, n, fr, band, icode)
-    scale = noise.dither_time_scale(row, off, on)
-    scaled = noise.integrate_jitter(f, fc, t["H"], t["E"], ref_sources={"dither": scale * psd})["jitter_ps"]["dither"] * 1e-12
-    assert math.hypot(scaled, sim[False]) / sim[True] == pytest.approx(1.0, abs=0.1)
+    return {"row": row, "off": off, "on": on, "band": band, "icode": icode, "f": f, "t": t, "psd": psd, "fc": fc}
+
+
+def the_row_meets_the_time_domain(row, off, on):
+    """The comparison: the row with the undithered run's jitter added in power within 10 % of the
+    dithered run's (the tolerance of the comparison before the row took a factor from the time
+    domain). Returns the ratio; fails on a miss."""
+    assert on > 3 * off, f"the dither adds too little in the time domain: {on * 1e12:.4f} ps on, {off * 1e12:.4f} off"
+    ratio = math.hypot(row, off) / on
+    assert ratio == pytest.approx(1.0, abs=0.1), (
+        f"the row {row * 1e12:.4f} ps with {off * 1e12:.4f} ps undithered is {ratio:.4f} of the time "
+        f"domain's {on * 1e12:.4f} ps")
+    return ratio
+
+
+@pytest.mark.parametrize("n, fr", [(22, 1 / 64), (23, 63 / 64)])
+def test_the_row_against_the_time_domain_model(n, fr):
+    """The row through the model's transfers at tt (N >= ORD2_N: the dither runs in lock, second
+    order), against model/pll.py simulate with the twin's dither and the word held at 1 / dac_gain
+    (theta's jitter over 0.1 to 100 MHz, 32768 comparisons after 4000): the row as dither_psd gives
+    it, with no factor read from the time domain, and the undithered run's jitter added in power,
+    within 10 % of the dithered run. The row leaves out the charge box's response to the dither's
+    whole periods, so it falls short of the time domain, but by less than the 10 % (the model's
+    figures, this computation on model/params_tt.json, run 2026-12-22 11:10 UTC: the row 0.9555 ps
+    against 1.0323 ps dithered and 0.1158 ps undithered at 22+1/64, a ratio of 0.932; 0.8386
+    against 0.9053 and 0.1013 ps at 23+63/64, 0.933)."""
+    import pll
+    p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
+    r = row_and_time_domain(p, n, fr)
+    ratio = the_row_meets_the_time_domain(r["row"], r["off"], r["on"])
+    # the charge box adds to the line: the row alone is short of the time domain
+    assert ratio < 0.98
+    # the product's factor, read on its own shorter record (3000 on, 16384), against this record:
+    # a check of the record's length, not of the row (the factor is the time domain's own)
+    off, on = noise.dither_time_jitter(p, n, fr, r["band"], r["icode"])
+    scale = noise.dither_time_scale(r["row"], off, on)
+    scaled = noise.integrate_jitter(r["f"], r["fc"], r["t"]["H"], r["t"]["E"],
+                                    ref_sources={"dither": scale * r["psd"]})["jitter_ps"]["dither"] * 1e-12
+    assert math.hypot(scaled, r["off"]) / r["on"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_the_comparison_fails_on_a_wrong_row():
+    """The comparison's known answers: the figures of 22+1/64 pass; a row twice as large (a factor
+    of 2 in the PSD's level is sqrt 2 in the jitter: 1.32) or half as large (0.66) fails, and so
+    does a time domain in which the dither adds too little."""
+    row, off, on = 0.9555e-12, 0.1158e-12, 1.0323e-12
+    assert the_row_meets_the_time_domain(row, off, on) == pytest.approx(0.932, abs=1e-3)
+    for wrong in (math.sqrt(2) * row, row / math.sqrt(2), 2 * row, 0.5 * row):
+        with pytest.raises(AssertionError):
+            the_row_meets_the_time_domain(wrong, off, on)
+    with pytest.raises(AssertionError, match="adds too little"):
+        the_row_meets_the_time_domain(row, off, 2 * off)
 
 
 def test_theta_jitter_known_answers():
@@ -217,12 +252,47 @@ def test_dither_time_scale_known_answers():
         noise.dither_time_scale(0.0, 1e-12, 2e-12)
     with pytest.raises(noise.NoiseInputError, match="not a jitter"):
         noise.dither_time_scale("1", 1e-12, 2e-12)
-    m = synthetic_measurements() if callable(synthetic_measurements) else None
-    assert m is not None
+    m = synthetic_measurements()
     m["f_target"] = 22.015625 * FREF          # the dither runs in lock (N >= ORD2_N)
     f = np.logspace(5, 8, 31)
     with pytest.raises(noise.NoiseInputError, match="dither_scale"):
         noise.sources(m, f, dither_scale=-1.0)
     one, two = noise.sources(m, f)[0], noise.sources(m, f, dither_scale=2.0)[0]
-    assert np.allclose(two["dither"], 2 * one["dither"]) and np.any(one["dither"] > 0)
+    # the row at scale 1 is the closed form at 22+1/64's VCO period, and at scale 2 twice it
+    the_row_is_the_closed_form(one.get("dither"), f, 1 / m["f_target"])
+    the_row_is_the_closed_form(two.get("dither"), f, 1 / m["f_target"], scale=2.0)
     assert np.allclose(two["pump_units"], one["pump_units"])
+
+
+def the_row_is_the_closed_form(row, f, tv, scale=1.0):
+    """The dither row (s^2/Hz) is scale Tv^2 2 var_w / fref |2 sin(pi f / fref)|^4 with var_w =
+    1/12 (the second order's words, uniform), within 1 % at every frequency; fails otherwise, and
+    on a missing row."""
+    assert row is not None, "no dither row"
+    row = np.asarray(row, dtype=float)
+    hand = scale * tv ** 2 * 2 / (12 * FREF) * (2 * np.sin(math.pi * np.asarray(f) / FREF)) ** 4
+    assert row.shape == hand.shape and np.all(hand > 0)
+    worst = float(np.max(np.abs(row / hand - 1)))
+    assert worst < 0.01, f"the dither row departs from the closed form by {worst:.3g} of it"
+
+
+def test_the_closed_form_check_fails_on_a_wrong_row():
+    """The check above passes on the product's row and fails on a wrong figure fed in: the row
+    doubled, at 16+1/64's VCO period in place of 22+1/64's, in the first order's shape, or
+    missing."""
+    m = synthetic_measurements()
+    m["f_target"] = 22.015625 * FREF
+    f = np.logspace(5, 8, 31)
+    row = noise.sources(m, f)[0]["dither"]
+    tv = 1 / m["f_target"]
+    the_row_is_the_closed_form(row, f, tv)
+    wrong = {
+        "doubled": 2 * row,
+        "the period of 16+1/64": noise.dither_psd(f, 1 / (16.015625 * FREF), 2, 1 / 12, FREF),
+        "first order": noise.dither_psd(f, tv, 1, 1 / 12, FREF),
+    }
+    for why, bad in wrong.items():
+        with pytest.raises(AssertionError, match="departs"):
+            the_row_is_the_closed_form(bad, f, tv)
+    with pytest.raises(AssertionError, match="no dither row"):
+        the_row_is_the_closed_form(None, f, tv)
