@@ -8,7 +8,9 @@ allowed); one row per reference cycle. t_ns is the time in ns (ascending), vctrl
 voltage in V at that time, phase_ps the phase error at the PFD in ps, k the number of the 16 unit
 elements given to the later edge (an integer 0..16), ratio the divider's ratio in that cycle (an
 integer, 16 or 17 at channel 16+1/8). Three stacked panels against time: vctrl; phase_ps; k, with
-ratio on a second axis. Writes an 800 x 600 PNG (dpi 100).
+ratio on a second axis. Writes an 800 x 600 PNG (dpi 100); the title, wrapped at 90 characters,
+should name the run (its name in the record of runs, what ran, the date); the PNG records it in its
+text chunk Title, and the table's SHA-256 in Table (png_metadata, which the other plot scripts use).
 
 Exits non-zero, with a message, on a missing or unreadable file, a missing column, an empty
 table, a row of the wrong length, a field that is not a finite number, times out of order, k
@@ -17,8 +19,10 @@ outside 0..16 or not an integer, or a ratio that is not a positive integer.
 
 import argparse
 import csv
+import hashlib
 import math
 import sys
+import textwrap
 
 UNITS = 16
 COLUMNS = ("t_ns", "vctrl", "phase_ps", "k", "ratio")
@@ -66,6 +70,21 @@ def read_table(path, required):
     if not rows:
         raise TableError(f"{path} has a header and no data rows")
     return rows
+
+
+def title_lines(title, width=90):
+    """A long title (the run, its date and commit) wrapped to lines that fit the figure's width."""
+    return "\n".join(textwrap.wrap(title, width))
+
+
+def png_metadata(title, *tables, **more):
+    """The PNG's text chunks: Title, the title as given (the run it names is what the plots' test
+    reads), and Table, the SHA-256 of each table drawn (space-separated, in the order given)."""
+    digests = []
+    for path in tables:
+        with open(path, "rb") as handle:
+            digests.append(hashlib.sha256(handle.read()).hexdigest())
+    return {"Title": title, "Table": " ".join(digests), **more}
 
 
 def check(rows, path):
@@ -117,9 +136,9 @@ def main(argv=None):
     ax_k.set_xlabel("time (ns)")
     for ax in (ax_v, ax_p, ax_k):
         ax.grid(True, alpha=0.3)
-    fig.suptitle(args.title)
+    fig.suptitle(title_lines(args.title), fontsize=10)
     fig.tight_layout()
-    fig.savefig(args.out, dpi=100)
+    fig.savefig(args.out, dpi=100, metadata=png_metadata(args.title, args.csv))
     return 0
 
 

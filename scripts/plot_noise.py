@@ -21,10 +21,12 @@ field that is not a finite number, frequencies not positive and ascending, or a 
 """
 
 import argparse
-import hashlib
 import math
 import sys
-import textwrap
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_lock import png_metadata, title_lines  # noqa: E402
 
 
 class TableError(Exception):
@@ -82,8 +84,7 @@ def main(argv=None):
     a = p.parse_args(argv)
     try:
         head, cols, note = read_table(a.csv)
-        with open(a.csv, "rb") as handle:
-            digest = hashlib.sha256(handle.read()).hexdigest()
+        meta = png_metadata(a.title, a.csv, Source=note or "(the table has no comment line)")
     except (TableError, OSError) as err:
         print(f"plot_noise: {err}", file=sys.stderr)
         return 1
@@ -103,12 +104,11 @@ def main(argv=None):
     ax.set_xlabel("offset from the carrier (Hz)")
     ax.set_ylabel("L(f) of the output, after the loop (dBc/Hz)")
     # A long title (the run, its date and commit) wraps to lines that fit the figure's width.
-    ax.set_title("\n".join(textwrap.wrap(a.title, 90)), fontsize=10)
+    ax.set_title(title_lines(a.title), fontsize=10)
     ax.grid(True, which="both", alpha=0.3)
     ax.legend(fontsize=8, ncol=2, loc="lower left")
     fig.tight_layout()
-    fig.savefig(a.out, metadata={"Title": a.title, "Source": note or "(the table has no comment line)",
-                                 "Table": digest})
+    fig.savefig(a.out, metadata=meta)
     return 0
 
 

@@ -6,7 +6,8 @@ Usage: plot_step.py CSV OUT.png [--title TITLE]
 
 CSV: a header naming n, t_ns, theta_transistors_ps and theta_model_ps (more columns allowed), one
 row a reference period after the step. Two panels against t_ns: both responses; their
-difference. Writes an 800 x 600 PNG (dpi 100). Exits non-zero, with a message, on a missing or
+difference. Writes an 800 x 600 PNG (dpi 100), its title and the table's SHA-256 in its text
+chunks Title and Table (plot_lock.png_metadata). Exits non-zero, with a message, on a missing or
 unreadable file, a missing column, an empty table, a row of the wrong length, a field that is
 not a finite number, or times out of order.
 """
@@ -16,7 +17,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from plot_lock import TableError, read_table  # noqa: E402
+from plot_lock import TableError, png_metadata, read_table, title_lines  # noqa: E402
 
 COLUMNS = ("n", "t_ns", "theta_transistors_ps", "theta_model_ps")
 
@@ -53,10 +54,9 @@ def main(argv=None):
     ad.set_ylabel("difference (ps)")
     ad.set_xlabel("time after the step (ns)")
     ad.grid(True, alpha=0.3)
-    import textwrap
-    fig.suptitle("\n".join(textwrap.wrap(args.title, 90)), fontsize=10)
+    fig.suptitle(title_lines(args.title), fontsize=10)
     fig.tight_layout()
-    fig.savefig(args.out)
+    fig.savefig(args.out, metadata=png_metadata(args.title, args.csv))
     return 0
 
 

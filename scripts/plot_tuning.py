@@ -9,7 +9,8 @@ and optionally corner; one row per point. Given as LABEL=CSV, every row of that 
 as of the corner LABEL (the file's own corner column, if any, is then ignored), so the curves of
 several runs (a corner at -40 and at 125 C, say) share one plot. band is an integer 0..7, vctrl in volts, f_ghz in GHz.
 With a corner column each corner is drawn in its own line style. The 3.0 and 6.0 GHz ends of the
-specification's output range are marked. Writes an 800 x 600 PNG (dpi 100).
+specification's output range are marked. Writes an 800 x 600 PNG (dpi 100), its title and each
+table's SHA-256 in its text chunks Title and Table (plot_lock.png_metadata).
 
 Exits non-zero, with a message, on a missing or unreadable file, a missing column, an empty
 table, a row of the wrong length, a field that is not a finite number, or a band outside 0..7.
@@ -20,6 +21,10 @@ import argparse
 import csv
 import math
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from plot_lock import png_metadata  # noqa: E402
 
 BANDS = 8
 F_LOW_GHZ = 3.0
@@ -94,7 +99,7 @@ def main(argv=None):
     parser.add_argument("--title", default="Ring tuning curves")
     args = parser.parse_args(argv)
     try:
-        data = {}
+        data, tables = {}, []
         for item in args.csv:
             label, sep, path = item.partition("=")
             if not sep:
@@ -102,6 +107,7 @@ def main(argv=None):
             elif not label or not path:
                 raise TableError(f"not LABEL=CSV: {item!r}")
             rows = read_table(path, ("band", "vctrl", "f_ghz"), ("corner",))
+            tables.append(path)
             if label is not None:
                 for row in rows:
                     row["corner"] = label
@@ -144,7 +150,7 @@ def main(argv=None):
     ax.set_title(args.title)
     ax.grid(True, alpha=0.3)
     fig.tight_layout()
-    fig.savefig(args.out, dpi=100)
+    fig.savefig(args.out, dpi=100, metadata=png_metadata(args.title, *tables))
     return 0
 
 

@@ -3,9 +3,13 @@ a small table of known content makes a PNG of the stated size; a missing, empty 
 fails with a message and writes nothing. The phase-noise plot records its title, its table's first
 comment line and the table's SHA-256; the committed docs/plots/phase_noise_tt.png must be of a
 model bench run at tt through the model's own transfers, its title naming the run (a signoff
-command, the corner, the date and time, the commit), not of the stand-alone first-order loop."""
+command, the corner, the date and time, the commit), not of the stand-alone first-order loop.
+Each committed plot (docs/plots/*.png) names its run in its PNG's Title chunk, and that run (and
+the commit the title names) is the one that README's Plots section says it is drawn from, with the
+record of runs' commit for it; a plot drawn from another run fails."""
 
 import hashlib
+import shutil
 import re
 import struct
 import subprocess
@@ -173,3 +177,165 @@ def test_tuning_same_label_twice_fails(tmp_path):
     assert done.returncode != 0
     assert "given twice" in done.stderr
     assert not out.exists()
+
+
+# ----------------------------------------------------------------------------- each plot's run
+
+# The words by which README's Plots section names each committed plot (docs/plots/NAME.png).
+PLOT_WORDS = {
+    "lock_tt.png": r"\block\b",
+    "step_tt.png": r"\bstep\b",
+    "phase_noise_tt.png": r"\bphase-noise\b",
+    "logic_layout.png": r"\brouted logic\b",
+    "tuning_tt.png": r"\btuning\b",
+}
+RUN_NAME = re.compile(r"(?<![0-9A-Za-z_])(?:W|T|CI)\d+(?![0-9A-Za-z_])")
+
+
+def _drop_parentheses(text):
+    """text without its parenthesised asides (nested ones too)."""
+    while True:
+        shorter = re.sub(r"\([^()]*\)", " ", text)
+        if shorter == text:
+            return text
+        text = shorter
+
+
+def readme_plot_runs(readme_text):
+    """{plot file: run name} as README's Plots section states them: the section's prose (its image
+    lines and parenthesised asides left out) read in order, each plot word taking the run named
+    after the next 'from' ('The lock, step and phase-noise plots are drawn from W18; the routed
+    logic from W19's flow, the tuning plot from T13')."""
+    m = re.search(r"^## Plots\n(.*?)^## ", readme_text, re.S | re.M)
+    assert m, "README has no Plots section"
+    prose = " ".join(line for line in m.group(1).splitlines() if not line.lstrip().startswith("!["))
+    prose = re.sub(r"\s+", " ", _drop_parentheses(prose))
+    events = []
+    for name, word in PLOT_WORDS.items():
+        events += [(w.start(), "plot", name) for w in re.finditer(word, prose)]
+    events += [(f.start(), "run", f.group(1)) for f in re.finditer(rf"\bfrom ({RUN_NAME.pattern})", prose)]
+    stated, waiting = {}, []
+    for _, kind, value in sorted(events):
+        if kind == "plot":
+            waiting.append(value)
+        else:
+            for name in waiting:
+                stated.setdefault(name, value)
+            waiting = []
+    return stated
+
+
+def record_commits(runs_text):
+    """{run name: its commit} from the record of runs' table (docs/runs.md, 'The runs by name'); a
+    run whose commit cell is a dash or holds no hash maps to None."""
+    m = re.search(r"^## The runs by name\n(.*?)^## ", runs_text, re.S | re.M)
+    assert m, "docs/runs.md has no table of runs"
+    out = {}
+    for line in m.group(1).splitlines():
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) < 3 or not line.startswith("|") or set(cells[0]) <= set("-: "):
+            continue
+        h = re.match(r"[0-9a-f]{7,40}\b", cells[2])
+        for name in RUN_NAME.findall(cells[0]):
+            out.setdefault(name, h.group(0) if h else None)
+    return out
+
+
+def plot_run_mismatches(root):
+    """Every way in which a committed plot under root/docs/plots is not drawn from the run that
+    root/README.md says: a plot README names no run for, a named plot missing, a plot whose Title
+    chunk names no run or another run, or names a commit ('commit H', 'clone of H') other than the
+    record's for that run."""
+    root = Path(root)
+    stated = readme_plot_runs((root / "README.md").read_text())
+    commits = record_commits((root / "docs" / "runs.md").read_text())
+    plots = {p.name: p for p in sorted((root / "docs" / "plots").glob("*.png"))}
+    bad = [f"{name}: README names it from {run}, but there is no such plot"
+           for name, run in sorted(stated.items()) if name not in plots]
+    for name, path in plots.items():
+        if name not in stated:
+            bad.append(f"{name}: README's Plots section names no run for it")
+            continue
+        title = png_text(path).get("Title", "")
+        runs = RUN_NAME.findall(title)
+        if not runs:
+            bad.append(f"{name}: its Title chunk names no run ({title!r})")
+        elif runs[0] != stated[name]:
+            bad.append(f"{name}: drawn from {runs[0]} ({title!r}), README says {stated[name]}")
+        elif commits.get(runs[0]):
+            named = re.findall(r"\b(?:commit|clone of) ([0-9a-f]{7,40})\b", title)
+            if any(not (h.startswith(commits[runs[0]]) or commits[runs[0]].startswith(h)) for h in named):
+                bad.append(f"{name}: its title's commit {named} is not {runs[0]}'s ({commits[runs[0]]})")
+    return bad
+
+
+def test_each_committed_plot_is_drawn_from_the_run_readme_names():
+    stated = readme_plot_runs((ROOT / "README.md").read_text())
+    assert set(stated) == set(PLOT_WORDS), stated
+    bad = plot_run_mismatches(ROOT)
+    assert not bad, "\n".join(bad)
+
+
+def test_readme_plot_runs_reads_the_sentence():
+    text = ("## Plots\n\n![The lock](docs/plots/lock_tt.png)\n\nThe lock, step and phase-noise plots are\n"
+            "drawn from W18; the routed logic from W19's flow (rtl/ unchanged since W14, from W3), the tuning\n"
+            "plot from T13 (`make tuning`'s runs).\n\n## Next\n")
+    assert readme_plot_runs(text) == {"lock_tt.png": "W18", "step_tt.png": "W18", "phase_noise_tt.png": "W18",
+                                      "logic_layout.png": "W19", "tuning_tt.png": "T13"}
+
+
+@pytest.fixture
+def record_copy(tmp_path):
+    """A copy of README.md, docs/runs.md and docs/plots/*.png under tmp_path."""
+    (tmp_path / "docs" / "plots").mkdir(parents=True)
+    shutil.copy(ROOT / "README.md", tmp_path / "README.md")
+    shutil.copy(ROOT / "docs" / "runs.md", tmp_path / "docs" / "runs.md")
+    for p in (ROOT / "docs" / "plots").glob("*.png"):
+        shutil.copy(p, tmp_path / "docs" / "plots" / p.name)
+    assert plot_run_mismatches(tmp_path) == []
+    return tmp_path
+
+
+def _lock_table(tmp_path):
+    table = tmp_path / "cycles.csv"
+    table.write_text("t_ns,vctrl,phase_ps,k,ratio\n" + "".join(
+        f"{4 * n:.1f},{0.40 + 0.001 * n:.4f},{50 * 0.8 ** n:.2f},{(2 * n) % 16},16\n" for n in range(16)))
+    return table
+
+
+def test_a_plot_drawn_from_another_run_fails(record_copy, tmp_path):
+    out = record_copy / "docs" / "plots" / "lock_tt.png"
+    done = run(LOCK, _lock_table(tmp_path), out, "--title",
+               "Lock transient, tt, channel 16+1/8, transistors (W16, .ci/run on a clean clone of b570909, 2026-12-22)")
+    assert done.returncode == 0, done.stderr
+    assert plot_run_mismatches(record_copy) == [
+        "lock_tt.png: drawn from W16 ('Lock transient, tt, channel 16+1/8, transistors (W16, .ci/run on a "
+        "clean clone of b570909, 2026-12-22)'), README says W18"]
+
+
+def test_a_plot_of_the_right_run_name_and_another_commit_fails(record_copy, tmp_path):
+    out = record_copy / "docs" / "plots" / "step_tt.png"
+    done = run(LOCK, _lock_table(tmp_path), out, "--title", "(W18, .ci/run on a clean clone of b570909, 2026-12-22)")
+    assert done.returncode == 0, done.stderr
+    bad = plot_run_mismatches(record_copy)
+    assert len(bad) == 1 and bad[0].startswith("step_tt.png: its title's commit ['b570909'] is not W18's"), bad
+
+
+def test_a_plot_with_no_run_or_none_stated_fails(record_copy, tmp_path):
+    plots = record_copy / "docs" / "plots"
+    assert run(LOCK, _lock_table(tmp_path), plots / "tuning_tt.png", "--title", "Ring tuning").returncode == 0
+    assert run(LOCK, _lock_table(tmp_path), plots / "extra.png", "--title", "(W18)").returncode == 0
+    (plots / "logic_layout.png").unlink()
+    assert plot_run_mismatches(record_copy) == [
+        "logic_layout.png: README names it from W19, but there is no such plot",
+        "extra.png: README's Plots section names no run for it",
+        "tuning_tt.png: its Title chunk names no run ('Ring tuning')"]
+
+
+def test_the_lock_plot_records_its_title_and_table(tmp_path):
+    table = _lock_table(tmp_path)
+    out = tmp_path / "l.png"
+    assert run(LOCK, table, out, "--title", "Lock, run X").returncode == 0
+    text = png_text(out)
+    assert text["Title"] == "Lock, run X"
+    assert text["Table"] == hashlib.sha256(table.read_bytes()).hexdigest()
