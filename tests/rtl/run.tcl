@@ -1,7 +1,8 @@
 # run.tcl: runs the logic tests: frac_acc, residue_mod, loop_cosim, and the whole deltatile_ctrl
 # through ctrl_cosim.
 #
-# usage: tclsh tests/rtl/run.tcl [SCRATCH_DIR]      (default /tmp/work_logic)
+# usage: tclsh tests/rtl/run.tcl [SCRATCH_DIR]      (default build/tests_rtl under the project's root:
+#        each worktree or clone keeps its own scratch, and nothing is left under /tmp)
 #
 # 1. Icarus bench tests/rtl/tb_frac_residue.sv over rtl/*.sv (self-checking, reset test).
 # 1b. Icarus bench tests/rtl/tb_lock_det.sv on rtl/lock_det.sv (self-checking).
@@ -21,7 +22,7 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname [file dirname $here]]
-set work [expr {[llength $argv] >= 1 ? [lindex $argv 0] : "/tmp/work_logic"}]
+set work [file normalize [expr {[llength $argv] >= 1 ? [lindex $argv 0] : [file join $root build tests_rtl]}]]
 file mkdir $work
 set fh [open [file join $work .spiceinit] w]
 puts $fh "set num_threads=1"
