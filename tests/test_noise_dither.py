@@ -193,7 +193,7 @@ def test_the_row_against_the_time_domain_model(n, fr):
     it, with no factor read from the time domain, and the undithered run's jitter added in power,
     within 10 % of the dithered run. The row leaves out the charge box's response to the dither's
     whole periods, so it falls short of the time domain, but by less than the 10 % (the model's
-    figures, this computation on model/params_tt.json, run 2026-12-22 11:10 UTC: the row 0.9555 ps
+    figures, this computation on model/params_tt.json, run 2026-12-22 11:11 UTC: the row 0.9555 ps
     against 1.0323 ps dithered and 0.1158 ps undithered at 22+1/64, a ratio of 0.932; 0.8386
     against 0.9053 and 0.1013 ps at 23+63/64, 0.933)."""
     import pll
