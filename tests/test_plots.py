@@ -19,6 +19,8 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+from test_record import RUN_NAME, record_table  # noqa: E402  (the record of runs' names and table)
 TUNING = ROOT / "scripts" / "plot_tuning.py"
 LOCK = ROOT / "scripts" / "plot_lock.py"
 NOISE = ROOT / "scripts" / "plot_noise.py"
@@ -189,7 +191,6 @@ PLOT_WORDS = {
     "logic_layout.png": r"\brouted logic\b",
     "tuning_tt.png": r"\btuning\b",
 }
-RUN_NAME = re.compile(r"(?<![0-9A-Za-z_])(?:W|T|CI)\d+(?![0-9A-Za-z_])")
 
 
 def _drop_parentheses(text):
@@ -225,22 +226,6 @@ def readme_plot_runs(readme_text):
     return stated
 
 
-def record_commits(runs_text):
-    """{run name: its commit} from the record of runs' table (docs/runs.md, 'The runs by name'); a
-    run whose commit cell is a dash or holds no hash maps to None."""
-    m = re.search(r"^## The runs by name\n(.*?)^## ", runs_text, re.S | re.M)
-    assert m, "docs/runs.md has no table of runs"
-    out = {}
-    for line in m.group(1).splitlines():
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if len(cells) < 3 or not line.startswith("|") or set(cells[0]) <= set("-: "):
-            continue
-        h = re.match(r"[0-9a-f]{7,40}\b", cells[2])
-        for name in RUN_NAME.findall(cells[0]):
-            out.setdefault(name, h.group(0) if h else None)
-    return out
-
-
 def plot_run_mismatches(root):
     """Every way in which a committed plot under root/docs/plots is not drawn from the run that
     root/README.md says: a plot README names no run for, a named plot missing, a plot whose Title
@@ -248,7 +233,7 @@ def plot_run_mismatches(root):
     record's for that run."""
     root = Path(root)
     stated = readme_plot_runs((root / "README.md").read_text())
-    commits = record_commits((root / "docs" / "runs.md").read_text())
+    commits = record_table((root / "docs" / "runs.md").read_text())
     plots = {p.name: p for p in sorted((root / "docs" / "plots").glob("*.png"))}
     bad = [f"{name}: README names it from {run}, but there is no such plot"
            for name, run in sorted(stated.items()) if name not in plots]

@@ -28,8 +28,21 @@ digits ending in e before an exponent are a mantissa (5.045993517e-07's 04599351
 The repository's history is needed: without git, without a repository at the project's root, or
 with a shallow history, the test fails (it cannot tell a citation that landed from one that did
 not).
+
+The runs: every run name cited in signoff/pending, README.md and the .md files under docs/ (W<n>,
+T<n> and CI<n>, the names that the record gives runs: a capital W or T or the letters CI, then
+digits, standing as a word) is a row of the record of runs' table (docs/runs.md, "The runs by
+name"), so that each cited run has its commit, date and place in the record.
+
+The branches: a branch name cited there (a word after "branch" or "branch,", of letters and
+digits joined by hyphens, as the repository's branch names are, "branch wt-trim"; not a path, not
+a circuit's branch such as "branch R5") is either on
+main's history, which a clean clone can tell only from the merges' messages (the name, as a word,
+in the message of a merge commit on HEAD's history), or marked as not landed in the same sentence
+("did not land", "not landed", "not merged", "never merged" or "not on main").
 """
 
+import json
 import os
 import re
 import shutil
@@ -156,6 +169,152 @@ def unlanded(root, files, allowed=ALLOWED):
         if verdict[w]:
             bad.append(f"{rel}:{n}: {w} ({verdict[w]})")
     return bad
+
+
+# ----------------------------------------------------------------------------- runs and branches
+
+RUN_NAME = re.compile(r"(?<![0-9A-Za-z_])(?:W|T|CI)\d+(?![0-9A-Za-z_])")
+BRANCH = re.compile(r"\bbranch,?\s+`?([A-Za-z0-9]+(?:-[A-Za-z0-9]+)+)(?![\w/-]|\.\w)")
+NOT_LANDED = re.compile(r"did not land|not landed|not merged|never merged|not on main", re.I)
+
+
+def record_files(root):
+    """The files whose run and branch names are checked: signoff/pending, README.md, docs/**.md."""
+    root = Path(root)
+    for rel in ("signoff/pending", "README.md", "docs/runs.md"):
+        assert (root / rel).exists(), f"{rel}: missing, its names can't be checked"
+    return [root / "signoff" / "pending", root / "README.md"] + list(_text_files(root / "docs", {".md"}))
+
+
+def record_table(runs_text):
+    """{run name: its commit, or None where the cell holds no hash} from the record of runs' table
+    (docs/runs.md, the section "The runs by name"); fails when there is no such table."""
+    m = re.search(r"^## The runs by name\n(.*?)(?:^## |\Z)", runs_text, re.S | re.M)
+    assert m, "docs/runs.md has no section 'The runs by name'"
+    out = {}
+    for line in m.group(1).splitlines():
+        if not line.startswith("|"):
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if len(cells) < 3 or set(cells[0]) <= set("-: ") or cells[0] == "Run":
+            continue
+        h = re.match(r"[0-9a-f]{7,40}\b", cells[2])
+        for name in RUN_NAME.findall(cells[0]):
+            out.setdefault(name, h.group(0) if h else None)
+    assert out, "the record of runs' table names no run"
+    return out
+
+
+def runs_not_in_the_record(root, files):
+    """'file:line: NAME' for every run name cited in files that the record's table lacks."""
+    root = Path(root)
+    known = record_table((root / "docs" / "runs.md").read_text())
+    bad = []
+    for path in files:
+        for n, line in enumerate(Path(path).read_text().splitlines(), 1):
+            for name in RUN_NAME.findall(line):
+                if name not in known:
+                    bad.append(f"{Path(path).relative_to(root).as_posix()}:{n}: {name}")
+    return bad
+
+
+def sentences(text):
+    """text, its whitespace made single spaces, cut after a full stop that a capital follows."""
+    return re.split(r"(?<=\.)\s+(?=[A-Z])", re.sub(r"\s+", " ", text))
+
+
+def branch_citations(root, files):
+    """(file, branch name, its sentence) for every branch name cited in files."""
+    out = []
+    for path in files:
+        for s in sentences(Path(path).read_text()):
+            for m in BRANCH.finditer(s):
+                out.append((Path(path).relative_to(root).as_posix(), m.group(1), s))
+    return out
+
+
+def unmarked_branches(root, files):
+    """'file: NAME (why)' for every cited branch that is neither merged on HEAD's history (named in
+    a merge commit's message) nor marked as not landed in its sentence."""
+    history(root)
+    r = git(root, "log", "--merges", "--format=%B", "HEAD")
+    if r.returncode != 0:
+        raise RecordError(f"{root}: the merges can't be read ({r.stderr.strip()})")
+    merges = r.stdout
+    bad = []
+    for rel, name, s in branch_citations(root, files):
+        if NOT_LANDED.search(s):
+            continue
+        if re.search(rf"(?<![\w/-]){re.escape(name)}(?![\w/-])", merges):
+            continue
+        bad.append(f"{rel}: {name} (not merged on HEAD's history, and not marked as not landed)")
+    return bad
+
+
+def test_every_cited_run_is_in_the_record():
+    files = record_files(ROOT)
+    assert sum(len(RUN_NAME.findall(Path(f).read_text())) for f in files) > 100, "too few run names: the pattern is broken"
+    bad = runs_not_in_the_record(ROOT, files)
+    assert not bad, "runs cited that the record of runs' table lacks:\n" + "\n".join(bad)
+
+
+def test_every_cited_branch_landed_or_is_marked():
+    files = record_files(ROOT)
+    assert branch_citations(ROOT, files), "no branch cited: the pattern is broken"
+    bad = unmarked_branches(ROOT, files)
+    assert not bad, "\n".join(bad)
+
+
+def test_the_generated_lines_and_the_cells_are_read():
+    """The parameter files' generated lines and the xschem cells are among the scanned files, and
+    the commits that the generated lines cite are among the citations checked."""
+    files = scanned_files(ROOT)
+    params = sorted((ROOT / "model").glob("params_*.json"))
+    cells = sorted((ROOT / "xschem" / "cells").glob("*.sch"))
+    assert len(params) == 3 and len(cells) >= 10, (params, cells)
+    assert set(params) <= set(files) and set(cells) <= set(files)
+    found = citations(ROOT, files)
+    for p in params:
+        words = hash_words(json.loads(p.read_text())["generated"])
+        assert words, f"{p.name}: its generated line cites no commit"
+        rel = p.relative_to(ROOT).as_posix()
+        assert set(words) <= {w for f, _, w in found if f == rel}, (p.name, words)
+    assert any(f.startswith("xschem/cells/") for f, _, _ in found), "no citation read from the cells"
+
+
+def test_run_names_known_answers():
+    assert RUN_NAME.findall("W18's figures, T10, T11 and T12 (CI10), W1 and W2") == [
+        "W18", "T10", "T11", "T12", "CI10", "W1", "W2"]
+    assert RUN_NAME.findall("ASAP7, W18x, xW18, w18, CI, T, R1, F3, L1, nW2, W_3") == []
+    text = ("## The runs by name\n\n| Run | What | Commit | When | Where |\n|---|---|---|---|---|\n"
+            "| W18 | a run | c214c24 | - | - |\n| T10, T11 | runs | - | - | - |\n\n## Next\n| W99 | x | abcdef0 |\n")
+    assert record_table(text) == {"W18": "c214c24", "T10": None, "T11": None}
+    with pytest.raises(AssertionError, match="no section"):
+        record_table("## Runs\n| W18 | a run | c214c24 |\n")
+
+
+def test_a_run_missing_from_the_record_fails(tmp_path):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "runs.md").write_text(
+        "## The runs by name\n\n| Run | What | Commit |\n|---|---|---|\n| W18 | a run | c214c24 |\n")
+    doc = tmp_path / "docs" / "note.md"
+    doc.write_text("From W18 and\nfrom W99 and CI7.\n")
+    assert runs_not_in_the_record(tmp_path, [doc]) == ["docs/note.md:2: W99", "docs/note.md:2: CI7"]
+
+
+def test_branch_citations_known_answers(repo):
+    root, c = repo
+    doc = root / "doc.md"
+    doc.write_text("Built on branch wt-side2 (commits there).\nA fix on a development branch, wt-gone, that\n"
+                   "did not land on main. The binary branches and the branch instances.\n"
+                   "The cell's switched branch, xschem/cells/lpf.sch, and a branch R5 230 ohm.\n")
+    assert [(n, s[:20]) for _, n, s in branch_citations(root, [doc])] == [
+        ("wt-side2", "Built on branch wt-s"), ("wt-gone", "A fix on a developme")]
+    assert unmarked_branches(root, [doc]) == [
+        "doc.md: wt-side2 (not merged on HEAD's history, and not marked as not landed)"]
+    _git(root, "branch", "wt-side2", "side")
+    _git(root, "merge", "-q", "--no-ff", "-m", "Merge branch 'wt-side2'", "wt-side2")
+    assert unmarked_branches(root, [doc]) == []
 
 
 # ----------------------------------------------------------------------------- the record
