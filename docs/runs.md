@@ -387,14 +387,18 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
 side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
 20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
-0.1 mV apart). The lock, step and phase-noise plots are drawn from W18, named in their titles and in their
-PNG's Title chunk, which tests/test_plots.py checks against the run that the front page names for
-each plot (the lock and step plots drawn again on 2026-12-22 from W18's loop_cycles.csv and
-step_compare.csv at tt, the same pixels but the lock plot's title, now wrapped, with the chunk; the
-tuning plot's chunk added to T13's drawing, whose tables are not kept) (the
-step plot from the step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
+0.1 mV apart). The lock, step and phase-noise plots are drawn from W18 (the step plot from the
+step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
 scripts/plot_noise.py from W18's model bench at tt, its noise_by_source.csv); the routed logic's
-picture from W19's flow (rtl/ and flow/ unchanged since W14, whose picture it replaces; its hash test holds). model/params_*.json (the
+picture from W19's flow (rtl/ and flow/ unchanged since W14, whose picture it replaces; its hash
+test holds). Each plot names its run in its title and in its PNG's Title chunk, and
+tests/test_plots.py checks that run, and the commit the title names, against the run that the
+front page names for the plot and the commit that the table above gives it. The lock and step
+plots were drawn again on 2026-12-22 (`make plots` and `make plot-step` on W18's clone's
+loop_cycles.csv and step_compare.csv at tt) to carry the chunk: the step plot's pixels are the same,
+the lock plot's differ only in its title, now wrapped whole where it ran off the figure. The tuning
+plot's chunk was added to T13's drawing as it stands (T13's ring_curves.csv tables are not kept),
+its drawn title copied; its Comment chunk says so. model/params_*.json (the
 logic bench's loop model and the per-band table's input) are generated from T14's model bench at
 tt, ss and ff (their `generated` lines name them), and W18's model bench gave the same model rows
 to the printed digit at every corner; tests/test_params.py fails when their filter, bands or code
