@@ -6,9 +6,10 @@ module's header:
 
   A sign-error LMS on the gain word. The dither generator (xorshift32 of fixed seed, w_n = the top
   16 bits of its state) gives the phase phi_n = w_n - 2 w_(n-1) + w_(n-2) at N >= ORD2_N, and
-  w_n - w_(n-1) below (in 1/65536 of a VCO period; its first difference is added to the
-  accumulator's input, which moves the divider's cycles by -4 .. +5, or -2 .. +3, whole VCO
-  periods), so the residue r_n =
+  w_n - w_(n-1) below (in 1/65536 of a VCO period; the trim hands the accumulator the phase
+  itself, and the accumulator adds to its input the difference between the phase it takes and
+  the one it took before, which moves the divider's cycles by -4 .. +5, or -2 .. +3, whole VCO
+  periods, and hands back the phase it took beside the residue: rtl/frac_acc.sv), so the residue r_n =
   (r0_n + phi_n) mod 1 is uniform and independent of each single w and of the residues before.
   Per comparison n, from (bb_n, r_n, phi_n, e_n) with e12_n the split's remainder after it (its
   top 12 bits):
@@ -30,9 +31,10 @@ module's header:
   word after the cold start, its dither off.
 
 step(bb, r, phi, e12) is the module's registered update for one comparison's quadruple. In the
-loop (model/pll.py simulate), dither() is called once a divider cycle before the accumulator adds
-(it returns the value that the accumulator adds besides F), and update(bb, q, r) once a
-comparison after the split, with split_e (the split's remainder, 0..1 of a unit) set by
+loop (model/pll.py simulate), phase() is called once a divider cycle before the accumulator adds
+(it returns the phase that the accumulator takes: the module's register phase), and
+update(bb, q, r, phi) once a comparison after the split, phi the phase that the accumulator
+handed back beside r (the one it took and added), with split_e (the split's remainder, 0..1 of a unit) set by
 simulate: as in the logic, the quadruple reaches the update one comparison late (the module's
 registers bb_s, r_s, phi_s, e_s), and a new word reaches the residue modulator one comparison
 after the trim sets it (deltatile_ctrl's falling-edge register gain_q): update() takes the
@@ -102,7 +104,7 @@ class DacTrim:
         self.frozen = False
         self.result = None
         self.done_at = None
-        # the dither generator: state, the last three w, the phase it has added
+        # the dither generator: state, the last three w, the phase it hands the accumulator
         self.x = p["SEED"]
         self.w = [0, 0, 0]
         self.phi = 0
@@ -119,21 +121,21 @@ class DacTrim:
         self.top = (1 << (p["GAIN_W"] + p["WF"])) - 1
 
     # --------------------------------------------------------------------- the dither
-    def dither(self):
-        """The accumulator's added input for this divider cycle (signed, in 1/65536 of a VCO
-        period): the first difference of the phase w_n - 2 w_(n-1) + w_(n-2) (w_n - w_(n-1)
-        below N = ORD2_N); the words are 0 (and the generator stands) once a cold start has ended
-        with dp_fail (frozen), and after the cold start below N = ORD2_N."""
+    def phase(self):
+        """The dither's phase for this divider cycle, that the accumulator takes (signed, in
+        1/65536 of a VCO period; the module's register phase after its edge): w_n - 2 w_(n-1) +
+        w_(n-2) (w_n - w_(n-1) below N = ORD2_N), within +-2 periods (+-1); the words are 0 (and
+        the generator stands) once a cold start has ended with dp_fail (frozen), and after the
+        cold start below N = ORD2_N."""
         if self.frozen or (self.done and not self.order2):
             wn = 0
         else:
             self.x = xorshift32(self.x)
             wn = self.x >> 16
-        w1, w2, w3 = self.w
-        dd = wn - 3 * w1 + 3 * w2 - w3 if self.order2 else wn - 2 * w1 + w2
+        w1, w2, _ = self.w
+        self.phi = wn - 2 * w1 + w2 if self.order2 else wn - w1
         self.w = [wn, w1, w2]
-        self.phi += dd
-        return dd
+        return self.phi
 
     # --------------------------------------------------------------------- the update
     def word(self):
@@ -142,15 +144,17 @@ class DacTrim:
     def gain(self):
         return self.word() / self.unity
 
-    def quad(self, bb, r):
+    def quad(self, bb, r, phi):
         """The comparison's quadruple as the module's registers take it: bb, r in 16 bits, the
-        dither's phase, the split's remainder in 12 bits."""
-        return int(bb), int(round(r * 65536)) & 0xFFFF, self.phi, int(self.split_e * 4096) & 0xFFF
+        dither's phase inside r (as the accumulator handed it back), the split's remainder in 12
+        bits."""
+        return int(bb), int(round(r * 65536)) & 0xFFFF, int(phi), int(self.split_e * 4096) & 0xFFF
 
-    def update(self, bb, q, r):
-        """One comparison in the loop: the step on the previous comparison's quadruple; the gain
-        that the residue modulator applies next (the word set one update before)."""
-        prev, self.late = self.late, self.quad(bb, r)
+    def update(self, bb, q, r, phi):
+        """One comparison in the loop (phi: the phase that the accumulator took and handed back
+        beside r): the step on the previous comparison's quadruple; the gain that the residue
+        modulator applies next (the word set one update before)."""
+        prev, self.late = self.late, self.quad(bb, r, phi)
         if prev is not None:
             self.step(*prev)
         applied, self.applied = self.applied, self.gain()
@@ -221,13 +225,13 @@ class DacTrims(DacTrim):
     Lockstep): each register of DacTrim an int64 array of shape (D,) (the flags boolean arrays),
     each die's lane bit for bit the scalar twin fed that die's quadruples (tests/test_lockstep.py
     checks the two against each other; lane(i) gives lane i's registers under the scalar twin's
-    names). dither() returns the dies' words, update(bb, q, r) takes the dies' comparisons
-    (split_e their remainders) and returns the gains that their residue modulators apply next.
+    names). phase() returns the dies' phases, update(bb, q, r, phi) takes the dies' comparisons
+    (split_e their remainders; phi the phases that their accumulators handed back) and returns the gains that their residue modulators apply next.
 
     The lanes step together, so the comparisons' count k and the cold start's end (done) are one
     for all of them. With the module's seed in every lane (seeds None) the generator's sequence is
     the same in every lane until a lane stands (frozen by dp_fail, or done below ORD2_N): until
-    then the generator, its words, the phase it has added (and so the accumulator of model/pll.py's
+    then the generator, its words, the phase it hands out (and so the accumulator of model/pll.py's
     lockstep) are single numbers, common to the lanes; from then on arrays, each lane's own.
     seeds: one generator seed a die (nonzero 32-bit words), each lane then the scalar twin whose
     SEED is its seed, its generator, words and phase arrays from the start (the dither's
@@ -300,8 +304,8 @@ class DacTrims(DacTrim):
         out["done_at"] = self.done_at
         return {k: (v.item() if isinstance(v, np.generic) else v) for k, v in out.items()}
 
-    def dither(self):
-        """DacTrim.dither in every lane: a lane that stands adds words of 0 and keeps its
+    def phase(self):
+        """DacTrim.phase in every lane: a lane that stands takes words of 0 and keeps its
         generator's state."""
         if self.standing is None:
             self.x = xorshift32(self.x)
@@ -309,17 +313,16 @@ class DacTrims(DacTrim):
         else:
             self.x = np.where(self.standing, self.x, xorshift32(self.x))
             wn = np.where(self.standing, 0, self.x >> 16)
-        w1, w2, w3 = self.w
-        dd = wn - 3 * w1 + 3 * w2 - w3 if self.order2 else wn - 2 * w1 + w2
+        w1, w2, _ = self.w
+        self.phi = wn - 2 * w1 + w2 if self.order2 else wn - w1
         self.w = [wn, w1, w2]
-        self.phi = self.phi + dd
-        return dd
+        return self.phi
 
-    def quad(self, bb, r):
-        """DacTrim.quad in every lane (update is DacTrim's): bb one a die, r one a die or one for
-        all."""
+    def quad(self, bb, r, phi):
+        """DacTrim.quad in every lane (update is DacTrim's): bb one a die, r and phi one a die
+        or one for all."""
         r16 = (int(round(r * 65536)) if isinstance(r, (float, np.floating)) else np.rint(r * 65536).astype(np.int64)) & 0xFFFF
-        return np.asarray(bb).astype(np.int64), r16, self.phi, (self.split_e * self.e_scale).astype(np.int64) & self.e_mask
+        return np.asarray(bb).astype(np.int64), r16, phi, (self.split_e * self.e_scale).astype(np.int64) & self.e_mask
 
     def step(self, bb, r, phi, e12):
         """DacTrim.step in every lane: bb (0 or 1) and e12 int64 arrays, one a die; r and phi one

@@ -484,7 +484,7 @@ def dither_state(n_int, trim="locked", params=None, cycles=DITHER_RUN):
     w = np.empty(cycles)
     phi = np.empty(cycles)
     for i in range(cycles):
-        t.dither()
+        t.phase()
         w[i] = t.w[0]
         phi[i] = t.phi
     if not np.any(w) and not np.any(phi):
@@ -556,10 +556,10 @@ def dither_time_jitter(p, n_int, frac, band, icode, skip=DITHER_SKIP, count=DITH
         def __init__(self, on):
             self.t, self.on, self.split_e = dac_trim.DacTrim(n_int=n_int), on, 0.0
 
-        def dither(self):
-            return self.t.dither() if self.on else 0
+        def phase(self):
+            return self.t.phase() if self.on else 0
 
-        def update(self, bb, q, r):
+        def update(self, bb, q, r, phi):
             return 1 / p.dac_gain
 
     out = []

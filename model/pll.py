@@ -726,12 +726,14 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     """The loop in time, one comparison a reference period, from lock at the channel (or from
     start = (n_int0, frac0): locked at that channel, then switched at n = 0 to this one).
     ref_delay(n): the reference's phase in seconds (default 0). units: sixteen unit currents
-    relative to their mean (default equal). trim: an object with .update(bb, q, r) returning
-    the gain word (the DAC-gain trim; its attribute split_e is set to the split's remainder after
+    relative to their mean (default equal). trim: an object with .update(bb, q, r, phi) returning
+    the gain word (the DAC-gain trim; phi the dither's phase that the accumulator handed back
+    beside r, 0 without one; its attribute split_e is set to the split's remainder after
     the comparison, 0..1 of a unit, before each call; an attribute charge, when it has one, to the
-    comparison's net charge into cp) and, optionally, .dither(), called once a
-    divider cycle before the accumulator adds, returning a signed word (1/65536 of a VCO period)
-    that the accumulator adds besides F (the trim's dither, rtl/frac_acc.sv's dth); or None for a
+    comparison's net charge into cp) and, optionally, .phase(), called once a
+    divider cycle before the accumulator adds, returning a signed word (1/65536 of a VCO period),
+    the trim's dither phase: the accumulator adds besides F the difference between it and the
+    phase it took the cycle before, and hands back the one it took (rtl/frac_acc.sv); or None for a
     fixed gain_word. residues: a divider error for each
     cycle (0..1 of a VCO period) in place of the accumulator's: the divider edge n comes r_n Tv
     before the channel's grid (Meninger's model of a white quantization error).
@@ -759,7 +761,8 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     gain = p.dac_gain
     dpoint = L0 + p.bb_offset_s
     word = c["word"]
-    dither = getattr(trim, "dither", None) if residues is None else None
+    phase = getattr(trim, "phase", None) if residues is None else None
+    taken = 0                                # the dither's phase that the accumulator took last
     scale, fast_cycles = 1.0, 0
     if fast is not None and fast.cycles > 0:
         fast_cycles = int(fast.cycles)
@@ -781,7 +784,12 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             r = float(residues[n])
             count = n * c["ratio"] - r
         else:
-            acc += word + (dither() if dither is not None else 0)
+            if phase is not None:
+                ph = phase()
+                acc += word + ph - taken
+                taken = ph
+            else:
+                acc += word
             count += n_int + (acc >> 16)
             acc &= 0xFFFF
             r = acc / 65536.0
@@ -836,7 +844,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             trim.split_e = e
             if hasattr(trim, "charge"):
                 trim.charge = sum((b - a) * i for a, b, i in segs)
-            gain_word = trim.update(bb, qn, r)
+            gain_word = trim.update(bb, qn, r, taken)
         if n >= record_from:
             out["t_ref"].append(t_ref)
             out["theta"].append(theta)
@@ -978,7 +986,7 @@ class Lockstep:
     is simulate bit for bit, with the filter's third pole; without it, Filter.step's two-pole
     formula is not the modal form's operations, and a lane is simulate to rounding). dwa: data-weighted averaging in every lane. gain_word: the residue
     modulators' gain, one for all or one a die, while no trim runs. trim: the D lanes' trim
-    (dac_trim.DacTrims(D), or an object with its dither(), update(bb, q, r) on arrays, split_e and
+    (dac_trim.DacTrims(D), or an object with its phase(), update(bb, q, r, phi) on arrays, split_e and
     attribute dies = D), or None. Not here (simulate has them): ref_delay, start, residues,
     share = False, fast and the trim's charge."""
 
@@ -1036,9 +1044,10 @@ class Lockstep:
         if trim is not None and getattr(trim, "dies", None) != n:
             raise ValueError(f"the trim runs {getattr(trim, 'dies', 'no count of')} dies, the lockstep {n}")
         self.trim = trim
-        self.dither = getattr(trim, "dither", None)
+        self.phase = getattr(trim, "phase", None)
         self.n = 0
         self.acc = 0
+        self.taken = 0                       # the dither's phase that the accumulator took last
         self.count = -c["ratio"]             # the VCO cycles counted at divider edge n (simulate's)
         self.e = np.zeros(n)
         self.at = self.row.copy()
@@ -1080,8 +1089,14 @@ class Lockstep:
         fc, tv, T = self.fc, self.tv, self.T
         n = self.n
         self.n = n + 1
-        # the accumulator, with the trim's dither (rtl/frac_acc.sv)
-        self.acc = self.acc + (self.word if self.dither is None else self.word + self.dither())
+        # the accumulator, with the trim's dither: the difference between the phase it takes and
+        # the one it took (rtl/frac_acc.sv)
+        if self.phase is None:
+            self.acc = self.acc + self.word
+        else:
+            ph = self.phase()
+            self.acc = self.acc + (self.word + ph - self.taken)
+            self.taken = ph
         self.count = self.count + (self.n_int + (self.acc >> 16))
         self.acc = self.acc & 0xFFFF
         r = self.acc / 65536.0
@@ -1121,7 +1136,7 @@ class Lockstep:
         self.t_now = ends[4].copy()
         if self.trim is not None:
             self.trim.split_e = self.e
-            self.gain_word = self.trim.update(bb, q, r)
+            self.gain_word = self.trim.update(bb, q, r, self.taken)
         got = {"q": q, "bb": bb, "r": r, "gain": self.gain_word, "t_ref": t_ref}
         if "theta" in keys:
             # d after the first interval that ends at or after the reference edge (the third,

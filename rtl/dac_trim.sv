@@ -19,9 +19,12 @@
 // mod 1), so every past residue predicts the present one, on which bb depends directly; at 16+1/64
 // their pattern also lies inside the loop's bandwidth. The trim therefore adds a dither to the
 // accumulator's input: w_n, the top 16 bits of a xorshift32 generator (fixed seed SEED, one step a
-// comparison), gives the phase phi_n = w_n - 2 w_n-1 + w_n-2 (1/65536 of a VCO period), whose first
-// difference (dth) frac_acc adds to F. Its sum telescopes, so the mean frequency does not move; the
-// divider's edges move by whole VCO periods only (the carries), and the cancellation moves the
+// comparison), gives the phase phi_n = w_n - 2 w_n-1 + w_n-2 (1/65536 of a VCO period). The trim
+// hands frac_acc the phase itself (the register phase, 18 bits signed, within +-2 periods; +-1 for
+// the first order below), not its increments: frac_acc adds to F the difference between the phase
+// it takes at a phi0 edge and the one it took at the edge before, and hands back, beside the
+// residue, the phase it took (rtl/frac_acc.sv). Its sum telescopes, so the mean frequency does not
+// move; the divider's edges move by whole VCO periods only (the carries), and the cancellation moves the
 // charge by g phi_n: at g = 1 the output is phase-modulated by phi, a second difference of white
 // words (a high-pass: the loop passes little of it). Its first difference lies within +-4 periods,
 // so the divider's cycles run from N - 4 to N + 5 VCO periods. Below N = ORD2_N (21) the phase is
@@ -138,12 +141,15 @@
 //                                below (the SDC's phase and ratio budgets follow it)
 // Outputs to lock_det: dith (the dither runs) and tpos (T). Under the dither lock_det reads the
 // loop's phase from T, which pairs each bb with its comparison's timing, not from bb's count.
-// Cost: the generator (32 flops), three words of history and dth, the quadruple's two stages,
+// Cost: the generator (32 flops), three words of history and the phase, the quadruple's two stages,
 // W, T, D, Z and its lag, k and the 16-bit count of updates.
 //
 // Clock: the falling edge of clk_ref, with residue_mod: bb of comparison n is stable from shortly
-// after the rising edge n; r_app, phi_app hold the residue (and the dither inside it) that
-// residue_mod loaded for comparison n, e12 the remainder it left. The quadruple passes one more
+// after the rising edge n; r_app, phi_app hold the residue and the dither's phase inside it (the
+// phase that frac_acc took and added, one that this module gave: a phi0 edge missed, doubled or
+// taken while the phase changed pairs the residue with what frac_acc added all the same, and the
+// next edge takes the phase as it stands) that residue_mod loaded for comparison n, e12 the
+// remainder it left. The quadruple passes one more
 // register (bb_s, r_s, phi_s, e_s) before the update, which then runs from registers in one whole
 // reference period (the flow's timing at the slow Liberty corner, flow/run.tcl).
 // Reset (asynchronous, active low): idle, gain = unity (2^GAIN_FRAC), flags 0, the generator at
@@ -184,11 +190,11 @@ module dac_trim #(
     input  logic [GAIN_W-1:0]  gain_init,  // the register's gain: the cold start's, and dp_fail's
     input  logic [4:0]         n,          // the channel's N: the dither's order (ORD2_N)
     output logic [GAIN_W-1:0]  gain,       // gain word to residue_mod while the trim owns it
-    output logic signed [18:0] dth,        // the dither, to the accumulator's input
+    output logic signed [17:0] phase,      // the dither's phase, to the accumulator (registered)
     output logic               done,       // the cold start has ended (result valid)
     output logic               sat,        // the cold start's result is at an end stop
     output logic               dp_fail,    // bb never toggled at its threshold: gain_init kept
-    output logic               quiet,      // the dither has ended: its words and dth all 0
+    output logic               quiet,      // the dither has ended: its words and phase all 0
     output logic               dith,       // the dither runs (its words come from the generator)
     output logic signed [19:0] tpos        // the tracker T, to lock_det (its phase under the dither)
 );
@@ -198,6 +204,7 @@ module dac_trim #(
     // ------------------------------------------------------------------ the dither generator
     logic [31:0]        x, x_a, x_b, x_nx;
     logic [15:0]        w1, w2, w3, wn;
+    logic signed [18:0] ph_nx;     // the phase after this edge, within +-2 x 65535 (18 bits hold it)
     logic               ord2;      // the second-order dither (N >= ORD2_N), taken when run rises
     assign x_a  = x ^ {x[18:0], 13'd0};         // x ^= x << 13
     assign x_b  = x_a ^ {17'd0, x_a[31:17]};    // x ^= x >> 17
@@ -268,7 +275,11 @@ module dac_trim #(
     assign finish  = !done && (k == 20'(N_COLD - 1));
 
     assign gain  = W[AW-1:WF];
-    assign quiet = (w1 == 16'd0) && (w2 == 16'd0) && (w3 == 16'd0) && (dth == 19'sd0);
+    assign quiet = (w1 == 16'd0) && (w2 == 16'd0) && (w3 == 16'd0) && (phase == 18'sd0);
+    // the phase of the words after this edge (wn, w1, w2 become w1, w2, w3): w_n - 2 w_n-1 +
+    // w_n-2 at N >= ORD2_N, w_n - w_n-1 below
+    assign ph_nx = ord2 ? $signed({3'b000, wn}) - 19'sd2 * $signed({3'b000, w1}) + $signed({3'b000, w2})
+                        : $signed({3'b000, wn}) - $signed({3'b000, w1});
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -276,7 +287,7 @@ module dac_trim #(
             w1      <= '0;
             w2      <= '0;
             w3      <= '0;
-            dth     <= '0;
+            phase   <= '0;
             ord2    <= 1'b1;
             r_app   <= '0;
             phi_app <= '0;
@@ -303,11 +314,7 @@ module dac_trim #(
             w1  <= wn;
             w2  <= w1;
             w3  <= w2;
-            if (ord2)
-                dth <= $signed({3'b000, wn}) - 19'sd3 * $signed({3'b000, w1})
-                     + 19'sd3 * $signed({3'b000, w2}) - $signed({3'b000, w3});
-            else
-                dth <= $signed({3'b000, wn}) - 19'sd2 * $signed({3'b000, w1}) + $signed({3'b000, w2});
+            phase <= ph_nx[17:0];
             if (run && !run_d) ord2 <= (n >= 5'(ORD2_N));
             // the quadruple, one comparison late
             r_app   <= residue;

@@ -26,11 +26,15 @@
 //
 // Crossings, each through a register at its receiving edge, so that no datapath runs in part
 // of a period (the flow's timing at the slow Liberty corner, flow/run.tcl, flow/deltatile_ctrl.sdc):
-//   to clk_div: n, the fraction F and the trim's dither dth are taken on phi0's rising edge
-//     (n_d, f_d, dth_d) before frac_acc adds them: a change reaches the divider one divider
-//     cycle later; in lock each reference cycle has one phi0 edge, so each dither word is added
-//     once (while the loop slips, a word taken twice or missed moves the phase that frac_acc
-//     keeps beside the residue with it, so the pairing holds);
+//   to clk_div: n, the fraction F and the trim's dither phase are taken on phi0's rising edge
+//     (n_d, f_d, phase_d) before frac_acc adds them: a change reaches the divider one divider
+//     cycle later. The trim hands over its phase itself (18 bits, within +-2 periods), not its
+//     increments, and frac_acc adds the difference from the phase it took at the edge before:
+//     in lock each reference cycle has one phi0 edge and each phase is taken once; while the
+//     loop slips, a phase missed (no edge in a period) is added with the next one at the next
+//     edge, a second edge in one period adds nothing, and a word taken while it changes (torn)
+//     is taken back at the next edge, so each heals at the next edge and the phase that frac_acc
+//     hands back beside the residue is always the one it added, one that the trim gave;
 //   to the falling edge of clk_ref: the residue (res_q), the dither's phase inside it (phi_q)
 //     and its shape correction (corr_q) are taken there from the accumulator itself, and
 //     frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so residue_mod and
@@ -98,7 +102,7 @@ module deltatile_ctrl #(
     logic [15:0] residue;               // from frac_acc, clk_div domain
     logic [15:0] res_q;                 // the residue on clk_ref's falling edge
     logic signed [17:0] phi, phi_q;     // the dither's phase inside the residue, and on that edge
-    logic signed [18:0] dth, dth_d;     // the trim's dither, and on phi0's rising edge
+    logic signed [17:0] trim_ph, phase_d;   // the trim's dither phase, and on phi0's rising edge
     logic signed [3:0]  carry_n;        // frac_acc's carries (not used further)
     logic [11:0] e12;                   // residue_mod's remainder, to the trim
     logic signed [7:0] corr, corr_q;
@@ -140,16 +144,16 @@ module deltatile_ctrl #(
         if (!rst_n) begin
             n_d   <= N_RST[4:0];
             f_d   <= F_RST[15:0];
-            dth_d <= '0;
+            phase_d <= '0;
         end else begin
             n_d   <= n;
             f_d   <= f;
-            dth_d <= dth;
+            phase_d <= trim_ph;
         end
     end
 
     frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d), .dth(dth_d),
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d), .phase(phase_d),
         .ratio(ratio), .carry(carry_n), .residue(residue), .phi(phi));
 
     shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
@@ -184,7 +188,7 @@ module deltatile_ctrl #(
 
     dac_trim u_trim (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en), .run(trim_run), .bb(bb), .residue(res_q),
-        .phi(phi_q), .e12(e12), .gain_init(gain_reg), .n(n), .gain(trim_gain), .dth(dth),
+        .phi(phi_q), .e12(e12), .gain_init(gain_reg), .n(n), .gain(trim_gain), .phase(trim_ph),
         .done(trim_done), .sat(trim_sat), .dp_fail(dp_fail), .quiet(trim_quiet),
         .dith(trim_dith), .tpos(trim_t));
 

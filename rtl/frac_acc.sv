@@ -12,15 +12,27 @@
 //   Bandwidth Frequency Synthesis Techniques", section 4.1.3: the residue is the phase error
 //   in fractions of a VCO period). residue_mod turns it into the PFD/DAC split k.
 //
-//   The DAC-gain trim's dither (rtl/dac_trim.sv) enters as dth, a signed word added to F once
-//   per divider cycle: the first difference of a phase phi (in 1/2^16 of a VCO period) that
-//   starts and ends at 0, so the mean ratio stays N + F / 2^16 (the dither's sum telescopes) and
-//   the divider's edges move by whole VCO periods only (the carries: ratio = N + carry, carry from
-//   -4 to 5 with the dither, 0 or 1 without). The accumulator keeps the phase that it has added,
-//   phi (the running sum of dth), and hands it on beside the residue, so that the trim pairs
-//   each residue with the dither inside it: residue - phi is the undithered residue less the
-//   dither's carries, the comparison's own timing.
-//
+//   The DAC-gain trim's dither (rtl/dac_trim.sv) enters as its phase, the signed word phase (in
+//   1/2^16 of a VCO period, within +-2 periods for the second order, +-1 for the first), taken
+//   from clk_ref's domain through one register at phi0's rising edge (deltatile_ctrl's phase_d).
+//   At each update the accumulator adds to F the difference between the phase it takes now and
+//   the one it took at the update before (pl), and keeps the one it took: the sum of what it has
+//   added is the last phase it took, so the mean ratio stays N + F / 2^16 (the differences
+//   telescope) and the divider's edges move by whole VCO periods only (the carries: ratio = N +
+//   carry, carry from -4 to 5 with the second order's dither, -2 to 3 with the first's, 0 or 1
+//   without). It hands on the phase it took, phi, beside the residue, so that the trim pairs each
+//   residue with the dither inside it: residue - phi is the undithered residue less the dither's
+//   carries, the comparison's own timing.
+//   A phi0 edge that is missed (a reference period with none, while the loop slips), doubled (two
+//   in one period) or that takes the word while it changes (a torn word, any 18-bit value) leaves
+//   no lasting offset: the phase paired with each residue is the one added with it, a missed
+//   word's step is added at the next edge with the next one, a doubled edge adds 0, and a torn
+//   word's difference is taken back at the next edge, where the phase is the trim's again. (With
+//   the increments crossing and a running sum here, each such edge left the sum off the trim's
+//   phase until reset, and the sum's 18 bits then wrapped by 4 periods: the failure note "The
+//   LMS trim in the logic bench", its section "The cold start C3 built in the logic and its
+//   twin".)
+
 //   The residue leaves through a pipeline of RES_LAG clk_div stages (0, 1 or 2 in the loop). A divider
 //   that takes its ratio one cycle after it is presented moves every error by one cycle; the
 //   same delay on the residue keeps k aligned with the comparison that it cancels.
@@ -28,16 +40,20 @@
 // Widths
 //   f, acc, residue : 16 bits. F / 2^16 is the fraction: 8192 = 1/8, 1024 = 1/64; the finest
 //                     channel step is 250 MHz / 2^16 = 3.8 kHz.
-//   dth             : 19 bits signed, |dth| < 4 x 2^16 (the trim's second-order dither: its
-//                     phase w_n - 2 w_n-1 + w_n-2 of three 16-bit words lies within +-2 periods).
-//   phi             : 18 bits signed, the running sum of dth (within +-2^17).
+//   phase, pl, phi  : 18 bits signed, the trim's phase as taken (the second order's w_n - 2 w_n-1
+//                     + w_n-2 of three 16-bit words lies within +-2 x 65535, the first order's
+//                     w_n - w_n-1 within +-65535; a torn word is any 18-bit value).
+//   dph             : 19 bits signed, phase - pl, |dph| < 2^18 (+-4 periods at most, whatever was
+//                     taken).
 //   n, ratio        : 5 bits. The divider takes 8..31; N is 12..24 in use, so N - 4 >= 8 and
 //                     N + 5 <= 29. The sum saturates at 0 and 31 so that an out-of-range N never
 //                     wraps.
-//   carry           : 4 bits signed, the accumulator's carries of the last update (bits 20:16 of
+//   sum             : 21 bits signed: acc + f + dph lies within -2^18 .. 2^17 + 2^18, so its
+//                     carries, bits 20:16, run from -4 to 5 (a torn word included).
+//   carry           : 4 bits signed, the accumulator's carries of the last update (bits 19:16 of
 //                     the signed sum), registered with the ratio it made.
 //
-// Reset (asynchronous, active low): acc, phi, residue and carry go to 0, ratio to RST_RATIO,
+// Reset (asynchronous, active low): acc, pl, phi, residue and carry go to 0, ratio to RST_RATIO,
 // a legal mid-range ratio, so that the divider runs at a defined rate before the first
 // clk_div edge.
 
@@ -49,31 +65,33 @@ module frac_acc #(
     input  logic               rst_n,     // asynchronous, active low
     input  logic [4:0]         n,         // integer part N
     input  logic [15:0]        f,         // fraction word F, F / 2^16 of a VCO period per cycle
-    input  logic signed [18:0] dth,       // the trim's dither, added to F (0: none)
+    input  logic signed [17:0] phase,     // the trim's dither phase, taken at this edge (0: none)
     output logic [4:0]         ratio,     // division ratio of the next divider cycle, N + carry
     output logic signed [3:0]  carry,     // carries of the last update
     output logic [15:0]        residue,   // accumulator content, delayed by RES_LAG updates
-    output logic signed [17:0] phi        // the dither's phase inside that residue
+    output logic signed [17:0] phi        // the dither's phase inside that residue (as taken)
 );
 
     // 21-bit signed sum: bits 20:16 the carries, bits 15:0 the new accumulator content.
     logic [15:0]         acc;
-    logic signed [17:0]  ph;
+    logic signed [17:0]  pl;               // the phase taken at the last update
+    logic signed [18:0]  dph;              // what this update adds for the dither
     logic signed [20:0]  sum;
     logic signed [6:0]   ratio_sum;        // n + carry, before saturation
 
-    assign sum       = $signed({5'd0, acc}) + $signed({5'd0, f}) + $signed({{2{dth[18]}}, dth});
+    assign dph       = $signed({phase[17], phase}) - $signed({pl[17], pl});
+    assign sum       = $signed({5'd0, acc}) + $signed({5'd0, f}) + $signed({{2{dph[18]}}, dph});
     assign ratio_sum = $signed({2'b00, n}) + $signed({{2{sum[20]}}, sum[20:16]});
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
             acc   <= 16'd0;
-            ph    <= '0;
+            pl    <= '0;
             carry <= '0;
             ratio <= RST_RATIO;
         end else begin
             acc   <= sum[15:0];
-            ph    <= ph + dth[17:0];
+            pl    <= phase;
             carry <= sum[19:16];
             ratio <= (ratio_sum < 0) ? 5'd0 : (ratio_sum > 31) ? 5'd31 : ratio_sum[4:0];
         end
@@ -84,7 +102,7 @@ module frac_acc #(
     generate
         if (RES_LAG <= 0) begin : g_lag0
             assign residue = acc;
-            assign phi     = ph;
+            assign phi     = pl;
         end else begin : g_lag
             localparam int L = RES_LAG;
             logic [15:0]        pipe [L];
@@ -94,7 +112,7 @@ module frac_acc #(
                     for (int i = 0; i < L; i++) begin pipe[i] <= 16'd0; ppipe[i] <= '0; end
                 end else begin
                     pipe[0]  <= acc;
-                    ppipe[0] <= ph;
+                    ppipe[0] <= pl;
                     for (int i = 1; i < L; i++) begin pipe[i] <= pipe[i-1]; ppipe[i] <= ppipe[i-1]; end
                 end
             end

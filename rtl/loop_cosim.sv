@@ -66,7 +66,7 @@ module loop_cosim #(
         .rst_n   (rst_n),
         .n       (N[4:0]),
         .f       (F[15:0]),
-        .dth     (19'sd0),    // no dither: the trim is not in this top
+        .phase   (18'sd0),    // no dither: the trim is not in this top
         .ratio   (ratio),
         .carry   (carry),
         .residue (residue),

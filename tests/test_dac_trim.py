@@ -63,19 +63,25 @@ def test_xorshift32_known_values():
 
 
 @pytest.mark.parametrize("n_int, reach", [(21, 131070), (20, 65535), (12, 65535)])
-def test_dither_telescopes_and_stays_in_range(n_int, reach):
-    # N >= ORD2_N: the phase w_n - 2 w_n-1 + w_n-2 within +-2 periods, its steps (the
-    # accumulator's added input) within +-4; below: w_n - w_n-1 within +-1, steps within +-2
+def test_the_phase_stays_in_range_and_its_steps_telescope(n_int, reach):
+    # N >= ORD2_N: the phase w_n - 2 w_n-1 + w_n-2 within +-2 periods, its steps (what the
+    # accumulator adds) within +-4; below: w_n - w_n-1 within +-1, steps within +-2; the phase is
+    # the words' difference of its order (the module's register phase), and it fits 18 bits
     t = dac_trim.DacTrim(n_int=n_int)
-    total, lo, hi, big = 0, 0, 0, 0
+    total, lo, hi, big, last = 0, 0, 0, 0, 0
+    words = [0, 0, 0]
     for _ in range(20000):
-        d = t.dither()
+        ph = t.phase()
+        words = [t.w[0]] + words[:2]
+        assert ph == t.phi == (words[0] - 2 * words[1] + words[2] if n_int >= 21 else words[0] - words[1])
+        d = ph - last
+        last = ph
         total += d
         big = max(big, abs(d))
-        lo, hi = min(lo, t.phi), max(hi, t.phi)
-    # the added input sums to the phase: its mean over the run is that phase over the run's
+        lo, hi = min(lo, ph), max(hi, ph)
+    # the added steps sum to the phase: their mean over the run is that phase over the run's
     # length, no frequency
-    assert total == t.phi and -reach <= lo < -reach // 2 and reach // 2 < hi <= reach
+    assert total == t.phi and -reach <= lo < -reach // 2 and reach // 2 < hi <= reach < 1 << 17
     assert reach < big <= 2 * reach and abs(total) / 20000 < 7
 
 
@@ -199,16 +205,16 @@ def run_rtl(tmp_path, quads, params, gain_init, n_int=16):
 
 def twin_lines(quads, params, gain_init, n_int=16, keep=None):
     """The twin fed as the RTL is: the initial state, a step on the empty registers, then one step
-    a comparison; each edge's dither word from the state before that edge's step (the RTL's
+    a comparison; each edge's dither phase from the state before that edge's step (the RTL's
     generator stands from the edge after a cold start ends with dp_fail)."""
     t = dac_trim.DacTrim(params, gain_init=gain_init, n_int=n_int)
     rows = []
 
     def row(d):
         return (t.W, t.T, d, int(t.done), int(t.sat), int(t.dp_fail), t.word())
-    rows.append(row(t.dither()))
+    rows.append(row(t.phase()))
     for q in [(0, 0, 0, 0)] + list(quads):
-        d = t.dither()
+        d = t.phase()
         t.step(*q)
         rows.append(row(d))
         if keep is not None and not t.done:
@@ -278,3 +284,46 @@ def test_the_loop_trims_toward_the_exact_word_from_either_side(start):
     err = t.result / exact - 1
     assert abs(err) < 0.06, err
     assert (t.result < t.gain_init) == (start > 1)
+
+
+# ----------------------------------------------------------------------------- the phase across slips
+
+SLIP_BUG = ROOT / "tests" / "faults" / "trim_phase_running_sum.patch"
+
+
+def run_slip(tmp_path, rtl, n_int):
+    """tests/rtl/tb_phase_slip.sv on the dac_trim and frac_acc of the folder rtl at N = n_int: its
+    exit code and output."""
+    iverilog, vvp = shutil.which("iverilog"), shutil.which("vvp")
+    if not iverilog or not vvp:
+        pytest.fail("Icarus (iverilog, vvp) is not installed: the slip bench cannot run")
+    vv = tmp_path / f"slip{n_int}.vvp"
+    subprocess.run([iverilog, "-g2012", "-o", str(vv), "-s", "tb_phase_slip", str(rtl / "dac_trim.sv"),
+                    str(rtl / "frac_acc.sv"), str(ROOT / "tests" / "rtl" / "tb_phase_slip.sv")],
+                   check=True, capture_output=True, text=True)
+    r = subprocess.run([vvp, "-n", str(vv), f"+n={n_int}"], capture_output=True, text=True)
+    return r.returncode, r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("n_int", [22, 16])
+def test_missed_doubled_and_torn_edges_leave_no_lasting_offset(tmp_path, n_int):
+    # four missed phi0 edges, three doubled and one torn word (tb_phase_slip.sv): the phase that
+    # frac_acc hands back is the trim's own at every edge after each event, and every residue is
+    # paired with the phase inside it
+    rc, out = run_slip(tmp_path, ROOT / "rtl", n_int)
+    assert rc == 0 and "4 passed, 0 failed" in out, out
+    assert "4 missed, 3 doubled, 1 torn" in out and "off the trim's own phase 0" in out, out
+
+
+def test_the_running_sum_of_increments_fails_the_slip_bench(tmp_path):
+    # the deliberate test bug (the crossing as it was: increments and their running sum), applied
+    # to a copy of rtl/: a missed edge leaves a lasting offset, which the bench must catch
+    text = SLIP_BUG.read_text()
+    assert text.startswith("Deliberate test bug"), "the patch's first lines must say it is a deliberate test bug"
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "rtl", copy / "rtl")
+    r = subprocess.run(["patch", "-p1", "-i", str(SLIP_BUG)], cwd=copy, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout + r.stderr
+    rc, out = run_slip(tmp_path, copy / "rtl", 16)
+    assert rc != 0 and "FAIL no lasting offset" in out, out
+    assert "4 missed, 3 doubled, 1 torn" in out and "FAIL the events ran" not in out, out

@@ -230,10 +230,10 @@ def test_trim_lanes_are_the_twin_bit_for_bit(n_int):
     names = ("W", "T", "D", "Z", "zp", "k", "n_upd", "hit_end", "done", "sat", "dp_fail", "frozen", "x", "phi",
              "w", "result", "done_at")
     for step in range(n):
-        words = lanes.dither()
+        words = lanes.phase()
         quads = [lane_quad(rngs[i], k, twins[i]) for i, k in enumerate(kinds)]
         for i, t in enumerate(twins):
-            assert t.dither() == (words if np.ndim(words) == 0 else words[i]), (step, i)
+            assert t.phase() == (words if np.ndim(words) == 0 else words[i]), (step, i)
         cols = np.array(quads).T
         lanes.step(cols[0], cols[1], cols[2], cols[3])
         for i, t in enumerate(twins):
@@ -271,9 +271,9 @@ def test_lanes_of_their_own_seeds_are_the_twins_of_those_seeds(loop, monkeypatch
     alone = pll.simulate_dies(p, [die], *SPUR, band, icode, n, dwa=True, trim=one, record=("q",))
     assert np.array_equal(alone["q"][:, 0], got["q"][:, 0]) and int(one.result[0]) == words[0]
     # the first words of a seed's generator: seed 1's state after one step is 270369 (xorshift32),
-    # its word 270369 >> 16 = 4; the first-order phase w_n - w_(n-1) adds 4 at once
+    # its word 270369 >> 16 = 4; the first-order phase w_n - w_(n-1) is 4 at once
     lanes = dac_trim.DacTrims(2, short_params(), seeds=[1, base])
-    assert lanes.dither().tolist() == [4, dac_trim.xorshift32(base) >> 16]
+    assert lanes.phase().tolist() == [4, dac_trim.xorshift32(base) >> 16]
 
 
 def test_trim_lanes_update_is_the_twins_in_the_loop_order():
@@ -284,15 +284,15 @@ def test_trim_lanes_update_is_the_twins_in_the_loop_order():
     twins = [dac_trim.DacTrim(params) for _ in range(3)]
     lanes = dac_trim.DacTrims(3, params)
     for _ in range(SHORT["N_COLD"] + 50):
-        lanes.dither()
+        ph = lanes.phase()
         for t in twins:
-            t.dither()
+            t.phase()
         bb, e, r = rng.random(3) < 0.5, rng.random(3), int(rng.integers(0, 65536)) / 65536
         lanes.split_e = e
-        got = lanes.update(bb, None, r)
+        got = lanes.update(bb, None, r, ph)
         for i, t in enumerate(twins):
             t.split_e = float(e[i])
-            assert t.update(int(bb[i]), None, r) == got[i]
+            assert t.update(int(bb[i]), None, r, t.phi) == got[i]
     assert [t.result for t in twins] == lanes.result.tolist()
 
 

@@ -27,7 +27,7 @@ def twin_phase(n_int, cycles=65536):
     t.done = True
     out = np.empty(cycles)
     for i in range(cycles):
-        t.dither()
+        t.phase()
         out[i] = t.phi / 65536.0
     return out
 

@@ -470,33 +470,36 @@ def test_stepcmp_main_known_answer_and_missing_key(tmp_path, capsys):
 # ----------------------------------------------------------------------------- the trim's hook
 
 class FixedDither:
-    """A trim object for simulate's hook: a fixed word, and a dither that it records."""
+    """A trim object for simulate's hook: a fixed word, and a dither phase from a fixed sequence;
+    it records the residues, the remainders and the phases handed back beside the residues."""
 
     def __init__(self, seq):
         self.seq, self.i, self.seen = list(seq), 0, []
 
-    def dither(self):
+    def phase(self):
         d = self.seq[self.i % len(self.seq)]
         self.i += 1
         return d
 
-    def update(self, bb, q, r):
-        self.seen.append((r, self.split_e))
+    def update(self, bb, q, r, phi):
+        self.seen.append((r, self.split_e, phi))
         return 0.9
 
 
 def test_simulate_adds_the_trims_dither_to_the_accumulator():
-    # a dither of +1/4 then -1/4 of a period (the first difference of a phase 0, 1/4, 0, ...) at
-    # 16+1/8: the residues alternate 1/8 + 1/4 and 2/8, 3/8 + 1/4 and 4/8 ...; the split's
-    # remainder (at the word 0.9 that the trim returns, not a whole unit) reaches the trim
+    # a dither phase of 1/4, 0, 1/4, 0 ... of a period at 16+1/8: the accumulator adds its
+    # differences, +1/4 then -1/4, so the residues alternate 1/8 + 1/4 and 2/8, 3/8 + 1/4 and 4/8
+    # ..., each with the phase that the accumulator took beside it; the split's remainder (at
+    # the word 0.9 that the trim returns, not a whole unit) reaches the trim
     p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
     fc = 16.125 * p.fref_hz
     band = pll.band_search(p, fc)
-    t = FixedDither([16384, -16384])
+    t = FixedDither([16384, 0])
     res = pll.simulate(p, 16, 0.125, band, 6, 64, trim=t)
-    r = [x for x, _ in t.seen]
+    r = [x for x, _, _ in t.seen]
     assert r[:4] == [0.125 + 0.25, 0.25, 0.375 + 0.25, 0.5]
-    assert all(0.0 <= e < 1.0 for _, e in t.seen) and any(e > 0 for _, e in t.seen)
+    assert [ph for _, _, ph in t.seen[:4]] == [16384, 0, 16384, 0]
+    assert all(0.0 <= e < 1.0 for _, e, _ in t.seen) and any(e > 0 for _, e, _ in t.seen)
     assert np.allclose(res["r"], r)
     ref = pll.simulate(p, 16, 0.125, band, 6, 64, gain_word=0.9)
     # the divider's edges are those of the channel (the dither moved whole periods only, and

@@ -4,7 +4,8 @@
 // the quadruple of comparison j), presents r and phi before falling edge j and bb and e12 before
 // falling edge j + 1 (as deltatile_ctrl does: residue_mod's remainder and bb come one edge after
 // the residue), with en = run = 1 from reset, and writes +out=FILE, one line after each falling
-// edge: "W T dth done sat dp_fail gain". Compiled with the schedule shortened by -P overrides.
+// edge: "W T phase done sat dp_fail gain" (phase: the dither's phase that the trim hands
+// frac_acc). Compiled with the schedule shortened by -P overrides.
 
 module tb_dac_trim;
 
@@ -14,14 +15,14 @@ module tb_dac_trim;
     logic signed [17:0] phi = '0;
     logic [11:0] e12 = '0;
     logic [9:0] gain;
-    logic signed [18:0] dth;
+    logic signed [17:0] phase;
     logic done, sat, dp_fail;
     logic [9:0] gain_init = 10'd560;
     logic [4:0] nch = 5'd16;
 
     dac_trim u (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(1'b1), .run(1'b1), .bb(bb), .residue(residue),
-        .phi(phi), .e12(e12), .gain_init(gain_init), .n(nch), .gain(gain), .dth(dth), .done(done),
+        .phi(phi), .e12(e12), .gain_init(gain_init), .n(nch), .gain(gain), .phase(phase), .done(done),
         .sat(sat), .dp_fail(dp_fail), .quiet());
 
     string stim, outf;
@@ -47,9 +48,9 @@ module tb_dac_trim;
                 // the last comparison's bb and e12 still go in before the next edge
                 bb = nb[0]; e12 = ne[11:0];
                 #2000 clk_ref = 1'b1; #2000 clk_ref = 1'b0; #1;
-                $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, dth, done, sat, dp_fail, gain);
+                $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, phase, done, sat, dp_fail, gain);
                 #2000 clk_ref = 1'b1; #2000 clk_ref = 1'b0; #1;
-                $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, dth, done, sat, dp_fail, gain);
+                $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, phase, done, sat, dp_fail, gain);
                 $fclose(fo);
                 $display("tb_dac_trim: %0d comparisons", n);
                 $finish;
@@ -58,7 +59,7 @@ module tb_dac_trim;
             residue = vr[15:0]; phi = vp[17:0]; bb = nb[0]; e12 = ne[11:0];
             nb = vb; ne = ve;
             #2000 clk_ref = 1'b1; #2000 clk_ref = 1'b0; #1;
-            $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, dth, done, sat, dp_fail, gain);
+            $fdisplay(fo, "%0d %0d %0d %0d %0d %0d %0d", u.W, u.T, phase, done, sat, dp_fail, gain);
             n++;
         end
     end

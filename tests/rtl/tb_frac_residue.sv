@@ -6,6 +6,11 @@
 // as phi0 leads the reference in the offset phase detector. Each cycle the bench waits for
 // the rising clk_div edge (accumulator update), then for the falling clk_ref edge (k load).
 //
+// The trim's dither phase (case 8): the bench's own phase word ph_in, a new draw within +-2
+// periods at each falling clk_ref edge (as dac_trim's register changes), taken by frac_acc at
+// each rising clk_div edge; frac_acc adds the difference from the phase it took before and hands
+// back the one it took (phi), so that edge m+1 is early by residue - phi.
+//
 // Each named check is counted once; the last line is "P passed, F failed" and the exit code
 // is non-zero on any failure ($fatal).
 
@@ -20,6 +25,16 @@ module tb_frac_residue;
     logic [15:0] f_in    = 16'd8192;
     logic [9:0]  gain_in = 10'd512;
     logic signed [7:0] corr_in = 8'sd0;
+    logic signed [17:0] ph_in  = 18'sd0;   // the dither's phase (0 but in case 8)
+    bit          dith    = 1'b0;
+    int          ph_seed = 11;
+
+    // the dither's phase: a new word at each falling clk_ref edge while dith, within +-2 periods
+    always @(negedge clk_ref) begin
+        if (dith) ph_in <= 18'($urandom(ph_seed) % 262141) - 18'sd131070;
+        else ph_in <= 18'sd0;
+        ph_seed = ph_seed + 1;
+    end
 
     // clk_ref rises at multiples of T; clk_div rises 100 ps earlier.
     initial begin
@@ -41,18 +56,19 @@ module tb_frac_residue;
     logic [4:0]  ratio;
     logic signed [3:0] carry;
     logic [15:0] residue, residue_l1, residue_l2;
+    logic signed [17:0] phi, phi_l1, phi_l2;
     logic [4:0]  q;
     logic [15:0] k;
 
     frac_acc u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
-        .ratio(ratio), .carry(carry), .residue(residue), .phi());
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .phase(ph_in),
+        .ratio(ratio), .carry(carry), .residue(residue), .phi(phi));
     frac_acc #(.RES_LAG(1)) u_acc_l1 (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
-        .ratio(), .carry(), .residue(residue_l1), .phi());
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .phase(ph_in),
+        .ratio(), .carry(), .residue(residue_l1), .phi(phi_l1));
     frac_acc #(.RES_LAG(2)) u_acc_l2 (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .dth(19'sd0),
-        .ratio(), .carry(), .residue(residue_l2), .phi());
+        .clk_div(clk_div), .rst_n(rst_n), .n(n_in), .f(f_in), .phase(ph_in),
+        .ratio(), .carry(), .residue(residue_l2), .phi(phi_l2));
 
     residue_mod u_mod (
         .clk_ref(clk_ref), .rst_n(rst_n), .residue(residue),
@@ -126,41 +142,54 @@ module tb_frac_residue;
     // aligned), so every comparison is integer and exact.
     longint sum_q, sum_x2, sum_ratio, sum_res;
     int     carries, last_carry, spacing_bad, q_range_bad, q_dist_bad, k_bad, e_nonzero,
-            q_exact_bad, ratio_bad, phase_bad, lag1_bad, lag2_bad, q_zero_bad, q_sat_bad;
+            q_exact_bad, ratio_bad, phase_bad, lag1_bad, lag2_bad, q_zero_bad, q_sat_bad,
+            taken_bad, carry_lo, carry_hi;
 
     task automatic run(input int cycles, input string tag);
         logic [15:0] r_s, hist1, hist2;
+        logic signed [17:0] phist1, phist2;
         longint x2, ideal, early;
         int m;
         sum_q = 0; sum_x2 = 0; sum_ratio = 0; sum_res = 0;
         carries = 0; last_carry = -1; spacing_bad = 0; q_range_bad = 0; q_dist_bad = 0;
         k_bad = 0; e_nonzero = 0; q_exact_bad = 0; ratio_bad = 0; phase_bad = 0;
         lag1_bad = 0; lag2_bad = 0; q_zero_bad = 0; q_sat_bad = 0;
-        hist1 = 16'd0; hist2 = 16'd0;
+        taken_bad = 0; carry_lo = 0; carry_hi = 0;
+        hist1 = 16'd0; hist2 = 16'd0; phist1 = 18'sd0; phist2 = 18'sd0;
         for (m = 0; m < cycles; m++) begin
             // Rising clk_div: update m (edge m counted from the first edge after reset).
             @(posedge clk_div); #1;
-            if (ratio != n_in && ratio != n_in + 1) ratio_bad++;
-            if (ratio != n_in + carry) ratio_bad++;
+            // with the dither the carries run from -4 to 5, without it 0 or 1
+            if (!dith && ratio != n_in && ratio != n_in + 1) ratio_bad++;
+            if (dith && (carry < -4 || carry > 5)) ratio_bad++;
+            if ($signed({1'b0, ratio}) != $signed({1'b0, n_in}) + carry) ratio_bad++;
+            if (carry < carry_lo) carry_lo = carry;
+            if (carry > carry_hi) carry_hi = carry;
+            // frac_acc hands back the phase that it took at this edge
+            if (phi !== ph_in) taken_bad++;
             if (carry) begin
-                if (last_carry >= 0 && f_in == 16'd8192 && m - last_carry != 8) spacing_bad++;
+                if (last_carry >= 0 && f_in == 16'd8192 && !dith && m - last_carry != 8) spacing_bad++;
                 last_carry = m;
                 carries++;
             end
             sum_ratio += ratio;
-            // Phase convention: edge m+1 is early by residue / 2^16 VCO periods.
+            // Phase convention: edge m+1 is early by (residue - phi) / 2^16 VCO periods (phi,
+            // the dither's phase inside the residue, 0 without it).
             ideal = longint'(m + 1) * (longint'(n_in) * 65536 + longint'(f_in));
             early = ideal - 65536 * sum_ratio;
-            if (early != longint'(residue)) begin
+            if (early != longint'(residue) - longint'(phi)) begin
                 phase_bad++;
-                if (phase_bad == 1) note($sformatf("%s cycle %0d: early %0d, residue %0d",
-                                                   tag, m, early, residue));
+                if (phase_bad == 1) note($sformatf("%s cycle %0d: early %0d, residue %0d, phi %0d",
+                                                   tag, m, early, residue, phi));
             end
-            // Residue pipelines: lag 1 and lag 2 are the lag-0 values one and two updates ago.
-            if (m >= 1 && residue_l1 != hist1) lag1_bad++;
-            if (m >= 2 && residue_l2 != hist2) lag2_bad++;
+            // Residue pipelines: lag 1 and lag 2 are the lag-0 values one and two updates ago,
+            // the phase beside the residue.
+            if (m >= 1 && (residue_l1 != hist1 || phi_l1 != phist1)) lag1_bad++;
+            if (m >= 2 && (residue_l2 != hist2 || phi_l2 != phist2)) lag2_bad++;
             hist2 = hist1;
             hist1 = residue;
+            phist2 = phist1;
+            phist1 = phi;
             // Falling clk_ref: k is loaded from this residue.
             @(negedge clk_ref);
             r_s = residue;
@@ -288,6 +317,26 @@ module tb_frac_residue;
         run(64, "corr -1/2");
         check("corr -1/2: q within 0..16 and never negative", q_range_bad == 0);
         check("corr -1/2: |q - x| < 1 outside saturation", q_dist_bad == 0);
+
+        // Case 8: the trim's dither phase at N = 22, F = 1/64: a new phase within +-2 periods
+        // each cycle, 2^14 cycles.
+        dith = 1'b1;
+        start(22, 1024, 512, 0);
+        run(16384, "dither");
+        dith = 1'b0;
+        $display("  dither: carries %0d to %0d, sum_ratio %0d (16384 x (22 + 1/64) = %0d)",
+                 carry_lo, carry_hi, sum_ratio, longint'(16384) * 22 + 256);
+        check("dither: ratio = N + carry, carries within -4 .. 5", ratio_bad == 0);
+        check("dither: the carries reach -3 and 4 (the phase's differences reach +-3 periods)",
+              carry_lo <= -3 && carry_hi >= 4);
+        check("dither: phi is the phase taken at each edge", taken_bad == 0);
+        check("dither: divider edge early by residue - phi", phase_bad == 0);
+        check("dither: residue and phi pipelines lag 1 and lag 2", lag1_bad == 0 && lag2_bad == 0);
+        check("dither: mean ratio N + F within the phase's reach (2 periods)",
+              sum_ratio * 65536 - longint'(16384) * (22 * 65536 + 1024) <= 3 * 65536 &&
+              sum_ratio * 65536 - longint'(16384) * (22 * 65536 + 1024) >= -3 * 65536);
+        check("dither: q within 0..16", q_range_bad == 0);
+        check("dither: |q - 16*residue| < 1", q_dist_bad == 0);
 
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_frac_residue: %0d checks failed", n_fail);
