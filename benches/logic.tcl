@@ -4,14 +4,14 @@
 # analog loop in SystemVerilog (benches/logic/loop_model.sv), whose equations are those of the
 # phase-domain model (model/pll.py) and whose parameters are that model's at the typical corner
 # (model/params_tt.json, written into the run folder as model_params.svh by
-# benches/logic/model_params.py). Icarus Verilog runs it, but for the four full cold starts of the
+# benches/logic/model_params.py). Icarus Verilog runs it, but for the five full cold starts of the
 # trim (vl_cases below), which the same two files run in Verilator.
 #
 # Steps, in the run folder $SIGNOFF_DIR:
 #   1. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
 #   2. The model's parameters and pll.phase_step's response at 16+1/8 (model_params.py).
 #   3. The cases of benches/logic/tb_logic.sv, one run each, in Icarus, or in Verilator for the
-#      four full cold starts (vl_cases; its header lists them; the runs of steps 3 to 5 go four at
+#      five full cold starts (vl_cases; its header lists them; the runs of steps 3 to 5 go four at
 #      once, the longest first, and are read in the cases' order, run_pool and longest_first
 #      below): cold
 #      start, a hop within a band and one across bands (no new cold start, the trim's word kept),
@@ -26,7 +26,10 @@
 #      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
 #      lock. Full cold starts of the trim (1048575 reference cycles) only where the case checks the
 #      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi, at 16+1/64: the first-order dither, the
-#      word held in lock after it, which trim_hi and trim_lo check; the trim tracking with its
+#      word held in lock after it, which trim_hi and trim_lo check; trim_slip at 22+1/64, the
+#      second-order dither, a cold start begun before the loop has pulled in, with ten or more
+#      slips and ten or more double edges of phi0 in it: no comparison whose residue is paired
+#      with a phase other than the trim's own, the word within 1 %; the trim tracking with its
 #      dither on in lock, at N >= 21, is track_hop's, at 22+x); the cases that check a cold start's flags
 #      shorten it (cold, dp_out, reset_mid, trimsat: the bench moves the trim's count on), and
 #      those that need only the state after one preset it (hop_in, hop_across, track_hop).
@@ -178,8 +181,8 @@ proc count_case {c rc out tags reason} {
 # track_hop 41.4 s, reset_mid 28.3, cold 26.4, dp_out 24.5, trimsat 19.5, hop_in 11.9, fast 10.5,
 # hop_across 9.0, lol 8.8, dem 7.5, lut 7.0, noband 0.6, the step case 0.3, regs and the reset
 # test 0.1; the four cold starts in Verilator 3.6 to 5.4 s each (build/vl/final).
-set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast}
-set longest_first {track_hop reset_mid cold dp_out trimsat hop_in fast hop_across lol dem lut trim_hi dp_lo dp_hi trim_lo noband step regs tb_ctrl}
+set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast trim_slip}
+set longest_first {track_hop reset_mid cold dp_out trimsat hop_in fast hop_across lol dem lut trim_hi dp_lo dp_hi trim_lo trim_slip noband step regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout
@@ -268,15 +271,16 @@ proc parse_jobs {argv} {
     return $jobs
 }
 
-# The cases that run in Verilator, not Icarus: the four full cold starts of the trim (1048575
+# The cases that run in Verilator, not Icarus: the five full cold starts of the trim (1048575
 # reference cycles each), the same tb_logic.sv and loop_model.sv built once a run in the run
 # folder (vl_build_cmd; its compile's processor time is in cpu_s). Verilator is two-state: a
 # case's checks of unknown output bits ("no output bit unknown in reset", and after reset at
 # every cycle) cannot fail there, so every case that has no need of the time stays in Icarus,
 # where those checks run, and so do the step case and the reset test (tb_ctrl: every output bit
-# 0 or 1 after reset, reset_unknowns). None of the four reads an unknown: what they check is the
-# word the cold start reaches and the lock after it.
-set vl_cases {trim_hi trim_lo dp_lo dp_hi}
+# 0 or 1 after reset, reset_unknowns). None of the five reads an unknown: what they check is the
+# word the cold start reaches (and, in trim_slip, the phase paired with each residue) and the
+# lock after it.
+set vl_cases {trim_hi trim_lo dp_lo dp_hi trim_slip}
 set vl_mdir vl_obj
 set vl_exe tb_logic_vl
 

@@ -197,13 +197,13 @@ file delete -force $tmp
 # The start order: every case, the step case and the reset test, once each.
 check "longest_first: every case, step and tb_ctrl once" \
     {[lsort $longest_first] eq [lsort [concat $case_names step tb_ctrl]] && [llength $longest_first] == [llength [lsort -unique $longest_first]]}
-check "case_names: the 17 cases" {[llength $case_names] == 17}
+check "case_names: the 18 cases" {[llength $case_names] == 18}
 
 # The runs in Verilator: the four full cold starts, and nothing that an unknown bit could fail
 # (the reset test, the step case and every other case stay in Icarus); each run's command.
-check "vl_cases: trim_hi, trim_lo, dp_lo and dp_hi" {[lsort $vl_cases] eq {dp_hi dp_lo trim_hi trim_lo}}
-check "vl_cases: cases of the bench" {[llength [lsort -unique $vl_cases]] == 4
-    && [llength [lmap c $vl_cases { expr {$c in $case_names ? $c : [continue]} }]] == 4}
+check "vl_cases: trim_hi, trim_lo, dp_lo, dp_hi and trim_slip" {[lsort $vl_cases] eq {dp_hi dp_lo trim_hi trim_lo trim_slip}}
+check "vl_cases: cases of the bench" {[llength [lsort -unique $vl_cases]] == 5
+    && [llength [lmap c $vl_cases { expr {$c in $case_names ? $c : [continue]} }]] == 5}
 set plus {+icode0=1 +icode1=2}
 lassign [case_job trim_hi $plus 9] n cmd
 check "case_job trim_hi: the Verilator build, its case and codes" \
@@ -264,7 +264,7 @@ file attributes [file join $tmp bin verilator] -permissions 0755
 lassign [bench_in [file join $tmp run2] "[file join $tmp bin]:$env(PATH)"] code out
 check "a failed Verilator build: the bench exits non-zero ($code)" {$code != 0}
 check "a failed Verilator build: said, with the build's output" \
-    {[string match "*verilator (tb_logic, the cases trim_hi trim_lo dp_lo dp_hi) failed (exit 2)*a failed build of the test*" $out]}
+    {[string match "*verilator (tb_logic, the cases trim_hi trim_lo dp_lo dp_hi trim_slip) failed (exit 2)*a failed build of the test*" $out]}
 check "a failed Verilator build: no case ran" {![llength [glob -nocomplain -directory [file join $tmp run2] case_*.log]]}
 file delete -force $tmp
 

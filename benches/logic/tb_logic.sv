@@ -9,9 +9,9 @@
 // TRIM_TOL of exact cancellation; trim_flags: the cold start done, not at an end stop, no
 // DP_FAIL): the runner counts the failed tagged checks of the cases it lists apart
 // (benches/logic.tcl, its listed misses).
-// Two simulators run this file and loop_model.sv: Icarus every case but the four full cold starts
-// (trim_hi, trim_lo, dp_lo, dp_hi), Verilator (--timing, two-state) those four (benches/logic.tcl,
-// vl_cases). Both print the same lines for every case (all 17 in the Verilator build, a scratch
+// Two simulators run this file and loop_model.sv: Icarus every case but the five full cold starts
+// (trim_hi, trim_lo, dp_lo, dp_hi, trim_slip), Verilator (--timing, two-state) those five
+// (benches/logic.tcl, vl_cases). Both print the same lines for every case (all 17 in the Verilator build, a scratch
 // run of 2026-12-22 00:24 UTC, against the bench's Icarus run of 2026-12-21 23:51 UTC: the same
 // but for the result line's count of cycles, one apart, lk_prev below); the file keeps to what
 // both take (sgn below for a signed format). In Verilator no bit is ever unknown, so the checks of
@@ -75,6 +75,17 @@
 //              the residues above that; the cold start's word climbs past TRIM_MAX: cal_failed,
 //              parked (the cold start shortened once the word lies above TRIM_MAX)
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
+//   trim_slip  DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, whose phase fills
+//              the 18 bits of the phase word), the cold start begun after band search and SETTLE
+//              before the loop has pulled in, so that phi0 slips (a reference period with no phi0
+//              edge) and doubles (two in one period) while the dither runs; the bench counts both
+//              over the cold start (at least ten of each, else the case does not test what it
+//              says) and, at every comparison of the cold start, the phase that the trim pairs
+//              with the residue (its phi_s) against the trim's own phase for that comparison (the
+//              phase that its register held at the phi0 edge whose crossing frac_acc added with
+//              that residue, followed through the crossing, frac_acc and the falling-edge
+//              registers by the bench itself): none may differ; then the word within 1 % of
+//              exact (check_trim), and lock
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
 //              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles
@@ -88,8 +99,8 @@
 // start costs N_COLD = 1048575 reference cycles. The frequency in lock is read over FREQ_N
 // periods: the trim's dither moves the output's phase by about 2 ps rms (model), 0.7 ppm over
 // 1024 periods. Full cold starts: trim_hi, trim_lo, dp_lo, dp_hi (what they check is the word the
-// cold start reaches); shortened: cold, dp_out, reset_mid, trimsat; preset: hop_in, hop_across,
-// track_hop.
+// cold start reaches; trim_slip, the phase under slips); shortened: cold, dp_out, reset_mid,
+// trimsat; preset: hop_in, hop_across, track_hop.
 
 module tb_logic #(
     parameter int BAND_RST = -1,
@@ -141,10 +152,10 @@ module tb_logic #(
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 18;
+    localparam int NCASES = 19;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "dp_lo",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
-                                  "step", "dp_hi", "dp_out", "fast", "track_hop"};
+                                  "step", "dp_hi", "dp_out", "fast", "track_hop", "trim_slip"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -335,6 +346,58 @@ module tb_logic #(
             if (dut.u_ld.use_t && dut.u_ld.dt_mag > ld_dt_max) ld_dt_max = dut.u_ld.dt_mag;
         end
     end
+
+    // trim_slip's monitor. The trim's own phase for each comparison, followed as the logic carries
+    // it: the crossing register takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
+    // frac_acc adds it at the next edge and hands it back (RES_LAG = K_LAG - 1 = 0 here), phi_q,
+    // phi_app and phi_s take it on the next three falling clk_ref edges; the bench's own copy of
+    // each stage (sl_x, sl_acc, sl_q, sl_app, sl_s) takes the trim's own phase (its register
+    // phase, the words' difference) at the same edges. At every falling edge of the cold start
+    // with the dither running, the trim's phi_s against sl_s (1 ps after the edge, both taken);
+    // and the phi0 edges since the falling edge before: none, a slip; two or more, a double edge.
+    bit mon_slip = 1'b0;
+    int sl_edges = 0, sl_miss = 0, sl_double = 0, sl_cmp = 0, sl_wrong = 0, sl_first = -1;
+    real sl_te0 = 0.0;
+    logic signed [17:0] sl_x = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
+    always @(posedge clk_div) begin
+        if (rst_n !== 1'b1) begin sl_x = '0; sl_acc = '0; end
+        else begin sl_acc = sl_x; sl_x = dut.u_trim.phase; end
+        sl_edges++;
+    end
+    always @(negedge clk_ref) begin
+        if (rst_n !== 1'b1) begin sl_q = '0; sl_app = '0; sl_s = '0; end
+        else begin sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc; end
+        if (mon_slip && dut.u_trim.run && !dut.u_trim.done && dut.u_trim.dith) begin
+            if (sl_edges == 0) sl_miss++;
+            if (sl_edges >= 2) sl_double++;
+            if (sl_cmp == 0) sl_te0 = m.te_last;
+            #1;
+            sl_cmp++;
+            if (dut.u_trim.phi_s !== sl_s) begin
+                sl_wrong++;
+                if (sl_first < 0) sl_first = dut.u_trim.k;
+            end
+        end
+        sl_edges = 0;
+    end
+
+    // trim_slip's kicks: vctrl moved by SLIP_KICK_V up and down, twice each, at fixed comparisons
+    // of the cold start (after its pull-in), so that phi0 slips and doubles there besides the
+    // pull-in's own (in the background; printed)
+    localparam real SLIP_KICK_V = 0.1;
+    int slip_at [0:3] = '{200000, 300000, 400000, 500000};
+    task automatic slip_kicks();
+        fork begin
+            for (int i = 0; i < 4; i++) begin
+                while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(slip_at[i])))
+                    @(posedge clk_ref);
+                m.kick_v = (i % 2 == 0) ? SLIP_KICK_V : -SLIP_KICK_V;
+                m.kick_n = m.n_cmp + 1;
+                $display("  %s: vctrl kicked by %s%.2f V at comparison %0d of the cold start (%0d slips, %0d double edges so far)",
+                         case_name, sgn(m.kick_v), m.kick_v, slip_at[i], sl_miss, sl_double);
+            end
+        end join_none
+    endtask
 
     // the trim's result: within TRIM_TOL of exact, its cold start done, not at an end stop
     task automatic check_trim(input string what);
@@ -773,6 +836,27 @@ module tb_logic #(
             check($sformatf("track_hop: the tracker's test ran in most windows (%0d of %0d)", ld_trk, ld_win),
                   ld_trk > ld_win * 9 / 10);
             check_trim("track_hop at 22+3/64");
+        end
+        18: begin  // trim_slip
+            // at 22+1/64 (N >= ORD2_N), the cold start begun before the loop has pulled in
+            m.gain_err = 1.2;
+            start();
+            mon_slip = 1'b1;
+            slip_kicks();
+            set_chan(22, 1024);
+            lock_and_check(case_name, 22, 1024);
+            mon_slip = 1'b0;
+            $display("  trim_slip: the cold start's first dithered comparison at t_ref - t_phi0 = %.1f ps (L0 %.1f ps)",
+                     sl_te0 * 1e12, m.P_LOCK * 1e12);
+            $display("  trim_slip: %0d slips and %0d double edges of phi0 in the cold start's %0d dithered comparisons",
+                     sl_miss, sl_double, sl_cmp);
+            $display("  trim_slip: comparisons paired wrongly (the residue's phase against the trim's own): %0d of %0d%s",
+                     sl_wrong, sl_cmp, sl_wrong > 0 ? $sformatf(" (the first at comparison %0d)", sl_first) : "");
+            check($sformatf("trim_slip: the cold start slipped and doubled phi0 at least ten times each (%0d, %0d)", sl_miss, sl_double),
+                  sl_miss >= 10 && sl_double >= 10);
+            check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase (%0d of %0d wrong)", sl_wrong, sl_cmp),
+                  sl_wrong == 0 && sl_cmp >= 1000000);
+            check_trim(case_name);
         end
         16: begin  // fast
             start();
