@@ -261,8 +261,19 @@ same steps wherever the decision point lies; the first order keeps the compariso
 L0 - Tv, so that at 16+1/64 fewer of them bring phi1 after the reference. The figures and the
 logic bench's run on it are in the failure note (its last section): there the logic's cold start
 at 22+1/64 (second order) did not trim, because a slip before the loop had settled left
-frac_acc's 18-bit dither phase an offset that the second-order phase then wraps (pending
-dither_phase_wrap); the bench's cold starts are all at 16+1/64. The estimate still hangs on
+frac_acc's 18-bit dither phase, then a running sum of the increments that it took, an offset that
+the second-order phase then wraps. The trim now hands frac_acc its phase itself (18 bits, within
++-2 periods), through the one crossing register at phi0's rising edge; frac_acc adds the
+difference from the phase it took at the edge before and hands back the one it took beside the
+residue, so a missed, doubled or torn edge heals at the next edge and every residue is paired
+with a phase that the trim gave (rtl/frac_acc.sv; tests/rtl/tb_phase_slip.sv plants the three
+events, and fails on the running sum, tests/faults/trim_phase_running_sum.patch). The logic
+bench's case trim_slip runs that cold start at 22+1/64 (DAC gain x1.2) begun before pull-in, with
+four kicks of vctrl in it besides: 113 slips and 112 double edges of phi0 in its 1048576 dithered
+comparisons, none paired wrongly, the word +0.30 % from exact (the bench, `SIGNOFF_DIR=build/lg1
+tclsh benches/logic.tcl --jobs 2`, 2026-12-22 11:13 to 11:15 UTC); the logic with the running
+sum, as it was, on the same case (a scratch copy of its rtl/ under this bench, Verilator,
+11:19 UTC) paired 1045637 of them wrongly and ended +11.20 % off. The estimate still hangs on
 where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the
 model's cold start ends in DP_FAIL at +587.3 ps): the decision point is to sit near L0 + Tv/2 on
 every die (pending bb_spread).
