@@ -309,9 +309,10 @@ def run_slip(tmp_path, rtl, n_int):
 def test_missed_doubled_and_torn_edges_leave_no_lasting_offset(tmp_path, n_int):
     # four missed phi0 edges, three doubled and one torn word (tb_phase_slip.sv): the phase that
     # frac_acc hands back is the trim's own at every edge after each event, and every residue is
-    # paired with the phase inside it
+    # paired with the phase inside it; after run falls, quiet reads 1 only once frac_acc has added
+    # the phase's return to 0
     rc, out = run_slip(tmp_path, ROOT / "rtl", n_int)
-    assert rc == 0 and "4 passed, 0 failed" in out, out
+    assert rc == 0 and "5 passed, 0 failed" in out, out
     assert "4 missed, 3 doubled, 1 torn" in out and "off the trim's own phase 0" in out, out
 
 

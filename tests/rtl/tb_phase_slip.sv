@@ -23,6 +23,10 @@
 //     heals at the next edge;
 //   "the events ran": the planted misses, doubles and tear happened as planned, and the phase
 //     moved (the dither ran).
+// Then run falls (one edge a period from there on): "quiet after the last step": wherever the
+// trim's quiet reads 1 at a falling clk_ref edge (where the sequencer reads it), frac_acc has
+// taken and added the phase's return to 0 (phi = 0, the crossing's word 0), and quiet rises
+// within five periods.
 // Last line "P passed, F failed"; $fatal on any failure.
 
 module tb_phase_slip;
@@ -32,6 +36,7 @@ module tb_phase_slip;
     localparam int PERIODS = 1200;
 
     logic clk_ref = 1'b0, clk_div = 1'b0, rst_n = 1'bx;
+    logic run_on = 1'b1, quiet;
     logic [4:0] nch = 5'd22;
 
     // the trim and the accumulator
@@ -42,9 +47,22 @@ module tb_phase_slip;
     logic [9:0]         gain;
 
     dac_trim u_trim (
-        .clk_ref(clk_ref), .rst_n(rst_n), .en(1'b1), .run(1'b1), .bb(1'b0), .residue(residue),
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(1'b1), .run(run_on), .bb(1'b0), .residue(residue),
         .phi(phi), .e12(12'd0), .gain_init(10'd512), .n(nch), .gain(gain), .phase(ph_trim),
-        .done(), .sat(), .dp_fail(), .quiet(), .dith(), .tpos());
+        .done(), .sat(), .dp_fail(), .quiet(quiet), .dith(), .tpos());
+
+    // after run falls: quiet as the sequencer reads it (before the falling edge's updates)
+    bit ending = 1'b0;
+    int quiet_at = -1, bad_quiet = 0, ends = 0;
+    always @(negedge clk_ref) begin
+        if (ending) begin
+            ends++;
+            if (quiet === 1'b1) begin
+                if (quiet_at < 0) quiet_at = ends;
+                if (phi !== 18'sd0 || ph_d !== 18'sd0) bad_quiet++;
+            end
+        end
+    end
 
     // the crossing register at phi0's rising edge (deltatile_ctrl's phase_d); tear = 1 makes it
     // take the trim's word with bits flipped (a word taken while it changes)
@@ -152,6 +170,18 @@ module tb_phase_slip;
                 edge_and_check(1'b0);
             end
         end
+        // run falls after the last edge (the trim reads it at the next falling edge); eight
+        // more periods, one edge each
+        run_on = 1'b0;
+        ending = 1'b1;
+        for (period = PERIODS; period < PERIODS + 8; period++) begin
+            #((period + 1) * T - 100 - $time);
+            edge_and_check(1'b0);
+        end
+        $display("run fell: quiet read at falling edge %0d after, %0d reads of quiet before the phase's last step was added",
+                 quiet_at, bad_quiet);
+        check("quiet after the last step: phi and the crossing's word 0 wherever quiet reads 1, quiet within 5 periods",
+              bad_quiet == 0 && quiet_at >= 1 && quiet_at <= 5);
         $display("N = %0d (second order %0b): %0d edges, %0d missed, %0d doubled, %0d torn; the phase moved at %0d",
                  nch, u_trim.ord2, edges, n_miss, n_double, n_torn, moved);
         $display("  wrongly paired %0d, off the trim's own phase %0d, torn word not handed back %0d",
