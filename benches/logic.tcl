@@ -181,8 +181,8 @@ proc count_case {c rc out tags reason} {
 # track_hop 41.4 s, reset_mid 28.3, cold 26.4, dp_out 24.5, trimsat 19.5, hop_in 11.9, fast 10.5,
 # hop_across 9.0, lol 8.8, dem 7.5, lut 7.0, noband 0.6, the step case 0.3, regs and the reset
 # test 0.1; the four cold starts in Verilator 3.6 to 5.4 s each (build/vl/final); trim_slip, the
-# fifth, 3.5 s (build/lg1, 2026-12-22 11:13 UTC, --jobs 2: the whole bench cpu_s 215.8, wall_s
-# 113.3, the Verilator build 33.4 s of processor time).
+# fifth, 3.9 s (build/lg1, 2026-12-22 11:26 UTC, --jobs 2: the whole bench cpu_s 247.1, wall_s
+# 132.6, the Verilator build 36.6 s of processor time; the machine shared).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast trim_slip}
 set longest_first {track_hop reset_mid cold dp_out trimsat hop_in fast hop_across lol dem lut trim_hi dp_lo dp_hi trim_lo trim_slip noband step regs tb_ctrl}
 

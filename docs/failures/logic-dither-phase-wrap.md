@@ -16,14 +16,17 @@
   hands back the one it took (rtl/frac_acc.sv, rtl/dac_trim.sv, rtl/deltatile_ctrl.sv's phase_d).
   A missed step is added with the next one, a second edge adds 0, a torn word is taken back at the
   next edge: each heals at the next edge, and the phase beside each residue is one the trim gave.
-  The model's twin follows (model/dac_trim.py phase(), model/pll.py's accumulator), every figure
-  of it the same (the differences sum to the phase, as the increments did).
+  quiet now waits one edge after the phase is back at 0 (ph_was0), so that, as before, frac_acc
+  has added the phase's last step when the sequencer leaves RESET. The model's twin follows
+  (model/dac_trim.py phase(), model/pll.py's accumulator), every figure of it the same (the
+  differences sum to the phase, as the increments did: simulate and the lockstep at 16+1/64 and
+  22+1/64, 24000 comparisons, the same arrays to the bit before and after, 11:22 UTC).
 - Runs (2026-12-22, the logic of this change, the machine shared): tests/rtl/tb_phase_slip.sv
   (four missed edges, three doubled, one torn word, at N = 22 and 16; through
   tests/test_dac_trim.py): 0 comparisons off the trim's phase; the same bench on a copy of rtl/
   with tests/faults/trim_phase_running_sum.patch (the running sum, a deliberate test bug): 997
   edges off from the first missed one on. The logic bench's case trim_slip (22+1/64, DAC gain
   x1.2, the cold start begun before pull-in, four kicks of vctrl in it; `SIGNOFF_DIR=build/lg1
-  tclsh benches/logic.tcl --jobs 2`, 11:13 to 11:15 UTC): 113 slips and 112 double edges, 0 of
+  tclsh benches/logic.tcl --jobs 2`, 11:26 to 11:28 UTC): 113 slips and 112 double edges, 0 of
   1048576 comparisons paired wrongly, the word +0.30 % from exact; the logic as it was on the same
   case (a scratch copy, 11:19 UTC): 1045637 paired wrongly, the word +11.20 %.
