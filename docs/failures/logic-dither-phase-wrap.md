@@ -24,9 +24,13 @@
 - Runs (2026-12-22, the logic of this change, the machine shared): tests/rtl/tb_phase_slip.sv
   (four missed edges, three doubled, one torn word, at N = 22 and 16; through
   tests/test_dac_trim.py): 0 comparisons off the trim's phase; the same bench on a copy of rtl/
-  with tests/faults/trim_phase_running_sum.patch (the running sum, a deliberate test bug): 997
-  edges off from the first missed one on. The logic bench's case trim_slip (22+1/64, DAC gain
+  with tests/faults/trim_phase_running_sum.patch (the running sum, a deliberate test bug), N = 16:
+  1005 edges off the trim's phase from the first missed one on, 257 residues paired wrongly once
+  the sum wrapped after the torn word. The logic bench's case trim_slip (22+1/64, DAC gain
   x1.2, the cold start begun before pull-in, four kicks of vctrl in it; `SIGNOFF_DIR=build/lg1
   tclsh benches/logic.tcl --jobs 2`, 11:26 to 11:28 UTC): 113 slips and 112 double edges, 0 of
   1048576 comparisons paired wrongly, the word +0.30 % from exact; the logic as it was on the same
   case (a scratch copy, 11:19 UTC): 1045637 paired wrongly, the word +11.20 %.
+  The flow on this logic (a scratch copy of flow/run.tcl with two threads, not the bench's four;
+  11:28 to 11:46 UTC): no route violation, setup and hold slack +29.21 and +61.69 ps at the slow
+  Liberty corner, +205.65 and +16.96 ps at the fast one, 8086 cells.
