@@ -277,8 +277,8 @@ def test_lanes_of_their_own_seeds_are_the_twins_of_those_seeds(loop, monkeypatch
 
 
 def test_trim_lanes_update_is_the_twins_in_the_loop_order():
-    # update(bb, q, r, phi) with split_e set: the quadruple reaches the step one call late and the word
-    # one call after the step, in every lane as in the twin
+    # update(bb, q, r, phi) with split_e set: the quadruple reaches the step one call late and the
+    # word one call after the step, in every lane as in the twin
     rng = np.random.default_rng(8)
     params = short_params()
     twins = [dac_trim.DacTrim(params) for _ in range(3)]
