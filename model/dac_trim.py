@@ -9,8 +9,8 @@ module's header:
   w_n - w_(n-1) below (in 1/65536 of a VCO period; the trim hands the accumulator the phase
   itself, and the accumulator adds to its input the difference between the phase it takes and
   the one it took before, which moves the divider's cycles by -4 .. +5, or -2 .. +3, whole VCO
-  periods, and hands back the phase it took beside the residue: rtl/frac_acc.sv), so the residue r_n =
-  (r0_n + phi_n) mod 1 is uniform and independent of each single w and of the residues before.
+  periods, and hands back the phase it took beside the residue: rtl/frac_acc.sv), so the residue
+  r_n = (r0_n + phi_n) mod 1 is uniform and independent of each single w and of the residues before.
   Per comparison n, from (bb_n, r_n, phi_n, e_n) with e12_n the split's remainder after it (its
   top 12 bits):
       tau_n = r_n - phi_n               the comparison's own timing in VCO periods (r0_n - carry)
