@@ -74,9 +74,9 @@ accumulator adds to its input, phi_n = w_n - 2 w_n-1 + w_n-2 at N >= ORD2_N, w_n
 of a xorshift32 of fixed seed over 65536 (uniform on [0, 1), variance s_w^2 = 1/12, white). The
 divider's edge n then comes phi_n Tv late against the undithered one (its whole periods through
 the carries, its fraction through the residue), and the split cancels only the residue's
-fraction: what the loop's detector sees is the whole phase, a reference-referred time error -phi_n Tv, the part of
-the dither that the cancellation does not remove. Its single-sided PSD, with m the difference's
-order (2 at N >= ORD2_N):
+fraction: what the loop's detector sees is the whole phase, a reference-referred time error
+-phi_n Tv, the part of the dither that the cancellation does not remove. Its single-sided PSD,
+with m the difference's order (2 at N >= ORD2_N):
 
     S_tau(f) = Tv^2 2 s_w^2 / fref |2 sin(pi f / fref)|^(2 m)             (dither_psd)
 
