@@ -69,14 +69,14 @@ first-order error-feedback modulator, so the timing error left after the cancell
 and split_error() runs the modulator itself for a channel (a periodic error: lines).
 
 The DAC-gain trim's dither (rtl/dac_trim.sv, rtl/frac_acc.sv; model/dac_trim.py is its twin, bit
-for bit). The trim adds to the accumulator's input the first difference of a phase phi_n (VCO
-periods), phi_n = w_n - 2 w_n-1 + w_n-2 at N >= ORD2_N, w_n the top 16 bits of a xorshift32 of
-fixed seed over 65536 (uniform on [0, 1), variance s_w^2 = 1/12, white). The divider's edge n
-then comes phi_n Tv late against the undithered one (its whole periods through the carries, its
-fraction through the residue), and the split cancels only the residue's fraction: what the
-loop's detector sees is the whole phase, a reference-referred time error -phi_n Tv, the part of
-the dither that the cancellation does not remove. Its single-sided PSD, with m the difference's
-order (2 at N >= ORD2_N):
+for bit). The trim hands the accumulator a phase phi_n (VCO periods), whose first difference the
+accumulator adds to its input, phi_n = w_n - 2 w_n-1 + w_n-2 at N >= ORD2_N, w_n the top 16 bits
+of a xorshift32 of fixed seed over 65536 (uniform on [0, 1), variance s_w^2 = 1/12, white). The
+divider's edge n then comes phi_n Tv late against the undithered one (its whole periods through
+the carries, its fraction through the residue), and the split cancels only the residue's
+fraction: what the loop's detector sees is the whole phase, a reference-referred time error
+-phi_n Tv, the part of the dither that the cancellation does not remove. Its single-sided PSD,
+with m the difference's order (2 at N >= ORD2_N):
 
     S_tau(f) = Tv^2 2 s_w^2 / fref |2 sin(pi f / fref)|^(2 m)             (dither_psd)
 
@@ -484,7 +484,7 @@ def dither_state(n_int, trim="locked", params=None, cycles=DITHER_RUN):
     w = np.empty(cycles)
     phi = np.empty(cycles)
     for i in range(cycles):
-        t.dither()
+        t.phase()
         w[i] = t.w[0]
         phi[i] = t.phi
     if not np.any(w) and not np.any(phi):
@@ -556,10 +556,10 @@ def dither_time_jitter(p, n_int, frac, band, icode, skip=DITHER_SKIP, count=DITH
         def __init__(self, on):
             self.t, self.on, self.split_e = dac_trim.DacTrim(n_int=n_int), on, 0.0
 
-        def dither(self):
-            return self.t.dither() if self.on else 0
+        def phase(self):
+            return self.t.phase() if self.on else 0
 
-        def update(self, bb, q, r):
+        def update(self, bb, q, r, phi):
             return 1 / p.dac_gain
 
     out = []
