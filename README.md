@@ -43,7 +43,7 @@ worst over the corners that the row runs at, from the run named under the table;
 'pending' row stands in `signoff/pending` with its figures and reason. Source: **transistors** are
 the schematic netlists of the blocks (every local net loaded with 0.15 fF), **model** the
 phase-domain model fitted in the same bench run to block simulations at that corner, **logic** the
-SystemVerilog in Icarus (the trim's four full cold starts in Verilator), **flow** the logic routed by the kit's stock OpenROAD flow and timed with
+SystemVerilog in Icarus (the trim's five full cold starts in Verilator), **flow** the logic routed by the kit's stock OpenROAD flow and timed with
 its extracted parasitics. Each run of CI (`make test`) prints every figure again.
 
 | Row | Limit | Figure (worst corner) | Source |

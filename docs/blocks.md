@@ -21,7 +21,7 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 
 | Part | Module | Ports |
 |---|---|---|
-| Accumulator | `frac_acc` | `clk_div rst_n n[4:0] f[15:0]` in; `ratio[4:0] carry residue[15:0]` out |
+| Accumulator | `frac_acc` | `clk_div rst_n n[4:0] f[15:0] phase[17:0]` in (phase: the trim's dither phase, taken whole each divider cycle); `ratio[4:0] carry residue[15:0] phi[17:0]` out (phi: the phase taken, beside the residue) |
 | Residue modulator | `residue_mod` | `clk_ref rst_n residue[15:0] gain[9:0] corr` in; `q[4:0] k[15:0] q_next[4:0]` out; registers on the falling edge of clk_ref (q_next: the q its next edge loads, for dyn_match) |
 | Shape-mismatch table | `shape_lut` | `en residue[15:0] table_flat[127:0]` in; `corr[7:0]` (signed) out; combinational |
 | Dynamic matching | `dyn_match` | `clk_ref rst_n en q_next[4:0]` in; `k[15:0]` out (rotated thermometer) |
