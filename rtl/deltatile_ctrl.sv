@@ -93,9 +93,17 @@ module deltatile_ctrl #(
     logic [31:0] icode_flat;
     logic [127:0] lut_flat;
     logic [15:0] status;
+    logic        chan_refused;
+    logic [3:0]  retry_max, retry_cnt;
+    logic [1:0]  cold_cnt;
+    logic        parked;
+
+    // the clk_div domain's reset, and the channel's crossing
+    logic        rst_div_n, edge1, chan_busy;
 
     // datapath
     logic [15:0] residue;               // from frac_acc, clk_div domain
+    logic [15:0] res_x;                 // the residue, its first update during the release
     logic [15:0] res_q;                 // the residue on clk_ref's falling edge
     logic signed [17:0] phi, phi_q;     // the dither's phase inside the residue, and on that edge
     logic signed [18:0] dth, dth_d;     // the trim's dither, and on phi0's rising edge
@@ -103,7 +111,7 @@ module deltatile_ctrl #(
     logic [11:0] e12;                   // residue_mod's remainder, to the trim
     logic signed [7:0] corr, corr_q;
     logic [9:0]  gain, gain_q;
-    logic [4:0]  n_d;                   // n and the fraction on phi0's rising edge
+    logic [4:0]  n_d;                   // the channel in the clk_div domain (chan_cross)
     logic [15:0] f_d;
     logic [4:0]  q, q_next;
     logic [15:0] k_therm;
@@ -115,7 +123,7 @@ module deltatile_ctrl #(
     logic [9:0]  trim_gain;
     logic        trim_done, trim_sat, dp_fail, trim_quiet, trim_dith;
     logic signed [19:0] trim_t;         // the trim's tracker, to lock_det
-    logic        ld_locked, ld_slip;
+    logic        ld_locked, ld_slip, ld_cnt_only, trim_clr;
     logic [2:0]  st;
     logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
 
@@ -126,6 +134,8 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .status(status), .trim_gain(gain_q),
+        .retry_cnt(retry_cnt), .cold_cnt(cold_cnt), .parked(parked),
+        .chan_refused(chan_refused), .retry_max(retry_max),
         .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
         .icode_ovr_en(icode_ovr_en), .fast_en(fast_en), .fast_cycles(fast_cycles),
         .fast_icode(fast_icode), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
@@ -136,23 +146,26 @@ module deltatile_ctrl #(
         $error("deltatile_ctrl: K_LAG must be at least 1");
     end
 
-    always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n) begin
-            n_d   <= N_RST[4:0];
-            f_d   <= F_RST[15:0];
-            dth_d <= '0;
-        end else begin
-            n_d   <= n;
-            f_d   <= f;
-            dth_d <= dth;
-        end
+    rst_sync u_rsync (.clk_div(clk_div), .rst_n(rst_n), .rst_div_n(rst_div_n), .edge1(edge1));
+
+    chan_cross #(.N_RST(N_RST[4:0]), .F_RST(F_RST[15:0])) u_chan (
+        .clk_ref(clk_ref), .rst_n(rst_n), .commit(hop), .n_c(n), .f_c(f), .busy(chan_busy),
+        .clk_div(clk_div), .rst_div_n(rst_div_n), .n_d(n_d), .f_d(f_d));
+
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) dth_d <= '0;
+        else            dth_d <= dth;
     end
 
-    frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d), .dth(dth_d),
+    frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0]), .PRE(2), .F_PRE(F_RST[15:0])) u_acc (
+        .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .dth(dth_d),
         .ratio(ratio), .carry(carry_n), .residue(residue), .phi(phi));
 
-    shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
+    // the accumulator's first update, made while the synchroniser releases (edge1: the first
+    // clk_div edge after rst_n rose): F_RST when the residue is the accumulator itself (K_LAG = 1)
+    assign res_x = rst_div_n ? residue : (edge1 && K_LAG == 1) ? F_RST[15:0] : 16'd0;
+
+    shape_lut u_lut (.en(lut_en), .residue(res_x), .table_flat(lut_flat), .corr(corr));
 
     assign gain = trim_en ? trim_gain : gain_reg;
 
@@ -163,7 +176,7 @@ module deltatile_ctrl #(
             corr_q <= 8'sd0;
             gain_q <= 10'd512;
         end else begin
-            res_q  <= residue;
+            res_q  <= res_x;
             phi_q  <= phi;
             corr_q <= corr;
             gain_q <= gain;
@@ -176,29 +189,32 @@ module deltatile_ctrl #(
 
     dyn_match u_dem (.clk_ref(clk_ref), .rst_n(rst_n), .en(dem_en), .q_next(q_next), .k(k));
 
-    div_count u_cnt (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .cnt(div_cnt));
+    div_count u_cnt (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .rst_div_n(rst_div_n),
+                     .cnt(div_cnt));
 
     band_search #(.RST_BAND(OVR_B)) u_bs (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(bs_run), .div_cnt(div_cnt),
         .band(bs_band), .done(bs_done), .fail(bs_fail));
 
     dac_trim u_trim (
-        .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en), .run(trim_run), .bb(bb), .residue(res_q),
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en && !trim_clr), .run(trim_run), .bb(bb), .residue(res_q),
         .phi(phi_q), .e12(e12), .gain_init(gain_reg), .n(n), .gain(trim_gain), .dth(dth),
         .done(trim_done), .sat(trim_sat), .dp_fail(dp_fail), .quiet(trim_quiet),
         .dith(trim_dith), .tpos(trim_t));
 
     lock_det u_ld (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(ld_en), .bb(bb), .div_cnt(div_cnt),
-        .dith(trim_dith), .tpos(trim_t), .locked(ld_locked), .slip(ld_slip));
+        .dith(trim_dith), .tpos(trim_t), .cnt_only(ld_cnt_only), .locked(ld_locked), .slip(ld_slip));
 
     seq #(.RST_RELEASED(OVR_EN)) u_seq (
         .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
         .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
         .trim_ok(trim_done && !trim_sat && !dp_fail), .dither_quiet(trim_quiet),
-        .trim_fail(trim_sat), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
-        .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
-        .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
+        .trim_fail(trim_sat), .ld_locked(ld_locked), .chan_busy(chan_busy),
+        .retry_max(retry_max), .st(st), .bs_run(bs_run), .trim_run(trim_run),
+        .trim_clr(trim_clr), .ld_en(ld_en), .ld_cnt_only(ld_cnt_only), .hold(s_hold),
+        .locked(s_locked), .cal_failed(s_failed), .parked(parked), .retry_cnt(retry_cnt),
+        .cold_cnt(cold_cnt), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
 
     // the sequencer's SETTLE state (seq.sv's S_SETTLE) releases the loop
     fast_lock u_fast (

@@ -14,14 +14,17 @@
 //   number of divider edges in the window, to within one. W = 10 bits holds any window up to
 //   1023 cycles (the difference is taken modulo 2^W).
 //
-// Reset (asynchronous, active low): both counters and the synchronizer at 0.
+// Reset (asynchronous, active low): rst_div_n (the clk_div domain's, from rtl/rst_sync.sv:
+// asserted with rst_n, released on the second clk_div edge after it) for the counter, rst_n for
+// the synchronizer; both at 0.
 
 module div_count #(
     parameter int W = 10
 ) (
     input  logic         clk_div,   // phi0, rising edge counted
     input  logic         clk_ref,   // reference; the sample is taken on its falling edge
-    input  logic         rst_n,
+    input  logic         rst_n,     // the clk_ref side's
+    input  logic         rst_div_n, // the clk_div side's (the reset synchroniser's)
     output logic [W-1:0] cnt        // divider edges so far, binary, in the clk_ref domain
 );
 
@@ -29,8 +32,8 @@ module div_count #(
     logic [W-1:0] s1, s2;           // synchronizer, clk_ref domain
     logic [W-1:0] bin_r;
 
-    always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) begin
             bin_d  <= '0;
             gray_d <= '0;
         end else begin

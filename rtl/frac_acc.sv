@@ -37,13 +37,20 @@
 //   carry           : 4 bits signed, the accumulator's carries of the last update (bits 20:16 of
 //                     the signed sum), registered with the ratio it made.
 //
-// Reset (asynchronous, active low): acc, phi, residue and carry go to 0, ratio to RST_RATIO,
-// a legal mid-range ratio, so that the divider runs at a defined rate before the first
-// clk_div edge.
+// Reset (asynchronous, active low): phi and carry go to 0, ratio to RST_RATIO, a legal
+// mid-range ratio, so that the divider runs at a defined rate before the first clk_div edge;
+// acc and the residue's pipeline to the state that PRE updates of F_PRE with no carry leave
+// (acc = PRE F_PRE, pipeline stage i = max(0, PRE - 1 - i) F_PRE): 0 with the defaults.
+// deltatile_ctrl resets it through its clk_div reset synchroniser (rtl/rst_sync.sv), which holds
+// it for two clk_div edges after rst_n rises, and sets PRE = 2, F_PRE = F_RST, so that from
+// the third edge on the residue and the ratio are what two updates from the first edge would
+// have made (rtl/deltatile_ctrl.sv, "Reset").
 
 module frac_acc #(
     parameter int          RES_LAG   = 0,      // residue delay in clk_div cycles (0..2 in use)
-    parameter logic [4:0]  RST_RATIO = 5'd16   // ratio held during reset
+    parameter logic [4:0]  RST_RATIO = 5'd16,  // ratio held during reset
+    parameter int          PRE       = 0,      // the reset state: PRE updates of F_PRE made
+    parameter logic [15:0] F_PRE     = 16'd0
 ) (
     input  logic               clk_div,   // phi0, rising edge active
     input  logic               rst_n,     // asynchronous, active low
@@ -67,7 +74,7 @@ module frac_acc #(
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            acc   <= 16'd0;
+            acc   <= 16'(PRE * F_PRE);
             ph    <= '0;
             carry <= '0;
             ratio <= RST_RATIO;
@@ -91,7 +98,10 @@ module frac_acc #(
             logic signed [17:0] ppipe [L];
             always_ff @(posedge clk_div or negedge rst_n) begin
                 if (!rst_n) begin
-                    for (int i = 0; i < L; i++) begin pipe[i] <= 16'd0; ppipe[i] <= '0; end
+                    for (int i = 0; i < L; i++) begin
+                        pipe[i]  <= (PRE - 1 - i > 0) ? 16'((PRE - 1 - i) * F_PRE) : 16'd0;
+                        ppipe[i] <= '0;
+                    end
                 end else begin
                     pipe[0]  <= acc;
                     ppipe[0] <= ph;

@@ -51,6 +51,10 @@
 // T_TOL_OUT = 8192 (1/32 and 1/8 of a VCO period), DITH_SKIP = 2, SLIP_MAX = 2, CW = 10
 // (div_count's width).
 //
+// cnt_only = 1 (the sequencer's TRIM, while the trim's cold start runs: its dither on, its
+// tracker still seeking the decision point) rests the bb test: no window is quiet (no new lock),
+// and only the cycle count (|c - LD_WIN| >= 2 in UNLOCK_WIN windows in a row) and the slip end
+// a lock.
 // en = 0 clears everything (locked = 0). Clock: the falling edge of clk_ref, which samples bb of
 // the comparison made at the rising edge before it, and dith and tpos as dac_trim holds them.
 // Reset (asynchronous, active low): unlocked.
@@ -75,6 +79,7 @@ module lock_det #(
     input  logic [CW-1:0] div_cnt,
     input  logic          dith,     // dac_trim's dither runs (its tracking, in LOCKED)
     input  logic signed [19:0] tpos, // dac_trim's tracker T
+    input  logic          cnt_only, // the bb test rests: the cycle count and the slip alone
     output logic          locked,
     output logic          slip      // one-cycle pulse: lock lost on a slip
 );
@@ -121,8 +126,8 @@ module lock_det #(
     // windows before this one, and this one dithered throughout
     assign use_plain = !any_f && have_prev && prev_plain;
     assign use_t     = all_f && (d_run >= 2'(DITH_SKIP));
-    assign bb_in     = use_plain ? (dn <= (CW+1)'(BB_TOL_IN))  : use_t ? (dt_mag <= 20'(T_TOL_IN))  : 1'b0;
-    assign bb_out    = use_plain ? (dn >  (CW+1)'(BB_TOL_OUT)) : use_t ? (dt_mag >  20'(T_TOL_OUT)) : 1'b0;
+    assign bb_in     = cnt_only ? 1'b0 : use_plain ? (dn <= (CW+1)'(BB_TOL_IN))  : use_t ? (dt_mag <= 20'(T_TOL_IN))  : 1'b0;
+    assign bb_out    = cnt_only ? 1'b0 : use_plain ? (dn >  (CW+1)'(BB_TOL_OUT)) : use_t ? (dt_mag >  20'(T_TOL_OUT)) : 1'b0;
     assign quiet     = (cmag <= 1) && bb_in;
     assign sat_w     = use_plain && ((n1_f == '0) || (n1_f == (CW+1)'(LD_WIN)));
     assign noisy     = (cmag >= 2) || bb_out;

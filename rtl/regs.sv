@@ -27,8 +27,18 @@
 //                    [5]   FAST_EN      1       the fast-lock mode after a channel hop
 //                                               (fast_lock.sv; 0 turns it off)
 //                    [15]  RESTART      0       write 1: restart the sequence (reads 0)
-//   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24
-//   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16
+//   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24, staged:
+//                                               a write only stages it (no restart, the running
+//                                               channel unchanged); it reads the staged value
+//   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16. A write commits the
+//                                               channel: the staged CHAN_N and this F together,
+//                                               one word (chan_cross.sv takes both into the
+//                                               divider at once), a restart and a hop; when the
+//                                               staged N lies outside 12..24 (a ratio the divider
+//                                               cannot take: 8..31 with the dither's N - 4 ..
+//                                               N + 5) the commit is refused: STATUS.CHAN_REFUSED
+//                                               set, the running channel kept, no restart. It
+//                                               reads the running F (the last one committed)
 //   0x03  BAND_OVR   [2:0] BAND         BAND_OVR_RST (0)  band when BAND_OVR_EN
 //   0x04  ICODE_OVR  [3:0] ICODE        7       pump-current code when ICODE_OVR_EN
 //   0x05  GAIN       [9:0] GAIN         512     cancellation gain word (512 = 1.0) when the trim
@@ -53,6 +63,8 @@
 //                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
 //                    [11]  FAST         (ro)    the fast-lock mode is on (fast to the core)
 //                    [14:12] BAND_USED  (ro)    the band driven to the core
+//                    [15]  CHAN_REFUSED (ro)    the last channel commit was refused (its N
+//                                               outside 12..24); cleared by a commit taken
 //   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now
 //                                               (the trim's word while it tracks)
 //   0x08 .. 0x0F  ICODE_B0 .. ICODE_B7  [3:0]  rtl/icode_table.svh (through the packed copy
@@ -60,19 +72,39 @@
 //                                               each band (the per-band table)
 //   0x10 .. 0x1F  LUT_0 .. LUT_15       [7:0]  0   shape-mismatch correction, signed, in
 //                                               1/256 of a unit, for the residue's top 4 bits
+//   0x22  RETRY      [3:0] MAX          RETRY_MAX_RST (3)  retries of a failed sequence (a band
+//                                               search that failed, a LOCKWAIT time-out, a cold
+//                                               start that saturated or lost lock COLD_MAX + 1
+//                                               times) before the loop stays parked in FAIL
+//                                               (seq.sv): 3 lets a cause that passes (a supply
+//                                               or temperature step, a kick during acquisition)
+//                                               clear in one retry with two to spare, and bounds
+//                                               a cause that stays (no band reaches, the DAC's
+//                                               gain out of the trim's range) to four sequences,
+//                                               some 0.6 ms without a cold start and 18 ms with
+//                                               four, before the loop is parked; 0: no retry (the
+//                                               park at the first failure)
+//                    [11:8] COUNT       (ro)    retries made since the last restart or reset
+//                    [13:12] COLD       (ro)    cold starts restarted (lock lost during the
+//                                               trim's cold start) in the sequence now running
+//                    [15]  PARKED       (ro)    in FAIL with no retry left (STATE 6, CAL_FAILED)
+//   0x23  CHAN_RUN   [4:0] N            (ro)    the N of the running channel (the last commit
+//                                               taken; its F reads at CHAN_F)
 //   0x20  FAST       [7:0] CYCLES       FAST_CYCLES_RST (185)  reference cycles of the fast-lock
 //                                               mode after a hop (740 ns; 0: none)
 //                    [11:8] ICODE       FAST_ICODE_RST (15)    the pump's code during it
 //                                               (both chosen by the phase-domain model at tt,
 //                                               ss and ff; model/pll.py reads these defaults)
 //
-// A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_N or
-// CHAN_F, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence (restart, one
-// cycle): a channel hop runs band search (unless overridden) and lock detection again; the trim
+// A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_F that
+// commits a channel, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence
+// (restart, one cycle; it also clears RETRY.COUNT and ends a park): a channel hop runs band search (unless overridden) and lock detection again; the trim
 // keeps its word and tracks on (its cold start runs only after reset, after TRIM_EN is set, or
 // after a cold start that ended at an end stop or with DP_FAIL). STATUS.LOCKED rises only after
 // the cold start.
-// A write to CHAN_N or CHAN_F is also a hop (hop, one cycle), which arms the fast-lock mode.
+// A commit is also a hop (hop, one cycle), which arms the fast-lock mode and sends the channel
+// to the divider (chan_cross.sv). A refused commit, and a write to CHAN_N alone, do neither.
+// The product's start (no register written) runs the reset channel N_RST + F_RST / 2^16.
 // Reset (asynchronous, active low): the values above.
 
 module regs #(
@@ -81,7 +113,8 @@ module regs #(
     parameter bit          BAND_OVR_RST_EN = 1'b0,
     parameter logic [2:0]  BAND_OVR_RST    = 3'd0,
     parameter int          FAST_CYCLES_RST = 185,
-    parameter int          FAST_ICODE_RST  = 15
+    parameter int          FAST_ICODE_RST  = 15,
+    parameter int          RETRY_MAX_RST   = 3
 ) (
     input  logic        clk_ref,
     input  logic        rst_n,
@@ -92,6 +125,9 @@ module regs #(
     // status in
     input  logic [15:0] status,
     input  logic [9:0]  trim_gain,
+    input  logic [3:0]  retry_cnt,
+    input  logic [1:0]  cold_cnt,
+    input  logic        parked,
     // fields out
     output logic        trim_en,
     output logic        dem_en,
@@ -101,20 +137,25 @@ module regs #(
     output logic        fast_en,
     output logic [7:0]  fast_cycles,
     output logic [3:0]  fast_icode,
-    output logic [4:0]  n,
+    output logic [4:0]  n,            // the committed channel (N and F taken together)
     output logic [15:0] f,
+    output logic        chan_refused, // STATUS.CHAN_REFUSED
+    output logic [3:0]  retry_max,
     output logic [2:0]  band_ovr,
     output logic [3:0]  icode_ovr,
     output logic [9:0]  gain,
     output logic [31:0] icode_flat,   // band b in bits [4*b +: 4]
     output logic [127:0] lut_flat,    // entry i in bits [8*i +: 8]
     output logic        restart,      // one-cycle pulse, rising-edge domain
-    output logic        hop           // one-cycle pulse: CHAN_N or CHAN_F written
+    output logic        hop           // one-cycle pulse: a channel committed
 );
 
 `include "icode_table_pkd.svh"
 
     logic [15:0] rd;
+    logic [4:0]  n_s;                 // CHAN_N as staged
+    logic        n_ok;                // the staged N lies within 12..24
+    assign n_ok = (n_s >= 5'd12) && (n_s <= 5'd24);
 
     // A plain always @* (not always_comb): Icarus handles the constant selects of reg_addr in it
     // without its 'sensitive to all bits' message (docs/failures/logic-icarus-const-select.md).
@@ -124,14 +165,16 @@ module regs #(
         else if (reg_addr[7:4] == 4'b0001)  rd = {8'd0, lut_flat[8*reg_addr[3:0] +: 8]};
         else case (reg_addr)
             8'h00: rd = {10'd0, fast_en, icode_ovr_en, band_ovr_en, lut_en, dem_en, trim_en};
-            8'h01: rd = {11'd0, n};
+            8'h01: rd = {11'd0, n_s};
             8'h02: rd = f;
             8'h03: rd = {13'd0, band_ovr};
             8'h04: rd = {12'd0, icode_ovr};
             8'h05: rd = {6'd0, gain};
-            8'h06: rd = status;
+            8'h06: rd = {chan_refused, status[14:0]};
             8'h07: rd = {6'd0, trim_gain};
             8'h20: rd = {4'd0, fast_icode, fast_cycles};
+            8'h22: rd = {parked, 1'b0, cold_cnt, retry_cnt, 4'd0, retry_max};
+            8'h23: rd = {11'd0, n};
             default: rd = 16'd0;
         endcase
     end
@@ -147,7 +190,10 @@ module regs #(
             fast_cycles  <= FAST_CYCLES_RST[7:0];
             fast_icode   <= FAST_ICODE_RST[3:0];
             n            <= N_RST;
+            n_s          <= N_RST;
             f            <= F_RST;
+            chan_refused <= 1'b0;
+            retry_max    <= RETRY_MAX_RST[3:0];
             band_ovr     <= BAND_OVR_RST;
             icode_ovr    <= 4'd7;
             gain         <= 10'd512;
@@ -176,12 +222,16 @@ module regs #(
                         restart      <= reg_wdata[15] || (reg_wdata[0] != trim_en)
                                         || (reg_wdata[3] != band_ovr_en);
                     end
-                    8'h01: begin n <= reg_wdata[4:0];        restart <= 1'b1; hop <= 1'b1; end
-                    8'h02: begin f <= reg_wdata;             restart <= 1'b1; hop <= 1'b1; end
+                    8'h01: n_s <= reg_wdata[4:0];
+                    8'h02: if (n_ok) begin
+                               n <= n_s; f <= reg_wdata; restart <= 1'b1; hop <= 1'b1;
+                               chan_refused <= 1'b0;
+                           end else chan_refused <= 1'b1;
                     8'h03: begin band_ovr <= reg_wdata[2:0]; restart <= band_ovr_en; end
                     8'h04: icode_ovr <= reg_wdata[3:0];
                     8'h05: gain      <= reg_wdata[9:0];
                     8'h20: begin fast_cycles <= reg_wdata[7:0]; fast_icode <= reg_wdata[11:8]; end
+                    8'h22: retry_max <= reg_wdata[3:0];
                     default: ;
                 endcase
             end

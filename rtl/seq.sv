@@ -1,25 +1,46 @@
 `timescale 1ps/1ps
 // seq: the start-up sequencer of deltatile.
 //
-// States (st, as the STATUS register reads them):
-//   0 RESET     one cycle after reset or a restart, or until the trim's dither has ended (three
-//               or four cycles after a restart that stopped it: its last words still move the
-//               divider's cycles by whole periods, which band search would count; in the logic
-//               bench a hop during tracking then picked band 0).
+// States (st, as STATUS.STATE reads them, 3 bits; code 7 is not used):
+//   0 RESET     one cycle after reset, a restart or a retry, or until the trim's dither has
+//               ended (three or four cycles after a restart that stopped it: its last words still
+//               move the divider's cycles by whole periods, which band search would count; in the
+//               logic bench a hop during tracking then picked band 0), and, before band search,
+//               until the channel committed last is in the divider (chan_cross's busy, at most
+//               CROSS_WAIT cycles: a divider that never takes it leaves band search to fail).
 //   1 SEARCH    hold = 1 (vctrl held at its preset), band_search runs; it ends in SETTLE, or in
 //               FAIL when no band reaches the channel. Skipped when the band is overridden.
-//   2 SETTLE    hold = 0: the loop pulls in for SETTLE cycles.
-//   3 TRIM      the DAC-gain trim's cold start (dac_trim, when trim_en and its cold start has
-//               not ended since reset or since TRIM_EN was set); it ends in LOCKWAIT, or in FAIL
-//               when the trim saturates (a trim whose bb never toggled at its threshold keeps
-//               the register's gain and goes on: DP_FAIL in STATUS). Lock is declared after it.
-//               Skipped once a cold start has ended well (trim_ok: done, neither sat nor
-//               dp_fail): a restart (a channel write, a band override, CTRL.RESTART) then keeps
-//               the trim's word and goes from SETTLE to LOCKWAIT; after a cold start that ended
-//               at an end stop or with DP_FAIL, a restart runs the cold start again.
-//   4 LOCKWAIT  lock_det runs; LOCKED when it reports lock, FAIL after LOCK_TIMEOUT cycles.
+//   2 SETTLE    hold = 0: the loop pulls in for SETTLE cycles (and, past them, until the
+//               channel is in the divider, at most CROSS_WAIT more), then LOCKWAIT.
+//   4 LOCKWAIT  lock_det runs on bb's changes and the cycle count (the trim's dither off); on
+//               lock, TRIM when a cold start is owed (trim_en, and no cold start has ended well
+//               since reset or since TRIM_EN was set: trim_ok = 0 when SETTLE ended), else
+//               LOCKED; FAIL after LOCK_TIMEOUT cycles (LOCK_FAIL).
+//   3 TRIM      the DAC-gain trim's cold start (dac_trim), entered only from a plain lock, with
+//               lock watched: lock_det stays on, by the cycle count and the slip alone while the
+//               cold start runs (its dither makes bb's count binomial, and the trim's tracker
+//               is still seeking the decision point, so bb's test rests: ld_cnt_only). A loss of
+//               lock restarts the cold start: LOCKWAIT, and TRIM again on a new lock (the trim's
+//               run falls and rises, and a run that rises before a cold start has ended is a new
+//               one, from GAIN), COLD_MAX times in one sequence (RETRY.COLD counts them); one
+//               more loss is TRIM_FAIL (FAIL). When the cold start ends at an end stop (sat),
+//               FAIL (TRIM_FAIL, TRIM_SAT). When it ends otherwise (well, or with DP_FAIL, which
+//               keeps GAIN and goes on), CONFIRM more cycles of lock with lock_det's whole test
+//               (its windows see a loss that began in the cold start's last comparisons, which
+//               the detector would otherwise report only after the word was kept): a loss there
+//               refuses the word (trim_clr: the trim's en low for one cycle clears done, so the
+//               next run is a cold start) and restarts the cold start as above; else LOCKED.
+//               trim_en falling in TRIM goes to LOCKWAIT (and on to LOCKED, no cold start owed).
 //   5 LOCKED    locked = 1; on loss of lock back to LOCKWAIT (the timeout runs again), so a loop
-//               that recovers by itself is locked again, and one that does not is parked.
+//               that recovers by itself is locked again, and one that does not fails and retries.
+//   6 FAIL      the safe state: hold = 1 (vctrl at its preset, the ring in its band at a known
+//               frequency, whatever the pump does), cal_failed = 1, locked = 0, and the cause in
+//               the flags (BAND_FAIL, TRIM_FAIL, LOCK_FAIL). After FAIL_HOLD cycles a retry: the
+//               whole sequence from RESET again (band search, lock, the cold start when owed),
+//               while fewer than RETRY.MAX retries have been made since the last restart or
+//               reset (RETRY.COUNT); then it stays, parked (RETRY.PARKED), until a restart (a
+//               register write or reset) or a larger RETRY.MAX. A retry clears the cause flags;
+//               a sequence that fails again sets them for its own cause.
 // trim_run is 1 in TRIM when trim_en, and in LOCKED when trim_ok besides: the trim's cold start,
 // then its tracking in the background (its dither on) while the loop is locked. After a cold start
 // that ended in DP_FAIL the trim stays idle in LOCKED (its word the register's, no dither): a rise
@@ -30,19 +51,26 @@
 // under it, at 16+1/64, 16+1/8, 16.0 and 16.3), so lock_det reads the loop without it and lock
 // is found as it was before the trim ran in the background. In LOCKED, with the dither on,
 // lock_det reads the trim's tracker in place of bb's count (rtl/lock_det.sv).
-//   6 FAIL      the safe state: hold = 1 (vctrl at its preset, the ring in its band at a known
-//               frequency, whatever the pump does), cal_failed = 1, locked = 0, and the cause in
-//               the flags. It stays there until a restart (a register write or reset).
-// restart (a write to the channel, band override or control register) sends any state to RESET.
-// RST_RELEASED = 1 (the band-override register's reset value enabled) starts from SETTLE at
-// reset, hold = 0 from the first cycle; 0 starts from SEARCH, hold = 1.
+// restart (a channel commit, a band override or control register write) sends any state to
+// RESET and clears RETRY.COUNT. RST_RELEASED = 1 (the band-override register's reset value
+// enabled) starts from SETTLE at reset, hold = 0 from the first cycle; 0 starts from SEARCH,
+// hold = 1.
 //
-// Parameters (defaults): SETTLE = 2048 cycles (8.2 us), LOCK_TIMEOUT = 16384 (65.5 us).
+// Parameters (defaults): SETTLE = 2048 cycles (8.2 us), LOCK_TIMEOUT = 16384 (65.5 us),
+// FAIL_HOLD = 16384 (65.5 us parked before each retry: a cause that passes, a supply or
+// temperature step or a kick during acquisition, has passed; it also keeps a loop that cannot
+// lock from cycling its band search back to back), COLD_MAX = 2, CONFIRM = 768 (three of
+// lock_det's windows: the UNLOCK_WIN = 2 noisy windows of a loss and the one in progress),
+// CROSS_WAIT = 64 (the crossing takes three clk_div edges and two clk_ref edges).
 // Clock: the falling edge of clk_ref. Reset (asynchronous, active low).
 
 module seq #(
     parameter int SETTLE       = 2048,
     parameter int LOCK_TIMEOUT = 16384,
+    parameter int FAIL_HOLD    = 16384,
+    parameter int COLD_MAX     = 2,
+    parameter int CONFIRM      = 768,
+    parameter int CROSS_WAIT   = 64,
     parameter bit RST_RELEASED = 1'b0
 ) (
     input  logic       clk_ref,
@@ -57,14 +85,21 @@ module seq #(
     input  logic       trim_fail,     // the cold start's result is at an end stop (sat)
     input  logic       ld_locked,
     input  logic       dither_quiet,  // dac_trim's dither has ended (its words 0)
+    input  logic       chan_busy,     // chan_cross: a committed channel not yet in the divider
+    input  logic [3:0] retry_max,     // RETRY.MAX: retries of a failed sequence before parking
     output logic [2:0] st,
     output logic       bs_run,
     output logic       trim_run,
+    output logic       trim_clr,      // one cycle: the cold start's word refused (a new one runs)
     output logic       ld_en,
+    output logic       ld_cnt_only,   // lock_det: watch by the cycle count and the slip only
     output logic       hold,
     output logic       locked,
     output logic       cal_failed,
-    output logic       f_band,        // FAIL causes, sticky until restart
+    output logic       parked,        // in FAIL with no retry left
+    output logic [3:0] retry_cnt,     // retries made since the last restart or reset
+    output logic [1:0] cold_cnt,      // cold starts restarted in this sequence
+    output logic       f_band,        // FAIL causes, sticky until restart or retry
     output logic       f_trim,
     output logic       f_lock
 );
@@ -74,24 +109,52 @@ module seq #(
 
     logic [16:0] cnt;
     logic [2:0]  nx;
+    logic        cold_pend;   // a cold start is owed in this sequence (set at SETTLE's end)
+    logic        conf;        // in TRIM: the cold start has ended, its lock being confirmed
+    logic        retry, cold_again, conf_start;
 
     always_comb begin
-        nx = st;
+        nx         = st;
+        retry      = 1'b0;
+        cold_again = 1'b0;
+        conf_start = 1'b0;
         if (restart) nx = S_RESET;
         else case (st)
-            // until the trim's dither has ended (its last words still move the divider's cycles)
-            S_RESET:    if (dither_quiet) nx = band_ovr_en ? S_SETTLE : S_SEARCH;
+            // until the trim's dither has ended (its last words still move the divider's
+            // cycles), and before band search until the channel is in the divider (at most
+            // CROSS_WAIT cycles: a divider that never takes it fails the search)
+            S_RESET:    if (dither_quiet && (band_ovr_en || !chan_busy || cnt >= 17'(CROSS_WAIT - 1)))
+                            nx = band_ovr_en ? S_SETTLE : S_SEARCH;
             // cnt != 0: band_search keeps done from its last search until its first cycle of the
             // next (a restart by a single register write otherwise left SEARCH at once, band 0)
             S_SEARCH:   if (bs_done && cnt != 0) nx = bs_fail ? S_FAIL : S_SETTLE;
-            S_SETTLE:   if (cnt == 17'(SETTLE - 1)) nx = (trim_en && !trim_ok) ? S_TRIM : S_LOCKWAIT;
-            // cnt != 0: the first cycle in TRIM still shows the flags of the cold start before
-            S_TRIM:     if (!trim_en) nx = S_LOCKWAIT;
-                        else if (trim_done && cnt != 0) nx = trim_fail ? S_FAIL : S_LOCKWAIT;
-            S_LOCKWAIT: if (ld_locked) nx = S_LOCKED;
+            // lock detection starts on the new channel (at most CROSS_WAIT cycles late)
+            S_SETTLE:   if (cnt >= 17'(SETTLE - 1) && (!chan_busy || cnt >= 17'(SETTLE - 1 + CROSS_WAIT)))
+                            nx = S_LOCKWAIT;
+            S_LOCKWAIT: if (ld_locked) nx = (trim_en && cold_pend) ? S_TRIM : S_LOCKED;
                         else if (cnt == 17'(LOCK_TIMEOUT - 1)) nx = S_FAIL;
+            // the cold start, lock watched: a loss (a slip, or the cycle count; lock_det's bb
+            // test rests under the cold start's dither) restarts it after a new lock, COLD_MAX
+            // times, then TRIM_FAIL; once it has ended, CONFIRM cycles of lock with lock_det's
+            // whole test before LOCKED (a loss then refuses the word: trim_clr, a new cold start)
+            S_TRIM:     if (!trim_en) nx = S_LOCKWAIT;
+                        else if (!ld_locked) begin
+                            if (cold_cnt < 2'(COLD_MAX)) begin nx = S_LOCKWAIT; cold_again = 1'b1; end
+                            else nx = S_FAIL;
+                        end
+                        // cnt != 0: the first cycle in TRIM still shows the flags of the cold
+                        // start before
+                        else if (!conf && trim_done && cnt != 0) begin
+                            if (trim_fail) nx = S_FAIL;
+                            else conf_start = 1'b1;
+                        end
+                        else if (conf && cnt == 17'(CONFIRM - 1)) nx = S_LOCKED;
             S_LOCKED:   if (!ld_locked) nx = S_LOCKWAIT;
-            S_FAIL:     nx = S_FAIL;
+            // parked with hold = 1; after FAIL_HOLD cycles a retry (the whole sequence) while
+            // RETRY.MAX allows one
+            S_FAIL:     if (cnt >= 17'(FAIL_HOLD - 1) && retry_cnt < retry_max) begin
+                            nx = S_RESET; retry = 1'b1;
+                        end
             default:    nx = S_FAIL;
         endcase
     end
@@ -102,22 +165,42 @@ module seq #(
             cnt        <= '0;
             bs_run     <= !RST_RELEASED;
             trim_run   <= 1'b0;
+            trim_clr   <= 1'b0;
             ld_en      <= 1'b0;
+            ld_cnt_only <= 1'b0;
             hold       <= !RST_RELEASED;
             locked     <= 1'b0;
             cal_failed <= 1'b0;
+            parked     <= 1'b0;
+            retry_cnt  <= '0;
+            cold_cnt   <= '0;
+            cold_pend  <= 1'b0;
+            conf       <= 1'b0;
             f_band     <= 1'b0;
             f_trim     <= 1'b0;
             f_lock     <= 1'b0;
         end else begin
             st       <= nx;
-            cnt      <= (nx != st) ? '0 : cnt + 1'b1;
+            cnt      <= (nx != st || conf_start) ? '0 : (cnt == '1) ? cnt : cnt + 1'b1;
             bs_run   <= (nx == S_SEARCH);
             trim_run <= trim_en && ((nx == S_TRIM) || (nx == S_LOCKED && trim_ok));
-            ld_en    <= (nx == S_LOCKWAIT) || (nx == S_LOCKED);
+            // a loss of lock after the cold start ended: its word is not kept (en = 0 for a
+            // cycle clears done, so the next run is a cold start)
+            trim_clr <= cold_again && conf;
+            ld_en    <= (nx == S_LOCKWAIT) || (nx == S_TRIM) || (nx == S_LOCKED);
+            ld_cnt_only <= (nx == S_TRIM) && !(conf || conf_start);
             hold     <= (nx == S_SEARCH) || (nx == S_FAIL);
             locked   <= (nx == S_LOCKED);
             cal_failed <= (nx == S_FAIL);
+            parked   <= (nx == S_FAIL) && !retry && (retry_cnt >= retry_max);
+            conf     <= (nx == S_TRIM) && (conf || conf_start);
+            if (restart) retry_cnt <= '0;
+            else if (retry && retry_cnt != 4'hF) retry_cnt <= retry_cnt + 1'b1;
+            if (nx == S_RESET) cold_cnt <= '0;
+            else if (cold_again) cold_cnt <= cold_cnt + 1'b1;
+            if (st == S_SETTLE && nx == S_LOCKWAIT) cold_pend <= trim_en && !trim_ok;
+            else if (nx == S_RESET || (st == S_TRIM && nx != S_TRIM && !cold_again && nx != S_FAIL))
+                cold_pend <= 1'b0;
             if (nx == S_RESET) begin
                 f_band <= 1'b0;
                 f_trim <= 1'b0;

@@ -20,13 +20,13 @@
 // Prints "P passed, F failed".
 
 module tb_lock_det;
-    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, bb = 1'b0, dith = 1'b0;
+    logic       clk = 1'b0, rst_n = 1'b0, en = 1'b0, bb = 1'b0, dith = 1'b0, cnt_only = 1'b0;
     logic [9:0] div_cnt = '0;
     logic signed [19:0] tpos = 20'sd15000;
     logic       locked, slip;
 
     lock_det u (.clk_ref(clk), .rst_n(rst_n), .en(en), .bb(bb), .div_cnt(div_cnt), .dith(dith),
-                .tpos(tpos), .locked(locked), .slip(slip));
+                .tpos(tpos), .cnt_only(cnt_only), .locked(locked), .slip(slip));
 
     always #2000 clk = ~clk;
 
