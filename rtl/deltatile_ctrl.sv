@@ -15,28 +15,67 @@
 //                a cold start before lock, then in the background
 //   lock_det     lock and loss of lock from the cycle count and bb's changes (under the trim's
 //                dither, the changes of the trim's tracker), with hysteresis
-//   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
+//   seq          reset, band search (hold), release, settle, lock, the trim's cold start with
+//                lock watched, locked; on failure parked, and retried (RETRY.MAX times)
+//   rst_sync     the clk_div domain's reset synchroniser
+//   chan_cross   the channel (N and F, one word) into the clk_div domain, a full handshake
 //   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
 //                for FAST_CYCLES reference cycles from the loop's release
 //   regs         the register port and map (regs.sv has the map)
 //
-// Clocks: clk_div (phi0) clocks frac_acc and div_count's counter; everything else runs on
-// clk_ref, the registers' port on its rising edge and the rest on its falling edge, half a
-// reference period after the comparison, when no unit conducts.
+// Clocks: clk_div (phi0) clocks frac_acc, div_count's counter, the channel's and the dither's
+// registers, the clk_div side of chan_cross and the reset synchroniser; everything else runs on
+// clk_ref, the registers' port (and chan_cross's clk_ref side) on its rising edge and the rest on
+// its falling edge, half a reference period after the comparison, when no unit conducts.
 //
-// Crossings, each through a register at its receiving edge, so that no datapath runs in part
-// of a period (the flow's timing at the slow Liberty corner, flow/run.tcl, flow/deltatile_ctrl.sdc):
-//   to clk_div: n, the fraction F and the trim's dither dth are taken on phi0's rising edge
-//     (n_d, f_d, dth_d) before frac_acc adds them: a change reaches the divider one divider
-//     cycle later; in lock each reference cycle has one phi0 edge, so each dither word is added
-//     once (while the loop slips, a word taken twice or missed moves the phase that frac_acc
-//     keeps beside the residue with it, so the pairing holds);
+// Crossings. In lock each reference cycle has one phi0 edge, some 0.1 to 1.5 ns before the
+// reference's rising edge (flow/deltatile_ctrl.sdc), so the paths between the two clocks keep a
+// fixed phase; in power-up, band search, pull-in, a hop or a loss of lock they keep none, and
+// each crossing is made safe at any phase:
+//   div_count: the divider's edge count, a Gray code through two flops (rtl/div_count.sv).
+//   the channel, to clk_div: chan_cross (rtl/chan_cross.sv), a full handshake: the committed
+//     channel (N and F, one word) held in u_chan.x_n, u_chan.x_f (clk_ref) while the request
+//     u_chan.req passes the two clk_div flops u_chan.r1, u_chan.r2; the clk_div side loads the
+//     whole word into u_chan.n_d, u_chan.f_d when r2 differs from u_chan.r3, and r3 returns
+//     through the two clk_ref flops u_chan.a1, u_chan.a2 before the word may change again. The
+//     paths x_n/x_f -> n_d/f_d are asynchronous (stable by construction when taken), and so are
+//     req -> r1 and r3 -> a1 (the synchronisers' first flops). A change reaches the divider on
+//     the third phi0 edge after the commit's, and the divider one cycle after that.
+//   the reset, to clk_div: rst_sync (rtl/rst_sync.sv), rst_n asserted at once and released
+//     through the two clk_div flops u_rsync.s1, u_rsync.s2 (rst_div_n, every clk_div register's
+//     reset): rst_n -> s1 is asynchronous, rst_div_n's release timed in the clk_div domain.
+//   the trim's dither, to clk_div: dth is taken on phi0's rising edge (dth_d) before frac_acc
+//     adds it: in lock each dither word is added once; outside lock (the dither runs only in the
+//     trim's TRIM and LOCKED, both after a lock) a word taken twice or missed, or taken torn,
+//     moves the phase that frac_acc keeps beside the residue with it, so the pairing holds
+//     (rtl/dac_trim.sv, rtl/frac_acc.sv).
 //   to the falling edge of clk_ref: the residue (res_q), the dither's phase inside it (phi_q)
-//     and its shape correction (corr_q) are taken there from the accumulator itself, and
-//     frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so residue_mod and
-//     dac_trim see the same residue for the same comparison as with K_LAG in frac_acc (in lock
-//     phi0 comes half a reference period before the falling edge); the gain word (gain_q) is
-//     taken there from the trim or the GAIN register.
+//     and its shape correction (corr_q) are taken there from the accumulator itself (res_x
+//     below), and frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so
+//     residue_mod and dac_trim see the same residue for the same comparison as with K_LAG in
+//     frac_acc (in lock phi0 comes 2.1 to 3.5 ns before the falling edge, far from it); the gain
+//     word (gain_q) is taken there from the trim or the GAIN register (one domain).
+//     Outside lock these three words are sampled at any phase, and one may be torn (some bits
+//     of one update, some of the next) or late. Why that is harmless: they are read every
+//     comparison and kept by nothing but two readers. (1) residue_mod splits res_q and corr_q
+//     into the units k of the next comparison: a torn word moves that comparison's charge by at
+//     most the DAC's whole range (16 units, about one VCO period of charge), once, at a time when
+//     the loop's phase is off by far more (a word can be torn only where a phi0 edge meets the
+//     falling edge, a phase error of some 2 ns: band search, with vctrl held, pull-in, a slip);
+//     its remainder e (error feedback, within one unit whatever enters it) carries at most one
+//     unit of the difference on, so the split that follows is another valid sequence with the
+//     same mean and a running sum within one unit of the untorn one: no state of it is wrong, and
+//     nothing is left to heal. (2) dac_trim takes res_q, phi_q and the remainder e12 into its
+//     word W only while it runs: in TRIM, entered from a lock that lock_det found, with lock
+//     watched, and in LOCKED; a loss of lock in TRIM restarts the cold start, its word discarded
+//     (a new cold start begins from GAIN), and the CONFIRM cycles after the cold start's end
+//     refuse a word whose last comparisons came while lock was being lost (rtl/seq.sv, TRIM); in
+//     LOCKED a loss stops the trim within lock_det's UNLOCK_WIN windows, its few gated updates of
+//     MU_T are the tracking's own noise, and the tracking takes the word back. So no word taken
+//     outside lock outlives the comparison it disturbed, but in the tracking's bounded step.
+//   the outputs to the core (ratio from clk_div; k, band, icode, hold, fast from clk_ref) cross
+//     nothing in the logic: the divider takes the ratio in the VCO's domain (its budget counts
+//     from phi0), the pfd/DAC the rest on the reference's (flow/deltatile_ctrl.sdc).
 //
 // Outputs to the core (ratio, k, band, icode, hold, fast) and the status bits come straight from
 // flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
@@ -49,7 +88,19 @@
 // residue's delay in clk_div cycles (1 for the divider, which takes its ratio one cycle after it
 // is presented; at least 1, since the falling-edge register res_q is one of them). The defaults
 // are the product's.
-// Reset (asynchronous, active low): every register at its reset value; no output is unknown.
+// Reset (asynchronous, active low): every register at its reset value at once; no output is
+// unknown. rst_n is released in the clk_ref domain (the tile's synchroniser), and in the clk_div
+// domain through rst_sync, on the second phi0 edge after it. frac_acc is held there for two phi0
+// edges, and takes as its reset state the state that two updates of F_RST with no carry would
+// leave (PRE = 2: acc = 2 F_RST), while res_x reads the first update's residue (F_RST, K_LAG =
+// 1) from the first edge (edge1) and 0 before it; the ratio stays RST_RATIO = N_RST, which two
+// updates with no carry present too. So for F_RST < 2^15 (every deck: 16+1/8, 24.0) the
+// residue and the ratio after each phi0 edge from reset are those of an accumulator released
+// with rst_n, as before the synchroniser: the loop deck's start (released from reset before the
+// first phi0 edge, the band override from reset) is unchanged (tests/rtl/tb_ctrl.sv and
+// ctrl_smoke check the ratio and k from the first edge). For F_RST >= 2^15 the second update's
+// carry is not taken: the first divider cycles run one VCO period long against the residue, a
+// start phase of one period that the loop's pull-in takes up (the product's F_RST is 0).
 
 module deltatile_ctrl #(
     parameter int N_RST    = 16,

@@ -45,7 +45,9 @@
 // against the ideal grid of the channel fc = chan x fref (the bench sets chan), as in the model.
 //
 // Bench controls (variables, set by hierarchical assignment): gain_err, dp_shift, vco_scale,
-// bb_noise, seed, step_s, step_n, kick_v / kick_n (every node of the filter moved by kick_v at
+// bb_noise, seed, step_s, step_n, bb_flip (> 0: bb is forced to 1 for bb_flip comparisons, then
+// to 0 for as many, and so on, whatever the phase: a bb whose count no window of lock_det finds
+// quiet twice in a row at 384), kick_v / kick_n (every node of the filter moved by kick_v at
 // comparison kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's start:
 // its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and 0: every
 // node at 0 V), go (the model starts when go rises).
@@ -97,6 +99,7 @@ module loop_model (
     int  step_n    = -1;
     real kick_v    = 0.0;
     int  kick_n    = -1;
+    int  bb_flip   = 0;
     real chan      = 16.0;
     real rel [0:15];
     real start_qt  = 0.0;
@@ -346,6 +349,7 @@ module loop_model (
             nz = 0.0;
             if (bb_noise > 0.0) nz = bb_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
             bb_last = (te_last + nz < P_LOCK + P_BB_OFF + dp_shift) ? 1 : 0;
+            if (bb_flip > 0) bb_last = ((n_cmp / bb_flip) % 2 == 0) ? 1 : 0;
             bb_dly = ((t_r + 50e-12) * 1.0e12 > $realtime) ? (t_r + 50e-12) * 1.0e12 - $realtime : 0.0;
             -> bb_set;
             vctrl_now = vnow();

@@ -141,10 +141,12 @@ module tb_logic #(
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 18;
+    localparam int NCASES = 25;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "dp_lo",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
-                                  "step", "dp_hi", "dp_out", "fast", "track_hop"};
+                                  "step", "dp_hi", "dp_out", "fast", "track_hop", "async_chan",
+                                  "retry_lock", "retry_cold", "retry_fail", "park", "refuse",
+                                  "chan_pair"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -262,10 +264,11 @@ module tb_logic #(
         xband = m.X_BAND[(nn - 12) * 3 + j];
     endfunction
 
+    // a channel: CHAN_N staged, then CHAN_F, whose write commits both (rtl/regs.sv)
     task automatic set_chan(input int nn, input int fw);
         m.chan = nn + fw / 65536.0;
-        wr(8'h02, fw[15:0]);
         wr(8'h01, nn[15:0]);
+        wr(8'h02, fw[15:0]);
     endtask
 
     // the trim's result against exact cancellation: gain x dac_gain x gain_err = 1
@@ -363,6 +366,65 @@ module tb_logic #(
         @(posedge clk_ref); a = m.theta;
         cycles(n);
         ppm = (m.theta - a) / (n / m.P_FREF) * 1.0e6;
+    endtask
+
+    // ------------------------------------------------------------------------- the channel's crossing
+    // The clk_div side's channel (chan_cross's n_d, f_d) at every divider edge (1 ps after it, its
+    // registers settled) while cm_on: cm_bad counts a word that is neither of the two whole
+    // channels cm_a and cm_b ({N, F}), cm_changes its changes; cm_near counts the divider edges
+    // within 100 ps of a reference edge (rising or falling), cm_edges all of them, cm_refs the
+    // reference edges meanwhile.
+    bit   cm_on = 1'b0;
+    logic [20:0] cm_a, cm_b, cm_prev;
+    int   cm_bad = 0, cm_changes = 0, cm_near = 0, cm_edges = 0, cm_refs = 0;
+    realtime t_ref_edge = 0;
+    always @(clk_ref) begin
+        t_ref_edge = $realtime;
+        if (cm_on && clk_ref === 1'b1) cm_refs++;
+    end
+    always @(posedge clk_div) begin
+        if (cm_on) begin
+            cm_edges++;
+            if ($realtime - t_ref_edge < 100.0) cm_near++;
+            #1;
+            if ({dut.n_d, dut.f_d} !== cm_a && {dut.n_d, dut.f_d} !== cm_b) begin
+                cm_bad++;
+                if (cm_bad <= 3) $display("  %s: the divider's channel %0d + %0d / 65536 at %0t: neither of the two",
+                                          case_name, dut.n_d, dut.f_d, $realtime);
+            end
+            if ({dut.n_d, dut.f_d} !== cm_prev) cm_changes++;
+            cm_prev = {dut.n_d, dut.f_d};
+        end
+    end
+    task automatic chan_watch(input int na, input int fa, input int nb_, input int fb);
+        cm_a = {5'(na), 16'(fa)};
+        cm_b = {5'(nb_), 16'(fb)};
+        cm_prev = {dut.n_d, dut.f_d};
+        cm_bad = 0; cm_changes = 0; cm_near = 0; cm_edges = 0; cm_refs = 0;
+        cm_on = 1'b1;
+    endtask
+
+    // the sequencer's restarts and states while mon_seq: restarts (regs' pulse), band searches
+    // begun (entries into SEARCH), entries into TRIM, falls of locked
+    bit mon_seq = 1'b0;
+    int n_restart = 0, n_search = 0, n_trim = 0, n_lkfall = 0;
+    logic [2:0] st_prev = 3'd0;
+    logic lk_seq = 1'b0;
+    always @(negedge clk_ref) begin
+        if (mon_seq) begin
+            if (dut.restart === 1'b1) n_restart++;
+            if (dut.st == 3'd1 && st_prev != 3'd1) n_search++;
+            if (dut.st == 3'd3 && st_prev != 3'd3) n_trim++;
+            if (lk_seq === 1'b1 && locked !== 1'b1) n_lkfall++;
+        end
+        st_prev = dut.st;
+        lk_seq = locked;
+    end
+
+    // wait for cal_failed (or max cycles); took: the cycles waited
+    task automatic wait_failed(input int max_cyc, output int t);
+        t = 0;
+        while (t < max_cyc && cal_failed !== 1'b1) begin @(posedge clk_ref); t++; end
     endtask
 
     // ------------------------------------------------------------------------- cases
@@ -835,6 +897,206 @@ module tb_logic #(
                   n_fast == 0 && bad_ic == 0);
             wait_lock(LOCK_WAIT, ok, took);
             check("fast: FAST_EN = 0: locked at 16+1/8 again", ok);
+        end
+        18: begin  // async_chan
+            // the product's start: band search from reset, the ring at the preset in band after
+            // band, so that phi0 (clk_div) runs at its own frequency and its phase drifts through
+            // every relation to the reference's edges; the channel written in band search
+            start();
+            chan_watch(16, 0, 20, 1024);
+            wr(8'h00, 16'h0026);               // the trim off (its cold start is not this case's)
+            took = 0;
+            while (dut.st != 3'd1 && took < 100) begin @(posedge clk_ref); took++; end
+            cycles(700);
+            check($sformatf("async_chan: in band search at the write (hold %b, state %0d, band %0d)", hold, dut.st, band),
+                  hold === 1'b1 && dut.st == 3'd1);
+            mon_seq = 1'b1;
+            wr(8'h01, 16'd20);
+            cycles(40);
+            check($sformatf("async_chan: CHAN_N alone stages: no restart (%0d), the divider's channel 16 + 0 (%0d + %0d)",
+                            n_restart, dut.n_d, dut.f_d), n_restart == 0 && dut.n_d == 16 && dut.f_d == 0);
+            m.chan = 20 + 1024 / 65536.0;
+            wr(8'h02, 16'd1024);
+            cycles(40);
+            $display("  async_chan: in band search, %0d divider edges against %0d reference edges (%.3f), %0d of them within 100 ps of a reference edge",
+                     cm_edges, cm_refs, 1.0 * cm_edges / (cm_refs > 0 ? cm_refs : 1), cm_near);
+            check($sformatf("async_chan: the commit restarted the sequence once (%0d)", n_restart), n_restart == 1);
+            lock_and_check("20+1/64, committed in band search", 20, 1024);
+            cm_on = 1'b0;
+            $display("  async_chan: %0d divider edges watched, %0d within 100 ps of a reference edge; the divider's channel changed %0d times, %0d words neither channel",
+                     cm_edges, cm_near, cm_changes, cm_bad);
+            check($sformatf("async_chan: the divider's channel whole at every edge (%0d torn), taken once (%0d)", cm_bad, cm_changes),
+                  cm_bad == 0 && cm_changes == 1);
+            check($sformatf("async_chan: phi0's edges met the reference's within 100 ps (%0d times): its phase drifted", cm_near),
+                  cm_near > 0);
+        end
+        19: begin  // retry_lock
+            // bb forced to a pattern that no window finds quiet twice in a row: LOCKWAIT times
+            // out; the pattern removed while parked, the retry locks
+            start();
+            wr(8'h00, 16'h0026);
+            m.bb_flip = 384;
+            set_chan(16, 8192);
+            wait_failed(40000, took);
+            rd(8'h06, d);
+            check($sformatf("retry_lock: LOCKWAIT timed out: cal_failed, LOCK_FAIL, state FAIL (STATUS 0x%04x, after %0d cycles)", d, took),
+                  cal_failed === 1'b1 && d[4] == 1'b1 && d[10:8] == 3'd6 && lock_rises == 0);
+            rd(8'h22, d);
+            check($sformatf("retry_lock: RETRY reads MAX 3, COUNT 0, not parked (0x%04x)", d), d == 16'h0003);
+            m.bb_flip = 0;
+            took = 0;
+            while (took < 60000 && locked !== 1'b1) begin @(posedge clk_ref); took++; end
+            rd(8'h22, d);
+            check($sformatf("retry_lock: locked after a retry (%0d cycles), RETRY.COUNT 1 (0x%04x)", took, d),
+                  locked === 1'b1 && d[11:8] == 4'd1 && d[15] == 1'b0 && took > dut.u_seq.FAIL_HOLD - 2000);
+            rd(8'h06, d);
+            check($sformatf("retry_lock: the retry cleared LOCK_FAIL and CAL_FAILED (STATUS 0x%04x)", d), d[4] == 1'b0 && d[1] == 1'b0);
+            lock_and_check("16+1/8 after the retry", 16, 8192);
+        end
+        20: begin  // retry_cold
+            // a kick during the trim's cold start: lock lost, the cold start begun again after a
+            // new lock (its second run shortened)
+            start();
+            skip_cold(1'b0);
+            mon_seq = 1'b1;
+            set_chan(16, 1024);
+            took = 0;
+            while (took < 60000 && dut.st != 3'd3) begin @(posedge clk_ref); took++; end
+            check($sformatf("retry_cold: TRIM entered from a plain lock (lock_det locked %b, STATUS.LOCKED %b, after %0d cycles)",
+                            dut.ld_locked, locked, took), dut.st == 3'd3 && dut.ld_locked === 1'b1 && locked === 1'b0);
+            while (dut.u_trim.k < 20'd4000) @(posedge clk_ref);
+            m.kick_v = -0.2;
+            m.kick_n = m.n_cmp + 10;
+            took = 0;
+            while (took < 5000 && dut.st == 3'd3) begin @(posedge clk_ref); took++; end
+            rd(8'h22, d);
+            check($sformatf("retry_cold: the kick ended the cold start (%0d cycles): LOCKWAIT, RETRY.COLD 1 (0x%04x)", took, d),
+                  dut.st == 3'd4 && d[13:12] == 2'd1);
+            took = 0;
+            while (took < 60000 && dut.st != 3'd3) begin @(posedge clk_ref); took++; end
+            cycles(4);
+            check($sformatf("retry_cold: TRIM again after a new lock: a new cold start from GAIN (word %0d, comparison %0d)", dut.gain, dut.u_trim.k),
+                  dut.st == 3'd3 && dut.gain == 512 && dut.u_trim.k < 20'd100 && !dut.trim_done);
+            lock_and_check("16+1/64 after the cold start begun again", 16, 1024);
+            rd(8'h22, d);
+            check($sformatf("retry_cold: the cold start done, no end stop, no retry, RETRY.COLD 1 (0x%04x, TRIM_DONE %b)", d, dut.trim_done),
+                  dut.trim_done && !dut.trim_sat && d[11:8] == 4'd0 && d[13:12] == 2'd1 && n_trim == 2);
+        end
+        21: begin  // retry_fail
+            // the ring at 0.4 of its speed: no band reaches 20+1/64, FAIL; the ring's speed back
+            // while parked: the retry's band search finds the band, and the loop locks
+            m.vco_scale = 0.4;
+            start();
+            wr(8'h00, 16'h0026);
+            set_chan(20, 1024);
+            wait_failed(40000, took);
+            rd(8'h06, d);
+            check($sformatf("retry_fail: band search failed: cal_failed, BAND_FAIL, state FAIL (STATUS 0x%04x)", d),
+                  cal_failed === 1'b1 && d[2] == 1'b1 && d[10:8] == 3'd6);
+            cycles(2000);
+            rd(8'h22, d);
+            check($sformatf("retry_fail: in FAIL before the retry: hold 1, RETRY.COUNT 0, not parked (0x%04x)", d),
+                  hold === 1'b1 && d[11:8] == 4'd0 && d[15] == 1'b0 && dut.st == 3'd6);
+            m.vco_scale = 1.0;
+            took = 0;
+            while (took < 60000 && locked !== 1'b1) begin @(posedge clk_ref); took++; end
+            rd(8'h22, d);
+            check($sformatf("retry_fail: locked after a retry (%0d cycles), RETRY.COUNT 1 (0x%04x)", took, d),
+                  locked === 1'b1 && d[11:8] == 4'd1 && d[15] == 1'b0);
+            lock_and_check("20+1/64 after the retry", 20, 1024);
+        end
+        22: begin  // park
+            // no band reaches, every time: RETRY.MAX (3) retries, then parked for good; a
+            // restart (CTRL.RESTART) is the way back
+            m.vco_scale = 0.4;
+            start();
+            wr(8'h00, 16'h0026);
+            cycles(10);                        // the search of that restart begun
+            mon_seq = 1'b1;
+            n_search = 0;
+            set_chan(24, 0);
+            took = 0;
+            while (took < 150000 && dut.parked !== 1'b1) begin @(posedge clk_ref); took++; end
+            rd(8'h22, d);
+            check($sformatf("park: parked after RETRY.MAX retries (%0d cycles): RETRY 0x%04x (PARKED 1, COUNT 3, MAX 3)", took, d),
+                  d == 16'h8303);
+            check($sformatf("park: four band searches (%0d)", n_search), n_search == 4);
+            cycles(20000);
+            rd(8'h06, d);
+            $display("  park: STATUS 0x%04x", d);
+            check($sformatf("park: still parked 20000 cycles on: hold 1, cal_failed 1, locked 0, state FAIL, BAND_FAIL, no new search (%0d)", n_search),
+                  hold === 1'b1 && cal_failed === 1'b1 && locked === 1'b0 && d[10:8] == 3'd6 && d[2] == 1'b1 &&
+                  d[1] == 1'b1 && n_search == 4 && lock_rises == 0);
+            if (n_fail == 0 && cal_failed === 1'b1 && lock_rises == 0)
+                $display("cal_refused %s", case_name);
+            wr(8'h00, 16'h8026);               // RESTART (the trim kept off)
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("park: a restart ends the park: RETRY 0x%04x (COUNT 0, not parked), state %0d (SEARCH)", d, dut.st),
+                  d == 16'h0003 && dut.st == 3'd1);
+        end
+        23: begin  // refuse
+            // N = 13 in band 3 (the model's band search's) by the band override: in the loop
+            // model the logic's search at 13+1/8 read band 6 at +126 counts and band 7 at 0, where
+            // the tuning curves at the preset give +182 and +345 (the model's divider does not
+            // keep up with the ring there: a limit of the model, not of the logic), and chose 7
+            start();
+            wr(8'h03, 16'd3);
+            wr(8'h00, 16'h002e);               // the trim off, the band overridden: band 3
+            set_chan(13, 8192);
+            cycles(4);                         // the restart reaches locked
+            lock_and_check("13+1/8 (accepted)", 13, 8192);
+            rd(8'h06, d);
+            check($sformatf("refuse: 13 accepted: CHAN_REFUSED 0 (STATUS 0x%04x)", d), d[15] == 1'b0);
+            for (int j = 0; j < 2; j++) begin
+                nb = (j == 0) ? 11 : 25;
+                mon_seq = 1'b1;
+                n_restart = 0; n_lkfall = 0;
+                wr(8'h01, 16'(nb));
+                wr(8'h02, 16'd1024);
+                cycles(8);
+                rd(8'h06, d);
+                check($sformatf("refuse: N = %0d refused: CHAN_REFUSED set, still LOCKED (STATUS 0x%04x)", nb, d),
+                      d[15] == 1'b1 && d[10:8] == 3'd5 && d[0] == 1'b1);
+                rd(8'h23, d); e = d;
+                rd(8'h02, d);
+                check($sformatf("refuse: N = %0d: the running channel kept (CHAN_RUN %0d, CHAN_F %0d, the divider's %0d + %0d)", nb, $rtoi(e), d, dut.n_d, dut.f_d),
+                      $rtoi(e) == 13 && d == 8192 && dut.n_d == 13 && dut.f_d == 8192);
+                rd(8'h01, d);
+                check($sformatf("refuse: N = %0d: CHAN_N reads the staged %0d", nb, d), d == nb);
+                freq_ppm(FREQ_N, ppm);
+                check($sformatf("refuse: N = %0d: no restart (%0d), no loss of lock (%0d), still on 13+1/8 (%.3f ppm)", nb, n_restart, n_lkfall, ppm),
+                      n_restart == 0 && n_lkfall == 0 && locked === 1'b1 && ppm < 1.0 && ppm > -1.0);
+            end
+            mon_seq = 1'b0;
+            set_chan(13, 1024);
+            cycles(4);
+            rd(8'h06, d);
+            check($sformatf("refuse: a commit taken clears CHAN_REFUSED (STATUS 0x%04x)", d), d[15] == 1'b0);
+            lock_and_check("13+1/64 after the refusals", 13, 1024);
+        end
+        24: begin  // chan_pair
+            start();
+            wr(8'h00, 16'h0026);
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            chan_watch(16, 8192, 20, 1024);
+            mon_seq = 1'b1;
+            n_restart = 0; n_lkfall = 0;
+            wr(8'h01, 16'd20);
+            cycles(200);
+            check($sformatf("chan_pair: N staged alone: no restart (%0d), still locked (%0d falls), the divider on 16 + 8192 (%0d + %0d)",
+                            n_restart, n_lkfall, dut.n_d, dut.f_d),
+                  n_restart == 0 && n_lkfall == 0 && locked === 1'b1 && dut.n_d == 16 && dut.f_d == 8192);
+            m.chan = 20 + 1024 / 65536.0;
+            wr(8'h02, 16'd1024);
+            cycles(4);
+            lock_and_check("20+1/64, N and F committed together", 20, 1024);
+            cm_on = 1'b0;
+            $display("  chan_pair: %0d divider edges watched; the divider's channel changed %0d times, %0d words neither channel",
+                     cm_edges, cm_changes, cm_bad);
+            check($sformatf("chan_pair: the divider never ran on the new N with the old F, nor the old N with the new F (%0d), one change (%0d), one restart (%0d)",
+                            cm_bad, cm_changes, n_restart), cm_bad == 0 && cm_changes == 1 && n_restart == 1);
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);
         endcase

@@ -7,6 +7,16 @@
 // K_LAG = 1 (the loop bench's), and deltatile_ctrl with its product defaults (BAND_RST = -1)
 // for the reset test of every output bit, reg_rdata included.
 //
+// A third wrapper, deltatile_ctrl with its product defaults again (u_asy), takes a clk_div of its
+// own (clk_div_a, 3717 ps: asynchronous to clk_ref, its phase drifting through every relation)
+// and its own reset (rst_a): asserted between clock edges, released on a clk_div_a edge itself
+// (the same time step, the synchroniser's worst case), and asserted again mid-run at a drifting
+// phase and released 700 ps after a clk_div_a edge, twice. Checks: every output bit and the
+// clk_div domain's registers (the ratio, the channel, the accumulator) at their reset values at
+// once (asynchronous); the clk_div domain's reset (u_rsync's rst_div_n) not released with rst_a,
+// held through the first clk_div_a edge after a release between edges and released by the
+// second; the ratio 16 throughout (the channel 16.0 from reset); no output bit unknown at any
+// clk_ref or clk_div_a edge over 400 reference cycles after each release.
 // Checks: after reset (before any clock edge) no output bit is x or z (reset_unknowns, the
 // figure of the logic bench); with BAND given hold = 0 from reset, band = 4, icode = the table's
 // code of band 4 (+icode4=N, read by the runner from rtl/icode_table.svh); over 64 divider
@@ -45,6 +55,42 @@ module tb_ctrl;
         .ratio(p_ratio), .k(p_k), .band(p_band), .icode(p_icode), .hold(p_hold), .fast(p_fast),
         .locked(p_locked), .cal_failed(p_failed),
         .reg_we(1'b0), .reg_addr(8'h06), .reg_wdata(16'd0), .reg_rdata(p_rdata));
+
+    // asynchronous clk_div (3717 ps) and reset for the product defaults
+    logic clk_div_a = 1'b0, rst_a = 1'bx;
+    initial begin
+        #(1311);
+        forever begin clk_div_a = 1'b1; #(1858); clk_div_a = 1'b0; #(1859); end
+    end
+    logic [4:0]  a_ratio;
+    logic [15:0] a_k, a_rdata;
+    logic [2:0]  a_band;
+    logic [3:0]  a_icode;
+    logic        a_hold, a_fast, a_locked, a_failed;
+    deltatile_ctrl u_asy (
+        .clk_ref(clk_ref), .clk_div(clk_div_a), .rst_n(rst_a), .bb(bb),
+        .ratio(a_ratio), .k(a_k), .band(a_band), .icode(a_icode), .hold(a_hold), .fast(a_fast),
+        .locked(a_locked), .cal_failed(a_failed),
+        .reg_we(1'b0), .reg_addr(8'h06), .reg_wdata(16'd0), .reg_rdata(a_rdata));
+    function automatic int a_unknowns();
+        a_unknowns = unknowns({59'd0, a_ratio}, 5) + unknowns({48'd0, a_k}, 16)
+                   + unknowns({61'd0, a_band}, 3) + unknowns({60'd0, a_icode}, 4)
+                   + unknowns({60'd0, a_hold, a_fast, a_locked, a_failed}, 4)
+                   + unknowns({48'd0, a_rdata}, 16);
+    endfunction
+    // the clk_div domain at its reset values: the ratio, the channel and the accumulator
+    function automatic bit a_div_reset();
+        a_div_reset = (a_ratio === 5'd16) && (u_asy.n_d === 5'd16) && (u_asy.f_d === 16'd0) &&
+                      (u_asy.u_acc.acc === 16'd0) && (u_asy.rst_div_n === 1'b0);
+    endfunction
+    int a_unk_edges = 0, a_bad_ratio = 0;
+    bit a_watch = 1'b0;
+    always @(posedge clk_ref or posedge clk_div_a) begin
+        if (a_watch) begin
+            if (a_unknowns() != 0) a_unk_edges++;
+            if (a_ratio !== 5'd16) a_bad_ratio++;
+        end
+    end
 
     wire [4:0]  ratio  = dout[31:27];
     wire [15:0] k      = dout[26:11];
@@ -144,6 +190,44 @@ module tb_ctrl;
         check("dynamic matching on by default: k is not always the plain thermometer", moved > 0);
         check("hold 0, fast 0, band 4, icode of band 4, locked 0, cal_failed 0 throughout", bad_flags == 0);
         check("no output bit unknown during the run", bad_unk == 0);
+
+        // The asynchronous clk_div: reset asserted between edges, released on a clk_div_a edge
+        // itself, then asserted again at a drifting phase, twice.
+        for (int r = 0; r < 3; r++) begin
+            int e_rel, t0;
+            if (r == 0) begin
+                rst_a = 1'b0;
+            end else begin
+                // mid-run, at a phase of clk_div_a that moves from one reset to the next
+                #(517 * r);
+                rst_a = 1'b0;
+            end
+            #1;
+            check($sformatf("asynchronous clk_div, reset %0d: outputs and the clk_div domain at their reset values at once", r),
+                  a_unknowns() == 0 && a_div_reset() && a_hold === 1'b1 && a_k === 16'd0 && a_locked === 1'b0);
+            repeat (3) @(posedge clk_div_a);
+            #1;
+            check($sformatf("asynchronous clk_div, reset %0d: held through clk_div edges in reset", r), a_div_reset());
+            // the release on a clk_div_a edge (the same time step: that edge may count as the
+            // first or not), or 700 ps after one (the second edge after it releases)
+            @(posedge clk_div_a);
+            if (r != 0) #700;
+            rst_a = 1'b1;
+            a_watch = 1'b1;
+            #1;
+            e_rel = (u_asy.rst_div_n === 1'b0);
+            @(posedge clk_div_a); #1;
+            if (r != 0 && !(u_asy.rst_div_n === 1'b0 && u_asy.u_acc.acc === 16'd0)) e_rel = 0;
+            @(posedge clk_div_a); #1;
+            check($sformatf("asynchronous clk_div, reset %0d: rst_div_n not released at the release, released by the second clk_div edge after it (%s)",
+                            r, r == 0 ? "released on an edge" : "released between edges: held through the first"),
+                  e_rel == 1 && u_asy.rst_div_n === 1'b1);
+            repeat (400) @(posedge clk_ref);
+        end
+        a_watch = 1'b0;
+        $display("  asynchronous clk_div: %0d edges with an unknown output bit, %0d with a ratio other than 16", a_unk_edges, a_bad_ratio);
+        check("asynchronous clk_div: no output bit unknown at any edge after the releases", a_unk_edges == 0);
+        check("asynchronous clk_div: the ratio 16 throughout (channel 16.0)", a_bad_ratio == 0);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_ctrl: %0d checks failed", n_fail);
         $finish;
