@@ -24,7 +24,14 @@
 #      shape table, the fast-lock mode of a 5 % hop (fast for exactly its count of cycles at its
 #      code, none when it is off), and the two calibrations that cannot succeed (no band reaches
 #      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
-#      lock. Full cold starts of the trim (1048575 reference cycles) only where the case checks the
+#      lock. The crossings and the way back from every stop (tb_logic.sv's header has each):
+#      a channel committed in band search, phi0 at its own frequency and drifting phase, taken
+#      whole (async_chan); N and F committed together, the divider never on one without the other
+#      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
+#      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
+#      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
+#      can't succeed, parked after RETRY.MAX retries and ended by a restart (park). Full cold
+#      starts of the trim (1048575 reference cycles) only where the case checks the
 #      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi, at 16+1/64: the first-order dither, the
 #      word held in lock after it, which trim_hi and trim_lo check; the trim tracking with its
 #      dither on in lock, at N >= 21, is track_hop's, at 22+x); the cases that check a cold start's flags
@@ -35,7 +42,8 @@
 #      compared by benches/logic/step_check.py: step_diff_pct, the largest difference over the
 #      160 periods after the step in % of the step (a check: at most 5).
 #   5. The Icarus reset test of tests/rtl/tb_ctrl.sv: every output bit of deltatile_ctrl (and of
-#      ctrl_cosim) 0 or 1 after reset: reset_unknowns.
+#      ctrl_cosim) 0 or 1 after reset: reset_unknowns; and deltatile_ctrl with a clk_div
+#      asynchronous to clk_ref through resets at drifting phases (its clk_div reset synchroniser).
 # Listed misses: the checks named in `listed` below, of the cases named there, fail for a reason
 # of the design that the list gives; they stay in the run, are printed (passed or failed, with
 # their figure and tolerance) and are counted apart, in listed_misses, not in failures. A listed
@@ -177,9 +185,15 @@ proc count_case {c rc out tags reason} {
 # The Icarus cases' processor times in the bench's run build/vl/base (the Cost paragraph above):
 # track_hop 41.4 s, reset_mid 28.3, cold 26.4, dp_out 24.5, trimsat 19.5, hop_in 11.9, fast 10.5,
 # hop_across 9.0, lol 8.8, dem 7.5, lut 7.0, noband 0.6, the step case 0.3, regs and the reset
-# test 0.1; the four cold starts in Verilator 3.6 to 5.4 s each (build/vl/final).
-set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast}
-set longest_first {track_hop reset_mid cold dp_out trimsat hop_in fast hop_across lol dem lut trim_hi dp_lo dp_hi trim_lo noband step regs tb_ctrl}
+# test 0.1; the four cold starts in Verilator 3.6 to 5.4 s each (build/vl/final). The cases of
+# the crossings and the retries in the run `SIGNOFF_DIR=build/lg1 tclsh benches/logic.tcl --jobs
+# 2` (2026-12-22 11:21 to 11:24 UTC, the machine shared; cpu_s 295.6, wall_s 163.2 for the whole
+# bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
+# 7.9, async_chan 4.8.
+set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
+    async_chan retry_lock retry_cold retry_fail park refuse chan_pair}
+set longest_first {track_hop reset_mid dp_out retry_cold cold retry_lock trimsat refuse park fast hop_in hop_across
+    retry_fail chan_pair lol dem async_chan lut trim_hi dp_lo dp_hi trim_lo noband step regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout

@@ -72,6 +72,11 @@
 //                                               each band (the per-band table)
 //   0x10 .. 0x1F  LUT_0 .. LUT_15       [7:0]  0   shape-mismatch correction, signed, in
 //                                               1/256 of a unit, for the residue's top 4 bits
+//   0x20  FAST       [7:0] CYCLES       FAST_CYCLES_RST (185)  reference cycles of the fast-lock
+//                                               mode after a hop (740 ns; 0: none)
+//                    [11:8] ICODE       FAST_ICODE_RST (15)    the pump's code during it
+//                                               (both chosen by the phase-domain model at tt,
+//                                               ss and ff; model/pll.py reads these defaults)
 //   0x22  RETRY      [3:0] MAX          RETRY_MAX_RST (3)  retries of a failed sequence (a band
 //                                               search that failed, a LOCKWAIT time-out, a cold
 //                                               start that saturated or lost lock COLD_MAX + 1
@@ -80,26 +85,24 @@
 //                                               or temperature step, a kick during acquisition)
 //                                               clear in one retry with two to spare, and bounds
 //                                               a cause that stays (no band reaches, the DAC's
-//                                               gain out of the trim's range) to four sequences,
-//                                               some 0.6 ms without a cold start and 18 ms with
-//                                               four, before the loop is parked; 0: no retry (the
-//                                               park at the first failure)
+//                                               gain out of the trim's range) to four sequences
+//                                               before the loop is parked: some 0.6 ms when no
+//                                               cold start runs (band search, SETTLE and the
+//                                               LOCKWAIT time-out, 83 us, then FAIL_HOLD, 65.5
+//                                               us, each), some 17 ms with one cold start in
+//                                               each, 52 ms at most with COLD_MAX + 1; 0: no
+//                                               retry (the park at the first failure)
 //                    [11:8] COUNT       (ro)    retries made since the last restart or reset
 //                    [13:12] COLD       (ro)    cold starts restarted (lock lost during the
 //                                               trim's cold start) in the sequence now running
 //                    [15]  PARKED       (ro)    in FAIL with no retry left (STATE 6, CAL_FAILED)
 //   0x23  CHAN_RUN   [4:0] N            (ro)    the N of the running channel (the last commit
 //                                               taken; its F reads at CHAN_F)
-//   0x20  FAST       [7:0] CYCLES       FAST_CYCLES_RST (185)  reference cycles of the fast-lock
-//                                               mode after a hop (740 ns; 0: none)
-//                    [11:8] ICODE       FAST_ICODE_RST (15)    the pump's code during it
-//                                               (both chosen by the phase-domain model at tt,
-//                                               ss and ff; model/pll.py reads these defaults)
 //
 // A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_F that
 // commits a channel, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence
-// (restart, one cycle; it also clears RETRY.COUNT and ends a park): a channel hop runs band search (unless overridden) and lock detection again; the trim
-// keeps its word and tracks on (its cold start runs only after reset, after TRIM_EN is set, or
+// (restart, one cycle; it also clears RETRY.COUNT and ends a park): a channel hop runs band
+// search (unless overridden) and lock detection again; the trim keeps its word and tracks on (its cold start runs only after reset, after TRIM_EN is set, or
 // after a cold start that ended at an end stop or with DP_FAIL). STATUS.LOCKED rises only after
 // the cold start.
 // A commit is also a hop (hop, one cycle), which arms the fast-lock mode and sends the channel

@@ -81,6 +81,37 @@
 //              with icode = FAST.ICODE and STATUS.FAST set, then icode is the band's again and
 //              the loop relocks; with CTRL.FAST_EN = 0 a hop back leaves fast at 0 and icode at
 //              the band's
+//   async_chan the product's start (band search from reset, the trim off): in band search, with
+//              phi0 at the band's own frequency and its phase drifting against the reference's
+//              edges (the edges within 100 ps of each other counted and printed), CHAN_N = 20
+//              staged (no restart, the divider still on 16.0), then CHAN_F = 1024 committed: one
+//              restart, the divider's channel (chan_cross's n_d, f_d, read 1 ps after every phi0
+//              edge) always 16 + 0 or 20 + 1024, changed once; the loop locks at 20+1/64 in the
+//              model's band
+//   chan_pair  locked at 16+1/8 (the trim off), CHAN_N = 20 staged for 200 cycles (no restart,
+//              still locked, the divider on 16 + 8192), then CHAN_F = 1024: the divider's channel
+//              16 + 8192 or 20 + 1024 at every phi0 edge (never the new N with the old F, nor the
+//              old N with the new F), changed once, one restart; relock at 20+1/64
+//   refuse     13+1/8 accepted and locked (band 3 by the band override: see the case), then N = 11
+//              and N = 25 committed with F = 1024: CHAN_REFUSED set, still LOCKED (no restart, no
+//              fall of locked), CHAN_RUN 13, CHAN_F 8192, the divider on 13 + 8192, CHAN_N reads
+//              the staged value, the frequency within 1 ppm of 13+1/8; then 13+1/64 taken, which
+//              clears CHAN_REFUSED, and relock
+//   retry_lock the trim off, bb forced to a pattern of 384 ones and 384 zeros (the model's
+//              bb_flip: no window of lock_det quiet twice in a row): LOCKWAIT times out (LOCK_FAIL,
+//              cal_failed, FAIL, RETRY 0x0003); the pattern removed while parked, the retry after
+//              FAIL_HOLD locks, RETRY.COUNT 1, LOCK_FAIL and CAL_FAILED cleared
+//   retry_cold the trim on at 16+1/64: TRIM entered from lock_det's lock (STATUS.LOCKED still 0),
+//              a kick of -0.2 V on the filter 4000 comparisons into the cold start: LOCKWAIT,
+//              RETRY.COLD 1; TRIM again on a new lock with a new cold start from GAIN (shortened),
+//              then LOCKED, the cold start done, no end stop, two entries into TRIM, no retry
+//   retry_fail the ring at 0.4 of its speed, 20+1/64, the trim off: band search fails (BAND_FAIL,
+//              FAIL, hold 1, RETRY.COUNT 0, not parked 2000 cycles on); the ring's speed back, the
+//              retry locks in the model's band, RETRY.COUNT 1
+//   park       the ring at 0.4 of its speed at 24.0 (as noband), the trim off: four band searches
+//              (the first and RETRY.MAX = 3 retries), then parked (RETRY 0x8303), still parked
+//              20000 cycles on (no fifth search, hold 1, cal_failed 1, BAND_FAIL, never locked);
+//              CTRL.RESTART ends the park (RETRY.COUNT 0, band search again)
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with

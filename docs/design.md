@@ -167,12 +167,14 @@ static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/8 the trim's dither is o
 the accumulator, the residue modulator with the shape-mismatch table, dynamic matching of the 16
 units (a register bit turns it off), band search, the DAC-gain trim (below), lock and
 loss-of-lock detection, the start-up
-sequencer (any failure parks the loop with hold = 1 and raises cal_failed), the fast-lock mode of a
+sequencer (any failure parks the loop with hold = 1 and raises cal_failed, and retries the whole
+sequence RETRY.MAX times, 3 from reset, before it stays parked), the fast-lock mode of a
 channel hop and the registers. Its
 reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
 loops around a real-number model of the analog loop in SystemVerilog with the phase-domain model's
 equations and tt parameters (model/params_tt.json), checks that model's phase step against
-model/pll.py's, runs 17 cases (the fast-lock hop among them) and the Icarus reset test. Icarus
+model/pll.py's, runs 24 cases (the fast-lock hop, the channel's crossing and the sequencer's
+retries among them) and the Icarus reset test. Icarus
 runs the cases but the four full cold starts of the trim (trim_hi, trim_lo, dp_lo, dp_hi, 1048575
 reference cycles each), which Verilator runs from the same two files, built once a run (the
 build and the four took 40 s of processor time where the four took 1528 s in Icarus, the bench's
@@ -191,6 +193,26 @@ that scatter, which `model/trim_reach.py --seeds K` prints: docs/failures/logic-
 last section).
 
 ### Crossings between the logic's edges
+
+The two clocks keep a phase only in lock (phi0 some 0.1 to 1.5 ns ahead of the reference's rising
+edge); in power-up, band search, pull-in, a hop or a loss of lock they keep none, so every path
+between them is made safe at any phase (rtl/deltatile_ctrl.sv, its paragraph "Crossings"). The
+divider's count crosses as a Gray code through two flops (div_count). The channel crosses as one
+word, N and F together, through a full handshake (rtl/chan_cross.sv): the word stands still in the
+reference's domain while a request toggles through two phi0 flops, the divider's side takes the
+whole word on the toggle, and the acknowledge comes back through two reference flops before the
+word may change; a write of CHAN_F commits it with the staged CHAN_N, and a channel outside 12..24
+is refused (STATUS.CHAN_REFUSED, the running channel kept, no restart). The reset reaches phi0's
+domain through a synchroniser (rtl/rst_sync.sv: asserted at once, released on the second phi0
+edge); the accumulator takes as its reset state what two updates of the reset fraction leave, so
+that the loop deck's start is unchanged (the Icarus reset test and the co-simulation smoke check
+the ratio and k from the first edge). The residue, its dither phase and its shape correction are
+sampled at the reference's falling edge: outside lock a word may be torn, which moves one
+comparison's split and leaves the residue modulator's remainder another valid state, and the trim,
+the one reader that keeps anything, runs only from a lock with lock watched, its word refused when
+lock is lost in its cold start or just after it. The sequencer enters the trim's cold start only
+from a plain lock, restarts it when lock is lost (twice, then TRIM_FAIL), and retries a failure
+(register RETRY: its count and the park readable).
 
 Every crossing between the logic's edges goes through a register at its receiving edge: n and the
 accumulator's fraction are taken on phi0's rising edge, the residue, its shape correction and the
