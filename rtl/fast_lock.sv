@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 // fast_lock: the fast-lock mode of a channel hop (gear shifting).
 //
-// A channel hop (a write to CHAN_N or CHAN_F: hop, one cycle) arms the mode; when the sequencer
+// A channel hop (a channel committed: a write of CHAN_F taken, hop, one cycle) arms the mode; when the sequencer
 // next releases the loop (released: its state SETTLE, after RESET, or after band search when
 // the band is not overridden) fast goes to 1 for `cycles` reference cycles, then back to 0.
 // While fast = 1 deltatile_ctrl drives the pump at the code FAST_ICODE in place of the band's,
@@ -24,7 +24,7 @@ module fast_lock (
     input  logic       clk_ref,
     input  logic       rst_n,
     input  logic       en,          // CTRL.FAST_EN
-    input  logic       hop,         // one-cycle pulse from regs: CHAN_N or CHAN_F written
+    input  logic       hop,         // one-cycle pulse from regs: a channel committed
     input  logic       released,    // the sequencer is in SETTLE (the loop pulls in)
     input  logic [7:0] cycles,      // FAST.CYCLES: reference cycles in the fast mode
     output logic       fast

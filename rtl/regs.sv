@@ -27,18 +27,19 @@
 //                    [5]   FAST_EN      1       the fast-lock mode after a channel hop
 //                                               (fast_lock.sv; 0 turns it off)
 //                    [15]  RESTART      0       write 1: restart the sequence (reads 0)
-//   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24, staged:
-//                                               a write only stages it (no restart, the running
-//                                               channel unchanged); it reads the staged value
-//   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16. A write commits the
-//                                               channel: the staged CHAN_N and this F together,
-//                                               one word (chan_cross.sv takes both into the
-//                                               divider at once), a restart and a hop; when the
-//                                               staged N lies outside 12..24 (a ratio the divider
-//                                               cannot take: 8..31 with the dither's N - 4 ..
-//                                               N + 5) the commit is refused: STATUS.CHAN_REFUSED
-//                                               set, the running channel kept, no restart. It
-//                                               reads the running F (the last one committed)
+//   0x01  CHAN_N     [4:0] N            N_RST (16)   integer part of the channel, 12..24
+//   0x02  CHAN_F     [15:0] F           F_RST (0)    fraction word, F / 2^16. A write of CHAN_N
+//                                               only stages N (no restart, the running channel
+//                                               unchanged; CHAN_N reads the staged N); a write of
+//                                               CHAN_F commits the channel: the staged N and this
+//                                               F together, one word (chan_cross.sv takes both
+//                                               into the divider at once), a restart and a hop;
+//                                               when the staged N lies outside 12..24 (a ratio
+//                                               the divider cannot take: 8..31 with the dither's
+//                                               N - 4 .. N + 5) the commit is refused:
+//                                               STATUS.CHAN_REFUSED set, the running channel
+//                                               kept, no restart. CHAN_F reads the running F (the
+//                                               last one committed), CHAN_RUN the running N
 //   0x03  BAND_OVR   [2:0] BAND         BAND_OVR_RST (0)  band when BAND_OVR_EN
 //   0x04  ICODE_OVR  [3:0] ICODE        7       pump-current code when ICODE_OVR_EN
 //   0x05  GAIN       [9:0] GAIN         512     cancellation gain word (512 = 1.0) when the trim
