@@ -17,6 +17,10 @@
 //   6 plain, theta - x stepping by 0.25 a window (n1 changes by 64): lost within 3 windows
 //   7 a slip: two extra divider edges: lost at once (slip pulse)
 //   8 the window in which the dither starts, n1 jumping from 102 to 256: no noisy window
+//   9 cnt_only (the sequencer's TRIM, the cold start running): from a plain lock, n1 moving 64
+//     a window (which loses lock in 6) keeps it for 12 windows; two extra divider edges a window
+//     (|c - LD_WIN| = 2) lose it within 3 windows; and from en = 0 with cnt_only = 1 no lock
+//     comes in 20 windows of a steady n1 (no window is quiet)
 // Prints "P passed, F failed".
 
 module tb_lock_det;
@@ -39,13 +43,14 @@ module tb_lock_det;
     real theta_x = 0.4;        // theta - x, in periods
     real p_coin = -1.0;        // >= 0: bb is a coin of this probability
     int  t_step = 0;           // tpos moved by this each cycle
+    int  extra = 0;            // > 0: one more divider edge every `extra` cycles
     int  n = 0;
     int  falls = 0, slips = 0, noisy_n = 0, trk_n = 0, wins = 0, bbtest_out = 0;
     logic locked_d = 1'b0;
     always @(posedge clk) begin
         real r;
         n++;
-        div_cnt <= div_cnt + 1'b1;
+        div_cnt <= div_cnt + ((extra > 0 && n % extra == 0) ? 10'd2 : 10'd1);
         r = (n % 64) / 64.0;
         if (p_coin >= 0.0) bb <= ($urandom % 10000) < $rtoi(p_coin * 10000);
         else bb <= (r < theta_x);
@@ -159,6 +164,26 @@ module tb_lock_det;
         windows(4);
         check($sformatf("8: the dither's start with n1 to 256: no noisy window (%0d), locked", noisy_n),
               noisy_n == 0 && falls == 0 && locked);
+        // 9: cnt_only
+        dith = 1'b0;
+        theta_x = 0.1; restart(); wait_locked(20, w);
+        @(posedge clk); cnt_only = 1'b1;
+        falls = 0;
+        repeat (12) begin windows(1); theta_x = theta_x + 0.25; if (theta_x > 0.95) theta_x = 0.1; end
+        check($sformatf("9: cnt_only, n1 moving 64 a window: still locked after 12 windows (%0d falls)", falls),
+              locked && falls == 0);
+        extra = 128;
+        w = 0;
+        while (locked && w < 8 * 256) begin @(posedge clk); w++; end
+        check($sformatf("9: cnt_only, two extra edges a window: lock lost after %0d cycles (at most 3 windows)", w),
+              !locked && w <= 3 * 256);
+        extra = 0;
+        theta_x = 0.4; restart();
+        windows(20);
+        check("9: cnt_only from en = 0, n1 steady: no lock in 20 windows", !locked);
+        cnt_only = 1'b0;
+        wait_locked(20, w);
+        check($sformatf("9: cnt_only back to 0: locked after %0d windows", w), locked && w <= u.LOCK_WIN + 2);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         $finish;
     end
