@@ -98,7 +98,10 @@
 // residue and the ratio after each phi0 edge from reset are those of an accumulator released
 // with rst_n, as before the synchroniser: the loop deck's start (released from reset before the
 // first phi0 edge, the band override from reset) is unchanged (tests/rtl/tb_ctrl.sv and
-// ctrl_smoke check the ratio and k from the first edge). For F_RST >= 2^15 the second update's
+// ctrl_smoke check the ratio and k from the first edge; the loop bench at tt on this logic,
+// `signoff sim signoff/deltatile.toml loop --corner tt --out build/loop_tt`, 2026-12-22 11:21 to
+// 11:55 UTC, schematic, printed every figure of the results table's run W18 again: lock_ppm
+// 17.9819, ref_spur -44.0015 dBc, phase0 54.62 ps, its loop_cycles.csv the same). For F_RST >= 2^15 the second update's
 // carry is not taken: the first divider cycles run one VCO period long against the residue, a
 // start phase of one period that the loop's pull-in takes up (the product's F_RST is 0).
 
