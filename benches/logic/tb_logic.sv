@@ -931,11 +931,23 @@ module tb_logic #(
             check_trim("track_hop at 22+3/64");
         end
         18: begin  // trim_slip
-            // at 22+1/64 (N >= ORD2_N), the cold start begun before the loop has pulled in
+            // at 22+1/64 (N >= ORD2_N), the cold start begun before the loop has pulled in and
+            // run through slips and double edges of phi0: the case tests the dither phase's
+            // crossing into the accumulator, so the bench holds the sequencer's lock watch (its
+            // input ld_locked) at 1 from the channel's write until the sequencer reaches LOCKED
+            // after the cold start and its CONFIRM cycles. The sequencer then enters TRIM at
+            // SETTLE's end, before pull-in, and no slip restarts the cold start or refuses its
+            // word; once released, lock is read from lock_det itself. (What the product does on a
+            // slip in the cold start, a restart, is retry_cold's.)
             m.gain_err = 1.2;
             start();
             mon_slip = 1'b1;
             slip_kicks();
+            force dut.u_seq.ld_locked = 1'b1;
+            fork begin
+                wait (dut.trim_done === 1'b1 && dut.u_seq.st == 3'd5);   // S_LOCKED
+                release dut.u_seq.ld_locked;
+            end join_none
             set_chan(22, 1024);
             lock_and_check(case_name, 22, 1024);
             mon_slip = 1'b0;
