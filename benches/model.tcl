@@ -97,7 +97,7 @@
 # share, in `step`); for `step`, step_tran_cpu_s is the two transients'.
 
 set root [pwd]
-foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/die.tcl benches/model/fastlock.tcl} {
+foreach f {benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/die.tcl benches/model/fastlock.tcl benches/model/bias_start.tcl} {
     if {![file isfile [file join $root $f]]} { puts "model: FAIL: no $f under $root: run in the project's root"; exit 1 }
     source [file join $root $f]
 }
@@ -303,6 +303,15 @@ if {[catch {
     set others [lsearch -all -not -exact $used $first]
     puts "# pump codes: [format %.1f $c] s; operating points by the method $first (benches/model/charge.tcl pump_codes_options)[expr {[llength $others] ? ", icode(s) [join $others {, }] by [join [lsort -unique [lmap i $others {lindex $used $i}]] { and }] (benches/model/charge.tcl pump_codes)" : " at every code"}]"
     puts "# unit current at mid-window: icode 0 [format %.3f [expr {[lindex $iu_a 0] * 1e6}]] uA, 7 [format %.3f [expr {[lindex $iu_a 7] * 1e6}]] uA, 15 [format %.3f [expr {[lindex $iu_a 15] * 1e6}]] uA"
+
+    # 2a (bench model). The bias cell's start-up alone (benches/model/bias_start.tcl): a 1 us and a
+    # 100 us supply ramp from 0 V and a dip to 0.3 V and back, each ending at the operating point's
+    # reference current with no standing start-up current, or the bench fails naming the case.
+    if {$mode eq "model"} {
+        set bs [biasstart::run $header $netlist [file join $dir bias_start]]
+        set cpu [expr {$cpu + [dict get $bs cpu_s]}]
+        puts [biasstart::report $bs]
+    }
 
     # 3. the ring: every band (bench model), or for the step only the band of the loop's preset
     foreach f {benches/ring/deck.tcl benches/ring/measure.tcl} {

@@ -24,13 +24,15 @@
 #            'timestep too small'): the reference's pmos mirror current, and the drain currents of the
 #            start-up devices -startup at the end (0 V probes put in their drains in a copy of the
 #            cell), and the node st
+#   ramps    the model bench's start-up check of the bias alone (benches/model/bias_start.tcl
+#            biasstart::run: a 1 us and a 100 us supply ramp and a dip to 0.3 V), its figures
 # Printed: `name = value` lines; '#' lines say what ran.
 #
 # The netlist is what signoff passes as SIGNOFF_NETLIST for the model bench: the library's leaf
 # cells (build/xschem/CELL.spice of signoff/deltatile.toml's [library] cells, made by make netlist)
 # in one file, DIR/netlist.spice. The header is scripts/corners.tcl's corner_header.
 #
-# Usage: tclsh benches/dev/pump_match.tcl CORNER [DIR] [-parts {window codes vbd mm law startup}]
+# Usage: tclsh benches/dev/pump_match.tcl CORNER [DIR] [-parts {window codes vbd mm law startup ramps}]
 #        [-mm_icodes {...}] [-offset {N1}] [-startup {N5 N6 N7}] [-ref N4]
 #   (the cells of f723b99: the defaults; the present bias: -offset 'N1_0 N1_1 N1_2 N1_3'
 #   -startup 'N5 N6 N21 N7' -ref N4_0)
@@ -38,7 +40,7 @@
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
 source [file join $root scripts corners.tcl]
-foreach f {benches/lib/deck.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl} {
+foreach f {benches/lib/deck.tcl benches/lib/pump_window.tcl benches/model/charge.tcl benches/model/mismatch.tcl benches/model/bias_start.tcl} {
     source [file join $root $f]
 }
 proc fail {msg} { puts stderr "pump_match: $msg"; puts "pump_match: FAIL: $msg"; exit 1 }
@@ -225,6 +227,14 @@ if {"startup" in $parts} {
         if {![catch {deck::measured $log st_$tag} v]} { puts [format "startup_%s_st_v = %.4f" $name $v] }
     }
     puts "# startup: [elapsed $t] s wall"
+}
+# 7. the start-up from the supply: the model bench's own check
+if {"ramps" in $parts} {
+    set t [clock milliseconds]
+    if {[catch {biasstart::run $header $netlist [file join $dir ramps]} r]} { fail $r }
+    set cpu [expr {$cpu + [dict get $r cpu_s]}]
+    puts [biasstart::report $r]
+    puts "# ramps: [elapsed $t] s wall"
 }
 puts [format "cpu_s = %.1f" $cpu]
 puts [format "wall_s = %.1f" [expr {([clock milliseconds] - $t0) / 1000.0}]]
