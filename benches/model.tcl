@@ -18,6 +18,10 @@
 #     point per code; benches/model/charge.tcl pump_codes: gmin stepping without the first Newton
 #     step, then source stepping with the die deck's options, then ngspice's own sequence, each
 #     on the codes left).
+#  2a. `model`: the bias cell's start-up alone (benches/model/bias_start.tcl): a 1 us and a 100 us
+#     supply ramp from 0 V and a dip to 0.3 V and back, each ending at the operating point's
+#     reference current (within 1 %) with no standing start-up current (N7 under 1 nA), or the
+#     bench fails naming the case; start_* figures, some 40 s of processor time.
 #  3. The ring with its real loads (the ring bench's circuit, benches/ring/deck.tcl: outbuf into
 #     25 fF, the divider and the retimer on osc): every band's frequency at mid-window (what band
 #     search compares), then the curve over the window (5 points) of each band that some channel

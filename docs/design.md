@@ -370,7 +370,14 @@ adds one branch, so the law rises on every die: least step over the 30 seeds +0.
 +0.34 LSB at tt, ss and ff, development runs of 2026-12-22, schematic; the binary groups before
 it fell by up to 1.41 LSB at the 7 to 8 carry), and no switch sits on a bias node; and the start-up charges a node of its own from vbd
 and stops injecting once the reference runs (no standing current, none injected under 45 mV of
-offset on the reference's pair). The pump went from 118 to 303 transistors (259 before the thermometer), the loop deck from
+offset on the reference's pair); an off nmos_slvt of 2 fins leaks that node to vss (2.75 nA at tt,
+26.1 nA at ss, 0.27 nA at ff), so that the start-up is armed again whenever the reference stops,
+whatever the node held. The model bench checks the start-up of the bias alone at every corner
+(benches/model/bias_start.tcl): a 1 us and a 100 us supply ramp from 0 V and a dip to 0.3 V and
+back, each ending within 1 % of the operating point's reference current with the injector under
+1 nA; all at 100.000 %, the injector at 0.8 to 1.5 pA, some 40 s of processor time a corner
+(development runs of 2026-12-22 11:24 to 11:27 UTC, schematic). The reference does not stop in
+that dip (at 0.3 V it runs at 34 to 53 % of its current), so the dip passes without the pull-down too. The pump went from 118 to 303 transistors (259 before the thermometer), the loop deck from
 428 to 613. In W12 the model bench's 30 seeds (one sigma, at the channel's icode) give one unit
 7.7 % at tt, 6.2 % at ss and 8.7 % at ff (22.6 to 30.7 % before), the up source against sixteen
 units 6.7, 5.2 and 8.2 % (47.0 to 70.3 %; 7.0, 5.5 and 8.3 % in W11 with the diode as four 16-fin
