@@ -190,27 +190,15 @@ if {"startup" in $parts} {
     set t [clock milliseconds]
     set d [file join $dir startup]
     file mkdir $d
-    set bias [mismatch::subckt $text bias]
-    lassign $bias ports body
     set offs [string tolower [dict get $opt -offset]]
     set probes [string tolower [concat [dict get $opt -startup] [dict get $opt -ref]]]
     set s "* pump_match: the bias's start-up under +-45 mV between the reference's two sides\n.include \"$header\"\n.include \"$netlist\"\n"
     append s "vdd vdd 0 pwl(0 0 1u {vdd})\n"
     foreach {tag dv} {p 0.045 m -0.045 z 0} {
-        append s ".subckt bias_$tag [join $ports]\n"
-        foreach line $body {
-            set w [regexp -all -inline {\S+} $line]
-            set nm [string tolower [lindex $w 0]]
-            if {[regexp -nocase {^n} $nm]} {
-                if {$nm in $probes} {
-                    set dn [lindex $w 1]
-                    set line "[lindex $w 0] ${dn}_p$nm [join [lrange $w 2 end]]\nvp$nm $dn ${dn}_p$nm 0"
-                }
-                if {$nm in $offs} { append line " delvtrand=$dv" }
-            }
-            append s $line \n
-        }
-        append s ".ends\n"
+        # the cell with its probes (the model bench's biasstart::probed), the offset on -offset's devices
+        if {[catch {biasstart::probed $text bias bias_$tag $probes} copy]} { fail "startup: $copy" }
+        foreach off $offs { set copy [regsub -line -nocase "^($off\\s\[^\\n\]*)\$" $copy "\\1 delvtrand=$dv"] }
+        append s $copy
         append s "x$tag vdd vdd vdd 0 vbn$tag vbp$tag vbd$tag vdd 0 bias_$tag\nc$tag vbn$tag 0 1f\n"
     }
     append s ".options method=gear\n.tran 0.5n 3u 0 0.5n\n"
