@@ -21,7 +21,8 @@
 #  2a. `model`: the bias cell's start-up alone (benches/model/bias_start.tcl): a 1 us and a 100 us
 #     supply ramp from 0 V and a dip to 0.3 V and back, each ending at the operating point's
 #     reference current (within 1 %) with no standing start-up current (N7 under 1 nA), or the
-#     bench fails naming the case; start_* figures, some 40 s of processor time.
+#     bench fails naming the case; start_* figures, 44.8 s of processor time at tt (signoff sim
+#     ... model --corner tt, 2026-12-22 11:40 UTC, the machine shared).
 #  3. The ring with its real loads (the ring bench's circuit, benches/ring/deck.tcl: outbuf into
 #     25 fF, the divider and the retimer on osc): every band's frequency at mid-window (what band
 #     search compares), then the curve over the window (5 points) of each band that some channel

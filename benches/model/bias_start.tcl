@@ -31,7 +31,9 @@
 # (development runs of 2026-12-22 11:05 to 11:25 UTC, schematic): ramp1u at ff with 2 ns
 # (passed with 1 ns), ramp100u at ff with 20 ns (passed with 10 ns), in neither case
 # cured by trap, trtol, chgtol, itl4, gmin, abstol, reltol or rshunt; each step is half the largest
-# that passed. Cost at tt about 40 s of processor time (ramp100u some 25 s of it).
+# that passed. Cost: 41.6, 41.5 and 40.1 s of processor time at tt, ss and ff, ramp100u some 25 s of
+# it (tclsh benches/dev/pump_match.tcl CORNER DIR -parts 'vbd ramps', 2026-12-22 11:24 to 11:27 UTC,
+# schematic); 44.8 s at tt inside the model bench (signoff sim, 2026-12-22 11:40 UTC, machine shared).
 
 namespace eval biasstart {
     variable tol 0.01
