@@ -63,17 +63,17 @@ test hold-3 {a phase outside the waveform fails} -body {
     pfdwin::hold {0 1e-6} {0 0.01} {0 0} 0.35 0 2e-6
 } -returnCodes error -match glob -result {*outside*}
 
-test schedule-1 {a ref block: the probe at the ref kind's rst rise plus delta, the recovery, 10 ns} -body {
-    lassign [pfdwin::schedule {{ref 100e-12}} {ref 3.3e-9 phi 2.5e-9} 3e-9 250e-12] stim info tstop
+test schedule-1 {a ref block: the probe at the ref kind's rst rise plus delta, the recovery, 6.5 ns} -body {
+    lassign [pfdwin::schedule {{ref 100e-12}} {ref 2.1e-9 phi 2.0e-9} 3e-9 250e-12] stim info tstop
     set b [lindex $info 0]
     list [format %.3f [expr {[dict get $b probe] * 1e9}]] [format %.3f [expr {[dict get $b rec] * 1e9}]] [format %.1f [expr {$tstop * 1e9}]] \
         [llength [dict get $stim ref]] [lmap p [dict get $stim phi1] {format %.2f [expr {[lindex $p 0] * 1e9}]}]
-} -result {6.400 9.500 13.0 4 {1.15 5.75 9.75}}
-test schedule-2 {a phi block: phi1 a VCO period after each phi0, 8 ns} -body {
-    lassign [pfdwin::schedule {{phi 0} {phi ""}} {ref 3.3e-9 phi 2.5e-9} 3e-9 250e-12] stim info tstop
+} -result {5.200 7.000 9.5 4 {1.15 4.55 7.25}}
+test schedule-2 {a phi block: phi1 a VCO period after each phi0, 6 ns} -body {
+    lassign [pfdwin::schedule {{phi 0} {phi ""}} {ref 2.1e-9 phi 2.0e-9} 3e-9 250e-12] stim info tstop
     list [format %.1f [expr {$tstop * 1e9}]] [lmap p [dict get $stim phi0] {format %.2f [expr {[lindex $p 0] * 1e9}]}] \
         [lmap p [dict get $stim phi1] {format %.2f [expr {[lindex $p 0] * 1e9}]}] [dict get [lindex $info 1] probe]
-} -result {19.0 {0.90 3.00 5.50 8.00 11.00 16.00} {1.15 3.25 5.75 8.25 11.25 16.25} {}}
+} -result {15.0 {0.90 3.00 5.00 6.60 9.00 12.60} {1.15 3.25 5.25 6.85 9.25 12.85} {}}
 test schedule-3 {an unknown block kind fails} -body {
     pfdwin::schedule {{up 0}} {} 3e-9 250e-12
 } -returnCodes error -match glob -result {*no block kind*}

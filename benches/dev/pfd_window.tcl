@@ -5,24 +5,25 @@
 # The deck: pfddac above its bias (spice/pfddac.sp and the leaf cells of build/xschem), every
 # input from an ideal source through 1 kohm with 20 ps edges, icode as the die table's band
 # (tt 6, ss 4, ff 7) through 1 kohm, k = 8 (half the units on phi1), cp held at 0.35 V by an
-# ideal source, the flops cleared by an initial condition, trap, largest step 2 ps (blank) or
-# 20 ps (hold). phi0 and phi1 are pulses one VCO period wide (Tv = 250 ps), phi1 = phi0 + Tv;
+# ideal source, the flops cleared by an initial condition, trap, largest step 5 ps (-tmax; with
+# 10 ps or more the kit's devices stopped on 'Timestep too small' at the flops' edges). phi0 and phi1 are pulses one VCO period wide (Tv = 250 ps), phi1 = phi0 + Tv;
 # ref is high for 2 ns (the 250 MHz reference's half period) unless its next edge comes sooner.
 #
 # -part blank (the reset's blanking). In the cell, rst = NOR(clr, nad): nad falls a chain's
 # delay after up and q1 are both set, and rises a chain's delay after up has cleared, so from
 # rst's rise until nad rises (the window W) any flop that sets pulls clr low and is reset again.
 # Two kinds of block, each a trigger, one probe edge and a recovery comparison:
-#   ref block (10 ns): ref at B (up set), phi0 and phi1 late at B + 2.5 and 2.75 ns (the reset
-#     follows phi1, as in acquisition when phi1 comes after the reference); the probe is the next
-#     ref edge, at rst's rise + delta; then phi0, phi1 and ref at B + 6.5, 6.75 and 7.1 ns.
-#   phi block (8 ns): phi0 and phi1 at B and B + 0.25 ns, ref late at B + 2 ns (the reset
-#     follows ref); the probe is the next phi0 at rst's rise + delta (and phi1 Tv later); then
-#     phi0, phi1 and ref at B + 5, 5.25 and 5.6 ns.
+#   ref block (6.5 ns): ref at B for 1 ns (up set), phi0 and phi1 late at B + 1.3 and 1.55 ns (the
+#     reset follows phi1 while ref is low, as in acquisition when phi1 comes after the reference
+#     and the next reference edge may fall in the window); the probe is the next ref edge, at
+#     rst's rise + delta; then phi0, phi1 and ref at B + 4, 4.25 and 4.6 ns.
+#   phi block (6 ns): phi0 and phi1 at B and B + 0.25 ns, ref late at B + 1.5 ns (the reset
+#     follows ref, while ref is high); the probe is the next phi0 at rst's rise + delta (and phi1
+#     Tv later); then phi0, phi1 and ref at B + 3.6, 3.85 and 4.2 ns.
 # A first deck (the calibration: one block of each kind with no probe) gives each kind's rst
 # rise, rst fall, nad fall and nad rise, W and the flops' clock-to-output delay; the second deck
-# sweeps delta over -20, 20 and 60 ps, W/4, W/2, 3W/4, W - 40, W - 15, W, W + 15, W + 40 and
-# W + 100 ps (or the -deltas given, in ps). For each probe it prints the probed flop's output
+# sweeps delta over -20, 20 and 60 ps, W/2, W - 140, 120, 100, 90, 80, 70, 60 and 40 ps and
+# W + 40 ps (or the -deltas given, in ps). For each probe it prints the probed flop's output
 # (up for ref; q0 and q1 for phi0 and phi1) through vdd/2 after the probe edge: lost (never
 # through vdd/2: the flop did not set), glitch (set and reset again: its width), or taken (set
 # and still set when the recovery comparison starts: its delay from the probe edge, against the
@@ -33,23 +34,23 @@
 # -part hold (the flops' leakage hold). Node x of each flop (fux, f0x, f1x) is driven only while
 # its clock is low (the weak precharge) or while rst is high; while the clock is high it floats:
 # high after the flop has set, until the reset; low after a reset, until the clock falls. The
-# deck holds each state for -hold ns (1000 unless given):
-#   P1: phi0 and phi1 high, ref low: q0 and q1 set, f0x and f1x float high (no reset: up is low);
-#   P2: ref rises: the reset clears all three, and all three clocks stay high: fux, f0x and f1x
-#       float low;
-#   P3: all three fall for 1 ns, then ref and phi0 rise: up and q0 set, fux and f0x float high
-#       (no reset: q1 is low);
-#   P4 to P6: each state again with a current source on the floating nodes, ramped from 0 to
-#       -pull nA (20 unless given) over -hold ns, pulling each node towards the other rail: the
-#       level of x and the pull at which its flop flips (the next stage's trip point) against
-#       the leakage that drifts x in P1 to P3.
+# pfd cell alone (its pump's switch gates as capacitors) holds each state for -hold ns (100 unless
+# given), in two decks of one schedule: P2: phi0 and phi1 rise, ref 1 ns later: the reset clears
+# all three flops and all three clocks stay high: fux, f0x and f1x float low; a comparison in
+# lock's order clears every flop; P1: phi0 and phi1 high, ref low: q0 and q1 set, f0x and f1x
+# float high (no reset: up is low); a reference edge clears what is left set; P3: ref and phi0
+# high, phi1 low: up and q0 set, fux and f0x float high (no reset: q1 is low). The hold deck
+# runs it as it is; the pull deck with a current source on each floating node, ramped from 0 to
+# -pull nA (50 unless given) over each state in which it floats, pulling it towards the rail it
+# does not hold: the pull at which its flop flips (the next stage's trip point) against the
+# leakage that drifts x in the hold deck.
 # Printed for each floating node and state: its level 0.1 ns after it started to float, at 1,
 # 10, 100 ns and at the end, whether its flop's output flipped (and when), and under the pull the
-# level and the current at which the flop flipped.
+# current at which the flop flipped and the node's level just before.
 #
 # Usage (in the project's root, after `make netlist spiceinit`):
 #   tclsh benches/dev/pfd_window.tcl CORNER DIR ?-part blank|hold? ?-temp T? ?-deltas LIST?
-#       ?-hold NS? ?-pull NA?
+#       ?-hold NS? ?-pull NA? ?-tmax PS?
 # (-temp: the corner's temperature replaced, as the ring rows' -40 and 125 C; DIR defaults to
 # nothing: it is required.) Exits non-zero when a deck fails or a measurement is missing.
 
@@ -105,7 +106,7 @@ proc pfdwin::outcome {times values level tp trec} {
 proc pfdwin::hold {times xs qs level t0 t1} {
     set at {}
     foreach d {0.1e-9 1e-9 10e-9 100e-9} {
-        if {$t0 + $d < $t1} { lappend at $d [deck::sample_at $times $xs [expr {$t0 + $d}]] }
+        if {$t0 + $d < $t1 - 1e-12} { lappend at $d [deck::sample_at $times $xs [expr {$t0 + $d}]] }
     }
     lappend at [expr {$t1 - $t0}] [deck::sample_at $times $xs $t1]
     set q0 [deck::sample_at $times $qs $t0]
@@ -178,31 +179,31 @@ proc pfdwin::schedule {blocks rst t0 tv} {
     foreach blk $blocks {
         lassign $blk kind delta
         if {$kind eq "ref"} {
-            dict lappend stim ref [list $b 2e-9]
-            dict lappend stim phi0 [list [expr {$b + 2.5e-9}] $tv]
-            dict lappend stim phi1 [list [expr {$b + 2.75e-9}] $tv]
+            dict lappend stim ref [list $b 1e-9]
+            dict lappend stim phi0 [list [expr {$b + 1.3e-9}] $tv]
+            dict lappend stim phi1 [list [expr {$b + 1.3e-9 + $tv}] $tv]
             set tp ""
-            if {$delta ne ""} { set tp [expr {$b + [dict get $rst ref] + $delta}]; dict lappend stim ref [list $tp 1.5e-9] }
-            set rec [expr {$b + 6.5e-9}]
+            if {$delta ne ""} { set tp [expr {$b + [dict get $rst ref] + $delta}]; dict lappend stim ref [list $tp 1e-9] }
+            set rec [expr {$b + 4e-9}]
             dict lappend stim phi0 [list $rec $tv]
-            dict lappend stim phi1 [list [expr {$b + 6.75e-9}] $tv]
-            dict lappend stim ref [list [expr {$b + 7.1e-9}] 2e-9]
-            set len 10e-9
+            dict lappend stim phi1 [list [expr {$rec + $tv}] $tv]
+            dict lappend stim ref [list [expr {$b + 4.6e-9}] 1e-9]
+            set len 6.5e-9
         } elseif {$kind eq "phi"} {
             dict lappend stim phi0 [list $b $tv]
             dict lappend stim phi1 [list [expr {$b + $tv}] $tv]
-            dict lappend stim ref [list [expr {$b + 2e-9}] 2e-9]
+            dict lappend stim ref [list [expr {$b + 1.5e-9}] 1.5e-9]
             set tp ""
             if {$delta ne ""} {
                 set tp [expr {$b + [dict get $rst phi] + $delta}]
                 dict lappend stim phi0 [list $tp $tv]
                 dict lappend stim phi1 [list [expr {$tp + $tv}] $tv]
             }
-            set rec [expr {$b + 5e-9}]
+            set rec [expr {$b + 3.6e-9}]
             dict lappend stim phi0 [list $rec $tv]
-            dict lappend stim phi1 [list [expr {$b + 5e-9 + $tv}] $tv]
-            dict lappend stim ref [list [expr {$b + 5.6e-9}] 1.9e-9]
-            set len 8e-9
+            dict lappend stim phi1 [list [expr {$rec + $tv}] $tv]
+            dict lappend stim ref [list [expr {$b + 4.2e-9}] 1.2e-9]
+            set len 6e-9
         } else {
             return -code error "pfdwin::schedule: no block kind '$kind'"
         }
@@ -265,13 +266,13 @@ proc pfdwin::blank {dir header cells icode vdd deltas} {
     set t0 3e-9
     # the calibration: one block of each kind, no probe
     lassign [pfdwin::schedule {{ref ""} {phi ""}} {} $t0 $tv] stim info tstop
-    set wave [pfdwin::run $dir cal [pfdwin::deck $header $cells $stim $icode {} $tstop 2p 20e-12]]
+    set wave [pfdwin::run $dir cal [pfdwin::deck $header $cells $stim $icode {} $tstop $::pfdwin::tmax 20e-12]]
     pfdwin::all_clear $wave $info $vdd
     set ts [pfdwin::col $wave time]
     set rst {}; set win {}; set base {}
     foreach blk $info {
         set k [dict get $blk kind]
-        set s [expr {[dict get $blk start] + ($k eq "ref" ? 2.5e-9 : 2e-9)}]
+        set s [expr {[dict get $blk start] + ($k eq "ref" ? 1.3e-9 : 1.5e-9)}]
         set e [dict get $blk rec]
         set ed [pfdwin::reset_edges $wave $s $e $vdd]
         dict set rst $k [expr {[dict get $ed rst_rise] - [dict get $blk start]}]
@@ -295,12 +296,12 @@ proc pfdwin::blank {dir header cells icode vdd deltas} {
     set blocks {}
     foreach k {ref phi} {
         set w [dict get $win $k]
-        set ds [expr {$deltas ne "" ? [lmap d $deltas {expr {$d * 1e-12}}] : [list -20e-12 20e-12 60e-12 [expr {$w / 4}] [expr {$w / 2}] [expr {3 * $w / 4}] \
-            [expr {$w - 40e-12}] [expr {$w - 15e-12}] $w [expr {$w + 15e-12}] [expr {$w + 40e-12}] [expr {$w + 100e-12}]]}]
+        set ds [expr {$deltas ne "" ? [lmap d $deltas {expr {$d * 1e-12}}] : [concat {-20e-12 20e-12 60e-12} [expr {$w / 2}] \
+            [lmap d {140 120 100 90 80 70 60 40} {expr {$w - $d * 1e-12}}] [expr {$w + 40e-12}]]}]
         foreach d $ds { lappend blocks [list $k $d] }
     }
     lassign [pfdwin::schedule $blocks $rst $t0 $tv] stim info tstop
-    set wave [pfdwin::run $dir sweep [pfdwin::deck $header $cells $stim $icode {} $tstop 2p 20e-12]]
+    set wave [pfdwin::run $dir sweep [pfdwin::deck $header $cells $stim $icode {} $tstop $::pfdwin::tmax 20e-12]]
     pfdwin::all_clear $wave $info $vdd
     set ts [pfdwin::col $wave time]
     set icp [pfdwin::col $wave i(vcp)]
@@ -340,25 +341,10 @@ proc pfdwin::hold_part {dir header cells icode vdd th pull} {
     set tv 250e-12
     set t0 1e-9
     set half [expr {$vdd / 2}]
-    # the hold deck: P1 at t0 (phi0 and phi1 high), P2 at t0 + th (ref rises: the reset), P3 (all
-    # fall at t0 + 2 th, ref and phi0 rise 1 ns later); each state's floating nodes from 0.3 ns
-    # after its start (1.5 ns in P2: the reset over) to its end
-    set stim [dict create ref {} phi0 {} phi1 {}]
-    dict lappend stim phi0 [list $t0 [expr {2 * $th}]]
-    dict lappend stim phi1 [list $t0 [expr {2 * $th}]]
-    dict lappend stim ref [list [expr {$t0 + $th}] $th]
-    set b3 [expr {$t0 + 2 * $th + 1e-9}]
-    dict lappend stim ref [list $b3 $th]
-    dict lappend stim phi0 [list $b3 $th]
-    set ph [list [list P1 [expr {$t0 + 0.3e-9}] [expr {$t0 + $th}] {f0x q0 f1x q1}] \
-        [list P2 [expr {$t0 + $th + 1.5e-9}] [expr {$t0 + 2 * $th}] {fux up f0x q0 f1x q1}] \
-        [list P3 [expr {$b3 + 0.3e-9}] [expr {$b3 + $th}] {fux up f0x q0}]]
-    set wave [pfdwin::run $dir hold [pfdwin::deck $header $cells $stim $icode {} [expr {$b3 + $th + 0.5e-9}] 5p 20e-12 1]]
-    pfdwin::hold_report $wave $ph $half "" 0
-    # the pull deck: the same states, each with a current source on its floating nodes ramped from
-    # 0 to PULL over the state, towards the rail the node does not hold. P2 first (phi0 and phi1
-    # at t0, ref 1 ns later: the reset; pulled up), then a lock-order comparison that clears every
-    # flop, then P1 (phi0 and phi1; pulled down), then P3 (ref and phi0; pulled down).
+    # P2 first (phi0 and phi1 at t0, ref 1 ns later: the reset, then all three clocks high), then
+    # a lock-order comparison that clears every flop, then P1 (phi0 and phi1 high, ref low), a
+    # reference edge that clears what P1 left set, then P3 (ref and phi0 high, phi1 low). Each
+    # state's floating nodes are read (and pulled) from its start to th later.
     set stim [dict create ref {} phi0 {} phi1 {}]
     dict lappend stim phi0 [list $t0 [expr {$th + 3e-9}]]
     dict lappend stim phi1 [list $t0 [expr {$th + 3e-9}]]
@@ -370,25 +356,33 @@ proc pfdwin::hold_part {dir header cells icode vdd th pull} {
     set d [expr {$c + 3e-9}]
     dict lappend stim phi0 [list $d [expr {$th + 0.5e-9}]]
     dict lappend stim phi1 [list $d [expr {$th + 0.5e-9}]]
-    set e [expr {$d + $th + 1.5e-9}]
+    # q1 may still be set (when it held, or its pull did not flip it): ref clears it with the others
+    dict lappend stim ref [list [expr {$d + $th + 0.2e-9}] 1.5e-9]
+    set e [expr {$d + $th + 3e-9}]
     dict lappend stim ref [list $e [expr {$th + 0.5e-9}]]
     dict lappend stim phi0 [list $e [expr {$th + 0.5e-9}]]
     set ph [list [list P2 [expr {$t0 + 2.5e-9}] [expr {$t0 + 2.5e-9 + $th}] {fux up f0x q0 f1x q1}] \
         [list P1 [expr {$d + 0.3e-9}] [expr {$d + 0.3e-9 + $th}] {f0x q0 f1x q1}] \
         [list P3 [expr {$e + 0.3e-9}] [expr {$e + 0.3e-9 + $th}] {fux up f0x q0}]]
+    set tstop [expr {$e + $th + 1e-9}]
+    # the hold deck: no pull
+    set wave [pfdwin::run $dir hold [pfdwin::deck $header $cells $stim $icode {} $tstop $::pfdwin::tmax 20e-12 1]]
+    pfdwin::hold_report $wave $ph $half "" 0
+    # the pull deck: a current source on each floating node, ramped from 0 to PULL over each state
+    # in which it floats, towards the rail it does not hold (a positive current of a source from x
+    # to 0 pulls x down)
     set extra {}
     foreach n {fux f0x f1x} {
         set pts {0 0}
         foreach p $ph {
             lassign $p name a z nodes
             if {[lsearch -exact $nodes $n] < 0} { continue }
-            # a positive current of a source from x to 0 pulls x down
             set s [expr {$name eq "P2" ? -1 : 1}]
             lappend pts [format %.5e $a] 0 [format %.5e $z] [expr {$s * $pull * 1e-9}] [format %.5e [expr {$z + 0.05e-9}]] 0
         }
         lappend extra "ipull_$n xp.xpfd.$n 0 pwl([join $pts { }])"
     }
-    set wave [pfdwin::run $dir pull [pfdwin::deck $header $cells $stim $icode $extra [expr {$e + $th + 1e-9}] 5p 20e-12 1]]
+    set wave [pfdwin::run $dir pull [pfdwin::deck $header $cells $stim $icode $extra $tstop $::pfdwin::tmax 20e-12 1]]
     pfdwin::hold_report $wave $ph $half $pull 1
 }
 
@@ -426,13 +420,13 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     if {[llength $argv] < 2 || [llength $argv] % 2} { pfdwin::fail "usage: tclsh benches/dev/pfd_window.tcl CORNER DIR ?-part blank|hold? ?-temp T? ?-deltas LIST? ?-hold NS? ?-pull NA?" }
     lassign $argv corner dir
     if {[catch {corner $corner} c]} { pfdwin::fail $c }
-    set o [dict create -part blank -temp [dict get $c temp] -deltas "" -hold 100 -pull 50]
+    set o [dict create -part blank -temp [dict get $c temp] -deltas "" -hold 100 -pull 50 -tmax 5]
     foreach {k v} [lrange $argv 2 end] {
         if {![dict exists $o $k]} { pfdwin::fail "unknown option $k" }
         dict set o $k $v
     }
     if {[dict get $o -part] ni {blank hold}} { pfdwin::fail "-part is blank or hold" }
-    foreach k {-temp -hold -pull} { if {![string is double -strict [dict get $o $k]]} { pfdwin::fail "$k takes a number" } }
+    foreach k {-temp -hold -pull -tmax} { if {![string is double -strict [dict get $o $k]]} { pfdwin::fail "$k takes a number" } }
     foreach d [dict get $o -deltas] { if {![string is double -strict $d]} { pfdwin::fail "-deltas takes numbers (ps)" } }
     if {![info exists env(SPICE_USERINIT_DIR)]} { set env(SPICE_USERINIT_DIR) [file join $root build spice] }
     set cells [file join $root build xschem]
@@ -443,6 +437,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set vdd [dict get $c vdd]
     set icode [dict get {tt 6 ss 4 ff 7} $corner]
     set ::pfdwin::cpu 0.0
+    set ::pfdwin::tmax [dict get $o -tmax]p
     set t_wall [clock milliseconds]
     puts "# pfd_window [dict get $o -part] at $corner, [dict get $o -temp] C, vdd $vdd, icode $icode, k 8, cp 0.35 V, [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]"
     if {[dict get $o -part] eq "blank"} {
