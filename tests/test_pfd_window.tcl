@@ -6,6 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root benches lib deck.tcl]
 source [file join $root benches lib measure.tcl]
+source [file join $root benches model charge.tcl]
 source [file join $root benches dev pfd_window.tcl]
 
 # a flop output: low, rising through 0.35 V at 1.1 ns, falling through it at 1.3 ns
@@ -80,7 +81,7 @@ test schedule-3 {an unknown block kind fails} -body {
 
 test pulses-1 {a pulse's PWL points: 0 V, the rise over the edge, the fall after the width} -body {
     pfdwin::pulses {{1e-9 2e-10}} 2e-11
-} -result {0 0 1.00000e-09 0 1.02000e-09 {{vdd}} 1.20000e-09 {{vdd}} 1.22000e-09 0}
+} -result {0 0 1.00000e-09 0 1.02000e-09 vdd 1.20000e-09 vdd 1.22000e-09 0}
 
 test pulses-2 {overlapping pulses fail} -body {
     pfdwin::pulses {{1e-9 2e-9} {2.5e-9 1e-10}} 2e-11

@@ -42,11 +42,13 @@
 # high, phi1 low: up and q0 set, fux and f0x float high (no reset: q1 is low). The hold deck
 # runs it as it is; the pull deck with a current source on each floating node, ramped from 0 to
 # -pull nA (50 unless given) over each state in which it floats, pulling it towards the rail it
-# does not hold: the pull at which its flop flips (the next stage's trip point) against the
-# leakage that drifts x in the hold deck.
+# does not hold: the level of x at which its flop flips (the next stage's trip point), against
+# the level to which the leakage drifts x in the hold deck. The ramp is fast against the node's
+# capacitance (a few tenths of a fC move x by the rail), so the current at the flip measures
+# that charge, not a leakage.
 # Printed for each floating node and state: its level 0.1 ns after it started to float, at 1,
-# 10, 100 ns and at the end, whether its flop's output flipped (and when), and under the pull the
-# current at which the flop flipped and the node's level just before.
+# 10, 100 ns and at the end, whether its flop's output flipped (and when, with x just before),
+# and under the pull the level of x just before its flop flipped.
 #
 # Usage (in the project's root, after `make netlist spiceinit`):
 #   tclsh benches/dev/pfd_window.tcl CORNER DIR ?-part blank|hold? ?-temp T? ?-deltas LIST?
@@ -114,7 +116,8 @@ proc pfdwin::hold {times xs qs level t0 t1} {
     return [dict create levels $at q_set [expr {$q0 > $level}] flip $flip]
 }
 
-# PWL points of pulses: each {start width} rises over TEDGE from 0 to {vdd} and falls after width.
+# PWL points of pulses, as charge::pulses gives them but each with its own width: each {start
+# width} rises over TEDGE from 0 to vdd and falls after width. The source is charge::pwl's.
 proc pfdwin::pulses {list tedge} {
     set pts {0 0}
     set last 0
@@ -122,13 +125,10 @@ proc pfdwin::pulses {list tedge} {
         lassign $p t w
         if {$t <= $last || $w <= $tedge} { return -code error "pfdwin::pulses: the pulse at $t s overlaps the one before or is too short" }
         set last [expr {$t + $w + $tedge}]
-        lappend pts [format %.5e $t] 0 [format %.5e [expr {$t + $tedge}]] {{vdd}} \
-            [format %.5e [expr {$t + $w}]] {{vdd}} [format %.5e [expr {$t + $w + $tedge}]] 0
+        lappend pts [format %.5e $t] 0 [format %.5e [expr {$t + $tedge}]] vdd \
+            [format %.5e [expr {$t + $w}]] vdd [format %.5e [expr {$t + $w + $tedge}]] 0
     }
     return $pts
-}
-proc pfdwin::source {name node pts} {
-    return "v$name ${node}_s 0 pwl([join $pts { }])\nr$name ${node}_s $node 1k"
 }
 
 # The deck's text: the header, the cells, the stimulus (dict of input -> pulse list), the extra
@@ -141,7 +141,7 @@ proc pfdwin::deck {header cells stim icode extra tstop tmax tedge {alone 0}} {
     foreach c [expr {$alone ? {pfd} : {pfd dac_unit up_src bias}}] { lappend lines ".include [file join $cells $c.spice]" }
     lappend lines "vdd vdd 0 {vdd}" "vss vss 0 0"
     foreach n {ref phi0 phi1} {
-        lappend lines [pfdwin::source $n $n [pfdwin::pulses [dict get $stim $n] $tedge]]
+        lappend lines [charge::pwl $n $n [pfdwin::pulses [dict get $stim $n] $tedge]]
         # the input's wire and driver (with the gates alone the node's time constant is that of
         # 1 kohm and a few gate fins, which trap cannot step)
         lappend lines "cin$n $n 0 1f"
@@ -400,12 +400,15 @@ proc pfdwin::hold_report {wave ph half pull pulled} {
             if {!$pulled} {
                 set lv {}
                 foreach {d v} [dict get $h levels] { lappend lv "[format %g [expr {$d * 1e9}]] ns [format %.4f $v]" }
-                set said [expr {$f eq "" ? "kept for [format %g [expr {($e - $a) * 1e9}]] ns" : "FLIPPED [format %.3f [expr {($f - $a) * 1e9}]] ns after"}]
+                set said [expr {$f eq "" ? "kept for [format %g [expr {($e - $a) * 1e9}]] ns" : "FLIPPED [format %.3f [expr {($f - $a) * 1e9}]] ns after ($x [format %.4f [deck::sample_at $ts $xs [expr {$f - 0.2e-9}]]] V 0.2 ns before)"}]
                 puts "hold $name $x ($q $st, clock high): $x at [join $lv {, }] V; $q $said"
             } elseif {$f eq ""} {
                 puts "pull $name $x ($q $st): $q kept up to [format %.2f $pull] nA; $x at the end [format %.4f [deck::sample_at $ts $xs $e]] V"
             } else {
-                puts "pull $name $x ($q $st): $q flipped at [format %.3f [expr {$pull * ($f - $a) / ($e - $a)}]] nA of pull, [format %.3f [expr {($f - $a) * 1e9}]] ns into the ramp; $x [format %.4f [deck::sample_at $ts $xs [expr {$f - 0.2e-9}]]] V 0.2 ns before"
+                # the ramp's current and the charge it has delivered by the flip (the node's
+                # capacitance takes most of it: the ramp is not slow against C x dV/dt)
+                set i [expr {$pull * ($f - $a) / ($e - $a)}]
+                puts "pull $name $x ($q $st): $q flipped with $x at [format %.4f [deck::sample_at $ts $xs [expr {$f - 0.2e-9}]]] V 0.2 ns before, [format %.3f [expr {($f - $a) * 1e9}]] ns into the ramp (its current [format %.3f $i] nA, its charge [format %.3f [expr {0.5 * $i * ($f - $a) * 1e6}]] fC)"
             }
         }
     }
@@ -413,7 +416,7 @@ proc pfdwin::hold_report {wave ph half pull pulled} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [pwd]
-    foreach f {scripts/corners.tcl benches/lib/deck.tcl benches/lib/measure.tcl} {
+    foreach f {scripts/corners.tcl benches/lib/deck.tcl benches/lib/measure.tcl benches/model/charge.tcl} {
         if {![file isfile [file join $root $f]]} { pfdwin::fail "no $f under $root: run in the project's root" }
         source [file join $root $f]
     }

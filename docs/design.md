@@ -14,7 +14,8 @@ project's root.
 ## Contents
 
 - [The loop on transistors](#the-loop-on-transistors): the loop bench, the per-band pump currents,
-  the reference spur's margin, the fractional ripple, fast lock
+  the reference spur's margin, the fractional ripple,
+  [the pfd's blanking and its flops' hold](#the-pfds-blanking-and-its-flops-hold), fast lock
 - [The model](#the-model): the phase-domain model and its bench, frac_spur and the die table
 - [Noise](#noise): the jitter estimate
 - [The logic](#the-logic): deltatile_ctrl, its crossings, [the DAC-gain trim](#the-dac-gain-trim),
@@ -84,6 +85,41 @@ comparison in lock lost the reset race and carried -49.2 fC where the others car
 only once every flop has cleared. The lock probe's DAC gain (probe_dac_gain, 0.858 at ff) is
 biased by the deck's start; the loop's own comparisons (loop_dac_gain, 1.049 at ff) agree with
 the charge deck.
+
+### The pfd's blanking and its flops' hold
+
+The pfd's reset is rst = NOR(clr, nad): it rises a chain's delay after up and q1 are both set and
+falls once every flop has cleared, but nad rises only a chain's delay after up has cleared, so a
+flop that sets in between is reset again. The development driver benches/dev/pfd_window.tcl
+measures that window and the flops' hold on the schematic (its blank part 2026-12-22 11:22 to
+11:43 UTC, its hold part 11:58 to 12:08 UTC; the figures and their conditions are in the pfd
+cell's notes):
+
+| | tt | ss | ff (-40 C) | ff, 125 C |
+| --- | --- | --- | --- | --- |
+| nad low after the reset | 557.5 ps | 623.2 ps | 543.2 ps | 607.0 ps |
+| rst wide (reset with ref low / high) | 52.2 / 64.1 ps | 68.9 / 88.8 ps | 42.3 / 49.3 ps | 48.5 / 57.3 ps |
+| an edge after rst's rise is lost up to (up, q0) | 486.2, 475.6 ps | 540.1, 529.8 ps | 473.1, 471.8 ps | 537.1, 536.2 ps |
+| and taken from | 506.2, 485.6 ps | 550.1, 539.8 ps | 493.1, 491.8 ps | 557.1, 556.2 ps |
+| a set flop with its clock high clears itself after | held 100 ns | 63.2 ns | not run | 28.0 ns |
+| a cleared flop's x, its clock high, settles at | 1.8 mV (100 ns) | 26.5 mV | not run | 15.5 mV |
+| x where a ramped pull flips a set / a cleared flop | 0.25 / 0.40 V | 0.24 / 0.37 V | not run | 0.28 / 0.41 V |
+
+An edge that comes while rst is high is lost with no output; one that comes after rst has fallen
+sets its flop for one clear (28 to 59 ps through vdd/2) and leaves a few fC in cp (+4.0 to +9.0 fC
+for up, -3.1 to -4.7 fC for q0 at k = 8); a later one is taken with its clean clock-to-output
+delay, never delayed. So the pfd is blind for 470 to 550 ps after each reset (not for the reset
+pulse's 42 to 89 ps), the shortest at ff at -40 C and the longest at ss. In lock the next edge
+comes 2.7 to 2.8 ns after the reset; only in acquisition, when one input lags the other by nearly
+a reference period less Tup, does an edge fall inside, and that comparison is lost.
+
+The flops hold their state on node x (fux, f0x, f1x) while their clock is high, where nothing
+drives it but the reset pulse. A cleared flop's x settles near vss (15.5 mV at ff and 125 C) and
+holds. A set flop's x leaks down and the flop clears itself 28.0 ns after its edge at ff and
+125 C, the leakiest corner, against the longest that the product holds it: 2 ns for fux (the
+250 MHz reference's high time, when phi1 comes after the reference in acquisition; Tup in lock)
+and one VCO period for f0x and f1x (333 ps at the lowest channel, 3.0 GHz). The flops stay
+dynamic: the hold is 14 times the need, and a keeper on x would move the delays the loop rows rest on.
 
 ### Fast lock
 
