@@ -92,7 +92,7 @@ The pfd's reset is rst = NOR(clr, nad): it rises a chain's delay after up and q1
 falls once every flop has cleared, but nad rises only a chain's delay after up has cleared, so a
 flop that sets in between is reset again. The development driver benches/dev/pfd_window.tcl
 measures that window and the flops' hold on the schematic (its blank part 2026-12-22 11:22 to
-11:43 UTC, its hold part 11:58 to 12:08 UTC; the figures and their conditions are in the pfd
+11:43 UTC, its hold part 11:58 to 12:07 UTC; the figures and their conditions are in the pfd
 cell's notes):
 
 | | tt | ss | ff (-40 C) | ff, 125 C |
