@@ -1,5 +1,5 @@
 # Tests of the pfd_window driver's measurements (benches/dev/pfd_window.tcl): a probe's outcome,
-# the charge integral, a floating node's hold and the blank part's schedule.
+# a floating node's hold and the blank part's schedule.
 # Run: tclsh tests/test_pfd_window.tcl
 package require tcltest
 namespace import ::tcltest::*
@@ -35,19 +35,6 @@ test outcome-5 {no sample inside the interval fails} -body {
 test outcome-6 {a garbled waveform fails} -body {
     pfdwin::outcome $ts {0 0 x 0 0} 0.35 0.9e-9 2.9e-9
 } -returnCodes error -match glob -result {*not a number*}
-
-test integ-1 {a 10 uA rectangle 100 ps wide is 1 fC, ends interpolated} -body {
-    format %.4f [expr {[pfdwin::integ {0 1e-10 1.001e-10 2e-10 2.001e-10 4e-10} {0 0 1e-5 1e-5 0 0} 0 4e-10] * 1e15}]
-} -result 1.0000
-test integ-2 {a part of a ramp} -body {
-    format %.4f [expr {[pfdwin::integ {0 1} {0 2} 0.5 1] }]
-} -result 0.7500
-test integ-3 {an interval outside the waveform fails} -body {
-    pfdwin::integ {0 1} {0 2} 0.5 1.5
-} -returnCodes error -match glob -result {*outside*}
-test integ-4 {a reversed interval fails} -body {
-    pfdwin::integ {0 1} {0 2} 0.8 0.5
-} -returnCodes error -match glob -result {*empty*}
 
 test hold-1 {a node decaying linearly; its flop flips when the output falls through the level} -body {
     # x from 0.7 V falls 1 mV a ns; q set until 50 ns, then falls

@@ -67,23 +67,6 @@ proc pfdwin::first_cross {times values level edge a b} {
     return ""
 }
 
-# The integral of VALUES over TIMES from A to B (trapezoids, the ends interpolated).
-proc pfdwin::integ {times values a b} {
-    if {!($b > $a)} { return -code error "pfdwin::integ: an empty interval ($a to $b)" }
-    if {$a < [lindex $times 0] || $b > [lindex $times end]} { return -code error "pfdwin::integ: $a to $b lies outside the waveform" }
-    set s 0.0
-    set tp $a
-    set vp [deck::sample_at $times $values $a]
-    foreach t $times v $values {
-        if {$t <= $a} { continue }
-        if {$t >= $b} { break }
-        set s [expr {$s + 0.5 * ($v + $vp) * ($t - $tp)}]
-        set tp $t; set vp $v
-    }
-    set vb [deck::sample_at $times $values $b]
-    return [expr {$s + 0.5 * ($vb + $vp) * ($b - $tp)}]
-}
-
 # What a flop's output Q (times, values) did after a probe edge at TP, up to TREC: a dict with
 # outcome lost (never through LEVEL rising), glitch (rose and fell again: rise, fall, width) or
 # taken (rose and still above LEVEL at TREC: rise, delay from TP), and peak, Q's highest value.
@@ -329,9 +312,9 @@ proc pfdwin::blank {dir header cells icode vdd deltas} {
         # the charge into cp from 20 ps before the probe edge to the recovery, against the same
         # interval of the calibration's block of this kind
         set a [expr {$tp - 20e-12}]
-        set q [pfdwin::integ $ts $icp $a $rec]
+        set q [loopdeck::integral $ts $icp $a $rec]
         set cs [dict get $base $k start]
-        set qb [pfdwin::integ $cts $cicp [expr {$a - [dict get $blk start] + $cs}] [expr {$rec - [dict get $blk start] + $cs}]]
+        set qb [loopdeck::integral $cts $cicp [expr {$a - [dict get $blk start] + $cs}] [expr {$rec - [dict get $blk start] + $cs}]]
         set d [dict get $blk delta]
         puts [format "  %-4s %8s %8.3f %8.3f  %s" $k [pfdwin::ps $d] [expr {$d / [dict get $win $k]}] [expr {($q - $qb) * 1e15}] [join $parts {; }]]
     }
@@ -416,7 +399,7 @@ proc pfdwin::hold_report {wave ph half pull pulled} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set root [pwd]
-    foreach f {scripts/corners.tcl benches/lib/deck.tcl benches/lib/measure.tcl benches/model/charge.tcl} {
+    foreach f {scripts/corners.tcl benches/lib/deck.tcl benches/lib/measure.tcl benches/lib/pump_window.tcl benches/lib/loopdeck.tcl benches/model/charge.tcl} {
         if {![file isfile [file join $root $f]]} { pfdwin::fail "no $f under $root: run in the project's root" }
         source [file join $root $f]
     }
