@@ -5,9 +5,11 @@
 # The deck: pfddac above its bias (spice/pfddac.sp and the leaf cells of build/xschem), every
 # input from an ideal source through 1 kohm with 20 ps edges, icode as the die table's band
 # (tt 6, ss 4, ff 7) through 1 kohm, k = 8 (half the units on phi1), cp held at 0.35 V by an
-# ideal source, the flops cleared by an initial condition, trap, largest step 5 ps (-tmax; with
-# 10 ps or more the kit's devices stopped on 'Timestep too small' at the flops' edges). phi0 and phi1 are pulses one VCO period wide (Tv = 250 ps), phi1 = phi0 + Tv;
-# ref is high for 2 ns (the 250 MHz reference's half period) unless its next edge comes sooner.
+# ideal source, 1 fF on each input (its wire and driver), the flops cleared by an initial
+# condition, trap, largest step 5 ps (-tmax; with 10 ps or more the deck stopped on 'Timestep too
+# small' at the flops' edges: docs/failures/pfd-window-largest-step.md). phi0 and phi1 are pulses
+# one VCO period wide (Tv = 250 ps), phi1 = phi0 + Tv; ref's pulses are as wide as each block
+# below sets them (its edges are the ones compared).
 #
 # -part blank (the reset's blanking). In the cell, rst = NOR(clr, nad): nad falls a chain's
 # delay after up and q1 are both set, and rises a chain's delay after up has cleared, so from
@@ -27,8 +29,8 @@
 # (up for ref; q0 and q1 for phi0 and phi1) through vdd/2 after the probe edge: lost (never
 # through vdd/2: the flop did not set), glitch (set and reset again: its width), or taken (set
 # and still set when the recovery comparison starts: its delay from the probe edge, against the
-# clean clock-to-output delay), and dq_fc, the charge into cp from the probe edge to the
-# recovery against the same interval of the block with no probe. Every block must end with all
+# clean clock-to-output delay), and dq_fc, the charge into cp (loopdeck::integral) from 20 ps
+# before the probe edge to the recovery, against the same interval of the calibration's block. Every block must end with all
 # three flops cleared (else the run fails).
 #
 # -part hold (the flops' leakage hold). Node x of each flop (fux, f0x, f1x) is driven only while

@@ -101,7 +101,7 @@ cell's notes):
 | rst wide (reset with ref low / high) | 52.2 / 64.1 ps | 68.9 / 88.8 ps | 42.3 / 49.3 ps | 48.5 / 57.3 ps |
 | an edge after rst's rise is lost up to (up, q0) | 486.2, 475.6 ps | 540.1, 529.8 ps | 473.1, 471.8 ps | 537.1, 536.2 ps |
 | and taken from | 506.2, 485.6 ps | 550.1, 539.8 ps | 493.1, 491.8 ps | 557.1, 556.2 ps |
-| a set flop with its clock high clears itself after | held 100 ns | 63.2 ns | not run | 28.0 ns |
+| a set flop with its clock high clears itself after its edge | held 100 ns | 63.5 ns | not run | 28.3 ns |
 | a cleared flop's x, its clock high, settles at | 1.8 mV (100 ns) | 26.5 mV | not run | 15.5 mV |
 | x where a ramped pull flips a set / a cleared flop | 0.25 / 0.40 V | 0.24 / 0.37 V | not run | 0.28 / 0.41 V |
 
@@ -115,11 +115,12 @@ a reference period less Tup, does an edge fall inside, and that comparison is lo
 
 The flops hold their state on node x (fux, f0x, f1x) while their clock is high, where nothing
 drives it but the reset pulse. A cleared flop's x settles near vss (15.5 mV at ff and 125 C) and
-holds. A set flop's x leaks down and the flop clears itself 28.0 ns after its edge at ff and
+holds. A set flop's x leaks down and the flop clears itself 28.3 ns after its edge at ff and
 125 C, the leakiest corner, against the longest that the product holds it: 2 ns for fux (the
 250 MHz reference's high time, when phi1 comes after the reference in acquisition; Tup in lock)
 and one VCO period for f0x and f1x (333 ps at the lowest channel, 3.0 GHz). The flops stay
-dynamic: the hold is 14 times the need, and a keeper on x would move the delays the loop rows rest on.
+dynamic: the hold is 14 times the need, and a keeper on x would move the delays the loop rows
+rest on.
 
 ### Fast lock
 
