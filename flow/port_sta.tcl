@@ -3,7 +3,7 @@
 #   PORT_LIBS      the corner's Liberty files (a Tcl list)
 #   PORT_NETLIST   the netlist (Verilog), PORT_TOP its top module
 #   PORT_SDC       the constraints
-# Prints, for every output port, its worst setup path: "port NAME SLACK STARTPOINT START_CLOCK
+# Prints, for every output port, its worst setup path over every clock that it is timed against: "port NAME SLACK STARTPOINT START_CLOCK
 # END_CLOCK" (times in the Liberty's unit: ps on asap7), or "unconstrained NAME" where no path
 # to it is timed; then "port_sta: done". Any error stops it before that line, a leaf instance
 # of a cell that no Liberty file holds among them.
@@ -25,14 +25,23 @@ foreach inst [get_cells -hierarchical *] {
     if {![dict exists $known $ref]} { dict set known $ref [llength [get_lib_cells -quiet */$ref]] }
     if {![dict get $known $ref]} { error "port_sta: [get_full_name $inst] is a $ref, which no Liberty file holds" }
 }
+# The Liberty corner of this check, for an SDC that states a clock at each corner's own rate
+# (flow/deltatile_ctrl.sdc): flow/port_check.tcl gives the slow corner's files.
+set ::liberty_corner slow
 read_sdc $::env(PORT_SDC)
 proc clock_name {clk} { expr {$clk eq "" || $clk eq "NULL" ? "none" : [get_property $clk full_name]} }
 set names {}
 foreach p [all_outputs] { lappend names [get_full_name $p] }
+# An output timed against several clocks (a port with a budget against each of two clocks, or
+# launched by two clocks of one port) has a worst path in each of their path groups: the least
+# slack of them is the port's.
 foreach port [lsort -dictionary $names] {
-    set ends [find_timing_paths -to [get_ports $port] -path_delay max -unconstrained]
-    set pe [lindex $ends 0]
-    if {$pe eq "" || [$pe is_unconstrained]} {
+    set pe ""
+    foreach path [find_timing_paths -to [get_ports $port] -path_delay max -unconstrained] {
+        if {[$path is_unconstrained]} continue
+        if {$pe eq "" || [get_property $path slack] < [get_property $pe slack]} { set pe $path }
+    }
+    if {$pe eq ""} {
         puts "unconstrained $port"
         continue
     }
