@@ -1,7 +1,9 @@
 # deltatile_ctrl: timing constraints for the stock OpenROAD flow on asap7 (times in ps, loads
 # in fF, as the platform's Liberty). Read by the flow at every step and again after the clock
 # tree (post_cts.tcl), and by flow/report.tcl for the figures. The clocks are stated as they
-# are in the loop; no path is declared false.
+# are in the loop: in lock, and phi0 besides at the fastest rate of band search. No path is
+# declared false but the crossings through synchronisers, which have no phase to time (the
+# last section), and clk_div's band-search rate against clk_ref (a clock group).
 
 current_design deltatile_ctrl
 
@@ -14,40 +16,98 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # clk_div: phi0, the divider edge retimed to the VCO (the retimer's first flop), at the
 # reference's rate in lock. The loop holds phi0 ahead of the reference edge by the die's lock
 # point L0 = (Iup / 16 Iu) x Tup. The budgets below take L0 at three sigma of a whole die's
-# mismatch at every corner, with the pfd's reset delay and bb's replica as sixteen and eighteen
-# static stages (the pfd cell), every device of the bias, the units, the up source and the pfd
-# drawn, 30 seeds (schematic, 2026-12-21 UTC, development runs on the cells of this file's
-# commit: the step bench's die table at tt, the pfd_dies driver at ss and ff): L0 nominal 618.7,
-# mean 636.1, one sigma 40.4 ps at tt; 701.0, 715.4, 38.0 at ss; 629.1, 646.0, 45.6 at ff. From
-# the lower of nominal and mean less three sigma to the higher plus three sigma, L0 lies within
-# 492.3 ps (ff) to 829.4 ps (ss); the step bench's die table prints each run's L0 over its 30
-# dies. A comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's
-# residue less the DAC-gain trim's dither phase (rtl/dac_trim.sv, ORD2_N = 21): at N >= 21 the
-# dither's phase w_n - 2 w_n-1 + w_n-2 lies within +-2 periods, so tau runs from -2 to 3, at
-# Tv <= 190.5 ps (5.25 GHz and up): phi0 leads by 492.3 - 381.0 = 111.3 to 829.4 + 571.4 =
-# 1400.8 ps; below N = 21 the first-order phase lies within +-1 period, tau from -1 to 2 at
-# Tv <= 333.3 ps (3.0 GHz and up): 492.3 - 333.3 = 159.0 to 829.4 + 666.7 = 1496.1 ps. The whole
-# range is 111.3 (the second order's low end) to 1496.1 ps (the first order's high end); the
-# edge is placed at its mean, (111.3 + 1496.1) / 2 = 803.7 ps ahead, and the spread of +-692.4
-# ps about it is this clock's uncertainty against clk_ref (below). (With the second order from
-# N = 14, before the trim's cold start C3 (the failure note "The LMS trim in the logic bench",
-# its last section), and the W12 cells' starved delay, the SDC took 684 ps ahead with +-740 ps.)
-# phi0 is high
-# for one VCO period (167 to 333 ps); only its rising edge clocks registers. Outside lock (band
-# search, a channel hop) the two clocks keep no phase: the divider count crosses through a
-# Gray code and a two-flop synchroniser (div_count), and a word that crosses once (n, f, the
-# calibration fraction) is at worst taken a cycle late.
-set phi0_lead 803.7
+# mismatch at every corner, from W18's die tables (the step bench's die table at tt, ss and ff,
+# 30 dies each, every device of the bias, the units, the up source and the pfd drawn, the pfd's
+# reset delay and bb's replica as sixteen and eighteen static stages, the bias with its icode
+# branches as a thermometer; `.ci/run` on a clean clone of the design of 2026-12-22 07:44 UTC,
+# schematic): L0 nominal 618.7, mean 610.0, one sigma 52.5 ps at tt; 701.0, 694.7, 37.3 at ss;
+# 629.2, 615.6, 58.3 at ff. From the lower of nominal and mean less three sigma to the higher
+# plus three sigma: 452.5 to 776.2 ps at tt, 582.8 to 812.9 at ss, 440.7 to 804.1 at ff (the
+# tables' own unrounded figures give 440.9 and 813.0), so L0 lies within 440.7 ps (ff) to 813.0
+# ps (ss), the wider end of each taken; the least die of the 90 is ff's at 455.3 ps. (The
+# tables of 2026-12-21, the bias's binary branches, gave 492.3 to 829.4 ps and this file took
+# 803.7 ps ahead with +-692.4 ps from them.) A comparison's own timing moves phi0 earlier by tau
+# VCO periods, tau the accumulator's residue less the DAC-gain trim's dither phase
+# (rtl/dac_trim.sv, ORD2_N = 21): at N >= 21 the dither's phase w_n - 2 w_n-1 + w_n-2 lies
+# within +-2 periods, so tau runs from -2 to 3, at Tv <= 190.5 ps (5.25 GHz and up): phi0 leads
+# by 440.7 - 381.0 = 59.7 to 813.0 + 571.4 = 1384.4 ps; below N = 21 the first-order phase
+# lies within +-1 period, tau from -1 to 2 at Tv <= 333.3 ps (3.0 GHz and up): 440.7 - 333.3 =
+# 107.4 to 813.0 + 666.7 = 1479.7 ps. The whole range is 59.7 (the second order's low end) to
+# 1479.7 ps (the first order's high end); the edge is placed at its mean, (59.7 + 1479.7) / 2 =
+# 769.7 ps ahead, and the spread of +-710.0 ps about it is this clock's uncertainty against
+# clk_ref (below). (With the second order from N = 14, before the trim's cold start C3 (the
+# failure note "The LMS trim in the logic bench", its last section), and the W12 cells' starved
+# delay, the SDC took 684 ps ahead with +-740 ps.) phi0 is high for one VCO period (167 to 333
+# ps); only its rising edge clocks registers.
+#
+# This clock times what holds only in lock: the crossings made once a comparison, each taken
+# by a register at its receiving edge with the lock's phase between the two clocks (the
+# residue, its dither phase and its shape correction from frac_acc to res_q, phi_q and corr_q
+# on clk_ref's falling edge; the trim's dither dth to dth_d on phi0's rising edge; the
+# channel's words n and f to n_d and f_d, which change once a channel and are at worst taken a
+# cycle late). Outside lock (band search, a channel hop) the two clocks keep no phase, and the
+# paths that must hold then go through synchronisers (below, "Crossings through
+# synchronisers").
+set phi0_lead 769.7
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
+# clk_div_bs: the same port at the fastest rate that band search makes, for clk_div's own
+# paths (frac_acc, the divider count, the words taken on phi0, the ratio to the divider). Band
+# search holds vctrl at its preset and tries every band with N + F as the channel gives it and
+# no dither (the trim's dither has ended before the search: seq.sv's S_RESET waits for it), so
+# the divider's cycle is N or N + 1 VCO periods. The ring's top band at the preset runs at
+# 7.701 GHz at tt, 5.641 at ss, 10.142 at ff (model/params_tt.json, _ss and _ff: the model
+# bench's ring curves, band 7 at the preset's vctrl of 0.351, 0.330 and 0.371 V; development
+# runs of 2026-12-22 05:44 to 05:59 UTC, schematic; ff at -40 C, where the ring is fastest). At
+# N = 12, the least N in use, phi0 then comes every 12 VCO periods: 1558.2 ps at tt (2.6 times
+# the reference's rate), 2127.3 ps at ss (1.9 times), 1183.1 ps at ff (3.4 times). The ring
+# and the logic share the die, its process and its supply, so each Liberty corner is timed at
+# its own process corner's ring: the slow Liberty corner (SS, 0.63 V) at ss's 2127.3 ps, taken
+# down to 2127, the fast one (FF, 0.77 V) at ff's 1183.1 ps, taken down to 1183, and the
+# typical one (power only) at tt's 1558. flow/report.tcl names the corner that it times
+# (::liberty_corner); the flow's own sessions, which load both corners, and the output check
+# before the layout (flow/port_check.tcl, the slow corner) take the slow pairing. (The ff ring
+# against the slow Liberty corner is no die's: there frac_acc's ratio path takes some 1.6 ns.)
+# The clock is high for one VCO period. phi0 runs at one rate at a time: the two clocks of the
+# port are physically exclusive; against clk_ref this one has no phase (asynchronous), so the
+# crossings are timed by clk_div alone. Its rate is not the lock's, so the logic's power (at
+# 250 MHz, flow/report.tcl) is taken without it.
+# Each corner's period, VCO period at the top band and the ratio's budget (below), in ps.
+set div_bs {
+    slow    {period 2127.0 tv 177.3 ratio_max 1468}
+    typical {period 1558.0 tv 129.9 ratio_max 1089}
+    fast    {period 1183.0 tv 98.6 ratio_max 839}
+}
+set div_bs_corner slow
+if {[info exists ::liberty_corner]} {
+    if {![dict exists $div_bs $::liberty_corner]} {
+        error "deltatile_ctrl.sdc: no band-search period for the Liberty corner '$::liberty_corner'"
+    }
+    set div_bs_corner $::liberty_corner
+}
+set t_div_bs [dict get $div_bs $div_bs_corner period]
+set tv_div_bs [dict get $div_bs $div_bs_corner tv]
+# The flow's clock tree step takes one clock a port (it stops on "Clock clk_div_bs overlaps a
+# previous clock"), and it reads the SDC that the placement wrote: so the port carries clk_div
+# alone until the tree is built (the flow's floorplan and placement), and both clocks from the
+# tree on (post_cts.tcl, the routing, flow/report.tcl) and in the output check before the
+# layout (flow/port_sta.tcl names its corner).
+set div_bs_stated [expr {[info exists ::liberty_corner] || ([info exists ::clock_tree_built] && $::clock_tree_built)}]
+if {$div_bs_stated} {
+    create_clock -name clk_div_bs -add -period $t_div_bs -waveform [list 0 $tv_div_bs] [get_ports clk_div]
+    set_clock_groups -name div_rates -physically_exclusive -group [get_clocks clk_div] -group [get_clocks clk_div_bs]
+    set_clock_groups -name div_search -asynchronous -group [get_clocks clk_ref] -group [get_clocks clk_div_bs]
+    set ::power_clocks_left_out {clk_div_bs}
+}
+
 # Uncertainty: 20 ps of edge jitter on each clock (the reference's and the retimed divider's,
-# far less in lock), and between the two clocks the phase spread above (692.4 ps) besides:
-# 712.4, taken up to 713.
-set_clock_uncertainty 20 [get_clocks {clk_ref clk_div}]
-set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 713
-set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 713
-set_clock_transition 20 [get_clocks {clk_ref clk_div}]
+# far less in lock), and between the two clocks in lock the phase spread above (710.0 ps)
+# besides: 730.0, taken as 730.
+set_clock_uncertainty 20 [all_clocks]
+set_clock_uncertainty -from [get_clocks clk_div] -to [get_clocks clk_ref] 730
+set_clock_uncertainty -from [get_clocks clk_ref] -to [get_clocks clk_div] 730
+set_clock_transition 20 [all_clocks]
 
 # On-chip variation: 5 % early and late on every cell and net delay, data and clock paths.
 set_timing_derate -early 0.95
@@ -85,22 +145,20 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 
 # ---------------------------------------------------------------- outputs to the core
 # k, band, icode, hold and fast change on the reference's falling edge and must settle before
-# the next comparison: phi0 comes up to 1496.1 ps ahead of the reference edge (above, L0 at
+# the next comparison: phi0 comes up to 1479.7 ps ahead of the reference edge (above, L0 at
 # three sigma: the first-order dither at 3.0 GHz, L0 + 2 Tv; the second order's L0 + 3 Tv at
-# 5.25 GHz is 1400.8 ps), and the core's drvi inverter and the unit's switch take 100 ps more
-# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1596.1, taken up to
-# 1597 ps, before the rising edge. At the slow Liberty corner these outputs had 103 ps of setup
-# slack under -max 1524 (W12: settled 1627 ps before the edge), so the logic as routed then
-# holds L0 up to 1627 - 100 - 666.7 = 860.3 ps at three sigma under this dither (the first
-# order's 2 Tv at 3.0 GHz binds), against 829.4 ps here. They may not change until the
-# comparison's units have stopped: the reset comes Tup after the later of the reference and phi1
-# (Tup at most 660.1 ps: ss's 635.2 ps nominal and 8.30 ps one sigma over its 30 dies, above);
-# phi1 comes Tv after phi0, so up to 333.3 - 159.0 = 174.3 ps after the reference when the
-# first-order dither puts phi0 least ahead (the second order's 190.5 - 111.3 = 79.2 ps), so
-# 834.4, taken up to 835 ps, after the reference edge.
+# 5.25 GHz is 1384.4 ps), and the core's drvi inverter and the unit's switch take 100 ps more
+# (spice/pfddac.sp: k changes while no unit conducts), so they are required 1579.7, taken up to
+# 1580 ps, before the rising edge.
+# They may not change until the comparison's units have stopped: the reset comes Tup after the
+# later of the reference and phi1 (Tup at most 661.8 ps: ss's mean 635.5 ps and 8.77 ps one
+# sigma over its 30 dies in W18's die table, the higher of its nominal and mean plus three
+# sigma); phi1 comes Tv after phi0, so up to 333.3 - 107.4 = 225.9 ps after the reference when
+# the first-order dither puts phi0 least ahead (the second order's 190.5 - 59.7 = 130.8 ps), so
+# 887.7, taken up to 888 ps, after the reference edge.
 set core_ref_outputs [list [get_ports {k[*]}] [get_ports {band[*]}] [get_ports {icode[*]}] [get_ports hold] [get_ports fast]]
-set_output_delay -clock clk_ref -max 1597 $core_ref_outputs
-set_output_delay -clock clk_ref -min -835 $core_ref_outputs
+set_output_delay -clock clk_ref -max 1580 $core_ref_outputs
+set_output_delay -clock clk_ref -min -888 $core_ref_outputs
 
 # ratio: from frac_acc on phi0's rising edge to the divider (spice/mmd.sp, the ratio-taking
 # points). The ratio presented from one divider edge is taken 7.5 to 1.5 VCO periods before the
@@ -126,3 +184,42 @@ set_output_delay -clock clk_div -min 0 [get_ports {ratio[*]}]
 set tile_outputs [list [get_ports {reg_rdata[*]}] [get_ports locked] [get_ports cal_failed]]
 set_output_delay {*}$bus_clock -max 1000 $tile_outputs
 set_output_delay {*}$bus_clock -min 0 $tile_outputs
+
+# ---------------------------------------------------------------- band search's rate
+# The ratio at clk_div_bs's rate: the divider takes it 7.5 to 1.5 VCO periods before its next
+# edge (the ratio's budget above), and in band search the cycle is N or N + 1 periods with no
+# dither, so L >= 12 at N = 12, and the ratio must settle within (12 - 8) Tv of phi0 at the
+# corner's top band, less the drv buffer's 50 ps: at ss 4 x 177.3 - 50 = 659.1 ps, required
+# 2127 - 659.1 = 1467.9, taken up to 1468 ps, before the next edge of clk_div_bs; at tt 4 x
+# 129.9 - 50 = 469.4 ps, 1558 - 469.4 = 1088.6, taken up to 1089; at ff 4 x 98.6 - 50 = 344.4
+# ps, 1183 - 344.4 = 838.6, taken up to 839. The lines add to the ratio's budget against
+# clk_div (-add_delay), which they would otherwise replace.
+if {$div_bs_stated} {
+    set_output_delay -clock clk_div_bs -max [dict get $div_bs $div_bs_corner ratio_max] -add_delay [get_ports {ratio[*]}]
+    set_output_delay -clock clk_div_bs -min 0 -add_delay [get_ports {ratio[*]}]
+}
+
+# ---------------------------------------------------------------- crossings through synchronisers
+# The registers of a synchroniser, found by their pins in the netlist (the flow's flat names:
+# the RTL's instance path and register, then the flop's index and the cell Yosys made of it),
+# with the count that the RTL gives; a name that finds another count stops the SDC, so that a
+# renamed register cannot leave its crossing to be timed as a synchronous path.
+proc sync_pins {pattern count} {
+    set pins [get_pins -quiet $pattern]
+    if {[llength $pins] != $count} {
+        error "deltatile_ctrl.sdc: $pattern names [llength $pins] pins, not $count"
+    }
+    return $pins
+}
+
+# div_count: the divider count crosses from clk_div to clk_ref's falling edge as a 10-bit Gray
+# code (gray_d; its top bit is bin_d's, which synthesis keeps as one flop) into a two-flop
+# synchroniser (s1, s2), at any phase between the clocks (band search, a channel hop, lock). A
+# sample taken while the code moves reads the old or the new count if no bit's path into s1 is
+# longer than one count, the fastest clk_div period (clk_div_bs's period): the paths into s1
+# are held to that with the clocks' latency left out (the skew between the two trees is the
+# sampling's phase, which the code makes free), and they have no hold check (s1 may take either
+# count).
+set gray_to [sync_pins {u_cnt.s1[*]$_DFF*/D} 10]
+set_max_delay -ignore_clock_latency -to $gray_to $t_div_bs
+set_false_path -hold -to $gray_to

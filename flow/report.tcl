@@ -18,7 +18,8 @@
 #   cell_count, stdcell_area_um2    logic cells (masters of type CORE: no fill, tap or decap) and
 #                                   their area; core_area_um2 the core's area
 #   power_uw                        report_power's total at the reference's 250 MHz with
-#                                   OpenSTA's default activity (an estimate)
+#                                   OpenSTA's default activity (an estimate), the clocks that
+#                                   the SDC names in ::power_clocks_left_out deleted first
 # Stops with an error (openroad exits non-zero) when a file is missing, the design has a
 # register with no clock, a port has no setup or no hold path, or a figure cannot be formed.
 
@@ -34,7 +35,10 @@ foreach f [list $results/6_final.odb $results/6_final.spef $::env(REPORT_SDC) {*
 read_db $results/6_final.odb
 foreach lib $::env(REPORT_LIBS) { read_liberty $lib }
 # The tree is built: the SDC's port budgets count from its mean arrival (the SDC says which).
+# The SDC may state a clock at this Liberty corner's own rate (::liberty_corner: slow, fast or
+# typical; flow/deltatile_ctrl.sdc's band-search clock).
 set ::clock_tree_built 1
+set ::liberty_corner $corner
 read_sdc $::env(REPORT_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
@@ -105,7 +109,17 @@ figure cell_count $ncells
 figure stdcell_area_um2 $area
 figure core_area_um2 [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
 
-# Power: report_power's table; its Total line's last column is the total, in watts.
+# Power: report_power's table; its Total line's last column is the total, in watts. Clocks that
+# the SDC names in ::power_clocks_left_out (those of another operating mode on a port that
+# another clock already drives, such as a rate that only a search makes) are deleted first, so
+# that the power is the one at the clocks of normal operation.
+if {[info exists ::power_clocks_left_out]} {
+    foreach name $::power_clocks_left_out {
+        set clk [get_clocks -quiet $name]
+        if {![llength $clk]} { error "report.tcl: power_clocks_left_out names $name, which is no clock" }
+        delete_clock $clk
+    }
+}
 sta::redirect_string_begin
 report_power -digits 5
 set ptext [sta::redirect_string_end]

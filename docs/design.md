@@ -298,27 +298,44 @@ without it.
 
 ### The logic's constraints
 
-The SDC states the clocks as they are in lock. clk_ref is the 250 MHz reference. clk_div, phi0
-retimed to the VCO, runs at the same rate 803.7 ps ahead of it, with 713 ps of uncertainty against
-it. The lock point L0 is taken at three sigma of a whole die's mismatch, 492.3 (ff) to 829.4 ps
-(ss) (30 seeds with every device of the pump and the pfd drawn on the pfd cell with its sixteen
-and eighteen static stages: the step bench's die table at tt and the pfd_dies driver at ss and
-ff, development runs of 2026-12-21, schematic; the SDC's comments give the figures), and a
-comparison's own timing moves phi0 earlier by tau VCO periods, tau the accumulator's residue less
-the trim's dither phase: from -2 to 3 periods at N >= 21 (Tv <= 190.5 ps) and from -1 to 2 below
-(Tv <= 333.3 ps), so phi0 leads by 111.3 to 1496.1 ps, the range that the SDC's edge and
-uncertainty cover. k, band, icode, hold and fast change on the falling edge and are required 1597
-ps before the next reference edge (phi0 up to 1496.1 ps ahead, and 100 ps for the core's driver
-and the unit's switch), and may not change until 835 ps after it (the reset comes Tup, at most
-660.1 ps, after the later of the reference and phi1); ratio must
-settle within (L - 8) VCO periods of phi0, L the divider cycle then running (spice/mmd.sp's taking
-points): the DAC-gain trim's dither makes L run from N - 4 to N + 5 at N >= 21 (N - 2 to N + 3
-below), so the least budget is 2 periods at 12+63/64, 615.4 ps, less 50 ps for the core's drv
-buffer (required 3435 ps before the next phi0 edge); the register port's budgets count from the
-mean clock arrival at the registers; a 5 % derate early and late; no false path. W12's cells and logic had
-684 ps ahead, 760 ps of uncertainty and k required 1524 ps before the reference (L0 516.5 to 566.0
-ps over the corners on the nominal die, the second-order dither from N = 14). The flow's figures on
-these budgets: the results table's run.
+The SDC states the clocks as they are in lock, and phi0 besides at band search's fastest rate.
+clk_ref is the 250 MHz reference. clk_div, phi0 retimed to the VCO, runs at the same rate 769.7
+ps ahead of it, with 730 ps of uncertainty against it. The lock point L0 is taken at three sigma
+of a whole die's mismatch, 440.7 (ff) to 813.0 ps (ss) (W18's die tables: the step bench at tt,
+ss and ff, 30 dies each, every device of the pump and the pfd drawn, the bias's icode branches
+as a thermometer, schematic; the SDC's comments give the figures), and a comparison's own timing
+moves phi0 earlier by tau VCO periods, tau the accumulator's residue less the trim's dither
+phase: from -2 to 3 periods at N >= 21 (Tv <= 190.5 ps) and from -1 to 2 below (Tv <= 333.3
+ps), so phi0 leads by 59.7 to 1479.7 ps, the range that the SDC's edge and uncertainty cover.
+k, band, icode, hold and fast change on the falling edge and are required 1580 ps before the
+next reference edge (phi0 up to 1479.7 ps ahead, and 100 ps for the core's driver and the
+unit's switch), and may not change until 888 ps after it (the reset comes Tup, at most 661.8 ps
+at ss, after the later of the reference and phi1, which comes up to 225.9 ps after the
+reference); ratio must settle within (L - 8) VCO periods of phi0, L the divider cycle then
+running (spice/mmd.sp's taking points): the DAC-gain trim's dither makes L run from N - 4 to N +
+5 at N >= 21 (N - 2 to N + 3 below), so the least budget in lock is 2 periods at 12+63/64,
+615.4 ps, less 50 ps for the core's drv buffer (required 3435 ps before the next phi0 edge).
+
+A second clock on phi0's port, clk_div_bs, times clk_div's own paths at the fastest rate that
+band search makes: band 7 at the preset control voltage with N = 12 and no dither, 12 VCO
+periods a divider cycle. The model's ring curves put band 7 at the preset at 7.701 GHz at tt,
+5.641 at ss and 10.142 at ff (-40 C), so phi0 then comes every 1558, 2127 and 1183 ps; the ring
+and the logic share the die, so each Liberty corner is timed at its own process corner's ring
+(the slow Liberty corner at 2127 ps, the fast one at 1183 ps; flow/report.tcl names the corner
+to the SDC), and the ratio must then settle within 4 VCO periods of phi0, less the drv buffer's
+50 ps. The two clocks of the port are physically exclusive, and clk_div_bs has no phase to
+clk_ref (a clock group). The crossings that hold only in lock (the residue, its dither phase and
+its shape correction to clk_ref's falling edge, the trim's dither to phi0) are timed with the
+lock's phase; the crossings through synchronisers (div_count's Gray code) are held to one
+band-search period with the clocks' latency left out, and have no hold check. The tree step of
+the flow takes one clock a port, so clk_div_bs is stated from the tree on
+(docs/failures/flow-cts-two-clocks.md), and the logic's power is taken at the lock's clocks
+without it. The register port's budgets count from the mean clock arrival at the registers; a 5
+% derate early and late. W12's cells and logic had 684 ps ahead, 760 ps of uncertainty and k
+required 1524 ps before the reference (L0 516.5 to 566.0 ps over the corners on the nominal die,
+the second-order dither from N = 14); the die tables of 2026-12-21 (the binary icode branches)
+gave 803.7 ps ahead, 713 ps, 1597 and -835 ps. The flow's figures on these budgets: the results
+table's run.
 
 A slip found while building the planted fault `sdc_ratio_ref_clock` (the ratio outputs' two budget
 lines written against the reference in place of phi0) is worth knowing: with the ratio's -max line against the
