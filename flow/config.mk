@@ -30,6 +30,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # 23:21:54 UTC, stopped in detailed routing): the router's first pass was no quicker (1506
 # violations, 4:59 of wall time and 10:17 of processor time, against 1577, 4:36 and 8:53 at
 # 40 % and 0.50 in the run named under the router's settings below).
+# The ports are not buffered (the flow's buffer_ports): an output's flop and its inverter drive
+# the pin themselves, sized by the timing repair, in place of a buffer of some 35 ps more on the
+# way to the core (the outputs to the core bind the setup slack at the slow corner).
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
@@ -40,7 +44,7 @@ export GPL_TIMING_DRIVEN = 0
 # again with the clocks propagated before timing repair (post_cts.tcl), so that the port
 # budgets count from the tree's real latency.
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 75
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export DELTATILE_SDC = $(FLOW_DIR)/deltatile_ctrl.sdc
