@@ -17,7 +17,12 @@
 # SDC's (0.95 / 1.05, a late 1.10, an early derate the wrong way round), the slacks moving with
 # the late derate (setup) and the early one (hold), cells, areas and power; a register with no
 # clock, a port without its setup or hold check, or a missing SPEF stops it; a clock port named
-# otherwise than the product's clocks is still a clock.
+# otherwise than the product's clocks is still a clock; a clock that the SDC names in
+# ::power_clocks_left_out is deleted before the power (flow-43), and the SDC sees the corner
+# timed as ::liberty_corner (flow-44).
+#
+# port_check.tcl: an output timed against two clocks is judged by the worse of them, whatever the
+# order of its lines (flow-57).
 # Run: tclsh tests/test_flow.tcl
 package require tcltest
 namespace import ::tcltest::*
@@ -469,6 +474,39 @@ test flow-42 {a design whose clock port is named clk: report.tcl runs, the slack
         [expr {[dict exists $f setup_slack_ps] && [near [dict get $f setup_slack_ps] [dict get $base figures setup_slack_ps] 0.01]}]
 } -result {0 0 {report: done} 1}
 
+# A clock of another operating mode on the clock's port (a second, faster clock with -add,
+# physically exclusive with the first): named in ::power_clocks_left_out, report.tcl deletes it
+# before the power, which is then the base's; not named, the power is higher (the faster clock
+# drives the registers); a name that is no clock stops it. And ::liberty_corner is the corner
+# that report.tcl times: an SDC that sets its clock's period from it reads "typical" here.
+proc sdc_fast_mode {name left_out} {
+    set path [sdc $name clk_ref 0.95 1.05]
+    set text [slurp $path]
+    append text "create_clock -name clk_fast -add -period 250 \[get_ports clk_ref\]\n"
+    append text "set_clock_groups -physically_exclusive -group \[get_clocks clk\] -group \[get_clocks clk_fast\]\n"
+    if {$left_out ne ""} { append text "set ::power_clocks_left_out {$left_out}\n" }
+    spit $path $text
+    return $path
+}
+test flow-43 {a clock named in ::power_clocks_left_out: deleted before the power (the base's power), a faster one not named raises it, a name that is no clock fails} -constraints openroad -body {
+    set left [report $design [sdc_fast_mode fast-left clk_fast]]
+    set kept [report $design [sdc_fast_mode fast-kept ""]]
+    set wrong [report $design [sdc_fast_mode fast-wrong clk_none]]
+    set p0 [dict get $base figures power_uw]
+    list [dict get $left code] [near [dict get $left figures power_uw] $p0 [expr {1e-6 * $p0}]] \
+        [expr {[dict get $kept figures power_uw] > 1.5 * $p0}] \
+        [expr {[dict get $wrong code] != 0}] [regexp {power_clocks_left_out names clk_none, which is no clock} [dict get $wrong out]]
+} -result {0 1 1 1 1}
+
+test flow-44 {::liberty_corner is the corner report.tcl times: an SDC whose period it sets reads typical} -constraints openroad -body {
+    set path [file join $scratch corner.sdc]
+    set text [slurp [sdc corner-base clk_ref 0.95 1.05]]
+    set text [string map {"create_clock -name clk -period 1000" "create_clock -name clk -period [expr {$::liberty_corner eq {typical} ? 1000 : 3000}]"} $text]
+    spit $path $text
+    set r [report $design $path]
+    list [dict get $r code] [near [dict get $r figures setup_slack_ps] [dict get $base figures setup_slack_ps] 0.01]
+} -result {0 1}
+
 # ================================================================== port_check.tcl in OpenSTA
 # flow/port_check.tcl --netlist on a small design written here, at the platform's slow Liberty
 # set (the flow's SLOW_LIB_FILES for the project's config): the input a straight to the output y
@@ -561,6 +599,23 @@ test flow-55 {a netlist that does not link (a cell no library holds): fails as t
     set r [port_run nolink $v [small_sdc nolink clk] $slow_libs]
     list [dict get $r code] [dict size [dict get $r figures]] [dict get $r fails]
 } -match glob -result {1 0 {{the timer stopped (exit *; its output: *port_sta.log)}}}
+
+# An output timed against two clocks (q's budget against clk, met, and with -add_delay against
+# clk2, 100 ps later, not met), in either order of the lines: the port's slack is the worse of
+# the two, and the check fails naming clk2.
+test flow-57 {an output with budgets against two clocks: its worst over both, in either order of the lines} -constraints openroad -body {
+    set out {}
+    foreach {name first second} {clk-first clk clk2 clk2-first clk2 clk} {
+        set path [small_sdc two-$name clk {"set_output_delay * q\]"}]
+        set text [slurp $path]
+        append text "set_output_delay -clock $first -max 300 \[get_ports q\]\n"
+        append text "set_output_delay -clock $second -max 300 -add_delay \[get_ports q\]\n"
+        spit $path $text
+        set r [port_run two-$name $small_v $path $slow_libs]
+        lappend out [dict get $r code] [lrange [dict get [dict get $r buses] q] 2 3] [llength [dict get $r fails]]
+    }
+    set out
+} -result {1 {clk clk2} 1 1 {clk clk2} 1}
 
 test flow-56 {usage: a part of --netlist --top --sdc --libs without the others is refused (exit 2)} -body {
     set code [catch {exec tclsh $port_check --netlist $small_v 2>@1} out options]
