@@ -229,7 +229,27 @@ module deltatile_ctrl #(
         end
     end
 
-    assign status = {1'b0, band, fast, st, trim_done, dp_fail, trim_sat, f_lock, f_trim,
+    // The status word's own copies of band and fast, held inverted (band_st_n = ~band, fast_st_n
+    // = ~fast at every edge and in reset): the output flops of band and fast then drive their
+    // pins alone, as k's, icode's and hold's do, and not the register port's read path besides
+    // (the outputs to the core bind the setup slack at the slow Liberty corner; a flop whose
+    // output also reaches the read path took some 25 ps longer to its pin, flow/deltatile_ctrl.sdc).
+    // Held inverted, so that synthesis does not merge them with the output flops (two flops of
+    // one input and one reset are merged).
+    logic [2:0] band_st_n;
+    logic       fast_st_n;
+
+    always_ff @(negedge clk_ref or negedge rst_n) begin
+        if (!rst_n) begin
+            band_st_n <= ~OVR_B;
+            fast_st_n <= 1'b1;
+        end else begin
+            band_st_n <= ~band_nx;
+            fast_st_n <= ~fl_fast;
+        end
+    end
+
+    assign status = {1'b0, ~band_st_n, ~fast_st_n, st, trim_done, dp_fail, trim_sat, f_lock, f_trim,
                      f_band, cal_failed, locked};
 
 endmodule
