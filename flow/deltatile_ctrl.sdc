@@ -68,7 +68,10 @@ create_clock -name clk_div -period $t_ref \
 # typical one (power only) at tt's 1558. flow/report.tcl names the corner that it times
 # (::liberty_corner); the flow's own sessions, which load both corners, and the output check
 # before the layout (flow/port_check.tcl, the slow corner) take the slow pairing. (The ff ring
-# against the slow Liberty corner is no die's: there frac_acc's ratio path takes some 1.6 ns.)
+# against the slow Liberty corner is no die's pairing: there frac_acc's path from f_d to the
+# ratio takes 1.6 ns, and ff's 1183 ps left it -472.4 ps; the routed logic of `signoff sim
+# signoff/deltatile.toml flow --corner tt --out build/fl0`, 2026-12-22 from 11:03 UTC, timed
+# again with this clock, the flow's figures.)
 # The clock is high for one VCO period. phi0 runs at one rate at a time: the two clocks of the
 # port are physically exclusive; against clk_ref this one has no phase (asynchronous), so the
 # crossings are timed by clk_div alone. Its rate is not the lock's, so the logic's power (at
@@ -149,7 +152,12 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 # three sigma: the first-order dither at 3.0 GHz, L0 + 2 Tv; the second order's L0 + 3 Tv at
 # 5.25 GHz is 1384.4 ps), and the core's drvi inverter and the unit's switch take 100 ps more
 # (spice/pfddac.sp: k changes while no unit conducts), so they are required 1579.7, taken up to
-# 1580 ps, before the rising edge.
+# 1580 ps, before the rising edge. At the slow Liberty corner they settled by 2306.4 ps after the
+# reference edge on the routed logic (k[12]: the falling edge at 2000, the clock tree and the
+# flop's clock inverter 178.5 ps, the flop 101.5, its inverter to the pin 26.1; the flow's
+# figures of `signoff sim signoff/deltatile.toml flow --corner tt --out build/fl3`, 2026-12-22
+# 11:32 to 11:47 UTC), 93.6 ps inside this budget, so the logic as routed holds L0 up to 813.0 +
+# 93.6 = 906.6 ps at three sigma under the first order's 2 Tv at 3.0 GHz.
 # They may not change until the comparison's units have stopped: the reset comes Tup after the
 # later of the reference and phi1 (Tup at most 661.8 ps: ss's mean 635.5 ps and 8.77 ps one
 # sigma over its 30 dies in W18's die table, the higher of its nominal and mean plus three

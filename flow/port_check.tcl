@@ -15,11 +15,13 @@
 # files (the flow's SLOW_LIB_FILES), the netlist and the SDC, clocks ideal (before the tree the
 # SDC's budgets count from the ports), and prints every output port's worst setup path. Every
 # output must be timed (an output with no path to it has no budget) and every one's setup slack
-# must be 0 or more. On the clean logic the least is 320.71 ps (band, against clk_ref) and the
-# ratio outputs' 383.02 ps (against clk_div); with tests/faults/sdc_ratio_ref_clock.patch the
-# ratio's -3672.98 ps against clk_ref (`tclsh flow/port_check.tcl` on copies of flow/ and rtl/,
-# build/h5/pc2_clean and pc2_patched, 2026-12-21 00:03 UTC: 41.6 and 36.7 s of wall time). The
-# routed design's slacks are the flow bench's.
+# must be 0 or more; an output timed against several clocks is judged by the worst of them
+# (flow/port_sta.tcl). On the clean logic the least is 282.02 ps (band, fast, hold, icode and k
+# alike, against clk_ref) and the ratio outputs' 427.02 ps (against clk_div); with
+# tests/faults/sdc_ratio_ref_clock.patch the ratio's -3513.28 ps against clk_ref (`tclsh
+# flow/port_check.tcl` in the working tree and on a patched copy of flow/ and rtl/,
+# build/pc_clean and build/pc_patched_out, 2026-12-22 11:33 to 11:35 UTC: 46.1 and 51.2 s of
+# wall time). The routed design's slacks are the flow bench's.
 # Only the outputs: the inputs' paths on the netlist before the flow's repair are not the
 # design's (rst_n, unbuffered, reaches every register's reset pin some 2.3 ns late).
 # Prints one '#' line per output bus (its worst bit), then
