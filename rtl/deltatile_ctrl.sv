@@ -15,28 +15,67 @@
 //                a cold start before lock, then in the background
 //   lock_det     lock and loss of lock from the cycle count and bb's changes (under the trim's
 //                dither, the changes of the trim's tracker), with hysteresis
-//   seq          reset, band search (hold), release, settle, trim, lock; parks on failure
+//   seq          reset, band search (hold), release, settle, lock, the trim's cold start with
+//                lock watched, locked; on failure parked, and retried (RETRY.MAX times)
+//   rst_sync     the clk_div domain's reset synchroniser
+//   chan_cross   the channel (N and F, one word) into the clk_div domain, a full handshake
 //   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
 //                for FAST_CYCLES reference cycles from the loop's release
 //   regs         the register port and map (regs.sv has the map)
 //
-// Clocks: clk_div (phi0) clocks frac_acc and div_count's counter; everything else runs on
-// clk_ref, the registers' port on its rising edge and the rest on its falling edge, half a
-// reference period after the comparison, when no unit conducts.
+// Clocks: clk_div (phi0) clocks frac_acc, div_count's counter, the channel's and the dither's
+// registers, the clk_div side of chan_cross and the reset synchroniser; everything else runs on
+// clk_ref, the registers' port (and chan_cross's clk_ref side) on its rising edge and the rest on
+// its falling edge, half a reference period after the comparison, when no unit conducts.
 //
-// Crossings, each through a register at its receiving edge, so that no datapath runs in part
-// of a period (the flow's timing at the slow Liberty corner, flow/run.tcl, flow/deltatile_ctrl.sdc):
-//   to clk_div: n, the fraction F and the trim's dither dth are taken on phi0's rising edge
-//     (n_d, f_d, dth_d) before frac_acc adds them: a change reaches the divider one divider
-//     cycle later; in lock each reference cycle has one phi0 edge, so each dither word is added
-//     once (while the loop slips, a word taken twice or missed moves the phase that frac_acc
-//     keeps beside the residue with it, so the pairing holds);
+// Crossings. In lock each reference cycle has one phi0 edge, some 0.1 to 1.5 ns before the
+// reference's rising edge (flow/deltatile_ctrl.sdc), so the paths between the two clocks keep a
+// fixed phase; in power-up, band search, pull-in, a hop or a loss of lock they keep none, and
+// each crossing is made safe at any phase:
+//   div_count: the divider's edge count, a Gray code through two flops (rtl/div_count.sv).
+//   the channel, to clk_div: chan_cross (rtl/chan_cross.sv), a full handshake: the committed
+//     channel (N and F, one word) held in u_chan.x_n, u_chan.x_f (clk_ref) while the request
+//     u_chan.req passes the two clk_div flops u_chan.r1, u_chan.r2; the clk_div side loads the
+//     whole word into u_chan.n_d, u_chan.f_d when r2 differs from u_chan.r3, and r3 returns
+//     through the two clk_ref flops u_chan.a1, u_chan.a2 before the word may change again. The
+//     paths x_n/x_f -> n_d/f_d are asynchronous (stable by construction when taken), and so are
+//     req -> r1 and r3 -> a1 (the synchronisers' first flops). A change reaches the divider on
+//     the third phi0 edge after the commit's, and the divider one cycle after that.
+//   the reset, to clk_div: rst_sync (rtl/rst_sync.sv), rst_n asserted at once and released
+//     through the two clk_div flops u_rsync.s1, u_rsync.s2 (rst_div_n, every clk_div register's
+//     reset): rst_n -> s1 is asynchronous, rst_div_n's release timed in the clk_div domain.
+//   the trim's dither, to clk_div: dth is taken on phi0's rising edge (dth_d) before frac_acc
+//     adds it: in lock each dither word is added once; outside lock (the dither runs only in the
+//     trim's TRIM and LOCKED, both after a lock) a word taken twice or missed, or taken torn,
+//     moves the phase that frac_acc keeps beside the residue with it, so the pairing holds
+//     (rtl/dac_trim.sv, rtl/frac_acc.sv).
 //   to the falling edge of clk_ref: the residue (res_q), the dither's phase inside it (phi_q)
-//     and its shape correction (corr_q) are taken there from the accumulator itself, and
-//     frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so residue_mod and
-//     dac_trim see the same residue for the same comparison as with K_LAG in frac_acc (in lock
-//     phi0 comes half a reference period before the falling edge); the gain word (gain_q) is
-//     taken there from the trim or the GAIN register.
+//     and its shape correction (corr_q) are taken there from the accumulator itself (res_x
+//     below), and frac_acc delays the residue and the phase by K_LAG - 1 divider cycles, so
+//     residue_mod and dac_trim see the same residue for the same comparison as with K_LAG in
+//     frac_acc (in lock phi0 comes 2.1 to 3.5 ns before the falling edge, far from it); the gain
+//     word (gain_q) is taken there from the trim or the GAIN register (one domain).
+//     Outside lock these three words are sampled at any phase, and one may be torn (some bits
+//     of one update, some of the next) or late. Why that is harmless: they are read every
+//     comparison and kept by nothing but two readers. (1) residue_mod splits res_q and corr_q
+//     into the units k of the next comparison: a torn word moves that comparison's charge by at
+//     most the DAC's whole range (16 units, about one VCO period of charge), once, at a time when
+//     the loop's phase is off by far more (a word can be torn only where a phi0 edge meets the
+//     falling edge, a phase error of some 2 ns: band search, with vctrl held, pull-in, a slip);
+//     its remainder e (error feedback, within one unit whatever enters it) carries at most one
+//     unit of the difference on, so the split that follows is another valid sequence with the
+//     same mean and a running sum within one unit of the untorn one: no state of it is wrong, and
+//     nothing is left to heal. (2) dac_trim takes res_q, phi_q and the remainder e12 into its
+//     word W only while it runs: in TRIM, entered from a lock that lock_det found, with lock
+//     watched, and in LOCKED; a loss of lock in TRIM restarts the cold start, its word discarded
+//     (a new cold start begins from GAIN), and the CONFIRM cycles after the cold start's end
+//     refuse a word whose last comparisons came while lock was being lost (rtl/seq.sv, TRIM); in
+//     LOCKED a loss stops the trim within lock_det's UNLOCK_WIN windows, its few gated updates of
+//     MU_T are the tracking's own noise, and the tracking takes the word back. So no word taken
+//     outside lock outlives the comparison it disturbed, but in the tracking's bounded step.
+//   the outputs to the core (ratio from clk_div; k, band, icode, hold, fast from clk_ref) cross
+//     nothing in the logic: the divider takes the ratio in the VCO's domain (its budget counts
+//     from phi0), the pfd/DAC the rest on the reference's (flow/deltatile_ctrl.sdc).
 //
 // Outputs to the core (ratio, k, band, icode, hold, fast) and the status bits come straight from
 // flops: ratio from frac_acc, k from dyn_match, the others from the output registers below.
@@ -49,7 +88,22 @@
 // residue's delay in clk_div cycles (1 for the divider, which takes its ratio one cycle after it
 // is presented; at least 1, since the falling-edge register res_q is one of them). The defaults
 // are the product's.
-// Reset (asynchronous, active low): every register at its reset value; no output is unknown.
+// Reset (asynchronous, active low): every register at its reset value at once; no output is
+// unknown. rst_n is released in the clk_ref domain (the tile's synchroniser), and in the clk_div
+// domain through rst_sync, on the second phi0 edge after it. frac_acc is held there for two phi0
+// edges, and takes as its reset state the state that two updates of F_RST with no carry would
+// leave (PRE = 2: acc = 2 F_RST), while res_x reads the first update's residue (F_RST, K_LAG =
+// 1) from the first edge (edge1) and 0 before it; the ratio stays RST_RATIO = N_RST, which two
+// updates with no carry present too. So for F_RST < 2^15 (every deck: 16+1/8, 24.0) the
+// residue and the ratio after each phi0 edge from reset are those of an accumulator released
+// with rst_n, as before the synchroniser: the loop deck's start (released from reset before the
+// first phi0 edge, the band override from reset) is unchanged (tests/rtl/tb_ctrl.sv and
+// ctrl_smoke check the ratio and k from the first edge; the loop bench at tt on this logic,
+// `signoff sim signoff/deltatile.toml loop --corner tt --out build/loop_tt`, 2026-12-22 11:21 to
+// 11:55 UTC, schematic, printed every figure of the results table's run W18 again: lock_ppm
+// 17.9819, ref_spur -44.0015 dBc, phase0 54.62 ps, its loop_cycles.csv the same). For F_RST >= 2^15 the second update's
+// carry is not taken: the first divider cycles run one VCO period long against the residue, a
+// start phase of one period that the loop's pull-in takes up (the product's F_RST is 0).
 
 module deltatile_ctrl #(
     parameter int N_RST    = 16,
@@ -93,9 +147,17 @@ module deltatile_ctrl #(
     logic [31:0] icode_flat;
     logic [127:0] lut_flat;
     logic [15:0] status;
+    logic        chan_refused;
+    logic [3:0]  retry_max, retry_cnt;
+    logic [1:0]  cold_cnt;
+    logic        parked;
+
+    // the clk_div domain's reset, and the channel's crossing
+    logic        rst_div_n, edge1, chan_busy;
 
     // datapath
     logic [15:0] residue;               // from frac_acc, clk_div domain
+    logic [15:0] res_x;                 // the residue, its first update during the release
     logic [15:0] res_q;                 // the residue on clk_ref's falling edge
     logic signed [17:0] phi, phi_q;     // the dither's phase inside the residue, and on that edge
     logic signed [18:0] dth, dth_d;     // the trim's dither, and on phi0's rising edge
@@ -103,7 +165,7 @@ module deltatile_ctrl #(
     logic [11:0] e12;                   // residue_mod's remainder, to the trim
     logic signed [7:0] corr, corr_q;
     logic [9:0]  gain, gain_q;
-    logic [4:0]  n_d;                   // n and the fraction on phi0's rising edge
+    logic [4:0]  n_d;                   // the channel in the clk_div domain (chan_cross)
     logic [15:0] f_d;
     logic [4:0]  q, q_next;
     logic [15:0] k_therm;
@@ -115,7 +177,7 @@ module deltatile_ctrl #(
     logic [9:0]  trim_gain;
     logic        trim_done, trim_sat, dp_fail, trim_quiet, trim_dith;
     logic signed [19:0] trim_t;         // the trim's tracker, to lock_det
-    logic        ld_locked, ld_slip;
+    logic        ld_locked, ld_slip, ld_cnt_only, trim_clr;
     logic [2:0]  st;
     logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
 
@@ -126,6 +188,8 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .status(status), .trim_gain(gain_q),
+        .retry_cnt(retry_cnt), .cold_cnt(cold_cnt), .parked(parked),
+        .chan_refused(chan_refused), .retry_max(retry_max),
         .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
         .icode_ovr_en(icode_ovr_en), .fast_en(fast_en), .fast_cycles(fast_cycles),
         .fast_icode(fast_icode), .n(n), .f(f), .band_ovr(band_ovr), .icode_ovr(icode_ovr),
@@ -136,23 +200,26 @@ module deltatile_ctrl #(
         $error("deltatile_ctrl: K_LAG must be at least 1");
     end
 
-    always_ff @(posedge clk_div or negedge rst_n) begin
-        if (!rst_n) begin
-            n_d   <= N_RST[4:0];
-            f_d   <= F_RST[15:0];
-            dth_d <= '0;
-        end else begin
-            n_d   <= n;
-            f_d   <= f;
-            dth_d <= dth;
-        end
+    rst_sync u_rsync (.clk_div(clk_div), .rst_n(rst_n), .rst_div_n(rst_div_n), .edge1(edge1));
+
+    chan_cross #(.N_RST(N_RST[4:0]), .F_RST(F_RST[15:0])) u_chan (
+        .clk_ref(clk_ref), .rst_n(rst_n), .commit(hop), .n_c(n), .f_c(f), .busy(chan_busy),
+        .clk_div(clk_div), .rst_div_n(rst_div_n), .n_d(n_d), .f_d(f_d));
+
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) dth_d <= '0;
+        else            dth_d <= dth;
     end
 
-    frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(n_d), .f(f_d), .dth(dth_d),
+    frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0]), .PRE(2), .F_PRE(F_RST[15:0])) u_acc (
+        .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .dth(dth_d),
         .ratio(ratio), .carry(carry_n), .residue(residue), .phi(phi));
 
-    shape_lut u_lut (.en(lut_en), .residue(residue), .table_flat(lut_flat), .corr(corr));
+    // the accumulator's first update, made while the synchroniser releases (edge1: the first
+    // clk_div edge after rst_n rose): F_RST when the residue is the accumulator itself (K_LAG = 1)
+    assign res_x = rst_div_n ? residue : (edge1 && K_LAG == 1) ? F_RST[15:0] : 16'd0;
+
+    shape_lut u_lut (.en(lut_en), .residue(res_x), .table_flat(lut_flat), .corr(corr));
 
     assign gain = trim_en ? trim_gain : gain_reg;
 
@@ -163,7 +230,7 @@ module deltatile_ctrl #(
             corr_q <= 8'sd0;
             gain_q <= 10'd512;
         end else begin
-            res_q  <= residue;
+            res_q  <= res_x;
             phi_q  <= phi;
             corr_q <= corr;
             gain_q <= gain;
@@ -176,29 +243,32 @@ module deltatile_ctrl #(
 
     dyn_match u_dem (.clk_ref(clk_ref), .rst_n(rst_n), .en(dem_en), .q_next(q_next), .k(k));
 
-    div_count u_cnt (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .cnt(div_cnt));
+    div_count u_cnt (.clk_div(clk_div), .clk_ref(clk_ref), .rst_n(rst_n), .rst_div_n(rst_div_n),
+                     .cnt(div_cnt));
 
     band_search #(.RST_BAND(OVR_B)) u_bs (
         .clk_ref(clk_ref), .rst_n(rst_n), .run(bs_run), .div_cnt(div_cnt),
         .band(bs_band), .done(bs_done), .fail(bs_fail));
 
     dac_trim u_trim (
-        .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en), .run(trim_run), .bb(bb), .residue(res_q),
+        .clk_ref(clk_ref), .rst_n(rst_n), .en(trim_en && !trim_clr), .run(trim_run), .bb(bb), .residue(res_q),
         .phi(phi_q), .e12(e12), .gain_init(gain_reg), .n(n), .gain(trim_gain), .dth(dth),
         .done(trim_done), .sat(trim_sat), .dp_fail(dp_fail), .quiet(trim_quiet),
         .dith(trim_dith), .tpos(trim_t));
 
     lock_det u_ld (
         .clk_ref(clk_ref), .rst_n(rst_n), .en(ld_en), .bb(bb), .div_cnt(div_cnt),
-        .dith(trim_dith), .tpos(trim_t), .locked(ld_locked), .slip(ld_slip));
+        .dith(trim_dith), .tpos(trim_t), .cnt_only(ld_cnt_only), .locked(ld_locked), .slip(ld_slip));
 
     seq #(.RST_RELEASED(OVR_EN)) u_seq (
         .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
         .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
         .trim_ok(trim_done && !trim_sat && !dp_fail), .dither_quiet(trim_quiet),
-        .trim_fail(trim_sat), .ld_locked(ld_locked), .st(st), .bs_run(bs_run),
-        .trim_run(trim_run), .ld_en(ld_en), .hold(s_hold), .locked(s_locked),
-        .cal_failed(s_failed), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
+        .trim_fail(trim_sat), .ld_locked(ld_locked), .chan_busy(chan_busy),
+        .retry_max(retry_max), .st(st), .bs_run(bs_run), .trim_run(trim_run),
+        .trim_clr(trim_clr), .ld_en(ld_en), .ld_cnt_only(ld_cnt_only), .hold(s_hold),
+        .locked(s_locked), .cal_failed(s_failed), .parked(parked), .retry_cnt(retry_cnt),
+        .cold_cnt(cold_cnt), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
 
     // the sequencer's SETTLE state (seq.sv's S_SETTLE) releases the loop
     fast_lock u_fast (
