@@ -43,11 +43,10 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # This clock times what holds only in lock: the crossings made once a comparison, each taken
 # by a register at its receiving edge with the lock's phase between the two clocks (the
 # residue, its dither phase and its shape correction from frac_acc to res_q, phi_q and corr_q
-# on clk_ref's falling edge; the trim's dither dth to dth_d on phi0's rising edge; the
-# channel's words n and f to n_d and f_d, which change once a channel and are at worst taken a
-# cycle late). Outside lock (band search, a channel hop) the two clocks keep no phase, and the
-# paths that must hold then go through synchronisers (below, "Crossings through
-# synchronisers").
+# on clk_ref's falling edge; the trim's dither dth to dth_d on phi0's rising edge). Outside
+# lock (band search, a channel hop) the two clocks keep no phase, and the paths that must hold
+# then go through synchronisers (the divider count, the channel word, the reset: below,
+# "Crossings through synchronisers").
 set phi0_lead 769.7
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
@@ -138,8 +137,9 @@ set_input_delay -clock clk_ref -min 10 [get_ports bb]
 # like the logic's own, so these budgets count from the mean arrival of clk_ref at the logic's
 # registers once the tree is built (signoff's at_mean_arrival; before the tree, from the port).
 # rst_n is asserted at any time (asynchronous) and released by the tile's reset synchroniser in
-# the clk_ref domain; its release is timed as recovery and removal at every register (the
-# clk_div registers take it with the lock's phase, as above).
+# the clk_ref domain; its release is timed as recovery and removal at every clk_ref register,
+# and it reaches the clk_div registers through the logic's own reset synchroniser
+# (rtl/rst_sync.sv; the last section).
 source /opt/signoff/sdc.tcl
 set bus_clock [at_mean_arrival clk_ref]
 set bus_inputs [list [get_ports rst_n] [get_ports reg_we] [get_ports {reg_addr[*]}] [get_ports {reg_wdata[*]}]]
@@ -231,3 +231,32 @@ proc sync_pins {pattern count} {
 set gray_to [sync_pins {u_cnt.s1[*]$_DFF*/D} 10]
 set_max_delay -ignore_clock_latency -to $gray_to $t_div_bs
 set_false_path -hold -to $gray_to
+
+# rst_sync (u_rsync): rst_n is released in the clk_ref domain, at no phase to clk_div; its rise
+# reaches the clk_div domain through the two flops s1 and s2 (the instance's only registers;
+# synthesis names them after their outputs, edge1 and rst_div_n), which it clears and releases
+# itself. Their release is the synchroniser's own crossing (s1 may take the rise a cycle late,
+# s2 takes s1): rst_n's paths to their reset pins are not timed. Their output rst_div_n is the
+# asynchronous reset of every other clk_div register, timed as recovery and removal against
+# clk_div's edges (both clocks of the port): the release leaves s2 on a clk_div edge and must
+# reach every register within the period.
+set rsync_clk [sync_pins {u_rsync.*/CLK} 2]
+set_false_path -from [get_ports rst_n] -to [get_cells -of_objects $rsync_clk]
+
+# chan_cross (u_chan): the channel word crosses from clk_ref to clk_div through a full
+# handshake. The request toggle req passes r1 and r2 on clk_div, and its acknowledge r3 passes
+# a1 and a2 on clk_ref: their first flops take a bit that moves at no phase to their clock. The
+# holding word x_n, x_f changes on the edge that toggles req and then stands still until the
+# clk_div side has loaded it into n_d, f_d on the edge at which r2 differs from r3, two clk_div
+# edges after r1 took the toggle at the soonest: so x_n and x_f must reach n_d and f_d within
+# one clk_div period, and the toggle and its acknowledge reach their first flops within one
+# period too (the latency the handshake counts on). All of these are held to the band-search
+# period with the clocks' latency left out, and have no hold check (the word stands still while
+# it is taken; a synchroniser's first flop may take either value).
+set chan_word_from [concat [sync_pins {u_chan.x_n[*]$*/CLK} 5] [sync_pins {u_chan.x_f[*]$*/CLK} 16]]
+set chan_word_to [concat [sync_pins {u_chan.n_d[*]$*/D} 5] [sync_pins {u_chan.f_d[*]$*/D} 16]]
+set_max_delay -ignore_clock_latency -from $chan_word_from -to $chan_word_to $t_div_bs
+set_false_path -hold -from $chan_word_from -to $chan_word_to
+set chan_sync_to [concat [sync_pins {u_chan.r1$*/D} 1] [sync_pins {u_chan.a1$*/D} 1]]
+set_max_delay -ignore_clock_latency -to $chan_sync_to $t_div_bs
+set_false_path -hold -to $chan_sync_to
