@@ -43,6 +43,14 @@ export GPL_TIMING_DRIVEN = 0
 # Hold repair with a margin of 20 ps at both corners. The tree is built, then the SDC is read
 # again with the clocks propagated before timing repair (post_cts.tcl), so that the port
 # budgets count from the tree's real latency.
+# The setup margin makes the repair size up and split the loads of every path with less than
+# 75 ps (the outputs to the core bind at the slow corner; with a margin of 0 they were left at
+# +14.44 ps in W18). With the ports unbuffered (above) and this margin the slow corner's setup
+# slack was +58.05 ps on the logic of then, +93.64 ps with the status word's own copies of band
+# and fast (rtl/deltatile_ctrl.sv), and +81.55 ps with the channel's handshake and the reset
+# synchroniser besides, hold at the fast corner +14.19, +15.52 and +13.60 ps (`signoff sim
+# signoff/deltatile.toml flow --corner tt --out build/fl2`, fl3 and fl4, 2026-12-22 11:20 to
+# 12:33 UTC, the flow's figures).
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 75
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -152,12 +152,13 @@ set_input_delay {*}$bus_clock -min 0 $bus_inputs
 # three sigma: the first-order dither at 3.0 GHz, L0 + 2 Tv; the second order's L0 + 3 Tv at
 # 5.25 GHz is 1384.4 ps), and the core's drvi inverter and the unit's switch take 100 ps more
 # (spice/pfddac.sp: k changes while no unit conducts), so they are required 1579.7, taken up to
-# 1580 ps, before the rising edge. At the slow Liberty corner they settled by 2306.4 ps after the
-# reference edge on the routed logic (k[12]: the falling edge at 2000, the clock tree and the
-# flop's clock inverter 178.5 ps, the flop 101.5, its inverter to the pin 26.1; the flow's
-# figures of `signoff sim signoff/deltatile.toml flow --corner tt --out build/fl3`, 2026-12-22
-# 11:32 to 11:47 UTC), 93.6 ps inside this budget, so the logic as routed holds L0 up to 813.0 +
-# 93.6 = 906.6 ps at three sigma under the first order's 2 Tv at 3.0 GHz.
+# 1580 ps, before the rising edge. At the slow Liberty corner they settled by 2318.5 ps after the
+# reference edge on the routed logic (band[0]: the falling edge at 2000, the clock tree and the
+# flop's clock inverter 193.5 ps, the flop 99.1, its inverter to the pin 25.5; the flow's
+# figures of `signoff sim signoff/deltatile.toml flow --corner tt --out build/fl4`, 2026-12-22
+# 12:20 to 12:33 UTC, the logic with the channel's handshake and the reset synchroniser), 81.5
+# ps inside this budget, so the logic as routed holds L0 up to 813.0 + 81.5 = 894.5 ps at three
+# sigma under the first order's 2 Tv at 3.0 GHz.
 # They may not change until the comparison's units have stopped: the reset comes Tup after the
 # later of the reference and phi1 (Tup at most 661.8 ps: ss's mean 635.5 ps and 8.77 ps one
 # sigma over its 30 dies in W18's die table, the higher of its nominal and mean plus three
