@@ -348,8 +348,11 @@ to the SDC), and the ratio must then settle within 4 VCO periods of phi0, less t
 50 ps. The two clocks of the port are physically exclusive, and clk_div_bs has no phase to
 clk_ref (a clock group). The crossings that hold only in lock (the residue, its dither phase and
 its shape correction to clk_ref's falling edge, the trim's dither to phi0) are timed with the
-lock's phase; the crossings through synchronisers (div_count's Gray code) are held to one
-band-search period with the clocks' latency left out, and have no hold check. The tree step of
+lock's phase; the crossings through synchronisers (div_count's Gray code, the channel word's
+holding registers and its request and acknowledge into their first flops) are held to one
+band-search period with the clocks' latency left out, and have no hold check; rst_n's paths
+into the reset synchroniser's two flops are not timed, and its output's release is timed as
+recovery and removal at every clk_div register, at both rates. The tree step of
 the flow takes one clock a port, so clk_div_bs is stated from the tree on
 (docs/failures/flow-cts-two-clocks.md), and the logic's power is taken at the lock's clocks
 without it. The register port's budgets count from the mean clock arrival at the registers; a 5
