@@ -30,6 +30,10 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # 23:21:54 UTC, stopped in detailed routing): the router's first pass was no quicker (1506
 # violations, 4:59 of wall time and 10:17 of processor time, against 1577, 4:36 and 8:53 at
 # 40 % and 0.50 in the run named under the router's settings below).
+# The ports are not buffered (the flow's buffer_ports): an output's flop and its inverter drive
+# the pin themselves, sized by the timing repair, in place of a buffer of some 35 ps more on the
+# way to the core (the outputs to the core bind the setup slack at the slow corner).
+export DONT_BUFFER_PORTS = 1
 export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
@@ -39,8 +43,16 @@ export GPL_TIMING_DRIVEN = 0
 # Hold repair with a margin of 20 ps at both corners. The tree is built, then the SDC is read
 # again with the clocks propagated before timing repair (post_cts.tcl), so that the port
 # budgets count from the tree's real latency.
+# The setup margin makes the repair size up and split the loads of every path with less than
+# 75 ps (the outputs to the core bind at the slow corner; with a margin of 0 they were left at
+# +14.44 ps in W18). With the ports unbuffered (above) and this margin the slow corner's setup
+# slack was +58.05 ps on the logic of then, +93.64 ps with the status word's own copies of band
+# and fast (rtl/deltatile_ctrl.sv), and +81.55 ps with the channel's handshake and the reset
+# synchroniser besides, hold at the fast corner +14.19, +15.52 and +13.60 ps (`signoff sim
+# signoff/deltatile.toml flow --corner tt --out build/fl2`, fl3 and fl4, 2026-12-22 11:20 to
+# 12:33 UTC, the flow's figures).
 export HOLD_SLACK_MARGIN = 20
-export SETUP_SLACK_MARGIN = 0
+export SETUP_SLACK_MARGIN = 75
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 export DELTATILE_SDC = $(FLOW_DIR)/deltatile_ctrl.sdc
