@@ -24,8 +24,8 @@ export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 # 7375 cells, 940 of them flops, 961.7 um2, in the run named under the router's settings below;
 # the largest parts are the trim's update, its product among it, and the residue modulator's
 # product); global placement at 0.50 density
-# (0.60 before). Placement is not timing-driven: the worst setup slack is some 450 ps at the slow
-# corner, and the timing-driven passes took more than half of global placement's time.
+# (0.60 before). Placement is not timing-driven (the worst setup slack was some 450 ps at the slow
+# corner when this was chosen), and the timing-driven passes took more than half of global placement's time.
 # Tried, not kept: 30 % and 0.40 (`tclsh flow/run.tcl --out build/h5/flowB`, 2026-12-20 from
 # 23:21:54 UTC, stopped in detailed routing): the router's first pass was no quicker (1506
 # violations, 4:59 of wall time and 10:17 of processor time, against 1577, 4:36 and 8:53 at

@@ -43,7 +43,9 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # This clock times what holds only in lock: the crossings made once a comparison, each taken
 # by a register at its receiving edge with the lock's phase between the two clocks (the
 # residue, its dither phase and its shape correction from frac_acc to res_q, phi_q and corr_q
-# on clk_ref's falling edge; the trim's dither dth to dth_d on phi0's rising edge). Outside
+# on clk_ref's falling edge; the trim's dither phase to phase_d on phi0's rising edge, taken
+# whole: a word taken torn, twice or not at all moves only that edge's difference and heals at
+# the next edge, rtl/frac_acc.sv). Outside
 # lock (band search, a channel hop) the two clocks keep no phase, and the paths that must hold
 # then go through synchronisers (the divider count, the channel word, the reset: below,
 # "Crossings through synchronisers").
@@ -175,7 +177,10 @@ set_output_delay -clock clk_ref -min -888 $core_ref_outputs
 # phi0, L the length of the divider cycle then running, in VCO periods. The DAC-gain trim's
 # dither (rtl/dac_trim.sv, ORD2_N = 21) moves the accumulator's carries, so L runs from N - 4 to
 # N + 5 at N >= 21 and from N - 2 to N + 3 below (rtl/frac_acc.sv): L >= 10 at every N of 12 to
-# 24. The budget (L - 8) Tv is least where Tv is least for its N, at the channel N + F with F
+# 24. (Outside lock a torn phase word, one edge's difference, can make one cycle N - 4 to N + 5
+# at any N: at N = 12 down to 8, the divider's least ratio, whose ratio may then be taken a cycle
+# late; the dither runs only in TRIM and LOCKED, and a word is torn only where phi0 meets
+# clk_ref's falling edge, a slip; the next edge heals it.) The budget (L - 8) Tv is least where Tv is least for its N, at the channel N + F with F
 # just below 1 (Tv > 4000 / (N + 1) ps): at N = 12, L >= 10, 2 Tv > 2 x 307.7 = 615.4 ps; N =
 # 13, 3 Tv > 857.1 ps; N = 20, 10 Tv > 1904.8 ps; at N = 21 (second order), L >= 17, 9 Tv >
 # 1636.4 ps; so 615.4 ps at 12+63/64 (3.25 GHz) is the least. (With the second order from N =
