@@ -218,11 +218,11 @@ channel hop and the registers. Its
 reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
 loops around a real-number model of the analog loop in SystemVerilog with the phase-domain model's
 equations and tt parameters (model/params_tt.json), checks that model's phase step against
-model/pll.py's, runs 24 cases (the fast-lock hop, the channel's crossing and the sequencer's
+model/pll.py's, runs 25 cases (the fast-lock hop, the trim's cold start through slips, the channel's crossing and the sequencer's
 retries among them) and the Icarus reset test. Icarus
-runs the cases but the four full cold starts of the trim (trim_hi, trim_lo, dp_lo, dp_hi, 1048575
-reference cycles each), which Verilator runs from the same two files, built once a run (the
-build and the four took 40 s of processor time where the four took 1528 s in Icarus, the bench's
+runs the cases but the five full cold starts of the trim (trim_hi, trim_lo, dp_lo, dp_hi and
+trim_slip, 1048575 reference cycles each), which Verilator runs from the same two files, built
+once a run (the build and the first four took 40 s of processor time where the four took 1528 s in Icarus, the bench's
 runs of 2026-12-22 00:25 and 2026-12-21 23:51 UTC, the failure note "The logic bench's cold
 starts in Verilator"; two-state, so the checks of unknown outputs are Icarus's, in the other
 cases and the reset test). Two
