@@ -514,7 +514,13 @@ proc die::deck {header netlist seed draws icode vcp bias_ic comps opts} {
         append out "vic$b icode${b}_s 0 [expr {(($icode >> $b) & 1) ? {{vdd}} : 0}]\nric$b icode${b}_s icode$b 1k\n"
     }
     append out "Xbias icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss bias_d\n"
-    append out "Xp ref phi0 phi1 [lrepeat 16 vss] vbn vbp vbd cp bb vdd vss pfddac_d\nvcp cp 0 $vcp\ncbb bb 0 0.5f\n"
+    # cp is held at VCP through 0.01 ohm, not by the ideal source alone: a node held by a source
+    # alone stalled the transient (the nominal die at tt 33 minutes of processor time where it
+    # takes 37 s, for 3 of 7 values of cp within 2e-7 V of the window's middle; the nominal die at
+    # ff on the bias with ok's pull-down, its gmin deck, over 15 minutes where it took 65 s); with
+    # the resistor every one ran in 37 to 65 s and the charges moved by under 1e-4 of themselves
+    # (docs/failures/model-die-cp-stall.md). i(vcp) is still cp's current.
+    append out "Xp ref phi0 phi1 [lrepeat 16 vss] vbn vbp vbd cp bb vdd vss pfddac_d\nvcp cpx 0 $vcp\nrcp_hold cpx cp 0.01\ncbb bb 0 0.5f\n"
     # ref: the charge deck's clock
     set refs {}
     set ncomp [llength $comps]
