@@ -1091,7 +1091,10 @@ module tb_logic #(
             while (took < 60000 && dut.st != 3'd3) begin @(posedge clk_ref); took++; end
             check($sformatf("retry_cold: TRIM entered from a plain lock (lock_det locked %b, STATUS.LOCKED %b, after %0d cycles)",
                             dut.ld_locked, locked, took), dut.st == 3'd3 && dut.ld_locked === 1'b1 && locked === 1'b0);
-            while (dut.u_trim.k < 20'd4000) @(posedge clk_ref);
+            took = 0;
+            while (took < 200000 && dut.u_trim.k < 20'd4000) begin @(posedge clk_ref); took++; end
+            check($sformatf("retry_cold: the cold start at comparison 4000 (%0d, after %0d cycles)", dut.u_trim.k, took),
+                  dut.u_trim.k >= 20'd4000);
             m.kick_v = -0.2;
             m.kick_n = m.n_cmp + 10;
             took = 0;
