@@ -53,29 +53,29 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | band_overlap | >= 10 % | 32.85 % (ss, 125 C) | transistors (ring bench) |
 | duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 17.98 ppm (first phase error 54.6 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | 17.98 ppm (tt, from 54.6 ps); ss 17.97 (51.8 ps), ff 2.70 ppm (57.6 ps) | transistors (loop bench) |
-| ref_spur | <= -35 dBc | -37.98 dBc (ff); tt -44.00, ss -47.20 dBc | transistors (loop bench) |
+| lock_tt | <= 20 ppm | 18.05 ppm (first phase error 54.4 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 18.05 ppm (tt, from 54.4 ps); ss 17.97 (51.8 ps), ff 1.04 ppm (57.5 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -37.97 dBc (ff); tt -44.01, ss -47.20 dBc | transistors (loop bench) |
 | power | <= 30 mW | 0.701 mW (tt, channel 24, the window locked: band 6, 146 ppm) | transistors (power bench, every block on its own supply) |
-| model_step | <= 20 % | 4.63 % (tt); ss 0.77, ff 1.32 % | transistors and model (step bench) |
+| model_step | <= 20 % | 4.34 % (tt); ss 0.76, ff 2.71 % | transistors and model (step bench) |
 | bw_low | >= 3 MHz | 4.230 MHz (ss) | model (model bench) |
 | bw_high | <= 8 MHz | 7.851 MHz (ss) | model |
 | peaking | <= 2 dB | 0.64 dB (ff) | model |
 | settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
 | jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/8 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -45.49 dBc (ff); tt -55.42, ss -48.08 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| frac_spur | <= -35 dBc | -47.68 dBc (ff); tt -55.36, ss -48.01 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
 | qn_suppression (stretch) | >= 20 dB | 35.43 dB (ff); tt 36.30, ss 36.40 dB | model |
 | jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (17 cases; 3 checks of 2 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
-| logic_cases | >= 8 | 17 | logic |
-| logic_cal_refused | >= 1 | 2 | logic |
+| logic_bench | 0 | 0 failed checks (25 cases; 3 checks of 2 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
+| logic_cases | >= 8 | 25 | logic |
+| logic_cal_refused | >= 1 | 3 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
 | flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
-| flow_setup_slow | >= 0 ps | +14.44 ps | flow (SS Liberty, 0.63 V, 100 C) |
-| flow_hold_slow | >= 0 ps | +62.21 ps | flow (SS Liberty) |
-| flow_setup_fast | >= 0 ps | +199.45 ps | flow (FF Liberty, 0.77 V, 0 C) |
-| flow_hold_fast | >= 0 ps | +16.24 ps | flow (FF Liberty) |
+| flow_setup_slow | >= 0 ps | +83.29 ps | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +57.59 ps | flow (SS Liberty) |
+| flow_setup_fast | >= 0 ps | +212.53 ps | flow (FF Liberty, 0.77 V, 0 C) |
+| flow_hold_fast | >= 0 ps | +11.99 ps | flow (FF Liberty) |
 
 Every figure in the table comes from **W18**: `.ci/run` under /usr/bin/time on a clean clone of
 commit c214c24 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
