@@ -2,7 +2,7 @@
 
 The runs whose figures the project's documents give, with their commits, dates, verdicts and
 costs. The figures that stand for each row of the specification are the results table of the
-[front page](../README.md#results), from W18; how the design works, with the development runs'
+[front page](../README.md#results), from W23; how the design works, with the development runs'
 figures beside the parts they describe, is in [How deltatile works](design.md). Paths in the text
 are from the project's root.
 
@@ -10,9 +10,9 @@ are from the project's root.
 
 A run's name gives its kind: CI*n* a run of CI (`.ci/run`: the project's tests, then `signoff run
 signoff/deltatile.toml`, whole), W*n* a whole run of the benches (W7 a whole signoff run, W8 to
-W19 whole `.ci/run`s, W1 and W2 the wire-load sweeps), R*n* a run of the release check, F*n* a
+W23 whole `.ci/run`s, W1 and W2 the wire-load sweeps), R*n* a run of the release check, F*n* a
 development run of the flow, L*n* a run of the logic bench, T*n* a development run of one bench or
-a few. The results table's run is W18. Two runs carry the name T1: the
+a few. The results table's run is W23. Two runs carry the name T1: the
 tuning curves' run of 2026-12-19 and a loop bench run of 2026-12-20. A cell with a dash is not
 given in this record.
 
@@ -38,10 +38,14 @@ given in this record.
 | W15 | `.ci/run` under /usr/bin/time on a clean clone; stopped by hand at 33 minutes (its loops starved) | 035f6b6 | 2026-12-22 02:06:57 to about 02:39:30 | [W16](#w16-the-run-before-w18) |
 | W16 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 27 s, 22,743 s of processor time | b570909 | 2026-12-22 02:40:03 to 03:37:21 (signoff) | [W16](#w16-the-run-before-w18) |
 | W17 | `.ci/run` under /usr/bin/time on a clean clone of W16's documents' commit, SIGNOFF PASS, every test passed, 53 minutes 20 s, 21,732 s of processor time; every figure W16's | a25d27a | 2026-12-22 03:44:24 to 04:37:37 (signoff) | [W16](#w16-the-run-before-w18) |
-| W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
-| W19 | `.ci/run` under /usr/bin/time on a clean clone of W18's documents' commit, SIGNOFF PASS, every test passed, 57 minutes 48 s, 22,936 s of processor time; every row's figure W18's | a622ddf | 2026-12-22 08:42:59 to 09:40:42 (signoff) | [W18](#w18-the-whole-run-of-the-results-table) |
+| W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-run-before-w23) |
+| W19 | `.ci/run` under /usr/bin/time on a clean clone of W18's documents' commit, SIGNOFF PASS, every test passed, 57 minutes 48 s, 22,936 s of processor time; every row's figure W18's | a622ddf | 2026-12-22 08:42:59 to 09:40:42 (signoff) | [W18](#w18-the-run-before-w23) |
+| W20, W21 | `.ci/run` on clean clones of later documents' commits (W20's a commit that did not land, W21's 5291d97), both stopped unfinished by hand; no figure taken | 5291d97 (W21) | 2026-12-22 from 09:56 (W20) and 09:58 (W21) | - |
+| T15 | the model bench at tt, ss and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/p_C`), the main checkout, the cells with ok's pull-down and the die deck's cp held through 0.01 ohm, the machine otherwise idle; model/params_*.json are made from it | 53f6110 | 2026-12-22 13:24 to 13:37 | [W23](#w23-the-whole-run-of-the-results-table) |
+| W22 | `.ci/run` under /usr/bin/time on a clean clone; spec 26 of 26 items passed, then stopped by hand in its faults group (the planted band fault's logic bench waited without a bound) | f95573f | 2026-12-22 13:39:39 to 14:39:08 | [W23](#w23-the-whole-run-of-the-results-table) |
+| W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
-| T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-whole-run-of-the-results-table) |
+| T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
 | T2 | `make tuning` at tt, four points a band | eedb853 | 2026-12-21 07:44 to 07:53 | [the plots' runs](#the-plots-runs) |
 | T3 | `make tuning`'s two ring runs at tt, four points a band, side by side (the tuning plot until T9) | 3f6d016 | 2026-12-21 15:13 to 15:20 | [the plots' runs](#the-plots-runs) |
@@ -57,9 +61,42 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W18: the whole run of the results table
+## W23: the whole run of the results table
 
-Every figure in the front page's table comes from **W18**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W23**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 4d3c4e4 with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
+of that clone, not committed). signoff ran from 2026-12-22 14:39:24 to 15:36:31 UTC: **SIGNOFF PASS**;
+spec 26 of 26 items in 2804 s, faults 4 of 4 in 622 s (each caught). The project's tests, run beside it: 1115 passed, 3 failed (ds-design and the routed logic's picture, made from W23 in the commit after 4d3c4e4, and test_record's run names, which found W22 cited before its row in this record: added with it).
+/usr/bin/time: 57:12.67 of wall time, user 22,122.36 s, system 129.27 s (22,252 s), 648 % of one core, the largest resident set 3.7 GB; .ci/run exited 2 for those tests.
+
+What changed since W18 (c214c24): the logic's crossings (a reset synchroniser on clk_div,
+rtl/rst_sync.sv; the channel, N and F as one word, through a full handshake, rtl/chan_cross.sv;
+CHAN_F's write commits the staged CHAN_N; a channel outside 12..24 refused, STATUS.CHAN_REFUSED),
+the trim's dither phase handed to frac_acc whole (rtl/dac_trim.sv, rtl/frac_acc.sv, the model's
+twin), the sequencer's retries (TRIM after a plain lock, lock watched in it, RETRY.MAX retries of
+a failure, register RETRY), the status word's own copies of band and fast; the SDC made again
+from W18's die tables with a second clock on clk_div at band search's fastest rate and the
+synchronisers declared (flow/deltatile_ctrl.sdc), the flow's DONT_BUFFER_PORTS and setup margin
+(flow/config.mk); the bias's ok pulled down (N34) and the model bench's start-up check of the bias
+(benches/model/bias_start.tcl); the die deck's cp held through 0.01 ohm; model/params_*.json made
+again from T15; the logic bench's cases trim_slip, async_chan, retry_lock, retry_cold,
+retry_fail, park, refuse and chan_pair, and the Icarus reset test with an asynchronous clk_div.
+
+Figures (schematic; the model's where the row is the model's; W22's spec group, on f95573f, gave
+the same): lock_ppm 18.0531, 17.9746 and 1.03518 at tt, ss and ff from first phase errors of 54.39, 51.80 and 57.49 ps; ref_spur -44.0064, -47.1987, -37.9738 dBc; model_step 4.338, 0.763, 2.711 %; bw 4.4296 to 7.1211 MHz at tt, 4.2296 to 7.8514 at ss, 4.31 to 6.0033 at ff; peaking 0.4615, 0.4455, 0.6408 dB; settle 872, 868, 880 ns; jitter 2.61 ps at tt; frac_spur -55.362, -48.011, -47.68 dBc; qn_suppression 36.302, 36.403, 35.431 dB; the mismatch deck at the channel's icode: one unit 8.5, 6.8, 9.4 %, the up source against sixteen units 5.6, 4.6, 6.0 %, the seeds' mean unit current 37.6, 23.7, 48.7 %; the icode law's least step +0.33, +0.30, +0.34 LSB, none of 450 steps falling; the bias's start-up check 100.000 % of the operating current at the end of every case at every corner; the step bench's die tables 30 of 30 dies measured at every corner, frac_spur_die_dbc -38.780, -38.194, -41.817 dBc, the words -0.47 to +1.15 %, -0.87 to +1.15 %, -0.67 to +0.75 %, L0 506.6 to 692.3, 612.8 to 764.8, 454.7 to 701.5 ps; the logic bench 0 failures, 3 listed misses (dp_lo, dp_hi), 25 cases, 3 refused calibrations, 0 unknowns after reset, trim_slip 0 of 1048576 paired wrongly and +0.30 %; range_low 2.4825 GHz (ff, -40 C), range_high 7.1981 GHz (ss, 125 C), band_overlap 32.85 %; duty 46.64 and 52.731 %; power 0.7014 mW; the flow's slacks +83.29 and +57.59 ps (slow), +212.53 and +11.99 ps (fast).
+
+W22, the same `.ci/run` on a clean clone of f95573f (the same design but the logic bench's case
+retry_cold), signoff from 2026-12-22 13:39:39 UTC: spec 26 of 26 items passed in 2579 s, then its
+faults group ran on: the planted band fault's logic bench sat in one Icarus run of retry_cold, a
+wait for the trim's cold start with no bound (docs/failures/logic-retry-cold-unbounded-wait.md),
+and the run was stopped by hand at 14:39:08 UTC; its tests 1116 passed, 2 failed (ds-design and the
+routed logic's picture). Its spec figures are W23's.
+
+## W18: the run before W23
+
+W18 was the results table's run until W23: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit c214c24 with shared/ beside it (without
 write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
@@ -532,8 +569,9 @@ The machine ran several at once, so their wall times are not CI's.
 
 ## What a run costs
 
-W18, the results table's run: its every bench run against its limit is the front page's
-[What CI costs](../README.md#what-ci-costs) (55 minutes 23 s, 21,715 s of processor time).
+W23, the results table's run: its every bench run against its limit is the front page's
+[What CI costs](../README.md#what-ci-costs) (57 minutes 13 s, 22,252 s of processor time). W18 (the results table's run
+until W23): 55 minutes 23 s, 21,715 s.
 
 W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run until W18): 57
 minutes 27 s of wall time, 22,743 s of processor time (user 22,609.6 s, system 133.8 s), the
