@@ -80,8 +80,10 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 Every figure in the table comes from **W23**: `.ci/run` under /usr/bin/time on a clean clone of
 commit 4d3c4e4 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
 to itself, 2026-12-22, signoff 14:39:24 to 15:36:31 UTC: **SIGNOFF PASS**, spec 26 of 26 items in 2804 s, faults
-4 of 4 in 622 s; its tests 1115 passed, 3 failed (ds-design, the routed logic's picture, and the record's test, which found W22 named before its row in the record of runs) (ds-design and the routed logic's picture ask for the datasheet
-and the picture to be made again from a whole run of the design: this commit's are, from W23).
+4 of 4 in 622 s; its tests 1115 passed, 3 failed: ds-design and the routed logic's picture, which ask for the
+datasheet and the picture to be made again from a whole run of the design (this commit's are, from
+W23), and the record's test, which found W22 named before its row in the record of runs (added
+with W23's).
 Against W18 the logic survives its own sequences:
 
 - **the trim's phase crossed whole**: the DAC-gain trim hands frac_acc its bounded dither phase,
