@@ -281,6 +281,12 @@ def record_copy(tmp_path):
     return tmp_path
 
 
+def _stated(root):
+    """The run that the copy's README names for each plot (the planted cases' expectations follow
+    the README, whichever run it names)."""
+    return readme_plot_runs((root / "README.md").read_text())
+
+
 def _lock_table(tmp_path):
     table = tmp_path / "cycles.csv"
     table.write_text("t_ns,vctrl,phase_ps,k,ratio\n" + "".join(
@@ -295,24 +301,25 @@ def test_a_plot_drawn_from_another_run_fails(record_copy, tmp_path):
     assert done.returncode == 0, done.stderr
     assert plot_run_mismatches(record_copy) == [
         "lock_tt.png: drawn from W16 ('Lock transient, tt, channel 16+1/8, transistors (W16, .ci/run on a "
-        "clean clone of b570909, 2026-12-22)'), README says W18"]
+        f"clean clone of b570909, 2026-12-22)'), README says {_stated(record_copy)['lock_tt.png']}"]
 
 
 def test_a_plot_of_the_right_run_name_and_another_commit_fails(record_copy, tmp_path):
     out = record_copy / "docs" / "plots" / "step_tt.png"
-    done = run(LOCK, _lock_table(tmp_path), out, "--title", "(W18, .ci/run on a clean clone of b570909, 2026-12-22)")
+    name = _stated(record_copy)["step_tt.png"]
+    done = run(LOCK, _lock_table(tmp_path), out, "--title", f"({name}, .ci/run on a clean clone of b570909, 2026-12-22)")
     assert done.returncode == 0, done.stderr
     bad = plot_run_mismatches(record_copy)
-    assert len(bad) == 1 and bad[0].startswith("step_tt.png: its title's commit ['b570909'] is not W18's"), bad
+    assert len(bad) == 1 and bad[0].startswith(f"step_tt.png: its title's commit ['b570909'] is not {name}'s"), bad
 
 
 def test_a_plot_with_no_run_or_none_stated_fails(record_copy, tmp_path):
     plots = record_copy / "docs" / "plots"
     assert run(LOCK, _lock_table(tmp_path), plots / "tuning_tt.png", "--title", "Ring tuning").returncode == 0
-    assert run(LOCK, _lock_table(tmp_path), plots / "extra.png", "--title", "(W18)").returncode == 0
+    assert run(LOCK, _lock_table(tmp_path), plots / "extra.png", "--title", f"({_stated(record_copy)['lock_tt.png']})").returncode == 0
     (plots / "logic_layout.png").unlink()
     assert plot_run_mismatches(record_copy) == [
-        "logic_layout.png: README names it from W19, but there is no such plot",
+        f"logic_layout.png: README names it from {_stated(record_copy)['logic_layout.png']}, but there is no such plot",
         "extra.png: README's Plots section names no run for it",
         "tuning_tt.png: its Title chunk names no run ('Ring tuning')"]
 
