@@ -216,8 +216,8 @@ must end within; over the 30 minutes that the specification aims at. W18 took 55
 faults' longer logic bench make most of the difference); W14 91 minutes 10 s and 34,107 s. What took it down from W14,
 with no row, corner, seed count or fault dropped: the DAC-gain trim's cold starts of the model (30
 seeds or dies a bench run) in NumPy, stepped in lockstep over the dies, bit for bit the scalar
-twin's words (model/pll.py Lockstep, model/dac_trim.py DacTrims); the logic bench's four full cold
-starts in Verilator, the other cases and the reset test in Icarus; the model and step benches'
+twin's words (model/pll.py Lockstep, model/dac_trim.py DacTrims); the logic bench's full cold
+starts in Verilator (five since W23), the other cases and the reset test in Icarus; the model and step benches'
 independent decks side by side (the noise estimate's measurements beside the fit, the bands'
 curves at once, the step's two transients at once with the die table's figures beside them),
 those side runs at a lower priority and the model and step benches at niceness 5, so that the loop
