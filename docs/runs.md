@@ -71,6 +71,43 @@ of that clone, not committed). signoff ran from 2026-12-22 14:39:24 to 15:36:31 
 spec 26 of 26 items in 2804 s, faults 4 of 4 in 622 s (each caught). The project's tests, run beside it: 1115 passed, 3 failed (ds-design and the routed logic's picture, made from W23 in the commit after 4d3c4e4, and test_record's run names, which found W22 cited before its row in this record: added with it).
 /usr/bin/time: 57:12.67 of wall time, user 22,122.36 s, system 129.27 s (22,252 s), 648 % of one core, the largest resident set 3.7 GB; .ci/run exited 2 for those tests.
 
+The front page's summary, in full: against W18 the logic survives its own sequences:
+
+- **the trim's phase crossed whole**: the DAC-gain trim hands frac_acc its bounded dither phase,
+  and frac_acc adds the difference from the phase it last took, so a missed, doubled or torn phi0
+  edge heals at the next edge. The logic bench's case trim_slip (a cold start at 22+1/64 begun
+  before pull-in, the sequencer's lock watch held by the bench, four kicks of vctrl): 113 slips and
+  111 double edges of phi0, **0 of 1048576 comparisons paired wrongly, the word +0.30 % from
+  exact** (W23's logic bench; the logic of W18 on the same case paired 1045637 wrongly and ended
+  +11.20 % off, a development run of 2026-12-22 11:19 UTC);
+- **every crossing safe in every state**: a reset synchroniser on clk_div; the channel, N and F
+  together, through a full handshake (a write of CHAN_F commits the staged CHAN_N); a channel
+  outside 12..24 refused (STATUS.CHAN_REFUSED, the running channel kept); the residue, its phase
+  and its correction sampled at any phase with why a torn word is harmless stated in
+  rtl/deltatile_ctrl.sv. The logic bench's case async_chan (clk_div at its own frequency and a
+  drifting phase through power-up, band search and a channel write): 445 divider edges against
+  784 reference edges in band search, 20 within 100 ps of a reference edge, the divider's channel
+  changed once and never to a word of neither channel, locked, 14 checks passed; the Icarus reset
+  test with clk_div asynchronous (3717 ps): 0 edges with an unknown output bit, 0 with a ratio
+  other than 16, 23 checks passed;
+- **a way back from every stop**: TRIM only after a plain lock, lock watched in it (a loss
+  restarts the cold start, twice, then TRIM_FAIL), and every failure retried RETRY.MAX times (3
+  from reset) before the loop is parked; the cases retry_lock, retry_cold, retry_fail, park (which
+  can't succeed and ends parked), refuse and chan_pair pass;
+- **setup slack with margin**: the SDC made again from W18's die tables (phi0 769.7 ps ahead,
+  730 ps of uncertainty, the outputs' -max 1580 and -min -888 ps), clk_div's own paths timed at
+  band search's fastest rate on each Liberty corner's own process corner (a second clock on the
+  port), the synchronisers declared; flow_setup_slow +83.29 ps;
+- **the pump's start-up**: ok pulled down by an off 2-fin transistor (2.75 nA at tt), and the model
+  bench checks the bias alone through a 1 us and a 100 us supply ramp and a dip to 0.3 V: each
+  ends at 100.000 % of the operating current with under 2 pA of start-up current at tt, ss and ff;
+  the pfd's notes give its blanking as measured (an edge is lost for 470 to 550 ps after a reset)
+  and its dynamic flops' hold (28.3 ns at ff and 125 C, 14 times the 2 ns asked);
+- **the record**: every commit and run named in signoff/pending, docs/ and model/ resolves in the
+  repository (tests/test_record.py), the plots' tests fail on a plot of another run, and the die
+  deck holds cp through 0.01 ohm (the nominal die at ff stalled with a source alone:
+  docs/failures/model-die-cp-stall.md).
+
 What changed since W18 (c214c24): the logic's crossings (a reset synchroniser on clk_div,
 rtl/rst_sync.sv; the channel, N and F as one word, through a full handshake, rtl/chan_cross.sv;
 CHAN_F's write commits the staged CHAN_N; a channel outside 12..24 refused, STATUS.CHAN_REFUSED),
@@ -568,6 +605,59 @@ The machine ran several at once, so their wall times are not CI's.
   at tt jitter 2.609 ps, frac_spur -60.274 dBc, 1240.6 s of wall time.
 
 ## What a run costs
+
+What took it down from W14,
+with no row, corner, seed count or fault dropped: the DAC-gain trim's cold starts of the model (30
+seeds or dies a bench run) in NumPy, stepped in lockstep over the dies, bit for bit the scalar
+twin's words (model/pll.py Lockstep, model/dac_trim.py DacTrims); the logic bench's full cold
+starts in Verilator (five since W23), the other cases and the reset test in Icarus; the model and step benches'
+independent decks side by side (the noise estimate's measurements beside the fit, the bands'
+curves at once, the step's two transients at once with the die table's figures beside them),
+those side runs at a lower priority and the model and step benches at niceness 5, so that the loop
+bench's one long transient keeps its core (docs/failures/ci-loops-starved.md: a run with every
+process at one priority, W15, was stopped at 33 minutes on its way to some 66). The thermometer's
+44 more transistors in every deck with the bias did not show in W18's total (a 20 ns piece of the
+loop deck with 112 idle transistors added took 27 % longer: docs/failures/pump-mismatch-spread.md);
+the model bench's icode law adds some 70 to 83 s a corner.
+
+W23's every bench run against its limit (`make costs RUN=...` on W23's run folder):
+
+| Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
+|---|---|---|---|---|---|---|
+| spec | step | ff_frac_16.125 | 2670 | 2888 | 90 | 49 % |
+| spec | step | tt_frac_16.125 | 2615 | 2761 | 90 | 48 % |
+| spec | step | ss_frac_16.125 | 2521 | 2606 | 90 | 47 % |
+| spec | loop | ff_frac_16.125 | 2326 | 2121 | 90 | 43 % |
+| spec | loop | tt_frac_16.125 | 2181 | 1965 | 90 | 40 % |
+| spec | loop | ss_frac_16.125 | 2012 | 1792 | 90 | 37 % |
+| spec | model | tt | 1131 | 1169 | 45 | 42 % |
+| spec | model | ff | 946 | 734 | 45 | 35 % |
+| spec | power | tt_frac_24.0 | 918 | 848 | 45 | 34 % |
+| spec | model | ss | 724 | 708 | 45 | 27 % |
+| spec | flow | tt | 597 | 1597 | 90 | 11 % |
+| spec | duty | ff | 137 | 128 | 30 | 8 % |
+| spec | duty | tt | 134 | 120 | 30 | 7 % |
+| spec | duty | ss | 128 | 114 | 30 | 7 % |
+| spec | ring | ss_temp_125 | 99 | 87 | 20 | 8 % |
+| spec | ring | ss_temp_-40 | 91 | 81 | 20 | 8 % |
+| spec | logic | tt | 86 | 277 | 30 | 5 % |
+| spec | ring | tt_temp_125 | 82 | 73 | 20 | 7 % |
+| spec | ring | tt_temp_-40 | 80 | 70 | 20 | 7 % |
+| spec | ring | ff_temp_-40 | 72 | 64 | 20 | 6 % |
+| spec | ring | ff_temp_125 | 72 | 64 | 20 | 6 % |
+| fault logic_band_compare | logic | tt | 104 | 259 | 30 | 6 % |
+| fault lpf_caps_swapped | model | tt | 620 | 987 | 45 | 23 % |
+| fault outbuf_half_pullup | duty | ff | 145 | 145 | 30 | 8 % |
+| fault outbuf_half_pullup | duty | tt | 127 | 126 | 30 | 7 % |
+| fault outbuf_half_pullup | duty | ss | 123 | 122 | 30 | 7 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 32 | 31 | - | - |
+
+Processor time of the spec runs: 20268 s.
+Processor time of the fault logic_band_compare runs: 259 s.
+Processor time of the fault lpf_caps_swapped runs: 987 s.
+Processor time of the fault outbuf_half_pullup runs: 394 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 31 s.
+Processor time of every bench run and check: 21939 s.
 
 W23, the results table's run: its every bench run against its limit is the front page's
 [What CI costs](../README.md#what-ci-costs) (57 minutes 13 s, 22,252 s of processor time). W18 (the results table's run
