@@ -62,7 +62,7 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | bw_high | <= 8 MHz | 7.851 MHz (ss) | model |
 | peaking | <= 2 dB | 0.64 dB (ff) | model |
 | settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
-| jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/8 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
+| jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/64 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
 | frac_spur | <= -35 dBc | -47.68 dBc (ff); tt -55.36, ss -48.01 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
 | qn_suppression (stretch) | >= 20 dB | 35.43 dB (ff); tt 36.30, ss 36.40 dB | model |
 | jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
@@ -185,7 +185,7 @@ must end within; over the 30 minutes that the specification aims at. W18 took 55
 faults' longer logic bench make most of the difference); W14 91 minutes 10 s and 34,107 s. What took it down from W14: [What a run costs](docs/runs.md#what-a-run-costs).
 On a machine of this speed with 2 cores
 the 22,252 s would need some 185 minutes, over CI's 120 (about 13,000 s fits: pending
-ci_two_cores); CI's own run of W16's design on landing took 2805 s, 0.81 of W16's 3447 s, and its run of CI10's commit 1.25 times CI10's (docs/runs.md). Every bench run of
+ci_two_cores); CI's own run of CI10's commit took 1.25 times CI10's wall time (3986 s against 3180 s, [What a run costs](docs/runs.md#what-a-run-costs)). Every bench run of
 W23 against its limit (`make costs RUN=...`), and the record of every run's cost: [What a run
 costs](docs/runs.md#what-a-run-costs).
 

@@ -205,7 +205,7 @@ kicks in one transient and each block's device noise with .noise at its bias poi
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
 The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all, and 2.61 ps in
 W18 and in W23, the results table's run; the reset delay's
-static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/8 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
+static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/64 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic
 

@@ -461,21 +461,17 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
 side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
 20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
-0.1 mV apart). The lock, step and phase-noise plots are drawn from W18 (the step plot from the
+0.1 mV apart). The lock, step and phase-noise plots are drawn from W23 (the step plot from the
 step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
-scripts/plot_noise.py from W18's model bench at tt, its noise_by_source.csv); the routed logic's
-picture from W19's flow (rtl/ and flow/ unchanged since W14, whose picture it replaces; its hash
-test holds). Each plot names its run in its title and in its PNG's Title chunk, and
+scripts/plot_noise.py from W23's model bench at tt, 2026-12-22 15:01 UTC, its
+noise_by_source.csv), and the routed logic's picture from W23's flow (before W23 from W19's).
+Each plot names its run in its title and in its PNG's Title chunk, and
 tests/test_plots.py checks that run, and the commit the title names, against the run that the
-front page names for the plot and the commit that the table above gives it. The lock and step
-plots were drawn again on 2026-12-22 (`make plots` and `make plot-step` on W18's clone's
-loop_cycles.csv and step_compare.csv at tt) to carry the chunk: the step plot's pixels are the same,
-the lock plot's differ only in its title, now wrapped whole where it ran off the figure. The tuning
+front page names for the plot and the commit that the table above gives it. The tuning
 plot's chunk was added to T13's drawing as it stands (T13's ring_curves.csv tables are not kept),
 its drawn title copied; its Comment chunk says so. model/params_*.json (the
-logic bench's loop model and the per-band table's input) are generated from T14's model bench at
-tt, ss and ff (their `generated` lines name them), and W18's model bench gave the same model rows
-to the printed digit at every corner; tests/test_params.py fails when their filter, bands or code
+logic bench's loop model and the per-band table's input) are generated from T15's model bench at
+tt, ss and ff (their `generated` lines name them); tests/test_params.py fails when their filter, bands or code
 part from the cells and rtl/. The per-band code table (rtl/icode_table.svh) is not made again from
 them: its generator now proposes other codes for bands 2 to 5 (pending icode_table_stale).
 
@@ -511,10 +507,10 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W18's run (`make datasheet
-RUN=<W18's clone>/build/signoff/deltatile RUNNAME=W18`, 2026-12-22, after W18 ended; its first
-lines name the run, its commit c214c24 and its times); its rows are the front page's results
-table, and it prints W18's verdict as signoff gave it (SIGNOFF PASS). Before it, W16's.
+estimates and the unmet rows. The committed one was made from W23's run (`make datasheet
+RUN=<W23's clone>/build/signoff/deltatile RUNNAME=W23`, 2026-12-22, after W23 ended; its first
+lines name the run, its commit 4d3c4e4 and its times); its rows are the front page's results
+table, and it prints W23's verdict as signoff gave it (SIGNOFF PASS). Before it, W18's.
 
 ## The release check (R1 to R3)
 
