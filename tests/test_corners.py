@@ -29,7 +29,7 @@ def test_unknown_corner_fails():
 
 
 def test_bad_make_arguments_stop_before_any_run():
-    for args in (["corner", "xx"], ["corner", "tt", "frac", "25.5"], ["corner", "tt", "frac", "11.9"], ["corner", "tt", "frac", "sixteen"]):
+    for args in (["corner", "nokit"], ["corner", "tt", "frac", "25.5"], ["corner", "tt", "frac", "11.9"], ["corner", "tt", "frac", "sixteen"]):
         done = subprocess.run(["tclsh", "scripts/check_args.tcl", *args], cwd=ROOT, capture_output=True, text=True)
         assert done.returncode == 2 and done.stderr.startswith("error:"), args
     for args in (["corner", "ss", "frac", "16.125"], ["corner", "ff", "frac", "24"], ["corner", "tt", "frac", "12"]):

@@ -3,7 +3,8 @@
 # not solved), the fall-back from one operating point method to the next on the codes left, and
 # ngspice at tt on the resized pump of tests/cases/pump_resized (every one of the 16 codes gives
 # its currents) and on a pump that no method can solve (it fails, naming the codes). Run: tclsh
-# tests/test_pump_codes.tcl (the ngspice cases need ngspice, $PDK_ROOT and build/spice/.spiceinit).
+# tests/test_pump_codes.tcl (the ngspice cases need ngspice, $PDK_ROOT and build/spice/.spiceinit,
+# and fail without them).
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib model_bench.tcl]
@@ -132,10 +133,18 @@ test pump-codes-fallback-none "when the last method leaves codes unsolved the de
     file delete -force $tmp
 } -result {1 1 1}
 
-# ngspice at tt: the resized pump, and a pump that cannot be solved
-set have_ngspice [expr {![catch {exec which ngspice}] && [info exists ::env(PDK_ROOT)] && [file isfile [file join $root build spice .spiceinit]]}]
-tcltest::testConstraint ngspice $have_ngspice
-if {$have_ngspice && ![info exists ::env(SPICE_USERINIT_DIR)]} { set ::env(SPICE_USERINIT_DIR) [file join $root build spice] }
+# ngspice at tt: the resized pump, and a pump that cannot be solved. Each case fails (not skips)
+# when what it needs is missing: ngspice on PATH, $PDK_ROOT, build/spice/.spiceinit (`make
+# spiceinit`).
+proc need_ngspice {} {
+    global root
+    set missing {}
+    if {[catch {exec which ngspice}]} { lappend missing "ngspice on PATH" }
+    if {![info exists ::env(PDK_ROOT)]} { lappend missing "PDK_ROOT" }
+    if {![file isfile [file join $root build spice .spiceinit]]} { lappend missing "build/spice/.spiceinit (make spiceinit)" }
+    if {$missing ne {}} { error "the ngspice case can't run: missing [join $missing {, }]" }
+    if {![info exists ::env(SPICE_USERINIT_DIR)]} { set ::env(SPICE_USERINIT_DIR) [file join $root build spice] }
+}
 
 proc tt_header {dir} {
     set h [file join $dir header.spice]
@@ -143,7 +152,8 @@ proc tt_header {dir} {
     return $h
 }
 
-test pump-codes-resized-tt "the resized pump at tt, cp at mid-window (0.372 V): all 16 codes give currents, the unit current rising with the code from about 0.5 to 6.9 uA, the up source within 4 % of sixteen units" -constraints ngspice -setup {
+test pump-codes-resized-tt "the resized pump at tt, cp at mid-window (0.372 V): all 16 codes give currents, the unit current rising with the code from about 0.5 to 6.9 uA, the up source within 4 % of sixteen units" -setup {
+    need_ngspice
     set tmp [tmpdir test-pump-codes-tt]
 } -body {
     lassign [pump_codes [tt_header $tmp] [file join $root tests cases pump_resized cells.spice] $tmp 0.372] iu ratio cpu used
@@ -154,7 +164,8 @@ test pump-codes-resized-tt "the resized pump at tt, cp at mid-window (0.372 V): 
         [expr {[tcl::mathfunc::min {*}$ratio] > 0.96 && [tcl::mathfunc::max {*}$ratio] < 1.04}] [expr {$cpu > 0}] [llength $used]
 } -cleanup { file delete -force $tmp } -result {16 1 1 1 1 1 16}
 
-test pump-codes-unsolvable-tt "a bias whose vbn two ideal sources hold at different voltages has no operating point by any method: the deck fails, not passes" -constraints ngspice -setup {
+test pump-codes-unsolvable-tt "a bias whose vbn two ideal sources hold at different voltages has no operating point by any method: the deck fails, not passes" -setup {
+    need_ngspice
     set tmp [tmpdir test-pump-codes-bad]
 } -body {
     set cells [deck::slurp [file join $root tests cases pump_resized cells.spice]]
