@@ -15,7 +15,8 @@
 // clk_div domain's registers (the ratio, the channel, the accumulator) at their reset values at
 // once (asynchronous); the clk_div domain's reset (u_rsync's rst_div_n) not released with rst_a,
 // held through the first clk_div_a edge after a release between edges and released by the
-// second; the ratio 16 throughout (the channel 16.0 from reset); no output bit unknown at any
+// second, the domain read after that second edge (the ratio, the channel, the accumulator, every
+// output bit known); the ratio 16 throughout (the channel 16.0 from reset); no output bit unknown at any
 // clk_ref or clk_div_a edge over 400 reference cycles after each release.
 // Checks: after reset (before any clock edge) no output bit is x or z (reset_unknowns, the
 // figure of the logic bench); with BAND given hold = 0 from reset, band = 4, icode = the table's
@@ -214,14 +215,19 @@ module tb_ctrl;
             if (r != 0) #700;
             rst_a = 1'b1;
             a_watch = 1'b1;
+            // rst_n's release is not the clk_div domain's: just after it the domain is still in
+            // reset (the release is synchronous), and after a release between edges it is held
+            // through the first clk_div_a edge; the release has crossed at the second edge
+            // (rst_sync's two flops), and the check reads the domain there, after that edge.
             #1;
-            e_rel = (u_asy.rst_div_n === 1'b0);
+            e_rel = a_div_reset();
             @(posedge clk_div_a); #1;
-            if (r != 0 && !(u_asy.rst_div_n === 1'b0 && u_asy.u_acc.acc === 16'd0)) e_rel = 0;
+            if (r != 0 && !a_div_reset()) e_rel = 0;
             @(posedge clk_div_a); #1;
-            check($sformatf("asynchronous clk_div, reset %0d: rst_div_n not released at the release, released by the second clk_div edge after it (%s)",
+            check($sformatf("asynchronous clk_div, reset %0d: rst_div_n not released at the release, released by the second clk_div edge after it (%s), the domain there out of reset: ratio 16, channel 16.0, the accumulator 0, no output unknown",
                             r, r == 0 ? "released on an edge" : "released between edges: held through the first"),
-                  e_rel == 1 && u_asy.rst_div_n === 1'b1);
+                  e_rel == 1 && u_asy.rst_div_n === 1'b1 && a_ratio === 5'd16 && u_asy.n_d === 5'd16 &&
+                  u_asy.f_d === 16'd0 && u_asy.u_acc.acc === 16'd0 && a_unknowns() == 0);
             repeat (400) @(posedge clk_ref);
         end
         a_watch = 1'b0;
