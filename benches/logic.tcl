@@ -59,7 +59,7 @@
 # reset_unknowns, step_diff_pct, cpu_s (processor time of every child process) and wall_s.
 # Exits 1 when a step cannot run at all (a missing tool or file, a compile error).
 #
-# Cost: four full cold starts of the DAC-gain trim (1048575 reference cycles each since the cold
+# Cost: five full cold starts of the DAC-gain trim (1048575 reference cycles each since the cold
 # start C3; the failure note "The LMS trim in the logic bench", its last section) and about 0.5
 # million reference cycles besides. In Icarus a cold start's reference cycle cost about 270 us of
 # processor time (trim_hi stopped at 30000 and 60000 cycles, scratch runs of 2026-12-22 00:11

@@ -525,6 +525,21 @@ proc relative_to {from target} {
 }
 
 # ------------------------------------------------------------------------------- the datasheet
+# The number of the logic bench's cases that run in Verilator (its full cold starts of the trim),
+# in words: read from benches/logic.tcl's `set vl_cases {...}` under the sources, so that the
+# datasheet's sentence follows the bench; fails when the line is not there or lists none.
+proc vl_count_text {sources} {
+    set path [file join $sources benches logic.tcl]
+    if {![file isfile $path]} { error "no logic bench to read its Verilator cases from: $path" }
+    set f [open $path]; set text [read $f]; close $f
+    if {![regexp -line {^set vl_cases \{([^\}]*)\}} $text -> cases] || [llength $cases] == 0} {
+        error "$path: no line `set vl_cases {...}` listing the Verilator cases"
+    }
+    set n [llength $cases]
+    set words {one two three four five six seven eight nine ten eleven twelve}
+    return [expr {$n <= 12 ? [lindex $words [expr {$n - 1}]] : $n}]
+}
+
 proc md_cell {s} { return [string map {| \\|} $s] }
 proc md_row {cells} { return "| [join [lmap c $cells {md_cell $c}] { | }] |" }
 
@@ -792,8 +807,8 @@ proc build_datasheet {opts} {
         least for a min row, the greatest for a max row), from run $run_name (commit $short, $date). Margin: the distance to the limit in the\
         row's unit, positive when met (max - figure, figure - min), and as a share of the limit's size. Sources:\
         transistors (schematic) are the blocks' schematic netlists in ngspice; model is the phase-domain model fitted in\
-        the same bench run to block simulations at that corner; logic is the SystemVerilog in Icarus (the trim's four full\
-        cold starts in Verilator), its loops closed\
+        the same bench run to block simulations at that corner; logic is the SystemVerilog in Icarus (the trim's\
+        [vl_count_text $sources] full cold starts in Verilator), its loops closed\
         around a real-number model with the typical corner's parameters, at no transistor corner; flow is the stock\
         OpenROAD flow of the logic, routed, its timing at the asap7 platform's Liberty corners ($::liberty_slow;\
         $::liberty_fast). A stretch row gates nothing."

@@ -39,12 +39,12 @@ proc case_args {dir} {
 }
 
 # A copy of the sources that the datasheet reads (README.md, the register file, the logic's top,
-# the blocks page, the noise page, the plots), to be changed by a test; the datasheet is written
+# the blocks page, the noise page, the logic bench's Verilator cases, the plots), to be changed by a test; the datasheet is written
 # into its docs/, as docs/datasheet.md is into the project's.
 proc copy_sources {name} {
     set src [file join $::scratch $name]
     file delete -force $src
-    foreach f {README.md rtl/regs.sv rtl/deltatile_ctrl.sv rtl/icode_table.svh docs/blocks.md docs/noise.md} {
+    foreach f {README.md rtl/regs.sv rtl/deltatile_ctrl.sv rtl/icode_table.svh docs/blocks.md docs/noise.md benches/logic.tcl} {
         file mkdir [file dirname [file join $src $f]]
         file copy $f [file join $src $f]
     }
@@ -377,6 +377,19 @@ test ds-34 {the README's sources that the datasheet reads: the range sentence, t
         [string match "*deltatile_ctrl (SystemVerilog*" [diagram $readme]] \
         [expr {[llength [plots . $readme]] == [llength [glob docs/plots/*.png]]}]
 } -result {1 1 1}
+
+test ds-35 {the logic's sentence counts the bench's Verilator cases (benches/logic.tcl's vl_cases), not a fixed number; a bench without the line fails} -body {
+    set s1 [copy_sources src-vl]
+    set f [file join $s1 benches logic.tcl]
+    set text [slurp $f]
+    set n [llength [lindex [regexp -inline -line {^set vl_cases \{([^\}]*)\}} $text] 1]]
+    set five [vl_count_text $s1]
+    set fh [open $f w]; puts $fh [regsub -line {^set vl_cases \{[^\}]*\}} $text {set vl_cases {trim_hi trim_lo}}]; close $fh
+    set two [vl_count_text $s1]
+    set fh [open $f w]; puts $fh [regsub -line {^set vl_cases } $text {set vl_gone }]; close $fh
+    set code [catch {vl_count_text $s1} m]
+    list $n $five $two $code [string match "*no line `set vl_cases*" $m]
+} -result {5 five two 1 1}
 
 # The committed datasheet is made again when the design changes: the commit of the run that made
 # it (its "- Run: commit" line) and HEAD must hold the same design (what the benches read, the flow
