@@ -85,8 +85,11 @@ datasheet and the picture to be made again from a whole run of the design (this 
 W23), and the record's test, which found W22 named before its row in the record of runs (added
 with W23's).
 Against W18 the logic survives its own sequences (the trim's phase crossed whole: trim_slip 0 of
-1048576 comparisons paired wrongly, +0.30 %; every crossing safe in every state: async_chan and
-the reset test with an asynchronous clk_div pass; a way back from every stop; setup slack +83.29
+1048576 comparisons paired wrongly, +0.30 %; the crossings between clk_ref and clk_div (a reset
+synchroniser, the channel through a handshake) run in one logic bench case, async_chan (clk_div
+at its own frequency and a drifting phase through power-up, band search and one channel write),
+and one Icarus reset test with clk_div asynchronous (three resets): both pass, and no other
+state or phase of the crossings was run; a way back from every stop; setup slack +83.29
 ps; the pump's start-up; the record): each with its figures in
 [W23](docs/runs.md#w23-the-whole-run-of-the-results-table).
 

@@ -80,7 +80,7 @@ The front page's summary, in full: against W18 the logic survives its own sequen
   111 double edges of phi0, **0 of 1048576 comparisons paired wrongly, the word +0.30 % from
   exact** (W23's logic bench; the logic of W18 on the same case paired 1045637 wrongly and ended
   +11.20 % off, a development run of 2026-12-22 11:19 UTC);
-- **every crossing safe in every state**: a reset synchroniser on clk_div; the channel, N and F
+- **the crossings, run in one case and one reset test** (no other state or phase run): a reset synchroniser on clk_div; the channel, N and F
   together, through a full handshake (a write of CHAN_F commits the staged CHAN_N); a channel
   outside 12..24 refused (STATUS.CHAN_REFUSED, the running channel kept); the residue, its phase
   and its correction sampled at any phase with why a torn word is harmless stated in
