@@ -174,6 +174,66 @@ def unlanded(root, files, allowed=ALLOWED):
 # ----------------------------------------------------------------------------- runs and branches
 
 RUN_NAME = re.compile(r"(?<![0-9A-Za-z_])(?:W|T|CI)\d+(?![0-9A-Za-z_])")
+# A name of the record's table's form: capitals then digits (W23, CI10, R3, F3, L1, S1, M2).
+ANY_NAME = r"(?<![0-9A-Za-z_])[A-Z]{1,3}\d+(?![0-9A-Za-z_])"
+# The other prefixes are letters that the files also give circuit parts and states (R1 a resistor,
+# C3 a capacitor and a cold start, N34 a transistor, L0 a lock point, D1 a difference), so a name
+# of another prefix counts as a run's where the text cites it as one: after "run", "runs",
+# "sweep" or "sweeps" ("the development run L2", "runs L2 to L4", "the sweep S1", "run R3",
+# "the development run M1"), with the names listed after it ("runs L2, L3 and L4"), or just
+# before "(commit" ("L1 (commit 4757477, ..."); and a lower-case run folder's name cited as a
+# run's name ("the run lg1", "runs lgm and lgf"): a lower-case word there counts when it holds a
+# digit (lg1, fl0) or is the name of a folder of build/ that the files cite (folders).
+_SP = r"(?:[ \t]+\n?[ \t]*|\n[ \t]*)"  # a space, or one line's end (not a paragraph's)
+CITED_RUN = re.compile(rf"\b(?:runs?|sweeps?){_SP}")
+_TOKEN = re.compile(r"([A-Za-z][A-Za-z0-9_]*)(?![0-9A-Za-z_/.-])")
+_LIST_SEP = re.compile(rf",{_SP}(?:and{_SP})?|{_SP}(?:to|and){_SP}")
+CITED_BEFORE_COMMIT = re.compile(ANY_NAME + r"(?=\s+\(commit\b)")
+# A run folder cited as a run's: the folder given to a bench (SIGNOFF_DIR=build/X, --out
+# build/X) or standing alone in brackets, "(build/X, 2026-...)"; X is its first part.
+RUN_FOLDER = re.compile(r"(?:SIGNOFF_DIR=|--out\s+|\()build/([A-Za-z0-9_-]+)")
+
+
+def _is_run_word(w, folders):
+    """w, standing where a run's name stands, is one: a capital name (ANY_NAME), a folder of
+    folders, or lower-case letters then digits (lg1; not run1, the word run numbered)."""
+    return bool(re.fullmatch(ANY_NAME, w) or w in folders
+                or (re.fullmatch(r"[a-z]+\d+", w) and not re.fullmatch(r"runs?\d+", w)))
+
+
+def cited_runs(text, folders=()):
+    """(offset, name) for every run name of text, in order: W, T and CI names anywhere as words,
+    and names of other prefixes or lower-case folder names where the text cites them as runs
+    (after CITED_RUN, with the names listed after the first; CITED_BEFORE_COMMIT), across a line's
+    end."""
+    found = [(m.start(), m.group(0)) for m in re.finditer(RUN_NAME.pattern, text)]
+    for m in CITED_RUN.finditer(text):
+        at, prev, ranged = m.end(), None, False
+        while True:
+            t = _TOKEN.match(text, at)
+            if not t or not _is_run_word(t.group(1), folders):
+                break
+            w = t.group(1)
+            if not RUN_NAME.fullmatch(w):
+                found.append((t.start(1), w))
+            a, b = re.fullmatch(r"([A-Za-z]+)(\d*)", prev or "-0") or (None, None), re.fullmatch(r"([A-Za-z]+)(\d*)", w)
+            if ranged and a and b and a.group(1) == b.group(1) and a.group(2) and b.group(2):
+                # "runs L2 to L4": L3 among them
+                found += [(t.start(1), f"{b.group(1)}{k}") for k in range(int(a.group(2)) + 1, int(b.group(2)))
+                          if not RUN_NAME.fullmatch(f"{b.group(1)}{k}")]
+            sep = _LIST_SEP.match(text, t.end())
+            if not sep:
+                break
+            prev, ranged, at = w, bool(re.search(r"\bto\b", sep.group(0))), sep.end()
+    found += [(m.start(), m.group(0)) for m in CITED_BEFORE_COMMIT.finditer(text)]
+    return sorted(set(found))
+
+
+def cited_run_names(line, folders=()):
+    """The run names of line, in order (cited_runs)."""
+    return [w for _, w in cited_runs(line, folders)]
+
+
 BRANCH = re.compile(r"\bbranch,?\s+`?([A-Za-z0-9]+(?:-[A-Za-z0-9]+)+)(?![\w/-]|\.\w)")
 NOT_LANDED = re.compile(r"did not land|not landed|not merged|never merged|not on main", re.I)
 
@@ -199,7 +259,9 @@ def record_table(runs_text):
         if len(cells) < 3 or set(cells[0]) <= set("-: ") or cells[0] == "Run":
             continue
         h = re.match(r"[0-9a-f]{7,40}\b", cells[2])
-        for name in RUN_NAME.findall(cells[0]):
+        for name in re.findall(ANY_NAME + r"|(?<![0-9A-Za-z_])[a-z]+\d*(?![0-9A-Za-z_])", cells[0]):
+            if name == "and":
+                continue
             out.setdefault(name, h.group(0) if h else None)
     assert out, "the record of runs' table names no run"
     return out
@@ -209,12 +271,46 @@ def runs_not_in_the_record(root, files):
     """'file:line: NAME' for every run name cited in files that the record's table lacks."""
     root = Path(root)
     known = record_table((root / "docs" / "runs.md").read_text())
+    folders = {f for p in files for f in RUN_FOLDER.findall(Path(p).read_text())}
     bad = []
     for path in files:
-        for n, line in enumerate(Path(path).read_text().splitlines(), 1):
-            for name in RUN_NAME.findall(line):
-                if name not in known:
-                    bad.append(f"{Path(path).relative_to(root).as_posix()}:{n}: {name}")
+        text = Path(path).read_text()
+        for at, name in cited_runs(text, folders):
+            if name not in known:
+                bad.append(f"{Path(path).relative_to(root).as_posix()}:{text.count(chr(10), 0, at) + 1}: {name}")
+    return bad
+
+
+DATE = re.compile(r"\b20\d\d-\d\d-\d\d\b")
+
+
+def units(text):
+    """text cut into sentences (sentences()), a table's line standing as one."""
+    out = []
+    prose = []
+    for line in text.splitlines():
+        if line.lstrip().startswith("|"):
+            out.append(line)
+        else:
+            prose.append(line)
+    return sentences("\n".join(prose)) + out
+
+
+def undated_run_folders(root, files):
+    """'file: build/X (its sentence)' for every run folder cited as a run's (RUN_FOLDER) whose
+    sentence (or table line) neither names a run of the record's table nor gives the run's date
+    and a commit: such a run has no name, date or commit that anyone can find."""
+    root = Path(root)
+    known = record_table((root / "docs" / "runs.md").read_text())
+    bad = []
+    for path in files:
+        for s in units(Path(path).read_text()):
+            for folder in RUN_FOLDER.findall(s):
+                if any(w in known for w in RUN_NAME.findall(s) + re.findall(ANY_NAME, s)):
+                    continue
+                if DATE.search(s) and hash_words(s):
+                    continue
+                bad.append(f"{Path(path).relative_to(root).as_posix()}: build/{folder} ({s[:90]}...)")
     return bad
 
 
@@ -256,6 +352,87 @@ def test_every_cited_run_is_in_the_record():
     assert sum(len(RUN_NAME.findall(Path(f).read_text())) for f in files) > 100, "too few run names: the pattern is broken"
     bad = runs_not_in_the_record(ROOT, files)
     assert not bad, "runs cited that the record of runs' table lacks:\n" + "\n".join(bad)
+
+
+# A failure note is short (symptom, cause, fix, run: the working rules' 40 lines) and names its
+# run: a run of the record's table, or a dated development run with its commit ("a development run
+# of 2026-12-22 11:21 UTC on commit d84e1ce, logic"; the date, then within the sentence UTC, then
+# the commit).
+NOTE_LINES = 40
+DEV_RUN = re.compile(r"\bdevelopment runs? of 20\d\d-\d\d-\d\d\b[^.]{0,80}?\bUTC\b[^.]{0,80}?\bcommits? "
+                     r"[0-9a-f]{7,40}(?![0-9A-Za-z_])")
+
+
+def note_faults(root):
+    """'NOTE: why' for every failure note (docs/failures/*.md) over NOTE_LINES lines or naming no
+    run (no run of the record's table among its run names, and no dated development run with its
+    commit); fails when there are no notes."""
+    root = Path(root)
+    notes = sorted((root / "docs" / "failures").glob("*.md"))
+    assert notes, "no failure notes under docs/failures"
+    known = record_table((root / "docs" / "runs.md").read_text())
+    bad = []
+    for p in notes:
+        text = p.read_text()
+        n = len(text.splitlines())
+        if n > NOTE_LINES:
+            bad.append(f"{p.name}: {n} lines (at most {NOTE_LINES})")
+        if not any(w in known for _, w in cited_runs(text)) and not DEV_RUN.search(re.sub(r"\s+", " ", text)):
+            bad.append(f"{p.name}: names no run of the record and no dated development run with its commit")
+    return bad
+
+
+def test_failure_notes_are_short_and_name_their_run():
+    bad = note_faults(ROOT)
+    assert not bad, "failure notes:\n" + "\n".join(bad)
+
+
+def test_note_faults_known_answers(tmp_path):
+    (tmp_path / "docs" / "failures").mkdir(parents=True)
+    (tmp_path / "docs" / "runs.md").write_text(
+        "## The runs by name\n\n| Run | What | Commit |\n|---|---|---|\n| W18 | a run | c214c24 |\n| L2 | a run | 1335cc3 |\n")
+    f = tmp_path / "docs" / "failures"
+    (f / "a.md").write_text("# A\n\n**Run.** W18.\n")
+    (f / "b.md").write_text("# B\n\n**Run.** A development run of 2026-12-22 11:21 to 11:24 UTC on\ncommit d84e1ce, logic.\n")
+    (f / "c.md").write_text("# C\n\n**Run.** The bench, 2026-12-22 11:21 UTC.\n")
+    (f / "d.md").write_text("# D\n\n" + "line\n" * 39 + "the run L2 (commit 1335cc3)\n")
+    (f / "e.md").write_text("# E\n\nthe development run L5 and W99, a development run of 2026-12-22 on commit\n")
+    (f / "g.md").write_text("# G\n\nR1 at 258 kohm (W19 is not a row) and the run of 2026-12-20 UTC on commit abcdef0\n")
+    assert note_faults(tmp_path) == [
+        "c.md: names no run of the record and no dated development run with its commit",
+        "d.md: 42 lines (at most 40)",
+        "e.md: names no run of the record and no dated development run with its commit",
+        "g.md: names no run of the record and no dated development run with its commit"]
+
+
+def test_cited_run_names_known_answers():
+    assert cited_run_names("the run lg1, runs lgm and lgf, the development run L2, runs L2 to L4, the sweep S1",
+                           {"lgm", "lgf"}) == ["lg1", "lgm", "lgf", "L2", "L2", "L3", "L4", "S1"]
+    assert cited_run_names("L1 (commit 4757477, 16:49 UTC), runs R1, R2 and R3; W8 to W10") == [
+        "L1", "R1", "R2", "R3", "W8", "W10"]
+    # circuit parts and plain words after "run" are no run names: R1 258 kohm, C3, N34, L0, D1,
+    # "run the", "runs lgm" where lgm is no cited folder, "run1" (the word run numbered)
+    assert cited_run_names("R1 258 kohm, the cold start C3, N34, L0 + Tv, (D1) the edge, run the bench, "
+                           "runs lgm, a run so long; run1: x") == []
+    assert cited_run_names("the development run\nM2, 2026-12-20") == ["M2"]
+    assert cited_run_names("the stand-alone run\n\nM2: x") == []
+
+
+def test_undated_run_folders_known_answers(tmp_path):
+    (tmp_path / "docs").mkdir()
+    (tmp_path / "docs" / "runs.md").write_text(
+        "## The runs by name\n\n| Run | What | Commit |\n|---|---|---|\n| W18 | a run | c214c24 |\n")
+    doc = tmp_path / "docs" / "note.md"
+    doc.write_text("The bench (`SIGNOFF_DIR=build/lg1 tclsh benches/logic.tcl`, 2026-12-22 11:26 UTC) passed. "
+                   "W18's folder (build/x, its clone) held it. The model (`--out build/p_tt`, a development run "
+                   "of 2026-12-22 13:32 UTC on commit 53f6110) too. A scratch run (build/c3, not kept) ended.\n")
+    assert [b.split(" (")[0] for b in undated_run_folders(tmp_path, [doc])] == [
+        "docs/note.md: build/lg1", "docs/note.md: build/c3"]
+
+
+def test_every_cited_run_folder_is_dated():
+    bad = undated_run_folders(ROOT, record_files(ROOT))
+    assert not bad, "run folders cited as runs with no run of the record, date or commit:\n" + "\n".join(bad)
 
 
 def test_every_cited_branch_landed_or_is_marked():
