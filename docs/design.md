@@ -338,8 +338,9 @@ with a phase that the trim gave (rtl/frac_acc.sv; tests/rtl/tb_phase_slip.sv pla
 events, and fails on the running sum, tests/faults/trim_phase_running_sum.patch). The logic
 bench's case trim_slip runs that cold start at 22+1/64 (DAC gain x1.2) begun before pull-in, with
 four kicks of vctrl in it besides: 113 slips and 112 double edges of phi0 in its 1048576 dithered
-comparisons, none paired wrongly, the word +0.30 % from exact (the bench, `SIGNOFF_DIR=build/lg1
-tclsh benches/logic.tcl --jobs 2`, 2026-12-22 11:26 to 11:28 UTC); the logic with the running
+comparisons, none paired wrongly, the word +0.30 % from exact (the bench, `tclsh benches/logic.tcl
+--jobs 2`, a development run of 2026-12-22 11:26 to 11:28 UTC on commit a2e3e2d, logic; W23 gave
+113 slips, 111 double edges and the same +0.30 %); the logic with the running
 sum, as it was, on the same case (a scratch copy of its rtl/ under this bench, Verilator,
 11:19 UTC) paired 1045637 of them wrongly and ended +11.20 % off. The estimate still hangs on
 where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the

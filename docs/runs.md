@@ -58,6 +58,7 @@ given in this record.
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
 | L1 | the logic bench, `signoff sim signoff/deltatile.toml logic` | - | ended 2026-12-20 00:13 | [What a run costs](#what-a-run-costs); [the logic's crossings](design.md#crossings-between-the-logics-edges) |
+| L2 | the logic bench, `SIGNOFF_DIR=build/logic_tt2 tclsh benches/logic.tcl --jobs 2`, on the cold start C3: failures 0, 3 listed misses, 17 cases, trim_lo +0.70 % (its listed check passed) | 1335cc3 | 2026-12-21 17:17:37 to 17:36:17 | docs/failures/logic-trim-lms.md |
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
@@ -539,7 +540,7 @@ an empty HOME. Its result: **SIGNOFF FAIL**, because frac_spur is unmet and a re
   shared. This went with ci_cost in signoff/pending (removed, met, with W16).
 
 What a release needs: every row of the specification is met at every corner (from W7 on,
-frac_spur too after its fourth attempt, docs/failures/model-frac-spur.md; in W18, the results
+frac_spur too after its fourth attempt, docs/failures/model-frac-spur.md; in W23, the results
 table's run, with SIGNOFF PASS). The release check has not been run since R3. Its bars allow
 nothing open; the pending rows of the project's own (the keys of signoff/pending with no colon:
 pump_matching, trim_range, dither_phase_wrap, icode_table_stale and the others there) are not

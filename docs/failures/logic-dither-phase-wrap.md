@@ -2,9 +2,8 @@
 
 - Seen: in the logic bench at 22+1/64 (second-order dither) a cold start begun before the loop
   had pulled in after band search and SETTLE ended in DP_FAIL, where the model trims (the failure
-  note "The LMS trim in the logic bench", its section "The cold start C3 built in the logic and
-  its twin": the offset -0.56 of a period at the first slip, -1.29 by comparison 40000, a sixth of
-  the comparisons reading tau 4 periods off).
+  note "The LMS trim in the logic bench", its fix: the offset -0.56 of a period at the first slip,
+  -1.29 by comparison 40000, a sixth of the comparisons reading tau 4 periods off).
 - Cause: the trim handed frac_acc the increments of its phase (dth), one a reference period
   through a plain register at phi0's rising edge, and frac_acc kept their running sum as the phase
   inside the residue. A reference period with no phi0 edge (a slip) or with two took an increment
@@ -27,8 +26,8 @@
   with tests/faults/trim_phase_running_sum.patch (the running sum, a deliberate test bug), N = 16:
   1005 edges off the trim's phase from the first missed one on, 257 residues paired wrongly once
   the sum wrapped after the torn word. The logic bench's case trim_slip (22+1/64, DAC gain
-  x1.2, the cold start begun before pull-in, four kicks of vctrl in it; `SIGNOFF_DIR=build/lg1
-  tclsh benches/logic.tcl --jobs 2`, 11:26 to 11:28 UTC): 113 slips and 112 double edges, 0 of
+  x1.2, the cold start begun before pull-in, four kicks of vctrl in it; `tclsh benches/logic.tcl
+  --jobs 2`, a development run of 2026-12-22 11:26 to 11:28 UTC on commit a2e3e2d, logic): 113 slips and 112 double edges, 0 of
   1048576 comparisons paired wrongly, the word +0.30 % from exact; the logic as it was on the same
   case (a scratch copy, 11:19 UTC): 1045637 paired wrongly, the word +11.20 %.
   The flow on this logic (a scratch copy of flow/run.tcl with two threads, not the bench's four;

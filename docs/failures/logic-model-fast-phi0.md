@@ -18,5 +18,5 @@
   why; no other case runs band search below N = 16. A case that needs band search at N <= 15 needs
   a model whose phi0 pulse is shorter than the divider's period (about one VCO period, as phi0 is in
   the core).
-- Run: the bench with the fix, `SIGNOFF_DIR=build/lg1 tclsh benches/logic.tcl --jobs 2`,
-  2026-12-22 11:21 to 11:24 UTC: refuse 24 passed, 0 failed.
+- Run: the bench with the fix, `tclsh benches/logic.tcl --jobs 2`, a development run of
+  2026-12-22 11:21 to 11:24 UTC on commit d84e1ce, logic: refuse 24 passed, 0 failed.

@@ -11,7 +11,8 @@ turned round the loop never locks, the sequencer never enters TRIM, and the wait
 bench ran on to signoff's time limit instead of failing its checks.
 
 **Fix.** The wait is bounded (200,000 reference cycles) and followed by a check that the cold
-start got there. On a copy of the tree with the fault's patch applied (`SIGNOFF_DIR=build/lgf
-tclsh benches/logic.tcl --jobs 3`, 2026-12-22 14:37 to 14:39 UTC) the bench ended in 109 s of wall
+start got there. On a copy of the tree with the fault's patch applied (`tclsh benches/logic.tcl
+--jobs 3`, a development run of 2026-12-22 14:37 to 14:39 UTC on the working tree that became
+commit 4d3c4e4, logic) the bench ended in 109 s of wall
 time with 134 failed checks (retry_cold 8 of them, 81.8 s); every other wait of the bench's cases
 already had a bound.
