@@ -2,9 +2,8 @@
 
 **Symptom.** The model bench's settle_ns (a channel step from 16+1/8 to 5 % above it, band search
 off, until the output frequency over 16 reference periods stays within 100 ppm) printed 1584, 1952
-and 1068 ns at tt, ss and ff with the filter of 965 ohm, 400 pF and 10.4 pF; with C1 at 800 pF and
-the third pole (R2 1 kohm, C3 1.6 pF) CI1 (the record of runs; commit 9facea8) gave 2580, 3404 and
-1940 ns.
+and 1068 ns at tt, ss and ff with C1 at 400 pF; with C1 at 800 pF and the third pole (R2 1 kohm,
+C3 1.6 pF) CI1 (the record of runs; commit 9facea8) gave 2580, 3404 and 1940 ns.
 
 **Cause.** The pump slews C1 for about 200 ns, the phase error reaches 1.7 to 1.8 ns, and the loop
 pays it back along its slow mode, the filter's zero (R1 C1 = 772 ns at tt, x 1.44 at ss): the
