@@ -6,18 +6,16 @@ bb's decision point where the trim works on equal units: tt seed 9 (decision poi
 its L0) +7.39 %, ss seed 9 (22.2 ps) +5.03 %; the worst tt seed 7 +12.25 % and ff seed 10 +19.23 %
 (at the end stop). Every such word is above exact.
 
-**Measured** (the model alone, figures.trimmed on W12's step bench model_params.json with its die
-list, a development run of 2026-12-21 13:10 to 13:40 UTC on commit 8fd4245's figures, model; every
-die gives W12's word to the digit), one factor at a time, the word's error in %: tt 9 (L0 384 ps)
-as run +7.39, units equal +7.18, up ratio nominal +7.39, DP at L0 + Tv/2 +3.33, L0 nominal with DP
-- L0 kept +0.29, thermometer +6.98, 9.0 % of comparisons with phi1 after the reference; ss 9 (436
-ps) +5.03 / +4.83 / +5.23 / +1.41 / -0.60 / +4.23, 5.2 %; tt 7 (334 ps) +12.25 / ... / +0.50 with
-L0 nominal, 13.3 %; ff 10 (279 ps) +19.23 / ... / +1.88, 19.2 %. Dies with a high L0 end near exact
-(tt 2, 592 ps, +0.29 %; tt 21, 897 ps, +0.70 %). Other dither seeds give tt 9 +9.8 and +10.0 %:
-the dither's scatter (1 to 2 %) is far below the effect. Equal units, nominal L0 at tt, DP = L0 +
-50 ps, L0 300 / 350 / 400 / 450 / 500 / 576 / 650 ps: +16.3 / +10.2 / +6.0 / +3.1 / +0.7 / +0.1 /
-+0.3 %. With every die's L0 at its corner's nominal the dies off by more than 1 % fall from 15 to
-4 at tt, 13 to 3 at ss and 22 to 17 at ff.
+**Measured** (the model alone, figures.trimmed on W12's step bench model_params.json and die list;
+a development run of 2026-12-21 13:10 to 13:40 UTC on commit 042f1ae, model; every die gives W12's
+word to the digit), one factor at a time, the word's error in %: tt 9 (L0 384 ps) as run +7.39,
+units equal +7.18, up ratio nominal +7.39, DP at L0 + Tv/2 +3.33, L0 nominal (DP less L0 kept)
++0.29, 9.0 % of its comparisons with phi1 after the reference; ss 9 (436 ps) +5.03 and +1.41 and
+-0.60, 5.2 %; tt 7 (334 ps) +12.25, L0 nominal +0.50, 13.3 %; ff 10 (279 ps) +19.23, +1.88, 19.2 %.
+A die with a high L0 ends near exact (tt 2, 592 ps, +0.29 %); other dither seeds give tt 9 +9.8 and
++10.0 %. Equal units, nominal L0 at tt, DP = L0 + 50 ps, L0 300 / 350 / 400 / 450 / 500 / 576 /
+650 ps: +16.3 / +10.2 / +6.0 / +3.1 / +0.7 / +0.1 / +0.3 %. With every die's L0 at its corner's
+nominal the dies off by more than 1 % fall from 15 to 4 at tt, 13 to 3 at ss, 22 to 17 at ff.
 
 **Cause.** The die's own lock point, not its units or the element selection. Under the
 second-order dither the comparisons' timing spans about L0 - 2 Tv to L0 + 3 Tv; where it falls
