@@ -7,3 +7,5 @@
 - Fix: an always-on copy of the unit's switch (N20) in series with that mirror, so its Vds tracks
   a unit's, and an up source of 250 fins rather than 256 (16 x 16): 0.3 % at tt, 2.3 % at ss,
   -0.2 % at ff.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

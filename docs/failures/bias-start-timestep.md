@@ -21,6 +21,6 @@ ramp (1 ns passed at ff), 5 ns for the 100 us ramp and the dip (10 ns passed at 
 run is repeated with other steps. The check costs some 40 s of processor time a corner, the 100 us
 ramp 25 s of it.
 
-**Runs.** Development decks of the bias alone (build/bias_dev, 2026-12-22 11:05 to 11:25 UTC,
-schematic with the wire load), then `tclsh benches/dev/pump_match.tcl CORNER DIR -parts 'vbd
+**Runs.** Decks of the bias alone (a development run of 2026-12-22 11:05 to 11:25 UTC on the working
+tree that commit eb63978 took, schematic with the wire load), then `tclsh benches/dev/pump_match.tcl CORNER DIR -parts 'vbd
 ramps'` at tt, ss and ff (11:24 to 11:27 UTC): every case passed.

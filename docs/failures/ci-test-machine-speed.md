@@ -19,3 +19,5 @@
   taken from 2.5 s up to 4.9 s, not half and not twice.
 - Checked: the three files' tests passed three times on an idle machine and twice with ten busy
   loops beside them on 8 cores (2026-12-21, about 04:50 UTC).
+
+**Run.** A development run of 2026-12-21, about 04:50 UTC, on the working tree that commit f723b99 took (the fix with this note), the project's tests.

@@ -23,3 +23,5 @@ voltage for 6.0 GHz at ss. With nominal devices nothing else moves. Duty bench, 
 to 51.82 % (sigma 0.86), ff 48.82 to 52.73 % (sigma 0.65); the cells' comments give the figures.
 The cost: 80 more transistor instances in every deck that holds the ring and the buffer (the duty
 deck 220 to 300, the ring bench's decks likewise).
+
+**Run.** A development run of 2026-12-19 06:25 to 06:38 UTC on commit 29f2dda, schematic.

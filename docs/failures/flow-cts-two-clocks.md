@@ -3,8 +3,8 @@
 **What failed.** The flow bench with clk_div stated twice on its port (`create_clock -add`: clk_div
 at the lock's rate and phase, clk_div_bs at band search's fastest rate, physically exclusive)
 stopped in the clock tree step: `[ERROR CTS-0114] Clock clk_div_bs overlaps a previous clock.`
-(`signoff sim signoff/deltatile.toml flow --corner tt --out build/fl1`, 2026-12-22, from 11:17
-UTC; its flow.log).
+(`signoff sim signoff/deltatile.toml flow --corner tt`, a development run of 2026-12-22 from 11:17
+UTC on the working tree that commit f468b29 took, flow; its flow.log).
 
 **Cause.** The tree step (TritonCTS, the stock flow's cts.tcl) builds one tree a clock and
 refuses a second clock on a net that already has one. It reads the SDC that the placement
@@ -16,3 +16,6 @@ flow/report.tcl set) or a Liberty corner is named for the timing (`::liberty_cor
 flow/report.tcl and flow/port_sta.tcl set). The floorplan and the placement see clk_div alone,
 the tree is built for it, and the timing repair after the tree (post_cts.tcl), the routing and
 the figures see both; the SDC written after the tree (4_cts.sdc) carries both to the routing.
+
+**Run.** W23 (the record of runs; commit 4d3c4e4): the flow with both clocks on clk_div, 0 route
+violations, setup slack +83.29 ps at the slow Liberty corner.

@@ -33,5 +33,6 @@ datapath has a whole period (rtl/deltatile_ctrl.sv's header, rtl/dac_trim.sv):
 
 After it the same placement timed +452 ps (setup) and +24 ps (hold) at the slow corner, ideal
 clocks, before the tree (a trial run of the flow to placement, 2026-12-19 23:54 UTC). The logic's own tests
-(tests/rtl/run.tcl: 69 passed, 0 failed) and the logic bench ran on the changed logic (the record of runs,
-docs/runs.md, names the runs).
+(tests/rtl/run.tcl: 69 passed, 0 failed) and the logic bench (L1, the record of runs) ran on the
+changed logic; the trial runs were development runs of 2026-12-19 23:47 and 23:54 UTC on the working
+tree that commit e47b49d took, flow.

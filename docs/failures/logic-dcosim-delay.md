@@ -7,3 +7,5 @@
   default (minimum 1 ps), added on top of the 20 ps in loop_cosim.
 - Fix: `.model dut d_cosim simulation="ivlng" sim_args=["loop.vvp"] delay=1p`. Any deck
   that runs loop_cosim must set it.
+
+**Run.** A development run of 2026-12-18, before 21:57 UTC, on the working tree that commit ca7311c took (the fix with this note), logic.

@@ -6,3 +6,5 @@
   result was right, but the message hides real warnings.
 - Fix: the saturation is a continuous assignment; always_comb only builds the thermometer
   from q_next.
+
+**Run.** A development run of 2026-12-18, before 21:57 UTC, on the working tree that commit ca7311c took (the fix with this note), logic.

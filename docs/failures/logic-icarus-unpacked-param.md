@@ -13,3 +13,5 @@
   did, once, when the table's codes changed: the check caught it).
 - The include is `icode_table_pkd.svh`, found with `-I rtl` (every compile of the logic passes it;
   read_slang also finds it beside the including file).
+
+**Run.** A development run of 2026-12-19, before 06:19 UTC, on the working tree that commit d85a161 took (the fix with this note), logic.

@@ -7,3 +7,5 @@
 - Fix: the bench starts rst_n at x and drives it to 0 at 100 ps, a real falling edge, before
   any clock edge. In the d_cosim smoke run the first value that the bridge gives rst_n is
   such an edge (x to 0): the outputs read ratio = N, k = 0 from 28 ps on.
+
+**Run.** A development run of 2026-12-18, before 21:57 UTC, on the working tree that commit ca7311c took (the fix with this note), logic.

@@ -5,3 +5,5 @@
 - Cause: dac_trim keeps done = 1 after it ends, and clears it only in its first cycle of the next
   run; the sequencer's TRIM state read done in that same first cycle and left at once.
 - Fix: seq leaves TRIM on trim_done only from its second cycle there (cnt != 0).
+
+**Run.** A development run of 2026-12-19, before 07:11 UTC, on the working tree that commit e202a1a took (the fix with this note), logic.

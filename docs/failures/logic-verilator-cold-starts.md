@@ -2,8 +2,8 @@
 
 - Seen: the four full cold starts of the trim (trim_hi, trim_lo, dp_lo, dp_hi, 1048575 reference
   cycles each) took 1528 of the logic bench's 1726 s of processor time in Icarus
-  (`SIGNOFF_DIR=build/vl/base tclsh benches/logic.tcl --jobs 2`, 2026-12-21 23:51 to 2026-12-22
-  00:06 UTC, the machine shared). Built as they were in Verilator 5.046 (--binary --timing),
+  (`tclsh benches/logic.tcl --jobs 2`, a development run of 2026-12-21 23:51 to 2026-12-22 00:06
+  UTC on commit 7cf2d89, logic, the machine shared). Built as they were in Verilator 5.046 (--binary --timing),
   tb_logic.sv and loop_model.sv stopped on three things:
   1. `%+.2f`, `%+.1f` and `%+.0f` in $display and $sformatf: "Unknown $display-like format code"
      (Icarus takes C's sign flag; the standard has none).
@@ -28,12 +28,12 @@
   update times and regions in Icarus); the Verilator build reads x as 1 (--x-assign 1), so that
   rst_n's drive to 0 is a falling edge in both; the two loops keep locked's value at the edge
   before themselves (lk_prev). Icarus's output stayed the same to the byte for each of the 13
-  cases it runs, the step case (step_sv.txt too) and the reset test (build/vl/final against
-  build/vl/base, $finish's line aside: its place in the file moved).
-- Run: `SIGNOFF_DIR=build/vl/final tclsh benches/logic.tcl --jobs 2` (2026-12-22 00:25 to 00:27
-  UTC): failures 0, listed_misses 3, cases 17, cal_refused 2, reset_unknowns 0, step_diff_pct
+  cases it runs, the step case (step_sv.txt too) and the reset test (the run below against the
+  one above, $finish's line aside: its place in the file moved).
+- Run: `tclsh benches/logic.tcl --jobs 2`, a development run of 2026-12-22 00:25 to 00:27 UTC on
+  the working tree that commit a4a4145 took, logic: failures 0, listed_misses 3, cases 17, cal_refused 2, reset_unknowns 0, step_diff_pct
   2.950, as before; cpu_s 179.0 and wall_s 91.3 against 1726.3 and 867.0; the Verilator build
   22.9 s of processor time, trim_hi 3.6 s, trim_lo 4.4, dp_lo 4.1, dp_hi 5.4 against 343.1,
-  323.9, 427.6 and 433.5 s. All 17 cases in the Verilator build (a scratch run, build/vl/t2,
+  323.9, 427.6 and 433.5 s. All 17 cases in the Verilator build (a scratch run,
   2026-12-22 00:24 to 00:25 UTC) printed Icarus's lines but for the count of cycles; the other 13
   stay in Icarus for their checks of unknown outputs.

@@ -15,3 +15,5 @@ operating point, did not help by itself, for the same reason.
 
 **Fix.** The loop deck and the preset decks name vdd in their initial conditions, with the bias
 cell's operating point (an .op of the cell at the corner and icode) for its own nodes.
+
+**Run.** A development run of 2026-12-19, before 00:28 UTC, on the working tree that commit 74ff88a took (the fix with this note), schematic.

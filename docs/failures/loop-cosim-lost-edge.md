@@ -15,3 +15,5 @@ Fix: no delay inside the co-simulated Verilog. The PFD raises `both` when ref an
 come; an XSPICE `d_buffer` of 500 ps returns it as the input `rst`, which clears the PFD. The
 Verilog now only reacts to its inputs. dev/run.tcl counts the VCO edges in every 8 divider
 cycles (129 at 16 + 1/8) and prints `divider_glitches`, so a lost or doubled edge is seen.
+
+**Run.** A development run of 2026-12-18, before 22:05 UTC, on the working tree that commit 19a2043 took (the fix with this note), schematic.

@@ -11,3 +11,5 @@ but the analog pulses and the measurement were not.
 Fix: `delay=1e-12` on the d_cosim `.model` line, as on the bridges (`rise_delay`,
 `fall_delay`). The deck's phi0 now follows its VCO edge by about 6 ps (bridges and the 5 ps
 output edge), which the measurement takes out by comparing with the settled timing error.
+
+**Run.** A development run of 2026-12-18, before 21:57 UTC, on the working tree that commit ca7311c took (the fix with this note), schematic.

@@ -10,3 +10,5 @@ no capitals and did not show it.
 
 **Fix.** The loop deck names the compiled logic as loop.vvp, relative to the run folder in which
 ngspice runs.
+
+**Run.** A development run of 2026-12-19, before 03:41 UTC, on the working tree that commit 4696745 took (the fix with this note), schematic.

@@ -9,3 +9,5 @@ and Icarus cannot be taken back in time.
 
 **Fix.** No delay inside the Verilog: the registers' 20 ps clock-to-output time is d_cosim's own
 output delay (`delay=20p` in the model), which ngspice applies itself.
+
+**Run.** A development run of 2026-12-18, before 23:25 UTC, on the working tree that commit 24414ef took (the fix with this note), schematic.

@@ -30,3 +30,5 @@ periods short, and every early comparison sees the same phase error. The loop be
 with 55 ps, the phase step with 0 (at lock). A 20 ps reference step at tt from a start at lock
 (the first version of this start, the second comparison at lock) sent the output phase to 20 ps
 in about 100 ns and 21 ps at the end of 144 ns.
+
+**Run.** A development run of 2026-12-19, before 07:35 UTC, on the working tree that commit eebc49e took (the fix with this note), schematic.

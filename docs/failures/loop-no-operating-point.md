@@ -9,3 +9,5 @@ operating point has no solution, and gmin and source stepping both fail.
 **Fix.** Every deck that holds the divider runs its transient with `uic`, from initial
 conditions: osc low to start the ring, the loop filter at the preset control voltage, the PFD's
 flops cleared, every other node at 0 V with the supply on.
+
+**Run.** A development run of 2026-12-18, before 23:25 UTC, on the working tree that commit 24414ef took (the fix with this note), schematic.

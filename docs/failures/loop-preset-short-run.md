@@ -6,3 +6,5 @@ and the measure failed.
 
 **Fix.** Each preset run lasts 10 ns and times the 4th to the 12th rising edge (8 periods),
 which fits the lowest band at every corner with a margin.
+
+**Run.** A development run of 2026-12-18, before 23:25 UTC, on the working tree that commit 24414ef took (the fix with this note), schematic.

@@ -35,3 +35,6 @@ stopped, and ten more at bands 0 to 4 and control voltages of 0.357 to 0.437 V, 
 the 0.5 fF loads and that start; a band-0 deck that still stopped at 0.108 ns with the loads alone
 (its ring starting from the metastable point, both retimer outputs rising) ran once the ring
 started at a full-swing phase. The loop bench's presets at ff then ran through in one run each.
+
+**Run.** A development run of 2026-12-19, before 07:35 UTC, on the working tree that commit eebc49e
+took (the fix with this note), schematic.

@@ -15,3 +15,5 @@ a largest step of 5 ps to 6.2 ps).
 **Fix.** The preset deck drives the ring through the lpf cell itself (the source on cp, hold
 off), with the loop deck's solver options and largest step, the ratio bits through drvi as in
 the loop, and times 36 periods (not 8) near the channel, to 2e-5.
+
+**Run.** A development run of 2026-12-19, before 00:28 UTC, on the working tree that commit 74ff88a took (the fix with this note), schematic.

@@ -16,3 +16,5 @@ the reference spur at -35.5 dBc.
 **Fix.** C1 raised to 400 pF and R1 to 965 ohm with C2 kept at 10.4 pF (the spur): at the
 transistors' gain about 4.8 MHz and 71 deg of margin, 9 % overshoot. At tt, 76 periods of
 settling after 53 ps: 10.2 ppm, the reference spur -36.9 dBc.
+
+**Run.** A development run of 2026-12-19, before 03:22 UTC, on the working tree that commit eff13b8 took (the fix with this note), schematic.

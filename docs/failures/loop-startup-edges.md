@@ -17,3 +17,5 @@ set, so the up pulse and the reset clear the PFD with about the charge of one co
 loss fell to about 2.5 mV on C2, restored by the up pulse within a nanosecond). That edge is
 not counted as a comparison. When neither comes, the reference starts at the first comparison;
 when only one comes, the bench fails, since the PFD would be left half set.
+
+**Run.** A development run of 2026-12-19, before 01:14 UTC, on the working tree that commit f706c7a took (the fix with this note), schematic.

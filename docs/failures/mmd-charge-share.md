@@ -9,3 +9,5 @@
   clk period early and cell 2 divided by 2 when it should not have toggled.
 - Fix: the stack is ordered fa_x - nmos(pl) - nmos(m) - vss (and the same in mmd_last), so the
   middle node is grounded whenever m is high. All 24 ratios then divide correctly.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -13,3 +13,5 @@
   no capacitance but the devices' own: the outputs of the bench's load inverters on phi0 and phi1,
   and a resistor into the drv input. The benches give each load output 0.5 fF and drive the drv
   input from the pulse directly.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -23,3 +23,5 @@ The same first Newton step failed in the model bench's mismatch deck (thirty cop
 cells from their operating point) at ss, at a unit's idle k switch (xu17_7.n4) and then at a
 bias copy's idle start-up device (xb9.n7): each copy starts from a .nodeset at its answer, kb at
 0 V and the bias nodes at the nominal bias's operating point.
+
+**Run.** A development run of 2026-12-19, before 06:43 UTC, on the working tree that commit 00204f6 took (the fix with this note), model on the schematic blocks.

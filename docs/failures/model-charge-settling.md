@@ -24,3 +24,5 @@ pulse's end held within 2 ps. The deck is 6 comparisons (24 ns) longer: about 60
 time for the model bench's charge deck, and the same for the step bench's. A test
 (tests/test_model_blocks.tcl, charge-schedule-settle) checks the schedule and that no settling
 comparison is measured. The model bench's figures after the fix are in the README's results.
+
+**Run.** A development run of 2026-12-19 11:31 UTC on commit faf3931, model on the schematic blocks.

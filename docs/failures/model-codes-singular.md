@@ -23,3 +23,5 @@ that no method solves fails the deck, naming it. On the cells as drawn the first
 every code (1.0 to 1.8 s of one core, against 2.5 s before). tests/test_pump_codes.tcl runs the
 deck on the resized pump at tt (every code gives a down and an up current) and on a pump that no
 method can solve (the deck fails; it does not pass).
+
+**Run.** W8 (the record of runs; commit a2a9dae, which holds the fix), whose model bench ran the codes deck at every corner.

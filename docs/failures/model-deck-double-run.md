@@ -19,3 +19,5 @@ estimate's decks (benches/model/noise.tcl) have no .meas lines and run once. Out
 bench, benches/dev/pfddac_charge.tcl has .meas lines and `run` without `quit` (a development
 bench, not in the sign-off configuration); the loop decks of benches/lib/loopdeck.tcl run once
 (their loop deck has no .meas lines, their ring deck no .control section).
+
+**Run.** W7 (the record of runs; commit a2d54d8, which holds the fix).

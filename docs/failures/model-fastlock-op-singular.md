@@ -13,3 +13,5 @@ filter's inner nodes nz, nf, pu, pd at cp's voltage, holdb at vdd, fastb at the 
 no warning at tt, ss or ff, and R1 with the switch on within 2.2 % of the first deck's where that
 ran (tt 238.7 ohm at 0.375 V both ways; 0.2 V: 237.0 against 242.2 ohm, the first deck's answer
 after gmin stepping).
+
+**Run.** A development run of 2026-12-19 11:37 UTC on the working tree that commit b39a4ae took (the fix with this note), model on the schematic blocks.

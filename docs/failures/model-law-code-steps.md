@@ -29,7 +29,7 @@ interval to the next and at most doubles, so a bit moves by at most some 20 mV a
 middle), and it holds the codes in a Gray code's order (0 1 3 2 6 7 5 4 12 13 15 14 10 11 9 8),
 so that one bit, one inverter a copy, turns over at a time. With both, every seed alone and the 30
 together ran at tt, ss and ff on the binary-weighted branches and on the thermometer (scratch
-decks 2026-12-22 06:50 to 07:05 UTC; model bench runs 2026-12-22 07:07 UTC at tt, 07:18 UTC at ff
-and 07:31 UTC at ss on the thermometer). The corners cost some 37 time points a change, most of
+decks 2026-12-22 06:50 to 07:05 UTC; model bench runs, a development run of 2026-12-22 07:07 to
+07:31 UTC on the working tree that commit 536c932 took, model on the schematic blocks). The corners cost some 37 time points a change, most of
 the deck's: 62.0, 74.1 and 64.1 s of processor time at tt, ss and ff in those runs (the unit
 spread's deck 31.6, 37.2 and 35.2 s in the same runs).

@@ -17,3 +17,5 @@ the phase one and three periods before the step, not one and two; the earlier be
 period and one and a half inside it. tests/test_loopdeck.tcl (stepresp-3) places t_step exactly
 half a period before an edge, as phase_step does, and checks that the base is the two edges
 before it.
+
+**Run.** A development run of 2026-12-19 11:34 UTC on commit b735f98, schematic and model.

@@ -21,3 +21,5 @@ for errors and a finished analysis. The stage's devices are read strictly (any e
 cell other than a device or a capacitor, a device without l= or nfin=, a name given twice or a
 continuation line fails), and reported by parallel set: the instances on the same nodes with the
 same model and length, their noise added in power.
+
+**Run.** A development run of 2026-12-19 07:33 UTC on the working tree that commit d1ccbbf took (the fix with this note), model (the noise estimate) on the schematic blocks.

@@ -11,3 +11,5 @@ phase was counted from it.
 **Fix.** noise::kick_shifts fits the edges before a kick only up to a twentieth of a period before
 it, and takes the kick's phase from the fitted line of the unmoved edges, not from the last edge.
 The same run then reads -1151 fs at that phase, between its neighbours.
+
+**Run.** A development run of 2026-12-19, before 06:25 UTC, on the working tree that commit 8541e7f took (the fix with this note), schematic.

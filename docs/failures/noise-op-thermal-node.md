@@ -15,3 +15,5 @@ a singular matrix.
 vctrl and the filter's inner nodes at the control voltage, holdb at vdd): no warning, the same
 spectrum. The pump's source deck starts every unit's kb at 0 V, its answer with k at vdd. The timing deck runs from initial conditions (uic, the PFD's flops cleared, as the loop
 deck does) with the bias cell's three gate voltages from sources at its own operating point.
+
+**Run.** A development run of 2026-12-19, before 06:25 UTC, on the working tree that commit 8541e7f took (the fix with this note), schematic.

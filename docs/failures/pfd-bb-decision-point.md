@@ -14,7 +14,8 @@
   nm, gate on vbd), two stacks of two in parallel, onto 0.6 fF x cfac. At about half the reset
   path's current the wire and gate loads on er, which do not scale with cfac, take a larger share
   of the charge, and the decision point spreads less over the corners. The model bench's charge
-  deck (cp at mid-window, the channel's icode), 2026-12-19 08:38 to 08:47 UTC, schematic: decision
+  deck (cp at mid-window, the channel's icode; a development run of 2026-12-19 08:38 to 08:47 UTC
+on the working tree that commit d260226 took, schematic): decision
   point against L0 +41 ps at tt, +23 ps at ss, +55 ps at ff (each within 10 ps, half the sweep's
   step). Four instances average the offsets of one (a single weak-inversion instance spreads by
   about a third in current under 15 mV); the gate and drain area on vbd stays that of one 2-fin
@@ -31,9 +32,6 @@
   decision point was measured at the channel's icode with cp at mid-window only, not over the
   control window or under mismatch.
 - Since (2026-12-20): the model bench reads the decision point by a bisection to a bracket of 10
-  ps in its die table (benches/model/die.tcl), on the nominal die and on the 30 mismatch seeds,
-  each against its own L0; its 40 ps sweep is gone. Under mismatch the decision point lies far
-  outside the lock range on most dies (at tt from 168 ps before to 689 ps after L0 over the 22 of
-  30 seeds that gave figures; 8 of them inside L0 + 0.1 Tv .. L0 + 0.9 Tv at 6 GHz), because L0
-  moves with the up source against the units and the replica does not:
-  docs/failures/pfd-die-mismatch.md, with the select that would fix it.
+  ps in its die table (benches/model/die.tcl), each die against its own L0. Under mismatch it lies
+  far outside the lock range on most dies (at tt from 168 ps before to 689 ps after L0), because L0
+  moves with the up source and the replica does not: docs/failures/pfd-die-mismatch.md.

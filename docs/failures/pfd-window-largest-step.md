@@ -17,4 +17,5 @@ edge let 50 ps pass, but took 14,118 points where 5 ps took 3,540, for 111 s aga
 ran to their ends at every corner, and the hold part runs the pfd cell alone (its pump's switch
 gates as capacitors) so that 100 ns a state costs some 3 minutes of one core a corner.
 
-**Run.** Scratch decks of the driver at tt, 2026-12-22 11:08 to 11:12 UTC, schematic.
+**Run.** Scratch decks of the driver at tt, a development run of 2026-12-22 11:08 to 11:12 UTC on the
+working tree that commit 2f140f8 took, schematic.

@@ -7,3 +7,5 @@
   one period less the intended one, which a tri-state PFD holds as long as the frequencies agree.
 - Fix: the bench clears the three flops with an initial condition. In the closed loop the same
   state is an ordinary phase error that the loop pulls in.
+
+**Run.** A development run of 2026-12-18, before 22:33 UTC, on the working tree that commit f22aad0 took (the fix with this note), schematic.

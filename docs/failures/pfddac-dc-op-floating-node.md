@@ -9,3 +9,5 @@
 - Fix: a weak keeper on t3 (the output inverter plus a 60 nm feedback inverter, 2 transistors),
   so the node is held statically through the low half of ref. The operating point is then found
   at every corner. Any stack node that is cut off on both sides in DC is worth the same check.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

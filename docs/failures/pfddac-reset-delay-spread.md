@@ -8,3 +8,5 @@
 - Fix: the charging current is a mirror (2 fins, 80 nm) of the bias's reference current, which is
   PTAT over R and so nearly flat over the corners, onto 1.1 fF: 510 ps tt, 525 ps ss, 445 ps ff.
   This needs the reference's gate voltage as a port: vbd on bias, pfd and pfddac.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -9,3 +9,5 @@
 - Fix: dn1 = q1, which falls at the reset, not at ref. dn0 still ends every down pulse at ref,
   and the phi1 switch stays closed long enough for the source to drain the node in every unit.
   The step became 1.015 fC (Tv 259 ps; the 3.6 % left is not yet explained).
+
+**Run.** A development run of 2026-12-18, before 22:33 UTC, on the working tree that commit f22aad0 took (the fix with this note), schematic.

@@ -9,3 +9,5 @@
 - Fix: the unit is three switches, dn0 in series with (dn1 in parallel with kb): it conducts when
   dn0 and (dn1 or not k). Its edges are then the global dn0 and dn1 edges, made by two equal NOR
   gates with equal loads, and k only selects a path that is static during the comparison.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -7,3 +7,5 @@
 - Fix: a 64-fin switch (24 mV drop at 0.5 V), and an up source of 16 fins per unit (80 nm) so
   that it runs in weak inversion and stays within 10 % down to about 0.15 V across it:
   0.185 to 0.525 V at ss.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -22,4 +22,5 @@ with "negative setup slack at an output: ratio[0] -3513.28 ps, launched by clk_d
 against clk_ref" (same netlist, same time).
 
 **Run.** The netlist: the flow's synthesis (1_2_yosys.v) of `signoff sim signoff/deltatile.toml
-flow --corner tt --out build/fl0` (2026-12-22, from 11:03 UTC), the logic as committed then.
+flow --corner tt`, a development run of 2026-12-22 from 11:03 UTC on the working tree that commit
+b04fc85 took, flow), the logic as committed then.

@@ -14,3 +14,5 @@ with the default sparse solver, it runs; with the supplies shared it runs.
 (power::drop_idle_vdd, benches/power/deck.tcl, with tests), after checking that no element line
 names the node; the deck builder itself is the loop deck library's, which could leave the shared
 source out of a split deck.
+
+**Run.** A development run of 2026-12-19 07:36 UTC on the working tree that commit 537f6d1 took (the fix with this note), schematic.

@@ -10,3 +10,5 @@ simulations run" and exits non-zero, and the bench took the exit code for a cras
 **Fix.** A non-zero exit whose log holds the deck's end marker and a stopped transient is left
 to the per-point check, which runs the point again with a smaller step; any other failure still
 fails the bench.
+
+**Run.** A development run of 2026-12-19, before 03:22 UTC, on the working tree that commit eff13b8 took (the fix with this note), schematic.

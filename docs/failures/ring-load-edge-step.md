@@ -27,3 +27,5 @@ fails on such an edge depends on where the step sequence lands on it.
 at every point from the first run (band 7 starts at 1.2 ps, a fiftieth of a period up to
 16 GHz, so no point needs a second run for its step count), and a stopped transient fails the
 bench instead of being run again.
+
+**Run.** A development run of 2026-12-19 06:07 UTC on commit a0ca3d1, schematic.

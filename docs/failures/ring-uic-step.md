@@ -13,3 +13,5 @@ of 7.4 ps fails, 5 ps and less runs.
 
 **Later.** A largest step of 4.5 to 6 ps still stopped transients on the loads' edges at ff, -40 C;
 the bench now holds every step at 2 ps or less (ring-load-edge-step.md).
+
+**Run.** A development run of 2026-12-18, before 23:25 UTC, on the working tree that commit 24414ef took (the fix with this note), schematic.

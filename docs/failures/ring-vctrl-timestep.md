@@ -19,3 +19,5 @@ drives it through the lpf cell with the loop deck's own solver options and large
 loop-preset-vctrl-impedance.md). Both name vdd in their initial conditions. The ring bench also
 runs a point whose transient stopped short again with a smaller step, at most three runs a
 point.
+
+**Run.** A development run of 2026-12-19, before 00:28 UTC, on the working tree that commit 74ff88a took (the fix with this note), schematic.

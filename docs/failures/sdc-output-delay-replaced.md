@@ -19,3 +19,5 @@ And flow/report.tcl now looks for the checks themselves: every output must have 
 hold path to it and every input but the clocks a setup and a hold path from it, or the report
 stops and the flow bench fails. With the one-line slip it stops on "5 port checks have no path,
 among them ratio[0] (setup) ..." (the same routed design, 2026-12-20, about 00:35 UTC).
+
+**Run.** A development run of 2026-12-20, about 00:30 to 00:35 UTC, on the working tree that commit 70888a9 took (the fix with this note), flow.

@@ -9,3 +9,5 @@
   and drain capacitance is a fixed node load of about 40 fF, which tracks process instead of the
   capacitor spread (cfac), and the starving devices set the current. Band 7 came down to
   6 to 10 GHz at tt, with the power near 0.5 mW.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

@@ -8,3 +8,5 @@
 - Fix: the ring bench writes each transient's osc waveform with wrdata and measures it in Tcl
   (benches/ring/measure.tcl), failing on a missing or garbled file, rerunning a point that is
   short of crossings, and checking that every transient reached its stop time.
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

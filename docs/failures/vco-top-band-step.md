@@ -9,3 +9,5 @@
 - Fix: the floors were weakened (NMOS 18, PMOS 23 fins against 25-fin control devices) so a band
   spans 1.7 to 1.8 to 1, and the unit set to 15 fF. Ring bench: overlap at least 32 % (ss, -40 C,
   bands 6 and 7), band 0 at vc_lo at most 2.52 GHz (ff, -40 C).
+
+**Run.** A development run of 2026-12-18, before 22:19 UTC, on the working tree that commit 89b5d12 took (the fix with this note), schematic.

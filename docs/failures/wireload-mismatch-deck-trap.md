@@ -19,3 +19,5 @@ agree with the trapezoidal rule's to 0.05 % (seed 1's unit 0 and seed 14's unit 
 tt and ff, wire_c 0.15e-15: 3.9593 against 3.9601 uA, 2.6557 against 2.6569 uA, -114.513 against
 -114.521 uA; 5.7511 against 5.7521 uA at ff), far below the spreads that the deck measures (22 % and
 more); at ss the currents at 0.15e-15 and 0.3e-15 agree to 1e-6.
+
+**Run.** W1 (the record of runs; commit 380e31d), the sweep that stopped; W2 (commit 6dc993d) ran with the fix.
