@@ -236,7 +236,7 @@ over the dither's realisation by some 0.7 % sd, so one cold start in five misses
 +587.3 ps, the decision point lies beyond the timings' reach, L0 - Tv to L0 + 2 Tv at 16+1/64,
 and the cold start ends in DP_FAIL; the bench's dp_lo and model/trim_reach.py's are two draws of
 that scatter, which `model/trim_reach.py --seeds K` prints: docs/failures/logic-trim-lms.md, its
-last section).
+part on dp_lo and dp_hi).
 
 ### Crossings between the logic's edges
 
@@ -327,7 +327,7 @@ of the trim). The longer cold start halves the word's scatter over the dither's 
 (0.5 % sd after 262144 comparisons, 0.2 to 0.3 % after 1048576); the gear by updates takes the
 same steps wherever the decision point lies; the first order keeps the comparisons' timings above
 L0 - Tv, so that at 16+1/64 fewer of them bring phi1 after the reference. The figures and the
-logic bench's run on it are in the failure note (its last section): there the logic's cold start
+logic bench's run on it (L2) are in the failure note (its fix and its run): there the logic's cold start
 at 22+1/64 (second order) did not trim, because a slip before the loop had settled left
 frac_acc's 18-bit dither phase, then a running sum of the increments that it took, an offset that
 the second-order phase then wraps. The trim now hands frac_acc its phase itself (18 bits, within
@@ -497,7 +497,7 @@ at ff, L0 534.3 to 712.1, 644.8 to 809.9 and 499.7 to 729.8 ps (what is left is 
 against the units, which no replica follows), and bb's decision point less L0 -37.9 to +167.5,
 -33.4 to +136.4 and -50.0 to +190.3 ps, inside the reach of the trim's cold start (C3: the gear by
 updates, 1048575 comparisons, the first-order dither below N = 21; docs/failures/logic-trim-lms.md,
-its last section). Each die's own trim then lands within 1 % of exact on all 30 dies at every
+its fix). Each die's own trim then lands within 1 % of exact on all 30 dies at every
 corner (-0.76 to +0.86 % at tt, -0.55 to +0.86 % at ss, -0.91 to +0.50 % at ff), and every die
 meets -35 dBc: frac_spur_die_dbc -41.01, -40.30 and -43.15 dBc (W12: -18.90, -25.95, -16.28 dBc;
 20, 25 and 13 of 30 dies). With the icode branches as a thermometer, W18 (other draws: the 44

@@ -149,12 +149,12 @@ core, the largest resident set 3.8 GB. `.ci/run` exited 2 for that test.
 
 What changed since W16 (b570909): the bias cell's icode branches, sixteen single branches steered
 as a thermometer by a tree of 52 pass switches (44 transistors more than the binary switches;
-docs/failures/pump-mismatch-spread.md, its last section; tests/test_bias_tree.py); the model
+docs/failures/pump-mismatch-spread.md, its fix; tests/test_bias_tree.py); the model
 bench's icode law over the 30 seeds (benches/model/mismatch.tcl mismatch::law,
 docs/failures/model-law-code-steps.md); model/params_*.json made again from T14; the review's
 repairs of the parallel decks (one logic file a run of loopdeck::phase_steps, a failing model
 bench ending its side runs); model/trim_reach.py over several dither seeds and the logic bench's
-reasons for dp_lo and dp_hi (docs/failures/logic-trim-lms.md, its last section). The 44 added
+reasons for dp_lo and dp_hi (docs/failures/logic-trim-lms.md, its part on dp_lo and dp_hi). The 44 added
 transistors move every later mismatch draw, so the spreads are of other draws than W16's.
 
 Figures (schematic; the model's where the row is the model's): lock_ppm 17.9819, 17.9716 and
