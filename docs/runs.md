@@ -58,6 +58,7 @@ given in this record.
 | R1, R2, R3 | the release check | e85136f, 422fe76, 39e4ed7 | 2026-12-20 01:39, 03:19, 07:25 | [the release check](#the-release-check-r1-to-r3) |
 | F3 | the flow, development run | - | 2026-12-20 01:11 | [What a run costs](#what-a-run-costs); [the logic's layout](design.md#the-logics-layout-figures) |
 | L1 | the logic bench, `signoff sim signoff/deltatile.toml logic` | - | ended 2026-12-20 00:13 | [What a run costs](#what-a-run-costs); [the logic's crossings](design.md#crossings-between-the-logics-edges) |
+| L2 | the logic bench, `SIGNOFF_DIR=build/logic_tt2 tclsh benches/logic.tcl --jobs 2`, on the cold start C3: failures 0, 3 listed misses, 17 cases, trim_lo +0.70 % (its listed check passed) | 1335cc3 | 2026-12-21 17:17:37 to 17:36:17 | docs/failures/logic-trim-lms.md |
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
@@ -80,7 +81,7 @@ The front page's summary, in full: against W18 the logic survives its own sequen
   111 double edges of phi0, **0 of 1048576 comparisons paired wrongly, the word +0.30 % from
   exact** (W23's logic bench; the logic of W18 on the same case paired 1045637 wrongly and ended
   +11.20 % off, a development run of 2026-12-22 11:19 UTC);
-- **every crossing safe in every state**: a reset synchroniser on clk_div; the channel, N and F
+- **the crossings, run in one case and one reset test** (no other state or phase run): a reset synchroniser on clk_div; the channel, N and F
   together, through a full handshake (a write of CHAN_F commits the staged CHAN_N); a channel
   outside 12..24 refused (STATUS.CHAN_REFUSED, the running channel kept); the residue, its phase
   and its correction sampled at any phase with why a torn word is harmless stated in
@@ -148,12 +149,12 @@ core, the largest resident set 3.8 GB. `.ci/run` exited 2 for that test.
 
 What changed since W16 (b570909): the bias cell's icode branches, sixteen single branches steered
 as a thermometer by a tree of 52 pass switches (44 transistors more than the binary switches;
-docs/failures/pump-mismatch-spread.md, its last section; tests/test_bias_tree.py); the model
+docs/failures/pump-mismatch-spread.md, its fix; tests/test_bias_tree.py); the model
 bench's icode law over the 30 seeds (benches/model/mismatch.tcl mismatch::law,
 docs/failures/model-law-code-steps.md); model/params_*.json made again from T14; the review's
 repairs of the parallel decks (one logic file a run of loopdeck::phase_steps, a failing model
 bench ending its side runs); model/trim_reach.py over several dither seeds and the logic bench's
-reasons for dp_lo and dp_hi (docs/failures/logic-trim-lms.md, its last section). The 44 added
+reasons for dp_lo and dp_hi (docs/failures/logic-trim-lms.md, its part on dp_lo and dp_hi). The 44 added
 transistors move every later mismatch draw, so the spreads are of other draws than W16's.
 
 Figures (schematic; the model's where the row is the model's): lock_ppm 17.9819, 17.9716 and
@@ -461,21 +462,17 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
 side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
 20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
-0.1 mV apart). The lock, step and phase-noise plots are drawn from W18 (the step plot from the
+0.1 mV apart). The lock, step and phase-noise plots are drawn from W23 (the step plot from the
 step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
-scripts/plot_noise.py from W18's model bench at tt, its noise_by_source.csv); the routed logic's
-picture from W19's flow (rtl/ and flow/ unchanged since W14, whose picture it replaces; its hash
-test holds). Each plot names its run in its title and in its PNG's Title chunk, and
+scripts/plot_noise.py from W23's model bench at tt, 2026-12-22 15:01 UTC, its
+noise_by_source.csv), and the routed logic's picture from W23's flow (before W23 from W19's).
+Each plot names its run in its title and in its PNG's Title chunk, and
 tests/test_plots.py checks that run, and the commit the title names, against the run that the
-front page names for the plot and the commit that the table above gives it. The lock and step
-plots were drawn again on 2026-12-22 (`make plots` and `make plot-step` on W18's clone's
-loop_cycles.csv and step_compare.csv at tt) to carry the chunk: the step plot's pixels are the same,
-the lock plot's differ only in its title, now wrapped whole where it ran off the figure. The tuning
+front page names for the plot and the commit that the table above gives it. The tuning
 plot's chunk was added to T13's drawing as it stands (T13's ring_curves.csv tables are not kept),
 its drawn title copied; its Comment chunk says so. model/params_*.json (the
-logic bench's loop model and the per-band table's input) are generated from T14's model bench at
-tt, ss and ff (their `generated` lines name them), and W18's model bench gave the same model rows
-to the printed digit at every corner; tests/test_params.py fails when their filter, bands or code
+logic bench's loop model and the per-band table's input) are generated from T15's model bench at
+tt, ss and ff (their `generated` lines name them); tests/test_params.py fails when their filter, bands or code
 part from the cells and rtl/. The per-band code table (rtl/icode_table.svh) is not made again from
 them: its generator now proposes other codes for bands 2 to 5 (pending icode_table_stale).
 
@@ -511,10 +508,10 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W18's run (`make datasheet
-RUN=<W18's clone>/build/signoff/deltatile RUNNAME=W18`, 2026-12-22, after W18 ended; its first
-lines name the run, its commit c214c24 and its times); its rows are the front page's results
-table, and it prints W18's verdict as signoff gave it (SIGNOFF PASS). Before it, W16's.
+estimates and the unmet rows. The committed one was made from W23's run (`make datasheet
+RUN=<W23's clone>/build/signoff/deltatile RUNNAME=W23`, 2026-12-22, after W23 ended; its first
+lines name the run, its commit 4d3c4e4 and its times); its rows are the front page's results
+table, and it prints W23's verdict as signoff gave it (SIGNOFF PASS). Before it, W18's.
 
 ## The release check (R1 to R3)
 
@@ -543,7 +540,7 @@ an empty HOME. Its result: **SIGNOFF FAIL**, because frac_spur is unmet and a re
   shared. This went with ci_cost in signoff/pending (removed, met, with W16).
 
 What a release needs: every row of the specification is met at every corner (from W7 on,
-frac_spur too after its fourth attempt, docs/failures/model-frac-spur.md; in W18, the results
+frac_spur too after its fourth attempt, docs/failures/model-frac-spur.md; in W23, the results
 table's run, with SIGNOFF PASS). The release check has not been run since R3. Its bars allow
 nothing open; the pending rows of the project's own (the keys of signoff/pending with no colon:
 pump_matching, trim_range, dither_phase_wrap, icode_table_stale and the others there) are not
