@@ -152,7 +152,7 @@ module deltatile_ctrl #(
     logic [127:0] lut_flat;
     logic [15:0] status;
     logic        chan_refused;
-    logic [3:0]  retry_max, retry_cnt;
+    logic [3:0]  retry_max, retry_cnt, lol_cnt;
     logic [1:0]  cold_cnt;
     logic        parked;
 
@@ -181,7 +181,7 @@ module deltatile_ctrl #(
     logic [9:0]  trim_gain;
     logic        trim_done, trim_sat, dp_fail, trim_quiet, trim_dith;
     logic signed [19:0] trim_t;         // the trim's tracker, to lock_det
-    logic        ld_locked, ld_slip, ld_cnt_only, trim_clr;
+    logic        ld_locked, ld_slip, ld_cnt_only, trim_clr, trim_live, trim_good;
     logic [2:0]  st;
     logic        bs_run, trim_run, ld_en, s_hold, s_locked, s_failed, f_band, f_trim, f_lock;
 
@@ -192,7 +192,7 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n),
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata),
         .status(status), .trim_gain(gain_q),
-        .retry_cnt(retry_cnt), .cold_cnt(cold_cnt), .parked(parked),
+        .retry_cnt(retry_cnt), .lol_cnt(lol_cnt), .cold_cnt(cold_cnt), .parked(parked),
         .chan_refused(chan_refused), .retry_max(retry_max),
         .trim_en(trim_en), .dem_en(dem_en), .lut_en(lut_en), .band_ovr_en(band_ovr_en),
         .icode_ovr_en(icode_ovr_en), .fast_en(fast_en), .fast_cycles(fast_cycles),
@@ -225,7 +225,15 @@ module deltatile_ctrl #(
 
     shape_lut u_lut (.en(lut_en), .residue(res_x), .table_flat(lut_flat), .corr(corr));
 
-    assign gain = trim_en ? trim_gain : gain_reg;
+    // The gain word: the trim's while its run has its own word (trim_run, from the run's second
+    // cycle: trim_live) or while its last result is good (done, not at an end stop, no DP_FAIL:
+    // the word that tracks in LOCKED, and that a channel write keeps); GAIN otherwise. A word
+    // that was refused (a loss of lock in TRIM, a restart there: the trim's done cleared), that
+    // saturated, or that was left by a cold start not yet begun again stays W in the trim, and
+    // took the residue through a retry's SEARCH, SETTLE and LOCKWAIT when the trim's word was
+    // taken whenever TRIM_EN was set.
+    assign trim_good = trim_done && !trim_sat && !dp_fail;
+    assign gain = (trim_en && ((trim_run && trim_live) || trim_good)) ? trim_gain : gain_reg;
 
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -267,11 +275,11 @@ module deltatile_ctrl #(
     seq #(.RST_RELEASED(OVR_EN)) u_seq (
         .clk_ref(clk_ref), .rst_n(rst_n), .restart(restart), .band_ovr_en(band_ovr_en),
         .trim_en(trim_en), .bs_done(bs_done), .bs_fail(bs_fail), .trim_done(trim_done),
-        .trim_ok(trim_done && !trim_sat && !dp_fail), .dither_quiet(trim_quiet),
+        .trim_ok(trim_good), .dither_quiet(trim_quiet), .taken0(phi_q == 18'sd0),
         .trim_fail(trim_sat), .ld_locked(ld_locked), .chan_busy(chan_busy),
-        .retry_max(retry_max), .st(st), .bs_run(bs_run), .trim_run(trim_run),
+        .retry_max(retry_max), .st(st), .bs_run(bs_run), .trim_run(trim_run), .trim_live(trim_live),
         .trim_clr(trim_clr), .ld_en(ld_en), .ld_cnt_only(ld_cnt_only), .hold(s_hold),
-        .locked(s_locked), .cal_failed(s_failed), .parked(parked), .retry_cnt(retry_cnt),
+        .locked(s_locked), .cal_failed(s_failed), .parked(parked), .retry_cnt(retry_cnt), .lol_cnt(lol_cnt),
         .cold_cnt(cold_cnt), .f_band(f_band), .f_trim(f_trim), .f_lock(f_lock));
 
     // the sequencer's SETTLE state (seq.sv's S_SETTLE) releases the loop

@@ -50,8 +50,11 @@
 //                    [1]   CAL_FAILED   (ro)    the sequence failed and parked the loop
 //                    [2]   BAND_FAIL    (ro)    no band reaches the channel
 //                    [3]   TRIM_FAIL    (ro)    the sequence failed in the trim: its cold start
-//                                               saturated
-//                    [4]   LOCK_FAIL    (ro)    no lock within the sequencer's timeout
+//                                               saturated, or lock was lost in it (the cold
+//                                               start or its CONFIRM cycles) COLD_MAX + 1 times
+//                    [4]   LOCK_FAIL    (ro)    no lock within the sequencer's timeout, or a
+//                                               loss of lock in LOCKED with RETRY.LOSS at
+//                                               RETRY.MAX
 //                    [5]   TRIM_SAT     (ro)    the cold start's result is at an end stop
 //                    [6]   DP_FAIL      (ro)    in the cold start bb never toggled at its
 //                                               threshold (the decision point outside the
@@ -60,14 +63,18 @@
 //                                               a cold start again
 //                    [7]   TRIM_DONE    (ro)    the trim's cold start has ended (it stays 1 while
 //                                               the trim tracks, across channel writes; TRIM_EN
-//                                               = 0 clears it)
+//                                               = 0 clears it, and so does any way out of the
+//                                               sequencer's TRIM but LOCKED and an end stop:
+//                                               a loss of lock, a restart, the word refused)
 //                    [10:8] STATE       (ro)    the sequencer's state (seq.sv)
 //                    [11]  FAST         (ro)    the fast-lock mode is on (fast to the core)
 //                    [14:12] BAND_USED  (ro)    the band driven to the core
 //                    [15]  CHAN_REFUSED (ro)    the last channel commit was refused (its N
 //                                               outside 12..24); cleared by a commit taken
 //   0x07  TRIM_GAIN  [9:0] (ro)         the gain word applied to the residue modulator now
-//                                               (the trim's word while it tracks)
+//                                               (the trim's word while its cold start runs and
+//                                               while its result is good: done, no TRIM_SAT, no
+//                                               DP_FAIL; GAIN otherwise)
 //   0x08 .. 0x0F  ICODE_B0 .. ICODE_B7  [3:0]  rtl/icode_table.svh (through the packed copy
 //                                               rtl/icode_table_pkd.svh)   pump-current code of
 //                                               each band (the per-band table)
@@ -92,20 +99,32 @@
 //                                               LOCKWAIT time-out, 83 us, then FAIL_HOLD, 65.5
 //                                               us, each), some 17 ms with one cold start in
 //                                               each, 52 ms at most with COLD_MAX + 1; 0: no
-//                                               retry (the park at the first failure)
+//                                               retry (the park at the first failure). It
+//                                               bounds the losses of lock in LOCKED as well
+//                                               (LOSS): the loss after RETRY.MAX of them is
+//                                               LOCK_FAIL, parked at once. Raised while
+//                                               parked, a retry follows (after FAIL_HOLD)
+//                    [7:4] LOSS         (ro)    losses of lock in LOCKED that went back to
+//                                               LOCKWAIT, in the sequence now running; cleared
+//                                               by a restart, a reset, a retry, and by LOCKED
+//                                               held 16384 cycles (65.5 us, seq.sv's LOCK_HOLD)
+//                                               in one stretch
 //                    [11:8] COUNT       (ro)    retries made since the last restart or reset
 //                    [13:12] COLD       (ro)    cold starts restarted (lock lost during the
 //                                               trim's cold start) in the sequence now running
-//                    [15]  PARKED       (ro)    in FAIL with no retry left (STATE 6, CAL_FAILED)
+//                    [15]  PARKED       (ro)    in FAIL with no retry left (STATE 6, CAL_FAILED):
+//                                               COUNT at MAX, or LOSS at MAX after a FAIL from
+//                                               LOCKED
 //   0x23  CHAN_RUN   [4:0] N            (ro)    the N of the running channel (the last commit
 //                                               taken; its F reads at CHAN_F)
 //
 // A write to CTRL that sets RESTART or changes TRIM_EN or BAND_OVR_EN, a write to CHAN_F that
 // commits a channel, and a write to BAND_OVR while BAND_OVR_EN is set restart the sequence
-// (restart, one cycle; it also clears RETRY.COUNT and ends a park): a channel hop runs band
-// search (unless overridden) and lock detection again; the trim keeps its word and tracks on (its cold start runs only after reset, after TRIM_EN is set, or
-// after a cold start that ended at an end stop or with DP_FAIL). STATUS.LOCKED rises only after
-// the cold start.
+// (restart, one cycle; it also clears RETRY.COUNT and RETRY.LOSS and ends a park): a channel hop
+// runs band search (unless overridden) and lock detection again; the trim keeps its word and
+// tracks on (its cold start runs only after reset, after TRIM_EN is set, after a cold start that
+// ended at an end stop or with DP_FAIL, or after one whose word the sequencer refused: a loss of
+// lock or a restart in its TRIM). STATUS.LOCKED rises only after the cold start.
 // A commit is also a hop (hop, one cycle), which arms the fast-lock mode and sends the channel
 // to the divider (chan_cross.sv). A refused commit, and a write to CHAN_N alone, do neither.
 // The product's start (no register written) runs the reset channel N_RST + F_RST / 2^16.
@@ -130,6 +149,7 @@ module regs #(
     input  logic [15:0] status,
     input  logic [9:0]  trim_gain,
     input  logic [3:0]  retry_cnt,
+    input  logic [3:0]  lol_cnt,
     input  logic [1:0]  cold_cnt,
     input  logic        parked,
     // fields out
@@ -177,7 +197,7 @@ module regs #(
             8'h06: rd = {chan_refused, status[14:0]};
             8'h07: rd = {6'd0, trim_gain};
             8'h20: rd = {4'd0, fast_icode, fast_cycles};
-            8'h22: rd = {parked, 1'b0, cold_cnt, retry_cnt, 4'd0, retry_max};
+            8'h22: rd = {parked, 1'b0, cold_cnt, retry_cnt, lol_cnt, retry_max};
             8'h23: rd = {11'd0, n};
             default: rd = 16'd0;
         endcase
