@@ -30,15 +30,27 @@
 #      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
 #      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
 #      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
-#      can't succeed, parked after RETRY.MAX retries and ended by a restart (park). Full cold
+#      can't succeed, parked after RETRY.MAX retries and ended by a restart (park). The
+#      sequencer's ways out of the trim and its bounds: COLD_MAX + 1 losses of lock in the cold
+#      start, TRIM_FAIL, the interrupted word cleared, the retry a cold start from GAIN
+#      (cold_max); a loss of lock in CONFIRM at COLD_MAX, the word refused, GAIN on the residue,
+#      a cold start on the retry (conf_refuse); a restart in CONFIRM refusing the word
+#      (conf_restart); RETRY.MAX raised while parked, a retry with no restart (retry_raise);
+#      RETRY.MAX = 0, parked at the first failure (retry_zero); LOCKED and LOCKWAIT flapping,
+#      RETRY.LOSS counting the losses, cleared by LOCK_HOLD cycles locked, parked at the loss
+#      after RETRY.MAX (flap); a slip of phi0 at the trim's last dithered comparison before a
+#      restart, band search begun only once frac_acc has taken the phase's last step
+#      (tail_slip); and in refuse 12 and 24 taken besides. Full cold
 #      starts of the trim (1048575 reference cycles) only where the case checks the
 #      word it reaches (trim_hi, trim_lo, dp_lo, dp_hi, at 16+1/64: the first-order dither, the
 #      word held in lock after it, which trim_hi and trim_lo check; trim_slip at 22+1/64, the
-#      second-order dither, a cold start begun before the loop has pulled in, with ten or more
-#      slips and ten or more double edges of phi0 in it: no comparison whose residue is paired
-#      with a phase other than the trim's own, the word within 1 %; the trim tracking with its
+#      second-order dither, on the product's own path to TRIM (lock_det's lock), the reference's
+#      phase stepped in the cold start so that phi0 slips and doubles ten or more times each
+#      while lock is held: no comparison whose residue is paired with a phase other than the
+#      trim's own, every one on the accumulator's grid, the word within 1 %; the trim tracking with its
 #      dither on in lock, at N >= 21, is track_hop's, at 22+x); the cases that check a cold start's flags
-#      shorten it (cold, dp_out, reset_mid, trimsat: the bench moves the trim's count on), and
+#      shorten it (cold, dp_out, reset_mid, trimsat, retry_cold, conf_refuse, conf_restart: the
+#      bench moves the trim's count on; cold_max interrupts each at comparison 4000), and
 #      those that need only the state after one preset it (hop_in, hop_across, track_hop).
 #   4. The model against model/pll.py: the same reference phase step (20 ps at 16+1/8, the band
 #      that band search picks, its icode, equal units, no trim), theta per reference period,
@@ -195,10 +207,18 @@ proc count_case {c rc out tags reason} {
 # (2026-12-22 11:21 to 11:24 UTC, the machine shared; cpu_s 295.6, wall_s 163.2 for the whole
 # bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
 # 7.9, async_chan 4.8.
+# The sequencer's cases (cold_max, conf_refuse, conf_restart, retry_raise, retry_zero, flap,
+# tail_slip; noband, trimsat and refuse as they read now) in scratch runs of 2026-12-22 19:10 to
+# 19:36 UTC (Icarus, three at once, the machine shared), processor time: trimsat 72.5 s (two
+# shortened cold starts and two FAIL_HOLDs), flap 47.1, conf_refuse 45.8, tail_slip 39.4,
+# cold_max 35.1, refuse 29.1, noband 23.6 (four sequences now), conf_restart 22.8, retry_raise
+# 20.8, retry_zero 7.5; trim_slip in Verilator 11.2 s.
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
-    trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair}
-set longest_first {track_hop reset_mid dp_out retry_cold cold retry_lock trimsat refuse park fast hop_in hop_across
-    retry_fail chan_pair lol dem async_chan lut trim_hi dp_lo dp_hi trim_lo trim_slip noband step regs tb_ctrl}
+    trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair
+    cold_max conf_refuse conf_restart retry_raise retry_zero flap tail_slip}
+set longest_first {trimsat flap conf_refuse track_hop tail_slip cold_max reset_mid refuse dp_out retry_cold cold noband
+    conf_restart retry_raise retry_lock park fast hop_in hop_across retry_fail chan_pair lol dem retry_zero async_chan lut
+    trim_hi dp_lo dp_hi trim_lo trim_slip step regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout

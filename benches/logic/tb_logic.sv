@@ -70,22 +70,29 @@
 //              at 16.0 shortened)
 //   dem        dynamic matching on (units used evenly) and off (thermometer), with unit mismatch
 //   lut        the shape table: +1/4 unit in every entry raises the mean of q by 1/4
-//   noband     the ring at 0.4 of its speed, channel 24.0: no band reaches; cal_failed, parked
+//   noband     the ring at 0.4 of its speed, channel 24.0: no band reaches; cal_failed, then
+//              RETRY.MAX (3) retries and parked: RETRY.PARKED read after the last, four band
+//              searches
 //   trimsat    DAC gain x0.8: its 16 units cover only 0.83 of a VCO period, so no word cancels
 //              the residues above that; the cold start's word climbs past TRIM_MAX: cal_failed,
-//              parked (the cold start shortened once the word lies above TRIM_MAX)
+//              TRIM_FAIL and TRIM_SAT; with RETRY.MAX = 1 the retry's cold start saturates too,
+//              then parked (RETRY.PARKED read); outside TRIM the saturated word never drives the
+//              residue (GAIN does: mon_gain). Each cold start shortened once its word lies above
+//              TRIM_MAX (skip_cold_all)
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
 //   trim_slip  DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, whose phase fills
-//              the 18 bits of the phase word), the cold start begun after band search and SETTLE
-//              before the loop has pulled in, so that phi0 slips (a reference period with no phi0
-//              edge) and doubles (two in one period) while the dither runs; the bench counts both
-//              over the cold start (at least ten of each, else the case does not test what it
-//              says) and, at every comparison of the cold start, the phase that the trim pairs
-//              with the residue (its phi_s) against the trim's own phase for that comparison (the
-//              phase that its register held at the phi0 edge whose crossing frac_acc added with
-//              that residue, followed through the crossing, frac_acc and the falling-edge
-//              registers by the bench itself): none may differ; then the word within 1 % of
-//              exact (check_trim), and lock
+//              the 18 bits of the phase word), on the product's own path: band search, SETTLE,
+//              lock_det's lock, TRIM entered by the sequencer (once: no loss of lock restarts
+//              it); in the cold start the reference's phase stepped SLIP_STEPS times (slip_steps)
+//              so that phi0 slips (a reference period with no phi0 edge) and doubles (two in one
+//              period) while the dither runs and lock holds; the bench counts both over the cold
+//              start (at least ten of each, else the case does not test what it says) and, at
+//              every comparison of the cold start, the phase that the trim pairs with the
+//              residue (its phi_s) against the trim's own phase for that comparison (followed
+//              through the crossing, frac_acc and the falling-edge registers by the bench
+//              itself), and the residue less that phase on the accumulator's grid (F a phi0
+//              edge, which copies no stage): none may differ; then the word within 1 % of exact
+//              (check_trim), and lock
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
 //              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles
@@ -106,8 +113,9 @@
 //   refuse     13+1/8 accepted and locked (band 3 by the band override: see the case), then N = 11
 //              and N = 25 committed with F = 1024: CHAN_REFUSED set, still LOCKED (no restart, no
 //              fall of locked), CHAN_RUN 13, CHAN_F 8192, the divider on 13 + 8192, CHAN_N reads
-//              the staged value, the frequency within 1 ppm of 13+1/8; then 13+1/64 taken, which
-//              clears CHAN_REFUSED, and relock
+//              the staged value, the frequency within 1 ppm of 13+1/8; then the ends of the
+//              range, 12 and 24 (+1/8), taken: the first clears CHAN_REFUSED, each one restart,
+//              CHAN_RUN and the divider on it; then 13+1/64 taken, and relock
 //   retry_lock the trim off, bb forced to a pattern of 384 ones and 384 zeros (the model's
 //              bb_flip: no window of lock_det quiet twice in a row): LOCKWAIT times out (LOCK_FAIL,
 //              cal_failed, FAIL, RETRY 0x0003); the pattern removed while parked, the retry after
@@ -123,6 +131,34 @@
 //              (the first and RETRY.MAX = 3 retries), then parked (RETRY 0x8303), still parked
 //              20000 cycles on (no fifth search, hold 1, cal_failed 1, BAND_FAIL, never locked);
 //              CTRL.RESTART ends the park (RETRY.COUNT 0, band search again)
+//   cold_max   the trim on at 16+1/64, DAC gain x1.2: COLD_MAX + 1 losses of lock in the cold
+//              start (a kick of -0.2 V at its comparison 4000, each time): the first COLD_MAX
+//              back to LOCKWAIT (RETRY.COLD 1, 2) and TRIM again with a new cold start from GAIN;
+//              the last FAIL with TRIM_FAIL alone, the interrupted word (not GAIN) cleared and
+//              GAIN on the residue; the retry after FAIL_HOLD takes a cold start from GAIN; GAIN
+//              drove the residue at every falling edge outside TRIM and LOCKED (mon_gain)
+//   conf_refuse COLD_MAX losses of lock in the cold start, then a cold start that ends well
+//              (shortened: skip_cold_all) and a loss of lock in its CONFIRM cycles, at COLD_MAX:
+//              FAIL, TRIM_FAIL, the word refused (TRIM_DONE 0, the gain word back to GAIN from
+//              the trim's word), the retry a cold start from GAIN; mon_gain as cold_max
+//   conf_restart a cold start that ends well (shortened), then CTRL.RESTART in its CONFIRM
+//              cycles: TRIM_DONE 0, GAIN on the residue, and the next sequence takes a cold start
+//   retry_raise the ring at 0.4 of its speed at 20+1/64, RETRY.MAX = 1: two band searches, parked
+//              (RETRY 0x8101), still parked FAIL_HOLD later; the ring's speed back, RETRY.MAX
+//              raised to 3 while parked: a retry at once with no restart (RETRY 0x0203), which
+//              locks in the model's band
+//   retry_zero RETRY.MAX = 0, no band reaches 24.0: parked at the first failure (RETRY 0x8000),
+//              one band search only, FAIL_HOLD later still
+//   flap       the trim off, locked at 16+1/8, bb forced noisy (bb_flip) until lock is lost, then
+//              released to relock: RETRY.LOSS counts each loss, LOCK_HOLD cycles locked clear it;
+//              then RETRY.MAX (3) losses close together back to LOCKWAIT, the fourth LOCK_FAIL,
+//              parked (RETRY 0x8033), no retry FAIL_HOLD later; a restart ends the park and
+//              clears RETRY.LOSS; with RETRY.MAX = 0 the first loss parks
+//   tail_slip  the trim tracking with its dither on at 22+1/64 (preset), then CTRL.RESTART whose
+//              dither's last step meets a slip of phi0 (the logic's phi0 made TS_LATE late from
+//              the step on: tail_late), twice: band search begins only once frac_acc has taken
+//              that step (its phase taken and the crossing register 0 at every falling edge in
+//              SEARCH); each time the channel committed again in band search, and relock
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with
@@ -131,7 +167,8 @@
 // periods: the trim's dither moves the output's phase by about 2 ps rms (model), 0.7 ppm over
 // 1024 periods. Full cold starts: trim_hi, trim_lo, dp_lo, dp_hi (what they check is the word the
 // cold start reaches; trim_slip, the phase under slips); shortened: cold, dp_out, reset_mid,
-// trimsat; preset: hop_in, hop_across, track_hop.
+// retry_cold, trimsat, conf_refuse, conf_restart (cold_max's cold starts are interrupted at
+// their comparison 4000); preset: hop_in, hop_across, track_hop, tail_slip.
 
 module tb_logic #(
     parameter int BAND_RST = -1,
@@ -158,7 +195,13 @@ module tb_logic #(
     localparam int HOLD_N    = 65536;   // trim_hi (dither off), track_hop (on): 256 windows locked
     localparam int HOLD_LO   = 4096;    // trim_lo: locked below ORD2_N, the word held, dither off
 
-    logic        clk_ref, clk_div, bb;
+    logic        clk_ref, clk_div_m, bb;
+    // phi0 as the logic sees it: the model's, or, while tail_slip makes its edges late (ts_sel),
+    // a copy of each of them TS_LATE later (clk_div_l, below)
+    wire         clk_div;
+    bit          ts_sel = 1'b0;
+    logic        clk_div_l = 1'b0;
+    assign clk_div = ts_sel ? clk_div_l : clk_div_m;
     logic        rst_n = 1'bx;
     logic [4:0]  ratio;
     logic [15:0] k;
@@ -176,19 +219,20 @@ module tb_logic #(
         .reg_we(reg_we), .reg_addr(reg_addr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
     loop_model m (
-        .clk_ref(clk_ref), .clk_div(clk_div), .bb(bb),
+        .clk_ref(clk_ref), .clk_div(clk_div_m), .bb(bb),
         .ratio(ratio), .k(k), .band(band), .icode(icode), .hold(hold), .fast(fast));
 
     // ------------------------------------------------------------------------- bookkeeping
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 26;
+    localparam int NCASES = 33;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "dp_lo",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
                                   "step", "dp_hi", "dp_out", "fast", "track_hop", "trim_slip",
                                   "async_chan", "retry_lock", "retry_cold", "retry_fail", "park",
-                                  "refuse", "chan_pair"};
+                                  "refuse", "chan_pair", "cold_max", "conf_refuse", "conf_restart",
+                                  "retry_raise", "retry_zero", "flap", "tail_slip"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -357,6 +401,31 @@ module tb_logic #(
         end join_none
     endtask
 
+    // Shorter still, for every cold start of the case (trimsat: the retry's too; conf_refuse and
+    // conf_restart), re-armed once each shortened cold start has ended: once the cold start has
+    // run SKIP2_AT comparisons and made SKIP2_UPD updates (more than TRIM_MARGIN = 512, so that
+    // it does not end in DP_FAIL), and, with need_sat, its word lies above TRIM_MAX, k moves on
+    // to its last SKIP2_LEFT comparisons. What these cases check is the way the cold start ends
+    // (at an end stop, or well with a word that is not GAIN) and what the sequencer does then.
+    localparam int SKIP2_AT   = 4096;
+    localparam int SKIP2_UPD  = 640;
+    localparam int SKIP2_LEFT = 2048;
+    task automatic skip_cold_all(input bit need_sat);
+        fork begin
+            forever begin
+                while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(SKIP2_AT) &&
+                         dut.u_trim.n_upd >= 16'(SKIP2_UPD) &&
+                         (!need_sat || dut.trim_gain > 10'(dut.u_trim.TRIM_MAX))))
+                    @(posedge clk_ref);
+                $display("  %s: the cold start shortened at comparison %0d: word %0d, %0d updates; k to %0d",
+                         case_name, dut.u_trim.k, dut.trim_gain, dut.u_trim.n_upd, dut.u_trim.N_COLD - SKIP2_LEFT);
+                dut.u_trim.k = 20'(dut.u_trim.N_COLD - SKIP2_LEFT);
+                skipped = 1'b1;
+                while (dut.u_trim.run && !dut.u_trim.done) @(posedge clk_ref);
+            end
+        end join_none
+    endtask
+
     // lock_det's windows while locked: the bb test as lock_det makes it, and the count test of the
     // detector before the trim's tracker (|n1 - n1_prev| > BB_TOL_OUT, two in a row a loss)
     bit mon_ld = 1'b0;
@@ -381,16 +450,28 @@ module tb_logic #(
         end
     end
 
-    // trim_slip's monitor. The trim's own phase for each comparison, followed as the logic carries
-    // it: the crossing register takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
+    // trim_slip's monitor. Two tests of the pairing, at every falling edge of the cold start with
+    // the dither running (1 ps after the edge):
+    // (1) The trim's own phase for each comparison, followed as the logic carries it: the
+    // crossing register takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
     // frac_acc adds it at the next edge and hands it back (RES_LAG = K_LAG - 1 = 0 here), phi_q,
     // phi_app and phi_s take it on the next three falling clk_ref edges; the bench's own copy of
     // each stage (sl_x, sl_acc, sl_q, sl_app, sl_s) takes the trim's own phase (its register
-    // phase, the words' difference) at the same edges. At every falling edge of the cold start
-    // with the dither running, the trim's phi_s against sl_s (1 ps after the edge, both taken);
-    // and the phi0 edges since the falling edge before: none, a slip; two or more, a double edge.
+    // phase, the words' difference) at the same edges: the trim's phi_s against sl_s. It says
+    // that the phase paired with a residue is the trim's own, at the stages the bench copies.
+    // (2) The accumulator's grid, which copies no stage: frac_acc adds F and the difference of
+    // the phases it takes, and hands back the phase it took beside the residue, so residue less
+    // phase moves by F at every phi0 edge (mod 2^16), whatever the phase. The quadruple's r_s -
+    // phi_s at one comparison against the one before must then have moved by F times the phi0
+    // edges between the two falling edges at which res_q took those residues (two intervals
+    // before this one: sl_e3): a phase paired with a residue it was not added with, or a phase
+    // added twice or not at all, leaves the grid.
+    // And the phi0 edges since the falling edge before: none, a slip; two or more, a double edge.
     bit mon_slip = 1'b0;
     int sl_edges = 0, sl_miss = 0, sl_double = 0, sl_cmp = 0, sl_wrong = 0, sl_first = -1;
+    int sl_e1 = 0, sl_e2 = 0, sl_e3 = 0, sl_grid_n = 0, sl_grid_bad = 0, sl_grid_first = -1;
+    logic [15:0] sl_u, sl_u_prev;
+    bit  sl_have_u = 1'b0;
     real sl_te0 = 0.0;
     logic signed [17:0] sl_x = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
     always @(posedge clk_div) begin
@@ -401,34 +482,61 @@ module tb_logic #(
     always @(negedge clk_ref) begin
         if (rst_n !== 1'b1) begin sl_q = '0; sl_app = '0; sl_s = '0; end
         else begin sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc; end
+        sl_e3 = sl_e2; sl_e2 = sl_e1; sl_e1 = sl_edges;
         if (mon_slip && dut.u_trim.run && !dut.u_trim.done && dut.u_trim.dith) begin
             if (sl_edges == 0) sl_miss++;
             if (sl_edges >= 2) sl_double++;
             if (sl_cmp == 0) sl_te0 = m.te_last;
+            sl_edges = 0;
             #1;
             sl_cmp++;
             if (dut.u_trim.phi_s !== sl_s) begin
                 sl_wrong++;
                 if (sl_first < 0) sl_first = dut.u_trim.k;
             end
+            sl_u = dut.u_trim.r_s - dut.u_trim.phi_s[15:0];
+            if (sl_have_u) begin
+                sl_grid_n++;
+                if (16'(sl_u - sl_u_prev) !== 16'(sl_e3 * dut.f_d)) begin
+                    sl_grid_bad++;
+                    if (sl_grid_first < 0) sl_grid_first = dut.u_trim.k;
+                end
+            end
+            sl_u_prev = sl_u;
+            sl_have_u = 1'b1;
+        end else begin
+            sl_edges = 0;
+            sl_have_u = 1'b0;
         end
-        sl_edges = 0;
     end
 
-    // trim_slip's kicks: vctrl moved by SLIP_KICK_V up and down, twice each, at fixed comparisons
-    // of the cold start (after its pull-in), so that phi0 slips and doubles there besides the
-    // pull-in's own (in the background; printed)
-    localparam real SLIP_KICK_V = 0.1;
-    int slip_at [0:3] = '{200000, 300000, 400000, 500000};
-    task automatic slip_kicks();
+    // trim_slip's steps: the reference's phase moved later by SLIP_STEPS steps, one every
+    // SLIP_EVERY comparisons of the cold start from SLIP_FIRST on, each of half a reference
+    // period plus SLIP_OVER less L0 (the model's lock point, t_ref - t_phi0 in lock): t_ref -
+    // t_phi0 jumps from L0 to T/2 + SLIP_OVER, phi0 then lies SLIP_OVER before the falling edge
+    // of the reference period before, and the loop pulls it back across that edge, under the
+    // dither's +-2 VCO periods (+-364 ps at 22+1/64), so that phi0 slips and doubles against the
+    // falling edges while the cold start runs. Each step keeps the divider's edges within one
+    // of the reference's (half a period), inside lock_det's SLIP_MAX = 2 and its window count, so
+    // that the lock watched in TRIM holds. Made at 1 ps after a falling edge, where neither the
+    // model's reference nor its comparison has taken the next edge's time yet (in the
+    // background; printed).
+    localparam int  SLIP_STEPS = 16;
+    localparam int  SLIP_FIRST = 100000;
+    localparam int  SLIP_EVERY = 50000;
+    localparam real SLIP_OVER  = 0.4e-9;
+    real slip_step_s;
+    task automatic slip_steps();
+        slip_step_s = 0.5 / m.P_FREF + SLIP_OVER - m.P_LOCK;
         fork begin
-            for (int i = 0; i < 4; i++) begin
-                while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(slip_at[i])))
-                    @(posedge clk_ref);
-                m.kick_v = (i % 2 == 0) ? SLIP_KICK_V : -SLIP_KICK_V;
-                m.kick_n = m.n_cmp + 1;
-                $display("  %s: vctrl kicked by %s%.2f V at comparison %0d of the cold start (%0d slips, %0d double edges so far)",
-                         case_name, sgn(m.kick_v), m.kick_v, slip_at[i], sl_miss, sl_double);
+            for (int i = 0; i < SLIP_STEPS; i++) begin
+                while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(SLIP_FIRST + i * SLIP_EVERY)))
+                    @(negedge clk_ref);
+                #1;
+                m.step_s = m.step_s + slip_step_s;
+                if (i == 0 || i == SLIP_STEPS - 1)
+                    $display("  %s: the reference's phase stepped by %.1f ps at comparison %0d of the cold start (step %0d; %0d slips, %0d double edges so far)",
+                             case_name, slip_step_s * 1e12, SLIP_FIRST + i * SLIP_EVERY, i + 1, sl_miss, sl_double);
             end
         end join_none
     endtask
@@ -521,6 +629,98 @@ module tb_logic #(
         while (t < max_cyc && cal_failed !== 1'b1) begin @(posedge clk_ref); t++; end
     endtask
 
+    // wait for the sequencer's state s (or max cycles); t: the cycles waited
+    task automatic wait_st(input logic [2:0] s_, input int max_cyc, output int t);
+        t = 0;
+        while (t < max_cyc && dut.st != s_) begin @(posedge clk_ref); t++; end
+    endtask
+
+    // The gain word that residue_mod takes, while mon_gain: at every falling edge (1 ps after it)
+    // outside TRIM and LOCKED, with the trim's last result not good (not done, or at an end stop,
+    // or DP_FAIL), deltatile_ctrl's gain must be GAIN's (gain_reg): a refused, saturated or
+    // interrupted word of the trim drives nothing. gn_bad counts the edges where it does not,
+    // gn_n those watched; gn_word, the last word seen that differs.
+    bit mon_gain = 1'b0;
+    int gn_bad = 0, gn_n = 0, gn_word = -1;
+    always @(negedge clk_ref) begin
+        if (mon_gain) begin
+            #1;
+            if (dut.st != 3'd3 && dut.st != 3'd5 && !(dut.trim_done && !dut.trim_sat && !dut.dp_fail)) begin
+                gn_n++;
+                if (dut.gain != dut.gain_reg) begin gn_bad++; gn_word = dut.gain; end
+            end
+        end
+    end
+
+    // A loss of lock in the trim's cold start: vctrl kicked by -0.2 V (as retry_cold), then at
+    // most 5000 cycles for the sequencer to leave TRIM; t: the cycles it took.
+    task automatic kick_out(output int t);
+        m.kick_v = -0.2;
+        m.kick_n = m.n_cmp + 10;
+        t = 0;
+        while (t < 5000 && dut.st == 3'd3) begin @(posedge clk_ref); t++; end
+    endtask
+
+    // tail_slip's late edges: once the trim's phase register has fallen to 0 after a restart
+    // (its last step, 1 ps after the falling edge that took it), every phi0 edge of the model
+    // reaches the logic TS_LATE later (a pulse of 200 ps: clk_div_l), from the next one on: in
+    // lock phi0 comes some 1.4 ns after a falling edge of the reference, so the first late edge
+    // lands past the next falling edge, a slip at the dither's last comparison (no edge is lost,
+    // so that the accumulator and the model's divider keep the same count, and the model's
+    // next edge, at least 3.27 ns on under the dither, still takes the ratio of the late one).
+    // ts_stop (set by the case in band search, where band 0 runs the ring slower than the
+    // channel) ends it after the next edge's late copy (ts_sel back to the model's phi0 while
+    // both are low, before the edge after: a double edge, none lost). ts_last: the trim's phase
+    // before it fell; ts_late: the edges made late.
+    localparam real TS_LATE = 2900.0;
+    bit ts_dly = 1'b0, ts_stop = 1'b0;
+    int ts_late = 0, ts_last = 0;
+    always @(posedge clk_div_m) begin
+        if (ts_dly) begin
+            clk_div_l <= #(TS_LATE) 1'b1;
+            clk_div_l <= #(TS_LATE + 200.0) 1'b0;
+            ts_late++;
+            if (ts_stop) begin
+                ts_dly = 1'b0;
+                #(TS_LATE + 400.0);
+                ts_sel = 1'b0;
+                ts_stop = 1'b0;
+            end
+        end
+    end
+    task automatic tail_late();
+        fork begin
+            @(negedge clk_ref); #1;
+            while (!(dut.u_trim.run === 1'b0 && dut.u_trim.phase == 18'sd0)) begin
+                ts_last = dut.u_trim.phase;
+                @(negedge clk_ref); #1;
+            end
+            ts_dly = 1'b1;
+            ts_sel = 1'b1;
+        end join_none
+    endtask
+
+    // tail_slip's watch, while ts_on: at every falling edge (2 ps after it) in SEARCH, frac_acc's
+    // phase taken (phi, the phase that its last update added) and the crossing register
+    // (phase_d, the one its next adds) must both be 0: no step of the dither is left to move a
+    // divider cycle that band search counts. ts_reset: the cycles in RESET.
+    // ts_slip: reference periods with no edge of the logic's phi0 while it is made late.
+    bit ts_on = 1'b0;
+    int ts_bad = 0, ts_search = 0, ts_reset = 0, ts_slip = 0, ts_edges = 0;
+    always @(posedge clk_div) ts_edges++;
+    always @(negedge clk_ref) begin
+        if (ts_on && ts_sel && ts_edges == 0) ts_slip++;
+        ts_edges = 0;
+        if (ts_on) begin
+            #2;
+            if (dut.st == 3'd0) ts_reset++;
+            if (dut.st == 3'd1) begin
+                ts_search++;
+                if (dut.phi != 18'sd0 || dut.phase_d != 18'sd0) ts_bad++;
+            end
+        end
+    end
+
     // ------------------------------------------------------------------------- cases
     // lk_prev: locked at the last rising edge of the reference, kept by the loops that count
     // locked's falls (trim_hi, track_hop) themselves. The always block's locked_d (above) is not
@@ -530,10 +730,11 @@ module tb_logic #(
     // result line's count of cycles (cyc) one apart between Icarus and Verilator: the last
     // edge's increment before or after the line.
     logic lk_prev;
+    logic tr_ld = 1'bx, tr_lk = 1'bx;   // trim_slip: lock_det's and STATUS's lock at TRIM's entry
     bit ok;
     int took, nb, ones [0:15], umin, umax, sumq, n_fast, bad_ic, bad_st, fast_cyc, fast_ic, fw_hop;
     real ppm, e, e0, meanq0, meanq1;
-    logic [15:0] d;
+    logic [15:0] d, d2;
     int fh;
 
     task automatic common_end();
@@ -827,11 +1028,20 @@ module tb_logic #(
             wait_lock(8000, ok, took);
             check("lut: still locked", ok);
         end
-        11, 12: begin
+        11, 12: begin  // noband, trimsat
+            // noband with RETRY.MAX at its reset value (3): four band searches, then parked;
+            // trimsat with RETRY.MAX = 1: two cold starts (each shortened once its word lies above
+            // TRIM_MAX), each saturating, then parked. In both the PARKED bit read after the
+            // last retry, and trimsat's retry with GAIN driving the residue (mon_gain)
             if (cid == 11) m.vco_scale = 0.4;
             if (cid == 12) m.gain_err = 0.8;
             start();
-            if (cid == 12) skip_cold(1'b1);
+            if (cid == 12) begin
+                skip_cold_all(1'b1);
+                wr(8'h22, 16'd1);
+                mon_gain = 1'b1;
+            end
+            mon_seq = 1'b1;
             if (cid == 11) set_chan(24, 0); else set_chan(16, 1024);
             took = 0;
             while (took < LOCK_WAIT && cal_failed !== 1'b1) begin
@@ -840,19 +1050,38 @@ module tb_logic #(
             end
             check($sformatf("%s: cal_failed raised (after %0d cycles)", case_name, took),
                   cal_failed === 1'b1);
+            // the retries (FAIL_HOLD each, then the whole sequence again), then parked
+            took = 0;
+            while (took < 400000 && dut.parked !== 1'b1 && locked !== 1'b1) begin @(posedge clk_ref); took++; end
+            cycles(4);
+            rd(8'h22, d);
+            $display("  %s: RETRY 0x%04x %0d cycles after the first failure; %0d band searches, %0d entries into TRIM",
+                     case_name, d, took, n_search, n_trim);
+            check($sformatf("%s: parked after the last retry: RETRY 0x%04x (PARKED 1, COUNT = MAX = %0d)", case_name, d, cid == 11 ? 3 : 1),
+                  d[15] == 1'b1 && d[11:8] == ((cid == 11) ? 4'd3 : 4'd1) && d[3:0] == ((cid == 11) ? 4'd3 : 4'd1));
+            if (cid == 11)
+                check($sformatf("noband: four band searches (%0d)", n_search), n_search == 4);
+            else
+                check($sformatf("trimsat: two cold starts, one a retry (%0d entries into TRIM)", n_trim), n_trim == 2);
             check($sformatf("%s: never locked", case_name), lock_rises == 0 && locked === 1'b0);
             cycles(2000);
             rd(8'h06, d);
             $display("  %s: STATUS 0x%04x", case_name, d);
             check($sformatf("%s: parked: hold 1, cal_failed 1, locked 0, state FAIL", case_name),
                   hold === 1'b1 && cal_failed === 1'b1 && locked === 1'b0 && d[10:8] == 3'd6 &&
-                  lock_rises == 0);
+                  lock_rises == 0 && dut.parked === 1'b1);
             if (cid == 11)
                 check("noband: STATUS says BAND_FAIL", d[2] == 1'b1 && d[3] == 1'b0);
             else begin
+                mon_gain = 1'b0;
                 check("trimsat: STATUS says TRIM_FAIL and TRIM_SAT", d[3] == 1'b1 && d[5] == 1'b1);
-                check($sformatf("trimsat: the word climbed past TRIM_MAX (%0d; the cold start shortened: %b)", dut.gain, skipped),
-                      dut.gain > 10'(dut.u_trim.TRIM_MAX));
+                check($sformatf("trimsat: the trim's word climbed past TRIM_MAX (%0d; the cold start shortened: %b)", dut.trim_gain, skipped),
+                      dut.trim_gain > 10'(dut.u_trim.TRIM_MAX));
+                $display("  trimsat: the gain word outside TRIM and LOCKED with no good result: %0d of %0d falling edges not GAIN's%s",
+                         gn_bad, gn_n, gn_bad > 0 ? $sformatf(" (the last %0d)", gn_word) : "");
+                check($sformatf("trimsat: the saturated word never drove the residue outside TRIM (GAIN at %0d of %0d edges, the trim's word %0d); the gain word GAIN in FAIL (%0d)",
+                                gn_n - gn_bad, gn_n, dut.trim_gain, dut.gain),
+                      gn_bad == 0 && gn_n > dut.u_seq.FAIL_HOLD && dut.gain == 512);
             end
             if (n_fail == 0 && cal_failed === 1'b1 && lock_rises == 0)
                 $display("cal_refused %s", case_name);
@@ -931,36 +1160,45 @@ module tb_logic #(
             check_trim("track_hop at 22+3/64");
         end
         18: begin  // trim_slip
-            // at 22+1/64 (N >= ORD2_N), the cold start begun before the loop has pulled in and
-            // run through slips and double edges of phi0: the case tests the dither phase's
-            // crossing into the accumulator, so the bench holds the sequencer's lock watch (its
-            // input ld_locked) at 1 from the channel's write until the sequencer reaches LOCKED
-            // after the cold start and its CONFIRM cycles. The sequencer then enters TRIM at
-            // SETTLE's end, before pull-in, and no slip restarts the cold start or refuses its
-            // word; once released, lock is read from lock_det itself. (What the product does on a
-            // slip in the cold start, a restart, is retry_cold's.)
+            // at 22+1/64 (N >= ORD2_N), on the product's own path: band search, SETTLE, lock_det's
+            // lock, TRIM entered by the sequencer itself, the cold start with lock watched; the
+            // reference's phase stepped SLIP_STEPS times in it (slip_steps), so that phi0 slips and
+            // doubles against the falling edges while the dither runs; lock_det keeps the lock
+            // (no step moves the divider's edges by SLIP_MAX), and the cold start runs once
             m.gain_err = 1.2;
+            m.step_n = 0;                      // the reference's phase steps from edge 0 on
+            m.step_s = 0.0;
             start();
+            mon_seq = 1'b1;
             mon_slip = 1'b1;
-            slip_kicks();
-            force dut.u_seq.ld_locked = 1'b1;
+            slip_steps();
             fork begin
-                wait (dut.trim_done === 1'b1 && dut.u_seq.st == 3'd5);   // S_LOCKED
-                release dut.u_seq.ld_locked;
+                wait (dut.st == 3'd3);
+                tr_ld = dut.ld_locked;
+                tr_lk = locked;
             end join_none
             set_chan(22, 1024);
             lock_and_check(case_name, 22, 1024);
             mon_slip = 1'b0;
+            rd(8'h22, d);
+            $display("  trim_slip: TRIM entered %0d times, with lock_det locked %b and STATUS.LOCKED %b; RETRY 0x%04x",
+                     n_trim, tr_ld, tr_lk, d);
+            check($sformatf("trim_slip: TRIM entered once, from lock_det's own lock (%0d, %b), STATUS.LOCKED 0 there; no cold start restarted, no retry (RETRY 0x%04x)", n_trim, tr_ld, d),
+                  n_trim == 1 && tr_ld === 1'b1 && tr_lk === 1'b0 && d[13:12] == 2'd0 && d[11:8] == 4'd0);
             $display("  trim_slip: the cold start's first dithered comparison at t_ref - t_phi0 = %.1f ps (L0 %.1f ps)",
                      sl_te0 * 1e12, m.P_LOCK * 1e12);
             $display("  trim_slip: %0d slips and %0d double edges of phi0 in the cold start's %0d dithered comparisons",
                      sl_miss, sl_double, sl_cmp);
             $display("  trim_slip: comparisons paired wrongly (the residue's phase against the trim's own): %0d of %0d%s",
                      sl_wrong, sl_cmp, sl_wrong > 0 ? $sformatf(" (the first at comparison %0d)", sl_first) : "");
+            $display("  trim_slip: comparisons off the accumulator's grid (residue less phase against F per phi0 edge): %0d of %0d%s",
+                     sl_grid_bad, sl_grid_n, sl_grid_bad > 0 ? $sformatf(" (the first at comparison %0d)", sl_grid_first) : "");
             check($sformatf("trim_slip: the cold start slipped and doubled phi0 at least ten times each (%0d, %0d)", sl_miss, sl_double),
                   sl_miss >= 10 && sl_double >= 10);
             check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase (%0d of %0d wrong)", sl_wrong, sl_cmp),
                   sl_wrong == 0 && sl_cmp >= 1000000);
+            check($sformatf("trim_slip: every comparison of the cold start on the accumulator's grid (%0d of %0d off)", sl_grid_bad, sl_grid_n),
+                  sl_grid_bad == 0 && sl_grid_n >= 1000000);
             check_trim(case_name);
         end
         16: begin  // fast
@@ -1198,11 +1436,24 @@ module tb_logic #(
                 check($sformatf("refuse: N = %0d: no restart (%0d), no loss of lock (%0d), still on 13+1/8 (%.3f ppm)", nb, n_restart, n_lkfall, ppm),
                       n_restart == 0 && n_lkfall == 0 && locked === 1'b1 && ppm < 1.0 && ppm > -1.0);
             end
+            // the ends of the range, 12 and 24, taken: each a restart, CHAN_RUN and the divider
+            // on the new N (the first also clears the refusal of 25)
+            for (int j = 0; j < 2; j++) begin
+                nb = (j == 0) ? 12 : 24;
+                n_restart = 0;
+                set_chan(nb, 8192);
+                cycles(12);                    // the crossing: three phi0 edges
+                rd(8'h06, d);
+                rd(8'h23, d2);
+                check($sformatf("refuse: N = %0d taken: CHAN_REFUSED 0 (STATUS 0x%04x), CHAN_RUN %0d, the divider's %0d + %0d, one restart (%0d)",
+                                nb, d, d2, dut.n_d, dut.f_d, n_restart),
+                      d[15] == 1'b0 && d2 == nb && dut.n_d == nb && dut.f_d == 8192 && n_restart == 1);
+            end
             mon_seq = 1'b0;
             set_chan(13, 1024);
             cycles(4);
             rd(8'h06, d);
-            check($sformatf("refuse: a commit taken clears CHAN_REFUSED (STATUS 0x%04x)", d), d[15] == 1'b0);
+            check($sformatf("refuse: a commit taken leaves CHAN_REFUSED 0 (STATUS 0x%04x)", d), d[15] == 1'b0);
             lock_and_check("13+1/64 after the refusals", 13, 1024);
         end
         25: begin  // chan_pair
@@ -1227,6 +1478,280 @@ module tb_logic #(
                      cm_edges, cm_changes, cm_bad);
             check($sformatf("chan_pair: the divider never ran on the new N with the old F, nor the old N with the new F (%0d), one change (%0d), one restart (%0d)",
                             cm_bad, cm_changes, n_restart), cm_bad == 0 && cm_changes == 1 && n_restart == 1);
+        end
+        26: begin  // cold_max
+            // COLD_MAX + 1 losses of lock in the trim's cold start: the first COLD_MAX back to
+            // LOCKWAIT and TRIM again on a new lock, each a new cold start from GAIN; the last
+            // TRIM_FAIL, and the interrupted word cleared (GAIN drives the residue in FAIL)
+            m.gain_err = 1.2;
+            start();
+            mon_seq = 1'b1;
+            mon_gain = 1'b1;
+            set_chan(16, 1024);
+            for (int j = 0; j <= dut.u_seq.COLD_MAX; j++) begin
+                wait_st(3'd3, 60000, took);
+                cycles(4);
+                check($sformatf("cold_max: TRIM entered (%0d), a new cold start from GAIN (word %0d, comparison %0d, TRIM_DONE %b)",
+                                j + 1, dut.gain, dut.u_trim.k, dut.trim_done),
+                      dut.st == 3'd3 && dut.gain == 512 && dut.u_trim.k < 20'd100 && !dut.trim_done);
+                while (took < 200000 && dut.u_trim.k < 20'd4000) begin @(posedge clk_ref); took++; end
+                fw_hop = dut.gain;
+                kick_out(took);
+                rd(8'h22, d);
+                $display("  cold_max: loss %0d of lock at comparison 4000 of the cold start (the word then %0d): out of TRIM after %0d cycles, state %0d, RETRY 0x%04x",
+                         j + 1, fw_hop, took, dut.st, d);
+                if (j < dut.u_seq.COLD_MAX)
+                    check($sformatf("cold_max: loss %0d: LOCKWAIT, RETRY.COLD %0d (0x%04x)", j + 1, j + 1, d),
+                          dut.st == 3'd4 && d[13:12] == 2'(j + 1));
+                else begin
+                    rd(8'h06, d);
+                    check($sformatf("cold_max: loss %0d (COLD_MAX + 1): FAIL, TRIM_FAIL alone, cal_failed (STATUS 0x%04x)", j + 1, d),
+                          dut.st == 3'd6 && d[3] == 1'b1 && d[2] == 1'b0 && d[4] == 1'b0 && d[5] == 1'b0 && cal_failed === 1'b1);
+                    rd(8'h22, d);
+                    check($sformatf("cold_max: RETRY.COLD %0d (COLD_MAX), COUNT 0, not parked (0x%04x)", dut.u_seq.COLD_MAX, d),
+                          d[13:12] == 2'(dut.u_seq.COLD_MAX) && d[11:8] == 4'd0 && d[15] == 1'b0);
+                    check($sformatf("cold_max: the interrupted word (%0d, not GAIN) cleared: TRIM_DONE 0, the gain word GAIN (%0d)", fw_hop, dut.gain),
+                          fw_hop != 512 && !dut.trim_done && dut.gain == 512);
+                end
+            end
+            // the retry: the whole sequence, a cold start owed
+            wait_st(3'd1, dut.u_seq.FAIL_HOLD + 1000, took);
+            wait_st(3'd3, 60000, took);
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("cold_max: the retry takes a cold start from GAIN (TRIM entered %0d times, word %0d, comparison %0d; RETRY 0x%04x)",
+                            n_trim, dut.gain, dut.u_trim.k, d),
+                  dut.st == 3'd3 && n_trim == dut.u_seq.COLD_MAX + 2 && dut.gain == 512 && dut.u_trim.k < 20'd100 &&
+                  d[11:8] == 4'd1 && d[13:12] == 2'd0);
+            mon_gain = 1'b0;
+            $display("  cold_max: the gain word outside TRIM and LOCKED: %0d of %0d falling edges not GAIN's", gn_bad, gn_n);
+            check($sformatf("cold_max: GAIN drove the residue outside TRIM (%0d of %0d edges not)", gn_bad, gn_n),
+                  gn_bad == 0 && gn_n > dut.u_seq.FAIL_HOLD);
+        end
+        27: begin  // conf_refuse
+            // COLD_MAX losses of lock in the cold start, then a cold start that ends (shortened)
+            // and a loss of lock in its CONFIRM cycles, at COLD_MAX: FAIL, the word refused
+            // (TRIM_DONE 0, GAIN on the residue), and the retry takes a cold start
+            m.gain_err = 1.2;
+            start();
+            mon_seq = 1'b1;
+            mon_gain = 1'b1;
+            set_chan(16, 1024);
+            for (int j = 0; j < dut.u_seq.COLD_MAX; j++) begin
+                wait_st(3'd3, 60000, took);
+                while (took < 200000 && dut.u_trim.k < 20'd4000) begin @(posedge clk_ref); took++; end
+                kick_out(took);
+                check($sformatf("conf_refuse: loss %0d in the cold start: LOCKWAIT (state %0d)", j + 1, dut.st), dut.st == 3'd4);
+            end
+            skip_cold_all(1'b0);
+            wait_st(3'd3, 60000, took);
+            took = 0;
+            while (took < 200000 && dut.u_seq.conf !== 1'b1) begin @(posedge clk_ref); took++; end
+            cycles(100);
+            fw_hop = dut.gain;
+            rd(8'h22, d);
+            check($sformatf("conf_refuse: the cold start ended, in CONFIRM at RETRY.COLD %0d (0x%04x), the word %0d (not GAIN), TRIM_DONE %b",
+                            dut.u_seq.COLD_MAX, d, fw_hop, dut.trim_done),
+                  dut.st == 3'd3 && dut.u_seq.conf === 1'b1 && d[13:12] == 2'(dut.u_seq.COLD_MAX) &&
+                  fw_hop != 512 && dut.trim_done && !dut.trim_sat);
+            kick_out(took);
+            cycles(4);
+            rd(8'h06, d);
+            $display("  conf_refuse: the loss in CONFIRM: out of TRIM after %0d cycles, STATUS 0x%04x, the gain word %0d",
+                     took, d, dut.gain);
+            check($sformatf("conf_refuse: the loss in CONFIRM at COLD_MAX: FAIL, TRIM_FAIL (STATUS 0x%04x)", d),
+                  dut.st == 3'd6 && d[3] == 1'b1 && cal_failed === 1'b1);
+            check($sformatf("conf_refuse: the word refused: TRIM_DONE 0 (%b), the gain word back to GAIN (%0d)", dut.trim_done, dut.gain),
+                  !dut.trim_done && d[7] == 1'b0 && dut.gain == 512);
+            wait_st(3'd1, dut.u_seq.FAIL_HOLD + 1000, took);
+            n_trim = 0;
+            wait_st(3'd3, 60000, took);
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("conf_refuse: the retry takes a cold start from GAIN (TRIM entered %0d, word %0d, comparison %0d, RETRY 0x%04x)",
+                            n_trim, dut.gain, dut.u_trim.k, d),
+                  dut.st == 3'd3 && n_trim == 1 && dut.gain == 512 && dut.u_trim.k < 20'd100 && !dut.trim_done &&
+                  d[11:8] == 4'd1);
+            mon_gain = 1'b0;
+            check($sformatf("conf_refuse: GAIN drove the residue outside TRIM (%0d of %0d edges not)", gn_bad, gn_n),
+                  gn_bad == 0 && gn_n > dut.u_seq.FAIL_HOLD);
+        end
+        28: begin  // conf_restart
+            // a restart (CTRL.RESTART) in the CONFIRM cycles after a cold start that ended well:
+            // the word refused, GAIN on the residue, a cold start in the sequence that follows
+            m.gain_err = 1.2;
+            start();
+            skip_cold_all(1'b0);
+            mon_seq = 1'b1;
+            mon_gain = 1'b1;
+            set_chan(16, 1024);
+            took = 0;
+            while (took < 200000 && dut.u_seq.conf !== 1'b1) begin @(posedge clk_ref); took++; end
+            cycles(100);
+            fw_hop = dut.gain;
+            check($sformatf("conf_restart: in CONFIRM, the cold start done (TRIM_DONE %b), the word %0d (not GAIN)", dut.trim_done, fw_hop),
+                  dut.st == 3'd3 && dut.u_seq.conf === 1'b1 && dut.trim_done && !dut.trim_sat && !dut.dp_fail && fw_hop != 512);
+            wr(8'h00, 16'h8027);               // RESTART, CTRL as at reset
+            cycles(4);
+            check($sformatf("conf_restart: the restart refused the word: TRIM_DONE 0 (%b), the gain word GAIN (%0d), state %0d",
+                            dut.trim_done, dut.gain, dut.st),
+                  !dut.trim_done && dut.gain == 512 && dut.st != 3'd3);
+            wait_st(3'd3, 60000, took);
+            cycles(4);
+            check($sformatf("conf_restart: the next sequence takes a cold start from GAIN (TRIM entered %0d times, word %0d, comparison %0d)",
+                            n_trim, dut.gain, dut.u_trim.k),
+                  dut.st == 3'd3 && n_trim == 2 && dut.gain == 512 && dut.u_trim.k < 20'd100);
+            mon_gain = 1'b0;
+            check($sformatf("conf_restart: GAIN drove the residue outside TRIM (%0d of %0d edges not)", gn_bad, gn_n),
+                  gn_bad == 0 && gn_n > 1000);
+        end
+        29: begin  // retry_raise
+            // parked after RETRY.MAX = 1 retry (no band reaches 20+1/64, as in retry_fail); the
+            // ring's speed back and RETRY.MAX raised to 3 while parked: a retry follows (no
+            // restart), which locks
+            m.vco_scale = 0.4;
+            start();
+            wr(8'h00, 16'h0026);
+            wr(8'h22, 16'd1);
+            cycles(10);
+            mon_seq = 1'b1;
+            n_search = 0;
+            set_chan(20, 1024);
+            took = 0;
+            while (took < 100000 && dut.parked !== 1'b1) begin @(posedge clk_ref); took++; end
+            // the ring's speed back at once (a ring whose speed changed just before the retry's
+            // band search ran away in the loop model: band 6 found, then vctrl past 0.9 V and
+            // the divider's edges 139 counts a window off, on this logic and on the logic before the sequencer's RETRY.LOSS alike: scratch runs of 2026-12-22 19:25 UTC)
+            m.vco_scale = 1.0;
+            cycles(dut.u_seq.FAIL_HOLD + 2000);
+            rd(8'h22, d);
+            check($sformatf("retry_raise: parked after RETRY.MAX = 1 retry, still parked FAIL_HOLD later: RETRY 0x%04x (0x8101), %0d band searches",
+                            d, n_search), d == 16'h8101 && n_search == 2 && dut.st == 3'd6);
+            n_restart = 0;
+            wr(8'h22, 16'd3);
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("retry_raise: RETRY.MAX raised to 3: a retry at once, no restart (%0d): RETRY 0x%04x (COUNT 2, MAX 3, not parked), state %0d",
+                            n_restart, d, dut.st),
+                  n_restart == 0 && d == 16'h0203 && dut.st != 3'd6);
+            lock_and_check("20+1/64 after RETRY.MAX was raised", 20, 1024);
+            check($sformatf("retry_raise: three band searches (%0d)", n_search), n_search == 3);
+        end
+        30: begin  // retry_zero
+            // RETRY.MAX = 0: parked at the first failure, no retry after FAIL_HOLD
+            m.vco_scale = 0.4;
+            start();
+            wr(8'h00, 16'h0026);
+            wr(8'h22, 16'd0);
+            cycles(10);
+            mon_seq = 1'b1;
+            n_search = 0;
+            set_chan(24, 0);
+            wait_failed(40000, took);
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("retry_zero: parked at the first failure (%0d cycles): RETRY 0x%04x (PARKED 1, COUNT 0, MAX 0)", took, d),
+                  cal_failed === 1'b1 && d == 16'h8000);
+            cycles(dut.u_seq.FAIL_HOLD + 2000);
+            rd(8'h06, d);
+            check($sformatf("retry_zero: no retry FAIL_HOLD later: one band search (%0d), state FAIL, BAND_FAIL, hold 1 (STATUS 0x%04x)", n_search, d),
+                  n_search == 1 && d[10:8] == 3'd6 && d[2] == 1'b1 && hold === 1'b1 && dut.parked === 1'b1 && lock_rises == 0);
+            if (n_fail == 0 && cal_failed === 1'b1 && lock_rises == 0)
+                $display("cal_refused %s", case_name);
+        end
+        31: begin  // flap
+            // lock lost and found again by lock_det, bb forced noisy (the model's bb_flip) for
+            // as long as it takes to lose the lock: RETRY.LOSS counts the losses; LOCK_HOLD
+            // cycles locked clear it; RETRY.MAX losses closer together go back to LOCKWAIT, the
+            // next is LOCK_FAIL, parked; a restart ends it; with RETRY.MAX = 0 the first loss parks
+            start();
+            wr(8'h00, 16'h0026);               // the trim off
+            set_chan(16, 8192);
+            lock_and_check("16+1/8", 16, 8192);
+            mon_seq = 1'b1;
+            for (int j = 0; j <= 4; j++) begin
+                // j = 0: one loss, then LOCK_HOLD cycles locked; 1 .. 4: losses close together
+                m.bb_flip = 384;
+                took = 0;
+                while (took < 5000 && locked === 1'b1) begin @(posedge clk_ref); took++; end
+                m.bb_flip = 0;
+                cycles(4);
+                rd(8'h22, d);
+                $display("  flap: loss %0d of lock %0d cycles after bb was forced: state %0d, RETRY 0x%04x", j + 1, took, dut.st, d);
+                if (j < 4) begin
+                    check($sformatf("flap: loss %0d: LOCKWAIT, RETRY.LOSS %0d (0x%04x)", j + 1, (j == 0) ? 1 : j, d),
+                          locked === 1'b0 && dut.st == 3'd4 && d[7:4] == 4'((j == 0) ? 1 : j) && d[15] == 1'b0);
+                    wait_lock(20000, ok, took);
+                    check($sformatf("flap: locked again after loss %0d (%0d cycles)", j + 1, took), ok);
+                    if (j == 0) begin
+                        cycles(dut.u_seq.LOCK_HOLD + 100);
+                        rd(8'h22, d);
+                        check($sformatf("flap: LOCK_HOLD cycles locked clear RETRY.LOSS (0x%04x)", d), d[7:4] == 4'd0 && locked === 1'b1);
+                    end
+                end else begin
+                    rd(8'h06, d);
+                    check($sformatf("flap: loss %0d, the fourth close together: LOCK_FAIL, parked (STATUS 0x%04x)", j + 1, d),
+                          d[10:8] == 3'd6 && d[4] == 1'b1 && d[1] == 1'b1 && cal_failed === 1'b1);
+                    rd(8'h22, d);
+                    check($sformatf("flap: RETRY 0x%04x (PARKED 1, LOSS 3, COUNT 0, MAX 3)", d), d == 16'h8033);
+                end
+            end
+            n_search = 0;
+            cycles(dut.u_seq.FAIL_HOLD + 2000);
+            rd(8'h22, d);
+            check($sformatf("flap: still parked FAIL_HOLD later, no retry: RETRY 0x%04x, state %0d, %0d band searches, locked %b",
+                            d, dut.st, n_search, locked), d == 16'h8033 && dut.st == 3'd6 && n_search == 0 && locked === 1'b0);
+            wr(8'h22, 16'd0);
+            wr(8'h00, 16'h8026);               // RESTART (the trim kept off)
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("flap: a restart ends the park and clears RETRY.LOSS (0x%04x)", d), d == 16'h0000 && dut.st != 3'd6);
+            lock_and_check("16+1/8 after the restart", 16, 8192);
+            m.bb_flip = 384;
+            took = 0;
+            while (took < 5000 && locked === 1'b1) begin @(posedge clk_ref); took++; end
+            m.bb_flip = 0;
+            cycles(4);
+            rd(8'h22, d);
+            check($sformatf("flap: RETRY.MAX = 0: the first loss of lock parks (RETRY 0x%04x, state %0d, LOCK_FAIL %b)", d, dut.st, dut.f_lock),
+                  d == 16'h8000 && dut.st == 3'd6 && dut.f_lock === 1'b1);
+        end
+        32: begin  // tail_slip
+            // the trim tracking with its dither on (22+1/64, preset), then a restart whose
+            // dither's last step meets a slip of phi0 (tail_late), twice: band search may begin
+            // only once frac_acc has taken that step
+            m.gain_err = 1.1;
+            start();
+            preset_trim(22.0 + 1024 / 65536.0);
+            set_chan(22, 1024);
+            lock_and_check("22+1/64", 22, 1024);
+            for (int j = 1; j <= 2; j++) begin
+                cycles(2000);
+                check($sformatf("tail_slip: the trim tracks with its dither on before restart %0d (dith %b, locked %b)", j, dut.u_trim.dith, locked),
+                      dut.u_trim.dith === 1'b1 && locked === 1'b1);
+                ts_bad = 0; ts_search = 0; ts_reset = 0; ts_late = 0; ts_slip = 0;
+                ts_on = 1'b1;
+                tail_late();
+                // the restart: CTRL.RESTART (no hop: a channel commit would hold RESET until the
+                // channel has crossed, three phi0 edges and more, which covers the late step)
+                wr(8'h00, 16'h8027);
+                wait_st(3'd1, 200, took);
+                cycles(8);
+                ts_stop = 1'b1;
+                cycles(192);
+                ts_on = 1'b0;
+                $display("  tail_slip: restart %0d: the dither's last step %0d, then %0d phi0 edges %.1f ns late, %0d reference periods with no phi0 edge from the step on; %0d cycles in RESET; in SEARCH %0d falling edges watched, %0d with a step left to add",
+                         j, ts_last, ts_late, TS_LATE / 1000.0, ts_slip, ts_reset, ts_search, ts_bad);
+                check($sformatf("tail_slip: restart %0d, a slip at the dither's last step (%0d; %0d late edges, %0d slips): band search begun with no step left to add (%0d of %0d edges)",
+                                j, ts_last, ts_late, ts_slip, ts_bad, ts_search),
+                      ts_late > 0 && ts_slip >= 1 && ts_last != 0 && ts_bad == 0 && ts_search >= 190 && ts_sel == 1'b0);
+                // then the same channel committed again in band search (a restart and a hop), so
+                // that the relock runs the fast-lock mode, as after a hop: the relock after
+                // CTRL.RESTART alone, no hop, rose with 160 ppm of frequency error at 22+1/64, on
+                // the logic before the RESET wait as well (the pending row restart_false_lock)
+                wr(8'h02, 16'd1024);
+                lock_and_check($sformatf("22+1/64 after restart %0d", j), 22, 1024);
+            end
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);
         endcase
