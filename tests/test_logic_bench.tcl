@@ -197,7 +197,18 @@ file delete -force $tmp
 # The start order: every case, the step case and the reset test, once each.
 check "longest_first: every case, step and tb_ctrl once" \
     {[lsort $longest_first] eq [lsort [concat $case_names step tb_ctrl]] && [llength $longest_first] == [llength [lsort -unique $longest_first]]}
-check "case_names: the 25 cases" {[llength $case_names] == 25}
+check "case_names: the 32 cases" {[llength $case_names] == 32}
+# ... and they are tb_logic's own: its names array (the step case besides, step 4's), every one
+# once, none that the bench does not run
+set fh [open [file join $here .. benches logic tb_logic.sv] r]
+set tb_text [read $fh]
+close $fh
+set tb_names {}
+if {[regexp {names \[0:NCASES-1\] = '\{([^\}]*)\}} $tb_text -> body]} {
+    foreach {- nm} [regexp -all -inline {"([a-z_0-9]+)"} $body] { lappend tb_names $nm }
+}
+check "case_names: tb_logic's names array, the same cases ([llength $tb_names] there)" \
+    {[llength $tb_names] == [llength $case_names] + 1 && [lsort $tb_names] eq [lsort [concat $case_names step]]}
 
 # The runs in Verilator: the four full cold starts, and nothing that an unknown bit could fail
 # (the reset test, the step case and every other case stay in Icarus); each run's command.
