@@ -207,12 +207,14 @@ proc count_case {c rc out tags reason} {
 # (2026-12-22 11:21 to 11:24 UTC, the machine shared; cpu_s 295.6, wall_s 163.2 for the whole
 # bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
 # 7.9, async_chan 4.8.
-# The sequencer's cases (cold_max, conf_refuse, conf_restart, retry_raise, retry_zero, flap,
-# tail_slip; noband, trimsat and refuse as they read now) in scratch runs of 2026-12-22 19:10 to
-# 19:36 UTC (Icarus, three at once, the machine shared), processor time: trimsat 72.5 s (two
-# shortened cold starts and two FAIL_HOLDs), flap 47.1, conf_refuse 45.8, tail_slip 39.4,
-# cold_max 35.1, refuse 29.1, noband 23.6 (four sequences now), conf_restart 22.8, retry_raise
-# 20.8, retry_zero 7.5; trim_slip in Verilator 11.2 s.
+# The bench with the sequencer's cases, `SIGNOFF_DIR=build/lg-seq tclsh benches/logic.tcl --jobs 3`
+# (2026-12-22 19:29 to 19:35 UTC, the machine shared: a load of about 6 on 8 cores, so every
+# Icarus case ran some 1.5 to 2 times its time above): cpu_s 1040.2, wall_s 386.1, 32 cases; the
+# longest track_hop 83.0 s of processor time, trimsat 73.1 (two shortened cold starts and two
+# FAIL_HOLDs), reset_mid 66.4, retry_cold 56.9, dp_out 51.5, cold 49.2, flap 48.9, conf_refuse
+# 46.0, tail_slip 46.1, retry_lock 36.3, cold_max 33.3, park 32.3, refuse 31.8, retry_raise 30.8,
+# fast 25.6, conf_restart 22.2, noband 21.6 (four sequences now), retry_zero 9.1; the Verilator
+# build 96.4 s, its five cases 7.6 to 10.9 s (trim_slip 10.9).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
     trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair
     cold_max conf_refuse conf_restart retry_raise retry_zero flap tail_slip}
