@@ -332,6 +332,23 @@ proc case_job {c plus icode4} {
     return [list case_$c [list vvp -n tb_logic.vvp {*}$args]]
 }
 
+# The bench's sources under the project's root: {RTL BENCH}, RTL every module of rtl/ but the
+# capture registers of the crossings (rtl/cdc_capture.sv), BENCH their behavioural model of the
+# same name (benches/logic/cdc_capture.sv: each bit old or new by a seeded draw where its input
+# changed within the flop's setup and hold window), the loop model and the cases. Every run of
+# the bench, both simulators, compiles these; the other users of the logic compile rtl/ whole.
+proc logic_sources {root} {
+    set rtl {}
+    foreach f [lsort [glob -directory [file join $root rtl] *.sv]] {
+        if {[file tail $f] ne "cdc_capture.sv"} { lappend rtl $f }
+    }
+    if {[llength $rtl] == 0 || ![file exists [file join $root rtl cdc_capture.sv]]} {
+        error "logic.tcl: rtl/ holds no logic or no cdc_capture.sv (the capture registers the model replaces)"
+    }
+    set bench [lmap f {cdc_capture.sv loop_model.sv tb_logic.sv} {file join $root benches logic $f}]
+    return [list $rtl $bench]
+}
+
 # tests/test_logic_bench.tcl sources the definitions above (logic_procs_only set) and stops here.
 if {[info exists ::logic_procs_only]} { return }
 
@@ -430,15 +447,17 @@ puts "# [string trim $out]"
 
 # compile: the cases, and the step case with the band override of the step's band (Icarus), then
 # the same tb_logic.sv and loop_model.sv in Verilator for the cases of vl_cases (vl_build_cmd)
-set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
-set bench [list [file join $root benches logic loop_model.sv] [file join $root benches logic tb_logic.sv]]
+if {[catch {logic_sources $root} srcs]} { fail $srcs }
+lassign $srcs rtl bench
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic) failed:\n$out" }
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -P tb_logic.BAND_RST=$step_band \
              -P tb_logic.N_RST=16 -P tb_logic.F_RST=8192 -o tb_step.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
 # every compile at the start, so that the whole run sees one state of rtl/ and of the table
-lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
+# the reset test on the product's own capture registers (rtl/ whole, as tests/rtl/run.tcl compiles it)
+lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root rtl cdc_capture.sv] \
+             [file join $root tests rtl tb_ctrl.sv]] rc out
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 file delete -force [file join $dir $vl_mdir]
 lassign [run verilator --version] rc vl_version

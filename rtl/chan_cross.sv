@@ -50,10 +50,8 @@ module chan_cross #(
             x_f  <= F_RST;
             req  <= 1'b0;
             pend <= 1'b0;
-            a1   <= 1'b0;
             a2   <= 1'b0;
         end else begin
-            a1 <= r3;
             a2 <= a1;
             if ((commit || pend) && idle) begin
                 x_n  <= n_c;
@@ -66,21 +64,25 @@ module chan_cross #(
         end
     end
 
+    // The flops whose inputs come from the other domain are capture registers of their own
+    // (rtl/cdc_capture.sv): the request's first flop r1 (u_r1), the acknowledge's a1 (u_a1), and
+    // the channel word n_d, f_d (u_word), loaded on the edge at which r2 differs from r3.
+    logic [20:0] word_d;
+
+    cdc_capture #(.W(1)) u_r1 (.clk(clk_div), .rst_n(rst_div_n), .en(1'b1), .d(req), .q(r1));
+    cdc_capture #(.W(1)) u_a1 (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(r3), .q(a1));
+    cdc_capture #(.W(21), .RST({N_RST, F_RST})) u_word (
+        .clk(clk_div), .rst_n(rst_div_n), .en(r2 != r3), .d({x_n, x_f}), .q(word_d));
+    assign n_d = word_d[20:16];
+    assign f_d = word_d[15:0];
+
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            r1  <= 1'b0;
             r2  <= 1'b0;
             r3  <= 1'b0;
-            n_d <= N_RST;
-            f_d <= F_RST;
         end else begin
-            r1 <= req;
             r2 <= r1;
             r3 <= r2;
-            if (r2 != r3) begin
-                n_d <= x_n;
-                f_d <= x_f;
-            end
         end
     end
 

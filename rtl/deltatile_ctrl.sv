@@ -210,10 +210,9 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n), .commit(hop), .n_c(n), .f_c(f), .busy(chan_busy),
         .clk_div(clk_div), .rst_div_n(rst_div_n), .n_d(n_d), .f_d(f_d));
 
-    always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) phase_d <= '0;
-        else            phase_d <= trim_ph;
-    end
+    // the trim's phase taken on phi0's rising edge: a capture register of its own (u_phase_d,
+    // rtl/cdc_capture.sv)
+    cdc_capture #(.W(18)) u_phase_d (.clk(clk_div), .rst_n(rst_div_n), .en(1'b1), .d(trim_ph), .q(phase_d));
 
     frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0]), .PRE(2), .F_PRE(F_RST[15:0])) u_acc (
         .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .phase(phase_d),
@@ -227,18 +226,16 @@ module deltatile_ctrl #(
 
     assign gain = trim_en ? trim_gain : gain_reg;
 
+    // the residue, its dither phase and its correction, from the clk_div domain: capture
+    // registers of their own on clk_ref's falling edge (u_res_q, u_phi_q, u_corr_q,
+    // rtl/cdc_capture.sv); the gain word is of this domain
+    cdc_capture #(.W(16), .FALL(1'b1)) u_res_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(res_x), .q(res_q));
+    cdc_capture #(.W(18), .FALL(1'b1)) u_phi_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(phi), .q(phi_q));
+    cdc_capture #(.W(8), .FALL(1'b1)) u_corr_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(corr), .q(corr_q));
+
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            res_q  <= 16'd0;
-            phi_q  <= '0;
-            corr_q <= 8'sd0;
-            gain_q <= 10'd512;
-        end else begin
-            res_q  <= res_x;
-            phi_q  <= phi;
-            corr_q <= corr;
-            gain_q <= gain;
-        end
+        if (!rst_n) gain_q <= 10'd512;
+        else        gain_q <= gain;
     end
 
     residue_mod u_mod (

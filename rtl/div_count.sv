@@ -42,14 +42,13 @@ module div_count #(
         end
     end
 
+    // s1, the flops that take the Gray code from the other domain, is a capture register of its
+    // own (u_s1, rtl/cdc_capture.sv); s2 takes s1 within the clk_ref domain
+    cdc_capture #(.W(W), .FALL(1'b1)) u_s1 (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(gray_d), .q(s1));
+
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            s1 <= '0;
-            s2 <= '0;
-        end else begin
-            s1 <= gray_d;
-            s2 <= s1;
-        end
+        if (!rst_n) s2 <= '0;
+        else        s2 <= s1;
     end
 
     // Gray to binary: bit i is the XOR of the Gray bits from i up.

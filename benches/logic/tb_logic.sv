@@ -463,27 +463,37 @@ module tb_logic #(
     endtask
 
     // ------------------------------------------------------------------------- the channel's crossing
-    // The clk_div side's channel (chan_cross's n_d, f_d) at every divider edge (1 ps after it, its
-    // registers settled) while cm_on: cm_bad counts a word that is neither of the two whole
-    // channels cm_a and cm_b ({N, F}), cm_changes its changes; cm_near counts the divider edges
-    // within 100 ps of a reference edge (rising or falling), cm_edges all of them, cm_refs the
-    // reference edges meanwhile.
+    // The clk_div side's channel (chan_cross's n_d, f_d) at every divider edge while cm_on, read
+    // CAP_READ after the edge: after the capture registers' model has resolved every bit, a late
+    // one included (benches/logic/cdc_capture.sv: a bit that changes up to T_H = 40 ps after the
+    // edge may be taken then). cm_bad counts a word that is neither of the two whole channels cm_a
+    // and cm_b ({N, F}: some bits of one, some of the other, N without its F), cm_changes its
+    // changes; cm_near counts the divider edges within 100 ps of a reference edge (rising or
+    // falling), cm_edges all of them, cm_refs the reference edges meanwhile. tr_last, tr_prev and
+    // td_last, td_prev: the last two rising edges of the reference and of phi0 (async_chan's aim).
+    localparam real CAP_READ = 50.0;
     bit   cm_on = 1'b0;
     logic [20:0] cm_a, cm_b, cm_prev;
     int   cm_bad = 0, cm_changes = 0, cm_near = 0, cm_edges = 0, cm_refs = 0;
-    realtime t_ref_edge = 0;
+    realtime t_ref_edge = 0, tr_last = 0, tr_prev = 0, td_last = -1.0e9, td_prev = -1.0e9;
     always @(clk_ref) begin
         t_ref_edge = $realtime;
+        if (clk_ref === 1'b1) begin
+            tr_prev = tr_last;
+            tr_last = $realtime;
+        end
         if (cm_on && clk_ref === 1'b1) cm_refs++;
     end
     always @(posedge clk_div) begin
+        td_prev = td_last;
+        td_last = $realtime;
         if (cm_on) begin
             cm_edges++;
             if ($realtime - t_ref_edge < 100.0) cm_near++;
-            #1;
+            #(CAP_READ);
             if ({dut.n_d, dut.f_d} !== cm_a && {dut.n_d, dut.f_d} !== cm_b) begin
                 cm_bad++;
-                if (cm_bad <= 3) $display("  %s: the divider's channel %0d + %0d / 65536 at %0t: neither of the two",
+                if (cm_bad <= 3) $display("  %s: the divider's channel %0d + %0d / 65536 at %0t: neither of the two, a torn word",
                                           case_name, dut.n_d, dut.f_d, $realtime);
             end
             if ({dut.n_d, dut.f_d} !== cm_prev) cm_changes++;
@@ -496,6 +506,57 @@ module tb_logic #(
         cm_prev = {dut.n_d, dut.f_d};
         cm_bad = 0; cm_changes = 0; cm_near = 0; cm_edges = 0; cm_refs = 0;
         cm_on = 1'b1;
+    endtask
+
+    // The crossings' capture registers (rtl/cdc_capture.sv, compiled here as its model,
+    // benches/logic/cdc_capture.sv): captures, near captures (a draw made) and torn ones of each
+    // since cdc_mark(). The multi-bit ones (0 to 5): the channel word, the trim's phase, the
+    // residue, its phase, its correction and the divider count's Gray code; the single bits (6,
+    // 7): the handshake's request and acknowledge.
+    localparam int NCAP = 8;
+    string cap_name [0:NCAP-1] = '{"u_chan.u_word", "u_phase_d", "u_res_q", "u_phi_q", "u_corr_q",
+                                   "u_cnt.u_s1", "u_chan.u_r1", "u_chan.u_a1"};
+    int cap_near0 [0:NCAP-1], cap_torn0 [0:NCAP-1], cap_cap0 [0:NCAP-1];
+    function automatic int cap_near(input int i);
+        case (i)
+            0: return dut.u_chan.u_word.n_near;
+            1: return dut.u_phase_d.n_near;
+            2: return dut.u_res_q.n_near;
+            3: return dut.u_phi_q.n_near;
+            4: return dut.u_corr_q.n_near;
+            5: return dut.u_cnt.u_s1.n_near;
+            6: return dut.u_chan.u_r1.n_near;
+            default: return dut.u_chan.u_a1.n_near;
+        endcase
+    endfunction
+    function automatic int cap_torn(input int i);
+        case (i)
+            0: return dut.u_chan.u_word.n_torn;
+            1: return dut.u_phase_d.n_torn;
+            2: return dut.u_res_q.n_torn;
+            3: return dut.u_phi_q.n_torn;
+            4: return dut.u_corr_q.n_torn;
+            5: return dut.u_cnt.u_s1.n_torn;
+            6: return dut.u_chan.u_r1.n_torn;
+            default: return dut.u_chan.u_a1.n_torn;
+        endcase
+    endfunction
+    function automatic int cap_caps(input int i);
+        case (i)
+            0: return dut.u_chan.u_word.n_cap;
+            1: return dut.u_phase_d.n_cap;
+            2: return dut.u_res_q.n_cap;
+            3: return dut.u_phi_q.n_cap;
+            4: return dut.u_corr_q.n_cap;
+            5: return dut.u_cnt.u_s1.n_cap;
+            6: return dut.u_chan.u_r1.n_cap;
+            default: return dut.u_chan.u_a1.n_cap;
+        endcase
+    endfunction
+    task automatic cdc_mark();
+        for (int i = 0; i < NCAP; i++) begin
+            cap_near0[i] = cap_near(i); cap_torn0[i] = cap_torn(i); cap_cap0[i] = cap_caps(i);
+        end
     endtask
 
     // the sequencer's restarts and states while mon_seq: restarts (regs' pulse), band searches
@@ -535,6 +596,43 @@ module tb_logic #(
     real ppm, e, e0, meanq0, meanq1;
     logic [15:0] d;
     int fh;
+
+    // async_chan's commits after the lock: AC_COMMITS of them, each written at the falling
+    // reference edge from which ac_aim predicts a phi0 edge within AC_AIM_PS of the commit's
+    // rising edge (at most AC_AIM_MAX falling edges waited). AC_MET_MIN must be met by a phi0
+    // edge within the capture window: at each a plain register in place of the handshake takes a
+    // mix with even odds (the two channels differ in two bits, 16 and 20 in N, 0 and 1024 in F),
+    // so 20 met leave it untorn with odds of one in a million. AC_NEAR_MIN near captures on the
+    // multi-bit crossings, over the whole case. The loop is not locked again after them: each
+    // commit is a restart into band search, and after a dozen in a row the loop model (its
+    // divider's phase carried over every comparison of band search) ran 100 to 280 ppm off the
+    // channel when lock was declared (scratch runs of 11 to 61 commits before a lock, 2026-12-22
+    // about 20:00 UTC), a limit of the model that the case does not test through.
+    localparam int  AC_COMMITS  = 41;
+    localparam int  AC_AIM_MAX  = 200;
+    localparam real AC_AIM_PS   = 30.0;
+    localparam int  AC_MET_MIN  = 20;
+    localparam int  AC_NEAR_MIN = 100;
+    int ac_commits, ac_met, ac_aimed, ac_late, ac_near;
+    realtime ac_ts, ac_tb;
+    logic [20:0] ac_last;
+
+    // At a falling reference edge: the next rising edge (the commit's, if CHAN_F is written now)
+    // one reference period after the last, and phi0's edges one period of its own apart (its
+    // last two edges): 1 when one of them lies within AC_AIM_PS of the commit's edge. In band
+    // search vctrl is held and the divider's ratio is N or N + 1, so phi0's period stands from
+    // one edge to the next but for one VCO period where the ratio changes; ac_met counts what came.
+    function automatic bit ac_aim();
+        realtime ts, td, p;
+        int kk;
+        ts = tr_last + (tr_last - tr_prev);
+        p = td_last - td_prev;
+        if (td_prev < 0 || p <= 0) return 1'b0;
+        kk = $rtoi((ts - td_last) / p + 0.5);
+        if (kk < 1) return 1'b0;
+        td = td_last + kk * p;
+        return (td - ts < AC_AIM_PS) && (ts - td < AC_AIM_PS);
+    endfunction
 
     task automatic common_end();
         check("locked and cal_failed never both 1", both_flags == 0);
@@ -1028,9 +1126,12 @@ module tb_logic #(
         19: begin  // async_chan
             // the product's start: band search from reset, the ring at the preset in band after
             // band, so that phi0 (clk_div) runs at its own frequency and its phase drifts through
-            // every relation to the reference's edges; the channel written in band search
+            // every relation to the reference's edges; the channel written in band search, the
+            // loop locked on it; then AC_COMMITS commits in turn of 16+0 and 20+1024, each aimed
+            // at a phi0 edge (ac_aim), each a restart into band search
             start();
             chan_watch(16, 0, 20, 1024);
+            cdc_mark();
             wr(8'h00, 16'h0026);               // the trim off (its cold start is not this case's)
             took = 0;
             while (dut.st != 3'd1 && took < 100) begin @(posedge clk_ref); took++; end
@@ -1049,13 +1150,71 @@ module tb_logic #(
                      cm_edges, cm_refs, 1.0 * cm_edges / (cm_refs > 0 ? cm_refs : 1), cm_near);
             check($sformatf("async_chan: the commit restarted the sequence once (%0d)", n_restart), n_restart == 1);
             lock_and_check("20+1/64, committed in band search", 20, 1024);
+            // the commits, aimed (no lock after them: see AC_COMMITS)
+            n_restart = 0;
+            ac_commits = 0; ac_met = 0; ac_aimed = 0; ac_late = 0;
+            ac_last = {5'd20, 16'd1024};
+            for (int i = 0; i < AC_COMMITS; i++) begin
+                nb = (i % 2 == 0) ? 16 : 20;
+                fw_hop = (i % 2 == 0) ? 0 : 1024;
+                // the commit before taken: the handshake idle, the divider on that channel
+                took = 0;
+                while (dut.chan_busy && took < 200) begin @(posedge clk_ref); took++; end
+                cycles(2);
+                if ({dut.n_d, dut.f_d} !== ac_last) ac_late++;
+                wr(8'h01, 16'(nb));
+                m.chan = nb + fw_hop / 65536.0;
+                took = 0;
+                forever begin
+                    @(negedge clk_ref);
+                    if (ac_aim() || took >= AC_AIM_MAX) break;
+                    took++;
+                end
+                if (took < AC_AIM_MAX) ac_aimed++;
+                reg_we = 1'b1; reg_addr = 8'h02; reg_wdata = 16'(fw_hop);
+                @(posedge clk_ref);
+                ac_ts = $realtime;
+                ac_tb = td_last;
+                #(CAP_READ);
+                // met: a phi0 edge within the capture window of the commit's edge (T_H before
+                // it to T_SU after it, benches/logic/cdc_capture.sv)
+                if (ac_ts - ac_tb <= dut.u_chan.u_word.T_H ||
+                    (td_last >= ac_ts && td_last - ac_ts < dut.u_chan.u_word.T_SU)) ac_met++;
+                @(negedge clk_ref);
+                reg_we = 1'b0;
+                ac_last = {5'(nb), 16'(fw_hop)};
+                ac_commits++;
+            end
+            took = 0;
+            while (dut.chan_busy && took < 200) begin @(posedge clk_ref); took++; end
+            cycles(2);
+            if ({dut.n_d, dut.f_d} !== ac_last) ac_late++;
             cm_on = 1'b0;
-            $display("  async_chan: %0d divider edges watched, %0d within 100 ps of a reference edge; the divider's channel changed %0d times, %0d words neither channel",
-                     cm_edges, cm_near, cm_changes, cm_bad);
-            check($sformatf("async_chan: the divider's channel whole at every edge (%0d torn), taken once (%0d)", cm_bad, cm_changes),
-                  cm_bad == 0 && cm_changes == 1);
-            check($sformatf("async_chan: phi0's edges met the reference's within 100 ps (%0d times): its phase drifted", cm_near),
-                  cm_near > 0);
+            $display("  async_chan: %0d divider edges watched against %0d reference edges (%.3f), %0d within 100 ps of a reference edge; %0d commits after the lock, %0d aimed at a phi0 edge, %0d met by one within the capture window (-%.0f to +%.0f ps of the commit's edge)",
+                     cm_edges, cm_refs, 1.0 * cm_edges / (cm_refs > 0 ? cm_refs : 1), cm_near, ac_commits, ac_aimed, ac_met,
+                     dut.u_chan.u_word.T_H, dut.u_chan.u_word.T_SU);
+            ac_near = 0;
+            for (int i = 0; i < NCAP; i++) begin
+                $display("  async_chan: capture %s: %0d captures, %0d near (a draw made), %0d torn",
+                         cap_name[i], cap_caps(i) - cap_cap0[i], cap_near(i) - cap_near0[i], cap_torn(i) - cap_torn0[i]);
+                if (i < 6) ac_near += cap_near(i) - cap_near0[i];
+            end
+            $display("  async_chan: %0d near captures on the multi-bit crossings; the divider's channel changed %0d times, %0d words neither channel, %0d commits not in the divider before the next",
+                     ac_near, cm_changes, cm_bad, ac_late);
+            check($sformatf("async_chan: the divider's channel whole at every edge, never N without its F (%0d torn words), changed once a commit (%0d changes, %0d commits)",
+                            cm_bad, cm_changes, ac_commits + 1),
+                  cm_bad == 0 && cm_changes == ac_commits + 1);
+            check($sformatf("async_chan: the channel word loaded only while it stands still (%0d near captures at u_chan.u_word, %0d torn)",
+                            cap_near(0) - cap_near0[0], cap_torn(0) - cap_torn0[0]),
+                  cap_near(0) == cap_near0[0] && cap_torn(0) == cap_torn0[0]);
+            check($sformatf("async_chan: every commit in the divider before the next (%0d not) and one restart each (%0d restarts, %0d commits)",
+                            ac_late, n_restart, ac_commits), ac_late == 0 && n_restart == ac_commits);
+            check($sformatf("async_chan: the divider count's Gray code never torn (%0d torn of %0d near captures)",
+                            cap_torn(5) - cap_torn0[5], cap_near(5) - cap_near0[5]), cap_torn(5) == cap_torn0[5]);
+            check($sformatf("async_chan: at least %0d commits met by a phi0 edge within the capture window (%0d of %0d)",
+                            AC_MET_MIN, ac_met, ac_commits), ac_met >= AC_MET_MIN);
+            check($sformatf("async_chan: at least %0d near captures on the multi-bit crossings (%0d): phi0's phase drifted through the reference's edges",
+                            AC_NEAR_MIN, ac_near), ac_near >= AC_NEAR_MIN);
         end
         20: begin  // retry_lock
             // bb forced to a pattern that no window finds quiet twice in a row: LOCKWAIT times

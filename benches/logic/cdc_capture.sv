@@ -1,0 +1,174 @@
+`timescale 1ps/1fs
+// cdc_capture, the logic bench's behavioural model: the same module name, parameters and ports
+// as rtl/cdc_capture.sv (the capture registers of one clock-domain crossing: a bank of W flops on
+// clk's rising or falling edge, an enable, an asynchronous reset to RST), which the bench compiles
+// in its place (benches/logic.tcl; every other user of the logic compiles the product's file).
+// In a zero-delay simulation a flop takes exactly the value its input had before the edge, so a
+// word that changes at the edge is never seen torn: a plain register in place of a handshake
+// would pass a check of whole words. This model gives each capture what a real flop may give.
+//
+// The window: a capture is "near" when a bit of d changed less than T_SU before the edge (setup)
+// or changes at most T_H after it (hold). T_SU = T_H = 40 ps: the flops that synthesis makes of
+// these registers (DFFHQNx1_ASAP7_75t_R and its falling-edge twin, the flow's RVT cells) need a
+// setup of up to 34.2 ps and a hold of up to 37.6 ps at the slow Liberty corner
+// (asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib, clock and data slews up to 80 ps, four times the SDC's
+// clock transition of 20 ps; the typical corner's are smaller), taken up to 40 ps each; an input
+// that moves inside that window may leave the flop metastable, and what the reader sees is the
+// value it resolves to.
+// The draw: at a near capture each bit that changed in the window is taken old or new by a
+// seeded draw (xorshift32, one sequence an instance, seeded from the instance's hierarchical name
+// and +cdc_seed=N, 0 when not given): a model of metastability's outcome, which is one of the two
+// values, not which one. A bit whose change comes within T_H after the edge is the flop resolving
+// late: the model changes q to the new value at the moment of the change when the draw says new
+// (old: q keeps what the edge took). Bits that did not change in the window are taken as they
+// are. With en = 0 the flop keeps its value (its input mux selects q) and nothing is drawn.
+//
+// Counters, read by the bench (tb_logic.sv) by hierarchical name: n_cap captures (edges with
+// en = 1), n_near near captures (a draw made: setup side or late), n_late of them on the hold
+// side, n_torn near captures whose word was neither the whole old word nor the whole new one
+// (some bits of each), n_kept near captures whose draw gave the old value in every bit drawn;
+// t_near the time of the last near capture (ps).
+
+module cdc_capture #(
+    parameter int           W    = 1,
+    parameter logic [W-1:0] RST  = '0,
+    parameter bit           FALL = 1'b0
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         en,
+    input  logic [W-1:0] d,
+    output logic [W-1:0] q
+);
+
+    localparam real T_SU = 40.0;   // ps, the setup side of the window
+    localparam real T_H  = 40.0;   // ps, the hold side
+
+    int unsigned  state;
+    int           n_cap = 0, n_near = 0, n_late = 0, n_torn = 0, n_kept = 0;
+    realtime      t_near = -1.0e9;
+    realtime      t_chg [0:W-1];   // the time of each bit's last change
+    logic [W-1:0] d_was;           // d as last seen
+    logic [W-1:0] old_b;           // each bit's value before its last change
+    // the last capture: its time, whether it took d (en), what it took (q's value from it), the
+    // bits drawn in it with their old and new values, and whether it was counted near and torn
+    realtime      t_cap = -1.0e9;
+    bit           cap_en = 1'b0, cap_near = 1'b0, cap_torn = 1'b0;
+    logic [W-1:0] taken, cap_mask, cap_old, cap_new;
+
+    function automatic int unsigned next_draw();
+        state = state ^ (state << 13);
+        state = state ^ (state >> 17);
+        state = state ^ (state << 5);
+        return state;
+    endfunction
+
+    function automatic bit known(input logic b);
+        return b === 1'b0 || b === 1'b1;
+    endfunction
+
+    // the capture's drawn bits neither all old nor all new: counted once a capture
+    function automatic void judge();
+        if (!cap_torn && (taken & cap_mask) != (cap_old & cap_mask) && (taken & cap_mask) != (cap_new & cap_mask)) begin
+            cap_torn = 1'b1;
+            n_torn++;
+        end
+    endfunction
+
+    initial begin
+        string name;
+        int unsigned h, s;
+        name = $sformatf("%m");
+        h = 32'h811c9dc5;                       // FNV-1a over the instance's name
+        for (int i = 0; i < name.len(); i++) h = (h ^ 32'(name[i])) * 32'h01000193;
+        s = 0;
+        if (!$value$plusargs("cdc_seed=%d", s)) s = 0;
+        state = h ^ (s * 32'h9e3779b9);
+        if (state == 0) state = 32'h2545f491;
+        for (int i = 0; i < W; i++) t_chg[i] = -1.0e9;
+        d_was = d;
+        old_b = d;
+        taken = RST;
+        cap_mask = '0; cap_old = '0; cap_new = '0;
+    end
+
+    // A change of d: each changed bit's time and old value; a bit that changes within T_H after
+    // a capture that took it (en) is the flop resolving late: new (q changes now) or old (q keeps
+    // what the edge took) by the draw.
+    always @(d) begin
+        logic [W-1:0] chg;
+        bit late;
+        chg = d ^ d_was;
+        late = 1'b0;
+        for (int i = 0; i < W; i++) begin
+            if (d[i] !== d_was[i]) begin
+                t_chg[i] = $realtime;
+                old_b[i] = d_was[i];
+                if (rst_n === 1'b1 && cap_en && $realtime - t_cap <= T_H && known(d_was[i]) && known(d[i])) begin
+                    cap_mask[i] = 1'b1;
+                    cap_old[i] = d_was[i];
+                    cap_new[i] = d[i];
+                    if (!cap_near) begin
+                        cap_near = 1'b1;
+                        n_near++;
+                        n_late++;
+                        t_near = t_cap;
+                    end
+                    if (next_draw() & 32'h1) begin
+                        taken[i] = d[i];
+                        late = 1'b1;
+                    end
+                end
+            end
+        end
+        if (late) q <= taken;
+        if (cap_near) judge();
+        d_was = d;
+    end
+
+    // A capture at this edge: each bit of d, or old or new where it changed less than T_SU ago.
+    task automatic capture();
+        logic [W-1:0] v;
+        v = d;
+        cap_mask = '0; cap_old = '0; cap_new = '0;
+        cap_near = 1'b0;
+        cap_torn = 1'b0;
+        for (int i = 0; i < W; i++) begin
+            if ($realtime - t_chg[i] < T_SU && old_b[i] !== d[i] && known(old_b[i]) && known(d[i])) begin
+                cap_mask[i] = 1'b1;
+                cap_old[i] = old_b[i];
+                cap_new[i] = d[i];
+                if (next_draw() & 32'h1) v[i] = old_b[i];
+            end
+        end
+        n_cap++;
+        t_cap = $realtime;
+        cap_en = 1'b1;
+        taken = v;
+        if (cap_mask != '0) begin
+            cap_near = 1'b1;
+            n_near++;
+            t_near = t_cap;
+            if ((v & cap_mask) == (cap_old & cap_mask)) n_kept++;
+            judge();
+        end
+        q <= v;
+    endtask
+
+    /* verilator lint_off MULTIDRIVEN */
+    if (FALL) begin : g_fall
+        always @(negedge clk or negedge rst_n) begin
+            if (rst_n !== 1'b1) begin q <= RST; taken = RST; cap_en = 1'b0; end
+            else if (en) capture();
+            else cap_en = 1'b0;
+        end
+    end else begin : g_rise
+        always @(posedge clk or negedge rst_n) begin
+            if (rst_n !== 1'b1) begin q <= RST; taken = RST; cap_en = 1'b0; end
+            else if (en) capture();
+            else cap_en = 1'b0;
+        end
+    end
+    /* verilator lint_on MULTIDRIVEN */
+
+endmodule
