@@ -229,12 +229,13 @@ proc sync_pins {pattern count} {
 # div_count: the divider count crosses from clk_div to clk_ref's falling edge as a 10-bit Gray
 # code (gray_d; its top bit is bin_d's, which synthesis keeps as one flop) into a two-flop
 # synchroniser (s1, s2), at any phase between the clocks (band search, a channel hop, lock). A
-# sample taken while the code moves reads the old or the new count if no bit's path into s1 is
+# sample taken while the code moves reads the old or the new count if no bit's path into s1 (its
+# capture registers u_cnt.u_s1, rtl/cdc_capture.sv) is
 # longer than one count, the fastest clk_div period (clk_div_bs's period): the paths into s1
 # are held to that with the clocks' latency left out (the skew between the two trees is the
 # sampling's phase, which the code makes free), and they have no hold check (s1 may take either
 # count).
-set gray_to [sync_pins {u_cnt.s1[*]$_DFF*/D} 10]
+set gray_to [sync_pins {u_cnt.u_s1.q[*]$_DFF*/D} 10]
 set_max_delay -ignore_clock_latency -to $gray_to $t_div_bs
 set_false_path -hold -to $gray_to
 
@@ -253,16 +254,17 @@ set_false_path -from [get_ports rst_n] -to [get_cells -of_objects $rsync_clk]
 # handshake. The request toggle req passes r1 and r2 on clk_div, and its acknowledge r3 passes
 # a1 and a2 on clk_ref: their first flops take a bit that moves at no phase to their clock. The
 # holding word x_n, x_f changes on the edge that toggles req and then stands still until the
-# clk_div side has loaded it into n_d, f_d on the edge at which r2 differs from r3, two clk_div
+# clk_div side has loaded it into n_d, f_d (the capture registers u_chan.u_word, rtl/cdc_capture.sv;
+# r1 and a1 are u_chan.u_r1 and u_chan.u_a1) on the edge at which r2 differs from r3, two clk_div
 # edges after r1 took the toggle at the soonest: so x_n and x_f must reach n_d and f_d within
 # one clk_div period, and the toggle and its acknowledge reach their first flops within one
 # period too (the latency the handshake counts on). All of these are held to the band-search
 # period with the clocks' latency left out, and have no hold check (the word stands still while
 # it is taken; a synchroniser's first flop may take either value).
 set chan_word_from [concat [sync_pins {u_chan.x_n[*]$*/CLK} 5] [sync_pins {u_chan.x_f[*]$*/CLK} 16]]
-set chan_word_to [concat [sync_pins {u_chan.n_d[*]$*/D} 5] [sync_pins {u_chan.f_d[*]$*/D} 16]]
+set chan_word_to [sync_pins {u_chan.u_word.q[*]$*/D} 21]
 set_max_delay -ignore_clock_latency -from $chan_word_from -to $chan_word_to $t_div_bs
 set_false_path -hold -from $chan_word_from -to $chan_word_to
-set chan_sync_to [concat [sync_pins {u_chan.r1$*/D} 1] [sync_pins {u_chan.a1$*/D} 1]]
+set chan_sync_to [concat [sync_pins {u_chan.u_r1.q$*/D} 1] [sync_pins {u_chan.u_a1.q$*/D} 1]]
 set_max_delay -ignore_clock_latency -to $chan_sync_to $t_div_bs
 set_false_path -hold -to $chan_sync_to

@@ -84,8 +84,10 @@
 //              with the residue (its phi_s) against the trim's own phase for that comparison (the
 //              phase that its register held at the phi0 edge whose crossing frac_acc added with
 //              that residue, followed through the crossing, frac_acc and the falling-edge
-//              registers by the bench itself): none may differ; then the word within 1 % of
-//              exact (check_trim), and lock
+//              registers by the bench itself): none may differ, but within SL_HEAL falling
+//              edges of a near capture of phase_d or phi_q (the capture registers' model may
+//              take a phase word torn there, which heals at the next edge: printed); then the
+//              word within 1 % of exact (check_trim), and lock
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
 //              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles
@@ -96,9 +98,19 @@
 //              phi0 at the band's own frequency and its phase drifting against the reference's
 //              edges (the edges within 100 ps of each other counted and printed), CHAN_N = 20
 //              staged (no restart, the divider still on 16.0), then CHAN_F = 1024 committed: one
-//              restart, the divider's channel (chan_cross's n_d, f_d, read 1 ps after every phi0
-//              edge) always 16 + 0 or 20 + 1024, changed once; the loop locks at 20+1/64 in the
-//              model's band
+//              restart; the loop locks at 20+1/64 in the model's band. Then 41 commits in turn of
+//              16+0 and 20+1024, each a restart into band search, each written where the bench
+//              predicts a phi0 edge within 30 ps of the commit's clk_ref edge (at least 20 must
+//              be met by one within the capture window). The crossings' capture registers are
+//              the model benches/logic/cdc_capture.sv (each bit old or new by a seeded draw where
+//              its input changed within the flops' setup and hold window, 40 ps each side): the
+//              divider's channel (chan_cross's n_d, f_d, read 50 ps after every phi0 edge,
+//              after any late resolution) always one of the two whole channels, never N without
+//              its F, changed once a commit; no near capture at the channel word (it is loaded
+//              only while it stands still); the divider count's Gray code never torn; at least
+//              100 near captures on the multi-bit crossings; every capture register's captures,
+//              near captures and torn words printed (the residue's may be torn: its tolerance,
+//              rtl/deltatile_ctrl.sv's "Crossings")
 //   chan_pair  locked at 16+1/8 (the trim off), CHAN_N = 20 staged for 200 cycles (no restart,
 //              still locked, the divider on 16 + 8192), then CHAN_F = 1024: the divider's channel
 //              16 + 8192 or 20 + 1024 at every phi0 edge (never the new N with the old F, nor the
@@ -398,7 +410,18 @@ module tb_logic #(
         else begin sl_acc = sl_x; sl_x = dut.u_trim.phase; end
         sl_edges++;
     end
+    // A phase word taken within the capture window of its change (the capture registers' model,
+    // benches/logic/cdc_capture.sv: at phase_d, phi0's rising edge, or at phi_q, clk_ref's
+    // falling edge) may be taken torn, and the design's tolerance is that it heals at the next
+    // edge (rtl/deltatile_ctrl.sv, "Crossings"): a comparison whose phase differs from the
+    // bench's copy within SL_HEAL falling edges of such a near capture counts in sl_near_diff,
+    // any other in sl_wrong. sl_draw_h holds the near captures of both so far at each of the
+    // last SL_HEAL falling edges.
+    localparam int SL_HEAL = 6;
+    int sl_draw_h [0:SL_HEAL-1] = '{default: 0};
+    int sl_hi = 0, sl_near_diff = 0, sl_draws = 0, sl_draw0 = -1;
     always @(negedge clk_ref) begin
+        int draws;
         if (rst_n !== 1'b1) begin sl_q = '0; sl_app = '0; sl_s = '0; end
         else begin sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc; end
         if (mon_slip && dut.u_trim.run && !dut.u_trim.done && dut.u_trim.dith) begin
@@ -407,10 +430,18 @@ module tb_logic #(
             if (sl_cmp == 0) sl_te0 = m.te_last;
             #1;
             sl_cmp++;
+            draws = dut.u_phase_d.n_near + dut.u_phi_q.n_near;
+            if (sl_draw0 < 0) sl_draw0 = draws;
+            sl_draws = draws - sl_draw0;
             if (dut.u_trim.phi_s !== sl_s) begin
-                sl_wrong++;
-                if (sl_first < 0) sl_first = dut.u_trim.k;
+                if (draws != sl_draw_h[sl_hi % SL_HEAL]) sl_near_diff++;
+                else begin
+                    sl_wrong++;
+                    if (sl_first < 0) sl_first = dut.u_trim.k;
+                end
             end
+            sl_draw_h[sl_hi % SL_HEAL] = draws;
+            sl_hi++;
         end
         sl_edges = 0;
     end
@@ -1057,7 +1088,10 @@ module tb_logic #(
                      sl_wrong, sl_cmp, sl_wrong > 0 ? $sformatf(" (the first at comparison %0d)", sl_first) : "");
             check($sformatf("trim_slip: the cold start slipped and doubled phi0 at least ten times each (%0d, %0d)", sl_miss, sl_double),
                   sl_miss >= 10 && sl_double >= 10);
-            check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase (%0d of %0d wrong)", sl_wrong, sl_cmp),
+            $display("  trim_slip: %0d near captures of the phase words (phase_d, phi_q) in the cold start; %0d comparisons off the bench's phase within %0d falling edges of one (a torn word, healed)",
+                     sl_draws, sl_near_diff, SL_HEAL);
+            check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase, but within %0d edges of a near capture (%0d of %0d wrong, %0d near)",
+                            SL_HEAL, sl_wrong, sl_cmp, sl_near_diff),
                   sl_wrong == 0 && sl_cmp >= 1000000);
             check_trim(case_name);
         end
