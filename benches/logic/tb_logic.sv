@@ -418,10 +418,9 @@ module tb_logic #(
     // any other in sl_wrong. sl_draw_h holds the near captures of both so far at each of the
     // last SL_HEAL falling edges.
     localparam int SL_HEAL = 6;
-    int sl_draw_h [0:SL_HEAL-1] = '{default: 0};
-    int sl_hi = 0, sl_near_diff = 0, sl_draws = 0, sl_draw0 = -1;
+    int sl_draw_h [0:SL_HEAL-1] = '{0, 0, 0, 0, 0, 0};
+    int sl_hi = 0, sl_near_diff = 0, sl_draws = 0, sl_draw0 = -1, draws;
     always @(negedge clk_ref) begin
-        int draws;
         if (rst_n !== 1'b1) begin sl_q = '0; sl_app = '0; sl_s = '0; end
         else begin sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc; end
         if (mon_slip && dut.u_trim.run && !dut.u_trim.done && dut.u_trim.dith) begin
