@@ -55,6 +55,7 @@ module cdc_capture #(
     realtime      t_cap = -1.0e9;
     bit           cap_en = 1'b0, cap_near = 1'b0, cap_torn = 1'b0;
     logic [W-1:0] taken, cap_mask, cap_old, cap_new;
+    event         upd;             // taken changed: q follows (one driver of q)
 
     function automatic int unsigned next_draw();
         state = state ^ (state << 13);
@@ -121,7 +122,7 @@ module cdc_capture #(
                 end
             end
         end
-        if (late) q <= taken;
+        if (late) -> upd;
         if (cap_near) judge();
         d_was = d;
     end
@@ -145,6 +146,7 @@ module cdc_capture #(
         t_cap = $realtime;
         cap_en = 1'b1;
         taken = v;
+        -> upd;
         if (cap_mask != '0) begin
             cap_near = 1'b1;
             n_near++;
@@ -152,23 +154,24 @@ module cdc_capture #(
             if ((v & cap_mask) == (cap_old & cap_mask)) n_kept++;
             judge();
         end
-        q <= v;
     endtask
 
-    /* verilator lint_off MULTIDRIVEN */
     if (FALL) begin : g_fall
         always @(negedge clk or negedge rst_n) begin
-            if (rst_n !== 1'b1) begin q <= RST; taken = RST; cap_en = 1'b0; end
+            if (rst_n !== 1'b1) begin taken = RST; cap_en = 1'b0; -> upd; end
             else if (en) capture();
             else cap_en = 1'b0;
         end
     end else begin : g_rise
         always @(posedge clk or negedge rst_n) begin
-            if (rst_n !== 1'b1) begin q <= RST; taken = RST; cap_en = 1'b0; end
+            if (rst_n !== 1'b1) begin taken = RST; cap_en = 1'b0; -> upd; end
             else if (en) capture();
             else cap_en = 1'b0;
         end
     end
-    /* verilator lint_on MULTIDRIVEN */
+
+    // q, from one process: what the last capture took (or the reset value), at the end of the
+    // time step as a flop's output (other registers at the same edge read q's value before it)
+    always @(upd) q <= taken;
 
 endmodule
