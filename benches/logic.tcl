@@ -5,7 +5,11 @@
 # phase-domain model (model/pll.py) and whose parameters are that model's at the typical corner
 # (model/params_tt.json, written into the run folder as model_params.svh by
 # benches/logic/model_params.py). Icarus Verilog runs it, but for the five full cold starts of the
-# trim (vl_cases below), which the same two files run in Verilator.
+# trim (vl_cases below), which the same files run in Verilator. The crossings' capture registers
+# (rtl/cdc_capture.sv) are compiled as their behavioural model (benches/logic/cdc_capture.sv,
+# logic_sources below): a capture whose input moved within the flops' setup and hold window (40 ps
+# each side) takes each bit old or new by a seeded draw, so that a torn word can be seen at all in
+# a simulation without delays; the reset test (step 5) compiles the product's own file.
 #
 # Steps, in the run folder $SIGNOFF_DIR:
 #   1. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
@@ -26,7 +30,11 @@
 #      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
 #      lock. The crossings and the way back from every stop (tb_logic.sv's header has each):
 #      a channel committed in band search, phi0 at its own frequency and drifting phase, taken
-#      whole (async_chan); N and F committed together, the divider never on one without the other
+#      whole, then 41 commits each aimed at a phi0 edge within the capture window, the channel
+#      word whole at every edge and the Gray code never torn, at least 100 near captures on the
+#      multi-bit crossings (async_chan; tests/test_chan_cross_fault.tcl runs it on a plain
+#      register in place of the handshake, tests/faults/chan_plain_register.patch, which must
+#      fail); N and F committed together, the divider never on one without the other
 #      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
 #      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
 #      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
@@ -446,7 +454,8 @@ if {![regexp {step case band (\d+)} $out -> step_band]} { fail "model_params.py 
 puts "# [string trim $out]"
 
 # compile: the cases, and the step case with the band override of the step's band (Icarus), then
-# the same tb_logic.sv and loop_model.sv in Verilator for the cases of vl_cases (vl_build_cmd)
+# the same tb_logic.sv, loop_model.sv and capture model in Verilator for the cases of vl_cases
+# (vl_build_cmd)
 if {[catch {logic_sources $root} srcs]} { fail $srcs }
 lassign $srcs rtl bench
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out

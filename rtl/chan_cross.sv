@@ -15,6 +15,8 @@
 // Latency: the word is in n_d, f_d on the third clk_div edge after the toggle; the handshake
 // is idle again two clk_ref edges after that. busy is 1 from the commit until then: the
 // sequencer does not start band search or lock detection on the old channel (rtl/seq.sv).
+// The flops that take a bit from the other domain are capture registers (rtl/cdc_capture.sv):
+// u_word (n_d, f_d), u_r1 (r1) and u_a1 (a1); flow/deltatile_ctrl.sdc names them so.
 // Reset (asynchronous, active low): rst_n for the clk_ref side, rst_div_n (rtl/rst_sync.sv)
 // for the clk_div side; the holding word and n_d, f_d at N_RST, F_RST, req and the flops 0.
 

@@ -22,6 +22,11 @@
 //   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
 //                for FAST_CYCLES reference cycles from the loop's release
 //   regs         the register port and map (regs.sv has the map)
+//   cdc_capture  the capture registers of each crossing below (the flops whose input comes from
+//                the other clock domain), a plain flop bank: u_chan.u_word, u_chan.u_r1,
+//                u_chan.u_a1, u_cnt.u_s1, u_phase_d, u_res_q, u_phi_q, u_corr_q. The logic bench
+//                compiles a model of it in its place that takes each bit old or new where its
+//                input moved within the flops' setup and hold window (benches/logic/cdc_capture.sv)
 //
 // Clocks: clk_div (phi0) clocks frac_acc, div_count's counter, the channel's and the dither's
 // registers, the clk_div side of chan_cross and the reset synchroniser; everything else runs on

@@ -8,7 +8,8 @@
 // would pass a check of whole words. This model gives each capture what a real flop may give.
 //
 // The window: a capture is "near" when a bit of d changed less than T_SU before the edge (setup)
-// or changes at most T_H after it (hold). T_SU = T_H = 40 ps: the flops that synthesis makes of
+// or changes at most T_H after it (hold); bits that change within T_SU of each other count as one
+// word settling, whose window runs from its last change. T_SU = T_H = 40 ps: the flops that synthesis makes of
 // these registers (DFFHQNx1_ASAP7_75t_R and its falling-edge twin, the flow's RVT cells) need a
 // setup of up to 34.2 ps and a hold of up to 37.6 ps at the slow Liberty corner
 // (asap7sc7p5t_SEQ_RVT_SS_nldm_220123.lib, clock and data slews up to 80 ps, four times the SDC's
@@ -47,9 +48,11 @@ module cdc_capture #(
     int unsigned  state;
     int           n_cap = 0, n_near = 0, n_late = 0, n_torn = 0, n_kept = 0;
     realtime      t_near = -1.0e9;
-    realtime      t_chg [0:W-1];   // the time of each bit's last change
-    logic [W-1:0] d_was;           // d as last seen
-    logic [W-1:0] old_b;           // each bit's value before its last change
+    // d's changes: d as last seen, the time of its last change, the bits that changed within
+    // T_SU of each other up to then (m_win: a word settling; its window runs from its last
+    // change) and their values before they changed (w_old)
+    logic [W-1:0] d_was, m_win, w_old;
+    realtime      t_last = -1.0e9;
     // the last capture: its time, whether it took d (en), what it took (q's value from it), the
     // bits drawn in it with their old and new values, and whether it was counted near and torn
     realtime      t_cap = -1.0e9;
@@ -64,13 +67,16 @@ module cdc_capture #(
         return state;
     endfunction
 
-    function automatic bit known(input logic b);
-        return b === 1'b0 || b === 1'b1;
+    // W draws of one bit each (1: the old value)
+    function automatic logic [W-1:0] draw_bits();
+        logic [W-1:0] r;
+        for (int i = 0; i < W; i += 32) r = (r << 32) | W'(next_draw());
+        return r;
     endfunction
 
     // the capture's drawn bits neither all old nor all new: counted once a capture
     function automatic void judge();
-        if (!cap_torn && (taken & cap_mask) != (cap_old & cap_mask) && (taken & cap_mask) != (cap_new & cap_mask)) begin
+        if (!cap_torn && (taken & cap_mask) != cap_old && (taken & cap_mask) != cap_new) begin
             cap_torn = 1'b1;
             n_torn++;
         end
@@ -86,74 +92,79 @@ module cdc_capture #(
         if (!$value$plusargs("cdc_seed=%d", s)) s = 0;
         state = h ^ (s * 32'h9e3779b9);
         if (state == 0) state = 32'h2545f491;
-        for (int i = 0; i < W; i++) t_chg[i] = -1.0e9;
         d_was = d;
-        old_b = d;
+        m_win = '0;
+        w_old = '0;
         taken = RST;
         cap_mask = '0; cap_old = '0; cap_new = '0;
     end
 
-    // A change of d: each changed bit's time and old value; a bit that changes within T_H after
-    // a capture that took it (en) is the flop resolving late: new (q changes now) or old (q keeps
-    // what the edge took) by the draw.
+    // A change of d. Bits that change within T_H after a capture that took d (en) are the flop
+    // resolving late: each new (q changes now) or old (q keeps what the edge took) by the draw.
+    // A word with an unknown bit is not drawn.
     always @(d) begin
-        logic [W-1:0] chg;
-        bit late;
-        chg = d ^ d_was;
-        late = 1'b0;
-        for (int i = 0; i < W; i++) begin
-            if (d[i] !== d_was[i]) begin
-                t_chg[i] = $realtime;
-                old_b[i] = d_was[i];
-                if (rst_n === 1'b1 && cap_en && $realtime - t_cap <= T_H && known(d_was[i]) && known(d[i])) begin
-                    cap_mask[i] = 1'b1;
-                    cap_old[i] = d_was[i];
-                    cap_new[i] = d[i];
+        logic [W-1:0] chg, rb;
+        if (d !== d_was) begin
+            if ((^d) !== 1'bx && (^d_was) !== 1'bx) begin
+                chg = d ^ d_was;
+                if ($realtime - t_last < T_SU) begin
+                    w_old = (w_old & m_win) | (d_was & ~m_win);
+                    m_win = m_win | chg;
+                end else begin
+                    w_old = d_was;
+                    m_win = chg;
+                end
+                t_last = $realtime;
+                if (rst_n === 1'b1 && cap_en && $realtime - t_cap <= T_H) begin
+                    rb = ~draw_bits() & chg;        // the bits that resolve to the new value
+                    cap_old = (cap_old & ~chg) | (d_was & chg);
+                    cap_new = (cap_new & ~chg) | (d & chg);
+                    cap_mask = cap_mask | chg;
                     if (!cap_near) begin
                         cap_near = 1'b1;
                         n_near++;
                         n_late++;
                         t_near = t_cap;
                     end
-                    if (next_draw() & 32'h1) begin
-                        taken[i] = d[i];
-                        late = 1'b1;
+                    if (rb != '0) begin
+                        taken = (taken & ~rb) | (d & rb);
+                        -> upd;
                     end
+                    judge();
                 end
+            end else begin
+                m_win = '0;
+                t_last = -1.0e9;
             end
+            d_was = d;
         end
-        if (late) -> upd;
-        if (cap_near) judge();
-        d_was = d;
     end
 
-    // A capture at this edge: each bit of d, or old or new where it changed less than T_SU ago.
+    // A capture at this edge: d, but for the bits still in their window (changed less than T_SU
+    // ago), each old or new by the draw.
     task automatic capture();
-        logic [W-1:0] v;
+        logic [W-1:0] v, m, rb;
+        m = ($realtime - t_last < T_SU && (^d) !== 1'bx) ? (m_win & (w_old ^ d)) : '0;
         v = d;
-        cap_mask = '0; cap_old = '0; cap_new = '0;
+        cap_mask = m;
+        cap_old = w_old & m;
+        cap_new = d & m;
         cap_near = 1'b0;
         cap_torn = 1'b0;
-        for (int i = 0; i < W; i++) begin
-            if ($realtime - t_chg[i] < T_SU && old_b[i] !== d[i] && known(old_b[i]) && known(d[i])) begin
-                cap_mask[i] = 1'b1;
-                cap_old[i] = old_b[i];
-                cap_new[i] = d[i];
-                if (next_draw() & 32'h1) v[i] = old_b[i];
-            end
+        if (m != '0) begin
+            rb = draw_bits() & m;                // the bits that keep the old value
+            v = (d & ~rb) | (w_old & rb);
+            cap_near = 1'b1;
+            n_near++;
+            t_near = $realtime;
+            if ((v & m) == cap_old) n_kept++;
         end
         n_cap++;
         t_cap = $realtime;
         cap_en = 1'b1;
         taken = v;
         -> upd;
-        if (cap_mask != '0) begin
-            cap_near = 1'b1;
-            n_near++;
-            t_near = t_cap;
-            if ((v & cap_mask) == (cap_old & cap_mask)) n_kept++;
-            judge();
-        end
+        if (m != '0) judge();
     endtask
 
     if (FALL) begin : g_fall
