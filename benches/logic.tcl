@@ -115,7 +115,11 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # +0.36 % mean, 8 of 48 outside 1 %; the model +0.29 %, 9 of 48; the same seeds with the model's
 # cold start begun where this bench's begins in the channel's residue pattern: the same mean to
 # 0.04 %). The bench's own realisation (the module's SEED, its cold start's place in the pattern)
-# lands at +1.87 %. +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
+# landed at +1.87 %; with the crossings' capture registers drawn (benches/logic/cdc_capture.sv:
+# a torn residue in the pull-in before the cold start changes the realisation) at +1.75 % and
+# +1.15 % (`SIGNOFF_DIR=build/lg-meta tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:22 to 19:32
+# UTC, commit 72914d1, and build/lg-meta2, 19:34 to 19:41 UTC, commit f424a26: the model's draws
+# made word by word in the second). +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
 # some 110 updates, DP_FAIL.
 set dp_lo_reason "at this decision point some 3,600 comparisons of the cold start update the word\
  (43,000 at the parameters' own), and the word scatters over the dither's realisation by some\
@@ -202,7 +206,10 @@ proc count_case {c rc out tags reason} {
 # crossings and the retries in the run `SIGNOFF_DIR=build/lg1 tclsh benches/logic.tcl --jobs 2`
 # (2026-12-22 11:21 to 11:24 UTC, the machine shared; cpu_s 295.6, wall_s 163.2 for the whole
 # bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
-# 7.9, async_chan 4.8.
+# 7.9, async_chan 4.8. With the capture registers' model and async_chan's 41 aimed commits
+# (build/lg-meta2, above; the machine loaded, about 2.3 times slower than for build/lg1: lol took
+# 20.2 s of processor time on the logic of 9d3524e and on this one alike, 8.8 s in build/vl/base):
+# async_chan 16.6 s, the whole bench cpu_s 794.5 and wall_s 413.9.
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
     trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair}
 set longest_first {track_hop reset_mid dp_out retry_cold cold retry_lock trimsat refuse park fast hop_in hop_across
