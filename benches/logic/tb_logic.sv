@@ -1092,6 +1092,8 @@ module tb_logic #(
             check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase, but within %0d edges of a near capture (%0d of %0d wrong, %0d near)",
                             SL_HEAL, sl_wrong, sl_cmp, sl_near_diff),
                   sl_wrong == 0 && sl_cmp >= 1000000);
+            check($sformatf("trim_slip: a torn phase word healed at the next edge: at most one comparison off a near capture (%0d off, %0d near)",
+                            sl_near_diff, sl_draws), sl_near_diff <= sl_draws);
             check_trim(case_name);
         end
         16: begin  // fast
