@@ -5,7 +5,11 @@
 # phase-domain model (model/pll.py) and whose parameters are that model's at the typical corner
 # (model/params_tt.json, written into the run folder as model_params.svh by
 # benches/logic/model_params.py). Icarus Verilog runs it, but for the five full cold starts of the
-# trim (vl_cases below), which the same two files run in Verilator.
+# trim (vl_cases below), which the same files run in Verilator. The crossings' capture registers
+# (rtl/cdc_capture.sv) are compiled as their behavioural model (benches/logic/cdc_capture.sv,
+# logic_sources below): a capture whose input moved within the flops' setup and hold window (40 ps
+# each side) takes each bit old or new by a seeded draw, so that a torn word can be seen at all in
+# a simulation without delays; the reset test (step 5) compiles the product's own file.
 #
 # Steps, in the run folder $SIGNOFF_DIR:
 #   1. rtl/icode_table_pkd.svh matches rtl/icode_table.svh (scripts/icode_pack.py --check).
@@ -26,7 +30,11 @@
 #      the channel; the trim saturates), in which the logic must raise cal_failed and park, never
 #      lock. The crossings and the way back from every stop (tb_logic.sv's header has each):
 #      a channel committed in band search, phi0 at its own frequency and drifting phase, taken
-#      whole (async_chan); N and F committed together, the divider never on one without the other
+#      whole, then 41 commits each aimed at a phi0 edge within the capture window, the channel
+#      word whole at every edge and the Gray code never torn, at least 100 near captures on the
+#      multi-bit crossings (async_chan; tests/test_chan_cross_fault.tcl runs it on a plain
+#      register in place of the handshake, tests/faults/chan_plain_register.patch, which must
+#      fail); N and F committed together, the divider never on one without the other
 #      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
 #      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
 #      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
@@ -119,7 +127,11 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # +0.36 % mean, 8 of 48 outside 1 %; the model +0.29 %, 9 of 48; the same seeds with the model's
 # cold start begun where this bench's begins in the channel's residue pattern: the same mean to
 # 0.04 %). The bench's own realisation (the module's SEED, its cold start's place in the pattern)
-# lands at +1.87 %. +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
+# landed at +1.87 %; with the crossings' capture registers drawn (benches/logic/cdc_capture.sv:
+# a torn residue in the pull-in before the cold start changes the realisation) at +1.75 % and
+# +1.15 % (`SIGNOFF_DIR=build/lg-meta tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:22 to 19:32
+# UTC, commit 72914d1, and build/lg-meta2, 19:34 to 19:41 UTC, commit f424a26: the model's draws
+# made word by word in the second). +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
 # some 110 updates, DP_FAIL.
 set dp_lo_reason "at this decision point some 3,600 comparisons of the cold start update the word\
  (43,000 at the parameters' own), and the word scatters over the dither's realisation by some\
@@ -215,6 +227,10 @@ proc count_case {c rc out tags reason} {
 # 46.0, tail_slip 46.1, retry_lock 36.3, cold_max 33.3, park 32.3, refuse 31.8, retry_raise 30.8,
 # fast 25.6, conf_restart 22.2, noband 21.6 (four sequences now), retry_zero 9.1; the Verilator
 # build 96.4 s, its five cases 7.6 to 10.9 s (trim_slip 10.9).
+# With the capture registers' model and async_chan's 41 aimed commits
+# (build/lg-meta2, above; the machine loaded, about 2.3 times slower than for build/lg1: lol took
+# 20.2 s of processor time on the logic of 9d3524e and on this one alike, 8.8 s in build/vl/base):
+# async_chan 16.6 s, the whole bench cpu_s 794.5 and wall_s 413.9.
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
     trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair
     cold_max conf_refuse conf_restart retry_raise retry_zero flap tail_slip}
@@ -354,6 +370,23 @@ proc case_job {c plus icode4} {
     return [list case_$c [list vvp -n tb_logic.vvp {*}$args]]
 }
 
+# The bench's sources under the project's root: {RTL BENCH}, RTL every module of rtl/ but the
+# capture registers of the crossings (rtl/cdc_capture.sv), BENCH their behavioural model of the
+# same name (benches/logic/cdc_capture.sv: each bit old or new by a seeded draw where its input
+# changed within the flop's setup and hold window), the loop model and the cases. Every run of
+# the bench, both simulators, compiles these; the other users of the logic compile rtl/ whole.
+proc logic_sources {root} {
+    set rtl {}
+    foreach f [lsort [glob -directory [file join $root rtl] *.sv]] {
+        if {[file tail $f] ne "cdc_capture.sv"} { lappend rtl $f }
+    }
+    if {[llength $rtl] == 0 || ![file exists [file join $root rtl cdc_capture.sv]]} {
+        error "logic.tcl: rtl/ holds no logic or no cdc_capture.sv (the capture registers the model replaces)"
+    }
+    set bench [lmap f {cdc_capture.sv loop_model.sv tb_logic.sv} {file join $root benches logic $f}]
+    return [list $rtl $bench]
+}
+
 # tests/test_logic_bench.tcl sources the definitions above (logic_procs_only set) and stops here.
 if {[info exists ::logic_procs_only]} { return }
 
@@ -451,16 +484,19 @@ if {![regexp {step case band (\d+)} $out -> step_band]} { fail "model_params.py 
 puts "# [string trim $out]"
 
 # compile: the cases, and the step case with the band override of the step's band (Icarus), then
-# the same tb_logic.sv and loop_model.sv in Verilator for the cases of vl_cases (vl_build_cmd)
-set rtl [lsort [glob -directory [file join $root rtl] *.sv]]
-set bench [list [file join $root benches logic loop_model.sv] [file join $root benches logic tb_logic.sv]]
+# the same tb_logic.sv, loop_model.sv and capture model in Verilator for the cases of vl_cases
+# (vl_build_cmd)
+if {[catch {logic_sources $root} srcs]} { fail $srcs }
+lassign $srcs rtl bench
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -o tb_logic.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic) failed:\n$out" }
 lassign [run iverilog -g2012 -I [file join $root rtl] -I $dir -s tb_logic -P tb_logic.BAND_RST=$step_band \
              -P tb_logic.N_RST=16 -P tb_logic.F_RST=8192 -o tb_step.vvp {*}$rtl {*}$bench] rc out
 if {$rc != 0} { fail "iverilog (tb_logic, step) failed:\n$out" }
 # every compile at the start, so that the whole run sees one state of rtl/ and of the table
-lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root tests rtl tb_ctrl.sv]] rc out
+# the reset test on the product's own capture registers (rtl/ whole, as tests/rtl/run.tcl compiles it)
+lassign [run iverilog -g2012 -I [file join $root rtl] -o tb_ctrl.vvp {*}$rtl [file join $root rtl cdc_capture.sv] \
+             [file join $root tests rtl tb_ctrl.sv]] rc out
 if {$rc != 0} { fail "iverilog (tb_ctrl) failed:\n$out" }
 file delete -force [file join $dir $vl_mdir]
 lassign [run verilator --version] rc vl_version

@@ -22,6 +22,11 @@
 //   fast_lock    the fast-lock mode after a channel hop: fast = 1 and the pump at FAST_ICODE
 //                for FAST_CYCLES reference cycles from the loop's release
 //   regs         the register port and map (regs.sv has the map)
+//   cdc_capture  the capture registers of each crossing below (the flops whose input comes from
+//                the other clock domain), a plain flop bank: u_chan.u_word, u_chan.u_r1,
+//                u_chan.u_a1, u_cnt.u_s1, u_phase_d, u_res_q, u_phi_q, u_corr_q. The logic bench
+//                compiles a model of it in its place that takes each bit old or new where its
+//                input moved within the flops' setup and hold window (benches/logic/cdc_capture.sv)
 //
 // Clocks: clk_div (phi0) clocks frac_acc, div_count's counter, the channel's and the dither's
 // registers, the clk_div side of chan_cross and the reset synchroniser; everything else runs on
@@ -210,10 +215,9 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n), .commit(hop), .n_c(n), .f_c(f), .busy(chan_busy),
         .clk_div(clk_div), .rst_div_n(rst_div_n), .n_d(n_d), .f_d(f_d));
 
-    always_ff @(posedge clk_div or negedge rst_div_n) begin
-        if (!rst_div_n) phase_d <= '0;
-        else            phase_d <= trim_ph;
-    end
+    // the trim's phase taken on phi0's rising edge: a capture register of its own (u_phase_d,
+    // rtl/cdc_capture.sv)
+    cdc_capture #(.W(18)) u_phase_d (.clk(clk_div), .rst_n(rst_div_n), .en(1'b1), .d(trim_ph), .q(phase_d));
 
     frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0]), .PRE(2), .F_PRE(F_RST[15:0])) u_acc (
         .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .phase(phase_d),
@@ -235,18 +239,16 @@ module deltatile_ctrl #(
     assign trim_good = trim_done && !trim_sat && !dp_fail;
     assign gain = (trim_en && ((trim_run && trim_live) || trim_good)) ? trim_gain : gain_reg;
 
+    // the residue, its dither phase and its correction, from the clk_div domain: capture
+    // registers of their own on clk_ref's falling edge (u_res_q, u_phi_q, u_corr_q,
+    // rtl/cdc_capture.sv); the gain word is of this domain
+    cdc_capture #(.W(16), .FALL(1'b1)) u_res_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(res_x), .q(res_q));
+    cdc_capture #(.W(18), .FALL(1'b1)) u_phi_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(phi), .q(phi_q));
+    cdc_capture #(.W(8), .FALL(1'b1)) u_corr_q (.clk(clk_ref), .rst_n(rst_n), .en(1'b1), .d(corr), .q(corr_q));
+
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            res_q  <= 16'd0;
-            phi_q  <= '0;
-            corr_q <= 8'sd0;
-            gain_q <= 10'd512;
-        end else begin
-            res_q  <= res_x;
-            phi_q  <= phi;
-            corr_q <= corr;
-            gain_q <= gain;
-        end
+        if (!rst_n) gain_q <= 10'd512;
+        else        gain_q <= gain;
     end
 
     residue_mod u_mod (
