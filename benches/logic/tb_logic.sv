@@ -1338,6 +1338,8 @@ module tb_logic #(
             check($sformatf("trim_slip: every comparison of the cold start on the accumulator's grid, but within %0d edges of a near capture (%0d of %0d off, %0d near)",
                             SL_HEAL, sl_grid_bad, sl_grid_n, sl_grid_near),
                   sl_grid_bad == 0 && sl_grid_n >= 1000000);
+            check($sformatf("trim_slip: a torn phase word healed at the next edge: at most one comparison off a near capture (%0d off, %0d near)",
+                            sl_near_diff, sl_draws), sl_near_diff <= sl_draws);
 //              the 18 bits of the phase word), the cold start begun after band search and SETTLE
 //              before the loop has pulled in, so that phi0 slips (a reference period with no phi0
 //              edge) and doubles (two in one period) while the dither runs; the bench counts both
