@@ -27,8 +27,12 @@
 #      lock. The crossings and the way back from every stop (tb_logic.sv's header has each):
 #      a channel committed in band search, phi0 at its own frequency and drifting phase, taken
 #      whole (async_chan); N and F committed together, the divider never on one without the other
-#      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
-#      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
+#      (chan_pair); 13 accepted (band search's count of every band within 2 of the tuning curves'),
+#      11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
+#      (refuse); band search at 12+1/64, where band 7's divider edges come fastest, every band's
+#      count as the curves give it and the model's band chosen (band_n12); the loop released 24 %
+#      above the channel (band 6 by the override at 18+1/8), the divider at the ring's own rate,
+#      pulled in by the pfd's frequency action and locked (pull_above); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
 #      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
 #      can't succeed, parked after RETRY.MAX retries and ended by a restart (park). Full cold
 #      starts of the trim (1048575 reference cycles) only where the case checks the
@@ -196,9 +200,10 @@ proc count_case {c rc out tags reason} {
 # bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
 # 7.9, async_chan 4.8.
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
-    trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair}
+    trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair band_n12 pull_above}
 set longest_first {track_hop reset_mid dp_out retry_cold cold retry_lock trimsat refuse park fast hop_in hop_across
-    retry_fail chan_pair lol dem async_chan lut trim_hi dp_lo dp_hi trim_lo trim_slip noband step regs tb_ctrl}
+    retry_fail chan_pair lol band_n12 pull_above dem async_chan lut trim_hi dp_lo dp_hi trim_lo trim_slip noband step regs
+    tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at
 # once, started in the order given (the bench gives the longest first); each one's output (stdout

@@ -197,7 +197,7 @@ file delete -force $tmp
 # The start order: every case, the step case and the reset test, once each.
 check "longest_first: every case, step and tb_ctrl once" \
     {[lsort $longest_first] eq [lsort [concat $case_names step tb_ctrl]] && [llength $longest_first] == [llength [lsort -unique $longest_first]]}
-check "case_names: the 25 cases" {[llength $case_names] == 25}
+check "case_names: the 27 cases" {[llength $case_names] == 27}
 
 # The runs in Verilator: the four full cold starts, and nothing that an unknown bit could fail
 # (the reset test, the step case and every other case stay in Icarus); each run's command.

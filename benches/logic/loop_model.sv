@@ -4,26 +4,58 @@
 // hold, fast), so the logic's loops close around it.
 //
 // The equations are those of the phase-domain model (model/pll.py), on its parameters at the
-// typical corner (model/params_tt.json, through benches/logic/model_params.py):
+// typical corner (model/params_tt.json, through benches/logic/model_params.py). The model runs
+// as one process of events in time order: the reference's edges, the divider's edges (found on
+// the VCO's phase), the pfd's set and reset and the pump's changes; between two events the pump's
+// current is constant, so the filter and the VCO's phase move in closed form (no fixed step):
 //   VCO      in band b the ring runs at f_b(v) (the model's tuning curve, tabulated at 1 mV and
 //            interpolated), times vco_scale (1; a bench case scales it); its phase phi (in VCO
-//            cycles) integrates f over each stretch of constant pump current at the stretch's
-//            mean control voltage.
-//   divider  counts VCO cycles: divider edge m comes when phi reaches the sum of the ratios; the
-//            ratio that the logic presents after edge m-1 sets the cycle from edge m to m+1
-//            (the divider takes its ratio one cycle late, K_LAG = 1). phi0 is that VCO edge, phi1
-//            the next one, one VCO period Tv = 1 / f later.
-//   pump     the model's charge box (pll.charge_box): sixteen unit currents Iu(icode) x rel_i
-//            (rel: equal, or drawn with the measured unit spread, normalised to mean 1), unit i
-//            on phi1 when k[i]; the units on phi1 start g Tv after phi0, g = dac_gain x
-//            gain_err (gain_err = 1; the trim cases set 0.8 or 1.2), and the k units take
-//            bend(k) Iu Tv more; the up source Iup = iup_ratio x 16 Iu runs from the reference
-//            edge until Tup' = lock_s / iup_ratio after the later of that edge and phi1 (the
-//            pfd's reset waits for q1 as well as for up): with phi1 after the reference the
-//            units on phi0 conduct from phi0 to it, those on phi1 nothing, and up runs to
-//            phi1 plus Tup'; a reference before phi0 runs the up source to phi1 plus Tup' and no
-//            down unit (pll.segments' three cases). A comparison's current starts no earlier
-//            than the end of the one before (the detector saturates rather than slips).
+//            cycles) integrates f over each stretch between two events at the stretch's mean
+//            control voltage (pll.simulate's rule), phi = phi_s + f_b(mean vctrl) t.
+//   divider  the mmd and its retimer, edge by edge, on phi alone: phi0 rises when phi reaches
+//            the divider's count p_next (an integer number of VCO periods after the last edge;
+//            the crossing's time is solved on the stretch's closed form by Newton's method, to
+//            1e-9 of a VCO period, and the phase is never set back to the count), and the next
+//            count is p_next + L, L the cycle length that the mmd took during the cycle before.
+//            The mmd takes its ratio bits at fixed VCO periods before the edge E at which its
+//            cell 0 ends a cycle, for the cycle after it (the mmd cell's notes, spice/mmd.sp,
+//            Ratio-taking points): ratio[4:3] at E - 7 Tv, ratio[2] at E - 3 Tv, ratio[1:0] at
+//            E - 1 Tv; phi0 is div retimed to the VCO's next rising edge (div rises Tv/2 after E,
+//            spice/retime.sp), E + Tv, so the model takes those bits when phi reaches p_next - 8,
+//            p_next - 4 and p_next - 2 (the time from the VCO's frequency at the last event,
+//            within a few ps; the bits' two gate delays left out), and L = 16 + 8 r3 + 4 r2 + 2 r1
+//            + r0 with ratio[4] = 1, 8 + 4 r2 + 2 r1 + r0 with ratio[4] = 0 (the mmd's two modes;
+//            a ratio under 8 reads as 8 more). The logic changes its ratio on phi0's rising edge
+//            (frac_acc), after the taking points of the cycle that edge ends and before those of
+//            the next, so the ratio presented after edge m sets the cycle from edge m+1 to m+2
+//            (K_LAG = 1); a change between a cycle's first taking point and its edge is counted
+//            (n_ratio_late: the mmd would take a mixed word). phi0 is high one VCO period
+//            (1 / f_b at the edge: the retimer's flops pass div's pulse of one period, 1.02 to
+//            1.07 Tv wide at vdd/2 in spice/retime.sp's runs), phi1 is phi0 one period later.
+//   pfd      the pfd cell's three flops (xschem/cells/pfd.sch, Function, Reset and Blanking):
+//            up is set by the reference's rising edge, q0 by phi0's, q1 by phi1's, each only if
+//            clear (an edge on a set flop changes nothing: a second phi0 before the reference,
+//            or a second reference edge before phi1); the reset comes Tup' after the later of up
+//            and q1 (it waits for both) and clears all three; an edge less than BLANK_UP (the
+//            reference) or BLANK_Q (phi0, phi1) after up's clear (Tup after the later of up and
+//            q1, the charge bench's up pulse P_TUP) is lost, as the reset and the delay chain's
+//            nad leave the flops blind for 470 to 550 ps after the reset's rise; the small
+//            charge of an edge that sets its flop for one clear there is left out (as in
+//            pll.segments). A set flop holds (at tt more than 100 ns with its clock high: the
+//            cell's Flop paragraph), so the model never clears one by leakage.
+//   pump     the model's charge box (pll.charge_box), now from the flops: sixteen unit currents
+//            Iu(icode) x rel_i (rel: equal, or drawn with the measured unit spread, normalised
+//            to mean 1), unit i on phi1 when k[i] (k taken at the phi0 edge that sets q0); while
+//            q0 is set and up is not (dn0) the units on phi0 conduct, less bend(k) Iu Tv / g over
+//            the stretch, and from g Tv after phi0 (g = dac_gain x gain_err; gain_err = 1, the
+//            trim cases set 0.8, 1.1 or 1.2; Tv = 1 / f_b at phi0) all sixteen; while up is set the
+//            up source Iup = iup_ratio x 16 Iu alone (dn0 is low), until the reset. Tup' = lock_s
+//            / iup_ratio, the up pulse that carries the fixed charge. In one comparison of the
+//            lock this is pll.segments' box to the last term: phi1 before the reference, after it
+//            (the units on phi1 conduct nothing, up runs to phi1 + Tup'), or the reference first
+//            (no down unit, up to phi1 + Tup'); out of lock the same flops make the detector's
+//            frequency action (a down current from phi0 to a late reference, an up current from
+//            the reference to a late phi1), and a lost edge is a slip.
 //   filter   the lpf cell's network exactly, as pll.Filter3 solves it: R1 in series with C1,
 //            in parallel with C2, from cp to vss, then R2 from cp to vctrl with C3 from vctrl
 //            to vss (the third pole); the pump drives cp and the ring sees vctrl. Its three
@@ -37,20 +69,35 @@
 //            0), else R1 stays (parameters from before the switch: only the pump's code
 //            moves). hold = 1 holds every node at the preset (vc_lo + vc_hi) / 2, the control
 //            voltage at which band search compares the bands.
-//   bb       1 when t_ref - t_phi0 < lock_s + bb_offset_s + dp_shift (the decision point; the
-//            bench's dp_shift moves it), plus a comparator noise of bb_noise seconds rms (0
-//            unless a case sets it, seeded).
+//   bb       at each reference edge: 1 when q0 is clear, or set less than lock_s + bb_offset_s
+//            + dp_shift before it (the replica's decision point; the bench's dp_shift moves it),
+//            plus a comparator noise of bb_noise seconds rms (0 unless a case sets it, seeded);
+//            it changes 50 ps after the edge. The replica's delayed fall after a reset is left
+//            out (in lock the reset comes some 2.7 ns before the next reference edge).
+// The logic's outputs are read where the core would take them: band, icode, hold and fast 1 ps
+// after the reference's falling edge (the logic's registers change on it) and at each phi0 edge;
+// k at the phi0 edge that sets q0 (k changes on the reference's falling edge, while no unit
+// conducts); the ratio at the mmd's taking points.
 // The reference: edge n at (n + 1) T, plus step_s from edge step_n on (a phase step).
 // theta_n (recorded at each reference edge) is t_ref - phi / fc, the delay of the VCO's edges
 // against the ideal grid of the channel fc = chan x fref (the bench sets chan), as in the model.
+// Diagnostics (read by the bench's cases): n_div (phi0 edges), n_lost (edges of the three inputs
+// lost in the blanking), n_extra (phi0 edges on a set q0), n_extra_ref (reference edges on a set
+// up), n_ratio_late (ratio changes inside a cycle's taking points), n_take_late and n_edge_late
+// (a taking point passed only at the edge, a phi0 edge driven after its time: the estimate
+// between events missed; the bench checks both 0 in every case).
 //
 // Bench controls (variables, set by hierarchical assignment): gain_err, dp_shift, vco_scale,
 // bb_noise, seed, step_s, step_n, bb_flip (> 0: bb is forced to 1 for bb_flip comparisons, then
 // to 0 for as many, and so on, whatever the phase: a bb whose count no window of lock_det finds
 // quiet twice in a row at 384), kick_v / kick_n (every node of the filter moved by kick_v at
-// comparison kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's start:
-// its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and 0: every
-// node at 0 V), go (the model starts when go rises).
+// reference edge kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's
+// start: its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and
+// 0: every node at 0 V), go (the model starts when go rises).
+// Verilator builds this file too (the logic bench's five cold starts): delays are computed
+// (wait_until), and the delayed outputs (phi0's fall, bb) are nonblocking assignments of their
+// own processes, not of the loop's initial block, in which Verilator would make them blocking
+// (an intra-assignment delay would then stop the loop).
 
 module loop_model (
     output logic       clk_ref,
@@ -89,6 +136,18 @@ module loop_model (
 
 `include "model_params.svh"
 
+    // The pfd's blindness after a reset, from up's clear (the model's Tup after the later of up
+    // and q1): the pfd cell's Blanking paragraph at tt (benches/dev/pfd_window.tcl, schematic,
+    // 2026-12-22 11:22 to 11:43 UTC): the last edge lost and the first taken after the reset's
+    // rise at 486.2 and 506.2 ps for up, 475.6 and 485.6 ps for q0 (q1 taken as q0), and up
+    // clears some 23 ps after the reset rises (the cell's Reset paragraph: 22.9 ps at tt); so the
+    // midpoints, 496.2 and 480.6 ps after the rise, less 23 ps.
+    localparam real BLANK_UP = 473.0e-12;
+    localparam real BLANK_Q  = 458.0e-12;
+    // the logic's registers change on the reference's falling edge; the model reads them this
+    // long after it
+    localparam real RD_S     = 1.0e-12;
+
     // bench controls
     real gain_err  = 1.0;
     real dp_shift  = 0.0;
@@ -112,14 +171,31 @@ module loop_model (
     int  fset;                  // the modal set that z is in: 0 (R1), 1 (the fast-lock switch on)
     real phi;                   // VCO phase, cycles
     real t_now;                 // s
-    real phi_target;            // divider's next edge
-    int  r_pend;                // ratio for the cycle after the next edge
-    int  n_cmp;                 // comparisons made
+    int  n_cmp;                 // reference edges passed
     real theta;                 // last theta (s)
-    real te_last;               // last t_ref - t_phi0 (s)
+    real te_last;               // last t_ref - t_phi0 (s) of a comparison (negative: the reference first)
     int  bb_last;
     logic [15:0] k_used;
     real vctrl_now;
+    // a step tried (try_step) and not yet taken: the modes after it, its phase, vctrl at its end
+    real zn [0:2];
+    real dph_n, vend_n;
+    // the divider: the count of the next phi0 edge, the bits taken for the cycle after it
+    real p_next;
+    bit  took;                  // this cycle's first taking point passed
+    logic [4:0] r_take;         // the ratio there
+    real t_take0, t_take1, t_take2;   // the cycle's three taking points (ps)
+    real t_ratio_chg = -1.0;    // the last change of the ratio (ps)
+    // the pfd: its flops, their set times, the reset pending, the blanking
+    bit  up_s, q0_s, q1_s, late_on, rst_pend, ph1_pend;
+    real t_up, t_q0, t_q1, t_late, t_clear, t_ph1, t_blank_r, t_blank_q;
+    // the pump's currents: the units' (set at q0) and the up source's (set at up)
+    real i_total, i_early, i_up;
+    // diagnostics
+    int  n_div = 0, n_lost = 0, n_extra = 0, n_ratio_late = 0, n_take_late = 0, n_edge_late = 0,
+         n_extra_ref = 0;
+
+    always @(ratio) t_ratio_chg = $realtime;
 
     initial begin
         clk_ref = 1'b0;
@@ -133,11 +209,11 @@ module loop_model (
         set_nodes(0.0, 0.0, 0.0);
     end
 
-    function automatic real tref(input int n);
+    function real tref(input int n);
         tref = (n + 1) * T + ((step_n >= 0 && n >= step_n) ? step_s : 0.0);
     endfunction
 
-    function automatic real fband(input int b, input real v);
+    function real fband(input int b, input real v);
         real x;
         int i;
         x = v / DV;
@@ -148,38 +224,43 @@ module loop_model (
     endfunction
 
     // vctrl, the voltage on C3 that the ring sees
-    function automatic real vnow();
+    function real vnow();
         vnow = 0.0;
         for (int m = 0; m < 3; m++) vnow += F_W[3*fset + m] * z[m];
     endfunction
 
+    // the ring's frequency now in band b (at the preset while hold = 1)
+    function real fnow(input int b);
+        fnow = fband(b, (hold === 1'b1) ? vpre : vnow());
+    endfunction
+
     // node voltage n (0: v1 on C1, 1: cp, 2: vctrl) from the modes
-    function automatic real node(input int n);
+    function real node(input int n);
         node = 0.0;
         for (int m = 0; m < 3; m++) node += F_V[9*fset + 3*n + m] * z[m];
     endfunction
 
     // the modes of the set fset from node voltages
-    task automatic set_nodes(input real x1, input real x2, input real x3);
+    task set_nodes(input real x1, input real x2, input real x3);
         for (int m = 0; m < 3; m++)
             z[m] = F_VI[9*fset + 3*m] * x1 + F_VI[9*fset + 3*m + 1] * x2 + F_VI[9*fset + 3*m + 2] * x3;
     endtask
 
     // the filter's start from its total charge qt and u = v2 - v1, vctrl at cp
-    task automatic start_filter(input real qt, input real u);
+    task start_filter(input real qt, input real u);
         real v2;
         v2 = (qt + P_C1 * u) / (P_C1 + P_C2 + P_C3);
         set_nodes(v2 - u, v2, v2);
     endtask
 
     // every node moved by dv (the network's charge moved to another level)
-    task automatic shift(input real dv);
+    task shift(input real dv);
         set_nodes(node(0) + dv, node(1) + dv, node(2) + dv);
     endtask
 
     // the modal set for R1 now: set 1 while fast = 1 and the parameters carry a switched R1;
     // a change keeps the three node voltages
-    task automatic use_set(input int s);
+    task use_set(input int s);
         real x1, x2, x3;
         if (s == fset) return;
         x1 = node(0); x2 = node(1); x3 = node(2);
@@ -187,67 +268,95 @@ module loop_model (
         set_nodes(x1, x2, x3);
     endtask
 
-    // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean
-    // vctrl.
-    task automatic fstep(input real i, input real t, input int b);
+    // Try current i (A, into cp) for t seconds from now in band b: zn (the modes after it), dph_n
+    // (the VCO's phase gained, at the stretch's mean vctrl) and vend_n (vctrl at its end); the
+    // state itself is left as it is (take_step takes the step).
+    task try_step(input real i, input real t, input int b);
         real e, g, bi, integral;
         int k0;
-        if (t <= 0.0) return;
         use_set((fast === 1'b1 && P_R1F > 0.0) ? 1 : 0);
         k0 = 3 * fset;
-        if (hold === 1'b1) begin
-            set_nodes(vpre, vpre, vpre);
-            phi = phi + fband(b, vpre) * t;
+        if (t <= 0.0) begin
+            for (int m = 0; m < 3; m++) zn[m] = z[m];
+            dph_n = 0.0;
+            vend_n = vnow();
+        end else if (hold === 1'b1) begin
+            for (int m = 0; m < 3; m++)
+                zn[m] = (F_VI[9*fset + 3*m] + F_VI[9*fset + 3*m + 1] + F_VI[9*fset + 3*m + 2]) * vpre;
+            dph_n = fband(b, vpre) * t;
+            vend_n = vpre;
         end else begin
             integral = 0.0;
+            vend_n = 0.0;
             for (int m = 0; m < 3; m++) begin
                 bi = F_BETA[k0 + m] * i;
                 if (F_ZERO[k0 + m] != 0) begin
                     integral += F_W[k0 + m] * (z[m] * t + 0.5 * bi * t * t);
-                    z[m] = z[m] + bi * t;
+                    zn[m] = z[m] + bi * t;
                 end else begin
                     e = $exp(F_MU[k0 + m] * t);
                     g = (e - 1.0) / F_MU[k0 + m];
                     integral += F_W[k0 + m] * (z[m] * g + bi * (g - t) / F_MU[k0 + m]);
-                    z[m] = e * z[m] + bi * g;
+                    zn[m] = e * z[m] + bi * g;
                 end
+                vend_n += F_W[k0 + m] * zn[m];
             end
-            phi = phi + fband(b, integral / t) * t;
+            dph_n = fband(b, integral / t) * t;
         end
+    endtask
+
+    // take the step last tried, of t seconds
+    task take_step(input real t);
+        for (int m = 0; m < 3; m++) z[m] = zn[m];
+        phi = phi + dph_n;
         t_now = t_now + t;
     endtask
 
-    // Advance with current i from t_now until phi reaches phi_target or t_now reaches t_lim.
-    // Returns 1 when the target was reached (t_now is then the crossing).
-    task automatic seek(input real i, input real t_lim, input int b, output bit hit);
-        real z0 [0:2];
-        real p0, t0, dt, frac;
-        int s0;
-        hit = 1'b0;
-        while (!hit && t_now < t_lim - 1e-18) begin
-            dt = 1.0e-9;
-            if (t_now + dt > t_lim) dt = t_lim - t_now;
-            for (int m = 0; m < 3; m++) z0[m] = z[m];
-            s0 = fset; p0 = phi; t0 = t_now;
-            fstep(i, dt, b);
-            if (phi >= phi_target) begin
-                frac = (phi_target - p0) / (phi - p0);
-                for (int m = 0; m < 3; m++) z[m] = z0[m];
-                fset = s0; phi = p0; t_now = t0;
-                fstep(i, frac * dt, b);
-                phi = phi_target;
-                hit = 1'b1;
-            end
-        end
+    // Drive current i (A, into cp) for t seconds; the VCO's phase follows at the stretch's mean
+    // vctrl.
+    task fstep(input real i, input real t, input int b);
+        if (t <= 0.0) return;
+        try_step(i, t, b);
+        take_step(t);
     endtask
 
+    // The time tx (from now, within tmax) at which the VCO has gained dphi cycles under current i,
+    // phmax being the phase gained over tmax (>= dphi): Newton's method on the stretch's closed
+    // form, from the straight line's guess, to 1e-9 of a cycle; the step to tx is left tried.
+    task seek_edge(input real i, input real tmax, input real dphi, input real phmax, input int b,
+                         output real tx);
+        real t, fd;
+        bit  done;
+        t = (phmax > 0.0) ? tmax * dphi / phmax : tmax;
+        done = 1'b0;
+        for (int it = 0; it < 12 && !done; it++) begin
+            try_step(i, t, b);
+            if (dph_n - dphi < 1.0e-9 && dph_n - dphi > -1.0e-9) done = 1'b1;
+            else begin
+                fd = (hold === 1'b1) ? fband(b, vpre) : fband(b, vend_n);
+                t = t - (dph_n - dphi) / fd;
+                if (t > tmax) t = tmax;
+                if (t < 0.0) t = 0.0;
+            end
+        end
+        if (!done) try_step(i, t, b);
+        tx = t;
+    endtask
+
+    // wait until time t (s): wait_until for the reference's process, wait_loop (static, the
+    // cheaper in Icarus) for the loop's alone
     task automatic wait_until(input real t);
         real d;
         d = t * 1.0e12 - $realtime;
         if (d > 0.0) #(d);
     endtask
+    task wait_loop(input real t);
+        real d;
+        d = t * 1.0e12 - $realtime;
+        if (d > 0.0) #(d);
+    endtask
 
-    function automatic real bend_at(input int kk);
+    function real bend_at(input int kk);
         bend_at = P_BEND_U[P_NBEND-1];
         if (kk <= P_BEND_K[0]) bend_at = P_BEND_U[0];
         else for (int j = 0; j < P_NBEND - 1; j++)
@@ -256,13 +365,17 @@ module loop_model (
                           / (P_BEND_K[j+1] - P_BEND_K[j]);
     endfunction
 
-    // The divider's edge falls 1900 ps after div_fall (100 ps after the rise), and bb takes
-    // bb_last bb_dly ps after bb_set (at once when bb_dly is 0): nonblocking assignments, each of
-    // its own process, not of the loop's initial block, in which Verilator would make them
-    // blocking (an intra-assignment delay would then stop the loop).
-    event div_fall, bb_set;
-    real  bb_dly;
-    always @(div_fall) clk_div <= #1900 1'b0;
+    // the pump's current from the flops: up alone while up is set (dn0 low); else, with q0 set,
+    // the units on phi0 (less the bend) and from g Tv after phi0 all sixteen; else none
+    function real pump_i();
+        pump_i = up_s ? i_up : (q0_s ? (late_on ? -i_total : -i_early) : 0.0);
+    endfunction
+
+    // phi0 falls one VCO period (div_w ps) after div_rise, and bb takes bb_last bb_dly ps after
+    // bb_set (at once when bb_dly is 0): nonblocking assignments, each of its own process
+    event div_rise, bb_set;
+    real  div_w, bb_dly;
+    always @(div_rise) clk_div <= #(div_w) 1'b0;
     always @(bb_set) begin
         if (bb_dly > 0.0) bb <= #(bb_dly) bb_last[0];
         else bb <= bb_last[0];
@@ -279,84 +392,178 @@ module loop_model (
         end
     end
 
-    // The loop, one comparison at a time.
+    // The loop: its events in time order.
+    localparam int EV_REF = 0, EV_FALL = 1, EV_PHI1 = 2, EV_LATE = 3, EV_CLEAR = 4;
     initial begin : loop
-        real t_r, t0, tv, g, iu, rsum, late, total, mean, early, t1, tup_eff, iup, bend, nz;
-        int  b, qn;
-        bit  hit;
+        real t_ev, t_f, t_s, t_x, tv, g, rsum, late, mean, bend, nz, tup_eff, i_now;
+        int  ev, b, qn, n_fall, lcyc;
         wait (go === 1'b1);
         start_filter(start_qt, start_u);
         t_now = 0.0;
         phi = 0.0;
+        b = band;
+        tup_eff = P_LOCK / P_IUP_RATIO;
         // the first divider edge at the lock point; the divider's one-cycle lag puts the residue's
         // grid F of a period later, so the edge starts that much later too (no start error)
-        phi_target = fband(band, vnow()) * (T - P_LOCK) + (chan - $floor(chan));
-        r_pend = ratio;
+        p_next = fband(b, vnow()) * (T - P_LOCK) + (chan - $floor(chan));
+        took = 1'b0;
+        r_take = ratio;
+        t_take0 = -1.0;
+        up_s = 1'b0; q0_s = 1'b0; q1_s = 1'b0; late_on = 1'b0; rst_pend = 1'b0; ph1_pend = 1'b0;
+        t_blank_r = -1.0; t_blank_q = -1.0;
+        i_total = 0.0; i_early = 0.0; i_up = 0.0;
+        i_now = 0.0;
         n_cmp = 0;
+        n_fall = 0;
         forever begin
-            t_r = tref(n_cmp);
-            b = band;
-            if (n_cmp == kick_n) shift(kick_v);
-            seek(0.0, t_r, b, hit);
-            iu = P_IU[icode];
-            iup = P_IUP_RATIO * 16.0 * iu;
-            tup_eff = P_LOCK / P_IUP_RATIO;
-            if (hit) begin
-                // phi0 before the reference
-                t0 = t_now;
-                wait_until(t0);
-                clk_div = 1'b1;
-                k_used = k;
-                #100;
-                -> div_fall;
-                tv = 1.0 / fband(b, vnow());
-                g  = P_DAC_GAIN * gain_err;
-                rsum = 0.0;
-                for (int i = 0; i < 16; i++) rsum += rel[i];
-                total = 0.0; late = 0.0; qn = 0;
-                for (int i = 0; i < 16; i++) begin
-                    total += iu * rel[i] * 16.0 / rsum;
-                    if (k_used[i]) begin late += iu * rel[i] * 16.0 / rsum; qn++; end
+            // the next event of time: the reference's edges, phi1, the units on phi1, the reset
+            t_ev = tref(n_cmp); ev = EV_REF;
+            t_f = tref(n_fall) + 0.5 * T + RD_S;
+            if (t_f < t_ev) begin t_ev = t_f; ev = EV_FALL; end
+            if (ph1_pend && t_ph1 < t_ev) begin t_ev = t_ph1; ev = EV_PHI1; end
+            if (q0_s && !up_s && !late_on && t_late < t_ev) begin t_ev = t_late; ev = EV_LATE; end
+            if (rst_pend && t_clear < t_ev) begin t_ev = t_clear; ev = EV_CLEAR; end
+            if (t_ev < t_now) t_ev = t_now;
+            // phi1 sets q1 (and may schedule the reset): no change of current, no step
+            if (ev == EV_PHI1) begin
+                ph1_pend = 1'b0;
+                if (t_ev < t_blank_q || rst_pend) n_lost++;
+                else if (!q1_s) begin
+                    q1_s = 1'b1;
+                    t_q1 = t_ev;
+                    if (up_s) begin
+                        rst_pend = 1'b1;
+                        t_clear = ((t_q1 > t_up) ? t_q1 : t_up) + tup_eff;
+                    end
                 end
-                mean = total / 16.0;
-                bend = (qn > 0) ? bend_at(qn) : 0.0;
-                early = total - late - bend * mean / g;
-                t1 = t0 + g * tv;
-                if (t1 < t_r) begin
-                    fstep(-early, t1 - t0, b);
-                    fstep(-total, t_r - t1, b);
-                end else begin
-                    // phi1 after the reference: the units on phi1 conduct nothing
-                    fstep(-early, t_r - t0, b);
-                end
-                theta = t_r - phi / (chan * P_FREF);
-                // up until Tup' after the later of the reference and phi1 (t0 + Tv)
-                fstep(iup, ((t0 + tv > t_r) ? t0 + tv - t_r : 0.0) + tup_eff, b);
-            end else begin
-                // the reference first (or a comparison still running): up until phi1 + Tup'
-                theta = t_r - phi / (chan * P_FREF);
-                seek(iup, 1.0, b, hit);
-                t0 = t_now;
-                wait_until(t0);
-                clk_div = 1'b1;
-                k_used = k;
-                #100;
-                -> div_fall;
-                tv = 1.0 / fband(b, vnow());
-                fstep(iup, tv + tup_eff, b);
+                continue;
             end
-            te_last = t_r - t0;
-            nz = 0.0;
-            if (bb_noise > 0.0) nz = bb_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
-            bb_last = (te_last + nz < P_LOCK + P_BB_OFF + dp_shift) ? 1 : 0;
-            if (bb_flip > 0) bb_last = ((n_cmp / bb_flip) % 2 == 0) ? 1 : 0;
-            bb_dly = ((t_r + 50e-12) * 1.0e12 > $realtime) ? (t_r + 50e-12) * 1.0e12 - $realtime : 0.0;
-            -> bb_set;
-            vctrl_now = vnow();
-            // the divider: the cycle from this edge takes the ratio presented after the last one
-            phi_target = phi_target + r_pend;
-            r_pend = ratio;
-            n_cmp++;
+            // the mmd's first taking point of the cycle before it: the ratio read there (no step);
+            // the other two (4 and 6 VCO periods later) are read from it and the ratio's last
+            // change at the edge
+            if (!took) begin
+                t_s = p_next - 8.0 - phi;
+                t_s = t_now + ((t_s > 0.0) ? t_s / fnow(b) : 0.0);
+                if (t_s <= t_ev) begin
+                    wait_loop(t_s);
+                    r_take = ratio;
+                    t_take0 = $realtime;
+                    t_take1 = t_take0 + 4.0e12 / fnow(b);
+                    t_take2 = t_take0 + 6.0e12 / fnow(b);
+                    took = 1'b1;
+                    continue;
+                end
+            end
+            // the reference's falling edge, the logic's outputs read: no step while the band stays
+            // and no divider edge can come before it (a frequency 25 % above the last event's and
+            // a period to spare: the pump moves vctrl far less in one stretch)
+            if (ev == EV_FALL && phi + fnow(b) * (t_ev - t_now) * 1.25 + 1.0 < p_next) begin
+                wait_loop(t_ev);
+                if (band == b[2:0]) begin
+                    n_fall++;
+                    continue;
+                end
+            end
+            try_step(i_now, t_ev - t_now, b);
+            if (phi + dph_n >= p_next) begin
+                // the divider's edge comes first: phi0 rises where the phase reaches the count
+                seek_edge(i_now, t_ev - t_now, p_next - phi, dph_n, b, t_x);
+                take_step(t_x);
+                wait_loop(t_now);
+                if ($realtime > t_now * 1.0e12 + 0.01) n_edge_late++;
+                // the mmd's bits for the cycle from this edge: the ratio at the first taking
+                // point, and where the ratio changed after it (once: the logic changes it on phi0
+                // alone), the later points' bits from the change's side they lie on
+                if (!took) begin
+                    n_take_late++;
+                    r_take = ratio;
+                    t_take0 = $realtime; t_take1 = t_take0; t_take2 = t_take0;
+                end
+                if (t_ratio_chg > t_take0) begin
+                    n_ratio_late++;
+                    if (t_ratio_chg <= t_take1) r_take[2] = ratio[2];
+                    if (t_ratio_chg <= t_take2) r_take[1:0] = ratio[1:0];
+                end
+                b = band;
+                tv = 1.0 / fnow(b);
+                clk_div = 1'b1;
+                div_w = tv * 1.0e12;
+                -> div_rise;
+                n_div++;
+                t_ph1 = t_now + tv;
+                ph1_pend = 1'b1;
+                // the pfd's q0
+                if (t_now < t_blank_q || rst_pend) n_lost++;
+                else if (q0_s) n_extra++;
+                else begin
+                    q0_s = 1'b1;
+                    t_q0 = t_now;
+                    k_used = k;
+                    g = P_DAC_GAIN * gain_err;
+                    rsum = 0.0;
+                    for (int i = 0; i < 16; i++) rsum += rel[i];
+                    i_total = 0.0; late = 0.0; qn = 0;
+                    for (int i = 0; i < 16; i++) begin
+                        i_total += P_IU[icode] * rel[i] * 16.0 / rsum;
+                        if (k_used[i]) begin late += P_IU[icode] * rel[i] * 16.0 / rsum; qn++; end
+                    end
+                    mean = i_total / 16.0;
+                    bend = (qn > 0) ? bend_at(qn) : 0.0;
+                    i_early = i_total - late - bend * mean / g;
+                    t_late = t_now + g * tv;
+                    late_on = 1'b0;
+                    // the reference came first: this is its comparison's phi0
+                    if (up_s) te_last = t_up - t_now;
+                end
+                // the mmd: the cycle from this edge (its two modes: ratio[4] = 0 divides by 8 to 15)
+                lcyc = r_take[4] ? 16 + r_take[3:0] : 8 + r_take[2:0];
+                p_next = p_next + lcyc;
+                took = 1'b0;
+            end else begin
+                take_step(t_ev - t_now);
+                case (ev)
+                EV_REF: begin
+                    if (n_cmp == kick_n) shift(kick_v);
+                    theta = t_now - phi / (chan * P_FREF);
+                    vctrl_now = vnow();
+                    // bb, from q0 and the replica's decision point
+                    nz = 0.0;
+                    if (bb_noise > 0.0) nz = bb_noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
+                    if (q0_s) te_last = t_now - t_q0;
+                    bb_last = (!q0_s || t_now - t_q0 + nz < P_LOCK + P_BB_OFF + dp_shift) ? 1 : 0;
+                    if (bb_flip > 0) bb_last = ((n_cmp / bb_flip) % 2 == 0) ? 1 : 0;
+                    bb_dly = ((t_now + 50e-12) * 1.0e12 > $realtime) ? (t_now + 50e-12) * 1.0e12 - $realtime : 0.0;
+                    -> bb_set;
+                    // the pfd's up
+                    if (t_now < t_blank_r) n_lost++;
+                    else if (up_s) n_extra_ref++;
+                    else begin
+                        up_s = 1'b1;
+                        t_up = t_now;
+                        i_up = P_IUP_RATIO * 16.0 * P_IU[icode];
+                        if (q1_s) begin
+                            rst_pend = 1'b1;
+                            t_clear = ((t_q1 > t_up) ? t_q1 : t_up) + tup_eff;
+                        end
+                    end
+                    n_cmp++;
+                end
+                EV_FALL: begin
+                    wait_loop(t_now);
+                    b = band;
+                    n_fall++;
+                end
+                EV_LATE: late_on = 1'b1;
+                EV_CLEAR: begin
+                    // up's clear, Tup after the later of up and q1; then the blanking
+                    t_blank_r = t_now - tup_eff + P_TUP + BLANK_UP;
+                    t_blank_q = t_now - tup_eff + P_TUP + BLANK_Q;
+                    up_s = 1'b0; q0_s = 1'b0; q1_s = 1'b0; late_on = 1'b0; rst_pend = 1'b0;
+                end
+                default: ;
+                endcase
+            end
+            i_now = pump_i();
         end
     end
 

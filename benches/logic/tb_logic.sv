@@ -103,7 +103,8 @@
 //              still locked, the divider on 16 + 8192), then CHAN_F = 1024: the divider's channel
 //              16 + 8192 or 20 + 1024 at every phi0 edge (never the new N with the old F, nor the
 //              old N with the new F), changed once, one restart; relock at 20+1/64
-//   refuse     13+1/8 accepted and locked (band 3 by the band override: see the case), then N = 11
+//   refuse     13+1/8 accepted, band search's counts for each band within 2 of the tuning curves'
+//              at the preset, the model's band 3, locked, then N = 11
 //              and N = 25 committed with F = 1024: CHAN_REFUSED set, still LOCKED (no restart, no
 //              fall of locked), CHAN_RUN 13, CHAN_F 8192, the divider on 13 + 8192, CHAN_N reads
 //              the staged value, the frequency within 1 ppm of 13+1/8; then 13+1/64 taken, which
@@ -123,6 +124,17 @@
 //              (the first and RETRY.MAX = 3 retries), then parked (RETRY 0x8303), still parked
 //              20000 cycles on (no fifth search, hold 1, cal_failed 1, BAND_FAIL, never locked);
 //              CTRL.RESTART ends the park (RETRY.COUNT 0, band search again)
+//   band_n12   band search at 12+1/64 from the product's start (the trim off): band 7's divider
+//              edges at the preset come every 1.56 ns, the fastest of any channel; every band's
+//              count within 2 of the tuning curves' at the preset, the model's band chosen
+//              (band 3, not band 7), lock within 1 ppm
+//   pull_above the loop released with the ring 24 % above the channel (18+1/8 in band 6 by the
+//              band override, vctrl at the preset: 5.61 GHz against 4.53): the divider's edges at
+//              the ring's own rate after the release (over the first 128 reference periods more
+//              than 1.1 a period, and within 2 of the ring's frequency's count), the pfd's frequency action (edges lost in its blanking or on a set flop), lock
+//              within 1 ppm
+// Every case also checks the loop model's divider: no taking point of the mmd and no phi0 edge
+// passed later than its time (the model's estimate between its events, loop_model.sv).
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with
@@ -183,12 +195,12 @@ module tb_logic #(
     string case_name;
     int    cid;                 // the case's number in NAMES (Icarus matches a string case badly)
     bit    rec_step = 1'b0;
-    localparam int NCASES = 26;
+    localparam int NCASES = 28;
     string names [0:NCASES-1] = '{"cold", "hop_in", "hop_across", "trim_hi", "trim_lo", "dp_lo",
                                   "lol", "regs", "reset_mid", "dem", "lut", "noband", "trimsat",
                                   "step", "dp_hi", "dp_out", "fast", "track_hop", "trim_slip",
                                   "async_chan", "retry_lock", "retry_cold", "retry_fail", "park",
-                                  "refuse", "chan_pair"};
+                                  "refuse", "chan_pair", "band_n12", "pull_above"};
     int n_pass = 0, n_fail = 0;
     int icode_tab [0:7];
 
@@ -541,6 +553,44 @@ module tb_logic #(
         check("no output bit unknown after reset", unk_after_reset == 0);
         check($sformatf("no false lock (frequency error under %.0f ppm at every rise of locked)",
                         LOCK_PPM_MAX), false_locks == 0);
+        check($sformatf("the loop model's divider: every mmd taking point and phi0 edge at its time (%0d, %0d late)",
+                        m.n_take_late, m.n_edge_late), m.n_take_late == 0 && m.n_edge_late == 0);
+    endtask
+
+    // ------------------------------------------------------------------------- band search's counts
+    // While bs_on, band_search's count e (the divider's edges over BS_WIN reference cycles, less
+    // BS_WIN) of each band at its window's end, the last search's; bs_report prints them against
+    // the tuning curves' at the preset for the channel m.chan, BS_WIN (f_b(vpre) / fc - 1), and
+    // checks each within BS_TOL (div_count counts to within one edge; the window's ends fall
+    // between the divider's edges).
+    localparam int BS_TOL = 2;
+    bit bs_on = 1'b0;
+    int bs_e [0:7];
+    int bs_n = 0;
+    always @(negedge clk_ref) begin
+        if (bs_on && dut.u_bs.st == 2'd2 && dut.u_bs.cyc == 10'(dut.u_bs.BS_WIN - 1)) begin
+            bs_e[dut.u_bs.band] = dut.u_bs.e;
+            bs_n++;
+        end
+    end
+    task automatic bs_start();
+        for (int b = 0; b < 8; b++) bs_e[b] = 9999;
+        bs_n = 0;
+        bs_on = 1'b1;
+    endtask
+    task automatic bs_report(input string what);
+        real ec;
+        int bad;
+        bad = 0;
+        for (int b = 0; b < 8; b++) begin
+            ec = dut.u_bs.BS_WIN * (m.fband(b, m.vpre) / (m.chan * m.P_FREF) - 1.0);
+            $display("  %s: band search's count, band %0d: %s%0d (the curves at the preset %s%.1f)", what, b,
+                     sgn(bs_e[b]), bs_e[b], sgn(ec), ec);
+            if (bs_e[b] - ec > BS_TOL || ec - bs_e[b] > BS_TOL) bad++;
+        end
+        check($sformatf("%s: every band's count within %0d of the curves' (%0d off, %0d windows)", what, BS_TOL, bad, bs_n),
+              bad == 0 && bs_n >= 8);
+        bs_on = 1'b0;
     endtask
 
     // After a channel write with the trim's word kept (hop_in, track_hop): wait for locked (or
@@ -1166,16 +1216,16 @@ module tb_logic #(
                   d == 16'h0003 && dut.st == 3'd1);
         end
         24: begin  // refuse
-            // N = 13 in band 3 (the model's band search's) by the band override: in the loop
-            // model the logic's search at 13+1/8 read band 6 at +126 counts and band 7 at 0, where
-            // the tuning curves at the preset give +182 and +345 (the model's divider does not
-            // keep up with the ring there: a limit of the model, not of the logic), and chose 7
+            // N = 13 by band search (band 3, the model's): every band's count against the curves'
+            // (a loop model whose phi0 missed edges read band 7 there as exact and chose it: the
+            // failure note "Band search in the logic bench picks band 7 at N = 13")
             start();
-            wr(8'h03, 16'd3);
-            wr(8'h00, 16'h002e);               // the trim off, the band overridden: band 3
+            wr(8'h00, 16'h0026);               // the trim off
+            bs_start();
             set_chan(13, 8192);
             cycles(4);                         // the restart reaches locked
             lock_and_check("13+1/8 (accepted)", 13, 8192);
+            bs_report("refuse at 13+1/8");
             rd(8'h06, d);
             check($sformatf("refuse: 13 accepted: CHAN_REFUSED 0 (STATUS 0x%04x)", d), d[15] == 1'b0);
             for (int j = 0; j < 2; j++) begin
@@ -1199,11 +1249,13 @@ module tb_logic #(
                       n_restart == 0 && n_lkfall == 0 && locked === 1'b1 && ppm < 1.0 && ppm > -1.0);
             end
             mon_seq = 1'b0;
+            bs_start();
             set_chan(13, 1024);
             cycles(4);
             rd(8'h06, d);
             check($sformatf("refuse: a commit taken clears CHAN_REFUSED (STATUS 0x%04x)", d), d[15] == 1'b0);
             lock_and_check("13+1/64 after the refusals", 13, 1024);
+            bs_report("refuse at 13+1/64");
         end
         25: begin  // chan_pair
             start();
@@ -1227,6 +1279,59 @@ module tb_logic #(
                      cm_edges, cm_changes, cm_bad);
             check($sformatf("chan_pair: the divider never ran on the new N with the old F, nor the old N with the new F (%0d), one change (%0d), one restart (%0d)",
                             cm_bad, cm_changes, n_restart), cm_bad == 0 && cm_changes == 1 && n_restart == 1);
+        end
+        26: begin  // band_n12
+            // band search at N = 12: band 7 at the preset (7.70 GHz) gives a divider edge every
+            // 1.56 ns, the fastest of any channel's search; band 3 reads +2 or +3 counts (the
+            // curves: +2.4), so a band 7 read as exact (0) would be chosen
+            start();
+            wr(8'h00, 16'h0026);               // the trim off
+            bs_start();
+            set_chan(12, 1024);
+            lock_and_check("12+1/64", 12, 1024);
+            bs_report("band_n12 at 12+1/64");
+            $display("  band_n12: the model's pfd: %0d edges lost in its blanking, %0d phi0 edges on a set q0, %0d reference edges on a set up; %0d phi0 edges",
+                     m.n_lost, m.n_extra, m.n_extra_ref, m.n_div);
+        end
+        27: begin  // pull_above
+            // 18+1/8 (4.53 GHz; band search's band 5, from 3.4 % below) in band 6 by the band
+            // override: released from the preset at 5.61 GHz, 24 % above; band 6 reaches 4.53 GHz
+            // at about 0.26 V (its range 4.09 to 7.63 GHz over the pump's window). The
+            // fast-lock mode runs after the commit (FAST_EN's reset value 1).
+            start();
+            wr(8'h03, 16'd6);
+            set_chan(18, 8192);
+            wr(8'h00, 16'h002e);               // the trim off, the band overridden: band 6
+            took = 0;
+            while (took < 200 && !(hold === 1'b0 && dut.st == 3'd2)) begin @(posedge clk_ref); took++; end
+            meanq0 = m.fband(6, m.vpre);
+            e0 = meanq0 / (m.chan * m.P_FREF) - 1.0;
+            nb = m.n_div;
+            umin = m.n_lost;
+            umax = m.n_extra;
+            // the ring's own count of divider edges over the 128 reference periods after the
+            // release, from its frequency at each reference edge (vctrl there, band 6)
+            meanq1 = 0.0;
+            for (int c = 0; c < 128; c++) begin
+                @(posedge clk_ref);
+                meanq1 += m.fband(6, m.vnow()) * m.T / m.chan;
+            end
+            nb = m.n_div - nb;
+            $display("  pull_above: released in band %0d (SETTLE %0d cycles after the write) from the preset, %.3f GHz, %s%.1f %% from the channel; %0d phi0 edges in the 128 reference periods after, the ring's frequency %.1f",
+                     band, took, meanq0 * 1e-9, sgn(100 * e0), 100 * e0, nb, meanq1);
+            check($sformatf("pull_above: released in band 6 at least 15 %% above the channel (%s%.1f %%)", sgn(100 * e0), 100 * e0),
+                  band == 3'd6 && hold === 1'b0 && e0 > 0.15);
+            check($sformatf("pull_above: the divider's edges at the ring's own rate after the release (%0d in 128 reference periods, the ring's frequency %.1f)", nb, meanq1),
+                  nb > 141 && nb - meanq1 < 2.0 && meanq1 - nb < 2.0);
+            wait_lock(LOCK_WAIT, ok, took);
+            check($sformatf("pull_above: locked (after %0d cycles), cal_failed 0, band 6", took),
+                  ok && cal_failed === 1'b0 && band == 3'd6);
+            freq_ppm(FREQ_N, ppm);
+            $display("  pull_above: band %0d, icode %0d, %0d cycles to lock, %.3f ppm over %0d periods, vctrl %.4f V; the model's pfd from the release: %0d edges lost in its blanking, %0d phi0 edges on a set q0",
+                     band, icode, took, ppm, FREQ_N, m.vnow(), m.n_lost - umin, m.n_extra - umax);
+            check($sformatf("pull_above: the pfd's frequency action ran (%0d edges not taken from the release)", m.n_lost - umin + m.n_extra - umax),
+                  m.n_lost - umin + m.n_extra - umax > 0);
+            check($sformatf("pull_above: frequency within 1 ppm of the channel in lock (%.3f)", ppm), ppm < 1.0 && ppm > -1.0);
         end
         default: $fatal(1, "tb_logic: no case %s", case_name);
         endcase
