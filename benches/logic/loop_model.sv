@@ -21,17 +21,20 @@
 //            cell 0 ends a cycle, for the cycle after it (the mmd cell's notes, spice/mmd.sp,
 //            Ratio-taking points): ratio[4:3] at E - 7 Tv, ratio[2] at E - 3 Tv, ratio[1:0] at
 //            E - 1 Tv; phi0 is div retimed to the VCO's next rising edge (div rises Tv/2 after E,
-//            spice/retime.sp), E + Tv, so the model takes those bits when phi reaches p_next - 8,
-//            p_next - 4 and p_next - 2 (the time from the VCO's frequency at the last event,
-//            within a few ps; the bits' two gate delays left out), and L = 16 + 8 r3 + 4 r2 + 2 r1
-//            + r0 with ratio[4] = 1, 8 + 4 r2 + 2 r1 + r0 with ratio[4] = 0 (the mmd's two modes;
-//            a ratio under 8 reads as 8 more). The logic changes its ratio on phi0's rising edge
-//            (frac_acc), after the taking points of the cycle that edge ends and before those of
-//            the next, so the ratio presented after edge m sets the cycle from edge m+1 to m+2
-//            (K_LAG = 1); a change between a cycle's first taking point and its edge is counted
-//            (n_ratio_late: the mmd would take a mixed word). phi0 is high one VCO period
-//            (1 / f_b at the edge: the retimer's flops pass div's pulse of one period, 1.02 to
-//            1.07 Tv wide at vdd/2 in spice/retime.sp's runs), phi1 is phi0 one period later.
+//            spice/retime.sp), E + Tv, so the mmd's points lie where phi passes p_next - 8,
+//            p_next - 4 and p_next - 2: the model times each where a step's phase passes it (on
+//            the straight line through the step's two phases) and takes each bit at the edge as
+//            the ratio stood at its point (the ratio's last two changes kept: exact for one
+//            change in the window; the bits' two gate delays left out), and L = 16 + 8 r3 + 4 r2
+//            + 2 r1 + r0 with ratio[4] = 1, 8 + 4 r2 + 2 r1 + r0 with ratio[4] = 0 (the mmd's
+//            two modes; a ratio under 8 reads as 8 more). The logic changes its ratio on phi0's
+//            rising edge (frac_acc), after the taking points of the cycle that edge ends and
+//            before those of the next, so the ratio presented after edge m sets the cycle from
+//            edge m+1 to m+2 (K_LAG = 1); a change between a cycle's first taking point and its
+//            edge is counted (n_ratio_late: the mmd may take a mixed word; only a reset makes
+//            one). phi0 is high one VCO period (1 / f_b at the edge: the retimer's flops pass
+//            div's pulse of one period, 1.02 to 1.07 Tv wide at vdd/2 in spice/retime.sp's
+//            runs), phi1 is phi0 one period later.
 //   pfd      the pfd cell's three flops (xschem/cells/pfd.sch, Function, Reset and Blanking):
 //            up is set by the reference's rising edge, q0 by phi0's, q1 by phi1's, each only if
 //            clear (an edge on a set flop changes nothing: a second phi0 before the reference,
@@ -74,18 +77,21 @@
 //            plus a comparator noise of bb_noise seconds rms (0 unless a case sets it, seeded);
 //            it changes 50 ps after the edge. The replica's delayed fall after a reset is left
 //            out (in lock the reset comes some 2.7 ns before the next reference edge).
-// The logic's outputs are read where the core would take them: band, icode, hold and fast 1 ps
-// after the reference's falling edge (the logic's registers change on it) and at each phi0 edge;
-// k at the phi0 edge that sets q0 (k changes on the reference's falling edge, while no unit
-// conducts); the ratio at the mmd's taking points.
+// The logic's outputs are read where the core would take them: band, hold and fast 1 ps after
+// the reference's falling edge (the logic's registers change on it: where none of them moved and
+// no divider edge can come first, the model waits there and reads them without a step) and at
+// each phi0 edge, icode where a flop sets (the units at q0, the up source at up); k at the phi0
+// edge that sets q0 (k changes on the reference's falling edge, while no unit conducts); the
+// ratio at the mmd's taking points.
 // The reference: edge n at (n + 1) T, plus step_s from edge step_n on (a phase step).
 // theta_n (recorded at each reference edge) is t_ref - phi / fc, the delay of the VCO's edges
 // against the ideal grid of the channel fc = chan x fref (the bench sets chan), as in the model.
 // Diagnostics (read by the bench's cases): n_div (phi0 edges), n_lost (edges of the three inputs
 // lost in the blanking), n_extra (phi0 edges on a set q0), n_extra_ref (reference edges on a set
 // up), n_ratio_late (ratio changes inside a cycle's taking points), n_take_late and n_edge_late
-// (a taking point passed only at the edge, a phi0 edge driven after its time: the estimate
-// between events missed; the bench checks both 0 in every case).
+// (a cycle whose taking points were not all timed or saw two changes of the ratio, a phi0 edge
+// driven after its time: the model's reading between its events missed; the bench checks both
+// 0 in every case).
 //
 // Bench controls (variables, set by hierarchical assignment): gain_err, dp_shift, vco_scale,
 // bb_noise, seed, step_s, step_n, bb_flip (> 0: bb is forced to 1 for bb_flip comparisons, then
@@ -94,7 +100,7 @@
 // reference edge kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's
 // start: its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and
 // 0: every node at 0 V), go (the model starts when go rises).
-// Verilator builds this file too (the logic bench's five cold starts): delays are computed
+// The logic bench's five cold starts build this file in Verilator too: delays are computed
 // (wait_until), and the delayed outputs (phi0's fall, bb) are nonblocking assignments of their
 // own processes, not of the loop's initial block, in which Verilator would make them blocking
 // (an intra-assignment delay would then stop the loop).
@@ -180,12 +186,16 @@ module loop_model (
     // a step tried (try_step) and not yet taken: the modes after it, its phase, vctrl at its end
     real zn [0:2];
     real dph_n, vend_n;
+    logic hold_m, fast_m;       // hold and fast as the loop read them last (its steps use these)
     // the divider: the count of the next phi0 edge, the bits taken for the cycle after it
     real p_next;
-    bit  took;                  // this cycle's first taking point passed
-    logic [4:0] r_take;         // the ratio there
-    real t_take0, t_take1, t_take2;   // the cycle's three taking points (ps)
-    real t_ratio_chg = -1.0;    // the last change of the ratio (ps)
+    logic [4:0] r_take, r_at;   // the bits the mmd took for the cycle from the next edge
+    real t_tk [0:2];            // the times (ps) of the next edge's three taking points
+    int  n_tk;                  // how many of them the phase has passed
+    // the ratio's last two changes (ps) and its value before the last (the mmd's taking points
+    // are read from them at the edge)
+    real t_ratio_chg = -1.0, t_ratio_chg2 = -1.0;
+    logic [4:0] r_prev = 5'd0, r_cur = 5'd0;
     // the pfd: its flops, their set times, the reset pending, the blanking
     bit  up_s, q0_s, q1_s, late_on, rst_pend, ph1_pend;
     real t_up, t_q0, t_q1, t_late, t_clear, t_ph1, t_blank_r, t_blank_q;
@@ -195,7 +205,18 @@ module loop_model (
     int  n_div = 0, n_lost = 0, n_extra = 0, n_ratio_late = 0, n_take_late = 0, n_edge_late = 0,
          n_extra_ref = 0;
 
-    always @(ratio) t_ratio_chg = $realtime;
+    always @(ratio) begin
+        t_ratio_chg2 = t_ratio_chg;
+        t_ratio_chg = $realtime;
+        r_prev = r_cur;
+        r_cur = ratio;
+    end
+
+    // the ratio the mmd sees at time t (ps), from the last two changes: exact with at most one
+    // change after t (the logic changes it on phi0's edge, so within a cycle only a reset adds one)
+    function logic [4:0] ratio_at(input real t);
+        ratio_at = (t >= t_ratio_chg) ? ratio : r_prev;
+    endfunction
 
     initial begin
         clk_ref = 1'b0;
@@ -231,7 +252,7 @@ module loop_model (
 
     // the ring's frequency now in band b (at the preset while hold = 1)
     function real fnow(input int b);
-        fnow = fband(b, (hold === 1'b1) ? vpre : vnow());
+        fnow = fband(b, (hold_m === 1'b1) ? vpre : vnow());
     endfunction
 
     // node voltage n (0: v1 on C1, 1: cp, 2: vctrl) from the modes
@@ -268,19 +289,20 @@ module loop_model (
         set_nodes(x1, x2, x3);
     endtask
 
-    // Try current i (A, into cp) for t seconds from now in band b: zn (the modes after it), dph_n
-    // (the VCO's phase gained, at the stretch's mean vctrl) and vend_n (vctrl at its end); the
-    // state itself is left as it is (take_step takes the step).
+    // Try current i (A, into cp) for t seconds from now in band b, with hold_m and fast_m (hold
+    // and fast as the loop took them last): zn (the modes after it), dph_n (the VCO's phase
+    // gained, at the stretch's mean vctrl) and vend_n (vctrl at its end); the state itself is
+    // left as it is (take_step takes the step).
     task try_step(input real i, input real t, input int b);
         real e, g, bi, integral;
         int k0;
-        use_set((fast === 1'b1 && P_R1F > 0.0) ? 1 : 0);
+        use_set((fast_m === 1'b1 && P_R1F > 0.0) ? 1 : 0);
         k0 = 3 * fset;
         if (t <= 0.0) begin
             for (int m = 0; m < 3; m++) zn[m] = z[m];
             dph_n = 0.0;
             vend_n = vnow();
-        end else if (hold === 1'b1) begin
+        end else if (hold_m === 1'b1) begin
             for (int m = 0; m < 3; m++)
                 zn[m] = (F_VI[9*fset + 3*m] + F_VI[9*fset + 3*m + 1] + F_VI[9*fset + 3*m + 2]) * vpre;
             dph_n = fband(b, vpre) * t;
@@ -305,10 +327,18 @@ module loop_model (
         end
     endtask
 
-    // take the step last tried, of t seconds
+    // take the step last tried, of t seconds; the mmd's taking points that the phase passes in it
+    // (p_next - 8, - 4, - 2) get their times, on the straight line through the step's phases
     task take_step(input real t);
+        real p0, pk;
         for (int m = 0; m < 3; m++) z[m] = zn[m];
+        p0 = phi;
         phi = phi + dph_n;
+        while (n_tk < 3 && phi >= p_next - ((n_tk == 0) ? 8.0 : (n_tk == 1) ? 4.0 : 2.0)) begin
+            pk = p_next - ((n_tk == 0) ? 8.0 : (n_tk == 1) ? 4.0 : 2.0) - p0;
+            t_tk[n_tk] = (t_now + ((pk > 0.0 && dph_n > 0.0) ? pk / dph_n * t : 0.0)) * 1.0e12;
+            n_tk++;
+        end
         t_now = t_now + t;
     endtask
 
@@ -316,6 +346,8 @@ module loop_model (
     // vctrl.
     task fstep(input real i, input real t, input int b);
         if (t <= 0.0) return;
+        hold_m = hold;
+        fast_m = fast;
         try_step(i, t, b);
         take_step(t);
     endtask
@@ -333,7 +365,7 @@ module loop_model (
             try_step(i, t, b);
             if (dph_n - dphi < 1.0e-9 && dph_n - dphi > -1.0e-9) done = 1'b1;
             else begin
-                fd = (hold === 1'b1) ? fband(b, vpre) : fband(b, vend_n);
+                fd = (hold_m === 1'b1) ? fband(b, vpre) : fband(b, vend_n);
                 t = t - (dph_n - dphi) / fd;
                 if (t > tmax) t = tmax;
                 if (t < 0.0) t = 0.0;
@@ -402,13 +434,14 @@ module loop_model (
         t_now = 0.0;
         phi = 0.0;
         b = band;
+        hold_m = hold;
+        fast_m = fast;
         tup_eff = P_LOCK / P_IUP_RATIO;
         // the first divider edge at the lock point; the divider's one-cycle lag puts the residue's
         // grid F of a period later, so the edge starts that much later too (no start error)
         p_next = fband(b, vnow()) * (T - P_LOCK) + (chan - $floor(chan));
-        took = 1'b0;
         r_take = ratio;
-        t_take0 = -1.0;
+        n_tk = 0;
         up_s = 1'b0; q0_s = 1'b0; q1_s = 1'b0; late_on = 1'b0; rst_pend = 1'b0; ph1_pend = 1'b0;
         t_blank_r = -1.0; t_blank_q = -1.0;
         i_total = 0.0; i_early = 0.0; i_up = 0.0;
@@ -438,28 +471,12 @@ module loop_model (
                 end
                 continue;
             end
-            // the mmd's first taking point of the cycle before it: the ratio read there (no step);
-            // the other two (4 and 6 VCO periods later) are read from it and the ratio's last
-            // change at the edge
-            if (!took) begin
-                t_s = p_next - 8.0 - phi;
-                t_s = t_now + ((t_s > 0.0) ? t_s / fnow(b) : 0.0);
-                if (t_s <= t_ev) begin
-                    wait_loop(t_s);
-                    r_take = ratio;
-                    t_take0 = $realtime;
-                    t_take1 = t_take0 + 4.0e12 / fnow(b);
-                    t_take2 = t_take0 + 6.0e12 / fnow(b);
-                    took = 1'b1;
-                    continue;
-                end
-            end
-            // the reference's falling edge, the logic's outputs read: no step while the band stays
-            // and no divider edge can come before it (a frequency 25 % above the last event's and
-            // a period to spare: the pump moves vctrl far less in one stretch)
+            // the reference's falling edge, the logic's outputs read: no step while band, hold
+            // and fast stay and no divider edge can come before it (a frequency 25 % above the
+            // last event's and a period to spare: the pump moves vctrl far less in one stretch)
             if (ev == EV_FALL && phi + fnow(b) * (t_ev - t_now) * 1.25 + 1.0 < p_next) begin
                 wait_loop(t_ev);
-                if (band == b[2:0]) begin
+                if (band == b[2:0] && hold === hold_m && fast === fast_m) begin
                     n_fall++;
                     continue;
                 end
@@ -471,21 +488,25 @@ module loop_model (
                 take_step(t_x);
                 wait_loop(t_now);
                 if ($realtime > t_now * 1.0e12 + 0.01) n_edge_late++;
-                // the mmd's bits for the cycle from this edge: the ratio at the first taking
-                // point, and where the ratio changed after it (once: the logic changes it on phi0
-                // alone), the later points' bits from the change's side they lie on
-                if (!took) begin
-                    n_take_late++;
-                    r_take = ratio;
-                    t_take0 = $realtime; t_take1 = t_take0; t_take2 = t_take0;
-                end
-                if (t_ratio_chg > t_take0) begin
-                    n_ratio_late++;
-                    if (t_ratio_chg <= t_take1) r_take[2] = ratio[2];
-                    if (t_ratio_chg <= t_take2) r_take[1:0] = ratio[1:0];
-                end
                 b = band;
+                hold_m = hold;
+                fast_m = fast;
                 tv = 1.0 / fnow(b);
+                // the mmd's bits for the cycle from this edge, each as the ratio stood at its
+                // taking point (take_step's times)
+                if (n_tk < 3) n_take_late++;
+                else if (t_ratio_chg < t_tk[0]) r_take = ratio;
+                else begin
+                    n_ratio_late++;
+                    if (t_ratio_chg2 >= t_tk[0]) n_take_late++;
+                    r_at = ratio_at(t_tk[0]);
+                    r_take[4:3] = r_at[4:3];
+                    r_at = ratio_at(t_tk[1]);
+                    r_take[2] = r_at[2];
+                    r_at = ratio_at(t_tk[2]);
+                    r_take[1:0] = r_at[1:0];
+                end
+                n_tk = 0;
                 clk_div = 1'b1;
                 div_w = tv * 1.0e12;
                 -> div_rise;
@@ -518,7 +539,6 @@ module loop_model (
                 // the mmd: the cycle from this edge (its two modes: ratio[4] = 0 divides by 8 to 15)
                 lcyc = r_take[4] ? 16 + r_take[3:0] : 8 + r_take[2:0];
                 p_next = p_next + lcyc;
-                took = 1'b0;
             end else begin
                 take_step(t_ev - t_now);
                 case (ev)
@@ -551,6 +571,8 @@ module loop_model (
                 EV_FALL: begin
                     wait_loop(t_now);
                     b = band;
+                    hold_m = hold;
+                    fast_m = fast;
                     n_fall++;
                 end
                 EV_LATE: late_on = 1'b1;

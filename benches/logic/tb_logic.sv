@@ -133,8 +133,8 @@
 //              the ring's own rate after the release (over the first 128 reference periods more
 //              than 1.1 a period, and within 2 of the ring's frequency's count), the pfd's frequency action (edges lost in its blanking or on a set flop), lock
 //              within 1 ppm
-// Every case also checks the loop model's divider: no taking point of the mmd and no phi0 edge
-// passed later than its time (the model's estimate between its events, loop_model.sv).
+// Every case also checks the loop model's divider: every cycle's mmd taking points timed and no
+// phi0 edge driven after its time (the model's reading between its events, loop_model.sv).
 // Every case also checks, at every cycle: no output bit unknown after reset, locked and
 // cal_failed never both 1, and at each rise of locked the loop's frequency error over the last
 // 256 reference periods under LOCK_PPM_MAX (no false lock). The cases lol, dem and lut run with
@@ -553,7 +553,7 @@ module tb_logic #(
         check("no output bit unknown after reset", unk_after_reset == 0);
         check($sformatf("no false lock (frequency error under %.0f ppm at every rise of locked)",
                         LOCK_PPM_MAX), false_locks == 0);
-        check($sformatf("the loop model's divider: every mmd taking point and phi0 edge at its time (%0d, %0d late)",
+        check($sformatf("the loop model's divider: every mmd taking point and phi0 edge at its time (%0d, %0d missed)",
                         m.n_take_late, m.n_edge_late), m.n_take_late == 0 && m.n_edge_late == 0);
     endtask
 
