@@ -77,10 +77,14 @@
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
 //   trim_slip  DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, whose phase fills
 //              the 18 bits of the phase word), the cold start begun after band search and SETTLE
-//              before the loop has pulled in, so that phi0 slips (a reference period with no phi0
-//              edge) and doubles (two in one period) while the dither runs; the bench counts both
-//              over the cold start (at least ten of each, else the case does not test what it
-//              says) and, at every comparison of the cold start, the phase that the trim pairs
+//              without waiting for lock, vctrl kicked four times in it, so that phi0 slips (a
+//              reference period with no phi0 edge) and doubles (two in one period) while the
+//              dither runs; the bench counts both over the cold start (at least ten of each, else
+//              the case does not test what it says; with the loop model's divider edge by edge
+//              the loop has pulled in by the first kick, and the kicks make them all: 223 slips
+//              and 818 double edges in the bench by hand, `SIGNOFF_DIR=build/lg-div tclsh
+//              benches/logic.tcl --jobs 2`, 2026-12-22 19:34 to 19:42 UTC) and, at every
+//              comparison of the cold start, the phase that the trim pairs
 //              with the residue (its phi_s) against the trim's own phase for that comparison (the
 //              phase that its register held at the phi0 edge whose crossing frac_acc added with
 //              that residue, followed through the crossing, frac_acc and the falling-edge
@@ -981,12 +985,12 @@ module tb_logic #(
             check_trim("track_hop at 22+3/64");
         end
         18: begin  // trim_slip
-            // at 22+1/64 (N >= ORD2_N), the cold start begun before the loop has pulled in and
-            // run through slips and double edges of phi0: the case tests the dither phase's
+            // at 22+1/64 (N >= ORD2_N), the cold start begun at SETTLE's end without waiting for
+            // lock and run through slips and double edges of phi0: the case tests the dither phase's
             // crossing into the accumulator, so the bench holds the sequencer's lock watch (its
             // input ld_locked) at 1 from the channel's write until the sequencer reaches LOCKED
             // after the cold start and its CONFIRM cycles. The sequencer then enters TRIM at
-            // SETTLE's end, before pull-in, and no slip restarts the cold start or refuses its
+            // SETTLE's end, whether pulled in or not, and no slip restarts the cold start or refuses its
             // word; once released, lock is read from lock_det itself. (What the product does on a
             // slip in the cold start, a restart, is retry_cold's.)
             m.gain_err = 1.2;
