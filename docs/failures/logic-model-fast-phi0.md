@@ -11,7 +11,8 @@
   the count (the ring's cycles lost): where the divider's edges came faster than the comparisons
   (the upper bands at any N, a pull-in from above, phi0 at its own frequency in band search) the
   edges fell short of the ring's phase; and phi0 was 2 ns wide, so an edge less than 2 ns after the
-  last was none for the logic. Today's cases on that model (scratch run of 2026-12-22 19:18 UTC):
+  last was none for the logic. The cases of commit fe3879c on that model (Icarus, a scratch run
+  of 2026-12-22 19:18 UTC):
   band_n12 read band 6 +1 and band 7 0 (the curves +222.1, +400.3) and chose band 6, not 3;
   pull_above gave 133 phi0 edges in 128 reference periods where the ring's frequency gives 148.2.
   The loops pulled in from above slowly too: hop_across, chan_pair and async_chan locked band 6
