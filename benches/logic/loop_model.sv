@@ -195,6 +195,7 @@ module loop_model (
     // the ratio's last two changes (ps) and its value before the last (the mmd's taking points
     // are read from them at the edge)
     real t_ratio_chg = -1.0, t_ratio_chg2 = -1.0;
+    real t_go;                  // the model's start (ps)
     logic [4:0] r_prev = 5'd0, r_cur = 5'd0;
     // the pfd: its flops, their set times, the reset pending, the blanking
     bit  up_s, q0_s, q1_s, late_on, rst_pend, ph1_pend;
@@ -440,7 +441,16 @@ module loop_model (
         // the first divider edge at the lock point; the divider's one-cycle lag puts the residue's
         // grid F of a period later, so the edge starts that much later too (no start error)
         p_next = fband(b, vnow()) * (T - P_LOCK) + (chan - $floor(chan));
-        r_take = ratio;
+        // the mmd starts on the bits of the channel's N (as the loop bench's deck starts it,
+        // loopdeck::mmd_ic): a taking point that the phase had passed before the start reads them
+        // (the logic's ratio before its first phi0 edge is its reset value, 16, in Icarus, and 0
+        // in the two-state build until that edge: the same bits for N = 16 either way)
+        r_take = 5'($rtoi($floor(chan)));
+        r_prev = r_take;
+        r_cur = ratio;
+        t_ratio_chg = $realtime;
+        t_ratio_chg2 = -1.0;
+        t_go = $realtime;
         n_tk = 0;
         up_s = 1'b0; q0_s = 1'b0; q1_s = 1'b0; late_on = 1'b0; rst_pend = 1'b0; ph1_pend = 1'b0;
         t_blank_r = -1.0; t_blank_q = -1.0;
@@ -497,7 +507,7 @@ module loop_model (
                 if (n_tk < 3) n_take_late++;
                 else if (t_ratio_chg < t_tk[0]) r_take = ratio;
                 else begin
-                    n_ratio_late++;
+                    if (t_tk[0] >= t_go) n_ratio_late++;
                     if (t_ratio_chg2 >= t_tk[0]) n_take_late++;
                     r_at = ratio_at(t_tk[0]);
                     r_take[4:3] = r_at[4:3];

@@ -13,7 +13,10 @@
 // (trim_hi, trim_lo, dp_lo, dp_hi, trim_slip), Verilator (--timing, two-state) those five
 // (benches/logic.tcl, vl_cases). Both print the same lines for every case (all 17 in the Verilator build, a scratch
 // run of 2026-12-22 00:24 UTC, against the bench's Icarus run of 2026-12-21 23:51 UTC: the same
-// but for the result line's count of cycles, one apart, lk_prev below); the file keeps to what
+// but for the result line's count of cycles, one apart, lk_prev below; with the loop model's
+// divider edge by edge, band_n12, pull_above, async_chan, refuse and lol in both, 2026-12-22 20:05
+// UTC, scratch: the same but for that count and async_chan's count of reference edges in band
+// search, one apart, the same race at its print); the file keeps to what
 // both take (sgn below for a signed format). In Verilator no bit is ever unknown, so the checks of
 // unknown outputs pass there by construction: Icarus runs them in the other cases and the reset
 // test.
