@@ -83,11 +83,12 @@
 # and the Icarus cases' sum over the number at once (--jobs). Signoff's limit for the bench is 30
 # minutes. With the loop model's divider edge by edge (events in time order, a filter step at
 # each change of the pump's current, the divider's edge found by Newton's method on the step's
-# closed form) the bench by hand printed cpu_s 803.6 and wall_s 420.5 (`SIGNOFF_DIR=build/lg-div
-# tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:34 to 19:42 UTC, the machine shared; the two
-# cases band_n12 and pull_above 24.8 s of it) against 736.0 and 383.7 on the model before it
-# (`... build/lg-base ...`, 19:04 to 19:10 UTC); side by side on the same load, lol took 19.1 s
-# of processor time before and 20.3 s with it, dp_out 61.9 and 67.2 s.
+# closed form) the bench by hand printed cpu_s 870.5 and wall_s 458.6 (`SIGNOFF_DIR=build/lg-div2
+# tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:57 to 20:05 UTC, the machine shared, its load
+# 6 to 7; the two cases band_n12 and pull_above 22.0 s of it) against 736.0 and 383.7 on the
+# model before it (`... build/lg-base ...`, 19:04 to 19:10 UTC, a lighter load); side by side on
+# the same load (20:06 to 20:08 UTC) dp_out took 56.1 s of processor time before and 60.4 s with
+# it, lol 22.5 and 20.6 s.
 #
 # By hand: SIGNOFF_DIR=build/w-logic/run tclsh benches/logic.tcl [--jobs N]
 #   --jobs N   the runs of steps 3 to 5 at most N at once, and the Verilator build at most N
@@ -118,7 +119,7 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # cold start begun where this bench's begins in the channel's residue pattern: the same mean to
 # 0.04 %). The bench's own realisation (the module's SEED, its cold start's place in the pattern)
 # lands at +1.87 % (with the loop model's divider edge by edge +0.14 %, its listed check passed:
-# the bench by hand of 2026-12-22 19:34 UTC, build/lg-div; another draw of the same scatter, the
+# the bench by hand of 2026-12-22 19:57 UTC, build/lg-div2; another draw of the same scatter, the
 # listing stands). +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
 # some 110 updates, DP_FAIL.
 set dp_lo_reason "at this decision point some 3,600 comparisons of the cold start update the word\
@@ -206,7 +207,7 @@ proc count_case {c rc out tags reason} {
 # crossings and the retries in the run `SIGNOFF_DIR=build/lg1 tclsh benches/logic.tcl --jobs 2`
 # (2026-12-22 11:21 to 11:24 UTC, the machine shared; cpu_s 295.6, wall_s 163.2 for the whole
 # bench): retry_cold 22.1 s, retry_lock 17.7, refuse 11.6, park 10.5, retry_fail 7.9, chan_pair
-# 7.9, async_chan 4.8. band_n12 14.8 s and pull_above 10.0 s (build/lg-div, above).
+# 7.9, async_chan 4.8. band_n12 11.8 s and pull_above 10.2 s (build/lg-div2, above).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
     trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair band_n12 pull_above}
 set longest_first {track_hop reset_mid dp_out retry_cold cold retry_lock trimsat refuse park fast hop_in hop_across

@@ -14,8 +14,8 @@
 // (benches/logic.tcl, vl_cases). Both print the same lines for every case (all 17 in the Verilator build, a scratch
 // run of 2026-12-22 00:24 UTC, against the bench's Icarus run of 2026-12-21 23:51 UTC: the same
 // but for the result line's count of cycles, one apart, lk_prev below; with the loop model's
-// divider edge by edge, band_n12, pull_above, async_chan, refuse and lol in both, 2026-12-22 20:05
-// UTC, scratch: the same but for that count and async_chan's count of reference edges in band
+// divider edge by edge, band_n12, pull_above, async_chan, refuse and lol in both, 2026-12-22 19:54
+// to 19:57 UTC, scratch: the same but for that count and async_chan's count of reference edges in band
 // search, one apart, the same race at its print); the file keeps to what
 // both take (sgn below for a signed format). In Verilator no bit is ever unknown, so the checks of
 // unknown outputs pass there by construction: Icarus runs them in the other cases and the reset
@@ -85,8 +85,8 @@
 //              dither runs; the bench counts both over the cold start (at least ten of each, else
 //              the case does not test what it says; with the loop model's divider edge by edge
 //              the loop has pulled in by the first kick, and the kicks make them all: 223 slips
-//              and 818 double edges in the bench by hand, `SIGNOFF_DIR=build/lg-div tclsh
-//              benches/logic.tcl --jobs 2`, 2026-12-22 19:34 to 19:42 UTC) and, at every
+//              and 818 double edges in the bench by hand, `SIGNOFF_DIR=build/lg-div2 tclsh
+//              benches/logic.tcl --jobs 2`, 2026-12-22 19:57 to 20:05 UTC) and, at every
 //              comparison of the cold start, the phase that the trim pairs
 //              with the residue (its phi_s) against the trim's own phase for that comparison (the
 //              phase that its register held at the phi0 edge whose crossing frac_acc added with

@@ -16,7 +16,7 @@
   band_n12 read band 6 +1 and band 7 0 (the curves +222.1, +400.3) and chose band 6, not 3;
   pull_above gave 133 phi0 edges in 128 reference periods where the ring's frequency gives 148.2.
   The loops pulled in from above slowly too: hop_across, chan_pair and async_chan locked band 6
-  7942 and 9444 cycles after their writes where the same cases now take 5638 and 5603.
+  7942 and 9444 cycles after their writes where the same cases now take 5638 and 5604.
 - Fix: loop_model.sv runs the divider edge by edge on the VCO's phase, never set back (the edge's
   time by Newton's method on the closed form between events; the mmd's ratio bits as each stood
   at its taking point, 8, 4 and 2 VCO periods before phi0), phi0 one VCO period wide, and the
@@ -25,11 +25,11 @@
   search again and checks every band's count against the curves; band_n12 (band search at
   12+1/64) and pull_above (18+1/8 in band 6, released 23.8 % above) are new; every case checks
   the model's reading of its divider.
-- Run: `SIGNOFF_DIR=build/lg-div tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:34 to 19:42
-  UTC, commit 364cc3c, logic model: failures 0, listed_misses 2 (dp_hi; dp_lo's word +0.14 %
+- Run: `SIGNOFF_DIR=build/lg-div2 tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:57 to 20:05
+  UTC, commit 18eb71b, logic model: failures 0, listed_misses 2 (dp_hi; dp_lo's word +0.14 %
   passed), cases 27, step_diff_pct 3.111 (2.959 before). refuse at 13+1/8, bands 0 to 7: -94 -75
-  -50 -20 +24 +86 +182 +345 (the curves -94.1 -75.1 -50.9 -19.5 +24.2 +85.6 +181.7 +344.9), band 3,
+  -51 -20 +24 +86 +182 +345 (the curves -94.1 -75.1 -50.9 -19.5 +24.2 +85.6 +181.7 +344.9), band 3,
   locked within 1 ppm; at 13+1/64: -93 -73 -49 -18 +26 +88 +186 +350 (curves +349.9 for band 7).
   band_n12: -79 -58 -32 +3 +50 +117 +222 +400 (curves -79.2 ... +2.3 ... +400.3), band 3.
-  pull_above: 155 phi0 edges in the first 128 periods (the ring's frequency 154.8), 677 edges
-  lost in the pfd's blanking while it pulled in, locked in band 6 after 4482 cycles, 0.000 ppm.
+  pull_above: 155 phi0 edges in the first 128 periods (the ring's frequency 154.6), 661 edges
+  lost in the pfd's blanking while it pulled in, locked in band 6 after 4226 cycles, 0.001 ppm.
