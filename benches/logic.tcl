@@ -35,8 +35,12 @@
 #      multi-bit crossings (async_chan; tests/test_chan_cross_fault.tcl runs it on a plain
 #      register in place of the handshake, tests/faults/chan_plain_register.patch, which must
 #      fail); N and F committed together, the divider never on one without the other
-#      (chan_pair); 13 accepted, 11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
-#      (refuse); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
+#      (chan_pair); 13 accepted (band search's count of every band within 2 of the tuning curves'),
+#      11 and 25 refused with CHAN_REFUSED, the channel kept, no restart
+#      (refuse); band search at 12+1/64, where band 7's divider edges come fastest, every band's
+#      count as the curves give it and the model's band chosen (band_n12); the loop released 24 %
+#      above the channel (band 6 by the override at 18+1/8), the divider at the ring's own rate,
+#      pulled in by the pfd's frequency action and locked (pull_above); a LOCKWAIT time-out retried (retry_lock), a loss of lock in the trim's cold
 #      start restarting it (retry_cold), a failed band search retried (retry_fail), and one that
 #      can't succeed, parked after RETRY.MAX retries and ended by a restart (park). The
 #      sequencer's ways out of the trim and its bounds: COLD_MAX + 1 losses of lock in the cold
@@ -97,7 +101,14 @@
 # lines' count of cycles, one fewer (tb_logic.sv, lk_prev). Now the longest runs are Icarus's
 # (track_hop, reset_mid, cold, dp_out), and the bench's wall time about the Verilator build's
 # and the Icarus cases' sum over the number at once (--jobs). Signoff's limit for the bench is 30
-# minutes.
+# minutes. With the loop model's divider edge by edge (events in time order, a filter step at
+# each change of the pump's current, the divider's edge found by Newton's method on the step's
+# closed form) the bench by hand printed cpu_s 870.5 and wall_s 458.6 (`SIGNOFF_DIR=build/lg-div2
+# tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:57 to 20:05 UTC, the machine shared, its load
+# 6 to 7; the two cases band_n12 and pull_above 22.0 s of it) against 736.0 and 383.7 on the
+# model before it (`... build/lg-base ...`, 19:04 to 19:10 UTC, a lighter load); side by side on
+# the same load (20:06 to 20:08 UTC) dp_out took 56.1 s of processor time before and 60.4 s with
+# it, lol 22.5 and 20.6 s.
 #
 # By hand: SIGNOFF_DIR=build/w-logic/run tclsh benches/logic.tcl [--jobs N]
 #   --jobs N   the runs of steps 3 to 5 at most N at once, and the Verilator build at most N
@@ -131,7 +142,10 @@ set dp_l0_ps {dp_lo -161.6 dp_hi 587.3}
 # a torn residue in the pull-in before the cold start changes the realisation) at +1.75 % and
 # +1.15 % (`SIGNOFF_DIR=build/lg-meta tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:22 to 19:32
 # UTC, commit 72914d1, and build/lg-meta2, 19:34 to 19:41 UTC, commit f424a26: the model's draws
-# made word by word in the second). +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
+# made word by word in the second); with the loop model's divider edge by edge (and before the
+# capture registers' model) +0.14 %, its listed check passed (the bench by hand of 2026-12-22
+# 19:57 UTC, build/lg-div2, commit 18eb71b): other draws of the same scatter, the listing stands.
+# +587.3 ps (tau +2.35) lies beyond the timings' reach: bb never toggles there,
 # some 110 updates, DP_FAIL.
 set dp_lo_reason "at this decision point some 3,600 comparisons of the cold start update the word\
  (43,000 at the parameters' own), and the word scatters over the dither's realisation by some\
@@ -230,12 +244,13 @@ proc count_case {c rc out tags reason} {
 # With the capture registers' model and async_chan's 41 aimed commits
 # (build/lg-meta2, above; the machine loaded, about 2.3 times slower than for build/lg1: lol took
 # 20.2 s of processor time on the logic of 9d3524e and on this one alike, 8.8 s in build/vl/base):
-# async_chan 16.6 s, the whole bench cpu_s 794.5 and wall_s 413.9.
+# async_chan 16.6 s, the whole bench cpu_s 794.5 and wall_s 413.9. band_n12 11.8 s and
+# pull_above 10.2 s (build/lg-div2, the loop model's divider edge by edge, commit 18eb71b).
 set case_names {cold hop_in hop_across trim_hi trim_lo dp_lo dp_hi dp_out track_hop lol regs reset_mid dem lut noband trimsat fast
     trim_slip async_chan retry_lock retry_cold retry_fail park refuse chan_pair
-    cold_max conf_refuse conf_restart retry_raise retry_zero flap tail_slip}
+    cold_max conf_refuse conf_restart retry_raise retry_zero flap tail_slip band_n12 pull_above}
 set longest_first {trimsat flap conf_refuse track_hop tail_slip cold_max reset_mid refuse dp_out retry_cold cold noband
-    conf_restart retry_raise retry_lock park fast hop_in hop_across retry_fail chan_pair lol dem retry_zero async_chan lut
+    conf_restart retry_raise retry_lock park fast hop_in hop_across retry_fail chan_pair lol band_n12 pull_above dem retry_zero async_chan lut
     trim_hi dp_lo dp_hi trim_lo trim_slip step regs tb_ctrl}
 
 # Runs the commands of jobs (a list of name and command pairs) in folder dir, at most maxpar at

@@ -197,7 +197,7 @@ file delete -force $tmp
 # The start order: every case, the step case and the reset test, once each.
 check "longest_first: every case, step and tb_ctrl once" \
     {[lsort $longest_first] eq [lsort [concat $case_names step tb_ctrl]] && [llength $longest_first] == [llength [lsort -unique $longest_first]]}
-check "case_names: the 32 cases" {[llength $case_names] == 32}
+check "case_names: the 34 cases" {[llength $case_names] == 34}
 # ... and they are tb_logic's own: its names array (the step case besides, step 4's), every one
 # once, none that the bench does not run
 set fh [open [file join $here .. benches logic tb_logic.sv] r]
