@@ -53,45 +53,52 @@ set phi0_lead 769.7
 create_clock -name clk_div -period $t_ref \
     -waveform [list [expr {$t_ref - $phi0_lead}] [expr {$t_ref - $phi0_lead + 250.0}]] [get_ports clk_div]
 
-# clk_div_bs: the same port at the fastest rate that band search makes, for clk_div's own
-# paths (frac_acc, the divider count, the words taken on phi0, the ratio to the divider). Band
-# search holds vctrl at its preset and tries every band with N + F as the channel gives it and
-# no dither (the trim's dither has ended before the search: seq.sv's S_RESET waits for it), so
-# the divider's cycle is N or N + 1 VCO periods. The ring's top band at the preset runs at
-# 7.701 GHz at tt, 5.641 at ss, 10.142 at ff (model/params_tt.json, _ss and _ff: the model
-# bench's ring curves, band 7 at the preset's vctrl of 0.351, 0.330 and 0.371 V; development
-# runs of 2026-12-22 05:44 to 05:59 UTC, schematic; ff at -40 C, where the ring is fastest). At
-# N = 12, the least N in use, phi0 then comes every 12 VCO periods: 1558.2 ps at tt (2.6 times
-# the reference's rate), 2127.3 ps at ss (1.9 times), 1183.1 ps at ff (3.4 times). The ring
-# and the logic share the die, its process and its supply, so each Liberty corner is timed at
-# its own process corner's ring: the slow Liberty corner (SS, 0.63 V) at ss's 2127.3 ps, taken
-# down to 2127, the fast one (FF, 0.77 V) at ff's 1183.1 ps, taken down to 1183, and the
-# typical one (power only) at tt's 1558. flow/report.tcl names the corner that it times
-# (::liberty_corner); the flow's own sessions, which load both corners, and the output check
-# before the layout (flow/port_check.tcl, the slow corner) take the slow pairing. (The ff ring
-# against the slow Liberty corner is no die's pairing: there frac_acc's path from f_d to the
-# ratio takes 1.6 ns, and ff's 1183 ps left it -472.4 ps; the routed logic of `signoff sim
-# signoff/deltatile.toml flow --corner tt --out build/fl0`, 2026-12-22 from 11:03 UTC, timed
-# again with this clock, the flow's figures.)
+# clk_div_bs: the same port at the fastest rate that any state of the loop makes on any ring
+# that the operating range gives, for clk_div's own paths (frac_acc, the divider count, the words
+# taken on phi0, the ratio to the divider). The ring and the logic share a die's supply and
+# temperature but not its process (the ring's starved LVT stages and the logic's RVT cells need not
+# sit at one process corner), so every Liberty corner is timed against the fastest ring of the
+# range: the ff process at the top of the supply, 0.735 V, at -40 C or 125 C, whichever is faster.
+# The states, at that ring (the ring bench's curves: `RING_POINTS=3 signoff sim
+# signoff/deltatile.toml ring --corner ff --at temp=-40,125 --out build/ring_ff3`, 2026-12-22
+# 19:01 to 19:04 UTC, commit 9d3524e, schematic, three points a band, the window's ends and its
+# middle, which is band search's preset):
+#   - band search: vctrl held at its preset, every band tried with N + F as the channel gives it
+#     and no dither (the trim's dither has ended before the search: seq.sv's S_RESET waits for
+#     it), so the divider's cycle is N or N + 1 VCO periods. Band 7 at the preset runs at
+#     10.156 GHz at -40 C (vctrl 0.3710 V; 8.467 GHz at 125 C, vctrl 0.3663 V), so at N = 12, the
+#     least N in use, phi0 comes every 12 / 10.156 GHz = 1181.6 ps (1417.3 ps at 125 C). This is
+#     the fastest of the states here.
+#   - a restart (a channel write, 24 -> 12) while the ring still runs at the old channel: at most
+#     (24 + 65535/65536) x 250 MHz = 6.25 GHz over N = 12, 1920 ps; with the ring pulled to the
+#     top of the window (0.6203 V at -40 C) in the highest band that band search picks for any
+#     channel at this ring (band 5 at -40 C: 9.022 GHz there; band 6 at 125 C, 8.575 GHz at 0.5329
+#     V), over N = 12: 1330.1 ps (1399.5 ps at 125 C).
+#   - pull-in: the ring at the top of the window in the band picked for the channel, over the
+#     channel's N: at most 4.757 GHz / 12 = 2522.5 ps (band 0 at 12+F, -40 C; 2798.9 ps at 125 C).
+#   - in lock and in the trim's cold start the reference's rate, 4000 ps; a cycle of N - 4 (a
+#     torn phase word, or the dither's carries) at the least channel, 8 periods at 3.0 GHz and up,
+#     2.67 ns.
+# (The model bench's curves at ff, model/params_ff.json, give band 7 at the preset 10.142 GHz,
+# 1183.1 ps, the same ring at the same corner.) So clk_div_bs is 1181.6 ps, taken down to 1181, with
+# a VCO period of 98.47 ps, taken down to 98.4, at every Liberty corner: the slow one (SS,
+# 0.63 V), which binds, the fast one (FF, 0.77 V) and the typical one (power only).
+# flow/report.tcl names the corner that it times (::liberty_corner), and a corner that this file
+# does not know stops it. (This file timed each Liberty corner at its own process corner's ring
+# before, the slow one at ss's 2127 ps, the fast one at ff's 1183 ps; the ff ring against the slow
+# Liberty corner then failed by -472.4 ps on frac_acc's path from f_d to the ratio, some 1.6 ns
+# routed, which rtl/frac_acc.sv now makes in a carry-save and parallel-prefix sum.)
 # The clock is high for one VCO period. phi0 runs at one rate at a time: the two clocks of the
 # port are physically exclusive; against clk_ref this one has no phase (asynchronous), so the
 # crossings are timed by clk_div alone. Its rate is not the lock's, so the logic's power (at
 # 250 MHz, flow/report.tcl) is taken without it.
-# Each corner's period, VCO period at the top band and the ratio's budget (below), in ps.
-set div_bs {
-    slow    {period 2127.0 tv 177.3 ratio_max 1468}
-    typical {period 1558.0 tv 129.9 ratio_max 1089}
-    fast    {period 1183.0 tv 98.6 ratio_max 839}
+# The period, the VCO period at band 7 and the ratio's budget (below), in ps.
+set t_div_bs 1181.0
+set tv_div_bs 98.4
+set ratio_bs_max 838
+if {[info exists ::liberty_corner] && $::liberty_corner ni {slow typical fast}} {
+    error "deltatile_ctrl.sdc: no band-search period for the Liberty corner '$::liberty_corner'"
 }
-set div_bs_corner slow
-if {[info exists ::liberty_corner]} {
-    if {![dict exists $div_bs $::liberty_corner]} {
-        error "deltatile_ctrl.sdc: no band-search period for the Liberty corner '$::liberty_corner'"
-    }
-    set div_bs_corner $::liberty_corner
-}
-set t_div_bs [dict get $div_bs $div_bs_corner period]
-set tv_div_bs [dict get $div_bs $div_bs_corner tv]
 # The flow's clock tree step takes one clock a port (it stops on "Clock clk_div_bs overlaps a
 # previous clock"), and it reads the SDC that the placement wrote: so the port carries clk_div
 # alone until the tree is built (the flow's floorplan and placement), and both clocks from the
@@ -202,14 +209,14 @@ set_output_delay {*}$bus_clock -min 0 $tile_outputs
 # ---------------------------------------------------------------- band search's rate
 # The ratio at clk_div_bs's rate: the divider takes it 7.5 to 1.5 VCO periods before its next
 # edge (the ratio's budget above), and in band search the cycle is N or N + 1 periods with no
-# dither, so L >= 12 at N = 12, and the ratio must settle within (12 - 8) Tv of phi0 at the
-# corner's top band, less the drv buffer's 50 ps: at ss 4 x 177.3 - 50 = 659.1 ps, required
-# 2127 - 659.1 = 1467.9, taken up to 1468 ps, before the next edge of clk_div_bs; at tt 4 x
-# 129.9 - 50 = 469.4 ps, 1558 - 469.4 = 1088.6, taken up to 1089; at ff 4 x 98.6 - 50 = 344.4
-# ps, 1183 - 344.4 = 838.6, taken up to 839. The lines add to the ratio's budget against
-# clk_div (-add_delay), which they would otherwise replace.
+# dither, so L >= 12 at N = 12, and the ratio must settle within (12 - 8) Tv of phi0 at band 7's
+# preset on the fastest ring, less the drv buffer's 50 ps: 4 x 98.47 - 50 = 343.9 ps, required
+# 1181 - 343.9 = 837.1, taken up to 838 ps, before the next edge of clk_div_bs. (A restart's
+# cycles over the old ring, above, run at 1330 ps and more with Tv of 110.8 ps and more: a
+# looser budget.) The lines add to the ratio's budget against clk_div (-add_delay), which they
+# would otherwise replace.
 if {$div_bs_stated} {
-    set_output_delay -clock clk_div_bs -max [dict get $div_bs $div_bs_corner ratio_max] -add_delay [get_ports {ratio[*]}]
+    set_output_delay -clock clk_div_bs -max $ratio_bs_max -add_delay [get_ports {ratio[*]}]
     set_output_delay -clock clk_div_bs -min 0 -add_delay [get_ports {ratio[*]}]
 }
 
@@ -266,3 +273,16 @@ set_false_path -hold -from $chan_word_from -to $chan_word_to
 set chan_sync_to [concat [sync_pins {u_chan.r1$*/D} 1] [sync_pins {u_chan.a1$*/D} 1]]
 set_max_delay -ignore_clock_latency -to $chan_sync_to $t_div_bs
 set_false_path -hold -to $chan_sync_to
+
+# The trim's phase into clk_div (rtl/deltatile_ctrl.sv): phase_d, the capture, takes trim_ph
+# (clk_ref's falling edge) on phi0's rising edge at any phase to it outside lock, so its flops may
+# go metastable; phase_q, the second stage, takes phase_d at the next edge and alone feeds
+# frac_acc. What a capture has to settle in is the clk_div period less the path from the capture to
+# the second stage: that path is held to 300 ps (a flop's clock-to-output and a short wire, with
+# the clocks' latency counted), which leaves 1181 - 300 = 881 ps less the second stage's setup at
+# the fastest rate (clk_div_bs) and 3.75 ns in lock. (The path from trim_ph to the capture is the
+# crossing itself, timed in lock by clk_div against clk_ref's falling edge above; the capture's
+# word, torn or late, heals at the next edge: rtl/frac_acc.sv.)
+set phase_cap_from [sync_pins {phase_d[*]$_DFF*/CLK} 18]
+set phase_cap_to [sync_pins {phase_q[*]$_DFF*/D} 18]
+set_max_delay 300 -from $phase_cap_from -to $phase_cap_to

@@ -32,7 +32,8 @@ module's header:
 
 step(bb, r, phi, e12) is the module's registered update for one comparison's quadruple. In the
 loop (model/pll.py simulate), phase() is called once a divider cycle before the accumulator adds
-(it returns the phase that the accumulator takes: the module's register phase), and
+(it returns the module's register phase, which the accumulator takes a cycle later: the crossing's
+two phi0 registers, rtl/deltatile_ctrl.sv's phase_d and phase_q), and
 update(bb, q, r, phi) once a comparison after the split, phi the phase that the accumulator
 handed back beside r (the one it took and added), with split_e (the split's remainder, 0..1 of a unit) set by
 simulate: as in the logic, the quadruple reaches the update one comparison late (the module's
@@ -122,8 +123,9 @@ class DacTrim:
 
     # --------------------------------------------------------------------- the dither
     def phase(self):
-        """The dither's phase for this divider cycle, that the accumulator takes (signed, in
-        1/65536 of a VCO period; the module's register phase after its edge): w_n - 2 w_(n-1) +
+        """The dither's phase for this divider cycle, that the crossing takes (signed, in
+        1/65536 of a VCO period; the module's register phase after its edge; the accumulator adds
+        it a cycle later, through the crossing's second register): w_n - 2 w_(n-1) +
         w_(n-2) (w_n - w_(n-1) below N = ORD2_N), within +-2 periods (+-1); the words are 0 (and
         the generator stands) once a cold start has ended with dp_fail (frozen), and after the
         cold start below N = ORD2_N."""

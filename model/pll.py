@@ -732,7 +732,9 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     the comparison, 0..1 of a unit, before each call; an attribute charge, when it has one, to the
     comparison's net charge into cp) and, optionally, .phase(), called once a
     divider cycle before the accumulator adds, returning a signed word (1/65536 of a VCO period),
-    the trim's dither phase: the accumulator adds besides F the difference between it and the
+    the trim's dither phase: it reaches the accumulator through the crossing's two phi0 registers
+    (rtl/deltatile_ctrl.sv's phase_d and phase_q), so the accumulator adds at cycle n the phase
+    returned at cycle n - 1 (0 at the first), besides F the difference between it and the
     phase it took the cycle before, and hands back the one it took (rtl/frac_acc.sv); or None for a
     fixed gain_word. residues: a divider error for each
     cycle (0..1 of a VCO period) in place of the accumulator's: the divider edge n comes r_n Tv
@@ -763,6 +765,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
     word = c["word"]
     phase = getattr(trim, "phase", None) if residues is None else None
     taken = 0                                # the dither's phase that the accumulator took last
+    crossed = 0                              # the phase in the crossing's second stage (phase_q)
     scale, fast_cycles = 1.0, 0
     if fast is not None and fast.cycles > 0:
         fast_cycles = int(fast.cycles)
@@ -785,7 +788,7 @@ def simulate(p, n_int, frac, band, icode, periods, *, ref_delay=None, start=None
             count = n * c["ratio"] - r
         else:
             if phase is not None:
-                ph = phase()
+                ph, crossed = crossed, phase()
                 acc += word + ph - taken
                 taken = ph
             else:
@@ -1048,6 +1051,7 @@ class Lockstep:
         self.n = 0
         self.acc = 0
         self.taken = 0                       # the dither's phase that the accumulator took last
+        self.crossed = 0                     # the phase in the crossing's second stage (simulate's)
         self.count = -c["ratio"]             # the VCO cycles counted at divider edge n (simulate's)
         self.e = np.zeros(n)
         self.at = self.row.copy()
@@ -1089,12 +1093,13 @@ class Lockstep:
         fc, tv, T = self.fc, self.tv, self.T
         n = self.n
         self.n = n + 1
-        # the accumulator, with the trim's dither: the difference between the phase it takes and
-        # the one it took (rtl/frac_acc.sv)
+        # the accumulator, with the trim's dither: the difference between the phase it takes (the
+        # one returned a cycle before, through the crossing's two registers) and the one it took
+        # (rtl/frac_acc.sv)
         if self.phase is None:
             self.acc = self.acc + self.word
         else:
-            ph = self.phase()
+            ph, self.crossed = self.crossed, self.phase()
             self.acc = self.acc + (self.word + ph - self.taken)
             self.taken = ph
         self.count = self.count + (self.n_int + (self.acc >> 16))

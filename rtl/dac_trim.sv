@@ -103,8 +103,9 @@
 // lies below the 2 Tv that the first order's timings need; no schedule of the trim reaches it).
 // run = 0 (a restart: a channel write,
 // band search, a failure) holds W and stops the dither (its words fall to 0, the phase returns
-// to 0 in three comparisons, and quiet rises one comparison later, once frac_acc has added the
-// phase's last step in lock: quiet tells the sequencer, which holds its RESET state until then, so
+// to 0 in three comparisons, and quiet rises two comparisons later, once frac_acc has added the
+// phase's last step in lock (the crossing's two clk_div registers): quiet tells the sequencer,
+// which holds its RESET state until then, so
 // that band search counts no dithered cycle; a phi0 edge missed just then still adds that step
 // at the next edge); when run rises again after a cold start that ended well (done, not
 // sat, not dp_fail) it tracks on after WARM comparisons (the tracker keeps its place, the word
@@ -197,7 +198,7 @@ module dac_trim #(
     output logic               sat,        // the cold start's result is at an end stop
     output logic               dp_fail,    // bb never toggled at its threshold: gain_init kept
     output logic               quiet,      // the dither has ended: its words and phase all 0, the
-                                           // phase for two edges
+                                           // phase for three edges
     output logic               dith,       // the dither runs (its words come from the generator)
     output logic signed [19:0] tpos        // the tracker T, to lock_det (its phase under the dither)
 );
@@ -209,6 +210,7 @@ module dac_trim #(
     logic [15:0]        w1, w2, w3, wn;
     logic signed [18:0] ph_nx;     // the phase after this edge, within +-2 x 65535 (18 bits hold it)
     logic               ph_was0;   // the phase was 0 before the last edge as well
+    logic               ph_was1;   // and before the edge before it
     logic               ord2;      // the second-order dither (N >= ORD2_N), taken when run rises
     assign x_a  = x ^ {x[18:0], 13'd0};         // x ^= x << 13
     assign x_b  = x_a ^ {17'd0, x_a[31:17]};    // x ^= x >> 17
@@ -279,11 +281,13 @@ module dac_trim #(
     assign finish  = !done && (k == 20'(N_COLD - 1));
 
     assign gain  = W[AW-1:WF];
-    // quiet one edge after the phase has returned to 0 (ph_was0): frac_acc adds the phase's last
-    // step one phi0 edge after the crossing takes it, so the sequencer, which reads quiet on the
-    // next falling edge, leaves RESET after that step (as it did when the increments crossed and
-    // quiet waited for the last increment to be 0)
-    assign quiet = (w1 == 16'd0) && (w2 == 16'd0) && (w3 == 16'd0) && (phase == 18'sd0) && ph_was0;
+    // quiet two edges after the phase has returned to 0 (ph_was0, ph_was1): frac_acc adds the
+    // phase's last step two phi0 edges after the crossing's capture takes it (the capture
+    // phase_d, then the second stage phase_q: rtl/deltatile_ctrl.sv), so the sequencer, which
+    // reads quiet on the next falling edge, leaves RESET after that step (as it did when the
+    // increments crossed and quiet waited for the last increment to be 0)
+    assign quiet = (w1 == 16'd0) && (w2 == 16'd0) && (w3 == 16'd0) && (phase == 18'sd0) && ph_was0
+                   && ph_was1;
     // the phase of the words after this edge (wn, w1, w2 become w1, w2, w3): w_n - 2 w_n-1 +
     // w_n-2 at N >= ORD2_N, w_n - w_n-1 below
     assign ph_nx = ord2 ? $signed({3'b000, wn}) - 19'sd2 * $signed({3'b000, w1}) + $signed({3'b000, w2})
@@ -297,6 +301,7 @@ module dac_trim #(
             w3      <= '0;
             phase   <= '0;
             ph_was0 <= 1'b1;
+            ph_was1 <= 1'b1;
             ord2    <= 1'b1;
             r_app   <= '0;
             phi_app <= '0;
@@ -324,6 +329,7 @@ module dac_trim #(
             w2  <= w1;
             w3  <= w2;
             ph_was0 <= (phase == 18'sd0);
+            ph_was1 <= ph_was0;
             phase <= ph_nx[17:0];
             if (run && !run_d) ord2 <= (n >= 5'(ORD2_N));
             // the quadruple, one comparison late

@@ -44,8 +44,11 @@
 //   the reset, to clk_div: rst_sync (rtl/rst_sync.sv), rst_n asserted at once and released
 //     through the two clk_div flops u_rsync.s1, u_rsync.s2 (rst_div_n, every clk_div register's
 //     reset): rst_n -> s1 is asynchronous, rst_div_n's release timed in the clk_div domain.
-//   the trim's dither phase, to clk_div: taken on phi0's rising edge (phase_d) before frac_acc
-//     adds it. The trim hands over its phase itself (18 bits, within +-2 periods), not its
+//   the trim's dither phase, to clk_div: taken on phi0's rising edge (phase_d, the capture) and
+//     passed through a second clk_div register (phase_q) before frac_acc adds it, so that the
+//     adder and the phase that frac_acc keeps read one settled word (a capture still settling at
+//     the next edge could otherwise reach them as two). The trim hands over its phase itself
+//     (18 bits, within +-2 periods), not its
 //     increments, and frac_acc adds the difference from the phase it took at the edge before:
 //     in lock each reference cycle has one phi0 edge and each phase is taken once; outside lock
 //     (the dither runs only in the trim's TRIM and LOCKED, both after a lock) a phase missed (no
@@ -165,6 +168,7 @@ module deltatile_ctrl #(
     logic [15:0] res_q;                 // the residue on clk_ref's falling edge
     logic signed [17:0] phi, phi_q;     // the dither's phase inside the residue, and on that edge
     logic signed [17:0] trim_ph, phase_d;   // the trim's dither phase, and on phi0's rising edge
+    logic signed [17:0] phase_q;            // the second clk_div stage, to frac_acc
     logic signed [3:0]  carry_n;        // frac_acc's carries (not used further)
     logic [11:0] e12;                   // residue_mod's remainder, to the trim
     logic signed [7:0] corr, corr_q;
@@ -210,13 +214,24 @@ module deltatile_ctrl #(
         .clk_ref(clk_ref), .rst_n(rst_n), .commit(hop), .n_c(n), .f_c(f), .busy(chan_busy),
         .clk_div(clk_div), .rst_div_n(rst_div_n), .n_d(n_d), .f_d(f_d));
 
+    // The trim's phase into the clk_div domain: phase_d, the capture (it takes a word that moves
+    // at any phase to phi0 outside lock), then phase_q, the second stage, which alone reads it
+    // and alone feeds frac_acc (its adder and its kept phase pl): a capture that is still
+    // settling at the next edge is passed on as one word, so the adder and pl cannot take two
+    // readings of it (the lasting offset that the phase's crossing removes). The path between
+    // the two is bounded in flow/deltatile_ctrl.sdc.
     always_ff @(posedge clk_div or negedge rst_div_n) begin
         if (!rst_div_n) phase_d <= '0;
         else            phase_d <= trim_ph;
     end
 
+    always_ff @(posedge clk_div or negedge rst_div_n) begin
+        if (!rst_div_n) phase_q <= '0;
+        else            phase_q <= phase_d;
+    end
+
     frac_acc #(.RES_LAG(K_LAG - 1), .RST_RATIO(N_RST[4:0]), .PRE(2), .F_PRE(F_RST[15:0])) u_acc (
-        .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .phase(phase_d),
+        .clk_div(clk_div), .rst_n(rst_div_n), .n(n_d), .f(f_d), .phase(phase_q),
         .ratio(ratio), .carry(carry_n), .residue(residue), .phi(phi));
 
     // the accumulator's first update, made while the synchroniser releases (edge1: the first

@@ -14,7 +14,8 @@
 //
 //   The DAC-gain trim's dither (rtl/dac_trim.sv) enters as its phase, the signed word phase (in
 //   1/2^16 of a VCO period, within +-2 periods for the second order, +-1 for the first), taken
-//   from clk_ref's domain through one register at phi0's rising edge (deltatile_ctrl's phase_d).
+//   from clk_ref's domain through two registers at phi0's rising edge (deltatile_ctrl's phase_d,
+//   the capture, and phase_q, the second stage that feeds this module).
 //   At each update the accumulator adds to F the difference between the phase it takes now and
 //   the one it took at the update before (pl), and keeps the one it took: the sum of what it has
 //   added is the last phase it took, so the mean ratio stays N + F / 2^16 (the differences
@@ -27,7 +28,10 @@
 //   in one period) or that takes the word while it changes (a torn word, any 18-bit value) leaves
 //   no lasting offset: the phase paired with each residue is the one added with it, a missed
 //   word's step is added at the next edge with the next one, a doubled edge adds 0, and a torn
-//   word's difference is taken back at the next edge, where the phase is the trim's again. (With
+//   word's difference is taken back at the next edge, where the phase is the trim's again. The
+//   adder and the kept phase pl read one register (phase, deltatile_ctrl's second stage), which
+//   takes nothing but the capture register's output: a capture still settling at the next edge
+//   resolves before the second stage passes it on, and both then see the same word. (With
 //   the increments crossing and a running sum here, each such edge left the sum off the trim's
 //   phase until reset, and the sum's 18 bits then wrapped by 4 periods: the failure note "The
 //   LMS trim in the logic bench", its section "The cold start C3 built in the logic and its
@@ -37,19 +41,40 @@
 //   that takes its ratio one cycle after it is presented moves every error by one cycle; the
 //   same delay on the residue keeps k aligned with the comparison that it cancels.
 //
+//   Timing. The update is one clk_div cycle at the fastest rate that any state makes
+//   (flow/deltatile_ctrl.sdc, clk_div_bs: band search at band 7 on the fastest ring, 1181 ps),
+//   and its sequence may not change (the loop deck's start, "Reset" below), so nothing of it is
+//   moved to another cycle: every operand (acc, f, phase, pl, n) is a register of this domain
+//   that stands from the edge before, and the sum is built for depth rather than left to the
+//   flow's adder mapping (which made its four operands a chain of full adders, some 1.6 ns at the
+//   slow Liberty corner routed):
+//     - the four operands acc + f + phase - pl (- pl as ~pl + 1) reduce to two rows in two
+//       carry-save levels (3:2, each one full adder deep), the + 1 in the free lowest bit of the
+//       second carry row;
+//     - the two rows add in a 21-bit parallel-prefix adder (Kogge-Stone: five levels of
+//       generate/transmit, the carry into every bit at the same depth);
+//     - the ratio is taken from 32 candidates sat(N + c), c every value of the 5-bit carry
+//       field, made from n alone (a register, so they stand long before the sum's carries
+//       arrive) and selected by the carries: the saturated sum N + carry of before, with no adder
+//       or comparison after the carries.
+//   Each is the same integer function of the same registers as the plain sum acc + f + (phase -
+//   pl) and sat(N + carries) (two's complement modulo 2^21 all through), so the residue, the
+//   carries and the ratio are those of before at every edge, a torn word's included.
+//
 // Widths
 //   f, acc, residue : 16 bits. F / 2^16 is the fraction: 8192 = 1/8, 1024 = 1/64; the finest
 //                     channel step is 250 MHz / 2^16 = 3.8 kHz.
 //   phase, pl, phi  : 18 bits signed, the trim's phase as taken (the second order's w_n - 2 w_n-1
 //                     + w_n-2 of three 16-bit words lies within +-2 x 65535, the first order's
 //                     w_n - w_n-1 within +-65535; a torn word is any 18-bit value).
-//   dph             : 19 bits signed, phase - pl, |dph| < 2^18 (+-4 periods at most, whatever was
-//                     taken).
+//   dph             : phase - pl, what an update adds for the dither, |dph| < 2^18 (+-4 periods
+//                     at most, whatever was taken); inside the carry-save rows (phase + ~pl + 1).
 //   n, ratio        : 5 bits. The divider takes 8..31; N is 12..24 in use, so N - 4 >= 8 and
 //                     N + 5 <= 29. The sum saturates at 0 and 31 so that an out-of-range N never
 //                     wraps.
 //   sum             : 21 bits signed: acc + f + dph lies within -2^18 .. 2^17 + 2^18, so its
-//                     carries, bits 20:16, run from -4 to 5 (a torn word included).
+//                     carries, bits 20:16, run from -4 to 5 (a torn word included); made as
+//                     rows sa + sb (carry-save), then the prefix adder.
 //   carry           : 4 bits signed, the accumulator's carries of the last update (bits 19:16 of
 //                     the signed sum), registered with the ratio it made.
 //
@@ -82,13 +107,60 @@ module frac_acc #(
     // 21-bit signed sum: bits 20:16 the carries, bits 15:0 the new accumulator content.
     logic [15:0]         acc;
     logic signed [17:0]  pl;               // the phase taken at the last update
-    logic signed [18:0]  dph;              // what this update adds for the dither
     logic signed [20:0]  sum;
-    logic signed [6:0]   ratio_sum;        // n + carry, before saturation
 
-    assign dph       = $signed({phase[17], phase}) - $signed({pl[17], pl});
-    assign sum       = $signed({5'd0, acc}) + $signed({5'd0, f}) + $signed({{2{dph[18]}}, dph});
-    assign ratio_sum = $signed({2'b00, n}) + $signed({{2{sum[20]}}, sum[20:16]});
+    // the four operands at 21 bits (two's complement): acc + f + phase + ~pl, and the + 1
+    logic [20:0] op_a, op_b, op_c, op_d;
+    assign op_a = {5'd0, acc};
+    assign op_b = {5'd0, f};
+    assign op_c = {{3{phase[17]}}, phase};
+    assign op_d = ~{{3{pl[17]}}, pl};
+
+    // carry-save: (a, b, c) -> (s1, k1), then (s1, k1 << 1, d) -> (sa, k2); sb = k2 << 1 with the
+    // + 1 of -pl in its lowest bit (free after the shift)
+    logic [20:0] s1, k1, k1s, k2;
+    (* keep *) logic [20:0] sa, sb;
+    assign s1  = op_a ^ op_b ^ op_c;
+    assign k1  = (op_a & op_b) | (op_a & op_c) | (op_b & op_c);
+    assign k1s = {k1[19:0], 1'b0};
+    assign sa  = s1 ^ k1s ^ op_d;
+    assign k2  = (s1 & k1s) | (s1 & op_d) | (k1s & op_d);
+    assign sb  = {k2[19:0], 1'b1};
+
+    // sa + sb, Kogge-Stone: level l joins each bit's group with the one 2^l below it. The groups
+    // carry a generate and a transmit (a | b: a carry that enters leaves; exact for the carries,
+    // and no xor in the prefix), the sum bits are sa ^ sb ^ carry.
+    localparam int W = 21;
+    localparam int LV = 5;                 // 2^5 >= 21
+    (* keep *) logic [W-1:0] gp [LV+1];    // group generate after each level
+    (* keep *) logic [W-1:0] tp [LV+1];    // group transmit
+    assign gp[0] = sa & sb;
+    assign tp[0] = sa | sb;
+    for (genvar l = 0; l < LV; l++) begin : g_ks
+        for (genvar i = 0; i < W; i++) begin : g_bit
+            if (i >= (1 << l)) begin : g_join
+                assign gp[l+1][i] = gp[l][i] | (tp[l][i] & gp[l][i - (1 << l)]);
+                assign tp[l+1][i] = tp[l][i] & tp[l][i - (1 << l)];
+            end else begin : g_pass
+                assign gp[l+1][i] = gp[l][i];
+                assign tp[l+1][i] = tp[l][i];
+            end
+        end
+    end
+    // the carry into bit i is the group generate of bits i-1..0 (no carry into bit 0)
+    (* keep *) logic [W-1:0] cin;
+    assign cin = {gp[LV][W-2:0], 1'b0};
+    assign sum = $signed(sa ^ sb ^ cin);
+
+    // the ratio's candidates: sat(n + c) for c every value of the signed 5-bit carry field, so
+    // that the selection by sum[20:16] is the saturated n + carries of any sum
+    (* keep *) logic [4:0] cand [32];
+    for (genvar c = 0; c < 32; c++) begin : g_cand
+        localparam int CS = (c >= 16) ? c - 32 : c;
+        logic signed [6:0] rs;
+        assign rs = $signed({2'b00, n}) + $signed(7'(CS));
+        assign cand[c] = (rs < 0) ? 5'd0 : (rs > 31) ? 5'd31 : rs[4:0];
+    end
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -100,7 +172,7 @@ module frac_acc #(
             acc   <= sum[15:0];
             pl    <= phase;
             carry <= sum[19:16];
-            ratio <= (ratio_sum < 0) ? 5'd0 : (ratio_sum > 31) ? 5'd31 : ratio_sum[4:0];
+            ratio <= cand[sum[20:16]];
         end
     end
 

@@ -276,6 +276,45 @@ def test_lanes_of_their_own_seeds_are_the_twins_of_those_seeds(loop, monkeypatch
     assert lanes.phase().tolist() == [4, dac_trim.xorshift32(base) >> 16]
 
 
+class _Phases:
+    """A trim stand-in whose phase() hands out a known sequence (words up to +-2 periods, unequal
+    and of both signs) and whose gain is 1: for the crossing's latency."""
+
+    def __init__(self, seq, dies=None):
+        self.seq, self.i, self.split_e = list(seq), 0, 0.0
+        if dies is not None:
+            self.dies = dies
+
+    def phase(self):
+        v = self.seq[self.i]
+        self.i += 1
+        return v
+
+    def update(self, bb, q, r, phi):
+        return 1.0 if not hasattr(self, "dies") else np.ones(self.dies)
+
+
+def test_the_accumulator_takes_the_phase_through_two_registers(loop):
+    # the trim's phase reaches the accumulator through the crossing's capture and second stage
+    # (rtl/deltatile_ctrl.sv's phase_d, phase_q): the residue of cycle n holds the phase returned
+    # at cycle n - 1 (0 at the first), r_n = ((n + 1) F + ph_(n-1)) mod 2^16, in simulate and in
+    # every lane of the lockstep; a latency of 0 or 2 cycles gives other residues
+    p, band, icode = loop
+    rng = np.random.default_rng(3)
+    n = 40
+    seq = [int(v) for v in rng.integers(-131070, 131071, n)]
+    word = int(round(SPUR[1] * 65536))
+    want = [(((k + 1) * word + (seq[k - 1] if k else 0)) % 65536) / 65536 for k in range(n)]
+    got = pll.simulate(p, *SPUR, band, icode, n, trim=_Phases(seq))["r"]
+    assert list(got) == want
+    lanes = pll.simulate_dies(p, [pll.die_of(p)] * 2, *SPUR, band, icode, n, trim=_Phases(seq, dies=2),
+                              record=("r",))["r"]
+    assert lanes[:, 0].tolist() == want and lanes[:, 1].tolist() == want
+    for lag in (0, 2):
+        other = [(((k + 1) * word + (seq[k - lag] if k >= lag else 0)) % 65536) / 65536 for k in range(n)]
+        assert other != want
+
+
 def test_trim_lanes_update_is_the_twins_in_the_loop_order():
     # update(bb, q, r, phi) with split_e set: the quadruple reaches the step one call late and the
     # word one call after the step, in every lane as in the twin

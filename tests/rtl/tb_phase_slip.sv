@@ -1,8 +1,9 @@
 `timescale 1ps/1ps
 // tb_phase_slip: the trim's dither phase across phi0 edges that are missed, doubled or torn.
-// dac_trim (en = run = 1 from reset, its dither running) hands its phase to frac_acc through one
-// register at phi0's rising edge, as deltatile_ctrl's phase_d does; frac_acc adds the difference
-// from the phase it took before and hands back the one it took (phi) beside the residue.
+// dac_trim (en = run = 1 from reset, its dither running) hands its phase to frac_acc through two
+// registers at phi0's rising edge, as deltatile_ctrl's phase_d (the capture) and phase_q (the
+// second stage) do; frac_acc adds the difference from the phase it took before and hands back the
+// one it took (phi) beside the residue.
 // Driven by tests/test_dac_trim.py, +n=N (the channel's N: 22, the second-order dither, or 16,
 // the first order).
 //
@@ -10,23 +11,25 @@
 // ps before clk_ref's rising edge, one edge a period but where the bench plants an event:
 //   a missed edge (a period with none) at periods 200 and 801 to 803 (three in a row),
 //   a doubled edge (a second one 1000 ps after the first) at periods 400 and 1001, 1002,
-//   a torn word (the crossing register takes a word that is not the trim's, bits flipped) at
+//   a torn word (the capture register takes a word that is not the trim's, bits flipped) at
 //   the edge of period 600.
 // Checks at every phi0 edge (1 ps after it):
 //   "pairing": edge m+1 of frac_acc is early by residue - phi against the channel's grid, (m + 1)
 //     (N + F) - the sum of the ratios (in 1/65536 of a VCO period): the phase handed back is the
 //     one that the accumulator holds;
 //   "no lasting offset": phi is the trim's own phase, w_n - 2 w_n-1 + w_n-2 (w_n - w_n-1 below
-//     ORD2_N) of its words, as it stood at the edge before (the crossing register takes it at
-//     one edge, frac_acc adds it at the next: deltatile_ctrl's phase_d), at every edge but the
-//     one after the torn one (where it is the torn word that the crossing took): each event
-//     heals at the next edge;
+//     ORD2_N) of its words, as it stood two edges before (the capture takes it at one edge, the
+//     second stage at the next, frac_acc adds it at the one after: deltatile_ctrl's phase_d and
+//     phase_q), at every edge but the second after the torn one (where it is the torn word that
+//     the capture took): each event heals at the next edge that frac_acc adds;
 //   "the events ran": the planted misses, doubles and tear happened as planned, and the phase
 //     moved (the dither ran).
 // Then run falls (one edge a period from there on): "quiet after the last step": wherever the
 // trim's quiet reads 1 at a falling clk_ref edge (where the sequencer reads it), frac_acc has
-// taken and added the phase's return to 0 (phi = 0, the crossing's word 0), and quiet rises
-// within five periods.
+// taken and added the phase's return to 0 (phi = 0, both crossing registers' words 0), and quiet rises
+// within six periods (run read at the next falling edge, the three words falling to 0 and the
+// phase with them, then the phase's last step through the capture and the second stage: 6 at
+// the second order, 5 at the first, whose phase is 0 one edge sooner).
 // Last line "P passed, F failed"; $fatal on any failure.
 
 module tb_phase_slip;
@@ -40,7 +43,7 @@ module tb_phase_slip;
     logic [4:0] nch = 5'd22;
 
     // the trim and the accumulator
-    logic signed [17:0] ph_trim, ph_d, phi;
+    logic signed [17:0] ph_trim, ph_d, ph_q, phi;
     logic [15:0]        residue;
     logic [4:0]         ratio;
     logic signed [3:0]  carry;
@@ -59,22 +62,27 @@ module tb_phase_slip;
             ends++;
             if (quiet === 1'b1) begin
                 if (quiet_at < 0) quiet_at = ends;
-                if (phi !== 18'sd0 || ph_d !== 18'sd0) bad_quiet++;
+                if (phi !== 18'sd0 || ph_d !== 18'sd0 || ph_q !== 18'sd0) bad_quiet++;
             end
         end
     end
 
-    // the crossing register at phi0's rising edge (deltatile_ctrl's phase_d); tear = 1 makes it
-    // take the trim's word with bits flipped (a word taken while it changes)
+    // the capture register at phi0's rising edge (deltatile_ctrl's phase_d); tear = 1 makes it
+    // take the trim's word with bits flipped (a word taken while it changes); then the second
+    // stage (deltatile_ctrl's phase_q), which feeds frac_acc
     bit tear = 1'b0;
     localparam logic [17:0] TEAR_MASK = 18'h2A5A5;
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) ph_d <= '0;
         else ph_d <= tear ? (ph_trim ^ TEAR_MASK) : ph_trim;
     end
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) ph_q <= '0;
+        else ph_q <= ph_d;
+    end
 
     frac_acc u_acc (
-        .clk_div(clk_div), .rst_n(rst_n), .n(nch), .f(16'(F)), .phase(ph_d),
+        .clk_div(clk_div), .rst_n(rst_n), .n(nch), .f(16'(F)), .phase(ph_q),
         .ratio(ratio), .carry(carry), .residue(residue), .phi(phi));
 
     // the trim's own phase of its words (as it stands between two falling clk_ref edges)
@@ -112,8 +120,8 @@ module tb_phase_slip;
     int     period = 0, edges = 0, n_miss = 0, n_double = 0, n_torn = 0;
     int     bad_pair = 0, bad_offset = 0, bad_torn = 0, moved = 0;
     longint sum_ratio = 0, ideal, early;
-    logic signed [17:0] own, own_prev, taken_prev, last_own;
-    bit     torn_prev = 1'b0;
+    logic signed [17:0] own, own_prev, own_prev2, taken_prev, taken_prev2, last_own;
+    bit     torn_prev = 1'b0, torn_prev2 = 1'b0;
 
     task automatic edge_and_check(input bit torn);
         own = own_phase();
@@ -131,19 +139,22 @@ module tb_phase_slip;
                 bad_pair++;
                 if (bad_pair <= 3) $display("  period %0d: early %0d, residue %0d, phi %0d", period, early, residue, phi);
             end
-            // frac_acc added at this edge what the crossing took at the edge before
-            if (torn_prev) begin
+            // frac_acc added at this edge what the capture took two edges before
+            if (torn_prev2) begin
                 n_torn++;
-                if (phi !== taken_prev) bad_torn++;
-            end else if (phi !== own_prev) begin
+                if (phi !== taken_prev2) bad_torn++;
+            end else if (phi !== own_prev2) begin
                 bad_offset++;
-                if (bad_offset <= 3) $display("  period %0d: phi %0d, the trim's own phase %0d", period, phi, own_prev);
+                if (bad_offset <= 3) $display("  period %0d: phi %0d, the trim's own phase %0d", period, phi, own_prev2);
             end
             if (own != last_own) moved++;
             last_own = own;
         end
+        own_prev2 = own_prev;
         own_prev = own;
+        taken_prev2 = taken_prev;
         taken_prev = ph_d;
+        torn_prev2 = torn_prev;
         torn_prev = torn;
         #249;
         clk_div = 1'b0;
@@ -154,6 +165,7 @@ module tb_phase_slip;
         if ($value$plusargs("n=%d", nv)) nch = nv[4:0];
         last_own = '0;
         own_prev = '0;
+        own_prev2 = '0;
         #100 rst_n = 1'b0;
         #1000 rst_n = 1'b1;
         // period p: clk_ref rises at (p + 1) T; phi0 100 ps before it
@@ -180,8 +192,8 @@ module tb_phase_slip;
         end
         $display("run fell: quiet read at falling edge %0d after, %0d reads of quiet before the phase's last step was added",
                  quiet_at, bad_quiet);
-        check("quiet after the last step: phi and the crossing's word 0 wherever quiet reads 1, quiet within 5 periods",
-              bad_quiet == 0 && quiet_at >= 1 && quiet_at <= 5);
+        check("quiet after the last step: phi and the crossing's words 0 wherever quiet reads 1, quiet within 6 periods",
+              bad_quiet == 0 && quiet_at >= 1 && quiet_at <= 6);
         $display("N = %0d (second order %0b): %0d edges, %0d missed, %0d doubled, %0d torn; the phase moved at %0d",
                  nch, u_trim.ord2, edges, n_miss, n_double, n_torn, moved);
         $display("  wrongly paired %0d, off the trim's own phase %0d, torn word not handed back %0d",
@@ -189,7 +201,7 @@ module tb_phase_slip;
         check("the events ran: 4 missed, 3 doubled, 1 torn, the phase moving",
               n_miss == 4 && n_double == 3 && n_torn == 1 && moved > edges * 9 / 10);
         check("pairing: every edge early by residue - phi", bad_pair == 0);
-        check("no lasting offset: phi is the trim's own phase at every edge but the torn one", bad_offset == 0);
+        check("no lasting offset: phi is the trim's own phase at every edge but the torn word's", bad_offset == 0);
         check("the torn edge: phi is the word that the crossing took", bad_torn == 0);
         $display("%0d passed, %0d failed", n_pass, n_fail);
         if (n_fail != 0) $fatal(1, "tb_phase_slip: %0d checks failed", n_fail);
