@@ -382,20 +382,21 @@ module tb_logic #(
     end
 
     // trim_slip's monitor. The trim's own phase for each comparison, followed as the logic carries
-    // it: the crossing register takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
-    // frac_acc adds it at the next edge and hands it back (RES_LAG = K_LAG - 1 = 0 here), phi_q,
-    // phi_app and phi_s take it on the next three falling clk_ref edges; the bench's own copy of
-    // each stage (sl_x, sl_acc, sl_q, sl_app, sl_s) takes the trim's own phase (its register
+    // it: the crossing's capture takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
+    // its second stage at the next (phase_q), frac_acc adds it at the one after and hands it back
+    // (RES_LAG = K_LAG - 1 = 0 here), phi_q, phi_app and phi_s take it on the next three falling
+    // clk_ref edges; the bench's own copy of each stage (sl_x, sl_x2, sl_acc, sl_q, sl_app, sl_s)
+    // takes the trim's own phase (its register
     // phase, the words' difference) at the same edges. At every falling edge of the cold start
     // with the dither running, the trim's phi_s against sl_s (1 ps after the edge, both taken);
     // and the phi0 edges since the falling edge before: none, a slip; two or more, a double edge.
     bit mon_slip = 1'b0;
     int sl_edges = 0, sl_miss = 0, sl_double = 0, sl_cmp = 0, sl_wrong = 0, sl_first = -1;
     real sl_te0 = 0.0;
-    logic signed [17:0] sl_x = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
+    logic signed [17:0] sl_x = '0, sl_x2 = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
     always @(posedge clk_div) begin
-        if (rst_n !== 1'b1) begin sl_x = '0; sl_acc = '0; end
-        else begin sl_acc = sl_x; sl_x = dut.u_trim.phase; end
+        if (rst_n !== 1'b1) begin sl_x = '0; sl_x2 = '0; sl_acc = '0; end
+        else begin sl_acc = sl_x2; sl_x2 = sl_x; sl_x = dut.u_trim.phase; end
         sl_edges++;
     end
     always @(negedge clk_ref) begin
