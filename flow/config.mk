@@ -50,7 +50,13 @@ export GPL_TIMING_DRIVEN = 0
 # and fast (rtl/deltatile_ctrl.sv), and +81.55 ps with the channel's handshake and the reset
 # synchroniser besides, hold at the fast corner +14.19, +15.52 and +13.60 ps (`signoff sim
 # signoff/deltatile.toml flow --corner tt --out build/fl2`, fl3 and fl4, 2026-12-22 11:20 to
-# 12:33 UTC, the flow's figures).
+# 12:33 UTC, the flow's figures). With clk_div timed at the fastest ring of the operating range
+# (flow/deltatile_ctrl.sdc's clk_div_bs, 1181 ps at every Liberty corner) and frac_acc's sum made
+# for depth, the slow corner's setup slack is +70.22 ps, bound by the ratio outputs against
+# clk_div_bs (the core outputs +83.23 ps), hold +54.64 ps; the fast corner +190.52 and +14.60 ps
+# (`SIGNOFF_DIR=build/fl-sdc tclsh flow/run.tcl`, 2026-12-22 19:51 to 20:12 UTC, commit 4a5359c).
+# The project holds the slow corner's setup slack at +50 ps or more (the row
+# flow_setup_slow_margin in signoff/deltatile.toml).
 export HOLD_SLACK_MARGIN = 20
 export SETUP_SLACK_MARGIN = 75
 export SKIP_CTS_REPAIR_TIMING = 1

@@ -1,7 +1,8 @@
 # deltatile_ctrl: timing constraints for the stock OpenROAD flow on asap7 (times in ps, loads
 # in fF, as the platform's Liberty). Read by the flow at every step and again after the clock
 # tree (post_cts.tcl), and by flow/report.tcl for the figures. The clocks are stated as they
-# are in the loop: in lock, and phi0 besides at the fastest rate of band search. No path is
+# are in the loop: in lock, and phi0 besides at the fastest rate that any state makes (band search
+# at band 7 on the fastest ring of the operating range). No path is
 # declared false but the crossings through synchronisers, which have no phase to time (the
 # last section), and clk_div's band-search rate against clk_ref (a clock group).
 
@@ -88,6 +89,12 @@ create_clock -name clk_div -period $t_ref \
 # before, the slow one at ss's 2127 ps, the fast one at ff's 1183 ps; the ff ring against the slow
 # Liberty corner then failed by -472.4 ps on frac_acc's path from f_d to the ratio, some 1.6 ns
 # routed, which rtl/frac_acc.sv now makes in a carry-save and parallel-prefix sum.)
+# On the routed logic at the slow Liberty corner with this period (`SIGNOFF_DIR=build/fl-sdc
+# tclsh flow/run.tcl`, 2026-12-22 19:51 to 20:12 UTC, commit 4a5359c, the flow's figures, and the
+# same routed design timed again for the paths named here): frac_acc's worst path, phase_q to the
+# ratio's register, +123.49 ps (1003 ps from the clock pin to the register's input), f_d to the
+# ratio's register +127.57 ps; the worst setup slack of the slow corner, +70.22 ps, is the ratio
+# outputs' against this clock (below); the capture's path (the last section) +81.96 ps.
 # The clock is high for one VCO period. phi0 runs at one rate at a time: the two clocks of the
 # port are physically exclusive; against clk_ref this one has no phase (asynchronous), so the
 # crossings are timed by clk_div alone. Its rate is not the lock's, so the logic's power (at
@@ -213,8 +220,11 @@ set_output_delay {*}$bus_clock -min 0 $tile_outputs
 # preset on the fastest ring, less the drv buffer's 50 ps: 4 x 98.47 - 50 = 343.9 ps, required
 # 1181 - 343.9 = 837.1, taken up to 838 ps, before the next edge of clk_div_bs. (A restart's
 # cycles over the old ring, above, run at 1330 ps and more with Tv of 110.8 ps and more: a
-# looser budget.) The lines add to the ratio's budget against clk_div (-add_delay), which they
-# would otherwise replace.
+# looser budget.) On the routed logic at the slow Liberty corner (the flow run named under
+# clk_div_bs) ratio[3] settled 252.78 ps after the port's edge (the clock tree 118.6 ps, the
+# flop 106.3, its inverter to the pin 27.6), +70.22 ps inside this budget less the clock's 20 ps
+# of uncertainty: the slow corner's worst setup slack. The lines add to the ratio's budget
+# against clk_div (-add_delay), which they would otherwise replace.
 if {$div_bs_stated} {
     set_output_delay -clock clk_div_bs -max $ratio_bs_max -add_delay [get_ports {ratio[*]}]
     set_output_delay -clock clk_div_bs -min 0 -add_delay [get_ports {ratio[*]}]
@@ -282,7 +292,12 @@ set_false_path -hold -to $chan_sync_to
 # the clocks' latency counted), which leaves 1181 - 300 = 881 ps less the second stage's setup at
 # the fastest rate (clk_div_bs) and 3.75 ns in lock. (The path from trim_ph to the capture is the
 # crossing itself, timed in lock by clk_div against clk_ref's falling edge above; the capture's
-# word, torn or late, heals at the next edge: rtl/frac_acc.sv.)
+# word, torn or late, heals at the next edge: rtl/frac_acc.sv.) On the routed logic at the slow
+# Liberty corner (the flow run named under clk_div_bs) the path took 267.43 ps with the clocks'
+# latency (phase_d[1] to phase_q[1]: the capture's clock pin at 114.8 ps, its output 88.0, a hold
+# buffer and the inverter of the second stage's input 63.7), +81.96 ps. These flops also set the
+# fast corner's worst setup and hold slacks (+190.52 and +14.60 ps) and the slow corner's worst
+# hold (+54.64 ps): a direct path between two flops of one clock, its hold repaired by buffers.
 set phase_cap_from [sync_pins {phase_d[*]$_DFF*/CLK} 18]
 set phase_cap_to [sync_pins {phase_q[*]$_DFF*/D} 18]
 set_max_delay 300 -from $phase_cap_from -to $phase_cap_to

@@ -59,7 +59,13 @@
 //       or comparison after the carries.
 //   Each is the same integer function of the same registers as the plain sum acc + f + (phase -
 //   pl) and sat(N + carries) (two's complement modulo 2^21 all through), so the residue, the
-//   carries and the ratio are those of before at every edge, a torn word's included.
+//   carries and the ratio are those of before at every edge, a torn word's included (checked
+//   against the plain form over 400,000 edges of random operands, N, F and torn words included,
+//   no difference). The rows and the prefix are kept wires ((* keep *)): without them the flow's
+//   synthesis folds the prefix back into a chain of full adders. Routed, at the slow Liberty
+//   corner against 1181 ps, the worst of these paths (phase to the ratio's register) met with
+//   +123.49 ps, f to the ratio +127.57 ps (`SIGNOFF_DIR=build/fl-sdc tclsh flow/run.tcl`,
+//   2026-12-22 19:51 to 20:12 UTC, commit 4a5359c, the routed design timed again for these paths).
 //
 // Widths
 //   f, acc, residue : 16 bits. F / 2^16 is the fraction: 8192 = 1/8, 1024 = 1/64; the finest
