@@ -45,8 +45,8 @@ create_clock -name clk_ref -period $t_ref -waveform [list 0 [expr {$t_ref / 2}]]
 # by a register at its receiving edge with the lock's phase between the two clocks (the
 # residue, its dither phase and its shape correction from frac_acc to res_q, phi_q and corr_q
 # on clk_ref's falling edge; the trim's dither phase to phase_d on phi0's rising edge, taken
-# whole: a word taken torn, twice or not at all moves only that edge's difference and heals at
-# the next edge, rtl/frac_acc.sv). Outside
+# whole and passed on by a second clk_div register, phase_q: a word taken torn, twice or not at
+# all moves only that edge's difference and heals at the next edge, rtl/frac_acc.sv). Outside
 # lock (band search, a channel hop) the two clocks keep no phase, and the paths that must hold
 # then go through synchronisers (the divider count, the channel word, the reset: below,
 # "Crossings through synchronisers").
