@@ -481,10 +481,11 @@ module tb_logic #(
     // trim_slip's monitor. Two tests of the pairing, at every falling edge of the cold start with
     // the dither running (1 ps after the edge):
     // (1) The trim's own phase for each comparison, followed as the logic carries it: the
-    // crossing register takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d),
-    // frac_acc adds it at the next edge and hands it back (RES_LAG = K_LAG - 1 = 0 here), phi_q,
-    // phi_app and phi_s take it on the next three falling clk_ref edges; the bench's own copy of
-    // each stage (sl_x, sl_acc, sl_q, sl_app, sl_s) takes the trim's own phase (its register
+    // crossing's capture takes the trim's phase at a phi0 edge (deltatile_ctrl's phase_d), its
+    // second stage at the next (phase_q), frac_acc adds it at the one after and hands it back
+    // (RES_LAG = K_LAG - 1 = 0 here), phi_q, phi_app and phi_s take it on the next three falling
+    // clk_ref edges; the bench's own copy of each stage (sl_x, sl_x2, sl_acc, sl_q, sl_app, sl_s)
+    // takes the trim's own phase (its register
     // phase, the words' difference) at the same edges: the trim's phi_s against sl_s. It says
     // that the phase paired with a residue is the trim's own, at the stages the bench copies.
     // (2) The accumulator's grid, which copies no stage: frac_acc adds F and the difference of
@@ -501,10 +502,10 @@ module tb_logic #(
     logic [15:0] sl_u, sl_u_prev;
     bit  sl_have_u = 1'b0;
     real sl_te0 = 0.0;
-    logic signed [17:0] sl_x = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
+    logic signed [17:0] sl_x = '0, sl_x2 = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
     always @(posedge clk_div) begin
-        if (rst_n !== 1'b1) begin sl_x = '0; sl_acc = '0; end
-        else begin sl_acc = sl_x; sl_x = dut.u_trim.phase; end
+        if (rst_n !== 1'b1) begin sl_x = '0; sl_x2 = '0; sl_acc = '0; end
+        else begin sl_acc = sl_x2; sl_x2 = sl_x; sl_x = dut.u_trim.phase; end
         sl_edges++;
     end
     // A phase word taken within the capture window of its change (the capture registers' model,
