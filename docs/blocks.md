@@ -29,9 +29,10 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Band search | `band_search` | `clk_ref rst_n run div_cnt[9:0]` in; `band[2:0] done fail` out |
 | DAC-gain trim | `dac_trim` | `clk_ref rst_n run bb residue[15:0] gain_init[9:0]` in; `gain[9:0] cal_f f_cal[15:0] done sat dp_fail` out (while cal_f, the accumulator takes the calibration fraction f_cal) |
 | Lock detection | `lock_det` | `clk_ref rst_n en bb div_cnt[9:0] dith tpos[19:0]` in (dith: the trim's dither runs; tpos: the trim's tracker T, signed); `locked slip` out |
-| Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_ok trim_fail ld_locked dither_quiet` in (trim_ok: the trim done with neither sat nor dp_fail, no cold start needed; dither_quiet: the trim's dither has ended); `st[2:0] bs_run trim_run ld_en hold locked cal_failed f_band f_trim f_lock` out |
+| Start-up sequencer | `seq` | `clk_ref rst_n restart band_ovr_en trim_en bs_done bs_fail trim_done trim_ok trim_fail ld_locked dither_quiet taken0 chan_busy retry_max[3:0]` in (trim_ok: the trim done with neither sat nor dp_fail, no cold start needed; dither_quiet: the trim's dither has ended; taken0: the phase that frac_acc has taken reads 0; chan_busy: a committed channel not yet in the divider; retry_max: RETRY.MAX); `st[2:0] bs_run trim_run trim_live trim_clr ld_en ld_cnt_only hold locked cal_failed parked retry_cnt[3:0] lol_cnt[3:0] cold_cnt[1:0] f_band f_trim f_lock` out (trim_live: trim_run one cycle late, the trim's own word on the residue; trim_clr: one cycle, the cold start's word refused; lol_cnt: RETRY.LOSS, the losses of lock in LOCKED); parameters SETTLE, LOCK_TIMEOUT, FAIL_HOLD, COLD_MAX (0..3), CONFIRM, CROSS_WAIT, LOCK_HOLD, RST_RELEASED |
 | Fast lock | `fast_lock` | `clk_ref rst_n en hop released cycles[7:0]` in; `fast` out: armed by a channel write (hop), 1 for `cycles` reference cycles from the loop's next release (the sequencer's SETTLE) |
-| Registers | `regs` | `clk_ref rst_n reg_we reg_addr[7:0] reg_wdata[15:0] status[15:0] trim_gain[9:0]` in; `reg_rdata[15:0]`, the fields and `hop` (a write to CHAN_N or CHAN_F) out (the map is in regs.sv; CTRL.FAST_EN and FAST = {ICODE, CYCLES} at 0x20 added for the fast-lock mode) |
+| Registers | `regs` | `clk_ref rst_n reg_we reg_addr[7:0] reg_wdata[15:0] status[15:0] trim_gain[9:0] retry_cnt[3:0] lol_cnt[3:0] cold_cnt[1:0] parked` in; `reg_rdata[15:0]`, the fields and `hop` (a channel committed) out (the map is in regs.sv; CTRL.FAST_EN and FAST = {ICODE, CYCLES} at 0x20 added for the fast-lock mode; RETRY at 0x22 = {PARKED, COLD, COUNT, LOSS, MAX}, LOSS [7:4] the losses of lock in LOCKED, cleared by a restart, a reset, a retry and 16384 cycles of LOCKED in one stretch) |
+| Crossing capture | `cdc_capture` | `clk rst_n en d[W-1:0]` in; `q[W-1:0]` out; parameters W, RST, FALL (0: clk's rising edge, 1: its falling edge): a plain bank of W flops with an enable and an asynchronous reset to RST, every flop whose input comes from the other clock domain (u_chan.u_word, u_chan.u_r1, u_chan.u_a1, u_cnt.u_s1, u_phase_d, u_res_q, u_phi_q, u_corr_q); the logic bench compiles a model of the same name and ports in its place (benches/logic/cdc_capture.sv) |
 | Whole logic | `deltatile_ctrl` | `clk_ref clk_div rst_n bb reg_we reg_addr[7:0] reg_wdata[15:0]` in; `ratio[4:0] k[15:0] band[2:0] icode[3:0] hold fast locked cal_failed reg_rdata[15:0]` out (added `fast`: to the lpf cell; icode is FAST.ICODE while it is 1); parameters N_RST, F_RST, BAND_RST, K_LAG |
 | Loop co-simulation top | `ctrl_cosim` | `din[3:0] = {clk_ref, clk_div, rst_n, bb}`, `dout[31:0] = {ratio[4:0], k[15:0], band[2:0], icode[3:0], hold, fast, locked, cal_failed}`; parameters N, F, BAND, K_LAG |
 | Loop co-simulation top (first loop) | `loop_cosim` | `din[2:0] = {clk_ref, clk_div, rst_n}`, `dout[20:0] = {ratio[4:0], k[15:0]}`; parameters N, F, K_LAG |

@@ -211,32 +211,82 @@ static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/64 the trim's dither is 
 
 `deltatile_ctrl` (rtl/, one module a file; the register map is the comment block of rtl/regs.sv):
 the accumulator, the residue modulator with the shape-mismatch table, dynamic matching of the 16
-units (a register bit turns it off), band search, the DAC-gain trim (below), lock and
-loss-of-lock detection, the start-up
-sequencer (any failure parks the loop with hold = 1 and raises cal_failed, and retries the whole
-sequence RETRY.MAX times, 3 from reset, before it stays parked), the fast-lock mode of a
-channel hop and the registers. Its
-reset values are a working default. The bench `logic` (benches/logic.tcl, `make logic`) closes its
-loops around a real-number model of the analog loop in SystemVerilog with the phase-domain model's
-equations and tt parameters (model/params_tt.json), checks that model's phase step against
-model/pll.py's, runs 25 cases (the fast-lock hop, the trim's cold start through slips, the channel's crossing and the sequencer's
-retries among them) and the Icarus reset test. Icarus
-runs the cases but the five full cold starts of the trim (trim_hi, trim_lo, dp_lo, dp_hi and
-trim_slip, 1048575 reference cycles each), which Verilator runs from the same two files, built
-once a run (the build and the first four took 40 s of processor time where the four took 1528 s in Icarus, the bench's
-runs of 2026-12-22 00:25 and 2026-12-21 23:51 UTC, the failure note "The logic bench's cold
-starts in Verilator"; two-state, so the checks of unknown outputs are Icarus's, in the other
-cases and the reset test). Two
-cases put bb's decision point at the ends of its measured spread under a whole die's mismatch
-(dp_lo, dp_hi); their trim checks fail and are listed misses, counted apart from the bench's
-failures (`listed_misses`, each named in a '#' line; benches/logic.tcl keeps the list and the
-reasons, open items of the design: at dp_lo, -161.6 ps after L0, the first-order dither's timings
-are sparse, some 3,600 of the cold start's comparisons update the word, and the word scatters
-over the dither's realisation by some 0.7 % sd, so one cold start in five misses 1 %; at dp_hi,
-+587.3 ps, the decision point lies beyond the timings' reach, L0 - Tv to L0 + 2 Tv at 16+1/64,
-and the cold start ends in DP_FAIL; the bench's dp_lo and model/trim_reach.py's are two draws of
-that scatter, which `model/trim_reach.py --seeds K` prints: docs/failures/logic-trim-lms.md, its
-part on dp_lo and dp_hi).
+units (a register bit turns it off), band search, the DAC-gain trim (below), lock and loss-of-lock
+detection, the start-up sequencer (any failure parks the loop with hold = 1 and raises cal_failed,
+and retries the whole sequence RETRY.MAX times, 3 from reset, before it stays parked; a loss of lock
+in LOCKED goes back to LOCKWAIT RETRY.MAX times and parks at the next), the fast-lock mode of a
+channel hop and the registers. Its reset values are a working default. The bench `logic`
+(benches/logic.tcl, `make logic`) closes its loops around a real-number model of the analog loop in
+SystemVerilog with the phase-domain model's equations and tt parameters (model/params_tt.json),
+checks that model's phase step against model/pll.py's, runs 34 cases (the fast-lock hop, the trim's
+cold start through slips, the channel's crossing, the sequencer's retries and its ways out of the
+trim, band search at N = 12 and a pull-in from above among them) and the Icarus reset test. The
+model runs as one process of events in time order (benches/logic/loop_model.sv): the divider's edges
+come where the VCO's phase reaches the mmd's count (found by Newton's method on the closed form of
+the filter and the phase between two events, never set back), with the ratio's bits taken at the
+mmd's own points, 8, 4 and 2 VCO periods before phi0 (spice/mmd.sp), phi0 one VCO period wide and
+phi1 one period later; the pfd's three flops pair each reference edge with the divider edge that the
+cell would take, with its reset Tup' after the later of up and q1 and its blanking after the reset
+(the pfd cell's notes), so a second phi0 before the reference, or an edge in the blanking, is lost
+as in the cell. Until commit 9d3524e the model emitted one phi0 a comparison and set an overshot
+phase back to its count, so band search read the upper bands low at N = 13 and chose band 7
+(docs/failures/logic-model-fast-phi0.md); on the model as it is, band_n12 reads the eight bands'
+counts -79 -58 -32 +3 +50 +117 +222 +400 at 12+1/64 against the curves' -79.2 -58.5 -31.9 +2.3 +50.0
++117.1 +222.1 +400.3 and takes band 3, and pull_above, released at 5.610 GHz (+23.8 %), loses 661
+edges in the pfd's blanking and locks in band 6 after 4226 cycles (both fail on the model of
+9d3524e; the bench, `SIGNOFF_DIR=build/lg-div2 tclsh benches/logic.tcl --jobs 2`, a development run
+of 2026-12-22 19:57 to 20:05 UTC on commit 18eb71b, logic: 0 failures, 27 cases, the sequencer's new
+cases not yet in it). Icarus runs the cases but the five full cold starts of the trim (trim_hi,
+trim_lo, dp_lo, dp_hi and trim_slip, 1048575 reference cycles each), which Verilator runs from the
+same two files, built once a run (the build and the first four took 40 s of processor time where the
+four took 1528 s in Icarus, the bench's runs of 2026-12-22 00:25 and 2026-12-21 23:51 UTC, the
+failure note "The logic bench's cold starts in Verilator"; two-state, so the checks of unknown
+outputs are Icarus's, in the other cases and the reset test). Two cases put bb's decision point at
+the ends of its measured spread under a whole die's mismatch (dp_lo, dp_hi); their trim checks are
+listed misses (dp_lo's passed at +0.14 % in the run on commit 18eb71b above, one draw of the scatter
+below; dp_hi ends in DP_FAIL), counted apart from the bench's failures (`listed_misses`, each named
+in a '#' line; benches/logic.tcl keeps the list and the reasons, open items of the design: at dp_lo,
+-161.6 ps after L0, the first-order dither's timings are sparse, some 3,600 of the cold start's
+comparisons update the word, and the word scatters over the dither's realisation by some 0.7 % sd,
+so one cold start in five misses 1 %; at dp_hi, +587.3 ps, the decision point lies beyond the
+timings' reach, L0 - Tv to L0 + 2 Tv at 16+1/64, and the cold start ends in DP_FAIL; the bench's
+dp_lo and model/trim_reach.py's are two draws of that scatter, which `model/trim_reach.py --seeds K`
+prints: docs/failures/logic-trim-lms.md, its part on dp_lo and dp_hi).
+
+The sequencer (rtl/seq.sv, its header has the states) keeps a cold start's word only when TRIM
+leaves to LOCKED, after CONFIRM's cycles of lock. Every other way out of TRIM refuses it (the trim's
+en low for one cycle clears its done, so the next run is a cold start from GAIN): a loss of lock in
+the cold start or in CONFIRM, to LOCKWAIT or, after COLD_MAX of them (2; RETRY.COLD counts them, and
+an elaboration check holds COLD_MAX to 0..3), to FAIL with TRIM_FAIL; and a restart in TRIM. The way
+out at an end stop keeps its flags to be read (TRIM_SAT), and a cold start is owed all the same.
+STATUS.TRIM_DONE is thus cleared by every way out of TRIM but LOCKED and an end stop,
+STATUS.TRIM_FAIL covers COLD_MAX + 1 losses of lock in the trim, and STATUS.LOCK_FAIL the park for
+losses below. The residue modulator takes the trim's gain word while the trim's run has its own word
+(from the run's second cycle) or while its last result is good (done, with neither TRIM_SAT nor
+DP_FAIL), and GAIN otherwise, so a saturated, refused or interrupted word never drives the residue
+through a retry's band search and lock; TRIM_GAIN (0x07) reads the word applied. Losses of lock in
+LOCKED are counted (RETRY.LOSS): RETRY.MAX of them go back to LOCKWAIT, and the next is LOCK_FAIL,
+parked at once, without a retry (a loop that keeps losing the lock it finds would otherwise go
+between LOCKED and LOCKWAIT for ever). The count clears on a restart, a reset, a retry, and after
+LOCK_HOLD = 16384 cycles (65.5 us) of LOCKED in one stretch: losses that far apart are separate
+events that the loop recovered from. A parked loop retries when RETRY.MAX is raised above
+RETRY.COUNT (and, after a park for losses, above RETRY.LOSS); RETRY.MAX = 0 parks at the first
+failure and at the first loss of lock in LOCKED. RESET waits, besides the trim's quiet, for the
+phase that frac_acc has taken (phi_q, handed back beside the residue) to read 0 at two falling edges
+in a row, at most CROSS_WAIT = 64 cycles: the trim's quiet alone read the trim's own phase, and a
+phi0 edge missed at the dither's last comparison delayed the last step by one divider edge, into
+band search's first count; the phase taken follows the step to the edge that adds it, however many
+edges the crossing takes. After a sequence in which the dither never ran RESET lasts its one cycle,
+as before. The cases cold_max, conf_refuse, conf_restart, retry_raise, retry_zero, flap and
+tail_slip check these rules (each of cold_max, conf_refuse, conf_restart and flap, and trimsat as it
+is now, failed on the sequencer before them, and tail_slip with RESET's rule of the trim's quiet
+alone; scratch runs of 2026-12-22 19:37 to 19:39 UTC, logic); tail_slip reads 5 and 6 reference
+periods with no phi0 edge from the dither's last step on and no falling edge in band search with a
+step left to add. The bench with them, `SIGNOFF_DIR=build/lg-seq tclsh benches/logic.tcl --jobs 3`
+(a development run of 2026-12-22 19:29 to 19:35 UTC on commit 34251a0, logic, the loop model before
+its divider edge by edge): 0 failures, 3 listed misses, 32 cases, 4 of them refusing a calibration
+that cannot succeed (flagged, parked, never locked), no unknown output after reset. No run of the
+bench on the merged logic, with both the sequencer's cases and the model's divider, is named here.
 
 ### Crossings between the logic's edges
 
@@ -257,8 +307,65 @@ sampled at the reference's falling edge: outside lock a word may be torn, which 
 comparison's split and leaves the residue modulator's remainder another valid state, and the trim,
 the one reader that keeps anything, runs only from a lock with lock watched, its word refused when
 lock is lost in its cold start or just after it. The sequencer enters the trim's cold start only
-from a plain lock, restarts it when lock is lost (twice, then TRIM_FAIL), and retries a failure
-(register RETRY: its count and the park readable).
+from a plain lock, restarts it when lock is lost (twice, then TRIM_FAIL), retries a failure and
+counts the losses of lock in LOCKED (register RETRY: its count, the losses and the park
+readable; [the logic](#the-logic)).
+
+Every flop whose input comes from the other clock domain is an instance of one module,
+rtl/cdc_capture.sv: a plain bank of W flops on clk's rising or falling edge, with an enable and an
+asynchronous reset, and nothing else (the crossing's own logic stays in the module that uses it).
+Its instances are the channel word into n_d and f_d (u_chan.u_word, loaded only while the word
+stands still), the request's and the acknowledge's first synchroniser flops (u_chan.u_r1,
+u_chan.u_a1), the Gray code's first flop on clk_ref's falling edge (u_cnt.u_s1), the trim's phase on
+phi0's rising edge (u_phase_d), and the residue, its dither phase and its shape correction on
+clk_ref's falling edge (u_res_q, u_phi_q, u_corr_q). Its netlist is the flops that the crossings had
+before it (`tclsh flow/port_check.tcl`, a development run of 2026-12-22 19:17 UTC on commit caa4264,
+flow: pass, 994 flops as before, the same output slacks but locked's, 851.85 ps against 844.71), and
+the SDC finds the synchronisers' first flops by these names (a count guard stops synthesis on a name
+that finds no pin). The logic bench compiles in its place a model of the same name and ports
+(benches/logic/cdc_capture.sv; every other user, the flow, tests/rtl and the co-simulation, compiles
+the product's file) that takes a word whose bits changed less than T_SU = 40 ps before the edge old
+or new by a seeded draw, bits that change within T_SU of each other as one word still settling, and
+a bit that changes at most T_H = 40 ps after the edge as a late resolution, q taking the new value
+then or keeping the old one (xorshift32, one sequence an instance, seeded from its hierarchical name
+and +cdc_seed, 0 by default). The window is DFFHQNx1_ASAP7_75t_R's at the slow Liberty corner, up to
+34.2 ps of setup and 37.6 ps of hold for clock and data slews up to 80 ps (four times the SDC's 20
+ps clock transition), rounded up; the model costs no measurable time (lol 20.18 s with it, 20.16 s
+without). The case async_chan makes, after its start and a lock at 20+1/64, 41 commits in turn of
+16+0 and 20+1024, each a restart into band search and each written at the falling edge from which
+the bench predicts a phi0 edge within 30 ps of the commit's rising edge; it reads the divider's
+channel 50 ps after every phi0 edge and checks that it is one of the two whole channels at every
+edge and changes once a commit, that u_chan.u_word sees no near capture, that the Gray code is never
+torn, that at least 20 commits are met within the window (a plain register would take a mix at each
+with even odds) and that the multi-bit crossings see at least 100 near captures. The residue's
+capture may be torn, its stated tolerance (its count is printed). In the bench's run
+`SIGNOFF_DIR=build/lg-meta3 tclsh benches/logic.tcl --jobs 2` (a development run of 2026-12-22 19:45
+to 19:53 UTC on commit 58f7ef6, logic, the loop model before its divider edge by edge): 30 of 31
+aimed commits met within -40 to +40 ps, 269 near captures on the multi-bit crossings (u_res_q 124,
+51 of them torn, of 23853 captures; u_cnt.u_s1 145, none torn; none at the others), the divider's
+channel changed 42 times with no torn word. The case ends with no lock after the commits: the loop
+model carries the divider's phase over every comparison of band search, which with 15 commits and
+more left lock_det declaring lock 100 to 280 ppm off the channel (a limit of
+benches/logic/loop_model.sv, not of the logic: the pending row logic_model_band_debt). The planted
+fault tests/faults/chan_plain_register.patch makes u_word a plain register (it takes {n_c, f_c} at
+every clk_div edge); tests/test_chan_cross_fault.tcl runs async_chan on a patched copy and requires
+the whole-word check to fail with a torn word printed, and the case to pass on rtl/ as it is (`tclsh
+tests/test_chan_cross_fault.tcl`, 2026-12-22 19:43 to 19:44 UTC on commit f424a26, logic: 13 passed;
+with the patch 18 torn words, 60 changes for 42 commits and 38 near captures at u_chan.u_word). The
+phase's tolerance, healed at the next edge, cannot be exercised in async_chan (the trim is off
+there); trim_slip counts a comparison off the bench's phase within 6 falling edges of a near capture
+of a phase word apart and checks that there is at most one such comparison a near capture.
+
+The trim's phase crosses through two clk_div registers: phase_d, the capture (u_phase_d), and
+phase_q, the second stage, its only reader, which alone feeds frac_acc's adder and its kept phase
+pl. A capture still settling at the next edge thus cannot reach the adder and pl as two different
+words, the lasting offset that the crossing was built to remove; the path from the capture to the
+second stage is held to 300 ps ([the logic's constraints](#the-logics-constraints)). It costs one
+cycle of latency: frac_acc adds at edge n the phase that the capture took at edge n - 2, and
+dac_trim's quiet waits one edge more, rising two comparisons after its phase returns to 0
+(tests/rtl/tb_phase_slip.sv reads quiet at falling edge 6 at the second order and 5 at the first, 5
+and 4 before), so the sequencer leaves RESET one reference period later after a run falls. The
+model's twin (model/pll.py's simulate and Lockstep) adds the phase returned one cycle before.
 
 Every crossing between the logic's edges goes through a register at its receiving edge: n and the
 accumulator's fraction are taken on phi0's rising edge, the residue, its shape correction and the
@@ -285,7 +392,7 @@ correlation is proportional to the uncancelled share 1 - g of the residue's char
 depend on where bb's decision point lies, provided that the decision point lies where the
 comparisons' timings reach (a tracker of the decision point gates the updates). A cold start of
 1048575 comparisons (4.19 ms) runs after reset, after TRIM_EN is set, or after a cold start that
-failed; the sequencer declares lock after it (the register map, rtl/regs.sv). Its gear goes by the
+failed or whose word the sequencer refused ([the logic](#the-logic)); the sequencer declares lock after it (the register map, rtl/regs.sv). Its gear goes by the
 count of updates: a step of Z/2 for the first 512 updates, Z/4 to 2048, Z/16 after. Then the trim
 tracks in the background while the loop is locked (at N >= 21, 5.25 GHz and up; below, it holds
 its word with the dither off) and across channel writes, which keep the word. A cold start in which bb never toggled
@@ -331,7 +438,8 @@ logic bench's run on it (L2) are in the failure note (its fix and its run): ther
 at 22+1/64 (second order) did not trim, because a slip before the loop had settled left
 frac_acc's 18-bit dither phase, then a running sum of the increments that it took, an offset that
 the second-order phase then wraps. The trim now hands frac_acc its phase itself (18 bits, within
-+-2 periods), through the one crossing register at phi0's rising edge; frac_acc adds the
++-2 periods), through the crossing's capture register at phi0's rising edge and a second
+clk_div stage ([crossings](#crossings-between-the-logics-edges)); frac_acc adds the
 difference from the phase it took at the edge before and hands back the one it took beside the
 residue, so a missed, doubled or torn edge heals at the next edge and every residue is paired
 with a phase that the trim gave (rtl/frac_acc.sv; tests/rtl/tb_phase_slip.sv plants the three
@@ -342,7 +450,16 @@ comparisons, none paired wrongly, the word +0.30 % from exact (the bench, `tclsh
 --jobs 2`, a development run of 2026-12-22 11:26 to 11:28 UTC on commit a2e3e2d, logic; W23 gave
 113 slips, 111 double edges and the same +0.30 %); the logic with the running
 sum, as it was, on the same case (a scratch copy of its rtl/ under this bench, Verilator,
-11:19 UTC) paired 1045637 of them wrongly and ended +11.20 % off. The estimate still hangs on
+11:19 UTC) paired 1045637 of them wrongly and ended +11.20 % off. The case now takes the
+product's own path (lock_det's lock, TRIM entered by the sequencer), with sixteen reference phase
+steps in its cold start and a second check, that every residue lies on the accumulator's grid:
+29 slips and 29 double edges, 0 of 1048576 comparisons paired wrongly, 0 of 1048575 off the grid,
+the word +0.06 % (the run on commit 34251a0 named in [the logic](#the-logic)). With the crossings'
+model, on the case as it was before (the run on commit 58f7ef6 named in
+[crossings](#crossings-between-the-logics-edges)), 191 near captures of the phase words left 165
+comparisons off within 6 edges of one, none otherwise, the word +0.30 %; with the model's divider
+edge by edge (the run on commit 18eb71b), 223 slips and 818 double edges, the word +0.06 %.
+The estimate still hangs on
 where the decision point lies (the first order's reach is L0 + Tv/2 +- 1.25 Tv: at 16+1/64 the
 model's cold start ends in DP_FAIL at +587.3 ps): the decision point is to sit near L0 + Tv/2 on
 every die (the row bb_spread, in signoff/pending until W14, whose die tables put every die's
@@ -398,29 +515,55 @@ running (spice/mmd.sp's taking points): the DAC-gain trim's dither makes L run f
 5 at N >= 21 (N - 2 to N + 3 below), so the least budget in lock is 2 periods at 12+63/64,
 615.4 ps, less 50 ps for the core's drv buffer (required 3435 ps before the next phi0 edge).
 
-A second clock on phi0's port, clk_div_bs, times clk_div's own paths at the fastest rate that
-band search makes: band 7 at the preset control voltage with N = 12 and no dither, 12 VCO
-periods a divider cycle. The model's ring curves put band 7 at the preset at 7.701 GHz at tt,
-5.641 at ss and 10.142 at ff (-40 C), so phi0 then comes every 1558, 2127 and 1183 ps; the ring
-and the logic share the die, so each Liberty corner is timed at its own process corner's ring
-(the slow Liberty corner at 2127 ps, the fast one at 1183 ps; flow/report.tcl names the corner
-to the SDC), and the ratio must then settle within 4 VCO periods of phi0, less the drv buffer's
-50 ps. The two clocks of the port are physically exclusive, and clk_div_bs has no phase to
-clk_ref (a clock group). The crossings that hold only in lock (the residue, its dither phase and
-its shape correction to clk_ref's falling edge, the trim's dither to phi0) are timed with the
-lock's phase; the crossings through synchronisers (div_count's Gray code, the channel word's
-holding registers and its request and acknowledge into their first flops) are held to one
-band-search period with the clocks' latency left out, and have no hold check; rst_n's paths
-into the reset synchroniser's two flops are not timed, and its output's release is timed as
-recovery and removal at every clk_div register, at both rates. The tree step of
-the flow takes one clock a port, so clk_div_bs is stated from the tree on
-(docs/failures/flow-cts-two-clocks.md), and the logic's power is taken at the lock's clocks
-without it. The register port's budgets count from the mean clock arrival at the registers; a 5
-% derate early and late. W12's cells and logic had 684 ps ahead, 760 ps of uncertainty and k
-required 1524 ps before the reference (L0 516.5 to 566.0 ps over the corners on the nominal die,
-the second-order dither from N = 14); the die tables of 2026-12-21 (the binary icode branches)
-gave 803.7 ps ahead, 713 ps, 1597 and -835 ps. The flow's figures on these budgets: the results
-table's run.
+A second clock on phi0's port, clk_div_bs, times clk_div's own paths at the fastest rate that any
+state makes on the fastest ring of the operating range: band search at band 7 at the preset control
+voltage with N = 12 and no dither, 12 VCO periods a divider cycle, on the ff ring at 0.735 V and -40
+C, 10.156 GHz (8.467 GHz at 125 C), so 12 / 10.156 GHz = 1181.6 ps, taken down to 1181, with a VCO
+period of 98.47 ps (the ring bench's curves with three points a band, `RING_POINTS=3 signoff sim
+signoff/deltatile.toml ring --corner ff --at temp=-40,125 --out build/ring_ff3`, a development run
+of 2026-12-22 19:01 to 19:04 UTC on commit 9d3524e, schematic; the model's ff curves,
+model/params_ff.json, give 10.142 GHz, 1183.1 ps, the same ring). The other states on that ring are
+slower: a restart 24 -> 12 with the ring still at the old channel, at most 6.25 GHz / 12, 1920 ps,
+and with the ring pulled to the top of the window in the highest band that band search picks there
+(band 5 at -40 C, 9.022 GHz; band 6 at 125 C, 8.575 GHz) 1330.1 ps (1399.5 ps at 125 C); pull-in at
+the top of the window in the band picked for the channel at most 2522.5 ps (band 0 at 12+F); lock
+and the trim's cold start 4000 ps, and a cycle of N - 4 at 3.0 GHz 2.67 ns. The ring and the logic
+share a die's supply and temperature but not its process (the ring's starved LVT stages and the
+logic's RVT cells need not sit at one process corner), so every Liberty corner is timed at that one
+period (the slow one, which binds, the fast one, and the typical one for power; flow/report.tcl
+names the corner to the SDC, which stops on one it does not know). Before, each Liberty corner was
+timed at its own process corner's ring (the slow one at ss's 2127 ps, the fast one at ff's 1183 ps),
+and the ff ring against the slow Liberty corner failed by -472.4 ps on frac_acc's path from f_d to
+the ratio, some 1.6 ns routed: frac_acc's sum acc + f + phase - pl is now two carry-save levels and
+a 21-bit Kogge-Stone prefix adder (its wires kept, or synthesis folds the prefix back into a chain
+of full adders), and the ratio is selected by the carries from 32 candidates sat(N + c) made from N
+alone, the same integer function at every edge (400,000 random edges with torn words against the
+former module, no difference), so the residue and ratio sequence from reset is unchanged. The ratio
+must settle within 4 VCO periods of phi0 at that rate, less the drv buffer's 50 ps: 4 x 98.47 - 50 =
+343.9 ps, 838 ps of output delay against clk_div_bs (1468 ps at the slow corner before, 839 at the
+fast). The two clocks of the port are physically exclusive, and clk_div_bs has no phase to clk_ref
+(a clock group). The crossings that hold only in lock (the residue, its dither phase and its shape
+correction to clk_ref's falling edge, the trim's dither to phi0 through two clk_div registers, the
+capture phase_d and the second stage phase_q) are timed with the lock's phase; the path from the
+capture to the second stage is held to 300 ps (a flop's clock-to-output and a short wire, the
+clocks' latency counted), which leaves a capture 1181 - 300 = 881 ps, less the second stage's setup,
+to settle at the fastest rate and 3.75 ns in lock; the crossings through synchronisers (div_count's
+Gray code, the channel word's holding registers and its request and acknowledge into their first
+flops) are held to one band-search period with the clocks' latency left out, and have no hold check;
+rst_n's paths into the reset synchroniser's two flops are not timed, and its output's release is
+timed as recovery and removal at every clk_div register, at both rates. The tree step of the flow
+takes one clock a port, so clk_div_bs is stated from the tree on
+(docs/failures/flow-cts-two-clocks.md), and the logic's power is taken at the lock's clocks without
+it. The register port's budgets count from the mean clock arrival at the registers; a 5 % derate
+early and late. Beside the specification's row flow_setup_slow (at least 0 ps) the project's own row
+flow_setup_slow_margin asks for +50 ps (signoff/deltatile.toml), which the flow's timing repair aims
+past with a setup margin of 75 ps (flow/config.mk), so that a change that eats the margin fails
+before it eats the slack itself. W12's cells and logic had 684 ps ahead, 760 ps of uncertainty and k
+required 1524 ps before the reference (L0 516.5 to 566.0 ps over the corners on the nominal die, the
+second-order dither from N = 14); the die tables of 2026-12-21 (the binary icode branches) gave
+803.7 ps ahead, 713 ps, 1597 and -835 ps. The flow's figures on these budgets: the development run
+named in [the figures](#the-logics-layout-figures); a whole run's, when one is made, in the results
+table.
 
 A slip found while building the planted fault `sdc_ratio_ref_clock` (the ratio outputs' two budget
 lines written against the reference in place of phi0) is worth knowing: with the ratio's -max line against the
@@ -450,7 +593,22 @@ the specification's corners.
 The [results table](../README.md#results) gives W23's figures, not these: setup +83.29 ps and
 hold +57.59 ps at the slow Liberty corner, +212.53 and +11.99 ps at the fast one (W18: +14.44,
 +62.21, +199.45 and +16.24 ps, the same as W14's, rtl/ and flow/ unchanged then; W14's k, band and icode required 1597 ps before the reference in
-place of 1524, [the logic's constraints](#the-logics-constraints)). The flow runs on four threads (flow/run.tcl says why): 23.5
+place of 1524, [the logic's constraints](#the-logics-constraints)). With clk_div_bs at 1181 ps
+at every Liberty corner, the carry-save frac_acc and the phase's second stage, the development
+run `SIGNOFF_DIR=build/fl-sdc tclsh flow/run.tcl` (2026-12-22 19:51 to 20:12 UTC on commit
+4a5359c, the routed logic, so source: flow; 3,630 s of processor time and 1,255 s of wall time)
+gave no routing violation, the derate at 5.000 %, setup slack +70.22 ps (ratio[3] against
+clk_div_bs) and hold slack +54.64 ps (phase_d[17] to phase_q[17]) at the slow Liberty corner,
++190.52 ps (phase_d to phase_q, the 300 ps bound) and +14.60 ps (phase_d[17] to phase_q[17]) at
+the fast one, 8,822 cells, 1,114 um2 of them (44.86 %), and the logic's power 5.18 mW at the
+typical Liberty corner. The routed design timed again for named paths (OpenROAD on the run's
+final database and parasitics, slow Liberty corner): frac_acc's worst path, phase_q to the ratio's
+register, +123.49 ps, f_d to the ratio's register +127.57 ps (the former frac_acc's -472.4 ps at
+1183 ps), the core outputs +83.23 ps, the capture's path +81.96 ps; `tclsh flow/port_check.tcl
+--out build/pc` (a development run of 2026-12-22 20:13 to 20:14 UTC on commit
+4a5359c, flow) passed, its least output +205.02 ps (the ratio against
+clk_div_bs; the core outputs +282.02 ps as before). The slow corner's setup slack, +70.22 ps,
+meets the project's +50 ps row by 20.22 ps. The flow runs on four threads (flow/run.tcl says why): 23.5
 minutes of wall time and 3,828 s of processor time in F3, of which the detailed router took 13
 minutes.
 

@@ -25,8 +25,8 @@
   search again and checks every band's count against the curves; band_n12 (band search at
   12+1/64) and pull_above (18+1/8 in band 6, released 23.8 % above) are new; every case checks
   the model's reading of its divider.
-- Run: `SIGNOFF_DIR=build/lg-div2 tclsh benches/logic.tcl --jobs 2`, 2026-12-22 19:57 to 20:05
-  UTC, commit 18eb71b, logic model: failures 0, listed_misses 2 (dp_hi; dp_lo's word +0.14 %
+- Run: `SIGNOFF_DIR=build/lg-div2 tclsh benches/logic.tcl --jobs 2`, a development run of
+  2026-12-22 19:57 to 20:05 UTC on commit 18eb71b, logic model: failures 0, listed_misses 2 (dp_hi; dp_lo's word +0.14 %
   passed), cases 27, step_diff_pct 3.111 (2.959 before). refuse at 13+1/8, bands 0 to 7: -94 -75
   -51 -20 +24 +86 +182 +345 (the curves -94.1 -75.1 -50.9 -19.5 +24.2 +85.6 +181.7 +344.9), band 3,
   locked within 1 ppm; at 13+1/64: -93 -73 -49 -18 +26 +88 +186 +350 (curves +349.9 for band 7).
