@@ -256,20 +256,20 @@ prints: docs/failures/logic-trim-lms.md, its part on dp_lo and dp_hi).
 The sequencer (rtl/seq.sv, its header has the states) keeps a cold start's word only when TRIM
 leaves to LOCKED, after CONFIRM's cycles of lock. Every other way out of TRIM refuses it (the trim's
 en low for one cycle clears its done, so the next run is a cold start from GAIN): a loss of lock in
-the cold start or in CONFIRM, to LOCKWAIT or, after COLD_MAX of them (2; RETRY.COLD counts them, and
-an elaboration check holds COLD_MAX to 0..3), to FAIL with TRIM_FAIL; and a restart in TRIM. The way
-out at an end stop keeps its flags to be read (TRIM_SAT), and a cold start is owed all the same.
-STATUS.TRIM_DONE is thus cleared by every way out of TRIM but LOCKED and an end stop,
-STATUS.TRIM_FAIL covers COLD_MAX + 1 losses of lock in the trim, and STATUS.LOCK_FAIL the park for
-losses below. The residue modulator takes the trim's gain word while the trim's run has its own word
-(from the run's second cycle) or while its last result is good (done, with neither TRIM_SAT nor
-DP_FAIL), and GAIN otherwise, so a saturated, refused or interrupted word never drives the residue
-through a retry's band search and lock; TRIM_GAIN (0x07) reads the word applied. Losses of lock in
-LOCKED are counted (RETRY.LOSS): RETRY.MAX of them go back to LOCKWAIT, and the next is LOCK_FAIL,
-parked at once, without a retry (a loop that keeps losing the lock it finds would otherwise go
-between LOCKED and LOCKWAIT for ever). The count clears on a restart, a reset, a retry, and after
-LOCK_HOLD = 16384 cycles (65.5 us) of LOCKED in one stretch: losses that far apart are separate
-events that the loop recovered from. A parked loop retries when RETRY.MAX is raised above
+the cold start or in CONFIRM, to LOCKWAIT, or, once COLD_MAX of them (2; RETRY.COLD counts them, and
+an elaboration check holds COLD_MAX to 0..3) have restarted it, to FAIL with TRIM_FAIL; and a
+restart in TRIM. The way out at an end stop keeps its flags to be read (TRIM_SAT), and a cold start
+is owed all the same. STATUS.TRIM_DONE is thus cleared by every way out of TRIM but LOCKED and an
+end stop, STATUS.TRIM_FAIL covers COLD_MAX + 1 losses of lock in the trim, and STATUS.LOCK_FAIL the
+park for losses below. The residue modulator takes the trim's gain word while the trim's run has its
+own word (from the run's second cycle) or while its last result is good (done, with neither TRIM_SAT
+nor DP_FAIL), and GAIN otherwise, so a saturated, refused or interrupted word never drives the
+residue through a retry's band search and lock; TRIM_GAIN (0x07) reads the word applied. Losses of
+lock in LOCKED are counted (RETRY.LOSS): RETRY.MAX of them go back to LOCKWAIT, and the next is
+LOCK_FAIL, parked at once, without a retry (a loop that keeps losing the lock it finds would
+otherwise go between LOCKED and LOCKWAIT for ever). The count clears on a restart, a reset, a retry,
+and after LOCK_HOLD = 16384 cycles (65.5 us) of LOCKED in one stretch: losses that far apart are
+separate events that the loop recovered from. A parked loop retries when RETRY.MAX is raised above
 RETRY.COUNT (and, after a park for losses, above RETRY.LOSS); RETRY.MAX = 0 parks at the first
 failure and at the first loss of lock in LOCKED. RESET waits, besides the trim's quiet, for the
 phase that frac_acc has taken (phi_q, handed back beside the residue) to read 0 at two falling edges
@@ -316,29 +316,29 @@ rtl/cdc_capture.sv: a plain bank of W flops on clk's rising or falling edge, wit
 asynchronous reset, and nothing else (the crossing's own logic stays in the module that uses it).
 Its instances are the channel word into n_d and f_d (u_chan.u_word, loaded only while the word
 stands still), the request's and the acknowledge's first synchroniser flops (u_chan.u_r1,
-u_chan.u_a1), the Gray code's first flop on clk_ref's falling edge (u_cnt.u_s1), the trim's phase on
-phi0's rising edge (u_phase_d), and the residue, its dither phase and its shape correction on
-clk_ref's falling edge (u_res_q, u_phi_q, u_corr_q). Its netlist is the flops that the crossings had
-before it (`tclsh flow/port_check.tcl`, a development run of 2026-12-22 19:17 UTC on commit caa4264,
-flow: pass, 994 flops as before, the same output slacks but locked's, 851.85 ps against 844.71), and
-the SDC finds the synchronisers' first flops by these names (a count guard stops synthesis on a name
-that finds no pin). The logic bench compiles in its place a model of the same name and ports
-(benches/logic/cdc_capture.sv; every other user, the flow, tests/rtl and the co-simulation, compiles
-the product's file) that takes a word whose bits changed less than T_SU = 40 ps before the edge old
-or new by a seeded draw, bits that change within T_SU of each other as one word still settling, and
-a bit that changes at most T_H = 40 ps after the edge as a late resolution, q taking the new value
-then or keeping the old one (xorshift32, one sequence an instance, seeded from its hierarchical name
-and +cdc_seed, 0 by default). The window is DFFHQNx1_ASAP7_75t_R's at the slow Liberty corner, up to
-34.2 ps of setup and 37.6 ps of hold for clock and data slews up to 80 ps (four times the SDC's 20
-ps clock transition), rounded up; the model costs no measurable time (lol 20.18 s with it, 20.16 s
-without). The case async_chan makes, after its start and a lock at 20+1/64, 41 commits in turn of
-16+0 and 20+1024, each a restart into band search and each written at the falling edge from which
-the bench predicts a phi0 edge within 30 ps of the commit's rising edge; it reads the divider's
-channel 50 ps after every phi0 edge and checks that it is one of the two whole channels at every
-edge and changes once a commit, that u_chan.u_word sees no near capture, that the Gray code is never
-torn, that at least 20 commits are met within the window (a plain register would take a mix at each
-with even odds) and that the multi-bit crossings see at least 100 near captures. The residue's
-capture may be torn, its stated tolerance (its count is printed). In the bench's run
+u_chan.u_a1), the Gray code's first synchroniser flops on clk_ref's falling edge (u_cnt.u_s1), the
+trim's phase on phi0's rising edge (u_phase_d), and the residue, its dither phase and its shape
+correction on clk_ref's falling edge (u_res_q, u_phi_q, u_corr_q). Its netlist is the flops that the
+crossings had before it (`tclsh flow/port_check.tcl`, a development run of 2026-12-22 19:17 UTC on
+commit caa4264, flow: pass, 994 flops as before, the same output slacks but locked's, 851.85 ps
+against 844.71), and the SDC finds the synchronisers' first flops by these names (a count guard
+stops synthesis on a name that finds no pin). The logic bench compiles in its place a model of the
+same name and ports (benches/logic/cdc_capture.sv; every other user, the flow, tests/rtl and the
+co-simulation, compiles the product's file) that takes a word whose bits changed less than T_SU = 40
+ps before the edge old or new by a seeded draw, bits that change within T_SU of each other as one
+word still settling, and a bit that changes at most T_H = 40 ps after the edge as a late resolution,
+q taking the new value then or keeping the old one (xorshift32, one sequence an instance, seeded
+from its hierarchical name and +cdc_seed, 0 by default). The window is DFFHQNx1_ASAP7_75t_R's at the
+slow Liberty corner, up to 34.2 ps of setup and 37.6 ps of hold for clock and data slews up to 80 ps
+(four times the SDC's 20 ps clock transition), rounded up; the model costs no measurable time (lol
+20.18 s with it, 20.16 s without). The case async_chan makes, after its start and a lock at 20+1/64,
+41 commits in turn of 16+0 and 20+1024, each a restart into band search and each written at the
+falling edge from which the bench predicts a phi0 edge within 30 ps of the commit's rising edge; it
+reads the divider's channel 50 ps after every phi0 edge and checks that it is one of the two whole
+channels at every edge and changes once a commit, that u_chan.u_word sees no near capture, that the
+Gray code is never torn, that at least 20 commits are met within the window (a plain register would
+take a mix at each with even odds) and that the multi-bit crossings see at least 100 near captures.
+The residue's capture may be torn, its stated tolerance (its count is printed). In the bench's run
 `SIGNOFF_DIR=build/lg-meta3 tclsh benches/logic.tcl --jobs 2` (a development run of 2026-12-22 19:45
 to 19:53 UTC on commit 58f7ef6, logic, the loop model before its divider edge by edge): 30 of 31
 aimed commits met within -40 to +40 ps, 269 near captures on the multi-bit crossings (u_res_q 124,
