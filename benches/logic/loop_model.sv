@@ -99,7 +99,13 @@
 // quiet twice in a row at 384), kick_v / kick_n (every node of the filter moved by kick_v at
 // reference edge kick_n), chan, rel[0:15] (unit currents), start_qt / start_u (the filter's
 // start: its total charge C1 v1 + C2 v2 + C3 v3 and v2 - v1, with vctrl starting at cp; 0 and
-// 0: every node at 0 V), go (the model starts when go rises).
+// 0: every node at 0 V), go (the model starts when go rises). vco_scale is taken where the loop
+// reads the logic's outputs (vco_use below), as band is: a stretch planned at one speed is run at
+// it, and a change made while the loop waits for a falling edge is taken there and the next events
+// planned at the new speed (a divider edge planned ahead is never left stale by it). The others
+// set the reference's edges (step_s, step_n: the bench changes them just after a falling edge,
+// before either process has taken the next edge's time) or act at the next comparison, so none
+// moves an event that the loop has planned.
 // The logic bench's five cold starts build this file in Verilator too: delays are computed
 // (wait_until), and the delayed outputs (phi0's fall, bb) are nonblocking assignments of their
 // own processes, not of the loop's initial block, in which Verilator would make them blocking
@@ -158,6 +164,12 @@ module loop_model (
     real gain_err  = 1.0;
     real dp_shift  = 0.0;
     real vco_scale = 1.0;
+    // vco_scale as the loop uses it: taken where the loop reads the logic's outputs (the
+    // reference's falling edge, each divider edge), so that every stretch the loop plans (a
+    // divider edge found on it, or none before the falling edge) runs at one speed; a change
+    // the bench makes while the loop waits for the falling edge is taken there, after the
+    // stretch up to it at the old speed, and the loop plans its next events at the new one
+    real vco_use   = 1.0;
     real bb_noise  = 0.0;
     int  seed      = 1;
     real step_s    = 0.0;
@@ -242,7 +254,7 @@ module loop_model (
         if (x < 0.0) x = 0.0;
         if (x > NV - 1.001) x = NV - 1.001;
         i = $rtoi(x);
-        fband = vco_scale * (P_FT[b*NV + i] + (x - i) * (P_FT[b*NV + i + 1] - P_FT[b*NV + i]));
+        fband = vco_use * (P_FT[b*NV + i] + (x - i) * (P_FT[b*NV + i + 1] - P_FT[b*NV + i]));
     endfunction
 
     // vctrl, the voltage on C3 that the ring sees
@@ -432,6 +444,7 @@ module loop_model (
         int  ev, b, qn, n_fall, lcyc;
         wait (go === 1'b1);
         start_filter(start_qt, start_u);
+        vco_use = vco_scale;
         t_now = 0.0;
         phi = 0.0;
         b = band;
@@ -486,7 +499,7 @@ module loop_model (
             // last event's and a period to spare: the pump moves vctrl far less in one stretch)
             if (ev == EV_FALL && phi + fnow(b) * (t_ev - t_now) * 1.25 + 1.0 < p_next) begin
                 wait_loop(t_ev);
-                if (band == b[2:0] && hold === hold_m && fast === fast_m) begin
+                if (band == b[2:0] && hold === hold_m && fast === fast_m && vco_scale == vco_use) begin
                     n_fall++;
                     continue;
                 end
@@ -501,6 +514,7 @@ module loop_model (
                 b = band;
                 hold_m = hold;
                 fast_m = fast;
+                vco_use = vco_scale;
                 tv = 1.0 / fnow(b);
                 // the mmd's bits for the cycle from this edge, each as the ratio stood at its
                 // taking point (take_step's times)
@@ -583,6 +597,7 @@ module loop_model (
                     b = band;
                     hold_m = hold;
                     fast_m = fast;
+                    vco_use = vco_scale;
                     n_fall++;
                 end
                 EV_LATE: late_on = 1'b1;
