@@ -80,8 +80,8 @@
 //              the residues above that; the cold start's word climbs past TRIM_MAX: cal_failed,
 //              TRIM_FAIL and TRIM_SAT; with RETRY.MAX = 1 the retry's cold start saturates too,
 //              then parked (RETRY.PARKED read); outside TRIM the saturated word never drives the
-//              residue (GAIN does: mon_gain). Each cold start shortened once its word lies above
-//              TRIM_MAX (skip_cold_all)
+//              residue (GAIN does: mon_gain). Each cold start shortened once its word lies
+//              SKIP2_SAT_OVER above TRIM_MAX (skip_cold_all)
 //   step       (compiled with BAND_RST) a reference phase step at 16+1/8: theta to step_sv.txt
 //   trim_slip  DAC gain x1.2 at 22+1/64 (N >= ORD2_N: the second-order dither, whose phase fills
 //              the 18 bits of the phase word), on the product's own path: band search, SETTLE,
@@ -94,10 +94,13 @@
 //              residue (its phi_s) against the trim's own phase for that comparison (followed
 //              through the crossing, frac_acc and the falling-edge registers by the bench
 //              itself), and the residue less that phase on the accumulator's grid (F a phi0
-//              edge, which copies no stage): none may differ, but within SL_HEAL falling edges
-//              of a near capture (the capture registers' model may take a phase word torn at
-//              phase_d or phi_q, or a residue torn at res_q, which heals at the next edge:
-//              printed apart); then the word within 1 % of exact (check_trim), and lock
+//              edge, which copies no stage): no phase may differ but at a comparison that a near
+//              capture reaches (the capture registers' model may take a phase word torn at
+//              phase_d or phi_q, which heals at the next edge: a near phi_q reaches its own
+//              comparison, a near phase_d the falling edges of the divider cycle in which
+//              frac_acc hands it back, each counted a capture), and no grid step but within
+//              SL_HEAL falling edges of a near capture (phase_d, phi_q or res_q, whose residue
+//              may be torn too); then the word within 1 % of exact (check_trim), and lock
 //   fast       the fast-lock mode (the trim off): locked at 16+1/8, the band overridden (a
 //              restart, no hop: fast stays 0), then a 5 % hop (CHAN_F only): fast rises within 4
 //              cycles of the write, stays 1 for exactly FAST.CYCLES (its reset value) cycles
@@ -435,15 +438,25 @@ module tb_logic #(
     // it does not end in DP_FAIL), and, with need_sat, its word lies above TRIM_MAX, k moves on
     // to its last SKIP2_LEFT comparisons. What these cases check is the way the cold start ends
     // (at an end stop, or well with a word that is not GAIN) and what the sequencer does then.
+    // With need_sat the word must lie SKIP2_SAT_OVER above TRIM_MAX: the trim judges the word
+    // at the cold start's last comparison (rtl/dac_trim.sv: sat when W reached an end of its
+    // range, or the final word lies outside TRIM_MIN .. TRIM_MAX; a word that passed TRIM_MAX and
+    // came back is not at an end stop), and the last SKIP2_LEFT comparisons still make some 80
+    // updates of up to a word each at MU1: shortened at the first word above TRIM_MAX (577), both
+    // of trimsat's cold starts ended at 575 (the logic bench, 2026-12-22 20:11 UTC, commit
+    // 1aa0738), where the whole cold start climbs on towards the exact word (640 at DAC gain
+    // x0.8: 564, 583, 604, 627 after 16384, 32768, 49152, 131072 comparisons, a scratch run of
+    // trimsat unshortened in Verilator, 2026-12-22 20:30 UTC, logic)
     localparam int SKIP2_AT   = 4096;
     localparam int SKIP2_UPD  = 640;
     localparam int SKIP2_LEFT = 2048;
+    localparam int SKIP2_SAT_OVER = 24;
     task automatic skip_cold_all(input bit need_sat);
         fork begin
             forever begin
                 while (!(dut.u_trim.run && !dut.u_trim.done && dut.u_trim.k >= 20'(SKIP2_AT) &&
                          dut.u_trim.n_upd >= 16'(SKIP2_UPD) &&
-                         (!need_sat || dut.trim_gain > 10'(dut.u_trim.TRIM_MAX))))
+                         (!need_sat || dut.trim_gain > 10'(dut.u_trim.TRIM_MAX + SKIP2_SAT_OVER))))
                     @(posedge clk_ref);
                 $display("  %s: the cold start shortened at comparison %0d: word %0d, %0d updates; k to %0d",
                          case_name, dut.u_trim.k, dut.trim_gain, dut.u_trim.n_upd, dut.u_trim.N_COLD - SKIP2_LEFT);
@@ -502,26 +515,99 @@ module tb_logic #(
     bit  sl_have_u = 1'b0;
     real sl_te0 = 0.0;
     logic signed [17:0] sl_x = '0, sl_acc = '0, sl_q = '0, sl_app = '0, sl_s = '0;
+    // Each comparison off the bench's copy is put down to the near capture it comes from
+    // (sl_tag_*, sl_pq_*: the id of a near capture whose word the stage holds, 0 none): a
+    // phase_d capture at phi0 edge m is what frac_acc hands back from edge m + 1 to edge m + 2,
+    // so it reaches every falling edge of that divider cycle (none when the cycle ends in the
+    // same reference period, a double edge; two when it spans a slip) and no other; a phi_q
+    // capture reaches its own comparison alone (the next falling edge takes phi again). Every
+    // zero-delay race of the bench's copy with the design (a phi0 edge at the very time of a
+    // falling edge) is a near capture of both (a change at the edge's time lies in the window),
+    // so it is attributed the same way. Whether a capture was near is read 45 ps after its edge
+    // (sl_pd_at, sl_pq_at), once the model's late resolution (T_H = 40 ps) has ended and well
+    // before the next edge of its clock; sl_pd_falls[id] counts the falling edges that the
+    // cycle of phase_d capture id reached, sl_off_pd[id] and sl_off_pq[id] its comparisons off.
+    int sl_div_n = 0, sl_fall_n = 0, sl_pd_at = -1, sl_pq_at = -1, sl_pd_ids = 0, sl_pq_ids = 0;
+    int sl_tag_acc = 0, sl_tag_q = 0, sl_tag_app = 0, sl_tag_s = 0, sl_pq_app = 0, sl_pq_s = 0;
+    // (ids up to SL_IDS - 1 are kept; a case with more near captures fails: sl_id_over)
+    localparam int SL_IDS = 8192;
+    int sl_pd_falls [0:SL_IDS-1];
+    int sl_off_pd [0:SL_IDS-1];
+    int sl_off_pq [0:SL_IDS-1];
+    int sl_id_over = 0;
+    int sl_pq_off, sl_pq_hit, sl_pq_max, sl_pd_off, sl_pd_hit, sl_pd_max, sl_pd_over, sl_pd_fmax;
     always @(posedge clk_div) begin
-        if (rst_n !== 1'b1) begin sl_x = '0; sl_acc = '0; end
-        else begin sl_acc = sl_x; sl_x = dut.u_trim.phase; end
+        if (rst_n !== 1'b1) begin sl_x = '0; sl_acc = '0; sl_tag_acc = 0; end
+        else begin
+            sl_acc = sl_x; sl_x = dut.u_trim.phase;
+            // the capture at the edge before (the word sl_acc now copies) was near
+            sl_tag_acc = 0;
+            if (sl_pd_at == sl_div_n - 1) begin
+                if (sl_pd_ids < SL_IDS - 1) begin
+                    sl_pd_ids++;
+                    sl_tag_acc = sl_pd_ids;
+                    sl_pd_falls[sl_tag_acc] = 0;
+                    sl_off_pd[sl_tag_acc] = 0;
+                end else sl_id_over++;
+            end
+        end
         sl_edges++;
+        sl_div_n++;
+    end
+    // the watchers count the edges themselves (the same count as sl_div_n, sl_fall_n, which
+    // the blocks above move at the same edges, in an order of their own)
+    // and the near captures counted up to 45 ps after the edge before (sl_pd_base, sl_pq_base:
+    // read there, not at the edge, where the capture may or may not have counted yet)
+    int sl_pd_cnt = 0, sl_pq_cnt = 0, sl_pd_base = 0, sl_pq_base = 0;
+    always @(posedge clk_div) begin : sl_pd_watch
+        int e;
+        e = sl_pd_cnt;
+        sl_pd_cnt++;
+        #45;
+        if (dut.u_phase_d.n_near != sl_pd_base) sl_pd_at = e;
+        sl_pd_base = dut.u_phase_d.n_near;
+    end
+    always @(negedge clk_ref) begin : sl_pq_watch
+        int e;
+        e = sl_pq_cnt;
+        sl_pq_cnt++;
+        #45;
+        if (dut.u_phi_q.n_near != sl_pq_base) sl_pq_at = e;
+        sl_pq_base = dut.u_phi_q.n_near;
     end
     // A phase word taken within the capture window of its change (the capture registers' model,
     // benches/logic/cdc_capture.sv: at phase_d, phi0's rising edge, or at phi_q, clk_ref's
     // falling edge) may be taken torn, and the design's tolerance is that it heals at the next
     // edge (rtl/deltatile_ctrl.sv, "Crossings"): a comparison whose phase differs from the
-    // bench's copy within SL_HEAL falling edges of such a near capture counts in sl_near_diff,
-    // any other in sl_wrong. sl_draw_h holds the near captures of both so far at each of the
-    // last SL_HEAL falling edges; sl_gdraw_h the same with the residue's (res_q) added, for the
-    // grid's check (a torn residue leaves the grid for one comparison too: sl_grid_near).
+    // bench's copy counts in sl_near_diff when a near capture reaches it (the tags above), any
+    // other in sl_wrong. For the grid's check, sl_gdraw_h holds the near captures of phase_d,
+    // phi_q and the residue's (res_q) so far at each of the last SL_HEAL falling edges (a torn
+    // residue leaves the grid for one comparison too: sl_grid_near); sl_draw_h the same without
+    // res_q's.
     localparam int SL_HEAL = 6;
     int sl_draw_h [0:SL_HEAL-1] = '{0, 0, 0, 0, 0, 0};
     int sl_gdraw_h [0:SL_HEAL-1] = '{0, 0, 0, 0, 0, 0};
     int sl_hi = 0, sl_near_diff = 0, sl_draws = 0, sl_draw0 = -1, draws, gdraws, sl_grid_near = 0;
     always @(negedge clk_ref) begin
-        if (rst_n !== 1'b1) begin sl_q = '0; sl_app = '0; sl_s = '0; end
-        else begin sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc; end
+        if (rst_n !== 1'b1) begin
+            sl_q = '0; sl_app = '0; sl_s = '0;
+            sl_tag_q = 0; sl_tag_app = 0; sl_tag_s = 0; sl_pq_app = 0; sl_pq_s = 0;
+        end else begin
+            sl_s = sl_app; sl_app = sl_q; sl_q = sl_acc;
+            sl_tag_s = sl_tag_app; sl_tag_app = sl_tag_q; sl_tag_q = sl_tag_acc;
+            if (sl_tag_q != 0) sl_pd_falls[sl_tag_q] = sl_pd_falls[sl_tag_q] + 1;
+            // phi_q's capture at the falling edge before (the word phi_app takes now)
+            sl_pq_s = sl_pq_app;
+            sl_pq_app = 0;
+            if (sl_pq_at == sl_fall_n - 1) begin
+                if (sl_pq_ids < SL_IDS - 1) begin
+                    sl_pq_ids++;
+                    sl_pq_app = sl_pq_ids;
+                    sl_off_pq[sl_pq_app] = 0;
+                end else sl_id_over++;
+            end
+        end
+        sl_fall_n++;
         sl_e3 = sl_e2; sl_e2 = sl_e1; sl_e1 = sl_edges;
         if (mon_slip && dut.u_trim.run && !dut.u_trim.done && dut.u_trim.dith) begin
             if (sl_edges == 0) sl_miss++;
@@ -534,8 +620,13 @@ module tb_logic #(
             if (sl_draw0 < 0) sl_draw0 = draws;
             sl_draws = draws - sl_draw0;
             if (dut.u_trim.phi_s !== sl_s) begin
-                if (draws != sl_draw_h[sl_hi % SL_HEAL]) sl_near_diff++;
-                else begin
+                if (sl_pq_s != 0) begin
+                    sl_near_diff++;
+                    sl_off_pq[sl_pq_s] = sl_off_pq[sl_pq_s] + 1;
+                end else if (sl_tag_s != 0) begin
+                    sl_near_diff++;
+                    sl_off_pd[sl_tag_s] = sl_off_pd[sl_tag_s] + 1;
+                end else begin
                     sl_wrong++;
                     if (sl_first < 0) sl_first = dut.u_trim.k;
                 end
@@ -948,11 +1039,25 @@ module tb_logic #(
         check($sformatf(fmt, bad_st), bad_st == 0 && dut.trim_done);
     endtask
 
+    // band b's frequency error at the preset in band search's counts (BS_WIN = 256 windows of
+    // the channel nn + fw / 65536), from the model's curves at the ring's present speed
+    function automatic real band_e(input int b, input int nn, input int fw);
+        band_e = 256.0 * m.fband(b, 0.5 * (m.P_VC_LO + m.P_VC_HI)) / ((nn + fw / 65536.0) * m.P_FREF) - 256.0;
+    endfunction
+
+    // The band: the model's band search's, or a band whose error at the preset lies within one
+    // count of that one's (band search counts the divider's edges to within one edge,
+    // rtl/band_search.sv, so two bands that close are a tie that the count's phase decides: at
+    // 20+1/64 bands 5 and 6 stand at -31.99 and +31.00 counts)
     task automatic lock_and_check(input string what, input int nn, input int fw);
+        real eb, ex;
         wait_lock(LOCK_WAIT, ok, took);
         check($sformatf("%s: locked (after %0d cycles), cal_failed 0", what, took), ok && cal_failed === 1'b0);
-        check($sformatf("%s: band %0d is the model's band search's %0d", what, band, xband(nn, fw)),
-              band == xband(nn, fw));
+        eb = band_e(band, nn, fw);
+        ex = band_e(xband(nn, fw), nn, fw);
+        check($sformatf("%s: band %0d is the model's band search's %0d, or within one count of its error (%.2f, %.2f counts)",
+                        what, band, xband(nn, fw), eb, ex),
+              band == xband(nn, fw) || ((eb < 0 ? -eb : eb) <= (ex < 0 ? -ex : ex) + 1.0));
         check($sformatf("%s: hold released", what), hold === 1'b0);
         freq_ppm(FREQ_N, ppm);
         $display("  %s: band %0d, icode %0d, gain word %0d, %0d cycles to lock, %.3f ppm over %0d periods",
@@ -1219,8 +1324,8 @@ module tb_logic #(
         end
         11, 12: begin  // noband, trimsat
             // noband with RETRY.MAX at its reset value (3): four band searches, then parked;
-            // trimsat with RETRY.MAX = 1: two cold starts (each shortened once its word lies above
-            // TRIM_MAX), each saturating, then parked. In both the PARKED bit read after the
+            // trimsat with RETRY.MAX = 1: two cold starts (each shortened once its word lies
+            // SKIP2_SAT_OVER above TRIM_MAX), each saturating, then parked. In both the PARKED bit read after the
             // last retry, and trimsat's retry with GAIN driving the residue (mon_gain)
             if (cid == 11) m.vco_scale = 0.4;
             if (cid == 12) m.gain_err = 0.8;
@@ -1384,16 +1489,34 @@ module tb_logic #(
                      sl_grid_bad, sl_grid_n, sl_grid_bad > 0 ? $sformatf(" (the first at comparison %0d)", sl_grid_first) : "");
             check($sformatf("trim_slip: the cold start slipped and doubled phi0 at least ten times each (%0d, %0d)", sl_miss, sl_double),
                   sl_miss >= 10 && sl_double >= 10);
-            $display("  trim_slip: %0d near captures of the phase words (phase_d, phi_q) in the cold start; %0d comparisons off the bench's phase within %0d falling edges of one (a torn word, healed)",
-                     sl_draws, sl_near_diff, SL_HEAL);
-            check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase, but within %0d edges of a near capture (%0d of %0d wrong, %0d near)",
-                            SL_HEAL, sl_wrong, sl_cmp, sl_near_diff),
-                  sl_wrong == 0 && sl_cmp >= 1000000);
+            // the comparisons off the bench's phase, a near capture each: phi_q's (its own
+            // comparison alone), phase_d's (the falling edges of the divider cycle in which
+            // frac_acc hands its word back)
+            sl_pq_off = 0; sl_pq_hit = 0; sl_pq_max = 0;
+            for (int i = 1; i <= sl_pq_ids; i++) begin
+                sl_pq_off += sl_off_pq[i];
+                if (sl_off_pq[i] > 0) sl_pq_hit++;
+                if (sl_off_pq[i] > sl_pq_max) sl_pq_max = sl_off_pq[i];
+            end
+            sl_pd_off = 0; sl_pd_hit = 0; sl_pd_max = 0; sl_pd_over = 0; sl_pd_fmax = 0;
+            for (int i = 1; i <= sl_pd_ids; i++) begin
+                sl_pd_off += sl_off_pd[i];
+                if (sl_off_pd[i] > 0) sl_pd_hit++;
+                if (sl_off_pd[i] > sl_pd_max) sl_pd_max = sl_off_pd[i];
+                if (sl_off_pd[i] > sl_pd_falls[i]) sl_pd_over++;
+                if (sl_off_pd[i] > 0 && sl_pd_falls[i] > sl_pd_fmax) sl_pd_fmax = sl_pd_falls[i];
+            end
+            $display("  trim_slip: %0d near captures of the phase words in the cold start (phase_d %0d, phi_q %0d since reset); %0d comparisons off the bench's phase: %0d at %0d near captures of phi_q (at most %0d a capture), %0d at %0d of phase_d (at most %0d a capture; their divider cycles reached at most %0d falling edges)",
+                     sl_draws, sl_pd_ids, sl_pq_ids, sl_near_diff, sl_pq_off, sl_pq_hit, sl_pq_max,
+                     sl_pd_off, sl_pd_hit, sl_pd_max, sl_pd_fmax);
+            check($sformatf("trim_slip: every comparison of the cold start paired with the trim's own phase, but those of a near capture of phi_q or of the divider cycle that hands back a near capture of phase_d (%0d of %0d wrong, %0d near)",
+                            sl_wrong, sl_cmp, sl_near_diff),
+                  sl_wrong == 0 && sl_cmp >= 1000000 && sl_id_over == 0);
             check($sformatf("trim_slip: every comparison of the cold start on the accumulator's grid, but within %0d edges of a near capture (%0d of %0d off, %0d near)",
                             SL_HEAL, sl_grid_bad, sl_grid_n, sl_grid_near),
                   sl_grid_bad == 0 && sl_grid_n >= 1000000);
-            check($sformatf("trim_slip: a torn phase word healed at the next edge: at most one comparison off a near capture (%0d off, %0d near)",
-                            sl_near_diff, sl_draws), sl_near_diff <= sl_draws);
+            check($sformatf("trim_slip: a torn phase word healed at the next edge: at most one comparison off a near capture of phi_q (%0d), none off a near capture of phase_d beyond the falling edges of the cycle that hands it back (%0d over)",
+                            sl_pq_max, sl_pd_over), sl_pq_max <= 1 && sl_pd_over == 0 && sl_pq_off + sl_pd_off == sl_near_diff);
 //              the 18 bits of the phase word), the cold start begun after band search and SETTLE
 //              before the loop has pulled in, so that phi0 slips (a reference period with no phi0
 //              edge) and doubles (two in one period) while the dither runs; the bench counts both
@@ -1402,10 +1525,11 @@ module tb_logic #(
 //              with the residue (its phi_s) against the trim's own phase for that comparison (the
 //              phase that its register held at the phi0 edge whose crossing frac_acc added with
 //              that residue, followed through the crossing, frac_acc and the falling-edge
-//              registers by the bench itself): none may differ, but within SL_HEAL falling
-//              edges of a near capture of phase_d or phi_q (the capture registers' model may
-//              take a phase word torn there, which heals at the next edge: printed); then the
-//              word within 1 % of exact (check_trim), and lock
+//              registers by the bench itself): none may differ but where a near capture of
+//              phi_q (its own comparison) or of phase_d (the falling edges of the divider cycle
+//              that hands it back) reaches (the capture registers' model may take a phase word
+//              torn there, which heals at the next edge: printed); then the word within 1 % of
+//              exact (check_trim), and lock
             check_trim(case_name);
         end
         16: begin  // fast
