@@ -163,9 +163,9 @@
 //   conf_restart a cold start that ends well (shortened), then CTRL.RESTART in its CONFIRM
 //              cycles: TRIM_DONE 0, GAIN on the residue, and the next sequence takes a cold start
 //   retry_raise the ring at 0.4 of its speed at 20+1/64, RETRY.MAX = 1: two band searches, parked
-//              (RETRY 0x8101), still parked FAIL_HOLD later; the ring's speed back, RETRY.MAX
-//              raised to 3 while parked: a retry at once with no restart (RETRY 0x0203), which
-//              locks in the model's band
+//              (RETRY 0x8101), still parked FAIL_HOLD later; the ring's speed back four cycles
+//              before RETRY.MAX is raised to 3 while parked: a retry at once with no restart
+//              (RETRY 0x0203), which locks in the model's band (or one within a count of it)
 //   retry_zero RETRY.MAX = 0, no band reaches 24.0: parked at the first failure (RETRY 0x8000),
 //              one band search only, FAIL_HOLD later still
 //   flap       the trim off, locked at 16+1/8, bb forced noisy (bb_flip) until lock is lost, then
@@ -2013,15 +2013,18 @@ module tb_logic #(
             set_chan(20, 1024);
             took = 0;
             while (took < 100000 && dut.parked !== 1'b1) begin @(posedge clk_ref); took++; end
-            // the ring's speed back at once (a ring whose speed changed just before the retry's
-            // band search ran away in the loop model: band 6 found, then vctrl past 0.9 V and
-            // the divider's edges 139 counts a window off, on this logic and on the logic before the sequencer's RETRY.LOSS alike: scratch runs of 2026-12-22 19:25 UTC)
-            m.vco_scale = 1.0;
             cycles(dut.u_seq.FAIL_HOLD + 2000);
             rd(8'h22, d);
             check($sformatf("retry_raise: parked after RETRY.MAX = 1 retry, still parked FAIL_HOLD later: RETRY 0x%04x (0x8101), %0d band searches",
                             d, n_search), d == 16'h8101 && n_search == 2 && dut.st == 3'd6);
+            // the ring's speed back four cycles before the write that starts the retry's band
+            // search (a speed change while the loop model waits for a falling edge, which it
+            // takes there: loop_model.sv's vco_use; on the model before that, such a change left
+            // the divider's planned edge stale and the loop ran away: vctrl past 0.9 V, LOCKWAIT
+            // timed out)
             n_restart = 0;
+            m.vco_scale = 1.0;
+            cycles(4);
             wr(8'h22, 16'd3);
             cycles(4);
             rd(8'h22, d);
