@@ -28,7 +28,7 @@
   band check takes a band within one count of the model's. The case now raises the speed four
   cycles before the retry's band search (the case that ran away on the old model, pending row
   logic_model_speed_step): band 6, locked in 5633 cycles, 0.000 ppm; the row is removed.
-- Runs: the bench, `SIGNOFF_DIR=build/lg-fix tclsh benches/logic.tcl --jobs 3`, 2026-12-22 20:34
-  to 20:43 UTC, commit 43457ef, logic: failures = 0, listed_misses = 2 (dp_hi); then once more
-  on the retry_raise change (`SIGNOFF_DIR=build/lg-fix2 ...`, 2026-12-22 20:47 to 20:55 UTC,
-  commit 94e2a09, logic): failures = 0, listed_misses = 2, cases = 34.
+- Runs: the bench (`tclsh benches/logic.tcl --jobs 3`), a development run of 2026-12-22 20:34
+  to 20:43 UTC on commit 43457ef, logic: failures = 0, listed_misses = 2 (dp_hi); then a
+  development run of 2026-12-22 20:47 to 20:55 UTC on commit 94e2a09 (the retry_raise change),
+  logic: failures = 0, listed_misses = 2, cases = 34.
