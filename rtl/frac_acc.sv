@@ -59,9 +59,8 @@
 //       or comparison after the carries.
 //   Each is the same integer function of the same registers as the plain sum acc + f + (phase -
 //   pl) and sat(N + carries) (two's complement modulo 2^21 all through), so the residue, the
-//   carries and the ratio are those of before at every edge, a torn word's included (checked
-//   against the plain form over 400,000 edges of random operands, N, F and torn words included,
-//   no difference). The rows and the prefix are kept wires ((* keep *)): without them the flow's
+//   carries and the ratio are those of before at every edge, a torn word's included
+//   (tests/rtl/tb_frac_plain.sv checks it edge by edge against the plain form). The rows and the prefix are kept wires ((* keep *)): without them the flow's
 //   synthesis folds the prefix back into a chain of full adders. Routed, at the slow Liberty
 //   corner against 1181 ps, the worst of these paths (phase to the ratio's register) met with
 //   +123.49 ps, f to the ratio +127.57 ps (`SIGNOFF_DIR=build/fl-sdc tclsh flow/run.tcl`,

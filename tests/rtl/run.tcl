@@ -6,6 +6,8 @@
 #
 # 1. Icarus bench tests/rtl/tb_frac_residue.sv over rtl/*.sv (self-checking, reset test).
 # 1b. Icarus bench tests/rtl/tb_lock_det.sv on rtl/lock_det.sv (self-checking).
+# 1c. Icarus bench tests/rtl/tb_frac_plain.sv: rtl/frac_acc.sv against the plain form of its
+#     update, edge by edge (self-checking).
 # 2. loop_cosim compiled for d_cosim (N = 16, F = 8192, K_LAG = 0) as loop.vvp.
 # 3. ngspice smoke deck tests/rtl/cosim_smoke.sp in the scratch folder (one thread), then
 #    tests/rtl/cosim_check.tcl on its output table.
@@ -100,6 +102,10 @@ icarus_bench tb_frac_residue [list -I [file join $root rtl] {*}$rtl [file join $
 
 # 1b. lock_det on made-up stimulus (tests/rtl/tb_lock_det.sv, self-checking).
 icarus_bench tb_lock_det [list [file join $root rtl lock_det.sv] [file join $here tb_lock_det.sv]] {} {FAIL}
+
+# 1c. frac_acc against the plain form of its update (tests/rtl/tb_frac_plain.sv, self-checking:
+#     20000 random edges, torn words and saturation included; some 20 s).
+icarus_bench tb_frac_plain [list [file join $root rtl frac_acc.sv] [file join $here tb_frac_plain.sv]] {} {FAIL}
 
 # 2. loop.vvp for d_cosim; loop_cosim named as the root so that other modules in rtl/
 #    cannot become a second root.
