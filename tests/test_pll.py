@@ -487,18 +487,19 @@ class FixedDither:
 
 
 def test_simulate_adds_the_trims_dither_to_the_accumulator():
-    # a dither phase of 1/4, 0, 1/4, 0 ... of a period at 16+1/8: the accumulator adds its
-    # differences, +1/4 then -1/4, so the residues alternate 1/8 + 1/4 and 2/8, 3/8 + 1/4 and 4/8
-    # ..., each with the phase that the accumulator took beside it; the split's remainder (at
-    # the word 0.9 that the trim returns, not a whole unit) reaches the trim
+    # a dither phase of 1/4, 0, 1/4, 0 ... of a period at 16+1/8, which the accumulator takes a
+    # cycle late (the crossing's two phi0 registers: 0 at the first cycle) and whose differences
+    # it adds, +1/4 then -1/4, so the residues run 1/8, 2/8 + 1/4, 3/8, 4/8 + 1/4 ..., each with
+    # the phase that the accumulator took beside it; the split's remainder (at the word 0.9 that
+    # the trim returns, not a whole unit) reaches the trim
     p = pll.Params.from_json(ROOT / "model" / "params_tt.json")
     fc = 16.125 * p.fref_hz
     band = pll.band_search(p, fc)
     t = FixedDither([16384, 0])
     res = pll.simulate(p, 16, 0.125, band, 6, 64, trim=t)
     r = [x for x, _, _ in t.seen]
-    assert r[:4] == [0.125 + 0.25, 0.25, 0.375 + 0.25, 0.5]
-    assert [ph for _, _, ph in t.seen[:4]] == [16384, 0, 16384, 0]
+    assert r[:4] == [0.125, 0.25 + 0.25, 0.375, 0.5 + 0.25]
+    assert [ph for _, _, ph in t.seen[:4]] == [0, 16384, 0, 16384]
     assert all(0.0 <= e < 1.0 for _, e, _ in t.seen) and any(e > 0 for _, e, _ in t.seen)
     assert np.allclose(res["r"], r)
     ref = pll.simulate(p, 16, 0.125, band, 6, 64, gain_word=0.9)
