@@ -165,6 +165,23 @@ proc first_sentence {text} {
     return $text
 }
 
+# The configuration's own rows (beside the specification's, in its own [[spec]] entries): one
+# sentence with each row's bound and its figures in values.csv, "" when it has none. A row of its
+# own with no figure fails.
+proc own_rows_md {setup csv} {
+    set rows [dict get $setup own_rows]
+    if {$rows eq {}} { return "" }
+    set values [read_values $csv]
+    set parts {}
+    foreach r $rows {
+        set figs [lmap v $values {expr {[dict get $v row] eq [dict get $r name] ? [dict get $v value] : [continue]}}]
+        if {$figs eq {}} { error "$csv: the configuration's own row [dict get $r name] has no figure" }
+        set bound [expr {[dict exists $r min] ? "at least [fig [dict get $r min]]" : "at most [fig [dict get $r max]]"}]
+        lappend parts "[dict get $r name] ([dict get $r about]; $bound [dict get $r unit]): [join [lmap f $figs {fig $f}] {, }] [dict get $r unit]"
+    }
+    return "The project's own rows, beside the specification's (signoff/deltatile.toml's \[\[spec\]\] entries, judged in the same run): [join $parts {; }]."
+}
+
 # The values of every row at every corner and point that the limits file runs it at, from
 # values.csv: row name -> list of {corner point value}, in the limits file's order. A missing
 # value, a value that is not a number, two values of one point that disagree, a value at a point
@@ -182,7 +199,12 @@ proc row_values {setup csv} {
     foreach v $values {
         set name [dict get $v row]
         set where "$csv line [dict get $v line]: row $name at [point_text [dict get $v corner] [dict get $v point]]"
-        if {![dict exists $expected $name]} { error "$csv line [dict get $v line]: row $name is not in the limits file" }
+        if {![dict exists $expected $name]} {
+            # a row of the configuration's own (the project's, beside the specification's) is
+            # listed apart (own_rows_md), not in the specification's table
+            if {$name in [lmap r [dict get $setup own_rows] {dict get $r name}]} { continue }
+            error "$csv line [dict get $v line]: row $name is not in the limits file"
+        }
         need_number [dict get $v value] "$where: the figure"
         set w [dict get $v wire_c]
         if {$w ne ""} {
@@ -817,6 +839,8 @@ proc build_datasheet {opts} {
     lappend out [md_row [lrepeat 9 ---]]
     lappend out {*}$table
     lappend out ""
+    set own [own_rows_md $setup $csv]
+    if {$own ne ""} { lappend out $own ""}
 
     lappend out "## Power by block"
     lappend out ""

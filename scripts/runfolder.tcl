@@ -45,6 +45,8 @@ proc read_json {path what} {
 #            list of values), corners (a list, empty for all), stretch (0/1) and min and/or max
 #   name     the configuration's name (its file name without the extension when it gives none)
 #   benches  a dict bench name -> {cells 0/1}, cells 1 when the bench names cells
+#   own_rows a list of dicts, one a [[spec]] of the configuration itself (the project's own rows
+#            beside the specification's): name, figure, unit, about, min and/or max
 # Fails on a missing file or when the reader fails (the reader's message in the error); the
 # callers check the contents.
 proc read_toml_setup {limits config} {
@@ -77,6 +79,15 @@ for s in lim.get("spec", []):
 for part in parts:
     for b in part.get("bench", []):
         out["benches"][b["name"]] = {"cells": 1 if b.get("cell") else 0}
+# the configuration's own rows (its [[spec]] entries beside the limits file's): name, figure,
+# unit, about and its bound, as text
+out["own_rows"] = []
+for s in top.get("spec", []):
+    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", "")}
+    for k in ("min", "max"):
+        if k in s:
+            row[k] = repr(float(s[k]))
+    out["own_rows"].append(row)
 print(json.dumps(out))
 }
     foreach {path what} [list $limits "limits file" $config "configuration"] {

@@ -63,45 +63,44 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | peaking | <= 2 dB | 0.64 dB (ff) | model |
 | settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
 | jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/64 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -47.68 dBc (ff); tt -55.36, ss -48.01 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| frac_spur | <= -35 dBc | -45.22 dBc (tt); ss -45.82, ff -45.48 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
 | qn_suppression (stretch) | >= 20 dB | 35.43 dB (ff); tt 36.30, ss 36.40 dB | model |
 | jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (25 cases; 3 checks of 2 cases listed misses, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
-| logic_cases | >= 8 | 25 | logic |
-| logic_cal_refused | >= 1 | 3 | logic |
+| logic_bench | 0 | 0 failed checks (34 cases; 2 checks of 1 case listed misses, dp_hi, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
+| logic_cases | >= 8 | 34 | logic |
+| logic_cal_refused | >= 1 | 4 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
 | flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
-| flow_setup_slow | >= 0 ps | +83.29 ps | flow (SS Liberty, 0.63 V, 100 C) |
-| flow_hold_slow | >= 0 ps | +57.59 ps | flow (SS Liberty) |
-| flow_setup_fast | >= 0 ps | +212.53 ps | flow (FF Liberty, 0.77 V, 0 C) |
-| flow_hold_fast | >= 0 ps | +11.99 ps | flow (FF Liberty) |
+| flow_setup_slow | >= 0 ps | +76.87 ps (the project's own row flow_setup_slow_margin holds it at +50) | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +54.04 ps | flow (SS Liberty) |
+| flow_setup_fast | >= 0 ps | +187.26 ps | flow (FF Liberty, 0.77 V, 0 C) |
+| flow_hold_fast | >= 0 ps | +14.19 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W23**: `.ci/run` under /usr/bin/time on a clean clone of
-commit 4d3c4e4 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
-to itself, 2026-12-22, signoff 14:39:24 to 15:36:31 UTC: **SIGNOFF PASS**, spec 26 of 26 items in 2804 s, faults
-4 of 4 in 622 s; its tests 1115 passed, 3 failed: ds-design and the routed logic's picture, which ask for the
-datasheet and the picture to be made again from a whole run of the design (this commit's are, from
-W23), and the record's test, which found W22 named before its row in the record of runs (added
-with W23's).
-Against W18 the logic survives its own sequences (the trim's phase crossed whole: trim_slip 0 of
-1048576 comparisons paired wrongly, +0.30 %; the crossings between clk_ref and clk_div (a reset
-synchroniser, the channel through a handshake) run in one logic bench case, async_chan (clk_div
-at its own frequency and a drifting phase through power-up, band search and one channel write),
-and one Icarus reset test with clk_div asynchronous (three resets): both pass, and no other
-state or phase of the crossings was run; a way back from every stop; setup slack +83.29
-ps; the pump's start-up; the record): each with its figures in
-[W23](docs/runs.md#w23-the-whole-run-of-the-results-table).
-
-The pull-down is one more device drawn in the bias, so every later mismatch draw moved: lock_tt
-17.98 to 18.05 ppm, frac_spur at ff -45.49 to -47.68 dBc, the die tables' worst -38.78, -38.19 and
--41.82 dBc at tt, ss and ff with one die at tt and one at ss trimmed +1.15 % from exact (pending
-trim_range). Still open: the up source against sixteen units (5.6 % at tt, 4.6 at ss, 6.0 at ff,
-5 % asked: pending pump_matching), the logic bench's dp_lo and dp_hi (trim_range), and the rows
-listed in signoff/pending. W22, the same `.ci/run` on the commit before (f95573f), passed its spec
-group with the same figures and was stopped in its faults group: the planted band fault's logic
-bench waited for ever in retry_cold (docs/failures/logic-retry-cold-unbounded-wait.md, mended in
-4d3c4e4). The record: [W23](docs/runs.md#w23-the-whole-run-of-the-results-table).
+Every figure in the table comes from **W24**: `.ci/run` under /usr/bin/time on a clean clone of
+commit 9751896 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
+to itself, 2026-12-22, signoff 21:08:56 to 23:02:55 UTC: **SIGNOFF PASS**, spec 27 of 27 items in 5509 s (the specification's
+rows and the project's own flow_setup_slow_margin), faults 4 of 4 in 1291 s; its tests 1146 passed, 2 failed: ds-design
+and the routed logic's picture, which ask for the datasheet and the picture to be made again from a
+whole run of the design (this commit's are, from W24).
+Against W23 the logic has its sequencer without its last holes and checks that can fail: a
+cold start's word is kept only when the trim leaves to LOCKED, refused on every other way out;
+the residue takes the trim's word only while it runs or when its last result was good; losses of
+lock in LOCKED count against RETRY.MAX (RETRY.LOSS); the crossings' capture registers are a
+module of their own, which the logic bench replaces by a model that takes each bit changed
+within 40 ps of the capturing edge old or new by a seeded draw, so that async_chan (41 commits
+aimed at phi0 edges, at least 100 near captures) fails on a plain register in place of the
+handshake (a test runs it); the logic bench's loop model runs the divider edge by edge with the
+pfd's flops (band search at N = 12 and a pull-in from above now run); clk_div is timed at the
+fastest ring of the operating range (1181 ps, band 7 at N = 12 on the ff ring at -40 C) with
+frac_acc's sum in carry-save form, and the project's own row flow_setup_slow_margin holds the slow
+corner's setup slack at +50 ps. The transistor rows' figures, and the model's but frac_spur,
+equal W23's to the digit; frac_spur moved with the trim's phase taking a second clk_div stage
+(another realisation of the dither against the residue pattern: -55.36, -48.01 and -47.68 dBc at
+tt, ss and ff in W23). Still open: the up source
+against sixteen units (5.6 % at tt, 4.6 at ss, 6.0 at ff, 5 % asked: pending pump_matching), the
+logic bench's dp_hi (trim_range; dp_lo's word passed its 1 % in W24, one draw of its scatter),
+and the rows listed in signoff/pending. The record: [W24](docs/runs.md#w24-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -115,7 +114,7 @@ bench waited for ever in retry_cold (docs/failures/logic-retry-cold-unbounded-wa
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W23, the tuning plot from T13
+The lock, step and phase-noise plots and the routed logic are drawn from W24, the tuning plot from T13
 (`make tuning`'s ring runs at tt, 2026-12-22, commit fa7fdf6: the ring's cells have not changed since,
 and ok's pull-down moved the pump's window that sets the curves' ends by under 1e-6 V, model/params_tt.json's
 vc_lo and vc_hi): [the plots'
@@ -180,24 +179,25 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W23 (above) the whole `.ci/run` took **57 minutes 13 s of wall time and 22,252 s of processor
-time** (/usr/bin/time: user 22,122.4 s, system 129.3 s, 648 % of one core on 8): inside the 60
-minutes and 26,000 s that the project holds a whole run to, and inside the 120 minutes that CI
-must end within; over the 30 minutes that the specification aims at. W18 took 55 minutes 23 s and
-21,715 s (the logic bench's eight new cases, the bias's start-up check at every corner and the
-faults' longer logic bench make most of the difference); W14 91 minutes 10 s and 34,107 s. What took it down from W14: [What a run costs](docs/runs.md#what-a-run-costs).
-On a machine of this speed with 2 cores
-the 22,252 s would need some 185 minutes, over CI's 120 (about 13,000 s fits: pending
-ci_two_cores); CI's own run of CI10's commit took 1.25 times CI10's wall time (3986 s against 3180 s, [What a run costs](docs/runs.md#what-a-run-costs)). Every bench run of
-W23 against its limit (`make costs RUN=...`), and the record of every run's cost: [What a run
-costs](docs/runs.md#what-a-run-costs).
+In W24 (above) the whole `.ci/run` took **1 hour 54 minutes 9 s of wall time and 47,014 s of
+processor time** (/usr/bin/time: user 46,750.7 s, system 263.0 s, 686 % of one core on 8): over
+the 60 minutes and 26,000 s that the project holds a whole run to (pending ci_cost), 6 minutes
+inside the 120 minutes that CI must end within, and far over the 30 minutes that the
+specification aims at. The same decks ran at about half W23's speed a core on this machine that
+day: the loop deck's first 40 ns on W23's logic and on W24's took 226.6 and 233.6 s of processor
+time with the same 9494 timepoints (a scratch comparison beside W24), so the design's change did
+not make the run slower; W23 took 57 minutes 13 s and 22,252 s, W18 55 minutes 23 s and 21,715 s,
+W14 91 minutes 10 s and 34,107 s. What took it down from W14: [What a run costs](docs/runs.md#what-a-run-costs).
+On 2 cores the 47,014 s would need some 390 minutes (W23's 22,252 s some 185), over CI's 120
+(about 13,000 s fits: pending ci_two_cores). Every bench run's cost against its limit (`make
+costs RUN=...`), and the record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs).
 
 ## Documents
 
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W23, R1 to R3, F3, L1, L2, T1 to T15): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W24, R1 to R3, F3, L1, L2, T1 to T15): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |

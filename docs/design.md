@@ -58,7 +58,7 @@ on that node removed it (docs/failures/loop-ff-timestep-en.md).
 The per-band pump currents (rtl/icode_table.svh, the one table that the logic's reset values, the
 model and the benches read) are 6 7 8 6 6 5 4 3 for bands 0 to 7, chosen by the model at tt, ss
 and ff (model/icode_table.py) to hold the bandwidth between 3 and 8 MHz in every band (CI3: 3.106 to
-7.697 MHz over the channels and corners; W23, the results table's run, 4.230 to 7.851 MHz, as W18's). On
+7.697 MHz over the channels and corners; W24, the results table's run, 4.230 to 7.851 MHz, as W23's and W18's). On
 today's model/params_*.json the generator proposes other codes for bands 2 to 5 (pending
 icode_table_stale).
 
@@ -157,7 +157,7 @@ period, and holds the die table (below). `make model CORNER=ss` runs both at one
 **frac_spur** is the spur after the trim's own cold start (model/dac_trim.py, the logic's twin
 bit for bit) on each of the 30 seeds' units: in W7 -41.77 dBc at tt, -36.87 at ss and -44.24 at
 ff, met at every corner, though short of the aim of -41 dBc at ss; in W18 -55.42, -48.08 and -45.49 dBc;
-in W23, the results table's run (ok's pull-down one more draw), -55.36, -48.01 and -47.68 dBc. The charge box gives the up
+in W23 (ok's pull-down one more draw), -55.36, -48.01 and -47.68 dBc; in W24, the results table's run (the trim's phase through a second clk_div stage: another realisation of the dither against the residue pattern), -45.22, -45.82 and -45.48 dBc. The charge box gives the up
 source from the reference to phi1 + Tup' where phi1 comes after the reference, as the pfd cell
 makes it (docs/failures/model-up-pulse-phi1-late.md): with it the row moves by -0.2 to +1.8 dB
 (model runs on W7's parameters).
@@ -194,7 +194,7 @@ some 40 ps to beyond a reference period, and with it bb's decision point against
 (docs/failures/model-die-uncounted.md, docs/failures/pfd-die-mismatch.md). Since W14 (the pfd's
 reset delay and bb's replica as static chains) every die is measured and meets -35 dBc after its
 own trim: in W18 frac_spur_die_dbc -40.37, -41.28 and -44.08 dBc at tt, ss and ff, in W23 -38.78,
--38.19 and -41.82 dBc ([Matching](#matching));
+-38.19 and -41.82 dBc, in W24 -40.37, -39.57 and -40.28 dBc ([Matching](#matching));
 what is left of the up source's spread is pending pump_matching.
 
 ## Noise
@@ -204,7 +204,7 @@ in transient, so benches/model/noise.tcl measures the ring's impulse sensitivity
 kicks in one transient and each block's device noise with .noise at its bias points, and
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
 The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all, and 2.61 ps in
-W18 and in W23, the results table's run; the reset delay's
+W18, in W23 and in W24, the results table's run; the reset delay's
 static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/64 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic
@@ -590,8 +590,9 @@ Liberty files state: PVT_0P63V_100C and PVT_0P77V_0C). The kit has none at the s
 (0.665 V, 125 C) or ff (0.735 V, -40 C) point, so the flow's slow corner has the lower supply but
 the cooler die, and its fast corner the higher supply but the warmer die; no Liberty was made for
 the specification's corners.
-The [results table](../README.md#results) gives W23's figures, not these: setup +83.29 ps and
-hold +57.59 ps at the slow Liberty corner, +212.53 and +11.99 ps at the fast one (W18: +14.44,
+The [results table](../README.md#results) gives W24's figures, not these: setup +76.87 ps and
+hold +54.04 ps at the slow Liberty corner, +187.26 and +14.19 ps at the fast one (W23: +83.29,
++57.59, +212.53 and +11.99 ps, clk_div_bs then 2127 and 1183 ps; W18: +14.44,
 +62.21, +199.45 and +16.24 ps, the same as W14's, rtl/ and flow/ unchanged then; W14's k, band and icode required 1597 ps before the reference in
 place of 1524, [the logic's constraints](#the-logics-constraints)). With clk_div_bs at 1181 ps
 at every Liberty corner, the carry-save frac_acc and the phase's second stage, the development

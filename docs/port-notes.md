@@ -152,7 +152,7 @@ block.
 |---|---|---|
 | Structure | A first-order accumulator drives the divider, and a first-order sigma-delta on the residue's low bits drives the DAC (section 4.2.1, Table 7.2). This is a 1-1 MASH. It runs in an FPGA off the chip (section 7.1), with a 20-bit input (section 7.3.5) | A first-order 16-bit accumulator, with a step of 250 MHz / 2^16 = 3.8 kHz (rtl/frac_acc.sv). Then a first-order error-feedback quantizer of the scaled residue to 0..16 units (rtl/residue_mod.sv). Both are on the chip in SystemVerilog at the reference rate |
 | Mismatch handling | Data-weighted averaging with a thermometer decoder (sections 4.2.3 and 7.3.6). Phase swapping under a 23-bit LFSR for timing mismatch (section 6.2). The timing mismatch that the swapping turns into white noise was extracted as 10.9 ps (section 7.3.2). The sample-and-hold takes the reference spur from -55 to -74 dBc (section 7.3.5, Figure 7-18). A shape-correction table is studied in behavioural simulation (section 5.3.5); chapters 6 and 7 describe none in the prototype. Chapters 6 and 7 describe no DAC-gain trim; the gain match comes from the charge box being one VCO period (section 8.1) | Data-weighted averaging (rtl/dyn_match.sv, with a register bit to turn it off). No phase swapping: every unit is timed by two global lines, made by equal gates with equal loads (pfd.sch, dac_unit.sch). A 16-entry shape-mismatch table (rtl/shape_lut.sv) resets to zero. No calibration writes it (the logic bench's case lut only checks that an entry adds to q), and the model holds it at zero, so its effect on a spur was not measured. A DAC-gain trim (rtl/dac_trim.sv) sets a 10-bit gain word, in 0.2 % steps: a sign-error LMS that correlates bb with the past residues under a xorshift32 dither on the accumulator, at the channel's own fraction, a cold start before lock and tracking in lock |
-| Spurs | Largest in-band spur: -45 dBc (Table 7.3) | frac_spur (model, after the trim's cold start, the worst of 30 seeds) -36.87 dBc (ss), -41.77 dBc (tt) and -44.24 dBc (ff) in W7 (the whole signoff run on a clean clone of commit a2d54d8, 2026-12-20): met at every corner against the specification's -35 dBc. Under a whole die's mismatch (the model bench's die table) the worst measured die gave -27.50 to -36.05 dBc then (the row bb_spread, in signoff/pending until W14); since W14 every die meets -35 dBc after its own trim (W23, the results table's run: the worst die -38.78 dBc, at tt). The logic bench had 0 failed checks in 17 cases, 3 checks of 2 cases listed misses (W7) |
+| Spurs | Largest in-band spur: -45 dBc (Table 7.3) | frac_spur (model, after the trim's cold start, the worst of 30 seeds) -36.87 dBc (ss), -41.77 dBc (tt) and -44.24 dBc (ff) in W7 (the whole signoff run on a clean clone of commit a2d54d8, 2026-12-20): met at every corner against the specification's -35 dBc. Under a whole die's mismatch (the model bench's die table) the worst measured die gave -27.50 to -36.05 dBc then (the row bb_spread, in signoff/pending until W14); since W14 every die meets -35 dBc after its own trim (W24, the results table's run: the worst die -40.37 dBc, at tt; W23: -38.78 dBc, at tt). The logic bench had 0 failed checks in 17 cases, 3 checks of 2 cases listed misses (W7) |
 
 **Why.**
 - Both designs are first order on both paths, a 1-1 structure (section 4.2.1). A second-order

@@ -41,9 +41,10 @@ given in this record.
 | W18 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 55 minutes 23 s, 21,715 s of processor time; the icode branches as a thermometer | c214c24 | 2026-12-22 07:44:05 to 08:39:20 (signoff) | [W18](#w18-the-run-before-w23) |
 | W19 | `.ci/run` under /usr/bin/time on a clean clone of W18's documents' commit, SIGNOFF PASS, every test passed, 57 minutes 48 s, 22,936 s of processor time; every row's figure W18's | a622ddf | 2026-12-22 08:42:59 to 09:40:42 (signoff) | [W18](#w18-the-run-before-w23) |
 | W20, W21 | `.ci/run` on clean clones of later documents' commits (W20's a commit that did not land, W21's 5291d97), both stopped unfinished by hand; no figure taken | 5291d97 (W21) | 2026-12-22 from 09:56 (W20) and 09:58 (W21) | - |
-| T15 | the model bench at tt, ss and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/p_C`), the main checkout, the cells with ok's pull-down and the die deck's cp held through 0.01 ohm, the machine otherwise idle; model/params_*.json are made from it | 53f6110 | 2026-12-22 13:24 to 13:37 | [W23](#w23-the-whole-run-of-the-results-table) |
-| W22 | `.ci/run` under /usr/bin/time on a clean clone; spec 26 of 26 items passed, then stopped by hand in its faults group (the planted band fault's logic bench waited without a bound) | f95573f | 2026-12-22 13:39:39 to 14:39:08 | [W23](#w23-the-whole-run-of-the-results-table) |
-| W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-whole-run-of-the-results-table) |
+| T15 | the model bench at tt, ss and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/p_C`), the main checkout, the cells with ok's pull-down and the die deck's cp held through 0.01 ohm, the machine otherwise idle; model/params_*.json are made from it | 53f6110 | 2026-12-22 13:24 to 13:37 | [W23](#w23-the-run-before-w24) |
+| W22 | `.ci/run` under /usr/bin/time on a clean clone; spec 26 of 26 items passed, then stopped by hand in its faults group (the planted band fault's logic bench waited without a bound) | f95573f | 2026-12-22 13:39:39 to 14:39:08 | [W23](#w23-the-run-before-w24) |
+| W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-run-before-w24) |
+| W24 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 54 minutes 9 s, 47,014 s of processor time; the sequencer without its last holes, the crossings' capture registers and their model, the loop model's divider edge by edge, clk_div at the fastest ring | 9751896 | 2026-12-22 21:08:56 to 23:02:55 (signoff) | [W24](#w24-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -62,9 +63,62 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W23: the whole run of the results table
+## W24: the whole run of the results table
 
-Every figure in the front page's table comes from **W23**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W24**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 9751896 with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself but for a scratch comparison of
+the loop deck's first 40 ns on this logic and W23's (two ngspice runs at niceness 19, 22:28 to
+22:35 UTC: 233.6 and 226.6 s of processor time, 9494 timepoints each; the logic does not slow
+the loop deck). signoff ran from 2026-12-22 21:08:56 to 23:02:55 UTC: **SIGNOFF PASS**; spec 27 of 27
+items in 5509 s (the specification's rows and the project's own flow_setup_slow_margin, +76.87
+ps), faults 4 of 4 in 1291 s (each caught). The project's tests, run beside it: 1146 passed, 2
+failed (ds-design and the routed logic's picture, made from W24 in the commit after 9751896).
+/usr/bin/time: 1:54:09 of wall time, user 46,750.73 s, system 262.95 s (47,014 s), 686 % of one
+core, the largest resident set 3.7 GB; .ci/run exited 2 for those tests. The step bench at ff
+ended 137 s inside its 90 minutes (5263 s of wall time).
+
+What changed since W23 (4d3c4e4): the sequencer without its last holes (rtl/seq.sv: a cold
+start's word kept only when TRIM leaves to LOCKED after CONFIRM, refused on every other way out,
+a loss of lock in CONFIRM at COLD_MAX and a restart in TRIM included; residue_mod takes the
+trim's word only while the trim runs or when its last result was good, GAIN otherwise; losses of
+lock in LOCKED counted in RETRY.LOSS against RETRY.MAX, then parked, the count cleared after
+LOCK_HOLD = 16384 cycles locked; RESET waits, at most CROSS_WAIT = 64 cycles, until the phase
+that frac_acc has taken reads 0; COLD_MAX and the counts checked at elaboration, the dead branch
+gone); the crossings' capture registers a module of their own (rtl/cdc_capture.sv, eight
+instances) and the logic bench's model of it (benches/logic/cdc_capture.sv: each bit changed
+within 40 ps of the capturing edge taken old or new by a seeded draw); the trim's phase through a
+second clk_div stage (phase_q), the model's twin one cycle later; frac_acc's sum in carry-save form
+with the ratio chosen from its candidates; the SDC's clk_div_bs at the fastest ring of the
+operating range (band 7 at the preset with N = 12 on the ff ring at 0.735 V and -40 C, 10.156
+GHz: 1181 ps at every Liberty corner) and the capture-to-second-stage path held to 300 ps; the
+project's row flow_setup_slow_margin (at least +50 ps, beside the specification's
+flow_setup_slow); the logic bench's loop model with the divider edge by edge and the pfd's three
+flops (benches/logic/loop_model.sv); the logic bench's cases cold_max, conf_refuse, conf_restart,
+retry_raise, retry_zero, flap, tail_slip, band_n12 and pull_above, trim_slip on the product's own
+path to TRIM, async_chan with 41 commits aimed at phi0 edges and at least 100 near captures, the
+parked cases reading PARKED; tests/faults/chan_plain_register.patch with
+tests/test_chan_cross_fault.tcl; tests/rtl/tb_frac_plain.sv; the failure notes cut to 40 lines,
+each naming its run, and tests/test_record.py taking every run name.
+
+Figures (schematic; the model's where the row is the model's): lock_ppm 18.0531, 17.9746 and
+1.03518 at tt, ss and ff from first phase errors of 54.39, 51.80 and 57.49 ps; ref_spur -44.0064,
+-47.1987, -37.9738 dBc; model_step 4.338, 0.763, 2.711 %; bw 4.4296 to 7.1211 MHz at tt, 4.2296
+to 7.8514 at ss, 4.31 to 6.0033 at ff; peaking 0.4615, 0.4455, 0.6408 dB; settle 872, 868, 880
+ns; jitter 2.61 ps at tt; frac_spur -45.223, -45.817, -45.48 dBc; qn_suppression 36.302, 36.403,
+35.431 dB; the mismatch deck at the channel's icode: one unit 8.5, 6.8, 9.4 %, the up source
+against sixteen units 5.6, 4.6, 6.0 %, the seeds' mean unit current 37.6, 23.7, 48.7 %; the step
+bench's die tables 30 of 30 dies measured at every corner, frac_spur_die_dbc -40.374, -39.571,
+-40.275 dBc, none off 1 %; the logic bench 0 failures, 2 listed misses (dp_hi), 34 cases, 4
+refused calibrations, 0 unknowns after reset; range_low 2.4825 GHz (ff, -40 C), range_high
+7.1981 GHz (ss, 125 C), band_overlap 32.85 %; duty 46.64 and 52.731 %; power 0.7014 mW; the
+flow's slacks +76.87 and +54.04 ps (slow), +187.26 and +14.19 ps (fast), no routing violation,
+the derate 5.000 %.
+
+## W23: the run before W24
+
+The front page's table came from **W23** until W24: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit 4d3c4e4 with shared/ beside it (without
 write bits), an empty HOME and CI=true, the machine to itself (run folder build/signoff/deltatile
@@ -462,10 +516,10 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
 side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
 20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
-0.1 mV apart). The lock, step and phase-noise plots are drawn from W23 (the step plot from the
+0.1 mV apart). The lock, step and phase-noise plots are drawn from W24 (the step plot from the
 step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
-scripts/plot_noise.py from W23's model bench at tt, 2026-12-22 15:01 UTC, its
-noise_by_source.csv), and the routed logic's picture from W23's flow (before W23 from W19's).
+scripts/plot_noise.py from W24's model bench at tt, 2026-12-22 21:54 UTC, its
+noise_by_source.csv), and the routed logic's picture from W24's flow (`make plot-layout`; before W24 from W23's).
 Each plot names its run in its title and in its PNG's Title chunk, and
 tests/test_plots.py checks that run, and the commit the title names, against the run that the
 front page names for the plot and the commit that the table above gives it. The tuning
@@ -508,10 +562,11 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W23's run (`make datasheet
-RUN=<W23's clone>/build/signoff/deltatile RUNNAME=W23`, 2026-12-22, after W23 ended; its first
-lines name the run, its commit 4d3c4e4 and its times); its rows are the front page's results
-table, and it prints W23's verdict as signoff gave it (SIGNOFF PASS). Before it, W18's.
+estimates and the unmet rows. The committed one was made from W24's run (`make datasheet
+RUN=<W24's clone>/build/signoff/deltatile RUNNAME=W24`, 2026-12-22, after W24 ended; its first
+lines name the run, its commit 9751896 and its times); its rows are the front page's results
+table, the project's own row flow_setup_slow_margin in a sentence after them, and it prints
+W24's verdict as signoff gave it (SIGNOFF PASS). Before it, W23's.
 
 ## The release check (R1 to R3)
 

@@ -1,12 +1,12 @@
 # The wire load doubled: every row at 0.15 fF and at 0.30 fF
 
-**Of an older design, not of the results table's run (W23, 2026-12-22).** This report compares
+**Of an older design, not of the results table's run (W24, 2026-12-22).** This report compares
 CI4's whole signoff run at 0.15 fF (commit d778707, 2026-12-19 18:23:26 to 19:51:24 UTC) with the
 wire-load sweep W2 at 0.30 fF (commit 6dc993d, 2026-12-19 17:18:58 to 18:14:39 UTC), both of the
 design of 2026-12-19 (nothing that the benches read changed between the two commits). Since then
 the logic's crossings were registered, the DAC-gain trim became a sign-error LMS under a dither,
 the pfd's reset was repaired and later drawn as static chains (W14), the pump was drawn for
-matching (W9 on), its icode branches as a thermometer (W18) and its bias's ok pulled down (W23); the sweep has not been run on any
+matching (W9 on), its icode branches as a thermometer (W18), its bias's ok pulled down (W23) and the logic's sequencer, crossings and clk_div timing made again (W24); the sweep has not been run on any
 of them ([the record of runs](runs.md#the-wire-load-sweeps-w1-and-w2); signoff/pending
 wireload_lock_all, wireload_frac_spur). This paragraph was added outside its generator on 2026-12-22; the rest
 stands as described below.
