@@ -391,6 +391,23 @@ test ds-35 {the logic's sentence counts the bench's Verilator cases (benches/log
     list $n $five $two $code [string match "*no line `set vl_cases*" $m]
 } -result {5 five two 1 1}
 
+test ds-36 {a row of the configuration's own (beside the limits file's) is listed apart with its bound and figure; one with no figure in values.csv fails, writing nothing} -body {
+    set cfg [file join $::scratch own.toml]
+    set fh [open $cfg w]
+    puts $fh [slurp $::case/deltatile.toml]
+    puts $fh "\[\[spec\]\]\nname = \"own_margin\"\nfigure = \"flow.setup_slack_slow_ps\"\nmin = 50\nunit = \"ps\"\nabout = \"the project's margin\"\ncorners = \[\"tt\"\]\nreason = \"the flow's own corners\""
+    close $fh
+    set d1 [copy_case own1]
+    set fh [open $d1/deltatile/spec/values.csv a]
+    puts $fh "own_margin,tt,76.87,ps,schematic"
+    close $fh
+    lassign [generate $d1 [list --config $cfg]] c1 t1
+    set d2 [copy_case own2]
+    lassign [generate $d2 [list --config $cfg]] c2 t2 o2 e2
+    list $c1 [string match "*The project's own rows*own_margin (the project's margin; at least 50 ps): 76.87 ps.*" $t1] \
+        [string match "*| own_margin |*" $t1] $c2 [string match "*own row own_margin has no figure*" $e2] $t2
+} -result {0 1 0 1 1 none}
+
 # The committed datasheet is made again when the design changes: the commit of the run that made
 # it (its "- Run: commit" line) and HEAD must hold the same design (what the benches read, the flow
 # among it: ::design_paths and flow/), or `make datasheet` is due after a whole signoff run.
