@@ -13,4 +13,4 @@
 // differ; signoff/pending icode_table_stale). The loop rows are met with this table (W23).
 //
 // Format (read by model/ and benches/ as written): one line, the codes of bands 0 to 7 in order.
-localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd6, 4'd7, 4'd8, 4'd6, 4'd6, 4'd5, 4'd4, 4'd3};
+localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd4};
