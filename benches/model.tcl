@@ -97,8 +97,8 @@
 # step_compare.csv for the plot (scripts/plot_step.py). start_drift_ps is the run without the
 # step's move over the last period before the step (docs/failures/model-step-start-drift.md).
 #
-# `model` at a crossing of the supply's and the temperature's ends other than the corner's own
-# point (the `at` of the project's rows bw_low_range, bw_high_range and peaking_range, in
+# `model` at a crossing of the supply's and the temperature's ends (the `at` of the project's
+# rows bw_low_range, bw_high_range and peaking_range, in
 # signoff/deltatile.toml) measures 1, 2, 3, 4 and 6 as above and prints the bandwidth rows'
 # figures alone (model/figures.py --bandwidth-only); 2a, 5, 5a, 5b and 8 stand at the corners'
 # own points, where the rows that read them stand. Its parameters hold no unit spread and no
@@ -291,14 +291,20 @@ if {[catch {
     set cfac [header_param $header cfac]
     set table [icode_table $root]
     set temp [deck::header_temp $header]
-    # A crossing of the supply's and the temperature's ends other than the corner's own point
-    # (signoff's `at` of the bandwidth rows bw_low_range, bw_high_range and peaking_range): the
+    # A crossing of the supply's and the temperature's ends (signoff's `at` of the bandwidth rows
+    # bw_low_range, bw_high_range and peaking_range): the
     # bench measures there what those rows' figures need, the window (1), the codes (2), the ring
     # (3), the charge deck's unit current (4) and the filter (6), and prints bw_min_mhz, bw_max_mhz
     # and peaking_db alone; the unit spread, the icode law, the nominal die, the bias's start-up
     # and the noise estimate (2a, 5, 5a, 5b, 8) stand at the corners' own points, where their rows do.
     source [file join $root scripts corners.tcl]
-    set crossing [expr {$mode eq "model" && ![corner_own_point $corner $vdd $temp]}]
+    # A row's `at` point that is the corner's own (ss at 0.665 V and 125 C, ff at 0.735 V and -40 C)
+    # is run as a crossing too: signoff runs the corner's own rows apart, and its header's title
+    # line names the point of an `at` run ("* ss temp=125 vdd=0.665"; "* ss" for the corner's own
+    # rows), so the whole bench does not run twice at one point.
+    set title [lindex [split [deck::slurp $header] \n] 0]
+    set at_run [regexp {^\*\s*\S+\s.*\mtemp=} $title]
+    set crossing [expr {$mode eq "model" && (![corner_own_point $corner $vdd $temp] || $at_run)}]
     puts "# model bench ($mode) at corner $corner: vdd $vdd V, $temp C, rfac $rfac, cfac $cfac; icode table $table[expr {$crossing ? "; a crossing of the operating range's ends, the bandwidth rows alone" : ""}]"
 
     # 8 (started here). The noise estimate's measurements at the typical corner share nothing with
