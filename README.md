@@ -83,6 +83,11 @@ to itself, 2026-12-22, signoff 21:08:56 to 23:02:55 UTC: **SIGNOFF PASS**, spec 
 rows and the project's own flow_setup_slow_margin), faults 4 of 4 in 1291 s; its tests 1146 passed, 2 failed: ds-design
 and the routed logic's picture, which ask for the datasheet and the picture to be made again from a
 whole run of the design (this commit's are, from W24).
+The bandwidth rows hold at the three corners' own points only: at the other crossings of the
+supply's and the temperature's ends the model bench gives more than 8 MHz at 125 C at every
+process corner (up to 11.21 MHz, ff at 0.665 V) and 2.75 MHz at ss, 0.665 V, -40 C (development
+runs of 2026-12-23 on this design, model;
+pending bandwidth_range, [the failure note](docs/failures/bandwidth-over-range.md)).
 Against W23 the logic has its sequencer without its last holes and checks that can fail: a
 cold start's word is kept only when the trim leaves to LOCKED, refused on every other way out;
 the residue takes the trim's word only while it runs or when its last result was good; losses of
