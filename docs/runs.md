@@ -45,7 +45,7 @@ given in this record.
 | W22 | `.ci/run` under /usr/bin/time on a clean clone; spec 26 of 26 items passed, then stopped by hand in its faults group (the planted band fault's logic bench waited without a bound) | f95573f | 2026-12-22 13:39:39 to 14:39:08 | [W23](#w23-the-run-before-w24) |
 | W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-run-before-w24) |
 | W24 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 54 minutes 9 s, 47,014 s of processor time; the sequencer without its last holes, the crossings' capture registers and their model, the loop model's divider edge by edge, clk_div at the fastest ring | 9751896 | 2026-12-22 21:08:56 to 23:02:55 (signoff) | [W24](#w24-the-whole-run-of-the-results-table) |
-| W25 | `.ci/run` under /usr/bin/time on a clean clone of W24's design with this record's documents, the machine to itself; the step bench at tt, ss and ff stopped at its 90 minutes (spec 26 of 27 in 5707 s, model_step unmeasured), the project's tests 1149 passed | 813481b | 2026-12-23 from 13:58 | signoff/pending ci_cost |
+| W25 | `.ci/run` under /usr/bin/time on a clean clone of W24's design with this record's documents, the machine to itself; the step bench at tt, ss and ff stopped at its 90 minutes (spec 26 of 27 in 5707 s, model_step unmeasured), faults 4 of 4, SIGNOFF FAIL, 1 hour 57 minutes 2 s, 47,536 s of processor time; the project's tests 1149 passed | 813481b | 2026-12-23 13:58 to 15:55 | signoff/pending ci_cost |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
