@@ -125,6 +125,11 @@ and ok's pull-down moved the pump's window that sets the curves' ends by under 1
 vc_lo and vc_hi): [the plots'
 runs](docs/runs.md#the-plots-runs).
 
+The cells, benches, model and logic are W24's byte for byte: the last commit that touches them
+(52090f1) reverts a repair attempt that did not land, so these plots and model/params_*.json (T15)
+still stand for this design (`git diff 5291ba0 HEAD` over xschem, spice, model, benches, rtl and the
+configuration is empty).
+
 ## Set-up and use
 
 On a fresh machine of this kind, from the project's root:

@@ -2,8 +2,8 @@
 
 **Symptom.** The model bench at the crossings of the supply's ends (0.665, 0.735 V) with the
 temperature's (-40, 125 C), each process corner with its rfac and cfac (development runs of
-2026-12-23 11:27 to 12:12 UTC on the cells of commit 5291ba0, model, with the bench of commit
-16e7304): bw_max_mhz 11.21 (ff, 0.665 V, 125 C), 9.96 (ff, 0.735 V, 125 C), 9.76 and 9.00 (tt,
+2026-12-23 11:27 to 12:12 UTC on the cells of commit 5291ba0, model; the whole model bench, and
+at ss -40 C and ff 0.735 V 125 C its crossing mode of commit 16e7304): bw_max_mhz 11.21 (ff, 0.665 V, 125 C), 9.96 (ff, 0.735 V, 125 C), 9.76 and 9.00 (tt,
 0.665 and 0.735 V, 125 C) and 8.49 (ss, 0.735 V, 125 C) against at most 8; bw_min_mhz 2.75 (ss,
 0.665 V, -40 C) against at least 3. The other crossings held (ss 0.735 V -40 C 3.15 to 5.48, tt
 -40 C 3.35 to 6.16, ff 0.665 V -40 C 4.04 to 7.01 MHz), as do the corners' own points (W24).
