@@ -97,6 +97,15 @@
 # step_compare.csv for the plot (scripts/plot_step.py). start_drift_ps is the run without the
 # step's move over the last period before the step (docs/failures/model-step-start-drift.md).
 #
+# `model` at a crossing of the supply's and the temperature's ends (the `at` of the project's
+# rows bw_low_range, bw_high_range and peaking_range, in
+# signoff/deltatile.toml) measures 1, 2, 3 and 6 as above and prints the bandwidth rows' figures
+# alone (model/figures.py --bandwidth-only), the unit current of each code the DC deck's of step 2
+# unscaled; 2a, 4, 5, 5a, 5b and 8 stand at the corners' own points, where the rows that read them
+# stand. Its parameters hold no unit spread, no decision point and no charge deck's figures
+# (bb_offset_s, lock_s, tup_s, dac_gain, bend_k and bend_units null), and name the point (notes
+# vdd and temp).
+#
 # Prints `name = number` lines; '#' lines say what was run. cpu_s is the processor time of every
 # ngspice run and of the model's Python with the processes it starts (die_cpu_s the die table's
 # share, in `step`); for `step`, step_tran_cpu_s is the two transients'.
@@ -283,14 +292,32 @@ if {[catch {
     set rfac [header_param $header rfac]
     set cfac [header_param $header cfac]
     set table [icode_table $root]
-    puts "# model bench ($mode) at corner $corner: vdd $vdd V, rfac $rfac, cfac $cfac; icode table $table"
+    set temp [deck::header_temp $header]
+    # A crossing of the supply's and the temperature's ends (signoff's `at` of the bandwidth rows
+    # bw_low_range, bw_high_range and peaking_range): the
+    # bench measures there what those rows' figures need, the window (1), the codes (2), the ring
+    # (3) and the filter (6), and prints bw_min_mhz, bw_max_mhz and peaking_db alone; the bias's
+    # start-up, the charge deck, the unit spread, the icode law, the nominal die and the noise
+    # estimate (2a, 4, 5, 5a, 5b, 8) stand at the corners' own points, where their rows do.
+    source [file join $root scripts corners.tcl]
+    # A row's `at` point that is the corner's own (ss at 0.665 V and 125 C, ff at 0.735 V and -40 C)
+    # is run as a crossing too: signoff runs the corner's own rows apart, and its header's title
+    # line names the point of an `at` run ("* ss temp=125 vdd=0.665"; "* ss" for the corner's own
+    # rows), so the whole bench does not run twice at one point.
+    set title [lindex [split [deck::slurp $header] \n] 0]
+    set at_run [regexp {^\*\s*\S+\s.*\mtemp=} $title]
+    set crossing [expr {$mode eq "model" && (![corner_own_point $corner $vdd $temp] || $at_run)}]
+    puts "# model bench ($mode) at corner $corner: vdd $vdd V, $temp C, rfac $rfac, cfac $cfac; icode table $table[expr {$crossing ? "; a crossing of the operating range's ends, the bandwidth rows alone" : ""}]"
 
     # 8 (started here). The noise estimate's measurements at the typical corner share nothing with
     # the fit (their own ring point, stage, pump and filter decks: benches/model/noise_run.tcl,
     # noise::measure_all at 4.00390625 GHz), so they run beside steps 1 to 7 in a process of their
     # own, and step 8 waits for it.
+    # (only at the typical corner's own point, 0.7 V and 25 C, where the jitter rows stand: at the
+    # crossings of the supply's and the temperature's ends the bench fits the model for the
+    # bandwidth rows alone and prints no jitter_ps)
     set noise_pipe ""
-    if {$corner eq "tt" && $mode eq "model"} {
+    if {$corner eq "tt" && $mode eq "model" && !$crossing} {
         set noise_pipe [deck::side_open [list nice -n $::deck::side_nice tclsh [file join $root benches model noise_run.tcl] $header $netlist [file join $dir noise] 16.015625 2>@1]]
     }
 
@@ -312,7 +339,7 @@ if {[catch {
     # 2a (bench model). The bias cell's start-up alone (benches/model/bias_start.tcl): a 1 us and a
     # 100 us supply ramp from 0 V and a dip to 0.3 V and back, each ending at the operating point's
     # reference current with no standing start-up current, or the bench fails naming the case.
-    if {$mode eq "model"} {
+    if {$mode eq "model" && !$crossing} {
         set bs [biasstart::run $header $netlist [file join $dir bias_start]]
         set cpu [expr {$cpu + [dict get $bs cpu_s]}]
         puts [biasstart::report $bs]
@@ -396,138 +423,159 @@ if {[catch {
         puts "# ring: the other bands are not measured for the step"
     }
 
-    # 4. the charge bench
-    # (largest step 2 ps from the start: at 5 ps the ff deck stopped on 'Timestep too small' at a
-    # phi0 edge, docs/failures/model-charge-op-singular.md; the step bench needs no bb sweep). The
-    # sweep reaches 720 ps: the pfd's bb replica decides 23 to 55 ps after the lock point of k = 0,
-    # between 580 and 600 ps at tt and ss (docs/failures/pfd-bb-decision-point.md), so a sweep that
-    # ended at 600 ps could miss its fall.
-    # (no sweep in either bench: the decision point comes from the nominal die's bisection, 5b)
-    set bbds {}
-    set ch [charge::run $header $netlist $root [file join $dir charge] -icode $icode_c -vcp $vc_mid -ks {0 8 16} \
-        -bbds $bbds -tmax 2p]
-    set cpu [expr {$cpu + [dict get $ch cpu_s]}]
-    set iu16 [dict get $ch iu16]
-    set tv 250e-12
-    puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps ([format %.1f [dict get $ch cpu_s]] s)"
-    puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
-    puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps)[expr {[dict get $ch bb_point] ne {} ? "; bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])" : {}}]"
-    puts "dac_gain = [format %.5f [dict get $ch gain]]"
-    puts "lock0_ps = [format %.3f [expr {[dict get $ch lock0] * 1e12}]]"
-
-    # 5. the unit spread (both benches: the model's frac_spur takes its units, the step's die
-    # table its currents and bias operating points), at the charge deck's icode in `model` and at
-    # channel 16+1/64's in `step` (the die table's)
-    set icode_m [expr {$mode eq "step" ? $icode_d : $icode_c}]
-    file mkdir [file join $dir mismatch]
-    set bop [charge::bias_ic $header $netlist [file join $dir mismatch] $icode_m]
-    set mm [mismatch::run $header $netlist [file join $dir mismatch] -icode $icode_m -vcp $vc_mid -bias_op $bop]
-    set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
-    set cpu [expr {$cpu + [dict get $mm cpu_s]}]
-    puts "# mismatch: [dict get $mm seeds] seeds (1 to 30), delvtrand sigma 15 mV a transistor instance, icode $icode_m: units [format %.1f [expr {100 * [dict get $mm unit_sigma]}]] % (one sigma about their seed's mean), up source over sixteen units [format %.1f [expr {100 * [dict get $mm iup_sigma]}]] %, the seeds' mean unit current [format %.1f [expr {100 * [dict get $mm icp_sigma]}]] %"
-    puts "unit_sigma_pct = [format %.3f [expr {100 * [dict get $mm unit_sigma]}]]"
-    puts "iup_sigma_pct = [format %.3f [expr {100 * [dict get $mm iup_sigma]}]]"
-    puts "icp_sigma_pct = [format %.3f [expr {100 * [dict get $mm icp_sigma]}]]"
-
-    # 5a (bench model). Each seed's icode law (benches/model/mismatch.tcl mismatch::law: the same
-    # 30 dies, each seed's bias stepped through the codes 0..15 in one transient, then its units
-    # at its vbn of every code): the least and the largest step over the seeds and codes in the
-    # seed's own mean step, and the steps that fall. A comment line and the parameters' notes,
-    # no figure. The law at this bench's icode must be the unit spread deck's seeds' mean unit
-    # current (the same dies in two decks) within 1 %, that deck's own settling.
-    set law {}
-    if {$mode eq "model"} {
-        set ldir [file join $dir law]
-        file mkdir $ldir
-        set lbop [charge::bias_ic $header $netlist $ldir 0]
-        set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
-        set law [mismatch::law $header $netlist $ldir -vcp $vc_mid -bias_op $lbop]
-        set cpu [expr {$cpu + [dict get $law cpu_s]}]
-        set agree 0.0
-        dict for {s c} [dict get $mm currents] {
-            if {![dict exists $law laws $s]} { error "the icode law has no seed $s of the unit spread deck" }
-            set m [expr {[tcl::mathop::+ {*}[dict get $c units]] / 16.0}]
-            set d [expr {[lindex [dict get $law laws $s] $icode_m] / $m - 1}]
-            if {abs($d) > abs($agree)} { set agree $d }
-        }
-        if {abs($agree) > 0.01} { error "the icode law at icode $icode_m parts from the unit spread deck's mean unit current by [format %+.2f [expr {100 * $agree}]] % on a seed: not the same dies" }
-        lassign [dict get $law least] lx ls lk
-        lassign [dict get $law largest] gx gs gk
-        puts "# icode law over the [dict get $law seeds] seeds: least step [format %+.2f $lx] LSB (seed $ls, icode $lk to [expr {$lk + 1}]), [dict get $law falling] of [dict get $law steps] steps falling; largest step [format %.2f $gx] LSB (seed $gs, icode $gk to [expr {$gk + 1}])"
-        puts "# icode law: each seed's mean unit current at icode 0..15 (cp at mid-window), its steps over its own mean step (I15 - I0) / 15; settled within [format %.5f [dict get $law settle]] of a step, at icode $icode_m within [format %.4f [expr {100 * abs($agree)}]] % of the unit spread deck's ([format %.1f [dict get $law cpu_s]] s: the biases' transient [format %.1f [deck::cpu_seconds law.sp]] s, the units' sweep [format %.1f [deck::cpu_seconds law_units.sp]] s)"
-    }
-
-    # decks at once: MODEL_DIE_JOBS (3 unless set; one ngspice thread each)
-    set djobs [expr {[info exists env(MODEL_DIE_JOBS)] && $env(MODEL_DIE_JOBS) ne "" ? $env(MODEL_DIE_JOBS) : 3}]
-    if {![string is integer -strict $djobs] || $djobs < 1 || $djobs > 8} { error "MODEL_DIE_JOBS must be a whole number from 1 to 8, not '$djobs'" }
-    set bops [dict get $mm bias_op]
-    dict set bops 0 $bop
-    if {$mode eq "model"} {
-    # 5b (bench model). The nominal die alone (benches/model/die.tcl, seed 0: no offsets, its wide
-    # bisection read to 10 ps, its lock point from its own line): bb's decision point less its L0 is
-    # the parameters' bb_offset_s, which frac_spur takes through the trim. The trim's spur moves by
-    # some 10 dB between 10 and 20 ps of that offset (docs/failures/pump-mismatch-spread.md, the
-    # model study), so a charge deck's sweep (40 ps or more between its points, at 2 ps steps) is
-    # too coarse for it; this one deck is the die table's seed 0, the same measure at 1/31 of its
-    # decks.
-    set drows [die::run $header $netlist [file join $dir die] -seeds {} -icode $icode_c -vcp $vc_mid -bias_op $bops -jobs 1]
-    set cpu [expr {$cpu + $die::cpu}]
-    lassign [die::merge $drows {} [lindex $iup_ratios $icode_c]] die_rows die_failed
-    set d0 [lindex $die_rows 0]
-    puts "# nominal die (benches/model/die.tcl, seed 0 alone, icode $icode_c, cp at mid-window, k = 0): [dict get $d0 comparisons] comparisons, [format %.1f $die::cpu] s; L0 [format %.2f [expr {[dict get $d0 lock_s] * 1e12}]] ps (the charge deck's [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps), Tup [format %.2f [expr {[dict get $d0 tup_s] * 1e12}]] ps, bb decides at [format %.1f [expr {[dict get $d0 bb_point_s] * 1e12}]] ps (bisection bracket [format %.1f [expr {[dict get $d0 bb_bracket_s] * 1e12}]] ps), [format %+.1f [expr {[dict get $d0 bb_offset_s] * 1e12}]] ps after its L0"
-    puts "bb_offset_ps = [format %.2f [expr {[dict get $d0 bb_offset_s] * 1e12}]]"
-    puts "nominal_die_cpu_s = [format %.1f $die::cpu]"
+    # 4. the charge bench (at the corners' own points; at a crossing the DC law of step 2 alone)
+    # At a crossing the unit current of every code is the DC deck's of step 2 (the bias, the units
+    # and the up source as the core wires them, cp at mid-window), unscaled: the charge deck's
+    # transient, the larger part of a crossing's cost, gives the bandwidth rows only its scale of
+    # the DC law, which the corners' own runs print as charge_scale (1.0124 at tt, 1.0069 at ss and
+    # 1.0210 at ff in the development runs of 2026-12-23 18:47 UTC, model), so a crossing's
+    # bandwidths read some 1 to 2 % low; the DAC's gain, bend and lock point, which no crossing's
+    # row reads, stay unmeasured there (null in its parameters).
+    if {$crossing} {
+        set ch {}
+        set iu16 [expr {16.0 * [lindex $iu_a $icode_c]}]
+        puts "# charge: not run at a crossing; 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA at icode $icode_c from the DC law (step 2)"
     } else {
-    # 5b (bench step). The die table (benches/model/die.tcl): the same seeds, every transistor of
-    # the pump and of the pfd drawn; each seed's lock point, up pulse and bb's decision point, at
-    # channel 16+1/64's icode
-    set drows [die::run $header $netlist [file join $dir die] -seeds [dict keys [dict get $mm currents]] -icode $icode_d -vcp $vc_mid -bias_op $bops -jobs $djobs]
-    set cpu [expr {$cpu + $die::cpu}]
-    lassign [die::merge $drows [dict get $mm currents] [lindex $iup_ratios $icode_d]] die_rows die_failed
-    set d0 [lindex $die_rows 0]
-    set ncomps [tcl::mathop::+ {*}[lmap r $drows {dict get $r comparisons}]]
-    set seeds [dict keys [dict get $mm currents]]
-    set nwide [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] wide]]
-    puts "# die table: the nominal die and seeds [lindex $seeds 0] to [lindex $seeds end] (the unit spread's), delvtrand sigma 15 mV on every transistor of the bias, sixteen units, up source and pfd ([die::devices $netlist] a die), icode $icode_d (channel 16+1/64's band $dband), cp at mid-window, k = 0; [llength $drows] dies, $ncomps comparisons of 4 ns, largest step [format %.0f [expr {$die::tmax * 1e12}]] ps, $djobs deck(s) at once, [format %.1f $die::cpu] s"
-    set nmed [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] medium]]
-    puts "# die table: each deck starts from a DC operating point of the whole die; the nominal die: $die::nsettle0 settling comparisons, a bisection of $die::nbisect on t_ref - t_phi0 from [format %.0f [expr {$die::c0 * 1e12}]] ps; the seeds: $die::nsettle settling comparisons (the last two their lock line), a bisection of $die::nbisect_c from their replica's delay plus the nominal's sampler share ($nmed seeds beyond its reach ran again with a bisection of $die::nbisect_m from [format %.0f [expr {$die::shift_m * 1e12}]] ps beyond, $nwide with the nominal's)"
-    puts "# die table: the nominal die: L0 [format %.2f [expr {[dict get $d0 lock_s] * 1e12}]] ps (the charge deck's [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps), Tup [format %.2f [expr {[dict get $d0 tup_s] * 1e12}]] ps, bb decides at [format %.1f [expr {[dict get $d0 bb_point_s] * 1e12}]] ps (bisection bracket [format %.1f [expr {[dict get $d0 bb_bracket_s] * 1e12}]] ps), [format %+.1f [expr {[dict get $d0 bb_offset_s] * 1e12}]] ps after its L0"
-    puts "# die table: dac_gain of every seed is the nominal's (the charge deck's [format %.4f [dict get $ch gain]] at icode $icode_c[expr {$icode_c == $icode_d ? "" : ", not the die table's $icode_d"}]), not measured per seed"
-    set nrel [llength [lsearch -all -not -exact [lmap r $die_rows {dict get $r lock_decks}] 0]]
-    puts "# die table: $nrel measured dies took their lock point from lock decks of their own (one settling comparison and two [format %.0f [expr {$die::dl * 1e12}]] ps either side of the line's estimate, at most $die::nrelock; the reach [format %.0f [expr {$die::dmin * 1e12}]] to [format %.0f [expr {$die::dmax * 1e12}]] ps)"
-    foreach r $die_failed { puts "# die table: seed [dict get $r seed] gave no figures: [dict get $r failed]" }
-    set starts [lmap r $die_rows {dict get $r op}]
-    puts "# die table: operating points of the measured dies: [llength [lsearch -all -exact $starts src]] by source stepping, [llength [lsearch -all -exact $starts gmin]] by gmin stepping, [llength [lsearch -all -exact $starts uic]] none (from uic, $die::nsettle_uic settling comparisons)"
-    deck::spit [file join $dir die_table.csv] [die::csv $die_rows $die_failed]
-    puts "bb_offset_ps = [format %.2f [expr {[dict get $d0 bb_offset_s] * 1e12}]]"
-    puts "die_cpu_s = [format %.1f $die::cpu]"
-    puts "die_failed_seeds = [llength $die_failed]"
-    if {[llength $die_rows] > 2} {
-        lassign [die::offset_range $die_rows] omin omax
-        set locks [lmap r [lrange $die_rows 1 end] {dict get $r lock_s}]
-        set tups [lmap r [lrange $die_rows 1 end] {dict get $r tup_s}]
-        set drifts [lsearch -all -inline -not -exact [lmap r [lrange $die_rows 1 end] {dict get $r drift_s}] ""]
-        set nodrift [expr {[llength $die_rows] - 1 - [llength $drifts]}]
-        if {[llength $drifts]} {
-            set left [tcl::mathfunc::max {*}[lmap x $drifts {expr {abs($x)}}]]
-            puts "# die table: settling left: the up pulse moved by at most [format %.2f [expr {$left * 1e12}]] ps from the first to the last comparison of a seed's bisection at t_ref - t_phi0 of Tv ([format %.0f [expr {$die::tv * 1e12}]] ps) or more, over [llength $drifts] seeds; $nodrift seeds had fewer than two such comparisons and give none"
-            puts "die_settling_left_ps = [format %.3f [expr {$left * 1e12}]]"
-        } else {
-            puts "# die table: settling left unmeasured: no seed had two comparisons of its bisection at t_ref - t_phi0 of Tv or more"
-        }
-        puts "# die table: over the [expr {[llength $die_rows] - 1}] seeds measured, bb's decision point less L0 [format %+.1f [expr {$omin * 1e12}]] to [format %+.1f [expr {$omax * 1e12}]] ps, L0 [format %.1f [expr {[tcl::mathfunc::min {*}$locks] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$locks] * 1e12}]] ps, Tup [format %.1f [expr {[tcl::mathfunc::min {*}$tups] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$tups] * 1e12}]] ps"
-        foreach {ghz tvv} {6.0 166.667e-12 4.0 250e-12 3.0 333.333e-12} {
-            lassign [die::inside $die_rows $tvv 0.1 0.9] nin nof
-            puts "# die table: at [format %.1f $ghz] GHz (Tv [format %.1f [expr {$tvv * 1e12}]] ps) $nin of $nof seeds decide strictly inside L0 + 0.1 Tv .. L0 + 0.9 Tv ([format %.1f [expr {0.1 * $tvv * 1e12}]] to [format %.1f [expr {0.9 * $tvv * 1e12}]] ps)"
-        }
-        # the spread over the 30 seeds is a figure only when every seed gave one
-        if {![llength $die_failed]} {
-            puts "bb_offset_min_ps = [format %.2f [expr {$omin * 1e12}]]"
-            puts "bb_offset_max_ps = [format %.2f [expr {$omax * 1e12}]]"
-        } else {
-            puts "# die table: no bb_offset_min_ps or bb_offset_max_ps: [llength $die_failed] of the seeds gave no figures"
-        }
+        # (largest step 2 ps from the start: at 5 ps the ff deck stopped on 'Timestep too small' at a
+        # phi0 edge, docs/failures/model-charge-op-singular.md; the step bench needs no bb sweep). The
+        # sweep reaches 720 ps: the pfd's bb replica decides 23 to 55 ps after the lock point of k = 0,
+        # between 580 and 600 ps at tt and ss (docs/failures/pfd-bb-decision-point.md), so a sweep that
+        # ended at 600 ps could miss its fall.
+        # (no sweep in either bench: the decision point comes from the nominal die's bisection, 5b)
+        set bbds {}
+        set ch [charge::run $header $netlist $root [file join $dir charge] -icode $icode_c -vcp $vc_mid -ks {0 8 16} \
+            -bbds $bbds -tmax 2p]
+        set cpu [expr {$cpu + [dict get $ch cpu_s]}]
+        set iu16 [dict get $ch iu16]
+        set tv 250e-12
+        puts "# charge (icode $icode_c, cp at mid-window, Tv 250 ps): 16 Iu [format %.3f [expr {$iu16 * 1e6}]] uA, lock point at k = 0 [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps, Tup [format %.1f [expr {[dict get $ch tup] * 1e12}]] ps ([format %.1f [dict get $ch cpu_s]] s)"
+        puts "# charge: DAC gain [format %.4f [dict get $ch gain]] (step [format %.4f [expr {[dict get $ch dq_per_k] * 1e15}]] fC a unit of k against Iu Tv [format %.4f [expr {$iu16 / 16 * $tv * 1e15}]] fC), bend at k = 0 8 16: [lmap x [dict get $ch bend] {format %+.4f $x}] units, fixed charge [format %+.3f [expr {[dict get $ch qfix] * 1e15}]] fC"
+        puts "# charge: cancellation pulse [format %.3f [expr {[dict get $ch cancel_q] * 1e15}]] fC, centroid [format %.1f [expr {[dict get $ch cancel_centroid] * 1e12}]] ps after phi0, width [format %.1f [expr {[dict get $ch cancel_width] * 1e12}]] ps (a rectangle: 125 and 250 ps)[expr {[dict get $ch bb_point] ne {} ? "; bb decides at [format %.1f [expr {[dict get $ch bb_point] * 1e12}]] ps ([dict get $ch bb_sweep])" : {}}]"
+        puts "dac_gain = [format %.5f [dict get $ch gain]]"
+        puts "lock0_ps = [format %.3f [expr {[dict get $ch lock0] * 1e12}]]"
+        puts "charge_scale = [format %.5f [expr {$iu16 / 16.0 / [lindex $iu_a $icode_c]}]]"
     }
+
+    # (5 to 5b stand at the corners' own points: not at a crossing)
+    set law {}
+    if {!$crossing} {
+        # 5. the unit spread (both benches: the model's frac_spur takes its units, the step's die
+        # table its currents and bias operating points), at the charge deck's icode in `model` and at
+        # channel 16+1/64's in `step` (the die table's)
+        set icode_m [expr {$mode eq "step" ? $icode_d : $icode_c}]
+        file mkdir [file join $dir mismatch]
+        set bop [charge::bias_ic $header $netlist [file join $dir mismatch] $icode_m]
+        set mm [mismatch::run $header $netlist [file join $dir mismatch] -icode $icode_m -vcp $vc_mid -bias_op $bop]
+        set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
+        set cpu [expr {$cpu + [dict get $mm cpu_s]}]
+        puts "# mismatch: [dict get $mm seeds] seeds (1 to 30), delvtrand sigma 15 mV a transistor instance, icode $icode_m: units [format %.1f [expr {100 * [dict get $mm unit_sigma]}]] % (one sigma about their seed's mean), up source over sixteen units [format %.1f [expr {100 * [dict get $mm iup_sigma]}]] %, the seeds' mean unit current [format %.1f [expr {100 * [dict get $mm icp_sigma]}]] %"
+        puts "unit_sigma_pct = [format %.3f [expr {100 * [dict get $mm unit_sigma]}]]"
+        puts "iup_sigma_pct = [format %.3f [expr {100 * [dict get $mm iup_sigma]}]]"
+        puts "icp_sigma_pct = [format %.3f [expr {100 * [dict get $mm icp_sigma]}]]"
+
+        # 5a (bench model). Each seed's icode law (benches/model/mismatch.tcl mismatch::law: the same
+        # 30 dies, each seed's bias stepped through the codes 0..15 in one transient, then its units
+        # at its vbn of every code): the least and the largest step over the seeds and codes in the
+        # seed's own mean step, and the steps that fall. A comment line and the parameters' notes,
+        # no figure. The law at this bench's icode must be the unit spread deck's seeds' mean unit
+        # current (the same dies in two decks) within 1 %, that deck's own settling.
+        set law {}
+        if {$mode eq "model"} {
+            set ldir [file join $dir law]
+            file mkdir $ldir
+            set lbop [charge::bias_ic $header $netlist $ldir 0]
+            set cpu [expr {$cpu + [deck::cpu_seconds charge_bias.sp]}]
+            set law [mismatch::law $header $netlist $ldir -vcp $vc_mid -bias_op $lbop]
+            set cpu [expr {$cpu + [dict get $law cpu_s]}]
+            set agree 0.0
+            dict for {s c} [dict get $mm currents] {
+                if {![dict exists $law laws $s]} { error "the icode law has no seed $s of the unit spread deck" }
+                set m [expr {[tcl::mathop::+ {*}[dict get $c units]] / 16.0}]
+                set d [expr {[lindex [dict get $law laws $s] $icode_m] / $m - 1}]
+                if {abs($d) > abs($agree)} { set agree $d }
+            }
+            if {abs($agree) > 0.01} { error "the icode law at icode $icode_m parts from the unit spread deck's mean unit current by [format %+.2f [expr {100 * $agree}]] % on a seed: not the same dies" }
+            lassign [dict get $law least] lx ls lk
+            lassign [dict get $law largest] gx gs gk
+            puts "# icode law over the [dict get $law seeds] seeds: least step [format %+.2f $lx] LSB (seed $ls, icode $lk to [expr {$lk + 1}]), [dict get $law falling] of [dict get $law steps] steps falling; largest step [format %.2f $gx] LSB (seed $gs, icode $gk to [expr {$gk + 1}])"
+            puts "# icode law: each seed's mean unit current at icode 0..15 (cp at mid-window), its steps over its own mean step (I15 - I0) / 15; settled within [format %.5f [dict get $law settle]] of a step, at icode $icode_m within [format %.4f [expr {100 * abs($agree)}]] % of the unit spread deck's ([format %.1f [dict get $law cpu_s]] s: the biases' transient [format %.1f [deck::cpu_seconds law.sp]] s, the units' sweep [format %.1f [deck::cpu_seconds law_units.sp]] s)"
+        }
+
+        # decks at once: MODEL_DIE_JOBS (3 unless set; one ngspice thread each)
+        set djobs [expr {[info exists env(MODEL_DIE_JOBS)] && $env(MODEL_DIE_JOBS) ne "" ? $env(MODEL_DIE_JOBS) : 3}]
+        if {![string is integer -strict $djobs] || $djobs < 1 || $djobs > 8} { error "MODEL_DIE_JOBS must be a whole number from 1 to 8, not '$djobs'" }
+        set bops [dict get $mm bias_op]
+        dict set bops 0 $bop
+        if {$mode eq "model"} {
+        # 5b (bench model). The nominal die alone (benches/model/die.tcl, seed 0: no offsets, its wide
+        # bisection read to 10 ps, its lock point from its own line): bb's decision point less its L0 is
+        # the parameters' bb_offset_s, which frac_spur takes through the trim. The trim's spur moves by
+        # some 10 dB between 10 and 20 ps of that offset (docs/failures/pump-mismatch-spread.md, the
+        # model study), so a charge deck's sweep (40 ps or more between its points, at 2 ps steps) is
+        # too coarse for it; this one deck is the die table's seed 0, the same measure at 1/31 of its
+        # decks.
+        set drows [die::run $header $netlist [file join $dir die] -seeds {} -icode $icode_c -vcp $vc_mid -bias_op $bops -jobs 1]
+        set cpu [expr {$cpu + $die::cpu}]
+        lassign [die::merge $drows {} [lindex $iup_ratios $icode_c]] die_rows die_failed
+        set d0 [lindex $die_rows 0]
+        puts "# nominal die (benches/model/die.tcl, seed 0 alone, icode $icode_c, cp at mid-window, k = 0): [dict get $d0 comparisons] comparisons, [format %.1f $die::cpu] s; L0 [format %.2f [expr {[dict get $d0 lock_s] * 1e12}]] ps (the charge deck's [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps), Tup [format %.2f [expr {[dict get $d0 tup_s] * 1e12}]] ps, bb decides at [format %.1f [expr {[dict get $d0 bb_point_s] * 1e12}]] ps (bisection bracket [format %.1f [expr {[dict get $d0 bb_bracket_s] * 1e12}]] ps), [format %+.1f [expr {[dict get $d0 bb_offset_s] * 1e12}]] ps after its L0"
+        puts "bb_offset_ps = [format %.2f [expr {[dict get $d0 bb_offset_s] * 1e12}]]"
+        puts "nominal_die_cpu_s = [format %.1f $die::cpu]"
+        } else {
+        # 5b (bench step). The die table (benches/model/die.tcl): the same seeds, every transistor of
+        # the pump and of the pfd drawn; each seed's lock point, up pulse and bb's decision point, at
+        # channel 16+1/64's icode
+        set drows [die::run $header $netlist [file join $dir die] -seeds [dict keys [dict get $mm currents]] -icode $icode_d -vcp $vc_mid -bias_op $bops -jobs $djobs]
+        set cpu [expr {$cpu + $die::cpu}]
+        lassign [die::merge $drows [dict get $mm currents] [lindex $iup_ratios $icode_d]] die_rows die_failed
+        set d0 [lindex $die_rows 0]
+        set ncomps [tcl::mathop::+ {*}[lmap r $drows {dict get $r comparisons}]]
+        set seeds [dict keys [dict get $mm currents]]
+        set nwide [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] wide]]
+        puts "# die table: the nominal die and seeds [lindex $seeds 0] to [lindex $seeds end] (the unit spread's), delvtrand sigma 15 mV on every transistor of the bias, sixteen units, up source and pfd ([die::devices $netlist] a die), icode $icode_d (channel 16+1/64's band $dband), cp at mid-window, k = 0; [llength $drows] dies, $ncomps comparisons of 4 ns, largest step [format %.0f [expr {$die::tmax * 1e12}]] ps, $djobs deck(s) at once, [format %.1f $die::cpu] s"
+        set nmed [llength [lsearch -all -exact [lmap r [lrange $die_rows 1 end] {dict get $r mode}] medium]]
+        puts "# die table: each deck starts from a DC operating point of the whole die; the nominal die: $die::nsettle0 settling comparisons, a bisection of $die::nbisect on t_ref - t_phi0 from [format %.0f [expr {$die::c0 * 1e12}]] ps; the seeds: $die::nsettle settling comparisons (the last two their lock line), a bisection of $die::nbisect_c from their replica's delay plus the nominal's sampler share ($nmed seeds beyond its reach ran again with a bisection of $die::nbisect_m from [format %.0f [expr {$die::shift_m * 1e12}]] ps beyond, $nwide with the nominal's)"
+        puts "# die table: the nominal die: L0 [format %.2f [expr {[dict get $d0 lock_s] * 1e12}]] ps (the charge deck's [format %.2f [expr {[dict get $ch lock0] * 1e12}]] ps), Tup [format %.2f [expr {[dict get $d0 tup_s] * 1e12}]] ps, bb decides at [format %.1f [expr {[dict get $d0 bb_point_s] * 1e12}]] ps (bisection bracket [format %.1f [expr {[dict get $d0 bb_bracket_s] * 1e12}]] ps), [format %+.1f [expr {[dict get $d0 bb_offset_s] * 1e12}]] ps after its L0"
+        puts "# die table: dac_gain of every seed is the nominal's (the charge deck's [format %.4f [dict get $ch gain]] at icode $icode_c[expr {$icode_c == $icode_d ? "" : ", not the die table's $icode_d"}]), not measured per seed"
+        set nrel [llength [lsearch -all -not -exact [lmap r $die_rows {dict get $r lock_decks}] 0]]
+        puts "# die table: $nrel measured dies took their lock point from lock decks of their own (one settling comparison and two [format %.0f [expr {$die::dl * 1e12}]] ps either side of the line's estimate, at most $die::nrelock; the reach [format %.0f [expr {$die::dmin * 1e12}]] to [format %.0f [expr {$die::dmax * 1e12}]] ps)"
+        foreach r $die_failed { puts "# die table: seed [dict get $r seed] gave no figures: [dict get $r failed]" }
+        set starts [lmap r $die_rows {dict get $r op}]
+        puts "# die table: operating points of the measured dies: [llength [lsearch -all -exact $starts src]] by source stepping, [llength [lsearch -all -exact $starts gmin]] by gmin stepping, [llength [lsearch -all -exact $starts uic]] none (from uic, $die::nsettle_uic settling comparisons)"
+        deck::spit [file join $dir die_table.csv] [die::csv $die_rows $die_failed]
+        puts "bb_offset_ps = [format %.2f [expr {[dict get $d0 bb_offset_s] * 1e12}]]"
+        puts "die_cpu_s = [format %.1f $die::cpu]"
+        puts "die_failed_seeds = [llength $die_failed]"
+        if {[llength $die_rows] > 2} {
+            lassign [die::offset_range $die_rows] omin omax
+            set locks [lmap r [lrange $die_rows 1 end] {dict get $r lock_s}]
+            set tups [lmap r [lrange $die_rows 1 end] {dict get $r tup_s}]
+            set drifts [lsearch -all -inline -not -exact [lmap r [lrange $die_rows 1 end] {dict get $r drift_s}] ""]
+            set nodrift [expr {[llength $die_rows] - 1 - [llength $drifts]}]
+            if {[llength $drifts]} {
+                set left [tcl::mathfunc::max {*}[lmap x $drifts {expr {abs($x)}}]]
+                puts "# die table: settling left: the up pulse moved by at most [format %.2f [expr {$left * 1e12}]] ps from the first to the last comparison of a seed's bisection at t_ref - t_phi0 of Tv ([format %.0f [expr {$die::tv * 1e12}]] ps) or more, over [llength $drifts] seeds; $nodrift seeds had fewer than two such comparisons and give none"
+                puts "die_settling_left_ps = [format %.3f [expr {$left * 1e12}]]"
+            } else {
+                puts "# die table: settling left unmeasured: no seed had two comparisons of its bisection at t_ref - t_phi0 of Tv or more"
+            }
+            puts "# die table: over the [expr {[llength $die_rows] - 1}] seeds measured, bb's decision point less L0 [format %+.1f [expr {$omin * 1e12}]] to [format %+.1f [expr {$omax * 1e12}]] ps, L0 [format %.1f [expr {[tcl::mathfunc::min {*}$locks] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$locks] * 1e12}]] ps, Tup [format %.1f [expr {[tcl::mathfunc::min {*}$tups] * 1e12}]] to [format %.1f [expr {[tcl::mathfunc::max {*}$tups] * 1e12}]] ps"
+            foreach {ghz tvv} {6.0 166.667e-12 4.0 250e-12 3.0 333.333e-12} {
+                lassign [die::inside $die_rows $tvv 0.1 0.9] nin nof
+                puts "# die table: at [format %.1f $ghz] GHz (Tv [format %.1f [expr {$tvv * 1e12}]] ps) $nin of $nof seeds decide strictly inside L0 + 0.1 Tv .. L0 + 0.9 Tv ([format %.1f [expr {0.1 * $tvv * 1e12}]] to [format %.1f [expr {0.9 * $tvv * 1e12}]] ps)"
+            }
+            # the spread over the 30 seeds is a figure only when every seed gave one
+            if {![llength $die_failed]} {
+                puts "bb_offset_min_ps = [format %.2f [expr {$omin * 1e12}]]"
+                puts "bb_offset_max_ps = [format %.2f [expr {$omax * 1e12}]]"
+            } else {
+                puts "# die table: no bb_offset_min_ps or bb_offset_max_ps: [llength $die_failed] of the seeds gave no figures"
+            }
+        }
+        }
+
+    } else {
+        puts "# a crossing: no unit spread, icode law or nominal die (5, 5a, 5b), which stand at the corners' own points"
     }
 
     # 6. the filter
@@ -563,8 +611,8 @@ if {[catch {
     }
 
     # the parameters
-    set bend_units [dict get $ch bend]
-    set src "model bench at corner $corner: ring bench curves, pump currents at mid-window, charge bench (icode $icode_c), [dict get $mm seeds] mismatch seeds, lpf with rfac $rfac and cfac $cfac, all in this run"
+    set bend_units [expr {$crossing ? {} : [dict get $ch bend]}]
+    set src "model bench at corner $corner[expr {$crossing ? " ($vdd V, $temp C)" : ""}]: ring bench curves, pump currents at mid-window, [expr {$crossing ? "no charge deck (the DC law unscaled)" : "charge bench (icode $icode_c)"}], [expr {$crossing ? "no mismatch seeds and no nominal die (a crossing: the bandwidth rows alone)" : "[dict get $mm seeds] mismatch seeds"}], lpf with rfac $rfac and cfac $cfac, all in this run"
     set j "\{\n \"corner\": [jstr $corner],\n \"source\": [jstr $src],\n \"bands\": \["
     set parts {}
     foreach b $bands {
@@ -576,17 +624,25 @@ if {[catch {
     set scale [expr {$iu16 / 16.0 / [lindex $iu_a $icode_c]}]
     append j " \"vc_lo\": [jnum $vc_lo], \"vc_hi\": [jnum $vc_hi],\n"
     append j " \"iu_a\": [jlist [lmap x $iu_a {expr {$x * $scale}}]],\n"
-    append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
-    append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
+    if {$crossing} {
+        # (a crossing: no charge deck, so no lock point, up pulse, DAC gain or bend)
+        append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": null, \"tup_s\": null,\n"
+        append j " \"dac_gain\": null, \"bend_k\": null, \"bend_units\": null,\n"
+    } else {
+        append j " \"iup_ratio\": [jnum [lindex $iup_ratios $icode_c]], \"lock_s\": [jnum [dict get $ch lock0]], \"tup_s\": [jnum [dict get $ch tup]],\n"
+        append j " \"dac_gain\": [jnum [dict get $ch gain]], \"bend_k\": \[0, 8, 16\], \"bend_units\": [jlist $bend_units],\n"
+    }
     # the nominal decision point: the nominal die's (a bisection, 10 ps bracket), against its own L0
-    set bbo [dict get $d0 bb_offset_s]
-    append j " \"bb_offset_s\": [jnum $bbo],\n"
+    # (null at a crossing, where no die runs: the model's loop, which reads it, is not run there)
+    append j " \"bb_offset_s\": [expr {$crossing ? "null" : [jnum [dict get $d0 bb_offset_s]]}],\n"
     append j " \"r1_ohm\": [jnum $r1], \"c1_f\": [jnum $c1], \"c2_f\": [jnum $c2], \"r2_ohm\": [jnum $r2], \"c3_f\": [jnum $c3], \"r1f_ohm\": [jnum $r1f],\n"
-    append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
-    append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
+    if {!$crossing} {
+        append j " \"unit_sigma\": [jnum [dict get $mm unit_sigma]], \"iup_sigma\": [jnum [dict get $mm iup_sigma]],\n"
+        append j " \"units_rel\": \[[join [lmap r [dict get $mm units_rel] {jlist $r}] {, }]\],\n"
+    }
     if {$mode eq "step" && [llength $die_rows] > 1} { append j " \"die\": [die::json $die_rows [dict get $ch gain]],\n" }
     append j " \"fref_hz\": 250000000.0,\n"
-    append j " \"notes\": \{\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], \"icp_sigma\": [jnum [dict get $mm icp_sigma]], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac][expr {$mode eq "step" ? ", [die::notes_json $die_failed $seeds]" : ""}][expr {$law ne {} ? ", \"icode_law\": [law_json $law]" : ""}]\}\n\}\n"
+    append j " \"notes\": \{[expr {$crossing ? "" : "\"qfix_c\": [jnum [dict get $ch qfix]], \"cancel_centroid_s\": [jnum [dict get $ch cancel_centroid]], \"cancel_width_s\": [jnum [dict get $ch cancel_width]], "}][expr {$crossing ? "\"vdd\": [jnum $vdd], \"temp\": [jnum $temp]" : "\"icp_sigma\": [jnum [dict get $mm icp_sigma]]"}], \"charge_icode\": $icode_c, \"rfac\": [jnum $rfac], \"cfac\": [jnum $cfac][expr {$mode eq "step" ? ", [die::notes_json $die_failed $seeds]" : ""}][expr {$law ne {} ? ", \"icode_law\": [law_json $law]" : ""}]\}\n\}\n"
     set params [file join $dir model_params.json]
     deck::spit $params $j
 
@@ -594,6 +650,7 @@ if {[catch {
     set args [list python3 [file join $root model figures.py] $params --out $dir]
     if {$noise_json ne ""} { lappend args --noise $noise_json }
     if {$mode eq "step"} { lappend args --die-only --die-band $dband }
+    if {$crossing} { lappend args --bandwidth-only }
     # (in `step` the die table's figures run beside the two transients below: they share nothing)
     set figs [deck::side_open [concat [expr {$mode eq "step" ? [list nice -n $::deck::side_nice] : {}}] $args [list 2>@1]]]
     proc figures_done {figs} {

@@ -490,6 +490,9 @@ def main(argv=None):
     a.add_argument("--only-fit", action="store_true", help="read and check the parameters, print no figure")
     a.add_argument("--die-only", action="store_true",
                    help="the die table's figures only: frac_spur_die_dbc, die_yield and their counts (bench step)")
+    a.add_argument("--bandwidth-only", action="store_true",
+                   help="bw_min_mhz, bw_max_mhz and peaking_db only (bench model at a crossing of the "
+                        "operating range's ends, whose parameters hold no unit spread and no nominal die)")
     a.add_argument("--die-band", type=int, choices=range(8), metavar="BAND",
                    help="channel 16+1/64's band for --die-only (the bench's, when not every band was measured)")
     args = a.parse_args(argv)
@@ -528,6 +531,9 @@ def main(argv=None):
     print(f"bw_max_mhz = {hi[4] / 1e6:.4f}")
     print(f"peaking_db = {pk[5]:.4f}")
     print(f"peaking_channel = {pk[0] + pk[1]:.6f}")
+    if args.bandwidth_only:
+        print(f"model_cpu_s = {cpu_seconds() - t0:.1f}")
+        return 0
 
     try:
         fl = pll.fast_lock(p)

@@ -10,7 +10,12 @@ and corners lie closest to 5 MHz on a log scale (the least of the largest |ln(bw
 band that no channel picks, the code whose bandwidth at the band's mid-window frequency and gain
 at tt is nearest 5 MHz.
 
-    python3 model/icode_table.py [TT.json [SS.json FF.json]] [--write]
+    python3 model/icode_table.py [TT.json [OTHER.json ...]] [--write]
+
+The parameters by default: model/params_tt.json, params_ss.json and params_ff.json (each corner's own
+point) and every model/params_range/*.json (the crossings of the supply's 0.665 and 0.735 V with
+-40 and 125 C at each process corner, where the project's rows bw_low_range, bw_high_range and
+peaking_range hold the same bandwidth).
 
 prints each band's code and bandwidths; --write puts the numbers into the one ICODE_TABLE line of
 rtl/icode_table.svh (the numbers only: the line's format stays).
@@ -51,6 +56,12 @@ def constants_at(p, fc, band, icode):
                 r2=p.r2_ohm, c3=p.c3_f, T=1 / p.fref_hz)
 
 
+def label(q):
+    """A parameter set's corner, with its point when it is a crossing's (its notes name vdd and temp)."""
+    n = q.notes if isinstance(q.notes, dict) else {}
+    return f"{q.corner} {n['vdd']:g} V {n['temp']:g} C" if "vdd" in n and "temp" in n else q.corner
+
+
 def choose(p, others=()):
     """The codes from the parameters p (the typical corner) and, when given, those of other
     corners: each band's code minimises the largest |ln(bw / 5 MHz)| over the channels that pick
@@ -77,10 +88,16 @@ def choose(p, others=()):
             if best is None or cost < best[0]:
                 best = (cost, ic, min(bws), max(bws))
         table.append(best[1])
-        how = (f"{len(picked[b])} channels at {', '.join(sorted({q.corner for q, _ in picked[b]}))}" if picked[b]
+        how = (f"{len(picked[b])} channels at {', '.join(sorted({label(q) for q, _ in picked[b]}))}" if picked[b]
                else f"mid-window {pts[0][1] / 1e9:.3f} GHz (no channel)")
         report.append(f"band {b}: icode {best[1]}, bandwidth {best[2] / 1e6:.2f} to {best[3] / 1e6:.2f} MHz over {how}")
     return table, report
+
+
+def default_params():
+    """The generator's inputs: the corners' own points, then every crossing (sorted by name)."""
+    own = [ROOT / "model" / f"params_{c}.json" for c in ("tt", "ss", "ff")]
+    return own + sorted((ROOT / "model" / "params_range").glob("*.json"))
 
 
 def write_table(codes, path=pll.ICODE_TABLE):
@@ -101,8 +118,9 @@ def write_table(codes, path=pll.ICODE_TABLE):
 
 def main(argv=None):
     a = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    a.add_argument("params", nargs="*", default=[str(ROOT / "model" / f"params_{c}.json") for c in ("tt", "ss", "ff")],
-                   help="the typical corner's parameters first, then other corners' (default: model/params_{tt,ss,ff}.json)")
+    a.add_argument("params", nargs="*", default=[str(x) for x in default_params()],
+                   help="the typical corner's parameters first, then other corners' and points' "
+                        "(default: model/params_{tt,ss,ff}.json and model/params_range/*.json)")
     a.add_argument("--write", action="store_true")
     args = a.parse_args(argv)
     ps = [pll.Params.from_json(x) for x in args.params]

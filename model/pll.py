@@ -189,8 +189,18 @@ class Params:
                 raise ValueError(f"band {i}: the tuning curve must rise with vctrl")
         if len(self.iu_a) != 16 or min(self.iu_a) <= 0:
             raise ValueError("iu_a must hold 16 positive unit currents (icode 0..15)")
+        # A crossing's parameters (the model bench at a crossing of the supply's and the
+        # temperature's ends: notes name vdd and temp) come from no charge deck: no lock point, up
+        # pulse, DAC gain or bend, all five null together; only the bandwidths read them.
+        charge = ("lock_s", "tup_s", "dac_gain", "bend_k", "bend_units")
+        unmeasured = [n for n in charge if getattr(self, n) is None]
+        if unmeasured and (len(unmeasured) != len(charge) or not self.is_crossing()):
+            raise ValueError(f"{', '.join(unmeasured)} may be null only all together in a crossing's parameters "
+                             "(notes with vdd and temp)")
         for name in ("r1_ohm", "c1_f", "c2_f", "lock_s", "tup_s", "dac_gain", "iup_ratio", "fref_hz"):
             value = getattr(self, name)
+            if value is None and unmeasured:
+                continue
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")
         if not (isinstance(self.r1f_ohm, (int, float)) and math.isfinite(self.r1f_ohm) and 0 <= self.r1f_ohm < self.r1_ohm):
@@ -199,7 +209,7 @@ class Params:
             raise ValueError("r2_ohm and c3_f must both be positive, or both 0 (no third pole)")
         if not self.vc_lo < self.vc_hi:
             raise ValueError("vc_lo must lie below vc_hi")
-        if len(self.bend_k) != len(self.bend_units) or len(self.bend_k) < 2:
+        if not unmeasured and (len(self.bend_k) != len(self.bend_units) or len(self.bend_k) < 2):
             raise ValueError("bend_k and bend_units must be two equal lists of two or more")
         for row in self.units_rel:
             if len(row) != 16:
@@ -208,6 +218,11 @@ class Params:
             raise ValueError("die must be a list of per-seed dicts")
         for i, d in enumerate(self.die):
             check_die(i, d)
+
+    def is_crossing(self):
+        """Parameters measured at a crossing of the supply's and the temperature's ends (the notes
+        name the point's vdd and temp), not at a corner's own point."""
+        return isinstance(self.notes, dict) and "vdd" in self.notes and "temp" in self.notes
 
     @classmethod
     def from_json(cls, path):

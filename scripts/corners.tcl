@@ -17,6 +17,17 @@ proc corner {name} {
     return [dict get $::corners $name]
 }
 
+# 1 when VDD (V) and TEMP (C) are the corner's own supply and temperature, 0 at any other point
+# (a crossing of the supply's and the temperature's ends that a row's `at` runs); an error for a
+# corner that does not exist or a value that is not a number.
+proc corner_own_point {name vdd temp} {
+    set c [corner $name]
+    foreach {what value} [list vdd $vdd temp $temp] {
+        if {![string is double -strict $value]} { return -code error "corner_own_point: $what '$value' is not a number" }
+    }
+    return [expr {abs($vdd - [dict get $c vdd]) < 1e-9 && abs($temp - [dict get $c temp]) < 1e-9}]
+}
+
 # The header of a deck at one corner: models, temperature and parameters. Options may override
 # temp and wire_c (the ring rows run each corner at -40 and 125 C; make wireload doubles wire_c).
 proc corner_header {name args} {

@@ -49,6 +49,16 @@ test vdd-2 {a header with no vdd fails} -setup {
     set path [makeFile ".temp 25\n" h2.spice]
 } -body { deck::header_vdd $path } -returnCodes error -match glob -result {*no .param vdd*}
 
+test temp-1 {the header's temperature} -setup {
+    set path [makeFile ".include x.pm\n.temp -40.0\n.param vdd=0.735\n" h3.spice]
+} -body { deck::header_temp $path } -result -40.0
+test temp-2 {a header with no .temp fails} -setup {
+    set path [makeFile ".param vdd=0.7\n" h4.spice]
+} -body { deck::header_temp $path } -returnCodes error -match glob -result {*no .temp*}
+test temp-3 {a garbled .temp fails} -setup {
+    set path [makeFile ".temp hot\n.param vdd=0.7\n" h5.spice]
+} -body { deck::header_temp $path } -returnCodes error -match glob -result {*no .temp*}
+
 test measured-1 {a measure's value} -body { deck::measured "ta = 1.5e-09 at= 1\ntb   =  2.5e-09" tb } -result 2.5e-09
 test measured-2 {a failed measure fails} -body { deck::measured "tb = failed" tb } -returnCodes error -match glob -result {*no value*}
 

@@ -47,3 +47,20 @@ def test_constants_are_the_loops_and_give_its_bandwidth(n, frac):
     # the third pole moves the bandwidth: without it the figure would differ
     flat = dict(c, r2=0.0, c3=0.0)
     assert abs(pll._bandwidth_peaking(flat, p.fref_hz)[0] / bw - 1) > 1e-3
+
+
+def test_the_committed_table_is_the_generators():
+    """rtl/icode_table.svh holds the codes that model/icode_table.py proposes from the committed
+    parameters (the corners' own points and every crossing of the supply's and the temperature's
+    ends): a change of the design that moves them asks for the table to be made again."""
+    files = icode_table.default_params()
+    assert len(files) == 13
+    ps = [pll.Params.from_json(f) for f in files]
+    table, _ = icode_table.choose(ps[0], ps[1:])
+    assert table == pll.read_icode_table()
+
+
+def test_the_generator_reads_each_crossing_by_its_point():
+    files = icode_table.default_params()[3:]
+    labels = {icode_table.label(pll.Params.from_json(f)) for f in files}
+    assert "tt 0.665 V 125 C" in labels and "ss 0.735 V -40 C" in labels and len(labels) == 10

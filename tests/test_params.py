@@ -456,3 +456,41 @@ def test_model_params_refuses_no_third_pole(tmp_path):
     assert done.returncode != 0
     assert "no third pole" in done.stderr
     assert not (tmp_path / "out" / "model_params.svh").exists()
+
+
+# ----------------------------------------------------------------------------- the crossings' files
+# model/params_range/*.json: the model bench at each crossing of the supply's and the temperature's
+# ends other than a corner's own point (ten: four at tt, three at ss and at ff), the code table's
+# generator's inputs beside the corners' own files.
+
+RANGE = sorted((ROOT / "model" / "params_range").glob("*.json"))
+
+
+def test_every_crossing_has_its_file():
+    names = {p.name for p in RANGE}
+    want = {f"{c}_{v}V_{t}C.json" for c in CORNERS for v in ("0.665", "0.735") for t in ("-40", "125")}
+    want -= {"ss_0.665V_125C.json", "ff_0.735V_-40C.json"}
+    assert names == want
+
+
+@pytest.mark.parametrize("path", RANGE, ids=lambda p: p.name)
+def test_committed_crossing_params_are_todays_design(path):
+    d = json.loads(path.read_text())
+    corner, vdd, temp = path.stem.split("_")
+    assert d["corner"] == corner
+    assert mp.crossing_point(d) == (float(vdd[:-1]), float(temp[:-1]))
+    assert mp.departures(d, corner) == []
+
+
+def test_a_crossing_named_wrongly_or_garbled_fails():
+    d = json.loads(RANGE[0].read_text())
+    corner = d["corner"]
+    other = copy.deepcopy(d)
+    other["notes"]["temp"] = other["notes"]["temp"] + 1.0
+    assert said(mp.departures(other, corner), "does not name the crossing")
+    garbled = copy.deepcopy(d)
+    garbled["notes"]["vdd"] = "low"
+    assert said(mp.departures(garbled, corner), "must be numbers")
+    own = copy.deepcopy(d)
+    del own["notes"]["vdd"], own["notes"]["temp"]
+    assert mp.crossing_point(own) is None

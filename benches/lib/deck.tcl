@@ -282,6 +282,14 @@ proc deck::header_vdd {path} {
     return $vdd
 }
 
+# The temperature of the corner, from the header's `.temp` line.
+proc deck::header_temp {path} {
+    if {![regexp -line {^\.temp\s+([0-9.eE+-]+)\s*$} [deck::slurp $path] -> temp] || ![string is double -strict $temp]} {
+        return -code error "the header $path sets no .temp"
+    }
+    return $temp
+}
+
 # The value of a measure NAME in an ngspice log (`name = value`); fails when it is missing or failed.
 proc deck::measured {log name} {
     if {![regexp -line -nocase "^\\s*$name\\s*=\\s*(\\S+)" $log -> value] || ![string is double -strict $value]} {
