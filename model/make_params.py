@@ -219,6 +219,11 @@ def departures(data, corner, root=ROOT, generated=True):
     got = notes.get("charge_icode")
     if got != want:
         out.append(f"notes.charge_icode is {got!r}: rtl/icode_table.svh gives channel 16+1/8's band {band_c} icode {want}")
+    if point:
+        # a crossing runs no charge deck (benches/model.tcl, its step 4): the source line says so
+        if "no charge deck" not in p.source or "charge bench" in p.source:
+            out.append("a crossing's source line must say 'no charge deck' (the bench runs none there), and name no charge bench")
+        return out
     m = re.search(r"charge bench \(icode (\d+)\)", p.source)
     if not m or int(m.group(1)) != want:
         out.append(f"the source line's charge bench icode is {m.group(1) if m else 'missing'}, the table's for band {band_c} is {want}")
@@ -274,6 +279,7 @@ def main(argv=None):
         raise SystemExit(f"make_params: {found[0]} parts from today's design, nothing written:\n  " + "\n  ".join(bad))
     # the bench's own keys and numbers, as it wrote them (checked above by pll.Params): not the
     # fields of whatever pll.Params holds today
+    out.parent.mkdir(parents=True, exist_ok=True)
     with open(out, "w") as handle:
         json.dump(data, handle, indent=1)
         handle.write("\n")
