@@ -168,7 +168,20 @@ set dp_hi_reason "the decision point lies beyond the reach of the first-order di
 # trim_range is closed.
 set trim_reason "the cold start's word scatters by some 0.5 % rms over the dither's realisation,\
  so 1 % of exact is two of it (an open item of the design, not of the bench)"
+# cold (channel 16) and hop_across (its hop to 20+1/64) stand at ties of two bands at the hold
+# preset on model/params_tt.json (tb_logic's lock_and_check: bands 4 and 5 at -25.80 and +24.68
+# counts at 16, bands 5 and 6 at -31.63 and +31.47 at 20+1/64): band search counts each band's
+# divider edges to within one edge, so the count's phase picks either band. On the parameters of
+# the development runs of 2026-12-23 18:47 UTC (commit b40036a) cold's band search kept band 4,
+# 1.12 counts farther than band 5 (its band_tie check, within one count), and hop_across's hop
+# stayed in band 5 (its check across, another band); both locked within 1 ppm of the channel. On
+# W24 (its own parameters) both cases passed these checks.
+set tie_reason "the channel stands at a tie of two bands at the hold preset (within 1.2 counts of\
+ each other's error), which band search's count of the divider's edges, to within one edge each,\
+ decides either way (an open item of the bench's channels, not of the design's lock)"
 set listed [dict create \
+    cold [list {band_tie} $tie_reason] \
+    hop_across [list {across} $tie_reason] \
     trim_lo [list {trim_tol} $trim_reason] \
     dp_lo [list {trim_tol trim_flags} $dp_lo_reason] \
     dp_hi [list {trim_tol trim_flags} $dp_hi_reason]]

@@ -101,10 +101,13 @@ expect "exit 0, no failed check" dp_lo 0 $out_exit {} "" {1 0 0}
 # Another case's result line: no result line.
 expect "another case's result line" cold 0 [result cold2 11 0] {} "" {0 1 0}
 
-# The list: dp_lo and dp_hi only, each with both tags and a reason; their decision points.
-check "listed: dp_lo, dp_hi and trim_lo" {[lsort [dict keys $listed]] eq {dp_hi dp_lo trim_lo}}
-# dp_lo and dp_hi list both trim checks; trim_lo only its word's tolerance (its flags must pass).
-set want_tags [dict create dp_lo {trim_tol trim_flags} dp_hi {trim_tol trim_flags} trim_lo {trim_tol}]
+# The list: dp_lo, dp_hi and trim_lo by their trim checks, cold and hop_across by their band
+# checks at a tie, each with a reason; the decision points.
+check "listed: cold, dp_lo, dp_hi, hop_across and trim_lo" {[lsort [dict keys $listed]] eq {cold dp_hi dp_lo hop_across trim_lo}}
+# dp_lo and dp_hi list both trim checks; trim_lo only its word's tolerance (its flags must pass);
+# cold only its band check, hop_across only its check of another band after the hop.
+set want_tags [dict create dp_lo {trim_tol trim_flags} dp_hi {trim_tol trim_flags} trim_lo {trim_tol} \
+    cold {band_tie} hop_across {across}]
 foreach c [dict keys $listed] {
     lassign [dict get $listed $c] t why_c
     check "listed $c: tags [dict get $want_tags $c]" {$t eq [dict get $want_tags $c]}

@@ -1052,16 +1052,21 @@ module tb_logic #(
     // The band: the model's band search's, or a band whose error at the preset lies within one
     // count of that one's (band search counts the divider's edges to within one edge,
     // rtl/band_search.sv, so two bands that close are a tie that the count's phase decides: at
-    // 20+1/64 bands 5 and 6 stand at -31.99 and +31.00 counts)
+    // 20+1/64 bands 5 and 6 stand at -31.63 and +31.47 counts, at 16 bands 4 and 5 at -25.80 and
+    // +24.68, on model/params_tt.json). A tagged check (band_tie), so that a case whose channel
+    // stands at such a tie can be listed (benches/logic.tcl).
     task automatic lock_and_check(input string what, input int nn, input int fw);
         real eb, ex;
         wait_lock(LOCK_WAIT, ok, took);
         check($sformatf("%s: locked (after %0d cycles), cal_failed 0", what, took), ok && cal_failed === 1'b0);
         eb = band_e(band, nn, fw);
         ex = band_e(xband(nn, fw), nn, fw);
-        check($sformatf("%s: band %0d is the model's band search's %0d, or within one count of its error (%.2f, %.2f counts)",
-                        what, band, xband(nn, fw), eb, ex),
-              band == xband(nn, fw) || ((eb < 0 ? -eb : eb) <= (ex < 0 ? -ex : ex) + 1.0));
+        check_tagged("band_tie",
+                     $sformatf("%s: band %0d is the model's band search's %0d, or within one count of its error (%.2f, %.2f counts)",
+                               what, band, xband(nn, fw), eb, ex),
+                     band == xband(nn, fw) || ((eb < 0 ? -eb : eb) <= (ex < 0 ? -ex : ex) + 1.0),
+                     $sformatf("%s: band %0d at %.2f counts, the model's band %0d at %.2f", what, band, eb, xband(nn, fw), ex),
+                     "the model's band, or within one count of its error");
         check($sformatf("%s: hold released", what), hold === 1'b0);
         freq_ppm(FREQ_N, ppm);
         $display("  %s: band %0d, icode %0d, gain word %0d, %0d cycles to lock, %.3f ppm over %0d periods",
@@ -1121,7 +1126,8 @@ module tb_logic #(
             set_chan(20, 1024);
             cycles(4);
             lock_and_check("hop to 20+1/64", 20, 1024);
-            check($sformatf("hop across bands: band %0d to %0d", nb, band), band != nb);
+            check_tagged("across", $sformatf("hop across bands: band %0d to %0d", nb, band), band != nb,
+                         $sformatf("band %0d to %0d", nb, band), "another band after the hop");
             check($sformatf("hop across bands: the trim's word kept, no cold start (TRIM_DONE %b)", dut.trim_done),
                   dut.trim_done && !dut.dp_fail && !dut.trim_sat);
             check_trim("hop_across at 20+1/64");

@@ -27,5 +27,14 @@ and each crossing of the model bench, with only what its rows need (window, code
 filter), took 771 to 1054 s of processor time on a loaded machine: twelve more runs would take a
 whole CI run, W24's 1:54 and 47,014 s, well past its 120 minutes.
 
-**State.** Reverted to the design of commit 5291ba0 (commit 52090f1); signoff/pending `bandwidth_range` holds the
-rows, the figures and what a next attempt needs (a cheaper crossing bench, lock_all at ss).
+**Attempt 2 (commit 71eedd9).** The same two flavours over 92 kohm x rfac (0.406 / 0.422 / 0.449
+uA), the table from its generator over the fifteen points, 5 6 6 5 5 5 6 5, chosen with a scan of
+the model over nine candidate references so that channel 16+1/8's band at ss (band 6) draws more
+unit current than before (attempt 1 left it 5 % short). The crossing's bench runs no charge deck
+(the DC law of the codes unscaled; the charge deck's scale, 1.007 to 1.021 at the corners' own
+points, left out), 186 to 326 s of processor time a crossing. Development runs of 2026-12-23 18:47
+UTC on the tree of 71eedd9 (model): the twelve crossings 3.77 to 7.39 MHz, peaking at most 0.69 dB;
+the corners' own points 4.30 to 6.99, 4.10 to 7.44, 3.98 to 5.46 MHz; the loop bench at ss
+(transistors, 18:48 UTC) lock_ppm 17.59 (W24 18.05), ref_spur -47.10 dBc, phase0_ps 51.96.
+
+**State.** Attempt 2 stands, with the rows bw_low_range, bw_high_range and peaking_range.
