@@ -182,6 +182,15 @@ proc own_rows_md {setup csv} {
     return "The project's own rows, beside the specification's (signoff/deltatile.toml's \[\[spec\]\] entries, judged in the same run): [join $parts {; }]."
 }
 
+# The figures of the configuration's own row NAME in values.csv (every corner and point it ran at);
+# fails when the row is not the configuration's or has no figure.
+proc own_row_figures {setup csv name} {
+    if {$name ni [lmap r [dict get $setup own_rows] {dict get $r name}]} { error "$name is not a row of the configuration's own" }
+    set figs [lmap v [read_values $csv] {expr {[dict get $v row] eq $name ? [need_number [dict get $v value] "$csv: $name"] : [continue]}}]
+    if {$figs eq {}} { error "$csv: the configuration's own row $name has no figure" }
+    return $figs
+}
+
 # The values of every row at every corner and point that the limits file runs it at, from
 # values.csv: row name -> list of {corner point value}, in the limits file's order. A missing
 # value, a value that is not a number, two values of one point that disagree, a value at a point
@@ -251,6 +260,53 @@ proc bench_figures {run bench corner point} {
     set dir [point_dir [file join $run spec] $bench $corner $point]
     set log [file join $dir command.log]
     return [list $log [read_figures $log]]
+}
+
+# The pump's control window at CORNER's own point and the frequency of every band that some channel
+# picks at its two ends: the model bench's parameters in the run (spec/model/CORNER/model_params.json,
+# its ring curves at five control voltages from vc_lo to vc_hi). Returns a dict: vc_lo, vc_hi and
+# bands, a list of {band f_lo_hz f_hi_hz} in band order. Fails on a missing or garbled file, a
+# window that does not rise, or no band measured over the window.
+proc control_window {run corner} {
+    set dir [point_dir [file join $run spec] model $corner {}]
+    set path [file join $dir model_params.json]
+    set d [read_json $path "the model bench's parameters at $corner"]
+    foreach k {vc_lo vc_hi bands} {
+        if {![dict exists $d $k]} { error "$path has no $k" }
+    }
+    set lo [need_number [dict get $d vc_lo] "$path: vc_lo"]
+    set hi [need_number [dict get $d vc_hi] "$path: vc_hi"]
+    if {!($lo < $hi)} { error "$path: vc_lo $lo is not below vc_hi $hi" }
+    set bands {}
+    foreach b [dict get $d bands] {
+        if {$b eq "null" || ![dict exists $b vctrl] || [llength [dict get $b vctrl]] < 3} { continue }
+        set vs [dict get $b vctrl]
+        set fs [dict get $b f_hz]
+        if {[llength $fs] != [llength $vs]} { error "$path: band [dict get $b band]: vctrl and f_hz differ in length" }
+        if {abs([lindex $vs 0] - $lo) > 1e-3 || abs([lindex $vs end] - $hi) > 1e-3} {
+            error "$path: band [dict get $b band]'s curve does not run from vc_lo to vc_hi"
+        }
+        lappend bands [list [dict get $b band] [need_number [lindex $fs 0] "$path: f_hz"] [need_number [lindex $fs end] "$path: f_hz"]]
+    }
+    if {![llength $bands]} { error "$path: no band measured over the window" }
+    return [dict create vc_lo $lo vc_hi $hi bands $bands]
+}
+
+# The hop that the datasheet gives as one that leaves a band's window, from the control window at a
+# corner (a control_window dict): in the band that reaches highest at vc_hi within the channels'
+# top FTOP, a 5 % hop up from 3 % below that frequency (both ends rounded to 10 MHz), so that it
+# ends above it. Returns {band f0_hz f1_hz f_hi_hz}.
+proc hop_outside {w ftop} {
+    set best {}
+    foreach b [dict get $w bands] {
+        lassign $b band flo fhi
+        if {1.0185 * $fhi <= $ftop && ($best eq {} || $fhi > [lindex $best 2])} { set best $b }
+    }
+    if {$best eq {}} { error "no band's window ends low enough under $ftop Hz for a hop out of it" }
+    lassign $best band flo fhi
+    set f0 [expr {round(0.97 * $fhi / 1e7) * 1e7}]
+    set f1 [expr {round(1.05 * $f0 / 1e7) * 1e7}]
+    return [list $band $f0 $f1 $fhi]
 }
 
 # ------------------------------------------------------------------------------- numbers
@@ -580,6 +636,22 @@ proc build_datasheet {opts} {
     set pending [read_pending [dict get $opts pending]]
     set values [row_values $setup $csv]
     set name [dict get $setup name]
+    # the pump's control window and the bands' reach over it at each corner (the model bench's)
+    set windows [dict create]
+    foreach c [dict get $setup corners] { dict set windows [dict get $c name] [control_window $run [dict get $c name]] }
+    # which hops the settle row holds ("within one band"), with a hop that leaves a band's window at
+    # the slow corner (or the first), under the top of the output range (the README's)
+    if {![regexp {\d+\.\d+ to (\d+\.\d+) GHz from a \d+ MHz reference} [read_text [file join $sources README.md] "README"] -> ftop]} {
+        error "README.md does not say the output range ('A to B GHz from a C MHz reference')"
+    }
+    set hop_corner [expr {[dict exists $windows ss] ? "ss" : [lindex [dict keys $windows] 0]}]
+    lassign [hop_outside [dict get $windows $hop_corner] [expr {$ftop * 1e9}]] hb hf0 hf1 hfhi
+    set within "within one band: both channels between the band's frequencies at vc_lo and vc_hi of the pump's\
+        control window at that corner (Operating conditions); a hop that leaves the window, at $hop_corner in band\
+        $hb from [format %.2f [expr {$hf0 / 1e9}]] to [format %.2f [expr {$hf1 / 1e9}]] GHz (band $hb reaches\
+        [format %.3f [expr {$hfhi / 1e9}]] GHz at vc_hi), is not one: beyond the window the pump's currents leave\
+        their mid-window values, and the model, which holds the ring's curves over the window alone, gives it\
+        no settling time"
 
     set commit [dict get $record commit]
     set short [string range $commit 0 6]
@@ -633,7 +705,9 @@ proc build_datasheet {opts} {
         if {$m < 0} { append status [expr {$reason ne "" ? "; pending: [first_sentence $reason]" : "; not on the pending list"}] }
         set label $rname
         if {[dict get $row stretch]} { append label " (stretch)" }
-        lappend table [md_row [list $label [dict get $row about] [limit_text $row] [with_unit [fig $value] $unit] \
+        set about [dict get $row about]
+        if {$rname eq "settle"} { append about " ($within)" }
+        lappend table [md_row [list $label $about [limit_text $row] [with_unit [fig $value] $unit] \
             $margin_cell $where_cell $src $status $run_short]]
     }
 
@@ -737,7 +811,8 @@ proc build_datasheet {opts} {
     lappend out "- Fractional word: [field_text $regs CHAN_F F], [dict get [reg_field $regs CHAN_F F] meaning];\
         a first-order accumulator, its residue split among $nunits pump units by a sigma-delta modulator (the PFD/DAC)."
     lappend out "- Band search, or band override: [field_text $regs CTRL BAND_OVR_EN] takes [field_text $regs BAND_OVR BAND]\
-        and skips the search; STATUS.BAND_USED reads the band driven to the core."
+        and skips the search; STATUS.BAND_USED reads the band driven to the core. A hop with the band kept (the\
+        settle row's, $within)."
     lappend out "- DAC-gain trim: [field_text $regs CTRL TRIM_EN], [dict get [reg_field $regs CTRL TRIM_EN] meaning];\
         [field_text $regs GAIN GAIN] when it is off; the result in TRIM_GAIN; STATUS.TRIM_DONE, TRIM_SAT, TRIM_FAIL and DP_FAIL."
     lappend out "- Dynamic matching: [field_text $regs CTRL DEM_EN], [dict get [reg_field $regs CTRL DEM_EN] meaning]."
@@ -752,8 +827,14 @@ proc build_datasheet {opts} {
     lappend out "- Start-up sequencer and the parked state: any failure parks the loop, hold = 1 (the control voltage held,\
         the ring in its band at a known frequency), and raises [field_text $regs STATUS CAL_FAILED] and the pin cal_failed,\
         with the cause in STATUS.BAND_FAIL, TRIM_FAIL or LOCK_FAIL; [field_text $regs CTRL RESTART] runs it again."
+    set bw_lo [lindex [lsort -real [own_row_figures $setup $csv bw_low_range]] 0]
+    set bw_hi [lindex [lsort -real [own_row_figures $setup $csv bw_high_range]] end]
+    set pk_hi [lindex [lsort -real [own_row_figures $setup $csv peaking_range]] end]
     lappend out "- Supply [num [lindex $vdds 0]] to [num [lindex $vdds end]] V, [num [lindex $temps 0]] to\
-        [num [lindex $temps end]] C (the corners below). Every register's reset value is a working default:\
+        [num [lindex $temps end]] C: the corners below, and every crossing of the supply's and the temperature's\
+        ends at each process corner, where the closed-loop bandwidth stays [fig $bw_lo] to [fig $bw_hi] MHz over\
+        every channel with at most [fig $pk_hi] dB of peaking (the project's rows bw_low_range, bw_high_range\
+        and peaking_range, model, run $run_short). Every register's reset value is a working default:\
         the loop runs from reset with no register written."
     lappend out ""
 
@@ -815,12 +896,20 @@ proc build_datasheet {opts} {
     lappend out "The corners of the specification (its limits file). Resistors and capacitors are ideal, their values\
         times rfac and cfac; wire_c is the estimated load on every local net, in farads."
     lappend out ""
-    lappend out [md_row {Corner Process "Supply (V)" "Temperature (C)" rfac cfac wire_c}]
-    lappend out [md_row {--- --- --- --- --- --- ---}]
+    lappend out [md_row {Corner Process "Supply (V)" "Temperature (C)" rfac cfac wire_c "vc_lo (V)" "vc_hi (V)" "Bands over the window (GHz at vc_lo to vc_hi)"}]
+    lappend out [md_row {--- --- --- --- --- --- --- --- --- ---}]
     foreach c [dict get $setup corners] {
+        set w [dict get $windows [dict get $c name]]
+        set reach [join [lmap b [dict get $w bands] {format "%d: %.3f to %.3f" [lindex $b 0] [expr {[lindex $b 1] / 1e9}] [expr {[lindex $b 2] / 1e9}]}] "; "]
         lappend out [md_row [list [dict get $c name] [dict get $c process] [dict get $c vdd] [dict get $c temp] \
-            [dict get $c rfac] [dict get $c cfac] [dict get $c wire_c]]]
+            [dict get $c rfac] [dict get $c cfac] [dict get $c wire_c] [format %.4f [dict get $w vc_lo]] \
+            [format %.4f [dict get $w vc_hi]] $reach]]
     }
+    lappend out ""
+    lappend out "vc_lo and vc_hi bound the pump's control window: the control voltages over which the up and the down\
+        currents stay within 10 % of their mid-window values, the bias at icode 7 (the model bench's pump-window\
+        deck, run $run_short). The bands are those that some channel picks at the corner, each band's frequency at\
+        the window's two ends from the model bench's ring curves in the same run."
     lappend out ""
 
     lappend out "## Electrical characteristics"

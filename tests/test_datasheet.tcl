@@ -165,7 +165,7 @@ test ds-6 {the real register map: CHAN_N, FAST.CYCLES, STATUS.CAL_FAILED and the
     set regs [parse_regs [read_text rtl/regs.sv regs] .]
     list [reg_field $regs CHAN_N N] [dict get [reg_field $regs FAST CYCLES] reset] \
         [dict get [reg_field $regs STATUS CAL_FAILED] meaning] [dict get [reg_field $regs {ICODE_B0 .. ICODE_B7} {ICODE_B0 .. ICODE_B7}] reset]
-} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {6 7 8 6 6 5 4 3 (bands 0 to 7, rtl/icode_table.svh)}}
+} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {5 6 6 5 5 5 6 5 (bands 0 to 7, rtl/icode_table.svh)}}
 
 test ds-7 {the register map: an unparsed line, a reset that disagrees with its parameter, an unknown parameter fail} -body {
     list [catch {parse_regs [string map {"//                    \[7:4\]" "// stray words \[7:4\]"} $small_regs] $scratch} m1] $m1 \
@@ -177,7 +177,7 @@ test ds-7 {the register map: an unparsed line, a reset that disagrees with its p
 # ------------------------------------------------------------------------------- the datasheet
 test ds-8 {the case's datasheet is written with exit 0, and a line on stdout for every row} -body {
     list $good_code [expr {$text ne "none"}] [llength [lsearch -all -regexp [split $stdout \n] {run W8, abcdef0, 2026-12-20}]]
-} -result {0 1 15}
+} -result {0 1 16}
 
 test ds-9 {stdout: a max row with its worst first, one with its worst last; a min row with its worst last, one first} -body {
     list [out_line $stdout range_low] [out_line $stdout peaking] [out_line $stdout range_high] [out_line $stdout bw_low]
@@ -203,7 +203,7 @@ test ds-12 {stretch rows: one met, one unmet (an estimate, not on the pending li
 } -result {{qn_suppression {>= 20 dB} {22 dB} {margin +2 dB} {at ss} model {run W8, abcdef0, 2026-12-20} stretch} {stretch, estimate, unmet; not on the pending list} {| qn_suppression (stretch) | Quantization noise suppression | >= 20 dB | 22 dB | +2 dB (+10.0 %) | ss (worst of 2) | model | met (stretch) | W8, abcdef0, 2026-12-20 |} {| jitter_stretch (stretch) | Integrated jitter, stretch bar | <= 4 ps | 4.5 ps | -0.5 ps (-12.5 %) | tt | model | **unmet** (stretch), estimate; not on the pending list | W8, abcdef0, 2026-12-20 |}}
 
 test ds-13 {the unmet rows: the summary, and each with its worst and best figures and its whole pending reason} -body {
-    list [regexp {Rows: 15; unmet: 3 \(bw_low, jitter_stretch \(stretch\), flow_setup_slow\); estimates: jitter, jitter_stretch} $text] \
+    list [regexp {Rows: 16; unmet: 3 \(bw_low, jitter_stretch \(stretch\), flow_setup_slow\); estimates: jitter, jitter_stretch} $text] \
         [regexp -line {^- \*\*bw_low\*\* \(>= 3 MHz, model\): worst 2.4 MHz at tt, best 4.5 MHz at ss; all: tt 2.4 MHz; ss 4.5 MHz. Pending: the least bandwidth at tt is below the limit \(2.4 MHz\). The filter's R1 is to be raised.$} $text] \
         [regexp -line {^- \*\*flow_setup_slow\*\* .*worst -12.5 ps at SS Liberty, 0.63 V, 100 C.* Pending: the slow corner's setup slack is negative on a path of the trim. A second sentence.$} $text] \
         [lindex [out_line $stdout flow_setup_slow] end]
@@ -227,7 +227,7 @@ test ds-16 {the register map, the pins, the corners, the estimates and the plots
         [regexp {the project's document \*The jitter estimate\*} $text] \
         [expr {[llength [regexp -all -inline -line {^!\[[^\]]+\]\(plots/\S+\.png\)$} $text]] == [llength $pngs]}] \
         [regexp {!\[Ring tuning curves at tt, -40 and 125 C\]\(plots/tuning_tt.png\)} $text]
-} -result {{| 0x01 | CHAN_N | [4:0] | N | 16 (N_RST) | integer part of the channel, 12..24 |} {| ratio[4:0] | in | the divider's ratio, 8 to 31 (the channel's N or N + 1); the ratio presented in one divider cycle sets the length of the next |} {| phi0 | out | the retimed divider edge (the logic's clk_div) |} {| reg_addr[7:0] | in | register port: address |} {| ss | ss | 0.665 | 125 | 1.2 | 1.2 | 1.5e-16 |} 1 1 1}
+} -result {{| 0x01 | CHAN_N | [4:0] | N | 16 (N_RST) | integer part of the channel, 12..24 |} {| ratio[4:0] | in | the divider's ratio, 8 to 31 (the channel's N or N + 1); the ratio presented in one divider cycle sets the length of the next |} {| phi0 | out | the retimed divider edge (the logic's clk_div) |} {| reg_addr[7:0] | in | register port: address |} {| ss | ss | 0.665 | 125 | 1.2 | 1.2 | 1.5e-16 | 0.1638 | 0.5005 | 5: 2.100 to 3.800; 6: 2.800 to 5.100; 7: 4.200 to 7.400 |} 1 1 1}
 
 # ------------------------------------------------------------------------------- failures
 # Each: exit 1, the message, no row on stdout and no output file.
@@ -340,7 +340,7 @@ test ds-30 {the run is named by its name, commit and date in the header, the tab
         [regexp {from run W8 \(commit abcdef0, 2026-12-20\)\. Margin} $text] \
         [llength [lsearch -all -regexp $lines {^\| .* \| W8, abcdef0, 2026-12-20 \|$}]] \
         [lindex [out_line $stdout power] end]
-} -result {1 1 15 {run W8, abcdef0, 2026-12-20}}
+} -result {1 1 16 {run W8, abcdef0, 2026-12-20}}
 
 test ds-31 {the flow's rows give their Liberty corner, not tt; the logic's give no transistor corner} -body {
     list [md_line $text flow_setup_slow] [md_line $text flow_hold_fast] [md_line $text flow_route] \
@@ -407,6 +407,35 @@ test ds-36 {a row of the configuration's own (beside the limits file's) is liste
     list $c1 [string match "*The project's own rows*own_margin (the project's margin; at least 50 ps): 76.87 ps.*" $t1] \
         [string match "*| own_margin |*" $t1] $c2 [string match "*own row own_margin has no figure*" $e2] $t2
 } -result {0 1 0 1 1 none}
+
+test ds-37 {the control window: vc_lo, vc_hi and the bands' reach at each corner from the model bench's parameters, and its definition} -body {
+    set d [copy_case win]
+    lassign [generate $d] c t
+    list $c [md_line $t tt] [regexp {vc_lo and vc_hi bound the pump's control window: the control voltages over which the up and the down currents stay within 10 % of their mid-window values, the bias at icode 7} $t]
+} -result {0 {| tt | tt | 0.7 | 25 | 1.0 | 1.0 | 1.5e-16 | 0.1404 | 0.5637 | 3: 2.200 to 4.153; 4: 2.607 to 4.925; 5: 3.182 to 6.008; 6: 4.087 to 7.680 |} 1}
+
+test ds-38 {within one band: the settle row and the band-override line say which hops, with a hop at ss out of band 6's window (the band reaching highest under 6.0 GHz at vc_hi)} -body {
+    set d [copy_case within]
+    lassign [generate $d] c t
+    set hop {at ss in band 6 from 4.95 to 5.20 GHz \(band 6 reaches 5.100 GHz at vc_hi\), is not one}
+    list $c [regexp "\\| settle \\| A 5 % frequency step within one band settles to 100 ppm \\(within one band: both channels between the band's frequencies at vc_lo and vc_hi of the pump's control window at that corner \\(Operating conditions\\); a hop that leaves the window, $hop" $t] \
+        [regexp "Band search, or band override: .*A hop with the band kept \\(the settle row's, within one band: .*$hop" $t]
+} -result {0 1 1}
+
+test ds-39 {the supply line: the least of bw_low_range (its last value) and the greatest of bw_high_range (its first) and of peaking_range over the crossings} -body {
+    set d [copy_case supply]
+    lassign [generate $d] c t
+    list $c [regexp {Supply 0.665 to 0.7 V, 25 to 125 C: the corners below, and every crossing of the supply's and the temperature's ends at each process corner, where the closed-loop bandwidth stays 3.6 to 7.3 MHz over every channel with at most 0.69 dB of peaking \(the project's rows bw_low_range, bw_high_range and peaking_range, model, run W8, abcdef0, 2026-12-20\)} $t]
+} -result {0 1}
+
+test ds-40 {the control window's inputs: no model bench folder or parameters at a corner, garbled JSON, a curve that does not span the window, a window that does not rise, or no own bandwidth row's figure, fail} -body {
+    list [fails nomodel { file delete -force $dir/deltatile/spec/model/ss } "*no folder of bench model at ss*"] \
+        [fails noparams { file delete $dir/deltatile/spec/model/tt/model_params.json } "*model_params.json*"] \
+        [fails badjson { edit $dir/deltatile/spec/model/ss/model_params.json "\"vc_lo\"" "vc_lo" } "*not JSON*"] \
+        [fails span { edit $dir/deltatile/spec/model/ss/model_params.json "\"vc_hi\": 0.5005" "\"vc_hi\": 0.55" } "*curve does not run from vc_lo to vc_hi*"] \
+        [fails order { edit $dir/deltatile/spec/model/tt/model_params.json "\"vc_lo\": 0.1404" "\"vc_lo\": 0.6" } "*vc_lo 0.6 is not below vc_hi*"] \
+        [fails noown { drop_lines $dir/deltatile/spec/values.csv "bw_high_range," } "*own row bw_high_range has no figure*"]
+} -result {{1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}}}
 
 # The committed datasheet is made again when the design changes: the commit of the run that made
 # it (its "- Run: commit" line) and HEAD must hold the same design (what the benches read, the flow

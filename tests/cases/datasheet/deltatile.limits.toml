@@ -1,7 +1,7 @@
 # A small limits file for the datasheet's tests: two corners; max rows and min rows whose worst
 # comes first or last among their values; rows at `at` points; a stretch row met and one unmet; an
 # unmet row with a pending reason and one without; a row of every bench that the datasheet knows;
-# flow rows at the slow and the fast Liberty corner.
+# flow rows at the slow and the fast Liberty corner; the settle row, which the datasheet annotates.
 kind = "models"
 kit = "asap7"
 
@@ -76,6 +76,13 @@ figure = "model.peaking_db"
 max = 2
 unit = "dB"
 about = "Peaking"
+
+[[spec]]
+name = "settle"
+figure = "model.settle_ns"
+max = 1000
+unit = "ns"
+about = "A 5 % frequency step within one band settles to 100 ppm"
 
 [[spec]]
 name = "jitter"

@@ -34,3 +34,29 @@ no_corners = "the logic runs in Icarus"
 name = "flow"
 command = "true"
 no_corners = "the flow times its own corners"
+
+# The configuration's own bandwidth rows over the crossings of the supply's and the temperature's
+# ends, which the datasheet's supply line reads (its least, its greatest).
+[[spec]]
+name = "bw_low_range"
+figure = "model.bw_min_mhz"
+min = 3
+unit = "MHz"
+about = "Bandwidth, least, at each crossing"
+at = {vdd = [0.665, 0.735], temp = [-40, 125]}
+
+[[spec]]
+name = "bw_high_range"
+figure = "model.bw_max_mhz"
+max = 8
+unit = "MHz"
+about = "Bandwidth, greatest, at each crossing"
+at = {vdd = [0.665, 0.735], temp = [-40, 125]}
+
+[[spec]]
+name = "peaking_range"
+figure = "model.peaking_db"
+max = 2
+unit = "dB"
+about = "Peaking, greatest, at each crossing"
+at = {vdd = [0.665, 0.735], temp = [-40, 125]}
