@@ -429,8 +429,8 @@ test reset-3 {the loop deck's reset source is that text (a run from uic), no sou
 # deck's reset, adc_bridge, d_cosim, dac_bridge and logic lines, with the clocks and bb held at
 # 0 V, from uic as the deck starts, the whole logic compiled at channel 24 with band 6 by loopdeck::compile
 # (rtl/ctrl_cosim.sv), run by ngspice. After the fall (and before the release, with no clock
-# edge) the codes at the bridges' outputs must be the reset's: ratio 24, band 6, icode 4 (the
-# per-band table), hold 0, k 0. A reset that never falls (rst_n high throughout), run from an
+# edge) the codes at the bridges' outputs must be the reset's: ratio 24, band 6, its icode from the
+# per-band table, hold 0, k 0. A reset that never falls (rst_n high throughout), run from an
 # operating point, leaves every code at 0 (registers at x), and the same check must find it; from
 # uic the bridge's first value, 0, resets the logic at t = 0 even then, the edge from x that the
 # deck's own fall now follows. iverilog or ngspice missing fails the test.
@@ -488,22 +488,34 @@ proc reset_start_codes {dir name vrst {start uic}} {
     return $code
 }
 
-test reset-4 {under the deck's reset the logic starts at the reset's codes: ratio 24, band 6, icode 4, k 0, hold 0} -body {
+# The per-band table's code for band 6 (rtl/icode_table.svh, its one ICODE_TABLE line), the icode
+# that the reset gives with band 6.
+proc table_icode {band} {
+    global root
+    set f [open [file join $root rtl icode_table.svh]]; set text [read $f]; close $f
+    if {![regexp -line {^localparam .*ICODE_TABLE.*$} $text line]} { error "rtl/icode_table.svh: no ICODE_TABLE line" }
+    set codes [lmap {all c} [regexp -all -inline {4'd(\d+)} $line] {set c}]
+    if {[llength $codes] != 8} { error "rtl/icode_table.svh: [llength $codes] codes, not 8" }
+    return [lindex $codes $band]
+}
+set reset_codes [list 24 6 [table_icode 6] 0 0]
+
+test reset-4 {under the deck's reset the logic starts at the reset's codes: ratio 24, band 6, the table's icode for band 6, k 0, hold 0} -body {
     set d [file join $tmp reset_cosim]
     set t [loopdeck::deck $dctx $dp loop 10e-9 -ref_edges {5e-9 9e-9}]
     regexp -line {^vrst .*$} $t vrst
-    reset_start_codes $d rst_deck $vrst
-} -result {24 6 4 0 0}
+    expr {[reset_start_codes $d rst_deck $vrst] eq $reset_codes ? "the reset's codes" : "not the reset's codes"}
+} -result {the reset's codes}
 
 test reset-5 {a reset that never falls, from an operating point, leaves the codes at 0, and the check finds it} -body {
     set d [file join $tmp reset_cosim]
     set none [reset_start_codes $d rst_none "vrst rstsrc 0 {vdd}" op]
-    list $none [expr {$none ne {24 6 4 0 0}}]
+    list $none [expr {$none ne $reset_codes}]
 } -result {{0 0 0 0 0} 1}
 
 test reset-6 {from uic the bridge's first value resets the logic at t = 0 even under a reset that never falls} -body {
-    reset_start_codes [file join $tmp reset_cosim] rst_none_uic "vrst rstsrc 0 {vdd}"
-} -result {24 6 4 0 0}
+    expr {[reset_start_codes [file join $tmp reset_cosim] rst_none_uic "vrst rstsrc 0 {vdd}"] eq $reset_codes ? "the reset's codes" : "not the reset's codes"}
+} -result {the reset's codes}
 
 # ---------------------------------------------------------------------------------------------
 # The model's fit from the loop's own run: the band's curve, the filter, the pump's charge law.

@@ -33,10 +33,12 @@ test wireload-4 {the plan at one corner} -body {
     lsort [lmap r [plan_runs $cfg {ss}] {dict get $r name}]
 } -result {quiet-ss ring-ss-temp_-40 ring-ss-temp_125}
 
+# (the model bench five times at tt: the corner's own point and the four crossings of the supply's
+# and the temperature's ends that the rows bw_low_range, bw_high_range and peaking_range run at)
 test wireload-5 {the longest runs start first (the cost hint), the rest in the configuration's order} -body {
     set plan [plan_runs [read_config signoff/deltatile.toml] {tt}]
     lmap r $plan {dict get $r bench}
-} -result {loop step power model duty ring ring}
+} -result {loop step power model model model model model duty ring ring}
 
 test wireload-6 {the figures of a run's log, and only of its own point's line} -body {
     set log "signoff 1.4: something\nring tt temp=-40.0 wire_c=3e-16: f_low_ghz=1.606, f_high_ghz=11.269, cpu_s=167.6\nrow range_low, met on the schematic: 1.606 GHz (at most 3)\n"
