@@ -49,63 +49,59 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | Row | Limit | Figure (worst corner) | Source |
 |---|---|---|---|
 | range_low | <= 3.0 GHz | 2.483 GHz (ff, -40 C) | transistors (ring bench) |
-| range_high | >= 6.0 GHz | 7.198 GHz (ss, 125 C) | transistors (ring bench) |
-| band_overlap | >= 10 % | 32.85 % (ss, 125 C) | transistors (ring bench) |
+| range_high | >= 6.0 GHz | 7.414 GHz (ss, 125 C) | transistors (ring bench) |
+| band_overlap | >= 10 % | 40.36 % (ss, 125 C) | transistors (ring bench) |
 | duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 18.05 ppm (first phase error 54.4 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | 18.05 ppm (tt, from 54.4 ps); ss 17.97 (51.8 ps), ff 1.04 ppm (57.5 ps) | transistors (loop bench) |
-| ref_spur | <= -35 dBc | -37.97 dBc (ff); tt -44.01, ss -47.20 dBc | transistors (loop bench) |
-| power | <= 30 mW | 0.701 mW (tt, channel 24, the window locked: band 6, 146 ppm) | transistors (power bench, every block on its own supply) |
-| model_step | <= 20 % | 4.34 % (tt); ss 0.76, ff 2.71 % | transistors and model (step bench) |
-| bw_low | >= 3 MHz | 4.230 MHz (ss) | model (model bench) |
-| bw_high | <= 8 MHz | 7.851 MHz (ss) | model |
-| peaking | <= 2 dB | 0.64 dB (ff) | model |
-| settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, with the fast-lock mode | model |
-| jitter | <= 5 ps | 2.61 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/64 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -45.22 dBc (tt); ss -45.82, ff -45.48 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
-| qn_suppression (stretch) | >= 20 dB | 35.43 dB (ff); tt 36.30, ss 36.40 dB | model |
-| jitter_stretch (stretch) | <= 4 ps | 2.61 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (34 cases; 2 checks of 1 case listed misses, dp_hi, pending trim_range) | logic (bench logic, loops closed around a real-number model) |
+| lock_tt | <= 20 ppm | 18.74 ppm (first phase error 54.2 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 18.74 ppm (tt, from 54.2 ps); ss 17.59 (52.0 ps), ff 0.43 ppm (56.3 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -38.53 dBc (ff); tt -44.91, ss -47.10 dBc | transistors (loop bench) |
+| power | <= 30 mW | 0.703 mW (tt, channel 24, the window locked: band 6, 127 ppm) | transistors (power bench, every block on its own supply) |
+| model_step | <= 20 % | 4.78 % (tt); ss 0.85, ff 2.78 % | transistors and model (step bench) |
+| bw_low | >= 3 MHz | 3.975 MHz (ff); at every crossing of the supply's and the temperature's ends at least 3.775 MHz (ss, 0.735 V, 125 C) | model (model bench) |
+| bw_high | <= 8 MHz | 7.438 MHz (ss); at every crossing at most 7.390 MHz (ss, 0.665 V, 125 C) | model |
+| peaking | <= 2 dB | 0.68 dB (ff); at every crossing at most 0.69 dB (ff, 0.735 V, -40 C) | model |
+| settle | <= 1000 ns | 880 ns (tt, ff); ss 876 ns, with the fast-lock mode | model |
+| jitter | <= 5 ps | 2.74 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/64 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
+| frac_spur | <= -35 dBc | -43.98 dBc (ss); tt -48.37, ff -48.45 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| qn_suppression (stretch) | >= 20 dB | 35.83 dB (ff); tt 36.20, ss 36.11 dB | model |
+| jitter_stretch (stretch) | <= 4 ps | 2.74 ps (tt), estimate | model |
+| logic_bench | 0 | 0 failed checks (34 cases; 4 checks of 3 cases listed misses: dp_hi's two, pending trim_range; cold's and hop_across's band at a tie of two bands, pending logic_band_ties) | logic (bench logic, loops closed around a real-number model) |
 | logic_cases | >= 8 | 34 | logic |
 | logic_cal_refused | >= 1 | 4 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
 | flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
-| flow_setup_slow | >= 0 ps | +76.87 ps (the project's own row flow_setup_slow_margin holds it at +50) | flow (SS Liberty, 0.63 V, 100 C) |
-| flow_hold_slow | >= 0 ps | +54.04 ps | flow (SS Liberty) |
-| flow_setup_fast | >= 0 ps | +187.26 ps | flow (FF Liberty, 0.77 V, 0 C) |
-| flow_hold_fast | >= 0 ps | +14.19 ps | flow (FF Liberty) |
+| flow_setup_slow | >= 0 ps | +78.64 ps (the project's own row flow_setup_slow_margin holds it at +50) | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +48.08 ps | flow (SS Liberty) |
+| flow_setup_fast | >= 0 ps | +186.38 ps | flow (FF Liberty, 0.77 V, 0 C) |
+| flow_hold_fast | >= 0 ps | +11.06 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W24**: `.ci/run` under /usr/bin/time on a clean clone of
-commit 9751896 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
-to itself, 2026-12-22, signoff 21:08:56 to 23:02:55 UTC: **SIGNOFF PASS**, spec 27 of 27 items in 5509 s (the specification's
-rows and the project's own flow_setup_slow_margin), faults 4 of 4 in 1291 s; its tests 1146 passed, 2 failed: ds-design
+Every figure in the table comes from **W26**: `.ci/run` under /usr/bin/time on a clean clone of
+commit 1ab2317 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
+to itself, 2026-12-23, signoff 19:30:34 to 20:43:29 UTC: **SIGNOFF PASS**, spec 30 of 30 items in
+3582 s (the specification's rows and the project's own flow_setup_slow_margin, bw_low_range,
+bw_high_range and peaking_range), faults 4 of 4 in 792 s; its tests 1177 passed, 6 failed: ds-design
 and the routed logic's picture, which ask for the datasheet and the picture to be made again from a
-whole run of the design (this commit's are, from W24).
-The bandwidth rows hold at the three corners' own points only: at the other crossings of the
-supply's and the temperature's ends the model bench gives more than 8 MHz at 125 C at every
-process corner (up to 11.21 MHz, ff at 0.665 V) and 2.75 MHz at ss, 0.665 V, -40 C (development
-runs of 2026-12-23 on this design, model;
-pending bandwidth_range, [the failure note](docs/failures/bandwidth-over-range.md)).
-Against W23 the logic has its sequencer without its last holes and checks that can fail: a
-cold start's word is kept only when the trim leaves to LOCKED, refused on every other way out;
-the residue takes the trim's word only while it runs or when its last result was good; losses of
-lock in LOCKED count against RETRY.MAX (RETRY.LOSS); the crossings' capture registers are a
-module of their own, which the logic bench replaces by a model that takes each bit changed
-within 40 ps of the capturing edge old or new by a seeded draw, so that async_chan (41 commits
-aimed at phi0 edges, at least 100 near captures) fails on a plain register in place of the
-handshake (a test runs it); the logic bench's loop model runs the divider edge by edge with the
-pfd's flops (band search at N = 12 and a pull-in from above now run); clk_div is timed at the
-fastest ring of the operating range (1181 ps, band 7 at N = 12 on the ff ring at -40 C) with
-frac_acc's sum in carry-save form, and the project's own row flow_setup_slow_margin holds the slow
-corner's setup slack at +50 ps. The transistor rows' figures, and the model's but frac_spur,
-equal W23's to the digit; frac_spur moved with the trim's phase taking a second clk_div stage
-(another realisation of the dither against the residue pattern: -55.36, -48.01 and -47.68 dBc at
-tt, ss and ff in W23). Still open: the up source
-against sixteen units (5.6 % at tt, 4.6 at ss, 6.0 at ff, 5 % asked: pending pump_matching), the
-logic bench's dp_hi (trim_range; dp_lo's word passed its 1 % in W24, one draw of its scatter),
-and the rows listed in signoff/pending. The record: [W24](docs/runs.md#w24-the-whole-run-of-the-results-table).
+whole run of the design (made from W26 in the commits after it), and four whose expectations held
+the code table before it (ds-6, reset-4 and reset-6) or the sweep's plan before the crossings
+(wireload-5), mended after it.
+Against W24 the bias's reference is a beta multiplier of two threshold flavours (nmos_rvt against
+nmos_slvt over 92 kohm x rfac, +11 % from -40 to 125 C, where the PTAT reference rose 73 %), and
+the per-band code table is its generator's over the fifteen points of the operating range, 5 6 6
+5 5 5 6 5: the bandwidth rows now hold at every crossing of 0.665 and 0.735 V with -40 and 125 C
+(3.775 to 7.390 MHz, peaking at most 0.69 dB; W24's design gave up to 11.21 MHz and down to 2.75
+MHz there: [the failure note](docs/failures/bandwidth-over-range.md)). The model bench at a crossing
+measures only what those rows read (the window, the codes' DC law, the ring, the filter). The
+transistor rows moved with the pump's current: lock_tt 18.74 ppm (W24 18.05; the unit current at tt
+some 11 % lower), lock_all at ss 17.59 (W24 17.97), ref_spur -38.53 dBc at ff (W24 -37.97), the
+control window wider at ss (0.1638 to 0.5005 V against 0.1886 to 0.4717), so range_high 7.414 GHz
+and band_overlap 40.36 % (W24 7.198 GHz, 32.85 %). The logic bench lists two more checks: cold's
+and hop_across's channels stand at ties of two bands on the new parameters (pending
+logic_band_ties). Still open: the up source against sixteen units (6.2 % at tt, 4.5 at ss, 6.3 at
+ff, 5 % asked: pending pump_matching), the logic bench's dp_hi (trim_range; dp_lo's word passed
+its 1 % in W26, one draw of its scatter), and the rows listed in signoff/pending. The record:
+[W26](docs/runs.md#w26-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -119,16 +115,11 @@ and the rows listed in signoff/pending. The record: [W24](docs/runs.md#w24-the-w
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W24, the tuning plot from T13
-(`make tuning`'s ring runs at tt, 2026-12-22, commit fa7fdf6: the ring's cells have not changed since,
-and ok's pull-down moved the pump's window that sets the curves' ends by under 1e-6 V, model/params_tt.json's
-vc_lo and vc_hi): [the plots'
-runs](docs/runs.md#the-plots-runs).
-
-The cells, benches, model and logic are W24's byte for byte: the last commit that touches them
-(52090f1) reverts a repair attempt that did not land, so these plots and model/params_*.json (T15)
-still stand for this design (`git diff 5291ba0 HEAD` over xschem, spice, model, benches, rtl and the
-configuration is empty).
+The lock, step and phase-noise plots and the routed logic are drawn from W26, the tuning plot from T16
+(`make tuning`'s ring runs at tt, 2026-12-23, commit 647775e, the design of W26): [the plots'
+runs](docs/runs.md#the-plots-runs). model/params_*.json and model/params_range/*.json come from
+the model bench's development runs of 2026-12-23 18:47 UTC on W26's design, the same numbers as
+W26's own model bench runs.
 
 ## Set-up and use
 
@@ -189,16 +180,15 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W24 (above) the whole `.ci/run` took **1 hour 54 minutes 9 s of wall time and 47,014 s of
-processor time** (/usr/bin/time: user 46,750.7 s, system 263.0 s, 686 % of one core on 8): over
-the 60 minutes and 26,000 s that the project holds a whole run to (pending ci_cost), 6 minutes
-inside the 120 minutes that CI must end within, and far over the 30 minutes that the
-specification aims at. The same decks ran at about half W23's speed a core on this machine that
-day: the loop deck's first 40 ns on W23's logic and on W24's took 226.6 and 233.6 s of processor
-time with the same 9494 timepoints (a scratch comparison beside W24), so the design's change did
-not make the run slower; W23 took 57 minutes 13 s and 22,252 s, W18 55 minutes 23 s and 21,715 s,
-W14 91 minutes 10 s and 34,107 s. What took it down from W14: [What a run costs](docs/runs.md#what-a-run-costs).
-On 2 cores the 47,014 s would need some 390 minutes (W23's 22,252 s some 185), over CI's 120
+In W26 (above) the whole `.ci/run` took **1 hour 13 minutes 1 s of wall time and 29,659 s of
+processor time** (/usr/bin/time: user 29,449.2 s, system 209.8 s, 676 % of one core on 8): over
+the 60 minutes and 26,000 s that the project holds a whole run to (pending ci_cost), inside the
+120 minutes that CI must end within, and far over the 30 minutes that the specification aims at.
+The twelve crossings of the model bench (192 to 332 s of processor time each, no charge deck) add
+3,136 s. The machine ran near W23's speed a core that day (the ring bench at tt and -40 C 86 s of
+processor time against W23's 70); on the slower days of W24 and W25 the same decks took twice as
+long and more, and W25's step benches stopped at their 90 minutes (W26's took 60 to 63 % of them). W24 took 1 hour 54 minutes 9 s and 47,014 s, W23 57 minutes 13 s and 22,252 s, W14 91
+minutes 10 s and 34,107 s. On 2 cores the 29,659 s would need some 250 minutes, over CI's 120
 (about 13,000 s fits: pending ci_two_cores). Every bench run's cost against its limit (`make
 costs RUN=...`), and the record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs).
 
@@ -207,7 +197,7 @@ costs RUN=...`), and the record of every run's cost: [What a run costs](docs/run
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W24, R1 to R3, F3, L1, L2, T1 to T15): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W26, R1 to R3, F3, L1, L2, T1 to T16): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |

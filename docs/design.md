@@ -56,11 +56,18 @@ on that node removed it (docs/failures/loop-ff-timestep-en.md).
 ### The per-band pump currents
 
 The per-band pump currents (rtl/icode_table.svh, the one table that the logic's reset values, the
-model and the benches read) are 6 7 8 6 6 5 4 3 for bands 0 to 7, chosen by the model at tt, ss
-and ff (model/icode_table.py) to hold the bandwidth between 3 and 8 MHz in every band (CI3: 3.106 to
-7.697 MHz over the channels and corners; W24, the results table's run, 4.230 to 7.851 MHz, as W23's and W18's). On
-today's model/params_*.json the generator proposes other codes for bands 2 to 5 (pending
-icode_table_stale).
+model and the benches read) are 5 6 6 5 5 5 6 5 for bands 0 to 7, chosen by its generator
+(model/icode_table.py) from the model's parameters at the fifteen points of the operating range:
+the three corners' own points (model/params_*.json) and the ten other crossings of 0.665 and
+0.735 V with -40 and 125 C (model/params_range/, the model bench at each crossing). Each band's
+code keeps the model's bandwidth nearest 5 MHz over the channels that pick it at every point; in
+W26, the results table's run, 3.975 to 7.438 MHz at the corners' own points and 3.775 to 7.390
+MHz at the twelve crossings (the project's rows bw_low_range, bw_high_range and peaking_range).
+That holds because the bias's reference is a beta multiplier of two threshold flavours (nmos_rvt
+against nmos_slvt over 92 kohm x rfac): its current is mostly their work-function difference over
+R1, +11 % from -40 to 125 C, so the loop's gain Icp R1 Kv / N follows neither temperature nor the
+resistors' corners; a PTAT reference carried it up 1.7 times over the range
+([the failure note](failures/bandwidth-over-range.md)).
 
 ### The reference spur's margin
 
@@ -157,7 +164,7 @@ period, and holds the die table (below). `make model CORNER=ss` runs both at one
 **frac_spur** is the spur after the trim's own cold start (model/dac_trim.py, the logic's twin
 bit for bit) on each of the 30 seeds' units: in W7 -41.77 dBc at tt, -36.87 at ss and -44.24 at
 ff, met at every corner, though short of the aim of -41 dBc at ss; in W18 -55.42, -48.08 and -45.49 dBc;
-in W23 (ok's pull-down one more draw), -55.36, -48.01 and -47.68 dBc; in W24, the results table's run (the trim's phase through a second clk_div stage: another realisation of the dither against the residue pattern), -45.22, -45.82 and -45.48 dBc. The charge box gives the up
+in W23 (ok's pull-down one more draw), -55.36, -48.01 and -47.68 dBc; in W24 (the trim's phase through a second clk_div stage: another realisation of the dither against the residue pattern), -45.22, -45.82 and -45.48 dBc; in W26, the results table's run (the bias's reference of two threshold flavours and the code table 5 6 6 5 5 5 6 5: other unit currents and codes at the channel), -48.37, -43.98 and -48.45 dBc. The charge box gives the up
 source from the reference to phi1 + Tup' where phi1 comes after the reference, as the pfd cell
 makes it (docs/failures/model-up-pulse-phi1-late.md): with it the row moves by -0.2 to +1.8 dB
 (model runs on W7's parameters).
@@ -194,7 +201,8 @@ some 40 ps to beyond a reference period, and with it bb's decision point against
 (docs/failures/model-die-uncounted.md, docs/failures/pfd-die-mismatch.md). Since W14 (the pfd's
 reset delay and bb's replica as static chains) every die is measured and meets -35 dBc after its
 own trim: in W18 frac_spur_die_dbc -40.37, -41.28 and -44.08 dBc at tt, ss and ff, in W23 -38.78,
--38.19 and -41.82 dBc, in W24 -40.37, -39.57 and -40.28 dBc ([Matching](#matching));
+-38.19 and -41.82 dBc, in W24 -40.37, -39.57 and -40.28 dBc, in W26 -41.40, -38.96 and -41.11 dBc (one die at ss
+trimmed beyond 1 % of exact) ([Matching](#matching));
 what is left of the up source's spread is pending pump_matching.
 
 ## Noise
@@ -204,7 +212,8 @@ in transient, so benches/model/noise.tcl measures the ring's impulse sensitivity
 kicks in one transient and each block's device noise with .noise at its bias points, and
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
 The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all, and 2.61 ps in
-W18, in W23 and in W24, the results table's run; the reset delay's
+W18, in W23 and in W24; 2.74 ps in W26, the results table's run, whose pump current at tt is some
+11 % lower; the reset delay's
 static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/64 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic
@@ -590,8 +599,9 @@ Liberty files state: PVT_0P63V_100C and PVT_0P77V_0C). The kit has none at the s
 (0.665 V, 125 C) or ff (0.735 V, -40 C) point, so the flow's slow corner has the lower supply but
 the cooler die, and its fast corner the higher supply but the warmer die; no Liberty was made for
 the specification's corners.
-The [results table](../README.md#results) gives W24's figures, not these: setup +76.87 ps and
-hold +54.04 ps at the slow Liberty corner, +187.26 and +14.19 ps at the fast one (W23: +83.29,
+The [results table](../README.md#results) gives W26's figures, not these: setup +78.64 ps and
+hold +48.08 ps at the slow Liberty corner, +186.38 and +11.06 ps at the fast one (the table's
+reset values in rtl/icode_table.svh changed; W24: +76.87, +54.04, +187.26 and +14.19 ps; W23: +83.29,
 +57.59, +212.53 and +11.99 ps, clk_div_bs then 2127 and 1183 ps; W18: +14.44,
 +62.21, +199.45 and +16.24 ps, the same as W14's, rtl/ and flow/ unchanged then; W14's k, band and icode required 1597 ps before the reference in
 place of 1524, [the logic's constraints](#the-logics-constraints)). With clk_div_bs at 1181 ps

@@ -93,8 +93,8 @@ block.
 | | Prototype (thesis) | deltatile |
 |---|---|---|
 | Tuning | One band. The module's control voltage came from the op-amp through the inverting buffer, whose 3.3 V device takes the module's higher tuning voltages (section 6.5). The 1.8 GHz and 900 MHz outputs came from a band-select divider after the VCO (section 6.8.2). The pump current was fixed at 6.6 mA (Table 7.1). A board-level trim on the up current (section 7.2.2) was used for noise | Eight bands (band[2:0]). A band search counts divider edges for 256 reference cycles a band and takes the band nearest the channel. A full search takes 2304 cycles, 9.2 us, and the search fails if no band comes within 25 % (rtl/band_search.sv) |
-| Pump per band | None | icode 6 7 8 6 6 5 4 3 for bands 0 to 7 (rtl/icode_table.svh, made by model/icode_table.py from the model's parameters at tt, ss and ff). The unit current is I0 (icode + 1), with I0 about 0.49 uA at tt (xschem/cells/bias.sch) |
-| Result | Not applicable | Bandwidth 4.230 to 7.851 MHz over every channel at the three corners (tt; ss at 0.665 V, 125 C; ff at 0.735 V, -40 C), peaking at most 0.64 dB (W24, model). At the other crossings of the supply's and the temperature's ends it leaves 3 to 8 MHz, up to 11.21 MHz at 125 C and down to 2.75 MHz at ss, 0.665 V, -40 C (development runs of 2026-12-23, model; pending bandwidth_range) |
+| Pump per band | None | icode 5 6 6 5 5 5 6 5 for bands 0 to 7 (rtl/icode_table.svh, made by model/icode_table.py from the model's parameters at the fifteen points of the operating range: the three corners and the other crossings of 0.665 and 0.735 V with -40 and 125 C). The unit current is I0 (icode + 1), with I0 about 0.45 uA at tt (W26's model bench), from a reference of two threshold flavours that moves +11 % from -40 to 125 C (xschem/cells/bias.sch) |
+| Result | Not applicable | Bandwidth 3.975 to 7.438 MHz over every channel at the three corners (tt; ss at 0.665 V, 125 C; ff at 0.735 V, -40 C) and 3.775 to 7.390 MHz at the twelve crossings of the supply's and the temperature's ends, peaking at most 0.69 dB (W26, model) |
 
 **Why.**
 - Over 3.56 to 3.66 GHz one gain serves. A ring that spans 3 to 6 GHz at every corner needs bands,
@@ -133,7 +133,7 @@ block.
 | | Prototype (thesis) | deltatile |
 |---|---|---|
 | Supply | 1.8 V for the analog core and the buffers, 1.5 V for the digital core, and a 3.3 V digital pin (Table A.1). Core power 110 mW at 1.8 V, digital 5.4 mW at 1.5 V, I/O buffers 37 mW (Table 7.3) | 0.7 V +-5 %, with corners at 0.665, 0.700 and 0.735 V (specification, sections 1 and 3). Power 0.677 mW (tt, channel 24, CI4, transistors) |
-| Pump headroom | The degeneration gives up 250 mV (section 6.3). The down sources are cascoded and the up sources are not (section 6.3). The pump node swings 374 mV below Vcm on Ca (section 6.7) | Control window, where the up and down currents stay within 10 % of their mid-window value (the bias at icode 7): vc_lo to vc_hi = 0.1487 to 0.5540 V (tt), 0.1886 to 0.4717 V (ss), 0.1218 to 0.6202 V (ff). The up pulse is 564.9, 633.4 and 547.8 ps (tt, ss, ff). Both from T15's model bench runs (model/params_*.json) |
+| Pump headroom | The degeneration gives up 250 mV (section 6.3). The down sources are cascoded and the up sources are not (section 6.3). The pump node swings 374 mV below Vcm on Ca (section 6.7) | Control window, where the up and down currents stay within 10 % of their mid-window value (the bias at icode 7): vc_lo to vc_hi = 0.1404 to 0.5637 V (tt), 0.1638 to 0.5005 V (ss), 0.1261 to 0.6152 V (ff). The up pulse is 564.9, 633.4 and 547.8 ps (tt, ss, ff). Both from W26's model bench (model/params_*.json hold the same numbers) |
 
 **Why.**
 - At 0.7 V there is no room for degeneration or a cascode on the up side. The unit source and the

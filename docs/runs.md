@@ -2,7 +2,7 @@
 
 The runs whose figures the project's documents give, with their commits, dates, verdicts and
 costs. The figures that stand for each row of the specification are the results table of the
-[front page](../README.md#results), from W23; how the design works, with the development runs'
+[front page](../README.md#results), from W26; how the design works, with the development runs'
 figures beside the parts they describe, is in [How deltatile works](design.md). Paths in the text
 are from the project's root.
 
@@ -12,7 +12,7 @@ A run's name gives its kind: CI*n* a run of CI (`.ci/run`: the project's tests, 
 signoff/deltatile.toml`, whole), W*n* a whole run of the benches (W7 a whole signoff run, W8 to
 W23 whole `.ci/run`s, W1 and W2 the wire-load sweeps), R*n* a run of the release check, F*n* a
 development run of the flow, L*n* a run of the logic bench, T*n* a development run of one bench or
-a few. The results table's run is W23. Two runs carry the name T1: the
+a few. The results table's run is W26. Two runs carry the name T1: the
 tuning curves' run of 2026-12-19 and a loop bench run of 2026-12-20. A cell with a dash is not
 given in this record.
 
@@ -44,8 +44,10 @@ given in this record.
 | T15 | the model bench at tt, ss and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/p_C`), the main checkout, the cells with ok's pull-down and the die deck's cp held through 0.01 ohm, the machine otherwise idle; model/params_*.json are made from it | 53f6110 | 2026-12-22 13:24 to 13:37 | [W23](#w23-the-run-before-w24) |
 | W22 | `.ci/run` under /usr/bin/time on a clean clone; spec 26 of 26 items passed, then stopped by hand in its faults group (the planted band fault's logic bench waited without a bound) | f95573f | 2026-12-22 13:39:39 to 14:39:08 | [W23](#w23-the-run-before-w24) |
 | W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-run-before-w24) |
-| W24 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 54 minutes 9 s, 47,014 s of processor time; the sequencer without its last holes, the crossings' capture registers and their model, the loop model's divider edge by edge, clk_div at the fastest ring | 9751896 | 2026-12-22 21:08:56 to 23:02:55 (signoff) | [W24](#w24-the-whole-run-of-the-results-table) |
+| W24 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 54 minutes 9 s, 47,014 s of processor time; the sequencer without its last holes, the crossings' capture registers and their model, the loop model's divider edge by edge, clk_div at the fastest ring | 9751896 | 2026-12-22 21:08:56 to 23:02:55 (signoff) | [W24](#w24-the-run-before-w26) |
 | W25 | `.ci/run` under /usr/bin/time on a clean clone of W24's design with this record's documents, the machine to itself; the step bench at tt, ss and ff stopped at its 90 minutes (spec 26 of 27 in 5707 s, model_step unmeasured), faults 4 of 4, SIGNOFF FAIL, 1 hour 57 minutes 2 s, 47,536 s of processor time; the project's tests 1149 passed | 813481b | 2026-12-23 13:58 to 15:55 | signoff/pending ci_cost |
+| W26 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 13 minutes 1 s, 29,659 s of processor time; the bias's reference of two threshold flavours, the code table from its generator over the fifteen points, the bandwidth rows at every crossing | 1ab2317 | 2026-12-23 19:30:34 to 20:43:29 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
+| T16 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W26 (the tuning plot) | 647775e | 2026-12-23 19:33 to 19:39 | [the plots' runs](#the-plots-runs) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -64,9 +66,50 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W24: the whole run of the results table
+## W26: the whole run of the results table
 
-Every figure in the front page's table comes from **W24**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W26**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 1ab2317 with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself but for T16 (19:33 to 19:39 UTC, two
+ring runs). signoff ran from 2026-12-23 19:30:34 to 20:43:29 UTC: **SIGNOFF PASS**; spec 30 of 30
+items in 3582 s (the specification's rows and the project's own flow_setup_slow_margin, +78.64 ps,
+and bw_low_range, bw_high_range and peaking_range at the twelve crossings), faults 4 of 4 in 792 s
+(each caught). The project's tests, run beside it: 1177 passed, 6 failed (ds-design and the routed
+logic's picture, made from W26 in the commits after it; ds-6, reset-4, reset-6 and wireload-5,
+whose expectations held the code table 6 7 8 6 6 5 4 3 or the sweep's plan without the crossings,
+mended after it). /usr/bin/time: 1:13:01 of wall time, user 29,449.16 s, system 209.77 s (29,659
+s), 676 % of one core, the largest resident set 3.7 GB; .ci/run exited 2 for those tests. The step
+benches took 60 to 63 % of their 90 minutes; the twelve crossings 192 to 332 s of processor time
+each (3,136 s).
+
+What changed since W24 (9751896): the bias's reference (xschem/cells/bias.sch) a beta multiplier of
+two threshold flavours, nmos_rvt diodes against nmos_slvt 2 fins over 92 kohm x rfac (0.406,
+0.422, 0.449 uA at -40, 25, 125 C, tt), where the PTAT pair gave 0.363, 0.464, 0.628; the code
+table 5 6 6 5 5 5 6 5 (its generator over the corners' own points and the ten other crossings,
+model/params_range/); the project's rows bw_low_range, bw_high_range and peaking_range, with the
+model bench at a crossing measuring the window, the codes' DC law, the ring and the filter alone;
+the logic bench's band checks tagged, cold and hop_across listed at their ties (pending
+logic_band_ties); model/params_*.json from the development runs of 18:47 UTC on this design.
+
+Figures (schematic; the model's where the row is the model's): lock_ppm 18.7362, 17.5916 and
+0.427022 at tt, ss and ff from first phase errors of 54.24, 51.96 and 56.26 ps; ref_spur -44.9131,
+-47.1049, -38.5325 dBc; model_step 4.778, 0.852, 2.778 %; bw 4.2983 to 6.9929 MHz at tt, 4.0966
+to 7.4384 at ss, 3.975 to 5.4598 at ff, and 3.7749 (ss, 0.735 V, 125 C) to 7.3902 MHz (ss, 0.665
+V, 125 C) over the twelve crossings; peaking 0.4709, 0.382, 0.6795 dB, at most 0.6907 at the
+crossings; settle 880, 876, 880 ns; jitter 2.7359 ps at tt; frac_spur -48.365, -43.977, -48.451
+dBc; qn_suppression 36.197, 36.107, 35.825 dB; the mismatch deck at the channel's icode (5, 6, 6):
+one unit 9.06, 6.73, 9.46 %, the up source against sixteen units 6.18, 4.53, 6.30 %, the seeds'
+mean unit current 36.0, 25.8, 43.2 %; the step bench's die tables 30 of 30 dies measured at every
+corner, frac_spur_die_dbc -41.399, -38.958, -41.110 dBc (one die at ss off 1 %); the logic bench 0 failures, 4 listed misses (dp_hi's two,
+cold's band_tie, hop_across's across), 34 cases, 4 refused calibrations, 0 unknowns after reset;
+range_low 2.4827 GHz (ff, -40 C), range_high 7.4138 GHz (ss, 125 C), band_overlap 40.36 %; duty
+46.64 and 52.731 %; power 0.703 mW; the flow's slacks +78.64 and +48.08 ps (slow), +186.38 and
++11.06 ps (fast), no routing violation, the derate 5.000 %.
+
+## W24: the run before W26
+
+W24: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit 9751896 with shared/ beside it (without
 write bits), an empty HOME and CI=true, the machine to itself but for a scratch comparison of
@@ -514,22 +557,21 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 ## The plots' runs
 
-The tuning plot comes from T13: `make tuning`'s two ring runs at tt (-40 and 125 C, run side by
-side), 2026-12-22 06:16 to 06:26 UTC, commit fa7fdf6, the cells of W18 (before it T9, 2026-12-21
-20:53 to 20:58 UTC, commit 25504a7, on the binary branches, whose pump window set the curves' ends
-0.1 mV apart). The lock, step and phase-noise plots are drawn from W24 (the step plot from the
-step bench at tt: `make plot-step` takes the tt run's folder; the phase noise by
-scripts/plot_noise.py from W24's model bench at tt, 2026-12-22 21:54 UTC, its
-noise_by_source.csv), and the routed logic's picture from W24's flow (`make plot-layout`; before W24 from W23's).
+The tuning plot comes from T16: `make tuning`'s two ring runs at tt (-40 and 125 C, one after the
+other), 2026-12-23 19:33 to 19:39 UTC, commit 647775e, the design of W26 (the pump's window sets
+the curves' ends). The lock, step and phase-noise plots are drawn from W26 (the step plot from the
+step bench at tt: `make plot-step` takes the run's folder; the phase noise by
+scripts/plot_noise.py from W26's model bench at tt, 2026-12-23 19:57 UTC, its
+noise_by_source.csv), and the routed logic's picture from W26's flow (`make plot-layout`; before W26 from W24's).
 Each plot names its run in its title and in its PNG's Title chunk, and
 tests/test_plots.py checks that run, and the commit the title names, against the run that the
-front page names for the plot and the commit that the table above gives it. The tuning
-plot's chunk was added to T13's drawing as it stands (T13's ring_curves.csv tables are not kept),
-its drawn title copied; its Comment chunk says so. model/params_*.json (the
-logic bench's loop model and the per-band table's input) are generated from T15's model bench at
-tt, ss and ff (their `generated` lines name them); tests/test_params.py fails when their filter, bands or code
-part from the cells and rtl/. The per-band code table (rtl/icode_table.svh) is not made again from
-them: its generator now proposes other codes for bands 2 to 5 (pending icode_table_stale).
+front page names for the plot and the commit that the table above gives it. model/params_*.json
+and model/params_range/*.json (the logic bench's loop model and the per-band table's inputs) are
+generated from the model bench's development runs of 2026-12-23 18:47 UTC at tt, ss and ff with
+their crossings, on a copy of the tree of 71eedd9, whose netlists W26 ran (their `generated` lines
+name them; W26's model benches wrote the same numbers); tests/test_params.py fails when their
+filter, bands or code part from the cells and rtl/, and tests/test_icode_table.py when
+rtl/icode_table.svh is not its generator's proposal from them.
 
 The plots are made by committed scripts from the runs named in their titles: `make tuning`
 (the ring bench with four points a band at tt, -40 and 125 C, then scripts/plot_tuning.py from
@@ -563,11 +605,11 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W24's run (`make datasheet
-RUN=<W24's clone>/build/signoff/deltatile RUNNAME=W24`, 2026-12-22, after W24 ended; its first
-lines name the run, its commit 9751896 and its times); its rows are the front page's results
-table, the project's own row flow_setup_slow_margin in a sentence after them, and it prints
-W24's verdict as signoff gave it (SIGNOFF PASS). Before it, W23's.
+estimates and the unmet rows. The committed one was made from W26's run (`make datasheet
+RUN=<W26's clone>/build/signoff/deltatile RUNNAME=W26`, 2026-12-23, after W26 ended; its first
+lines name the run, its commit 1ab2317 and its times); its rows are the front page's results
+table, the project's own rows in a sentence after them, and it prints W26's verdict as signoff
+gave it (SIGNOFF PASS). Before it, W24's.
 
 ## The release check (R1 to R3)
 
@@ -673,6 +715,58 @@ process at one priority, W15, was stopped at 33 minutes on its way to some 66). 
 loop deck with 112 idle transistors added took 27 % longer: docs/failures/pump-mismatch-spread.md);
 the model bench's icode law adds some 70 to 83 s a corner.
 
+W26's every bench run against its limit (`make costs RUN=...` on W26's run folder; the model bench at
+the twelve crossings of the supply's and the temperature's ends runs no charge deck):
+
+| Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
+|---|---|---|---|---|---|---|
+| spec | step | ff_frac_16.125 | 3417 | 3304 | 90 | 63 % |
+| spec | step | tt_frac_16.125 | 3320 | 2970 | 90 | 61 % |
+| spec | step | ss_frac_16.125 | 3232 | 2844 | 90 | 60 % |
+| spec | loop | ff_frac_16.125 | 2409 | 2192 | 90 | 45 % |
+| spec | loop | tt_frac_16.125 | 2311 | 2090 | 90 | 43 % |
+| spec | loop | ss_frac_16.125 | 2093 | 1866 | 90 | 39 % |
+| spec | model | tt | 1383 | 1219 | 45 | 51 % |
+| spec | model | ff | 1115 | 856 | 45 | 41 % |
+| spec | power | tt_frac_24.0 | 876 | 826 | 45 | 32 % |
+| spec | model | ss | 826 | 808 | 45 | 31 % |
+| spec | flow | tt | 589 | 1523 | 90 | 11 % |
+| spec | model | tt_temp_-40_vdd_0.665 | 525 | 259 | 45 | 19 % |
+| spec | model | ss_temp_-40_vdd_0.735 | 395 | 332 | 45 | 15 % |
+| spec | model | tt_temp_-40_vdd_0.735 | 358 | 272 | 45 | 13 % |
+| spec | model | tt_temp_125_vdd_0.665 | 271 | 227 | 45 | 10 % |
+| spec | model | ff_temp_-40_vdd_0.665 | 254 | 315 | 45 | 9 % |
+| spec | logic | tt | 252 | 840 | 30 | 14 % |
+| spec | model | tt_temp_125_vdd_0.735 | 245 | 249 | 45 | 9 % |
+| spec | model | ff_temp_-40_vdd_0.735 | 220 | 257 | 45 | 8 % |
+| spec | model | ss_temp_-40_vdd_0.665 | 220 | 208 | 45 | 8 % |
+| spec | model | ff_temp_125_vdd_0.665 | 215 | 308 | 45 | 8 % |
+| spec | model | ff_temp_125_vdd_0.735 | 213 | 309 | 45 | 8 % |
+| spec | model | ss_temp_125_vdd_0.665 | 194 | 208 | 45 | 7 % |
+| spec | model | ss_temp_125_vdd_0.735 | 175 | 192 | 45 | 6 % |
+| spec | duty | tt | 164 | 142 | 30 | 9 % |
+| spec | duty | ss | 155 | 134 | 30 | 9 % |
+| spec | duty | ff | 155 | 141 | 30 | 9 % |
+| spec | ring | ss_temp_-40 | 115 | 103 | 20 | 10 % |
+| spec | ring | ss_temp_125 | 113 | 100 | 20 | 9 % |
+| spec | ring | tt_temp_-40 | 96 | 86 | 20 | 8 % |
+| spec | ring | tt_temp_125 | 95 | 84 | 20 | 8 % |
+| spec | ring | ff_temp_-40 | 86 | 75 | 20 | 7 % |
+| spec | ring | ff_temp_125 | 84 | 75 | 20 | 7 % |
+| fault logic_band_compare | logic | tt | 556 | 1917 | 30 | 31 % |
+| fault lpf_caps_swapped | model | tt | 790 | 1246 | 45 | 29 % |
+| fault outbuf_half_pullup | duty | ff | 154 | 154 | 30 | 9 % |
+| fault outbuf_half_pullup | duty | tt | 146 | 145 | 30 | 8 % |
+| fault outbuf_half_pullup | duty | ss | 130 | 130 | 30 | 7 % |
+| fault sdc_ratio_ref_clock | `tclsh flow/port_check.tcl` | - | 34 | 34 | - | - |
+
+Processor time of the spec runs: 25415 s.
+Processor time of the fault logic_band_compare runs: 1917 s.
+Processor time of the fault lpf_caps_swapped runs: 1246 s.
+Processor time of the fault outbuf_half_pullup runs: 429 s.
+Processor time of the fault sdc_ratio_ref_clock runs: 34 s.
+Processor time of every bench run and check: 29040 s.
+
 W23's every bench run against its limit (`make costs RUN=...` on W23's run folder):
 
 | Group | Bench | Point | Wall (s) | Processor (s) | Limit (min) | Share of limit |
@@ -712,9 +806,9 @@ Processor time of the fault outbuf_half_pullup runs: 394 s.
 Processor time of the fault sdc_ratio_ref_clock runs: 31 s.
 Processor time of every bench run and check: 21939 s.
 
-W23, the results table's run: its every bench run against its limit is the front page's
-[What CI costs](../README.md#what-ci-costs) (57 minutes 13 s, 22,252 s of processor time). W18 (the results table's run
-until W23): 55 minutes 23 s, 21,715 s.
+W26, the results table's run: its cost is the front page's [What CI costs](../README.md#what-ci-costs)
+(1 hour 13 minutes 1 s, 29,659 s of processor time). W23 (the results table's run until W24): 57
+minutes 13 s, 22,252 s. W18 (until W23): 55 minutes 23 s, 21,715 s.
 
 W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run until W18): 57
 minutes 27 s of wall time, 22,743 s of processor time (user 22,609.6 s, system 133.8 s), the
