@@ -171,11 +171,9 @@ proc first_sentence {text} {
 proc own_rows_md {setup csv} {
     set rows [dict get $setup own_rows]
     if {$rows eq {}} { return "" }
-    set values [read_values $csv]
     set parts {}
     foreach r $rows {
-        set figs [lmap v $values {expr {[dict get $v row] eq [dict get $r name] ? [dict get $v value] : [continue]}}]
-        if {$figs eq {}} { error "$csv: the configuration's own row [dict get $r name] has no figure" }
+        set figs [own_row_figures $setup $csv [dict get $r name]]
         set bound [expr {[dict exists $r min] ? "at least [fig [dict get $r min]]" : "at most [fig [dict get $r max]]"}]
         lappend parts "[dict get $r name] ([dict get $r about]; $bound [dict get $r unit]): [join [lmap f $figs {fig $f}] {, }] [dict get $r unit]"
     }

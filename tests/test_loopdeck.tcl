@@ -488,17 +488,8 @@ proc reset_start_codes {dir name vrst {start uic}} {
     return $code
 }
 
-# The per-band table's code for band 6 (rtl/icode_table.svh, its one ICODE_TABLE line), the icode
-# that the reset gives with band 6.
-proc table_icode {band} {
-    global root
-    set f [open [file join $root rtl icode_table.svh]]; set text [read $f]; close $f
-    if {![regexp -line {^localparam .*ICODE_TABLE.*$} $text line]} { error "rtl/icode_table.svh: no ICODE_TABLE line" }
-    set codes [lmap {all c} [regexp -all -inline {4'd(\d+)} $line] {set c}]
-    if {[llength $codes] != 8} { error "rtl/icode_table.svh: [llength $codes] codes, not 8" }
-    return [lindex $codes $band]
-}
-set reset_codes [list 24 6 [table_icode 6] 0 0]
+# The reset's codes: band 6's icode is the per-band table's (loopdeck::icode_of_band).
+set reset_codes [list 24 6 [loopdeck::icode_of_band $root 6] 0 0]
 
 test reset-4 {under the deck's reset the logic starts at the reset's codes: ratio 24, band 6, the table's icode for band 6, k 0, hold 0} -body {
     set d [file join $tmp reset_cosim]

@@ -494,3 +494,18 @@ def test_a_crossing_named_wrongly_or_garbled_fails():
     own = copy.deepcopy(d)
     del own["notes"]["vdd"], own["notes"]["temp"]
     assert mp.crossing_point(own) is None
+
+
+def test_a_crossings_source_line_must_say_it_ran_no_charge_deck():
+    d = json.loads(RANGE[0].read_text())
+    corner = d["corner"]
+    assert "no charge deck" in d["source"]
+    named = copy.deepcopy(d)
+    named["source"] = named["source"].replace("no charge deck (the DC law unscaled)", "charge bench (icode 5)")
+    assert said(mp.departures(named, corner), "crossing's source line", "no charge deck")
+    # the charge deck's figures measured at a crossing (not null) part from what its bench writes too:
+    # the corner's own file's lock point with a crossing's null DAC gain is refused by pll.Params
+    own = json.loads((ROOT / "model" / f"params_{corner}.json").read_text())
+    part = copy.deepcopy(d)
+    part["lock_s"] = own["lock_s"]
+    assert mp.departures(part, corner) != []

@@ -6,8 +6,8 @@ temperature's (-40, 125 C), each process corner with its rfac and cfac (developm
 at ss -40 C and ff 0.735 V 125 C its crossing mode of commit 16e7304): bw_max_mhz 11.21 (ff, 0.665 V, 125 C), 9.96 (ff, 0.735 V, 125 C), 9.76 and 9.00 (tt,
 0.665 and 0.735 V, 125 C) and 8.49 (ss, 0.735 V, 125 C) against at most 8; bw_min_mhz 2.75 (ss,
 0.665 V, -40 C) against at least 3. The other crossings held (ss 0.735 V -40 C 3.15 to 5.48, tt
--40 C 3.35 to 6.16, ff 0.665 V -40 C 4.04 to 7.01 MHz), as do the corners' own points (W24).
-The whole bench also stopped at ss and -40 C in its icode law (seed 2 at icode 12 not settled).
+-40 C 3.35 to 6.16, ff 0.665 V -40 C 4.04 to 7.01 MHz), as do the corners' own points (W24);
+the whole bench stopped at ss and -40 C in its icode law (seed 2 at icode 12 not settled).
 
 **Cause.** The bias's reference is a beta multiplier in weak inversion, nmos_lvt 1 fin against
 8 fins over R1: Iref = n (kT/q) ln 8 / (4 R1), 0.363 / 0.464 / 0.628 uA an instance at -40 / 25 /
@@ -37,4 +37,4 @@ UTC on the tree of 71eedd9 (model): the twelve crossings 3.77 to 7.39 MHz, peaki
 the corners' own points 4.30 to 6.99, 4.10 to 7.44, 3.98 to 5.46 MHz; the loop bench at ss
 (transistors, 18:48 UTC) lock_ppm 17.59 (W24 18.05), ref_spur -47.10 dBc, phase0_ps 51.96.
 
-**State.** Attempt 2 stands, with the rows bw_low_range, bw_high_range and peaking_range.
+**State.** Attempt 2 stands with the rows bw_low_range, bw_high_range and peaking_range; W26 gave the same figures, SIGNOFF PASS.
