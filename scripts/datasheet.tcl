@@ -304,6 +304,7 @@ proc hop_outside {w ftop} {
     lassign $best band flo fhi
     set f0 [expr {round(0.97 * $fhi / 1e7) * 1e7}]
     set f1 [expr {round(1.05 * $f0 / 1e7) * 1e7}]
+    if {!($f0 > $flo && $f1 > $fhi)} { error "band $band: the hop from $f0 to $f1 Hz does not start inside its window and end above it" }
     return [list $band $f0 $f1 $fhi]
 }
 
