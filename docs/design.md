@@ -155,7 +155,10 @@ in every band with its real loads, the unit current at every icode and the up so
 per comparison against k (benches/model/charge.tcl), the unit spread from 30 fixed seeds with
 delvtrand of 15 mV an instance (benches/model/mismatch.tcl), the nominal die's decision point
 (benches/model/die.tcl, seed 0 alone), and R and C with rfac and cfac; at tt it also runs the
-noise estimate. The same script as bench `step` measures what the step needs, goes on to a phase
+noise estimate. At the other crossings of 0.665 and 0.735 V with -40 and 125 C (the project's rows
+bw_low_range, bw_high_range and peaking_range) it measures only what the bandwidth needs: the pump's
+window, the codes' DC law (no charge deck: the bandwidths read some 1 to 2 % low, the charge deck's
+scale of that law at the corners' own points), the ring and the filter. The same script as bench `step` measures what the step needs, goes on to a phase
 step of the corner's whole transistor loop and compares the two responses once a reference
 period, and holds the die table (below). `make model CORNER=ss` runs both at one corner.
 
