@@ -48,6 +48,7 @@ given in this record.
 | W25 | `.ci/run` under /usr/bin/time on a clean clone of W24's design with this record's documents, the machine to itself; the step bench at tt, ss and ff stopped at its 90 minutes (spec 26 of 27 in 5707 s, model_step unmeasured), faults 4 of 4, SIGNOFF FAIL, 1 hour 57 minutes 2 s, 47,536 s of processor time; the project's tests 1149 passed | 813481b | 2026-12-23 13:58 to 15:55 | signoff/pending ci_cost |
 | W26 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 13 minutes 1 s, 29,659 s of processor time; the bias's reference of two threshold flavours, the code table from its generator over the fifteen points, the bandwidth rows at every crossing | 1ab2317 | 2026-12-23 19:30:34 to 20:43:29 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
 | T16 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W26 (the tuning plot) | 647775e | 2026-12-23 19:33 to 19:39 | [the plots' runs](#the-plots-runs) |
+| W27 | `.ci/run` under /usr/bin/time on a clean clone of W26's documents' commit (the datasheet, the plots and the tests mended after W26), SIGNOFF PASS (spec 30 of 30 in 3709 s, faults 4 of 4 in 768 s), every test passed (1188), 1 hour 14 minutes 44 s, 30,855 s of processor time; every row's figure W26's | 75d4833 | 2026-12-23 20:53:33 to 22:08:10 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -81,7 +82,11 @@ whose expectations held the code table 6 7 8 6 6 5 4 3 or the sweep's plan witho
 mended after it). /usr/bin/time: 1:13:01 of wall time, user 29,449.16 s, system 209.77 s (29,659
 s), 676 % of one core, the largest resident set 3.7 GB; .ci/run exited 2 for those tests. The step
 benches took 60 to 63 % of their 90 minutes; the twelve crossings 192 to 332 s of processor time
-each (3,136 s).
+each (3,136 s). W27, `.ci/run` the same way on a clean clone of commit 75d4833 (the datasheet and
+plots made from W26, the tests mended after it), 2026-12-23 20:53:33 to 22:08:10 UTC: SIGNOFF PASS,
+spec 30 of 30 in 3709 s, faults 4 of 4 in 768 s, the project's tests 1188 passed and none failed,
+.ci/run exit 0; 1:14:44 of wall time, user 30,633.0 s, system 221.5 s; every row's figure W26's to
+the digit (their values.csv the same).
 
 What changed since W24 (9751896): the bias's reference (xschem/cells/bias.sch) a beta multiplier of
 two threshold flavours, nmos_rvt diodes against nmos_slvt 2 fins over 92 kohm x rfac (0.406,
