@@ -199,7 +199,7 @@ class Params:
                              "(notes with vdd and temp)")
         for name in ("r1_ohm", "c1_f", "c2_f", "lock_s", "tup_s", "dac_gain", "iup_ratio", "fref_hz"):
             value = getattr(self, name)
-            if value is None and unmeasured:
+            if value is None and name in unmeasured:
                 continue
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be a positive number, not {value!r}")

@@ -85,3 +85,11 @@ def test_the_charge_decks_figures_null_in_part_fail(kept):
     d[kept] = own[kept]
     with pytest.raises(ValueError, match="only all together"):
         pll.Params(**d)
+
+
+@pytest.mark.parametrize("other", ("iup_ratio", "r1_ohm", "c1_f", "fref_hz"))
+def test_a_crossings_other_figures_null_fail(other):
+    d = crossing_dict()
+    d[other] = None
+    with pytest.raises(ValueError, match=f"{other} must be a positive number"):
+        pll.Params(**d)
