@@ -303,7 +303,9 @@ if {[catch {
     # A row's `at` point that is the corner's own (ss at 0.665 V and 125 C, ff at 0.735 V and -40 C)
     # is run as a crossing too: signoff runs the corner's own rows apart, and its header's title
     # line names the point of an `at` run ("* ss temp=125 vdd=0.665"; "* ss" for the corner's own
-    # rows), so the whole bench does not run twice at one point.
+    # rows), so the whole bench does not run twice at one point. (signoff documents no variable that
+    # tells an `at` run from the corner's own; a title that stops naming the point makes such a run
+    # the whole bench again: slower, its figures the same.)
     set title [lindex [split [deck::slurp $header] \n] 0]
     set at_run [regexp {^\*\s*\S+\s.*\mtemp=} $title]
     set crossing [expr {$mode eq "model" && (![corner_own_point $corner $vdd $temp] || $at_run)}]
