@@ -49,6 +49,7 @@ given in this record.
 | W26 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 13 minutes 1 s, 29,659 s of processor time; the bias's reference of two threshold flavours, the code table from its generator over the fifteen points, the bandwidth rows at every crossing | 1ab2317 | 2026-12-23 19:30:34 to 20:43:29 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
 | T16 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W26 (the tuning plot) | 647775e | 2026-12-23 19:33 to 19:39 | [the plots' runs](#the-plots-runs) |
 | W27 | `.ci/run` under /usr/bin/time on a clean clone of W26's documents' commit (the datasheet, the plots and the tests mended after W26), SIGNOFF PASS (spec 30 of 30 in 3709 s, faults 4 of 4 in 768 s), every test passed (1188), 1 hour 14 minutes 44 s, 30,855 s of processor time; every row's figure W26's | 75d4833 | 2026-12-23 20:53:33 to 22:08:10 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
+| W28 | `.ci/run` under /usr/bin/time on a clean clone after the review's mends (model/pll.py refusing a crossing's other nulls, a comment of benches/model.tcl), SIGNOFF PASS (spec 30 of 30 in 3917 s, faults 4 of 4 in 741 s), 1191 tests passed, 1 failed (ds-design: the datasheet then made from W28), 1 hour 17 minutes 46 s, 32,551 s of processor time; every row's figure W26's | 627cffd | 2026-12-23 22:28:58 to 23:46:37 (signoff) | [the datasheet's run](#the-datasheets-run) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -610,11 +611,13 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W26's run (`make datasheet
-RUN=<W26's clone>/build/signoff/deltatile RUNNAME=W26`, 2026-12-23, after W26 ended; its first
-lines name the run, its commit 1ab2317 and its times); its rows are the front page's results
-table, the project's own rows in a sentence after them, and it prints W26's verdict as signoff
-gave it (SIGNOFF PASS). Before it, W24's.
+estimates and the unmet rows. The committed one was made from W28's run (`make datasheet
+RUN=<W28's clone>/build/signoff/deltatile RUNNAME=W28`, 2026-12-23, after W28 ended; its first
+lines name the run, its commit 627cffd and its times), whose every figure is W26's (the front
+page's results table; their values.csv the same): the review's mend of model/pll.py after W26
+changed the design's files, so the datasheet is made from a whole run of them; the project's own
+rows stand in a sentence after the table, and it prints W28's verdict as signoff gave it (SIGNOFF
+PASS). Before it, W26's, and before that W24's.
 
 ## The release check (R1 to R3)
 
