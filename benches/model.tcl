@@ -26,8 +26,9 @@
 #  3. The ring with its real loads (the ring bench's circuit, benches/ring/deck.tcl: outbuf into
 #     25 fF, the divider and the retimer on osc): every band's frequency at mid-window (what band
 #     search compares), then the curve over the window (5 points) of each band that some channel
-#     of the rows picks, those curves side by side (one ngspice each, at once); `step` measures
-#     only the band of its loop's preset (and channel 16+1/64's, beside it).
+#     of the rows picks and, at a corner's own point, of each band whose reach may hold a 5 % hop
+#     within 3.0 to 6.0 GHz (proc hop_bands), those curves side by side (one ngspice each, at
+#     once); `step` measures only the band of its loop's preset (and channel 16+1/64's, beside it).
 #  4. The charge per comparison against k (benches/model/charge.tcl): the unit current as the
 #     transient sees it, the lock point at k = 0, the DAC's gain and bend, the switches' fixed
 #     charge, the cancellation's shape in time, the up pulse width; at the icode that the table
@@ -275,6 +276,20 @@ proc picked_bands {fmids} {
     return [lsort -integer $picked]
 }
 
+# The bands whose reach over the control window may hold a 5 % hop within the synthesizer's 3.0 to
+# 6.0 GHz: those whose mid-window frequency lies between 3.0 GHz / 1.6 and 6.0 GHz / 0.6, the
+# factors model/figures.py (REACH_LO, REACH_HI) takes as a band's reach at most, well outside the
+# measured curves' ends (0.71 to 0.78 and 1.29 to 1.46 of their mid-window frequency over W26's
+# fifteen points); figures.py fails when a measured band's ends lie outside them.
+proc hop_bands {fmids} {
+    set out {}
+    for {set b 0} {$b < 8} {incr b} {
+        set f [lindex $fmids $b]
+        if {$f >= 3.0e9 / 1.6 && $f <= 6.0e9 / 0.6} { lappend out $b }
+    }
+    return $out
+}
+
 proc jnum {x} { return [format %.10g $x] }
 # The parameters' note on the icode law (mismatch::law's dict): the least and the largest step in
 # LSB with their seed and lower icode, the falling steps, the steps and seeds counted.
@@ -365,12 +380,16 @@ if {[catch {
             set fest [expr {0.7 * [lindex $fs 0]}]
         }
         set picked [picked_bands $fmids]
+        # at a corner's own point also every band that a 5 % hop within one band may use (the
+        # model's settle_hops_ns, model/figures.py hop_list, which fails if a band it needs has
+        # its mid-window point only)
+        set curved [expr {$crossing ? $picked : [lsort -integer -unique [concat $picked [hop_bands $fmids]]]}]
         set bands {}
         set vs [window_points $vc_lo $vc_hi 5]
-        # the picked bands' curves are independent runs: side by side
-        set curves [band_freqs_all $header $netlist $root [file join $dir ring] [lmap b $picked {list $b $vs [expr {0.5 * [lindex $fmids $b]}]}]]
+        # the curves are independent runs: side by side
+        set curves [band_freqs_all $header $netlist $root [file join $dir ring] [lmap b $curved {list $b $vs [expr {0.5 * [lindex $fmids $b]}]}]]
         for {set b 0} {$b < 8} {incr b} {
-            set i [lsearch -exact $picked $b]
+            set i [lsearch -exact $curved $b]
             if {$i >= 0} {
                 lassign [lindex $curves $i] fs cb
                 set c [expr {$c + $cb}]
@@ -380,7 +399,7 @@ if {[catch {
             }
         }
         set cpu [expr {$cpu + $c}]
-        puts "# ring (its loads as in the ring bench): 8 bands at mid-window [lmap f $fmids {format %.3f [expr {$f / 1e9}]}] GHz; bands $picked, which the channels pick, at 5 points over the window ([format %.1f $c] s)"
+        puts "# ring (its loads as in the ring bench): 8 bands at mid-window [lmap f $fmids {format %.3f [expr {$f / 1e9}]}] GHz; bands $curved at 5 points over the window ($picked, which the channels pick[expr {$crossing ? "" : "; and those whose reach may hold a 5 % hop within 3.0 to 6.0 GHz"}]; [format %.1f $c] s)"
         # the band and code of channel 16+1/8
         set best 0
         for {set b 1} {$b < 8} {incr b} {

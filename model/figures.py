@@ -103,7 +103,7 @@ def name(n, f):
     return f"{n}" if w == 0 else f"{n}+{w}/64"
 
 
-def settle(p, table, fast=None):
+def settle(p, table, fast=None, gain_word=1.0):
     n0, f0 = 16, 0.125
     fc0 = (n0 + f0) * p.fref_hz
     band = pll.band_search(p, fc0)
@@ -115,9 +115,119 @@ def settle(p, table, fast=None):
         n1, f1 = int(ratio), word / 65536
         fc1 = (n1 + f1) * p.fref_hz
         if lo <= fc1 <= hi:
-            t = pll.settle_time(p, n0, f0, n1, f1, band, icode, periods=2000, fast=fast)
+            t = pll.settle_time(p, n0, f0, n1, f1, band, icode, periods=HOP_PERIODS, fast=fast, gain_word=gain_word)
             return t, (n0, f0, n1, f1, band, icode, factor)
     raise ValueError(f"band {band} ({lo / 1e9:.3f} to {hi / 1e9:.3f} GHz) holds neither a 5 % step up nor down from 16+1/8")
+
+
+# Every 5 % hop within one band (settle_hops_ns): from each channel of the grid, to 5 % above it
+# and to 5 % below it (the reverse of a hop up to it), both channels within the synthesizer's range.
+HOP_FACTOR = 1.05
+HOP_GRID_HZ = tuple(3.0e9 + 0.1e9 * k for k in range(31))      # 3.0, 3.1, ... 6.0 GHz
+HOP_RANGE_HZ = (3.0e9, 6.0e9)
+HOP_LIMIT_S = 1e-6
+HOP_PERIODS = 2000
+# A band measured at mid-window only must not reach any hop: its reach is taken as at most
+# REACH_LO to REACH_HI of its mid-window frequency (the measured curves' ends lie at 0.71 to 0.78
+# and 1.29 to 1.46 of theirs, W26's fifteen points). benches/model.tcl measures the whole curve of
+# every band whose mid-window frequency lies between 3.0 GHz / REACH_HI and 6.0 GHz / REACH_LO.
+REACH_LO, REACH_HI = 0.6, 1.6
+
+
+def hop_channel(f_hz, fref):
+    """(N, F) of the channel nearest f_hz: N + F = f_hz / fref with F a 16-bit word."""
+    ratio = f_hz / fref
+    n = int(math.floor(ratio))
+    word = int(round((ratio - n) * 65536))
+    if word == 65536:
+        n, word = n + 1, 0
+    return n, word / 65536
+
+
+def hop_bands(fmids):
+    """The bands (of eight mid-window frequencies, Hz) whose reach may hold a 5 % hop within
+    HOP_RANGE_HZ: mid-window frequency between its low end over REACH_HI and its high end over
+    REACH_LO (benches/model.tcl hop_bands, which measures their curves at a corner's own point)."""
+    lo_r, hi_r = HOP_RANGE_HZ
+    return [b for b, f in enumerate(fmids) if lo_r / REACH_HI <= f <= hi_r / REACH_LO]
+
+
+def band_reach(p, band):
+    """(f at vc_lo, f at vc_hi) of a band measured over the window; None for one measured at
+    mid-window only or not at all."""
+    b = p.bands[band]
+    if b is None or len(b["vctrl"]) < 3:
+        return None
+    f = pll.tuning(p, band)
+    return float(f(p.vc_lo)), float(f(p.vc_hi))
+
+
+def hop_list(p):
+    """Every 5 % hop within one band, as (n0, f0, n1, f1, band): from each channel of HOP_GRID_HZ to
+    HOP_FACTOR times it and to it over HOP_FACTOR, both inside HOP_RANGE_HZ, in every band whose
+    reach over the control window holds both channels. Fails when a band measured at mid-window
+    only might reach a hop (REACH_LO, REACH_HI), or when a measured band's ends lie outside those
+    factors of its mid-window frequency (the rule that chose the measured bands would not hold)."""
+    lo_r, hi_r = HOP_RANGE_HZ
+    for b in range(8):
+        if p.bands[b] is None:
+            raise ValueError(f"band {b} was not measured: the hops within it are not known")
+    fmids = [pll.mid_frequency(p, b) for b in range(8)]
+    need = hop_bands(fmids)
+    for b in range(8):
+        fm = fmids[b]
+        reach = band_reach(p, b)
+        if reach is None:
+            if b in need:
+                raise ValueError(f"band {b} was measured at mid-window only ({fm / 1e9:.3f} GHz) but may reach a hop "
+                                 f"within {lo_r / 1e9:.1f} to {hi_r / 1e9:.1f} GHz")
+        elif not (reach[0] >= REACH_LO * fm and reach[1] <= REACH_HI * fm):
+            raise ValueError(f"band {b}: its reach {reach[0] / 1e9:.3f} to {reach[1] / 1e9:.3f} GHz lies outside "
+                             f"{REACH_LO:g} to {REACH_HI:g} of its mid-window {fm / 1e9:.3f} GHz")
+    hops = []
+    for g in HOP_GRID_HZ:
+        n0, f0 = hop_channel(g, p.fref_hz)
+        c0 = (n0 + f0) * p.fref_hz
+        for target in (g * HOP_FACTOR, g / HOP_FACTOR):
+            n1, f1 = hop_channel(target, p.fref_hz)
+            c1 = (n1 + f1) * p.fref_hz
+            if not (lo_r <= c1 <= hi_r):
+                continue
+            for b in range(8):
+                reach = band_reach(p, b)
+                if reach is not None and reach[0] <= min(c0, c1) and max(c0, c1) <= reach[1]:
+                    hops.append((n0, f0, n1, f1, b))
+    return hops
+
+
+def settle_hops(p, table, fast=None, gain_word=1.0):
+    """Each hop of hop_list settled as settle_time gives it (the band held, its code from the table,
+    the fast-lock mode `fast`, the split at `gain_word`): rows (n0, f0, n1, f1, band, icode, t_s),
+    t_s None for a hop still off after HOP_PERIODS reference periods."""
+    rows = []
+    for n0, f0, n1, f1, b in hop_list(p):
+        try:
+            t = pll.settle_time(p, n0, f0, n1, f1, b, table[b], periods=HOP_PERIODS, fast=fast, gain_word=gain_word)
+        except ValueError:
+            t = None
+        rows.append((n0, f0, n1, f1, b, table[b], t))
+    return rows
+
+
+def hops_worst(rows):
+    """(worst row, count over HOP_LIMIT_S or not settled, count not settled); worst is the row of the
+    longest settling, a hop that did not settle counting as longest (the first such in the rows'
+    order); None for no rows."""
+    if not rows:
+        return None, 0, 0
+    unsettled = [r for r in rows if r[6] is None]
+    over = [r for r in rows if r[6] is None or r[6] > HOP_LIMIT_S]
+    worst = unsettled[0] if unsettled else max(rows, key=lambda r: r[6])
+    return worst, len(over), len(unsettled)
+
+
+def hop_name(r, fref):
+    return f"{(r[0] + r[1]) * fref / 1e9:.4f} -> {(r[2] + r[3]) * fref / 1e9:.4f} GHz"
 
 
 SPUR_N, SPUR_F = 16, 1 / 64
@@ -473,6 +583,51 @@ def print_frac_spur_die(p, table, out, params=None, band=None, jobs=None):
     return True
 
 
+def print_settle_hops(p, table, fast, gain_word, mode, out):
+    """settle_hops_ns and its counts, with a '#' line for each hop over 1 us and settle_hops.csv in
+    out (one row a hop); False when there is no figure (a hop did not settle, or none could be
+    listed)."""
+    try:
+        rows = settle_hops(p, table, fast=fast, gain_word=gain_word)
+    except ValueError as e:
+        print(f"# settle over every hop: no figure: {e}")
+        return False
+    with open(Path(out) / "settle_hops.csv", "w") as h:
+        h.write("band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns\n")
+        for r in rows:
+            lo, hi = band_reach(p, r[4])
+            h.write(f"{r[4]},{r[5]},{(r[0] + r[1]) * p.fref_hz / 1e9:.6f},{(r[2] + r[3]) * p.fref_hz / 1e9:.6f},"
+                    f"{lo / 1e9:.6f},{hi / 1e9:.6f},{'' if r[6] is None else f'{r[6] * 1e9:.2f}'}\n")
+    worst, n_over, n_unsettled = hops_worst(rows)
+    bands = sorted({r[4] for r in rows})
+    print(f"# settle over every 5 % hop within one band: {len(rows)} hops (from each channel {HOP_GRID_HZ[0] / 1e9:.1f} to "
+          f"{HOP_GRID_HZ[-1] / 1e9:.1f} GHz by 100 MHz to {HOP_FACTOR:g} times it and to it over {HOP_FACTOR:g}, both within "
+          f"{HOP_RANGE_HZ[0] / 1e9:.1f} to {HOP_RANGE_HZ[1] / 1e9:.1f} GHz, in every band whose reach over the control window "
+          f"holds both: bands {', '.join(map(str, bands))}), the band held, its own icode, {mode}, the DAC-gain word "
+          f"{gain_word:.4f}; to 100 ppm over 16-period means; settle_hops.csv")
+    print(f"settle_hops_count = {len(rows)}")
+    if worst is None:
+        print("# settle over every hop: no figure: no band's reach holds a hop")
+        return False
+    slow = sorted((r for r in rows if r[6] is None or r[6] > HOP_LIMIT_S),
+                  key=lambda r: (r[6] is not None, -(r[6] or 0.0)))
+    for r in slow:
+        lo, hi = band_reach(p, r[4])
+        pos = [((r[0] + r[1]) * p.fref_hz - lo) / (hi - lo), ((r[2] + r[3]) * p.fref_hz - lo) / (hi - lo)]
+        took = f"not settled in {HOP_PERIODS} periods" if r[6] is None else f"{r[6] * 1e9:.0f} ns"
+        print(f"# hop over {HOP_LIMIT_S * 1e9:.0f} ns: band {r[4]} ({lo / 1e9:.3f} to {hi / 1e9:.3f} GHz), {hop_name(r, p.fref_hz)}: "
+              f"{took} (the channels at {pos[0]:.2f} and {pos[1]:.2f} of the band's reach)")
+    print(f"settle_hops_over = {n_over}")
+    print(f"settle_hops_unsettled = {n_unsettled}")
+    if n_unsettled:
+        print(f"# settle over every hop: no figure: {n_unsettled} of {len(rows)} hops did not settle in {HOP_PERIODS} "
+              f"reference periods (the first: band {worst[4]}, {hop_name(worst, p.fref_hz)})")
+        return False
+    print(f"# settle over every hop: worst band {worst[4]}, {hop_name(worst, p.fref_hz)}, {worst[6] * 1e9:.0f} ns")
+    print(f"settle_hops_ns = {worst[6] * 1e9:.2f}")
+    return True
+
+
 def cpu_seconds():
     """The processor time of this process and of its children that have ended and been waited for
     (user and system): the processes of seed_map's pools among them, once the pool is shut down."""
@@ -535,20 +690,27 @@ def main(argv=None):
         print(f"model_cpu_s = {cpu_seconds() - t0:.1f}")
         return 0
 
+    fl = pll.fast_lock(p)
+    mode = ("no fast-lock mode (the parameters have no r1f_ohm)" if fl is None else
+            f"fast-lock mode {fl.cycles} cycles at icode {fl.icode}, R1 {fl.r1_ohm:.1f} ohm (from {p.r1_ohm:.1f})")
+    # the split at the word that the DAC-gain trim converges to (the charge law's 1 / dac_gain), as
+    # in the product after its cold start; at the untrimmed word 1 a channel near an integer (a
+    # fraction of some 0.02) leaves the residue's sawtooth, 4 % of a VCO period at tt, in every
+    # 16-period mean
+    gw = 1 / p.dac_gain
     try:
-        fl = pll.fast_lock(p)
-        t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table, fast=fl)
-        mode = ("no fast-lock mode (the parameters have no r1f_ohm)" if fl is None else
-                f"fast-lock mode {fl.cycles} cycles at icode {fl.icode}, R1 {fl.r1_ohm:.1f} ohm (from {p.r1_ohm:.1f})")
+        t, (n0, f0, n1, f1, band, icode, factor) = settle(p, table, fast=fl, gain_word=gw)
         print(f"# settle: channel {n0 + f0:.6f} -> {n1 + f1:.6f} ({(factor - 1) * 100:+.0f} %), band {band}, icode {icode}, "
-              f"to 100 ppm over 16-period means; {mode}")
+              f"to 100 ppm over 16-period means; {mode}; the DAC-gain word {gw:.4f} (1 / dac_gain)")
         print(f"settle_ns = {t * 1e9:.2f}")
         if fl is not None:
-            t0, _ = settle(p, table)
+            t0, _ = settle(p, table, gain_word=gw)
             print(f"settle_nofast_ns = {t0 * 1e9:.2f}")
     except ValueError as e:
         failed.append("settle")
         print(f"# settle: no figure: {e}")
+    if not print_settle_hops(p, table, fl, gw, mode, args.out):
+        failed.append("settle_hops")
 
     seeds = p.units_rel if p.units_rel else [[1.0] * 16]
     try:

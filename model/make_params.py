@@ -25,7 +25,8 @@ tests/test_params.py runs on the committed files too): the filter R1, C1, C2, R2
 the lpf cell's (xschem/cells/lpf.sch) times the corner's rfac and cfac (scripts/header.tcl, the
 lines that signoff writes into the header; the bench records the factors it read in notes), R1
 with the fast-lock switch on must lie between R1 || R5 and R1, the file must hold eight bands
-numbered 0 to 7 with a curve over the window for every band that some channel picks, and the
+numbered 0 to 7 with a curve over the window for every band that some channel picks (and, at a
+corner's own point, every band whose reach may hold a 5 % hop, model/figures.py hop_bands), and the
 charge bench's icode must be the code that rtl/icode_table.svh gives channel 16+1/8's band. A
 run that departs is refused, and nothing is written.
 """
@@ -42,6 +43,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import pll  # noqa: E402
+import figures  # noqa: E402
 
 # The filter's elements in the lpf cell, the key of each in the parameters, and its corner factor.
 FILTER = (("R1", "r1_ohm", "rfac"), ("C1", "c1_f", "cfac"), ("C2", "c2_f", "cfac"),
@@ -209,6 +211,12 @@ def departures(data, corner, root=ROOT, generated=True):
     for b in picked:
         if len(p.bands[b]["vctrl"]) < 3:
             out.append(f"band {b}, which a channel picks, holds {len(p.bands[b]['vctrl'])} point(s), not a curve over the window")
+    if not point:
+        # at a corner's own point also every band that a 5 % hop within one band may use
+        for b in figures.hop_bands([pll.mid_frequency(p, x) for x in range(8)]):
+            if b not in picked and len(p.bands[b]["vctrl"]) < 3:
+                out.append(f"band {b}, whose reach may hold a 5 % hop (figures.hop_bands), holds "
+                           f"{len(p.bands[b]['vctrl'])} point(s), not a curve over the window")
     # the charge bench's code: the table's for channel 16+1/8's band
     try:
         table = pll.read_icode_table(root / "rtl" / "icode_table.svh")

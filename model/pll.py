@@ -1208,12 +1208,14 @@ def phase_step(p, n_int, frac, step_s, periods, band, icode, settle=40):
     return res["theta"][settle:] - before
 
 
-def settle_time(p, n_int0, frac0, n_int1, frac1, band, icode, ppm=100.0, periods=1000, avg=16, fast=None):
+def settle_time(p, n_int0, frac0, n_int1, frac1, band, icode, ppm=100.0, periods=1000, avg=16, fast=None,
+                gain_word=1.0):
     """A channel step within one band (no band search): the time (s) from the step after which the
     output frequency, averaged over avg reference periods (the window ending at each reference
     edge), stays within ppm of the new channel. fast: the fast-lock mode that the step starts
-    (a FastLock, or None)."""
-    res = simulate(p, n_int1, frac1, band, icode, periods, start=(n_int0, frac0), fast=fast)
+    (a FastLock, or None); gain_word: the DAC-gain word that the split runs at (1 = untrimmed).
+    A step still off after `periods` fails."""
+    res = simulate(p, n_int1, frac1, band, icode, periods, start=(n_int0, frac0), fast=fast, gain_word=gain_word)
     T = 1.0 / p.fref_hz
     # the frequency over each run of `avg` reference periods (the split's quantization moves the
     # phase by a fraction of a ps from one period to the next, 100 ppm of a single period)

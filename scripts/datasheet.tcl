@@ -308,6 +308,75 @@ proc hop_outside {w ftop} {
     return [list $band $f0 $f1 $fhi]
 }
 
+# The settling of every 5 % hop within one band at CORNER's own point: the model bench's
+# settle_hops.csv in the run (model/figures.py, a row a hop: band, icode, from_ghz, to_ghz,
+# reach_lo_ghz, reach_hi_ghz, settle_ns, empty for a hop that did not settle). Returns a dict:
+# hops, slow (the hops over LIMIT_NS or not settled), unsettled, edge (over the slow hops, the
+# largest distance of a slow hop's channel nearer an end from that end, as a share of the band's
+# reach: every slow hop has a channel within edge of an end; 0 with no slow hop), inner_ns (the
+# longest settling of the hops whose two channels both lie farther in than edge) and slowest (a
+# {band from to settle_ns} of the slowest hop, settle_ns empty when it did not settle). Fails on a
+# missing file, a wrong header, a short row or a garbled number, or no hop.
+proc hop_settling {run corner {limit_ns 1000.0}} {
+    set path [file join [point_dir [file join $run spec] model $corner {}] settle_hops.csv]
+    set lines [split [string trim [read_text $path "the model bench's hops at $corner"]] \n]
+    set want "band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns"
+    if {[lindex $lines 0] ne $want} { error "$path: the header is not '$want'" }
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set c [split $line ,]
+        if {[llength $c] != 7} { error "$path: a row of [llength $c] fields, not 7: $line" }
+        lassign $c band icode f0 f1 lo hi t
+        foreach v [list $f0 $f1 $lo $hi] { need_number $v "$path: $line" }
+        if {$t ne ""} { need_number $t "$path: $line" }
+        if {!($hi > $lo)} { error "$path: the band's reach does not rise: $line" }
+        set p0 [expr {($f0 - $lo) / ($hi - $lo)}]
+        set p1 [expr {($f1 - $lo) / ($hi - $lo)}]
+        # the inner channel's distance from the band's nearer end
+        set d [expr {min(min($p0, $p1), 1.0 - max($p0, $p1))}]
+        lappend rows [list $band $f0 $f1 $t $d]
+    }
+    if {![llength $rows]} { error "$path: no hop" }
+    set slow [lsearch -all -inline -index 3 -regexp $rows {^$}]
+    set unsettled [llength $slow]
+    foreach r $rows { if {[lindex $r 3] ne "" && [lindex $r 3] > $limit_ns} { lappend slow $r } }
+    set edge 0.0
+    foreach r $slow { set edge [expr {max($edge, [lindex $r 4])}] }
+    set inner_ns 0.0
+    foreach r $rows {
+        if {[lindex $r 4] > $edge} {
+            if {[lindex $r 3] eq ""} { error "$path: a hop farther in than every slow hop did not settle" }
+            set inner_ns [expr {max($inner_ns, [lindex $r 3])}]
+        }
+    }
+    set slowest {}
+    foreach r $slow {
+        if {$slowest eq {} || [lindex $r 3] eq "" && [lindex $slowest 3] ne "" \
+                || [lindex $r 3] ne "" && [lindex $slowest 3] ne "" && [lindex $r 3] > [lindex $slowest 3]} { set slowest $r }
+    }
+    return [dict create hops [llength $rows] slow [llength $slow] unsettled $unsettled edge $edge inner_ns $inner_ns \
+        slowest [lrange $slowest 0 3]]
+}
+
+# The words on every 5 % hop within one band, from hop_settling at each corner (a dict by corner).
+proc hop_text {hs} {
+    set parts {}
+    dict for {corner h} $hs {
+        set t "at $corner [dict get $h slow] of [dict get $h hops] hops take longer than 1 us"
+        if {[dict get $h slow]} {
+            lassign [dict get $h slowest] band f0 f1 ns
+            set took [expr {$ns eq "" ? "not settled" : "[format %.0f $ns] ns"}]
+            append t " (the slowest band $band, [format %.3f $f0] to [format %.3f $f1] GHz, $took),\
+                each with a channel within [format %.0f [expr {100 * [dict get $h edge]}]] % of its band's reach from an end,\
+                and every hop with both channels farther in settles within [format %.0f [dict get $h inner_ns]] ns"
+        } else {
+            append t " (the slowest [format %.0f [dict get $h inner_ns]] ns)"
+        }
+        lappend parts $t
+    }
+    return "over every 5 % hop within one band (the project's row settle_hops, model): [join $parts {; }]"
+}
+
 # ------------------------------------------------------------------------------- numbers
 # A figure as printed in the datasheet: five significant digits (signoff's own table's).
 proc fig {x} {
@@ -651,6 +720,10 @@ proc build_datasheet {opts} {
         [format %.3f [expr {$hfhi / 1e9}]] GHz at vc_hi), is not one: beyond the window the pump's currents leave\
         their mid-window values, and the model, which holds the ring's curves over the window alone, gives it\
         no settling time"
+    set hs [dict create]
+    foreach c [dict get $setup corners] { dict set hs [dict get $c name] [hop_settling $run [dict get $c name]] }
+    # the settle row's figure is one hop (from 16+1/8); what every hop within one band does
+    set hops [hop_text $hs]
 
     set commit [dict get $record commit]
     set short [string range $commit 0 6]
@@ -705,7 +778,7 @@ proc build_datasheet {opts} {
         set label $rname
         if {[dict get $row stretch]} { append label " (stretch)" }
         set about [dict get $row about]
-        if {$rname eq "settle"} { append about " ($within)" }
+        if {$rname eq "settle"} { append about " (its figure: the hop from 16+1/8, 5 % up; $hops)" }
         lappend table [md_row [list $label $about [limit_text $row] [with_unit [fig $value] $unit] \
             $margin_cell $where_cell $src $status $run_short]]
     }
@@ -810,8 +883,8 @@ proc build_datasheet {opts} {
     lappend out "- Fractional word: [field_text $regs CHAN_F F], [dict get [reg_field $regs CHAN_F F] meaning];\
         a first-order accumulator, its residue split among $nunits pump units by a sigma-delta modulator (the PFD/DAC)."
     lappend out "- Band search, or band override: [field_text $regs CTRL BAND_OVR_EN] takes [field_text $regs BAND_OVR BAND]\
-        and skips the search; STATUS.BAND_USED reads the band driven to the core. A hop with the band kept (the\
-        settle row's, $within)."
+        and skips the search; STATUS.BAND_USED reads the band driven to the core. A hop with the band kept, a hop\
+        $within; $hops."
     lappend out "- DAC-gain trim: [field_text $regs CTRL TRIM_EN], [dict get [reg_field $regs CTRL TRIM_EN] meaning];\
         [field_text $regs GAIN GAIN] when it is off; the result in TRIM_GAIN; STATUS.TRIM_DONE, TRIM_SAT, TRIM_FAIL and DP_FAIL."
     lappend out "- Dynamic matching: [field_text $regs CTRL DEM_EN], [dict get [reg_field $regs CTRL DEM_EN] meaning]."
@@ -820,7 +893,7 @@ proc build_datasheet {opts} {
     lappend out "- Pump current by band: [field_text $regs {ICODE_B0 .. ICODE_B7} {ICODE_B0 .. ICODE_B7}];\
         or [field_text $regs CTRL ICODE_OVR_EN] with [field_text $regs ICODE_OVR ICODE]."
     lappend out "- Fast-lock mode after a channel hop: [field_text $regs CTRL FAST_EN], for [field_text $regs FAST CYCLES]\
-        reference cycles at [field_text $regs FAST ICODE], with the filter's R1 quartered; STATUS.FAST reads it."
+        reference cycles at [field_text $regs FAST ICODE], with the lpf cell's switched branch (R5) across the filter's R1; STATUS.FAST reads it."
     lappend out "- Lock and loss-of-lock detection, with hysteresis: [field_text $regs STATUS LOCKED] and the pin locked;\
         on a loss of lock the sequencer waits for lock again, and a loop that does not recover within its timeout is parked."
     lappend out "- Start-up sequencer and the parked state: any failure parks the loop, hold = 1 (the control voltage held,\

@@ -165,7 +165,7 @@ test ds-6 {the real register map: CHAN_N, FAST.CYCLES, STATUS.CAL_FAILED and the
     set regs [parse_regs [read_text rtl/regs.sv regs] .]
     list [reg_field $regs CHAN_N N] [dict get [reg_field $regs FAST CYCLES] reset] \
         [dict get [reg_field $regs STATUS CAL_FAILED] meaning] [dict get [reg_field $regs {ICODE_B0 .. ICODE_B7} {ICODE_B0 .. ICODE_B7}] reset]
-} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {5 6 6 5 5 5 6 5 (bands 0 to 7, rtl/icode_table.svh)}}
+} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {3 3 3 3 3 3 3 3 (bands 0 to 7, rtl/icode_table.svh)}}
 
 test ds-7 {the register map: an unparsed line, a reset that disagrees with its parameter, an unknown parameter fail} -body {
     list [catch {parse_regs [string map {"//                    \[7:4\]" "// stray words \[7:4\]"} $small_regs] $scratch} m1] $m1 \
@@ -418,9 +418,32 @@ test ds-38 {within one band: the settle row and the band-override line say which
     set d [copy_case within]
     lassign [generate $d] c t
     set hop {at ss in band 6 from 4.95 to 5.20 GHz \(band 6 reaches 5.100 GHz at vc_hi\), is not one}
-    list $c [regexp "\\| settle \\| A 5 % frequency step within one band settles to 100 ppm \\(within one band: both channels between the band's frequencies at vc_lo and vc_hi of the pump's control window at that corner \\(Operating conditions\\); a hop that leaves the window, $hop" $t] \
-        [regexp "Band search, or band override: .*A hop with the band kept \\(the settle row's, within one band: .*$hop" $t]
+    list $c [regexp "\\| settle \\| A 5 % frequency step within one band settles to 100 ppm \\(its figure: the hop from 16\\+1/8, 5 % up; over every 5 % hop within one band \\(the project's row settle_hops, model\\): at tt " $t] \
+        [regexp "Band search, or band override: .*A hop with the band kept, a hop within one band: both channels between the band's frequencies at vc_lo and vc_hi of the pump's control window at that corner \\(Operating conditions\\); a hop that leaves the window, $hop.*; over every 5 % hop within one band" $t]
 } -result {0 1 1}
+
+test ds-41 {every hop within one band: at each corner the hops over 1 us (one not settled), the slowest of them whichever comes first, the share of the reach from an end within which each has a channel, and the slowest hop farther in} -body {
+    set d [copy_case hops]
+    lassign [generate $d] c t
+    set tt {at tt 2 of 4 hops take longer than 1 us \(the slowest band 5, 3.300 to 3.465 GHz, not settled\), each with a channel within 4 % of its band's reach from an end, and every hop with both channels farther in settles within 900 ns}
+    set ss {at ss 2 of 3 hops take longer than 1 us \(the slowest band 6, 5.000 to 4.762 GHz, 1300 ns\), each with a channel within 7 % of its band's reach from an end, and every hop with both channels farther in settles within 700 ns}
+    # the slow hops of ss in the other order: the same words
+    set d2 [copy_case hops2]
+    set f $d2/deltatile/spec/model/ss/settle_hops.csv
+    set lines [split [string trim [slurp $f]] \n]
+    spit $f "[join [list [lindex $lines 0] [lindex $lines 2] [lindex $lines 3] [lindex $lines 1]] \n]\n"
+    lassign [generate $d2] c2 t2
+    list $c [regexp "$tt; $ss" $t] $c2 [regexp "$tt; $ss" $t2]
+} -result {0 1 0 1}
+
+test ds-42 {every hop within one band: no hops file at a corner, a wrong header, a short row, a garbled time or frequency, or no hop, fail} -body {
+    list [fails nohops { file delete $dir/deltatile/spec/model/ss/settle_hops.csv } "*settle_hops.csv*"] \
+        [fails hophead { edit $dir/deltatile/spec/model/tt/settle_hops.csv "settle_ns" "settle" } "*the header is not*"] \
+        [fails hopshort { edit $dir/deltatile/spec/model/tt/settle_hops.csv "6.008000,850.00" "850.00" } "*a row of 6 fields*"] \
+        [fails hoptime { edit $dir/deltatile/spec/model/tt/settle_hops.csv "850.00" "85x" } "*85x*"] \
+        [fails hopfreq { edit $dir/deltatile/spec/model/ss/settle_hops.csv "3.000000" "three" } "*three*"] \
+        [fails hopnone { drop_lines $dir/deltatile/spec/model/ss/settle_hops.csv "6,3," } "*no hop*"]
+} -result {{1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}} {1 1 none {}}}
 
 test ds-39 {the supply line: the least of bw_low_range (its last value) and the greatest of bw_high_range (its first) and of peaking_range over the crossings} -body {
     set d [copy_case supply]
