@@ -46,11 +46,14 @@ source [file join $root benches lib pump_window.tcl]
 source [file join $root benches lib loopdeck.tcl]
 
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
-# frequency error, then the 64-period window of the figures. 40 settling periods (160 ns) with the
-# filter's C1 at 800 pF and C1's node started at vctrl0: from that start the slow tail at ss
-# still took 0.9 ppm off the window's figure a period at 36 (18.9 ppm from 51.6 ps;
+# frequency error, then the 64-period window of the figures. 120 settling periods (480 ns) with the
+# filter's C1 at 200 pF (R1 1.5 kohm, its zero at 300 ns) and C1's node started at vctrl0: the
+# phase-domain model of the loop from a 55 ps phase error puts the window's mean frequency
+# 17.2, 23.0 and 25.3 ppm off at tt, ss and ff after 40 periods, 4.9, 4.4 and 7.4 after 100 and 3.6,
+# 3.4 and 3.9 after 120 (with C1 at 800 pF, 40 periods: 2.9, 3.8 and 3.0), on the model bench's
+# parameters of 2026-12-24 04:37 UTC with this filter put in (docs/failures/settle-hop-band-ends.md;
 # docs/failures/loop-filter-start-c1.md, docs/failures/loop-run-cost.md).
-set settle_periods 40
+set settle_periods 160
 set window_periods 64
 # The reference's first counted edge, and every edge until the loop acts, comes this much after
 # its lock point (the lock probe's): the specification asks for at least 50 ps, and phase0_ps,

@@ -8,7 +8,7 @@ the parameters'). Prints one line a count.
 Usage: python3 model/fast_scan.py TT.json SS.json FF.json --r1f TT SS FF [--cycles N ...]
            [--icode 15] [--gain 1 0.8 1.2]
   each JSON a model bench's model_params.json or model/params_C.json (its filter is replaced by
-  the cell's R1 965 ohm, C1 800 pF, C2 10.4 pF, R2 1 kohm, C3 1.6 pF times its rfac and cfac);
+  the lpf cell's R1, C1, C2, R2 and C3, read from xschem/cells/lpf.sch, times its rfac and cfac);
   --r1f: R1 with the switch on at each corner (ohm, as the model bench measures it), in the
   order of the JSON files.
 """
@@ -23,7 +23,11 @@ sys.path.insert(0, str(ROOT / "model"))
 import pll  # noqa: E402
 import figures  # noqa: E402
 
-CELL = dict(r1=965.0, c1=800e-12, c2=10.4e-12, r2=1000.0, c3=1.6e-12)
+import make_params  # noqa: E402
+
+# the lpf cell's filter at rfac = cfac = 1 (xschem/cells/lpf.sch)
+_cell = make_params.cell_filter(1.0, 1.0, ROOT / "xschem" / "cells" / "lpf.sch")
+CELL = dict(r1=_cell["r1_ohm"], c1=_cell["c1_f"], c2=_cell["c2_f"], r2=_cell["r2_ohm"], c3=_cell["c3_f"])
 
 
 def with_cell(p, r1f, gain=1.0):

@@ -6,8 +6,8 @@ peaking and the 5 % settling. Prints one line a candidate and corner.
 
 Usage: python3 model/filter_scan.py TT.json SS.json FF.json [--filter R1 C1 C2 ...]
   each JSON a model bench's model_params.json (its filter is replaced by the candidate's times
-  that corner's rfac and cfac, read from its notes); default candidates: the lpf cell's and a
-  few around a faster zero.
+  that corner's rfac and cfac, read from its notes); default candidates: the lpf cell's, two
+  beside it and the 965 ohm, 800 pF filter it replaced.
 """
 
 import argparse
@@ -21,7 +21,7 @@ import pll  # noqa: E402
 import figures  # noqa: E402
 import icode_table  # noqa: E402
 
-CANDIDATES = [(965, 400e-12, 10.4e-12), (916, 214e-12, 14.2e-12), (958, 244e-12, 9.6e-12), (940, 230e-12, 12e-12)]
+CANDIDATES = [(1000, 300e-12, 10.4e-12), (1000, 250e-12, 8.5e-12), (1200, 300e-12, 10.4e-12), (965, 800e-12, 10.4e-12)]
 
 
 def main(argv=None):

@@ -11,4 +11,4 @@
 // in model/params_range/ (tests/test_icode_table.py holds the table equal to its proposal).
 //
 // Format (read by model/ and benches/ as written): one line, the codes of bands 0 to 7 in order.
-localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd5, 4'd6, 4'd6, 4'd5, 4'd5, 4'd5, 4'd6, 4'd5};
+localparam logic [3:0] ICODE_TABLE [0:7] = '{4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd5, 4'd4};

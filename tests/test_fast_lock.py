@@ -116,10 +116,14 @@ def test_fast_scan_puts_the_cells_filter_at_the_corner():
     import fast_scan
     p = params(notes={"rfac": 1.2, "cfac": 0.8})
     q = fast_scan.with_cell(p, 300.0, gain=0.5)
-    assert (q.r1_ohm, q.c1_f, q.c2_f, q.r2_ohm, q.c3_f) == pytest.approx((1158.0, 640e-12, 8.32e-12, 1200.0, 1.28e-12))
+    c = fast_scan.CELL
+    assert (q.r1_ohm, q.c1_f, q.c2_f, q.r2_ohm, q.c3_f) == pytest.approx(
+        (1.2 * c["r1"], 0.8 * c["c1"], 0.8 * c["c2"], 1.2 * c["r2"], 0.8 * c["c3"]))
+    # the lpf cell's own values, read from its schematic
+    assert (c["r1"], c["c1"], c["c2"], c["r2"], c["c3"]) == pytest.approx((1000.0, 300e-12, 10.4e-12, 1000.0, 1.6e-12))
     assert q.r1f_ohm == 300.0
     assert q.iu_a[7] == pytest.approx(0.5 * p.iu_a[7])
     # no notes: rfac = cfac = 1
-    assert fast_scan.with_cell(params(), 240.0).r1_ohm == 965.0
+    assert fast_scan.with_cell(params(), 240.0).r1_ohm == fast_scan.CELL["r1"]
     with pytest.raises(SystemExit):
         fast_scan.main([str(ROOT / "model" / "params_tt.json"), "--r1f", "240", "250"])

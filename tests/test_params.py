@@ -24,6 +24,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 import make_params as mp  # noqa: E402
 import pll  # noqa: E402
+import figures  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
 FACTORS = {"tt": (1.0, 1.0), "ss": (1.2, 1.2), "ff": (0.8, 0.8)}
@@ -127,7 +128,7 @@ def test_c1_of_400pf_fails():
     d = committed("tt")
     d["c1_f"] = 400e-12
     bad = mp.departures(d, "tt")
-    assert said(bad, "c1_f", "4e-10", "8e-10")
+    assert said(bad, "c1_f", "4e-10", "3e-10")
     assert len(bad) == 1
 
 
@@ -164,7 +165,7 @@ def test_the_typical_values_at_another_corner_fail():
     d = committed("ff")
     d["corner"] = "ss"
     bad = mp.departures(d, "ss")
-    assert said(bad, "c1_f", "6.4e-10", "9.6e-10")
+    assert said(bad, "c1_f", "2.4e-10", "3.6e-10")
 
 
 def test_factors_in_the_notes_must_be_the_headers():
@@ -199,6 +200,20 @@ def test_a_picked_band_without_its_curve_fails():
     mid = 0.5 * (p.vc_lo + p.vc_hi)
     d["bands"][b] = {"band": b, "vctrl": [mid], "f_hz": [pll.mid_frequency(p, b)]}
     assert said(mp.departures(d, "tt"), f"band {b}", "not a curve")
+
+
+def test_a_hop_band_without_its_curve_fails_at_a_corners_own_point():
+    # a band that no channel picks but whose reach may hold a 5 % hop (figures.hop_bands): at the
+    # corner's own point its curve is needed, at a crossing (the bandwidth rows alone) it is not
+    d = committed("tt")
+    p = pll.Params(**{k: v for k, v in d.items() if k != "generated"})
+    fmids = [pll.mid_frequency(p, b) for b in range(8)]
+    extra = [b for b in figures.hop_bands(fmids) if b not in mp.picked_bands(p)]
+    assert extra, "the committed typical parameters have no band that a hop alone needs"
+    b = extra[0]
+    mid = 0.5 * (p.vc_lo + p.vc_hi)
+    d["bands"][b] = {"band": b, "vctrl": [mid], "f_hz": [fmids[b]]}
+    assert said(mp.departures(d, "tt"), f"band {b}", "5 % hop", "not a curve")
 
 
 def test_picked_bands_of_known_frequencies():

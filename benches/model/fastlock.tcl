@@ -8,8 +8,8 @@
 # point at 1 MHz. The admittance at cp is Y = Y1 + jwC2 + Y3, with Y1 = 1 / (R1 + 1/jwC1) the
 # branch of R1 and Y3 = 1 / (R2 + 1/jwC3); with C2, C3 and R2 from the netlist at the corner,
 # Y1 = Y - jwC2 - Y3 exactly, and R1 = Re(1 / Y1), whatever C1 is. At 1 MHz the R1 branch carries
-# a large share of Y for any filter of this shape (with C1 800 pF its reactance is 199 ohm against
-# R1's 965; with C1 and C2 drawn with each other's values, 15.3 kohm against C2's 199 ohm), so the
+# a large share of Y for any filter of this shape (with C1 200 pF its reactance is 796 ohm against
+# R1's 1.5 kohm; with C1 and C2 drawn with each other's values, 15.3 kohm against C2's 796 ohm), so the
 # switches' leakage (a few GOhm) and the nodes' junction and wire capacitances (tens of fF, 1e-7 S)
 # move R1 by well under 1 %. (An earlier form read R1 from Re Z at 10 kHz to first order, which
 # holds only while C1 dominates: with C1 and C2 swapped it read 3297 ohm for 965.) The off value

@@ -8,32 +8,28 @@ T {lpf: the loop filter, a passive third-order RC from the pump node cp to vss a
 with the preset switch for band search and the fast-lock switch for a channel hop.
 
 Filter: R1 in series with C1 (the zero), in parallel with C2 (the pole), then R2 and C3 to vctrl
-(a second pole). Values R1 = 965 ohm, C1 = 800 pF, C2 = 10.4 pF, R2 = 1 kohm, C3 = 1.6 pF.
-R1, C2 and the crossover: model/loop_design.py at Kvco = 8 GHz/V (band 4 near 4.0 GHz at tt,
-ring bench), Icp = 63 uA (16 units at icode 7, pump window bench), N = 16.125, fref = 250 MHz
-gave a closed-loop -3 dB bandwidth of 6.6 MHz with C1 = 400 pF; the whole loop on transistors
-behaves as if its gain were about 0.75 of that, and the per-band icode table (rtl/icode_table.svh)
-holds the product Icp x Kvco near 5 MHz in every band, so that one filter serves all bands.
-How the values were reached (whole-loop runs at tt, channel 16+1/8): the first values, 731 ohm,
-320 pF, 12.6 pF (5 MHz, 68 deg by design), left the phase error's slow tail, set by the zero
-(R1 C1 = 234 ns), moving the window's mean frequency by 22 ppm 300 ns after a 61 ps start;
-804 ohm, 265 pF, 10.4 pF (5.5 MHz, 68 deg) by 20.4 ppm 336 ns after 56 ps; 965 ohm, 400 pF by
-10.2 ppm after 76 settling periods from 53 ps. C1 = 800 pF: a larger C1 lowers the overshoot and
-with it the tail; the phase-domain model at the typical corner (model/pll.py, band 4, icode 5,
-a 55 ps start) puts the window's error after 40 settling periods at 0.8 ppm where 400 pF gave
-7.5 ppm, at about the same bandwidth (4.8 against 4.9 MHz) and less peaking (0.40 against
-0.76 dB), so the loop bench settles for 40 periods and not 76 (its cost). The zero is now at
-R1 C1 = 772 ns (1.1 us at ss with rfac and cfac at 1.2).
+(a second pole). Values R1 = 1 kohm, C1 = 300 pF, C2 = 10.4 pF, R2 = 1 kohm, C3 = 1.6 pF.
+C1 and R1: a 5 % hop within one band settles in the fast-lock mode (below), in which the pump at
+icode 15 charges C1 to the new channel's control voltage; the integral path's natural frequency
+goes as the square root of that current over C1, so C1 is as small as the bandwidth and peaking
+rows let it be with the pump's codes at 5 or more (below 5 the PFD/DAC's charge per unit of k
+leaves its line: at icode 3 the loop bench's lock probe read 1.23 to 1.40 of Tv/16, against
+about 1.04 at 5). With the per-band table (rtl/icode_table.svh, model/icode_table.py: the code
+whose bandwidth lies nearest 5 MHz over every channel that picks the band, at the fifteen points
+of the operating range) the loop is damped near 1.2 at mid-window and its zero R1 C1 = 300 ns
+lies some a tenth of the crossover. A larger C1 overdamps the loop and leaves each hop a tail
+along its slow zero (800 pF: half the hops within 5 to 25 % of a band's ends over 1 us); a
+smaller one, at these codes, costs peaking (250 pF with R1 1 kohm: 2.0 dB in the model over the
+fifteen points). What it costs: a phase error's tail is larger and shorter, so the loop bench
+settles 120 periods before its window (benches/loop.tcl). docs/failures/settle-hop-band-ends.md
+gives the candidates and their figures.
 Reference spur: each comparison dips cp by some 3 mV for about a nanosecond (the down units from
 phi0 to the reference edge, then the up pulse), on C2 alone: with R2 = 100 ohm and no C3 (a pole
 at 80 GHz) that dip reached the ring and the 250 MHz sideband stood at -36.9 dBc at tt and
 -36.1 dBc at ss, 1.9 and 1.1 dB inside the specification's -35 dBc. R2 = 1 kohm and C3 = 1.6 pF put
 a real pole at 1 / (2 pi R2 C3) = 100 MHz, which takes 8.6 dB off the dip's 250 MHz component and
-costs about 3 deg of phase margin at the crossover; C3 adds to C2 for the loop, which moves the
-C2 pole from 15.9 to 13.8 MHz (another 2.6 deg). Continuous-time estimate at the transistors'
-gain: 70.8 deg, 5.0 MHz, 0.43 dB of peaking (71.2 deg, 4.8 MHz, 0.78 dB with the previous
-values). The loop bench at ss, channel 16+1/8, band 6, icode 5 (tclsh benches/loop.tcl in the
-signoff environment of ss, 2026-12-19 06:47 UTC, commit 48bb0d5 with these values): -48.4 dBc. What else sets the margin: the dip's
+costs a few degrees of phase margin at the crossover; C3 adds to C2 for the loop. What sets the
+spur's margin: the dip's
 charge (the up pulse's Iup x Tup, the same as the down charge in lock, so the lock offset), C2
 and C3, and the ring's gain; a smaller offset or a sample-and-hold between the pump and the ring
 (Meninger 5.3.4) would widen it further.
@@ -50,8 +46,8 @@ seventh of LVT. nfin 12 (PMOS) and 8 (NMOS) give about 0.7 kohm each on (tt, 10 
 Thevenin source of about 0.85 kohm. Measured on this cell (op and transient, schematic netlist):
 preset 0.362 V at tt, 0.336 V at ss, 0.386 V at ff (vdd/2 +12, +3, +18 mV: the PMOS header is
 the stronger at ff); from 0 V vctrl settled with a time constant of about 0.36 us at tt and
-0.5 us at ss with the first values (R1 1.15 kohm, C1 200 pF); (0.85 k + R2 + R1) x C1 sets it,
-about 2.2 us at tt with the present ones (C3 follows within 3 ns). A pump left running at full
+0.5 us at ss with R1 1.15 kohm and C1 200 pF; (0.85 k + R2 + R1) x C1 sets it, about 0.86 us at
+tt with the present values (C3 follows within 3 ns). A pump left running at full
 duty would move the preset by at most 64 uA x 0.85 kohm = 55 mV. The divider draws about 0.2 mA only while hold = 1.
 With hold = 0 both switches are off and the divider carries no current; the loop node sees only
 their off-current, measured at most 16 nA (ff process, 125 C, vctrl at 0.2 V; 9 nA at ss),
@@ -60,14 +56,15 @@ and no spur.
 N1, N2: the inverter that makes holdb, minimum LVT devices (its speed does not matter).
 
 Fast lock (fast = 1 for a set count of reference cycles after a channel hop, rtl/fast_lock.sv,
-while the pump runs at the fast code, icode 15): R5 = 230 ohm in series with a transmission gate
-(N5 NMOS, gate fast; N6 PMOS, gate fastb) from cp to nz, across R1, so that R1 becomes about a
-quarter of itself (965 || (230 + Ron) = 242 ohm at tt) while the pump's current is about 2.2
-times the band's (icode 15 against 6 in band 4 at tt): the zero R1 C1 moves about four times
-faster and the damping stays near 0.8 (from 2.2), so the phase error that the 5 % hop leaves
-pays back along a fast zero, not along the 772 ns one (docs/failures/model-settle-slow-zero.md:
-the candidates and their figures). The count and code were chosen by the model at tt, ss and ff
-(185 cycles, 740 ns; registers FAST and CTRL.FAST_EN, rtl/regs.sv).
+while the pump runs at the fast code, icode 15): R5 = 800 ohm in series with a transmission gate
+(N5 NMOS, gate fast; N6 PMOS, gate fastb) from cp to nz, across R1, so that R1 becomes about half
+of itself (1000 || (800 + Ron) = 470 ohm at tt) while the pump's current is some 2.7 times the
+band's (icode 15 against 5): the integral path runs some 1.6 times as fast with the damping near
+0.9, so that the hop has mostly settled when the mode ends; the switch back, which moves the mean
+of cp's ripple by a fraction of a mV (the comparisons' dip on C2 goes with the current), leaves
+a disturbance that the normal loop takes back within some 100 ns. R5 and the count (185 cycles,
+740 ns; registers FAST and CTRL.FAST_EN, rtl/regs.sv) were chosen by the model over every hop at
+tt, ss and ff (R5 500 to 1000 ohm, 170 to 200 cycles).
 The gate: SLVT devices (the control window is 0.16 to 0.59 V, where an NMOS alone would be off at
 the top and a PMOS alone weak at the bottom), four parallel 16-fin instances each side (several
 instances, for matching), on resistance measured on these devices (dc, 10 mV across, the window
@@ -95,10 +92,10 @@ C {ipin.sym} -200 -240 0 0 {name=p3 lab=hold}
 C {ipin.sym} -200 -225 0 0 {name=p6 lab=fast}
 C {iopin.sym} -200 -210 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -200 -180 0 0 {name=p5 lab=vss}
-C {res.sym} 0 -100 0 0 {name=R1 value=\{965*rfac\} m=1}
+C {res.sym} 0 -100 0 0 {name=R1 value=\{1k*rfac\} m=1}
 C {lab_pin.sym} 0 -130 0 0 {name=l1 lab=cp}
 C {lab_pin.sym} 0 -70 0 0 {name=l2 lab=nz}
-C {capa.sym} 0 0 0 0 {name=C1 value=\{800p*cfac\} m=1}
+C {capa.sym} 0 0 0 0 {name=C1 value=\{300p*cfac\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l3 lab=nz}
 C {lab_pin.sym} 0 30 0 0 {name=l4 lab=vss}
 C {capa.sym} 100 -100 0 0 {name=C2 value=\{10.4p*cfac\} m=1}
@@ -136,7 +133,7 @@ C {lab_pin.sym} 720 -130 0 0 {name=l25 lab=holdb}
 C {lab_pin.sym} 680 -100 0 0 {name=l26 lab=hold}
 C {lab_pin.sym} 720 -70 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -100 0 0 {name=l28 lab=vss}
-C {res.sym} 900 -100 0 0 {name=R5 value=\{230*rfac\} m=1}
+C {res.sym} 900 -100 0 0 {name=R5 value=\{800*rfac\} m=1}
 C {lab_pin.sym} 900 -130 0 0 {name=l31 lab=cp}
 C {lab_pin.sym} 900 -70 0 0 {name=l32 lab=nf}
 C {nfet.sym} 1000 -100 0 0 {name=N5a model=nmos_slvt l=20n nfin=16}
