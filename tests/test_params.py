@@ -256,7 +256,7 @@ def test_committed_file_fails_against_an_edited_table(tmp_path, corner):
 def test_committed_file_fails_against_an_edited_cell(tmp_path):
     root = source_copy(tmp_path)
     cell = root / "xschem" / "cells" / "lpf.sch"
-    edit(cell, "{name=C1 value=\\{800p*cfac\\}", "{name=C1 value=\\{400p*cfac\\}")
+    edit(cell, "{name=C1 value=\\{300p*cfac\\}", "{name=C1 value=\\{400p*cfac\\}")
     for corner in CORNERS:
         assert said(mp.departures(committed(corner), corner, root=root), "c1_f"), corner
     shutil.copy(ROOT / "xschem" / "cells" / "lpf.sch", cell)
