@@ -167,15 +167,41 @@ proc first_sentence {text} {
 
 # The configuration's own rows (beside the specification's, in its own [[spec]] entries): one
 # sentence with each row's bound and its figures in values.csv, "" when it has none. A row of its
-# own with no figure fails.
-proc own_rows_md {setup csv} {
+# own with no figure fails. A row run at the corners alone (no `at`) names each of its corners
+# that has no figure; a row with such a corner or a figure past its bound is said unmet, with the
+# first sentence of its pending reason (PENDING, the pending list's rows, NAME the configuration's).
+proc own_rows_md {setup csv {pending {}} {name ""}} {
     set rows [dict get $setup own_rows]
     if {$rows eq {}} { return "" }
     set parts {}
+    set values [read_values $csv]
     foreach r $rows {
-        set figs [own_row_figures $setup $csv [dict get $r name]]
+        set rname [dict get $r name]
+        set figs [own_row_figures $setup $csv $rname]
         set bound [expr {[dict exists $r min] ? "at least [fig [dict get $r min]]" : "at most [fig [dict get $r max]]"}]
-        lappend parts "[dict get $r name] ([dict get $r about]; $bound [dict get $r unit]): [join [lmap f $figs {fig $f}] {, }] [dict get $r unit]"
+        set text "$rname ([dict get $r about]; $bound [dict get $r unit]): [join [lmap f $figs {fig $f}] {, }] [dict get $r unit]"
+        set unmet 0
+        foreach f $figs {
+            if {[dict exists $r min] && $f < [dict get $r min] || [dict exists $r max] && $f > [dict get $r max]} { set unmet 1 }
+        }
+        if {![dict get $r at]} {
+            set corners [dict get $r corners]
+            if {![llength $corners]} { set corners [lmap c [dict get $setup corners] {dict get $c name}] }
+            set missing {}
+            foreach c $corners {
+                set here [lmap v $values {expr {[dict get $v row] eq $rname && [dict get $v corner] eq $c ? 1 : [continue]}}]
+                if {![llength $here]} { lappend missing $c }
+            }
+            if {[llength $missing]} {
+                append text " (no figure at [join $missing {, }])"
+                set unmet 1
+            }
+        }
+        if {$unmet} {
+            set reason [pending_reason $pending $name $rname]
+            append text [expr {$reason ne "" ? ", unmet; pending: [first_sentence $reason]" : ", unmet; not on the pending list"}]
+        }
+        lappend parts $text
     }
     return "The project's own rows, beside the specification's (signoff/deltatile.toml's \[\[spec\]\] entries, judged in the same run): [join $parts {; }]."
 }
@@ -1000,7 +1026,7 @@ proc build_datasheet {opts} {
     lappend out [md_row [lrepeat 9 ---]]
     lappend out {*}$table
     lappend out ""
-    set own [own_rows_md $setup $csv]
+    set own [own_rows_md $setup $csv $pending $name]
     if {$own ne ""} { lappend out $own ""}
 
     lappend out "## Power by block"

@@ -83,7 +83,8 @@ for part in parts:
 # unit, about and its bound, as text
 out["own_rows"] = []
 for s in top.get("spec", []):
-    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", "")}
+    row = {"name": s["name"], "figure": s["figure"], "unit": s.get("unit", ""), "about": s.get("about", ""),
+           "corners": s.get("corners", []), "at": 1 if s.get("at") else 0}
     for k in ("min", "max"):
         if k in s:
             row[k] = repr(float(s[k]))

@@ -165,7 +165,7 @@ test ds-6 {the real register map: CHAN_N, FAST.CYCLES, STATUS.CAL_FAILED and the
     set regs [parse_regs [read_text rtl/regs.sv regs] .]
     list [reg_field $regs CHAN_N N] [dict get [reg_field $regs FAST CYCLES] reset] \
         [dict get [reg_field $regs STATUS CAL_FAILED] meaning] [dict get [reg_field $regs {ICODE_B0 .. ICODE_B7} {ICODE_B0 .. ICODE_B7}] reset]
-} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {3 3 3 3 3 3 3 3 (bands 0 to 7, rtl/icode_table.svh)}}
+} -result {{bits {[4:0]} name N reset {16 (N_RST)} meaning {integer part of the channel, 12..24} value {reset 16} reg CHAN_N addr 0x01} {185 (FAST_CYCLES_RST)} {the sequence failed and parked the loop} {5 5 5 5 5 5 5 4 (bands 0 to 7, rtl/icode_table.svh)}}
 
 test ds-7 {the register map: an unparsed line, a reset that disagrees with its parameter, an unknown parameter fail} -body {
     list [catch {parse_regs [string map {"//                    \[7:4\]" "// stray words \[7:4\]"} $small_regs] $scratch} m1] $m1 \
@@ -435,6 +435,16 @@ test ds-41 {every hop within one band: at each corner the hops over 1 us (one no
     lassign [generate $d2] c2 t2
     list $c [regexp "$tt; $ss" $t] $c2 [regexp "$tt; $ss" $t2]
 } -result {0 1 0 1}
+
+test ds-43 {an own row run at the corners alone: its figures, each corner without one named, and unmet with its pending reason; met where every corner has a figure within its bound} -body {
+    set d [copy_case ownhop]
+    lassign [generate $d] c t
+    set d2 [copy_case ownhop2]
+    spit $d2/deltatile/spec/values.csv "[string trimright [slurp $d2/deltatile/spec/values.csv] \n]\nsettle_hops,tt,950,ns,schematic\n"
+    lassign [generate $d2] c2 t2
+    list $c [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900 ns \(no figure at tt\), unmet; pending: a hop at tt does not settle within its run\.} $t] \
+        $c2 [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900, 950 ns[;.]} $t2] [regexp {settle_hops[^;]*unmet} $t2]
+} -result {0 1 0 1 0}
 
 test ds-42 {every hop within one band: no hops file at a corner, a wrong header, a short row, a garbled time or frequency, or no hop, fail} -body {
     list [fails nohops { file delete $dir/deltatile/spec/model/ss/settle_hops.csv } "*settle_hops.csv*"] \

@@ -60,3 +60,10 @@ max = 2
 unit = "dB"
 about = "Peaking, greatest, at each crossing"
 at = {vdd = [0.665, 0.735], temp = [-40, 125]}
+
+[[spec]]
+name = "settle_hops"
+figure = "model.settle_hops_ns"
+max = 1000
+unit = "ns"
+about = "Every 5 % hop within one band settles to 100 ppm"

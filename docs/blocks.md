@@ -11,7 +11,7 @@ each port or cell that the design added. Ports are in netlist order, supplies la
 | Divider | `mmd` (spice/mmd.sp) above `div23` x3, `mmd_last` and `mmd_negff` | `clk ratio0 ratio1 ratio2 ratio3 ratio4 div vdd vss` | `mmd_last` is the fourth 2/3 cell with the range extension (ratio4 = 0 bypasses it: 8 to 15); `mmd_negff` moves div onto the VCO's falling edge, half a period from the retimer's sampling edge. The ratio presented during cycle n sets the length of cycle n+1: ratio3 and ratio4 are taken 7 VCO periods, ratio2 3 periods and ratio1, ratio0 1 period before the end of the cycle. |
 | Retimer | `retime` (spice/retime.sp) above `retime_ff` x2 | `clk d phi0 phi1 vdd vss` | TSPC flops with an output inverter. |
 | PFD/DAC | `pfddac` (spice/pfddac.sp) above `pfd`, `dac_unit` x16 and `up_src` | `ref phi0 phi1 k0 ... k15 vbn vbp vbd cp bb vdd vss` | Added port `vbd`: the bias of the PFD's reset delay, from the bias reference (icode does not move it), so that the up pulse stays near 500 ps over corners. Unit i conducts while dn0 and (dn1 or not k_i). bb = 1 when the reference edge came before phi0 delayed by a replica of the up pulse width, held for one reference period. |
-| Loop filter | `lpf` | `cp vctrl hold fast vdd vss` | R1 in series with C1, in parallel with C2, from cp; R2 (1 kohm) joins cp to vctrl, and C3 from vctrl to vss (a pole at 100 MHz). hold = 1 pulls vctrl to about vdd/2 through a PMOS header and an NMOS footer, each with 1 kohm. Added port `fast` (the fast-lock mode of a channel hop, from the logic): fast = 1 puts R5 (230 ohm) and a transmission gate across R1, so that R1 is about a quarter of itself while the pump runs at the fast code. |
+| Loop filter | `lpf` | `cp vctrl hold fast vdd vss` | R1 in series with C1, in parallel with C2, from cp; R2 (1 kohm) joins cp to vctrl, and C3 from vctrl to vss (a pole at 100 MHz). hold = 1 pulls vctrl to about vdd/2 through a PMOS header and an NMOS footer, each with 1 kohm. Added port `fast` (the fast-lock mode of a channel hop, from the logic): fast = 1 puts R5 (800 ohm) and a transmission gate across R1, so that R1 is about half of itself while the pump runs at the fast code. |
 | Bias | `bias` | `icode0 icode1 icode2 icode3 vbn vbp vbd vdd vss` | Added port `vbd` (above). A weak-inversion beta multiplier of two threshold flavours (nmos_rvt against nmos_slvt) with a resistor inside the cell, its reference current +11 % from -40 to 125 C; unit current I0 (icode + 1). |
 | Output buffer | `outbuf` | `in out vdd vss` | Four tapered inverters into the 25 fF clock root. |
 | Logic drivers | `drv` | `in out vdd vss` | Two inverters: each output bit of the logic, and the reference, reaches the core through one. |
