@@ -46,27 +46,26 @@ source [file join $root benches lib pump_window.tcl]
 source [file join $root benches lib loopdeck.tcl]
 
 # Run length, in reference periods: the settling of the phase error and of the preset's residual
-# frequency error, then the 64-period window of the figures. 120 settling periods (480 ns) with the
-# filter's C1 at 200 pF (R1 1.5 kohm, its zero at 300 ns) and C1's node started at vctrl0: the
-# phase-domain model of the loop from a 55 ps phase error puts the window's mean frequency
-# 17.2, 23.0 and 25.3 ppm off at tt, ss and ff after 40 periods, 4.9, 4.4 and 7.4 after 100 and 3.6,
-# 3.4 and 3.9 after 120 (with C1 at 800 pF, 40 periods: 2.9, 3.8 and 3.0), on the model bench's
-# parameters of 2026-12-24 04:37 UTC with this filter put in (docs/failures/settle-hop-band-ends.md;
+# frequency error, then the 64-period window of the figures. 160 settling periods (640 ns) with the
+# filter's C1 at 300 pF (R1 1 kohm, its zero at 300 ns, 432 ns at ss) and C1's node started at
+# vctrl0. The window's mean frequency error falls with the settling (from the runs' per-period
+# phase, loop_cycles.csv, development runs of 2026-12-24 05:46 to 07:29 UTC on commit 7e8266a,
+# transistors, first errors of 42.3, 35.3 and 55.3 ps): after 40 periods 40.9, 45.6 and 10.2 ppm at
+# tt, ss and ff, after 120 11.4, 18.7 and 5.1, after 160 5.6, 12.6 and 5.1. The phase-domain
+# model gives the same runs 1.4, 1.2 and 0.7 ppm after 160: the rest is the deck's own start (as
+# with C1 at 800 pF, which gave 18.7, 17.6 and 0.4 ppm after 40; pending loop_phase0_table), and
+# it decays along the filter's zero, hence the length (docs/failures/settle-hop-band-ends.md,
 # docs/failures/loop-filter-start-c1.md, docs/failures/loop-run-cost.md).
 set settle_periods 160
 set window_periods 64
 # The reference's first counted edge, and every edge until the loop acts, comes this much after
 # its lock point (the lock probe's): the specification asks for at least 50 ps, and phase0_ps,
-# printed, is the error measured in the run itself against the window's mean. With C1 started at
-# vctrl0 that mean still stands off the probe's lock point by the slow tail, by a different amount
-# at each corner (30 ps asked gave 54.3 ps at tt, 46.6 at ss, 40.8 at ff; 35 ps gave 51.6 at ss):
-# 43 ps put ff, the corner nearest, some 4 ps above 50. With the pump drawn for matching (W9,
-# .ci/run on a clean clone of commit d879f43, 2026-12-21) 43 ps gave 53.69 ps at tt, 54.33 at ss
-# and 39.36 at ff, where the probe's lock point stood 7.2 ps off the window's mean (phase0_lock_ps
-# 46.59): ff asks 59 ps, some 55 ps by that run, and tt and ss keep 43. phase0_lock_ps is the same
-# first error against the probe's lock point; a run whose first error is under 50 ps still prints
-# no lock_ppm.
-set phase0_by_corner {tt 43e-12 ss 43e-12 ff 59e-12}
+# printed, is the error measured in the run itself against the window's mean, which stands off the
+# probe's lock point by a different amount at each corner. Asked 43, 43 and 59 ps, the runs above
+# gave 42.3, 35.3 and 55.3 ps at tt, ss and ff (phase0_lock_ps 46.5, 43.2 and 63.2): tt asks 55 ps
+# and ss 62, some 54 ps each by those runs, and ff keeps 59. phase0_lock_ps is the same first
+# error against the probe's lock point; a run whose first error is under 50 ps prints no lock_ppm.
+set phase0_by_corner {tt 55e-12 ss 62e-12 ff 59e-12}
 set corner0 [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : "tt"}]
 set phase0 [expr {[dict exists $phase0_by_corner $corner0] ? [dict get $phase0_by_corner $corner0] : 43e-12}]
 
