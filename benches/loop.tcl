@@ -52,9 +52,11 @@ source [file join $root benches lib loopdeck.tcl]
 # phase, loop_cycles.csv, development runs of 2026-12-24 05:46 to 07:29 UTC on commit 7e8266a,
 # transistors, first errors of 42.3, 35.3 and 55.3 ps): after 40 periods 40.9, 45.6 and 10.2 ppm at
 # tt, ss and ff, after 120 11.4, 18.7 and 5.1, after 160 5.6, 12.6 and 5.1. The phase-domain
-# model gives the same runs 1.4, 1.2 and 0.7 ppm after 160: the rest is the deck's own start (as
-# with C1 at 800 pF, which gave 18.7, 17.6 and 0.4 ppm after 40; pending loop_phase0_table), and
-# it decays along the filter's zero, hence the length (docs/failures/settle-hop-band-ends.md,
+# model of the same starts (the phase error and the preset's frequency error) gives 1.4, 1.2 and
+# 0.7 ppm after 160; what the rest is, a start of the deck's own that the model lacks (a node
+# started off its lock value) or a loop slower on transistors than in the model, was not told
+# apart (with C1 at 800 pF: 18.7, 17.6 and 0.4 ppm after 40; pending loop_phase0_table). It decays
+# along the filter's zero, hence the length (docs/failures/settle-hop-band-ends.md,
 # docs/failures/loop-filter-start-c1.md, docs/failures/loop-run-cost.md).
 set settle_periods 160
 set window_periods 64

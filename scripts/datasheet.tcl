@@ -167,37 +167,66 @@ proc first_sentence {text} {
 
 # The configuration's own rows (beside the specification's, in its own [[spec]] entries): one
 # sentence with each row's bound and its figures in values.csv, "" when it has none. A row of its
-# own with no figure fails. A row run at the corners alone (no `at`) names each of its corners
-# that has no figure; a row with such a corner or a figure past its bound is said unmet, with the
-# first sentence of its pending reason (PENDING, the pending list's rows, NAME the configuration's).
-proc own_rows_md {setup csv {pending {}} {name ""}} {
+# own with an `at` and no figure fails. A row run at the corners alone (no `at`) takes each
+# corner's figure from values.csv or, where that holds none (signoff writes no value of a row
+# that has a run without one), from the figure that the bench printed in the run (its
+# command.log, named so), and names each corner with no figure; a row with such a corner or a
+# figure past its bound is said unmet, with the first sentence of its pending reason (PENDING, the
+# pending list's rows, NAME the configuration's). RUN: the run's folder.
+proc own_rows_md {setup csv {pending {}} {name ""} {run ""}} {
+    set ::own_unmet {}
     set rows [dict get $setup own_rows]
     if {$rows eq {}} { return "" }
     set parts {}
     set values [read_values $csv]
     foreach r $rows {
         set rname [dict get $r name]
-        set figs [own_row_figures $setup $csv $rname]
         set bound [expr {[dict exists $r min] ? "at least [fig [dict get $r min]]" : "at most [fig [dict get $r max]]"}]
-        set text "$rname ([dict get $r about]; $bound [dict get $r unit]): [join [lmap f $figs {fig $f}] {, }] [dict get $r unit]"
+        set unit [dict get $r unit]
         set unmet 0
-        foreach f $figs {
-            if {[dict exists $r min] && $f < [dict get $r min] || [dict exists $r max] && $f > [dict get $r max]} { set unmet 1 }
-        }
-        if {![dict get $r at]} {
+        set missing {}
+        if {[dict get $r at]} {
+            set figs [own_row_figures $setup $csv $rname]
+            set shown "[join [lmap f $figs {fig $f}] {, }] $unit"
+        } else {
             set corners [dict get $r corners]
             if {![llength $corners]} { set corners [lmap c [dict get $setup corners] {dict get $c name}] }
-            set missing {}
+            set figs {}
+            set cells {}
+            lassign [split [dict get $r figure] .] bench fname
             foreach c $corners {
-                set here [lmap v $values {expr {[dict get $v row] eq $rname && [dict get $v corner] eq $c ? 1 : [continue]}}]
-                if {![llength $here]} { lappend missing $c }
+                set here [lmap v $values {expr {[dict get $v row] eq $rname && [dict get $v corner] eq $c ? [dict get $v value] : [continue]}}]
+                if {[llength $here]} {
+                    set f [need_number [lindex $here 0] "$csv: $rname at $c"]
+                    lappend figs $f
+                    lappend cells "[fig $f] $unit ($c)"
+                    continue
+                }
+                set f ""
+                if {$run ne "" && ![catch {bench_figures $run $bench $c {}} got]} {
+                    lassign $got log printed
+                    if {[dict exists $printed $fname]} { set f [need_number [dict get $printed $fname] "$log: $fname"] }
+                }
+                if {$f ne ""} {
+                    lappend figs $f
+                    lappend cells "[fig $f] $unit ($c, as the bench printed it)"
+                } else {
+                    lappend missing $c
+                }
             }
+            set shown [join $cells {, }]
             if {[llength $missing]} {
-                append text " (no figure at [join $missing {, }])"
+                append shown [expr {[llength $cells] ? "; " : ""}]
+                append shown "no figure at [join $missing {, }]"
                 set unmet 1
             }
         }
+        set text "$rname ([dict get $r about]; $bound $unit): $shown"
+        foreach f $figs {
+            if {[dict exists $r min] && $f < [dict get $r min] || [dict exists $r max] && $f > [dict get $r max]} { set unmet 1 }
+        }
         if {$unmet} {
+            lappend ::own_unmet $rname
             set reason [pending_reason $pending $name $rname]
             append text [expr {$reason ne "" ? ", unmet; pending: [first_sentence $reason]" : ", unmet; not on the pending list"}]
         }
@@ -889,8 +918,11 @@ proc build_datasheet {opts} {
         set r [lindex $u 0]
         lappend unmet_names [pick {[dict get $r stretch]} "[dict get $r name] (stretch)" [dict get $r name]]
     }
-    lappend out "- Rows: $n_rows; unmet: [llength $unmet][expr {[llength $unmet] ? " ([join $unmet_names {, }])" : ""}];\
-        estimates: [pick {[llength $estimates]} [join $estimates {, }] none] (see the sections Estimates and Unmet rows)."
+    set own [own_rows_md $setup $csv $pending $name $run]
+    set n_own [llength [dict get $setup own_rows]]
+    lappend out "- Rows: $n_rows of the specification; unmet: [llength $unmet][expr {[llength $unmet] ? " ([join $unmet_names {, }])" : ""}];\
+        estimates: [pick {[llength $estimates]} [join $estimates {, }] none] (see the sections Estimates and Unmet rows).\
+        The project's own rows: $n_own; unmet: [llength $::own_unmet][expr {[llength $::own_unmet] ? " ([join $::own_unmet {, }], see the sentence after the table)" : ""}]."
     lappend out ""
 
     # Fields that the features name in words: the map must hold them.
@@ -1026,7 +1058,6 @@ proc build_datasheet {opts} {
     lappend out [md_row [lrepeat 9 ---]]
     lappend out {*}$table
     lappend out ""
-    set own [own_rows_md $setup $csv $pending $name]
     if {$own ne ""} { lappend out $own ""}
 
     lappend out "## Power by block"

@@ -203,7 +203,7 @@ test ds-12 {stretch rows: one met, one unmet (an estimate, not on the pending li
 } -result {{qn_suppression {>= 20 dB} {22 dB} {margin +2 dB} {at ss} model {run W8, abcdef0, 2026-12-20} stretch} {stretch, estimate, unmet; not on the pending list} {| qn_suppression (stretch) | Quantization noise suppression | >= 20 dB | 22 dB | +2 dB (+10.0 %) | ss (worst of 2) | model | met (stretch) | W8, abcdef0, 2026-12-20 |} {| jitter_stretch (stretch) | Integrated jitter, stretch bar | <= 4 ps | 4.5 ps | -0.5 ps (-12.5 %) | tt | model | **unmet** (stretch), estimate; not on the pending list | W8, abcdef0, 2026-12-20 |}}
 
 test ds-13 {the unmet rows: the summary, and each with its worst and best figures and its whole pending reason} -body {
-    list [regexp {Rows: 16; unmet: 3 \(bw_low, jitter_stretch \(stretch\), flow_setup_slow\); estimates: jitter, jitter_stretch} $text] \
+    list [regexp {Rows: 16 of the specification; unmet: 3 \(bw_low, jitter_stretch \(stretch\), flow_setup_slow\); estimates: jitter, jitter_stretch} $text] \
         [regexp -line {^- \*\*bw_low\*\* \(>= 3 MHz, model\): worst 2.4 MHz at tt, best 4.5 MHz at ss; all: tt 2.4 MHz; ss 4.5 MHz. Pending: the least bandwidth at tt is below the limit \(2.4 MHz\). The filter's R1 is to be raised.$} $text] \
         [regexp -line {^- \*\*flow_setup_slow\*\* .*worst -12.5 ps at SS Liberty, 0.63 V, 100 C.* Pending: the slow corner's setup slack is negative on a path of the trim. A second sentence.$} $text] \
         [lindex [out_line $stdout flow_setup_slow] end]
@@ -391,7 +391,7 @@ test ds-35 {the logic's sentence counts the bench's Verilator cases (benches/log
     list $n $five $two $code [string match "*no line `set vl_cases*" $m]
 } -result {5 five two 1 1}
 
-test ds-36 {a row of the configuration's own (beside the limits file's) is listed apart with its bound and figure; one with no figure in values.csv fails, writing nothing} -body {
+test ds-36 {a row of the configuration's own (beside the limits file's) is listed apart with its bound and figure; one with no figure in values.csv takes the one its bench printed, named so, and is said unmet past its bound} -body {
     set cfg [file join $::scratch own.toml]
     set fh [open $cfg w]
     puts $fh [slurp $::case/deltatile.toml]
@@ -404,9 +404,9 @@ test ds-36 {a row of the configuration's own (beside the limits file's) is liste
     lassign [generate $d1 [list --config $cfg]] c1 t1
     set d2 [copy_case own2]
     lassign [generate $d2 [list --config $cfg]] c2 t2 o2 e2
-    list $c1 [string match "*The project's own rows*own_margin (the project's margin; at least 50 ps): 76.87 ps.*" $t1] \
-        [string match "*| own_margin |*" $t1] $c2 [string match "*own row own_margin has no figure*" $e2] $t2
-} -result {0 1 0 1 1 none}
+    list $c1 [string match "*The project's own rows*own_margin (the project's margin; at least 50 ps): 76.87 ps (tt).*" $t1] \
+        [string match "*| own_margin |*" $t1] $c2 [string match "*own_margin (the project's margin; at least 50 ps): -12.5 ps (tt, as the bench printed it), unmet; not on the pending list*" $t2]
+} -result {0 1 0 0 1}
 
 test ds-37 {the control window: vc_lo, vc_hi and the bands' reach at each corner from the model bench's parameters, and its definition} -body {
     set d [copy_case win]
@@ -442,9 +442,17 @@ test ds-43 {an own row run at the corners alone: its figures, each corner withou
     set d2 [copy_case ownhop2]
     spit $d2/deltatile/spec/values.csv "[string trimright [slurp $d2/deltatile/spec/values.csv] \n]\nsettle_hops,tt,950,ns,schematic\n"
     lassign [generate $d2] c2 t2
-    list $c [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900 ns \(no figure at tt\), unmet; pending: a hop at tt does not settle within its run\.} $t] \
-        $c2 [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900, 950 ns[;.]} $t2] [regexp {settle_hops[^;]*unmet} $t2]
-} -result {0 1 0 1 0}
+    # no value of the row in values.csv at all (signoff writes none for a row with a run without
+    # one): the figure the bench printed at ss, named so
+    set d3 [copy_case ownhop3]
+    drop_lines $d3/deltatile/spec/values.csv "settle_hops,"
+    spit $d3/deltatile/spec/model/ss/command.log "# the model bench at ss\nsettle_hops_ns = 900.00\n"
+    lassign [generate $d3] c3 t3
+    list $c [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900 ns \(ss\); no figure at tt, unmet; pending: a hop at tt does not settle within its run\.} $t] \
+        $c2 [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 950 ns \(tt\), 900 ns \(ss\)[;.]} $t2] [regexp {settle_hops[^;]*unmet} $t2] \
+        $c3 [regexp {settle_hops \([^;]*; at most 1000 ns\): 900 ns \(ss, as the bench printed it\); no figure at tt, unmet} $t3] \
+        [regexp {The project's own rows: 4; unmet: 1 \(settle_hops, see the sentence after the table\)} $t]
+} -result {0 1 0 1 0 0 1 1}
 
 test ds-42 {every hop within one band: no hops file at a corner, a wrong header, a short row, a garbled time or frequency, or no hop, fail} -body {
     list [fails nohops { file delete $dir/deltatile/spec/model/ss/settle_hops.csv } "*settle_hops.csv*"] \

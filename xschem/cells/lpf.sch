@@ -16,12 +16,12 @@ rows let it be with the pump's codes at 5 or more (below 5 the PFD/DAC's charge 
 leaves its line: at icode 3 the loop bench's lock probe read 1.23 to 1.40 of Tv/16, against
 about 1.04 at 5). With the per-band table (rtl/icode_table.svh, model/icode_table.py: the code
 whose bandwidth lies nearest 5 MHz over every channel that picks the band, at the fifteen points
-of the operating range) the loop is damped near 1.2 at mid-window and its zero R1 C1 = 300 ns
-lies some a tenth of the crossover. A larger C1 overdamps the loop and leaves each hop a tail
-along its slow zero (800 pF: half the hops within 5 to 25 % of a band's ends over 1 us); a
+of the operating range) the loop is overdamped (some 1.2 at mid-window, an estimate) and its
+zero R1 C1 = 300 ns lies about a tenth of the crossover. A larger C1 overdamps the loop further and leaves each hop a tail
+along its slow zero (800 pF: 55 of 155 hops over 1 us at tt in the model, 10 with 300 pF); a
 smaller one, at these codes, costs peaking (250 pF with R1 1 kohm: 2.0 dB in the model over the
-fifteen points). What it costs: a phase error's tail is larger and shorter, so the loop bench
-settles 120 periods before its window (benches/loop.tcl). docs/failures/settle-hop-band-ends.md
+fifteen points). What it costs: the loop bench's start leaves a larger and shorter tail, so the
+bench settles 160 periods before its window (benches/loop.tcl). docs/failures/settle-hop-band-ends.md
 gives the candidates and their figures.
 Reference spur: each comparison dips cp by some 3 mV for about a nanosecond (the down units from
 phi0 to the reference edge, then the up pulse), on C2 alone: with R2 = 100 ohm and no C3 (a pole
@@ -62,7 +62,7 @@ of itself (1000 || (800 + Ron) = 470 ohm at tt) while the pump's current is some
 band's (icode 15 against 5): the integral path runs some 1.6 times as fast with the damping near
 0.9, so that the hop has mostly settled when the mode ends; the switch back, which moves the mean
 of cp's ripple by a fraction of a mV (the comparisons' dip on C2 goes with the current), leaves
-a disturbance that the normal loop takes back within some 100 ns. R5 and the count (185 cycles,
+a disturbance that the normal loop takes back within some 100 ns (the model). R5 and the count (185 cycles,
 740 ns; registers FAST and CTRL.FAST_EN, rtl/regs.sv) were chosen by the model over every hop at
 tt, ss and ff (R5 500 to 1000 ohm, 170 to 200 cycles).
 The gate: SLVT devices (the control window is 0.16 to 0.59 V, where an NMOS alone would be off at

@@ -53,59 +53,53 @@ its extracted parasitics. Each run of CI (`make test`) prints every figure again
 | band_overlap | >= 10 % | 40.36 % (ss, 125 C) | transistors (ring bench) |
 | duty_low | >= 45 % | 46.64 % (ss) | transistors (duty bench, 30 seeds, 15 mV an instance) |
 | duty_high | <= 55 % | 52.73 % (ff) | transistors (duty bench, 30 seeds) |
-| lock_tt | <= 20 ppm | 18.74 ppm (first phase error 54.2 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
-| lock_all | <= 20 ppm | 18.74 ppm (tt, from 54.2 ps); ss 17.59 (52.0 ps), ff 0.43 ppm (56.3 ps) | transistors (loop bench) |
-| ref_spur | <= -35 dBc | -38.53 dBc (ff); tt -44.91, ss -47.10 dBc | transistors (loop bench) |
-| power | <= 30 mW | 0.703 mW (tt, channel 24, the window locked: band 6, 127 ppm) | transistors (power bench, every block on its own supply) |
-| model_step | <= 20 % | 4.78 % (tt); ss 0.85, ff 2.78 % | transistors and model (step bench) |
-| bw_low | >= 3 MHz | 3.975 MHz (ff); at every crossing of the supply's and the temperature's ends at least 3.775 MHz (ss, 0.735 V, 125 C) | model (model bench) |
-| bw_high | <= 8 MHz | 7.438 MHz (ss); at every crossing at most 7.390 MHz (ss, 0.665 V, 125 C) | model |
-| peaking | <= 2 dB | 0.68 dB (ff); at every crossing at most 0.69 dB (ff, 0.735 V, -40 C) | model |
-| settle | <= 1000 ns | 880 ns (tt, ff); ss 876 ns, with the fast-lock mode | model |
+| lock_tt | <= 20 ppm | 6.86 ppm (first phase error 54.5 ps) | transistors (loop bench, whole deltatile_ctrl co-simulated) |
+| lock_all | <= 20 ppm | 13.21 ppm (ss, from 54.4 ps); tt 6.86 (54.5 ps), ff 5.54 ppm (55.3 ps) | transistors (loop bench) |
+| ref_spur | <= -35 dBc | -39.84 dBc (ff); tt -44.77, ss -47.94 dBc | transistors (loop bench) |
+| power | <= 30 mW | 0.701 mW (tt, channel 24) | transistors (power bench, every block on its own supply) |
+| model_step | <= 20 % | 5.43 % (tt); ss 0.77, ff 3.86 % | transistors and model (step bench) |
+| bw_low | >= 3 MHz | 3.716 MHz (ss); at every crossing of the supply's and the temperature's ends at least 3.444 MHz (ss, 0.735 V, 125 C) | model (model bench) |
+| bw_high | <= 8 MHz | 6.651 MHz (ss); at every crossing at most 6.614 MHz (ss, 0.665 V, 125 C) | model |
+| peaking | <= 2 dB | 1.53 dB (ff); at every crossing at most 1.55 dB (ff, 0.735 V, -40 C) | model |
+| settle | <= 1000 ns | 880 ns (ff); tt 872, ss 868 ns, the hop from 16+1/8 with the fast-lock mode; over every 5 % hop within one band (the project's row settle_hops, pending) 10 of 155 hops at tt, none of 85 at ss and 32 of 229 at ff take longer than 1 us, each with a channel within 1 to 24 % of its band's reach from an end | model |
 | jitter | <= 5 ps | 2.74 ps (tt), an estimate from simulated sensitivities and device noise (at channel 16+1/64 the trim holds its word in lock, its dither off) | model (noise estimate, [The jitter estimate](docs/noise.md)) |
-| frac_spur | <= -35 dBc | -43.98 dBc (ss); tt -48.37, ff -48.45 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
-| qn_suppression (stretch) | >= 20 dB | 35.83 dB (ff); tt 36.20, ss 36.11 dB | model |
+| frac_spur | <= -35 dBc | -44.30 dBc (ss); tt -47.81, ff -48.97 dBc, after the trim's cold start, the worst of 30 seeds | model (30 seeds of the measured unit spread) |
+| qn_suppression (stretch) | >= 20 dB | 35.57 dB (ss); tt 36.20, ff 36.03 dB | model |
 | jitter_stretch (stretch) | <= 4 ps | 2.74 ps (tt), estimate | model |
-| logic_bench | 0 | 0 failed checks (34 cases; 4 checks of 3 cases listed misses: dp_hi's two, pending trim_range; cold's and hop_across's band at a tie of two bands, pending logic_band_ties) | logic (bench logic, loops closed around a real-number model) |
+| logic_bench | 0 | 0 failed checks (34 cases; 3 checks of 2 cases listed misses: dp_hi's two, pending trim_range; hop_across's band at a tie of two bands, pending logic_band_ties) | logic (bench logic, loops closed around a real-number model) |
 | logic_cases | >= 8 | 34 | logic |
 | logic_cal_refused | >= 1 | 4 | logic |
 | logic_reset | 0 | 0 | logic (Icarus reset test) |
 | flow_route | 0 | 0 violations | flow (bench flow, the routed logic) |
 | flow_derate | >= 5 % | 5.000 % (measured, early and late, both corners) | flow |
-| flow_setup_slow | >= 0 ps | +78.64 ps (the project's own row flow_setup_slow_margin holds it at +50) | flow (SS Liberty, 0.63 V, 100 C) |
-| flow_hold_slow | >= 0 ps | +48.08 ps | flow (SS Liberty) |
-| flow_setup_fast | >= 0 ps | +186.38 ps | flow (FF Liberty, 0.77 V, 0 C) |
-| flow_hold_fast | >= 0 ps | +11.06 ps | flow (FF Liberty) |
+| flow_setup_slow | >= 0 ps | +79.86 ps (the project's own row flow_setup_slow_margin holds it at +50) | flow (SS Liberty, 0.63 V, 100 C) |
+| flow_hold_slow | >= 0 ps | +51.38 ps | flow (SS Liberty) |
+| flow_setup_fast | >= 0 ps | +185.96 ps | flow (FF Liberty, 0.77 V, 0 C) |
+| flow_hold_fast | >= 0 ps | +11.85 ps | flow (FF Liberty) |
 
-Every figure in the table comes from **W26**: `.ci/run` under /usr/bin/time on a clean clone of
-commit 1ab2317 with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
-to itself, 2026-12-23, signoff 19:30:34 to 20:43:29 UTC: **SIGNOFF PASS**, spec 30 of 30 items in
-3582 s (the specification's rows and the project's own flow_setup_slow_margin, bw_low_range,
-bw_high_range and peaking_range), faults 4 of 4 in 792 s; its tests 1177 passed, 6 failed: ds-design
-and the routed logic's picture, which ask for the datasheet and the picture to be made again from a
-whole run of the design (made from W26 in the commits after it), and four whose expectations held
-the code table before it (ds-6, reset-4 and reset-6) or the sweep's plan before the crossings
-(wireload-5), mended after it.
-Against W24 the bias's reference is a beta multiplier of two threshold flavours (nmos_rvt against
-nmos_slvt over 92 kohm x rfac, +11 % from -40 to 125 C, where the PTAT reference rose 73 %), and
-the per-band code table is its generator's over the fifteen points of the operating range, 5 6 6
-5 5 5 6 5: the bandwidth rows now hold at every crossing of 0.665 and 0.735 V with -40 and 125 C
-(3.775 to 7.390 MHz, peaking at most 0.69 dB; W24's design gave up to 11.21 MHz and down to 2.75
-MHz there: [the failure note](docs/failures/bandwidth-over-range.md)). The model bench at a crossing
-measures only what those rows read (the window, the codes' DC law, the ring, the filter). The
-transistor rows moved with the pump's current: lock_tt 18.74 ppm (W24 18.05; the unit current at tt
-some 11 % lower), lock_all at ss 17.59 (W24 17.97), ref_spur -38.53 dBc at ff (W24 -37.97), the
-control window wider at ss (0.1638 to 0.5005 V against 0.1886 to 0.4717), so range_high 7.414 GHz
-and band_overlap 40.36 % (W24 7.198 GHz, 32.85 %). The logic bench lists two more checks: cold's
-and hop_across's channels stand at ties of two bands on the new parameters (pending
-logic_band_ties). Still open: the up source against sixteen units (6.2 % at tt, 4.5 at ss, 6.3 at
-ff, 5 % asked: pending pump_matching), the logic bench's dp_hi (trim_range; dp_lo's word passed
-its 1 % in W26, one draw of its scatter), and the rows listed in signoff/pending. W27, `.ci/run`
-on a clean clone of commit 75d4833 (the datasheet, plots and tests made after W26), gave SIGNOFF
-PASS with every test passed (1188) and every figure W26's, in 1:14:44 and 30,855 s; W28, the same
-after the review's mend of model/pll.py (commit 627cffd), every figure W26's again, made the
-datasheet. The record:
-[W26](docs/runs.md#w26-the-whole-run-of-the-results-table).
+Every figure in the table comes from **W30**: `.ci/run` under /usr/bin/time on a clean clone of
+commit 12b70cc with shared/ beside it (without write bits), an empty HOME and CI=true, the machine
+to itself, 2026-12-24, signoff 07:30:26 to 08:39:46 UTC: **SIGNOFF OPEN**, spec 30 of 31 items in 3474 s (the
+specification's rows and the project's own flow_setup_slow_margin, bw_low_range, bw_high_range,
+peaking_range and settle_hops; settle_hops, the one left, stands in signoff/pending), faults 4 of 4 in 685 s;
+its tests 1206 passed, 2 failed: ds-design and the routed logic's picture, which ask for the
+datasheet and the picture to be made again from a whole run of the design (made from W30 in the
+commits after it).
+Against W26 the loop filter's C1 is 300 pF (from 800 pF), R1 1 kohm (965 ohm), the fast-lock
+branch's R5 800 ohm (230 ohm) and the per-band code table 5 5 5 5 5 5 5 4, its generator's over the
+fifteen points: in the fast-lock mode the pump at icode 15 charges a third of the capacitance, so a
+5 % hop within one band settles within 1 us over far more of each band's reach (the model bench's
+settle_hops over every such hop: 10 of 155 hops over 1 us at tt, none of 85 at ss, 32 of 229 at
+ff, where the 800 pF filter left 55, 11 and 48; [the failure note](docs/failures/settle-hop-band-ends.md)).
+The hops still slower have a channel within 1 to 24 % of a band's reach from an end, where the
+ring's gain falls; the row stays pending after three recorded attempts. The loop is damped near
+1.2 in place of 2, so peaking rises to 1.55 dB at most, and the deck's own start leaves a tail
+along the faster zero: the loop bench now settles 160 periods before its window, and lock_ppm
+falls to 6.86, 13.21 and 5.54 ppm (W26 18.74, 17.59 and 0.43 after 40). Still open: the pump's one
+unit at ff at the channel's icode 5 (10.6 % against 10, pending pump_matching) and its up source
+against sixteen units (6.2, 5.1 and 7.1 %, 5 % asked), the logic bench's dp_hi (trim_range), and
+the rows listed in signoff/pending. The record:
+[W30](docs/runs.md#w30-the-whole-run-of-the-results-table).
 
 ## Plots
 
@@ -119,11 +113,11 @@ datasheet. The record:
 
 ![The routed logic](docs/plots/logic_layout.png)
 
-The lock, step and phase-noise plots and the routed logic are drawn from W26, the tuning plot from T16
-(`make tuning`'s ring runs at tt, 2026-12-23, commit 647775e, the design of W26): [the plots'
+The lock, step and phase-noise plots and the routed logic are drawn from W30, the tuning plot from T17
+(`make tuning`'s ring runs at tt, 2026-12-24, commit 12b70cc, the design of W30): [the plots'
 runs](docs/runs.md#the-plots-runs). model/params_*.json and model/params_range/*.json come from
-the model bench's development runs of 2026-12-23 18:47 UTC on W26's design, the same numbers as
-W26's own model bench runs.
+the model bench's development runs of 2026-12-24 05:45 UTC on W30's design (commit 7e8266a's
+tree), the same numbers as W30's own model bench runs.
 
 ## Set-up and use
 
@@ -184,15 +178,14 @@ check (`signoff run signoff/deltatile.toml --release`) allows nothing open:
 
 ## What CI costs
 
-In W26 (above) the whole `.ci/run` took **1 hour 13 minutes 1 s of wall time and 29,659 s of
-processor time** (/usr/bin/time: user 29,449.2 s, system 209.8 s, 676 % of one core on 8): over
-the 60 minutes and 26,000 s that the project holds a whole run to (pending ci_cost), inside the
-120 minutes that CI must end within, and far over the 30 minutes that the specification aims at.
-The twelve crossings of the model bench (192 to 332 s of processor time each, no charge deck) add
-3,136 s. The machine ran near W23's speed a core that day (the ring bench at tt and -40 C 86 s of
-processor time against W23's 70); on the slower days of W24 and W25 the same decks took twice as
-long and more, and W25's step benches stopped at their 90 minutes (W26's took 60 to 63 % of them). W24 took 1 hour 54 minutes 9 s and 47,014 s, W23 57 minutes 13 s and 22,252 s, W14 91
-minutes 10 s and 34,107 s. On 2 cores the 29,659 s would need some 250 minutes, over CI's 120
+In W30 (above) the whole `.ci/run` took **69 minutes 24 s of wall time and 28,377 s of processor
+time** (/usr/bin/time: user 28,208.2 s, system 168.6 s, 681 % of one core on 8): over the 60
+minutes and 26,000 s that the project holds a whole run to (pending ci_cost), inside the 120
+minutes that CI must end within, and far over the 30 minutes that the specification aims at. The
+loop benches now settle 160 periods before their window (2576 to 3135 s of processor time each);
+the twelve crossings of the model bench add some 3,000 s. W26 took 1 hour 13 minutes 1 s and
+29,659 s, W24 1 hour 54 minutes 9 s and 47,014 s on a machine about half as fast a core, W23 57
+minutes 13 s and 22,252 s. On 2 cores the 28,377 s would need some 240 minutes, over CI's 120
 (about 13,000 s fits: pending ci_two_cores). Every bench run's cost against its limit (`make
 costs RUN=...`), and the record of every run's cost: [What a run costs](docs/runs.md#what-a-run-costs).
 
@@ -201,7 +194,7 @@ costs RUN=...`), and the record of every run's cost: [What a run costs](docs/run
 | Document | What |
 |---|---|
 | [How deltatile works](docs/design.md) | the design block by block: the loop on transistors and its bench, the pump currents, the reference spur, the fractional ripple, fast lock, the model, the noise estimate, the logic, the DAC-gain trim, the logic's layout and constraints, matching, the wire load |
-| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W28, R1 to R3, F3, L1, L2, T1 to T16): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
+| [The record of runs](docs/runs.md) | every named run (CI1 to CI4, CI6, CI9, CI10, W1, W2, W7 to W30, R1 to R3, F3, L1, L2, T1 to T17): commits, dates, verdicts, the planted faults' figures, the release check, what each run costs |
 | [The datasheet](docs/datasheet.md) | generated by `make datasheet` from a whole signoff run: features, pins, register map, conditions, every row with its margin, power by block |
 | [The jitter estimate](docs/noise.md) | how the jitter row is estimated from simulated sensitivities and device noise |
 | [Port notes](docs/port-notes.md) | what changed from the 0.18 um PFD/DAC prototype of Meninger's thesis (chapters 6 and 7), and why |

@@ -44,25 +44,31 @@ and the filter as it stands in lock: C1's node at the lock's control voltage, cp
 plus the comparisons' mean dip (docs/failures/loop-filter-start-c1.md). The reference then comes 43
 ps late against the probe's lock point at every comparison until the loop acts; the bench prints
 the first phase error against the window's own mean (`phase0_ps`, at least 50 ps at every corner,
-or no `lock_ppm` is printed) and against the probe's point (`phase0_lock_ps`). The run lasts 40
-settling periods and the 64-period window (423 ns, 545 transistors). Where the time goes
+or no `lock_ppm` is printed) and against the probe's point (`phase0_lock_ps`). The run lasts 160
+settling periods and the 64-period window (903 ns, 822 devices): with C1 at 300 pF the deck's own
+start leaves a tail along the filter's 300 ns zero (432 ns at ss) that 40 periods left at 41 to 46
+ppm at tt and ss, 160 at 5.6 and 12.6 (benches/loop.tcl gives the runs). Where the time goes
 (benches/dev/loop_profile.tcl, docs/failures/loop-run-cost.md): no block forces smaller steps; the
 cost is the largest step (a fiftieth of the VCO period) times about 3.5 Newton iterations a point
-times the transistors, so it was cut by a shorter run (C1 at 800 pF for a smaller slow tail, 40
-settling periods in place of 76). At ff the transient used to stop on 'Timestep too small': the
+times the transistors, so the run's length is its cost (160 settling periods cost some twice the 40
+that C1 at 800 pF allowed). At ff the transient used to stop on 'Timestep too small': the
 Newton iterate went to NaN as the bb replica's NAND output fell within one largest step, and 0.1 fF
 on that node removed it (docs/failures/loop-ff-timestep-en.md).
 
 ### The per-band pump currents
 
 The per-band pump currents (rtl/icode_table.svh, the one table that the logic's reset values, the
-model and the benches read) are 5 6 6 5 5 5 6 5 for bands 0 to 7, chosen by its generator
+model and the benches read) are 5 5 5 5 5 5 5 4 for bands 0 to 7, chosen by its generator
 (model/icode_table.py) from the model's parameters at the fifteen points of the operating range:
 the three corners' own points (model/params_*.json) and the ten other crossings of 0.665 and
 0.735 V with -40 and 125 C (model/params_range/, the model bench at each crossing). Each band's
 code keeps the model's bandwidth nearest 5 MHz over the channels that pick it at every point; in
-W26, the results table's run, 3.975 to 7.438 MHz at the corners' own points and 3.775 to 7.390
-MHz at the twelve crossings (the project's rows bw_low_range, bw_high_range and peaking_range).
+W30, the results table's run, 3.716 to 6.651 MHz at the corners' own points and 3.444 to 6.614
+MHz at the twelve crossings, peaking at most 1.55 dB (the project's rows bw_low_range,
+bw_high_range and peaking_range), with the filter's C1 at 300 pF and R1 1 kohm: C1 as small as
+those rows let it be with no code under 5, so that the fast-lock mode's current moves it quickly
+after a hop (below 5 the PFD/DAC's charge per unit of k leaves its line;
+[the failure note](failures/settle-hop-band-ends.md)).
 That holds because the bias's reference is a beta multiplier of two threshold flavours (nmos_rvt
 against nmos_slvt over 92 kohm x rfac): its current is mostly their work-function difference over
 R1, +11 % from -40 to 125 C, so the loop's gain Icp R1 Kv / N follows neither temperature nor the
@@ -135,13 +141,17 @@ rest on.
 
 A channel hop arms a fast-lock mode (rtl/fast_lock.sv, CTRL.FAST_EN, on from
 reset): once the sequencer releases the loop, for FAST.CYCLES reference cycles (185, 740 ns) the
-pump runs at FAST.ICODE (15) and a transmission gate in the lpf cell puts R5 (230 ohm) across R1,
-a quarter of R1, so the phase error that the hop leaves pays back along a zero four times faster;
-then both return together. The switch is off in lock (its leakage and charge injection are in the
-lpf cell's comments), so the rows measured in lock do not see it. Without it a 5 % hop settled in
-1.9 to 3.2 us (the model's `settle_nofast_ns`), along the filter's slow zero; a channel-word
-glide, a gear shift that keeps the damping, and faster filters were tried first and fell short
-(docs/failures/model-settle-slow-zero.md).
+pump runs at FAST.ICODE (15) and a transmission gate in the lpf cell puts R5 (800 ohm) across R1,
+about half of R1, so that the pump's largest current charges C1 (300 pF) to the new channel's
+control voltage; then both return together. The switch is off in lock (its leakage and charge
+injection are in the lpf cell's comments), so the rows measured in lock do not see it. The settle
+row is one hop, 16+1/8 up 5 % (872, 868 and 880 ns in W30; without the mode 1224, 1656 and 824 ns,
+the model's `settle_nofast_ns`); the project's row settle_hops takes every 5 % hop within one band
+(model/figures.py settle_hops), and in W30 10 of 155 hops at tt, none of 85 at ss and 32 of 229 at
+ff take longer than 1 us, each with a channel within 1 to 24 % of its band's reach from an end,
+where the ring's gain falls (pending settle_hops). A longer mode ends past 1 us; a stepped return
+of the code did no better, and a smaller C1 wants codes under 5
+(docs/failures/settle-hop-band-ends.md; before it docs/failures/model-settle-slow-zero.md).
 
 ## The model
 
@@ -215,8 +225,8 @@ in transient, so benches/model/noise.tcl measures the ring's impulse sensitivity
 kicks in one transient and each block's device noise with .noise at its bias points, and
 model/noise.py shapes them through the loop and integrates from 100 kHz to 100 MHz ([The jitter estimate](noise.md)).
 The ring and its replica dominate, then the filter (W14 at tt: 2.61 ps in all, and 2.61 ps in
-W18, in W23 and in W24; 2.74 ps in W26, the results table's run, whose pump current at tt is some
-11 % lower; the reset delay's
+W18, in W23 and in W24; 2.74 ps in W26, whose pump current at tt is some 11 % lower, and in W30,
+the results table's run, with the filter of C1 300 pF; the reset delay's
 static chain 0.20 ps, the bias 0.26 ps; at channel 16+1/64 the trim's dither is off in lock). `make noise` runs it alone, in about 230 s of one core.
 
 ## The logic

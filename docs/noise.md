@@ -10,18 +10,18 @@ model's own loop transfers (model/figures.py): the row's figure and the plot bel
 bench's; the tables under "The stand-alone run" come from the stand-alone run through a
 first-order loop and are not the model bench's.
 
-The row's figure, from the model bench of the whole run W26, the results table's run (`.ci/run`
-on a clean clone of commit 1ab2317, 2026-12-23; its model bench at tt wrote its table at 19:57
+The row's figure, from the model bench of the whole run W30, the results table's run (`.ci/run`
+on a clean clone of commit 12b70cc, 2026-12-24; its model bench at tt wrote its table at 07:55
 UTC), band 5, icode 5 at channel 16+1/64: **jitter 2.74 ps** at tt (estimate, the model's
 transfers on schematic measurements), against the specification's 5 ps (and the stretch row's
-4 ps). W26's shares: ring 1.95, filter 1.45, ring replica 1.15, bias 0.25, units 0.24, up source
-0.23, reset delay 0.19, quantization 0.18, reference 0.05, retimer 0.03, reference buffer 0.03 ps.
-W24 and W23 gave 2.61 ps, and W18's shares were ring 1.86, filter 1.38, ring replica 1.09, bias
-0.26, units 0.23, up source 0.22, reset delay 0.20, quantization 0.20, reference 0.06, retimer
-0.03, reference buffer 0.03 ps (commit c214c24; W14 and W16 on the binary branches: 2.6090 ps,
-the same shares to the printed digit): W26's pump current at tt, some 11 % below W24's at icode 5
-(the bias's reference of two threshold flavours), narrows the loop (4.30 to 6.99 MHz at tt against
-4.43 to 7.12) and lets more of the ring's noise through. Against W11 (commit
+4 ps). W30's shares: ring 1.95, filter 1.46, ring replica 1.14, bias 0.27, units 0.25, up source
+0.24, reset delay 0.20, quantization 0.19, reference 0.06, retimer 0.03, reference buffer 0.03 ps
+(2.7418 ps; W26 2.7359 with the filter of 965 ohm and 800 pF: the loop damped near 1.2 in place of
+2 passes about as much of the ring's noise as it peaks, 4.69 to 6.31 MHz at tt against 4.30 to
+6.99). W24 and W23 gave 2.61 ps, and W18's shares were ring 1.86, filter 1.38, ring replica 1.09,
+bias 0.26, units 0.23, up source 0.22, reset delay 0.20, quantization 0.20, reference 0.06,
+retimer 0.03, reference buffer 0.03 ps (commit c214c24; W14 and W16 on the binary branches:
+2.6090 ps, the same shares to the printed digit). Against W11 (commit
 eedb853, 3.9415 ps): the trim's cold start C3 (ORD2_N = 21) turns the dither off in lock below
 N = 21, so the row has no dither share at 16+1/64 (W11's 2.07 ps); the pfd's reset delay is a
 chain of sixteen static stages, which the bench takes stage by stage (noise::delay_chain), and its

@@ -43,9 +43,9 @@ block.
 
 | | Prototype (thesis) | deltatile |
 |---|---|---|
-| Topology | An active lead-lag filter around a two-stage op-amp (section 6.4, Table 6.1: 5 mW at 1.8 V), followed by a unity-gain inverting buffer with a pole at 2.5 MHz (sections 6.5 and 6.6), with a sample-and-hold (section 6.7). The filter is off the chip (section 7.1) | A passive RC filter on the chip. R1 965 ohm in series with C1 800 pF, in parallel with C2 10.4 pF. Then a third pole, R2 1 kohm with C3 1.6 pF, at 100 MHz. A fast-lock branch, R5 230 ohm through a transmission gate, sits across R1. All values scale with rfac and cfac (xschem/cells/lpf.sch, design values) |
-| Values | R1 222 ohm, C1 265 pF, C2 6.42 nF, Rp 180 ohm, Cp 350 pF. Zero at 111 kHz, pole at 2.81 MHz (Table 7.1) | See above. Total capacitance is about 0.81 nF |
-| Bandwidth | 1 MHz (Table 7.1). Settles to 1000 ppm in 6 us, limited by the filter's pole-zero doublet (section 7.3.3) | 3.106 MHz (ss) to 7.697 MHz (tt) over the channels, with peaking of at most 0.72 dB (ff). A 5 % hop settles in 904 ns (ff) with fast lock, and in 1932 to 3248 ns without it. All CI4, model |
+| Topology | An active lead-lag filter around a two-stage op-amp (section 6.4, Table 6.1: 5 mW at 1.8 V), followed by a unity-gain inverting buffer with a pole at 2.5 MHz (sections 6.5 and 6.6), with a sample-and-hold (section 6.7). The filter is off the chip (section 7.1) | A passive RC filter on the chip. R1 1 kohm in series with C1 300 pF, in parallel with C2 10.4 pF. Then a third pole, R2 1 kohm with C3 1.6 pF, at 100 MHz. A fast-lock branch, R5 800 ohm through a transmission gate, sits across R1. All values scale with rfac and cfac (xschem/cells/lpf.sch, design values) |
+| Values | R1 222 ohm, C1 265 pF, C2 6.42 nF, Rp 180 ohm, Cp 350 pF. Zero at 111 kHz, pole at 2.81 MHz (Table 7.1) | See above. Total capacitance is about 0.31 nF |
+| Bandwidth | 1 MHz (Table 7.1). Settles to 1000 ppm in 6 us, limited by the filter's pole-zero doublet (section 7.3.3) | 3.716 MHz (ss) to 6.651 MHz (ss) over the channels at the three corners, with peaking of at most 1.53 dB (ff). The 5 % hop from 16+1/8 settles in 868 to 880 ns with fast lock, and in 824 to 1656 ns without it; over every 5 % hop within one band 10 of 155 hops at tt, none of 85 at ss and 32 of 229 at ff take longer than 1 us, toward the bands' ends. All W30, model |
 
 **Why.**
 - The thesis recommends bringing the VCO and the loop filter on the chip to cut coupling through
@@ -60,17 +60,19 @@ block.
 - deltatile has no sample-and-hold. Instead, the third pole filters the dip that each comparison
   leaves on cp before it reaches the ring. The reference spur is -41.51 dBc at worst (ff, CI4 loop
   bench, transistors). The prototype measured -74 dBc with its sample-and-hold (section 7.3.5).
-- Like the prototype, the filter has a slow zero, R1 C1 = 772 ns (lpf.sch). A 5 % hop pays its
-  phase error back along that zero. For 185 reference cycles after a hop, the fast-lock mode
-  (rtl/fast_lock.sv) runs the pump at icode 15 and puts R5 across R1, which makes the zero about
-  four times faster.
+- Like the prototype, the filter has a zero well below the crossover, R1 C1 = 300 ns (lpf.sch),
+  and a 5 % hop pays its phase error back along it. For 185 reference cycles after a hop the
+  fast-lock mode (rtl/fast_lock.sv) runs the pump at icode 15 and puts R5 across R1 (R1 to about
+  half); C1 is as small as the bandwidth and peaking rows let it be with the codes at 5, so that
+  the mode's current moves it quickly. Toward a band's ends, where the ring's gain falls, hops
+  still take longer than 1 us (docs/failures/settle-hop-band-ends.md).
 
 ## 3. The reference rate and the bandwidth's ratio to it
 
 | | Prototype (thesis) | deltatile |
 |---|---|---|
 | Reference | 50 MHz, divided down on the chip from a 100 MHz crystal (Table 7.1, sections 6.1 and 7.2.1) | 250 MHz (specification, section 1). The loop bench drives it from a source with 20 ps edges behind 200 ohm ([How deltatile works](design.md), "The loop bench") |
-| Bandwidth and ratio | 1 MHz, which is fref/50 (Table 7.1) | 5 MHz nominal, also fref/50 (specification). CI4 gives 3.106 to 7.697 MHz, about fref/80 to fref/32 (model) |
+| Bandwidth and ratio | 1 MHz, which is fref/50 (Table 7.1) | 5 MHz nominal, also fref/50 (specification). W30 gives 3.444 to 6.651 MHz over the corners and the twelve crossings, about fref/73 to fref/38 (model) |
 | Divide ratio | N = 71.2 to 73.2 (section 6.1.1) | Integer parts 12 to 24, ratios 8 to 31 (spice/mmd.sp) |
 
 **Why.**
@@ -93,8 +95,8 @@ block.
 | | Prototype (thesis) | deltatile |
 |---|---|---|
 | Tuning | One band. The module's control voltage came from the op-amp through the inverting buffer, whose 3.3 V device takes the module's higher tuning voltages (section 6.5). The 1.8 GHz and 900 MHz outputs came from a band-select divider after the VCO (section 6.8.2). The pump current was fixed at 6.6 mA (Table 7.1). A board-level trim on the up current (section 7.2.2) was used for noise | Eight bands (band[2:0]). A band search counts divider edges for 256 reference cycles a band and takes the band nearest the channel. A full search takes 2304 cycles, 9.2 us, and the search fails if no band comes within 25 % (rtl/band_search.sv) |
-| Pump per band | None | icode 5 6 6 5 5 5 6 5 for bands 0 to 7 (rtl/icode_table.svh, made by model/icode_table.py from the model's parameters at the fifteen points of the operating range: the three corners and the other crossings of 0.665 and 0.735 V with -40 and 125 C). The unit current is I0 (icode + 1), with I0 about 0.45 uA at tt (W26's model bench), from a reference of two threshold flavours that moves +11 % from -40 to 125 C (xschem/cells/bias.sch) |
-| Result | Not applicable | Bandwidth 3.975 to 7.438 MHz over every channel at the three corners (tt; ss at 0.665 V, 125 C; ff at 0.735 V, -40 C) and 3.775 to 7.390 MHz at the twelve crossings of the supply's and the temperature's ends, peaking at most 0.69 dB (W26, model) |
+| Pump per band | None | icode 5 5 5 5 5 5 5 4 for bands 0 to 7 (rtl/icode_table.svh, made by model/icode_table.py from the model's parameters at the fifteen points of the operating range: the three corners and the other crossings of 0.665 and 0.735 V with -40 and 125 C). The unit current is I0 (icode + 1), with I0 about 0.45 uA at tt (W30's model bench), from a reference of two threshold flavours that moves +11 % from -40 to 125 C (xschem/cells/bias.sch) |
+| Result | Not applicable | Bandwidth 3.716 to 6.651 MHz over every channel at the three corners (tt; ss at 0.665 V, 125 C; ff at 0.735 V, -40 C) and 3.444 to 6.614 MHz at the twelve crossings of the supply's and the temperature's ends, peaking at most 1.55 dB (W30, model) |
 
 **Why.**
 - Over 3.56 to 3.66 GHz one gain serves. A ring that spans 3 to 6 GHz at every corner needs bands,

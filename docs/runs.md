@@ -2,7 +2,7 @@
 
 The runs whose figures the project's documents give, with their commits, dates, verdicts and
 costs. The figures that stand for each row of the specification are the results table of the
-[front page](../README.md#results), from W26; how the design works, with the development runs'
+[front page](../README.md#results), from W30; how the design works, with the development runs'
 figures beside the parts they describe, is in [How deltatile works](design.md). Paths in the text
 are from the project's root.
 
@@ -12,7 +12,7 @@ A run's name gives its kind: CI*n* a run of CI (`.ci/run`: the project's tests, 
 signoff/deltatile.toml`, whole), W*n* a whole run of the benches (W7 a whole signoff run, W8 to
 W23 whole `.ci/run`s, W1 and W2 the wire-load sweeps), R*n* a run of the release check, F*n* a
 development run of the flow, L*n* a run of the logic bench, T*n* a development run of one bench or
-a few. The results table's run is W26. Two runs carry the name T1: the
+a few. The results table's run is W30. Two runs carry the name T1: the
 tuning curves' run of 2026-12-19 and a loop bench run of 2026-12-20. A cell with a dash is not
 given in this record.
 
@@ -46,10 +46,13 @@ given in this record.
 | W23 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 57 minutes 13 s, 22,252 s of processor time; the logic's crossings, retries and phase | 4d3c4e4 | 2026-12-22 14:39:24 to 15:36:31 (signoff) | [W23](#w23-the-run-before-w24) |
 | W24 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 54 minutes 9 s, 47,014 s of processor time; the sequencer without its last holes, the crossings' capture registers and their model, the loop model's divider edge by edge, clk_div at the fastest ring | 9751896 | 2026-12-22 21:08:56 to 23:02:55 (signoff) | [W24](#w24-the-run-before-w26) |
 | W25 | `.ci/run` under /usr/bin/time on a clean clone of W24's design with this record's documents, the machine to itself; the step bench at tt, ss and ff stopped at its 90 minutes (spec 26 of 27 in 5707 s, model_step unmeasured), faults 4 of 4, SIGNOFF FAIL, 1 hour 57 minutes 2 s, 47,536 s of processor time; the project's tests 1149 passed | 813481b | 2026-12-23 13:58 to 15:55 | signoff/pending ci_cost |
-| W26 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 13 minutes 1 s, 29,659 s of processor time; the bias's reference of two threshold flavours, the code table from its generator over the fifteen points, the bandwidth rows at every crossing | 1ab2317 | 2026-12-23 19:30:34 to 20:43:29 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
+| W26 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF PASS, 1 hour 13 minutes 1 s, 29,659 s of processor time; the bias's reference of two threshold flavours, the code table from its generator over the fifteen points, the bandwidth rows at every crossing | 1ab2317 | 2026-12-23 19:30:34 to 20:43:29 (signoff) | [W26](#w26-the-run-before-w30) |
 | T16 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W26 (the tuning plot) | 647775e | 2026-12-23 19:33 to 19:39 | [the plots' runs](#the-plots-runs) |
-| W27 | `.ci/run` under /usr/bin/time on a clean clone of W26's documents' commit (the datasheet, the plots and the tests mended after W26), SIGNOFF PASS (spec 30 of 30 in 3709 s, faults 4 of 4 in 768 s), every test passed (1188), 1 hour 14 minutes 44 s, 30,855 s of processor time; every row's figure W26's | 75d4833 | 2026-12-23 20:53:33 to 22:08:10 (signoff) | [W26](#w26-the-whole-run-of-the-results-table) |
+| W27 | `.ci/run` under /usr/bin/time on a clean clone of W26's documents' commit (the datasheet, the plots and the tests mended after W26), SIGNOFF PASS (spec 30 of 30 in 3709 s, faults 4 of 4 in 768 s), every test passed (1188), 1 hour 14 minutes 44 s, 30,855 s of processor time; every row's figure W26's | 75d4833 | 2026-12-23 20:53:33 to 22:08:10 (signoff) | [W26](#w26-the-run-before-w30) |
 | W28 | `.ci/run` under /usr/bin/time on a clean clone after the review's mends (model/pll.py refusing a crossing's other nulls, a comment of benches/model.tcl), SIGNOFF PASS (spec 30 of 30 in 3917 s, faults 4 of 4 in 741 s), 1191 tests passed, 1 failed (ds-design: the datasheet then made from W28), 1 hour 17 minutes 46 s, 32,551 s of processor time; every row's figure W26's | 627cffd | 2026-12-23 22:28:58 to 23:46:37 (signoff) | [the datasheet's run](#the-datasheets-run) |
+| W29 | `.ci/run` under /usr/bin/time on a clean clone of the datasheet made from W28, SIGNOFF PASS (spec 30 of 30 in 3629 s, faults 4 of 4 in 639 s), every test passed (1192), 1 hour 11 minutes 18 s, 29,976 s of processor time; every row's figure W26's | f16e647 | 2026-12-23 23:54:39 to 2026-12-24 01:05:48 (signoff) | [W26](#w26-the-run-before-w30) |
+| T17 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W30 (the tuning plot) | 12b70cc | 2026-12-24 07:31 to 07:36 | [the plots' runs](#the-plots-runs) |
+| W30 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF OPEN (spec 30 of 31 in 3474 s, settle_hops pending; faults 4 of 4 in 685 s), 1206 tests passed, 2 failed (ds-design and the routed logic's picture, made from W30 after it), 1 hour 9 minutes 24 s, 28,377 s of processor time; the loop filter's C1 at 300 pF, R1 1 kohm, R5 800 ohm, the table 5 5 5 5 5 5 5 4, the project's row settle_hops over every 5 % hop within one band, the loop bench's 160 settling periods | 12b70cc | 2026-12-24 07:30:26 to 08:39:46 (signoff) | [W30](#w30-the-whole-run-of-the-results-table) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -68,9 +71,51 @@ given in this record.
 | T1 | `make tuning` at tt, four points a band | 60f0fc7 | 2026-12-19 12:17 to 12:24 | [the plots' runs](#the-plots-runs) |
 | T1 | the loop bench at tt on the logic with its crossings registered | - | 2026-12-20, ended 00:47 | [the logic's crossings](design.md#crossings-between-the-logics-edges) |
 
-## W26: the whole run of the results table
+## W30: the whole run of the results table
 
-Every figure in the front page's table comes from **W26**: `.ci/run` (the project's tests beside
+Every figure in the front page's table comes from **W30**: `.ci/run` (the project's tests beside
+`signoff run signoff/deltatile.toml`, whole, then the pending list) run as
+`/usr/bin/time -v bash .ci/run` on a clean clone of commit 12b70cc with shared/ beside it (without
+write bits), an empty HOME and CI=true, the machine to itself but for T17 (07:31 to 07:36 UTC, two
+ring runs). signoff ran from 2026-12-24 07:30:26 to 08:39:46 UTC: **SIGNOFF OPEN**; spec 30 of 31 items in 3474
+s (the specification's rows and the project's own flow_setup_slow_margin, +79.86 ps,
+bw_low_range, bw_high_range and peaking_range at the twelve crossings, and settle_hops, unmet at
+tt and ff and listed in signoff/pending), faults 4 of 4 in 685 s (each caught: logic_band_compare 215 failed checks, lpf_caps_swapped jitter 26.22 ps and peaking 39.90 dB at tt, outbuf_half_pullup duty_low 40.89 % at ss, sdc_ratio_ref_clock at an output). The project's tests, run beside it: 1206
+passed, 2 failed (ds-design and the routed logic's picture, made from W30 in the commits after it).
+/usr/bin/time: 1:09:24 of wall time, user 28,208.16 s, system 168.58 s (28,377 s), 681 % of one
+core, the largest resident set 3.8 GB; .ci/run exited 2 for those tests. The loop benches at 160
+settling periods took 2843, 2576 and 3135 s of processor time at tt, ss and ff; the step benches
+2320, 2238 and 2453 s.
+
+What changed since W26 (1ab2317): the loop filter (xschem/cells/lpf.sch) R1 1 kohm, C1 300 pF, R5
+800 ohm (965 ohm, 800 pF, 230 ohm); the code table 5 5 5 5 5 5 5 4 (its generator over the fifteen
+points); the model bench's settle_hops over every 5 % hop within one band, with the curve of every
+band such a hop may use measured at the corners' own points (model/figures.py settle_hops,
+benches/model.tcl hop_bands), the settle row's hop at the DAC-gain word 1 / dac_gain; the loop
+bench's 160 settling periods and its first phase error asked 55, 62 and 59 ps; model/params_*.json
+from the development runs of 2026-12-24 05:45 UTC on commit 7e8266a's tree (W30's model benches
+wrote the same numbers); the datasheet's hop words and own rows' missing corners.
+
+Figures (schematic; the model's where the row is the model's): lock_ppm 6.85886, 13.2109 and
+5.53733 at tt, ss and ff from first phase errors of 54.46, 54.43 and 55.34 ps; ref_spur -44.7717,
+-47.9356, -39.8447 dBc; model_step 5.433, 0.765, 3.857 %; bw 4.6927 to 6.3085 MHz at tt, 3.7158
+to 6.6509 at ss, 4.5457 to 6.0629 at ff, and 3.4439 (ss, 0.735 V, 125 C) to 6.6136 MHz (ss, 0.665
+V, 125 C) over the twelve crossings; peaking 1.1093, 1.0225, 1.5266 dB, at most 1.5483 at the
+crossings (ff, 0.735 V, -40 C); settle 872, 868, 880 ns; settle_hops at ss 928 ns, at tt and ff no
+figure (10 of 155 and 32 of 229 hops over 1 us, one at each not settled: band 6, 4.30 to 4.095 GHz
+at tt; band 4, 4.20 to 4.00 GHz at ff); jitter 2.7418 ps at tt; frac_spur -47.813, -44.301,
+-48.973 dBc; qn_suppression 36.199, 35.565, 36.033 dB; the mismatch deck at the channel's icode
+(5 at every corner): one unit 9.06, 7.45, 10.57 %, the up source against sixteen units 6.18,
+5.07, 7.09 %; the step bench's die tables 30 of 30 dies at every corner, frac_spur_die_dbc
+-38.734, -38.002, -44.258 dBc; the logic bench 0 failures, 3 listed misses (dp_hi's two,
+hop_across's across), 34 cases, 4 refused calibrations, 0 unknowns after reset; range_low 2.4827
+GHz (ff, -40 C), range_high 7.4138 GHz (ss, 125 C), band_overlap 40.36 %; duty 46.64 and 52.731
+%; power 0.7012 mW; the flow's slacks +79.86 and +51.38 ps (slow), +185.96 and +11.85 ps (fast),
+no routing violation, the derate 5.000 %.
+
+## W26: the run before W30
+
+Every figure in the front page's table came from **W26**: `.ci/run` (the project's tests beside
 `signoff run signoff/deltatile.toml`, whole, then the pending list) run as
 `/usr/bin/time -v bash .ci/run` on a clean clone of commit 1ab2317 with shared/ beside it (without
 write bits), an empty HOME and CI=true, the machine to itself but for T16 (19:33 to 19:39 UTC, two
@@ -563,19 +608,19 @@ table (docs/failures/model-frac-spur.md, its fourth attempt).
 
 ## The plots' runs
 
-The tuning plot comes from T16: `make tuning`'s two ring runs at tt (-40 and 125 C, one after the
-other), 2026-12-23 19:33 to 19:39 UTC, commit 647775e, the design of W26 (the pump's window sets
-the curves' ends). The lock, step and phase-noise plots are drawn from W26 (the step plot from the
-step bench at tt: `make plot-step` takes the run's folder; the phase noise by
-scripts/plot_noise.py from W26's model bench at tt, 2026-12-23 19:57 UTC, its
-noise_by_source.csv), and the routed logic's picture from W26's flow (`make plot-layout`; before W26 from W24's).
-Each plot names its run in its title and in its PNG's Title chunk, and
+The tuning plot comes from T17: `make tuning`'s two ring runs at tt (-40 and 125 C, one after the
+other), 2026-12-24 07:31 to 07:36 UTC, commit 12b70cc, the design of W30 (the pump's window sets
+the curves' ends; the ring's cells are W26's, the filter not in its bench). The lock, step and
+phase-noise plots are drawn from W30 (the step plot from the step bench at tt: `make plot-step`
+takes the run's folder; the phase noise by scripts/plot_noise.py from W30's model bench at tt, its
+noise_by_source.csv), and the routed logic's picture from W30's flow (`make plot-layout`; before
+W30 from W26's). Each plot names its run in its title and in its PNG's Title chunk, and
 tests/test_plots.py checks that run, and the commit the title names, against the run that the
 front page names for the plot and the commit that the table above gives it. model/params_*.json
 and model/params_range/*.json (the logic bench's loop model and the per-band table's inputs) are
-generated from the model bench's development runs of 2026-12-23 18:47 UTC at tt, ss and ff with
-their crossings, on a copy of the tree of 71eedd9, whose netlists W26 ran (their `generated` lines
-name them; W26's model benches wrote the same numbers); tests/test_params.py fails when their
+generated from the model bench's development runs of 2026-12-24 05:45 UTC at tt, ss and ff with
+their crossings, on a copy of the tree of 7e8266a, the design that W30 ran (their `generated` lines
+name them; W30's model benches wrote the same numbers); tests/test_params.py fails when their
 filter, bands or code part from the cells and rtl/, and tests/test_icode_table.py when
 rtl/icode_table.svh is not its generator's proposal from them.
 
@@ -611,13 +656,13 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W28's run (`make datasheet
-RUN=<W28's clone>/build/signoff/deltatile RUNNAME=W28`, 2026-12-23, after W28 ended; its first
-lines name the run, its commit 627cffd and its times), whose every figure is W26's (the front
-page's results table; their values.csv the same): the review's mend of model/pll.py after W26
-changed the design's files, so the datasheet is made from a whole run of them; the project's own
-rows stand in a sentence after the table, and it prints W28's verdict as signoff gave it (SIGNOFF
-PASS). Before it, W26's, and before that W24's.
+estimates and the unmet rows. The committed one was made from W30's run (`make datasheet
+RUN=<W30's clone>/build/signoff/deltatile RUNNAME=W30`, 2026-12-24, after W30 ended; its first
+lines name the run, its commit 12b70cc and its times); the project's own rows stand in a sentence
+after the table (settle_hops with the corners where it has no figure), the settle row and the
+band-override line say from the run's settle_hops.csv which hops within one band take longer
+than 1 us, and it prints W30's verdict as signoff gave it (SIGNOFF OPEN). Before it, W28's, and
+before that W26's.
 
 ## The release check (R1 to R3)
 
@@ -814,8 +859,9 @@ Processor time of the fault outbuf_half_pullup runs: 394 s.
 Processor time of the fault sdc_ratio_ref_clock runs: 31 s.
 Processor time of every bench run and check: 21939 s.
 
-W26, the results table's run: its cost is the front page's [What CI costs](../README.md#what-ci-costs)
-(1 hour 13 minutes 1 s, 29,659 s of processor time). W23 (the results table's run until W24): 57
+W30, the results table's run: its cost is the front page's [What CI costs](../README.md#what-ci-costs)
+(1 hour 9 minutes 24 s, 28,377 s of processor time). W26 (until W30): 1 hour 13 minutes 1 s,
+29,659 s. W23 (the results table's run until W24): 57
 minutes 13 s, 22,252 s. W18 (until W23): 55 minutes 23 s, 21,715 s.
 
 W16 (`.ci/run` on a clean clone of commit b570909, 2026-12-22; the results table's run until W18): 57

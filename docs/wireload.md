@@ -1,6 +1,6 @@
 # The wire load doubled: every row at 0.15 fF and at 0.30 fF
 
-**Of an older design, not of the results table's run (W26, 2026-12-23).** This report compares
+**Of an older design, not of the results table's run (W30, 2026-12-24).** This report compares
 CI4's whole signoff run at 0.15 fF (commit d778707, 2026-12-19 18:23:26 to 19:51:24 UTC) with the
 wire-load sweep W2 at 0.30 fF (commit 6dc993d, 2026-12-19 17:18:58 to 18:14:39 UTC), both of the
 design of 2026-12-19 (nothing that the benches read changed between the two commits). Since then

@@ -16,8 +16,8 @@ to the new channel's control voltage; with 800 pF the integral path's natural fr
 mid-window, 5.9 at vc_hi). The switch back moves the mean of cp's ripple by some 0.6 mV (the
 comparisons' dip on C2 goes with the current), a step that the normal loop then takes back.
 
-**Attempts** (scans of the model on the model bench's parameters with each candidate put in,
-scratch tools, 2026-12-24 04:40 to 05:40 UTC; hops over 1 us at tt, ss, ff, committed parameters).
+**Attempts** (the model on the model bench's parameters, each candidate put in; scratch scans of
+2026-12-24 04:40 to 05:40 UTC; hops over 1 us at tt, ss, ff).
 1. Registers and R5 alone, C1 800 pF: R5 230 to 900 ohm, 150 to 250 cycles, and a stepped switch
    back (the code one step down every 4 to 12 cycles): none better (185 cycles 45, 11, 43; 250
    cycles put every hop over 1 us, its own switch back coming too late).
@@ -30,10 +30,11 @@ scratch tools, 2026-12-24 04:40 to 05:40 UTC; hops over 1 us at tt, ss, ff, comm
    its parameters commit 5834f74): 10 of 155 at tt (one not settled), none of 85 at ss
    (settle_hops_ns 928), 32 of 229 at ff (one not settled); bandwidth 3.44 to 6.65 MHz and at
    most 1.55 dB of peaking over the fifteen points, jitter 2.74 ps, frac_spur -47.81 / -44.30 /
-   -48.97 dBc (development runs of 2026-12-24 05:45 UTC, model). LOOP_RESULT
+   -48.97 dBc (development runs of 2026-12-24 05:45 UTC, model). On transistors (W30) lock_ppm
+   6.86, 13.21 and 5.54, ref_spur -44.77, -47.94 and -39.84 dBc, model_step 5.43, 0.77 and
+   3.86 %, with 160 settling periods in the loop bench (the deck's start decays along the new
+   zero, benches/loop.tcl). Taken; the pump's one unit at ff now 10.6 % (pump_matching).
 
-**What is left.** The hops still over 1 us have a channel within some 1 to 24 % of a band's reach
-from an end, where the ring's gain falls below 4 to 6 GHz/V: a band's reach over the pump's
-window runs past the ring's useful gain. A cure wants more current in the fast mode than icode 15
-gives, a smaller C1 with the PFD/DAC on its line at lower codes, or a ring whose gain holds over
-the window; pending settle_hops.
+**Left.** The hops still over 1 us have a channel within 1 to 24 % of a band's reach from an end,
+where the ring's gain falls below 4 to 6 GHz/V. A cure wants more fast-mode current than icode 15
+gives, the PFD/DAC on its line below icode 5, or a ring whose gain holds over the window.
