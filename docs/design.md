@@ -148,7 +148,7 @@ injection are in the lpf cell's comments), so the rows measured in lock do not s
 row is one hop, 16+1/8 up 5 % (872, 868 and 880 ns in W30; without the mode 1224, 1656 and 824 ns,
 the model's `settle_nofast_ns`); the project's row settle_hops takes every 5 % hop within one band
 (model/figures.py settle_hops), and in W30 10 of 155 hops at tt, none of 85 at ss and 32 of 229 at
-ff take longer than 1 us, each with a channel within 1 to 24 % of its band's reach from an end,
+ff take longer than 1 us, each with a channel within 5 % (tt) or 15 % (ff) of its band's reach from an end,
 where the ring's gain falls (pending settle_hops). A longer mode ends past 1 us; a stepped return
 of the code did no better, and a smaller C1 wants codes under 5
 (docs/failures/settle-hop-band-ends.md; before it docs/failures/model-settle-slow-zero.md).

@@ -53,6 +53,7 @@ given in this record.
 | W29 | `.ci/run` under /usr/bin/time on a clean clone of the datasheet made from W28, SIGNOFF PASS (spec 30 of 30 in 3629 s, faults 4 of 4 in 639 s), every test passed (1192), 1 hour 11 minutes 18 s, 29,976 s of processor time; every row's figure W26's | f16e647 | 2026-12-23 23:54:39 to 2026-12-24 01:05:48 (signoff) | [W26](#w26-the-run-before-w30) |
 | T17 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W30 (the tuning plot) | 12b70cc | 2026-12-24 07:31 to 07:36 | [the plots' runs](#the-plots-runs) |
 | W30 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF OPEN (spec 30 of 31 in 3474 s, settle_hops pending; faults 4 of 4 in 685 s), 1206 tests passed, 2 failed (ds-design and the routed logic's picture, made from W30 after it), 1 hour 9 minutes 24 s, 28,377 s of processor time; the loop filter's C1 at 300 pF, R1 1 kohm, R5 800 ohm, the table 5 5 5 5 5 5 5 4, the project's row settle_hops over every 5 % hop within one band, the loop bench's 160 settling periods | 12b70cc | 2026-12-24 07:30:26 to 08:39:46 (signoff) | [W30](#w30-the-whole-run-of-the-results-table) |
+| W31 | `.ci/run` under /usr/bin/time on a clean clone of W30's documents' commit (the datasheet, plots and documents made from W30; the lpf cell's and the loop bench's comments mended), SIGNOFF OPEN (spec 30 of 31 in 4286 s, settle_hops pending; faults 4 of 4 in 711 s), 1207 tests passed, 1 failed (ds-design: the datasheet then made from W31), 1 hour 23 minutes 25 s, 33,958 s of processor time; every row's figure W30's (their values.csv the same) | 784fd93 | 2026-12-24 08:47:40 to 10:10:59 (signoff) | [the datasheet's run](#the-datasheets-run) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -656,13 +657,15 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W30's run (`make datasheet
-RUN=<W30's clone>/build/signoff/deltatile RUNNAME=W30`, 2026-12-24, after W30 ended; its first
-lines name the run, its commit 12b70cc and its times); the project's own rows stand in a sentence
+estimates and the unmet rows. The committed one was made from W31's run (`make datasheet
+RUN=<W31's clone>/build/signoff/deltatile RUNNAME=W31`, 2026-12-24, after W31 ended; its first
+lines name the run, its commit 784fd93 and its times), whose every figure is W30's (the front
+page's results table; their values.csv the same): the comments mended after W30 are in the
+design's files, so the datasheet is made from a whole run of them; the project's own rows stand in a sentence
 after the table (settle_hops with the corners where it has no figure), the settle row and the
 band-override line say from the run's settle_hops.csv which hops within one band take longer
-than 1 us, and it prints W30's verdict as signoff gave it (SIGNOFF OPEN). Before it, W28's, and
-before that W26's.
+than 1 us, and it prints W31's verdict as signoff gave it (SIGNOFF OPEN). Before it, W30's, W28's
+and W26's.
 
 ## The release check (R1 to R3)
 

@@ -5,7 +5,7 @@
 on the filter of R1 965 ohm, C1 800 pF and the table 5 6 6 5 5 5 6 5 (development runs of
 2026-12-24 04:37 UTC, the bench of commit 0c4692f on the design of commit f16e647, model): 55 of
 155 hops over 1 us at tt (two not settled), 11 of 85 at ss (the slowest 2780 ns), 48 of 229 at ff
-(one not settled); each slow hop has a channel within 5 to 25 % of its band's reach from an end.
+(one not settled); each slow hop has a channel within about a quarter of its band's reach from an end.
 The settle row's one hop, 16+1/8 up 5 %, took 880, 876 and 884 ns.
 
 **Cause.** In the fast-lock mode the pump's sixteen units at icode 15 (some 106 uA at tt) charge C1
@@ -35,6 +35,6 @@ comparisons' dip on C2 goes with the current), a step that the normal loop then 
    3.86 %, with 160 settling periods in the loop bench (the deck's start decays along the new
    zero, benches/loop.tcl). Taken; the pump's one unit at ff now 10.6 % (pump_matching).
 
-**Left.** The hops still over 1 us have a channel within 1 to 24 % of a band's reach from an end,
-where the ring's gain falls below 4 to 6 GHz/V. A cure wants more fast-mode current than icode 15
+**Left.** The hops still over 1 us have a channel within 5 % (tt) or 15 % (ff) of its band's reach
+from an end, where the ring's gain falls below 4 to 6 GHz/V. A cure wants more fast-mode current than icode 15
 gives, the PFD/DAC on its line below icode 5, or a ring whose gain holds over the window.
