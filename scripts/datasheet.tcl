@@ -779,6 +779,11 @@ proc build_datasheet {opts} {
     foreach c [dict get $setup corners] { dict set hs [dict get $c name] [hop_settling $run [dict get $c name]] }
     # the settle row's figure is one hop (from 16+1/8); what every hop within one band does
     set hops [hop_text $hs]
+    # the hops within one band over 1 us or not settled, over the corners: the settle row is not
+    # called met over them
+    set hops_slow 0
+    set hops_all 0
+    dict for {corner h} $hs { incr hops_slow [dict get $h slow]; incr hops_all [dict get $h hops] }
 
     set commit [dict get $record commit]
     set short [string range $commit 0 6]
@@ -830,6 +835,10 @@ proc build_datasheet {opts} {
         if {[dict get $row stretch]} { append status " (stretch)" }
         if {$estimate} { append status ", estimate" }
         if {$m < 0} { append status [expr {$reason ne "" ? "; pending: [first_sentence $reason]" : "; not on the pending list"}] }
+        if {$rname eq "settle" && $hops_slow} {
+            set status "[expr {$m < 0 ? "**unmet** at its hop" : "met at its hop"}]; **unmet** over every hop within one band\
+                ($hops_slow of $hops_all hops take longer than 1 us: settle_hops)"
+        }
         set label $rname
         if {[dict get $row stretch]} { append label " (stretch)" }
         set about [dict get $row about]
@@ -920,9 +929,11 @@ proc build_datasheet {opts} {
     }
     set own [own_rows_md $setup $csv $pending $name $run]
     set n_own [llength [dict get $setup own_rows]]
+    set settle_words [expr {$hops_slow && [lsearch -exact $unmet_names settle] < 0 ?
+        " The row settle is met at its one hop alone: over every hop within one band $hops_slow of $hops_all take longer than 1 us (settle_hops)." : ""}]
     lappend out "- Rows: $n_rows of the specification; unmet: [llength $unmet][expr {[llength $unmet] ? " ([join $unmet_names {, }])" : ""}];\
         estimates: [pick {[llength $estimates]} [join $estimates {, }] none] (see the sections Estimates and Unmet rows).\
-        The project's own rows: $n_own; unmet: [llength $::own_unmet][expr {[llength $::own_unmet] ? " ([join $::own_unmet {, }], see the sentence after the table)" : ""}]."
+        The project's own rows: $n_own; unmet: [llength $::own_unmet][expr {[llength $::own_unmet] ? " ([join $::own_unmet {, }], see the sentence after the table)" : ""}].$settle_words"
     lappend out ""
 
     # Fields that the features name in words: the map must hold them.

@@ -436,6 +436,18 @@ test ds-41 {every hop within one band: at each corner the hops over 1 us (one no
     list $c [regexp "$tt; $ss" $t] $c2 [regexp "$tt; $ss" $t2]
 } -result {0 1 0 1}
 
+test ds-44 {the settle row over every hop within one band: met at its hop and unmet over the hops (4 of 7 over 1 us or not settled) in its status and in the summary; met alone where every hop settles within 1 us} -body {
+    set d [copy_case slowhops]
+    lassign [generate $d] c t
+    set d2 [copy_case fasthops]
+    spit $d2/deltatile/spec/model/tt/settle_hops.csv "band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns\n5,3,4.000000,4.200000,3.182000,6.008000,850.00\n"
+    spit $d2/deltatile/spec/model/ss/settle_hops.csv "band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns\n6,3,4.000000,4.200000,2.835000,5.131000,999.00\n"
+    lassign [generate $d2] c2 t2
+    list $c [regexp {\| met at its hop; \*\*unmet\*\* over every hop within one band \(4 of 7 hops take longer than 1 us: settle_hops\) \|} $t] \
+        [regexp {see the sentence after the table\)\. The row settle is met at its one hop alone: over every hop within one band 4 of 7 take longer than 1 us \(settle_hops\)\.} $t] \
+        $c2 [regexp {\| settle \|[^\n]*\| met \| W8} $t2] [regexp {met at its one hop alone} $t2] [regexp {unmet over every hop} $t2]
+} -result {0 1 1 0 1 0 0}
+
 test ds-43 {an own row run at the corners alone: its figures, each corner without one named, and unmet with its pending reason; met where every corner has a figure within its bound} -body {
     set d [copy_case ownhop]
     lassign [generate $d] c t
@@ -449,7 +461,7 @@ test ds-43 {an own row run at the corners alone: its figures, each corner withou
     spit $d3/deltatile/spec/model/ss/command.log "# the model bench at ss\nsettle_hops_ns = 900.00\n"
     lassign [generate $d3] c3 t3
     list $c [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 900 ns \(ss\); no figure at tt, unmet; pending: a hop at tt does not settle within its run\.} $t] \
-        $c2 [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 950 ns \(tt\), 900 ns \(ss\)[;.]} $t2] [regexp {settle_hops[^;]*unmet} $t2] \
+        $c2 [regexp {settle_hops \(Every 5 % hop within one band settles to 100 ppm; at most 1000 ns\): 950 ns \(tt\), 900 ns \(ss\)[;.]} $t2] [regexp {900 ns \(ss\), unmet} $t2] \
         $c3 [regexp {settle_hops \([^;]*; at most 1000 ns\): 900 ns \(ss, as the bench printed it\); no figure at tt, unmet} $t3] \
         [regexp {The project's own rows: 4; unmet: 1 \(settle_hops, see the sentence after the table\)} $t]
 } -result {0 1 0 1 0 0 1 1}
