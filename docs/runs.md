@@ -54,6 +54,8 @@ given in this record.
 | T17 | `make tuning`'s two ring runs at tt, four points a band, one after the other, beside W30 (the tuning plot) | 12b70cc | 2026-12-24 07:31 to 07:36 | [the plots' runs](#the-plots-runs) |
 | W30 | `.ci/run` under /usr/bin/time on a clean clone, SIGNOFF OPEN (spec 30 of 31 in 3474 s, settle_hops pending; faults 4 of 4 in 685 s), 1206 tests passed, 2 failed (ds-design and the routed logic's picture, made from W30 after it), 1 hour 9 minutes 24 s, 28,377 s of processor time; the loop filter's C1 at 300 pF, R1 1 kohm, R5 800 ohm, the table 5 5 5 5 5 5 5 4, the project's row settle_hops over every 5 % hop within one band, the loop bench's 160 settling periods | 12b70cc | 2026-12-24 07:30:26 to 08:39:46 (signoff) | [W30](#w30-the-whole-run-of-the-results-table) |
 | W31 | `.ci/run` under /usr/bin/time on a clean clone of W30's documents' commit (the datasheet, plots and documents made from W30; the lpf cell's and the loop bench's comments mended), SIGNOFF OPEN (spec 30 of 31 in 4286 s, settle_hops pending; faults 4 of 4 in 711 s), 1207 tests passed, 1 failed (ds-design: the datasheet then made from W31), 1 hour 23 minutes 25 s, 33,958 s of processor time; every row's figure W30's (their values.csv the same) | 784fd93 | 2026-12-24 08:47:40 to 10:10:59 (signoff) | [the datasheet's run](#the-datasheets-run) |
+| W32 | `.ci/run` under /usr/bin/time on a clean clone of W31's datasheet's commit: its project's tests 1208 passed, 0 failed; cut off before signoff's verdict (the machine was shut down), its build lost: no figure of it stands | e24ba19 | 2026-12-24 from 10:13 | - |
+| W33 | `.ci/run` under /usr/bin/time on a clean clone of the datasheet generator's change (the settle row's status over every hop within one band), shared/ beside it without write bits, empty HOME, CI=true: SIGNOFF OPEN (spec 30 of 31 in 4602 s, settle_hops pending; faults 4 of 4 in 750 s), 1209 tests passed, 0 failed, exit 0, 1 hour 29 minutes 33 s, 34,143 s of processor time (user 33,904.1 s, system 239.1 s); every row's figure W30's | dd066a1 | 2026-12-24 11:34:17 to 13:03:30 (signoff) | [the datasheet's run](#the-datasheets-run) |
 | T13 | `make tuning`'s two ring runs at tt, four points a band, side by side, on the cells with the thermometer (the tuning plot) | fa7fdf6 | 2026-12-22 06:16 to 06:26 | [the plots' runs](#the-plots-runs) |
 | T14 | the model bench at tt and ss at once, then ff (`signoff sim signoff/deltatile.toml model --corner C --out build/dev_model_C`), the main checkout with the thermometer's cells (committed as ff05f9a during the runs, the bias cell's comment alone changing), the machine shared; model/params_*.json are made from them | ff05f9a | 2026-12-22 05:35 to 05:44 (tt, ss), 05:52 to 05:59 (ff) | [W18](#w18-the-run-before-w23) |
 | T10, T11, T12 | the model bench at ss, then at tt and ff at once (`signoff sim signoff/deltatile.toml model --corner C --out build/dev/model_C`), the machine shared; model/params_*.json are made from them | c50265f (ss), f6bc0ca (tt, ff) | 2026-12-22 01:41 to 01:44 (ss), 01:58 to 02:04 | [W16](#w16-the-run-before-w18) |
@@ -657,15 +659,16 @@ sdc_ratio_ref_clock: setup_slack_slow_ps -3791.5 ps), and in R3 (below) all four
 from a whole signoff run and its record: features and modes, the block diagram, the pins, the
 register map (read from rtl/regs.sv), the operating conditions, every row with its limit, figure,
 margin, worst corner, source and run, the power by block and the logic's power, the plots, the
-estimates and the unmet rows. The committed one was made from W31's run (`make datasheet
-RUN=<W31's clone>/build/signoff/deltatile RUNNAME=W31`, 2026-12-24, after W31 ended; its first
-lines name the run, its commit 784fd93 and its times), whose every figure is W30's (the front
-page's results table; their values.csv the same): the comments mended after W30 are in the
+estimates and the unmet rows. The committed one was made from W33's run (`make datasheet
+RUN=<W33's clone>/build/signoff/deltatile RUNNAME=W33`, 2026-12-24, after W33 ended; its first
+lines name the run, its commit dd066a1 and its times), whose every figure is W30's (the front
+page's results table; the datasheet's figures the same as W31's, read line by line): the comments mended after W30 are in the
 design's files, so the datasheet is made from a whole run of them; the project's own rows stand in a sentence
 after the table (settle_hops with the corners where it has no figure), the settle row and the
 band-override line say from the run's settle_hops.csv which hops within one band take longer
-than 1 us, and it prints W31's verdict as signoff gave it (SIGNOFF OPEN). Before it, W30's, W28's
-and W26's.
+than 1 us, the settle row's status and the summary call settle met at its one hop alone and
+unmet over every hop within one band (42 of 469 over 1 us), and it prints W33's verdict as signoff
+gave it (SIGNOFF OPEN). Before it, W31's, W30's, W28's and W26's.
 
 ## The release check (R1 to R3)
 
