@@ -838,6 +838,7 @@ proc build_datasheet {opts} {
         if {$rname eq "settle" && $hops_slow} {
             set status "[expr {$m < 0 ? "**unmet** at its hop" : "met at its hop"}]; **unmet** over every hop within one band\
                 ($hops_slow of $hops_all hops take longer than 1 us: settle_hops)"
+            if {$m < 0} { append status [expr {$reason ne "" ? "; pending: [first_sentence $reason]" : "; not on the pending list"}] }
         }
         set label $rname
         if {[dict get $row stretch]} { append label " (stretch)" }

@@ -436,17 +436,23 @@ test ds-41 {every hop within one band: at each corner the hops over 1 us (one no
     list $c [regexp "$tt; $ss" $t] $c2 [regexp "$tt; $ss" $t2]
 } -result {0 1 0 1}
 
-test ds-44 {the settle row over every hop within one band: met at its hop and unmet over the hops (4 of 7 over 1 us or not settled) in its status and in the summary; met alone where every hop settles within 1 us} -body {
+test ds-44 {the settle row over every hop within one band: met at its hop and unmet over the hops (4 of 7 over 1 us or not settled) in its status and in the summary; met alone where every hop settles within 1 us; unmet at its hop too where its own hop is over the limit} -body {
     set d [copy_case slowhops]
     lassign [generate $d] c t
     set d2 [copy_case fasthops]
     spit $d2/deltatile/spec/model/tt/settle_hops.csv "band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns\n5,3,4.000000,4.200000,3.182000,6.008000,850.00\n"
     spit $d2/deltatile/spec/model/ss/settle_hops.csv "band,icode,from_ghz,to_ghz,reach_lo_ghz,reach_hi_ghz,settle_ns\n6,3,4.000000,4.200000,2.835000,5.131000,999.00\n"
     lassign [generate $d2] c2 t2
-    list $c [regexp {\| met at its hop; \*\*unmet\*\* over every hop within one band \(4 of 7 hops take longer than 1 us: settle_hops\) \|} $t] \
+    # the row's own hop over its limit as well: unmet at its hop, with the pending list's word
+    set d3 [copy_case slowhop3]
+    edit $d3/deltatile/spec/values.csv "settle,ss,876," "settle,ss,1076,"
+    lassign [generate $d3] c3 t3
+    list $c3 [regexp {\| \*\*unmet\*\* at its hop; \*\*unmet\*\* over every hop within one band \(4 of 7 hops take longer than 1 us: settle_hops\); not on the pending list \|} $t3] \
+        [regexp {The row settle is met} $t3] \
+        $c [regexp {\| met at its hop; \*\*unmet\*\* over every hop within one band \(4 of 7 hops take longer than 1 us: settle_hops\) \|} $t] \
         [regexp {see the sentence after the table\)\. The row settle is met at its one hop alone: over every hop within one band 4 of 7 take longer than 1 us \(settle_hops\)\.} $t] \
         $c2 [regexp {\| settle \|[^\n]*\| met \| W8} $t2] [regexp {met at its one hop alone} $t2] [regexp {unmet over every hop} $t2]
-} -result {0 1 1 0 1 0 0}
+} -result {0 1 0 0 1 1 0 1 0 0}
 
 test ds-43 {an own row run at the corners alone: its figures, each corner without one named, and unmet with its pending reason; met where every corner has a figure within its bound} -body {
     set d [copy_case ownhop]
