@@ -832,14 +832,13 @@ proc build_datasheet {opts} {
         set margin_cell [with_unit [signed $m] $unit]
         if {$share ne ""} { append margin_cell " ([format %+.1f $share] %)" }
         set status [expr {$m < 0 ? "**unmet**" : "met"}]
+        if {$rname eq "settle" && $hops_slow} {
+            append status " at its hop; **unmet** over every hop within one band\
+                ($hops_slow of $hops_all hops take longer than 1 us: settle_hops)"
+        }
         if {[dict get $row stretch]} { append status " (stretch)" }
         if {$estimate} { append status ", estimate" }
         if {$m < 0} { append status [expr {$reason ne "" ? "; pending: [first_sentence $reason]" : "; not on the pending list"}] }
-        if {$rname eq "settle" && $hops_slow} {
-            set status "[expr {$m < 0 ? "**unmet** at its hop" : "met at its hop"}]; **unmet** over every hop within one band\
-                ($hops_slow of $hops_all hops take longer than 1 us: settle_hops)"
-            if {$m < 0} { append status [expr {$reason ne "" ? "; pending: [first_sentence $reason]" : "; not on the pending list"}] }
-        }
         set label $rname
         if {[dict get $row stretch]} { append label " (stretch)" }
         set about [dict get $row about]
